@@ -1,0 +1,3 @@
+* decap: placeholder, not yet designed
+.subckt decap VDD VSS
+.ends decap

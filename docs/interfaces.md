@@ -1,0 +1,82 @@
+# giquart: the electrical interfaces between blocks
+
+This page fixes what each block may assume of its neighbours, so that blocks designed side by side fit
+together in the lane. Ports are those of the project's block list; where this page adds a port or a leaf it
+says so. Sizes and currents in a block are its own designer's, written in its file's comments.
+
+## Supplies and corners
+- VDD = 1.8 V (1.71 V at the slow corner, 1.89 V at the fast one), VSS = 0. Benches feed VDD from `{vdd}`.
+- Corners: tt (tt, 1.8 V, 25 C); slow (ss, 1.71 V, 125 C, resistors and capacitors high); fast (ff, 1.89 V,
+  -40 C, resistors and capacitors low). A first cut is sized at tt, with headroom noted for the others.
+- Units: the kit's SPICE uses `.option scale=1u`, so W, L are in um, AD/AS in um^2, PD/PS in um.
+
+## Devices
+- Transistors: `sky130_fd_pr__nfet_01v8`, `sky130_fd_pr__nfet_01v8_lvt` (W >= 0.42 um, L >= 0.15 um; low
+  threshold where speed needs it), `sky130_fd_pr__pfet_01v8`, `sky130_fd_pr__pfet_01v8_lvt`.
+- Every transistor carries junction areas and perimeters. For one finger of width W:
+  `ad=as=W*0.29 pd=ps=2*(W+0.29)`. Wide devices are parallel fingers with `m=`, each with the one-finger
+  figures (shared diffusion would give less; the single-finger figure errs on the slow side).
+- Resistors: `sky130_fd_pr__res_generic_po` (about 48 ohm/sq, `w`, `l` in um) or
+  `sky130_fd_pr__res_high_po` (about 320 ohm/sq plus heads, `w`, `l`, third pin to VSS) for high values.
+  Count the heads: the kit adds a head resistance to each end.
+- Capacitors: `sky130_fd_pr__cap_mim_m3_1` (about 2 fF/um^2, `w`, `l` in um) or MOS gate capacitance.
+- Estimated wire loads: plain capacitors named `Cw...`, each with a comment giving the wire length and layer
+  they stand for (0.15 fF/um for met1/met2 over substrate with neighbours is a fair first estimate).
+- No ideal source, switch, delay, B-source, XSPICE element or amplifier in a block. Benches may hold ideal
+  sources, but feed the block through a real source impedance with real edges, and load it with its next stage.
+
+## Bias (a current, distributed as currents)
+- The bench sources 50 uA into `IBIAS` of `bias` through a real source (a current source with 200 kohm and
+  1 pF across it).
+- Every block with an `IB` port sinks its reference current into exactly one diode-connected
+  `sky130_fd_pr__nfet_01v8 w=4 l=0.5` (m=1) to VSS, and mirrors its tails from that gate. One such diode takes
+  50 uA. Blocks whose IB pins are tied together (the four CML blocks of a rotator) therefore share the current
+  equally, 50 uA each.
+- `bias` ports (added order): `IBIAS IBIN IBR0 IBR1 IBR2 IBR3 VDD VSS`. IBIN sources 50 uA into rx_inbuf's IB;
+  IBRr sources 200 uA into rotator r's IB (two cml_sel4, cml_pi8, cml2cmos, 50 uA each). Outputs are PMOS
+  mirror drains: compliance from VSS + 1.2 V down to about VSS + 0.5 V at every corner.
+- A block that needs no tail current (cml2cmos may not) still terminates IB in its one unit diode.
+
+## CML signals (bench phases, cml_sel4 in and out, cml_pi8 in and out, cml2cmos in)
+- Resistor-loaded NMOS pairs. Single-ended high about VDD, low about VDD - 0.4 V (0.8 Vppd), common mode about
+  VDD - 0.2 V. Inputs must work with a common mode from VDD - 0.3 V to VDD - 0.1 V and 0.6 to 1.0 Vppd.
+- The bench phases PH0..PH7: 500 MHz, 45 degrees apart (PHk rises at k x 250 ps), PHk and PH(k+4) complementary,
+  trapezoids between VDD and VDD - 0.4 V with 150 ps rise and fall (0-100%), each through 50 ohm.
+  Each phase net reaches four rotators (eight NMOS gates of the cml_sel4 inputs) over an estimated 300 um of
+  wire.
+
+## Rotator
+- Levels and code map as in the project's block list: even cml_sel4 on (PH0,PH4),(PH2,PH6), odd cml_sel4 on
+  (PH1,PH5),(PH3,PH7); cml_pi8 with Wi = 1 steering cell i to the odd pair; cml2cmos gives CK/CKB.
+- Code c (0..63): k = c div 8, m = c mod 8. k even: even select index k/2, odd select index k/2, W0..W(m-1) = 1.
+  k odd: odd select index (k-1)/2, even select index ((k+1)/2) mod 4, W0..W(7-m) = 1. S and W are CMOS
+  levels 0 / VDD, S one-hot.
+- cml2cmos CK/CKB: rail to rail, complementary, duty cycle 50% +- 2% at tt; each drives up to three clk_buf
+  inputs and 50 um of wire.
+
+## Clocks
+- clk_buf: non-inverting CMOS buffer, input capacitance at most 10 fF, drives 80 fF (loads and wire) with
+  20-80% edges of 60 ps or less at tt.
+- Sampler clocks: each clk_buf output drives one sa_sampler CLK and 100 um of wire.
+- Retiming clocks are the edge rotator ROT2's CK (RCK) and CKB (RCKB), each through its own clk_buf tree.
+
+## Data path
+- RX pads: the far-end transmitter's common mode is 1.2 V; rx_term's centre tap VTT only decouples, so the
+  pads sit at about 1.2 V common mode, with up to about +-0.35 V differential (0.725 Vppd launch swing per side
+  pair into a matched load, less the channel's loss).
+- rx_inbuf OUTP/OUTN: CML, common mode VDD - 0.15 to VDD - 0.35 V, drives eight sa_sampler inputs (each side:
+  eight sampler input gates) and 200 um of wire per side; bandwidth for 2 Gb/s NRZ.
+- sa_sampler: evaluates while CLK is high (StrongARM), SR latch holds Q/QB (rail to rail) through precharge;
+  Q = 1 when INP > INN at the rising edge. Q settles within 250 ps of CLK's rise at tt and drives one tspc_dff D
+  and 30 um of wire.
+- tspc_dff: rising edge, D to Q non-inverting, Q rail to rail; drives one tspc_dff D and 30 um of wire, or a
+  logic input (10 fF).
+- cmos_inv (added leaf, ports `A Y VDD VSS`): static inverter, the feedback of the divide-by-2.
+- decap (added leaf, ports `VDD VSS`): on-die decoupling from kit capacitors; the die has several.
+
+## Timing of the eight samples (t = 0 at E0's clock edge)
+E0 0, D0 250, E1 500, D1 750, E2 1000, D2 1250, E3 1500, D3 1750 ps; period 2000 ps.
+Retiming in two ranks: E0 D0 E1 D1 on RCKB (1500), then on RCK (2500); E2 D2 E3 D3 on RCK (2500). The 8-bit
+word then moves on RCK; a second RCK rank holds the previous word; the divide-by-2 runs on RCKB and its output,
+buffered, is CLK250, which loads both words into the 16 output flops. D0..D3 of the outputs are the older
+word's D0..D3 and D4..D7 the newer's; E likewise. So D0..D7 and E0..E7 are in time order.
