@@ -1,0 +1,88 @@
+"""Measure a transistor lane's raw file: bit errors against PRBS7, eye width, energy per bit.
+
+    python bench/measure/lane_report.py RAWFILE --vdd 1.8 --seed 127 --ui 500e-12 --t0 T \
+        --window T1 T2 --min-bits 254 [--clock v(clk250)] [--data v(d0),...,v(d7)] \
+        [--eye-pos v(sp)] [--eye-neg v(sn)] [--vsup v(vdd_die),v(vss_die)] [--isup i(vmeas)]
+
+Data outputs are sampled at mid-period after each rising clock edge; cycles whose sampling point falls
+outside the window are left out. The words (D0..D7 each) in time order are compared with prbs7(seed) at
+every delay. The eye is measured at the sampler inputs (eye-pos minus eye-neg) over the window, with t0 a
+nominal bit boundary there: eye_width_ui is the worst slot of the 4-slot frame, eye_width_all_ui the
+largest gap of the fold modulo one UI. Energy is v(vsup) * i(isup) over the window (one vsup name: its
+voltage to ground; two: the first minus the second). Prints `name = number` lines; any failure exits 1.
+"""
+
+import argparse
+import sys
+from pathlib import Path
+
+if __package__ in (None, ""):
+    sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from measure import align, digital, energy, eye, rawfile  # noqa: E402
+
+
+def names(text):
+    return [n.strip().lower() for n in text.split(",") if n.strip()]
+
+
+def parse(argv):
+    ap = argparse.ArgumentParser(description="Measure a lane's raw file.")
+    ap.add_argument("rawfile")
+    ap.add_argument("--vdd", type=float, required=True)
+    ap.add_argument("--seed", type=int, required=True)
+    ap.add_argument("--ui", type=float, required=True)
+    ap.add_argument("--t0", type=float, default=None,
+                    help="a bit boundary at the sampler inputs (default: the centre of the crossings' cluster)")
+    ap.add_argument("--window", type=float, nargs=2, metavar=("T1", "T2"), required=True)
+    ap.add_argument("--min-bits", type=int, required=True)
+    ap.add_argument("--clock", default="v(clk250)")
+    ap.add_argument("--data", type=names, default=names(",".join(f"v(d{k})" for k in range(8))))
+    ap.add_argument("--eye-pos", default="v(sp)")
+    ap.add_argument("--eye-neg", default="v(sn)")
+    ap.add_argument("--vsup", type=names, default=names("v(vdd_die),v(vss_die)"))
+    ap.add_argument("--isup", default="i(vmeas)")
+    return ap.parse_args(argv)
+
+
+def report(a):
+    """The figures of the lane, in print order."""
+    t1, t2 = a.window
+    if not t1 < t2:
+        raise ValueError(f"window {t1}..{t2} is empty")
+    if len(a.vsup) not in (1, 2):
+        raise ValueError("--vsup takes one or two names")
+    wanted = [a.clock] + a.data + [a.eye_pos, a.eye_neg] + a.vsup + [a.isup]
+    t, vec = rawfile.read_raw(a.rawfile, wanted)
+    if not (t[0] <= t1 and t2 <= t[-1]):
+        raise ValueError(f"window {t1:.4e}..{t2:.4e} s is outside the data ({t[0]:.4e}..{t[-1]:.4e} s)")
+
+    outputs = {n: vec[n.lower()] for n in a.data}
+    words, _ = digital.sample_outputs(t, vec[a.clock.lower()], outputs, a.vdd, window=(t1, t2))
+    result = align.compare_prbs7(align.flatten_words(words), a.min_bits, seed=a.seed)
+
+    diff = vec[a.eye_pos.lower()] - vec[a.eye_neg.lower()]
+    e = eye.measure_eye(t, diff, a.t0, a.ui, slots=4, window=(t1, t2))
+
+    vsup = vec[a.vsup[0]] - (vec[a.vsup[1]] if len(a.vsup) == 2 else 0.0)
+    e_bit = energy.energy_per_bit(t, vsup, vec[a.isup.lower()], t1, t2, a.ui)
+
+    return [("bits_checked", result.bits_checked), ("bit_errors", result.bit_errors),
+            ("bit_delay", result.delay), ("eye_width_ui", e.worst), ("eye_width_all_ui", e.opening),
+            ("energy_pj_per_bit", e_bit * 1e12)]
+
+
+def main(argv=None):
+    a = parse(argv)
+    try:
+        figures = report(a)
+    except (OSError, ValueError, KeyError) as exc:
+        print(f"lane_report: {exc}", file=sys.stderr)
+        return 1
+    for name, value in figures:
+        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

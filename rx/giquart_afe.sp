@@ -1,0 +1,204 @@
+* giquart_afe: the whole analog receiver of giquart (hierarchy level; its leaves are listed cells,
+* rx/rotator.sp is .included beside it).
+*
+* Data path: RXP/RXN -> rx_term (50 ohm a side to a decoupled centre tap) -> rx_inbuf (CML, no boost)
+* -> sp/sn, the inputs of eight StrongARM samplers: four data (D0..D3) and four edge (E0..E3) a 500 MHz
+* period, 250 ps apart in the order E0 D0 E1 D1 E2 D2 E3 D3.
+* Clocks: four rotators on the bench's eight phases; ROT0 edge at code c (E0 on CK, E2 on CKB), ROT1 data
+* at c+8+offset (D0, D2), ROT2 edge at c+16 (E1, E3), ROT3 data at c+24+offset (D1, D3). Each sampler clock
+* is its own clk_buf.
+* Retiming, in two ranks (t = 0 at E0's clock; docs/interfaces.md):
+*   rank A: E0 D0 E1 D1 (sampled 0..750 ps, valid from about 1 ns) on RCKB = ROT2 CKB (1500 ps), then on
+*           RCK = ROT2 CK (2500 ps);
+*   rank B: E2 D2 E3 D3 (sampled 1000..1750 ps, valid from about 2 ns) on RCK (2500 ps).
+*   One retiming phase for all eight would leave a window of only 250 ps less the sampler's resolve time;
+*   two ranks leave about 500 ps of setup and 500 ps of hold at each flop.
+* Demux 1:2: the word w moves on RCK into v (the previous word); the divide-by-2 (tspc_dff with cmos_inv
+* feedback) runs on RCKB, so CLK250 rises half a 500 MHz period away from the word's changes, and loads v
+* (older) and w (newer) into sixteen output flops: D0..D3 = v's D0..D3, D4..D7 = w's D0..D3; E likewise.
+* D0..D7 and E0..E7 are therefore in time order, E_i just before D_i.
+*
+* Estimated wire loads (0.15 fF/um, met1/met2): 300 um for each phase net to the four rotators, 200 um for
+* each sampler input net, 100 um for each sampler and retiming clock, 30 um for each sampler and flop output,
+* 100 um for each output to the logic's edge.
+.subckt giquart_afe RXP RXN PH0 PH1 PH2 PH3 PH4 PH5 PH6 PH7 IBIAS
++ SE00 SE01 SE02 SE03 SO00 SO01 SO02 SO03 W00 W01 W02 W03 W04 W05 W06 W07
++ SE10 SE11 SE12 SE13 SO10 SO11 SO12 SO13 W10 W11 W12 W13 W14 W15 W16 W17
++ SE20 SE21 SE22 SE23 SO20 SO21 SO22 SO23 W20 W21 W22 W23 W24 W25 W26 W27
++ SE30 SE31 SE32 SE33 SO30 SO31 SO32 SO33 W30 W31 W32 W33 W34 W35 W36 W37
++ D0 D1 D2 D3 D4 D5 D6 D7 E0 E1 E2 E3 E4 E5 E6 E7 CLK250 VDD VSS
+
+* --- input, bias, decoupling
+Xterm RXP RXN vtt VSS rx_term
+Xinbuf RXP RXN sp sn ibin VDD VSS rx_inbuf
+Xbias IBIAS ibin ibr0 ibr1 ibr2 ibr3 VDD VSS bias
+Xdecap0 VDD VSS decap
+Xdecap1 VDD VSS decap
+Xdecap2 VDD VSS decap
+Xdecap3 VDD VSS decap
+Xdecap4 VDD VSS decap
+Cwsp sp VSS 30f
+Cwsn sn VSS 30f
+Cwph0 PH0 VSS 45f
+Cwph1 PH1 VSS 45f
+Cwph2 PH2 VSS 45f
+Cwph3 PH3 VSS 45f
+Cwph4 PH4 VSS 45f
+Cwph5 PH5 VSS 45f
+Cwph6 PH6 VSS 45f
+Cwph7 PH7 VSS 45f
+
+* --- four rotators
+Xrot0 PH0 PH1 PH2 PH3 PH4 PH5 PH6 PH7 SE00 SE01 SE02 SE03 SO00 SO01 SO02 SO03
++ W00 W01 W02 W03 W04 W05 W06 W07 ck0 ckb0 ibr0 VDD VSS rotator
+Xrot1 PH0 PH1 PH2 PH3 PH4 PH5 PH6 PH7 SE10 SE11 SE12 SE13 SO10 SO11 SO12 SO13
++ W10 W11 W12 W13 W14 W15 W16 W17 ck1 ckb1 ibr1 VDD VSS rotator
+Xrot2 PH0 PH1 PH2 PH3 PH4 PH5 PH6 PH7 SE20 SE21 SE22 SE23 SO20 SO21 SO22 SO23
++ W20 W21 W22 W23 W24 W25 W26 W27 ck2 ckb2 ibr2 VDD VSS rotator
+Xrot3 PH0 PH1 PH2 PH3 PH4 PH5 PH6 PH7 SE30 SE31 SE32 SE33 SO30 SO31 SO32 SO33
++ W30 W31 W32 W33 W34 W35 W36 W37 ck3 ckb3 ibr3 VDD VSS rotator
+
+* --- sampler clocks, one clk_buf each
+Xcbe0 ck0 cke0 VDD VSS clk_buf
+Xcbe2 ckb0 cke2 VDD VSS clk_buf
+Xcbd0 ck1 ckd0 VDD VSS clk_buf
+Xcbd2 ckb1 ckd2 VDD VSS clk_buf
+Xcbe1 ck2 cke1 VDD VSS clk_buf
+Xcbe3 ckb2 cke3 VDD VSS clk_buf
+Xcbd1 ck3 ckd1 VDD VSS clk_buf
+Xcbd3 ckb3 ckd3 VDD VSS clk_buf
+Cwcke0 cke0 VSS 15f
+Cwcke1 cke1 VSS 15f
+Cwcke2 cke2 VSS 15f
+Cwcke3 cke3 VSS 15f
+Cwckd0 ckd0 VSS 15f
+Cwckd1 ckd1 VSS 15f
+Cwckd2 ckd2 VSS 15f
+Cwckd3 ckd3 VSS 15f
+
+* --- eight samplers on the shared inputs
+Xse0 sp sn cke0 qe0 qbe0 VDD VSS sa_sampler
+Xsd0 sp sn ckd0 qd0 qbd0 VDD VSS sa_sampler
+Xse1 sp sn cke1 qe1 qbe1 VDD VSS sa_sampler
+Xsd1 sp sn ckd1 qd1 qbd1 VDD VSS sa_sampler
+Xse2 sp sn cke2 qe2 qbe2 VDD VSS sa_sampler
+Xsd2 sp sn ckd2 qd2 qbd2 VDD VSS sa_sampler
+Xse3 sp sn cke3 qe3 qbe3 VDD VSS sa_sampler
+Xsd3 sp sn ckd3 qd3 qbd3 VDD VSS sa_sampler
+Cwqe0 qe0 VSS 4.5f
+Cwqd0 qd0 VSS 4.5f
+Cwqe1 qe1 VSS 4.5f
+Cwqd1 qd1 VSS 4.5f
+Cwqe2 qe2 VSS 4.5f
+Cwqd2 qd2 VSS 4.5f
+Cwqe3 qe3 VSS 4.5f
+Cwqd3 qd3 VSS 4.5f
+* the unused complementary outputs carry the same stub, so both latch sides see one load
+Cwqbe0 qbe0 VSS 4.5f
+Cwqbd0 qbd0 VSS 4.5f
+Cwqbe1 qbe1 VSS 4.5f
+Cwqbd1 qbd1 VSS 4.5f
+Cwqbe2 qbe2 VSS 4.5f
+Cwqbd2 qbd2 VSS 4.5f
+Cwqbe3 qbe3 VSS 4.5f
+Cwqbd3 qbd3 VSS 4.5f
+
+* --- retiming clocks from ROT2: RCK (two trees of eight flops) and RCKB (four flops and the divider)
+Xcbrck0 ck2 rck0 VDD VSS clk_buf
+Xcbrck1 ck2 rck1 VDD VSS clk_buf
+Xcbrckb ckb2 rckb VDD VSS clk_buf
+Cwrck0 rck0 VSS 15f
+Cwrck1 rck1 VSS 15f
+Cwrckb rckb VSS 15f
+
+* --- rank A: E0 D0 E1 D1 on RCKB, then on RCK
+Xae0 qe0 rckb ae0 VDD VSS tspc_dff
+Xad0 qd0 rckb ad0 VDD VSS tspc_dff
+Xae1 qe1 rckb ae1 VDD VSS tspc_dff
+Xad1 qd1 rckb ad1 VDD VSS tspc_dff
+Xwe0 ae0 rck0 we0 VDD VSS tspc_dff
+Xwd0 ad0 rck0 wd0 VDD VSS tspc_dff
+Xwe1 ae1 rck0 we1 VDD VSS tspc_dff
+Xwd1 ad1 rck0 wd1 VDD VSS tspc_dff
+* --- rank B: E2 D2 E3 D3 on RCK
+Xwe2 qe2 rck0 we2 VDD VSS tspc_dff
+Xwd2 qd2 rck0 wd2 VDD VSS tspc_dff
+Xwe3 qe3 rck0 we3 VDD VSS tspc_dff
+Xwd3 qd3 rck0 wd3 VDD VSS tspc_dff
+* --- the previous word, on RCK
+Xve0 we0 rck1 ve0 VDD VSS tspc_dff
+Xvd0 wd0 rck1 vd0 VDD VSS tspc_dff
+Xve1 we1 rck1 ve1 VDD VSS tspc_dff
+Xvd1 wd1 rck1 vd1 VDD VSS tspc_dff
+Xve2 we2 rck1 ve2 VDD VSS tspc_dff
+Xvd2 wd2 rck1 vd2 VDD VSS tspc_dff
+Xve3 we3 rck1 ve3 VDD VSS tspc_dff
+Xvd3 wd3 rck1 vd3 VDD VSS tspc_dff
+Cwae0 ae0 VSS 4.5f
+Cwad0 ad0 VSS 4.5f
+Cwae1 ae1 VSS 4.5f
+Cwad1 ad1 VSS 4.5f
+Cwwe0 we0 VSS 9f
+Cwwd0 wd0 VSS 9f
+Cwwe1 we1 VSS 9f
+Cwwd1 wd1 VSS 9f
+Cwwe2 we2 VSS 9f
+Cwwd2 wd2 VSS 9f
+Cwwe3 we3 VSS 9f
+Cwwd3 wd3 VSS 9f
+Cwve0 ve0 VSS 4.5f
+Cwvd0 vd0 VSS 4.5f
+Cwve1 ve1 VSS 4.5f
+Cwvd1 vd1 VSS 4.5f
+Cwve2 ve2 VSS 4.5f
+Cwvd2 vd2 VSS 4.5f
+Cwve3 ve3 VSS 4.5f
+Cwvd3 vd3 VSS 4.5f
+
+* --- divide-by-2 on RCKB and the 250 MHz clock trees
+Xdiv dn rckb c250q VDD VSS tspc_dff
+Xdivinv c250q dn VDD VSS cmos_inv
+Xcb250 c250q c250 VDD VSS clk_buf
+Xcb250a c250 c250a VDD VSS clk_buf
+Xcb250b c250 c250b VDD VSS clk_buf
+Xcb250o c250 CLK250 VDD VSS clk_buf
+Cwc250q c250q VSS 4.5f
+Cwc250 c250 VSS 4.5f
+Cwc250a c250a VSS 15f
+Cwc250b c250b VSS 15f
+Cwclk250 CLK250 VSS 15f
+
+* --- sixteen output flops on CLK250: the older word to 0..3, the newer to 4..7
+Xod0 vd0 c250a D0 VDD VSS tspc_dff
+Xod1 vd1 c250a D1 VDD VSS tspc_dff
+Xod2 vd2 c250a D2 VDD VSS tspc_dff
+Xod3 vd3 c250a D3 VDD VSS tspc_dff
+Xod4 wd0 c250a D4 VDD VSS tspc_dff
+Xod5 wd1 c250a D5 VDD VSS tspc_dff
+Xod6 wd2 c250a D6 VDD VSS tspc_dff
+Xod7 wd3 c250a D7 VDD VSS tspc_dff
+Xoe0 ve0 c250b E0 VDD VSS tspc_dff
+Xoe1 ve1 c250b E1 VDD VSS tspc_dff
+Xoe2 ve2 c250b E2 VDD VSS tspc_dff
+Xoe3 ve3 c250b E3 VDD VSS tspc_dff
+Xoe4 we0 c250b E4 VDD VSS tspc_dff
+Xoe5 we1 c250b E5 VDD VSS tspc_dff
+Xoe6 we2 c250b E6 VDD VSS tspc_dff
+Xoe7 we3 c250b E7 VDD VSS tspc_dff
+Cwod0 D0 VSS 15f
+Cwod1 D1 VSS 15f
+Cwod2 D2 VSS 15f
+Cwod3 D3 VSS 15f
+Cwod4 D4 VSS 15f
+Cwod5 D5 VSS 15f
+Cwod6 D6 VSS 15f
+Cwod7 D7 VSS 15f
+Cwoe0 E0 VSS 15f
+Cwoe1 E1 VSS 15f
+Cwoe2 E2 VSS 15f
+Cwoe3 E3 VSS 15f
+Cwoe4 E4 VSS 15f
+Cwoe5 E5 VSS 15f
+Cwoe6 E6 VSS 15f
+Cwoe7 E7 VSS 15f
+.ends giquart_afe

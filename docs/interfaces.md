@@ -62,8 +62,8 @@ says so. Sizes and currents in a block are its own designer's, written in its fi
 
 ## Data path
 - RX pads: the far-end transmitter's common mode is 1.2 V; rx_term's centre tap VTT only decouples, so the
-  pads sit at about 1.2 V common mode, with up to about +-0.35 V differential (0.725 Vppd launch swing per side
-  pair into a matched load, less the channel's loss).
+  pads sit at about 1.2 V common mode. The transmitter's 1.45 Vppd is its swing into a matched 100 ohm load, so
+  each pad swings up to +-0.36 V and the difference up to +-0.72 V, less the channel's loss (4 dB at 1 GHz).
 - rx_inbuf OUTP/OUTN: CML, common mode VDD - 0.15 to VDD - 0.35 V, drives eight sa_sampler inputs (each side:
   eight sampler input gates) and 200 um of wire per side; bandwidth for 2 Gb/s NRZ.
 - sa_sampler: evaluates while CLK is high (StrongARM), SR latch holds Q/QB (rail to rail) through precharge;
