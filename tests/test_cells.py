@@ -1,0 +1,116 @@
+"""Every listed cell holds only kit devices with junction areas, and no ideal element.
+
+Reads signoff/giquart.toml's [library] cells and their schematics, and the hierarchy levels that the lane
+includes. A leaf may hold kit transistors (with ad, as, pd, ps), kit resistors and capacitors, and plain
+capacitors named Cw... (estimated wire loads, each with a length in a comment). A level may hold instances
+of leaves and levels, and Cw... capacitors. Anything else (a source, a B or XSPICE element, a plain
+resistor, an inductor, a switch, a controlled source) fails.
+"""
+import re
+import tomllib
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+KIT = re.compile(r"sky130_fd_pr__(nfet_01v8|nfet_01v8_lvt|pfet_01v8|pfet_01v8_lvt|pfet_01v8_hvt|"
+                 r"res_generic_po|res_high_po|res_xhigh_po|cap_mim_m3_1|cap_mim_m3_2)$")
+FET = re.compile(r"sky130_fd_pr__[np]fet_")
+LEVELS = ["rotator", "giquart_afe"]
+
+
+def cards(text):
+    """Logical lines, continuations joined, comments dropped, with the line number of each."""
+    out = []
+    for number, line in enumerate(text.split("\n"), 1):
+        line = line.split(";", 1)[0].rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.lstrip().startswith("+") and out:
+            out[-1] = (out[-1][0], out[-1][1] + " " + line.lstrip()[1:])
+        else:
+            out.append((number, line.strip()))
+    return out
+
+
+def subckts(text):
+    """name -> list of (line number, card) inside each .subckt."""
+    found, current = {}, None
+    for number, card in cards(text):
+        word = card.split()[0].lower()
+        if word == ".subckt":
+            current = card.split()[1]
+            found[current] = []
+        elif word == ".ends":
+            current = None
+        elif current is not None:
+            found[current].append((number, card))
+        elif not word.startswith("."):
+            raise AssertionError(f"line {number}: an element outside any .subckt: {card}")
+    return found
+
+
+def element_problems(name, body, allowed_instances, leaf):
+    problems = []
+    for number, card in body:
+        words = card.split()
+        kind = words[0][0].lower()
+        if kind == "x":
+            master = next((w for w in reversed(words[1:]) if "=" not in w), "")
+            if leaf:
+                if not KIT.match(master):
+                    problems.append(f"{name} line {number}: {master} is not a kit device")
+                elif FET.match(master):
+                    params = {w.split("=")[0].lower() for w in words if "=" in w}
+                    missing = {"ad", "as", "pd", "ps"} - params
+                    if missing:
+                        problems.append(f"{name} line {number}: transistor without {sorted(missing)}")
+            elif master not in allowed_instances:
+                problems.append(f"{name} line {number}: {master} is neither a listed cell nor a level")
+        elif kind == "c" and words[0].lower().startswith("cw"):
+            continue
+        elif kind.isalpha():
+            problems.append(f"{name} line {number}: element {words[0]} is not allowed here")
+    return problems
+
+
+def listed_cells():
+    config = tomllib.loads((ROOT / "signoff/giquart.toml").read_text())
+    library = config["library"]
+    return library["cells"], library["schematic"]
+
+
+@pytest.mark.parametrize("cell", listed_cells()[0])
+def test_leaf_holds_only_kit_devices(cell):
+    pattern = listed_cells()[1]
+    text = (ROOT / pattern.format(cell=cell)).read_text()
+    found = subckts(text)
+    assert list(found) == [cell], f"{cell}: the file must hold exactly its own .subckt, has {list(found)}"
+    assert found[cell], f"{cell}: the subcircuit is empty"
+    assert not element_problems(cell, found[cell], set(), leaf=True)
+    fets = [c for _, c in found[cell] if FET.search(c)]
+    resistors_and_caps = [c for _, c in found[cell] if re.search(r"sky130_fd_pr__(res|cap)_", c)]
+    assert fets or resistors_and_caps, f"{cell}: no kit device at all"
+
+
+@pytest.mark.parametrize("level", LEVELS)
+def test_level_holds_only_cells_levels_and_wire_loads(level):
+    cells = set(listed_cells()[0]) | set(LEVELS)
+    found = subckts((ROOT / f"rx/{level}.sp").read_text())
+    assert level in found
+    assert not element_problems(level, found[level], cells, leaf=False)
+
+
+def test_wire_loads_state_their_length():
+    for path in sorted((ROOT / "rx").glob("*.sp")):
+        text = path.read_text()
+        if re.search(r"(?im)^\s*cw", text):
+            assert re.search(r"(?i)\b\d+(\.\d+)?\s*um\b", text), f"{path.name}: wire loads with no length"
+
+
+def test_a_planted_ideal_element_is_caught():
+    body = [(1, "Xm1 d g s b sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58"),
+            (2, "B1 n 0 V=v(a)"), (3, "R1 a b 50"), (4, "Cload a 0 1f"),
+            (5, "Xm2 d g s b sky130_fd_pr__nfet_01v8 w=1 l=0.15"), (6, "Xs a b c vswitch_model")]
+    problems = element_problems("bad", body, set(), leaf=True)
+    assert len(problems) == 5, problems
