@@ -38,8 +38,9 @@ def main(argv=None):
     parser.add_argument("--vdd", type=float, required=True)
     parser.add_argument("--window", type=float, nargs=2, required=True)
     parser.add_argument("--ui", type=float, default=500e-12)
+    parser.add_argument("--corner", help="the run's corner, for a code.CORNER line in the code file")
     args = parser.parse_args(argv)
-    code, offset = read_codes(args.codes)
+    code, offset = read_codes(args.codes, args.corner)
     names = ["v(xafe.sp)", "v(xafe.sn)", "v(xafe.cke0)"]
     t, vec = rawfile.read_raw(args.raw, names)
     crossings = eye.zero_crossings(t, vec[names[0]] - vec[names[1]], window=args.window)

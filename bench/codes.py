@@ -30,8 +30,12 @@ def rotator_codes(code, offset):
     return [(code + shift) % 64 for shift in (0, 8 + offset, 16, 24 + offset)]
 
 
-def read_codes(path):
-    """code and offset from a file of 'name = value' lines ('#' starts a comment)."""
+def read_codes(path, corner=None):
+    """code and offset from a file of 'name = value' lines ('#' starts a comment).
+
+    'code = N' and 'offset = N' hold for every corner; 'code.CORNER = N' and 'offset.CORNER = N' hold for that
+    corner alone and win over them there (a tracking loop finds its own code at each corner).
+    """
     found = {}
     with open(path) as handle:
         for number, line in enumerate(handle, 1):
@@ -39,14 +43,19 @@ def read_codes(path):
             if not line:
                 continue
             name, sep, value = (part.strip() for part in line.partition("="))
-            if not sep or name not in ("code", "offset") or name in found:
-                raise ValueError(f"{path}:{number}: expected 'code = N' or 'offset = N' once each, got {line!r}")
+            base, _, where = name.partition(".")
+            if not sep or base not in ("code", "offset") or name in found or (_ and not where.isidentifier()):
+                raise ValueError(f"{path}:{number}: expected 'code[.CORNER] = N' or 'offset[.CORNER] = N' once each, got {line!r}")
             found[name] = int(value)
-    if set(found) != {"code", "offset"}:
+    if not {"code", "offset"} <= set(found):
         raise ValueError(f"{path}: needs both code and offset")
-    if not -8 <= found["offset"] <= 8:
+    code = found.get(f"code.{corner}", found["code"])
+    offset = found.get(f"offset.{corner}", found["offset"])
+    if not 0 <= code < 64:
+        raise ValueError(f"{path}: a rotator code is 0..63, not {code}")
+    if not -8 <= offset <= 8:
         raise ValueError(f"{path}: a data offset beyond half a UI (8 codes) is not an offset")
-    return found["code"], found["offset"]
+    return code, offset
 
 
 def control_sources(codes, resistance="1k"):
@@ -71,10 +80,12 @@ def control_nets(count=4):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("codes", help="file with code = N and offset = N")
+    parser.add_argument("--corner", help="take this corner's code.CORNER and offset.CORNER where given")
     args = parser.parse_args(argv)
-    code, offset = read_codes(args.codes)
+    code, offset = read_codes(args.codes, args.corner)
     codes = rotator_codes(code, offset)
-    print(f"* rotator codes ROT0..ROT3 = {' '.join(map(str, codes))} (edge code {code}, data offset {offset})")
+    print(f"* rotator codes ROT0..ROT3 = {' '.join(map(str, codes))} (edge code {code}, data offset {offset}"
+          f"{', corner ' + args.corner if args.corner else ''})")
     print("\n".join(control_sources(codes)))
 
 

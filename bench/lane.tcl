@@ -61,7 +61,7 @@ set w2 [expr {$tstop - 4e-9}]
 
 run [file join $dir tx.log] $python bench/tx.py --bits $bits --seed $seed --ui $ui --t0 $t0 \
     [file join $dir tx.sp]
-run [file join $dir codes.log] $python bench/codes.py $codes
+run [file join $dir codes.log] $python bench/codes.py $codes --corner $corner
 file copy -force [file join $dir codes.log] [file join $dir codes.sp]
 
 set ports "rxp rxn ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ibias"

@@ -65,3 +65,18 @@ def test_sources_follow_the_port_order():
     nets = [line.split()[2] for line in lines if line.startswith("R")]
     assert nets == control_nets()
     assert "Vse00 se00_s 0 {vdd}" in lines and "Vw07 w07_s 0 0" in lines
+
+
+def test_corner_codes_win_at_their_corner(tmp_path):
+    path = tmp_path / "codes.txt"
+    path.write_text("code = 10\noffset = 0\ncode.slow = 20  # found at slow\noffset.fast = -1\n")
+    assert read_codes(path) == (10, 0)
+    assert read_codes(path, "tt") == (10, 0)
+    assert read_codes(path, "slow") == (20, 0)
+    assert read_codes(path, "fast") == (10, -1)
+    path.write_text("code = 10\noffset = 0\ncode.slow = 70\n")
+    with pytest.raises(ValueError):
+        read_codes(path, "slow")
+    path.write_text("code.slow = 20\noffset = 0\n")
+    with pytest.raises(ValueError):
+        read_codes(path, "slow")
