@@ -28,7 +28,7 @@ docs/plots/channel_loss.png: bench/plot_channel.py bench/channel_ac.py bench/par
 
 # The eye at the sampler inputs from the typical lane run (make lane first).
 docs/plots/eye_tt.png: bench/plot_eye.py | venv
-	$(PY) bench/plot_eye.py build/lane/tt/spec/lane/tt/lane.raw $@
+	$(PY) bench/plot_eye.py build/lane/tt/spec/lane/tt/lane.raw $@ --label "transistor lane, schematic blocks, tt, 296 bits"
 
 signoff: venv
 	signoff run signoff/giquart.toml

@@ -23,7 +23,32 @@ with every block as its hand-written schematic (kit devices, junction areas, est
 extracted yet, and no figure comes from the model yet. Pending rows are listed in `signoff/pending` with
 their reasons; only `signoff run` judges them.
 
-RESULTS_TABLE
+| row | limit | figure | corner | source | run |
+|---|---|---|---|---|---|
+| prbs_errors_tt | at most 0 errors | 0 errors in 296 bits | tt | schematic (transistor lane) | lane, tt |
+| prbs_errors | at most 0 errors, every corner, extracted rotators | 0 in 296 bits at tt, slow and fast | all | schematic: the rotators are not drawn or extracted yet | lane, tt / slow / fast |
+| prbs_bits | at least 254 bits | 296 / 296 / 296 | tt / slow / fast | schematic (transistor lane) | lane, tt / slow / fast |
+| eye_width | at least 0.5 UI | 0.959 / 0.961 / 0.959 UI | tt / slow / fast | schematic (transistor lane) | lane, tt / slow / fast |
+| energy_per_bit | at most 50 pJ/bit | 7.01 pJ/bit (slow 6.52, fast 7.68, not judged) | tt | schematic (transistor lane) | lane, tt |
+| model_agreement | at most 20 % | pending: no model yet | all | model and transistor lane | none |
+| rotator_inl | at most 15 degrees | pending: no rotator bench, no layout yet (block bench tb_cml_pi8, selectors and interpolator alone: 2.9 degrees) | slow | extracted rotator | tb_cml_pi8, slow (development bench) |
+| supply_sensitivity | at most 0.8 ps/mV | pending: no rotator-plus-buffer bench yet (tb_cml2cmos, converter and clk_buf alone: 0.34 ps/mV) | slow | schematic bench | tb_cml2cmos, slow (development bench) |
+| sampler_resolve | at most 400 ps, 16 mismatch samples | pending: no bench beyond each sampler's own trip point yet (tb_sa_sampler, nominal, 20 mV absolute: 260 ps) | slow | schematic bench | tb_sa_sampler, slow (development bench) |
+| tracking_ber | log10 at most -12 | pending: no model yet | all | model | none |
+| reset_to_centred | at most 100 us | pending: no model, logic or firmware yet | all | model | none |
+| margin_1e12 (stretch) | at least 0.3 UI | pending: no model yet | slow | model | none |
+| logic_bench | 0 failed checks | pending: no logic yet | (RTL) | RTL | none |
+| stuck_lane_flag | flag set | pending: no logic yet | (RTL) | RTL | none |
+| reset_unknowns | 0 unknown outputs | pending: no logic yet | (RTL) | RTL | none |
+| flow_route_violations | 0 | pending: no flow yet | (flow) | routed layout | none |
+| flow_setup_slack | at least 0 ns | pending: no flow yet | (flow) | routed layout | none |
+| flow_hold_slack | at least 0 ns | pending: no flow yet | (flow) | routed layout | none |
+
+"lane, CORNER" is `make lane-CORNER` (`signoff sim signoff/giquart.toml lane --corner CORNER`) on
+2026-12-18 with the codes of `tests/cases/lane_codes.txt`. The development benches' figures
+come from the block helpers' `signoff sim` runs of the named deck and are not the rows' figures: each row
+needs its own bench, as `signoff/pending` says. prbs_errors is met by signoff on the schematic, but the
+specification asks for it with extracted rotators, which come with the rotator's layout.
 
 A short run proves no low error rate: each lane figure comes from one noiseless transient of the stated
 number of bits (ngspice's devices are silent in transient), so "0 errors" means none in those bits. The
