@@ -45,9 +45,11 @@ their reasons; only `signoff run` judges them.
 | flow_hold_slack | at least 0 ns | pending: no flow yet | (flow) | routed layout | none |
 
 "lane, CORNER" is `make lane-CORNER` (`signoff sim signoff/giquart.toml lane --corner CORNER`) on
-2026-12-18 with the codes of `tests/cases/lane_codes.txt`. The development benches' figures
-come from the block helpers' `signoff sim` runs of the named deck and are not the rows' figures: each row
-needs its own bench, as `signoff/pending` says. prbs_errors is met by signoff on the schematic, but the
+2026-12-18 with the codes of `tests/cases/lane_codes.txt`. `bash .ci/run` on a clean clone the same day
+(`signoff run signoff/giquart.toml`; its spec check ran the three corners side by side in 42 minutes on a
+2.0 GHz Xeon) printed the same lane figures to the last digit and ended SIGNOFF OPEN, 5 of 17 rows passed.
+The development benches' figures come from the block helpers' `signoff sim` runs of the named deck and
+are not the rows' figures: each row needs its own bench, as `signoff/pending` says. prbs_errors is met by signoff on the schematic, but the
 specification asks for it with extracted rotators, which come with the rotator's layout.
 
 A short run proves no low error rate: each lane figure comes from one noiseless transient of the stated
@@ -61,7 +63,7 @@ claimed.
 machine, and it judges every row against the specification's limits. Only a last line of SIGNOFF PASS is
 signed off; SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
-    make lane        # the transistor lane at typical (signoff sim ... lane --corner tt), about 8 minutes
+    make lane        # the transistor lane at typical (signoff sim ... lane --corner tt), 8 to 40 minutes by machine
     make test        # the measurement, code-map, cell and bench-part tests (pytest)
 
 Also: `make lane-slow`, `make lane-fast`, `make plots`, `make signoff` (the whole run, all corners), and
