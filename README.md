@@ -49,8 +49,9 @@ their reasons; only `signoff run` judges them.
 (`signoff run signoff/giquart.toml`; its spec check ran the three corners side by side in 42 minutes on a
 2.0 GHz Xeon) printed the same lane figures to the last digit and ended SIGNOFF OPEN, 5 of 17 rows passed.
 The development benches' figures come from the block helpers' `signoff sim` runs of the named deck and
-are not the rows' figures: each row needs its own bench, as `signoff/pending` says. prbs_errors is met by signoff on the schematic, but the
-specification asks for it with extracted rotators, which come with the rotator's layout.
+are not the rows' figures: each row needs its own bench, as `signoff/pending` says. prbs_errors is met by
+signoff on the schematic, but the specification asks for it with extracted rotators, which come with the
+rotator's layout.
 
 A short run proves no low error rate: each lane figure comes from one noiseless transient of the stated
 number of bits (ngspice's devices are silent in transient), so "0 errors" means none in those bits. The
