@@ -27,22 +27,25 @@ def zero_crossings(t, v, window=None):
     return times
 
 
-def opening(crossings, t0, ui):
-    """Largest circular gap between crossing phases folded modulo one UI, in UI."""
-    phase = np.sort(np.mod((np.asarray(crossings) - t0) / ui, 1.0))
+def fold_gaps(crossings, t0, ui):
+    """Crossing phases folded modulo one UI (sorted), and the circular gap after each, in UI."""
+    phase = np.sort(np.mod((np.asarray(crossings, float) - t0) / ui, 1.0))
     if phase.size == 0:
         raise ValueError("no crossing to fold")
-    gaps = np.append(np.diff(phase), phase[0] + 1.0 - phase[-1])
-    return float(gaps.max())
+    return phase, np.append(np.diff(phase), phase[0] + 1.0 - phase[-1])
+
+
+def opening(crossings, t0, ui):
+    """Largest circular gap between crossing phases folded modulo one UI, in UI."""
+    return float(fold_gaps(crossings, t0, ui)[1].max())
 
 
 def boundary(crossings, ui):
     """A nominal bit boundary: the centre of the crossings' cluster, half a UI from the largest gap's middle."""
-    base = float(np.min(crossings))
-    phase = np.sort(np.mod((np.asarray(crossings) - base) / ui, 1.0))
-    if phase.size == 0:
+    if len(crossings) == 0:
         raise ValueError("no crossing to fold")
-    gaps = np.append(np.diff(phase), phase[0] + 1.0 - phase[-1])
+    base = float(np.min(crossings))
+    phase, gaps = fold_gaps(crossings, base, ui)
     k = int(np.argmax(gaps))
     middle = phase[k] + gaps[k] / 2
     return base + (middle + 0.5) % 1.0 * ui
