@@ -136,8 +136,10 @@ if {![file exists [file join $dir lane.raw]]} {
 
 set data {}
 foreach out $outs { if {[string index $out 0] eq "d"} { lappend data "v($out)" } }
+# The eye's bit boundary at the sampler inputs is taken from their own crossings (no --t0): the channel and
+# rx_inbuf delay it from the transmitter's t0 by an amount that moves with the corner.
 if {[catch {exec $python bench/measure/lane_report.py [file join $dir lane.raw] --vdd $vdd --seed $seed \
-        --ui $ui --t0 $t0 --window $w1 $w2 --min-bits 254 --clock v(clk250) --data [join $data ,] \
+        --ui $ui --window $w1 $w2 --min-bits 254 --clock v(clk250) --data [join $data ,] \
         --eye-pos v(xafe.sp) --eye-neg v(xafe.sn) --vsup v(vdd_die),v(vss_die) \
         --isup i(vsense) 2>@ stderr} report]} {
     fail "lane_report: $report"

@@ -62,9 +62,10 @@ def sent_words(delay, flips=(), invert=False):
     return (1 - bits if invert else bits).reshape(CYCLES, 8)
 
 
-def run(raw, *extra, window=(T1, T2), min_bits=254):
+def run(raw, *extra, window=(T1, T2), min_bits=254, t0=T0):
+    start = [] if t0 is None else ["--t0", repr(t0)]
     args = [sys.executable, str(SCRIPT), str(raw), "--vdd", "1.8", "--seed", str(SEED), "--ui", "500e-12",
-            "--t0", repr(T0), "--window", repr(window[0]), repr(window[1]), "--min-bits", str(min_bits), *extra]
+            *start, "--window", repr(window[0]), repr(window[1]), "--min-bits", str(min_bits), *extra]
     return subprocess.run(args, capture_output=True, text=True, timeout=60)
 
 
@@ -81,6 +82,14 @@ def test_clean_lane(tmp_path):
     assert f["eye_width_ui"] == pytest.approx(0.85, abs=1e-5)
     assert f["eye_width_all_ui"] == pytest.approx(0.8, abs=1e-5)
     assert f["energy_pj_per_bit"] == pytest.approx(1.7 * 5e-3 * UI * 1e12, rel=1e-5)
+
+
+def test_boundary_from_the_crossings(tmp_path):
+    # as the lane runs it: no --t0, the boundary comes from the eye's own crossings; the same figures
+    f = figures(run(lane_file(tmp_path / "lane.raw", sent_words(5)), t0=None))
+    assert (f["bits_checked"], f["bit_errors"]) == (KEPT, 0)
+    assert f["eye_width_ui"] == pytest.approx(0.85, abs=1e-5)
+    assert f["eye_width_all_ui"] == pytest.approx(0.8, abs=1e-5)
 
 
 def test_two_planted_errors(tmp_path):
