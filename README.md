@@ -45,9 +45,9 @@ their reasons; only `signoff run` judges them.
 | flow_hold_slack | at least 0 ns | pending: no flow yet | (flow) | routed layout | none |
 
 "lane, CORNER" is `make lane-CORNER` (`signoff sim signoff/giquart.toml lane --corner CORNER`) on
-2026-12-18 with the codes of `tests/cases/lane_codes.txt`. `bash .ci/run` on a clean clone the same day
-(`signoff run signoff/giquart.toml`; its spec check ran the three corners side by side in 42 minutes on a
-2.0 GHz Xeon) printed the same lane figures to the last digit and ended SIGNOFF OPEN, 5 of 17 rows passed.
+2026-12-18 with the codes of `tests/cases/lane_codes.txt`. `bash .ci/run` on a clean clone, twice the same day
+(`signoff run signoff/giquart.toml`; its spec check ran the three corners side by side in 42 and 39 minutes
+on a 2.0 GHz Xeon) printed the same lane figures to the last digit and ended SIGNOFF OPEN, 5 of 17 rows passed.
 The development benches' figures come from the block helpers' `signoff sim` runs of the named deck and
 are not the rows' figures: each row needs its own bench, as `signoff/pending` says. prbs_errors is met by
 signoff on the schematic, but the specification asks for it with extracted rotators, which come with the
