@@ -18,8 +18,8 @@
 * (older) and w (newer) into sixteen output flops: D0..D3 = v's D0..D3, D4..D7 = w's D0..D3; E likewise.
 * D0..D7 and E0..E7 are therefore in time order, E_i just before D_i.
 *
-* Estimated wire loads (0.15 fF/um, met1/met2): 300 um for each phase net to the four rotators, 200 um for
-* each sampler input net, 100 um for each sampler and retiming clock, 30 um for each sampler and flop output,
+* Estimated wire loads (0.15 fF/um, met1/met2): 300 um for each phase net to the four rotators, 50 um for
+* each rotator CK/CKB to its clk_buf inputs, 200 um for each sampler input net, 100 um for each sampler and retiming clock, 30 um for each sampler and flop output,
 * 100 um for each output to the logic's edge.
 .subckt giquart_afe RXP RXN PH0 PH1 PH2 PH3 PH4 PH5 PH6 PH7 IBIAS
 + SE00 SE01 SE02 SE03 SO00 SO01 SO02 SO03 W00 W01 W02 W03 W04 W05 W06 W07
@@ -57,6 +57,16 @@ Xrot2 PH0 PH1 PH2 PH3 PH4 PH5 PH6 PH7 SE20 SE21 SE22 SE23 SO20 SO21 SO22 SO23
 + W20 W21 W22 W23 W24 W25 W26 W27 ck2 ckb2 ibr2 VDD VSS rotator
 Xrot3 PH0 PH1 PH2 PH3 PH4 PH5 PH6 PH7 SE30 SE31 SE32 SE33 SO30 SO31 SO32 SO33
 + W30 W31 W32 W33 W34 W35 W36 W37 ck3 ckb3 ibr3 VDD VSS rotator
+
+* 50 um each, rotator CK/CKB to their clk_buf inputs (docs/interfaces.md: up to three clk_buf and 50 um)
+Cwck0 ck0 VSS 7.5f
+Cwckb0 ckb0 VSS 7.5f
+Cwck1 ck1 VSS 7.5f
+Cwckb1 ckb1 VSS 7.5f
+Cwck2 ck2 VSS 7.5f
+Cwckb2 ckb2 VSS 7.5f
+Cwck3 ck3 VSS 7.5f
+Cwckb3 ckb3 VSS 7.5f
 
 * --- sampler clocks, one clk_buf each
 Xcbe0 ck0 cke0 VDD VSS clk_buf

@@ -1,0 +1,198 @@
+supply: delay of one giquart rotator plus its sampler clk_buf at VDD and VDD +- 20 mV, sixteen codes (supply sensitivity)
+* Bench of the specification's row supply_sensitivity (schematic). Measured by bench/measure/supply.py (the
+* bench's post script), which reads supply_-1.raw, supply_0.raw and supply_1.raw from the run folder.
+*
+* Circuit
+* - One rotator (rx/rotator.sp) on the bench phases (bench/parts/phases.sp, each through 50 ohm, with 60 fF
+*   on each phase net: 300 um of wire and the three other rotators' selector pins), IB 200 uA from the bias
+*   block's mirror output (bench/parts/ibias.sp, rp = 10 Meg, cp = 0.2 pF), controls CMOS through 1 kohm with
+*   100 ps ramps and 200 um of wire, as in bench/rows/rotator.sp.
+* - Loads as a sampler-clock rotator of giquart_afe (ROT0, ROT1, ROT3): CK and CKB each drive one clk_buf
+*   over 50 um of wire (7.5 fF), and each clk_buf drives one real sa_sampler CLK and 100 um of wire (15 fF).
+*   The delay is measured to both buffer outputs (ycka from CK, yckb from CKB).
+* - Supplies: the rotator (Vddr), the two clk_buf (Vddb) and the samplers (Vdds) are one die supply, split
+*   only to measure each current; the three move together. The controls' high level is the same die supply
+*   (the logic that drives them sits on it). The sampler inputs sit 20 mV apart about VDD - 0.25 V, as the
+*   input buffer's CML outputs below the supply.
+* - The bench phases do not move with VDD: they stand for clock sources off the die (or off this supply),
+*   whose levels are set against the board's ground, so a step of the die's VDD also moves the selectors'
+*   input common mode against their own supply, as it would in the chip. The IB source does not move either
+*   (the bias block's PMOS mirror keeps its current when VDD steps, within its 10 Meg).
+*
+* Sweep (.control below; nothing is generated)
+* - Three transients, at vdd - 20 mV, vdd and vdd + 20 mV (steady supplies). 20 mV: large enough that the
+*   delay change (about 8 ps at 0.4 ps/mV) stands far above the crossing-time error of the transient
+*   (5 ps maximum step, linear interpolation: well under 0.1 ps), small enough (1.2 % of VDD) that the delay
+*   stays linear in VDD (the post script prints both one-sided slopes), and about the size of the die's
+*   first dip (25 mV) that bench/parts/package.sp's note gives for the neighbouring lanes' 20 mA step.
+* - In each, code 0 from t = 0 (48 ns, for the converter's AC coupling to centre), then codes 4, 8, ..., 60,
+*   one every 16 ns (two octant positions in every octant: its first code and its middle one).
+* - Delay of a code: buffer output rising through half of its own supply, less the latest rising zero
+*   crossing of v(ph0) - v(ph4) at the rotator's pins, averaged over the edges from 10 ns after the change
+*   to the next change, modulo the 2 ns period and unwrapped along the ideal 31.25 ps-a-code ladder.
+* - delay_ps_per_mv: worst over the sixteen codes and the two outputs of |delay(+20 mV) - delay(-20 mV)|
+*   / 40 mV. Also per code (CK side) sens_cN_ps_per_mv and delay_cN_ps at vdd, and the currents.
+.include rx/rotator.sp
+* the loads' cells (listed cells in signoff/giquart.toml: signoff serves them and drops these copies)
+.include rx/clk_buf.sp
+.include rx/sa_sampler.sp
+.include bench/parts/phases.sp
+.include bench/parts/ibias.sp
+
+.param tstart=48n tdwell=16n ncodes=16 tedge=100p dv=20m
+.param tstop={tstart + (ncodes - 1)*tdwell}
+.csparam vddc={vdd}
+.csparam tstartc={tstart}
+.csparam tdwellc={tdwell}
+.csparam tedgec={tedge}
+.csparam ncodesc={ncodes}
+.csparam tstopc={tstop}
+.csparam dvc={dv}
+
+* --- the die supply, split for the currents (each is altered to the same value)
+Vddr vddr 0 {vdd}
+Vddb vddb 0 {vdd}
+Vdds vdds 0 {vdd}
+
+* --- bench phases (off-die: fixed at the nominal vdd), loads of the phase nets
+Xph ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 phases
+Cph0 ph0 0 60f
+Cph1 ph1 0 60f
+Cph2 ph2 0 60f
+Cph3 ph3 0 60f
+Cph4 ph4 0 60f
+Cph5 ph5 0 60f
+Cph6 ph6 0 60f
+Cph7 ph7 0 60f
+
+Xib ib ibias_src i=200u rp=10Meg cp=0.2p
+
+Xrot ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 se0 se1 se2 se3 so0 so1 so2 so3
++ w0 w1 w2 w3 w4 w5 w6 w7 ck ckb ib vddr 0 rotator
+
+* --- controls: PWL levels set by the .control section, 1 kohm, 200 um of wire
+Vse0 se0s 0 PWL(0 0 1 0)
+Vse1 se1s 0 PWL(0 0 1 0)
+Vse2 se2s 0 PWL(0 0 1 0)
+Vse3 se3s 0 PWL(0 0 1 0)
+Vso0 so0s 0 PWL(0 0 1 0)
+Vso1 so1s 0 PWL(0 0 1 0)
+Vso2 so2s 0 PWL(0 0 1 0)
+Vso3 so3s 0 PWL(0 0 1 0)
+Vw0 w0s 0 PWL(0 0 1 0)
+Vw1 w1s 0 PWL(0 0 1 0)
+Vw2 w2s 0 PWL(0 0 1 0)
+Vw3 w3s 0 PWL(0 0 1 0)
+Vw4 w4s 0 PWL(0 0 1 0)
+Vw5 w5s 0 PWL(0 0 1 0)
+Vw6 w6s 0 PWL(0 0 1 0)
+Vw7 w7s 0 PWL(0 0 1 0)
+Rse0 se0s se0 1k
+Rse1 se1s se1 1k
+Rse2 se2s se2 1k
+Rse3 se3s se3 1k
+Rso0 so0s so0 1k
+Rso1 so1s so1 1k
+Rso2 so2s so2 1k
+Rso3 so3s so3 1k
+Rw0 w0s w0 1k
+Rw1 w1s w1 1k
+Rw2 w2s w2 1k
+Rw3 w3s w3 1k
+Rw4 w4s w4 1k
+Rw5 w5s w5 1k
+Rw6 w6s w6 1k
+Rw7 w7s w7 1k
+Cwse0 se0 0 30f
+Cwse1 se1 0 30f
+Cwse2 se2 0 30f
+Cwse3 se3 0 30f
+Cwso0 so0 0 30f
+Cwso1 so1 0 30f
+Cwso2 so2 0 30f
+Cwso3 so3 0 30f
+Cww0 w0 0 30f
+Cww1 w1 0 30f
+Cww2 w2 0 30f
+Cww3 w3 0 30f
+Cww4 w4 0 30f
+Cww5 w5 0 30f
+Cww6 w6 0 30f
+Cww7 w7 0 30f
+
+* --- one sampler clk_buf on CK and one on CKB, 50 um of wire before each, 100 um and a sampler after
+Cwck ck 0 7.5f
+Cwckb ckb 0 7.5f
+Xbck ck ycka vddb 0 clk_buf
+Xbckb ckb yckb vddb 0 clk_buf
+Cwycka ycka 0 15f
+Cwyckb yckb 0 15f
+Vsp vdds spx 0.24
+Vsn vdds snx 0.26
+Rsp spx sp 500
+Rsn snx sn 500
+Cwsp sp 0 30f
+Cwsn sn 0 30f
+Xsa sp sn ycka qa qba vdds 0 sa_sampler
+Xsb sp sn yckb qb qbb vdds 0 sa_sampler
+Cwqa qa 0 4.5f
+Cwqba qba 0 4.5f
+Cwqb qb 0 4.5f
+Cwqbb qbb 0 4.5f
+
+.options method=gear maxord=2
+
+.control
+set num_threads=1
+set filetype=binary
+* --- the codes, one every tdwell from tstart: 0 (from t = 0), 4, 8, ..., 60
+let nchg = ncodesc - 1
+let tchg = tstartc + tdwellc*vector(nchg)
+let cold = 4*vector(nchg)
+let cnew = cold + 4
+* --- the code map (docs/interfaces.md), as in bench/rows/rotator.sp
+let ko = floor(cold/8)
+let kn = floor(cnew/8)
+let po = ko % 2
+let pn = kn % 2
+let evo = (1 - po)*(ko/2) + po*(((ko + 1)/2) % 4)
+let evn = (1 - pn)*(kn/2) + pn*(((kn + 1)/2) % 4)
+let odo = floor(ko/2)
+let odn = floor(kn/2)
+let nwo = (cold - 8*ko) + po*(8 - 2*(cold - 8*ko))
+let nwn = (cnew - 8*kn) + pn*(8 - 2*(cnew - 8*kn))
+* --- three supplies: vdd - dv, vdd, vdd + dv (raw files supply_-1.raw, supply_0.raw, supply_1.raw)
+foreach s -1 0 1
+  let vrun = vddc + $s*dvc
+  alter vddr dc = $&vrun
+  alter vddb dc = $&vrun
+  alter vdds dc = $&vrun
+  let q = 0
+  foreach nm se0 se1 se2 se3 so0 so1 so2 so3 w0 w1 w2 w3 w4 w5 w6 w7
+    let isse = q lt 4
+    let isso = (q ge 4)*(q lt 8)
+    let isw = q ge 8
+    let bo = isse*(evo eq q) + isso*(odo eq (q - 4)) + isw*((q - 8) lt nwo)
+    let bn = isse*(evn eq q) + isso*(odn eq (q - 4)) + isw*((q - 8) lt nwn)
+    let p = vector(2 + 4*nchg)
+    let p[0] = 0
+    let p[1] = vrun*bo[0]
+    let i = 0
+    while i < nchg
+      let p[2 + 4*i] = tchg[i]
+      let p[3 + 4*i] = vrun*bo[i]
+      let p[4 + 4*i] = tchg[i] + tedgec
+      let p[5 + 4*i] = vrun*bn[i]
+      let i = i + 1
+    end
+    alter v$nm pwl = p
+    let q = q + 1
+  end
+  save v(ycka) v(yckb) v(ph0) v(ph4) v(se0) v(se1) v(se2) v(se3) v(so0) v(so1) v(so2) v(so3) v(w0) v(w1) v(w2) v(w3) v(w4) v(w5) v(w6) v(w7) i(vddr) i(vddb) i(vdds)
+  tran 2p $&tstopc 0 5p
+  write supply_{$s}.raw v(ycka) v(yckb) v(ph0) v(ph4) v(se0) v(se1) v(se2) v(se3) v(so0) v(so1) v(so2) v(so3) v(w0) v(w1) v(w2) v(w3) v(w4) v(w5) v(w6) v(w7) i(vddr) i(vddb) i(vdds)
+  echo supply_{$s}.raw at vdd $&vrun
+end
+quit
+.endc
+.end

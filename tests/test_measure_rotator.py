@@ -1,0 +1,359 @@
+"""The rotator bench's measurement: glitch detector, code decoding, linearity, phase file, whole run."""
+
+import numpy as np
+import pytest
+
+import codes
+from measure import rotator as R
+
+VDD = 1.8
+T = R.PERIOD
+EDGE = 50e-12          # 0-100 % clock edges of the synthetic clocks
+
+
+def clock(t, rises, high=T / 2, edge=EDGE, vdd=VDD):
+    """Trapezoid clock: a pulse from each rising time (at mid-swing) lasting `high` (mid to mid)."""
+    pts_t, pts_v = [t[0]], [0.0]
+    for r in rises:
+        pts_t += [r - edge / 2, r + edge / 2, r + high - edge / 2, r + high + edge / 2]
+        pts_v += [0.0, vdd, vdd, 0.0]
+    pts_t.append(t[-1])
+    pts_v.append(0.0)
+    return np.interp(t, pts_t, pts_v)
+
+
+def grid(t_end=60e-9, step=2e-12):
+    return np.arange(0, t_end, step)
+
+
+def edge_times(n=25, first=31e-9):
+    return first + T * np.arange(n)
+
+
+# --- glitch detector -------------------------------------------------------------------------------------
+
+def count(t, v, ckb=None):
+    ckb = clock(t, edge_times() + T / 2) if ckb is None else ckb
+    events, ck_edges, _, bump = R.glitches(t, v, ckb, VDD)
+    return events, ck_edges, bump
+
+
+def test_clean_clock_with_code_steps_has_no_glitch():
+    t = grid()
+    rises = edge_times() + np.where(np.arange(25) >= 10, R.LSB, 0.0)      # a one-code step mid-run
+    falls_ckb = rises + T / 2
+    events, ck_edges, bump = count(t, clock(t, rises), clock(t, falls_ckb))
+    assert events == []
+    rising = [e.time for e in ck_edges if e.rising]
+    # timed at the 50 % crossing (the ramp's middle), within the grid's interpolation
+    assert np.allclose(rising, rises[rises + EDGE < t[-1]][: len(rising)], atol=1e-15)
+    assert bump == 0.0
+
+
+# edge_times(): CK rises at 31 + 2n ns, so it is high over [41, 42] ns and low over [42, 43] ns
+LOW = (42.3e-9, 42.7e-9)
+HIGH = (41.3e-9, 41.7e-9)
+
+
+def bump(t, v, where, height):
+    """v with a half-sine excursion of `height` (fraction of VDD) from its rail over the interval `where`."""
+    v = v.copy()
+    k = (t > where[0]) & (t < where[1])
+    shape = height * VDD * np.sin(np.pi * (t[k] - where[0]) / (where[1] - where[0]))
+    v[k] = np.where(v[k] < VDD / 2, v[k] + shape, v[k] - shape)
+    return v
+
+
+def test_the_synthetic_clock_is_where_the_tests_expect():
+    t = grid()
+    v = clock(t, edge_times())
+    assert np.all(v[(t > HIGH[0] - 0.2e-9) & (t < HIGH[1] + 0.2e-9)] == VDD)
+    assert np.all(v[(t > LOW[0] - 0.2e-9) & (t < LOW[1] + 0.2e-9)] == 0)
+
+
+def test_runt_is_one_glitch():
+    t = grid()
+    events, _, _ = count(t, bump(t, clock(t, edge_times()), LOW, 0.6))      # crosses 50 %
+    assert [e.kind for e in events] == ["runt"]
+    assert LOW[0] < events[0].time < LOW[1]
+
+
+def test_bump_beyond_a_quarter_is_a_runt_and_smaller_is_not():
+    t = grid()
+    events, _, _ = count(t, bump(t, clock(t, edge_times()), LOW, 0.3))
+    assert [e.kind for e in events] == ["runt"]
+    events, _, size = count(t, bump(t, clock(t, edge_times()), LOW, 0.2))
+    assert events == []
+    assert size == pytest.approx(0.2 * VDD, rel=1e-3)
+
+
+def test_runt_from_the_high_rail():
+    t = grid()
+    events, _, _ = count(t, bump(t, clock(t, edge_times()), HIGH, 0.6))
+    assert [e.kind for e in events] == ["runt"]
+
+
+def test_missing_edge_is_one_glitch():
+    t = grid()
+    rises = np.delete(edge_times(), 8)           # one pulse missing
+    events, _, _ = count(t, clock(t, rises))
+    assert len(events) == 1
+    assert "missing" in events[0].kind
+
+
+def test_extra_edge_is_one_glitch():
+    t = grid()
+    v = np.maximum(clock(t, edge_times()), clock(t, [42.4e-9], high=0.2e-9))   # a narrow full pulse
+    events, _, _ = count(t, v)
+    assert len(events) == 1
+    assert "extra" in events[0].kind
+
+
+def test_nonmonotonic_edge_is_one_glitch():
+    t = grid()
+    v = clock(t, edge_times())
+    r = edge_times()[5]
+    k = (t > r - 0.1e-9) & (t < r + 0.2e-9)
+    # a rising edge that goes to 0.6 VDD, back to 0.4 VDD, then on to VDD
+    v[k] = np.interp(t[k], [r - 0.1e-9, r - 0.03e-9, r + 0.03e-9, r + 0.2e-9],
+                     [0, 0.6 * VDD, 0.4 * VDD, VDD])
+    events, _, _ = count(t, v)
+    assert [e.kind for e in events] == ["nonmonotonic"]
+
+
+def test_two_glitches_far_apart_count_twice_and_ckb_is_checked():
+    t = grid()
+    rises = edge_times()
+    ckb_rises = np.delete(rises + T / 2, [4, 12])  # CKB misses two pulses 16 ns apart
+    events, _, _ = count(t, clock(t, rises), clock(t, ckb_rises))
+    assert len(events) == 2
+    assert all(e.signal == "ckb" for e in events)
+
+
+def test_ckb_not_complementary_is_a_glitch():
+    t = grid()
+    rises = edge_times()
+    ckb_rises = rises + T / 2
+    ckb_rises[12:] += 0.3e-9                      # CKB jumps by 300 ps (more than the 250 ps window)
+    events, _, _ = count(t, clock(t, rises), clock(t, ckb_rises))
+    assert len(events) >= 1
+
+
+def test_a_flat_line_is_an_error():
+    t = grid()
+    with pytest.raises(R.MeasureError):
+        R.glitches(t, np.full(t.size, 0.9), clock(t, edge_times()), VDD)
+
+
+# --- code decoding ---------------------------------------------------------------------------------------
+
+def controls_for(t, changes, sequence, ramp=100e-12):
+    """The sixteen control pins for codes in force (sequence) between change times (changes)."""
+    out = {}
+    bits = [sum(codes.decode(c), []) for c in sequence]
+    for j, name in enumerate(R.CONTROLS):
+        pts_t, pts_v = [t[0]], [VDD * bits[0][j]]
+        for i, when in enumerate(changes):
+            pts_t += [when, when + ramp]
+            pts_v += [VDD * bits[i][j], VDD * bits[i + 1][j]]
+        pts_t.append(t[-1])
+        pts_v.append(VDD * bits[-1][j])
+        out[name] = np.interp(t, pts_t, pts_v)
+    return out
+
+
+def test_code_changes_decode_the_sequence():
+    t = grid(100e-9, 10e-12)
+    seq = [0, 1, 7, 8, 63, 0]
+    when = [10e-9, 25e-9, 40e-9, 55e-9, 70e-9]
+    starts, found = R.code_changes(t, controls_for(t, when, seq), VDD)
+    assert found == seq
+    # the first pin through VDD/2: the middle of the 100 ps ramp
+    assert np.allclose(starts, np.array(when) + 50e-12, atol=1e-14)
+
+
+def test_controls_that_are_no_code_fail():
+    t = grid(100e-9, 10e-12)
+    ctl = controls_for(t, [10e-9], [0, 1])
+    ctl["se1"] = np.full(t.size, VDD)            # two even selects at once
+    with pytest.raises(R.MeasureError):
+        R.code_changes(t, ctl, VDD)
+    del ctl["w3"]
+    with pytest.raises(R.MeasureError):
+        R.code_changes(t, ctl, VDD)
+
+
+# --- linearity -------------------------------------------------------------------------------------------
+
+LADDER = np.arange(64) * R.LSB
+
+
+def test_ideal_ladder_with_offset_is_linear():
+    inl, dnl, *_ = R.linearity(LADDER + 0.4e-9, LADDER + 0.4e-9)
+    assert inl == pytest.approx(0, abs=1e-9)
+    assert dnl == pytest.approx(0, abs=1e-9)
+
+
+@pytest.mark.parametrize("where", ["up", "down"])
+def test_one_code_off_gives_inl_and_dnl(where):
+    bad = LADDER.copy()
+    bad[20] += 10e-12
+    up, down = (bad, LADDER) if where == "up" else (LADDER, bad)
+    inl, dnl, inl_up, inl_down, offset = R.linearity(up, down)
+    assert offset == pytest.approx(10e-12 / 128)
+    assert inl == pytest.approx(float(R.deg(10e-12 - 10e-12 / 128)))
+    assert dnl == pytest.approx(float(R.deg(10e-12)))            # 1.8 degrees
+    assert (inl_up > inl_down) == (where == "up")
+
+
+def test_gain_is_not_fitted():
+    # 31.0 ps a code instead of 31.25: a straight line, but not the ideal ladder
+    slow = np.arange(64) * 31.0e-12
+    inl, dnl, *_ = R.linearity(slow, slow)
+    assert inl == pytest.approx(float(R.deg(0.25e-12 * 31.5)))   # |c - 31.5| * 0.25 ps at c = 0 and 63
+    # every step is 0.25 ps short, the wrap 63 -> 0 is 63 * 0.25 ps long
+    assert dnl == pytest.approx(float(R.deg(63 * 0.25e-12)))
+
+
+def test_wrap_step_counts_in_dnl():
+    up = LADDER.copy()
+    up[0] += 20e-12            # code 0 late: step 0 -> 1 is 20 ps short, the wrap 63 -> 0 20 ps long
+    _, dnl, *_ = R.linearity(up, LADDER)
+    assert dnl == pytest.approx(float(R.deg(20e-12)))
+
+
+# --- the phase file --------------------------------------------------------------------------------------
+
+def phases_example():
+    return {"period": T, "delay_c0": 0.37e-9,
+            "up": {"ck": LADDER + 0.37e-9, "ckb": LADDER + 1.37e-9},
+            "down": {"ck": LADDER + 0.38e-9, "ckb": LADDER + 1.38e-9}}
+
+
+def test_phase_file_round_trip(tmp_path):
+    path = tmp_path / "rotator_phases.csv"
+    R.write_phases(path, phases_example())
+    got = R.read_phases(path)
+    assert got["period"] == T
+    assert got["delay_c0"] == pytest.approx(0.37e-9, rel=1e-9)
+    assert np.allclose(got["up"]["ck"], LADDER + 0.37e-9, rtol=1e-9, atol=0)
+    assert np.allclose(got["down"]["ckb"], LADDER + 1.38e-9, rtol=1e-9, atol=0)
+
+
+def test_phase_file_missing_or_garbled_fails(tmp_path):
+    with pytest.raises(R.MeasureError):
+        R.read_phases(tmp_path / "none.csv")
+    path = tmp_path / "p.csv"
+    R.write_phases(path, phases_example())
+    lines = path.read_text().splitlines()
+    for broken in (lines[:-1],                                        # a row missing
+                   lines[:-1] + [lines[-1].replace("e-", "x-")],      # a value that does not parse
+                   lines[:-1] + [lines[-2]],                          # a row twice
+                   [x for x in lines if not x.startswith("# period")]):  # no period
+        path.write_text("\n".join(broken) + "\n")
+        with pytest.raises(R.MeasureError):
+            R.read_phases(path)
+
+
+# --- a whole synthetic run -------------------------------------------------------------------------------
+
+def synthetic_run(delay=0.37e-9, bow=8e-12, hyst=2e-12, runt_at=None):
+    """The bench's sweep with a known CK: phase = delay + c*LSB + bow*sin(2 pi c/8) (+ hyst going down)."""
+    seq = R.expected_sequence()
+    changes = 41e-9 + 8e-9 * np.arange(128) + 0.37e-9 * (np.arange(128) % 5)
+    t_end = changes[-1] + 8e-9
+    t = np.arange(0, t_end, 5e-12)
+    ref0 = 1.075e-9
+    ph0 = np.interp(t, *_trap(ref0, VDD - 0.4, VDD, 150e-12, t_end))
+    ph4 = 2 * VDD - 0.4 - ph0
+    bounds = np.concatenate([[0], changes])
+    # the phase is continuous through the wrap: up 0..64 (64 being code 0 again), then down 63..0
+    unwrapped = list(range(65)) + list(range(63, -1, -1))
+    rises = []
+    for n in range(int(t_end / T)):
+        nominal = ref0 + n * T + delay
+        d = np.searchsorted(bounds, nominal, side="right") - 1
+        u = unwrapped[d]
+        down = d >= 65
+        rises.append(nominal + u * R.LSB + bow * np.sin(2 * np.pi * u / 8) + (hyst if down else 0.0))
+    rises = np.array(rises)
+    ck = clock(t, rises)
+    ckb = clock(t, rises + T / 2)
+    if runt_at is not None:
+        # the first 0.5 ns after runt_at in which CK is low all through: a 0.3 ns pulse to 0.7 VDD there
+        low = ck == 0
+        start = np.searchsorted(t, runt_at)
+        run = 100                                # 0.5 ns of 5 ps points
+        k0 = next(k for k in range(start, t.size - run) if low[k:k + run].all())
+        ck[k0 + 20:k0 + 80] = 0.7 * VDD
+    vec = {"ck": ck, "ckb": ckb, "ph0": ph0, "ph4": ph4}
+    vec.update(controls_for(t, changes, seq))
+    return t, vec
+
+
+def _trap(first_mid, lo, hi, edge, t_end):
+    """Corner points of a 50 % duty trapezoid between lo and hi, rising through mid-swing at first_mid + nT."""
+    pts_t, pts_v = [0.0], [lo]
+    n = 0
+    while first_mid + n * T < t_end + T:
+        r = first_mid + n * T
+        pts_t += [r - edge / 2, r + edge / 2, r + T / 2 - edge / 2, r + T / 2 + edge / 2]
+        pts_v += [lo, hi, hi, lo]
+        n += 1
+    return pts_t, pts_v
+
+
+def test_whole_run_gives_known_figures():
+    t, vec = synthetic_run()
+    figures, phases, rows, events = R.measure(t, vec, VDD)
+    c = np.arange(64)
+    bow = 8e-12 * np.sin(2 * np.pi * c / 8)
+    dev = np.concatenate([bow, bow + 2e-12])
+    expect_inl = float(R.deg(np.max(np.abs(dev - dev.mean()))))
+    assert figures["code_step_glitches"] == 0
+    assert figures["inl_deg"] == pytest.approx(expect_inl, abs=0.01)
+    assert figures["hysteresis_deg"] == pytest.approx(float(R.deg(2e-12)), abs=0.01)
+    steps = np.diff(np.append(bow, bow[0]))
+    assert figures["dnl_deg"] == pytest.approx(float(R.deg(np.max(np.abs(steps)))), abs=0.01)
+    assert figures["delay_c0_ps"] == pytest.approx(370 + 1, abs=0.05)        # mean of up (370) and down (372)
+    assert figures["ck_ckb_skew_ps"] == pytest.approx(0, abs=0.05)
+    assert figures["code_changes"] == 128 and figures["boundary_changes"] == 16
+    assert np.allclose(phases["up"]["ck"], 0.37e-9 + c * R.LSB + bow, atol=0.05e-12)
+    assert len(rows) == 128
+
+
+def test_whole_run_counts_a_runt():
+    t, vec = synthetic_run(runt_at=300.5e-9)
+    figures, *_ = R.measure(t, vec, VDD)
+    assert figures["code_step_glitches"] == 1
+
+
+def test_whole_run_with_a_code_out_of_order_fails():
+    t, vec = synthetic_run()
+    seq = R.expected_sequence()
+    seq[30], seq[31] = seq[31], seq[30]
+    changes = 41e-9 + 8e-9 * np.arange(128) + 0.37e-9 * (np.arange(128) % 5)
+    vec.update(controls_for(t, changes, seq))
+    with pytest.raises(R.MeasureError):
+        R.measure(t, vec, VDD)
+
+
+def test_main_reads_a_raw_file_and_writes_the_phases(tmp_path, capsys):
+    from measure import rawfile
+    t, vec = synthetic_run()
+    rawfile.write_raw(tmp_path / "rotator.raw", t, {f"v({k})": v for k, v in vec.items()})
+    assert R.main([str(tmp_path / "rotator.raw"), "--vdd", str(VDD)]) == 0
+    out = capsys.readouterr().out
+    assert "code_step_glitches = 0" in out and "inl_deg = " in out
+    got = R.read_phases(tmp_path / "rotator_phases.csv")
+    assert got["delay_c0"] == pytest.approx(0.371e-9, abs=0.05e-12)
+    assert (tmp_path / "rotator_changes.csv").is_file()
+
+
+def test_main_fails_without_its_raw_file_or_a_vector(tmp_path):
+    from measure import rawfile
+    assert R.main([str(tmp_path / "rotator.raw"), "--vdd", str(VDD)]) == 1
+    t, vec = synthetic_run()
+    del vec["w5"]
+    rawfile.write_raw(tmp_path / "rotator.raw", t, {f"v({k})": v for k, v in vec.items()})
+    assert R.main([str(tmp_path / "rotator.raw"), "--vdd", str(VDD)]) == 1
