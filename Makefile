@@ -1,8 +1,8 @@
-# giquart: make venv | build | test | lane | lane-slow | lane-fast | plots | signoff
+# giquart: make venv | build | test | lane | lane-slow | lane-fast | rtl-check | logic | logic-reset | plots | signoff
 PY := .venv/bin/python
 SIM := signoff sim signoff/giquart.toml
 
-.PHONY: venv build test lane lane-tt lane-slow lane-fast plots signoff clean
+.PHONY: venv build test lane lane-tt lane-slow lane-fast rtl-check logic logic-reset plots signoff clean
 
 venv: .venv/.installed
 .venv/.installed: requirements.txt
@@ -10,8 +10,12 @@ venv: .venv/.installed
 	.venv/bin/pip install -q -r requirements.txt
 	touch $@
 
-# Nothing is compiled yet: the circuits are SPICE, read as they are by ngspice.
-build: venv
+# The circuits are SPICE, read as they are by ngspice; the logic is built by Yosys and Icarus.
+build: venv rtl-check
+
+# The logic: Yosys (read_slang, synth) and Icarus with no warning, and a cell count.
+rtl-check:
+	tclsh bench/logic/rtl_check.tcl
 
 test: venv
 	$(PY) -m pytest -q tests
@@ -21,7 +25,19 @@ lane: lane-tt
 lane-%: venv
 	$(SIM) lane --corner $* --out build/lane/$* -j 1
 
-plots: docs/plots/channel_loss.png docs/plots/eye_tt.png
+# The logic's benches (no corner): cocotb on Icarus around the model, and the reset test.
+logic: venv
+	$(SIM) logic --out build/logic/sim -j 1
+logic-reset: venv
+	$(SIM) logic_reset --out build/logic/sim_reset -j 1
+
+# Row benches at one corner: make rotator-slow, supply-slow (run folders build/rotator/CORNER ...).
+rotator-%: venv
+	$(SIM) rotator --corner $* --out build/rotator/$* -j 1
+supply-%: venv
+	$(SIM) supply --corner $* --out build/supply/$* -j 1
+
+plots: docs/plots/channel_loss.png docs/plots/eye_tt.png docs/plots/training_trace.png
 
 docs/plots/channel_loss.png: bench/plot_channel.py bench/channel_ac.py bench/parts/channel.sp | venv
 	$(PY) bench/plot_channel.py
@@ -30,8 +46,13 @@ docs/plots/channel_loss.png: bench/plot_channel.py bench/channel_ac.py bench/par
 docs/plots/eye_tt.png: bench/plot_eye.py | venv
 	$(PY) bench/plot_eye.py build/lane/tt/spec/lane/tt/lane.raw $@ --label "transistor lane, schematic blocks, tt, 296 bits"
 
+# The training trace at +1000 ppm from the logic bench's run (make logic first).
+docs/plots/training_trace.png: bench/logic/plot_training.py | venv
+	$(PY) bench/logic/plot_training.py build/logic/sim/spec/logic/tt/trace_track_p1000.json $@
+
 signoff: venv
 	signoff run signoff/giquart.toml
+	signoff run signoff/rotator.toml
 
 clean:
 	rm -rf build

@@ -1,0 +1,183 @@
+"""The cocotb side of giquart's logic bench: clocks, reset, the register bus, and the lane model in the loop.
+
+One model call a clk250 edge (model.lane.LaneModel.cycle, whose call k gives the transfer that the logic
+captures on clk250 rising edge k, with the controls that the logic presents just after that edge). The
+controls after edge k are known before it: rot_ctrl loads its registers only where clk125 rises (an "A" edge)
+and only from its D inputs; so at the falling edge before edge k this harness takes the D inputs (A edge out
+of reset) or the present outputs (any other edge), calls the model with them, drives d8/e8, and at the next
+falling edge checks that the outputs are what it gave the model (a miss counts in `prediction_misses`).
+"""
+import json
+import os
+
+from cocotb.clock import Clock
+from cocotb.triggers import FallingEdge, RisingEdge, Timer
+
+from model import codemap
+
+# register byte addresses (rtl/reg_block.sv)
+ID, CTRL, STATUS, IRQ_STATUS, IRQ_ENABLE, CODE, START_CODE, OFFSET, ROT_CODES = (
+    0x00, 0x04, 0x08, 0x0C, 0x10, 0x14, 0x18, 0x1C, 0x20)
+STUCK_TIMEOUT, LOCK_TIMEOUT, LOCK_CFG, LOCK_TIME, CHK_STATUS = 0x24, 0x28, 0x2C, 0x30, 0x34
+ERR_COUNT, BIT_COUNT, VOTES, STEPS, WORD_COUNT = 0x38, 0x3C, 0x40, 0x44, 0x48
+LOOP_EN, CNT_FREEZE, SEQ_START, CNT_CLEAR = 1 << 0, 1 << 1, 1 << 8, 1 << 9
+ST_TRACK, ST_ERROR = 2, 3
+LOCKED, STUCK_ERR, LOCK_ERR, CHK_SYNC = 1 << 2, 1 << 3, 1 << 4, 1 << 5
+
+
+class Results:
+    """Named checks of one case, appended as JSON lines to the file the driver names (LOGIC_RESULTS)."""
+
+    def __init__(self, case):
+        self.case = case
+        self.path = os.environ.get("LOGIC_RESULTS")
+        if not self.path:
+            raise RuntimeError("LOGIC_RESULTS is not set: run the bench through bench/logic/run_logic.py")
+        self.failed = []
+
+    def check(self, name, ok, **figures):
+        line = {"case": self.case, "check": name, "ok": bool(ok), "figures": figures}
+        with open(self.path, "a") as f:
+            f.write(json.dumps(line) + "\n")
+        print(f"CHECK {self.case}/{name}: {'pass' if ok else 'FAIL'} {figures}")
+        if not ok:
+            self.failed.append(name)
+        return ok
+
+    def figure(self, name, value):
+        with open(self.path, "a") as f:
+            f.write(json.dumps({"case": self.case, "figure": name, "value": value}) + "\n")
+
+
+class Call:
+    """One clk250 edge: its kind ('A' clk125 rises, 'B' it falls, '-' the divider in reset), the controls the
+    model was given (packed), the transfer driven (after planted flips), the sequencer's state and the code
+    counter's load seen just before the edge, and (A edges) E0's distance from the data crossings in codes
+    (model.lane.LaneModel.phase_errors_s, noise and jitter aside; + late), taken right after the model's call,
+    where the model's unwrapped codes are those of this call."""
+    __slots__ = ("kind", "controls", "d8", "e8", "load", "state", "e0_error")
+
+    def __init__(self, kind, controls, d8, e8, load, state, e0_error):
+        self.kind, self.controls, self.d8, self.e8, self.load, self.state = kind, controls, d8, e8, load, state
+        self.e0_error = e0_error
+
+    def codes(self):
+        return codemap.unpack(*self.controls)
+
+
+class Bench:
+    def __init__(self, dut, lane):
+        self.dut = dut
+        self.lane = lane
+        self.calls = []
+        self.flips = {}            # call index -> (d mask, e mask) XORed into the model's transfer
+        self.prediction_misses = 0
+        self._given = None
+
+    # --- clocks, reset and the lane
+    async def reset(self, cycles=8):
+        d = self.dut
+        d.rst_n.value = 0
+        d.d8.value = 0
+        d.e8.value = 0
+        d.reg_addr.value = 0
+        d.reg_wdata.value = 0
+        d.reg_we.value = 0
+        d.reg_re.value = 0
+        Clock(d.clk250, 4, unit="ns").start()
+        await Timer(1, unit="ns")
+        from cocotb import start_soon
+        start_soon(self._lane())
+        for _ in range(cycles):
+            await RisingEdge(d.clk250)
+        await FallingEdge(d.clk250)
+        d.rst_n.value = 1
+        await self.words(4)
+
+    async def _lane(self):
+        d = self.dut
+        rot, seq, code = d.u_rot, d.u_seq, d.u_code
+        while True:
+            await FallingEdge(d.clk250)
+            now = (int(d.rot_se.value), int(d.rot_so.value), int(d.rot_w.value))
+            if self._given is not None and now != self._given:
+                self.prediction_misses += 1
+            out_of_reset = int(d.u_rst250.rst_n.value) == 1
+            a_edge = out_of_reset and int(d.clk125.value) == 0
+            kind = "A" if a_edge else ("B" if out_of_reset else "-")
+            load = state = None
+            if a_edge and int(d.u_rst125.rst_n.value) == 1:
+                given = (int(rot.se_next.value), int(rot.so_next.value), int(rot.w_next.value))
+                load = int(code.load.value)
+                state = int(seq.state.value)
+            else:
+                given = now
+            self._given = given
+            d8, e8 = self.lane.cycle(*given)
+            k = len(self.calls)
+            e0 = None
+            if a_edge:
+                e0 = self.lane.phase_errors_s(codemap.unpack(*given), cycle=2 * k + 1)[0] / codemap.CODE_S
+            if k in self.flips:
+                dm, em = self.flips.pop(k)
+                d8 ^= dm
+                e8 ^= em
+            d.d8.value = d8
+            d.e8.value = e8
+            self.calls.append(Call(kind, given, d8, e8, load, state, e0))
+
+    async def words(self, n):
+        for _ in range(n):
+            await RisingEdge(self.dut.clk125)
+
+    # --- the register bus (synchronous to clk125; driven between its rising edges). After each access the
+    # address and data are changed, so that a register that took them late would show it.
+    async def write(self, addr, data):
+        d = self.dut
+        await FallingEdge(d.clk125)
+        d.reg_addr.value = addr
+        d.reg_wdata.value = data & 0xFFFFFFFF
+        d.reg_we.value = 1
+        await FallingEdge(d.clk125)
+        d.reg_we.value = 0
+        d.reg_addr.value = 0xFC
+        d.reg_wdata.value = ~data & 0xFFFFFFFF
+
+    async def read(self, addr):
+        d = self.dut
+        await FallingEdge(d.clk125)
+        d.reg_addr.value = addr
+        d.reg_re.value = 1
+        await FallingEdge(d.clk125)
+        d.reg_re.value = 0
+        d.reg_addr.value = 0xFC
+        return int(d.reg_rdata.value)
+
+    async def wait_status(self, mask, max_words, every=8):
+        """Poll STATUS until a bit of mask is set; the number of words waited, or None after max_words."""
+        start = self.a_count()
+        while self.a_count() - start < max_words:
+            if await self.read(STATUS) & mask:
+                return self.a_count() - start
+            await self.words(every)
+        return None
+
+    # --- the record
+    def a_count(self):
+        """A edges (words) so far."""
+        return sum(1 for c in self.calls if c.kind == "A")
+
+    def a_calls(self, since=0):
+        return [k for k in range(since, len(self.calls)) if self.calls[k].kind == "A"]
+
+    def start_call(self, after=0):
+        """The first A edge at or after `after` where the code counter loaded (a start or a forced code)."""
+        for k in self.a_calls(after):
+            if self.calls[k].load == 1:
+                return k
+        return None
+
+    def plant(self, call, d_mask=0, e_mask=0):
+        if call <= len(self.calls):
+            raise ValueError(f"call {call} is not in the future (now {len(self.calls)})")
+        self.flips[call] = (d_mask, e_mask)

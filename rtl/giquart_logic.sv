@@ -1,0 +1,141 @@
+// giquart_logic: the digital part of the giquart receiver (giquart specification; von Bueren et al.,
+// "5.75 to 44 Gb/s Quarter Rate CDR with Data Rate Selection in 90 nm Bulk CMOS", section III.B).
+//
+//   d8/e8 @ clk250 -> demux_1to2 -> vote_pipe (alexander_votes a transfer; counts ready @ clk125)
+//     -> loop_step -> code_counter and rot_ctrl (rot_decode x16) -> rot_se/rot_so/rot_w (registered)
+//   the word registered @ clk125 -> prbs7_checker; votes and steps -> lock_detect, sequencer, loop_stats;
+//   reg_block: bus, map, irq.
+//
+// Clocks: clk250 (from the receiver, CLK250) clocks the 1:2 stage's input flops and clk_div2; everything
+// else runs on clk125, the output of clk_div2's flop, which is also an output for the register bus master.
+// Reset: rst_n asserts asynchronously; each domain releases it through its own reset_sync.
+//
+// Loop latency: call the clk250 edges k (clk125 rises on even k, the "A" edges). A word is the transfer
+// captured on A edge 2m (older) and the one captured on B edge 2m+1 (newer); vote_pipe has its counts in the
+// 125 MHz domain from A edge 2m+2, and its votes reach the code and all rotator controls on A edge 2m+4, 3
+// clk250 cycles after its second transfer. In the words of the model's loop (model.loop.Loop, pairing transfers
+// from one captured on an A edge): latency_words = 1, i.e. the controls given after word n hold the steps of
+// words up to n - 1. (A latency of 0 would need the votes within half a 125 MHz period, which the slow
+// corner does not allow: rtl/README.md, the loop's latency.)
+module giquart_logic #(
+    parameter int OFFSET_MIN = -8,   // data offset range, placeholder until the sampler retiming bench
+    parameter int OFFSET_MAX = 7
+) (
+    input  logic        clk250,
+    input  logic        rst_n,
+    input  logic [7:0]  d8,          // D0..D7, bit 0 the oldest
+    input  logic [7:0]  e8,          // E0..E7, bit 0 the oldest
+    output logic        clk125,      // the logic's 125 MHz clock; the register bus is synchronous to it
+    input  logic [7:0]  reg_addr,
+    input  logic [31:0] reg_wdata,
+    input  logic        reg_we,
+    input  logic        reg_re,
+    output logic [31:0] reg_rdata,
+    output logic [15:0] rot_se,      // SE i of rotator r at bit 4r+i
+    output logic [15:0] rot_so,      // SO i of rotator r at bit 4r+i
+    output logic [31:0] rot_w,       // W i of rotator r at bit 8r+i
+    output logic        irq
+);
+    logic        rst250_n, rst125_n;
+    logic [15:0] word_d, word_e, d;
+    logic [7:0]  last_d, last_e;
+    logic [4:0]  early, late, early_q, late_q;
+    logic        transition, mixed, up, dn, step_up, step_dn, load;
+    logic        mixed_q, step_up_q, step_dn_q;
+    logic [5:0]  code, force_code, start_code, offset, load_code;
+    logic [23:0] rot_codes;
+    logic        loop_en, cnt_freeze, seq_start, cnt_clear, code_force;
+    logic [15:0] stuck_timeout, lock_timeout, lock_time;
+    logic [7:0]  lock_window, lock_near_min;
+    logic [3:0]  lock_windows;
+    logic [1:0]  seq_state;
+    logic        restart, stuck_err, lock_err, lock_det, near;
+    logic        ev_lock, ev_stuck, ev_lock_err, ev_lost;
+    logic        chk_sync, chk_lost;
+    logic [15:0] chk_loss_count;
+    logic [31:0] err_count, bit_count, word_count;
+    logic [15:0] early_count, late_count, up_count, dn_count;
+
+    reset_sync u_rst250 (.clk(clk250), .arst_n(rst_n), .rst_n(rst250_n));
+    clk_div2   u_div    (.clk250(clk250), .rst_n(rst250_n), .clk125(clk125));
+    reset_sync u_rst125 (.clk(clk125), .arst_n(rst_n), .rst_n(rst125_n));
+
+    demux_1to2 u_demux (
+        .clk250(clk250), .rst250_n(rst250_n), .phase(clk125), .d8(d8), .e8(e8),
+        .clk125(clk125), .rst125_n(rst125_n), .last_d(last_d), .last_e(last_e), .word_d(word_d),
+        .word_e(word_e), .d(d));
+
+    vote_pipe u_votes (
+        .clk250(clk250), .rst250_n(rst250_n), .phase(clk125), .last_d(last_d), .last_e(last_e),
+        .word_d(word_d), .word_e(word_e), .clk125(clk125), .rst125_n(rst125_n), .early(early), .late(late),
+        .transition(transition), .mixed(mixed));
+    loop_step u_step (.early(early), .late(late), .up(up), .dn(dn));
+
+    assign load      = restart || code_force;
+    assign load_code = code_force ? force_code : start_code;
+    assign step_up   = loop_en && up && !load;
+    assign step_dn   = loop_en && dn && !load;
+
+    code_counter u_code (
+        .clk(clk125), .rst_n(rst125_n), .enable(loop_en), .up(up), .dn(dn), .load(load),
+        .load_code(load_code), .code(code));
+
+    rot_ctrl u_rot (
+        .clk(clk125), .rst_n(rst125_n), .code(code), .load(load), .load_code(load_code), .up(step_up),
+        .dn(step_dn), .offset(offset), .rot_se(rot_se), .rot_so(rot_so), .rot_w(rot_w));
+
+    // the four rotators' codes, for the register ROT_CODES (from the code and the offset, as rot_ctrl has them)
+    assign rot_codes = {code + 6'd24 + offset, code + 6'd16, code + 6'd8 + offset, code};
+
+    // the word's votes and step, registered (a word later) for the lock detector and the counts, so that the
+    // loop's comparison is the only long path from the word
+    always_ff @(posedge clk125 or negedge rst125_n) begin
+        if (!rst125_n) begin
+            early_q   <= '0;
+            late_q    <= '0;
+            mixed_q   <= 1'b0;
+            step_up_q <= 1'b0;
+            step_dn_q <= 1'b0;
+        end else begin
+            early_q   <= early;
+            late_q    <= late;
+            mixed_q   <= mixed;
+            step_up_q <= step_up;
+            step_dn_q <= step_dn;
+        end
+    end
+
+    prbs7_checker u_chk (
+        .clk(clk125), .rst_n(rst125_n), .r(d), .clear(cnt_clear), .freeze(cnt_freeze),
+        .sync(chk_sync), .lost(chk_lost), .err_count(err_count), .bit_count(bit_count),
+        .loss_count(chk_loss_count));
+
+    lock_detect u_lock (
+        .clk(clk125), .rst_n(rst125_n), .restart(restart), .mixed(mixed_q),
+        .step_up(step_up_q), .step_dn(step_dn_q), .window(lock_window), .near_min(lock_near_min),
+        .windows(lock_windows), .locked(lock_det), .near(near));
+
+    sequencer u_seq (
+        .clk(clk125), .rst_n(rst125_n), .start(seq_start), .locked(lock_det), .transition(transition),
+        .stuck_timeout(stuck_timeout), .lock_timeout(lock_timeout), .state(seq_state), .restart(restart),
+        .stuck_err(stuck_err), .lock_err(lock_err), .lock_time(lock_time), .ev_lock(ev_lock),
+        .ev_stuck(ev_stuck), .ev_lock_err(ev_lock_err), .ev_lost(ev_lost));
+
+    loop_stats u_stats (
+        .clk(clk125), .rst_n(rst125_n), .clear(cnt_clear), .freeze(cnt_freeze), .early(early_q),
+        .late(late_q), .step_up(step_up_q), .step_dn(step_dn_q), .early_count(early_count), .late_count(late_count),
+        .up_count(up_count), .dn_count(dn_count), .word_count(word_count));
+
+    reg_block #(.OFFSET_MIN(OFFSET_MIN), .OFFSET_MAX(OFFSET_MAX)) u_regs (
+        .clk(clk125), .rst_n(rst125_n), .addr(reg_addr), .wdata(reg_wdata), .we(reg_we), .re(reg_re),
+        .rdata(reg_rdata), .loop_en(loop_en), .cnt_freeze(cnt_freeze), .seq_start(seq_start),
+        .cnt_clear(cnt_clear), .code_force(code_force), .force_code(force_code), .start_code(start_code),
+        .offset(offset), .stuck_timeout(stuck_timeout), .lock_timeout(lock_timeout),
+        .lock_window(lock_window), .lock_near_min(lock_near_min), .lock_windows(lock_windows), .irq(irq),
+        .seq_state(seq_state), .stuck_err(stuck_err), .lock_err(lock_err), .lock_det(lock_det),
+        .lock_time(lock_time), .ev_lock(ev_lock), .ev_stuck(ev_stuck), .ev_lock_err(ev_lock_err),
+        .ev_lost(ev_lost), .code(code), .rot_codes(rot_codes), .chk_sync(chk_sync), .chk_lost(chk_lost),
+        .chk_loss_count(chk_loss_count), .err_count(err_count), .bit_count(bit_count),
+        .early_count(early_count), .late_count(late_count), .up_count(up_count), .dn_count(dn_count),
+        .word_count(word_count));
+endmodule

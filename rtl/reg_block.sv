@@ -1,0 +1,208 @@
+// reg_block: the register bus and the registers of giquart_logic.
+//
+// Bus: synchronous to clk125 (the logic's 125 MHz clock, an output of giquart_logic). addr is a byte
+// address of a 32-bit register (bits 1:0 are ignored). On a rising edge with we = 1, wdata is written; on a
+// rising edge with re = 1, rdata is loaded with the register and holds it until the next read. Reading an
+// unlisted address gives 0; writing it, or writing a read-only register, does nothing.
+//
+// Register map (R read, W write, W1C write 1 to clear, P write 1 for a one-word pulse that reads 0):
+//  addr  name           bits   access  reset   meaning
+//  0x00  ID             31:0   R       0x47510100  "GQ" (31:16), major 1 (15:8), minor 0 (7:0)
+//  0x04  CTRL           0      R/W     1       LOOP_EN: the loop steps the code
+//                       1      R/W     0       CNT_FREEZE: the checker and loop counters hold
+//                       8      P       0       SEQ_START: restart the sequencer (start code, lock search)
+//                       9      P       0       CNT_CLEAR: clear the checker and loop counters
+//  0x08  STATUS         1:0    R       0       sequencer state: 0 start, 1 acquire, 2 track, 3 error
+//                       2      R       0       LOCKED (state is track)
+//                       3      R       0       STUCK_ERR: no data transition for STUCK_TIMEOUT words
+//                       4      R       0       LOCK_ERR: no lock within LOCK_TIMEOUT words
+//                       5      R       0       CHK_SYNC: the PRBS7 checker is in sync
+//                       6      R       0       LOCK_DET: the lock detector's present verdict
+//                       7      R       0       IRQ: the irq output
+//  0x0C  IRQ_STATUS     0      W1C     0       lock reached
+//                       1      W1C     0       stuck lane
+//                       2      W1C     0       lock time-out
+//                       3      W1C     0       lock lost
+//  0x10  IRQ_ENABLE     3:0    R/W     0xF     irq = OR of IRQ_STATUS & IRQ_ENABLE
+//  0x14  CODE           5:0    R, W    0       R: the edge code (ROT0) now; W: force the code at once
+//  0x18  START_CODE     5:0    R/W     0       the code that a (re)start loads
+//  0x1C  OFFSET         31:0   R/W     0       data offset in codes, two's complement: a write takes
+//                                              bits 7:0 as -128..127 and clamps to OFFSET_MIN..OFFSET_MAX;
+//                                              reads back the clamped value, sign-extended
+//  0x20  ROT_CODES      5:0    R       0       ROT0 code (edge, c)          -- the codes of CODE and OFFSET
+//                       13:8   R       8       ROT1 code (data, c+8+offset)
+//                       21:16  R       16      ROT2 code (edge, c+16)
+//                       29:24  R       24      ROT3 code (data, c+24+offset)
+//  0x24  STUCK_TIMEOUT  15:0   R/W     512     words with no data transition before STUCK_ERR (0: off)
+//  0x28  LOCK_TIMEOUT   15:0   R/W     4096    words from start without lock before LOCK_ERR (0: off)
+//  0x2C  LOCK_CFG       7:0    R/W     64      lock window in words (0: 256)
+//                       15:8   R/W     4       near words a window needs to be good
+//                       19:16  R/W     2       good windows in a row for lock (bad ones for its loss)
+//  0x30  LOCK_TIME      15:0   R       0       words from the last start to lock
+//  0x34  CHK_STATUS     0      R       0       checker in sync
+//                       1      R       0       checker lost sync since the last clear
+//                       31:16  R       0       times the checker lost sync since the last clear
+//  0x38  ERR_COUNT      31:0   R       0       checker bit errors (in sync)
+//  0x3C  BIT_COUNT      31:0   R       0       bits compared by the checker (in sync)
+//  0x40  VOTES          15:0   R       0       early votes;  31:16 late votes
+//  0x44  STEPS          15:0   R       0       up steps;     31:16 down steps
+//  0x48  WORD_COUNT     31:0   R       0       125 MHz words
+// Counts (0x38..0x48) are since reset or CNT_CLEAR, hold while CNT_FREEZE, and saturate.
+//
+// OFFSET_MIN and OFFSET_MAX are placeholders (-8..+7) until the sampler retiming bench gives the range of
+// offsets over which the data samples still reach the retiming flops in time; they must lie in -32..31.
+module reg_block #(
+    parameter int OFFSET_MIN = -8,   // placeholder: from the sampler retiming bench
+    parameter int OFFSET_MAX = 7     // placeholder: from the sampler retiming bench
+) (
+    input  logic        clk,
+    input  logic        rst_n,
+    // bus
+    input  logic [7:0]  addr,
+    input  logic [31:0] wdata,
+    input  logic        we,
+    input  logic        re,
+    output logic [31:0] rdata,
+    // controls
+    output logic        loop_en,
+    output logic        cnt_freeze,
+    output logic        seq_start,
+    output logic        cnt_clear,
+    output logic        code_force,
+    output logic [5:0]  force_code,
+    output logic [5:0]  start_code,
+    output logic [5:0]  offset,
+    output logic [15:0] stuck_timeout,
+    output logic [15:0] lock_timeout,
+    output logic [7:0]  lock_window,
+    output logic [7:0]  lock_near_min,
+    output logic [3:0]  lock_windows,
+    output logic        irq,
+    // status
+    input  logic [1:0]  seq_state,
+    input  logic        stuck_err,
+    input  logic        lock_err,
+    input  logic        lock_det,
+    input  logic [15:0] lock_time,
+    input  logic        ev_lock,
+    input  logic        ev_stuck,
+    input  logic        ev_lock_err,
+    input  logic        ev_lost,
+    input  logic [5:0]  code,
+    input  logic [23:0] rot_codes,
+    input  logic        chk_sync,
+    input  logic        chk_lost,
+    input  logic [15:0] chk_loss_count,
+    input  logic [31:0] err_count,
+    input  logic [31:0] bit_count,
+    input  logic [15:0] early_count,
+    input  logic [15:0] late_count,
+    input  logic [15:0] up_count,
+    input  logic [15:0] dn_count,
+    input  logic [31:0] word_count
+);
+    localparam logic [31:0] ID = 32'h4751_0100;
+
+    localparam logic [5:0] A_ID = 6'h00, A_CTRL = 6'h01, A_STATUS = 6'h02, A_IRQ_STATUS = 6'h03,
+        A_IRQ_ENABLE = 6'h04, A_CODE = 6'h05, A_START_CODE = 6'h06, A_OFFSET = 6'h07, A_ROT_CODES = 6'h08,
+        A_STUCK_TIMEOUT = 6'h09, A_LOCK_TIMEOUT = 6'h0A, A_LOCK_CFG = 6'h0B, A_LOCK_TIME = 6'h0C,
+        A_CHK_STATUS = 6'h0D, A_ERR_COUNT = 6'h0E, A_BIT_COUNT = 6'h0F, A_VOTES = 6'h10, A_STEPS = 6'h11,
+        A_WORD_COUNT = 6'h12;
+
+    localparam logic signed [7:0] OMIN = 8'(OFFSET_MIN);
+    localparam logic signed [7:0] OMAX = 8'(OFFSET_MAX);
+
+    logic [5:0]        index;
+    logic [3:0]        irq_status, irq_enable, irq_events;
+    logic signed [7:0] offset_w, offset_c;
+    logic [31:0]       status, read_value, offset_word, rot_codes_word;
+
+    assign index      = addr[7:2];
+    assign offset_w   = wdata[7:0];
+    assign offset_c   = (offset_w < OMIN) ? OMIN : ((offset_w > OMAX) ? OMAX : offset_w);
+    assign irq_events = {ev_lost, ev_lock_err, ev_stuck, ev_lock};
+    assign offset_word    = {{26{offset[5]}}, offset};
+    assign rot_codes_word = {2'd0, rot_codes[23:18], 2'd0, rot_codes[17:12], 2'd0, rot_codes[11:6],
+                             2'd0, rot_codes[5:0]};
+    assign status     = {24'd0, irq, lock_det, chk_sync, lock_err, stuck_err, (seq_state == 2'd2), seq_state};
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            loop_en       <= 1'b1;
+            cnt_freeze    <= 1'b0;
+            seq_start     <= 1'b0;
+            cnt_clear     <= 1'b0;
+            code_force    <= 1'b0;
+            force_code    <= 6'd0;
+            start_code    <= 6'd0;
+            offset        <= 6'd0;
+            stuck_timeout <= 16'd512;
+            lock_timeout  <= 16'd4096;
+            lock_window   <= 8'd64;
+            lock_near_min <= 8'd4;
+            lock_windows  <= 4'd2;
+            irq_status    <= 4'd0;
+            irq_enable    <= 4'hF;
+            irq           <= 1'b0;
+            rdata         <= 32'd0;
+        end else begin
+            seq_start  <= 1'b0;
+            cnt_clear  <= 1'b0;
+            code_force <= 1'b0;
+            // events set, W1C writes clear; an event wins over a clear in the same word
+            irq_status <= (irq_status & ~((we && index == A_IRQ_STATUS) ? wdata[3:0] : 4'd0)) | irq_events;
+            irq        <= |(irq_status & irq_enable);
+            if (we) begin
+                case (index)
+                    A_CTRL: begin
+                        loop_en    <= wdata[0];
+                        cnt_freeze <= wdata[1];
+                        seq_start  <= wdata[8];
+                        cnt_clear  <= wdata[9];
+                    end
+                    A_IRQ_ENABLE:    irq_enable    <= wdata[3:0];
+                    A_CODE: begin
+                        code_force <= 1'b1;
+                        force_code <= wdata[5:0];
+                    end
+                    A_START_CODE:    start_code    <= wdata[5:0];
+                    A_OFFSET:        offset        <= offset_c[5:0];
+                    A_STUCK_TIMEOUT: stuck_timeout <= wdata[15:0];
+                    A_LOCK_TIMEOUT:  lock_timeout  <= wdata[15:0];
+                    A_LOCK_CFG: begin
+                        lock_window   <= wdata[7:0];
+                        lock_near_min <= wdata[15:8];
+                        lock_windows  <= wdata[19:16];
+                    end
+                    default: ;
+                endcase
+            end
+            if (re) rdata <= read_value;
+        end
+    end
+
+    always_comb begin
+        case (index)
+            A_ID:            read_value = ID;
+            A_CTRL:          read_value = {30'd0, cnt_freeze, loop_en};
+            A_STATUS:        read_value = status;
+            A_IRQ_STATUS:    read_value = {28'd0, irq_status};
+            A_IRQ_ENABLE:    read_value = {28'd0, irq_enable};
+            A_CODE:          read_value = {26'd0, code};
+            A_START_CODE:    read_value = {26'd0, start_code};
+            A_OFFSET:        read_value = offset_word;
+            A_ROT_CODES:     read_value = rot_codes_word;
+            A_STUCK_TIMEOUT: read_value = {16'd0, stuck_timeout};
+            A_LOCK_TIMEOUT:  read_value = {16'd0, lock_timeout};
+            A_LOCK_CFG:      read_value = {12'd0, lock_windows, lock_near_min, lock_window};
+            A_LOCK_TIME:     read_value = {16'd0, lock_time};
+            A_CHK_STATUS:    read_value = {chk_loss_count, 14'd0, chk_lost, chk_sync};
+            A_ERR_COUNT:     read_value = err_count;
+            A_BIT_COUNT:     read_value = bit_count;
+            A_VOTES:         read_value = {late_count, early_count};
+            A_STEPS:         read_value = {dn_count, up_count};
+            A_WORD_COUNT:    read_value = word_count;
+            default:         read_value = 32'd0;
+        endcase
+    end
+endmodule

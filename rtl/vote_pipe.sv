@@ -1,0 +1,83 @@
+// vote_pipe: a word's early and late votes, counted in steps that fit the clock (the slow corner) and ready
+// in the 125 MHz domain on the A edge after the word completes.
+//   - older transfer (captured on an A edge, held in the 1:2 stage's s0 until the B edge): its vote flags
+//     (alexander_votes, d_prev = the previous word's d[15]) summed in pairs, registered on the B edge;
+//     then summed to 4-bit counts, taken by the 125 MHz domain on the next A edge;
+//   - newer transfer (in the 1:2 stage's word from the B edge): its flags (d_prev = the older transfer's D7)
+//     summed in pairs, taken by the 125 MHz domain on the next A edge;
+//   - 125 MHz domain: early = older count + the newer's pair sums, late likewise (combinational after those
+//     registers), with two flags that need no count: a transition; both an early and a late vote.
+// Every register read by the 125 MHz domain changes only on B edges or on clk125 itself: race-free in RTL
+// simulation, and each clk250 stage is a few gates in half a 125 MHz period. The counts equal
+// alexander_votes of the whole word; the loop's latency is that of registering the word on the A edge.
+module vote_pipe (
+    input  logic        clk250,
+    input  logic        rst250_n,
+    input  logic        phase,        // clk125 as a value in the clk250 domain (1 before a B edge)
+    input  logic [7:0]  last_d,       // the transfer captured on the last clk250 edge (1:2 stage's s0)
+    input  logic [7:0]  last_e,
+    input  logic [15:0] word_d,       // the word held by the 1:2 stage (changed on B edges)
+    input  logic [15:0] word_e,
+    input  logic        clk125,
+    input  logic        rst125_n,
+    output logic [4:0]  early,        // the word's votes, 0..16
+    output logic [4:0]  late,
+    output logic        transition,
+    output logic        mixed
+);
+    logic [7:0] old_ef, old_lf, new_ef, new_lf;   // vote flags of each transfer
+    logic [7:0] old_ep, old_lp, new_ep, new_lp;   // their sums in pairs: 4 x 2 bits
+    logic [7:0] old_ep_b, old_lp_b;               // older pair sums, registered on the B edge
+    logic [3:0] old_ec, old_lc;                   // older counts
+    logic [3:0] old_ec_q, old_lc_q;               // in the 125 MHz domain
+    logic [7:0] new_ep_q, new_lp_q;
+
+    // before the B edge, last_* is the older transfer and word_d[15] the previous word's last bit
+    alexander_votes #(.N(8)) u_old (.d(last_d), .e(last_e), .d_prev(word_d[15]), .early(old_ef), .late(old_lf));
+    // from the B edge on, the word holds both transfers
+    alexander_votes #(.N(8)) u_new (.d(word_d[15:8]), .e(word_e[15:8]), .d_prev(word_d[7]), .early(new_ef),
+                                    .late(new_lf));
+
+    for (genvar p = 0; p < 4; p++) begin : g_pairs
+        assign old_ep[2*p +: 2] = {1'b0, old_ef[2*p]} + {1'b0, old_ef[2*p + 1]};
+        assign old_lp[2*p +: 2] = {1'b0, old_lf[2*p]} + {1'b0, old_lf[2*p + 1]};
+        assign new_ep[2*p +: 2] = {1'b0, new_ef[2*p]} + {1'b0, new_ef[2*p + 1]};
+        assign new_lp[2*p +: 2] = {1'b0, new_lf[2*p]} + {1'b0, new_lf[2*p + 1]};
+    end
+
+    always_ff @(posedge clk250 or negedge rst250_n) begin
+        if (!rst250_n) begin
+            old_ep_b <= '0;
+            old_lp_b <= '0;
+        end else if (phase) begin
+            old_ep_b <= old_ep;
+            old_lp_b <= old_lp;
+        end
+    end
+
+    function automatic logic [4:0] sum4x2(input logic [7:0] pairs);
+        return {3'd0, pairs[1:0]} + {3'd0, pairs[3:2]} + {3'd0, pairs[5:4]} + {3'd0, pairs[7:6]};
+    endfunction
+
+    assign old_ec   = 4'(sum4x2(old_ep_b));   // 0..8
+    assign old_lc   = 4'(sum4x2(old_lp_b));
+
+    always_ff @(posedge clk125 or negedge rst125_n) begin
+        if (!rst125_n) begin
+            old_ec_q <= '0;
+            old_lc_q <= '0;
+            new_ep_q <= '0;
+            new_lp_q <= '0;
+        end else begin
+            old_ec_q <= old_ec;
+            old_lc_q <= old_lc;
+            new_ep_q <= new_ep;
+            new_lp_q <= new_lp;
+        end
+    end
+
+    assign early      = {1'b0, old_ec_q} + sum4x2(new_ep_q);
+    assign late       = {1'b0, old_lc_q} + sum4x2(new_lp_q);
+    assign transition = (|old_ec_q) || (|old_lc_q) || (|new_ep_q) || (|new_lp_q);
+    assign mixed      = ((|old_ec_q) || (|new_ep_q)) && ((|old_lc_q) || (|new_lp_q));
+endmodule
