@@ -140,6 +140,54 @@ def sdd21(part, workdir, fstart=10e6, fstop=20e9, points=2000, include=CHANNEL_S
     return f, 2.0 * (v["v(op)"] - v["v(on)"]) / vs
 
 
+def sparams(part, workdir, fstart=10e6, fstop=20e9, points=2000, include=CHANNEL_SP):
+    """The 4-port S-matrix of `part` (ports IP IN OP ON, in that order, 50 ohm each to node 0).
+
+    Four .ac runs, each driving one port j from a source of 1 V behind 50 ohm with every other port loaded
+    by 50 ohm: a_j = Vs / (2 sqrt(50)), so S_ij = 2 V_i / Vs for i != j and S_jj = (2 V_j - Vs) / Vs.
+    Returns (f, S) with S of shape (points, 4, 4) on the linear grid of sdd21.
+    """
+    ports = ["ip", "in", "op", "on"]
+    s = np.zeros((points, 4, 4), complex)
+    f = None
+    for j, pj in enumerate(ports):
+        lines = [f"* 4-port S of {part}, port {pj} driven, 50 ohm everywhere", f".include {include}"]
+        for k, pk in enumerate(ports):
+            if k == j:
+                lines.append(f"Vs{pk} s{pk} 0 dc 0 ac 1 0")
+                lines.append(f"Rs{pk} s{pk} {pk} {RS:g}")
+            else:
+                lines.append(f"Rl{pk} {pk} 0 {RS:g}")
+        lines.append(f"Xdut ip in op on {part}")
+        vecs = " ".join(f"v({pk})" for pk in ports)
+        lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+                  f"ac lin {points} {fstart:.6e} {fstop:.6e}", f"wrdata sp{j}.txt {vecs}", ".endc", ".end", ""]
+        out = os.path.join(workdir, f"sp{j}.txt")
+        if os.path.exists(out):
+            os.remove(out)
+        run_deck("\n".join(lines), workdir, f"sp{j}")
+        fj, v = read_wrdata(out, [f"v({pk})" for pk in ports], True)
+        if len(fj) != points:
+            raise NgspiceError(f"ac output has {len(fj)} points, expected {points}")
+        f = fj
+        for i, pi in enumerate(ports):
+            s[:, i, j] = 2.0 * v[f"v({pi})"] - (1.0 if i == j else 0.0)
+    return f, s
+
+
+def mixed_dd(s):
+    """SDD (2 x 2, differential reference 100 ohm) of a 4-port S in port order IP IN OP ON.
+
+    SDD_kl = (S_pk,pl - S_pk,nl - S_nk,pl + S_nk,nl) / 2 with (p1, n1) = (IP, IN), (p2, n2) = (OP, ON).
+    """
+    pairs = [(0, 1), (2, 3)]
+    out = np.zeros(s.shape[:-2] + (2, 2), complex)
+    for k, (pk, nk) in enumerate(pairs):
+        for m, (pm, nm) in enumerate(pairs):
+            out[..., k, m] = (s[..., pk, pm] - s[..., pk, nm] - s[..., nk, pm] + s[..., nk, nm]) / 2
+    return out
+
+
 def db(x):
     return 20.0 * np.log10(np.abs(x))
 

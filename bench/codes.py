@@ -1,33 +1,18 @@
-"""Rotator codes of giquart: the code map, the four rotators' codes and the bench's control sources.
+"""Rotator codes of giquart: the four rotators' codes from a code file, and the bench's control sources.
 
-Code c (0..63) of a rotator is 45 degrees x (c div 8) + 5.625 degrees x (c mod 8). Octant k = c div 8:
-k even blends even phase k with odd phase k+1, with c mod 8 cells on the odd pair; k odd blends odd phase k
-with even phase k+1, with 8 - (c mod 8) cells on the odd pair. The even selector's inputs are phases
-0, 2, 4, 6 on S0..S3, the odd selector's 1, 3, 5, 7. Cells are taken in order from W0.
+The code map itself (code <-> SE/SO/W) is the model's, model/codemap.py, so that the benches, the model and
+the logic's bench share one map; this file re-exports decode and rotator_codes from it.
+Code c (0..63) of a rotator is 45 degrees x (c div 8) + 5.625 degrees x (c mod 8).
 Rotators: ROT0 edge at c, ROT1 data at c+8+offset, ROT2 edge at c+16, ROT3 data at c+24+offset, mod 64.
+
+Command line: python bench/codes.py FILE [--corner C] prints the SPICE control sources of the file's codes.
 """
 import argparse
+import os
 import sys
 
-
-def decode(code):
-    """(se, so, w) for one rotator code: one-hot lists of 4, 4 and a thermometer list of 8 (0/1)."""
-    if not 0 <= code < 64 or int(code) != code:
-        raise ValueError(f"a rotator code is 0..63, not {code}")
-    k, m = divmod(code, 8)
-    if k % 2 == 0:
-        even, odd, on_odd = k // 2, k // 2, m
-    else:
-        odd, even, on_odd = (k - 1) // 2, ((k + 1) // 2) % 4, 8 - m
-    se = [int(i == even) for i in range(4)]
-    so = [int(i == odd) for i in range(4)]
-    w = [int(i < on_odd) for i in range(8)]
-    return se, so, w
-
-
-def rotator_codes(code, offset):
-    """The codes of ROT0..ROT3 for an edge code and a data offset."""
-    return [(code + shift) % 64 for shift in (0, 8 + offset, 16, 24 + offset)]
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+from model.codemap import decode, rotator_codes  # noqa: E402,F401
 
 
 def read_codes(path, corner=None):

@@ -20,7 +20,8 @@ T1, T2 = FIRST + 2 * PER, FIRST + 38 * PER    # keeps the cycles 2..37 (sampled 
 KEPT = 36 * 8
 # eye: boundary spreads per slot; slot s opening = 1 + lo[s+1] - hi[s]: 1.0, 0.85, 0.9, 0.85; fold 0.8
 EYE_RANGES = [(-0.1, 0.0), (0.0, 0.1), (-0.05, 0.05), (-0.05, 0.05)]
-NAMES = ["bits_checked", "bit_errors", "bit_delay", "eye_width_ui", "eye_width_all_ui", "energy_pj_per_bit"]
+NAMES = ["bits_checked", "bit_errors", "bit_delay", "eye_width_ui", "eye_width_all_ui", "eye_width_20mv_ui",
+         "eye_width_p20mv_ui", "eye_width_m20mv_ui", "energy_pj_per_bit"]
 
 
 def lane_file(path, words, isup=5e-3, garble=(0, 39), points=None, drop=()):
@@ -69,11 +70,11 @@ def run(raw, *extra, window=(T1, T2), min_bits=254, t0=T0):
     return subprocess.run(args, capture_output=True, text=True, timeout=60)
 
 
-def figures(proc):
+def figures(proc, names=NAMES):
     assert proc.returncode == 0, proc.stderr
     lines = proc.stdout.splitlines()
-    assert [line.split(" = ")[0] for line in lines] == NAMES
-    return {name: float(line.split(" = ")[1]) for name, line in zip(NAMES, lines)}
+    assert [line.split(" = ")[0] for line in lines] == names
+    return {name: float(line.split(" = ")[1]) for name, line in zip(names, lines)}
 
 
 def test_clean_lane(tmp_path):
@@ -82,6 +83,26 @@ def test_clean_lane(tmp_path):
     assert f["eye_width_ui"] == pytest.approx(0.85, abs=1e-5)
     assert f["eye_width_all_ui"] == pytest.approx(0.8, abs=1e-5)
     assert f["energy_pj_per_bit"] == pytest.approx(1.7 * 5e-3 * UI * 1e12, rel=1e-5)
+
+
+def test_eye_at_the_sampler_threshold(tmp_path):
+    # the eye's ramps (0.1 UI from -0.2 V to +0.2 V differential) cross +-20 mV 0.005 UI from 0 V: each
+    # side narrows by at most 0.01 UI; the two sides swap with the eye's inputs
+    raw = lane_file(tmp_path / "lane.raw", sent_words(5))
+    f = figures(run(raw, t0=None))
+    for side in ("p", "m"):
+        assert 0.85 - 0.01 - 1e-3 <= f[f"eye_width_{side}20mv_ui"] <= f["eye_width_ui"] + 1e-3
+    assert f["eye_width_20mv_ui"] == min(f["eye_width_p20mv_ui"], f["eye_width_m20mv_ui"])
+    g = figures(run(raw, "--eye-pos", "v(sn)", "--eye-neg", "v(sp)", t0=None))
+    assert (g["eye_width_p20mv_ui"], g["eye_width_m20mv_ui"]) == (f["eye_width_m20mv_ui"], f["eye_width_p20mv_ui"])
+    # at 0 V it is the eye itself; beyond the 0.2 V swing it is closed, 0, and not an error
+    zero = [n.replace("20mv", "0mv") for n in NAMES]
+    assert figures(run(raw, "--eye-threshold", "0", t0=None), zero)["eye_width_0mv_ui"] == pytest.approx(
+        f["eye_width_ui"], abs=2e-3)
+    wide = [n.replace("20mv", "300mv") for n in NAMES]
+    h = figures(run(raw, "--eye-threshold", "0.3", t0=None), wide)
+    assert (h["eye_width_300mv_ui"], h["eye_width_p300mv_ui"], h["eye_width_m300mv_ui"]) == (0, 0, 0)
+    assert h["bit_errors"] == 0 and h["eye_width_ui"] == f["eye_width_ui"]
 
 
 def test_boundary_from_the_crossings(tmp_path):
@@ -129,6 +150,8 @@ def test_named_vectors_and_one_supply_node(tmp_path):
     ("current sign swapped", "not positive"),
     ("window outside data", "outside the data"),
     ("no file", "no such raw file"),
+    ("missing eye vector", "no vector 'v(sn)'"),
+    ("negative threshold", "not a non-negative voltage"),
 ])
 def test_failures_exit_nonzero(tmp_path, case, message):
     raw = tmp_path / "lane.raw"
@@ -141,6 +164,10 @@ def test_failures_exit_nonzero(tmp_path, case, message):
         lane_file(raw, sent_words(5), isup=-5e-3 if case == "current sign swapped" else 5e-3)
     if case == "missing vector":
         lane_file(raw, sent_words(5), drop=("v(d7)",))
+    if case == "missing eye vector":
+        lane_file(raw, sent_words(5), drop=("v(sn)",))
+    if case == "negative threshold":
+        extra = ["--eye-threshold", "-0.02"]
     if case == "garbled cycle in window":
         window = (FIRST, T2)                  # takes in cycle 0, whose D3 sits at vdd/2
     if case == "too few bits":

@@ -2,13 +2,17 @@
 
     python bench/measure/lane_report.py RAWFILE --vdd 1.8 --seed 127 --ui 500e-12 --t0 T \
         --window T1 T2 --min-bits 254 [--clock v(clk250)] [--data v(d0),...,v(d7)] \
-        [--eye-pos v(sp)] [--eye-neg v(sn)] [--vsup v(vdd_die),v(vss_die)] [--isup i(vmeas)]
+        [--eye-pos v(sp)] [--eye-neg v(sn)] [--eye-threshold 0.02] [--vsup v(vdd_die),v(vss_die)] \
+        [--isup i(vmeas)]
 
 Data outputs are sampled at mid-period after each rising clock edge; cycles whose sampling point falls
 outside the window are left out. The words (D0..D7 each) in time order are compared with prbs7(seed) at
 every delay. The eye is measured at the sampler inputs (eye-pos minus eye-neg) over the window, with t0 a
 nominal bit boundary there: eye_width_ui is the worst slot of the 4-slot frame, eye_width_all_ui the
-largest gap of the fold modulo one UI. Energy is v(vsup) * i(isup) over the window (one vsup name: its
+largest gap of the fold modulo one UI. At the sampler's threshold (+-20 mV by default, a sampler's
+sensitivity), eye_width_p20mv_ui and eye_width_m20mv_ui are the worst slot's opening at +20 mV and at
+-20 mV (eye.threshold_openings: every bit of the slot decided right), and eye_width_20mv_ui the smaller of
+the two; a threshold beyond the swing gives 0. Energy is v(vsup) * i(isup) over the window (one vsup name: its
 voltage to ground; two: the first minus the second). Prints `name = number` lines; any failure exits 1.
 """
 
@@ -40,6 +44,8 @@ def parse(argv):
     ap.add_argument("--data", type=names, default=names(",".join(f"v(d{k})" for k in range(8))))
     ap.add_argument("--eye-pos", default="v(sp)")
     ap.add_argument("--eye-neg", default="v(sn)")
+    ap.add_argument("--eye-threshold", type=float, default=0.02,
+                    help="the sampler's threshold in V; the opening is measured at + and - this (default 0.02)")
     ap.add_argument("--vsup", type=names, default=names("v(vdd_die),v(vss_die)"))
     ap.add_argument("--isup", default="i(vmeas)")
     return ap.parse_args(argv)
@@ -63,12 +69,19 @@ def report(a):
 
     diff = vec[a.eye_pos.lower()] - vec[a.eye_neg.lower()]
     e = eye.measure_eye(t, diff, a.t0, a.ui, slots=4, window=(t1, t2))
+    if not a.eye_threshold >= 0:
+        raise ValueError(f"--eye-threshold {a.eye_threshold} is not a non-negative voltage")
+    sides = [eye.threshold_openings(t, diff, a.t0, a.ui, sign * a.eye_threshold, slots=4, window=(t1, t2))
+             for sign in (1, -1)]
+    mv = f"{a.eye_threshold * 1e3:g}".replace(".", "p")
 
     vsup = vec[a.vsup[0]] - (vec[a.vsup[1]] if len(a.vsup) == 2 else 0.0)
     e_bit = energy.energy_per_bit(t, vsup, vec[a.isup.lower()], t1, t2, a.ui)
 
     return [("bits_checked", result.bits_checked), ("bit_errors", result.bit_errors),
             ("bit_delay", result.delay), ("eye_width_ui", e.worst), ("eye_width_all_ui", e.opening),
+            (f"eye_width_{mv}mv_ui", min(sides[0].worst, sides[1].worst)),
+            (f"eye_width_p{mv}mv_ui", sides[0].worst), (f"eye_width_m{mv}mv_ui", sides[1].worst),
             ("energy_pj_per_bit", e_bit * 1e12)]
 
 

@@ -1,0 +1,227 @@
+#!/usr/bin/env tclsh
+# The giquart model bench at one corner: block simulations, the model's parameters, the loop and the
+# statistical eye.
+#
+# Run by signoff (bench model) from the project's root with SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST,
+# SIGNOFF_CORNER, SIGNOFF_PROCESS, SIGNOFF_VDD and SIGNOFF_TEMP set. Every deck runs at the bench's corner
+# (the corner's header, then the netlist of the listed cells, then the deck's body after its title line), in
+# its own folder under $SIGNOFF_DIR, on one ngspice thread, at most two at a time:
+#   rotator        bench/rows/rotator.sp (the rotator row deck), measured by bench/measure/rotator.py: CK and
+#                  CKB phase at each of the 64 codes, from the bench phase PH0 at the rotator's pins;
+#   supply         bench/rows/supply.sp (the supply row deck), measured by bench/measure/supply.py: rotator
+#                  plus clock buffer delay from PH0 at sixteen codes and its sensitivity to VDD;
+#   sampler_sN     bench/rows/sampler.sp (the sampler row deck), one run a mismatch sample N = 1..SAMPLES, each
+#                  with the corner's header switched to the kit's mismatch models and seed N: each sample's
+#                  own trip point and aperture (sample N stands for the sampler E0 D0 E1 D1 E2 D2 E3 D3, N-1);
+#   sampler_noise  bench/model/sampler_noise.sp: the sampler's input-referred noise (.noise, SPARSE);
+#   frontend       bench/model/frontend.sp: pulse response at the pads, rx_inbuf's transfer curve and output,
+#                  clock buffer delay, front-end noise, with the transmitter of bench/model/frontend_tx.py;
+#   droop          bench/model/droop.sp: the die supply under the neighbours' step, through
+#                  bench/parts/package.sp, with the die's decoupling and its mean current (from the frontend
+#                  and rotator runs).
+# Then bench/model/build_params.py turns the runs into the model's parameters (params.json in $SIGNOFF_DIR,
+# each value with its run), and bench/model/estimate.py runs the loop on the time-domain lane model at
+# +-1000 ppm and the statistical eye, and prints log10_ber and margin_ui (estimates) with every parameter.
+# A missing deck, a failed run, an unparsed figure or a missing result fails the bench (exit 1).
+# The loop's latency is the logic's, read from its statement in rtl/giquart_logic.sv.
+
+proc fail {message} {
+    puts stderr "model: $message"
+    exit 1
+}
+
+proc need_env {name} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {
+        fail "$name is not set (the model bench runs under signoff, or with these set by hand)"
+    }
+    return $::env($name)
+}
+
+proc slurp {path} {
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+proc spit {path text} {
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+}
+
+set root [pwd]
+set dir [need_env SIGNOFF_DIR]
+set header [need_env SIGNOFF_HEADER]
+set netlist [need_env SIGNOFF_NETLIST]
+set corner [need_env SIGNOFF_CORNER]
+set process [need_env SIGNOFF_PROCESS]
+set vdd [need_env SIGNOFF_VDD]
+set temp [need_env SIGNOFF_TEMP]
+set samples 8
+set jobs 2
+set python [file join $root .venv bin python]
+if {![file executable $python]} {
+    fail "no $python: make venv first"
+}
+
+# --- every deck the model needs; a missing one fails the bench with what it would have given
+set needs {
+    bench/rows/rotator.sp       "the rotator row deck: CK/CKB phase at each code (rotator INL, the code's phase)"
+    bench/measure/rotator.py    "the rotator deck's measurement (per-code phases)"
+    bench/measure/supply.py     "the supply deck's measurement (delay and sensitivity per code)"
+    bench/rows/supply.sp        "the supply row deck: rotator plus clock buffer delay against VDD (supply-to-phase gain)"
+    bench/rows/sampler.sp       "the sampler row deck: trip point and aperture per mismatch sample"
+    bench/model/sampler_noise.sp "the sampler noise deck: input-referred noise by .noise"
+    bench/model/frontend.sp     "the front-end deck: pulse response, rx_inbuf transfer, clock buffer, noise"
+    bench/model/frontend_tx.py  "the front-end deck's transmitter"
+    bench/model/droop.sp        "the droop deck: the die supply under the neighbours' step"
+    bench/model/build_params.py "the parameters from the runs"
+    bench/model/estimate.py     "the loop and the statistical eye"
+    bench/parts/package.sp      "the package supply network"
+    bench/parts/channel.sp      "the channel"
+    rtl/giquart_logic.sv        "the logic, whose loop latency the model uses"
+}
+foreach {path what} $needs {
+    if {![file exists $path]} {
+        fail "$path does not exist: the model needs $what"
+    }
+}
+
+# --- the loop latency, as the logic states it
+set rtl [slurp rtl/giquart_logic.sv]
+set found [regexp -all -inline {latency_words = ([0-9]+)} $rtl]
+if {[llength $found] != 2} {
+    fail "rtl/giquart_logic.sv must state its loop latency once as 'latency_words = N' (found [expr {[llength $found] / 2}])"
+}
+set latency [lindex $found 1]
+
+# --- decks: the header (or a mismatch copy of it), the netlist, the deck's body after its title line
+proc deck_body {path} {
+    set lines [split [string trimright [slurp $path] "\n"] "\n"]
+    if {[llength $lines] < 2} {
+        fail "$path: not a deck (no title line and body)"
+    }
+    while {[regexp -nocase {^\s*\.end\s*$} [lindex $lines end]]} {
+        set lines [lrange $lines 0 end-1]
+    }
+    return [list [lindex $lines 0] [join [lrange $lines 1 end] "\n"]]
+}
+
+proc mismatch_header {seed path} {
+    # The kit's mismatch section differs from its corner section only in MC_MM_SWITCH=1 (sky130.lib.spice);
+    # signoff draws a sample the same way, with .option seed.
+    set text [slurp $::header]
+    set n [regsub -all -line {^\.param MC_MM_SWITCH=0\s*$} $text ".param MC_MM_SWITCH=1" text]
+    if {$n != 1} {
+        fail "$::header: expected one '.param MC_MM_SWITCH=0' line to draw a mismatch sample, found $n"
+    }
+    set n [regsub -all -line {^\.option seed=[0-9]+} $text ".option seed=$seed" text]
+    if {$n != 1} {
+        fail "$::header: expected one '.option seed=N' line, found $n"
+    }
+    spit $path "* mismatch sample $seed of the corner's header (written by bench/model.tcl)\n$text"
+}
+
+set runs {}
+proc add_run {name deck {head ""}} {
+    global dir header netlist runs
+    set folder [file join $dir $name]
+    file mkdir $folder
+    foreach old [glob -nocomplain -directory $folder *] { file delete -force $old }
+    if {$head eq ""} { set head $header }
+    lassign [deck_body $deck] title body
+    spit [file join $folder run.sp] "$title\n* $deck at the bench's corner, written by bench/model.tcl\n.include $head\n.include $netlist\n$body\n.end\n"
+    lappend runs $name
+    return $folder
+}
+
+array set started {}
+proc launch {name} {
+    set folder [file join $::dir $name]
+    set ::started($name) [clock milliseconds]
+    exec sh -c "cd '$folder' && ngspice -b run.sp > ngspice.log 2>&1; echo \$? > ngspice.rc" &
+}
+
+proc finished {name} {
+    return [file exists [file join $::dir $name ngspice.rc]]
+}
+
+proc check_run {name} {
+    set folder [file join $::dir $name]
+    set log [file join $folder ngspice.log]
+    set text [slurp $log]
+    foreach pattern {{^\s*[Ee]rror} {aborted} {Timestep too small} {no such vector} {singular matrix}} {
+        if {[regexp -line "^.*${pattern}.*$" $text line]} {
+            fail "run $name: ngspice: [string trim $line] (see $log)"
+        }
+    }
+    set rc [string trim [slurp [file join $folder ngspice.rc]]]
+    if {$rc ne "0"} {
+        fail "run $name: ngspice exited $rc (see $log)"
+    }
+    set seconds [expr {([clock milliseconds] - $::started($name)) / 1000.0}]
+    puts "run_${name}_s = [format %.1f $seconds]"
+}
+
+# Run a list of prepared runs, at most $jobs at a time; each is checked as it ends.
+proc run_all {names} {
+    set queue $names
+    set active {}
+    while {[llength $queue] || [llength $active]} {
+        while {[llength $active] < $::jobs && [llength $queue]} {
+            set name [lindex $queue 0]
+            set queue [lrange $queue 1 end]
+            launch $name
+            lappend active $name
+        }
+        after 500
+        set still {}
+        foreach name $active {
+            if {[finished $name]} { check_run $name } else { lappend still $name }
+        }
+        set active $still
+    }
+}
+
+proc python {log args} {
+    if {[catch {exec $::python {*}$args 2>@ stderr} out]} {
+        fail "[lindex $args 0] failed: $out"
+    }
+    if {$log ne ""} { spit $log "$out\n" }
+    return $out
+}
+
+set t_start [clock milliseconds]
+
+# --- first wave: the rotator and the front end (the droop deck needs their currents), the sampler runs
+set fe [add_run frontend bench/model/frontend.sp]
+python [file join $fe tx.log] bench/model/frontend_tx.py [file join $fe tx_frontend.sp]
+add_run rotator bench/rows/rotator.sp
+add_run supply bench/rows/supply.sp
+add_run sampler_noise bench/model/sampler_noise.sp
+set sampler_runs {}
+for {set s 1} {$s <= $samples} {incr s} {
+    set folder [file join $dir sampler_s$s]
+    file mkdir $folder
+    mismatch_header $s [file join $dir header_mm$s.spice]
+    add_run sampler_s$s bench/rows/sampler.sp [file join $dir header_mm$s.spice]
+    lappend sampler_runs sampler_s$s
+}
+run_all [concat rotator frontend supply sampler_noise $sampler_runs]
+python [file join $dir rotator measure.log] bench/measure/rotator.py [file join $dir rotator rotator.raw] --vdd $vdd
+python [file join $dir supply measure.log] bench/measure/supply.py [file join $dir supply] --vdd $vdd
+
+# --- second wave: the droop, with the die's mean current from the first
+set current [python "" bench/model/build_params.py --dir $dir --die-current]
+set droop [add_run droop bench/model/droop.sp]
+spit [file join $droop die_current.sp] "* the die's mean current, from bench/model/build_params.py --die-current\n.param idie=$current\n"
+run_all droop
+
+# --- the parameters and the estimates
+set params [file join $dir params.json]
+puts [python [file join $dir build_params.log] bench/model/build_params.py --dir $dir --corner $corner \
+    --process $process --vdd $vdd --temp $temp --samples $samples --out $params]
+puts [python [file join $dir estimate.log] bench/model/estimate.py $params --loop-latency-words $latency \
+    --out [file join $dir estimate.json]]
+puts "model_bench_s = [format %.1f [expr {([clock milliseconds] - $t_start) / 1000.0}]]"

@@ -1,0 +1,55 @@
+"""Plot the model's statistical eye (BER contours) from a params file of the model bench.
+
+    python bench/model/plot_stateye.py PARAMS.json OUT.png --label "model bench, slow"
+
+log10 BER of a sampler with no offset against its threshold and sampling instant (model.stateye.StatEye,
+the corner's noise and random jitter, no loop dither), contours at 1e-3, 1e-6, 1e-9, 1e-12; the waveform
+band of the enumerated patterns behind it. The title names the run; rates are the model's estimates.
+"""
+import argparse
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
+from model import params as mp  # noqa: E402
+from model.stateye import LN10, StatEye, gaussian_convolve_log  # noqa: E402
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__.strip().splitlines()[0])
+    ap.add_argument("params")
+    ap.add_argument("out")
+    ap.add_argument("--label", required=True)
+    a = ap.parse_args(argv)
+    p = mp.load(a.params)
+    eye = StatEye(p, tau_step=4e-12, tail_levels=11)
+    sigma = float(np.hypot(p.fe_noise_v, p.sampler_noise_v))
+    swing = float(np.max(np.abs(p.buf_out_v)))
+    volts = np.linspace(-1.1 * swing, 1.1 * swing, 45)
+    lbv = eye.log_ber_voltage_many(volts, sigma)
+    grid = np.array([gaussian_convolve_log(lb, eye.dt, p.rj_rms_s) for lb in lbv]) / LN10
+    t = (eye.tau - eye.tau_c) * 1e12
+    fig, ax = plt.subplots(figsize=(6.4, 4.0), dpi=100)
+    y0 = eye.waveforms(0.0)
+    for i in range(0, y0.shape[0], 16):
+        ax.plot(t, y0[i] * 1e3, color="0.8", lw=0.3)
+    cs = ax.contour(t, volts * 1e3, grid, levels=[-12, -9, -6, -3], colors=["r", "m", "b", "g"], linewidths=1)
+    ax.clabel(cs, fmt=lambda v: f"1e{v:.0f}", fontsize=7)
+    ax.set_xlabel("sampling instant from the eye's centre (ps)")
+    ax.set_ylabel("threshold at the sampler inputs (mV)")
+    ax.set_title(f"Statistical eye, {a.label}\nestimates: noise {1e3 * sigma:.2g} mV rms, random jitter "
+                 f"{1e12 * p.rj_rms_s:.2g} ps rms, no loop dither", fontsize=9)
+    ax.grid(alpha=0.3)
+    fig.tight_layout()
+    fig.savefig(a.out)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

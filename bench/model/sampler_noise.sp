@@ -1,0 +1,295 @@
+* sampler_noise: input-referred rms noise voltage of sa_sampler for the statistical model (.noise)
+*
+* A plain deck: signoff (bench sampler_noise) or the model's driver puts the corner's models and the cells in
+* front of it. The title line is a comment, so the deck reads the same with or without that header.
+*
+* What stands for what:
+*  - Input common mode: the real rx_inbuf at the corner, pads at 1.2 V, its IB from the real bias block
+*    (fed 50 uA with 200 kohm and 1 pF across it, as bench/parts/ibias.sp; bias IBR0..IBR3 each into four
+*    unit diodes). An operating point gives cm_v = (OUTP + OUTN) / 2; the samplers below are driven at the
+*    pins by ideal sources at that level, so that only the sampler's own noise is counted (rx_inbuf's noise is
+*    the model's separate input term) and the pins' voltage is exactly the input the window is defined on.
+*  - XT (transient, for the window): the real sa_sampler, CLK from a real clk_buf (100 um of wire behind it,
+*    15 fF) driven by a cmos_inv over 50 um (7.5 fF) from an ideal 500 MHz pulse through 100 ohm; Q and QB
+*    each into a tspc_dff D input (clock held low: a load only) and 30 um of wire (4.5 fF).
+*  - XNZ (.noise): the same cell and loads with CLK held at VDD through 100 ohm (evaluating), INP on the
+*    noise input source Vnp, INN on Vnn, both at cm_v.
+*
+* Method:
+*  1. Integration window, from the input's impulse sensitivity (XT, transients): a 0.1 mV differential pulse
+*     of 4 ps area-width (2 ps edges, 2 ps top) is put on INP at tau from CLK's 50 % rise at the pin, and
+*     h(tau) = the change it causes in AN - AP 300 ps after the edge (deep in regeneration, where a decision
+*     is formed), against a run with no pulse, per volt-second of pulse. tau runs over the whole precharge
+*     phase before the edge in 40 ps steps (-1020 .. -60 ps: the tail node, charged through the input pair,
+*     remembers the input there at about 1 % of the peak weight, and that adds up over 1 ns) and over the
+*     evaluation in 4 ps steps (-38 .. +198 ps); 85 runs, each weighted by its step.
+*     A StrongARM integrates its input with this weight and then amplifies the result, so for a white input
+*     noise density S (V^2/Hz, one-sided) the decision sees sigma^2 = S * ENBW with
+*     ENBW = integral(h^2) / (2 * integral(h)^2) = 1 / (2 * teff) (Parseval; teff_ps is the equivalent boxcar).
+*     isf_centre_ps, the centroid of h, is the sampling instant (compare the sampler bench's aperture_ps),
+*     isf_peak_ps where |h| peaks; isf_edge_share (|h| at either end of the scan against its peak) shows that
+*     the scan holds the window; isf_linearity (twice the pulse at the peak: ratio of responses / 2) that h is
+*     linear in the input.
+*  2. Bias point, standing for the evaluation: CLK high, inputs at cm_v, and the StrongARM's nodes where the
+*     zero-input transient of XT has them at the window's centroid: XP/XN and AN/AP of XNZ are held there
+*     (vx_v, van_v) through 1 GH inductors (a DC short, open above a few hundred Hz; noiseless; 1 nH during
+*     the transients, which a 1 GH inductor stalls), so the input
+*     pair carries its evaluating current (ipair_ua, the current the inductors carry) with its drains
+*     otherwise free. The noise of every device at that point is referred to INP by .noise (output v(AN, AP),
+*     the decision nodes): S(f) = inoise_spectrum^2.
+*  3. sigma^2 = integral of S(f) * sinc^2(pi f teff) from 1 kHz to 1 THz: the boxcar of the same ENBW as h,
+*     which carries the white part exactly (step 1) and weights flicker noise and the high-frequency
+*     roll-off with a window of the right width; noise slower than 1 kHz (over 1e5 decisions of one
+*     sampler) is a drifting offset, not noise of one decision, and would add little (flicker is printed
+*     apart: noise_flicker_share, its share of sigma^2 from below 100 MHz). Printed: noise_uv_rms (the
+*     figure), noise_white_uv_rms (S at 1 GHz * ENBW), density_nv_1ghz, teff_ps, enbw_ghz.
+*  Checks: the contributions of the tail switch XMT (fully on while CLK is high, the kit's .noise trap) and
+*  of XM1..XM6 must be numbers >= 0; noise_parts_ok = 1 says they are. Any failed check prints
+*  noise_uv_rms = failed. KLU is off (the linear solver is SPARSE, the log says so): KLU breaks .noise.
+.option sparse noinit
+
+Vdd vdd 0 {vdd}
+
+* ---- the input common mode from the real rx_inbuf
+Ib 0 ibias DC 50u
+Rib ibias 0 200k
+Cib ibias 0 1p
+Xbias ibias ibin ibr0 ibr1 ibr2 ibr3 vdd 0 bias
+XDr0 ibr0 ibr0 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XDr1 ibr1 ibr1 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XDr2 ibr2 ibr2 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XDr3 ibr3 ibr3 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Vpad pad 0 1.2
+Rpp pad rxp 50
+Rpn pad rxn 50
+Xinbuf rxp rxn sp sn ibin vdd 0 rx_inbuf
+* 200 um of input wire a side
+Cwsp sp 0 30f
+Cwsn sn 0 30f
+
+* ---- XT: the window (transients)
+Vcmt cmt 0 dc 1.6
+Vimp inpt cmt PULSE(0 0 1n 2p 2p 2p 1u)
+Vck cks 0 PULSE({vdd} 0 0.8n 100p 100p 0.9n 2n)
+Rck cks cka 100
+Xiv cka ckb vdd 0 cmos_inv
+Cwckb ckb 0 7.5f
+Xcb ckb clkt vdd 0 clk_buf
+Cwclkt clkt 0 15f
+XT inpt cmt clkt qt qbt vdd 0 sa_sampler
+XLQT qt 0 lqt vdd 0 tspc_dff
+XLBT qbt 0 lqbt vdd 0 tspc_dff
+CwQT qt 0 4.5f
+CwQBT qbt 0 4.5f
+Cwlqt lqt 0 4.5f
+Cwlqbt lqbt 0 4.5f
+
+* ---- XNZ: the noise analysis at the evaluation bias point
+Vnp inpn 0 dc 1.6 ac 1
+Vnn innn 0 dc 1.6
+Vckn ckns 0 {vdd}
+Rckn ckns clkn 100
+XNZ inpn innn clkn qn qbn vdd 0 sa_sampler
+XLQN qn 0 lqn vdd 0 tspc_dff
+XLBN qbn 0 lqbn vdd 0 tspc_dff
+CwQN qn 0 4.5f
+CwQBN qbn 0 4.5f
+Cwlqn lqn 0 4.5f
+Cwlqbn lqbn 0 4.5f
+Vxh xh 0 dc 1.2
+Vah ah 0 dc 1.8
+Lxp xnz.xp xh 1n
+Lxn xnz.xn xh 1n
+Lan xnz.an ah 1n
+Lap xnz.ap ah 1n
+
+.control
+set num_threads=1
+set ok = 1
+* ---- common mode at the corner
+op
+let cm = (v(sp) + v(sn))/2
+set cm = $&cm
+let vh = v(vdd)/2
+set vh = $&vh
+destroy all
+alter vcmt dc = $cm
+alter vnp dc = $cm
+alter vnn dc = $cm
+* ---- zero-input transient: the CLK edge and the observation instant
+tran 0.5p 1.45n 0 1p
+meas tran tck WHEN v(clkt)=$vh RISE=1 > /dev/null
+set tck = $&tck
+let tobs = tck + 300e-12
+set tobs = $&tobs
+let yb = v(xt.an) - v(xt.ap)
+meas tran ybase FIND yb AT=$tobs > /dev/null
+set ybase = $&ybase
+destroy all
+* ---- impulse sensitivity: tau = -1020 .. -60 ps in 40 ps steps (the precharge phase, where the tail node
+* remembers the input), then -38 .. +198 ps in 4 ps steps (the evaluation); each point weighs its step
+set amp = 1e-4
+let area = 1e-4*4e-12
+set area = $&area
+set s0 = 0
+set s1 = 0
+set s2 = 0
+set hmax = 0
+set tmax = 0
+set hfirst = 0
+set hlast = 0
+let k = 0
+while k < 85
+  if k < 25
+    let tau = -1020e-12 + k*40e-12
+    let wt = 40e-12
+  else
+    let tau = -38e-12 + (k - 25)*4e-12
+    let wt = 4e-12
+  end
+  let td = $tck + tau - 3e-12
+  set td = $&td
+  alter @vimp[pulse] = [ 0 $amp $td 2e-12 2e-12 2e-12 1e-06 ]
+  tran 0.5p 1.45n 0 1p
+  let yy = v(xt.an) - v(xt.ap)
+  meas tran yk FIND yy AT=$tobs > /dev/null
+  let h = (yk - $ybase)/$area
+  let s0n = $s0 + h*wt
+  set s0 = $&s0n
+  let s1n = $s1 + h*tau*wt
+  set s1 = $&s1n
+  let s2n = $s2 + h*h*wt
+  set s2 = $&s2n
+  if abs(h) > abs($hmax)
+    set hmax = $&h
+    set tmax = $&tau
+  end
+  if k = 0
+    set hfirst = $&h
+  end
+  if k = 84
+    set hlast = $&h
+  end
+  destroy all
+  let k = k + 1
+end
+* linearity: twice the pulse at the peak
+let td = $tck + $tmax - 3e-12
+set td = $&td
+let amp2 = 2*$amp
+set amp2 = $&amp2
+alter @vimp[pulse] = [ 0 $amp2 $td 2e-12 2e-12 2e-12 1e-06 ]
+tran 0.5p 1.45n 0 1p
+let yy = v(xt.an) - v(xt.ap)
+meas tran yk FIND yy AT=$tobs > /dev/null
+let lin = (yk - $ybase)/(2*$area*$hmax)
+set lin = $&lin
+destroy all
+* window figures
+let teff = $s0*$s0/$s2
+set teff = $&teff
+let tcen = $s1/$s0
+set tcen = $&tcen
+let e1 = abs($hfirst/$hmax)
+let e2 = abs($hlast/$hmax)
+let eshare = (e1 + e2 + abs(e1 - e2))/2
+set eshare = $&eshare
+if $eshare > 0.02
+  set ok = 0
+  echo "the impulse scan does not hold the window: |h| at its ends is $eshare of the peak"
+end
+if abs($lin - 1) > 0.05
+  set ok = 0
+  echo "the impulse response is not linear: ratio $lin"
+end
+* ---- the bias point: XP/XN and AN/AP common mode of the zero-input run at the window's centroid
+alter @vimp[pulse] = [ 0 0 1e-09 2e-12 2e-12 2e-12 1e-06 ]
+tran 0.5p 1.45n 0 1p
+let tc = $tck + $tcen
+set tc = $&tc
+let cx = (v(xt.xp) + v(xt.xn))/2
+let ca = (v(xt.an) + v(xt.ap))/2
+meas tran vxc FIND cx AT=$tc > /dev/null
+meas tran vac FIND ca AT=$tc > /dev/null
+set vxc = $&vxc
+set vac = $&vac
+destroy all
+alter vxh dc = $vxc
+* the holding inductors: 1 nH (a short) through the transients above, 1 GH for the noise analysis
+alter lxp = 1e9
+alter lxn = 1e9
+alter lan = 1e9
+alter lap = 1e9
+alter vah dc = $vac
+op
+let ipair = -(i(vxh))*1e6
+set ipair = $&ipair
+destroy all
+* ---- the noise analysis (100 points a decade, 1 kHz to 1 THz)
+noise v(xnz.an, xnz.ap) vnp dec 100 1e3 1e12 1
+* integrated contributions of the tail switch and the StrongARM's devices: numbers >= 0
+setplot noise2
+let c1 = onoise_total.m.xnz.xmt.msky130_fd_pr__nfet_01v8
+let c2 = onoise_total.m.xnz.xm1.msky130_fd_pr__nfet_01v8
+let c3 = onoise_total.m.xnz.xm2.msky130_fd_pr__nfet_01v8
+let c4 = onoise_total.m.xnz.xm3.msky130_fd_pr__nfet_01v8
+let c5 = onoise_total.m.xnz.xm4.msky130_fd_pr__nfet_01v8
+let c6 = onoise_total.m.xnz.xm5.msky130_fd_pr__pfet_01v8
+let c7 = onoise_total.m.xnz.xm6.msky130_fd_pr__pfet_01v8
+let pk = (c1 ge 0)*(c2 ge 0)*(c3 ge 0)*(c4 ge 0)*(c5 ge 0)*(c6 ge 0)*(c7 ge 0)*(onoise_total gt 0)
+set parts = $&pk
+if $parts = 0
+  set ok = 0
+  echo "a device's noise contribution is negative or not a number"
+end
+let xs = c1*c1/(onoise_total*onoise_total)
+set xshare = $&xs
+let ps = (c2*c2 + c3*c3)/(onoise_total*onoise_total)
+set pshare = $&ps
+setplot noise1
+let f = frequency
+let s = inoise_spectrum*inoise_spectrum
+let x = pi*f*$teff
+let w = (sin(x)/x)*(sin(x)/x)
+let y = s*w
+let nf = length(f)
+let nm1 = nf - 1
+let nm2 = nf - 2
+let df = f[1,$&nm1] - f[0,$&nm2]
+let ya = (y[1,$&nm1] + y[0,$&nm2])/2
+let var = mean(df*ya)*nm1
+let lo = f lt 1e8
+let yl = y*lo
+let yla = (yl[1,$&nm1] + yl[0,$&nm2])/2
+let varl = mean(df*yla)*nm1
+* white density at 1 GHz (the 601st point: 1 kHz * 10^(600/100))
+let s1g = s[600]
+let enbw = 1/(2*$teff)
+let noise_white_uv_rms = sqrt(s1g*enbw)*1e6
+let density_nv_1ghz = sqrt(s1g)*1e9
+let f1g_hz = f[600]
+let noise_flicker_share = varl/var
+let enbw_ghz = enbw/1e9
+let teff_ps = $teff*1e12
+let isf_centre_ps = $tcen*1e12
+let isf_peak_ps = $tmax*1e12
+let isf_edge_share = $eshare
+let isf_linearity = $lin
+let cm_v = $cm
+let vx_v = $vxc
+let van_v = $vac
+let ipair_ua = $ipair
+let noise_parts_ok = $parts
+let noise_xmt_share = $xshare
+let noise_pair_share = $pshare
+let nu = sqrt(var)*1e6
+print cm_v vx_v van_v ipair_ua teff_ps enbw_ghz isf_centre_ps isf_peak_ps isf_edge_share isf_linearity
+print density_nv_1ghz f1g_hz noise_white_uv_rms noise_flicker_share noise_xmt_share noise_pair_share noise_parts_ok
+if $ok = 1
+  let noise_uv_rms = nu
+  print noise_uv_rms
+else
+  echo "noise_uv_rms = failed"
+end
+.endc
+.end

@@ -1,0 +1,553 @@
+sampler: resolve time of one sa_sampler 20 mV beyond its own untrimmed trip point (row sampler_resolve)
+*
+* One run is one mismatch sample (signoff draws it; the row asks for 16 at the slow corner). Within the run
+* the .control loop below searches the sampler's own trip point (alter keeps the sample's mismatch), then
+* drives it 20 mV beyond that point in each direction and measures the resolve time; then it searches the
+* sampling instant (aperture) with a fast input step.
+*
+* Circuit (every block a listed cell, as transistors):
+*  - Source: the real rx_inbuf, biased as in giquart_afe (bias from bench/parts/ibias.sp, 50 uA with
+*    200 kohm and 1 pF; bias IBIN into rx_inbuf IB; IBR0..IBR3 each into four unit diodes, a rotator's IB).
+*    Driving through the real block, not a Thevenin stand-in, gives the corner's own output resistance
+*    (the res_generic_po loads with their corner), common mode (set by the tail current the bias gives at
+*    the corner), the pair's drain capacitance and its Miller path, all of which shape kickback and the
+*    input's settling. rx_inbuf's own mismatch moves only its output offset: every trip point here is read
+*    at the sampler's pins (INP - INN in the DC operating point), never at the pads, so it does not enter.
+*    The pads are driven by ideal sources at 1.2 V common mode through 50 ohm a side (the transmitter's
+*    impedance); the channel and rx_term are left out, they change nothing at DC and the aperture is
+*    timed at the pins.
+*  - The shared input nets: 200 um of wire a side (Cwinp/Cwinn 30 fF, as giquart_afe) and the seven other
+*    samplers as real sa_sampler cells, clocked 250 ps apart as in the lane (the DUT stands for D1; the
+*    others for E2 D2 E3 D3 E0 D0 E1 at +250 .. +1750 ps), so their input capacitance (evaluating or
+*    precharging) and kickback are the real ones. Their Q and QB each carry 6.5 fF (Cwq*: a tspc_dff D input,
+*    2 fF by tb_tspc_dff, plus 30 um of wire): an estimate, they are loads here, not measured.
+*  - Clocks: each sampler's CLK comes from its own clk_buf (the real cell) with 100 um of wire (15 fF) behind
+*    it; each clk_buf is driven by a cmos_inv (a real CMOS source, standing for cml2cmos) over 50 um of wire
+*    (7.5 fF), and the cmos_inv by an ideal 500 MHz pulse (100 ps 0-100 % edges) through 100 ohm.
+*  - Outputs: the DUT's Q and QB each drive a real tspc_dff D input and 30 um of wire (4.5 fF); the two
+*    flops are clocked 750 ps after the DUT (rank A's RCKB) from a clk_buf, as in giquart_afe.
+*
+* Each trial is one transient to 3.95 ns from the DC operating point: the DUT's CLK rises (50 % at its pin)
+* near 1.08 ns (cycle 0) and 3.08 ns (cycle 1) at tt (its pulse source falls at 0.8 ns; the cmos_inv and
+* clk_buf add the rest). The pads carry the test value (Vtest, DC) plus a
+* preconditioning pulse (Vpre, 0.2 .. 1.7 ns) that sets the decision of cycle 0, plus a step (Vstep) for the
+* aperture search. The decision of cycle 1 is read at 3.9 ns (CLK still high): Q above QB is a 1.
+* The preconditioning ends 1.4 ns before the DUT's test edge, so that every sampler clocked in between
+* decides on the test value: the one clocked 1000 ps earlier (D3, on the complement of the DUT's clock)
+* starts its precharge exactly at the DUT's edge, and its kick there follows its own decision; had it
+* decided on the preconditioning, that kick would count as the DUT's hysteresis.
+*
+* Searches (every one in this run, so on this sample's mismatch, at this corner):
+*  1. trip_up: previous decision 0 (Vpre = -150 mV at the pads), bisection of Vtest over +-40 mV, 11 steps
+*     (39 uV at the pads, about 0.08 mV at the pins); trip_dn likewise after a decision 1. Each end of the
+*     bracket is checked first. The trip points are the pins' DC differential (an operating point) at the
+*     middle of the last bracket; trip_mv is their mean, hyst_mv = trip_up - trip_dn, trip_step_mv the last
+*     bracket's width at the pins. The preconditioning sets the other samplers' previous decisions too, and
+*     hyst_mv holds their effect: without them the sampler's own is below the step (failure note
+*     samp-neighbour-history, the sampler's trip point depends on the other samplers' previous decisions).
+*  2. Resolve: the pads are set (two Newton steps on operating points) so that the pins' DC differential is
+*     trip_up + 20 mV after a decision 0, and trip_dn - 20 mV after a decision 1 (20 mV beyond the trip point
+*     of that history). resolve_rise_ps / resolve_fall_ps: from CLK's rising edge (50 % at the DUT's pin) to
+*     the later of Q and QB crossing VDD/2 (both outputs have decided); resolve_ps is the worse direction.
+*     overdrive_p_mv / overdrive_n_mv: the drive reached, beyond the trip point, in mV (20 within 0.05).
+*  3. Aperture: the pins go from trip - 50 mV to trip + 50 mV (and back, for the falling case) by a pad step
+*     with 10 ps edges; the step's time is bisected (900 ps bracket, 12 steps, 0.22 ps) for the decision's flip.
+*     aperture_ps is the time at which the pins' differential crosses the trip point (in the run at the
+*     flip) less the time of CLK's 50 % rise at the DUT's pin: the sampling instant's delay from the CLK
+*     edge (mean of the rising and falling steps, both printed).
+* Also printed: kickback_mv (largest excursion of the pins' differential from its DC value from the DUT's
+* CLK edge to 240 ps after it, in the resolve runs; it holds the other samplers' kicks as well as the DUT's),
+* kick_cm_mv (the same for the common mode), cm_v (pins' DC common mode), inbuf_gain (rx_inbuf's small-signal
+* DC gain, pins over pads, at the trip point), clk_rise_ps (20-80 % of the DUT's CLK).
+* A search that cannot bracket its answer prints resolve_ps = failed, which signoff counts as a failed figure.
+.include bench/parts/ibias.sp
+.option noinit
+
+Vdd vdd 0 {vdd}
+
+* ---- bias and rx_inbuf
+Xib ibias ibias_src
+Xbias ibias ibin ibr0 ibr1 ibr2 ibr3 vdd 0 bias
+XDr0 ibr0 ibr0 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XDr1 ibr1 ibr1 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XDr2 ibr2 ibr2 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XDr3 ibr3 ibr3 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* pad differential = Vtest + Vpre + Vstep (set by alter in the .control loop)
+Vtest vd1 0 dc 0
+Vpre vd2 vd1 PULSE(0 0 0.2n 20p 20p 1.46n 100n)
+Vstep vdiff vd2 PULSE(0 0 3n 10p 10p 100n 200n)
+Vpcm pcm 0 1.2
+Epp padp_s pcm vdiff 0 0.5
+Epn padn_s pcm vdiff 0 -0.5
+Rpp padp_s rxp 50
+Rpn padn_s rxn 50
+Xinbuf rxp rxn inp inn ibin vdd 0 rx_inbuf
+* 200 um of shared input wire a side
+Cwinp inp 0 30f
+Cwinn inn 0 30f
+
+* ---- the DUT (D1), its clock and its loads
+Vck0 cks0 0 PULSE({vdd} 0 0.8n 100p 100p 0.9n 2n)
+Rck0 cks0 cka0 100
+Xiv0 cka0 ckb0 vdd 0 cmos_inv
+Cwckb0 ckb0 0 7.5f
+Xcb0 ckb0 clk vdd 0 clk_buf
+Cwclk clk 0 15f
+XDUT inp inn clk q qb vdd 0 sa_sampler
+XLQ q rck lq vdd 0 tspc_dff
+XLB qb rck lqb vdd 0 tspc_dff
+CwQ q 0 4.5f
+CwQB qb 0 4.5f
+Cwlq lq 0 4.5f
+Cwlqb lqb 0 4.5f
+* the load flops' clock, 750 ps after the DUT's (rank A's RCKB)
+Vckr cksr 0 PULSE({vdd} 0 1.55n 100p 100p 0.9n 2n)
+Rckr cksr ckar 100
+Xivr ckar ckbr vdd 0 cmos_inv
+Cwckbr ckbr 0 7.5f
+Xcbr ckbr rck vdd 0 clk_buf
+Cwrck rck 0 15f
+
+* ---- the seven other samplers on the same inputs, 250 ps apart
+Vck1 cks1 0 PULSE({vdd} 0 1.05n 100p 100p 0.9n 2n)
+Rck1 cks1 cka1 100
+Xiv1 cka1 ckb1 vdd 0 cmos_inv
+Cwckb1 ckb1 0 7.5f
+Xcb1 ckb1 ck1 vdd 0 clk_buf
+Cwck1 ck1 0 15f
+Xs1 inp inn ck1 q1 qb1 vdd 0 sa_sampler
+Cwq1 q1 0 6.5f
+Cwqb1 qb1 0 6.5f
+Vck2 cks2 0 PULSE({vdd} 0 1.3n 100p 100p 0.9n 2n)
+Rck2 cks2 cka2 100
+Xiv2 cka2 ckb2 vdd 0 cmos_inv
+Cwckb2 ckb2 0 7.5f
+Xcb2 ckb2 ck2 vdd 0 clk_buf
+Cwck2 ck2 0 15f
+Xs2 inp inn ck2 q2 qb2 vdd 0 sa_sampler
+Cwq2 q2 0 6.5f
+Cwqb2 qb2 0 6.5f
+Vck3 cks3 0 PULSE({vdd} 0 1.55n 100p 100p 0.9n 2n)
+Rck3 cks3 cka3 100
+Xiv3 cka3 ckb3 vdd 0 cmos_inv
+Cwckb3 ckb3 0 7.5f
+Xcb3 ckb3 ck3 vdd 0 clk_buf
+Cwck3 ck3 0 15f
+Xs3 inp inn ck3 q3 qb3 vdd 0 sa_sampler
+Cwq3 q3 0 6.5f
+Cwqb3 qb3 0 6.5f
+Vck4 cks4 0 PULSE({vdd} 0 1.8n 100p 100p 0.9n 2n)
+Rck4 cks4 cka4 100
+Xiv4 cka4 ckb4 vdd 0 cmos_inv
+Cwckb4 ckb4 0 7.5f
+Xcb4 ckb4 ck4 vdd 0 clk_buf
+Cwck4 ck4 0 15f
+Xs4 inp inn ck4 q4 qb4 vdd 0 sa_sampler
+Cwq4 q4 0 6.5f
+Cwqb4 qb4 0 6.5f
+Vck5 cks5 0 PULSE({vdd} 0 0.05n 100p 100p 0.9n 2n)
+Rck5 cks5 cka5 100
+Xiv5 cka5 ckb5 vdd 0 cmos_inv
+Cwckb5 ckb5 0 7.5f
+Xcb5 ckb5 ck5 vdd 0 clk_buf
+Cwck5 ck5 0 15f
+Xs5 inp inn ck5 q5 qb5 vdd 0 sa_sampler
+Cwq5 q5 0 6.5f
+Cwqb5 qb5 0 6.5f
+Vck6 cks6 0 PULSE({vdd} 0 0.3n 100p 100p 0.9n 2n)
+Rck6 cks6 cka6 100
+Xiv6 cka6 ckb6 vdd 0 cmos_inv
+Cwckb6 ckb6 0 7.5f
+Xcb6 ckb6 ck6 vdd 0 clk_buf
+Cwck6 ck6 0 15f
+Xs6 inp inn ck6 q6 qb6 vdd 0 sa_sampler
+Cwq6 q6 0 6.5f
+Cwqb6 qb6 0 6.5f
+Vck7 cks7 0 PULSE({vdd} 0 0.55n 100p 100p 0.9n 2n)
+Rck7 cks7 cka7 100
+Xiv7 cka7 ckb7 vdd 0 cmos_inv
+Cwckb7 ckb7 0 7.5f
+Xcb7 ckb7 ck7 vdd 0 clk_buf
+Cwck7 ck7 0 15f
+Xs7 inp inn ck7 q7 qb7 vdd 0 sa_sampler
+Cwq7 q7 0 6.5f
+Cwqb7 qb7 0 6.5f
+
+.control
+set num_threads=1
+op
+let vh = v(vdd)/2
+set vh = $&vh
+let c20 = 0.2*v(vdd)
+set c20 = $&c20
+let c80 = 0.8*v(vdd)
+set c80 = $&c80
+destroy all
+set ok = 1
+* ================= 1. trip points =================
+* pin differential at a pad value: alter vtest, op, read (kept in $pin)
+* ---- trip_up: after a decision 0
+alter @vpre[pulse] = [ 0 -0.15 2e-10 2e-11 2e-11 1.46e-09 1e-07 ]
+set lo = -0.04
+set hi = 0.04
+alter vtest dc = $lo
+tran 2p 3.95n 0 10p
+meas tran xq FIND v(q) AT=3.9n > /dev/null
+meas tran xqb FIND v(qb) AT=3.9n > /dev/null
+if xq > xqb
+  set ok = 0
+  echo "trip_up search: a decision 1 at the bracket's low end, $lo V at the pads"
+end
+destroy all
+alter vtest dc = $hi
+tran 2p 3.95n 0 10p
+meas tran xq FIND v(q) AT=3.9n > /dev/null
+meas tran xqb FIND v(qb) AT=3.9n > /dev/null
+if xq < xqb
+  set ok = 0
+  echo "trip_up search: a decision 0 at the bracket's high end, $hi V at the pads"
+end
+destroy all
+let n = 0
+while n < 11
+  let mid = ($lo + $hi)/2
+  set mid = $&mid
+  alter vtest dc = $mid
+  tran 2p 3.95n 0 10p
+  meas tran xq FIND v(q) AT=3.9n > /dev/null
+  meas tran xqb FIND v(qb) AT=3.9n > /dev/null
+  if xq > xqb
+    set hi = $mid
+  else
+    set lo = $mid
+  end
+  destroy all
+  let n = n + 1
+end
+set uplo = $lo
+set uphi = $hi
+* ---- trip_dn: after a decision 1
+alter @vpre[pulse] = [ 0 0.15 2e-10 2e-11 2e-11 1.46e-09 1e-07 ]
+set lo = -0.04
+set hi = 0.04
+alter vtest dc = $lo
+tran 2p 3.95n 0 10p
+meas tran xq FIND v(q) AT=3.9n > /dev/null
+meas tran xqb FIND v(qb) AT=3.9n > /dev/null
+if xq > xqb
+  set ok = 0
+  echo "trip_dn search: a decision 1 at the bracket's low end, $lo V at the pads"
+end
+destroy all
+alter vtest dc = $hi
+tran 2p 3.95n 0 10p
+meas tran xq FIND v(q) AT=3.9n > /dev/null
+meas tran xqb FIND v(qb) AT=3.9n > /dev/null
+if xq < xqb
+  set ok = 0
+  echo "trip_dn search: a decision 0 at the bracket's high end, $hi V at the pads"
+end
+destroy all
+let n = 0
+while n < 11
+  let mid = ($lo + $hi)/2
+  set mid = $&mid
+  alter vtest dc = $mid
+  tran 2p 3.95n 0 10p
+  meas tran xq FIND v(q) AT=3.9n > /dev/null
+  meas tran xqb FIND v(qb) AT=3.9n > /dev/null
+  if xq > xqb
+    set hi = $mid
+  else
+    set lo = $mid
+  end
+  destroy all
+  let n = n + 1
+end
+set dnlo = $lo
+set dnhi = $hi
+* ---- the trip points at the pins (DC operating points)
+alter @vpre[pulse] = [ 0 0 2e-10 2e-11 2e-11 1.46e-09 1e-07 ]
+let pup = ($uplo + $uphi)/2
+set pup = $&pup
+alter vtest dc = $pup
+op
+let d = v(inp) - v(inn)
+set dup = $&d
+let cm = (v(inp) + v(inn))/2
+set cm = $&cm
+alter vtest dc = $uplo
+op
+let d = v(inp) - v(inn)
+set duplo = $&d
+alter vtest dc = $uphi
+op
+let d = v(inp) - v(inn)
+set duphi = $&d
+let pdn = ($dnlo + $dnhi)/2
+set pdn = $&pdn
+alter vtest dc = $pdn
+op
+let d = v(inp) - v(inn)
+set ddn = $&d
+alter vtest dc = $dnlo
+op
+let d = v(inp) - v(inn)
+set ddnlo = $&d
+alter vtest dc = $dnhi
+op
+let d = v(inp) - v(inn)
+set ddnhi = $&d
+* local gain of rx_inbuf at the trip point, pins over pads, from +-5 mV at the pads
+let pa = $pup + 0.005
+set pa = $&pa
+alter vtest dc = $pa
+op
+let da = v(inp) - v(inn)
+set da = $&da
+let pb = $pup - 0.005
+set pb = $&pb
+alter vtest dc = $pb
+op
+let db = v(inp) - v(inn)
+set db = $&db
+let g = ($da - $db)/0.01
+set g = $&g
+destroy all
+* ================= 2. resolve, 20 mV beyond the trip point =================
+* ---- rising: after a decision 0, pins at trip_up + 20 mV (two Newton steps on the pads)
+let target = $dup + 0.02
+set target = $&target
+let p = $pup + 0.02/$g
+set p = $&p
+alter vtest dc = $p
+op
+let d = v(inp) - v(inn)
+let p = $p + ($target - d)/$g
+set p = $&p
+destroy all
+alter vtest dc = $p
+op
+let d = v(inp) - v(inn)
+let p = $p + ($target - d)/$g
+set p = $&p
+destroy all
+alter vtest dc = $p
+op
+let d = v(inp) - v(inn)
+let ovp = d - $dup
+set ovp = $&ovp
+set ddcp = $&d
+let cmp = (v(inp) + v(inn))/2
+set cmp = $&cmp
+destroy all
+alter @vpre[pulse] = [ 0 -0.15 2e-10 2e-11 2e-11 1.46e-09 1e-07 ]
+tran 2p 3.95n 0 10p
+meas tran tck WHEN v(clk)=$vh RISE=1 TD=2.5n > /dev/null
+meas tran tqr WHEN v(q)=$vh RISE=1 TD=2.5n > /dev/null
+meas tran tqbf WHEN v(qb)=$vh FALL=1 TD=2.5n > /dev/null
+let resr = ((tqr + tqbf + abs(tqr - tqbf))/2 - tck)*1e12
+set resr = $&resr
+meas tran tc20 WHEN v(clk)=$c20 RISE=1 TD=2.5n > /dev/null
+meas tran tc80 WHEN v(clk)=$c80 RISE=1 TD=2.5n > /dev/null
+let ckr = (tc80 - tc20)*1e12
+set ckr = $&ckr
+let kfrom = tck
+let kto = tck + 240e-12
+let vdf = v(inp) - v(inn) - $ddcp
+let vcf = (v(inp) + v(inn))/2 - $cmp
+meas tran kxa MAX vdf FROM=$&kfrom TO=$&kto > /dev/null
+meas tran kxb MIN vdf FROM=$&kfrom TO=$&kto > /dev/null
+meas tran kca MAX vcf FROM=$&kfrom TO=$&kto > /dev/null
+meas tran kcb MIN vcf FROM=$&kfrom TO=$&kto > /dev/null
+let kd1 = (abs(kxa) + abs(kxb) + abs(abs(kxa) - abs(kxb)))/2
+set kd1 = $&kd1
+let kc1 = (abs(kca) + abs(kcb) + abs(abs(kca) - abs(kcb)))/2
+set kc1 = $&kc1
+destroy all
+* ---- falling: after a decision 1, pins at trip_dn - 20 mV
+let target = $ddn - 0.02
+set target = $&target
+let p = $pdn - 0.02/$g
+set p = $&p
+alter vtest dc = $p
+op
+let d = v(inp) - v(inn)
+let p = $p + ($target - d)/$g
+set p = $&p
+destroy all
+alter vtest dc = $p
+op
+let d = v(inp) - v(inn)
+let p = $p + ($target - d)/$g
+set p = $&p
+destroy all
+alter vtest dc = $p
+op
+let d = v(inp) - v(inn)
+let ovn = $ddn - d
+set ovn = $&ovn
+set ddcn = $&d
+let cmn = (v(inp) + v(inn))/2
+set cmn = $&cmn
+destroy all
+alter @vpre[pulse] = [ 0 0.15 2e-10 2e-11 2e-11 1.46e-09 1e-07 ]
+tran 2p 3.95n 0 10p
+meas tran tck WHEN v(clk)=$vh RISE=1 TD=2.5n > /dev/null
+meas tran tqf WHEN v(q)=$vh FALL=1 TD=2.5n > /dev/null
+meas tran tqbr WHEN v(qb)=$vh RISE=1 TD=2.5n > /dev/null
+let resf = ((tqf + tqbr + abs(tqf - tqbr))/2 - tck)*1e12
+set resf = $&resf
+let kfrom = tck
+let kto = tck + 240e-12
+let vdf = v(inp) - v(inn) - $ddcn
+let vcf = (v(inp) + v(inn))/2 - $cmn
+meas tran kxa MAX vdf FROM=$&kfrom TO=$&kto > /dev/null
+meas tran kxb MIN vdf FROM=$&kfrom TO=$&kto > /dev/null
+meas tran kca MAX vcf FROM=$&kfrom TO=$&kto > /dev/null
+meas tran kcb MIN vcf FROM=$&kfrom TO=$&kto > /dev/null
+let kd2 = (abs(kxa) + abs(kxb) + abs(abs(kxa) - abs(kxb)))/2
+set kd2 = $&kd2
+let kc2 = (abs(kca) + abs(kcb) + abs(abs(kca) - abs(kcb)))/2
+set kc2 = $&kc2
+destroy all
+* ================= 3. aperture =================
+* pads at trip -+ 50 mV (pins), stepping to trip +- 50 mV; Vpre off; the step's time is bisected
+alter @vpre[pulse] = [ 0 0 2e-10 2e-11 2e-11 1.46e-09 1e-07 ]
+let pstep = 0.1/$g
+set pstep = $&pstep
+let mstep = -0.1/$g
+set mstep = $&mstep
+* ---- rising step: early = decision 1, late = decision 0
+let pbase = $pup - 0.05/$g
+set pbase = $&pbase
+alter vtest dc = $pbase
+set early = 2.6e-9
+set late = 3.5e-9
+alter @vstep[pulse] = [ 0 $pstep $early 1e-11 1e-11 1e-07 2e-07 ]
+tran 2p 3.95n 0 10p
+meas tran xq FIND v(q) AT=3.9n > /dev/null
+meas tran xqb FIND v(qb) AT=3.9n > /dev/null
+if xq < xqb
+  set ok = 0
+  echo "aperture search (rising step): a decision 0 with the step at $early s"
+end
+destroy all
+alter @vstep[pulse] = [ 0 $pstep $late 1e-11 1e-11 1e-07 2e-07 ]
+tran 2p 3.95n 0 10p
+meas tran xq FIND v(q) AT=3.9n > /dev/null
+meas tran xqb FIND v(qb) AT=3.9n > /dev/null
+if xq > xqb
+  set ok = 0
+  echo "aperture search (rising step): a decision 1 with the step at $late s"
+end
+destroy all
+let n = 0
+while n < 12
+  let mid = ($early + $late)/2
+  set mid = $&mid
+  alter @vstep[pulse] = [ 0 $pstep $mid 1e-11 1e-11 1e-07 2e-07 ]
+  tran 2p 3.95n 0 10p
+  meas tran xq FIND v(q) AT=3.9n > /dev/null
+  meas tran xqb FIND v(qb) AT=3.9n > /dev/null
+  if xq > xqb
+    set early = $mid
+  else
+    set late = $mid
+  end
+  destroy all
+  let n = n + 1
+end
+let mid = ($early + $late)/2
+set mid = $&mid
+alter @vstep[pulse] = [ 0 $pstep $mid 1e-11 1e-11 1e-07 2e-07 ]
+tran 2p 3.95n 0 10p
+let tfrom = $mid - 20e-12
+let vdf = v(inp) - v(inn)
+meas tran tck WHEN v(clk)=$vh RISE=1 TD=2.5n > /dev/null
+meas tran tpx WHEN vdf=$dup RISE=1 TD=$&tfrom > /dev/null
+let apr = (tpx - tck)*1e12
+set apr = $&apr
+destroy all
+* ---- falling step: early = decision 0, late = decision 1
+let pbase = $pdn + 0.05/$g
+set pbase = $&pbase
+alter vtest dc = $pbase
+set early = 2.6e-9
+set late = 3.5e-9
+alter @vstep[pulse] = [ 0 $mstep $early 1e-11 1e-11 1e-07 2e-07 ]
+tran 2p 3.95n 0 10p
+meas tran xq FIND v(q) AT=3.9n > /dev/null
+meas tran xqb FIND v(qb) AT=3.9n > /dev/null
+if xq > xqb
+  set ok = 0
+  echo "aperture search (falling step): a decision 1 with the step at $early s"
+end
+destroy all
+alter @vstep[pulse] = [ 0 $mstep $late 1e-11 1e-11 1e-07 2e-07 ]
+tran 2p 3.95n 0 10p
+meas tran xq FIND v(q) AT=3.9n > /dev/null
+meas tran xqb FIND v(qb) AT=3.9n > /dev/null
+if xq < xqb
+  set ok = 0
+  echo "aperture search (falling step): a decision 0 with the step at $late s"
+end
+destroy all
+let n = 0
+while n < 12
+  let mid = ($early + $late)/2
+  set mid = $&mid
+  alter @vstep[pulse] = [ 0 $mstep $mid 1e-11 1e-11 1e-07 2e-07 ]
+  tran 2p 3.95n 0 10p
+  meas tran xq FIND v(q) AT=3.9n > /dev/null
+  meas tran xqb FIND v(qb) AT=3.9n > /dev/null
+  if xq < xqb
+    set early = $mid
+  else
+    set late = $mid
+  end
+  destroy all
+  let n = n + 1
+end
+let mid = ($early + $late)/2
+set mid = $&mid
+alter @vstep[pulse] = [ 0 $mstep $mid 1e-11 1e-11 1e-07 2e-07 ]
+tran 2p 3.95n 0 10p
+let tfrom = $mid - 20e-12
+let vdf = v(inp) - v(inn)
+meas tran tck WHEN v(clk)=$vh RISE=1 TD=2.5n > /dev/null
+meas tran tpx WHEN vdf=$ddn FALL=1 TD=$&tfrom > /dev/null
+let apf = (tpx - tck)*1e12
+set apf = $&apf
+destroy all
+* ================= figures =================
+let trip_up_mv = $dup*1e3
+let trip_dn_mv = $ddn*1e3
+let trip_mv = ($dup + $ddn)*0.5e3
+let hyst_mv = ($dup - $ddn)*1e3
+let su = abs($duphi - $duplo)
+let sd = abs($ddnhi - $ddnlo)
+let trip_step_mv = (su + sd + abs(su - sd))*0.5e3
+let inbuf_gain = $g
+let cm_v = $cm
+let overdrive_p_mv = $ovp*1e3
+let overdrive_n_mv = $ovn*1e3
+let resolve_rise_ps = $resr
+let resolve_fall_ps = $resf
+let aperture_rise_ps = $apr
+let aperture_fall_ps = $apf
+let aperture_ps = ($apr + $apf)/2
+let kickback_mv = ($kd1 + $kd2 + abs($kd1 - $kd2))*0.5e3
+let kick_cm_mv = ($kc1 + $kc2 + abs($kc1 - $kc2))*0.5e3
+let clk_rise_ps = $ckr
+print trip_mv trip_up_mv trip_dn_mv hyst_mv trip_step_mv inbuf_gain cm_v
+print overdrive_p_mv overdrive_n_mv resolve_rise_ps resolve_fall_ps
+print aperture_ps aperture_rise_ps aperture_fall_ps kickback_mv kick_cm_mv clk_rise_ps
+if $ok = 1
+  let resolve_ps = ($resr + $resf + abs($resr - $resf))/2
+  print resolve_ps
+else
+  echo "resolve_ps = failed"
+end
+.endc
+.end

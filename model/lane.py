@@ -1,0 +1,301 @@
+"""giquart's time-domain lane model: one 250 MHz cycle a call, for the logic's bench and the loop's dither.
+
+LaneModel(params, ppm, seed, pattern, noise, rj_rms_s, start_phase_s).cycle(rot_se, rot_so, rot_w) -> (d8, e8).
+
+Frame and timing (the transistor lane's, bench/lane.tcl): the transmitter's bit k starts at
+    t_k = tx_t0 + start_phase + k UI_tx,   UI_tx = UI / (1 + ppm 1e-6)
+(ppm > 0: the transmitter is faster than the receiver, so the data drift earlier and the loop must lower the
+code). The receiver's 500 MHz cycle n samples, in time order E0 D0 E1 D1 E2 D2 E3 D3, at
+    t = n T + ph0 + rot(u_r) + clk_delay + aperture + supply_gain dV(t) + rj N(0, 1)
+with T = 2 ns, rot() the rotator's CK (E0 D0 E1 D1: ROT0..ROT3) or CKB (E2 D2 E3 D3) table at its code, and
+dV the repeating droop record. A rotator's code is unwrapped (u_r), so that a step from 63 to 0 moves its clock
+one code later, not a period earlier; the rotators sit about 8 codes apart (ROT1 at c+8+offset, ...).
+Each sampler decides Q = 1 when y(t) + n > its trip point, with y the front end's output (model.frontend) and n
+Gaussian of the termination, buffer and sampler noise (seeded NumPy Generator).
+
+Pipeline (rx/giquart_afe.sp, its ranks; t = 0 at E0's clock): a 500 MHz cycle's word is complete on RCK
+(2.5 ns); the previous word is held on the next RCK; CLK250 comes from the divide-by-2 on RCKB, so it rises
+half a period away from the words' changes and loads the older word to D0..D3 and the newer to D4..D7. The
+logic takes at each CLK250 edge what the output flops took at the one before. In calls: call k samples the
+500 MHz cycles 2k and 2k+1; the controls given at call k set the codes from cycle 2k + 1 on (the logic's
+registers change just after the CLK250 edge, which falls between the pair's two cycles); the d8/e8 returned
+at call k are the pair sampled at call k - 2. So the AFE's latency is 2 CLK250 cycles, and a control change at
+call k first shows in D4..D7/E4..E7 of the value returned at call k + 2.
+"""
+import numbers
+
+import numpy as np
+
+from model import codemap
+from model.frontend import FrontEnd
+
+AFE_LATENCY_CYCLES = 2
+SAMPLERS = ("E0", "D0", "E1", "D1", "E2", "D2", "E3", "D3")   # time order in a 500 MHz cycle
+ROTATOR_OF = (0, 1, 2, 3, 0, 1, 2, 3)                          # E0 ROT0 CK, D0 ROT1 CK, ... D3 ROT3 CKB
+ON_CKB = (False, False, False, False, True, True, True, True)
+NOMINAL_SHIFT = (0, 8, 16, 24)                                 # codes of ROT0..ROT3 after ROT0 (offset aside)
+
+
+def prbs7_bits(count, seed=0x7F):
+    """The first `count` bits of PRBS7 (x^7 + x^6 + 1) from `seed`, as bench/tx.py sends them."""
+    if not 0 < seed < 128:
+        raise ValueError(f"a PRBS7 seed is 1..127, not {seed}")
+    state, bits = seed, []
+    for _ in range(count):
+        new = ((state >> 6) ^ (state >> 5)) & 1
+        state = ((state << 1) | new) & 0x7F
+        bits.append(new)
+    return bits
+
+
+def pattern_bits(pattern):
+    """One period of the sent pattern: 'prbs7' (127 bits from seed 0x7F), 'constant' (a lane with no
+    transitions: all ones), or a list of 0/1 (repeated)."""
+    if isinstance(pattern, str):
+        if pattern == "prbs7":
+            return np.array(prbs7_bits(127), np.int8)
+        if pattern == "constant":
+            return np.ones(1, np.int8)
+        raise ValueError(f"a pattern is 'prbs7', 'constant' or a list of bits, not {pattern!r}")
+    bits = np.asarray(list(pattern))
+    if bits.size == 0 or not np.all((bits == 0) | (bits == 1)):
+        raise ValueError("a bit pattern is a non-empty list of 0/1")
+    return bits.astype(np.int8)
+
+
+class LaneModel:
+    """The lane at one corner (params) with a frequency offset; one cycle() a CLK250 edge."""
+
+    def __init__(self, params, ppm=0.0, seed=1, pattern="prbs7", noise=True, rj_rms_s=None, start_phase_s=0.0,
+                 droop=True):
+        for name, v in (("ppm", ppm), ("start_phase_s", start_phase_s)):
+            if isinstance(v, bool) or not isinstance(v, numbers.Real) or not np.isfinite(v):
+                raise ValueError(f"{name} is a finite number, not {v!r}")
+        self.p = params
+        self.fe = FrontEnd(params)
+        self.ppm = float(ppm)
+        self.ui_tx = params.ui_s / (1.0 + self.ppm * 1e-6)
+        self.t_first = params.tx_t0_s + float(start_phase_s)
+        self.bits = pattern_bits(pattern)
+        self.rng = np.random.default_rng(seed)
+        self.sigma_v = float(np.hypot(params.fe_noise_v, params.sampler_noise_v)) if noise else 0.0
+        self.rj = params.rj_rms_s if rj_rms_s is None else float(rj_rms_s)
+        if self.rj < 0:
+            raise ValueError("rj_rms_s must not be negative")
+        self.droop = droop
+        self.ck = np.asarray(params.rot_ck_s)
+        self.ckb = np.asarray(params.rot_ckb_s)
+        self.offsets = np.asarray(params.offsets_v)
+        self.droop_v = np.asarray(params.droop_v)
+        self.droop_len = len(self.droop_v) * params.droop_dt_s
+        self.k = 0              # calls so far
+        self.u0 = None          # ROT0's unwrapped code
+        self.codes_now = None   # the codes in effect (mod 64)
+        self.pipe = []          # pairs sampled, awaiting output
+        self.last_instants = None   # the 16 sampling instants of the last pair sampled (E0 D0 .. D3, twice)
+        self.last_nominal = None    # the same without the random jitter
+        self._crossing = None
+
+    # --- the sent pattern
+    def symbols(self, k):
+        """a_k = +-1 of bits k (array); bits before 0 hold bit 0's level, as bench/tx.py holds it before t0."""
+        k = np.asarray(k)
+        b = self.bits[np.maximum(k, 0) % len(self.bits)]
+        return 2.0 * b - 1.0
+
+    def sent(self, k):
+        """The bits sent (0/1) at indices k."""
+        return ((self.symbols(k) + 1) / 2).astype(int)
+
+    def bit_start(self, k):
+        return self.t_first + np.asarray(k, float) * self.ui_tx
+
+    def waveform(self, t):
+        """y at the sampler inputs at times t (noise-free), the sum over the bits that reach them."""
+        t = np.atleast_1d(np.asarray(t, float))
+        back = self.fe.bits_needed() + 2
+        kmin = int(np.floor((t.min() - self.fe.delay - self.fe.s[-1] - self.t_first) / self.ui_tx)) - back
+        kmax = int(np.floor((t.max() - self.t_first) / self.ui_tx)) + 1
+        ks = np.arange(kmin, kmax + 1)
+        return self.fe.out(t, self.bit_start(ks), self.symbols(ks))
+
+    # --- the receiver's clocks
+    def _unwrapped(self, codes):
+        c0 = codes[0]
+        if self.u0 is None:
+            self.u0 = c0
+        else:
+            self.u0 += (c0 - self.u0 + 32) % 64 - 32
+        out = []
+        for r, c in enumerate(codes):
+            rel = (c - self.u0 - NOMINAL_SHIFT[r] + 32) % 64 - 32
+            out.append(self.u0 + NOMINAL_SHIFT[r] + rel)
+        return out
+
+    def clock_edges(self, unwrapped, n):
+        """Nominal sampling instants of cycle n (E0 D0 E1 D1 E2 D2 E3 D3) before droop and jitter."""
+        t = np.empty(8)
+        for j in range(8):
+            u = unwrapped[ROTATOR_OF[j]]
+            table = self.ckb if ON_CKB[j] else self.ck
+            t[j] = (n * codemap.PERIOD_S + self.p.ph0_s + table[u % 64] + codemap.PERIOD_S * (u // 64)
+                    + self.p.clk_delay_s + self.p.aperture_s)
+        return t
+
+    def droop_at(self, t):
+        """dV(t) of the repeating droop record (linear interpolation), 0 with droop off."""
+        t = np.asarray(t, float)
+        if not self.droop:
+            return np.zeros_like(t)
+        pos = np.mod(t, self.droop_len) / self.p.droop_dt_s
+        i = np.floor(pos).astype(np.int64)
+        f = pos - i
+        n = len(self.droop_v)
+        return self.droop_v[i % n] * (1 - f) + self.droop_v[(i + 1) % n] * f
+
+    def _sample(self, instants):
+        """Decisions at nominal instants (E0 .. D3 of one or more cycles): droop, then jitter, then noise."""
+        t = instants + self.p.supply_gain_s_per_v * self.droop_at(instants)
+        self.last_nominal = t
+        if self.rj > 0:
+            t = t + self.rj * self.rng.standard_normal(t.shape)
+        y = self.waveform(t)
+        if self.sigma_v > 0:
+            y = y + self.sigma_v * self.rng.standard_normal(t.shape)
+        q = (y > np.tile(self.offsets, len(t) // 8)).astype(int)
+        return q, t
+
+    def cycle(self, rot_se, rot_so, rot_w):
+        """One CLK250 edge: the logic's controls in, (d8, e8) out (bit i = D_i / E_i, bit 0 the oldest)."""
+        codes = codemap.unpack(rot_se, rot_so, rot_w)
+        if self.codes_now is None:
+            self.codes_now = codes
+            u = self._unwrapped(codes)
+            for k in range(-AFE_LATENCY_CYCLES, 0):
+                self.pipe.append(self._pair(u, u, k))
+        u_old = self._unwrapped(self.codes_now)
+        u_new = self._unwrapped(codes)
+        self.pipe.append(self._pair(u_old, u_new, self.k))
+        self.codes_now = codes
+        self.k += 1
+        d, e = self.pipe.pop(0)
+        return d, e
+
+    def _pair(self, u_first, u_second, k):
+        inst = np.concatenate([self.clock_edges(u_first, 2 * k), self.clock_edges(u_second, 2 * k + 1)])
+        q, t = self._sample(inst)
+        self.last_instants = t
+        q0, q1 = q[:8], q[8:]
+        d = q0[1::2].tolist() + q1[1::2].tolist()
+        e = q0[0::2].tolist() + q1[0::2].tolist()
+        return sum(b << i for i, b in enumerate(d)), sum(b << i for i, b in enumerate(e))
+
+    # --- references for the logic's bench
+    def crossing_delay_s(self):
+        """Mean zero crossing at the sampler inputs after the bit boundary (noise-free, one PRBS7 period of the
+        pattern at 0.5 ps, the circular mean folded on the UI). A pattern with no transitions has none: raises."""
+        if self._crossing is None:
+            self._crossing = crossing_delay(self.p, self.fe)
+        return self._crossing
+
+    def edge_code(self, cycle=0):
+        """The fractional ROT0 code (0..64) that puts E0 on a crossing of the data at 500 MHz cycle `cycle`.
+
+        Of the four codes 16 codes (a UI) apart, the smallest. E0's instant is
+        n T + ph0 + rot_ck(c) + clk_delay + aperture; a crossing is t_k + crossing_delay.
+        """
+        t_cycle = cycle * codemap.PERIOD_S + self.p.ph0_s + self.p.clk_delay_s + self.p.aperture_s
+        cross0 = self.t_first + self.crossing_delay_s()
+        return code_at_phase(self.ck, t_cycle, cross0, self.ui_tx)
+
+    def reference_codes(self, cycle=0):
+        """(edge code, data offset 0): the integer edge code nearest to edge_code(cycle), mod 64."""
+        return int(np.round(self.edge_code(cycle))) % 64, 0
+
+    def phase_errors_s(self, codes, cycle=0):
+        """Each sampler's signed distance (s), in the order E0 D0 E1 D1 E2 D2 E3 D3, from where it should be, for
+        the codes of ROT0..ROT3 at 500 MHz cycle `cycle`: an edge sampler from the nearest crossing, a data
+        sampler from the nearest eye centre (crossing + UI/2), folded into [-UI/2, UI/2). Positive: the sampler
+        is late. No droop, no jitter. The codes are unwrapped next to the model's own (ROT0's code as the model
+        holds it after its last call, or as given on a fresh model)."""
+        codes = [int(c) for c in codes]
+        for c in codes:
+            codemap.decode(c)
+        saved = self.u0
+        try:
+            u = self._unwrapped(codes)
+        finally:
+            self.u0 = saved
+        t = self.clock_edges(u, cycle)
+        cross0 = self.t_first + self.crossing_delay_s()
+        out = []
+        for j, tj in enumerate(t):
+            target = cross0 + (0.0 if j % 2 == 0 else 0.5 * self.ui_tx)
+            out.append(float(fold(tj - target, self.ui_tx)))
+        return out
+
+    def cycles_done(self):
+        """500 MHz cycles sampled so far (the next call samples cycles 2k and 2k + 1)."""
+        return 2 * self.k
+
+
+def fold(dt, ui):
+    """dt folded into [-ui/2, ui/2)."""
+    return (dt + 0.5 * ui) % ui - 0.5 * ui
+
+
+def code_at_phase(table, t_cycle, cross0, ui):
+    """The fractional code c in [0, 64) with t_cycle + table(c) on a crossing cross0 + k ui, smallest c first.
+
+    table(c) is linearly interpolated between codes (and from code 63 to code 0 one period later).
+    """
+    codes = np.arange(65)
+    tab = np.append(np.asarray(table), table[0] + codemap.PERIOD_S)
+    err = fold(t_cycle + tab - cross0, ui)
+    for c in range(64):
+        a, b = err[c], err[c + 1]
+        if a == 0:
+            return float(c)
+        if a < 0 <= b and b - a < 0.5 * ui:
+            return float(c + (-a) / (b - a))
+    raise ValueError("no code puts the edge sampler on a crossing (the rotator table does not span a UI)")
+
+
+def pattern_crossings(fe, bits, ui, dt=2e-12):
+    """Zero crossings of y for one period of a repeated bit pattern (noise-free), bit n starting at n ui.
+
+    y on a grid of dt (the front end's recursion), each sign change refined by three secant steps on
+    FrontEnd.out (the relation the lane's samplers see). Returns (crossing times, index of the bit after each).
+    """
+    bits = np.asarray(bits, float)
+    n = len(bits)
+    n_pre = fe.bits_needed() + 2
+    k = np.arange(-n_pre, n + n_pre)
+    a = 2.0 * bits[np.mod(k, n)] - 1.0
+    tk = k * ui
+    count = int(n * ui / dt)
+    y = fe.out_uniform(0.0, dt, count, tk, a)
+    t = np.arange(count) * dt
+    i = np.nonzero(np.sign(y[:-1]) * np.sign(y[1:]) < 0)[0]
+    if len(i) == 0:
+        raise ValueError("the waveform has no crossings")
+    lo, hi = t[i], t[i + 1]
+    ylo, yhi = fe.out(lo, tk, a), fe.out(hi, tk, a)
+    for _ in range(3):
+        tc = lo - ylo * (hi - lo) / (yhi - ylo)
+        yc = fe.out(tc, tk, a)
+        left = np.sign(yc) == np.sign(ylo)
+        lo, ylo = np.where(left, tc, lo), np.where(left, yc, ylo)
+        hi, yhi = np.where(left, hi, tc), np.where(left, yhi, yc)
+    tc = lo - ylo * (hi - lo) / (yhi - ylo)
+    return tc, np.round(tc / ui).astype(int)
+
+
+def crossing_delay(params, fe=None):
+    """Mean zero-crossing delay of y after the bit boundary over one PRBS7 period (noise-free): the circular
+    mean of the crossings folded on the UI, in [0, UI)."""
+    fe = fe or FrontEnd(params)
+    ui = params.ui_s
+    tc, _ = pattern_crossings(fe, prbs7_bits(127), ui)
+    mean = np.angle(np.mean(np.exp(2j * np.pi * tc / ui))) / (2 * np.pi) * ui
+    return float(mean % ui)

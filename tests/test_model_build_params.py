@@ -1,0 +1,108 @@
+"""The model bench's parameter extraction (bench/model/build_params.py) on signals with known answers."""
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "bench" / "model"))
+sys.path.insert(0, str(ROOT))
+import build_params as bp  # noqa: E402
+from model.frontend import one_pole  # noqa: E402
+
+
+def test_figures_take_the_last_of_each_and_missing_fails():
+    found = bp.figures("a = 1\nb_ps = -2.5e-3\nnoise\na = 3\nc = failed\n")
+    assert found == {"a": 3.0, "b_ps": -2.5e-3}
+    with pytest.raises(bp.FitError):
+        bp.figure(found, "c", "log")
+
+
+def test_step_pulse_of_a_known_step():
+    # x steps from -0.5 to +0.5 with a 100 ps ramp starting 50 ps after the step's bit boundary at 2 ns
+    t = np.arange(0, 40e-9, 1e-12)
+    x = -0.5 + np.clip((t - 2.05e-9) / 100e-12, 0, 1)
+    pulse, before = bp.step_pulse(t, x, 2e-9, 39e-9, span=5e-9)
+    assert before == pytest.approx(-0.5)
+    tau = np.arange(len(pulse)) * bp.PULSE_DT
+    # p = (s(t) - s(t - UI)) / 2: 0.5 V flat from 150 ps to 550 ps, back to 0 after 650 ps
+    assert pulse[np.argmin(np.abs(tau - 300e-12))] == pytest.approx(0.5)
+    assert pulse[np.argmin(np.abs(tau - 100e-12))] == pytest.approx(0.25)
+    assert pulse[np.argmin(np.abs(tau - 700e-12))] == pytest.approx(0.0)
+    with pytest.raises(bp.FitError):
+        bp.step_pulse(t, x, 2e-9, 39e-9, span=50e-9)
+
+
+def test_static_curve_must_be_monotonic_and_wide():
+    x = np.linspace(-0.8, 0.8, 50)
+    xs, ys = bp.static_curve(x[::-1], np.tanh(3 * x[::-1]))
+    assert xs[0] == pytest.approx(-0.8) and ys[-1] == pytest.approx(np.tanh(2.4))
+    with pytest.raises(bp.FitError):
+        bp.static_curve(x, -np.abs(x))
+    with pytest.raises(bp.FitError):
+        bp.static_curve(x / 4, np.tanh(x))
+
+
+def test_pole_fit_finds_a_known_pole_and_delay():
+    dt = 1e-12
+    t = np.arange(0, 20e-9, dt)
+    bits = np.random.default_rng(3).integers(0, 2, 40) * 2 - 1
+    x = 0.6 * bits[np.minimum((t / 500e-12).astype(int), 39)]
+    fx, fy = np.linspace(-1, 1, 41), 0.4 * np.tanh(4 * np.linspace(-1, 1, 41))
+    y = np.interp(t - 12e-12, t, one_pole(np.interp(x, fx, fy), dt, 30e-12))
+    tau, delay, rms = bp.fit_pole(t, x, y, fx, fy, (2e-9, 18e-9), taus=np.arange(10e-12, 60e-12, 1e-12),
+                                  delays=np.arange(-10e-12, 40e-12, 0.5e-12))
+    assert tau == pytest.approx(30e-12, abs=0.6e-12) and delay == pytest.approx(12e-12, abs=0.6e-12)
+    assert rms < 2e-3
+
+
+def _log(folder, name, text):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / name).write_text(text)
+
+
+def test_samplers_in_sampler_order_and_a_missing_run_fails(tmp_path):
+    for s in range(1, 9):
+        _log(tmp_path / f"sampler_s{s}", "ngspice.log", f"trip_mv = {s - 4.5}\naperture_ps = {20 + s}\n")
+    v, extra = bp.samplers(tmp_path, 8)
+    assert v["offsets_v"] == pytest.approx([(s - 4.5) * 1e-3 for s in range(1, 9)])
+    assert v["aperture_s"] == pytest.approx(24.5e-12)
+    assert extra["sampler_offset_max_mv"] == pytest.approx(3.5)
+    (tmp_path / "sampler_s5" / "ngspice.log").write_text("trip_mv = 1\n")
+    with pytest.raises(bp.FitError):
+        bp.samplers(tmp_path, 8)
+    with pytest.raises(bp.FitError):
+        bp.samplers(tmp_path, 4)
+
+
+def test_supply_gain_sign_and_clock_path(tmp_path):
+    rot = 300e-12 + np.arange(64) * 31.25e-12
+    lines = []
+    for c in range(0, 64, 4):
+        sens = 0.3 if c != 20 else -0.5           # the largest magnitude is negative at code 20
+        lines.append(f"sens_c{c}_ps_per_mv = {sens}")
+        lines.append(f"delay_c{c}_ps = {1e12 * ((rot[c] + 150e-12) % 2e-9)}")
+    lines += ["i_rotator_ua = 800", "i_clkbuf_ua = 60"]
+    _log(tmp_path, "measure.log", "\n".join(lines) + "\n")
+    v, extra = bp.supply(tmp_path, rot)
+    # sens is -d(delay)/dV: -0.5 ps/mV means the delay rises 0.5 ps a mV of VDD
+    assert v["supply_gain_s_per_v"] == pytest.approx(+0.5e-9)
+    assert v["clk_delay_s"] == pytest.approx(150e-12)
+    (tmp_path / "measure.log").write_text("\n".join(lines[:-5]) + "\n")
+    with pytest.raises(bp.FitError):
+        bp.supply(tmp_path, rot)
+
+
+def test_droop_is_relative_to_the_level_before_the_step(tmp_path):
+    t = np.arange(0, 200e-9, 20e-12)
+    v = 1.79 - 0.03 * ((t > 60e-9) & (t < 70e-9))
+    text = " time vdie\n" + "\n".join(f"{a:.6e} {b:.6e}" for a, b in zip(t, v)) + "\n"
+    _log(tmp_path, "droop.txt", text)
+    _log(tmp_path, "ngspice.log", "droop_t_step_s = 6e-08\n")
+    d, extra = bp.droop(tmp_path)
+    assert extra["droop_min_mv"] == pytest.approx(-30, abs=1e-6) and extra["vdie_before_step_v"] == pytest.approx(1.79)
+    assert len(d["droop_v"]) == 2000
+    (tmp_path / "droop.txt").write_text(" time other\n0 1\n1e-9 1\n2e-9 1\n")
+    with pytest.raises(bp.FitError):
+        bp.droop(tmp_path)

@@ -1,0 +1,136 @@
+"""The time-domain lane model against known answers (synthetic parameters: ideal pulse, ideal rotator)."""
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).parent))
+import model_synth  # noqa: E402
+from model import codemap, loop  # noqa: E402
+from model.frontend import FrontEnd, one_pole  # noqa: E402
+from model.lane import LaneModel, prbs7_bits  # noqa: E402
+
+CROSS = 210e-12          # model_synth's pulse: 200 ps delay + half of its 20 ps edge
+
+
+def run(model, codes, calls):
+    ctl = codemap.pack(codemap.rotator_codes(*codes))
+    return [model.cycle(*ctl) for _ in range(calls)]
+
+
+def word_votes(out):
+    early = late = 0
+    prev = out[2][0] & 1
+    for i in range(2, len(out) - 1, 2):
+        d = out[i][0] | out[i + 1][0] << 8
+        e = out[i][1] | out[i + 1][1] << 8
+        a, b = loop.votes(d, e, prev)
+        prev = d >> 15
+        early, late = early + a, late + b
+    return early, late
+
+
+def test_crossing_of_the_ideal_pulse():
+    m = LaneModel(model_synth.params(), noise=False)
+    assert m.crossing_delay_s() == pytest.approx(CROSS, abs=0.1e-12)
+    assert m.edge_code() == pytest.approx(CROSS / 31.25e-12, abs=0.01)
+
+
+@pytest.mark.parametrize("side,expect", [(+1, "early"), (-1, "late")])
+def test_edge_samples_flip_exactly_at_the_crossing(side, expect):
+    # code 6 puts E0 at 187.5 ps; the crossing is moved 1 ps after it (early) or 1 ps before it (late)
+    shift = 187.5e-12 - CROSS + side * 1e-12
+    m = LaneModel(model_synth.params(), noise=False, start_phase_s=shift)
+    early, late = word_votes(run(m, (6, 0), 200))
+    assert early + late > 500
+    assert (late == 0) if expect == "early" else (early == 0)
+
+
+@pytest.mark.parametrize("ppm", [1000.0, -1000.0, 3000.0])
+def test_ppm_drifts_the_phase_per_cycle(ppm):
+    m = LaneModel(model_synth.params(), ppm=ppm, noise=False)
+    codes = codemap.rotator_codes(6, 0)
+    e0 = np.array([m.phase_errors_s(codes, n)[0] for n in range(0, 41, 10)])
+    drift = 2e-9 * (ppm * 1e-6) / (1 + ppm * 1e-6)      # the data's advance a 2 ns cycle
+    assert np.diff(e0) == pytest.approx([10 * drift] * 4, abs=1e-15)
+    assert m.edge_code(20) - m.edge_code(0) == pytest.approx(-20 * drift / 31.25e-12, abs=1e-3)
+
+
+def test_data_samplers_at_the_centre_return_the_pattern():
+    m = LaneModel(model_synth.params(), noise=False)
+    assert max(abs(x) for x in m.phase_errors_s(codemap.rotator_codes(7, 0))[1::2]) < 16e-12
+    out = run(m, (7, 0), 300)
+    got = [(d >> i) & 1 for d, _ in out[2:] for i in range(8)]
+    sent = prbs7_bits(2400)
+    lag = next(s for s in range(8) if got[8:1000] == sent[8 - s:1000 - s])
+    assert got[8:] == sent[8 - lag:len(got) - lag]
+
+
+def test_control_change_shows_two_calls_later_in_the_newer_half():
+    shift = 187.5e-12 - CROSS + 1e-12               # code 6 early, code 7 late
+    a = LaneModel(model_synth.params(), noise=False, start_phase_s=shift)
+    b = LaneModel(model_synth.params(), noise=False, start_phase_s=shift)
+    c6, c7 = codemap.pack(codemap.rotator_codes(6, 0)), codemap.pack(codemap.rotator_codes(7, 0))
+    k_switch = 20
+    diff = []
+    for k in range(30):
+        ea = a.cycle(*c6)[1]
+        eb = b.cycle(*(c6 if k < k_switch else c7))[1]
+        diff.append(ea ^ eb)
+    assert all(x == 0 for x in diff[:k_switch + 2])
+    assert diff[k_switch + 2] & 0x0F == 0 and diff[k_switch + 2] & 0xF0
+    assert all(x for x in diff[k_switch + 3:])
+
+
+def test_invalid_controls_raise():
+    m = LaneModel(model_synth.params())
+    se, so, w = codemap.pack([0, 8, 16, 24])
+    with pytest.raises(ValueError):
+        m.cycle(se | 0b0100, so, w)
+    with pytest.raises(ValueError):
+        m.cycle(se, so, w ^ 0b10)
+    with pytest.raises(ValueError):
+        LaneModel(model_synth.params(), pattern="prbs9")
+
+
+def test_constant_lane_and_sampler_offset_sign():
+    pulse = model_synth.trapezoid_pulse(amplitude=0.1)
+    p = model_synth.params(pulse_in_v=pulse, offsets_v=[0.0, 0.05, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0])
+    out = run(LaneModel(p, pattern="constant", noise=False), (7, 0), 10)
+    # the ones sit at +0.1 V: a trip point of +0.05 V still reads 1; no transitions, so no votes
+    assert all(d == 0xFF for d, _ in out) and word_votes(out) == (0, 0)
+    p = model_synth.params(pulse_in_v=pulse, offsets_v=[0.0, 0.15, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0])
+    out = run(LaneModel(p, pattern="constant", noise=False), (7, 0), 10)
+    # D0 (bits 0 and 4) now trips above the signal and reads 0
+    assert all(d == 0xEE for d, _ in out)
+
+
+def test_noise_is_seeded():
+    # E0 exactly on the crossings: its samples are decided by the noise alone
+    p = model_synth.params(sampler_noise_v=0.01)
+    shift = 187.5e-12 - CROSS
+    a = run(LaneModel(p, seed=5, start_phase_s=shift), (6, 0), 50)
+    b = run(LaneModel(p, seed=5, start_phase_s=shift), (6, 0), 50)
+    c = run(LaneModel(p, seed=6, start_phase_s=shift), (6, 0), 50)
+    assert a == b and a != c
+
+
+def test_front_end_pole_and_limiter():
+    p = model_synth.params(buf_tau_s=25e-12, buf_in_v=[-1.0, -0.1, 0.1, 1.0], buf_out_v=[-0.4, -0.4, 0.4, 0.4])
+    fe = FrontEnd(p)
+    # a long run of ones limits at 0.4 V
+    tk = np.arange(-20, 1) * 500e-12
+    assert fe.out(np.array([400e-12]), tk, np.ones(len(tk)))[0] == pytest.approx(0.4, abs=1e-6)
+    # a one-pole step: 1 - exp(-t / tau), by the recursion and by the kernel
+    u = np.r_[np.zeros(10), np.ones(400)]
+    y = one_pole(u, 1e-12, 25e-12)
+    assert y[10 + 25] == pytest.approx(1 - np.exp(-1), abs=0.02)
+    assert y[10 + 50] == pytest.approx(1 - np.exp(-2), abs=0.02)
+    # kernel and recursion agree on a PRBS waveform (edges of 60 ps at the pads, as the channel's)
+    fe = FrontEnd(model_synth.params(buf_tau_s=25e-12, buf_in_v=[-1.0, -0.1, 0.1, 1.0], buf_out_v=[-0.4, -0.4, 0.4, 0.4],
+                                     pulse_in_v=model_synth.trapezoid_pulse(edge=60e-12)))
+    bits = np.array(prbs7_bits(40)) * 2.0 - 1
+    tk = np.arange(40) * 500e-12
+    t = 3e-9 + np.arange(2000) * 1e-12
+    assert np.max(np.abs(fe.out(t, tk, bits) - fe.out_uniform(3e-9, 1e-12, 2000, tk, bits))) < 0.005
