@@ -200,8 +200,10 @@ def at(f, y, f0):
 
 
 def pulse_tran(part, workdir, width=500e-12, edge=30e-12, td=100e-12, vdiff=1.0, tstop=4e-9, tstep=1e-12,
-               include=CHANNEL_SP):
+               include=CHANNEL_SP, maxstep=None):
     """Differential pulse response of `part`: returns (t, Vout_diff) on a uniform grid of tstep.
+
+    The simulator's maximum step is maxstep (default tstep); the result is linearized onto the tstep grid.
 
     The differential source is a trapezoid of `vdiff` (each side +-vdiff/2), linear edges of `edge` (0 to
     100 %), `width` between the 50 % points, the rising edge starting at td.
@@ -213,7 +215,7 @@ def pulse_tran(part, workdir, width=500e-12, edge=30e-12, td=100e-12, vdiff=1.0,
         + f"Vsp sp 0 PULSE(0 {h:g} {td:.6e} {edge:.6e} {edge:.6e} {flat:.6e} 1)\n"
         + f"Vsn sn 0 PULSE(0 {-h:g} {td:.6e} {edge:.6e} {edge:.6e} {flat:.6e} 1)\n"
         + ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
-        + f"tran {tstep:.6e} {tstop:.6e} 0 {tstep:.6e}\n"
+        + f"tran {tstep:.6e} {tstop:.6e} 0 {tstep if maxstep is None else maxstep:.6e}\n"
         + f"linearize v(op) v(on)\n"
         + "wrdata tran.txt v(op) v(on)\n"
         + ".endc\n.end\n"

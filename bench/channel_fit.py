@@ -18,18 +18,23 @@ The circuit (the S-matrix's wave equations, written for ngspice with linear elem
 - the far end's copy of a_j, a_j(t - TAU), is a lossless T line (Z0 = 50 ohm, TD = TAU, REL = 10 so that
   its breakpoints follow only large slope changes) driven by a source of a_j and matched at its end;
 - each wave u (a_j or its delayed copy) drives one state node for each real pole, y = u / (1 - s / p), and
-  two for each complex pair, z = |p| u / (s - p) (real and imaginary parts), each node a 1 pF capacitor, a
-  conductance and controlled current sources, so that every state swings about as much as its wave;
+  two for each complex pair, z = |p| u / (s - p) (real and imaginary parts), each node a capacitor CSTATE, a
+  conductance and controlled current sources, so that every state swings about as much as its wave. CSTATE
+  sets how hard the simulator's truncation-error control holds the states: it bounds each capacitor's charge
+  error by chgtol (1e-14 C) or reltol times its charge. With 1 pF (a charge of about 0.5 pC a state) each
+  state is held to about 10 mV and the fit alone doubled the lane's time points; with 10 fF the states weigh
+  like the circuit's own femtofarad nodes (the lane's cost and the check in tests/test_channel_fit.py are in
+  docs/lane-cost.md);
 - b_i = sum_j (d_ij u_ij + sum over poles of the residues' real combinations of the states), summed as
   currents into 1 ohm.
 Controlled sources and an ideal T line are bench elements: the channel is a bench part, not IP.
 
     python bench/channel_fit.py [--out bench/parts/channel_fit.sp] [--tau 180e-12] [--fmax 30e9]
-        [--real 2] [--complex 14]
+        [--real 2] [--complex 14] [--cstate 1e-14]
 
 The fit's own check (printed and written into the file's header): the largest error |S_fit - S| of any of
 the 16 terms over the fitted band, and SDD21 of the fit against the ladder at 1, 2 and 5 GHz.
-tests/test_channel.py holds the written file against the ladder (.ac, and the pulse against the FFT of the
+tests/test_channel_fit.py holds the written file against the ladder (.ac, and the pulse against the FFT of the
 ladder's SDD21). Rerun this script whenever bench/parts/channel.sp changes, and commit both files.
 """
 
@@ -47,7 +52,7 @@ import channel_ac as ca  # noqa: E402
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 OUT = os.path.join(ROOT, "bench", "parts", "channel_fit.sp")
 Z0 = 50.0
-CSTATE = 1e-12                     # state node capacitance, F
+CSTATE = 1e-14                     # state node capacitance, F (see netlist())
 PORTS = ("IP", "IN", "OP", "ON")
 END = (0, 0, 1, 1)                 # near end (IP, IN) and far end (OP, ON)
 FAR = np.array([[END[i] != END[j] for j in range(4)] for i in range(4)])
@@ -60,7 +65,7 @@ def remove_delay(f, s, tau):
     return r
 
 
-def fit(f, s, tau, n_real=2, n_complex=14, constant=False):
+def fit(f, s, tau, n_real=2, n_complex=14, constant=True):
     """Vector fit of R(s) (the delay taken out); returns (poles, residues[16, npoles], constants[16])."""
     import skrf
     from skrf.vectorFitting import VectorFitting
@@ -95,8 +100,9 @@ def model_s(f, poles, residues, constants, tau):
     return s
 
 
-def netlist(poles, residues, constants, tau, header):
+def netlist(poles, residues, constants, tau, header, cstate=None):
     """The SPICE text of `.subckt channel IP IN OP ON` (see the module's docstring)."""
+    cap = CSTATE if cstate is None else cstate
     lines = [f"* {h}" if h else "*" for h in header]
     lines += ["", ".subckt channel IP IN OP ON"]
     g = lambda v: f"{v:.10e}"  # noqa: E731
@@ -113,16 +119,16 @@ def netlist(poles, residues, constants, tau, header):
             sig, om = float(np.real(p)), float(np.imag(p))
             if om == 0:
                 y = f"{u}p{k}"
-                lines += [f"C{y} {y} 0 {CSTATE:g}", f"R{y} {y} 0 {g(1 / (-sig * CSTATE))}",
-                          f"G{y} 0 {y} {u} 0 {g(-sig * CSTATE)}"]
+                lines += [f"C{y} {y} 0 {cap:g}", f"R{y} {y} 0 {g(1 / (-sig * cap))}",
+                          f"G{y} 0 {y} {u} 0 {g(-sig * cap)}"]
                 states[(u, k)] = (y,)
             else:
                 mag = abs(p)
                 zr, zi = f"{u}p{k}r", f"{u}p{k}i"
-                lines += [f"C{zr} {zr} 0 {CSTATE:g}", f"R{zr} {zr} 0 {g(1 / (-sig * CSTATE))}",
-                          f"G{zr}u 0 {zr} {u} 0 {g(mag * CSTATE)}", f"G{zr}i 0 {zr} {zi} 0 {g(-om * CSTATE)}",
-                          f"C{zi} {zi} 0 {CSTATE:g}", f"R{zi} {zi} 0 {g(1 / (-sig * CSTATE))}",
-                          f"G{zi}r 0 {zi} {zr} 0 {g(om * CSTATE)}"]
+                lines += [f"C{zr} {zr} 0 {cap:g}", f"R{zr} {zr} 0 {g(1 / (-sig * cap))}",
+                          f"G{zr}u 0 {zr} {u} 0 {g(mag * cap)}", f"G{zr}i 0 {zr} {zi} 0 {g(-om * cap)}",
+                          f"C{zi} {zi} 0 {cap:g}", f"R{zi} {zi} 0 {g(1 / (-sig * cap))}",
+                          f"G{zi}r 0 {zi} {zr} 0 {g(om * cap)}"]
                 states[(u, k)] = (zr, zi)
     # outputs: b_i as a sum of currents into 1 ohm
     for i in range(4):
@@ -152,6 +158,7 @@ def main(argv=None):
     ap.add_argument("--fmax", type=float, default=30e9, help="top of the fitted band (Hz)")
     ap.add_argument("--real", type=int, default=2, help="real starting poles")
     ap.add_argument("--complex", type=int, default=14, help="complex starting pole pairs")
+    ap.add_argument("--cstate", type=float, default=CSTATE, help="state node capacitance (F)")
     a = ap.parse_args(argv)
     points = int(round(a.fmax / 10e6))
     with tempfile.TemporaryDirectory() as tmp:
@@ -176,12 +183,13 @@ def main(argv=None):
         f"Poles: {n_real} real and {len(poles) - n_real} complex pairs, the fastest at "
         f"{np.max(np.abs(poles)) / 2 / np.pi / 1e9:.1f} GHz.",
         f"Largest error |S_fit - S_ladder| of the 16 terms over the band (10 MHz grid): {err:.2e}.",
+        f"State node capacitance: {a.cstate:g} F.",
         f"SDD21 of the fit (ladder): {marks}.",
         "The circuit is described in bench/channel_fit.py: a 50 ohm port network for each pin, the",
         "incident waves a0..a3 and their far-end copies d0..d3 (T lines), pole states for each wave, and the",
         "reflected waves b0..b3 as sums of currents into 1 ohm.",
     ]
-    text = netlist(poles, residues, constants, a.tau, header)
+    text = netlist(poles, residues, constants, a.tau, header, a.cstate)
     with open(a.out, "w") as out:
         out.write(text)
     print(f"largest |S_fit - S_ladder| = {err:.3e}; SDD21 {marks}")

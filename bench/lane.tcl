@@ -1,21 +1,32 @@
 #!/usr/bin/env tclsh
-# The giquart transistor lane at one corner: writes the deck, runs ngspice (one thread) and measures.
+# The giquart transistor lane at one corner: the model bench's script going on to the whole transistor deck.
 #
-# PRBS7 at 2 Gb/s from the bench transmitter (bench/tx.py) through the channel part into giquart_afe, fed
-# from the board through the package part (with the neighbouring lanes' current steps), the bench phases and
-# the bias current; rotator controls from a code file. The outputs D0..D7 are read at CLK250 and compared
-# with the sent PRBS7; the eye is measured at the sampler inputs (at 0 V and at the samplers' +-20 mV) and
-# the energy from the die supply.
+# At the bench's corner, in turn (each in the run folder; any step that fails fails the lane, exit 1):
+#   1. the model bench (bench/model.tcl) as a subprocess, with SIGNOFF_DIR set to model/ in the run folder
+#      and the corner's other SIGNOFF_* variables: its block simulations and model, params.json;
+#   2. the logic on the model (bench/logic/lock_codes.py on model/params.json, in logic/): giquart_logic in
+#      Icarus until its sequencer says locked; the code it then holds and the RTL's own rotator controls at
+#      it (logic/lock_codes.json);
+#   3. the transistor deck: PRBS7 at 2 Gb/s from the bench transmitter (bench/tx.py) through the channel
+#      part into giquart_afe, fed from the board through the package part (with the neighbouring lanes'
+#      current steps), the bench phases and the bias current; the rotator controls are the logic's
+#      (bench/codes.py --lock). D0..D7 are read at CLK250 and compared with the sent PRBS7; the eye is
+#      measured at the sampler inputs (at 0 V and at the samplers' +-20 mV) and the energy from the die
+#      supply (bench/measure/lane_report.py);
+#   4. the sampling margin on the model and on the transistor run, compared (bench/model/margin.py).
 #
-# Run by signoff (bench lane) with SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_VDD and
-# SIGNOFF_CORNER set, from the project's root. Prints bits_checked, bit_errors, eye_width_ui,
-# eye_width_20mv_ui (and its two sides), energy_pj_per_bit (name = number) and exits non-zero when the
-# simulation fails or an output is missing.
-# Optional environment: GIQUART_CODES (code file, default tests/cases/lane_codes.txt), GIQUART_BITS,
-# GIQUART_SIM (simulator settings: fast, the default, or reference; see lane_settings).
+# Run by signoff (bench lane) with SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_VDD, SIGNOFF_CORNER
+# (and SIGNOFF_PROCESS, SIGNOFF_TEMP for the model bench) set, from the project's root. Prints (name = number)
+# bits_checked, bit_errors, eye_width_ui, eye_width_20mv_ui (and its two sides), energy_pj_per_bit, the code
+# used (lane_code, lane_offset, lock_time_words), model_margin_ui, transistor_margin_ui (and their parts)
+# and margin_error_pct.
+# Optional environment: GIQUART_SIM (simulator settings: fast, the default, or another of lane_settings),
+# GIQUART_BITS (overrides the settings' bit count). GIQUART_CODES (a code file, bench/codes.py's format)
+# runs step 3 alone on that file's codes, for hand runs of the deck's cost: no model, no logic, no margin.
 #
 # The steps are procs so that a script can source this file (nothing runs then) and call them in turn:
-#   lane_config -> lane_sources -> lane_write_deck -> lane_run -> lane_measure   (lane_main does all five)
+#   lane_config -> lane_model -> lane_logic -> lane_sources -> lane_write_deck -> lane_run -> lane_measure
+#   -> lane_margin   (lane_main does them all)
 
 proc lane_fail {message} {
     puts stderr "lane: $message"
@@ -56,42 +67,77 @@ proc lane_exec {log args} {
     }
 }
 
-# Simulator settings (docs/lane-cost.md has the runs that chose them).
-# - fast: KLU as the linear solver (a direct solver like SPARSE, about a quarter less CPU time on this
-#   deck), gear order 2, 2 ps print step and 10 ps maximum step, default tolerances, on the RLGC ladder.
-# - reference: the first-cut lane's settings (SPARSE, gear order 2, 2 ps / 10 ps) with reltol = 1e-4, ten
-#   times tighter, on the same ladder: the run that the fast settings' figures are held against (the same
-#   bit errors, eye within 0.01 UI, energy within 2 %).
-proc lane_settings {name} {
-    switch -- $name {
-        fast {
-            return [dict create options "method=gear maxord=2 klu" step 2p maxstep 10p \
-                channel bench/parts/channel.sp]
+# The last non-empty line of a log (what a failed step said last), or "no output".
+proc lane_last_line {log} {
+    set last "no output"
+    catch {
+        set handle [open $log]
+        foreach line [split [read $handle] "\n"] {
+            if {[string trim $line] ne ""} { set last [string trim $line] }
         }
-        reference {
-            return [dict create options "method=gear maxord=2 reltol=1e-4" step 2p maxstep 10p \
-                channel bench/parts/channel.sp]
-        }
-        default {
-            lane_fail "GIQUART_SIM = $name: not a settings name (fast, reference)"
-        }
+        close $handle
     }
+    return $last
+}
+
+# One line of the run's cost, on stderr and appended to cost.txt (not a figure).
+proc lane_cost {c note} {
+    puts stderr "lane: $note"
+    set handle [open [file join [dict get $c dir] cost.txt] a]
+    puts $handle $note
+    close $handle
+}
+
+# Simulator settings, by name (docs/lane-cost.md has the runs that chose them and their figures).
+#   options  the deck's .options line;  step, maxstep  tran's print step and maximum step;
+#   channel  the channel part;  w1  start of the compared window;  bits  bits sent.
+# - first_cut: the first-cut lane's settings (SPARSE, the direct solver ngspice uses unless told; gear
+#   order 2; 2 ps / 10 ps; default tolerances; the 40-section RLGC ladder; 20 ns of settling, 308 bits).
+# - reference: first_cut with reltol = 1e-4, ten times tighter: the run that the fast settings' figures
+#   are held against (the same bit errors, eye within 0.01 UI, energy within 2 %). It stays on SPARSE: on
+#   KLU its start fails (docs/failures/lanecost-ref-klu-start.md).
+# - klu: first_cut on KLU.
+# - trap, step20: fast with the trapezoidal rule, or with a 20 ps maximum step (tried, not taken).
+# - fast (the bench's default): KLU, gear order 2, 2 ps / 10 ps, default tolerances, on the vector-fitted
+#   channel (bench/parts/channel_fit.sp, 10 fF states), 16 ns of settling and 300 bits (264 compared, the
+#   window 16 to 148 ns). The settling: the sampler inputs' crossings differ from those of the same bits two
+#   PRBS7 periods later by up to 7 ps at 10-14 ns, 5 ps at 14-18 ns and 2.7 ps at 18-22 ns; the eye over
+#   16-148 ns is 0.002 UI below the one over 20-152 ns, over 12-144 ns 0.009 UI below.
+proc lane_settings {name} {
+    set ladder bench/parts/channel.sp
+    set fit bench/parts/channel_fit.sp
+    set table [dict create \
+        first_cut [dict create options "method=gear maxord=2" step 2p maxstep 10p channel $ladder \
+                       w1 20e-9 bits 308] \
+        reference [dict create options "method=gear maxord=2 reltol=1e-4" step 2p maxstep 10p \
+                       channel $ladder w1 20e-9 bits 308] \
+        klu       [dict create options "method=gear maxord=2 klu" step 2p maxstep 10p channel $ladder \
+                       w1 20e-9 bits 308] \
+        fast      [dict create options "method=gear maxord=2 klu" step 2p maxstep 10p channel $fit \
+                       w1 16e-9 bits 300] \
+        trap      [dict create options "method=trap klu" step 2p maxstep 10p channel $fit \
+                       w1 16e-9 bits 300] \
+        step20    [dict create options "method=gear maxord=2 klu" step 2p maxstep 20p channel $fit \
+                       w1 16e-9 bits 300] \
+    ]
+    if {![dict exists $table $name]} {
+        lane_fail "GIQUART_SIM = $name: not a settings name ([join [dict keys $table] {, }])"
+    }
+    return [dict get $table $name]
 }
 
 # The lane's parameters from the environment, as a dict.
-# Timing: the transmitter's bit n occupies [t0 + n*ui, t0 + (n+1)*ui). The compared window starts once bias,
-# divider, pipeline and the package's start-up ringing have settled (20 ns: before it the sampler inputs'
-# crossings spread up to +-23 ps, after it +-11 ps; docs/lane-cost.md) and ends 4 ns before the last
-# bit leaves the transmitter, so that its last words are out of the pipeline. With 308 bits the window is
-# 20 to 152 ns: 33 CLK250 cycles, 264 bits compared (at least 254 needed), and it holds the package's
-# neighbour step (60 ns) and its release (110 ns).
+# Timing: the transmitter's bit n occupies [t0 + n*ui, t0 + (n+1)*ui). The compared window starts at w1,
+# once bias, divider, pipeline and the package's start-up ringing have settled (docs/lane-cost.md), and
+# ends 4 ns before the last bit leaves the transmitter, so that its last words are out of the pipeline. It
+# must hold at least 254 bits and the package's neighbour step (60 ns) and its release (110 ns).
 proc lane_config {} {
     set c [dict create root [pwd] dir [lane_need_env SIGNOFF_DIR] header [lane_need_env SIGNOFF_HEADER] \
         netlist [lane_need_env SIGNOFF_NETLIST] vdd [lane_need_env SIGNOFF_VDD] \
-        corner [lane_need_env SIGNOFF_CORNER] codes [lane_env GIQUART_CODES tests/cases/lane_codes.txt] \
-        bits [lane_env GIQUART_BITS 308] sim [lane_env GIQUART_SIM fast] \
-        ui 500e-12 t0 2e-9 seed 127 w1 20e-9 min_bits 254 eye_threshold 0.02]
+        corner [lane_need_env SIGNOFF_CORNER] codes [lane_env GIQUART_CODES ""] \
+        sim [lane_env GIQUART_SIM fast] ui 500e-12 t0 2e-9 seed 127 min_bits 254 eye_threshold 0.02]
     set c [dict merge $c [lane_settings [dict get $c sim]]]
+    dict set c bits [lane_env GIQUART_BITS [dict get $c bits]]
     dict with c {
         set tstop [expr {$t0 + $bits * $ui}]
         set w2 [expr {$tstop - 4e-9}]
@@ -102,22 +148,93 @@ proc lane_config {} {
     if {![file executable [dict get $c python]]} {
         lane_fail "no [dict get $c python]: make venv first"
     }
-    foreach part [list rx/rotator.sp rx/giquart_afe.sp [dict get $c channel] bench/parts/package.sp \
-                      bench/parts/phases.sp bench/parts/ibias.sp bench/parts/logic_load.sp \
-                      [dict get $c codes]] {
+    set parts [list rx/rotator.sp rx/giquart_afe.sp [dict get $c channel] bench/parts/package.sp \
+                   bench/parts/phases.sp bench/parts/ibias.sp bench/parts/logic_load.sp bench/codes.py \
+                   bench/tx.py bench/measure/lane_report.py]
+    if {[dict get $c codes] eq ""} {
+        # the whole bench: the model, the logic and the comparison must all be there
+        lappend parts bench/model.tcl bench/logic/lock_codes.py bench/model/margin.py
+        lane_need_env SIGNOFF_PROCESS
+        lane_need_env SIGNOFF_TEMP
+    } else {
+        lappend parts [dict get $c codes]
+    }
+    foreach part $parts {
         if {![file exists $part]} {
             lane_fail "missing $part"
         }
     }
+    file delete -force [file join [dict get $c dir] cost.txt]
     return $c
 }
 
-# The transmitter's PWL and the rotator control sources, written into the run folder.
-proc lane_sources {c} {
+# Step 1: the model bench at the lane's corner, in model/ of the run folder; returns its params.json.
+proc lane_model {c} {
+    dict with c {
+        set mdir [file join $dir model]
+        file mkdir $mdir
+        set log [file join $dir model.log]
+        set cpu0 [lane_child_cpu]
+        set wall0 [clock milliseconds]
+        if {[catch {exec env SIGNOFF_DIR=$mdir tclsh bench/model.tcl >& $log}]} {
+            lane_fail "the model bench (bench/model.tcl) failed: [lane_last_line $log] (see $log)"
+        }
+        set params [file join $mdir params.json]
+        if {![file exists $params]} {
+            lane_fail "the model bench wrote no $params (see $log)"
+        }
+        lane_cost $c [format "model bench: %.0f s wall, %.0f s CPU" \
+            [expr {([clock milliseconds] - $wall0) / 1000.0}] [expr {[lane_child_cpu] - $cpu0}]]
+    }
+    return $params
+}
+
+# Step 2: the logic on the model until locked, in logic/ of the run folder; returns a dict of the lock file,
+# the code and offset it held and its lock time (from the script's `name = number` lines).
+proc lane_logic {c params} {
+    dict with c {
+        set ldir [file join $dir logic]
+        set log [file join $dir logic.log]
+        set cpu0 [lane_child_cpu]
+        set wall0 [clock milliseconds]
+        if {[catch {exec $python bench/logic/lock_codes.py $params --out $ldir >& $log}]} {
+            lane_fail "the logic gave no code (bench/logic/lock_codes.py): [lane_last_line $log] (see $log)"
+        }
+        set lock [file join $ldir lock_codes.json]
+        if {![file exists $lock]} {
+            lane_fail "the logic wrote no $lock (see $log)"
+        }
+        set handle [open $log]
+        set text [read $handle]
+        close $handle
+        set held [dict create lock $lock]
+        foreach name {code offset lock_time_words} {
+            if {![regexp -line "^$name = (-?\\d+)\\s*\$" $text -> value]} {
+                lane_fail "bench/logic/lock_codes.py printed no '$name = N' (see $log)"
+            }
+            dict set held $name $value
+        }
+        lane_cost $c [format "logic on the model: %.0f s wall, %.0f s CPU; code %d, offset %d" \
+            [expr {([clock milliseconds] - $wall0) / 1000.0}] [expr {[lane_child_cpu] - $cpu0}] \
+            [dict get $held code] [dict get $held offset]]
+    }
+    return $held
+}
+
+# The transmitter's PWL and the rotator control sources, written into the run folder: the logic's own
+# controls from its lock file (held, from lane_logic), or a code file's codes (GIQUART_CODES, hand runs).
+proc lane_sources {c {held ""}} {
     dict with c {
         lane_exec [file join $dir tx.log] $python bench/tx.py --bits $bits --seed $seed --ui $ui --t0 $t0 \
             [file join $dir tx.sp]
-        lane_exec [file join $dir codes.log] $python bench/codes.py $codes --corner $corner
+        if {$held ne ""} {
+            lane_exec [file join $dir codes.log] $python bench/codes.py --lock [dict get $held lock] \
+                --corner $corner
+        } elseif {$codes ne ""} {
+            lane_exec [file join $dir codes.log] $python bench/codes.py $codes --corner $corner
+        } else {
+            lane_fail "no rotator controls: neither the logic's lock file nor a code file"
+        }
         file copy -force [file join $dir codes.log] [file join $dir codes.sp]
     }
 }
@@ -135,9 +252,11 @@ proc lane_ports {} {
     return [list "$ports [join $outs] clk250 vdd_die vss_die" $outs]
 }
 
-# The vectors saved: those the measurement reads, E0's clock (bench/choose_codes.py) and the edge outputs.
+# The vectors saved: those the measurement reads, E0's clock (bench/choose_codes.py), the data samplers'
+# clocks (the transistor margin, bench/model/margin.py) and the edge outputs.
 proc lane_saved {c} {
-    set keep "v(xafe.sp) v(xafe.sn) v(xafe.cke0) v(clk250) v(vdd_die) v(vss_die) i(vsense)"
+    set keep "v(xafe.sp) v(xafe.sn) v(xafe.cke0) v(xafe.ckd0) v(xafe.ckd1) v(xafe.ckd2) v(xafe.ckd3)"
+    append keep " v(clk250) v(vdd_die) v(vss_die) i(vsense)"
     foreach name {d e} { for {set i 0} {$i < 8} {incr i} { append keep " v($name$i)" } }
     return $keep
 }
@@ -221,6 +340,15 @@ proc lane_run {c} {
         if {![file exists [file join $dir lane.raw]]} {
             lane_fail "ngspice wrote no lane.raw (see $log)"
         }
+        # an aborted transient can end early with exit 0 and no message: the raw file must reach tstop
+        if {[catch {exec $python -c {import sys; sys.path.insert(0, "bench")
+from measure import rawfile
+print(float(rawfile.read_raw(sys.argv[1], [])[0][-1]))} [file join $dir lane.raw]} last]} {
+            lane_fail "lane.raw does not read: $last"
+        }
+        if {$last < $tstop * (1 - 1e-6)} {
+            lane_fail "ngspice stopped at $last s, before tstop = $tstop s (see $log)"
+        }
         # the run's cost, for docs/lane-cost.md: on stderr and in cost.txt, not a figure
         set note [format "ngspice: %s settings, %d bits, %.0f s wall" $sim $bits $wall]
         if {$cpu0 >= 0 && $cpu1 >= 0} {
@@ -230,10 +358,7 @@ proc lane_run {c} {
         if {[regexp -line {^Transient timepoints = (\d+)} $text -> points]} {
             append note ", $points time points"
         }
-        puts stderr "lane: $note"
-        set handle [open [file join $dir cost.txt] w]
-        puts $handle $note
-        close $handle
+        lane_cost $c $note
     }
 }
 
@@ -255,12 +380,47 @@ proc lane_measure {c} {
     return $report
 }
 
+# Step 4: the sampling margin on the model and on the transistor run (bench/model/margin.py); returns its
+# `name = number` lines (model_margin_ui, transistor_margin_ui, their parts, margin_error_pct).
+proc lane_margin {c params held} {
+    dict with c {
+        if {[catch {exec $python bench/model/margin.py $params --code [dict get $held code] \
+                --offset [dict get $held offset] --raw [file join $dir lane.raw] --vdd $vdd \
+                --window $w1 $w2 2>@ stderr} report]} {
+            lane_fail "margin: $report"
+        }
+    }
+    if {![regexp -line {^margin_error_pct = \S+$} $report]} {
+        lane_fail "bench/model/margin.py printed no margin_error_pct"
+    }
+    return $report
+}
+
 proc lane_main {} {
     set c [lane_config]
-    lane_sources $c
-    lane_write_deck $c
-    lane_run $c
-    puts [lane_measure $c]
+    set wall0 [clock milliseconds]
+    if {[dict get $c codes] ne ""} {
+        puts stderr "lane: the deck alone on the codes of [dict get $c codes] (GIQUART_CODES): no model, no logic, no margin"
+        lane_sources $c
+        lane_write_deck $c
+        lane_run $c
+        puts [lane_measure $c]
+    } else {
+        set params [lane_model $c]
+        set held [lane_logic $c $params]
+        lane_sources $c $held
+        lane_write_deck $c
+        lane_run $c
+        set report [lane_measure $c]
+        set margin [lane_margin $c $params $held]
+        puts $report
+        foreach name {code offset} {
+            puts "lane_$name = [dict get $held $name]"
+        }
+        puts "lock_time_words = [dict get $held lock_time_words]"
+        puts $margin
+    }
+    lane_cost $c [format "whole lane bench: %.0f s wall" [expr {([clock milliseconds] - $wall0) / 1000.0}]]
 }
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {

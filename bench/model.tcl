@@ -18,7 +18,7 @@
 #                  clock buffer delay, front-end noise, with the transmitter of bench/model/frontend_tx.py;
 #   droop          bench/model/droop.sp: the die supply under the neighbours' step, through
 #                  bench/parts/package.sp, with the die's decoupling and its mean current (from the frontend
-#                  and rotator runs).
+#                  and supply runs).
 # Then bench/model/build_params.py turns the runs into the model's parameters (params.json in $SIGNOFF_DIR,
 # each value with its run), and bench/model/estimate.py runs the loop on the time-domain lane model at
 # +-1000 ppm and the statistical eye, and prints log10_ber and margin_ui (estimates) with every parameter.
@@ -194,7 +194,9 @@ proc python {log args} {
 
 set t_start [clock milliseconds]
 
-# --- first wave: the rotator and the front end (the droop deck needs their currents), the sampler runs
+# --- first wave: every block run but the droop, longest first (at tt: rotator about 330 s, supply 240 s,
+# front end 130 s, each sampler sample about 90 s, sampler noise 80 s), so that the two job slots end
+# together; the droop deck needs the front end's and the supply deck's currents
 set fe [add_run frontend bench/model/frontend.sp]
 python [file join $fe tx.log] bench/model/frontend_tx.py [file join $fe tx_frontend.sp]
 add_run rotator bench/rows/rotator.sp
@@ -208,7 +210,7 @@ for {set s 1} {$s <= $samples} {incr s} {
     add_run sampler_s$s bench/rows/sampler.sp [file join $dir header_mm$s.spice]
     lappend sampler_runs sampler_s$s
 }
-run_all [concat rotator frontend supply sampler_noise $sampler_runs]
+run_all [concat rotator supply frontend $sampler_runs sampler_noise]
 python [file join $dir rotator measure.log] bench/measure/rotator.py [file join $dir rotator rotator.raw] --vdd $vdd
 python [file join $dir supply measure.log] bench/measure/supply.py [file join $dir supply] --vdd $vdd
 

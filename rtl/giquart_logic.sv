@@ -17,9 +17,17 @@
 // from one captured on an A edge): latency_words = 1, i.e. the controls given after word n hold the steps of
 // words up to n - 1. (A latency of 0 would need the votes within half a 125 MHz period, which the slow
 // corner does not allow: rtl/README.md, the loop's latency.)
+//
+// Data offset range: reg_block clamps an OFFSET write to OFFSET_MIN..OFFSET_MAX = -24..+13 codes, inside the
+// offsets at which the data samplers' retiming across ROT2's clocks holds setup and hold at both the slow and
+// the fast corner: bench retime (schematic) gave offset_min_codes..offset_max_codes = -28..+14 at slow and
+// -26..+19 at fast (2026-12-19), -26..+14 common to both, with 8.8 ps (fast) and 21.5 ps (slow) to spare at
+// its ends. The bench stands in for the rotators, so their INL (up to 17.8 ps each at slow, 35.7 ps between a
+// data rotator and ROT2) and the samplers' mismatch (about 8 ps more resolve time over 16 samples) are not in
+// those figures: they take one code off the upper end and two off the lower.
 module giquart_logic #(
-    parameter int OFFSET_MIN = -8,   // data offset range, placeholder until the sampler retiming bench
-    parameter int OFFSET_MAX = 7
+    parameter int OFFSET_MIN = -24,  // data offset range (codes): bench retime, slow and fast, see above
+    parameter int OFFSET_MAX = 13
 ) (
     input  logic        clk250,
     input  logic        rst_n,

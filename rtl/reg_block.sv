@@ -27,7 +27,8 @@
 //  0x14  CODE           5:0    R, W    0       R: the edge code (ROT0) now; W: force the code at once
 //  0x18  START_CODE     5:0    R/W     0       the code that a (re)start loads
 //  0x1C  OFFSET         31:0   R/W     0       data offset in codes, two's complement: a write takes
-//                                              bits 7:0 as -128..127 and clamps to OFFSET_MIN..OFFSET_MAX;
+//                                              bits 7:0 as -128..127 and clamps to OFFSET_MIN..OFFSET_MAX
+//                                              (-24..+13: bench retime's range at slow and fast, less INL and mismatch);
 //                                              reads back the clamped value, sign-extended
 //  0x20  ROT_CODES      5:0    R       0       ROT0 code (edge, c)          -- the codes of CODE and OFFSET
 //                       13:8   R       8       ROT1 code (data, c+8+offset)
@@ -49,11 +50,13 @@
 //  0x48  WORD_COUNT     31:0   R       0       125 MHz words
 // Counts (0x38..0x48) are since reset or CNT_CLEAR, hold while CNT_FREEZE, and saturate.
 //
-// OFFSET_MIN and OFFSET_MAX are placeholders (-8..+7) until the sampler retiming bench gives the range of
-// offsets over which the data samples still reach the retiming flops in time; they must lie in -32..31.
+// OFFSET_MIN..OFFSET_MAX: the data offset range, the offsets at which the data samplers' retiming across
+// ROT2's clocks holds setup and hold at both the slow and the fast corner (bench retime); giquart_logic sets
+// them and states their source. The defaults here are the same. The range must hold 0 (the reset value) and
+// lie in -32..31 (the 6-bit offset); elaboration stops otherwise.
 module reg_block #(
-    parameter int OFFSET_MIN = -8,   // placeholder: from the sampler retiming bench
-    parameter int OFFSET_MAX = 7     // placeholder: from the sampler retiming bench
+    parameter int OFFSET_MIN = -24,  // as giquart_logic's (bench retime, slow and fast)
+    parameter int OFFSET_MAX = 13
 ) (
     input  logic        clk,
     input  logic        rst_n,
@@ -108,6 +111,10 @@ module reg_block #(
         A_STUCK_TIMEOUT = 6'h09, A_LOCK_TIMEOUT = 6'h0A, A_LOCK_CFG = 6'h0B, A_LOCK_TIME = 6'h0C,
         A_CHK_STATUS = 6'h0D, A_ERR_COUNT = 6'h0E, A_BIT_COUNT = 6'h0F, A_VOTES = 6'h10, A_STEPS = 6'h11,
         A_WORD_COUNT = 6'h12;
+
+    if (OFFSET_MIN > 0 || OFFSET_MAX < 0 || OFFSET_MIN < -32 || OFFSET_MAX > 31) begin : g_offset_range_bad
+        $error("reg_block: OFFSET_MIN..OFFSET_MAX must hold 0 and lie in -32..31");
+    end
 
     localparam logic signed [7:0] OMIN = 8'(OFFSET_MIN);
     localparam logic signed [7:0] OMAX = 8'(OFFSET_MAX);

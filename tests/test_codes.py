@@ -80,3 +80,88 @@ def test_corner_codes_win_at_their_corner(tmp_path):
     path.write_text("code.slow = 20\noffset = 0\n")
     with pytest.raises(ValueError):
         read_codes(path, "slow")
+
+
+# --- the logic's lock file (bench/logic/lock_codes.py's lock_codes.json)
+
+import json  # noqa: E402
+
+from model import codemap  # noqa: E402
+
+from codes import bit_sources, main, read_lock  # noqa: E402
+
+
+def _lock_doc(code=58, offset=0, corner="tt", codes=None):
+    rot = codes if codes is not None else rotator_codes(code, offset)
+    rot_se, rot_so, rot_w = codemap.pack(rot)
+    controls = [dict(rotator=r, code=c, se=decode(c)[0], so=decode(c)[1], w=decode(c)[2]) for r, c in enumerate(rot)]
+    return {"format": "giquart-lock-codes 1", "corner": corner, "code": code, "offset": offset,
+            "rotator_codes": rot, "rot_se": rot_se, "rot_so": rot_so, "rot_w": rot_w, "controls": controls}
+
+
+def _write(tmp_path, doc):
+    path = tmp_path / "lock_codes.json"
+    path.write_text(json.dumps(doc) if not isinstance(doc, str) else doc)
+    return path
+
+
+def test_lock_file_drives_the_logic_controls(tmp_path):
+    for code, offset in ((58, 0), (5, -2), (63, 3)):
+        lock = read_lock(_write(tmp_path, _lock_doc(code, offset)), "tt")
+        assert (lock["code"], lock["offset"]) == (code, offset)
+        assert lock["rotator_codes"] == rotator_codes(code, offset)
+        # the sources from the logic's bits are those of the map at the same codes, line for line
+        assert bit_sources(lock["controls"]) == control_sources(rotator_codes(code, offset))
+
+
+def test_lock_file_controls_unpacked_in_the_port_bit_order(tmp_path):
+    # code 3 on ROT0: W0..W2 on (rot_w bits 0..2); ROT1 at 11 (octant 1: SE1, SO0, six cells)
+    lock = read_lock(_write(tmp_path, _lock_doc(3, 0)))
+    assert lock["controls"][0] == ([1, 0, 0, 0], [1, 0, 0, 0], [1, 1, 1, 0, 0, 0, 0, 0])
+    assert lock["controls"][1] == decode(11)
+    lines = bit_sources(lock["controls"])
+    assert "Vw02 w02_s 0 {vdd}" in lines and "Vw03 w03_s 0 0" in lines and "Vse11 se11_s 0 {vdd}" in lines
+
+
+@pytest.mark.parametrize("change", ["swapped", "code", "offset", "corner", "lists", "format", "missing",
+                                    "badbits"])
+def test_lock_file_refused(tmp_path, change):
+    doc = _lock_doc(20, 1)
+    if change == "swapped":        # the controls of ROT0 and ROT1 exchanged
+        rot = rotator_codes(20, 1)
+        doc = _lock_doc(20, 1, codes=[rot[1], rot[0], rot[2], rot[3]])
+    elif change == "code":         # controls of code 20, the file says 21
+        doc["code"] = 21
+    elif change == "offset":
+        doc["offset"] = 0
+    elif change == "corner":
+        doc["corner"] = "slow"
+    elif change == "lists":
+        doc["controls"][2]["w"] = [1] * 8
+    elif change == "format":
+        doc["format"] = "something else"
+    elif change == "missing":
+        del doc["rot_w"]
+    elif change == "badbits":      # two selects on in ROT0's SE
+        doc["rot_se"] |= 0b0011
+    with pytest.raises(ValueError):
+        read_lock(_write(tmp_path, doc), "tt")
+
+
+def test_lock_file_missing_or_garbled(tmp_path):
+    with pytest.raises(ValueError):
+        read_lock(tmp_path / "none.json")
+    with pytest.raises(ValueError):
+        read_lock(_write(tmp_path, "{not json"))
+
+
+def test_command_line(tmp_path, capsys):
+    path = _write(tmp_path, _lock_doc(58, 0))
+    assert main(["--lock", str(path), "--corner", "tt"]) == 0
+    out = capsys.readouterr().out.splitlines()
+    assert out[0].startswith("* rotator controls from the logic") and out[1:] == control_sources([58, 2, 10, 18])
+    assert main(["--lock", str(path), "--corner", "fast"]) == 1
+    with pytest.raises(SystemExit):
+        main([])
+    with pytest.raises(SystemExit):
+        main([str(path), "--lock", str(path)])

@@ -24,3 +24,22 @@ def test_loop_follows_the_offset(ppm):
     # the data samplers stay within a few codes of the eye's centre (460 ps: crossing 210 + 250)
     assert tau.shape == (4, 4 * words)       # two cycles a call, two calls a word
     assert np.max(np.abs(tau - 460e-12)) < 6 * 31.25e-12
+
+
+def test_dither_of_a_known_trajectory():
+    # a code falling 0.25 a word through the wrap at 0, with a +-2 code square wave on it: the drift, its sign,
+    # and the dither's peak-to-peak (4) and rms (2) come back
+    import importlib.util
+    root = Path(__file__).resolve().parents[1]
+    spec = importlib.util.spec_from_file_location("model_estimate", root / "bench" / "model" / "estimate.py")
+    est = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(est)
+    n = np.arange(4000)
+    u = 10 - 0.25 * n + 2 * np.where((n // 8) % 2 == 0, 1, -1)
+    codes = np.round(u).astype(int) % 64
+    d = est.dither(codes, 1000.0)
+    assert d["drift_codes_per_word"] == pytest.approx(-0.25, abs=0.002)
+    assert d["drift_expected_codes_per_word"] == pytest.approx(-0.2557, abs=1e-4)
+    assert d["dither_pp_codes"] == pytest.approx(5, abs=0.6)      # 4 plus the rounding to whole codes
+    assert d["dither_rms_codes"] == pytest.approx(2.0, abs=0.1)
+    assert est.dither(codes[::-1], -1000.0)["drift_codes_per_word"] == pytest.approx(0.25, abs=0.002)

@@ -3,7 +3,41 @@
 The driver (run_logic.py) counts every check listed here that was not recorded as a pass, so a case that
 crashes, or a check that cannot run, is a failure, never a skip.
 """
+import re
+from pathlib import Path
+
+ROOT = Path(__file__).absolute().parents[2]
 LOCK_LABELS = ("c0", "c16", "c32", "c48", "half_ui")
+CROSSING_OFFSETS = (-8, 8)     # data offsets that put the data samplers on the crossings (half a UI)
+
+
+def offset_range(rtl=ROOT / "rtl"):
+    """(OFFSET_MIN, OFFSET_MAX), the data offset range that rtl/giquart_logic.sv sets (each parameter stated
+    once there, with the same defaults in rtl/reg_block.sv); ValueError otherwise or where the range does not
+    hold 0 or leaves -32..31."""
+    found = []
+    for name in ("giquart_logic.sv", "reg_block.sv"):
+        text = (Path(rtl) / name).read_text()
+        pair = []
+        for par in ("OFFSET_MIN", "OFFSET_MAX"):
+            hits = re.findall(rf"parameter\s+int\s+{par}\s*=\s*(-?[0-9]+)", text)
+            if len(hits) != 1:
+                raise ValueError(f"rtl/{name} states 'parameter int {par} = N' {len(hits)} times, not once")
+            pair.append(int(hits[0]))
+        found.append(tuple(pair))
+    if found[0] != found[1]:
+        raise ValueError(f"offset range {found[0]} in giquart_logic.sv but {found[1]} in reg_block.sv")
+    lo, hi = found[0]
+    if not -32 <= lo <= 0 <= hi <= 31:
+        raise ValueError(f"offset range {lo}..{hi} must hold 0 and lie in -32..31")
+    return lo, hi
+
+
+OFFSET_MIN, OFFSET_MAX = offset_range()
+# the offset case puts the data samplers on a crossing where the range reaches one (errors expected there);
+# where it does not, it checks that a write of the crossing's offset is held at the end of the range
+CROSSING = next((o for o in CROSSING_OFFSETS if OFFSET_MIN <= o <= OFFSET_MAX), None)
+CROSSING_CHECK = "offset_crossing_errors" if CROSSING is not None else "offset_crossing_clamped"
 TRACK_LABELS = ("p1000", "m1000", "p3500", "m3500")
 BEYOND_LABELS = ("p5000", "m5000")
 
@@ -16,7 +50,7 @@ CASES = {
        for p in TRACK_LABELS},
     **{f"beyond_{p}": [f"{p}_rate_short", f"{p}_errors_seen", "controls_as_given"] for p in BEYOND_LABELS},
     "offset": ["offset_moves_data_rotators", "offset_register_codes", "offset_centre_clean",
-               "offset_crossing_errors", "offset_recovers", "controls_as_given"],
+               CROSSING_CHECK, "offset_recovers", "controls_as_given"],
     "planted_errors": ["planted_baseline_clean", "planted_count_exact", "planted_sync_kept", "controls_as_given"],
     "trajectory": ["trajectory_codes_equal", "trajectory_latency_distinguished", "controls_as_given"],
     "stuck_lane": ["stuck_flag", "stuck_not_locked", "stuck_irq", "stuck_timing", "controls_as_given"],

@@ -27,6 +27,7 @@ from harness import (  # noqa: E402
     LOCK_CFG, LOCK_ERR, LOCK_TIME, LOCK_TIMEOUT, LOCKED, LOOP_EN, OFFSET, ROT_CODES, SEQ_START, ST_ERROR,
     ST_TRACK, START_CODE, STATUS, STEPS, STUCK_ERR, STUCK_TIMEOUT, VOTES, WORD_COUNT, Bench, Results)
 from words import expected_rate, pair_words, signed, slope, unwrap  # noqa: E402
+from checks import CROSSING, CROSSING_CHECK, CROSSING_OFFSETS, OFFSET_MAX, OFFSET_MIN  # noqa: E402
 
 PARAMS_PATH = ROOT / "tests" / "cases" / "model_params_tt.json"
 PARAMS = model_params.load(PARAMS_PATH)
@@ -51,7 +52,15 @@ PHASE_MAX_CODES = 7.0      # tracking: the largest |E0 phase error| in the windo
                            # droop-free reference), below half a UI less a code: the data samplers, 8 codes
                            # after E0, never come within a code of a crossing
 STUCK_TIMEOUT_WORDS = 512  # the reset value of STUCK_TIMEOUT
-OFFSETS = (0, 4, 7, -4, -8, 0)
+# the offset case: 0, half the range's top, its top, half its bottom, its bottom, the crossing (-8 or +8)
+# where the range reaches it and is not an end, and 0 again (the range: checks.offset_range, from rtl/)
+OFFSETS = tuple([0, OFFSET_MAX // 2, OFFSET_MAX, -(-OFFSET_MIN // 2), OFFSET_MIN]
+                + ([CROSSING] if CROSSING not in (None, OFFSET_MIN, OFFSET_MAX) else []) + [0])
+FORCE_OFFSET = max(OFFSET_MIN, -3)   # the offset of the registers case's forced-code check
+OFFSET_SETTLE_WORDS = 64   # words after an offset write before its counts start: the votes use the data
+                           # samples, so with the data samplers on or past the crossings the loop wanders; back
+                           # at 0 it re-centres at a code a word (half a period in 32 words) and the checker
+                           # re-syncs
 PLANTED = 24
 
 
@@ -125,15 +134,20 @@ async def registers(dut):
                 bad.append((hex(addr), hex(w), hex(r), hex(want)))
     res.check("readback", not bad, mismatches=bad)
 
-    clamp = [(0, 0), (5, 5), (7, 7), (8, 7), (127, 7), (-1, -1), (-8, -8), (-9, -8), (-128, -8), (0x1F3, -8),
-             (0x104, 4), (0, 0)]
+    # the clamp at both ends of OFFSET_MIN..OFFSET_MAX: each end, one inside, one and more beyond, the 8-bit
+    # extremes, and bits above 7:0 ignored (0x1F3 is -13, 0x104 is +4, 0x17F is +127, 0x180 is -128)
+    lo, hi = OFFSET_MIN, OFFSET_MAX
+    clamp = [(0, 0), (hi, hi), (hi - 1, hi - 1), (hi + 1, hi), (hi + 9, hi), (127, hi),
+             (lo, lo), (lo + 1, lo + 1), (lo - 1, lo), (lo - 9, lo), (-128, lo),
+             (0x1F3, min(max(-13, lo), hi)), (0x104, min(max(4, lo), hi)), (0x17F, hi), (0x180, lo),
+             (-1, max(-1, lo)), (1, min(1, hi)), (0, 0)]
     bad = []
     for w, want in clamp:
         await b.write(OFFSET, w)
         r = signed(await b.read(OFFSET), 32)
         if r != want:
             bad.append((w, r, want))
-    res.check("offset_clamp", not bad, mismatches=bad, range=[-8, 7])
+    res.check("offset_clamp", not bad and lo < 0 < hi, mismatches=bad, range=[lo, hi], writes=len(clamp))
 
     await b.write(CTRL, CNT_FREEZE)            # loop off, counts frozen: the read-only values hold still
     await b.words(4)
@@ -155,15 +169,17 @@ async def registers(dut):
     await b.words(3)
     code = await b.read(CODE)
     rc = await b.read(ROT_CODES)
-    await b.write(OFFSET, -3)
+    await b.write(OFFSET, FORCE_OFFSET)
     await b.words(3)
     rc_off = await b.read(ROT_CODES)
     given = b.calls[-1].codes()
     fields = lambda v: [(v >> s) & 63 for s in (0, 8, 16, 24)]  # noqa: E731
     after_force = [c.codes() for c in b.calls[mark + 2: mark + 6]]
-    ok = (code == 37 and fields(rc) == [37, 45, 53, 61] and fields(rc_off) == [37, 42, 53, 58]
-          and given == [37, 42, 53, 58] and all(c == [37, 45, 53, 61] for c in after_force))
-    res.check("code_force", ok, code=code, rot_codes=fields(rc), with_offset_m3=fields(rc_off), given=given)
+    with_offset = [37, (45 + FORCE_OFFSET) % 64, 53, (61 + FORCE_OFFSET) % 64]
+    ok = (code == 37 and fields(rc) == [37, 45, 53, 61] and fields(rc_off) == with_offset
+          and given == with_offset and all(c == [37, 45, 53, 61] for c in after_force))
+    res.check("code_force", ok, code=code, rot_codes=fields(rc), offset=FORCE_OFFSET, with_offset=fields(rc_off),
+              given=given)
     await b.write(OFFSET, 0)
 
     unm = [await b.read(a) for a in (0x4C, 0x80, 0xFC)]
@@ -346,7 +362,7 @@ async def offset(dut):
     rows, bad_rel, bad_reg = [], [], []
     for o in OFFSETS:
         await b.write(OFFSET, o)
-        await b.words(4)
+        await b.words(OFFSET_SETTLE_WORDS)
         rc = await b.read(ROT_CODES)
         f = [(rc >> s) & 63 for s in (0, 8, 16, 24)]
         if [(f[1] - f[0]) % 64, (f[2] - f[0]) % 64, (f[3] - f[0]) % 64] != [(8 + o) % 64, 16, (24 + o) % 64]:
@@ -369,9 +385,28 @@ async def offset(dut):
     res.check("offset_register_codes", not bad_reg, misses=bad_reg)
     clean = lambda r: r["err"] == 0 and r["losses"] == 0 and r["bits"] == 16 * r["words"]  # noqa: E731
     res.check("offset_centre_clean", clean(rows[0]), **rows[0])
-    on_crossing = rows[OFFSETS.index(-8)]
-    res.check("offset_crossing_errors", on_crossing["err"] > 0 or on_crossing["losses"] > 0,
-              **on_crossing, all_offsets=[(r["offset"], r["err"], r["losses"], r["bits"]) for r in rows])
+    every = [(r["offset"], r["err"], r["losses"], r["bits"]) for r in rows]
+    if CROSSING is not None:
+        # the data samplers on the crossings (half a UI from the eye's centre): the checker must see it
+        on_crossing = rows[OFFSETS.index(CROSSING)]
+        res.check(CROSSING_CHECK, on_crossing["err"] > 0 or on_crossing["losses"] > 0, **on_crossing,
+                  all_offsets=every)
+    else:
+        # the range stops short of the crossings: writes of -8 and +8 while tracking are held at its ends,
+        # in the register and in the data rotators' codes given to the lane
+        held = []
+        for o in CROSSING_OFFSETS:
+            await b.write(OFFSET, o)
+            await b.words(4)
+            reg = signed(await b.read(OFFSET), 32)
+            cs = b.calls[-1].codes()
+            end = OFFSET_MIN if o < 0 else OFFSET_MAX
+            held.append(dict(write=o, read=reg, end=end,
+                             rel=[(cs[1] - cs[0]) % 64, (cs[3] - cs[0]) % 64]))
+        await b.write(OFFSET, 0)
+        res.check(CROSSING_CHECK, all(h["read"] == h["end"] and h["rel"] == [(8 + h["end"]) % 64,
+                                                                             (24 + h["end"]) % 64] for h in held),
+                  held=held, all_offsets=every)
     res.check("offset_recovers", clean(rows[-1]), **rows[-1])
     controls_check(res, b)
 

@@ -31,6 +31,21 @@ PPMS = (1000.0, -1000.0)
 TARGET = -12.0
 
 
+def dither(codes, ppm):
+    """The loop's code trajectory after settling (mod 64, a code a word): its drift and its dither.
+
+    The unwrapped code's least-squares line gives the drift (codes a word; the data's drift is
+    -ppm 1e-6 / (1 + ppm 1e-6) x 8 ns / 31.25 ps a word); the dither is the code less that line, its rms and
+    its peak-to-peak (codes)."""
+    u = np.unwrap(np.asarray(codes, float) * 2 * np.pi / 64) * 64 / (2 * np.pi)
+    n = np.arange(len(u))
+    slope, icpt = np.polyfit(n, u, 1)
+    res = u - (slope * n + icpt)
+    return {"drift_codes_per_word": float(slope),
+            "drift_expected_codes_per_word": -ppm * 1e-6 / (1 + ppm * 1e-6) * 8e-9 / 31.25e-12,
+            "dither_rms_codes": float(np.std(res)), "dither_pp_codes": float(np.ptp(res))}
+
+
 def estimate(p, latency, words, seed=1):
     eye = StatEye(p)
     sigma = float(np.hypot(p.fe_noise_v, p.sampler_noise_v))
@@ -57,7 +72,8 @@ def estimate(p, latency, words, seed=1):
         codes = np.array(rec["codes"])
         out["runs"].append({"ppm": ppm, "record": {k: v for k, v in rec.items() if k != "codes"},
                             "code_span": int(codes.max() - codes.min()), "samplers": per,
-                            "log10_ber": lane_log, "deltas_s": deltas.tolist()})
+                            "log10_ber": lane_log, "deltas_s": deltas.tolist(),
+                            **dither(codes[rec["settle_words"]:], ppm)})
     worst = max(out["runs"], key=lambda r: r["log10_ber"])
     out["log10_ber"] = worst["log10_ber"]
     out["margin_s"] = min(min(d["left_s"], d["right_s"]) for r in out["runs"] for d in r["samplers"])
@@ -94,6 +110,10 @@ def report(out, words):
         print(f"track_{tag}_steps_up = {rec['steps_up']}")
         print(f"track_{tag}_steps_down = {rec['steps_down']}")
         print(f"track_{tag}_code_span = {r['code_span']}")
+        print(f"track_{tag}_drift_codes_per_word = {r['drift_codes_per_word']:.4g}")
+        print(f"track_{tag}_drift_expected_codes_per_word = {r['drift_expected_codes_per_word']:.4g}")
+        print(f"track_{tag}_dither_rms_codes = {r['dither_rms_codes']:.4g}")
+        print(f"track_{tag}_dither_pp_codes = {r['dither_pp_codes']:.4g}")
         for d in r["samplers"]:
             s = d["sampler"].lower()
             print(f"track_{tag}_{s}_log10_ber = {d['log10_ber']:.4g}")

@@ -16,7 +16,7 @@
 *    noise input source Vnp, INN on Vnn, both at cm_v.
 *
 * Method:
-*  1. Integration window, from the input's impulse sensitivity (XT, transients): a 0.1 mV differential pulse
+*  1. Integration window, from the input's impulse sensitivity (XT, transients): a 20 uV differential pulse
 *     of 4 ps area-width (2 ps edges, 2 ps top) is put on INP at tau from CLK's 50 % rise at the pin, and
 *     h(tau) = the change it causes in AN - AP 300 ps after the edge (deep in regeneration, where a decision
 *     is formed), against a run with no pulse, per volt-second of pulse. tau runs over the whole precharge
@@ -29,7 +29,8 @@
 *     isf_centre_ps, the centroid of h, is the sampling instant (compare the sampler bench's aperture_ps),
 *     isf_peak_ps where |h| peaks; isf_edge_share (|h| at either end of the scan against its peak) shows that
 *     the scan holds the window; isf_linearity (twice the pulse at the peak: ratio of responses / 2) that h is
-*     linear in the input.
+*     linear in the input (at fast a 0.1 mV pulse gave 0.944: the latch, quicker there, already compresses
+*     it 300 ps after the edge; 20 uV gives 0.988 at fast).
 *  2. Bias point, standing for the evaluation: CLK high, inputs at cm_v, and the StrongARM's nodes where the
 *     zero-input transient of XT has them at the window's centroid: XP/XN and AN/AP of XNZ are held there
 *     (vx_v, van_v) through 1 GH inductors (a DC short, open above a few hundred Hz; noiseless; 1 nH during
@@ -128,8 +129,8 @@ set ybase = $&ybase
 destroy all
 * ---- impulse sensitivity: tau = -1020 .. -60 ps in 40 ps steps (the precharge phase, where the tail node
 * remembers the input), then -38 .. +198 ps in 4 ps steps (the evaluation); each point weighs its step
-set amp = 1e-4
-let area = 1e-4*4e-12
+set amp = 2e-5
+let area = $amp*4e-12
 set area = $&area
 set s0 = 0
 set s1 = 0

@@ -1,255 +1,226 @@
 retime: retiming of the data samplers across the data offset (bench retime, no row)
 *
-* The data samplers D0..D3 are clocked by the data rotators ROT1 (code c+8+offset: D0 on CK, D2 on CKB) and
-* ROT3 (c+24+offset: D1 on CK, D3 on CKB), and retimed on the edge rotator ROT2's clocks (code c+16):
-* rank A (D0, D1) on RCKB, then on RCK; rank B (D2, D3) on RCK (giquart_afe; docs/interfaces.md, "Timing of
-* the eight samples"). This bench sweeps the offset over every code the rotators can take (-32 .. +31; the
-* rotator wraps mod 64) and finds where setup and hold still hold at each flop of the path.
+* The data samplers are clocked by the data rotators, ROT1 at code c+8+offset (D0 on CK, D2 on CKB) and ROT3
+* at c+24+offset (D1 on CK, D3 on CKB), and retimed on the edge rotator ROT2's clocks (c+16): rank A (D0, D1)
+* on RCKB, rank B (D2, D3) on RCK (the interface page, "Timing of the eight samples"). A code is 31.25 ps, so
+* the offset moves the four data sampling edges by offset x 31.25 ps against every other clock. This bench
+* finds the offsets at which each data bit is still retimed into its own word.
 *
-* Circuit: the whole giquart_afe level (rx/giquart_afe.sp with rx/rotator.sp, every leaf a listed cell as
-* transistors), so the samplers, their clk_bufs, the retiming clock trees, rank A, rank B and every load on
-* them (the second word, the divide-by-2, the output flops) are those of the lane. Around it: the bench
-* phases (bench/parts/phases.sp) over 300 um of wire (in giquart_afe), the bias current
-* (bench/parts/ibias.sp), a logic input on every output (bench/parts/logic_load.sp), rotator controls at
-* CMOS levels through 1 kohm (set by alter for each offset, the code map of docs/interfaces.md), and an ideal
-* VDD (the supply's own noise is the lane's matter). Edge code c = 0.
-* Input: ideal sources at 1.2 V common mode through 50 ohm a side into the pads, with 30 ps edges. The pins
-* carry +-20 mV (the sampler row's drive, so the samplers resolve as slowly as that row allows them,
-* about 265 ps at slow) in 500 ps slots that change at the edge samplers' instants, shifted with the
-* offset so that each data sampler sits mid-slot: D0..D3 of cycle n see (-1)^(n+p) for p = 0..3. Each
-* sampler's decision therefore changes every cycle, and neighbours differ, so a capture one cycle early or
-* late, or of the wrong sampler, shows.
-*
-* Flop requirements at the corner, in this run: a test tspc_dff on its own clk_buf (driven by a cmos_inv
-* from a pulse), D through 200 ohm with 30 ps edges and one tspc_dff D plus 30 um of wire on Q. Four
-* bisections run side by side in one transient each step (9 steps, 0.8 ps): setup for a rising and a falling
-* D (the latest D edge before CLK's 50 % that is still captured), hold for a falling and a rising D (the
-* earliest change after CLK's 50 % that leaves the captured value). tsu_ps and th_ps are the worse of each.
-*
-* Per offset o (one transient, 14 ns; the cycle two after E1's first edge is measured, once bias and divider
-* have settled): for each data sampler Dp the clock edge S at its CLK pin (the edge expected at offset 0,
-* plus o x 31.25 ps), the time tQ its Q crosses VDD/2 after S, and the capture edge C it is meant for
-* (rank A: RCKB, 750 ps after D1's edge and 1250 ps after D0's at offset 0; rank B: RCK, 750 ps after D3's,
-* 1250 ps after D2's). setup slack = C - tQ - tsu; hold slack = tQ' - C - th, tQ' the crossing of the next
-* cycle's decision. The captured value (the flop's Q 450 ps after C) must equal the sampler's decision,
-* which must equal the input's sign; rank A's second flop (on RCK) is checked likewise, as a function.
-* An offset holds when all of these hold for D0..D3. Printed per offset (echo lines, not figures): for each
-* of the four samplers its clock edge against E1's at offset 0 plus its nominal place (so o x 31.25 ps plus
-* the rotators' deviation), its resolve time (tQ - S), its setup and hold slack, and the checks. Figures: offset_min, offset_max (the contiguous
-* range around 0 that holds), tsu_ps, th_ps, and the slack at the ends of the range: setup_at_max_ps (the
-* least setup slack of D0..D3 at offset_max), hold_at_max_ps, setup_at_min_ps, hold_at_min_ps, and
-* setup_d1_at0_ps, setup_d3_at0_ps, hold_d0_at0_ps, hold_d2_at0_ps at offset 0.
-.include ../../rx/rotator.sp
-.include ../../rx/giquart_afe.sp
-.include ../parts/phases.sp
-.include ../parts/ibias.sp
-.include ../parts/logic_load.sp
+* Circuit: giquart_afe's sampling and retiming level without its four rotators, every block a listed cell as
+* transistors: rx_inbuf with its bias, the eight samplers on the shared input nets (200 um of wire a side),
+* each on its own clk_buf (100 um of wire behind it), rank A (E0 D0 E1 D1 on RCKB, then on RCK), rank B (E2
+* D2 E3 D3 on RCK), the previous word on RCK (second tree), the divide-by-2 on RCKB with its first 250 MHz
+* buffers, and the output flops that the data words feed (D2, D3, D6, D7: the next stage of rank B), wire
+* estimates as in giquart_afe. So each capture flop drives its real next stage and each clock tree its real
+* load.
+* Clock sources: each rotator output (CK, CKB of ROT0..ROT3) stands as four cmos_inv in parallel (the size of
+* cml2cmos's output inverter, nfet 2 um and pfet 4 um), driving the clk_buf inputs that giquart_afe hangs on
+* it and 50 um of wire, from an ideal 500 MHz pulse with 100 ps edges through 100 ohm. The ideal part is the
+* bench's: it places the edges, offset x 31.25 ps later on ROT1 and ROT3. The rotators' own deviation from
+* their ideal codes (INL) is not in this bench: compare it with the margins printed.
+* Input: ideal sources at 1.2 V common mode through 50 ohm a side into rx_inbuf's pads, 30 ps edges. Two
+* transients for each offset: the tested cycle (1) carries a small input, +20 mV at the pins in run A and
+* -20 mV in run B (the sampler row's drive, so Q comes as late as that row lets it), and the cycles before
+* and after it (0 and 2) a large input of the other sign (0.3 V at the pads, rx_inbuf saturated, so Q comes
+* as early as it can). Setup is then tried with the slowest Q, hold against the fastest following one, for
+* both directions of D at every capture flop. The input changes 250 ps before D0's sampling edge each cycle
+* (all four data samplers of a cycle see the same value), and follows the offset.
+* Checks in each run, for D0..D3: the sampler's decision of cycle 1 (Q 550 ps after its CLK edge) is the
+* input's sign, and the capture flop (rank A: ad0, ad1; rank B: wd2, wd3) holds that decision 500 ps after
+* its cycle-1 capture edge (a capture one cycle early or late holds the other sign).
+* Search: every offset 0, 1, 2 ... up and -1, -2 ... down until the first failure (or +31 / -32, the
+* rotator's ends), then a bisection of the shift (in ps, 5 steps, 0.98 ps) between the last code that held
+* and the first that failed. offset_max_codes is the largest code at or below the largest shift that held,
+* margin_max_ps that shift less offset_max_codes x 31.25 ps (boundary_max_ps: the middle of the last
+* bracket); likewise offset_min_codes, margin_min_ps and boundary_min_ps at the lower end.
+* Also printed: at offset 0, D1's and D3's setup window (capture edge less Q's crossing of VDD/2 for the
+* small input of cycle 1, run A and B, the worse) and D0's and D2's hold window (Q's crossing of cycle 2 less
+* the capture edge, large input), and the small input's resolve time (D1, CLK to Q, worse of A and B).
+* A search that cannot run prints offset_min_codes = failed.
+* Runs (schematic, 2026-12-19; offset_min_codes..offset_max_codes, margin at the lower / upper end): slow
+* -28..+14, 10.7 / 21.5 ps (build/samp/retime_slow); fast -26..+19, 8.8 / under 1 ps (build/samp/retime_fast);
+* tt -27..+16, 6.8 / 29.3 ps (build/samp/retime_tt). At every corner the upper end is D1's setup (rank A on
+* RCKB, falling D) and the lower end D2's hold (rank B on RCK, against the next decision's fast rising Q).
+.include bench/parts/ibias.sp
 .option noinit
 .options method=gear maxord=2 klu
 
-Vdd vdd 0 {vdd}
-Xph ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 phases
-Xib ibias ibias_src
+* a rotator output stand-in (bench part): four cmos_inv in parallel, the size of cml2cmos's output inverter
+.subckt rotout A Y VDD VSS
+Xi1 A Y VDD VSS cmos_inv
+Xi2 A Y VDD VSS cmos_inv
+Xi3 A Y VDD VSS cmos_inv
+Xi4 A Y VDD VSS cmos_inv
+.ends rotout
 
-* ---- pads: -20 mV base plus four +40 mV pulse trains (slots 0, 2, 5 and 7 of eight), 4 ns period
-* (the levels are for the pads; rx_term halves the source's swing and rx_inbuf gains about 1.9)
-Vpb vp0 0 dc -0.021
-Vpa vp1 vp0 PULSE(0 0.042 1n 30p 30p 470p 4n)
-Vpc vp2 vp1 PULSE(0 0.042 2n 30p 30p 470p 4n)
-Vpd vp3 vp2 PULSE(0 0.042 3.5n 30p 30p 470p 4n)
-Vpe vpat vp3 PULSE(0 0.042 4.5n 30p 30p 470p 4n)
+Vdd vdd 0 {vdd}
+
+* ---- bias and rx_inbuf
+Xib ibias ibias_src
+Xbias ibias ibin ibr0 ibr1 ibr2 ibr3 vdd 0 bias
+XDr0 ibr0 ibr0 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XDr1 ibr1 ibr1 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XDr2 ibr2 ibr2 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XDr3 ibr3 ibr3 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* pad differential = Vcal + Vpat (set by alter in the .control part)
+Vcal vc1 0 dc 0
+Vpat vdiff vc1 PULSE(0 0 3n 30p 30p 1.97n 4n)
 Vpcm pcm 0 1.2
-Epp padp_s pcm vpat 0 0.5
-Epn padn_s pcm vpat 0 -0.5
+Epp padp_s pcm vdiff 0 0.5
+Epn padn_s pcm vdiff 0 -0.5
 Rpp padp_s rxp 50
 Rpn padn_s rxn 50
+Xinbuf rxp rxn sp sn ibin vdd 0 rx_inbuf
+Cwsp sp 0 30f
+Cwsn sn 0 30f
 
-* ---- rotator controls, CMOS levels through 1 kohm
-Vse00 se00_s 0 dc 0
-Vse01 se01_s 0 dc 0
-Vse02 se02_s 0 dc 0
-Vse03 se03_s 0 dc 0
-Vso00 so00_s 0 dc 0
-Vso01 so01_s 0 dc 0
-Vso02 so02_s 0 dc 0
-Vso03 so03_s 0 dc 0
-Vw00 w00_s 0 dc 0
-Vw01 w01_s 0 dc 0
-Vw02 w02_s 0 dc 0
-Vw03 w03_s 0 dc 0
-Vw04 w04_s 0 dc 0
-Vw05 w05_s 0 dc 0
-Vw06 w06_s 0 dc 0
-Vw07 w07_s 0 dc 0
-Vse10 se10_s 0 dc 0
-Vse11 se11_s 0 dc 0
-Vse12 se12_s 0 dc 0
-Vse13 se13_s 0 dc 0
-Vso10 so10_s 0 dc 0
-Vso11 so11_s 0 dc 0
-Vso12 so12_s 0 dc 0
-Vso13 so13_s 0 dc 0
-Vw10 w10_s 0 dc 0
-Vw11 w11_s 0 dc 0
-Vw12 w12_s 0 dc 0
-Vw13 w13_s 0 dc 0
-Vw14 w14_s 0 dc 0
-Vw15 w15_s 0 dc 0
-Vw16 w16_s 0 dc 0
-Vw17 w17_s 0 dc 0
-Vse20 se20_s 0 dc 0
-Vse21 se21_s 0 dc 0
-Vse22 se22_s 0 dc 0
-Vse23 se23_s 0 dc 0
-Vso20 so20_s 0 dc 0
-Vso21 so21_s 0 dc 0
-Vso22 so22_s 0 dc 0
-Vso23 so23_s 0 dc 0
-Vw20 w20_s 0 dc 0
-Vw21 w21_s 0 dc 0
-Vw22 w22_s 0 dc 0
-Vw23 w23_s 0 dc 0
-Vw24 w24_s 0 dc 0
-Vw25 w25_s 0 dc 0
-Vw26 w26_s 0 dc 0
-Vw27 w27_s 0 dc 0
-Vse30 se30_s 0 dc 0
-Vse31 se31_s 0 dc 0
-Vse32 se32_s 0 dc 0
-Vse33 se33_s 0 dc 0
-Vso30 so30_s 0 dc 0
-Vso31 so31_s 0 dc 0
-Vso32 so32_s 0 dc 0
-Vso33 so33_s 0 dc 0
-Vw30 w30_s 0 dc 0
-Vw31 w31_s 0 dc 0
-Vw32 w32_s 0 dc 0
-Vw33 w33_s 0 dc 0
-Vw34 w34_s 0 dc 0
-Vw35 w35_s 0 dc 0
-Vw36 w36_s 0 dc 0
-Vw37 w37_s 0 dc 0
-Rse00 se00_s se00 1k
-Rse01 se01_s se01 1k
-Rse02 se02_s se02 1k
-Rse03 se03_s se03 1k
-Rso00 so00_s so00 1k
-Rso01 so01_s so01 1k
-Rso02 so02_s so02 1k
-Rso03 so03_s so03 1k
-Rw00 w00_s w00 1k
-Rw01 w01_s w01 1k
-Rw02 w02_s w02 1k
-Rw03 w03_s w03 1k
-Rw04 w04_s w04 1k
-Rw05 w05_s w05 1k
-Rw06 w06_s w06 1k
-Rw07 w07_s w07 1k
-Rse10 se10_s se10 1k
-Rse11 se11_s se11 1k
-Rse12 se12_s se12 1k
-Rse13 se13_s se13 1k
-Rso10 so10_s so10 1k
-Rso11 so11_s so11 1k
-Rso12 so12_s so12 1k
-Rso13 so13_s so13 1k
-Rw10 w10_s w10 1k
-Rw11 w11_s w11 1k
-Rw12 w12_s w12 1k
-Rw13 w13_s w13 1k
-Rw14 w14_s w14 1k
-Rw15 w15_s w15 1k
-Rw16 w16_s w16 1k
-Rw17 w17_s w17 1k
-Rse20 se20_s se20 1k
-Rse21 se21_s se21 1k
-Rse22 se22_s se22 1k
-Rse23 se23_s se23 1k
-Rso20 so20_s so20 1k
-Rso21 so21_s so21 1k
-Rso22 so22_s so22 1k
-Rso23 so23_s so23 1k
-Rw20 w20_s w20 1k
-Rw21 w21_s w21 1k
-Rw22 w22_s w22 1k
-Rw23 w23_s w23 1k
-Rw24 w24_s w24 1k
-Rw25 w25_s w25 1k
-Rw26 w26_s w26 1k
-Rw27 w27_s w27 1k
-Rse30 se30_s se30 1k
-Rse31 se31_s se31 1k
-Rse32 se32_s se32 1k
-Rse33 se33_s se33 1k
-Rso30 so30_s so30 1k
-Rso31 so31_s so31 1k
-Rso32 so32_s so32 1k
-Rso33 so33_s so33 1k
-Rw30 w30_s w30 1k
-Rw31 w31_s w31 1k
-Rw32 w32_s w32 1k
-Rw33 w33_s w33 1k
-Rw34 w34_s w34 1k
-Rw35 w35_s w35 1k
-Rw36 w36_s w36 1k
-Rw37 w37_s w37 1k
+* ---- rotator outputs: pulse (falls at the edge time) -> 100 ohm -> rotout -> 50 um of wire
+* ROT0: CK E0 at T0, CKB E2 at T0+1n; ROT2: CK (E1, RCK) at T0+0.5n, CKB (E3, RCKB) at T0+1.5n;
+* ROT1: CK D0 at T0+0.25n+s, CKB D2 at T0+1.25n+s; ROT3: CK D1 at T0+0.75n+s, CKB D3 at T0+1.75n+s;
+* T0 = 1 ns, s = offset x 31.25 ps (set by alter)
+Vr0a r0as 0 PULSE({vdd} 0 1.0n 100p 100p 0.9n 2n)
+Vr0b r0bs 0 PULSE({vdd} 0 2.0n 100p 100p 0.9n 2n)
+Vr1a r1as 0 PULSE({vdd} 0 1.25n 100p 100p 0.9n 2n)
+Vr1b r1bs 0 PULSE({vdd} 0 2.25n 100p 100p 0.9n 2n)
+Vr2a r2as 0 PULSE({vdd} 0 1.5n 100p 100p 0.9n 2n)
+Vr2b r2bs 0 PULSE({vdd} 0 2.5n 100p 100p 0.9n 2n)
+Vr3a r3as 0 PULSE({vdd} 0 1.75n 100p 100p 0.9n 2n)
+Vr3b r3bs 0 PULSE({vdd} 0 2.75n 100p 100p 0.9n 2n)
+Rr0a r0as r0a 100
+Rr0b r0bs r0b 100
+Rr1a r1as r1a 100
+Rr1b r1bs r1b 100
+Rr2a r2as r2a 100
+Rr2b r2bs r2b 100
+Rr3a r3as r3a 100
+Rr3b r3bs r3b 100
+Xo0a r0a ck0 vdd 0 rotout
+Xo0b r0b ckb0 vdd 0 rotout
+Xo1a r1a ck1 vdd 0 rotout
+Xo1b r1b ckb1 vdd 0 rotout
+Xo2a r2a ck2 vdd 0 rotout
+Xo2b r2b ckb2 vdd 0 rotout
+Xo3a r3a ck3 vdd 0 rotout
+Xo3b r3b ckb3 vdd 0 rotout
+Cwck0 ck0 0 7.5f
+Cwckb0 ckb0 0 7.5f
+Cwck1 ck1 0 7.5f
+Cwckb1 ckb1 0 7.5f
+Cwck2 ck2 0 7.5f
+Cwckb2 ckb2 0 7.5f
+Cwck3 ck3 0 7.5f
+Cwckb3 ckb3 0 7.5f
 
-Xafe rxp rxn ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ibias
-+ se00 se01 se02 se03 so00 so01 so02 so03 w00 w01 w02 w03 w04 w05 w06 w07
-+ se10 se11 se12 se13 so10 so11 so12 so13 w10 w11 w12 w13 w14 w15 w16 w17
-+ se20 se21 se22 se23 so20 so21 so22 so23 w20 w21 w22 w23 w24 w25 w26 w27
-+ se30 se31 se32 se33 so30 so31 so32 so33 w30 w31 w32 w33 w34 w35 w36 w37
-+ d0 d1 d2 d3 d4 d5 d6 d7 e0 e1 e2 e3 e4 e5 e6 e7 clk250 vdd 0 giquart_afe
-Xldd0 d0 vdd 0 logic_load
-Xldd1 d1 vdd 0 logic_load
-Xldd2 d2 vdd 0 logic_load
-Xldd3 d3 vdd 0 logic_load
-Xldd4 d4 vdd 0 logic_load
-Xldd5 d5 vdd 0 logic_load
-Xldd6 d6 vdd 0 logic_load
-Xldd7 d7 vdd 0 logic_load
-Xlde0 e0 vdd 0 logic_load
-Xlde1 e1 vdd 0 logic_load
-Xlde2 e2 vdd 0 logic_load
-Xlde3 e3 vdd 0 logic_load
-Xlde4 e4 vdd 0 logic_load
-Xlde5 e5 vdd 0 logic_load
-Xlde6 e6 vdd 0 logic_load
-Xlde7 e7 vdd 0 logic_load
-Xldclk clk250 vdd 0 logic_load
+* ---- sampler clocks, one clk_buf each (as giquart_afe)
+Xcbe0 ck0 cke0 vdd 0 clk_buf
+Xcbe2 ckb0 cke2 vdd 0 clk_buf
+Xcbd0 ck1 ckd0 vdd 0 clk_buf
+Xcbd2 ckb1 ckd2 vdd 0 clk_buf
+Xcbe1 ck2 cke1 vdd 0 clk_buf
+Xcbe3 ckb2 cke3 vdd 0 clk_buf
+Xcbd1 ck3 ckd1 vdd 0 clk_buf
+Xcbd3 ckb3 ckd3 vdd 0 clk_buf
+Cwcke0 cke0 0 15f
+Cwcke1 cke1 0 15f
+Cwcke2 cke2 0 15f
+Cwcke3 cke3 0 15f
+Cwckd0 ckd0 0 15f
+Cwckd1 ckd1 0 15f
+Cwckd2 ckd2 0 15f
+Cwckd3 ckd3 0 15f
 
-* ---- test flops for setup and hold at this corner: one clk_buf, four flops
-Vtc tcs 0 PULSE({vdd} 0 2.8n 100p 100p 0.9n 2n)
-Rtc tcs tca 100
-Xtiv tca tcb vdd 0 cmos_inv
-Cwtcb tcb 0 7.5f
-Xtcb tcb tck vdd 0 clk_buf
-Cwtck tck 0 15f
-* setup, rising D / falling D; hold, D falling / rising after the edge
-Vtd1 td1s 0 PULSE(0 {vdd} 2.9n 30p 30p 10n 20n)
-Vtd2 td2s 0 PULSE({vdd} 0 2.9n 30p 30p 10n 20n)
-Vtd3 td3s 0 PULSE(0 {vdd} 2.5n 30p 30p 0.6n 20n)
-Vtd4 td4s 0 PULSE({vdd} 0 2.5n 30p 30p 0.6n 20n)
-Rtd1 td1s td1 200
-Rtd2 td2s td2 200
-Rtd3 td3s td3 200
-Rtd4 td4s td4 200
-Xtf1 td1 tck tq1 vdd 0 tspc_dff
-Xtf2 td2 tck tq2 vdd 0 tspc_dff
-Xtf3 td3 tck tq3 vdd 0 tspc_dff
-Xtf4 td4 tck tq4 vdd 0 tspc_dff
-Xtl1 tq1 tck tl1 vdd 0 tspc_dff
-Xtl2 tq2 tck tl2 vdd 0 tspc_dff
-Xtl3 tq3 tck tl3 vdd 0 tspc_dff
-Xtl4 tq4 tck tl4 vdd 0 tspc_dff
-Cwtq1 tq1 0 4.5f
-Cwtq2 tq2 0 4.5f
-Cwtq3 tq3 0 4.5f
-Cwtq4 tq4 0 4.5f
-Cwtl1 tl1 0 4.5f
-Cwtl2 tl2 0 4.5f
-Cwtl3 tl3 0 4.5f
-Cwtl4 tl4 0 4.5f
+* ---- eight samplers on the shared inputs
+Xse0 sp sn cke0 qe0 qbe0 vdd 0 sa_sampler
+Xsd0 sp sn ckd0 qd0 qbd0 vdd 0 sa_sampler
+Xse1 sp sn cke1 qe1 qbe1 vdd 0 sa_sampler
+Xsd1 sp sn ckd1 qd1 qbd1 vdd 0 sa_sampler
+Xse2 sp sn cke2 qe2 qbe2 vdd 0 sa_sampler
+Xsd2 sp sn ckd2 qd2 qbd2 vdd 0 sa_sampler
+Xse3 sp sn cke3 qe3 qbe3 vdd 0 sa_sampler
+Xsd3 sp sn ckd3 qd3 qbd3 vdd 0 sa_sampler
+Cwqe0 qe0 0 4.5f
+Cwqd0 qd0 0 4.5f
+Cwqe1 qe1 0 4.5f
+Cwqd1 qd1 0 4.5f
+Cwqe2 qe2 0 4.5f
+Cwqd2 qd2 0 4.5f
+Cwqe3 qe3 0 4.5f
+Cwqd3 qd3 0 4.5f
+Cwqbe0 qbe0 0 4.5f
+Cwqbd0 qbd0 0 4.5f
+Cwqbe1 qbe1 0 4.5f
+Cwqbd1 qbd1 0 4.5f
+Cwqbe2 qbe2 0 4.5f
+Cwqbd2 qbd2 0 4.5f
+Cwqbe3 qbe3 0 4.5f
+Cwqbd3 qbd3 0 4.5f
+
+* ---- retiming clocks from ROT2 (as giquart_afe)
+Xcbrck0 ck2 rck0 vdd 0 clk_buf
+Xcbrck1 ck2 rck1 vdd 0 clk_buf
+Xcbrckb ckb2 rckb vdd 0 clk_buf
+Cwrck0 rck0 0 15f
+Cwrck1 rck1 0 15f
+Cwrckb rckb 0 15f
+
+* ---- rank A on RCKB, then on RCK; rank B on RCK; the previous word on RCK (second tree)
+Xae0 qe0 rckb ae0 vdd 0 tspc_dff
+Xad0 qd0 rckb ad0 vdd 0 tspc_dff
+Xae1 qe1 rckb ae1 vdd 0 tspc_dff
+Xad1 qd1 rckb ad1 vdd 0 tspc_dff
+Xwe0 ae0 rck0 we0 vdd 0 tspc_dff
+Xwd0 ad0 rck0 wd0 vdd 0 tspc_dff
+Xwe1 ae1 rck0 we1 vdd 0 tspc_dff
+Xwd1 ad1 rck0 wd1 vdd 0 tspc_dff
+Xwe2 qe2 rck0 we2 vdd 0 tspc_dff
+Xwd2 qd2 rck0 wd2 vdd 0 tspc_dff
+Xwe3 qe3 rck0 we3 vdd 0 tspc_dff
+Xwd3 qd3 rck0 wd3 vdd 0 tspc_dff
+Xve0 we0 rck1 ve0 vdd 0 tspc_dff
+Xvd0 wd0 rck1 vd0 vdd 0 tspc_dff
+Xve1 we1 rck1 ve1 vdd 0 tspc_dff
+Xvd1 wd1 rck1 vd1 vdd 0 tspc_dff
+Xve2 we2 rck1 ve2 vdd 0 tspc_dff
+Xvd2 wd2 rck1 vd2 vdd 0 tspc_dff
+Xve3 we3 rck1 ve3 vdd 0 tspc_dff
+Xvd3 wd3 rck1 vd3 vdd 0 tspc_dff
+Cwae0 ae0 0 4.5f
+Cwad0 ad0 0 4.5f
+Cwae1 ae1 0 4.5f
+Cwad1 ad1 0 4.5f
+Cwwe0 we0 0 9f
+Cwwd0 wd0 0 9f
+Cwwe1 we1 0 9f
+Cwwd1 wd1 0 9f
+Cwwe2 we2 0 9f
+Cwwd2 wd2 0 9f
+Cwwe3 we3 0 9f
+Cwwd3 wd3 0 9f
+Cwve0 ve0 0 4.5f
+Cwvd0 vd0 0 4.5f
+Cwve1 ve1 0 4.5f
+Cwvd1 vd1 0 4.5f
+Cwve2 ve2 0 4.5f
+Cwvd2 vd2 0 4.5f
+Cwve3 ve3 0 4.5f
+Cwvd3 vd3 0 4.5f
+
+* ---- divide-by-2 on RCKB, its first buffers, and the output flops of rank B's bits
+Xdiv dn rckb c250q vdd 0 tspc_dff
+Xdivinv c250q dn vdd 0 cmos_inv
+Xcb250 c250q c250 vdd 0 clk_buf
+Xcb250a c250 c250a vdd 0 clk_buf
+Cwc250q c250q 0 4.5f
+Cwc250 c250 0 4.5f
+Cwc250a c250a 0 15f
+Xod2 vd2 c250a o2 vdd 0 tspc_dff
+Xod3 vd3 c250a o3 vdd 0 tspc_dff
+Xod6 wd2 c250a o6 vdd 0 tspc_dff
+Xod7 wd3 c250a o7 vdd 0 tspc_dff
+Cwo2 o2 0 15f
+Cwo3 o3 0 15f
+Cwo6 o6 0 15f
+Cwo7 o7 0 15f
 
 .control
 set num_threads=1
@@ -258,440 +229,356 @@ let vs = v(vdd)
 set vsup = $&vs
 let vh = vs/2
 set vh = $&vh
-let v20 = 0.2*vs
-set v20 = $&v20
-let v80 = 0.8*vs
-set v80 = $&v80
+* ---- the pins' gain from the pads (two operating points at +-5 mV), for the 20 mV at the pins
+alter @vpat[pulse] = [ 0 0 3e-09 3e-11 3e-11 1.97e-09 4e-09 ]
+alter vcal dc = 0.005
+op
+let da = v(sp) - v(sn)
+set da = $&da
+alter vcal dc = -0.005
+op
+let db = v(sp) - v(sn)
+set db = $&db
+alter vcal dc = 0
+op
+let d0 = v(sp) - v(sn)
+set dz = $&d0
+let cm = (v(sp) + v(sn))/2
+set cm = $&cm
+let g = ($da - $db)/0.01
+set g = $&g
+* small input at the pads (20 mV at the pins, about the pins' zero-input value), large 0.3 V
+let asml = (0.02 - $dz)/$g
+set asml = $&asml
+let asmn = (-0.02 - $dz)/$g
+set asmn = $&asmn
+set alrg = 0.3
+alter vcal dc = $asml
+op
+let d = (v(sp) - v(sn))*1e3
+set pinp = $&d
+alter vcal dc = $asmn
+op
+let d = (v(sp) - v(sn))*1e3
+set pinn = $&d
+alter vcal dc = $alrg
+op
+let d = (v(sp) - v(sn))*1e3
+set pinl = $&d
+alter vcal dc = 0
 destroy all
-set c = 0
+echo "pins: gain $g, zero-input differential $dz V, common mode $cm V; small input $pinp / $pinn mV, large $pinl mV"
+* ---- reference at offset 0: the CLK pins' 50 % edges of cycle 1 and the capture edges of cycle 1
+alter vcal dc = $alrg
+tran 2p 6.5n 0 10p
+meas tran r0 WHEN v(ckd0)=$vh RISE=1 TD=2.9n > /dev/null
+meas tran r1 WHEN v(ckd1)=$vh RISE=1 TD=3.4n > /dev/null
+meas tran r2 WHEN v(ckd2)=$vh RISE=1 TD=3.9n > /dev/null
+meas tran r3 WHEN v(ckd3)=$vh RISE=1 TD=4.4n > /dev/null
+meas tran ra WHEN v(rckb)=$vh RISE=1 TD=4.2n > /dev/null
+meas tran rb WHEN v(rck0)=$vh RISE=1 TD=5.2n > /dev/null
+set t0d0 = $&r0
+set t0d1 = $&r1
+set t0d2 = $&r2
+set t0d3 = $&r3
+set tca = $&ra
+set tcb = $&rb
+destroy all
+alter vcal dc = 0
+echo "reference, cycle 1: D0..D3 CLK at $t0d0 $t0d1 $t0d2 $t0d3 s, RCKB at $tca s, RCK at $tcb s"
 set ok = 1
-* ================= rotator codes for offset $off (macro by loop) =================
-* the loop body sets the sixteen controls of rotator rr to code cd
-set off = 0
-let rr = 0
-while rr < 4
-  if rr = 0
-    let cd = $c
+* ================= the search =================
+* phase 1: codes up (0 .. 31); phase 2: codes down (-1 .. -32); phase 3/4: bisections in ps
+set lastup = 0
+set failup = 99
+set lastdn = 0
+set faildn = 99
+set s1a = 0
+set s3a = 0
+set h0a = 0
+set h2a = 0
+set res1 = 0
+let phase = 1
+let co = 0
+set shift = 0
+set bislo = 0
+set bishi = 0
+let nb = 0
+while phase < 5
+  * ---- the shift of this trial (ps)
+  if phase = 1
+    let sh = co*31.25
   end
-  if rr = 1
-    let cd = $c + 8 + $off
+  if phase = 2
+    let sh = co*31.25
   end
-  if rr = 2
-    let cd = $c + 16
+  if phase > 2
+    let sh = ($bislo + $bishi)/2
   end
-  if rr = 3
-    let cd = $c + 24 + $off
-  end
-  let cd = cd - 64*floor(cd/64)
-  let kk = floor(cd/8)
-  let mm = cd - 8*kk
-  if kk - 2*floor(kk/2) = 0
-    let ev = kk/2
-    let od = kk/2
-    let on = mm
-  else
-    let od = (kk - 1)/2
-    let ev = (kk + 1)/2 - 4*floor((kk + 1)/8)
-    let on = 8 - mm
-  end
-  let i = 0
-  while i < 4
-    let val = (i eq ev)*$vsup
-    alter vse$&rr$&i dc = $&val
-    let val = (i eq od)*$vsup
-    alter vso$&rr$&i dc = $&val
-    let i = i + 1
-  end
-  let i = 0
-  while i < 8
-    let val = (i lt on)*$vsup
-    alter vw$&rr$&i dc = $&val
-    let i = i + 1
-  end
-  let rr = rr + 1
-end
-* ================= 0. time reference at offset 0 =================
-tran 2p 5n 0 10p
-meas tran te1 WHEN v(xafe.cke1)=$vh RISE=1 TD=2.2n > /dev/null
-set te1 = $&te1
-meas tran tc0 WHEN v(tck)=$vh RISE=1 TD=2.5n > /dev/null
-set tc0 = $&tc0
-destroy all
-echo "reference: E1's clock rises at $te1 s, the test flops' clock at $tc0 s"
-* ================= 1. flop setup and hold at this corner (four bisections per transient) =================
-* setup: D edge 50 % at tc0 - x, x in [-150, 250] ps: captured (Q right at tc0 + 400 ps) means x >= setup
-* hold:  D change 50 % at tc0 + y, y in [-150, 250] ps: kept (Q right) means y >= hold
-* (9 steps: 0.8 ps; a bracket end never left fails the run)
-set s1lo = -150e-12
-set s1hi = 250e-12
-set s2lo = -150e-12
-set s2hi = 250e-12
-set h3lo = -150e-12
-set h3hi = 250e-12
-set h4lo = -150e-12
-set h4hi = 250e-12
-let n = 0
-while n < 9
-  let x1 = ($s1lo + $s1hi)/2
-  let x2 = ($s2lo + $s2hi)/2
-  let y3 = ($h3lo + $h3hi)/2
-  let y4 = ($h4lo + $h4hi)/2
-  let a1 = $tc0 - x1 - 15e-12
-  let a2 = $tc0 - x2 - 15e-12
-  let a3 = $tc0 + y3 - 15e-12 - 500e-12
-  let a4 = $tc0 + y4 - 15e-12 - 500e-12
-  alter @vtd1[pulse] = [ 0 $vsup $&a1 3e-11 3e-11 1e-08 2e-08 ]
-  alter @vtd2[pulse] = [ $vsup 0 $&a2 3e-11 3e-11 1e-08 2e-08 ]
-  alter @vtd3[pulse] = [ 0 $vsup $&a3 3e-11 3e-11 4.7e-10 2e-08 ]
-  alter @vtd4[pulse] = [ $vsup 0 $&a4 3e-11 3e-11 4.7e-10 2e-08 ]
-  let tr = $tc0 + 400e-12
-  let tend = $tc0 + 600e-12
-  tran 2p $&tend 0 10p
-  meas tran r1 FIND v(tq1) AT=$&tr > /dev/null
-  meas tran r2 FIND v(tq2) AT=$&tr > /dev/null
-  meas tran r3 FIND v(tq3) AT=$&tr > /dev/null
-  meas tran r4 FIND v(tq4) AT=$&tr > /dev/null
-  if r1 > $v80
-    set s1hi = $&x1
-  else
-    set s1lo = $&x1
-  end
-  if r2 < $v20
-    set s2hi = $&x2
-  else
-    set s2lo = $&x2
-  end
-  if r3 > $v80
-    set h3hi = $&y3
-  else
-    set h3lo = $&y3
-  end
-  if r4 < $v20
-    set h4hi = $&y4
-  else
-    set h4lo = $&y4
-  end
-  destroy all
-  let n = n + 1
-end
-* requirements: the upper end of each bracket (the least margin found to work), worse of the polarities
-let su = ($s1hi + $s2hi + abs($s1hi - $s2hi))/2
-set tsu = $&su
-let hd = ($h3hi + $h4hi + abs($h3hi - $h4hi))/2
-set th = $&hd
-let sur = $s1hi*1e12
-let suf = $s2hi*1e12
-let hdf = $h3hi*1e12
-let hdr = $h4hi*1e12
-echo "flop at this corner: setup $&sur ps (rising D), $&suf ps (falling D), hold $&hdf ps (D falling), $&hdr ps (D rising)"
-if $s1hi > 249e-12
-  set ok = 0
-end
-if $s2hi > 249e-12
-  set ok = 0
-end
-if $h3hi > 249e-12
-  set ok = 0
-end
-if $h4hi > 249e-12
-  set ok = 0
-end
-if $s1lo < -149e-12
-  set ok = 0
-end
-if $s2lo < -149e-12
-  set ok = 0
-end
-if $h3lo < -149e-12
-  set ok = 0
-end
-if $h4lo < -149e-12
-  set ok = 0
-end
-* ================= 2. the offset sweep =================
-set omin = -99
-set omax = 99
-set sminmax = 0
-set hminmax = 0
-set sminmin = 0
-set hminmin = 0
-set s1at0 = 0
-set s3at0 = 0
-set h0at0 = 0
-set h2at0 = 0
-* pass 1 from 0 up to +31, pass 2 from -1 down to -32. The range ends before the first offset that fails;
-* each pass goes on to +-8 at least, for the table, and stops at the first failure beyond that.
-let pass = 1
-while pass < 3
-  if pass = 1
-    let off = 0
-  else
-    let off = -1
-  end
-  let going = 1
-  set broke = 0
-  while going = 1
-    set off = $&off
-    let rr = 0
-    while rr < 4
-      if rr = 0
-        let cd = $c
-      end
-      if rr = 1
-        let cd = $c + 8 + $off
-      end
-      if rr = 2
-        let cd = $c + 16
-      end
-      if rr = 3
-        let cd = $c + 24 + $off
-      end
-      let cd = cd - 64*floor(cd/64)
-      let kk = floor(cd/8)
-      let mm = cd - 8*kk
-      if kk - 2*floor(kk/2) = 0
-        let ev = kk/2
-        let od = kk/2
-        let on = mm
-      else
-        let od = (kk - 1)/2
-        let ev = (kk + 1)/2 - 4*floor((kk + 1)/8)
-        let on = 8 - mm
-      end
-      let i = 0
-      while i < 4
-        let val = (i eq ev)*$vsup
-        alter vse$&rr$&i dc = $&val
-        let val = (i eq od)*$vsup
-        alter vso$&rr$&i dc = $&val
-        let i = i + 1
-      end
-      let i = 0
-      while i < 8
-        let val = (i lt on)*$vsup
-        alter vw$&rr$&i dc = $&val
-        let i = i + 1
-      end
-      let rr = rr + 1
+  set shift = $&sh
+  let sps = sh*1e-12
+  * ---- data clocks: ROT1 CK/CKB, ROT3 CK/CKB
+  let t1 = 1.25e-9 + sps
+  let t2 = 2.25e-9 + sps
+  let t3 = 1.75e-9 + sps
+  let t4 = 2.75e-9 + sps
+  alter @vr1a[pulse] = [ $vsup 0 $&t1 1e-10 1e-10 9e-10 2e-09 ]
+  alter @vr1b[pulse] = [ $vsup 0 $&t2 1e-10 1e-10 9e-10 2e-09 ]
+  alter @vr3a[pulse] = [ $vsup 0 $&t3 1e-10 1e-10 9e-10 2e-09 ]
+  alter @vr3b[pulse] = [ $vsup 0 $&t4 1e-10 1e-10 9e-10 2e-09 ]
+  * ---- input: cycle 1 starts 250 ps before D0's cycle-1 edge, lasts 2 ns (30 ps edges at the middle)
+  let tb = $t0d0 + sps - 250e-12 - 15e-12
+  set pass = 1
+  let run = 0
+  while run < 2
+    if run = 0
+      let vlo = -$alrg
+      let vhi = $asml
+      set want = 1
+    else
+      let vlo = $alrg
+      let vhi = $asmn
+      set want = 0
     end
-    * input slots follow the offset: transitions 15 ps before the edge samplers' clock (rx_inbuf's delay
-    * less the aperture), slots 0, 2, 5, 7 of 8 high; slot 0 starts at E1 + 2 ns - 500 ps (E0's instant)
-    let sh = $te1 - 515e-12 + $off*31.25e-12
-    let t1 = sh + 2e-9 - 4e-9*floor((sh + 2e-9)/4e-9)
-    let t2 = t1 + 1e-9
-    let t3 = t1 + 2.5e-9
-    let t4 = t1 + 3.5e-9
-    alter @vpa[pulse] = [ 0 0.042 $&t1 3e-11 3e-11 4.7e-10 4e-09 ]
-    alter @vpc[pulse] = [ 0 0.042 $&t2 3e-11 3e-11 4.7e-10 4e-09 ]
-    alter @vpd[pulse] = [ 0 0.042 $&t3 3e-11 3e-11 4.7e-10 4e-09 ]
-    alter @vpe[pulse] = [ 0 0.042 $&t4 3e-11 3e-11 4.7e-10 4e-09 ]
-    tran 2p 14n 0 10p
-    * --- the four data samplers: p, clock net, Q net, nominal edge from E1 at offset 0, capture net, gap
-    set fails = 0
-    set rep = "offset $off:"
+    alter @vpat[pulse] = [ $&vlo $&vhi $&tb 3e-11 3e-11 1.97e-09 4e-09 ]
+    tran 2p 7.2n 0 10p
+    set rep = ""
     let p = 0
     while p < 4
       if p = 0
-        let tnom = $te1 - 250e-12
-        let gap = 1250e-12
+        let te = $t0d0 + sps
+        let tdm = te - 150e-12
+        meas tran tk WHEN v(ckd0)=$vh RISE=1 TD=$&tdm > /dev/null
       end
       if p = 1
-        let tnom = $te1 + 250e-12
-        let gap = 750e-12
+        let te = $t0d1 + sps
+        let tdm = te - 150e-12
+        meas tran tk WHEN v(ckd1)=$vh RISE=1 TD=$&tdm > /dev/null
       end
       if p = 2
-        let tnom = $te1 + 750e-12
-        let gap = 1250e-12
+        let te = $t0d2 + sps
+        let tdm = te - 150e-12
+        meas tran tk WHEN v(ckd2)=$vh RISE=1 TD=$&tdm > /dev/null
       end
       if p = 3
-        let tnom = $te1 + 1250e-12
-        let gap = 750e-12
+        let te = $t0d3 + sps
+        let tdm = te - 150e-12
+        meas tran tk WHEN v(ckd3)=$vh RISE=1 TD=$&tdm > /dev/null
       end
-      * two cycles after the reference one, so between 6 and 11 ns
-      let ts = tnom + 4e-9 + $off*31.25e-12 - 150e-12
-      set ts = $&ts
-      let tcap = tnom + 4e-9 + gap - 150e-12
-      set tcap = $&tcap
+      let tdec = tk + 550e-12
       if p = 0
-        meas tran es WHEN v(xafe.ckd0)=$vh RISE=1 TD=$ts > /dev/null
+        meas tran dq FIND v(qd0) AT=$&tdec > /dev/null
+        let tcap = $tca + 500e-12
+        meas tran cq FIND v(ad0) AT=$&tcap > /dev/null
       end
       if p = 1
-        meas tran es WHEN v(xafe.ckd1)=$vh RISE=1 TD=$ts > /dev/null
+        meas tran dq FIND v(qd1) AT=$&tdec > /dev/null
+        let tcap = $tca + 500e-12
+        meas tran cq FIND v(ad1) AT=$&tcap > /dev/null
       end
       if p = 2
-        meas tran es WHEN v(xafe.ckd2)=$vh RISE=1 TD=$ts > /dev/null
+        meas tran dq FIND v(qd2) AT=$&tdec > /dev/null
+        let tcap = $tcb + 500e-12
+        meas tran cq FIND v(wd2) AT=$&tcap > /dev/null
       end
       if p = 3
-        meas tran es WHEN v(xafe.ckd3)=$vh RISE=1 TD=$ts > /dev/null
+        meas tran dq FIND v(qd3) AT=$&tdec > /dev/null
+        let tcap = $tcb + 500e-12
+        meas tran cq FIND v(wd3) AT=$&tcap > /dev/null
       end
-      set es = $&es
-      let es2 = es + 1.9e-9
-      set es2 = $&es2
-      if p < 2
-        meas tran ec WHEN v(xafe.rckb)=$vh RISE=1 TD=$tcap > /dev/null
-      else
-        meas tran ec WHEN v(xafe.rck0)=$vh RISE=1 TD=$tcap > /dev/null
+      let gd = (dq gt $vh) eq $want
+      let gc = (cq gt $vh) eq $want
+      if gd = 0
+        set pass = 0
+        echo "shift $shift ps, run $&run: D$&p decided the wrong sign (Q $&dq V at $&tdec s): the bench's input timing"
+        set ok = 0
       end
-      set ec = $&ec
-      let ecr = ec + 450e-12
-      set ecr = $&ecr
-      if p = 0
-        meas tran tq WHEN v(xafe.qd0)=$vh CROSS=1 TD=$es > /dev/null
-        meas tran tq2 WHEN v(xafe.qd0)=$vh CROSS=1 TD=$es2 > /dev/null
-        let tq1p = tq + 100e-12
-        meas tran dq FIND v(xafe.qd0) AT=$&tq1p > /dev/null
-        meas tran fq FIND v(xafe.ad0) AT=$ecr > /dev/null
+      if gc = 0
+        set pass = 0
       end
-      if p = 1
-        meas tran tq WHEN v(xafe.qd1)=$vh CROSS=1 TD=$es > /dev/null
-        meas tran tq2 WHEN v(xafe.qd1)=$vh CROSS=1 TD=$es2 > /dev/null
-        let tq1p = tq + 100e-12
-        meas tran dq FIND v(xafe.qd1) AT=$&tq1p > /dev/null
-        meas tran fq FIND v(xafe.ad1) AT=$ecr > /dev/null
+      * windows at offset 0 (phase 1, first trial)
+      if phase = 1
+        if co = 0
+          let tq1 = tk + 20e-12
+          if p = 1
+            meas tran xq WHEN v(qd1)=$vh CROSS=1 TD=$&tq1 > /dev/null
+            let w = ($tca - xq)*1e12
+            let rs = (xq - tk)*1e12
+            if run = 0
+              set s1a = $&w
+              set res1 = $&rs
+            else
+              let w = ($s1a + w - abs($s1a - w))/2
+              set s1a = $&w
+              let rs = ($res1 + rs + abs($res1 - rs))/2
+              set res1 = $&rs
+            end
+          end
+          if p = 3
+            meas tran xq WHEN v(qd3)=$vh CROSS=1 TD=$&tq1 > /dev/null
+            let w = ($tcb - xq)*1e12
+            if run = 0
+              set s3a = $&w
+            else
+              let w = ($s3a + w - abs($s3a - w))/2
+              set s3a = $&w
+            end
+          end
+          let tq2 = tk + 2e-9 + 20e-12
+          if p = 0
+            meas tran xq WHEN v(qd0)=$vh CROSS=1 TD=$&tq2 > /dev/null
+            let w = (xq - $tca)*1e12
+            if run = 0
+              set h0a = $&w
+            else
+              let w = ($h0a + w - abs($h0a - w))/2
+              set h0a = $&w
+            end
+          end
+          if p = 2
+            meas tran xq WHEN v(qd2)=$vh CROSS=1 TD=$&tq2 > /dev/null
+            let w = (xq - $tcb)*1e12
+            if run = 0
+              set h2a = $&w
+            else
+              let w = ($h2a + w - abs($h2a - w))/2
+              set h2a = $&w
+            end
+          end
+        end
       end
-      if p = 2
-        meas tran tq WHEN v(xafe.qd2)=$vh CROSS=1 TD=$es > /dev/null
-        meas tran tq2 WHEN v(xafe.qd2)=$vh CROSS=1 TD=$es2 > /dev/null
-        let tq1p = tq + 100e-12
-        meas tran dq FIND v(xafe.qd2) AT=$&tq1p > /dev/null
-        meas tran fq FIND v(xafe.wd2) AT=$ecr > /dev/null
-      end
-      if p = 3
-        meas tran tq WHEN v(xafe.qd3)=$vh CROSS=1 TD=$es > /dev/null
-        meas tran tq2 WHEN v(xafe.qd3)=$vh CROSS=1 TD=$es2 > /dev/null
-        let tq1p = tq + 100e-12
-        meas tran dq FIND v(xafe.qd3) AT=$&tq1p > /dev/null
-        meas tran fq FIND v(xafe.wd3) AT=$ecr > /dev/null
-      end
-      * the input's sign for this sample: slot of the sampling instant in the 4 ns pattern
-      let slot = floor(((es + 25e-12) - t1)/500e-12)
-      let slot = slot - 8*floor(slot/8)
-      let want = (slot eq 0) + (slot eq 2) + (slot eq 5) + (slot eq 7)
-      let got = dq gt $vh
-      let cap = fq gt $vh
-      let ssl = (ec - tq - $tsu)*1e12
-      let hsl = (tq2 - ec - $th)*1e12
-      let good = (want eq got)*(cap eq got)*(ssl ge 0)*(hsl ge 0)
-      if good = 0
-        set fails = 1
-      end
-      if p = 0
-        set ss0 = $&ssl
-        set hs0 = $&hsl
-      end
-      if p = 1
-        set ss1 = $&ssl
-        set hs1 = $&hsl
-      end
-      if p = 2
-        set ss2 = $&ssl
-        set hs2 = $&hsl
-      end
-      if p = 3
-        set ss3 = $&ssl
-        set hs3 = $&hsl
-      end
-      let clk = (es - tnom - 4e-9)*1e12
-      let res = (tq - es)*1e12
-      set rep = "$rep D$&p clock $&clk resolve $&res setup $&ssl hold $&hsl ps, input $&want decided $&got captured $&cap,"
+      set rep = "$rep D$&p decision right $&gd capture right $&gc,"
       let p = p + 1
     end
-    * rank A's second flop (ad0, ad1 on RCK into wd0, wd1): captured value right
-    let ewt = $te1 + 6e-9 - 150e-12
-    meas tran ewk WHEN v(xafe.rck0)=$vh RISE=1 TD=$&ewt > /dev/null
-    let ewr = ewk + 450e-12
-    let ewa = ewk - 20e-12
-    meas tran wa0 FIND v(xafe.ad0) AT=$&ewa > /dev/null
-    meas tran ww0 FIND v(xafe.wd0) AT=$&ewr > /dev/null
-    meas tran wa1 FIND v(xafe.ad1) AT=$&ewa > /dev/null
-    meas tran ww1 FIND v(xafe.wd1) AT=$&ewr > /dev/null
-    let rka = ((wa0 gt $vh) eq (ww0 gt $vh))*((wa1 gt $vh) eq (ww1 gt $vh))
-    if rka = 0
-      set fails = 1
-    end
-    set rep = "$rep rank A second flop $&rka"
-    echo "$rep"
+    echo "shift $shift ps, run $&run (cycle 1 input $&vhi V at the pads):$rep"
     destroy all
-    * least setup and hold slack of the four
-    let sa = ($ss0 + $ss1 - abs($ss0 - $ss1))/2
-    let sb = ($ss2 + $ss3 - abs($ss2 - $ss3))/2
-    let smin = (sa + sb - abs(sa - sb))/2
-    let ha = ($hs0 + $hs1 - abs($hs0 - $hs1))/2
-    let hb = ($hs2 + $hs3 - abs($hs2 - $hs3))/2
-    let hmin = (ha + hb - abs(ha - hb))/2
-    if $off = 0
-      set s1at0 = $ss1
-      set s3at0 = $ss3
-      set h0at0 = $hs0
-      set h2at0 = $hs2
+    let run = run + 1
+  end
+  * ---- bookkeeping
+  if phase = 1
+    if $pass = 1
+      set lastup = $&co
+      if co = 31
+        let phase = 2
+        let co = -1
+      else
+        let co = co + 1
+      end
+    else
+      if co = 0
+        echo "offset 0 fails"
+        set ok = 0
+        let phase = 5
+      else
+        set failup = $&co
+        let phase = 2
+        let co = -1
+      end
     end
-    if $fails = 1
-      if $broke = 0
-        set broke = 1
-        if pass = 1
-          let om = $off - 1
-          set omax = $&om
+  else
+    if phase = 2
+      if $pass = 1
+        set lastdn = $&co
+        if co = -32
+          let phase = 3
         else
-          let om = $off + 1
-          set omin = $&om
+          let co = co - 1
+        end
+      else
+        set faildn = $&co
+        let phase = 3
+      end
+      if phase = 3
+        * set up the upper bisection, or skip it when +31 held
+        if $failup = 99
+          let phase = 4
+        else
+          let b1 = $lastup*31.25
+          let b2 = $failup*31.25
+          set bislo = $&b1
+          set bishi = $&b2
+          let nb = 0
+        end
+        if phase = 4
+          if $faildn = 99
+            let phase = 5
+          else
+            let b1 = $lastdn*31.25
+            let b2 = $faildn*31.25
+            set bislo = $&b1
+            set bishi = $&b2
+            let nb = 0
+          end
         end
       end
     else
-      if $broke = 0
-        if pass = 1
-          set sminmax = $&smin
-          set hminmax = $&hmin
+      * bisection: bislo holds, bishi fails (upper: bislo < bishi; lower: bislo > bishi)
+      if $pass = 1
+        set bislo = $shift
+      else
+        set bishi = $shift
+      end
+      let nb = nb + 1
+      if nb = 5
+        if phase = 3
+          set bupok = $bislo
+          set bupf = $bishi
+          if $faildn = 99
+            let phase = 5
+          else
+            let phase = 4
+            let b1 = $lastdn*31.25
+            let b2 = $faildn*31.25
+            set bislo = $&b1
+            set bishi = $&b2
+            let nb = 0
+          end
         else
-          set sminmin = $&smin
-          set hminmin = $&hmin
+          set bdnok = $bislo
+          set bdnf = $bishi
+          let phase = 5
         end
       end
     end
-    if pass = 1
-      let off = $off + 1
-    else
-      let off = $off - 1
-    end
-    let stop = ($broke eq 1)*(abs(off) gt 8) + (off gt 31) + (off lt -32)
-    if stop > 0
-      let going = 0
-    end
   end
-  if $broke = 0
-    if pass = 1
-      set omax = 31
-    else
-      set omin = -32
-    end
-  end
-  let pass = pass + 1
 end
-* a pass that failed at its first offset leaves no slack at its end
-if $omax < 0
-  set ok = 0
-end
-if $omin > 0
-  set ok = 0
-end
-let tsu_ps = $tsu*1e12
-let th_ps = $th*1e12
-let setup_at_max_ps = $sminmax
-let hold_at_max_ps = $hminmax
-let setup_at_min_ps = $sminmin
-let hold_at_min_ps = $hminmin
-let setup_d1_at0_ps = $s1at0
-let setup_d3_at0_ps = $s3at0
-let hold_d0_at0_ps = $h0at0
-let hold_d2_at0_ps = $h2at0
-print tsu_ps th_ps setup_d1_at0_ps setup_d3_at0_ps hold_d0_at0_ps hold_d2_at0_ps
-print setup_at_max_ps hold_at_max_ps setup_at_min_ps hold_at_min_ps
+* ================= figures =================
+let pins_small_mv = $pinp
+let pins_large_mv = $pinl
+let inbuf_gain = $g
+let setup_window_d1_ps = $s1a
+let setup_window_d3_ps = $s3a
+let hold_window_d0_ps = $h0a
+let hold_window_d2_ps = $h2a
+let resolve_small_ps = $res1
+print pins_small_mv pins_large_mv inbuf_gain resolve_small_ps
+print setup_window_d1_ps setup_window_d3_ps hold_window_d0_ps hold_window_d2_ps
 if $ok = 1
-  let offset_min = $omin
-  let offset_max = $omax
-  print offset_min offset_max
+  if $failup = 99
+    let offset_max_codes = 31
+    echo "offset_max_codes: +31 held (the rotator's last code); no upper boundary below it"
+    print offset_max_codes
+  else
+    let bnd = ($bupok + $bupf)/2
+    let offset_max_codes = floor($bupok/31.25)
+    let margin_max_ps = $bupok - offset_max_codes*31.25
+    let boundary_max_ps = bnd
+    print offset_max_codes margin_max_ps boundary_max_ps
+  end
+  if $faildn = 99
+    let offset_min_codes = -32
+    echo "offset_min_codes: -32 held (the rotator's last code); no lower boundary above it"
+    print offset_min_codes
+  else
+    let bnd = ($bdnok + $bdnf)/2
+    let offset_min_codes = -floor(-$bdnok/31.25)
+    let margin_min_ps = offset_min_codes*31.25 - $bdnok
+    let boundary_min_ps = bnd
+    print offset_min_codes margin_min_ps boundary_min_ps
+  end
 else
-  echo "offset_min = failed"
-  echo "offset_max = failed"
+  echo "offset_min_codes = failed"
+  echo "offset_max_codes = failed"
 end
 .endc
 .end

@@ -121,9 +121,32 @@ kickback (in the transistor run, so in the fit's residual), and the die supply's
 `margin_from_instants(instants, crossings, ui)`: each data sampler's instants (clock edge plus aperture)
 folded on the UI about the eye's crossings (circular mean), the smaller distance to the crossing band's edges,
 the worst of the four samplers (s and UI). `model_margin(params, code, offset)` gives it on the model (no noise,
-no jitter, the lane's frame and window, droop on) at explicit codes. `bench/model/margin.py` prints it for the
-model and, with `--raw`, for a transistor lane run (crossings of v(xafe.sp) - v(xafe.sn), rising edges of
-v(xafe.ckd0..3) plus the aperture), and margin_error_pct (the specification's model_agreement row).
+no jitter, the lane's frame and window, droop on) at explicit codes.
+
+`bench/model/margin.py` prints it for the model and, with `--raw`, for a transistor lane run, and
+margin_error_pct = 100 |model - transistor| / transistor (the specification's model_agreement row). The
+transistor lane (bench/lane.tcl) calls it as
+
+    .venv/bin/python bench/model/margin.py PARAMS.json --code C --offset O --raw LANE.raw --vdd V --window W1 W2
+
+- PARAMS.json: the params.json that the model bench wrote at the lane's corner (the lane's own model run);
+- C, O: the edge code and data offset that the lane's rotators hold (`codemap.rotator_codes(C, O)`);
+- LANE.raw: the lane's ngspice raw file (binary or ascii) with the vectors `v(xafe.sp)`, `v(xafe.sn)` (the
+  sampler inputs) and `v(xafe.ckd0)`, `v(xafe.ckd1)`, `v(xafe.ckd2)`, `v(xafe.ckd3)` (the CLK pins of the data
+  samplers Xsd0..Xsd3 of rx/giquart_afe.sp, D0..D3 in time order: ROT1 CK, ROT3 CK, ROT1 CKB, ROT3 CKB,
+  each through its clk_buf);
+- V: the corner's supply (a clock edge is its rising V/2 crossing; the sampler row deck times the aperture
+  from the same crossing at the sampler's CLK pin); W1 W2: the compared window in seconds (the lane's).
+
+On the transistor side the crossings are the zero crossings of v(xafe.sp) - v(xafe.sn) in the window and a
+sampler's instants its clock's rising V/2 crossings in the window plus the params' aperture. It prints
+`model_margin_ui`, `model_margin_ps`, `model_band_ps`, `model_dN_left_ps` / `_right_ps`, the same with
+`transistor_`, then `margin_error_pct`; exit 1 with a `margin:` line on stderr for a missing or garbled
+params or raw file, a missing vector, --raw without --vdd, a window with no samples or no clock edges, or a
+transistor margin that is not positive. Without `--raw` it prints the model's lines alone.
+tests/test_model_margin.py holds its known answers (a synthetic raw file: each sampler's two sides to
+0.2 ps, the worst sampler in both orders; a raw file written from the model's own waveform and clocks, which
+must agree with the model) and its failures.
 
 ## Parameters: `model.params`
 
@@ -140,6 +163,60 @@ code), the supply row deck (rotator plus clock buffer delay at sixteen codes and
 the sampler row deck on eight fixed-seed mismatch samples (seeds 1..8, one for each sampler: trip point,
 aperture), the sampler noise deck, the front-end deck and the droop deck (bench/parts/package.sp with the
 die's five decap units and its mean current); then `bench/model/build_params.py` (params.json in the run
-folder) and `bench/model/estimate.py` (log10_ber, margin_ui, every parameter). Plots:
-`bench/model/plot_bathtub.py` and `bench/model/plot_stateye.py` from a run folder's estimate.json and
-params.json.
+folder) and `bench/model/estimate.py` (log10_ber, margin_ui, every parameter). Plots from a run folder
+(RUN = build/model/CORNER/spec/model/CORNER):
+
+    .venv/bin/python bench/model/plot_bathtub.py RUN/estimate.json OUT.png --label "model bench, CORNER, ..."
+    .venv/bin/python bench/model/plot_stateye.py RUN/params.json OUT.png --estimate RUN/estimate.json --label "..."
+
+The bathtub: each data sampler's estimated error rate against a shift of all its tracked positions, at
++1000 and -1000 ppm. The statistical eye: BER contours against threshold and instant for one sampling
+position, with the tracked positions of each data sampler at both offsets drawn as bars (earliest to
+latest, a mark at the mean) on which the bench's error rate is averaged.
+
+- What it prints: every parameter it used (`param_*`, lists by count and extremes, each sampler's trip point),
+  the block figures behind them (front-end chain fit, rotator INL/DNL, supply sensitivity, offsets, aperture
+  spread, droop), then `log10_ber` and `margin_ui` with the line that calls both estimates and states the
+  noise (rms of the front end's and the sampler's, at the sampler inputs) and the random jitter (2 ps rms,
+  assumed) that they assume, and per offset and data sampler the tracking record: steps up and down, the
+  code's drift against the data's (`track_*_drift_codes_per_word`, `_drift_expected_`), the loop's dither
+  (`_dither_rms_codes`, `_dither_pp_codes`: the tracked code less its least-squares line), each sampler's
+  error rate, its two sides at 1e-12 and its positions' spread. `run_NAME_s` is each block run's wall time
+  and `model_bench_s` the whole bench's. A failed run, an unparsed figure or a missing file fails it (exit 1);
+  no block result has a default.
+- The clock path: one `clk_delay_s` stands for the eight samplers' (the supply row deck's rotator, clk_buf and
+  sampler CLK pin less the rotator deck's CK at the same codes): in rx/giquart_afe.sp every sampler's clock
+  is the same clk_buf with the same 15 fF of wire. CK and CKB have their own per-code tables.
+- Order and wall time: two ngspice runs at a time, longest first (rotator, supply, front end, the eight
+  sampler samples, sampler noise), so that the two slots end within a sampler run of each other; the droop
+  deck (under a second) and the Python stages (build_params about 10 s, estimate about 30 s) follow. The
+  bench's wall time is set by the block runs' sum over two slots (about 1,500 s of ngspice at tt, 1,600 s at
+  slow), not by the rotator deck alone (330 s at tt, 420 s at slow).
+- The lane bench (bench/lane.tcl) runs this script first with SIGNOFF_DIR set to a folder of its own run, and
+  reads its params.json.
+- `bench/model/case_params.py RUN/params.json tests/cases/model_params_tt.json` copies a tt run's parameters
+  to the logic bench's case file (its `generated` field names the run).
+
+## Results
+
+Bench `model` (`signoff sim signoff/giquart.toml model --corner C --out build/model/C -j 1`), schematic
+blocks, 2026-12-19; run folders build/model/tt, build/model/slow, build/model/fast (each corner's own
+block runs; the figures are the model's **estimates**, random data, Gaussian noise of the stated rms at the
+sampler inputs, 2 ps rms of assumed random jitter):
+
+| corner | log10_ber (worse offset) | margin_ui (each side at 1e-12) | noise rms | loop dither, p-p | wall time |
+|---|---|---|---|---|---|
+| tt | -10950 (-1000 ppm; +1000: -32180) | 0.1109 (55.4 ps) | 0.841 mV | 7.5 / 7.1 codes | 819 s |
+| slow | -11490 (-1000 ppm; +1000: -35170) | 0.1226 (61.3 ps) | 0.979 mV | 7.1 / 7.4 codes | 765 s |
+| fast | -4607 (-1000 ppm; +1000: -24810) | 0.0794 (39.7 ps) | 0.750 mV | 7.8 / 7.9 codes | 854 s |
+
+(dither at +1000 / -1000 ppm; wall time is the bench's own `model_bench_s`, with other work on the machine.)
+tracking_ber (at most -12) is met at every corner. margin_1e12 (at least 0.3 UI at slow, a stretch row)
+is missed: the loop's own dither takes most of the eye (docs/failures/model-margin-1e12.md: the eye at one
+position is about 440 ps wide at 1e-12; the tracked positions spread about 270 to 300 ps). Plots from these
+runs: docs/plots/model_bathtub_tt.png, docs/plots/model_bathtub_slow.png, docs/plots/model_stateye_slow.png.
+
+The margin comparison (bench/model/margin.py) on transistor lane runs at tt with the tt run's params:
+codes 58/0 on a hand run of the lane deck (build/lane/klu_tt, KLU settings), model 187.6 ps, transistor
+190.5 ps, margin_error_pct 1.53; the lane bench's own run (build/lane/int_tt, its own model run, the
+logic's code 57/0) printed model 213.6 ps, transistor 228.6 ps, margin_error_pct 6.55.

@@ -124,7 +124,7 @@ writes to them or to read-only registers do nothing.
 | 0x10 | IRQ_ENABLE | 3:0 | R/W | 0xF | irq = OR of IRQ_STATUS & IRQ_ENABLE |
 | 0x14 | CODE | 5:0 | R, W | 0 | R: the edge code (ROT0) now; W: force the code at once |
 | 0x18 | START_CODE | 5:0 | R/W | 0 | the code that a (re)start loads |
-| 0x1C | OFFSET | 31:0 | R/W | 0 | data offset in codes: a write takes bits 7:0 as -128..127 and clamps to OFFSET_MIN..OFFSET_MAX; reads the clamped value, sign-extended |
+| 0x1C | OFFSET | 31:0 | R/W | 0 | data offset in codes: a write takes bits 7:0 as -128..127 and clamps to OFFSET_MIN..OFFSET_MAX (-24..+13, below); reads the clamped value, sign-extended |
 | 0x20 | ROT_CODES | 5:0 / 13:8 / 21:16 / 29:24 | R | 0 / 8 / 16 / 24 | the codes of CODE and OFFSET for ROT0 (c), ROT1 (c+8+offset), ROT2 (c+16), ROT3 (c+24+offset); an OFFSET write shows here a word before the controls take it |
 | 0x24 | STUCK_TIMEOUT | 15:0 | R/W | 512 | words without a data transition before STUCK_ERR (0: off) |
 | 0x28 | LOCK_TIMEOUT | 15:0 | R/W | 4096 | words from a start without lock before LOCK_ERR (0: off) |
@@ -142,14 +142,23 @@ writes to them or to read-only registers do nothing.
 Counts (0x38 to 0x48) run from reset or CNT_CLEAR, hold while CNT_FREEZE, and saturate. Time: one word is
 8 ns, so the reset time-outs are 4.1 us (stuck lane) and 32.8 us (lock).
 
-The data offset range OFFSET_MIN..OFFSET_MAX (parameters of giquart_logic and reg_block, -32..31 at most) is a
-placeholder of -8..+7 until the sampler retiming bench gives the offsets over which the data samples still
-reach the retiming flops in time.
+The data offset range OFFSET_MIN..OFFSET_MAX (parameters of giquart_logic, with the same defaults in reg_block;
+it must hold 0 and lie in -32..31, or elaboration stops) is -24..+13 codes, inside the offsets at which the
+data samplers' retiming across ROT2's clocks holds setup and hold at both the slow and the fast corner. Bench retime
+(schematic; run folders build/samp/retime_slow and build/samp/retime_fast, 2026-12-19) gave
+offset_min_codes..offset_max_codes = -28..+14 at slow and -26..+19 at fast, -26..+14 common to both (its lower
+end from fast, 8.8 ps of shift beyond -26 codes still holding; its upper end from slow, 21.5 ps beyond +14).
+The bench stands in for the rotators, so their INL (3.21 degrees at slow, 17.8 ps a rotator, up to 35.7 ps
+between a data rotator and ROT2) and the samplers' mismatch (about 8 ps more resolve time over bench
+sampler's 16 samples) are not in those figures; they take one code off the upper end and two off the lower. It reaches past the crossings (-8, +8): the clamp guards the retiming, not the eye, which the firmware's
+offset sweep finds. Bench logic reads the range from the RTL and checks the clamp at both ends.
 
 ## Size and timing (estimates before the flow)
 
-`make rtl-check`: Yosys `synth` gives 4,116 generic cells with 594 flops; mapped to sky130_fd_sc_hd (typical
-Liberty, no sizing or buffering) 3,246 cells and 31,067 um^2. A placement-level timing run outside the flow
+`make rtl-check` (run 2026-12-19 with the offset range -24..+13): Yosys `synth` gives 4,137 generic cells with
+596 flops; mapped to sky130_fd_sc_hd (typical Liberty, no sizing or buffering) 3,305 cells and 31,244 um^2
+(with the placeholder range -8..+7 it was 4,116, 594, 3,246 and 31,067: the offset's top bits were copies of
+its sign there and merged). A placement-level timing run outside the flow, made before the range was set
 (OpenROAD global placement, repair_design and repair_timing; ideal clocks; ss_100C_1v60; 5 % late derate;
 0.1 ns uncertainty) left a worst setup slack of -0.05 to -0.26 ns across small variants of this RTL, on the
 loop's path from vote_pipe's registered counts through the comparison to the rotator controls, and at least
@@ -163,15 +172,24 @@ parasitics, its own repair) has to close the slow corner.
 - bench `logic` (bench/logic/run_logic.py, cocotb on Icarus around model.lane with
   tests/cases/model_params_tt.json; row logic_bench, and the stuck-lane flag of row stuck_lane_flag): the
   cases and checks of bench/logic/checks.py, described in bench/logic/test_logic.py. Last run
-  (`signoff sim signoff/giquart.toml logic`, RTL on the model, tt parameters): 0 failed checks of 72; lock
+  (`signoff sim signoff/giquart.toml logic logic_reset --out build/logic/final -j 1`, 2026-12-19, RTL on the
+  model with tests/cases/model_params_tt.json, offset range -24..+13): 0 failed checks of 72 (and the 5 listed
+  misses of bench/logic/README.md missed again); lock
   from codes 0, 16, 32, 48 and half a UI away in 129 words (1.03 us; within a code of the crossing after 7 to
   9 words); the code's rate at +-1000 ppm -0.2557 / +0.2563 codes a word (the data's: -0.2557 / +0.2563), at
   +-3500 ppm -0.8929 / +0.8993 (-0.8929 / +0.8991), no checker error in 32,768 bits each; at +-5000 ppm the
   code moves -0.156 / +0.187 codes a word against the data's -1.274 / +1.286 and the checker counts 1,116 /
   1,190 errors with 143 / 140 sync losses (the loop slips; LOCKED stays set there, see Lock); 24 planted
-  errors counted 24; the stuck lane flagged 513 words after the start. `docs/plots/training_trace.png`
-  (bench/logic/plot_training.py) is the code from reset to tracking at +1000 ppm from that run.
+  errors counted 24; the stuck lane flagged 513 words after the start; in the offset case (+1000 ppm)
+  offsets 0 and the return to 0 gave no error in 4,096 bits, -8 gave 85 errors and 12 sync losses.
+  `docs/plots/training_trace.png` (bench/logic/plot_training.py) is the code from reset to tracking at
+  +1000 ppm from that run.
+- bench/logic/lock_codes.py PARAMS_JSON --out DIR: the code the logic locks to on the lane model of one corner
+  at 0 ppm, and the controls its decode drives at that code (read from rot_se/rot_so/rot_w), for the
+  transistor lane (bench/logic/README.md gives the rule and the files). On tests/cases/model_params_tt.json
+  (2026-12-19, run folder build/logic/lock_final): code 57 (the model's crossing code 9.06 plus three UIs),
+  offset 0, lock in 129 words.
 - bench `logic_reset` (bench/logic/reset.tcl; row reset_unknowns): every input X before and during reset,
   then driven; counts the output bits (98) that are X or Z at any checkpoint after reset (87 checkpoints,
-  register reads included): 0. tests/test_logic_reset.py runs it on a copy with a deliberate unreset
+  register reads included): 0 (run build/logic/final, 2026-12-19). tests/test_logic_reset.py runs it on a copy with a deliberate unreset
   register (tests/cases/logic_unreset.patch): 6.

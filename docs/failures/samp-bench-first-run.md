@@ -11,4 +11,5 @@
   search would then have counted that sampler's history as the DUT's.
 - Fix: values that outlive a trial are shell variables (`set name = $&vector`); the preconditioning ends at
   1.7 ns, so every sampler clocked between it and the DUT's test edge decides on the test value. Run since:
-  bench sampler, tt nominal, slow 16 samples, fast 16 samples.
+  bench sampler, slow, 16 samples (build/samp/sampler_slow, 2026-12-19, schematic: every search bracketed,
+  every figure printed); the tt and fast runs of the earlier session kept no run folder.

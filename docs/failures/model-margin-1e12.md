@@ -1,0 +1,39 @@
+# Model: the sampling margin at 1e-12 misses 0.3 UI (stretch row margin_1e12)
+
+Seen: bench `model` (the statistical model, schematic blocks, 2026-12-19) gave margin_ui = 0.1226 UI
+(61.3 ps) at slow (run folder build/model/slow), 0.1109 UI (55.4 ps) at tt (build/model/tt) and 0.0794 UI
+(39.7 ps) at fast (build/model/fast), against at least 0.3 UI at slow. The error rate itself is far below
+its row: log10_ber = -11490 at slow, -10950 at tt, -4607 at fast (estimates: the noise and random jitter
+that the bench prints, random data).
+
+Cause: the loop's own dither, not the eye. The statistical eye at one sampling position is about 440 ps wide
+at 1e-12 at every corner (each data sampler's bathtub at the eye's centre, noise and 2 ps rms random jitter
+on, D0..D3, from the runs above: 440.7, 439.2, 440.7, 441.5 ps at tt; 442.6, 440.9, 442.2, 442.9 ps at
+slow; 439.5, 437.9, 439.4, 440.5 ps at fast), that is about 0.44 UI each side. The loop as the logic does it steps a whole code (31.25 ps) in any word whose votes lead by more
+than three; with PRBS7 nearly every word has enough transitions, so it acts as a bang-bang loop at one code
+a word. Its delay from a word's first sample to the step reaching the rotators is about three words (the
+AFE's two CLK250 cycles, the word's assembly, the logic's latency_words = 1), so it swings about +-3 codes
+about its lock point: the tracked code, less its drift, has 7.1 to 7.5 codes peak to peak at +-1000 ppm
+(track_*_dither_pp_codes; 7.8 to 7.9 at fast) and the data samplers' tracked positions spread about 270 ps
+(track_*_spread_ps; about 300 ps at fast, where the rotator's INL is the largest, 4.8 degrees),
+of which the rotator's INL, supply-to-phase gain x droop and the drift within a word are the smaller part.
+Under +-1000 ppm the loop also lags its lock point by about +-20 ps, opposite at the two offsets. What is
+left of 440 ps is some 2 x 60 ps.
+
+Attempts (model runs by hand on the slow run's params.json, build/model/slow/spec/model/slow, with
+bench/model/estimate.py's estimate() and 4,000 words; the loop variants were written for the run and not
+kept; no product file changed, no limit eased):
+1. The bench as it stands (latency_words = 1, a step a word): margin_ui 0.1226, dither 7.1 / 7.4 codes
+   peak to peak at +1000 / -1000 ppm.
+2. The same loop with latency_words = 0 (a what-if: the logic states that 0 does not meet timing at slow):
+   margin_ui 0.208, dither 5.2 / 5.5 codes (at tt, 2,000 words: 0.208).
+3. A what-if loop that sums the votes of two words and decides one step every second word (same threshold):
+   margin_ui 0.183, dither 5.1 / 5.2 codes (at tt, 2,000 words: 0.181; three words a step: 0.168).
+None reaches 0.3 UI. Quantised whole-code steps with a loop delay of two to three words leave at least
+some 5 codes (160 ps) peak to peak; 0.3 UI each side needs the positions within about 440 - 300 = 140 ps
+including the lag, so the loop itself would have to change (a finer step than a code, or a loop whose step
+is a fraction of a code on average, such as a proportional path that steps at most every few words with an
+integral path that carries the frequency offset). That is a change to the logic; the model can evaluate
+such a loop once it is specified.
+
+Fix: none yet; the stretch row gates nothing and stays open (signoff/pending).

@@ -1,0 +1,151 @@
+# Lane cost
+
+What the transistor lane (bench `lane`) costs on this machine, what was tried to bring a corner's whole bench
+under 25 minutes, and how the figures of the settings chosen hold against a tight-tolerance run. Every
+figure here is from the schematic (every block as its hand-written schematic, kit devices, estimated wire
+loads; nothing extracted), at tt unless a corner is named, run on 2026-12-19. The machine is shared (8 cores,
+load average 6 to 10 during these runs), so wall times run 5 to 25 % above CPU times.
+
+## How it is counted
+
+- **CPU s a bit**: the CPU seconds of the ngspice run of the transistor deck (the lane driver reads its
+  finished child's time from /proc; `cost.txt` in the run folder and the bench's stderr) over the bits sent.
+  It leaves out the model bench and the logic, which the whole bench runs first (their times are in
+  `cost.txt` too).
+- **Full runs** are `signoff sim signoff/giquart.toml lane --corner tt --out build/lane/RUN -j 1` with
+  `GIQUART_SIM` naming the settings (bench/lane.tcl, `lane_settings`) and, for the runs before the logic's
+  codes were wired in, `GIQUART_CODES=tests/cases/lane_codes.txt` (code 58, offset 0 at tt; the deck alone).
+- **Probes** are 64-bit (34 ns) hand runs of the same deck (a script that sources bench/lane.tcl and calls
+  its steps) in build/lane/probe_NAME. They ran without signoff's ngspice start-up file (SPICE_USERINIT_DIR,
+  `ngbehavior=hsa`), which made ngspice's subcircuit and parameter expansion take 39 to 57 s instead of 2 s
+  (docs/failures/lanecost-hand-runs-spiceinit.md): they are compared by time points, Newton iterations and
+  ngspice's own transient analysis time, not by their total CPU time.
+
+## Where the time goes
+
+From ngspice's own accounting (`rusage all` at the end of each run's ngspice.log): on SPARSE (the reference
+run) a Newton iteration costs 7.9 ms of device load, 5.3 ms of factorization and 1.2 ms of solve; on KLU
+(run klu, the same ladder and step settings) 6.1 ms, 0.8 ms and 0.2 ms. So on KLU three quarters of the
+transient time is the load of the deck's 1,500 or so BSIM4 devices, at 3.8 Newton iterations a time point.
+Half the steps are the 10 ps maximum step and another tenth are under 2 ps (the bench phases' and the
+transmitter's breakpoints). Beyond the solver, the levers are the number of time points and iterations and
+the cost of a load.
+
+## Settings tried
+
+Full runs (308 bits sent and window 20 to 152 ns unless said, 264 bits compared; code file, code 58):
+
+| settings | solver, options | channel | step / max | CPU s | CPU s a bit | time points | bits, errors | eye UI | eye at +-20 mV UI | pJ/bit | run folder |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| first_cut (before this work) | SPARSE, gear 2 | RLGC ladder | 2 ps / 10 ps | about 1,950 for 172 ns | about 7 (5.7 to 7) | | 296, 0 (the older, longer window) | 0.959 | (not measured then) | 7.006 | the last run before this work (62 min wall), folder not kept; not rerun |
+| reference | SPARSE, gear 2, reltol = 1e-4 | RLGC ladder | 2 ps / 10 ps | 2,792 | 9.07 | 56,647 | 264, 0 | 0.9550 | 0.9416 | 7.056 | build/lane/ref_tt (51.6 min wall) |
+| klu | KLU, gear 2 | RLGC ladder | 2 ps / 10 ps | 599 | 1.95 | 21,115 | 264, 0 | 0.9596 | 0.9464 | 7.039 | build/lane/klu_tt |
+| fit + bypass | KLU, gear 2, bypass = 1 | vector fit | 2 ps / 10 ps | 370 | 1.20 | 20,118 | 40 received: failed | | | | build/lane/fastA_tt (docs/failures/lane-bypass.md) |
+| fit (308 bits) | KLU, gear 2 | vector fit | 2 ps / 10 ps | 527 | 1.71 | 20,384 | 264, 0 | 0.9560 | 0.9427 | 7.039 | build/lane/fastB_tt |
+| **fast** (300 bits, window 16 to 148 ns) | KLU, gear 2 | vector fit | 2 ps / 10 ps | 508 | **1.69** | 19,869 | 264, 0 | 0.9543 | 0.9427 | 7.043 | build/lane/fastC_tt (8.6 min wall) |
+| trap (300 bits, 16 to 148 ns) | KLU, trapezoidal | vector fit | 2 ps / 10 ps | 491 | 1.64 | 19,284 (0 rejected) | 264, 0 | 0.9521 | 0.9413 | 7.042 | build/lane/trap_tt |
+| step20 (300 bits, 16 to 148 ns) | KLU, gear 2 | vector fit | 2 ps / 20 ps | 504 | 1.68 | 19,301 (3,332 rejected) | 264, 0 | 0.9539 | 0.9421 | 7.047 | build/lane/step20_tt |
+
+The same runs measured over the fast settings' window (16 to 148 ns, 264 bits; bench/measure/lane_report.py
+on the run's lane.raw):
+
+| run | bits, errors | eye UI | eye at +-20 mV UI | pJ/bit |
+|---|---|---|---|---|
+| reference | 264, 0 | 0.9524 | 0.9416 | 7.046 |
+| klu | 264, 0 | 0.9573 | 0.9464 | 7.043 |
+| fit (308 bits) | 264, 0 | 0.9543 | 0.9427 | 7.043 |
+
+The fit's 308-bit run over this window gives the fast run's figures to the last digit: a run's length does not
+move them.
+
+Probes (64 bits, hand runs; see above):
+
+| probe | change | time points (rejected) | Newton iterations | transient analysis s | run folder |
+|---|---|---|---|---|---|
+| klu_ladder | KLU on the ladder | 4,578 (79) | 17,227 | 130 | build/lane/probe_klu_ladder |
+| klu_fit | the first fit, 1 pF states | 8,104 (1,049) | 27,269 | 234 | build/lane/probe_klu_fit |
+| fit14_ms10 | the fit with 10 fF states | 4,397 (62) | 16,797 | 98 | build/lane/probe_fit14_ms10 |
+| fit14_ms20 | same, 20 ps maximum step | 4,123 (678) | 16,450 | 96 | build/lane/probe_fit14_ms20 |
+| fit14_rel2 | same, reltol = 2e-3 | 4,286 (0) | 16,036 | 108 (a loaded moment) | build/lane/probe_fit14_rel2 |
+| fit14_bypass | same, bypass = 1 | 4,418 (88) | 16,994 | 89 | build/lane/probe_fit14_bypass |
+
+What each showed:
+
+- **KLU** (`.options klu`): a factorization seven times cheaper an iteration than SPARSE's on this matrix
+  (0.8 ms against 5.3 ms): 1.95 CPU s a bit against about 7 on SPARSE at the same tolerances, the largest single saving. The
+  tight reference stays on SPARSE: on KLU its start fails (docs/failures/lanecost-ref-klu-start.md).
+- **The channel as a vector fit** (bench/parts/channel_fit.sp, written by bench/channel_fit.py): the
+  ladder's 4-port S-matrix from ngspice .ac, the transmission terms' 180 ps taken out and carried by lossless
+  T lines (`rel=10`) behind the fit, 4 real poles and 13 complex pairs (the fastest at 31.6 GHz), a constant
+  term; the largest error of any of the 16 terms to 30 GHz is 1.1e-3, SDD21 -4.10 / -6.39 / -10.96 dB at 1 / 2 /
+  5 GHz against the ladder's -4.10 / -6.38 / -10.97. Its pulse at the lane's 10 ps maximum step is within 2 %
+  of the FFT of the ladder's SDD21 (tests/test_channel_fit.py). It replaces some 1,350 circuit equations of the
+  ladder's 8,663 and saves about a quarter of the transient analysis time in the probes, 12 % of the whole
+  run's CPU in the full runs (527 s against 599 s). With 1 pF state nodes it first doubled the time points
+  (docs/failures/lane-fit-state-cap.md); with 10 fF it does not. Its eye is 0.003 UI below the ladder's.
+- **Maximum step 20 ps**: 18 % fewer points in the settled part of the probe but ten times the rejected
+  points; over the whole run 3 % fewer time points, 3,332 rejected, as many Newton iterations (76,779
+  against 76,559) and the same CPU time: no saving. Most steps are held near 10 ps by the truncation error
+  itself, not by the maximum step.
+- **The trapezoidal rule**: 3 % fewer iterations (74,458) and 3 % less CPU than gear order 2, with figures
+  as close to the reference (eye 0.0003 UI below it over the same window). Not taken: the saving is within
+  the machine's run-to-run spread, and the three corners had been run on gear order 2 when it was measured.
+- **reltol = 2e-3**: 5 % fewer iterations; not taken.
+- **bypass**: 13 % less load time an iteration in the probe, then lost the rotator's clocks in the full run
+  (docs/failures/lane-bypass.md): never.
+- **Shorter settling**: the sampler inputs' zero crossings against those of the same bits two PRBS7 periods
+  (254 bits) later, in the klu run: up to 18 ps apart at 2 to 6 ns, 7.2 ps at 10 to 14 ns, 5.0 ps at 14 to
+  18 ns, 2.6 ps at 18 to 22 ns, under 2 ps after 22 ns (the neighbour step at 60 ns moves them by under
+  0.3 ps). The eye over a window starting at 16, 14 and 12 ns (and ending 4, 6 and 8 ns earlier, as a shorter
+  run would) is 0.0023, 0.0043 and 0.0090 UI below the one from 20 ns; errors 0 and energy within 0.4 % in
+  each. The fast settings start at 16 ns and send 300 bits (window 16 to 148 ns, 33 CLK250 cycles, 264 bits).
+
+## The settings chosen: fast
+
+KLU, gear order 2, 2 ps print step and 10 ps maximum step, default tolerances, the vector-fitted channel,
+16 ns of settling, 300 bits. Against the reference (both at tt on the code file's code 58, offset 0; the
+reference's raw file measured by the same bench/measure/lane_report.py and bench/model/margin.py with the
+model parameters of build/lane/int_tt):
+
+| figure | reference, window 20 to 152 ns (its own) | reference, window 16 to 148 ns | fast (16 to 148 ns) | fast against the reference's own | fast against the same window | bar |
+|---|---|---|---|---|---|---|
+| bits_checked, bit_errors | 264, 0 | 264, 0 | 264, 0 | same | same | the same errors |
+| eye_width_ui | 0.95498 | 0.95243 | 0.95434 | -0.0006 UI | +0.0019 UI | within 0.01 UI |
+| eye_width_20mv_ui | 0.94156 | 0.94156 | 0.94270 | +0.0011 UI | +0.0011 UI | (within 0.01 UI) |
+| energy_pj_per_bit | 7.0557 | 7.0458 | 7.0430 | -0.18 % | -0.04 % | within 2 % |
+| transistor_margin_ui (code 58) | | 0.37777 | 0.37861 | | +0.2 % | (no bar) |
+| CPU s a bit | 9.07 | | 1.69 | 5.4 times less | | |
+
+The sampler inputs' 139 zero crossings from 16 ns on are 0.90 ps later on the fast settings than on the
+reference (1.17 ps at most). The ladder on KLU at default tolerances (run klu) lies farther from the reference
+than the fit does: its eye is 0.0049 UI above it over 16 to 148 ns, the fit's 0.0019.
+
+## The whole bench at each corner
+
+The lane now runs the model bench (bench/model.tcl, its block simulations two at a time), the logic on the
+model until locked (bench/logic/lock_codes.py), the transistor deck on the logic's own controls, and the margin
+comparison (bench/model/margin.py), in that order:
+
+Run as `signoff sim signoff/giquart.toml lane --corner CORNER --out build/lane/int_CORNER -j 1` on the fast
+settings, one corner after another's model bench had finished (so that at most three of these simulations ran
+at once on this shared machine: tt from 04:22, slow from 04:46, fast from 04:59 UTC, 2026-12-19). The code is
+the one the logic held on the corner's model: the lower median (32nd of 64 sorted) of ROT0's code over the
+64 words from the first word in which the sequencer is in TRACK (LOCKED), and the rotator controls are the
+logic's own outputs rot_se/rot_so/rot_w with that code forced (bench/logic/lock_codes.py; bench/codes.py
+--lock writes the control sources bit for bit from them and refuses them unless they decode to the code's
+four rotator codes).
+
+| corner | code, offset (lock time) | bits_checked, bit_errors | eye_width_ui | eye at +-20 mV UI (+20 / -20) | energy_pj_per_bit | model margin UI | transistor margin UI | margin_error_pct | model bench wall | deck: CPU s, CPU s a bit, time points | whole bench wall (signoff) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 57, 0 (129 words) | 264, 0 | 0.9525 | 0.9411 (0.9436 / 0.9411) | 7.038 | 0.4271 | 0.4571 | 6.55 | 829 s | 562, 1.87, 19,916 | 23.5 min (1406 s in the driver) |
+| slow | 4, 0 (129 words) | 264, 0 | 0.9554 | 0.9449 (0.9467 / 0.9449) | 6.571 | 0.4189 | 0.4162 | 0.65 | 782 s | 487, 1.62, 19,589 | 21.4 min (1281 s) |
+| fast | 60, 0 (129 words) | 264, 0 | 0.9509 | 0.9387 (0.9416 / 0.9387) | 7.753 | 0.4284 | 0.4161 | 2.98 | 827 s | 602, 2.01, 21,562 | 24.0 min (1439 s) |
+
+Run folders build/lane/int_tt, build/lane/int_slow, build/lane/int_fast (each with cost.txt, model/, logic/,
+lane.raw). The logic ran 6 to 8 s a corner. Eye plots: docs/plots/eye_tt.png, eye_slow.png, eye_fast.png
+(window 16 to 148 ns).
+
+A corner's whole bench now takes 21 to 24 minutes on this machine, of which the model bench's block
+simulations are 13 to 14 minutes; the transistor deck costs 1.6 to 2.0 CPU s a bit (8 to 10 minutes), against
+about 7 CPU s a bit (about 40 minutes) before. The spread of the deck's CPU time between runs of the same
+settings (508 s and 562 s at tt, within 0.3 % of each other's Newton iterations) is the shared machine's load.
