@@ -28,6 +28,7 @@ import numpy as np
 
 from model import codemap
 from model.frontend import FrontEnd
+from bench.measure.prbs import prbs7
 
 AFE_LATENCY_CYCLES = 2
 SAMPLERS = ("E0", "D0", "E1", "D1", "E2", "D2", "E3", "D3")   # time order in a 500 MHz cycle
@@ -36,16 +37,9 @@ ON_CKB = (False, False, False, False, True, True, True, True)
 NOMINAL_SHIFT = (0, 8, 16, 24)                                 # codes of ROT0..ROT3 after ROT0 (offset aside)
 
 
-def prbs7_bits(count, seed=0x7F):
-    """The first `count` bits of PRBS7 (x^7 + x^6 + 1) from `seed`, as bench/tx.py sends them."""
-    if not 0 < seed < 128:
-        raise ValueError(f"a PRBS7 seed is 1..127, not {seed}")
-    state, bits = seed, []
-    for _ in range(count):
-        new = ((state >> 6) ^ (state >> 5)) & 1
-        state = ((state << 1) | new) & 0x7F
-        bits.append(new)
-    return bits
+# The first `count` bits of PRBS7 (x^7 + x^6 + 1) from `seed`, as bench/tx.py sends them: the one generator of
+# the benches (bench/measure/prbs.py).
+prbs7_bits = prbs7
 
 
 def pattern_bits(pattern):
