@@ -58,8 +58,13 @@ corner named in the last column: "lane" in build/lane/int_CORNER (the whole benc
 logic on the model, the transistor deck); "model" in build/model/CORNER; "sampler" in build/samp/sampler_slow
 (signoff's own 16 mismatch samples); "rotator" and "supply" from the runs made before the two benches were
 committed (their run folders were not kept; CI reruns both at every corner that their
-rows name); "logic" and "logic_reset" (no corner) in build/logic/lead_final. The whole CI run on a clean clone
-(below) gives the figures that signoff judges. prbs_errors is met by signoff on the schematic, but the
+rows name); "logic" and "logic_reset" (no corner) in build/logic/lead_final. `bash .ci/run` on a clean clone of commit 7e906cb (2026-12-19, this
+machine, 8 cores) gave the same lane, model and row figures to the last printed digit and ended SIGNOFF OPEN
+on both configurations: giquart's spec check 13 of 17 items passed (the four open are reset_to_centred and
+the flow's three rows) in 2,091 s, its faults check 3 of 3 caught in 1,680 s; the rotator's configuration
+ended OPEN on its layout (383 s). The run took 4,225 s, well over the 30 minutes that CI aims at: the lane
+runs the model's block simulations again at each corner, and the tracking_ber fault reruns the model bench
+at all three corners. The transistor deck cost 1.78 / 1.63 / 1.92 CPU s a bit there (tt / slow / fast). prbs_errors is met by signoff on the schematic, but the
 specification asks for it with extracted rotators, which come with the rotator's layout.
 
 A short run proves no low error rate: each lane figure comes from one noiseless transient of the stated

@@ -1,0 +1,15 @@
+# CI: 70 minutes against the 30 that it aims at
+
+Seen: `bash .ci/run` on a clean clone of commit 7e906cb (2026-12-19, 8 cores) took 4,225 s: install, build
+and tests about 6 minutes, giquart's spec check 2,091 s, its faults check 1,680 s, the rotator's
+configuration 383 s. It passed (SIGNOFF OPEN on both configurations, every failure on the pending list).
+
+Cause: the benches share no results, so each lane corner runs the model's block simulations again (13 to 14
+minutes on two ngspice slots) before its transistor deck (9 to 10 minutes), beside the model bench's own
+three corners; and the fault on row tracking_ber reruns the model bench at all three corners, which signoff
+ran after the spec check (28 minutes for the faults).
+
+Not fixed yet. What would cut it without easing anything: the sampler row deck's resolve-time runs, which
+the model does not use, skipped when the model bench runs it (a deck switch; about a third of the model's
+block-run time); a third ngspice slot in the model bench; a tracking_ber fault aimed at a block run that
+the model reads early, so that it fails fast. Each needs a rerun of the model bench at every corner.
