@@ -37,14 +37,27 @@ rotator-%: venv
 supply-%: venv
 	$(SIM) supply --corner $* --out build/supply/$* -j 1
 
-plots: docs/plots/channel_loss.png docs/plots/eye_tt.png docs/plots/training_trace.png
+plots: docs/plots/channel_loss.png docs/plots/eye_tt.png docs/plots/eye_slow.png docs/plots/eye_fast.png \
+       docs/plots/model_bathtub_tt.png docs/plots/model_bathtub_slow.png docs/plots/model_stateye_slow.png \
+       docs/plots/training_trace.png
 
 docs/plots/channel_loss.png: bench/plot_channel.py bench/channel_ac.py bench/parts/channel.sp | venv
 	$(PY) bench/plot_channel.py
 
-# The eye at the sampler inputs from the typical lane run (make lane first).
-docs/plots/eye_tt.png: bench/plot_eye.py | venv
-	$(PY) bench/plot_eye.py build/lane/tt/spec/lane/tt/lane.raw $@ --label "transistor lane, schematic blocks, tt, 296 bits"
+# The eye at the sampler inputs from a lane run at CORNER (make lane-CORNER first), over the lane's
+# compared window; the label names the run.
+docs/plots/eye_%.png: bench/plot_eye.py | venv
+	$(PY) bench/plot_eye.py build/lane/$*/spec/lane/$*/lane.raw $@ --window 16e-9 148e-9 \
+	    --label "lane, schematic, $*, build/lane/$*"
+
+# The model's bathtub and statistical eye from a model bench run at CORNER (signoff sim ... model --corner
+# CORNER --out build/model/CORNER first).
+docs/plots/model_bathtub_%.png: bench/model/plot_bathtub.py | venv
+	$(PY) bench/model/plot_bathtub.py build/model/$*/spec/model/$*/estimate.json $@ \
+	    --label "model bench, $*, build/model/$*, schematic blocks"
+docs/plots/model_stateye_%.png: bench/model/plot_stateye.py | venv
+	$(PY) bench/model/plot_stateye.py build/model/$*/spec/model/$*/params.json $@ \
+	    --estimate build/model/$*/spec/model/$*/estimate.json --label "model bench, $*, build/model/$*, schematic blocks"
 
 # The training trace at +1000 ppm from the logic bench's run (make logic first).
 docs/plots/training_trace.png: bench/logic/plot_training.py | venv

@@ -53,12 +53,12 @@ assumed Gaussian random jitter of 2 ps rms on each sampling instant. Pending row
 | flow_setup_slack | at least 0 ns | pending: no flow yet | (flow) | routed layout | none |
 | flow_hold_slack | at least 0 ns | pending: no flow yet | (flow) | routed layout | none |
 
-Runs, all on 2026-12-19 by `signoff sim signoff/giquart.toml BENCH --corner CORNER -j 1` with the bench and
+Runs by `signoff sim signoff/giquart.toml BENCH --corner CORNER -j 1` with the bench and
 corner named in the last column: "lane" in build/lane/int_CORNER (the whole bench: the model's block runs, the
 logic on the model, the transistor deck); "model" in build/model/CORNER; "sampler" in build/samp/sampler_slow
-(signoff's own 16 mismatch samples); "rotator" and "supply" from the runs made before the two benches were
-committed (their run folders were not kept; CI reruns both at every corner that their
-rows name); "logic" and "logic_reset" (no corner) in build/logic/lead_final. `bash .ci/run` on a clean clone of commit 7e906cb (2026-12-19, this
+(signoff's own 16 mismatch samples); "rotator" and "supply" at tt and fast from the runs made before the two
+benches were committed (their run folders were not kept), at slow, the rows' corner, from the clean-clone CI
+run below (3.21 degrees and 0.387 ps/mV, as the earlier runs gave); "logic" and "logic_reset" (no corner) in build/logic/lead_final. `bash .ci/run` on a clean clone of commit 7e906cb (2026-12-19, this
 machine, 8 cores) gave the same lane, model and row figures to the last printed digit and ended SIGNOFF OPEN
 on both configurations: giquart's spec check 13 of 17 items passed (the four open are reset_to_centred and
 the flow's three rows) in 2,091 s, its faults check 3 of 3 caught in 1,680 s; the rotator's configuration
@@ -77,8 +77,9 @@ Other figures, no row: the retiming across the data offset (bench `retime`, sche
 holds from -28 to +14 codes at slow, -26 to +19 at fast and -27 to +16 at tt; the OFFSET register is clamped
 to -24..+13 (both corners' range, less the rotators' INL, 2 x 17.8 ps, and the sampler mismatch's 8 ps of
 resolve time). The model's plots: `docs/plots/model_bathtub_tt.png`, `model_bathtub_slow.png`,
-`model_stateye_slow.png`; the logic's training trace at +1000 ppm: `docs/plots/training_trace.png`; the
-lane's eyes: `docs/plots/eye_tt.png`, `eye_slow.png`, `eye_fast.png`.
+`model_stateye_slow.png` (model, runs build/model/tt and build/model/slow); the logic's training trace at
++1000 ppm: `docs/plots/training_trace.png` (RTL on the model, bench logic); the lane's eyes:
+`docs/plots/eye_tt.png`, `eye_slow.png`, `eye_fast.png` (schematic, the clean-clone CI run's lane runs).
 
 ## Running it
 
