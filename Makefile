@@ -1,8 +1,8 @@
-# giquart: make venv | build | test | lane | lane-slow | lane-fast | rtl-check | logic | logic-reset | plots | signoff
+# giquart: make venv | build | layout | test | lane | lane-slow | lane-fast | rtl-check | logic | logic-reset | plots | signoff
 PY := .venv/bin/python
 SIM := signoff sim signoff/giquart.toml
 
-.PHONY: venv build test lane lane-tt lane-slow lane-fast rtl-check logic logic-reset plots signoff clean
+.PHONY: venv build layout test lane lane-tt lane-slow lane-fast rtl-check logic logic-reset plots signoff clean
 
 venv: .venv/.installed
 .venv/.installed: requirements.txt
@@ -10,8 +10,20 @@ venv: .venv/.installed
 	.venv/bin/pip install -q -r requirements.txt
 	touch $@
 
-# The circuits are SPICE, read as they are by ngspice; the logic is built by Yosys and Icarus.
-build: venv rtl-check
+# The circuits are SPICE, read as they are by ngspice; the logic is built by Yosys and Icarus; the rotator's
+# layout by Magic from its script.
+build: venv rtl-check layout
+
+# The rotator drawn: Magic runs layout/rotator.tcl in batch and writes build/gds/rotator.gds (a build
+# product, never committed); signoff extracts and checks it.
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+layout: build/gds/rotator.gds
+build/gds/rotator.gds: layout/rotator.tcl
+	@test -n "$(PDK_ROOT)" || { echo "make layout: PDK_ROOT is not set" >&2; exit 1; }
+	mkdir -p build/gds
+	$(MAGIC) layout/rotator.tcl </dev/null > build/gds/rotator.log 2>&1 || { tail -30 build/gds/rotator.log; exit 1; }
+	@test -s $@ || { tail -30 build/gds/rotator.log; echo "make layout: Magic wrote no $@" >&2; exit 1; }
+	@grep "^rotator:" build/gds/rotator.log
 
 # The logic: Yosys (read_slang, synth) and Icarus with no warning, and a cell count.
 rtl-check:
@@ -39,7 +51,7 @@ supply-%: venv
 
 plots: docs/plots/channel_loss.png docs/plots/eye_tt.png docs/plots/eye_slow.png docs/plots/eye_fast.png \
        docs/plots/model_bathtub_tt.png docs/plots/model_bathtub_slow.png docs/plots/model_stateye_slow.png \
-       docs/plots/training_trace.png
+       docs/plots/training_trace.png docs/plots/rotator_layout.png
 
 docs/plots/channel_loss.png: bench/plot_channel.py bench/channel_ac.py bench/parts/channel.sp | venv
 	$(PY) bench/plot_channel.py
@@ -62,6 +74,11 @@ docs/plots/model_stateye_%.png: bench/model/plot_stateye.py | venv
 # The training trace at +1000 ppm from the logic bench's run (make logic first).
 docs/plots/training_trace.png: bench/logic/plot_training.py | venv
 	$(PY) bench/logic/plot_training.py build/logic/sim/spec/logic/tt/trace_track_p1000.json $@
+
+# The drawn rotator, by KLayout ($$PYTHON_EXE has its module), in the kit's layer colours.
+docs/plots/rotator_layout.png: layout/plot_layout.py build/gds/rotator.gds
+	$${PYTHON_EXE:?PYTHON_EXE names the Python with the klayout module} layout/plot_layout.py build/gds/rotator.gds $@ \
+	    --label "rotator, layout/rotator.tcl (make layout)"
 
 signoff: venv
 	signoff run signoff/giquart.toml

@@ -148,7 +148,7 @@ proc lane_config {} {
     if {![file executable [dict get $c python]]} {
         lane_fail "no [dict get $c python]: make venv first"
     }
-    set parts [list rx/rotator.sp rx/giquart_afe.sp [dict get $c channel] bench/parts/package.sp \
+    set parts [list rx/giquart_afe.sp [dict get $c channel] bench/parts/package.sp \
                    bench/parts/phases.sp bench/parts/ibias.sp bench/parts/logic_load.sp bench/codes.py \
                    bench/tx.py bench/measure/lane_report.py]
     if {[dict get $c codes] eq ""} {
@@ -271,7 +271,6 @@ proc lane_write_deck {c} {
         puts $deck "* giquart transistor lane, corner $corner: PRBS7 seed $seed, $bits bits at 2 Gb/s ($sim settings)
 .include $header
 .include $netlist
-.include $root/rx/rotator.sp
 .include $root/rx/giquart_afe.sp
 .include $root/$channel
 .include $root/bench/parts/package.sp

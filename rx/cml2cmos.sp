@@ -37,6 +37,7 @@
 * Assumes: INP/INN from a CML stage with ~1 kohm per side, 0.6-1.0 Vppd, edges up to ~250 ps 20-80 %, any
 *   common mode from VDD-0.3 to VDD-0.1 V, and a running clock (AC coupling: after power-up or a stopped
 *   clock it needs ~30 ns to centre); CK/CKB each load up to three clk_buf inputs and 50 um of wire.
+* Wires: drawn in the rotator's layout (layout/rotator.tcl); the extraction gives their capacitance.
 * Junctions: ad=as=W*0.29, pd=ps=2*(W+0.29) per finger (docs/interfaces.md).
 .subckt cml2cmos INP INN CK CKB IB VDD VSS
 * unit bias diode: terminates the 50 uA of IB
@@ -46,10 +47,12 @@ XMrn vb vb VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd
 XMrp vb vb VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMrc VSS vb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * coupling capacitors and bias resistors
-XCcp INP gp sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
-XCcn INN gn sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
-XRbp vb gp VSS sky130_fd_pr__res_high_po w=0.35 l=31
-XRbn vb gn VSS sky130_fd_pr__res_high_po w=0.35 l=31
+* top plate (first) on the gate side, so that the bottom plate's substrate capacitance loads the
+* interpolator's driven output and not the high-impedance gate node
+XCcp gp INP sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
+XCcn gn INN sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
+XRbp vb gp VSS sky130_fd_pr__res_high_po_0p35 l=31
+XRbn vb gn VSS sky130_fd_pr__res_high_po_0p35 l=31
 * inv1 (P path and N path)
 XM1pn ap gp VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 m=3 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XM1pp ap gp VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 m=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -70,9 +73,4 @@ XM3pn CKB bp VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 m=2 ad=0.29 as=0.29 
 XM3pp CKB bp VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XM3nn CK bn VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM3np CK bn VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* inner wires: about 10 um of met1 each between stages, 0.15 fF/um
-Cwap ap VSS 1.5f
-Cwan an VSS 1.5f
-Cwbp bp VSS 1.5f
-Cwbn bn VSS 1.5f
 .ends cml2cmos

@@ -25,12 +25,12 @@
 *   slow, with lvt at 0.41 V (INL 4.2 instead of 3.9 degrees at tt). A pair steers about 90 % of its current
 *   at full input, which RL makes up. Small gates also keep the selectors' load low (about 10 fF per input
 *   pin with its bus).
-* - RLP/RLN: res_high_po w=2 l=5.55, about 1.1 kohm with its head: 400 uA x 90 % x 1.1 kohm gives 0.80 Vppd
+* - RLP/RLN: res_high_po_1p41 l=3.58 (the kit's 1.41 um width), about 1.1 kohm with its heads (1102 ohm
+*   at tt, as the first cut's w=2 l=5.55): 400 uA x 90 % x 1.1 kohm gives 0.80 Vppd
 *   at tt (0.77 slow, 0.72 fast, the resistor corner), common mode VDD - 0.22 V (VDD - 0.25 slow, - 0.18 fast).
 * - Inverters: pfet_01v8 w=0.84 l=0.15, nfet_01v8 w=0.42 l=0.15 (minimum; static control, changes once a
 *   code).
-* - Wire estimates (0.15 fF/um met1/met2): each input bus runs 40 um along the eight cells (6 fF); each
-*   output bus 40 um (6 fF); the routes between blocks are the rotator's.
+* - Wires: drawn in the rotator's layout (layout/rotator.tcl); the extraction gives their capacitance.
 *
 * Current: 450 uA (400 uA of tails from VDD through the loads, 50 uA of IB's diode from the IB source),
 * constant; the inverters draw only switching current.
@@ -125,13 +125,6 @@ XMON7 OUTP ON so7 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1
 XMIP7 wb7 W7 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMIN7 wb7 W7 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * loads, 1.1 kohm each (body plus head)
-XRLP VDD OUTP VSS sky130_fd_pr__res_high_po w=2 l=5.55
-XRLN VDD OUTN VSS sky130_fd_pr__res_high_po w=2 l=5.55
-* 40 um of met1/met2 each: input buses along the eight cells, output buses
-CwEP EP VSS 6f
-CwEN EN VSS 6f
-CwOP OP VSS 6f
-CwON ON VSS 6f
-CwOUTP OUTP VSS 6f
-CwOUTN OUTN VSS 6f
+XRLP VDD OUTP VSS sky130_fd_pr__res_high_po_1p41 l=3.58
+XRLN VDD OUTN VSS sky130_fd_pr__res_high_po_1p41 l=3.58
 .ends cml_pi8

@@ -21,17 +21,20 @@
 * - Input pairs M0P..M3N: nfet_01v8 w=3 l=0.15. At 100 uA a side the overdrive is about 0.2 V, so the
 *   0.8 Vppd input (0.6 Vppd minimum) switches the pair fully (swing is set by I x R, not by the input).
 *   Input capacitance per input pin about 5 fF (selected; 4.3 fF unselected), 500 MHz small signal.
-* - RLP/RLN: res_high_po w=1 l=5, about 2.0 kohm with its head: 200 uA x 2.0 kohm = 0.4 V single-ended swing,
+* - RLP/RLN: res_high_po_1p41 l=7.5 (the kit's 1.41 um width, which its layout generator draws), about
+*   2.0 kohm with its heads (2004 ohm at tt, the same as the first cut's w=1 l=5): 200 uA x 2.0 kohm = 0.4 V single-ended swing,
 *   high at VDD, low at VDD - 0.4 V, common mode VDD - 0.2 V (docs/interfaces.md CML levels). The swing
 *   follows the resistor corner (the tail follows the bias current, not the resistor): at tt 0.76 Vppd
 *   settled in the 1 ns half period, 0.81 at slow, 0.67 at fast.
-* - CSH: cap_mim_m3_1 w=l=4.5 (about 40 fF) across OUTP/OUTN, 81 fF per side for the differential signal.
+* - CSHA/CSHB: two cap_mim_m3_1 w=l=3.1 in parallel across OUTP/OUTN, crossed (CSHA's top plate on OUTP,
+*   CSHB's on OUTN) so that each output carries one bottom plate and its substrate capacitance; about 43 fF
+*   together, as the first cut's single 4.5 x 4.5 um, 81 fF per side for the differential signal.
 *   With the block's own drains (12 fF), one interpolator input (about 10 fF, its bus included) and the
 *   rotator's 40 um route (6 fF) the differential time constant is about 2 kohm x 108 fF = 0.22 ns: a 20-80 %
 *   edge of 0.31 ns at tt (0.29 fast, 0.35 slow), a little more than the 250 ps phase spacing, which the
 *   interpolator needs for a near-linear blend (0.21 ns edges gave 7.8 degrees of INL, 0.31 ns give 3.9),
 *   while the 1 ns half period still settles to about 95 % of full swing.
-* - Cwt: 10 um of met1 for the shared tail node to the four switches (0.15 fF/um).
+* Wires: drawn in the rotator's layout (layout/rotator.tcl); the extraction gives their capacitance.
 *
 * Current: 250 uA (about 195 uA of tail from VDD through the loads; the 50 uA of the IB diode comes from the
 * IB source), constant whatever S. Delay, selected input's differential zero crossing to the output's:
@@ -62,10 +65,9 @@ XM2N OUTP AP src2 VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58
 XM3P OUTN BN src3 VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XM3N OUTP BP src3 VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 * loads, about 2.0 kohm each (body plus head)
-XRLP VDD OUTP VSS sky130_fd_pr__res_high_po w=1 l=5
-XRLN VDD OUTN VSS sky130_fd_pr__res_high_po w=1 l=5
-* edge shaping, differential: about 40 fF
-XCSH OUTP OUTN sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-* 10 um of met1, shared tail node to the four switches
-Cwt tail VSS 1.5f
+XRLP VDD OUTP VSS sky130_fd_pr__res_high_po_1p41 l=7.5
+XRLN VDD OUTN VSS sky130_fd_pr__res_high_po_1p41 l=7.5
+* edge shaping, differential: about 43 fF, two crossed halves
+XCSHA OUTP OUTN sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
+XCSHB OUTN OUTP sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
 .ends cml_sel4

@@ -8,20 +8,12 @@
 * Code c (0..63) sets SE (one-hot), SO (one-hot) and W (thermometer); 31.25 ps a code (docs/interfaces.md).
 * IB takes 200 uA: each of the four CML leaves ends IB in one unit diode, so they share it, 50 uA each.
 *
-* Estimated wire loads (removed once the level is drawn and extracted): the selector outputs run about
-* 40 um to the interpolator, its outputs about 30 um to the converter; 0.15 fF/um of met1/met2.
+* Drawn in layout/rotator.tcl (Magic); the benches simulate its extraction (capacitance), so this level
+* carries no estimated wire loads. The pitch and floorplan are in the layout script's header.
 .subckt rotator PH0 PH1 PH2 PH3 PH4 PH5 PH6 PH7 SE0 SE1 SE2 SE3 SO0 SO1 SO2 SO3
 + W0 W1 W2 W3 W4 W5 W6 W7 CK CKB IB VDD VSS
 Xsele PH0 PH4 PH2 PH6 SE0 SE1 SE2 SE3 ep en IB VDD VSS cml_sel4
 Xselo PH1 PH5 PH3 PH7 SO0 SO1 SO2 SO3 op on IB VDD VSS cml_sel4
 Xpi ep en op on W0 W1 W2 W3 W4 W5 W6 W7 outp outn IB VDD VSS cml_pi8
 Xc2c outp outn CK CKB IB VDD VSS cml2cmos
-* 40 um each, selector to interpolator
-Cwep ep VSS 6f
-Cwen en VSS 6f
-Cwop op VSS 6f
-Cwon on VSS 6f
-* 30 um each, interpolator to converter
-Cwoutp outp VSS 4.5f
-Cwoutn outn VSS 4.5f
 .ends rotator

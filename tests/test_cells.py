@@ -1,10 +1,12 @@
 """Every listed cell holds only kit devices with junction areas, and no ideal element.
 
-Reads signoff/giquart.toml's [library] cells and their schematics, and the hierarchy levels that the lane
-includes. A leaf may hold kit transistors (with ad, as, pd, ps), kit resistors and capacitors, and plain
-capacitors named Cw... (estimated wire loads, each with a length in a comment). A level may hold instances
-of leaves and levels, and Cw... capacitors. Anything else (a source, a B or XSPICE element, a plain
-resistor, an inductor, a switch, a controlled source) fails.
+Reads signoff/giquart.toml's [library] cells and their schematics, the leaves of the drawn rotator (its
+schematic's subcircuits) and the hierarchy levels. A leaf may hold kit transistors (with ad, as, pd, ps), kit
+resistors and capacitors, and plain capacitors named Cw... (estimated wire loads, each with a length in a
+comment). A level may hold instances of leaves and levels, and Cw... capacitors. The drawn rotator and its
+leaves hold no Cw... at all: its wires come from its extraction, and its LVS admits no ideal element.
+Anything else (a source, a B or XSPICE element, a plain resistor, an inductor, a switch, a controlled
+source) fails.
 """
 import re
 import tomllib
@@ -14,9 +16,11 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 KIT = re.compile(r"sky130_fd_pr__(nfet_01v8|nfet_01v8_lvt|pfet_01v8|pfet_01v8_lvt|pfet_01v8_hvt|"
-                 r"res_generic_po|res_high_po|res_xhigh_po|cap_mim_m3_1|cap_mim_m3_2)$")
+                 r"res_generic_po|res_high_po|res_xhigh_po|res_high_po_(0p35|0p69|1p41|2p85|5p73)|cap_mim_m3_1|cap_mim_m3_2)$")
 FET = re.compile(r"sky130_fd_pr__[np]fet_")
 LEVELS = ["rotator", "giquart_afe"]
+# The drawn rotator: a listed cell whose schematic is a level; its leaves are not listed apart.
+DRAWN = {"rotator": ["cml_sel4", "cml_pi8", "cml2cmos"]}
 
 
 def cards(text):
@@ -80,7 +84,16 @@ def listed_cells():
     return library["cells"], library["schematic"]
 
 
-@pytest.mark.parametrize("cell", listed_cells()[0])
+def leaves():
+    cells, pattern = listed_cells()
+    out = [c for c in cells if c not in DRAWN]
+    for level in DRAWN:
+        assert level in cells, f"{level}: the drawn block is not a listed cell"
+        out += DRAWN[level]
+    return out
+
+
+@pytest.mark.parametrize("cell", leaves())
 def test_leaf_holds_only_kit_devices(cell):
     pattern = listed_cells()[1]
     text = (ROOT / pattern.format(cell=cell)).read_text()
@@ -95,10 +108,21 @@ def test_leaf_holds_only_kit_devices(cell):
 
 @pytest.mark.parametrize("level", LEVELS)
 def test_level_holds_only_cells_levels_and_wire_loads(level):
-    cells = set(listed_cells()[0]) | set(LEVELS)
+    cells = set(leaves()) | set(LEVELS)
     found = subckts((ROOT / f"rx/{level}.sp").read_text())
     assert level in found
     assert not element_problems(level, found[level], cells, leaf=False)
+
+
+@pytest.mark.parametrize("level", sorted(DRAWN))
+def test_drawn_block_holds_no_estimated_wire_load(level):
+    for name in [level] + DRAWN[level]:
+        found = subckts((ROOT / f"rx/{name}.sp").read_text())
+        loads = [card for _, card in found[name] if card.lower().startswith("c")]
+        assert not loads, f"{name}: drawn, so its wires come from the extraction, not {loads}"
+    schematic = (ROOT / "signoff/rotator_schematic.sp").read_text()
+    for name in [level] + DRAWN[level]:
+        assert f"rx/{name}.sp" in schematic, f"signoff/rotator_schematic.sp does not include rx/{name}.sp"
 
 
 def test_wire_loads_state_their_length():

@@ -59,7 +59,9 @@ L.append('''* tb_cml_pi8: the rotator core, two cml_sel4 into cml_pi8, swept ove
 *   two selectors and the interpolator (tails and loads; the 150 uA of their three IB diodes comes from the
 *   IB source).''')
 L.append(f'* DNOM = {DN*1e12:.0f} ps (the first guess of the code-0 delay; only the search windows depend on it).')
-L.append('''.include bench/parts/phases.sp
+L.append('''.include rx/cml_sel4.sp
+.include rx/cml_pi8.sp
+.include bench/parts/phases.sp
 .include bench/parts/ibias.sp
 
 Vdd vdd 0 {vdd}

@@ -8,6 +8,7 @@ tb_cml2cmos: giquart cml2cmos with clk_buf loads, duty, skew, delay, current and
 * Three copies of the whole bench run side by side, at vdd, vdd+20 mV and vdd-20 mV (steady supplies; the
 * source levels follow each supply as the interpolator's would), for the delay's supply sensitivity.
 * Converter, buffers and loads have separate supplies so that each current is measured alone.
+.include rx/cml2cmos.sp
 .param per=2n tedge=330p
 
 .subckt harness vc vb vsp vs=1.8

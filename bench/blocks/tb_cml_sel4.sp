@@ -19,6 +19,8 @@
 *   (6.6, 15.1, 23.6, 30.1 ns); vtail_min the lowest drain voltage of the tail mirror in the S0 period (headroom: saturated
 *   above about 0.25 V); isel the selector's mean supply current (its own VDD source, tail only;
 *   the 50 uA of its IB diode comes from the IB source).
+.include rx/cml_sel4.sp
+.include rx/cml_pi8.sp
 .include bench/parts/phases.sp
 .include bench/parts/ibias.sp
 

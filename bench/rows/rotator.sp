@@ -4,7 +4,7 @@ rotator: one giquart rotator stepped through all 64 codes up and down while it r
 * the per-code phases to rotator_phases.csv there.
 *
 * Circuit
-* - One rotator (rx/rotator.sp: two cml_sel4, cml_pi8, cml2cmos) on the bench phases (bench/parts/phases.sp:
+* - One rotator (the drawn block, extracted: two cml_sel4, cml_pi8, cml2cmos) on the bench phases (bench/parts/phases.sp:
 *   500 MHz, 45 degrees apart, VDD to VDD - 0.4 V, 150 ps edges, each through 50 ohm). Each phase net also
 *   carries what it has in giquart_afe: 300 um of wire (45 fF) and the selector pins of the three other
 *   rotators (about 5 fF each, the cml_sel4 input figure), 60 fF in all.
@@ -62,7 +62,7 @@ rotator: one giquart rotator stepped through all 64 codes up and down while it r
 *   4. each CKB rising edge must follow a CK rising edge by 1 ns +- 250 ps.
 *   Violations less than one period (2 ns) apart are one event; the figure counts events. The detector is
 *   tested on synthetic waveforms (tests/test_measure_rotator.py): clean, runt, missing and extra edges.
-.include rx/rotator.sp
+* the rotator: a listed cell (the drawn block, extracted), served by signoff
 * the loads' cells: listed cells in signoff/giquart.toml (signoff serves them there and drops these copies),
 * but not in signoff/rotator.toml, whose one cell is the rotator
 .include rx/clk_buf.sp

@@ -3,7 +3,7 @@ supply: delay of one giquart rotator plus its sampler clk_buf at VDD and VDD +- 
 * bench's post script), which reads supply_-1.raw, supply_0.raw and supply_1.raw from the run folder.
 *
 * Circuit
-* - One rotator (rx/rotator.sp) on the bench phases (bench/parts/phases.sp, each through 50 ohm, with 60 fF
+* - One rotator (the drawn block, extracted) on the bench phases (bench/parts/phases.sp, each through 50 ohm, with 60 fF
 *   on each phase net: 300 um of wire and the three other rotators' selector pins), IB 200 uA from the bias
 *   block's mirror output (bench/parts/ibias.sp, rp = 10 Meg, cp = 0.2 pF), controls CMOS through 1 kohm with
 *   100 ps ramps and 200 um of wire, as in bench/rows/rotator.sp.
@@ -32,7 +32,7 @@ supply: delay of one giquart rotator plus its sampler clk_buf at VDD and VDD +- 
 *   to the next change, modulo the 2 ns period and unwrapped along the ideal 31.25 ps-a-code ladder.
 * - delay_ps_per_mv: worst over the sixteen codes and the two outputs of |delay(+20 mV) - delay(-20 mV)|
 *   / 40 mV. Also per code (CK side) sens_cN_ps_per_mv and delay_cN_ps at vdd, and the currents.
-.include rx/rotator.sp
+* the rotator: a listed cell (the drawn block, extracted), served by signoff
 * the loads' cells (listed cells in signoff/giquart.toml: signoff serves them and drops these copies)
 .include rx/clk_buf.sp
 .include rx/sa_sampler.sp

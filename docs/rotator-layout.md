@@ -1,0 +1,55 @@
+# The rotator's layout
+
+`layout/rotator.tcl` draws one phase rotator (rx/rotator.sp: two cml_sel4, one cml_pi8, one cml2cmos) in
+Magic's own commands: the kit's device generators for every transistor, res_high_po and MIM capacitor,
+wires, vias, taps and rings painted by coordinates. `make layout` runs it and writes
+build/gds/rotator.gds (a build product, not committed). `signoff/rotator.toml` checks it (DRC in the kit's
+KLayout deck and Magic's full rules, LVS by Magic and netgen against signoff/rotator_schematic.sp, the
+extraction with capacitance only) and judges the row rotator_inl on the extraction; in
+`signoff/giquart.toml` the rotator is a listed cell with that layout, so every bench that holds it (lane,
+model, rotator, supply) simulates the extraction in all four positions.
+
+Picture: `docs/plots/rotator_layout.png` (drawn by KLayout from the GDS, `make docs/plots/rotator_layout.png`).
+
+## Floorplan
+
+| | |
+|---|---|
+| size | 81.08 x 100.00 um, 8,108 um2 (`rotator.area_um2`) |
+| pitch | 83.08 um: four rotators in a row between the phase bus (above) and the samplers (below), 332 um |
+| ports | PH0..PH7 on the top edge (met2); CK, CKB (met2), SE0..3, SO0..3, W0..7, IB (met3) on the bottom edge; VDD and VSS as the met1 rails along the top and bottom edges, which abut from block to block |
+| wiring | 718.5 fF in all (`rotator.wiring_fF`, coupling and ground, capacitance only) |
+| devices | 165 in the extraction: the schematic's devices with each finger apart, and four dummies (one tail and one pair device at each end of the interpolator's rows, every terminal on VSS, dropped by the LVS) |
+| rings | one ptap guard ring around the CML part (both selectors and the interpolator), one around the converter |
+| supply | 0.95 mA from VDD at slow, plus IB's 200 uA on its own pin; met1 rails 3 um, met2 straps 1.5 um on each side: about 0.3 mA per um of width |
+
+Inside, bottom up: the converter (40 x 25 um: P and N paths mirror images about the centre line, the replica
+on it, the coupling MIMs next to the inputs with their top plates on the gate side, one n-well for the
+pfets); the rows that turn W0..W7 and IB onto the interpolator; the interpolator (61.9 x 25 um: the eight
+cells in the column order 6 4 2 0 | 1 3 5 7, so that a gradient cancels in the thermometer, each column
+identical, a dummy at each end of the tail row and of the pair row, the loads in the middle, the buses side
+by side between VSS shields); the rows that turn SE0..3, SO0..3 and IB; the two selectors (24 x 24 um each,
+drawn once and placed twice, the odd one mirrored, so that the even and odd phases reach the interpolator by
+mirror-equal wires; the two crossed MIM halves over each selector's pairs, its loads beside them).
+
+## Schematic against extraction
+
+The same benches on the schematic (`--schematic`) and on the extraction, slow corner (the row's), this
+machine, 2026-12-19:
+
+| figure | schematic | extracted | bench, run folder |
+|---|---|---|---|
+| INL (row rotator_inl, at most 15 degrees) | 3.60 degrees | 1.85 degrees | rotator; build/cmp/rot_sch_slow, build/signoff/rotator (signoff run signoff/rotator.toml) |
+| DNL | 2.50 degrees | 1.48 degrees | the same runs |
+| CK delay at code 0 (from PH0 at the rotator's pins) | 433 ps | 764 ps | the same runs |
+| code-step glitches | 0 | 0 | the same runs |
+| supply sensitivity (rotator and clk_buf, row supply_sensitivity, at most 0.8 ps/mV) | 0.348 ps/mV | 0.529 ps/mV | supply; build/cmp/sup_sch_slow, build/cmp/sup_ext_slow |
+| rotator current from VDD | 900 uA | 954 uA | the same supply runs (i_rotator_ua) |
+
+The drawn wires load the CML nodes well beyond the first cut's estimates (the interpolator's output buses
+about 29 fF each in the interpolator's cell alone, against 6 fF estimated): the CML edges are slower, which
+makes the interpolation more linear (INL halves) but adds 330 ps of delay at code 0 and half again of supply
+sensitivity, the slower edges into the converter spending longer near its threshold. Both rows stay met.
+The schematic figures here are of the schematic as it now stands (its resistors the kit's standard widths,
+no estimated wire loads inside the rotator); the first cut, with wire estimates, gave 3.21 degrees and
+0.387 ps/mV at slow.
