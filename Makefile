@@ -60,16 +60,16 @@ docs/plots/channel_loss.png: bench/plot_channel.py bench/channel_ac.py bench/par
 # compared window; the label names the run.
 docs/plots/eye_%.png: bench/plot_eye.py | venv
 	$(PY) bench/plot_eye.py build/lane/$*/spec/lane/$*/lane.raw $@ --window 16e-9 148e-9 \
-	    --label "lane, schematic, $*, build/lane/$*"
+	    --label "lane, extracted rotators, $*, build/lane/$*"
 
 # The model's bathtub and statistical eye from a model bench run at CORNER (signoff sim ... model --corner
 # CORNER --out build/model/CORNER first).
 docs/plots/model_bathtub_%.png: bench/model/plot_bathtub.py | venv
 	$(PY) bench/model/plot_bathtub.py build/model/$*/spec/model/$*/estimate.json $@ \
-	    --label "model bench, $*, build/model/$*, schematic blocks"
+	    --label "model bench, $*, build/model/$*, extracted rotator"
 docs/plots/model_stateye_%.png: bench/model/plot_stateye.py | venv
 	$(PY) bench/model/plot_stateye.py build/model/$*/spec/model/$*/params.json $@ \
-	    --estimate build/model/$*/spec/model/$*/estimate.json --label "model bench, $*, build/model/$*, schematic blocks"
+	    --estimate build/model/$*/spec/model/$*/estimate.json --label "model bench, $*, build/model/$*, extracted rotator"
 
 # The training trace at +1000 ppm from the logic bench's run (make logic first).
 docs/plots/training_trace.png: bench/logic/plot_training.py | venv

@@ -1,7 +1,8 @@
 tb_cml2cmos: giquart cml2cmos with clk_buf loads, duty, skew, delay, current and supply sensitivity
 * The interpolator stand-in: a differential trapezoid at 500 MHz, single-ended vs to vs-0.4 V (0.8 Vppd,
 * common mode vs-0.2 V), 330 ps 0-100 % edges (about 200 ps 20-80 %), through 1 kohm per side (the
-* interpolator's load resistors), with 30 um of wire (4.5 fF) a side, as in rx/rotator.sp.
+* interpolator's load resistors), with 30 um of wire (4.5 fF) a side, the first cut's estimate (the drawn
+* rotator's extraction is judged by the row benches).
 * CK and CKB each drive three clk_buf and 50 um of wire (7.5 fF); two clk_buf a side carry one StrongARM
 * clock (gates of an nfet W=4 and two pfet W=2, L=0.15, plus 100 um of wire) and one carries eight TSPC
 * clock inputs (8 x nfet W=1 + pfet W=1 + nfet W=1, L=0.15, plus 100 um of wire).

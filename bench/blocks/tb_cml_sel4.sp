@@ -3,7 +3,7 @@
 * DUT: even-type selector on (PH0,PH4),(PH2,PH6), as in the rotator. S0..S3 one-hot, CMOS 0/VDD through
 * 1 kohm with 50 ps edges, 8 ns each (four 2 ns periods); figures are taken in the last period of each:
 *   S0 (PH0,PH4) 7-9 ns, S1 (PH2,PH6) 15-17 ns, S2 (PH4,PH0) 23-25 ns, S3 (PH6,PH2) 31-33 ns.
-* Load: the rotator's 40 um route (6 fF a side, as rx/rotator.sp) into a real cml_pi8 whose W0..W7 are all 0,
+* Load: the rotator's 40 um route (6 fF a side, the first cut's estimate) into a real cml_pi8 whose W0..W7 are all 0,
 *   so all eight cells' even pairs are active on this selector (the heaviest load, Cgs of active pairs plus
 *   their Miller Cgd); the interpolator's odd inputs sit at a static CML level, and its output drives the
 *   cml2cmos stand-in (two nfet_01v8_lvt w=4 l=0.15 gates per side in a CML pair, plus 50 um of wire).

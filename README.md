@@ -24,9 +24,11 @@ after locking on the corner's model (below, "The lane").
 
 ## Results
 
-Every row of the specification, as the last runs gave it. "schematic" means the blocks as their hand-written
-schematics (kit devices, junction areas, estimated wire loads); nothing is extracted yet. "model" means the
-statistical model (`model/`) with its parameters from that corner's block simulations: its error rates and
+Every row of the specification, as the last runs gave it. "extracted" means the rotator as drawn
+(`layout/rotator.tcl`) and extracted by signoff (capacitance only) in all four positions; the other blocks
+are their hand-written schematics (kit devices, junction areas, estimated wire loads between blocks), so
+signoff still labels the lane's rows "met on the schematic". "model" means the statistical model (`model/`)
+with its parameters from that corner's block simulations (the rotator's extracted): its error rates and
 margins are **estimates** that assume random data, Gaussian noise at the sampler inputs (front end by `.noise`
 at the balanced point, 0.75 to 0.98 mV rms with the sampler's own input-referred noise, by corner) and an
 assumed Gaussian random jitter of 2 ps rms on each sampling instant. Pending rows are listed in
@@ -34,18 +36,18 @@ assumed Gaussian random jitter of 2 ps rms on each sampling instant. Pending row
 
 | row | limit | figure | corner | source | run |
 |---|---|---|---|---|---|
-| prbs_errors_tt | at most 0 errors | 0 errors in 264 bits | tt | schematic (transistor lane, the logic's code 57) | lane, tt |
-| prbs_errors | at most 0 errors, every corner, extracted rotators | 0 in 264 bits at tt, slow and fast (codes 57 / 4 / 60) | all | schematic: the rotators are not drawn or extracted yet | lane, tt / slow / fast |
-| prbs_bits | at least 254 bits | 264 / 264 / 264 | tt / slow / fast | schematic (transistor lane) | lane, tt / slow / fast |
-| eye_width | at least 0.5 UI | 0.953 / 0.955 / 0.951 UI (at +-20 mV: 0.941 / 0.945 / 0.939) | tt / slow / fast | schematic (transistor lane) | lane, tt / slow / fast |
-| energy_per_bit | at most 50 pJ/bit | 7.04 pJ/bit (slow 6.57, fast 7.75, not judged) | tt | schematic (transistor lane) | lane, tt |
-| model_agreement | at most 20 % | 6.55 / 0.65 / 2.98 % (sampling margin, model 0.427 / 0.419 / 0.428 UI, transistors 0.457 / 0.416 / 0.416 UI) | tt / slow / fast | model and transistor lane, same codes | lane, tt / slow / fast |
-| rotator_inl | at most 15 degrees | 3.21 degrees (tt 3.66, fast 4.81; DNL 2.25 at slow; no code-step glitch at any corner); the extracted figure comes with the layout | slow | schematic (row bench rotator) | rotator, tt / slow / fast |
-| supply_sensitivity | at most 0.8 ps/mV | 0.387 ps/mV (tt 0.290, fast 0.173) | slow | schematic (row bench supply) | supply, tt / slow / fast |
+| prbs_errors_tt | at most 0 errors | 0 errors in 264 bits | tt | transistor lane, extracted rotators (the logic's code 1) | lane, tt |
+| prbs_errors | at most 0 errors, every corner, extracted rotators | 0 in 264 bits at tt, slow and fast (codes 1 / 59 / 6) | all | transistor lane, extracted rotators | lane, tt / slow / fast |
+| prbs_bits | at least 254 bits | 264 / 264 / 264 | tt / slow / fast | transistor lane, extracted rotators | lane, tt / slow / fast |
+| eye_width | at least 0.5 UI | 0.952 / 0.956 / 0.951 UI (at +-20 mV: 0.939 / 0.945 / 0.939) | tt / slow / fast | transistor lane, extracted rotators | lane, tt / slow / fast |
+| energy_per_bit | at most 50 pJ/bit | 7.22 pJ/bit (slow 6.74, fast 7.95, not judged) | tt | transistor lane, extracted rotators | lane, tt |
+| model_agreement | at most 20 % | 6.28 / 3.34 / 2.50 % (sampling margin, model 0.376 / 0.395 / 0.428 UI, transistors 0.401 / 0.409 / 0.438 UI) | tt / slow / fast | model and transistor lane, same codes | lane, tt / slow / fast |
+| rotator_inl | at most 15 degrees | 1.85 degrees (DNL 1.48; no code-step glitch); 3.60 on the schematic | slow | extracted rotator (row bench rotator, both configurations) | rotator, slow |
+| supply_sensitivity | at most 0.8 ps/mV | 0.529 ps/mV (0.348 on the schematic) | slow | extracted rotator and schematic clk_buf (row bench supply) | supply, slow |
 | sampler_resolve | at most 400 ps, 16 mismatch samples | 268.5 ps, the worst of 16 (260.4 to 268.5; trip points -12.2 to +10.5 mV, sd 5.8 mV; aperture 29 to 34 ps) | slow | schematic (row bench sampler) | sampler, slow |
-| tracking_ber | log10 at most -12 | estimates -10950 / -11490 / -4607 (the worse of +-1000 ppm, -1000 ppm at each) | tt / slow / fast | model | model, tt / slow / fast |
+| tracking_ber | log10 at most -12 | estimates -12770 / -13500 / -13840 (the worse of +-1000 ppm, -1000 ppm at each) | tt / slow / fast | model (extracted rotator's phases) | model, tt / slow / fast |
 | reset_to_centred | at most 100 us | pending: the firmware and its cocotb bench are not built yet (the logic alone locks in 129 words, 1.03 us, on the model at tt) | all | model | none |
-| margin_1e12 (stretch) | at least 0.3 UI | estimate 0.123 UI (tt 0.111, fast 0.079): missed, the loop's dither of about 7 codes peak to peak | slow | model | model, tt / slow / fast |
+| margin_1e12 (stretch) | at least 0.3 UI | estimate 0.133 UI (tt 0.123, fast 0.130): missed, the loop's dither of about 7 codes peak to peak | slow | model | model, tt / slow / fast |
 | logic_bench | 0 failed checks | 0 of 72 (and 5 listed misses: the check as first written, the largest phase error after lock at most 4.0 codes, missed by 0.01; bench/logic/README.md); lock in 129 words from five start codes, tracking at +-1000 and +-3500 ppm | (RTL) | RTL on the model, tt parameters | logic |
 | stuck_lane_flag | flag set | set, 513 words after the start | (RTL) | RTL on the model | logic |
 | reset_unknowns | 0 unknown outputs | 0 of 98 output bits | (RTL) | RTL (Icarus) | logic_reset |
@@ -53,19 +55,17 @@ assumed Gaussian random jitter of 2 ps rms on each sampling instant. Pending row
 | flow_setup_slack | at least 0 ns | pending: no flow yet | (flow) | routed layout | none |
 | flow_hold_slack | at least 0 ns | pending: no flow yet | (flow) | routed layout | none |
 
-Runs by `signoff sim signoff/giquart.toml BENCH --corner CORNER -j 1` with the bench and
-corner named in the last column: "lane" in build/lane/int_CORNER (the whole bench: the model's block runs, the
-logic on the model, the transistor deck); "model" in build/model/CORNER; "sampler" in build/samp/sampler_slow
-(signoff's own 16 mismatch samples); "rotator" and "supply" at tt and fast from the runs made before the two
-benches were committed (their run folders were not kept), at slow, the rows' corner, from the clean-clone CI
-run below (3.21 degrees and 0.387 ps/mV, as the earlier runs gave); "logic" and "logic_reset" (no corner) in build/logic/lead_final. `bash .ci/run` on a clean clone of commit 7e906cb (2026-12-19, this
-machine, 8 cores) gave the same lane, model and row figures to the last printed digit and ended SIGNOFF OPEN
-on both configurations: giquart's spec check 13 of 17 items passed (the four open are reset_to_centred and
-the flow's three rows) in 2,091 s, its faults check 3 of 3 caught in 1,680 s; the rotator's configuration
-ended OPEN on its layout (383 s). The run took 4,225 s, well over the 30 minutes that CI aims at: the lane
-runs the model's block simulations again at each corner, and the tracking_ber fault reruns the model bench
-at all three corners. The transistor deck cost 1.78 / 1.63 / 1.92 CPU s a bit there (tt / slow / fast). prbs_errors is met by signoff on the schematic, but the
-specification asks for it with extracted rotators, which come with the rotator's layout.
+Every figure of the table comes from `bash .ci/run` on a clean clone of commit 64513c7 (2026-12-19, this
+machine, 8 cores; run folders build/signoff/giquart/spec/BENCH/CORNER of that clone), except the schematic
+figures of rotator_inl and supply_sensitivity (`signoff sim ... --schematic`, build/cmp/rot_sch_slow and
+build/cmp/sup_sch_slow) and the logic's rows, which that run gave as before. That run ended SIGNOFF OPEN on
+signoff/giquart.toml: its spec check 13 of 17 items passed (the four open are reset_to_centred and the
+flow's three rows) in 2,704 s, its faults check 3 of 3 caught in 1,954 s; and SIGNOFF PASS on
+signoff/rotator.toml (DRC, LVS, extraction, rotator_inl at slow in 408 s, its layout fault caught). The run
+took 5,140 s, well over the 30 minutes that CI aims at (docs/failures/ci-wall-time.md). The transistor deck cost 2.28 / 2.14 / 2.54 CPU s a bit there
+(tt / slow / fast), against 1.78 / 1.63 / 1.92 with the schematic rotators: the extraction's 768 wire
+capacitors a rotator. The logic's codes moved (57 / 4 / 60 on the schematic rotators) because the drawn
+rotator's CK comes 330 ps later at code 0.
 
 A short run proves no low error rate: each lane figure comes from one noiseless transient of the stated
 number of bits (ngspice's devices are silent in transient), so "0 errors" means none in those bits. The
@@ -76,10 +76,12 @@ claimed.
 Other figures, no row: the retiming across the data offset (bench `retime`, schematic, build/samp/retime_*)
 holds from -28 to +14 codes at slow, -26 to +19 at fast and -27 to +16 at tt; the OFFSET register is clamped
 to -24..+13 (both corners' range, less the rotators' INL, 2 x 17.8 ps, and the sampler mismatch's 8 ps of
-resolve time). The model's plots: `docs/plots/model_bathtub_tt.png`, `model_bathtub_slow.png`,
-`model_stateye_slow.png` (model, runs build/model/tt and build/model/slow); the logic's training trace at
-+1000 ppm: `docs/plots/training_trace.png` (RTL on the model, bench logic); the lane's eyes:
-`docs/plots/eye_tt.png`, `eye_slow.png`, `eye_fast.png` (schematic, the clean-clone CI run's lane runs).
+resolve time; the schematic rotators' INL then; the extracted rotator's is smaller). The model's plots:
+`docs/plots/model_bathtub_tt.png`, `model_bathtub_slow.png`, `model_stateye_slow.png` (model, extracted
+rotator, the clean-clone CI run's model benches); the logic's training trace at +1000 ppm:
+`docs/plots/training_trace.png` (RTL on the model, bench logic); the lane's eyes: `docs/plots/eye_tt.png`,
+`eye_slow.png`, `eye_fast.png` (transistor lane, extracted rotators, the clean-clone CI run's lane runs);
+the rotator's layout: `docs/plots/rotator_layout.png`.
 
 ## Running it
 
@@ -90,18 +92,50 @@ signed off; SIGNOFF OPEN means that everything that failed is listed in `signoff
     make lane        # the lane at typical (signoff sim ... lane --corner tt): model, logic, transistor deck; about 25 minutes
     make test        # the measurement, code-map, model, logic, cell and bench-part tests (pytest)
 
-Also: `make lane-slow`, `make lane-fast`, `make logic`, `make logic-reset`, `make rotator-slow`,
+Also: `make layout` (Magic draws the rotator from `layout/rotator.tcl` into build/gds/rotator.gds; `make
+build` does it too, and every signoff run needs it), `make lane-slow`, `make lane-fast`, `make logic`, `make logic-reset`, `make rotator-slow`,
 `make supply-slow`, `make plots`, `make signoff` (the whole run, all corners), and
 `bash .ci/run` (what CI runs: install, build, test, `signoff run` on each configuration, print the pending
 list). `make venv` makes `.venv` from `requirements.txt` (NumPy, SciPy, scikit-rf, Matplotlib, pytest, cocotb);
 every package named by the specification was served, so nothing stands in for one.
 
 Signoff's faults check plants each deliberate test bug of `tests/faults/` in a copy of the project and needs
-its row to fail there (signoff/giquart.toml, `[[fault]]`): `clkbuf_pullup_length.patch` (clk_buf's output
-pull-up ten times too long; row supply_sensitivity: 1.15 ps/mV at slow against 0.387 clean, by hand on a
-copy), `c2c_ck_pullup_length.patch` (cml2cmos's CK pull-up too long, CK late against CKB; row tracking_ber:
-log10 -3.6 at tt and -2.9 at slow, -23.2 at fast, by hand on a copy) and `logic_step_threshold.patch` (the
-loop steps when a count leads by three or more; row logic_bench: 2 failed checks, by hand on a copy).
+its check to fail there (`[[fault]]` in the configurations). In signoff/giquart.toml:
+`clkbuf_pullup_length.patch` (clk_buf's output pull-up ten times too long; row supply_sensitivity: 1.15
+ps/mV at slow against 0.387 clean, by hand on a copy of the schematic-rotator design, before the rotator was
+drawn), `c2c_ck_pullup_length.patch` (cml2cmos's CK pull-up w=0.42 for w=2, in its schematic and the
+rotator's layout alike, so that they still match; CK late against CKB; row tracking_ber: log10 -2.74 at tt,
+bench model on the patched copy with the extracted rotator, build/model_tt of that copy) and
+`logic_step_threshold.patch` (the loop steps when a count leads by three or more; row logic_bench: 2 failed
+checks, by hand on a copy). In signoff/rotator.toml, the layout fault `pi8_tail_width.patch`: one of the
+interpolator's unit tails drawn 3.8 um wide for 4 um in the layout script; signoff's LVS reports "Xpi/XMT3
+is nfet_01v8 W=4 L=0.5 in the schematic and W=3.8 L=0.5 in the layout" (signoff extract on a patched copy).
+
+## The rotator's layout
+
+`layout/rotator.tcl` draws the phase rotator in Magic from the kit's device generators, by coordinates
+(`make layout`; `docs/rotator-layout.md` has the floorplan and `docs/plots/rotator_layout.png` the picture).
+81.08 x 100.00 um, 8,108 um2, at a pitch of 83.08 um in a row of four; 718.5 fF of wiring capacitance
+(signoff's `rotator.area_um2` and `rotator.wiring_fF`). `signoff run signoff/rotator.toml`: DRC clean in the
+kit's KLayout deck and Magic's full rules, LVS matched, rotator_inl met on the extraction. In
+signoff/giquart.toml the rotator is a listed cell with that layout, so the lane, model, rotator and supply
+benches simulate its extraction (capacitance only) in all four positions.
+
+Schematic against extraction, slow corner, 2026-12-19 (benches rotator and supply; schematic runs by
+`signoff sim ... --schematic` in build/cmp/rot_sch_slow and build/cmp/sup_sch_slow, extracted runs in
+build/signoff/rotator and build/cmp/sup_ext_slow):
+
+| figure | schematic | extracted |
+|---|---|---|
+| INL | 3.60 degrees | 1.85 degrees |
+| DNL | 2.50 degrees | 1.48 degrees |
+| CK delay at code 0 | 433 ps | 764 ps |
+| supply sensitivity (with clk_buf) | 0.348 ps/mV | 0.529 ps/mV |
+| rotator current from VDD | 900 uA | 954 uA |
+
+The drawn wires load the CML nodes far beyond the first cut's estimates (each selector output about 47 fF
+of wiring against 12 fF estimated): slower CML edges, a more linear blend, 330 ps more delay and half again
+of supply sensitivity; both rows stay met.
 
 ## The lane
 
@@ -111,9 +145,9 @@ loop steps when a count leads by three or more; row logic_bench: 2 failed checks
 2. the logic on that model (`bench/logic/lock_codes.py`): giquart_logic in Icarus (cocotb) from reset at
    0 ppm until the sequencer reports TRACK; the code is the lower median of ROT0's code over the 64 words
    after lock, and the rotator controls are the RTL's own rot_se/rot_so/rot_w at that code;
-3. the whole transistor deck on those controls, written from `$SIGNOFF_HEADER`, `$SIGNOFF_NETLIST`, the
-   hierarchy files `rx/rotator.sp` and `rx/giquart_afe.sp` and the bench parts, on one ngspice thread, and
-   measured with `bench/measure/lane_report.py`;
+3. the whole transistor deck on those controls, written from `$SIGNOFF_HEADER`, `$SIGNOFF_NETLIST` (the
+   listed cells, the rotator as its extraction), the hierarchy file `rx/giquart_afe.sp` and the bench parts,
+   on one ngspice thread, and measured with `bench/measure/lane_report.py`;
 4. the sampling margin on transistors and in the model at the same codes (`bench/model/margin.py`):
    `margin_error_pct`, with both margins printed.
 
@@ -134,11 +168,13 @@ A missing piece or a failed step fails the bench; there is no default code. The 
   two, each printed too; no row); `energy_pj_per_bit` is the die supply's energy (through a 0 V sense source
   between package and die) over the compared window, per bit; bench sources are not counted.
 
-Cost (`docs/lane-cost.md`): the transistor deck runs on KLU with the fitted channel at 1.6 to 2.0 CPU s a bit
-(tt 1.87, slow 1.62, fast 2.01 in the runs of the results table), against about 7 CPU s a bit before (SPARSE,
-the ladder) and 9.07 on the tight-tolerance reference at tt (SPARSE, reltol 1e-4), whose errors, eye (within
-0.002 UI) and energy (within 0.2 %) the chosen settings hold. A corner's whole lane bench took 21 to 24
-minutes on this machine: 13 to 14 for the model's block runs, 8 to 10 for the deck.
+Cost (`docs/lane-cost.md`): the transistor deck runs on KLU with the fitted channel at 2.1 to 2.5 CPU s a bit
+with the extracted rotators (tt 2.28, slow 2.14, fast 2.54 in the runs of the results table; 1.6 to 2.0 with
+the schematic rotators), against about 7 CPU s a bit before (SPARSE, the ladder) and 9.07 on the
+tight-tolerance reference at tt (SPARSE, reltol 1e-4, schematic), whose errors, eye (within 0.002 UI) and
+energy (within 0.2 %) the chosen settings hold. A corner's whole lane bench took 41 to 45 minutes in that CI
+run, three corners and the other benches together on 8 cores: 29 to 31 for the model's block runs, 12 to 14
+for the deck.
 
 `tests/cases/lane_codes.txt` holds codes for hand runs of the deck alone (`GIQUART_CODES`); the bench does
 not read it.
@@ -148,11 +184,12 @@ not read it.
 | folder | what |
 |---|---|
 | `rx/` | one `.subckt` a file for each leaf block, and the hierarchy levels `rotator.sp` and `giquart_afe.sp` |
+| `layout/` | the rotator's layout script (`rotator.tcl`, Magic) and its picture's script (`plot_layout.py`, KLayout); `docs/rotator-layout.md` |
 | `rtl/` | the logic, SystemVerilog, one module a file; its ports, register map and checks in `rtl/README.md` |
 | `model/` | the statistical model and the loop (Python, NumPy, scikit-rf); its equations and API in `model/README.md` |
 | `bench/` | the lane and model drivers, the row benches (`rows/`), the model's block decks (`model/`), the logic's benches (`logic/`), the bench parts (`parts/`), block benches (`blocks/`), measurements (`measure/`) |
 | `tests/` | pytest tests; `cases/` holds test inputs written here, `faults/` the deliberate test bugs of signoff's faults check, `fixtures/` files from elsewhere (none yet) |
-| `signoff/` | the locked limits, the configuration and the pending list |
+| `signoff/` | the locked limits, the two configurations (`giquart.toml`, `rotator.toml`) and the pending list |
 | `docs/` | block interfaces, the lane's cost (`lane-cost.md`), design failure notes (`failures/`), plots (`plots/`) |
 
 The block interfaces (levels, bias, loads) are in `docs/interfaces.md`; each block's file gives its topology

@@ -149,3 +149,21 @@ A corner's whole bench now takes 21 to 24 minutes on this machine, of which the 
 simulations are 13 to 14 minutes; the transistor deck costs 1.6 to 2.0 CPU s a bit (8 to 10 minutes), against
 about 7 CPU s a bit (about 40 minutes) before. The spread of the deck's CPU time between runs of the same
 settings (508 s and 562 s at tt, within 0.3 % of each other's Newton iterations) is the shared machine's load.
+
+## With the drawn rotators extracted
+
+The same bench with the rotator drawn (layout/rotator.tcl) and simulated as its extraction (capacitance
+only, 768 wire capacitors a rotator) in all four positions, from `bash .ci/run` on a clean clone of commit
+64513c7 (2026-12-19; the three corners' lanes ran together with the other benches, so the walls are of a
+loaded machine):
+
+| corner | code, offset | bits_checked, bit_errors | eye_width_ui | eye at +-20 mV UI | energy_pj_per_bit | model margin UI | transistor margin UI | margin_error_pct | model bench wall | deck: wall, CPU s a bit, time points | whole bench wall |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 1, 0 | 264, 0 | 0.9518 | 0.9393 | 7.221 | 0.3759 | 0.4011 | 6.28 | 1802 s | 752 s, 2.28, 19,786 | 2568 s |
+| slow | 59, 0 | 264, 0 | 0.9560 | 0.9450 | 6.736 | 0.3951 | 0.4087 | 3.34 | 1716 s | 725 s, 2.14, 19,589 | 2453 s |
+| fast | 6, 0 | 264, 0 | 0.9509 | 0.9385 | 7.950 | 0.4275 | 0.4385 | 2.50 | 1871 s | 821 s, 2.54, 21,621 | 2702 s |
+
+The extraction costs the deck about a fifth more CPU a bit (2.14 to 2.54 against 1.62 to 2.01). The same
+bench at tt run before that CI run (build/lane/tt, with fewer runs beside it) gave the same figures to the
+last printed digit and the same 19,786 time points, at 2.19 CPU s a bit and 1,794 s wall in all (the model
+bench 1,120 s of it).

@@ -18,7 +18,7 @@ Picture: `docs/plots/rotator_layout.png` (drawn by KLayout from the GDS, `make d
 | size | 81.08 x 100.00 um, 8,108 um2 (`rotator.area_um2`) |
 | pitch | 83.08 um: four rotators in a row between the phase bus (above) and the samplers (below), 332 um |
 | ports | PH0..PH7 on the top edge (met2); CK, CKB (met2), SE0..3, SO0..3, W0..7, IB (met3) on the bottom edge; VDD and VSS as the met1 rails along the top and bottom edges, which abut from block to block |
-| wiring | 718.5 fF in all (`rotator.wiring_fF`, coupling and ground, capacitance only) |
+| wiring | 718.5 fF in all (`rotator.wiring_fF`, coupling and ground, capacitance only); each net's own total (to every other net, from build/extracted/rotator.spice, `signoff extract signoff/rotator.toml`): selector outputs ep / en / op / on 47.2 / 47.2 / 46.8 / 46.6 fF, interpolator outputs outp / outn 37.9 / 39.0 fF, converter gates gp / gn 10.9 / 10.7 fF, CK / CKB 5.8 / 5.7 fF, each phase input 8.5 fF |
 | devices | 165 in the extraction: the schematic's devices with each finger apart, and four dummies (one tail and one pair device at each end of the interpolator's rows, every terminal on VSS, dropped by the LVS) |
 | rings | one ptap guard ring around the CML part (both selectors and the interpolator), one around the converter |
 | supply | 0.95 mA from VDD at slow, plus IB's 200 uA on its own pin; met1 rails 3 um, met2 straps 1.5 um on each side: about 0.3 mA per um of width |

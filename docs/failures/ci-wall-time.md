@@ -1,4 +1,4 @@
-# CI: 70 minutes against the 30 that it aims at
+# CI: 70 to 86 minutes against the 30 that it aims at
 
 Seen: `bash .ci/run` on a clean clone of commit 7e906cb (2026-12-19, 8 cores) took 4,225 s: install, build
 and tests about 6 minutes, giquart's spec check 2,091 s, its faults check 1,680 s, the rotator's
@@ -13,3 +13,9 @@ Not fixed yet. What would cut it without easing anything: the sampler row deck's
 the model does not use, skipped when the model bench runs it (a deck switch; about a third of the model's
 block-run time); a third ngspice slot in the model bench; a tracking_ber fault aimed at a block run that
 the model reads early, so that it fails fast. Each needs a rerun of the model bench at every corner.
+
+Seen again: on a clean clone of commit 64513c7 (the rotator drawn and extracted in all four positions,
+2026-12-19) CI took 5,140 s: giquart's spec check 2,704 s, its faults check 1,954 s, the rotator's
+configuration about 7 minutes (its row 408 s, its layout fault 5 s). The extraction adds about a fifth to
+each transistor deck (2.1 to 2.5 CPU s a bit against 1.6 to 2.0) and to the model's rotator and supply runs;
+the three lane corners and the model bench then share the 8 cores. Still not fixed.

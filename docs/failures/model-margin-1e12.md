@@ -37,3 +37,8 @@ integral path that carries the frequency offset). That is a change to the logic;
 such a loop once it is specified.
 
 Fix: none yet; the stretch row gates nothing and stays open (signoff/pending).
+
+With the rotator drawn and extracted (clean-clone CI of 64513c7, 2026-12-19, bench model): margin_ui 0.123
+/ 0.133 / 0.130 UI at tt / slow / fast, the row's corner slow at 0.133 UI. The drawn rotator's slower CML
+edges make its steps more even (INL 1.85 against 3.60 degrees at slow) but leave the dither as it was; it
+is not a fourth attempt at the row, which is still out of reach by the loop's structure.
