@@ -1,5 +1,5 @@
-* giquart_afe: the whole analog receiver of giquart (hierarchy level; its leaves are listed cells,
-* rx/rotator.sp is .included beside it).
+* giquart_afe: the whole analog receiver of giquart (hierarchy level; its leaves are listed cells, the
+* drawn rotator among them, which the benches take as its extraction).
 *
 * Data path: RXP/RXN -> rx_term (50 ohm a side to a decoupled centre tap) -> rx_inbuf (CML, no boost)
 * -> sp/sn, the inputs of eight StrongARM samplers: four data (D0..D3) and four edge (E0..E3) a 500 MHz
