@@ -14,7 +14,7 @@ def main(argv=None):
     ap.add_argument("gds")
     ap.add_argument("png")
     ap.add_argument("--label", default="")
-    ap.add_argument("--width", type=int, default=900)
+    ap.add_argument("--width", type=int, default=640)
     args = ap.parse_args(argv)
     try:
         import klayout.db as kdb
