@@ -62,7 +62,9 @@ build/cmp/sup_sch_slow) and the logic's rows, which that run gave as before. Tha
 signoff/giquart.toml: its spec check 13 of 17 items passed (the four open are reset_to_centred and the
 flow's three rows) in 2,704 s, its faults check 3 of 3 caught in 1,954 s; and SIGNOFF PASS on
 signoff/rotator.toml (DRC, LVS, extraction, rotator_inl at slow in 408 s, its layout fault caught). The run
-took 5,140 s, well over the 30 minutes that CI aims at (docs/failures/ci-wall-time.md). The transistor deck cost 2.28 / 2.14 / 2.54 CPU s a bit there
+took 5,140 s, well over the 30 minutes that CI aims at (docs/failures/ci-wall-time.md). A second clean-clone
+CI run, of commit 1670097 (comments changed since 64513c7), gave the same table to the last printed digit,
+the same checks' results, and 5,675 s. The transistor deck cost 2.28 / 2.14 / 2.54 CPU s a bit there
 (tt / slow / fast), against 1.78 / 1.63 / 1.92 with the schematic rotators: the extraction's 768 wire
 capacitors a rotator. The logic's codes moved (57 / 4 / 60 on the schematic rotators) because the drawn
 rotator's CK comes 330 ps later at code 0.

@@ -18,4 +18,5 @@ Seen again: on a clean clone of commit 64513c7 (the rotator drawn and extracted 
 2026-12-19) CI took 5,140 s: giquart's spec check 2,704 s, its faults check 1,954 s, the rotator's
 configuration about 7 minutes (its row 408 s, its layout fault 5 s). The extraction adds about a fifth to
 each transistor deck (2.1 to 2.5 CPU s a bit against 1.6 to 2.0) and to the model's rotator and supply runs;
-the three lane corners and the model bench then share the 8 cores. Still not fixed.
+the three lane corners and the model bench then share the 8 cores. A second run, of commit 1670097, took
+5,675 s (spec 3,028 s, faults 2,102 s). Still not fixed.
