@@ -133,6 +133,14 @@ proc lane_settings {name} {
 # ends 4 ns before the last bit leaves the transmitter, so that its last words are out of the pipeline. It
 # must hold at least 254 bits and the package's neighbour step (60 ns) and its release (110 ns).
 proc lane_config {} {
+    # A knob set in the environment changes this bench: say so, with its value, in the report (CI unsets
+    # every GIQUART_ variable before signoff runs the benches).
+    foreach name {GIQUART_SIM GIQUART_BITS GIQUART_CODES} {
+        if {[info exists ::env($name)]} {
+            puts "# knob $name = '$::env($name)' is set: not the bench's own settings, so not a sign-off figure"
+            puts stderr "lane: $name = '$::env($name)' is set (not the bench's own settings)"
+        }
+    }
     set c [dict create root [pwd] dir [lane_need_env SIGNOFF_DIR] header [lane_need_env SIGNOFF_HEADER] \
         netlist [lane_need_env SIGNOFF_NETLIST] vdd [lane_need_env SIGNOFF_VDD] \
         corner [lane_need_env SIGNOFF_CORNER] codes [lane_env GIQUART_CODES ""] \

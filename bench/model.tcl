@@ -6,13 +6,18 @@
 # SIGNOFF_CORNER, SIGNOFF_PROCESS, SIGNOFF_VDD and SIGNOFF_TEMP set. Every deck runs at the bench's corner
 # (the corner's header, then the netlist of the listed cells, then the deck's body after its title line), in
 # its own folder under $SIGNOFF_DIR, on one ngspice thread, at most two at a time:
-#   rotator        bench/rows/rotator.sp (the rotator row deck), measured by bench/measure/rotator.py: CK and
-#                  CKB phase at each of the 64 codes, from the bench phase PH0 at the rotator's pins;
-#   supply         bench/rows/supply.sp (the supply row deck), measured by bench/measure/supply.py: rotator
-#                  plus clock buffer delay from PH0 at sixteen codes and its sensitivity to VDD;
-#   sampler_sN     bench/rows/sampler.sp (the sampler row deck), one run a mismatch sample N = 1..SAMPLES, each
-#                  with the corner's header switched to the kit's mismatch models and seed N: each sample's
-#                  own trip point and aperture (sample N stands for the sampler E0 D0 E1 D1 E2 D2 E3 D3, N-1);
+#   rotator        bench/model/rot_table.sp (the model's rotator table: one sweep up through the 64 codes on
+#                  the rotator row deck's circuit), measured by bench/measure/rot_table.py: CK and CKB phase
+#                  at each code from the bench phase PH0 at the rotator's pins, INL, DNL, the glitch count
+#                  and the edge excursions at the octant boundaries (boundary_excursion_ps);
+#   supply_m, supply_p  bench/model/supply_gain.sp, two slices side by side (slice.sp in each folder: the die
+#                  supply at vdd - 20 mV and vdd + 20 mV), measured together by bench/measure/supply.py --slices
+#                  (measure.log in the folder supply): rotator plus clock buffer delay from PH0 at one code an
+#                  octant, its gain against VDD, and the currents;
+#   sampler_sN     bench/model/sampler_trip.sp (the sampler row deck's circuit, its searches without the
+#                  resolve part), one run a mismatch sample N = 1..SAMPLES, each with the corner's header
+#                  switched to the kit's mismatch models and seed N: each sample's own trip point and aperture
+#                  (sample N stands for the sampler E0 D0 E1 D1 E2 D2 E3 D3, N-1);
 #   sampler_noise  bench/model/sampler_noise.sp: the sampler's input-referred noise (.noise, SPARSE);
 #   frontend       bench/model/frontend.sp: pulse response at the pads, rx_inbuf's transfer curve and output,
 #                  clock buffer delay, front-end noise, with the transmitter of bench/model/frontend_tx.py;
@@ -58,6 +63,15 @@ proc spit {path text} {
     close $handle
 }
 
+# A knob set in the environment changes this bench: say so, with its value, in the report. The lane sets
+# GIQUART_MODEL_PARAMS_ONLY=1 for its own first step; CI unsets every GIQUART_ variable before signoff runs.
+foreach name {GIQUART_MODEL_PARAMS_ONLY} {
+    if {[info exists ::env($name)]} {
+        puts "# knob $name = '$::env($name)' is set: the bench stops after params.json"
+        puts stderr "model: $name = '$::env($name)' is set"
+    }
+}
+
 set root [pwd]
 set dir [need_env SIGNOFF_DIR]
 set header [need_env SIGNOFF_HEADER]
@@ -75,11 +89,12 @@ if {![file executable $python]} {
 
 # --- every deck the model needs; a missing one fails the bench with what it would have given
 set needs {
-    bench/rows/rotator.sp       "the rotator row deck: CK/CKB phase at each code (rotator INL, the code's phase)"
-    bench/measure/rotator.py    "the rotator deck's measurement (per-code phases)"
+    bench/model/rot_table.sp    "the rotator table deck: CK/CKB phase at each code (rotator INL, the code's phase)"
+    bench/measure/rot_table.py  "the rotator table deck's measurement (per-code phases)"
+    bench/measure/rotator.py    "the rotator measurements that the table's uses"
     bench/measure/supply.py     "the supply deck's measurement (delay and sensitivity per code)"
-    bench/rows/supply.sp        "the supply row deck: rotator plus clock buffer delay against VDD (supply-to-phase gain)"
-    bench/rows/sampler.sp       "the sampler row deck: trip point and aperture per mismatch sample"
+    bench/model/supply_gain.sp  "the supply gain deck: rotator plus clock buffer delay against VDD (supply-to-phase gain)"
+    bench/model/sampler_trip.sp "the sampler trip deck: trip point and aperture per mismatch sample"
     bench/model/sampler_noise.sp "the sampler noise deck: input-referred noise by .noise"
     bench/model/frontend.sp     "the front-end deck: pulse response, rx_inbuf transfer, clock buffer, noise"
     bench/model/frontend_tx.py  "the front-end deck's transmitter"
@@ -206,26 +221,33 @@ proc python {log args} {
 set t_start [clock milliseconds]
 
 # --- first wave: every block run but the droop, longest first (at tt with the extracted rotator, on a
-# loaded machine: rotator about 640 s, supply 470 s, front end 170 s, each sampler sample about 110 s,
-# sampler noise 90 s), two job slots (four made the lanes, which run this script three at a time beside the
+# loaded machine: rotator table about 250 s CPU (the rotator row deck it replaces about 1,830 s beside it),
+# supply slices about 40 to 60 s CPU each and each sampler sample 55 to 70 s CPU (hand runs of 2026-12-20,
+# where the supply row deck took 1,340 to 1,380 s and a sample of the former sampler deck 280 to 320 s),
+# front end 170 s, sampler noise 90 s), two job slots (four made the lanes, which run this script three at a time beside the
 # model bench, pass their time-out in CI: docs/failures/ci-wall-time.md); the droop deck needs the front
 # end's and the supply deck's currents
 set fe [add_run frontend bench/model/frontend.sp]
 python [file join $fe tx.log] bench/model/frontend_tx.py [file join $fe tx_frontend.sp]
-add_run rotator bench/rows/rotator.sp
-add_run supply bench/rows/supply.sp
+add_run rotator bench/model/rot_table.sp
+foreach {slice step} {supply_m -1 supply_p 1} {
+    set folder [add_run $slice bench/model/supply_gain.sp]
+    spit [file join $folder slice.sp] "* this slice's die supply: vdd + sstep x 20 mV (written by bench/model.tcl)\n.param sstep=$step\n"
+}
+file mkdir [file join $dir supply]
 add_run sampler_noise bench/model/sampler_noise.sp
 set sampler_runs {}
 for {set s 1} {$s <= $samples} {incr s} {
     set folder [file join $dir sampler_s$s]
     file mkdir $folder
     mismatch_header $s [file join $dir header_mm$s.spice]
-    add_run sampler_s$s bench/rows/sampler.sp [file join $dir header_mm$s.spice]
+    add_run sampler_s$s bench/model/sampler_trip.sp [file join $dir header_mm$s.spice]
     lappend sampler_runs sampler_s$s
 }
-run_all [concat rotator supply frontend $sampler_runs sampler_noise]
-python [file join $dir rotator measure.log] bench/measure/rotator.py [file join $dir rotator rotator.raw] --vdd $vdd
-python [file join $dir supply measure.log] bench/measure/supply.py [file join $dir supply] --vdd $vdd
+run_all [concat rotator supply_m supply_p frontend $sampler_runs sampler_noise]
+python [file join $dir rotator measure.log] bench/measure/rot_table.py [file join $dir rotator rot_table.raw] --vdd $vdd
+python [file join $dir supply measure.log] bench/measure/supply.py --slices [file join $dir supply_m] \
+    [file join $dir supply_p] --vdd $vdd
 
 # --- second wave: the droop, with the die's mean current from the first
 set current [python "" bench/model/build_params.py --dir $dir --die-current]
@@ -243,37 +265,53 @@ if {[info exists ::env(GIQUART_MODEL_PARAMS_ONLY)] && $::env(GIQUART_MODEL_PARAM
     puts "model_bench_s = [format %.1f [expr {([clock milliseconds] - $t_start) / 1000.0}]]"
     exit 0
 }
-set estimate [python [file join $dir estimate.log] bench/model/estimate.py $params --loop-latency-words $latency \
-    --out [file join $dir estimate.json]]
-puts $estimate
-
-# --- the bring-up firmware on the logic and the lane model at +-1000 ppm
+# --- the bring-up firmware on the logic and the lane model at +-1000 ppm, then the estimates
+# The bring-up comes first: the model's margins are taken at the data offset that the firmware centred on at
+# each ppm (fw_centre_offset_p1000 / _m1000), for both of the logic's loops (estimate.py: log10_ber from the
+# specification's loop, row tracking_ber; margin_ui from the tracking mode that the firmware sets after lock,
+# the stretch row margin_1e12; margin_ui_spec the specification's loop's).
 # A firmware error (bringup.py's exit 2) is a result, not a failed simulation: its status lines are printed
-# and the bench goes on without lock_time_us and the firmware's margin, so that row reset_to_centred has no
-# figure and fails while the other rows keep theirs. A failed build or simulation (exit 1) fails the bench.
-set bringup_log [file join $dir bringup.log]
-if {[catch {exec $python bench/bringup/bringup.py $params --out [file join $dir bringup] --seed 1 2>@ stderr} bringup options]} {
-    set code [dict get $options -errorcode]
-    if {[lindex $code 0] ne "CHILDSTATUS" || [lindex $code 2] != 2} {
-        fail "bench/bringup/bringup.py failed: $bringup"
-    }
-    spit $bringup_log "$bringup\n"
-    puts [regsub {\n?child process exited abnormally$} $bringup ""]
-    puts "# bring-up: the firmware returned an error (its status above, bench/bringup/bringup.py's message on stderr): no lock_time_us"
-    puts "model_bench_s = [format %.1f [expr {([clock milliseconds] - $t_start) / 1000.0}]]"
-    exit 0
-}
-spit $bringup_log "$bringup\n"
-puts $bringup
+# and the bench goes on without lock_time_us, so that row reset_to_centred has no figure and fails; the
+# estimate then runs the specification's loop alone at offset 0 (log10_ber keeps its row; margin_ui, which
+# needs the firmware's offset, has no figure). A failed build or simulation (exit 1) fails the bench.
 proc figure {text name} {
     if {![regexp -line "^$name = (\\S+)\\s*$" $text -> value]} {
         fail "no '$name = ...' line in the output that should hold it"
     }
     return $value
 }
-puts "# margins: margin_ui = [figure $estimate margin_ui] (the model's statistical eye at 1e-12, the worst data\
-sampler and ppm); fw_margin_ui = [figure $bringup fw_margin_ui] (the firmware's offset sweep on the logic and\
+set bringup_log [file join $dir bringup.log]
+set fw_ok 1
+if {[catch {exec $python bench/bringup/bringup.py $params --out [file join $dir bringup] --seed 1 2>@ stderr} bringup options]} {
+    set code [dict get $options -errorcode]
+    if {[lindex $code 0] ne "CHILDSTATUS" || [lindex $code 2] != 2} {
+        fail "bench/bringup/bringup.py failed: $bringup"
+    }
+    set fw_ok 0
+    set bringup [regsub {\n?child process exited abnormally$} $bringup ""]
+}
+spit $bringup_log "$bringup\n"
+puts $bringup
+set offsets {}
+if {$fw_ok} {
+    foreach tag {p1000 m1000} {
+        lappend offsets "--fw-offset" "$tag:[figure $bringup fw_centre_offset_$tag]"
+    }
+} else {
+    puts "# bring-up: the firmware returned an error (its status above, bench/bringup/bringup.py's message on stderr): no lock_time_us, and the estimates at offset 0 with the specification's loop alone"
+}
+# estimate.py runs its four loop runs (two loops at two ppm) side by side in four Python processes (no ngspice):
+# 88 s of wall time against 142 s one after another at tt, the same figures
+set estimate [python [file join $dir estimate.log] bench/model/estimate.py $params --loop-latency-words $latency \
+    {*}$offsets --jobs 4 --out [file join $dir estimate.json]]
+puts $estimate
+if {$fw_ok} {
+    puts "# margins: margin_ui = [figure $estimate margin_ui] (the tracking mode) and margin_ui_spec =\
+[figure $estimate margin_ui_spec] (the specification's loop): the model's statistical eye at 1e-12, the worst data\
+sampler and ppm, at the firmware's offsets [figure $bringup fw_centre_offset_p1000] / [figure $bringup fw_centre_offset_m1000]\
+(+1000 / -1000 ppm); fw_margin_ui = [figure $bringup fw_margin_ui] (the firmware's offset sweep on the logic and\
 the time-domain model, the smaller side, the worse ppm: [figure $bringup fw_margin_low_codes] /\
 [figure $bringup fw_margin_high_codes] codes low / high, no error in [figure $bringup sweep_bits_per_offset] bits\
 an offset)"
+}
 puts "model_bench_s = [format %.1f [expr {([clock milliseconds] - $t_start) / 1000.0}]]"

@@ -55,8 +55,10 @@ export CORE_UTILIZATION = 40
 export PLACE_DENSITY    = 0.55
 
 # Repair. The flow repairs setup and hold at both corners; the margins leave room for the difference
-# between the flow's parasitics and a sign-off extraction. After the clock tree the SDC is read again
-# (its port budgets follow the tree's mean arrival), then the post-tree script repairs timing.
+# between the flow's parasitics and a sign-off extraction (the bench times slow on the kit's maximum and fast
+# on its minimum RC extraction). After the clock tree the SDC is read again (it creates the forwarded clock
+# on port clk125, which the register bus is timed against), then the post-tree script repairs timing: hold
+# against the budgets from the clocks at the ports (buffers on the AFE's and the bus's inputs).
 export SETUP_SLACK_MARGIN     = 0.03
 export HOLD_SLACK_MARGIN      = 0.05
 export TNS_END_PERCENT        = 100

@@ -9,6 +9,19 @@ Rotators: ROT0 edge at c, ROT1 data at c+8+offset, ROT2 edge at c+16, ROT3 data 
 
 The logic's packed controls (giquart_logic ports): rot_se[15:0] bit 4r+i is SE i of rotator r, rot_so[15:0]
 likewise, rot_w[31:0] bit 8r+i is W i of rotator r.
+
+The order of change (rtl/rot_ctrl.sv; a selector changes its choice only while its pair has no cell): a
+rotator's code moves by at most one code a word (a loop step, or one step of a load's ramp), and no edge
+changes both its selectors and its cells. Inside an octant a step is W alone, on clk125's rising edge ("A",
+where the code register steps). At an octant boundary b (b mod 8 = 0, codes b - 1 | b), where the selector
+that changes has no cell at code b, a step takes the A edge and the falling edge after it ("B", 4 ns later):
+    up   (b - 1 -> b): A edge W (the last cell leaves the old choice), B edge the selector;
+    down (b -> b - 1): A edge the selector, B edge W (a cell onto the new choice).
+Between the two the rotator holds the selectors of b - 1 with the cells of b: the boundary's between word
+(between()), whose phase is code b's by the map, since the selector that differs has no cell (the drawn
+rotator's feedthrough moves it by about a third of a code, which this map leaves out). After every B edge
+the controls are the code's own (settled) word. sequence() gives a step's two words, phase_code() /
+unpack_phase() read a between word as its code; encode() / unpack() accept settled words only.
 """
 import numbers
 
@@ -64,6 +77,105 @@ def encode(se, so, w):
     return _INVERSE[key]
 
 
+def is_boundary(code):
+    """Whether code b is an octant boundary's upper code (b mod 8 = 0: a selector changes between b - 1 and b)."""
+    return _code(code) % 8 == 0
+
+
+def between(code):
+    """(se, so, w) of boundary b's between word: the selectors of code b - 1 (mod 64) with the cells of b.
+
+    The phase is code b's: the selector in which the two codes differ has no cell at b. ValueError for a code
+    that is no boundary (b mod 8 != 0)."""
+    b = _code(code)
+    if b % 8:
+        raise ValueError(f"code {b} is no octant boundary (a multiple of 8)")
+    se, so, _ = decode((b - 1) % CODES)
+    return se, so, decode(b)[2]
+
+
+_BETWEEN = {}
+for _b in range(0, CODES, 8):
+    _key = tuple(tuple(x) for x in between(_b))
+    if _key in _INVERSE or _key in _BETWEEN:
+        raise AssertionError(f"boundary {_b}'s between word is also another word's")
+    _BETWEEN[_key] = _b
+
+
+def _key_of(se, so, w):
+    try:
+        key = (tuple(int(x) for x in se), tuple(int(x) for x in so), tuple(int(x) for x in w))
+    except (TypeError, ValueError):
+        raise ValueError(f"rotator controls are lists of 0/1, not {se!r} {so!r} {w!r}") from None
+    return key
+
+
+def phase_code(se, so, w):
+    """The code whose phase the controls give: a settled word's code (as encode), or boundary b for b's between
+    word. Any other control word raises ValueError."""
+    key = _key_of(se, so, w)
+    if key in _INVERSE:
+        return _INVERSE[key]
+    if key in _BETWEEN:
+        return _BETWEEN[key]
+    raise ValueError(f"no rotator code has the controls SE={key[0]} SO={key[1]} W={key[2]}, nor a boundary's "
+                     "between word")
+
+
+def is_settled(se, so, w):
+    """Whether the controls are a code's own word (not a between word); ValueError for a word of neither kind."""
+    phase_code(se, so, w)
+    return _key_of(se, so, w) in _INVERSE
+
+
+def step_of(before, after):
+    """The step (-1, 0, +1) from code `before` to code `after`, mod 64; ValueError for a move of more."""
+    d = (_code(after) - _code(before)) % CODES
+    if d not in (0, 1, CODES - 1):
+        raise ValueError(f"code {before} to {after} is a move of more than one code")
+    return 1 if d == 1 else (-1 if d == CODES - 1 else 0)
+
+
+def sequence(code, new_code):
+    """One rotator's words for a word's step from `code` to `new_code` (at most one code): (after the A edge,
+    after the B edge), each (se, so, w). The B edge's is new_code's own; the A edge's is new_code's too except at
+    a boundary, where it is the boundary's between word (up: the cells moved first; down: the selector)."""
+    s = step_of(code, new_code)
+    if s > 0 and is_boundary(new_code):
+        first = between(new_code)
+    elif s < 0 and is_boundary(code):
+        first = between(code)
+    else:
+        first = decode(new_code)
+    return tuple(first), tuple(decode(new_code))
+
+
+def pack_words(words):
+    """(rot_se, rot_so, rot_w) integers for the (se, so, w) words of ROT0..ROT3."""
+    if len(words) != ROTATORS:
+        raise ValueError(f"four rotators' controls, not {len(words)}")
+    rot_se = rot_so = rot_w = 0
+    for r, (se, so, w) in enumerate(words):
+        phase_code(se, so, w)
+        for i in range(4):
+            rot_se |= int(se[i]) << (4 * r + i)
+            rot_so |= int(so[i]) << (4 * r + i)
+        for i in range(8):
+            rot_w |= int(w[i]) << (8 * r + i)
+    return rot_se, rot_so, rot_w
+
+
+def pack_sequenced(codes, new_codes, edge):
+    """The packed controls of ROT0..ROT3 after the A edge (edge "A") or the B edge ("B") of a word whose step
+    takes the rotators from `codes` to `new_codes` (each at most one code), by sequence()."""
+    if edge not in ("A", "B"):
+        raise ValueError(f"edge is 'A' or 'B', not {edge!r}")
+    if len(codes) != ROTATORS or len(new_codes) != ROTATORS:
+        raise ValueError("four rotator codes before and after")
+    words = [sequence(c, n)[0 if edge == "A" else 1] for c, n in zip(codes, new_codes)]
+    return pack_words(words)
+
+
 def rotator_codes(code, offset):
     """The codes of ROT0..ROT3 for an edge code and a data offset: c, c+8+offset, c+16, c+24+offset mod 64."""
     code = _code(code)
@@ -93,18 +205,32 @@ def pack(codes):
     return rot_se, rot_so, rot_w
 
 
-def unpack(rot_se, rot_so, rot_w):
-    """The codes of ROT0..ROT3 from the logic's packed controls; an invalid control word raises ValueError."""
+def words_of(rot_se, rot_so, rot_w):
+    """The (se, so, w) lists of ROT0..ROT3 from the logic's packed controls (no check of the words)."""
     rot_se = _field(rot_se, 16, "rot_se")
     rot_so = _field(rot_so, 16, "rot_so")
     rot_w = _field(rot_w, 32, "rot_w")
+    return [([(rot_se >> (4 * r + i)) & 1 for i in range(4)], [(rot_so >> (4 * r + i)) & 1 for i in range(4)],
+             [(rot_w >> (8 * r + i)) & 1 for i in range(8)]) for r in range(ROTATORS)]
+
+
+def _unpack(rot_se, rot_so, rot_w, read):
     codes = []
-    for r in range(ROTATORS):
-        se = [(rot_se >> (4 * r + i)) & 1 for i in range(4)]
-        so = [(rot_so >> (4 * r + i)) & 1 for i in range(4)]
-        w = [(rot_w >> (8 * r + i)) & 1 for i in range(8)]
+    for r, (se, so, w) in enumerate(words_of(rot_se, rot_so, rot_w)):
         try:
-            codes.append(encode(se, so, w))
+            codes.append(read(se, so, w))
         except ValueError as e:
             raise ValueError(f"rotator {r}: {e}") from None
     return codes
+
+
+def unpack(rot_se, rot_so, rot_w):
+    """The codes of ROT0..ROT3 from the logic's packed controls, settled words only (a between word, or an
+    invalid one, raises ValueError): the controls of a code held."""
+    return _unpack(rot_se, rot_so, rot_w, encode)
+
+
+def unpack_phase(rot_se, rot_so, rot_w):
+    """The codes whose phases ROT0..ROT3 give for the logic's packed controls: settled words and boundaries'
+    between words (phase_code); any other word raises ValueError. The lane model reads the controls so."""
+    return _unpack(rot_se, rot_so, rot_w, phase_code)

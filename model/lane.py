@@ -6,9 +6,12 @@ Frame and timing (the transistor lane's, bench/lane.tcl): the transmitter's bit 
     t_k = tx_t0 + start_phase + k UI_tx,   UI_tx = UI / (1 + ppm 1e-6)
 (ppm > 0: the transmitter is faster than the receiver, so the data drift earlier and the loop must lower the
 code). The receiver's 500 MHz cycle n samples, in time order E0 D0 E1 D1 E2 D2 E3 D3, at
-    t = n T + ph0 + rot(u_r) + clk_delay + aperture + supply_gain dV(t) + rj N(0, 1)
-with T = 2 ns, rot() the rotator's CK (E0 D0 E1 D1: ROT0..ROT3) or CKB (E2 D2 E3 D3) table at its code, and
-dV the repeating droop record. A rotator's code is unwrapped (u_r), so that a step from 63 to 0 moves its clock
+    t = n T + ph0 + rot(u_r) + clk_delay + aperture_j + supply_gain dV(t) + rj N(0, 1)
+with T = 2 ns, rot() the rotator's CK (E0 D0 E1 D1: ROT0..ROT3) or CKB (E2 D2 E3 D3) table at its code,
+aperture_j sampler j's own aperture (apertures_s, its mismatch sample's), and dV the repeating droop record.
+A frequency ramp (ramp=(ppm_end, first_bit, bits)): the offset moves linearly in the bit index from ppm
+(to first_bit) to ppm_end (from first_bit + bits on), bit k starting at t_first + the integral of
+UI / (1 + ppm(k') 1e-6) over k' from 0 to k (bit_start, bit_at, ppm_at). A rotator's code is unwrapped (u_r), so that a step from 63 to 0 moves its clock
 one code later, not a period earlier; the rotators sit about 8 codes apart (ROT1 at c+8+offset, ...).
 Each sampler decides Q = 1 when y(t) + n > its trip point, with y the front end's output (model.frontend) and n
 Gaussian of the termination, buffer and sampler noise (seeded NumPy Generator).
@@ -61,15 +64,24 @@ class LaneModel:
     """The lane at one corner (params) with a frequency offset; one cycle() a CLK250 edge."""
 
     def __init__(self, params, ppm=0.0, seed=1, pattern="prbs7", noise=True, rj_rms_s=None, start_phase_s=0.0,
-                 droop=True):
+                 droop=True, ramp=None):
         for name, v in (("ppm", ppm), ("start_phase_s", start_phase_s)):
             if isinstance(v, bool) or not isinstance(v, numbers.Real) or not np.isfinite(v):
                 raise ValueError(f"{name} is a finite number, not {v!r}")
         self.p = params
         self.fe = FrontEnd(params)
         self.ppm = float(ppm)
-        self.ui_tx = params.ui_s / (1.0 + self.ppm * 1e-6)
+        self.ui_tx = params.ui_s / (1.0 + self.ppm * 1e-6)   # the bit period at the start (all along without ramp)
         self.t_first = params.tx_t0_s + float(start_phase_s)
+        self.ramp = None
+        if ramp is not None:
+            try:
+                ppm_end, first, count = (float(x) for x in ramp)
+            except (TypeError, ValueError):
+                raise ValueError(f"ramp is (ppm_end, first_bit, bits), not {ramp!r}") from None
+            if not (np.isfinite(ppm_end) and first >= 0 and count >= 1):
+                raise ValueError(f"ramp is (ppm_end, first_bit >= 0, bits >= 1), not {ramp!r}")
+            self.ramp = self._ramp_frame(ppm_end, first, count)
         self.bits = pattern_bits(pattern)
         self.rng = np.random.default_rng(seed)
         self.sigma_v = float(np.hypot(params.fe_noise_v, params.sampler_noise_v)) if noise else 0.0
@@ -101,15 +113,67 @@ class LaneModel:
         """The bits sent (0/1) at indices k."""
         return ((self.symbols(k) + 1) / 2).astype(int)
 
+    def _ramp_frame(self, ppm_end, k0, count):
+        """The ramp's constants: the offset x = ppm 1e-6 moves linearly in the bit index k from x0 (k <= k0) to
+        x1 (k >= k1 = k0 + count); the bit period is UI / (1 + x(k)), integrated over k (exactly, a log)."""
+        ui = self.p.ui_s
+        x0, x1 = self.ppm * 1e-6, ppm_end * 1e-6
+        b = (x1 - x0) / count
+        t0 = self.t_first + k0 * ui / (1 + x0)
+        if b == 0:
+            t1 = t0 + count * ui / (1 + x0)
+        else:
+            t1 = t0 + ui * np.log((1 + x1) / (1 + x0)) / b
+        return {"x0": x0, "x1": x1, "b": b, "k0": k0, "k1": k0 + count, "t0": t0, "t1": t1, "ppm_end": ppm_end}
+
     def bit_start(self, k):
-        return self.t_first + np.asarray(k, float) * self.ui_tx
+        """The transmitter's bit k starts here (k may be fractional: the frame's continuous bit index)."""
+        k = np.asarray(k, float)
+        if self.ramp is None:
+            return self.t_first + k * self.ui_tx
+        r, ui = self.ramp, self.p.ui_s
+        before = self.t_first + k * ui / (1 + r["x0"])
+        if r["b"] == 0:
+            during = r["t0"] + (k - r["k0"]) * ui / (1 + r["x0"])
+        else:
+            arg = np.maximum(1 + r["x0"] + r["b"] * (np.clip(k, r["k0"], r["k1"]) - r["k0"]), 1e-12)
+            during = r["t0"] + ui * np.log(arg / (1 + r["x0"])) / r["b"]
+        after = r["t1"] + (k - r["k1"]) * ui / (1 + r["x1"])
+        return np.where(k <= r["k0"], before, np.where(k <= r["k1"], during, after))
+
+    def bit_at(self, t):
+        """The continuous bit index at time t (the inverse of bit_start)."""
+        t = np.asarray(t, float)
+        if self.ramp is None:
+            return (t - self.t_first) / self.ui_tx
+        r, ui = self.ramp, self.p.ui_s
+        before = (t - self.t_first) * (1 + r["x0"]) / ui
+        if r["b"] == 0:
+            during = r["k0"] + (t - r["t0"]) * (1 + r["x0"]) / ui
+        else:
+            tc = np.clip(t, r["t0"], r["t1"])
+            during = r["k0"] + (np.exp(r["b"] * (tc - r["t0"]) / ui) * (1 + r["x0"]) - 1 - r["x0"]) / r["b"]
+        after = r["k1"] + (t - r["t1"]) * (1 + r["x1"]) / ui
+        return np.where(t <= r["t0"], before, np.where(t <= r["t1"], during, after))
+
+    def ppm_at(self, t):
+        """The transmitter's offset (ppm) at time t."""
+        if self.ramp is None:
+            return self.ppm
+        r = self.ramp
+        k = float(np.clip(self.bit_at(t), r["k0"], r["k1"]))
+        return 1e6 * (r["x0"] + r["b"] * (k - r["k0"]))
 
     def waveform(self, t):
         """y at the sampler inputs at times t (noise-free), the sum over the bits that reach them."""
         t = np.atleast_1d(np.asarray(t, float))
         back = self.fe.bits_needed() + 2
-        kmin = int(np.floor((t.min() - self.fe.delay - self.fe.s[-1] - self.t_first) / self.ui_tx)) - back
-        kmax = int(np.floor((t.max() - self.t_first) / self.ui_tx)) + 1
+        if self.ramp is None:
+            kmin = int(np.floor((t.min() - self.fe.delay - self.fe.s[-1] - self.t_first) / self.ui_tx)) - back
+            kmax = int(np.floor((t.max() - self.t_first) / self.ui_tx)) + 1
+        else:
+            kmin = int(np.floor(self.bit_at(t.min() - self.fe.delay - self.fe.s[-1]))) - back
+            kmax = int(np.floor(self.bit_at(t.max()))) + 1
         ks = np.arange(kmin, kmax + 1)
         return self.fe.out(t, self.bit_start(ks), self.symbols(ks))
 
@@ -133,7 +197,7 @@ class LaneModel:
             u = unwrapped[ROTATOR_OF[j]]
             table = self.ckb if ON_CKB[j] else self.ck
             t[j] = (n * codemap.PERIOD_S + self.p.ph0_s + table[u % 64] + codemap.PERIOD_S * (u // 64)
-                    + self.p.clk_delay_s + self.p.aperture_s)
+                    + self.p.clk_delay_s + self.p.apertures_s[j])
         return t
 
     def droop_at(self, t):
@@ -161,7 +225,7 @@ class LaneModel:
 
     def cycle(self, rot_se, rot_so, rot_w):
         """One CLK250 edge: the logic's controls in, (d8, e8) out (bit i = D_i / E_i, bit 0 the oldest)."""
-        codes = codemap.unpack(rot_se, rot_so, rot_w)
+        codes = codemap.unpack_phase(rot_se, rot_so, rot_w)   # a boundary's between word: its code's phase
         if self.codes_now is None:
             self.codes_now = codes
             u = self._unwrapped(codes)
@@ -198,7 +262,7 @@ class LaneModel:
         Of the four codes 16 codes (a UI) apart, the smallest. E0's instant is
         n T + ph0 + rot_ck(c) + clk_delay + aperture; a crossing is t_k + crossing_delay.
         """
-        t_cycle = cycle * codemap.PERIOD_S + self.p.ph0_s + self.p.clk_delay_s + self.p.aperture_s
+        t_cycle = cycle * codemap.PERIOD_S + self.p.ph0_s + self.p.clk_delay_s + self.p.apertures_s[0]
         cross0 = self.t_first + self.crossing_delay_s()
         return code_at_phase(self.ck, t_cycle, cross0, self.ui_tx)
 
@@ -221,6 +285,14 @@ class LaneModel:
         finally:
             self.u0 = saved
         t = self.clock_edges(u, cycle)
+        if self.ramp is not None:
+            # the nearest crossing (or eye centre) of the bits as sent, which are not evenly spaced in a ramp
+            out = []
+            for j, tj in enumerate(t):
+                back = self.crossing_delay_s() + (0.0 if j % 2 == 0 else 0.5 * self.p.ui_s)
+                k = np.round(self.bit_at(tj - back))
+                out.append(float(tj - back - self.bit_start(k)))
+            return out
         cross0 = self.t_first + self.crossing_delay_s()
         out = []
         for j, tj in enumerate(t):

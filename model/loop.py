@@ -9,6 +9,20 @@ CMOS", section III.B; giquart specification, the logic's description):
   clock is early and the loop delays it: code + 1), late if e[i] == d[i] (code - 1).
 - Step: +1 if early - late > 3, -1 if late - early > 3, else 0; at most one step a word; the code is mod 64.
   A larger code is a later clock (31.25 ps a code); one code a word is 31.25 ps / 8 ns = 3906 ppm of slew.
+
+The tracking mode (LOOP_CFG.HOLDOFF, off at reset: the specification's loop), as rtl/loop_holdoff.sv has it:
+- Hold-off: a step taken blocks a second step in the same direction for the next HOLDOFF_WORDS (2) words'
+  decisions; a step the other way is allowed (and blocks its own direction in turn). Why: a step reaches the
+  rotators about three words after the first sample of the word that decided it, so the next two words were
+  sampled before it took effect and still show the same error; acting on them again is what makes the
+  specification's loop dither about 7 codes peak to peak. Engaged, the loop slews at most one code in
+  HOLDOFF_WORDS + 1 words (1,302 ppm).
+- Rate gate: engaged only while the sequencer tracks (the caller's `tracking`, the logic's state TRACK) and
+  the net step count (up less down steps taken) over the last GATE_WORDS (256) words of tracking is at most
+  GATE_LIMIT (72) in size, 72 / 256 codes a word = 1,099 ppm. It is judged every GATE_SUB_WORDS (64) words on
+  the last four blocks of 64, counting each word's step taken a word later (the logic's registered step); out
+  of TRACK the record is cleared, so that the gate is off at reset, during acquisition and for the first 256
+  words of tracking. Above about 1,100 ppm the mode is off and the loop slews to 3,906 ppm as specified.
 """
 import collections
 import numbers
@@ -17,6 +31,11 @@ from model import codemap
 
 WORD_BITS = 16
 THRESHOLD = 3  # a step needs early or late to lead by more than this
+HOLDOFF_WORDS = 2      # tracking mode: words after a step in which a step the same way is blocked
+GATE_SUB_WORDS = 64    # the rate gate's blocks of words
+GATE_SUBS = 4          # blocks in its window: 256 words
+GATE_WORDS = GATE_SUB_WORDS * GATE_SUBS
+GATE_LIMIT = 72        # engaged while |up - down steps| over the window is at most this (1,099 ppm)
 
 
 def bits_of(word, count=WORD_BITS, name="word"):
@@ -82,37 +101,90 @@ class Loop:
 
     Driven word by word (word()) or one 250 MHz transfer at a time (cycle(), which pairs transfers 0-1, 2-3,
     ... in the order given, the first the older, as the logic's final 1:2 stage does).
+    holdoff: the tracking mode (module docstring): False is the specification's loop (LOOP_CFG.HOLDOFF = 0,
+    the logic's reset value), True the logic with LOOP_CFG.HOLDOFF = 1.
     """
 
-    def __init__(self, latency_words, code=0, offset=0):
+    def __init__(self, latency_words, code=0, offset=0, holdoff=False):
         if isinstance(latency_words, bool) or not isinstance(latency_words, numbers.Integral) or latency_words < 0:
             raise ValueError(f"the loop latency is a whole number of words >= 0, not {latency_words!r}")
+        if not isinstance(holdoff, bool):
+            raise ValueError(f"holdoff is True or False, not {holdoff!r}")
         codemap.rotator_codes(code, offset)  # validates both
+        self.holdoff = holdoff
+        self.hold_up = self.hold_dn = 0   # words in which a step up / down is still blocked
+        self.prev_step = 0                # the step taken for the previous word (the logic's registered step)
+        self.gate_word = 0                # words into the gate's present block
+        self.gate_cur = 0                 # net steps counted in the present block
+        self.gate_subs = []               # the last complete blocks' net steps, newest first (at most 3)
+        self.gate_ok = False              # the last judged window's rate is low enough
+        self.gate_net = 0                 # the last judged window's net steps (LOOP_CFG.NET)
+        self.engaged_words = 0            # words decided with the hold-off engaged
+        self.blocked = 0                  # steps that the hold-off blocked
         self.latency = int(latency_words)
         self.code = int(code)
         self.offset = int(offset)
         self.prev_d15 = 0
         self.pipe = collections.deque([0] * self.latency)
         self.half = None
+        self.prev_code = self.code  # the code before the last word's step, and whether cycle() drives the loop
+        self.cycled = False         # (controls(): the order of change, rtl/rot_ctrl.sv)
         self.words = 0
-        self.trajectory = []  # (early, late, step decided, code after the word) for each word
+        self.trajectory = []  # (early, late, step decided, code after the word, engaged) for each word
 
-    def word(self, d_word, e_word):
-        """Take one word; returns the step it decided (-1, 0, +1). The code moves by the step latency words later."""
+    def engaged(self, tracking=True):
+        """Whether the hold-off acts on the next word's decision (the mode on, tracking, the rate gate open)."""
+        return self.holdoff and bool(tracking) and self.gate_ok
+
+    def word(self, d_word, e_word, tracking=True):
+        """Take one word; returns the step it decided (-1, 0, +1). The code moves by the step latency words later.
+
+        tracking: whether the logic's sequencer is in TRACK where this word's step is taken (the rate gate's
+        condition; the model bench's loop tracks throughout). It matters only with holdoff."""
         d = bits_of(d_word, name="d_word")
         early, late = votes(d, e_word, self.prev_d15)
         self.prev_d15 = d[-1]
         s = step(early, late)
+        on = self.engaged(tracking)
+        if on and ((s > 0 and self.hold_up) or (s < 0 and self.hold_dn)):
+            s = 0
+            self.blocked += 1
+        self.engaged_words += on
+        self._holdoff_update(s, tracking)
         self.pipe.append(s)
+        self.prev_code = self.code
         self.code = (self.code + self.pipe.popleft()) % codemap.CODES
         self.words += 1
-        self.trajectory.append((early, late, s, self.code))
+        self.trajectory.append((early, late, s, self.code, on))
         return s
+
+    def _holdoff_update(self, s, tracking):
+        """The hold-off's counters and the rate gate after a word whose step taken is s (as the logic's
+        registers change on the edge that takes the step)."""
+        self.hold_up = HOLDOFF_WORDS if s > 0 else max(self.hold_up - 1, 0)
+        self.hold_dn = HOLDOFF_WORDS if s < 0 else max(self.hold_dn - 1, 0)
+        if not tracking:
+            self.gate_word = self.gate_cur = 0
+            self.gate_subs = []
+            self.gate_ok = False
+        else:
+            net = self.gate_cur + self.prev_step
+            if self.gate_word == GATE_SUB_WORDS - 1:
+                if len(self.gate_subs) == GATE_SUBS - 1:
+                    self.gate_net = net + sum(self.gate_subs)
+                    self.gate_ok = abs(self.gate_net) <= GATE_LIMIT
+                self.gate_subs = ([net] + self.gate_subs)[:GATE_SUBS - 1]
+                self.gate_cur = 0
+            else:
+                self.gate_cur = net
+            self.gate_word = (self.gate_word + 1) % GATE_SUB_WORDS
+        self.prev_step = s
 
     def cycle(self, d8, e8):
         """Take one 250 MHz transfer (8-bit D and E, bit 0 the oldest); every second one completes a word."""
         d = bits_of(d8, 8, "d8")
         e = bits_of(e8, 8, "e8")
+        self.cycled = True
         if self.half is None:
             self.half = (d, e)
             return None
@@ -124,5 +196,13 @@ class Loop:
         return codemap.rotator_codes(self.code, self.offset)
 
     def controls(self):
-        """(rot_se, rot_so, rot_w) now, as the logic's packed outputs."""
-        return codemap.pack(self.codes())
+        """(rot_se, rot_so, rot_w) now, as the logic's packed outputs.
+
+        Driven by cycle(), as the logic presents them after the next transfer's clk250 edge: the last word's
+        step has its selectors from the A edge (the next transfer is a word's first) and its cells from the B
+        edge (the next is a word's second), codemap.pack_sequenced. Driven by word() alone, the code's own
+        (settled) controls."""
+        if not self.cycled:
+            return codemap.pack(self.codes())
+        return codemap.pack_sequenced(codemap.rotator_codes(self.prev_code, self.offset), self.codes(),
+                                      "A" if self.half is None else "B")

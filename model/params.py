@@ -17,6 +17,7 @@ from pathlib import Path
 
 FORMAT = "giquart-model-params 1"
 SOURCE_KEYS = ("bench", "corner", "date", "deck")
+APERTURES_FALLBACK = "none: eight copies of aperture_s (the params file gave no per-sampler apertures)"
 
 
 class ParamsError(ValueError):
@@ -49,7 +50,10 @@ FIELDS = {
     "rot_ck_s": ("floats", 64, (-1e-8, 1e-8), "CK rising 50 % crossing after PH0's, per code, unwrapped"),
     "rot_ckb_s": ("floats", 64, (-1e-8, 1e-8), "CKB rising 50 % crossing after PH0's, per code, unwrapped"),
     "clk_delay_s": ("float", None, (0, 2e-9), "rotator CK to sampler CLK 50 % crossings (clk_buf, wire, sampler)"),
-    "aperture_s": ("float", None, (-5e-10, 5e-10), "sampler CLK 50 % crossing to its effective sampling instant"),
+    "aperture_s": ("float", None, (-5e-10, 5e-10), "the mean of apertures_s (printed; the lane model uses each "
+                   "sampler's own)"),
+    "apertures_s": ("floats", 8, (-5e-10, 5e-10), "each sampler's CLK 50 % crossing to its effective sampling "
+                    "instant, E0 D0 E1 D1 E2 D2 E3 D3 (its mismatch sample's)"),
     "offsets_v": ("floats", 8, (-0.2, 0.2), "trip points of the samplers E0 D0 E1 D1 E2 D2 E3 D3 (Q = 1 above)"),
     "sampler_noise_v": ("float", None, (0, 0.1), "sampler input-referred rms noise"),
     # supply
@@ -92,8 +96,17 @@ class Params:
     droop_v: list
     rj_rms_s: float
     sources: dict = dataclasses.field(default_factory=dict)
+    apertures_s: list = None
 
     def __post_init__(self):
+        # A params file written before the per-sampler apertures: every sampler at the mean, and its source
+        # says so (APERTURES_FALLBACK), so that the file and the bench's printout show it
+        if self.apertures_s is None and isinstance(self.sources, dict):
+            self.apertures_s = [self.aperture_s] * 8
+            base = self.sources.get("aperture_s")
+            src = dict(base) if isinstance(base, dict) else {k: "none" for k in SOURCE_KEYS}
+            src["bench"] = APERTURES_FALLBACK
+            self.sources = dict(self.sources, apertures_s=src)
         check(self)
 
     def values(self):
@@ -112,6 +125,8 @@ def _number(name, v, rng):
 def check(p):
     """Raise ParamsError unless every field of p has a value of its kind and a source."""
     assert set(FIELDS) == {f.name for f in dataclasses.fields(Params)} - {"sources"}
+    if p.apertures_s is None:
+        raise ParamsError("apertures_s: no per-sampler apertures")
     for name, (kind, length, rng, _) in FIELDS.items():
         v = getattr(p, name)
         if kind == "str":
@@ -134,6 +149,8 @@ def check(p):
         raise ParamsError("buf_in_v and buf_out_v differ in length")
     if any(b < a for a, b in zip(p.rot_ck_s, p.rot_ck_s[1:])) or any(b < a for a, b in zip(p.rot_ckb_s, p.rot_ckb_s[1:])):
         raise ParamsError("rot_ck_s / rot_ckb_s must not decrease with the code (unwrapped)")
+    if abs(p.aperture_s - sum(p.apertures_s) / len(p.apertures_s)) > 1e-15:
+        raise ParamsError(f"aperture_s ({p.aperture_s:g} s) is not the mean of apertures_s")
     if not isinstance(p.sources, dict):
         raise ParamsError("sources is not a table")
     missing = [n for n in FIELDS if n not in p.sources]
@@ -186,7 +203,7 @@ def from_json(data, where="params"):
     values, sources = data.get("values"), data.get("sources")
     if not isinstance(values, dict) or not isinstance(sources, dict):
         raise ParamsError(f"{where}: needs 'values' and 'sources' tables")
-    missing = [n for n in FIELDS if n not in values]
+    missing = [n for n in FIELDS if n not in values and n != "apertures_s"]   # apertures_s: see Params
     if missing:
         raise ParamsError(f"{where}: missing {', '.join(missing)}")
     unknown = [n for n in values if n not in FIELDS]

@@ -16,7 +16,7 @@ Relations:
   errs on bit 0 with probability Q(a_0 (y - v_os) / sigma), Q(z) = P(N(0,1) > z):
       BER_v(tau) = 2^-W sum_p sum_r w_r Q(a_0,p (y_{p,r}(tau) - v_os) / sigma).
 - Random jitter, Gaussian of rms sigma_t on the sampling instant: BER(tau) = integral BER_v(tau + u) phi(u / sigma_t)
-  du / sigma_t (a convolution on the tau grid, in logs).
+  du / sigma_t (a convolution on the tau grid, in logs; the Gaussian uncut over the grid).
 - Sampling positions (quantised code, rotator INL, loop dither, supply-to-phase gain x droop): a histogram h of
   the data sampler's tau from the time-domain lane model's tracking run (model/track.py):
       BER = sum_tau' h(tau') BER(tau');  bathtub BER(delta) = sum h(tau') BER(tau' + delta).
@@ -66,13 +66,16 @@ def rebin(levels, probs, count):
     return mean[ok] / mass[ok], mass[ok]
 
 
-def gaussian_convolve_log(log_f, dt, sigma):
+def gaussian_convolve_log(log_f, dt, sigma, cut=None):
     """ln of (f * phi_sigma)(t) on a uniform grid, f given as ln f; the grid's ends are held (f taken constant
-    beyond them). phi on +-8 sigma."""
+    beyond them). phi uncut: it spans the whole grid (every point sees every other and the held ends beyond),
+    unless cut (in sigmas) is given. A cut Gaussian hides the jitter's tail: with phi on +-8 sigma the rate at
+    the eye's centre came from the voltage noise alone (a log10 near -13,000), where the uncut one gives a
+    few hundred; either is far below anything the model's Gaussian tails can vouch for."""
     log_f = np.asarray(log_f, float)
     if sigma <= 0:
         return log_f.copy()
-    half = int(np.ceil(8 * sigma / dt))
+    half = len(log_f) - 1 if cut is None else int(np.ceil(cut * sigma / dt))
     u = np.arange(-half, half + 1) * dt
     log_w = -0.5 * (u / sigma) ** 2
     log_w -= logsumexp(log_w)

@@ -18,14 +18,18 @@ DATA = (1, 3, 5, 7)  # data samplers in the E0 D0 E1 D1 E2 D2 E3 D3 order
 
 
 def track(params, ppm, latency_words, words, tau_c, settle_words=200, seed=1, noise=True, rj_rms_s=None,
-          droop=True):
+          droop=True, offset=0, holdoff=False):
     """Positions tau[sampler, sample] of the four data samplers (D0..D3), and the run's record.
 
-    The loop starts at the lane model's reference code (edge samplers on the crossings) with data offset 0.
-    Returns (tau array (4, 4 * words): a sample a 500 MHz cycle, record dict: codes a word, steps, early/late totals, calls)."""
+    The loop starts at the lane model's reference code (edge samplers on the crossings) with data offset
+    `offset` (codes, the OFFSET register), the specification's loop (holdoff False) or the tracking mode
+    (holdoff True: model.loop's hold-off and rate gate, tracking from the first word, so that the gate opens
+    after its 256 words; settle_words must cover them for the positions to be the mode's).
+    Returns (tau array (4, 4 * words): a sample a 500 MHz cycle, record dict: codes a word, steps, early/late
+    totals, calls, words with the hold-off engaged in the measured part, steps it blocked)."""
     lane = LaneModel(params, ppm=ppm, seed=seed, noise=noise, rj_rms_s=rj_rms_s, droop=droop)
-    code0, offset = lane.reference_codes()
-    loop = Loop(latency_words, code0, offset)
+    code0, _ = lane.reference_codes()
+    loop = Loop(latency_words, code0, offset, holdoff=holdoff)
     calls = 2 * (settle_words + words)
     taus = [[] for _ in DATA]
     for k in range(calls):
@@ -45,5 +49,7 @@ def track(params, ppm, latency_words, words, tau_c, settle_words=200, seed=1, no
         "start_code": code0, "codes": traj[:, 3].astype(int).tolist(),
         "steps_up": int(np.sum(traj[:, 2] > 0)), "steps_down": int(np.sum(traj[:, 2] < 0)),
         "early": int(traj[:, 0].sum()), "late": int(traj[:, 1].sum()),
+        "offset": int(offset), "holdoff": bool(holdoff),
+        "engaged_words": int(np.sum(traj[settle_words:, 4])), "blocked_steps": int(loop.blocked),
     }
     return tau, record

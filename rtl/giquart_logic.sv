@@ -2,7 +2,7 @@
 // "5.75 to 44 Gb/s Quarter Rate CDR with Data Rate Selection in 90 nm Bulk CMOS", section III.B).
 //
 //   d8/e8 @ clk250 -> demux_1to2 -> vote_pipe (alexander_votes a transfer; counts ready @ clk125)
-//     -> loop_step -> code_counter and rot_ctrl (rot_decode x16) -> rot_se/rot_so/rot_w (registered)
+//     -> loop_step (gated by loop_holdoff's registered blocks in the tracking mode) -> code_counter and rot_ctrl (rot_decode x12) -> rot_se/rot_so/rot_w (from flops)
 //   the word registered @ clk125 -> prbs7_checker; votes and steps -> lock_detect, sequencer, loop_stats;
 //   reg_block: bus, map, irq.
 //
@@ -50,6 +50,10 @@ module giquart_logic #(
     logic [7:0]  last_d, last_e;
     logic [4:0]  early, late, early_q, late_q;
     logic        transition, mixed, up, dn, step_up, step_dn, load;
+    logic        ramp_up, ramp_dn, busy;   // code_counter: a load's ramp steps the code; a load or ramp holds it
+    logic        off_hold_up, off_hold_dn; // rot_ctrl: the offset's ramp, having waited a word, takes this one
+    logic        up_raw, dn_raw, block_up, block_dn, holdoff_en, holdoff_engaged;
+    logic [9:0]  holdoff_net;
     logic        mixed_q, step_up_q, step_dn_q;
     logic [5:0]  code, force_code, start_code, offset, load_code;
     logic [23:0] rot_codes;
@@ -78,23 +82,32 @@ module giquart_logic #(
         .clk250(clk250), .rst250_n(rst250_n), .phase(phase), .last_d(last_d), .last_e(last_e),
         .word_d(word_d), .word_e(word_e), .clk125(clk125), .rst125_n(rst125_n), .early(early), .late(late),
         .transition(transition), .mixed(mixed));
-    loop_step u_step (.early(early), .late(late), .up(up), .dn(dn));
+    loop_step u_step (.early(early), .late(late), .up(up_raw), .dn(dn_raw));
+
+    // the tracking mode (LOOP_CFG.HOLDOFF, off at reset): block_up/block_dn come from registers (loop_holdoff),
+    // so they are one more early input of the AND that takes the late decision; off, the specification's loop
+    assign up = up_raw && !block_up;
+    assign dn = dn_raw && !block_dn;
+    loop_holdoff u_hold (
+        .clk(clk125), .rst_n(rst125_n), .enable(holdoff_en), .tracking(seq_state == 2'd2), .step_up(step_up),
+        .step_dn(step_dn), .step_up_q(step_up_q), .step_dn_q(step_dn_q), .block_up(block_up),
+        .block_dn(block_dn), .engaged(holdoff_engaged), .net(holdoff_net));
 
     assign load      = restart || code_force;
     assign load_code = code_force ? force_code : start_code;
-    assign step_up   = loop_en && up && !load;
-    assign step_dn   = loop_en && dn && !load;
+    assign step_up   = loop_en && up && !busy && !off_hold_up;   // busy: a load, or its ramp (code_counter)
+    assign step_dn   = loop_en && dn && !busy && !off_hold_dn;
 
     code_counter u_code (
-        .clk(clk125), .rst_n(rst125_n), .enable(loop_en), .up(up), .dn(dn), .load(load),
-        .load_code(load_code), .code(code));
+        .clk(clk125), .rst_n(rst125_n), .enable(loop_en), .up(step_up), .dn(step_dn), .load(load),
+        .load_code(load_code), .code(code), .ramp_up(ramp_up), .ramp_dn(ramp_dn), .busy(busy));
 
+    // rot_codes: the four rotators' codes now (the code and the data offset that the controls apply, which
+    // ramps one code a word to the OFFSET register's), for the register ROT_CODES
     rot_ctrl u_rot (
-        .clk(clk125), .rst_n(rst125_n), .code(code), .load(load), .load_code(load_code), .up(step_up),
-        .dn(step_dn), .offset(offset), .rot_se(rot_se), .rot_so(rot_so), .rot_w(rot_w));
-
-    // the four rotators' codes, for the register ROT_CODES (from the code and the offset, as rot_ctrl has them)
-    assign rot_codes = {code + 6'd24 + offset, code + 6'd16, code + 6'd8 + offset, code};
+        .clk(clk125), .rst_n(rst125_n), .code(code), .ramp_up(ramp_up), .ramp_dn(ramp_dn), .up(step_up),
+        .dn(step_dn), .offset(offset), .rot_se(rot_se), .rot_so(rot_so), .rot_w(rot_w), .rot_codes(rot_codes),
+        .hold_up(off_hold_up), .hold_dn(off_hold_dn));
 
     // the word's votes and step, registered (a word later) for the lock detector and the counts, so that the
     // loop's comparison is the only long path from the word
@@ -146,5 +159,6 @@ module giquart_logic #(
         .ev_lost(ev_lost), .code(code), .rot_codes(rot_codes), .chk_sync(chk_sync), .chk_lost(chk_lost),
         .chk_loss_count(chk_loss_count), .err_count(err_count), .bit_count(bit_count),
         .early_count(early_count), .late_count(late_count), .up_count(up_count), .dn_count(dn_count),
-        .word_count(word_count));
+        .word_count(word_count), .holdoff(holdoff_en), .holdoff_engaged(holdoff_engaged),
+        .holdoff_net(holdoff_net));
 endmodule

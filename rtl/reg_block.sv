@@ -48,6 +48,13 @@
 //  0x40  VOTES          15:0   R       0       early votes;  31:16 late votes
 //  0x44  STEPS          15:0   R       0       up steps;     31:16 down steps
 //  0x48  WORD_COUNT     31:0   R       0       125 MHz words
+//  0x4C  LOOP_CFG       0      R/W     0       HOLDOFF: the tracking mode (loop_holdoff.sv): after a step, no
+//                                              step the same way for two words, while the rate gate is open;
+//                                              0 is the specification's loop
+//                       8      R       0       ENGAGED: the hold-off acts now (HOLDOFF, state track, and the
+//                                              net steps of the last 256 words of tracking at most 72 in size)
+//                       31:16  R       0       NET: the net steps (up - down) of the last judged 256 words,
+//                                              two's complement, sign-extended (-256..256)
 // Counts (0x38..0x48) are since reset or CNT_CLEAR, hold while CNT_FREEZE, and saturate.
 //
 // OFFSET_MIN..OFFSET_MAX: the data offset range, the offsets at which the data samplers' retiming across
@@ -102,7 +109,11 @@ module reg_block #(
     input  logic [15:0] late_count,
     input  logic [15:0] up_count,
     input  logic [15:0] dn_count,
-    input  logic [31:0] word_count
+    input  logic [31:0] word_count,
+    // the tracking mode
+    output logic        holdoff,
+    input  logic        holdoff_engaged,
+    input  logic [9:0]  holdoff_net
 );
     localparam logic [31:0] ID = 32'h4751_0100;
 
@@ -110,7 +121,7 @@ module reg_block #(
         A_IRQ_ENABLE = 6'h04, A_CODE = 6'h05, A_START_CODE = 6'h06, A_OFFSET = 6'h07, A_ROT_CODES = 6'h08,
         A_STUCK_TIMEOUT = 6'h09, A_LOCK_TIMEOUT = 6'h0A, A_LOCK_CFG = 6'h0B, A_LOCK_TIME = 6'h0C,
         A_CHK_STATUS = 6'h0D, A_ERR_COUNT = 6'h0E, A_BIT_COUNT = 6'h0F, A_VOTES = 6'h10, A_STEPS = 6'h11,
-        A_WORD_COUNT = 6'h12;
+        A_WORD_COUNT = 6'h12, A_LOOP_CFG = 6'h13;
 
     if (OFFSET_MIN > 0 || OFFSET_MAX < 0 || OFFSET_MIN < -32 || OFFSET_MAX > 31) begin : g_offset_range_bad
         $error("reg_block: OFFSET_MIN..OFFSET_MAX must hold 0 and lie in -32..31");
@@ -122,13 +133,14 @@ module reg_block #(
     logic [5:0]        index;
     logic [3:0]        irq_status, irq_enable, irq_events;
     logic signed [7:0] offset_w, offset_c;
-    logic [31:0]       status, read_value, offset_word, rot_codes_word;
+    logic [31:0]       status, read_value, offset_word, rot_codes_word, loop_cfg_word;
 
     assign index      = addr[7:2];
     assign offset_w   = wdata[7:0];
     assign offset_c   = (offset_w < OMIN) ? OMIN : ((offset_w > OMAX) ? OMAX : offset_w);
     assign irq_events = {ev_lost, ev_lock_err, ev_stuck, ev_lock};
     assign offset_word    = {{26{offset[5]}}, offset};
+    assign loop_cfg_word  = {{6{holdoff_net[9]}}, holdoff_net, 7'd0, holdoff_engaged, 7'd0, holdoff};
     assign rot_codes_word = {2'd0, rot_codes[23:18], 2'd0, rot_codes[17:12], 2'd0, rot_codes[11:6],
                              2'd0, rot_codes[5:0]};
     assign status     = {24'd0, irq, lock_det, chk_sync, lock_err, stuck_err, (seq_state == 2'd2), seq_state};
@@ -148,6 +160,7 @@ module reg_block #(
             lock_window   <= 8'd64;
             lock_near_min <= 8'd4;
             lock_windows  <= 4'd2;
+            holdoff       <= 1'b0;
             irq_status    <= 4'd0;
             irq_enable    <= 4'hF;
             irq           <= 1'b0;
@@ -181,6 +194,7 @@ module reg_block #(
                         lock_near_min <= wdata[15:8];
                         lock_windows  <= wdata[19:16];
                     end
+                    A_LOOP_CFG:      holdoff       <= wdata[0];
                     default: ;
                 endcase
             end
@@ -209,6 +223,7 @@ module reg_block #(
             A_VOTES:         read_value = {late_count, early_count};
             A_STEPS:         read_value = {dn_count, up_count};
             A_WORD_COUNT:    read_value = word_count;
+            A_LOOP_CFG:      read_value = loop_cfg_word;
             default:         read_value = 32'd0;
         endcase
     end

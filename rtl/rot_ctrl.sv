@@ -1,12 +1,46 @@
-// rot_ctrl: the four rotators' codes and their registered controls.
+// rot_ctrl: the four rotators' codes and their controls (flops; the bits that a boundary step moves on the
+// falling edge, the XOR of a rising-edge and a falling-edge flop: below).
 //   ROT0 edge at c, ROT1 data at c + 8 + offset, ROT2 edge at c + 16, ROT3 data at c + 24 + offset, mod 64
-// (giquart block list, rotators). All 64 control bits are flops loaded on the same clk125 edge as the code
-// register (code_counter), with the same choice: a load, a step up, a step down, or the code held.
-// Bit order: rot_se[4r+i] = SE i of rotator r, rot_so[4r+i] = SO i, rot_w[8r+i] = W i.
+// (giquart block list, rotators). Bit order: rot_se[4r+i] = SE i of rotator r, rot_so[4r+i] = SO i,
+// rot_w[8r+i] = W i.
 //
-// Timing: the step (up/dn) comes from vote_pipe's counts and loop_step's comparison, the longest path of the
-// logic. So the controls of all four candidate codes (held, + 1, - 1, the load code) are decoded from
-// registers in parallel with it, and the step only chooses among them, last.
+// One code a word: every rotator's code moves by at most one code a word (ROT2 makes CLK250, and a jump of
+// its code would shorten or stretch a CLK250 cycle by the jump). The edge code moves by the loop's step or by
+// one step of a load's ramp (code_counter); the data offset that the controls apply (off_now) ramps one code a
+// word towards the OFFSET register's value (offset), and a data rotator's move is the code's step plus the
+// offset's: the offset's ramp step waits on a word where the code steps the same way (so that the data
+// rotators never move two codes), and is taken on the others (on a word where the code steps the other way,
+// the data rotators hold). It waits one word at most: after a word that it waited, hold_up / hold_dn (from
+// registers) hold the loop's step its way for one word (giquart_logic gates the step with them), so that a
+// loop that slews the offset's way every word (as it may with the data samplers on a crossing, whose votes
+// then wander) cannot stall the ramp; the loop then slews at half a code a word at least that way while the
+// offset ramps.
+//
+// Order of change (a selector changes its choice only while its pair has no cell, giquart block list): no
+// edge changes both a rotator's selectors and its cells. With rotator code r before an A edge (clk rises, the
+// code register steps) and r' after it:
+//   inside an octant (no selector changes): W moves on the A edge, as the code does;
+//   at an octant boundary b (b mod 8 = 0, codes b - 1 | b; the selector that changes has no cell at code b):
+//     up   (b - 1 -> b): W on the A edge (the last cell leaves the old choice), the selector on the B edge
+//                        (clk falls, 4 ns later);
+//     down (b -> b - 1): the selector on the A edge, W on the B edge (a cell onto the new choice).
+// Between the two the rotator holds the selectors of b - 1 with the cells of b (model/codemap.py's between
+// word), code b's phase by the code map (that selector has no cell); after every B edge the controls are
+// those of code r'. So every step but a step down across a boundary moves the phase on the A edge, as before,
+// and that one 4 ns later.
+// The bits that a boundary step moves on the B edge (SE, SO, and W0 and W7, the cells that a boundary moves)
+// are each the XOR of a rising-edge flop (the A edge's change) and a falling-edge flop (the B edge's): they
+// change 4 ns apart, never together, so the XOR's output changes once per change, without a glitch. W1..W6
+// move only on A edges and are plain rising-edge flops.
+//
+// Timing: the loop's step (up/dn) comes from vote_pipe's counts and loop_step's comparison, the longest path
+// of the logic. So each rotator's candidates after the A edge (held, + 1, - 1), already XORed with the
+// falling-edge flops, are decoded from registers in parallel with it, and the step only chooses among them,
+// last (as it chooses the offset's next value). The falling-edge flops' values are chosen the same way, by the
+// same late step, into rising-edge flops (se_pend, so_pend, w_pend: the controls of the codes after the A
+// edge, decoded from the codes before it), so that a falling-edge flop's D input is the XOR of two registers:
+// a half-period path of one gate (an adder and a decode in that half period missed setup at the slow corner
+// by 2.2 ns on the routed logic: docs/failures/flow-rot-ctrl-half-period.md).
 //
 // Reset value: the controls of codes 0, 8, 16, 24 (edge code 0, offset 0), a valid selection on every
 // rotator, so that the rotators (and CLK250, taken from ROT2) keep running while the logic is in reset.
@@ -14,64 +48,127 @@ module rot_ctrl (
     input  logic        clk,
     input  logic        rst_n,
     input  logic [5:0]  code,        // the edge code now (code_counter's register)
-    input  logic        load,        // as code_counter: load load_code on this edge
-    input  logic [5:0]  load_code,
-    input  logic        up,          // the step taken on this edge: loop enable applied, 0 while load
+    input  logic        ramp_up,     // code_counter's ramp steps the code +1 / -1 on this edge (registers)
+    input  logic        ramp_dn,
+    input  logic        up,          // the loop's step taken on this edge: loop enable applied, 0 while busy
+                                     // (code_counter) or held (hold_up / hold_dn)
     input  logic        dn,
-    input  logic [5:0]  offset,      // data offset, two's complement (-32..31), already clamped
+    input  logic [5:0]  offset,      // data offset, two's complement (-32..31), already clamped: the target
     output logic [15:0] rot_se,
     output logic [15:0] rot_so,
-    output logic [31:0] rot_w
+    output logic [31:0] rot_w,
+    output logic [23:0] rot_codes,   // the four rotators' codes now (after the A edge), 6 bits each
+    output logic        hold_up,     // the offset's ramp takes this word's step up (or down): no loop step
+    output logic        hold_dn      // that way on this edge (registers only)
 );
     localparam logic [15:0] RESET_SE = 16'h4221;       // codes 0, 8, 16, 24
     localparam logic [15:0] RESET_SO = 16'h2211;
     localparam logic [31:0] RESET_W  = 32'hFF00_FF00;
+    localparam logic [31:0] W_B_BITS = 32'h8181_8181;  // W0 and W7 of each rotator: the cells a boundary moves
 
-    // candidate edge codes: 0 held, 1 up, 2 down, 3 load
-    logic [5:0]  cand [4];
-    logic [23:0] cand_codes [4];
-    logic [15:0] cand_se [4], cand_so [4];
-    logic [31:0] cand_w [4];
-    logic [15:0] se_next, so_next;
-    logic [31:0] w_next;
+    logic [5:0]        off_now, off_next;   // the data offset the controls apply
+    logic signed [6:0] off_diff;
+    logic              off_up, off_dn, c_up, c_dn, data_up, data_dn, off_waited;
+    logic [5:0]        rc [4];              // the rotators' codes now
+    logic [3:0]        r_up, r_dn;          // each rotator's step on this edge
+    logic [15:0]       se_now, so_now, se_dn, so_dn, se_up, so_up;
+    logic [31:0]       w_now, w_up, w_dn, w_dn_a;
+    logic [15:0]       se_a, so_a, se_b, so_b;     // flops: rising edge (a), falling edge (b)
+    logic [31:0]       w_a, w_b;
+    logic [15:0]       se_next, so_next;           // the controls after the coming A edge, and after the B edge
+    logic [31:0]       w_next;
+    logic [15:0]       se_pend, so_pend, se_pend_d, so_pend_d;  // the controls of the codes after the A edge
+    logic [31:0]       w_pend, w_pend_d;                       // (registered on it, for the B edge)
+    logic [15:0]       se_a_d, so_a_d;             // the rising-edge flops' D inputs
+    logic [31:0]       w_a_d;
 
-    assign cand[0] = code;
-    assign cand[1] = code + 6'd1;
-    assign cand[2] = code - 6'd1;
-    assign cand[3] = load_code;
+    // the offset's ramp direction, from registers
+    assign off_diff = 7'(signed'(offset)) - 7'(signed'(off_now));
+    assign off_up   = (off_diff > 7'sd0);
+    assign off_dn   = (off_diff < 7'sd0);
+    assign hold_up  = off_waited && off_up;
+    assign hold_dn  = off_waited && off_dn;
 
-    for (genvar k = 0; k < 4; k++) begin : g_cand
-        assign cand_codes[k] = {cand[k] + 6'd24 + offset, cand[k] + 6'd16, cand[k] + 6'd8 + offset, cand[k]};
-        for (genvar r = 0; r < 4; r++) begin : g_rot
-            rot_decode u_dec (
-                .code (cand_codes[k][6*r +: 6]),
-                .se   (cand_se[k][4*r +: 4]),
-                .so   (cand_so[k][4*r +: 4]),
-                .w    (cand_w[k][8*r +: 8])
-            );
+    // the edge code's step on this edge (ramp_* early, up/dn late; never both up and down)
+    assign c_up = ramp_up || up;
+    assign c_dn = ramp_dn || dn;
+    // the data rotators' step: the code's and the offset's; the offset's ramp step waits where the code steps
+    // its way, so that they never move two codes
+    assign data_up  = off_up ? !c_dn : (off_dn ? 1'b0 : c_up);
+    assign data_dn  = off_dn ? !c_up : (off_up ? 1'b0 : c_dn);
+    assign off_next = (off_up && !c_up) ? off_now + 6'd1 : ((off_dn && !c_dn) ? off_now - 6'd1 : off_now);
+    assign r_up = {data_up, c_up, data_up, c_up};
+    assign r_dn = {data_dn, c_dn, data_dn, c_dn};
+
+    assign rc[0] = code;
+    assign rc[1] = code + 6'd8 + off_now;
+    assign rc[2] = code + 6'd16;
+    assign rc[3] = code + 6'd24 + off_now;
+    assign rot_codes = {rc[3], rc[2], rc[1], rc[0]};
+
+    for (genvar r = 0; r < 4; r++) begin : g_rot
+        rot_decode u_now (.code(rc[r]), .se(se_now[4*r +: 4]), .so(so_now[4*r +: 4]), .w(w_now[8*r +: 8]));
+        rot_decode u_up (.code(rc[r] + 6'd1), .se(se_up[4*r +: 4]), .so(so_up[4*r +: 4]), .w(w_up[8*r +: 8]));
+        rot_decode u_dn (.code(rc[r] - 6'd1), .se(se_dn[4*r +: 4]), .so(so_dn[4*r +: 4]), .w(w_dn[8*r +: 8]));
+        // a step down across a boundary (code r at a boundary) keeps the cells of r on the A edge
+        assign w_dn_a[8*r +: 8] = (rc[r][2:0] == 3'd0) ? w_now[8*r +: 8] : w_dn[8*r +: 8];
+        // after the A edge: the selectors of r - 1 on a step down, else of r (a step up keeps them: they
+        // change at a boundary on the B edge); the cells of r + 1 up, of r - 1 down (of r at a boundary)
+        assign se_next[4*r +: 4] = r_dn[r] ? se_dn[4*r +: 4] : se_now[4*r +: 4];
+        assign so_next[4*r +: 4] = r_dn[r] ? so_dn[4*r +: 4] : so_now[4*r +: 4];
+        assign w_next[8*r +: 8]  = r_up[r] ? w_up[8*r +: 8] : (r_dn[r] ? w_dn_a[8*r +: 8] : w_now[8*r +: 8]);
+        // the same choice for the rising-edge flops, among candidates already XORed with the falling-edge
+        // flops (registers): the late step drives the muxes and the D inputs only
+        assign se_a_d[4*r +: 4] = r_dn[r] ? (se_dn[4*r +: 4] ^ se_b[4*r +: 4]) : (se_now[4*r +: 4] ^ se_b[4*r +: 4]);
+        assign so_a_d[4*r +: 4] = r_dn[r] ? (so_dn[4*r +: 4] ^ so_b[4*r +: 4]) : (so_now[4*r +: 4] ^ so_b[4*r +: 4]);
+        assign w_a_d[8*r +: 8]  = r_up[r] ? (w_up[8*r +: 8] ^ w_b[8*r +: 8])
+                                          : (r_dn[r] ? (w_dn_a[8*r +: 8] ^ w_b[8*r +: 8])
+                                                     : (w_now[8*r +: 8] ^ w_b[8*r +: 8]));
+        // after the B edge: the codes after the A edge, each its own settled word; chosen by the same late
+        // step and registered on the A edge
+        assign se_pend_d[4*r +: 4] = r_up[r] ? se_up[4*r +: 4] : (r_dn[r] ? se_dn[4*r +: 4] : se_now[4*r +: 4]);
+        assign so_pend_d[4*r +: 4] = r_up[r] ? so_up[4*r +: 4] : (r_dn[r] ? so_dn[4*r +: 4] : so_now[4*r +: 4]);
+        assign w_pend_d[8*r +: 8]  = r_up[r] ? w_up[8*r +: 8] : (r_dn[r] ? w_dn[8*r +: 8] : w_now[8*r +: 8]);
+    end
+
+    assign rot_se = se_a ^ se_b;
+    assign rot_so = so_a ^ so_b;
+    assign rot_w  = w_a ^ w_b;
+
+    // se_next/so_next/w_next (the controls after the A edge) are rot_se/rot_so/rot_w's next values, for the
+    // record and the bench (bench/logic/harness.py); the flops take se_a_d/so_a_d/w_a_d, the same values less
+    // the falling-edge flops
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            se_a       <= RESET_SE;
+            so_a       <= RESET_SO;
+            w_a        <= RESET_W;
+            se_pend    <= RESET_SE;
+            so_pend    <= RESET_SO;
+            w_pend     <= RESET_W;
+            off_now    <= 6'd0;
+            off_waited <= 1'b0;
+        end else begin
+            se_a       <= se_a_d;
+            so_a       <= so_a_d;
+            w_a        <= w_a_d;
+            se_pend    <= se_pend_d;
+            so_pend    <= so_pend_d;
+            w_pend     <= w_pend_d;
+            off_now    <= off_next;
+            off_waited <= (off_up && c_up) || (off_dn && c_dn);   // the offset's step waited on this edge
         end
     end
 
-    // the load and the held code are chosen early (registers); the late step (up and dn, gated by the load
-    // and the loop enable before they come here, never both 1) chooses last, through two 2:1 levels
-    logic [15:0] base_se, base_so;
-    logic [31:0] base_w;
-    assign base_se    = load ? cand_se[3] : cand_se[0];
-    assign base_so    = load ? cand_so[3] : cand_so[0];
-    assign base_w     = load ? cand_w[3] : cand_w[0];
-    assign se_next    = up ? cand_se[1] : (dn ? cand_se[2] : base_se);
-    assign so_next    = up ? cand_so[1] : (dn ? cand_so[2] : base_so);
-    assign w_next     = up ? cand_w[1] : (dn ? cand_w[2] : base_w);
-
-    always_ff @(posedge clk or negedge rst_n) begin
+    always_ff @(negedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            rot_se <= RESET_SE;
-            rot_so <= RESET_SO;
-            rot_w  <= RESET_W;
+            se_b <= 16'd0;
+            so_b <= 16'd0;
+            w_b  <= 32'd0;
         end else begin
-            rot_se <= se_next;
-            rot_so <= so_next;
-            rot_w  <= w_next;
+            se_b <= se_pend ^ se_a;
+            so_b <= so_pend ^ so_a;
+            w_b  <= (w_pend ^ w_a) & W_B_BITS;
         end
     end
 endmodule

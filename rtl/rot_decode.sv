@@ -2,9 +2,9 @@
 // octant k = c div 8, m = c mod 8.
 //   k even: even selector index k/2, odd selector index k/2, W0..W(m-1) = 1 (m cells on the odd pair);
 //   k odd:  odd selector index (k-1)/2, even selector index ((k+1)/2) mod 4, W0..W(7-m) = 1 (8 - m cells).
-// SE/SO are one-hot; W is a thermometer from W0. Combinational: rot_ctrl registers its outputs. Kept in its
-// own module so that an order of change at octant boundaries (if the rotators need one) is added here and in
-// rot_ctrl alone.
+// SE/SO are one-hot; W is a thermometer from W0. Combinational: rot_ctrl registers its outputs, and puts the
+// order of change at octant boundaries in their timing (the selectors on clk125's rising edge, taking the code
+// below's on a step down; the cells on its falling edge): the map itself is settled codes only.
 module rot_decode (
     input  logic [5:0] code,
     output logic [3:0] se,   // even selector S0..S3 (phases 0, 2, 4, 6)

@@ -10,8 +10,9 @@
 //     domain then starts at these registered counts (the routed slow corner left no room for the adders
 //     after the A edge).
 // Every register read by the 125 MHz domain changes only on B edges or on clk125 itself: race-free in RTL
-// simulation, and each clk250 stage fits half a 125 MHz period. The counts equal alexander_votes of the whole
-// word; the loop's latency is that of registering the word on the A edge.
+// simulation, and each clk250 stage fits half a 125 MHz period (one clk250 period, 4 ns; met on the routed
+// layout at the slow corner: "The logic through the stock OpenROAD flow", "Last run"). The counts equal
+// alexander_votes of the whole word; the loop's latency is that of registering the word on the A edge.
 module vote_pipe (
     input  logic        clk250,
     input  logic        rst250_n,

@@ -13,7 +13,7 @@
 *   (80 fF) at 500 MHz, tt.
 * Assumes: A is a rail-to-rail CMOS clock with edges of ~60 ps (cml2cmos CK/CKB); VDD/VSS decoupled.
 *   The delay moves with VDD like any CMOS gate: about 0.1 ps/mV (tb_cml2cmos reports converter plus buffer).
-* Junctions: ad=as=W*0.29, pd=ps=2*(W+0.29) per finger (docs/interfaces.md).
+* Junctions: ad=as=W*0.29, pd=ps=2*(W+0.29) per finger (docs/interfaces.md). Wire loads: 0.15 fF/um of met1.
 .subckt clk_buf A Y VDD VSS
 XMn1 x A VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XMp1 x A VDD VDD sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58

@@ -19,7 +19,8 @@
 * D0..D7 and E0..E7 are therefore in time order, E_i just before D_i.
 *
 * Estimated wire loads (0.15 fF/um, met1/met2): 300 um for each phase net to the four rotators, 50 um for
-* each rotator CK/CKB to its clk_buf inputs, 200 um for each sampler input net, 100 um for each sampler and retiming clock, 30 um for each sampler and flop output,
+* each rotator CK/CKB to its clk_buf inputs, 200 um for each sampler input net, 100 um for each sampler and retiming clock, 30 um for each sampler and flop output
+* (60 um for each rank A word flop's output w, which runs to two flops: its v flop and its output flop),
 * 100 um for each output to the logic's edge.
 .subckt giquart_afe RXP RXN PH0 PH1 PH2 PH3 PH4 PH5 PH6 PH7 IBIAS
 + SE00 SE01 SE02 SE03 SO00 SO01 SO02 SO03 W00 W01 W02 W03 W04 W05 W06 W07

@@ -23,9 +23,14 @@ def params(**changes):
         pulse_dt_s=1e-12, pulse_in_v=trapezoid_pulse(), pulse_in_dc_v=0.0,
         buf_in_v=[-1.0, 1.0], buf_out_v=[-1.0, 1.0], buf_tau_s=1e-13, buf_delay_s=0.0, fe_noise_v=0.0,
         ph0_s=0.0, rot_ck_s=[c * 31.25e-12 for c in range(64)], rot_ckb_s=[1e-9 + c * 31.25e-12 for c in range(64)],
-        clk_delay_s=0.0, aperture_s=0.0, offsets_v=[0.0] * 8, sampler_noise_v=0.0,
+        clk_delay_s=0.0, aperture_s=0.0, apertures_s=[0.0] * 8, offsets_v=[0.0] * 8, sampler_noise_v=0.0,
         supply_gain_s_per_v=0.0, droop_dt_s=1e-9, droop_v=[0.0, 0.0], rj_rms_s=0.0)
     values.update(changes)
+    # one aperture for every sampler unless each is given; aperture_s is their mean
+    if "apertures_s" not in changes:
+        values["apertures_s"] = [values["aperture_s"]] * 8
+    elif "aperture_s" not in changes:
+        values["aperture_s"] = sum(values["apertures_s"]) / 8
     sources = {name: {"bench": "synthetic", "corner": "none", "date": "none", "deck": "tests/model_synth.py"}
                for name in FIELDS}
     return Params(**values, sources=sources)

@@ -29,7 +29,8 @@ def raw_run(status=0, lo=4, hi=6, t_release=100.0, t_return=28_300.0, ui=None, c
     return {"error": None, "status": status, "status_name": fwlib.STATUS_NAMES[status], "report": report,
             "t_release_ns": t_release, "t_return_ns": t_return, "words": {"t_ns": [], "code": [], "state": []},
             "offset_writes": [{"t_ns": 200.0, "value": 0}], "prediction_misses": 1, "misses_in_reset": 1,
-            "sim_words": 3529, "config": {"sweep_words": 64}, "clock_check_ns": [10.0, 10.0]}
+            "sim_words": 3529, "config": {"sweep_words": 64}, "clock_check_ns": [10.0, 10.0],
+            "loop_cfg": 0x101}
 
 
 def test_ppm_tag():
@@ -72,6 +73,20 @@ def test_run_figures_rejects_a_wrong_ui_conversion_and_garbled_records():
         bringup.run_figures([1, 2])
     with pytest.raises(bringup.BringupError, match="after the release"):
         bringup.run_figures(raw_run(t_release=500.0, t_return=400.0))
+    # the tracking mode: GQ_OK with HOLDOFF off fails; no LOOP_CFG read fails; a garbled one fails
+    for cfg, why in ((0x100, "HOLDOFF off"), (0, "HOLDOFF off"), ("0x101", "32-bit"), (-1, "32-bit")):
+        raw = raw_run()
+        raw["loop_cfg"] = cfg
+        with pytest.raises(bringup.BringupError, match=why):
+            bringup.run_figures(raw)
+    raw = raw_run()
+    del raw["loop_cfg"]
+    with pytest.raises(bringup.BringupError, match="lacks loop_cfg"):
+        bringup.run_figures(raw)
+    assert bringup.run_figures(raw_run())["engaged"] == 1
+    ok = raw_run()
+    ok["loop_cfg"] = 0x1
+    assert bringup.run_figures(ok)["holdoff"] == 1 and bringup.run_figures(ok)["engaged"] == 0
 
 
 def test_summary_takes_the_worse_in_both_orders():
@@ -130,8 +145,9 @@ int main(void) {
 """
 
 
-@pytest.mark.skipif(shutil.which("cc") is None, reason="no C compiler")
 def test_structures_match_the_header(tmp_path):
+    # a check that can't run fails: no C compiler is a failure, not a skip
+    assert shutil.which("cc"), "no C compiler (cc) on PATH: the header's layout can't be checked"
     src = tmp_path / "layout.c"
     src.write_text(LAYOUT_C)
     exe = tmp_path / "layout"

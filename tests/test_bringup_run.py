@@ -1,5 +1,6 @@
 """bench/bringup/bringup.py for real: the firmware (built from fw/) on the logic in Icarus and the lane model
 of tests/cases/model_params_tt.json at +1000 ppm; a short sweep, and a run that the firmware fails."""
+import functools
 import json
 import shutil
 import subprocess
@@ -12,8 +13,15 @@ PYTHON = ROOT / ".venv" / "bin" / "python"
 DRIVER = ROOT / "bench" / "bringup" / "bringup.py"
 PARAMS = ROOT / "tests" / "cases" / "model_params_tt.json"
 
-need_tools = pytest.mark.skipif(shutil.which("iverilog") is None or shutil.which("make") is None,
-                                reason="no iverilog or make")
+
+def need_tools(test):
+    """A check that can't run fails: without iverilog or make the test fails, it is not skipped."""
+    @functools.wraps(test)
+    def checked(*args, **kwargs):
+        missing = [tool for tool in ("iverilog", "make") if shutil.which(tool) is None]
+        assert not missing, f"{', '.join(missing)} not on PATH: the bring-up bench can't be run"
+        return test(*args, **kwargs)
+    return checked
 
 
 def run(out, *flags):

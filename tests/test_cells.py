@@ -125,11 +125,54 @@ def test_drawn_block_holds_no_estimated_wire_load(level):
         assert f"rx/{name}.sp" in schematic, f"signoff/rotator_schematic.sp does not include rx/{name}.sp"
 
 
+FARADS = {"f": 1e-15, "a": 1e-18, "p": 1e-12}
+
+
+def wire_load_problems(name, text):
+    """Each estimated wire load Cw... of a file must be a length that the file's comments state ("N um"),
+    at the wire capacitance a micrometre that they state ("X fF/um"), within 2 %."""
+    comments = "\n".join(line for line in text.split("\n") if line.lstrip().startswith("*"))
+    loads = [(number, card) for number, card in cards(text) if card.lower().startswith("cw")]
+    if not loads:
+        return []
+    density = re.findall(r"(\d+(?:\.\d+)?)\s*fF/um", comments)
+    if len(set(density)) != 1:
+        return [f"{name}: wire loads, but {'no' if not density else 'more than one'} stated fF/um ({density})"]
+    per_um = float(density[0]) * 1e-15
+    lengths = [float(x) for x in re.findall(r"(?<![\w.])(\d+(?:\.\d+)?)\s*um\b", comments)]
+    problems = []
+    for number, card in loads:
+        words = card.split()
+        value = re.fullmatch(r"(\d+(?:\.\d+)?(?:e-?\d+)?)([fap]?)", words[3].lower()) if len(words) > 3 else None
+        if value is None:
+            problems.append(f"{name} line {number}: {card}: no capacitance read")
+            continue
+        farads = float(value.group(1)) * FARADS.get(value.group(2), 1.0)
+        um = farads / per_um
+        if not any(abs(um - length) <= 0.02 * length for length in lengths):
+            problems.append(f"{name} line {number}: {words[0]} is {um:.1f} um at {density[0]} fF/um, "
+                            "a length that no comment states")
+    return problems
+
+
 def test_wire_loads_state_their_length():
+    problems = []
     for path in sorted((ROOT / "rx").glob("*.sp")):
-        text = path.read_text()
-        if re.search(r"(?im)^\s*cw", text):
-            assert re.search(r"(?i)\b\d+(\.\d+)?\s*um\b", text), f"{path.name}: wire loads with no length"
+        problems += wire_load_problems(path.name, path.read_text())
+    assert not problems, problems
+
+
+def test_an_unstated_wire_length_is_caught():
+    stated = "* wires 0.15 fF/um: 30 um for each output\n.subckt a Y VSS\nCwy Y VSS 4.5f\n.ends a\n"
+    assert wire_load_problems("good", stated) == []
+    # a load of 60 um where only 30 um is stated, a factor of 2
+    assert len(wire_load_problems("long", stated.replace("4.5f", "9f"))) == 1
+    # no density stated: the length can't be read, which fails
+    assert len(wire_load_problems("nodensity", stated.replace("0.15 fF/um", "met1"))) == 1
+    # a garbled value fails
+    assert len(wire_load_problems("garbled", stated.replace("4.5f", "four"))) == 1
+    # a length in a part number ("130um") is not a stated length
+    assert len(wire_load_problems("partnumber", stated.replace("30 um", "a130um"))) == 1
 
 
 def test_a_planted_ideal_element_is_caught():

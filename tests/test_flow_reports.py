@@ -163,3 +163,60 @@ def test_missing_design_line_fails():
 def test_main_exits_nonzero_on_missing(tmp_path, capsys):
     assert reports.main([str(run_folder(tmp_path, final=None))]) == 1
     assert "missing report" in capsys.readouterr().err
+
+
+# --- bench/flow/afe_clk_q.py: the AFE's clock-to-Q range that the SDC gives d8/e8 (a fast-corner log snippet)
+import afe_clk_q  # noqa: E402
+
+AFE_LOG = (CASES / "afe_clk_q_fast.log").read_text()
+
+
+def _with(text, name, value):
+    """The log with one measurement's value replaced (the rest of its line dropped)."""
+    lines = [f"{name:<20}=  {value}" if line.split("=")[0].strip() == name else line for line in text.splitlines()]
+    return "\n".join(lines)
+
+
+def test_afe_known_answer():
+    got = afe_clk_q.figures(afe_clk_q.parse(AFE_LOG))
+    assert got["tcq_min_ps"] == pytest.approx(100.455)  # rising Q, from CLK250 at the logic's port
+    assert got["tcq_max_ps"] == pytest.approx(113.684)  # falling Q
+    assert got["clk250_rise_2080_ps"] == pytest.approx(22.5052)
+    assert (got["d_rise_2080_ps"], got["d_fall_2080_ps"]) == (pytest.approx(67.5882), pytest.approx(38.8635))
+
+
+def test_afe_min_and_max_in_both_orders():
+    # the fastest edge moved from the rising to the falling Q, and the slowest the other way round
+    text = _with(_with(AFE_LOG, "t0a", "0.900000e-10"), "t0b", "1.250000e-10")
+    text = _with(_with(text, "tcq_min_ps", "9.00000e+01"), "tcq_max_ps", "1.25000e+02")
+    got = afe_clk_q.figures(afe_clk_q.parse(text))
+    assert (got["tcq_min_ps"], got["tcq_max_ps"]) == (pytest.approx(90.0), pytest.approx(125.0))
+    # a min or max that is not the edges' own fails
+    with pytest.raises(ValueError, match="disagree"):
+        afe_clk_q.figures(afe_clk_q.parse(_with(AFE_LOG, "t7b", "1.300000e-10")))
+
+
+def test_afe_missing_or_garbled_fails():
+    text = "\n".join(line for line in AFE_LOG.splitlines() if not line.startswith("e7b"))
+    with pytest.raises(ValueError, match="e7b"):
+        afe_clk_q.figures(afe_clk_q.parse(text))
+    with pytest.raises(ValueError, match="tcq_max_ps"):
+        afe_clk_q.figures(afe_clk_q.parse(_with(AFE_LOG, "tcq_max_ps", "failed")))
+    with pytest.raises(ValueError, match="measurements missing"):
+        afe_clk_q.figures(afe_clk_q.parse(""))
+
+
+def test_afe_edge_pairing_checked():
+    # a CLK250 edge 0.2 ns after a D change (or 2.2 ns: the same phase) pairs the wrong edges
+    for after in ("2.00000e+02", "2.20000e+03"):
+        with pytest.raises(ValueError, match="D change"):
+            afe_clk_q.figures(afe_clk_q.parse(_with(AFE_LOG, "ck_after_d_ps", after)))
+    assert afe_clk_q.figures(afe_clk_q.parse(_with(AFE_LOG, "ck_after_d_ps", "1.00000e+03")))
+
+
+def test_afe_corner_headers():
+    slow, fast = afe_clk_q.header("slow"), afe_clk_q.header("fast")
+    assert "parameters_fet_ss.spice" in slow and ".temp 125" in slow and ".param vdd=1.71" in slow
+    assert "res_high__cap_high.spice" in slow
+    assert "parameters_fet_ff.spice" in fast and ".temp -40" in fast and ".param vdd=1.89" in fast
+    assert "res_low__cap_low.spice" in fast

@@ -66,7 +66,17 @@ def test_whole_bench_needs_the_model_variables(tmp_path):
 
 def test_missing_code_file_fails(tmp_path):
     out = run_driver(tmp_path, GIQUART_CODES=str(tmp_path / "none.txt"))
-    assert out.returncode == 1 and "missing" in out.stderr and out.stdout == ""
+    assert out.returncode == 1 and "missing" in out.stderr
+    # the knob is named in the report, with its value, before anything else
+    assert out.stdout.splitlines() == [
+        f"# knob GIQUART_CODES = '{tmp_path / 'none.txt'}' is set: not the bench's own settings, so not a sign-off figure"]
+
+
+def test_knobs_are_named_in_the_report(tmp_path):
+    out = run_driver(tmp_path, GIQUART_BITS="64", GIQUART_SIM="nonsense")
+    assert out.returncode == 1 and "not a settings name" in out.stderr
+    assert "# knob GIQUART_SIM = 'nonsense' is set" in out.stdout
+    assert "# knob GIQUART_BITS = '64' is set" in out.stdout
 
 
 @pytest.mark.parametrize("text,last", [("a\nb\n\n", "b"), ("", "no output")])

@@ -3,7 +3,6 @@
 import numpy as np
 import pytest
 
-import codes
 from measure import rotator as R
 
 VDD = 1.8
@@ -145,12 +144,17 @@ def test_a_flat_line_is_an_error():
         R.glitches(t, np.full(t.size, 0.9), clock(t, edge_times()), VDD)
 
 
-# --- code decoding ---------------------------------------------------------------------------------------
+# --- control words and code steps -----------------------------------------------------------------------
 
 def controls_for(t, changes, sequence, ramp=100e-12):
     """The sixteen control pins for codes in force (sequence) between change times (changes)."""
+    return words_for(t, changes, [(c, c) for c in sequence], ramp)
+
+
+def words_for(t, changes, states, ramp=100e-12):
+    """The sixteen control pins for states (selectors of code a, cells of code b) between word times."""
     out = {}
-    bits = [sum(codes.decode(c), []) for c in sequence]
+    bits = [R.word_bits(a, b) for a, b in states]
     for j, name in enumerate(R.CONTROLS):
         pts_t, pts_v = [t[0]], [VDD * bits[0][j]]
         for i, when in enumerate(changes):
@@ -181,6 +185,56 @@ def test_controls_that_are_no_code_fail():
     del ctl["w3"]
     with pytest.raises(R.MeasureError):
         R.code_changes(t, ctl, VDD)
+
+
+def test_the_intermediate_word_of_each_boundary_is_its_phase():
+    # going up 7 -> 8: the cells of 8 with the selectors of 7 (the even selector keeps no cell), then SE
+    assert R.WORDS[R.word_bits(7, 8)] == (8, False)
+    assert R.WORDS[R.word_bits(63, 0)] == (0, False)
+    assert R.WORDS[R.word_bits(15, 16)] == (16, False)
+    # the other order puts the selector change under cells: 7's cells with 8's selectors is code 9
+    assert R.WORDS[R.word_bits(8, 7)] == (9, True)
+    assert sum(not exact for _, exact in R.WORDS.values()) == 8
+
+
+def states_of(seq_of_pairs):
+    return [R.WORDS[R.word_bits(a, b)] for a, b in seq_of_pairs]
+
+
+def test_boundary_crossings_in_the_logic_order_parse_both_ways():
+    states = states_of([(6, 6), (7, 7), (7, 8), (8, 8), (9, 9), (8, 8), (7, 8), (7, 7)])
+    seq, steps = R.parse_steps(states)
+    assert seq == [6, 7, 8, 9, 8, 7]
+    assert [(s.first, s.last, s.old, s.new) for s in steps] == [
+        (0, 0, 6, 7), (1, 2, 7, 8), (3, 3, 8, 9), (4, 4, 9, 8), (5, 6, 8, 7)]
+    # the wrap, both ways
+    seq, _ = R.parse_steps(states_of([(63, 63), (63, 0), (0, 0), (63, 0), (63, 63)]))
+    assert seq == [63, 0, 63]
+
+
+@pytest.mark.parametrize("pairs", [
+    [(7, 7), (8, 8)],                       # a boundary in one word where the bench makes two
+    [(7, 7), (7, 8), (9, 9)],               # the intermediate word not followed by the boundary code
+    [(8, 8), (7, 8), (8, 8)],               # an intermediate word that changes no code on either side
+    [(7, 7), (7, 8)],                       # the run ends in an intermediate word
+])
+def test_words_out_of_the_logic_order_fail(pairs):
+    with pytest.raises(R.MeasureError):
+        R.parse_steps(states_of(pairs))
+
+
+def test_one_word_crossings_parse_only_when_asked():
+    states = states_of([(7, 7), (8, 8), (7, 7)])
+    seq, steps = R.parse_steps(states, sequenced=False)
+    assert seq == [7, 8, 7] and all(s.first == s.last for s in steps)
+    with pytest.raises(R.MeasureError):
+        R.parse_steps(states_of([(7, 7), (7, 8), (8, 8)]), sequenced=False)
+
+
+def test_selector_first_going_up_is_caught_as_a_wrong_code():
+    # SE before W at 7 -> 8: the pins pass through code 9, and the sweep's sequence no longer holds
+    seq, _ = R.parse_steps(states_of([(7, 7), (8, 7), (8, 8)]), sequenced=False)
+    assert seq == [7, 9, 8]
 
 
 # --- linearity -------------------------------------------------------------------------------------------
@@ -257,28 +311,79 @@ def test_phase_file_missing_or_garbled_fails(tmp_path):
 
 # --- a whole synthetic run -------------------------------------------------------------------------------
 
-def synthetic_run(delay=0.37e-9, bow=8e-12, hyst=2e-12, runt_at=None):
-    """The bench's sweep with a known CK: phase = delay + c*LSB + bow*sin(2 pi c/8) (+ hyst going down)."""
-    seq = R.expected_sequence()
-    changes = 41e-9 + 8e-9 * np.arange(128) + 0.37e-9 * (np.arange(128) % 5)
+def bench_words(sequenced=True, ramp=R.RAMP):
+    """The bench's words as states (selector code, cell code) and their times: the sweeps one step a cycle
+    (8 ns plus a 0.37 ns stagger), a boundary's second word 4 ns after its first (the logic clock's falling
+    edge) and the next step a cycle later; then the ramp, one step a cycle (its boundaries' second words
+    4 ns after their first)."""
+    steps = [(i, (i + 1) % 64) for i in range(64)] + [((128 - i) % 64, (127 - i) % 64) for i in range(64, 128)]
+    steps += [(i, i + 1) for i in range(ramp)]
+    states, times, cycle = [(0, 0)], [], 0
+    for k, (old, new) in enumerate(steps):
+        if k < 128:
+            when = 41e-9 + 8e-9 * cycle + 0.37e-9 * (k % 5)
+        else:
+            when = 41e-9 + 8e-9 * cycle + 0.11e-9
+        if sequenced and old // 8 != new // 8:
+            b, other = (new, old) if new % 8 == 0 else (old, new)
+            states.append((other, b))
+            times.append(when)
+            when += 4e-9
+            if k < 128:
+                cycle += 1
+        states.append((new, new))
+        times.append(when)
+        cycle += 1
+    return states, np.array(times)
+
+
+def synthetic_run(delay=0.37e-9, bow=8e-12, hyst=2e-12, runt_at=None, sequenced=True, ramp=R.RAMP,
+                  kick=None, alias_shift=0.0):
+    """The bench's schedule with a known CK: phase = delay + c*LSB + bow*sin(2 pi c/8) (+ hyst going down,
+    + alias_shift in a boundary's intermediate word).
+
+    kick = (word, signal, seconds): the first rising edge of that signal after the word moves by seconds.
+    """
+    states, changes = bench_words(sequenced, ramp)
     t_end = changes[-1] + 8e-9
     t = np.arange(0, t_end, 5e-12)
     ref0 = 1.075e-9
     ph0 = np.interp(t, *_trap(ref0, VDD - 0.4, VDD, 150e-12, t_end))
     ph4 = 2 * VDD - 0.4 - ph0
-    bounds = np.concatenate([[0], changes])
-    # the phase is continuous through the wrap: up 0..64 (64 being code 0 again), then down 63..0
-    unwrapped = list(range(65)) + list(range(63, -1, -1))
-    rises = []
-    for n in range(int(t_end / T)):
-        nominal = ref0 + n * T + delay
-        d = np.searchsorted(bounds, nominal, side="right") - 1
-        u = unwrapped[d]
-        down = d >= 65
-        rises.append(nominal + u * R.LSB + bow * np.sin(2 * np.pi * u / 8) + (hyst if down else 0.0))
-    rises = np.array(rises)
-    ck = clock(t, rises)
-    ckb = clock(t, rises + T / 2)
+    phase = [R.WORDS[R.word_bits(a, b)][0] for a, b in states]
+    # the phase is continuous through the wrap: count it along the words
+    unwrapped = [0]
+    for p, q in zip(phase[:-1], phase[1:]):
+        unwrapped.append(unwrapped[-1] + ((q - p + 32) % 64 - 32))
+    # down: the latest phase step into the dwell was a step down (the down sweep's dwells, not the ramp's)
+    down, last = [False], 0
+    for p, q in zip(unwrapped[:-1], unwrapped[1:]):
+        last = q - p if q != p else last
+        down.append(last < 0)
+    bounds = np.concatenate([[0], changes + 50e-12])     # the first pin through VDD/2 (the measured time)
+    rises = {"ck": [], "ckb": []}
+    for name, extra in (("ck", 0.0), ("ckb", T / 2)):
+        d = 0
+        for n in range(int(t_end / T)):
+            # one edge a period: of the state in force where the edge would fall at the last state's phase
+            nominal = ref0 + n * T + delay + extra
+            last = d
+            d = np.searchsorted(bounds, nominal + unwrapped[d] * R.LSB, side="right") - 1
+            if d > last and nominal + unwrapped[d] * R.LSB < bounds[d]:
+                d -= 1          # a step to an earlier phase would put the edge before the word: the old one
+            u = unwrapped[d]
+            alias = not R.WORDS[R.word_bits(*states[d])][1]
+            rises[name].append(nominal + u * R.LSB + bow * np.sin(2 * np.pi * u / 8)
+                               + (hyst if down[d] else 0.0) + (alias_shift if alias else 0.0))
+    rises = {k: sorted(v) for k, v in rises.items()}
+    if kick is not None:
+        word, name, dt = kick
+        r = np.array(rises[name])
+        k = int(np.searchsorted(r, changes[word]))
+        r[k] += dt
+        rises[name] = list(r)
+    ck = clock(t, np.array(rises["ck"]))
+    ckb = clock(t, np.array(rises["ckb"]))
     if runt_at is not None:
         # the first 0.5 ns after runt_at in which CK is low all through: a 0.3 ns pulse to 0.7 VDD there
         low = ck == 0
@@ -287,7 +392,7 @@ def synthetic_run(delay=0.37e-9, bow=8e-12, hyst=2e-12, runt_at=None):
         k0 = next(k for k in range(start, t.size - run) if low[k:k + run].all())
         ck[k0 + 20:k0 + 80] = 0.7 * VDD
     vec = {"ck": ck, "ckb": ckb, "ph0": ph0, "ph4": ph4}
-    vec.update(controls_for(t, changes, seq))
+    vec.update(words_for(t, changes, states))
     return t, vec
 
 
@@ -310,32 +415,133 @@ def test_whole_run_gives_known_figures():
     bow = 8e-12 * np.sin(2 * np.pi * c / 8)
     dev = np.concatenate([bow, bow + 2e-12])
     expect_inl = float(R.deg(np.max(np.abs(dev - dev.mean()))))
-    assert figures["code_step_glitches"] == 0
+    assert figures["code_step_glitches"] == 0 and figures["ramp_glitches"] == 0
     assert figures["inl_deg"] == pytest.approx(expect_inl, abs=0.01)
     assert figures["hysteresis_deg"] == pytest.approx(float(R.deg(2e-12)), abs=0.01)
     steps = np.diff(np.append(bow, bow[0]))
     assert figures["dnl_deg"] == pytest.approx(float(R.deg(np.max(np.abs(steps)))), abs=0.01)
     assert figures["delay_c0_ps"] == pytest.approx(370 + 1, abs=0.05)        # mean of up (370) and down (372)
     assert figures["ck_ckb_skew_ps"] == pytest.approx(0, abs=0.05)
-    assert figures["code_changes"] == 128 and figures["boundary_changes"] == 16
+    assert figures["code_changes"] == 160 and figures["boundary_changes"] == 20
+    assert figures["control_words"] == 180 and figures["boundary_two_word"] == 20
+    assert figures["ramp_steps"] == 32
+    assert figures["ramp_phase_diff_ps"] == pytest.approx(0, abs=0.05)
+    assert figures["ramp_codes_settled"] == 29     # 8, 16 and 24 dwell 4 ns after their second word (32 to the end)
+    assert figures["idle_selector_shift_ps"] == pytest.approx(0, abs=0.02)
+    # the edges follow the settled phases at once: no excursion anywhere
+    assert figures["boundary_excursion_ps"] == pytest.approx(0, abs=0.02)
+    assert figures["step_excursion_ps"] == pytest.approx(0, abs=0.02)
+    assert figures["boundary_excursion_7_8_ps"] == pytest.approx(0, abs=0.02)
+    assert sum(k.startswith("boundary_excursion_") and k[19].isdigit() for k in figures) == 16
     assert np.allclose(phases["up"]["ck"], 0.37e-9 + c * R.LSB + bow, atol=0.05e-12)
-    assert len(rows) == 128
+    assert len(rows) == 180
+
+
+@pytest.mark.parametrize("dt", [20e-12, -20e-12])
+def test_an_edge_beyond_the_range_at_a_boundary_is_its_excursion(dt):
+    # going up 7 -> 8 the range runs from code 7's phase to code 8's, 31.25 ps later (plus the bow):
+    # an edge 20 ps late beyond code 8, or 20 ps early before code 7, is 20 ps out (less nothing)
+    states, changes = bench_words()
+    j = next(j for j in range(len(states) - 2) if states[j] == (7, 7) and states[j + 1] == (7, 8))
+    # the first CK edge after the word is at the new code: push it beyond 8 (late) or before 7 (early)
+    push = dt if dt > 0 else dt - R.LSB - 8e-12 * (np.sin(2 * np.pi * 8 / 8) - np.sin(2 * np.pi * 7 / 8))
+    t, vec = synthetic_run(kick=(j, "ck", push))
+    figures, _, rows, _ = R.measure(t, vec, VDD)
+    assert figures["boundary_excursion_7_8_ps"] == pytest.approx(20, abs=0.1)
+    assert figures["boundary_excursion_ck_ps"] == pytest.approx(20, abs=0.1)
+    assert figures["boundary_excursion_ckb_ps"] == pytest.approx(0, abs=0.02)
+    assert figures["boundary_excursion_ps"] == pytest.approx(20, abs=0.1)
+    assert figures["step_excursion_ps"] == pytest.approx(0, abs=0.02)
+    assert rows[j][6] == pytest.approx(20e-12, abs=0.1e-12)
+
+
+def test_an_edge_inside_the_range_is_no_excursion_and_ckb_counts_too():
+    states, _ = bench_words()
+    j = next(j for j in range(len(states) - 2) if states[j] == (7, 7) and states[j + 1] == (7, 8))
+    # CK's first edge after the word halfway back to code 7: inside the range
+    t, vec = synthetic_run(kick=(j, "ck", -15e-12))
+    figures, *_ = R.measure(t, vec, VDD)
+    assert figures["boundary_excursion_ps"] == pytest.approx(0, abs=0.02)
+    # the selector word changes no phase: any move of an edge after it is an excursion (CKB, 12 ps)
+    t, vec = synthetic_run(kick=(j + 1, "ckb", 12e-12))
+    figures, *_ = R.measure(t, vec, VDD)
+    assert figures["boundary_excursion_ckb_ps"] == pytest.approx(12, abs=0.1)
+    assert figures["boundary_excursion_7_8_ps"] == pytest.approx(12, abs=0.1)
+
+
+def test_an_excursion_at_an_inner_step_is_not_a_boundary_one():
+    states, _ = bench_words()
+    j = next(j for j in range(len(states) - 1) if states[j] == (3, 3) and states[j + 1] == (4, 4))
+    t, vec = synthetic_run(kick=(j, "ck", 40e-12))
+    figures, *_ = R.measure(t, vec, VDD)
+    assert figures["step_excursion_ps"] == pytest.approx(40, abs=0.1)
+    assert figures["boundary_excursion_ps"] == pytest.approx(0, abs=0.02)
+
+
+def test_an_excursion_in_the_ramp_is_the_ramps():
+    states, _ = bench_words()
+    j = [j for j in range(len(states) - 2) if states[j] == (15, 15) and states[j + 1] == (15, 16)][1]
+    t, vec = synthetic_run(kick=(j, "ck", 10e-12))
+    figures, *_ = R.measure(t, vec, VDD)
+    assert figures["ramp_excursion_ps"] == pytest.approx(10, abs=0.1)
+    assert figures["boundary_excursion_ps"] == pytest.approx(10, abs=0.1)
+    assert figures["boundary_excursion_15_16_ps"] == pytest.approx(0, abs=0.02)   # the sweep's crossing
+
+
+@pytest.mark.parametrize("shift", [-10e-12, 10e-12])
+def test_the_intermediate_word_is_its_own_dwell(shift):
+    # the selector without a cell moves the phase by `shift` in the intermediate word: the codes keep their
+    # own values, the move is idle_selector_shift_ps, and inside a step's range it is no excursion
+    t, vec = synthetic_run(alias_shift=shift)
+    figures, phases, *_ = R.measure(t, vec, VDD)
+    c = np.arange(64)
+    bow = 8e-12 * np.sin(2 * np.pi * c / 8)
+    assert np.allclose(phases["up"]["ck"], 0.37e-9 + c * R.LSB + bow, atol=0.05e-12)
+    assert figures["idle_selector_shift_ps"] == pytest.approx(10, abs=0.05)
+    # up, b - 1 -> b: the intermediate word has b's phase + shift; - 10 ps is inside (b - 1, b), + 10 beyond
+    assert figures["boundary_excursion_7_8_ps"] == pytest.approx(0 if shift < 0 else 10, abs=0.05)
+    # down, b -> b - 1: the same word; - 10 ps is inside again, + 10 beyond b
+    assert figures["boundary_excursion_8_7_ps"] == pytest.approx(0 if shift < 0 else 10, abs=0.05)
+    assert figures["step_excursion_ps"] == pytest.approx(0, abs=0.02)
 
 
 def test_whole_run_counts_a_runt():
     t, vec = synthetic_run(runt_at=300.5e-9)
     figures, *_ = R.measure(t, vec, VDD)
-    assert figures["code_step_glitches"] == 1
+    assert figures["code_step_glitches"] == 1 and figures["ramp_glitches"] == 0
+
+
+def test_a_missing_edge_in_the_ramp_is_a_ramp_glitch():
+    states, changes = bench_words()
+    t, vec = synthetic_run()
+    # take one CK pulse out, 3 ns after the ramp's tenth word
+    k = (t > changes[-26] + 2.5e-9) & (t < changes[-26] + 4.5e-9)
+    vec["ck"] = vec["ck"].copy()
+    vec["ck"][k] = 0.0
+    figures, *_ = R.measure(t, vec, VDD)
+    assert figures["code_step_glitches"] == 1 and figures["ramp_glitches"] == 1
 
 
 def test_whole_run_with_a_code_out_of_order_fails():
     t, vec = synthetic_run()
-    seq = R.expected_sequence()
-    seq[30], seq[31] = seq[31], seq[30]
-    changes = 41e-9 + 8e-9 * np.arange(128) + 0.37e-9 * (np.arange(128) % 5)
-    vec.update(controls_for(t, changes, seq))
+    states, changes = bench_words()
+    states[30], states[31] = states[31], states[30]
+    vec.update(words_for(t, changes, states))
     with pytest.raises(R.MeasureError):
         R.measure(t, vec, VDD)
+
+
+def test_a_run_without_the_ramp_or_the_sequenced_boundaries_fails():
+    t, vec = synthetic_run(ramp=0)
+    with pytest.raises(R.MeasureError):
+        R.measure(t, vec, VDD)
+    figures, *_ = R.measure(t, vec, VDD, ramp=0)
+    assert figures["code_changes"] == 128 and "ramp_excursion_ps" not in figures
+    t, vec = synthetic_run(sequenced=False)
+    with pytest.raises(R.MeasureError):
+        R.measure(t, vec, VDD)
+    figures, *_ = R.measure(t, vec, VDD, sequenced=False)
+    assert figures["boundary_two_word"] == 0 and figures["control_words"] == 160
 
 
 def test_main_reads_a_raw_file_and_writes_the_phases(tmp_path, capsys):
@@ -344,7 +550,7 @@ def test_main_reads_a_raw_file_and_writes_the_phases(tmp_path, capsys):
     rawfile.write_raw(tmp_path / "rotator.raw", t, {f"v({k})": v for k, v in vec.items()})
     assert R.main([str(tmp_path / "rotator.raw"), "--vdd", str(VDD)]) == 0
     out = capsys.readouterr().out
-    assert "code_step_glitches = 0" in out and "inl_deg = " in out
+    assert "code_step_glitches = 0" in out and "inl_deg = " in out and "boundary_excursion_ps = " in out
     got = R.read_phases(tmp_path / "rotator_phases.csv")
     assert got["delay_c0"] == pytest.approx(0.371e-9, abs=0.05e-12)
     assert (tmp_path / "rotator_changes.csv").is_file()

@@ -11,8 +11,11 @@ VDD = 1.71
 DV = 0.02
 
 
-def synthetic(gain_ps_per_mv, dv=DV, delay=0.9e-9, t_dwell=16e-9, drop=None):
-    """Three runs; CK's buffer delay at code c is delay + c*LSB - gain[c] * 1 ps/mV * (V - VDD)."""
+def synthetic(gain_ps_per_mv, dv=DV, delay=0.9e-9, t_dwell=16e-9, drop=None, gain_b=None):
+    """Three runs; CK's buffer delay at code c is delay + c*LSB - gain[c] * 1 ps/mV * (V - VDD); CKB's
+    (yckb) the same half a period later, with its own gains gain_b where given."""
+    if gain_b is None:
+        gain_b = gain_ps_per_mv
     changes = 48e-9 + t_dwell * np.arange(15)
     t_end = changes[-1] + t_dwell
     t = np.arange(0, t_end, 5e-12)
@@ -23,17 +26,18 @@ def synthetic(gain_ps_per_mv, dv=DV, delay=0.9e-9, t_dwell=16e-9, drop=None):
     runs = {}
     for tag in S.RUNS:
         v_run = VDD + tag * dv
-        rises = []
+        rises, rises_b = [], []
         for n in range(int(t_end / PERIOD)):
             nominal = ref0 + n * PERIOD
             d = np.searchsorted(bounds, nominal + delay, side="right") - 1
             code = S.CODES[d]
             shift = -gain_ps_per_mv[d] * 1e-12 * (v_run - VDD) * 1e3
             rises.append(nominal + delay + code * LSB + shift)
+            rises_b.append(nominal + delay + code * LSB + PERIOD / 2 - gain_b[d] * 1e-12 * (v_run - VDD) * 1e3)
         y = clock(t, np.array(rises), vdd=v_run)
         ctl = controls_for(t, changes, S.CODES)
         ctl = {k: v * v_run / 1.8 for k, v in ctl.items()}   # controls_for drives 0/1.8 V: scale to the run
-        vec = {"ycka": y, "yckb": clock(t, np.array(rises) + PERIOD / 2, vdd=v_run), "ph0": ph0, "ph4": ph4,
+        vec = {"ycka": y, "yckb": clock(t, np.array(rises_b), vdd=v_run), "ph0": ph0, "ph4": ph4,
                "vddr": np.full(t.size, -1e-3), "vddb": np.full(t.size, -2e-4), "vdds": np.full(t.size, -1e-4)}
         vec.update(ctl)
         runs[tag] = (t, vec)
@@ -83,3 +87,22 @@ def test_wrong_vdd_fails():
 
 def test_missing_files_exit_nonzero(tmp_path):
     assert S.main([str(tmp_path), "--vdd", "1.71"]) == 1
+
+
+@pytest.mark.parametrize("worse", ["ycka", "yckb"])
+def test_worst_of_the_two_outputs_in_either_order(worse):
+    # unequal gains on the two buffer outputs: the figure is the worse one, whichever output holds it
+    low, high = np.full(16, 0.3), np.full(16, 0.3)
+    high[9] = 0.65
+    gain_a, gain_b = (high, low) if worse == "ycka" else (low, high)
+    figures = S.measure(synthetic(gain_a, gain_b=gain_b), VDD)
+    assert figures["delay_ps_per_mv"] == pytest.approx(0.65, abs=0.002)
+    # the per-code figures are CK's (ycka) alone
+    assert figures["sens_c36_ps_per_mv"] == pytest.approx(0.65 if worse == "ycka" else 0.3, abs=0.002)
+
+
+def test_a_garbled_raw_file_exits_nonzero(tmp_path, capsys):
+    for tag in S.RUNS:
+        (tmp_path / f"supply_{tag}.raw").write_bytes(b"Title: supply\nNo. Variables: x\n\x00\x13garbage")
+    assert S.main([str(tmp_path), "--vdd", "1.71"]) == 1
+    assert "supply:" in capsys.readouterr().err

@@ -9,8 +9,9 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 
 
-@pytest.mark.skipif(shutil.which("tclsh") is None, reason="no tclsh")
 def test_missing_deck_fails_with_its_name(tmp_path):
+    # a check that can't run fails: no tclsh is a failure, not a skip
+    assert shutil.which("tclsh"), "tclsh is not on PATH: the model bench can't be run"
     (tmp_path / ".venv" / "bin").mkdir(parents=True)
     (tmp_path / ".venv" / "bin" / "python").symlink_to(ROOT / ".venv" / "bin" / "python")
     env = dict(os.environ, SIGNOFF_DIR=str(tmp_path / "run"), SIGNOFF_HEADER="h", SIGNOFF_NETLIST="n",
@@ -18,7 +19,7 @@ def test_missing_deck_fails_with_its_name(tmp_path):
     res = subprocess.run(["tclsh", str(ROOT / "bench" / "model.tcl")], cwd=tmp_path, env=env,
                          capture_output=True, text=True)
     assert res.returncode == 1
-    assert "bench/rows/rotator.sp does not exist" in res.stderr
+    assert "bench/model/rot_table.sp does not exist" in res.stderr
     env.pop("SIGNOFF_HEADER")
     res = subprocess.run(["tclsh", str(ROOT / "bench" / "model.tcl")], cwd=tmp_path, env=env,
                          capture_output=True, text=True)

@@ -106,3 +106,23 @@ def test_droop_is_relative_to_the_level_before_the_step(tmp_path):
     (tmp_path / "droop.txt").write_text(" time other\n0 1\n1e-9 1\n2e-9 1\n")
     with pytest.raises(bp.FitError):
         bp.droop(tmp_path)
+
+
+def test_frontend_deck_and_transmitter_agree_on_the_record():
+    """The deck's tran ends where the transmitter's bits end; the step record holds the stored pulse; the PRBS
+    window that build_params.frontend() fits and checks holds at least 40 bits."""
+    import re
+    import frontend_tx as tx
+    deck = (ROOT / "bench" / "model" / "frontend.sp").read_text()
+    found = re.findall(r"(?m)^tran\s+\S+\s+(\S+)n\s", deck)
+    assert len(found) == 1
+    t_step = tx.T0 + tx.HOLD * tx.UI
+    t_prbs = t_step + tx.STEP * tx.UI
+    t_end = tx.T0 + len(tx.bits()) * tx.UI
+    assert len(tx.bits()) == tx.HOLD + tx.STEP + tx.PRBS
+    assert float(found[0]) * 1e-9 == pytest.approx(t_end, abs=1e-15)
+    assert t_prbs - t_step >= bp.PULSE_SPAN
+    tk = tx.T0 + np.arange(len(tx.bits())) * tx.UI
+    assert np.count_nonzero((tk >= t_prbs + 4e-9) & (tk < t_end - 1e-9)) >= 40
+    idd = re.findall(r"(?m)^meas tran iddm avg i\(vdd\) from=(\S+)n to=(\S+)n", deck)
+    assert len(idd) == 1 and float(idd[0][1]) * 1e-9 <= t_end

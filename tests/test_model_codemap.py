@@ -53,3 +53,54 @@ def test_rotator_codes_wrap_and_offset():
     with pytest.raises(ValueError):
         codemap.rotator_codes(64, 0)
     assert codemap.CODE_S == pytest.approx(31.25e-12)
+
+
+def test_between_words_give_the_boundary_phase_and_are_no_code_word():
+    for b in range(0, 64, 8):
+        se, so, w = codemap.between(b)
+        assert codemap.phase_code(se, so, w) == b
+        assert not codemap.is_settled(se, so, w)
+        with pytest.raises(ValueError):
+            codemap.encode(se, so, w)
+        # the selectors are those of b - 1, the cells those of b
+        assert (se, so) == tuple(codemap.decode((b - 1) % 64)[:2]) and w == codemap.decode(b)[2]
+    # 8: SE0 SO0 (code 7) with all eight cells on the odd pair; 0 (the wrap): SE0 SO3 (code 63) with none
+    assert codemap.between(8) == ([1, 0, 0, 0], [1, 0, 0, 0], [1] * 8)
+    assert codemap.between(0) == ([1, 0, 0, 0], [0, 0, 0, 1], [0] * 8)
+    for c in (1, 7, 9, 63):
+        with pytest.raises(ValueError):
+            codemap.between(c)
+
+
+def test_sequence_boundaries_take_two_edges():
+    # inside an octant: the new code's word on the A edge
+    assert codemap.sequence(3, 4) == (tuple(codemap.decode(4)), tuple(codemap.decode(4)))
+    assert codemap.sequence(4, 4) == (tuple(codemap.decode(4)), tuple(codemap.decode(4)))
+    # up across 8: W first (A: the between word of 8), the selector on B
+    assert codemap.sequence(7, 8) == (tuple(codemap.between(8)), tuple(codemap.decode(8)))
+    # down across 16: the selector first (A: the between word of 16), W on B
+    assert codemap.sequence(16, 15) == (tuple(codemap.between(16)), tuple(codemap.decode(15)))
+    # over the wrap both ways; a step up from a boundary code is inside the octant
+    assert codemap.sequence(0, 63) == (tuple(codemap.between(0)), tuple(codemap.decode(63)))
+    assert codemap.sequence(63, 0) == (tuple(codemap.between(0)), tuple(codemap.decode(0)))
+    assert codemap.sequence(8, 9) == (tuple(codemap.decode(9)), tuple(codemap.decode(9)))
+    with pytest.raises(ValueError):
+        codemap.sequence(3, 5)                     # two codes
+    assert codemap.step_of(63, 0) == 1 and codemap.step_of(0, 63) == -1 and codemap.step_of(5, 5) == 0
+
+
+def test_unpack_is_settled_only_and_unpack_phase_reads_between_words():
+    packed = codemap.pack_sequenced([7, 15, 23, 31], [8, 16, 24, 32], "A")
+    with pytest.raises(ValueError):
+        codemap.unpack(*packed)
+    assert codemap.unpack_phase(*packed) == [8, 16, 24, 32]           # up: the phase moves on the A edge
+    assert codemap.unpack(*codemap.pack_sequenced([7, 15, 23, 31], [8, 16, 24, 32], "B")) == [8, 16, 24, 32]
+    # down: the A edge keeps the phase (the selector moved), the B edge moves it
+    assert codemap.unpack_phase(*codemap.pack_sequenced([8, 16, 24, 32], [7, 15, 23, 31], "A")) == [8, 16, 24, 32]
+    assert codemap.unpack(*codemap.pack_sequenced([8, 16, 24, 32], [7, 15, 23, 31], "B")) == [7, 15, 23, 31]
+    assert codemap.unpack_phase(*codemap.pack([5, 13, 21, 29])) == [5, 13, 21, 29]
+    se, so, w = codemap.pack([0, 8, 16, 24])
+    with pytest.raises(ValueError, match="rotator 1"):
+        codemap.unpack_phase(se | (1 << 6), so, w)      # two even selects on ROT1
+    with pytest.raises(ValueError):
+        codemap.pack_sequenced([0, 8, 16, 24], [1, 9, 17, 25], "C")

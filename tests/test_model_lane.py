@@ -134,3 +134,45 @@ def test_front_end_pole_and_limiter():
     tk = np.arange(40) * 500e-12
     t = 3e-9 + np.arange(2000) * 1e-12
     assert np.max(np.abs(fe.out(t, tk, bits) - fe.out_uniform(3e-9, 1e-12, 2000, tk, bits))) < 0.005
+
+
+def test_ramp_frame_known_answers():
+    m = LaneModel(model_synth.params(), ppm=1000.0, noise=False, ramp=(2500.0, 1000, 30000))
+    flat = LaneModel(model_synth.params(), ppm=1000.0, noise=False)
+    k = np.array([0.0, 500, 1000, 5000, 20000, 31000, 40000])
+    assert m.bit_at(m.bit_start(k)) == pytest.approx(k, abs=1e-6)
+    # before the ramp the frame is the constant one; the bit period at each end is UI / (1 + ppm 1e-6)
+    assert m.bit_start(800) == pytest.approx(flat.bit_start(800), abs=1e-18)
+    assert m.bit_start(1) - m.bit_start(0) == pytest.approx(500e-12 / 1.001, rel=1e-9)
+    assert m.bit_start(40001) - m.bit_start(40000) == pytest.approx(500e-12 / 1.0025, rel=1e-6)
+    assert m.ppm_at(m.bit_start(16000)) == pytest.approx(1750.0, abs=0.01)
+    assert m.ppm_at(m.bit_start(50000)) == pytest.approx(2500.0) and m.ppm_at(0.0) == pytest.approx(1000.0)
+    # the ramp's time: the integral of the period, about the mean period times the bits (a factor of 2 off shows)
+    span = m.bit_start(31000) - m.bit_start(1000)
+    assert span == pytest.approx(30000 * 500e-12 / 1.00175, rel=1e-6)
+    # a ramp to the same offset is the constant frame
+    same = LaneModel(model_synth.params(), ppm=1000.0, noise=False, ramp=(1000.0, 10, 100))
+    assert same.bit_start(5000) == pytest.approx(flat.bit_start(5000), abs=1e-18)
+    for bad in ((2500.0, -1, 100), (2500.0, 10, 0), (float("nan"), 10, 100), "fast", (1, 2)):
+        with pytest.raises(ValueError):
+            LaneModel(model_synth.params(), ppm=1000.0, noise=False, ramp=bad)
+
+
+def test_ramp_moves_the_phase_as_the_offset_rises():
+    # E0's error drifts at the local offset: at the ramp's end 2.5 times as fast as at its start
+    m = LaneModel(model_synth.params(), ppm=1000.0, noise=False, ramp=(2500.0, 0, 16000))
+    codes = codemap.rotator_codes(6, 0)
+    def drift(n):
+        a, b = (m.phase_errors_s(codes, c)[0] for c in (n, n + 10))
+        return ((b - a + 250e-12) % 500e-12 - 250e-12) / 10
+    end = 16000 * 500e-12 / 2e-9 + 100
+    assert drift(0) == pytest.approx(2e-9 * 1e-3 / 1.001, rel=0.01)
+    assert drift(int(end)) == pytest.approx(2e-9 * 2.5e-3 / 1.0025, rel=0.01)
+
+
+def test_each_sampler_samples_at_its_own_aperture():
+    aps = [0.0, 10e-12, 0.0, 20e-12, 0.0, 30e-12, 0.0, 40e-12]
+    m = LaneModel(model_synth.params(apertures_s=aps), noise=False, rj_rms_s=0.0, droop=False)
+    ref = LaneModel(model_synth.params(), noise=False, rj_rms_s=0.0, droop=False)
+    u = [6, 14, 22, 30]
+    assert m.clock_edges(u, 3) - ref.clock_edges(u, 3) == pytest.approx(np.array(aps), abs=1e-16)

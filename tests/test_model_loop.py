@@ -82,3 +82,74 @@ def test_cycle_pairs_transfers_older_first():
     lp2.cycle(d >> 8, e >> 8)
     lp2.cycle(d & 0xFF, e & 0xFF)
     assert lp2.trajectory[0][:2] != lp.trajectory[0][:2]
+
+
+NEUTRAL = (0xFFFF, 0x0000)   # no transition after a 1: no vote, no step (prev_d15 1)
+
+
+def opened(latency=0, code=20):
+    """A Loop in the tracking mode whose rate gate has just opened: 256 words of tracking without a step."""
+    lp = Loop(latency, code=code, holdoff=True)
+    lp.prev_d15 = 1
+    for n in range(loop.GATE_WORDS):
+        assert not lp.engaged(), n          # off until the 256th word of tracking is judged
+        lp.word(*NEUTRAL)
+    assert lp.engaged() and lp.gate_net == 0 and lp.code == code
+    return lp
+
+
+def test_holdoff_allows_one_step_in_three_the_same_way():
+    lp = opened()
+    steps = [lp.word(*EARLY) for _ in range(9)]
+    assert steps == [1, 0, 0] * 3 and lp.code == 23 and lp.blocked == 6
+    spec = Loop(0, code=20)                 # the specification's loop steps every word
+    assert [spec.word(*EARLY) for _ in range(9)] == [1] * 9
+
+
+def test_holdoff_allows_the_opposite_step_at_once():
+    lp = opened()
+    # up; down at once (the other way); up and down blocked (each within two words of its own); down again
+    assert [lp.word(*w) for w in (EARLY, LATE, EARLY, LATE, LATE, LATE)] == [1, -1, 0, 0, -1, 0]
+    assert lp.code == 19
+
+
+def test_rate_gate_closes_above_its_limit_and_out_of_track():
+    lp = opened(code=0)
+    # one step in three is 85 steps in 256 words, more than 72: the gate closes at its next judgement
+    n = 0
+    while lp.engaged():
+        lp.word(*LATE)
+        n += 1
+        assert n <= 2 * loop.GATE_WORDS
+    assert abs(lp.gate_net) > loop.GATE_LIMIT
+    assert [lp.word(*LATE) for _ in range(3)] == [-1, -1, -1]   # the specification's slew again
+    # out of TRACK the record is cleared: 256 words of tracking before the gate opens again
+    lp2 = opened()
+    lp2.word(*NEUTRAL, tracking=False)
+    assert not lp2.engaged() and lp2.gate_subs == [] and not lp2.gate_ok
+    for _ in range(loop.GATE_WORDS - 1):
+        lp2.word(*NEUTRAL)
+    assert not lp2.engaged()
+    lp2.word(*NEUTRAL)
+    assert lp2.engaged()
+
+
+def test_rate_gate_counts_each_step_a_word_late_at_the_limit():
+    # 72 net steps in the window keeps it open, 73 closes it: steps taken by the specification's loop while
+    # tracking (holdoff off) are counted the same, so the gate is judged before the mode is turned on
+    for steps, open_after in ((72, True), (73, False)):
+        lp = Loop(0, code=0, holdoff=False)
+        lp.prev_d15 = 0
+        lp.word(*NEUTRAL, tracking=False)
+        for n in range(loop.GATE_WORDS):
+            # the gate counts the previous word's step, so the last word of the window counts word 254's
+            w = EARLY if n < steps else NEUTRAL
+            lp.word(*w)
+        lp.holdoff = True
+        assert lp.engaged() == open_after, steps
+        assert lp.gate_net == steps
+
+
+def test_holdoff_must_be_a_bool():
+    with pytest.raises(ValueError):
+        Loop(1, holdoff=1)

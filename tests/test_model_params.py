@@ -31,6 +31,9 @@ def _garble(tmp_path, change):
 
 @pytest.mark.parametrize("change", [
     lambda d: d["values"].pop("aperture_s"),                    # missing field
+    lambda d: d["sources"].pop("apertures_s"),                  # apertures given with no source
+    lambda d: d["values"].update(apertures_s=[1e-12] * 7),      # one short
+    lambda d: d["values"].update(aperture_s=2e-12),             # not the mean of apertures_s (0 here)
     lambda d: d["values"].update(extra=1.0),                    # unknown field
     lambda d: d["values"].update(clk_delay_s="fast"),           # not a number
     lambda d: d["values"].update(clk_delay_s=float("nan")),     # not finite
@@ -56,3 +59,22 @@ def test_missing_and_non_json_files_fail(tmp_path):
         mp.load(bad)
     with pytest.raises(mp.ParamsError):
         model_synth.params(vdd_v=None)
+
+
+def test_each_sampler_keeps_its_aperture(tmp_path):
+    aps = [10e-12, 20e-12, 30e-12, 40e-12, 15e-12, 25e-12, 35e-12, 45e-12]
+    p = model_synth.params(apertures_s=aps)
+    assert p.aperture_s == pytest.approx(27.5e-12)
+    path = tmp_path / "p.json"
+    mp.save(p, path, "test")
+    assert mp.load(path).apertures_s == aps
+
+
+def test_a_file_without_per_sampler_apertures_says_so(tmp_path):
+    # written before apertures_s: every sampler at the mean, and the field's source says that it is a copy
+    path = _garble(tmp_path, lambda d: (d["values"].pop("apertures_s"), d["sources"].pop("apertures_s")))
+    q = mp.load(path)
+    assert q.apertures_s == [q.aperture_s] * 8
+    assert q.sources["apertures_s"]["bench"] == mp.APERTURES_FALLBACK
+    mp.save(q, tmp_path / "again.json", "test")       # and saving it keeps the note
+    assert mp.load(tmp_path / "again.json").sources["apertures_s"]["bench"] == mp.APERTURES_FALLBACK

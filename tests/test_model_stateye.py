@@ -92,3 +92,17 @@ def test_positions_average_and_margins_both_orders():
     assert margins(d, np.full(len(d), -6.0)) == (0.0, 0.0)
     with pytest.raises(ValueError):
         margins(d, np.full(len(d), -20.0))
+
+
+def test_jitter_gaussian_is_uncut_unless_asked():
+    # f = 1 before 0, 1e-300 after: the convolution is Q(tau / sigma); at 10 sigma ln Q = -53.23. Cut at
+    # 8 sigma, as the model once had it, the tail beyond 8 sigma is lost and the value falls to f's floor.
+    dt, sigma = 0.1e-12, 2e-12
+    tau = (np.arange(1001) - 500) * dt
+    log_f = np.where(tau < 0, 0.0, np.log(1e-300))
+    g = gaussian_convolve_log(log_f, dt, sigma)
+    i = 500 + 200                             # tau = 20 ps = 10 sigma
+    assert g[i] == pytest.approx(norm.logsf(10.0), rel=0.02)
+    assert g[500 + 60] == pytest.approx(norm.logsf(3.0), rel=0.05)
+    cut = gaussian_convolve_log(log_f, dt, sigma, cut=8)
+    assert cut[i] < np.log(1e-290)

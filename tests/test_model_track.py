@@ -43,3 +43,25 @@ def test_dither_of_a_known_trajectory():
     assert d["dither_pp_codes"] == pytest.approx(5, abs=0.6)      # 4 plus the rounding to whole codes
     assert d["dither_rms_codes"] == pytest.approx(2.0, abs=0.1)
     assert est.dither(codes[::-1], -1000.0)["drift_codes_per_word"] == pytest.approx(0.25, abs=0.002)
+
+
+def test_tracking_mode_engages_after_its_gate_and_follows_the_offset():
+    # the mode (holdoff): its gate opens after 256 words of tracking, then it stays engaged at 1000 ppm, blocks
+    # steps, follows the drift and dithers less than the specification's loop on the same lane
+    p = model_synth.params(sampler_noise_v=0.005)
+    words, settle = 400, 300
+    runs = {h: track(p, 1000.0, latency_words=1, words=words, tau_c=460e-12, settle_words=settle, holdoff=h)
+            for h in (False, True)}
+    spec, mode = runs[False][1], runs[True][1]
+    assert mode["holdoff"] and mode["engaged_words"] == words and mode["blocked_steps"] > 50
+    assert spec["engaged_words"] == 0 and spec["blocked_steps"] == 0
+    for rec in (spec, mode):
+        moved = np.unwrap(np.array(rec["codes"][settle:]) * 2 * np.pi / 64) * 64 / (2 * np.pi)
+        assert moved[-1] - moved[0] == pytest.approx(-words * 8e-9 * 1e-3 / 1.001 / 31.25e-12, abs=6)
+    spread = {h: np.ptp(runs[h][0]) for h in runs}
+    assert spread[True] < spread[False]
+    # the data offset moves the data samplers by whole codes (31.25 ps) against offset 0
+    tau1, rec1 = track(p, 0.0, latency_words=1, words=100, tau_c=460e-12, settle_words=20, noise=False, offset=2)
+    tau0, _ = track(p, 0.0, latency_words=1, words=100, tau_c=460e-12, settle_words=20, noise=False)
+    assert rec1["offset"] == 2
+    assert np.mean(tau1) - np.mean(tau0) == pytest.approx(2 * 31.25e-12, abs=3e-12)

@@ -20,7 +20,13 @@ Figures, printed as `name = number` (TAG is p1000 for +1000 ppm, m1000 for -1000
                             last clean offset each side), in codes
     fw_margin_ui_TAG        the smaller side in UI (16 codes a UI)
     fw_margin_low_codes, fw_margin_high_codes, fw_margin_ui     the worst (smallest) over the ppm runs
-    fw_centre_offset_TAG    the offset the firmware left written
+    fw_centre_offset_TAG    the offset the firmware left written (the model bench's estimates take the
+                            model's margins there)
+    fw_holdoff_TAG          LOOP_CFG.HOLDOFF read after the firmware's return: 1, the loop's tracking mode
+                            set after lock (GQ_OK with it 0 fails the run)
+    fw_holdoff_engaged_TAG  LOOP_CFG.ENGAGED then: whether the mode already acts (it needs 256 words of
+                            tracking with a net step rate below about 1,100 ppm, and a lock dropped at an
+                            edge of the sweep restarts them)
     fw_status_TAG           the firmware's status (0 = GQ_OK)
     fw_lock_words_TAG       the firmware's words from SEQ_START to LOCKED; fw_words_total_TAG its words in all
     fw_sweep_offsets_TAG    offsets swept; fw_clean_offsets_TAG of them clean
@@ -57,6 +63,7 @@ FORMAT = "giquart-bringup 1"
 FIRMWARE_ERROR = 2   # the exit status when the firmware returned an error (the runs themselves went through)
 PPMS = (1000.0, -1000.0)
 BITS_PER_WORD = 16
+LOOP_CFG_HOLDOFF, LOOP_CFG_ENGAGED = 1 << 0, 1 << 8   # rtl/reg_block.sv's LOOP_CFG
 
 
 class BringupError(RuntimeError):
@@ -80,7 +87,7 @@ def run_figures(raw):
     if raw.get("error"):
         raise BringupError(f"the simulation failed: {raw['error']}")
     need = ("status", "status_name", "report", "t_release_ns", "t_return_ns", "words", "offset_writes",
-            "prediction_misses", "misses_in_reset", "sim_words", "config", "clock_check_ns")
+            "prediction_misses", "misses_in_reset", "sim_words", "config", "clock_check_ns", "loop_cfg")
     missing = [k for k in need if k not in raw]
     if missing:
         raise BringupError(f"the simulation's record lacks {', '.join(missing)} (it did not finish)")
@@ -99,6 +106,12 @@ def run_figures(raw):
            "sweep_words": raw["config"]["sweep_words"]}
     if status != fwlib.GQ_OK:
         return fig
+    cfg = raw["loop_cfg"]
+    if isinstance(cfg, bool) or not isinstance(cfg, int) or not 0 <= cfg < 2 ** 32:
+        raise BringupError(f"LOOP_CFG read {cfg!r}, not a 32-bit word")
+    if not cfg & LOOP_CFG_HOLDOFF:
+        raise BringupError(f"the firmware returned GQ_OK with LOOP_CFG.HOLDOFF off (LOOP_CFG {cfg:#x}): the "
+                           "loop's tracking mode was not set after lock")
     lock_ns = raw["t_return_ns"] - raw["t_release_ns"]
     if not lock_ns > 0:
         raise BringupError(f"the firmware returned {lock_ns} ns after the release of rst_n")
@@ -121,7 +134,7 @@ def run_figures(raw):
         lock_words=rep["lock_words"], words_total=rep["words_total"],
         sweep_offsets=len(points), clean_offsets=len(clean),
         sweep_bits_min=min(p["bits"] for p in clean) if clean else 0,
-        offset_writes=len(writes),
+        offset_writes=len(writes), holdoff=1, engaged=1 if cfg & LOOP_CFG_ENGAGED else 0,
         final_offset_write=(writes[-1]["value"] if writes else None))
     return fig
 
@@ -145,6 +158,8 @@ def summary(runs):
                 (f"fw_margin_high_codes_{t}", f["margin_high_codes"]),
                 (f"fw_margin_ui_{t}", f["margin_ui"]),
                 (f"fw_centre_offset_{t}", f["centre_offset"]),
+                (f"fw_holdoff_{t}", f["holdoff"]),
+                (f"fw_holdoff_engaged_{t}", f["engaged"]),
                 (f"fw_status_{t}", f["status"]),
                 (f"fw_lock_words_{t}", f["lock_words"]),
                 (f"fw_words_total_{t}", f["words_total"]),

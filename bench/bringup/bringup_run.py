@@ -11,8 +11,9 @@ One test (`bringup`). What it does, in order:
   rst_n low for RESET_CYCLES rising edges of clk250, releases it on a falling edge and lets 4 words pass
   (as the Bench's own reset does) before it returns;
 - every bus access (with its simulated times), every reset, the code of ROT0 and the sequencer's state at
-  every word (the Bench's record), and the report (with its sweep points and gq_report_text) go to the JSON
-  file BRINGUP_RAW; bringup.py turns it into figures.
+  every word (the Bench's record), the report (with its sweep points and gq_report_text) and LOOP_CFG as
+  read after the firmware's return (the loop's tracking mode) go to the JSON file BRINGUP_RAW; bringup.py
+  turns it into figures.
 The controls that the harness gives the model are checked against the logic's outputs at every edge (the
 Bench's prediction misses). An asynchronous reset changes the outputs between two checks, so the misses
 from the assertion of rst_n to 4 words after its release are counted apart (misses_in_reset); every other
@@ -39,6 +40,8 @@ from model import params as model_params  # noqa: E402
 from model.lane import LaneModel  # noqa: E402
 
 from harness import OFFSET, Bench  # noqa: E402
+
+LOOP_CFG = 0x4C        # rtl/reg_block.sv: HOLDOFF (bit 0), ENGAGED (bit 8), NET (31:16)
 import fwlib  # noqa: E402
 
 RESET_CYCLES = 8      # clk250 rising edges with rst_n low (the Bench's own reset holds it as long)
@@ -160,6 +163,8 @@ async def run(dut, raw):
     raw["wall_s"] = time.monotonic() - wall
     if failures:
         raise RuntimeError(f"a firmware callback failed: {failures[0]}")
+    # the loop's mode as the firmware left it (LOOP_CFG: HOLDOFF bit 0, ENGAGED bit 8), read after its return
+    raw["loop_cfg"] = await b.read(LOOP_CFG)
     raw["status"] = int(status)
     raw["status_name"] = fwlib.status_name(lib, status)
     raw["report"] = fwlib.report_dict(report)

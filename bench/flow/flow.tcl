@@ -2,8 +2,9 @@
 # Bench flow: giquart_logic (rtl/) through the kit's stock OpenROAD flow (ORFS) with flow/config.mk, then the
 # figures of the routed block, each as 'name = number':
 #   route_violations; setup_slack_ns and hold_slack_ns (the worst of the slow and fast corners) and each
-#   corner's (setup_slack_slow_ns ...), from one timing session a corner on the flow's final layout and its
-#   own extraction (below); the flow's two-corner final session's figures as session_*;
+#   corner's (setup_slack_slow_ns ...), from one timing session a corner on the flow's final layout with that
+#   corner's extraction (the kit's maximum RC at slow, its minimum at fast; below); the flow's two-corner final
+#   session's figures as session_*;
 #   cells (standard cells of the final netlist, fill, tap and decap cells counted apart as cells_fill,
 #   cells_tap, cells_decap); core_area_um2, die_area_um2, utilisation_pct (the logic cells' area over the core);
 #   power_mw at the typical corner (below) and the switching activity it assumes; flow_minutes (wall time).
@@ -94,40 +95,57 @@ if {[catch {exec openroad -exit -no_init -no_splash -threads 1 $power_tcl >& [fi
     exit 1
 }
 
-# --- Setup and hold one corner at a time: an openroad session a corner on the flow's final layout and
-# parasitics with that corner's Liberty alone, the project's SDC read with the tree built (its port budgets
-# then count from the registers' mean clock arrival at that corner) and clocks propagated. In the flow's own
-# two-corner session a generated clock's latency mixes the corners (clk125's latency up to its divider from
-# one corner against clk250's from the other), which no real corner has; these sessions give the row figures,
-# and the two-corner session's are printed beside them (session_*). Each writes
+# --- Setup and hold one corner at a time: an openroad session a corner on the flow's final layout with that
+# corner's Liberty alone and that corner's own extraction of the routed layout (OpenRCX with the kit's rules:
+# the maximum RC, rules.openrcx.sky130A.max.calibre, at the slow corner; the minimum, ...min.calibre, at the
+# fast one; written to the run folder as 6_final_rc_max.spef and 6_final_rc_min.spef), the project's SDC read
+# with the tree built (its port budgets count from the clocks at the ports: clk250, and the forwarded clock on
+# port clk125) and clocks propagated. In the flow's own two-corner session a generated clock's latency mixes
+# the corners (clk125's latency up to its divider from one corner against clk250's from the other), which no
+# real corner has, and the flow's extraction is the platform's single (typical) one; these sessions give the
+# row figures, and the two-corner session's are printed beside them (session_*). Each writes
 # reports/.../6_giquart_sta_CORNER.rpt ('corner NAME', 'worst slack max X', 'worst slack min X') and the
-# worst paths of each kind into 6_giquart_sta_CORNER_paths.rpt.
+# worst paths of each kind into 6_giquart_sta_CORNER_paths.rpt, with the worst clk250-to-clk125 crossings.
 set reports [file join $work reports $stage]
 set libdir [file join $env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd lib]
-foreach {corner libname} {slow sky130_fd_sc_hd__ss_n40C_1v60.lib fast sky130_fd_sc_hd__ff_n40C_1v95.lib} {
+set rcxdir [file join $env(PDK_ROOT) sky130A libs.tech openlane]
+foreach {corner libname rc} {slow sky130_fd_sc_hd__ss_n40C_1v60.lib max fast sky130_fd_sc_hd__ff_n40C_1v95.lib min} {
     set rpt [file join $reports 6_giquart_sta_$corner.rpt]
     set paths [file join $reports 6_giquart_sta_${corner}_paths.rpt]
+    set rules [file join $rcxdir rules.openrcx.sky130A.$rc.calibre]
+    set spef [file join $work 6_final_rc_$rc.spef]
     set tcl [file join $work sta_$corner.tcl]
-    file delete $rpt $paths
+    if {![file readable $rules]} {
+        puts stderr "flow: no extraction rules $rules"
+        exit 1
+    }
+    file delete $rpt $paths $spef
     set h [open $tcl w]
     puts $h "read_liberty [file join $libdir $libname]"
     puts $h "read_db [file join $results 6_final.odb]"
-    puts $h "read_spef [file join $results 6_final.spef]"
+    puts $h "define_process_corner -ext_model_index 0 X"
+    puts $h "extract_parasitics -ext_model_file $rules"
+    puts $h "write_spef $spef"
     puts $h "set ::clock_tree_built 1"
     puts $h "source [file join $root flow giquart_logic.sdc]"
     puts $h "set_propagated_clock \[all_clocks\]"
-    puts $h "read_spef [file join $results 6_final.spef]"
+    puts $h "read_spef $spef"
     puts $h "set f \[open $rpt w\]"
-    puts $h "puts \$f {# giquart_logic, one corner loaded ($libname), bench/flow/flow.tcl}"
+    puts $h "puts \$f {# giquart_logic, one corner loaded ($libname), extraction $rc RC ([file tail $rules]), bench/flow/flow.tcl}"
     puts $h "puts \$f {corner $corner}"
     puts $h "puts \$f \[format {worst slack max %.4f} \[sta::time_sta_ui \[sta::worst_slack_cmd max\]\]\]"
     puts $h "puts \$f \[format {worst slack min %.4f} \[sta::time_sta_ui \[sta::worst_slack_cmd min\]\]\]"
     puts $h "close \$f"
     puts $h "report_checks -path_delay max -group_path_count 3 -format full_clock_expanded > $paths"
     puts $h "report_checks -path_delay min -group_path_count 3 -format full_clock_expanded >> $paths"
+    puts $h "report_checks -path_delay max -from \[get_clocks clk250\] -to \[get_clocks clk125\] -group_path_count 3 -format full_clock_expanded >> $paths"
     close $h
     if {[catch {exec openroad -exit -no_init -no_splash -threads 1 $tcl >& [file join $work sta_$corner.log]} message]} {
         puts stderr "flow: the $corner corner's timing session failed ($message); see [file join $work sta_$corner.log]"
+        exit 1
+    }
+    if {![file exists $spef]} {
+        puts stderr "flow: the $corner corner's session wrote no $spef"
         exit 1
     }
 }

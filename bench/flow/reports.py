@@ -11,8 +11,9 @@ Sources, all written by the flow itself (flow/config.mk):
   - logs/.../6_report.json: the flow's own worst setup and hold slack over both corners
     (finish__timing__setup__ws, finish__timing__hold__ws), which must agree with the worst of the corners;
   - reports/.../6_giquart_sta_slow.rpt and 6_giquart_sta_fast.rpt (bench/flow/flow.tcl: one openroad session
-    a corner on the flow's final layout and parasitics, that corner's Liberty alone, the project's SDC read
-    with the tree built): 'corner NAME', 'worst slack max X', 'worst slack min X'. These give the row figures
+    a corner on the flow's final layout, that corner's Liberty alone and that corner's extraction (the kit's
+    maximum RC at slow, its minimum at fast), the project's SDC read with the tree built): 'corner NAME',
+    'worst slack max X', 'worst slack min X'. These give the row figures
     setup_slack_ns and hold_slack_ns (and per corner): in the flow's two-corner session a generated clock's
     latency mixes the corners (clk125's slow latency against clk250's fast one), which no single corner has;
     the two-corner session's figures are printed too, as session_*;

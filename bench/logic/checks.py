@@ -58,6 +58,34 @@ CASES = {
     "no_false_lock": ["off_crossing_not_locked", "controls_as_given"],
 }
 
+# The order of change of the rotator controls (bench/logic/order.py, recorded by test_logic.controls_check):
+# every case of test_logic checks it on its whole record
+ORDER_CHECK = "controls_in_order"
+for _checks in CASES.values():
+    _checks.append(ORDER_CHECK)
+
+# The tracking mode (LOOP_CFG.HOLDOFF), bench/logic/test_holdoff.py: its own cases
+HOLDOFF_TRACK_LABELS = ("p1000", "m1000", "p2000", "m2000", "p3000", "m3000")
+HOLDOFF_CASES = {
+    "holdoff_trajectory": ["holdoff_reset_off", "holdoff_codes_equal", "holdoff_engaged_equal", "holdoff_gate_timing",
+                           "holdoff_spec_differs", "holdoff_register_reads", "controls_as_given"],
+    **{f"holdoff_track_{p}": [f"{p}_locked", f"{p}_rate", f"{p}_errors", f"{p}_phase", f"{p}_gate",
+                              "controls_as_given"] for p in HOLDOFF_TRACK_LABELS},
+    "holdoff_ramp": ["ramp_locked", "ramp_errors", "ramp_phase", "ramp_gate", "ramp_rate", "controls_as_given"],
+}
+for _checks in HOLDOFF_CASES.values():
+    _checks.append(ORDER_CHECK)
+CASES.update(HOLDOFF_CASES)
+TEST_MODULES = ["test_logic", "test_holdoff"]   # the cocotb modules of bench logic, in order
+
+# Every load ramps one code a word, and every octant boundary keeps the order: bench/logic/test_loads.py
+LOAD_CASES = {
+    "loads": ["ramp_force_up", "ramp_force_down", "ramp_force_tie", "ramp_start_code", "ramp_seq_restart",
+              "ramp_offset", "ramp_offset_with_code", "boundaries_all_crossed", "controls_as_given", ORDER_CHECK],
+    "offset_against_slew": ["offset_ramp_arrives", "controls_as_given", ORDER_CHECK],
+}
+CASES.update(LOAD_CASES)
+TEST_MODULES.append("test_loads")
 
 # Checks that failed when first run and stay in as listed misses: they are run and printed every time, and
 # counted in `listed_misses`, not in `failures` (docs/failures/logic-bench-centred-limit.md gives the record).

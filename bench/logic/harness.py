@@ -2,10 +2,13 @@
 
 One model call a clk250 edge (model.lane.LaneModel.cycle, whose call k gives the transfer that the logic
 captures on clk250 rising edge k, with the controls that the logic presents just after that edge). The
-controls after edge k are known before it: rot_ctrl loads its registers only where clk125 rises (an "A" edge)
-and only from its D inputs; so at the falling edge before edge k this harness takes the D inputs (A edge out
-of reset) or the present outputs (any other edge), calls the model with them, drives d8/e8, and at the next
-falling edge checks that the outputs are what it gave the model (a miss counts in `prediction_misses`).
+controls after edge k are known before it: rot_ctrl's outputs change only where clk125 rises (an "A" edge)
+or falls (a "B" edge), each time to values that its registers give before the edge (se_next/so_next/w_next
+for the A edge, the registers se_pend/so_pend/w_pend for the B edge); so at the falling clk250 edge before edge k
+this harness takes those (A or B edge out of reset) or the present outputs (the divider in reset), calls the
+model with them, drives d8/e8, and at the next falling edge checks that the outputs are what it gave
+the model (a miss counts in `prediction_misses`). Codes are read with model.codemap.unpack_phase, which takes a
+boundary's between word (rtl/rot_ctrl.sv, the order of change) as the code whose phase it gives.
 """
 import json
 import os
@@ -52,17 +55,19 @@ class Results:
 class Call:
     """One clk250 edge: its kind ('A' clk125 rises, 'B' it falls, '-' the divider in reset), the controls the
     model was given (packed), the transfer driven (after planted flips), the sequencer's state and the code
-    counter's load seen just before the edge, and (A edges) E0's distance from the data crossings in codes
+    counter's load and busy (a load or its ramp holds the code) seen just before the edge, and (A edges) E0's distance from the data crossings in codes
     (model.lane.LaneModel.phase_errors_s, noise and jitter aside; + late), taken right after the model's call,
     where the model's unwrapped codes are those of this call."""
-    __slots__ = ("kind", "controls", "d8", "e8", "load", "state", "e0_error")
+    __slots__ = ("kind", "controls", "d8", "e8", "load", "state", "e0_error", "busy")
 
-    def __init__(self, kind, controls, d8, e8, load, state, e0_error):
+    def __init__(self, kind, controls, d8, e8, load, state, e0_error, busy=None):
         self.kind, self.controls, self.d8, self.e8, self.load, self.state = kind, controls, d8, e8, load, state
         self.e0_error = e0_error
+        self.busy = busy
 
     def codes(self):
-        return codemap.unpack(*self.controls)
+        """The codes whose phases the four rotators give after this edge (between words read as their code)."""
+        return codemap.unpack_phase(*self.controls)
 
 
 class Bench:
@@ -105,11 +110,15 @@ class Bench:
             out_of_reset = int(d.u_rst250.rst_n.value) == 1
             a_edge = out_of_reset and int(d.clk125.value) == 0
             kind = "A" if a_edge else ("B" if out_of_reset else "-")
-            load = state = None
-            if a_edge and int(d.u_rst125.rst_n.value) == 1:
+            load = state = busy = None
+            released = int(d.u_rst125.rst_n.value) == 1
+            if a_edge and released:
                 given = (int(rot.se_next.value), int(rot.so_next.value), int(rot.w_next.value))
                 load = int(code.load.value)
+                busy = int(code.busy.value)
                 state = int(seq.state.value)
+            elif kind == "B" and released:
+                given = (int(rot.se_pend.value), int(rot.so_pend.value), int(rot.w_pend.value))
             else:
                 given = now
             self._given = given
@@ -117,14 +126,14 @@ class Bench:
             k = len(self.calls)
             e0 = None
             if a_edge:
-                e0 = self.lane.phase_errors_s(codemap.unpack(*given), cycle=2 * k + 1)[0] / codemap.CODE_S
+                e0 = self.lane.phase_errors_s(codemap.unpack_phase(*given), cycle=2 * k + 1)[0] / codemap.CODE_S
             if k in self.flips:
                 dm, em = self.flips.pop(k)
                 d8 ^= dm
                 e8 ^= em
             d.d8.value = d8
             d.e8.value = e8
-            self.calls.append(Call(kind, given, d8, e8, load, state, e0))
+            self.calls.append(Call(kind, given, d8, e8, load, state, e0, busy))
 
     async def words(self, n):
         for _ in range(n):

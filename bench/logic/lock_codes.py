@@ -10,8 +10,8 @@ PRBS7, the model's noise on, seed N (default 1). From reset the sequencer starts
 The rule for the code: ROT0's code over the 64 words from the first word in which the sequencer is in TRACK
 (LOCKED), each unwrapped to the nearest of the code at lock (+-32), sorted; the code is the lower median (the
 32nd of the 64), mod 64. It is a code that the loop held during those words. Then the loop is switched off,
-that code forced through the CODE register, and 8 words later the controls are read from the logic's output
-ports rot_se/rot_so/rot_w: the RTL's own decode, not recomputed here. The offset is the OFFSET register's
+that code forced through the CODE register (it ramps there one code a word), and 40 words later the controls
+are read from the logic's output ports rot_se/rot_so/rot_w: the RTL's own decode, not recomputed here. The offset is the OFFSET register's
 (0 from reset). The lock time is the LOCK_TIME register (words from the start to lock).
 
 It fails (exit 1, a message on stderr, no code file) when PARAMS_JSON is missing or garbled (model.params
@@ -121,8 +121,14 @@ def result_from_raw(raw):
         raise LockError(f"the controls read at code {code}: {e}") from None
     if decoded != rot:
         raise LockError(f"the controls read at code {code} are those of codes {decoded}, not {rot}")
-    # the controls the loop drove in the words after lock where ROT0 held this code are the same
+    # the controls the loop drove in the words after lock where ROT0 held this code are the same (a boundary's
+    # between word, after the A edge of a step across an octant boundary, gives the code's phase with the
+    # selectors of the code below: not a code held, so not compared)
     for c, ctl in zip(raw["codes_after_lock"], raw["controls_after_lock"]):
+        try:
+            codemap.unpack(*ctl)
+        except ValueError:
+            continue
         if c == code and list(ctl) != [forced["rot_se"], forced["rot_so"], forced["rot_w"]]:
             raise LockError(f"while tracking at code {code} the logic drove other controls than with it forced")
     return dict(code=code, offset=offset, lock_time_words=raw["lock_time_words"], rotator_codes=rot,

@@ -10,7 +10,8 @@ One test (`lock`). What it does, in order:
 - the ROT0 codes and the packed controls (rot_se, rot_so, rot_w, as the logic drove them) of the 64 words
   from the first word in TRACK are recorded, with the sequencer's state at each;
 - the code is chosen by lock_codes.lock_code from those 64 codes; the loop is switched off (CTRL = 0), the
-  code forced (CODE register) and, 8 words later, rot_se/rot_so/rot_w are read from the logic's output ports,
+  code forced (CODE register) and, 40 words later (the forced code ramps one code a word, at most 32 words),
+  rot_se/rot_so/rot_w are read from the logic's output ports,
   with CODE, OFFSET, ROT_CODES and LOCK_TIME from the register bus.
 Everything goes to the JSON file LOCK_RAW; lock_codes.py checks it and writes the code file. A run that does
 not lock writes its reason there (`error`) and does not raise.
@@ -36,7 +37,8 @@ from harness import (  # noqa: E402
 from lock_codes import AFTER_WORDS, lock_code  # noqa: E402
 
 SLACK_WORDS = 16     # words past LOCK_TIMEOUT before the run gives up on the sequencer itself
-HOLD_WORDS = 8       # words between forcing the code and reading the controls
+HOLD_WORDS = 40      # words between forcing the code and reading the controls: its ramp (at most 32
+                     # words, one code a word) and 8 more
 
 
 def signed8(v):

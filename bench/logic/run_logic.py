@@ -82,7 +82,7 @@ def main():
         runner.build(sources=sources, hdl_toplevel="giquart_logic", build_dir=out / "sim_build",
                      build_args=["-g2012"], timescale=("1ns", "1ps"), always=True)
         os.environ["LOGIC_RESULTS"] = str(results)
-        xml = runner.test(hdl_toplevel="giquart_logic", test_module="test_logic", build_dir=out / "sim_build",
+        xml = runner.test(hdl_toplevel="giquart_logic", test_module=checks.TEST_MODULES, build_dir=out / "sim_build",
                           test_dir=out, seed=1, extra_env={"LOGIC_RESULTS": str(results)}, results_xml="results.xml")
         tests, raised = get_results(xml)
         if raised or tests != len(checks.CASES):

@@ -28,6 +28,7 @@ from harness import (  # noqa: E402
     ST_TRACK, START_CODE, STATUS, STEPS, STUCK_ERR, STUCK_TIMEOUT, VOTES, WORD_COUNT, Bench, Results)
 from words import expected_rate, pair_words, signed, slope, unwrap  # noqa: E402
 from checks import CROSSING, CROSSING_CHECK, CROSSING_OFFSETS, OFFSET_MAX, OFFSET_MIN  # noqa: E402
+import order  # noqa: E402
 
 PARAMS_PATH = ROOT / "tests" / "cases" / "model_params_tt.json"
 PARAMS = model_params.load(PARAMS_PATH)
@@ -95,6 +96,32 @@ async def counts(bench):
 def controls_check(res, bench):
     res.check("controls_as_given", bench.prediction_misses == 0 and len(bench.calls) > 0,
               misses=bench.prediction_misses, calls=len(bench.calls))
+    # the order of change at every edge of the case (bench/logic/order.py): valid words, selectors on A edges
+    # and cells on B edges only, a selector only while its pair has no cell, one code a word, boundaries in order
+    order.order_check(res, bench.calls)
+
+
+RAMP_WORDS = 33            # a load's ramp: at most 32 codes, one a word (rtl/code_counter.sv), and a word more
+
+
+def arrival(bench, s, target, rotator=0):
+    """The first B call after A edge s where the rotator's phase is the target code (a load's ramp arrives on a
+    B edge, where the cells move), within RAMP_WORDS words; None if it does not arrive."""
+    for k in range(s + 1, min(len(bench.calls), s + 2 * RAMP_WORDS + 2)):
+        if bench.calls[k].kind == "B" and bench.calls[k].codes()[rotator] == target:
+            return k
+    return None
+
+
+def last_busy(bench, s):
+    """The last A edge at or after A edge s on which code_counter was busy (the load, then its ramp), before the
+    first free one; None if the record ends busy."""
+    last = None
+    for k in bench.a_calls(s):
+        if bench.calls[k].busy != 1:
+            return last
+        last = k
+    return None
 
 
 async def start_lane(dut, ppm=0.0, seed=1, pattern="prbs7"):
@@ -165,16 +192,16 @@ async def registers(dut):
 
     await b.write(CTRL, 0)                     # loop off
     await b.write(CODE, 37)
+    await b.words(RAMP_WORDS + 3)              # the forced code ramps one code a word (at most 32)
     mark = len(b.calls)
-    await b.words(3)
     code = await b.read(CODE)
     rc = await b.read(ROT_CODES)
     await b.write(OFFSET, FORCE_OFFSET)
-    await b.words(3)
+    await b.words(-FORCE_OFFSET + 3)           # the offset ramps one code a word too
     rc_off = await b.read(ROT_CODES)
     given = b.calls[-1].codes()
     fields = lambda v: [(v >> s) & 63 for s in (0, 8, 16, 24)]  # noqa: E731
-    after_force = [c.codes() for c in b.calls[mark + 2: mark + 6]]
+    after_force = [c.codes() for c in b.calls[mark - 8: mark]]
     with_offset = [37, (45 + FORCE_OFFSET) % 64, 53, (61 + FORCE_OFFSET) % 64]
     ok = (code == 37 and fields(rc) == [37, 45, 53, 61] and fields(rc_off) == with_offset
           and given == with_offset and all(c == [37, 45, 53, 61] for c in after_force))
@@ -182,7 +209,7 @@ async def registers(dut):
               given=given)
     await b.write(OFFSET, 0)
 
-    unm = [await b.read(a) for a in (0x4C, 0x80, 0xFC)]
+    unm = [await b.read(a) for a in (0x50, 0x80, 0xFC)]
     alias = await b.read(0x01)
     res.check("unmapped_zero", unm == [0, 0, 0] and alias == 0x47510100, unmapped=unm, addr_0x01=hex(alias))
 
@@ -218,7 +245,7 @@ async def lock_start_codes(dut):
         lock_time = (await b.read(LOCK_TIME)) & 0xFFFF
         s = b.start_call(mark)
         k_lock = None if s is None else first_state(b, s, ST_TRACK)
-        started = s is not None and b.calls[s].codes()[0] == c
+        started = s is not None and arrival(b, s, c) is not None   # the start code's ramp arrives
         figures = dict(start_code=c, reference_code=ref, lock_time_words=lock_time,
                        lock_time_us=round(lock_time * 8e-3, 3))
         if waited is None or not started or k_lock is None:
@@ -375,6 +402,8 @@ async def offset(dut):
         c = await counts(b)
         await b.write(CTRL, LOOP_EN)
         for k in range(k0, k1):
+            if b.calls[k].kind != "B":     # between an A edge and its B edge, a rotator crossing an octant
+                continue                   # boundary down still reads the code above (rtl/rot_ctrl.sv)
             cs = b.calls[k].codes()
             rel = [(cs[1] - cs[0]) % 64, (cs[2] - cs[0]) % 64, (cs[3] - cs[0]) % 64]
             if rel != [(8 + o) % 64, 16, (24 + o) % 64]:
@@ -397,7 +426,7 @@ async def offset(dut):
         held = []
         for o in CROSSING_OFFSETS:
             await b.write(OFFSET, o)
-            await b.words(4)
+            await b.words(RAMP_WORDS + 8)      # the offset ramps one code a word
             reg = signed(await b.read(OFFSET), 32)
             cs = b.calls[-1].codes()
             end = OFFSET_MIN if o < 0 else OFFSET_MAX
@@ -447,13 +476,15 @@ async def trajectory(dut):
     await b.write(START_CODE, start)
     mark = len(b.calls)
     await b.write(CTRL, LOOP_EN | SEQ_START)
-    await b.words(800)
-    s = b.start_call(mark)
+    await b.words(800 + RAMP_WORDS)
+    load = b.start_call(mark)
+    s = None if load is None else last_busy(b, load)   # the load's ramp: its last edge (the code arrives there)
 
     def compare(latency):
-        """Loop(latency) fed the words whose steps the RTL takes after the load on A edge s (with the RTL's
-        latency L, the first is the word of calls s - 2L and s - 2L + 1), against the controls of A edge
-        s - 2L + 2j + 2, the first after word j in the model's convention."""
+        """Loop(latency) fed the words whose steps the RTL takes after the load and its ramp, whose last edge is
+        A edge s (with the RTL's latency L, the first is the word of calls s - 2L and s - 2L + 1), against the
+        code after A edge s - 2L + 2j + 2 (the first after word j in the model's convention), read at the B
+        call after it (the cells, and so the phase, move on the B edge)."""
         first = s - 2 * RTL_LATENCY_WORDS
         words = pair_words([(c.kind == "A", c.d8, c.e8) for c in b.calls[first:]])
         lp = Loop(latency, code=start)
@@ -461,16 +492,16 @@ async def trajectory(dut):
         misses, n, first_miss = 0, 0, None
         for j, (_, dw, ew) in enumerate(words):
             k = first + 2 * j + 2
-            if k >= len(b.calls):
+            if k + 1 >= len(b.calls):
                 break
             lp.word(dw, ew)
             n += 1
-            if lp.code != b.calls[k].codes()[0]:
+            if lp.code != b.calls[k + 1].codes()[0]:
                 misses += 1
                 first_miss = j if first_miss is None else first_miss
         return misses, n, first_miss, lp
 
-    if s is None or b.calls[s].codes()[0] != start:
+    if s is None or b.calls[s + 1].codes()[0] != start:
         res.check("trajectory_codes_equal", False, reason="the start code was not loaded")
         res.check("trajectory_latency_distinguished", False, reason="the start code was not loaded")
     else:

@@ -1,21 +1,27 @@
-"""Measure the rotator bench (bench/rows/rotator.sp): per-code phases, INL, DNL, code-0 delay, glitches.
+"""Measure the rotator bench (bench/rows/rotator.sp): per-code phases, INL, DNL, code-0 delay, glitches,
+and the excursion of each clock edge at a code change.
 
     python bench/measure/rotator.py [RAWFILE] [--vdd V] [--csv PATH] [--changes PATH]
 
 Run as the bench's post script (from the project's root, with SIGNOFF_DIR and SIGNOFF_VDD set), it reads
 $SIGNOFF_DIR/rotator.raw, prints `name = number` lines, writes the per-code phases to
-$SIGNOFF_DIR/rotator_phases.csv (read them back with read_phases) and each code change's place against the
-clock edges to $SIGNOFF_DIR/rotator_changes.csv, and exits 1 on any failure (a missing or garbled raw file or
-vector, a code sequence other than the bench's, a code with no settled edge).
+$SIGNOFF_DIR/rotator_phases.csv (read them back with read_phases) and each control word's place against the
+clock edges, with its excursions, to $SIGNOFF_DIR/rotator_changes.csv, and exits 1 on any failure (a missing
+or garbled raw file or vector, a code sequence or word order other than the bench's, a code with no settled
+edge).
 
 The raw file holds v(ck), v(ckb), v(ph0), v(ph4) and the sixteen control pins v(se0..3), v(so0..3),
 v(w0..7) of one rotator. Definitions (the deck's header says the same):
 - reference: the rising zero crossings of v(ph0) - v(ph4) (the bench phase PH0 at the rotator's pin);
 - clock edges: see clock_edges (full swing 10 % to 90 % of VDD, timed at the last 50 % crossing);
-- a code change: all control pins crossing VDD/2 within 1 ns of each other, timed at the first crossing;
-  the code in force between changes is decoded from the pins (bench/codes.py's code map);
-- a code's settled phase: the mean over the CK (CKB) rising edges from 4 ns after the change into it to the
-  next change, of edge time less the latest reference crossing, unwrapped along the ideal ladder.
+- a control word: all control pins crossing VDD/2 within 1 ns of each other, timed at the first crossing;
+  the state between words is decoded from the pins (bench/codes.py's code map): a code, or at an octant
+  boundary b = 8k the logic's intermediate word (the selectors of b - 1 with the cells of b), whose phase
+  is b's. A code step is one word, or two through the intermediate word at a boundary (parse_steps);
+- a code's settled phase: the mean over the CK (CKB) rising edges from 4 ns after each word into its code
+  dwell to the next word, of edge time less the latest reference crossing, unwrapped along the ideal ladder;
+- a word's excursion: how far the CK (CKB) rising edges from the word to the next lie beyond the range from
+  the settled phase before the word to that after it (zero when every edge lies inside).
 """
 
 import argparse
@@ -180,30 +186,52 @@ def glitches(t, ck, ckb, vdd, start=CHECK_FROM):
     return merge_events(events), ck_edges, ckb_edges, max(ck_bump, ckb_bump)
 
 
-# --- code changes and settled phases --------------------------------------------------------------------
+# --- control words, code steps and settled phases ------------------------------------------------------
 
-def expected_sequence():
-    """Codes in force, in order: 0 from the start, up 1..63 and 0 (the wrap), then down 63..1 and 0."""
-    return [0] + list(range(1, CODES)) + [0] + list(range(CODES - 1, 0, -1)) + [0]
+RAMP = 32                # the bench's restart ramp: 0 -> 32, one code a logic cycle, after the two sweeps
 
 
-def _code_of(bits):
-    """The code whose (se, so, w) equals the 16 bits, or None."""
-    table = _code_of.table
-    if table is None:
-        table = _code_of.table = {tuple(sum(codes.decode(c), [])): c for c in range(CODES)}
-    return table.get(tuple(int(b) for b in bits))
+def expected_sequence(ramp=RAMP):
+    """Codes in force, in order: 0 from the start, up 1..63 and 0 (the wrap), down 63..1 and 0, then the
+    restart ramp 1..ramp (none for ramp = 0)."""
+    return [0] + list(range(1, CODES)) + [0] + list(range(CODES - 1, 0, -1)) + [0] + list(range(1, ramp + 1))
 
 
-_code_of.table = None
+def octant(code):
+    return int(code) // 8
 
 
-def code_changes(t, controls, vdd):
-    """(change times, codes in force): one more code than changes, decoded from the control pins.
+def word_bits(sel_code, cell_code):
+    """The sixteen control bits (CONTROLS order) with the selectors of sel_code and the cells of cell_code."""
+    se, so, _ = codes.decode(sel_code)
+    w = codes.decode(cell_code)[2]
+    return tuple(se + so + w)
 
-    controls: name -> values for the sixteen pins (CONTROLS). A change is a cluster of VDD/2 crossings of
-    any pins, none more than CLUSTER after the previous one, timed at its first crossing; the code in force
-    is read at the middle of each dwell (and at the ends). A dwell whose pins decode to no code raises.
+
+def _word_table():
+    """bits -> (phase code, exact): every code's own controls, and at each octant boundary b = 8k the one
+    intermediate word of the logic's order, (selectors of b - 1, cells of b): there the pair whose selector
+    differs between b - 1 and b has no cell, so the phase is b's (the selector that has no cell changes while
+    it has none: W first when leaving it, going up; the selector first when entering it, going down)."""
+    table = {word_bits(c, c): (c, True) for c in range(CODES)}
+    for b in range(0, CODES, 8):
+        key = word_bits((b - 1) % CODES, b)
+        if key in table:
+            raise AssertionError(f"the intermediate word of boundary {b} is also code {table[key][0]}")
+        table[key] = (b, False)
+    return table
+
+
+WORDS = _word_table()
+
+
+def control_words(t, controls, vdd):
+    """(word times, states): one more state than words, each (phase code, exact), from the control pins.
+
+    controls: name -> values for the sixteen pins (CONTROLS). A word is a cluster of VDD/2 crossings of any
+    pins, none more than CLUSTER after the previous one, timed at its first crossing; the state between words
+    is read at the middle of each dwell (and at the ends). exact is False for a boundary's intermediate word
+    (see _word_table). A dwell whose pins are neither a code nor an intermediate word raises.
     """
     t = np.asarray(t, float)
     missing = [n for n in CONTROLS if n not in controls]
@@ -221,12 +249,60 @@ def code_changes(t, controls, vdd):
     levels = np.array([np.asarray(controls[n], float)[at] > vdd / 2 for n in CONTROLS])
     found = []
     for probe, bits in zip(probes, levels.T):
-        code = _code_of(bits)
-        if code is None:
+        state = WORDS.get(tuple(int(b) for b in bits))
+        if state is None:
             raise MeasureError(f"the control pins at t = {probe:.4e} s decode to no rotator code: "
                                f"{''.join(str(int(b)) for b in bits)}")
-        found.append(code)
+        found.append(state)
     return starts, found
+
+
+def code_changes(t, controls, vdd):
+    """(word times, phase code in force after each): control_words with the codes alone (an intermediate
+    word counts as its boundary code)."""
+    starts, states = control_words(t, controls, vdd)
+    return starts, [code for code, _ in states]
+
+
+Step = namedtuple("Step", "first last old new")     # words first..last (indices into the word times)
+
+
+def parse_steps(states, sequenced=True):
+    """(sequence, steps) of a run's control states: the codes in force, one a code dwell, and its steps.
+
+    A step is one word between two codes, or, at an octant boundary b, two words through b's intermediate
+    word: b - 1 -> (b - 1 selectors, b cells) -> b going up, b -> (b - 1 selectors, b cells) -> b - 1 going
+    down. sequenced: every boundary crossing must be the two words (True) or one (False). Any other order
+    (a selector and its pair's cells in one word, an intermediate word elsewhere) raises.
+    """
+    if not states or not states[0][1]:
+        raise MeasureError("the run does not start at a code")
+    seq, steps = [states[0][0]], []
+    j, n = 0, len(states) - 1
+    while j < n:
+        (a, a_exact), (b, b_exact) = states[j], states[j + 1]
+        if b_exact:
+            if not a_exact or a == b:
+                raise MeasureError(f"word {j}: {states[j]} -> {states[j + 1]} is no step")
+            if octant(a) != octant(b) and sequenced:
+                raise MeasureError(f"word {j}: boundary crossing {a} -> {b} in one word; the bench makes two")
+            steps.append(Step(j, j, a, b))
+            j += 1
+        else:
+            if j + 2 > n or not states[j + 2][1]:
+                raise MeasureError(f"word {j}: the intermediate word of boundary {b} is not followed by a code")
+            c = states[j + 2][0]
+            below = (b - 1) % CODES
+            if not a_exact or not ((a == below and c == b) or (a == b and c == below)):
+                raise MeasureError(f"words {j}, {j + 1}: {a} -> (boundary {b}) -> {c} is not a boundary "
+                                   "crossing in the logic's order")
+            if not sequenced:
+                raise MeasureError(f"words {j}, {j + 1}: boundary crossing {a} -> {c} in two words; "
+                                   "the bench makes one")
+            steps.append(Step(j, j + 1, a, c))
+            j += 2
+        seq.append(steps[-1].new)
+    return seq, steps
 
 
 def reference_times(t, ph0, ph4):
@@ -248,23 +324,53 @@ def raw_phase(times, ref):
     return out
 
 
-def dwell_phases(edges, ref, starts, t_end):
-    """Mean raw phase of the rising edges of each dwell (from SETTLE after its change to the next change).
+def dwell_groups(states):
+    """Dwell group of each word dwell (word dwell d runs from word d - 1 to word d): consecutive word dwells
+    in one state (code, exact) are one group. Each word changes the state, so each word dwell is its own
+    group in the benches' runs; a boundary's intermediate word is a dwell of its own, apart from its code's:
+    the selector without a cell still moves the settled phase a little."""
+    group, out = 0, [0]
+    for d in range(1, len(states)):
+        if tuple(states[d]) != tuple(states[d - 1]):
+            group += 1
+        out.append(group)
+    return np.array(out)
 
-    Dwell 0 runs from the start; its edges count from CHECK_FROM. A dwell with no such edge raises.
+
+def exact_dwells(states):
+    """Indices of the dwell groups (dwell_groups) whose state is a code (not an intermediate word), in order:
+    one for each entry of parse_steps' sequence."""
+    groups = dwell_groups(states)
+    return [int(g) for d, g in enumerate(groups) if states[d][1] and (d == 0 or groups[d - 1] != g)]
+
+
+def dwell_phases(edges, ref, starts, t_end, groups=None, first=CHECK_FROM, settle=SETTLE, required=None):
+    """Mean raw phase of the rising edges of each dwell group.
+
+    Word dwell d counts its edges from settle (a number, or one a word dwell) after word d - 1 (dwell 0
+    from `first`) to word d (the last to t_end); groups (dwell_groups, default one group a word dwell) joins
+    word dwells. A group with no such edge is NaN, and raises if it is in `required` (default: every group).
     """
     rising = np.array([e.time for e in edges if e.rising])
-    begins = np.concatenate([[CHECK_FROM], np.asarray(starts) + SETTLE])
+    settle = np.broadcast_to(np.asarray(settle, float), (len(starts),))
+    begins = np.concatenate([[first], np.asarray(starts) + settle])
     ends = np.concatenate([starts, [t_end]])
-    out = []
-    for d, (a, b) in enumerate(zip(begins, ends)):
-        sel = rising[(rising >= a) & (rising < b)]
-        ph = raw_phase(sel, ref)
+    groups = np.arange(begins.size) if groups is None else np.asarray(groups)
+    if groups.size != begins.size:
+        raise MeasureError(f"{groups.size} dwell groups for {begins.size} dwells")
+    count = int(groups[-1]) + 1
+    required = set(range(count)) if required is None else set(required)
+    out = np.full(count, np.nan)
+    for g in range(count):
+        ph = [raw_phase(rising[(rising >= a) & (rising < b)], ref)
+              for a, b in zip(begins[groups == g], ends[groups == g])]
+        ph = np.concatenate(ph) if ph else np.array([])
         ph = ph[np.isfinite(ph)]
-        if ph.size == 0:
-            raise MeasureError(f"dwell {d} ({a:.4e} .. {b:.4e} s) has no settled rising edge")
-        out.append(ph[0] + np.mean(wrap(ph - ph[0])))
-    return np.array(out)
+        if ph.size:
+            out[g] = ph[0] + np.mean(wrap(ph - ph[0]))
+        elif g in required:
+            raise MeasureError(f"dwell {g} has no settled rising edge")
+    return out
 
 
 def unwrap_ladder(raw, sequence, anchor):
@@ -273,10 +379,35 @@ def unwrap_ladder(raw, sequence, anchor):
     return ideal + wrap(np.asarray(raw) - ideal)
 
 
-def split_sweeps(values, sequence):
+def excursions(edges, ref, starts, t_end, steps, before, after):
+    """Largest excursion (s) of a rising edge beyond each step's old-to-new phase range.
+
+    Step k's edges are those from its first word to the next step's first word (or t_end); its range runs
+    from before[k] (the settled phase of its old code) to after[k] (of its new code), the short way round
+    the period: an edge inside the range, or on it, is no excursion.
+    """
+    rising = np.array([e.time for e in edges if e.rising])
+    firsts = [starts[s.first] for s in steps]
+    ends = firsts[1:] + [t_end]
+    out = np.zeros(len(steps))
+    for k, (a, b) in enumerate(zip(firsts, ends)):
+        lo = before[k]
+        hi = lo + wrap(after[k] - lo)
+        if not (np.isfinite(lo) and np.isfinite(hi)):
+            raise MeasureError(f"step {k}: no settled phase for its range")
+        mid, half = (lo + hi) / 2, abs(hi - lo) / 2
+        x = raw_phase(rising[(rising >= a) & (rising < b)], ref)
+        x = x[np.isfinite(x)]
+        if x.size:
+            out[k] = max(0.0, float(np.max(np.abs(wrap(x - mid)))) - half)
+    return out
+
+
+def split_sweeps(values, sequence, ramp=RAMP):
     """(up, down) arrays of 64 values by code: up from dwells 1..64, down from dwells 65..128."""
-    if list(sequence) != expected_sequence():
-        raise MeasureError(f"code sequence {list(sequence)[:8]}... is not the bench's up-and-down sweep")
+    if list(sequence) != expected_sequence(ramp):
+        raise MeasureError(f"code sequence {list(sequence)[:8]}... is not the bench's up-and-down sweep"
+                           f"{' and ramp' if ramp else ''}")
     values = np.asarray(values, float)
     up, down = np.empty(CODES), np.empty(CODES)
     up[np.array(sequence[1:65])] = values[1:65]
@@ -302,39 +433,130 @@ def linearity(up, down):
     return max(inl_up, inl_down), dnl, inl_up, inl_down, float(offset)
 
 
-def measure(t, vec, vdd):
+ALIAS_SETTLE = 2e-9       # a boundary's intermediate word lasts 4 ns (the logic's half cycle): edges from 2 ns
+
+
+def step_figures(t, vec, vdd, starts, states, ck_edges, ckb_edges, first=CHECK_FROM, settle=SETTLE,
+                 required=None, settle_second=None):
+    """Settled phases of every dwell group (CK, CKB, along the ladder).
+
+    A dwell into an intermediate word counts its edges from ALIAS_SETTLE after it (or `settle` if shorter),
+    the dwell after a boundary's second word from settle_second (default `settle`), every other from
+    `settle`. Returns (ck, ckb, ref, groups): ck and ckb by dwell group (s, NaN for a group
+    with no settled edge that is not required), unwrapped along the ideal ladder at each group's phase code.
+    """
+    ref = reference_times(t, vec["ph0"], vec["ph4"])
+    groups = dwell_groups(states)
+    second = settle if settle_second is None else settle_second
+    settles = np.array([min(settle, ALIAS_SETTLE) if not states[j + 1][1] else
+                        (second if not states[j][1] else settle) for j in range(len(starts))])
+    ck_raw = dwell_phases(ck_edges, ref, starts, t[-1], groups, first, settles, required)
+    ckb_raw = dwell_phases(ckb_edges, ref, starts, t[-1], groups, first, settles, required)
+    codes_of = [states[int(np.nonzero(groups == g)[0][0])][0] for g in range(ck_raw.size)]
+    ck = unwrap_ladder(ck_raw, codes_of, ck_raw[0])
+    ckb = ck + PERIOD / 2 + wrap(ckb_raw - ck - PERIOD / 2)
+    return ck, ckb, ref, groups
+
+
+def idle_selector_shift(states, groups, ck, ckb):
+    """Largest |settled phase of a boundary's intermediate word - that of its code| (s), CK and CKB: how far
+    the selector without a cell moves the phase by its choice alone. 0 when there is no intermediate word."""
+    worst = 0.0
+    for d in range(1, len(states) - 1):
+        if states[d][1]:
+            continue
+        code = states[d][0]
+        for e in (d - 1, d + 1):
+            if states[e] == (code, True):
+                for v in (ck, ckb):
+                    shift = float(wrap(v[groups[d]] - v[groups[e]]))
+                    if np.isfinite(shift):
+                        worst = max(worst, abs(shift))
+    return worst
+
+
+def boundary_figures(steps, exc_ck, exc_ckb, ramp_from=None):
+    """Excursion figures (ps) from each step's (excursions): the worst over the boundary crossings and over
+    the other steps, CK and CKB; each boundary crossing of the sweeps by name (boundary_excursion_OLD_NEW_ps);
+    the ramp's worst (its steps from index ramp_from on)."""
+    fig = {"boundary_excursion_ps": 0.0, "boundary_excursion_ck_ps": 0.0, "boundary_excursion_ckb_ps": 0.0,
+           "step_excursion_ps": 0.0}
+    named, ramp = {}, 0.0
+    for k, s in enumerate(steps):
+        ck, ckb = 1e12 * exc_ck[k], 1e12 * exc_ckb[k]
+        if octant(s.old) != octant(s.new):
+            fig["boundary_excursion_ck_ps"] = max(fig["boundary_excursion_ck_ps"], ck)
+            fig["boundary_excursion_ckb_ps"] = max(fig["boundary_excursion_ckb_ps"], ckb)
+            if ramp_from is None or k < ramp_from:
+                name = f"boundary_excursion_{s.old}_{s.new}_ps"
+                named[name] = max(named.get(name, 0.0), ck, ckb)
+        else:
+            fig["step_excursion_ps"] = max(fig["step_excursion_ps"], ck, ckb)
+        if ramp_from is not None and k >= ramp_from:
+            ramp = max(ramp, ck, ckb)
+    fig["boundary_excursion_ps"] = max(fig["boundary_excursion_ck_ps"], fig["boundary_excursion_ckb_ps"])
+    if ramp_from is not None:
+        fig["ramp_excursion_ps"] = ramp
+    return fig, named
+
+
+def step_ranges(values, sequence, fallback=None):
+    """(before, after) of each step from the settled values of the code dwells in sequence order (one more
+    than steps); a dwell with no value (NaN) takes fallback[code] (e.g. the up sweep's table), if given."""
+    v = np.array(values, float)
+    if fallback is not None:
+        missing = ~np.isfinite(v)
+        v[missing] = np.asarray(fallback)[np.asarray(sequence)[missing]]
+    return v[:-1], v[1:]
+
+
+def measure(t, vec, vdd, sequenced=True, ramp=RAMP):
     """Every figure of the bench from the waveforms (vec: name -> values without 'v(...)'), and tables.
 
-    Returns (figures, phases, changes): figures in print order; phases as read_phases returns them;
-    changes a list of rows (index, old code, new code, time, offset after the latest CK rise, distance to
-    the nearest CK or CKB edge).
+    sequenced and ramp describe the bench's schedule (boundary crossings in two words, the restart ramp's
+    length); the defaults are the bench's, other values read runs of an earlier schedule.
+    Returns (figures, phases, rows, events): figures in print order; phases as read_phases returns them;
+    rows one a word (index, old code, new code, time, offset after the latest CK rise, distance to the
+    nearest CK or CKB edge, CK and CKB excursion); events the glitch events.
     """
     t = np.asarray(t, float)
     events, ck_edges, ckb_edges, bump = glitches(t, vec["ck"], vec["ckb"], vdd)
-    starts, sequence = code_changes(t, {n: vec[n] for n in CONTROLS}, vdd)
-    ref = reference_times(t, vec["ph0"], vec["ph4"])
-    ck_raw = dwell_phases(ck_edges, ref, starts, t[-1])
-    ckb_raw = dwell_phases(ckb_edges, ref, starts, t[-1])
-    ck = unwrap_ladder(ck_raw, sequence, ck_raw[0])
-    ckb = ck + PERIOD / 2 + wrap(ckb_raw - ck - PERIOD / 2)
-    up, down = split_sweeps(ck, sequence)
-    ckb_up, ckb_down = split_sweeps(ckb, sequence)
+    starts, states = control_words(t, {n: vec[n] for n in CONTROLS}, vdd)
+    sequence, steps = parse_steps(states, sequenced)
+    if list(sequence) != expected_sequence(ramp):
+        raise MeasureError(f"code sequence {list(sequence)[:8]}... is not the bench's up-and-down sweep"
+                           f"{' and ramp' if ramp else ''}")
+    exact = exact_dwells(states)
+    # the sweeps' code dwells must each have settled edges; the ramp's (one code a word) need not
+    ck_g, ckb_g, ref, groups = step_figures(t, vec, vdd, starts, states, ck_edges, ckb_edges,
+                                            required=exact[:2 * CODES + 1])
+    ck, ckb = ck_g[exact], ckb_g[exact]
+    up, down = split_sweeps(ck, sequence, ramp)
+    ckb_up, ckb_down = split_sweeps(ckb, sequence, ramp)
     inl, dnl, inl_up, inl_down, _ = linearity(up, down)
     ckb_inl, ckb_dnl, _, _, _ = linearity(ckb_up, ckb_down)
     skew = np.concatenate([ckb_up - up, ckb_down - down]) - PERIOD / 2
+    ramp_from = 2 * CODES                                   # steps 0..127 are the sweeps
+    # each step against its old and new codes' settled phases (a ramp dwell too short to settle takes the up
+    # sweep's value of its code)
+    exc_ck = excursions(ck_edges, ref, starts, t[-1], steps, *step_ranges(ck, sequence, up))
+    exc_ckb = excursions(ckb_edges, ref, starts, t[-1], steps, *step_ranges(ckb, sequence, ckb_up))
+    exc, named = boundary_figures(steps, exc_ck, exc_ckb, ramp_from if ramp else None)
 
     all_edges = np.sort([e.time for e in ck_edges + ckb_edges])
     ck_rise = np.array([e.time for e in ck_edges if e.rising])
     rows, nearest, boundary = [], [], []
-    for i, when in enumerate(starts):
-        old, new = sequence[i], sequence[i + 1]
-        k = np.searchsorted(ck_rise, when) - 1
-        after_rise = when - ck_rise[k] if k >= 0 else np.nan
-        dist = float(np.min(np.abs(all_edges - when)))
-        rows.append((i, old, new, float(when), float(after_rise), dist))
-        nearest.append(dist)
-        if old // 8 != new // 8:
-            boundary.append(dist)
+    for k, s in enumerate(steps):
+        for j in range(s.first, s.last + 1):
+            when = starts[j]
+            old, new = states[j][0], states[j + 1][0]
+            i = np.searchsorted(ck_rise, when) - 1
+            after_rise = when - ck_rise[i] if i >= 0 else np.nan
+            dist = float(np.min(np.abs(all_edges - when)))
+            rows.append((j, old, new, float(when), float(after_rise), dist, float(exc_ck[k]), float(exc_ckb[k])))
+            nearest.append(dist)
+            if octant(s.old) != octant(s.new):
+                boundary.append(dist)
     figures = {
         "inl_deg": inl,
         "dnl_deg": dnl,
@@ -346,13 +568,28 @@ def measure(t, vec, vdd):
         "ckb_inl_deg": ckb_inl,
         "ckb_dnl_deg": ckb_dnl,
         "ck_ckb_skew_ps": 1e12 * float(np.max(np.abs(skew))),
-        "code_changes": len(starts),
-        "boundary_changes": len(boundary),
+        "code_changes": len(steps),
+        "control_words": len(starts),
+        "boundary_changes": sum(octant(s.old) != octant(s.new) for s in steps),
+        "boundary_two_word": sum(s.last > s.first for s in steps),
         "change_edge_min_ps": 1e12 * min(nearest),
         "boundary_edge_min_ps": 1e12 * min(boundary),
         "edges_checked": len(ck_edges) + len(ckb_edges),
         "bump_max_v": bump,
+        "idle_selector_shift_ps": 1e12 * idle_selector_shift(states, groups, ck_g, ckb_g),
     }
+    figures.update(exc)
+    if ramp:
+        first_ramp = steps[ramp_from].first
+        t0 = starts[first_ramp]
+        figures["ramp_steps"] = len(steps) - ramp_from
+        figures["ramp_glitches"] = sum(e.time >= t0 - PERIOD for e in events)
+        lad = ck[2 * CODES + 1:]                           # the ramp's code dwells, codes 1..ramp
+        diff = wrap(lad - up[1:ramp + 1])
+        diff = diff[np.isfinite(diff)]                     # those long enough to settle (not after a boundary)
+        figures["ramp_phase_diff_ps"] = 1e12 * float(np.max(np.abs(diff))) if diff.size else float("nan")
+        figures["ramp_codes_settled"] = int(diff.size)
+    figures.update(named)
     phases = {"period": PERIOD, "delay_c0": (up[0] + down[0]) / 2,
               "up": {"ck": up, "ckb": ckb_up}, "down": {"ck": down, "ckb": ckb_down}}
     return figures, phases, rows, events
@@ -438,7 +675,8 @@ def write_changes(path, rows):
     with open(path, "w", newline="") as f:
         f.write("# rotator code changes: written by bench/measure/rotator.py (generated, not edited)\n")
         w = csv.writer(f)
-        w.writerow(["change", "old", "new", "time_s", "after_ck_rise_s", "nearest_edge_s"])
+        w.writerow(["word", "old", "new", "time_s", "after_ck_rise_s", "nearest_edge_s", "excursion_ck_s",
+                    "excursion_ckb_s"])
         for row in rows:
             w.writerow([row[0], row[1], row[2]] + [f"{x:.6e}" for x in row[3:]])
 

@@ -5,7 +5,8 @@
     python bench/model/build_params.py --dir RUNS --corner C --process P --vdd V --temp T --samples N --out params.json
         writes the parameters (model/params.py) with the run of each, and prints each as 'name = number'
 
-RUNS holds one folder a run (bench/model.tcl): frontend, rotator, supply, sampler_noise, sampler_s1..N, droop.
+RUNS holds one folder a run (bench/model.tcl): frontend, rotator, supply_m and supply_p (their measure.log in
+supply), sampler_noise, sampler_s1..N, droop.
 A missing file, vector or figure, a garbled table or a figure out of reach of its relation raises FitError
 (exit 1); nothing here has a default for a block result.
 
@@ -14,7 +15,7 @@ Relations (each function says which it computes):
 - rx_inbuf's static curve: y against x over the DC sweep;
 - rx_inbuf's output pole and delay: least squares of y_transistor(t) against the one-pole filtered, delayed
   f(x_transistor(t)) over the PRBS7 section of the same run;
-- rotator: CK and CKB phase at each code, the mean of the up and down sweeps (bench/measure/rotator.py);
+- rotator: CK and CKB phase at each code from the table deck's one sweep up (bench/measure/rot_table.py);
 - sampler trip point and aperture: each mismatch sample's printed trip_mv and aperture_ps;
 - droop: the die's VDD - VSS less its value just before the neighbours' step.
 """
@@ -241,33 +242,33 @@ def frontend(folder):
 # --- rotator --------------------------------------------------------------------------------------------
 
 def rotator(folder):
-    """CK/CKB phase per code (mean of up and down), PH0's crossing in the lane's frame, the rotator's current."""
-    from measure import rawfile
+    """CK/CKB phase per code (the model's table deck, one sweep up), PH0's crossing in the lane's frame, the
+    rotator's current (the table deck's mean supply current: the rotator and its loads)."""
+    from measure import rot_table as tab
     from measure import rotator as rot
     folder = Path(folder)
     try:
-        ph = rot.read_phases(folder / "rotator_phases.csv")
-        t, vec = rawfile.read_raw(folder / "rotator.raw", ["v(ph0)", "v(ph4)", "i(vdd)"])
-    except (rot.MeasureError, rawfile.RawFileError) as e:
+        rt = tab.read_table(folder / "rot_table.csv")
+    except rot.MeasureError as e:
         raise FitError(str(e)) from None
-    ck = 0.5 * (ph["up"]["ck"] + ph["down"]["ck"])
-    ckb = 0.5 * (ph["up"]["ckb"] + ph["down"]["ckb"])
-    ref = rot.reference_times(t, vec["v(ph0)"], vec["v(ph4)"])
-    sel = t > 40e-9
-    idd = -float(np.trapezoid(vec["i(vdd)"][sel], t[sel]) / (t[sel][-1] - t[sel][0]))
     measured = figures(read_log(folder, "measure.log"), "rotator measure.log")
-    return {"rot_ck_s": ck.tolist(), "rot_ckb_s": ckb.tolist(), "ph0_s": float(ref[0] % 2e-9)}, {
+    return {"rot_ck_s": rt["ck"].tolist(), "rot_ckb_s": rt["ckb"].tolist(),
+            "ph0_s": float(rt["ph0"] % 2e-9)}, {
         "rotator_inl_deg": figure(measured, "inl_deg", "rotator measure.log"),
         "rotator_dnl_deg": figure(measured, "dnl_deg", "rotator measure.log"),
-        "rotator_delay_c0_ps": 1e12 * float(ph["delay_c0"]),
-        "idd_rotator_ma": 1e3 * idd,
+        "rotator_delay_c0_ps": 1e12 * float(rt["delay_c0"]),
+        "idd_rotator_ma": 1e3 * rt["idd"],
+        "rotator_boundary_excursion_ps": figure(measured, "boundary_excursion_ps", "rotator measure.log"),
+        "rotator_code_step_glitches": figure(measured, "code_step_glitches", "rotator measure.log"),
     }
 
 
 # --- samplers -------------------------------------------------------------------------------------------
 
 def samplers(runs, samples):
-    """Trip points (V) of samples 1..N in sampler order E0 D0 E1 D1 E2 D2 E3 D3, and the mean aperture (s)."""
+    """Trip points (V) and apertures (s) of samples 1..N in sampler order E0 D0 E1 D1 E2 D2 E3 D3, from each
+    sample's run of bench/model/sampler_trip.sp (trip_mv, aperture_ps): each sampler's own aperture
+    (apertures_s; each sampler's own sets its instant) and their mean (aperture_s, kept for compatibility)."""
     if samples != 8:
         raise FitError(f"the model has eight samplers and needs eight mismatch samples, not {samples}")
     trips, apertures = [], []
@@ -276,7 +277,7 @@ def samplers(runs, samples):
         found = figures(read_log(Path(runs) / where), where)
         trips.append(figure(found, "trip_mv", where) * 1e-3)
         apertures.append(figure(found, "aperture_ps", where) * 1e-12)
-    return {"offsets_v": trips, "aperture_s": float(np.mean(apertures))}, {
+    return {"offsets_v": trips, "apertures_s": apertures, "aperture_s": float(np.mean(apertures))}, {
         "sampler_offset_rms_mv": 1e3 * float(np.sqrt(np.mean(np.square(trips)))),
         "sampler_offset_max_mv": 1e3 * float(np.max(np.abs(trips))),
         "aperture_spread_ps": 1e12 * float(np.max(apertures) - np.min(apertures)),
@@ -290,28 +291,42 @@ def sampler_noise(folder):
         "sampler_noise_teff_ps": figure(found, "teff_ps", "sampler_noise log")}
 
 
-SUPPLY_CODES = range(0, 64, 4)
-
-
 def supply(folder, rot_ck):
-    """From the supply row deck's measurement (bench/measure/supply.py, measure.log):
-    - supply_gain_s_per_v = d(delay)/dVDD = -sens, sens the deck's signed sens_cN_ps_per_mv (positive when the
-      delay falls as VDD rises) of the code with the largest magnitude (the worst of its sixteen codes);
-    - clk_delay_s: PH0 to the sampler clock (rotator, clk_buf, its sampler) less PH0 to CK (rotator deck) at
-      the same code, the mean over the deck's sixteen codes: the clock buffer and the difference of the two
-      decks' CK loads; the rotator deck's table keeps the code-to-code shape (INL)."""
-    found = figures(read_log(folder, "measure.log"), "supply measure.log")
-    sens = np.array([figure(found, f"sens_c{c}_ps_per_mv", "supply measure.log") for c in SUPPLY_CODES])
-    delay = np.array([figure(found, f"delay_c{c}_ps", "supply measure.log") for c in SUPPLY_CODES]) * 1e-12
+    """From the supply gain deck's measurement (bench/measure/supply.py --slices, measure.log; the model's
+    slices bench/model/supply_gain.sp give one code an octant, 4, 12, ..., 60, and the delay of the first;
+    the row deck's sixteen codes, each with its delay, are read alike):
+    - supply_gain_s_per_v = d(delay)/dVDD = -sens, sens the log's signed sens_cN_ps_per_mv (positive when the
+      delay falls as VDD rises) of the code with the largest magnitude (the worst of its codes, CK side);
+    - clk_delay_s: PH0 to the sampler clock (rotator, clk_buf, its sampler) less PH0 to CK (rotator table)
+      at the same code, the mean over the log's codes that have a delay (delay_cN_ps): the clock buffer and
+      the difference of the two decks' CK loads; the rotator table keeps the code-to-code shape (INL).
+    Every octant must have a code with a sensitivity, and at least one code a delay (and a sensitivity)."""
+    text = read_log(folder, "measure.log")
+    found = figures(text, "supply measure.log")
+    garbled = [n for n in re.findall(r"(?m)^\s*((?:sens_c\d+_ps_per_mv|delay_c\d+_ps))\s*=", text) if n not in found]
+    if garbled:
+        raise FitError(f"supply measure.log: unparsed figures {garbled}")
+    codes = sorted(int(m.group(1)) for m in (re.fullmatch(r"sens_c(\d+)_ps_per_mv", k) for k in found) if m)
+    timed = sorted(int(m.group(1)) for m in (re.fullmatch(r"delay_c(\d+)_ps", k) for k in found) if m)
+    missing = sorted(set(range(8)) - {c // 8 for c in codes})
+    if missing or any(c > 63 for c in codes):
+        raise FitError(f"supply measure.log: the codes {codes} leave octants {missing} without a code "
+                       "or leave 0..63")
+    if not timed or any(c not in codes for c in timed):
+        raise FitError(f"supply measure.log: delays for codes {timed}, sensitivities for {codes}: "
+                       "need a delay for one code or more, each with its sensitivity")
+    sens = np.array([figure(found, f"sens_c{c}_ps_per_mv", "supply measure.log") for c in codes])
+    delay = np.array([figure(found, f"delay_c{c}_ps", "supply measure.log") for c in timed]) * 1e-12
     worst = sens[np.argmax(np.abs(sens))]
-    rot = np.asarray(rot_ck)[list(SUPPLY_CODES)]
-    # the two decks' phases are each unwrapped from their own code 0: compare modulo the period
+    rot = np.asarray(rot_ck)[timed]
+    # the two decks' phases are each unwrapped from their own first code: compare modulo the period
     diff = (delay - rot + 1e-9) % 2e-9 - 1e-9
     if np.max(diff) - np.min(diff) > 50e-12:
         raise FitError(f"the clock buffer's delay differs by {1e12 * (np.max(diff) - np.min(diff)):.0f} ps "
                        "between codes: the supply and rotator decks do not agree on the code's phase")
     return {"supply_gain_s_per_v": -worst * 1e-12 / 1e-3, "clk_delay_s": float(np.mean(diff))}, {
         "supply_sens_worst_ps_per_mv": float(worst), "supply_sens_mean_ps_per_mv": float(np.mean(sens)),
+        "supply_codes": float(len(codes)), "supply_timed_codes": float(len(timed)),
         "clk_path_spread_ps": 1e12 * float(np.max(diff) - np.min(diff)),
         "i_rotator_ua": figure(found, "i_rotator_ua", "supply measure.log"),
         "i_clkbuf_ua": figure(found, "i_clkbuf_ua", "supply measure.log")}
@@ -340,7 +355,8 @@ def droop(folder):
 def die_current(runs):
     """The die's mean supply current (A), an estimate: the front end's (rx_inbuf, bias, the eight samplers with
     their clock buffers), four rotators and the seven other clock buffers of giquart_afe (RCK, RCKB and CLK250
-    trees) at the supply deck's currents. The retiming flops' current is left out."""
+    trees) at the supply gain deck's currents (the mean of its two slices, measure.log in the folder supply).
+    The retiming flops' current is left out."""
     fe = figure(figures(read_log(Path(runs) / "frontend"), "frontend log"), "idd_frontend_ma", "frontend log")
     sup = figures(read_log(Path(runs) / "supply", "measure.log"), "supply measure.log")
     rot = figure(sup, "i_rotator_ua", "supply measure.log")
@@ -362,9 +378,10 @@ def build(runs, corner, process, vdd, temp, samples):
             sources[name] = {"bench": f"model ({part} run)", "corner": corner, "date": date, "deck": deck}
 
     take("frontend", "bench/model/frontend.sp", frontend(runs / "frontend"))
-    take("rotator", "bench/rows/rotator.sp", rotator(runs / "rotator"))
-    take("supply and rotator", "bench/rows/supply.sp", supply(runs / "supply", values["rot_ck_s"]))
-    take("sampler_s1..8", "bench/rows/sampler.sp", samplers(runs, samples))
+    take("rotator", "bench/model/rot_table.sp", rotator(runs / "rotator"))
+    take("supply_m, supply_p and rotator", "bench/model/supply_gain.sp",
+         supply(runs / "supply", values["rot_ck_s"]))
+    take("sampler_s1..8", "bench/model/sampler_trip.sp", samplers(runs, samples))
     take("sampler_noise", "bench/model/sampler_noise.sp", sampler_noise(runs / "sampler_noise"))
     take("droop", "bench/model/droop.sp", droop(runs / "droop"))
     fixed = {"corner": corner, "process": process, "vdd_v": vdd, "temp_c": temp, "ui_s": UI,

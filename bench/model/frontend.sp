@@ -19,10 +19,21 @@ model frontend: transmitter, channel, rx_term, rx_inbuf and eight clocked sample
 * 1. dc sweep of VSW: frontend_dc.txt (vsw, xpad, yout): rx_inbuf's static transfer with the real bias.
 * 2. noise at the balanced point (VSW where the pads' differential is 0): fe_noise_mv, the rms of
 *    v(sp) - v(sn) from 1 MHz to 50 GHz (termination, channel, transmitter resistors, rx_inbuf, bias).
-* 3. tran to 100.5 ns: the transmitter holds 0 to 8 ns, steps to 1 and holds 25 ns (the step response), then
-*    sends 135 bits of PRBS7 from 33 ns. Written: frontend_tran.txt (time, pads differential xpad, sampler
+* 3. tran to 65 ns: the transmitter holds 0 to 8 ns, steps to 1 and holds 25 ns (the step response), then
+*    sends 64 bits of PRBS7 from 33 ns. Written: frontend_tran.txt (time, pads differential xpad, sampler
 *    inputs differential yout) on a 1 ps grid. Printed: clk_rise_delay_ps, clk_fall_delay_ps (clk_buf input
-*    50 % to the sampler's CLK 50 %, E0's chain), idd_frontend_ma (mean supply current, 20 to 100 ns).
+*    50 % to the sampler's CLK 50 %, E0's chain), idd_frontend_ma (mean supply current, 20 to 64 ns).
+* Why this length is enough: build_params.frontend() takes the pulse from the step record alone (24 ns of it,
+* PULSE_SPAN, inside the 25 ns hold); the PRBS7 section serves the fit of rx_inbuf's output pole and delay and
+* the crossing-error check of the whole fitted chain against the transistors, over the bits from 4 ns after the
+* PRBS starts to 1 ns before the end: 55 bits and 25 zero crossings at tt and slow (the check needs 10). On the
+* 135-bit runs this replaced (tt and slow), cutting their record to 64 bits moved the pole and the delay by at
+* most 0.5 ps, the crossing errors by under 0.4 ps (both smaller), and the pads' fitted level pulse_in_dc_v
+* by +1.4 mV (a window mean of the 25 ns step's tail beyond the 24 ns pulse: 1.0 mV over 125 bits, 2.4 mV
+* over 55).
+* Solver and step: the dc sweep and the noise run on SPARSE (KLU breaks .noise); the tran on KLU, which gave
+* the same figures as SPARSE to every printed digit at tt and slow. The 4 ps maximum step is the channel's:
+* at 10 ps (gear) the pulse's edge moved by 2.5 ps and its main cursor by 2.4 mV at tt.
 .include bench/parts/channel.sp
 .include bench/parts/ibias.sp
 .include tx_frontend.sp
@@ -139,15 +150,16 @@ noise v(sp,sn) vsw dec 20 1meg 50g 1
 let fe_noise_mv = 1000*onoise_total
 print fe_noise_mv
 alter vsw dc = 0
-* --- 3. transient: step response and PRBS7
-tran 1p 100.5n 0 4p
+* --- 3. transient: step response and PRBS7, on KLU from here on (the log's third "Direct Linear Solver" line)
+option klu
+tran 1p 65n 0 4p
 meas tran tir WHEN v(cb0)=$&vhalf RISE=10
 meas tran tor WHEN v(ck0)=$&vhalf RISE=10
 meas tran tif WHEN v(cb0)=$&vhalf FALL=10
 meas tran tof WHEN v(ck0)=$&vhalf FALL=10
 let clk_rise_delay_ps = 1e12*(tor - tir)
 let clk_fall_delay_ps = 1e12*(tof - tif)
-meas tran iddm avg i(vdd) from=20n to=100n
+meas tran iddm avg i(vdd) from=20n to=64n
 let idd_frontend_ma = -1000*iddm
 print clk_rise_delay_ps clk_fall_delay_ps idd_frontend_ma
 linearize v(rxp) v(rxn) v(sp) v(sn)

@@ -27,7 +27,7 @@ CM = 1.2
 VPPD = 1.45
 HOLD = 12
 STEP = 50
-PRBS = 135
+PRBS = 64
 
 
 def bits():

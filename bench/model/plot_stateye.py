@@ -52,8 +52,9 @@ def main(argv=None):
             est = json.load(f)
         if abs(est["tau_c_s"] - eye.tau_c) > 1e-13:
             raise SystemExit("plot_stateye: the estimate's eye centre is not this params file's")
+        loop = "holdoff" if "holdoff" in est["loops"] else "spec"
         k = 0
-        for run, colour in zip(est["runs"], ("tab:orange", "tab:cyan")):
+        for run, colour in zip([r for r in est["runs"] if r["loop"] == loop], ("tab:orange", "tab:cyan")):
             for d in run["samplers"]:
                 y = -40 - 12 * k
                 lo, hi, mid = ((d[n] - eye.tau_c) * 1e12 for n in ("tau_min_s", "tau_max_s", "tau_mean_s"))
@@ -62,7 +63,7 @@ def main(argv=None):
                 ax.plot([mid], [y], "k|", ms=6)
                 k += 1
         ax.legend(fontsize=7, loc="upper left", title="tracked D0..D3", title_fontsize=7)
-        note = "bars: the tracked positions"
+        note = "bars: tracked positions, " + ("HOLDOFF mode" if loop == "holdoff" else "spec. loop")
     ax.set_xlabel("sampling instant from the eye's centre (ps)")
     ax.set_ylabel("threshold at the sampler inputs (mV)")
     ax.set_title(f"Statistical eye, {a.label}\nestimates: noise {1e3 * sigma:.2g} mV rms, random jitter "

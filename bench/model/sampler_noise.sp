@@ -20,9 +20,17 @@
 *     of 4 ps area-width (2 ps edges, 2 ps top) is put on INP at tau from CLK's 50 % rise at the pin, and
 *     h(tau) = the change it causes in AN - AP 300 ps after the edge (deep in regeneration, where a decision
 *     is formed), against a run with no pulse, per volt-second of pulse. tau runs over the whole precharge
-*     phase before the edge in 40 ps steps (-1020 .. -60 ps: the tail node, charged through the input pair,
-*     remembers the input there at about 1 % of the peak weight, and that adds up over 1 ns) and over the
-*     evaluation in 4 ps steps (-38 .. +198 ps); 85 runs, each weighted by its step.
+*     phase before the edge and the evaluation, -1020 .. +198 ps, on a grid as fine as h's shape needs; 56
+*     runs, each weighted by its step:
+*       -1020 .. -420 ps in 200 ps steps (4 runs): h is flat there at about 1e-5 of its peak (the tail node,
+*         charged through the input pair, remembers the input);
+*       -380 .. -60 ps in 40 ps steps (9): h rises through 1e-4 .. 1e-2 of its peak as the precharge ends
+*         (80 ps steps here moved teff by 1.3 % at tt);
+*       -38 .. -14 ps in 8 ps steps (4), then -6 .. +90 ps in 4 ps steps (25): the window's main lobe, which
+*         at tt runs from +10 to +58 ps (12 ps steps there moved teff by 7 %), with room for a slower corner;
+*       +94 .. +198 ps in 8 ps steps (14): the tail, under 1.2 % of the peak and smooth.
+*     On the 85-run grid of 40 ps and 4 ps steps that this replaced (tt, 2 ps steps), this grid gave teff
+*     within 0.06 % and the centroid within 0.01 ps.
 *     A StrongARM integrates its input with this weight and then amplifies the result, so for a white input
 *     noise density S (V^2/Hz, one-sided) the decision sees sigma^2 = S * ENBW with
 *     ENBW = integral(h^2) / (2 * integral(h)^2) = 1 / (2 * teff) (Parseval; teff_ps is the equivalent boxcar).
@@ -44,6 +52,15 @@
 *     sampler) is a drifting offset, not noise of one decision, and would add little (flicker is printed
 *     apart: noise_flicker_share, its share of sigma^2 from below 100 MHz). Printed: noise_uv_rms (the
 *     figure), noise_white_uv_rms (S at 1 GHz * ENBW), density_nv_1ghz, teff_ps, enbw_ghz.
+*  Steps (maximum step / output step): the window's transients run at 2 ps / 1 ps (each h is the difference of
+*  two runs on the same settings, so the step's own error cancels to first order); the bias point's transient
+*  (step 2) at 1 ps / 0.5 ps. Against the 85-run deck at 1 ps / 0.5 ps throughout: teff -0.17 % (tt) and
+*  +0.02 % (slow), the centroid +0.28 and +0.22 ps, noise_uv_rms -0.58 % and -0.64 %. The noise moves with
+*  the centroid, not with teff: XP/XN fall fast there, so the bias point's vx_v moved 17 mV (tt) and 8 mV
+*  (slow), and the flicker share with it (15.1 to 13.8 % at tt). The centroid is not converging in the step:
+*  1.5 ps / 0.5 ps put it at +0.35 ps (tt); read the noise figure as +-1 %.
+*  The noise analysis runs at 25 points a decade (on the spectrum of 100 a decade at tt, the integral moved
+*  by under 0.01 %; 20 a decade, whose points alias the sinc's lobes, by 0.25 %).
 *  Checks: the contributions of the tail switch XMT (fully on while CLK is high, the kit's .noise trap) and
 *  of XM1..XM6 must be numbers >= 0; noise_parts_ok = 1 says they are. Any failed check prints
 *  noise_uv_rms = failed. KLU is off (the linear solver is SPARSE, the log says so): KLU breaks .noise.
@@ -118,7 +135,7 @@ alter vcmt dc = $cm
 alter vnp dc = $cm
 alter vnn dc = $cm
 * ---- zero-input transient: the CLK edge and the observation instant
-tran 0.5p 1.45n 0 1p
+tran 1p 1.45n 0 2p
 meas tran tck WHEN v(clkt)=$vh RISE=1 > /dev/null
 set tck = $&tck
 let tobs = tck + 300e-12
@@ -127,8 +144,8 @@ let yb = v(xt.an) - v(xt.ap)
 meas tran ybase FIND yb AT=$tobs > /dev/null
 set ybase = $&ybase
 destroy all
-* ---- impulse sensitivity: tau = -1020 .. -60 ps in 40 ps steps (the precharge phase, where the tail node
-* remembers the input), then -38 .. +198 ps in 4 ps steps (the evaluation); each point weighs its step
+* ---- impulse sensitivity: tau = -1020 .. +198 ps on the grid of the header (56 runs); each point weighs its
+* step
 set amp = 2e-5
 let area = $amp*4e-12
 set area = $&area
@@ -140,18 +157,29 @@ set tmax = 0
 set hfirst = 0
 set hlast = 0
 let k = 0
-while k < 85
-  if k < 25
-    let tau = -1020e-12 + k*40e-12
-    let wt = 40e-12
-  else
-    let tau = -38e-12 + (k - 25)*4e-12
+while k < 56
+  let tau = 94e-12 + (k - 42)*8e-12
+  let wt = 8e-12
+  if k < 42
+    let tau = -6e-12 + (k - 17)*4e-12
     let wt = 4e-12
+  end
+  if k < 17
+    let tau = -38e-12 + (k - 13)*8e-12
+    let wt = 8e-12
+  end
+  if k < 13
+    let tau = -380e-12 + (k - 4)*40e-12
+    let wt = 40e-12
+  end
+  if k < 4
+    let tau = -1020e-12 + k*200e-12
+    let wt = 200e-12
   end
   let td = $tck + tau - 3e-12
   set td = $&td
   alter @vimp[pulse] = [ 0 $amp $td 2e-12 2e-12 2e-12 1e-06 ]
-  tran 0.5p 1.45n 0 1p
+  tran 1p 1.45n 0 2p
   let yy = v(xt.an) - v(xt.ap)
   meas tran yk FIND yy AT=$tobs > /dev/null
   let h = (yk - $ybase)/$area
@@ -168,7 +196,7 @@ while k < 85
   if k = 0
     set hfirst = $&h
   end
-  if k = 84
+  if k = 55
     set hlast = $&h
   end
   destroy all
@@ -180,7 +208,7 @@ set td = $&td
 let amp2 = 2*$amp
 set amp2 = $&amp2
 alter @vimp[pulse] = [ 0 $amp2 $td 2e-12 2e-12 2e-12 1e-06 ]
-tran 0.5p 1.45n 0 1p
+tran 1p 1.45n 0 2p
 let yy = v(xt.an) - v(xt.ap)
 meas tran yk FIND yy AT=$tobs > /dev/null
 let lin = (yk - $ybase)/(2*$area*$hmax)
@@ -203,10 +231,12 @@ if abs($lin - 1) > 0.05
   set ok = 0
   echo "the impulse response is not linear: ratio $lin"
 end
-* ---- the bias point: XP/XN and AN/AP common mode of the zero-input run at the window's centroid
+* ---- the bias point: XP/XN and AN/AP common mode of the zero-input run at the window's centroid (this run at
+* 1 ps / 0.5 ps, its own CLK edge)
 alter @vimp[pulse] = [ 0 0 1e-09 2e-12 2e-12 2e-12 1e-06 ]
 tran 0.5p 1.45n 0 1p
-let tc = $tck + $tcen
+meas tran tckb WHEN v(clkt)=$vh RISE=1 > /dev/null
+let tc = tckb + $tcen
 set tc = $&tc
 let cx = (v(xt.xp) + v(xt.xn))/2
 let ca = (v(xt.an) + v(xt.ap))/2
@@ -226,8 +256,8 @@ op
 let ipair = -(i(vxh))*1e6
 set ipair = $&ipair
 destroy all
-* ---- the noise analysis (100 points a decade, 1 kHz to 1 THz)
-noise v(xnz.an, xnz.ap) vnp dec 100 1e3 1e12 1
+* ---- the noise analysis (25 points a decade, 1 kHz to 1 THz)
+noise v(xnz.an, xnz.ap) vnp dec 25 1e3 1e12 1
 * integrated contributions of the tail switch and the StrongARM's devices: numbers >= 0
 setplot noise2
 let c1 = onoise_total.m.xnz.xmt.msky130_fd_pr__nfet_01v8
@@ -263,12 +293,12 @@ let lo = f lt 1e8
 let yl = y*lo
 let yla = (yl[1,$&nm1] + yl[0,$&nm2])/2
 let varl = mean(df*yla)*nm1
-* white density at 1 GHz (the 601st point: 1 kHz * 10^(600/100))
-let s1g = s[600]
+* white density at 1 GHz (the 151st point: 1 kHz * 10^(150/25))
+let s1g = s[150]
 let enbw = 1/(2*$teff)
 let noise_white_uv_rms = sqrt(s1g*enbw)*1e6
 let density_nv_1ghz = sqrt(s1g)*1e9
-let f1g_hz = f[600]
+let f1g_hz = f[150]
 let noise_flicker_share = varl/var
 let enbw_ghz = enbw/1e9
 let teff_ps = $teff*1e12

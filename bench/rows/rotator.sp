@@ -1,9 +1,12 @@
-rotator: one giquart rotator stepped through all 64 codes up and down while it runs (INL, DNL, code-0 delay, code-step glitches)
-* Bench of the specification's row rotator_inl (schematic until the rotator is drawn). Measured by
+rotator: one giquart rotator through all 64 codes up and down and a restart ramp while it runs (INL, DNL, code-0 delay, glitches, excursions)
+* Bench of the specification's row rotator_inl (the drawn rotator, extracted). Measured by
 * bench/measure/rotator.py (the bench's post script), which reads rotator.raw from the run folder and writes
-* the per-code phases to rotator_phases.csv there.
+* the per-code phases to rotator_phases.csv and each control word's place and excursions to
+* rotator_changes.csv there. The model's per-code phase table is a shorter deck of its own
+* (bench/model/rot_table.sp, on this deck's circuit).
 *
-* Circuit
+* Circuit (between the circuit marks below; bench/model/rot_table.sp holds the same lines, a test keeps
+* them equal)
 * - One rotator (the drawn block, extracted: two cml_sel4, cml_pi8, cml2cmos) on the bench phases (bench/parts/phases.sp:
 *   500 MHz, 45 degrees apart, VDD to VDD - 0.4 V, 150 ps edges, each through 50 ohm). Each phase net also
 *   carries what it has in giquart_afe: 300 um of wire (45 fF) and the selector pins of the three other
@@ -11,8 +14,8 @@ rotator: one giquart rotator stepped through all 64 codes up and down while it r
 * - IB: 200 uA from the bias block's PMOS mirror output, modelled as bench/parts/ibias.sp with rp = 10 Meg
 *   (the mirror's output resistance, w=8 l=2 devices) and cp = 0.2 pF (its 40 drain fingers and the route).
 * - Controls SE0..3 SO0..3 W0..7: CMOS 0 / VDD from ideal PWL sources with 100 ps (0-100 %) ramps through
-*   1 kohm (a small standard-cell output) and 200 um of wire (30 fF) each, all changing together, as the
-*   logic's registered decode (one rank of flops on the 125 MHz logic clock) drives them.
+*   1 kohm (a small standard-cell output) and 200 um of wire (30 fF) each, as the logic's registered decode
+*   (one rank of flops on the 125 MHz logic clock) drives them: all the pins of one word change together.
 * - Loads: the rotator is loaded as ROT2 of giquart_afe, the heaviest (the edge rotator that also makes the
 *   retiming clocks, where a glitch would break the divide-by-2 and the retiming): CK drives three clk_buf
 *   (the E1 sampler clock and the two RCK trees), CKB two (the E3 sampler clock and the RCKB tree), each net
@@ -22,36 +25,79 @@ rotator: one giquart rotator stepped through all 64 codes up and down while it r
 *   the RCK0, RCK1 and RCKB trees. The samplers' inputs sit at a DC 20 mV apart about VDD - 0.25 V through
 *   500 ohm and 200 um of wire.
 *
-* Sweep (built in the .control section below; nothing is generated)
-* - Code 0 from t = 0; the converter's AC coupling centres in about 30 ns, so the first change comes after
-*   tstart = 40 ns. Then 128 changes, one a logic cycle (8 ns, the 125 MHz logic clock): up 0 -> 1 -> ... ->
-*   63 -> 0 (changes 0..63, the last one the wrap), then down 0 -> 63 -> ... -> 1 -> 0 (changes 64..127).
-*   Every octant boundary is crossed both ways, the wrap included. Each code dwells 6 to 10 ns.
-* - Timing of the changes: the logic and the bench phases come from one reference, so a change keeps its
-*   place relative to the phases; the bench therefore places each change deliberately. Change i falls in
-*   logic cycle i (at or after tstart + i x 8 ns) at the first instant whose offset from the ideal CK edge
-*   of the code it leaves, tref + cold x 31.25 ps (tref = PH0's mid-swing crossing), is r_i modulo 2 ns:
-*     octant boundaries going up (changes 7, 15, ..., 63):      r = 0, 250, 500, ..., 1750 ps
-*     octant boundaries going down (changes 64, 72, ..., 120):  r = 125, 375, ..., 1875 ps
-*     every other change:                                        r = ((13 i) mod 64) x 31.25 ps
+* Schedule (built in the .control section below; nothing is generated)
+* - Code 0 from t = 0; the converter's AC coupling centres in about 30 ns, so the first word comes after
+*   tstart = 40 ns. Then 160 code steps: up 0 -> 1 -> ... -> 63 -> 0 (steps 0..63, the last one the wrap),
+*   down 0 -> 63 -> ... -> 1 -> 0 (steps 64..127), and a restart's ramp 0 -> 1 -> ... -> 32 (steps
+*   128..159), as the logic now loads a code (a START_CODE restart, a forced code, the sequencer's restart,
+*   a data-offset change): one code a logic word instead of a jump of up to 32 codes on one edge, here the
+*   longest such ramp. Every octant boundary is crossed both ways in the sweeps, the wrap included; the
+*   ramp crosses 7/8, 15/16, 23/24 and 31/32 going up.
+* - Words: each step is one control word on the logic clock's rising edge, one step a logic cycle (8 ns,
+*   the 125 MHz logic clock), except at an octant boundary b = 8k, which takes two words in the logic's
+*   order (the block list: a selector changes its choice only while its pair has no cell; rtl/rot_ctrl.sv):
+*   the first on the rising edge, the second on the falling edge 4 ns later. Going up, b - 1 -> b, the
+*   cells first (the pair whose selector is left keeps no cell), then the selector; going down, b -> b - 1,
+*   the selector first (while its pair still has no cell), then the cells. The word between is the
+*   selectors of b - 1 with the cells of b: b's phase (but for what the selector without a cell adds). In
+*   the sweeps the step after a boundary waits one cycle more, so that every code keeps a settled dwell;
+*   the ramp steps every cycle. 180 words in 176 logic cycles: 128 + 16 for the sweeps, 32 + 4 for the
+*   ramp.
+* - Timing of the words: the logic and the bench phases come from one reference, so a word keeps its place
+*   relative to the phases; the bench therefore places each sweep step deliberately. The first word of
+*   sweep step i falls in its logic cycle (the next free one, at or after tstart + n x 8 ns) at the first
+*   instant whose offset from the ideal CK edge of the code it leaves, tref + cold x 31.25 ps (tref =
+*   PH0's mid-swing crossing), is r_i modulo 2 ns; a boundary's second word follows 4 ns later:
+*     octant boundaries going up (steps 7, 15, ..., 63):      r = 0, 250, 500, ..., 1750 ps
+*     octant boundaries going down (steps 64, 72, ..., 120):  r = 125, 375, ..., 1875 ps
+*     every other step:                                        r = ((13 i) mod 64) x 31.25 ps
 *   So the sixteen boundary crossings sit every 125 ps around the CK period (every 62.5 ps from the nearest
-*   CK or CKB edge), whatever the code-0 delay of the corner adds to all of them alike, and the other
-*   changes cover the period in 31.25 ps steps. The post script measures where each change really fell
-*   (first control pin through VDD/2, against the nearest CK and CKB edges) and prints the closest.
+*   CK or CKB edge), whatever the code-0 delay of the corner adds to all of them alike, and the other steps
+*   cover the period in 31.25 ps steps. Each sweep code dwells 6 to 10 ns (a boundary's code 10 to 14 ns
+*   after its second word). The ramp's steps come exactly 8 ns apart from the first (at r = 0 from code
+*   0's ideal edge; its boundaries' second words 4 ns after their first), as the logic makes them on its own
+*   clock: against CK they move 31.25 ps a code, over half a period. The post script measures where each word
+*   really fell (first control pin through VDD/2, against the nearest CK and CKB edges) and prints the
+*   closest.
+*
+* Simulation: KLU, gear (order 2), a 20 ps maximum step; the run is 1.45 us. Checked on the extracted
+* rotator: this deck's schedule before its boundaries were sequenced, at slow, with KLU and 10 ps and 20 ps
+* against SPARSE and 5 ps (hand runs build/h1/orig10/slow and build/h1/orig20/slow against the model
+* bench's run in build/base/model_slow): INL 1.865 and 1.919 against 1.854 degrees, DNL 1.475 and 1.485
+* against 1.480, single codes moved by up to 0.5 and 2.1 ps (0.2 and 0.9 ps but for a common shift), no
+* glitch in any; this deck at 20 ps against 10 ps (signoff sim, build/h1/row20_tt and row20_slow against
+* build/h1/row_tt and row_slow): INL 2.129 and 1.665 against 2.056 and 1.614 degrees (tt, slow), DNL 1.741
+* and 1.386 against 1.710 and 1.387, boundary_excursion_ps 46.7 and 47.3 against 47.1 and 47.2, no glitch.
+* CPU on a loaded machine: 810 s (tt) and 740 s (slow) at 20 ps, 1,005 s and 971 s at 10 ps; the deck
+* before (1.07 us, SPARSE, 5 ps) took about 1,830 s there.
 *
 * Measurements (bench/measure/rotator.py, run as post)
-* - Settled phase of a code: the CK (and CKB) rising crossings of VDD/2 that fall 4 ns or more after the
-*   change into the code and before the next change, averaged, less the reference: the rising zero crossing
-*   of v(ph0) - v(ph4) at the rotator's pins. Up values: codes reached by a +1 step (1..63, and 0 after the
-*   wrap); down values: codes reached by a -1 step. The codes in force are decoded from the control pins
-*   and must follow the sweep above, or the run fails.
+* - Settled phase of a code: the CK (and CKB) rising crossings of VDD/2 that fall 4 ns or more after the word
+*   into the code and before the next word, averaged, less the reference: the rising zero crossing of
+*   v(ph0) - v(ph4) at the rotator's pins. A boundary's intermediate word is a dwell of its own (its
+*   selector without a cell still moves the phase by its choice: idle_selector_shift_ps, the largest such
+*   move); the code's value is its own dwell's. Up values: codes reached by a +1 step of the up sweep (1..63,
+*   and 0 after the wrap); down values: codes reached by a -1 step. The ramp's codes are measured alike and
+*   compared with the up values (ramp_phase_diff_ps; the three codes that dwell only 4 ns after a boundary's
+*   second word have no settled edge there and are left out: ramp_codes_settled = 29). The words in force
+*   are decoded from the control pins and must follow the schedule above, boundary words in the logic's
+*   order, or the run fails.
 * - inl_deg: worst |phase - (c x 5.625 degrees) - mean| over the 128 values of both sweeps, the mean offset
 *   being the only thing removed (no gain fitted); 2 ns = 360 degrees. dnl_deg: worst |step - 5.625 degrees|
 *   over each sweep's 64 steps, the wrap 63 -> 0 included. delay_c0_ps: code 0's CK phase (mean of its up
 *   and down values), from PH0's differential zero crossing at the rotator's pin to CK's rising VDD/2
 *   crossing, modulo the 2 ns period.
-* - code_step_glitches: glitch events on CK and CKB from 30 ns (before the first change) to the end,
-*   thresholds 10 %, 25 %, 50 % and 90 % of VDD:
+* - boundary_excursion_ps: the largest excursion of a CK or CKB rising edge, from the first word of a
+*   boundary crossing to the next step, beyond the range from the old code's settled phase to the new
+*   code's (the ramp's codes take the up sweep's values); per sweep crossing
+*   boundary_excursion_OLD_NEW_ps, and step_excursion_ps for every other step, ramp_excursion_ps for the
+*   ramp. Seen (docs/failures/rot-idle-selector.md): 41 to 42 ps with each boundary in one word and 46 to
+*   47 ps in the logic's order (tt, slow, fast), both at 40 -> 39, the even selector's own change kicking
+*   a CKB edge; the order removes those of the selector changed under a cell (0 -> 63, 32 -> 31: 13 to 19
+*   ps down to 1 to 3 ps).
+* - code_step_glitches: glitch events on CK and CKB from 30 ns (before the first word) to the end (the
+*   ramp included; ramp_glitches counts those from the ramp's first word), thresholds 10 %, 25 %, 50 % and
+*   90 % of VDD:
 *   1. an edge is a full swing, from below 10 % to above 90 % (or back), timed at its last 50 % crossing;
 *      an edge that crosses 50 % more than once is non-monotonic (a glitch);
 *   2. a runt: an excursion from a rail beyond 25 % of VDD that returns to the same rail without a full
@@ -62,22 +108,18 @@ rotator: one giquart rotator stepped through all 64 codes up and down while it r
 *   4. each CKB rising edge must follow a CK rising edge by 1 ns +- 250 ps.
 *   Violations less than one period (2 ns) apart are one event; the figure counts events. The detector is
 *   tested on synthetic waveforms (tests/test_measure_rotator.py): clean, runt, missing and extra edges.
+* - Length: 8 ns a step is the logic's own rate, and each sweep code keeps 2 to 6 ns of edges from 4 ns after
+*   its step (the AC coupling's share of a code step, about 1 ps at the first edge, is some 0.2 ps by then,
+*   of opposite sign up and down, which the mean of the two sweeps cancels); the two sweeps are what INL,
+*   DNL and hysteresis need, and the ramp is one restart's worst case (32 codes).
 * the rotator: a listed cell (the drawn block, extracted), served by signoff
 * the loads' cells: listed cells in signoff/giquart.toml (signoff serves them there and drops these copies),
 * but not in signoff/rotator.toml, whose one cell is the rotator
+* --- circuit (begin)
 .include rx/clk_buf.sp
 .include rx/sa_sampler.sp
 .include bench/parts/phases.sp
 .include bench/parts/ibias.sp
-
-.param tstart=40n tlog=8n tedge=100p nchg=128
-.param tstop={tstart + (nchg + 1)*tlog + 2n}
-.csparam vddc={vdd}
-.csparam tstartc={tstart}
-.csparam tlogc={tlog}
-.csparam tedgec={tedge}
-.csparam nchgc={nchg}
-.csparam tstopc={tstop}
 
 Vdd vdd 0 {vdd}
 
@@ -99,12 +141,12 @@ Xib ib ibias_src i=200u rp=10Meg cp=0.2p
 Xrot ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 se0 se1 se2 se3 so0 so1 so2 so3
 + w0 w1 w2 w3 w4 w5 w6 w7 ck ckb ib vdd 0 rotator
 
-* --- controls: PWL levels set by the .control section, 1 kohm, 200 um of wire
-Vse0 se0s 0 PWL(0 0 1 0)
+* --- controls: PWL levels set by the .control section (code 0 until then), 1 kohm, 200 um of wire
+Vse0 se0s 0 PWL(0 {vdd} 1 {vdd})
 Vse1 se1s 0 PWL(0 0 1 0)
 Vse2 se2s 0 PWL(0 0 1 0)
 Vse3 se3s 0 PWL(0 0 1 0)
-Vso0 so0s 0 PWL(0 0 1 0)
+Vso0 so0s 0 PWL(0 {vdd} 1 {vdd})
 Vso1 so1s 0 PWL(0 0 1 0)
 Vso2 so2s 0 PWL(0 0 1 0)
 Vso3 so3s 0 PWL(0 0 1 0)
@@ -189,77 +231,129 @@ XLrbp1 vdd rckb vdd vdd sky130_fd_pr__pfet_01v8 w=0.8 l=0.15 m=5 ad=0.232 as=0.2
 XLrbp2 vdd rckb vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 m=5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XLrbn1 0 rckb 0 0 sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 m=5 ad=0.203 as=0.203 pd=1.98 ps=1.98
 XLrbn2 0 rckb 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* --- circuit (end)
 
-.options method=gear maxord=2
+.param tstart=40n tlog=8n tedge=100p tmaxstep=20p
+.csparam vddc={vdd}
+.csparam tstartc={tstart}
+.csparam tlogc={tlog}
+.csparam tedgec={tedge}
+.csparam tmaxc={tmaxstep}
+
+.options method=gear maxord=2 klu
 
 .control
 set num_threads=1
 set filetype=binary
-* --- the schedule: old and new code and time of each change (see the header)
+* --- the schedule (see the header): 160 steps, 180 words in 176 logic cycles; step i starts in cycle n;
+* word w drives the selectors of code wsel[w] and the cells of code wcel[w] from time wt[w]
 let per = 2e-9
 let lsb = per/64
 let tref = 1e-9 + 75e-12
-let tchg = vector(nchgc)
-let cold = vector(nchgc)
-let cnew = vector(nchgc)
+let nstep = 160
+let nw = 180
+let wt = vector(nw)
+let wsel = vector(nw)
+let wcel = vector(nw)
+let w = 0
+let n = 0
 let i = 0
-while i < nchgc
-  let r = ((13*i) % 64)*lsb
+let tramp = 0
+while i < nstep
   if i < 64
-    let cold[i] = i
-    let cnew[i] = (i + 1) % 64
-    if (i % 8) eq 7
-      let r = floor(i/8)*per/8
-    end
+    let cold = i
+    let cnew = (i + 1) % 64
   else
-    let cold[i] = (128 - i) % 64
-    let cnew[i] = (127 - i) % 64
-    if ((i - 64) % 8) eq 0
-      let r = ((i - 64)/8)*per/8 + per/16
+    if i < 128
+      let cold = (128 - i) % 64
+      let cnew = (127 - i) % 64
+    else
+      let cold = i - 128
+      let cnew = i - 127
     end
   end
-  let base = tstartc + i*tlogc
-  let target = tref + cold[i]*lsb + r
-  let d = target - base
-  let tchg[i] = base + d - per*floor(d/per)
+  let base = tstartc + n*tlogc
+  if i < 128
+    let r = ((13*i) % 64)*lsb
+    if (i < 64) & ((i % 8) eq 7)
+      let r = floor(i/8)*per/8
+    end
+    if (i ge 64) & (((i - 64) % 8) eq 0)
+      let r = ((i - 64)/8)*per/8 + per/16
+    end
+    let d = tref + cold*lsb + r - base
+    let tw = base + d - per*floor(d/per)
+  else
+    if i eq 128
+      let d = tref - base
+      let tramp = base + d - per*floor(d/per) - n*tlogc
+    end
+    let tw = tramp + n*tlogc
+  end
+  if floor(cold/8) ne floor(cnew/8)
+* an octant boundary: first the intermediate word (selectors of b - 1, cells of b) on the logic clock's
+* rising edge, then the new code on its falling edge, 4 ns later
+    if (cnew % 8) eq 0
+      let wsel[w] = cold
+      let wcel[w] = cnew
+    else
+      let wsel[w] = cnew
+      let wcel[w] = cold
+    end
+    let wt[w] = tw
+    let w = w + 1
+    let tw = tw + tlogc/2
+* a sweep's next step waits a cycle more, so that the code keeps a settled dwell after the falling edge
+    if i < 128
+      let n = n + 1
+    end
+  end
+  let wsel[w] = cnew
+  let wcel[w] = cnew
+  let wt[w] = tw
+  let w = w + 1
+  let n = n + 1
   let i = i + 1
 end
+if w ne nw
+  echo "rotator schedule: $&w words, expected 180"
+  quit 1
+end
+let tstopv = wt[nw - 1] + tlogc
 * --- the code map (docs/interfaces.md): k = c div 8, m = c mod 8; even select k/2 (k even) or
 * ((k+1)/2) mod 4 (k odd); odd select floor(k/2); cells on the odd pair m (k even) or 8 - m (k odd)
-let ko = floor(cold/8)
-let kn = floor(cnew/8)
-let po = ko % 2
-let pn = kn % 2
-let evo = (1 - po)*(ko/2) + po*(((ko + 1)/2) % 4)
-let evn = (1 - pn)*(kn/2) + pn*(((kn + 1)/2) % 4)
-let odo = floor(ko/2)
-let odn = floor(kn/2)
-let nwo = (cold - 8*ko) + po*(8 - 2*(cold - 8*ko))
-let nwn = (cnew - 8*kn) + pn*(8 - 2*(cnew - 8*kn))
-* --- one PWL a control: its level before the first change, then two points at each change
+let ks = floor(wsel/8)
+let kc = floor(wcel/8)
+let ps = ks % 2
+let pc = kc % 2
+let ev = (1 - ps)*(ks/2) + ps*(((ks + 1)/2) % 4)
+let od = floor(ks/2)
+let nc = (wcel - 8*kc) + pc*(8 - 2*(wcel - 8*kc))
+* --- one PWL a control: code 0's level before the first word, then two points at each word
 let q = 0
 foreach nm se0 se1 se2 se3 so0 so1 so2 so3 w0 w1 w2 w3 w4 w5 w6 w7
   let isse = q lt 4
   let isso = (q ge 4)*(q lt 8)
   let isw = q ge 8
-  let bo = isse*(evo eq q) + isso*(odo eq (q - 4)) + isw*((q - 8) lt nwo)
-  let bn = isse*(evn eq q) + isso*(odn eq (q - 4)) + isw*((q - 8) lt nwn)
-  let p = vector(2 + 4*nchgc)
+  let bn = isse*(ev eq q) + isso*(od eq (q - 4)) + isw*((q - 8) lt nc)
+  let lv = vddc*(isse*(q eq 0) + isso*(q eq 4))
+  let p = vector(2 + 4*nw)
   let p[0] = 0
-  let p[1] = vddc*bo[0]
-  let i = 0
-  while i < nchgc
-    let p[2 + 4*i] = tchg[i]
-    let p[3 + 4*i] = vddc*bo[i]
-    let p[4 + 4*i] = tchg[i] + tedgec
-    let p[5 + 4*i] = vddc*bn[i]
-    let i = i + 1
+  let p[1] = lv
+  let w = 0
+  while w < nw
+    let p[2 + 4*w] = wt[w]
+    let p[3 + 4*w] = lv
+    let p[4 + 4*w] = wt[w] + tedgec
+    let lv = vddc*bn[w]
+    let p[5 + 4*w] = lv
+    let w = w + 1
   end
   alter v$nm pwl = p
   let q = q + 1
 end
 save v(ck) v(ckb) v(ph0) v(ph4) v(se0) v(se1) v(se2) v(se3) v(so0) v(so1) v(so2) v(so3) v(w0) v(w1) v(w2) v(w3) v(w4) v(w5) v(w6) v(w7) i(vdd)
-tran 2p $&tstopc 0 5p
+tran 2p $&tstopv 0 $&tmaxc
 write rotator.raw v(ck) v(ckb) v(ph0) v(ph4) v(se0) v(se1) v(se2) v(se3) v(so0) v(so1) v(so2) v(so3) v(w0) v(w1) v(w2) v(w3) v(w4) v(w5) v(w6) v(w7) i(vdd)
 quit
 .endc

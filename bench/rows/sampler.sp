@@ -3,7 +3,8 @@ sampler: resolve time of one sa_sampler 20 mV beyond its own untrimmed trip poin
 * One run is one mismatch sample (signoff draws it; the row asks for 16 at the slow corner). Within the run
 * the .control loop below searches the sampler's own trip point (alter keeps the sample's mismatch), then
 * drives it 20 mV beyond that point in each direction and measures the resolve time; then it searches the
-* sampling instant (aperture) with a fast input step.
+* sampling instant (aperture) with a fast input step. bench/model/sampler_trip.sp is this deck without the
+* resolve part, for the model.
 *
 * Circuit (every block a listed cell, as transistors):
 *  - Source: the real rx_inbuf, biased as in giquart_afe (bias from bench/parts/ibias.sp, 50 uA with
@@ -27,38 +28,51 @@ sampler: resolve time of one sa_sampler 20 mV beyond its own untrimmed trip poin
 *  - Outputs: the DUT's Q and QB each drive a real tspc_dff D input and 30 um of wire (4.5 fF); the two
 *    flops are clocked 750 ps after the DUT (rank A's RCKB) from a clk_buf, as in giquart_afe.
 *
-* Each trial is one transient to 3.95 ns from the DC operating point: the DUT's CLK rises (50 % at its pin)
-* near 1.08 ns (cycle 0) and 3.08 ns (cycle 1) at tt (its pulse source falls at 0.8 ns; the cmos_inv and
-* clk_buf add the rest). The pads carry the test value (Vtest, DC) plus a
-* preconditioning pulse (Vpre, 0.2 .. 1.7 ns) that sets the decision of cycle 0, plus a step (Vstep) for the
-* aperture search. The decision of cycle 1 is read at 3.9 ns (CLK still high): Q above QB is a 1.
+* Each trial is one transient from the DC operating point: the DUT's CLK rises (50 % at its pin) near
+* 1.08 ns (cycle 0) and 3.08 ns (cycle 1) at tt (its pulse source falls at 0.8 ns; the cmos_inv and clk_buf
+* add the rest). The pads carry the test value (Vtest, DC) plus a preconditioning pulse (Vpre, 0.2 .. 1.7 ns)
+* that sets the decision of cycle 0, plus a step (Vstep) for the aperture search. A search's trial ends 320 ps
+* after the DUT's cycle-1 edge (the first trial, which finds the edge, at 3.95 ns); a resolve run at 3.95 ns.
 * The preconditioning ends 1.4 ns before the DUT's test edge, so that every sampler clocked in between
 * decides on the test value: the one clocked 1000 ps earlier (D3, on the complement of the DUT's clock)
 * starts its precharge exactly at the DUT's edge, and its kick there follows its own decision; had it
 * decided on the preconditioning, that kick would count as the DUT's hysteresis.
 *
-* Searches (every one in this run, so on this sample's mismatch, at this corner):
-*  1. trip_up: previous decision 0 (Vpre = -150 mV at the pads), bisection of Vtest over +-40 mV, 11 steps
-*     (39 uV at the pads, about 0.08 mV at the pins); trip_dn likewise after a decision 1. Each end of the
-*     bracket is checked first. The trip points are the pins' DC differential (an operating point) at the
-*     middle of the last bracket; trip_mv is their mean, hyst_mv = trip_up - trip_dn, trip_step_mv the last
-*     bracket's width at the pins. The preconditioning sets the other samplers' previous decisions too, and
-*     hyst_mv holds their effect: without them the sampler's own is below the step (failure note
+* Searches (every one in this run, so on this sample's mismatch, at this corner), each a bracketed secant
+* search: a trial's readout is the DUT's latch differential AP - AN at 14 times 20 ps apart from CLK's 50 %
+* in cycle 1, its decision the sign of the last (1: AN fell, Q rises). Until both decisions are seen, a search
+* steps from its start by 4 mV at the pads (trip_up, from 0), 1.5 mV (trip_dn, from trip_up) or 8 ps
+* (apertures, from 20 ps before CLK's 50 %), doubling, within +-40 mV or +-300 ps (else it fails). Then its
+* next value is the bracket ends' linear interpolation to zero of their latest readout that is below 150 mV
+* in both (the latch still small-signal) (the estimate), tried a little past it towards the other
+* decision's end (by a fifth of its distance from the last trial, at least twice the search's end), within
+* the bracket's inner 80 %; it ends when two successive estimates agree within 0.025 mV at the pads (trip;
+* about 0.05 mV at the pins) or 0.1 ps (aperture), or after 12 trials, with its last estimate as its answer. (Until this deck the searches were bisections: 11 steps over
+* +-40 mV and 12 over 900 ps, each bracket's ends checked first, 56 transients of 3.95 ns a sample.)
+*  1. trip_up: previous decision 0 (Vpre = -150 mV at the pads); trip_dn likewise after a decision 1. The
+*     trip points are the pins' DC differential (an operating point) at the searches' answers; trip_mv is
+*     their mean, hyst_mv = trip_up - trip_dn, trip_step_mv the larger of the two searches' last estimate
+*     changes at the pins (their resolution). The preconditioning sets the other samplers' previous decisions
+*     too, and hyst_mv holds their effect: without them the sampler's own is below the step (failure note
 *     samp-neighbour-history, the sampler's trip point depends on the other samplers' previous decisions).
 *  2. Resolve: the pads are set (two Newton steps on operating points) so that the pins' DC differential is
 *     trip_up + 20 mV after a decision 0, and trip_dn - 20 mV after a decision 1 (20 mV beyond the trip point
 *     of that history). resolve_rise_ps / resolve_fall_ps: from CLK's rising edge (50 % at the DUT's pin) to
 *     the later of Q and QB crossing VDD/2 (both outputs have decided); resolve_ps is the worse direction.
 *     overdrive_p_mv / overdrive_n_mv: the drive reached, beyond the trip point, in mV (20 within 0.05).
-*  3. Aperture: the pins go from trip - 50 mV to trip + 50 mV (and back, for the falling case) by a pad step
-*     with 10 ps edges; the step's time is bisected (900 ps bracket, 12 steps, 0.22 ps) for the decision's flip.
-*     aperture_ps is the time at which the pins' differential crosses the trip point (in the run at the
-*     flip) less the time of CLK's 50 % rise at the DUT's pin: the sampling instant's delay from the CLK
-*     edge (mean of the rising and falling steps, both printed).
+*  3. Aperture: the pins go from trip - 50 mV to trip + 50 mV (and back, for the falling case, about
+*     trip_dn) by a pad step with 10 ps edges; the step's time is searched for the decision's flip.
+*     aperture_ps is the time at which the pins' differential crosses the trip point (in the last trial; its
+*     delay from the step does not depend on the step's time) less the time of CLK's 50 % rise at the DUT's
+*     pin: the sampling instant's delay from the CLK edge (mean of the rising and falling steps, both printed).
+* Against the former bisections on the same samples (signoff's sample N has seed N, as the model bench's
+* sampler_sN: build/base/model_slow, sampler_s1..4), this deck at slow (signoff sim, build/h2/samp_slow):
+* trip_mv within 0.04 mV, each trip point within 0.11 mV, aperture_ps within 0.07 ps, resolve_ps within
+* 0.14 ps; 18 to 25 transients a sample instead of 56. Solver: KLU.
 * Also printed: kickback_mv (largest excursion of the pins' differential from its DC value from the DUT's
 * CLK edge to 240 ps after it, in the resolve runs; it holds the other samplers' kicks as well as the DUT's),
 * kick_cm_mv (the same for the common mode), cm_v (pins' DC common mode), inbuf_gain (rx_inbuf's small-signal
-* DC gain, pins over pads, at the trip point), clk_rise_ps (20-80 % of the DUT's CLK).
+* DC gain, pins over pads, at the trip point), clk_rise_ps (20-80 % of the DUT's CLK), trials (transients).
 * A search that cannot bracket its answer prints resolve_ps = failed, which signoff counts as a failed figure.
 .include bench/parts/ibias.sp
 .option noinit
@@ -173,361 +187,377 @@ Xs7 inp inn ck7 q7 qb7 vdd 0 sa_sampler
 Cwq7 q7 0 6.5f
 Cwqb7 qb7 0 6.5f
 
+.options klu
+
 .control
 set num_threads=1
-op
-let vh = v(vdd)/2
-set vh = $&vh
-let c20 = 0.2*v(vdd)
-set c20 = $&c20
-let c80 = 0.8*v(vdd)
-set c80 = $&c80
-destroy all
 set ok = 1
-* ================= 1. trip points =================
-* pin differential at a pad value: alter vtest, op, read (kept in $pin)
-* ---- trip_up: after a decision 0
-alter @vpre[pulse] = [ 0 -0.15 2e-10 2e-11 2e-11 1.46e-09 1e-07 ]
-set lo = -0.04
-set hi = 0.04
-alter vtest dc = $lo
-tran 2p 3.95n 0 10p
-meas tran xq FIND v(q) AT=3.9n > /dev/null
-meas tran xqb FIND v(qb) AT=3.9n > /dev/null
-if xq > xqb
-  set ok = 0
-  echo "trip_up search: a decision 1 at the bracket's low end, $lo V at the pads"
-end
+set trials = 0
+op
+let vhv = v(vdd)/2
+set vh = $&vhv
+let c20v = 0.2*v(vdd)
+set c20 = $&c20v
+let c80v = 0.8*v(vdd)
+set c80 = $&c80v
 destroy all
-alter vtest dc = $hi
-tran 2p 3.95n 0 10p
-meas tran xq FIND v(q) AT=3.9n > /dev/null
-meas tran xqb FIND v(qb) AT=3.9n > /dev/null
-if xq < xqb
-  set ok = 0
-  echo "trip_up search: a decision 0 at the bracket's high end, $hi V at the pads"
-end
-destroy all
-let n = 0
-while n < 11
-  let mid = ($lo + $hi)/2
-  set mid = $&mid
-  alter vtest dc = $mid
-  tran 2p 3.95n 0 10p
-  meas tran xq FIND v(q) AT=3.9n > /dev/null
-  meas tran xqb FIND v(qb) AT=3.9n > /dev/null
-  if xq > xqb
-    set hi = $mid
-  else
-    set lo = $mid
+set tend = 3.95e-9
+set tck = 0
+* the current trial's readouts and the bracket ends' (in the const plot, which destroy keeps)
+let rdc = vector(14)
+let rd0 = vector(14)
+let rd1 = vector(14)
+* searches: 1 trip_up, 2 the rising step's aperture, 3 trip_dn, 4 the falling step's aperture
+foreach srch 1 2 3 4
+  * ---- the search's setup
+  if $srch = 1
+    set sdir = 1
+    set x = 0
+    set delta = 0.004
+    set xmin = -0.04
+    set xmax = 0.04
+    set tol = 2.5e-5
+    alter @vpre[pulse] = [ 0 -0.15 2e-10 2e-11 2e-11 1.46e-09 1e-07 ]
+    alter @vstep[pulse] = [ 0 0 3e-09 1e-11 1e-11 1e-07 2e-07 ]
   end
-  destroy all
-  let n = n + 1
-end
-set uplo = $lo
-set uphi = $hi
-* ---- trip_dn: after a decision 1
-alter @vpre[pulse] = [ 0 0.15 2e-10 2e-11 2e-11 1.46e-09 1e-07 ]
-set lo = -0.04
-set hi = 0.04
-alter vtest dc = $lo
-tran 2p 3.95n 0 10p
-meas tran xq FIND v(q) AT=3.9n > /dev/null
-meas tran xqb FIND v(qb) AT=3.9n > /dev/null
-if xq > xqb
-  set ok = 0
-  echo "trip_dn search: a decision 1 at the bracket's low end, $lo V at the pads"
-end
-destroy all
-alter vtest dc = $hi
-tran 2p 3.95n 0 10p
-meas tran xq FIND v(q) AT=3.9n > /dev/null
-meas tran xqb FIND v(qb) AT=3.9n > /dev/null
-if xq < xqb
-  set ok = 0
-  echo "trip_dn search: a decision 0 at the bracket's high end, $hi V at the pads"
-end
-destroy all
-let n = 0
-while n < 11
-  let mid = ($lo + $hi)/2
-  set mid = $&mid
-  alter vtest dc = $mid
-  tran 2p 3.95n 0 10p
-  meas tran xq FIND v(q) AT=3.9n > /dev/null
-  meas tran xqb FIND v(qb) AT=3.9n > /dev/null
-  if xq > xqb
-    set hi = $mid
-  else
-    set lo = $mid
+  if $srch = 3
+    set sdir = 1
+    set x = $pup
+    set delta = 0.0015
+    set xmin = -0.04
+    set xmax = 0.04
+    set tol = 2.5e-5
+    alter @vpre[pulse] = [ 0 0.15 2e-10 2e-11 2e-11 1.46e-09 1e-07 ]
+    alter @vstep[pulse] = [ 0 0 3e-09 1e-11 1e-11 1e-07 2e-07 ]
   end
-  destroy all
-  let n = n + 1
-end
-set dnlo = $lo
-set dnhi = $hi
-* ---- the trip points at the pins (DC operating points)
-alter @vpre[pulse] = [ 0 0 2e-10 2e-11 2e-11 1.46e-09 1e-07 ]
-let pup = ($uplo + $uphi)/2
-set pup = $&pup
-alter vtest dc = $pup
-op
-let d = v(inp) - v(inn)
-set dup = $&d
-let cm = (v(inp) + v(inn))/2
-set cm = $&cm
-alter vtest dc = $uplo
-op
-let d = v(inp) - v(inn)
-set duplo = $&d
-alter vtest dc = $uphi
-op
-let d = v(inp) - v(inn)
-set duphi = $&d
-let pdn = ($dnlo + $dnhi)/2
-set pdn = $&pdn
-alter vtest dc = $pdn
-op
-let d = v(inp) - v(inn)
-set ddn = $&d
-alter vtest dc = $dnlo
-op
-let d = v(inp) - v(inn)
-set ddnlo = $&d
-alter vtest dc = $dnhi
-op
-let d = v(inp) - v(inn)
-set ddnhi = $&d
-* local gain of rx_inbuf at the trip point, pins over pads, from +-5 mV at the pads
-let pa = $pup + 0.005
-set pa = $&pa
-alter vtest dc = $pa
-op
-let da = v(inp) - v(inn)
-set da = $&da
-let pb = $pup - 0.005
-set pb = $&pb
-alter vtest dc = $pb
-op
-let db = v(inp) - v(inn)
-set db = $&db
-let g = ($da - $db)/0.01
-set g = $&g
-destroy all
-* ================= 2. resolve, 20 mV beyond the trip point =================
-* ---- rising: after a decision 0, pins at trip_up + 20 mV (two Newton steps on the pads)
-let target = $dup + 0.02
-set target = $&target
-let p = $pup + 0.02/$g
-set p = $&p
-alter vtest dc = $p
-op
-let d = v(inp) - v(inn)
-let p = $p + ($target - d)/$g
-set p = $&p
-destroy all
-alter vtest dc = $p
-op
-let d = v(inp) - v(inn)
-let p = $p + ($target - d)/$g
-set p = $&p
-destroy all
-alter vtest dc = $p
-op
-let d = v(inp) - v(inn)
-let ovp = d - $dup
-set ovp = $&ovp
-set ddcp = $&d
-let cmp = (v(inp) + v(inn))/2
-set cmp = $&cmp
-destroy all
-alter @vpre[pulse] = [ 0 -0.15 2e-10 2e-11 2e-11 1.46e-09 1e-07 ]
-tran 2p 3.95n 0 10p
-meas tran tck WHEN v(clk)=$vh RISE=1 TD=2.5n > /dev/null
-meas tran tqr WHEN v(q)=$vh RISE=1 TD=2.5n > /dev/null
-meas tran tqbf WHEN v(qb)=$vh FALL=1 TD=2.5n > /dev/null
-let resr = ((tqr + tqbf + abs(tqr - tqbf))/2 - tck)*1e12
-set resr = $&resr
-meas tran tc20 WHEN v(clk)=$c20 RISE=1 TD=2.5n > /dev/null
-meas tran tc80 WHEN v(clk)=$c80 RISE=1 TD=2.5n > /dev/null
-let ckr = (tc80 - tc20)*1e12
-set ckr = $&ckr
-let kfrom = tck
-let kto = tck + 240e-12
-let vdf = v(inp) - v(inn) - $ddcp
-let vcf = (v(inp) + v(inn))/2 - $cmp
-meas tran kxa MAX vdf FROM=$&kfrom TO=$&kto > /dev/null
-meas tran kxb MIN vdf FROM=$&kfrom TO=$&kto > /dev/null
-meas tran kca MAX vcf FROM=$&kfrom TO=$&kto > /dev/null
-meas tran kcb MIN vcf FROM=$&kfrom TO=$&kto > /dev/null
-let kd1 = (abs(kxa) + abs(kxb) + abs(abs(kxa) - abs(kxb)))/2
-set kd1 = $&kd1
-let kc1 = (abs(kca) + abs(kcb) + abs(abs(kca) - abs(kcb)))/2
-set kc1 = $&kc1
-destroy all
-* ---- falling: after a decision 1, pins at trip_dn - 20 mV
-let target = $ddn - 0.02
-set target = $&target
-let p = $pdn - 0.02/$g
-set p = $&p
-alter vtest dc = $p
-op
-let d = v(inp) - v(inn)
-let p = $p + ($target - d)/$g
-set p = $&p
-destroy all
-alter vtest dc = $p
-op
-let d = v(inp) - v(inn)
-let p = $p + ($target - d)/$g
-set p = $&p
-destroy all
-alter vtest dc = $p
-op
-let d = v(inp) - v(inn)
-let ovn = $ddn - d
-set ovn = $&ovn
-set ddcn = $&d
-let cmn = (v(inp) + v(inn))/2
-set cmn = $&cmn
-destroy all
-alter @vpre[pulse] = [ 0 0.15 2e-10 2e-11 2e-11 1.46e-09 1e-07 ]
-tran 2p 3.95n 0 10p
-meas tran tck WHEN v(clk)=$vh RISE=1 TD=2.5n > /dev/null
-meas tran tqf WHEN v(q)=$vh FALL=1 TD=2.5n > /dev/null
-meas tran tqbr WHEN v(qb)=$vh RISE=1 TD=2.5n > /dev/null
-let resf = ((tqf + tqbr + abs(tqf - tqbr))/2 - tck)*1e12
-set resf = $&resf
-let kfrom = tck
-let kto = tck + 240e-12
-let vdf = v(inp) - v(inn) - $ddcn
-let vcf = (v(inp) + v(inn))/2 - $cmn
-meas tran kxa MAX vdf FROM=$&kfrom TO=$&kto > /dev/null
-meas tran kxb MIN vdf FROM=$&kfrom TO=$&kto > /dev/null
-meas tran kca MAX vcf FROM=$&kfrom TO=$&kto > /dev/null
-meas tran kcb MIN vcf FROM=$&kfrom TO=$&kto > /dev/null
-let kd2 = (abs(kxa) + abs(kxb) + abs(abs(kxa) - abs(kxb)))/2
-set kd2 = $&kd2
-let kc2 = (abs(kca) + abs(kcb) + abs(abs(kca) - abs(kcb)))/2
-set kc2 = $&kc2
-destroy all
-* ================= 3. aperture =================
-* pads at trip -+ 50 mV (pins), stepping to trip +- 50 mV; Vpre off; the step's time is bisected
-alter @vpre[pulse] = [ 0 0 2e-10 2e-11 2e-11 1.46e-09 1e-07 ]
-let pstep = 0.1/$g
-set pstep = $&pstep
-let mstep = -0.1/$g
-set mstep = $&mstep
-* ---- rising step: early = decision 1, late = decision 0
-let pbase = $pup - 0.05/$g
-set pbase = $&pbase
-alter vtest dc = $pbase
-set early = 2.6e-9
-set late = 3.5e-9
-alter @vstep[pulse] = [ 0 $pstep $early 1e-11 1e-11 1e-07 2e-07 ]
-tran 2p 3.95n 0 10p
-meas tran xq FIND v(q) AT=3.9n > /dev/null
-meas tran xqb FIND v(qb) AT=3.9n > /dev/null
-if xq < xqb
-  set ok = 0
-  echo "aperture search (rising step): a decision 0 with the step at $early s"
-end
-destroy all
-alter @vstep[pulse] = [ 0 $pstep $late 1e-11 1e-11 1e-07 2e-07 ]
-tran 2p 3.95n 0 10p
-meas tran xq FIND v(q) AT=3.9n > /dev/null
-meas tran xqb FIND v(qb) AT=3.9n > /dev/null
-if xq > xqb
-  set ok = 0
-  echo "aperture search (rising step): a decision 1 with the step at $late s"
-end
-destroy all
-let n = 0
-while n < 12
-  let mid = ($early + $late)/2
-  set mid = $&mid
-  alter @vstep[pulse] = [ 0 $pstep $mid 1e-11 1e-11 1e-07 2e-07 ]
-  tran 2p 3.95n 0 10p
-  meas tran xq FIND v(q) AT=3.9n > /dev/null
-  meas tran xqb FIND v(qb) AT=3.9n > /dev/null
-  if xq > xqb
-    set early = $mid
-  else
-    set late = $mid
+  if $srch = 2
+    set sdir = -1
+    let xv = $tck - 2e-11
+    set x = $&xv
+    set delta = 8e-12
+    let xv = $tck - 3e-10
+    set xmin = $&xv
+    let xv = $tck + 3e-10
+    set xmax = $&xv
+    set tol = 1e-13
+    alter @vpre[pulse] = [ 0 0 2e-10 2e-11 2e-11 1.46e-09 1e-07 ]
+    let pb = $pup - 0.05/$g
+    alter vtest dc = $&pb
+    let pstep = 0.1/$g
+    set pstep = $&pstep
+    set plev = $dup
   end
-  destroy all
-  let n = n + 1
-end
-let mid = ($early + $late)/2
-set mid = $&mid
-alter @vstep[pulse] = [ 0 $pstep $mid 1e-11 1e-11 1e-07 2e-07 ]
-tran 2p 3.95n 0 10p
-let tfrom = $mid - 20e-12
-let vdf = v(inp) - v(inn)
-meas tran tck WHEN v(clk)=$vh RISE=1 TD=2.5n > /dev/null
-meas tran tpx WHEN vdf=$dup RISE=1 TD=$&tfrom > /dev/null
-let apr = (tpx - tck)*1e12
-set apr = $&apr
-destroy all
-* ---- falling step: early = decision 0, late = decision 1
-let pbase = $pdn + 0.05/$g
-set pbase = $&pbase
-alter vtest dc = $pbase
-set early = 2.6e-9
-set late = 3.5e-9
-alter @vstep[pulse] = [ 0 $mstep $early 1e-11 1e-11 1e-07 2e-07 ]
-tran 2p 3.95n 0 10p
-meas tran xq FIND v(q) AT=3.9n > /dev/null
-meas tran xqb FIND v(qb) AT=3.9n > /dev/null
-if xq > xqb
-  set ok = 0
-  echo "aperture search (falling step): a decision 1 with the step at $early s"
-end
-destroy all
-alter @vstep[pulse] = [ 0 $mstep $late 1e-11 1e-11 1e-07 2e-07 ]
-tran 2p 3.95n 0 10p
-meas tran xq FIND v(q) AT=3.9n > /dev/null
-meas tran xqb FIND v(qb) AT=3.9n > /dev/null
-if xq < xqb
-  set ok = 0
-  echo "aperture search (falling step): a decision 0 with the step at $late s"
-end
-destroy all
-let n = 0
-while n < 12
-  let mid = ($early + $late)/2
-  set mid = $&mid
-  alter @vstep[pulse] = [ 0 $mstep $mid 1e-11 1e-11 1e-07 2e-07 ]
-  tran 2p 3.95n 0 10p
-  meas tran xq FIND v(q) AT=3.9n > /dev/null
-  meas tran xqb FIND v(qb) AT=3.9n > /dev/null
-  if xq < xqb
-    set early = $mid
-  else
-    set late = $mid
+  if $srch = 4
+    set sdir = 1
+    let xv = $tck - 2e-11
+    set x = $&xv
+    set delta = 8e-12
+    let xv = $tck - 3e-10
+    set xmin = $&xv
+    let xv = $tck + 3e-10
+    set xmax = $&xv
+    set tol = 1e-13
+    alter @vpre[pulse] = [ 0 0 2e-10 2e-11 2e-11 1.46e-09 1e-07 ]
+    let pb = $pdn + 0.05/$g
+    alter vtest dc = $&pb
+    let pstep = -0.1/$g
+    set pstep = $&pstep
+    set plev = $ddn
   end
-  destroy all
-  let n = n + 1
+  set have0 = 0
+  set have1 = 0
+  set est = 1e9
+  set lastde = 1
+  set going = 1
+  let it = 0
+  while $going = 1
+    * ---- one trial at x
+    if $srch = 1
+      alter vtest dc = $x
+    end
+    if $srch = 3
+      alter vtest dc = $x
+    end
+    if $srch = 2
+      alter @vstep[pulse] = [ 0 $pstep $x 1e-11 1e-11 1e-07 2e-07 ]
+    end
+    if $srch = 4
+      alter @vstep[pulse] = [ 0 $pstep $x 1e-11 1e-11 1e-07 2e-07 ]
+    end
+    tran 2p $tend 0 10p
+    let nt = $trials + 1
+    set trials = $&nt
+    meas tran tckm WHEN v(clk)=$vh RISE=2 > /dev/null
+    set tck = $&tckm
+    let dvx = v(xdut.ap) - v(xdut.an)
+    let k = 0
+    while k < 14
+      let tr = tckm + (k + 1)*2e-11
+      meas tran m FIND dvx AT=$&tr > /dev/null
+      let const.rdc[k] = m
+      let k = k + 1
+    end
+    if $srch = 2
+      let tfrom = $x - 2e-11
+      let vdf = v(inp) - v(inn)
+      meas tran tpx WHEN vdf=$plev RISE=1 TD=$&tfrom > /dev/null
+      let dsp = tpx - $x
+      set dsp = $&dsp
+    end
+    if $srch = 4
+      let tfrom = $x - 2e-11
+      let vdf = v(inp) - v(inn)
+      meas tran tpx WHEN vdf=$plev FALL=1 TD=$&tfrom > /dev/null
+      let dsp = tpx - $x
+      set dsp = $&dsp
+    end
+    destroy all
+    let te = $tck + 3.2e-10
+    set tend = $&te
+    * ---- its decision (1: AN fell), kept as the bracket's end
+    if rdc[13] > 0
+      set have1 = 1
+      set x1 = $x
+      let rd1 = rdc
+      set dlast = 1
+    else
+      set have0 = 1
+      set x0 = $x
+      let rd0 = rdc
+      set dlast = 0
+    end
+    let it = it + 1
+    echo "trial $&it of search $srch at $x: decision $dlast"
+    * ---- the next value
+    let both = $have0 * $have1
+    if both = 1
+      * latest readout at which both ends are small-signal and of opposite sign
+      let kk = -1
+      let k = 0
+      while k < 14
+        if rd0[k] < 0
+          if rd1[k] > 0
+            if abs(rd0[k]) < 0.15
+              if abs(rd1[k]) < 0.15
+                let kk = k
+              end
+            end
+          end
+        end
+        let k = k + 1
+      end
+      if kk < 0
+        let xs = ($x0 + $x1)/2
+      else
+        let xs = $x0 + ($x1 - $x0)*(0 - rd0[kk])/(rd1[kk] - rd0[kk])
+      end
+      let de = abs(xs - $est)
+      set lastde = $&de
+      set est = $&xs
+      if de < $tol
+        set going = 0
+      else
+        let lo = ($x0 + $x1 - abs($x1 - $x0))/2
+        let hi = ($x0 + $x1 + abs($x1 - $x0))/2
+        let w = hi - lo
+        * aim a little past the estimate, towards the end of the other decision than this trial's, so
+        * that the next trial likely brackets the estimate closely from that side
+        if $dlast = 1
+          let xo = $x0
+        else
+          let xo = $x1
+        end
+        let st = 0.2*abs(xs - $x)
+        if st < 2*$tol
+          let st = 2*$tol
+        end
+        let sg = (xo - xs)/abs(xo - xs + 1e-30)
+        let xn = xs + sg*st
+        if xn < lo + 0.1*w
+          let xn = lo + 0.1*w
+        end
+        if xn > hi - 0.1*w
+          let xn = hi - 0.1*w
+        end
+        set x = $&xn
+      end
+    else
+      * no bracket yet: step away from the last decision's side
+      if $dlast = 1
+        let xn = $x - $sdir*$delta
+      else
+        let xn = $x + $sdir*$delta
+      end
+      let dn = 2*$delta
+      set delta = $&dn
+      set x = $&xn
+      if xn < $xmin
+        set going = 0
+        set ok = 0
+        echo "search $srch: no bracket within $xmin .. $xmax"
+      end
+      if xn > $xmax
+        set going = 0
+        set ok = 0
+        echo "search $srch: no bracket within $xmin .. $xmax"
+      end
+    end
+    if it >= 12
+      if $going = 1
+        echo "search $srch: 12 trials, the last estimate taken"
+      end
+      set going = 0
+    end
+  end
+  * ---- the search's answer
+  if $srch = 1
+    set pup = $est
+    alter @vpre[pulse] = [ 0 0 2e-10 2e-11 2e-11 1.46e-09 1e-07 ]
+    alter vtest dc = $pup
+    op
+    let d = v(inp) - v(inn)
+    set dup = $&d
+    let cm = (v(inp) + v(inn))/2
+    set cm = $&cm
+    let pa = $pup + 0.005
+    alter vtest dc = $&pa
+    op
+    let da = v(inp) - v(inn)
+    set da = $&da
+    let pb = $pup - 0.005
+    alter vtest dc = $&pb
+    op
+    let db = v(inp) - v(inn)
+    let g = ($da - db)/0.01
+    set g = $&g
+    destroy all
+    set dfup = $lastde
+    * ---- rising: after a decision 0, pins at trip_up + 20 mV (two Newton steps on the pads)
+    let target = $dup + 0.02
+    set target = $&target
+    let p = $pup + 0.02/$g
+    set p = $&p
+    alter vtest dc = $p
+    op
+    let d = v(inp) - v(inn)
+    let p = $p + ($target - d)/$g
+    set p = $&p
+    destroy all
+    alter vtest dc = $p
+    op
+    let d = v(inp) - v(inn)
+    let p = $p + ($target - d)/$g
+    set p = $&p
+    destroy all
+    alter vtest dc = $p
+    op
+    let d = v(inp) - v(inn)
+    let ovp = d - $dup
+    set ovp = $&ovp
+    set ddcp = $&d
+    let cmp = (v(inp) + v(inn))/2
+    set cmp = $&cmp
+    destroy all
+    alter @vpre[pulse] = [ 0 -0.15 2e-10 2e-11 2e-11 1.46e-09 1e-07 ]
+    tran 2p 3.95n 0 10p
+    let nt = $trials + 1
+    set trials = $&nt
+    meas tran tck WHEN v(clk)=$vh RISE=1 TD=2.5n > /dev/null
+    meas tran tqr WHEN v(q)=$vh RISE=1 TD=2.5n > /dev/null
+    meas tran tqbf WHEN v(qb)=$vh FALL=1 TD=2.5n > /dev/null
+    let resr = ((tqr + tqbf + abs(tqr - tqbf))/2 - tck)*1e12
+    set resr = $&resr
+    meas tran tc20 WHEN v(clk)=$c20 RISE=1 TD=2.5n > /dev/null
+    meas tran tc80 WHEN v(clk)=$c80 RISE=1 TD=2.5n > /dev/null
+    let ckr = (tc80 - tc20)*1e12
+    set ckr = $&ckr
+    let kfrom = tck
+    let kto = tck + 240e-12
+    let vdf = v(inp) - v(inn) - $ddcp
+    let vcf = (v(inp) + v(inn))/2 - $cmp
+    meas tran kxa MAX vdf FROM=$&kfrom TO=$&kto > /dev/null
+    meas tran kxb MIN vdf FROM=$&kfrom TO=$&kto > /dev/null
+    meas tran kca MAX vcf FROM=$&kfrom TO=$&kto > /dev/null
+    meas tran kcb MIN vcf FROM=$&kfrom TO=$&kto > /dev/null
+    let kd1 = (abs(kxa) + abs(kxb) + abs(abs(kxa) - abs(kxb)))/2
+    set kd1 = $&kd1
+    let kc1 = (abs(kca) + abs(kcb) + abs(abs(kca) - abs(kcb)))/2
+    set kc1 = $&kc1
+    destroy all
+  end
+  if $srch = 3
+    set pdn = $est
+    alter @vpre[pulse] = [ 0 0 2e-10 2e-11 2e-11 1.46e-09 1e-07 ]
+    alter vtest dc = $pdn
+    op
+    let d = v(inp) - v(inn)
+    set ddn = $&d
+    destroy all
+    set dfdn = $lastde
+    * ---- falling: after a decision 1, pins at trip_dn - 20 mV
+    let target = $ddn - 0.02
+    set target = $&target
+    let p = $pdn - 0.02/$g
+    set p = $&p
+    alter vtest dc = $p
+    op
+    let d = v(inp) - v(inn)
+    let p = $p + ($target - d)/$g
+    set p = $&p
+    destroy all
+    alter vtest dc = $p
+    op
+    let d = v(inp) - v(inn)
+    let p = $p + ($target - d)/$g
+    set p = $&p
+    destroy all
+    alter vtest dc = $p
+    op
+    let d = v(inp) - v(inn)
+    let ovn = $ddn - d
+    set ovn = $&ovn
+    set ddcn = $&d
+    let cmn = (v(inp) + v(inn))/2
+    set cmn = $&cmn
+    destroy all
+    alter @vpre[pulse] = [ 0 0.15 2e-10 2e-11 2e-11 1.46e-09 1e-07 ]
+    tran 2p 3.95n 0 10p
+    let nt = $trials + 1
+    set trials = $&nt
+    meas tran tck WHEN v(clk)=$vh RISE=1 TD=2.5n > /dev/null
+    meas tran tqf WHEN v(q)=$vh FALL=1 TD=2.5n > /dev/null
+    meas tran tqbr WHEN v(qb)=$vh RISE=1 TD=2.5n > /dev/null
+    let resf = ((tqf + tqbr + abs(tqf - tqbr))/2 - tck)*1e12
+    set resf = $&resf
+    let kfrom = tck
+    let kto = tck + 240e-12
+    let vdf = v(inp) - v(inn) - $ddcn
+    let vcf = (v(inp) + v(inn))/2 - $cmn
+    meas tran kxa MAX vdf FROM=$&kfrom TO=$&kto > /dev/null
+    meas tran kxb MIN vdf FROM=$&kfrom TO=$&kto > /dev/null
+    meas tran kca MAX vcf FROM=$&kfrom TO=$&kto > /dev/null
+    meas tran kcb MIN vcf FROM=$&kfrom TO=$&kto > /dev/null
+    let kd2 = (abs(kxa) + abs(kxb) + abs(abs(kxa) - abs(kxb)))/2
+    set kd2 = $&kd2
+    let kc2 = (abs(kca) + abs(kcb) + abs(abs(kca) - abs(kcb)))/2
+    set kc2 = $&kc2
+    destroy all
+  end
+  if $srch = 2
+    let a = ($est + $dsp - $tck)*1e12
+    set apr = $&a
+  end
+  if $srch = 4
+    let a = ($est + $dsp - $tck)*1e12
+    set apf = $&a
+  end
 end
-let mid = ($early + $late)/2
-set mid = $&mid
-alter @vstep[pulse] = [ 0 $mstep $mid 1e-11 1e-11 1e-07 2e-07 ]
-tran 2p 3.95n 0 10p
-let tfrom = $mid - 20e-12
-let vdf = v(inp) - v(inn)
-meas tran tck WHEN v(clk)=$vh RISE=1 TD=2.5n > /dev/null
-meas tran tpx WHEN vdf=$ddn FALL=1 TD=$&tfrom > /dev/null
-let apf = (tpx - tck)*1e12
-set apf = $&apf
-destroy all
 * ================= figures =================
 let trip_up_mv = $dup*1e3
 let trip_dn_mv = $ddn*1e3
 let trip_mv = ($dup + $ddn)*0.5e3
 let hyst_mv = ($dup - $ddn)*1e3
-let su = abs($duphi - $duplo)
-let sd = abs($ddnhi - $ddnlo)
-let trip_step_mv = (su + sd + abs(su - sd))*0.5e3
+let trip_step_mv = ($dfup + $dfdn + abs($dfup - $dfdn))*0.5e3*$g
 let inbuf_gain = $g
 let cm_v = $cm
 let overdrive_p_mv = $ovp*1e3
@@ -540,9 +570,10 @@ let aperture_ps = ($apr + $apf)/2
 let kickback_mv = ($kd1 + $kd2 + abs($kd1 - $kd2))*0.5e3
 let kick_cm_mv = ($kc1 + $kc2 + abs($kc1 - $kc2))*0.5e3
 let clk_rise_ps = $ckr
+let trials = $trials
 print trip_mv trip_up_mv trip_dn_mv hyst_mv trip_step_mv inbuf_gain cm_v
 print overdrive_p_mv overdrive_n_mv resolve_rise_ps resolve_fall_ps
-print aperture_ps aperture_rise_ps aperture_fall_ps kickback_mv kick_cm_mv clk_rise_ps
+print aperture_ps aperture_rise_ps aperture_fall_ps kickback_mv kick_cm_mv clk_rise_ps trials
 if $ok = 1
   let resolve_ps = ($resr + $resf + abs($resr - $resf))/2
   print resolve_ps

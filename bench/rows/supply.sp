@@ -22,16 +22,26 @@ supply: delay of one giquart rotator plus its sampler clk_buf at VDD and VDD +- 
 * Sweep (.control below; nothing is generated)
 * - Three transients, at vdd - 20 mV, vdd and vdd + 20 mV (steady supplies). 20 mV: large enough that the
 *   delay change (about 8 ps at 0.4 ps/mV) stands far above the crossing-time error of the transient
-*   (5 ps maximum step, linear interpolation: well under 0.1 ps), small enough (1.2 % of VDD) that the delay
+*   (10 ps maximum step, linear interpolation: well under 0.1 ps), small enough (1.2 % of VDD) that the delay
 *   stays linear in VDD (the post script prints both one-sided slopes), and about the size of the die's
 *   first dip (25 mV) that bench/parts/package.sp's note gives for the neighbouring lanes' 20 mA step.
-* - In each, code 0 from t = 0 (48 ns, for the converter's AC coupling to centre), then codes 4, 8, ..., 60,
-*   one every 16 ns (two octant positions in every octant: its first code and its middle one).
+* - In each, code 0 from t = 0 (30 ns), then codes 4, 8, ..., 60, one every 16 ns (two octant positions in
+*   every octant: its first code and its middle one).
+* - Start-up: the operating point holds the eight phase nets at their mid level (.ic), so that the
+*   converter's AC-coupled gates start within about 30 ps of their running average (270 ps from the plain
+*   operating point, when it took 48 ns to centre); code 0 is read from 20 ns (its delay then within 0.3 ps).
 * - Delay of a code: buffer output rising through half of its own supply, less the latest rising zero
 *   crossing of v(ph0) - v(ph4) at the rotator's pins, averaged over the edges from 10 ns after the change
 *   to the next change, modulo the 2 ns period and unwrapped along the ideal 31.25 ps-a-code ladder.
 * - delay_ps_per_mv: worst over the sixteen codes and the two outputs of |delay(+20 mV) - delay(-20 mV)|
 *   / 40 mV. Also per code (CK side) sens_cN_ps_per_mv and delay_cN_ps at vdd, and the currents.
+* - Solver and step: KLU, the trapezoidal rule, at most 10 ps. At slow (extracted rotator) delay_ps_per_mv
+*   came out 0.5283 (signoff sim, build/h2/supply_slow) against 0.5286 from this deck's former settings
+*   (gear, 5 ps, SPARSE, 48 ns start-up; the baseline run build/base/model_slow), every code within 0.3 %
+*   (hand run build/h2/run/row_t10_slow), at a third of the CPU time (452 s against 1336 s, both on a
+*   loaded machine); at 20 ps 0.5310 (row_t20_slow), but single codes moved by up to 2 % and the slope
+*   above vdd by 3.5 %, so 10 ps is kept. The clk_buf fault (tests/faults/clkbuf_pullup_length.patch) reads
+*   1.287 ps/mV on this deck at slow (build/h2/fault_slow): caught.
 * the rotator: a listed cell (the drawn block, extracted), served by signoff
 * the loads' cells (listed cells in signoff/giquart.toml: signoff serves them and drops these copies)
 .include rx/clk_buf.sp
@@ -39,7 +49,7 @@ supply: delay of one giquart rotator plus its sampler clk_buf at VDD and VDD +- 
 .include bench/parts/phases.sp
 .include bench/parts/ibias.sp
 
-.param tstart=48n tdwell=16n ncodes=16 tedge=100p dv=20m
+.param tstart=30n tdwell=16n ncodes=16 tedge=100p dv=20m tmax=10p
 .param tstop={tstart + (ncodes - 1)*tdwell}
 .csparam vddc={vdd}
 .csparam tstartc={tstart}
@@ -48,6 +58,7 @@ supply: delay of one giquart rotator plus its sampler clk_buf at VDD and VDD +- 
 .csparam ncodesc={ncodes}
 .csparam tstopc={tstop}
 .csparam dvc={dv}
+.csparam tmaxc={tmax}
 
 * --- the die supply, split for the currents (each is altered to the same value)
 Vddr vddr 0 {vdd}
@@ -64,6 +75,9 @@ Cph4 ph4 0 60f
 Cph5 ph5 0 60f
 Cph6 ph6 0 60f
 Cph7 ph7 0 60f
+* start-up: every phase net at the middle of its swing (vdd - 0.4 to vdd) in the operating point
+.ic v(ph0)={vdd-0.2} v(ph1)={vdd-0.2} v(ph2)={vdd-0.2} v(ph3)={vdd-0.2}
++ v(ph4)={vdd-0.2} v(ph5)={vdd-0.2} v(ph6)={vdd-0.2} v(ph7)={vdd-0.2}
 
 Xib ib ibias_src i=200u rp=10Meg cp=0.2p
 
@@ -140,7 +154,7 @@ Cwqba qba 0 4.5f
 Cwqb qb 0 4.5f
 Cwqbb qbb 0 4.5f
 
-.options method=gear maxord=2
+.options klu
 
 .control
 set num_threads=1
@@ -189,7 +203,7 @@ foreach s -1 0 1
     let q = q + 1
   end
   save v(ycka) v(yckb) v(ph0) v(ph4) v(se0) v(se1) v(se2) v(se3) v(so0) v(so1) v(so2) v(so3) v(w0) v(w1) v(w2) v(w3) v(w4) v(w5) v(w6) v(w7) i(vddr) i(vddb) i(vdds)
-  tran 2p $&tstopc 0 5p
+  tran 2p $&tstopc 0 $&tmaxc
   write supply_{$s}.raw v(ycka) v(yckb) v(ph0) v(ph4) v(se0) v(se1) v(se2) v(se3) v(so0) v(so1) v(so2) v(so3) v(w0) v(w1) v(w2) v(w3) v(w4) v(w5) v(w6) v(w7) i(vddr) i(vddb) i(vdds)
   echo supply_{$s}.raw at vdd $&vrun
 end

@@ -12,7 +12,10 @@
  *      IRQ_STATUS cleared) and the sequencer restarted (SEQ_START);
  *   2. lock: STATUS polled every poll_words until LOCKED; STUCK_ERR, LOCK_ERR or a status word that the
  *      register map cannot give end it with their own codes, and so does the firmware's own time-out
- *      (lock_wait_words of waiting with no verdict);
+ *      (lock_wait_words of waiting with no verdict). After lock, LOOP_CFG = HOLDOFF: the loop's tracking
+ *      mode (no second step the same way for two words after a step; the logic engages it only while it
+ *      tracks and the net step rate of the last 256 words stays below about 1,100 ppm, so acquisition and
+ *      larger offsets keep the specification's loop), so that the sweep centres the loop as it then tracks;
  *   3. sweep, outwards from the tracked centre: first offset 0. If it is clean, +1, +2, ... up to the
  *      first unclean offset (edge_high), or past OFFSET_MAX (GQ_ERR_EDGE_HIGH: the run reaches the end);
  *      then OFFSET back to 0 and the recovery (settle_words, then STATUS polled as in step 2 until LOCKED,
@@ -31,7 +34,9 @@
  *      its edges are the unclean offsets next to it, GQ_ERR_EDGE_LOW / GQ_ERR_EDGE_HIGH where it reaches
  *      OFFSET_MIN / OFFSET_MAX;
  *   4. centre: the clean run clean_low..clean_high (from the outward sweep: the last clean offset each
- *      side); the centre is its middle, rounded towards the low end; OFFSET written to it and read back,
+ *      side); the centre is its middle; an even run's middle, between two offsets, is rounded towards the
+ *      edge that was the less unclean (its errors plus 16 a sync loss, the most for no bit compared: the
+ *      eye closes further out on that side), towards the low end when both edges were alike; OFFSET written to it and read back,
  *      the recovery as above (settle_words, LOCKED regained within lock_wait_words, else
  *      GQ_ERR_LOCK_LOST), then one more point counted there (centre_errors, centre_bits; LOCKED gone there
  *      is GQ_ERR_LOCK_LOST): not clean is GQ_ERR_CENTRE_NOT_CLEAN;
@@ -55,7 +60,8 @@ enum gq_reg {
     GQ_REG_IRQ_ENABLE = 0x10, GQ_REG_CODE = 0x14, GQ_REG_START_CODE = 0x18, GQ_REG_OFFSET = 0x1C,
     GQ_REG_ROT_CODES = 0x20, GQ_REG_STUCK_TIMEOUT = 0x24, GQ_REG_LOCK_TIMEOUT = 0x28,
     GQ_REG_LOCK_CFG = 0x2C, GQ_REG_LOCK_TIME = 0x30, GQ_REG_CHK_STATUS = 0x34, GQ_REG_ERR_COUNT = 0x38,
-    GQ_REG_BIT_COUNT = 0x3C, GQ_REG_VOTES = 0x40, GQ_REG_STEPS = 0x44, GQ_REG_WORD_COUNT = 0x48
+    GQ_REG_BIT_COUNT = 0x3C, GQ_REG_VOTES = 0x40, GQ_REG_STEPS = 0x44, GQ_REG_WORD_COUNT = 0x48,
+    GQ_REG_LOOP_CFG = 0x4C
 };
 
 #define GQ_ID_VALUE        0x47510100u  /* "GQ", major 1, minor 0 */
@@ -72,6 +78,8 @@ enum gq_reg {
 #define GQ_ST_LOCK_DET     (1u << 6)
 #define GQ_ST_IRQ          (1u << 7)
 #define GQ_ST_DEFINED      0xFFu        /* STATUS bits 31:8 always read 0 */
+#define GQ_LOOP_CFG_HOLDOFF (1u << 0)  /* the tracking mode: no second step the same way for two words */
+#define GQ_LOOP_CFG_ENGAGED (1u << 8)  /* read only: the mode acts now (tracking, the rate gate open) */
 #define GQ_CHK_IN_SYNC     (1u << 0)
 #define GQ_CHK_LOST        (1u << 1)
 #define GQ_CODES_PER_UI    16

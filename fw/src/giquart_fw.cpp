@@ -128,13 +128,16 @@ private:
         }
     }
 
-    // 2. the first lock; no verdict at lock_wait_words is the firmware's own time-out.
+    // 2. the first lock; no verdict at lock_wait_words is the firmware's own time-out. After lock, the
+    // loop's tracking mode (LOOP_CFG.HOLDOFF).
     gq_status wait_lock() {
         uint32_t waited = 0;
         const gq_status st = poll_lock(GQ_ERR_LOCK_TIMEOUT, GQ_ERR_NO_LOCK, waited);
         rep_.lock_words = waited;
         if (st != GQ_OK) return st;
         rep_.lock_time_reg = rd(GQ_REG_LOCK_TIME);
+        // the tracking mode from now on (the logic keeps it off outside TRACK and above its rate gate)
+        wr(GQ_REG_LOOP_CFG, GQ_LOOP_CFG_HOLDOFF);
         return GQ_OK;
     }
 
@@ -265,9 +268,26 @@ private:
         return GQ_OK;
     }
 
-    // 4. the run's middle, rounded towards the low end, and the margins.
+    // How unclean a swept offset was: its errors, plus 16 for each sync loss (the logic drops a word from the
+    // count when it loses sync), the most for one that compared no bit or was not swept.
+    uint32_t badness(int32_t offset) const {
+        for (uint32_t i = rep_.n_points; i-- > 0u;) {
+            const gq_point &p = rep_.points[i];
+            if (p.offset != offset) continue;
+            if (p.bits == 0u) return 0xFFFFFFFFu;
+            const uint64_t b = static_cast<uint64_t>(p.errors) + 16u * static_cast<uint64_t>(p.sync_losses);
+            return (b > 0xFFFFFFFEu) ? 0xFFFFFFFEu : static_cast<uint32_t>(b);
+        }
+        return 0xFFFFFFFFu;
+    }
+
+    // 4. the run's middle and the margins. An even run's middle falls between two offsets: it is rounded
+    // towards the edge that was the less unclean (badness), whose side of the eye closes further out, and
+    // towards the low end when both were alike.
     void set_centre() {
-        rep_.centre = rep_.clean_low + (rep_.clean_high - rep_.clean_low) / 2;  // the difference is >= 0
+        const int32_t span = rep_.clean_high - rep_.clean_low;  // >= 0
+        rep_.centre = rep_.clean_low + span / 2;
+        if (span % 2 == 1 && badness(rep_.edge_high) < badness(rep_.edge_low)) ++rep_.centre;
         rep_.margin_low_codes = rep_.centre - rep_.clean_low;
         rep_.margin_high_codes = rep_.clean_high - rep_.centre;
         rep_.margin_low_ui = static_cast<double>(rep_.margin_low_codes) / GQ_CODES_PER_UI;

@@ -17,6 +17,13 @@ void RegFake::set_point(int32_t offset, Point p) {
     if (offset >= kLow && offset <= kHigh) eye_[offset - kLow] = p;
 }
 
+void RegFake::set_point_errors(int32_t offset, uint32_t per_word) {
+    if (offset >= kLow && offset <= kHigh) {
+        eye_[offset - kLow] = ERRORS;
+        eye_errors_[offset - kLow] = per_word;
+    }
+}
+
 gq_bus RegFake::bus() {
     gq_bus b{};
     b.read = cb_read;
@@ -46,6 +53,7 @@ void RegFake::reset() {
     lock_timeout_reg = 4096;
     stuck_timeout_reg = 512;
     ctrl_reg = GQ_CTRL_LOOP_EN;
+    loop_cfg_reg = 0;
     irq_status = 0;
     offset_reg = 0;
     offset_read_ = 0;
@@ -90,6 +98,7 @@ uint32_t RegFake::read(uint32_t addr) {
     case GQ_REG_STUCK_TIMEOUT: return stuck_timeout_reg;
     case GQ_REG_LOCK_TIMEOUT: return lock_timeout_reg;
     case GQ_REG_LOCK_TIME: return lock_time_;
+    case GQ_REG_LOOP_CFG: return loop_cfg_reg | ((loop_cfg_reg != 0u && state == kTrack) ? GQ_LOOP_CFG_ENGAGED : 0u);
     case GQ_REG_CHK_STATUS: return (losses_ << 16) | (lost_ ? GQ_CHK_LOST : 0u) | (in_sync_ ? GQ_CHK_IN_SYNC : 0u);
     case GQ_REG_ERR_COUNT:
     case GQ_REG_BIT_COUNT:
@@ -127,6 +136,12 @@ void RegFake::write(uint32_t addr, uint32_t value) {
     case GQ_REG_START_CODE: start_code_reg = value & 0x3Fu; break;
     case GQ_REG_LOCK_TIMEOUT: lock_timeout_reg = value & 0xFFFFu; break;
     case GQ_REG_STUCK_TIMEOUT: stuck_timeout_reg = value & 0xFFFFu; break;
+    case GQ_REG_LOOP_CFG:
+        loop_cfg_reg = value & GQ_LOOP_CFG_HOLDOFF;
+        ++loop_cfg_writes;
+        loop_cfg_at_words = words_waited;
+        loop_cfg_at_state = state;
+        break;
     case GQ_REG_OFFSET: {
         int32_t v = static_cast<int8_t>(static_cast<uint8_t>(value & 0xFFu));
         if (v < omin) v = omin;
@@ -211,7 +226,11 @@ void RegFake::word() {
         in_sync_ = true;
         if (!freeze) {
             bit_count_ += 16;
-            if (p == ERRORS) err_count_ += errors_per_word;
+            if (p == ERRORS) {
+                const bool own = offset_reg >= kLow && offset_reg <= kHigh && eye_errors_[offset_reg - kLow] != 0u &&
+                                 !(dirty_from_write != 0 && writes_since_start_ >= dirty_from_write);
+                err_count_ += own ? eye_errors_[offset_reg - kLow] : errors_per_word;
+            }
         }
         break;
     case SYNC_LOST:

@@ -63,6 +63,7 @@ public:
     RegFake();
     void set_eye(int32_t lo, int32_t hi);  // CLEAN for lo..hi, ERRORS elsewhere (lo > hi: closed)
     void set_point(int32_t offset, Point p);
+    void set_point_errors(int32_t offset, uint32_t per_word);  // ERRORS there with this many errors a word
 
     // ---- the bus ----
     gq_bus bus();                // callbacks on this fake, reset included
@@ -76,6 +77,9 @@ public:
     uint32_t offset_writes = 0;      // OFFSET writes, and the clamped values (first 128)
     int32_t offset_log[128] = {};
     uint32_t start_code_reg = 0, lock_timeout_reg = 4096, stuck_timeout_reg = 512, ctrl_reg = 1;
+    uint32_t loop_cfg_reg = 0;       // LOOP_CFG bit 0 (HOLDOFF), 0 at reset
+    uint32_t loop_cfg_writes = 0;    // LOOP_CFG writes, and the last one's word count and sequencer state
+    uint32_t loop_cfg_at_words = 0, loop_cfg_at_state = 0;
     uint32_t irq_status = 0;
     uint32_t irq_cleared = 0;        // the bits last written to IRQ_STATUS
     int32_t offset_reg = 0;          // the clamped offset now
@@ -96,6 +100,7 @@ private:
     uint32_t status_word();
 
     Point eye_[kHigh - kLow + 1];
+    uint32_t eye_errors_[kHigh - kLow + 1] = {};   // errors a word at an ERRORS offset (0: errors_per_word)
     uint32_t writes_since_start_ = 0;  // OFFSET writes since SEQ_START
     bool had_lock_ = false;            // locked once since SEQ_START (so acquire is after a loss)
     bool forced_loss_ = false;         // lose_lock_from_write took effect

@@ -164,6 +164,11 @@ void check_good(int32_t lo, int32_t hi, const gq_config &cfg, uint32_t lock_afte
     CHECK_EQ(f.lock_timeout_reg, cfg.lock_timeout);
     CHECK_EQ(f.stuck_timeout_reg, cfg.stuck_timeout);
     CHECK_EQ(f.irq_cleared, 0xFu);
+    // the tracking mode: LOOP_CFG = HOLDOFF once, right after lock (in track), before the first sweep point
+    CHECK_EQ(f.loop_cfg_reg, GQ_LOOP_CFG_HOLDOFF);
+    CHECK_EQ(f.loop_cfg_writes, 1u);
+    CHECK_EQ(f.loop_cfg_at_words, lock_words);
+    CHECK_EQ(f.loop_cfg_at_state, 2u);
     CHECK_EQ(f.resets, 1u);
     CHECK_EQ(f.seq_starts, 1u);
     CHECK_EQ(f.cnt_clears, static_cast<uint32_t>(n) + 1u);
@@ -396,8 +401,34 @@ void test_clean_needs_sync_and_bits() {
         CHECK_EQ(r.clean_low, -1);
         CHECK_EQ(r.clean_high, 4);
         CHECK_EQ(r.edge_low, -2);
-        CHECK_EQ(r.centre, 1);
+        // the run -1..4 is even: its middle 1.5 goes to the less unclean edge's side; the sync loss (16) is
+        // less than the high edge's 192 errors (low: 1), no sync or no bits the most (high: 2)
+        CHECK_EQ(r.centre, k == 0 ? 1 : 2);
     }
+}
+
+// An even run's middle goes towards the edge with fewer errors (and sync losses), in both orders; alike, low.
+void test_even_run_rounds_to_the_cleaner_edge() {
+    for (int k = 0; k < 3; ++k) {
+        RegFake f;
+        f.set_eye(-6, 5);                  // 12 offsets: middle -0.5
+        if (k == 0) f.set_point_errors(6, 1);    // the high edge nearly clean: centre 0, margins 6 / 5
+        if (k == 1) f.set_point_errors(-7, 1);   // the low edge nearly clean: centre -1, margins 5 / 6
+        gq_report r;
+        check_status(r, run(f, defaults(), r), GQ_OK);
+        CHECK_EQ(r.edge_low, -7);
+        CHECK_EQ(r.edge_high, 6);
+        CHECK_EQ(r.centre, k == 0 ? 0 : -1);
+        CHECK_EQ(r.margin_low_codes, k == 0 ? 6 : 5);
+        CHECK_EQ(r.margin_high_codes, k == 0 ? 5 : 6);
+    }
+    // an odd run has one middle, whatever its edges
+    RegFake f;
+    f.set_eye(-6, 6);
+    f.set_point_errors(7, 1);
+    gq_report r;
+    check_status(r, run(f, defaults(), r), GQ_OK);
+    CHECK_EQ(r.centre, 0);
 }
 
 void test_no_reset_callback() {
@@ -598,6 +629,38 @@ void test_err_stuck_lane() {
     CHECK_EQ(r.words_total, f.words_waited);
     CHECK_EQ(r.last_status & 0x1Fu, 0x0Bu);
     CHECK_EQ(r.n_points, 0u);
+}
+
+// The tracking mode is set after lock only: a reset clears a HOLDOFF left on, and a bring-up that never
+// locks (here the lock time-out, and the stuck lane) leaves it off.
+void test_holdoff_only_after_lock() {
+    {
+        RegFake f;
+        f.loop_cfg_reg = GQ_LOOP_CFG_HOLDOFF;  // left on by an earlier run: the reset clears it
+        f.lock_timeout_fault = true;
+        gq_report r;
+        check_status(r, run(f, defaults(), r), GQ_ERR_LOCK_TIMEOUT);
+        CHECK_EQ(f.loop_cfg_reg, 0u);
+        CHECK_EQ(f.loop_cfg_writes, 0u);
+    }
+    {
+        RegFake f;
+        f.stuck_lane = true;
+        gq_report r;
+        check_status(r, run(f, defaults(), r), GQ_ERR_STUCK_LANE);
+        CHECK_EQ(f.loop_cfg_writes, 0u);
+    }
+    {
+        RegFake f;  // a good bring-up: on, once, in track, at the lock's poll (lock at 100 words: 104)
+        f.set_eye(-5, 5);
+        gq_report r;
+        check_status(r, run(f, defaults(), r), GQ_OK);
+        CHECK_EQ(f.loop_cfg_reg, GQ_LOOP_CFG_HOLDOFF);
+        CHECK_EQ(f.loop_cfg_writes, 1u);
+        CHECK_EQ(f.loop_cfg_at_words, 104u);
+        CHECK_EQ(f.loop_cfg_at_state, 2u);
+        CHECK(f.loop_cfg_at_words < static_cast<uint32_t>(r.points[0].words_at_start) + 1u);
+    }
 }
 
 void test_err_lock_timeout() {
@@ -1006,6 +1069,7 @@ const Test kTests[] = {
     {"sweep_order", test_sweep_order},
     {"fallback_eye_high_side", test_fallback_eye_high_side},
     {"even_run_rounds_low", test_even_run_rounds_low},
+    {"even_run_rounds_to_the_cleaner_edge", test_even_run_rounds_to_the_cleaner_edge},
     {"fallback_tie_takes_low_run", test_fallback_tie_takes_low_run},
     {"fallback_longer_high_run_wins", test_fallback_longer_high_run_wins},
     {"clean_needs_sync_and_bits", test_clean_needs_sync_and_bits},
@@ -1024,6 +1088,7 @@ const Test kTests[] = {
     {"err_bad_status_track_without_locked", test_err_bad_status_track_without_locked},
     {"err_bad_status_in_sweep", test_err_bad_status_in_sweep},
     {"err_stuck_lane", test_err_stuck_lane},
+    {"holdoff_only_after_lock", test_holdoff_only_after_lock},
     {"err_lock_timeout", test_err_lock_timeout},
     {"err_no_lock_counted_in_words", test_err_no_lock_counted_in_words},
     {"err_bad_status_in_recovery", test_err_bad_status_in_recovery},

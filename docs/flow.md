@@ -12,12 +12,13 @@ figures; the bench `flow` (bench/flow/flow.tcl) runs the same under `$SIGNOFF_DI
 | flow/config.mk | the ORFS configuration (corners, synthesis, cells left out, floorplan, repair), each choice with its reason |
 | flow/giquart_logic.sdc | clocks, derates, port budgets and exceptions, each with its reason |
 | flow/pre_floorplan.tcl | keeps clk_div2's clock buffer (the generated clock's pin) through the flow's buffer removal |
-| flow/post_cts.tcl | after the tree: reads the SDC again with the tree built (port budgets from the mean clock arrival, the forwarded clock), repairs timing at both corners, legalises |
+| flow/post_cts.tcl | after the tree: reads the SDC again with the tree built (the forwarded clock on port clk125, which the bus is timed against), repairs timing at both corners (hold with buffers), legalises |
 | flow/final_report.tcl | in the final session: worst setup and hold slack of each corner (in that two-corner session), cells by kind, sizes |
 | bench/flow/plot_layout.py | the routed block's picture from the flow's own final routing view |
 | flow/flow.mk | `make flow`, `make docs/plots/logic_layout.png` |
 | bench/flow/flow.tcl | the bench: runs the flow, one timing session a corner, the typical-corner power session, prints the figures |
 | bench/flow/reports.py | reads the flow's reports (tests: tests/test_flow_reports.py on tests/cases/flow/) |
+| bench/flow/afe_clk_q.sp, afe_clk_q.py | the AFE's clock-to-Q and edges at the logic's ports (its last stage, from CLK250 to D0..D7/E0..E7), one corner a run: the d8/e8 budgets and the clk250 and d8/e8 transitions of the SDC (tests: tests/test_flow_reports.py) |
 
 ## Settings and why
 
@@ -31,14 +32,13 @@ figures; the bench `flow` (bench/flow/flow.tcl) runs the same under `$SIGNOFF_DI
   after the divider flop (rtl/clk_div2.sv, under GIQUART_KIT_CELLS, which only the flow defines; the tree
   builder stops on a generated clock on the divider's own output); a forwarded clock clk125_out on port
   clk125, created once the tree is built; 0.1 ns setup and 0.05 ns hold uncertainty; 5 % derate early and
-  late on cells and nets; inputs driven by buf_4, outputs loaded with 10 fF. Budgets from the registers' mean
-  clock arrival (at_mean_arrival): d8/e8 -min 0.1 / -max 0.6 ns against clk250 (the AFE's TSPC clock-to-q
-  0.1 to 0.4 ns, plus 0.2 ns of wire and skew); the register bus inputs -max 2.0 ns against clk125 (the
-  bus master registers beside the block: its clock-to-q at slow, buffer, wire and the forwarded clock's
-  skew), reg_rdata/irq -max 4.0 ns (half the period for the wire and the master's setup), -min 0.0; rot_se/rot_so/rot_w -max 4.0 / -min 0.0 against clk125
-  (half the period for the rotators' wiring and settling). Exceptions: rst_n (set_max_delay 4.0
+  late on cells and nets; outputs loaded with 10 fF. Exceptions: rst_n (set_max_delay 4.0
   -ignore_clock_latency, no hold: asynchronous assertion, release synchronised inside); a multicycle hold
   (-start 1) from the B-edge registers that clk125 reads (they never change on A edges).
+- Port budgets: each counts from the clock that launches or captures the data outside the block, where that
+  clock meets the block, never from the logic's own clock arrival (which would credit the logic's clock tree
+  to the outside and hide hold misses); the flow repairs hold against them with buffers. See "Port budgets"
+  below.
 - Synthesis: slang front end, SYNTH_ARGS = -noabc, no full-adder map (the kit's fa cells are slow at the slow
   corner), ABC's target given in ps, four-high stacks and the slow wide AND-OR cells left out.
 - RTL for the flow (rtl/clk_div2.sv, rtl/vote_pipe.sv, rtl/giquart_logic.sv): under GIQUART_KIT_CELLS the
@@ -56,6 +56,28 @@ figures; the bench `flow` (bench/flow/flow.tcl) runs the same under `$SIGNOFF_DI
   transitions a clk250 cycle (random data), the register bus and rst_n idle, inner nets by OpenSTA's
   propagation.
 
+## Port budgets
+
+| ports | against | -min / -max (ns) | driver, load | source |
+|---|---|---|---|---|
+| d8, e8 | clk250 at its port | 0.10 / 0.20 | input transition 0.039 / 0.091 ns | the AFE's clock-to-Q from CLK250 at the logic's port to D0..D7/E0..E7 at its inputs: 100.5 to 113.7 ps at fast (ff, 1.89 V, -40 C), 168.0 to 199.3 ps at slow (ss, 1.71 V, 125 C), rounded outwards; edges 38.9 to 67.6 ps (fast) and 72.5 to 91.1 ps (slow), 20-80 %. Schematic of the AFE's last stage (divider, clock buffers, the sixteen output TSPC flops, their wire loads, the logic's input on each output and on CLK250), bench/flow/afe_clk_q.sp, runs build/h3/afe_fast and build/h3/afe_slow |
+| clk250 | (the clock) | | input transition 0.022 / 0.036 ns | CLK250's rise at the logic's port, same runs: 22.5 ps (fast), 35.6 ps (slow); no driving cell, whose own delay in front of the port (0.12 ns for a buf_4 into the clock root at slow, 0.02 ns into a data input) would move CLK250 and D apart from what the AFE gives |
+| reg_addr, reg_wdata, reg_we, reg_re | clk125_out (port clk125) | 0.0 / 2.0 | buf_4 | the bus master registers on the forwarded clock beside the block: its clock-to-q at slow (about 0.6 ns for a kit flop), output buffer and up to 0.6 ns of wire; no hold credit for its clock-to-q (the project's budget, stated in the datasheet) |
+| reg_rdata, irq | clk125_out | 0.0 / 4.0 | 10 fF | half the period for the wire and the master's setup; its hold time taken as 0 (the project's budget) |
+| rot_se, rot_so, rot_w | clk125_out, rising edge for what the A edge launches, falling edge for what the B edge launches | 0.0 / 4.0 | 10 fF | half the period after the clk125 edge (at the port) that moves them, for the wire and the rotators' settling; no hold requirement at a static control (the project's budget). The bits that an octant boundary moves (SE, SO, W0, W7) are the XOR of a rising-edge and a falling-edge flop in rtl/rot_ctrl.sv, so they change on the A or the B edge; a false path each way keeps each launch edge to its own edge's budget |
+| rst_n | clk250 | 0.0, set_max_delay 4.0 -ignore_clock_latency, no hold | buf_4 | asynchronous assertion; release synchronised inside |
+
+Before the tree (synthesis, placement) clocks are ideal and the bus and rotator ports are timed against
+clk125: clk125_out exists only once the tree is built. In a session with both corners loaded (the flow's
+post-tree and global-routing repair, its final report) OpenSTA mixes a generated clock's latency across the
+corners, and timed against clk125_out the bus's hold missed by -2.70 ns (slow) and -2.09 ns (fast) where one
+corner a session gave -0.94 / -0.33 ns (build/h3/run0's layout, before this SDC's repair); so there the SDC
+counts the same edge from clk125's arrival at u_div.u_ckbuf/X (-reference_pin), the pin that drives port
+clk125, which gave the single-corner figures to within 3 ps, and leaves the rotator controls' falling-edge
+budget to the single-corner sessions (clk125's own falling edge captures paths inside the block there). The
+rows come from the single-corner sessions, where the ports are timed against clk125_out itself
+(failure note flow-post-cts-ideal-clocks).
+
 ## Timing one corner at a time
 
 In the flow's final session both corners are loaded at once, and OpenSTA then mixes a generated clock's
@@ -63,36 +85,68 @@ latency across them: clk125's latency up to its divider from one corner against 
 (a known trap between a stock flow and a corner-by-corner sign-off). The clk250-to-clk125 count paths into
 vote_pipe miss by more than a nanosecond there, and by none at either corner alone. So bench/flow/flow.tcl
 times the flow's final result once a corner, as a sign-off reads it: an openroad session with that
-corner's Liberty alone, the flow's 6_final.odb and its own extraction 6_final.spef, the project's SDC read
-with the tree built (its port budgets then count from that corner's mean clock arrival), clocks
-propagated. Those sessions give the rows' figures (setup_slack_ns, hold_slack_ns and per corner); the
-flow's two-corner session's figures are printed beside them as session_*, and must agree with the flow's
+corner's Liberty alone, the flow's 6_final.odb extracted afresh with OpenRCX and the kit's rules for that
+corner (the maximum RC, rules.openrcx.sky130A.max.calibre in $PDK_ROOT/sky130A/libs.tech/openlane, at slow;
+the minimum, ...min.calibre, at fast; the platform has only its one typical rcx_patterns.rules, which the
+flow's own final session uses), the project's SDC read with the tree built, clocks propagated. Those
+sessions give the rows' figures (setup_slack_ns, hold_slack_ns and per corner); the flow's two-corner
+session's figures are printed beside them as session_*, and must agree with the flow's
 own metrics (6_report.json), or the bench fails. The worst paths of each corner are in
 reports/.../6_giquart_sta_CORNER_paths.rpt of the run.
 
 ## Last run
 
-`make flow NUM_CORES=4` (bench/flow/flow.tcl, SIGNOFF_DIR unset), run folder build/flow, 2026-12-19,
-about 12 wall minutes on 4 cores; the single-corner sessions and the figures then by the bench's own steps
-on that run's result (its first end-to-end pass stopped on a quoting slip in the session script, fixed
-before the figures were read). The clean-clone CI run of 5638a82 ran the bench whole (signoff's bench flow,
-3 threads beside the lanes, 16.3 wall minutes) and printed the same figures to the last digit. They are:
+bench/flow/flow.tcl with NUM_CORES=2 (SIGNOFF_DIR unset) in a copy of the tree at its last commit with this
+SDC, flow/post_cts.tcl and bench/flow/flow.tcl (rtl/ as committed: the logic as it was before the changes of
+2026-12-20 to rot_ctrl, code_counter, rot_decode, reg_block and giquart_logic), run folder
+build/h3/head/build/flow, 2026-12-20; 25.5 wall minutes on 2 cores on a loaded machine (2,395 CPU seconds in
+the flow's steps, 1,718 of them in detailed routing). Routed layout, slow timed on the kit's maximum RC
+extraction and fast on its minimum, one corner a session, 5 % derate:
 
 | figure | value |
 |---|---|
 | route_violations | 0 |
-| setup_slack_ns (slow / fast, one corner a session) | +0.2858 (+0.2858 / +2.8228) |
-| hold_slack_ns (slow / fast, one corner a session) | +0.0662 (+0.0894 / +0.0662) |
-| session_setup_slack_ns (the flow's two-corner session) | -1.3382 (slow; fast +2.8288): the corners' latencies mixed |
-| session_hold_slack_ns | +0.0623 |
-| cells (logic; fill, tap, decap, antenna apart) | 4,513 (8,145 fill, 1,165 tap, 0 decap, 0 antenna diodes) |
-| core_area_um2 / die_area_um2 | 88,238 / 90,249 (297.6 x 296.5 um core, 300.4 um square die) |
-| utilisation_pct (logic cells over the core) | 47.3 |
-| power_mw (tt_025C_1v80, d8/e8 at 0.5) | 18.27 (an estimate, see below) |
+| setup_slack_ns (slow / fast, one corner a session) | +0.1530 (+0.1530 / +2.8629) |
+| hold_slack_ns (slow / fast, one corner a session) | +0.0549 (+0.0806 / +0.0549) |
+| session_setup_slack_ns (the flow's two-corner session) | -1.2053 (slow; fast +2.8600): the corners' latencies mixed |
+| session_hold_slack_ns | +0.0538 |
+| cells (logic; fill, tap, decap, antenna apart) | 4,564 (8,091 fill, 1,165 tap, 0 decap, 0 antenna diodes) |
+| core_area_um2 / die_area_um2 | 88,238 / 90,249 |
+| utilisation_pct (logic cells over the core) | 47.8 |
+| power_mw (tt_025C_1v80, d8/e8 at 0.5) | 26.97 (an estimate, see below; 18.27 in the run before, cause not analysed) |
 
-The worst setup path at slow is in clk250 and clk125 (vote_pipe's pair sums and counts, about +0.3 to
-+0.4 ns); the register bus read, which missed by -1.09 ns with a 4.0 ns input budget, passes with the
-budget of 2.0 ns that the SDC now states (its reason there: the bus master registers beside the block).
+Worst paths at slow (reports/.../6_giquart_sta_slow_paths.rpt of the run): setup, the register bus read
+reg_addr[3] to u_regs.rdata[9] +0.15 ns (now counted from the forwarded clock at port clk125, through the
+address inputs' hold buffers), the rotator controls +0.27 ns, the clk250 stages (vote_pipe's pair sums,
+u_demux.last_d[1] to u_votes.old_lp_b[2]) +0.22 ns, the B-edge-to-A-edge step into clk125 (u_votes.old_lp_b[0]
+to u_votes.late[3]) +0.38 ns; hold, at fast the bus's write data (reg_wdata[14] to u_regs.lock_timeout[14])
++0.08 ns, the AFE's inputs over +0.25 ns (+0.83 ns at slow); the worst, +0.05 ns at fast, is the reset's
+removal check (u_rst125.rst_n to u_demux.d[9]). Before this
+SDC's repair, on the layout of the SDC before (build/h3/run0, the same flow rerun: its figures equal the run
+before to the last digit), the AFE's inputs missed hold by -0.15 / -0.05 ns (slow / fast) and the bus by
+-0.94 / -0.33 ns (failure note flow-port-budgets); the flow's post-tree repair closed them with 57 hold
+buffers (+1.3 % area).
+
+That run's SDC had the rotator controls' budget against clk125_out's rising edge alone; the SDC now adds the
+falling edge's budget for what the B edge launches, which matches no path of that RTL (no falling-edge
+flops): timed on build/h3/run0's layout, at slow alone and in a two-corner session, both gave the same
+figures to the last digit.
+
+**The RTL as it is now** (rtl/ at 00:55 on 2026-12-20, with the changes to rot_ctrl, code_counter, rot_decode,
+reg_block and giquart_logic and the new loop_holdoff; this SDC): bench/flow/flow.tcl, NUM_CORES=2, in a copy
+of the working tree, run folder build/h3/live/build/flow, 37.7 wall minutes on a loaded machine. Routing 0
+violations (1 antenna diode); setup -2.2238 ns at slow (fast +2.2444 ns): **missed**; hold +0.1191 / +0.0429
+ns (slow / fast); 5,057 logic cells, core 98,563 um^2, utilisation 50.1 %, power 27.52 mW. The misses at
+slow: rot_ctrl's falling-edge flops (u_code.code[1] to u_rot.se_b[4], -2.22 ns, and the other se_b/so_b/w_b
+D inputs): the code, the data offset's adder, a rot_decode and the XOR with the rising-edge flop, about 5.4 ns
+of logic after the A edge against the 4 ns to the B edge; and, with the repair spent on those, the B-edge-to-
+A-edge step into clk125 (u_demux.word_d[9] to u_votes.late[4], -0.36 ns; +0.38 ns on the RTL before). The
+rotator ports, the bus and the AFE's inputs pass (rot_w[8] +0.21 ns, bus hold +0.04 ns at fast). Failure note
+flow-rot-ctrl-half-period.
+
+The run before (`make flow NUM_CORES=4`, build/flow, 2026-12-19, the SDC with budgets from the registers' mean
+clock arrival and the flow's single typical extraction in the timing sessions) gave setup +0.2858 / +2.8228 ns
+and hold +0.0894 / +0.0662 ns, 4,513 cells.
 
 The power figure comes from OpenSTA's probabilistic propagation and depends on the assumed activity: on a
 trial layout OpenSTA's defaults everywhere gave 2.4 mW and d8/e8 at 0.5 gave 17.6 mW, while setting any
@@ -100,8 +154,8 @@ activity on the register bus ports changed it to 121 mW whatever the value (benc
 at the default). It is an estimate of the logic alone; the lane's energy per bit (row energy_per_bit) is
 the analog receiver's.
 
-docs/plots/logic_layout.png is the routed block of this run: openroad's own final routing view, which the
-flow's final report step writes, scaled and labelled by bench/flow/plot_layout.py (`make
-docs/plots/logic_layout.png`).
+docs/plots/logic_layout.png is the routed block of the run of 2026-12-19 (build/flow), not redrawn from the
+runs above: openroad's own final routing view, which the flow's final report step writes, scaled and labelled
+by bench/flow/plot_layout.py (`make docs/plots/logic_layout.png`).
 
-docs/failures/flow-timing.md records each attempt and its figure.
+The failure note flow-timing records each attempt and its figure.

@@ -51,6 +51,15 @@ says so. Sizes and currents in a block are its own designer's, written in its fi
 - Code c (0..63): k = c div 8, m = c mod 8. k even: even select index k/2, odd select index k/2, W0..W(m-1) = 1.
   k odd: odd select index (k-1)/2, even select index ((k+1)/2) mod 4, W0..W(7-m) = 1. S and W are CMOS
   levels 0 / VDD, S one-hot.
+- Changes (the logic's order, rtl/rot_ctrl.sv): a rotator's code moves by at most one code a word (8 ns), loads
+  included (they ramp), and no clk125 edge changes both its selectors and its cells. A step inside an octant is
+  one W bit on clk125's rising edge. At an octant boundary b (b mod 8 = 0, codes b - 1 | b; b = 0 is 63 | 0),
+  where the selector that changes has no cell at code b, a step takes two edges 4 ns apart: up (b - 1 -> b),
+  W on the rising edge (W7 set at b = 16p + 8, W0 cleared at b = 16p + 16), then the selector on the falling
+  edge (SE p -> p + 1, or SO p -> (p + 1) mod 4); down (b -> b - 1), the selector on the rising edge, then W on
+  the falling edge. Between them the rotator holds the selectors of b - 1 with the cells of b, code b's
+  phase by the code map (the selector that differs has no cell). A rotator may assume a selector never changes while its pair has a cell, and at least 4 ns
+  between any two changes of its controls.
 - cml2cmos CK/CKB: rail to rail, complementary, duty cycle 50% +- 2% at tt; each drives up to three clk_buf
   inputs and 50 um of wire.
 

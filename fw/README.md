@@ -2,8 +2,8 @@
 
 A C++17 library with C linkage that brings one giquart lane up through the logic's register map (the
 logic's README, sections Register map, Sequencer and PRBS7 checker): it checks the ID, reads the data
-offset range from the OFFSET clamp, sets the lane up, restarts the sequencer, waits for lock, sweeps the
-data offset outwards from 0 with the PRBS7 checker up to the eye's first unclean offset on each side (the
+offset range from the OFFSET clamp, sets the lane up, restarts the sequencer, waits for lock, turns the
+loop's tracking mode on (LOOP_CFG.HOLDOFF), sweeps the data offset outwards from 0 with the PRBS7 checker up to the eye's first unclean offset on each side (the
 edges), sets the offset to the centre of the clean run between them, checks it once more and reports every
 figure. It reaches the logic only through accessors that the caller supplies, so a host program, a
 microcontroller's start-up code or a Python bench (ctypes) calls it alike. No heap, no global state, no exception leaves it.
@@ -80,7 +80,12 @@ x86-64 (the header compiles as C99 too): gq_bus 40 bytes, gq_config 28, gq_point
    LOCK_ERR, LOCKED. LOCKED on the poll at exactly lock_wait_words is a lock; no verdict there is
    GQ_ERR_NO_LOCK, with words_total = lock_words = lock_wait_words. After lock LOCK_TIME is read
    (lock_time_reg); lock_words is the firmware's own count of words from SEQ_START to the poll that saw
-   LOCKED (a multiple of poll_words unless the last wait was shortened).
+   LOCKED (a multiple of poll_words unless the last wait was shortened). Then LOOP_CFG = HOLDOFF (written
+   once, not read back): the loop's tracking mode (the logic's README, The loop, the tracking mode: no
+   second step the same way for two words after a step), which the logic engages only while it tracks and
+   the net step rate of the last 256 words stays below about 1,100 ppm, so that re-acquisition after a lock
+   lost and larger offsets keep the specification's loop. It is set before the sweep so that the sweep
+   centres the loop as it then tracks; a bring-up that never locks leaves it off (its reset value).
 3. Sweep, outwards from 0. A point at o: OFFSET = o and read back; wait settle_words;
    CTRL = LOOP_EN | CNT_CLEAR; wait sweep_words; CTRL = LOOP_EN | CNT_FREEZE (the counts hold, so that
    ERR_COUNT and BIT_COUNT belong to the same words); STATUS, CHK_STATUS, ERR_COUNT, BIT_COUNT read. A point
@@ -101,8 +106,11 @@ x86-64 (the header compiles as C99 too): gq_bus 40 bytes, gq_config 28, gq_point
      the range has offsets, at most 64). The longest run of clean offsets, the first of equal ones from the
      low end (none: GQ_ERR_NEVER_CLEAN); edge_low = clean_low - 1 unless clean_low is offset_min
      (GQ_ERR_EDGE_LOW), edge_high = clean_high + 1 unless clean_high is offset_max (GQ_ERR_EDGE_HIGH).
-4. Centre: centre = clean_low + (clean_high - clean_low) / 2, an even run's middle rounded towards the low
-   end; margins centre - clean_low and clean_high - centre codes, over 16 in UI. OFFSET = centre and read
+4. Centre: centre = clean_low + (clean_high - clean_low) / 2; an even run's middle (between two offsets)
+   is rounded up when the high edge was the less unclean of the two edges (its errors plus 16 for each sync
+   loss, the most for a point that compared no bit), else towards the low end: fewer errors at an edge
+   means the eye closes further out on that side (on the model the mode's eye at +-1000 ppm is centred at
+   1e-12 within a code so, where rounding low put it a code off at one ppm); margins centre - clean_low and clean_high - centre codes, over 16 in UI. OFFSET = centre and read
    back; the recovery as after the return to 0; CTRL = LOOP_EN | CNT_CLEAR, wait sweep_words,
    CTRL = LOOP_EN | CNT_FREEZE, STATUS, CHK_STATUS, ERR_COUNT, BIT_COUNT read, then CTRL = LOOP_EN;
    centre_errors and centre_bits are its counts. LOCKED clear there is GQ_ERR_LOCK_LOST, then not clean
@@ -175,13 +183,13 @@ eye closed or open to either end, or away from 0; an offset, or the Nth OFFSET w
 a clamp that does not hold 0 or lies outside -32..31; an OFFSET read without sign extension; errors from a
 chosen OFFSET write on (a dirty centre); a throwing callback.
 
-The tests (44): good bring-ups on two asymmetric eyes holding 0 (-9..4: edges -10/5, centre -3, margins
+The tests (46): good bring-ups on two asymmetric eyes holding 0 (-9..4: edges -10/5, centre -3, margins
 6/7 codes, 0.375 / 0.4375 UI, 1,912 words with LOCKED held and 1,960 with LOCKED dropped at both edges and
 regained 60 clean words later; -2..10 with non-default settings and LOCKED dropped at the edges: centre 4,
 6/6) with every report field, the points in sweep order with their words_at_start, the register writes,
 the OFFSET write order (the return to 0 between the sides) and words_total checked exactly; the sweep order
 on its own (0, 1 .. 7, -1 .. -4 for the eye -3..6); the fallback on an eye away from 0 (3..12: 0, then
--24..13 without 0; centre 7, 4/5; no return to 0); even runs rounded low (0..1, -1..0, -4..5, -5..4) and
+-24..13 without 0; centre 7, 4/5; no return to 0); even runs with edges alike rounded low (0..1, -1..0, -4..5, -5..4) and
 single clean offsets (0, and 5 in the fallback); the fallback's tie taking the low run (with LOCKED dropped
 at every unclean offset) and a longer high run winning; sync loss, no sync and no bits each making an
 offset unclean (the low side ending there); no reset callback; a minor version accepted; a lock on the last
@@ -194,7 +202,11 @@ EDGE_HIGH both outward and in the fallback, OFFSET_RANGE at a sweep point, at th
 centre; the time-outs counted in waited words (stuck lane at 304, lock time-out at 1,008, no lock at
 exactly 1,000 and 1,003); null callbacks and each setting out of range with no bus access; gq_status_name
 for every code and "unknown"; gq_report_text's snprintf behaviour and `name = value` lines; the accessors
-and the defaults.
+and the defaults; LOOP_CFG = HOLDOFF written once, in track, at the lock's poll before the first sweep point
+(in every good bring-up), cleared by the reset and left off by a bring-up that never locks (lock time-out,
+stuck lane); an even run's middle rounded to the edge with fewer errors in both orders (-6..5 with 1 error a
+word at +6: centre 0; at -7: -1), an odd run's middle kept, a sync-lost edge less unclean than one with
+errors and one with no sync or no bits the most. Rounding always low, or the wrong way, fails two tests.
 
 Each check of the product was shown to bite by changing the library by hand (a copy built with
 `make fw-test FW_SRC=copy FW_OUT=dir`): rounding up, `>=` in the fallback's run choice, swapped margins, an
@@ -209,5 +221,7 @@ caught): each failed at least one test. Not caught, and equal in effect: droppin
 keeping the sync-loss count (the logic sets both together); the fallback's EDGE_LOW checked after
 EDGE_HIGH (with 0 unclean no run reaches both ends).
 
-Last run: `make fw-test` on 2026-12-19: `fw tests: 44 passed, 0 failed` (the same under
--fsanitize=address,undefined; the library also compiles with -fno-exceptions, and the header as C99).
+Last run: `make fw-test` on 2026-12-20 (FW_OUT=build/h6/fw): `fw tests: 46 passed, 0 failed`; with the
+LOOP_CFG write taken out of a copy of the library (build/h6/fwbite), or the even run rounded always low or
+the other way, the runner failed. The sanitizer,
+-fno-exceptions and C99 header builds were last run on 2026-12-19, before the LOOP_CFG write.

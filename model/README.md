@@ -22,6 +22,13 @@ list, the rotator code map).
 - `pack(codes) -> (rot_se, rot_so, rot_w)` and `unpack(rot_se, rot_so, rot_w) -> codes`: the logic's packed
   ports (rot_se[15:0] bit 4r+i is SE i of rotator r, rot_so likewise, rot_w[31:0] bit 8r+i is W i of rotator
   r). `unpack` raises `ValueError` on an invalid rotator's controls, naming the rotator.
+- The order of change (rtl/rot_ctrl.sv, rtl/README.md "Rotator controls"): a step inside an octant is the new
+  code's word on the A edge (clk125 rising); a step across an octant boundary b (b mod 8 = 0) takes the A edge
+  and the falling edge after it, up W first, down the selector first, and between them the rotator holds
+  `between(b)` (the selectors of b - 1 with the cells of b), which gives code b's phase.
+  `sequence(code, new_code) -> (word after A, word after B)`, `pack_sequenced(codes, new_codes, "A" | "B")`;
+  `phase_code(se, so, w)` and `unpack_phase(...)` read settled and between words (the lane model's reading),
+  `encode` and `unpack` settled words only; `is_settled`, `step_of`, `words_of`, `pack_words`.
 - `CODES = 64`, `PERIOD_S = 2e-9`, `CODE_S = 31.25e-12`. A larger code is a later clock; 16 codes are a UI.
 
 ## The loop: `model.loop`
@@ -35,9 +42,21 @@ Exactly what the logic does (giquart specification, the logic; von Bueren et al.
   e[i] == d[i-1] (the clock is early: code + 1), late if e[i] == d[i] (code - 1). Words are 16-bit integers
   (bit i = d[i]) or sequences of 16 bits.
 - `step(early, late) -> -1 / 0 / +1`: +1 if early - late > 3, -1 if late - early > 3, else 0.
-- `Loop(latency_words, code=0, offset=0)`: `word(d, e)` takes a word and returns the step it decided;
-  `cycle(d8, e8)` takes one 250 MHz transfer and pairs them (0-1, 2-3, ... as given); `code`, `codes()`,
-  `controls()` (packed, for `LaneModel.cycle`), `trajectory` (early, late, step, code after each word).
+- `Loop(latency_words, code=0, offset=0, holdoff=False)`: `word(d, e, tracking=True)` takes a word and
+  returns the step it decided; `cycle(d8, e8)` takes one 250 MHz transfer and pairs them (0-1, 2-3, ... as
+  given); `code`, `codes()`, `controls()` (packed, for `LaneModel.cycle`; driven by `cycle()`, in the logic's
+  order of change: a boundary step's between word after the A edge), `trajectory` (early, late, step,
+  code after each word, whether the hold-off was engaged for it).
+- `holdoff=True` is the logic's tracking mode (LOOP_CFG.HOLDOFF = 1; rtl/loop_holdoff.sv, rtl/README.md):
+  a step taken blocks a second step the same way for the next two words' decisions (a step the other way is
+  allowed at once), engaged only while `tracking` (the logic's sequencer in TRACK) and the rate gate is open:
+  the net steps taken over the last 256 words of tracking at most 72 in size (1,099 ppm), judged every 64
+  words, each word's step counted a word late as the logic's registered step; out of TRACK its record is
+  cleared. `holdoff=False` (the logic's reset state) is the specification's loop. `engaged()`, `blocked`
+  (steps blocked), `gate_net` (LOOP_CFG.NET) and `holdoff` (settable between words, as the register) are the
+  mode's record. Why: a step reaches the rotators about three words after the first sample of the word that
+  decided it, so the next two words still show the same error; the specification's loop acts on them again,
+  and that is most of its dither of about 7 codes peak to peak.
   `latency_words` (no default) is the whole words from a word's arrival to its step reaching the rotator
   controls: the code after word n holds the steps of words 0 .. n - latency_words. The code is mod 64.
   The RTL states its own value in rtl/giquart_logic.sv (`latency_words = 1`); the model bench reads it there.
@@ -58,11 +77,15 @@ Exactly what the logic does (giquart specification, the logic; von Bueren et al.
   with no transitions), or a list of 0/1 repeated. Bits before bit 0 hold bit 0's level.
 - `ppm`: the transmitter's bit period is UI / (1 + ppm 1e-6), UI = 500 ps; ppm > 0 is a faster transmitter:
   the data drift earlier and the loop lowers the code. `start_phase_s` delays the transmitter's bit 0.
+  `ramp=(ppm_end, first_bit, bits)`: the offset moves linearly in the bit index from `ppm` to `ppm_end` over
+  `bits` bits from `first_bit` (bit k starts at the integral of the bit period; `bit_start(k)`, `bit_at(t)`,
+  `ppm_at(t)`); the logic bench's ramp case uses it.
 - Frame: the transistor lane's (bench/lane.tcl): the transmitter's bit 0 starts at 2 ns, PH0 first rises at
   1 ns (bench/parts/phases.sp), so a code means the same in the model and on transistors.
 - Each sampling instant is n 2 ns + PH0's crossing + the rotator's CK (or CKB) phase at its code (the rotator
   deck's table: quantised code and INL) + the clock path (clk_buf and sampler clock, from the supply deck) +
-  the sampler's aperture + supply-to-phase gain x droop(t) + random jitter (Gaussian, `rj_rms_s`, default the
+  that sampler's own aperture (`apertures_s`, its mismatch sample's; `aperture_s` is their mean, printed) +
+  supply-to-phase gain x droop(t) + random jitter (Gaussian, `rj_rms_s`, default the
   params' figure; 0 turns it off). The waveform at the sampler inputs is the front end's (`model.frontend`);
   each sampler decides y + n > its own trip point (its mismatch sample's), n Gaussian (front-end and sampler
   noise; `noise=False` turns it off). `droop=False` holds the supply at its level before the neighbours' step.
@@ -113,6 +136,9 @@ kickback (in the transistor run, so in the fit's residual), and the die supply's
   data samplers' instants without the random jitter, which hold the quantised code, the rotator's INL, the
   loop's dither and latency, and supply-to-phase gain x droop (the neighbours' 20 mA step, repeating every
   200 ns in the droop record). BER = the mean of BER(tau) over them; the bathtub shifts them all by delta.
+- The random jitter's Gaussian is uncut over the eye's grid (it was cut at +-8 sigma, which left the rate at
+  the eye's centre to the voltage noise alone: log10 -12,770 to -13,840; uncut the jitter's tail gives about
+  -212 at tt). Neither number means anything: the bench floors what it prints at -30 ("below 1e-30").
 - All in natural logs (`scipy.special.log_ndtr`, `logsumexp`): a rate far below 1e-300 is still a number, and
   means only "far below" (the Gaussian tails are assumed to hold that far).
 
@@ -163,7 +189,9 @@ code), the supply row deck (rotator plus clock buffer delay at sixteen codes and
 the sampler row deck on eight fixed-seed mismatch samples (seeds 1..8, one for each sampler: trip point,
 aperture), the sampler noise deck, the front-end deck and the droop deck (bench/parts/package.sp with the
 die's five decap units and its mean current); then `bench/model/build_params.py` (params.json in the run
-folder) and `bench/model/estimate.py` (log10_ber, margin_ui, every parameter). Plots from a run folder
+folder), the firmware's bring-up on the logic and the lane model (bench/bringup/bringup.py: lock_time_us and
+the data offset that the firmware centres on at each ppm) and `bench/model/estimate.py` at those offsets
+(log10_ber, margin_ui, every parameter). Plots from a run folder
 (RUN = build/model/CORNER/spec/model/CORNER):
 
     .venv/bin/python bench/model/plot_bathtub.py RUN/estimate.json OUT.png --label "model bench, CORNER, ..."
@@ -176,20 +204,36 @@ latest, a mark at the mean) on which the bench's error rate is averaged.
 
 - What it prints: every parameter it used (`param_*`, lists by count and extremes, each sampler's trip point),
   the block figures behind them (front-end chain fit, rotator INL/DNL, supply sensitivity, offsets, aperture
-  spread, droop), then `log10_ber` and `margin_ui` with the line that calls both estimates and states the
-  noise (rms of the front end's and the sampler's, at the sampler inputs) and the random jitter (2 ps rms,
-  assumed) that they assume, and per offset and data sampler the tracking record: steps up and down, the
-  code's drift against the data's (`track_*_drift_codes_per_word`, `_drift_expected_`), the loop's dither
-  (`_dither_rms_codes`, `_dither_pp_codes`: the tracked code less its least-squares line), each sampler's
-  error rate, its two sides at 1e-12 and its positions' spread. `run_NAME_s` is each block run's wall time
+  spread, droop), the bring-up's figures (lock_time_us, the firmware's centres fw_centre_offset_p1000 /
+  _m1000 and its own margin), then the estimates for **both of the logic's loops**, each at +1000 and -1000
+  ppm at the firmware's centred offset for that ppm:
+  - `log10_ber`: **the specification's loop** (LOOP_CFG.HOLDOFF = 0), row tracking_ber (binding), floored at
+    -30 (`log10_ber_floor`): -30 means "below 1e-30"; `log10_ber_holdoff` the tracking mode's, floored alike;
+  - `margin_ui` (and `margin_ps`): **the tracking mode** (LOOP_CFG.HOLDOFF = 1, which the firmware sets after
+    lock), the stretch row margin_1e12; `margin_ui_spec` / `margin_ps_spec`: the specification's loop;
+    `margin_offset_p1000` / `_m1000` the offsets they were taken at;
+  - `eye_centre_ps`: the centre of the eye's opening at 1e-12 at one sampling position (the mean of the data
+    samplers' `eye_centre_dN_ps`; each opening `eye_opening_1e12_dN_ps`), after the decided bit's start at the
+    transmitter; `eye_crossing_centre_ps` is the step response's crossing plus UI/2 (about 22 ps later at tt);
+  with the line that calls them estimates and states the noise (rms of the front end's and the sampler's, at
+  the sampler inputs) and the random jitter (2 ps rms, assumed) that they assume, and per loop (`track_` the
+  specification's, `hold_` the mode's), ppm and data sampler the tracking record: the offset, steps up and
+  down (the mode's engaged words and blocked steps), the code's drift against the data's
+  (`_drift_codes_per_word`, `_drift_expected_`), the loop's dither (`_dither_rms_codes`, `_dither_pp_codes`:
+  the tracked code less its least-squares line), each sampler's error rate (floored), its two sides at 1e-12,
+  its positions' spread and their mean from `eye_centre_ps`. A firmware error (no centred offset) leaves
+  lock_time_us and margin_ui without a figure; the specification's loop then runs at offset 0 alone. `run_NAME_s` is each block run's wall time
   and `model_bench_s` the whole bench's. A failed run, an unparsed figure or a missing file fails it (exit 1);
   no block result has a default.
 - The clock path: one `clk_delay_s` stands for the eight samplers' (the supply row deck's rotator, clk_buf and
   sampler CLK pin less the rotator deck's CK at the same codes): in rx/giquart_afe.sp every sampler's clock
   is the same clk_buf with the same 15 fF of wire. CK and CKB have their own per-code tables.
 - Order and wall time: two ngspice runs at a time, longest first (rotator, supply, front end, the eight
-  sampler samples, sampler noise); the droop deck (under a second), the Python stages (build_params about
-  10 s, estimate about 30 s) and the firmware's bring-up (bench/bringup, about a minute) follow. With the
+  sampler samples, sampler noise); the droop deck (under a second), build_params (about 10 s), the
+  firmware's bring-up (bench/bringup: 58 CPU s at tt, two ppm runs of about 2,230 words) and the estimate
+  (both loops, two ppm, 4,000 words each: 147 CPU s at tt; 2,000 words would save 58 s but left single
+  samplers' sides up to 6.4 ps wider, so the count stays) follow: about 200 CPU s in all (/usr/bin/time,
+  2026-12-20, build/h6/tail2_tt_case 198 s, build/h6/tail_slow 226 s). With the
   extracted rotator the block runs take about 2,300 s of ngspice at tt on a loaded machine, so the wave
   takes about half that on two slots. Four slots were tried and given up: in CI the three lanes run this
   script beside the model bench's three corners, and the machine's 8 cores were then so oversubscribed
@@ -217,6 +261,26 @@ tracking_ber (at most -12) is met at every corner. margin_1e12 (at least 0.3 UI 
 is missed: the loop's own dither takes most of the eye (docs/failures/model-margin-1e12.md: the eye at one
 position is about 440 ps wide at 1e-12; the tracked positions spread about 270 to 300 ps). Plots from these
 runs: docs/plots/model_bathtub_tt.png, docs/plots/model_bathtub_slow.png, docs/plots/model_stateye_slow.png.
+
+Both loops, 2026-12-20 (the tail of bench/model.tcl, bring-up then estimate, run by hand; model): at slow
+on params from the block runs of a model bench started from the committed benches (its frontend, rotator,
+supply and samplers 1 to 4; samplers 5 to 8, sampler noise and droop run to its decks by hand after that
+bench passed its time-out, build_params.py as committed, apertures_s from each sample's aperture_ps;
+build/h6/slowp/params.json, the tail in build/h6/tail_slow); at tt on tests/cases/model_params_tt.json
+(schematic blocks, apertures_s copies of their mean; build/h6/tail2_tt_case). 4,000 words a run, seed 1.
+
+| corner | loop | log10_ber (printed) | margin_ui | at offsets (+1000 / -1000 ppm) | dither p-p (+1000 / -1000) |
+|---|---|---|---|---|---|
+| slow | specification's (HOLDOFF 0): log10_ber, row tracking_ber | -30 (uncut -432.5) | 0.1689 (margin_ui_spec) | -1 / +1 | 6.94 / 7.37 codes |
+| slow | tracking mode (HOLDOFF 1): margin_ui, stretch row margin_1e12 | -30 (uncut -1308) | **0.302** | -1 / +1 | 3.13 / 3.05 codes |
+| tt | specification's | -30 (uncut -327.2) | 0.1464 (margin_ui_spec) | -1 / +1 | 7.63 / 7.41 codes |
+| tt | tracking mode | -30 (uncut -1214) | 0.2922 | -1 / +1 | 3.38 / 3.15 codes |
+
+The offsets are the firmware's centres (lock_time_us 17.81 at both corners; the clean runs 14 offsets
+wide). eye_centre_ps 600.2 at slow (eye_crossing_centre_ps 622.0) and 584.1 at tt (606.8); the eye's
+opening at 1e-12 at one position 440.9 to 442.9 ps at slow. These are estimates with the noise (0.979 mV rms
+at slow) and the 2 ps rms of random jitter stated above; the slow figure rests on block runs of the
+committed benches, not of the tree's later rotator table deck.
 
 The margin comparison (bench/model/margin.py) on transistor lane runs at tt with the tt run's params:
 codes 58/0 on a hand run of the lane deck (build/lane/klu_tt, KLU settings), model 187.6 ps, transistor

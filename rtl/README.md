@@ -13,7 +13,7 @@ Bueren et al., "5.75 to 44 Gb/s Quarter Rate CDR with Data Rate Selection in 90 
 | clk125 | out | the logic's 125 MHz clock, divided from clk250 in one flop; the register bus is synchronous to it |
 | reg_addr[7:0], reg_wdata[31:0], reg_we, reg_re | in | register bus (byte address of a 32-bit register; bits 1:0 ignored) |
 | reg_rdata[31:0] | out | loaded on the rising clk125 edge where reg_re = 1, held until the next read |
-| rot_se[15:0], rot_so[15:0], rot_w[31:0] | out | SE i / SO i of rotator r at bit 4r+i, W i at bit 8r+i; registered |
+| rot_se[15:0], rot_so[15:0], rot_w[31:0] | out | SE i / SO i of rotator r at bit 4r+i, W i at bit 8r+i; from flops, changing on clk125's rising edge, and at an octant boundary on its falling edge too (the order of change, below) |
 | irq | out | OR of IRQ_STATUS & IRQ_ENABLE, registered |
 
 `clk125` is a port that the block list does not name: the bus master (the firmware's register accessors, the
@@ -23,7 +23,10 @@ Port budgets (flow/giquart_logic.sdc, from the registers' mean clock arrival): d
 after clk250's rising edge (the AFE's TSPC flops, clock-to-q and wire); the bus master drives reg_addr,
 reg_wdata, reg_we and reg_re within 2.0 ns of clk125's rising edge (from its own registers beside the block)
 and holds them to the edge after; reg_rdata and irq leave it 4.0 ns of the period; the rotator controls
-rot_se/rot_so/rot_w are registered and leave the rotators 4.0 ns to settle.
+rot_se/rot_so/rot_w come from flops and leave the rotators 4.0 ns to settle. At an octant boundary the second
+half of a step comes on clk125's falling edge (the order of change, below), and those 4.0 ns count from that
+edge: flow/giquart_logic.sdc times the controls from the rising edge only and needs the same output delays
+with `-clock_fall -add_delay` (not made yet; the flow has not been run with this RTL).
 
 ## Modules
 
@@ -36,8 +39,9 @@ rot_se/rot_so/rot_w are registered and leave the rotators 4.0 ns to settle.
 | alexander_votes.sv | the early/late flag of each bit of a transfer (combinational) |
 | vote_pipe.sv | a word's early/late counts, in stages: the older transfer's pair sums on the B edge; the word's counts (the older's and the newer's, summed in the half period after the B edge) on the A edge |
 | loop_step.sv | the step: +1 if early - late > 3, -1 if late - early > 3 (combinational) |
-| code_counter.sv | the edge code, mod 64, with load (start code or a forced code) and loop enable |
-| rot_ctrl.sv | the registered controls of the four rotators (c, c+8+offset, c+16, c+24+offset); the held, +1, -1 and load codes decoded in advance, the step choosing last |
+| loop_holdoff.sv | the tracking mode (LOOP_CFG.HOLDOFF, below): the hold-off counts and the rate gate, registered; its blocks gate up/dn |
+| code_counter.sv | the edge code, mod 64, with loop enable; a load (start code or a forced code) sets a goal that the code ramps to, one code a word, the loop waiting |
+| rot_ctrl.sv | the controls of the four rotators (c, c+8+offset, c+16, c+24+offset), the applied offset ramping one code a word to OFFSET's; the held, +1 and -1 words decoded in advance, the step choosing last; a step across an octant boundary in two edges (the order of change) |
 | rot_decode.sv | one rotator's SE/SO/W for a code, by the code map (combinational, its own module) |
 | prbs7_checker.sv | self-synchronising PRBS7 checker with error, bit and sync-loss counts |
 | lock_detect.sv | the lock verdict (below) |
@@ -56,7 +60,8 @@ edges only, half a 125 MHz period before the A edge that reads them (race-free i
 gates).
 
 Latency: a word's votes reach the code and all 64 control bits on the A edge 3 clk250 cycles after its second
-transfer was captured. In model.loop.Loop's terms (the controls given after word n hold the steps of words up
+transfer was captured (a step across an octant boundary completes on the B edge after it: the order of change,
+below). In model.loop.Loop's terms (the controls given after word n hold the steps of words up
 to n - latency_words) the logic's latency is **latency_words = 1** (stated once in giquart_logic.sv, where the
 model bench reads it); the bench's trajectory case checks it word by word against model.loop.Loop(1) and shows
 that latencies 0 and 2 do not match. A latency of 0 halves the loop's dither (on the model's development
@@ -72,6 +77,87 @@ e[i] == d[i-1] (code + 1), late if e[i] == d[i] (code - 1). Step all four rotato
 > 3 (+1) or late - early > 3 (-1), at most one step a word; a larger code is a later clock. One code a word is
 31.25 ps in 8 ns, 3,906 ppm of slew. vote_pipe counts the votes a transfer at a time (the newer transfer's
 d[-1] is the older one's last bit); the sums are the word's votes.
+
+### The tracking mode (loop_holdoff.sv, LOOP_CFG.HOLDOFF; off at reset)
+
+With HOLDOFF = 0 (the reset value) the loop is the specification's, as above. With HOLDOFF = 1 (the firmware
+sets it after lock) a step taken blocks a second step in the same direction for the next two words'
+decisions; a step the other way is allowed at once and blocks its own direction in turn. Why: a word's step
+reaches the rotators three clk250 cycles after the word's second transfer (latency_words = 1), so the next two
+words were sampled before it took effect and still show the same error; acting on them again is what makes the
+specification's loop dither about 7 codes peak to peak (docs/failures/model-margin-1e12.md). Engaged, the loop
+slews at most one code in three words (1,302 ppm), so the mode comes with a rate gate: it is engaged only while
+HOLDOFF, the sequencer is in TRACK, and the net step count (up less down steps taken) over the last 256 words
+of tracking was at most 72 in size (72 / 256 codes a word, 1,099 ppm) when last judged. The gate is judged
+every 64 words on the last four blocks of 64, counting each word's step a word late (the registered
+step_up_q / step_dn_q); out of TRACK its record is cleared. So the mode is off at reset, during acquisition
+and for the first 256 words of tracking, and above about 1,100 ppm, where the loop slews to 3,906 ppm as the
+specification states. model.loop.Loop(holdoff=True) does the same word for word (bench logic's
+holdoff_trajectory case compares them in both modes).
+
+Timing: the blocks come from registers only (the HOLDOFF bit, the sequencer's state, the gate's verdict and a
+two-bit hold count a direction), so the gate is one more early input of the AND of the late decision with
+LOOP_EN and the load; the late signal (the step taken) only enters loop_holdoff's flops' D inputs, next to the
+code counter's. What it gives, on the model (bench model, the firmware's offsets): the dither falls from about
+7 to about 3 codes peak to peak at +-1000 ppm, and the margin at 1e-12 roughly doubles (model/README.md).
+
+## Rotator controls: one code a word, and the order of change (code_counter.sv, rot_ctrl.sv)
+
+ROT2 makes CLK250 through the divider, so a change of its code moves CLK250's edges: one code 31.25 ps, a jump
+of 32 codes up to 1 ns of one CLK250 cycle. So every rotator's code moves by at most one code a word:
+- The loop steps one code a word (above).
+- Loads ramp. A start (the sequencer's START word, after reset and on SEQ_START, with START_CODE) and a CODE
+  force set code_counter's goal; from the load's own edge the code moves one code a word towards it, the
+  shorter way round (a goal 32 codes away: up), in up to 32 words (256 ns). While a load or its ramp holds the
+  code (busy), the loop takes no step (none is counted or seen by the lock detector); its first step is taken
+  on the A edge after the one on which the code arrived. A load of the code held, or of a code one away, takes
+  one edge, as a load always did.
+- The data offset ramps. OFFSET holds the clamped value at once; the offset that the controls apply moves one
+  code a word towards it through the range (not the short way round, which would leave the range that the
+  clamp guards), in up to OFFSET_MAX - OFFSET_MIN = 37 words. A data rotator moves by the code's step plus
+  the offset's: the offset's step waits on a word where the code steps the same way and is taken on the
+  others (the data rotators hold where the two go opposite ways), so no data rotator moves more than a code a
+  word. It waits one word at most: on the word after one it waited, the loop's step its way is held (not
+  taken, counted or seen by the lock detector), so that a loop slewing that way on every word (as it may with
+  the data samplers on a crossing, where the votes wander) cannot stall the ramp; during a ramp the loop then
+  slews at least half a code a word (1,953 ppm) the offset's way, and freely the other way. ROT_CODES reads
+  the codes that the controls apply.
+
+Order of change. A rotator's selectors (SE, SO) pick the two phases that its interpolator blends, and a
+selector may change its choice only while its pair has no cell (giquart block list); changed on the same edge
+as W, the phase it leaves or takes stays in the blend for the selector's switching time, and at a boundary
+the CK edge then lands 20 to 25 ps outside the old-to-new range (53 ps with the selector 150 ps late: the
+design review's figures, not simulated here). So no edge changes both a rotator's selectors and its cells:
+- inside an octant (codes 8k .. 8k+7) a step is one W bit, on the A edge (clk125 rising), as it always was;
+- at an octant boundary b (b mod 8 = 0, between codes b - 1 and b; b = 0 is the wrap 63 | 0), where the
+  selector that changes has no cell at code b (b = 16p + 8: the even selector, SE p <-> SE p+1, all eight
+  cells on the odd pair; b = 16p + 16 mod 64: the odd selector, SO p <-> SO (p+1) mod 4, no cell on it), a
+  step takes the A edge and the falling edge after it (B, 4 ns later):
+  - up (b - 1 -> b): A edge W, taking the last cell off the old choice (W7 set, or W0 cleared), so the phase
+    moves on the A edge as for any step; B edge the selector, its pair empty;
+  - down (b -> b - 1): A edge the selector first, its pair empty at b; B edge W, a cell onto the new choice
+    (W7 cleared, or W0 set), so this phase move alone comes 4 ns after the A edge.
+
+Between the two edges the rotator holds the selectors of b - 1 with the cells of b, which by the code map gives
+code b's phase (the selector in which the two codes differ has no cell; the drawn rotator's table puts it 9 to
+12 ps early, as the unselected pair still feeds through: docs/failures/rot-idle-selector.md): model/codemap.py's
+between word of b, which it reads as b (phase_code, unpack_phase), while decode, encode and unpack are a code's own (settled)
+words; after every B edge every rotator holds a settled word. The data rotators cross at their own codes by
+the same rule. Reset: the settled controls of codes 0, 8, 16, 24 (CLK250 runs through reset). In the RTL the
+bits that a boundary moves on the B edge (SE, SO, W0, W7) are each the XOR of a rising-edge flop and a
+falling-edge flop, which change 4 ns apart and never together, so the output changes once per change; W1..W6
+are rising-edge flops. What it does to the loop: every step is one code a word, taken on the A edge after its
+decision (latency_words = 1); no step is lost or held at a boundary; only a step down across a boundary
+reaches the phase 4 ns late (the first word after it sees the new phase in its last 500 MHz cycle of four,
+not its last three). model.loop.Loop.controls() gives the lane model the same sequence
+(model.codemap.pack_sequenced); bench logic checks the code word by word against the model and the order at
+every edge of every case. A design that put every W move on the B edge (no XOR) was tried first and dropped:
+it delays every step's phase by 4 ns, and on bench logic's lock_start_codes case it raised the mean |E0|
+after lock from 1.5-1.7 to 1.9-2.0 codes and the steady largest from 4.01 to 5.0 codes, failing a check
+(docs/failures/rotator-control-order.md). Timing: the late step chooses last among each rotator's held, +1
+and -1 words (W) and its own and the code below's selectors (SE/SO), decoded from registers and XORed with the
+falling-edge flops before the choice; the falling-edge flops take the codes registered on the A edge, a half
+period from registers only.
 
 ## Lock (lock_detect.sv)
 
@@ -90,7 +176,8 @@ errors and sync losses show the slips.
 
 ## Sequencer (sequencer.sv)
 
-START (one word: load START_CODE into the code, clear the lock detector and the error flags) -> ACQUIRE ->
+START (one word: load START_CODE into the code, which ramps to it one code a word with the loop waiting,
+above; clear the lock detector and the error flags) -> ACQUIRE ->
 TRACK on lock -> back to ACQUIRE on lock lost. In ACQUIRE or TRACK, STUCK_TIMEOUT words in a row without a data
 transition set STUCK_ERR (state ERROR); in ACQUIRE, LOCK_TIMEOUT words without lock set LOCK_ERR (state
 ERROR). ERROR waits for SEQ_START; the loop keeps running throughout while LOOP_EN. A time-out of 0 is off. The
@@ -128,10 +215,10 @@ writes to them or to read-only registers do nothing.
 | | | 7 | R | 0 | IRQ: the irq output |
 | 0x0C | IRQ_STATUS | 0 / 1 / 2 / 3 | W1C | 0 | lock reached / stuck lane / lock time-out / lock lost |
 | 0x10 | IRQ_ENABLE | 3:0 | R/W | 0xF | irq = OR of IRQ_STATUS & IRQ_ENABLE |
-| 0x14 | CODE | 5:0 | R, W | 0 | R: the edge code (ROT0) now; W: force the code at once |
-| 0x18 | START_CODE | 5:0 | R/W | 0 | the code that a (re)start loads |
-| 0x1C | OFFSET | 31:0 | R/W | 0 | data offset in codes: a write takes bits 7:0 as -128..127 and clamps to OFFSET_MIN..OFFSET_MAX (-24..+13, below); reads the clamped value, sign-extended |
-| 0x20 | ROT_CODES | 5:0 / 13:8 / 21:16 / 29:24 | R | 0 / 8 / 16 / 24 | the codes of CODE and OFFSET for ROT0 (c), ROT1 (c+8+offset), ROT2 (c+16), ROT3 (c+24+offset); an OFFSET write shows here a word before the controls take it |
+| 0x14 | CODE | 5:0 | R, W | 0 | R: the edge code (ROT0) now; W: force the code: it ramps there one code a word, the shorter way (32: up), the loop waiting |
+| 0x18 | START_CODE | 5:0 | R/W | 0 | the code that a (re)start loads (ramping as a forced code) |
+| 0x1C | OFFSET | 31:0 | R/W | 0 | data offset in codes: a write takes bits 7:0 as -128..127 and clamps to OFFSET_MIN..OFFSET_MAX (-24..+13, below); reads the clamped value, sign-extended; the controls ramp to it one code a word |
+| 0x20 | ROT_CODES | 5:0 / 13:8 / 21:16 / 29:24 | R | 0 / 8 / 16 / 24 | the codes that the controls apply now, ROT0 (c), ROT1 (c+8+offset), ROT2 (c+16), ROT3 (c+24+offset), with the offset as it ramps to OFFSET's (the cells take them on the falling edge after) |
 | 0x24 | STUCK_TIMEOUT | 15:0 | R/W | 512 | words without a data transition before STUCK_ERR (0: off) |
 | 0x28 | LOCK_TIMEOUT | 15:0 | R/W | 4096 | words from a start without lock before LOCK_ERR (0: off) |
 | 0x2C | LOCK_CFG | 7:0 | R/W | 64 | lock window in words (0: 256) |
@@ -144,6 +231,9 @@ writes to them or to read-only registers do nothing.
 | 0x40 | VOTES | 15:0 / 31:16 | R | 0 | early votes / late votes |
 | 0x44 | STEPS | 15:0 / 31:16 | R | 0 | up steps / down steps |
 | 0x48 | WORD_COUNT | 31:0 | R | 0 | 125 MHz words |
+| 0x4C | LOOP_CFG | 0 | R/W | 0 | HOLDOFF: the loop's tracking mode (The loop, the tracking mode); 0 is the specification's loop |
+| | | 8 | R | 0 | ENGAGED: the mode acts now (HOLDOFF, state track, the net steps of the last 256 words of tracking at most 72 in size) |
+| | | 31:16 | R | 0 | NET: the net steps (up - down) of the last judged 256 words, two's complement -256..256, sign-extended |
 
 Counts (0x38 to 0x48) run from reset or CNT_CLEAR, hold while CNT_FREEZE, and saturate. Time: one word is
 8 ns, so the reset time-outs are 4.1 us (stuck lane) and 32.8 us (lock).
@@ -172,6 +262,13 @@ loop's path from vote_pipe's registered counts through the comparison to the rot
 +0.15 ns on the 4 ns paths between the domains. None of this is the flow's figure: the flow (clock tree,
 parasitics, its own repair) has to close the slow corner; docs/flow.md has the flow's figures.
 
+With the order of change and the load ramps (rot_ctrl, code_counter; `tclsh bench/logic/rtl_check.tcl`,
+2026-12-20, on the tree with the loop's hold-off mode): 4,533 generic cells with 713 flops (40 on the falling
+edge), 3,711 mapped cells and 36,249 um^2, against 4,449, 640, 3,551 and 33,567 um^2 for the same tree with
+the one-edge decode and jumping loads (build/h4/cur_base, a copy): the falling-edge flops and XORs of the
+boundary bits, the goal and applied-offset registers, three decoded words a rotator. Not timed: the flow has
+not been run with it, and flow/giquart_logic.sdc needs falling-edge output delays for the controls (Ports).
+
 ## Checks
 
 - `make rtl-check` (bench/logic/rtl_check.tcl): Yosys `read_slang`, `synth -top giquart_logic`,
@@ -191,6 +288,32 @@ parasitics, its own repair) has to close the slow corner; docs/flow.md has the f
   offsets 0 and the return to 0 gave no error in 4,096 bits, -8 gave 85 errors and 12 sync losses.
   `docs/plots/training_trace.png` (bench/logic/plot_training.py) is the code from reset to tracking at
   +1000 ppm from that run.
+  Run with the order of change and the load ramps, and the loop's hold-off mode's cases
+  (`signoff sim signoff/giquart.toml logic logic_reset --out build/h4/logic3 -j 1`, 2026-12-20, RTL on the
+  model, tests/cases/model_params_tt.json as it stood then): 0 failed checks of 156 (161 recorded, the 5
+  listed misses missed again at 4.01 codes), logic_reset 0 unknown outputs. Check controls_in_order held at
+  every edge of all 24 cases (bench/logic/order.py; 7,786 octant boundary crossings up, 9,178 down, 2,167
+  of them over the wrap, none out of order); case loads: forces of +31 x 3, -31 x 3 and +32, a START_CODE
+  restart of 21 codes, a SEQ_START restart of 8, OFFSET 0 -> 13 -> -24 -> 0 and a force with an offset
+  write, each one code a word, every rotator across every boundary both ways; case offset_against_slew at
+  +3500 ppm: OFFSET to -24 in 43 words (the loop slewing its way), back in 25. Unchanged from before: lock in
+  129 words from every start (within a code of the crossing 11 to 15 words after the load, the start's ramp
+  included), mean |E0| after lock 1.47 to 1.67 codes, the rates at +-1000 ppm -0.2557 / +0.2563 and at
+  +-3500 ppm -0.8931 / +0.8993 codes a word, no checker error, largest |E0| 4.99 / 4.71 and 5.99 / 5.29
+  codes; the trajectory equal to model.loop.Loop(1) over 804 words; offset -8 gave 96 errors and 12 sync
+  losses. bench/logic/lock_codes.py on the same parameters (build/h4/lock1): code 57, offset 0, lock in 129
+  words.
+  The tracking mode's cases (bench/logic/test_holdoff.py) in the run `signoff sim signoff/giquart.toml logic
+  --out build/h6/logic_run1 -j 1` (2026-12-20, the same tree with the order of change; failures 0, 156 checks
+  passed, the 5 listed misses): the RTL's code equal to model.loop.Loop(1) word by word over 1,854 words, 453
+  of them in the specification's loop and 1,401 with HOLDOFF (781 steps blocked), the gate's verdict equal at
+  every word, off before lock and engaged from the word of the HOLDOFF write on (324 words after lock, the
+  gate's 256 words of tracking behind it), LOOP_CFG reading NET -67 as the model; in the mode at +-1000 ppm the code's rate -0.2558 / +0.2563 codes a word, dither 3.18 / 3.25
+  codes peak to peak (the specification's loop about 7), engaged in every word; at +-2000 and +-3000 ppm the
+  gate off in every word, rates -0.5110 / +0.5130 and -0.7657 / +0.7703 (the data's -0.5110 / +0.5130 and
+  -0.7657 / +0.7703), largest |E0| 6.58 codes; the ramp from +1000 to +2500 ppm over 2,048 words: released at
+  1,248 ppm, no checker error in 69,632 bits, largest |E0| 5.96 codes, the rate at +2500 ppm -0.6382 codes a
+  word (the data's -0.6384).
 - bench/logic/lock_codes.py PARAMS_JSON --out DIR: the code the logic locks to on the lane model of one corner
   at 0 ppm, and the controls its decode drives at that code (read from rot_se/rot_so/rot_w), for the
   transistor lane (bench/logic/README.md gives the rule and the files). On tests/cases/model_params_tt.json

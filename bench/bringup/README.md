@@ -23,7 +23,9 @@ and the firmware's own margin from its sweep. It is a model: no transistor runs 
    and lets 4 words pass, as the Bench's own reset does. The configuration is gq_default_config's but for
    the flags given.
 3. The record: every bus access with its simulated times, each OFFSET write, ROT0's code and the
-   sequencer's state at every word, the report with its sweep points and gq_report_text.
+   sequencer's state at every word, the report with its sweep points and gq_report_text, and LOOP_CFG read
+   after the firmware's return (the loop's tracking mode, which the firmware sets after lock: a GQ_OK with
+   HOLDOFF off fails the run; fw_holdoff_TAG and fw_holdoff_engaged_TAG print its two bits).
 
 lock_time_us is the simulated time from the release of rst_n (the firmware's reset callback) to
 gq_bringup's return with GQ_OK; the printed figure is the worse of the ppm runs. The margins are the
@@ -37,8 +39,9 @@ reason, on a missing or garbled params file, a failed build or simulation, or a 
 any ppm (by gq_status_name: `the firmware returned an error: GQ_ERR_LOCK_LOST at -1000 ppm`). A firmware
 that has not returned after --max-words words (default 100,000) fails the run.
 
-- bench/model.tcl runs it last, on the bench's own params.json, into `$SIGNOFF_DIR/bringup`, and prints its
-  figures and the firmware's margin beside the model's margin_ui.
+- bench/model.tcl runs it after params.json and before the estimates, on the bench's own params.json, into
+  `$SIGNOFF_DIR/bringup`: the estimates take the model's margins at the offsets the firmware centred on
+  (fw_centre_offset_p1000 / _m1000), and the bench prints the firmware's margin beside the model's.
 - `make bringup`: tests/cases/model_params_tt.json, seed 1, into build/bringup/tt;
   `make docs/plots/bringup_trace.png`: the +1000 ppm trace of that run (plot_trace.py).
 - tests/test_bringup_figures.py (figures on known records, the worse of two ppm in both orders, the UI
@@ -88,6 +91,20 @@ The bench took 1,226 s, the bring-up about 13 s of it (from the estimate's file 
 An earlier firmware swept the whole clamp range from OFFSET_MIN up and lost LOCKED by chance where the data
 samplers crossed the crossings (failure note "Bring-up: LOCKED lost in the firmware's offset sweep, past
 the crossings"); the sweep outwards from 0 ends each side at its first unclean offset.
+
+With the loop's tracking mode (the firmware sets LOOP_CFG.HOLDOFF after lock) and the firmware's rounding
+of an even run's middle towards the edge with fewer errors (2026-12-20, the tail of bench/model.tcl run by
+hand on tests/cases/model_params_tt.json, seed 1, the logic with the order of change and load ramps, run
+folder build/h6/tail2_tt_case/bringup): GQ_OK at both ppm, lock_time_us = 17.81 (both), lock 120 words
+(LOCK_TIME 129); clean runs -8..+5 (edges -9 with 26 errors and 4 sync losses, +6 with 7 and 1) at +1000
+ppm and -5..+8 (edges -6 with 20 and 1, +9 with 25 and 4) at -1000 ppm, centres -1 and +1 (rounded low, the
+first would have been -2), margins 7 / 6 and 6 / 7 codes (fw_margin_ui 0.375), 16 offsets swept, 14 clean,
+2,232 words simulated a run, LOOP_CFG.HOLDOFF read 1 after the return (ENGAGED 0 / 1: at +1000 ppm the lock
+dropped at an edge restarted the gate's 256 words). At slow (build/h6/tail_slow/bringup, params
+build/h6/slowp/params.json) the same runs, centres -1 / +1, lock_time_us 17.81. The mode's steadier
+sampling widens the clean run by about 4 codes and so lengthens the sweep (13.07 us before). CPU: the
+bring-up alone 58 s (two ppm runs, Icarus and the model, /usr/bin/time, build/h6/bringup_tt_case), the
+whole tail with the estimate 198 s at tt and 226 s at slow.
 
 ## The longer sweep (`make bringup-sweep`, not in CI)
 

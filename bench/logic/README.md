@@ -4,9 +4,12 @@
 |---|---|
 | run_logic.py | bench `logic` (command, no corner): builds rtl/*.sv in Icarus, runs test_logic.py with cocotb, prints `failures`, `stuck_lane_error`, lock times and tracking rates |
 | test_logic.py | the cases (one cocotb test each), around model.lane.LaneModel with tests/cases/model_params_tt.json |
+| test_holdoff.py | the tracking mode's cases (LOOP_CFG.HOLDOFF; rtl/loop_holdoff.sv), the same way |
 | harness.py | clocks, reset, the register bus, one model call a clk250 edge with the controls the logic presents just after it |
 | checks.py | the named checks, case by case; any not recorded as passed counts as failed |
 | words.py | word pairing, code unwrapping, rates (tests/test_logic_words.py) |
+| order.py | the order of change of the rotator controls, judged on a case's record (tests/test_logic_order.py): check `controls_in_order` |
+| test_loads.py | case `loads`: every load ramps one code a word, every octant boundary in order |
 | plot_training.py | docs/plots/training_trace.png from the trace of case track_p1000 |
 | tb_reset.sv, reset.tcl, unknowns.py | bench `logic_reset` (command, no corner): the reset test in Icarus and its count of unknown output bits (tests/test_logic_reset.py) |
 | rtl_check.tcl | `make rtl-check`: Yosys and Icarus with no warning, and a cell count |
@@ -17,7 +20,8 @@ Cases of bench `logic` (0 ppm unless named; fixed seeds; bounded by words):
 - registers: reset values, ID, write and read back every writable register, the offset's clamp at both ends
   of OFFSET_MIN..OFFSET_MAX (read from rtl/giquart_logic.sv by checks.offset_range; each end, one inside, one
   and more beyond, the 8-bit extremes, bits above 7:0 ignored),
-  read-only registers, pulses, a forced code and its rotator codes, unmapped addresses, interrupt masking.
+  read-only registers, pulses, a forced code (after its ramp) and its rotator codes, unmapped addresses,
+  interrupt masking.
 - lock_start_codes: starts from codes 0, 16, 32, 48 and half a UI from the crossing; each must lock within
   1,000 words, with the mean |E0 error| of the 64 words after lock at most 2 codes and their largest no larger
   than in the steady state after (words 192 to 447), so that lock is not called while the loop slews.
@@ -29,8 +33,8 @@ Cases of bench `logic` (0 ppm unless named; fixed seeds; bounded by words):
 - beyond_p5000, beyond_m5000: past the slew limit (3,906 ppm) the loop cannot follow: the bench expects the
   code's rate below 90 % of the data's and the checker to see errors or lose sync.
 - offset: with tracking at +1000 ppm, offsets 0, OFFSET_MAX / 2, OFFSET_MAX, OFFSET_MIN / 2, OFFSET_MIN (and
-  -8 or +8 where the range reaches it), 0 move the data rotators (c + 8 + offset, c + 24 + offset) on every
-  edge, ROT_CODES agrees, offset 0 is clean, and the return to 0 is clean again (each offset's 256 words are
+  -8 or +8 where the range reaches it), 0 move the data rotators (c + 8 + offset, c + 24 + offset) after
+  every word (each B edge), ROT_CODES agrees, offset 0 is clean, and the return to 0 is clean again (each offset's 256 words are
   counted from 64 words after its write: the votes use the data samples, so with the data samplers on or past
   the crossings the loop wanders, and back at 0 it re-centres first). Where the range reaches -8 or
   +8 (the data samplers on the crossings) that offset must give errors or sync losses
@@ -38,15 +42,59 @@ Cases of bench `logic` (0 ppm unless named; fixed seeds; bounded by words):
   ends, in the register and in the data rotators' codes (offset_crossing_clamped).
 - planted_errors: 24 bits of d8 flipped after the model, one every 4 words, all bit positions, both transfers:
   ERR_COUNT counts exactly 24 and sync holds.
-- trajectory: +1000 ppm from code 40; the RTL's code word by word equals model.loop.Loop at the latency that
+- trajectory: +1000 ppm from code 40 (from the edge on which its ramp arrives; the RTL's code read at the B
+  edge after each A edge); the RTL's code word by word equals model.loop.Loop at the latency that
   rtl/giquart_logic.sv states, fed the same words; the neighbouring latencies do not match.
 - stuck_lane: the model's "constant" pattern: STUCK_ERR 512 to 516 words after the start, irq, no lock, no
   lock time-out. Its STATUS bit is the figure `stuck_lane_error`.
 - lock_timeout: LOCK_TIMEOUT of 40 words, shorter than two lock windows: LOCK_ERR and irq; W1C clears irq.
 - no_false_lock: the loop off, the edge samplers 4 codes from the crossings: no lock in 320 words.
 
+The tracking mode (LOOP_CFG.HOLDOFF, bench/logic/test_holdoff.py; its own functions and checks,
+checks.HOLDOFF_CASES):
+
+- holdoff_trajectory: +1000 ppm from reset. LOOP_CFG reads 0 at reset (holdoff_reset_off); the
+  specification's loop until lock and 320 words more, then LOOP_CFG = 0xFFFFFFFF (only HOLDOFF is writable)
+  for 1,400 words. The RTL's code word by word equals model.loop.Loop at the stated latency fed the same words,
+  the model's holdoff following the RTL's register and its `tracking` the RTL's sequencer state at the edge
+  that takes each word's step (holdoff_codes_equal: at least 400 words of each mode, more than 100 steps
+  blocked); the model's own verdict (engaged or not) equals the RTL's at every word (holdoff_engaged_equal);
+  off before TRACK, off for the first 256 words of tracking, engaged in every word from 64 words after the
+  write (holdoff_gate_timing); a model left in the specification's loop does not match
+  (holdoff_spec_differs); LOOP_CFG reads HOLDOFF, ENGAGED and the model's NET (holdoff_register_reads).
+- holdoff_track_p1000, _m1000, _p2000, _m2000, _p3000, _m3000: HOLDOFF written right after reset (the
+  logic keeps it off until 256 words of tracking); after lock and 512 words more, 2,048 words: LOCKED all
+  along, the code's mean rate within 5 % of the data's, no checker error or sync loss, |E0| at most 7 codes;
+  `_gate`: at +-1000 ppm engaged in every word of the window and the code's dither (less its line) at most
+  4.5 codes peak to peak; at +-2000 and +-3000 ppm (above the gate's 1,099 ppm) engaged in none.
+- holdoff_ramp: +1000 ppm with HOLDOFF on and the gate engaged (all of the last 256 words before the ramp),
+  then a ramp to +2500 ppm over 2,048 words (model.lane's ramp, 0.73 ppm a word) and 1,024 words there:
+  LOCKED all along, no checker error or sync loss, |E0| at most 7 codes, the gate released during the ramp
+  (its offset then printed as holdoff_ramp_release_ppm) and off in the last 512 words, the code's rate over
+  them within 5 % of the data's at +2500 ppm.
+
 Every case also checks that the controls the logic presented after each edge were those the harness gave
 the model (controls_as_given).
+
+The order of change (rtl/rot_ctrl.sv; every case of test_logic.py and test_loads.py, check
+`controls_in_order`, bench/logic/order.py): over every edge of the case's record, each rotator's word is a
+code's own (settled) word or a boundary's between word (the selectors of b - 1 with the cells of b); no edge
+changes both a rotator's selectors and its cells; a selector changes only while its pair has no cell, before
+and after; a falling-edge (B) change starts from a between word and every rotator is settled after each B
+edge; nothing changes while the divider is in reset; a rotator's phase moves by at most one code an edge and
+one code a word; and at every octant boundary crossing (both ways, and the wrap 63 | 0) up moves W on the A
+edge and the selector on the B edge after, down the selector on the A edge and W on the B edge. Its figures
+count the crossings up, down and over the wrap.
+
+Case `loads` (test_loads.py, 0 ppm, seed 111): CODE forces with the loop off, +31 three times (93 codes up),
+-31 three times (a gap of 33: down) and +32 (a tie: up), each ROT0's code exactly one code a word the shorter
+way from the load's edge, then held, the four rotators 8 codes apart (ramp_force_up, ramp_force_down,
+ramp_force_tie); a START_CODE restart 20 codes up with the loop on, the ramp alone and busy until the code
+arrives (ramp_start_code); SEQ_START alone after lock, the ramp back to START_CODE (ramp_seq_restart); OFFSET
+0 -> OFFSET_MAX -> OFFSET_MIN -> 0 with the loop off, the data rotators one code a word through the range, the
+edge rotators held, ROT_CODES at the end (ramp_offset); a CODE force with an OFFSET write the same way and
+the opposite ways, no rotator more than a code a word and every one at its code at the end
+(ramp_offset_with_code); every rotator across every boundary both ways in order (boundaries_all_crossed).
 
 ## The lock codes for the transistor lane (lock_codes.py)
 
@@ -55,9 +103,10 @@ the model (controls_as_given).
 transistor lane's transmitter runs at exactly 2 Gb/s, bench/tx.py), PRBS7, noise on, seed N (1), from reset
 (START_CODE 0) until STATUS says LOCKED. The code is the lower median (32nd of 64 sorted) of ROT0's code over
 the 64 words from the first word in TRACK, unwrapped about the code at lock. That code is then forced with
-the loop off, and rot_se/rot_so/rot_w are read from the logic's ports 8 words later; they must decode (the
-code map of model/codemap.py) to the four rotators' codes of the code and the OFFSET register (0), and equal
-what the logic drove while it tracked at that code. It writes DIR/lock_codes.txt (the code file that
+the loop off (it ramps there, one code a word), and rot_se/rot_so/rot_w are read from the logic's ports 40
+words later; they must decode (the code map of model/codemap.py) to the four rotators' codes of the code and
+the OFFSET register (0), and equal what the logic drove while it tracked at that code (where it held a settled
+word: a boundary's between word, after the A edge of a step across an octant boundary, is not compared). It writes DIR/lock_codes.txt (the code file that
 bench/codes.py reads: `code`, `offset`, `code.CORNER`, `offset.CORNER`; controls and lock time as comments),
 DIR/lock_codes.json (the same with the packed controls, per-rotator bit lists, the 64 codes and the lock time
 in words) and prints `code`, `offset`, `lock_time_words`, `rot_se`, `rot_so`, `rot_w`. It exits 1 with a

@@ -73,4 +73,18 @@ what changed, the figure it gave. Figures are the flow's own (its reports and me
    two-corner figures beside them. Result: 0 routing violations; setup +0.2858 ns at slow, +2.8228 ns at
    fast; hold +0.0894 / +0.0662 ns (the two-corner session: setup -1.3382 ns, hold +0.0623 ns); 4,513 logic
    cells. Met.
+10. **Port budgets from the real clocks** (build/h3/run0, then build/h3/head/build/flow). Timed from the clocks
+   that launch them (the AFE's outputs from the clk250 port with the AFE's own clock-to-Q, the register bus
+   from the forwarded clock on port clk125), with slow on the kit's maximum and fast on its minimum RC
+   extraction, the layout of attempt 9 missed hold: the AFE's inputs -0.15 / -0.05 ns (slow / fast), the bus
+   -0.94 / -0.33 ns (failure note flow-port-budgets). The first flow run with those budgets repaired an ideal
+   tree after the tree (the SDC no longer propagated the clocks) and, against the forwarded clock in its
+   two-corner session, mixed corners: 1,167 hold endpoints, -2.09 ns, 27 % of the area in hold buffers; stopped
+   (failure note flow-post-cts-ideal-clocks). With the clocks propagated after the SDC and the bus counted
+   from u_div.u_ckbuf/X in two-corner sessions: 0 routing violations, setup +0.1530 / +2.8629 ns, hold +0.0806
+   / +0.0549 ns (slow / fast), 4,564 logic cells. Met.
+11. **The RTL as it is now** (rtl/ of 2026-12-20 00:55: rot_ctrl with falling-edge flops, code-load ramps,
+   loop hold-off; build/h3/live/build/flow): 0 routing violations, setup -2.2238 ns at slow (+2.2444 ns at
+   fast), hold +0.1191 / +0.0429 ns, 5,057 logic cells: rot_ctrl's half-period path to its falling-edge flops
+   misses (failure note flow-rot-ctrl-half-period). Not met.
 

@@ -42,3 +42,42 @@ With the rotator drawn and extracted (clean-clone CI of 64513c7, 2026-12-19, ben
 / 0.133 / 0.130 UI at tt / slow / fast, the row's corner slow at 0.133 UI. The drawn rotator's slower CML
 edges make its steps more even (INL 1.85 against 3.60 degrees at slow) but leave the dither as it was; it
 is not a fourth attempt at the row, which is still out of reach by the loop's structure.
+
+## The tracking mode (2026-12-20)
+
+Cause, more closely: after a step, the next two words were sampled before that step reached the rotators,
+and the specification's loop acts on them again; that is most of its dither of about 7 codes. The logic now
+has a register-selected tracking mode (LOOP_CFG.HOLDOFF, off at reset, which is the specification's loop;
+rtl/loop_holdoff.sv, model.loop.Loop(holdoff=True)): no second step in the same direction for two words after
+a step (a step the other way allowed), engaged only while the sequencer tracks and the net step rate over the
+last 256 words stays below 1,099 ppm (so the loop still slews to 3,906 ppm where it has to). The firmware sets
+it after lock. The model bench now takes margin_ui from the mode and margin_ui_spec from the specification's
+loop, both at the data offset that the firmware centred on at each ppm (bench/model/estimate.py). The binding
+rows keep the specification's loop (log10_ber) and the firmware's bring-up (lock_time_us).
+
+Attempts with the mode (model runs of bench/model/estimate.py's one_run, 4,000 words after settling, seed 1;
+build/h6/proto/offsets.py, a what-if script of the run folder, not a product file; no limit eased):
+Params: slow, build/h6/slowp/params.json (block runs of a model bench started from the committed benches:
+its frontend, rotator, supply and samplers 1 to 4; samplers 5 to 8, the sampler noise and the droop run to
+its decks by hand after it passed its time-out; build_params.py as committed; apertures_s from each sample's
+aperture_ps). The specification's loop on them at offset 0: margin_ui_spec 0.1334 (+1000 ppm 0.1516), as
+the CI figure 0.133 (build/h6/proto/slow_spec_off0.log).
+4. The mode, the margin taken at offset 0 at both ppm (as the bench took it before): 0.2705 at +1000 ppm,
+   0.2400 at -1000 ppm, so 0.240 (dither 3.13 / 3.05 codes peak to peak; build/h6/proto/slow_h2_off0.log).
+   Under +-1000 ppm the loop lags its lock point by about a code, opposite at the two offsets, so the data
+   samplers sit a code late at +1000 ppm and a code early at -1000 ppm.
+5. The mode at the firmware's centres as the firmware first had them (an even clean run's middle rounded to
+   the low end): the bring-up at slow found -8..+5 at +1000 ppm (centre -2) and -5..+8 at -1000 ppm (+1);
+   at -2 the mode gives 0.2309 (115.5 ps, build/h6/proto/slow_h2_pm2.log), so 0.231. A hold-off of three
+   words was tried at tt (tests/cases/model_params_tt.json): it slews at most 977 ppm, less than the 1,000 it
+   must follow, and lost the eye (margin 0, dither 10.7 codes).
+6. The mode at the firmware's centres with the firmware's even-run middle rounded towards the edge that
+   counted fewer errors (errors + 16 a sync loss): -1 at +1000 ppm (edges +6 with 3 errors, -9 with 19 and
+   2 sync losses) and +1 at -1000 ppm: **margin_ui 0.302** (151.0 / 152.9 ps at +1000 / -1000 ppm;
+   margin_ui_spec 0.1689 there; build/h6/tail_slow, the tail of bench/model.tcl by hand). At tt on the
+   case params the same gives 0.2922 (build/h6/tail2_tt_case).
+
+Fix: the tracking mode (logic, model and firmware) and the firmware's rounding of an even run's middle. The
+stretch row reaches 0.302 UI at slow on the model, 0.002 above its limit: a code of centring error (31 ps)
+or a few ps more of loop extremes would take it below again, and the figure rests on block runs of the
+committed benches, not yet on a model bench of the present tree at slow.
