@@ -5,7 +5,7 @@
 # Run by signoff (bench model) from the project's root with SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST,
 # SIGNOFF_CORNER, SIGNOFF_PROCESS, SIGNOFF_VDD and SIGNOFF_TEMP set. Every deck runs at the bench's corner
 # (the corner's header, then the netlist of the listed cells, then the deck's body after its title line), in
-# its own folder under $SIGNOFF_DIR, on one ngspice thread, at most two at a time:
+# its own folder under $SIGNOFF_DIR, on one ngspice thread, at most four at a time:
 #   rotator        bench/model/rot_table.sp (the model's rotator table: one sweep up through the 64 codes on
 #                  the rotator row deck's circuit), measured by bench/measure/rot_table.py: CK and CKB phase
 #                  at each code from the bench phase PH0 at the rotator's pins, INL, DNL, the glitch count
@@ -81,7 +81,7 @@ set process [need_env SIGNOFF_PROCESS]
 set vdd [need_env SIGNOFF_VDD]
 set temp [need_env SIGNOFF_TEMP]
 set samples 8
-set jobs 2
+set jobs 4
 set python [file join $root .venv bin python]
 if {![file executable $python]} {
     fail "no $python: make venv first"
@@ -220,13 +220,12 @@ proc python {log args} {
 
 set t_start [clock milliseconds]
 
-# --- first wave: every block run but the droop, longest first (at tt with the extracted rotator, on a
-# loaded machine: rotator table about 250 s CPU (the rotator row deck it replaces about 1,830 s beside it),
-# supply slices about 40 to 60 s CPU each and each sampler sample 55 to 70 s CPU (hand runs of 2026-12-20,
-# where the supply row deck took 1,340 to 1,380 s and a sample of the former sampler deck 280 to 320 s),
-# front end 170 s, sampler noise 90 s), two job slots (four made the lanes, which run this script three at a time beside the
-# model bench, pass their time-out in CI: docs/failures/ci-wall-time.md); the droop deck needs the front
-# end's and the supply deck's currents
+# --- first wave: every block run but the droop, longest first, four job slots (the eight samplers, two supply
+# slices, the rotator table, the front end and the sampler noise: 13 runs of some 20 to 100 CPU s each on an
+# idle machine, the longest the rotator table and the front end; four slots end the wave in about the
+# longest run's time, and no more are needed: the lanes run this script three at a time beside the model
+# bench in CI, so that more slots only crowd the machine: docs/lane-cost.md). The droop deck needs the front
+# end's and the supply deck's currents.
 set fe [add_run frontend bench/model/frontend.sp]
 python [file join $fe tx.log] bench/model/frontend_tx.py [file join $fe tx_frontend.sp]
 add_run rotator bench/model/rot_table.sp
@@ -244,7 +243,7 @@ for {set s 1} {$s <= $samples} {incr s} {
     add_run sampler_s$s bench/model/sampler_trip.sp [file join $dir header_mm$s.spice]
     lappend sampler_runs sampler_s$s
 }
-run_all [concat rotator supply_m supply_p frontend $sampler_runs sampler_noise]
+run_all [concat rotator frontend sampler_noise $sampler_runs supply_m supply_p]
 python [file join $dir rotator measure.log] bench/measure/rot_table.py [file join $dir rotator rot_table.raw] --vdd $vdd
 python [file join $dir supply measure.log] bench/measure/supply.py --slices [file join $dir supply_m] \
     [file join $dir supply_p] --vdd $vdd

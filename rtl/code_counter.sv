@@ -23,13 +23,24 @@ module code_counter (
     output logic       ramp_dn,    // a load's ramp steps the code - 1 on this edge
     output logic       busy        // a load or its ramp holds the code on this edge: no loop step
 );
-    logic [5:0] goal, goal_now, gap, code_next;
+    logic [5:0] goal, goal_now, gap_load, gap_goal, code_next;
+    logic       up_load, dn_load, up_goal, dn_goal;
 
+    // The ramp's direction toward the load code and toward the goal, each from registers (code, goal, and the
+    // load code's registers), in parallel; load (a decode of the sequencer's state, or the CODE write's pulse)
+    // only chooses between them, last: with the subtraction and compare behind the load's choice the path from
+    // the sequencer's state to the rotator controls missed setup at the slow corner by 1.26 ns on the routed
+    // logic (docs/failures/flow-rot-ctrl-half-period.md).
     assign goal_now = load ? load_code : goal;
-    assign gap      = goal_now - code;                       // mod 64
-    assign ramp_up  = (gap != 6'd0) && (gap <= 6'd32);
-    assign ramp_dn  = (gap > 6'd32);
-    assign busy     = load || (gap != 6'd0);
+    assign gap_load = load_code - code;                      // mod 64
+    assign gap_goal = goal - code;
+    assign up_load  = (gap_load != 6'd0) && (gap_load <= 6'd32);
+    assign dn_load  = (gap_load > 6'd32);
+    assign up_goal  = (gap_goal != 6'd0) && (gap_goal <= 6'd32);
+    assign dn_goal  = (gap_goal > 6'd32);
+    assign ramp_up  = load ? up_load : up_goal;
+    assign ramp_dn  = load ? dn_load : dn_goal;
+    assign busy     = load || (gap_goal != 6'd0);            // a load is busy whatever its gap
 
     always_comb begin
         if (ramp_up)                    code_next = code + 6'd1;

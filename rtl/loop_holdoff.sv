@@ -41,7 +41,9 @@ module loop_holdoff #(
     logic              rate_ok;
     logic signed [7:0] cur, s0, s1, s2;    // net steps: the present block, the last three complete ones
     logic signed [7:0] cur_next;
-    logic signed [9:0] total;
+    logic signed [9:0] win;                // cur + s0 + s1 + s2 (registered, kept so word by word)
+    logic signed [9:0] total, win_next;
+    logic              ok_hold, ok_up, ok_dn;
     localparam logic signed [9:0] LIM = 10'(LIMIT);
 
     assign engaged  = enable && tracking && rate_ok;
@@ -49,7 +51,16 @@ module loop_holdoff #(
     assign block_dn = engaged && (hold_dn != 2'd0);
 
     assign cur_next = cur + (step_up_q ? 8'sd1 : 8'sd0) - (step_dn_q ? 8'sd1 : 8'sd0);
-    assign total    = 10'(cur_next) + 10'(s0) + 10'(s1) + 10'(s2);
+    // total = cur_next + s0 + s1 + s2, the window's net steps, from the running sum win (a register) and this
+    // word's step; the gate's verdict on it is chosen among three compares of win, one for each step, so that
+    // no adder stands between the step and rate_ok (the four-term sum missed setup at the slow corner by
+    // 0.88 ns on the routed logic: docs/failures/flow-rot-ctrl-half-period.md)
+    assign total    = win + (step_up_q ? 10'sd1 : 10'sd0) - (step_dn_q ? 10'sd1 : 10'sd0);
+    assign ok_hold  = (win <= LIM) && (win >= -LIM);
+    assign ok_up    = (win <= LIM - 10'sd1) && (win >= -LIM - 10'sd1);
+    assign ok_dn    = (win <= LIM + 10'sd1) && (win >= -LIM + 10'sd1);
+    // the next window: this word's step in, and at a block's end the oldest block (s2) out
+    assign win_next = total - ((word == 6'd63) ? 10'(s2) : 10'sd0);
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -70,6 +81,7 @@ module loop_holdoff #(
             s0      <= '0;
             s1      <= '0;
             s2      <= '0;
+            win     <= '0;
             net     <= '0;
         end else if (!tracking) begin
             word    <= '0;
@@ -79,11 +91,13 @@ module loop_holdoff #(
             s0      <= '0;
             s1      <= '0;
             s2      <= '0;
+            win     <= '0;
         end else begin
             word <= word + 6'd1;
+            win  <= win_next;
             if (word == 6'd63) begin
                 if (subs == 2'd3) begin
-                    rate_ok <= (total <= LIM) && (total >= -LIM);
+                    rate_ok <= step_up_q ? ok_up : (step_dn_q ? ok_dn : ok_hold);
                     net     <= total;
                 end
                 s2   <= s1;

@@ -24,13 +24,18 @@
 //                       2      W1C     0       lock time-out
 //                       3      W1C     0       lock lost
 //  0x10  IRQ_ENABLE     3:0    R/W     0xF     irq = OR of IRQ_STATUS & IRQ_ENABLE
-//  0x14  CODE           5:0    R, W    0       R: the edge code (ROT0) now; W: force the code at once
-//  0x18  START_CODE     5:0    R/W     0       the code that a (re)start loads
+//  0x14  CODE           5:0    R, W    0       R: the edge code (ROT0) now; W: force the code: it ramps
+//                                              there one code a word, the shorter way (32: up), the loop
+//                                              waiting (code_counter)
+//  0x18  START_CODE     5:0    R/W     0       the code that a (re)start loads (ramping as a forced code)
 //  0x1C  OFFSET         31:0   R/W     0       data offset in codes, two's complement: a write takes
 //                                              bits 7:0 as -128..127 and clamps to OFFSET_MIN..OFFSET_MAX
 //                                              (-24..+13: bench retime's range at slow and fast, less INL and mismatch);
-//                                              reads back the clamped value, sign-extended
-//  0x20  ROT_CODES      5:0    R       0       ROT0 code (edge, c)          -- the codes of CODE and OFFSET
+//                                              reads back the clamped value, sign-extended; the offset
+//                                              that the controls apply ramps to it one code a word (rot_ctrl)
+//  0x20  ROT_CODES      5:0    R       0       ROT0 code (edge, c)          -- the codes that the controls
+//                                                                              apply now, with the offset
+//                                                                              as it ramps to OFFSET's
 //                       13:8   R       8       ROT1 code (data, c+8+offset)
 //                       21:16  R       16      ROT2 code (edge, c+16)
 //                       29:24  R       24      ROT3 code (data, c+24+offset)

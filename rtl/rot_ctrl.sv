@@ -69,7 +69,8 @@ module rot_ctrl (
     logic [5:0]        off_now, off_next;   // the data offset the controls apply
     logic signed [6:0] off_diff;
     logic              off_up, off_dn, c_up, c_dn, data_up, data_dn, off_waited;
-    logic [5:0]        rc [4];              // the rotators' codes now
+    logic [5:0]        rc [4];              // the rotators' codes now: rc_q's fields
+    logic [23:0]       rc_q, rc_d;          // the four codes' registers, rotator r at bits 6r+5..6r
     logic [3:0]        r_up, r_dn;          // each rotator's step on this edge
     logic [15:0]       se_now, so_now, se_dn, so_dn, se_up, so_up;
     logic [31:0]       w_now, w_up, w_dn, w_dn_a;
@@ -100,13 +101,16 @@ module rot_ctrl (
     assign r_up = {data_up, c_up, data_up, c_up};
     assign r_dn = {data_dn, c_dn, data_dn, c_dn};
 
-    assign rc[0] = code;
-    assign rc[1] = code + 6'd8 + off_now;
-    assign rc[2] = code + 6'd16;
-    assign rc[3] = code + 6'd24 + off_now;
-    assign rot_codes = {rc[3], rc[2], rc[1], rc[0]};
+    // The rotators' codes are registers of their own, each moved by its own step (r_up / r_dn), so that they
+    // are always code, code + 8 + off_now, code + 16 and code + 24 + off_now (a data rotator's step is the
+    // code's and the offset's, never two codes) without an adder ahead of the decode: code + 8 + off_now
+    // ahead of the decode and the XOR missed setup at the slow corner by 0.93 ns on the routed logic
+    // (docs/failures/flow-rot-ctrl-half-period.md). code_counter's code and rc[0] are equal.
+    assign rot_codes = rc_q;
 
     for (genvar r = 0; r < 4; r++) begin : g_rot
+        assign rc[r]          = rc_q[6*r +: 6];
+        assign rc_d[6*r +: 6] = r_up[r] ? rc[r] + 6'd1 : (r_dn[r] ? rc[r] - 6'd1 : rc[r]);
         rot_decode u_now (.code(rc[r]), .se(se_now[4*r +: 4]), .so(so_now[4*r +: 4]), .w(w_now[8*r +: 8]));
         rot_decode u_up (.code(rc[r] + 6'd1), .se(se_up[4*r +: 4]), .so(so_up[4*r +: 4]), .w(w_up[8*r +: 8]));
         rot_decode u_dn (.code(rc[r] - 6'd1), .se(se_dn[4*r +: 4]), .so(so_dn[4*r +: 4]), .w(w_dn[8*r +: 8]));
@@ -146,6 +150,7 @@ module rot_ctrl (
             se_pend    <= RESET_SE;
             so_pend    <= RESET_SO;
             w_pend     <= RESET_W;
+            rc_q       <= {6'd24, 6'd16, 6'd8, 6'd0};
             off_now    <= 6'd0;
             off_waited <= 1'b0;
         end else begin
@@ -155,6 +160,7 @@ module rot_ctrl (
             se_pend    <= se_pend_d;
             so_pend    <= so_pend_d;
             w_pend     <= w_pend_d;
+            rc_q       <= rc_d;
             off_now    <= off_next;
             off_waited <= (off_up && c_up) || (off_dn && c_dn);   // the offset's step waited on this edge
         end

@@ -33,7 +33,8 @@ model frontend: transmitter, channel, rx_term, rx_inbuf and eight clocked sample
 * over 55).
 * Solver and step: the dc sweep and the noise run on SPARSE (KLU breaks .noise); the tran on KLU, which gave
 * the same figures as SPARSE to every printed digit at tt and slow. The 4 ps maximum step is the channel's:
-* at 10 ps (gear) the pulse's edge moved by 2.5 ps and its main cursor by 2.4 mV at tt.
+* at 10 ps (gear) the pulse's edge moved by 2.5 ps and its main cursor by 2.4 mV at tt; at 6 ps (15 to 25 %
+* less CPU) the main cursor -1.0 mV and the one before it +1.0 mV (1.2 to 2.3 mV) at tt and slow.
 .include bench/parts/channel.sp
 .include bench/parts/ibias.sp
 .include tx_frontend.sp

@@ -51,8 +51,8 @@ rot_table: the model's rotator table: CK and CKB phase at each of the 64 codes, 
 * Simulation: KLU, gear (order 2), a 10 ps maximum step: this table's per-code phases are the model's, so
 * it keeps the step that moved them least (against 5 ps they moved by 0.6 ps at most, 0.2 ps but for a
 * common shift, INL and DNL by 0.03 degrees, at tt, build/h1/tab/tt5 against build/h1/tab/tt; 20 ps moved
-* single codes by up to 2 ps in a first probe and in the row deck, which takes 20 ps for its INL, DNL
-* and glitches). The run is about 359 ns: 256 s (tt), 236 s (slow) and 226 s (fast) of CPU on a loaded
+* single codes by up to 2 ps in a first probe and in the row deck, and its INL and DNL by 0.2 degrees at
+* fast). The run is about 359 ns: 256 s (tt), 236 s (slow) and 226 s (fast) of CPU on a loaded
 * machine (build/h1/tab2), against about 1,830 s for the row deck that the model bench ran before.
 *
 * Measurements (bench/measure/rot_table.py): as the row deck's (bench/measure/rotator.py), on this sweep:

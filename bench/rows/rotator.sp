@@ -60,16 +60,16 @@ rotator: one giquart rotator through all 64 codes up and down and a restart ramp
 *   really fell (first control pin through VDD/2, against the nearest CK and CKB edges) and prints the
 *   closest.
 *
-* Simulation: KLU, gear (order 2), a 20 ps maximum step; the run is 1.45 us. Checked on the extracted
+* Simulation: KLU, gear (order 2), a 10 ps maximum step; the run is 1.45 us. Checked on the extracted
 * rotator: this deck's schedule before its boundaries were sequenced, at slow, with KLU and 10 ps and 20 ps
 * against SPARSE and 5 ps (hand runs build/h1/orig10/slow and build/h1/orig20/slow against the model
 * bench's run in build/base/model_slow): INL 1.865 and 1.919 against 1.854 degrees, DNL 1.475 and 1.485
 * against 1.480, single codes moved by up to 0.5 and 2.1 ps (0.2 and 0.9 ps but for a common shift), no
-* glitch in any; this deck at 20 ps against 10 ps (signoff sim, build/h1/row20_tt and row20_slow against
-* build/h1/row_tt and row_slow): INL 2.129 and 1.665 against 2.056 and 1.614 degrees (tt, slow), DNL 1.741
-* and 1.386 against 1.710 and 1.387, boundary_excursion_ps 46.7 and 47.3 against 47.1 and 47.2, no glitch.
-* CPU on a loaded machine: 810 s (tt) and 740 s (slow) at 20 ps, 1,005 s and 971 s at 10 ps; the deck
-* before (1.07 us, SPARSE, 5 ps) took about 1,830 s there.
+* glitch in any. This deck at 20 ps against 10 ps (signoff sim, build/h1/row20_* against build/h1/row_*):
+* INL 2.129, 1.665 and 2.929 against 2.056, 1.614 and 2.709 degrees (tt, slow, fast), DNL 1.741, 1.386 and
+* 2.283 against 1.710, 1.387 and 2.078: at fast 20 ps moves INL and DNL by 0.22 and 0.21 degrees, so the
+* step stays at 10 ps. CPU on a loaded machine at 10 ps: 1,005 s (tt), 971 s (slow), 1,031 s (fast);
+* 810, 740 and 781 s at 20 ps; the deck before (1.07 us, SPARSE, 5 ps) took about 1,830 s there.
 *
 * Measurements (bench/measure/rotator.py, run as post)
 * - Settled phase of a code: the CK (and CKB) rising crossings of VDD/2 that fall 4 ns or more after the word
@@ -233,7 +233,7 @@ XLrbn1 0 rckb 0 0 sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 m=5 ad=0.203 as=0.203 pd=
 XLrbn2 0 rckb 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * --- circuit (end)
 
-.param tstart=40n tlog=8n tedge=100p tmaxstep=20p
+.param tstart=40n tlog=8n tedge=100p tmaxstep=10p
 .csparam vddc={vdd}
 .csparam tstartc={tstart}
 .csparam tlogc={tlog}

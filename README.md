@@ -14,9 +14,10 @@ at 250 MHz.
  PH0..PH7 (bench, 500 MHz) - 4 x rotator (2 x cml_sel4 - cml_pi8 - cml2cmos) - clk_buf - sampler and retiming clocks                                  |
  IBIAS (bench) - bias - tails of rx_inbuf and the CML blocks;  decap - on-die decoupling                                                           |
                                                                                                                                                    v
- giquart_logic (rtl/, 125 MHz after its own 1:2 stage): 16-bit words - Alexander votes - loop step (a count leads by more than 3) - code counter
-   + data offset - decode -> the four rotators' SE0..3 SO0..3 W0..7 (registered);  PRBS7 checker;  sequencer with stuck-lane and lock
-   time-outs;  register block (8-bit address, 32-bit data, rtl/README.md)
+ giquart_logic (rtl/, 125 MHz after its own 1:2 stage): 16-bit words - Alexander votes - loop step (a count leads by more than 3; the hold-off
+   tracking mode LOOP_CFG.HOLDOFF after lock) - code counter (loads ramp one code a word) + data offset (ramps) - decode -> the four rotators'
+   SE0..3 SO0..3 W0..7 (from flops; octant boundaries across clk125's rising and falling edges);  PRBS7 checker;  sequencer with stuck-lane
+   and lock time-outs;  register block (8-bit address, 32-bit data, rtl/README.md)
 ```
 
 The transistor lane drives the rotator controls from the logic's own outputs at the code that the logic holds
@@ -28,36 +29,38 @@ plots, and what is not met.
 
 ## Results
 
-Every row of the specification, as the last runs gave it. "extracted" means the rotator as drawn
+Every row of the specification, as the last clean-clone CI run gave it. The tree has changed since (below);
+the figures that those changes make stale are marked TOFILL until the next CI run gives them. "extracted" means the rotator as drawn
 (`layout/rotator.tcl`) and extracted by signoff (capacitance only) in all four positions; the other blocks
 are their hand-written schematics (kit devices, junction areas, estimated wire loads between blocks), so
 signoff still labels the lane's rows "met on the schematic". "model" means the statistical model (`model/`)
 with its parameters from that corner's block simulations (the rotator's extracted): its error rates and
 margins are **estimates** that assume random data, Gaussian noise at the sampler inputs (front end by `.noise`
 at the balanced point, 0.75 to 0.98 mV rms with the sampler's own input-referred noise, by corner) and an
-assumed Gaussian random jitter of 2 ps rms on each sampling instant. Pending rows are listed in
+assumed Gaussian random jitter of 2 ps rms on each sampling instant (its Gaussian now uncut, so the bench
+prints log10_ber floored at -30, "below 1e-30"). Pending rows are listed in
 `signoff/pending` with their reasons; only `signoff run` judges them.
 
 | row | limit | figure | corner | source | run |
 |---|---|---|---|---|---|
-| prbs_errors_tt | at most 0 errors | 0 errors in 264 bits | tt | transistor lane, extracted rotators (the logic's code 1) | lane, tt |
-| prbs_errors | at most 0 errors, every corner, extracted rotators | 0 in 264 bits at tt, slow and fast (codes 1 / 59 / 6) | all | transistor lane, extracted rotators | lane, tt / slow / fast |
-| prbs_bits | at least 254 bits | 264 / 264 / 264 | tt / slow / fast | transistor lane, extracted rotators | lane, tt / slow / fast |
-| eye_width | at least 0.5 UI | 0.952 / 0.956 / 0.951 UI (at +-20 mV: 0.939 / 0.945 / 0.939) | tt / slow / fast | transistor lane, extracted rotators | lane, tt / slow / fast |
-| energy_per_bit | at most 50 pJ/bit | 7.22 pJ/bit (slow 6.74, fast 7.95, not judged) | tt | transistor lane, extracted rotators | lane, tt |
-| model_agreement | at most 20 % | 6.28 / 3.34 / 2.50 % (sampling margin, model 0.376 / 0.395 / 0.428 UI, transistors 0.401 / 0.409 / 0.438 UI) | tt / slow / fast | model and transistor lane, same codes | lane, tt / slow / fast |
-| rotator_inl | at most 15 degrees | 1.85 degrees (DNL 1.48; no code-step glitch); 3.60 on the schematic | slow | extracted rotator (row bench rotator, both configurations) | rotator, slow |
-| supply_sensitivity | at most 0.8 ps/mV | 0.529 ps/mV (0.348 on the schematic) | slow | extracted rotator and schematic clk_buf (row bench supply) | supply, slow |
-| sampler_resolve | at most 400 ps, 16 mismatch samples | 268.5 ps, the worst of 16 (260.4 to 268.5; trip points -12.2 to +10.5 mV, sd 5.8 mV; aperture 29 to 34 ps) | slow | schematic (row bench sampler) | sampler, slow |
-| tracking_ber | log10 at most -12 | estimates -12770 / -13500 / -13840 (the worse of +-1000 ppm, -1000 ppm at each) | tt / slow / fast | model (extracted rotator's phases) | model, tt / slow / fast |
-| reset_to_centred | at most 100 us | 13.07 / 13.07 / 13.07 us at tt / slow / fast (the worse of +-1000 ppm; the firmware's offset sweep 64 words an offset) | tt / slow / fast | model: the C++ firmware on the RTL (Icarus, cocotb) closed around the time-domain model | model, tt / slow / fast |
-| margin_1e12 (stretch) | at least 0.3 UI | estimate 0.133 UI (tt 0.123, fast 0.130): missed, the loop's dither of about 7 codes peak to peak | slow | model | model, tt / slow / fast |
-| logic_bench | 0 failed checks | 0 of 72 (and 5 listed misses: the check as first written, the largest phase error after lock at most 4.0 codes, missed by 0.01; bench/logic/README.md); lock in 129 words from five start codes, tracking at +-1000 and +-3500 ppm | (RTL) | RTL on the model, tt parameters | logic |
-| stuck_lane_flag | flag set | set, 513 words after the start | (RTL) | RTL on the model | logic |
-| reset_unknowns | 0 unknown outputs | 0 of 98 output bits | (RTL) | RTL (Icarus) | logic_reset |
-| flow_route_violations | 0 | 0 | (flow) | routed layout (ORFS sky130hd) | flow |
-| flow_setup_slack | at least 0 ns | +0.2858 ns (slow +0.2858, fast +2.8228; one corner a session; the flow's two-corner session -1.3382, its latencies mixed: docs/flow.md) | slow / fast cells, 5 % derate | routed layout, the flow's extraction | flow |
-| flow_hold_slack | at least 0 ns | +0.0662 ns (slow +0.0894, fast +0.0662) | slow / fast cells, 5 % derate | routed layout, the flow's extraction | flow |
+| prbs_errors_tt | at most 0 errors | 0 errors in 264 bits TOFILL | tt | transistor lane, extracted rotators (the logic's code 1) | lane, tt |
+| prbs_errors | at most 0 errors, every corner, extracted rotators | 0 in 264 bits at tt, slow and fast (codes 1 / 59 / 6) TOFILL | all | transistor lane, extracted rotators | lane, tt / slow / fast |
+| prbs_bits | at least 254 bits | 264 / 264 / 264 TOFILL | tt / slow / fast | transistor lane, extracted rotators | lane, tt / slow / fast |
+| eye_width | at least 0.5 UI | 0.952 / 0.956 / 0.951 UI (at +-20 mV: 0.939 / 0.945 / 0.939) TOFILL | tt / slow / fast | transistor lane, extracted rotators | lane, tt / slow / fast |
+| energy_per_bit | at most 50 pJ/bit | 7.22 pJ/bit (slow 6.74, fast 7.95, not judged) TOFILL | tt | transistor lane, extracted rotators | lane, tt |
+| model_agreement | at most 20 % | 6.28 / 3.34 / 2.50 % (sampling margin, model 0.376 / 0.395 / 0.428 UI, transistors 0.401 / 0.409 / 0.438 UI) TOFILL | tt / slow / fast | model and transistor lane, same codes | lane, tt / slow / fast |
+| rotator_inl | at most 15 degrees | 1.85 degrees (DNL 1.48; no code-step glitch); 3.60 on the schematic TOFILL | slow | extracted rotator (row bench rotator, both configurations) | rotator, slow |
+| supply_sensitivity | at most 0.8 ps/mV | 0.529 ps/mV (0.348 on the schematic) TOFILL | slow | extracted rotator and schematic clk_buf (row bench supply) | supply, slow |
+| sampler_resolve | at most 400 ps, 16 mismatch samples | 268.5 ps, the worst of 16 (260.4 to 268.5; trip points -12.2 to +10.5 mV, sd 5.8 mV; aperture 29 to 34 ps) TOFILL | slow | schematic (row bench sampler) | sampler, slow |
+| tracking_ber | log10 at most -12 | estimates -12770 / -13500 / -13840 (the worse of +-1000 ppm, -1000 ppm at each) TOFILL: now printed floored at -30 | tt / slow / fast | model (extracted rotator's phases), the specification's loop | model, tt / slow / fast |
+| reset_to_centred | at most 100 us | 13.07 / 13.07 / 13.07 us at tt / slow / fast (the worse of +-1000 ppm; the firmware's offset sweep 64 words an offset) TOFILL | tt / slow / fast | model: the C++ firmware on the RTL (Icarus, cocotb) closed around the time-domain model | model, tt / slow / fast |
+| margin_1e12 (stretch) | at least 0.3 UI | estimate 0.133 UI (tt 0.123, fast 0.130): missed, the loop's dither of about 7 codes peak to peak TOFILL (now the tracking mode's) | slow | model | model, tt / slow / fast |
+| logic_bench | 0 failed checks | 0 of 72 (and 5 listed misses: the check as first written, the largest phase error after lock at most 4.0 codes, missed by 0.01; bench/logic/README.md); lock in 129 words from five start codes, tracking at +-1000 and +-3500 ppm TOFILL | (RTL) | RTL on the model, tt parameters | logic |
+| stuck_lane_flag | flag set | set, 513 words after the start TOFILL | (RTL) | RTL on the model | logic |
+| reset_unknowns | 0 unknown outputs | 0 of 98 output bits TOFILL | (RTL) | RTL (Icarus) | logic_reset |
+| flow_route_violations | 0 | 0 TOFILL | (flow) | routed layout (ORFS sky130hd) | flow |
+| flow_setup_slack | at least 0 ns | +0.2858 ns (slow +0.2858, fast +2.8228; one corner a session; the flow's two-corner session -1.3382, its latencies mixed: docs/flow.md) TOFILL | slow / fast cells, 5 % derate | routed layout, the flow's extraction | flow |
+| flow_hold_slack | at least 0 ns | +0.0662 ns (slow +0.0894, fast +0.0662) TOFILL | slow / fast cells, 5 % derate | routed layout, the flow's extraction | flow |
 
 Every figure of the table comes from `bash .ci/run` on a clean clone of commit 5638a82 (2026-12-19, this
 machine, 8 cores; run folders build/signoff/giquart/spec/BENCH/CORNER of that clone), except the schematic
@@ -69,12 +72,29 @@ last printed digit. Its faults check failed one of three: on the patched copy of
 bring-up firmware returned an error at slow and the model bench gave no value there, which signoff does not
 count as the row failing (docs/failures/bringup-fault-no-value.md). Commit de22f75 fixes that (a firmware
 error keeps the model's estimates and leaves only reset_to_centred without a figure); its clean-clone CI
-run then failed in another way (four ngspice slots a model bench made the lanes pass their time-out), which
-the last commit undoes (docs/failures/ci-wall-time.md); that commit has had no whole CI run here. CI takes
-well over the 30 minutes that it aims at (same note). The transistor deck cost 2.28 / 2.14 / 2.54 CPU s a
-bit in those runs (tt / slow / fast), against 1.78 / 1.63 / 1.92 with the schematic rotators: the
-extraction's 768 wire capacitors a rotator. The logic's codes moved (57 / 4 / 60 on the schematic rotators)
-because the drawn rotator's CK comes 330 ps later at code 0.
+run then failed in another way (four ngspice slots a model bench made the lanes pass their time-out,
+docs/failures/ci-wall-time.md). The transistor deck cost 2.28 / 2.14 / 2.54 CPU s a bit in those runs (tt /
+slow / fast), against 1.78 / 1.63 / 1.92 with the schematic rotators: the extraction's 768 wire capacitors
+a rotator. The logic's codes moved (57 / 4 / 60 on the schematic rotators) because the drawn rotator's CK
+comes 330 ps later at code 0.
+
+What has changed since (2026-12-20), and has had no whole CI run here (TOFILL: the next clean-clone CI run
+gives every figure and CI's wall time, CI_TIME_PENDING):
+- the model bench's block runs are short decks of its own (bench/model/: the rotator table, the supply gain
+  in two slices, the sampler's trip point and aperture; the front end and the sampler noise shortened), on
+  four ngspice slots again (two while its block runs were the row decks, whose length then made four too
+  many beside the lanes), and its estimate runs its four loop runs in four processes; the row decks of the
+  rotator, supply and sampler run on KLU with larger steps, and the rotator's row deck sequences its octant
+  boundaries, adds a restart ramp and prints boundary_excursion_ps ("The model bench's block runs", below);
+- the logic ramps every code load one code a word and sequences octant boundaries across clk125's rising
+  and falling edges, and has the hold-off tracking mode (LOOP_CFG, 0x4C), which the firmware sets after lock;
+  the firmware's centring rule for an even clean run changed;
+- the model estimates both loops (above), floors log10_ber at -30 with the random jitter's Gaussian uncut,
+  and uses each sampler's own aperture;
+- the flow times the ports from their real clocks, slow on the kit's maximum RC and fast on its minimum;
+- CI runs `signoff run` on each configuration side by side with the tests ("Running it").
+Hand runs of each part on a loaded machine, with their run folders, are in the datasheet (sections 5 and 6),
+`model/README.md` and `docs/flow.md`.
 
 A short run proves no low error rate: each lane figure comes from one noiseless transient of the stated
 number of bits (ngspice's devices are silent in transient), so "0 errors" means none in those bits. The
@@ -92,35 +112,58 @@ rotator, the clean-clone CI run's model benches); the logic's training trace at 
 `eye_slow.png`, `eye_fast.png` (transistor lane, extracted rotators, the clean-clone CI run's lane runs);
 the rotator's layout: `docs/plots/rotator_layout.png`.
 
+### Which loop each row takes
+
+The logic has two loops: the specification's (LOOP_CFG.HOLDOFF = 0, its reset value) and a hold-off tracking
+mode (HOLDOFF = 1: after a step, no second step the same way for two words, engaged only while the loop
+tracks with a net slew below about 1,100 ppm), which the firmware sets after lock. The binding rows take the
+specification's loop (HOLDOFF = 0): tracking_ber is the model's log10_ber with HOLDOFF = 0 at the firmware's
+centred offsets; the lane's rows hold the rotators at the code that the logic locks to in that loop (no loop
+runs on transistors); logic_bench checks the specification's loop in its cases and the tracking mode in its
+own (word for word against model.loop in both). reset_to_centred is the firmware's whole bring-up, which
+sets HOLDOFF after lock. The stretch row margin_1e12 takes the tracking mode at the firmware's
+centred offsets (the model's margin_ui); the model bench prints the specification's loop's margin beside it
+(margin_ui_spec) and the mode's error rate (log10_ber_holdoff). Hand runs of 2026-12-20 (model, a loaded
+machine; the datasheet, section 6): margin_ui 0.302 UI at slow, margin_ui_spec 0.169 (build/h6/tail_slow).
+
 ## Running it
 
 `signoff` is a tool that this project needs: it is the project's sign-off command, installed on the
 machine, and it judges every row against the specification's limits. Only a last line of SIGNOFF PASS is
 signed off; SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
-    make lane        # the lane at typical (signoff sim ... lane --corner tt): model, logic, transistor deck; about 25 minutes
+    make lane        # the lane at typical (signoff sim ... lane --corner tt): model, logic, transistor deck; about 25 minutes before the short model decks (TOFILL)
     make test        # the firmware's C++ unit tests (make fw-test), then the pytest tests
 
 Also: `make fw` (the firmware library, build/fw/libgiquart_fw.so and .a), `make fw-test` (its test runner
 on the register fake; CI reads its closing line), `make flow` (the logic through the stock OpenROAD flow in
-build/flow, about 12 minutes on 4 cores: `make flow NUM_CORES=4`), `make bringup` (the firmware on the logic
+build/flow: about 12 minutes on 4 cores on an idle machine in the runs of 2026-12-19, `make flow NUM_CORES=4`;
+25.5 to 37.7 minutes on 2 cores on a loaded one, 2026-12-20, docs/flow.md), `make bringup` (the firmware on the logic
 and the tt model, build/bringup/tt), `make bringup-sweep` (the longer sweep over seeds, start codes and
 +-1000 / +-3500 ppm, not in CI; its results in docs/datasheet.md and bench/bringup/README.md), `make layout` (Magic draws the rotator from `layout/rotator.tcl` into build/gds/rotator.gds; `make
 build` does it too, and every signoff run needs it), `make lane-slow`, `make lane-fast`, `make logic`, `make logic-reset`, `make rotator-slow`,
 `make supply-slow`, `make plots`, `make signoff` (the whole run, all corners), and
-`bash .ci/run` (what CI runs: install, build, test, `signoff run` on each configuration, print the pending
-list). `make venv` makes `.venv` from `requirements.txt` (NumPy, SciPy, scikit-rf, Matplotlib, pytest, cocotb);
+`bash .ci/run` (what CI runs: install, build, then `signoff run` on each configuration started at once, side
+by side with `make test`, each its own log in build/ci/, printed when it ends; a failed test ends CI and the
+signoff runs with it; last the pending list and CI's wall time). CI needs the shared lock folder
+`../shared/lock` beside the clone for signoff's lock check, and fails at once without it. Before the signoff
+runs it unsets every `GIQUART_` variable (the benches' knobs: GIQUART_SIM, GIQUART_BITS, GIQUART_CODES,
+GIQUART_MODEL_PARAMS_ONLY and any other), printing each name it unsets, so that no knob reaches a sign-off
+figure; a bench run by hand with a knob set prints it (`# knob NAME = 'VALUE' is set`) in its report and on
+stderr. A test that can't run (a missing tool or file) fails; none is skipped. `make venv` makes `.venv` from `requirements.txt` (NumPy, SciPy, scikit-rf, Matplotlib, pytest, cocotb);
 every package named by the specification was served, so nothing stands in for one.
 
 Signoff's faults check plants each deliberate test bug of `tests/faults/` in a copy of the project and needs
 its check to fail there (`[[fault]]` in the configurations). In signoff/giquart.toml:
 `clkbuf_pullup_length.patch` (clk_buf's output pull-up ten times too long; row supply_sensitivity: 1.15
 ps/mV at slow against 0.387 clean, by hand on a copy of the schematic-rotator design, before the rotator was
-drawn), `c2c_ck_pullup_length.patch` (cml2cmos's CK pull-up w=0.42 for w=2, in its schematic and the
+drawn; 1.287 ps/mV at slow with the extracted rotator and the present row deck, `signoff sim ... supply` on a
+patched copy, 2026-12-20, build/h2/fault_slow), `c2c_ck_pullup_length.patch` (cml2cmos's CK pull-up w=0.42 for w=2, in its schematic and the
 rotator's layout alike, so that they still match; CK late against CKB; row tracking_ber: log10 -2.74 at tt,
 bench model on the patched copy with the extracted rotator, build/model_tt of that copy) and
 `logic_step_threshold.patch` (the loop steps when a count leads by three or more; row logic_bench: 2 failed
-checks, by hand on a copy). In signoff/rotator.toml, the layout fault `pi8_tail_width.patch`: one of the
+checks, by hand on a copy; with the load ramps and the order of change it still applies, and the trajectory
+case fails, 752 of 804 words, on a patched copy, 2026-12-20, build/h4/dev/fault1.log). In signoff/rotator.toml, the layout fault `pi8_tail_width.patch`: one of the
 interpolator's unit tails drawn 3.8 um wide for 4 um in the layout script; signoff's LVS reports "Xpi/XMT3
 is nfet_01v8 W=4 L=0.5 in the schematic and W=3.8 L=0.5 in the layout" (signoff extract on a patched copy).
 
@@ -148,46 +191,72 @@ build/signoff/rotator and build/cmp/sup_ext_slow):
 
 The drawn wires load the CML nodes far beyond the first cut's estimates (each selector output about 47 fF
 of wiring against 12 fF estimated): slower CML edges, a more linear blend, 330 ps more delay and half again
-of supply sensitivity; both rows stay met.
+of supply sensitivity; both rows stay met. These are the row decks as they were then (one word a step,
+SPARSE, 5 ps). The rotator's row deck now crosses each octant boundary in the logic's order (two words 4 ns
+apart) and ends with a restart ramp; on it, 10 ps KLU, the extraction gave INL 1.614 degrees at slow (DNL
+1.387; tt 2.056, fast 2.709), no code-step or ramp glitch, and boundary_excursion_ps 47.2 at slow (45.6 to
+47.2 at the three corners), set by the even selector's own change at 39 | 40, which the order does not fix
+(docs/failures/rot-idle-selector.md); hand runs of `signoff sim ... rotator` on a loaded machine,
+2026-12-20, build/h1/row_tt, row_slow and row_fast.
 
 ## The firmware and its bring-up
 
 `fw/` is the bring-up firmware: a C++17 library with C linkage built by g++ from the Makefile, with one
 header, `fw/include/giquart_fw.h`. It reaches the logic only through the caller's register accessors (read,
 write, wait a number of words, and optionally pulse rst_n). `gq_bringup` resets, waits for the sequencer's
-lock (with the firmware's own time-out), sweeps the data offset outwards from the tracked centre with the
-PRBS7 checker (64 words, 1,024 bits, an offset, after 40 words to settle) to the first unclean offset each
-side, centres the offset, checks it once more and reports the margin each side in codes and UI; each
-failure has its own status code, named in the report (`fw/README.md`). `make fw-test` runs its C++ test
-runner on a register fake (44 tests: known edges, centres and margins, every error code by its own fault,
-time-outs counted in waited words); it closes with `fw tests: 44 passed, 0 failed`.
+lock (with the firmware's own time-out), sets the loop's tracking mode (LOOP_CFG.HOLDOFF) once locked,
+sweeps the data offset outwards from the tracked centre with the PRBS7 checker (64 words, 1,024 bits, an
+offset, after 40 words to settle, which hold the offset's one-code ramp) to the first unclean offset each
+side, centres the offset (an even clean run's middle rounded towards the edge with fewer errors, a sync loss
+counting 16), checks it once more and reports the margin each side in codes and UI; each failure has its own
+status code, named in the report (`fw/README.md`). `make fw-test` runs its C++ test runner on a register fake
+(46 tests: known edges, centres and margins, the centring rule in both orders, the LOOP_CFG write, every
+error code by its own fault, time-outs counted in waited words); it closes with `fw tests: 46 passed, 0
+failed` (2026-12-20).
 
 `bench/bringup/bringup.py` runs that library from cocotb against the logic in Icarus closed around the
-time-domain lane model (ctypes callbacks into cocotb's `bridge` and `resume`), at +1000 and -1000 ppm; the
-model bench runs it last at its corner on its own parameters and prints `lock_time_us` (reset to centred
-tracking, the worse ppm: row reset_to_centred) and the firmware's margin `fw_margin_ui` beside the model's
-`margin_ui`. The firmware's margin means no error in 1,024 bits at each offset, not an estimated 1e-12, so
-it is wider than margin_ui. `docs/plots/bringup_trace.png`: the code, the offset and the sweep's error
-counts against time (model, tt parameters, +1000 ppm; `bench/bringup/README.md`).
+time-domain lane model (ctypes callbacks into cocotb's `bridge` and `resume`), at +1000 and -1000 ppm, and
+reads LOOP_CFG after the firmware's return (a GQ_OK with HOLDOFF off fails the run). The model bench runs it
+after params.json and before the estimates, at its corner on its own parameters, and takes the model's
+margins at the offsets the firmware centred on; it prints `lock_time_us` (reset to centred tracking, the
+worse ppm: row reset_to_centred) and the firmware's margin `fw_margin_ui` beside the model's `margin_ui`.
+The firmware's margin means no error in 1,024 bits at each offset, not an estimated 1e-12, so it is wider
+than margin_ui. On hand runs of 2026-12-20 (model, loaded machine) lock_time_us is 17.81 us at tt and slow
+(13.07 before: the mode widens the clean run by about 4 codes, so more offsets are swept), fw_margin_ui
+0.375 (build/h6/tail2_tt_case, build/h6/tail_slow). `docs/plots/bringup_trace.png`: the code, the offset
+and the sweep's error counts against time (model, tt parameters, +1000 ppm, drawn before the tracking mode;
+`bench/bringup/README.md`).
 
 ## The logic's flow
 
 `flow/` runs the logic through the kit's stock OpenROAD flow on sky130hd (`flow/config.mk`, the SDC
 `flow/giquart_logic.sdc` with the 250 MHz input clock, the divided 125 MHz clock, a 5 % derate and the
 ports' budgets, and two short Tcl hooks): corners slow (ss, -40 C, 1.60 V) and fast (ff, -40 C, 1.95 V).
-Bench `flow` (bench/flow/flow.tcl) runs it, times the routed result one corner a session on the flow's own
-extraction, and reads the route violations, slacks, cells, area and a typical-corner power estimate from
-the reports (`docs/flow.md`, each attempt in `docs/failures/flow-timing.md`). The routed block:
-`docs/plots/logic_layout.png`.
+Each port's budget counts from the clock that launches or captures it outside the block, where that clock
+meets the block: the AFE's d8/e8 from CLK250 at the clk250 port (0.10 to 0.20 ns, the AFE's own
+clock-to-Q from bench/flow/afe_clk_q.sp, schematic, runs build/h3/afe_fast and afe_slow, with its edges as
+input transitions), the register bus and the rotator controls from the forwarded clock at port clk125 (the
+controls from its rising edge, and from its falling edge for what an octant boundary's second edge moves).
+Bench `flow` (bench/flow/flow.tcl) runs the flow, times the routed result one corner a session on its own
+extraction with the kit's rules (maximum RC at slow, minimum at fast), and reads the route violations,
+slacks, cells, area and a typical-corner power estimate from the reports (`docs/flow.md`, each attempt in
+`docs/failures/flow-timing.md`). Hand runs of 2026-12-20 (2 cores, a loaded machine): on the RTL of the CI
+run, setup +0.1530 / +2.8629 ns and hold +0.0806 / +0.0549 ns (slow / fast), 0 route violations
+(build/h3/head/build/flow); on an earlier state of the present RTL, setup -2.2238 ns at slow, missed, on
+rot_ctrl's falling-edge flops (build/h3/live/build/flow), which rot_ctrl now feeds from registers; the
+present RTL has not been routed (TOFILL). The routed block: `docs/plots/logic_layout.png` (the run of
+2026-12-19).
 
 ## The lane
 
 `bench/lane.tcl` (run by signoff as bench `lane`) is the model bench's script going on, at the bench's corner:
-1. the model bench (`bench/model.tcl`, in `model/` of the run folder): the block simulations through
-   `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST` and the model's parameters (`model/README.md`);
+1. the model bench (`bench/model.tcl`, in `model/` of the run folder, with GIQUART_MODEL_PARAMS_ONLY=1, which
+   the lane sets for this step alone): its short block decks through `$SIGNOFF_HEADER` and
+   `$SIGNOFF_NETLIST` and the model's parameters (below, "The model bench's block runs"; `model/README.md`);
 2. the logic on that model (`bench/logic/lock_codes.py`): giquart_logic in Icarus (cocotb) from reset at
    0 ppm until the sequencer reports TRACK; the code is the lower median of ROT0's code over the 64 words
-   after lock, and the rotator controls are the RTL's own rot_se/rot_so/rot_w at that code;
+   after lock; that code is forced with the loop off (it ramps there, one code a word) and the rotator
+   controls are the RTL's own rot_se/rot_so/rot_w 40 words later, a settled word of that code;
 3. the whole transistor deck on those controls, written from `$SIGNOFF_HEADER`, `$SIGNOFF_NETLIST` (the
    listed cells, the rotator as its extraction), the hierarchy file `rx/giquart_afe.sp` and the bench parts,
    on one ngspice thread, and measured with `bench/measure/lane_report.py`;
@@ -216,11 +285,36 @@ with the extracted rotators (tt 2.28, slow 2.14, fast 2.54 in the runs of the re
 the schematic rotators), against about 7 CPU s a bit before (SPARSE, the ladder) and 9.07 on the
 tight-tolerance reference at tt (SPARSE, reltol 1e-4, schematic), whose errors, eye (within 0.002 UI) and
 energy (within 0.2 %) the chosen settings hold. A corner's whole lane bench took 41 to 45 minutes in that CI
-run, three corners and the other benches together on 8 cores: 29 to 31 for the model's block runs, 12 to 14
-for the deck.
+run, three corners and the other benches together on 8 cores: 29 to 31 for the model's block runs (the row
+decks then, on two slots), 12 to 14 for the deck. With the short block decks the model's step is a fraction
+of that; the next CI run gives the figure (TOFILL).
 
-`tests/cases/lane_codes.txt` holds codes for hand runs of the deck alone (`GIQUART_CODES`); the bench does
-not read it.
+The bench's knobs: `GIQUART_SIM` (the deck's settings by name), `GIQUART_BITS` (the bit count) and
+`GIQUART_CODES` (a code file instead of the logic's codes) for hand runs; `tests/cases/lane_codes.txt` holds
+codes for hand runs of the deck alone, which the bench does not read otherwise. A knob set changes the bench:
+it prints `# knob NAME = 'VALUE' is set: not the bench's own settings, so not a sign-off figure` in its
+report and says so on stderr (the model bench likewise for GIQUART_MODEL_PARAMS_ONLY). CI unsets every
+`GIQUART_` variable before its signoff runs.
+
+## The model bench's block runs
+
+`bench/model.tcl` (bench `model`, and the lane's first step) runs its own block decks, not the row benches':
+the rotator table (bench/model/rot_table.sp: one sweep up through the 64 codes on the rotator row deck's
+circuit, 359 ns), the supply gain (bench/model/supply_gain.sp in two slices side by side, vdd - 20 mV and
+vdd + 20 mV, eight codes each), the sampler's trip point and aperture on eight mismatch samples
+(bench/model/sampler_trip.sp, the row deck's searches without its resolve part), and the front end and the
+sampler noise, shortened (bench/model/frontend.sp, 65 ns on KLU; bench/model/sampler_noise.sp, a 56-point
+impulse scan); four ngspice runs at a time, one thread each, then the droop deck. Its estimate runs its four
+loop runs (two loops at two ppm) in four processes. On hand runs of 2026-12-20 on a loaded machine the
+decks took 236 to 256 s (rotator table), 60 to 64 s (a supply slice), 56 to 91 s (a sampler sample), 236 to
+260 s (front end) and 90 s (sampler noise) of CPU a run, against 1,830, 1,340 to 1,380, 284 to 324, 408 to
+434 and 220 to 224 s for the decks they replace (`model/README.md` names the run folders), and the model's
+figures held: rotator INL and DNL within 0.2 degrees of the row deck's mean table, the supply gain within
+0.5 %, trip points within 0.11 mV and apertures within 0.15 ps, and the shorter front-end and
+sampler-noise decks moved the estimate's margins by 0.0005 UI at most. The row decks of the rotator, the supply and the sampler (bench/rows/) now run on KLU with larger steps
+(10 ps for the rotator and the supply; the sampler's transients end 320 ps after the test edge), and the
+rotator's sequences its octant boundaries in the logic's order, ends with a restart ramp and prints
+boundary_excursion_ps. The model bench's whole wall time with these decks is the next CI run's (TOFILL).
 
 ## Tree
 

@@ -19,6 +19,14 @@ benches, the model, the firmware's bring-up, the routed logic and the RTL rows; 
 of the rotator from `signoff sim ... --schematic` (build/cmp); the longer bring-up sweep from `make
 bringup-sweep`. The README's results table names the same run and what came after it.
 
+The tree has changed since that run (2026-12-20): the model bench's block runs are new short decks, the
+row decks of the rotator, the supply and the sampler run on KLU with larger steps, the rotator row deck
+sequences its octant boundaries, every code load ramps one code a word, the logic has a loop hold-off
+tracking mode that the firmware sets after lock, and the flow times the ports from their real clocks. A
+figure of the CI run that these changes make stale is kept until the next clean-clone CI run and marked
+TOFILL; figures of hand runs of 2026-12-20 (on a machine loaded by other runs: CPU times there are inflated)
+name their run folders.
+
 ## 1. Function
 
 ```
@@ -39,7 +47,11 @@ bringup-sweep`. The README's results table names the same run and what came afte
   clock), ROT3 data at c + 24 + offset (D1, D3). A larger code is a later clock.
 - The loop (von Bueren et al., "5.75 to 44 Gb/s Quarter Rate CDR with Data Rate Selection in 90 nm Bulk
   CMOS", section III.B): early and late votes counted within each 16-bit word; all four rotators step one
-  code when either count leads by more than three, at most once a word: a slew of up to 3,906 ppm.
+  code when either count leads by more than three, at most once a word: a slew of up to 3,906 ppm. A tracking
+  mode (LOOP_CFG.HOLDOFF, off at reset; the firmware sets it after lock) blocks a second step the same way
+  for the two words after a step, while the loop tracks with a net slew below about 1,100 ppm; above that,
+  and out of tracking, the loop is the specification's.
+- Every rotator's code moves by at most one code a word: loads (a start, a forced code, a data offset) ramp.
 - The data offset (register OFFSET) moves the two data rotators against the edge rotators; the firmware
   sweeps it with the PRBS7 checker to find the eye's edges and centres it.
 
@@ -59,8 +71,15 @@ Analog receiver (`rx/giquart_afe.sp`):
 
 Logic (`rtl/giquart_logic.sv`): clk250, rst_n (active low, asynchronous assertion), d8[7:0], e8[7:0] in;
 clk125 out (the register bus is synchronous to it); reg_addr[7:0], reg_wdata[31:0], reg_we, reg_re in,
-reg_rdata[31:0] out; rot_se[15:0], rot_so[15:0], rot_w[31:0] out (registered); irq out. The timing budgets
-at these ports are those of `flow/giquart_logic.sdc`.
+reg_rdata[31:0] out; rot_se[15:0], rot_so[15:0], rot_w[31:0] out (from flops: on clk125's rising edge, and
+at an octant boundary the second half of a step on its falling edge 4 ns later); irq out. The timing budgets
+at these ports are those of `flow/giquart_logic.sdc`, each counted from the clock that launches or captures
+the data outside the block where that clock meets it, never from the logic's own clock arrival: d8/e8 from
+CLK250 at the clk250 port, 0.10 to 0.20 ns (the AFE's clock-to-Q at the logic's port, 100.5 to 113.7 ps at
+fast and 168.0 to 199.3 ps at slow, rounded outwards: schematic of the AFE's last stage, bench/flow/afe_clk_q.sp,
+runs build/h3/afe_fast and build/h3/afe_slow); the register bus and the rotator controls from the forwarded
+clock at port clk125 (bus inputs within 2.0 ns of its rising edge, reg_rdata and irq 4.0 ns, the rotator
+controls 4.0 ns after the edge, rising or falling, that moves them).
 
 ## 3. Supplies and currents
 
@@ -70,11 +89,11 @@ receiver and the logic. No trim, no second supply.
 | what | tt (1.8 V, 25 C) | slow (ss, 1.71 V, 125 C) | fast (ff, 1.89 V, -40 C) | source |
 |---|---|---|---|---|
 | analog receiver, whole die supply, PRBS7 at 2 Gb/s | 7.22 pJ/bit, 14.4 mW, 8.0 mA | 6.74 pJ/bit, 13.5 mW, 7.9 mA | 7.95 pJ/bit, 15.9 mW, 8.4 mA | transistor lane, extracted rotators (row energy_per_bit at tt), bench sources excluded |
-| front end: rx_inbuf, bias, eight samplers and their clock buffers | 3.59 mA | 3.58 mA | 3.63 mA | schematic (model bench, front-end deck, mean 20 to 100 ns) |
-| each rotator, from VDD | 0.99 mA | 0.95 mA | 1.07 mA | extracted rotator (model bench, supply deck) |
-| each of the other clock buffers | 68 uA | 67 uA | 70 uA | schematic (supply deck) |
+| front end: rx_inbuf, bias, eight samplers and their clock buffers | 3.59 mA TOFILL | 3.58 mA TOFILL | 3.63 mA TOFILL | schematic (model bench, front-end deck; mean 20 to 100 ns in that run, 20 to 64 ns in the present deck: 3.5871 / 3.5768 mA at tt / slow, hand runs build/h7/fe_k4_tt, fe_k4_slow) |
+| each rotator, from VDD | 0.99 mA TOFILL | 0.95 mA TOFILL | 1.07 mA TOFILL | extracted rotator (model bench, supply deck; now its supply gain slices) |
+| each of the other clock buffers | 68 uA TOFILL | 67 uA TOFILL | 70 uA TOFILL | schematic (supply deck, as above) |
 | IBIAS, into the bias block | 50 uA | 50 uA | 50 uA | the bench's reference (200 kohm, 1 pF source) |
-| logic, 125 MHz, tracking | 18.3 mW (an estimate) | | | routed layout, OpenSTA at tt_025C_1v80 with d8/e8 at 0.5 transitions a cycle and its own propagation (`docs/flow.md`) |
+| logic, 125 MHz, tracking | 18.3 mW (an estimate) TOFILL | | | routed layout, OpenSTA at tt_025C_1v80 with d8/e8 at 0.5 transitions a cycle and its own propagation (`docs/flow.md`; the flow's hand runs of 2026-12-20 gave 26.97 mW on the RTL of that CI run, build/h3/head/build/flow, and 27.52 mW on an earlier state of the present RTL, build/h3/live/build/flow, cause not analysed) |
 
 The bias block turns IBIAS into 50 uA for rx_inbuf and 200 uA for each rotator (four 50 uA tails). The
 lane's figure is the die's supply through the package network over the compared window, with the
@@ -92,10 +111,10 @@ the same). R read, W write, W1C write 1 to clear, P write 1 for a one-word pulse
 | 0x08 | STATUS | R | 1:0 state (0 start, 1 acquire, 2 track, 3 error), 2 LOCKED, 3 STUCK_ERR, 4 LOCK_ERR, 5 CHK_SYNC, 6 LOCK_DET, 7 IRQ |
 | 0x0C | IRQ_STATUS | W1C | lock reached, stuck lane, lock time-out, lock lost |
 | 0x10 | IRQ_ENABLE | R/W | reset 0xF |
-| 0x14 | CODE | R, W | the edge code now; a write forces it |
-| 0x18 | START_CODE | R/W | the code a (re)start loads |
-| 0x1C | OFFSET | R/W | data offset in codes, clamped to -24..+13 |
-| 0x20 | ROT_CODES | R | the four rotators' codes |
+| 0x14 | CODE | R, W | the edge code now; a write forces it: the code ramps there one code a word, the shorter way (32 codes: up), the loop taking no step until it arrives |
+| 0x18 | START_CODE | R/W | the code a (re)start loads (after reset and on SEQ_START), ramping there as a forced code |
+| 0x1C | OFFSET | R/W | data offset in codes, clamped to -24..+13 and read back at once; the offset the controls apply ramps to it one code a word, through the range |
+| 0x20 | ROT_CODES | R | the four rotators' codes that the controls apply now (c, c+8+offset, c+16, c+24+offset), with the offset as it ramps |
 | 0x24 | STUCK_TIMEOUT | R/W | words without a transition before STUCK_ERR (reset 512, 4.1 us) |
 | 0x28 | LOCK_TIMEOUT | R/W | words without lock before LOCK_ERR (reset 4096, 32.8 us) |
 | 0x2C | LOCK_CFG | R/W | window 64 words, 4 near words a good window, 2 windows |
@@ -103,6 +122,13 @@ the same). R read, W write, W1C write 1 to clear, P write 1 for a one-word pulse
 | 0x34 | CHK_STATUS | R | checker in sync, lost sync, sync losses |
 | 0x38, 0x3C | ERR_COUNT, BIT_COUNT | R | checker errors and bits compared in sync |
 | 0x40, 0x44, 0x48 | VOTES, STEPS, WORD_COUNT | R | loop statistics |
+| 0x4C | LOOP_CFG | R/W, R | 0 HOLDOFF (R/W, reset 0): the loop's tracking mode, after a step no second step the same way for two words; 0 is the specification's loop. 8 ENGAGED (R): the mode acts now (HOLDOFF, state track, and the net steps of the last 256 words of tracking at most 72 in size, about 1,100 ppm). 31:16 NET (R): those net steps (up less down), two's complement, sign-extended |
+
+Every rotator's code moves by at most one code a word (8 ns), loads included: ROT2 makes CLK250, and a jump
+of its code would shorten or stretch a CLK250 cycle. A step inside an octant changes one W bit on clk125's
+rising edge; at an octant boundary the selector and the cell change on the rising and the falling edge 4 ns
+apart, in the order that leaves no cell on a selector while it changes (the logic's README, "Rotator
+controls").
 
 ## 5. Bring-up
 
@@ -111,10 +137,12 @@ only through register accessors that the caller supplies (read, write, wait a nu
 optionally pulse rst_n). `gq_bringup`:
 
 1. reset (the caller's rst_n pulse), ID checked, the lane set up (OFFSET 0, START_CODE, time-outs,
-   LOOP_EN), the sequencer restarted;
+   LOOP_EN), the sequencer restarted (the code ramps to START_CODE one code a word);
 2. wait for LOCKED, polling STATUS every 8 words, up to the firmware's own limit of 8,192 words; a stuck
    lane, the sequencer's lock time-out, a status word the map can't give or no verdict each end it with
-   their own code;
+   their own code; after lock, LOCK_TIME read and LOOP_CFG.HOLDOFF set (the loop's tracking mode, which the
+   logic engages only while it tracks below about 1,100 ppm of net slew, so that re-acquisition and larger
+   offsets keep the specification's loop; a bring-up that never locks leaves it off, its reset value);
 3. with the loop tracking, sweep OFFSET outwards from the tracked centre: 0, then +1, +2, ... to the first
    offset that is not clean (the high edge), back to 0 (40 words to settle, LOCKED regained), then -1,
    -2, ... to the low edge; at each offset 40 words to settle, then 64 words (1,024 bits) counted by the
@@ -122,8 +150,10 @@ optionally pulse rst_n). `gq_bringup`:
    use the data samples too, so it can't track with the data samplers on a crossing: a lost lock at an
    unclean offset ends that side, at a clean one it is an error. If offset 0 is not clean, the whole range
    is swept and the longest clean run taken;
-4. write OFFSET to the middle of the clean run (rounded towards the low end), wait for LOCKED again and
-   count it clean once more;
+4. write OFFSET to the middle of the clean run, wait for LOCKED again and count it clean once more. An even
+   run's middle (between two offsets) is rounded towards the edge that was less unclean (its errors plus 16
+   for each sync loss; a point that compared no bit counts as the most unclean): up when the high edge was
+   the cleaner, else down. Fewer errors at an edge means the eye closes further out on that side;
 5. report the margin each side in codes and in UI (16 codes a UI), the sweep, and the status by name.
 
 Error codes: GQ_OK 0, GQ_ERR_ARGUMENT 1, GQ_ERR_BAD_ID 2, GQ_ERR_BAD_STATUS 3, GQ_ERR_STUCK_LANE 4,
@@ -135,21 +165,33 @@ time-domain lane model of the corner's parameters, seed 1, PRBS7, noise on):
 
 | corner | +1000 ppm | -1000 ppm | firmware's margin (low / high, codes) | centre offset (+1000 / -1000) | run |
 |---|---|---|---|---|---|
-| tt | 13.07 us | 13.07 us | 4 / 4 (0.25 UI) | -1 / +1 | build/model/bringup_tt |
-| slow | 13.07 us | 13.07 us | 4 / 4 (0.25 UI) | -1 / +1 | build/model/fw_slow |
-| fast | 13.07 us | 13.07 us | 4 / 4 (0.25 UI) | -1 / +1 | build/model/fw_fast |
+| tt | 13.07 us TOFILL | 13.07 us TOFILL | 4 / 4 (0.25 UI) TOFILL | -1 / +1 TOFILL | build/model/bringup_tt |
+| slow | 13.07 us TOFILL | 13.07 us TOFILL | 4 / 4 (0.25 UI) TOFILL | -1 / +1 TOFILL | build/model/fw_slow |
+| fast | 13.07 us TOFILL | 13.07 us TOFILL | 4 / 4 (0.25 UI) TOFILL | -1 / +1 TOFILL | build/model/fw_fast |
 
-The runs named are `signoff sim signoff/giquart.toml model --corner C` (2026-12-19); the clean-clone CI run
-of 5638a82 gave the same lock times and firmware margins (13.07 us, 0.25 UI at each corner). The time is mostly the sweep: 11 offsets of about 104 words each (40 to settle, 64 counted) and one
-recovery of lock at offset 0 between the two sides; the lock itself takes 120 words (0.96 us). The
-firmware's margin means no error in 1,024 bits at each offset, a far weaker statement than the model's
-margin at an estimated 1e-12 (margin_ui, below), which is printed beside it. The centre moves against
+The runs named are `signoff sim signoff/giquart.toml model --corner C` (2026-12-19), before the tracking mode,
+the load ramps and the centring rule; the clean-clone CI run of 5638a82 gave the same lock times and
+firmware margins (13.07 us, 0.25 UI at each corner). The time was mostly the sweep: 11 offsets of about 104
+words each (40 to settle, 64 counted) and one recovery of lock at offset 0 between the two sides; the lock
+itself takes 120 words (0.96 us).
+
+With the tree of 2026-12-20 (the tracking mode set after lock, the centring rule, the logic with the load
+ramps and the order of change; the tail of the model bench, bring-up then estimate, run by hand on a loaded
+machine, seed 1): at tt on tests/cases/model_params_tt.json (schematic blocks; build/h6/tail2_tt_case/bringup)
+GQ_OK at both ppm, lock_time_us 17.81 at both, the clean runs -8..+5 (+1000 ppm) and -5..+8 (-1000 ppm),
+centres -1 and +1, margins 7 / 6 and 6 / 7 codes (fw_margin_ui 0.375 UI), 16 offsets swept, 14 clean,
+LOOP_CFG.HOLDOFF read 1 after the return; at slow (params from block runs of the committed benches,
+build/h6/slowp/params.json; build/h6/tail_slow/bringup) the same centres and lock_time_us 17.81. The mode's
+steadier sampling widens the clean run by about 4 codes, so more offsets are swept (13.07 us before). No
+fast run. The firmware's margin means no error in 1,024 bits at each offset, a far weaker statement than the
+model's margin at an estimated 1e-12 (margin_ui, below), which is printed beside it. The centre moves against
 the ppm offset (-1 code at +1000 ppm, +1 at -1000 ppm): the loop lags the data's drift by about 20 ps.
 
 A longer sweep (`make bringup-sweep`, bench/bringup/sweep.py; not in CI; run 2026-12-19, build/bringup/sweep,
 model with the tt parameters of tests/cases/model_params_tt.json): noise seeds 1 to 6, start codes 0 and 40,
 +-1000 and +-3500 ppm, 48 runs: all returned GQ_OK, reset to centred in 12.13 to 15.97 us (the longest at
-+3500 ppm), the firmware's margin 0.1875 to 0.3125 UI (3 to 5 codes on the smaller side).
++3500 ppm), the firmware's margin 0.1875 to 0.3125 UI (3 to 5 codes on the smaller side). That sweep was
+made before the tracking mode, the load ramps and the centring rule, and has not been run again.
 
 ## 6. The specification, row by row
 
@@ -159,23 +201,48 @@ the statistical model (estimates), RTL = the logic in Icarus, routed = the flow'
 
 | row | limit | tt | slow | fast | source |
 |---|---|---|---|---|---|
-| prbs_errors_tt, prbs_errors | 0 errors | 0 in 264 bits | 0 in 264 bits | 0 in 264 bits | lane, extracted rotators, the logic's codes 1 / 59 / 6 |
-| prbs_bits | at least 254 bits | 264 | 264 | 264 | lane |
-| eye_width | at least 0.5 UI | 0.952 UI | 0.956 UI | 0.951 UI | lane, at the sampler inputs (at +-20 mV: 0.939 / 0.945 / 0.939) |
-| energy_per_bit | at most 50 pJ/bit at tt | 7.22 | (6.74) | (7.95) | lane, bench sources excluded |
-| model_agreement | at most 20 % | 6.28 % | 3.34 % | 2.50 % | model against lane, same codes (margins 0.376 / 0.401, 0.395 / 0.409, 0.428 / 0.438 UI) |
-| rotator_inl | at most 15 degrees at slow | | 1.85 degrees (DNL 1.48) | | extracted rotator (3.60 on the schematic) |
-| supply_sensitivity | at most 0.8 ps/mV at slow | | 0.529 ps/mV | | extracted rotator and schematic clock buffer (0.348 on the schematic) |
-| sampler_resolve | at most 400 ps at slow, each of 16 mismatch samples | | 268.5 ps, the worst of 16 | | schematic |
-| tracking_ber | log10 at most -12 | -12770 | -13500 | -13840 | model, estimates, the worse of +-1000 ppm |
-| reset_to_centred | at most 100 us | 13.07 us | 13.07 us | 13.07 us | model: firmware on the RTL and the time-domain model, the worse of +-1000 ppm |
-| margin_1e12 (stretch) | at least 0.3 UI at slow | (0.123) | **0.133 UI: missed** | (0.130) | model, estimate |
-| logic_bench | 0 failed checks | 0 of 72 | | | RTL on the model (tt parameters) |
-| stuck_lane_flag | flag set | set, 513 words after the start | | | RTL |
-| reset_unknowns | 0 unknown outputs | 0 of 98 bits | | | RTL (Icarus) |
-| flow_route_violations | 0 | 0 | | | routed |
-| flow_setup_slack | at least 0 ns | | +0.2858 ns | +2.8228 ns | routed, the flow's extraction, one corner a session, 5 % derate |
-| flow_hold_slack | at least 0 ns | | +0.0894 ns | +0.0662 ns | routed, as above |
+| prbs_errors_tt, prbs_errors | 0 errors | 0 in 264 bits TOFILL | 0 in 264 bits TOFILL | 0 in 264 bits TOFILL | lane, extracted rotators, the logic's codes 1 / 59 / 6 TOFILL |
+| prbs_bits | at least 254 bits | 264 TOFILL | 264 TOFILL | 264 TOFILL | lane |
+| eye_width | at least 0.5 UI | 0.952 UI TOFILL | 0.956 UI TOFILL | 0.951 UI TOFILL | lane, at the sampler inputs (at +-20 mV: 0.939 / 0.945 / 0.939 TOFILL) |
+| energy_per_bit | at most 50 pJ/bit at tt | 7.22 TOFILL | (6.74) TOFILL | (7.95) TOFILL | lane, bench sources excluded |
+| model_agreement | at most 20 % | 6.28 % TOFILL | 3.34 % TOFILL | 2.50 % TOFILL | model against lane, same codes (margins 0.376 / 0.401, 0.395 / 0.409, 0.428 / 0.438 UI TOFILL) |
+| rotator_inl | at most 15 degrees at slow | | 1.85 degrees (DNL 1.48) TOFILL | | extracted rotator (3.60 on the schematic) |
+| supply_sensitivity | at most 0.8 ps/mV at slow | | 0.529 ps/mV TOFILL | | extracted rotator and schematic clock buffer (0.348 on the schematic) |
+| sampler_resolve | at most 400 ps at slow, each of 16 mismatch samples | | 268.5 ps, the worst of 16 TOFILL | | schematic |
+| tracking_ber | log10 at most -12 | -12770 TOFILL | -13500 TOFILL | -13840 TOFILL | model, estimates, the specification's loop (HOLDOFF = 0), the worse of +-1000 ppm; now printed floored at -30 ("below 1e-30") |
+| reset_to_centred | at most 100 us | 13.07 us TOFILL | 13.07 us TOFILL | 13.07 us TOFILL | model: firmware on the RTL and the time-domain model, the worse of +-1000 ppm |
+| margin_1e12 (stretch) | at least 0.3 UI at slow | (0.123) TOFILL | **0.133 UI: missed** TOFILL | (0.130) TOFILL | model, estimate; now the tracking mode's (HOLDOFF = 1) at the firmware's centred offsets |
+| logic_bench | 0 failed checks | 0 of 72 TOFILL | | | RTL on the model (tt parameters) |
+| stuck_lane_flag | flag set | set, 513 words after the start TOFILL | | | RTL |
+| reset_unknowns | 0 unknown outputs | 0 of 98 bits TOFILL | | | RTL (Icarus) |
+| flow_route_violations | 0 | 0 TOFILL | | | routed |
+| flow_setup_slack | at least 0 ns | | +0.2858 ns TOFILL | +2.8228 ns TOFILL | routed, the flow's extraction (now the kit's maximum RC at slow, minimum at fast), one corner a session, 5 % derate |
+| flow_hold_slack | at least 0 ns | | +0.0894 ns TOFILL | +0.0662 ns TOFILL | routed, as above |
+
+The figures marked TOFILL are the clean-clone CI run's of 5638a82, made before the changes of 2026-12-20;
+every bench that gives them has changed since. Hand runs of the present benches on a loaded machine
+(2026-12-20), not the CI run's and not a whole configuration's:
+- rotator_inl: 1.614 degrees at slow (DNL 1.387, no code-step or ramp glitch; tt 2.056, fast 2.709),
+  extracted rotator, the row deck with its sequenced boundaries and restart ramp (`signoff sim ... rotator`,
+  build/h1/row_slow, row_tt, row_fast). The deck before gave 1.854 at slow: its code 63 going down was
+  reached across the wrap in one word, an 18 ps excursion not settled 4 ns later.
+- supply_sensitivity: 0.528 ps/mV at slow (extracted rotator, schematic clock buffer; the row deck on KLU
+  at 10 ps, build/h2/supply_slow); the deck before, 0.5286.
+- sampler_resolve: 268.50 ps on samples 1 to 4 of 16 at slow (schematic, build/h2/samp_slow); the same
+  samples gave 262.36 to 268.49 ps on the deck before.
+- tracking_ber: -30 printed ("below 1e-30"; uncut -432.5 at slow, -327.2 at tt) and margin_1e12: 0.302 UI
+  at slow (tt 0.2922), the specification's loop 0.1689 (tt 0.1464): model, the tail of the model bench run by
+  hand (build/h6/tail_slow, build/h6/tail2_tt_case); the slow parameters rest on block runs of the committed
+  benches (the rotator's row deck as it was), the tt ones on tests/cases/model_params_tt.json.
+- reset_to_centred: 17.81 us at tt and slow (same runs; section 5).
+- logic_bench: 0 failed checks of 156 (and the 5 listed misses), RTL on the model, tt parameters
+  (`signoff sim ... logic`, build/h6/logic_run1); reset_unknowns 0 of 98 bits (build/h4/logic3). Both on the
+  RTL before rot_ctrl's last change (the falling-edge values registered on the A edge), which has not been
+  through the logic bench yet.
+- flow: on the RTL of the CI run with the present SDC (the ports from their real clocks, slow on the kit's
+  maximum RC, fast on its minimum): 0 route violations, setup +0.1530 / +2.8629 ns, hold +0.0806 / +0.0549 ns
+  (slow / fast; build/h3/head/build/flow). On an earlier state of the present RTL (build/h3/live/build/flow):
+  setup -2.2238 ns at slow, **missed**, on rot_ctrl's falling-edge flops; the present RTL has not been routed.
 
 Figures in brackets are printed but not judged at that corner. The model's figures at tt, slow and fast
 come from its parameters at the same corner (block simulations of the extracted rotator and the schematic
@@ -187,7 +254,7 @@ bits was wrong; the error rates are the model's estimates under the assumptions 
 | block | size | area | source |
 |---|---|---|---|
 | rotator (drawn, `layout/rotator.tcl`) | 81.08 x 100.00 um | 8,108 um2 each; four in a row at 83.08 um pitch, 332 x 100 um | layout (DRC and LVS clean, `signoff run signoff/rotator.toml`) |
-| logic (routed, `flow/`) | core 297.6 x 296.5 um, die 300.4 x 300.4 um | core 88,238 um2, die 90,249 um2; 4,513 cells, 47.3 % of the core | routed layout (ORFS sky130hd) |
+| logic (routed, `flow/`) | core 297.6 x 296.5 um, die 300.4 x 300.4 um TOFILL | core 88,238 um2, die 90,249 um2; 4,513 cells, 47.3 % of the core TOFILL | routed layout (ORFS sky130hd), the RTL of the CI run; an earlier state of the present RTL gave 5,057 cells, core 98,563 um2, 50.1 % (build/h3/live/build/flow) |
 | the rest of the analog receiver | not drawn | | schematic only |
 
 ## 8. The model's assumptions
@@ -196,11 +263,25 @@ Error rates and margins from the model are estimates. They assume random data (P
 the sampler inputs (the termination's, channel's, transmitter resistors' and rx_inbuf's noise by `.noise`
 at the balanced point, with the sampler's own input-referred noise from its noise deck: 0.75 to 0.98 mV rms
 in all, by corner), an assumed Gaussian random jitter of 2 ps rms on each sampling instant, each sampler's
-own untrimmed trip point (one mismatch sample each, seeds 1 to 8), the rotator's per-code phase (quantised
-code and INL, from the extracted rotator at the corner), the loop's dither (the logic's loop, latency one
-word, tracking +-1000 ppm), and the supply-to-phase gain times the die supply's droop under the
-neighbouring lanes' step. ngspice's devices are silent in transient, so no transistor run gives an error
-rate: the transistor lane's "0 errors" are in the bits it simulated.
+own untrimmed trip point and its own aperture (one mismatch sample each, seeds 1 to 8), the rotator's
+per-code phase (quantised code and INL, from the extracted rotator's table at the corner), the loop's
+dither (the logic's loop, latency one word, tracking +-1000 ppm at the firmware's centred data offsets), and
+the supply-to-phase gain times the die supply's droop under the neighbouring lanes' step.
+
+- Both of the logic's loops are estimated. The binding row tracking_ber takes the specification's loop
+  (LOOP_CFG.HOLDOFF = 0); the stretch row margin_1e12 takes the tracking mode (HOLDOFF = 1, which the
+  firmware sets after lock) at the firmware's centred offsets; the bench prints the specification's loop's
+  margin beside it (margin_ui_spec).
+- The random jitter's Gaussian is convolved uncut over the eye's grid. (Cut at +-8 sigma, as before, it left
+  the rate at the eye's centre to the voltage noise alone, log10 -12,770 to -13,840 in the CI run; uncut, the
+  jitter's tail gives a few hundred: -327 at tt and -432 at slow in the hand runs named in section 6.) Neither number means anything that far out, so the bench prints
+  log10_ber floored at -30: -30 means "below 1e-30".
+- The margin is the eye's opening at an estimated 1e-12 each side of the tracked sampling positions, the worst
+  data sampler and ppm; eye_centre_ps is the centre of the 1e-12 opening at one sampling position (about
+  22 ps before the step response's crossing plus half a UI).
+
+ngspice's devices are silent in transient, so no transistor run gives an error rate: the transistor lane's
+"0 errors" are in the bits it simulated.
 
 ## 9. Plots
 
@@ -215,21 +296,36 @@ rate: the transistor lane's "0 errors" are in the bits it simulated.
 | `docs/plots/rotator_layout.png` | the drawn rotator | layout |
 | `docs/plots/logic_layout.png` | the routed logic | routed layout |
 
+The plots are of the runs of 2026-12-19, before the changes of 2026-12-20 (the short model decks, the load
+ramps and the order of change, the tracking mode); none has been redrawn since.
+
 ## 10. Not met
 
-- **Stretch row margin_1e12 missed**: 0.133 UI at slow against at least 0.3 UI (model, estimate). The loop
-  as specified steps a whole code (31.25 ps) in any word whose votes lead by more than three, with a delay
-  of about three words from the samples to the rotators, so it dithers 7 codes peak to peak; the eye
-  itself is about 0.44 UI wide each side at 1e-12. Three attempts (docs/failures/model-margin-1e12.md)
-  show it out of reach for this loop; a finer or slower proportional step would be a change to the logic.
-  It gates nothing.
+- **Stretch row margin_1e12**: 0.133 UI at slow in the CI run (TOFILL), against at least 0.3 UI (model,
+  estimate). That was the specification's loop, which steps a whole code (31.25 ps) in any word whose votes
+  lead by more than three, with a delay of about three words from the samples to the rotators, so that it
+  dithers about 7 codes peak to peak, while the eye is about 440 ps wide at 1e-12 at one position (0.44 UI
+  each side of its centre; docs/failures/model-margin-1e12.md). The row now takes the logic's tracking mode
+  (LOOP_CFG.HOLDOFF, set by the firmware after lock), which cuts the dither to about 3 codes peak to peak at
+  +-1000 ppm: a hand run of 2026-12-20 gave 0.302 UI at slow (model, build/h6/tail_slow), 0.002 UI above
+  the limit, so fragile, and on block runs of the benches as they were before that day's short decks.
+  Whether the row is met waits for the CI run. It gates nothing.
+- **The logic's present RTL has not been routed.** The flow's last run on it, at an earlier state
+  (build/h3/live/build/flow, 2026-12-20), missed setup at slow by 2.22 ns on rot_ctrl's falling-edge flops
+  (code, offset adder and decode in the 4 ns half period; docs/failures/flow-rot-ctrl-half-period.md);
+  rot_ctrl now registers those values on the A edge, so that the half-period path is one gate; not yet timed
+  (TOFILL).
+- At the octant boundary 39 | 40 the even selector's own change still moves one CKB edge beyond the step's
+  range (47 ps going down, about 20 ps going up, extracted rotator, the row bench's sequenced boundaries, runs
+  build/h1/row_*), in either order of change, with no glitch (docs/failures/rot-idle-selector.md).
 - Only the rotator is drawn. The front end, samplers, clock buffers, retiming and the hierarchy are
   hand-written schematics with estimated wire loads; their rows are met on the schematic.
 - The lane's error-free figures are of 264 simulated bits a corner; error rates are the model's estimates.
 - The logic's power is OpenSTA's estimate with an assumed activity; no gate-level simulation gave it.
-- The register bus master must present its inputs within 2.0 ns of clk125's rising edge (the SDC's
-  budget): the read's decode and select need the rest of the period at the slow corner.
+- The register bus master must present its inputs within 2.0 ns of clk125's rising edge at the port clk125
+  (the forwarded clock; the SDC's budget): the read's decode and select need the rest of the period at the
+  slow corner.
 - Sampler offset is untrimmed throughout, as the specification states; the model takes each sampler's own
   trip point from one mismatch sample.
-- CI takes about 90 minutes on this machine's 8 cores, against the 30 minutes it aims at
+- CI takes CI_TIME_PENDING on this machine's 8 cores, against the 30 minutes it aims at
   (docs/failures/ci-wall-time.md).

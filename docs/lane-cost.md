@@ -167,3 +167,43 @@ The extraction costs the deck about a fifth more CPU a bit (2.14 to 2.54 against
 bench at tt run before that CI run (build/lane/tt, with fewer runs beside it) gave the same figures to the
 last printed digit and the same 19,786 time points, at 2.19 CPU s a bit and 1,794 s wall in all (the model
 bench 1,120 s of it).
+
+## The model's block runs, short (2026-12-20)
+
+Benches share no results, and the lane is the model bench going on, so every corner runs the model's block
+simulations twice (the model bench and the lane's first step), and the faults check runs the model bench
+again at every corner for the converter fault. Those runs are now plain decks of their own, each as short as
+its figures allow; the row benches keep their own decks (rotator up-and-down sweep and glitch count, supply
+sixteen codes and three supplies, sampler resolve part), now on KLU with the largest step that holds them.
+
+What each model deck is now (comments in each deck give the reasons):
+
+| run | deck | what changed | CPU before / after, loaded machine (tt; slow) | figures against today's decks |
+|---|---|---|---|---|
+| rotator | bench/model/rot_table.sp (bench/measure/rot_table.py) | one sweep up through the 64 codes and the wrap (72 control words, 359 ns) for the 128 changes of 8 ns and 40 ns of settling of the row deck; an `.ic` of the converter's inputs from the operating point (20 ns start); 4 ns a code, 10 ns after a boundary; KLU, 10 ps | about 1,830 / 256 s; 1,830 / 236 s | INL 1.91 / 1.61 deg against 2.05 / 1.64 (the row deck's mean of its up and down sweeps, what the model took), DNL 1.63 / 1.28 against 1.66 / 1.38 (tt / slow): within 0.2 deg; per code CK within 1.1 / 2.1 ps, CKB within 3.5 / 3.6 ps (the row deck's own up and down values differ by up to 5.6 ps at code 39) |
+| supply_m, supply_p | bench/model/supply_gain.sp (bench/measure/supply.py --slices) | two slices side by side, one a supply (vdd - 20 mV, vdd + 20 mV: the gain is their central difference), eight codes (the middle of each octant, the worst at slow), the same sequence in both so that the settling after each jump cancels; KLU, trapezoidal rule, 10 ps (gear at 10 ps shifted delays: docs/failures/supply-gear-step.md) | 1,376 / 122 s; 1,336 / 128 s | worst gain 0.3900 against 0.3916 ps/mV (-0.4 %) at tt, 0.5262 against 0.5286 (-0.46 %) at slow: within 3 %; clk_delay 84.19 against 83.79 ps, 111.66 against 111.37 |
+| sampler_s1..8 | bench/model/sampler_trip.sp | trip points and apertures only (no resolve or kickback part), a bracketed secant search on the latch's differential (16 to 23 transients a sample for 56), each trial ending 320 ps after the test edge, KLU; the two-cycle trial kept (a one-cycle trial from a latched operating point put trip_dn 0.9 mV off: docs/failures/samp-one-cycle-frame.md) | 313 to 324 / 64 to 91 s a sample; 284 to 316 / 56 to 79 | trip points within 0.11 mV, apertures within 0.15 ps (tt samples 1 to 3, slow 1 to 4, same seeds) |
+| frontend | bench/model/frontend.sp | the transient 65 ns for 100.5 (64 PRBS7 bits for 135: the pulse comes from the step record, the bits only feed the output pole's fit and the crossing check, which compares 55 bits), KLU for the transient (the dc sweep and .noise stay on SPARSE) | 408 / 236 s; 434 / 260 s | pulse, transfer curve, front-end noise and clock-buffer delays to the last printed digit; output pole and delay within 0.5 ps |
+| sampler_noise | bench/model/sampler_noise.sp | the impulse scan on 56 points for 85 (fine only over the main lobe), 2 ps steps in the scan, .noise at 25 points a decade for 100 | 224 / 90 s; 220 / 91 s | noise -0.58 % (tt), -0.64 % (slow); window within 0.2 % |
+| droop | bench/model/droop.sp | unchanged | 0.5 s | |
+
+The CPU seconds are of one ngspice process, user time, on this machine while it was loaded (load average 7
+to 13 on 8 cores, from other runs of the same work), before and after in the same hour; on this machine a
+loaded CPU second is about a third of an idle one (the supply row deck: 1,336 to 1,376 s loaded against
+about 470 s idle before). Hand runs: build/h1/tab2, build/h2/run, build/h7 (CPU), against the model bench
+runs of today's decks in build/base/model_tt and build/base/model_slow (which passed their 60-minute limit
+on the loaded machine in their sampler runs, so no params.json came from them at tt).
+
+End to end at slow (the model's figures, estimates): params.json from today's decks (build/h6/slowp, the
+base runs finished by hand) against the new decks' model bench (build/co/model_slow1), both through the same
+estimate (bench/model/estimate.py, the specification's loop at offset 0): margin_ui_spec 0.1334 against
+0.1336 UI, log10_ber below 1e-30 in both, eye centre 600.21 against 600.25 ps (build/co/cmp). The margin
+holds within 0.005 UI.
+
+The row decks:
+
+| row deck | before | after (loaded CPU) | figures |
+|---|---|---|---|
+| bench/rows/rotator.sp (row rotator_inl) | 5 ps, SPARSE, about 1,830 s | KLU, 10 ps, with the sequenced boundaries and the restart's ramp (1.45 us for 1.07): 1,005 / 971 / 1,031 s (tt / slow / fast); today's schedule alone at KLU, 10 ps: 762 s at slow | today's deck at 10 ps KLU against 5 ps: INL 1.865 against 1.854, DNL 1.475 against 1.480 deg, glitches 0 (20 ps moved INL by 0.22 deg at fast, so 10 ps) |
+| bench/rows/supply.sp (row supply_sensitivity) | 1,336 s at slow | KLU, trapezoidal, 10 ps, an `.ic` start, 30 ns for code 0: 452 s | 0.5283 against 0.5286 ps/mV at slow (build/h2/supply_slow) |
+| bench/rows/sampler.sp (row sampler_resolve) | 284 to 316 s a sample at slow | the same search as the model's deck with its resolve part: 58 s a sample | trip points within 0.04 mV, resolve within 0.14 ps (four samples at slow, build/h2/samp_slow); 268.5 ps, the row's figure unchanged |

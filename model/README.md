@@ -83,7 +83,7 @@ Exactly what the logic does (giquart specification, the logic; von Bueren et al.
 - Frame: the transistor lane's (bench/lane.tcl): the transmitter's bit 0 starts at 2 ns, PH0 first rises at
   1 ns (bench/parts/phases.sp), so a code means the same in the model and on transistors.
 - Each sampling instant is n 2 ns + PH0's crossing + the rotator's CK (or CKB) phase at its code (the rotator
-  deck's table: quantised code and INL) + the clock path (clk_buf and sampler clock, from the supply deck) +
+  table deck's table: quantised code and INL) + the clock path (clk_buf and sampler clock, from the supply deck) +
   that sampler's own aperture (`apertures_s`, its mismatch sample's; `aperture_s` is their mean, printed) +
   supply-to-phase gain x droop(t) + random jitter (Gaussian, `rj_rms_s`, default the
   params' figure; 0 turns it off). The waveform at the sampler inputs is the front end's (`model.frontend`);
@@ -118,7 +118,8 @@ A Hammerstein-Wiener chain, each part from the front-end deck (bench/model/front
 the pads' linear response x(t) = c + sum_k a_k p(t - t_k) (the pulse from one transmitter step through the
 channel, pads and termination, with rx_inbuf's input as load), rx_inbuf's static transfer curve u = f(x) (a
 DC sweep with the real bias: the buffer limits on long runs), and one pole with a delay, fitted to the
-buffer's output in a 135-bit PRBS7 transient of the same deck. **Why:** rx_inbuf has about 1.7 of gain and
+buffer's output in a 64-bit PRBS7 transient of the same deck (55 bits compared, from 4 ns after its start
+to 1 ns before its end). **Why:** rx_inbuf has about 1.7 of gain and
 limits at about +-0.45 V while the pads swing about +-0.7 V, so a linear pulse at its output would get the long
 runs wrong; but its zero crossings are those of the pads' linear waveform through a monotonic curve, delayed
 by its output pole, and those set the eye's width. The deck prints how well the chain matches the transistor
@@ -184,14 +185,33 @@ the model bench at tt (its `generated` field says how).
 
 ## The bench
 
-`bench/model.tcl` (bench `model`) runs, at the bench's corner: the rotator row deck (CK/CKB phase at each
-code), the supply row deck (rotator plus clock buffer delay at sixteen codes and its sensitivity to VDD),
-the sampler row deck on eight fixed-seed mismatch samples (seeds 1..8, one for each sampler: trip point,
-aperture), the sampler noise deck, the front-end deck and the droop deck (bench/parts/package.sp with the
-die's five decap units and its mean current); then `bench/model/build_params.py` (params.json in the run
-folder), the firmware's bring-up on the logic and the lane model (bench/bringup/bringup.py: lock_time_us and
-the data offset that the firmware centres on at each ppm) and `bench/model/estimate.py` at those offsets
-(log10_ber, margin_ui, every parameter). Plots from a run folder
+`bench/model.tcl` (bench `model`) runs, at the bench's corner, its own short block decks (bench/model/; the
+row benches' decks in bench/rows/ give the rows, not the model):
+- `rotator`: bench/model/rot_table.sp, the rotator row deck's circuit swept once up through the 64 codes (72
+  words, 359 ns, KLU, 10 ps steps, an `.ic` start), measured by bench/measure/rot_table.py: CK and CKB phase
+  at each code, INL, DNL, the glitch count and the edge excursions at the octant boundaries
+  (rotator_boundary_excursion_ps);
+- `supply_m`, `supply_p`: bench/model/supply_gain.sp in two slices side by side, the die supply at vdd - 20 mV
+  and vdd + 20 mV, the same eight codes (one an octant, its middle code) at the same times in both, measured
+  together (bench/measure/supply.py --slices): rotator plus clock buffer delay from PH0, its gain against VDD
+  (the central difference, where the settling after each jump cancels), the currents, and the clock path's
+  delay from the slices' first code;
+- `sampler_s1` .. `sampler_s8`: bench/model/sampler_trip.sp on eight fixed-seed mismatch samples (seeds 1..8,
+  one for each sampler E0 D0 E1 D1 E2 D2 E3 D3): each sample's trip point and aperture by the row deck's
+  searches without its resolve part (two-cycle trials);
+- `sampler_noise`: bench/model/sampler_noise.sp, the sampler's input-referred noise (an impulse scan on a
+  56-point grid, `.noise` at 25 points a decade);
+- `frontend`: bench/model/frontend.sp, the pulse at the pads, rx_inbuf's transfer curve and output pole, the
+  clock buffer's delay and the front-end noise (a 65 ns transient on KLU, 64 PRBS7 bits);
+- `droop`: bench/model/droop.sp (bench/parts/package.sp with the die's five decap units and its mean
+  current), after the others;
+
+then `bench/model/build_params.py` (params.json in the run folder), the firmware's bring-up on the logic and
+the lane model (bench/bringup/bringup.py: lock_time_us and the data offset that the firmware centres on at
+each ppm) and `bench/model/estimate.py` at those offsets (log10_ber, margin_ui, every parameter). What each
+deck's length and step were checked against (the row decks' figures before, hand runs of 2026-12-20 on a
+loaded machine) is in its header; docs/failures/model-block-runs-step.md records what the larger steps moved.
+Plots from a run folder
 (RUN = build/model/CORNER/spec/model/CORNER):
 
     .venv/bin/python bench/model/plot_bathtub.py RUN/estimate.json OUT.png --label "model bench, CORNER, ..."
@@ -225,19 +245,26 @@ latest, a mark at the mean) on which the bench's error rate is averaged.
   lock_time_us and margin_ui without a figure; the specification's loop then runs at offset 0 alone. `run_NAME_s` is each block run's wall time
   and `model_bench_s` the whole bench's. A failed run, an unparsed figure or a missing file fails it (exit 1);
   no block result has a default.
-- The clock path: one `clk_delay_s` stands for the eight samplers' (the supply row deck's rotator, clk_buf and
-  sampler CLK pin less the rotator deck's CK at the same codes): in rx/giquart_afe.sp every sampler's clock
+- The clock path: one `clk_delay_s` stands for the eight samplers' (the supply gain deck's rotator, clk_buf
+  and sampler CLK pin less the rotator table's CK at the same code): in rx/giquart_afe.sp every sampler's clock
   is the same clk_buf with the same 15 fF of wire. CK and CKB have their own per-code tables.
-- Order and wall time: two ngspice runs at a time, longest first (rotator, supply, front end, the eight
-  sampler samples, sampler noise); the droop deck (under a second), build_params (about 10 s), the
-  firmware's bring-up (bench/bringup: 58 CPU s at tt, two ppm runs of about 2,230 words) and the estimate
-  (both loops, two ppm, 4,000 words each: 147 CPU s at tt; 2,000 words would save 58 s but left single
-  samplers' sides up to 6.4 ps wider, so the count stays) follow: about 200 CPU s in all (/usr/bin/time,
-  2026-12-20, build/h6/tail2_tt_case 198 s, build/h6/tail_slow 226 s). With the
-  extracted rotator the block runs take about 2,300 s of ngspice at tt on a loaded machine, so the wave
-  takes about half that on two slots. Four slots were tried and given up: in CI the three lanes run this
-  script beside the model bench's three corners, and the machine's 8 cores were then so oversubscribed
-  that the lanes passed their time-out (docs/failures/ci-wall-time.md).
+- Order and wall time: four ngspice runs at a time, each on one thread (rotator, the two supply slices,
+  frontend, the eight sampler samples, sampler noise, in that order), then the droop deck (under a second), build_params
+  (about 10 s), the firmware's bring-up (bench/bringup: 58 CPU s at tt, two ppm runs of about 2,230 words)
+  and the estimate (both loops at two ppm, 4,000 words each, its four loop runs in four Python processes
+  side by side: 88 s of wall time against 142 s one after another at tt, the same figures; 147 CPU s;
+  2,000 words would save 58 s but left single samplers' sides up to 6.4 ps wider, so the count stays).
+  CPU seconds a run, hand runs of 2026-12-20 on a loaded machine (load 7 to 13 on 8 cores, which inflated
+  the same deck's CPU time about 2.5 to 3 times against the earlier figures): rotator table 236 to 256 s (the row deck it replaces, about
+  1,830 s), supply slices 60 to 64 s each (the row deck, 1,340 to 1,380 s), a sampler sample 56 to 91 s (the
+  row deck, 284 to 324 s), front end 236 to 260 s (408 to 434 s), sampler noise 90 to 91 s (220 to 224 s)
+  (run folders build/h1/tab2, build/h2/run, build/h7/fe_new_tt, fe_k4_slow, sn_new_tt, sn_new_slow); the
+  tail (bring-up and estimate) 198 s at tt and 226 s at slow (build/h6/tail2_tt_case, build/h6/tail_slow).
+  With these decks the bench ran through signoff once, at tt with GIQUART_MODEL_PARAMS_ONLY=1 (build/h2/model_tt,
+  on a tree with some of them: 1,028 s of wall time to params.json, loaded); not yet whole at every corner:
+  its wall time is the coming CI run's (TOFILL). Two slots were used while the block runs were the row decks (about 2,300 s of
+  ngspice at tt): four then made the lanes, which run this script three at a time beside the model bench,
+  pass their time-out in CI (docs/failures/ci-wall-time.md).
 - The lane bench (bench/lane.tcl) runs this script first with SIGNOFF_DIR set to a folder of its own run and
   GIQUART_MODEL_PARAMS_ONLY=1, so that it stops after params.json, which the lane reads.
 - `bench/model/case_params.py RUN/params.json tests/cases/model_params_tt.json` copies a tt run's parameters

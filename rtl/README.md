@@ -19,14 +19,20 @@ Bueren et al., "5.75 to 44 Gb/s Quarter Rate CDR with Data Rate Selection in 90 
 `clk125` is a port that the block list does not name: the bus master (the firmware's register accessors, the
 bench) must run on the clock that the bus is synchronous to.
 
-Port budgets (flow/giquart_logic.sdc, from the registers' mean clock arrival): d8/e8 change 0.1 to 0.6 ns
-after clk250's rising edge (the AFE's TSPC flops, clock-to-q and wire); the bus master drives reg_addr,
-reg_wdata, reg_we and reg_re within 2.0 ns of clk125's rising edge (from its own registers beside the block)
-and holds them to the edge after; reg_rdata and irq leave it 4.0 ns of the period; the rotator controls
-rot_se/rot_so/rot_w come from flops and leave the rotators 4.0 ns to settle. At an octant boundary the second
-half of a step comes on clk125's falling edge (the order of change, below), and those 4.0 ns count from that
-edge: flow/giquart_logic.sdc times the controls from the rising edge only and needs the same output delays
-with `-clock_fall -add_delay` (not made yet; the flow has not been run with this RTL).
+Port budgets (flow/giquart_logic.sdc; docs/flow.md, "Port budgets"), each counted from the clock that launches
+or captures the data outside the block, where that clock meets the block, never from the registers' own clock
+arrival: d8/e8 change 0.10 to 0.20 ns after CLK250 rises at the clk250 port (`-min 0.10 / -max 0.20`: the AFE's
+clock-to-Q from CLK250 at this port to D0..D7/E0..E7 at the logic's inputs, 100.5 to 113.7 ps at the fast
+corner and 168.0 to 199.3 ps at the slow one, rounded outwards; schematic of the AFE's last stage,
+bench/flow/afe_clk_q.sp, runs build/h3/afe_fast and build/h3/afe_slow), with the AFE's own edges as input
+transitions on clk250 and d8/e8 and no driving cell there. The register bus and the rotator controls are timed
+from the forwarded clock at port clk125 (clk125_out): the bus master drives reg_addr, reg_wdata, reg_we and
+reg_re within 2.0 ns of clk125's rising edge there (from its own registers beside the block) and holds them to
+the edge after; reg_rdata and irq leave it 4.0 ns of the period; the rotator controls rot_se/rot_so/rot_w come
+from flops and leave the rotators 4.0 ns after the edge that moves them to settle: after clk125's rising edge
+for what the A edge launches, after its falling edge for what the B edge launches at an octant boundary (the
+order of change, below; `-clock_fall -add_delay`, a false path each way keeping each launch edge to its own
+budget).
 
 ## Modules
 
@@ -266,8 +272,12 @@ With the order of change and the load ramps (rot_ctrl, code_counter; `tclsh benc
 2026-12-20, on the tree with the loop's hold-off mode): 4,533 generic cells with 713 flops (40 on the falling
 edge), 3,711 mapped cells and 36,249 um^2, against 4,449, 640, 3,551 and 33,567 um^2 for the same tree with
 the one-edge decode and jumping loads (build/h4/cur_base, a copy): the falling-edge flops and XORs of the
-boundary bits, the goal and applied-offset registers, three decoded words a rotator. Not timed: the flow has
-not been run with it, and flow/giquart_logic.sdc needs falling-edge output delays for the controls (Ports).
+boundary bits, the goal and applied-offset registers, three decoded words a rotator. The flow's run on rtl/ as it stood at 00:55 UTC on 2026-12-20 (routed, build/h3/live/build/flow;
+docs/flow.md) missed setup at slow by 2.22 ns on rot_ctrl's falling-edge flops, whose D inputs then held the
+code, the offset's adder and a decode in the 4 ns half period (docs/failures/flow-rot-ctrl-half-period.md);
+rot_ctrl now chooses the falling-edge values on the A edge into rising-edge registers (se_pend, so_pend,
+w_pend), so that a falling-edge flop's D input is the XOR of two registers. The counts above are from before
+that change, and the flow has not been run on it.
 
 ## Checks
 

@@ -9,7 +9,7 @@
 | checks.py | the named checks, case by case; any not recorded as passed counts as failed |
 | words.py | word pairing, code unwrapping, rates (tests/test_logic_words.py) |
 | order.py | the order of change of the rotator controls, judged on a case's record (tests/test_logic_order.py): check `controls_in_order` |
-| test_loads.py | case `loads`: every load ramps one code a word, every octant boundary in order |
+| test_loads.py | cases `loads` (every load ramps one code a word, every octant boundary in order) and `offset_against_slew` |
 | plot_training.py | docs/plots/training_trace.png from the trace of case track_p1000 |
 | tb_reset.sv, reset.tcl, unknowns.py | bench `logic_reset` (command, no corner): the reset test in Icarus and its count of unknown output bits (tests/test_logic_reset.py) |
 | rtl_check.tcl | `make rtl-check`: Yosys and Icarus with no warning, and a cell count |
@@ -95,6 +95,13 @@ arrives (ramp_start_code); SEQ_START alone after lock, the ramp back to START_CO
 edge rotators held, ROT_CODES at the end (ramp_offset); a CODE force with an OFFSET write the same way and
 the opposite ways, no rotator more than a code a word and every one at its code at the end
 (ramp_offset_with_code); every rotator across every boundary both ways in order (boundaries_all_crossed).
+
+Case `offset_against_slew` (test_loads.py, +3500 ppm, seed 112): after lock, OFFSET written to OFFSET_MIN
+(the way the loop slews on about nine words of ten) and back to 0. The offset's ramp step waits on a word
+where the code steps its way, but one word at most (then the loop's step that way waits a word), so
+OFFSET_MIN must be reached within 2 |OFFSET_MIN| + 2 words and 0 again within |OFFSET_MIN| + 2, held after,
+no data rotator moving more than a code a word (offset_ramp_arrives), with controls_as_given and
+controls_in_order as every case of test_loads.py.
 
 ## The lock codes for the transistor lane (lock_codes.py)
 

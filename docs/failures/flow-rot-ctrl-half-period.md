@@ -16,6 +16,17 @@
   was stated for A-edge changes only.
 - Fix: the SDC now gives what the B edge launches half the period after the B edge (clk125_out's falling
   edge; a false path each way keeps each launch edge to its own edge's budget), and the ports then pass
-  (+0.21 ns). The falling-edge flops' own path is the RTL's (not fixed here): it needs its inputs from
-  registers nearer the flops (the rotators' codes, with the offset, registered on the A edge), or the B-edge
-  values decoded a word ahead.
+  (+0.21 ns). The falling-edge flops' own path is the RTL's, fixed in three steps, each a routed run at
+  slow (same behaviour each time; the logic bench's 156 checks pass after each):
+  1. rtl/rot_ctrl.sv: the B edge's values (the controls of the codes after the A edge) are chosen by the same
+     late step as the A edge's and registered on the A edge (se_pend, so_pend, w_pend), so that a
+     falling-edge flop's D input is the XOR of two registers. Then (build/co/flow1) setup -1.2568 ns at slow,
+     now from the sequencer's state (the load) through code_counter's gap (a subtraction and a compare behind
+     the load's choice) into the rotator controls.
+  2. rtl/code_counter.sv: the ramp's direction toward the load code and toward the goal computed in parallel
+     from registers, the load choosing last. Then (build/co/flow2) -0.9254 ns at slow: code + 8 + off_now (an
+     adder) ahead of the decode and the XOR into the rising-edge flops, and loop_holdoff's four-term window
+     sum behind the registered step into rate_ok (-0.88 ns).
+  3. rtl/rot_ctrl.sv: the four rotator codes are registers of their own, each moved by its own step (the
+     same values, no adder ahead of the decode); rtl/loop_holdoff.sv: the window's sum kept as a running
+     register, the verdict chosen among three compares of it by the step (build/co/flow3).

@@ -5,7 +5,8 @@ making the front-end and sampler-noise runs short):
 - Front end (bench/model/frontend.sp): the transient at a 10 ps maximum step (gear, KLU) instead of 4 ps
   moved the pads' pulse: its rising edge 2.5 ps (at half its peak), its main cursor -2.4 mV and the cursor
   before it +2.5 mV (of a 570 mV peak), and the clock buffer's delay +0.16 ps; the cursors after the main one
-  held within 0.03 mV. KLU against SPARSE at the same 4 ps step changed no printed digit.
+  held within 0.03 mV. At 6 ps (15 to 25 % less CPU) the main cursor moved -1.0 mV and the cursor before it
+  +1.0 mV (1.2 to 2.3 mV) at tt and slow. KLU against SPARSE at the same 4 ps step changed no printed digit.
 - Sampler noise (bench/model/sampler_noise.sp): with the window's transients at 2 ps maximum step (1 ps
   output) instead of 1 ps (0.5 ps), teff held within 0.2 %, but the window's centroid moved +0.28 ps (tt) and
   +0.22 ps (slow), and with it the bias point at which the noise is taken: XP/XN fall fast there, vx_v read
@@ -19,5 +20,6 @@ them); the noise figure's bias point is an instant in a fast transient, so a fra
 centroid is a few millivolts of bias.
 
 Fix: the front end keeps 4 ps (on KLU, the dc sweep and .noise before it on SPARSE); the sampler noise deck
-keeps 2 ps for its scan and states its noise figure as +-1 % of the step's scatter. Effect on the model
-(bench/model/estimate.py at fixed data offsets 0, build/h7/mc): margin_ui moved by -0.0004 UI at tt.
+keeps 2 ps for its scan and states its noise figure as +-1 % of the step's scatter. The two shortened decks
+together (this and the front end's 64 PRBS bits) moved the model's margin_ui by -0.0004 UI at tt and
+-0.0005 UI at slow (bench/model/estimate.py at fixed data offsets 0, run folders build/h7/mc).

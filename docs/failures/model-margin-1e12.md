@@ -81,3 +81,12 @@ Fix: the tracking mode (logic, model and firmware) and the firmware's rounding o
 stretch row reaches 0.302 UI at slow on the model, 0.002 above its limit: a code of centring error (31 ps)
 or a few ps more of loop extremes would take it below again, and the figure rests on block runs of the
 committed benches, not yet on a model bench of the present tree at slow.
+
+The model bench of the present tree at slow (`signoff sim signoff/giquart.toml model --corner slow`,
+build/co/model_slow1, 2026-12-20: the new short block decks, the firmware's bring-up first, the estimates at
+its centred offsets -1 / +1): margin_ui 0.2985 UI, margin_ui_spec 0.1752, log10_ber below 1e-30: the stretch
+row missed by 0.0015 UI on its own block runs. The same estimate on the old and the new block runs, the
+specification's loop at offset 0, gave 0.1334 and 0.1336 UI (build/co/cmp): the decks do not move it; the
+0.004 UI between 0.302 and 0.2985 is the firmware's sweep on the new parameters (its clean run and so its
+centre; lock_time 18.75 us at -1000 ppm there against 17.81). Best figure so far 0.302 (hand run above);
+the row stays printed as missed where its run misses it.
