@@ -16,31 +16,31 @@ module code_counter (
     input  logic       up,         // the loop's step: code + 1 (giquart_logic gates it with busy and the
                                    // offset ramp's hold, rot_ctrl)
     input  logic       dn,         // code - 1 (up and dn are never both 1)
-    input  logic       load,       // set the goal to load_code on this edge
-    input  logic [5:0] load_code,
+    input  logic       load,       // set the goal to the load code on this edge
+    input  logic       force_sel,  // the load code: force_code (a CODE write) when 1, else start_code
+    input  logic [5:0] force_code,
+    input  logic [5:0] start_code,
     output logic [5:0] code,       // the code now applied
     output logic       ramp_up,    // a load's ramp steps the code + 1 on this edge
     output logic       ramp_dn,    // a load's ramp steps the code - 1 on this edge
     output logic       busy        // a load or its ramp holds the code on this edge: no loop step
 );
-    logic [5:0] goal, goal_now, gap_load, gap_goal, code_next;
-    logic       up_load, dn_load, up_goal, dn_goal;
+    logic [5:0] goal, goal_now, load_code, gap_now, gap_next, code_next;
+    logic       up_q, dn_q, nz_q;   // this edge's ramp: up, down, short of the goal (registers)
 
-    // The ramp's direction toward the load code and toward the goal, each from registers (code, goal, and the
-    // load code's registers), in parallel; load (a decode of the sequencer's state, or the CODE write's pulse)
-    // only chooses between them, last: with the subtraction and compare behind the load's choice the path from
-    // the sequencer's state to the rotator controls missed setup at the slow corner by 1.26 ns on the routed
-    // logic (docs/failures/flow-rot-ctrl-half-period.md).
-    assign goal_now = load ? load_code : goal;
-    assign gap_load = load_code - code;                      // mod 64
-    assign gap_goal = goal - code;
-    assign up_load  = (gap_load != 6'd0) && (gap_load <= 6'd32);
-    assign dn_load  = (gap_load > 6'd32);
-    assign up_goal  = (gap_goal != 6'd0) && (gap_goal <= 6'd32);
-    assign dn_goal  = (gap_goal > 6'd32);
-    assign ramp_up  = load ? up_load : up_goal;
-    assign ramp_dn  = load ? dn_load : dn_goal;
-    assign busy     = load || (gap_goal != 6'd0);            // a load is busy whatever its gap
+    // The ramp's direction for an edge is judged on the edge before it, from registers, so that no subtraction
+    // stands between the code register and the rotator controls (the gap's subtraction and compare ahead of
+    // the ramp's choice missed setup at the slow corner on the routed logic:
+    // docs/failures/flow-rot-ctrl-half-period.md). So a load's own edge holds the code (busy, no ramp step)
+    // and its ramp starts on the next edge, one word later than a direction judged at once; a ramp under way
+    // takes the same steps as before.
+    assign load_code = force_sel ? force_code : start_code;
+    assign goal_now  = load ? load_code : goal;
+    assign ramp_up   = up_q && !load;
+    assign ramp_dn   = dn_q && !load;
+    assign busy      = load || nz_q;
+    assign gap_now   = goal_now - code;                                   // mod 64
+    assign gap_next  = gap_now - (ramp_up ? 6'd1 : 6'd0) + (ramp_dn ? 6'd1 : 6'd0);   // after this edge, busy
 
     always_comb begin
         if (ramp_up)                    code_next = code + 6'd1;
@@ -53,11 +53,19 @@ module code_counter (
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            code   <= 6'd0;
+            code <= 6'd0;
             goal <= 6'd0;
+            up_q <= 1'b0;
+            dn_q <= 1'b0;
+            nz_q <= 1'b0;
         end else begin
-            code   <= code_next;
+            code <= code_next;
             goal <= busy ? goal_now : code_next;   // the goal follows the loop's steps between loads
+            // the next edge's ramp: toward the goal, the shorter way (a gap of 32: up); none when not busy,
+            // where the goal follows the code
+            up_q <= busy && (gap_next != 6'd0) && (gap_next <= 6'd32);
+            dn_q <= busy && (gap_next > 6'd32);
+            nz_q <= busy && (gap_next != 6'd0);
         end
     end
 endmodule

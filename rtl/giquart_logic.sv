@@ -55,7 +55,7 @@ module giquart_logic #(
     logic        up_raw, dn_raw, block_up, block_dn, holdoff_en, holdoff_engaged;
     logic [9:0]  holdoff_net;
     logic        mixed_q, step_up_q, step_dn_q;
-    logic [5:0]  code, force_code, start_code, offset, load_code;
+    logic [5:0]  code, force_code, start_code, offset;
     logic [23:0] rot_codes;
     logic        loop_en, cnt_freeze, seq_start, cnt_clear, code_force;
     logic [15:0] stuck_timeout, lock_timeout, lock_time;
@@ -94,13 +94,13 @@ module giquart_logic #(
         .block_dn(block_dn), .engaged(holdoff_engaged), .net(holdoff_net));
 
     assign load      = restart || code_force;
-    assign load_code = code_force ? force_code : start_code;
     assign step_up   = loop_en && up && !busy && !off_hold_up;   // busy: a load, or its ramp (code_counter)
     assign step_dn   = loop_en && dn && !busy && !off_hold_dn;
 
     code_counter u_code (
         .clk(clk125), .rst_n(rst125_n), .enable(loop_en), .up(step_up), .dn(step_dn), .load(load),
-        .load_code(load_code), .code(code), .ramp_up(ramp_up), .ramp_dn(ramp_dn), .busy(busy));
+        .force_sel(code_force), .force_code(force_code), .start_code(start_code), .code(code), .ramp_up(ramp_up),
+        .ramp_dn(ramp_dn), .busy(busy));
 
     // rot_codes: the four rotators' codes now (the code and the data offset that the controls apply, which
     // ramps one code a word to the OFFSET register's), for the register ROT_CODES

@@ -69,6 +69,8 @@ module rot_ctrl (
     logic [5:0]        off_now, off_next;   // the data offset the controls apply
     logic signed [6:0] off_diff;
     logic              off_up, off_dn, c_up, c_dn, data_up, data_dn, off_waited;
+    logic              off_up_q, off_dn_q, off_up_d, off_dn_d, off_changed;
+    logic [5:0]        offset_q;            // the OFFSET register's value a word ago
     logic [5:0]        rc [4];              // the rotators' codes now: rc_q's fields
     logic [23:0]       rc_q, rc_d;          // the four codes' registers, rotator r at bits 6r+5..6r
     logic [3:0]        r_up, r_dn;          // each rotator's step on this edge
@@ -83,10 +85,17 @@ module rot_ctrl (
     logic [15:0]       se_a_d, so_a_d;             // the rising-edge flops' D inputs
     logic [31:0]       w_a_d;
 
-    // the offset's ramp direction, from registers
+    // The offset's ramp direction, from registers: off_up_q / off_dn_q hold sign(offset - off_now) for this
+    // word, judged on the last edge for each of the offset's three possible steps there and chosen by the step
+    // taken (so no subtraction stands between the registers and the step's choice: offset - off_now ahead of
+    // it missed setup at the slow corner by 0.91 ns on the routed logic,
+    // docs/failures/flow-rot-ctrl-half-period.md). On the word after an OFFSET write (offset differs from
+    // offset_q) that judgement is of the old target: the offset holds for that word, and its ramp starts on
+    // the next (one word later than a direction taken from the target at once).
+    assign off_changed = (offset != offset_q);
+    assign off_up   = off_up_q && !off_changed;
+    assign off_dn   = off_dn_q && !off_changed;
     assign off_diff = 7'(signed'(offset)) - 7'(signed'(off_now));
-    assign off_up   = (off_diff > 7'sd0);
-    assign off_dn   = (off_diff < 7'sd0);
     assign hold_up  = off_waited && off_up;
     assign hold_dn  = off_waited && off_dn;
 
@@ -98,6 +107,11 @@ module rot_ctrl (
     assign data_up  = off_up ? !c_dn : (off_dn ? 1'b0 : c_up);
     assign data_dn  = off_dn ? !c_up : (off_up ? 1'b0 : c_dn);
     assign off_next = (off_up && !c_up) ? off_now + 6'd1 : ((off_dn && !c_dn) ? off_now - 6'd1 : off_now);
+    // the direction after this edge: of offset - off_next, i.e. off_diff less this edge's step of the offset
+    assign off_up_d = (off_up && !c_up) ? (off_diff > 7'sd1) : ((off_dn && !c_dn) ? (off_diff > -7'sd1)
+                                                                                 : (off_diff > 7'sd0));
+    assign off_dn_d = (off_up && !c_up) ? (off_diff < 7'sd1) : ((off_dn && !c_dn) ? (off_diff < -7'sd1)
+                                                                                 : (off_diff < 7'sd0));
     assign r_up = {data_up, c_up, data_up, c_up};
     assign r_dn = {data_dn, c_dn, data_dn, c_dn};
 
@@ -153,6 +167,9 @@ module rot_ctrl (
             rc_q       <= {6'd24, 6'd16, 6'd8, 6'd0};
             off_now    <= 6'd0;
             off_waited <= 1'b0;
+            off_up_q   <= 1'b0;
+            off_dn_q   <= 1'b0;
+            offset_q   <= 6'd0;
         end else begin
             se_a       <= se_a_d;
             so_a       <= so_a_d;
@@ -162,6 +179,9 @@ module rot_ctrl (
             w_pend     <= w_pend_d;
             rc_q       <= rc_d;
             off_now    <= off_next;
+            off_up_q   <= off_up_d;
+            off_dn_q   <= off_dn_d;
+            offset_q   <= offset;
             off_waited <= (off_up && c_up) || (off_dn && c_dn);   // the offset's step waited on this edge
         end
     end

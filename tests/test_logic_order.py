@@ -160,18 +160,26 @@ def test_order_check_records_pass_and_fail():
 
 
 def test_ramp_path_the_shorter_way_a_tie_up():
-    assert order.ramp_path(10, 13, 5) == ([11, 12, 13, 13, 13], 3)
-    assert order.ramp_path(13, 10, 4) == ([12, 11, 10, 10], 3)
-    assert order.ramp_path(62, 1, 4) == ([63, 0, 1, 1], 3)            # up over the wrap
-    assert order.ramp_path(1, 62, 4) == ([0, 63, 62, 62], 3)          # down over the wrap
-    path, n = order.ramp_path(0, 32, 33)                               # a tie: up
+    assert order.ramp_path(10, 13, 5, hold=0) == ([11, 12, 13, 13, 13], 3)
+    assert order.ramp_path(13, 10, 4, hold=0) == ([12, 11, 10, 10], 3)
+    assert order.ramp_path(62, 1, 4, hold=0) == ([63, 0, 1, 1], 3)            # up over the wrap
+    assert order.ramp_path(1, 62, 4, hold=0) == ([0, 63, 62, 62], 3)          # down over the wrap
+    path, n = order.ramp_path(0, 32, 33, hold=0)                               # a tie: up
     assert n == 32 and path[0] == 1 and path[31] == 32 and path[32] == 32
-    path, n = order.ramp_path(0, 33, 32)                               # 33 up is 31 down
+    path, n = order.ramp_path(0, 33, 32, hold=0)                               # 33 up is 31 down
     assert n == 31 and path[0] == 63 and path[30] == 33
-    assert order.ramp_path(5, 5, 2) == ([5, 5], 0)
+    assert order.ramp_path(5, 5, 2, hold=0) == ([5, 5], 0)
     import pytest
     with pytest.raises(ValueError):
         order.ramp_path(64, 0, 1)
+
+
+def test_ramp_path_after_the_loads_hold():
+    # the logic's load holds the code on its own edge, then ramps: one word later, one word longer busy
+    assert order.LOAD_HOLD_WORDS == 1
+    assert order.ramp_path(10, 13, 6) == ([10, 11, 12, 13, 13, 13], 4)
+    assert order.ramp_path(13, 10, 5) == ([13, 12, 11, 10, 10], 4)
+    assert order.ramp_path(5, 5, 2) == ([5, 5], 1)
 
 
 def test_moves_ok_per_rotator_mod_64():

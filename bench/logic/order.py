@@ -159,17 +159,21 @@ def coverage(events):
     return [(r, b, d) for r in range(ROTATORS) for b in range(0, CODES, 8) for d in (1, -1) if (r, b, d) not in seen]
 
 
-def ramp_path(before, target, words):
-    """(codes, n): the codes after each of `words` words from a load's edge, for a ramp of one code a word from
-    code `before` to `target` (mod 64, the shorter way round, a gap of 32 up: rtl/code_counter.sv), then held;
-    n is the ramp's length in words."""
+LOAD_HOLD_WORDS = 1     # a load's own edge holds the code; its ramp starts on the next (rtl/code_counter.sv)
+
+
+def ramp_path(before, target, words, hold=LOAD_HOLD_WORDS):
+    """(codes, n): the codes after each of `words` words from a load's edge, for a load that holds the code for
+    `hold` words and then ramps one code a word from code `before` to `target` (mod 64, the shorter way round,
+    a gap of 32 up: rtl/code_counter.sv), then holds it; n is the words until the code has arrived (the hold
+    and the ramp), the words that the load keeps busy."""
     for name, v in (("before", before), ("target", target)):
         if isinstance(v, bool) or not isinstance(v, int) or not 0 <= v < CODES:
             raise ValueError(f"{name} is a code 0..63, not {v!r}")
     gap = (target - before) % CODES
     step = 1 if 0 < gap <= CODES // 2 else -1
     n = gap if step > 0 else (CODES - gap) % CODES
-    return [(before + step * min(j + 1, n)) % CODES for j in range(words)], n
+    return [(before + step * min(max(j + 1 - hold, 0), n)) % CODES for j in range(words)], n + hold
 
 
 def moves_ok(path):

@@ -29,8 +29,8 @@ plots, and what is not met.
 
 ## Results
 
-Every row of the specification, as the last clean-clone CI run gave it. The tree has changed since (below);
-the figures that those changes make stale are marked TOFILL until the next CI run gives them. "extracted" means the rotator as drawn
+Every row of the specification, as the clean-clone CI run of 45ec432 (2026-12-20) gave it
+(below the table: the run, and what changed before it). "extracted" means the rotator as drawn
 (`layout/rotator.tcl`) and extracted by signoff (capacitance only) in all four positions; the other blocks
 are their hand-written schematics (kit devices, junction areas, estimated wire loads between blocks), so
 signoff still labels the lane's rows "met on the schematic". "model" means the statistical model (`model/`)
@@ -43,43 +43,50 @@ prints log10_ber floored at -30, "below 1e-30"). Pending rows are listed in
 
 | row | limit | figure | corner | source | run |
 |---|---|---|---|---|---|
-| prbs_errors_tt | at most 0 errors | 0 errors in 264 bits TOFILL | tt | transistor lane, extracted rotators (the logic's code 1) | lane, tt |
-| prbs_errors | at most 0 errors, every corner, extracted rotators | 0 in 264 bits at tt, slow and fast (codes 1 / 59 / 6) TOFILL | all | transistor lane, extracted rotators | lane, tt / slow / fast |
-| prbs_bits | at least 254 bits | 264 / 264 / 264 TOFILL | tt / slow / fast | transistor lane, extracted rotators | lane, tt / slow / fast |
-| eye_width | at least 0.5 UI | 0.952 / 0.956 / 0.951 UI (at +-20 mV: 0.939 / 0.945 / 0.939) TOFILL | tt / slow / fast | transistor lane, extracted rotators | lane, tt / slow / fast |
-| energy_per_bit | at most 50 pJ/bit | 7.22 pJ/bit (slow 6.74, fast 7.95, not judged) TOFILL | tt | transistor lane, extracted rotators | lane, tt |
-| model_agreement | at most 20 % | 6.28 / 3.34 / 2.50 % (sampling margin, model 0.376 / 0.395 / 0.428 UI, transistors 0.401 / 0.409 / 0.438 UI) TOFILL | tt / slow / fast | model and transistor lane, same codes | lane, tt / slow / fast |
-| rotator_inl | at most 15 degrees | 1.85 degrees (DNL 1.48; no code-step glitch); 3.60 on the schematic TOFILL | slow | extracted rotator (row bench rotator, both configurations) | rotator, slow |
-| supply_sensitivity | at most 0.8 ps/mV | 0.529 ps/mV (0.348 on the schematic) TOFILL | slow | extracted rotator and schematic clk_buf (row bench supply) | supply, slow |
-| sampler_resolve | at most 400 ps, 16 mismatch samples | 268.5 ps, the worst of 16 (260.4 to 268.5; trip points -12.2 to +10.5 mV, sd 5.8 mV; aperture 29 to 34 ps) TOFILL | slow | schematic (row bench sampler) | sampler, slow |
-| tracking_ber | log10 at most -12 | estimates -12770 / -13500 / -13840 (the worse of +-1000 ppm, -1000 ppm at each) TOFILL: now printed floored at -30 | tt / slow / fast | model (extracted rotator's phases), the specification's loop | model, tt / slow / fast |
-| reset_to_centred | at most 100 us | 13.07 / 13.07 / 13.07 us at tt / slow / fast (the worse of +-1000 ppm; the firmware's offset sweep 64 words an offset) TOFILL | tt / slow / fast | model: the C++ firmware on the RTL (Icarus, cocotb) closed around the time-domain model | model, tt / slow / fast |
-| margin_1e12 (stretch) | at least 0.3 UI | estimate 0.133 UI (tt 0.123, fast 0.130): missed, the loop's dither of about 7 codes peak to peak TOFILL (now the tracking mode's) | slow | model | model, tt / slow / fast |
-| logic_bench | 0 failed checks | 0 of 72 (and 5 listed misses: the check as first written, the largest phase error after lock at most 4.0 codes, missed by 0.01; bench/logic/README.md); lock in 129 words from five start codes, tracking at +-1000 and +-3500 ppm TOFILL | (RTL) | RTL on the model, tt parameters | logic |
-| stuck_lane_flag | flag set | set, 513 words after the start TOFILL | (RTL) | RTL on the model | logic |
-| reset_unknowns | 0 unknown outputs | 0 of 98 output bits TOFILL | (RTL) | RTL (Icarus) | logic_reset |
-| flow_route_violations | 0 | 0 TOFILL | (flow) | routed layout (ORFS sky130hd) | flow |
-| flow_setup_slack | at least 0 ns | +0.2858 ns (slow +0.2858, fast +2.8228; one corner a session; the flow's two-corner session -1.3382, its latencies mixed: docs/flow.md) TOFILL | slow / fast cells, 5 % derate | routed layout, the flow's extraction | flow |
-| flow_hold_slack | at least 0 ns | +0.0662 ns (slow +0.0894, fast +0.0662) TOFILL | slow / fast cells, 5 % derate | routed layout, the flow's extraction | flow |
+| prbs_errors_tt | at most 0 errors | 0 errors in 264 bits | tt | transistor lane, extracted rotators (the logic's code 2) | lane, tt |
+| prbs_errors | at most 0 errors, every corner, extracted rotators | 0 errors in 264 bits at each of tt, slow and fast (codes 2 / 59 / 6) | all | transistor lane, extracted rotators | lane, tt / slow / fast |
+| prbs_bits | at least 254 bits | 264 / 264 / 264 | tt / slow / fast | transistor lane, extracted rotators | lane, tt / slow / fast |
+| eye_width | at least 0.5 UI | 0.953 / 0.956 / 0.951 UI (at +-20 mV: 0.942 / 0.945 / 0.939) | tt / slow / fast | transistor lane, extracted rotators | lane, tt / slow / fast |
+| energy_per_bit | at most 50 pJ/bit | 7.22 pJ/bit (slow 6.74, fast 7.95, not judged) | tt | transistor lane, extracted rotators | lane, tt |
+| model_agreement | at most 20 % | 0.17 / 3.62 / 2.20 % (sampling margin, model 0.4195 / 0.3938 / 0.4289 UI, transistors 0.4188 / 0.4086 / 0.4385 UI) | tt / slow / fast | model and transistor lane, same codes | lane, tt / slow / fast |
+| rotator_inl | at most 15 degrees | giquart configuration: **no value** ("ngspice had not finished after 25 minutes", the spec check's error); rotator configuration: 1.614 degrees (DNL 1.387; no code-step or ramp glitch), boundary_excursion_ps 47.18 (CKB, codes 40 to 39); 3.60 on the schematic (before) | slow | extracted rotator (row bench rotator, both configurations) | rotator, slow (each configuration's) |
+| supply_sensitivity | at most 0.8 ps/mV | **no value** ("ngspice had not finished after 12 minutes", the spec check's error: the first of its three supply runs had ended, the second had not); 0.348 on the schematic (before) | slow | extracted rotator and schematic clk_buf (row bench supply) | supply, slow |
+| sampler_resolve | at most 400 ps, 16 mismatch samples | 268.5 ps, the worst of 16 (260.4 to 268.5; trip points -12.2 to +10.5 mV, sd 5.9 mV; aperture 29 to 34 ps) | slow | schematic (row bench sampler) | sampler, slow |
+| tracking_ber | log10 at most -12 | estimates -30 / -30 / -30, printed floored: below 1e-30 at both +1000 and -1000 ppm at each corner | tt / slow / fast | model (extracted rotator's phases), the specification's loop | model, tt / slow / fast |
+| reset_to_centred | at most 100 us | 18.82 / 18.75 / 17.81 us at tt / slow / fast (the worse of +-1000 ppm; the firmware's offset sweep 64 words an offset, 14 to 17 offsets) | tt / slow / fast | model: the C++ firmware on the RTL (Icarus, cocotb) closed around the time-domain model | model, tt / slow / fast |
+| margin_1e12 (stretch) | at least 0.3 UI | estimate 0.2985 UI (tt 0.2989, fast 0.3011): missed by 0.0015 UI; the tracking mode's (HOLDOFF = 1), its dither about 3.1 codes peak to peak (the specification's loop: 0.1752, dither about 7 codes) | slow | model | model, tt / slow / fast |
+| logic_bench | 0 failed checks | 0 of 156 (and 5 listed misses: the check as first written, the largest phase error after lock at most 4.0 codes, missed by 0.01; bench/logic/README.md); 24 of 24 cocotb tests passed; lock in 129 words from five start codes, tracking at +-1000 and +-3500 ppm, the tracking mode at +-1000 to +-3000 ppm | (RTL) | RTL on the model, tt parameters | logic |
+| stuck_lane_flag | flag set | set, 513 words after the start (time-out 512) | (RTL) | RTL on the model | logic |
+| reset_unknowns | 0 unknown outputs | 0 of 98 output bits (87 checkpoints; 0 unknown in reset) | (RTL) | RTL (Icarus) | logic_reset |
+| flow_route_violations | 0 | 0 | (flow) | routed layout (ORFS sky130hd) | flow |
+| flow_setup_slack | at least 0 ns | **-0.9079 ns: missed** (slow -0.9079, fast +2.8243; one corner a session; the flow's two-corner session -0.8736 / +2.8285), at slow on rot_ctrl's path from its offset register off_now to rot_codes in one clk125 period | slow / fast cells, 5 % derate | routed layout, the flow's extraction | flow |
+| flow_hold_slack | at least 0 ns | +0.0645 ns (slow +0.0990, fast +0.0645) | slow / fast cells, 5 % derate | routed layout, the flow's extraction | flow |
 
-Every figure of the table comes from `bash .ci/run` on a clean clone of commit 5638a82 (2026-12-19, this
-machine, 8 cores; run folders build/signoff/giquart/spec/BENCH/CORNER of that clone), except the schematic
-figures of rotator_inl and supply_sensitivity (`signoff sim ... --schematic`, build/cmp/rot_sch_slow and
-build/cmp/sup_sch_slow, made before). Its spec check on signoff/giquart.toml passed 17 of 17 items in
-2,743 s (every row met; the stretch row margin_1e12 printed as missed, on the pending list); the lane's,
-row benches' and model's figures are those of the earlier clean-clone runs of 64513c7 and 1670097 to the
-last printed digit. Its faults check failed one of three: on the patched copy of c2c_ck_pullup_length the
-bring-up firmware returned an error at slow and the model bench gave no value there, which signoff does not
-count as the row failing (docs/failures/bringup-fault-no-value.md). Commit de22f75 fixes that (a firmware
-error keeps the model's estimates and leaves only reset_to_centred without a figure); its clean-clone CI
-run then failed in another way (four ngspice slots a model bench made the lanes pass their time-out,
-docs/failures/ci-wall-time.md). The transistor deck cost 2.28 / 2.14 / 2.54 CPU s a bit in those runs (tt /
-slow / fast), against 1.78 / 1.63 / 1.92 with the schematic rotators: the extraction's 768 wire capacitors
-a rotator. The logic's codes moved (57 / 4 / 60 on the schematic rotators) because the drawn rotator's CK
-comes 330 ps later at code 0.
+Every figure of the table comes from `bash .ci/run` on a clean clone of commit 45ec432 (2026-12-20, this
+machine, 8 cores; run folders build/signoff/giquart/spec/BENCH/CORNER of that clone, and for the rotator
+configuration build/signoff/rotator/spec/rotator/slow), except the schematic figures of rotator_inl and
+supply_sensitivity (`signoff sim ... --schematic`, build/cmp/rot_sch_slow and build/cmp/sup_sch_slow, made
+before, on the decks before). Its spec check on signoff/giquart.toml **failed 3 of 17 items** in 3,660 s:
+rotator_inl and supply_sensitivity gave no value (signoff: "ngspice had not finished after 25 minutes" and
+"after 12 minutes", the row benches running beside the three lanes, the model benches, the flow and the
+logic bench), and flow_setup_slack was missed (-0.9079 ns at slow); every other row was met (the lane's
+"met on the schematic"), and the stretch row margin_1e12 printed as missed (0.2985 UI at slow). Its signoff
+run on signoff/rotator.toml passed whole (SIGNOFF PASS rotator: DRC, LVS, extraction, rotator_inl 1.614
+degrees at slow, its faults check 1 of 1). Its faults check on signoff/giquart.toml: TOFILL (still running
+when these figures were written). The lanes' transistor decks cost 3.73 / 3.48 / 3.97 CPU s a bit (tt /
+slow / fast) in that run, beside the other benches. The logic's codes were 2 / 59 / 6 (57 / 4 / 60 on the
+schematic rotators, whose CK comes 330 ps earlier at code 0).
 
-What has changed since (2026-12-20), and has had no whole CI run here (TOFILL: the next clean-clone CI run
-gives every figure and CI's wall time, CI_TIME_PENDING):
+The clean-clone CI run before, of 5638a82 (2026-12-19), passed 17 of 17 items of its spec check (the
+stretch row margin_1e12 printed as missed, 0.133 UI) and failed one of three faults: on the patched copy of
+c2c_ck_pullup_length the bring-up firmware returned an error at slow and the model bench gave no value
+there, which signoff does not count as the row failing (docs/failures/bringup-fault-no-value.md). Commit
+de22f75 fixes that (a firmware error keeps the model's estimates and leaves only reset_to_centred without a
+figure); its clean-clone CI run then failed in another way (four ngspice slots a model bench made the lanes
+pass their time-out, docs/failures/ci-wall-time.md).
+
+What changed on 2026-12-20, all in commit 45ec432 and so in its CI run (CI's wall time: CI_TIME_PENDING,
+the run still going when these figures were written):
 - the model bench's block runs are short decks of its own (bench/model/: the rotator table, the supply gain
   in two slices, the sampler's trip point and aperture; the front end and the sampler noise shortened), on
   four ngspice slots again (two while its block runs were the row decks, whose length then made four too
@@ -124,7 +131,7 @@ own (word for word against model.loop in both). reset_to_centred is the firmware
 sets HOLDOFF after lock. The stretch row margin_1e12 takes the tracking mode at the firmware's
 centred offsets (the model's margin_ui); the model bench prints the specification's loop's margin beside it
 (margin_ui_spec) and the mode's error rate (log10_ber_holdoff). Hand runs of 2026-12-20 (model, a loaded
-machine; the datasheet, section 6): margin_ui 0.302 UI at slow, margin_ui_spec 0.169 (build/h6/tail_slow).
+machine; the datasheet, section 6): margin_ui 0.302 UI at slow, margin_ui_spec 0.169 (build/h6/tail_slow); the clean-clone CI run of 45ec432 (2026-12-20): 0.2985 and 0.1752 at slow (build/signoff/giquart/spec/model/slow of that clone).
 
 ## Running it
 
@@ -132,7 +139,7 @@ machine; the datasheet, section 6): margin_ui 0.302 UI at slow, margin_ui_spec 0
 machine, and it judges every row against the specification's limits. Only a last line of SIGNOFF PASS is
 signed off; SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
-    make lane        # the lane at typical (signoff sim ... lane --corner tt): model, logic, transistor deck; about 25 minutes before the short model decks (TOFILL)
+    make lane        # the lane at typical (signoff sim ... lane --corner tt): model, logic, transistor deck; about 25 minutes before the short model decks, 46 minutes in the clean-clone CI run of 45ec432 beside the other benches
     make test        # the firmware's C++ unit tests (make fw-test), then the pytest tests
 
 Also: `make fw` (the firmware library, build/fw/libgiquart_fw.so and .a), `make fw-test` (its test runner
@@ -241,10 +248,14 @@ Bench `flow` (bench/flow/flow.tcl) runs the flow, times the routed result one co
 extraction with the kit's rules (maximum RC at slow, minimum at fast), and reads the route violations,
 slacks, cells, area and a typical-corner power estimate from the reports (`docs/flow.md`, each attempt in
 `docs/failures/flow-timing.md`). Hand runs of 2026-12-20 (2 cores, a loaded machine): on the RTL of the CI
-run, setup +0.1530 / +2.8629 ns and hold +0.0806 / +0.0549 ns (slow / fast), 0 route violations
+run of 5638a82, setup +0.1530 / +2.8629 ns and hold +0.0806 / +0.0549 ns (slow / fast), 0 route violations
 (build/h3/head/build/flow); on an earlier state of the present RTL, setup -2.2238 ns at slow, missed, on
-rot_ctrl's falling-edge flops (build/h3/live/build/flow), which rot_ctrl now feeds from registers; the
-present RTL has not been routed (TOFILL). The routed block: `docs/plots/logic_layout.png` (the run of
+rot_ctrl's falling-edge flops (build/h3/live/build/flow), which rot_ctrl now feeds from registers. The
+clean-clone CI run of 45ec432 (2026-12-20) routed that commit's RTL (build/signoff/giquart/spec/flow/tt of
+that clone, 3 cores, 35.7 flow minutes): 0 route violations, setup -0.9079 ns at slow, **missed**, and
++2.8243 ns at fast, hold +0.0990 / +0.0645 ns; its worst setup paths run at slow from rot_ctrl's offset
+register off_now to rot_codes in one clk125 period (the offset's adder and the code's decode); 5,457 cells,
+core 107,503 um2 (50.2 % used), 26.84 mW at tt (OpenSTA's estimate, d8/e8 at 0.5 transitions a cycle). The routed block: `docs/plots/logic_layout.png` (the run of
 2026-12-19).
 
 ## The lane
@@ -281,13 +292,17 @@ A missing piece or a failed step fails the bench; there is no default code. The 
   between package and die) over the compared window, per bit; bench sources are not counted.
 
 Cost (`docs/lane-cost.md`): the transistor deck runs on KLU with the fitted channel at 2.1 to 2.5 CPU s a bit
-with the extracted rotators (tt 2.28, slow 2.14, fast 2.54 in the runs of the results table; 1.6 to 2.0 with
+with the extracted rotators (tt 2.28, slow 2.14, fast 2.54 in the clean-clone CI run of 5638a82; 1.6 to 2.0 with
 the schematic rotators), against about 7 CPU s a bit before (SPARSE, the ladder) and 9.07 on the
 tight-tolerance reference at tt (SPARSE, reltol 1e-4, schematic), whose errors, eye (within 0.002 UI) and
 energy (within 0.2 %) the chosen settings hold. A corner's whole lane bench took 41 to 45 minutes in that CI
 run, three corners and the other benches together on 8 cores: 29 to 31 for the model's block runs (the row
-decks then, on two slots), 12 to 14 for the deck. With the short block decks the model's step is a fraction
-of that; the next CI run gives the figure (TOFILL).
+decks then, on two slots), 12 to 14 for the deck. In the clean-clone CI run of 45ec432 (2026-12-20; its
+lane folders' cost.txt), with the short block decks on four slots, it took 2,784 / 2,728 / 2,991 s (tt / slow /
+fast; about 46 to 50 minutes of its 60): the model's step 1,029 / 1,062 / 1,341 s, the logic 42 / 42 / 32 s,
+the deck 1,708 / 1,620 / 1,614 s of wall time and 1,119 / 1,044 / 1,192 CPU s (3.73 / 3.48 / 3.97 CPU s a
+bit, 300 bits), the model benches, the flow and the logic bench running beside them; the deck's CPU time
+against the earlier run's has not been analysed.
 
 The bench's knobs: `GIQUART_SIM` (the deck's settings by name), `GIQUART_BITS` (the bit count) and
 `GIQUART_CODES` (a code file instead of the logic's codes) for hand runs; `tests/cases/lane_codes.txt` holds
@@ -314,7 +329,8 @@ figures held: rotator INL and DNL within 0.2 degrees of the row deck's mean tabl
 sampler-noise decks moved the estimate's margins by 0.0005 UI at most. The row decks of the rotator, the supply and the sampler (bench/rows/) now run on KLU with larger steps
 (10 ps for the rotator and the supply; the sampler's transients end 320 ps after the test edge), and the
 rotator's sequences its octant boundaries in the logic's order, ends with a restart ramp and prints
-boundary_excursion_ps. The model bench's whole wall time with these decks is the next CI run's (TOFILL).
+boundary_excursion_ps. The model bench's whole wall time with these decks, in the clean-clone CI run of 45ec432 (2026-12-20), was 1,118 / 1,099 / 1,195 s at tt / slow / fast
+(model_bench_s; build/signoff/giquart/spec/model/CORNER of that clone, beside the lanes, the flow and the logic bench).
 
 ## Tree
 

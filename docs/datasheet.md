@@ -13,18 +13,21 @@ rotator's layout, capacitance extracted, in all four positions), **RTL** (the lo
 silicon. The channel, package and transmitter are the project's own bench models; no compliance with any
 standard is claimed.
 
-Figures from: the clean-clone CI run of commit 5638a82 (2026-12-19, `bash .ci/run`, this machine, 8 cores;
-its spec check passed every row, the stretch row printed as missed) for the transistor lane, the row
-benches, the model, the firmware's bring-up, the routed logic and the RTL rows; the schematic comparisons
-of the rotator from `signoff sim ... --schematic` (build/cmp); the longer bring-up sweep from `make
-bringup-sweep`. The README's results table names the same run and what came after it.
+Figures from: the clean-clone CI run of commit 45ec432 (2026-12-20, `bash .ci/run`, this machine, 8 cores;
+run folders build/signoff/giquart/spec/BENCH/CORNER of that clone) for the transistor lane, the row
+benches, the model, the firmware's bring-up, the routed logic and the RTL rows. Its spec check on
+signoff/giquart.toml failed 3 of 17 items: rotator_inl and supply_sensitivity gave no value (their row
+benches had not finished within their time-outs) and flow_setup_slack was missed at slow; every other row
+was met, the stretch row printed as missed. Its signoff run on signoff/rotator.toml passed (rotator_inl
+1.614 degrees at slow). The schematic comparisons of the rotator are from `signoff sim ... --schematic`
+(build/cmp, on the decks before); the longer bring-up sweep from `make bringup-sweep`. The README's results
+table names the same run and what came before it.
 
-The tree has changed since that run (2026-12-20): the model bench's block runs are new short decks, the
-row decks of the rotator, the supply and the sampler run on KLU with larger steps, the rotator row deck
-sequences its octant boundaries, every code load ramps one code a word, the logic has a loop hold-off
-tracking mode that the firmware sets after lock, and the flow times the ports from their real clocks. A
-figure of the CI run that these changes make stale is kept until the next clean-clone CI run and marked
-TOFILL; figures of hand runs of 2026-12-20 (on a machine loaded by other runs: CPU times there are inflated)
+That run is of the tree with the changes of 2026-12-20: the model bench's block runs are new
+short decks, the row decks of the rotator, the supply and the sampler run on KLU with larger steps, the
+rotator row deck sequences its octant boundaries, every code load ramps one code a word, the logic has a
+loop hold-off tracking mode that the firmware sets after lock, and the flow times the ports from their real
+clocks. Figures of hand runs of 2026-12-20 (on a machine loaded by other runs: CPU times there are inflated)
 name their run folders.
 
 ## 1. Function
@@ -89,11 +92,11 @@ receiver and the logic. No trim, no second supply.
 | what | tt (1.8 V, 25 C) | slow (ss, 1.71 V, 125 C) | fast (ff, 1.89 V, -40 C) | source |
 |---|---|---|---|---|
 | analog receiver, whole die supply, PRBS7 at 2 Gb/s | 7.22 pJ/bit, 14.4 mW, 8.0 mA | 6.74 pJ/bit, 13.5 mW, 7.9 mA | 7.95 pJ/bit, 15.9 mW, 8.4 mA | transistor lane, extracted rotators (row energy_per_bit at tt), bench sources excluded |
-| front end: rx_inbuf, bias, eight samplers and their clock buffers | 3.59 mA TOFILL | 3.58 mA TOFILL | 3.63 mA TOFILL | schematic (model bench, front-end deck; mean 20 to 100 ns in that run, 20 to 64 ns in the present deck: 3.5871 / 3.5768 mA at tt / slow, hand runs build/h7/fe_k4_tt, fe_k4_slow) |
-| each rotator, from VDD | 0.99 mA TOFILL | 0.95 mA TOFILL | 1.07 mA TOFILL | extracted rotator (model bench, supply deck; now its supply gain slices) |
-| each of the other clock buffers | 68 uA TOFILL | 67 uA TOFILL | 70 uA TOFILL | schematic (supply deck, as above) |
+| front end: rx_inbuf, bias, eight samplers and their clock buffers | 3.59 mA | 3.58 mA | 3.62 mA | schematic (model bench, front-end deck, mean 20 to 64 ns: idd_frontend_ma 3.5871 / 3.5768 / 3.6173, the clean-clone CI run of 45ec432 (2026-12-20), build/signoff/giquart/spec/model/CORNER of that clone) |
+| each rotator, from VDD | 1.00 mA | 0.96 mA | 1.08 mA | extracted rotator (model bench, its supply gain slices: i_rotator_ua 996.5 / 956.9 / 1081.9, the same run) |
+| each of the other clock buffers | 68 uA | 69 uA | 70 uA | schematic (the model bench's supply gain slices, as above: i_clkbuf_ua 68.0 / 68.8 / 70.3) |
 | IBIAS, into the bias block | 50 uA | 50 uA | 50 uA | the bench's reference (200 kohm, 1 pF source) |
-| logic, 125 MHz, tracking | 18.3 mW (an estimate) TOFILL | | | routed layout, OpenSTA at tt_025C_1v80 with d8/e8 at 0.5 transitions a cycle and its own propagation (`docs/flow.md`; the flow's hand runs of 2026-12-20 gave 26.97 mW on the RTL of that CI run, build/h3/head/build/flow, and 27.52 mW on an earlier state of the present RTL, build/h3/live/build/flow, cause not analysed) |
+| logic, 125 MHz, tracking | 26.8 mW (an estimate) | | | routed layout, OpenSTA at tt_025C_1v80 with d8/e8 at 0.5 transitions a cycle and its own propagation (`docs/flow.md`; power_mw 26.84, the clean-clone CI run of 45ec432 (2026-12-20), build/signoff/giquart/spec/flow/tt of that clone, on a layout that missed setup at slow; the CI run of 5638a82 gave 18.3 mW, the flow's hand runs of 2026-12-20 26.97 mW on that run's RTL, build/h3/head/build/flow, cause not analysed) |
 
 The bias block turns IBIAS into 50 uA for rx_inbuf and 200 uA for each rotator (four 50 uA tails). The
 lane's figure is the die's supply through the package network over the compared window, with the
@@ -165,14 +168,16 @@ time-domain lane model of the corner's parameters, seed 1, PRBS7, noise on):
 
 | corner | +1000 ppm | -1000 ppm | firmware's margin (low / high, codes) | centre offset (+1000 / -1000) | run |
 |---|---|---|---|---|---|
-| tt | 13.07 us TOFILL | 13.07 us TOFILL | 4 / 4 (0.25 UI) TOFILL | -1 / +1 TOFILL | build/model/bringup_tt |
-| slow | 13.07 us TOFILL | 13.07 us TOFILL | 4 / 4 (0.25 UI) TOFILL | -1 / +1 TOFILL | build/model/fw_slow |
-| fast | 13.07 us TOFILL | 13.07 us TOFILL | 4 / 4 (0.25 UI) TOFILL | -1 / +1 TOFILL | build/model/fw_fast |
+| tt | 18.82 us | 16.86 us | 6 / 6 (0.375 UI; +1000 ppm 7 / 7, -1000 ppm 6 / 6) | -1 / +1 | build/signoff/giquart/spec/model/tt |
+| slow | 17.81 us | 18.75 us | 7 / 6 (0.375 UI; +1000 ppm 7 / 6, -1000 ppm 7 / 7) | -1 / +1 | build/signoff/giquart/spec/model/slow |
+| fast | 15.92 us | 17.81 us | 5 / 6 (0.3125 UI; +1000 ppm 5 / 6, -1000 ppm 6 / 7) | -1 / +1 | build/signoff/giquart/spec/model/fast |
 
-The runs named are `signoff sim signoff/giquart.toml model --corner C` (2026-12-19), before the tracking mode,
-the load ramps and the centring rule; the clean-clone CI run of 5638a82 gave the same lock times and
-firmware margins (13.07 us, 0.25 UI at each corner). The time was mostly the sweep: 11 offsets of about 104
-words each (40 to settle, 64 counted) and one recovery of lock at offset 0 between the two sides; the lock
+The runs named are the model benches of the clean-clone CI run of 45ec432 (2026-12-20; folders of that
+clone), with the tracking mode, the load ramps and the centring rule: GQ_OK at both ppm at every corner,
+LOOP_CFG.HOLDOFF read 1 after the return. The firmware's margin is the smaller side at the worse ppm, each
+ppm's in brackets. The clean-clone CI run of 5638a82, before those changes, gave 13.07 us and 0.25 UI at
+each corner. The time is mostly the sweep: 14 to 17 offsets of about 104 words each (40 to settle, 64
+counted; 12 to 15 of them clean) and one recovery of lock at offset 0 between the two sides; the lock
 itself takes 120 words (0.96 us).
 
 With the tree of 2026-12-20 (the tracking mode set after lock, the centring rule, the logic with the load
@@ -201,27 +206,28 @@ the statistical model (estimates), RTL = the logic in Icarus, routed = the flow'
 
 | row | limit | tt | slow | fast | source |
 |---|---|---|---|---|---|
-| prbs_errors_tt, prbs_errors | 0 errors | 0 in 264 bits TOFILL | 0 in 264 bits TOFILL | 0 in 264 bits TOFILL | lane, extracted rotators, the logic's codes 1 / 59 / 6 TOFILL |
-| prbs_bits | at least 254 bits | 264 TOFILL | 264 TOFILL | 264 TOFILL | lane |
-| eye_width | at least 0.5 UI | 0.952 UI TOFILL | 0.956 UI TOFILL | 0.951 UI TOFILL | lane, at the sampler inputs (at +-20 mV: 0.939 / 0.945 / 0.939 TOFILL) |
-| energy_per_bit | at most 50 pJ/bit at tt | 7.22 TOFILL | (6.74) TOFILL | (7.95) TOFILL | lane, bench sources excluded |
-| model_agreement | at most 20 % | 6.28 % TOFILL | 3.34 % TOFILL | 2.50 % TOFILL | model against lane, same codes (margins 0.376 / 0.401, 0.395 / 0.409, 0.428 / 0.438 UI TOFILL) |
-| rotator_inl | at most 15 degrees at slow | | 1.85 degrees (DNL 1.48) TOFILL | | extracted rotator (3.60 on the schematic) |
-| supply_sensitivity | at most 0.8 ps/mV at slow | | 0.529 ps/mV TOFILL | | extracted rotator and schematic clock buffer (0.348 on the schematic) |
-| sampler_resolve | at most 400 ps at slow, each of 16 mismatch samples | | 268.5 ps, the worst of 16 TOFILL | | schematic |
-| tracking_ber | log10 at most -12 | -12770 TOFILL | -13500 TOFILL | -13840 TOFILL | model, estimates, the specification's loop (HOLDOFF = 0), the worse of +-1000 ppm; now printed floored at -30 ("below 1e-30") |
-| reset_to_centred | at most 100 us | 13.07 us TOFILL | 13.07 us TOFILL | 13.07 us TOFILL | model: firmware on the RTL and the time-domain model, the worse of +-1000 ppm |
-| margin_1e12 (stretch) | at least 0.3 UI at slow | (0.123) TOFILL | **0.133 UI: missed** TOFILL | (0.130) TOFILL | model, estimate; now the tracking mode's (HOLDOFF = 1) at the firmware's centred offsets |
-| logic_bench | 0 failed checks | 0 of 72 TOFILL | | | RTL on the model (tt parameters) |
-| stuck_lane_flag | flag set | set, 513 words after the start TOFILL | | | RTL |
-| reset_unknowns | 0 unknown outputs | 0 of 98 bits TOFILL | | | RTL (Icarus) |
-| flow_route_violations | 0 | 0 TOFILL | | | routed |
-| flow_setup_slack | at least 0 ns | | +0.2858 ns TOFILL | +2.8228 ns TOFILL | routed, the flow's extraction (now the kit's maximum RC at slow, minimum at fast), one corner a session, 5 % derate |
-| flow_hold_slack | at least 0 ns | | +0.0894 ns TOFILL | +0.0662 ns TOFILL | routed, as above |
+| prbs_errors_tt, prbs_errors | 0 errors | 0 errors in 264 bits | 0 errors in 264 bits | 0 errors in 264 bits | lane, extracted rotators, the logic's codes 2 / 59 / 6 |
+| prbs_bits | at least 254 bits | 264 | 264 | 264 | lane |
+| eye_width | at least 0.5 UI | 0.953 UI | 0.956 UI | 0.951 UI | lane, at the sampler inputs (at +-20 mV: 0.942 / 0.945 / 0.939) |
+| energy_per_bit | at most 50 pJ/bit at tt | 7.22 | (6.74) | (7.95) | lane, bench sources excluded |
+| model_agreement | at most 20 % | 0.17 % | 3.62 % | 2.20 % | model against lane, same codes (margins, model / transistors: 0.4195 / 0.4188, 0.3938 / 0.4086, 0.4289 / 0.4385 UI) |
+| rotator_inl | at most 15 degrees at slow | | **no value** in the giquart configuration (its run had not finished after 25 minutes); 1.614 degrees (DNL 1.387) in the rotator configuration; boundary_excursion_ps 47.18 | | extracted rotator (3.60 on the schematic, before) |
+| supply_sensitivity | at most 0.8 ps/mV at slow | | **no value** (its run had not finished after 12 minutes) | | extracted rotator and schematic clock buffer (0.348 on the schematic, before) |
+| sampler_resolve | at most 400 ps at slow, each of 16 mismatch samples | | 268.5 ps, the worst of 16 | | schematic |
+| tracking_ber | log10 at most -12 | -30 | -30 | -30 | model, estimates, the specification's loop (HOLDOFF = 0), the worse of +-1000 ppm; printed floored at -30: below 1e-30 at both ppm (noise 0.838 / 0.9755 / 0.750 mV rms, 2 ps rms jitter assumed) |
+| reset_to_centred | at most 100 us | 18.82 us | 18.75 us | 17.81 us | model: firmware on the RTL and the time-domain model, the worse of +-1000 ppm (section 5) |
+| margin_1e12 (stretch) | at least 0.3 UI at slow | (0.2989) | **0.2985 UI: missed** | (0.3011) | model, estimate; the tracking mode's (HOLDOFF = 1) at the firmware's centred offsets (the specification's loop: 0.1765 / 0.1752 / 0.1682) |
+| logic_bench | 0 failed checks | 0 of 156 (5 listed misses) | | | RTL on the model (tt parameters) |
+| stuck_lane_flag | flag set | set, 513 words after the start | | | RTL |
+| reset_unknowns | 0 unknown outputs | 0 of 98 bits | | | RTL (Icarus) |
+| flow_route_violations | 0 | 0 | | | routed |
+| flow_setup_slack | at least 0 ns | | **-0.9079 ns: missed** | +2.8243 ns | routed, the flow's extraction (now the kit's maximum RC at slow, minimum at fast), one corner a session, 5 % derate |
+| flow_hold_slack | at least 0 ns | | +0.0990 ns | +0.0645 ns | routed, as above |
 
-The figures marked TOFILL are the clean-clone CI run's of 5638a82, made before the changes of 2026-12-20;
-every bench that gives them has changed since. Hand runs of the present benches on a loaded machine
-(2026-12-20), not the CI run's and not a whole configuration's:
+The figures of the table are the clean-clone CI run's of 45ec432 (2026-12-20; build/signoff/giquart/spec/
+BENCH/CORNER of that clone; rotator_inl's 1.614 from the rotator configuration's run,
+build/signoff/rotator/spec/rotator/slow). Hand runs of the present benches on a loaded machine
+(2026-12-20), made before that run and not a whole configuration's:
 - rotator_inl: 1.614 degrees at slow (DNL 1.387, no code-step or ramp glitch; tt 2.056, fast 2.709),
   extracted rotator, the row deck with its sequenced boundaries and restart ramp (`signoff sim ... rotator`,
   build/h1/row_slow, row_tt, row_fast). The deck before gave 1.854 at slow: its code 63 going down was
@@ -237,12 +243,13 @@ every bench that gives them has changed since. Hand runs of the present benches 
 - reset_to_centred: 17.81 us at tt and slow (same runs; section 5).
 - logic_bench: 0 failed checks of 156 (and the 5 listed misses), RTL on the model, tt parameters
   (`signoff sim ... logic`, build/h6/logic_run1); reset_unknowns 0 of 98 bits (build/h4/logic3). Both on the
-  RTL before rot_ctrl's last change (the falling-edge values registered on the A edge), which has not been
-  through the logic bench yet.
+  RTL before rot_ctrl's last change (the falling-edge values registered on the A edge), which the CI run's
+  logic and logic_reset benches then ran (the table).
 - flow: on the RTL of the CI run with the present SDC (the ports from their real clocks, slow on the kit's
   maximum RC, fast on its minimum): 0 route violations, setup +0.1530 / +2.8629 ns, hold +0.0806 / +0.0549 ns
   (slow / fast; build/h3/head/build/flow). On an earlier state of the present RTL (build/h3/live/build/flow):
-  setup -2.2238 ns at slow, **missed**, on rot_ctrl's falling-edge flops; the present RTL has not been routed.
+  setup -2.2238 ns at slow, **missed**, on rot_ctrl's falling-edge flops; the clean-clone CI run of 45ec432
+  routed that commit's RTL (the table above).
 
 Figures in brackets are printed but not judged at that corner. The model's figures at tt, slow and fast
 come from its parameters at the same corner (block simulations of the extracted rotator and the schematic
@@ -254,7 +261,7 @@ bits was wrong; the error rates are the model's estimates under the assumptions 
 | block | size | area | source |
 |---|---|---|---|
 | rotator (drawn, `layout/rotator.tcl`) | 81.08 x 100.00 um | 8,108 um2 each; four in a row at 83.08 um pitch, 332 x 100 um | layout (DRC and LVS clean, `signoff run signoff/rotator.toml`) |
-| logic (routed, `flow/`) | core 297.6 x 296.5 um, die 300.4 x 300.4 um TOFILL | core 88,238 um2, die 90,249 um2; 4,513 cells, 47.3 % of the core TOFILL | routed layout (ORFS sky130hd), the RTL of the CI run; an earlier state of the present RTL gave 5,057 cells, core 98,563 um2, 50.1 % (build/h3/live/build/flow) |
+| logic (routed, `flow/`) | core 329.4 x 326.4 um, die 331.9 x 331.9 um | core 107,503 um2, die 110,128 um2; 5,457 cells, 50.2 % of the core | routed layout (ORFS sky130hd), the clean-clone CI run of 45ec432 (2026-12-20), build/signoff/giquart/spec/flow/tt of that clone (setup missed at slow); the CI run of 5638a82, on its RTL, gave 4,513 cells, core 88,238 um2 |
 | the rest of the analog receiver | not drawn | | schematic only |
 
 ## 8. The model's assumptions
@@ -301,23 +308,33 @@ ramps and the order of change, the tracking mode); none has been redrawn since.
 
 ## 10. Not met
 
-- **Stretch row margin_1e12**: 0.133 UI at slow in the CI run (TOFILL), against at least 0.3 UI (model,
-  estimate). That was the specification's loop, which steps a whole code (31.25 ps) in any word whose votes
-  lead by more than three, with a delay of about three words from the samples to the rotators, so that it
-  dithers about 7 codes peak to peak, while the eye is about 440 ps wide at 1e-12 at one position (0.44 UI
-  each side of its centre; docs/failures/model-margin-1e12.md). The row now takes the logic's tracking mode
-  (LOOP_CFG.HOLDOFF, set by the firmware after lock), which cuts the dither to about 3 codes peak to peak at
-  +-1000 ppm: a hand run of 2026-12-20 gave 0.302 UI at slow (model, build/h6/tail_slow), 0.002 UI above
-  the limit, so fragile, and on block runs of the benches as they were before that day's short decks.
-  Whether the row is met waits for the CI run. It gates nothing.
-- **The logic's present RTL has not been routed.** The flow's last run on it, at an earlier state
-  (build/h3/live/build/flow, 2026-12-20), missed setup at slow by 2.22 ns on rot_ctrl's falling-edge flops
-  (code, offset adder and decode in the 4 ns half period; docs/failures/flow-rot-ctrl-half-period.md);
-  rot_ctrl now registers those values on the A edge, so that the half-period path is one gate; not yet timed
-  (TOFILL).
+- **Stretch row margin_1e12**: 0.2985 UI at slow in the clean-clone CI run of 45ec432 (2026-12-20; model,
+  estimate, build/signoff/giquart/spec/model/slow of that clone), against at least 0.3 UI: missed by
+  0.0015 UI (tt 0.2989, fast 0.3011, not judged). The row takes the logic's tracking mode (LOOP_CFG.HOLDOFF,
+  set by the firmware after lock), whose dither was 3.07 codes peak to peak at +-1000 ppm in that run. The
+  specification's loop steps a whole code (31.25 ps) in any word whose votes lead by more than three, with
+  a delay of about three words from the samples to the rotators, so that it dithers about 7 codes peak to
+  peak (6.7 to 6.9 at slow in that run), while the eye is about 440 ps wide at 1e-12 at one position
+  (0.44 UI each side of its centre; docs/failures/model-margin-1e12.md); its margin in that run was
+  0.1752 UI at slow (margin_ui_spec), and 0.133 UI in the clean-clone CI run of 5638a82. A hand run of
+  2026-12-20 gave 0.302 UI for the tracking mode at slow (model, build/h6/tail_slow) on block runs of the
+  benches before that day's short decks. It gates nothing.
+- **Row flow_setup_slack: -0.9079 ns at slow, missed** in the clean-clone CI run of 45ec432 (2026-12-20;
+  routed layout, build/signoff/giquart/spec/flow/tt of that clone; fast +2.8243 ns). An earlier state of the
+  RTL missed by 2.22 ns on rot_ctrl's falling-edge flops (code, offset adder and decode in the 4 ns
+  half period; build/h3/live/build/flow; docs/failures/flow-rot-ctrl-half-period.md); at 45ec432 rot_ctrl
+  registers those values on the A edge, and the worst setup paths of that run are whole-period ones at slow, from
+  rot_ctrl's offset register off_now to its rot_codes and w_a registers (-0.91 ns) and se_a (-0.89 ns), as
+  the flow's slow report lists them. Not yet analysed further.
+- **Rows rotator_inl and supply_sensitivity gave no value** in the giquart configuration of that run: signoff
+  ended each row bench at its time-out ("ngspice had not finished after 25 minutes" and "after 12
+  minutes"; the supply deck's first of its three supply runs had ended after about 10 minutes), the row
+  benches running beside the three lanes, the model benches, the flow and the logic bench. The rotator
+  configuration's run of the same rotator deck in the same CI run finished: 1.614 degrees at slow, met.
 - At the octant boundary 39 | 40 the even selector's own change still moves one CKB edge beyond the step's
   range (47 ps going down, about 20 ps going up, extracted rotator, the row bench's sequenced boundaries, runs
-  build/h1/row_*), in either order of change, with no glitch (docs/failures/rot-idle-selector.md).
+  build/h1/row_*; 47.18 and 20.42 ps in the rotator configuration's run of the clean-clone CI run of
+  45ec432), in either order of change, with no glitch (docs/failures/rot-idle-selector.md).
 - Only the rotator is drawn. The front end, samplers, clock buffers, retiming and the hierarchy are
   hand-written schematics with estimated wire loads; their rows are met on the schematic.
 - The lane's error-free figures are of 264 simulated bits a corner; error rates are the model's estimates.

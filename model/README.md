@@ -261,8 +261,10 @@ latest, a mark at the mean) on which the bench's error rate is averaged.
   (run folders build/h1/tab2, build/h2/run, build/h7/fe_new_tt, fe_k4_slow, sn_new_tt, sn_new_slow); the
   tail (bring-up and estimate) 198 s at tt and 226 s at slow (build/h6/tail2_tt_case, build/h6/tail_slow).
   With these decks the bench ran through signoff once, at tt with GIQUART_MODEL_PARAMS_ONLY=1 (build/h2/model_tt,
-  on a tree with some of them: 1,028 s of wall time to params.json, loaded); not yet whole at every corner:
-  its wall time is the coming CI run's (TOFILL). Two slots were used while the block runs were the row decks (about 2,300 s of
+  on a tree with some of them: 1,028 s of wall time to params.json, loaded); in the clean-clone CI run of
+  45ec432 (2026-12-20) it ran whole at every corner, model_bench_s 1,118 / 1,099 / 1,195 s at tt / slow / fast
+  (build/signoff/giquart/spec/model/CORNER of that clone; beside the three lanes, the flow and the logic bench
+  on 8 cores), within its 24 minutes. Two slots were used while the block runs were the row decks (about 2,300 s of
   ngspice at tt): four then made the lanes, which run this script three at a time beside the model bench,
   pass their time-out in CI (docs/failures/ci-wall-time.md).
 - The lane bench (bench/lane.tcl) runs this script first with SIGNOFF_DIR set to a folder of its own run and

@@ -46,3 +46,29 @@ spec check, and the lane bench's time-out 90 minutes instead of 60 (a run limit,
 specification). Not rerun in this session: a whole CI run takes 90 to 100 minutes and the session ended
 first; the run of de22f75 was ended by its process ids during its faults check, before the session's end
 (the c2c fault's model bench at tt and slow had not finished).
+
+Seen again after the short model decks (2026-12-20): the clean-clone CI run of 45ec432 (this machine, 8
+cores, nothing else running but for the last 15 minutes: a logic bench, two placement runs and a pytest run
+of the next change) started 03:12:23 UTC. Build and pytest (442 passed, 2.7 minutes) ran beside the two
+signoff runs; signoff/rotator.toml ended SIGNOFF PASS at 19 minutes. giquart's spec check: signoff started
+its benches in the order of the locked rows (the lanes' and the row benches first, the model at 20 minutes,
+the logic, and the flow, whose rows come last, at 29 minutes), eight at a time, while each lane and model
+bench ran its four block slots: load 15 to 20 for the first 30 minutes. Lanes 45 to 50 minutes wall each
+(the model step 17 to 22 minutes, 1,500 to 1,960 CPU s, against about 7 minutes and 1,413 CPU s at load 5;
+the deck 27 to 28 minutes, 1,044 to 1,192 CPU s, 3.5 to 4.0 CPU s a bit against 2.1 to 2.5 idle); model
+benches 7 to 11.5 minutes; the flow 35.7 minutes on its three threads. Every lane row met (0 errors in 264
+bits at each corner; eye 0.953 / 0.956 / 0.951 UI; 7.22 pJ/bit at tt; model agreement 0.17 / 3.62 / 2.20 %),
+rotator_inl, supply_sensitivity, sampler_resolve, tracking_ber, reset_to_centred, the logic rows; the flow's
+setup row missed (-0.9079 ns at slow, docs/failures/flow-rot-ctrl-half-period.md). The faults check began at
+62.5 minutes; its converter fault gave no catch (docs/failures/c2c-fault-firmware-centre.md). The machine's
+CPU over the first 80 minutes of the run: about 29,600 CPU s (/proc/stat), some 490 CPU minutes, of which
+some 40 were the next change's runs: far over the 200 CPU minutes aimed at, and the contention itself (load
+15 to 20 on 8 cores) makes each run's CPU time 1.4 to 2.5 times its idle figure.
+
+What stands in the way of 30 minutes (not fixed): signoff starts the flow last (the locked rows' order) and
+runs at most eight benches at once, so the flow's 15 to 36 minutes follow the lanes' start instead of running
+beside them; the faults check runs only after the whole spec check; the three lanes each repeat the model's
+block runs (now some 10 idle CPU minutes a corner, where 8 were aimed at: the eight sampler samples are the
+largest part); and the lane's deck itself is 11 to 13 CPU minutes a corner on one thread. Candidates: signoff
+run -j with more benches than cores (the flow then starts at once), fewer sampler trials, the faults aimed at
+one-corner rows.

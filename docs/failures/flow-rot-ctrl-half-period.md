@@ -29,4 +29,27 @@
      sum behind the registered step into rate_ok (-0.88 ns).
   3. rtl/rot_ctrl.sv: the four rotator codes are registers of their own, each moved by its own step (the
      same values, no adder ahead of the decode); rtl/loop_holdoff.sv: the window's sum kept as a running
-     register, the verdict chosen among three compares of it by the step (build/co/flow3).
+     register, the verdict chosen among three compares of it by the step. In the clean-clone CI run of
+     45ec432 (2026-12-20) the routed logic then missed setup at slow by 0.9079 ns (fast +2.8243, hold
+     +0.0645, 0 routing violations): 114 of the 126 failing endpoints start at off_now (the offset's ramp
+     direction, offset - off_now, a subtraction and a compare ahead of the step's choice), 9 at the OFFSET
+     register, 2 at the CODE write's pulse (its select ahead of code_counter's subtraction); an OpenSTA
+     session on that run's routed layout and maximum-RC extraction listed them.
+  4. rtl/rot_ctrl.sv: the offset's ramp direction registered (judged on the last edge for each of the
+     offset's three possible steps, chosen by the step taken; the word after an OFFSET write holds the offset,
+     so its ramp starts one word later); rtl/code_counter.sv: the force and the start code each with their own
+     gap, the CODE write's select after them. A placement-and-tree run (ORFS to the clock tree and its
+     repair, build/co/quick; OpenSTA at slow on placement parasitics, which read about 0.18 ns better than
+     the routed extraction on the same RTL: -0.73 against -0.91 ns for 45ec432): -0.17 ns, from the code
+     register through code_counter's gap into the rotator codes.
+  5. rtl/code_counter.sv: the ramp's direction judged on the edge before, from registers (up_q, dn_q, nz_q),
+     so that a load's own edge holds the code and its ramp starts on the next (one word later; the logic
+     bench's load checks expect that hold: bench/logic/order.py LOAD_HOLD_WORDS). The logic bench passes
+     (build/co/logic7: 0 failed checks). Placement-and-tree run build/co/quick2: -0.55 ns at slow on
+     placement parasitics, now on the loop's late step into off_now (the offset's next value) and the
+     controls' candidates: the late path carries the load's gating, the offset ramp's wait and the hold-off
+     gate, and the placement moved by some 0.3 ns between runs of nearly the same logic.
+- Not fixed: no routed run of the last RTL, and the last estimates miss setup at slow. Next: take the
+  offset ramp's and the load's decisions off the loop's late path altogether (the loop held while the offset
+  ramps, as it is while a load ramps), so that the late step meets only the muxes it met in the
+  specification's first logic (+0.153 ns at slow with the same constraints, build/h3/head).
