@@ -18,7 +18,14 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
-KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "combined"
+
+
+def kit():
+    """The kit's combined SPICE models; PDK_ROOT must name the kit's folder (a check that can't run fails)."""
+    root = os.environ.get("PDK_ROOT", "")
+    if not root:
+        raise SystemExit("afe_clk_q: PDK_ROOT is not set")
+    return Path(root) / "sky130A" / "libs.tech" / "combined"
 
 # corner: (fet corner, res/cap corner, temperature C, supply V), as signoff's run decks state them
 CORNERS = {
@@ -34,7 +41,7 @@ MEAS = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)
 def header(corner):
     """The deck's first lines for a corner: the kit's continuous models and corner files."""
     fet, rc, temp, vdd = CORNERS[corner]
-    cont = KIT / "continuous"
+    cont = kit() / "continuous"
     rescap = f"res_{rc}__cap_{rc}"
     lines = [f"* afe_clk_q at {corner}: {fet}, {vdd} V, {temp} C, res and cap {rc}",
              ".param MC_MM_SWITCH=0", ".param MC_PR_SWITCH=0", ".param corner_factor=1",
@@ -44,10 +51,10 @@ def header(corner):
              f".include {cont}/parameters_cap_{rc}.spice"]
     lines += [f".include {cont}/models_{m}.spice"
               for m in ("global", "fet", "bjt", "diodes", "resistors", "capacitors")]
-    lines += [f".include {KIT}/corners/{fet}.spice",
-              f".include {KIT}/corners/{fet}/specialized_cells.spice",
-              f".include {KIT}/rescap/{rescap}.spice",
-              f".include {KIT}/rescap/{rescap}__lin.spice",
+    lines += [f".include {kit()}/corners/{fet}.spice",
+              f".include {kit()}/corners/{fet}/specialized_cells.spice",
+              f".include {kit()}/rescap/{rescap}.spice",
+              f".include {kit()}/rescap/{rescap}__lin.spice",
               ".option seed=1", f".temp {temp}", f".param vdd={vdd}"]
     lines += [f".include {ROOT / c}" for c in CELLS]
     return "\n".join(lines) + "\n"

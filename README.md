@@ -72,8 +72,11 @@ rotator_inl and supply_sensitivity gave no value (signoff: "ngspice had not fini
 logic bench), and flow_setup_slack was missed (-0.9079 ns at slow); every other row was met (the lane's
 "met on the schematic"), and the stretch row margin_1e12 printed as missed (0.2985 UI at slow). Its signoff
 run on signoff/rotator.toml passed whole (SIGNOFF PASS rotator: DRC, LVS, extraction, rotator_inl 1.614
-degrees at slow, its faults check 1 of 1). Its faults check on signoff/giquart.toml: TOFILL (still running
-when these figures were written). The lanes' transistor decks cost 3.73 / 3.48 / 3.97 CPU s a bit (tt /
+degrees at slow, its faults check 1 of 1). Its faults check on signoff/giquart.toml **failed 2 of 3** in 1,090 s:
+logic_step_threshold was caught (logic_bench, 6 failed cases); clkbuf_pullup_length "can catch nothing", as
+supply_sensitivity fails without the fault too; on c2c_ck_pullup_length the model bench exited with 1 at
+slow (bench/measure/supply.py: "code 60: 2 settled rising edges between 7.0095e-08 and 7.6000e-08 s, need
+3"), so no item of tracking_ber went from pass to fail. SIGNOFF FAIL giquart; CI ended with exit 1. The lanes' transistor decks cost 3.73 / 3.48 / 3.97 CPU s a bit (tt /
 slow / fast) in that run, beside the other benches. The logic's codes were 2 / 59 / 6 (57 / 4 / 60 on the
 schematic rotators, whose CK comes 330 ps earlier at code 0).
 
@@ -85,8 +88,8 @@ de22f75 fixes that (a firmware error keeps the model's estimates and leaves only
 figure); its clean-clone CI run then failed in another way (four ngspice slots a model bench made the lanes
 pass their time-out, docs/failures/ci-wall-time.md).
 
-What changed on 2026-12-20, all in commit 45ec432 and so in its CI run (CI's wall time: CI_TIME_PENDING,
-the run still going when these figures were written):
+What changed on 2026-12-20, all in commit 45ec432 and so in its CI run (CI's wall time: 4,829 s, about
+80 minutes, on this machine's 8 cores):
 - the model bench's block runs are short decks of its own (bench/model/: the rotator table, the supply gain
   in two slices, the sampler's trip point and aperture; the front end and the sampler noise shortened), on
   four ngspice slots again (two while its block runs were the row decks, whose length then made four too

@@ -344,5 +344,9 @@ ramps and the order of change, the tracking mode); none has been redrawn since.
   slow corner.
 - Sampler offset is untrimmed throughout, as the specification states; the model takes each sampler's own
   trip point from one mismatch sample.
-- CI takes CI_TIME_PENDING on this machine's 8 cores, against the 30 minutes it aims at
+- The faults check of signoff/giquart.toml failed 2 of 3 in the clean-clone CI run of 45ec432:
+  clkbuf_pullup_length can catch nothing while supply_sensitivity gives no value without the fault, and on
+  c2c_ck_pullup_length the model bench exited with 1 at slow (its supply measurement found 2 settled rising
+  edges at code 60, needing 3); logic_step_threshold was caught.
+- CI took 4,829 s (about 80 minutes) in the clean-clone CI run of 45ec432 on this machine's 8 cores, against the 30 minutes it aims at
   (docs/failures/ci-wall-time.md).

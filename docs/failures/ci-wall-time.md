@@ -58,9 +58,14 @@ bench ran its four block slots: load 15 to 20 for the first 30 minutes. Lanes 45
 the deck 27 to 28 minutes, 1,044 to 1,192 CPU s, 3.5 to 4.0 CPU s a bit against 2.1 to 2.5 idle); model
 benches 7 to 11.5 minutes; the flow 35.7 minutes on its three threads. Every lane row met (0 errors in 264
 bits at each corner; eye 0.953 / 0.956 / 0.951 UI; 7.22 pJ/bit at tt; model agreement 0.17 / 3.62 / 2.20 %),
-rotator_inl, supply_sensitivity, sampler_resolve, tracking_ber, reset_to_centred, the logic rows; the flow's
-setup row missed (-0.9079 ns at slow, docs/failures/flow-rot-ctrl-half-period.md). The faults check began at
-62.5 minutes; its converter fault gave no catch (docs/failures/c2c-fault-firmware-centre.md). The machine's
+sampler_resolve, tracking_ber, reset_to_centred and the logic rows met; rotator_inl and supply_sensitivity
+gave no value: their decks at slow passed their limits of 25 and 12 minutes at that load (the same rotator
+deck finished in the rotator configuration's run: 1.614 degrees); the flow's setup row missed (-0.9079 ns at
+slow, docs/failures/flow-rot-ctrl-half-period.md): spec 14 of 17 items. The faults check began at 62.5
+minutes and passed 1 of 3 in 1,090 s: the supply fault could catch nothing (its row had no clean figure), the
+converter fault gave no catch (docs/failures/c2c-fault-firmware-centre.md). CI's wall time 4,829 s, exit 1.
+Fix of the limits (the commit after it, not run whole): rotator 60, supply 40, lane 90, model 40, flow 60,
+sampler 15 minutes, above what that run saw. The machine's
 CPU over the first 80 minutes of the run: about 29,600 CPU s (/proc/stat), some 490 CPU minutes, of which
 some 40 were the next change's runs: far over the 200 CPU minutes aimed at, and the contention itself (load
 15 to 20 on 8 cores) makes each run's CPU time 1.4 to 2.5 times its idle figure.
