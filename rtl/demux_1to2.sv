@@ -1,12 +1,13 @@
 // demux_1to2: the final 1:2 stage. Two consecutive 250 MHz transfers of D0..D7 / E0..E7 (each in time
-// order, bit 0 the oldest) become one 125 MHz word d[15:0] / e[15:0] in time order: bits 7:0 are the older
-// transfer, bits 15:8 the newer.
+// order, bit 0 the oldest) become one 125 MHz word d[15:0] in time order: bits 7:0 are the older transfer,
+// bits 15:8 the newer. The edge bits need no word: vote_pipe counts their votes from s0 and from the AFE's
+// transfer itself, ahead of the B edge.
 //
 // Clocking (one 125 MHz domain after this stage): clk125 comes from clk_div2, a flop on clk250. Its value
 // `phase` tells this stage which clk250 edge is which: on an "A" edge (phase 0 before the edge) clk125 rises,
 // on a "B" edge (phase 1) it falls.
 //   - every clk250 edge: s0 <= D8 (so on a B edge s0 holds the transfer captured on the A edge before);
-//   - B edges: word <= {D8, s0}: the older transfer is the one captured on an A edge, the newer the one
+//   - B edges: word_d <= {D8, s0_d}: the older transfer is the one captured on an A edge, the newer the one
 //     captured on the B edge after it. The word register changes only while clk125 falls, so the 125 MHz
 //     domain takes it (or a few gates of it) on the next A edge, half a period (4 ns) later: race-free in an
 //     RTL simulator (where clk125's edge follows clk250's in the same time step) and in gates (a 4 ns setup
@@ -23,7 +24,6 @@ module demux_1to2 (
     output logic [7:0]  last_d,      // the transfer captured on the last clk250 edge (s0)
     output logic [7:0]  last_e,
     output logic [15:0] word_d,      // the word just completed (clk250 flops, changed on B edges only)
-    output logic [15:0] word_e,      // its edge bits: e[i] is the edge just before d[i]
     output logic [15:0] d            // word_d, registered on clk125
 );
     logic [7:0] s0_d, s0_e;
@@ -36,13 +36,11 @@ module demux_1to2 (
             s0_d       <= '0;
             s0_e       <= '0;
             word_d     <= '0;
-            word_e     <= '0;
         end else begin
             s0_d <= d8;
             s0_e <= e8;
             if (phase) begin
                 word_d     <= {d8, s0_d};
-                word_e     <= {e8, s0_e};
             end
         end
     end

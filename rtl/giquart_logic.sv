@@ -46,7 +46,7 @@ module giquart_logic #(
 );
     logic        rst250_n, rst125_n;
     logic        phase;          // clk125's value in the clk250 domain (the divider flop's output)
-    logic [15:0] word_d, word_e, d;
+    logic [15:0] word_d, d;
     logic [7:0]  last_d, last_e;
     logic [4:0]  early, late, early_q, late_q;
     logic        transition, mixed, up, dn, step_up, step_dn, load;
@@ -76,12 +76,12 @@ module giquart_logic #(
     demux_1to2 u_demux (
         .clk250(clk250), .rst250_n(rst250_n), .phase(phase), .d8(d8), .e8(e8),
         .clk125(clk125), .rst125_n(rst125_n), .last_d(last_d), .last_e(last_e), .word_d(word_d),
-        .word_e(word_e), .d(d));
+        .d(d));
 
     vote_pipe u_votes (
         .clk250(clk250), .rst250_n(rst250_n), .phase(phase), .last_d(last_d), .last_e(last_e),
-        .word_d(word_d), .word_e(word_e), .clk125(clk125), .rst125_n(rst125_n), .early(early), .late(late),
-        .transition(transition), .mixed(mixed));
+        .next_d(d8), .next_e(e8), .word_d(word_d), .clk125(clk125), .rst125_n(rst125_n), .early(early),
+        .late(late), .transition(transition), .mixed(mixed));
     loop_step u_step (.early(early), .late(late), .up(up_raw), .dn(dn_raw));
 
     // the tracking mode (LOOP_CFG.HOLDOFF, off at reset): block_up/block_dn come from registers (loop_holdoff),

@@ -27,7 +27,12 @@ supply_gain: delay of one giquart rotator plus its sampler clk_buf at one of VDD
 * their mean (the row deck's one-sided slopes, 0.403 and 0.374 ps/mV at tt, 0.541 and 0.519 at slow, put
 * the mean 0.3 ps and 0.2 ps above the delay at vdd itself).
 *
-* Sweep: code 4 from t = 0, then 12, 20, ..., 60, one every tdwell = 8 ns from tstart = 20 ns (76 ns in all).
+* Sweep: code 4 from t = 0, then 12, 20, ..., 60, one every tdwell = 8 ns from tstart = 20 ns, and the last
+* code held tlast = 1 ns longer (77 ns in all): a code's window runs from 2 ns after the change into it (the
+* change is read at the controls' mid-swing, about 0.1 ns into the ramp) to the next change, 5.9 to 6 ns, which
+* holds three rising edges wherever they fall; the last code's ended at the run's end instead, 5.9 ns, where
+* an edge within 0.1 ns of the end was cut (a converter fault with CK some 270 ps late left code 60 two edges
+* at slow: docs/failures/c2c-fault-firmware-centre.md), so it runs 1 ns on.
 * Start-up: the operating point holds the eight phase nets at their mid level (.ic below), so that the
 * converter's AC-coupled gates (bench/rows/supply.sp's note) start within about 30 ps of their running
 * average instead of 270 ps.
@@ -58,8 +63,8 @@ supply_gain: delay of one giquart rotator plus its sampler clk_buf at one of VDD
 * the slice: .param sstep = -1 or 1, written by bench/model.tcl into the run folder
 .include slice.sp
 
-.param tstart=20n tdwell=8n ncodes=8 tedge=100p dv=20m tmax=10p
-.param tstop={tstart + (ncodes - 1)*tdwell}
+.param tstart=20n tdwell=8n ncodes=8 tedge=100p dv=20m tmax=10p tlast=1n
+.param tstop={tstart + (ncodes - 1)*tdwell + tlast}
 .param vrun={vdd + sstep*dv}
 .csparam vrunc={vrun}
 .csparam tstartc={tstart}

@@ -41,9 +41,9 @@ budget).
 | giquart_logic.sv | top: wiring, clocks and resets; the votes and steps registered for the lock detector and counts |
 | reset_sync.sv | asynchronous assertion, two-flop synchronous release, one per clock domain |
 | clk_div2.sv | clk125 = a flop toggling on clk250 (held low in reset), and phase, the same flop's value for the clk250 domain; in the OpenROAD flow (GIQUART_KIT_CELLS) a kit clock buffer after the flop drives clk125 and a kit buffer drives phase |
-| demux_1to2.sv | the final 1:2 stage: two 250 MHz transfers to a 16-bit data word and 16 edge bits, then the word on clk125 |
+| demux_1to2.sv | the final 1:2 stage: two 250 MHz transfers to a 16-bit data word, then the word on clk125 |
 | alexander_votes.sv | the early/late flag of each bit of a transfer (combinational) |
-| vote_pipe.sv | a word's early/late counts, in stages: the older transfer's pair sums on the B edge; the word's counts (the older's and the newer's, summed in the half period after the B edge) on the A edge |
+| vote_pipe.sv | a word's early/late counts, in stages: the older transfer's pair sums and the newer's (from the AFE's transfer, ahead of the B edge) on the B edge; the word's counts (their sums, in the half period after the B edge) on the A edge |
 | loop_step.sv | the step: +1 if early - late > 3, -1 if late - early > 3 (combinational) |
 | loop_holdoff.sv | the tracking mode (LOOP_CFG.HOLDOFF, below): the hold-off counts and the rate gate, registered; its blocks gate up/dn |
 | code_counter.sv | the edge code, mod 64, with loop enable; a load (start code or a forced code) sets a goal that the code ramps to, one code a word, the loop waiting |

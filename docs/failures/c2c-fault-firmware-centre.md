@@ -15,7 +15,13 @@
   towards the eye's centre, which takes up most of the fault's CK-against-CKB skew at tt, so the binding row
   that named the fault is met on the faulty copy. The supply slices' measurement counts edges in a fixed
   window after each change, which the faulty converter's delay pushes out.
-- Fix: not made in this session. Candidates: aim the fault at a row that sees the skew itself (the rotator
-  row's INL taken on CK and CKB both would see the CK edge move against CKB, one corner); and give the supply
-  slices' last code the same settled-edge count as the others (its dwell, or the window from the change's
-  own edge), so that a slow converter gives a figure, not an error.
+- Fix: the supply slices' deck (bench/model/supply_gain.sp) holds its last code 1 ns longer. Every code's
+  window runs from 2 ns after the change into it (read at the controls' mid-swing, about 0.1 ns into the ramp)
+  to the next change, 5.9 to 6 ns, three rising edges wherever they fall; the last code's window ended at the
+  run's end, where an edge within 0.1 ns of it was cut. With that, the model bench on a patched copy
+  (signoff sim in a patched clone on this machine, 2026-12-20) gave at slow log10_ber -3.253
+  (row tracking_ber missed: the fault caught there; reset_to_centred 38.2 us, margin_ui 0) and at fast
+  below 1e-30 (met; 12.1 us). The fault stays on row tracking_ber: it is caught at the slow corner, where the
+  firmware's centring cannot take up the skew. Its patch's first lines say so.
+- Also tried on the same patched copy: the supply row (bench supply at slow) gave 0.7446 ps/mV against the
+  row's 0.8 (clean 0.529): the weak pull-up's edge moves with VDD, but not enough for that row to catch it.

@@ -49,7 +49,26 @@
      placement parasitics, now on the loop's late step into off_now (the offset's next value) and the
      controls' candidates: the late path carries the load's gating, the offset ramp's wait and the hold-off
      gate, and the placement moved by some 0.3 ns between runs of nearly the same logic.
-- Not fixed: no routed run of the last RTL, and the last estimates miss setup at slow. Next: take the
-  offset ramp's and the load's decisions off the loop's late path altogether (the loop held while the offset
-  ramps, as it is while a load ramps), so that the late step meets only the muxes it met in the
-  specification's first logic (+0.153 ns at slow with the same constraints, build/h3/head).
+  6. The landing CI run of the RTL of step 5 (2026-12-20) missed setup at slow by 0.3596 ns on the routed
+     logic; a flow run of the same RTL here gave the same figure (build/co/flow1). Its failing endpoints:
+     from vote_pipe's registered late count through loop_step's comparison of the two counts (about 2.8 ns
+     at slow, a maj3 of 1.1 ns among them), the step's fan-out buffers and the controls' muxes into
+     rot_ctrl's w_pend/se_pend/so_pend (-0.36, -0.33, -0.30 ns). The placement-stage report of that run had
+     vote_pipe's own half period worst (-1.76 ns before the final repair): the newer transfer's votes, pair
+     sums and the counts' adders, about 6 ns from the B edge to the A edge.
+  7. rtl/vote_pipe.sv: the newer transfer's vote flags and pair sums computed from the AFE's transfer ahead
+     of the B edge and registered on it (as the older transfer's are), so that the B-to-A half period holds
+     the counts' adders alone; the word's edge bits no longer need flops (demux_1to2's word_e is gone). Then
+     (build/co/flow2, otherwise the RTL of step 5) setup +0.1688 ns at slow, +2.7807 ns at fast, hold
+     +0.0456 ns, 0 routing violations: met.
+     Its worst paths at slow: the OFFSET register into the offset's ramp (+0.17 ns) and the loop's
+     comparison into the controls (+0.28 ns).
+  8. Tried and left: each pair's difference early - late registered on the B edge beside its sums, their
+     sum (the word's early - late) registered on the A edge beside the counts, and loop_step comparing that
+     registered difference with a constant (two gates) instead of the two counts. The logic bench passed
+     (build/co/logic2), but the routed logic missed setup at slow by 0.3841 ns (build/co/flow3): the signed
+     sum of eight 3-bit differences in the B-to-A half period (-0.22 ns) and a register bus path that the
+     larger placement moved (reg_addr to u_regs.rdata, -0.38 ns). The RTL of step 7 is kept.
+- Fixed by step 7: setup met at slow by 0.17 ns on the routed logic, the logic bench's 156 checks pass
+  (build/co/logic1). Little is left to spare there: a logic change that lengthens the offset's ramp or the
+  loop's comparison needs a routed run before it is committed.
