@@ -29,7 +29,7 @@ plots, and what is not met.
 
 ## Results
 
-Every row of the specification, as the clean-clone CI run of 45ec432 (2026-12-20) gave it
+Every row of the specification, as the clean-clone CI run of 8d38598 (2026-12-20) gave it
 (below the table: the run, and what changed before it). "extracted" means the rotator as drawn
 (`layout/rotator.tcl`) and extracted by signoff (capacitance only) in all four positions; the other blocks
 are their hand-written schematics (kit devices, junction areas, estimated wire loads between blocks), so
@@ -49,8 +49,8 @@ prints log10_ber floored at -30, "below 1e-30"). Pending rows are listed in
 | eye_width | at least 0.5 UI | 0.953 / 0.956 / 0.951 UI (at +-20 mV: 0.942 / 0.945 / 0.939) | tt / slow / fast | transistor lane, extracted rotators | lane, tt / slow / fast |
 | energy_per_bit | at most 50 pJ/bit | 7.22 pJ/bit (slow 6.74, fast 7.95, not judged) | tt | transistor lane, extracted rotators | lane, tt |
 | model_agreement | at most 20 % | 0.17 / 3.62 / 2.20 % (sampling margin, model 0.4195 / 0.3938 / 0.4289 UI, transistors 0.4188 / 0.4086 / 0.4385 UI) | tt / slow / fast | model and transistor lane, same codes | lane, tt / slow / fast |
-| rotator_inl | at most 15 degrees | giquart configuration: **no value** ("ngspice had not finished after 25 minutes", the spec check's error); rotator configuration: 1.614 degrees (DNL 1.387; no code-step or ramp glitch), boundary_excursion_ps 47.18 (CKB, codes 40 to 39); 3.60 on the schematic (before) | slow | extracted rotator (row bench rotator, both configurations) | rotator, slow (each configuration's) |
-| supply_sensitivity | at most 0.8 ps/mV | **no value** ("ngspice had not finished after 12 minutes", the spec check's error: the first of its three supply runs had ended, the second had not); 0.348 on the schematic (before) | slow | extracted rotator and schematic clk_buf (row bench supply) | supply, slow |
+| rotator_inl | at most 15 degrees | 1.614 degrees in both configurations (DNL 1.387; CKB's INL 1.834, not judged; no code-step or ramp glitch), boundary_excursion_ps 47.18 (CKB, codes 40 to 39); 3.60 on the schematic (before) | slow | extracted rotator (row bench rotator, both configurations) | rotator, slow (each configuration's) |
+| supply_sensitivity | at most 0.8 ps/mV | 0.528 ps/mV; 0.348 on the schematic (before) | slow | extracted rotator and schematic clk_buf (row bench supply) | supply, slow |
 | sampler_resolve | at most 400 ps, 16 mismatch samples | 268.5 ps, the worst of 16 (260.4 to 268.5; trip points -12.2 to +10.5 mV, sd 5.9 mV; aperture 29 to 34 ps) | slow | schematic (row bench sampler) | sampler, slow |
 | tracking_ber | log10 at most -12 | estimates -30 / -30 / -30, printed floored: below 1e-30 at both +1000 and -1000 ppm at each corner | tt / slow / fast | model (extracted rotator's phases), the specification's loop | model, tt / slow / fast |
 | reset_to_centred | at most 100 us | 18.82 / 18.75 / 17.81 us at tt / slow / fast (the worse of +-1000 ppm; the firmware's offset sweep 64 words an offset, 14 to 17 offsets) | tt / slow / fast | model: the C++ firmware on the RTL (Icarus, cocotb) closed around the time-domain model | model, tt / slow / fast |
@@ -59,26 +59,33 @@ prints log10_ber floored at -30, "below 1e-30"). Pending rows are listed in
 | stuck_lane_flag | flag set | set, 513 words after the start (time-out 512) | (RTL) | RTL on the model | logic |
 | reset_unknowns | 0 unknown outputs | 0 of 98 output bits (87 checkpoints; 0 unknown in reset) | (RTL) | RTL (Icarus) | logic_reset |
 | flow_route_violations | 0 | 0 | (flow) | routed layout (ORFS sky130hd) | flow |
-| flow_setup_slack | at least 0 ns | **-0.9079 ns: missed** (slow -0.9079, fast +2.8243; one corner a session; the flow's two-corner session -0.8736 / +2.8285), at slow on rot_ctrl's path from its offset register off_now to rot_codes in one clk125 period | slow / fast cells, 5 % derate | routed layout, the flow's extraction | flow |
-| flow_hold_slack | at least 0 ns | +0.0645 ns (slow +0.0990, fast +0.0645) | slow / fast cells, 5 % derate | routed layout, the flow's extraction | flow |
+| flow_setup_slack | at least 0 ns | +0.1688 ns (slow +0.1688, fast +2.7807; one corner a session, slow on the kit's maximum RC, fast on its minimum; the flow's two-corner session -1.3062 / +2.7756, its corners' clock latencies mixed: docs/flow.md) | slow / fast cells, 5 % derate | routed layout | flow |
+| flow_hold_slack | at least 0 ns | +0.0456 ns (slow +0.0634, fast +0.0456) | slow / fast cells, 5 % derate | routed layout | flow |
 
-Every figure of the table comes from `bash .ci/run` on a clean clone of commit 45ec432 (2026-12-20, this
-machine, 8 cores; run folders build/signoff/giquart/spec/BENCH/CORNER of that clone, and for the rotator
-configuration build/signoff/rotator/spec/rotator/slow), except the schematic figures of rotator_inl and
-supply_sensitivity (`signoff sim ... --schematic`, build/cmp/rot_sch_slow and build/cmp/sup_sch_slow, made
-before, on the decks before). Its spec check on signoff/giquart.toml **failed 3 of 17 items** in 3,660 s:
-rotator_inl and supply_sensitivity gave no value (signoff: "ngspice had not finished after 25 minutes" and
-"after 12 minutes", the row benches running beside the three lanes, the model benches, the flow and the
-logic bench), and flow_setup_slack was missed (-0.9079 ns at slow); every other row was met (the lane's
-"met on the schematic"), and the stretch row margin_1e12 printed as missed (0.2985 UI at slow). Its signoff
-run on signoff/rotator.toml passed whole (SIGNOFF PASS rotator: DRC, LVS, extraction, rotator_inl 1.614
-degrees at slow, its faults check 1 of 1). Its faults check on signoff/giquart.toml **failed 2 of 3** in 1,090 s:
-logic_step_threshold was caught (logic_bench, 6 failed cases); clkbuf_pullup_length "can catch nothing", as
-supply_sensitivity fails without the fault too; on c2c_ck_pullup_length the model bench exited with 1 at
-slow (bench/measure/supply.py: "code 60: 2 settled rising edges between 7.0095e-08 and 7.6000e-08 s, need
-3"), so no item of tracking_ber went from pass to fail. SIGNOFF FAIL giquart; CI ended with exit 1. The lanes' transistor decks cost 3.73 / 3.48 / 3.97 CPU s a bit (tt /
-slow / fast) in that run, beside the other benches. The logic's codes were 2 / 59 / 6 (57 / 4 / 60 on the
-schematic rotators, whose CK comes 330 ps earlier at code 0).
+Every figure of the table comes from `bash .ci/run` on a clean clone of commit 8d38598 (2026-12-20, this
+machine, 8 cores, nothing else running; run folders build/signoff/giquart/spec/BENCH/CORNER of that clone,
+and for the rotator configuration build/signoff/rotator/spec/rotator/slow), except the schematic figures of
+rotator_inl and supply_sensitivity (`signoff sim ... --schematic`, build/cmp/rot_sch_slow and
+build/cmp/sup_sch_slow, made before, on the decks before). CI took **1,746 s (29.1 minutes)** and ended
+green: SIGNOFF PASS on signoff/giquart.toml (spec 17 of 17 items in 1,368 s; the stretch row margin_1e12
+printed as missed, 0.2985 UI at slow, which gates nothing; faults 3 of 3 in 350 s: logic_step_threshold
+caught by logic_bench, 7 failed cases; clkbuf_pullup_length by supply_sensitivity, 1.287 ps/mV at slow;
+c2c_ck_pullup_length by tracking_ber, -3.253 at slow, where the firmware's centring cannot take up the
+converter's skew, -29.25 at tt and below 1e-30 at fast) and SIGNOFF PASS on signoff/rotator.toml (DRC, LVS,
+extraction, rotator_inl 1.614 degrees at slow, its fault caught). The machine's CPU over the run: 192 CPU
+minutes (/proc/stat). The same commit's CI again on a fresh clean clone with eight CPU-bound processes
+beside it (`yes > /dev/null`): 2,949 s (49.2 minutes), green, SIGNOFF PASS on both configurations, every
+figure the same. Each bench's wall and CPU time in both runs: docs/lane-cost.md ("CI, bench by bench"). The lanes'
+transistor decks cost 1.71 / 1.60 / 1.89 CPU s a bit (tt / slow / fast). The logic's codes were 2 / 59 / 6
+(57 / 4 / 60 on the schematic rotators, whose CK comes 330 ps earlier at code 0).
+
+The clean-clone CI run of 45ec432 (2026-12-20), the same benches but for the flow's RTL and the supply
+slices' length, had failed: rotator_inl and supply_sensitivity gave no value at a load of 15 to 20 (their
+limits were then 25 and 12 minutes; now 60 and 40), flow_setup_slack was missed (-0.9079 ns at slow), and its
+faults check caught 1 of 3 (the supply fault could catch nothing without a clean figure; the converter
+fault's model bench gave no value at slow: the supply slices' last code held two edges, since fixed). The
+landing CI run of the commits after it missed flow_setup_slack by 0.3596 ns and took 4,303 s
+(docs/failures/flow-rot-ctrl-half-period.md, docs/failures/ci-wall-time.md).
 
 The clean-clone CI run before, of 5638a82 (2026-12-19), passed 17 of 17 items of its spec check (the
 stretch row margin_1e12 printed as missed, 0.133 UI) and failed one of three faults: on the patched copy of
@@ -88,8 +95,7 @@ de22f75 fixes that (a firmware error keeps the model's estimates and leaves only
 figure); its clean-clone CI run then failed in another way (four ngspice slots a model bench made the lanes
 pass their time-out, docs/failures/ci-wall-time.md).
 
-What changed on 2026-12-20, all in commit 45ec432 and so in its CI run (CI's wall time: 4,829 s, about
-80 minutes, on this machine's 8 cores):
+What changed on 2026-12-20, in commits 45ec432 to 8d38598 and so in the CI run above:
 - the model bench's block runs are short decks of its own (bench/model/: the rotator table, the supply gain
   in two slices, the sampler's trip point and aperture; the front end and the sampler noise shortened), on
   four ngspice slots again (two while its block runs were the row decks, whose length then made four too
@@ -101,7 +107,10 @@ What changed on 2026-12-20, all in commit 45ec432 and so in its CI run (CI's wal
   the firmware's centring rule for an even clean run changed;
 - the model estimates both loops (above), floors log10_ber at -30 with the random jitter's Gaussian uncut,
   and uses each sampler's own aperture;
-- the flow times the ports from their real clocks, slow on the kit's maximum RC and fast on its minimum;
+- the flow times the ports from their real clocks, slow on the kit's maximum RC and fast on its minimum, and
+  the logic meets setup at slow there: rot_ctrl's boundary controls and codes registered, the offset ramp's
+  and the load ramp's directions judged a word ahead, vote_pipe's newer transfer counted ahead of the B edge;
+- the model's supply slices hold their last code 1 ns longer, so that a late converter gives a figure;
 - CI runs `signoff run` on each configuration side by side with the tests ("Running it").
 Hand runs of each part on a loaded machine, with their run folders, are in the datasheet (sections 5 and 6),
 `model/README.md` and `docs/flow.md`.
@@ -134,7 +143,7 @@ own (word for word against model.loop in both). reset_to_centred is the firmware
 sets HOLDOFF after lock. The stretch row margin_1e12 takes the tracking mode at the firmware's
 centred offsets (the model's margin_ui); the model bench prints the specification's loop's margin beside it
 (margin_ui_spec) and the mode's error rate (log10_ber_holdoff). Hand runs of 2026-12-20 (model, a loaded
-machine; the datasheet, section 6): margin_ui 0.302 UI at slow, margin_ui_spec 0.169 (build/h6/tail_slow); the clean-clone CI run of 45ec432 (2026-12-20): 0.2985 and 0.1752 at slow (build/signoff/giquart/spec/model/slow of that clone).
+machine; the datasheet, section 6): margin_ui 0.302 UI at slow, margin_ui_spec 0.169 (build/h6/tail_slow); the clean-clone CI run of 8d38598 (2026-12-20): 0.2985 and 0.1752 at slow (build/signoff/giquart/spec/model/slow of that clone; 45ec432's gave the same).
 
 ## Running it
 
@@ -142,7 +151,7 @@ machine; the datasheet, section 6): margin_ui 0.302 UI at slow, margin_ui_spec 0
 machine, and it judges every row against the specification's limits. Only a last line of SIGNOFF PASS is
 signed off; SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
-    make lane        # the lane at typical (signoff sim ... lane --corner tt): model, logic, transistor deck; about 25 minutes before the short model decks, 46 minutes in the clean-clone CI run of 45ec432 beside the other benches
+    make lane        # the lane at typical (signoff sim ... lane --corner tt): model, logic, transistor deck; about 25 minutes before the short model decks; 20 to 22 minutes a corner in the clean-clone CI run of 8d38598, all three beside the other benches
     make test        # the firmware's C++ unit tests (make fw-test), then the pytest tests
 
 Also: `make fw` (the firmware library, build/fw/libgiquart_fw.so and .a), `make fw-test` (its test runner
@@ -169,11 +178,14 @@ its check to fail there (`[[fault]]` in the configurations). In signoff/giquart.
 ps/mV at slow against 0.387 clean, by hand on a copy of the schematic-rotator design, before the rotator was
 drawn; 1.287 ps/mV at slow with the extracted rotator and the present row deck, `signoff sim ... supply` on a
 patched copy, 2026-12-20, build/h2/fault_slow), `c2c_ck_pullup_length.patch` (cml2cmos's CK pull-up w=0.42 for w=2, in its schematic and the
-rotator's layout alike, so that they still match; CK late against CKB; row tracking_ber: log10 -2.74 at tt,
-bench model on the patched copy with the extracted rotator, build/model_tt of that copy) and
+rotator's layout alike, so that they still match; CK late against CKB; row tracking_ber: log10 -2.74 at tt
+at offset 0, bench model on the patched copy with the extracted rotator, build/model_tt of that copy; since
+the model takes the firmware's centred offsets, -3.253 at slow, where the centring cannot take up the skew,
+-29.25 at tt and below 1e-30 at fast, the faults check of the clean-clone CI run of 8d38598) and
 `logic_step_threshold.patch` (the loop steps when a count leads by three or more; row logic_bench: 2 failed
 checks, by hand on a copy; with the load ramps and the order of change it still applies, and the trajectory
-case fails, 752 of 804 words, on a patched copy, 2026-12-20, build/h4/dev/fault1.log). In signoff/rotator.toml, the layout fault `pi8_tail_width.patch`: one of the
+case fails, 752 of 804 words, on a patched copy, 2026-12-20, build/h4/dev/fault1.log; 7 failed cases in the
+faults check of the clean-clone CI run of 8d38598; clkbuf_pullup_length 1.287 ps/mV there). In signoff/rotator.toml, the layout fault `pi8_tail_width.patch`: one of the
 interpolator's unit tails drawn 3.8 um wide for 4 um in the layout script; signoff's LVS reports "Xpi/XMT3
 is nfet_01v8 W=4 L=0.5 in the schematic and W=3.8 L=0.5 in the layout" (signoff extract on a patched copy).
 
@@ -254,11 +266,13 @@ slacks, cells, area and a typical-corner power estimate from the reports (`docs/
 run of 5638a82, setup +0.1530 / +2.8629 ns and hold +0.0806 / +0.0549 ns (slow / fast), 0 route violations
 (build/h3/head/build/flow); on an earlier state of the present RTL, setup -2.2238 ns at slow, missed, on
 rot_ctrl's falling-edge flops (build/h3/live/build/flow), which rot_ctrl now feeds from registers. The
-clean-clone CI run of 45ec432 (2026-12-20) routed that commit's RTL (build/signoff/giquart/spec/flow/tt of
-that clone, 3 cores, 35.7 flow minutes): 0 route violations, setup -0.9079 ns at slow, **missed**, and
-+2.8243 ns at fast, hold +0.0990 / +0.0645 ns; its worst setup paths run at slow from rot_ctrl's offset
-register off_now to rot_codes in one clk125 period (the offset's adder and the code's decode); 5,457 cells,
-core 107,503 um2 (50.2 % used), 26.84 mW at tt (OpenSTA's estimate, d8/e8 at 0.5 transitions a cycle). The routed block: `docs/plots/logic_layout.png` (the run of
+clean-clone CI run of 8d38598 (2026-12-20) routed that commit's RTL (build/signoff/giquart/spec/flow/tt of
+that clone, 3 threads, 7.5 flow minutes): 0 route violations, setup +0.1688 / +2.7807 ns (slow / fast),
+hold +0.0634 / +0.0456 ns; its worst setup paths at slow, the OFFSET register into rot_ctrl's offset ramp
+(+0.17 ns) and the loop's comparison into the controls (+0.28 ns); 5,387 cells, core 109,459 um2 (48.1 %
+used), 26.98 mW at tt (OpenSTA's estimate, d8/e8 at 0.5 transitions a cycle). The clean-clone CI run of
+45ec432 had missed setup at slow by 0.9079 ns and the landing CI run after it by 0.3596 ns
+(docs/failures/flow-rot-ctrl-half-period.md). The routed block: `docs/plots/logic_layout.png` (the run of
 2026-12-19).
 
 ## The lane
@@ -300,12 +314,13 @@ the schematic rotators), against about 7 CPU s a bit before (SPARSE, the ladder)
 tight-tolerance reference at tt (SPARSE, reltol 1e-4, schematic), whose errors, eye (within 0.002 UI) and
 energy (within 0.2 %) the chosen settings hold. A corner's whole lane bench took 41 to 45 minutes in that CI
 run, three corners and the other benches together on 8 cores: 29 to 31 for the model's block runs (the row
-decks then, on two slots), 12 to 14 for the deck. In the clean-clone CI run of 45ec432 (2026-12-20; its
-lane folders' cost.txt), with the short block decks on four slots, it took 2,784 / 2,728 / 2,991 s (tt / slow /
-fast; about 46 to 50 minutes of its 60): the model's step 1,029 / 1,062 / 1,341 s, the logic 42 / 42 / 32 s,
-the deck 1,708 / 1,620 / 1,614 s of wall time and 1,119 / 1,044 / 1,192 CPU s (3.73 / 3.48 / 3.97 CPU s a
-bit, 300 bits), the model benches, the flow and the logic bench running beside them; the deck's CPU time
-against the earlier run's has not been analysed.
+decks then, on two slots), 12 to 14 for the deck. In the clean-clone CI run of 45ec432 (2026-12-20), with
+the short block decks on four slots and a machine loaded by other runs for part of it, it took 2,784 / 2,728 /
+2,991 s (tt / slow / fast; 3.73 / 3.48 / 3.97 CPU s a bit for the deck). In the clean-clone CI run of 8d38598
+(2026-12-20, nothing else on the machine) it took 1,210 / 1,186 / 1,320 s: the model's step 508 / 510 / 590 s
+(751 / 734 / 855 CPU s), the logic 9 / 8 / 14 s, the deck 691 / 665 / 714 s of wall time and 512 / 481 / 567
+CPU s (1.71 / 1.60 / 1.89 CPU s a bit, 300 bits), beside the other benches (docs/lane-cost.md, "CI, bench by
+bench").
 
 The bench's knobs: `GIQUART_SIM` (the deck's settings by name), `GIQUART_BITS` (the bit count) and
 `GIQUART_CODES` (a code file instead of the logic's codes) for hand runs; `tests/cases/lane_codes.txt` holds
@@ -332,8 +347,9 @@ figures held: rotator INL and DNL within 0.2 degrees of the row deck's mean tabl
 sampler-noise decks moved the estimate's margins by 0.0005 UI at most. The row decks of the rotator, the supply and the sampler (bench/rows/) now run on KLU with larger steps
 (10 ps for the rotator and the supply; the sampler's transients end 320 ps after the test edge), and the
 rotator's sequences its octant boundaries in the logic's order, ends with a restart ramp and prints
-boundary_excursion_ps. The model bench's whole wall time with these decks, in the clean-clone CI run of 45ec432 (2026-12-20), was 1,118 / 1,099 / 1,195 s at tt / slow / fast
-(model_bench_s; build/signoff/giquart/spec/model/CORNER of that clone, beside the lanes, the flow and the logic bench).
+boundary_excursion_ps. The model bench's whole wall time with these decks was 1,118 / 1,099 / 1,195 s at tt / slow / fast in the
+clean-clone CI run of 45ec432 (2026-12-20) and 379 / 386 / 409 s in that of 8d38598 (model_bench_s;
+build/signoff/giquart/spec/model/CORNER of each clone, beside the lanes, the row benches and the logic bench).
 
 ## Tree
 

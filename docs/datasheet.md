@@ -13,15 +13,15 @@ rotator's layout, capacitance extracted, in all four positions), **RTL** (the lo
 silicon. The channel, package and transmitter are the project's own bench models; no compliance with any
 standard is claimed.
 
-Figures from: the clean-clone CI run of commit 45ec432 (2026-12-20, `bash .ci/run`, this machine, 8 cores;
-run folders build/signoff/giquart/spec/BENCH/CORNER of that clone) for the transistor lane, the row
-benches, the model, the firmware's bring-up, the routed logic and the RTL rows. Its spec check on
-signoff/giquart.toml failed 3 of 17 items: rotator_inl and supply_sensitivity gave no value (their row
-benches had not finished within their time-outs) and flow_setup_slack was missed at slow; every other row
-was met, the stretch row printed as missed. Its signoff run on signoff/rotator.toml passed (rotator_inl
-1.614 degrees at slow). The schematic comparisons of the rotator are from `signoff sim ... --schematic`
-(build/cmp, on the decks before); the longer bring-up sweep from `make bringup-sweep`. The README's results
-table names the same run and what came before it.
+Figures from: the clean-clone CI run of commit 8d38598 (2026-12-20, `bash .ci/run`, this machine, 8 cores,
+nothing else running; run folders build/signoff/giquart/spec/BENCH/CORNER of that clone) for the transistor
+lane, the row benches, the model, the firmware's bring-up, the routed logic and the RTL rows. It was green
+in 1,746 s: SIGNOFF PASS on signoff/giquart.toml (spec 17 of 17 items, the stretch row printed as missed;
+faults 3 of 3) and on signoff/rotator.toml (rotator_inl 1.614 degrees at slow). The clean-clone CI run of
+45ec432 before it (the same benches, all but the flow's figures equal) had failed (section 10). The
+schematic comparisons of the rotator are from `signoff sim ... --schematic` (build/cmp, on the decks
+before); the longer bring-up sweep from `make bringup-sweep`. The README's results table names the same run
+and what came before it.
 
 That run is of the tree with the changes of 2026-12-20: the model bench's block runs are new
 short decks, the row decks of the rotator, the supply and the sampler run on KLU with larger steps, the
@@ -92,11 +92,11 @@ receiver and the logic. No trim, no second supply.
 | what | tt (1.8 V, 25 C) | slow (ss, 1.71 V, 125 C) | fast (ff, 1.89 V, -40 C) | source |
 |---|---|---|---|---|
 | analog receiver, whole die supply, PRBS7 at 2 Gb/s | 7.22 pJ/bit, 14.4 mW, 8.0 mA | 6.74 pJ/bit, 13.5 mW, 7.9 mA | 7.95 pJ/bit, 15.9 mW, 8.4 mA | transistor lane, extracted rotators (row energy_per_bit at tt), bench sources excluded |
-| front end: rx_inbuf, bias, eight samplers and their clock buffers | 3.59 mA | 3.58 mA | 3.62 mA | schematic (model bench, front-end deck, mean 20 to 64 ns: idd_frontend_ma 3.5871 / 3.5768 / 3.6173, the clean-clone CI run of 45ec432 (2026-12-20), build/signoff/giquart/spec/model/CORNER of that clone) |
+| front end: rx_inbuf, bias, eight samplers and their clock buffers | 3.59 mA | 3.58 mA | 3.62 mA | schematic (model bench, front-end deck, mean 20 to 64 ns: idd_frontend_ma 3.5871 / 3.5768 / 3.6173, the clean-clone CI run of 8d38598 (2026-12-20), build/signoff/giquart/spec/model/CORNER of that clone; 45ec432's the same) |
 | each rotator, from VDD | 1.00 mA | 0.96 mA | 1.08 mA | extracted rotator (model bench, its supply gain slices: i_rotator_ua 996.5 / 956.9 / 1081.9, the same run) |
 | each of the other clock buffers | 68 uA | 69 uA | 70 uA | schematic (the model bench's supply gain slices, as above: i_clkbuf_ua 68.0 / 68.8 / 70.3) |
 | IBIAS, into the bias block | 50 uA | 50 uA | 50 uA | the bench's reference (200 kohm, 1 pF source) |
-| logic, 125 MHz, tracking | 26.8 mW (an estimate) | | | routed layout, OpenSTA at tt_025C_1v80 with d8/e8 at 0.5 transitions a cycle and its own propagation (`docs/flow.md`; power_mw 26.84, the clean-clone CI run of 45ec432 (2026-12-20), build/signoff/giquart/spec/flow/tt of that clone, on a layout that missed setup at slow; the CI run of 5638a82 gave 18.3 mW, the flow's hand runs of 2026-12-20 26.97 mW on that run's RTL, build/h3/head/build/flow, cause not analysed) |
+| logic, 125 MHz, tracking | 27.0 mW (an estimate) | | | routed layout, OpenSTA at tt_025C_1v80 with d8/e8 at 0.5 transitions a cycle and its own propagation (`docs/flow.md`; power_mw 26.98, the clean-clone CI run of 8d38598 (2026-12-20), build/signoff/giquart/spec/flow/tt of that clone; 45ec432's 26.84; the CI run of 5638a82 gave 18.3 mW, the flow's hand runs of 2026-12-20 26.97 mW on that run's RTL, build/h3/head/build/flow, cause not analysed) |
 
 The bias block turns IBIAS into 50 uA for rx_inbuf and 200 uA for each rotator (four 50 uA tails). The
 lane's figure is the die's supply through the package network over the compared window, with the
@@ -172,8 +172,8 @@ time-domain lane model of the corner's parameters, seed 1, PRBS7, noise on):
 | slow | 17.81 us | 18.75 us | 7 / 6 (0.375 UI; +1000 ppm 7 / 6, -1000 ppm 7 / 7) | -1 / +1 | build/signoff/giquart/spec/model/slow |
 | fast | 15.92 us | 17.81 us | 5 / 6 (0.3125 UI; +1000 ppm 5 / 6, -1000 ppm 6 / 7) | -1 / +1 | build/signoff/giquart/spec/model/fast |
 
-The runs named are the model benches of the clean-clone CI run of 45ec432 (2026-12-20; folders of that
-clone), with the tracking mode, the load ramps and the centring rule: GQ_OK at both ppm at every corner,
+The runs named are the model benches of the clean-clone CI run of 8d38598 (2026-12-20; folders of that
+clone; 45ec432's gave the same figures), with the tracking mode, the load ramps and the centring rule: GQ_OK at both ppm at every corner,
 LOOP_CFG.HOLDOFF read 1 after the return. The firmware's margin is the smaller side at the worse ppm, each
 ppm's in brackets. The clean-clone CI run of 5638a82, before those changes, gave 13.07 us and 0.25 UI at
 each corner. The time is mostly the sweep: 14 to 17 offsets of about 104 words each (40 to settle, 64
@@ -211,8 +211,8 @@ the statistical model (estimates), RTL = the logic in Icarus, routed = the flow'
 | eye_width | at least 0.5 UI | 0.953 UI | 0.956 UI | 0.951 UI | lane, at the sampler inputs (at +-20 mV: 0.942 / 0.945 / 0.939) |
 | energy_per_bit | at most 50 pJ/bit at tt | 7.22 | (6.74) | (7.95) | lane, bench sources excluded |
 | model_agreement | at most 20 % | 0.17 % | 3.62 % | 2.20 % | model against lane, same codes (margins, model / transistors: 0.4195 / 0.4188, 0.3938 / 0.4086, 0.4289 / 0.4385 UI) |
-| rotator_inl | at most 15 degrees at slow | | **no value** in the giquart configuration (its run had not finished after 25 minutes); 1.614 degrees (DNL 1.387) in the rotator configuration; boundary_excursion_ps 47.18 | | extracted rotator (3.60 on the schematic, before) |
-| supply_sensitivity | at most 0.8 ps/mV at slow | | **no value** (its run had not finished after 12 minutes) | | extracted rotator and schematic clock buffer (0.348 on the schematic, before) |
+| rotator_inl | at most 15 degrees at slow | | 1.614 degrees (DNL 1.387; CKB's INL 1.834, not judged) in both configurations; boundary_excursion_ps 47.18 | | extracted rotator (3.60 on the schematic, before) |
+| supply_sensitivity | at most 0.8 ps/mV at slow | | 0.528 ps/mV | | extracted rotator and schematic clock buffer (0.348 on the schematic, before) |
 | sampler_resolve | at most 400 ps at slow, each of 16 mismatch samples | | 268.5 ps, the worst of 16 | | schematic |
 | tracking_ber | log10 at most -12 | -30 | -30 | -30 | model, estimates, the specification's loop (HOLDOFF = 0), the worse of +-1000 ppm; printed floored at -30: below 1e-30 at both ppm (noise 0.838 / 0.9755 / 0.750 mV rms, 2 ps rms jitter assumed) |
 | reset_to_centred | at most 100 us | 18.82 us | 18.75 us | 17.81 us | model: firmware on the RTL and the time-domain model, the worse of +-1000 ppm (section 5) |
@@ -221,13 +221,13 @@ the statistical model (estimates), RTL = the logic in Icarus, routed = the flow'
 | stuck_lane_flag | flag set | set, 513 words after the start | | | RTL |
 | reset_unknowns | 0 unknown outputs | 0 of 98 bits | | | RTL (Icarus) |
 | flow_route_violations | 0 | 0 | | | routed |
-| flow_setup_slack | at least 0 ns | | **-0.9079 ns: missed** | +2.8243 ns | routed, the flow's extraction (now the kit's maximum RC at slow, minimum at fast), one corner a session, 5 % derate |
-| flow_hold_slack | at least 0 ns | | +0.0990 ns | +0.0645 ns | routed, as above |
+| flow_setup_slack | at least 0 ns | | +0.1688 ns | +2.7807 ns | routed, the kit's maximum RC extraction at slow, its minimum at fast, one corner a session, 5 % derate |
+| flow_hold_slack | at least 0 ns | | +0.0634 ns | +0.0456 ns | routed, as above |
 
-The figures of the table are the clean-clone CI run's of 45ec432 (2026-12-20; build/signoff/giquart/spec/
-BENCH/CORNER of that clone; rotator_inl's 1.614 from the rotator configuration's run,
-build/signoff/rotator/spec/rotator/slow). Hand runs of the present benches on a loaded machine
-(2026-12-20), made before that run and not a whole configuration's:
+The figures of the table are the clean-clone CI run's of 8d38598 (2026-12-20; build/signoff/giquart/spec/
+BENCH/CORNER of that clone, and for the rotator configuration build/signoff/rotator/spec/rotator/slow). Hand
+runs of the benches on a loaded machine (2026-12-20), made before the CI runs of that day and not a whole
+configuration's:
 - rotator_inl: 1.614 degrees at slow (DNL 1.387, no code-step or ramp glitch; tt 2.056, fast 2.709),
   extracted rotator, the row deck with its sequenced boundaries and restart ramp (`signoff sim ... rotator`,
   build/h1/row_slow, row_tt, row_fast). The deck before gave 1.854 at slow: its code 63 going down was
@@ -249,7 +249,8 @@ build/signoff/rotator/spec/rotator/slow). Hand runs of the present benches on a 
   maximum RC, fast on its minimum): 0 route violations, setup +0.1530 / +2.8629 ns, hold +0.0806 / +0.0549 ns
   (slow / fast; build/h3/head/build/flow). On an earlier state of the present RTL (build/h3/live/build/flow):
   setup -2.2238 ns at slow, **missed**, on rot_ctrl's falling-edge flops; the clean-clone CI run of 45ec432
-  routed that commit's RTL (the table above).
+  missed setup at slow by 0.9079 ns on its RTL, the landing CI run after it by 0.3596 ns; 8d38598 routes the
+  RTL of the table (docs/failures/flow-rot-ctrl-half-period.md).
 
 Figures in brackets are printed but not judged at that corner. The model's figures at tt, slow and fast
 come from its parameters at the same corner (block simulations of the extracted rotator and the schematic
@@ -261,7 +262,7 @@ bits was wrong; the error rates are the model's estimates under the assumptions 
 | block | size | area | source |
 |---|---|---|---|
 | rotator (drawn, `layout/rotator.tcl`) | 81.08 x 100.00 um | 8,108 um2 each; four in a row at 83.08 um pitch, 332 x 100 um | layout (DRC and LVS clean, `signoff run signoff/rotator.toml`) |
-| logic (routed, `flow/`) | core 329.4 x 326.4 um, die 331.9 x 331.9 um | core 107,503 um2, die 110,128 um2; 5,457 cells, 50.2 % of the core | routed layout (ORFS sky130hd), the clean-clone CI run of 45ec432 (2026-12-20), build/signoff/giquart/spec/flow/tt of that clone (setup missed at slow); the CI run of 5638a82, on its RTL, gave 4,513 cells, core 88,238 um2 |
+| logic (routed, `flow/`) | core 332.6 x 329.1 um, die 335.4 x 335.4 um | core 109,459 um2, die 112,480 um2; 5,387 cells, 48.1 % of the core | routed layout (ORFS sky130hd), the clean-clone CI run of 8d38598 (2026-12-20), build/signoff/giquart/spec/flow/tt of that clone; the CI run of 5638a82, on its RTL, gave 4,513 cells, core 88,238 um2 |
 | the rest of the analog receiver | not drawn | | schematic only |
 
 ## 8. The model's assumptions
@@ -308,33 +309,24 @@ ramps and the order of change, the tracking mode); none has been redrawn since.
 
 ## 10. Not met
 
-- **Stretch row margin_1e12**: 0.2985 UI at slow in the clean-clone CI run of 45ec432 (2026-12-20; model,
-  estimate, build/signoff/giquart/spec/model/slow of that clone), against at least 0.3 UI: missed by
-  0.0015 UI (tt 0.2989, fast 0.3011, not judged). The row takes the logic's tracking mode (LOOP_CFG.HOLDOFF,
-  set by the firmware after lock), whose dither was 3.07 codes peak to peak at +-1000 ppm in that run. The
-  specification's loop steps a whole code (31.25 ps) in any word whose votes lead by more than three, with
-  a delay of about three words from the samples to the rotators, so that it dithers about 7 codes peak to
-  peak (6.7 to 6.9 at slow in that run), while the eye is about 440 ps wide at 1e-12 at one position
-  (0.44 UI each side of its centre; docs/failures/model-margin-1e12.md); its margin in that run was
-  0.1752 UI at slow (margin_ui_spec), and 0.133 UI in the clean-clone CI run of 5638a82. A hand run of
-  2026-12-20 gave 0.302 UI for the tracking mode at slow (model, build/h6/tail_slow) on block runs of the
-  benches before that day's short decks. It gates nothing.
-- **Row flow_setup_slack: -0.9079 ns at slow, missed** in the clean-clone CI run of 45ec432 (2026-12-20;
-  routed layout, build/signoff/giquart/spec/flow/tt of that clone; fast +2.8243 ns). An earlier state of the
-  RTL missed by 2.22 ns on rot_ctrl's falling-edge flops (code, offset adder and decode in the 4 ns
-  half period; build/h3/live/build/flow; docs/failures/flow-rot-ctrl-half-period.md); at 45ec432 rot_ctrl
-  registers those values on the A edge, and the worst setup paths of that run are whole-period ones at slow, from
-  rot_ctrl's offset register off_now to its rot_codes and w_a registers (-0.91 ns) and se_a (-0.89 ns), as
-  the flow's slow report lists them. Not yet analysed further.
-- **Rows rotator_inl and supply_sensitivity gave no value** in the giquart configuration of that run: signoff
-  ended each row bench at its time-out ("ngspice had not finished after 25 minutes" and "after 12
-  minutes"; the supply deck's first of its three supply runs had ended after about 10 minutes), the row
-  benches running beside the three lanes, the model benches, the flow and the logic bench. The rotator
-  configuration's run of the same rotator deck in the same CI run finished: 1.614 degrees at slow, met.
+- **Stretch row margin_1e12**: 0.2985 UI at slow in the clean-clone CI run of 8d38598 (2026-12-20; model,
+  estimate, build/signoff/giquart/spec/model/slow of that clone; 45ec432's the same), against at least 0.3
+  UI: missed by 0.0015 UI (tt 0.2989, fast 0.3011, not judged). The row takes the logic's tracking mode
+  (LOOP_CFG.HOLDOFF, set by the firmware after lock), whose dither was 3.07 codes peak to peak at +-1000 ppm.
+  The specification's loop steps a whole code (31.25 ps) in any word whose votes lead by more than three,
+  with a delay of about three words from the samples to the rotators, so that it dithers about 7 codes peak
+  to peak (6.7 to 6.9 at slow), while the eye is about 440 ps wide at 1e-12 at one position (0.44 UI each
+  side of its centre; docs/failures/model-margin-1e12.md); its margin is 0.1752 UI at slow (margin_ui_spec),
+  and was 0.133 UI in the clean-clone CI run of 5638a82. A hand run of 2026-12-20 gave 0.302 UI for the
+  tracking mode at slow (model, build/h6/tail_slow) on block runs of the benches before that day's short
+  decks. It gates nothing.
+- The flow's own two-corner final session reads setup -1.3062 ns at slow (its corners' clock latencies mixed
+  through the divider: docs/flow.md); the row is judged one corner a session, where it is met (+0.1688 ns).
+  The slow corner's margin is small: +0.17 ns on the OFFSET register into the offset's ramp.
 - At the octant boundary 39 | 40 the even selector's own change still moves one CKB edge beyond the step's
   range (47 ps going down, about 20 ps going up, extracted rotator, the row bench's sequenced boundaries, runs
   build/h1/row_*; 47.18 and 20.42 ps in the rotator configuration's run of the clean-clone CI run of
-  45ec432), in either order of change, with no glitch (docs/failures/rot-idle-selector.md).
+  8d38598, as of 45ec432), in either order of change, with no glitch (docs/failures/rot-idle-selector.md).
 - Only the rotator is drawn. The front end, samplers, clock buffers, retiming and the hierarchy are
   hand-written schematics with estimated wire loads; their rows are met on the schematic.
 - The lane's error-free figures are of 264 simulated bits a corner; error rates are the model's estimates.
@@ -344,9 +336,7 @@ ramps and the order of change, the tracking mode); none has been redrawn since.
   slow corner.
 - Sampler offset is untrimmed throughout, as the specification states; the model takes each sampler's own
   trip point from one mismatch sample.
-- The faults check of signoff/giquart.toml failed 2 of 3 in the clean-clone CI run of 45ec432:
-  clkbuf_pullup_length can catch nothing while supply_sensitivity gives no value without the fault, and on
-  c2c_ck_pullup_length the model bench exited with 1 at slow (its supply measurement found 2 settled rising
-  edges at code 60, needing 3); logic_step_threshold was caught.
-- CI took 4,829 s (about 80 minutes) in the clean-clone CI run of 45ec432 on this machine's 8 cores, against the 30 minutes it aims at
-  (docs/failures/ci-wall-time.md).
+- CI took 1,746 s (29.1 minutes) and 192 CPU minutes in the clean-clone CI run of 8d38598 on this machine's 8
+  cores with nothing else running, within the 30 minutes and 200 CPU minutes it aims at, with little to spare,
+  and 2,949 s (green) with eight CPU-bound processes beside it (docs/lane-cost.md, "CI, bench by bench";
+  docs/failures/ci-wall-time.md).

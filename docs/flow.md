@@ -96,53 +96,45 @@ reports/.../6_giquart_sta_CORNER_paths.rpt of the run.
 
 ## Last run
 
-bench/flow/flow.tcl with NUM_CORES=2 (SIGNOFF_DIR unset) in a copy of the tree at its last commit with this
-SDC, flow/post_cts.tcl and bench/flow/flow.tcl (rtl/ as committed: the logic as it was before the changes of
-2026-12-20 to rot_ctrl, code_counter, rot_decode, reg_block and giquart_logic), run folder
-build/h3/head/build/flow, 2026-12-20; 25.5 wall minutes on 2 cores on a loaded machine (2,395 CPU seconds in
-the flow's steps, 1,718 of them in detailed routing). Routed layout, slow timed on the kit's maximum RC
-extraction and fast on its minimum, one corner a session, 5 % derate:
+The clean-clone CI run of commit 8d38598 (2026-12-20, `bash .ci/run`, this machine, 8 cores, nothing else
+running; run folder build/signoff/giquart/spec/flow/tt of that clone): bench/flow/flow.tcl on 3 threads,
+7.5 wall minutes (started 15.6 minutes into the run, beside the model benches and the lanes). Routed layout,
+slow timed on the kit's maximum RC extraction and fast on its minimum, one corner a session, 5 % derate:
 
 | figure | value |
 |---|---|
 | route_violations | 0 |
-| setup_slack_ns (slow / fast, one corner a session) | +0.1530 (+0.1530 / +2.8629) |
-| hold_slack_ns (slow / fast, one corner a session) | +0.0549 (+0.0806 / +0.0549) |
-| session_setup_slack_ns (the flow's two-corner session) | -1.2053 (slow; fast +2.8600): the corners' latencies mixed |
-| session_hold_slack_ns | +0.0538 |
-| cells (logic; fill, tap, decap, antenna apart) | 4,564 (8,091 fill, 1,165 tap, 0 decap, 0 antenna diodes) |
-| core_area_um2 / die_area_um2 | 88,238 / 90,249 |
-| utilisation_pct (logic cells over the core) | 47.8 |
-| power_mw (tt_025C_1v80, d8/e8 at 0.5) | 26.97 (an estimate, see below; 18.27 in the run before, cause not analysed) |
+| setup_slack_ns (slow / fast, one corner a session) | +0.1688 (+0.1688 / +2.7807) |
+| hold_slack_ns (slow / fast, one corner a session) | +0.0456 (+0.0634 / +0.0456) |
+| session_setup_slack_ns (the flow's two-corner session) | -1.3062 (slow; fast +2.7756): the corners' latencies mixed (above) |
+| session_hold_slack_ns | +0.0515 |
+| cells (logic; fill, tap, decap, antenna apart) | 5,387 (9,895 fill, 1,476 tap, 0 decap, 1 antenna diode) |
+| core_area_um2 / die_area_um2 | 109,459 / 112,480 |
+| utilisation_pct (logic cells over the core) | 48.1 |
+| power_mw (tt_025C_1v80, d8/e8 at 0.5) | 26.98 (an estimate, see below) |
 
-Worst paths at slow (reports/.../6_giquart_sta_slow_paths.rpt of the run): setup, the register bus read
-reg_addr[3] to u_regs.rdata[9] +0.15 ns (now counted from the forwarded clock at port clk125, through the
-address inputs' hold buffers), the rotator controls +0.27 ns, the clk250 stages (vote_pipe's pair sums,
-u_demux.last_d[1] to u_votes.old_lp_b[2]) +0.22 ns, the B-edge-to-A-edge step into clk125 (u_votes.old_lp_b[0]
-to u_votes.late[3]) +0.38 ns; hold, at fast the bus's write data (reg_wdata[14] to u_regs.lock_timeout[14])
-+0.08 ns, the AFE's inputs over +0.25 ns (+0.83 ns at slow); the worst, +0.05 ns at fast, is the reset's
-removal check (u_rst125.rst_n to u_demux.d[9]). Before this
-SDC's repair, on the layout of the SDC before (build/h3/run0, the same flow rerun: its figures equal the run
-before to the last digit), the AFE's inputs missed hold by -0.15 / -0.05 ns (slow / fast) and the bus by
--0.94 / -0.33 ns (failure note flow-port-budgets); the flow's post-tree repair closed them with 57 hold
-buffers (+1.3 % area).
+The same figures, to the last printed digit, came from `signoff sim signoff/giquart.toml flow` on the same RTL
+and SDC before that run (build/co/flow2 and build/co/flow4 on this machine): the flow is repeatable here.
+Worst paths at slow (reports/.../6_giquart_sta_slow_paths.rpt): setup, the OFFSET register into rot_ctrl's
+offset ramp (u_regs.offset[4] to u_rot.off_now[5]) +0.17 ns, the loop's comparison into the controls
+(u_votes.late[2] to u_rot.so_pend[15]) +0.28 ns, the B-edge-to-A-edge step (u_votes.old_lp_b[2] to
+u_votes.late[4]) +0.28 ns.
 
-That run's SDC had the rotator controls' budget against clk125_out's rising edge alone; the SDC now adds the
-falling edge's budget for what the B edge launches, which matches no path of that RTL (no falling-edge
-flops): timed on build/h3/run0's layout, at slow alone and in a two-corner session, both gave the same
-figures to the last digit.
+How the RTL came to meet setup at slow (failure note flow-rot-ctrl-half-period, each step a routed run): the
+falling-edge values of rot_ctrl registered on the A edge, then the rotator codes as registers of their own,
+the offset ramp's direction registered, the load's ramp judged a word ahead (the landing CI run of those:
+-0.3596 ns at slow, on the loop's comparison into the controls), and last vote_pipe's newer transfer counted
+ahead of the B edge (+0.1688 ns). A registered early - late difference in place of the counts' comparison
+was tried and left (-0.3841 ns).
 
-**The RTL as it is now** (rtl/ at 00:55 on 2026-12-20, with the changes to rot_ctrl, code_counter, rot_decode,
-reg_block and giquart_logic and the new loop_holdoff; this SDC): bench/flow/flow.tcl, NUM_CORES=2, in a copy
-of the working tree, run folder build/h3/live/build/flow, 37.7 wall minutes on a loaded machine. Routing 0
-violations (1 antenna diode); setup -2.2238 ns at slow (fast +2.2444 ns): **missed**; hold +0.1191 / +0.0429
-ns (slow / fast); 5,057 logic cells, core 98,563 um^2, utilisation 50.1 %, power 27.52 mW. The misses at
-slow: rot_ctrl's falling-edge flops (u_code.code[1] to u_rot.se_b[4], -2.22 ns, and the other se_b/so_b/w_b
-D inputs): the code, the data offset's adder, a rot_decode and the XOR with the rising-edge flop, about 5.4 ns
-of logic after the A edge against the 4 ns to the B edge; and, with the repair spent on those, the B-edge-to-
-A-edge step into clk125 (u_demux.word_d[9] to u_votes.late[4], -0.36 ns; +0.38 ns on the RTL before). The
-rotator ports, the bus and the AFE's inputs pass (rot_w[8] +0.21 ns, bus hold +0.04 ns at fast). Failure note
-flow-rot-ctrl-half-period.
+Earlier runs, kept for the history: on the RTL before the changes of 2026-12-20 to rot_ctrl, code_counter,
+rot_decode, reg_block and giquart_logic, with this SDC (build/h3/head/build/flow, a loaded machine): setup
++0.1530 / +2.8629 ns, hold +0.0806 / +0.0549 ns, 4,564 cells, 26.97 mW (18.27 in the run before, cause not
+analysed); before this SDC's repair, on the layout of the SDC before (build/h3/run0), the AFE's inputs missed
+hold by -0.15 / -0.05 ns (slow / fast) and the bus by -0.94 / -0.33 ns (failure note flow-port-budgets); the
+flow's post-tree repair closed them with 57 hold buffers (+1.3 % area). With rot_ctrl's falling-edge flops
+first added (build/h3/live/build/flow): setup -2.2238 ns at slow, the code, the offset's adder, a rot_decode
+and the XOR in the 4 ns from the A edge to the B edge.
 
 The run before (`make flow NUM_CORES=4`, build/flow, 2026-12-19, the SDC with budgets from the registers' mean
 clock arrival and the flow's single typical extraction in the timing sessions) gave setup +0.2858 / +2.8228 ns

@@ -207,3 +207,54 @@ The row decks:
 | bench/rows/rotator.sp (row rotator_inl) | 5 ps, SPARSE, about 1,830 s | KLU, 10 ps, with the sequenced boundaries and the restart's ramp (1.45 us for 1.07): 1,005 / 971 / 1,031 s (tt / slow / fast); today's schedule alone at KLU, 10 ps: 762 s at slow | today's deck at 10 ps KLU against 5 ps: INL 1.865 against 1.854, DNL 1.475 against 1.480 deg, glitches 0 (20 ps moved INL by 0.22 deg at fast, so 10 ps) |
 | bench/rows/supply.sp (row supply_sensitivity) | 1,336 s at slow | KLU, trapezoidal, 10 ps, an `.ic` start, 30 ns for code 0: 452 s | 0.5283 against 0.5286 ps/mV at slow (build/h2/supply_slow) |
 | bench/rows/sampler.sp (row sampler_resolve) | 284 to 316 s a sample at slow | the same search as the model's deck with its resolve part: 58 s a sample | trip points within 0.04 mV, resolve within 0.14 ps (four samples at slow, build/h2/samp_slow); 268.5 ps, the row's figure unchanged |
+
+## CI, bench by bench (2026-12-20)
+
+`bash .ci/run` on a clean clone of commit 8d38598 (2026-12-20, this machine, 8 cores, nothing else running
+but a 5-second process monitor of this project's own): 1,746 s (29.1 minutes) from start to its last line,
+green (SIGNOFF PASS on both configurations). The machine's CPU over the run, from /proc/stat: 11,517 CPU
+seconds (192 CPU minutes). Times are minutes from CI's start, from the run folders' files (build/signoff/ of
+that clone); CPU seconds where a bench or the process monitor gives them ("-": not measured per bench).
+
+| bench (corner) | ngspice or tool processes at once, and why | start | end | wall | CPU s |
+|---|---|---|---|---|---|
+| venv, build (yosys, iverilog, the rotator's layout in Magic), then pytest (443) and the firmware's tests | one at a time, beside the signoff runs | 0.0 | about 3 | about 3 | - |
+| lane (tt / slow / fast) | the model step's block runs 4 at a time (bench/model.tcl: 13 runs in its first wave, the longest the front end and the rotator table, 3 to 6 minutes here; four slots end the wave in about the longest run), then the logic, then the deck on one thread | 0.5 | 20.6 / 20.2 / 22.5 | 20.2 / 19.8 / 22.0 | model step 751 / 734 / 855, deck 512 / 481 / 567 (1.71 / 1.60 / 1.89 CPU s a bit for 300 bits sent, 264 checked) |
+| rotator row (slow), giquart configuration | one | 0.5 | 16.6 | 16.2 | 472 |
+| rotator row (slow), rotator configuration (its DRC, LVS and extraction before it: seconds) | one | 0.5 | 8.3 | 7.9 | - |
+| supply row (slow) | one (three transients in turn) | 0.5 | 10.2 | 9.7 | 247 |
+| sampler row (slow), 16 mismatch samples | one a sample; signoff runs as many samples as it has free slots | 0.4 | 10.2 | 0.4 to 2.9 a sample | - (sample 16: 30) |
+| model (tt / slow / fast) | the block runs 4 at a time, then the bring-up (one Icarus process), then the estimate's four loop runs in four Python processes | 9.3 / 9.3 / 10.2 | 15.6 / 15.7 / 17.0 | 6.3 / 6.4 / 6.8 (model_bench_s 379 / 386 / 409) | 583 / 573 / 706 |
+| logic | one Icarus process | 10.2 | 15.7 | 5.5 | 173 |
+| logic_reset | one | 15.6 | 15.6 | under 0.1 | - |
+| flow | ORFS on 3 threads (NUM_CORES: detailed routing, the longest step, uses them) | 15.6 | 23.2 | 7.6 (flow_minutes 7.5) | - |
+| faults: logic_step_threshold (logic) | one | 23.3 | 26.4 | 3.1 | 150 |
+| faults: clkbuf_pullup_length (supply, slow) | one | 23.3 | 26.7 | 3.4 | 168 |
+| faults: c2c_ck_pullup_length (model, tt / slow / fast) | as the model bench; signoff ran fast after the others | 23.3 / 23.3 / 26.6 | 26.6 / 26.7 / 29.1 | 3.3 / 3.4 / 2.4 | 472 / 467 / 377 |
+
+What sets the wall time: signoff starts benches in the locked rows' order, eight at a time: the three lanes,
+the row benches and the sampler's samples first, the model benches as the samples end (9 to 10 minutes),
+the logic and the flow last (15.6 minutes). The spec check ended with the fast lane at 22.5 minutes and the
+flow at 23.2, and the faults check (5.8 minutes) followed it. The load average was 14 to 18 in the first ten
+minutes and 4 to 9 after. Every bench's `minutes` in signoff/giquart.toml is at least three times its wall
+time in this run: lane 90 (22.0), model 40 (6.8), rotator 60 (16.2), supply 40 (9.7), sampler 15 (2.9 a
+sample), logic 20 (5.5), logic_reset 5, flow 60 (7.6); the rotator configuration's 60 (7.9).
+
+Against the clean-clone CI run of 45ec432 (the same benches, on a machine then loaded by other runs for
+its last 15 minutes): 4,829 s there. What changed in between is the
+vote_pipe timing fix (no bench's cost), the supply slices' last code 1 ns longer (the model's supply slices
+19 to 52 s a run in this run), and that nothing else ran beside this one: the lanes took 20 to 22 minutes
+here against 45 to 50 there, at 1.60 to 1.89 CPU s a bit against 3.48 to 3.97.
+
+The same commit on a loaded machine: `bash .ci/run` on a fresh clean clone of 8d38598 right after (2026-12-20),
+with eight CPU-bound processes of this session's own beside it from its start to its end (`yes > /dev/null`,
+ended by their process ids afterwards), took 2,949 s (49.2 minutes) and ended green, SIGNOFF PASS on both
+configurations, with every figure of the spec check equal to the idle run's to the last printed digit. The
+machine was busy all through (/proc/stat: 24,854 CPU s busy, 4 s idle, over the run); the CI's own processes
+took about 10,900 CPU s (a 5-second monitor of the processes working in the clone), the rest went to the
+eight. Wall times (minutes from CI's start): lanes 0.6 to 33.1 / 34.0 / 36.6 (tt / slow / fast; the model step
+679 / 679 / 925 s, the deck 1,303 / 1,247 / 1,200 s of wall time at 1.92 / 1.79 / 2.19 CPU s a bit); rotator
+row 26.8 (the rotator configuration's 5.6); supply 14.9; sampler samples 1.3 to 3.2 each, all done at 14.9;
+model 10.9 / 11.2 / 12.9 from 12.9 to 14.9; logic 9.3; flow 14.1 (flow_minutes 13.9) from 23.8; the spec
+check 2,236 s; the faults check 676 s (the logic fault 7.6, the supply fault 8.8, the converter fault's model
+runs 8.1 / 8.5 / 3.0 minutes, fast after the others). Every bench stayed below half its `minutes`.

@@ -264,7 +264,8 @@ latest, a mark at the mean) on which the bench's error rate is averaged.
   on a tree with some of them: 1,028 s of wall time to params.json, loaded); in the clean-clone CI run of
   45ec432 (2026-12-20) it ran whole at every corner, model_bench_s 1,118 / 1,099 / 1,195 s at tt / slow / fast
   (build/signoff/giquart/spec/model/CORNER of that clone; beside the three lanes, the flow and the logic bench
-  on 8 cores), within its 24 minutes. Two slots were used while the block runs were the row decks (about 2,300 s of
+  on 8 cores, a machine loaded by other runs for part of it), within its 24 minutes; in that of 8d38598
+  (2026-12-20, nothing else on the machine) 379 / 386 / 409 s, 583 / 573 / 706 CPU s (docs/lane-cost.md). Two slots were used while the block runs were the row decks (about 2,300 s of
   ngspice at tt): four then made the lanes, which run this script three at a time beside the model bench,
   pass their time-out in CI (docs/failures/ci-wall-time.md).
 - The lane bench (bench/lane.tcl) runs this script first with SIGNOFF_DIR set to a folder of its own run and

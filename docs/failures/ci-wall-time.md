@@ -77,3 +77,22 @@ block runs (now some 10 idle CPU minutes a corner, where 8 were aimed at: the ei
 largest part); and the lane's deck itself is 11 to 13 CPU minutes a corner on one thread. Candidates: signoff
 run -j with more benches than cores (the flow then starts at once), fewer sampler trials, the faults aimed at
 one-corner rows.
+
+Then, with the flow's timing fixed and the converter fault's model bench giving a figure at slow: the
+clean-clone CI run of 8d38598 (2026-12-20, this machine, 8 cores, nothing else running) took 1,746 s (29.1
+minutes) and ended green, SIGNOFF PASS on both configurations; the machine's CPU over it, 11,517 CPU s (192
+CPU minutes, /proc/stat). Each bench's wall and CPU time: docs/lane-cost.md, "CI, bench by bench". Nothing
+in the benches' work changed against 45ec432 that would cut its cost; what made the difference is the
+machine: no other runs beside it, so the lanes took 20 to 22 minutes instead of 45 to 50 (1.60 to 1.89 CPU s
+a bit against 3.48 to 3.97), and the faults check took 350 s (its converter fault's three model runs in
+parallel, 2.4 to 3.4 minutes each) instead of 1,090 s. Fixed for an idle machine, with little to spare: the
+spec check ends at 22.5 to 23.2 minutes (the fast lane, then the flow, which signoff starts at 15.6 minutes),
+and the faults check follows it. What stands in the way of more margin is as above: the order in which
+signoff starts the benches, the faults check after the spec check, and the model's block runs repeated by
+each lane.
+
+And with load: the same commit's CI on a fresh clean clone with eight CPU-bound processes beside it (`yes >
+/dev/null`, this session's own, ended by their ids afterwards) took 2,949 s (49.2 minutes), green, SIGNOFF
+PASS on both configurations, the same figures to the last digit; every bench below half its `minutes`
+(docs/lane-cost.md). On a machine with two cores alone the 192 CPU minutes would need about 96 minutes at
+the least, inside CI's 120-minute limit but close to it; not tried.
