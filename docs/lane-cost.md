@@ -258,3 +258,10 @@ row 26.8 (the rotator configuration's 5.6); supply 14.9; sampler samples 1.3 to 
 model 10.9 / 11.2 / 12.9 from 12.9 to 14.9; logic 9.3; flow 14.1 (flow_minutes 13.9) from 23.8; the spec
 check 2,236 s; the faults check 676 s (the logic fault 7.6, the supply fault 8.8, the converter fault's model
 runs 8.1 / 8.5 / 3.0 minutes, fast after the others). Every bench stayed below half its `minutes`.
+
+The model bench's block runs against the 8 CPU minutes a corner aimed at: in the idle run the whole model
+bench took 583 / 573 / 706 CPU s (9.7 / 9.6 / 11.8 CPU minutes at tt / slow / fast), its block runs, the
+bring-up (one Icarus process, about 20 s) and the estimate (four Python processes) together, on a machine at
+load 9 to 18 while its block runs ran; the block runs' own share was not separated. So the aim is not shown
+met: the eight sampler searches (38 to 117 s of wall time each in that run) and the front end (241 to 367 s)
+are the largest parts.
