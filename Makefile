@@ -2,7 +2,7 @@
 PY := .venv/bin/python
 SIM := signoff sim signoff/giquart.toml
 
-.PHONY: venv build layout test lane lane-tt lane-slow lane-fast rtl-check logic logic-reset plots signoff clean
+.PHONY: venv build layout test lane lane-tt lane-slow lane-fast rtl-check logic logic-reset plots signoff clean lane-cm rotator-mismatch
 
 venv: .venv/.installed
 .venv/.installed: requirements.txt
@@ -49,6 +49,29 @@ rotator-%: venv
 	$(SIM) rotator --corner $* --out build/rotator/$* -j 1
 supply-%: venv
 	$(SIM) supply --corner $* --out build/supply/$* -j 1
+
+# The lane's deck alone at the far-end transmitter's common mode at each end of the range the receiver
+# states, 1.0 and 1.4 V (the bench's own 1.2 V), at tt and slow, on the codes that the logic locked to
+# (tests/cases/lane_codes_cm.txt); not in CI: make -j 4 lane-cm (about 12 to 20 minutes a run). Each run's
+# errors and eye at the sampler inputs are in build/lane/cm_CORNER_CM; recorded in docs/datasheet.md.
+LANE_CM := tt_1.0 tt_1.4 slow_1.0 slow_1.4
+lane-cm: $(addprefix lane-cm-,$(LANE_CM))
+lane-cm-%: venv
+	GIQUART_TX_CM=$(lastword $(subst _, ,$*)) GIQUART_CODES=tests/cases/lane_codes_cm.txt \
+	    $(SIM) lane --corner $(firstword $(subst _, ,$*)) --out build/lane/cm_$* -j 1
+
+# The rotator row bench at slow on eight fixed-seed mismatch samples beside the sample without mismatch (not
+# in CI: nine runs of about 10 to 16 minutes, eight at a time). Each sample's figures are in its run folder's
+# post.log (build/rotator/mismatch/spec/rotator/slow_sample_N); the table below is printed from them and
+# recorded in docs/rotator-layout.md.
+rotator-mismatch: venv
+	$(SIM) rotator --corner slow --samples 8 --out build/rotator/mismatch -j 8
+	@for d in build/rotator/mismatch/spec/rotator/slow build/rotator/mismatch/spec/rotator/slow_sample_*; do \
+	    printf '%s' "$$(basename $$d):"; \
+	    for f in inl_deg ck_inl_deg ckb_inl_deg dnl_deg boundary_excursion_ps code_step_glitches; do \
+	        v="$$(sed -n "s/^$$f = //p" $$d/post.log)"; \
+	        [ -n "$$v" ] || { echo "rotator-mismatch: no $$f in $$d/post.log" >&2; exit 1; }; \
+	        printf ' %s=%s' $$f "$$v"; done; echo; done
 
 plots: docs/plots/channel_loss.png docs/plots/eye_tt.png docs/plots/eye_slow.png docs/plots/eye_fast.png \
        docs/plots/model_bathtub_tt.png docs/plots/model_bathtub_slow.png docs/plots/model_stateye_slow.png \

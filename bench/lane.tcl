@@ -20,10 +20,13 @@
 # (and SIGNOFF_PROCESS, SIGNOFF_TEMP for the model bench) set, from the project's root. Prints (name = number)
 # bits_checked, bit_errors, eye_width_ui, eye_width_20mv_ui (and its two sides), energy_pj_per_bit, the code
 # used (lane_code, lane_offset, lock_time_words), model_margin_ui, transistor_margin_ui (and their parts)
-# and margin_error_pct.
+# and margin_error_pct; instant_skew_ps (the worst deviation of the eight sampling instants' spacing from
+# 250 ps, at the sampler CLK pins; no row) with its extremes.
 # Optional environment: GIQUART_SIM (simulator settings: fast, the default, or another of lane_settings),
 # GIQUART_BITS (overrides the settings' bit count). GIQUART_CODES (a code file, bench/codes.py's format)
 # runs step 3 alone on that file's codes, for hand runs of the deck's cost: no model, no logic, no margin.
+# GIQUART_TX_CM (volts, 0.8 to 1.6) sets the far-end transmitter's common mode for the input common-mode runs
+# (make lane-cm); the bench's own is 1.2 V.
 #
 # The steps are procs so that a script can source this file (nothing runs then) and call them in turn:
 #   lane_config -> lane_model -> lane_logic -> lane_sources -> lane_write_deck -> lane_run -> lane_measure
@@ -135,7 +138,7 @@ proc lane_settings {name} {
 proc lane_config {} {
     # A knob set in the environment changes this bench: say so, with its value, in the report (CI unsets
     # every GIQUART_ variable before signoff runs the benches).
-    foreach name {GIQUART_SIM GIQUART_BITS GIQUART_CODES} {
+    foreach name {GIQUART_SIM GIQUART_BITS GIQUART_CODES GIQUART_TX_CM} {
         if {[info exists ::env($name)]} {
             puts "# knob $name = '$::env($name)' is set: not the bench's own settings, so not a sign-off figure"
             puts stderr "lane: $name = '$::env($name)' is set (not the bench's own settings)"
@@ -147,6 +150,14 @@ proc lane_config {} {
         sim [lane_env GIQUART_SIM fast] ui 500e-12 t0 2e-9 seed 127 min_bits 254 eye_threshold 0.02]
     set c [dict merge $c [lane_settings [dict get $c sim]]]
     dict set c bits [lane_env GIQUART_BITS [dict get $c bits]]
+    set cm [lane_env GIQUART_TX_CM 1.2]
+    if {![string is double -strict $cm] || $cm < 0.8 || $cm > 1.6} {
+        lane_fail "GIQUART_TX_CM = '$cm': not a common mode from 0.8 to 1.6 V"
+    }
+    if {$cm != 1.2 && [dict get $c codes] eq ""} {
+        lane_fail "GIQUART_TX_CM = $cm needs GIQUART_CODES (the deck alone): the model's front end runs at 1.2 V"
+    }
+    dict set c tx_cm $cm
     dict with c {
         set tstop [expr {$t0 + $bits * $ui}]
         set w2 [expr {$tstop - 4e-9}]
@@ -236,7 +247,7 @@ proc lane_logic {c params} {
 proc lane_sources {c {held ""}} {
     dict with c {
         lane_exec [file join $dir tx.log] $python bench/tx.py --bits $bits --seed $seed --ui $ui --t0 $t0 \
-            [file join $dir tx.sp]
+            --cm $tx_cm [file join $dir tx.sp]
         if {$held ne ""} {
             lane_exec [file join $dir codes.log] $python bench/codes.py --lock [dict get $held lock] \
                 --corner $corner
@@ -262,10 +273,15 @@ proc lane_ports {} {
     return [list "$ports [join $outs] clk250 vdd_die vss_die" $outs]
 }
 
-# The vectors saved: those the measurement reads, E0's clock (bench/choose_codes.py), the data samplers'
-# clocks (the transistor margin, bench/model/margin.py) and the edge outputs.
+# The vectors saved: those the measurement reads, the eight sampler clocks (the spacing of the sampling
+# instants, lane_report's --instants; E0's for bench/choose_codes.py, the data samplers' for the transistor
+# margin, bench/model/margin.py) and the edge outputs.
+proc lane_sampler_clocks {} {
+    return {v(xafe.cke0) v(xafe.ckd0) v(xafe.cke1) v(xafe.ckd1) v(xafe.cke2) v(xafe.ckd2) v(xafe.cke3)
+        v(xafe.ckd3)}
+}
 proc lane_saved {c} {
-    set keep "v(xafe.sp) v(xafe.sn) v(xafe.cke0) v(xafe.ckd0) v(xafe.ckd1) v(xafe.ckd2) v(xafe.ckd3)"
+    set keep "v(xafe.sp) v(xafe.sn) [join [lane_sampler_clocks]]"
     append keep " v(clk250) v(vdd_die) v(vss_die) i(vsense)"
     foreach name {d e} { for {set i 0} {$i < 8} {incr i} { append keep " v($name$i)" } }
     return $keep
@@ -382,7 +398,7 @@ proc lane_measure {c} {
                 --seed $seed --ui $ui --window $w1 $w2 --min-bits $min_bits --clock v(clk250) \
                 --data [join $data ,] --eye-pos v(xafe.sp) --eye-neg v(xafe.sn) \
                 --eye-threshold $eye_threshold --vsup v(vdd_die),v(vss_die) --isup i(vsense) \
-                2>@ stderr} report]} {
+                --instants [join [lane_sampler_clocks] ,] 2>@ stderr} report]} {
             lane_fail "lane_report: $report"
         }
     }

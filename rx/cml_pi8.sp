@@ -38,9 +38,11 @@
 * tail node dips for a few tens of ps (tb_cml_pi8 vtail_pi_glitch); no extra output crossing was seen.
 * Assumes: inputs from two cml_sel4 (CML per docs/interfaces.md, 20-80 % edges of about 0.3 ns, a little
 * more than the 250 ps between the two phases, as near-linear blending needs); W0..W7 CMOS thermometer
-* levels; IB a 50 uA share sourced into the diode; load: cml2cmos input (a CML pair of two nfet_01v8_lvt
-* w=4 l=0.15 gates per side, or less) plus 30-50 um of wire. Output edges are slow (20-80 % about 0.25 ns
-* at the end codes, 0.35 ns mid-octant at tt): cml2cmos must take them.
+* levels; IB a 50 uA share sourced into the diode; load: cml2cmos's input on each side, its AC-coupling
+* MIM (about 90 fF) in series with inv1's gate (about 12 fF with Miller) and the 30 kohm bias resistor
+* (rx/cml2cmos.sp), about 11 fF seen at the output, plus the wire that the rotator's layout draws (its
+* extraction gives it). Output edges are slow (20-80 % about 0.25 ns at the end codes, 0.35 ns mid-octant
+* at tt): cml2cmos must take them.
 .subckt cml_pi8 EP EN OP ON W0 W1 W2 W3 W4 W5 W6 W7 OUTP OUTN IB VDD VSS
 * bias: unit diode
 XMD IB IB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58

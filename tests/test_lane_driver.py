@@ -79,6 +79,21 @@ def test_knobs_are_named_in_the_report(tmp_path):
     assert "# knob GIQUART_BITS = '64' is set" in out.stdout
 
 
+@pytest.mark.parametrize("cm,says", [("2.5", "not a common mode from 0.8 to 1.6 V"),
+                                     ("0.7", "not a common mode from 0.8 to 1.6 V"),
+                                     ("one", "not a common mode from 0.8 to 1.6 V")])
+def test_transmitter_common_mode_out_of_range_fails(tmp_path, cm, says):
+    out = run_driver(tmp_path, GIQUART_TX_CM=cm, GIQUART_CODES=str(tmp_path / "none.txt"))
+    assert out.returncode == 1 and says in out.stderr
+    assert f"# knob GIQUART_TX_CM = '{cm}' is set" in out.stdout
+
+
+def test_transmitter_common_mode_needs_the_deck_alone(tmp_path):
+    # the model's front end runs at 1.2 V, so another common mode is for the deck alone (a code file)
+    out = run_driver(tmp_path, GIQUART_TX_CM="1.0")
+    assert out.returncode == 1 and "needs GIQUART_CODES" in out.stderr
+
+
 @pytest.mark.parametrize("text,last", [("a\nb\n\n", "b"), ("", "no output")])
 def test_last_line_of_a_log(tmp_path, text, last):
     log = tmp_path / "x.log"

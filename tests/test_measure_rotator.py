@@ -338,9 +338,9 @@ def bench_words(sequenced=True, ramp=R.RAMP):
 
 
 def synthetic_run(delay=0.37e-9, bow=8e-12, hyst=2e-12, runt_at=None, sequenced=True, ramp=R.RAMP,
-                  kick=None, alias_shift=0.0):
+                  kick=None, alias_shift=0.0, ckb_bow=None):
     """The bench's schedule with a known CK: phase = delay + c*LSB + bow*sin(2 pi c/8) (+ hyst going down,
-    + alias_shift in a boundary's intermediate word).
+    + alias_shift in a boundary's intermediate word); CKB half a period later, with ckb_bow for bow if given.
 
     kick = (word, signal, seconds): the first rising edge of that signal after the word moves by seconds.
     """
@@ -373,7 +373,8 @@ def synthetic_run(delay=0.37e-9, bow=8e-12, hyst=2e-12, runt_at=None, sequenced=
                 d -= 1          # a step to an earlier phase would put the edge before the word: the old one
             u = unwrapped[d]
             alias = not R.WORDS[R.word_bits(*states[d])][1]
-            rises[name].append(nominal + u * R.LSB + bow * np.sin(2 * np.pi * u / 8)
+            b = ckb_bow if (name == "ckb" and ckb_bow is not None) else bow
+            rises[name].append(nominal + u * R.LSB + b * np.sin(2 * np.pi * u / 8)
                                + (hyst if down[d] else 0.0) + (alias_shift if alias else 0.0))
     rises = {k: sorted(v) for k, v in rises.items()}
     if kick is not None:
@@ -406,6 +407,31 @@ def _trap(first_mid, lo, hi, edge, t_end):
         pts_v += [lo, hi, hi, lo]
         n += 1
     return pts_t, pts_v
+
+
+@pytest.mark.parametrize("ckb_bow", [12e-12, 4e-12])
+def test_inl_is_the_worse_of_ck_and_ckb(ckb_bow):
+    """CKB with a larger bow than CK, then a smaller one: inl_deg and dnl_deg follow the worse output, and
+    each output's own figures are printed."""
+    t, vec = synthetic_run(ckb_bow=ckb_bow)
+    figures, _, _, _ = R.measure(t, vec, VDD)
+    c = np.arange(64)
+
+    def expect(b):
+        bow = b * np.sin(2 * np.pi * c / 8)
+        dev = np.concatenate([bow, bow + 2e-12])
+        steps = np.diff(np.append(bow, bow[0]))
+        return float(R.deg(np.max(np.abs(dev - dev.mean())))), float(R.deg(np.max(np.abs(steps))))
+
+    ck_inl, ck_dnl = expect(8e-12)
+    ckb_inl, ckb_dnl = expect(ckb_bow)
+    assert figures["ck_inl_deg"] == pytest.approx(ck_inl, abs=0.01)
+    assert figures["ckb_inl_deg"] == pytest.approx(ckb_inl, abs=0.01)
+    assert figures["ck_dnl_deg"] == pytest.approx(ck_dnl, abs=0.01)
+    assert figures["ckb_dnl_deg"] == pytest.approx(ckb_dnl, abs=0.01)
+    assert figures["inl_deg"] == pytest.approx(max(ck_inl, ckb_inl), abs=0.01)
+    assert figures["dnl_deg"] == pytest.approx(max(ck_dnl, ckb_dnl), abs=0.01)
+    assert abs(ck_inl - ckb_inl) > 0.5          # the two differ, so the worse is told apart
 
 
 def test_whole_run_gives_known_figures():

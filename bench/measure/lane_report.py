@@ -3,7 +3,7 @@
     python bench/measure/lane_report.py RAWFILE --vdd 1.8 --seed 127 --ui 500e-12 --t0 T \
         --window T1 T2 --min-bits 254 [--clock v(clk250)] [--data v(d0),...,v(d7)] \
         [--eye-pos v(sp)] [--eye-neg v(sn)] [--eye-threshold 0.02] [--vsup v(vdd_die),v(vss_die)] \
-        [--isup i(vmeas)]
+        [--isup i(vmeas)] [--instants v(cke0),v(ckd0),...,v(ckd3)]
 
 Data outputs are sampled at mid-period after each rising clock edge; cycles whose sampling point falls
 outside the window are left out. The words (D0..D7 each) in time order are compared with prbs7(seed) at
@@ -13,7 +13,10 @@ largest gap of the fold modulo one UI. At the sampler's threshold (+-20 mV by de
 sensitivity), eye_width_p20mv_ui and eye_width_m20mv_ui are the worst slot's opening at +20 mV and at
 -20 mV (eye.threshold_openings: every bit of the slot decided right), and eye_width_20mv_ui the smaller of
 the two; a threshold beyond the swing gives 0. Energy is v(vsup) * i(isup) over the window (one vsup name: its
-voltage to ground; two: the first minus the second). Prints `name = number` lines; any failure exits 1.
+voltage to ground; two: the first minus the second). With --instants (the eight sampler clocks in their
+nominal order, E0 D0 E1 D1 E2 D2 E3 D3), instant_skew_ps is the worst deviation of the spacing of the
+sampling instants from 250 ps, with instant_spacing_min_ps and instant_spacing_max_ps (measure/instants.py).
+Prints `name = number` lines; any failure exits 1.
 """
 
 import argparse
@@ -23,7 +26,7 @@ from pathlib import Path
 if __package__ in (None, ""):
     sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from measure import align, digital, energy, eye, rawfile  # noqa: E402
+from measure import align, digital, energy, eye, instants, rawfile  # noqa: E402
 
 
 def names(text):
@@ -48,6 +51,8 @@ def parse(argv):
                     help="the sampler's threshold in V; the opening is measured at + and - this (default 0.02)")
     ap.add_argument("--vsup", type=names, default=names("v(vdd_die),v(vss_die)"))
     ap.add_argument("--isup", default="i(vmeas)")
+    ap.add_argument("--instants", type=names, default=[],
+                    help="the eight sampler clocks in their nominal order (E0 D0 E1 D1 E2 D2 E3 D3)")
     return ap.parse_args(argv)
 
 
@@ -58,7 +63,9 @@ def report(a):
         raise ValueError(f"window {t1}..{t2} is empty")
     if len(a.vsup) not in (1, 2):
         raise ValueError("--vsup takes one or two names")
-    wanted = [a.clock] + a.data + [a.eye_pos, a.eye_neg] + a.vsup + [a.isup]
+    if a.instants and len(a.instants) != 8:
+        raise ValueError(f"--instants names {len(a.instants)} clocks: need the eight samplers'")
+    wanted = [a.clock] + a.data + [a.eye_pos, a.eye_neg] + a.vsup + [a.isup] + a.instants
     t, vec = rawfile.read_raw(a.rawfile, wanted)
     if not (t[0] <= t1 and t2 <= t[-1]):
         raise ValueError(f"window {t1:.4e}..{t2:.4e} s is outside the data ({t[0]:.4e}..{t[-1]:.4e} s)")
@@ -78,11 +85,16 @@ def report(a):
     vsup = vec[a.vsup[0]] - (vec[a.vsup[1]] if len(a.vsup) == 2 else 0.0)
     e_bit = energy.energy_per_bit(t, vsup, vec[a.isup.lower()], t1, t2, a.ui)
 
-    return [("bits_checked", result.bits_checked), ("bit_errors", result.bit_errors),
-            ("bit_delay", result.delay), ("eye_width_ui", e.worst), ("eye_width_all_ui", e.opening),
-            (f"eye_width_{mv}mv_ui", min(sides[0].worst, sides[1].worst)),
-            (f"eye_width_p{mv}mv_ui", sides[0].worst), (f"eye_width_m{mv}mv_ui", sides[1].worst),
-            ("energy_pj_per_bit", e_bit * 1e12)]
+    figures = [("bits_checked", result.bits_checked), ("bit_errors", result.bit_errors),
+               ("bit_delay", result.delay), ("eye_width_ui", e.worst), ("eye_width_all_ui", e.opening),
+               (f"eye_width_{mv}mv_ui", min(sides[0].worst, sides[1].worst)),
+               (f"eye_width_p{mv}mv_ui", sides[0].worst), (f"eye_width_m{mv}mv_ui", sides[1].worst),
+               ("energy_pj_per_bit", e_bit * 1e12)]
+    if a.instants:
+        skew, spacings, _ = instants.instant_spacing(t, [vec[n] for n in a.instants], a.vdd, (t1, t2))
+        figures += [("instant_skew_ps", skew * 1e12), ("instant_spacing_min_ps", float(min(spacings)) * 1e12),
+                    ("instant_spacing_max_ps", float(max(spacings)) * 1e12)]
+    return figures
 
 
 def main(argv=None):

@@ -533,8 +533,11 @@ def measure(t, vec, vdd, sequenced=True, ramp=RAMP):
     ck, ckb = ck_g[exact], ckb_g[exact]
     up, down = split_sweeps(ck, sequence, ramp)
     ckb_up, ckb_down = split_sweeps(ckb, sequence, ramp)
-    inl, dnl, inl_up, inl_down, _ = linearity(up, down)
+    ck_inl, ck_dnl, inl_up, inl_down, _ = linearity(up, down)
     ckb_inl, ckb_dnl, _, _, _ = linearity(ckb_up, ckb_down)
+    # the rotator's two outputs clock different samplers (CK: E0 D0 E1 D1; CKB: E2 D2 E3 D3), so its linearity
+    # is the worse of the two; each is printed
+    inl, dnl = max(ck_inl, ckb_inl), max(ck_dnl, ckb_dnl)
     skew = np.concatenate([ckb_up - up, ckb_down - down]) - PERIOD / 2
     ramp_from = 2 * CODES                                   # steps 0..127 are the sweeps
     # each step against its old and new codes' settled phases (a ramp dwell too short to settle takes the up
@@ -565,6 +568,8 @@ def measure(t, vec, vdd, sequenced=True, ramp=RAMP):
         "inl_up_deg": inl_up,
         "inl_down_deg": inl_down,
         "hysteresis_deg": float(np.max(np.abs(deg(up - down)))),
+        "ck_inl_deg": ck_inl,
+        "ck_dnl_deg": ck_dnl,
         "ckb_inl_deg": ckb_inl,
         "ckb_dnl_deg": ckb_dnl,
         "ck_ckb_skew_ps": 1e12 * float(np.max(np.abs(skew))),

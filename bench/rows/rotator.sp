@@ -82,9 +82,11 @@ rotator: one giquart rotator through all 64 codes up and down and a restart ramp
 *   second word have no settled edge there and are left out: ramp_codes_settled = 29). The words in force
 *   are decoded from the control pins and must follow the schedule above, boundary words in the logic's
 *   order, or the run fails.
-* - inl_deg: worst |phase - (c x 5.625 degrees) - mean| over the 128 values of both sweeps, the mean offset
-*   being the only thing removed (no gain fitted); 2 ns = 360 degrees. dnl_deg: worst |step - 5.625 degrees|
-*   over each sweep's 64 steps, the wrap 63 -> 0 included. delay_c0_ps: code 0's CK phase (mean of its up
+* - inl_deg: the worse of CK's and CKB's INL (ck_inl_deg, ckb_inl_deg, both printed: the two outputs clock
+*   different samplers, E0 D0 E1 D1 and E2 D2 E3 D3), each the worst |phase - (c x 5.625 degrees) - mean|
+*   over the 128 values of both sweeps of that output, the mean offset being the only thing removed (no gain
+*   fitted); 2 ns = 360 degrees. dnl_deg: the worse of ck_dnl_deg and ckb_dnl_deg, each the worst |step -
+*   5.625 degrees| over each sweep's 64 steps, the wrap 63 -> 0 included. delay_c0_ps: code 0's CK phase (mean of its up
 *   and down values), from PH0's differential zero crossing at the rotator's pin to CK's rising VDD/2
 *   crossing, modulo the 2 ns period.
 * - boundary_excursion_ps: the largest excursion of a CK or CKB rising edge, from the first word of a

@@ -161,7 +161,10 @@ build/flow: about 12 minutes on 4 cores on an idle machine in the runs of 2026-1
 and the tt model, build/bringup/tt), `make bringup-sweep` (the longer sweep over seeds, start codes and
 +-1000 / +-3500 ppm, not in CI; its results in docs/datasheet.md and bench/bringup/README.md), `make layout` (Magic draws the rotator from `layout/rotator.tcl` into build/gds/rotator.gds; `make
 build` does it too, and every signoff run needs it), `make lane-slow`, `make lane-fast`, `make logic`, `make logic-reset`, `make rotator-slow`,
-`make supply-slow`, `make plots`, `make signoff` (the whole run, all corners), and
+`make supply-slow`, `make rotator-mismatch` (the rotator row bench at slow on eight fixed-seed mismatch
+samples, not in CI; results in docs/rotator-layout.md), `make -j 4 lane-cm` (the lane's deck alone at tt and
+slow with the far-end transmitter's common mode at 1.0 and 1.4 V, not in CI; results in the datasheet),
+`make plots`, `make signoff` (the whole run, all corners), and
 `bash .ci/run` (what CI runs: install, build, then `signoff run` on each configuration started at once, side
 by side with `make test`, each its own log in build/ci/, printed when it ends; a failed test ends CI and the
 signoff runs with it; last the pending list and CI's wall time). CI needs the shared lock folder

@@ -257,6 +257,27 @@ come from its parameters at the same corner (block simulations of the extracted 
 front end and samplers). 264 bits prove no low error rate: the lane's rows say that none of the simulated
 bits was wrong; the error rates are the model's estimates under the assumptions of section 8.
 
+### Input common mode (make lane-cm)
+
+rx_term's centre tap VTT is decoupled only, so the pads sit at the far-end transmitter's common mode. The
+lane's deck alone (`make -j 4 lane-cm`: bench lane with GIQUART_TX_CM and GIQUART_CODES on the codes that the
+logic locked to, tests/cases/lane_codes_cm.txt; schematic blocks and extracted rotators; run folders
+build/lane/cm_CORNER_CM, 2026-12-20, four runs side by side with the rotator's mismatch runs; hand runs, not
+sign-off figures) at the two ends of the range stated here, 1.0 and 1.4 V (the bench's own 1.2 V):
+
+| corner | common mode | bit errors | eye_width_ui | at +-20 mV | energy_pj_per_bit |
+|---|---|---|---|---|---|
+| tt | 1.0 V | 0 in 264 | 0.9530 | 0.9416 | 7.19 |
+| tt | 1.2 V (the CI run of 8d38598) | 0 in 264 | 0.9530 | 0.9421 | 7.22 |
+| tt | 1.4 V | 0 in 264 | 0.9530 | 0.9415 | 7.25 |
+| slow | 1.0 V | 0 in 264 | 0.9559 | 0.9442 | 6.69 |
+| slow | 1.2 V (the CI run of 8d38598) | 0 in 264 | 0.9560 | 0.9450 | 6.74 |
+| slow | 1.4 V | 0 in 264 | 0.9559 | 0.9451 | 6.75 |
+
+Over that range the eye at the sampler inputs moves by under 0.001 UI (rx_inbuf's differential pair rejects
+the common mode; its tail's headroom at 1.0 V was not read out). The fast corner and common modes beyond 1.0
+to 1.4 V were not run.
+
 ## 7. Area
 
 | block | size | area | source |

@@ -53,3 +53,29 @@ sensitivity, the slower edges into the converter spending longer near its thresh
 The schematic figures here are of the schematic as it now stands (its resistors the kit's standard widths,
 no estimated wire loads inside the rotator); the first cut, with wire estimates, gave 3.21 degrees and
 0.387 ps/mV at slow.
+
+## Mismatch (make rotator-mismatch)
+
+The row bench `rotator` at slow on the extracted rotator with the kit's mismatch models, eight fixed-seed
+samples beside the sample without mismatch (`make rotator-mismatch`: `signoff sim signoff/giquart.toml
+rotator --corner slow --samples 8`, run folder build/rotator/mismatch, 2026-12-20, on a machine loaded by
+the lane runs of `make lane-cm`; the measurement with inl_deg and dnl_deg the worse of CK and CKB). Not in
+CI. Each sample is one draw for the whole rotator (the interpolator's cells and tails, the selectors, the
+converter):
+
+| sample | inl_deg | CK's INL | CKB's INL | dnl_deg | boundary_excursion_ps | code-step glitches |
+|---|---|---|---|---|---|---|
+| none | 1.834 | 1.614 | 1.834 | 1.473 | 47.18 | 0 |
+| 1 | 2.799 | 2.727 | 2.799 | 2.471 | 44.36 | 0 |
+| 2 | 3.239 | 3.239 | 2.735 | 2.509 | 48.15 | 0 |
+| 3 | 2.690 | 1.605 | 2.690 | 1.988 | 49.91 | 0 |
+| 4 | 2.593 | 2.593 | 1.847 | 2.174 | 44.12 | 0 |
+| 5 | 2.270 | 2.270 | 2.253 | 1.814 | 47.72 | 0 |
+| 6 | 2.124 | 1.996 | 2.124 | 2.561 | 47.41 | 0 |
+| 7 | 2.447 | 2.224 | 2.447 | 2.042 | 48.02 | 0 |
+| 8 | 2.499 | 1.920 | 2.499 | 2.482 | 48.66 | 0 |
+
+Mismatch raises the INL from 1.83 to 2.1 to 3.2 degrees (the row's limit is 15) and the DNL from 1.47 to
+1.8 to 2.6 degrees; the boundary excursion, the even selector's own kick at 40 -> 39 (docs/failures/
+rot-idle-selector.md), stays at 44 to 50 ps in every sample, and no sample glitches. Eight samples show the
+spread, not a yield.
