@@ -29,7 +29,7 @@ plots, and what is not met.
 
 ## Results
 
-Every row of the specification, as the clean-clone CI run of 8d38598 (2026-12-20) gave it
+Every row of the specification, as the clean-clone CI run of cb39f95 (2026-12-20) gave it
 (below the table: the run, and what changed before it). "extracted" means the rotator as drawn
 (`layout/rotator.tcl`) and extracted by signoff (capacitance only) in all four positions; the other blocks
 are their hand-written schematics (kit devices, junction areas, estimated wire loads between blocks), so
@@ -49,7 +49,7 @@ prints log10_ber floored at -30, "below 1e-30"). Pending rows are listed in
 | eye_width | at least 0.5 UI | 0.953 / 0.956 / 0.951 UI (at +-20 mV: 0.942 / 0.945 / 0.939) | tt / slow / fast | transistor lane, extracted rotators | lane, tt / slow / fast |
 | energy_per_bit | at most 50 pJ/bit | 7.22 pJ/bit (slow 6.74, fast 7.95, not judged) | tt | transistor lane, extracted rotators | lane, tt |
 | model_agreement | at most 20 % | 0.17 / 3.62 / 2.20 % (sampling margin, model 0.4195 / 0.3938 / 0.4289 UI, transistors 0.4188 / 0.4086 / 0.4385 UI) | tt / slow / fast | model and transistor lane, same codes | lane, tt / slow / fast |
-| rotator_inl | at most 15 degrees | 1.614 degrees in both configurations (DNL 1.387; CKB's INL 1.834, not judged; no code-step or ramp glitch), boundary_excursion_ps 47.18 (CKB, codes 40 to 39); 3.60 on the schematic (before) | slow | extracted rotator (row bench rotator, both configurations) | rotator, slow (each configuration's) |
+| rotator_inl | at most 15 degrees | 1.834 degrees in both configurations, the worse of CK's 1.614 and CKB's 1.834 (DNL 1.473, the worse of 1.387 and 1.473; no code-step or ramp glitch), boundary_excursion_ps 47.18 (CKB, codes 40 to 39); 3.60 on the schematic (before) | slow | extracted rotator (row bench rotator, both configurations) | rotator, slow (each configuration's) |
 | supply_sensitivity | at most 0.8 ps/mV | 0.528 ps/mV; 0.348 on the schematic (before) | slow | extracted rotator and schematic clk_buf (row bench supply) | supply, slow |
 | sampler_resolve | at most 400 ps, 16 mismatch samples | 268.5 ps, the worst of 16 (260.4 to 268.5; trip points -12.2 to +10.5 mV, sd 5.9 mV; aperture 29 to 34 ps) | slow | schematic (row bench sampler) | sampler, slow |
 | tracking_ber | log10 at most -12 | estimates -30 / -30 / -30, printed floored: below 1e-30 at both +1000 and -1000 ppm at each corner | tt / slow / fast | model (extracted rotator's phases), the specification's loop | model, tt / slow / fast |
@@ -62,22 +62,25 @@ prints log10_ber floored at -30, "below 1e-30"). Pending rows are listed in
 | flow_setup_slack | at least 0 ns | +0.1688 ns (slow +0.1688, fast +2.7807; one corner a session, slow on the kit's maximum RC, fast on its minimum; the flow's two-corner session -1.3062 / +2.7756, its corners' clock latencies mixed: docs/flow.md) | slow / fast cells, 5 % derate | routed layout | flow |
 | flow_hold_slack | at least 0 ns | +0.0456 ns (slow +0.0634, fast +0.0456) | slow / fast cells, 5 % derate | routed layout | flow |
 
-Every figure of the table comes from `bash .ci/run` on a clean clone of commit 8d38598 (2026-12-20, this
+Every figure of the table comes from `bash .ci/run` on a clean clone of commit cb39f95 (2026-12-20, this
 machine, 8 cores, nothing else running; run folders build/signoff/giquart/spec/BENCH/CORNER of that clone,
 and for the rotator configuration build/signoff/rotator/spec/rotator/slow), except the schematic figures of
 rotator_inl and supply_sensitivity (`signoff sim ... --schematic`, build/cmp/rot_sch_slow and
-build/cmp/sup_sch_slow, made before, on the decks before). CI took **1,746 s (29.1 minutes)** and ended
-green: SIGNOFF PASS on signoff/giquart.toml (spec 17 of 17 items in 1,368 s; the stretch row margin_1e12
-printed as missed, 0.2985 UI at slow, which gates nothing; faults 3 of 3 in 350 s: logic_step_threshold
-caught by logic_bench, 7 failed cases; clkbuf_pullup_length by supply_sensitivity, 1.287 ps/mV at slow;
-c2c_ck_pullup_length by tracking_ber, -3.253 at slow, where the firmware's centring cannot take up the
-converter's skew, -29.25 at tt and below 1e-30 at fast) and SIGNOFF PASS on signoff/rotator.toml (DRC, LVS,
-extraction, rotator_inl 1.614 degrees at slow, its fault caught). The machine's CPU over the run: 192 CPU
-minutes (/proc/stat). The same commit's CI again on a fresh clean clone with eight CPU-bound processes
-beside it (`yes > /dev/null`): 2,949 s (49.2 minutes), green, SIGNOFF PASS on both configurations, every
-figure the same. Each bench's wall and CPU time in both runs: docs/lane-cost.md ("CI, bench by bench"). The lanes'
-transistor decks cost 1.71 / 1.60 / 1.89 CPU s a bit (tt / slow / fast). The logic's codes were 2 / 59 / 6
-(57 / 4 / 60 on the schematic rotators, whose CK comes 330 ps earlier at code 0).
+build/cmp/sup_sch_slow, made before, on the decks before). CI took **1,619 s (27.0 minutes)** and 170 CPU
+minutes (/proc/stat) and ended green: SIGNOFF PASS on signoff/giquart.toml (spec 17 of 17 items in 1,213 s;
+the stretch row margin_1e12 printed as missed, 0.2985 UI at slow, which gates nothing; faults 3 of 3 in
+372 s: logic_step_threshold caught by logic_bench, 7 failed cases; clkbuf_pullup_length by
+supply_sensitivity, 1.287 ps/mV at slow; c2c_ck_pullup_length by tracking_ber, -3.253 at slow, where the
+firmware's centring cannot take up the converter's skew, -29.25 at tt and below 1e-30 at fast) and SIGNOFF
+PASS on signoff/rotator.toml (DRC, LVS, extraction, rotator_inl 1.834 degrees at slow, its fault caught).
+The lanes' transistor decks cost 1.61 / 1.47 / 1.83 CPU s a bit (tt / slow / fast). The logic's codes were
+2 / 59 / 6 (57 / 4 / 60 on the schematic rotators, whose CK comes 330 ps earlier at code 0).
+
+The two clean-clone CI runs of 8d38598 before it (2026-12-20; the commit before the rotator row took the
+worse of CK and CKB, and the lane's instants) gave every figure of the table the same but rotator_inl
+(1.614, CK's alone): idle, 1,746 s (29.1 minutes) and 192 CPU minutes, green; with eight CPU-bound processes
+beside it (`yes > /dev/null`), 2,949 s (49.2 minutes), green, SIGNOFF PASS on both configurations. Each
+bench's wall and CPU time in those runs: docs/lane-cost.md ("CI, bench by bench").
 
 The clean-clone CI run of 45ec432 (2026-12-20), the same benches but for the flow's RTL and the supply
 slices' length, had failed: rotator_inl and supply_sensitivity gave no value at a load of 15 to 20 (their
@@ -95,7 +98,7 @@ de22f75 fixes that (a firmware error keeps the model's estimates and leaves only
 figure); its clean-clone CI run then failed in another way (four ngspice slots a model bench made the lanes
 pass their time-out, docs/failures/ci-wall-time.md).
 
-What changed on 2026-12-20, in commits 45ec432 to 8d38598 and so in the CI run above:
+What changed on 2026-12-20, in commits 45ec432 to cb39f95 and so in the CI run above:
 - the model bench's block runs are short decks of its own (bench/model/: the rotator table, the supply gain
   in two slices, the sampler's trip point and aperture; the front end and the sampler noise shortened), on
   four ngspice slots again (two while its block runs were the row decks, whose length then made four too
@@ -111,7 +114,10 @@ What changed on 2026-12-20, in commits 45ec432 to 8d38598 and so in the CI run a
   the logic meets setup at slow there: rot_ctrl's boundary controls and codes registered, the offset ramp's
   and the load ramp's directions judged a word ahead, vote_pipe's newer transfer counted ahead of the B edge;
 - the model's supply slices hold their last code 1 ns longer, so that a late converter gives a figure;
-- CI runs `signoff run` on each configuration side by side with the tests ("Running it").
+- CI runs `signoff run` on each configuration side by side with the tests ("Running it");
+- the rotator row's INL and DNL are the worse of CK and CKB, the lane prints the spacing of the sampling
+  instants, and two hand-run targets record the rotator under mismatch and the front end at the ends of the
+  input common-mode range (make rotator-mismatch, make lane-cm).
 Hand runs of each part on a loaded machine, with their run folders, are in the datasheet (sections 5 and 6),
 `model/README.md` and `docs/flow.md`.
 
@@ -121,7 +127,11 @@ error rates of the model are estimates with the noise and jitter stated above, n
 channel, package and transmitter are the project's own bench models; no compliance with a standard is
 claimed.
 
-Other figures, no row: the retiming across the data offset (bench `retime`, schematic, build/samp/retime_*)
+Other figures, no row: the spacing of the eight sampling instants at the sampler CLK pins (the lane's
+instant_skew_ps, the worst deviation from 250 ps): 28.2 / 32.0 / 21.6 ps at tt / slow / fast (spacings 221.8
+to 276.6 ps at tt; the CI run of cb39f95): ROT2's CK drives three clk_buf and its CKB two, every other
+rotator output one, which the model does not yet take (one rotator's phases stand for all four). The
+retiming across the data offset (bench `retime`, schematic, build/samp/retime_*)
 holds from -28 to +14 codes at slow, -26 to +19 at fast and -27 to +16 at tt; the OFFSET register is clamped
 to -24..+13 (both corners' range, less the rotators' INL, 2 x 17.8 ps, and the sampler mismatch's 8 ps of
 resolve time; the schematic rotators' INL then; the extracted rotator's is smaller). The model's plots:
@@ -218,8 +228,8 @@ The drawn wires load the CML nodes far beyond the first cut's estimates (each se
 of wiring against 12 fF estimated): slower CML edges, a more linear blend, 330 ps more delay and half again
 of supply sensitivity; both rows stay met. These are the row decks as they were then (one word a step,
 SPARSE, 5 ps). The rotator's row deck now crosses each octant boundary in the logic's order (two words 4 ns
-apart) and ends with a restart ramp; on it, 10 ps KLU, the extraction gave INL 1.614 degrees at slow (DNL
-1.387; tt 2.056, fast 2.709), no code-step or ramp glitch, and boundary_excursion_ps 47.2 at slow (45.6 to
+apart) and ends with a restart ramp; on it, 10 ps KLU, the extraction gave CK's INL 1.614 degrees at slow
+(DNL 1.387; tt 2.056, fast 2.709; the row now takes the worse of CK and CKB, 1.834 at slow), no code-step or ramp glitch, and boundary_excursion_ps 47.2 at slow (45.6 to
 47.2 at the three corners), set by the even selector's own change at 39 | 40, which the order does not fix
 (docs/failures/rot-idle-selector.md); hand runs of `signoff sim ... rotator` on a loaded machine,
 2026-12-20, build/h1/row_tt, row_slow and row_fast.

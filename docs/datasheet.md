@@ -13,15 +13,16 @@ rotator's layout, capacitance extracted, in all four positions), **RTL** (the lo
 silicon. The channel, package and transmitter are the project's own bench models; no compliance with any
 standard is claimed.
 
-Figures from: the clean-clone CI run of commit 8d38598 (2026-12-20, `bash .ci/run`, this machine, 8 cores,
+Figures from: the clean-clone CI run of commit cb39f95 (2026-12-20, `bash .ci/run`, this machine, 8 cores,
 nothing else running; run folders build/signoff/giquart/spec/BENCH/CORNER of that clone) for the transistor
 lane, the row benches, the model, the firmware's bring-up, the routed logic and the RTL rows. It was green
-in 1,746 s: SIGNOFF PASS on signoff/giquart.toml (spec 17 of 17 items, the stretch row printed as missed;
-faults 3 of 3) and on signoff/rotator.toml (rotator_inl 1.614 degrees at slow). The clean-clone CI run of
-45ec432 before it (the same benches, all but the flow's figures equal) had failed (section 10). The
-schematic comparisons of the rotator are from `signoff sim ... --schematic` (build/cmp, on the decks
-before); the longer bring-up sweep from `make bringup-sweep`. The README's results table names the same run
-and what came before it.
+in 1,619 s: SIGNOFF PASS on signoff/giquart.toml (spec 17 of 17 items, the stretch row printed as missed;
+faults 3 of 3) and on signoff/rotator.toml (rotator_inl 1.834 degrees at slow, the worse of CK and CKB).
+The two clean-clone CI runs of 8d38598 before it (idle, and beside eight CPU-bound processes) gave every row
+the same figure but rotator_inl (CK's alone then, 1.614), and that of 45ec432 before them had failed
+(section 10). The schematic comparisons of the rotator are from `signoff sim ... --schematic` (build/cmp, on
+the decks before); the longer bring-up sweep from `make bringup-sweep`. The README's results table names
+the same run and what came before it.
 
 That run is of the tree with the changes of 2026-12-20: the model bench's block runs are new
 short decks, the row decks of the rotator, the supply and the sampler run on KLU with larger steps, the
@@ -211,7 +212,7 @@ the statistical model (estimates), RTL = the logic in Icarus, routed = the flow'
 | eye_width | at least 0.5 UI | 0.953 UI | 0.956 UI | 0.951 UI | lane, at the sampler inputs (at +-20 mV: 0.942 / 0.945 / 0.939) |
 | energy_per_bit | at most 50 pJ/bit at tt | 7.22 | (6.74) | (7.95) | lane, bench sources excluded |
 | model_agreement | at most 20 % | 0.17 % | 3.62 % | 2.20 % | model against lane, same codes (margins, model / transistors: 0.4195 / 0.4188, 0.3938 / 0.4086, 0.4289 / 0.4385 UI) |
-| rotator_inl | at most 15 degrees at slow | | 1.614 degrees (DNL 1.387; CKB's INL 1.834, not judged) in both configurations; boundary_excursion_ps 47.18 | | extracted rotator (3.60 on the schematic, before) |
+| rotator_inl | at most 15 degrees at slow | | 1.834 degrees, the worse of CK's 1.614 and CKB's 1.834 (DNL 1.473), in both configurations; boundary_excursion_ps 47.18; eight mismatch samples 2.12 to 3.24 (below the table; not in CI) | | extracted rotator (3.60 on the schematic, CK's, before) |
 | supply_sensitivity | at most 0.8 ps/mV at slow | | 0.528 ps/mV | | extracted rotator and schematic clock buffer (0.348 on the schematic, before) |
 | sampler_resolve | at most 400 ps at slow, each of 16 mismatch samples | | 268.5 ps, the worst of 16 | | schematic |
 | tracking_ber | log10 at most -12 | -30 | -30 | -30 | model, estimates, the specification's loop (HOLDOFF = 0), the worse of +-1000 ppm; printed floored at -30: below 1e-30 at both ppm (noise 0.838 / 0.9755 / 0.750 mV rms, 2 ps rms jitter assumed) |
@@ -224,8 +225,14 @@ the statistical model (estimates), RTL = the logic in Icarus, routed = the flow'
 | flow_setup_slack | at least 0 ns | | +0.1688 ns | +2.7807 ns | routed, the kit's maximum RC extraction at slow, its minimum at fast, one corner a session, 5 % derate |
 | flow_hold_slack | at least 0 ns | | +0.0634 ns | +0.0456 ns | routed, as above |
 
-The figures of the table are the clean-clone CI run's of 8d38598 (2026-12-20; build/signoff/giquart/spec/
-BENCH/CORNER of that clone, and for the rotator configuration build/signoff/rotator/spec/rotator/slow). Hand
+The figures of the table are the clean-clone CI run's of cb39f95 (2026-12-20; build/signoff/giquart/spec/
+BENCH/CORNER of that clone, and for the rotator configuration build/signoff/rotator/spec/rotator/slow). The
+lane there also printed the spacing of the eight sampling instants at the sampler CLK pins
+(instant_skew_ps, the worst deviation from 250 ps; no row): 28.2 / 32.0 / 21.6 ps at tt / slow / fast,
+spacings 221.8 to 276.6 ps at tt: ROT2's CK drives three clk_buf and its CKB two, every other rotator output
+one (giquart_afe), which the model does not take (one rotator's phases stand for all four). The rotator row
+at slow on eight mismatch samples (`make rotator-mismatch`, docs/rotator-layout.md): INL 2.12 to 3.24
+degrees, DNL 1.81 to 2.56, boundary excursion 44.1 to 49.9 ps, no glitch. Hand
 runs of the benches on a loaded machine (2026-12-20), made before the CI runs of that day and not a whole
 configuration's:
 - rotator_inl: 1.614 degrees at slow (DNL 1.387, no code-step or ramp glitch; tt 2.056, fast 2.709),
@@ -348,6 +355,10 @@ ramps and the order of change, the tracking mode); none has been redrawn since.
   range (47 ps going down, about 20 ps going up, extracted rotator, the row bench's sequenced boundaries, runs
   build/h1/row_*; 47.18 and 20.42 ps in the rotator configuration's run of the clean-clone CI run of
   8d38598, as of 45ec432), in either order of change, with no glitch (docs/failures/rot-idle-selector.md).
+- The sampling instants are not evenly spaced: instant_skew_ps 28.2 / 32.0 / 21.6 at tt / slow / fast (the
+  clean-clone CI run of cb39f95), from ROT2's CK and CKB driving the retiming clocks' clk_buf besides their
+  samplers'; the model takes one rotator's phases for all four and so does not see it (model_agreement still
+  holds: 0.17 / 3.62 / 2.20 %).
 - Only the rotator is drawn. The front end, samplers, clock buffers, retiming and the hierarchy are
   hand-written schematics with estimated wire loads; their rows are met on the schematic.
 - The lane's error-free figures are of 264 simulated bits a corner; error rates are the model's estimates.
@@ -357,7 +368,8 @@ ramps and the order of change, the tracking mode); none has been redrawn since.
   slow corner.
 - Sampler offset is untrimmed throughout, as the specification states; the model takes each sampler's own
   trip point from one mismatch sample.
-- CI took 1,746 s (29.1 minutes) and 192 CPU minutes in the clean-clone CI run of 8d38598 on this machine's 8
-  cores with nothing else running, within the 30 minutes and 200 CPU minutes it aims at, with little to spare,
-  and 2,949 s (green) with eight CPU-bound processes beside it (docs/lane-cost.md, "CI, bench by bench";
+- CI took 1,619 s (27.0 minutes) and 170 CPU minutes in the clean-clone CI run of cb39f95, and 1,746 s and
+  192 CPU minutes in that of 8d38598, on this machine's 8 cores with nothing else running: within the 30
+  minutes and 200 CPU minutes it aims at, with little to spare; 2,949 s (green) for 8d38598 with eight
+  CPU-bound processes beside it (docs/lane-cost.md, "CI, bench by bench";
   docs/failures/ci-wall-time.md).

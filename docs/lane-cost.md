@@ -265,3 +265,12 @@ bring-up (one Icarus process, about 20 s) and the estimate (four Python processe
 load 9 to 18 while its block runs ran; the block runs' own share was not separated. So the aim is not shown
 met: the eight sampler searches (38 to 117 s of wall time each in that run) and the front end (241 to 367 s)
 are the largest parts.
+
+The next commit's CI (cb39f95, 2026-12-20, a fresh clean clone, nothing else running): 1,619 s (27.0
+minutes), 10,210 CPU s (170 CPU minutes, /proc/stat), green. Minutes from CI's start: lanes 0.6 to 17.5 /
+16.8 / 19.4 (tt / slow / fast; the model step 350 / 349 / 432 s of wall time and 540 / 524 / 641 CPU s, the
+deck 657 / 611 / 680 s and 482 / 440 / 548 CPU s, 1.61 / 1.47 / 1.83 CPU s a bit); rotator row 12.9; supply
+7.3; model 5.9 / 5.9 / 6.2 from 6.7 to 7.6; logic 5.0; flow 8.1 from 12.6; the spec check 1,213 s, the faults
+check 372 s (20.8 to 27.0). The same benches as 8d38598's but for the lane's three more saved clocks and the
+instants' measurement; why it took two minutes less was not analysed (the run of 8d38598 had a 5-second
+process monitor beside it, this one nothing).
