@@ -152,6 +152,8 @@ def test_named_vectors_and_one_supply_node(tmp_path):
     ("no file", "no such raw file"),
     ("missing eye vector", "no vector 'v(sn)'"),
     ("negative threshold", "not a non-negative voltage"),
+    ("three sampler clocks", "need the eight samplers'"),
+    ("missing sampler clock", "no vector 'v(xafe.cke1)'"),
 ])
 def test_failures_exit_nonzero(tmp_path, case, message):
     raw = tmp_path / "lane.raw"
@@ -168,6 +170,10 @@ def test_failures_exit_nonzero(tmp_path, case, message):
         lane_file(raw, sent_words(5), drop=("v(sn)",))
     if case == "negative threshold":
         extra = ["--eye-threshold", "-0.02"]
+    if case == "three sampler clocks":
+        extra = ["--instants", "v(clk250),v(d0),v(d1)"]
+    if case == "missing sampler clock":
+        extra = ["--instants", ",".join(["v(clk250)"] + [f"v(xafe.cke{k})" for k in range(1, 8)])]
     if case == "garbled cycle in window":
         window = (FIRST, T2)                  # takes in cycle 0, whose D3 sits at vdd/2
     if case == "too few bits":
