@@ -16,14 +16,19 @@
 *    effective width; this kit model adds no head resistance to res_generic_po). 333 ohm x 1.28 mA gives
 *    +-0.43 V differential on a long run at tt, common mode VDD - 0.22 V; at slow (R about +25 % with
 *    temperature) +-0.54 V and VDD - 0.28 V, at fast +-0.35 V and VDD - 0.18 V. w = 2 um holds 0.64 mA.
-* Bandwidth: 333 ohm against about 105 fF a side (eight sampler gates about 55 fF, 30 fF of wire, the pair's
-* drains and Cgd) gives 6.1 GHz at tt, 4.7 GHz at slow, 7.6 GHz at fast (tb_rx_front bw_ghz): the buffer
-* adds no visible ISI at 2 Gb/s (its eye is as wide as the pad's).
+* Bandwidth: 333 ohm against about 105 fF a side gives 6.1 GHz at tt, 4.7 GHz at slow, 7.6 GHz at fast
+* (tb_rx_front bw_ghz), on that bench's stand-in for the samplers (eight nfet_01v8_lvt W=4 L=0.15 gates,
+* about 55 fF, the first sampler's pair) with 30 fF of wire, the pair's drains and Cgd. The sampler as it
+* now is (sa_sampler: nfet_01v8 8/0.3 input devices, 21 fF a side while evaluating and 7 fF while
+* precharging) loads each output with about 112 fF on average (four of the eight evaluate at any time), so
+* the real pole is about 160 fF a side, some 3 GHz at tt by the same resistance: an estimate from those
+* capacitances, not a bench figure. The lane's eye at the sampler inputs (0.95 UI at every corner, bench
+* lane) shows no visible ISI at 2 Gb/s on the real samplers.
 * Current: 1.28 mA tail + 50 uA in XM0, 1.33 mA from VDD at every corner (2.4 mW at 1.8 V).
 * Input capacitance: 32 fF a side, driven differentially at 100 MHz (tb_rx_front cin_ff).
 * Assumes: IB sourced 50 uA (bias IBIN); inputs at 1.2 V common mode with up to +-0.73 V differential
-* (seen working at slow with twice the interface's launch level); a load of eight sa_sampler inputs
-* (nfet_01v8_lvt W=4 L=0.15 gates) and 200 um of wire a side, which are the neighbours', not in this file.
+* (seen working at slow with twice the interface's launch level); a load of eight sa_sampler inputs (above)
+* and 200 um of wire a side, which are the neighbours', not in this file.
 * No wire load inside: the buffer's own nets are short next to the output wire, which the level above holds.
 .subckt rx_inbuf INP INN OUTP OUTN IB VDD VSS
 XM0 IB IB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
