@@ -29,7 +29,7 @@ import numbers
 
 import numpy as np
 
-from model import codemap
+from model import codemap, modes
 from model.frontend import FrontEnd
 from bench.measure.prbs import prbs7
 
@@ -256,26 +256,35 @@ class LaneModel:
             self._crossing = crossing_delay(self.p, self.fe)
         return self._crossing
 
-    def edge_code(self, cycle=0):
-        """The fractional ROT0 code (0..64) that puts E0 on a crossing of the data at 500 MHz cycle `cycle`.
+    def edge_code(self, cycle=0, mode="qr"):
+        """The fractional edge code c (ROT0's, 0..64) that puts the mode's first edge sampler on a crossing of the
+        data at 500 MHz cycle `cycle` (model.modes: QR E0 on ROT0 at c, HR D0 on ROT1 at c+8, FR D1 on ROT3 at
+        c+24, each on its rotator's CK).
 
-        Of the four codes 16 codes (a UI) apart, the smallest. E0's instant is
-        n T + ph0 + rot_ck(c) + clk_delay + aperture; a crossing is t_k + crossing_delay.
+        Of the codes a UI apart, the smallest (for the rotator that carries the edge role). That sampler's
+        instant is n T + ph0 + rot_ck(c + shift) + clk_delay + its aperture; a crossing is t_k + crossing_delay.
+        The parameters must be the mode's (model.params.for_mode): the UI is theirs.
         """
-        t_cycle = cycle * codemap.PERIOD_S + self.p.ph0_s + self.p.clk_delay_s + self.p.apertures_s[0]
+        j = modes.EDGE_SAMPLERS[modes.check(mode)][0]
+        _, shift = modes.edge_rotator(mode)
+        t_cycle = cycle * codemap.PERIOD_S + self.p.ph0_s + self.p.clk_delay_s + self.p.apertures_s[j]
         cross0 = self.t_first + self.crossing_delay_s()
-        return code_at_phase(self.ck, t_cycle, cross0, self.ui_tx)
+        return (code_at_phase(self.ck, t_cycle, cross0, self.ui_tx) - shift) % 64
 
-    def reference_codes(self, cycle=0):
-        """(edge code, data offset 0): the integer edge code nearest to edge_code(cycle), mod 64."""
-        return int(np.round(self.edge_code(cycle))) % 64, 0
+    def reference_codes(self, cycle=0, mode="qr"):
+        """(edge code, data offset 0): the integer edge code nearest to edge_code(cycle, mode), mod 64."""
+        return int(np.round(self.edge_code(cycle, mode))) % 64, 0
 
-    def phase_errors_s(self, codes, cycle=0):
+    def phase_errors_s(self, codes, cycle=0, mode="qr"):
         """Each sampler's signed distance (s), in the order E0 D0 E1 D1 E2 D2 E3 D3, from where it should be, for
         the codes of ROT0..ROT3 at 500 MHz cycle `cycle`: an edge sampler from the nearest crossing, a data
         sampler from the nearest eye centre (crossing + UI/2), folded into [-UI/2, UI/2). Positive: the sampler
         is late. No droop, no jitter. The codes are unwrapped next to the model's own (ROT0's code as the model
-        holds it after its last call, or as given on a fresh model)."""
+        holds it after its last call, or as given on a fresh model). mode (model.modes): which samplers are edges
+        and which data; a sampler that the mode does not read gives nan."""
+        modes.check(mode)
+        role = [0.0 if j in modes.EDGE_SAMPLERS[mode] else 0.5 if j in modes.DATA_SAMPLERS[mode] else None
+                for j in range(8)]
         codes = [int(c) for c in codes]
         for c in codes:
             codemap.decode(c)
@@ -289,14 +298,20 @@ class LaneModel:
             # the nearest crossing (or eye centre) of the bits as sent, which are not evenly spaced in a ramp
             out = []
             for j, tj in enumerate(t):
-                back = self.crossing_delay_s() + (0.0 if j % 2 == 0 else 0.5 * self.p.ui_s)
+                if role[j] is None:
+                    out.append(float("nan"))
+                    continue
+                back = self.crossing_delay_s() + role[j] * self.p.ui_s
                 k = np.round(self.bit_at(tj - back))
                 out.append(float(tj - back - self.bit_start(k)))
             return out
         cross0 = self.t_first + self.crossing_delay_s()
         out = []
         for j, tj in enumerate(t):
-            target = cross0 + (0.0 if j % 2 == 0 else 0.5 * self.ui_tx)
+            if role[j] is None:
+                out.append(float("nan"))
+                continue
+            target = cross0 + role[j] * self.ui_tx
             out.append(float(fold(tj - target, self.ui_tx)))
         return out
 

@@ -27,7 +27,7 @@ The tracking mode (LOOP_CFG.HOLDOFF, off at reset: the specification's loop), as
 import collections
 import numbers
 
-from model import codemap
+from model import codemap, modes
 
 WORD_BITS = 16
 THRESHOLD = 3  # a step needs early or late to lead by more than this
@@ -61,21 +61,26 @@ def word_of(bits):
     return sum(int(b) << i for i, b in enumerate(bits))
 
 
-def votes(d_word, e_word, prev_d15):
-    """(early, late) of one word by the Alexander rule above; prev_d15 is the previous word's d[15] (0/1)."""
+def votes(d_word, e_word, prev_d15, mode="qr"):
+    """(early, late) of one word by the Alexander rule above; prev_d15 is the previous word's d[15] (0/1).
+
+    mode (model.modes): which samples are the pairs' data and edges. QR: d[i] and e[i]; HR: d[2j+1] and its edge
+    d[2j]; FR: d[4j+3] and its edge d[4j+1]; e_word is not read in HR and FR (but still checked). The bit before
+    the first pair is prev_d15 in every mode."""
     d = bits_of(d_word, name="d_word")
     e = bits_of(e_word, name="e_word")
     if prev_d15 not in (0, 1) or isinstance(prev_d15, float):
         raise ValueError(f"prev_d15 is a bit 0/1, not {prev_d15!r}")
     early = late = 0
     prev = int(prev_d15)
-    for i in range(WORD_BITS):
-        if d[i] != prev:
-            if e[i] == prev:
+    src = {"d": d, "e": e}
+    for which, ie, idata in modes.pairs(mode):
+        if d[idata] != prev:
+            if src[which][ie] == prev:
                 early += 1
             else:
                 late += 1
-        prev = d[i]
+        prev = d[idata]
     return early, late
 
 
@@ -91,27 +96,41 @@ def step(early, late):
     return 0
 
 
+def step_lead(lead):
+    """The step for a lead (early - late, any whole number): +1 above THRESHOLD, -1 below -THRESHOLD, else 0
+    (FR's count carried over words: model.modes)."""
+    if isinstance(lead, bool) or not isinstance(lead, numbers.Integral):
+        raise ValueError(f"a lead is a whole number of votes, not {lead!r}")
+    return 1 if lead > THRESHOLD else -1 if lead < -THRESHOLD else 0
+
+
 class Loop:
     """The loop with the logic's pipeline latency, stepping all four rotators together.
 
     latency_words: whole 125 MHz words from a word's arrival to its step reaching the rotator controls. The
     code presented after word n has been pushed holds the steps of words 0 .. n - latency_words; latency 0 means
     a word's own step is in the controls given right after it. No default: the logic states its value.
-    code, offset: the starting edge code (0..63) and the data offset (codes) of codemap.rotator_codes.
+    code, offset: the starting edge code (0..63) and the data offset (codes) of modes.rotator_codes.
 
     Driven word by word (word()) or one 250 MHz transfer at a time (cycle(), which pairs transfers 0-1, 2-3,
     ... in the order given, the first the older, as the logic's final 1:2 stage does).
     holdoff: the tracking mode (module docstring): False is the specification's loop (LOOP_CFG.HOLDOFF = 0,
     the logic's reset value), True the logic with LOOP_CFG.HOLDOFF = 1.
+    mode: the data-rate mode (model.modes: 'qr', the reset value, 'hr' or 'fr'): the pairs the votes are read
+    from, the rotators that take the offset, and in FR the lead carried over words until a decision (a lead
+    beyond three, taken or blocked by the hold-off) clears it. The logic also clears it wherever its loop is
+    held (a load or its ramp, LOOP_EN = 0), which this model, having neither, never is.
     """
 
-    def __init__(self, latency_words, code=0, offset=0, holdoff=False):
+    def __init__(self, latency_words, code=0, offset=0, holdoff=False, mode="qr"):
         if isinstance(latency_words, bool) or not isinstance(latency_words, numbers.Integral) or latency_words < 0:
             raise ValueError(f"the loop latency is a whole number of words >= 0, not {latency_words!r}")
         if not isinstance(holdoff, bool):
             raise ValueError(f"holdoff is True or False, not {holdoff!r}")
-        codemap.rotator_codes(code, offset)  # validates both
+        self.mode = modes.check(mode)
+        modes.rotator_codes(code, offset, mode)  # validates both
         self.holdoff = holdoff
+        self.lead = 0                     # FR: the lead carried over words since the last decision
         self.hold_up = self.hold_dn = 0   # words in which a step up / down is still blocked
         self.prev_step = 0                # the step taken for the previous word (the logic's registered step)
         self.gate_word = 0                # words into the gate's present block
@@ -142,9 +161,14 @@ class Loop:
         tracking: whether the logic's sequencer is in TRACK where this word's step is taken (the rate gate's
         condition; the model bench's loop tracks throughout). It matters only with holdoff."""
         d = bits_of(d_word, name="d_word")
-        early, late = votes(d, e_word, self.prev_d15)
+        early, late = votes(d, e_word, self.prev_d15, self.mode)
         self.prev_d15 = d[-1]
-        s = step(early, late)
+        if modes.ACCUMULATE[self.mode]:
+            lead = self.lead + early - late
+            s = step_lead(lead)
+            self.lead = 0 if s else lead
+        else:
+            s = step(early, late)
         on = self.engaged(tracking)
         if on and ((s > 0 and self.hold_up) or (s < 0 and self.hold_dn)):
             s = 0
@@ -193,7 +217,7 @@ class Loop:
 
     def codes(self):
         """The codes of ROT0..ROT3 now."""
-        return codemap.rotator_codes(self.code, self.offset)
+        return modes.rotator_codes(self.code, self.offset, self.mode)
 
     def controls(self):
         """(rot_se, rot_so, rot_w) now, as the logic's packed outputs.
@@ -204,5 +228,5 @@ class Loop:
         (settled) controls."""
         if not self.cycled:
             return codemap.pack(self.codes())
-        return codemap.pack_sequenced(codemap.rotator_codes(self.prev_code, self.offset), self.codes(),
+        return codemap.pack_sequenced(modes.rotator_codes(self.prev_code, self.offset, self.mode), self.codes(),
                                       "A" if self.half is None else "B")

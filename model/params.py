@@ -113,6 +113,39 @@ class Params:
         return {name: getattr(self, name) for name in FIELDS}
 
 
+def for_mode(p, mode):
+    """The parameters of a data-rate mode (model.modes) from those of the quarter rate's block runs.
+
+    Only the transmitter's bit period changes: ui_s becomes the mode's UI, and the pads' pulse the response to
+    a bit of that length. The front-end run gives the pulse of a 500 ps bit, p(t) = (s(t) - s(t - UI)) / 2 with
+    s the pads' step response (bench/model/build_params.py), so a bit of n UI gives
+        p_n(t) = (s(t) - s(t - n UI)) / 2 = p(t) + p(t - UI) + ... + p(t - (n - 1) UI),
+    exact for the pads' linear relation (the same step, the same 30 ps edges); the buffer's curve, pole and
+    delay, the clocks and the noise do not depend on the data rate. QR returns p itself."""
+    from model import modes
+    modes.check(mode)
+    if abs(p.ui_s - modes.UI_S["qr"]) > 1e-15:
+        raise ParamsError(f"for_mode takes the quarter rate's parameters (ui_s 500 ps), not ui_s {p.ui_s:g}")
+    if mode == "qr":
+        return p
+    n = int(round(modes.UI_S[mode] / p.ui_s))
+    shift = p.ui_s / p.pulse_dt_s
+    if abs(shift - round(shift)) > 1e-6:
+        raise ParamsError(f"the pulse's step {p.pulse_dt_s:g} s does not divide the UI {p.ui_s:g} s")
+    shift = int(round(shift))
+    base = list(p.pulse_in_v)
+    out = [0.0] * len(base)
+    for m in range(n):
+        for i in range(m * shift, len(base)):
+            out[i] += base[i - m * shift]
+    note = {k: v for k, v in p.sources.get("pulse_in_v", {}).items()}
+    note["bench"] = (f"model.params.for_mode('{mode}'): the sum of {n} copies of the quarter rate's pulse "
+                     f"{p.ui_s:g} s apart (from: {note.get('bench', 'none')})")
+    ui_note = dict(p.sources.get("ui_s", {}), bench=f"model.params.for_mode('{mode}'): the mode's UI")
+    return dataclasses.replace(p, ui_s=modes.UI_S[mode], pulse_in_v=out,
+                               sources=dict(p.sources, pulse_in_v=note, ui_s=ui_note))
+
+
 def _number(name, v, rng):
     if isinstance(v, bool) or not isinstance(v, numbers.Real) or not math.isfinite(float(v)):
         raise ParamsError(f"{name}: {v!r} is not a finite number")
