@@ -25,6 +25,9 @@
 #   sampler_noise  bench/model/sampler_noise.sp: the sampler's input-referred noise (.noise, SPARSE);
 #   frontend       bench/model/frontend.sp: pulse response at the pads, rx_inbuf's transfer curve and output,
 #                  clock buffer delay, front-end noise, with the transmitter of bench/model/frontend_tx.py;
+#   rx_load        bench/model/rx_load.sp: the receiver's differential input impedance at the pads (rx_term,
+#                  rx_inbuf and its loads, an .ac of under a second), the load of the channel's Network
+#                  (model/channel.py; bench/model/channel_eye.py reads it from a run folder);
 #   droop          bench/model/droop.sp: the die supply under the neighbours' step, through
 #                  bench/parts/package.sp, with the die's decoupling and its mean current (from the frontend
 #                  and supply runs).
@@ -37,13 +40,21 @@
 # (reset to centred tracking, the worse ppm) and the firmware's own margin from its offset sweep
 # (fw_margin_ui, with its codes each side: offsets with no error in the sweep's 1,024 bits each, not an
 # error rate of 1e-12), printed again beside the model's margin_ui; a firmware error status at either ppm
-# fails the bench with the status's name.
+# is printed and leaves lock_time_us without a figure (below: a result, not a failed run). The lower data-rate modes' estimates (estimate.py --modes hr,fr:
+# log10_ber_hr, log10_ber_fr for rows tracking_ber_hr and tracking_ber_fr, margin_ui_hr, margin_ui_fr, and
+# the check of the channel's Network at 2 Gb/s, channel_check_*) run as their own process from params.json
+# on, beside the bring-up and QR's estimate, and are printed after them (modes_estimate_s their wall time).
 # With GIQUART_MODEL_PARAMS_ONLY=1 (the transistor lane's first step) it stops after params.json.
 # A missing deck, a failed run, an unparsed figure or a missing result fails the bench (exit 1).
 # The loop's latency is the logic's, read from its statement in rtl/giquart_logic.sv.
 
 proc fail {message} {
     puts stderr "model: $message"
+    # the lower modes' estimates, once started, end on their own (counts, not seconds): wait for them, so that
+    # nothing of this bench still writes into its folder after it has failed
+    if {[info exists ::modes_rc]} {
+        while {![file exists $::modes_rc]} { after 200 }
+    }
     exit 1
 }
 
@@ -104,8 +115,11 @@ set needs {
     bench/model/frontend.sp     "the front-end deck: pulse response, rx_inbuf transfer, clock buffer, noise"
     bench/model/frontend_tx.py  "the front-end deck's transmitter"
     bench/model/droop.sp        "the droop deck: the die supply under the neighbours' step"
+    bench/model/rx_load.sp      "the receiver load deck: the pads' differential input impedance (the channel's Network)"
     bench/model/build_params.py "the parameters from the runs"
     bench/model/estimate.py     "the loop and the statistical eye"
+    model/channel.py            "the channel as a scikit-rf Network (the lower modes' pulse)"
+    bench/channel_ac.py         "the bench ladder's .ac (the channel's Network)"
     bench/parts/package.sp      "the package supply network"
     bench/parts/channel.sp      "the channel"
     rtl/giquart_logic.sv        "the logic, whose loop latency the model uses"
@@ -241,6 +255,7 @@ foreach {slice step} {supply_m -1 supply_p 1} {
 }
 file mkdir [file join $dir supply]
 add_run sampler_noise bench/model/sampler_noise.sp
+add_run rx_load bench/model/rx_load.sp
 set sampler_runs {}
 for {set s 1} {$s <= $samples} {incr s} {
     set folder [file join $dir sampler_s$s]
@@ -249,7 +264,7 @@ for {set s 1} {$s <= $samples} {incr s} {
     add_run sampler_s$s bench/model/sampler_trip.sp [file join $dir header_mm$s.spice]
     lappend sampler_runs sampler_s$s
 }
-run_all [concat rotator frontend sampler_noise $sampler_runs supply_m supply_p clk_paths]
+run_all [concat rotator frontend sampler_noise $sampler_runs supply_m supply_p clk_paths rx_load]
 python [file join $dir rotator measure.log] bench/measure/rot_table.py [file join $dir rotator rot_table.raw] --vdd $vdd
 python [file join $dir supply measure.log] bench/measure/supply.py --slices [file join $dir supply_m] \
     [file join $dir supply_p] --vdd $vdd
@@ -270,6 +285,26 @@ if {[info exists ::env(GIQUART_MODEL_PARAMS_ONLY)] && $::env(GIQUART_MODEL_PARAM
     puts "model_bench_s = [format %.1f [expr {([clock milliseconds] - $t_start) / 1000.0}]]"
     exit 0
 }
+# --- the lower data-rate modes' estimates (HR 1 Gb/s, FR 500 Mb/s: estimate.py --modes), started here as
+# their own process beside the bring-up, which they do not need (offset 0, the specification's loop), and
+# collected after QR's estimate, so that they add as little wall time as they can: two Python processes
+# (their four loop runs two at a time) beside the bring-up's one, about 30 CPU s at tt. First in that process:
+# the bench ladder's S-parameters (four .ac runs of bench/parts/channel.sp, about 3 s) with the receiver's
+# load (the rx_load run) as a scikit-rf Network (model/channel.py), its pads' pulse at 2 Gb/s checked against
+# the front-end transient's (channel_check_*); the lower modes take the Network's pulses where it agrees
+# within the stated tolerances, and else model.params.for_mode's (the transient's pulse summed over the
+# mode's bit), which the printout says.
+set modes_log [file join $dir estimate_modes.log]
+set modes_rc [file join $dir estimate_modes.rc]
+file delete -force $modes_rc
+set modes_cmd [list $python bench/model/estimate.py $params --loop-latency-words $latency --modes hr,fr --jobs 2 \
+    --channel bench-ladder --rx-load [file join $dir rx_load rx_load.txt] --channel-dir [file join $dir channel_ac] \
+    --out [file join $dir estimate_modes.json]]
+set modes_started [clock milliseconds]
+exec sh -c "'[join $modes_cmd {' '}]' > '$modes_log' 2> '$modes_log.err'; echo \$? > '$modes_rc'" &
+# --- (reserved: the multi-mode bring-up, HR and FR at tt, and the jitter-tolerance figure start here, beside
+# the lower modes' estimates, and are collected after them, below)
+
 # --- the bring-up firmware on the logic and the lane model at +-1000 ppm, then the estimates
 # The bring-up comes first: the model's margins are taken at the data offset that the firmware centred on at
 # each ppm (fw_centre_offset_p1000 / _m1000), for both of the logic's loops (estimate.py: log10_ber from the
@@ -319,4 +354,18 @@ the time-domain model, the smaller side, the worse ppm: [figure $bringup fw_marg
 [figure $bringup fw_margin_high_codes] codes low / high, no error in [figure $bringup sweep_bits_per_offset] bits\
 an offset)"
 }
+# --- collect the lower modes' estimates (started after params.json); a failed run fails the bench
+while {![file exists $modes_rc] || [string trim [slurp $modes_rc]] eq ""} {
+    after 200
+}
+if {[string trim [slurp $modes_rc]] ne "0"} {
+    fail "bench/model/estimate.py --modes failed: [string trim [slurp $modes_log.err]]"
+}
+set modes_out [string trimright [slurp $modes_log] "\n"]
+foreach name {log10_ber_hr log10_ber_fr margin_ui_hr margin_ui_fr} {
+    figure $modes_out $name
+}
+puts $modes_out
+puts "modes_estimate_s = [format %.1f [expr {([clock milliseconds] - $modes_started) / 1000.0}]]"
+# --- (reserved: collect the multi-mode bring-up and the jitter-tolerance figure here)
 puts "model_bench_s = [format %.1f [expr {([clock milliseconds] - $t_start) / 1000.0}]]"

@@ -46,6 +46,7 @@ sys.path.insert(0, str(ROOT))
 from model import params as mp  # noqa: E402
 from model.stateye import LN10, StatEye, bathtub, log_ber_positions, margins  # noqa: E402
 from model.lane import LaneModel  # noqa: E402
+from model import modes  # noqa: E402
 from model.track import DATA, track  # noqa: E402
 
 PPMS = (1000.0, -1000.0)
@@ -106,25 +107,29 @@ def floored(log10_value):
     return max(float(log10_value), LOG10_FLOOR)
 
 
-def one_run(p, eye, log_ber, loop, ppm, offset, latency, words, seed):
+def one_run(p, eye, log_ber, loop, ppm, offset, latency, words, seed, mode="qr"):
+    """One loop's tracking run at ppm on the lane model of params p (the mode's: model.params.for_mode), its
+    data samplers' positions averaged over the eye (log_ber: ln BER on eye.tau for each sampler index)."""
+    data = modes.DATA_SAMPLERS[mode]
     tau, rec = track(p, ppm, latency, words, eye.tau_c, settle_words=SETTLE_WORDS[loop], seed=seed,
-                     offset=offset, holdoff=(loop == "holdoff"))
+                     offset=offset, holdoff=(loop == "holdoff"), mode=mode)
     per = []
     # the shifts keep every position on the eye's grid
     lo, hi = eye.tau[0] - tau.min(), eye.tau[-1] - tau.max()
     if lo > 0 or hi < 0:
         raise ValueError("the tracked positions do not fit on the eye's grid")
     deltas = np.arange(np.ceil(lo / 1e-12), np.floor(hi / 1e-12) + 1) * 1e-12
-    for i, j in enumerate(DATA):
+    for i, j in enumerate(data):
         lb = log_ber_positions(log_ber[j], eye.tau, tau[i])
         bath = bathtub(log_ber[j], eye.tau, tau[i], deltas) / LN10
         left, right = margins(deltas, bath, TARGET)
-        per.append({"sampler": f"D{i}", "log10_ber": lb / LN10, "left_s": left, "right_s": right,
+        per.append({"sampler": modes.SAMPLERS[j], "log10_ber": lb / LN10, "left_s": left, "right_s": right,
                     "tau_mean_s": float(np.mean(tau[i])), "tau_min_s": float(np.min(tau[i])),
                     "tau_max_s": float(np.max(tau[i])), "bathtub_log10": bath.tolist()})
     lane_log = float(logsumexp([d["log10_ber"] * LN10 for d in per]) - np.log(len(per))) / LN10
     codes = np.array(rec["codes"])
-    return {"loop": loop, "ppm": ppm, "offset": offset, "record": {k: v for k, v in rec.items() if k != "codes"},
+    return {"loop": loop, "ppm": ppm, "offset": offset, "mode": mode,
+            "record": {k: v for k, v in rec.items() if k != "codes"},
             "code_span": int(codes.max() - codes.min()), "samplers": per, "log10_ber": lane_log,
             "margin_s": min(min(d["left_s"], d["right_s"]) for d in per), "deltas_s": deltas.tolist(),
             **dither(codes[rec["settle_words"]:], ppm)}
@@ -248,6 +253,239 @@ def report(out):
             print(f"{tag}_{s}_from_centre_ps = {1e12 * (d['tau_mean_s'] - out['eye_centre_s']):.4g}")
 
 
+# --- the lower data-rate modes (model.modes): HR 1 Gb/s and FR 500 Mb/s, the specification's loop at offset 0
+LOWER_MODES = ("hr", "fr")
+# The statistical eye of a mode: the bits enumerated and the grid. The pulse's span in time is the same at
+# every rate (the sum of the quarter rate's pulse, model.params.for_mode), so the cursors that move the
+# crossings, 11 bits before the decided one at 500 ps (5.5 ns), are about 6 bits at 1 ns and 3 at 2 ns; the
+# cursors beyond the window enter as the tail's distribution, exactly as in QR. The grid is QR's 2 ps.
+# Against 12 bits and a 1 ps grid in HR and 8 bits and 1 ps in FR, on the tt, slow and fast params of the last
+# clean-clone CI run (build/h/modes_CORNER.log against _bigeye.log, 2026-12-20): every margin, side and
+# opening within 0.6 ps (margin_ui_hr within 0.0002, margin_ui_fr within 0.0003), the rates floored alike.
+MODE_EYE = {"qr": {"window": (-10, 1), "tau_step": 2e-12},     # QR's own (StatEye's defaults)
+            "hr": {"window": (-6, 1), "tau_step": 2e-12}, "fr": {"window": (-3, 1), "tau_step": 2e-12}}
+# Words tracked after settling (200 words), each mode and ppm. The loop decides once a 125 MHz word in every
+# mode and the data drift 8 ps a word at 1000 ppm in every mode, so the count that matters is the words (the
+# loop's decisions and extremes), not the bits. 2,000 words (16,000 bits in HR, 8,000 in FR): on the tt params
+# 2,000, 4,000 and 8,000 words gave the worst margins within 0.4 ps (margin_ps_hr 324.8 / 325.1 / 325.5,
+# margin_ps_fr 831.9 / 832.2 / 832.5) and single samplers' sides within 3.6 ps either way (build/h/
+# modes_tt_w2000.log, modes_tt.log, modes_tt_w8000.log), for half of 4,000's CPU time in the model bench.
+MODE_WORDS = {"qr": WORDS, "hr": 2000, "fr": 2000}
+
+
+def parse_modes(text):
+    """The lower modes asked for ('hr', 'fr', 'hr,fr'), in LOWER_MODES order; anything else raises."""
+    items = [m.strip() for m in str(text).split(",") if m.strip()]
+    if not items or any(m not in LOWER_MODES for m in items) or len(set(items)) != len(items):
+        raise ValueError(f"--modes takes {', '.join(LOWER_MODES)} (comma-separated, each once), not {text!r}")
+    return [m for m in LOWER_MODES if m in items]
+
+
+def mode_eye_figures(pm, mode, eye_kw=None):
+    """(eye, log_ber {sampler index: ln BER(tau)}, openings {name: (left, right)}, sigma) of a mode's params."""
+    kw = dict(MODE_EYE[mode], **(eye_kw or {}))
+    eye = StatEye(pm, **kw)
+    sigma = float(np.hypot(pm.fe_noise_v, pm.sampler_noise_v))
+    data = modes.DATA_SAMPLERS[mode]
+    log_ber = dict(zip(data, eye.log_ber_many([pm.offsets_v[j] for j in data], sigma, pm.rj_rms_s)))
+    openings = {modes.SAMPLERS[j]: opening(log_ber[j] / LN10, eye.tau, eye.tau_c) for j in data}
+    return eye, log_ber, openings, sigma
+
+
+def worst_of(runs):
+    """(the run of the highest error rate, the smallest margin of any run): the worse ppm of each figure."""
+    if not runs:
+        raise ValueError("no runs to take the worst of")
+    return max(runs, key=lambda r: r["log10_ber"]), min(r["margin_s"] for r in runs)
+
+
+def estimate_modes(mode_params, latency, words=None, seed=1, jobs=1, eye_kw=None):
+    """The lower modes' figures: mode_params {mode: its Params (ui_s the mode's)}; the specification's loop
+    (LOOP_CFG.HOLDOFF = 0) at data offset 0 tracking +1000 and -1000 ppm, each on `words` (default
+    MODE_WORDS) after 200 words of settling. eye_kw {mode: StatEye keywords} overrides MODE_EYE."""
+    out = {"modes": {}, "runs": [], "log10_floor": LOG10_FLOOR}
+    eyes, tasks = {}, []
+    for mode, pm in mode_params.items():
+        if abs(pm.ui_s - modes.UI_S[mode]) > 1e-15:
+            raise ValueError(f"the {mode} estimate takes that mode's parameters (ui_s {modes.UI_S[mode]:g} s)")
+        eyes[mode] = mode_eye_figures(pm, mode, (eye_kw or {}).get(mode))
+        n = MODE_WORDS[mode] if words is None else words
+        tasks += [(mode, ppm, n) for ppm in PPMS]
+    args = [(mode_params[m], eyes[m][0], eyes[m][1], "spec", ppm, 0, latency, n, seed, m) for m, ppm, n in tasks]
+    if jobs > 1:
+        with ProcessPoolExecutor(max_workers=min(jobs, len(args))) as pool:
+            done = [f.result() for f in [pool.submit(one_run, *a) for a in args]]
+    else:
+        done = [one_run(*a) for a in args]
+    for mode, pm in mode_params.items():
+        eye, _, openings, sigma = eyes[mode]
+        runs = [r for r in done if r["mode"] == mode]
+        out["runs"] += runs
+        worst, m = worst_of(runs)
+        centre = float(np.mean([0.5 * (a + b) for a, b in openings.values()]))
+        out["modes"][mode] = {
+            "ui_s": pm.ui_s, "log10_ber": worst["log10_ber"], "log10_ber_worst_ppm": worst["ppm"],
+            "margin_s": m, "margin_ui": m / pm.ui_s, "sigma_v": sigma, "rj_rms_s": pm.rj_rms_s,
+            "openings_s": openings, "eye_centre_s": centre, "tau_c_s": eye.tau_c,
+            "window": [int(eye.k[0]), int(eye.k[-1])], "tau_step_s": eye.dt,
+            "pulse": pm.sources["pulse_in_v"]["bench"]}
+    return out
+
+
+def report_modes(out):
+    """The lower modes' figures as 'name = number' lines (prefix and suffix the mode's name)."""
+    for mode, m in out["modes"].items():
+        rate = modes.RATE_BPS[mode] / 1e9
+        print(f"log10_ber_{mode} = {floored(m['log10_ber']):.4g}")
+        print(f"margin_ui_{mode} = {m['margin_ui']:.4g}")
+        print(f"margin_ps_{mode} = {1e12 * m['margin_s']:.4g}")
+        print(f"# {mode.upper()} ({rate:g} Gb/s, UI {1e12 * m['ui_s']:.0f} ps): log10_ber_{mode} the specification's "
+              f"loop (LOOP_CFG.HOLDOFF = 0) at data offset 0, the worse of +-1000 ppm, floored at "
+              f"{LOG10_FLOOR:.0f}; margin_ui_{mode} the smaller side at 1e-12, the worst data sampler, the worse "
+              f"ppm, in the mode's UI; estimates of the statistical model with Gaussian noise of "
+              f"{1e3 * m['sigma_v']:.3g} mV rms at the sampler inputs and Gaussian random jitter of "
+              f"{1e12 * m['rj_rms_s']:.3g} ps rms, random data; the pads' pulse: {m['pulse']}")
+        print(f"log10_ber_{mode}_worst_ppm = {m['log10_ber_worst_ppm']:.0f}")
+        print(f"noise_rms_mv_{mode} = {1e3 * m['sigma_v']:.4g}")
+        print(f"rj_rms_ps_{mode} = {1e12 * m['rj_rms_s']:.4g}")
+        print(f"eye_window_lo_{mode} = {m['window'][0]}")
+        print(f"eye_window_hi_{mode} = {m['window'][1]}")
+        print(f"eye_grid_ps_{mode} = {1e12 * m['tau_step_s']:.4g}")
+        print(f"eye_centre_{mode}_ps = {1e12 * m['eye_centre_s']:.5g}")
+        print(f"eye_crossing_centre_{mode}_ps = {1e12 * m['tau_c_s']:.5g}")
+        for name, (a, b) in m["openings_s"].items():
+            print(f"eye_opening_1e12_{mode}_{name.lower()}_ps = {1e12 * (b - a):.5g}")
+            print(f"eye_opening_1e12_{mode}_{name.lower()}_ui = {(b - a) / m['ui_s']:.4g}")
+    for r in out["runs"]:
+        mode = r["mode"]
+        tag = f"{mode}_{ppm_tag(r['ppm'])}"
+        rec = r["record"]
+        ui = modes.UI_S[mode]
+        print(f"{tag}_offset = {r['offset']}")
+        print(f"{tag}_words = {rec['words']}")
+        print(f"{tag}_bits = {modes.bits_per_word(mode) * rec['words']}")
+        print(f"{tag}_log10_ber = {floored(r['log10_ber']):.4g}")
+        print(f"{tag}_margin_ps = {1e12 * r['margin_s']:.4g}")
+        print(f"{tag}_margin_ui = {r['margin_s'] / ui:.4g}")
+        print(f"{tag}_steps_up = {rec['steps_up']}")
+        print(f"{tag}_steps_down = {rec['steps_down']}")
+        print(f"{tag}_code_span = {r['code_span']}")
+        print(f"{tag}_drift_codes_per_word = {r['drift_codes_per_word']:.4g}")
+        print(f"{tag}_drift_expected_codes_per_word = {r['drift_expected_codes_per_word']:.4g}")
+        print(f"{tag}_dither_rms_codes = {r['dither_rms_codes']:.4g}")
+        print(f"{tag}_dither_pp_codes = {r['dither_pp_codes']:.4g}")
+        centre = out["modes"][mode]["eye_centre_s"]
+        for d in r["samplers"]:
+            s = d["sampler"].lower()
+            print(f"{tag}_{s}_log10_ber = {floored(d['log10_ber']):.4g}")
+            print(f"{tag}_{s}_left_ps = {1e12 * d['left_s']:.4g}")
+            print(f"{tag}_{s}_right_ps = {1e12 * d['right_s']:.4g}")
+            print(f"{tag}_{s}_spread_ps = {1e12 * (d['tau_max_s'] - d['tau_min_s']):.4g}")
+            print(f"{tag}_{s}_from_centre_ps = {1e12 * (d['tau_mean_s'] - centre):.4g}")
+
+
+# --- the channel as a scikit-rf Network (model.channel): its pads' pulse at 2 Gb/s against the front-end
+# transient's (params.pulse_in_v), and whether the lower modes take the Network's pulses.
+# Agreement asked for (both pulses on the same 2 ps grid): the peak and the main cursor (the transient pulse's
+# value at its own peak's time, and the Network's at that time) within CHECK_CURSOR_REL, the first post-cursor
+# (one UI after) within CHECK_POST_V, the peak's time within CHECK_PEAK_S, and the eye's opening at 1e-12 at
+# one position (each data sampler, its own trip point) within CHECK_OPENING_REL. The first pre-cursor is
+# printed and not judged, and the peak's time is the loosest: the front-end deck's transient (gear, 4 ps
+# maximum step) puts the ladder's own pulse peak 5.8 ps early, 0.26 % low and its pre-cursor 2 mV high
+# against a 1 ps step or the FFT of its S-parameters (docs/failures/frontend-pulse-step.md); the loop
+# centres on the crossings, which the step moves by 1 ps.
+CHECK_CURSOR_REL = 0.01
+CHECK_POST_V = 1e-3
+CHECK_PEAK_S = 10e-12
+CHECK_OPENING_REL = 0.01
+# the check's eye: QR's with 9 bits enumerated for QR's 12 (the same for both pulses; the tail carries the
+# rest), a quarter of the cost: its openings within 0.35 ps of QR's own window on the transient's pulse at
+# tt, slow and fast (the last clean-clone CI run's params against its estimates' openings_s, 2026-12-20)
+CHECK_EYE = {"window": (-8, 1)}
+
+
+def check_openings(q, kw):
+    """{sampler: the eye's opening at 1e-12 at one position} of QR's data samplers on params q."""
+    eye = StatEye(q, **kw)
+    sigma = float(np.hypot(q.fe_noise_v, q.sampler_noise_v))
+    lbs = eye.log_ber_many([q.offsets_v[j] for j in DATA], sigma, q.rj_rms_s)
+    out = {}
+    for j, lb in zip(DATA, lbs):
+        a, b = opening(lb / LN10, eye.tau, eye.tau_c)
+        out[modes.SAMPLERS[j]] = b - a
+    return out
+
+
+def channel_check(p, pn, eye_kw=None, jobs=1):
+    """The 2 Gb/s pulse of the Network (params pn) against the transient's (params p): figures and the reasons
+    it does not agree (an empty list: it agrees). eye_kw: StatEye keywords for both eyes (CHECK_EYE); jobs > 1
+    runs the two eyes side by side."""
+    from model import channel as ch
+    dt, ui = p.pulse_dt_s, p.ui_s
+    ref = ch.pulse_figures(p.pulse_in_v, dt, ui)
+    net = ch.pulse_figures(pn.pulse_in_v, dt, ui, t_main=ref["main_s"])
+    fig = {"peak_transient_mv": 1e3 * ref["peak_v"], "peak_network_mv": 1e3 * net["peak_v"],
+           "peak_time_transient_ps": 1e12 * ref["peak_s"], "peak_time_network_ps": 1e12 * net["peak_s"],
+           "main_transient_mv": 1e3 * ref["main_v"], "main_network_mv": 1e3 * net["main_v"],
+           "post1_transient_mv": 1e3 * ref["post1_v"], "post1_network_mv": 1e3 * net["post1_v"],
+           "pre1_transient_mv": 1e3 * ref["pre1_v"], "pre1_network_mv": 1e3 * net["pre1_v"],
+           "pulse_max_diff_mv": 1e3 * float(np.max(np.abs(np.subtract(pn.pulse_in_v, p.pulse_in_v))))}
+    why = []
+    for name in ("peak", "main"):
+        d = fig[f"{name}_network_mv"] / fig[f"{name}_transient_mv"] - 1
+        fig[f"{name}_diff_pct"] = 100 * d
+        if abs(d) > CHECK_CURSOR_REL:
+            why.append(f"the {name} differs by {100 * d:.2f} % (over {100 * CHECK_CURSOR_REL:g} %)")
+    fig["pre1_diff_mv"] = fig["pre1_network_mv"] - fig["pre1_transient_mv"]
+    for name in ("post1",):
+        d = 1e-3 * (fig[f"{name}_network_mv"] - fig[f"{name}_transient_mv"])
+        fig[f"{name}_diff_mv"] = 1e3 * d
+        if abs(d) > CHECK_POST_V:
+            why.append(f"the {name} cursor differs by {1e3 * d:.2f} mV (over {1e3 * CHECK_POST_V:g} mV)")
+    d = 1e-12 * (fig["peak_time_network_ps"] - fig["peak_time_transient_ps"])
+    fig["peak_time_diff_ps"] = 1e12 * d
+    if abs(d) > CHECK_PEAK_S:
+        why.append(f"the peak's time differs by {1e12 * d:.1f} ps (over {1e12 * CHECK_PEAK_S:g} ps)")
+    worst = 0.0
+    kw = CHECK_EYE if eye_kw is None else eye_kw
+    if jobs > 1:
+        with ProcessPoolExecutor(max_workers=2) as pool:
+            found = list(pool.map(check_openings, (p, pn), (kw, kw)))
+    else:
+        found = [check_openings(p, kw), check_openings(pn, kw)]
+    for tag, widths in zip(("transient", "network"), found):
+        for name, w in widths.items():
+            fig[f"opening_{name.lower()}_{tag}_ps"] = 1e12 * w
+    for j in DATA:
+        n = modes.SAMPLERS[j].lower()
+        d = fig[f"opening_{n}_network_ps"] / fig[f"opening_{n}_transient_ps"] - 1
+        fig[f"opening_{n}_diff_ps"] = fig[f"opening_{n}_network_ps"] - fig[f"opening_{n}_transient_ps"]
+        worst = max(worst, abs(d))
+        if abs(d) > CHECK_OPENING_REL:
+            why.append(f"{n.upper()}'s eye opening at 1e-12 differs by {100 * d:.2f} % (over "
+                       f"{100 * CHECK_OPENING_REL:g} %)")
+    fig["opening_worst_diff_pct"] = 100 * worst
+    return fig, why
+
+
+def channel_params(p, channel, rx_load, workdir):
+    """(Network, load) of `channel` ('bench-ladder': the bench's ladder by .ac in workdir; else a Touchstone
+    file) and the receiver load file."""
+    from model import channel as ch
+    ntw = ch.bench_ladder(workdir) if channel == "bench-ladder" else ch.read_touchstone(channel)
+    return ntw, ch.read_load(rx_load)
+
+
+def report_check(fig, why, used):
+    for name, v in fig.items():
+        print(f"channel_check_{name} = {v:.5g}")
+    print(f"channel_check_agrees = {int(not why)}")
+    if why:
+        print("# channel check at 2 Gb/s: the Network's pulse does not agree with the front-end transient's ("
+              + "; ".join(why) + "): the lower modes keep model.params.for_mode's pulse")
+    print(f"# the lower modes' pads' pulse: {used}")
+
+
 def parse_offsets(items):
     """{ppm: offset} from 'TAG:OFFSET' items, TAG p1000 or m1000 (None for none); each of them once."""
     if not items:
@@ -271,30 +509,95 @@ def parse_offsets(items):
     return out
 
 
+def parse_eye(items):
+    """{mode: StatEye keywords} from 'MODE:KLO:KHI:STEP_PS' items (the window and grid of a mode's eye)."""
+    out = {}
+    for item in items or []:
+        try:
+            mode, lo, hi, step = item.split(":")
+            kw = {"window": (int(lo), int(hi)), "tau_step": float(step) * 1e-12}
+        except ValueError:
+            raise ValueError(f"--eye takes MODE:KLO:KHI:STEP_PS (e.g. hr:-6:1:2), not {item!r}") from None
+        if mode not in LOWER_MODES or mode in out or not kw["window"][0] < 0 <= kw["window"][1] \
+                or not 0.1e-12 <= kw["tau_step"] <= 10e-12:
+            raise ValueError(f"--eye: a lower mode once, a window about bit 0 and a grid of 0.1 to 10 ps, "
+                             f"not {item!r}")
+        out[mode] = kw
+    return out
+
+
+def lower_mode_params(p, mode_list, channel=None, rx_load=None, channel_dir=None, jobs=1):
+    """({mode: Params}, check figures or None, the reasons it disagrees, which pulse is used)."""
+    if channel is None:
+        return {m: mp.for_mode(p, m) for m in mode_list}, None, [], "model.params.for_mode (the front-end " \
+            "transient's pulse summed over the mode's bit)"
+    from model import channel as ch
+    if rx_load is None or channel_dir is None:
+        raise ValueError("--channel needs --rx-load and --channel-dir")
+    Path(channel_dir).mkdir(parents=True, exist_ok=True)
+    ntw, load = channel_params(p, channel, rx_load, channel_dir)
+    fig, why = channel_check(p, ch.params_for_ui(p, ntw, load, p.ui_s, channel), jobs=jobs)
+    if why:
+        return {m: mp.for_mode(p, m) for m in mode_list}, fig, why, "model.params.for_mode (the Network's " \
+            "pulse did not agree at 2 Gb/s)"
+    return ({m: ch.params_for_ui(p, ntw, load, modes.UI_S[m], channel) for m in mode_list}, fig, why,
+            f"the Network's ({channel}, model.channel) at the mode's UI, which agreed with the transient's at 2 Gb/s")
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.strip().splitlines()[0])
     ap.add_argument("params")
     ap.add_argument("--loop-latency-words", type=int, required=True)
-    ap.add_argument("--words", type=int, default=WORDS)
+    ap.add_argument("--words", type=int, default=None,
+                    help=f"words tracked after settling (default {WORDS}; the lower modes' MODE_WORDS, 2,000)")
     ap.add_argument("--fw-offset", action="append", default=None,
                     help="TAG:OFFSET (TAG p1000 or m1000), the firmware's centred offset at +1000 and at -1000 ppm "
                          "(both, or none)")
     ap.add_argument("--jobs", type=int, default=1,
                     help="loop runs side by side (processes; the model bench gives 4: two loops at two ppm)")
+    ap.add_argument("--modes", help="the lower modes alone (hr, fr or hr,fr): the specification's loop at offset 0 "
+                                    "in each; QR's figures are not computed")
+    ap.add_argument("--eye", action="append", help="MODE:KLO:KHI:STEP_PS, a lower mode's eye window and grid")
+    ap.add_argument("--channel", help="with --modes: 'bench-ladder' or a Touchstone .s4p: the lower modes' pulse "
+                                      "from this Network, if its 2 Gb/s pulse agrees with the transient's")
+    ap.add_argument("--rx-load", help="the receiver's load (rx_load.txt of bench/model/rx_load.sp)")
+    ap.add_argument("--channel-dir", help="a folder for the bench ladder's .ac runs")
     ap.add_argument("--out")
     a = ap.parse_args(argv)
     try:
-        offsets = parse_offsets(a.fw_offset)
-        if a.words < 100:
+        if a.words is not None and a.words < 100:
             raise ValueError(f"--words is at least 100, not {a.words}")
-        p = mp.load(a.params)
         if a.jobs < 1:
             raise ValueError(f"--jobs is at least 1, not {a.jobs}")
-        out = estimate(p, a.loop_latency_words, a.words, offsets, jobs=a.jobs)
+        if a.modes is None:
+            if a.eye or a.channel:
+                raise ValueError("--eye and --channel go with --modes")
+            offsets = parse_offsets(a.fw_offset)
+            p = mp.load(a.params)
+            out = estimate(p, a.loop_latency_words, WORDS if a.words is None else a.words, offsets, jobs=a.jobs)
+        else:
+            if a.fw_offset:
+                raise ValueError("--fw-offset is QR's: the lower modes run at offset 0")
+            mode_list = parse_modes(a.modes)
+            eye_kw = parse_eye(a.eye)
+            p = mp.load(a.params)
+            from model import channel as ch
+            try:
+                mode_params, fig, why, used = lower_mode_params(p, mode_list, a.channel, a.rx_load, a.channel_dir,
+                                                                 a.jobs)
+            except ch.ChannelError as e:
+                raise ValueError(str(e)) from None
+            out = estimate_modes(mode_params, a.loop_latency_words, a.words, jobs=a.jobs, eye_kw=eye_kw)
+            out.update(channel_check=fig, channel_disagrees=why, pulse_used=used)
     except (mp.ParamsError, ValueError) as e:
         print(f"estimate: {e}", file=sys.stderr)
         return 1
-    report(out)
+    if a.modes is None:
+        report(out)
+    else:
+        if out["channel_check"] is not None:
+            report_check(out["channel_check"], out["channel_disagrees"], out["pulse_used"])
+        report_modes(out)
     if a.out:
         Path(a.out).write_text(json.dumps(out) + "\n")
     return 0
