@@ -279,6 +279,7 @@ run_all droop
 set params [file join $dir params.json]
 puts [python [file join $dir build_params.log] bench/model/build_params.py --dir $dir --corner $corner \
     --process $process --vdd $vdd --temp $temp --samples $samples --out $params]
+set t_params [clock milliseconds]
 # The transistor lane (bench/lane.tcl) runs this script for the parameters alone: it sets
 # GIQUART_MODEL_PARAMS_ONLY=1 and uses neither the estimates nor the bring-up, which this bench gives anyway.
 if {[info exists ::env(GIQUART_MODEL_PARAMS_ONLY)] && $::env(GIQUART_MODEL_PARAMS_ONLY) eq "1"} {
@@ -301,7 +302,9 @@ set modes_cmd [list $python bench/model/estimate.py $params --loop-latency-words
     --channel bench-ladder --rx-load [file join $dir rx_load rx_load.txt] --channel-dir [file join $dir channel_ac] \
     --out [file join $dir estimate_modes.json]]
 set modes_started [clock milliseconds]
-exec sh -c "'[join $modes_cmd {' '}]' > '$modes_log' 2> '$modes_log.err'; echo \$? > '$modes_rc'" &
+set modes_end [file join $dir estimate_modes.end]
+file delete -force $modes_end
+exec sh -c "'[join $modes_cmd {' '}]' > '$modes_log' 2> '$modes_log.err'; rc=\$?; date +%s%3N > '$modes_end'; echo \$rc > '$modes_rc'" &
 # --- (reserved: the multi-mode bring-up, HR and FR at tt, and the jitter-tolerance figure start here, beside
 # the lower modes' estimates, and are collected after them, below)
 
@@ -322,6 +325,7 @@ proc figure {text name} {
 }
 set bringup_log [file join $dir bringup.log]
 set fw_ok 1
+set bringup_started [clock milliseconds]
 if {[catch {exec $python bench/bringup/bringup.py $params --out [file join $dir bringup] --seed 1 2>@ stderr} bringup options]} {
     set code [dict get $options -errorcode]
     if {[lindex $code 0] ne "CHILDSTATUS" || [lindex $code 2] != 2} {
@@ -332,6 +336,7 @@ if {[catch {exec $python bench/bringup/bringup.py $params --out [file join $dir 
 }
 spit $bringup_log "$bringup\n"
 puts $bringup
+puts "bringup_s = [format %.1f [expr {([clock milliseconds] - $bringup_started) / 1000.0}]]"
 set offsets {}
 if {$fw_ok} {
     foreach tag {p1000 m1000} {
@@ -342,9 +347,12 @@ if {$fw_ok} {
 }
 # estimate.py runs its four loop runs (two loops at two ppm) side by side in four Python processes (no ngspice):
 # 88 s of wall time against 142 s one after another at tt, the same figures
+set estimate_started [clock milliseconds]
 set estimate [python [file join $dir estimate.log] bench/model/estimate.py $params --loop-latency-words $latency \
     {*}$offsets --jobs 4 --out [file join $dir estimate.json]]
+set estimate_ended [clock milliseconds]
 puts $estimate
+puts "estimate_s = [format %.1f [expr {($estimate_ended - $estimate_started) / 1000.0}]]"
 if {$fw_ok} {
     puts "# margins: margin_ui = [figure $estimate margin_ui] (the tracking mode) and margin_ui_spec =\
 [figure $estimate margin_ui_spec] (the specification's loop): the model's statistical eye at 1e-12, the worst data\
@@ -366,6 +374,14 @@ foreach name {log10_ber_hr log10_ber_fr margin_ui_hr margin_ui_fr} {
     figure $modes_out $name
 }
 puts $modes_out
-puts "modes_estimate_s = [format %.1f [expr {([clock milliseconds] - $modes_started) / 1000.0}]]"
+# modes_estimate_s: the process's own wall time; modes_wait_s: how long the bench waited for it after QR's
+# estimate had ended (the wall time it added, 0 when it was done first)
+set modes_ended [string trim [slurp $modes_end]]
+if {![string is entier -strict $modes_ended]} {
+    fail "$modes_end: no end time from the lower modes' estimates"
+}
+puts "modes_estimate_s = [format %.1f [expr {($modes_ended - $modes_started) / 1000.0}]]"
+puts "modes_wait_s = [format %.1f [expr {max(0, $modes_ended - $estimate_ended) / 1000.0}]]"
 # --- (reserved: collect the multi-mode bring-up and the jitter-tolerance figure here)
+puts "tail_s = [format %.1f [expr {([clock milliseconds] - $t_params) / 1000.0}]]"
 puts "model_bench_s = [format %.1f [expr {([clock milliseconds] - $t_start) / 1000.0}]]"

@@ -112,6 +112,25 @@ whole delay is then about 2 words (the AFE's 2 CLK250 cycles, the word's assembl
 adds one. A bang-bang loop with a delay of D words swings about +-D codes about its lock point (31.25 ps a
 code), so the RTL's latency sets the dither that the statistical eye sees.
 
+## The data-rate modes: `model.modes`, `params.for_mode`
+
+giquart runs at 2 Gb/s (QR, MODE 0), 1 Gb/s (HR, MODE 1) and 500 Mb/s (FR, MODE 2) on the same eight
+samplers, four rotators and 500 MHz clocks; the modes differ in the roles the logic gives the samples
+(model/modes.py has the whole statement):
+- QR: 16 data/edge pairs a word, data D0..D3 (ROT1, ROT3), edges E0..E3 (ROT0, ROT2); the data offset on
+  ROT1 and ROT3.
+- HR: 8 pairs a word, data D1 and D3 (ROT3 CK and CKB), their edges D0 and D2 (ROT1 CK and CKB, one UI = 32
+  codes); the offset on ROT3 alone, so that offset 0 puts the data half a UI after its edge.
+- FR: 4 pairs a word, data D3 (ROT3 CKB), its edge D1 (ROT3 CK), one UI = 64 codes (the whole rotator
+  period); no offset applies (both roles are ROT3's two outputs, half a UI apart by construction), and the
+  early/late lead carries over words until a decision clears it (a word's own count would track only about
+  244 ppm).
+The votes and the step rule are QR's in every mode; `Loop(..., mode=)`, `track(..., mode=)` and
+`LaneModel.reference_codes(mode=)` take the mode. `params.for_mode(p, mode)` gives a mode's parameters from
+the quarter rate's: only the bit period changes, and the pads' pulse of a bit of n UI is
+p_n(t) = p(t) + p(t - UI) + ... + p(t - (n - 1) UI) (exact for the pads' linear relation: the same step and
+edges); the buffer's curve, pole and delay, the clocks and the noise do not depend on the rate.
+
 ## The front end: `model.frontend`
 
 A Hammerstein-Wiener chain, each part from the front-end deck (bench/model/frontend.sp) at the corner:
@@ -125,6 +144,51 @@ runs wrong; but its zero crossings are those of the pads' linear waveform throug
 by its output pole, and those set the eye's width. The deck prints how well the chain matches the transistor
 run it was fitted to (fe_chain_crossing_mean_ps and _max_ps, fe_chain_rms_mv). Left out: the samplers'
 kickback (in the transistor run, so in the fit's residual), and the die supply's effect on the buffer.
+
+## The channel as a Network: `model.channel`
+
+The pads' pulse at any bit period from the channel's S-parameters, without a transient (module docstring):
+a 4-port scikit-rf Network (a Touchstone .s4p, ports 1 2 3 4 = IP IN OP ON, renormalised to 50 ohm a
+port; or the bench ladder, `bench_ladder(workdir)`: four ngspice .ac runs of bench/parts/channel.sp as
+bench/channel_ac.py makes them, 10 MHz to 30 GHz), its differential part SDD (mode conversion left out: a
+differential drive and load), the transmitter of the front-end deck (an ideal source behind 50 ohm a side,
++-tx_vppd_v open circuit, 30 ps edges from each bit boundary) and the receiver's differential input
+impedance Z_L(f) from the model bench's own short .ac deck (bench/model/rx_load.sp: rx_term, rx_inbuf
+with its bias, wires and the eight samplers in precharge, as the front-end deck loads it; 100.06 ohm at DC
+and 99.97 - j1.08 ohm at 1 GHz at tt, 127.0 and 82.4 ohm at DC at slow and fast):
+H(f) = SDD21 (1 + G_L) / (2 (1 - SDD22 G_L)), G_L = (Z_L - 100) / (Z_L + 100); p = IFFT(H X) with X the
+trapezoid of one bit, on a 10 MHz grid from DC (SDD21 by magnitude and unwrapped phase, SDD22 by real and
+imaginary parts, monotonic cubics; zero above the data's end). `params_for_ui(p, ntw, load, ui)` puts that
+pulse and bit period into the params; the front end after the pads (limiter, pole, delay, the pads'
+balanced level), the clocks and the noise stay the params'. A missing or garbled Touchstone or load file, a
+non-4-port, an active |S| > 1 or data that end below 10 GHz raise `ChannelError`.
+
+The check at 2 Gb/s (bench/model/estimate.py `channel_check`, printed by the model bench as
+`channel_check_*`): the bench ladder's Network against the front-end transient's pulse (params.pulse_in_v),
+on the params of the last clean-clone CI run with rx_load runs at each corner (hand runs, 2026-12-20:
+build/co/after_tt/spec/model/tt at tt, build/h/rx_load_slow and _fast with the corner's header; the
+estimates build/h/final_CORNER.log):
+
+| corner | peak (transient / Network, mV) | main cursor | first post-cursor | peak's time | eye at 1e-12, worst data sampler | first pre-cursor (printed, not judged) |
+|---|---|---|---|---|---|---|
+| tt | 570.42 / 571.82 (+0.25 %) | +0.16 % | 35.25 / 35.41 mV (+0.16) | +7.2 ps | -0.8 ps (0.21 %) | 1.25 / 0.25 mV |
+| slow | 652.28 / 653.96 (+0.26 %) | +0.17 % | 40.31 / 40.53 (+0.22) | +7.6 ps | -0.7 ps (0.15 %) | 1.50 / 0.30 |
+| fast | 506.22 / 507.43 (+0.24 %) | +0.17 % | 31.46 / 31.57 (+0.11) | +6.9 ps | -1.0 ps (0.23 %) | 1.12 / 0.22 |
+
+It agrees within what it asks (peak and main cursor 1 %, first post-cursor 1 mV, the peak's time 10 ps,
+each data sampler's eye opening 1 %), so the model bench's HR and FR estimates take the Network's pulses;
+where a run's check does not agree they take `for_mode`'s, and the printout says which and why. The peak's
+time and the pre-cursor are the front-end deck's 4 ps gear step, not the Network
+(docs/failures/frontend-pulse-step.md).
+
+`bench/model/channel_eye.py FILE.s4p PARAMS.json` (or `--bench-ladder PARAMS.json`; `--rx-load`, by default
+rx_load/rx_load.txt beside PARAMS.json, as a model bench run folder holds it; `--modes qr,hr,fr`, `--words`)
+gives a user's channel's eye and margin estimate in each mode without a new transient: the pulse's figures,
+SDD21 at 1 and 2 GHz, and the lower modes' estimate (below) on the Network's params at each mode's UI
+(QR's here at offset 0 with the specification's loop, not the bench's firmware offsets).
+tests/test_model_channel.py holds its known answers on a tiny Touchstone file (tests/cases/thru_08_200ps.s4p:
+SDD21 = 0.8 delayed 200 ps, into 100 ohm: a pulse of 0.58 V area x UI crossing half height at 215 ps) and
+its failures.
 
 ## The statistical eye: `model.stateye`
 
@@ -203,10 +267,13 @@ row benches' decks in bench/rows/ give the rows, not the model):
   56-point grid, `.noise` at 25 points a decade);
 - `frontend`: bench/model/frontend.sp, the pulse at the pads, rx_inbuf's transfer curve and output pole, the
   clock buffer's delay and the front-end noise (a 65 ns transient on KLU, 64 PRBS7 bits);
+- `rx_load`: bench/model/rx_load.sp, the receiver's differential input impedance at the pads (an `.ac` of
+  under a second, the last of the first wave), the load of the channel's Network;
 - `droop`: bench/model/droop.sp (bench/parts/package.sp with the die's five decap units and its mean
   current), after the others;
 
-then `bench/model/build_params.py` (params.json in the run folder), the firmware's bring-up on the logic and
+then `bench/model/build_params.py` (params.json in the run folder), the lower modes' estimates started as
+their own process (below), the firmware's bring-up on the logic and
 the lane model (bench/bringup/bringup.py: lock_time_us and the data offset that the firmware centres on at
 each ppm) and `bench/model/estimate.py` at those offsets (log10_ber, margin_ui, every parameter). What each
 deck's length and step were checked against (the row decks' figures before, hand runs of 2026-12-20 on a
@@ -245,6 +312,33 @@ latest, a mark at the mean) on which the bench's error rate is averaged.
   lock_time_us and margin_ui without a figure; the specification's loop then runs at offset 0 alone. `run_NAME_s` is each block run's wall time
   and `model_bench_s` the whole bench's. A failed run, an unparsed figure or a missing file fails it (exit 1);
   no block result has a default.
+- **The lower data-rate modes** (`estimate.py PARAMS --loop-latency-words L --modes hr,fr --jobs 2 --channel
+  bench-ladder --rx-load RUN/rx_load/rx_load.txt --channel-dir RUN/channel_ac`): started right after
+  params.json as their own process (two Python processes) beside the bring-up, which they do not need, and
+  collected after QR's estimate. First the bench ladder's Network and its check at 2 Gb/s (`channel_check_*`,
+  `channel_check_agrees`; above), then in each of HR and FR, on that mode's params (the Network's pulse at the
+  mode's UI where the check agrees, else `for_mode`'s), the specification's loop (LOOP_CFG.HOLDOFF = 0) at data
+  offset 0 (HR: the data half a UI after its edge; FR: no offset applies) tracking +1000 and -1000 ppm for
+  2,000 words after 200 of settling, and the positions over the mode's statistical eye (each data sampler's
+  own trip point; HR bits -6..+1, FR -3..+1, 2 ps):
+  - `log10_ber_hr`, `log10_ber_fr`: the worse ppm's rate, the mean of the mode's data samplers' (HR D1 and
+    D3, FR D3), floored at -30 as `log10_ber` (rows tracking_ber_hr and tracking_ber_fr, at most -12, every
+    corner);
+  - `margin_ui_hr`, `margin_ui_fr` (and `margin_ps_`): the smaller side at 1e-12, the worst data sampler, the
+    worse ppm, in the mode's UI (printed: no row states a limit);
+  - the estimate line with the noise and jitter, `eye_opening_1e12_MODE_dN_ps` / `_ui` (one position),
+    `eye_centre_MODE_ps`, the eye's window and grid, and per run (`hr_p1000_`, `hr_m1000_`, `fr_p1000_`,
+    `fr_m1000_`) the record as QR's (`_words`, `_bits`: 8 and 4 a word, `_margin_ps`, `_margin_ui`, steps,
+    drift, dither, each sampler's rate, sides, spread and mean from the mode's eye centre).
+  Why these counts: the loop decides once a 125 MHz word and the data drift 8 ps a word at 1000 ppm in every
+  mode, so the words, not the bits, count; 2,000, 4,000 and 8,000 words gave the worst margins within 0.4 ps
+  at tt. The eye's window: the pulse's span in time is the same at every rate, so 11 bits before the decided
+  one at 500 ps are about 6 at 1 ns and 3 at 2 ns; 12 and 8 bits on a 1 ps grid moved every margin, side and
+  opening by under 0.6 ps at tt, slow and fast (build/h/modes_CORNER.log against _bigeye.log). Wall time:
+  `modes_estimate_s` (the process's own) and `modes_wait_s` (what the bench waited for it after QR's estimate:
+  the wall time it added), beside `bringup_s`, `estimate_s` and `tail_s` (params.json to the end).
+  The place for the multi-mode bring-up (HR and FR at tt) and a jitter-tolerance figure is marked in
+  bench/model.tcl: started beside the lower modes' estimates, collected after them.
 - The clock path: one `clk_delay_s` stands for the eight samplers' (the supply gain deck's rotator, clk_buf
   and sampler CLK pin less the rotator table's CK at the same code): in rx/giquart_afe.sp every sampler's clock
   is the same clk_buf with the same 15 fF of wire. CK and CKB have their own per-code tables.
