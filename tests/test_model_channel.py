@@ -131,3 +131,17 @@ def test_channel_eye_script_runs_and_fails(tmp_path):
     assert res.returncode == 1 and "channel_eye:" in res.stderr
     res = subprocess.run([py, script, str(THRU), str(PARAMS)], capture_output=True, text=True, cwd=ROOT)
     assert res.returncode == 1 and "no receiver load" in res.stderr
+
+
+def test_bench_ladder_network_matches_the_ladders_own_fft(tmp_path):
+    # the bench ladder as a Network into a matched 100 ohm load against bench/channel_ac.py's FFT of the
+    # same ladder's SDD21 (its own DC extrapolation): the same pulse, peak within 0.2 %, time within 1 ps
+    import channel_ac as ca
+    ntw = ch.bench_ladder(tmp_path / "ladder", fmax=20e9)
+    pv = ch.pulse(ntw, ch.read_load(LOAD100), 500e-12, 1.45, 30e-12)
+    f, s = ca.sdd21("channel", str(tmp_path / "sdd"), fstart=10e6, fstop=20e9, points=2000)
+    t_ref, y_ref = ca.pulse_from_s21(f, s, width=500e-12, edge=30e-12, td=0.0, vdiff=1.45)
+    peak_ref, t_peak_ref = ca.main_cursor(t_ref, y_ref)
+    got = ch.pulse_figures(pv, 2e-12, 500e-12)
+    assert got["peak_v"] == pytest.approx(peak_ref, rel=2e-3)
+    assert got["peak_s"] == pytest.approx(t_peak_ref, abs=1e-12)

@@ -344,7 +344,10 @@ latest, a mark at the mean) on which the bench's error rate is averaged.
   is the same clk_buf with the same 15 fF of wire. CK and CKB have their own per-code tables.
 - Order and wall time: four ngspice runs at a time, each on one thread (rotator, the two supply slices,
   frontend, the eight sampler samples, sampler noise, in that order), then the droop deck (under a second), build_params
-  (about 10 s), the firmware's bring-up (bench/bringup: 58 CPU s at tt, two ppm runs of about 2,230 words)
+  (about 10 s), the lower modes' estimates beside the bring-up (two Python processes, some 27 CPU s at tt:
+  the ladder's four .ac runs, the check's two eyes, four loop runs of 2,000 words; through signoff at tt,
+  build/co/after_tt and build/co/after2_tt, 17.8 and 25.5 s of wall time, both done before QR's estimate,
+  modes_wait_s 0.0), the firmware's bring-up (bench/bringup: 58 CPU s at tt, two ppm runs of about 2,230 words)
   and the estimate (both loops at two ppm, 4,000 words each, its four loop runs in four Python processes
   side by side: 88 s of wall time against 142 s one after another at tt, the same figures; 147 CPU s;
   2,000 words would save 58 s but left single samplers' sides up to 6.4 ps wider, so the count stays).
@@ -405,6 +408,28 @@ wide). eye_centre_ps 600.2 at slow (eye_crossing_centre_ps 622.0) and 584.1 at t
 opening at 1e-12 at one position 440.9 to 442.9 ps at slow. These are estimates with the noise (0.979 mV rms
 at slow) and the 2 ps rms of random jitter stated above; the slow figure rests on block runs of the
 committed benches, not of the tree's later rotator table deck.
+
+The lower data-rate modes, 2026-12-20 (model; schematic blocks). tt: the model bench through signoff
+(build/co/after_tt, its own block runs); slow and fast: bench/model/estimate.py --modes hr,fr as the bench
+runs it, by hand, on the params of the last clean-clone CI run with rx_load runs of that corner's header
+(build/h/final_CORNER.log, build/h/rx_load_CORNER). The specification's loop at data offset 0, 2,000 words
+a run after 200, seed 1; the pads' pulse from the bench ladder's Network (its check agreed at every
+corner); estimates with Gaussian noise of 1.189 / 1.366 / 1.065 mV rms (tt / slow / fast) at the sampler
+inputs and 2 ps rms of assumed random jitter, random data:
+
+| corner | log10_ber_hr (printed; worse ppm, uncut) | margin_ui_hr (ps) | log10_ber_fr (printed; uncut) | margin_ui_fr (ps) | eye at 1e-12, one position: HR D1 / D3, FR D3 (ps) | dither p-p HR / FR (codes, +1000 / -1000) |
+|---|---|---|---|---|---|---|
+| tt | -30 (-1000 ppm, -6105) | 0.3301 (330.1) | -30 (-1000 ppm, -31051) | 0.4207 (841.4) | 938.0 / 945.8, 1949.5 | 6.70 / 6.77, 5.09 / 5.04 |
+| slow | -30 (+1000 ppm, -6085) | 0.3286 (328.6) | -30 (-1000 ppm, -38856) | 0.4206 (841.3) | 940.5 / 948.2, 1952.2 | 6.52 / 6.73, 5.40 / 5.42 |
+| fast | -30 (-1000 ppm, -5916) | 0.3250 (325.0) | -30 (-1000 ppm, -25685) | 0.4210 (841.9) | 935.7 / 943.7, 1947.8 | 6.85 / 7.00, 5.19 / 5.02 |
+
+tracking_ber_hr and tracking_ber_fr (at most -12) are met at every corner. With for_mode's pulses instead
+(build/h/modes_tt_w2000.log, build/h/formode2000_slow.log, _fast.log) margin_ui_hr is 0.3248 / 0.3284 /
+0.3236 and margin_ui_fr 0.4159 / 0.4210 / 0.4215, the rates floored alike: the two pulses differ by under
+1 ps in the eye's opening, and the tracking runs' own spread (their noise draws follow the waveform)
+moves the worst side by a few ps. As in QR, the margin is the eye's opening less the loop's dither and lag:
+the data samplers sit 18 to 29 ps from the eye's centre, late at +1000 ppm and early at -1000, and spread
+220 to 236 ps (HR) and 173 to 186 ps (FR).
 
 The margin comparison (bench/model/margin.py) on transistor lane runs at tt with the tt run's params:
 codes 58/0 on a hand run of the lane deck (build/lane/klu_tt, KLU settings), model 187.6 ps, transistor
