@@ -115,7 +115,7 @@ def test_channel_eye_script_runs_and_fails(tmp_path):
     py = str(ROOT / ".venv" / "bin" / "python")
     script = str(ROOT / "bench" / "model" / "channel_eye.py")
     res = subprocess.run([py, script, str(THRU), str(PARAMS), "--rx-load", str(LOAD100), "--modes", "fr",
-                          "--words", "200"], capture_output=True, text=True, cwd=ROOT)
+                          "--words", "200", "--jobs", "2"], capture_output=True, text=True, cwd=ROOT)
     assert res.returncode == 0, res.stderr
     out = res.stdout
     for name in ("log10_ber_fr", "margin_ui_fr", "eye_opening_1e12_fr_d3_ps", "pulse_main_fr_mv",

@@ -42,6 +42,7 @@ from model import params as mp  # noqa: E402
 
 _spec = importlib.util.spec_from_file_location("model_estimate", Path(__file__).resolve().parent / "estimate.py")
 est = importlib.util.module_from_spec(_spec)
+sys.modules["model_estimate"] = est      # so that --jobs' worker processes find its functions by name
 _spec.loader.exec_module(est)
 
 

@@ -31,6 +31,20 @@ Without --fw-offset (a firmware that gave no centre) only the specification's lo
 prints log10_ber and margin_ui_spec and no margin_ui (that row is taken at the firmware's offset). Both
 margins and rates are estimates with the noise and jitter printed beside them. Prints every figure as
 'name = number'; a bad argument, params file or run exits 1 with a message.
+
+The lower data-rate modes (model.modes), on their own (QR's figures are not computed then):
+
+    python bench/model/estimate.py PARAMS.json --loop-latency-words L --modes hr,fr [--jobs J] [--words N]
+        [--eye MODE:KLO:KHI:STEP_PS] [--channel bench-ladder|FILE.s4p --rx-load RX_LOAD.txt --channel-dir DIR]
+        [--out estimate_modes.json]
+
+In each mode, on its parameters (model.params.for_mode; with --channel, the channel's Network's pulse at the
+mode's UI, model.channel, where its 2 Gb/s pulse agrees with the front-end transient's: channel_check), the
+specification's loop at data offset 0 tracks +1000 and -1000 ppm for MODE_WORDS words after 200, and the data
+samplers' positions are averaged over the mode's statistical eye (MODE_EYE) with each sampler's own trip point:
+log10_ber_MODE (the worse ppm, floored as log10_ber; rows tracking_ber_hr and tracking_ber_fr) and
+margin_ui_MODE (the smaller side at 1e-12, the worst data sampler, the worse ppm, in the mode's UI; no row),
+with the per-run records prefixed MODE_p1000_ and MODE_m1000_ (report_modes).
 """
 import argparse
 import json
