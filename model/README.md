@@ -185,7 +185,11 @@ time and the pre-cursor are the front-end deck's 4 ps gear step, not the Network
 rx_load/rx_load.txt beside PARAMS.json, as a model bench run folder holds it; `--modes qr,hr,fr`, `--words`)
 gives a user's channel's eye and margin estimate in each mode without a new transient: the pulse's figures,
 SDD21 at 1 and 2 GHz, and the lower modes' estimate (below) on the Network's params at each mode's UI
-(QR's here at offset 0 with the specification's loop, not the bench's firmware offsets).
+(QR's here at offset 0 with the specification's loop, not the bench's firmware offsets). On the bench ladder
+with build/co/after_tt's params and load (build/h/channel_eye_ladder_tt.log, 31 s of wall time on two
+processes): SDD21 -4.10 dB at 1 GHz and -6.38 dB at 2 GHz (pads included), main cursors 571.8 / 606.8 /
+630.7 mV (QR / HR / FR), margin_ui_qr 0.1331 (offset 0), margin_ui_hr 0.3301, margin_ui_fr 0.4207, every
+rate floored at -30.
 tests/test_model_channel.py holds its known answers on a tiny Touchstone file (tests/cases/thru_08_200ps.s4p:
 SDD21 = 0.8 delayed 200 ps, into 100 ohm: a pulse of 0.58 V area x UI crossing half height at 215 ps) and
 its failures.
