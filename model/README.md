@@ -350,8 +350,8 @@ latest, a mark at the mean) on which the bench's error rate is averaged.
   frontend, the eight sampler samples, sampler noise, in that order), then the droop deck (under a second), build_params
   (about 10 s), the lower modes' estimates beside the bring-up (two Python processes, some 27 CPU s at tt:
   the ladder's four .ac runs, the check's two eyes, four loop runs of 2,000 words; through signoff at tt,
-  build/co/after_tt and build/co/after2_tt, 17.8 and 25.5 s of wall time, both done before QR's estimate,
-  modes_wait_s 0.0), the firmware's bring-up (bench/bringup: 58 CPU s at tt, two ppm runs of about 2,230 words)
+  build/co/after_tt and build/co/after2_tt, 17.8 s (from its files' times) and 25.5 s of wall time, both done
+  before QR's estimate ended: modes_wait_s 0.0 in after2_tt), the firmware's bring-up (bench/bringup: 58 CPU s at tt, two ppm runs of about 2,230 words)
   and the estimate (both loops at two ppm, 4,000 words each, its four loop runs in four Python processes
   side by side: 88 s of wall time against 142 s one after another at tt, the same figures; 147 CPU s;
   2,000 words would save 58 s but left single samplers' sides up to 6.4 ps wider, so the count stays).

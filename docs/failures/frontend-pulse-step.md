@@ -19,5 +19,5 @@ What was done: the check's first draft judged the first pre-cursor within 1 mV t
 (1.00 mV) and slow (1.20 mV) and passed at fast (0.90 mV), which is this step's error, so the check judges
 the peak, the main and the first post-cursor, the peak's time (10 ps) and the eye's opening, and
 prints the pre-cursor. The front-end deck was left as it is (its own header gives
-what 4, 6 and 10 ps moved): a 1 ps step there would cost some four times its transient's CPU time in every
+what 4, 6 and 10 ps moved): a 1 ps step there would take up to four times its time points in every
 model and lane bench run for under 1.1 ps of the eye.
