@@ -40,9 +40,23 @@
  *      the recovery as above (settle_words, LOCKED regained within lock_wait_words, else
  *      GQ_ERR_LOCK_LOST), then one more point counted there (centre_errors, centre_bits; LOCKED gone there
  *      is GQ_ERR_LOCK_LOST): not clean is GQ_ERR_CENTRE_NOT_CLEAN;
- *   5. report: margin each side in codes (centre to the run's last clean offset) and in UI (16 codes a
- *      UI: a code is 31.25 ps, a UI 500 ps at 2 Gb/s).
+ *   5. report: margin each side in codes (centre to the run's last clean offset) and in UI (the mode's
+ *      codes a UI: 16 in QR, a code 31.25 ps of a 500 ps UI at 2 Gb/s; 32 in HR, 1 Gb/s; 64 in FR).
  * Every failure returns its own gq_status, and the report names it (gq_status_name, gq_report_text).
+ *
+ * Data-rate modes (gq_config.mode: GQ_MODE_QR 2 Gb/s, GQ_MODE_HR 1 Gb/s, GQ_MODE_FR 500 Mb/s; the logic's
+ * MODE register): in step 1, before SEQ_START, MODE is written and read every poll_words until its bits 9:8
+ * (the mode in effect, which changes once the applied data offset has ramped to 0) read the mode, at most
+ * mode_polls reads (else GQ_ERR_MODE_NOT_IN_EFFECT; bits 1:0 reading back other than written is
+ * GQ_ERR_MODE_NOT_IN_EFFECT at once). QR after the reset callback writes nothing (the reset leaves MODE at QR,
+ * in effect), so a QR bring-up with a reset is the one before the modes, access for access. Then SEQ_START
+ * (the edge role moves to another rotator with the mode). In HR (offset on ROT3 alone, a UI of 32 codes,
+ * the offset range about -24..+13, less than the eye) a side of the sweep that stays clean to the end of the
+ * range is not an error: its margin is "at least" (GQ_MARGIN_LOW_AT_LEAST / GQ_MARGIN_HIGH_AT_LEAST in
+ * report.margin_flags), its edge is not found (edge 0), and the centre is the middle of the known clean run
+ * (an even run's middle rounded towards the open side). In FR OFFSET moves no sampling point (both roles are
+ * ROT3's two outputs): no sweep, OFFSET left 0, one check counted at 0 (GQ_ERR_CENTRE_NOT_CLEAN if unclean),
+ * margins not measured (GQ_MARGIN_NOT_MEASURED; the margin fields 0 and printed as not_measured).
  */
 #ifndef GIQUART_FW_H
 #define GIQUART_FW_H
@@ -61,7 +75,7 @@ enum gq_reg {
     GQ_REG_ROT_CODES = 0x20, GQ_REG_STUCK_TIMEOUT = 0x24, GQ_REG_LOCK_TIMEOUT = 0x28,
     GQ_REG_LOCK_CFG = 0x2C, GQ_REG_LOCK_TIME = 0x30, GQ_REG_CHK_STATUS = 0x34, GQ_REG_ERR_COUNT = 0x38,
     GQ_REG_BIT_COUNT = 0x3C, GQ_REG_VOTES = 0x40, GQ_REG_STEPS = 0x44, GQ_REG_WORD_COUNT = 0x48,
-    GQ_REG_LOOP_CFG = 0x4C
+    GQ_REG_LOOP_CFG = 0x4C, GQ_REG_MODE = 0x50
 };
 
 #define GQ_ID_VALUE        0x47510100u  /* "GQ", major 1, minor 0 */
@@ -82,7 +96,15 @@ enum gq_reg {
 #define GQ_LOOP_CFG_ENGAGED (1u << 8)  /* read only: the mode acts now (tracking, the rate gate open) */
 #define GQ_CHK_IN_SYNC     (1u << 0)
 #define GQ_CHK_LOST        (1u << 1)
-#define GQ_CODES_PER_UI    16
+#define GQ_CODES_PER_UI    16           /* QR; gq_codes_per_ui gives each mode's */
+#define GQ_MODE_QR         0u           /* gq_config.mode and the MODE register's bits 1:0 */
+#define GQ_MODE_HR         1u
+#define GQ_MODE_FR         2u
+#define GQ_MODE_SET_MASK   0x3u         /* MODE bits 1:0, R/W: the mode asked for (a write of 3 is ignored) */
+#define GQ_MODE_EFFECT_SHIFT 8          /* MODE bits 9:8, R: the mode in effect */
+#define GQ_MARGIN_NOT_MEASURED  (1u << 0)  /* report.margin_flags: no sweep (FR), margins not measured */
+#define GQ_MARGIN_LOW_AT_LEAST  (1u << 1)  /* HR: clean down to OFFSET_MIN, the low margin at least that */
+#define GQ_MARGIN_HIGH_AT_LEAST (1u << 2)  /* HR: clean up to OFFSET_MAX, the high margin at least that */
 
 /* Results. Each failure has its own code; gq_status_name gives its name. */
 typedef enum gq_status {
@@ -106,8 +128,10 @@ typedef enum gq_status {
     GQ_ERR_EDGE_HIGH = 10,        /* the clean run reaches OFFSET_MAX: the high edge is not found (the
                                      outward sweep clean up to OFFSET_MAX, or the fallback's run) */
     GQ_ERR_CENTRE_NOT_CLEAN = 11, /* the check at the centre after the sweep counted errors */
-    GQ_ERR_OFFSET_RANGE = 12      /* the OFFSET clamp reads back a range that does not hold 0, or a
+    GQ_ERR_OFFSET_RANGE = 12,     /* the OFFSET clamp reads back a range that does not hold 0, or a
                                      written offset reads back other than written */
+    GQ_ERR_MODE_NOT_IN_EFFECT = 13 /* MODE bits 9:8 did not read the mode within mode_polls reads, or
+                                     bits 1:0 did not read back the mode written */
 } gq_status;
 
 /* Register accessors, supplied by the caller. ctx is passed back unchanged. */
@@ -135,7 +159,12 @@ typedef struct gq_config {
                                   eye the loop wanders, as its votes use the data samples; back inside,
                                   it needs up to half a period of slew, 32 words at a code a word, and
                                   the checker two clean words to sync) */
-    uint32_t sweep_words;      /* words counted at each offset, >= 1 (default 64: 1,024 bits) */
+    uint32_t sweep_words;      /* words counted at each offset, >= 1 (default 64: 1,024 bits in QR, 512
+                                  in HR, 256 in FR) */
+    uint32_t mode;             /* GQ_MODE_QR, _HR or _FR, 0..2 (default QR) */
+    uint32_t mode_polls;       /* MODE reads, poll_words apart, for the mode to take effect, >= 1 (default
+                                  16: 120 words with the default poll, past the offset's ramp to 0 of up to
+                                  37 words, or twice that while the loop slews against it) */
 } gq_config;
 
 #define GQ_MAX_OFFSETS 64      /* the logic's offset range lies in -32..31 */
@@ -165,11 +194,17 @@ typedef struct gq_report {
     double margin_low_ui, margin_high_ui;         /* the same over GQ_CODES_PER_UI */
     uint32_t centre_errors, centre_bits;          /* the final check at the centre */
     uint32_t words_total;      /* every word the bring-up waited, from its first step to its return */
+    uint32_t mode;             /* the mode asked for (gq_config.mode) */
+    uint32_t mode_reg;         /* MODE as last read (0 when not read: QR after a reset) */
+    uint32_t mode_words;       /* words waited for the mode to take effect */
+    uint32_t margin_flags;     /* GQ_MARGIN_NOT_MEASURED, GQ_MARGIN_LOW_AT_LEAST, GQ_MARGIN_HIGH_AT_LEAST */
 } gq_report;
 
 void gq_default_config(gq_config *cfg);
 gq_status gq_bringup(const gq_bus *bus, const gq_config *cfg, gq_report *report);
 const char *gq_status_name(gq_status status);   /* "GQ_OK", "GQ_ERR_STUCK_LANE", ...; "unknown" else */
+const char *gq_mode_name(uint32_t mode);        /* "qr", "hr", "fr"; "unknown" else */
+uint32_t gq_codes_per_ui(uint32_t mode);        /* 16, 32, 64; 0 for no mode */
 /* The report as text (one 'name = value' a line, the status by name first); returns the length that the
  * whole text needs, writes at most size - 1 characters and a terminating zero. */
 size_t gq_report_text(const gq_report *report, char *buf, size_t size);

@@ -40,7 +40,17 @@ bool status_possible(uint32_t s) {
 bool config_valid(const gq_config &c) {
     return c.start_code <= kMaxCode && c.lock_timeout >= 1u && c.lock_timeout <= kMax16 &&
            c.stuck_timeout >= 1u && c.stuck_timeout <= kMax16 && c.poll_words >= 1u &&
-           c.lock_wait_words >= 1u && c.settle_words >= 1u && c.sweep_words >= 1u;
+           c.lock_wait_words >= 1u && c.settle_words >= 1u && c.sweep_words >= 1u &&
+           c.mode <= GQ_MODE_FR && c.mode_polls >= 1u;
+}
+
+uint32_t codes_per_ui(uint32_t mode) {
+    switch (mode) {
+    case GQ_MODE_QR: return 16u;
+    case GQ_MODE_HR: return 32u;
+    case GQ_MODE_FR: return 64u;
+    default: return 0u;
+    }
 }
 
 // One bring-up: the bus, the settings and the report, with the word count kept in the report.
@@ -49,10 +59,12 @@ public:
     Bringup(const gq_bus &bus, const gq_config &cfg, gq_report &rep) : bus_(bus), cfg_(cfg), rep_(rep) {}
 
     gq_status run() {
+        rep_.mode = cfg_.mode;
         gq_status st = setup();
         if (st != GQ_OK) return st;
         st = wait_lock();
         if (st != GQ_OK) return st;
+        if (cfg_.mode == GQ_MODE_FR) return fr_check();
         st = sweep();
         if (st != GQ_OK) {
             restore();
@@ -105,9 +117,31 @@ private:
         wr(GQ_REG_STUCK_TIMEOUT, cfg_.stuck_timeout);
         wr(GQ_REG_CTRL, GQ_CTRL_LOOP_EN);
         wr(GQ_REG_IRQ_STATUS, kIrqAll);
+        const gq_status st = set_mode();
+        if (st != GQ_OK) return st;
         wr(GQ_REG_CTRL, GQ_CTRL_LOOP_EN | GQ_CTRL_SEQ_START);
         return GQ_OK;
     }
+
+    // 1 (mode). MODE written, then read every poll_words, at most mode_polls reads, until bits 9:8 (the mode
+    // in effect: it changes once the applied offset has ramped to 0, which OFFSET = 0 above started) read the
+    // mode; bits 1:0 reading back other than written fail at once. QR after a reset: the reset leaves MODE at
+    // QR in effect, so nothing is written or read (the QR bring-up as before the modes).
+    gq_status set_mode() {
+        if (cfg_.mode == GQ_MODE_QR && bus_.reset != nullptr) return GQ_OK;
+        wr(GQ_REG_MODE, cfg_.mode);
+        for (uint32_t n = 1;; ++n) {
+            const uint32_t v = rd(GQ_REG_MODE);
+            rep_.mode_reg = v;
+            if ((v & GQ_MODE_SET_MASK) != cfg_.mode) return GQ_ERR_MODE_NOT_IN_EFFECT;
+            if (((v >> GQ_MODE_EFFECT_SHIFT) & GQ_MODE_SET_MASK) == cfg_.mode) return GQ_OK;
+            if (n >= cfg_.mode_polls) return GQ_ERR_MODE_NOT_IN_EFFECT;
+            wait(cfg_.poll_words);
+            rep_.mode_words += cfg_.poll_words;
+        }
+    }
+
+    bool hr() const { return cfg_.mode == GQ_MODE_HR; }
 
     // STATUS polled every poll_words (the last wait shortened so that no more than lock_wait_words are
     // waited in all) until a verdict. Returns GQ_OK on LOCKED; STUCK_ERR is GQ_ERR_STUCK_LANE, LOCK_ERR
@@ -210,8 +244,13 @@ private:
             if (!clean) break;
         }
         rep_.clean_high = o - 1;
-        if (o > rep_.offset_max) return GQ_ERR_EDGE_HIGH;  // clean up to OFFSET_MAX (clean_low stays 0)
-        rep_.edge_high = o;
+        if (o > rep_.offset_max) {
+            // clean up to OFFSET_MAX: QR's error (clean_low stays 0); in HR the range ends inside the eye
+            if (!hr()) return GQ_ERR_EDGE_HIGH;
+            rep_.margin_flags |= GQ_MARGIN_HIGH_AT_LEAST;  // edge_high not found: stays 0
+        } else {
+            rep_.edge_high = o;
+        }
 
         st = set_offset(0);
         if (st != GQ_OK) return st;
@@ -224,8 +263,12 @@ private:
             if (!clean) break;
         }
         rep_.clean_low = o + 1;
-        if (o < rep_.offset_min) return GQ_ERR_EDGE_LOW;  // clean down to OFFSET_MIN
-        rep_.edge_low = o;
+        if (o < rep_.offset_min) {
+            if (!hr()) return GQ_ERR_EDGE_LOW;  // clean down to OFFSET_MIN
+            rep_.margin_flags |= GQ_MARGIN_LOW_AT_LEAST;   // edge_low not found: stays 0
+        } else {
+            rep_.edge_low = o;
+        }
         set_centre();
         return GQ_OK;
     }
@@ -262,8 +305,13 @@ private:
         const bool high_found = rep_.clean_high < rep_.offset_max;
         if (low_found) rep_.edge_low = rep_.clean_low - 1;
         if (high_found) rep_.edge_high = rep_.clean_high + 1;
-        if (!low_found) return GQ_ERR_EDGE_LOW;
-        if (!high_found) return GQ_ERR_EDGE_HIGH;
+        if (hr()) {  // HR: a run reaching an end of the range is known as far as the range, "at least"
+            if (!low_found) rep_.margin_flags |= GQ_MARGIN_LOW_AT_LEAST;
+            if (!high_found) rep_.margin_flags |= GQ_MARGIN_HIGH_AT_LEAST;
+        } else {
+            if (!low_found) return GQ_ERR_EDGE_LOW;
+            if (!high_found) return GQ_ERR_EDGE_HIGH;
+        }
         set_centre();
         return GQ_OK;
     }
@@ -283,15 +331,42 @@ private:
 
     // 4. the run's middle and the margins. An even run's middle falls between two offsets: it is rounded
     // towards the edge that was the less unclean (badness), whose side of the eye closes further out, and
-    // towards the low end when both were alike.
+    // towards the low end when both were alike. In HR a side clean to the end of the range (at least) has no
+    // edge: the run known clean is clean_low..clean_high, the eye reaches at least as far on that side, so its
+    // middle is rounded towards that side (both sides open: low, as alike). The margins in the mode's UI.
     void set_centre() {
         const int32_t span = rep_.clean_high - rep_.clean_low;  // >= 0
         rep_.centre = rep_.clean_low + span / 2;
-        if (span % 2 == 1 && badness(rep_.edge_high) < badness(rep_.edge_low)) ++rep_.centre;
+        const bool low_open = (rep_.margin_flags & GQ_MARGIN_LOW_AT_LEAST) != 0u;
+        const bool high_open = (rep_.margin_flags & GQ_MARGIN_HIGH_AT_LEAST) != 0u;
+        if (span % 2 == 1) {
+            if (high_open && !low_open)
+                ++rep_.centre;
+            else if (!high_open && !low_open && badness(rep_.edge_high) < badness(rep_.edge_low))
+                ++rep_.centre;
+        }
         rep_.margin_low_codes = rep_.centre - rep_.clean_low;
         rep_.margin_high_codes = rep_.clean_high - rep_.centre;
-        rep_.margin_low_ui = static_cast<double>(rep_.margin_low_codes) / GQ_CODES_PER_UI;
-        rep_.margin_high_ui = static_cast<double>(rep_.margin_high_codes) / GQ_CODES_PER_UI;
+        const double ui = static_cast<double>(codes_per_ui(cfg_.mode));
+        rep_.margin_low_ui = static_cast<double>(rep_.margin_low_codes) / ui;
+        rep_.margin_high_ui = static_cast<double>(rep_.margin_high_codes) / ui;
+    }
+
+    // 3-4 in FR: OFFSET moves no sampling point (both roles are ROT3's outputs), so no sweep: OFFSET left at 0,
+    // settle_words as at a sweep point, then one count there as the centre's check (LOCKED gone:
+    // GQ_ERR_LOCK_LOST; unclean: GQ_ERR_CENTRE_NOT_CLEAN), the margins not measured.
+    gq_status fr_check() {
+        rep_.margin_flags |= GQ_MARGIN_NOT_MEASURED;
+        wait(cfg_.settle_words);
+        gq_point p{};
+        bool locked = false;
+        const gq_status st = count(p, locked);
+        wr(GQ_REG_CTRL, GQ_CTRL_LOOP_EN);
+        if (st != GQ_OK) return st;
+        rep_.centre_errors = p.errors;
+        rep_.centre_bits = p.bits;
+        if (!locked) return GQ_ERR_LOCK_LOST;
+        return (p.clean != 0u) ? GQ_OK : GQ_ERR_CENTRE_NOT_CLEAN;
     }
 
     // 4 (end). OFFSET at the centre and read back, the recovery, one more point counted there; the
@@ -366,6 +441,8 @@ void gq_default_config(gq_config *cfg) {
     cfg->lock_wait_words = 8192u;
     cfg->settle_words = 40u;
     cfg->sweep_words = 64u;
+    cfg->mode = GQ_MODE_QR;
+    cfg->mode_polls = 16u;
 }
 
 gq_status gq_bringup(const gq_bus *bus, const gq_config *cfg, gq_report *report) {
@@ -401,9 +478,21 @@ const char *gq_status_name(gq_status status) {
     case GQ_ERR_EDGE_HIGH: return "GQ_ERR_EDGE_HIGH";
     case GQ_ERR_CENTRE_NOT_CLEAN: return "GQ_ERR_CENTRE_NOT_CLEAN";
     case GQ_ERR_OFFSET_RANGE: return "GQ_ERR_OFFSET_RANGE";
+    case GQ_ERR_MODE_NOT_IN_EFFECT: return "GQ_ERR_MODE_NOT_IN_EFFECT";
     }
     return "unknown";
 }
+
+const char *gq_mode_name(uint32_t mode) {
+    switch (mode) {
+    case GQ_MODE_QR: return "qr";
+    case GQ_MODE_HR: return "hr";
+    case GQ_MODE_FR: return "fr";
+    default: return "unknown";
+    }
+}
+
+uint32_t gq_codes_per_ui(uint32_t mode) { return codes_per_ui(mode); }
 
 size_t gq_report_text(const gq_report *report, char *buf, size_t size) {
     Text t(buf, size);
@@ -422,13 +511,31 @@ size_t gq_report_text(const gq_report *report, char *buf, size_t size) {
     t.line("edge_low = %d\n", static_cast<int>(r.edge_low));
     t.line("edge_high = %d\n", static_cast<int>(r.edge_high));
     t.line("centre = %d\n", static_cast<int>(r.centre));
-    t.line("margin_low_codes = %d\n", static_cast<int>(r.margin_low_codes));
-    t.line("margin_high_codes = %d\n", static_cast<int>(r.margin_high_codes));
-    t.line("margin_low_ui = %.4f\n", r.margin_low_ui);
-    t.line("margin_high_ui = %.4f\n", r.margin_high_ui);
+    if ((r.margin_flags & GQ_MARGIN_NOT_MEASURED) != 0u) {  // FR: no sweep, not a zero
+        t.line("margin_low_codes = not_measured\n");
+        t.line("margin_high_codes = not_measured\n");
+        t.line("margin_low_ui = not_measured\n");
+        t.line("margin_high_ui = not_measured\n");
+    } else {
+        t.line("margin_low_codes = %d\n", static_cast<int>(r.margin_low_codes));
+        t.line("margin_high_codes = %d\n", static_cast<int>(r.margin_high_codes));
+        t.line("margin_low_ui = %.4f\n", r.margin_low_ui);
+        t.line("margin_high_ui = %.4f\n", r.margin_high_ui);
+    }
     t.line("centre_errors = %u\n", static_cast<unsigned>(r.centre_errors));
     t.line("centre_bits = %u\n", static_cast<unsigned>(r.centre_bits));
     t.line("words_total = %u\n", static_cast<unsigned>(r.words_total));
+    if (r.mode != GQ_MODE_QR || r.margin_flags != 0u) {  // the lower modes' lines (a QR report's text as before)
+        const uint32_t f = r.margin_flags;
+        const char *lo = (f & GQ_MARGIN_NOT_MEASURED) ? "not_measured" : (f & GQ_MARGIN_LOW_AT_LEAST) ? "at_least" : "found";
+        const char *hi = (f & GQ_MARGIN_NOT_MEASURED) ? "not_measured" : (f & GQ_MARGIN_HIGH_AT_LEAST) ? "at_least" : "found";
+        t.line("mode = %s\n", gq_mode_name(r.mode));
+        t.line("mode_reg = 0x%08X\n", static_cast<unsigned>(r.mode_reg));
+        t.line("mode_words = %u\n", static_cast<unsigned>(r.mode_words));
+        t.line("codes_per_ui = %u\n", static_cast<unsigned>(codes_per_ui(r.mode)));
+        t.line("margin_low = %s\n", lo);
+        t.line("margin_high = %s\n", hi);
+    }
     const uint32_t n = (r.n_points < GQ_MAX_OFFSETS) ? r.n_points : GQ_MAX_OFFSETS;
     for (uint32_t i = 0; i < n; ++i) {
         const gq_point &p = r.points[i];

@@ -65,6 +65,10 @@ void RegFake::reset() {
     writes_since_start_ = 0;
     had_lock_ = forced_loss_ = false;
     clean_run_ = 0;
+    applied_offset = 0;
+    mode_reg = mode_effect = 0;
+    needs_restart_ = false;
+    mode_wait_ = 0;
 }
 
 uint32_t RegFake::status_word() {
@@ -99,6 +103,9 @@ uint32_t RegFake::read(uint32_t addr) {
     case GQ_REG_LOCK_TIMEOUT: return lock_timeout_reg;
     case GQ_REG_LOCK_TIME: return lock_time_;
     case GQ_REG_LOOP_CFG: return loop_cfg_reg | ((loop_cfg_reg != 0u && state == kTrack) ? GQ_LOOP_CFG_ENGAGED : 0u);
+    case GQ_REG_MODE:
+        ++mode_reads;
+        return no_mode_reg ? 0u : (mode_reg | (mode_effect << GQ_MODE_EFFECT_SHIFT));
     case GQ_REG_CHK_STATUS: return (losses_ << 16) | (lost_ ? GQ_CHK_LOST : 0u) | (in_sync_ ? GQ_CHK_IN_SYNC : 0u);
     case GQ_REG_ERR_COUNT:
     case GQ_REG_BIT_COUNT:
@@ -115,6 +122,10 @@ void RegFake::write(uint32_t addr, uint32_t value) {
         ctrl_reg = value & (GQ_CTRL_LOOP_EN | GQ_CTRL_CNT_FREEZE);
         if (value & GQ_CTRL_SEQ_START) {
             ++seq_starts;
+            mode_at_seq_start = mode_effect;
+            seq_start_at_words = words_waited;
+            needs_restart_ = false;
+            clears_since_start_ = 0;
             state = kStart;
             stuck_err_ = lock_err_ = false;
             since_start_ = 0;
@@ -123,6 +134,8 @@ void RegFake::write(uint32_t addr, uint32_t value) {
         }
         if (value & GQ_CTRL_CNT_CLEAR) {
             ++cnt_clears;
+            ++clears_since_start_;
+            if (lose_lock_at_clear != 0 && clears_since_start_ == lose_lock_at_clear) forced_loss_ = true;
             err_count_ = bit_count_ = losses_ = 0;
             lost_ = false;
             if (lose_lock_from_write != 0 && lose_lock_on_clear && writes_since_start_ >= lose_lock_from_write)
@@ -136,6 +149,10 @@ void RegFake::write(uint32_t addr, uint32_t value) {
     case GQ_REG_START_CODE: start_code_reg = value & 0x3Fu; break;
     case GQ_REG_LOCK_TIMEOUT: lock_timeout_reg = value & 0xFFFFu; break;
     case GQ_REG_STUCK_TIMEOUT: stuck_timeout_reg = value & 0xFFFFu; break;
+    case GQ_REG_MODE:
+        ++mode_writes;
+        if (!no_mode_reg && (value & GQ_MODE_SET_MASK) != 3u) mode_reg = value & GQ_MODE_SET_MASK;
+        break;
     case GQ_REG_LOOP_CFG:
         loop_cfg_reg = value & GQ_LOOP_CFG_HOLDOFF;
         ++loop_cfg_writes;
@@ -173,7 +190,28 @@ void RegFake::wait(uint32_t words) {
 // One 125 MHz word: the sequencer, then the checker's counts at the offset now.
 void RegFake::word() {
     ++since_start_;
-    Point p = (offset_reg >= kLow && offset_reg <= kHigh) ? eye_[offset_reg - kLow] : ERRORS;
+    // the applied offset and the mode: a change waits for the offset at 0, then mode_extra_words
+    const bool pending = mode_reg != mode_effect && !mode_never;
+    const int32_t goal = pending ? 0 : offset_reg;
+    if (applied_offset < goal) ++applied_offset;
+    else if (applied_offset > goal) --applied_offset;
+    if (pending && applied_offset == 0) {
+        if (mode_wait_ >= mode_extra_words) {
+            mode_effect = mode_reg;
+            mode_effect_at_words = words_waited;
+            needs_restart_ = true;
+            mode_wait_ = 0;
+            if (state == kTrack) {  // the edge role moved to another rotator: the lock goes
+                state = kAcquire;
+                since_start_ = 0;
+            }
+        } else {
+            ++mode_wait_;
+        }
+    }
+    // in FR the offset moves no sampler: the eye at 0
+    const int32_t at = (mode_effect == GQ_MODE_FR) ? 0 : offset_reg;
+    Point p = (at >= kLow && at <= kHigh) ? eye_[at - kLow] : ERRORS;
     if (dirty_from_write != 0 && writes_since_start_ >= dirty_from_write) p = ERRORS;
     clean_run_ = (p == CLEAN) ? clean_run_ + 1 : 0;
     switch (state) {
@@ -184,7 +222,7 @@ void RegFake::word() {
                 state = kError;
                 stuck_err_ = true;
                 irq_status |= 2u;
-            } else if (!stuck_after_loss && !never_relock && !forced_loss_ && clean_run_ >= relock_words &&
+            } else if (!stuck_after_loss && !never_relock && !forced_loss_ && !needs_restart_ && clean_run_ >= relock_words &&
                        !(lose_lock && offset_reg == lose_lock_at)) {
                 state = kTrack;
                 lock_time_ = since_start_;
@@ -202,7 +240,7 @@ void RegFake::word() {
             state = kError;
             lock_err_ = true;
             irq_status |= 4u;
-        } else if (!stuck_lane && !lock_timeout_fault && !never_lock && since_start_ >= lock_after) {
+        } else if (!stuck_lane && !lock_timeout_fault && !never_lock && !needs_restart_ && since_start_ >= lock_after) {
             state = kTrack;
             lock_time_ = since_start_;
             had_lock_ = true;
@@ -220,22 +258,23 @@ void RegFake::word() {
     }
 
     const bool freeze = (ctrl_reg & GQ_CTRL_CNT_FREEZE) != 0;
+    const uint32_t bits = 16u >> mode_effect;  // 16, 8 or 4 checked bits a word
     switch (p) {
     case CLEAN:
     case ERRORS:
         in_sync_ = true;
         if (!freeze) {
-            bit_count_ += 16;
+            bit_count_ += bits;
             if (p == ERRORS) {
-                const bool own = offset_reg >= kLow && offset_reg <= kHigh && eye_errors_[offset_reg - kLow] != 0u &&
+                const bool own = at >= kLow && at <= kHigh && eye_errors_[at - kLow] != 0u &&
                                  !(dirty_from_write != 0 && writes_since_start_ >= dirty_from_write);
-                err_count_ += own ? eye_errors_[offset_reg - kLow] : errors_per_word;
+                err_count_ += own ? eye_errors_[at - kLow] : errors_per_word;
             }
         }
         break;
     case SYNC_LOST:
         if (!freeze) {
-            bit_count_ += 16;
+            bit_count_ += bits;
             if (losses_ == 0) {
                 losses_ = 1;
                 lost_ = true;

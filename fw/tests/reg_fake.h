@@ -9,6 +9,11 @@
 // After a lock lost (at an unclean offset, at a chosen offset, or forced), the sequencer is back in acquire
 // (the timer restarted, LOCK_ERR after LOCK_TIMEOUT words) and locks again after relock_words words in a
 // row at clean offsets.
+// MODE (0x50): bits 1:0 R/W (a write of 3 ignored), bits 9:8 the mode in effect, which takes the mode asked
+// for on the first word where the applied offset (ramping one code a word towards OFFSET's, and towards 0
+// while a change waits) is 0, mode_extra_words after that; a change in effect makes the sequencer lose the
+// edge (no lock, a lock lost) until the next SEQ_START. BIT_COUNT counts 16, 8 or 4 bits a word by the mode
+// in effect; in FR the checker sees the eye at offset 0 whatever OFFSET holds (OFFSET moves no sampler).
 // Time passes only through wait(). Knobs select the faults.
 #ifndef GIQUART_REG_FAKE_H
 #define GIQUART_REG_FAKE_H
@@ -59,6 +64,10 @@ public:
     bool lose_lock_on_clear = false;    //   at the write itself, or (true) at the next CNT_CLEAR
     uint32_t errors_per_word = 3;
     bool throw_on_wait = false;         // the wait callback throws (a misbehaving caller)
+    uint32_t lose_lock_at_clear = 0;    // LOCKED goes for good at the Nth CNT_CLEAR since SEQ_START
+    uint32_t mode_extra_words = 0;      // words after the applied offset reached 0 before a mode takes effect
+    bool mode_never = false;            // the mode in effect never changes (bits 1:0 take the write)
+    bool no_mode_reg = false;           // no MODE register: 0x50 reads 0 and ignores writes (an older logic)
 
     RegFake();
     void set_eye(int32_t lo, int32_t hi);  // CLEAN for lo..hi, ERRORS elsewhere (lo > hi: closed)
@@ -83,6 +92,13 @@ public:
     uint32_t irq_status = 0;
     uint32_t irq_cleared = 0;        // the bits last written to IRQ_STATUS
     int32_t offset_reg = 0;          // the clamped offset now
+    int32_t applied_offset = 0;      // the offset the controls apply (ramping), for the mode's timing
+    uint32_t mode_reg = 0;           // MODE bits 1:0
+    uint32_t mode_effect = 0;        // MODE bits 9:8
+    uint32_t mode_writes = 0, mode_reads = 0;
+    uint32_t mode_effect_at_words = 0;   // words_waited (with the wait it came in) when the mode last changed
+    uint32_t mode_at_seq_start = 0;      // the mode in effect at the last SEQ_START
+    uint32_t seq_start_at_words = 0;     // words_waited at the last SEQ_START
     uint32_t state = 0;              // sequencer: 0 start, 1 acquire, 2 track, 3 error
 
     // the register accessors as C callbacks
@@ -110,6 +126,9 @@ private:
     int32_t offset_read_ = 0;  // what OFFSET reads back
     uint32_t err_count_ = 0, bit_count_ = 0, losses_ = 0;
     bool in_sync_ = false, lost_ = false;
+    bool needs_restart_ = false;       // the mode in effect changed since the last SEQ_START
+    uint32_t mode_wait_ = 0;           // words at applied offset 0 while a change waits
+    uint32_t clears_since_start_ = 0;  // CNT_CLEARs since SEQ_START
 };
 
 #endif  // GIQUART_REG_FAKE_H

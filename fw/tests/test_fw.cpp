@@ -514,10 +514,13 @@ void test_err_argument_null() {
 }
 
 void test_err_argument_config() {
-    for (int k = 0; k < 10; ++k) {
+    for (int k = 0; k < 13; ++k) {
         RegFake f;
         gq_config c = defaults();
         switch (k) {
+        case 10: c.mode = 3; break;
+        case 11: c.mode = 0xFFFFFFFFu; break;
+        case 12: c.mode_polls = 0; break;
         case 0: c.start_code = 64; break;
         case 1: c.lock_timeout = 0; break;
         case 2: c.lock_timeout = 65536; break;
@@ -970,6 +973,262 @@ void test_err_offset_range_from_clamp() {
 }
 
 // ---------------------------------------------------------------------------------------------------
+// data-rate modes
+
+gq_config mode_config(uint32_t mode) {
+    gq_config c = defaults();
+    c.mode = mode;
+    return c;
+}
+
+void test_qr_with_reset_touches_no_mode() {
+    // QR after the reset callback: MODE is neither written nor read (the bring-up as before the modes)
+    RegFake f;
+    f.set_eye(-9, 4);
+    gq_report r;
+    check_status(r, run(f, defaults(), r), GQ_OK);
+    CHECK_EQ(f.mode_writes, 0u);
+    CHECK_EQ(f.mode_reads, 0u);
+    CHECK_EQ(r.mode, GQ_MODE_QR);
+    CHECK_EQ(r.mode_reg, 0u);
+    CHECK_EQ(r.mode_words, 0u);
+    CHECK_EQ(r.margin_flags, 0u);
+    CHECK_EQ(r.words_total, 1912u);
+    const Text t(r);
+    CHECK(!t.has("\nmode = "));  // a QR report's text as before
+}
+
+void test_mode_write_and_poll() {
+    // HR: MODE = 1 written once before SEQ_START; the first read shows QR still in effect, the poll 8 words
+    // later HR (the applied offset at 0); then SEQ_START, in HR
+    RegFake f;
+    f.set_eye(-12, 9);
+    gq_report r;
+    check_status(r, run(f, mode_config(GQ_MODE_HR), r), GQ_OK);
+    CHECK_EQ(f.mode_writes, 1u);
+    CHECK_EQ(f.mode_reads, 2u);
+    CHECK_EQ(f.mode_reg, GQ_MODE_HR);
+    CHECK_EQ(f.mode_effect, GQ_MODE_HR);
+    CHECK_EQ(r.mode_words, 8u);
+    CHECK_EQ(r.mode_reg, GQ_MODE_HR | (GQ_MODE_HR << 8));
+    CHECK_EQ(f.mode_at_seq_start, GQ_MODE_HR);
+    CHECK_EQ(f.seq_starts, 1u);
+    CHECK_EQ(f.seq_start_at_words, 8u);  // restarted after the mode took effect
+    CHECK_EQ(r.lock_words, 104u);        // counted from SEQ_START
+    // the sweep as in QR: edges -13 / +10, run -12..9 (even: edges alike, low), centre -2, margins 10 / 11
+    // codes of a 32-code UI; 8 bits a word
+    CHECK_EQ(r.edge_low, -13);
+    CHECK_EQ(r.edge_high, 10);
+    CHECK_EQ(r.centre, -2);
+    CHECK_EQ(r.margin_low_codes, 10);
+    CHECK_EQ(r.margin_high_codes, 11);
+    CHECK_NEAR(r.margin_low_ui, 10.0 / 32.0);
+    CHECK_NEAR(r.margin_high_ui, 11.0 / 32.0);
+    CHECK_EQ(r.margin_flags, 0u);
+    CHECK_EQ(r.points[0].bits, 64u * 8u);
+    CHECK_EQ(r.centre_bits, 64u * 8u);
+    CHECK_EQ(r.n_points, 11u + 13u);     // 0 .. 10, -1 .. -13
+    CHECK_EQ(r.words_total, 8u + 104u + 24u * 104u + 40u + 40u + 64u);
+    CHECK_EQ(r.words_total, f.words_waited);
+    const Text t(r);
+    CHECK(t.has("\nmode = hr\n"));
+    CHECK(t.has("\nmode_words = 8\n"));
+    CHECK(t.has("\ncodes_per_ui = 32\n"));
+    CHECK(t.has("\nmargin_low_ui = 0.3125\n"));
+    CHECK(t.has("\nmargin_high = found\n"));
+    // the change later: in effect 20 words after the offset reached 0, seen on the poll at 24 words
+    RegFake g;
+    g.set_eye(-12, 9);
+    g.mode_extra_words = 20;
+    check_status(r, run(g, mode_config(GQ_MODE_HR), r), GQ_OK);
+    CHECK_EQ(r.mode_words, 24u);
+    CHECK_EQ(g.mode_reads, 4u);
+    CHECK_EQ(g.seq_start_at_words, 24u);
+    CHECK_EQ(r.lock_words, 104u);
+}
+
+void test_mode_without_reset_callback() {
+    // no reset: MODE is written and polled in QR too. A logic left in HR by an earlier bring-up, OFFSET at -3:
+    // the QR call writes 0 and waits for the applied offset's ramp to 0 (3 words), seen on the poll at 8
+    RegFake f;
+    f.set_eye(-9, 4);
+    f.mode_reg = f.mode_effect = GQ_MODE_HR;
+    f.offset_reg = f.applied_offset = -3;
+    const gq_bus b = f.bus_without_reset();
+    const gq_config c = defaults();
+    gq_report r;
+    check_status(r, gq_bringup(&b, &c, &r), GQ_OK);
+    CHECK_EQ(f.mode_writes, 1u);
+    CHECK_EQ(f.mode_reg, GQ_MODE_QR);
+    CHECK_EQ(f.mode_at_seq_start, GQ_MODE_QR);
+    CHECK_EQ(r.mode_words, 8u);
+    CHECK_EQ(f.mode_effect_at_words, 8u);  // in the first poll's wait
+    CHECK_EQ(r.centre, -3);
+    CHECK_EQ(r.points[0].bits, 1024u);
+    CHECK_EQ(r.words_total, 8u + 1912u);
+    // QR already in effect without a reset: one write, one read, no wait
+    RegFake g;
+    g.set_eye(-9, 4);
+    const gq_bus bg = g.bus_without_reset();
+    check_status(r, gq_bringup(&bg, &c, &r), GQ_OK);
+    CHECK_EQ(g.mode_writes, 1u);
+    CHECK_EQ(g.mode_reads, 1u);
+    CHECK_EQ(r.mode_words, 0u);
+    CHECK_EQ(r.words_total, 1912u);
+}
+
+void test_mode_never_in_effect() {
+    // bits 1:0 take the write but 9:8 stay QR: 16 reads over 15 polls of 8 words, then the error; the
+    // sequencer is not restarted and nothing of the lock is waited for
+    for (int k = 0; k < 2; ++k) {
+        RegFake f;
+        f.set_eye(-9, 4);
+        f.mode_never = true;
+        gq_config c = mode_config(k == 0 ? GQ_MODE_HR : GQ_MODE_FR);
+        if (k == 1) c.mode_polls = 3;  // 3 reads, 2 polls
+        gq_report r;
+        check_status(r, run(f, c, r), GQ_ERR_MODE_NOT_IN_EFFECT);
+        CHECK_EQ(f.mode_reads, k == 0 ? 16u : 3u);
+        CHECK_EQ(r.mode_words, k == 0 ? 120u : 16u);
+        CHECK_EQ(r.words_total, r.mode_words);
+        CHECK_EQ(r.words_total, f.words_waited);
+        CHECK_EQ(f.seq_starts, 0u);
+        CHECK_EQ(r.lock_words, 0u);
+        CHECK_EQ(r.n_points, 0u);
+        CHECK_EQ(r.mode_reg, k == 0 ? 1u : 2u);  // asked for, QR in effect
+        CHECK_EQ(f.loop_cfg_writes, 0u);
+        const Text t(r);
+        CHECK(t.has(k == 0 ? "\nmode = hr\n" : "\nmode = fr\n"));
+    }
+    // an older logic with no MODE register (0x50 reads 0): bits 1:0 do not read back, at once
+    RegFake f;
+    f.no_mode_reg = true;
+    gq_report r;
+    check_status(r, run(f, mode_config(GQ_MODE_HR), r), GQ_ERR_MODE_NOT_IN_EFFECT);
+    CHECK_EQ(f.mode_reads, 1u);
+    CHECK_EQ(r.words_total, 0u);
+    CHECK_EQ(f.seq_starts, 0u);
+}
+
+void test_fr_skips_the_sweep() {
+    // FR: no sweep, OFFSET not written after the clamp's probe, one count at 0 after settle_words, 4 bits
+    // a word; margins not measured (flag, text 'not_measured', not a zero figure)
+    RegFake f;
+    f.set_eye(0, 0);   // only offset 0 clean: in FR the checker sees offset 0's eye whatever OFFSET holds
+    gq_report r;
+    check_status(r, run(f, mode_config(GQ_MODE_FR), r), GQ_OK);
+    CHECK_EQ(f.mode_at_seq_start, GQ_MODE_FR);
+    CHECK_EQ(r.mode_words, 8u);
+    CHECK_EQ(r.n_points, 0u);
+    CHECK_EQ(f.offset_writes, 3u);  // -128, 127, 0 of the probe only
+    CHECK_EQ(f.offset_reg, 0);
+    CHECK_EQ(f.cnt_clears, 1u);
+    CHECK_EQ(r.margin_flags, GQ_MARGIN_NOT_MEASURED);
+    CHECK_EQ(r.centre, 0);
+    CHECK_EQ(r.margin_low_codes, 0);
+    CHECK_EQ(r.margin_high_codes, 0);
+    CHECK_EQ(r.centre_errors, 0u);
+    CHECK_EQ(r.centre_bits, 64u * 4u);
+    CHECK_EQ(r.words_total, 8u + 104u + 40u + 64u);
+    CHECK_EQ(r.words_total, f.words_waited);
+    CHECK_EQ(f.loop_cfg_reg, GQ_LOOP_CFG_HOLDOFF);
+    CHECK_EQ(f.ctrl_reg, GQ_CTRL_LOOP_EN);
+    CHECK(r.last_status & GQ_ST_LOCKED);
+    const Text t(r);
+    CHECK(t.has("\nmargin_low_ui = not_measured\n"));
+    CHECK(t.has("\nmargin_high_codes = not_measured\n"));
+    CHECK(t.has("\nmargin_low = not_measured\n"));
+    CHECK(t.has("\ncodes_per_ui = 64\n"));
+    CHECK(!t.has("margin_low_ui = 0"));
+    // an unclean lane at 0: the check fails; LOCKED gone at the count: lost
+    RegFake g;
+    g.set_eye(1, 5);
+    check_status(r, run(g, mode_config(GQ_MODE_FR), r), GQ_ERR_CENTRE_NOT_CLEAN);
+    CHECK_EQ(r.centre_errors, 64u * 3u);
+    CHECK_EQ(r.n_points, 0u);
+    RegFake h;
+    h.set_eye(0, 0);
+    h.lose_lock_from_write = 1;   // the first OFFSET write since SEQ_START: none in FR, so never
+    check_status(r, run(h, mode_config(GQ_MODE_FR), r), GQ_OK);
+    RegFake k;
+    k.set_eye(0, 0);
+    k.lose_lock_at_clear = 1;     // LOCKED goes at the check's CNT_CLEAR
+    check_status(r, run(k, mode_config(GQ_MODE_FR), r), GQ_ERR_LOCK_LOST);
+    CHECK_EQ(r.centre_bits, 256u);
+    CHECK_EQ(r.last_status & GQ_ST_LOCKED, 0u);
+}
+
+void test_hr_one_sided_sweep() {
+    // HR, eye -10..20: clean up to OFFSET_MAX (13), the high side 'at least' (no edge, not an error); the
+    // low side's edge -11; the known run -10..13 (odd span 23) rounded up, towards the open side: centre 2,
+    // margins 12 / at least 11 codes
+    RegFake f;
+    f.set_eye(-10, 20);
+    gq_report r;
+    check_status(r, run(f, mode_config(GQ_MODE_HR), r), GQ_OK);
+    CHECK_EQ(r.n_points, 14u + 11u);  // 0 .. 13, -1 .. -11
+    CHECK_EQ(r.points[13].offset, 13);
+    CHECK_EQ(r.points[13].clean, 1u);
+    CHECK_EQ(r.points[14].offset, -1);
+    CHECK_EQ(r.clean_low, -10);
+    CHECK_EQ(r.clean_high, 13);
+    CHECK_EQ(r.edge_low, -11);
+    CHECK_EQ(r.edge_high, 0);  // not found
+    CHECK_EQ(r.margin_flags, GQ_MARGIN_HIGH_AT_LEAST);
+    CHECK_EQ(r.centre, 2);
+    CHECK_EQ(r.margin_low_codes, 12);
+    CHECK_EQ(r.margin_high_codes, 11);
+    CHECK_NEAR(r.margin_low_ui, 12.0 / 32.0);
+    CHECK_NEAR(r.margin_high_ui, 11.0 / 32.0);
+    CHECK_EQ(f.offset_reg, 2);
+    CHECK_EQ(r.words_total, 8u + 104u + 25u * 104u + 40u + 40u + 64u);
+    const Text t(r);
+    CHECK(t.has("\nmargin_high = at_least\n"));
+    CHECK(t.has("\nmargin_low = found\n"));
+    CHECK(t.has("\nedge_high = 0\n"));
+    // the same eye in QR: the high edge not found is an error, as before
+    RegFake q;
+    q.set_eye(-10, 20);
+    check_status(r, run(q, defaults(), r), GQ_ERR_EDGE_HIGH);
+    // an even span (-9..13, 22): the middle 2 itself, margins 11 / 11
+    RegFake e;
+    e.set_eye(-9, 20);
+    check_status(r, run(e, mode_config(GQ_MODE_HR), r), GQ_OK);
+    CHECK_EQ(r.centre, 2);
+    CHECK_EQ(r.margin_low_codes, 11);
+    CHECK_EQ(r.margin_high_codes, 11);
+    // the low side open (-30..5: known -24..5, span 29): rounded down, towards it: centre -10, 14 / 15
+    RegFake l;
+    l.set_eye(-30, 5);
+    check_status(r, run(l, mode_config(GQ_MODE_HR), r), GQ_OK);
+    CHECK_EQ(r.margin_flags, GQ_MARGIN_LOW_AT_LEAST);
+    CHECK_EQ(r.edge_low, 0);
+    CHECK_EQ(r.edge_high, 6);
+    CHECK_EQ(r.centre, -10);
+    CHECK_EQ(r.margin_low_codes, 14);
+    CHECK_EQ(r.margin_high_codes, 15);
+    // both open (clean everywhere): -24..13 (span 37) rounded low as alike: centre -6, 18 / 19
+    RegFake a;
+    a.set_eye(-32, 31);
+    check_status(r, run(a, mode_config(GQ_MODE_HR), r), GQ_OK);
+    CHECK_EQ(r.margin_flags, GQ_MARGIN_LOW_AT_LEAST | GQ_MARGIN_HIGH_AT_LEAST);
+    CHECK_EQ(r.centre, -6);
+    CHECK_EQ(r.margin_low_codes, 18);
+    CHECK_EQ(r.margin_high_codes, 19);
+    // the fallback (0 unclean) reaching OFFSET_MAX: 6..20 known as 6..13 (span 7) rounded up: centre 10, 4 / 3
+    RegFake b;
+    b.set_eye(6, 20);
+    check_status(r, run(b, mode_config(GQ_MODE_HR), r), GQ_OK);
+    CHECK_EQ(r.n_points, 38u);
+    CHECK_EQ(r.margin_flags, GQ_MARGIN_HIGH_AT_LEAST);
+    CHECK_EQ(r.edge_low, 5);
+    CHECK_EQ(r.edge_high, 0);
+    CHECK_EQ(r.centre, 10);
+    CHECK_EQ(r.margin_low_codes, 4);
+    CHECK_EQ(r.margin_high_codes, 3);
+}
+
+// ---------------------------------------------------------------------------------------------------
 // names, text, accessors
 
 void test_status_names() {
@@ -985,8 +1244,9 @@ void test_status_names() {
                           "GQ_ERR_EDGE_LOW",
                           "GQ_ERR_EDGE_HIGH",
                           "GQ_ERR_CENTRE_NOT_CLEAN",
-                          "GQ_ERR_OFFSET_RANGE"};
-    for (int i = 0; i < 13; ++i) {
+                          "GQ_ERR_OFFSET_RANGE",
+                          "GQ_ERR_MODE_NOT_IN_EFFECT"};
+    for (int i = 0; i < 14; ++i) {
         const char *got = gq_status_name(static_cast<gq_status>(i));
         CHECK(got != nullptr && std::strcmp(got, want[i]) == 0);
         gq_report r{};
@@ -995,7 +1255,15 @@ void test_status_names() {
         std::snprintf(first, sizeof first, "status = %s\n", want[i]);
         CHECK(Text(r).starts(first));
     }
-    CHECK(std::strcmp(gq_status_name(static_cast<gq_status>(13)), "unknown") == 0);
+    CHECK(std::strcmp(gq_status_name(static_cast<gq_status>(14)), "unknown") == 0);
+    CHECK(std::strcmp(gq_mode_name(GQ_MODE_QR), "qr") == 0);
+    CHECK(std::strcmp(gq_mode_name(GQ_MODE_HR), "hr") == 0);
+    CHECK(std::strcmp(gq_mode_name(GQ_MODE_FR), "fr") == 0);
+    CHECK(std::strcmp(gq_mode_name(3), "unknown") == 0);
+    CHECK_EQ(gq_codes_per_ui(GQ_MODE_QR), 16u);
+    CHECK_EQ(gq_codes_per_ui(GQ_MODE_HR), 32u);
+    CHECK_EQ(gq_codes_per_ui(GQ_MODE_FR), 64u);
+    CHECK_EQ(gq_codes_per_ui(3), 0u);
     CHECK(std::strcmp(gq_status_name(static_cast<gq_status>(-1)), "unknown") == 0);
 }
 
@@ -1054,6 +1322,8 @@ void test_accessors_and_defaults() {
     CHECK_EQ(c.lock_wait_words, 8192u);
     CHECK_EQ(c.settle_words, 40u);
     CHECK_EQ(c.sweep_words, 64u);
+    CHECK_EQ(c.mode, GQ_MODE_QR);
+    CHECK_EQ(c.mode_polls, 16u);
     gq_default_config(nullptr);  // no crash
 }
 
@@ -1106,6 +1376,12 @@ const Test kTests[] = {
     {"err_centre_not_clean", test_err_centre_not_clean},
     {"err_offset_readback", test_err_offset_readback},
     {"err_offset_range_from_clamp", test_err_offset_range_from_clamp},
+    {"qr_with_reset_touches_no_mode", test_qr_with_reset_touches_no_mode},
+    {"mode_write_and_poll", test_mode_write_and_poll},
+    {"mode_without_reset_callback", test_mode_without_reset_callback},
+    {"mode_never_in_effect", test_mode_never_in_effect},
+    {"fr_skips_the_sweep", test_fr_skips_the_sweep},
+    {"hr_one_sided_sweep", test_hr_one_sided_sweep},
     {"status_names", test_status_names},
     {"report_text_snprintf", test_report_text_snprintf},
     {"accessors_and_defaults", test_accessors_and_defaults},
