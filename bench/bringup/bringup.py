@@ -1,8 +1,9 @@
 """The bring-up firmware on the logic and the lane model: reset to centred tracking, at each frequency offset.
 
     .venv/bin/python bench/bringup/bringup.py PARAMS_JSON --out DIR [--ppm 1000 --ppm -1000] [--seed 1]
-        [--sweep-words N] [--settle-words N] [--poll-words N] [--lock-wait-words N] [--lock-timeout N]
-        [--stuck-timeout N] [--start-code N] [--jobs 2] [--max-words 100000] [--fw-lib LIB]
+        [--mode qr|hr|fr | --modes qr,hr,fr] [--sweep-words N] [--settle-words N] [--poll-words N]
+        [--lock-wait-words N] [--lock-timeout N] [--stuck-timeout N] [--start-code N] [--mode-polls N]
+        [--jobs 2] [--max-words 100000] [--fw-lib LIB]
 
 Builds the firmware (`make -s fw FW_OUT=DIR/fw`: DIR/fw/libgiquart_fw.so, from fw/) and the logic (rtl/*.sv,
 Icarus, cocotb_tools.runner), and for each ppm (default +1000 and -1000) runs one cocotb test
@@ -11,6 +12,18 @@ on, seed --seed) closed around giquart_logic by bench/logic/harness.py's Bench, 
 on the register bus through ctypes, with gq_default_config but for the settings given as flags. The ppm runs
 go side by side, --jobs at a time (default 2). --fw-lib takes a built library instead of building fw/. A
 firmware that has not returned after --max-words words (default 100,000, 0.8 ms) fails the run.
+
+Data-rate modes (model/modes.py): --mode (default qr) or --modes (a comma list, each once) runs each mode at
+each ppm, all the runs side by side --jobs at a time (each a simulator process of its own, its results not
+depending on the others or on --jobs). In a mode the lane model runs at the mode's UI
+(model.params.for_mode of PARAMS_JSON), the firmware's gq_config.mode is the mode's (it writes MODE and waits
+for it to take effect; QR after its reset touches no MODE), and the margins are in the mode's UI (16, 32, 64
+codes). QR's figures, run folders and reports keep their names; a lower mode's carry the suffix _hr or _fr
+(lock_time_us_hr, fw_margin_ui_p1000_hr, run folder p1000_hr, report_p1000_hr.txt). In HR a side that the
+firmware found clean to the end of the offset range is printed as its figure and a flag
+fw_margin_{low,high}_at_least_TAG_hr = 1 ("at least": no edge found), and fw_margin_ui_at_least_hr says
+whether the worst margin is such a bound; in FR the sweep is skipped (OFFSET moves no sampler):
+fw_margin_measured_fr = 0 and no margin figure is printed.
 
 Figures, printed as `name = number` (TAG is p1000 for +1000 ppm, m1000 for -1000 ppm):
     lock_time_us            the worse (longer) of the ppm runs: simulated time from the release of rst_n
@@ -41,7 +54,8 @@ cocotb run: sim.log, raw.json).
 Exit 1, with the reason on stderr, when the params file is missing or garbled, when a flag is out of range,
 when the firmware or the logic does not build, or when a simulation fails. Exit 2 when the runs went through
 but the firmware returned an error at some ppm (the status by name, from gq_status_name, on stderr): then
-only each ppm's fw_status_TAG is printed, no lock time and no margin.
+only that mode's fw_status_TAG lines are printed, no lock time and no margin of it (the other modes' figures
+are printed in full).
 """
 import argparse
 import json
@@ -59,10 +73,12 @@ for p in (ROOT, HERE, ROOT / "bench" / "logic"):
 
 import fwlib  # noqa: E402
 
+MODES = tuple(fwlib.MODE_FIELD)
+
 FORMAT = "giquart-bringup 1"
 FIRMWARE_ERROR = 2   # the exit status when the firmware returned an error (the runs themselves went through)
 PPMS = (1000.0, -1000.0)
-BITS_PER_WORD = 16
+BITS_PER_WORD = {"qr": 16, "hr": 8, "fr": 4}   # checked bits a word by mode (BIT_COUNT's count)
 LOOP_CFG_HOLDOFF, LOOP_CFG_ENGAGED = 1 << 0, 1 << 8   # rtl/reg_block.sv's LOOP_CFG
 
 
@@ -78,10 +94,43 @@ def ppm_tag(ppm):
     return ("m" if ppm < 0 else "p") + text
 
 
-def run_figures(raw):
-    """One ppm run's figures from bringup_run's record. Raises BringupError where the record does not
-    give them (a simulation error, a missing field, misses of the harness); a firmware error status is not
-    raised here: the figures then hold the status and no margins."""
+def check_mode(mode):
+    if not isinstance(mode, str) or mode not in MODES:
+        raise BringupError(f"a mode is one of {', '.join(MODES)}, not {mode!r}")
+    return mode
+
+
+def suffix(mode):
+    """The figures' suffix of a mode: '' for QR (its names as before the modes), '_hr', '_fr'."""
+    return "" if check_mode(mode) == "qr" else f"_{mode}"
+
+
+def run_tag(mode, ppm):
+    """A run's folder and report tag: p1000 in QR, p1000_hr in HR."""
+    return ppm_tag(ppm) + suffix(mode)
+
+
+def parse_modes(text):
+    """'qr,hr,fr' -> ['qr', 'hr', 'fr']; a mode unknown, given twice or none raises BringupError."""
+    if not isinstance(text, str):
+        raise BringupError(f"--modes is a comma list of {', '.join(MODES)}, not {text!r}")
+    modes = [m.strip() for m in text.split(",")]
+    if not modes or any(not m for m in modes):
+        raise BringupError(f"--modes is a comma list of {', '.join(MODES)}, not {text!r}")
+    for m in modes:
+        check_mode(m)
+    if len(set(modes)) != len(modes):
+        raise BringupError(f"a mode is given twice in --modes {text!r}")
+    return modes
+
+
+def run_figures(raw, mode="qr"):
+    """One ppm run's figures from bringup_run's record, in a mode. Raises BringupError where the record does
+    not give them (a simulation error, a missing field, misses of the harness, another mode's run); a
+    firmware error status is not raised here: the figures then hold the status and no margins. HR: a side
+    that the report flags 'at least' keeps its codes and its flag; FR: the report must flag the margins not
+    measured, and the figures hold none."""
+    check_mode(mode)
     if not isinstance(raw, dict):
         raise BringupError("the simulation's record is not a JSON object")
     if raw.get("error"):
@@ -102,8 +151,14 @@ def run_figures(raw):
     status = raw["status"]
     if rep.get("status") != status:
         raise BringupError(f"gq_bringup returned {status}, its report says {rep.get('status')}")
+    if raw.get("mode", "qr") != mode:
+        raise BringupError(f"the simulation ran mode {raw.get('mode')!r}, not {mode}")
+    want = fwlib.MODE_FIELD[mode]
+    if raw["config"].get("mode", 0) != want or rep.get("mode", 0) != want:
+        raise BringupError(f"the firmware was asked for mode {raw['config'].get('mode')!r} and reports "
+                           f"{rep.get('mode')!r}, not {mode}'s {want}")
     fig = {"status": status, "status_name": raw["status_name"], "sim_words": raw["sim_words"],
-           "sweep_words": raw["config"]["sweep_words"]}
+           "sweep_words": raw["config"]["sweep_words"], "mode": mode}
     if status != fwlib.GQ_OK:
         return fig
     cfg = raw["loop_cfg"]
@@ -115,68 +170,128 @@ def run_figures(raw):
     lock_ns = raw["t_return_ns"] - raw["t_release_ns"]
     if not lock_ns > 0:
         raise BringupError(f"the firmware returned {lock_ns} ns after the release of rst_n")
+    flags = rep.get("margin_flags", 0)
+    if isinstance(flags, bool) or not isinstance(flags, int) or flags & ~0x7:
+        raise BringupError(f"the report's margin_flags {flags!r} are not the header's")
+    writes = raw["offset_writes"]
+    points = rep["points"]
+    if len(points) != rep["n_points"]:
+        raise BringupError(f"the report holds {len(points)} sweep points of n_points {rep['n_points']}")
+    fig.update(lock_time_us=lock_ns / 1000.0, centre_offset=rep["centre"], lock_words=rep["lock_words"],
+               words_total=rep["words_total"], mode_words=rep.get("mode_words", 0), offset_writes=len(writes),
+               holdoff=1, engaged=1 if cfg & LOOP_CFG_ENGAGED else 0,
+               final_offset_write=(writes[-1]["value"] if writes else None), centre_bits=rep.get("centre_bits"))
+    if mode == "fr":
+        if isinstance(rep.get("centre_bits"), bool) or not isinstance(rep.get("centre_bits"), int) or \
+                rep["centre_bits"] <= 0:
+            raise BringupError(f"an FR bring-up's check at offset 0 counted {rep.get('centre_bits')!r} bits")
+        # OFFSET moves no sampler in FR: no sweep, the margins not measured (not a zero)
+        if flags != fwlib.GQ_MARGIN_NOT_MEASURED or points:
+            raise BringupError(f"an FR bring-up reports margin_flags {flags:#x} and {len(points)} sweep points, "
+                               "not the margins not measured and no sweep")
+        fig.update(margin_measured=0, sweep_offsets=0, clean_offsets=0)
+        return fig
+    if flags & fwlib.GQ_MARGIN_NOT_MEASURED:
+        raise BringupError(f"a {mode.upper()} bring-up reports its margins not measured")
+    if mode == "qr" and flags:
+        raise BringupError(f"a QR bring-up reports margin_flags {flags:#x}: QR's edges are always found")
+    if not points:
+        raise BringupError(f"the report holds no sweep point (n_points {rep['n_points']})")
     lo, hi = rep["margin_low_codes"], rep["margin_high_codes"]
+    per_ui = fwlib.CODES_PER_UI[mode]
     for side, codes, ui in (("low", lo, rep["margin_low_ui"]), ("high", hi, rep["margin_high_ui"])):
         if codes < 0:
             raise BringupError(f"the report's {side} margin is {codes} codes")
-        if abs(ui - codes / fwlib.GQ_CODES_PER_UI) > 1e-9:
-            raise BringupError(f"the report's {side} margin is {codes} codes but {ui} UI (16 codes a UI)")
-    points = rep["points"]
-    if len(points) != rep["n_points"] or not points:
-        raise BringupError(f"the report holds {len(points)} sweep points of n_points {rep['n_points']}")
+        if abs(ui - codes / per_ui) > 1e-9:
+            raise BringupError(f"the report's {side} margin is {codes} codes but {ui} UI ({per_ui} codes a UI "
+                               f"in {mode.upper()})")
+    lo_open = bool(flags & fwlib.GQ_MARGIN_LOW_AT_LEAST)
+    hi_open = bool(flags & fwlib.GQ_MARGIN_HIGH_AT_LEAST)
     clean = [p for p in points if p["clean"]]
-    writes = raw["offset_writes"]
+    # the smaller side; a bound ('at least') only when every smallest side is one
+    small = min(lo, hi)
+    small_open = all(o for c, o in ((lo, lo_open), (hi, hi_open)) if c == small)
     fig.update(
-        lock_time_us=lock_ns / 1000.0,
-        margin_low_codes=lo, margin_high_codes=hi,
-        margin_ui=min(lo, hi) / fwlib.GQ_CODES_PER_UI,
-        centre_offset=rep["centre"],
-        lock_words=rep["lock_words"], words_total=rep["words_total"],
+        margin_measured=1,
+        margin_low_codes=lo, margin_high_codes=hi, margin_low_at_least=int(lo_open),
+        margin_high_at_least=int(hi_open), margin_ui=small / per_ui, margin_ui_at_least=int(small_open),
         sweep_offsets=len(points), clean_offsets=len(clean),
-        sweep_bits_min=min(p["bits"] for p in clean) if clean else 0,
-        offset_writes=len(writes), holdoff=1, engaged=1 if cfg & LOOP_CFG_ENGAGED else 0,
-        final_offset_write=(writes[-1]["value"] if writes else None))
+        sweep_bits_min=min(p["bits"] for p in clean) if clean else 0)
     return fig
 
 
-def summary(runs):
-    """The printed figures (an ordered list of (name, value)) from [(ppm, figures)] of runs that all
-    returned GQ_OK: each ppm's, and the worst (longest lock time, smallest margins)."""
+def worst(values):
+    """(the smallest value, whether it is only a bound) of [(value, at_least)]: a bound only when every run
+    with the smallest value gave a bound (an exact one there makes the worst exact)."""
+    v = min(x for x, _ in values)
+    return v, all(o for x, o in values if x == v)
+
+
+def summary(runs, mode="qr"):
+    """The printed figures (an ordered list of (name, value)) from [(ppm, figures)] of one mode's runs that
+    all returned GQ_OK: each ppm's, and the worst (longest lock time, smallest margins). QR's names are those
+    from before the modes; a lower mode's carry its suffix (lock_time_us_hr). HR adds the 'at least' flags;
+    FR has no margin figure, fw_margin_measured_fr = 0."""
+    check_mode(mode)
+    x = suffix(mode)
     if not runs:
         raise BringupError("no ppm run")
     bad = [(ppm, f["status_name"]) for ppm, f in runs if f["status"] != fwlib.GQ_OK]
     if bad:
-        raise BringupError(firmware_failure(bad))
-    out = [("lock_time_us", max(f["lock_time_us"] for _, f in runs))]
+        raise BringupError(firmware_failure(bad, mode))
+    other = [f.get("mode", "qr") for _, f in runs if f.get("mode", "qr") != mode]
+    if other:
+        raise BringupError(f"a {other[0]} run among the {mode} runs")
+    out = [(f"lock_time_us{x}", max(f["lock_time_us"] for _, f in runs))]
     for ppm, f in runs:
-        out.append((f"lock_time_{ppm_tag(ppm)}_us", f["lock_time_us"]))
-    for name in ("margin_low_codes", "margin_high_codes", "margin_ui"):
-        out.append((f"fw_{name}", min(f[name] for _, f in runs)))
+        out.append((f"lock_time_{ppm_tag(ppm)}_us{x}", f["lock_time_us"]))
+    measured = mode != "fr"
+    if measured:
+        for name in ("margin_low_codes", "margin_high_codes", "margin_ui"):
+            flag = "margin_ui_at_least" if name == "margin_ui" else name.replace("_codes", "_at_least")
+            v, bound = worst([(f[name], bool(f[flag])) for _, f in runs])
+            out.append((f"fw_{name}{x}", v))
+            if mode == "hr":
+                out.append((f"fw_{flag}{x}", int(bound)))
+    else:
+        out.append((f"fw_margin_measured{x}", 0))
     for ppm, f in runs:
         t = ppm_tag(ppm)
-        out += [(f"fw_margin_low_codes_{t}", f["margin_low_codes"]),
-                (f"fw_margin_high_codes_{t}", f["margin_high_codes"]),
-                (f"fw_margin_ui_{t}", f["margin_ui"]),
-                (f"fw_centre_offset_{t}", f["centre_offset"]),
-                (f"fw_holdoff_{t}", f["holdoff"]),
-                (f"fw_holdoff_engaged_{t}", f["engaged"]),
-                (f"fw_status_{t}", f["status"]),
-                (f"fw_lock_words_{t}", f["lock_words"]),
-                (f"fw_words_total_{t}", f["words_total"]),
-                (f"fw_sweep_offsets_{t}", f["sweep_offsets"]),
-                (f"fw_clean_offsets_{t}", f["clean_offsets"]),
-                (f"fw_sweep_bits_min_{t}", f["sweep_bits_min"]),
-                (f"sim_words_{t}", f["sim_words"])]
+        if measured:
+            out += [(f"fw_margin_low_codes_{t}{x}", f["margin_low_codes"]),
+                    (f"fw_margin_high_codes_{t}{x}", f["margin_high_codes"]),
+                    (f"fw_margin_ui_{t}{x}", f["margin_ui"])]
+            if mode == "hr":
+                out += [(f"fw_margin_low_at_least_{t}{x}", f["margin_low_at_least"]),
+                        (f"fw_margin_high_at_least_{t}{x}", f["margin_high_at_least"])]
+        out += [(f"fw_centre_offset_{t}{x}", f["centre_offset"]),
+                (f"fw_holdoff_{t}{x}", f["holdoff"]),
+                (f"fw_holdoff_engaged_{t}{x}", f["engaged"]),
+                (f"fw_status_{t}{x}", f["status"]),
+                (f"fw_lock_words_{t}{x}", f["lock_words"]),
+                (f"fw_words_total_{t}{x}", f["words_total"])]
+        if mode != "qr":
+            out += [(f"fw_mode_words_{t}{x}", f["mode_words"])]
+        if measured:
+            out += [(f"fw_sweep_offsets_{t}{x}", f["sweep_offsets"]),
+                    (f"fw_clean_offsets_{t}{x}", f["clean_offsets"]),
+                    (f"fw_sweep_bits_min_{t}{x}", f["sweep_bits_min"])]
+        else:
+            out += [(f"fw_centre_bits_{t}{x}", f["centre_bits"])]
+        out += [(f"sim_words_{t}{x}", f["sim_words"])]
     words = {f["sweep_words"] for _, f in runs}
     if len(words) != 1:
         raise BringupError(f"the runs counted different sweep words: {sorted(words)}")
     (w,) = words
-    out += [("sweep_words", w), ("sweep_bits_per_offset", w * BITS_PER_WORD)]
+    out += [(f"sweep_words{x}", w)]
+    if measured:
+        out += [(f"sweep_bits_per_offset{x}", w * BITS_PER_WORD[mode])]
     return out
 
 
-def firmware_failure(bad):
-    return "the firmware returned an error: " + ", ".join(f"{name} at {ppm:+g} ppm" for ppm, name in bad)
+def firmware_failure(bad, mode="qr"):
+    where = "" if mode == "qr" else f" in {mode.upper()}"
+    return "the firmware returned an error: " + ", ".join(f"{name} at {ppm:+g} ppm{where}" for ppm, name in bad)
 
 
 def format_value(v):
@@ -218,18 +333,19 @@ def build_logic(out, always=True):
     return runner
 
 
-def simulate(runner, params_path, out, ppm, seed, lib, config, max_words):
-    """One ppm's cocotb test on runner (build_logic's); its record (dict). Raises BringupError on a failed
-    run."""
+def simulate(runner, params_path, out, ppm, seed, lib, config, max_words, mode="qr"):
+    """One mode's and ppm's cocotb test on runner (build_logic's), in its own simulator process and run
+    folder; its record (dict). Raises BringupError on a failed run."""
     from cocotb_tools.runner import get_results
 
-    run_dir = out / ppm_tag(ppm)
+    run_dir = out / run_tag(mode, ppm)
+    where = f"{ppm:+g} ppm" + ("" if mode == "qr" else f" in {mode.upper()}")
     run_dir.mkdir(parents=True, exist_ok=True)
     raw_path = run_dir / "raw.json"
     raw_path.unlink(missing_ok=True)
     env = {"BRINGUP_PARAMS": str(params_path), "BRINGUP_RAW": str(raw_path), "BRINGUP_SEED": str(seed),
            "BRINGUP_PPM": repr(float(ppm)), "BRINGUP_LIB": str(lib), "BRINGUP_CONFIG": json.dumps(config),
-           "BRINGUP_MAX_WORDS": str(max_words)}
+           "BRINGUP_MAX_WORDS": str(max_words), "BRINGUP_MODE": mode}
     crash = None
     tests = failed = None
     try:
@@ -246,44 +362,50 @@ def simulate(runner, params_path, out, ppm, seed, lib, config, max_words):
         try:
             raw = json.loads(raw_path.read_text())
         except json.JSONDecodeError as e:
-            raise BringupError(f"the record of {ppm:+g} ppm is not JSON: {e}") from None
+            raise BringupError(f"the record of {where} is not JSON: {e}") from None
     if isinstance(raw, dict) and raw.get("error"):
-        raise BringupError(f"the simulation at {ppm:+g} ppm failed: {raw['error']} (see {run_dir}/sim.log)")
+        raise BringupError(f"the simulation at {where} failed: {raw['error']} (see {run_dir}/sim.log)")
     if crash:
-        raise BringupError(f"the simulation at {ppm:+g} ppm failed ({crash}; see {run_dir}/sim.log)")
+        raise BringupError(f"the simulation at {where} failed ({crash}; see {run_dir}/sim.log)")
     if raw is None:
-        raise BringupError(f"the simulation at {ppm:+g} ppm wrote no record (see {run_dir}/sim.log)")
+        raise BringupError(f"the simulation at {where} wrote no record (see {run_dir}/sim.log)")
     if tests != 1 or failed:
-        raise BringupError(f"the simulation at {ppm:+g} ppm failed ({failed} of {tests} tests; see "
+        raise BringupError(f"the simulation at {where} failed ({failed} of {tests} tests; see "
                            f"{run_dir}/sim.log)")
     return raw
 
 
-def run_all(params_path, out, ppms, seed, lib, config, jobs, max_words):
-    """Each ppm's record, in the order of ppms; the ppm runs go `jobs` at a time in threads, each with its
-    own runner (on the one build) and simulator process."""
-    runners = {ppm: build_logic(out, always=False) for ppm in ppms}
+def run_all(params_path, out, ppms, seed, lib, config, jobs, max_words, modes=("qr",)):
+    """Each (mode, ppm) run's record, in the order of modes then ppms; the runs go `jobs` at a time in threads,
+    each with its own runner (on the one build), simulator process and run folder, so that no run's figures
+    depend on another or on `jobs`. config: {mode: gq_config dict}, or one dict for QR alone."""
+    if not isinstance(config, dict) or not all(m in config for m in modes):
+        config = {"qr": config}
+    keys = [(m, ppm) for m in modes for ppm in ppms]
+    runners = {k: build_logic(out, always=False) for k in keys}
     results = {}
     errors = {}
     sem = threading.Semaphore(jobs)
 
-    def one(ppm):
+    def one(key):
+        mode, ppm = key
         with sem:
             try:
-                results[ppm] = simulate(runners[ppm], params_path, out, ppm, seed, lib, config, max_words)
+                results[key] = simulate(runners[key], params_path, out, ppm, seed, lib, config[mode], max_words,
+                                        mode)
             except BaseException as e:  # noqa: BLE001
-                errors[ppm] = e
+                errors[key] = e
 
-    threads = [threading.Thread(target=one, args=(ppm,)) for ppm in ppms]
+    threads = [threading.Thread(target=one, args=(k,)) for k in keys]
     for t in threads:
         t.start()
     for t in threads:
         t.join()
-    for ppm in ppms:
-        if ppm in errors:
-            e = errors[ppm]
+    for k in keys:
+        if k in errors:
+            e = errors[k]
             raise e if isinstance(e, BringupError) else BringupError(f"{type(e).__name__}: {e}")
-    return [results[ppm] for ppm in ppms]
+    return [results[k] for k in keys]
 
 
 def trace_of(raw, figures):
@@ -301,7 +423,7 @@ def trace_of(raw, figures):
 CONFIG_FLAGS = {"start_code": "--start-code", "lock_timeout": "--lock-timeout",
                 "stuck_timeout": "--stuck-timeout", "poll_words": "--poll-words",
                 "lock_wait_words": "--lock-wait-words", "settle_words": "--settle-words",
-                "sweep_words": "--sweep-words"}
+                "sweep_words": "--sweep-words", "mode_polls": "--mode-polls"}
 
 
 def main(argv=None):
@@ -315,6 +437,8 @@ def main(argv=None):
     parser.add_argument("--max-words", type=int, default=100_000,
                         help="words the firmware may run before the bench stops it (default 100000)")
     parser.add_argument("--fw-lib", default=None, help="a built firmware library instead of building fw/")
+    parser.add_argument("--mode", default=None, help="the data-rate mode: qr (default), hr or fr")
+    parser.add_argument("--modes", default=None, help="several modes in one call, a comma list (qr,hr,fr)")
     for name, flag in CONFIG_FLAGS.items():
         parser.add_argument(flag, dest=name, type=int, default=None,
                             help=f"gq_config.{name} (default: gq_default_config's)")
@@ -325,7 +449,12 @@ def main(argv=None):
     out = Path(args.out).absolute()
     ppms = [float(p) for p in (args.ppm if args.ppm else PPMS)]
     try:
+        if args.mode is not None and args.modes is not None:
+            raise BringupError("give --mode or --modes, not both")
+        modes = parse_modes(args.modes) if args.modes is not None else [check_mode(args.mode or "qr")]
         params = model_params.load(params_path)    # missing or garbled: fails here, before any build
+        for m in modes:
+            model_params.for_mode(params, m)       # the mode's parameters can be made (ui_s 500 ps)
         generated = json.loads(params_path.read_text()).get("generated", "")
         for p in ppms:
             ppm_tag(p)
@@ -348,9 +477,11 @@ def main(argv=None):
         for name in CONFIG_FLAGS:
             if getattr(args, name) is not None:
                 config[name] = getattr(args, name)
+        configs = {m: dict(config, mode=fwlib.MODE_FIELD[m]) for m in modes}
         build_logic(out)
-        raws = run_all(params_path, out, ppms, args.seed, lib_path, config, args.jobs, args.max_words)
-        figs = [run_figures(raw) for raw in raws]
+        keys = [(m, ppm) for m in modes for ppm in ppms]
+        raws = run_all(params_path, out, ppms, args.seed, lib_path, configs, args.jobs, args.max_words, modes)
+        figs = [run_figures(raw, m) for (m, _), raw in zip(keys, raws)]
         for raw in raws:
             if raw.get("corner") != params.corner:
                 raise BringupError(f"the simulation ran corner {raw.get('corner')!r}, the params file is "
@@ -368,29 +499,37 @@ def main(argv=None):
 
     shown = params_path.relative_to(ROOT) if params_path.is_relative_to(ROOT) else params_path
     runs = []
-    for ppm, raw, fig in zip(ppms, raws, figs):
-        tag = ppm_tag(ppm)
+    for (mode, ppm), raw, fig in zip(keys, raws, figs):
+        tag = run_tag(mode, ppm)
         (out / f"report_{tag}.txt").write_text(raw.get("report_text", ""))
-        runs.append({"ppm": ppm, "tag": tag, "figures": fig, "status_name": raw["status_name"],
+        runs.append({"ppm": ppm, "mode": mode, "tag": tag, "figures": fig, "status_name": raw["status_name"],
                      "report": raw["report"], "report_text": raw.get("report_text", ""),
+                     "reference_code": raw.get("reference_code"), "ui_s": raw.get("ui_s"),
                      "trace": trace_of(raw, fig), "sim_words": raw["sim_words"], "wall_s": raw.get("wall_s")})
     doc = {"format": FORMAT, "corner": params.corner, "params": str(shown), "params_generated": generated,
-           "seed": args.seed, "ppms": ppms, "config": config, "library": str(lib_path),
-           "model": "model.lane.LaneModel (PRBS7, noise on) around giquart_logic (rtl/*.sv, Icarus)",
+           "seed": args.seed, "ppms": ppms, "modes": modes, "config": configs[modes[0]] if len(modes) == 1 else
+           configs, "library": str(lib_path),
+           "model": "model.lane.LaneModel (PRBS7, noise on, the mode's UI: model.params.for_mode) around "
+                    "giquart_logic (rtl/*.sv, Icarus)",
            "runs": runs}
-    try:
-        lines = summary([(ppm, fig) for ppm, fig in zip(ppms, figs)])
-    except BringupError as e:
-        doc["error"] = str(e)
-        (out / "bringup.json").write_text(json.dumps(doc) + "\n")
-        for r in runs:
-            print(f"fw_status_{r['tag']} = {r['figures']['status']}")
-        print(f"bringup: {e} (reports in {out}/report_*.txt)", file=sys.stderr)
-        return FIRMWARE_ERROR
+    lines, failed = [], []
+    for mode in modes:
+        mine = [(ppm, fig) for (m, ppm), fig in zip(keys, figs) if m == mode]
+        try:
+            lines += summary(mine, mode)
+        except BringupError as e:
+            failed.append(str(e))
+            lines += [(f"fw_status_{run_tag(mode, ppm)}", fig["status"]) for ppm, fig in mine]
     doc["figures"] = dict(lines)
+    if failed:
+        doc["error"] = "; ".join(failed)
     (out / "bringup.json").write_text(json.dumps(doc) + "\n")
     for name, v in lines:
         print(f"{name} = {format_value(v)}")
+    if failed:
+        for e in failed:
+            print(f"bringup: {e} (reports in {out}/report_*.txt)", file=sys.stderr)
+        return FIRMWARE_ERROR
     return 0
 
 

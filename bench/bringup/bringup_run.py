@@ -1,10 +1,13 @@
 """The cocotb side of bench/bringup/bringup.py: the bring-up firmware (its C library through ctypes) on
-giquart_logic in Icarus, around the lane model of one params file at one frequency offset.
+giquart_logic in Icarus, around the lane model of one params file at one frequency offset, in one data-rate
+mode (BRINGUP_MODE: qr, hr or fr; model/modes.py).
 
 One test (`bringup`). What it does, in order:
-- the lane model (model.lane.LaneModel, the params file of BRINGUP_PARAMS, BRINGUP_PPM, PRBS7, noise on,
-  seed BRINGUP_SEED) closed around the logic by bench/logic/harness.py's Bench, and the Bench's reset (the
-  clocks start, rst_n released, 4 words);
+- the lane model (model.lane.LaneModel, the params file of BRINGUP_PARAMS taken to the mode's UI by
+  model.params.for_mode, BRINGUP_PPM, PRBS7, noise on, seed BRINGUP_SEED) closed around the logic by
+  bench/logic/harness.py's Bench, and the Bench's reset (the clocks start, rst_n released, 4 words); the
+  lane's reference edge code for the mode (LaneModel.reference_codes(mode=...): the edge role's sampler on a
+  crossing at cycle 0) is recorded; the logic takes the mode from the firmware's MODE write;
 - the firmware's gq_bringup (the library BRINGUP_LIB, the configuration of the JSON object BRINGUP_CONFIG)
   runs inside cocotb's `bridge`; its four callbacks call `resume`-wrapped coroutines: read and write are
   Bench.read and Bench.write (the register bus on clk125), wait(n) is n rising edges of clk125, reset holds
@@ -36,6 +39,7 @@ for p in (ROOT, ROOT / "bench" / "logic", ROOT / "bench" / "bringup"):
     if str(p) not in sys.path:
         sys.path.insert(0, str(p))
 
+from model import modes as model_modes  # noqa: E402
 from model import params as model_params  # noqa: E402
 from model.lane import LaneModel  # noqa: E402
 
@@ -59,7 +63,7 @@ async def bringup(dut):
     raw = {"params": os.environ["BRINGUP_PARAMS"], "seed": int(os.environ["BRINGUP_SEED"]),
            "ppm": float(os.environ["BRINGUP_PPM"]), "config": json.loads(os.environ["BRINGUP_CONFIG"]),
            "library": os.environ["BRINGUP_LIB"], "max_words": int(os.environ["BRINGUP_MAX_WORDS"]),
-           "error": None}
+           "mode": os.environ.get("BRINGUP_MODE", "qr"), "error": None}
     out = Path(os.environ["BRINGUP_RAW"])
     try:
         await run(dut, raw)
@@ -71,9 +75,15 @@ async def bringup(dut):
 
 
 async def run(dut, raw):
-    params = model_params.load(raw["params"])
+    mode = model_modes.check(raw["mode"])
+    if int(raw["config"].get("mode", -1)) != model_modes.FIELD[mode]:
+        raise ValueError(f"the configuration's mode {raw['config'].get('mode')!r} is not {mode}'s "
+                         f"{model_modes.FIELD[mode]}")
+    params = model_params.for_mode(model_params.load(raw["params"]), mode)
     raw["corner"] = params.corner
+    raw["ui_s"] = params.ui_s
     lane = LaneModel(params, ppm=raw["ppm"], seed=raw["seed"], pattern="prbs7", noise=True)
+    raw["reference_code"] = int(lane.reference_codes(mode=mode)[0])
     lib = fwlib.load(raw["library"])
     cfg = fwlib.make_config(raw["config"])
     b = Bench(dut, lane)

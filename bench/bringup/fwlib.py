@@ -8,15 +8,20 @@ import ctypes
 from pathlib import Path
 
 CONFIG_FIELDS = ("start_code", "lock_timeout", "stuck_timeout", "poll_words", "lock_wait_words",
-                 "settle_words", "sweep_words")
+                 "settle_words", "sweep_words", "mode", "mode_polls")
 
 # gq_status, as the header numbers it (the library's own gq_status_name is the one the bench prints)
 STATUS_NAMES = ("GQ_OK", "GQ_ERR_ARGUMENT", "GQ_ERR_BAD_ID", "GQ_ERR_BAD_STATUS", "GQ_ERR_STUCK_LANE",
                 "GQ_ERR_LOCK_TIMEOUT", "GQ_ERR_NO_LOCK", "GQ_ERR_LOCK_LOST", "GQ_ERR_NEVER_CLEAN",
-                "GQ_ERR_EDGE_LOW", "GQ_ERR_EDGE_HIGH", "GQ_ERR_CENTRE_NOT_CLEAN", "GQ_ERR_OFFSET_RANGE")
+                "GQ_ERR_EDGE_LOW", "GQ_ERR_EDGE_HIGH", "GQ_ERR_CENTRE_NOT_CLEAN", "GQ_ERR_OFFSET_RANGE",
+                "GQ_ERR_MODE_NOT_IN_EFFECT")
 GQ_OK = 0
 GQ_MAX_OFFSETS = 64
-GQ_CODES_PER_UI = 16
+GQ_CODES_PER_UI = 16                        # QR's; CODES_PER_UI has each mode's
+# the data-rate modes: gq_config.mode and the MODE register's value of each (model/modes.py's FIELD)
+MODE_FIELD = {"qr": 0, "hr": 1, "fr": 2}
+CODES_PER_UI = {"qr": 16, "hr": 32, "fr": 64}
+GQ_MARGIN_NOT_MEASURED, GQ_MARGIN_LOW_AT_LEAST, GQ_MARGIN_HIGH_AT_LEAST = 1 << 0, 1 << 1, 1 << 2
 
 READ_FN = ctypes.CFUNCTYPE(ctypes.c_uint32, ctypes.c_void_p, ctypes.c_uint32)
 WRITE_FN = ctypes.CFUNCTYPE(None, ctypes.c_void_p, ctypes.c_uint32, ctypes.c_uint32)
@@ -47,7 +52,8 @@ class Report(ctypes.Structure):
                 ("edge_low", i32), ("edge_high", i32), ("centre", i32), ("margin_low_codes", i32),
                 ("margin_high_codes", i32), ("margin_low_ui", ctypes.c_double),
                 ("margin_high_ui", ctypes.c_double), ("centre_errors", u32), ("centre_bits", u32),
-                ("words_total", u32)]
+                ("words_total", u32), ("mode", u32), ("mode_reg", u32), ("mode_words", u32),
+                ("margin_flags", u32)]
 
 
 REPORT_SCALARS = [name for name, _ in Report._fields_ if name != "points"]

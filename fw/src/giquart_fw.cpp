@@ -527,14 +527,13 @@ size_t gq_report_text(const gq_report *report, char *buf, size_t size) {
     t.line("words_total = %u\n", static_cast<unsigned>(r.words_total));
     if (r.mode != GQ_MODE_QR || r.margin_flags != 0u) {  // the lower modes' lines (a QR report's text as before)
         const uint32_t f = r.margin_flags;
-        const char *lo = (f & GQ_MARGIN_NOT_MEASURED) ? "not_measured" : (f & GQ_MARGIN_LOW_AT_LEAST) ? "at_least" : "found";
-        const char *hi = (f & GQ_MARGIN_NOT_MEASURED) ? "not_measured" : (f & GQ_MARGIN_HIGH_AT_LEAST) ? "at_least" : "found";
         t.line("mode = %s\n", gq_mode_name(r.mode));
         t.line("mode_reg = 0x%08X\n", static_cast<unsigned>(r.mode_reg));
         t.line("mode_words = %u\n", static_cast<unsigned>(r.mode_words));
         t.line("codes_per_ui = %u\n", static_cast<unsigned>(codes_per_ui(r.mode)));
-        t.line("margin_low = %s\n", lo);
-        t.line("margin_high = %s\n", hi);
+        t.line("margin_not_measured = %u\n", (f & GQ_MARGIN_NOT_MEASURED) ? 1u : 0u);
+        t.line("margin_low_at_least = %u\n", (f & GQ_MARGIN_LOW_AT_LEAST) ? 1u : 0u);
+        t.line("margin_high_at_least = %u\n", (f & GQ_MARGIN_HIGH_AT_LEAST) ? 1u : 0u);
     }
     const uint32_t n = (r.n_points < GQ_MAX_OFFSETS) ? r.n_points : GQ_MAX_OFFSETS;
     for (uint32_t i = 0; i < n; ++i) {

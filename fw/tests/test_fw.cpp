@@ -1035,7 +1035,8 @@ void test_mode_write_and_poll() {
     CHECK(t.has("\nmode_words = 8\n"));
     CHECK(t.has("\ncodes_per_ui = 32\n"));
     CHECK(t.has("\nmargin_low_ui = 0.3125\n"));
-    CHECK(t.has("\nmargin_high = found\n"));
+    CHECK(t.has("\nmargin_high_at_least = 0\n"));
+    CHECK(t.has("\nmargin_not_measured = 0\n"));
     // the change later: in effect 20 words after the offset reached 0, seen on the poll at 24 words
     RegFake g;
     g.set_eye(-12, 9);
@@ -1137,7 +1138,8 @@ void test_fr_skips_the_sweep() {
     const Text t(r);
     CHECK(t.has("\nmargin_low_ui = not_measured\n"));
     CHECK(t.has("\nmargin_high_codes = not_measured\n"));
-    CHECK(t.has("\nmargin_low = not_measured\n"));
+    CHECK(t.has("\nmargin_not_measured = 1\n"));
+    CHECK(t.has("\nmargin_low_at_least = 0\n"));
     CHECK(t.has("\ncodes_per_ui = 64\n"));
     CHECK(!t.has("margin_low_ui = 0"));
     // an unclean lane at 0: the check fails; LOCKED gone at the count: lost
@@ -1183,8 +1185,8 @@ void test_hr_one_sided_sweep() {
     CHECK_EQ(f.offset_reg, 2);
     CHECK_EQ(r.words_total, 8u + 104u + 25u * 104u + 40u + 40u + 64u);
     const Text t(r);
-    CHECK(t.has("\nmargin_high = at_least\n"));
-    CHECK(t.has("\nmargin_low = found\n"));
+    CHECK(t.has("\nmargin_high_at_least = 1\n"));
+    CHECK(t.has("\nmargin_low_at_least = 0\n"));
     CHECK(t.has("\nedge_high = 0\n"));
     // the same eye in QR: the high edge not found is an error, as before
     RegFake q;
