@@ -2,7 +2,8 @@
 
 A C++17 library with C linkage that brings one giquart lane up through the logic's register map (the
 logic's README, sections Register map, Sequencer and PRBS7 checker): it checks the ID, reads the data
-offset range from the OFFSET clamp, sets the lane up, restarts the sequencer, waits for lock, turns the
+offset range from the OFFSET clamp, sets the lane up and its data-rate mode (QR 2 Gb/s, HR 1 Gb/s or FR
+500 Mb/s: section Data-rate modes), restarts the sequencer, waits for lock, turns the
 loop's tracking mode on (LOOP_CFG.HOLDOFF), sweeps the data offset outwards from 0 with the PRBS7 checker up to the eye's first unclean offset on each side (the
 edges), sets the offset to the centre of the clean run between them, checks it once more and reports every
 figure. It reaches the logic only through accessors that the caller supplies, so a host program, a
@@ -22,6 +23,8 @@ microcontroller's start-up code or a Python bench (ctypes) calls it alike. No he
 void        gq_default_config(gq_config *cfg);
 gq_status   gq_bringup(const gq_bus *bus, const gq_config *cfg, gq_report *report);
 const char *gq_status_name(gq_status status);      /* "GQ_OK", ...; "unknown" for any other value */
+const char *gq_mode_name(uint32_t mode);           /* "qr", "hr", "fr"; "unknown" for any other value */
+uint32_t    gq_codes_per_ui(uint32_t mode);        /* 16, 32, 64 codes a UI; 0 for any other value */
 size_t      gq_report_text(const gq_report *report, char *buf, size_t size);
 uint32_t    gq_read(const gq_bus *bus, uint32_t addr);
 void        gq_write(const gq_bus *bus, uint32_t addr, uint32_t value);
@@ -34,13 +37,19 @@ words pass), `reset(ctx)` (pulse rst_n; may be null) and `ctx`. `read` must retu
 
 `gq_config` (defaults from `gq_default_config`): start_code 0..63 (0), lock_timeout 1..65535 (4096),
 stuck_timeout 1..65535 (512), poll_words >= 1 (8), lock_wait_words >= 1 (8192), settle_words >= 1 (40),
-sweep_words >= 1 (64, that is 1,024 bits an offset).
+sweep_words >= 1 (64, that is 1,024 bits an offset in QR, 512 in HR, 256 in FR), mode 0..2 (GQ_MODE_QR 0,
+GQ_MODE_HR 1, GQ_MODE_FR 2; default QR), mode_polls >= 1 (16: MODE reads poll_words apart, 120 words with the
+default poll, past the applied offset's ramp to 0 of up to 37 words, or about twice that while the loop slews
+against it). A caller that fills the structure itself must set the two new fields; gq_default_config's
+callers get QR, the bring-up from before the modes.
 
 `report.points` holds the sweep's points in sweep order (0, +1, .., edge_high, -1, .., edge_low; in the
 fallback 0, then OFFSET_MIN..OFFSET_MAX without 0). `gq_report_text` writes one `name = value` line each: `status` (by name) first, then id, last_status,
 lock_words, lock_time_reg, offset_min, offset_max, n_points, clean_low, clean_high, edge_low, edge_high,
-centre, margin_low_codes, margin_high_codes, margin_low_ui, margin_high_ui (4 decimals), centre_errors,
-centre_bits, words_total, and one line a sweep point, e.g.
+centre, margin_low_codes, margin_high_codes, margin_low_ui, margin_high_ui (4 decimals; in FR the four read
+`not_measured`), centre_errors, centre_bits, words_total, then for HR and FR only (a QR report's text is
+the one from before the modes) mode (`hr`, `fr`), mode_reg, mode_words, codes_per_ui, margin_not_measured,
+margin_low_at_least and margin_high_at_least (0 or 1), and one line a sweep point, e.g.
 `point[-10] = clean 0, errors 192, bits 1024, sync_losses 0, words_at_start 1704`. Like snprintf it returns
 the length the whole text needs and writes at most size - 1 characters and a zero (`buf` may be null when
 size is 0); a null report gives 0.
@@ -48,8 +57,10 @@ size is 0); a null report gives 0.
 Builds: `build/fw/libgiquart_fw.so` (for ctypes; needs libstdc++ at run time) and `build/fw/libgiquart_fw.a`.
 The archive is built with exceptions on, so a C program links it with `-lstdc++` (or links with g++); the
 source also compiles with `-fno-exceptions`, and then needs no C++ run-time library at all. Struct sizes on
-x86-64 (the header compiles as C99 too): gq_bus 40 bytes, gq_config 28, gq_point 24, gq_report 1,632
-(points at byte 32, words_total at 1,624); gq_status is an int.
+x86-64 (the header compiles as C99 too): gq_bus 40 bytes, gq_config 36, gq_point 24, gq_report 1,648
+(points at byte 32, words_total at 1,624, then mode, mode_reg, mode_words, margin_flags); gq_status is an
+int. The modes grew gq_config (mode, mode_polls) and gq_report at their ends: a caller built against the
+header from before must be rebuilt.
 
 ## Status codes
 
@@ -68,13 +79,26 @@ x86-64 (the header compiles as C99 too): gq_bus 40 bytes, gq_config 28, gq_point
 | 10 | GQ_ERR_EDGE_HIGH | the clean run reaches OFFSET_MAX: the outward sweep clean up to OFFSET_MAX (the sweep ends there, the low side not swept; so also when every offset is clean), or the fallback's longest run ending there |
 | 11 | GQ_ERR_CENTRE_NOT_CLEAN | the final check at the centre not clean |
 | 12 | GQ_ERR_OFFSET_RANGE | the clamp's range does not hold 0, lies outside -32..31 or has more than 64 offsets; 0 does not read back 0; a swept offset, the return to 0 or the centre reads back other than written |
+| 13 | GQ_ERR_MODE_NOT_IN_EFFECT | MODE's bits 1:0 do not read back the mode written (at the first read: a logic without MODE reads 0 there), or its bits 9:8 (the mode in effect) do not read the mode within mode_polls reads; the sequencer is not restarted and LOOP_CFG not written |
+
+In HR a side of the sweep clean to the end of the offset range is no error (GQ_ERR_EDGE_LOW / _HIGH are QR's
+only); it is flagged in `margin_flags` (section Data-rate modes).
 
 ## The bring-up, register by register
 
 1. Reset: `reset` if given. ID read and checked. The clamp: OFFSET = 0x80 (-128), read OFFSET_MIN;
    OFFSET = 0x7F, read OFFSET_MAX (both as sign-extended 32-bit values); OFFSET = 0 and read back 0; the
    range checked. START_CODE, LOCK_TIMEOUT, STUCK_TIMEOUT written from the configuration; CTRL = LOOP_EN;
-   IRQ_STATUS = 0xF (all cleared); CTRL = LOOP_EN | SEQ_START.
+   IRQ_STATUS = 0xF (all cleared); the mode (below); CTRL = LOOP_EN | SEQ_START.
+   The mode: MODE = mode; MODE read at once and then after every poll_words of waiting, at most mode_polls
+   reads, until bits 9:8 read the mode (mode_reg the last word read, mode_words the words waited); bits 1:0
+   other than the mode is GQ_ERR_MODE_NOT_IN_EFFECT at once, no match in mode_polls reads the same. The logic
+   changes the mode in effect once the applied data offset has ramped to 0 (OFFSET = 0 above starts that
+   ramp), so the wait is at most the ramp. SEQ_START comes after it: the edge role moves to another rotator
+   with the mode, and the sequencer's start reloads the code and the lock detector in the new roles. QR with a
+   reset callback writes and reads no MODE: the reset leaves MODE at QR, in effect, so the QR bring-up is the
+   one from before the modes access for access (the same words, the same bus time). Without a reset callback
+   MODE is written and polled in QR too (a logic left in HR by an earlier call).
 2. Lock: STATUS read at once, then after every poll_words of waiting; the last wait is shortened so that
    the waiting never exceeds lock_wait_words. Each word is checked (GQ_ERR_BAD_STATUS), then STUCK_ERR,
    LOCK_ERR, LOCKED. LOCKED on the poll at exactly lock_wait_words is a lock; no verdict there is
@@ -107,10 +131,11 @@ x86-64 (the header compiles as C99 too): gq_bus 40 bytes, gq_config 28, gq_point
      low end (none: GQ_ERR_NEVER_CLEAN); edge_low = clean_low - 1 unless clean_low is offset_min
      (GQ_ERR_EDGE_LOW), edge_high = clean_high + 1 unless clean_high is offset_max (GQ_ERR_EDGE_HIGH).
 4. Centre: centre = clean_low + (clean_high - clean_low) / 2; an even run's middle (between two offsets)
-   is rounded up when the high edge was the less unclean of the two edges (its errors plus 16 for each sync
+   is rounded, in HR with one side open (section Data-rate modes), towards the open side; else it is rounded
+   up when the high edge was the less unclean of the two edges (its errors plus 16 for each sync
    loss, the most for a point that compared no bit), else towards the low end: fewer errors at an edge
    means the eye closes further out on that side (on the model the mode's eye at +-1000 ppm is centred at
-   1e-12 within a code so, where rounding low put it a code off at one ppm); margins centre - clean_low and clean_high - centre codes, over 16 in UI. OFFSET = centre and read
+   1e-12 within a code so, where rounding low put it a code off at one ppm); margins centre - clean_low and clean_high - centre codes, over the mode's codes a UI (16, 32) in UI. OFFSET = centre and read
    back; the recovery as after the return to 0; CTRL = LOOP_EN | CNT_CLEAR, wait sweep_words,
    CTRL = LOOP_EN | CNT_FREEZE, STATUS, CHK_STATUS, ERR_COUNT, BIT_COUNT read, then CTRL = LOOP_EN;
    centre_errors and centre_bits are its counts. LOCKED clear there is GQ_ERR_LOCK_LOST, then not clean
@@ -118,13 +143,15 @@ x86-64 (the header compiles as C99 too): gq_bus 40 bytes, gq_config 28, gq_point
 5. A failure in step 3 sets OFFSET = 0 (its reset value, inside every range) and CTRL = LOOP_EN; centre
    then reads 0. A failure in step 4 (read-back, recovery or check) leaves OFFSET at the centre.
 
-Words: every wait is counted in words_total. With n_points sweep points, S = settle_words, W = sweep_words,
+Words: every wait is counted in words_total (mode_words, the mode's wait, among them; 0 in QR after a reset;
+a word is 8 ns, 125 MHz, in every mode). With n_points sweep points, S = settle_words, W = sweep_words,
 and r0 and rc the recovery's polling after the return to 0 and at the centre (0 when LOCKED is there after
 the settle, else a multiple of poll_words, the last poll shortened as in step 2, at most lock_wait_words), a
 good bring-up waits
 
-    lock_words + (n_points + 1) x (S + W) + S + r0 + rc       (the outward sweep)
-    lock_words + (n_points + 1) x (S + W) + rc                (the fallback: no return to 0)
+    mode_words + lock_words + (n_points + 1) x (S + W) + S + r0 + rc   (the outward sweep)
+    mode_words + lock_words + (n_points + 1) x (S + W) + rc            (the fallback: no return to 0)
+    mode_words + lock_words + S + W                                    (FR: no sweep)
 
 With the defaults (settle 40, sweep 64, poll 8), a lock at 100 words (lock_words 104) and an eye clean over
 -7..+7 (edges -8 and +8, about the logic's crossings): points 0..+8 and -1..-8, n_points 17, so
@@ -156,6 +183,30 @@ words to settle (the logic bench's offset case needed 64 words after a jump: des
 bench: the offset case's return to 0 on a wide offset range"), so the default settle_words is 40 (32 words
 of slew, two for the checker, six to spare); after a return the recovery then waits for LOCKED itself.
 
+## Data-rate modes
+
+The logic's MODE register (0x50: bits 1:0 R/W, reset 0, a write of 3 ignored; bits 9:8 R, the mode in effect)
+gives the samplers' roles (the logic's README and model/modes.py): QR, 2 Gb/s: 16 bits a word, OFFSET on ROT1
+and ROT3, 16 codes a UI; HR, 1 Gb/s: 8 bits a word, OFFSET on ROT3 alone, 32 codes a UI; FR, 500 Mb/s: 4 bits a
+word, both roles ROT3's two outputs, so OFFSET moves no sampling point, 64 codes a UI. BIT_COUNT counts 16, 8
+or 4 checked bits a word. A word is 8 ns in every mode, and every setting in words (settle, sweep, polls) keeps
+its meaning; sweep_words then counts 1,024, 512 or 256 bits.
+
+- QR: as before the modes (EDGE_LOW / EDGE_HIGH where a side is clean to the range's end).
+- HR: the same outward sweep and centre, margins over 32 codes. The offset range (-24..+13 on the logic) is
+  narrower than the eye on the high side (a UI is 32 codes, half of it 16 past offset 0), so a side may stay
+  clean to the range's end. The rule for a one-sided sweep: such a side is known clean "at least" as far as
+  the range, never an edge found: its edge field stays 0, `margin_flags` has GQ_MARGIN_HIGH_AT_LEAST (or
+  _LOW_), and its margin in codes is that bound (centre to OFFSET_MAX). The centre is the middle of the known
+  clean run (every offset in it was seen clean; the eye reaches at least as far on the open side, so the true
+  middle is at or beyond the known one on that side), an even run's middle rounded towards the open side (both
+  open: low). The margin of the open side is a lower bound; the other side's is measured. The fallback (0
+  unclean) follows the same rule for a run that reaches an end.
+- FR: after lock and LOOP_CFG.HOLDOFF, no sweep and no OFFSET write (OFFSET stays 0, where the probe left it):
+  settle_words, then one count at offset 0 as the centre's check (centre_errors, centre_bits; LOCKED gone is
+  GQ_ERR_LOCK_LOST, errors GQ_ERR_CENTRE_NOT_CLEAN). The margins are not measured: `margin_flags` is
+  GQ_MARGIN_NOT_MEASURED, the margin fields are 0 and the text prints `not_measured` for them, not a zero.
+
 ## Build and test
 
 ```
@@ -183,7 +234,25 @@ eye closed or open to either end, or away from 0; an offset, or the Nth OFFSET w
 a clamp that does not hold 0 or lies outside -32..31; an OFFSET read without sign extension; errors from a
 chosen OFFSET write on (a dirty centre); a throwing callback.
 
-The tests (46): good bring-ups on two asymmetric eyes holding 0 (-9..4: edges -10/5, centre -3, margins
+The modes' tests (6 more, 52 in all): QR with a reset touches no MODE (no write, no read, 1,912 words as
+before, no mode line in the text); HR's MODE write and its poll (first read QR, in effect at the poll 8 words
+later, SEQ_START after it in HR, lock counted from there; margins over 32 codes, 8 bits a word, 8 + 104 +
+24 x 104 + 144 words; and a change 20 words late seen at the poll at 24); QR without a reset callback on a
+logic left in HR at offset -3 (written, in effect at 8) and on one already in QR (one write, one read, no
+wait); a mode that never takes effect (16 reads over 120 words, or 3 reads with mode_polls 3; no SEQ_START,
+no LOOP_CFG) and a logic with no MODE register (at the first read, no word waited); FR's skipped sweep (no
+OFFSET write after the probe, one count of 256 bits after the settle, 216 words, the flag and `not_measured`;
+an unclean lane GQ_ERR_CENTRE_NOT_CLEAN; LOCKED gone at the count GQ_ERR_LOCK_LOST); HR's one-sided sweep
+(-10..20: 0..13 clean, edge_high 0, the flag, centre 2 rounded towards the open side, 12 / at least 11 codes;
+the same eye in QR GQ_ERR_EDGE_HIGH; an even known run; the low side open; both open; the fallback reaching
+OFFSET_MAX). The fake's MODE: bits 9:8 take bits 1:0 on the first word the applied offset (ramping a code a
+word, towards 0 while a change waits) is 0, plus mode_extra_words; a change in effect drops a lock and holds
+it off until SEQ_START; BIT_COUNT by the mode in effect; in FR the eye at offset 0 whatever OFFSET holds.
+Shown to bite (copies built with FW_SRC): no poll of bits 9:8 (5 tests failed), no rounding towards the open
+side (1), margins over 16 codes in HR (2), FR's sweep not skipped (1).
+
+The tests (46, from before the modes; status_names now also names code 13 and takes 14 as "unknown", the
+defaults and the out-of-range settings include mode and mode_polls): good bring-ups on two asymmetric eyes holding 0 (-9..4: edges -10/5, centre -3, margins
 6/7 codes, 0.375 / 0.4375 UI, 1,912 words with LOCKED held and 1,960 with LOCKED dropped at both edges and
 regained 60 clean words later; -2..10 with non-default settings and LOCKED dropped at the edges: centre 4,
 6/6) with every report field, the points in sweep order with their words_at_start, the register writes,
@@ -221,7 +290,6 @@ caught): each failed at least one test. Not caught, and equal in effect: droppin
 keeping the sync-loss count (the logic sets both together); the fallback's EDGE_LOW checked after
 EDGE_HIGH (with 0 unclean no run reaches both ends).
 
-Last run: `make fw-test` on 2026-12-20 (FW_OUT=build/h6/fw): `fw tests: 46 passed, 0 failed`; with the
-LOOP_CFG write taken out of a copy of the library (build/h6/fwbite), or the even run rounded always low or
-the other way, the runner failed. The sanitizer,
--fno-exceptions and C99 header builds were last run on 2026-12-19, before the LOOP_CFG write.
+Last run: `make fw-test` on 2026-12-20 with the modes: `fw tests: 52 passed, 0 failed`; the runner built
+with -fsanitize=address,undefined the same, the library with -fno-exceptions and the header as C99
+(-pedantic) without a warning.
