@@ -78,3 +78,55 @@ def test_a_firmware_past_the_word_limit_fails(tmp_path):
     assert res.returncode == 1
     assert "ran past 50 words" in res.stderr
     assert not f
+
+
+def run_mode(out, mode, *flags):
+    res = subprocess.run([str(PYTHON), str(DRIVER), str(PARAMS), "--out", str(out), "--ppm", "1000", "--mode", mode,
+                          "--jobs", "1", *flags], cwd=ROOT, capture_output=True, text=True, timeout=600)
+    figures = {}
+    for line in res.stdout.splitlines():
+        name, _, value = line.partition(" = ")
+        if value:
+            figures[name] = float(value)
+    return res, figures
+
+
+@need_tools
+def test_fr_run_skips_the_sweep(tmp_path):
+    # FR on the logic and the lane model at FR's UI: MODE taken, locked, no sweep, one check of 4 bits a word
+    res, f = run_mode(tmp_path / "run", "fr", "--sweep-words", "16")
+    assert res.returncode == 0, res.stderr
+    assert f["fw_status_p1000_fr"] == 0 and f["fw_margin_measured_fr"] == 0
+    assert not [k for k in f if "margin_ui" in k or "margin_low" in k or not k.endswith("_fr")]
+    assert f["fw_centre_bits_p1000_fr"] == 16 * 4
+    assert 0.5 < f["lock_time_us_fr"] < 100.0
+    doc = json.loads((tmp_path / "run" / "bringup.json").read_text())
+    (r,) = doc["runs"]
+    assert r["mode"] == "fr" and r["tag"] == "p1000_fr" and r["ui_s"] == pytest.approx(2e-9)
+    assert 0 <= r["reference_code"] < 64
+    assert r["report"]["mode_reg"] == 0x202            # MODE asked for and in effect: FR
+    assert r["report"]["n_points"] == 0
+    # OFFSET written only by the clamp's probe (-128, +127 clamped to -24 and +13, then 0)
+    assert [w["value"] for w in r["trace"]["offset_writes"]] == [0x80, 0x7F, 0]
+    text = (tmp_path / "run" / "report_p1000_fr.txt").read_text()
+    assert text.startswith("status = GQ_OK") and "\nmargin_not_measured = 1\n" in text
+    assert (tmp_path / "run" / "p1000_fr" / "sim.log").exists()
+
+
+@need_tools
+def test_hr_run_centres_in_its_ui(tmp_path):
+    # HR: MODE taken, the sweep over the offsets with 8 bits a word, the margins over 32 codes a UI
+    res, f = run_mode(tmp_path / "run", "hr", "--sweep-words", "16")
+    assert res.returncode == 0, res.stderr
+    assert f["fw_status_p1000_hr"] == 0
+    assert f["sweep_bits_per_offset_hr"] == 16 * 8 and f["fw_sweep_bits_min_p1000_hr"] <= 16 * 8
+    lo, hi = f["fw_margin_low_codes_p1000_hr"], f["fw_margin_high_codes_p1000_hr"]
+    assert f["fw_margin_ui_hr"] == pytest.approx(min(lo, hi) / 32)
+    doc = json.loads((tmp_path / "run" / "bringup.json").read_text())
+    (r,) = doc["runs"]
+    rep = r["report"]
+    assert rep["mode_reg"] == 0x101 and r["ui_s"] == pytest.approx(1e-9)
+    # an open high side is flagged, never an edge
+    assert f["fw_margin_high_at_least_p1000_hr"] == (1 if rep["clean_high"] == rep["offset_max"] else 0)
+    if f["fw_margin_high_at_least_p1000_hr"]:
+        assert rep["edge_high"] == 0

@@ -8,9 +8,9 @@ and the firmware's own margin from its sweep. It is a model: no transistor runs 
 
 ## What it runs
 
-`.venv/bin/python bench/bringup/bringup.py PARAMS_JSON --out DIR [--ppm 1000 --ppm -1000] [--seed 1]`
-(flags for every gq_config setting, `--sweep-words N` and so on; `--jobs N` ppm runs side by side, default
-2; `--fw-lib LIB` a built library instead of building fw/):
+`.venv/bin/python bench/bringup/bringup.py PARAMS_JSON --out DIR [--ppm 1000 --ppm -1000] [--seed 1]
+[--mode qr|hr|fr | --modes qr,hr,fr]` (flags for every gq_config setting, `--sweep-words N`, `--mode-polls N`
+and so on; `--jobs N` runs side by side, default 2; `--fw-lib LIB` a built library instead of building fw/):
 
 1. `make -s fw FW_OUT=DIR/fw` builds DIR/fw/libgiquart_fw.so; cocotb_tools.runner builds rtl/*.sv (Icarus,
    -g2012) into DIR/sim_build.
@@ -76,6 +76,31 @@ Printed: lock_time_us = 13.07 (row reset_to_centred, at most 100 us), fw_margin_
 offset (settle 40, count 64, register accesses) and one recovery of lock at offset 0 between the two
 sides; lock itself is 129 words (1.03 us). Each ppm run took about 5 s of wall time for the firmware's part.
 Seeds 2 and 3 gave GQ_OK at both ppm too (lock_time_us 13.07 both; fw_margin_ui 0.25 and 0.1875).
+
+## Data-rate modes
+
+`--mode hr` (or fr) runs the bring-up in that mode; `--modes qr,hr,fr` runs several in one call, every
+(mode, ppm) run a cocotb test of its own (its own simulator process and run folder, the one build of the
+logic), `--jobs` at a time, the modes' order then the ppm's; a run's figures depend on neither the others nor
+--jobs (tests/test_bringup_modes.py checks the order and folders with 1, 2 and 6 jobs). In a mode:
+- the lane model runs at the mode's UI: `p = model.params.for_mode(params, mode)` (the pulse of a bit of 2 or
+  4 QR UI from the same front-end run), `LaneModel(p, ppm, seed, prbs7, noise on)`; the lane's reference edge
+  code `reference_codes(mode=mode)` is recorded in each run (bringup.json's `reference_code`);
+- the firmware's `gq_config.mode` is the mode's (fw/README.md, Data-rate modes): it writes MODE, waits for bits
+  9:8, restarts and locks; QR after its reset touches no MODE, so QR's runs are those from before the modes;
+- the margins are over the mode's codes a UI (16, 32, 64) and BIT_COUNT counts 16, 8 or 4 bits a word.
+
+Names: QR's figures, run folders (p1000, m1000) and reports (report_p1000.txt) are unchanged; a lower mode's
+carry its suffix: lock_time_us_hr (reset to centred tracking, the worse of the ppm runs), lock_time_p1000_us_hr,
+fw_margin_ui_hr (the smaller side, the worse ppm), fw_margin_ui_p1000_hr, fw_status_p1000_hr, fw_mode_words_TAG_hr
+(the words the firmware waited for the mode), sweep_words_hr, ...; folders p1000_hr, reports report_p1000_hr.txt.
+HR prints, beside each margin, whether it is only a bound: fw_margin_low_at_least_TAG_hr,
+fw_margin_high_at_least_TAG_hr (1: that side clean to the end of the offset range, no edge found), and for the
+worst fw_margin_low_at_least_hr, fw_margin_high_at_least_hr, fw_margin_ui_at_least_hr (1 only when every run
+giving the worst value gave a bound). FR has no sweep (OFFSET moves no sampler): fw_margin_measured_fr = 0,
+no margin figure, fw_centre_bits_TAG_fr the bits of the check at offset 0, lock_time_us_fr. A mode whose
+firmware returned an error at some ppm prints only its fw_status lines; the other modes' figures are printed in
+full, and the exit status is 2.
 
 The firmware's margin counts offsets with no error in 1,024 bits: a clean offset there says little about
 an error rate of 1e-12, so it is not the model's margin_ui (the statistical eye at 1e-12), which is
