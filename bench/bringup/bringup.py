@@ -46,8 +46,9 @@ Figures, printed as `name = number` (TAG is p1000 for +1000 ppm, m1000 for -1000
     fw_sweep_bits_min_TAG   the fewest bits that the checker compared at a clean offset
     sweep_words, sweep_bits_per_offset    words counted at each offset and their bits (16 a word)
     sim_words_TAG           words simulated in the run (from the Bench's reset to the firmware's return)
-Output in DIR: bringup.json (the settings, each run's figures, its report with the sweep points, its trace:
-ROT0's code and the sequencer's state at every word, every OFFSET write with its time, the resets),
+Output in DIR: bringup.json (the settings: `config` those of every mode, `configs` each mode's gq_config;
+each run's mode, figures, report with the sweep points, the lane's reference edge code, its trace: ROT0's code
+and the sequencer's state at every word, every OFFSET write with its time, the resets),
 report_TAG.txt (the firmware's gq_report_text), fw/ (the library and fw_build.log), build.log, TAG/ (the
 cocotb run: sim.log, raw.json).
 
@@ -507,8 +508,9 @@ def main(argv=None):
                      "reference_code": raw.get("reference_code"), "ui_s": raw.get("ui_s"),
                      "trace": trace_of(raw, fig), "sim_words": raw["sim_words"], "wall_s": raw.get("wall_s")})
     doc = {"format": FORMAT, "corner": params.corner, "params": str(shown), "params_generated": generated,
-           "seed": args.seed, "ppms": ppms, "modes": modes, "config": configs[modes[0]] if len(modes) == 1 else
-           configs, "library": str(lib_path),
+           "seed": args.seed, "ppms": ppms, "modes": modes,
+           "config": {k: v for k, v in config.items() if k != "mode"},   # the settings of every mode
+           "configs": configs, "library": str(lib_path),
            "model": "model.lane.LaneModel (PRBS7, noise on, the mode's UI: model.params.for_mode) around "
                     "giquart_logic (rtl/*.sv, Icarus)",
            "runs": runs}
