@@ -12,7 +12,12 @@
 //     domain takes it (or a few gates of it) on the next A edge, half a period (4 ns) later: race-free in an
 //     RTL simulator (where clk125's edge follows clk250's in the same time step) and in gates (a 4 ns setup
 //     path; no hold race, as it does not change on A edges).
-// s0 and the word feed vote_pipe; d is the word registered on clk125 for the checker.
+// s0 and the word feed vote_pipe. d is the data word registered on clk125 for the checker: the data samples
+// of the mode in effect (rtl/README.md, "Data-rate modes"; model.modes.data_bits), oldest first, packed from
+// bit 0, with their count d_count: QR all 16 (d[i] = word_d[i]), HR the 8 odd ones (d[j] = word_d[2j+1]),
+// FR 4 (d[j] = word_d[4j+3]); the bits above the count 0. mode is rot_ctrl's mode in effect (a clk125
+// register): the word registered on an A edge is packed by the mode in effect before that edge, the mode
+// whose votes vote_pipe counted for it.
 module demux_1to2 (
     input  logic        clk250,
     input  logic        rst250_n,
@@ -21,12 +26,27 @@ module demux_1to2 (
     input  logic [7:0]  e8,
     input  logic        clk125,
     input  logic        rst125_n,
+    input  logic [1:0]  mode,        // the mode in effect: 0 QR, 1 HR, 2 FR
     output logic [7:0]  last_d,      // the transfer captured on the last clk250 edge (s0)
     output logic [7:0]  last_e,
     output logic [15:0] word_d,      // the word just completed (clk250 flops, changed on B edges only)
-    output logic [15:0] d            // word_d, registered on clk125
+    output logic [15:0] d,           // the data word, registered on clk125 (16, 8 or 4 valid bits)
+    output logic [4:0]  d_count      // its valid bits: 16, 8 or 4
 );
-    logic [7:0] s0_d, s0_e;
+    logic [7:0]  s0_d, s0_e;
+    logic [15:0] packed_d;
+    logic [4:0]  count;
+
+    logic [7:0]  hr_d;
+    logic [3:0]  fr_d;
+    for (genvar j = 0; j < 8; j++) begin : g_hr
+        assign hr_d[j] = word_d[2*j + 1];
+    end
+    for (genvar j = 0; j < 4; j++) begin : g_fr
+        assign fr_d[j] = word_d[4*j + 3];
+    end
+    assign packed_d = (mode == 2'd1) ? {8'd0, hr_d} : ((mode == 2'd2) ? {12'd0, fr_d} : word_d);
+    assign count    = (mode == 2'd1) ? 5'd8 : ((mode == 2'd2) ? 5'd4 : 5'd16);
 
     assign last_d = s0_d;
     assign last_e = s0_e;
@@ -46,7 +66,12 @@ module demux_1to2 (
     end
 
     always_ff @(posedge clk125 or negedge rst125_n) begin
-        if (!rst125_n) d <= '0;
-        else           d <= word_d;
+        if (!rst125_n) begin
+            d       <= '0;
+            d_count <= 5'd16;
+        end else begin
+            d       <= packed_d;
+            d_count <= count;
+        end
     end
 endmodule

@@ -1,10 +1,18 @@
 // giquart_logic: the digital part of the giquart receiver (giquart specification; von Bueren et al.,
 // "5.75 to 44 Gb/s Quarter Rate CDR with Data Rate Selection in 90 nm Bulk CMOS", section III.B).
 //
-//   d8/e8 @ clk250 -> demux_1to2 -> vote_pipe (alexander_votes a transfer; counts ready @ clk125)
-//     -> loop_step (gated by loop_holdoff's registered blocks in the tracking mode) -> code_counter and rot_ctrl (rot_decode x12) -> rot_se/rot_so/rot_w (from flops)
-//   the word registered @ clk125 -> prbs7_checker; votes and steps -> lock_detect, sequencer, loop_stats;
-//   reg_block: bus, map, irq.
+//   d8/e8 @ clk250 -> demux_1to2 -> vote_pipe (mode_votes a transfer: the pairs of the data-rate mode in
+//     effect; counts and lead ready @ clk125, FR's carried lead added before) -> loop_step (the lead beyond
+//     +-3; gated by loop_holdoff's registered blocks in the tracking mode) -> code_counter and rot_ctrl
+//     (rot_decode x12; the offset per mode and the mode in effect) -> rot_se/rot_so/rot_w (from flops)
+//   the data word (the mode's data samples, 16, 8 or 4 bits) registered @ clk125 -> prbs7_checker; votes and
+//   steps -> lock_detect, sequencer, loop_stats; reg_block: bus, map (MODE at 0x50), irq.
+//
+// Data-rate modes (rtl/README.md, "Data-rate modes"; model/modes.py): MODE selects QR (2 Gb/s, 16 pairs a
+// word), HR (1 Gb/s, 8) or FR (500 Mb/s, 4, the lead carried over words). rot_ctrl holds the mode in effect:
+// it takes MODE's value once the applied data offset has ramped to 0, so no rotator moves more than a code a
+// word, and the votes, the data word and the offset's rotators follow it. The latency below is the same in
+// every mode.
 //
 // Clocks: clk250 (from the receiver, CLK250) clocks the 1:2 stage's input flops and clk_div2; everything
 // else runs on clk125, the output of clk_div2's flop, which is also an output for the register bus master.
@@ -56,6 +64,10 @@ module giquart_logic #(
     logic [15:0] word_d, d;
     logic [7:0]  last_d, last_e;
     logic [4:0]  early, late, early_q, late_q;
+    logic signed [5:0] lead;     // the word's lead (early - late; FR: with the carried lead), vote_pipe
+    logic [4:0]  d_count;        // the data word's valid bits (16, 8, 4)
+    logic [1:0]  mode, mode_now; // the MODE register and the mode in effect (rot_ctrl)
+    logic        mode_pending, carry_clr;
     logic        transition, mixed, up, dn, step_up, step_dn, load;
     logic        ramp_up, ramp_dn, busy;   // code_counter: a load's ramp steps the code; a load or ramp holds it
     logic        off_hold_up, off_hold_dn; // rot_ctrl: the offset's ramp, having waited a word, takes this one
@@ -82,14 +94,18 @@ module giquart_logic #(
 
     demux_1to2 u_demux (
         .clk250(clk250), .rst250_n(rst250_n), .phase(phase), .d8(d8), .e8(e8),
-        .clk125(clk125), .rst125_n(rst125_n), .last_d(last_d), .last_e(last_e), .word_d(word_d),
-        .d(d));
+        .clk125(clk125), .rst125_n(rst125_n), .mode(mode_now), .last_d(last_d), .last_e(last_e),
+        .word_d(word_d), .d(d), .d_count(d_count));
 
+    // FR's carried lead clears where the loop is held on the edge that takes the lead's word's step (a load
+    // or its ramp, LOOP_EN = 0) and while a mode change is pending; vote_pipe clears it on every decision
+    assign carry_clr = busy || !loop_en || mode_pending;
     vote_pipe u_votes (
         .clk250(clk250), .rst250_n(rst250_n), .phase(phase), .last_d(last_d), .last_e(last_e),
-        .next_d(d8), .next_e(e8), .word_d(word_d), .clk125(clk125), .rst125_n(rst125_n), .early(early),
-        .late(late), .transition(transition), .mixed(mixed));
-    loop_step u_step (.early(early), .late(late), .up(up_raw), .dn(dn_raw));
+        .next_d(d8), .next_e(e8), .word_d(word_d), .mode(mode_now), .decided(up_raw || dn_raw),
+        .carry_clr(carry_clr), .clk125(clk125), .rst125_n(rst125_n), .early(early), .late(late), .lead(lead),
+        .transition(transition), .mixed(mixed));
+    loop_step u_step (.lead(lead), .up(up_raw), .dn(dn_raw));
 
     // the tracking mode (LOOP_CFG.HOLDOFF, off at reset): block_up/block_dn come from registers (loop_holdoff),
     // so they are one more early input of the AND that takes the late decision; off, the specification's loop
@@ -113,7 +129,8 @@ module giquart_logic #(
     // ramps one code a word to the OFFSET register's), for the register ROT_CODES
     rot_ctrl u_rot (
         .clk(clk125), .rst_n(rst125_n), .code(code), .ramp_up(ramp_up), .ramp_dn(ramp_dn), .up(step_up),
-        .dn(step_dn), .offset(offset), .rot_se(rot_se), .rot_so(rot_so), .rot_w(rot_w), .rot_codes(rot_codes),
+        .dn(step_dn), .offset(offset), .mode(mode), .mode_now(mode_now), .mode_pending(mode_pending),
+        .rot_se(rot_se), .rot_so(rot_so), .rot_w(rot_w), .rot_codes(rot_codes),
         .hold_up(off_hold_up), .hold_dn(off_hold_dn));
 
     // the word's votes and step, registered (a word later) for the lock detector and the counts, so that the
@@ -135,7 +152,7 @@ module giquart_logic #(
     end
 
     prbs7_checker u_chk (
-        .clk(clk125), .rst_n(rst125_n), .r(d), .clear(cnt_clear), .freeze(cnt_freeze),
+        .clk(clk125), .rst_n(rst125_n), .r(d), .n(d_count), .clear(cnt_clear), .freeze(cnt_freeze),
         .sync(chk_sync), .lost(chk_lost), .err_count(err_count), .bit_count(bit_count),
         .loss_count(chk_loss_count));
 
@@ -167,5 +184,5 @@ module giquart_logic #(
         .chk_loss_count(chk_loss_count), .err_count(err_count), .bit_count(bit_count),
         .early_count(early_count), .late_count(late_count), .up_count(up_count), .dn_count(dn_count),
         .word_count(word_count), .holdoff(holdoff_en), .holdoff_engaged(holdoff_engaged),
-        .holdoff_net(holdoff_net));
+        .holdoff_net(holdoff_net), .mode(mode), .mode_now(mode_now));
 endmodule

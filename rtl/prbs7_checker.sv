@@ -1,23 +1,28 @@
 // prbs7_checker: a self-synchronising PRBS7 checker (x^7 + x^6 + 1: b[n] = b[n-7] xor b[n-6], the pattern of
-// the bench transmitter) on one 16-bit word a clock (bit 0 the oldest).
+// the bench transmitter) on one data word a clock: 16, 8 or 4 valid bits (n, the data-rate mode's: the 1:2
+// stage's data word, rtl/demux_1to2.sv), bit 0 the oldest, the bits above n ignored.
 //
-// Hunting (sync = 0): each word is checked against itself and the last 7 bits of the word before
-// (r[n] == r[n-7] xor r[n-6] for all 16 bits). An all-zero word (the generator's lock-up state, never 16 bits
-// of PRBS7, whose longest run of zeros is 6) is not clean. After SYNC_WORDS consecutive clean words, the
-// checker's own generator is loaded with the last 7 received bits and sync = 1.
-// In sync: the generator runs on by itself (16 bits a word); every received bit that differs from it is one
+// Hunting (sync = 0): each word's n bits are checked against themselves and the last 7 bits received before
+// (r[k] == r[k-7] xor r[k-6] for all n bits). A word whose n bits and the 7 before are all zero (the
+// generator's lock-up state, never n + 7 bits of PRBS7, whose longest run of zeros is 6) is not clean. After
+// 32 clean bits in a row (SYNC_WORDS words of 16 bits: 2 words in QR, 4 in HR, 8 in FR), the checker's own
+// generator is loaded with the last 7 received bits and sync = 1.
+// In sync: the generator runs on by itself (n bits a word); every received bit that differs from it is one
 // error (so each flipped bit counts once, unlike a purely self-synchronising comparison, which counts three).
 // The mismatches are registered, counted on the next edge and added on the one after (short paths). A word
-// with LOSS_ERRORS or more errors (a slip or a closed eye) ends sync on the edge that adds it, and the words
-// received meanwhile are not counted; lost = 1 (sticky until clear), loss_count + 1, and hunting starts again.
-// err_count and bit_count (bits compared in sync) count while not frozen; all counts saturate.
+// with LOSS_ERRORS or more errors of its 16 bits (a slip or a closed eye; 3 of HR's 8, 2 of FR's 4: a slip
+// makes about half the bits wrong, and an isolated error never ends sync in any mode) ends sync on the edge
+// that adds it, and the words received meanwhile are not counted; lost = 1 (sticky until clear),
+// loss_count + 1, and hunting starts again. err_count and bit_count (bits compared in sync, n a word) count
+// while not frozen; all counts saturate.
 module prbs7_checker #(
-    parameter int SYNC_WORDS  = 2,   // clean words (32 bits) to enter sync
-    parameter int LOSS_ERRORS = 4    // errors in one word that end sync
+    parameter int SYNC_WORDS  = 2,   // clean 16-bit words (32 bits) to enter sync (at most 2: FR's 8 words)
+    parameter int LOSS_ERRORS = 4    // errors in one 16-bit word that end sync (one less for 8 bits, two for 4)
 ) (
     input  logic        clk,
     input  logic        rst_n,
-    input  logic [15:0] r,            // received word
+    input  logic [15:0] r,            // received word: bits n-1..0 valid
+    input  logic [4:0]  n,            // its valid bits: 16, 8 or 4
     input  logic        clear,        // clear the counts and the lost flag (sync is kept)
     input  logic        freeze,       // hold the counts
     output logic        sync,
@@ -38,8 +43,16 @@ module prbs7_checker #(
     logic [4:0]  n_mism;   // its count
     logic [4:0]  n_err;    // n_mism registered
     logic        counted;  // n_err is the count of a word compared in sync
-    logic [1:0]  clean;    // consecutive clean words while hunting (SYNC_WORDS <= 3)
+    logic [2:0]  clean;    // consecutive clean words while hunting
     logic        loss;
+    logic        w16, w8;  // n is 16 / 8 (else 4)
+    logic [15:0] valid;    // the word's valid bits
+    logic [22:0] window;   // the n bits and the 7 before, in rx_ext
+    logic [6:0]  r_next;   // the last 7 bits received after this word
+    logic [6:0]  g_next;   // the generator's last 7 bits after this word
+    logic [2:0]  need;     // clean words before the one that enters sync (32 bits in all)
+    logic [4:0]  n1, n2;   // n of the word in mism, of the word in n_err
+    logic [4:0]  loss_at;  // errors in n2's word that end sync
 
     always_comb begin
         gen_ext[6:0] = hist;
@@ -49,19 +62,27 @@ module prbs7_checker #(
         end
     end
 
-    assign rx_ext = {r, r_last};
+    assign w16    = n[4];
+    assign w8     = n[3];
+    assign valid  = w16 ? 16'hFFFF : (w8 ? 16'h00FF : 16'h000F);
+    assign window = {valid, 7'h7F};
+    assign need   = w16 ? 3'(SYNC_WORDS - 1) : (w8 ? 3'(2 * SYNC_WORDS - 1) : 3'(4 * SYNC_WORDS - 1));
+    assign rx_ext = {r & valid, r_last};
+    assign r_next = w16 ? rx_ext[22:16] : (w8 ? rx_ext[14:8] : rx_ext[10:4]);
+    assign g_next = w16 ? gen_ext[22:16] : (w8 ? gen_ext[14:8] : gen_ext[10:4]);
     always_comb begin
-        for (int j = 0; j < 16; j++) self_err[j] = r[j] ^ rx_ext[j] ^ rx_ext[j + 1];
+        for (int j = 0; j < 16; j++) self_err[j] = valid[j] & (r[j] ^ rx_ext[j] ^ rx_ext[j + 1]);
     end
 
-    assign gen_err = p ^ r;
+    assign gen_err = (p ^ r) & valid;
 
     always_comb begin
         n_mism = '0;
         for (int j = 0; j < 16; j++) n_mism = n_mism + {4'd0, mism[j]};
     end
 
-    assign loss = sync && counted && (n_err >= 5'(LOSS_ERRORS));
+    assign loss_at = n2[4] ? 5'(LOSS_ERRORS) : (n2[3] ? 5'(LOSS_ERRORS - 1) : 5'(LOSS_ERRORS - 2));
+    assign loss = sync && counted && (n_err >= loss_at);
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -72,22 +93,26 @@ module prbs7_checker #(
             lost    <= 1'b0;
             checked <= 1'b0;
             counted <= 1'b0;
+            n1      <= 5'd16;
+            n2      <= 5'd16;
         end else begin
-            r_last  <= r[15:9];
+            n1      <= n;
+            n2      <= n1;
+            r_last  <= r_next;
             checked <= sync && !loss;
             counted <= checked && !loss;
             if (sync && loss) begin
                 sync  <= 1'b0;
                 clean <= '0;
             end else if (sync) begin
-                hist <= p[15:9];
-            end else if (self_err == '0 && r != '0) begin
-                if (clean == 2'(SYNC_WORDS - 1)) begin
+                hist <= g_next;
+            end else if (self_err == '0 && (rx_ext & window) != '0) begin
+                if (clean >= need) begin
                     sync  <= 1'b1;
-                    hist  <= r[15:9];
+                    hist  <= r_next;
                     clean <= '0;
                 end else begin
-                    clean <= clean + 2'd1;
+                    clean <= clean + 3'd1;
                 end
             end else begin
                 clean <= '0;
@@ -115,9 +140,9 @@ module prbs7_checker #(
 
     sat_counter #(.W(32), .IW(5)) u_err (
         .clk(clk), .rst_n(rst_n), .clear(clear), .enable(counted && !freeze), .inc(n_err), .count(err_count));
-    // u_bits adds 16 on every word in sync: its low part keeps the free-running clock (GATE_LO = 0)
+    // u_bits adds n (16, 8 or 4) on every word in sync: its low part keeps the free-running clock (GATE_LO = 0)
     sat_counter #(.W(32), .IW(5), .GATE_LO(1'b0)) u_bits (
-        .clk(clk), .rst_n(rst_n), .clear(clear), .enable(counted && !freeze), .inc(5'd16), .count(bit_count));
+        .clk(clk), .rst_n(rst_n), .clear(clear), .enable(counted && !freeze), .inc(n2), .count(bit_count));
     sat_counter #(.W(16), .IW(1)) u_loss (
         .clk(clk), .rst_n(rst_n), .clear(clear), .enable(loss), .inc(1'b1), .count(loss_count));
 endmodule

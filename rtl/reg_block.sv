@@ -60,6 +60,12 @@
 //                                              net steps of the last 256 words of tracking at most 72 in size)
 //                       31:16  R       0       NET: the net steps (up - down) of the last judged 256 words,
 //                                              two's complement, sign-extended (-256..256)
+//  0x50  MODE           1:0    R/W     0       the data-rate mode: 0 QR (2 Gb/s), 1 HR (1 Gb/s), 2 FR
+//                                              (500 Mb/s); a write of 3 leaves the field as it was
+//                       9:8    R       0       the mode in effect (rot_ctrl): it takes MODE's value once the
+//                                              applied data offset has ramped to 0 (one code a word), and
+//                                              the offset then ramps to OFFSET's as the new mode applies it
+//                                              (QR: ROT1 and ROT3; HR: ROT3; FR: none, OFFSET held)
 // Counts (0x38..0x48) are since reset or CNT_CLEAR, hold while CNT_FREEZE, and saturate.
 //
 // OFFSET_MIN..OFFSET_MAX: the data offset range, the offsets at which the data samplers' retiming across
@@ -118,7 +124,10 @@ module reg_block #(
     // the tracking mode
     output logic        holdoff,
     input  logic        holdoff_engaged,
-    input  logic [9:0]  holdoff_net
+    input  logic [9:0]  holdoff_net,
+    // the data-rate modes
+    output logic [1:0]  mode,
+    input  logic [1:0]  mode_now
 );
     localparam logic [31:0] ID = 32'h4751_0100;
 
@@ -126,7 +135,7 @@ module reg_block #(
         A_IRQ_ENABLE = 6'h04, A_CODE = 6'h05, A_START_CODE = 6'h06, A_OFFSET = 6'h07, A_ROT_CODES = 6'h08,
         A_STUCK_TIMEOUT = 6'h09, A_LOCK_TIMEOUT = 6'h0A, A_LOCK_CFG = 6'h0B, A_LOCK_TIME = 6'h0C,
         A_CHK_STATUS = 6'h0D, A_ERR_COUNT = 6'h0E, A_BIT_COUNT = 6'h0F, A_VOTES = 6'h10, A_STEPS = 6'h11,
-        A_WORD_COUNT = 6'h12, A_LOOP_CFG = 6'h13;
+        A_WORD_COUNT = 6'h12, A_LOOP_CFG = 6'h13, A_MODE = 6'h14;
 
     if (OFFSET_MIN > 0 || OFFSET_MAX < 0 || OFFSET_MIN < -32 || OFFSET_MAX > 31) begin : g_offset_range_bad
         $error("reg_block: OFFSET_MIN..OFFSET_MAX must hold 0 and lie in -32..31");
@@ -150,7 +159,8 @@ module reg_block #(
                              2'd0, rot_codes[5:0]};
     assign status     = {24'd0, irq, lock_det, chk_sync, lock_err, stuck_err, (seq_state == 2'd2), seq_state};
 
-    // Clock gate (rtl/clk_gate.sv): the writable registers change only on a write (we). On clk: the pulses,
+    // Clock gate (rtl/clk_gate.sv): the writable registers change only on a write (we); MODE among them (it
+    // feeds rot_ctrl's choice of the offset's target and mode change, from registers). On clk: the pulses,
     // IRQ_STATUS and irq; rdata (the read path from the bus inputs is the bus's longest, and a later clock
     // there costs it the hold delay that the bus inputs then need); and the registers on the loop's and the
     // code's paths (LOOP_EN and HOLDOFF, early inputs of the step; OFFSET, at the start of the slow corner's
@@ -198,12 +208,14 @@ module reg_block #(
             lock_near_min <= 8'd4;
             lock_windows  <= 4'd2;
             irq_enable    <= 4'hF;
+            mode          <= 2'd0;
         end else begin
             // clocked only where we = 1
             case (index)
                 A_CTRL:          cnt_freeze    <= wdata[1];
                 A_IRQ_ENABLE:    irq_enable    <= wdata[3:0];
                 A_STUCK_TIMEOUT: stuck_timeout <= wdata[15:0];
+                A_MODE:          if (wdata[1:0] != 2'd3) mode <= wdata[1:0];
                 A_LOCK_TIMEOUT:  lock_timeout  <= wdata[15:0];
                 A_LOCK_CFG: begin
                     lock_window   <= wdata[7:0];
@@ -237,6 +249,7 @@ module reg_block #(
             A_STEPS:         read_value = {dn_count, up_count};
             A_WORD_COUNT:    read_value = word_count;
             A_LOOP_CFG:      read_value = loop_cfg_word;
+            A_MODE:          read_value = {22'd0, mode_now, 6'd0, mode};
             default:         read_value = 32'd0;
         endcase
     end

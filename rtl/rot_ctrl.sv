@@ -1,13 +1,22 @@
 // rot_ctrl: the four rotators' codes and their controls (flops; the bits that a boundary step moves on the
 // falling edge, the XOR of a rising-edge and a falling-edge flop: below).
-//   ROT0 edge at c, ROT1 data at c + 8 + offset, ROT2 edge at c + 16, ROT3 data at c + 24 + offset, mod 64
-// (giquart block list, rotators). Bit order: rot_se[4r+i] = SE i of rotator r, rot_so[4r+i] = SO i,
-// rot_w[8r+i] = W i.
+//   ROT0 at c, ROT1 at c + 8 (+ offset in QR), ROT2 at c + 16, ROT3 at c + 24 (+ offset in QR and HR), mod 64
+// (giquart block list, rotators; model.modes.rotator_codes). Bit order: rot_se[4r+i] = SE i of rotator r,
+// rot_so[4r+i] = SO i, rot_w[8r+i] = W i.
+//
+// The data-rate mode in effect (mode_now; rtl/README.md, "Data-rate modes"): the mode that the votes, the
+// data word and the offset's rotators follow. The offset is applied to ROT1 and ROT3 in QR, to ROT3 alone in
+// HR, to none in FR (there OFFSET is held, and taken again in QR or HR). A change of the MODE register
+// (mode) never moves a rotator by more than a code a word: while mode differs from mode_now (mode_pending),
+// the offset's target is 0 and the applied offset ramps there, one code a word, as any offset move; on the
+// edge where it is 0 and stays 0, mode_now takes mode's value (every rotator then at its nominal code c + 8r,
+// the same in every mode); then the offset ramps to the target of the new mode (OFFSET in QR and HR, 0 in FR).
 //
 // One code a word: every rotator's code moves by at most one code a word (ROT2 makes CLK250, and a jump of
 // its code would shorten or stretch a CLK250 cycle by the jump). The edge code moves by the loop's step or by
 // one step of a load's ramp (code_counter); the data offset that the controls apply (off_now) ramps one code a
-// word towards the OFFSET register's value (offset), and a data rotator's move is the code's step plus the
+// word towards its target (the OFFSET register's value, offset, where the mode applies it; above), and a data
+// rotator's move is the code's step plus the
 // offset's: the offset's ramp step waits on a word where the code steps the same way (so that the data
 // rotators never move two codes), and is taken on the others (on a word where the code steps the other way,
 // the data rotators hold). It waits one word at most: after a word that it waited, hold_up / hold_dn (from
@@ -53,7 +62,10 @@ module rot_ctrl (
     input  logic        up,          // the loop's step taken on this edge: loop enable applied, 0 while busy
                                      // (code_counter) or held (hold_up / hold_dn)
     input  logic        dn,
-    input  logic [5:0]  offset,      // data offset, two's complement (-32..31), already clamped: the target
+    input  logic [5:0]  offset,      // data offset, two's complement (-32..31), already clamped (OFFSET)
+    input  logic [1:0]  mode,        // the MODE register: 0 QR, 1 HR, 2 FR (never 3)
+    output logic [1:0]  mode_now,    // the mode in effect (a register, changed on A edges)
+    output logic        mode_pending, // mode differs from mode_now: the offset ramps to 0, then mode_now changes
     output logic [15:0] rot_se,
     output logic [15:0] rot_so,
     output logic [31:0] rot_w,
@@ -70,7 +82,9 @@ module rot_ctrl (
     logic signed [6:0] off_diff;
     logic              off_up, off_dn, c_up, c_dn, data_up, data_dn, off_waited;
     logic              off_up_q, off_dn_q, off_up_d, off_dn_d, off_changed;
-    logic [5:0]        offset_q;            // the OFFSET register's value a word ago
+    logic [5:0]        target, target_q;    // the offset's target (OFFSET, or 0: below), and a word ago
+    logic              off_zero, on1, off1_up, off1_dn, data1_up, data1_dn, mode_switch;
+    logic [1:0]        mode_q;
     logic [5:0]        rc [4];              // the rotators' codes now: rc_q's fields
     logic [23:0]       rc_q, rc_d;          // the four codes' registers, rotator r at bits 6r+5..6r
     logic [3:0]        r_up, r_dn;          // each rotator's step on this edge
@@ -87,17 +101,27 @@ module rot_ctrl (
     logic [15:0]       se_a_d, so_a_d;             // the rising-edge flops' D inputs
     logic [31:0]       w_a_d;
 
-    // The offset's ramp direction, from registers: off_up_q / off_dn_q hold sign(offset - off_now) for this
+    // The offset's target, from registers: OFFSET where the mode in effect applies an offset (QR, HR) and no
+    // mode change is pending, else 0.
+    assign mode_now     = mode_q;
+    assign mode_pending = (mode != mode_q);
+    assign off_zero     = mode_pending || (mode_q == 2'd2);
+    assign target       = off_zero ? 6'd0 : offset;
+    assign on1          = (mode_q == 2'd0);         // ROT1 takes the offset in QR alone
+    // The offset's ramp direction, from registers: off_up_q / off_dn_q hold sign(target - off_now) for this
     // word, judged on the last edge for each of the offset's three possible steps there and chosen by the step
     // taken (so no subtraction stands between the registers and the step's choice: offset - off_now ahead of
     // it missed setup at the slow corner by 0.91 ns on the routed logic,
-    // docs/failures/flow-rot-ctrl-half-period.md). On the word after an OFFSET write (offset differs from
-    // offset_q) that judgement is of the old target: the offset holds for that word, and its ramp starts on
-    // the next (one word later than a direction taken from the target at once).
-    assign off_changed = (offset != offset_q);
+    // docs/failures/flow-rot-ctrl-half-period.md). On the word after a change of the target (an OFFSET write,
+    // a MODE write, a change of the mode in effect: target differs from target_q) that judgement is of the old
+    // target: the offset holds for that word, and its ramp starts on the next (one word later than a
+    // direction taken from the target at once).
+    assign off_changed = (target != target_q);
     assign off_up   = off_up_q && !off_changed;
     assign off_dn   = off_dn_q && !off_changed;
-    assign off_diff = 7'(signed'(offset)) - 7'(signed'(off_now));
+    assign off_diff = 7'(signed'(target)) - 7'(signed'(off_now));
+    // the mode in effect changes where the applied offset is 0 and takes no step on this edge
+    assign mode_switch = mode_pending && (off_now == 6'd0) && !off_up && !off_dn;
     assign hold_up  = off_waited && off_up;
     assign hold_dn  = off_waited && off_dn;
 
@@ -114,11 +138,17 @@ module rot_ctrl (
                                                                                  : (off_diff > 7'sd0));
     assign off_dn_d = (off_up && !c_up) ? (off_diff < 7'sd1) : ((off_dn && !c_dn) ? (off_diff < -7'sd1)
                                                                                  : (off_diff < 7'sd0));
-    assign r_up = {data_up, c_up, data_up, c_up};
-    assign r_dn = {data_dn, c_dn, data_dn, c_dn};
+    // ROT1 takes the offset's step in QR alone (on1, a register: the same choice, on early selects)
+    assign off1_up  = on1 && off_up;
+    assign off1_dn  = on1 && off_dn;
+    assign data1_up = off1_up ? !c_dn : (off1_dn ? 1'b0 : c_up);
+    assign data1_dn = off1_dn ? !c_up : (off1_up ? 1'b0 : c_dn);
+    assign r_up = {data_up, c_up, data1_up, c_up};
+    assign r_dn = {data_dn, c_dn, data1_dn, c_dn};
 
     // The rotators' codes are registers of their own, each moved by its own step (r_up / r_dn), so that they
-    // are always code, code + 8 + off_now, code + 16 and code + 24 + off_now (a data rotator's step is the
+    // are always code, code + 8 (+ off_now in QR), code + 16 and code + 24 + off_now (off_now is 0 in FR, and
+    // whenever the mode in effect changes; a data rotator's step is the
     // code's and the offset's, never two codes) without an adder ahead of the decode: code + 8 + off_now
     // ahead of the decode and the XOR missed setup at the slow corner by 0.93 ns on the routed logic
     // (docs/failures/flow-rot-ctrl-half-period.md). code_counter's code and rc[0] are equal.
@@ -179,7 +209,8 @@ module rot_ctrl (
             off_waited <= 1'b0;
             off_up_q   <= 1'b0;
             off_dn_q   <= 1'b0;
-            offset_q   <= 6'd0;
+            target_q   <= 6'd0;
+            mode_q     <= 2'd0;
         end else begin
             se_ax      <= se_a_d ^ RESET_SE;
             so_ax      <= so_a_d ^ RESET_SO;
@@ -191,7 +222,8 @@ module rot_ctrl (
             off_now    <= off_next;
             off_up_q   <= off_up_d;
             off_dn_q   <= off_dn_d;
-            offset_q   <= offset;
+            target_q   <= target;
+            if (mode_switch) mode_q <= mode;
             off_waited <= (off_up && c_up) || (off_dn && c_dn);   // the offset's step waited on this edge
         end
     end

@@ -1,8 +1,9 @@
 """bench/logic/lock_codes.py: the code that the logic locks to on the lane model, for the transistor lane.
 
-Pure parts (the median rule, the record's checks) on made-up records; then two runs of the RTL in Icarus:
-the typical corner's params (a known answer: the model's own crossing code), and a lock time-out shorter
-than the lock detector can need (must fail); a missing and a garbled params file fail before any run."""
+Pure parts (the median rule, the record's checks, the rotator codes and MODE of each data-rate mode) on
+made-up records; then runs of the RTL in Icarus: the typical corner's params (a known answer: the model's own
+crossing code) in QR, HR and FR, and a lock time-out shorter than the lock detector can need (must fail); a
+missing and a garbled params file and an unknown mode fail before any run."""
 import json
 import subprocess
 import sys
@@ -156,3 +157,78 @@ def test_garbled_params_fail(tmp_path):
     r = run([bad, "--out", tmp_path / "lock2"], tmp_path)
     assert r.returncode != 0 and "rot_ck_s" in r.stderr
     assert not (tmp_path / "lock2" / "lock_codes.txt").exists()
+
+
+# --- the data-rate modes (--mode): the record's rotator codes and MODE by the mode
+def mode_raw(mode, code=20, offset=0):
+    from model import modes
+    rot = modes.rotator_codes(code, offset, mode)
+    se, so, w = pack(rot)
+    raw = good_raw(code)
+    raw.update(mode=mode, offset=offset, controls_after_lock=[[se, so, w]] * 64)
+    raw["forced"].update(rot_se=se, rot_so=so, rot_w=w, rot_codes_reg=rot, offset_reg=offset,
+                         mode_reg=modes.FIELD[mode] * 0x101)
+    return raw
+
+
+@pytest.mark.parametrize("mode, rot", [("hr", [20, 28, 36, 47]), ("fr", [20, 28, 36, 44]), ("qr", [20, 31, 36, 47])])
+def test_mode_record_codes(mode, rot):
+    res = lock_codes.result_from_raw(mode_raw(mode, 20, 3))     # offset 3: QR ROT1 and ROT3, HR ROT3, FR none
+    assert res["rotator_codes"] == rot
+    assert [codemap.encode(c["se"], c["so"], c["w"]) for c in res["controls"]] == rot
+    assert res.get("mode", "qr") == mode and (mode == "qr") == ("mode_field" not in res)
+
+
+def test_mode_record_bad():
+    raw = mode_raw("hr", 20, 3)
+    raw["forced"]["mode_reg"] = 0x001                            # MODE written, the mode not in effect
+    with pytest.raises(lock_codes.LockError):
+        lock_codes.result_from_raw(raw)
+    raw = mode_raw("hr", 20, 3)
+    del raw["forced"]["mode_reg"]                                # not read
+    with pytest.raises(lock_codes.LockError):
+        lock_codes.result_from_raw(raw)
+    raw = mode_raw("fr", 20, 3)
+    se, so, w = pack(codemap.rotator_codes(20, 3))               # QR's codes in a record of FR
+    raw["forced"].update(rot_se=se, rot_so=so, rot_w=w, rot_codes_reg=codemap.rotator_codes(20, 3))
+    with pytest.raises(lock_codes.LockError):
+        lock_codes.result_from_raw(raw)
+    raw = mode_raw("hr")
+    raw["mode"] = "xr"
+    with pytest.raises(lock_codes.LockError):
+        lock_codes.result_from_raw(raw)
+
+
+def test_mode_code_file_lines():
+    res = lock_codes.result_from_raw(mode_raw("hr"))
+    src = dict(corner="tt", params="p.json", params_generated="g", seed=1)
+    text = lock_codes.code_file_text(res, src)
+    assert "# data-rate mode hr (MODE = 1, 1000 Mb/s)" in text
+    qr = lock_codes.code_file_text(lock_codes.result_from_raw(good_raw()), src)
+    assert "data-rate mode" not in qr
+
+
+@pytest.mark.parametrize("mode, field", [("hr", 1), ("fr", 2)])
+def test_known_answer_mode(tmp_path, mode, field):
+    from model import modes
+    out = tmp_path / "lock"
+    r = run([PARAMS, "--out", out, "--mode", mode], tmp_path)
+    assert r.returncode == 0, r.stderr[-2000:]
+    figures = dict(line.split(" = ") for line in r.stdout.splitlines() if " = " in line)
+    doc = json.loads((out / "lock_codes.json").read_text())
+    assert doc["mode"] == mode and doc["mode_field"] == field and int(figures["mode"]) == field
+    code = doc["code"]
+    # the mode's edge sampler (HR D0 on ROT1, FR D1 on ROT3) on the model's crossings, modulo the mode's UI
+    ui = modes.UI_CODES[mode]
+    edge = LaneModel(model_params.for_mode(model_params.load(PARAMS), mode)).edge_code(mode=mode)
+    assert abs((code - edge + ui / 2) % ui - ui / 2) <= 1.0, (code, edge)
+    assert doc["rotator_codes"] == modes.rotator_codes(code, 0, mode) == [code, (code + 8) % 64, (code + 16) % 64,
+                                                                            (code + 24) % 64]
+    assert read_codes(out / "lock_codes.txt", "tt") == (code, 0)
+    assert f"# data-rate mode {mode} (MODE = {field}" in (out / "lock_codes.txt").read_text()
+
+
+def test_bad_mode_fails(tmp_path):
+    r = run([PARAMS, "--out", tmp_path / "lock", "--mode", "xr"], tmp_path)
+    assert r.returncode != 0 and "--mode" in r.stderr
+    assert not (tmp_path / "lock" / "lock_codes.txt").exists()

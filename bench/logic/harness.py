@@ -16,13 +16,14 @@ import os
 from cocotb.clock import Clock
 from cocotb.triggers import FallingEdge, RisingEdge, Timer
 
-from model import codemap
+from model import codemap, modes
 
 # register byte addresses (rtl/reg_block.sv)
 ID, CTRL, STATUS, IRQ_STATUS, IRQ_ENABLE, CODE, START_CODE, OFFSET, ROT_CODES = (
     0x00, 0x04, 0x08, 0x0C, 0x10, 0x14, 0x18, 0x1C, 0x20)
 STUCK_TIMEOUT, LOCK_TIMEOUT, LOCK_CFG, LOCK_TIME, CHK_STATUS = 0x24, 0x28, 0x2C, 0x30, 0x34
 ERR_COUNT, BIT_COUNT, VOTES, STEPS, WORD_COUNT = 0x38, 0x3C, 0x40, 0x44, 0x48
+LOOP_CFG, MODE = 0x4C, 0x50
 LOOP_EN, CNT_FREEZE, SEQ_START, CNT_CLEAR = 1 << 0, 1 << 1, 1 << 8, 1 << 9
 ST_TRACK, ST_ERROR = 2, 3
 LOCKED, STUCK_ERR, LOCK_ERR, CHK_SYNC = 1 << 2, 1 << 3, 1 << 4, 1 << 5
@@ -57,7 +58,9 @@ class Call:
     model was given (packed), the transfer driven (after planted flips), the sequencer's state and the code
     counter's load and busy (a load or its ramp holds the code) seen just before the edge, and (A edges) E0's distance from the data crossings in codes
     (model.lane.LaneModel.phase_errors_s, noise and jitter aside; + late), taken right after the model's call,
-    where the model's unwrapped codes are those of this call."""
+    where the model's unwrapped codes are those of this call. In a bench of another data-rate mode (Bench's
+    mode) e0_error is the distance of that mode's first edge sampler (model.modes.EDGE_SAMPLERS: HR D0, FR D1)
+    from the crossings, read the same way."""
     __slots__ = ("kind", "controls", "d8", "e8", "load", "state", "e0_error", "busy")
 
     def __init__(self, kind, controls, d8, e8, load, state, e0_error, busy=None):
@@ -71,9 +74,11 @@ class Call:
 
 
 class Bench:
-    def __init__(self, dut, lane):
+    def __init__(self, dut, lane, mode="qr"):
         self.dut = dut
         self.lane = lane
+        self.mode = modes.check(mode)     # the mode whose edge sampler e0_error follows (the lane's own)
+        self.edge_sampler = modes.EDGE_SAMPLERS[self.mode][0]
         self.calls = []
         self.flips = {}            # call index -> (d mask, e mask) XORed into the model's transfer
         self.prediction_misses = 0
@@ -126,7 +131,8 @@ class Bench:
             k = len(self.calls)
             e0 = None
             if a_edge:
-                e0 = self.lane.phase_errors_s(codemap.unpack_phase(*given), cycle=2 * k + 1)[0] / codemap.CODE_S
+                e0 = self.lane.phase_errors_s(codemap.unpack_phase(*given), cycle=2 * k + 1,
+                                              mode=self.mode)[self.edge_sampler] / codemap.CODE_S
             if k in self.flips:
                 dm, em = self.flips.pop(k)
                 d8 ^= dm

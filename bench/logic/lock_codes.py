@@ -1,11 +1,20 @@
 """The rotator codes that giquart's logic locks to on the lane model of one corner, for the transistor lane.
 
-    .venv/bin/python bench/logic/lock_codes.py PARAMS_JSON --out DIR [--seed N]
+    .venv/bin/python bench/logic/lock_codes.py PARAMS_JSON --out DIR [--seed N] [--mode qr|hr|fr]
 
 Runs giquart_logic (rtl/*.sv) in Icarus with cocotb, as bench `logic` does (bench/logic/harness.py), around
 model.lane.LaneModel built from PARAMS_JSON (a model params file, model/params.py; the lane's own corner) at
 0 ppm: the transistor lane's transmitter runs at exactly the receiver's 2 Gb/s (bench/tx.py, UI 500 ps),
 PRBS7, the model's noise on, seed N (default 1). From reset the sequencer starts by itself from START_CODE 0.
+
+--mode (default qr, the 2 Gb/s lane; rtl/README.md, "Data-rate modes"): hr for a 1 Gb/s lane, fr for
+500 Mb/s. The lane model is then model.params.for_mode(PARAMS, mode) (the transmitter at the mode's rate, the
+same front end), and after reset the run writes MODE, waits until the mode is in effect (MODE bits 9:8) and
+restarts the sequencer (SEQ_START, from START_CODE 0), as the firmware does after a mode change. The code is
+ROT0's (the edge code c) in every mode; the rotators' codes are model.modes.rotator_codes(c, offset, mode),
+with the offset 0 the same four codes c, c+8, c+16, c+24 as in QR. The mode goes into the outputs: the JSON's
+"mode" and "mode_field" (the MODE value), a comment line in the code file, and a printed `mode = 1` or
+`mode = 2`. With qr nothing of the mode is written or printed: the outputs are as before the modes.
 
 The rule for the code: ROT0's code over the 64 words from the first word in which the sequencer is in TRACK
 (LOCKED), each unwrapped to the nearest of the code at lock (+-32), sorted; the code is the lower median (the
@@ -26,13 +35,15 @@ Output in DIR:
                      `offset = N`, and the same for the params' corner (`code.CORNER = N`,
                      `offset.CORNER = N`); the controls, the lock time and the source as `#` comments.
     lock_codes.json  {"format": "giquart-lock-codes 1", "corner", "params", "params_generated", "seed", "ppm",
-                     "code", "offset", "lock_time_words", "rotator_codes": [ROT0..ROT3],
+                     ("mode", "mode_field": hr or fr only), "code", "offset", "lock_time_words",
+                     "rotator_codes": [ROT0..ROT3],
                      "rot_se", "rot_so", "rot_w" (the packed port values, integers; SE i / SO i of rotator r
                      at bit 4r+i, W i at bit 8r+i), "controls": [{"rotator", "code", "se", "so", "w"} x 4]
                      (bit lists, index i = SE i / SO i / W i), "codes_after_lock": [64 codes], "rule"}
     lock_raw.json    what the simulation recorded (bench/logic/lock_run.py)
     build.log, sim.log   Icarus's build and the cocotb run (stdout carries only the figures)
-and it prints `name = number` lines: code, offset, lock_time_words, rot_se, rot_so, rot_w (decimal).
+and it prints `name = number` lines: code, offset, lock_time_words, rot_se, rot_so, rot_w (decimal), and
+mode (the MODE field, hr or fr only).
 """
 import argparse
 import json
@@ -83,7 +94,7 @@ def controls_by_rotator(rot_se, rot_so, rot_w):
 def result_from_raw(raw):
     """The checked result (the JSON file's content but for the source fields) from lock_run's record; raises
     LockError with the reason where the record holds no valid code."""
-    from model import codemap
+    from model import codemap, modes
 
     if not isinstance(raw, dict):
         raise LockError("the simulation's record is not a JSON object")
@@ -94,6 +105,11 @@ def result_from_raw(raw):
     missing = [k for k in need if k not in raw]
     if missing:
         raise LockError(f"the simulation's record lacks {', '.join(missing)} (it did not finish)")
+    mode = raw.get("mode", "qr")
+    try:
+        modes.check(mode)
+    except ValueError as e:
+        raise LockError(f"the simulation's record: {e}") from None
     if raw["prediction_misses"] != 0:
         raise LockError(f"{raw['prediction_misses']} edges where the logic's controls were not those given to the "
                         "model")
@@ -111,7 +127,12 @@ def result_from_raw(raw):
     if forced["code_reg"] != code or forced["offset_reg"] != offset or not forced["held"]:
         raise LockError(f"with code {code} forced the logic reads CODE {forced['code_reg']}, OFFSET "
                         f"{forced['offset_reg']}, controls held {forced['held']}")
-    rot = codemap.rotator_codes(code, offset)
+    if mode != "qr" or "mode_reg" in forced:
+        want = modes.FIELD[mode] * 0x101
+        if forced.get("mode_reg") != want:
+            raise LockError(f"MODE reads {forced.get('mode_reg')!r} with the code forced, not {want:#x} (mode "
+                            f"{mode} in effect)")
+    rot = modes.rotator_codes(code, offset, mode)
     if forced["rot_codes_reg"] != rot:
         raise LockError(f"ROT_CODES reads {forced['rot_codes_reg']}, not {rot}")
     per_rot = controls_by_rotator(forced["rot_se"], forced["rot_so"], forced["rot_w"])
@@ -131,7 +152,8 @@ def result_from_raw(raw):
             continue
         if c == code and list(ctl) != [forced["rot_se"], forced["rot_so"], forced["rot_w"]]:
             raise LockError(f"while tracking at code {code} the logic drove other controls than with it forced")
-    return dict(code=code, offset=offset, lock_time_words=raw["lock_time_words"], rotator_codes=rot,
+    extra = {} if mode == "qr" else dict(mode=mode, mode_field=modes.FIELD[mode])
+    return dict(**extra, code=code, offset=offset, lock_time_words=raw["lock_time_words"], rotator_codes=rot,
                 rot_se=forced["rot_se"], rot_so=forced["rot_so"], rot_w=forced["rot_w"],
                 controls=[dict(rotator=r, code=rot[r], se=se, so=so, w=w) for r, (se, so, w) in enumerate(per_rot)],
                 codes_after_lock=list(raw["codes_after_lock"]), rule=RULE)
@@ -144,6 +166,13 @@ def code_file_text(result, source):
         f"# Rotator codes that giquart_logic (rtl/*.sv, Icarus) locked to on the lane model, corner {corner}:",
         f"# bench/logic/lock_codes.py on {source['params']} ({source['params_generated']}), 0 ppm, PRBS7,",
         f"# model noise on, seed {source['seed']}. Rule: {RULE}.",
+    ]
+    if result.get("mode", "qr") != "qr":
+        from model import modes
+        m = result["mode"]
+        lines.append(f"# data-rate mode {m} (MODE = {modes.FIELD[m]}, {modes.RATE_BPS[m] / 1e6:g} Mb/s): "
+                     f"the lane model at that rate, the logic in that mode")
+    lines += [
         f"# lock_time_words = {result['lock_time_words']}",
         f"# codes after lock: {' '.join(map(str, result['codes_after_lock']))}",
         f"# rotator codes ROT0..ROT3 = {' '.join(map(str, result['rotator_codes']))}",
@@ -159,7 +188,7 @@ def code_file_text(result, source):
     return "\n".join(lines) + "\n"
 
 
-def simulate(params_path, out, seed, lock_timeout=None):
+def simulate(params_path, out, seed, lock_timeout=None, mode="qr"):
     """Build rtl/*.sv and run lock_run's test; the record (dict). Raises on a failed build or run."""
     from cocotb_tools.runner import get_results, get_runner
 
@@ -171,6 +200,8 @@ def simulate(params_path, out, seed, lock_timeout=None):
     env = {"LOCK_PARAMS": str(params_path), "LOCK_RAW": str(raw_path), "LOCK_SEED": str(seed)}
     if lock_timeout is not None:
         env["LOCK_TIMEOUT_WORDS"] = str(lock_timeout)
+    if mode != "qr":
+        env["LOCK_MODE"] = mode
     runner = get_runner("icarus")
     runner.build(sources=sources, hdl_toplevel="giquart_logic", build_dir=out / "sim_build",
                  build_args=["-g2012"], timescale=("1ns", "1ps"), always=True, log_file=out / "build.log")
@@ -197,6 +228,8 @@ def main(argv=None):
     parser.add_argument("--lock-timeout", type=int, default=None,
                         help="write this LOCK_TIMEOUT (words) and restart before the search (default: the reset "
                              "value, 4096)")
+    parser.add_argument("--mode", choices=("qr", "hr", "fr"), default="qr",
+                        help="the data-rate mode: qr 2 Gb/s (default), hr 1 Gb/s, fr 500 Mb/s")
     args = parser.parse_args(argv)
     from model import params as model_params
 
@@ -210,7 +243,9 @@ def main(argv=None):
         out.mkdir(parents=True, exist_ok=True)
         for name in ("lock_codes.txt", "lock_codes.json"):
             (out / name).unlink(missing_ok=True)
-        raw = simulate(params_path, out, args.seed, args.lock_timeout)
+        raw = simulate(params_path, out, args.seed, args.lock_timeout, args.mode)
+        if raw.get("mode", "qr") != args.mode:
+            raise LockError(f"the simulation ran mode {raw.get('mode', 'qr')!r}, not {args.mode!r}")
         result = result_from_raw(raw)
         if raw.get("corner") != params.corner:
             raise LockError(f"the simulation ran corner {raw.get('corner')!r}, the params file is {params.corner!r}")
@@ -229,10 +264,15 @@ def main(argv=None):
     source = dict(corner=params.corner, params=str(shown), params_generated=generated, seed=args.seed,
                   ppm=0.0)
     doc = dict(format=FORMAT, **source, **result)
+    if "mode" in result:        # the mode after the source fields, as the docstring lists them
+        doc = dict(format=FORMAT, **source, mode=result["mode"], mode_field=result["mode_field"],
+                   **{k: v for k, v in result.items() if k not in ("mode", "mode_field")})
     (out / "lock_codes.json").write_text(json.dumps(doc, indent=1) + "\n")
     (out / "lock_codes.txt").write_text(code_file_text(result, source))
     for name in ("code", "offset", "lock_time_words", "rot_se", "rot_so", "rot_w"):
         print(f"{name} = {result[name]}")
+    if "mode" in result:
+        print(f"mode = {result['mode_field']}")
     return 0
 
 

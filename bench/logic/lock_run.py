@@ -4,7 +4,10 @@ file at 0 ppm, from reset to lock, then the code held and the RTL's own controls
 One test (`lock`). What it does, in order:
 - the lane model (model.lane.LaneModel, the params file of LOCK_PARAMS, 0 ppm, PRBS7, noise on, seed
   LOCK_SEED) closed around the logic by bench/logic/harness.py; reset, then the sequencer starts by itself
-  with the reset START_CODE (0). With LOCK_TIMEOUT_WORDS set, that value is written to LOCK_TIMEOUT and the
+  with the reset START_CODE (0). With LOCK_MODE set (hr or fr: lock_codes.py --mode), the lane model is
+  model.params.for_mode's at that mode's rate, MODE is written right after reset, the run waits until MODE
+  reads the mode in effect (at most 64 words) and restarts the sequencer (SEQ_START), as the firmware does
+  after a mode change. With LOCK_TIMEOUT_WORDS set, that value is written to LOCK_TIMEOUT and the
   sequencer restarted (SEQ_START) first.
 - STATUS is polled until LOCKED, LOCK_ERR or STUCK_ERR, or until LOCK_TIMEOUT + 16 words have passed;
 - the ROT0 codes and the packed controls (rot_se, rot_so, rot_w, as the logic drove them) of the 64 words
@@ -12,7 +15,7 @@ One test (`lock`). What it does, in order:
 - the code is chosen by lock_codes.lock_code from those 64 codes; the loop is switched off (CTRL = 0), the
   code forced (CODE register) and, 40 words later (the forced code ramps one code a word, at most 32 words),
   rot_se/rot_so/rot_w are read from the logic's output ports,
-  with CODE, OFFSET, ROT_CODES and LOCK_TIME from the register bus.
+  with CODE, OFFSET, ROT_CODES, MODE and LOCK_TIME from the register bus.
 Everything goes to the JSON file LOCK_RAW; lock_codes.py checks it and writes the code file. A run that does
 not lock writes its reason there (`error`) and does not raise.
 """
@@ -28,17 +31,18 @@ for p in (ROOT, ROOT / "bench" / "logic"):
     if str(p) not in sys.path:
         sys.path.insert(0, str(p))
 
-from model import params as model_params  # noqa: E402
+from model import modes, params as model_params  # noqa: E402
 from model.lane import LaneModel  # noqa: E402
 
 from harness import (  # noqa: E402
-    CODE, CTRL, LOCK_ERR, LOCK_TIME, LOCK_TIMEOUT, LOCKED, OFFSET, ROT_CODES, SEQ_START, ST_TRACK, STATUS,
+    CODE, CTRL, LOCK_ERR, LOCK_TIME, LOCK_TIMEOUT, LOCKED, MODE, OFFSET, ROT_CODES, SEQ_START, ST_TRACK, STATUS,
     STUCK_ERR, LOOP_EN, Bench)
 from lock_codes import AFTER_WORDS, lock_code  # noqa: E402
 
 SLACK_WORDS = 16     # words past LOCK_TIMEOUT before the run gives up on the sequencer itself
 HOLD_WORDS = 40      # words between forcing the code and reading the controls: its ramp (at most 32
                      # words, one code a word) and 8 more
+MODE_WAIT_WORDS = 64 # a mode change takes effect within a word or two from reset (the offset is 0)
 
 
 def signed8(v):
@@ -60,10 +64,24 @@ async def lock(dut):
 async def run(dut, raw):
     params = model_params.load(raw["params"])
     raw["corner"] = params.corner
-    lane = LaneModel(params, ppm=raw["ppm"], seed=raw["seed"], pattern="prbs7", noise=True)
-    b = Bench(dut, lane)
+    mode = os.environ.get("LOCK_MODE", "qr")
+    modes.check(mode)
+    lane = LaneModel(model_params.for_mode(params, mode), ppm=raw["ppm"], seed=raw["seed"], pattern="prbs7",
+                     noise=True)
+    b = Bench(dut, lane, mode)
     await b.reset()
     mark = 0                                   # the start after reset: the first load of the code counter
+    if mode != "qr":
+        raw["mode"] = mode
+        field = modes.FIELD[mode]
+        await b.write(MODE, field)
+        start = b.a_count()
+        while (await b.read(MODE)) != field * 0x101:
+            if b.a_count() - start > MODE_WAIT_WORDS:
+                raw["error"] = f"MODE {field} was not in effect within {MODE_WAIT_WORDS} words"
+                return
+        mark = len(b.calls)
+        await b.write(CTRL, LOOP_EN | SEQ_START)
     if os.environ.get("LOCK_TIMEOUT_WORDS"):
         await b.write(LOCK_TIMEOUT, int(os.environ["LOCK_TIMEOUT_WORDS"]))
         mark = len(b.calls)
@@ -121,6 +139,8 @@ async def run(dut, raw):
     rc = await b.read(ROT_CODES)
     forced["rot_codes_reg"] = [(rc >> sh) & 63 for sh in (0, 8, 16, 24)]
     forced["offset_reg"] = signed8(await b.read(OFFSET))
+    if mode != "qr":
+        forced["mode_reg"] = await b.read(MODE)
     # the ports again, after the register reads: the controls held still
     forced["held"] = [int(dut.rot_se.value), int(dut.rot_so.value), int(dut.rot_w.value)] == [
         forced["rot_se"], forced["rot_so"], forced["rot_w"]]

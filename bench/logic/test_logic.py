@@ -209,7 +209,7 @@ async def registers(dut):
               given=given)
     await b.write(OFFSET, 0)
 
-    unm = [await b.read(a) for a in (0x50, 0x80, 0xFC)]
+    unm = [await b.read(a) for a in (0x54, 0x80, 0xFC)]
     alias = await b.read(0x01)
     res.check("unmapped_zero", unm == [0, 0, 0] and alias == 0x47510100, unmapped=unm, addr_0x01=hex(alias))
 

@@ -41,15 +41,16 @@ budget).
 | giquart_logic.sv | top: wiring, clocks and resets; the votes and steps registered for the lock detector and counts |
 | reset_sync.sv | asynchronous assertion, two-flop synchronous release, one per clock domain |
 | clk_div2.sv | clk125 = a flop toggling on clk250 (held low in reset), and phase, the same flop's value for the clk250 domain; in the OpenROAD flow (GIQUART_KIT_CELLS) a kit clock buffer after the flop drives clk125 and a kit buffer drives phase |
-| demux_1to2.sv | the final 1:2 stage: two 250 MHz transfers to a 16-bit data word, then the word on clk125 |
-| alexander_votes.sv | the early/late flag of each bit of a transfer (combinational) |
-| vote_pipe.sv | a word's early/late counts, in stages: the older transfer's pair sums and the newer's (from the AFE's transfer, ahead of the B edge) on the B edge; the word's counts (their sums, in the half period after the B edge) on the A edge |
-| loop_step.sv | the step: +1 if early - late > 3, -1 if late - early > 3 (combinational) |
+| demux_1to2.sv | the final 1:2 stage: two 250 MHz transfers to a 16-bit sample word; on clk125 the data word, the mode's data samples packed from bit 0, and its count (16, 8, 4) |
+| alexander_votes.sv | the early/late flag of each pair of a transfer (combinational) |
+| mode_votes.sv | a transfer's vote flags read from the pairs of the mode in effect (QR, HR, FR; combinational) |
+| vote_pipe.sv | a word's early/late counts and lead, in stages: the older transfer's pair sums and lead (with FR's carried lead) and the newer's pair sums (from the AFE's transfer, ahead of the B edge) on the B edge; the word's counts and lead (their sums, in the half period after the B edge) on the A edge |
+| loop_step.sv | the step: +1 if the lead > 3, -1 if it is < -3 (a compare of a register with constants) |
 | loop_holdoff.sv | the tracking mode (LOOP_CFG.HOLDOFF, below): the hold-off counts and the rate gate, registered; its blocks gate up/dn |
 | code_counter.sv | the edge code, mod 64, with loop enable; a load (start code or a forced code) sets a goal that the code ramps to, one code a word, the loop waiting |
-| rot_ctrl.sv | the controls of the four rotators (c, c+8+offset, c+16, c+24+offset), the applied offset ramping one code a word to OFFSET's; the held, +1 and -1 words decoded in advance, the step choosing last; a step across an octant boundary in two edges (the order of change) |
+| rot_ctrl.sv | the controls of the four rotators (c, c+8+offset, c+16, c+24+offset in QR; the offset on ROT3 alone in HR, on none in FR), the applied offset ramping one code a word to its target; the mode in effect and its change (Data-rate modes); the held, +1 and -1 words decoded in advance, the step choosing last; a step across an octant boundary in two edges (the order of change) |
 | rot_decode.sv | one rotator's SE/SO/W for a code, by the code map (combinational, its own module) |
-| prbs7_checker.sv | self-synchronising PRBS7 checker with error, bit and sync-loss counts |
+| prbs7_checker.sv | self-synchronising PRBS7 checker of 16, 8 or 4 bits a word, with error, bit and sync-loss counts |
 | lock_detect.sv | the lock verdict (below) |
 | sequencer.sv | start, acquire, track, error; stuck-lane and lock time-outs (counting down); interrupt events |
 | loop_stats.sv | vote, step and word counts for the firmware |
@@ -81,7 +82,9 @@ generated clock (divide by 2) of clk250 at that flop (or at a gate after it). Ca
 rises "A", the other "B". A word is the transfer captured on an A edge (d[7:0], older) and the one captured on
 the next B edge (d[15:8], newer). Registers that the 125 MHz domain reads from the clk250 domain change on B
 edges only, half a 125 MHz period before the A edge that reads them (race-free in RTL simulation; 4 ns paths in
-gates).
+gates). The other way, vote_pipe's B-edge flops read one 125 MHz register, the mode in effect, which changes
+on A edges only, half a period before (a 4 ns path too, less clk125's lag behind clk250; in practice the
+mode holds for many words).
 
 Latency: a word's votes reach the code and all 64 control bits on the A edge 3 clk250 cycles after its second
 transfer was captured (a step across an octant boundary completes on the B edge after it: the order of change,
@@ -100,7 +103,9 @@ edge sample just before d[i]; d[-1] is the previous word's d[15]. For each i wit
 e[i] == d[i-1] (code + 1), late if e[i] == d[i] (code - 1). Step all four rotators one code when early - late
 > 3 (+1) or late - early > 3 (-1), at most one step a word; a larger code is a later clock. One code a word is
 31.25 ps in 8 ns, 3,906 ppm of slew. vote_pipe counts the votes a transfer at a time (the newer transfer's
-d[-1] is the older one's last bit); the sums are the word's votes.
+d[-1] is the older one's last bit); the sums are the word's votes, and their difference early - late, the
+lead, registered on the A edge, is what loop_step compares with +-3. That is the QR mode; HR and FR read
+other pairs and FR carries its lead over words (Data-rate modes, below).
 
 ### The tracking mode (loop_holdoff.sv, LOOP_CFG.HOLDOFF; off at reset)
 
@@ -124,6 +129,66 @@ two-bit hold count a direction), so the gate is one more early input of the AND 
 LOOP_EN and the load; the late signal (the step taken) only enters loop_holdoff's flops' D inputs, next to the
 code counter's. What it gives, on the model (bench model, the firmware's offsets): the dither falls from about
 7 to about 3 codes peak to peak at +-1000 ppm, and the margin at 1e-12 roughly doubles (model/README.md).
+
+## Data-rate modes (MODE; mode_votes.sv, vote_pipe.sv, rot_ctrl.sv, demux_1to2.sv, prbs7_checker.sv)
+
+The same eight samplers and four rotators serve three data rates by the roles that the logic gives their
+samples (von Bueren et al., "5.75 to 44 Gb/s Quarter Rate CDR with Data Rate Selection in 90 nm Bulk CMOS",
+section III.B and Fig. 3; model/modes.py states the same roles, and model.loop.Loop(mode=...) the same loop).
+A 500 MHz cycle samples, 250 ps apart, E0 D0 E1 D1 E2 D2 E3 D3: ROT0 CK, ROT1 CK, ROT2 CK, ROT3 CK, then the
+four CKB. A word holds d[0..15] (D0 D1 D2 D3 of four cycles, time order) and e[0..15] (E0..E3 likewise),
+bit 0 the oldest; a pair is a data sample and the edge sample just before it.
+
+| mode (MODE) | rate | UI | pairs a word | data samples | edge samples | data role / edge role | offset | count |
+|---|---|---|---|---|---|---|---|---|
+| QR (0, reset) | 2 Gb/s | 16 codes | 16 | D0..D3: d[i] | E0..E3: e[i] | ROT1, ROT3 (CK, CKB) / ROT0, ROT2 (CK, CKB) | moves the data rotators: ROT1 c+8+offset, ROT3 c+24+offset | each word's own |
+| HR (1) | 1 Gb/s | 32 codes | 8 | D1, D3: d[2j+1] | D0, D2: d[2j] | ROT3 (CK D1, CKB D3) / ROT1 (CK D0, CKB D2) | ROT3 alone, c+24+offset; ROT1 at c+8 (offset 0: the data half a UI after the edge) | each word's own |
+| FR (2) | 500 Mb/s | 64 codes | 4 | D3: d[4j+3] | D1: d[4j+1] | ROT3 CKB / ROT3 CK | none: the two roles are ROT3's two outputs, half a UI apart by construction; OFFSET held, taken again in QR or HR | carried over words until a decision |
+
+In every mode the bit before a word's first pair is the previous word's d[15] (a data sample in all three),
+each pair votes by the Alexander rule (early if the edge sample equals the bit before, late if it equals the
+data bit, none without a transition), and the step is the same: one code when the lead (early - late) is
+beyond three, at most one a word. The stuck-lane time-out and the lock detector read the mode's pairs: a
+word has a transition when one of its pairs does, and is mixed when its pairs give both an early and a late
+vote. The code c is ROT0's in every mode (CODE, START_CODE, ROT_CODES); the edge role's first sampler is on
+ROT0 at c in QR, on ROT1 at c+8 in HR and on ROT3 at c+24 in FR (model.modes.edge_rotator), so that a lane
+locks to another c in each mode. Rotator power-down is not built: the bias block has no per-rotator switch,
+so ROT0's and ROT2's edge samples go unused in HR and FR (and ROT1's in FR) with their rotators running, and
+ROT2 keeps making CLK250 in every mode.
+
+MODE (0x50): bits 1:0 R/W, reset 0 (0 QR, 1 HR, 2 FR; a write of 3 leaves the field as it was); bits 9:8 R,
+the mode in effect (rot_ctrl's register). The order of a change, so that no rotator moves by more than a code
+a word (Rotator controls, below): while MODE differs from the mode in effect, the applied data offset's target
+is 0 and the offset ramps there, one code a word as any offset move; on the word where it is 0 and takes no
+step, the mode in effect takes MODE's value (every rotator is then at its nominal code c + 8r, the same in
+every mode); then the offset ramps to its target in the new mode (OFFSET's value on ROT1 and ROT3 in QR, on
+ROT3 in HR; 0 in FR). From an applied offset of o the change takes |o| + 1 to 2 |o| + 2 words (the ramp's
+steps wait on words where the loop steps the same way, one word at most), and from 0 one or two. The loop
+runs on through it, on the old mode's pairs until the mode in effect changes. The edge role moves to another
+rotator (8 or 24 codes of c), so the firmware restarts the sequencer (SEQ_START) after a change; the logic
+does not.
+
+FR's carried count (docs/failures/fr-per-word-count.md; model.loop.Loop.word): with four pairs a word, a
+word's own lead is beyond three only when all four bits change and vote alike, about one PRBS7 word in
+sixteen, a slew of about 244 ppm, short of +-1000 ppm. So in FR the lead of the words since the last decision
+adds up (the paper's loop filter "accumulates the incoming early and late bits", section III.B). It clears on
+every decision (a lead beyond three, whether its step is taken or blocked by the hold-off or the offset's
+ramp), wherever the loop is held (a load or its ramp, LOOP_EN = 0: the word whose step that edge would take
+passes nothing on), and at a mode change (while one is pending; QR and HR carry nothing). vote_pipe chooses
+the carry from the lead register (a compare and a mux from the A edge on, in the 125 MHz domain) and adds it
+with the word's votes on the next A edge, an early term of that sum; the A edge takes the word's lead, carry
+included, and the loop's path after it is loop_step's compare with constants, as in QR and HR.
+
+The data word (demux_1to2, registered on clk125 for the checker): the mode's data samples, oldest first,
+packed from bit 0, 16, 8 or 4 valid bits a word (QR d[i]; HR d[2j+1]; FR d[4j+3]), the bits above 0, with
+its count (16, 8, 4). The PRBS7 checker checks those bits and counts them in BIT_COUNT (16, 8 or 4 a word in
+sync); it enters sync after 32 clean bits (2, 4 or 8 words) and ends it on a word with 4 errors of QR's 16,
+3 of HR's 8 or 2 of FR's 4 (PRBS7 checker, below).
+
+Latency: unchanged in every mode. A word's lead reaches the code and the controls on the same A edge as in
+QR (latency_words = 1); the mode only selects which samples the votes and the data word read, before the
+registers that the latency counts. Bench logic checks the code word by word against model.loop.Loop(1,
+mode=...) in HR and FR (bench/logic/test_modes.py).
 
 ## Rotator controls: one code a word, and the order of change (code_counter.sv, rot_ctrl.sv)
 
@@ -210,13 +275,16 @@ SEQ_START.
 
 ## PRBS7 checker (prbs7_checker.sv)
 
-x^7 + x^6 + 1 (b[n] = b[n-7] xor b[n-6], the pattern of bench/measure/prbs.py). Hunting, each word is checked
-against itself and the 7 bits before it; an all-zero word never counts as clean. Two clean words in a row load
-the checker's own generator from the last 7 bits received: in sync. In sync the generator runs by itself and
-each received bit that differs from it is one error, so a flipped bit counts once. The mismatches are counted
-two words after the word (a pipeline); a word with 4 errors or more ends sync on the edge that counts it
-(lost flag, sync-loss count), the word received meanwhile is not counted, and hunting starts again. ERR_COUNT
-and BIT_COUNT count only words compared in sync.
+x^7 + x^6 + 1 (b[n] = b[n-7] xor b[n-6], the pattern of bench/measure/prbs.py), on the data word's valid bits:
+16, 8 or 4 a word by the mode (Data-rate modes). Hunting, each word's bits are checked against themselves and
+the 7 bits before them; a word whose bits and the 7 before are all zero never counts as clean (in QR: an
+all-zero word). 32 clean bits in a row (two words in QR, four in HR, eight in FR) load the checker's own
+generator from the last 7 bits received: in sync. In sync the generator runs by itself and each received bit
+that differs from it is one error, so a flipped bit counts once. The mismatches are counted two words after
+the word (a pipeline); a word with 4 errors or more (3 of HR's 8 bits, 2 of FR's 4: a slip makes about half
+the bits wrong, and one isolated error never ends sync) ends sync on the edge that counts it (lost flag,
+sync-loss count), the word received meanwhile is not counted, and hunting starts again. ERR_COUNT and
+BIT_COUNT count only words compared in sync, BIT_COUNT the word's valid bits.
 
 ## Register map (reg_block.sv holds the same table)
 
@@ -258,6 +326,8 @@ writes to them or to read-only registers do nothing.
 | 0x4C | LOOP_CFG | 0 | R/W | 0 | HOLDOFF: the loop's tracking mode (The loop, the tracking mode); 0 is the specification's loop |
 | | | 8 | R | 0 | ENGAGED: the mode acts now (HOLDOFF, state track, the net steps of the last 256 words of tracking at most 72 in size) |
 | | | 31:16 | R | 0 | NET: the net steps (up - down) of the last judged 256 words, two's complement -256..256, sign-extended |
+| 0x50 | MODE | 1:0 | R/W | 0 | the data-rate mode: 0 QR (2 Gb/s), 1 HR (1 Gb/s), 2 FR (500 Mb/s); a write of 3 leaves the field as it was |
+| | | 9:8 | R | 0 | the mode in effect: it takes MODE's value once the applied data offset has ramped to 0, and the offset then ramps to OFFSET's as the new mode applies it (Data-rate modes) |
 
 Counts (0x38 to 0x48) run from reset or CNT_CLEAR, hold while CNT_FREEZE, and saturate. Time: one word is
 8 ns, so the reset time-outs are 4.1 us (stuck lane) and 32.8 us (lock).
