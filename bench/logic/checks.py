@@ -87,6 +87,23 @@ LOAD_CASES = {
 CASES.update(LOAD_CASES)
 TEST_MODULES.append("test_loads")
 
+# The data-rate modes (MODE; HR and FR around the lane model of each, and the change of mode):
+# bench/logic/test_modes.py
+MODE_LOCK_LABELS = ("c0", "c24", "half_ui")
+MODE_CASES = {}
+for _m in ("hr", "fr"):
+    MODE_CASES[f"{_m}_lock"] = ([f"{kind}_{label}" for label in MODE_LOCK_LABELS for kind in ("lock", "centred")]
+                                + ["planted_count_exact", "planted_sync_kept"])
+    for _p in ("p1000", "m1000"):
+        MODE_CASES[f"{_m}_track_{_p}"] = [f"{_p}_locked", f"{_p}_rate", f"{_p}_errors", f"{_p}_phase"]
+    MODE_CASES[f"{_m}_track_p1000"] += ["trajectory_codes_equal", "trajectory_distinguished"]
+    MODE_CASES[f"{_m}_stuck"] = ["stuck_flag", "stuck_timing"]
+MODE_CASES["mode_change"] = ["mode_reset", "mode_pending_reads", "mode_change_ramps"]
+for _checks in MODE_CASES.values():
+    _checks += ["controls_as_given", ORDER_CHECK]
+CASES.update(MODE_CASES)
+TEST_MODULES.append("test_modes")
+
 # Checks that failed when first run and stay in as listed misses: they are run and printed every time, and
 # counted in `listed_misses`, not in `failures` (docs/failures/logic-bench-centred-limit.md gives the record).
 LISTED_MISSES = {

@@ -5,6 +5,7 @@
 | run_logic.py | bench `logic` (command, no corner): builds rtl/*.sv in Icarus, runs test_logic.py with cocotb, prints `failures`, `stuck_lane_error`, lock times and tracking rates |
 | test_logic.py | the cases (one cocotb test each), around model.lane.LaneModel with tests/cases/model_params_tt.json |
 | test_holdoff.py | the tracking mode's cases (LOOP_CFG.HOLDOFF; rtl/loop_holdoff.sv), the same way |
+| test_modes.py | the data-rate modes' cases (MODE; HR and FR around the lane model of each mode, and the change of mode), the same way |
 | harness.py | clocks, reset, the register bus, one model call a clk250 edge with the controls the logic presents just after it |
 | checks.py | the named checks, case by case; any not recorded as passed counts as failed |
 | words.py | word pairing, code unwrapping, rates (tests/test_logic_words.py) |
@@ -87,6 +88,32 @@ one code a word; and at every octant boundary crossing (both ways, and the wrap 
 edge and the selector on the B edge after, down the selector on the A edge and W on the B edge. Its figures
 count the crossings up, down and over the wrap.
 
+The data-rate modes (MODE, bench/logic/test_modes.py; rtl/README.md, "Data-rate modes"; checks.MODE_CASES).
+Each case but mode_change runs the lane model of its mode (model.params.for_mode on
+tests/cases/model_params_tt.json: the transmitter at 1 Gb/s or 500 Mb/s), writes MODE after reset, waits
+until MODE reads the mode in effect and restarts the sequencer, as the firmware does; the edge error is that
+of the mode's first edge sampler (HR D0, FR D1; harness.Bench's mode). Short, by counts of words:
+
+- hr_lock, fr_lock (0 ppm): starts from codes 0, 24 and half the mode's UI from the crossing (16 or 32 codes):
+  each locks within 1,000 words with the mean |edge error| of the 64 words after lock at most 2.5 codes
+  (lock_*, centred_*); then 12 of the mode's data samples flipped after the model (one every 4 words) with 12
+  flips of e8, which HR and FR do not read: ERR_COUNT counts exactly 12, sync holds, BIT_COUNT is 8 or 4 a
+  word (planted_count_exact, planted_sync_kept). Figures lock_words_hr / _fr (the longest of the three),
+  errors_counted_hr / _fr.
+- hr_track_p1000, _m1000, fr_track_p1000, _m1000: lock, then 384 words: LOCKED all along, the code's mean
+  rate within 5 % of the data's, no checker error or sync loss, BIT_COUNT = bits a word x words, |edge
+  error| at most 8 codes (a quarter of HR's UI, an eighth of FR's). Figures track_rate_*, track_phase_max_*.
+- hr_stuck, fr_stuck: the "constant" pattern with STUCK_TIMEOUT 64: STUCK_ERR 64 to 68 words after the start,
+  no lock. Figures stuck_lane_error_hr / _fr.
+- hr_trajectory, fr_trajectory: +1000 ppm from code 40: the RTL's code word by word equals
+  model.loop.Loop(latency 1, mode) fed the same words (320 words, more than 20 steps); latencies 0 and 2 do
+  not match, nor does HR on QR's pairs or FR with each word's own count (the lead not carried).
+- mode_change (a QR lane, the loop on): MODE reads 0 at reset; with OFFSET 5, QR -> HR -> FR -> (a write of
+  3, ignored) -> QR: MODE reads the written field with the old mode in effect just after a write (while
+  the offset ramps), then both; in each change the data rotators' offsets (ROT1 and ROT3 less c + 8 and
+  c + 24, at every B edge) ramp to 0 one code a word, then to the new mode's (QR 5 and 5, HR 0 and 5, FR 0
+  and 0), ROT2 at c + 16 throughout; OFFSET reads 5 in every mode.
+
 Case `loads` (test_loads.py, 0 ppm, seed 111): CODE forces with the loop off, +31 three times (93 codes up),
 -31 three times (a gap of 33: down) and +32 (a tie: up), each ROT0's code exactly one code a word the shorter
 way from the load's edge, then held, the four rotators 8 codes apart (ramp_force_up, ramp_force_down,
@@ -106,7 +133,7 @@ controls_in_order as every case of test_loads.py.
 
 ## The lock codes for the transistor lane (lock_codes.py)
 
-`.venv/bin/python bench/logic/lock_codes.py PARAMS_JSON --out DIR [--seed N]` runs giquart_logic in Icarus
+`.venv/bin/python bench/logic/lock_codes.py PARAMS_JSON --out DIR [--seed N] [--mode qr|hr|fr]` runs giquart_logic in Icarus
 (cocotb, harness.py as bench `logic` has it) around model.lane.LaneModel built from PARAMS_JSON at 0 ppm (the
 transistor lane's transmitter runs at exactly 2 Gb/s, bench/tx.py), PRBS7, noise on, seed N (1), from reset
 (START_CODE 0) until STATUS says LOCKED. The code is the lower median (32nd of 64 sorted) of ROT0's code over
@@ -120,4 +147,8 @@ DIR/lock_codes.json (the same with the packed controls, per-rotator bit lists, t
 in words) and prints `code`, `offset`, `lock_time_words`, `rot_se`, `rot_so`, `rot_w`. It exits 1 with a
 message and no code file when the params file is missing or garbled, the build or run fails, the sequencer
 does not lock within its LOCK_TIMEOUT (4096 words from reset; `--lock-timeout W` sets a shorter one), or
-lock is lost within the 64 words. About 9 s.
+lock is lost within the 64 words. About 9 s. With `--mode hr` or `--mode fr` (default qr, whose outputs are as
+before) the lane model is model.params.for_mode's at 1 Gb/s or 500 Mb/s, MODE is written after reset and the
+sequencer restarted once the mode is in effect; the code is still ROT0's (the four rotators at c, c+8, c+16,
+c+24 with the offset 0), and the mode is written into lock_codes.json ("mode", "mode_field"), as a comment
+line of lock_codes.txt, and printed as `mode = 1` or `mode = 2`.
