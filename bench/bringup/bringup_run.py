@@ -86,7 +86,7 @@ async def run(dut, raw):
     raw["reference_code"] = int(lane.reference_codes(mode=mode)[0])
     lib = fwlib.load(raw["library"])
     cfg = fwlib.make_config(raw["config"])
-    b = Bench(dut, lane)
+    b = Bench(dut, lane, mode=mode)   # e0_error follows the mode's edge sampler
     await b.reset()
     t_bench_release = now_ns() - AFTER_RESET_WORDS * 2 * CLK250_NS  # the Bench releases 4 words before
     # the time of each call of the Bench's record: call n-1 (made at the falling edge before this rising

@@ -163,8 +163,8 @@ typedef struct gq_config {
                                   in HR, 256 in FR) */
     uint32_t mode;             /* GQ_MODE_QR, _HR or _FR, 0..2 (default QR) */
     uint32_t mode_polls;       /* MODE reads, poll_words apart, for the mode to take effect, >= 1 (default
-                                  16: 120 words with the default poll, past the offset's ramp to 0 of up to
-                                  37 words, or twice that while the loop slews against it) */
+                                  16: 120 words with the default poll; the logic's change takes |o| + 1 to
+                                  2 |o| + 2 words from an applied offset o, at most 50 words for -24) */
 } gq_config;
 
 #define GQ_MAX_OFFSETS 64      /* the logic's offset range lies in -32..31 */

@@ -39,8 +39,8 @@ words pass), `reset(ctx)` (pulse rst_n; may be null) and `ctx`. `read` must retu
 stuck_timeout 1..65535 (512), poll_words >= 1 (8), lock_wait_words >= 1 (8192), settle_words >= 1 (40),
 sweep_words >= 1 (64, that is 1,024 bits an offset in QR, 512 in HR, 256 in FR), mode 0..2 (GQ_MODE_QR 0,
 GQ_MODE_HR 1, GQ_MODE_FR 2; default QR), mode_polls >= 1 (16: MODE reads poll_words apart, 120 words with the
-default poll, past the applied offset's ramp to 0 of up to 37 words, or about twice that while the loop slews
-against it). A caller that fills the structure itself must set the two new fields; gq_default_config's
+default poll; the logic's README, Data-rate modes: the change takes |o| + 1 to 2 |o| + 2 words from an
+applied offset o, at most 50 words from OFFSET_MIN -24). A caller that fills the structure itself must set the two new fields; gq_default_config's
 callers get QR, the bring-up from before the modes.
 
 `report.points` holds the sweep's points in sweep order (0, +1, .., edge_high, -1, .., edge_low; in the
