@@ -102,6 +102,28 @@ no margin figure, fw_centre_bits_TAG_fr the bits of the check at offset 0, lock_
 firmware returned an error at some ppm prints only its fw_status lines; the other modes' figures are printed in
 full, and the exit status is 2.
 
+Last run of the modes, 2026-12-20, on the logic with MODE (the merge of its data-rate modes), the present
+design's tt parameters /work/params/tt.json, seed 1, default configuration, model (no transistor runs):
+
+| figure | QR (build/co/bu_qr) | HR (build/co/bu_hr) | FR (build/co/bu_fr) |
+|---|---|---|---|
+| status at +1000 / -1000 ppm | GQ_OK / GQ_OK | GQ_OK / GQ_OK | GQ_OK / GQ_OK |
+| lock_time_us (reset to centred, the worse ppm) | 17.806 | 31.054 (+1000; -1000: 29.166) | 3.334 (+1000; -1000: 2.326) |
+| firmware's lock (SEQ_START to LOCKED), words | 120 / 120 | 120 / 120 (LOCK_TIME 129) | 232 / 120 (LOCK_TIME 257 / 129) |
+| clean run, edges (+1000 / -1000) | as the CI run's log | -15..+13, edge -16 / high at least; -13..+13, edge -14 / high at least | no sweep |
+| centre (+1000 / -1000) | -1 / +1 | -1 / 0 | OFFSET 0 (no effect in FR) |
+| margin low / high, codes (+1000; -1000) | 5 / 6; 6 / 7 | 14 / at least 14; 13 / at least 13 | not measured |
+| fw_margin_ui (worst) | 0.3125 (16 codes a UI) | 0.40625 (13 of 32 codes; exact: the low side) | not measured (fw_margin_measured_fr = 0) |
+| offsets swept (+1000 / -1000) | 14 / 16 | 30 / 28 | 0 |
+| bits at an offset (64 words) | 1,024 | 512 | the check at 0: 256, 0 errors |
+| mode's wait (fw_mode_words) | no MODE access | 0 (in effect at the first read) | 0 |
+
+QR's figures are the CI run's bringup_tt.log to the last digit (the QR bring-up after its reset touches no
+MODE). In HR the high side was clean up to OFFSET_MAX (+13) at both ppm: reported "at least", never as an
+edge. `--modes qr,hr,fr` gave the same lines as the three single runs, with --jobs 2 (build/co/bu_all_j2,
+26.6 s of wall time) and --jobs 1 (build/co/bu_all_j1, 51.3 s); QR alone 17.3 s with --jobs 1, about 11 s
+with --jobs 2 as before.
+
 The firmware's margin counts offsets with no error in 1,024 bits: a clean offset there says little about
 an error rate of 1e-12, so it is not the model's margin_ui (the statistical eye at 1e-12), which is
 smaller; the two are printed side by side by the model bench.
