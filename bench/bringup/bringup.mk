@@ -3,13 +3,18 @@
 #                                     tests/cases/model_params_tt.json at +1000 and -1000 ppm, seed 1, into
 #                                     build/bringup/tt (bench/bringup/bringup.py; prints its figures)
 #   make docs/plots/bringup_trace.png the +1000 ppm trace of that run (bench/bringup/plot_trace.py)
+#   make bringup-modes                the same in QR, HR and FR in one call (--modes qr,hr,fr, two runs side by
+#                                     side), into build/bringup/modes
 BRINGUP_PARAMS := tests/cases/model_params_tt.json
 BRINGUP_DIR := build/bringup/tt
 
-.PHONY: bringup
+.PHONY: bringup bringup-modes
 
 bringup: venv
 	$(PY) bench/bringup/bringup.py $(BRINGUP_PARAMS) --out $(BRINGUP_DIR) --seed 1
+
+bringup-modes: venv
+	$(PY) bench/bringup/bringup.py $(BRINGUP_PARAMS) --out build/bringup/modes --seed 1 --modes qr,hr,fr --jobs 2
 
 $(BRINGUP_DIR)/bringup.json:
 	$(MAKE) bringup

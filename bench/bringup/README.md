@@ -42,7 +42,10 @@ that has not returned after --max-words words (default 100,000) fails the run.
 - bench/model.tcl runs it after params.json and before the estimates, on the bench's own params.json, into
   `$SIGNOFF_DIR/bringup`: the estimates take the model's margins at the offsets the firmware centred on
   (fw_centre_offset_p1000 / _m1000), and the bench prints the firmware's margin beside the model's.
-- `make bringup`: tests/cases/model_params_tt.json, seed 1, into build/bringup/tt;
+- `make bringup`: tests/cases/model_params_tt.json, seed 1, into build/bringup/tt; `make bringup-modes`: the
+  same in QR, HR and FR (`--modes qr,hr,fr --jobs 2`) into build/bringup/modes (2026-12-20: lock_time_us
+  17.806 / 31.054 / 2.83, fw_margin_ui 0.375 / 0.40625 (HR's high side at least at both ppm, the worst
+  exact) / not measured; model);
   `make docs/plots/bringup_trace.png`: the +1000 ppm trace of that run (plot_trace.py).
 - tests/test_bringup_figures.py (figures on known records, the worse of two ppm in both orders, the UI
   conversion, a firmware error named, missing and garbled params, the ctypes structures against the header
