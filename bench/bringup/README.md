@@ -8,9 +8,9 @@ and the firmware's own margin from its sweep. It is a model: no transistor runs 
 
 ## What it runs
 
-`.venv/bin/python bench/bringup/bringup.py PARAMS_JSON --out DIR [--ppm 1000 --ppm -1000] [--seed 1]`
-(flags for every gq_config setting, `--sweep-words N` and so on; `--jobs N` ppm runs side by side, default
-2; `--fw-lib LIB` a built library instead of building fw/):
+`.venv/bin/python bench/bringup/bringup.py PARAMS_JSON --out DIR [--ppm 1000 --ppm -1000] [--seed 1]
+[--mode qr|hr|fr | --modes qr,hr,fr]` (flags for every gq_config setting, `--sweep-words N`, `--mode-polls N`
+and so on; `--jobs N` runs side by side, default 2; `--fw-lib LIB` a built library instead of building fw/):
 
 1. `make -s fw FW_OUT=DIR/fw` builds DIR/fw/libgiquart_fw.so; cocotb_tools.runner builds rtl/*.sv (Icarus,
    -g2012) into DIR/sim_build.
@@ -42,7 +42,10 @@ that has not returned after --max-words words (default 100,000) fails the run.
 - bench/model.tcl runs it after params.json and before the estimates, on the bench's own params.json, into
   `$SIGNOFF_DIR/bringup`: the estimates take the model's margins at the offsets the firmware centred on
   (fw_centre_offset_p1000 / _m1000), and the bench prints the firmware's margin beside the model's.
-- `make bringup`: tests/cases/model_params_tt.json, seed 1, into build/bringup/tt;
+- `make bringup`: tests/cases/model_params_tt.json, seed 1, into build/bringup/tt; `make bringup-modes`: the
+  same in QR, HR and FR (`--modes qr,hr,fr --jobs 2`) into build/bringup/modes (2026-12-20: lock_time_us
+  17.806 / 31.054 / 2.83, fw_margin_ui 0.375 / 0.40625 (HR's high side at least at both ppm, the worst
+  exact) / not measured; model);
   `make docs/plots/bringup_trace.png`: the +1000 ppm trace of that run (plot_trace.py).
 - tests/test_bringup_figures.py (figures on known records, the worse of two ppm in both orders, the UI
   conversion, a firmware error named, missing and garbled params, the ctypes structures against the header
@@ -76,6 +79,53 @@ Printed: lock_time_us = 13.07 (row reset_to_centred, at most 100 us), fw_margin_
 offset (settle 40, count 64, register accesses) and one recovery of lock at offset 0 between the two
 sides; lock itself is 129 words (1.03 us). Each ppm run took about 5 s of wall time for the firmware's part.
 Seeds 2 and 3 gave GQ_OK at both ppm too (lock_time_us 13.07 both; fw_margin_ui 0.25 and 0.1875).
+
+## Data-rate modes
+
+`--mode hr` (or fr) runs the bring-up in that mode; `--modes qr,hr,fr` runs several in one call, every
+(mode, ppm) run a cocotb test of its own (its own simulator process and run folder, the one build of the
+logic), `--jobs` at a time, the modes' order then the ppm's; a run's figures depend on neither the others nor
+--jobs (tests/test_bringup_modes.py checks the order and folders with 1, 2 and 6 jobs). In a mode:
+- the lane model runs at the mode's UI: `p = model.params.for_mode(params, mode)` (the pulse of a bit of 2 or
+  4 QR UI from the same front-end run), `LaneModel(p, ppm, seed, prbs7, noise on)`; the lane's reference edge
+  code `reference_codes(mode=mode)` is recorded in each run (bringup.json's `reference_code`);
+- the firmware's `gq_config.mode` is the mode's (fw/README.md, Data-rate modes): it writes MODE, waits for bits
+  9:8, restarts and locks; QR after its reset touches no MODE, so QR's runs are those from before the modes;
+- the margins are over the mode's codes a UI (16, 32, 64) and BIT_COUNT counts 16, 8 or 4 bits a word.
+
+Names: QR's figures, run folders (p1000, m1000) and reports (report_p1000.txt) are unchanged; a lower mode's
+carry its suffix: lock_time_us_hr (reset to centred tracking, the worse of the ppm runs), lock_time_p1000_us_hr,
+fw_margin_ui_hr (the smaller side, the worse ppm), fw_margin_ui_p1000_hr, fw_status_p1000_hr, fw_mode_words_TAG_hr
+(the words the firmware waited for the mode), sweep_words_hr, ...; folders p1000_hr, reports report_p1000_hr.txt.
+HR prints, beside each margin, whether it is only a bound: fw_margin_low_at_least_TAG_hr,
+fw_margin_high_at_least_TAG_hr (1: that side clean to the end of the offset range, no edge found), and for the
+worst fw_margin_low_at_least_hr, fw_margin_high_at_least_hr, fw_margin_ui_at_least_hr (1 only when every run
+giving the worst value gave a bound). FR has no sweep (OFFSET moves no sampler): fw_margin_measured_fr = 0,
+no margin figure, fw_centre_bits_TAG_fr the bits of the check at offset 0, lock_time_us_fr. A mode whose
+firmware returned an error at some ppm prints only its fw_status lines; the other modes' figures are printed in
+full, and the exit status is 2.
+
+Last run of the modes, 2026-12-20, on the logic with MODE (the merge of its data-rate modes), the present
+design's tt parameters /work/params/tt.json, seed 1, default configuration, model (no transistor runs):
+
+| figure | QR (build/co/bu_qr) | HR (build/co/bu_hr) | FR (build/co/bu_fr) |
+|---|---|---|---|
+| status at +1000 / -1000 ppm | GQ_OK / GQ_OK | GQ_OK / GQ_OK | GQ_OK / GQ_OK |
+| lock_time_us (reset to centred, the worse ppm) | 17.806 | 31.054 (+1000; -1000: 29.166) | 3.334 (+1000; -1000: 2.326) |
+| firmware's lock (SEQ_START to LOCKED), words | 120 / 120 | 120 / 120 (LOCK_TIME 129) | 232 / 120 (LOCK_TIME 257 / 129) |
+| clean run, edges (+1000 / -1000) | as the CI run's log | -15..+13, edge -16 / high at least; -13..+13, edge -14 / high at least | no sweep |
+| centre (+1000 / -1000) | -1 / +1 | -1 / 0 | OFFSET 0 (no effect in FR) |
+| margin low / high, codes (+1000; -1000) | 5 / 6; 6 / 7 | 14 / at least 14; 13 / at least 13 | not measured |
+| fw_margin_ui (worst) | 0.3125 (16 codes a UI) | 0.40625 (13 of 32 codes; exact: the low side) | not measured (fw_margin_measured_fr = 0) |
+| offsets swept (+1000 / -1000) | 14 / 16 | 30 / 28 | 0 |
+| bits at an offset (64 words) | 1,024 | 512 | the check at 0: 256, 0 errors |
+| mode's wait (fw_mode_words) | no MODE access | 0 (in effect at the first read) | 0 |
+
+QR's figures are the CI run's bringup_tt.log to the last digit (the QR bring-up after its reset touches no
+MODE). In HR the high side was clean up to OFFSET_MAX (+13) at both ppm: reported "at least", never as an
+edge. `--modes qr,hr,fr` gave the same lines as the three single runs, with --jobs 2 (build/co/bu_all_j2,
+26.6 s of wall time) and --jobs 1 (build/co/bu_all_j1, 51.3 s); QR alone 17.3 s with --jobs 1, about 11 s
+with --jobs 2 as before.
 
 The firmware's margin counts offsets with no error in 1,024 bits: a clean offset there says little about
 an error rate of 1e-12, so it is not the model's margin_ui (the statistical eye at 1e-12), which is
