@@ -28,14 +28,13 @@ set_timing_derate -early 0.95 -cell_delay -net_delay
 set_timing_derate -late 1.05 -cell_delay -net_delay
 
 # Exception (multicycle hold, clk250 to clk125): the clk250 registers that the 125 MHz domain reads (the 1:2
-# stage's word_d and vote_pipe's pair sums, old_ep_b/old_lp_b and new_ep_b/new_lp_b, and the older
-# transfer's lead old_lead_b and the newer's half leads new_lh_b) load only on B edges
+# stage's word_d and vote_pipe's pair sums, old_ep_b/old_lp_b and new_ep_b/new_lp_b) load only on B edges
 # (their enable is phase, 1 before a B edge; logic README, "Clocks, pairing and latency"), and clk125 takes
 # them on the A edge after, half a period later. The default hold check launches them on an A edge as well,
 # where they never change; -start 1 moves the launch to the B edge after the capturing A edge, the real race
 # (4 ns less the skew of clk125 behind clk250). Setup keeps its default, B edge to the next A edge.
 set giquart_b_edge_regs [get_cells {u_demux.word_d* u_votes.old_ep_b* u_votes.old_lp_b* u_votes.new_ep_b*
-    u_votes.new_lp_b* u_votes.old_lead_b* u_votes.new_lh_b*}]
+    u_votes.new_lp_b*}]
 set_multicycle_path -hold -start 1 -from $giquart_b_edge_regs -to [get_clocks clk125]
 
 # --- Drivers and loads. clk250 and d8/e8 come from the AFE (its clock buffer and its output TSPC flops): each

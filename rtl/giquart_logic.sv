@@ -1,10 +1,10 @@
 // giquart_logic: the digital part of the giquart receiver (giquart specification; von Bueren et al.,
 // "5.75 to 44 Gb/s Quarter Rate CDR with Data Rate Selection in 90 nm Bulk CMOS", section III.B).
 //
-//   d8/e8 @ clk250 -> demux_1to2 -> vote_pipe (mode_votes a transfer: the pairs of the data-rate mode in
-//     effect; counts and lead ready @ clk125, FR's carried lead added before) -> loop_step (the lead beyond
-//     +-3; gated by loop_holdoff's registered blocks in the tracking mode) -> code_counter and rot_ctrl
-//     (rot_decode x12; the offset per mode and the mode in effect) -> rot_se/rot_so/rot_w (from flops)
+//   d8/e8 @ clk250 -> demux_1to2 -> vote_pipe (alexander_votes a transfer for QR, mode_votes on the word for
+//     HR and FR; the mode in effect's counts ready @ clk125, FR's carried lead in them) -> loop_step (gated
+//     by loop_holdoff's registered blocks in the tracking mode) -> code_counter and rot_ctrl (rot_decode x12;
+//     the offset per mode and the mode in effect) -> rot_se/rot_so/rot_w (from flops)
 //   the data word (the mode's data samples, 16, 8 or 4 bits) registered @ clk125 -> prbs7_checker; votes and
 //   steps -> lock_detect, sequencer, loop_stats; reg_block: bus, map (MODE at 0x50), irq.
 //
@@ -64,7 +64,7 @@ module giquart_logic #(
     logic [15:0] word_d, d;
     logic [7:0]  last_d, last_e;
     logic [4:0]  early, late, early_q, late_q;
-    logic signed [5:0] lead;     // the word's lead (early - late; FR: with the carried lead), vote_pipe
+    logic [4:0]  early_v, late_v; // the word's own votes (early/late hold FR's carried lead too), vote_pipe
     logic [4:0]  d_count;        // the data word's valid bits (16, 8, 4)
     logic [1:0]  mode, mode_now; // the MODE register and the mode in effect (rot_ctrl)
     logic        mode_pending, carry_clr;
@@ -103,9 +103,9 @@ module giquart_logic #(
     vote_pipe u_votes (
         .clk250(clk250), .rst250_n(rst250_n), .phase(phase), .last_d(last_d), .last_e(last_e),
         .next_d(d8), .next_e(e8), .word_d(word_d), .mode(mode_now), .decided(up_raw || dn_raw),
-        .carry_clr(carry_clr), .clk125(clk125), .rst125_n(rst125_n), .early(early), .late(late), .lead(lead),
-        .transition(transition), .mixed(mixed));
-    loop_step u_step (.lead(lead), .up(up_raw), .dn(dn_raw));
+        .carry_clr(carry_clr), .clk125(clk125), .rst125_n(rst125_n), .early(early), .late(late),
+        .early_v(early_v), .late_v(late_v), .transition(transition), .mixed(mixed));
+    loop_step u_step (.early(early), .late(late), .up(up_raw), .dn(dn_raw));
 
     // the tracking mode (LOOP_CFG.HOLDOFF, off at reset): block_up/block_dn come from registers (loop_holdoff),
     // so they are one more early input of the AND that takes the late decision; off, the specification's loop
@@ -143,8 +143,8 @@ module giquart_logic #(
             step_up_q <= 1'b0;
             step_dn_q <= 1'b0;
         end else begin
-            early_q   <= early;
-            late_q    <= late;
+            early_q   <= early_v;
+            late_q    <= late_v;
             mixed_q   <= mixed;
             step_up_q <= step_up;
             step_dn_q <= step_dn;

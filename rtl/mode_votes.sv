@@ -1,38 +1,48 @@
-// mode_votes: the early/late vote flags of one 8-bit transfer, read from the pairs of the data-rate mode in
-// effect (von Bueren et al., "5.75 to 44 Gb/s Quarter Rate CDR with Data Rate Selection in 90 nm Bulk CMOS",
-// section III.B and Fig. 3; model/modes.py; rtl/README.md, "Data-rate modes").
-// A transfer holds D0..D3 of two 500 MHz cycles (d[0..7]) and E0..E3 likewise (e[0..7]), bit 0 the oldest;
-// d_prev is the bit before d[0] (the previous transfer's d[7], a data sample in every mode). The pairs (data,
-// its edge, the data bit before it):
-//   QR (mode 0): 8 pairs, data d[i], edge e[i], before it d[i-1];
-//   HR (mode 1): 4 pairs, data d[2j+1], edge d[2j], before it d[2j-1] (e not read);
-//   FR (mode 2): 2 pairs, data d[4j+3], edge d[4j+1], before it d[4j-1] (e not read).
-// Each pair votes by the Alexander rule (alexander_votes). The flags of HR's pairs sit at even positions
-// (0, 2, 4, 6), FR's at 0 and 4, the rest 0, so that vote_pipe's pair sums (positions 2p and 2p+1) and counts
-// serve every mode alike. mode 3 (never in effect: a MODE write of 3 is ignored) reads as QR. Combinational:
-// the votes and a mux on a register's select.
+// mode_votes: a word's early/late votes in HR and FR, the data-rate modes that read their pairs from the data
+// samples alone (von Bueren et al., "5.75 to 44 Gb/s Quarter Rate CDR with Data Rate Selection in 90 nm Bulk
+// CMOS", section III.B and Fig. 3; model/modes.py; rtl/README.md, "Data-rate modes").
+// A word holds d[0..15] (D0 D1 D2 D3 of four 500 MHz cycles, bit 0 the oldest); d_prev is the previous word's
+// d[15], the bit before the first pair in every mode. The pairs (data, its edge, the data bit before it):
+//   HR: 8 pairs, data d[2j+1], edge d[2j], before it d[2j-1];
+//   FR: 4 pairs, data d[4j+3], edge d[4j+1], before it d[4j-1].
+// Each pair votes by the Alexander rule (alexander_votes). Out: each mode's flags and their counts.
+// Combinational; vote_pipe takes it from the 1:2 stage's word (registered on the B edge) in the half period
+// before the A edge, beside QR's counts, and chooses by the mode in effect (QR's own votes, which read the
+// edge samples, are counted a transfer at a time ahead of the B edge, as before the modes).
 module mode_votes (
-    input  logic [7:0] d,
-    input  logic [7:0] e,
-    input  logic       d_prev,
-    input  logic [1:0] mode,     // the mode in effect: 0 QR, 1 HR, 2 FR
-    output logic [7:0] early,
-    output logic [7:0] late
+    input  logic [15:0] d,
+    input  logic        d_prev,
+    output logic [7:0]  hr_early,   // HR's flags, pair j at bit j
+    output logic [7:0]  hr_late,
+    output logic [3:0]  fr_early,   // FR's flags
+    output logic [3:0]  fr_late,
+    output logic [3:0]  hr_ec,      // their counts: HR 0..8
+    output logic [3:0]  hr_lc,
+    output logic [2:0]  fr_ec,      // FR 0..4
+    output logic [2:0]  fr_lc
 );
-    logic [7:0] qe, ql;
-    logic [3:0] he, hl;
-    logic [1:0] fe, fl;
+    logic [7:0] hr_d, hr_e;
+    logic [3:0] fr_d, fr_e;
 
-    alexander_votes #(.N(8)) u_qr (.d(d), .e(e), .d_prev(d_prev), .early(qe), .late(ql));
-    alexander_votes #(.N(4)) u_hr (.d({d[7], d[5], d[3], d[1]}), .e({d[6], d[4], d[2], d[0]}), .d_prev(d_prev),
-                                   .early(he), .late(hl));
-    alexander_votes #(.N(2)) u_fr (.d({d[7], d[3]}), .e({d[5], d[1]}), .d_prev(d_prev), .early(fe), .late(fl));
+    for (genvar j = 0; j < 8; j++) begin : g_hr
+        assign hr_d[j] = d[2*j + 1];
+        assign hr_e[j] = d[2*j];
+    end
+    for (genvar j = 0; j < 4; j++) begin : g_fr
+        assign fr_d[j] = d[4*j + 3];
+        assign fr_e[j] = d[4*j + 1];
+    end
 
-    logic [7:0] h_early, h_late, f_early, f_late;
-    assign h_early = {1'b0, he[3], 1'b0, he[2], 1'b0, he[1], 1'b0, he[0]};
-    assign h_late  = {1'b0, hl[3], 1'b0, hl[2], 1'b0, hl[1], 1'b0, hl[0]};
-    assign f_early = {3'd0, fe[1], 3'd0, fe[0]};
-    assign f_late  = {3'd0, fl[1], 3'd0, fl[0]};
-    assign early   = (mode == 2'd1) ? h_early : ((mode == 2'd2) ? f_early : qe);
-    assign late    = (mode == 2'd1) ? h_late : ((mode == 2'd2) ? f_late : ql);
+    alexander_votes #(.N(8)) u_hr (.d(hr_d), .e(hr_e), .d_prev(d_prev), .early(hr_early), .late(hr_late));
+    alexander_votes #(.N(4)) u_fr (.d(fr_d), .e(fr_e), .d_prev(d_prev), .early(fr_early), .late(fr_late));
+
+    function automatic logic [3:0] count8(input logic [7:0] f);
+        return 4'({1'b0, f[0]} + {1'b0, f[1]}) + 4'({1'b0, f[2]} + {1'b0, f[3]})
+             + 4'({1'b0, f[4]} + {1'b0, f[5]}) + 4'({1'b0, f[6]} + {1'b0, f[7]});
+    endfunction
+
+    assign hr_ec = count8(hr_early);
+    assign hr_lc = count8(hr_late);
+    assign fr_ec = 3'(count8({4'd0, fr_early}));
+    assign fr_lc = 3'(count8({4'd0, fr_late}));
 endmodule

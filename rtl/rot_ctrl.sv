@@ -8,7 +8,8 @@
 // data word and the offset's rotators follow. The offset is applied to ROT1 and ROT3 in QR, to ROT3 alone in
 // HR, to none in FR (there OFFSET is held, and taken again in QR or HR). A change of the MODE register
 // (mode) never moves a rotator by more than a code a word: while mode differs from mode_now (mode_pending),
-// the offset's target is 0 and the applied offset ramps there, one code a word, as any offset move; on the
+// the offset's target is 0 (from the word after the write) and the applied offset ramps there, one code a
+// word, as any offset move; on the
 // edge where it is 0 and stays 0, mode_now takes mode's value (every rotator then at its nominal code c + 8r,
 // the same in every mode); then the offset ramps to the target of the new mode (OFFSET in QR and HR, 0 in FR).
 //
@@ -83,7 +84,7 @@ module rot_ctrl (
     logic              off_up, off_dn, c_up, c_dn, data_up, data_dn, off_waited;
     logic              off_up_q, off_dn_q, off_up_d, off_dn_d, off_changed;
     logic [5:0]        target, target_q;    // the offset's target (OFFSET, or 0: below), and a word ago
-    logic              off_zero, on1, off1_up, off1_dn, data1_up, data1_dn, mode_switch;
+    logic              off_zero, zero_q, on1, off1_up, off1_dn, data1_up, data1_dn, mode_switch;
     logic [1:0]        mode_q;
     logic [5:0]        rc [4];              // the rotators' codes now: rc_q's fields
     logic [23:0]       rc_q, rc_d;          // the four codes' registers, rotator r at bits 6r+5..6r
@@ -102,11 +103,14 @@ module rot_ctrl (
     logic [31:0]       w_a_d;
 
     // The offset's target, from registers: OFFSET where the mode in effect applies an offset (QR, HR) and no
-    // mode change is pending, else 0.
+    // mode change is pending, else 0. That choice (off_zero) is registered (zero_q), so that it reaches the
+    // target a word after a MODE write or a change of the mode in effect: the MODE register's compare with the
+    // mode in effect ahead of the target, the ramp's direction and the rotators' steps missed setup at slow
+    // by 0.08 ns on the routed logic (docs/failures/flow-mode-before-b-edge.md, the second run).
     assign mode_now     = mode_q;
     assign mode_pending = (mode != mode_q);
     assign off_zero     = mode_pending || (mode_q == 2'd2);
-    assign target       = off_zero ? 6'd0 : offset;
+    assign target       = zero_q ? 6'd0 : offset;
     assign on1          = (mode_q == 2'd0);         // ROT1 takes the offset in QR alone
     // The offset's ramp direction, from registers: off_up_q / off_dn_q hold sign(target - off_now) for this
     // word, judged on the last edge for each of the offset's three possible steps there and chosen by the step
@@ -211,6 +215,7 @@ module rot_ctrl (
             off_dn_q   <= 1'b0;
             target_q   <= 6'd0;
             mode_q     <= 2'd0;
+            zero_q     <= 1'b0;
         end else begin
             se_ax      <= se_a_d ^ RESET_SE;
             so_ax      <= so_a_d ^ RESET_SO;
@@ -223,6 +228,7 @@ module rot_ctrl (
             off_up_q   <= off_up_d;
             off_dn_q   <= off_dn_d;
             target_q   <= target;
+            zero_q     <= off_zero;
             if (mode_switch) mode_q <= mode;
             off_waited <= (off_up && c_up) || (off_dn && c_dn);   // the offset's step waited on this edge
         end

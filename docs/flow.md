@@ -175,7 +175,43 @@ port budgets leave room.
 
 ## Last run
 
-`signoff sim signoff/giquart.toml flow --out build/co/cg4 -j 1` (2026-12-20, this machine, beside other
+`NUM_CORES=4 signoff sim signoff/giquart.toml flow --corner tt --out build/co/flowmodes3 -j 1` (2026-12-20,
+this machine, beside other helpers' benches; run folder build/co/flowmodes3/spec/flow/tt/flow) on the RTL
+with the data-rate modes (rtl/README.md, "Data-rate modes"): bench/flow/flow.tcl on 4 threads, 8.4 flow
+minutes, 8.9 wall minutes. Routed layout, slow timed on the kit's maximum RC extraction and fast on its
+minimum, one corner a session, 5 % derate. **Setup missed at slow** (row flow_setup_slack), on the register
+bus read alone:
+
+| figure | value |
+|---|---|
+| route_violations | 0 |
+| setup_slack_ns (slow / fast, one corner a session) | **-0.5658** (-0.5658 / +2.7243) |
+| hold_slack_ns (slow / fast, one corner a session) | +0.0763 (+0.1077 / +0.0763) |
+| session_setup_slack_ns (the flow's two-corner session) | -1.0742 (slow; fast +2.7563) |
+| session_hold_slack_ns | +0.0838 |
+| cells (logic; fill, tap, decap, antenna apart) | 6,053 (10,838 fill, 1,612 tap, 0 decap, 1 antenna diode) |
+| core_area_um2 / die_area_um2 | 120,289 / 122,931 |
+| utilisation_pct (logic cells over the core) | 47.7 |
+| power_mw (tt_025C_1v80, a locked, tracking lane in QR: "Power") | 8.35 (clock 2.94, sequential 3.48, combinational 1.94); 4.18 pJ/bit at 2 Gb/s |
+| power_vectorless_mw (d8/e8 at 0.5, OpenSTA's propagation) | 31.64 |
+| activity_mismatches (the routed netlist against the RTL, 3,355 samples) | 0 |
+
+Worst paths at slow (reports/.../6_giquart_sta_slow_paths.rpt): setup, the register bus read (reg_addr[7] to
+u_regs.rdata[3]) -0.57 ns, with 1.11 ns of hold delay on the address input and 1.26 ns more on a shared decode
+net inside (a hold cell of the post-tree repair, whose own hold path ends 0.46 ns over its margin at fast on
+u_regs.stuck_timeout: over-repaired); the 1:2 stage's word_d[15] (the bit before the older transfer's first
+pair, now also read by HR's and FR's votes) to u_votes.old_lp_b +0.01 ns; the rotator controls' port budget
++0.18 ns; the B-edge-to-A-edge counts +0.60 ns (u_votes.old_lp_b to u_votes.late). The loop's path after
+the A edge and the paths from MODE into rot_ctrl met (they missed by 0.08 ns in the run before).
+
+The three runs on the modes (failure note flow-mode-before-b-edge): build/co/flowmodes (the mode's choice
+before the B edge; stopped after the clock tree at -7.88 ns), build/co/flowmodes2 (the choice after it:
+-0.1820 ns at slow, the bus read -0.18 and MODE into rot_ctrl -0.08; 6,276 cells, 8.47 mW) and this one. The
+bus read's miss moves from run to run with the hold cells the repair puts on the address decode (the run
+before the modes, build/co/cg4 below, met it by +0.18 ns on a layout 10 % smaller); no RTL change has been
+run through the flow for it yet.
+
+The run before the modes: `signoff sim signoff/giquart.toml flow --out build/co/cg4 -j 1` (2026-12-20, this machine, beside other
 benches; run folder build/co/cg4/spec/flow/tt/flow) on the RTL with the clock gates and the tree of
 flow/config.mk: bench/flow/flow.tcl on 3 threads, 12.2 wall minutes. Routed layout, slow timed on the kit's
 maximum RC extraction and fast on its minimum, one corner a session, 5 % derate:

@@ -42,10 +42,10 @@ budget).
 | reset_sync.sv | asynchronous assertion, two-flop synchronous release, one per clock domain |
 | clk_div2.sv | clk125 = a flop toggling on clk250 (held low in reset), and phase, the same flop's value for the clk250 domain; in the OpenROAD flow (GIQUART_KIT_CELLS) a kit clock buffer after the flop drives clk125 and a kit buffer drives phase |
 | demux_1to2.sv | the final 1:2 stage: two 250 MHz transfers to a 16-bit sample word; on clk125 the data word, the mode's data samples packed from bit 0, and its count (16, 8, 4) |
-| alexander_votes.sv | the early/late flag of each pair of a transfer (combinational) |
-| mode_votes.sv | a transfer's vote flags read from the pairs of the mode in effect (QR, HR, FR; combinational) |
-| vote_pipe.sv | a word's early/late counts and lead, in stages: the older transfer's pair sums and lead (with FR's carried lead) and the newer's pair sums (from the AFE's transfer, ahead of the B edge) on the B edge; the word's counts and lead (their sums, in the half period after the B edge) on the A edge |
-| loop_step.sv | the step: +1 if the lead > 3, -1 if it is < -3 (a compare of a register with constants) |
+| alexander_votes.sv | the early/late flag of each pair (combinational) |
+| mode_votes.sv | HR's and FR's votes of a word, from its data samples alone, and their counts (combinational) |
+| vote_pipe.sv | a word's early/late counts in the mode in effect, in stages: QR's older transfer's pair sums and the newer's (from the AFE's transfer, ahead of the B edge) on the B edge; QR's counts (their sums), HR's and FR's (mode_votes on the word) in the half period after the B edge, the mode's chosen on the A edge, FR's with its carried lead |
+| loop_step.sv | the step: +1 if early - late > 3, -1 if late - early > 3 (combinational) |
 | loop_holdoff.sv | the tracking mode (LOOP_CFG.HOLDOFF, below): the hold-off counts and the rate gate, registered; its blocks gate up/dn |
 | code_counter.sv | the edge code, mod 64, with loop enable; a load (start code or a forced code) sets a goal that the code ramps to, one code a word, the loop waiting |
 | rot_ctrl.sv | the controls of the four rotators (c, c+8+offset, c+16, c+24+offset in QR; the offset on ROT3 alone in HR, on none in FR), the applied offset ramping one code a word to its target; the mode in effect and its change (Data-rate modes); the held, +1 and -1 words decoded in advance, the step choosing last; a step across an octant boundary in two edges (the order of change) |
@@ -82,9 +82,8 @@ generated clock (divide by 2) of clk250 at that flop (or at a gate after it). Ca
 rises "A", the other "B". A word is the transfer captured on an A edge (d[7:0], older) and the one captured on
 the next B edge (d[15:8], newer). Registers that the 125 MHz domain reads from the clk250 domain change on B
 edges only, half a 125 MHz period before the A edge that reads them (race-free in RTL simulation; 4 ns paths in
-gates). The other way, vote_pipe's B-edge flops read one 125 MHz register, the mode in effect, which changes
-on A edges only, half a period before (a 4 ns path too, less clk125's lag behind clk250; in practice the
-mode holds for many words).
+gates). No clk250 register reads a 125 MHz one: clk125 reaches its flops some 4 ns after CLK250's edge at the
+slow corner, so a B edge could not take what an A edge launched (docs/failures/flow-mode-before-b-edge.md).
 
 Latency: a word's votes reach the code and all 64 control bits on the A edge 3 clk250 cycles after its second
 transfer was captured (a step across an octant boundary completes on the B edge after it: the order of change,
@@ -103,9 +102,8 @@ edge sample just before d[i]; d[-1] is the previous word's d[15]. For each i wit
 e[i] == d[i-1] (code + 1), late if e[i] == d[i] (code - 1). Step all four rotators one code when early - late
 > 3 (+1) or late - early > 3 (-1), at most one step a word; a larger code is a later clock. One code a word is
 31.25 ps in 8 ns, 3,906 ppm of slew. vote_pipe counts the votes a transfer at a time (the newer transfer's
-d[-1] is the older one's last bit); the sums are the word's votes, and their difference early - late, the
-lead, registered on the A edge, is what loop_step compares with +-3. That is the QR mode; HR and FR read
-other pairs and FR carries its lead over words (Data-rate modes, below).
+d[-1] is the older one's last bit); the sums are the word's votes. That is the QR mode; HR and FR read other
+pairs and FR carries its lead over words (Data-rate modes, below), with the same step rule and loop_step.
 
 ### The tracking mode (loop_holdoff.sv, LOOP_CFG.HOLDOFF; off at reset)
 
@@ -159,11 +157,12 @@ ROT2 keeps making CLK250 in every mode.
 MODE (0x50): bits 1:0 R/W, reset 0 (0 QR, 1 HR, 2 FR; a write of 3 leaves the field as it was); bits 9:8 R,
 the mode in effect (rot_ctrl's register). The order of a change, so that no rotator moves by more than a code
 a word (Rotator controls, below): while MODE differs from the mode in effect, the applied data offset's target
-is 0 and the offset ramps there, one code a word as any offset move; on the word where it is 0 and takes no
-step, the mode in effect takes MODE's value (every rotator is then at its nominal code c + 8r, the same in
-every mode); then the offset ramps to its target in the new mode (OFFSET's value on ROT1 and ROT3 in QR, on
-ROT3 in HR; 0 in FR). From an applied offset of o the change takes |o| + 1 to 2 |o| + 2 words (the ramp's
-steps wait on words where the loop steps the same way, one word at most), and from 0 one or two. The loop
+is 0 (from the word after the write: rot_ctrl registers that choice) and the offset ramps there, one code a
+word as any offset move; on the word where it is 0 and takes no step, the mode in effect takes MODE's value
+(every rotator is then at its nominal code c + 8r, the same in every mode); then the offset ramps to its
+target in the new mode (OFFSET's value on ROT1 and ROT3 in QR, on ROT3 in HR; 0 in FR). From an applied
+offset of o the change takes about |o| + 3 words (up to 2 |o| + 3, the ramp's steps waiting on words where
+the loop steps the same way, one word at most), and from 0 one or two. The loop
 runs on through it, on the old mode's pairs until the mode in effect changes. The edge role moves to another
 rotator (8 or 24 codes of c), so the firmware restarts the sequencer (SEQ_START) after a change; the logic
 does not.
@@ -174,18 +173,29 @@ sixteen, a slew of about 244 ppm, short of +-1000 ppm. So in FR the lead of the 
 adds up (the paper's loop filter "accumulates the incoming early and late bits", section III.B). It clears on
 every decision (a lead beyond three, whether its step is taken or blocked by the hold-off or the offset's
 ramp), wherever the loop is held (a load or its ramp, LOOP_EN = 0: the word whose step that edge would take
-passes nothing on), and at a mode change (while one is pending; QR and HR carry nothing). vote_pipe chooses
-the carry from the lead register (a compare and a mux from the A edge on, in the 125 MHz domain) and adds it
-with the word's votes on the next A edge, an early term of that sum; the A edge takes the word's lead, carry
-included, and the loop's path after it is loop_step's compare with constants, as in QR and HR.
+passes nothing on), and at a mode change (while one is pending; QR and HR carry nothing). In vote_pipe the
+carry (the last word's early - late, 1..3 or -1..-3 where it did not decide) is chosen from the A edge's
+registers and loop_step's verdict, and added to FR's early count (a positive lead) or late count (a negative
+one) in the sums that the next A edge takes: so in FR early - late is the word's lead with the carry, and
+loop_step, its compare of early with late + 3 and the loop's path after the A edge are the same in every mode.
+VOTES counts the words' own votes (vote_pipe's early_v, late_v), never the carry.
 
-The data word (demux_1to2, registered on clk125 for the checker): the mode's data samples, oldest first,
+Where the modes sit in the pipeline (timing; docs/failures/flow-mode-before-b-edge.md): nothing of them
+stands before the B edge, whose stages the slow corner fills (the AFE's transfer and the older one to the B
+edge's pair sums, 0.28 and 0.34 ns to spare on the routed logic before the modes). QR's counts are made as
+before; HR's and FR's votes read the data samples alone, so mode_votes takes them from the 1:2 stage's word
+(registered on the B edge) in the half period after it, which has about 7 ns at slow (clk125's flops clock
+some 4 ns after clk250's) and had 1.2 ns to spare; the mode in effect, a clk125 register, chooses among the
+three counts on the A edge. A first cut that chose the pairs before the B edge (a clk125 register read by
+clk250 flops there) and summed the older transfer's lead there missed setup by 7.9 ns at slow.
+
+The data word (demux_1to2, registered on clk125 for the checker, from the word registered on the B edge): the mode's data samples, oldest first,
 packed from bit 0, 16, 8 or 4 valid bits a word (QR d[i]; HR d[2j+1]; FR d[4j+3]), the bits above 0, with
 its count (16, 8, 4). The PRBS7 checker checks those bits and counts them in BIT_COUNT (16, 8 or 4 a word in
 sync); it enters sync after 32 clean bits (2, 4 or 8 words) and ends it on a word with 4 errors of QR's 16,
 3 of HR's 8 or 2 of FR's 4 (PRBS7 checker, below).
 
-Latency: unchanged in every mode. A word's lead reaches the code and the controls on the same A edge as in
+Latency: unchanged in every mode. A word's votes reach the code and the controls on the same A edge as in
 QR (latency_words = 1); the mode only selects which samples the votes and the data word read, before the
 registers that the latency counts. Bench logic checks the code word by word against model.loop.Loop(1,
 mode=...) in HR and FR (bench/logic/test_modes.py).
@@ -372,6 +382,12 @@ With the clock gates (rtl/clk_gate.sv) and rot_ctrl's rising-edge flops reset to
 4,264 and 41,341 um^2 on the tree just before (the gates' latches and enables; the flops are the same). The
 flow's figures on it: docs/flow.md ("Power", "Last run").
 
+With the data-rate modes (`make rtl-check`, 2026-12-20): 5,576 generic cells with 842 flops, 4,659 mapped
+cells and 44,540 um^2 (against 5,091, 818, 4,350 and 41,831 um^2 before): HR's and FR's votes and counts and
+the mode's choice in vote_pipe, the words' own votes for VOTES (early_v, late_v), the data word's packing,
+the checker's three widths, MODE and the mode in effect. The flow's figures on it: docs/flow.md, "Last run"
+(setup missed at slow on the register bus read: not closed).
+
 ## Checks
 
 - `make rtl-check` (bench/logic/rtl_check.tcl): Yosys `read_slang`, `synth -top giquart_logic`,
@@ -428,11 +444,33 @@ flow's figures on it: docs/flow.md ("Power", "Last run").
   parts free-running again (build/co/logic_cg4, build/co/reset_cg4): the same figures, failures 0,
   0 unknown outputs; the model bench at tt (build/co/model_cg4): lock_time_us 18.822, log10_ber -30,
   margin_ui 0.2989.
-- bench/logic/lock_codes.py PARAMS_JSON --out DIR: the code the logic locks to on the lane model of one corner
+  With the data-rate modes (`signoff sim signoff/giquart.toml logic --corner tt --out build/co/logic_m6 -j 1`,
+  2026-12-20, the RTL of the last flow run (docs/flow.md), RTL on the model with tests/cases/model_params_tt.json, through model.params.for_mode for HR
+  and FR): failures 0, the 5 listed misses missed again (4.01 codes), stuck_lane_error 1; every QR figure as
+  before (lock in 129 words from every start, the rates at +-1000 ppm -0.2557 / +0.2563 and at +-3500 ppm
+  -0.8931 / +0.8993 codes a word). HR: lock in 129 words from codes 0, 24 and half a UI away (mean |D0 error|
+  1.35 to 1.51 codes over the 64 words after lock); at +-1000 ppm rates -0.2526 / +0.2567 codes a word (the
+  data's -0.2557 / +0.2563), largest |D0 error| 4.76 / 4.86 codes, no checker error in 2,048 bits each;
+  the RTL's code equal to model.loop.Loop(1, mode='hr') over 381 words (197 steps), QR's pairs and latencies
+  0 and 2 not; 12 planted errors counted 12 (with 12 flips of e8, unread); the stuck lane flagged 65 words
+  after the start (STUCK_TIMEOUT 64). FR: lock in 129 to 193 words (mean |D1 error| 0.97 to 1.04 codes); at
+  +-1000 ppm rates -0.2555 / +0.2540 codes a word, largest |D1 error| 3.72 / 4.76 codes, no error in 1,024
+  bits each; equal to model.loop.Loop(1, mode='fr') over 451 words (159 steps), while each word's own count
+  (the lead not carried) misses 444 of them; 12 planted errors counted 12; the stuck lane at 65 words. The
+  change of mode with OFFSET 5 (QR -> HR -> FR -> QR, the loop on): the data rotators' offsets 5/5 -> 0/0 ->
+  0/5 -> 0/0 -> 5/5 one code a word, the mode in effect after at most 12 words, a write of 3 ignored, every
+  edge in order. 222 checks passed. Wall time: 143.8 s against 122.3 s for the tree before the modes, the two
+  run side by side on this machine (bench/logic/run_logic.py, /tmp run folders), 12 to 15 s of it the mode
+  cases and the rest the larger RTL in the QR cases (alone: 140.6 s, build/co/logic_m6; 113.5 s before the
+  modes, build/co/logic_before, at another load). The fault of tests/faults/logic_step_threshold.patch on
+  this RTL: failures 9 (the trajectories of QR, the tracking mode, HR and FR; a patched copy, /tmp run).
+- bench/logic/lock_codes.py PARAMS_JSON --out DIR [--mode hr|fr]: the code the logic locks to on the lane model of one corner
   at 0 ppm, and the controls its decode drives at that code (read from rot_se/rot_so/rot_w), for the
   transistor lane (bench/logic/README.md gives the rule and the files). On tests/cases/model_params_tt.json
   (2026-12-19, run folder build/logic/lock_final): code 57 (the model's crossing code 9.06 plus three UIs),
-  offset 0, lock in 129 words.
+  offset 0, lock in 129 words. With the modes (2026-12-20, run folders build/co/lock_qr, lock_hr, lock_fr):
+  QR code 57 as before; `--mode hr` code 49 (the model's D0 crossing code 17.18 plus a UI of 32 codes), lock
+  in 129 words; `--mode fr` code 1 (the D1 crossing code 1.29), lock in 129 words.
 - bench `logic_reset` (bench/logic/reset.tcl; row reset_unknowns): every input X before and during reset,
   then driven; counts the output bits (98) that are X or Z at any checkpoint after reset (87 checkpoints,
   register reads included): 0 (run build/logic/final, 2026-12-19). tests/test_logic_reset.py runs it on a copy with a deliberate unreset

@@ -100,14 +100,16 @@ of the mode's first edge sampler (HR D0, FR D1; harness.Bench's mode). Short, by
   flips of e8, which HR and FR do not read: ERR_COUNT counts exactly 12, sync holds, BIT_COUNT is 8 or 4 a
   word (planted_count_exact, planted_sync_kept). Figures lock_words_hr / _fr (the longest of the three),
   errors_counted_hr / _fr.
-- hr_track_p1000, _m1000, fr_track_p1000, _m1000: lock, then 384 words: LOCKED all along, the code's mean
-  rate within 5 % of the data's, no checker error or sync loss, BIT_COUNT = bits a word x words, |edge
-  error| at most 8 codes (a quarter of HR's UI, an eighth of FR's). Figures track_rate_*, track_phase_max_*.
+- hr_track_p1000, _m1000, fr_track_p1000, _m1000: lock (from code 40 at +1000 ppm, from 0 at -1000), then
+  256 words: LOCKED all along, the code's mean rate within 5 % of the data's, no checker error or sync
+  loss, BIT_COUNT = bits a word x words, |edge error| at most 8 codes (a quarter of HR's UI, an eighth of
+  FR's). Figures track_rate_*, track_phase_max_*. In the +1000 ppm cases also the trajectory: the RTL's code
+  word by word, from the start code's load through acquisition, lock and the window (at least 300 words,
+  more than 20 steps), equals model.loop.Loop(latency 1, mode) fed the same words; latencies 0 and 2 do not
+  match, nor does HR on QR's pairs or FR with each word's own count (the lead not carried). Figures
+  trajectory_words_hr / _fr.
 - hr_stuck, fr_stuck: the "constant" pattern with STUCK_TIMEOUT 64: STUCK_ERR 64 to 68 words after the start,
   no lock. Figures stuck_lane_error_hr / _fr.
-- hr_trajectory, fr_trajectory: +1000 ppm from code 40: the RTL's code word by word equals
-  model.loop.Loop(latency 1, mode) fed the same words (320 words, more than 20 steps); latencies 0 and 2 do
-  not match, nor does HR on QR's pairs or FR with each word's own count (the lead not carried).
 - mode_change (a QR lane, the loop on): MODE reads 0 at reset; with OFFSET 5, QR -> HR -> FR -> (a write of
   3, ignored) -> QR: MODE reads the written field with the old mode in effect just after a write (while
   the offset ramps), then both; in each change the data rotators' offsets (ROT1 and ROT3 less c + 8 and
