@@ -1,4 +1,5 @@
-"""The logic bench's helpers: word pairing, code unwrapping, rates, signed fields, and the driver's summary."""
+"""The logic bench's helpers: word pairing, code unwrapping, rates, signed fields, the mode change's ramp path,
+and the driver's summary."""
 import json
 import sys
 from pathlib import Path
@@ -9,7 +10,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "bench" / "logic"))
 import checks  # noqa: E402
 import run_logic  # noqa: E402
-from words import expected_rate, pair_words, signed, slope, unwrap  # noqa: E402
+from words import expected_rate, pair_words, ramp_path_ok, signed, slope, unwrap  # noqa: E402
 
 
 def test_pair_words_takes_a_then_b_older_first():
@@ -124,3 +125,30 @@ def test_training_trace_loader(tmp_path):
     path.write_text("{")
     with pytest.raises(ValueError):
         plot_training.load(path)
+
+
+def test_ramp_path_through_zero():
+    qr_to_hr = [(5, 5), (4, 4), (3, 3), (2, 2), (1, 1), (0, 0), (0, 1), (0, 2), (0, 3), (0, 4), (0, 5)]
+    assert ramp_path_ok(qr_to_hr, (5, 5), (0, 0), (0, 5))
+    assert ramp_path_ok([(0, 0), (1, 1), (2, 2)], (0, 0), (0, 0), (2, 2))        # via at the start
+    assert ramp_path_ok([(0, 3), (0, 2), (0, 1), (0, 0)], (0, 3), (0, 0), (0, 0))  # via at the end
+    assert ramp_path_ok([(-3, -3), (-2, -2), (-1, -1), (0, 0)], (-3, -3), (0, 0), (0, 0))
+
+
+def test_ramp_path_misses():
+    assert not ramp_path_ok([(5, 5), (3, 3), (0, 0), (0, 5)], (5, 5), (0, 0), (0, 5))     # two codes a word
+    assert not ramp_path_ok([(2, 2), (1, 1), (2, 2), (1, 1), (0, 0)], (2, 2), (0, 0), (0, 0))  # back and forth
+    assert not ramp_path_ok([(5, 5), (4, 4), (4, 5)], (5, 5), (0, 0), (4, 5))            # never at 0
+    assert not ramp_path_ok([(5, 5), (4, 4), (3, 3), (2, 2), (1, 1), (0, 0)], (5, 5), (0, 0), (0, 5))  # short
+    assert not ramp_path_ok([(1, 1), (0, 0)], (5, 5), (0, 0), (0, 0))                   # another start
+    assert not ramp_path_ok([], (0, 0), (0, 0), (0, 0))
+    assert not ramp_path_ok([(0, 0), (0, 2)], (0, 0), (0, 0), (0, 2))                   # a jump after 0
+
+
+def test_ramp_path_garbled():
+    with pytest.raises(ValueError):
+        ramp_path_ok([(0, 0, 0)], (0, 0), (0, 0), (0, 0))
+    with pytest.raises(ValueError):
+        ramp_path_ok([(0.5, 0)], (0, 0), (0, 0), (0, 0))
+    with pytest.raises(ValueError):
+        ramp_path_ok([(True, 0)], (0, 0), (0, 0), (0, 0))

@@ -44,7 +44,7 @@ from harness import (  # noqa: E402
     BIT_COUNT, CHK_STATUS, CNT_CLEAR, CNT_FREEZE, CTRL, ERR_COUNT, IRQ_STATUS, LOCK_TIME, LOCKED, LOOP_EN, MODE,
     OFFSET, ROT_CODES, SEQ_START, ST_ERROR, ST_TRACK, START_CODE, STATUS, STUCK_ERR, STUCK_TIMEOUT, WORD_COUNT,
     Bench, Results)
-from words import expected_rate, pair_words, signed, slope, unwrap  # noqa: E402
+from words import expected_rate, pair_words, ramp_path_ok, signed, slope, unwrap  # noqa: E402
 import order  # noqa: E402
 
 PARAMS_PATH = ROOT / "tests" / "cases" / "model_params_tt.json"
@@ -328,21 +328,6 @@ def rel_codes(call):
     return [(c[1] - c[0]) % 64, (c[2] - c[0]) % 64, (c[3] - c[0]) % 64]
 
 
-def ramp_ok(path, start, via, end):
-    """A path of (ROT1, ROT3) offsets (after ROT0, less 8 and 24), one a B edge, that goes from start to via (0, 0)
-    and on to end one code a word at most, each rotator monotonic on each leg, holding the end."""
-    if not path or path[0] != start or path[-1] != end or via not in path:
-        return False
-    i = path.index(via)
-    for leg in (path[:i + 1], path[i:]):
-        for r in range(2):
-            v = [p[r] for p in leg]
-            steps = [y - x for x, y in zip(v, v[1:])]
-            if any(abs(d) > 1 for d in steps) or (any(d > 0 for d in steps) and any(d < 0 for d in steps)):
-                return False
-    return True
-
-
 @cocotb.test()
 async def mode_change(dut):
     res = Results("mode_change")
@@ -377,7 +362,7 @@ async def mode_change(dut):
         rel_reg = [(f[1] - f[0]) % 64, (f[3] - f[0]) % 64]
         legs.append(dict(to=to, pending_read=hex(pending), switch_words=words, read=hex(reg), offset=off,
                          rot_codes_rel=rel_reg, path=path,
-                         ok=(path is not None and ramp_ok(path, start_off, (0, 0), end_off) and words is not None
+                         ok=(path is not None and ramp_path_ok(path, start_off, (0, 0), end_off) and words is not None
                              and reg == (to << 8 | to) and off == o
                              and rel_reg == [8 + end_off[0], 24 + end_off[1]])))
         if to == 2:   # in FR: a write of 3 leaves MODE as it was

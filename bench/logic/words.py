@@ -5,6 +5,8 @@ Pure Python, no simulator: tests/test_logic_words.py tests them.
   on the "B" edge after it (giquart_logic's final 1:2 stage, rtl/demux_1to2.sv): d[7:0] the older transfer,
   d[15:8] the newer, bit 0 the oldest.
 - The edge code is mod 64 and moves at most one code a word while the loop runs, so it unwraps to the nearest.
+- A change of data-rate mode (rtl/README.md, "Data-rate modes") moves the data rotators' offsets, each a
+  code a word at most, to 0 and then to the new mode's: ramp_path_ok judges such a path.
 - A transmitter at ppm (bit period UI / (1 + ppm 1e-6), the model's convention) moves the data's crossings
   by -16 UI x ppm 1e-6 / (1 + ppm 1e-6) a 16-bit word of the receiver, i.e. -256 x / (1 + x) codes a word
   (16 codes a UI): a faster transmitter (ppm > 0) makes the loop lower the code.
@@ -81,3 +83,23 @@ def signed(value, bits):
     if isinstance(value, bool) or not isinstance(value, int) or not 0 <= value < (1 << bits):
         raise ValueError(f"a {bits}-bit field is 0..{(1 << bits) - 1}, not {value!r}")
     return value - (1 << bits) if value >> (bits - 1) else value
+
+
+def ramp_path_ok(path, start, via, end):
+    """Whether a path of (ROT1, ROT3) offsets (each after ROT0 less 8 and 24 codes), one entry wherever it
+    changed (so one a word at most), goes from start to via and on to end, each rotator moving by one code at
+    most between entries and one way only on each leg (start to via, via to end), ending at end. The offsets
+    are whole numbers; an empty path, one not through via or not ending at end is not ok."""
+    pts = [tuple(p) for p in path]
+    for p in pts + [tuple(start), tuple(via), tuple(end)]:
+        if len(p) != 2 or any(isinstance(v, bool) or not isinstance(v, int) for v in p):
+            raise ValueError(f"an entry is (ROT1 offset, ROT3 offset) in whole codes, not {p!r}")
+    if not pts or pts[0] != tuple(start) or pts[-1] != tuple(end) or tuple(via) not in pts:
+        return False
+    i = pts.index(tuple(via))
+    for leg in (pts[:i + 1], pts[i:]):
+        for r in range(2):
+            steps = [b[r] - a[r] for a, b in zip(leg, leg[1:])]
+            if any(abs(d) > 1 for d in steps) or (any(d > 0 for d in steps) and any(d < 0 for d in steps)):
+                return False
+    return True
