@@ -305,8 +305,33 @@ set modes_started [clock milliseconds]
 set modes_end [file join $dir estimate_modes.end]
 file delete -force $modes_end
 exec sh -c "'[join $modes_cmd {' '}]' > '$modes_log' 2> '$modes_log.err'; rc=\$?; date +%s%3N > '$modes_end'; echo \$rc > '$modes_rc'" &
-# --- (reserved: the multi-mode bring-up, HR and FR at tt, and the jitter-tolerance figure start here, beside
-# the lower modes' estimates, and are collected after them, below)
+# --- more processes of their own from params.json on, collected at the end (start_side / collect_side):
+# at tt the bring-up in the lower modes (bench/bringup/bringup.py --modes hr,fr: the firmware's gq_bringup
+# in HR and FR on the logic in that mode and the lane model at the mode's UI, +-1000 ppm, two Python
+# processes, about 15 s; lock_time_us_hr and lock_time_us_fr, rows reset_to_centred_hr and _fr, which judge
+# the typical corner alone). A firmware error status there (bringup.py's exit 2) is printed and leaves that
+# mode's lock time without a figure, so its row fails; a failed build or simulation fails the bench.
+proc start_side {name cmd} {
+    set base [file join $::dir $name]
+    foreach ext {.log .log.err .rc .end} { file delete -force $base$ext }
+    set ::side_started($name) [clock milliseconds]
+    exec sh -c "'[join $cmd {' '}]' > '$base.log' 2> '$base.log.err'; rc=\$?; date +%s%3N > '$base.end'; echo \$rc > '$base.rc'" &
+    lappend ::sides $name
+}
+# wait for one; returns {rc output}; prints NAME_s, its own wall time
+proc collect_side {name} {
+    set base [file join $::dir $name]
+    while {![file exists $base.rc] || [string trim [slurp $base.rc]] eq ""} { after 200 }
+    set ended [string trim [slurp $base.end]]
+    if {![string is entier -strict $ended]} { fail "$base.end: no end time from $name" }
+    puts "${name}_s = [format %.1f [expr {($ended - $::side_started($name)) / 1000.0}]]"
+    return [list [string trim [slurp $base.rc]] [string trimright [slurp $base.log] "\n"]]
+}
+set sides {}
+if {$corner eq "tt"} {
+    start_side bringup_modes [list $python bench/bringup/bringup.py $params --out [file join $dir bringup_modes] \
+        --seed 1 --modes hr,fr --jobs 2]
+}
 
 # --- the bring-up firmware on the logic and the lane model at +-1000 ppm, then the estimates
 # The bring-up comes first: the model's margins are taken at the data offset that the firmware centred on at
@@ -382,6 +407,18 @@ if {![string is entier -strict $modes_ended]} {
 }
 puts "modes_estimate_s = [format %.1f [expr {($modes_ended - $modes_started) / 1000.0}]]"
 puts "modes_wait_s = [format %.1f [expr {max(0, $modes_ended - $estimate_ended) / 1000.0}]]"
-# --- (reserved: collect the multi-mode bring-up and the jitter-tolerance figure here)
+# --- collect the side processes
+if {"bringup_modes" in $sides} {
+    lassign [collect_side bringup_modes] rc out
+    if {$rc ne "0" && $rc ne "2"} {
+        fail "bench/bringup/bringup.py --modes hr,fr failed: [string trim [slurp [file join $dir bringup_modes.log.err]]]"
+    }
+    puts $out
+    if {$rc eq "2"} {
+        puts "# bring-up in HR/FR: the firmware returned an error status in a mode (above): that mode prints no lock time"
+    }
+} else {
+    puts "# bring-up in HR and FR: run at the typical corner alone (rows reset_to_centred_hr and _fr); none at $corner"
+}
 puts "tail_s = [format %.1f [expr {([clock milliseconds] - $t_params) / 1000.0}]]"
 puts "model_bench_s = [format %.1f [expr {([clock milliseconds] - $t_start) / 1000.0}]]"
