@@ -1,8 +1,8 @@
-# giquart: make venv | build | layout | fw | fw-test | test | flow | bringup | lane | lane-slow | lane-fast | rtl-check | logic | logic-reset | logic-power | plots | signoff
+# giquart: make venv | build | layout | fw | fw-test | test | flow | bringup | lane | lane-hr | lane-fr | lane-slow | lane-fast | rtl-check | logic | logic-reset | logic-power | plots | signoff
 PY := .venv/bin/python
 SIM := signoff sim signoff/giquart.toml
 
-.PHONY: venv build layout test lane lane-tt lane-slow lane-fast rtl-check logic logic-reset plots signoff clean lane-cm rotator-mismatch logic-power
+.PHONY: venv build layout test lane lane-hr lane-fr lane-tt lane-slow lane-fast rtl-check logic logic-reset plots signoff clean lane-cm rotator-mismatch logic-power
 
 venv: .venv/.installed
 .venv/.installed: requirements.txt
@@ -37,6 +37,27 @@ test: venv fw-test
 lane: lane-tt
 lane-%: venv
 	$(SIM) lane --corner $* --out build/lane/$* -j 1
+
+# The lane at a lower data rate (model/modes.py), at tt: make lane-hr (1 Gb/s) and make lane-fr (500 Mb/s),
+# run folders build/lane_hr and build/lane_fr or RUN=build/co/NAME (GIQUART_MODE, bench/lane.tcl; not in CI, which unsets every
+# GIQUART_ variable and runs the quarter rate). The rotators sit at the code file's codes (the model's reference
+# code for the mode, tests/cases/lane_codes_MODE.txt; CODES= another file, CODES= empty for the logic's lock in
+# the mode, bench/logic/lock_codes.py --mode); PARAMS=FILE gives a model params file in place of the model bench.
+# The deck runs about 2 (HR) and 4 (FR) times the quarter rate's; the figures are printed at the end and
+# recorded in docs/lane-modes.md.
+LANE_MODE_FIGURES := bits_checked bit_errors bit_delay eye_width_ui eye_width_ps eye_width_20mv_ui \
+    energy_pj_per_bit power_mw instant_skew_ps lane_code lane_offset lock_time_words
+lane-hr: CODES ?= tests/cases/lane_codes_hr.txt
+lane-fr: CODES ?= tests/cases/lane_codes_fr.txt
+lane-hr lane-fr: RUN ?= build/lane_$(subst lane-,,$@)
+lane-hr lane-fr: venv
+	GIQUART_MODE=$(subst lane-,,$@) $(if $(CODES),GIQUART_CODES=$(CODES)) $(if $(PARAMS),GIQUART_PARAMS=$(PARAMS)) \
+	    $(SIM) lane --corner tt --out $(RUN) -j 1
+	@log=$(RUN)/spec/lane/tt/command.log; \
+	    test -s $$log || { echo "make $@: no $$log" >&2; exit 1; }; \
+	    grep '^# knob' $$log; \
+	    for f in $(LANE_MODE_FIGURES); do sed -n "s/^\($$f = .*\)/\1/p" $$log; done; \
+	    grep '^# model_margin' $$log || true; cat $(RUN)/spec/lane/tt/cost.txt
 
 # The logic's power at tt on a locked, tracking lane, read onto the layout of an earlier flow run (the flow
 # bench makes the same figure on its own layout in every run; not in CI): the RTL's activity case replayed

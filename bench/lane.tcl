@@ -27,6 +27,15 @@
 # runs step 3 alone on that file's codes, for hand runs of the deck's cost: no model, no logic, no margin.
 # GIQUART_TX_CM (volts, 0.8 to 1.6) sets the far-end transmitter's common mode for the input common-mode runs
 # (make lane-cm); the bench's own is 1.2 V.
+# GIQUART_MODE (qr, the bench's own; hr or fr: make lane-hr, lane-fr) runs the lane at a lower data rate
+# (model/modes.py): the transmitter at the mode's UI (1 ns at 1 Gb/s, 2 ns at 500 Mb/s; the same 30 ps edges,
+# PRBS7) for the mode's bit count (lane_mode), the logic locking in that mode (lock_codes.py --mode) or a code
+# file's codes for it, the bits read from the mode's data samples of D0..D7 (HR D1, D3, D5, D7; FR D3, D7),
+# the eye folded on the mode's UI over its data samplers' slots, the energy over the mode's bits
+# (lane_report.py --mode). Step 4 is the quarter rate's alone (bench/model/margin.py reads the four data
+# samplers at 2 Gb/s): in HR and FR it is not done, and the report says so.
+# GIQUART_PARAMS (a model params file, model/params.py, of the lane's corner) takes the place of step 1 for
+# hand runs: the model bench does not run and that file's parameters feed the logic and the margin.
 #
 # The steps are procs so that a script can source this file (nothing runs then) and call them in turn:
 #   lane_config -> lane_model -> lane_logic -> lane_sources -> lane_write_deck -> lane_run -> lane_measure
@@ -130,6 +139,22 @@ proc lane_settings {name} {
     return [dict get $table $name]
 }
 
+# A data-rate mode's transmitter (model/modes.py): ui, the rate's name for the deck's title, and the bits sent in
+# a lower mode (QR sends the settings' bits). A lower mode sends bits enough that the compared window (16 ns to
+# 4 ns before the end, as in QR: the settling and the pipeline are times, not bits) holds 264 of the mode's
+# bits, as QR's does: 66 CLK250 cycles of four in HR (284 bits, 286 ns), 132 of two in FR (274 bits, 550 ns).
+proc lane_mode {name} {
+    set table [dict create \
+        qr [dict create ui 500e-12 rate "2 Gb/s" bits ""] \
+        hr [dict create ui 1e-9 rate "1 Gb/s" bits 284] \
+        fr [dict create ui 2e-9 rate "500 Mb/s" bits 274] \
+    ]
+    if {![dict exists $table $name]} {
+        lane_fail "GIQUART_MODE = $name: not a mode ([join [dict keys $table] {, }])"
+    }
+    return [dict get $table $name]
+}
+
 # The lane's parameters from the environment, as a dict.
 # Timing: the transmitter's bit n occupies [t0 + n*ui, t0 + (n+1)*ui). The compared window starts at w1,
 # once bias, divider, pipeline and the package's start-up ringing have settled (docs/lane-cost.md), and
@@ -138,7 +163,7 @@ proc lane_settings {name} {
 proc lane_config {} {
     # A knob set in the environment changes this bench: say so, with its value, in the report (CI unsets
     # every GIQUART_ variable before signoff runs the benches).
-    foreach name {GIQUART_SIM GIQUART_BITS GIQUART_CODES GIQUART_TX_CM} {
+    foreach name {GIQUART_SIM GIQUART_BITS GIQUART_CODES GIQUART_TX_CM GIQUART_MODE GIQUART_PARAMS} {
         if {[info exists ::env($name)]} {
             puts "# knob $name = '$::env($name)' is set: not the bench's own settings, so not a sign-off figure"
             puts stderr "lane: $name = '$::env($name)' is set (not the bench's own settings)"
@@ -147,8 +172,15 @@ proc lane_config {} {
     set c [dict create root [pwd] dir [lane_need_env SIGNOFF_DIR] header [lane_need_env SIGNOFF_HEADER] \
         netlist [lane_need_env SIGNOFF_NETLIST] vdd [lane_need_env SIGNOFF_VDD] \
         corner [lane_need_env SIGNOFF_CORNER] codes [lane_env GIQUART_CODES ""] \
-        sim [lane_env GIQUART_SIM fast] ui 500e-12 t0 2e-9 seed 127 min_bits 254 eye_threshold 0.02]
+        sim [lane_env GIQUART_SIM fast] t0 2e-9 seed 127 min_bits 254 eye_threshold 0.02 \
+        mode [lane_env GIQUART_MODE qr] params [lane_env GIQUART_PARAMS ""]]
     set c [dict merge $c [lane_settings [dict get $c sim]]]
+    set m [lane_mode [dict get $c mode]]
+    dict set c ui [dict get $m ui]
+    dict set c rate [dict get $m rate]
+    if {[dict get $c mode] ne "qr"} {
+        dict set c bits [dict get $m bits]
+    }
     dict set c bits [lane_env GIQUART_BITS [dict get $c bits]]
     set cm [lane_env GIQUART_TX_CM 1.2]
     if {![string is double -strict $cm] || $cm < 0.8 || $cm > 1.6} {
@@ -171,7 +203,10 @@ proc lane_config {} {
     set parts [list rx/giquart_afe.sp [dict get $c channel] bench/parts/package.sp \
                    bench/parts/phases.sp bench/parts/ibias.sp bench/parts/logic_load.sp bench/codes.py \
                    bench/tx.py bench/measure/lane_report.py]
-    if {[dict get $c codes] eq ""} {
+    if {[dict get $c codes] eq "" && [dict get $c params] ne ""} {
+        # the logic (and in QR the comparison) on a given params file: no model bench
+        lappend parts bench/logic/lock_codes.py bench/model/margin.py [dict get $c params]
+    } elseif {[dict get $c codes] eq ""} {
         # the whole bench: the model, the logic and the comparison must all be there
         lappend parts bench/model.tcl bench/logic/lock_codes.py bench/model/margin.py
         lane_need_env SIGNOFF_PROCESS
@@ -191,6 +226,10 @@ proc lane_config {} {
 # Step 1: the model bench at the lane's corner, in model/ of the run folder, as far as its params.json (the
 # lane uses neither its estimates nor its bring-up: GIQUART_MODEL_PARAMS_ONLY=1); returns the params' path.
 proc lane_model {c} {
+    if {[dict get $c params] ne ""} {
+        lane_cost $c "model bench: not run; the parameters of [dict get $c params] (GIQUART_PARAMS)"
+        return [dict get $c params]
+    }
     dict with c {
         set mdir [file join $dir model]
         file mkdir $mdir
@@ -218,7 +257,11 @@ proc lane_logic {c params} {
         set log [file join $dir logic.log]
         set cpu0 [lane_child_cpu]
         set wall0 [clock milliseconds]
-        if {[catch {exec $python bench/logic/lock_codes.py $params --out $ldir >& $log}]} {
+        set how {}
+        if {$mode ne "qr"} {
+            set how [list --mode $mode]
+        }
+        if {[catch {exec $python bench/logic/lock_codes.py $params --out $ldir {*}$how >& $log}]} {
             lane_fail "the logic gave no code (bench/logic/lock_codes.py): [lane_last_line $log] (see $log)"
         }
         set lock [file join $ldir lock_codes.json]
@@ -248,11 +291,15 @@ proc lane_sources {c {held ""}} {
     dict with c {
         lane_exec [file join $dir tx.log] $python bench/tx.py --bits $bits --seed $seed --ui $ui --t0 $t0 \
             --cm $tx_cm [file join $dir tx.sp]
+        set how {}
+        if {$mode ne "qr"} {
+            set how [list --mode $mode]
+        }
         if {$held ne ""} {
             lane_exec [file join $dir codes.log] $python bench/codes.py --lock [dict get $held lock] \
-                --corner $corner
+                --corner $corner {*}$how
         } elseif {$codes ne ""} {
-            lane_exec [file join $dir codes.log] $python bench/codes.py $codes --corner $corner
+            lane_exec [file join $dir codes.log] $python bench/codes.py $codes --corner $corner {*}$how
         } else {
             lane_fail "no rotator controls: neither the logic's lock file nor a code file"
         }
@@ -294,7 +341,7 @@ proc lane_write_deck {c} {
     dict with c {
         set path [file join $dir lane.sp]
         set deck [open $path w]
-        puts $deck "* giquart transistor lane, corner $corner: PRBS7 seed $seed, $bits bits at 2 Gb/s ($sim settings)
+        puts $deck "* giquart transistor lane, corner $corner: PRBS7 seed $seed, $bits bits at $rate ($sim settings)
 .include $header
 .include $netlist
 .include $root/rx/giquart_afe.sp
@@ -394,11 +441,15 @@ proc lane_measure {c} {
     set data {}
     for {set i 0} {$i < 8} {incr i} { lappend data "v(d$i)" }
     dict with c {
+        set how {}
+        if {$mode ne "qr"} {
+            set how [list --mode $mode]
+        }
         if {[catch {exec $python bench/measure/lane_report.py [file join $dir lane.raw] --vdd $vdd \
                 --seed $seed --ui $ui --window $w1 $w2 --min-bits $min_bits --clock v(clk250) \
                 --data [join $data ,] --eye-pos v(xafe.sp) --eye-neg v(xafe.sn) \
                 --eye-threshold $eye_threshold --vsup v(vdd_die),v(vss_die) --isup i(vsense) \
-                --instants [join [lane_sampler_clocks] ,] 2>@ stderr} report]} {
+                --instants [join [lane_sampler_clocks] ,] {*}$how 2>@ stderr} report]} {
             lane_fail "lane_report: $report"
         }
     }
@@ -437,7 +488,12 @@ proc lane_main {} {
         lane_write_deck $c
         lane_run $c
         set report [lane_measure $c]
-        set margin [lane_margin $c $params $held]
+        if {[dict get $c mode] eq "qr"} {
+            set margin [lane_margin $c $params $held]
+        } else {
+            set margin "# model_margin_ui, transistor_margin_ui: not done in mode [dict get $c mode] (bench/model/margin.py reads the quarter rate's four data samplers)"
+            puts stderr "lane: step 4 (the margin on the model and the transistors) is not done in mode [dict get $c mode]"
+        }
         puts $report
         foreach name {code offset} {
             puts "lane_$name = [dict get $held $name]"

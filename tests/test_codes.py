@@ -165,3 +165,68 @@ def test_command_line(tmp_path, capsys):
         main([])
     with pytest.raises(SystemExit):
         main([str(path), "--lock", str(path)])
+
+
+# --- data-rate modes (model/modes.py): which rotators take the offset
+
+from pathlib import Path  # noqa: E402
+
+from codes import mode_codes  # noqa: E402
+
+
+def test_mode_codes_move_the_offset_on_the_mode_rotators():
+    # QR: ROT1 and ROT3; HR: ROT3 alone; FR: none; offset 0 the same in every mode
+    assert mode_codes(20, 3, "qr") == [20, 31, 36, 47]
+    assert mode_codes(20, 3, "hr") == [20, 28, 36, 47]
+    assert mode_codes(20, 3, "fr") == [20, 28, 36, 44]
+    assert mode_codes(60, -2, "hr") == [60, 4, 12, 18]
+    assert all(mode_codes(10, 0, m) == [10, 18, 26, 34] for m in ("qr", "hr", "fr"))
+    with pytest.raises(ValueError):
+        mode_codes(20, 0, "nokit")
+
+
+def test_code_file_in_a_mode(tmp_path, capsys):
+    path = tmp_path / "codes.txt"
+    path.write_text("code = 20\noffset = 3\n")
+    assert main([str(path), "--mode", "hr"]) == 0
+    out = capsys.readouterr().out.splitlines()
+    assert out[0] == "* rotator codes ROT0..ROT3 = 20 28 36 47 (edge code 20, data offset 3, mode hr)"
+    assert out[1:] == control_sources([20, 28, 36, 47])
+    # the quarter rate's line names no mode, as before
+    assert main([str(path)]) == 0
+    assert capsys.readouterr().out.splitlines()[0] == "* rotator codes ROT0..ROT3 = 20 31 36 47 (edge code 20, data offset 3)"
+    with pytest.raises(SystemExit):
+        main([str(path), "--mode", "nokit"])
+
+
+def test_the_mode_files_give_the_reference_codes():
+    # tests/cases/lane_codes_hr.txt and _fr.txt: the model's reference codes on the typical corner
+    cases = Path(__file__).resolve().parent / "cases"
+    assert read_codes(cases / "lane_codes_hr.txt", "tt") == (10, 0)
+    assert read_codes(cases / "lane_codes_fr.txt", "tt") == (58, 0)
+    # HR's edge role ROT1 and FR's ROT3 CK both land on code 18, where the quarter rate's code 2 puts ROT0
+    # (a crossing every 16 codes): the same crossings at every rate
+    assert mode_codes(10, 0, "hr")[1] == 18 and mode_codes(58, 0, "fr")[3] == 18
+
+
+def _mode_lock(code, offset, mode):
+    doc = _lock_doc(code, offset, codes=mode_codes(code, offset, mode))
+    doc["mode"] = mode
+    return doc
+
+
+@pytest.mark.parametrize("mode", ["hr", "fr"])
+def test_lock_file_of_a_mode(tmp_path, mode):
+    lock = read_lock(_write(tmp_path, _mode_lock(20, 2, mode)), "tt", mode)
+    assert lock["mode"] == mode and lock["rotator_codes"] == mode_codes(20, 2, mode)
+    assert bit_sources(lock["controls"]) == control_sources(mode_codes(20, 2, mode))
+    # a lock of another mode is refused, and so is a file without a mode (the quarter rate's) in HR or FR
+    with pytest.raises(ValueError, match="locked in mode"):
+        read_lock(_write(tmp_path, _mode_lock(20, 2, mode)), "tt", "qr")
+    with pytest.raises(ValueError, match="locked in mode 'qr'"):
+        read_lock(_write(tmp_path, _lock_doc(20, 0)), "tt", mode)
+    # controls at the quarter rate's codes of an offset, named as this mode's: refused
+    doc = _lock_doc(20, 2)
+    doc["mode"] = mode
+    with pytest.raises(ValueError, match="controls are those of codes"):
+        read_lock(_write(tmp_path, doc), "tt", mode)

@@ -100,3 +100,64 @@ def test_last_line_of_a_log(tmp_path, text, last):
     log.write_text(text)
     out = tcl(f"puts [lane_last_line {log}]")
     assert out.stdout.strip() == last
+
+
+# --- data-rate modes: GIQUART_MODE (model/modes.py)
+
+def driver_env(tmp_path, **extra):
+    env = {k: v for k, v in os.environ.items() if not k.startswith(("SIGNOFF_", "GIQUART_"))}
+    env.update(SIGNOFF_DIR=str(tmp_path), SIGNOFF_HEADER=str(tmp_path / "h.spice"),
+               SIGNOFF_NETLIST=str(tmp_path / "n.spice"), SIGNOFF_VDD="1.8", SIGNOFF_CORNER="tt")
+    env.update(extra)
+    return env
+
+
+def config(tmp_path, **extra):
+    out = tcl("set c [lane_config]\nforeach k {mode ui rate bits tstop w1 w2} {puts \"$k=[dict get $c $k]\"}",
+              env=driver_env(tmp_path, **extra))
+    assert out.returncode == 0, out.stderr
+    return dict(line.split("=", 1) for line in out.stdout.splitlines() if not line.startswith("#"))
+
+
+@pytest.mark.parametrize("mode, ui, bits, tstop", [("qr", 500e-12, 300, 152e-9), ("hr", 1e-9, 284, 286e-9),
+                                                  ("fr", 2e-9, 274, 550e-9)])
+def test_mode_sets_the_transmitter_and_length(tmp_path, mode, ui, bits, tstop):
+    extra = {} if mode == "qr" else {"GIQUART_MODE": mode}
+    c = config(tmp_path, GIQUART_CODES=f"tests/cases/lane_codes_{'hr' if mode == 'qr' else mode}.txt", **extra)
+    assert (c["mode"], float(c["ui"]), int(c["bits"])) == (mode, ui, bits)
+    assert float(c["tstop"]) == pytest.approx(tstop, rel=1e-9)
+    # the compared window (16 ns to 4 ns before the end) holds 264 of the mode's bits or more
+    assert (float(c["w2"]) - float(c["w1"])) / ui >= 264 - 1e-6
+    # GIQUART_BITS still wins
+    assert int(config(tmp_path, GIQUART_CODES="tests/cases/lane_codes_fr.txt", GIQUART_BITS="64",
+                      **extra)["bits"]) == 64
+
+
+def test_unknown_mode_fails_and_is_named(tmp_path):
+    out = run_driver(tmp_path, GIQUART_MODE="nokit", GIQUART_CODES="tests/cases/lane_codes_hr.txt")
+    assert out.returncode == 1 and "GIQUART_MODE = nokit: not a mode (qr, hr, fr)" in out.stderr
+    assert "# knob GIQUART_MODE = 'nokit' is set" in out.stdout
+
+
+def test_missing_params_file_fails(tmp_path):
+    out = run_driver(tmp_path, GIQUART_MODE="hr", GIQUART_PARAMS=str(tmp_path / "none.json"))
+    assert out.returncode == 1 and "missing" in out.stderr and "none.json" in out.stderr
+    assert "# knob GIQUART_PARAMS" in out.stdout
+    # a params file stands in for the model bench: its process and temperature are not needed
+    assert "SIGNOFF_PROCESS" not in out.stderr
+
+
+@pytest.mark.parametrize("mode, rate, codes", [("hr", "1 Gb/s", "10 18 26 34"), ("fr", "500 Mb/s", "58 2 10 18")])
+def test_mode_deck_sources_and_title(tmp_path, mode, rate, codes):
+    # the sources and the deck as the lane writes them in a mode (tx.py and codes.py run; no ngspice)
+    out = tcl("set c [lane_config]\nlane_sources $c\nputs [lane_write_deck $c]",
+              env=driver_env(tmp_path, GIQUART_MODE=mode, GIQUART_CODES=f"tests/cases/lane_codes_{mode}.txt"))
+    assert out.returncode == 0, out.stderr
+    ui = {"hr": "1e-09", "fr": "2e-09"}[mode]
+    assert f"ui={ui} edge=3e-11" in (tmp_path / "tx.sp").read_text()
+    assert (tmp_path / "codes.sp").read_text().splitlines()[0] == (
+        f"* rotator codes ROT0..ROT3 = {codes} (edge code {codes.split()[0]}, data offset 0, corner tt, mode {mode})")
+    deck = (tmp_path / "lane.sp").read_text()
+    bits = {"hr": 284, "fr": 274}[mode]
+    assert deck.splitlines()[0].endswith(f"PRBS7 seed 127, {bits} bits at {rate} (fast settings)")
+    assert f"tran 2p {({'hr': '2.86e-7', 'fr': '5.5e-7'})[mode]} 0 10p" in deck

@@ -90,3 +90,26 @@ def test_levels_into_matched_load_in_ngspice(tmp_path):
     k = np.argmax(d > 0)
     tc = np.interp(0.0, d[k - 1:k + 1], t[sel][k - 1:k + 1])
     assert abs(tc - (tb + 15e-12)) < 2e-12
+
+
+@pytest.mark.parametrize("ui", [1e-9, 2e-9])
+def test_lower_modes_ui_from_the_command_line(tmp_path, ui):
+    # HR (1 ns) and FR (2 ns) as the lane writes them: `--ui`, the same 30 ps edges, PRBS7 from 127
+    out = tmp_path / "tx.sp"
+    subprocess.run([sys.executable, os.path.join(BENCH, "tx.py"), str(out), "--bits", "274", "--seed", "127",
+                    "--ui", repr(ui), "--t0", "2e-9"], check=True)
+    text = out.read_text()
+    assert f"bits=274 seed=0x7F ui={ui:.4g} edge=3e-11" in text
+    body = text.split("Vtxp sp 0 PWL(\n", 1)[1].split(" )", 1)[0]
+    pts = [tuple(float(x) for x in line[2:].split()) for line in body.splitlines()]
+    w = _wave(pts)
+    bits = prbs7(274, 127)
+    mid = 2e-9 + (np.arange(274) + 0.5) * ui
+    assert np.allclose(w(mid), np.where(np.array(bits) == 1, 1.925, 0.475), atol=1e-6)
+    # every change starts on a boundary of the mode's UI and lasts 30 ps; the PWL ends at the last bit's end
+    starts = [t for (t, v), (t2, v2) in zip(pts, pts[1:]) if v != v2]
+    assert len(starts) == sum(b != a for a, b in zip(bits, bits[1:]))
+    k = (np.array(starts) - 2e-9) / ui
+    assert np.allclose(k, np.round(k), atol=1e-6)
+    assert all(t2 - t == pytest.approx(30e-12) for (t, v), (t2, v2) in zip(pts, pts[1:]) if v != v2)
+    assert pts[-1][0] == pytest.approx(2e-9 + 274 * ui)
