@@ -40,24 +40,31 @@ lane-%: venv
 
 # The lane at a lower data rate (model/modes.py), at tt: make lane-hr (1 Gb/s) and make lane-fr (500 Mb/s),
 # run folders build/lane_hr and build/lane_fr or RUN=build/co/NAME (GIQUART_MODE, bench/lane.tcl; not in CI, which unsets every
-# GIQUART_ variable and runs the quarter rate). The rotators sit at the code file's codes (the model's reference
-# code for the mode, tests/cases/lane_codes_MODE.txt; CODES= another file, CODES= empty for the logic's lock in
-# the mode, bench/logic/lock_codes.py --mode); PARAMS=FILE gives a model params file in place of the model bench.
+# GIQUART_ variable and runs the quarter rate). As the lane bench: the model bench, the logic locking on the
+# model in the mode (bench/logic/lock_codes.py --mode) and the deck on the logic's controls; PARAMS=FILE gives a
+# model params file in place of the model bench (GIQUART_PARAMS), CODES=FILE runs the deck alone on a code
+# file's codes (GIQUART_CODES; tests/cases/lane_codes_hr.txt and _fr.txt hold the model's reference codes).
 # The deck runs about 2 (HR) and 4 (FR) times the quarter rate's; the figures are printed at the end and
-# recorded in docs/lane-modes.md.
+# recorded in docs/lane-modes.md. Below QR the lane prints no margin (bench/model/margin.py is the quarter
+# rate's), so signoff's row model_agreement is not measured and signoff sim exits 1: the target fails on any
+# other row, or when the lane printed no figures, and says so.
 LANE_MODE_FIGURES := bits_checked bit_errors bit_delay eye_width_ui eye_width_ps eye_width_20mv_ui \
     energy_pj_per_bit power_mw instant_skew_ps lane_code lane_offset lock_time_words
-lane-hr: CODES ?= tests/cases/lane_codes_hr.txt
-lane-fr: CODES ?= tests/cases/lane_codes_fr.txt
 lane-hr lane-fr: RUN ?= build/lane_$(subst lane-,,$@)
 lane-hr lane-fr: venv
-	GIQUART_MODE=$(subst lane-,,$@) $(if $(CODES),GIQUART_CODES=$(CODES)) $(if $(PARAMS),GIQUART_PARAMS=$(PARAMS)) \
-	    $(SIM) lane --corner tt --out $(RUN) -j 1
+	@test ! -e $(RUN) || { echo "make $@: $(RUN) exists: give a new RUN=build/co/NAME" >&2; exit 1; }
+	@mkdir -p $(dir $(RUN))
+	{ GIQUART_MODE=$(subst lane-,,$@) $(if $(CODES),GIQUART_CODES=$(CODES)) $(if $(PARAMS),GIQUART_PARAMS=$(PARAMS)) \
+	    $(SIM) lane --corner tt --out $(RUN) -j 1; echo "signoff-exit = $$?"; } 2>&1 | tee $(RUN).log
 	@log=$(RUN)/spec/lane/tt/command.log; \
 	    test -s $$log || { echo "make $@: no $$log" >&2; exit 1; }; \
 	    grep '^# knob' $$log; \
 	    for f in $(LANE_MODE_FIGURES); do sed -n "s/^\($$f = .*\)/\1/p" $$log; done; \
-	    grep '^# model_margin' $$log || true; cat $(RUN)/spec/lane/tt/cost.txt
+	    grep '^# model_margin' $$log || true; cat $(RUN)/spec/lane/tt/cost.txt; \
+	    bad="$$(grep '^row ' $(RUN).log | grep -v ', met on ' | grep -v '^row model_agreement, not measured')"; \
+	    if [ -n "$$bad" ] || ! grep -q '^bits_checked = ' $$log; then echo "make $@: $$bad" >&2; exit 1; fi; \
+	    grep -q '^signoff-exit = 0' $(RUN).log || \
+	        echo "make $@: signoff sim exits non-zero for the model_agreement row alone: no margin in this mode"
 
 # The logic's power at tt on a locked, tracking lane, read onto the layout of an earlier flow run (the flow
 # bench makes the same figure on its own layout in every run; not in CI): the RTL's activity case replayed

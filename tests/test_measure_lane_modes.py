@@ -176,6 +176,8 @@ def test_unknown_mode_or_short_data_list_fails(tmp_path):
     raw = lane_file(tmp_path / "lane.raw", "hr")
     proc = run(raw, "hr", "--data", "v(d1),v(d3)")
     assert proc.returncode != 0 and "eight" in proc.stderr and proc.stdout == ""
+    proc = run(raw, "hr", "--data", "v(d0),v(d0),v(d2),v(d2),v(d4),v(d4),v(d6),v(d6)")
+    assert proc.returncode != 0 and "more than once" in proc.stderr and proc.stdout == ""
     t1, t2 = window("hr")
     proc = subprocess.run([sys.executable, str(SCRIPT), str(raw), "--vdd", "1.8", "--seed", "127", "--ui", "1e-9",
                            "--window", repr(t1), repr(t2), "--min-bits", "254", "--mode", "nokit"],

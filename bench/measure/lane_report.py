@@ -95,6 +95,8 @@ def report(a):
         raise ValueError(f"--instants names {len(a.instants)} clocks: need the eight samplers'")
     if abs(a.ui - modes.UI_S[a.mode]) > 1e-6 * modes.UI_S[a.mode]:
         raise ValueError(f"--ui {a.ui:g} s is not mode {a.mode}'s UI ({modes.UI_S[a.mode]:g} s)")
+    if len(set(a.data)) != len(a.data):
+        raise ValueError(f"--data names an output more than once: {','.join(a.data)}")
     if a.mode != "qr" and len(a.data) != 8:
         raise ValueError(f"--data names {len(a.data)} outputs: mode {a.mode} reads its samples of D0..D7, eight")
     slots = eye_slots(a.mode)
