@@ -1,0 +1,90 @@
+# The transistor lane at 1 Gb/s (HR) and 500 Mb/s (FR)
+
+The same receiver (giquart_afe, unchanged) at the two lower data rates of the data-rate modes: the bench's
+transmitter at the mode's bit period and the lane's measurement reading the mode's samples. Every figure here is
+from the transistor lane at tt (every leaf block as its hand-written schematic with kit devices and estimated
+wire loads, the rotator extracted from its layout, as `signoff sim` runs the lane), run on 2026-12-20 on a shared
+machine (8 cores, load average 5 to 10). None is a sign-off figure: the mode is a knob (`GIQUART_MODE`) and CI
+unsets every `GIQUART_` variable, so CI's lane stays the quarter rate's.
+
+## What changes in a mode
+
+The roles of the samples are the model's (model/modes.py; von Bueren et al., "5.75 to 44 Gb/s Quarter Rate CDR
+with Data Rate Selection in 90 nm Bulk CMOS", section III.B):
+
+| | QR, 2 Gb/s | HR, 1 Gb/s | FR, 500 Mb/s |
+|---|---|---|---|
+| transmitter UI (bench/tx.py `--ui`; 30 ps edges, PRBS7 from 127) | 500 ps | 1 ns | 2 ns |
+| bits sent (tran to) | 300 (152 ns) | 284 (286 ns) | 274 (550 ns) |
+| compared window | 16 to 148 ns | 16 to 282 ns | 16 to 546 ns |
+| data samples read of D0..D7 a CLK250 cycle | all eight | D1, D3, D5, D7 (d[2j+1]: D1, D3 of each 500 MHz cycle) | D3, D7 (d[4j+3]: D3) |
+| edge role (not compared) | E0..E7 | D0, D2, D4, D6 (ROT1) | D1, D5 (ROT3 CK) |
+| rotator codes from edge code c, offset o | c, c+8+o, c+16, c+24+o | c, c+8, c+16, c+24+o | c, c+8, c+16, c+24 |
+| eye: folded on | 500 ps, 4 slots | 1 ns, 2 slots (D1, D3) | 2 ns, 1 slot (D3) |
+| energy per bit | supply energy over the window's bits at 2 Gb/s | at 1 Gb/s | at 500 Mb/s |
+| model-vs-transistor margin (bench/model/margin.py) | done | not done | not done |
+
+- **Bits.** The settling (16 ns) and the pipeline's tail (4 ns) are times, not bits, so they stay as in QR; a
+  lower mode sends bits enough that its window holds 264 of its bits or more (QR's 264): 66 CLK250 cycles of
+  four in HR, 133 of two in FR (266; the FR window's first and last sampling points fall inside it).
+- **Alignment.** The mode's received bits in time order are compared with PRBS7 at each of its 127 delays
+  (bench/measure/align.py, unchanged), the fewest errors taken.
+- **Margin.** bench/model/margin.py and model/margin.py measure the quarter rate's four data samplers at 2 Gb/s
+  and have no mode; the lane skips its step 4 below QR and prints `# model_margin_ui, transistor_margin_ui: not
+  done in mode ...`. So signoff's row model_agreement is "not measured" in these runs and `signoff sim` exits 1;
+  `make lane-hr` and `make lane-fr` print the figures and fail on any other row only
+  (docs/failures/lane-modes-make-margin-row.md).
+- **Power.** `power_mw` is the same supply energy over the window's length, so `energy_pj_per_bit` = power x UI.
+
+## Runs and figures (tt)
+
+| mode | codes (source) | bits sent / compared | errors | eye at 0 V | eye at +-20 mV | pJ/bit | analog power | instant skew | run folder | ngspice wall / CPU | time points |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| QR (for comparison, not rerun) | the logic's code 2 | 300 / 264 | 0 | 0.953 UI (476 ps) | 0.945 UI | 5.44 | 10.9 mW | | the clean-clone CI run (README) | about 9 min | 19,869 (docs/lane-cost.md) |
+| HR | code 10, offset 0: the model's reference code for HR (tests/cases/lane_codes_hr.txt) | 284 / 264 | 0 | 0.97525 UI (975.3 ps) | 0.96984 UI | 10.858 | 10.858 mW | 5.98 ps | build/lane_hr | 897 s / 888 s (3.13 CPU s a bit) | 36,290 |
+| HR | the logic's lock in HR: code 10, offset 0, lock in 129 words | 284 / 264 | | | | | | | build/co/lane_hr_logic | | |
+| FR | code 58, offset 0: the model's reference code for FR (tests/cases/lane_codes_fr.txt) | 274 / 266 | 0 | 0.98769 UI (1975.4 ps) | 0.98627 UI | 21.707 | 10.854 mW | 5.82 ps | build/lane_fr | 1,806 s / 1,773 s (6.47 CPU s a bit) | 69,078 |
+| FR | | | | | | | | | | | |
+
+Run folders are in the lane's working tree (`build/` is not committed). `bit_delay` (the PRBS7 alignment): HR 10,
+FR 4. The eye at +-20 mV is the worse side (HR +20 mV 0.96984, -20 mV 0.97394; FR +20 mV 0.98627, -20 mV
+0.98734).
+
+### Where the codes came from
+
+- **Code files** (`GIQUART_CODES`; the deck alone, no model, no logic): the model's reference code for the mode,
+  `LaneModel(model.params.for_mode(p, mode)).reference_codes(mode=mode)`, on the typical corner's parameters of
+  the last clean-clone CI run (the model bench at tt): edge code 9.91 -> 10 in HR, 58.03 -> 58 in FR, offset 0.
+  HR's edge role (ROT1 at c+8 = 18) and FR's (ROT3's CK at c+24 = 18) land on the same code as the quarter
+  rate's E0 at the logic's code 2 (a crossing every 16 codes at 2 Gb/s).
+- **The logic** (bench/logic/lock_codes.py `--mode`, giquart_logic in Icarus locking on the lane model at the
+  mode's rate): on the same parameters (`GIQUART_PARAMS=/work/params/tt.json`: the model bench not rerun) it
+  locked in HR to code 10, offset 0, in 129 words, and its controls (rot_se 17442, rot_so 16929, rot_w
+  54461247) are bit for bit the code file's: the HR deck on the logic's codes is the code file's deck.
+
+### Checks on the runs' own data
+
+- The roles: the HR run's raw file read with the edge role's outputs in place of the data (D0, D2, D4, D6 where
+  D1, D3, D5, D7 belong; bench/measure/lane_report.py `--data` reordered) gives 31 errors in 264; the FR run's
+  with D1, D5 in place of D3, D7 gives 42 in 266. The edge samples sit on the crossings and take the bit
+  before or after, so the wrong role is caught though not at one half.
+- The analog power is the same in the three modes (10.86 and 10.85 mW against QR's 10.9 mW): the
+  receiver runs its clocks at the same rate, and the energy per bit doubles with each halving of the rate.
+- The deck's cost follows its length: HR's 286 ns 1.83 times QR's time points, FR's 550 ns 3.48 times.
+
+## How to run
+
+    make lane-hr                                 # the lane bench in HR: the model bench, the logic's lock, the deck
+    make lane-fr PARAMS=/work/params/tt.json     # a params file in place of the model bench
+    make lane-hr CODES=tests/cases/lane_codes_hr.txt RUN=build/co/NAME    # the deck alone on a code file
+
+Each is `signoff sim signoff/giquart.toml lane --corner tt` with `GIQUART_MODE` (and `GIQUART_PARAMS`,
+`GIQUART_CODES`) at tt only, into build/lane_hr or build/lane_fr (or `RUN=`), a new folder each run; it prints
+the knobs, the figures and the run's cost. The deck is one ngspice thread (HR about 15, FR about 30 minutes
+here); the model bench adds its four block runs for about six minutes.
+
+## Not done
+
+- The model-vs-transistor margin in HR and FR (above).
+- Slow and fast corners in HR and FR.
+- The model's own lane figures (errors, eye) at these rates beside the transistors'.
