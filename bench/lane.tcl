@@ -173,7 +173,7 @@ proc lane_config {} {
         netlist [lane_need_env SIGNOFF_NETLIST] vdd [lane_need_env SIGNOFF_VDD] \
         corner [lane_need_env SIGNOFF_CORNER] codes [lane_env GIQUART_CODES ""] \
         sim [lane_env GIQUART_SIM fast] t0 2e-9 seed 127 min_bits 254 eye_threshold 0.02 \
-        mode [lane_env GIQUART_MODE qr] params [lane_env GIQUART_PARAMS ""]]
+        mode [lane_env GIQUART_MODE qr] params_file [lane_env GIQUART_PARAMS ""]]
     set c [dict merge $c [lane_settings [dict get $c sim]]]
     set m [lane_mode [dict get $c mode]]
     dict set c ui [dict get $m ui]
@@ -203,9 +203,9 @@ proc lane_config {} {
     set parts [list rx/giquart_afe.sp [dict get $c channel] bench/parts/package.sp \
                    bench/parts/phases.sp bench/parts/ibias.sp bench/parts/logic_load.sp bench/codes.py \
                    bench/tx.py bench/measure/lane_report.py]
-    if {[dict get $c codes] eq "" && [dict get $c params] ne ""} {
+    if {[dict get $c codes] eq "" && [dict get $c params_file] ne ""} {
         # the logic (and in QR the comparison) on a given params file: no model bench
-        lappend parts bench/logic/lock_codes.py bench/model/margin.py [dict get $c params]
+        lappend parts bench/logic/lock_codes.py bench/model/margin.py [dict get $c params_file]
     } elseif {[dict get $c codes] eq ""} {
         # the whole bench: the model, the logic and the comparison must all be there
         lappend parts bench/model.tcl bench/logic/lock_codes.py bench/model/margin.py
@@ -226,9 +226,9 @@ proc lane_config {} {
 # Step 1: the model bench at the lane's corner, in model/ of the run folder, as far as its params.json (the
 # lane uses neither its estimates nor its bring-up: GIQUART_MODEL_PARAMS_ONLY=1); returns the params' path.
 proc lane_model {c} {
-    if {[dict get $c params] ne ""} {
-        lane_cost $c "model bench: not run; the parameters of [dict get $c params] (GIQUART_PARAMS)"
-        return [dict get $c params]
+    if {[dict get $c params_file] ne ""} {
+        lane_cost $c "model bench: not run; the parameters of [dict get $c params_file] (GIQUART_PARAMS)"
+        return [dict get $c params_file]
     }
     dict with c {
         set mdir [file join $dir model]

@@ -161,3 +161,30 @@ def test_mode_deck_sources_and_title(tmp_path, mode, rate, codes):
     bits = {"hr": 284, "fr": 274}[mode]
     assert deck.splitlines()[0].endswith(f"PRBS7 seed 127, {bits} bits at {rate} (fast settings)")
     assert f"tran 2p {({'hr': '2.86e-7', 'fr': '5.5e-7'})[mode]} 0 10p" in deck
+
+
+@pytest.mark.parametrize("mode, given", [("qr", False), ("fr", False), ("hr", True)])
+def test_logic_and_margin_get_the_params_path(tmp_path, mode, given):
+    # the logic's and the margin's command lines, from a stub in place of Python that prints its arguments and
+    # fails: the params path is the model bench's (or GIQUART_PARAMS's), never a dict key of the same name
+    stub = tmp_path / "stub.sh"
+    stub.write_text("#!/bin/sh\necho \"$@\"\nexit 1\n")
+    stub.chmod(0o755)
+    params = tmp_path / "given.json" if given else tmp_path / "model" / "params.json"
+    params.parent.mkdir(exist_ok=True)
+    params.write_text("{}")
+    extra = dict(SIGNOFF_PROCESS="tt", SIGNOFF_TEMP="25")
+    if mode != "qr":
+        extra["GIQUART_MODE"] = mode
+    if given:
+        extra["GIQUART_PARAMS"] = str(params)
+    env = driver_env(tmp_path, **extra)
+    for step, log in (("lane_logic $c $p", "logic.log"),
+                      ("lane_margin $c $p [dict create code 3 offset 0]", None)):
+        out = tcl(f"set c [lane_config]\ndict set c python {stub}\nset p {params}\n{step}", env=env)
+        assert out.returncode == 1
+        said = (tmp_path / log).read_text() if log else out.stderr
+        assert f"{params} " in said, said
+    logic = (tmp_path / "logic.log").read_text().split()
+    assert logic[:4] == ["bench/logic/lock_codes.py", str(params), "--out", str(tmp_path / "logic")]
+    assert logic[4:] == ([] if mode == "qr" else ["--mode", mode])

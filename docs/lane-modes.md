@@ -42,7 +42,7 @@ with Data Rate Selection in 90 nm Bulk CMOS", section III.B):
 |---|---|---|---|---|---|---|---|---|---|---|---|
 | QR (for comparison, not rerun) | the logic's code 2 | 300 / 264 | 0 | 0.953 UI (476 ps) | 0.945 UI | 5.44 | 10.9 mW | | the clean-clone CI run (README) | about 9 min | 19,869 (docs/lane-cost.md) |
 | HR | code 10, offset 0: the model's reference code for HR (tests/cases/lane_codes_hr.txt) | 284 / 264 | 0 | 0.97525 UI (975.3 ps) | 0.96984 UI | 10.858 | 10.858 mW | 5.98 ps | build/lane_hr | 897 s / 888 s (3.13 CPU s a bit) | 36,290 |
-| HR | the logic's lock in HR: code 10, offset 0, lock in 129 words | 284 / 264 | | | | | | | build/co/lane_hr_logic | | |
+| HR | the logic's lock in HR (on /work/params/tt.json): code 10, offset 0, locked in 129 words | 284 / 264 | 0 | 0.97525 UI (975.3 ps) | 0.96984 UI | 10.858 | 10.858 mW | 5.98 ps | build/co/lane_hr_logic | 928 s / 899 s (3.17 CPU s a bit); whole bench 938 s | 36,290 |
 | FR | code 58, offset 0: the model's reference code for FR (tests/cases/lane_codes_fr.txt) | 274 / 266 | 0 | 0.98769 UI (1975.4 ps) | 0.98627 UI | 21.707 | 10.854 mW | 5.82 ps | build/lane_fr | 1,806 s / 1,773 s (6.47 CPU s a bit) | 69,078 |
 | FR | | | | | | | | | | | |
 
@@ -60,7 +60,9 @@ FR 4. The eye at +-20 mV is the worse side (HR +20 mV 0.96984, -20 mV 0.97394; F
 - **The logic** (bench/logic/lock_codes.py `--mode`, giquart_logic in Icarus locking on the lane model at the
   mode's rate): on the same parameters (`GIQUART_PARAMS=/work/params/tt.json`: the model bench not rerun) it
   locked in HR to code 10, offset 0, in 129 words, and its controls (rot_se 17442, rot_so 16929, rot_w
-  54461247) are bit for bit the code file's: the HR deck on the logic's codes is the code file's deck.
+  54461247) are bit for bit the code file's: the HR deck on the logic's codes is the code file's deck, and its
+  run (build/co/lane_hr_logic, `make lane-hr PARAMS=/work/params/tt.json`) gives the same figures to the last
+  digit.
 
 ### Checks on the runs' own data
 
