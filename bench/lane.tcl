@@ -142,7 +142,8 @@ proc lane_settings {name} {
 # A data-rate mode's transmitter (model/modes.py): ui, the rate's name for the deck's title, and the bits sent in
 # a lower mode (QR sends the settings' bits). A lower mode sends bits enough that the compared window (16 ns to
 # 4 ns before the end, as in QR: the settling and the pipeline are times, not bits) holds 264 of the mode's
-# bits, as QR's does: 66 CLK250 cycles of four in HR (284 bits, 286 ns), 132 of two in FR (274 bits, 550 ns).
+# bits, as QR's does: 66 CLK250 cycles of four in HR (284 bits, 286 ns: 264 compared), 133 of two in FR
+# (274 bits, 550 ns: 266 compared).
 proc lane_mode {name} {
     set table [dict create \
         qr [dict create ui 500e-12 rate "2 Gb/s" bits ""] \
