@@ -44,7 +44,7 @@ with Data Rate Selection in 90 nm Bulk CMOS", section III.B):
 | HR | code 10, offset 0: the model's reference code for HR (tests/cases/lane_codes_hr.txt) | 284 / 264 | 0 | 0.97525 UI (975.3 ps) | 0.96984 UI | 10.858 | 10.858 mW | 5.98 ps | build/lane_hr | 897 s / 888 s (3.13 CPU s a bit) | 36,290 |
 | HR | the logic's lock in HR (on /work/params/tt.json): code 10, offset 0, locked in 129 words | 284 / 264 | 0 | 0.97525 UI (975.3 ps) | 0.96984 UI | 10.858 | 10.858 mW | 5.98 ps | build/co/lane_hr_logic | 928 s / 899 s (3.17 CPU s a bit); whole bench 938 s | 36,290 |
 | FR | code 58, offset 0: the model's reference code for FR (tests/cases/lane_codes_fr.txt) | 274 / 266 | 0 | 0.98769 UI (1975.4 ps) | 0.98627 UI | 21.707 | 10.854 mW | 5.82 ps | build/lane_fr | 1,806 s / 1,773 s (6.47 CPU s a bit) | 69,078 |
-| FR | | | | | | | | | | | |
+| FR | the logic's lock in FR on the run's own model bench (the whole bench, `make lane-fr`): code 58, offset 0, locked in 129 words | 274 / 266 | 0 | 0.98769 UI (1975.4 ps) | 0.98627 UI | 21.707 | 10.854 mW | 5.82 ps | build/co/lane_fr_logic2 | 1,763 s / 1,762 s (6.43 CPU s a bit); model bench 139 s wall, 482 s CPU; logic 6 s; whole bench 1,908 s | 69,078 |
 
 Run folders are in the lane's working tree (`build/` is not committed). `bit_delay` (the PRBS7 alignment): HR 10,
 FR 4. The eye at +-20 mV is the worse side (HR +20 mV 0.96984, -20 mV 0.97394; FR +20 mV 0.98627, -20 mV
@@ -63,6 +63,10 @@ FR 4. The eye at +-20 mV is the worse side (HR +20 mV 0.96984, -20 mV 0.97394; F
   54461247) are bit for bit the code file's: the HR deck on the logic's codes is the code file's deck, and its
   run (build/co/lane_hr_logic, `make lane-hr PARAMS=/work/params/tt.json`) gives the same figures to the last
   digit.
+- In FR the whole bench (`make lane-fr`: its own model bench at tt, then the logic) locked to code 58, offset 0,
+  in 129 words, the code file's code: its run (build/co/lane_fr_logic2) gives build/lane_fr's figures to the
+  last digit. Its first attempt (build/co/lane_fr_logic) failed in the logic step on a fault of the lane driver
+  (docs/failures/lane-params-key-shadowed.md).
 
 ### Checks on the runs' own data
 
@@ -83,7 +87,8 @@ FR 4. The eye at +-20 mV is the worse side (HR +20 mV 0.96984, -20 mV 0.97394; F
 Each is `signoff sim signoff/giquart.toml lane --corner tt` with `GIQUART_MODE` (and `GIQUART_PARAMS`,
 `GIQUART_CODES`) at tt only, into build/lane_hr or build/lane_fr (or `RUN=`), a new folder each run; it prints
 the knobs, the figures and the run's cost. The deck is one ngspice thread (HR about 15, FR about 30 minutes
-here); the model bench adds its four block runs for about six minutes.
+here, one after the other or two side by side); the whole bench's model bench adds its block runs on four
+ngspice slots (139 s wall, 482 s CPU in build/co/lane_fr_logic2).
 
 ## Not done
 
