@@ -40,11 +40,16 @@ with Data Rate Selection in 90 nm Bulk CMOS", section III.B):
 
 | mode | codes (source) | bits sent / compared | errors | eye at 0 V | eye at +-20 mV | pJ/bit | analog power | instant skew | run folder | ngspice wall / CPU | time points |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| QR (for comparison, not rerun) | the logic's code 2 | 300 / 264 | 0 | 0.953 UI (476 ps) | 0.945 UI | 5.44 | 10.9 mW | | the clean-clone CI run (README) | about 9 min | 19,869 (docs/lane-cost.md) |
+| QR (the bench's own, no knob: as CI runs it) | the logic's lock: code 2, offset 0, 129 words | 300 / 264 | 0 | 0.95345 UI (476.7 ps) | 0.94486 UI | 5.4378 | 10.876 mW | 7.33 ps | build/co/lane_qr_check | 523 s / 522 s (1.74 CPU s a bit); whole bench 671 s | 19,673 |
 | HR | code 10, offset 0: the model's reference code for HR (tests/cases/lane_codes_hr.txt) | 284 / 264 | 0 | 0.97525 UI (975.3 ps) | 0.96984 UI | 10.858 | 10.858 mW | 5.98 ps | build/lane_hr | 897 s / 888 s (3.13 CPU s a bit) | 36,290 |
 | HR | the logic's lock in HR (on /work/params/tt.json): code 10, offset 0, locked in 129 words | 284 / 264 | 0 | 0.97525 UI (975.3 ps) | 0.96984 UI | 10.858 | 10.858 mW | 5.98 ps | build/co/lane_hr_logic | 928 s / 899 s (3.17 CPU s a bit); whole bench 938 s | 36,290 |
 | FR | code 58, offset 0: the model's reference code for FR (tests/cases/lane_codes_fr.txt) | 274 / 266 | 0 | 0.98769 UI (1975.4 ps) | 0.98627 UI | 21.707 | 10.854 mW | 5.82 ps | build/lane_fr | 1,806 s / 1,773 s (6.47 CPU s a bit) | 69,078 |
 | FR | the logic's lock in FR on the run's own model bench (the whole bench, `make lane-fr`): code 58, offset 0, locked in 129 words | 274 / 266 | 0 | 0.98769 UI (1975.4 ps) | 0.98627 UI | 21.707 | 10.854 mW | 5.82 ps | build/co/lane_fr_logic2 | 1,763 s / 1,762 s (6.43 CPU s a bit); model bench 139 s wall, 482 s CPU; logic 6 s; whole bench 1,908 s | 69,078 |
+
+The QR run is the lane as CI runs it, made after these changes to check that they leave it as it was: its
+figures are the last clean-clone CI run's at tt (0 errors in 264, 0.953 UI, 0.945 UI at +-20 mV, 5.44 pJ/bit,
+code 2, instant skew 7.3 ps, model_agreement 1.233 %: model margin 0.44635 UI, transistors 0.45192 UI), and
+signoff judged all six rows met. Its power (10.876 mW) is its energy per bit times 2 Gb/s, not a printed figure.
 
 Run folders are in the lane's working tree (`build/` is not committed). `bit_delay` (the PRBS7 alignment): HR 10,
 FR 4. The eye at +-20 mV is the worse side (HR +20 mV 0.96984, -20 mV 0.97394; FR +20 mV 0.98627, -20 mV
@@ -74,9 +79,10 @@ FR 4. The eye at +-20 mV is the worse side (HR +20 mV 0.96984, -20 mV 0.97394; F
   D1, D3, D5, D7 belong; bench/measure/lane_report.py `--data` reordered) gives 31 errors in 264; the FR run's
   with D1, D5 in place of D3, D7 gives 42 in 266. The edge samples sit on the crossings and take the bit
   before or after, so the wrong role is caught though not at one half.
-- The analog power is the same in the three modes (10.86 and 10.85 mW against QR's 10.9 mW): the
+- The analog power is the same in the three modes (10.858 and 10.854 mW against QR's 10.876 mW): the
   receiver runs its clocks at the same rate, and the energy per bit doubles with each halving of the rate.
-- The deck's cost follows its length: HR's 286 ns 1.83 times QR's time points, FR's 550 ns 3.48 times.
+- The deck's cost follows its length: HR's 286 ns 1.84 times QR's time points (36,290 against 19,673) and 1.70
+  times its CPU time, FR's 550 ns 3.51 times the time points and 3.40 times the CPU time.
 
 ## How to run
 
