@@ -73,6 +73,12 @@ FR 4. The eye at +-20 mV is the worse side (HR +20 mV 0.96984, -20 mV 0.97394; F
   last digit. Its first attempt (build/co/lane_fr_logic) failed in the logic step on a fault of the lane driver
   (docs/failures/lane-params-key-shadowed.md).
 
+- The logic as merged later (its modes' votes taken after the B edge), run by hand on the same model bench's
+  parameters (build/co/lane_fr_logic2's model/params.json; bench/logic/lock_codes.py, 5 to 10 s each), locks to
+  the same codes with the same controls in all three modes (QR code 2, rot_se 16929, rot_so 8721, rot_w
+  1057177347; HR and FR as above, each in 129 words): the lane's decks on its codes are the decks above, so they
+  were not run again.
+
 ### Checks on the runs' own data
 
 - The roles: the HR run's raw file read with the edge role's outputs in place of the data (D0, D2, D4, D6 where
