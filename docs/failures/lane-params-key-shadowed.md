@@ -1,7 +1,7 @@
 # Lane: the params path lost in the logic and margin steps (a dict key of the same name)
 
 Seen: `make lane-fr` as the whole bench (build/co/lane_fr_logic, 2026-12-20, tt): the model bench ran (116 s
-wall), then the logic step failed at once with "lock_codes: ParamsError: /work/h/lane: no such params file".
+wall), then the logic step failed at once with "lock_codes: ParamsError: ROOT: no such params file" (ROOT the project's root folder).
 The HR run with a params file given (GIQUART_PARAMS, build/co/lane_hr_logic) had gone through.
 
 Cause: the lane's configuration dict had gained a key `params` (the GIQUART_PARAMS file, empty when the model
