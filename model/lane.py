@@ -11,8 +11,13 @@ with T = 2 ns, rot() the rotator's CK (E0 D0 E1 D1: ROT0..ROT3) or CKB (E2 D2 E3
 aperture_j sampler j's own aperture (apertures_s, its mismatch sample's), and dV the repeating droop record.
 A frequency ramp (ramp=(ppm_end, first_bit, bits)): the offset moves linearly in the bit index from ppm
 (to first_bit) to ppm_end (from first_bit + bits on), bit k starting at t_first + the integral of
-UI / (1 + ppm(k') 1e-6) over k' from 0 to k (bit_start, bit_at, ppm_at). A rotator's code is unwrapped (u_r), so that a step from 63 to 0 moves its clock
-one code later, not a period earlier; the rotators sit about 8 codes apart (ROT1 at c+8+offset, ...).
+UI / (1 + ppm(k') 1e-6) over k' from 0 to k (bit_start, bit_at, ppm_at). Sinusoidal jitter on the transmitter's
+timing (sj=(amplitude_ui_pp, freq_hz, phase_rad)): bit k starts at its frame's time s_k (the above) plus
+    J(s_k) = A/2 UI sin(2 pi f (s_k - t_first) + phase),
+A in UI peak to peak of the mode's UI (params.ui_s), the phase that of bit 0; the bits keep their order while
+pi A f UI < 1 (J's slope below 1), which LaneModel requires. bit_at inverts s + J(s) = t (fixed point, then
+Newton). A rotator's code is unwrapped (u_r), so that a step from 63 to 0 moves its clock one code later, not
+a period earlier; the rotators sit about 8 codes apart (ROT1 at c+8+offset, ...).
 Each sampler decides Q = 1 when y(t) + n > its trip point, with y the front end's output (model.frontend) and n
 Gaussian of the termination, buffer and sampler noise (seeded NumPy Generator).
 
@@ -64,7 +69,7 @@ class LaneModel:
     """The lane at one corner (params) with a frequency offset; one cycle() a CLK250 edge."""
 
     def __init__(self, params, ppm=0.0, seed=1, pattern="prbs7", noise=True, rj_rms_s=None, start_phase_s=0.0,
-                 droop=True, ramp=None):
+                 droop=True, ramp=None, sj=None):
         for name, v in (("ppm", ppm), ("start_phase_s", start_phase_s)):
             if isinstance(v, bool) or not isinstance(v, numbers.Real) or not np.isfinite(v):
                 raise ValueError(f"{name} is a finite number, not {v!r}")
@@ -82,6 +87,7 @@ class LaneModel:
             if not (np.isfinite(ppm_end) and first >= 0 and count >= 1):
                 raise ValueError(f"ramp is (ppm_end, first_bit >= 0, bits >= 1), not {ramp!r}")
             self.ramp = self._ramp_frame(ppm_end, first, count)
+        self.sj = None if sj is None else self._sj_check(sj)
         self.bits = pattern_bits(pattern)
         self.rng = np.random.default_rng(seed)
         self.sigma_v = float(np.hypot(params.fe_noise_v, params.sampler_noise_v)) if noise else 0.0
@@ -126,8 +132,67 @@ class LaneModel:
             t1 = t0 + ui * np.log((1 + x1) / (1 + x0)) / b
         return {"x0": x0, "x1": x1, "b": b, "k0": k0, "k1": k0 + count, "t0": t0, "t1": t1, "ppm_end": ppm_end}
 
+    def _sj_check(self, sj):
+        """(amplitude_ui_pp, freq_hz, phase_rad) as floats; a garbled or unordered jitter raises ValueError."""
+        try:
+            items = list(sj)
+        except TypeError:
+            raise ValueError(f"sj is (amplitude_ui_pp, freq_hz, phase_rad), not {sj!r}") from None
+        if len(items) != 3 or any(isinstance(x, bool) or not isinstance(x, numbers.Real) or not np.isfinite(x)
+                                  for x in items):
+            raise ValueError(f"sj is (amplitude_ui_pp, freq_hz, phase_rad), three finite numbers, not {sj!r}")
+        a, f, ph = (float(x) for x in items)
+        if a < 0 or f <= 0:
+            raise ValueError(f"sj: the amplitude is >= 0 UI pp and the frequency > 0 Hz, not {a:g}, {f:g}")
+        if np.pi * a * f * self.p.ui_s >= 1:
+            raise ValueError(f"sj: {a:g} UI pp at {f:g} Hz reorders the bits (pi A f UI = "
+                             f"{np.pi * a * f * self.p.ui_s:.3g}, must be below 1)")
+        return a, f, ph
+
+    def sj_offset(self, s):
+        """J(s): the jitter's shift of a bit whose frame time is s (0 without jitter)."""
+        s = np.asarray(s, float)
+        if self.sj is None:
+            return np.zeros_like(s)
+        a, f, ph = self.sj
+        return 0.5 * a * self.p.ui_s * np.sin(2 * np.pi * f * (s - self.t_first) + ph)
+
+    def sj_phase(self, k):
+        """The jitter's phase (rad, not wrapped) at bit k's frame time: 2 pi f (s_k - t_first) + phase."""
+        if self.sj is None:
+            raise ValueError("sj_phase: the lane has no sinusoidal jitter")
+        a, f, ph = self.sj
+        return 2 * np.pi * f * (self._frame_start(k) - self.t_first) + ph
+
     def bit_start(self, k):
-        """The transmitter's bit k starts here (k may be fractional: the frame's continuous bit index)."""
+        """The transmitter's bit k starts here (k may be fractional: the frame's continuous bit index), with the
+        sinusoidal jitter's shift J of its frame time where the lane has one."""
+        s = self._frame_start(k)
+        if self.sj is None:
+            return s
+        return s + self.sj_offset(s)
+
+    def bit_at(self, t):
+        """The continuous bit index at time t (the inverse of bit_start)."""
+        t = np.asarray(t, float)
+        if self.sj is None:
+            return self._frame_at(t)
+        # s + J(s) = t: J's slope is below 1 in size, so the fixed point converges; Newton then polishes it
+        a, f, _ = self.sj
+        s = t.copy()
+        for _ in range(4):
+            s = t - self.sj_offset(s)
+        w = 2 * np.pi * f
+        for _ in range(4):
+            ph = w * (s - self.t_first) + self.sj[2]
+            g = s + 0.5 * a * self.p.ui_s * np.sin(ph) - t
+            s = s - g / (1 + 0.5 * a * self.p.ui_s * w * np.cos(ph))
+        if np.max(np.abs(s + self.sj_offset(s) - t), initial=0.0) > 1e-18:
+            raise ValueError("bit_at: the jittered frame did not invert (sj too large)")
+        return self._frame_at(s)
+
+    def _frame_start(self, k):
+        """The frame's start of bit k (ppm and ramp, no jitter)."""
         k = np.asarray(k, float)
         if self.ramp is None:
             return self.t_first + k * self.ui_tx
@@ -141,9 +206,9 @@ class LaneModel:
         after = r["t1"] + (k - r["k1"]) * ui / (1 + r["x1"])
         return np.where(k <= r["k0"], before, np.where(k <= r["k1"], during, after))
 
-    def bit_at(self, t):
-        """The continuous bit index at time t (the inverse of bit_start)."""
-        t = np.asarray(t, float)
+    def _frame_at(self, s):
+        """The continuous bit index at frame time s (the inverse of _frame_start)."""
+        t = np.asarray(s, float)
         if self.ramp is None:
             return (t - self.t_first) / self.ui_tx
         r, ui = self.ramp, self.p.ui_s
@@ -157,18 +222,18 @@ class LaneModel:
         return np.where(t <= r["t0"], before, np.where(t <= r["t1"], during, after))
 
     def ppm_at(self, t):
-        """The transmitter's offset (ppm) at time t."""
+        """The transmitter's offset (ppm) at time t (the frame's: the sinusoidal jitter aside)."""
         if self.ramp is None:
             return self.ppm
         r = self.ramp
-        k = float(np.clip(self.bit_at(t), r["k0"], r["k1"]))
+        k = float(np.clip(self._frame_at(t), r["k0"], r["k1"]))
         return 1e6 * (r["x0"] + r["b"] * (k - r["k0"]))
 
     def waveform(self, t):
         """y at the sampler inputs at times t (noise-free), the sum over the bits that reach them."""
         t = np.atleast_1d(np.asarray(t, float))
         back = self.fe.bits_needed() + 2
-        if self.ramp is None:
+        if self.ramp is None and self.sj is None:
             kmin = int(np.floor((t.min() - self.fe.delay - self.fe.s[-1] - self.t_first) / self.ui_tx)) - back
             kmax = int(np.floor((t.max() - self.t_first) / self.ui_tx)) + 1
         else:
@@ -263,12 +328,15 @@ class LaneModel:
 
         Of the codes a UI apart, the smallest (for the rotator that carries the edge role). That sampler's
         instant is n T + ph0 + rot_ck(c + shift) + clk_delay + its aperture; a crossing is t_k + crossing_delay.
-        The parameters must be the mode's (model.params.for_mode): the UI is theirs.
+        The parameters must be the mode's (model.params.for_mode): the UI is theirs. With sinusoidal jitter the
+        crossings are taken as shifted by the jitter at the cycle's time (J of the frame time t_cycle).
         """
         j = modes.EDGE_SAMPLERS[modes.check(mode)][0]
         _, shift = modes.edge_rotator(mode)
         t_cycle = cycle * codemap.PERIOD_S + self.p.ph0_s + self.p.clk_delay_s + self.p.apertures_s[j]
         cross0 = self.t_first + self.crossing_delay_s()
+        if self.sj is not None:
+            cross0 = cross0 + float(self.sj_offset(t_cycle))
         return (code_at_phase(self.ck, t_cycle, cross0, self.ui_tx) - shift) % 64
 
     def reference_codes(self, cycle=0, mode="qr"):
@@ -294,8 +362,9 @@ class LaneModel:
         finally:
             self.u0 = saved
         t = self.clock_edges(u, cycle)
-        if self.ramp is not None:
+        if self.ramp is not None or self.sj is not None:
             # the nearest crossing (or eye centre) of the bits as sent, which are not evenly spaced in a ramp
+            # or under sinusoidal jitter
             out = []
             for j, tj in enumerate(t):
                 if role[j] is None:

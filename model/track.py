@@ -6,6 +6,11 @@ transmitter:
     tau = t_s - t_first - k UI_tx,   k = round((t_s - t_first - tau_c) / UI_tx)
 with t_s the sampling instant before the random jitter (quantised code, rotator INL, the loop's dither and
 latency, supply-to-phase gain x droop all in it), so that tau lies within half a UI of the eye's centre tau_c.
+Where the lane's frame is not a constant bit period (a ramp, or sinusoidal jitter on the transmitter: lane_kwargs
+sj=(amplitude_ui_pp, freq_hz, phase_rad)), tau is taken from the start of the bit decided as the lane sends it:
+    tau = t_s - bit_start(k),   k = round(bit_at(t_s - tau_c)),
+so that the eye sees the sampling position against its own bit; under jitter the record also holds each
+position's jitter phase at its bit (sj_phase_rad, in [0, 2 pi)), for an eye whose neighbours move (model/jtol.py).
 These are the positions over which the statistical eye is averaged (model/stateye.py). Counts, not times: a
 run is `words` 125 MHz words after `settle_words` from the reference code.
 """
@@ -29,8 +34,9 @@ def track(params, ppm, latency_words, words, tau_c, settle_words=200, seed=1, no
     `offset` (codes, the OFFSET register), the specification's loop (holdoff False) or the tracking mode
     (holdoff True: model.loop's hold-off and rate gate, tracking from the first word, so that the gate opens
     after its 256 words; settle_words must cover them for the positions to be the mode's).
-    Returns (tau array (4, 4 * words): a sample a 500 MHz cycle, record dict: codes a word, steps, early/late
-    totals, calls, words with the hold-off engaged in the measured part, steps it blocked)."""
+    Returns (tau array (data samplers, 4 * words): a sample a 500 MHz cycle, record dict: codes a word, steps,
+    early/late totals, calls, words with the hold-off engaged in the measured part, steps it blocked; under
+    sinusoidal jitter also sj and sj_phase_rad, the jitter's phase at each position's bit, tau's shape)."""
     modes.check(mode)
     if abs(params.ui_s - modes.UI_S[mode]) > 1e-15:
         raise ValueError(f"track in {mode} takes that mode's parameters (ui_s {modes.UI_S[mode]:g} s), "
@@ -50,9 +56,17 @@ def track(params, ppm, latency_words, words, tau_c, settle_words=200, seed=1, no
             for i, j in enumerate(data):
                 for cyc in (0, 8):
                     taus[i].append(t[cyc + j])
-    t = np.array(taus) - lane.t_first
-    k = np.round((t - tau_c) / lane.ui_tx)
-    tau = t - k * lane.ui_tx
+    t_abs = np.array(taus)
+    sj_phase = None
+    if lane.sj is None and lane.ramp is None:
+        t = t_abs - lane.t_first
+        k = np.round((t - tau_c) / lane.ui_tx)
+        tau = t - k * lane.ui_tx
+    else:
+        k = np.round(lane.bit_at(t_abs - tau_c))
+        tau = t_abs - lane.bit_start(k)
+        if lane.sj is not None:
+            sj_phase = np.mod(lane.sj_phase(k), 2 * np.pi)
     traj = np.array(loop.trajectory)
     record = {
         "ppm": ppm, "calls": calls, "words": words, "settle_words": settle_words,
@@ -62,4 +76,7 @@ def track(params, ppm, latency_words, words, tau_c, settle_words=200, seed=1, no
         "offset": int(offset), "holdoff": bool(holdoff), "mode": mode,
         "engaged_words": int(np.sum(traj[settle_words:, 4])), "blocked_steps": int(loop.blocked),
     }
+    if sj_phase is not None:
+        record["sj"] = list(lane.sj)
+        record["sj_phase_rad"] = sj_phase
     return tau, record

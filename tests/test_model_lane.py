@@ -176,3 +176,56 @@ def test_each_sampler_samples_at_its_own_aperture():
     ref = LaneModel(model_synth.params(), noise=False, rj_rms_s=0.0, droop=False)
     u = [6, 14, 22, 30]
     assert m.clock_edges(u, 3) - ref.clock_edges(u, 3) == pytest.approx(np.array(aps), abs=1e-16)
+
+
+# --- sinusoidal jitter on the transmitter
+def test_jitter_moves_each_bit_by_its_phase():
+    # 0.4 UI pp at 10 MHz from phase pi/2: +-100 ps; bit 0 at +100 ps, bit 50 (a quarter period on) at 0,
+    # bit 100 at -100 ps, bit 150 at 0 again
+    m = LaneModel(model_synth.params(), noise=False, sj=(0.4, 10e6, np.pi / 2))
+    k = np.array([0, 50, 100, 150])
+    assert m.bit_start(k) - k * 500e-12 == pytest.approx([100e-12, 0.0, -100e-12, 0.0], abs=1e-18)
+    assert m.sj_phase(k) == pytest.approx(np.pi / 2 + k * np.pi / 100)
+    assert m.bit_at(m.bit_start(np.array([0.0, 17.3, 1234.5]))) == pytest.approx([0.0, 17.3, 1234.5], abs=1e-9)
+    # under an offset and the jitter together the frame's time carries both
+    q = LaneModel(model_synth.params(), ppm=1000.0, noise=False, sj=(0.4, 10e6, 0.0))
+    s = 50 * 500e-12 / 1.001
+    assert q.bit_start(50) == pytest.approx(s + 100e-12 * np.sin(2 * np.pi * 10e6 * s), abs=1e-18)
+    assert q.bit_at(q.bit_start(50.0)) == pytest.approx(50.0, abs=1e-9)
+
+
+def test_zero_jitter_is_no_jitter_exactly():
+    a = LaneModel(model_synth.params(sampler_noise_v=0.01), ppm=1000.0, seed=3)
+    b = LaneModel(model_synth.params(sampler_noise_v=0.01), ppm=1000.0, seed=3, sj=(0.0, 10e6, 0.7))
+    k = np.arange(-3, 300, 7.5)
+    assert np.array_equal(a.bit_start(k), b.bit_start(k))
+    t = np.linspace(0, 100e-9, 301)
+    assert np.array_equal(a.bit_at(t), b.bit_at(t))
+    assert np.array_equal(a.waveform(t), b.waveform(t))
+    assert run(a, (7, 0), 60) == run(b, (7, 0), 60)
+
+
+@pytest.mark.parametrize("phase,expect", [(np.pi / 2, "early"), (-np.pi / 2, "late")])
+def test_jitter_shifts_the_crossings_its_own_way(phase, expect):
+    # E0 at code 6 (187.5 ps), the crossing at 210 ps: a slow jitter of +-23.5 ps (phase +pi/2: the bits later)
+    # puts the crossing 1 ps before E0 (late) or 46 ps after it (early); a swapped sign swaps the votes
+    amp = 2 * 23.5e-12 / 500e-12
+    m = LaneModel(model_synth.params(), noise=False, sj=(amp, 1.0, phase))
+    early, late = word_votes(run(m, (6, 0), 200))
+    assert early + late > 500
+    assert (late == 0) if expect == "early" else (early == 0)
+    # the same as a fixed start phase of the same sign
+    ref = LaneModel(model_synth.params(), noise=False, start_phase_s=np.sin(phase) * 23.5e-12)
+    t = np.linspace(10e-9, 60e-9, 200)
+    assert m.waveform(t) == pytest.approx(ref.waveform(t), abs=1e-6)
+    assert m.phase_errors_s(codemap.rotator_codes(6, 0))[0] == pytest.approx(
+        ref.phase_errors_s(codemap.rotator_codes(6, 0))[0], abs=1e-15)
+
+
+def test_garbled_jitter_raises():
+    for bad in ((0.1, 1e6), (-0.1, 1e6, 0.0), (0.1, 0.0, 0.0), (0.1, float("inf"), 0.0), "big", 3.0,
+                (True, 1e6, 0.0), (1000.0, 1e6, 0.0)):          # the last: pi A f UI > 1 reorders the bits
+        with pytest.raises(ValueError):
+            LaneModel(model_synth.params(), sj=bad)
+    with pytest.raises(ValueError):
+        LaneModel(model_synth.params()).sj_phase(3)

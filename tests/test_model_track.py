@@ -65,3 +65,23 @@ def test_tracking_mode_engages_after_its_gate_and_follows_the_offset():
     tau0, _ = track(p, 0.0, latency_words=1, words=100, tau_c=460e-12, settle_words=20, noise=False)
     assert rec1["offset"] == 2
     assert np.mean(tau1) - np.mean(tau0) == pytest.approx(2 * 31.25e-12, abs=3e-12)
+
+
+def test_positions_under_jitter_are_against_the_jittered_bit():
+    p = model_synth.params(sampler_noise_v=0.005)
+    # zero amplitude: the same positions as without jitter (to rounding), and each position's phase recorded
+    tau0, rec0 = track(p, 1000.0, latency_words=1, words=100, tau_c=460e-12, settle_words=20)
+    tauz, recz = track(p, 1000.0, latency_words=1, words=100, tau_c=460e-12, settle_words=20,
+                       lane_kwargs={"sj": (0.0, 1e6, 0.0)})
+    assert np.max(np.abs(tauz - tau0)) < 1e-18
+    assert recz["sj_phase_rad"].shape == tau0.shape and "sj_phase_rad" not in rec0
+    # 0.3 UI pp at 50 MHz, which the loop (at most a code a word) cannot follow: the bits move +-75 ps and the
+    # sampling instants hardly, so tau against the decided bit goes as -J: a fit of tau on sin(psi) gives about
+    # -75 ps (a swapped sign gives +75, a position taken from the unjittered frame about 0)
+    tau, rec = track(p, 0.0, latency_words=1, words=400, tau_c=460e-12, settle_words=50,
+                     lane_kwargs={"sj": (0.3, 50e6, 0.0)})
+    psi = rec["sj_phase_rad"].ravel()
+    x = np.c_[np.ones(psi.size), np.sin(psi), np.cos(psi)]
+    coef = np.linalg.lstsq(x, tau.ravel(), rcond=None)[0]
+    assert coef[1] == pytest.approx(-75e-12, abs=20e-12)
+    assert np.hypot(coef[1], coef[2]) < 95e-12
