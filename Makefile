@@ -1,8 +1,8 @@
-# giquart: make venv | build | layout | fw | fw-test | test | flow | bringup | lane | lane-slow | lane-fast | rtl-check | logic | logic-reset | logic-power | plots | signoff
+# giquart: make venv | build | layout | fw | fw-test | test | flow | bringup | lane | lane-slow | lane-fast | rtl-check | logic | logic-reset | logic-power | jtol | plots | signoff
 PY := .venv/bin/python
 SIM := signoff sim signoff/giquart.toml
 
-.PHONY: venv build layout test lane lane-tt lane-slow lane-fast rtl-check logic logic-reset plots signoff clean lane-cm rotator-mismatch logic-power
+.PHONY: venv build layout test lane lane-tt lane-slow lane-fast rtl-check logic logic-reset plots signoff clean lane-cm rotator-mismatch logic-power jtol
 
 venv: .venv/.installed
 .venv/.installed: requirements.txt
@@ -83,6 +83,21 @@ rotator-mismatch: venv
 	        v="$$(sed -n "s/^$$f = //p" $$d/post.log)"; \
 	        [ -n "$$v" ] || { echo "rotator-mismatch: no $$f in $$d/post.log" >&2; exit 1; }; \
 	        printf ' %s=%s' $$f "$$v"; done; echo; done
+
+# The jitter tolerance of each data-rate mode on the model at the slow corner (bench/model/jtol.py, docs/jtol.md;
+# not in CI): sinusoidal jitter on the transmitter from 100 kHz to 50 MHz, the specification's loop at +-1000 ppm,
+# the largest amplitude at 1e-12 each mode and frequency, into build/jtol/ (jtol.json, jtol.txt) and the plot
+# docs/plots/jtol_slow.png. The parameters: a slow model bench run's params.json (signoff sim ... model --corner
+# slow --out build/model/slow first), or JTOL_PARAMS=FILE; JTOL_JOBS processes side by side (the results do not
+# depend on it). About 30 minutes on 2 processes.
+JTOL_PARAMS ?= build/model/slow/spec/model/slow/params.json
+JTOL_JOBS ?= 2
+jtol: venv
+	@test -f "$(JTOL_PARAMS)" || { echo "make jtol: no params file $(JTOL_PARAMS) (run the slow model bench or set JTOL_PARAMS)" >&2; exit 1; }
+	mkdir -p build/jtol
+	$(PY) bench/model/jtol.py $(JTOL_PARAMS) --out build/jtol --jobs $(JTOL_JOBS)
+	$(PY) bench/model/plot_jtol.py build/jtol/jtol.json docs/plots/jtol_slow.png \
+	    --label "model, slow, $(JTOL_PARAMS), build/jtol"
 
 plots: docs/plots/channel_loss.png docs/plots/eye_tt.png docs/plots/eye_slow.png docs/plots/eye_fast.png \
        docs/plots/model_bathtub_tt.png docs/plots/model_bathtub_slow.png docs/plots/model_stateye_slow.png \
