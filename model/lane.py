@@ -398,8 +398,11 @@ def code_at_phase(table, t_cycle, cross0, ui):
     """The fractional code c in [0, 64) with t_cycle + table(c) on a crossing cross0 + k ui, smallest c first.
 
     table(c) is linearly interpolated between codes (and from code 63 to code 0 one period later).
+    Where the transmitter's UI is a little longer than the rotator's period (FR, whose UI is the 2 ns period,
+    at a negative offset: 2.002 ns at -1000 ppm), the 64 codes span a little less than a UI and a crossing may
+    fall in the gap between code 63's next period and code 0: code 0, the nearer end, is taken (its error is
+    within the gap, 2 ps at -1000 ppm). A table short of a UI by more than 1 % raises ValueError.
     """
-    codes = np.arange(65)
     tab = np.append(np.asarray(table), table[0] + codemap.PERIOD_S)
     err = fold(t_cycle + tab - cross0, ui)
     for c in range(64):
@@ -408,6 +411,8 @@ def code_at_phase(table, t_cycle, cross0, ui):
             return float(c)
         if a < 0 <= b and b - a < 0.5 * ui:
             return float(c + (-a) / (b - a))
+    if tab[-1] - tab[0] >= 0.99 * ui and err[0] > 0 > err[-1]:
+        return 0.0
     raise ValueError("no code puts the edge sampler on a crossing (the rotator table does not span a UI)")
 
 

@@ -229,3 +229,15 @@ def test_garbled_jitter_raises():
             LaneModel(model_synth.params(), sj=bad)
     with pytest.raises(ValueError):
         LaneModel(model_synth.params()).sj_phase(3)
+
+
+def test_edge_code_in_the_gap_of_a_ui_longer_than_the_period():
+    # FR's UI is the rotator's whole 2 ns period; at -1000 ppm a UI is 2.002 ns, so the 64 codes leave a 2 ps
+    # gap; a crossing in it takes code 0 (within 2 ps), and a UI a quarter longer than the period still raises
+    from model.lane import code_at_phase
+    ui = 2e-9 * 1.001
+    table = [c * 31.25e-12 for c in range(64)]
+    assert code_at_phase(table, 0.0, 2e-9 + 1e-12, ui) == 0.0        # the crossing 1 ps into the gap
+    assert code_at_phase(table, 0.0, 62.5e-12 + 4 * ui, ui) == pytest.approx(2.0)
+    with pytest.raises(ValueError):
+        code_at_phase(table, 0.0, 2.2e-9, 2.5e-9)

@@ -120,6 +120,22 @@ def search_task(me, freq_hz, neighbours, runs, latency, full=False, resolution=R
             "a0_ui_pp": a0, "a_max_ui_pp": top, "details": details, "cpu_s": time.process_time() - t0}
 
 
+def safe_search_task(me, freq_hz, neighbours, runs, latency, full=False):
+    """search_task, with a search that raises recorded as an error (the sweep then fails at its end, after
+    writing every other result)."""
+    try:
+        return search_task(me, freq_hz, neighbours, runs, latency, full)
+    except Exception as e:      # noqa: BLE001 - recorded and failed on, never passed over
+        words = jtol.run_length_words(freq_hz)
+        return {"mode": me.mode, "freq_hz": freq_hz, "neighbours": neighbours, "error": f"{type(e).__name__}: {e}",
+                "tolerance_ui_pp": None, "fail_ui_pp": None, "points": [], "monotonic": False, "violations": [],
+                "resolution": RESOLUTION, "expected_ui_pp": jtol.expected_uipp(freq_hz, me.mode),
+                "expected_nominal_ui_pp": None, "ratio": None, "slew_ppm": jtol.slew_ppm(me.mode),
+                "words": words, "settle_words": SETTLE_WORDS, "runs": [list(r) for r in runs],
+                "bits_per_run": words * modes.bits_per_word(me.mode),
+                "bits_per_point": words * modes.bits_per_word(me.mode) * len(runs), "details": [], "cpu_s": 0.0}
+
+
 def mode_eye(params, mode):
     me = jtol.ModeEye(mp.for_mode(params, mode), mode)
     me.eye._y = None          # the eye's waveforms are rebuilt where needed: not shipped between processes
@@ -140,12 +156,12 @@ def sweep(params, modes_list, freqs_hz, latency, jobs=1, full=False):
     if jobs > 1:
         with ProcessPoolExecutor(max_workers=jobs) as pool:
             eyes = dict(zip(modes_list, pool.map(mode_eye, [params] * len(modes_list), modes_list)))
-            futs = {t: pool.submit(search_task, eyes[t[0]], t[1], t[2], run_list(t[1]), latency, full)
+            futs = {t: pool.submit(safe_search_task, eyes[t[0]], t[1], t[2], run_list(t[1]), latency, full)
                     for t in order}
             done = {t: f.result() for t, f in futs.items()}
     else:
         eyes = {m: mode_eye(params, m) for m in modes_list}
-        done = {t: search_task(eyes[t[0]], t[1], t[2], run_list(t[1]), latency, full) for t in order}
+        done = {t: safe_search_task(eyes[t[0]], t[1], t[2], run_list(t[1]), latency, full) for t in order}
     results = []
     for t in tasks:
         r = done[t]
@@ -190,7 +206,7 @@ def table(results, modes_list, freqs_hz):
         cells = []
         for m in modes_list:
             r = by[(m, f, "sweep")]
-            tol = fmt(r["tolerance_ui_pp"], ".4g") + ("N" if r["neighbours"] else " ")
+            tol = ("error" if "error" in r else fmt(r["tolerance_ui_pp"], ".4g")) + ("N" if r["neighbours"] else " ")
             cells.append(f"{tol:>9} {fmt(r['expected_ui_pp'], '.4g'):>8} {fmt(r['ratio'], '.3f'):>8} "
                          f"{fmt(r.get('ratio_margin'), '.3f'):>7}")
         lines.append(f"{f / 1e6:>7g} " + " ".join(cells))
@@ -217,6 +233,11 @@ def table(results, modes_list, freqs_hz):
             lines.append(f"non-monotonic: {r['mode']} {r['freq_hz'] / 1e6:g} MHz ({'with' if r['neighbours'] else 'without'}"
                          f" neighbours): {v[0]:.4g} UI pp gives {v[1]:.4g}, {v[2]:.4g} UI pp gives {v[3]:.4g} ({side})")
     lines.append(f"non_monotonic_searches = {len(bad)}")
+    errors = [r for r in results if "error" in r]
+    for r in errors:
+        lines.append(f"error: {r['mode']} {r['freq_hz'] / 1e6:g} MHz ({'with' if r['neighbours'] else 'without'} "
+                     f"neighbours): {r['error']}")
+    lines.append(f"failed_searches = {len(errors)}")
     for r in results:
         lines.append(f"# {r['mode']} {r['freq_hz'] / 1e6:g} MHz {r['role']}: {len(r['points'])} points, "
                      f"{len(r['runs'])} runs a point of {r['words']} words ({r['bits_per_run']} bits) after "
@@ -293,6 +314,9 @@ def main(argv=None):
     text += f"\nwall_s = {wall:.0f}\ncpu_s = {cpu:.0f}\njobs = {a.jobs}\nparams = {a.params}\nlatency_words = {latency}"
     (out / "jtol.txt").write_text(text + "\n")
     print(text)
+    if any("error" in r for r in results):
+        print("jtol: a search failed (its error above); the other results are written", file=sys.stderr)
+        return 1
     return 0
 
 

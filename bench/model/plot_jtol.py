@@ -53,6 +53,9 @@ def main(argv=None):
         for r in results:
             if r["mode"] == m and r["role"] == "compare" and r["tolerance_ui_pp"] is not None:
                 ax.plot(r["freq_hz"] / 1e6, r["tolerance_ui_pp"], "x", color=c, ms=6)
+    tols = [r["tolerance_ui_pp"] for r in results if r["tolerance_ui_pp"] is not None]
+    if tols:
+        ax.set_ylim(0.5 * min(tols), 2 * max(tols))
     ax.set_xscale("log")
     ax.set_yscale("log")
     ax.set_xlabel("sinusoidal jitter frequency (MHz)")
@@ -61,7 +64,7 @@ def main(argv=None):
     ax.plot([], [], "k--", lw=0.9, label="slew line (slew - 1000 ppm) / (pi f UI)")
     ax.plot([], [], "ko", mfc="white", ms=5, label="eye's neighbours moved by the jitter")
     ax.plot([], [], "kx", ms=6, label="the other eye (10, 50 MHz)")
-    ax.legend(fontsize=7, loc="lower left")
+    ax.legend(fontsize=7, loc="upper right")
     ax.set_title(f"Jitter tolerance, model estimate, +-1000 ppm, spec loop\n{a.label} (bench/model/plot_jtol.py)",
                  fontsize=8)
     fig.tight_layout()
