@@ -85,11 +85,11 @@ rotator-mismatch: venv
 	        printf ' %s=%s' $$f "$$v"; done; echo; done
 
 # The jitter tolerance of each data-rate mode on the model at the slow corner (bench/model/jtol.py, docs/jtol.md;
-# not in CI): sinusoidal jitter on the transmitter from 100 kHz to 50 MHz, the specification's loop at +-1000 ppm,
+# not in CI): sinusoidal jitter on the transmitter from 50 kHz to 50 MHz, the specification's loop at +-1000 ppm,
 # the largest amplitude at 1e-12 each mode and frequency, into build/jtol/ (jtol.json, jtol.txt) and the plot
 # docs/plots/jtol_slow.png. The parameters: a slow model bench run's params.json (signoff sim ... model --corner
 # slow --out build/model/slow first), or JTOL_PARAMS=FILE; JTOL_JOBS processes side by side (the results do not
-# depend on it). About 30 minutes on 2 processes.
+# depend on it). On /work/params/slow.json: 1,609 s wall, 3,163 CPU s on 2 processes (build/jtol).
 JTOL_PARAMS ?= build/model/slow/spec/model/slow/params.json
 JTOL_JOBS ?= 2
 jtol: venv

@@ -16,7 +16,8 @@ tracking run_length_words (three jitter periods, at least 400 words) after 200 w
 (model.jtol.estimate_point): the worst run's lane log10 BER (the mean of the mode's data samplers'); from
 NEIGHBOURS_FROM_HZ up the eye's neighbours move with the jitter (JitterEye, 8 phase bins). Search: from the
 slew line's amplitude plus 0.25 UI, times or divided by 1.25 to a bracket, then geometric bisection to
-RESOLUTION (2 %); the tolerance is the largest amplitude that passed. A failing point's runs stop at the first
+RESOLUTION (2 %); the tolerance is the largest amplitude that passed, and a point at CHECKS (0.95) x it is
+evaluated after the search (a fail there is listed as a pass above a fail). A failing point's runs stop at the first
 run above 1e-12 (its value then a lower bound; --full runs them all), the run that was worst at the last
 point first. Extra searches at 10 and 50 MHz with the other eye (COMPARE) show where the neighbours start to
 matter. Every point's estimate is monotonic-checked (model.jtol.monotonic_violations) and any violation listed.
