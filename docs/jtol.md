@@ -70,10 +70,11 @@ FR 499 ps). A first-order picture: the loop at its slew, a fixed margin, the rec
 
 ## Results: slow corner, model
 
-Run folder build/jtol (make jtol JTOL_PARAMS=/work/params/slow.json on the code of d98acfa, 2 processes): wall 1,609 s, CPU 3,163 s (user and system of both processes). UI pp of each mode's UI (QR 500 ps,
-HR 1 ns, FR 2 ns); N: the eye's neighbours moved by the jitter; ratio: tolerance / slew line; r_m: tolerance /
-(slew line x margin factor). The results do not depend on the processes: QR and FR at 2 and 7 MHz rerun in one
-process (build/jtol_jobs1, --jobs 1) gave every point's amplitude and estimate as the sweep did.
+Run folder build/jtol (make jtol JTOL_PARAMS=/work/params/slow.json on the code of d98acfa, 2 processes): wall
+1,609 s, CPU 3,163 s (user and system of both processes). UI pp of each mode's UI (QR 500 ps, HR 1 ns, FR 2 ns); N:
+the eye's neighbours moved by the jitter; ratio: tolerance / slew line; r_m: tolerance / (slew line x margin
+factor). The results do not depend on the processes: QR and FR at 2 and 7 MHz rerun in one process
+(build/jtol_jobs1, --jobs 1) gave every point's amplitude and estimate as the sweep did.
 
 | f (MHz) | QR UI pp | QR ratio | QR r_m | HR UI pp | HR ratio | HR r_m | FR UI pp | FR ratio | FR r_m |
 |---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|
