@@ -11,5 +11,6 @@ of PRBS7's words, 124 of 127 QR words have more than three transitions (3,814 pp
 
 Fix: the expected line of each mode uses its own slew (model.jtol.slew_ppm, tests/test_model_jtol.py has the
 known answers of alternating, constant and run-of-four patterns); the nominal 3,906 ppm line is printed beside it
-(expected_nominal_ui_pp in the sweep's JSON). FR's margin over +-1000 ppm is only 661 ppm, so its low-frequency
-tolerance is about a fifth of QR's in time.
+(expected_nominal_ui_pp in the sweep's JSON). FR's headroom over +-1000 ppm is only 661 ppm, so its slew line is
+about a quarter of QR's in time (2.10 against 8.96 ns pp at 100 kHz); the sweep (build/jtol, slow, model) found
+3.49 ns pp for FR and 9.47 ns for QR there, FR's wider eye absorbing more of the error (docs/jtol.md).
