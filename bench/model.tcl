@@ -44,6 +44,9 @@
 # log10_ber_hr, log10_ber_fr for rows tracking_ber_hr and tracking_ber_fr, margin_ui_hr, margin_ui_fr, and
 # the check of the channel's Network at 2 Gb/s, channel_check_*) run as their own process from params.json
 # on, beside the bring-up and QR's estimate, and are printed after them (modes_estimate_s their wall time).
+# Two more side processes from params.json on: at tt the bring-up in HR and FR (bench/bringup/bringup.py
+# --modes hr,fr: lock_time_us_hr, lock_time_us_fr, rows reset_to_centred_hr and _fr), at slow the jitter
+# tolerance at 10 MHz (bench/model/jtol.py --short: jtol_uipp_10mhz, no row).
 # With GIQUART_MODEL_PARAMS_ONLY=1 (the transistor lane's first step) it stops after params.json.
 # A missing deck, a failed run, an unparsed figure or a missing result fails the bench (exit 1).
 # The loop's latency is the logic's, read from its statement in rtl/giquart_logic.sv.
@@ -54,6 +57,11 @@ proc fail {message} {
     # nothing of this bench still writes into its folder after it has failed
     if {[info exists ::modes_rc]} {
         while {![file exists $::modes_rc]} { after 200 }
+    }
+    if {[info exists ::sides]} {
+        foreach name $::sides {
+            while {![file exists [file join $::dir $name.rc]]} { after 200 }
+        }
     }
     exit 1
 }
@@ -327,7 +335,13 @@ proc collect_side {name} {
     puts "${name}_s = [format %.1f [expr {($ended - $::side_started($name)) / 1000.0}]]"
     return [list [string trim [slurp $base.rc]] [string trimright [slurp $base.log] "\n"]]
 }
+# At slow, the jitter tolerance at 10 MHz (bench/model/jtol.py --short: QR, the specification's loop at
+# +-1000 ppm, three seeds and start phases, a search over amplitude; jtol_uipp_10mhz, no row; one process,
+# about 45 CPU s; the whole curve is make jtol, docs/jtol.md).
 set sides {}
+if {$corner eq "slow"} {
+    start_side jtol [list $python bench/model/jtol.py --short $params --loop-latency-words $latency]
+}
 if {$corner eq "tt"} {
     start_side bringup_modes [list $python bench/bringup/bringup.py $params --out [file join $dir bringup_modes] \
         --seed 1 --modes hr,fr --jobs 2]
@@ -408,6 +422,16 @@ if {![string is entier -strict $modes_ended]} {
 puts "modes_estimate_s = [format %.1f [expr {($modes_ended - $modes_started) / 1000.0}]]"
 puts "modes_wait_s = [format %.1f [expr {max(0, $modes_ended - $estimate_ended) / 1000.0}]]"
 # --- collect the side processes
+if {"jtol" in $sides} {
+    lassign [collect_side jtol] rc out
+    if {$rc ne "0"} {
+        fail "bench/model/jtol.py --short failed: [string trim [slurp [file join $dir jtol.log.err]]]"
+    }
+    figure $out jtol_uipp_10mhz
+    puts $out
+} else {
+    puts "# jtol_uipp_10mhz: the jitter tolerance runs at the slow corner alone (docs/jtol.md); none at $corner"
+}
 if {"bringup_modes" in $sides} {
     lassign [collect_side bringup_modes] rc out
     if {$rc ne "0" && $rc ne "2"} {

@@ -24,7 +24,7 @@ matter. Every point's estimate is monotonic-checked (model.jtol.monotonic_violat
 
 Writes DIR/jtol.json and DIR/jtol.txt (the table) and prints the table, the wall and CPU time. Processes side by
 side (--jobs): each search is sequential in one process and depends on nothing else, so the results do not
-depend on --jobs. --short: QR at 10 MHz alone, seed 1 at phase 0, printing jtol_uipp_10mhz = N (the model
+depend on --jobs. --short: QR at 10 MHz alone, the sweep's three seeds and start phases, printing jtol_uipp_10mhz = N (the model
 bench's figure). A bad argument or params file exits 1 with a message.
 """
 import os
@@ -60,7 +60,7 @@ FACTOR = 1.25
 START_ABOVE_SLEW_UI = 0.25
 SETTLE_WORDS = 200
 SHORT_FREQ_HZ = 10e6
-SHORT_RUNS = ((1, 0.0),)
+SHORT_RUNS = RUNS_FULL   # the sweep's own runs at 10 MHz: three seeds at three start phases, each ppm
 CHECKS = (0.95,)         # a point at 0.95 x the tolerance found, checked after each search
 
 
@@ -289,7 +289,7 @@ def main(argv=None):
             print(f"jtol_monotonic_10mhz = {int(r['monotonic'])}")
             print(f"jtol_bits_per_point_10mhz = {r['bits_per_point']}")
             print("# jtol_uipp_10mhz: QR, 10 MHz sinusoidal jitter on the transmitter, the specification's loop at "
-                  "+-1000 ppm (seed 1, start phase 0), the largest amplitude (UI pp, 2 % resolution) at which the "
+                  "+-1000 ppm (seeds 1, 2, 3 at start phases 0, 120, 240 degrees, as the sweep), the largest amplitude (UI pp, 2 % resolution) at which the "
                   "model's statistical estimate stays at or below 1e-12 (bench/model/jtol.py)")
             print(f"jtol_cpu_s = {time.process_time() - cpu0:.1f}")
             return 0

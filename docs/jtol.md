@@ -130,11 +130,14 @@ quarter of QR's (8 and 4 bits a word). 6 to 10 points a search.
 
 ## The short run
 
-`bench/model/jtol.py --short PARAMS.json` searches QR at 10 MHz alone, with seed 1 at phase 0 at +-1000 ppm (2
-runs a point, 12,800 bits), to the same 2 % and the same check point, and prints `jtol_uipp_10mhz`. On
-/work/params/slow.json (build/jtol_short): jtol_uipp_10mhz = 0.2259 (fail at 0.2291, 9 points, monotonic), 23.6 CPU
-s and 24 s wall in one process. It lies 13 % above the sweep's 0.1993, which takes three seeds and start phases:
-it tracks changes of the loop and the eye, not the tolerance itself.
+`bench/model/jtol.py --short PARAMS.json` searches QR at 10 MHz alone with the sweep's own runs there (seeds 1, 2
+and 3 at start phases 0, 120 and 240 degrees, at +-1000 ppm: 6 runs a point, 38,400 bits), to the same 2 % and
+the same check point, and prints `jtol_uipp_10mhz`; the model bench runs it at the slow corner as a process of
+its own beside the bring-up and QR's estimate. On the slow corner's parameters of the clean-clone CI run of
+f942779 (a hand run, 2026-12-20): jtol_uipp_10mhz = 0.1993 (fail at 0.2021, 10 points, monotonic), the sweep's
+figure, in 49 s wall and 44 CPU s in one process. Its first version took seed 1 at phase 0 alone (2 runs a
+point, 12,800 bits): 0.2259, 13 % above the sweep's, in 24 s; it was dropped for the sweep's runs, so that the
+bench's figure is the curve's.
 
 ## Figure
 
