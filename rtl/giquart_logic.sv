@@ -68,7 +68,7 @@ module giquart_logic #(
     logic [4:0]  d_count;        // the data word's valid bits (16, 8, 4)
     logic [1:0]  mode, mode_now; // the MODE register and the mode in effect (rot_ctrl)
     logic        mode_pending, carry_clr;
-    logic        transition, mixed, up, dn, step_up, step_dn, load;
+    logic        transition, mixed, step_up, step_dn, step_up_en, step_dn_en, load;
     logic        ramp_up, ramp_dn, busy;   // code_counter: a load's ramp steps the code; a load or ramp holds it
     logic        off_hold_up, off_hold_dn; // rot_ctrl: the offset's ramp, having waited a word, takes this one
     logic        up_raw, dn_raw, block_up, block_dn, holdoff_en, holdoff_engaged;
@@ -108,17 +108,19 @@ module giquart_logic #(
     loop_step u_step (.early(early), .late(late), .up(up_raw), .dn(dn_raw));
 
     // the tracking mode (LOOP_CFG.HOLDOFF, off at reset): block_up/block_dn come from registers (loop_holdoff),
-    // so they are one more early input of the AND that takes the late decision; off, the specification's loop
-    assign up = up_raw && !block_up;
-    assign dn = dn_raw && !block_dn;
+    // so they are one more early input of the step's enables (below); off, the specification's loop
     loop_holdoff u_hold (
         .clk(clk125), .rst_n(rst125_n), .enable(holdoff_en), .tracking(seq_state == 2'd2), .step_up(step_up),
         .step_dn(step_dn), .step_up_q(step_up_q), .step_dn_q(step_dn_q), .block_up(block_up),
         .block_dn(block_dn), .engaged(holdoff_engaged), .net(holdoff_net));
 
     assign load      = restart || code_force;
-    assign step_up   = loop_en && up && !busy && !off_hold_up;   // busy: a load, or its ramp (code_counter)
-    assign step_dn   = loop_en && dn && !busy && !off_hold_dn;
+    // the step taken: the verdict (late) and its enables (registers); rot_ctrl takes the two apart, so that
+    // the verdict chooses last among the controls made for each step (rtl/rot_ctrl.sv, "The late step")
+    assign step_up_en = loop_en && !block_up && !busy && !off_hold_up;   // busy: a load, or its ramp
+    assign step_dn_en = loop_en && !block_dn && !busy && !off_hold_dn;   // (code_counter)
+    assign step_up    = up_raw && step_up_en;
+    assign step_dn    = dn_raw && step_dn_en;
 
     code_counter u_code (
         .clk(clk125), .rst_n(rst125_n), .enable(loop_en), .up(step_up), .dn(step_dn), .load(load),
@@ -128,8 +130,8 @@ module giquart_logic #(
     // rot_codes: the four rotators' codes now (the code and the data offset that the controls apply, which
     // ramps one code a word to the OFFSET register's), for the register ROT_CODES
     rot_ctrl u_rot (
-        .clk(clk125), .rst_n(rst125_n), .code(code), .ramp_up(ramp_up), .ramp_dn(ramp_dn), .up(step_up),
-        .dn(step_dn), .offset(offset), .mode(mode), .mode_now(mode_now), .mode_pending(mode_pending),
+        .clk(clk125), .rst_n(rst125_n), .code(code), .ramp_up(ramp_up), .ramp_dn(ramp_dn), .up_v(up_raw),
+        .dn_v(dn_raw), .up_en(step_up_en), .dn_en(step_dn_en), .offset(offset), .mode(mode), .mode_now(mode_now), .mode_pending(mode_pending),
         .rot_se(rot_se), .rot_so(rot_so), .rot_w(rot_w), .rot_codes(rot_codes),
         .hold_up(off_hold_up), .hold_dn(off_hold_dn));
 

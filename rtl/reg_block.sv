@@ -159,15 +159,33 @@ module reg_block #(
                              2'd0, rot_codes[5:0]};
     assign status     = {24'd0, irq, lock_det, chk_sync, lock_err, stuck_err, (seq_state == 2'd2), seq_state};
 
-    // Clock gate (rtl/clk_gate.sv): the writable registers change only on a write (we); MODE among them (it
-    // feeds rot_ctrl's choice of the offset's target and mode change, from registers). On clk: the pulses,
-    // IRQ_STATUS and irq; rdata (the read path from the bus inputs is the bus's longest, and a later clock
-    // there costs it the hold delay that the bus inputs then need); and the registers on the loop's and the
-    // code's paths (LOOP_EN and HOLDOFF, early inputs of the step; OFFSET, at the start of the slow corner's
-    // tightest path, into rot_ctrl's offset ramp; CODE's and START_CODE's codes, into code_counter's ramp),
-    // whose launch the gate's own delay would move.
-    logic clk_we;
-    clk_gate u_cg_we (.clk(clk), .en(we), .gclk(clk_we));
+    // Clock gates (rtl/clk_gate.sv), one a register: each of the registers that hold while the bus is idle
+    // (CTRL's CNT_FREEZE, IRQ_ENABLE, STUCK_TIMEOUT, LOCK_TIMEOUT, LOCK_CFG, MODE) is clocked only on a
+    // write to its own address (its gate's enable: we and the address decode; MODE's also a value other than
+    // 3) and takes wdata alone. The write's address decode so ends at the gates' enables, whose clock comes
+    // before the gated subtrees, and not at the gated registers' D inputs: with one gate on we and each
+    // register's decode in a mux before its D input, the hold repair (against the gated registers' later
+    // clock) put a 1.26 ns delay cell on a decode net that the read's select shares, and the read missed
+    // setup at slow by 0.57 ns (failure note flow-reg-read-shared-decode). On clk: the pulses, IRQ_STATUS and
+    // irq; rdata (the read path from the bus inputs is the bus's longest, and a later clock there costs it
+    // the hold delay that the bus inputs then need); and the registers on the loop's and the code's paths
+    // (LOOP_EN and HOLDOFF, early inputs of the step; OFFSET, at the start of the slow corner's tightest
+    // path, into rot_ctrl's offset ramp; CODE's and START_CODE's codes, into code_counter's ramp), whose
+    // launch a gate's own delay would move.
+    logic we_ctrl, we_irq_enable, we_stuck, we_lock_timeout, we_lock_cfg, we_mode;
+    logic clk_ctrl, clk_irq_enable, clk_stuck, clk_lock_timeout, clk_lock_cfg, clk_mode;
+    assign we_ctrl         = we && index == A_CTRL;
+    assign we_irq_enable   = we && index == A_IRQ_ENABLE;
+    assign we_stuck        = we && index == A_STUCK_TIMEOUT;
+    assign we_lock_timeout = we && index == A_LOCK_TIMEOUT;
+    assign we_lock_cfg     = we && index == A_LOCK_CFG;
+    assign we_mode         = we && index == A_MODE && wdata[1:0] != 2'd3;
+    clk_gate u_cg_ctrl         (.clk(clk), .en(we_ctrl),         .gclk(clk_ctrl));
+    clk_gate u_cg_irq_enable   (.clk(clk), .en(we_irq_enable),   .gclk(clk_irq_enable));
+    clk_gate u_cg_stuck        (.clk(clk), .en(we_stuck),        .gclk(clk_stuck));
+    clk_gate u_cg_lock_timeout (.clk(clk), .en(we_lock_timeout), .gclk(clk_lock_timeout));
+    clk_gate u_cg_lock_cfg     (.clk(clk), .en(we_lock_cfg),     .gclk(clk_lock_cfg));
+    clk_gate u_cg_mode         (.clk(clk), .en(we_mode),         .gclk(clk_mode));
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -184,13 +202,13 @@ module reg_block #(
             rdata      <= 32'd0;
         end else begin
             // the pulses: one word on a write of 1
-            seq_start  <= we && index == A_CTRL && wdata[8];
-            cnt_clear  <= we && index == A_CTRL && wdata[9];
+            seq_start  <= we_ctrl && wdata[8];
+            cnt_clear  <= we_ctrl && wdata[9];
             code_force <= we && index == A_CODE;
             // events set, W1C writes clear; an event wins over a clear in the same word
             irq_status <= (irq_status & ~((we && index == A_IRQ_STATUS) ? wdata[3:0] : 4'd0)) | irq_events;
             irq        <= |(irq_status & irq_enable);
-            if (we && index == A_CTRL)       loop_en    <= wdata[0];
+            if (we_ctrl)                     loop_en    <= wdata[0];
             if (we && index == A_OFFSET)     offset     <= offset_c[5:0];
             if (we && index == A_LOOP_CFG)   holdoff    <= wdata[0];
             if (we && index == A_CODE)       force_code <= wdata[5:0];
@@ -199,32 +217,37 @@ module reg_block #(
         end
     end
 
-    always_ff @(posedge clk_we or negedge rst_n) begin
+    // the gated registers: each clocked only on a write to its address (above), so each takes wdata
+    always_ff @(posedge clk_ctrl or negedge rst_n) begin
+        if (!rst_n) cnt_freeze <= 1'b0;
+        else        cnt_freeze <= wdata[1];
+    end
+    always_ff @(posedge clk_irq_enable or negedge rst_n) begin
+        if (!rst_n) irq_enable <= 4'hF;
+        else        irq_enable <= wdata[3:0];
+    end
+    always_ff @(posedge clk_stuck or negedge rst_n) begin
+        if (!rst_n) stuck_timeout <= 16'd512;
+        else        stuck_timeout <= wdata[15:0];
+    end
+    always_ff @(posedge clk_lock_timeout or negedge rst_n) begin
+        if (!rst_n) lock_timeout <= 16'd4096;
+        else        lock_timeout <= wdata[15:0];
+    end
+    always_ff @(posedge clk_lock_cfg or negedge rst_n) begin
         if (!rst_n) begin
-            cnt_freeze    <= 1'b0;
-            stuck_timeout <= 16'd512;
-            lock_timeout  <= 16'd4096;
             lock_window   <= 8'd64;
             lock_near_min <= 8'd4;
             lock_windows  <= 4'd2;
-            irq_enable    <= 4'hF;
-            mode          <= 2'd0;
         end else begin
-            // clocked only where we = 1
-            case (index)
-                A_CTRL:          cnt_freeze    <= wdata[1];
-                A_IRQ_ENABLE:    irq_enable    <= wdata[3:0];
-                A_STUCK_TIMEOUT: stuck_timeout <= wdata[15:0];
-                A_MODE:          if (wdata[1:0] != 2'd3) mode <= wdata[1:0];
-                A_LOCK_TIMEOUT:  lock_timeout  <= wdata[15:0];
-                A_LOCK_CFG: begin
-                    lock_window   <= wdata[7:0];
-                    lock_near_min <= wdata[15:8];
-                    lock_windows  <= wdata[19:16];
-                end
-                default: ;
-            endcase
+            lock_window   <= wdata[7:0];
+            lock_near_min <= wdata[15:8];
+            lock_windows  <= wdata[19:16];
         end
+    end
+    always_ff @(posedge clk_mode or negedge rst_n) begin
+        if (!rst_n) mode <= 2'd0;
+        else        mode <= wdata[1:0];
     end
 
     always_comb begin

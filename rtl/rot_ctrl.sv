@@ -60,9 +60,11 @@ module rot_ctrl (
     input  logic [5:0]  code,        // the edge code now (code_counter's register)
     input  logic        ramp_up,     // code_counter's ramp steps the code +1 / -1 on this edge (registers)
     input  logic        ramp_dn,
-    input  logic        up,          // the loop's step taken on this edge: loop enable applied, 0 while busy
-                                     // (code_counter) or held (hold_up / hold_dn)
-    input  logic        dn,
+    input  logic        up_v,        // loop_step's verdict on this word (late: the loop's longest path)
+    input  logic        dn_v,        // (never both)
+    input  logic        up_en,       // the loop may take a step up on this edge (registers: loop enable,
+                                     // not busy (code_counter), not held (hold_up), no hold-off block);
+    input  logic        dn_en,       // the step taken is up_v && up_en (dn_v && dn_en)
     input  logic [5:0]  offset,      // data offset, two's complement (-32..31), already clamped (OFFSET)
     input  logic [1:0]  mode,        // the MODE register: 0 QR, 1 HR, 2 FR (never 3)
     output logic [1:0]  mode_now,    // the mode in effect (a register, changed on A edges)
@@ -81,14 +83,13 @@ module rot_ctrl (
 
     logic [5:0]        off_now, off_next;   // the data offset the controls apply
     logic signed [6:0] off_diff;
-    logic              off_up, off_dn, c_up, c_dn, data_up, data_dn, off_waited;
+    logic              off_up, off_dn, off_waited, off_waited_d;
     logic              off_up_q, off_dn_q, off_up_d, off_dn_d, off_changed;
     logic [5:0]        target, target_q;    // the offset's target (OFFSET, or 0: below), and a word ago
-    logic              off_zero, zero_q, on1, off1_up, off1_dn, data1_up, data1_dn, mode_switch;
+    logic              off_zero, zero_q, on1, off1_up, off1_dn, mode_switch;
     logic [1:0]        mode_q;
     logic [5:0]        rc [4];              // the rotators' codes now: rc_q's fields
     logic [23:0]       rc_q, rc_d;          // the four codes' registers, rotator r at bits 6r+5..6r
-    logic [3:0]        r_up, r_dn;          // each rotator's step on this edge
     logic [15:0]       se_now, so_now, se_dn, so_dn, se_up, so_up;
     logic [31:0]       w_now, w_up, w_dn, w_dn_a;
     logic [15:0]       se_a, so_a, se_b, so_b;     // flops: rising edge (a), falling edge (b)
@@ -129,28 +130,11 @@ module rot_ctrl (
     assign hold_up  = off_waited && off_up;
     assign hold_dn  = off_waited && off_dn;
 
-    // the edge code's step on this edge (ramp_* early, up/dn late; never both up and down)
-    assign c_up = ramp_up || up;
-    assign c_dn = ramp_dn || dn;
-    // the data rotators' step: the code's and the offset's; the offset's ramp step waits where the code steps
-    // its way, so that they never move two codes
-    assign data_up  = off_up ? !c_dn : (off_dn ? 1'b0 : c_up);
-    assign data_dn  = off_dn ? !c_up : (off_up ? 1'b0 : c_dn);
-    assign off_next = (off_up && !c_up) ? off_now + 6'd1 : ((off_dn && !c_dn) ? off_now - 6'd1 : off_now);
-    // the direction after this edge: of offset - off_next, i.e. off_diff less this edge's step of the offset
-    assign off_up_d = (off_up && !c_up) ? (off_diff > 7'sd1) : ((off_dn && !c_dn) ? (off_diff > -7'sd1)
-                                                                                 : (off_diff > 7'sd0));
-    assign off_dn_d = (off_up && !c_up) ? (off_diff < 7'sd1) : ((off_dn && !c_dn) ? (off_diff < -7'sd1)
-                                                                                 : (off_diff < 7'sd0));
     // ROT1 takes the offset's step in QR alone (on1, a register: the same choice, on early selects)
     assign off1_up  = on1 && off_up;
     assign off1_dn  = on1 && off_dn;
-    assign data1_up = off1_up ? !c_dn : (off1_dn ? 1'b0 : c_up);
-    assign data1_dn = off1_dn ? !c_up : (off1_up ? 1'b0 : c_dn);
-    assign r_up = {data_up, c_up, data1_up, c_up};
-    assign r_dn = {data_dn, c_dn, data1_dn, c_dn};
 
-    // The rotators' codes are registers of their own, each moved by its own step (r_up / r_dn), so that they
+    // The rotators' codes are registers of their own, each moved by its own step, so that they
     // are always code, code + 8 (+ off_now in QR), code + 16 and code + 24 + off_now (off_now is 0 in FR, and
     // whenever the mode in effect changes; a data rotator's step is the
     // code's and the offset's, never two codes) without an adder ahead of the decode: code + 8 + off_now
@@ -158,32 +142,93 @@ module rot_ctrl (
     // (docs/failures/flow-rot-ctrl-half-period.md). code_counter's code and rc[0] are equal.
     assign rot_codes = rc_q;
 
+    // each rotator's candidates after the A edge, decoded from its code register: held, + 1, - 1
     for (genvar r = 0; r < 4; r++) begin : g_rot
-        assign rc[r]          = rc_q[6*r +: 6];
-        assign rc_d[6*r +: 6] = r_up[r] ? rc[r] + 6'd1 : (r_dn[r] ? rc[r] - 6'd1 : rc[r]);
+        assign rc[r] = rc_q[6*r +: 6];
         rot_decode u_now (.code(rc[r]), .se(se_now[4*r +: 4]), .so(so_now[4*r +: 4]), .w(w_now[8*r +: 8]));
         rot_decode u_up (.code(rc[r] + 6'd1), .se(se_up[4*r +: 4]), .so(so_up[4*r +: 4]), .w(w_up[8*r +: 8]));
         rot_decode u_dn (.code(rc[r] - 6'd1), .se(se_dn[4*r +: 4]), .so(so_dn[4*r +: 4]), .w(w_dn[8*r +: 8]));
         // a step down across a boundary (code r at a boundary) keeps the cells of r on the A edge
         assign w_dn_a[8*r +: 8] = (rc[r][2:0] == 3'd0) ? w_now[8*r +: 8] : w_dn[8*r +: 8];
-        // after the A edge: the selectors of r - 1 on a step down, else of r (a step up keeps them: they
-        // change at a boundary on the B edge); the cells of r + 1 up, of r - 1 down (of r at a boundary)
-        assign se_next[4*r +: 4] = r_dn[r] ? se_dn[4*r +: 4] : se_now[4*r +: 4];
-        assign so_next[4*r +: 4] = r_dn[r] ? so_dn[4*r +: 4] : so_now[4*r +: 4];
-        assign w_next[8*r +: 8]  = r_up[r] ? w_up[8*r +: 8] : (r_dn[r] ? w_dn_a[8*r +: 8] : w_now[8*r +: 8]);
-        // the same choice for the rising-edge flops, among candidates already XORed with the falling-edge
-        // flops (registers): the late step drives the muxes and the D inputs only
-        assign se_a_d[4*r +: 4] = r_dn[r] ? (se_dn[4*r +: 4] ^ se_b[4*r +: 4]) : (se_now[4*r +: 4] ^ se_b[4*r +: 4]);
-        assign so_a_d[4*r +: 4] = r_dn[r] ? (so_dn[4*r +: 4] ^ so_b[4*r +: 4]) : (so_now[4*r +: 4] ^ so_b[4*r +: 4]);
-        assign w_a_d[8*r +: 8]  = r_up[r] ? (w_up[8*r +: 8] ^ w_b[8*r +: 8])
-                                          : (r_dn[r] ? (w_dn_a[8*r +: 8] ^ w_b[8*r +: 8])
-                                                     : (w_now[8*r +: 8] ^ w_b[8*r +: 8]));
-        // after the B edge: the codes after the A edge, each its own settled word; chosen by the same late
-        // step and registered on the A edge
-        assign se_pend_d[4*r +: 4] = r_up[r] ? se_up[4*r +: 4] : (r_dn[r] ? se_dn[4*r +: 4] : se_now[4*r +: 4]);
-        assign so_pend_d[4*r +: 4] = r_up[r] ? so_up[4*r +: 4] : (r_dn[r] ? so_dn[4*r +: 4] : so_now[4*r +: 4]);
-        assign w_pend_d[8*r +: 8]  = r_up[r] ? w_up[8*r +: 8] : (r_dn[r] ? w_dn[8*r +: 8] : w_now[8*r +: 8]);
     end
+
+    // The late step. Every value that this edge's step moves is made three times from registers, once for
+    // each step the edge may take (k = 0: the loop takes none, 1: up, if up_en, 2: down, if dn_en; the ramps'
+    // steps, ramp_up / ramp_dn, and the offset's are in all three), and loop_step's verdict (up_v, dn_v)
+    // chooses among the three, the last mux before each flop. With the step's AND of the verdict and its
+    // enables, the code's and the offset's steps and each rotator's step between the verdict and the
+    // controls' muxes, the loop's path (u_votes.early to u_rot.se_pend) missed setup at slow by 0.06 ns on
+    // the routed logic (build/co/flowrb1; failure note flow-reg-read-shared-decode).
+    localparam int K_NONE = 0, K_UP = 1, K_DN = 2;
+    logic [2:0]        k_off_up_d, k_off_dn_d, k_waited;
+    logic [2:0][5:0]   k_off_next;
+    logic [2:0][23:0]  k_rc_d;
+    logic [2:0][15:0]  k_se_a_d, k_so_a_d, k_se_pend_d, k_so_pend_d, k_se_next, k_so_next;
+    logic [2:0][31:0]  k_w_a_d, k_w_pend_d, k_w_next;
+
+    for (genvar k = 0; k < 3; k++) begin : g_step
+        logic       c_up, c_dn, data_up, data_dn, data1_up, data1_dn;
+        logic [3:0] r_up, r_dn;   // each rotator's step on this edge
+        // the edge code's step (never both up and down)
+        assign c_up = ramp_up || (k == K_UP && up_en);
+        assign c_dn = ramp_dn || (k == K_DN && dn_en);
+        // the data rotators' step: the code's and the offset's; the offset's ramp step waits where the code
+        // steps its way, so that they never move two codes
+        assign data_up  = off_up ? !c_dn : (off_dn ? 1'b0 : c_up);
+        assign data_dn  = off_dn ? !c_up : (off_up ? 1'b0 : c_dn);
+        assign k_off_next[k] = (off_up && !c_up) ? off_now + 6'd1
+                                                 : ((off_dn && !c_dn) ? off_now - 6'd1 : off_now);
+        // the direction after this edge: of offset - off_next, i.e. off_diff less this edge's step of the
+        // offset
+        assign k_off_up_d[k] = (off_up && !c_up) ? (off_diff > 7'sd1)
+                                                 : ((off_dn && !c_dn) ? (off_diff > -7'sd1) : (off_diff > 7'sd0));
+        assign k_off_dn_d[k] = (off_up && !c_up) ? (off_diff < 7'sd1)
+                                                 : ((off_dn && !c_dn) ? (off_diff < -7'sd1) : (off_diff < 7'sd0));
+        assign k_waited[k]   = (off_up && c_up) || (off_dn && c_dn);   // the offset's step waits on this edge
+        assign data1_up = off1_up ? !c_dn : (off1_dn ? 1'b0 : c_up);
+        assign data1_dn = off1_dn ? !c_up : (off1_up ? 1'b0 : c_dn);
+        assign r_up = {data_up, c_up, data1_up, c_up};
+        assign r_dn = {data_dn, c_dn, data1_dn, c_dn};
+
+        for (genvar r = 0; r < 4; r++) begin : g_rot
+            assign k_rc_d[k][6*r +: 6] = r_up[r] ? rc[r] + 6'd1 : (r_dn[r] ? rc[r] - 6'd1 : rc[r]);
+            // after the A edge: the selectors of r - 1 on a step down, else of r (a step up keeps them: they
+            // change at a boundary on the B edge); the cells of r + 1 up, of r - 1 down (of r at a boundary)
+            assign k_se_next[k][4*r +: 4] = r_dn[r] ? se_dn[4*r +: 4] : se_now[4*r +: 4];
+            assign k_so_next[k][4*r +: 4] = r_dn[r] ? so_dn[4*r +: 4] : so_now[4*r +: 4];
+            assign k_w_next[k][8*r +: 8]  = r_up[r] ? w_up[8*r +: 8] : (r_dn[r] ? w_dn_a[8*r +: 8] : w_now[8*r +: 8]);
+            // the same choice for the rising-edge flops, among candidates already XORed with the falling-edge
+            // flops (registers)
+            assign k_se_a_d[k][4*r +: 4] = r_dn[r] ? (se_dn[4*r +: 4] ^ se_b[4*r +: 4])
+                                                   : (se_now[4*r +: 4] ^ se_b[4*r +: 4]);
+            assign k_so_a_d[k][4*r +: 4] = r_dn[r] ? (so_dn[4*r +: 4] ^ so_b[4*r +: 4])
+                                                   : (so_now[4*r +: 4] ^ so_b[4*r +: 4]);
+            assign k_w_a_d[k][8*r +: 8]  = r_up[r] ? (w_up[8*r +: 8] ^ w_b[8*r +: 8])
+                                                   : (r_dn[r] ? (w_dn_a[8*r +: 8] ^ w_b[8*r +: 8])
+                                                              : (w_now[8*r +: 8] ^ w_b[8*r +: 8]));
+            // after the B edge: the codes after the A edge, each its own settled word; chosen by the same
+            // step and registered on the A edge
+            assign k_se_pend_d[k][4*r +: 4] = r_up[r] ? se_up[4*r +: 4] : (r_dn[r] ? se_dn[4*r +: 4] : se_now[4*r +: 4]);
+            assign k_so_pend_d[k][4*r +: 4] = r_up[r] ? so_up[4*r +: 4] : (r_dn[r] ? so_dn[4*r +: 4] : so_now[4*r +: 4]);
+            assign k_w_pend_d[k][8*r +: 8]  = r_up[r] ? w_up[8*r +: 8] : (r_dn[r] ? w_dn[8*r +: 8] : w_now[8*r +: 8]);
+        end
+    end
+
+    // the verdict's choice: up_v, else dn_v, else none
+    assign off_next     = up_v ? k_off_next[K_UP]  : (dn_v ? k_off_next[K_DN]  : k_off_next[K_NONE]);
+    assign off_up_d     = up_v ? k_off_up_d[K_UP]  : (dn_v ? k_off_up_d[K_DN]  : k_off_up_d[K_NONE]);
+    assign off_dn_d     = up_v ? k_off_dn_d[K_UP]  : (dn_v ? k_off_dn_d[K_DN]  : k_off_dn_d[K_NONE]);
+    assign off_waited_d = up_v ? k_waited[K_UP]    : (dn_v ? k_waited[K_DN]    : k_waited[K_NONE]);
+    assign rc_d         = up_v ? k_rc_d[K_UP]      : (dn_v ? k_rc_d[K_DN]      : k_rc_d[K_NONE]);
+    assign se_next      = up_v ? k_se_next[K_UP]   : (dn_v ? k_se_next[K_DN]   : k_se_next[K_NONE]);
+    assign so_next      = up_v ? k_so_next[K_UP]   : (dn_v ? k_so_next[K_DN]   : k_so_next[K_NONE]);
+    assign w_next       = up_v ? k_w_next[K_UP]    : (dn_v ? k_w_next[K_DN]    : k_w_next[K_NONE]);
+    assign se_a_d       = up_v ? k_se_a_d[K_UP]    : (dn_v ? k_se_a_d[K_DN]    : k_se_a_d[K_NONE]);
+    assign so_a_d       = up_v ? k_so_a_d[K_UP]    : (dn_v ? k_so_a_d[K_DN]    : k_so_a_d[K_NONE]);
+    assign w_a_d        = up_v ? k_w_a_d[K_UP]     : (dn_v ? k_w_a_d[K_DN]     : k_w_a_d[K_NONE]);
+    assign se_pend_d    = up_v ? k_se_pend_d[K_UP] : (dn_v ? k_se_pend_d[K_DN] : k_se_pend_d[K_NONE]);
+    assign so_pend_d    = up_v ? k_so_pend_d[K_UP] : (dn_v ? k_so_pend_d[K_DN] : k_so_pend_d[K_NONE]);
+    assign w_pend_d     = up_v ? k_w_pend_d[K_UP]  : (dn_v ? k_w_pend_d[K_DN]  : k_w_pend_d[K_NONE]);
 
     // The rising-edge flops hold each control XORed with its reset value, so that every one resets to 0: a
     // flop with an asynchronous set (the kit's dfstp) took 1.46 ns from clock to output at the slow corner on
@@ -230,7 +275,7 @@ module rot_ctrl (
             target_q   <= target;
             zero_q     <= off_zero;
             if (mode_switch) mode_q <= mode;
-            off_waited <= (off_up && c_up) || (off_dn && c_dn);   // the offset's step waited on this edge
+            off_waited <= off_waited_d;   // the offset's step waited on this edge
         end
     end
 

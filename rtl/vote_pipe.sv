@@ -69,6 +69,7 @@ module vote_pipe (
     logic [4:0] qr_ec, qr_lc;                     // QR's counts of the word
     logic       qr_tr, qr_mx;                     // QR's flags: a transition, an early and a late vote
     logic       prev15;                           // the previous word's d[15] (for HR's and FR's first pair)
+    logic       old_prev;                         // word_d[15] again, for the older transfer's first pair
     logic [7:0] hr_ef, hr_lf;
     logic [3:0] fr_ef, fr_lf, hr_ec, hr_lc;
     logic [2:0] fr_ec, fr_lc;
@@ -77,8 +78,14 @@ module vote_pipe (
     logic signed [5:0] lead_now;                  // early - late of the word now registered
     logic       fr, hr;
 
-    // before the B edge, last_* is the older transfer and word_d[15] the previous word's last bit
-    alexander_votes #(.N(8)) u_old (.d(last_d), .e(last_e), .d_prev(word_d[15]), .early(old_ef), .late(old_lf));
+    // before the B edge, last_* is the older transfer and word_d[15] the previous word's last bit: old_prev,
+    // a flop of its own that always holds word_d[15] (the B edge loads both with the AFE's D7; an A edge loads
+    // old_prev with word_d[15], which changes on B edges only). word_d[15] itself drives HR's and FR's votes,
+    // the data word and prev15 too, and on the routed layout (build/co/flowmodes3) that load put an inverter
+    // and a buffer on this stage's worst path (word_d[15] to old_lp_b, +0.01 ns at slow); old_prev drives the
+    // first pair's votes alone. Its D input reads word_d[15] on A edges, not its own output, so that
+    // synthesis does not merge it with word_d[15] (an identical flop is merged, a keep attribute or not).
+    alexander_votes #(.N(8)) u_old (.d(last_d), .e(last_e), .d_prev(old_prev), .early(old_ef), .late(old_lf));
     // before the B edge, the AFE's transfer is the newer one and last_d[7] its d_prev (from the B edge on,
     // word_d[15:8] and word_d[7]: the same values)
     alexander_votes #(.N(8)) u_new (.d(next_d), .e(next_e), .d_prev(last_d[7]), .early(new_ef), .late(new_lf));
@@ -96,11 +103,15 @@ module vote_pipe (
             old_lp_b <= '0;
             new_ep_b <= '0;
             new_lp_b <= '0;
-        end else if (phase) begin
-            old_ep_b <= old_ep;
-            old_lp_b <= old_lp;
-            new_ep_b <= new_ep;
-            new_lp_b <= new_lp;
+            old_prev <= 1'b0;
+        end else begin
+            old_prev <= phase ? next_d[7] : word_d[15];
+            if (phase) begin
+                old_ep_b <= old_ep;
+                old_lp_b <= old_lp;
+                new_ep_b <= new_ep;
+                new_lp_b <= new_lp;
+            end
         end
     end
 

@@ -175,12 +175,45 @@ port budgets leave room.
 
 ## Last run
 
-`NUM_CORES=4 signoff sim signoff/giquart.toml flow --corner tt --out build/co/flowmodes3 -j 1` (2026-12-20,
-this machine, beside other helpers' benches; run folder build/co/flowmodes3/spec/flow/tt/flow) on the RTL
-with the data-rate modes (rtl/README.md, "Data-rate modes"): bench/flow/flow.tcl on 4 threads, 8.4 flow
-minutes, 8.9 wall minutes. Routed layout, slow timed on the kit's maximum RC extraction and fast on its
-minimum, one corner a session, 5 % derate. **Setup missed at slow** (row flow_setup_slack), on the register
-bus read alone:
+`NUM_CORES=6 signoff sim signoff/giquart.toml flow --corner tt --out build/co/flowrb2 -j 1` (2026-12-20,
+this machine, beside other helpers' benches; run folder build/co/flowrb2/spec/flow/tt/flow) on the RTL with
+the data-rate modes, reg_block's clock gates one a register, vote_pipe's old_prev and rot_ctrl's late step
+chosen last (failure note flow-reg-read-shared-decode): bench/flow/flow.tcl on 6 threads, 12.5 flow minutes
+(9.0 on the run before on the same threads: more cells, and the machine shared). Routed layout, slow timed
+on the kit's maximum RC extraction and fast on its minimum, one corner a session, 5 % derate:
+
+| figure | value |
+|---|---|
+| route_violations | 0 |
+| setup_slack_ns (slow / fast, one corner a session) | +0.0264 (+0.0264 / +2.7228) |
+| hold_slack_ns (slow / fast, one corner a session) | +0.0592 (+0.1499 / +0.0592) |
+| session_setup_slack_ns (the flow's two-corner session) | -0.9990 (slow; fast +2.7518): the corners' latencies mixed (above) |
+| session_hold_slack_ns | +0.0689 |
+| cells (logic; fill, tap, decap, antenna apart) | 6,671 (11,797 fill, 1,729 tap, 0 decap, 5 antenna diodes) |
+| core_area_um2 / die_area_um2 | 128,175 / 131,359 |
+| utilisation_pct (logic cells over the core) | 47.8 |
+| power_mw (tt_025C_1v80, a locked, tracking lane in QR: "Power") | 8.81 (clock 3.01, sequential 3.51, combinational 2.29); 4.40 pJ/bit at 2 Gb/s |
+| power_vectorless_mw (d8/e8 at 0.5, OpenSTA's propagation) | 31.10 |
+| activity_mismatches (the routed netlist against the RTL, 3,355 samples) | 0 |
+
+Worst paths at slow (reports/.../6_giquart_sta_slow_paths.rpt, and a session of the bench's own setup on the
+run's 6_final.odb and 6_final_rc_max.spef for the groups below the report's first three): setup, the
+rotator controls' port budget (u_rot.w_ax[31] to port rot_w[31]) +0.03 ns; FR's carried lead from the A
+edge to the A edge (u_votes.early[3] to u_votes.early[2]) +0.05 ns; the older transfer's stage to the B edge
+(u_demux.last_d[1] to u_votes.old_lp_b[2]) +0.10 ns; the bus from reg_addr +0.22 ns (to u_regs.irq_status;
+the read, to u_regs.rdata[1], +0.35 ns); the loop's path after the A edge (to u_rot.se_pend) +0.23 ns.
+
+The runs on the modes: build/co/flowmodes (the mode's choice before the B edge; stopped after the clock tree
+at -7.88 ns), build/co/flowmodes2 (-0.1820 ns at slow; 6,276 cells, 8.47 mW), build/co/flowmodes3 (-0.5658
+ns, the bus read; below) (failure note flow-mode-before-b-edge), then build/co/flowrb1 (the gates one a
+register and old_prev: -0.0591 ns at slow on the loop's path after the A edge, the bus read +0.15 ns; hold
++0.0448 ns; 6,081 cells, 8.65 mW) and this one (failure note flow-reg-read-shared-decode).
+
+The run before: `NUM_CORES=4 signoff sim signoff/giquart.toml flow --corner tt --out build/co/flowmodes3 -j 1`
+(2026-12-20, this machine; run folder build/co/flowmodes3/spec/flow/tt/flow) on the RTL with the data-rate
+modes (rtl/README.md, "Data-rate modes") and one clock gate on we for reg_block's registers: bench/flow/flow.tcl
+on 4 threads, 8.4 flow minutes, 8.9 wall minutes. **Setup missed at slow** (row flow_setup_slack), on the
+register bus read alone:
 
 | figure | value |
 |---|---|
@@ -196,20 +229,10 @@ bus read alone:
 | power_vectorless_mw (d8/e8 at 0.5, OpenSTA's propagation) | 31.64 |
 | activity_mismatches (the routed netlist against the RTL, 3,355 samples) | 0 |
 
-Worst paths at slow (reports/.../6_giquart_sta_slow_paths.rpt): setup, the register bus read (reg_addr[7] to
-u_regs.rdata[3]) -0.57 ns, with 1.11 ns of hold delay on the address input and 1.26 ns more on a shared decode
-net inside (a hold cell of the post-tree repair, whose own hold path ends 0.46 ns over its margin at fast on
-u_regs.stuck_timeout: over-repaired); the 1:2 stage's word_d[15] (the bit before the older transfer's first
-pair, now also read by HR's and FR's votes) to u_votes.old_lp_b +0.01 ns; the rotator controls' port budget
-+0.18 ns; the B-edge-to-A-edge counts +0.60 ns (u_votes.old_lp_b to u_votes.late). The loop's path after
-the A edge and the paths from MODE into rot_ctrl met (they missed by 0.08 ns in the run before).
-
-The three runs on the modes (failure note flow-mode-before-b-edge): build/co/flowmodes (the mode's choice
-before the B edge; stopped after the clock tree at -7.88 ns), build/co/flowmodes2 (the choice after it:
--0.1820 ns at slow, the bus read -0.18 and MODE into rot_ctrl -0.08; 6,276 cells, 8.47 mW) and this one. The
-bus read's miss moves from run to run with the hold cells the repair puts on the address decode (the run
-before the modes, build/co/cg4 below, met it by +0.18 ns on a layout 10 % smaller); no RTL change has been
-run through the flow for it yet.
+Worst paths at slow there: setup, the register bus read (reg_addr[7] to u_regs.rdata[3]) -0.57 ns, with
+1.11 ns of hold delay on the address input and 1.26 ns more on a decode net that the read shared with the
+writes of the gated registers; the 1:2 stage's word_d[15] to u_votes.old_lp_b +0.01 ns; the rotator
+controls' port budget +0.18 ns; the B-edge-to-A-edge counts +0.60 ns.
 
 The run before the modes: `signoff sim signoff/giquart.toml flow --out build/co/cg4 -j 1` (2026-12-20, this machine, beside other
 benches; run folder build/co/cg4/spec/flow/tt/flow) on the RTL with the clock gates and the tree of

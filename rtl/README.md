@@ -48,7 +48,7 @@ budget).
 | loop_step.sv | the step: +1 if early - late > 3, -1 if late - early > 3 (combinational) |
 | loop_holdoff.sv | the tracking mode (LOOP_CFG.HOLDOFF, below): the hold-off counts and the rate gate, registered; its blocks gate up/dn |
 | code_counter.sv | the edge code, mod 64, with loop enable; a load (start code or a forced code) sets a goal that the code ramps to, one code a word, the loop waiting |
-| rot_ctrl.sv | the controls of the four rotators (c, c+8+offset, c+16, c+24+offset in QR; the offset on ROT3 alone in HR, on none in FR), the applied offset ramping one code a word to its target; the mode in effect and its change (Data-rate modes); the held, +1 and -1 words decoded in advance, the step choosing last; a step across an octant boundary in two edges (the order of change) |
+| rot_ctrl.sv | the controls of the four rotators (c, c+8+offset, c+16, c+24+offset in QR; the offset on ROT3 alone in HR, on none in FR), the applied offset ramping one code a word to its target; the mode in effect and its change (Data-rate modes); the held, +1 and -1 words decoded in advance, every value the step moves made for no step, a step up and a step down, and loop_step's verdict choosing last; a step across an octant boundary in two edges (the order of change) |
 | rot_decode.sv | one rotator's SE/SO/W for a code, by the code map (combinational, its own module) |
 | prbs7_checker.sv | self-synchronising PRBS7 checker of 16, 8 or 4 bits a word, with error, bit and sync-loss counts |
 | lock_detect.sv | the lock verdict (below) |
@@ -63,7 +63,9 @@ budget).
 Registers that hold most of the time take their clock through clk_gate (rtl/clk_gate.sv), enabled on every
 edge where they may change (a superset is correct; only the power differs), the enable from registers or
 ports, never from the loop's late step: reg_block's writable registers but LOOP_EN, HOLDOFF, OFFSET, CODE's
-and START_CODE's codes (on a write), each sat_counter's high part (on a clear or a carry) and its low part
+and START_CODE's codes (a gate a register, on a write to its address, the register taking the write data
+alone: a write decode in front of the gated registers' D inputs took the hold delay of their later clock onto
+the decode that the read shares, docs/failures/flow-reg-read-shared-decode.md), each sat_counter's high part (on a clear or a carry) and its low part
 (on a clear, an edge that adds, a carry) where it does not add on nearly every word (GATE_LO: the votes',
 the words' and the checked bits' counters keep theirs free-running), the sequencer's timer, lock_time and lock_left (in START, ACQUIRE and on
 the word that loses lock) and quiet_left (where a word without a transition, or a reload, changes it), the
@@ -385,8 +387,14 @@ flow's figures on it: docs/flow.md ("Power", "Last run").
 With the data-rate modes (`make rtl-check`, 2026-12-20): 5,576 generic cells with 842 flops, 4,659 mapped
 cells and 44,540 um^2 (against 5,091, 818, 4,350 and 41,831 um^2 before): HR's and FR's votes and counts and
 the mode's choice in vote_pipe, the words' own votes for VOTES (early_v, late_v), the data word's packing,
-the checker's three widths, MODE and the mode in effect. The flow's figures on it: docs/flow.md, "Last run"
-(setup missed at slow on the register bus read: not closed).
+the checker's three widths, MODE and the mode in effect. The flow on it missed setup at slow on the register
+bus read (build/co/flowmodes3, docs/flow.md, "Last run": the run before).
+
+With reg_block's clock gates one a register, vote_pipe's old_prev and rot_ctrl's late step chosen last
+(`make rtl-check`, 2026-12-20; docs/failures/flow-reg-read-shared-decode.md): 6,187 generic cells with 843
+flops, 5,099 mapped cells and 46,353 um^2; with the first two alone 5,610, 843, 4,726 and 44,531 um^2 (the
+three step cases of rot_ctrl are the 373 cells between). The flow's figures on it: docs/flow.md, "Last run"
+(setup and hold met at both corners).
 
 ## Checks
 

@@ -49,3 +49,8 @@ then ends 0.46 ns over its margin at fast (u_regs.stuck_timeout, an over-repair)
 work allowed are spent, so this is the standing result. Not tried: write decodes apart from the read's
 (the gated registers' D inputs taking wdata alone, each register's write in its clock gate's enable, or
 the write strobes registered), which would keep hold cells for the writes off the read's path.
+
+**Later** (failure note flow-reg-read-shared-decode): the write decodes moved into the clock gates' enables, one gate
+a register (the gated registers' D inputs taking wdata alone) closed the bus read (+0.15 ns on the next routed
+run, build/co/flowrb1), and with the loop's verdict choosing last in rot_ctrl the slow corner's setup met
+(+0.0264 ns, build/co/flowrb2).
