@@ -207,7 +207,11 @@ The runs on the modes: build/co/flowmodes (the mode's choice before the B edge; 
 at -7.88 ns), build/co/flowmodes2 (-0.1820 ns at slow; 6,276 cells, 8.47 mW), build/co/flowmodes3 (-0.5658
 ns, the bus read; below) (failure note flow-mode-before-b-edge), then build/co/flowrb1 (the gates one a
 register and old_prev: -0.0591 ns at slow on the loop's path after the A edge, the bus read +0.15 ns; hold
-+0.0448 ns; 6,081 cells, 8.65 mW) and this one (failure note flow-reg-read-shared-decode).
++0.0448 ns; 6,081 cells, 8.65 mW), this one, and build/co/flowrb3 after it (a lighter form of rot_ctrl's
+late step, left: -0.2017 ns at slow on the B-edge-to-A-edge counts, which synthesis mapped to slower cells
+there; 6,033 cells, 8.56 mW, 6.6 flow minutes) (failure note flow-reg-read-shared-decode). This run's global
+placement took 188 s (routability mode, 1,597 iterations) against 9 to 12 s in the others: most of its
+12.5 flow minutes.
 
 The run before: `NUM_CORES=4 signoff sim signoff/giquart.toml flow --corner tt --out build/co/flowmodes3 -j 1`
 (2026-12-20, this machine; run folder build/co/flowmodes3/spec/flow/tt/flow) on the RTL with the data-rate

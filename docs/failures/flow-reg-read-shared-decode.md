@@ -49,3 +49,15 @@ u_votes.old_lp_b[2]).
 The worst paths left at slow: the rotator controls' port budget (u_rot.w_ax[31] to port rot_w[31]) +0.03 ns
 and FR's carried lead from the A edge to the A edge (u_votes.early[3] to u_votes.early[2]) +0.05 ns. The
 margins are thin, and the cells 10 % more than flowmodes3's (the three step cases), power 0.46 mW more.
+
+**Third run, left** (`NUM_CORES=6 signoff sim signoff/giquart.toml flow --corner tt --out build/co/flowrb3 -j 1`):
+a lighter form of the second fix, only each rotator's step (r_up, r_dn: eight signals) and the offset's next
+value, direction and wait made three times and chosen by the verdict, the controls' muxes then chosen by
+the rotators' steps as before (`make rtl-check` 4,652 mapped cells, 44,277 um^2; the logic bench,
+build/co/logic_rb3, every figure as build/co/logic_m6). Routed, 0 route violations, hold +0.0602 ns, 6,033
+cells, 8.56 mW, 6.6 flow minutes, but setup **-0.2017 ns** at slow (fast +2.7316), on the B-edge-to-A-edge
+stage (u_votes.old_lp_b[2] to u_votes.late_v[3]): synthesis mapped QR's count adders there to a chain of
+or3_1 and maj3 cells (1.17, 1.04, 0.81, 0.94 ns), a stage that met by +0.41 to +0.71 ns in the runs before.
+Not a fault of the change's own paths, but the run missed, and the runs the work allowed were spent: the
+second fix (build/co/flowrb2) stands. The second run's global placement took 188 s (routability mode, 1,597
+iterations) against 9 to 12 s in the other runs, which is most of its 12.5 flow minutes against 6.6 to 9.0.
