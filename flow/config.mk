@@ -49,10 +49,15 @@ export CORNERS        = slow fast
 export SLOW_LIB_FILES := $(GIQUART_LIB_DIR)/sky130_fd_sc_hd__ss_n40C_1v60.lib
 export FAST_LIB_FILES := $(GIQUART_LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
-# Floorplan and placement: about 4,000 cells and 37,500 um^2 of cells at synthesis. 40 % core utilisation
-# and a placement density of 0.55 leave room for the repair's buffers and for routing.
-export CORE_UTILIZATION = 40
-export PLACE_DENSITY    = 0.55
+# Floorplan and placement: 35 % core utilisation and a placement density of 0.50 leave room for the repair's
+# buffers and for routing. With the data-rate modes (about 6,700 cells after repair) the 40 % and 0.55 used
+# before made the routability-driven global placement run 1,597 iterations (188 s; 12.5 flow minutes on 6
+# threads, build/co/flowrb2; setup +0.0264 ns at slow); at 35 % and 0.50 it takes 17 s and the slow corner's
+# setup slack is +0.0878 ns (build/co/flowB; 10.6 flow minutes on 4 threads beside another flow). The
+# routability mode turned off instead (GPL_ROUTABILITY_DRIVEN=0 at 40 % and 0.55) placed in 11 s but missed
+# setup at slow, -0.0882 ns (build/co/flowA) (docs/failures/flow-placement-time.md).
+export CORE_UTILIZATION = 35
+export PLACE_DENSITY    = 0.50
 
 # Repair. The flow repairs setup and hold at both corners; the margins leave room for the difference
 # between the flow's parasitics and a sign-off extraction (the bench times slow on the kit's maximum and fast

@@ -58,6 +58,10 @@ prints log10_ber floored at -30, "below 1e-30"). Pending rows are listed in
 | logic_bench | 0 failed checks | 0 of 156 (and 5 listed misses: the check as first written, the largest phase error after lock at most 4.0 codes, missed by 0.01; bench/logic/README.md); 24 of 24 cocotb tests passed; lock in 129 words from five start codes, tracking at +-1000 and +-3500 ppm, the tracking mode at +-1000 to +-3000 ppm | (RTL) | RTL on the model, tt parameters | logic |
 | stuck_lane_flag | flag set | set, 513 words after the start (time-out 512) | (RTL) | RTL on the model | logic |
 | reset_unknowns | 0 unknown outputs | 0 of 98 output bits (87 checkpoints; 0 unknown in reset) | (RTL) | RTL (Icarus) | logic_reset |
+| tracking_ber_hr | log10 at most -12 (the project's row) | estimates -30 / -30 / -30 in HR, 1 Gb/s (margin_ui_hr 0.3301 / 0.3286 / 0.3250 UI, no row) | tt / slow / fast | model, the specification's loop at offset 0, +-1000 ppm, the bench channel as a scikit-rf Network | model, tt / slow / fast |
+| tracking_ber_fr | log10 at most -12 (the project's row) | estimates -30 / -30 / -30 in FR, 500 Mb/s (margin_ui_fr 0.4207 / 0.4206 / 0.4210 UI, no row) | tt / slow / fast | model, as HR | model, tt / slow / fast |
+| reset_to_centred_hr | at most 100 us (the project's row) | 31.05 us | tt | model: the firmware on the RTL in HR | model, tt |
+| reset_to_centred_fr | at most 100 us (the project's row) | 3.33 us (no sweep in FR) | tt | model: the firmware on the RTL in FR | model, tt |
 | flow_route_violations | 0 | 0 | (flow) | routed layout (ORFS sky130hd) | flow |
 | flow_setup_slack | at least 0 ns | +0.1680 ns (slow +0.1680, fast +2.7426; one corner a session, slow on the kit's maximum RC, fast on its minimum; the flow's two-corner session -0.5033 / +2.7601, its corners' clock latencies mixed: docs/flow.md) | slow / fast cells, 5 % derate | routed layout | flow |
 | flow_hold_slack | at least 0 ns | +0.0665 ns (slow +0.1188, fast +0.0665) | slow / fast cells, 5 % derate | routed layout | flow |
@@ -174,6 +178,34 @@ sets HOLDOFF after lock. The stretch row margin_1e12 takes the tracking mode at 
 centred offsets (the model's margin_ui); the model bench prints the specification's loop's margin beside it
 (margin_ui_spec) and the mode's error rate (log10_ber_holdoff). Hand runs of 2026-12-20 (model, a loaded
 machine; the datasheet, section 6): margin_ui 0.302 UI at slow, margin_ui_spec 0.169 (build/h6/tail_slow); the clean-clone CI run of 8d38598 (2026-12-20): 0.2985 and 0.1752 at slow (build/signoff/giquart/spec/model/slow of that clone; 45ec432's gave the same).
+
+## Data-rate modes
+
+The logic's MODE register (0x50) selects QR (2 Gb/s, the reset value), HR (1 Gb/s) or FR (500 Mb/s): the same
+eight samplers and four rotators, with the roles of their samples changed (von Bueren et al., section III.B
+and Fig. 3): in HR the edge samples are not read, the even data samples act as edges and the odd ones as
+data (8 pairs a word); in FR the odd data samples are alternately edge and data (4 pairs), and the loop's
+count carries over words (a word's own count could not follow +-1000 ppm there:
+docs/failures/fr-per-word-count.md). OFFSET moves ROT3 against ROT1 in HR and no sampling point in FR. The
+definitions are model/modes.py and rtl/README.md ("Data-rate modes"); the datasheet gives the registers,
+the figures per mode and the jitter tolerance.
+
+- **Rows of the project's own** (signoff/giquart.toml, not in the locked limits): tracking_ber_hr and
+  tracking_ber_fr (the model bench's log10_ber_hr / _fr, every corner, at most -12, as tracking_ber) and
+  reset_to_centred_hr / _fr (the bring-up in HR and FR, tt, at most 100 us, as reset_to_centred).
+- **The model bench** runs the lower modes' estimates (bench/model/estimate.py --modes hr,fr, offset 0, the
+  specification's loop, 2,000 words a run) as a process of its own beside the bring-up, with their pulses
+  from the bench channel as a scikit-rf Network (model/channel.py) checked against the front-end transient
+  at 2 Gb/s; at tt the bring-up in HR and FR (bench/bringup/bringup.py --modes hr,fr); at slow the jitter
+  tolerance at 10 MHz (jtol_uipp_10mhz, QR, bench/model/jtol.py --short).
+- **The logic bench** locks in HR and FR from three start codes, tracks +-1000 ppm with the RTL's code word
+  for word against model.loop.Loop(1, mode), counts planted errors, times a lane with no transitions out,
+  and changes mode (QR, HR, FR, QR) one code a word.
+- **Not in CI** (make targets, results in docs/lane-modes.md, docs/jtol.md and the datasheet):
+  `make lane-hr` and `make lane-fr` (the transistor lane at tt in the mode: knob GIQUART_MODE, about 16 and
+  32 minutes for the deck), `make jtol` (the jitter tolerance of the three modes at slow on the model, about
+  27 minutes on two processes; docs/plots/jtol_slow.png), `make bringup-modes` (the firmware in the three
+  modes on the test case's parameters).
 
 ## Running it
 
@@ -360,8 +392,10 @@ the short block decks on four slots and a machine loaded by other runs for part 
 CPU s (1.71 / 1.60 / 1.89 CPU s a bit, 300 bits), beside the other benches (docs/lane-cost.md, "CI, bench by
 bench").
 
-The bench's knobs: `GIQUART_SIM` (the deck's settings by name), `GIQUART_BITS` (the bit count) and
-`GIQUART_CODES` (a code file instead of the logic's codes) for hand runs; `tests/cases/lane_codes.txt` holds
+The bench's knobs: `GIQUART_SIM` (the deck's settings by name), `GIQUART_BITS` (the bit count),
+`GIQUART_CODES` (a code file instead of the logic's codes), `GIQUART_MODE` (hr or fr: the lane at 1 Gb/s or
+500 Mb/s, make lane-hr / lane-fr) and `GIQUART_PARAMS` (a params file in place of the model bench's step) for
+hand runs; `tests/cases/lane_codes.txt` holds
 codes for hand runs of the deck alone, which the bench does not read otherwise. A knob set changes the bench:
 it prints `# knob NAME = 'VALUE' is set: not the bench's own settings, so not a sign-off figure` in its
 report and says so on stderr (the model bench likewise for GIQUART_MODEL_PARAMS_ONLY). CI unsets every

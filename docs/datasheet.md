@@ -51,13 +51,44 @@ and 6). Figures of hand runs name their run folders. The README's results table 
 - The data offset (register OFFSET) moves the two data rotators against the edge rotators; the firmware
   sweeps it with the PRBS7 checker to find the eye's edges and centres it.
 
+### Data-rate modes (register MODE)
+
+The same eight samplers and four rotators serve three data rates by the roles that the logic gives their
+samples (von Bueren et al., section III.B and Fig. 3); the analog receiver does not change, and its clocks
+run at the same rate in every mode. A 125 MHz word holds d[0..15] (D0 D1 D2 D3 of four 500 MHz cycles) and
+e[0..15] (E0..E3 likewise), bit 0 the oldest; a pair is a data sample and the edge sample just before it.
+
+| mode (MODE) | rate | UI | pairs a word | data samples | edge role | codes (edge code c, OFFSET o) | OFFSET | the loop's count |
+|---|---|---|---|---|---|---|---|---|
+| QR (0, reset) | 2 Gb/s | 500 ps, 16 codes | 16 | d[i]: D0..D3 | e[i]: E0..E3 | c, c+8+o, c+16, c+24+o | moves ROT1 and ROT3 | each word's own |
+| HR (1) | 1 Gb/s | 1 ns, 32 codes | 8 | d[2j+1]: D1, D3 (ROT3) | d[2j]: D0, D2 (ROT1) | c, c+8, c+16, c+24+o | moves ROT3 against ROT1 | each word's own |
+| FR (2) | 500 Mb/s | 2 ns, 64 codes | 4 | d[4j+3]: D3 (ROT3's CKB) | d[4j+1]: D1 (ROT3's CK) | c, c+8, c+16, c+24 | held, no effect (both roles on ROT3, half a UI apart) | carried over words |
+
+- The votes (the Alexander rule a pair) and the step rule (one code when early leads late, or late early, by
+  more than three) are the same in every mode; the bit before a word's first pair is the previous word's
+  d[15] in all three. In FR a word has four pairs, and a word's own count leads by more than three only when
+  all four bits change and vote alike (about one PRBS7 word in sixteen): a slew of about 244 ppm, short of
+  +-1000 ppm. So FR carries the lead over words until a decision (a lead beyond three, taken or blocked)
+  clears it, as the paper's loop filter accumulates its early and late bits (docs/failures/fr-per-word-count.md:
+  on the model at +1000 ppm the per-word count drifted -0.019 codes a word against the -0.256 needed).
+- The data word that the PRBS7 checker reads holds 16, 8 or 4 valid bits (the mode's data samples, oldest
+  first) with a valid count; BIT_COUNT counts them. The stuck-lane time-out and the lock detector use the
+  mode's pairs.
+- A MODE write changes the mode in effect (MODE bits 9:8) once the applied data offset has ramped to 0 (one
+  code a word), so that no rotator moves by more than one code a word; the offset then ramps to OFFSET's
+  value as the new mode applies it. The firmware restarts the sequencer after a mode change (the edge role
+  moves to another rotator).
+- ROT0's and ROT2's samples (E0..E3) are read in QR alone. No rotator is powered down in HR or FR: the bias
+  block has no switch a rotator, so all four run (ROT2 makes CLK250 in every mode), and the analog power is
+  the same in the three modes: its energy a bit doubles with each halving of the rate (section 3).
+
 ## 2. Pins and levels
 
 Analog receiver (`rx/giquart_afe.sp`):
 
 | pin | direction | level |
 |---|---|---|
-| RXP, RXN | in | differential NRZ at 2 Gb/s; terminated 50 ohm a side (res_generic_po, untrimmed) to a decoupled centre tap; common mode set by the far end (1.2 V in the benches); up to +-0.36 V a pad, less the channel's loss |
+| RXP, RXN | in | differential NRZ at 2 Gb/s (1 Gb/s and 500 Mb/s in the HR and FR modes); terminated 50 ohm a side (res_generic_po, untrimmed) to a decoupled centre tap; common mode set by the far end (1.2 V in the benches); up to +-0.36 V a pad, less the channel's loss |
 | PH0..PH7 | in | eight 500 MHz CML phases, 45 degrees apart, PHk and PH(k+4) complementary: VDD to VDD - 0.4 V (0.6 to 1.0 Vppd, common mode VDD - 0.3 to VDD - 0.1 V), each net to four rotators |
 | IBIAS | in | 50 uA reference current into the bias block (compliance about VSS + 0.5 to 1.2 V at its outputs) |
 | SErk, SOrk, Wrk (r = 0..3) | in | the rotators' controls, CMOS 0 / VDD, from giquart_logic |
@@ -91,6 +122,8 @@ receiver and the logic. No trim, no second supply.
 | IBIAS, into the bias block | 50 uA | 50 uA | 50 uA | the bench's reference (200 kohm, 1 pF source) |
 | logic, 125 MHz, locked and tracking | 7.59 mW, 3.79 pJ/bit (an estimate) | | | routed layout, OpenSTA at tt_025C_1v80 on the activity of a locked, tracking lane (below; power_mw 7.5878: clock 2.91, sequential 3.31, combinational 1.37 mW); with OpenSTA's own activity (d8/e8 at 0.5 transitions a cycle, propagated) 26.77 mW (power_vectorless_mw) |
 | **whole receiver at tt** | **9.23 pJ/bit, 18.5 mW** | | | the analog lane's 5.44 and the logic's 3.79 pJ/bit, each as above |
+| analog receiver in HR, PRBS7 at 1 Gb/s | 10.86 pJ/bit, 10.86 mW | | | transistor lane at tt, `make lane-hr` (build/co/lane_hr_logic, a hand run, 2026-12-20; docs/lane-modes.md) |
+| analog receiver in FR, PRBS7 at 500 Mb/s | 21.71 pJ/bit, 10.85 mW | | | transistor lane at tt, `make lane-fr` (build/co/lane_fr_logic2, a hand run, 2026-12-20) |
 
 Figures from the clean-clone CI run of 93655ee (2026-12-20; build/signoff/giquart/spec/lane/CORNER,
 model/CORNER and flow/tt of that clone). The logic's activity: the flow bench replays a locked, tracking lane
@@ -130,15 +163,16 @@ the same). R read, W write, W1C write 1 to clear, P write 1 for a one-word pulse
 | 0x14 | CODE | R, W | the edge code now; a write forces it: the code ramps there one code a word, the shorter way (32 codes: up), the loop taking no step until it arrives |
 | 0x18 | START_CODE | R/W | the code a (re)start loads (after reset and on SEQ_START), ramping there as a forced code |
 | 0x1C | OFFSET | R/W | data offset in codes, clamped to -24..+13 and read back at once; the offset the controls apply ramps to it one code a word, through the range |
-| 0x20 | ROT_CODES | R | the four rotators' codes that the controls apply now (c, c+8+offset, c+16, c+24+offset), with the offset as it ramps |
+| 0x20 | ROT_CODES | R | the four rotators' codes that the controls apply now (c, c+8+offset, c+16, c+24+offset in QR; the offset on ROT3 alone in HR, on none in FR), with the offset as it ramps |
 | 0x24 | STUCK_TIMEOUT | R/W | words without a transition before STUCK_ERR (reset 512, 4.1 us) |
 | 0x28 | LOCK_TIMEOUT | R/W | words without lock before LOCK_ERR (reset 4096, 32.8 us) |
 | 0x2C | LOCK_CFG | R/W | window 64 words, 4 near words a good window, 2 windows |
 | 0x30 | LOCK_TIME | R | words from the last start to lock |
 | 0x34 | CHK_STATUS | R | checker in sync, lost sync, sync losses |
-| 0x38, 0x3C | ERR_COUNT, BIT_COUNT | R | checker errors and bits compared in sync |
+| 0x38, 0x3C | ERR_COUNT, BIT_COUNT | R | checker errors and bits compared in sync (16, 8 or 4 bits a word by mode) |
 | 0x40, 0x44, 0x48 | VOTES, STEPS, WORD_COUNT | R | loop statistics |
 | 0x4C | LOOP_CFG | R/W, R | 0 HOLDOFF (R/W, reset 0): the loop's tracking mode, after a step no second step the same way for two words; 0 is the specification's loop. 8 ENGAGED (R): the mode acts now (HOLDOFF, state track, and the net steps of the last 256 words of tracking at most 72 in size, about 1,100 ppm). 31:16 NET (R): those net steps (up less down), two's complement, sign-extended |
+| 0x50 | MODE | R/W, R | 1:0 the data-rate mode (R/W, reset 0): 0 QR 2 Gb/s, 1 HR 1 Gb/s, 2 FR 500 Mb/s; a write of 3 leaves it as it was. 9:8 (R) the mode in effect: it takes MODE's value once the applied data offset has ramped to 0 (section 1, Data-rate modes) |
 
 Every rotator's code moves by at most one code a word (8 ns), loads included: ROT2 makes CLK250, and a jump
 of its code would shorten or stretch a CLK250 cycle. A step inside an octant changes one W bit on clk125's
@@ -174,7 +208,23 @@ optionally pulse rst_n). `gq_bringup`:
 
 Error codes: GQ_OK 0, GQ_ERR_ARGUMENT 1, GQ_ERR_BAD_ID 2, GQ_ERR_BAD_STATUS 3, GQ_ERR_STUCK_LANE 4,
 GQ_ERR_LOCK_TIMEOUT 5, GQ_ERR_NO_LOCK 6, GQ_ERR_LOCK_LOST 7, GQ_ERR_NEVER_CLEAN 8, GQ_ERR_EDGE_LOW 9,
-GQ_ERR_EDGE_HIGH 10, GQ_ERR_CENTRE_NOT_CLEAN 11, GQ_ERR_OFFSET_RANGE 12.
+GQ_ERR_EDGE_HIGH 10, GQ_ERR_CENTRE_NOT_CLEAN 11, GQ_ERR_OFFSET_RANGE 12, GQ_ERR_MODE_NOT_IN_EFFECT 13.
+
+The mode (gq_config.mode: GQ_MODE_QR 0, the default, GQ_MODE_HR 1, GQ_MODE_FR 2): before the restart the
+firmware writes MODE and polls its bits 9:8 until they read the mode (at most mode_polls reads, else
+GQ_ERR_MODE_NOT_IN_EFFECT); a QR bring-up after a reset touches no MODE, access for access as before the
+modes. HR sweeps and centres as QR, over 32 codes a UI; the offset range (-24..+13) is narrower than HR's eye
+on the high side, so a side clean to the range's end is reported "at least" that far (a flag in the report,
+never an edge found), and an even run's middle is rounded towards the open side. FR does not sweep (OFFSET
+moves no sampling point in FR): after lock one count at offset 0 checks the centre, and the margin is flagged
+not measured, not given as zero (fw/README.md, Data-rate modes).
+
+In the lower modes at tt (the model bench's side run, bench/bringup/bringup.py --modes hr,fr; the hand run
+build/co/m_tt1, 2026-12-20, on the design of this page, seed 1): HR GQ_OK at both ppm, reset to centred in
+31.05 us (+1000 ppm; 29.17 at -1000), the firmware's margin 13 codes low and at least 13 high of 32 (0.406
+UI, the low side's, measured), centres -1 / 0; FR GQ_OK at both ppm, 3.33 us (+1000 ppm; 2.33 at -1000), no
+error in 256 bits at offset 0 at either ppm, the margin not measured. HR's time is mostly its sweep (29
+offsets against QR's 14 to 17); FR has none.
 
 Reset to centred tracking on the model (the firmware on the RTL in Icarus through cocotb, closed around the
 time-domain lane model of the corner's parameters, seed 1, PRBS7, noise on):
@@ -231,6 +281,10 @@ the statistical model (estimates), RTL = the logic in Icarus, routed = the flow'
 | tracking_ber | log10 at most -12 | -30 | -30 | -30 | model, estimates, the specification's loop (HOLDOFF = 0), the worse of +-1000 ppm; printed floored at -30: below 1e-30 at both ppm (noise 1.189 / 1.366 / 1.065 mV rms, 2 ps rms jitter assumed) |
 | reset_to_centred | at most 100 us | 17.81 us | 17.81 us | 17.81 us | model: firmware on the RTL and the time-domain model, the worse of +-1000 ppm (section 5) |
 | margin_1e12 (stretch) | at least 0.3 UI at slow | (0.3186) | 0.3274 UI | (0.3054) | model, estimate; the tracking mode's (HOLDOFF = 1) at the firmware's centred offsets (the specification's loop: 0.1793 / 0.1914 / 0.1805) |
+| tracking_ber_hr | log10 at most -12 | -30 | -30 | -30 | model, estimates, HR (1 Gb/s), the specification's loop at offset 0, the worse of +-1000 ppm, printed floored (margin_ui_hr, no row: 0.3301 / 0.3286 / 0.3250 UI of 1 ns) |
+| tracking_ber_fr | log10 at most -12 | -30 | -30 | -30 | model, estimates, FR (500 Mb/s), as HR (margin_ui_fr, no row: 0.4207 / 0.4206 / 0.4210 UI of 2 ns) |
+| reset_to_centred_hr | at most 100 us at tt | 31.05 us | | | model: firmware on the RTL and the time-domain model in HR, the worse of +-1000 ppm |
+| reset_to_centred_fr | at most 100 us at tt | 3.33 us | | | model: as HR, in FR (lock and a centre check; no sweep) |
 | logic_bench | 0 failed checks | 0 of 156 (5 listed misses) | | | RTL on the model (tt parameters) |
 | stuck_lane_flag | flag set | set, 513 words after the start | | | RTL |
 | reset_unknowns | 0 unknown outputs | 0 of 98 bits | | | RTL (Icarus) |
@@ -294,6 +348,56 @@ Over that range the eye at the sampler inputs moves by under 0.001 UI (rx_inbuf'
 the common mode; its tail's headroom at 1.0 V was not read out). The fast corner and common modes beyond 1.0
 to 1.4 V were not run.
 
+### The lower data rates (make lane-hr, make lane-fr)
+
+The transistor lane at tt in HR and FR (the bench's transmitter at the mode's UI, the logic's codes for that
+mode from its lock on the model, the mode's samples read from D0..D7; schematic blocks and extracted rotators;
+hand runs of 2026-12-20 on this design, knob GIQUART_MODE, not sign-off figures: docs/lane-modes.md):
+
+| mode | codes (the logic's lock) | bits sent / compared | errors | eye at the sampler inputs | at +-20 mV | energy | run |
+|---|---|---|---|---|---|---|---|
+| QR, 2 Gb/s | code 2 | 300 / 264 | 0 | 0.953 UI (476.7 ps) | 0.945 UI | 5.44 pJ/bit, 10.88 mW | the lane row at tt (section 6) |
+| HR, 1 Gb/s | code 10, offset 0 | 284 / 264 | 0 | 0.975 UI (975.3 ps) | 0.970 UI | 10.86 pJ/bit, 10.86 mW | build/co/lane_hr_logic |
+| FR, 500 Mb/s | code 58, offset 0 | 274 / 266 | 0 | 0.988 UI (1975.4 ps) | 0.986 UI | 21.71 pJ/bit, 10.85 mW | build/co/lane_fr_logic2 |
+
+Read with the edge role's samples in place of the data, the same runs give 31 errors in 264 (HR) and 42 in
+266 (FR). The model-against-transistor margin (row model_agreement) is measured in QR alone: its measurement
+has no mode yet. The lower modes were not run on transistors at slow or fast; on the model they were (section
+6, and the bring-up at tt above). The model's lower modes take their pads' pulse from the bench channel as a
+scikit-rf Network (model/channel.py: the ladder's own S-parameters, the receiver's input impedance from a
+short .ac block run, the transmitter's 50 ohm and 30 ps edges), which the model bench checks at 2 Gb/s
+against the front-end transient's pulse at every corner: peak within 0.26 %, main cursor within 0.17 %, the
+first post-cursor within 0.22 mV, the eye's width at 1e-12 within 1.0 ps (0.25 %); a user's Touchstone file
+gives an eye and a margin estimate through bench/model/channel_eye.py without a transient (model/README.md).
+
+### Jitter tolerance (make jtol)
+
+Sinusoidal jitter on the transmitter's timing, the specification's loop at +1000 and -1000 ppm, the slow
+corner; at each frequency the largest amplitude (UI peak to peak of the mode's UI, 2 % resolution) at which
+the model's statistical estimate stays at or below 1e-12 (noise 1.37 mV rms and 2 ps rms random jitter
+assumed, as section 8), three seeds and jitter start phases from 1 MHz up (one below), three jitter periods
+and at least 400 words a run; from 20 MHz up the eye's neighbouring bits move with the jitter too. Model,
+`make jtol` on the slow corner's parameters of the clean-clone CI run of f942779 (2026-12-20, build/jtol:
+1,609 s, 3,163 CPU s on two processes; docs/jtol.md, plot docs/plots/jtol_slow.png). No standard's mask is
+drawn or claimed.
+
+| f (MHz) | 0.05 | 0.1 | 0.2 | 0.5 | 1 | 2 | 5 | 7 | 10 | 14 | 20 | 50 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| QR (UI pp of 500 ps) | 36.6 | 18.9 | 9.34 | 3.89 | 2.01 | 0.917 | 0.400 (about 0.34: below) | 0.274 | 0.199 | 0.263 | 0.407 | 0.383 |
+| HR (of 1 ns) | 11.1 | 5.92 | 3.23 | 1.60 | 0.943 | 0.594 | 0.403 | 0.365 | 0.414 | 0.441 | 0.468 | 0.461 |
+| FR (of 2 ns) | 2.90 | 1.75 | 1.13 | 0.719 | 0.563 | 0.493 | 0.474 | 0.476 | 0.488 | 0.496 | 0.499 | 0.499 |
+
+The expected slope: the loop slews at most one code a word (3,906 ppm), less on PRBS7, where a word steps
+only when more than three of its pairs vote alike (3,814 / 2,584 / 1,661 ppm in QR / HR / FR, docs/jtol.md),
+and the +-1000 ppm offset takes 1,000 of it; jitter of A UI peak to peak at f slews at pi A f UI, so the loop
+follows up to A = (slew - 1,000 ppm) / (pi f UI): -20 dB a decade. QR follows that line within 2 to 12 % from
+50 kHz to 10 MHz; HR and FR lie above theirs, since their wider eyes absorb the lag that builds beyond it,
+and flatten towards the eye's own margin at high frequencies. QR dips to about 0.2 UI pp at 7 to 14 MHz, below
+its 0.38 at 50 MHz, where the loop's lag and the jitter add; its cause was not established further. QR at
+5 MHz: the search's check below its answer failed, and a further run gave about 0.34 UI pp
+(docs/jtol.md); the table and the plot keep the search's 0.400. The model bench prints jtol_uipp_10mhz at
+slow (the same search at 10 MHz, QR): 0.1993 UI pp.
+
 ## 7. Area
 
 | block | size | area | source |
@@ -340,6 +444,7 @@ ngspice's devices are silent in transient, so no transistor run gives an error r
 | `docs/plots/bringup_trace.png` | the firmware's bring-up: code, offset and the sweep's error counts against time | firmware on the RTL and the model |
 | `docs/plots/rotator_layout.png` | the drawn rotator | layout |
 | `docs/plots/logic_layout.png` | the routed logic | routed layout |
+| `docs/plots/jtol_slow.png` | jitter tolerance of QR, HR and FR at slow, with each mode's slew line | model (`make jtol`, build/jtol; bench/model/plot_jtol.py) |
 
 The plots are of the runs of 2026-12-19, before the changes of 2026-12-20 (the short model decks, the load
 ramps and the order of change, the tracking mode); none has been redrawn since.
@@ -368,3 +473,9 @@ ramps and the order of change, the tracking mode); none has been redrawn since.
   hand-written schematics with estimated wire loads; their rows are met on the schematic.
 - The lane's error-free figures are of 264 simulated bits a corner; error rates are the model's estimates.
 - The plots are of runs before the changes of 2026-12-20 (section 9).
+- The lower data rates: row model_agreement is measured in QR alone; the transistor lanes in HR and FR ran
+  at tt alone, by hand; the bring-up in HR and FR runs at tt alone; FR's firmware reports no margin (OFFSET
+  moves no sampling point there); no rotator is powered down in HR or FR (no bias switch), so their energy a
+  bit is two and four times QR's.
+- The jitter tolerance is of the model at slow alone; QR's figure at 5 MHz is above what a further run at
+  that frequency gave (section 6, Jitter tolerance).

@@ -175,33 +175,37 @@ port budgets leave room.
 
 ## Last run
 
-`NUM_CORES=6 signoff sim signoff/giquart.toml flow --corner tt --out build/co/flowrb2 -j 1` (2026-12-20,
-this machine, beside other helpers' benches; run folder build/co/flowrb2/spec/flow/tt/flow) on the RTL with
-the data-rate modes, reg_block's clock gates one a register, vote_pipe's old_prev and rot_ctrl's late step
-chosen last (failure note flow-reg-read-shared-decode): bench/flow/flow.tcl on 6 threads, 12.5 flow minutes
-(9.0 on the run before on the same threads: more cells, and the machine shared). Routed layout, slow timed
-on the kit's maximum RC extraction and fast on its minimum, one corner a session, 5 % derate:
+`NUM_CORES=4 signoff sim signoff/giquart.toml flow --corner tt --out build/co/flowB -j 1` (2026-12-20, this
+machine, beside a second flow run; run folder build/co/flowB/spec/flow/tt/flow of a copy of the tree) on the
+RTL with the data-rate modes, reg_block's clock gates one a register, vote_pipe's old_prev and rot_ctrl's
+late step chosen last (failure note flow-reg-read-shared-decode), and the floorplan at 35 % utilisation and
+a placement density of 0.50 (failure note flow-placement-time): bench/flow/flow.tcl on 4 threads, 10.6 flow
+minutes (global placement 17 s, global routing 88 s, detailed routing 447 s). Routed layout, slow timed on
+the kit's maximum RC extraction and fast on its minimum, one corner a session, 5 % derate:
 
 | figure | value |
 |---|---|
 | route_violations | 0 |
-| setup_slack_ns (slow / fast, one corner a session) | +0.0264 (+0.0264 / +2.7228) |
-| hold_slack_ns (slow / fast, one corner a session) | +0.0592 (+0.1499 / +0.0592) |
-| session_setup_slack_ns (the flow's two-corner session) | -0.9990 (slow; fast +2.7518): the corners' latencies mixed (above) |
-| session_hold_slack_ns | +0.0689 |
-| cells (logic; fill, tap, decap, antenna apart) | 6,671 (11,797 fill, 1,729 tap, 0 decap, 5 antenna diodes) |
-| core_area_um2 / die_area_um2 | 128,175 / 131,359 |
-| utilisation_pct (logic cells over the core) | 47.8 |
-| power_mw (tt_025C_1v80, a locked, tracking lane in QR: "Power") | 8.81 (clock 3.01, sequential 3.51, combinational 2.29); 4.40 pJ/bit at 2 Gb/s |
-| power_vectorless_mw (d8/e8 at 0.5, OpenSTA's propagation) | 31.10 |
+| setup_slack_ns (slow / fast, one corner a session) | +0.0878 (+0.0878 / +2.7285) |
+| hold_slack_ns (slow / fast, one corner a session) | +0.0661 (+0.0746 / +0.0661) |
+| session_setup_slack_ns (the flow's two-corner session) | -1.0179 (slow; fast +2.7412): the corners' latencies mixed (above) |
+| session_hold_slack_ns | +0.0631 |
+| cells (logic; fill, tap, decap, antenna apart) | 6,676 (14,068 fill, 1,930 tap, 0 decap, 3 antenna diodes) |
+| core_area_um2 / die_area_um2 | 147,490 / 150,020 |
+| utilisation_pct (logic cells over the core) | 41.7 |
+| power_mw (tt_025C_1v80, a locked, tracking lane in QR: "Power") | 8.92 (clock 3.11, sequential 3.50, combinational 2.31); 4.46 pJ/bit at 2 Gb/s |
+| power_vectorless_mw (d8/e8 at 0.5, OpenSTA's propagation) | 32.98 |
 | activity_mismatches (the routed netlist against the RTL, 3,355 samples) | 0 |
 
-Worst paths at slow (reports/.../6_giquart_sta_slow_paths.rpt, and a session of the bench's own setup on the
-run's 6_final.odb and 6_final_rc_max.spef for the groups below the report's first three): setup, the
-rotator controls' port budget (u_rot.w_ax[31] to port rot_w[31]) +0.03 ns; FR's carried lead from the A
-edge to the A edge (u_votes.early[3] to u_votes.early[2]) +0.05 ns; the older transfer's stage to the B edge
-(u_demux.last_d[1] to u_votes.old_lp_b[2]) +0.10 ns; the bus from reg_addr +0.22 ns (to u_regs.irq_status;
-the read, to u_regs.rdata[1], +0.35 ns); the loop's path after the A edge (to u_rot.se_pend) +0.23 ns.
+The run before it, build/co/flowrb2 (the floorplan at 40 % and 0.55; 6 threads, 12.5 flow minutes, 188 s of
+them in global placement): setup +0.0264 ns at slow (+2.7228 fast), hold +0.0592 ns, 6,671 cells, 128,175 /
+131,359 um^2, 8.81 mW. Its worst paths at slow (reports/.../6_giquart_sta_slow_paths.rpt, and a session of
+the bench's own setup on the run's 6_final.odb and 6_final_rc_max.spef for the groups below the report's
+first three): setup, the rotator controls' port budget (u_rot.w_ax[31] to port rot_w[31]) +0.03 ns; FR's
+carried lead from the A edge to the A edge (u_votes.early[3] to u_votes.early[2]) +0.05 ns; the older
+transfer's stage to the B edge (u_demux.last_d[1] to u_votes.old_lp_b[2]) +0.10 ns; the bus from reg_addr
++0.22 ns (to u_regs.irq_status; the read, to u_regs.rdata[1], +0.35 ns); the loop's path after the A edge (to
+u_rot.se_pend) +0.23 ns.
 
 The runs on the modes: build/co/flowmodes (the mode's choice before the B edge; stopped after the clock tree
 at -7.88 ns), build/co/flowmodes2 (-0.1820 ns at slow; 6,276 cells, 8.47 mW), build/co/flowmodes3 (-0.5658
