@@ -273,3 +273,24 @@ def test_bench_reads_the_logic_latency(tmp_path):
     # the runs: three seeds at three start phases from 1 MHz up, one below; both ppm each
     assert len(b.run_list(1e6)) == 6 and len(b.run_list(0.5e6)) == 2
     assert {r[0] for r in b.run_list(10e6)} == {1000.0, -1000.0}
+
+
+def test_short_run_with_no_passing_amplitude_prints_no_figure_and_exits_2(monkeypatch, capsys, tmp_path):
+    """A closed eye (the estimate above 1e-12 at every amplitude) is a result: no jtol_uipp_10mhz, exit 2;
+    a passing search prints the figure and exits 0."""
+    import importlib.util
+    spec = importlib.util.spec_from_file_location("jtol_bench", ROOT / "bench" / "model" / "jtol.py")
+    bench = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(bench)
+    monkeypatch.setattr(bench.mp, "load", lambda path: object())
+    monkeypatch.setattr(bench, "mode_eye", lambda p, mode: None)
+    closed = {"tolerance_ui_pp": None, "fail_ui_pp": 0.001, "points": [(0.43, -2.0, True), (0.001, -2.9, False)],
+              "expected_ui_pp": 0.179, "monotonic": True, "bits_per_point": 38400}
+    monkeypatch.setattr(bench, "search_task", lambda *a, **k: closed)
+    assert bench.main([str(tmp_path / "p.json"), "--short", "--loop-latency-words", "1"]) == 2
+    out = capsys.readouterr().out
+    assert "jtol_uipp_10mhz =" not in out and "none" in out and "0.001" in out
+    opened = dict(closed, tolerance_ui_pp=0.1993, fail_ui_pp=0.2021)
+    monkeypatch.setattr(bench, "search_task", lambda *a, **k: opened)
+    assert bench.main([str(tmp_path / "p.json"), "--short", "--loop-latency-words", "1"]) == 0
+    assert "jtol_uipp_10mhz = 0.1993" in capsys.readouterr().out

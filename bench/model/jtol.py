@@ -25,7 +25,8 @@ matter. Every point's estimate is monotonic-checked (model.jtol.monotonic_violat
 Writes DIR/jtol.json and DIR/jtol.txt (the table) and prints the table, the wall and CPU time. Processes side by
 side (--jobs): each search is sequential in one process and depends on nothing else, so the results do not
 depend on --jobs. --short: QR at 10 MHz alone, the sweep's three seeds and start phases, printing jtol_uipp_10mhz = N (the model
-bench's figure). A bad argument or params file exits 1 with a message.
+bench's figure; where the estimate is above 1e-12 at every amplitude tried, no figure and exit 2). A bad
+argument or params file exits 1 with a message.
 """
 import os
 
@@ -281,7 +282,14 @@ def main(argv=None):
             r = search_task(me, SHORT_FREQ_HZ, SHORT_FREQ_HZ >= NEIGHBOURS_FROM_HZ, run_list(SHORT_FREQ_HZ, SHORT_RUNS),
                             latency, a.full)
             if r["tolerance_ui_pp"] is None:
-                raise ValueError("the estimate is above 1e-12 at the smallest amplitude tried")
+                # a result, not a failed run: the lane's estimate is above 1e-12 even at the smallest amplitude
+                # (the eye closed at 1e-12 without jitter, as under a broken clock): no tolerance; exit 2
+                print(f"# jtol_uipp_10mhz: none: the estimate is above 1e-12 at every amplitude tried, down to "
+                      f"{min(pt[0] for pt in r['points']):.3g} UI pp (QR, 10 MHz, the specification's loop, "
+                      "+-1000 ppm)")
+                print(f"jtol_points_10mhz = {len(r['points'])}")
+                print(f"jtol_cpu_s = {time.process_time() - cpu0:.1f}")
+                return 2
             print(f"jtol_uipp_10mhz = {r['tolerance_ui_pp']:.4g}")
             print(f"jtol_fail_uipp_10mhz = {fmt(r['fail_ui_pp'], '.4g')}")
             print(f"jtol_expected_uipp_10mhz = {r['expected_ui_pp']:.4g}")
