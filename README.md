@@ -29,7 +29,7 @@ plots, and what is not met.
 
 ## Results
 
-Every row of the specification, as the clean-clone CI run of 93655ee (2026-12-20) gave it
+Every row of the specification, as the clean-clone CI run of b5be0f1 (2026-12-20) gave it
 (below the table: the run, and what changed before it). "extracted" means the rotator as drawn
 (`layout/rotator.tcl`) and extracted by signoff (capacitance only) in all four positions; the other blocks
 are their hand-written schematics (kit devices, junction areas, estimated wire loads between blocks), so
@@ -47,7 +47,7 @@ prints log10_ber floored at -30, "below 1e-30"). Pending rows are listed in
 | prbs_errors | at most 0 errors, every corner, extracted rotators | 0 errors in 264 bits at each of tt, slow and fast (codes 2 / 60 / 6) | all | transistor lane, extracted rotators | lane, tt / slow / fast |
 | prbs_bits | at least 254 bits | 264 / 264 / 264 | tt / slow / fast | transistor lane, extracted rotators | lane, tt / slow / fast |
 | eye_width | at least 0.5 UI | 0.953 / 0.955 / 0.951 UI (at +-20 mV: 0.945 / 0.947 / 0.942) | tt / slow / fast | transistor lane, extracted rotators | lane, tt / slow / fast |
-| energy_per_bit | at most 50 pJ/bit | 5.44 pJ/bit, 10.9 mW (slow 5.03, fast 6.06, not judged); the logic another 3.79 pJ/bit (7.59 mW, routed, on a tracking lane's activity): 9.23 pJ/bit the whole receiver | tt | transistor lane, extracted rotators | lane, tt |
+| energy_per_bit | at most 50 pJ/bit | 5.44 pJ/bit, 10.9 mW (slow 5.03, fast 6.06, not judged); the logic another 4.46 pJ/bit (8.92 mW, routed, on a tracking lane's activity in QR; 3.79 pJ/bit before the data-rate modes): 9.90 pJ/bit the whole receiver; HR 10.86 and FR 21.71 pJ/bit for the analog lane (hand runs, docs/lane-modes.md) | tt | transistor lane, extracted rotators | lane, tt |
 | model_agreement | at most 20 % | 1.23 / 2.84 / 0.25 % (sampling margin, model 0.4464 / 0.4420 / 0.4522 UI, transistors 0.4519 / 0.4299 / 0.4534 UI) | tt / slow / fast | model and transistor lane, same codes | lane, tt / slow / fast |
 | rotator_inl | at most 15 degrees | 2.164 degrees in both configurations, the worse of CK's 2.164 and CKB's 2.091 (DNL 1.754; no code-step or ramp glitch), boundary_excursion_ps 81.77 (CKB, codes 40 to 39; 47.18 before the 100 uA selectors); 3.60 on the schematic (before) | slow | extracted rotator (row bench rotator, both configurations) | rotator, slow (each configuration's) |
 | supply_sensitivity | at most 0.8 ps/mV | 0.523 ps/mV (its sampler clocks with giquart_afe's balancing gates); 0.348 on the schematic (before) | slow | extracted rotator and schematic clk_buf (row bench supply) | supply, slow |
@@ -63,24 +63,30 @@ prints log10_ber floored at -30, "below 1e-30"). Pending rows are listed in
 | reset_to_centred_hr | at most 100 us (the project's row) | 31.05 us | tt | model: the firmware on the RTL in HR | model, tt |
 | reset_to_centred_fr | at most 100 us (the project's row) | 3.33 us (no sweep in FR) | tt | model: the firmware on the RTL in FR | model, tt |
 | flow_route_violations | 0 | 0 | (flow) | routed layout (ORFS sky130hd) | flow |
-| flow_setup_slack | at least 0 ns | +0.1680 ns (slow +0.1680, fast +2.7426; one corner a session, slow on the kit's maximum RC, fast on its minimum; the flow's two-corner session -0.5033 / +2.7601, its corners' clock latencies mixed: docs/flow.md) | slow / fast cells, 5 % derate | routed layout | flow |
-| flow_hold_slack | at least 0 ns | +0.0665 ns (slow +0.1188, fast +0.0665) | slow / fast cells, 5 % derate | routed layout | flow |
+| flow_setup_slack | at least 0 ns | +0.0878 ns (slow +0.0878, fast +2.7285; one corner a session, slow on the kit's maximum RC, fast on its minimum; the flow's two-corner session -1.0179 / +2.7412, its corners' clock latencies mixed: docs/flow.md); +0.1680 before the data-rate modes | slow / fast cells, 5 % derate | routed layout | flow |
+| flow_hold_slack | at least 0 ns | +0.0661 ns (slow +0.0746, fast +0.0661) | slow / fast cells, 5 % derate | routed layout | flow |
 
-Every figure of the table comes from `bash .ci/run` on a clean clone of commit 93655ee (2026-12-20, this
+Every figure of the table comes from `bash .ci/run` on a clean clone of commit b5be0f1 (2026-12-20, this
 machine, 8 cores, nothing else running; run folders build/signoff/giquart/spec/BENCH/CORNER of that clone,
 and for the rotator configuration build/signoff/rotator/spec/rotator/slow), except the schematic figures of
 rotator_inl and supply_sensitivity (`signoff sim ... --schematic`, build/cmp/rot_sch_slow and
-build/cmp/sup_sch_slow, made before, on the decks before). CI took 1,803 s (30.05 minutes) and about 184
-CPU minutes (/proc/stat) and ended green: SIGNOFF PASS on signoff/giquart.toml (spec 17 of 17 items in
-1,408 s, the stretch row margin_1e12 met, 0.3274 UI at slow; faults 3 of 3 in 365 s: logic_step_threshold
-caught by logic_bench, 7 failed cases; clkbuf_pullup_length by supply_sensitivity, 1.393 ps/mV at slow;
-c2c_ck_pullup_length by tracking_ber, -2.994 at slow, -30 at tt and fast) and SIGNOFF PASS on
-signoff/rotator.toml (DRC, LVS, extraction, rotator_inl 2.164 degrees at slow, its fault caught). Its wall
-time passed the 30 minutes aimed at by 3 s: the flow, the last bench to start (14.2 minutes in), spent 6.3
-of its 9.8 minutes in detailed routing on 3 threads; the flow now takes 6 (the same figures to the last
-digit on an idle machine, build/co/flow6 of the working tree): the clean-clone CI run of f942779 with it
-took 1,726 s (28.8 minutes), green, SIGNOFF PASS on both configurations, every figure the same
-(docs/lane-cost.md). The lanes' transistor decks cost about 1.7 CPU s a bit. The logic's codes were 2 / 60 / 6.
+build/cmp/sup_sch_slow, made before, on the decks before). CI took 1,671 s (27.9 minutes) and about 179 CPU
+minutes (/proc/stat) and ended green: SIGNOFF PASS on signoff/giquart.toml (spec 21 of 21 items in 1,232 s,
+the four rows of the data-rate modes among them, the stretch row margin_1e12 met, 0.3274 UI at slow; faults
+3 of 3 in 410 s: logic_step_threshold caught by logic_bench, 9 failed cases; clkbuf_pullup_length by
+supply_sensitivity, 1.393 ps/mV at slow; c2c_ck_pullup_length by tracking_ber, -2.994 at slow, -30 at tt and
+fast) and SIGNOFF PASS on signoff/rotator.toml (DRC, LVS, extraction, rotator_inl 2.164 degrees at slow, its
+fault caught). Minutes from its start: the lanes 0.5 to 16.7 / 16.2 / 17.9 (tt / slow / fast), their first
+step making each corner's block runs; the model benches 7.1 to 9.2 / 9.7 / 9.2, taking those runs
+(model_bench_s 63 / 93 / 67: the bring-up, the estimates and the side processes, the jitter run at slow the
+longest, 92.5 s); the flow 9.2 to 21.0 (11.4 flow minutes), the last to end; the faults 21.0 to 27.8. The
+clean-clone CI run of 45efc81 before it, whose model benches still made their own block runs, took 2,113 s
+(35.2 minutes; the flow waited for a slot until 17.3 minutes) and caught 2 of 3 faults: the converter
+fault's jitter run at slow, finding no amplitude that passed, exited as a failed run
+(docs/failures/ci-modes-wall-time.md); every figure of the spec check was the same as here. The lanes'
+transistor decks cost about 1.7 CPU s a bit. The logic's codes were 2 / 60 / 6. The clean-clone CI runs of
+93655ee and f942779 (before the data-rate modes: 1,803 and 1,726 s, green) gave every figure of the rows
+that both have the same, but the flow's (setup +0.1680 ns at slow, hold +0.0665 ns, 5,431 cells, 7.59 mW).
 The clean-clone CI run of 3fdfbe2 before it had the same figures but model_agreement (1.22 / 2.83 / 0.24 %)
 and supply_sensitivity (0.519 ps/mV, without the balancing gates on the row's sampler clocks), and was red on
 one fault: on c2c_ck_pullup_length the model bench stopped on its clock paths' spread and gave no value
@@ -342,8 +348,13 @@ activity of a locked, tracking lane (the RTL case bench/logic/test_activity.py r
 netlist in Icarus, 0 mismatches in 3,355 samples; OpenSTA's read_vcd, 18,743 of 18,744 pins annotated),
 26.77 mW on OpenSTA's own activity (power_vectorless_mw); docs/flow.md. The clean-clone CI run of
 45ec432 had missed setup at slow by 0.9079 ns and the landing CI run after it by 0.3596 ns
-(docs/failures/flow-rot-ctrl-half-period.md). The routed block: `docs/plots/logic_layout.png` (the run of
-2026-12-19).
+(docs/failures/flow-rot-ctrl-half-period.md). With the data-rate modes (the clean-clone CI run of b5be0f1,
+2026-12-20): 0 route violations, setup +0.0878 / +2.7285 ns, hold +0.0746 / +0.0661 ns, 6,676 cells, core
+147,490 um2 at 35 % utilisation (the floorplan opened from 40 % so that global placement converges: 188 s
+before, 17 s after; docs/failures/flow-placement-time.md), 8.92 mW at tt on the tracking lane's activity;
+the register bus's read first missed setup at slow by 0.57 ns and was repaired by a clock gate a register
+(docs/failures/flow-reg-read-shared-decode.md, flow-mode-before-b-edge.md). The routed block:
+`docs/plots/logic_layout.png` (the run of 2026-12-19, before the modes).
 
 ## The lane
 

@@ -13,15 +13,16 @@ rotator's layout, capacitance extracted, in all four positions), **RTL** (the lo
 silicon. The channel, package and transmitter are the project's own bench models; no compliance with any
 standard is claimed.
 
-Figures from: the clean-clone CI run of commit 93655ee (2026-12-20, `bash .ci/run`, this machine, 8 cores,
+Figures from: the clean-clone CI run of commit b5be0f1 (2026-12-20, `bash .ci/run`, this machine, 8 cores,
 nothing else running; run folders build/signoff/giquart/spec/BENCH/CORNER of that clone) for the transistor
 lane, the row benches, the model, the firmware's bring-up, the routed logic and the RTL rows. It was green
-in 1,803 s: SIGNOFF PASS on signoff/giquart.toml (spec 17 of 17 items, the stretch row margin_1e12 met;
-faults 3 of 3) and on signoff/rotator.toml (rotator_inl 2.164 degrees at slow). The clean-clone CI run of
-3fdfbe2 before it gave the same figures but model_agreement and supply_sensitivity (section 6). That run
-holds the design of 2026-12-20's second half: the sampler's NAND latch and smaller input pair, balanced
-clock loads, the 100 uA selectors and their bias, rx_inbuf at half current and the damped decap (sections 3
-and 6). Figures of hand runs name their run folders. The README's results table names the same run.
+in 1,671 s: SIGNOFF PASS on signoff/giquart.toml (spec 21 of 21 items, the rows of the data-rate modes
+among them, the stretch row margin_1e12 met; faults 3 of 3) and on signoff/rotator.toml (rotator_inl 2.164
+degrees at slow). Every figure that the clean-clone CI run of 93655ee (before the data-rate modes) gave is
+the same there but the routed logic's (sections 3, 6 and 7). The design is that of 2026-12-20's second half
+(the sampler's NAND latch and smaller input pair, balanced clock loads, the 100 uA selectors and their bias,
+rx_inbuf at half current and the damped decap: sections 3 and 6) with the data-rate modes (section 1).
+Figures of hand runs name their run folders. The README's results table names the same run.
 
 ## 1. Function
 
@@ -120,12 +121,12 @@ receiver and the logic. No trim, no second supply.
 | each rotator, from VDD | 0.80 mA | 0.76 mA | 0.88 mA | extracted rotator (model bench, its supply gain slices: i_rotator_ua 801.3 / 762.8 / 884.9) |
 | each sampler clock buffer with its sampler's clock and seven balancing gates | 80 uA | 81 uA | 83 uA | schematic (the model bench's supply gain slices: i_clkbuf_ua 80.4 / 80.5 / 83.4) |
 | IBIAS, into the bias block | 50 uA | 50 uA | 50 uA | the bench's reference (200 kohm, 1 pF source) |
-| logic, 125 MHz, locked and tracking | 7.59 mW, 3.79 pJ/bit (an estimate) | | | routed layout, OpenSTA at tt_025C_1v80 on the activity of a locked, tracking lane (below; power_mw 7.5878: clock 2.91, sequential 3.31, combinational 1.37 mW); with OpenSTA's own activity (d8/e8 at 0.5 transitions a cycle, propagated) 26.77 mW (power_vectorless_mw) |
-| **whole receiver at tt** | **9.23 pJ/bit, 18.5 mW** | | | the analog lane's 5.44 and the logic's 3.79 pJ/bit, each as above |
+| logic, 125 MHz, locked and tracking (QR) | 8.92 mW, 4.46 pJ/bit (an estimate) | | | routed layout, OpenSTA at tt_025C_1v80 on the activity of a locked, tracking lane (below; power_mw 8.9162: clock 3.11, sequential 3.50, combinational 2.31 mW; 7.59 mW before the data-rate modes); with OpenSTA's own activity (d8/e8 at 0.5 transitions a cycle, propagated) 32.98 mW (power_vectorless_mw) |
+| **whole receiver at tt** | **9.90 pJ/bit, 19.8 mW** | | | the analog lane's 5.44 and the logic's 4.46 pJ/bit, each as above |
 | analog receiver in HR, PRBS7 at 1 Gb/s | 10.86 pJ/bit, 10.86 mW | | | transistor lane at tt, `make lane-hr` (build/co/lane_hr_logic, a hand run, 2026-12-20; docs/lane-modes.md) |
 | analog receiver in FR, PRBS7 at 500 Mb/s | 21.71 pJ/bit, 10.85 mW | | | transistor lane at tt, `make lane-fr` (build/co/lane_fr_logic2, a hand run, 2026-12-20) |
 
-Figures from the clean-clone CI run of 93655ee (2026-12-20; build/signoff/giquart/spec/lane/CORNER,
+Figures from the clean-clone CI run of b5be0f1 (2026-12-20; build/signoff/giquart/spec/lane/CORNER,
 model/CORNER and flow/tt of that clone). The logic's activity: the flow bench replays a locked, tracking lane
 from the RTL (bench/logic/test_activity.py: the lane model on the typical corner's parameters, +1000 ppm,
 seed 41, the tracking mode set after reset, locked at 128 words, then 512 words, then a 1,024-word window of
@@ -236,7 +237,8 @@ time-domain lane model of the corner's parameters, seed 1, PRBS7, noise on):
 | fast | 16.86 us | 17.81 us | 6 / 6 (0.375 UI; +1000 ppm 6 / 6, -1000 ppm 6 / 7) | -1 / +1 | build/signoff/giquart/spec/model/fast |
 
 The runs named are the model benches of the clean-clone CI run of 93655ee (2026-12-20; folders of that
-clone; the sampler's offsets there are about three times those before, sd 17 mV, and the firmware's margin
+clone; the clean-clone CI run of b5be0f1 with the data-rate modes gave the same QR figures, and the lower
+modes' below; the sampler's offsets there are about three times those before, sd 17 mV, and the firmware's margin
 a code smaller at tt and slow than the 6 / 6 and 7 / 6 of the clean-clone CI run of 8d38598), with the tracking mode, the load ramps and the centring rule: GQ_OK at both ppm at every corner,
 LOOP_CFG.HOLDOFF read 1 after the return. The firmware's margin is the smaller side at the worse ppm, each
 ppm's in brackets. The clean-clone CI run of 5638a82, before those changes, gave 13.07 us and 0.25 UI at
@@ -273,7 +275,7 @@ the statistical model (estimates), RTL = the logic in Icarus, routed = the flow'
 | prbs_errors_tt, prbs_errors | 0 errors | 0 errors in 264 bits | 0 errors in 264 bits | 0 errors in 264 bits | lane, extracted rotators, the logic's codes 2 / 60 / 6 |
 | prbs_bits | at least 254 bits | 264 | 264 | 264 | lane |
 | eye_width | at least 0.5 UI | 0.953 UI | 0.955 UI | 0.951 UI | lane, at the sampler inputs (at +-20 mV: 0.945 / 0.947 / 0.942) |
-| energy_per_bit | at most 50 pJ/bit at tt | 5.44 | (5.03) | (6.06) | lane, bench sources excluded (the logic's 3.79 pJ/bit at tt besides: section 3) |
+| energy_per_bit | at most 50 pJ/bit at tt | 5.44 | (5.03) | (6.06) | lane, bench sources excluded (the logic's 4.46 pJ/bit at tt besides: section 3) |
 | model_agreement | at most 20 % | 1.23 % | 2.84 % | 0.25 % | model against lane, same codes (margins, model / transistors: 0.4464 / 0.4519, 0.4420 / 0.4299, 0.4522 / 0.4534 UI) |
 | rotator_inl | at most 15 degrees at slow | | 2.164 degrees, the worse of CK's 2.164 and CKB's 2.091 (DNL 1.754), in both configurations; boundary_excursion_ps 81.77 (CKB, codes 40 to 39); eight mismatch samples 2.12 to 3.24 on the rotator before the 100 uA selectors (below the table; not in CI) | | extracted rotator (3.60 on the schematic, CK's, before) |
 | supply_sensitivity | at most 0.8 ps/mV at slow | | 0.523 ps/mV (the row's sampler clocks with giquart_afe's balancing gates; 0.519 without, the CI run of 3fdfbe2) | | extracted rotator and schematic clock buffer (0.348 on the schematic, before) |
@@ -289,13 +291,15 @@ the statistical model (estimates), RTL = the logic in Icarus, routed = the flow'
 | stuck_lane_flag | flag set | set, 513 words after the start | | | RTL |
 | reset_unknowns | 0 unknown outputs | 0 of 98 bits | | | RTL (Icarus) |
 | flow_route_violations | 0 | 0 | | | routed |
-| flow_setup_slack | at least 0 ns | | +0.1680 ns | +2.7426 ns | routed, the kit's maximum RC extraction at slow, its minimum at fast, one corner a session, 5 % derate |
-| flow_hold_slack | at least 0 ns | | +0.1188 ns | +0.0665 ns | routed, as above |
+| flow_setup_slack | at least 0 ns | | +0.0878 ns | +2.7285 ns | routed, the kit's maximum RC extraction at slow, its minimum at fast, one corner a session, 5 % derate |
+| flow_hold_slack | at least 0 ns | | +0.0746 ns | +0.0661 ns | routed, as above |
 
-The figures of the table are the clean-clone CI run's of 93655ee (2026-12-20; build/signoff/giquart/spec/
+The figures of the table are the clean-clone CI run's of b5be0f1 (2026-12-20; build/signoff/giquart/spec/
 BENCH/CORNER of that clone, and for the rotator configuration build/signoff/rotator/spec/rotator/slow): spec
-17 of 17, faults 3 of 3 (the converter fault caught by tracking_ber at slow, -2.994), the rotator
-configuration SIGNOFF PASS. The clean-clone CI run of 3fdfbe2 before it caught 2 of 3 faults: the converter
+21 of 21, faults 3 of 3 (the converter fault caught by tracking_ber at slow, -2.994; the loop's fault by 9
+failed cases of logic_bench; the clock buffer's by 1.393 ps/mV), the rotator configuration SIGNOFF PASS, in
+1,671 s. Every figure of the rows that the clean-clone CI run of 93655ee had (17 of 17, before the data-rate
+modes) is the same in both, but the flow's (setup +0.1680 / +2.7426 ns and hold +0.1188 / +0.0665 ns there). The clean-clone CI run of 3fdfbe2 before it caught 2 of 3 faults: the converter
 fault's model bench gave no value (docs/failures/model-clk-paths-one-side.md), which the commit after it
 mends by letting each side's clock path move its own table.
 The design in that run, against the datasheet's earlier figures (7.22 pJ/bit):
@@ -403,7 +407,7 @@ slow (the same search at 10 MHz, QR): 0.1993 UI pp.
 | block | size | area | source |
 |---|---|---|---|
 | rotator (drawn, `layout/rotator.tcl`) | 81.08 x 100.00 um | 8,108 um2 each; four in a row at 83.08 um pitch, 332 x 100 um | layout (DRC and LVS clean, `signoff run signoff/rotator.toml`) |
-| logic (routed, `flow/`) | | core 112,499 um2, die 114,701 um2; 5,431 cells (with the clock gates) | routed layout (ORFS sky130hd), the clean-clone CI run of 93655ee (2026-12-20), build/signoff/giquart/spec/flow/tt of that clone; that of 8d38598 gave 5,387 cells, core 109,459 um2 |
+| logic (routed, `flow/`) | | core 147,490 um2, die 150,020 um2 (35 % utilisation at the floorplan); 6,676 cells (with the clock gates and the data-rate modes) | routed layout (ORFS sky130hd), the clean-clone CI runs of 45efc81 and b5be0f1 (2026-12-20), build/signoff/giquart/spec/flow/tt of each clone; before the modes 112,499 / 114,701 um2 and 5,431 cells (that of 93655ee) |
 | the rest of the analog receiver | not drawn | | schematic only |
 
 ## 8. The model's assumptions
@@ -451,14 +455,16 @@ ramps and the order of change, the tracking mode); none has been redrawn since.
 
 ## 10. Not met
 
-- **The logic's energy aim**: 3.79 pJ/bit (7.59 mW at tt on a locked, tracking lane's activity, routed,
-  OpenSTA; section 3) against the 3 pJ/bit (6 mW) aimed at; the whole receiver takes 9.23 pJ/bit at tt. The
-  clk125 tree (2.10 mW), rot_ctrl's flops (0.94 mW) and the 250 MHz stage (1.07 mW) are what is left
-  (docs/flow.md). The activity is of one operating point (+1000 ppm).
-- The flow's own two-corner final session reads setup -0.5033 ns at slow (its corners' clock latencies mixed
-  through the divider: docs/flow.md); the row is judged one corner a session, where it is met (+0.1680 ns).
-  The slow corner's margin is small: +0.17 to +0.19 ns on the rotator controls, the bus read and the AFE
-  inputs.
+- **The logic's energy aim**: 4.46 pJ/bit (8.92 mW at tt on a locked, tracking lane's activity in QR,
+  routed, OpenSTA; section 3) against the 3 pJ/bit (6 mW) aimed at; the whole receiver takes 9.90 pJ/bit at
+  tt. The data-rate modes and the register bus's timing repair (a clock gate a register, the loop's step
+  chosen last in rot_ctrl: 6,676 cells against 5,431) took it from 7.59 mW (3.79 pJ/bit). The clk125 tree,
+  rot_ctrl's flops and the 250 MHz stage are most of it (docs/flow.md). The activity is of one operating
+  point (+1000 ppm, QR); the logic's power in HR and FR was not estimated.
+- The flow's own two-corner final session reads setup -1.0179 ns at slow (its corners' clock latencies mixed
+  through the divider: docs/flow.md); the row is judged one corner a session, where it is met (+0.0878 ns).
+  The slow corner's margin is small: +0.03 to +0.10 ns on the rotator controls' port, FR's carried lead and
+  the older transfer's stage (the run before the floorplan's change, docs/flow.md).
 - At the octant boundary 39 | 40 the even selector's own change moves one CKB edge beyond the step's range:
   81.8 ps going down (47 ps before the 100 uA selectors), extracted rotator, the rotator row of the CI run of
   93655ee, with no glitch (docs/failures/rot-sel4-boundary-kick.md). No row bounds it; its effect on

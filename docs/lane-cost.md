@@ -208,6 +208,26 @@ The row decks:
 | bench/rows/supply.sp (row supply_sensitivity) | 1,336 s at slow | KLU, trapezoidal, 10 ps, an `.ic` start, 30 ns for code 0: 452 s | 0.5283 against 0.5286 ps/mV at slow (build/h2/supply_slow) |
 | bench/rows/sampler.sp (row sampler_resolve) | 284 to 316 s a sample at slow | the same search as the model's deck with its resolve part: 58 s a sample | trip points within 0.04 mV, resolve within 0.14 ps (four samples at slow, build/h2/samp_slow); 268.5 ps, the row's figure unchanged |
 
+## CI with the data-rate modes (2026-12-20)
+
+`bash .ci/run` on a clean clone of commit b5be0f1 (nothing else running): 1,671 s (27.9 minutes), 10,742 CPU
+s busy (/proc/stat), green, SIGNOFF PASS on both configurations. Minutes from CI's start:
+
+| bench (corner) | start | end | note |
+|---|---|---|---|
+| lane (tt / slow / fast) | 0.5 | 16.7 / 16.2 / 17.9 | its first step made the corner's block runs (408 / 399 / 463 s wall, 607 / 579 / 750 CPU s) and kept them (build/model_cache) |
+| supply row (slow) | 0.5 | 8.2 | |
+| rotator row (slow) | 0.5 | 11.9 | |
+| model (tt / slow / fast) | 7.3 / 7.1 / 8.2 | 9.2 / 9.7 / 9.2 | the block runs taken from the lanes' first steps; model_bench_s 63.1 / 92.5 / 66.8 (the jitter run at slow 92.5 s, the bring-up in HR and FR at tt 41.2 s, both beside QR's bring-up and estimate) |
+| logic | 9.0 | 12.5 | |
+| flow | 9.2 | 21.0 | 11.4 flow minutes on 6 threads, CI's last bench to end |
+| faults: logic_step_threshold, clkbuf_pullup_length, c2c tt / slow | 21.0 | 24.7 / 25.0 / 24.8 / 25.0 | |
+| faults: c2c fast | 24.8 | 27.8 | after a slot |
+
+The clean-clone CI run of 45efc81 before it, whose model benches made their own block runs, took 2,113 s:
+model benches 8.8 to 17.3 / 18.0 / 19.2 minutes (model_bench_s 513 / 544 / 585), the flow waiting for a slot
+until 17.3 and ending at 29.3, the faults after it (docs/failures/ci-modes-wall-time.md).
+
 ## CI, bench by bench (2026-12-20)
 
 `bash .ci/run` on a clean clone of commit 8d38598 (2026-12-20, this machine, 8 cores, nothing else running
