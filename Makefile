@@ -117,7 +117,7 @@ rotator-mismatch: venv
 # the largest amplitude at 1e-12 each mode and frequency, into build/jtol/ (jtol.json, jtol.txt) and the plot
 # docs/plots/jtol_slow.png. The parameters: a slow model bench run's params.json (signoff sim ... model --corner
 # slow --out build/model/slow first), or JTOL_PARAMS=FILE; JTOL_JOBS processes side by side (the results do not
-# depend on it). On /work/params/slow.json: 1,609 s wall, 3,163 CPU s on 2 processes (build/jtol).
+# depend on it). On the slow params.json of the clean-clone CI run of f942779 (its model bench): 1,609 s wall, 3,163 CPU s on 2 processes (build/jtol).
 JTOL_PARAMS ?= build/model/slow/spec/model/slow/params.json
 JTOL_JOBS ?= 2
 jtol: venv

@@ -53,7 +53,6 @@
 
 proc fail {message} {
     puts stderr "model: $message"
-    if {[info exists ::cache_lock] && $::cache_lock ne ""} { file delete -force $::cache_lock }
     # the lower modes' estimates, once started, end on their own (counts, not seconds): wait for them, so that
     # nothing of this bench still writes into its folder after it has failed
     if {[info exists ::modes_rc]} {
@@ -248,71 +247,6 @@ proc python {log args} {
 
 set t_start [clock milliseconds]
 
-# --- the block runs' cache (build/model_cache/KEY): the lane bench's first step (GIQUART_MODEL_PARAMS_ONLY=1)
-# and this bench make the same block runs at the same corner, with the same header, the same cells and the
-# same decks and scripts, and ngspice and the scripts give the same params.json from them. KEY is the SHA-256
-# of the corner (name, process, supply, temperature, samples), the corner's header, the cells' netlist (its
-# first line, which names the bench, left out) and every file that the runs and the parameters come from
-# (this script, bench/model/, bench/measure/, bench/parts/, rx/, model/, bench/channel_ac.py). Whichever of
-# the two benches gets there first makes the runs and keeps params.json, build_params.log and the receiver
-# load's table there; the other takes them (printing where from), or, while the first is still making them
-# (its lock file names its process), waits for it; if that process ends without them, it makes its own. A
-# change of any input is a new KEY; build/ is never committed, and CI starts from a clean clone.
-proc cache_key {} {
-    global dir header netlist corner process vdd temp samples
-    set files {}
-    foreach pattern {bench/model.tcl bench/model/* bench/measure/*.py bench/parts/* rx/* model/*.py bench/channel_ac.py} {
-        foreach f [glob -nocomplain -types f $pattern] { lappend files $f }
-    }
-    set files [lsort -unique $files]
-    set lines [split [slurp $netlist] "\n"]
-    if {[regexp {^\* The cells of bench } [lindex $lines 0]]} { set lines [lrange $lines 1 end] }
-    set stripped [file join $dir netlist_for_cache_key.spice]
-    spit $stripped [join $lines "\n"]
-    set text "corner $corner $process $vdd $temp samples $samples\n"
-    append text [exec sha256sum $header $stripped {*}$files]
-    file delete $stripped
-    set keyfile [file join $dir cache_key.txt]
-    spit $keyfile "[string map [list $header HEADER $stripped NETLIST] $text]\n"
-    return [lindex [exec sha256sum $keyfile] 0]
-}
-set cache_key [cache_key]
-set cache [file join $root build model_cache $cache_key]
-set cache_lock ""
-set cache_hit 0
-if {![file exists [file join $cache params.json]]} {
-    file mkdir [file join $root build model_cache]
-    if {![catch {open $cache.lock {WRONLY CREAT EXCL}} handle]} {
-        puts $handle [pid]
-        close $handle
-        set cache_lock $cache.lock
-        # made while this bench looked: take it, and make nothing
-        if {[file exists [file join $cache params.json]]} {
-            file delete -force $cache_lock
-            set cache_lock ""
-        }
-    } else {
-        set holder [string trim [slurp $cache.lock]]
-        puts "# block runs: another bench (process $holder) is making them for the same inputs; waiting for it"
-        while {[file exists $cache.lock] && [string is entier -strict $holder] && [file exists /proc/$holder]} {
-            after 2000
-        }
-    }
-}
-if {$cache_lock eq "" && [file exists [file join $cache params.json]]} {
-    set cache_hit 1
-}
-
-set params [file join $dir params.json]
-if {$cache_hit} {
-    # the same corner's block runs, made by the other bench for the same inputs (above)
-    file copy -force [file join $cache params.json] $params
-    file copy -force [file join $cache build_params.log] [file join $dir build_params.log]
-    file mkdir [file join $dir rx_load]
-    file copy -force [file join $cache rx_load.txt] [file join $dir rx_load rx_load.txt]
-    puts "# block runs: not run here; their params.json is that of [string trim [slurp [file join $cache made_by.txt]]], made for the same inputs (build/model_cache/$cache_key: the corner, its header, the cells and every deck and script)"
-    puts [slurp [file join $dir build_params.log]]
-} else {
 # --- first wave: every block run but the droop, longest first, four job slots (the eight samplers, two supply
 # slices, the rotator table, the front end, the sampler noise and the clock paths: 14 runs of some 20 to 100
 # CPU s each on an idle machine, the longest the rotator table and the front end; four slots end the wave in
@@ -350,24 +284,9 @@ spit [file join $droop die_current.sp] "* the die's mean current, from bench/mod
 run_all droop
 
 # --- the parameters and the estimates
+set params [file join $dir params.json]
 puts [python [file join $dir build_params.log] bench/model/build_params.py --dir $dir --corner $corner \
     --process $process --vdd $vdd --temp $temp --samples $samples --out $params]
-# keep them for the same corner's other bench (above)
-if {$cache_lock ne ""} {
-    set tmp $cache.tmp[pid]
-    file delete -force $tmp
-    file mkdir $tmp
-    file copy $params [file join $dir build_params.log] [file join $dir rx_load rx_load.txt] $tmp
-    spit [file join $tmp made_by.txt] "$dir\n"
-    if {[catch {file rename $tmp $cache} message]} {
-        puts "# block runs: not kept ($message)"
-        file delete -force $tmp
-    }
-    file delete -force $cache_lock
-    set cache_lock ""
-    puts "# block runs: made here, kept in build/model_cache/$cache_key for the same corner's other bench"
-}
-}
 set t_params [clock milliseconds]
 # The transistor lane (bench/lane.tcl) runs this script for the parameters alone: it sets
 # GIQUART_MODEL_PARAMS_ONLY=1 and uses neither the estimates nor the bring-up, which this bench gives anyway.

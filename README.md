@@ -434,16 +434,10 @@ boundary_excursion_ps. The model bench's whole wall time with these decks was 1,
 clean-clone CI run of 45ec432 (2026-12-20) and 379 / 386 / 409 s in that of 8d38598 (model_bench_s;
 build/signoff/giquart/spec/model/CORNER of each clone, beside the lanes, the row benches and the logic bench).
 
-The block runs are made once a corner: the lane's first step and the model bench run the same decks with the
-same corner header, the same cells (their netlists differ only in a first comment line naming the bench) and
-the same scripts, so whichever gets there first makes them and keeps params.json, build_params.log and the
-receiver load's table in build/model_cache/KEY, KEY the SHA-256 of the corner, its header, the cells'
-netlist and every file that the runs and the parameters come from (bench/model.tcl, bench/model/,
-bench/measure/, bench/parts/, rx/, model/, bench/channel_ac.py); the other takes them and prints where from
-(`# block runs: not run here; ...`), or waits while the first is still making them (its lock file names its
-process). In CI the lanes start first and make them; the model benches then run only their estimates, the
-bring-up and the side processes. A change of any input gives a new KEY; a fault's copy of the project, whose
-cells differ, makes its own.
+Each bench makes its own block runs at its own corner: the lane's first step and the model bench run the
+same decks twice a corner. A cache of them between the two benches (commit b5be0f1) took CI from 2,113 to
+1,671 s, but it made the model bench's figures come from another bench's runs, so it was taken out again
+(docs/failures/ci-modes-wall-time.md).
 
 ## Tree
 

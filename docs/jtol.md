@@ -48,7 +48,7 @@ JTOL_PARAMS defaults to a slow model bench run's params.json (build/model/slow/s
   jitter of 2 ps rms on each sampling instant (the slow params' stated assumption), random data in the eye
   (every window pattern equally likely), PRBS7 in the tracking lane (its transitions set the loop's votes).
 - Sinusoidal jitter on the transmitter only; no other jitter on the transmitter; the eye's tail unjittered.
-- The slow corner only: /work/params/slow.json (the present design's slow-corner parameters from the last
+- The slow corner only: the slow params.json of the clean-clone CI run of f942779 (its model bench) (the present design's slow-corner parameters from the last
   clean-clone CI run; each mode's from it by model.params.for_mode).
 
 ## Expected slope
@@ -70,7 +70,7 @@ FR 499 ps). A first-order picture: the loop at its slew, a fixed margin, the rec
 
 ## Results: slow corner, model
 
-Run folder build/jtol (make jtol JTOL_PARAMS=/work/params/slow.json on the code of d98acfa, 2 processes): wall
+Run folder build/jtol (make jtol JTOL_PARAMS=the slow params.json of the clean-clone CI run of f942779 (its model bench) on the code of d98acfa, 2 processes): wall
 1,609 s, CPU 3,163 s (user and system of both processes). UI pp of each mode's UI (QR 500 ps, HR 1 ns, FR 2 ns); N:
 the eye's neighbours moved by the jitter; ratio: tolerance / slew line; r_m: tolerance / (slew line x margin
 factor). The results do not depend on the processes: QR and FR at 2 and 7 MHz rerun in one process
@@ -144,5 +144,5 @@ bench's figure is the curve's.
 ![Jitter tolerance, slow corner, model](plots/jtol_slow.png)
 
 docs/plots/jtol_slow.png: made by bench/model/plot_jtol.py from build/jtol/jtol.json (make jtol on
-/work/params/slow.json); model, slow corner, each mode's tolerance, hollow markers where the eye's neighbours
+the slow params.json of the clean-clone CI run of f942779 (its model bench)); model, slow corner, each mode's tolerance, hollow markers where the eye's neighbours
 moved, crosses the other eye's searches at 10 and 50 MHz, the slew lines dashed.

@@ -210,6 +210,8 @@ The row decks:
 
 ## CI with the data-rate modes (2026-12-20)
 
+The run below is of b5be0f1, whose model benches took the block runs that the lanes' first steps had made (a cache between the two benches, since taken out: docs/failures/ci-modes-wall-time.md); without it CI took 2,113 s (45efc81, below the table) and the run of the tree as it is now is in the README.
+
 `bash .ci/run` on a clean clone of commit b5be0f1 (nothing else running): 1,671 s (27.9 minutes), 10,742 CPU
 s busy (/proc/stat), green, SIGNOFF PASS on both configurations. Minutes from CI's start:
 

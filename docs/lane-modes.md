@@ -42,7 +42,7 @@ with Data Rate Selection in 90 nm Bulk CMOS", section III.B):
 |---|---|---|---|---|---|---|---|---|---|---|---|
 | QR (the bench's own, no knob: as CI runs it) | the logic's lock: code 2, offset 0, 129 words | 300 / 264 | 0 | 0.95345 UI (476.7 ps) | 0.94486 UI | 5.4378 | 10.876 mW | 7.33 ps | build/co/lane_qr_check | 523 s / 522 s (1.74 CPU s a bit); whole bench 671 s | 19,673 |
 | HR | code 10, offset 0: the model's reference code for HR (tests/cases/lane_codes_hr.txt) | 284 / 264 | 0 | 0.97525 UI (975.3 ps) | 0.96984 UI | 10.858 | 10.858 mW | 5.98 ps | build/lane_hr | 897 s / 888 s (3.13 CPU s a bit) | 36,290 |
-| HR | the logic's lock in HR (on /work/params/tt.json): code 10, offset 0, locked in 129 words | 284 / 264 | 0 | 0.97525 UI (975.3 ps) | 0.96984 UI | 10.858 | 10.858 mW | 5.98 ps | build/co/lane_hr_logic | 928 s / 899 s (3.17 CPU s a bit); whole bench 938 s | 36,290 |
+| HR | the logic's lock in HR (on the tt params.json of the clean-clone CI run of f942779 (its model bench)): code 10, offset 0, locked in 129 words | 284 / 264 | 0 | 0.97525 UI (975.3 ps) | 0.96984 UI | 10.858 | 10.858 mW | 5.98 ps | build/co/lane_hr_logic | 928 s / 899 s (3.17 CPU s a bit); whole bench 938 s | 36,290 |
 | FR | code 58, offset 0: the model's reference code for FR (tests/cases/lane_codes_fr.txt) | 274 / 266 | 0 | 0.98769 UI (1975.4 ps) | 0.98627 UI | 21.707 | 10.854 mW | 5.82 ps | build/lane_fr | 1,806 s / 1,773 s (6.47 CPU s a bit) | 69,078 |
 | FR | the logic's lock in FR on the run's own model bench (the whole bench, `make lane-fr`): code 58, offset 0, locked in 129 words | 274 / 266 | 0 | 0.98769 UI (1975.4 ps) | 0.98627 UI | 21.707 | 10.854 mW | 5.82 ps | build/co/lane_fr_logic2 | 1,763 s / 1,762 s (6.43 CPU s a bit); model bench 139 s wall, 482 s CPU; logic 6 s; whole bench 1,908 s | 69,078 |
 
@@ -63,10 +63,10 @@ FR 4. The eye at +-20 mV is the worse side (HR +20 mV 0.96984, -20 mV 0.97394; F
   HR's edge role (ROT1 at c+8 = 18) and FR's (ROT3's CK at c+24 = 18) land on the same code as the quarter
   rate's E0 at the logic's code 2 (a crossing every 16 codes at 2 Gb/s).
 - **The logic** (bench/logic/lock_codes.py `--mode`, giquart_logic in Icarus locking on the lane model at the
-  mode's rate): on the same parameters (`GIQUART_PARAMS=/work/params/tt.json`: the model bench not rerun) it
+  mode's rate): on the same parameters (`GIQUART_PARAMS=the tt params.json of the clean-clone CI run of f942779 (its model bench)`: the model bench not rerun) it
   locked in HR to code 10, offset 0, in 129 words, and its controls (rot_se 17442, rot_so 16929, rot_w
   54461247) are bit for bit the code file's: the HR deck on the logic's codes is the code file's deck, and its
-  run (build/co/lane_hr_logic, `make lane-hr PARAMS=/work/params/tt.json`) gives the same figures to the last
+  run (build/co/lane_hr_logic, `make lane-hr PARAMS=the tt params.json of the clean-clone CI run of f942779 (its model bench)`) gives the same figures to the last
   digit.
 - In FR the whole bench (`make lane-fr`: its own model bench at tt, then the logic) locked to code 58, offset 0,
   in 129 words, the code file's code: its run (build/co/lane_fr_logic2) gives build/lane_fr's figures to the
@@ -93,7 +93,7 @@ FR 4. The eye at +-20 mV is the worse side (HR +20 mV 0.96984, -20 mV 0.97394; F
 ## How to run
 
     make lane-hr                                 # the lane bench in HR: the model bench, the logic's lock, the deck
-    make lane-fr PARAMS=/work/params/tt.json     # a params file in place of the model bench
+    make lane-fr PARAMS=the tt params.json of the clean-clone CI run of f942779 (its model bench)     # a params file in place of the model bench
     make lane-hr CODES=tests/cases/lane_codes_hr.txt RUN=build/co/NAME    # the deck alone on a code file
 
 Each is `signoff sim signoff/giquart.toml lane --corner tt` with `GIQUART_MODE` (and `GIQUART_PARAMS`,

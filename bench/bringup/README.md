@@ -106,7 +106,7 @@ firmware returned an error at some ppm prints only its fw_status lines; the othe
 full, and the exit status is 2.
 
 Last run of the modes, 2026-12-20, on the logic with MODE (the merge of its data-rate modes), the present
-design's tt parameters /work/params/tt.json, seed 1, default configuration, model (no transistor runs):
+design's tt parameters the tt params.json of the clean-clone CI run of f942779 (its model bench), seed 1, default configuration, model (no transistor runs):
 
 | figure | QR (build/co/bu_qr) | HR (build/co/bu_hr) | FR (build/co/bu_fr) |
 |---|---|---|---|

@@ -14,10 +14,17 @@ the same inputs: some 750 CPU s a corner twice, while the lanes, the row benches
 shared the machine; the model benches, longer, held their slots until 17 minutes. The jitter run treated a
 result (no amplitude passes) as an error.
 
-**Fix.** The block runs are made once a corner: whichever of the two benches gets there first keeps its
+**Tried.** The block runs made once a corner: whichever of the two benches gets there first keeps its
 params.json in build/model_cache/KEY, KEY the SHA-256 of every input, and the other takes it (bench/model.tcl;
 README, "The model bench's block runs"). On two model bench runs at tt one after the other (build/co/cacheB,
 build/co/cacheC) the second took them from the first: params.json equal byte for byte, every row's figure
-equal, model_bench_s 29.4 against 138.9. The jitter run prints no figure and exits 2 where no amplitude
+equal, model_bench_s 29.4 against 138.9. The clean-clone CI run of b5be0f1 with it took 1,671 s, green, the flow
+starting at 9.2 minutes. It was taken out again: the model bench's figures then came from block runs made
+in the lane bench's folder, and every bench's figures must come from its own simulations at its corner.
+Without it CI is back to about 35 minutes (the run of the tree as it is now: README): over the 30 minutes
+aimed at, left as a miss. What would take CI back under 30 minutes without sharing runs (fewer block runs
+in the model bench, a shorter flow) was not tried.
+
+**Fix (kept).** The jitter run prints no figure and exits 2 where no amplitude
 passes, and the bench prints that as it is (on the converter fault's slow parameters of that run:
 "none ... down to 0.001 UI pp", exit 2).

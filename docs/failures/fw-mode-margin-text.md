@@ -2,7 +2,7 @@
 
 Seen: the first cut of the firmware's data-rate modes printed, for HR and FR, `margin_low = found` and
 `margin_high = found` unless a flag said otherwise. Run on the logic from before the MODE register
-(`bench/bringup/bringup.py /work/params/tt.json --mode hr --ppm 1000`, run folder build/co/bu_hr_nomode),
+(`bench/bringup/bringup.py the tt params.json of the clean-clone CI run of f942779 (its model bench) --mode hr --ppm 1000`, run folder build/co/bu_hr_nomode),
 the firmware stopped at once with GQ_ERR_MODE_NOT_IN_EFFECT (MODE read back 0), with no lock and no sweep,
 and its report still said both margins were "found".
 

@@ -1,7 +1,7 @@
 # Jitter tolerance: the eye with moved neighbours cost the base eye's time per phase bin
 
 Seen: a StatEye whose window bits start at k UI + d_k(psi) (model/jtol.py, JitterEye), built over the base eye's
-whole grid (tau_c +- 1 UI, 501 points at QR, slow corner, /work/params/slow.json) with its log-domain sum, took
+whole grid (tau_c +- 1 UI, 501 points at QR, slow corner, the slow params.json of the clean-clone CI run of f942779 (its model bench)) with its log-domain sum, took
 about 9.5 CPU s for the four QR data samplers; with 8 phase bins and about 7 amplitudes a search, three
 frequencies and three modes, the eyes alone would have taken over an hour on 2 cores.
 

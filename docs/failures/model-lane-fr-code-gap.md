@@ -1,6 +1,6 @@
 # Lane model: no reference code for FR at -1000 ppm when the crossing fell in a 2 ps gap
 
-Seen: the second whole jitter-tolerance sweep (make jtol on /work/params/slow.json, twelve frequencies, 26 minutes
+Seen: the second whole jitter-tolerance sweep (make jtol on the slow params.json of the clean-clone CI run of f942779 (its model bench), twelve frequencies, 26 minutes
 of 2 processes) stopped with "no code puts the edge sampler on a crossing (the rotator table does not span a UI)"
 from LaneModel.edge_code, called by track() for the loop's starting code, and wrote no results. Reproduced on FR at
 -1000 ppm for a few amplitudes and start phases of the jitter (for example 2.79 UI pp at 4.45 MHz, phase 4 pi / 3).
