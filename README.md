@@ -76,14 +76,13 @@ the four rows of the data-rate modes among them, the stretch row margin_1e12 met
 3 of 3 in 410 s: logic_step_threshold caught by logic_bench, 9 failed cases; clkbuf_pullup_length by
 supply_sensitivity, 1.393 ps/mV at slow; c2c_ck_pullup_length by tracking_ber, -2.994 at slow, -30 at tt and
 fast) and SIGNOFF PASS on signoff/rotator.toml (DRC, LVS, extraction, rotator_inl 2.164 degrees at slow, its
-fault caught). Minutes from its start: the lanes 0.5 to 16.7 / 16.2 / 17.9 (tt / slow / fast), their first
-step making each corner's block runs; the model benches 7.1 to 9.2 / 9.7 / 9.2, taking those runs
-(model_bench_s 63 / 93 / 67: the bring-up, the estimates and the side processes, the jitter run at slow the
-longest, 92.5 s); the flow 9.2 to 21.0 (11.4 flow minutes), the last to end; the faults 21.0 to 27.8. The
-clean-clone CI run of 45efc81 before it, whose model benches still made their own block runs, took 2,113 s
-(35.2 minutes; the flow waited for a slot until 17.3 minutes) and caught 2 of 3 faults: the converter
-fault's jitter run at slow, finding no amplitude that passed, exited as a failed run
-(docs/failures/ci-modes-wall-time.md); every figure of the spec check was the same as here. The lanes'
+fault caught). In that run the model benches took the block runs that the lanes' first steps had made at
+the same corner (a cache between the two benches, since taken out: a bench's figures come from its own
+simulations; docs/failures/ci-modes-wall-time.md); the clean-clone CI run of 45efc81 before it, whose model
+benches made their own, gave every figure of the spec check the same in 2,113 s (35.2 minutes; the flow
+waited for a slot until 17.3 minutes), and caught 2 of 3 faults: the converter fault's jitter run at slow,
+finding no amplitude that passed, exited as a failed run, which is now a result. The tree as it stands (no
+cache, b11c737): 2,023 s (33.7 minutes), green, SIGNOFF PASS on both configurations, spec 21 of 21 in 1,529 s, faults 3 of 3 in 463 s, every figure the same: over the 30 minutes aimed at, a miss (the datasheet, "Not met"). The lanes'
 transistor decks cost about 1.7 CPU s a bit. The logic's codes were 2 / 60 / 6. The clean-clone CI runs of
 93655ee and f942779 (before the data-rate modes: 1,803 and 1,726 s, green) gave every figure of the rows
 that both have the same, but the flow's (setup +0.1680 ns at slow, hold +0.0665 ns, 5,431 cells, 7.59 mW).

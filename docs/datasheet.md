@@ -483,5 +483,8 @@ ramps and the order of change, the tracking mode); none has been redrawn since.
   at tt alone, by hand; the bring-up in HR and FR runs at tt alone; FR's firmware reports no margin (OFFSET
   moves no sampling point there); no rotator is powered down in HR or FR (no bias switch), so their energy a
   bit is two and four times QR's.
+- CI takes 2,023 s (33.7 minutes; the clean-clone CI run of b11c737, green), over the 30 minutes aimed at: each
+  corner's block runs are made by both the lane's first step and the model bench, and the flow (11.4 minutes)
+  starts late (docs/failures/ci-modes-wall-time.md).
 - The jitter tolerance is of the model at slow alone; QR's figure at 5 MHz is above what a further run at
   that frequency gave (section 6, Jitter tolerance).

@@ -21,7 +21,7 @@ build/co/cacheC) the second took them from the first: params.json equal byte for
 equal, model_bench_s 29.4 against 138.9. The clean-clone CI run of b5be0f1 with it took 1,671 s, green, the flow
 starting at 9.2 minutes. It was taken out again: the model bench's figures then came from block runs made
 in the lane bench's folder, and every bench's figures must come from its own simulations at its corner.
-Without it CI is back to about 35 minutes (the run of the tree as it is now: README): over the 30 minutes
+Without it the clean-clone CI run of b11c737 took 2,023 s (33.7 minutes), green: over the 30 minutes
 aimed at, left as a miss. What would take CI back under 30 minutes without sharing runs (fewer block runs
 in the model bench, a shorter flow) was not tried.
 
