@@ -53,13 +53,10 @@
 
 proc fail {message} {
     puts stderr "model: $message"
-    # the lower modes' estimates, once started, end on their own (counts, not seconds): wait for them, so that
+    # the processes started after params.json end on their own (counts, not seconds): wait for them, so that
     # nothing of this bench still writes into its folder after it has failed
-    if {[info exists ::modes_rc]} {
-        while {![file exists $::modes_rc]} { after 200 }
-    }
-    if {[info exists ::sides]} {
-        foreach name $::sides {
+    if {[info exists ::tasks_running]} {
+        foreach name $::tasks_running {
             while {![file exists [file join $::dir $name.rc]]} { after 200 }
         }
     }
@@ -104,7 +101,14 @@ set process [need_env SIGNOFF_PROCESS]
 set vdd [need_env SIGNOFF_VDD]
 set temp [need_env SIGNOFF_TEMP]
 set samples 8
-set jobs 4
+# The cores this bench may use (nproc follows the process's affinity): no more processes of its own run at once,
+# ngspice block runs (at most four: more only crowd a machine on which the lanes run this script beside the model
+# bench, docs/lane-cost.md) and the Python and Icarus processes after params.json alike.
+if {[catch {exec nproc} cores] || ![string is entier -strict [string trim $cores]] || $cores < 1} {
+    fail "nproc gave no core count ($cores)"
+}
+set cores [string trim $cores]
+set jobs [expr {min(4, $cores)}]
 set python [file join $root .venv bin python]
 if {![file executable $python]} {
     fail "no $python: make venv first"
@@ -294,104 +298,152 @@ if {[info exists ::env(GIQUART_MODEL_PARAMS_ONLY)] && $::env(GIQUART_MODEL_PARAM
     puts "model_bench_s = [format %.1f [expr {([clock milliseconds] - $t_start) / 1000.0}]]"
     exit 0
 }
-# --- the lower data-rate modes' estimates (HR 1 Gb/s, FR 500 Mb/s: estimate.py --modes), started here as
-# their own process beside the bring-up, which they do not need (offset 0, the specification's loop), and
-# collected after QR's estimate, so that they add as little wall time as they can: two Python processes
-# (their four loop runs two at a time) beside the bring-up's one, about 30 CPU s at tt. First in that process:
-# the bench ladder's S-parameters (four .ac runs of bench/parts/channel.sp, about 3 s) with the receiver's
-# load (the rx_load run) as a scikit-rf Network (model/channel.py), its pads' pulse at 2 Gb/s checked against
-# the front-end transient's (channel_check_*); the lower modes take the Network's pulses where it agrees
-# within the stated tolerances, and else model.params.for_mode's (the transient's pulse summed over the
-# mode's bit), which the printout says.
-set modes_log [file join $dir estimate_modes.log]
-set modes_rc [file join $dir estimate_modes.rc]
-file delete -force $modes_rc
-set modes_cmd [list $python bench/model/estimate.py $params --loop-latency-words $latency --modes hr,fr --jobs 2 \
-    --channel bench-ladder --rx-load [file join $dir rx_load rx_load.txt] --channel-dir [file join $dir channel_ac] \
-    --out [file join $dir estimate_modes.json]]
-set modes_started [clock milliseconds]
-set modes_end [file join $dir estimate_modes.end]
-file delete -force $modes_end
-exec sh -c "'[join $modes_cmd {' '}]' > '$modes_log' 2> '$modes_log.err'; rc=\$?; date +%s%3N > '$modes_end'; echo \$rc > '$modes_rc'" &
-# --- more processes of their own from params.json on, collected at the end (start_side / collect_side):
-# at tt the bring-up in the lower modes (bench/bringup/bringup.py --modes hr,fr: the firmware's gq_bringup
-# in HR and FR on the logic in that mode and the lane model at the mode's UI, +-1000 ppm, two Python
-# processes, about 15 s; lock_time_us_hr and lock_time_us_fr, rows reset_to_centred_hr and _fr, which judge
-# the typical corner alone). A firmware error status there (bringup.py's exit 2) is printed and leaves that
-# mode's lock time without a figure, so its row fails; a failed build or simulation fails the bench.
-proc start_side {name cmd} {
+# --- after params.json: the bring-up, QR's estimate, the lower modes' estimates and the side processes, each
+# a process (or a pool of them) of its own, started in this order as the cores allow (run_tasks below: at most
+# $cores processes of this bench at once, counted by each task's pool size), and printed in this order at the end.
+#   bringup        bench/bringup/bringup.py: the firmware's gq_bringup on the logic and the time-domain lane model
+#                  at +1000 and -1000 ppm (one simulator process a ppm). It comes first: the model's margins are
+#                  taken at the data offset that the firmware centred on at each ppm (fw_centre_offset_p1000 /
+#                  _m1000), for both of the logic's loops.
+#   estimate       bench/model/estimate.py, queued ahead of everything still waiting once the bring-up has ended:
+#                  its four loop runs (two loops at two ppm) side by side in up to four Python processes (no
+#                  ngspice; 88 s of wall time against 142 s one after another at tt, the same figures): log10_ber
+#                  from the specification's loop (row tracking_ber), margin_ui from the tracking mode that the
+#                  firmware sets after lock (the stretch row margin_1e12), margin_ui_spec the specification's loop's.
+#   estimate_modes the lower data-rate modes (HR 1 Gb/s, FR 500 Mb/s: estimate.py --modes, offset 0, the
+#                  specification's loop; their four loop runs up to two at a time), which need no bring-up. First
+#                  in that process: the bench ladder's S-parameters (four .ac runs of bench/parts/channel.sp,
+#                  about 3 s) with the receiver's load (the rx_load run) as a scikit-rf Network
+#                  (model/channel.py), its pads' pulse at 2 Gb/s checked against the front-end transient's
+#                  (channel_check_*); the lower modes take the Network's pulses where it agrees within the stated
+#                  tolerances, and else model.params.for_mode's (the transient's pulse summed over the mode's
+#                  bit), which the printout says.
+#   bringup_modes  at tt, the bring-up in the lower modes (bench/bringup/bringup.py --modes hr,fr: gq_bringup in HR
+#                  and FR on the logic in that mode and the lane model at the mode's UI, +-1000 ppm, up to two
+#                  processes, about 15 s; lock_time_us_hr and lock_time_us_fr, rows reset_to_centred_hr and _fr,
+#                  which judge the typical corner alone).
+#   jtol           at slow, the jitter tolerance at 10 MHz (bench/model/jtol.py --short: QR, the specification's
+#                  loop at +-1000 ppm, three seeds and start phases, a search over amplitude; jtol_uipp_10mhz, no
+#                  row; one process, about 45 CPU s; the whole curve is make jtol, docs/jtol.md).
+# A firmware error status (bringup.py's exit 2) is a result, not a failed simulation: its status lines are
+# printed and the bench goes on without that lock time, so its row has no figure and fails; after such an error
+# in QR the estimate runs the specification's loop alone at offset 0 (log10_ber keeps its row; margin_ui, which
+# needs the firmware's offset, has no figure). A failed build or simulation (exit 1) fails the bench.
+array set task_weight {}
+array set task_cmd {}
+array set task_started {}
+set task_queue {}
+set tasks_running {}
+set tasks_done {}
+proc task_add {name weight cmd {front 0}} {
+    set ::task_weight($name) $weight
+    set ::task_cmd($name) $cmd
     set base [file join $::dir $name]
     foreach ext {.log .log.err .rc .end} { file delete -force $base$ext }
-    set ::side_started($name) [clock milliseconds]
-    exec sh -c "'[join $cmd {' '}]' > '$base.log' 2> '$base.log.err'; rc=\$?; date +%s%3N > '$base.end'; echo \$rc > '$base.rc'" &
-    lappend ::sides $name
+    if {$front} { set ::task_queue [linsert $::task_queue 0 $name] } else { lappend ::task_queue $name }
 }
-# wait for one; returns {rc output}; prints NAME_s, its own wall time
-proc collect_side {name} {
+proc task_launch {name} {
     set base [file join $::dir $name]
-    while {![file exists $base.rc] || [string trim [slurp $base.rc]] eq ""} { after 200 }
+    set ::task_started($name) [clock milliseconds]
+    exec sh -c "'[join $::task_cmd($name) {' '}]' > '$base.log' 2> '$base.log.err'; rc=\$?; date +%s%3N > '$base.end'; echo \$rc > '$base.rc'" &
+    lappend ::tasks_running $name
+}
+proc task_finished {name} {
+    set rc [file join $::dir $name.rc]
+    return [expr {[file exists $rc] && [string trim [slurp $rc]] ne ""}]
+}
+# Start queued tasks in their order while the head fits in the free cores (a task larger than the machine
+# runs alone), and move the finished ones to tasks_done; returns the names that finished in this call.
+proc task_step {} {
+    set ended {}
+    set still {}
+    foreach name $::tasks_running {
+        if {[task_finished $name]} { lappend ended $name; lappend ::tasks_done $name } else { lappend still $name }
+    }
+    set ::tasks_running $still
+    while {[llength $::task_queue]} {
+        set busy 0
+        foreach name $::tasks_running { incr busy $::task_weight($name) }
+        set head [lindex $::task_queue 0]
+        if {$busy > 0 && $busy + $::task_weight($head) > $::cores} { break }
+        set ::task_queue [lrange $::task_queue 1 end]
+        task_launch $head
+    }
+    return $ended
+}
+# Run the queue until the task `name` has finished (every task when name is ""), starting others as cores free.
+proc run_tasks {{name ""}} {
+    while 1 {
+        task_step
+        if {$name ne "" && $name in $::tasks_done} { return }
+        if {$name eq "" && ![llength $::tasks_running] && ![llength $::task_queue]} { return }
+        after 200
+    }
+}
+# one finished task's {rc output seconds}; its own wall time from its start to its end
+proc task_result {name} {
+    set base [file join $::dir $name]
     set ended [string trim [slurp $base.end]]
     if {![string is entier -strict $ended]} { fail "$base.end: no end time from $name" }
-    puts "${name}_s = [format %.1f [expr {($ended - $::side_started($name)) / 1000.0}]]"
-    return [list [string trim [slurp $base.rc]] [string trimright [slurp $base.log] "\n"]]
+    return [list [string trim [slurp $base.rc]] [string trimright [slurp $base.log] "\n"] \
+        [expr {($ended - $::task_started($name)) / 1000.0}]]
 }
-# At slow, the jitter tolerance at 10 MHz (bench/model/jtol.py --short: QR, the specification's loop at
-# +-1000 ppm, three seeds and start phases, a search over amplitude; jtol_uipp_10mhz, no row; one process,
-# about 45 CPU s; the whole curve is make jtol, docs/jtol.md).
-set sides {}
-if {$corner eq "slow"} {
-    start_side jtol [list $python bench/model/jtol.py --short $params --loop-latency-words $latency]
-}
-if {$corner eq "tt"} {
-    start_side bringup_modes [list $python bench/bringup/bringup.py $params --out [file join $dir bringup_modes] \
-        --seed 1 --modes hr,fr --jobs 2]
-}
-
-# --- the bring-up firmware on the logic and the lane model at +-1000 ppm, then the estimates
-# The bring-up comes first: the model's margins are taken at the data offset that the firmware centred on at
-# each ppm (fw_centre_offset_p1000 / _m1000), for both of the logic's loops (estimate.py: log10_ber from the
-# specification's loop, row tracking_ber; margin_ui from the tracking mode that the firmware sets after lock,
-# the stretch row margin_1e12; margin_ui_spec the specification's loop's).
-# A firmware error (bringup.py's exit 2) is a result, not a failed simulation: its status lines are printed
-# and the bench goes on without lock_time_us, so that row reset_to_centred has no figure and fails; the
-# estimate then runs the specification's loop alone at offset 0 (log10_ber keeps its row; margin_ui, which
-# needs the firmware's offset, has no figure). A failed build or simulation (exit 1) fails the bench.
+proc task_err {name} { string trim [slurp [file join $::dir $name.log.err]] }
 proc figure {text name} {
     if {![regexp -line "^$name = (\\S+)\\s*$" $text -> value]} {
         fail "no '$name = ...' line in the output that should hold it"
     }
     return $value
 }
-set bringup_log [file join $dir bringup.log]
-set fw_ok 1
-set bringup_started [clock milliseconds]
-if {[catch {exec $python bench/bringup/bringup.py $params --out [file join $dir bringup] --seed 1 2>@ stderr} bringup options]} {
-    set code [dict get $options -errorcode]
-    if {[lindex $code 0] ne "CHILDSTATUS" || [lindex $code 2] != 2} {
-        fail "bench/bringup/bringup.py failed: $bringup"
-    }
-    set fw_ok 0
-    set bringup [regsub {\n?child process exited abnormally$} $bringup ""]
+
+set pool2 [expr {min(2, $cores)}]
+set pool4 [expr {min(4, $cores)}]
+task_add bringup $pool2 [list $python bench/bringup/bringup.py $params --out [file join $dir bringup] --seed 1 \
+    --jobs $pool2]
+task_add estimate_modes $pool2 [list $python bench/model/estimate.py $params --loop-latency-words $latency \
+    --modes hr,fr --jobs $pool2 --channel bench-ladder --rx-load [file join $dir rx_load rx_load.txt] \
+    --channel-dir [file join $dir channel_ac] --out [file join $dir estimate_modes.json]]
+if {$corner eq "tt"} {
+    task_add bringup_modes $pool2 [list $python bench/bringup/bringup.py $params --out [file join $dir bringup_modes] \
+        --seed 1 --modes hr,fr --jobs $pool2]
 }
-spit $bringup_log "$bringup\n"
-puts $bringup
-puts "bringup_s = [format %.1f [expr {([clock milliseconds] - $bringup_started) / 1000.0}]]"
+if {$corner eq "slow"} {
+    task_add jtol 1 [list $python bench/model/jtol.py --short $params --loop-latency-words $latency]
+}
+
+# --- the bring-up first; then QR's estimate at its offsets, ahead of what still waits
+run_tasks bringup
+lassign [task_result bringup] rc bringup bringup_s
+set fw_ok 1
+if {$rc eq "2"} {
+    set fw_ok 0
+    puts stderr [task_err bringup]
+} elseif {$rc ne "0"} {
+    fail "bench/bringup/bringup.py failed: [task_err bringup]"
+}
+spit [file join $dir bringup.log] "$bringup\n"
 set offsets {}
 if {$fw_ok} {
     foreach tag {p1000 m1000} {
         lappend offsets "--fw-offset" "$tag:[figure $bringup fw_centre_offset_$tag]"
     }
-} else {
+}
+task_add estimate $pool4 [list $python bench/model/estimate.py $params --loop-latency-words $latency {*}$offsets \
+    --jobs $pool4 --out [file join $dir estimate.json]] 1
+run_tasks
+set t_tasks_end [clock milliseconds]
+
+# --- the results, in the order above; a failed run fails the bench
+puts $bringup
+puts "bringup_s = [format %.1f $bringup_s]"
+if {!$fw_ok} {
     puts "# bring-up: the firmware returned an error (its status above, bench/bringup/bringup.py's message on stderr): no lock_time_us, and the estimates at offset 0 with the specification's loop alone"
 }
-# estimate.py runs its four loop runs (two loops at two ppm) side by side in four Python processes (no ngspice):
-# 88 s of wall time against 142 s one after another at tt, the same figures
-set estimate_started [clock milliseconds]
-set estimate [python [file join $dir estimate.log] bench/model/estimate.py $params --loop-latency-words $latency \
-    {*}$offsets --jobs 4 --out [file join $dir estimate.json]]
-set estimate_ended [clock milliseconds]
+lassign [task_result estimate] rc estimate estimate_s
+if {$rc ne "0"} { fail "bench/model/estimate.py failed: [task_err estimate]" }
+spit [file join $dir estimate.log] "$estimate\n"
 puts $estimate
-puts "estimate_s = [format %.1f [expr {($estimate_ended - $estimate_started) / 1000.0}]]"
+puts "estimate_s = [format %.1f $estimate_s]"
 if {$fw_ok} {
     puts "# margins: margin_ui = [figure $estimate margin_ui] (the tracking mode) and margin_ui_spec =\
 [figure $estimate margin_ui_spec] (the specification's loop): the model's statistical eye at 1e-12, the worst data\
@@ -401,49 +453,34 @@ the time-domain model, the smaller side, the worse ppm: [figure $bringup fw_marg
 [figure $bringup fw_margin_high_codes] codes low / high, no error in [figure $bringup sweep_bits_per_offset] bits\
 an offset)"
 }
-# --- collect the lower modes' estimates (started after params.json); a failed run fails the bench
-while {![file exists $modes_rc] || [string trim [slurp $modes_rc]] eq ""} {
-    after 200
-}
-if {[string trim [slurp $modes_rc]] ne "0"} {
-    fail "bench/model/estimate.py --modes failed: [string trim [slurp $modes_log.err]]"
-}
-set modes_out [string trimright [slurp $modes_log] "\n"]
+lassign [task_result estimate_modes] rc modes_out modes_s
+if {$rc ne "0"} { fail "bench/model/estimate.py --modes failed: [task_err estimate_modes]" }
 foreach name {log10_ber_hr log10_ber_fr margin_ui_hr margin_ui_fr} {
     figure $modes_out $name
 }
 puts $modes_out
-# modes_estimate_s: the process's own wall time; modes_wait_s: how long the bench waited for it after QR's
-# estimate had ended (the wall time it added, 0 when it was done first)
-set modes_ended [string trim [slurp $modes_end]]
-if {![string is entier -strict $modes_ended]} {
-    fail "$modes_end: no end time from the lower modes' estimates"
-}
-puts "modes_estimate_s = [format %.1f [expr {($modes_ended - $modes_started) / 1000.0}]]"
-puts "modes_wait_s = [format %.1f [expr {max(0, $modes_ended - $estimate_ended) / 1000.0}]]"
-# --- collect the side processes
-if {"jtol" in $sides} {
-    lassign [collect_side jtol] rc out
-    if {$rc ne "0" && $rc ne "2"} {
-        fail "bench/model/jtol.py --short failed: [string trim [slurp [file join $dir jtol.log.err]]]"
-    }
+puts "modes_estimate_s = [format %.1f $modes_s]"
+if {"jtol" in $tasks_done} {
+    lassign [task_result jtol] rc out jtol_s
+    if {$rc ne "0" && $rc ne "2"} { fail "bench/model/jtol.py --short failed: [task_err jtol]" }
     # exit 2: a result (the estimate above 1e-12 at every amplitude tried: no tolerance), printed as it is
     if {$rc eq "0"} { figure $out jtol_uipp_10mhz }
     puts $out
+    puts "jtol_s = [format %.1f $jtol_s]"
 } else {
     puts "# jtol_uipp_10mhz: the jitter tolerance runs at the slow corner alone (docs/jtol.md); none at $corner"
 }
-if {"bringup_modes" in $sides} {
-    lassign [collect_side bringup_modes] rc out
-    if {$rc ne "0" && $rc ne "2"} {
-        fail "bench/bringup/bringup.py --modes hr,fr failed: [string trim [slurp [file join $dir bringup_modes.log.err]]]"
-    }
+if {"bringup_modes" in $tasks_done} {
+    lassign [task_result bringup_modes] rc out bm_s
+    if {$rc ne "0" && $rc ne "2"} { fail "bench/bringup/bringup.py --modes hr,fr failed: [task_err bringup_modes]" }
     puts $out
+    puts "bringup_modes_s = [format %.1f $bm_s]"
     if {$rc eq "2"} {
         puts "# bring-up in HR/FR: the firmware returned an error status in a mode (above): that mode prints no lock time"
     }
 } else {
     puts "# bring-up in HR and FR: run at the typical corner alone (rows reset_to_centred_hr and _fr); none at $corner"
 }
+puts "model_cores = $cores"
 puts "tail_s = [format %.1f [expr {([clock milliseconds] - $t_params) / 1000.0}]]"
 puts "model_bench_s = [format %.1f [expr {([clock milliseconds] - $t_start) / 1000.0}]]"

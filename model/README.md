@@ -339,10 +339,10 @@ latest, a mark at the mean) on which the bench's error rate is averaged.
   at tt. The eye's window: the pulse's span in time is the same at every rate, so 11 bits before the decided
   one at 500 ps are about 6 at 1 ns and 3 at 2 ns; 12 and 8 bits on a 1 ps grid moved every margin, side and
   opening by under 0.6 ps at tt, slow and fast (build/h/modes_CORNER.log against _bigeye.log). Wall time:
-  `modes_estimate_s` (the process's own) and `modes_wait_s` (what the bench waited for it after QR's estimate:
-  the wall time it added), beside `bringup_s`, `estimate_s` and `tail_s` (params.json to the end).
-  The place for the multi-mode bring-up (HR and FR at tt) and a jitter-tolerance figure is marked in
-  bench/model.tcl: started beside the lower modes' estimates, collected after them.
+  `modes_estimate_s` (the process's own), beside `bringup_s`, `estimate_s`, `bringup_modes_s` (tt), `jtol_s`
+  (slow) and `tail_s` (params.json to the end). After params.json these run as tasks of their own, started in
+  that order as the bench's cores allow (`model_cores`, from nproc: a 2-core machine runs two processes of the
+  bench at once), QR's estimate queued first once the bring-up has ended (bench/model.tcl, run_tasks).
 - The clock path: one `clk_delay_s` stands for the eight samplers' (the supply gain deck's rotator, clk_buf
   and sampler CLK pin less the rotator table's CK at the same code): in rx/giquart_afe.sp every sampler's clock
   is the same clk_buf with the same 15 fF of wire. CK and CKB have their own per-code tables.
