@@ -1,8 +1,8 @@
-# giquart: make venv | build | layout | fw | fw-test | test | flow | bringup | bringup-modes | lane | lane-hr | lane-fr | lane-slow | lane-fast | rtl-check | logic | logic-reset | logic-power | jtol | plots | signoff
+# giquart: make venv | build | layout | fw | fw-test | test | flow | bringup | bringup-modes | lane | lane-hr | lane-fr | lane-slow | lane-fast | rtl-check | logic | logic-reset | logic-power | jtol | plots | plots-ci | signoff
 PY := .venv/bin/python
 SIM := signoff sim signoff/giquart.toml
 
-.PHONY: venv build layout test lane lane-hr lane-fr lane-tt lane-slow lane-fast rtl-check logic logic-reset plots signoff clean lane-cm rotator-mismatch logic-power jtol
+.PHONY: plots-ci venv build layout test lane lane-hr lane-fr lane-tt lane-slow lane-fast rtl-check logic logic-reset plots signoff clean lane-cm rotator-mismatch logic-power jtol
 
 venv: .venv/.installed
 .venv/.installed: requirements.txt
@@ -152,6 +152,29 @@ docs/plots/model_stateye_%.png: bench/model/plot_stateye.py | venv
 # The training trace at +1000 ppm from the logic bench's run (make logic first).
 docs/plots/training_trace.png: bench/logic/plot_training.py | venv
 	$(PY) bench/logic/plot_training.py build/logic/sim/spec/logic/tt/trace_track_p1000.json $@
+
+# The plots that come from a run, redrawn from one clean-clone CI run (the one that the README's results name):
+# CI_RUN is the folder of the clone in which `bash .ci/run` ran, CI_NAME the run as the titles give it (for
+# example "clean-clone CI run of 1234abc"), never a machine path. The channel's curves are this script's own .ac
+# of bench/parts/channel.sp in this tree. Not in CI.
+#   make plots-ci CI_RUN=/path/to/clone CI_NAME="clean-clone CI run of COMMIT"
+CI_SPEC = $(CI_RUN)/build/signoff/giquart/spec
+plots-ci: venv
+	@test -n "$(CI_RUN)" -a -n "$(CI_NAME)" || { echo "make plots-ci: set CI_RUN (the clone's folder) and CI_NAME" >&2; exit 1; }
+	@test -d "$(CI_SPEC)" || { echo "make plots-ci: no $(CI_SPEC)" >&2; exit 1; }
+	$(PY) bench/plot_channel.py docs/plots/channel_loss.png "bench/plot_channel.py on the tree of the $(CI_NAME)"
+	for c in tt slow fast; do \
+	    $(PY) bench/plot_eye.py $(CI_SPEC)/lane/$$c/lane.raw docs/plots/eye_$$c.png --window 16e-9 148e-9 \
+	        --label "lane, extracted rotators, $$c, $(CI_NAME)" || exit 1; done
+	for c in tt slow; do \
+	    $(PY) bench/model/plot_bathtub.py $(CI_SPEC)/model/$$c/estimate.json docs/plots/model_bathtub_$$c.png \
+	        --label "model bench, $$c, $(CI_NAME), extracted rotator" || exit 1; done
+	$(PY) bench/model/plot_stateye.py $(CI_SPEC)/model/slow/params.json docs/plots/model_stateye_slow.png \
+	    --estimate $(CI_SPEC)/model/slow/estimate.json --label "model bench, slow, $(CI_NAME), extracted rotator"
+	$(PY) bench/logic/plot_training.py $(CI_SPEC)/logic/tt/trace_track_p1000.json docs/plots/training_trace.png \
+	    "$(CI_NAME)"
+	$(PY) bench/bringup/plot_trace.py $(CI_SPEC)/model/tt/bringup/bringup.json docs/plots/bringup_trace.png --ppm 1000 \
+	    --label "bring-up firmware on the logic (RTL, Icarus) and the lane model, tt, model bench of the $(CI_NAME)"
 
 # The drawn rotator, by KLayout ($$PYTHON_EXE has its module), in the kit's layer colours.
 docs/plots/rotator_layout.png: layout/plot_layout.py build/gds/rotator.gds

@@ -1,7 +1,8 @@
 """Plot SDD21 of the bench channel: `route` alone and `channel` (route with 200 fF pads at each end).
 
 Runs ngspice .ac the same way as tests/test_channel.py (bench/channel_ac.py) in a temporary folder and writes
-docs/plots/channel_loss.png (or the path given). Usage: python bench/plot_channel.py [OUT.png]
+docs/plots/channel_loss.png (or the path given). Usage: python bench/plot_channel.py [OUT.png [RUN]]; RUN names
+the run that made the curves in the title (say, the commit whose bench/parts/channel.sp this script ran).
 """
 
 import os
@@ -19,6 +20,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     out = argv[0] if argv else os.path.join(ROOT, "docs", "plots", "channel_loss.png")
+    run = argv[1] if len(argv) > 1 else "bench/plot_channel.py"
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -37,8 +39,8 @@ def main(argv=None):
     ax.set_xlim(10e6, 10e9)
     ax.set_xlabel("frequency (Hz)")
     ax.set_ylabel("SDD21 (dB), 50 ohm per side")
-    ax.set_title("giquart bench channel: the project's own 4 cm RLGC model\n(ngspice .ac; not a standard's channel)",
-                 fontsize=10)
+    ax.set_title("giquart bench channel: the project's own 4 cm RLGC model\n"
+                 f"(ngspice .ac, {run}; not a standard's channel)", fontsize=10)
     ax.grid(True, which="both", lw=0.3)
     ax.legend(fontsize=8, loc="lower left")
     fig.tight_layout()

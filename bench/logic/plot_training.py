@@ -32,6 +32,8 @@ def main(argv):
 
     trace = Path(argv[1]) if len(argv) > 1 else DEFAULT_TRACE
     out = Path(argv[2]) if len(argv) > 2 else DEFAULT_OUT
+    # the run that made the trace, for the title (a run's name, never a machine path)
+    run = argv[3] if len(argv) > 3 else None
     data = load(trace)
     t = [p[0] for p in data["points"]]
     code = [p[1] for p in data["points"]]
@@ -52,8 +54,9 @@ def main(argv):
     ax.legend(fontsize=7, loc="best")
     zoom.set_xlabel("time from the first clk250 edge (us)")
     zoom.set_title("from reset: acquisition and lock", fontsize=8)
+    where = f"{run}, " if run else ""
     ax.set_title(f"bench logic, case {data['case']}: RTL on the lane model,\n"
-                 f"{data['params']}, {data['ppm']:+.0f} ppm, seed {data['seed']}", fontsize=9)
+                 f"{where}{data['params']}, {data['ppm']:+.0f} ppm, seed {data['seed']}", fontsize=9)
     fig.tight_layout()
     out.parent.mkdir(parents=True, exist_ok=True)
     fig.savefig(out)

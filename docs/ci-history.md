@@ -1,0 +1,130 @@
+# CI history
+
+The clean-clone CI runs of giquart before the one that the README's results table names, newest first, as the
+README gave them when each was the latest (figures, wall and CPU times, what changed between them). The
+README's table now comes from one named run alone; bench-by-bench times of each run are in docs/lane-cost.md.
+
+## The runs up to 65eabeb (2026-12-20), and the changes between them
+
+The README's results table of that time (every row's figure from the clean-clone CI run of b5be0f1):
+
+Every row of the specification, as the clean-clone CI run of b5be0f1 (2026-12-20) gave it
+(below the table: the run, and what changed before it). "extracted" means the rotator as drawn
+(`layout/rotator.tcl`) and extracted by signoff (capacitance only) in all four positions; the other blocks
+are their hand-written schematics (kit devices, junction areas, estimated wire loads between blocks), so
+signoff still labels the lane's rows "met on the schematic". "model" means the statistical model (`model/`)
+with its parameters from that corner's block simulations (the rotator's extracted): its error rates and
+margins are **estimates** that assume random data, Gaussian noise at the sampler inputs (front end by `.noise`
+at the balanced point, 0.75 to 0.98 mV rms with the sampler's own input-referred noise, by corner) and an
+assumed Gaussian random jitter of 2 ps rms on each sampling instant (its Gaussian now uncut, so the bench
+prints log10_ber floored at -30, "below 1e-30"). Pending rows are listed in
+`signoff/pending` with their reasons; only `signoff run` judges them.
+
+| row | limit | figure | corner | source | run |
+|---|---|---|---|---|---|
+| prbs_errors_tt | at most 0 errors | 0 errors in 264 bits | tt | transistor lane, extracted rotators (the logic's code 2) | lane, tt |
+| prbs_errors | at most 0 errors, every corner, extracted rotators | 0 errors in 264 bits at each of tt, slow and fast (codes 2 / 60 / 6) | all | transistor lane, extracted rotators | lane, tt / slow / fast |
+| prbs_bits | at least 254 bits | 264 / 264 / 264 | tt / slow / fast | transistor lane, extracted rotators | lane, tt / slow / fast |
+| eye_width | at least 0.5 UI | 0.953 / 0.955 / 0.951 UI (at +-20 mV: 0.945 / 0.947 / 0.942) | tt / slow / fast | transistor lane, extracted rotators | lane, tt / slow / fast |
+| energy_per_bit | at most 50 pJ/bit | 5.44 pJ/bit, 10.9 mW (slow 5.03, fast 6.06, not judged); the logic another 4.46 pJ/bit (8.92 mW, routed, on a tracking lane's activity in QR; 3.79 pJ/bit before the data-rate modes): 9.90 pJ/bit the whole receiver; HR 10.86 and FR 21.71 pJ/bit for the analog lane (hand runs, docs/lane-modes.md) | tt | transistor lane, extracted rotators | lane, tt |
+| model_agreement | at most 20 % | 1.23 / 2.84 / 0.25 % (sampling margin, model 0.4464 / 0.4420 / 0.4522 UI, transistors 0.4519 / 0.4299 / 0.4534 UI) | tt / slow / fast | model and transistor lane, same codes | lane, tt / slow / fast |
+| rotator_inl | at most 15 degrees | 2.164 degrees in both configurations, the worse of CK's 2.164 and CKB's 2.091 (DNL 1.754; no code-step or ramp glitch), boundary_excursion_ps 81.77 (CKB, codes 40 to 39; 47.18 before the 100 uA selectors); 3.60 on the schematic (before) | slow | extracted rotator (row bench rotator, both configurations) | rotator, slow (each configuration's) |
+| supply_sensitivity | at most 0.8 ps/mV | 0.523 ps/mV (its sampler clocks with giquart_afe's balancing gates); 0.348 on the schematic (before) | slow | extracted rotator and schematic clk_buf (row bench supply) | supply, slow |
+| sampler_resolve | at most 400 ps, 16 mismatch samples | 375.8 ps, the worst of 16 (366.3 to 375.8); runt_mv 75.6 to 77.1 mV, the worst excursion of Q or QB from its rail at 0.1, 1 and 20 mV beyond the trip point (at most 10 % of VDD, 171 mV, in the bench's comments; no row) | slow | schematic (row bench sampler) | sampler, slow |
+| tracking_ber | log10 at most -12 | estimates -30 / -30 / -30, printed floored: below 1e-30 at both +1000 and -1000 ppm at each corner (noise 1.19 / 1.37 / 1.07 mV rms, 2 ps rms jitter assumed) | tt / slow / fast | model (extracted rotator's phases), the specification's loop | model, tt / slow / fast |
+| reset_to_centred | at most 100 us | 17.81 / 17.81 / 17.81 us at tt / slow / fast (the worse of +-1000 ppm; the firmware's offset sweep 64 words an offset, 14 to 17 offsets) | tt / slow / fast | model: the C++ firmware on the RTL (Icarus, cocotb) closed around the time-domain model | model, tt / slow / fast |
+| margin_1e12 (stretch) | at least 0.3 UI | estimate 0.3274 UI (tt 0.3186, fast 0.3054): met; the tracking mode's (HOLDOFF = 1), its dither about 3.2 codes peak to peak (the specification's loop: 0.1914, dither about 7 codes) | slow | model | model, tt / slow / fast |
+| logic_bench | 0 failed checks | 0 of 156 (and 5 listed misses: the check as first written, the largest phase error after lock at most 4.0 codes, missed by 0.01; bench/logic/README.md); 24 of 24 cocotb tests passed; lock in 129 words from five start codes, tracking at +-1000 and +-3500 ppm, the tracking mode at +-1000 to +-3000 ppm | (RTL) | RTL on the model, tt parameters | logic |
+| stuck_lane_flag | flag set | set, 513 words after the start (time-out 512) | (RTL) | RTL on the model | logic |
+| reset_unknowns | 0 unknown outputs | 0 of 98 output bits (87 checkpoints; 0 unknown in reset) | (RTL) | RTL (Icarus) | logic_reset |
+| tracking_ber_hr | log10 at most -12 (the project's row) | estimates -30 / -30 / -30 in HR, 1 Gb/s (margin_ui_hr 0.3301 / 0.3286 / 0.3250 UI, no row) | tt / slow / fast | model, the specification's loop at offset 0, +-1000 ppm, the bench channel as a scikit-rf Network | model, tt / slow / fast |
+| tracking_ber_fr | log10 at most -12 (the project's row) | estimates -30 / -30 / -30 in FR, 500 Mb/s (margin_ui_fr 0.4207 / 0.4206 / 0.4210 UI, no row) | tt / slow / fast | model, as HR | model, tt / slow / fast |
+| reset_to_centred_hr | at most 100 us (the project's row) | 31.05 us | tt | model: the firmware on the RTL in HR | model, tt |
+| reset_to_centred_fr | at most 100 us (the project's row) | 3.33 us (no sweep in FR) | tt | model: the firmware on the RTL in FR | model, tt |
+| flow_route_violations | 0 | 0 | (flow) | routed layout (ORFS sky130hd) | flow |
+| flow_setup_slack | at least 0 ns | +0.0878 ns (slow +0.0878, fast +2.7285; one corner a session, slow on the kit's maximum RC, fast on its minimum; the flow's two-corner session -1.0179 / +2.7412, its corners' clock latencies mixed: docs/flow.md); +0.1680 before the data-rate modes | slow / fast cells, 5 % derate | routed layout | flow |
+| flow_hold_slack | at least 0 ns | +0.0661 ns (slow +0.0746, fast +0.0661) | slow / fast cells, 5 % derate | routed layout | flow |
+
+Every figure of the table comes from `bash .ci/run` on a clean clone of commit b5be0f1 (2026-12-20, this
+machine, 8 cores, nothing else running; run folders build/signoff/giquart/spec/BENCH/CORNER of that clone,
+and for the rotator configuration build/signoff/rotator/spec/rotator/slow), except the schematic figures of
+rotator_inl and supply_sensitivity (`signoff sim ... --schematic`, build/cmp/rot_sch_slow and
+build/cmp/sup_sch_slow, made before, on the decks before). CI took 1,671 s (27.9 minutes) and about 179 CPU
+minutes (/proc/stat) and ended green: SIGNOFF PASS on signoff/giquart.toml (spec 21 of 21 items in 1,232 s,
+the four rows of the data-rate modes among them, the stretch row margin_1e12 met, 0.3274 UI at slow; faults
+3 of 3 in 410 s: logic_step_threshold caught by logic_bench, 9 failed cases; clkbuf_pullup_length by
+supply_sensitivity, 1.393 ps/mV at slow; c2c_ck_pullup_length by tracking_ber, -2.994 at slow, -30 at tt and
+fast) and SIGNOFF PASS on signoff/rotator.toml (DRC, LVS, extraction, rotator_inl 2.164 degrees at slow, its
+fault caught). In that run the model benches took the block runs that the lanes' first steps had made at
+the same corner (a cache between the two benches, since taken out: a bench's figures come from its own
+simulations; docs/failures/ci-modes-wall-time.md); the clean-clone CI run of 45efc81 before it, whose model
+benches made their own, gave every figure of the spec check the same in 2,113 s (35.2 minutes; the flow
+waited for a slot until 17.3 minutes), and caught 2 of 3 faults: the converter fault's jitter run at slow,
+finding no amplitude that passed, exited as a failed run, which is now a result. The tree as it stands (no
+cache, b11c737): 2,023 s (33.7 minutes), green, SIGNOFF PASS on both configurations, spec 21 of 21 in 1,529 s, faults 3 of 3 in 463 s, every figure the same: over the 30 minutes aimed at, a miss (the datasheet, "Not met"). The lanes'
+transistor decks cost about 1.7 CPU s a bit. The logic's codes were 2 / 60 / 6. The clean-clone CI runs of
+93655ee and f942779 (before the data-rate modes: 1,803 and 1,726 s, green) gave every figure of the rows
+that both have the same, but the flow's (setup +0.1680 ns at slow, hold +0.0665 ns, 5,431 cells, 7.59 mW).
+The clean-clone CI run of 3fdfbe2 before it had the same figures but model_agreement (1.22 / 2.83 / 0.24 %)
+and supply_sensitivity (0.519 ps/mV, without the balancing gates on the row's sampler clocks), and was red on
+one fault: on c2c_ck_pullup_length the model bench stopped on its clock paths' spread and gave no value
+(docs/failures/model-clk-paths-one-side.md); the commit after it lets each side's clock path move its own
+table.
+
+The two clean-clone CI runs of 8d38598 before it (2026-12-20; the commit before the rotator row took the
+worse of CK and CKB, and the lane's instants) gave every figure of the table the same but rotator_inl
+(1.614, CK's alone): idle, 1,746 s (29.1 minutes) and 192 CPU minutes, green; with eight CPU-bound processes
+beside it (`yes > /dev/null`), 2,949 s (49.2 minutes), green, SIGNOFF PASS on both configurations. Each
+bench's wall and CPU time in those runs: docs/lane-cost.md ("CI, bench by bench").
+
+The clean-clone CI run of 45ec432 (2026-12-20), the same benches but for the flow's RTL and the supply
+slices' length, had failed: rotator_inl and supply_sensitivity gave no value at a load of 15 to 20 (their
+limits were then 25 and 12 minutes; now 60 and 40), flow_setup_slack was missed (-0.9079 ns at slow), and its
+faults check caught 1 of 3 (the supply fault could catch nothing without a clean figure; the converter
+fault's model bench gave no value at slow: the supply slices' last code held two edges, since fixed). The
+landing CI run of the commits after it missed flow_setup_slack by 0.3596 ns and took 4,303 s
+(docs/failures/flow-rot-ctrl-half-period.md, docs/failures/ci-wall-time.md).
+
+The clean-clone CI run before, of 5638a82 (2026-12-19), passed 17 of 17 items of its spec check (the
+stretch row margin_1e12 printed as missed, 0.133 UI) and failed one of three faults: on the patched copy of
+c2c_ck_pullup_length the bring-up firmware returned an error at slow and the model bench gave no value
+there, which signoff does not count as the row failing (docs/failures/bringup-fault-no-value.md). Commit
+de22f75 fixes that (a firmware error keeps the model's estimates and leaves only reset_to_centred without a
+figure); its clean-clone CI run then failed in another way (four ngspice slots a model bench made the lanes
+pass their time-out, docs/failures/ci-wall-time.md).
+
+What changed after cb39f95 (2026-12-20), and so in the CI run above:
+- the sampler's output stage is a NAND SR latch behind inverters whose switching point sits below the
+  StrongARM's losing node's dip (Q and QB never both low; the sampler bench prints runt_mv), its input pair
+  3/0.15 (offsets sd 17 mV, noise about 0.86 mV rms at tt);
+- every rotator output drives one clk_buf, the retiming trees a second stage, the other sampler clocks
+  balancing gates; the model moves the rotator table to those loads and takes the clock paths from a short
+  block run of its own (bench/model/clk_paths.sp);
+- energy: the selectors at 100 uA, smaller bias diodes and none in the converter, the bias block's rotator
+  outputs at 69.4 uA, rx_inbuf at half its current, the decap damped by a kit resistor (analog lane 7.22 to
+  5.44 pJ/bit at tt); the logic's power on a tracking lane's activity (the flow bench replays the RTL into the
+  routed netlist and OpenSTA reads the VCD) and clock gates (26.98 mW vectorless to 7.59 mW on that activity).
+
+What changed on 2026-12-20 before that, in commits 45ec432 to cb39f95:
+- the model bench's block runs are short decks of its own (bench/model/: the rotator table, the supply gain
+  in two slices, the sampler's trip point and aperture; the front end and the sampler noise shortened), on
+  four ngspice slots again (two while its block runs were the row decks, whose length then made four too
+  many beside the lanes), and its estimate runs its four loop runs in four processes; the row decks of the
+  rotator, supply and sampler run on KLU with larger steps, and the rotator's row deck sequences its octant
+  boundaries, adds a restart ramp and prints boundary_excursion_ps ("The model bench's block runs", below);
+- the logic ramps every code load one code a word and sequences octant boundaries across clk125's rising
+  and falling edges, and has the hold-off tracking mode (LOOP_CFG, 0x4C), which the firmware sets after lock;
+  the firmware's centring rule for an even clean run changed;
+- the model estimates both loops (above), floors log10_ber at -30 with the random jitter's Gaussian uncut,
+  and uses each sampler's own aperture;
+- the flow times the ports from their real clocks, slow on the kit's maximum RC and fast on its minimum, and
+  the logic meets setup at slow there: rot_ctrl's boundary controls and codes registered, the offset ramp's
+  and the load ramp's directions judged a word ahead, vote_pipe's newer transfer counted ahead of the B edge;
+- the model's supply slices hold their last code 1 ns longer, so that a late converter gives a figure;
+- CI runs `signoff run` on each configuration side by side with the tests ("Running it");
+- the rotator row's INL and DNL are the worse of CK and CKB, the lane prints the spacing of the sampling
+  instants, and two hand-run targets record the rotator under mismatch and the front end at the ends of the
+  input common-mode range (make rotator-mismatch, make lane-cm).
+Hand runs of each part on a loaded machine, with their run folders, are in the datasheet (sections 5 and 6),
+`model/README.md` and `docs/flow.md`.
+
