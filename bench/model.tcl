@@ -10,7 +10,7 @@
 #                  the rotator row deck's circuit), measured by bench/measure/rot_table.py: CK and CKB phase
 #                  at each code from the bench phase PH0 at the rotator's pins, INL, DNL, the glitch count
 #                  and the edge excursions at the octant boundaries (boundary_excursion_ps);
-#   clk_paths      bench/model/clk_paths.sp (three rotators at one code for 26.5 ns, one loaded as the table
+#   clk_paths      bench/model/clk_paths.sp (three rotators at one code for 12.5 ns, one loaded as the table
 #                  deck's, one as ROT2 of giquart_afe, one as the three others): what the table's CK and CKB
 #                  phases move by under giquart_afe's loads, and each rotator's pins to its sampler clocks
 #                  (the figures in its ngspice.log);

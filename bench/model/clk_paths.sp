@@ -9,7 +9,7 @@ clk_paths: the rotator's pins and clock paths as giquart_afe loads them, against
 * other six sampler clocks carry balancing gates (rx/giquart_afe.sp). A rotator's pins move with their load:
 * this deck gives, at one code, what the table's phases need to stand for each of giquart_afe's rotators,
 * and each rotator's clock paths from its pins to its sampler clocks, for the model (rot_ck_s, rot_ckb_s,
-* clk_delay_s). It costs three rotators for 26.5 ns, against the table's one for 359 ns.
+* clk_delay_s). It costs three rotators for 12.5 ns, against the table's one for 359 ns.
 *
 * Circuit: three drawn rotators (the listed cell, extracted) side by side on the bench phases
 * (bench/parts/phases.sp, 50 ohm each; each phase net also 45 fF of wire and 5 fF for giquart_afe's fourth
@@ -24,17 +24,25 @@ clk_paths: the rotator's pins and clock paths as giquart_afe loads them, against
 * table deck.
 * Start: as the table deck (its header gives the reason), the operating point at code 0, then the
 * interpolators' outputs (xrota.outp, ...) held by .ic at their mean plus a tenth of each one's offset from
-* it; CK's phase is then within 0.2 ps of its settled value by 20 ns.
-* Measured (ngspice meas, rising VDD/2 crossings, each the mean over three periods): CK edges from 20.7 ns,
-* CKB edges from 19.7 ns (so each window starts about a nanosecond before the pins' edges at every corner:
+* it; CK's phase is then within 0.2 ps of its settled value by 20 ns. The figures are differences between
+* rotators that start alike (corr) and buffer delays (path), which settle sooner than a phase: at slow, the
+* same means taken from each later window of one 26.5 ns run of this deck (its raw file, hand run
+* build/co/x/cp_gear10raw_slow, extracted rotators) moved by at most 0.07 ps from the windows at 6.7 ns on
+* to those at 20.7 ns (by 0.10 ps from 4.7 ns), so the windows start at 6.7 ns and the run ends at 12.5 ns.
+* Measured (ngspice meas, rising VDD/2 crossings, each the mean over three periods): CK edges from 6.7 ns,
+* CKB edges from 5.7 ns (so each window starts about a nanosecond before the pins' edges at every corner:
 * PH0 crosses at 1.075 ns + n x 2 ns, and the code-0 delay is 0.5 to 0.8 ns):
 * - corr_ck_b_ps, corr_ck_c_ps: B's and C's CK edge less A's (corr_ckb_b_ps, corr_ckb_c_ps for CKB): what
 *   the table's phases move by under giquart_afe's loads;
 * - path_ck_b_ps, path_ckb_b_ps: B's CK to E1's sampler clock and CKB to E3's; path_ck_c_ps, path_ckb_c_ps:
 *   C's CK and CKB to their sampler clocks (clk_buf and what it drives).
-* Simulation: KLU, gear (order 2), a 10 ps maximum step, as the table deck. 34 s of CPU at tt on an idle
-* core (build/co/cp_tt); 36, 27 and 32 s of wall time in the lanes' model steps at tt, slow and fast, beside
-* the other block runs (build/co/lane_tt, lane_slow, lane_fast).
+* Simulation: KLU, gear (order 2), a 10 ps maximum step. The table deck's trapezoidal rule at 20 ps moved
+* the paths here by up to 0.32 ps at slow (hand run build/co/x/cp_trap20_slow), so this deck keeps gear at
+* 10 ps and is short instead. The 26.5 ns run took 34 s of CPU at tt on an idle core (build/co/cp_tt);
+* this 12.5 ns run makes 5,025 Newton iterations at slow against 10,725 (hand runs build/co/x/cp_new_slow
+* against the model bench's reference run at slow; 20.4 s of CPU on a loaded machine). Against that
+* reference runs (the 26.5 ns deck) at tt and slow, the figures moved by at most 0.08 ps (see the
+* lane-cost document, its section on the rotator row and the rotator table at a lower cost).
 * Figures (the lanes' model steps, extracted rotators): at tt CK -17.82 ps, CKB -8.86 ps (B and C alike
 * within 0.01 ps), paths 107.17 to 107.76 ps (spread 0.59 ps); at slow -20.93 and -10.66 ps, paths 139.35
 * to 139.93 ps (0.58 ps); at fast -16.06 and -8.00 ps, paths 86.13 to 86.69 ps (0.55 ps). The supply
@@ -311,7 +319,7 @@ Xbalbc4 ckebc balbc4 vdd 0 cmos_inv
 Xbalbc5 ckebc balbc5 vdd 0 cmos_inv
 Xbalbc6 ckebc balbc6 vdd 0 cmos_inv
 
-.param tstopp=26.5n tmaxstep=10p
+.param tstopp=12.5n tmaxstep=10p
 .csparam vddc={vdd}
 .csparam tstopc={tstopp}
 .csparam tmaxc={tmaxstep}
@@ -344,44 +352,44 @@ reset
 save v(cka) v(ckba) v(ckb) v(ckbb) v(ckc) v(ckbc) v(ckeb) v(ckebb) v(ckec) v(ckebc) v(ph0) v(ph4)
 tran 2p $&tstopc 0 $&tmaxc
 let vh = vddc/2
-meas tran corr_ck_b_1 trig v(cka) val=$&vh rise=1 td=20.7n targ v(ckb) val=$&vh rise=1 td=20.7n
-meas tran corr_ck_b_2 trig v(cka) val=$&vh rise=2 td=20.7n targ v(ckb) val=$&vh rise=2 td=20.7n
-meas tran corr_ck_b_3 trig v(cka) val=$&vh rise=3 td=20.7n targ v(ckb) val=$&vh rise=3 td=20.7n
+meas tran corr_ck_b_1 trig v(cka) val=$&vh rise=1 td=6.7n targ v(ckb) val=$&vh rise=1 td=6.7n
+meas tran corr_ck_b_2 trig v(cka) val=$&vh rise=2 td=6.7n targ v(ckb) val=$&vh rise=2 td=6.7n
+meas tran corr_ck_b_3 trig v(cka) val=$&vh rise=3 td=6.7n targ v(ckb) val=$&vh rise=3 td=6.7n
 let corr_ck_b_ps = 1e12*(corr_ck_b_1 + corr_ck_b_2 + corr_ck_b_3)/3
 print corr_ck_b_ps
-meas tran corr_ck_c_1 trig v(cka) val=$&vh rise=1 td=20.7n targ v(ckc) val=$&vh rise=1 td=20.7n
-meas tran corr_ck_c_2 trig v(cka) val=$&vh rise=2 td=20.7n targ v(ckc) val=$&vh rise=2 td=20.7n
-meas tran corr_ck_c_3 trig v(cka) val=$&vh rise=3 td=20.7n targ v(ckc) val=$&vh rise=3 td=20.7n
+meas tran corr_ck_c_1 trig v(cka) val=$&vh rise=1 td=6.7n targ v(ckc) val=$&vh rise=1 td=6.7n
+meas tran corr_ck_c_2 trig v(cka) val=$&vh rise=2 td=6.7n targ v(ckc) val=$&vh rise=2 td=6.7n
+meas tran corr_ck_c_3 trig v(cka) val=$&vh rise=3 td=6.7n targ v(ckc) val=$&vh rise=3 td=6.7n
 let corr_ck_c_ps = 1e12*(corr_ck_c_1 + corr_ck_c_2 + corr_ck_c_3)/3
 print corr_ck_c_ps
-meas tran corr_ckb_b_1 trig v(ckba) val=$&vh rise=1 td=19.7n targ v(ckbb) val=$&vh rise=1 td=19.7n
-meas tran corr_ckb_b_2 trig v(ckba) val=$&vh rise=2 td=19.7n targ v(ckbb) val=$&vh rise=2 td=19.7n
-meas tran corr_ckb_b_3 trig v(ckba) val=$&vh rise=3 td=19.7n targ v(ckbb) val=$&vh rise=3 td=19.7n
+meas tran corr_ckb_b_1 trig v(ckba) val=$&vh rise=1 td=5.7n targ v(ckbb) val=$&vh rise=1 td=5.7n
+meas tran corr_ckb_b_2 trig v(ckba) val=$&vh rise=2 td=5.7n targ v(ckbb) val=$&vh rise=2 td=5.7n
+meas tran corr_ckb_b_3 trig v(ckba) val=$&vh rise=3 td=5.7n targ v(ckbb) val=$&vh rise=3 td=5.7n
 let corr_ckb_b_ps = 1e12*(corr_ckb_b_1 + corr_ckb_b_2 + corr_ckb_b_3)/3
 print corr_ckb_b_ps
-meas tran corr_ckb_c_1 trig v(ckba) val=$&vh rise=1 td=19.7n targ v(ckbc) val=$&vh rise=1 td=19.7n
-meas tran corr_ckb_c_2 trig v(ckba) val=$&vh rise=2 td=19.7n targ v(ckbc) val=$&vh rise=2 td=19.7n
-meas tran corr_ckb_c_3 trig v(ckba) val=$&vh rise=3 td=19.7n targ v(ckbc) val=$&vh rise=3 td=19.7n
+meas tran corr_ckb_c_1 trig v(ckba) val=$&vh rise=1 td=5.7n targ v(ckbc) val=$&vh rise=1 td=5.7n
+meas tran corr_ckb_c_2 trig v(ckba) val=$&vh rise=2 td=5.7n targ v(ckbc) val=$&vh rise=2 td=5.7n
+meas tran corr_ckb_c_3 trig v(ckba) val=$&vh rise=3 td=5.7n targ v(ckbc) val=$&vh rise=3 td=5.7n
 let corr_ckb_c_ps = 1e12*(corr_ckb_c_1 + corr_ckb_c_2 + corr_ckb_c_3)/3
 print corr_ckb_c_ps
-meas tran path_ck_b_1 trig v(ckb) val=$&vh rise=1 td=20.7n targ v(ckeb) val=$&vh rise=1 td=20.7n
-meas tran path_ck_b_2 trig v(ckb) val=$&vh rise=2 td=20.7n targ v(ckeb) val=$&vh rise=2 td=20.7n
-meas tran path_ck_b_3 trig v(ckb) val=$&vh rise=3 td=20.7n targ v(ckeb) val=$&vh rise=3 td=20.7n
+meas tran path_ck_b_1 trig v(ckb) val=$&vh rise=1 td=6.7n targ v(ckeb) val=$&vh rise=1 td=6.7n
+meas tran path_ck_b_2 trig v(ckb) val=$&vh rise=2 td=6.7n targ v(ckeb) val=$&vh rise=2 td=6.7n
+meas tran path_ck_b_3 trig v(ckb) val=$&vh rise=3 td=6.7n targ v(ckeb) val=$&vh rise=3 td=6.7n
 let path_ck_b_ps = 1e12*(path_ck_b_1 + path_ck_b_2 + path_ck_b_3)/3
 print path_ck_b_ps
-meas tran path_ckb_b_1 trig v(ckbb) val=$&vh rise=1 td=19.7n targ v(ckebb) val=$&vh rise=1 td=19.7n
-meas tran path_ckb_b_2 trig v(ckbb) val=$&vh rise=2 td=19.7n targ v(ckebb) val=$&vh rise=2 td=19.7n
-meas tran path_ckb_b_3 trig v(ckbb) val=$&vh rise=3 td=19.7n targ v(ckebb) val=$&vh rise=3 td=19.7n
+meas tran path_ckb_b_1 trig v(ckbb) val=$&vh rise=1 td=5.7n targ v(ckebb) val=$&vh rise=1 td=5.7n
+meas tran path_ckb_b_2 trig v(ckbb) val=$&vh rise=2 td=5.7n targ v(ckebb) val=$&vh rise=2 td=5.7n
+meas tran path_ckb_b_3 trig v(ckbb) val=$&vh rise=3 td=5.7n targ v(ckebb) val=$&vh rise=3 td=5.7n
 let path_ckb_b_ps = 1e12*(path_ckb_b_1 + path_ckb_b_2 + path_ckb_b_3)/3
 print path_ckb_b_ps
-meas tran path_ck_c_1 trig v(ckc) val=$&vh rise=1 td=20.7n targ v(ckec) val=$&vh rise=1 td=20.7n
-meas tran path_ck_c_2 trig v(ckc) val=$&vh rise=2 td=20.7n targ v(ckec) val=$&vh rise=2 td=20.7n
-meas tran path_ck_c_3 trig v(ckc) val=$&vh rise=3 td=20.7n targ v(ckec) val=$&vh rise=3 td=20.7n
+meas tran path_ck_c_1 trig v(ckc) val=$&vh rise=1 td=6.7n targ v(ckec) val=$&vh rise=1 td=6.7n
+meas tran path_ck_c_2 trig v(ckc) val=$&vh rise=2 td=6.7n targ v(ckec) val=$&vh rise=2 td=6.7n
+meas tran path_ck_c_3 trig v(ckc) val=$&vh rise=3 td=6.7n targ v(ckec) val=$&vh rise=3 td=6.7n
 let path_ck_c_ps = 1e12*(path_ck_c_1 + path_ck_c_2 + path_ck_c_3)/3
 print path_ck_c_ps
-meas tran path_ckb_c_1 trig v(ckbc) val=$&vh rise=1 td=19.7n targ v(ckebc) val=$&vh rise=1 td=19.7n
-meas tran path_ckb_c_2 trig v(ckbc) val=$&vh rise=2 td=19.7n targ v(ckebc) val=$&vh rise=2 td=19.7n
-meas tran path_ckb_c_3 trig v(ckbc) val=$&vh rise=3 td=19.7n targ v(ckebc) val=$&vh rise=3 td=19.7n
+meas tran path_ckb_c_1 trig v(ckbc) val=$&vh rise=1 td=5.7n targ v(ckebc) val=$&vh rise=1 td=5.7n
+meas tran path_ckb_c_2 trig v(ckbc) val=$&vh rise=2 td=5.7n targ v(ckebc) val=$&vh rise=2 td=5.7n
+meas tran path_ckb_c_3 trig v(ckbc) val=$&vh rise=3 td=5.7n targ v(ckebc) val=$&vh rise=3 td=5.7n
 let path_ckb_c_ps = 1e12*(path_ckb_c_1 + path_ckb_c_2 + path_ckb_c_3)/3
 print path_ckb_c_ps
 rusage all
