@@ -44,7 +44,7 @@ CODES = 64
 LSB = PERIOD / CODES     # 31.25 ps = 5.625 degrees
 WINDOW = PERIOD / 8      # allowed error of an edge interval or pulse width (8 codes)
 SETTLE = 4e-9            # a code's edges count from this long after the change into it
-CHECK_FROM = 30e-9       # glitches are counted from here (start-up is over; the first change is at 40 ns)
+CHECK_FROM = 10e-9       # glitches are counted from here (start-up is over; the first change is at 20 ns)
 CLUSTER = 1e-9           # control crossings closer than this belong to one change
 CONTROLS = [f"se{i}" for i in range(4)] + [f"so{i}" for i in range(4)] + [f"w{i}" for i in range(8)]
 

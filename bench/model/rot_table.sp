@@ -192,7 +192,7 @@ XLrbn1 0 rckb 0 0 sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 m=5 ad=0.203 as=0.203 pd=
 XLrbn2 0 rckb 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * --- circuit (end)
 
-.param tfirst=20n tdw=4n tkick=6n tedge=100p dguess=0.6n roff=0.5n tmaxstep=10p
+.param tfirst=20n tdw=4n tkick=6n tedge=100p dguess=0.6n roff=0.5n tmaxstep=20p
 .csparam vddc={vdd}
 .csparam tfirstc={tfirst}
 .csparam tdwc={tdw}
@@ -206,7 +206,7 @@ XLrbn2 0 rckb 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=5 ad=0.145 as=0.145 pd=
 .param vicp=0 vicn=0
 .ic v(xrot.outp)={vicp} v(xrot.outn)={vicn}
 
-.options method=gear maxord=2 klu
+.options method=trap klu
 
 .control
 set num_threads=1

@@ -236,18 +236,30 @@ XLrbn1 0 rckb 0 0 sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 m=5 ad=0.203 as=0.203 pd=
 XLrbn2 0 rckb 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * --- circuit (end)
 
-.param tstart=40n tlog=8n tedge=100p tmaxstep=10p
+.param tstart=20n tlog=8n tedge=100p tmaxstep=20p
 .csparam vddc={vdd}
 .csparam tstartc={tstart}
 .csparam tlogc={tlog}
 .csparam tedgec={tedge}
 .csparam tmaxc={tmaxstep}
 
-.options method=gear maxord=2 klu
+.param vicp=0 vicn=0
+.ic v(xrot.outp)={vicp} v(xrot.outn)={vicn}
+
+.options method=trap klu
 
 .control
 set num_threads=1
 set filetype=binary
+* --- the start: the operating point at code 0, then the .ic (see the header)
+op
+let vcm = (v(xrot.outp) + v(xrot.outn))/2
+let vp = vcm + 0.1*(vcm - v(xrot.outp))
+let vn = vcm + 0.1*(vcm - v(xrot.outn))
+echo "start: interpolator outputs $&vp $&vn V (operating point mean $&vcm V)"
+alterparam vicp = $&vp
+alterparam vicn = $&vn
+reset
 * --- the schedule (see the header): 160 steps, 180 words in 176 logic cycles; step i starts in cycle n;
 * word w drives the selectors of code wsel[w] and the cells of code wcel[w] from time wt[w]
 let per = 2e-9
@@ -355,9 +367,10 @@ foreach nm se0 se1 se2 se3 so0 so1 so2 so3 w0 w1 w2 w3 w4 w5 w6 w7
   alter v$nm pwl = p
   let q = q + 1
 end
-save v(ck) v(ckb) v(ph0) v(ph4) v(se0) v(se1) v(se2) v(se3) v(so0) v(so1) v(so2) v(so3) v(w0) v(w1) v(w2) v(w3) v(w4) v(w5) v(w6) v(w7) i(vdd)
+save v(ck) v(ckb) v(ph0) v(ph4) v(se0) v(se1) v(se2) v(se3) v(so0) v(so1) v(so2) v(so3) v(w0) v(w1) v(w2) v(w3) v(w4) v(w5) v(w6) v(w7)
 tran 2p $&tstopv 0 $&tmaxc
-write rotator.raw v(ck) v(ckb) v(ph0) v(ph4) v(se0) v(se1) v(se2) v(se3) v(so0) v(so1) v(so2) v(so3) v(w0) v(w1) v(w2) v(w3) v(w4) v(w5) v(w6) v(w7) i(vdd)
+write rotator.raw v(ck) v(ckb) v(ph0) v(ph4) v(se0) v(se1) v(se2) v(se3) v(so0) v(so1) v(so2) v(so3) v(w0) v(w1) v(w2) v(w3) v(w4) v(w5) v(w6) v(w7)
+rusage all
 quit
 .endc
 .end
