@@ -92,6 +92,21 @@ def test_runt_from_the_high_rail():
     assert [e.kind for e in events] == ["runt"]
 
 
+def test_glitches_count_from_ten_nanoseconds():
+    """The deck starts from an .ic and makes its first word at 20 ns: a runt at 15 ns counts, one at 8 ns
+    (the start-up) does not."""
+    t = grid(t_end=40e-9)
+    rises = 1e-9 + T * np.arange(19)
+    ck, ckb = clock(t, rises), clock(t, rises + T / 2)
+    assert R.CHECK_FROM == pytest.approx(10e-9)
+    late = bump(t, ck, (14.3e-9, 14.7e-9), 0.6)         # CK low over [14, 15] ns
+    events, _, _, _ = R.glitches(t, late, ckb, VDD)
+    assert [e.kind for e in events] == ["runt"] and 14.3e-9 < events[0].time < 14.7e-9
+    early = bump(t, ck, (8.3e-9, 8.7e-9), 0.6)
+    events, _, _, _ = R.glitches(t, early, ckb, VDD)
+    assert events == []
+
+
 def test_missing_edge_is_one_glitch():
     t = grid()
     rises = np.delete(edge_times(), 8)           # one pulse missing

@@ -52,12 +52,16 @@ rot_table: the model's rotator table: CK and CKB phase at each of the 64 codes, 
 * The row deck's own inl_deg, the worse sweep, was 2.07 and 1.85 (at slow the down sweep's code 63, after
 * the wrap crossed in one word).
 *
-* Simulation: KLU, gear (order 2), a 10 ps maximum step: this table's per-code phases are the model's, so
-* it keeps the step that moved them least (against 5 ps they moved by 0.6 ps at most, 0.2 ps but for a
-* common shift, INL and DNL by 0.03 degrees, at tt, build/h1/tab/tt5 against build/h1/tab/tt; 20 ps moved
-* single codes by up to 2 ps in a first probe and in the row deck, and its INL and DNL by 0.2 degrees at
-* fast). The run is about 359 ns: 256 s (tt), 236 s (slow) and 226 s (fast) of CPU on a loaded
-* machine (build/h1/tab2), against about 1,830 s for the row deck that the model bench ran before.
+* Simulation: KLU, the trapezoidal rule, a 20 ps maximum step. Gear (order 2) at 10 ps was this deck's
+* integration before (against 5 ps it had moved codes by 0.6 ps at most, build/h1/tab/tt5 against
+* build/h1/tab/tt; gear at 20 ps moved single codes by up to 2 ps and INL and DNL by 0.2 degrees at fast,
+* gear's damping of the edges). The trapezoidal rule does not damp: at 20 ps it holds every code's CK and
+* CKB phase within 0.27 ps (slow) and 0.40 ps (tt) of gear at 10 ps, INL and DNL within 0.02 degrees, the
+* glitch count and excursions alike (hand runs build/co/x/tab_trap20_slow and build/co/x/tab_new_tt, the
+* extracted rotator, against the model bench's runs build/base/model_slow and build/base/model_tt); at
+* 40 ps codes moved by 2.7 ps (build/co/x/tab_trap40_slow). The run is about 359 ns: 94,027 Newton
+* iterations at tt against 145,684 (26,817 time points against 44,899), 68 s of CPU on a loaded machine
+* against the reference run's 110 s on an idle one.
 *
 * Measurements (bench/measure/rot_table.py): as the row deck's (bench/measure/rotator.py), on this sweep:
 * - ck/ckb per code: mean raw phase (edge less the latest rising zero crossing of v(ph0) - v(ph4)) of the

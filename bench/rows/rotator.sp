@@ -27,8 +27,12 @@ rotator: one giquart rotator through all 64 codes up and down and a restart ramp
 *   500 ohm and 200 um of wire.
 *
 * Schedule (built in the .control section below; nothing is generated)
-* - Code 0 from t = 0; the converter's AC coupling centres in about 30 ns, so the first word comes after
-*   tstart = 40 ns. Then 160 code steps: up 0 -> 1 -> ... -> 63 -> 0 (steps 0..63, the last one the wrap),
+* - Code 0 from t = 0, started as the table deck starts (bench/model/rot_table.sp, its header gives the
+*   reason): the operating point at code 0, then the interpolator's outputs (xrot.outp, xrot.outn, the
+*   converter's inputs) held by .ic at their mean plus a tenth of each one's offset from it, which leaves the
+*   converter's AC coupling capacitors at about their running charge (from the plain operating point they
+*   needed some 30 ns to centre, and the first word came at 40 ns). The first word comes after tstart =
+*   20 ns, ten periods earlier, so every word keeps its place against the phases. Then 160 code steps: up 0 -> 1 -> ... -> 63 -> 0 (steps 0..63, the last one the wrap),
 *   down 0 -> 63 -> ... -> 1 -> 0 (steps 64..127), and a restart's ramp 0 -> 1 -> ... -> 32 (steps
 *   128..159), as the logic now loads a code (a START_CODE restart, a forced code, the sequencer's restart,
 *   a data-offset change): one code a logic word instead of a jump of up to 32 codes on one edge, here the
@@ -61,16 +65,23 @@ rotator: one giquart rotator through all 64 codes up and down and a restart ramp
 *   really fell (first control pin through VDD/2, against the nearest CK and CKB edges) and prints the
 *   closest.
 *
-* Simulation: KLU, gear (order 2), a 10 ps maximum step; the run is 1.45 us. Checked on the extracted
-* rotator: this deck's schedule before its boundaries were sequenced, at slow, with KLU and 10 ps and 20 ps
-* against SPARSE and 5 ps (hand runs build/h1/orig10/slow and build/h1/orig20/slow against the model
-* bench's run in build/base/model_slow): INL 1.865 and 1.919 against 1.854 degrees, DNL 1.475 and 1.485
-* against 1.480, single codes moved by up to 0.5 and 2.1 ps (0.2 and 0.9 ps but for a common shift), no
-* glitch in any. This deck at 20 ps against 10 ps (signoff sim, build/h1/row20_* against build/h1/row_*):
-* INL 2.129, 1.665 and 2.929 against 2.056, 1.614 and 2.709 degrees (tt, slow, fast), DNL 1.741, 1.386 and
-* 2.283 against 1.710, 1.387 and 2.078: at fast 20 ps moves INL and DNL by 0.22 and 0.21 degrees, so the
-* step stays at 10 ps. CPU on a loaded machine at 10 ps: 1,005 s (tt), 971 s (slow), 1,031 s (fast);
-* 810, 740 and 781 s at 20 ps; the deck before (1.07 us, SPARSE, 5 ps) took about 1,830 s there.
+* Simulation: KLU, the trapezoidal rule, a 20 ps maximum step; the run is 1.43 us. Gear (order 2) at 10 ps
+* was this deck's integration before; gear at 20 ps had moved INL and DNL by 0.22 and 0.21 degrees at fast
+* (signoff sim, build/h1/row20_* against build/h1/row_*), but gear's damping is what moved them: the
+* trapezoidal rule does not damp, and at 20 ps it held the model's rotator table within 0.27 ps a code of
+* gear at 10 ps (hand run build/co/x/tab_trap20_slow against build/base/model_slow; 40 ps moved codes by
+* 2.7 ps, build/co/x/tab_trap40_slow). This deck, the extracted rotator, trapezoidal at 20 ps with the .ic
+* start against gear at 10 ps from the plain operating point (signoff sim, build/co/new_slow and
+* build/co/new_tt against build/co/old_slow and the hand run build/co/old_tt): at slow INL 2.174 against
+* 2.164 degrees (CKB 2.095 against 2.091), DNL 1.759 against 1.754, single codes within 0.27 ps, no glitch,
+* boundary_excursion_ps 81.97 against 81.77; at tt INL 2.216 against 2.212 (CKB's; CK 2.068 against
+* 2.070), DNL 1.972 against 1.969, single codes within 0.39 ps, no glitch, boundary_excursion_ps 83.27
+* against 83.47. Time points 104,733 against 181,115 at slow; CPU 269 s against 465 s at slow and 290 s
+* against 460 s at tt on a loaded machine (the two decks run at the same time).
+* What the dwells need (the old deck's raw file at slow, build/co/old_slow): a CK or CKB edge 2 to 4 ns after
+* a word still lies up to 2 to 7 ps from the code's last edge, 4 to 8 ns after it 0.2 to 0.8 ps rms, so the
+* 4 ns settle and the logic's 8 ns step stay; only the start is shorter. The deck saves only the nodes that
+* the post script reads.
 *
 * Measurements (bench/measure/rotator.py, run as post)
 * - Settled phase of a code: the CK (and CKB) rising crossings of VDD/2 that fall 4 ns or more after the word
@@ -98,7 +109,7 @@ rotator: one giquart rotator through all 64 codes up and down and a restart ramp
 *   47 ps in the logic's order (tt, slow, fast), both at 40 -> 39, the even selector's own change kicking
 *   a CKB edge; the order removes those of the selector changed under a cell (0 -> 63, 32 -> 31: 13 to 19
 *   ps down to 1 to 3 ps).
-* - code_step_glitches: glitch events on CK and CKB from 30 ns (before the first word) to the end (the
+* - code_step_glitches: glitch events on CK and CKB from 10 ns (before the first word) to the end (the
 *   ramp included; ramp_glitches counts those from the ramp's first word), thresholds 10 %, 25 %, 50 % and
 *   90 % of VDD:
 *   1. an edge is a full swing, from below 10 % to above 90 % (or back), timed at its last 50 % crossing;
