@@ -81,13 +81,13 @@ rot_table: the model's rotator table: CK and CKB phase at each of the 64 codes, 
 * --- circuit (begin)
 .include rx/clk_buf.sp
 .include rx/sa_sampler.sp
-.include bench/parts/phases.sp
+.include bench/parts/phases_fn.sp
 .include bench/parts/ibias.sp
 
 Vdd vdd 0 {vdd}
 
 * --- bench phases, with the other three rotators' pins and 300 um of wire on each net
-Xph ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 phases
+Xph ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 phases_fn
 Cph0 ph0 0 60f
 Cph1 ph1 0 60f
 Cph2 ph2 0 60f

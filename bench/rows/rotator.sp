@@ -7,10 +7,11 @@ rotator: one giquart rotator through all 64 codes up and down and a restart ramp
 *
 * Circuit (between the circuit marks below; bench/model/rot_table.sp holds the same lines, a test keeps
 * them equal)
-* - One rotator (the drawn block, extracted: two cml_sel4, cml_pi8, cml2cmos) on the bench phases (bench/parts/phases.sp:
-*   500 MHz, 45 degrees apart, VDD to VDD - 0.4 V, 150 ps edges, each through 50 ohm). Each phase net also
-*   carries what it has in giquart_afe: 300 um of wire (45 fF) and the selector pins of the three other
-*   rotators (about 5 fF each, the cml_sel4 input figure), 60 fF in all.
+* - One rotator (the drawn block, extracted: two cml_sel4, cml_pi8, cml2cmos) on the bench phases
+*   (bench/parts/phases_fn.sp, the waveforms of bench/parts/phases.sp without its breakpoints: 500 MHz,
+*   45 degrees apart, VDD to VDD - 0.4 V, 150 ps edges, each through 50 ohm). Each phase net also carries
+*   what it has in giquart_afe: 300 um of wire (45 fF) and the selector pins of the three other rotators
+*   (about 5 fF each, the cml_sel4 input figure), 60 fF in all.
 * - IB: 69.4 uA from the bias block's PMOS mirror output (bias.sp's IBRr, 14 fingers: 69.3 uA at tt, tb_bias),
 *   modelled as bench/parts/ibias.sp with rp = 10 Meg (the mirror's output resistance, w=8 l=2 devices) and
 *   cp = 0.2 pF (its drain fingers and the route).
@@ -70,14 +71,18 @@ rotator: one giquart rotator through all 64 codes up and down and a restart ramp
 * (signoff sim, build/h1/row20_* against build/h1/row_*), but gear's damping is what moved them: the
 * trapezoidal rule does not damp, and at 20 ps it held the model's rotator table within 0.27 ps a code of
 * gear at 10 ps (hand run build/co/x/tab_trap20_slow against build/base/model_slow; 40 ps moved codes by
-* 2.7 ps, build/co/x/tab_trap40_slow). This deck, the extracted rotator, trapezoidal at 20 ps with the .ic
-* start against gear at 10 ps from the plain operating point (signoff sim, build/co/new_slow and
-* build/co/new_tt against build/co/old_slow and the hand run build/co/old_tt): at slow INL 2.174 against
-* 2.164 degrees (CKB 2.095 against 2.091), DNL 1.759 against 1.754, single codes within 0.27 ps, no glitch,
-* boundary_excursion_ps 81.97 against 81.77; at tt INL 2.216 against 2.212 (CKB's; CK 2.068 against
-* 2.070), DNL 1.972 against 1.969, single codes within 0.39 ps, no glitch, boundary_excursion_ps 83.27
-* against 83.47. Time points 104,733 against 181,115 at slow; CPU 269 s against 465 s at slow and 290 s
-* against 460 s at tt on a loaded machine (the two decks run at the same time).
+* 2.7 ps, build/co/x/tab_trap40_slow). The bench phases are bench/parts/phases_fn.sp, phases.sp's waveforms
+* without its breakpoints (16 a period, each followed by a few short steps): 72,839 time points and
+* 265,940 Newton iterations at slow, against 104,733 and 357,852 with phases.sp (same deck otherwise,
+* build/co/new_slow) and 181,115 time points for gear at 10 ps. This deck, the extracted rotator, against
+* gear at 10 ps from the plain operating point on phases.sp (signoff sim, build/co/fn_slow and
+* build/co/fn_tt against build/co/old_slow and the hand run build/co/old_tt): at slow INL 2.159 against
+* 2.164 degrees (CKB 2.070 against 2.091), DNL 1.710 against 1.754, single codes within 0.55 ps, no
+* glitch, boundary_excursion_ps 81.58 against 81.77; at tt INL 2.270 against 2.212 (CKB's; CK 2.093
+* against 2.070), DNL 1.973 against 1.969, single codes within 0.80 ps, no glitch, boundary_excursion_ps
+* 83.64 against 83.47. CPU on a loaded machine (load 9 to 11 on 8 cores): 195 s at slow and 203 s at tt
+* (the two run together), against 465 s and 460 s for the old deck (run beside this deck's earlier
+* versions); 269 and 290 s with phases.sp.
 * What the dwells need (the old deck's raw file at slow, build/co/old_slow): a CK or CKB edge 2 to 4 ns after
 * a word still lies up to 2 to 7 ps from the code's last edge, 4 to 8 ns after it 0.2 to 0.8 ps rms, so the
 * 4 ns settle and the logic's 8 ns step stay; only the start is shorter. The deck saves only the nodes that
@@ -132,13 +137,13 @@ rotator: one giquart rotator through all 64 codes up and down and a restart ramp
 * --- circuit (begin)
 .include rx/clk_buf.sp
 .include rx/sa_sampler.sp
-.include bench/parts/phases.sp
+.include bench/parts/phases_fn.sp
 .include bench/parts/ibias.sp
 
 Vdd vdd 0 {vdd}
 
 * --- bench phases, with the other three rotators' pins and 300 um of wire on each net
-Xph ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 phases
+Xph ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 phases_fn
 Cph0 ph0 0 60f
 Cph1 ph1 0 60f
 Cph2 ph2 0 60f
