@@ -59,9 +59,15 @@ rot_table: the model's rotator table: CK and CKB phase at each of the 64 codes, 
 * CKB phase within 0.27 ps (slow) and 0.40 ps (tt) of gear at 10 ps, INL and DNL within 0.02 degrees, the
 * glitch count and excursions alike (hand runs build/co/x/tab_trap20_slow and build/co/x/tab_new_tt, the
 * extracted rotator, against the model bench's runs build/base/model_slow and build/base/model_tt); at
-* 40 ps codes moved by 2.7 ps (build/co/x/tab_trap40_slow). The run is about 359 ns: 94,027 Newton
-* iterations at tt against 145,684 (26,817 time points against 44,899), 68 s of CPU on a loaded machine
-* against the reference run's 110 s on an idle one.
+* 40 ps codes moved by 2.7 ps (build/co/x/tab_trap40_slow). The bench phases are the row deck's,
+* bench/parts/phases_fn.sp (phases.sp's waveforms without its breakpoints; that part's header gives the
+* reason). Against gear at 10 ps on phases.sp (the model bench's runs build/base/model_tt and
+* build/base/model_slow), this deck (hand runs build/co/x/tab_fn_tt and build/co/x/tab_fn_slow, the
+* extracted rotator) holds every code's CK and CKB phase within 0.76 ps (tt) and 0.63 ps (slow), INL 2.075
+* against 2.037 and 2.079 against 2.069 degrees, DNL 1.692 against 1.686 and 1.688 against 1.667, no
+* glitch, boundary_excursion_ps 52.76 against 52.45 and 61.12 against 61.49. The run is about 359 ns:
+* 70,353 Newton iterations at tt against 145,684 (18,542 time points against 44,899), 41 s (tt) and 38 s
+* (slow) of CPU on a loaded machine against the reference runs' 110 s and 106 s on an idle one.
 *
 * Measurements (bench/measure/rot_table.py): as the row deck's (bench/measure/rotator.py), on this sweep:
 * - ck/ckb per code: mean raw phase (edge less the latest rising zero crossing of v(ph0) - v(ph4)) of the
