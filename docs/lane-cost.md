@@ -377,3 +377,41 @@ The clean-clone CI run of f942779 (2026-12-20, nothing else running; the flow on
 minutes), about 190 CPU minutes, green, SIGNOFF PASS on both configurations with every figure of the spec
 check equal to 93655ee's; the spec check 1,294 s, the faults check 399 s; the flow's bench 8.1 flow minutes
 (detailed routing 4.5 minutes, against 6.3 on 3 threads).
+
+## The rotator row, the rotator table and the clock paths at a lower cost (2026-12-21)
+
+What changed: the rotator row deck (bench/rows/rotator.sp) and the model's rotator table deck
+(bench/model/rot_table.sp) integrate by the trapezoidal rule at a 20 ps maximum step (gear at 10 ps before)
+on the bench phases without breakpoints (bench/parts/phases_fn.sp: phases.sp's waveforms as functions of
+time); the row also starts from the table deck's `.ic` (first word at 20 ns, not 40 ns; glitches counted
+from 10 ns) and saves only what its post script reads. The clock paths deck (bench/model/clk_paths.sp)
+keeps gear at 10 ps and ends at 12.5 ns (26.5 ns), its windows from 6.7 ns. The rotator's circuit, the
+schedules (the logic's 8 ns step, every dwell, the ramp) and every check are as they were. All on the
+extracted rotator. CPU is user + system of the ngspice process on a machine that six helpers shared
+(load 9 to 11 on 8 cores), so every figure there is above an idle run's; the old and the new row deck ran at
+the same time at each corner, the reference block runs (build/base/model_tt, model_slow) on an idle machine.
+
+| run | CPU s before, tt / slow | CPU s after, tt / slow | figure: before -> after, tt / slow (tolerance) | run folders (after; before) |
+|---|---|---|---|---|
+| rotator row (signoff sim) | 460 / 465 (loaded; 181,115 time points at slow) | 203 / 195 (loaded; 73,443 / 72,839 time points) | inl_deg 2.212 -> 2.270 / 2.164 -> 2.159; ckb_inl_deg 2.212 -> 2.270 / 2.091 -> 2.070; dnl_deg 1.969 -> 1.973 / 1.754 -> 1.710 (0.2 deg); code_step_glitches 0 -> 0; boundary_excursion_ps 83.47 -> 83.64 / 81.77 -> 81.58; delay_c0_ps 569.44 -> 569.82 / 722.90 -> 723.23; single codes within 0.80 / 0.55 ps; rotator_phases.csv written | build/co/fn_tt, fn_slow; build/co/old_tt (a hand run of the old deck as signoff writes it), old_slow |
+| rotator table (hand runs as bench/model.tcl writes them) | 110 / 106 (idle; 145,684 / 142,849 Newton iterations) | 41 / 38 (loaded; 70,353 / 67,369 iterations) | per-code CK and CKB within 0.76 / 0.63 ps (1 ps); inl_deg 2.037 -> 2.075 / 2.069 -> 2.079; dnl_deg 1.686 -> 1.692 / 1.667 -> 1.688 (0.2 deg); glitches 0 -> 0; boundary_excursion_ps 52.45 -> 52.76 / 61.49 -> 61.12 | build/co/x/tab_fn_tt, tab_fn_slow; build/base/model_tt, model_slow (rotator) |
+| clock paths (hand runs) | 34 / 35 (idle; 10,894 / 10,725 iterations) | 21.3 / 20.4 (loaded; 5,049 / 5,025 iterations, about 16 s idle by that ratio) | corr_ck -17.763 -> -17.778 / -20.743 -> -20.730; corr_ckb -8.967 -> -8.979 / -10.585 -> -10.592; paths within 0.08 ps (0.3 ps) | build/co/x/cp_new_tt, cp_new_slow; build/base/model_tt, model_slow (clk_paths) |
+| model margin_ui (replayed, see below) | | | 0.3186 -> 0.3187 / 0.3274 -> 0.3277 (0.005 UI); margin_ui_spec 0.1793 -> 0.1792 / 0.1914 -> 0.1914; lock_time_us 17.806 -> 17.806 at both | build/co/replay_tt_fn, replay_slow_fn; replay_tt_base, replay_slow_base |
+
+The model bench was not run whole: its first wave starts four block runs at a time, over the two simulation
+processes a helper may run here. Instead its later steps were replayed (bench/model/build_params.py,
+bench/bringup/bringup.py with seed 1, bench/model/estimate.py) on copies of the reference runs' folders, the
+rotator and clk_paths runs replaced by the new decks' (replay_*_fn); the same replay with the reference runs
+unchanged (replay_*_base) gives the reference's figures exactly. One change beyond the tolerances' list: at
+slow the firmware's bring-up at +1000 ppm no longer engages its holdoff (fw_holdoff_engaged_p1000 1 -> 0),
+so lock_time_p1000_us goes 15.918 -> 17.806 (the row's lock_time_us, the worse ppm, stays 17.806) and
+fw_margin_ui 0.3125 -> 0.375; the trapezoidal table on phases.sp alone (replay build/co/replay_slow, per-code
+changes of 0.27 ps at most) does the same, so that bring-up sits on an edge that sub-picosecond table changes
+cross. tt's bring-up is unchanged.
+
+Tried and left: the trapezoidal rule at 20 ps on the clock paths deck moved its paths by up to 0.32 ps
+(build/co/x/cp_trap20_slow); at 40 ps on the table, codes moved by 2.7 ps (build/co/x/tab_trap40_slow).
+Shorter dwells were not tried: on the old row deck's raw file at slow, edges 2 to 4 ns after a word still lie
+up to 2 to 7 ps from the code's last edge, and 4 to 8 ns after it 0.2 to 0.8 ps rms (build/co/old_slow), so
+the 4 ns settle, the logic's 8 ns step and the ramp stay. Not checked: the fast corner (no reference run of
+the model bench there; the row runs at slow).
