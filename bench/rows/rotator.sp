@@ -33,7 +33,8 @@ rotator: one giquart rotator through all 64 codes up and down and a restart ramp
 *   converter's inputs) held by .ic at their mean plus a tenth of each one's offset from it, which leaves the
 *   converter's AC coupling capacitors at about their running charge (from the plain operating point they
 *   needed some 30 ns to centre, and the first word came at 40 ns). The first word comes after tstart =
-*   20 ns, ten periods earlier, so every word keeps its place against the phases. Then 160 code steps: up 0 -> 1 -> ... -> 63 -> 0 (steps 0..63, the last one the wrap),
+*   20 ns, ten periods earlier, so every word keeps its place against the phases. Then 160 code steps:
+*   up 0 -> 1 -> ... -> 63 -> 0 (steps 0..63, the last one the wrap),
 *   down 0 -> 63 -> ... -> 1 -> 0 (steps 64..127), and a restart's ramp 0 -> 1 -> ... -> 32 (steps
 *   128..159), as the logic now loads a code (a START_CODE restart, a forced code, the sequencer's restart,
 *   a data-offset change): one code a logic word instead of a jump of up to 32 codes on one edge, here the
