@@ -413,5 +413,11 @@ Tried and left: the trapezoidal rule at 20 ps on the clock paths deck moved its 
 (build/co/x/cp_trap20_slow); at 40 ps on the table, codes moved by 2.7 ps (build/co/x/tab_trap40_slow).
 Shorter dwells were not tried: on the old row deck's raw file at slow, edges 2 to 4 ns after a word still lie
 up to 2 to 7 ps from the code's last edge, and 4 to 8 ns after it 0.2 to 0.8 ps rms (build/co/old_slow), so
-the 4 ns settle, the logic's 8 ns step and the ramp stay. Not checked: the fast corner (no reference run of
-the model bench there; the row runs at slow).
+the 4 ns settle, the logic's 8 ns step and the ramp stay.
+
+At fast (hand runs of the table and clock paths decks, old and new side by side, on a header of the kit's ff
+corner with res and cap low, 1.89 V, -40 C, written as the slow one is: build/co/x/fast): the table's
+per-code CK and CKB within 0.85 and 0.99 ps, inl_deg 2.161 -> 2.103, dnl_deg 1.998 -> 1.993, ckb_inl_deg
+2.984 -> 2.952, glitches 0 -> 0, boundary_excursion_ps 35.72 -> 35.71, 98 -> 55 CPU s (148,289 -> 77,841
+iterations); the clock paths within 0.045 ps, 42.6 -> 21.2 CPU s. The row at fast and the whole model bench
+at fast were not run.
