@@ -65,7 +65,9 @@ rot_table: the model's rotator table: CK and CKB phase at each of the 64 codes, 
 * build/base/model_slow), this deck (hand runs build/co/x/tab_fn_tt and build/co/x/tab_fn_slow, the
 * extracted rotator) holds every code's CK and CKB phase within 0.76 ps (tt) and 0.63 ps (slow), INL 2.075
 * against 2.037 and 2.079 against 2.069 degrees, DNL 1.692 against 1.686 and 1.688 against 1.667, no
-* glitch, boundary_excursion_ps 52.76 against 52.45 and 61.12 against 61.49. The run is about 359 ns:
+* glitch, boundary_excursion_ps 52.76 against 52.45 and 61.12 against 61.49; at fast (hand runs of both
+* decks in build/co/x/fast) codes within 0.99 ps, INL 2.103 against 2.161, DNL 1.993 against 1.998. The
+* run is about 359 ns:
 * 70,353 Newton iterations at tt against 145,684 (18,542 time points against 44,899), 41 s (tt) and 38 s
 * (slow) of CPU on a loaded machine against the reference runs' 110 s and 106 s on an idle one.
 *
