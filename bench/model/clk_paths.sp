@@ -43,8 +43,8 @@ clk_paths: the rotator's pins and clock paths as giquart_afe loads them, against
 * against the model bench's reference run at slow, build/base/model_slow; 20.4 s of CPU on a loaded
 * machine). Against the reference runs of the 26.5 ns deck at tt and slow, the figures moved by at most
 * 0.08 ps (hand runs build/co/x/cp_new_tt and cp_new_slow), and at fast by at most 0.045 ps against the old
-* deck (build/co/x/fast/cp_new_fast and cp_old_fast; the lane-cost document, its section on the rotator
-* row, the rotator table and the clock paths at a lower cost).
+* deck (build/co/x/fast/cp_new_fast and cp_old_fast; Lane cost, "The rotator row, the rotator table and
+* the clock paths at a lower cost").
 * Figures (the lanes' model steps, extracted rotators): at tt CK -17.82 ps, CKB -8.86 ps (B and C alike
 * within 0.01 ps), paths 107.17 to 107.76 ps (spread 0.59 ps); at slow -20.93 and -10.66 ps, paths 139.35
 * to 139.93 ps (0.58 ps); at fast -16.06 and -8.00 ps, paths 86.13 to 86.69 ps (0.55 ps). The supply
