@@ -398,6 +398,10 @@ the same time at each corner, the reference block runs (build/base/model_tt, mod
 | clock paths (hand runs) | 34 / 35 (idle; 10,894 / 10,725 iterations) | 21.3 / 20.4 (loaded; 5,049 / 5,025 iterations, about 16 s idle by that ratio) | corr_ck -17.763 -> -17.778 / -20.743 -> -20.730; corr_ckb -8.967 -> -8.979 / -10.585 -> -10.592; paths within 0.08 ps (0.3 ps) | build/co/x/cp_new_tt, cp_new_slow; build/base/model_tt, model_slow (clk_paths) |
 | model margin_ui (replayed, see below) | | | 0.3186 -> 0.3187 / 0.3274 -> 0.3277 (0.005 UI); margin_ui_spec 0.1793 -> 0.1792 / 0.1914 -> 0.1914; lock_time_us 17.806 -> 17.806 at both | build/co/replay_tt_fn, replay_slow_fn; replay_tt_base, replay_slow_base |
 
+The row's bench in its own configuration (signoff/rotator.toml, the rotator alone listed, `signoff sim` at
+slow, build/co/an_slow) gives the same figures as build/co/fn_slow (inl_deg 2.15872, dnl_deg 1.7097, no
+glitch; row rotator_inl met on the extracted netlists) in 218 CPU s, run beside the whole test suite.
+
 The model bench was not run whole: its first wave starts four block runs at a time, over the two simulation
 processes a helper may run here. Instead its later steps were replayed (bench/model/build_params.py,
 bench/bringup/bringup.py with seed 1, bench/model/estimate.py) on copies of the reference runs' folders, the
