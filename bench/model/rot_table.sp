@@ -52,12 +52,24 @@ rot_table: the model's rotator table: CK and CKB phase at each of the 64 codes, 
 * The row deck's own inl_deg, the worse sweep, was 2.07 and 1.85 (at slow the down sweep's code 63, after
 * the wrap crossed in one word).
 *
-* Simulation: KLU, gear (order 2), a 10 ps maximum step: this table's per-code phases are the model's, so
-* it keeps the step that moved them least (against 5 ps they moved by 0.6 ps at most, 0.2 ps but for a
-* common shift, INL and DNL by 0.03 degrees, at tt, build/h1/tab/tt5 against build/h1/tab/tt; 20 ps moved
-* single codes by up to 2 ps in a first probe and in the row deck, and its INL and DNL by 0.2 degrees at
-* fast). The run is about 359 ns: 256 s (tt), 236 s (slow) and 226 s (fast) of CPU on a loaded
-* machine (build/h1/tab2), against about 1,830 s for the row deck that the model bench ran before.
+* Simulation: KLU, the trapezoidal rule, a 20 ps maximum step. Gear (order 2) at 10 ps was this deck's
+* integration before (against 5 ps it had moved codes by 0.6 ps at most, build/h1/tab/tt5 against
+* build/h1/tab/tt; gear at 20 ps moved single codes by up to 2 ps and INL and DNL by 0.2 degrees at fast,
+* gear's damping of the edges). The trapezoidal rule does not damp: at 20 ps it holds every code's CK and
+* CKB phase within 0.27 ps (slow) and 0.40 ps (tt) of gear at 10 ps, INL and DNL within 0.02 degrees, the
+* glitch count and excursions alike (hand runs build/co/x/tab_trap20_slow and build/co/x/tab_new_tt, the
+* extracted rotator, against the model bench's runs build/base/model_slow and build/base/model_tt); at
+* 40 ps codes moved by 2.7 ps (build/co/x/tab_trap40_slow). The bench phases are the row deck's,
+* bench/parts/phases_fn.sp (phases.sp's waveforms without its breakpoints; that part's header gives the
+* reason). Against gear at 10 ps on phases.sp (the model bench's runs build/base/model_tt and
+* build/base/model_slow), this deck (hand runs build/co/x/tab_fn_tt and build/co/x/tab_fn_slow, the
+* extracted rotator) holds every code's CK and CKB phase within 0.76 ps (tt) and 0.63 ps (slow), INL 2.075
+* against 2.037 and 2.079 against 2.069 degrees, DNL 1.692 against 1.686 and 1.688 against 1.667, no
+* glitch, boundary_excursion_ps 52.76 against 52.45 and 61.12 against 61.49; at fast (hand runs of both
+* decks in build/co/x/fast) codes within 0.99 ps, INL 2.103 against 2.161, DNL 1.993 against 1.998. The
+* run is about 359 ns:
+* 70,353 Newton iterations at tt against 145,684 (18,542 time points against 44,899), 41 s (tt) and 38 s
+* (slow) of CPU on a loaded machine against the reference runs' 110 s and 106 s on an idle one.
 *
 * Measurements (bench/measure/rot_table.py): as the row deck's (bench/measure/rotator.py), on this sweep:
 * - ck/ckb per code: mean raw phase (edge less the latest rising zero crossing of v(ph0) - v(ph4)) of the
@@ -77,13 +89,13 @@ rot_table: the model's rotator table: CK and CKB phase at each of the 64 codes, 
 * --- circuit (begin)
 .include rx/clk_buf.sp
 .include rx/sa_sampler.sp
-.include bench/parts/phases.sp
+.include bench/parts/phases_fn.sp
 .include bench/parts/ibias.sp
 
 Vdd vdd 0 {vdd}
 
 * --- bench phases, with the other three rotators' pins and 300 um of wire on each net
-Xph ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 phases
+Xph ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 phases_fn
 Cph0 ph0 0 60f
 Cph1 ph1 0 60f
 Cph2 ph2 0 60f
@@ -192,7 +204,7 @@ XLrbn1 0 rckb 0 0 sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 m=5 ad=0.203 as=0.203 pd=
 XLrbn2 0 rckb 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * --- circuit (end)
 
-.param tfirst=20n tdw=4n tkick=6n tedge=100p dguess=0.6n roff=0.5n tmaxstep=10p
+.param tfirst=20n tdw=4n tkick=6n tedge=100p dguess=0.6n roff=0.5n tmaxstep=20p
 .csparam vddc={vdd}
 .csparam tfirstc={tfirst}
 .csparam tdwc={tdw}
@@ -206,7 +218,7 @@ XLrbn2 0 rckb 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=5 ad=0.145 as=0.145 pd=
 .param vicp=0 vicn=0
 .ic v(xrot.outp)={vicp} v(xrot.outn)={vicn}
 
-.options method=gear maxord=2 klu
+.options method=trap klu
 
 .control
 set num_threads=1

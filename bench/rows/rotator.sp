@@ -7,10 +7,11 @@ rotator: one giquart rotator through all 64 codes up and down and a restart ramp
 *
 * Circuit (between the circuit marks below; bench/model/rot_table.sp holds the same lines, a test keeps
 * them equal)
-* - One rotator (the drawn block, extracted: two cml_sel4, cml_pi8, cml2cmos) on the bench phases (bench/parts/phases.sp:
-*   500 MHz, 45 degrees apart, VDD to VDD - 0.4 V, 150 ps edges, each through 50 ohm). Each phase net also
-*   carries what it has in giquart_afe: 300 um of wire (45 fF) and the selector pins of the three other
-*   rotators (about 5 fF each, the cml_sel4 input figure), 60 fF in all.
+* - One rotator (the drawn block, extracted: two cml_sel4, cml_pi8, cml2cmos) on the bench phases
+*   (bench/parts/phases_fn.sp, the waveforms of bench/parts/phases.sp without its breakpoints: 500 MHz,
+*   45 degrees apart, VDD to VDD - 0.4 V, 150 ps edges, each through 50 ohm). Each phase net also carries
+*   what it has in giquart_afe: 300 um of wire (45 fF) and the selector pins of the three other rotators
+*   (about 5 fF each, the cml_sel4 input figure), 60 fF in all.
 * - IB: 69.4 uA from the bias block's PMOS mirror output (bias.sp's IBRr, 14 fingers: 69.3 uA at tt, tb_bias),
 *   modelled as bench/parts/ibias.sp with rp = 10 Meg (the mirror's output resistance, w=8 l=2 devices) and
 *   cp = 0.2 pF (its drain fingers and the route).
@@ -27,8 +28,13 @@ rotator: one giquart rotator through all 64 codes up and down and a restart ramp
 *   500 ohm and 200 um of wire.
 *
 * Schedule (built in the .control section below; nothing is generated)
-* - Code 0 from t = 0; the converter's AC coupling centres in about 30 ns, so the first word comes after
-*   tstart = 40 ns. Then 160 code steps: up 0 -> 1 -> ... -> 63 -> 0 (steps 0..63, the last one the wrap),
+* - Code 0 from t = 0, started as the table deck starts (bench/model/rot_table.sp, its header gives the
+*   reason): the operating point at code 0, then the interpolator's outputs (xrot.outp, xrot.outn, the
+*   converter's inputs) held by .ic at their mean plus a tenth of each one's offset from it, which leaves the
+*   converter's AC coupling capacitors at about their running charge (from the plain operating point they
+*   needed some 30 ns to centre, and the first word came at 40 ns). The first word comes after tstart =
+*   20 ns, ten periods earlier, so every word keeps its place against the phases. Then 160 code steps:
+*   up 0 -> 1 -> ... -> 63 -> 0 (steps 0..63, the last one the wrap),
 *   down 0 -> 63 -> ... -> 1 -> 0 (steps 64..127), and a restart's ramp 0 -> 1 -> ... -> 32 (steps
 *   128..159), as the logic now loads a code (a START_CODE restart, a forced code, the sequencer's restart,
 *   a data-offset change): one code a logic word instead of a jump of up to 32 codes on one edge, here the
@@ -61,16 +67,27 @@ rotator: one giquart rotator through all 64 codes up and down and a restart ramp
 *   really fell (first control pin through VDD/2, against the nearest CK and CKB edges) and prints the
 *   closest.
 *
-* Simulation: KLU, gear (order 2), a 10 ps maximum step; the run is 1.45 us. Checked on the extracted
-* rotator: this deck's schedule before its boundaries were sequenced, at slow, with KLU and 10 ps and 20 ps
-* against SPARSE and 5 ps (hand runs build/h1/orig10/slow and build/h1/orig20/slow against the model
-* bench's run in build/base/model_slow): INL 1.865 and 1.919 against 1.854 degrees, DNL 1.475 and 1.485
-* against 1.480, single codes moved by up to 0.5 and 2.1 ps (0.2 and 0.9 ps but for a common shift), no
-* glitch in any. This deck at 20 ps against 10 ps (signoff sim, build/h1/row20_* against build/h1/row_*):
-* INL 2.129, 1.665 and 2.929 against 2.056, 1.614 and 2.709 degrees (tt, slow, fast), DNL 1.741, 1.386 and
-* 2.283 against 1.710, 1.387 and 2.078: at fast 20 ps moves INL and DNL by 0.22 and 0.21 degrees, so the
-* step stays at 10 ps. CPU on a loaded machine at 10 ps: 1,005 s (tt), 971 s (slow), 1,031 s (fast);
-* 810, 740 and 781 s at 20 ps; the deck before (1.07 us, SPARSE, 5 ps) took about 1,830 s there.
+* Simulation: KLU, the trapezoidal rule, a 20 ps maximum step; the run is 1.43 us. Gear (order 2) at 10 ps
+* was this deck's integration before; gear at 20 ps had moved INL and DNL by 0.22 and 0.21 degrees at fast
+* (signoff sim, build/h1/row20_* against build/h1/row_*), but gear's damping is what moved them: the
+* trapezoidal rule does not damp, and at 20 ps it held the model's rotator table within 0.27 ps a code of
+* gear at 10 ps (hand run build/co/x/tab_trap20_slow against build/base/model_slow; 40 ps moved codes by
+* 2.7 ps, build/co/x/tab_trap40_slow). The bench phases are bench/parts/phases_fn.sp, phases.sp's waveforms
+* without its breakpoints (16 a period, each followed by a few short steps): 72,839 time points and
+* 265,940 Newton iterations at slow, against 104,733 and 357,852 with phases.sp (same deck otherwise,
+* build/co/new_slow) and 181,115 time points for gear at 10 ps. This deck, the extracted rotator, against
+* gear at 10 ps from the plain operating point on phases.sp (signoff sim, build/co/fn_slow and
+* build/co/fn_tt against build/co/old_slow and the hand run build/co/old_tt): at slow INL 2.159 against
+* 2.164 degrees (CKB 2.070 against 2.091), DNL 1.710 against 1.754, single codes within 0.55 ps, no
+* glitch, boundary_excursion_ps 81.58 against 81.77; at tt INL 2.270 against 2.212 (CKB's; CK 2.093
+* against 2.070), DNL 1.973 against 1.969, single codes within 0.80 ps, no glitch, boundary_excursion_ps
+* 83.64 against 83.47. CPU on a loaded machine (load 9 to 11 on 8 cores): 195 s at slow and 203 s at tt
+* (the two run together), against 465 s and 460 s for the old deck (run beside this deck's earlier
+* versions); 269 and 290 s with phases.sp.
+* What the dwells need (the old deck's raw file at slow, build/co/old_slow): a CK or CKB edge 2 to 4 ns after
+* a word still lies up to 2 to 7 ps from the code's last edge, 4 to 8 ns after it 0.2 to 0.8 ps rms, so the
+* 4 ns settle and the logic's 8 ns step stay; only the start is shorter. The deck saves only the nodes that
+* the post script reads.
 *
 * Measurements (bench/measure/rotator.py, run as post)
 * - Settled phase of a code: the CK (and CKB) rising crossings of VDD/2 that fall 4 ns or more after the word
@@ -98,7 +115,7 @@ rotator: one giquart rotator through all 64 codes up and down and a restart ramp
 *   47 ps in the logic's order (tt, slow, fast), both at 40 -> 39, the even selector's own change kicking
 *   a CKB edge; the order removes those of the selector changed under a cell (0 -> 63, 32 -> 31: 13 to 19
 *   ps down to 1 to 3 ps).
-* - code_step_glitches: glitch events on CK and CKB from 30 ns (before the first word) to the end (the
+* - code_step_glitches: glitch events on CK and CKB from 10 ns (before the first word) to the end (the
 *   ramp included; ramp_glitches counts those from the ramp's first word), thresholds 10 %, 25 %, 50 % and
 *   90 % of VDD:
 *   1. an edge is a full swing, from below 10 % to above 90 % (or back), timed at its last 50 % crossing;
@@ -121,13 +138,13 @@ rotator: one giquart rotator through all 64 codes up and down and a restart ramp
 * --- circuit (begin)
 .include rx/clk_buf.sp
 .include rx/sa_sampler.sp
-.include bench/parts/phases.sp
+.include bench/parts/phases_fn.sp
 .include bench/parts/ibias.sp
 
 Vdd vdd 0 {vdd}
 
 * --- bench phases, with the other three rotators' pins and 300 um of wire on each net
-Xph ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 phases
+Xph ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 phases_fn
 Cph0 ph0 0 60f
 Cph1 ph1 0 60f
 Cph2 ph2 0 60f
@@ -236,18 +253,30 @@ XLrbn1 0 rckb 0 0 sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 m=5 ad=0.203 as=0.203 pd=
 XLrbn2 0 rckb 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * --- circuit (end)
 
-.param tstart=40n tlog=8n tedge=100p tmaxstep=10p
+.param tstart=20n tlog=8n tedge=100p tmaxstep=20p
 .csparam vddc={vdd}
 .csparam tstartc={tstart}
 .csparam tlogc={tlog}
 .csparam tedgec={tedge}
 .csparam tmaxc={tmaxstep}
 
-.options method=gear maxord=2 klu
+.param vicp=0 vicn=0
+.ic v(xrot.outp)={vicp} v(xrot.outn)={vicn}
+
+.options method=trap klu
 
 .control
 set num_threads=1
 set filetype=binary
+* --- the start: the operating point at code 0, then the .ic (see the header)
+op
+let vcm = (v(xrot.outp) + v(xrot.outn))/2
+let vp = vcm + 0.1*(vcm - v(xrot.outp))
+let vn = vcm + 0.1*(vcm - v(xrot.outn))
+echo "start: interpolator outputs $&vp $&vn V (operating point mean $&vcm V)"
+alterparam vicp = $&vp
+alterparam vicn = $&vn
+reset
 * --- the schedule (see the header): 160 steps, 180 words in 176 logic cycles; step i starts in cycle n;
 * word w drives the selectors of code wsel[w] and the cells of code wcel[w] from time wt[w]
 let per = 2e-9
@@ -355,9 +384,10 @@ foreach nm se0 se1 se2 se3 so0 so1 so2 so3 w0 w1 w2 w3 w4 w5 w6 w7
   alter v$nm pwl = p
   let q = q + 1
 end
-save v(ck) v(ckb) v(ph0) v(ph4) v(se0) v(se1) v(se2) v(se3) v(so0) v(so1) v(so2) v(so3) v(w0) v(w1) v(w2) v(w3) v(w4) v(w5) v(w6) v(w7) i(vdd)
+save v(ck) v(ckb) v(ph0) v(ph4) v(se0) v(se1) v(se2) v(se3) v(so0) v(so1) v(so2) v(so3) v(w0) v(w1) v(w2) v(w3) v(w4) v(w5) v(w6) v(w7)
 tran 2p $&tstopv 0 $&tmaxc
-write rotator.raw v(ck) v(ckb) v(ph0) v(ph4) v(se0) v(se1) v(se2) v(se3) v(so0) v(so1) v(so2) v(so3) v(w0) v(w1) v(w2) v(w3) v(w4) v(w5) v(w6) v(w7) i(vdd)
+write rotator.raw v(ck) v(ckb) v(ph0) v(ph4) v(se0) v(se1) v(se2) v(se3) v(so0) v(so1) v(so2) v(so3) v(w0) v(w1) v(w2) v(w3) v(w4) v(w5) v(w6) v(w7)
+rusage all
 quit
 .endc
 .end
