@@ -19,22 +19,38 @@ model frontend: transmitter, channel, rx_term, rx_inbuf and eight clocked sample
 * 1. dc sweep of VSW: frontend_dc.txt (vsw, xpad, yout): rx_inbuf's static transfer with the real bias.
 * 2. noise at the balanced point (VSW where the pads' differential is 0): fe_noise_mv, the rms of
 *    v(sp) - v(sn) from 1 MHz to 50 GHz (termination, channel, transmitter resistors, rx_inbuf, bias).
-* 3. tran to 65 ns: the transmitter holds 0 to 8 ns, steps to 1 and holds 25 ns (the step response), then
-*    sends 64 bits of PRBS7 from 33 ns. Written: frontend_tran.txt (time, pads differential xpad, sampler
+* 3. tran to 56 ns: the transmitter holds 0 to 6 ns, steps to 1 and holds 25 ns (the step response), then
+*    sends 50 bits of PRBS7 from 31 ns. Written: frontend_tran.txt (time, pads differential xpad, sampler
 *    inputs differential yout) on a 1 ps grid. Printed: clk_rise_delay_ps, clk_fall_delay_ps (clk_buf input
-*    50 % to the sampler's CLK 50 %, E0's chain), idd_frontend_ma (mean supply current, 20 to 64 ns).
+*    50 % to the sampler's CLK 50 %, E0's chain), idd_frontend_ma (mean supply current, 20 to 55 ns).
+*    The tran saves only the vectors it reads (the pads, the sampler inputs, E0's clock chain, VDD's current).
 * Why this length is enough: build_params.frontend() takes the pulse from the step record alone (24 ns of it,
 * PULSE_SPAN, inside the 25 ns hold); the PRBS7 section serves the fit of rx_inbuf's output pole and delay and
 * the crossing-error check of the whole fitted chain against the transistors, over the bits from 4 ns after the
-* PRBS starts to 1 ns before the end: 55 bits and 25 zero crossings at tt and slow (the check needs 10). On the
-* 135-bit runs this replaced (tt and slow), cutting their record to 64 bits moved the pole and the delay by at
-* most 0.5 ps, the crossing errors by under 0.4 ps (both smaller), and the pads' fitted level pulse_in_dc_v
-* by +1.4 mV (a window mean of the 25 ns step's tail beyond the 24 ns pulse: 1.0 mV over 125 bits, 2.4 mV
-* over 55).
+* PRBS starts to 1 ns before the end: 40 bits at tt and slow (the check needs 10 crossings). The hold before
+* the step is 8 bits (a whole number of the samplers' 2 ns clock periods, as the 12 it replaced, so that the
+* step meets their kickback at the same phase; every sampler has clocked twice before the 1 ns over which the
+* level before the step is taken). On the 135-bit runs that the 64-bit record replaced (tt and slow), cutting
+* their record to 64 bits moved the pole and the delay by at most 0.5 ps, the crossing errors by under 0.4 ps
+* (both smaller), and the pads' fitted level pulse_in_dc_v by +1.4 mV (a window mean of the 25 ns step's tail
+* beyond the 24 ns pulse: 1.0 mV over 125 bits, 2.4 mV over 55). Cutting the 64-bit records of tt and slow to
+* 56, 48 and 40 bits left the pole and the delay where they were (but for 56 bits at slow, 0.5 ps each way:
+* the fit's grid), and moved pulse_in_dc_v by +0.27, +0.20 and -0.17 mV.
 * Solver and step: the dc sweep and the noise run on SPARSE (KLU breaks .noise); the tran on KLU, which gave
-* the same figures as SPARSE to every printed digit at tt and slow. The 4 ps maximum step is the channel's:
-* at 10 ps (gear) the pulse's edge moved by 2.5 ps and its main cursor by 2.4 mV at tt; at 6 ps (15 to 25 %
-* less CPU) the main cursor -1.0 mV and the one before it +1.0 mV (1.2 to 2.3 mV) at tt and slow.
+* the same figures as SPARSE to every printed digit at tt and slow. The dc sweep steps VSW by 20 mV (10 mV at
+* the pads, 186 points, each some 33 Newton iterations, with or without the samplers): against 10 mV steps
+* rx_inbuf's resampled curve moves by at most 0.14 mV at tt and slow (50 mV steps: 0.97 mV).
+* The tran integrates by the trapezoidal rule with a 7 ps maximum step (the channel's: its 1 mm sections are
+* some 6 ps long). Against the former deck (gear, second order, 4 ps, 65 ns; build/co/fe_n2_tt and fe_n2_slow,
+* hand runs on the schematic) the pulse's samples moved by at most 2.6 mV (tt) and 2.8 mV (slow), 0.46 % of
+* its peak, the peak's time by under 0.3 ps, the output pole, its delay and the noise not at all, the clock
+* buffer's delays by at most 0.04 ps, idd_frontend_ma by -0.25 % (the shorter window), the crossing errors by
+* under 0.1 ps, at some 45 % of the run's CPU time. The trapezoidal rule at 10 ps put the pulse's peak 4.3 ps
+* early at slow (the channel check of the lower modes allows the Network's peak 10 ps from the transient's:
+* it would read 11.9 ps), at 8 ps 2.1 ps early (9.6 ps), at 6 ps 1.5 ps late at tt, with some 25 % more
+* Newton iterations than at 7 ps.
+* With gear, at 10 ps the pulse's edge moved by 2.5 ps and its main cursor by 2.4 mV at tt against 4 ps; at
+* 6 ps (15 to 25 % less CPU) the main cursor -1.0 mV and the one before it +1.0 mV (1.2 to 2.3 mV).
 .include bench/parts/channel.sp
 .include bench/parts/ibias.sp
 .include tx_frontend.sp
@@ -131,7 +147,7 @@ Cwqb5 qb5 0 6.5f
 Cwqb6 qb6 0 6.5f
 Cwqb7 qb7 0 6.5f
 
-.options method=gear maxord=2
+.options method=trap
 
 .control
 set num_threads=1
@@ -140,7 +156,7 @@ set wr_vecnames
 * The DC sweep and the noise come first: a dc sweep after a tran in one session read wrong pad voltages here
 * (the transmitter's sources did not follow VSW), while the tran after them starts from its own op.
 * --- 1. rx_inbuf's static transfer
-dc vsw -0.4 3.3 0.01
+dc vsw -0.4 3.3 0.02
 let xpad = v(rxp) - v(rxn)
 let yout = v(sp) - v(sn)
 wrdata frontend_dc.txt xpad yout
@@ -153,14 +169,15 @@ print fe_noise_mv
 alter vsw dc = 0
 * --- 3. transient: step response and PRBS7, on KLU from here on (the log's third "Direct Linear Solver" line)
 option klu
-tran 1p 65n 0 4p
+save v(rxp) v(rxn) v(sp) v(sn) v(cb0) v(ck0) vdd#branch
+tran 1p 56n 0 7p
 meas tran tir WHEN v(cb0)=$&vhalf RISE=10
 meas tran tor WHEN v(ck0)=$&vhalf RISE=10
 meas tran tif WHEN v(cb0)=$&vhalf FALL=10
 meas tran tof WHEN v(ck0)=$&vhalf FALL=10
 let clk_rise_delay_ps = 1e12*(tor - tir)
 let clk_fall_delay_ps = 1e12*(tof - tif)
-meas tran iddm avg i(vdd) from=20n to=64n
+meas tran iddm avg i(vdd) from=20n to=55n
 let idd_frontend_ma = -1000*iddm
 print clk_rise_delay_ps clk_fall_delay_ps idd_frontend_ma
 linearize v(rxp) v(rxn) v(sp) v(sn)

@@ -25,9 +25,9 @@ T0 = 2e-9
 EDGE = 30e-12
 CM = 1.2
 VPPD = 1.45
-HOLD = 12
+HOLD = 8
 STEP = 50
-PRBS = 64
+PRBS = 50
 
 
 def bits():
