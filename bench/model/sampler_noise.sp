@@ -20,17 +20,42 @@
 *     of 4 ps area-width (2 ps edges, 2 ps top) is put on INP at tau from CLK's 50 % rise at the pin, and
 *     h(tau) = the change it causes in AN - AP 200 ps after the edge (in regeneration, where a decision
 *     is formed), against a run with no pulse, per volt-second of pulse. tau runs over the whole precharge
-*     phase before the edge and the evaluation, -1020 .. +198 ps, on a grid as fine as h's shape needs; 56
+*     phase before the edge and the evaluation, -1120 .. +198 ps, on a grid as fine as h's shape needs; 53
 *     runs, each weighted by its step:
-*       -1020 .. -420 ps in 200 ps steps (4 runs): h is flat there at about 1e-5 of its peak (the tail node,
-*         charged through the input pair, remembers the input);
+*       -1120 .. -320 ps (1 run, at -420 ps): h is flat there at about 1e-5 of its peak, so one run at the
+*         stretch's late end stands for all of it (weight 800 ps, at its mean tau of -720 ps for the
+*         centroid). The four runs at -1020 .. -420 ps in 200 ps steps that this replaced read h within
+*         1.0 % (tt) and 0.3 % (slow) of each other; from the one run at -420 ps teff moves by under 0.003 %
+*         and the centroid by -0.001 ps (tt) and +0.009 ps (slow) (build/co/sn_e_tt and sn_e_slow, hand
+*         runs, schematic). isf_flat_ratio, h at -380 ps against -420 ps, shows that the stretch is still
+*         flat at its end (1.02 at tt, 1.00 at slow); over 10 % apart fails. This flat stretch is no memory
+*         of the sampler's: it is an offset of about 10 nV in AN - AP (under ngspice's vntol) between the
+*         runs with a pulse and the run without, from the breakpoints of that run's null pulse 0.2 ns after
+*         CLK's source falls (84 ps before the edge at tt); with them after the observation instant h there
+*         reads about 1e-7 of the peak, and every h moves by the same constant (docs/failures, the note on
+*         the sampler noise window's flat tail). The null pulse keeps that place here, so that the figures
+*         stay the former deck's;
 *       -380 .. -60 ps in 40 ps steps (9): h rises through 1e-4 .. 1e-2 of its peak as the precharge ends
 *         (80 ps steps here moved teff by 1.3 % at tt);
 *       -38 .. -14 ps in 8 ps steps (4), then -6 .. +90 ps in 4 ps steps (25): the window's main lobe, which
 *         at tt runs from +10 to +58 ps (12 ps steps there moved teff by 7 %), with room for a slower corner;
 *       +94 .. +198 ps in 8 ps steps (14): the tail, under 1.2 % of the peak and smooth.
-*     On the 85-run grid of 40 ps and 4 ps steps that this replaced (tt, 2 ps steps), this grid gave teff
-*     within 0.06 % and the centroid within 0.01 ps.
+*     On the 85-run grid of 40 ps and 4 ps steps that the 56-run grid replaced (tt, 2 ps steps), that grid
+*     gave teff within 0.06 % and the centroid within 0.01 ps.
+*     Timing: CLK's source falls at 0.25 ns (0.8 ns in the former deck), so that CLK's edge at the pin
+*     comes some 0.53 ns (tt) after the start and the earliest pulse (-420 ps) starts about 0.1 ns into the
+*     run, from the operating point (precharge, the latches decided); the null pulse of the runs without a
+*     pulse sits 0.2 ns after the source's fall, as before. Each run ends 20 ps after the observation instant
+*     (the first, which finds the edge, at 1 ns), and the zero-input run against which each h is taken has
+*     the same settings. Against the former deck (56 runs to 1.45 ns, the edge at 1.08 ns at tt;
+*     build/co/sn_p_tt and sn_p_slow, hand runs, schematic): teff -0.009 % (tt) and -0.001 % (slow), the
+*     centroid +0.011 and +0.008 ps, noise_uv_rms +0.08 % and +0.001 %, at 52 % (tt) and 55 % (slow) of its
+*     time points and 58 % and 68 % of its CPU time (the two decks side by side on a loaded machine:
+*     build/co/t_sn_old_tt, t_sn_new_tt, t_sn_old_slow, t_sn_new_slow).
+*     Tried: a 3 ps maximum step in the window's runs (noise_uv_rms +0.6 % at tt, the centroid 11 ps late
+*     at slow); KLU for the transients (more CPU than SPARSE here); three copies of XT's circuit in one run,
+*     each with its own pulse (the other copies' pulses near the edge put an offset of the flat stretch's
+*     size on every h).
 *     A StrongARM integrates its input with this weight and then amplifies the result, so for a white input
 *     noise density S (V^2/Hz, one-sided) the decision sees sigma^2 = S * ENBW with
 *     ENBW = integral(h^2) / (2 * integral(h)^2) = 1 / (2 * teff) (Parseval; teff_ps is the equivalent boxcar).
@@ -93,8 +118,8 @@ Cwsn sn 0 30f
 
 * ---- XT: the window (transients)
 Vcmt cmt 0 dc 1.6
-Vimp inpt cmt PULSE(0 0 1n 2p 2p 2p 1u)
-Vck cks 0 PULSE({vdd} 0 0.8n 100p 100p 0.9n 2n)
+Vimp inpt cmt PULSE(0 0 0.45n 2p 2p 2p 1u)
+Vck cks 0 PULSE({vdd} 0 0.25n 100p 100p 0.9n 2n)
 Rck cks cka 100
 Xiv cka ckb vdd 0 cmos_inv
 Cwckb ckb 0 7.5f
@@ -143,18 +168,22 @@ destroy all
 alter vcmt dc = $cm
 alter vnp dc = $cm
 alter vnn dc = $cm
-* ---- zero-input transient: the CLK edge and the observation instant
-tran 1p 1.45n 0 2p
+* ---- zero-input transient: the CLK edge and the observation instant, then again to the window runs' end
+tran 1p 1n 0 2p
 meas tran tck WHEN v(clkt)=$vh RISE=1 > /dev/null
 set tck = $&tck
 let tobs = tck + 200e-12
 set tobs = $&tobs
+let tend = tobs + 20e-12
+set tend = $&tend
+destroy all
+tran 1p $tend 0 2p
 let yb = v(xt.an) - v(xt.ap)
 meas tran ybase FIND yb AT=$tobs > /dev/null
 set ybase = $&ybase
 destroy all
-* ---- impulse sensitivity: tau = -1020 .. +198 ps on the grid of the header (56 runs); each point weighs its
-* step
+* ---- impulse sensitivity: tau = -1120 .. +198 ps on the grid of the header (53 runs); each point weighs its
+* step (the first, at -420 ps, the flat stretch's 800 ps at its mean tau, -720 ps)
 set amp = 2e-5
 let area = $amp*4e-12
 set area = $&area
@@ -165,36 +194,43 @@ set hmax = 0
 set tmax = 0
 set hfirst = 0
 set hlast = 0
+set hflat = 0
 let k = 0
-while k < 56
-  let tau = 94e-12 + (k - 42)*8e-12
+while k < 53
+  let tau = 94e-12 + (k - 39)*8e-12
   let wt = 8e-12
-  if k < 42
-    let tau = -6e-12 + (k - 17)*4e-12
+  if k < 39
+    let tau = -6e-12 + (k - 14)*4e-12
     let wt = 4e-12
   end
-  if k < 17
-    let tau = -38e-12 + (k - 13)*8e-12
+  if k < 14
+    let tau = -38e-12 + (k - 10)*8e-12
     let wt = 8e-12
   end
-  if k < 13
-    let tau = -380e-12 + (k - 4)*40e-12
+  if k < 10
+    let tau = -380e-12 + (k - 1)*40e-12
     let wt = 40e-12
   end
-  if k < 4
-    let tau = -1020e-12 + k*200e-12
-    let wt = 200e-12
+  let tauc = tau
+  if k < 1
+    let tau = -420e-12
+    let tauc = -720e-12
+    let wt = 800e-12
   end
   let td = $tck + tau - 3e-12
   set td = $&td
+  if $td < 20e-12
+    set ok = 0
+    echo "the CLK edge comes too early for the scan: the pulse at tau = $&tau would start at $td s"
+  end
   alter @vimp[pulse] = [ 0 $amp $td 2e-12 2e-12 2e-12 1e-06 ]
-  tran 1p 1.45n 0 2p
+  tran 1p $tend 0 2p
   let yy = v(xt.an) - v(xt.ap)
   meas tran yk FIND yy AT=$tobs > /dev/null
   let h = (yk - $ybase)/$area
   let s0n = $s0 + h*wt
   set s0 = $&s0n
-  let s1n = $s1 + h*tau*wt
+  let s1n = $s1 + h*tauc*wt
   set s1 = $&s1n
   let s2n = $s2 + h*h*wt
   set s2 = $&s2n
@@ -205,7 +241,10 @@ while k < 56
   if k = 0
     set hfirst = $&h
   end
-  if k = 55
+  if k = 1
+    set hflat = $&h
+  end
+  if k = 52
     set hlast = $&h
   end
   destroy all
@@ -217,7 +256,7 @@ set td = $&td
 let amp2 = 2*$amp
 set amp2 = $&amp2
 alter @vimp[pulse] = [ 0 $amp2 $td 2e-12 2e-12 2e-12 1e-06 ]
-tran 1p 1.45n 0 2p
+tran 1p $tend 0 2p
 let yy = v(xt.an) - v(xt.ap)
 meas tran yk FIND yy AT=$tobs > /dev/null
 let lin = (yk - $ybase)/(2*$area*$hmax)
@@ -240,10 +279,16 @@ if abs($lin - 1) > 0.05
   set ok = 0
   echo "the impulse response is not linear: ratio $lin"
 end
+let flat = $hflat/$hfirst
+set flat = $&flat
+if abs($flat - 1) > 0.1
+  set ok = 0
+  echo "the precharge stretch is not flat: h at -380 ps is $flat of h at -420 ps"
+end
 * ---- the bias point: XP/XN and AN/AP common mode of the zero-input run at the window's centroid (this run at
 * 1 ps / 0.5 ps, its own CLK edge)
-alter @vimp[pulse] = [ 0 0 1e-09 2e-12 2e-12 2e-12 1e-06 ]
-tran 0.5p 1.45n 0 1p
+alter @vimp[pulse] = [ 0 0 0.45e-09 2e-12 2e-12 2e-12 1e-06 ]
+tran 0.5p $tend 0 1p
 meas tran tckb WHEN v(clkt)=$vh RISE=1 > /dev/null
 let tc = tckb + $tcen
 set tc = $&tc
@@ -315,6 +360,7 @@ let isf_centre_ps = $tcen*1e12
 let isf_peak_ps = $tmax*1e12
 let isf_edge_share = $eshare
 let isf_linearity = $lin
+let isf_flat_ratio = $flat
 let cm_v = $cm
 let vx_v = $vxc
 let van_v = $vac
@@ -323,7 +369,7 @@ let noise_parts_ok = $parts
 let noise_xmt_share = $xshare
 let noise_pair_share = $pshare
 let nu = sqrt(var)*1e6
-print cm_v vx_v van_v ipair_ua teff_ps enbw_ghz isf_centre_ps isf_peak_ps isf_edge_share isf_linearity
+print cm_v vx_v van_v ipair_ua teff_ps enbw_ghz isf_centre_ps isf_peak_ps isf_edge_share isf_linearity isf_flat_ratio
 print density_nv_1ghz f1g_hz noise_white_uv_rms noise_flicker_share noise_xmt_share noise_pair_share noise_parts_ok
 if $ok = 1
   let noise_uv_rms = nu
