@@ -45,10 +45,10 @@ model frontend: transmitter, channel, rx_term, rx_inbuf and eight clocked sample
 * hand runs on the schematic) the pulse's samples moved by at most 2.6 mV (tt) and 2.8 mV (slow), 0.46 % of
 * its peak, the peak's time by under 0.3 ps, the output pole, its delay and the noise not at all, the clock
 * buffer's delays by at most 0.04 ps, idd_frontend_ma by -0.25 % (the shorter window), the crossing errors by
-* under 0.1 ps, at some 45 % of the run's CPU time. The trapezoidal rule at 10 ps put the pulse's peak 4.3 ps
-* early at slow (the channel check of the lower modes allows the Network's peak 10 ps from the transient's:
-* it would read 11.9 ps), at 8 ps 2.1 ps early (9.6 ps), at 6 ps 1.5 ps late at tt, with some 25 % more
-* Newton iterations than at 7 ps.
+* under 0.1 ps, at 55 % of the run's CPU time (both decks side by side, build/co/t_fe_old_* and t_fe_new_*).
+* The trapezoidal rule at 10 ps put the pulse's peak 4.3 ps early at slow (the channel check of the lower
+* modes allows the Network's peak 10 ps from the transient's: it would read 11.9 ps), at 8 ps 2.1 ps early
+* (9.6 ps), at 6 ps 1.5 ps late at tt, with some 25 % more Newton iterations than at 7 ps.
 * With gear, at 10 ps the pulse's edge moved by 2.5 ps and its main cursor by 2.4 mV at tt against 4 ps; at
 * 6 ps (15 to 25 % less CPU) the main cursor -1.0 mV and the one before it +1.0 mV (1.2 to 2.3 mV).
 .include bench/parts/channel.sp

@@ -32,9 +32,9 @@
 *         of the sampler's: it is an offset of about 10 nV in AN - AP (under ngspice's vntol) between the
 *         runs with a pulse and the run without, from the breakpoints of that run's null pulse 0.2 ns after
 *         CLK's source falls (84 ps before the edge at tt); with them after the observation instant h there
-*         reads about 1e-7 of the peak, and every h moves by the same constant (docs/failures, the note on
-*         the sampler noise window's flat tail). The null pulse keeps that place here, so that the figures
-*         stay the former deck's;
+*         reads about 1e-7 of the peak, and every h moves by the same constant (the failure note on the flat
+*         tail of the sampler noise window). The null pulse keeps that place here, so that the figures stay
+*         the former deck's;
 *       -380 .. -60 ps in 40 ps steps (9): h rises through 1e-4 .. 1e-2 of its peak as the precharge ends
 *         (80 ps steps here moved teff by 1.3 % at tt);
 *       -38 .. -14 ps in 8 ps steps (4), then -6 .. +90 ps in 4 ps steps (25): the window's main lobe, which

@@ -377,3 +377,51 @@ The clean-clone CI run of f942779 (2026-12-20, nothing else running; the flow on
 minutes), about 190 CPU minutes, green, SIGNOFF PASS on both configurations with every figure of the spec
 check equal to 93655ee's; the spec check 1,294 s, the faults check 399 s; the flow's bench 8.1 flow minutes
 (detailed routing 4.5 minutes, against 6.3 on 3 threads).
+
+## The model bench's front-end and sampler-noise runs (2026-12-21)
+
+Hand runs of bench/model/frontend.sp and bench/model/sampler_noise.sp as bench/model.tcl writes them (the
+reference model runs' corner header and netlist, signoff's ngspice start-up file), schematic throughout, the
+former deck (5c5072a) and the new one side by side on the shared machine (load 8 to 14 on its 8
+cores, so every figure here is above an idle machine's), CPU = user + system of each ngspice process,
+wall in brackets; build/co/t_fe_* and t_sn_*.
+
+| run | tt before | tt after | slow before | slow after |
+|---|---|---|---|---|
+| frontend CPU s (wall) | 93.4 (108.2) | 51.3 (65.8) | 101.6 (124.4) | 55.7 (80.8) |
+| sampler_noise CPU s (wall) | 41.9 (53.5) | 24.2 (35.3) | 31.8 (36.9) | 21.6 (27.1) |
+| sampler_noise time points | 45,209 | 23,639 | 45,151 | 24,951 |
+
+What changed. Front end: the transient by the trapezoidal rule at a 7 ps maximum step (gear at 4 ps before),
+56 ns for 65 (8 bits of hold for 12, 50 of PRBS7 for 64), saving only the vectors it reads; the dc sweep in
+20 mV steps for 10. Sampler noise: one run for the impulse scan's flat precharge stretch (53 runs for 56),
+CLK's source 0.55 ns earlier with the reference run's null pulse kept at its place against it, each run
+ending 20 ps after the observation instant (the failure note "Sampler noise window: the flat tail of the
+impulse sensitivity is an offset of the reference run" says what the flat stretch is).
+
+| figure (tt; slow) | before | after | tolerance |
+|---|---|---|---|
+| pads' pulse, worst sample | | 2.6 mV (0.46 % of the peak); 2.8 mV (0.44 %) | 1 % of the peak |
+| pulse peak, mV at ps | 570.42 at 688.05; 652.28 at 688.84 | 570.51 at 688.29; 652.38 at 688.90 | |
+| buf_tau_s, buf_delay_s | 46.50, -5.25 ps; 58.50, -4.50 ps | the same | 0.5 ps |
+| clk_rise / clk_fall_delay_ps | 126.29 / 126.14; 163.15 / 163.35 | +0.00 / -0.04; +0.01 / -0.04 | 0.5 ps |
+| fe_noise_v | 0.8209 mV; 1.0340 mV | the same | 1 % |
+| idd_frontend_ma | 2.2000; 2.1873 | -0.25 %; -0.24 % (window 20 to 55 ns) | |
+| pulse_in_dc_v | 2.38 mV; 2.33 mV | +0.28 mV; +0.28 mV | |
+| buf_out_v, worst point | | 0.13 mV; 0.14 mV | |
+| sampler teff_ps | 30.124; 48.949 | 30.121; 48.948 | 1 % |
+| isf_centre_ps | 21.935; 30.525 | 21.946; 30.533 | |
+| sampler_noise_v | 859.78 uV; 893.05 uV | +0.08 %; +0.001 % | 1 % |
+| margin_ui | 0.3186; 0.3274 | 0.3182; 0.3270 | 0.005 UI |
+| margin_ui_spec | 0.1793; 0.1914 | 0.1790; 0.1902 | 0.005 UI |
+| margin_ui_hr, margin_ui_fr | 0.3301, 0.4207; 0.3286, 0.4206 | 0.3300, 0.4207; 0.3286, 0.4206 | |
+| channel check (agrees; peak time diff) | 1, 7.24 ps; 1, 7.57 ps | 1, 7.01 ps; 1, 7.51 ps | agrees |
+
+The margins come from the reference model runs with their frontend and sampler_noise folders replaced by the
+new runs (build/co/hyb_tt, hyb_slow: build_params, estimate.py at the reference's firmware offsets, and the
+lower modes' estimate with the channel check; the bring-up not rerun); the same pipeline on the reference's own
+folders (build/co/hyb_ref_tt) gives its params.json and margins exactly. The lanes' model_agreement was not
+checked here (no transistor lane run to hand): the full lane gives it. Tried and dropped: the trapezoidal
+rule at 10 ps (the pulse's peak 4.3 ps early at slow, and the channel check's peak-time gap 11.9 ps, over its
+10) and at 8 ps (9.6 ps); a 3 ps step in the scan's runs (the centroid 11 ps late at slow); KLU for the
+sampler's transients (more CPU than SPARSE there); three copies of the sampler in one run.
