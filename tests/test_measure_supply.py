@@ -11,13 +11,15 @@ VDD = 1.71
 DV = 0.02
 
 
-def synthetic(gain_ps_per_mv, dv=DV, delay=0.9e-9, t_dwell=16e-9, drop=None, gain_b=None):
-    """Three runs; CK's buffer delay at code c is delay + c*LSB - gain[c] * 1 ps/mV * (V - VDD); CKB's
-    (yckb) the same half a period later, with its own gains gain_b where given."""
+def synthetic(gain_ps_per_mv, dv=DV, delay=0.9e-9, t_start=8e-9, t_dwell=6e-9, drop=None, gain_b=None,
+              tail=0.0, ratio=0.55):
+    """The row deck's two slices {-1, 1}: CK's buffer delay at code c is delay + c*LSB - gain[c] * 1 ps/mV *
+    (V - VDD), plus tail * ratio**n on the n-th edge after the change into the code (the same in both
+    slices); CKB's (yckb) the same half a period later, with its own gains gain_b where given."""
     if gain_b is None:
         gain_b = gain_ps_per_mv
-    changes = 48e-9 + t_dwell * np.arange(15)
-    t_end = changes[-1] + t_dwell
+    changes = t_start + t_dwell * np.arange(15)
+    t_end = changes[-1] + t_dwell + 1e-9
     t = np.arange(0, t_end, 5e-12)
     ref0 = 1.075e-9
     ph0 = np.interp(t, *_trap(ref0, VDD - 0.4, VDD, 150e-12, t_end))
@@ -30,10 +32,12 @@ def synthetic(gain_ps_per_mv, dv=DV, delay=0.9e-9, t_dwell=16e-9, drop=None, gai
         for n in range(int(t_end / PERIOD)):
             nominal = ref0 + n * PERIOD
             d = np.searchsorted(bounds, nominal + delay, side="right") - 1
+            k = int((nominal + delay - bounds[d]) // PERIOD)
             code = S.CODES[d]
-            shift = -gain_ps_per_mv[d] * 1e-12 * (v_run - VDD) * 1e3
+            shift = -gain_ps_per_mv[d] * 1e-12 * (v_run - VDD) * 1e3 + tail * ratio ** k
             rises.append(nominal + delay + code * LSB + shift)
-            rises_b.append(nominal + delay + code * LSB + PERIOD / 2 - gain_b[d] * 1e-12 * (v_run - VDD) * 1e3)
+            rises_b.append(nominal + delay + code * LSB + PERIOD / 2 - gain_b[d] * 1e-12 * (v_run - VDD) * 1e3
+                           + tail * ratio ** k)
         y = clock(t, np.array(rises), vdd=v_run)
         ctl = controls_for(t, changes, S.CODES)
         ctl = {k: v * v_run / 1.8 for k, v in ctl.items()}   # controls_for drives 0/1.8 V: scale to the run
@@ -55,7 +59,8 @@ def test_known_gains_give_known_sensitivities():
     assert figures["sens_c20_ps_per_mv"] == pytest.approx(0.7, abs=0.002)
     assert figures["sens_c0_ps_per_mv"] == pytest.approx(0.3, abs=0.002)
     assert figures["delay_c0_ps"] == pytest.approx(900, abs=0.05)
-    assert figures["delay_c60_ps"] == pytest.approx(900 + 60 * 31.25, abs=0.05)
+    # the codes reached by a jump give no delay (their short dwell does not settle it)
+    assert not any(k.startswith("delay_c") and k != "delay_c0_ps" for k in figures)
     assert figures["i_rotator_ua"] == pytest.approx(1000)
     assert figures["i_clkbuf_ua"] == pytest.approx(100)
 
@@ -73,6 +78,23 @@ def test_the_step_is_read_from_the_runs():
     figures = S.measure(synthetic(gain, dv=0.01), VDD)
     assert figures["supply_step_mv"] == pytest.approx(10, abs=1e-6)
     assert figures["delay_ps_per_mv"] == pytest.approx(0.4, abs=0.004)
+
+
+def test_a_tail_the_same_in_both_slices_cancels():
+    # 20 ps on the first edge after every change, decaying by 0.55 an edge: the gains still hold
+    gain = np.full(16, 0.4)
+    gain[7] = 0.6
+    figures = S.measure(synthetic(gain, tail=20e-12), VDD)
+    assert figures["delay_ps_per_mv"] == pytest.approx(0.6, abs=0.002)
+    assert figures["sens_c4_ps_per_mv"] == pytest.approx(0.4, abs=0.002)
+    # the first code's three last edges are extrapolated to the settled delay
+    assert figures["delay_c0_ps"] == pytest.approx(900, abs=0.05)
+
+
+def test_the_model_decks_codes_fail_the_row():
+    from test_measure_supply_slices import slices
+    with pytest.raises(MeasureError):
+        S.measure(slices(np.full(8, 0.4)), VDD)
 
 
 def test_a_missing_run_fails():

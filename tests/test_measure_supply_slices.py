@@ -14,8 +14,8 @@ from test_measure_rotator import _trap, clock, controls_for
 
 VDD = 1.71
 DV = 0.02
-T_START = 20e-9
-T_DWELL = 8e-9
+T_START = 8e-9
+T_DWELL = 4e-9
 
 
 def slices(gain_ps_per_mv, gain_b=None, tail=6e-12, ratio=0.55, delay=0.9e-9, dv=DV, drop=None, centre=VDD):
@@ -24,7 +24,7 @@ def slices(gain_ps_per_mv, gain_b=None, tail=6e-12, ratio=0.55, delay=0.9e-9, dv
     gains (default: CK's)."""
     gain_b = gain_ps_per_mv if gain_b is None else gain_b
     changes = T_START + T_DWELL * np.arange(7)
-    t_end = changes[-1] + T_DWELL
+    t_end = changes[-1] + T_DWELL + 1e-9
     t = np.arange(0, t_end, 5e-12)
     ref0 = 1.075e-9
     ph0 = np.interp(t, *_trap(ref0, VDD - 0.4, VDD, 150e-12, t_end))
@@ -60,9 +60,8 @@ def test_known_gains_and_settled_delays():
     assert figures["supply_step_mv"] == pytest.approx(20, abs=1e-6)
     for code, g in zip(S.SLICE_CODES, gain):
         assert figures[f"sens_c{code}_ps_per_mv"] == pytest.approx(g, abs=0.002)
-    # the first code's tail (6 ps on the first edge) has settled to below 0.05 ps a step by its last edges,
-    # which are then averaged (within 0.15 ps)
-    assert figures["delay_c4_ps"] == pytest.approx(900 + 4 * 31.25, abs=0.15)
+    # the first code's tail (6 ps on the first edge, geometric) is extrapolated from its last three edges
+    assert figures["delay_c4_ps"] == pytest.approx(900 + 4 * 31.25, abs=0.05)
     assert not any(k.startswith("delay_c") and k != "delay_c4_ps" for k in figures)
     assert figures["delay_ps_per_mv"] == pytest.approx(0.5, abs=0.002)
     assert figures["i_rotator_ua"] == pytest.approx(1000)
@@ -71,7 +70,7 @@ def test_known_gains_and_settled_delays():
 
 
 def test_a_large_tail_is_extrapolated_away():
-    # 60 ps on the first edge: still 0.1 ps off on the last of the three read, and the gains hold
+    # 60 ps on the first edge: still 10 ps off on the last of the three read, and the gains hold
     figures = S.measure_slices(slices(np.full(8, 0.4), tail=60e-12), VDD)
     assert figures["delay_c4_ps"] == pytest.approx(900 + 4 * 31.25, abs=0.05)
     assert figures["sens_c12_ps_per_mv"] == pytest.approx(0.4, abs=0.002)

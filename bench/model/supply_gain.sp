@@ -30,31 +30,32 @@ supply_gain: delay of one giquart rotator plus its sampler clk_buf at one of VDD
 * their mean (the row deck's one-sided slopes, 0.403 and 0.374 ps/mV at tt, 0.541 and 0.519 at slow, put
 * the mean 0.3 ps and 0.2 ps above the delay at vdd itself).
 *
-* Sweep: code 4 from t = 0, then 12, 20, ..., 60, one every tdwell = 8 ns from tstart = 20 ns, and the last
-* code held tlast = 1 ns longer (77 ns in all): a code's window runs from 2 ns after the change into it (the
-* change is read at the controls' mid-swing, about 0.1 ns into the ramp) to the next change, 5.9 to 6 ns, which
-* holds three rising edges wherever they fall; the last code's ended at the run's end instead, 5.9 ns, where
-* an edge within 0.1 ns of the end was cut (a converter fault with CK some 270 ps late left code 60 two edges
-* at slow: docs/failures/c2c-fault-firmware-centre.md), so it runs 1 ns on.
-* Start-up: the operating point holds the eight phase nets at their mid level (.ic below), so that the
-* converter's AC-coupled gates (bench/rows/supply.sp's note) start within about 30 ps of their running
-* average instead of 270 ps.
-* Length, and how a code is read (bench/measure/supply.py measure_slices): a code's last three CK (CKB)
-* buffer edges from 2 ns after the change into it are read (8 ns holds three wherever the code's edge
-* falls; the edges before 2 ns still move with the interpolator). A jump of eight codes leaves the delay
+* Sweep: code 4 from t = 0 (tstart = 10 ns), then 12, 20, ..., 60, one every tdwell = 4 ns, and the last code
+* held tlast = 0.2 ns longer (38.2 ns in all), so that its window too holds a whole period.
+* Start-up: the operating point holds the eight phase nets at their mid level (.ic below), and the bench
+* phases start at tph = 0.33 ns instead of phases.sp's 1 ns (bench/rows/supply.sp's note: phases held still
+* until 1 ns left the converter's AC-coupled gates some 17 mV off their running average, 35 ps of delay that
+* took 20 ns to settle; phases that start where code 4's output would cross leave them within 1 mV).
+* How a code is read (bench/measure/supply.py measure_slices): a code's last CK (CKB) buffer edge from 2 ns
+* after the change into it to the next change (the change is read at the controls' mid-swing, about 0.1 ns
+* into the ramp; the window is one period wide, so it holds one edge wherever the code's edge falls; edges
+* within about 1.2 ns of the change still move with the interpolator). A jump of eight codes leaves the delay
 * settling for longer than the dwell (at tt up to 10 ps off 4 ns after the jump, at slow up to 20 ps 3 ns
-* after it, decaying by 0.7 a period), but the tail is the same in both slices (the same codes at the same
-* times), so a code's gain, the mean of its three edges' differences between the slices, holds: the
-* edge-by-edge differences agree within 0.1 ps (0.3 %). The first code's 20 ns from the operating point
-* settle as one pole (0.57 a period at tt, 0.66 at slow), so its delay at vdd, for clk_delay_s, is its last
-* three edges' geometric limit (Aitken's extrapolation; three edges after a jump do not follow one pole,
-* so the other codes give no delay).
-* Against the row deck's baselines (build/base/model_tt and model_slow: sixteen codes, three supplies, gear
-* at 5 ps) this deck's hand runs, before the balancing gates, (build/h2/run/sg3_tt_*, sg3_slow_*, extracted rotator) give the worst gain
-* 0.3900 against 0.3916 ps/mV at tt and 0.5262 against 0.5286 at slow (CK side, what the model takes:
-* 0.3899 against 0.3889 and 0.5257 against 0.5281), and the delay less the same rotator table 84.19
-* against 83.79 ps at tt and 111.66 against 111.37 ps at slow; 122 and 128 CPU s a corner for the two
-* slices together against 1,376 and 1,336 s, on a loaded machine.
+* after it), but the tail is nearly the same in both slices (the same codes at the same times), so a code's
+* gain, the difference of its edge between the slices, holds: single codes read 2 to 4 ns after the jump
+* differ from their 2 to 8 ns reading by up to 1.3 %, and the worst of the eight by 0.3 % at slow and 0.7 % at tt
+* (this deck's former runs with 8 ns a code, build/base/model_slow and model_tt, extracted rotator). The first
+* code's delay at vdd, for clk_delay_s, is the geometric limit of its last three edges (Aitken's
+* extrapolation; three edges after a jump do not follow one pole, so the other codes give no delay). With
+* code 4 held 8 ns, that limit held within 0.05 ps at slow with tph = 0.3 ns and at tt with 0.33 ns, but
+* missed by 0.3 ps at the other corner (hand runs build/co/sa_slow, sa_tt, sc_slow, sc_tt); held 10 ns with
+* tph = 0.33 ns it holds at both (build/co/sd_slow, sd_tt: 972.16 and 795.94 ps against 972.18 and 795.92
+* from the former 20 ns start).
+* Against the former deck (20 ns start-up, 8 ns a code, 77 ns; both run side by side, extracted rotator):
+* FIGURES_SLICES
+* Earlier, against the row deck's baselines (sixteen codes, three supplies, gear at 5 ps), the former deck's
+* hand runs, before the balancing gates (build/h2/run/sg3_tt_*, sg3_slow_*, extracted rotator), gave the worst
+* gain 0.3900 against 0.3916 ps/mV at tt and 0.5262 against 0.5286 at slow.
 * Time step: at most 10 ps, the trapezoidal rule, KLU. On this deck at tt (hand runs in build/h2/run,
 * sg_*), gear at 10 ps moved the code delays by +0.7 ps and spread the codes' gains by 3 %, against gear at
 * 5 ps (the row deck's setting until now); the trapezoidal rule at 10 ps agreed with gear at 5 ps within
@@ -67,7 +68,7 @@ supply_gain: delay of one giquart rotator plus its sampler clk_buf at one of VDD
 * the slice: .param sstep = -1 or 1, written by bench/model.tcl into the run folder
 .include slice.sp
 
-.param tstart=20n tdwell=8n ncodes=8 tedge=100p dv=20m tmax=10p tlast=1n
+.param tstart=10n tdwell=4n ncodes=8 tedge=100p dv=20m tmax=10p tlast=0.2n tph=0.33n
 .param tstop={tstart + (ncodes - 1)*tdwell + tlast}
 .param vrun={vdd + sstep*dv}
 .csparam vrunc={vrun}
@@ -83,8 +84,8 @@ Vddr vddr 0 {vrun}
 Vddb vddb 0 {vrun}
 Vdds vdds 0 {vrun}
 
-* --- bench phases (off-die: fixed at the nominal vdd), loads of the phase nets
-Xph ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 phases
+* --- bench phases (off-die: fixed at the nominal vdd), from tph (the start-up above), loads of the phase nets
+Xph ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 phases t0={tph}
 Cph0 ph0 0 60f
 Cph1 ph1 0 60f
 Cph2 ph2 0 60f
@@ -192,7 +193,7 @@ Xbalb6 yckb balb6 vdds 0 cmos_inv
 .control
 set num_threads=1
 set filetype=binary
-* --- the codes, one every tdwell from tstart: 4 (from t = 0), 12, 20, ..., 60
+* --- the codes: 4 from t = 0, then 12, 20, ..., 60, one every tdwell from tstart
 let nchg = ncodesc - 1
 let tchg = tstartc + tdwellc*vector(nchg)
 let cold = 8*vector(nchg) + 4

@@ -1,6 +1,6 @@
-supply: delay of one giquart rotator plus its sampler clk_buf at VDD and VDD +- 20 mV, sixteen codes (supply sensitivity)
+supply: delay of one giquart rotator plus its sampler clk_buf at VDD -+ 20 mV, sixteen codes (supply sensitivity)
 * Bench of the specification's row supply_sensitivity (schematic). Measured by bench/measure/supply.py (the
-* bench's post script), which reads supply_-1.raw, supply_0.raw and supply_1.raw from the run folder.
+* bench's post script), which reads supply_-1.raw and supply_1.raw from the run folder.
 *
 * Circuit
 * - One rotator (the drawn block, extracted) on the bench phases (bench/parts/phases.sp, each through 50 ohm, with 60 fF
@@ -20,29 +20,45 @@ supply: delay of one giquart rotator plus its sampler clk_buf at VDD and VDD +- 
 *   input common mode against their own supply, as it would in the chip. The IB source does not move either
 *   (the bias block's PMOS mirror keeps its current when VDD steps, within its 10 Meg).
 *
-* Sweep (.control below; nothing is generated)
-* - Three transients, at vdd - 20 mV, vdd and vdd + 20 mV (steady supplies). 20 mV: large enough that the
-*   delay change (about 8 ps at 0.4 ps/mV) stands far above the crossing-time error of the transient
-*   (10 ps maximum step, linear interpolation: well under 0.1 ps), small enough (1.2 % of VDD) that the delay
-*   stays linear in VDD (the post script prints both one-sided slopes), and about the size of the die's
-*   first dip (25 mV) that bench/parts/package.sp's note gives for the neighbouring lanes' 20 mA step.
-* - In each, code 0 from t = 0 (30 ns), then codes 4, 8, ..., 60, one every 16 ns (two octant positions in
-*   every octant: its first code and its middle one).
-* - Start-up: the operating point holds the eight phase nets at their mid level (.ic), so that the
-*   converter's AC-coupled gates start within about 30 ps of their running average (270 ps from the plain
-*   operating point, when it took 48 ns to centre); code 0 is read from 20 ns (its delay then within 0.3 ps).
-* - Delay of a code: buffer output rising through half of its own supply, less the latest rising zero
-*   crossing of v(ph0) - v(ph4) at the rotator's pins, averaged over the edges from 10 ns after the change
-*   to the next change, modulo the 2 ns period and unwrapped along the ideal 31.25 ps-a-code ladder.
-* - delay_ps_per_mv: worst over the sixteen codes and the two outputs of |delay(+20 mV) - delay(-20 mV)|
-*   / 40 mV. Also per code (CK side) sens_cN_ps_per_mv and delay_cN_ps at vdd, and the currents.
-* - Solver and step: KLU, the trapezoidal rule, at most 10 ps. At slow (extracted rotator) delay_ps_per_mv
-*   came out 0.5283 (signoff sim, build/h2/supply_slow) against 0.5286 from this deck's former settings
-*   (gear, 5 ps, SPARSE, 48 ns start-up; the baseline run build/base/model_slow), every code within 0.3 %
-*   (hand run build/h2/run/row_t10_slow), at a third of the CPU time (452 s against 1336 s, both on a
-*   loaded machine); at 20 ps 0.5310 (row_t20_slow), but single codes moved by up to 2 % and the slope
-*   above vdd by 3.5 %, so 10 ps is kept. The clk_buf fault (tests/faults/clkbuf_pullup_length.patch) reads
-*   1.287 ps/mV on this deck at slow (build/h2/fault_slow): caught.
+* Sweep (.control below; nothing is generated): the model deck's method (bench/model/supply_gain.sp) on the
+* row's sixteen codes
+* - Two transients (two slices), at vdd - 20 mV and vdd + 20 mV (steady supplies), the same codes at the
+*   same times in both; the row's figure is their central difference. 20 mV: large enough that the delay
+*   change (about 10 ps at 0.52 ps/mV) stands far above the crossing-time error of the transient (10 ps
+*   maximum step, linear interpolation: well under 0.1 ps), small enough (1.2 % of VDD) that the delay stays
+*   linear in VDD (the former third transient at vdd gave one-sided slopes of 0.541 and 0.507 ps/mV at slow,
+*   whose mean is the central one), and about the size of the die's first dip (25 mV) that
+*   bench/parts/package.sp's note gives for the neighbouring lanes' 20 mA step.
+* - In each, code 0 from t = 0 (tstart = 10 ns), then codes 4, 8, ..., 60, one every tdwell = 6 ns (two octant
+*   positions in every octant: its first code and its middle one), the last held tlast = 0.2 ns longer so
+*   that its window holds a whole period.
+* - Start-up: the operating point holds the eight phase nets at their mid level (.ic), and the bench phases
+*   start at tph = 0.45 ns instead of phases.sp's 1 ns. With the phases held still until 1 ns, the
+*   interpolator's outputs sat off balance for that long and charged the converter's coupling capacitors:
+*   its AC-coupled gates started some 17 mV off their running average, opposite ways (hand run
+*   build/co/probe_slow, extracted rotator, slow), which moved the delay by 35 ps and took 20 ns to settle
+*   (the former start-up of 30 ns). Phases that start where the first code's output would cross leave the
+*   gates within 1 mV (code 4: 0.7 mV at tph = 0.3 ns, -6.8 mV at 0, +4.9 mV at 0.5 ns; hand runs
+*   build/co/probe0_slow, probe0.3_slow, probe0.5_slow); that start moves with the first code's delay
+*   through the selectors and interpolator, about 31 ps a code, so code 0 takes 0.45 ns where the model
+*   deck's code 4 takes 0.33 ns.
+* - Reading (bench/measure/supply.py measure): an edge's phase is the buffer output rising through half of
+*   its own supply, less the latest rising zero crossing of v(ph0) - v(ph4) at the rotator's pins, modulo the
+*   2 ns period and unwrapped along the ideal 31.25 ps-a-code ladder. A code's slope is its last edge from
+*   4 ns after the change into it to the next change (a window of one period: one edge wherever the code's
+*   edge falls), (phase(-20 mV) - phase(+20 mV)) / 40 mV; code 0's from its last three edges, which also give
+*   its delay (their geometric limit, the mean of the two slices). After a jump the delay settles with the
+*   converter's AC coupling (about 4.6 ns at slow), and so, less, does the slope: in this deck's former runs
+*   (16 ns a code, build/co/base_slow, extracted rotator, slow) single codes read from the edge 4 to 6 ns
+*   after the change came out up to 1.3 % below their 10 to 16 ns window, and the worst code over both
+*   outputs 0.5239 against 0.5232 ps/mV.
+* - delay_ps_per_mv: worst over the sixteen codes and the two outputs of |slope|. Also per code (CK side)
+*   sens_cN_ps_per_mv, delay_c0_ps at vdd, and the currents over the whole periods of code 0 from 2 ns.
+* - Solver and step: KLU, the trapezoidal rule, at most 10 ps (at 20 ps single codes moved by up to 2 %;
+*   gear at 10 ps shifted delays: the failure note "supply decks: gear at 10 ps moved the delays and spread
+*   the gain").
+* - Against the former deck (three transients, 30 ns start-up, 16 ns a code), both run by signoff side by
+*   side, extracted rotator: FIGURES_ROW
 * the rotator: a listed cell (the drawn block, extracted), served by signoff
 * the loads' cells (listed cells in signoff/giquart.toml: signoff serves them and drops these copies)
 .include rx/clk_buf.sp
@@ -51,8 +67,8 @@ supply: delay of one giquart rotator plus its sampler clk_buf at VDD and VDD +- 
 .include bench/parts/phases.sp
 .include bench/parts/ibias.sp
 
-.param tstart=30n tdwell=16n ncodes=16 tedge=100p dv=20m tmax=10p
-.param tstop={tstart + (ncodes - 1)*tdwell}
+.param tstart=10n tdwell=6n ncodes=16 tedge=100p dv=20m tmax=10p tlast=0.2n tph=0.45n
+.param tstop={tstart + (ncodes - 1)*tdwell + tlast}
 .csparam vddc={vdd}
 .csparam tstartc={tstart}
 .csparam tdwellc={tdwell}
@@ -67,8 +83,8 @@ Vddr vddr 0 {vdd}
 Vddb vddb 0 {vdd}
 Vdds vdds 0 {vdd}
 
-* --- bench phases (off-die: fixed at the nominal vdd), loads of the phase nets
-Xph ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 phases
+* --- bench phases (off-die: fixed at the nominal vdd), from tph (the start-up above), loads of the phase nets
+Xph ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 phases t0={tph}
 Cph0 ph0 0 60f
 Cph1 ph1 0 60f
 Cph2 ph2 0 60f
@@ -192,8 +208,8 @@ let odo = floor(ko/2)
 let odn = floor(kn/2)
 let nwo = (cold - 8*ko) + po*(8 - 2*(cold - 8*ko))
 let nwn = (cnew - 8*kn) + pn*(8 - 2*(cnew - 8*kn))
-* --- three supplies: vdd - dv, vdd, vdd + dv (raw files supply_-1.raw, supply_0.raw, supply_1.raw)
-foreach s -1 0 1
+* --- two supplies: vdd - dv, vdd + dv (raw files supply_-1.raw, supply_1.raw)
+foreach s -1 1
   let vrun = vddc + $s*dvc
   alter vddr dc = $&vrun
   alter vddb dc = $&vrun
