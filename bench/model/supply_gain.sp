@@ -1,6 +1,6 @@
 supply_gain: delay of one giquart rotator plus its sampler clk_buf at one of VDD -+ 20 mV, one code an octant (the model's supply-to-phase gain)
 * A model deck (bench/model.tcl runs it), not a row bench: the row supply_sensitivity has its own deck,
-* bench/rows/supply.sp, with sixteen codes and three supplies. This deck is one slice of the model's
+* bench/rows/supply.sp, with sixteen codes by the same method. This deck is one slice of the model's
 * measurement: bench/model.tcl runs it twice side by side, in run folders supply_m and supply_p, each with a
 * slice.sp that sets .param sstep = -1 or +1 (the die supply at vdd + sstep x 20 mV). bench/measure/supply.py
 * --slices reads both raw files (supply_gain.raw) and prints, per code, the gain |delay(-20 mV) -
@@ -51,8 +51,10 @@ supply_gain: delay of one giquart rotator plus its sampler clk_buf at one of VDD
 * missed by 0.3 ps at the other corner (hand runs build/co/sa_slow, sa_tt, sc_slow, sc_tt); held 10 ns with
 * tph = 0.33 ns it holds at both (build/co/sd_slow, sd_tt: 972.16 and 795.94 ps against 972.18 and 795.92
 * from the former 20 ns start).
-* Against the former deck (20 ns start-up, 8 ns a code, 77 ns; both run side by side, extracted rotator):
-* FIGURES_SLICES
+* Against the former deck (20 ns start-up, 8 ns a code, 77 ns; hand runs side by side, extracted rotator,
+* build/co/sl_new_* and sl_old_*): the worst gain 0.4036 against 0.3991 ps/mV at tt (+1.1 %) and 0.5266
+* against 0.5254 at slow (+0.2 %), the delay 795.94 against 795.92 ps and 972.16 against 972.18; the two
+* slices 18.8 against 34.7 CPU s at tt and 18.7 against 36.4 at slow.
 * Earlier, against the row deck's baselines (sixteen codes, three supplies, gear at 5 ps), the former deck's
 * hand runs, before the balancing gates (build/h2/run/sg3_tt_*, sg3_slow_*, extracted rotator), gave the worst
 * gain 0.3900 against 0.3916 ps/mV at tt and 0.5262 against 0.5286 at slow.

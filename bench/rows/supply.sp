@@ -57,8 +57,12 @@ supply: delay of one giquart rotator plus its sampler clk_buf at VDD -+ 20 mV, s
 * - Solver and step: KLU, the trapezoidal rule, at most 10 ps (at 20 ps single codes moved by up to 2 %;
 *   gear at 10 ps shifted delays: the failure note "supply decks: gear at 10 ps moved the delays and spread
 *   the gain").
-* - Against the former deck (three transients, 30 ns start-up, 16 ns a code), both run by signoff side by
-*   side, extracted rotator: FIGURES_ROW
+* - Against the former deck (three transients, 30 ns start-up, 16 ns a code; 810 ns of transient against
+*   200 ns now), both run by signoff side by side, extracted rotator: delay_ps_per_mv 0.5247 against 0.5232
+*   at slow (+0.3 %; build/co/new_slow, old_slow), 0.4031 against 0.4026 at tt (+0.15 %; new_tt, old_tt),
+*   single codes within 1.3 %; 77 against 252 CPU s at slow, 54 against 224 at tt (a loaded machine). The
+*   clk_buf fault (tests/faults/clkbuf_pullup_length.patch) reads 1.394 ps/mV at slow (build/co/fault_slow;
+*   1.393 on the former deck): caught.
 * the rotator: a listed cell (the drawn block, extracted), served by signoff
 * the loads' cells (listed cells in signoff/giquart.toml: signoff serves them and drops these copies)
 .include rx/clk_buf.sp
