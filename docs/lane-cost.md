@@ -377,3 +377,35 @@ The clean-clone CI run of f942779 (2026-12-20, nothing else running; the flow on
 minutes), about 190 CPU minutes, green, SIGNOFF PASS on both configurations with every figure of the spec
 check equal to 93655ee's; the spec check 1,294 s, the faults check 399 s; the flow's bench 8.1 flow minutes
 (detailed routing 4.5 minutes, against 6.3 on 3 threads).
+
+## The supply decks on two slices and a centred start (2026-12-21)
+
+The row deck (bench/rows/supply.sp) now runs the model deck's method: two slices at vdd -+ 20 mV (the row's
+figure is their central difference; the third transient at vdd went), sixteen codes at 6 ns a code, each
+read from its last edge 4 to 6 ns after the jump (the settling after a jump is nearly the same in both
+slices), 200 ns of transient where it had 810. Both decks' bench phases start at 0.45 ns (row, code 0) or
+0.33 ns (model, code 4) instead of 1 ns: the 1 ns hold charged the converter's coupling capacitors some
+17 mV off centre, which took 20 ns to settle (failure note "supply decks: the bench phases' 1 ns hold
+charged the converter's coupling capacitors"); the first code now needs 10 ns. The model deck
+(bench/model/supply_gain.sp) reads each code from one edge 2 to 4 ns after the jump, 4 ns a code: 38.2 ns a
+slice where it had 77. Extracted rotator; CPU is user + system seconds of each run on the loaded shared
+machine, old and new side by side (the row by `signoff sim`, the slices as hand runs with signoff's header and
+start-up file).
+
+| run | CPU s before, after (tt) | CPU s before, after (slow) | figure, before / after (tt) | figure, before / after (slow) | tolerance | run folders (build/co/) |
+|---|---|---|---|---|---|---|
+| supply row | 224, 54 (wall 276, 73 s) | 252, 77 (wall 328, 110 s) | delay_ps_per_mv 0.4026 / 0.4031 (+0.15 %) | 0.5232 / 0.5247 (+0.3 %) | 3 % | old_tt, new_tt; old_slow, new_slow |
+| supply row, clk_buf fault | | 72 | | 1.393 / 1.394 ps/mV (fails, at most 0.8) | fails | fault_slow |
+| model slices supply_m + supply_p | 34.7, 18.8 | 36.4, 18.7 | gain 0.3991 / 0.4036 ps/mV (+1.1 %); delay_c4 795.92 / 795.94 ps | 0.5254 / 0.5266 (+0.2 %); 972.18 / 972.16 ps | 3 %, 0.3 ps | sl_old_tt_*, sl_new_tt_*; sl_old_slow_*, sl_new_slow_* |
+| model bench (two ngspice slots here, four in the bench) | 732 (reference), 647 | 706 (reference), 638 | margin_ui 0.3186 / 0.3185, margin_ui_spec 0.1793 / 0.1792; clk_delay_supply_ps 107.96 / 107.98 | margin_ui 0.3274 / 0.3274, margin_ui_spec 0.1914 / 0.1913; 140.02 / 140.00 | 0.005 UI | model_tt, model_slow (against build/base/model_tt, model_slow) |
+
+Per code, the row's slopes stay within 1.3 % of the former deck's (single edges soon after a jump still
+carry part of the jump's tail; the worst code over both outputs is the figure, and it moved by 0.3 % or
+less). The currents (rotator, clk_buf, sampler) are now the mean over whole periods of the first code's
+dwell: the former window ran 0.05 period past whole periods, which moved the clk_buf's current by up to 3 %.
+The model benches (run from a copy of this branch with two job slots instead of four, which changes no
+figure) gave every figure of the reference runs unchanged but those that follow the supply gain and the
+currents (78 of 516 figures at tt, 37 of 457 at slow): the margins by 0.0001 UI at most, the loops' edges
+and centres by 0.42 ps or less. Their CPU is not side by side with the reference runs, so it shows only
+that the slices' saving (some 17 CPU s a corner) is in it. A CI run makes the slices nine times and the
+row twice (spec check and the clk_buf fault): about 150 + 350 CPU s less.
