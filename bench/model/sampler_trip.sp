@@ -22,18 +22,29 @@ sampler_trip: one sa_sampler's own trip point and aperture, for the model (one m
 * was tried and left: its trip points after a decision 1 came out up to 0.9 mV off the two-cycle trial's,
 * hand runs build/h2/run/st3_*.)
 *
-* Searches (in this run, so on this sample's mismatch, at this corner): each is a bracketed secant search.
-* A trial's readout is AP - AN at 14 times 20 ps apart from CLK's 50 %; its decision is the sign of the last
-* (1: AN fell). Until both decisions are seen, a search steps from its start by 4 mV at the pads (trip_up,
-* from 0), 1.5 mV (trip_dn, from trip_up) or 8 ps (the apertures, from 20 ps before CLK's 50 %), doubling,
-* within +-100 mV at the pads or +-300 ps (else it fails; the pads' trip point is the sampler's own less
-* rx_inbuf's output offset, over its gain of about 2, and with the sampler's 3/0.15 input pair +-40 mV no
-* longer held every sample). Then its next value is the bracket ends' linear interpolation
-* to zero of their latest readout that is below 150 mV in both (the latch still small-signal) (the
-* estimate), tried a little past it towards the other decision's end (by a fifth of its distance from the
-* last trial, at least twice the search's end), within the bracket's inner 80 %; it ends when two successive
-* estimates agree within 0.025 mV at the pads (trip; about 0.05 mV at the pins) or 0.1 ps (aperture), or
-* after 12 trials, with its last estimate as its answer.
+* Searches (in this run, so on this sample's mismatch, at this corner), each a secant search on the DUT's
+* latch: a trial's readout is AP - AN at 14 times 20 ps apart from CLK's 50 % in cycle 1, its decision the
+* sign of the last (1: AN fell, Q rises). After each trial the search extrapolates the readout to zero (the
+* estimate) at the latest of those times, from the third on, at which it is small-signal (below 150 mV) both
+* in this trial and in its partner: of the search's earlier trials the nearer of the previous one and the
+* latest of the other decision; at trip_dn's and the falling aperture's first trial the slopes over the last
+* pair of the search before it (trip_up's, the rising aperture's) stand in for a partner. An estimate must lie
+* towards the other decision, and inside the bracket once both decisions are seen; the next trial goes a
+* little past it (so that it closes the bracket within 0.9 of the search's resolution where this trial is
+* within 0.7 of it, else by a twentieth of the step, at least 0.2 of the resolution). Without an estimate a
+* search steps from its start by 4 mV at the pads (trip_up, from 0), 1.5 mV (trip_dn, from trip_up), 3 ps (the
+* rising step's aperture, from 14.5 ps before CLK's 50 %: the answers lie 11 to 18 ps before it at tt and
+* slow) or 4 ps (the falling step's, from the rising one's answer), doubling, within +-100 mV at the pads or
+* +-300 ps (else it fails; the pads' trip point is the sampler's own less rx_inbuf's output offset, over its
+* gain of about 2, and with the sampler's 3/0.15 input pair +-40 mV no longer held every sample), or, with
+* both decisions seen, takes the bracket ends' interpolation. A search ends when the latest trials of the two
+* decisions lie within its resolution of each other (0.15 mV at the pads, about 0.4 mV at the pins; 0.5 ps),
+* or when a trial lies within a quarter of the resolution of its own estimate read where the readout's slope
+* times the resolution exceeds 40 mV; its last estimate is its answer (after 12 trials at most). The slope
+* rule is for the latch's own offset: near the trip point AP - AN sits at some -5 mV over the first readouts
+* (slow sample 5, a trial 0.01 mV from its trip point: hand run build/co/h/rd_s5, schematic), which moves an
+* estimate read there by tenths of a mV, and one read late (the readout grows about 1.8 times a step at slow)
+* by a few uV.
 *  1. trip_up after a decision 0, trip_dn after a decision 1: the pins' DC differential (an operating point)
 *     at the searches' answers; trip_mv is their mean, hyst_mv = trip_up - trip_dn.
 *  2. Apertures: the pins go from trip - 50 mV to trip + 50 mV (rising, about trip_up; falling likewise
@@ -42,14 +53,17 @@ sampler_trip: one sa_sampler's own trip point and aperture, for the model (one m
 *     pins' differential crosses the trip point (in the last trial; its delay from the step does not depend
 *     on the step's time) less the time of CLK's 50 % rise.
 * Why this is enough for the model: it needs each trip point to about 0.1 mV and each aperture to about
-* 0.5 ps. Against the row deck's former bisections (11 and 12 steps: 0.08 mV and 0.22 ps) on the same
-* mismatch samples (build/base/model_tt sampler_s1..3, model_slow sampler_s1, s3, s4; this deck's hand runs
-* build/h2/run/tc_*): trip_mv within 0.07 mV, each trip point within 0.11 mV, aperture_ps within 0.09 ps
-* and each step's aperture within 0.15 ps, in 16 to 20 transients a sample (56 before). Solver: KLU.
-* With the sampler's 3/0.15 input pair (hand runs of this deck, slow, samples 1 to 8, build/co/trip): 170
-* transients and 228 CPU s for the eight (the former cell and +-40 mV: 158 and 215 s); trip_mv as bench
-* sampler's on the same samples; sample 5 (-35.3 mV) needs the wider range.
-* A search that cannot bracket its answer prints trip_mv and aperture_ps as failed, which fails the bench.
+* 0.5 ps. Against the former bracketed secant searches (ended on two successive estimates within 0.025 mV at
+* the pads or 0.1 ps; the model bench's runs build/base/model_tt and model_slow, sampler_s1..8), this deck's
+* hand runs on the same samples (build/co/h/vt_s1..8 at tt, vs_s1..8 at slow; schematic): each trip point
+* within 0.32 mV (trip_mv within 0.17 mV), each step's aperture within 0.49 ps (aperture_ps within 0.25 ps),
+* in 98 and 111 transients for the eight at tt and slow (153 and 150 before). Where the two differ by more
+* than 0.15 mV or 0.2 ps (tt samples 2 and 5, slow samples 3 and 6), searches run down to 0.01 mV and
+* 0.02 ps (hand runs build/co/h/tt_s2, tt_s5, ts_s3, ts_s6) lie within 0.08 mV and 0.21 ps of this deck's
+* figures and up to 0.36 mV and 0.54 ps from the former's, which could end on a bracket 3 to 5 ps wide
+* (failure note samp-search-stop-wide-bracket, the secant searches stopped on a wide bracket). Solver: KLU.
+* A search that finds no answer within its range prints trip_mv and aperture_ps as failed, which
+* fails the bench.
 * Also printed: inbuf_gain, cm_v (pins' DC common mode), clk_ps (CLK's 50 % in cycle 1), trials (the
 * transients this run took).
 .include bench/parts/ibias.sp
@@ -181,6 +195,15 @@ set tck = 0
 let rdc = vector(14)
 let rd0 = vector(14)
 let rd1 = vector(14)
+let rdp = vector(14)
+let rpt = vector(14)
+let spv = vector(14)
+let slp = vector(14)
+let slv = vector(14)
+let slp1 = vector(14)
+let slv1 = vector(14)
+let slp2 = vector(14)
+let slv2 = vector(14)
 * searches: 1 trip_up, 2 the rising step's aperture, 3 trip_dn, 4 the falling step's aperture
 foreach srch 1 2 3 4
   * ---- the search's setup
@@ -190,7 +213,8 @@ foreach srch 1 2 3 4
     set delta = 0.004
     set xmin = -0.1
     set xmax = 0.1
-    set tol = 2.5e-5
+    set tol = 1.5e-4
+    set haveslp = 0
     alter @vpre[pulse] = [ 0 -0.15 2e-10 2e-11 2e-11 1.46e-09 1e-07 ]
     alter @vstep[pulse] = [ 0 0 3e-09 1e-11 1e-11 1e-07 2e-07 ]
   end
@@ -200,20 +224,24 @@ foreach srch 1 2 3 4
     set delta = 0.0015
     set xmin = -0.1
     set xmax = 0.1
-    set tol = 2.5e-5
+    set tol = 1.5e-4
+    set haveslp = 1
+    let slp = slp1
+    let slv = slv1
     alter @vpre[pulse] = [ 0 0.15 2e-10 2e-11 2e-11 1.46e-09 1e-07 ]
     alter @vstep[pulse] = [ 0 0 3e-09 1e-11 1e-11 1e-07 2e-07 ]
   end
   if $srch = 2
     set sdir = -1
-    let xv = $tck - 2e-11
+    let xv = $tck - 1.45e-11
     set x = $&xv
-    set delta = 8e-12
+    set delta = 3e-12
+    set haveslp = 0
     let xv = $tck - 3e-10
     set xmin = $&xv
     let xv = $tck + 3e-10
     set xmax = $&xv
-    set tol = 1e-13
+    set tol = 5e-13
     alter @vpre[pulse] = [ 0 0 2e-10 2e-11 2e-11 1.46e-09 1e-07 ]
     let pb = $pup - 0.05/$g
     alter vtest dc = $&pb
@@ -223,14 +251,16 @@ foreach srch 1 2 3 4
   end
   if $srch = 4
     set sdir = 1
-    let xv = $tck - 2e-11
-    set x = $&xv
-    set delta = 8e-12
+    set x = $xa2
+    set delta = 4e-12
+    set haveslp = 1
+    let slp = slp2
+    let slv = slv2
     let xv = $tck - 3e-10
     set xmin = $&xv
     let xv = $tck + 3e-10
     set xmax = $&xv
-    set tol = 1e-13
+    set tol = 5e-13
     alter @vpre[pulse] = [ 0 0 2e-10 2e-11 2e-11 1.46e-09 1e-07 ]
     let pb = $pdn + 0.05/$g
     alter vtest dc = $&pb
@@ -240,6 +270,7 @@ foreach srch 1 2 3 4
   end
   set have0 = 0
   set have1 = 0
+  set havep = 0
   set est = 1e9
   set lastde = 1
   set going = 1
@@ -288,92 +319,223 @@ foreach srch 1 2 3 4
     destroy all
     let te = $tck + 3.2e-10
     set tend = $&te
-    * ---- its decision (1: AN fell), kept as the bracket's end
+    * ---- its decision (1: AN fell)
     if rdc[13] > 0
-      set have1 = 1
-      set x1 = $x
-      let rd1 = rdc
       set dlast = 1
+      let dirn = 0 - ($sdir)
     else
-      set have0 = 1
-      set x0 = $x
-      let rd0 = rdc
       set dlast = 0
+      let dirn = $sdir
     end
     let it = it + 1
-    echo "trial $&it of search $srch at $x: decision $dlast"
-    * ---- the next value
-    let both = $have0 * $have1
-    if both = 1
-      * latest readout at which both ends are small-signal and of opposite sign
-      let kk = -1
-      let k = 0
+    * ---- the slope's partner: of this search's earlier trials, the latest of the other decision or the
+    * previous one, whichever is nearer; at a search's first trial the slope of the search before it
+    set haspt = 0
+    if $havep = 1
+      set haspt = 1
+      set xpt = $xp
+      let rpt = rdp
+    end
+    if $dlast = 1
+      if $have0 = 1
+        let dda = abs($x - $x0)
+        let ddb = abs($x - $xpt)
+        if dda < ddb
+          set xpt = $x0
+          let rpt = rd0
+        end
+      end
+    else
+      if $have1 = 1
+        let dda = abs($x - $x1)
+        let ddb = abs($x - $xpt)
+        if dda < ddb
+          set xpt = $x1
+          let rpt = rd1
+        end
+      end
+    end
+    * ---- the estimate: the latest readout from the third on that is small-signal (below 150 mV) in this
+    * trial and in the partner, extrapolated to zero
+    let kk = -1
+    let xs = $x
+    let k = 2
+    if $haspt = 1
       while k < 14
-        if rd0[k] < 0
-          if rd1[k] > 0
-            if abs(rd0[k]) < 0.15
-              if abs(rd1[k]) < 0.15
-                let kk = k
-              end
+        if abs(rdc[k]) < 0.15
+          if abs(rpt[k]) < 0.15
+            if abs(rdc[k] - rpt[k]) > 1e-4
+              let kk = k
             end
           end
         end
         let k = k + 1
       end
-      if kk < 0
-        let xs = ($x0 + $x1)/2
-      else
-        let xs = $x0 + ($x1 - $x0)*(0 - rd0[kk])/(rd1[kk] - rd0[kk])
-      end
-      let de = abs(xs - $est)
-      set est = $&xs
-      if de < $tol
-        set going = 0
-      else
-        let lo = ($x0 + $x1 - abs($x1 - $x0))/2
-        let hi = ($x0 + $x1 + abs($x1 - $x0))/2
-        let w = hi - lo
-        * aim a little past the estimate, towards the end of the other decision than this trial's, so
-        * that the next trial likely brackets the estimate closely from that side
-        if $dlast = 1
-          let xo = $x0
-        else
-          let xo = $x1
-        end
-        let st = 0.2*abs(xs - $x)
-        if st < 2*$tol
-          let st = 2*$tol
-        end
-        let sg = (xo - xs)/abs(xo - xs + 1e-30)
-        let xn = xs + sg*st
-        if xn < lo + 0.1*w
-          let xn = lo + 0.1*w
-        end
-        if xn > hi - 0.1*w
-          let xn = hi - 0.1*w
-        end
-        set x = $&xn
+      if kk >= 0
+        let sl = (rdc[kk] - rpt[kk])/($x - $xpt)
       end
     else
-      * no bracket yet: step away from the last decision's side
-      if $dlast = 1
-        let xn = $x - $sdir*$delta
-      else
-        let xn = $x + $sdir*$delta
+      if $haveslp = 1
+        while k < 14
+          if abs(rdc[k]) < 0.15
+            if slv[k] > 0
+              let kk = k
+            end
+          end
+          let k = k + 1
+        end
+        if kk >= 0
+          let sl = slp[kk]
+        end
       end
-      let dn = 2*$delta
-      set delta = $&dn
-      set x = $&xn
-      if xn < $xmin
+    end
+    if kk >= 0
+      * the slope's sign is the search's (a later step or a lower level gives decision 0)
+      if sl*$sdir > 0
+        let xs = $x - rdc[kk]/sl
+        let spv = (rdc - rpt)/($x - $xpt + 1e-30)
+      else
+        let kk = -1
+      end
+    end
+    * ---- this trial kept as its decision's end and as the previous trial
+    if $dlast = 1
+      set have1 = 1
+      set x1 = $x
+      let rd1 = rdc
+    else
+      set have0 = 1
+      set x0 = $x
+      let rd0 = rdc
+    end
+    set xpr = $x
+    set xp = $x
+    let rdp = rdc
+    set havep = 1
+    let both = $have0 * $have1
+    * ---- an estimate must lie towards the other decision, and within the bracket once there is one
+    let cr = abs(xs - $x)
+    if kk >= 0
+      let ds = (xs - $x)*dirn
+      if ds <= 0
+        if cr >= $tol
+          let kk = -1
+        end
+      end
+    end
+    if kk >= 0
+      if cr >= $tol
+        if both = 1
+        let lo = ($x0 + $x1 - abs($x1 - $x0))/2
+        let hi = ($x0 + $x1 + abs($x1 - $x0))/2
+          if xs <= lo
+            let kk = -1
+          end
+          if xs >= hi
+            let kk = -1
+          end
+        end
+      end
+    end
+    let w = 1
+    if both = 1
+      let w = abs($x1 - $x0)
+    end
+    if kk >= 0
+      set est = $&xs
+      echo "trial $&it of search $srch at $xpr: decision $dlast, estimate $est from readout $&kk"
+    else
+      echo "trial $&it of search $srch at $xpr: decision $dlast"
+      if both = 1
+        * the bracket ends' interpolation (latest readout small-signal in both), else its middle
+        let kb = -1
+        let k = 2
+        while k < 14
+          if rd0[k] < 0
+            if rd1[k] > 0
+              if abs(rd0[k]) < 0.15
+                if abs(rd1[k]) < 0.15
+                  let kb = k
+                end
+              end
+            end
+          end
+          let k = k + 1
+        end
+        if kb < 0
+          let xs = ($x0 + $x1)/2
+        else
+          let xs = $x0 + ($x1 - $x0)*(0 - rd0[kb])/(rd1[kb] - rd0[kb])
+        end
+        set est = $&xs
+      end
+    end
+    * the end: both decisions seen, their latest trials within the search's resolution of each other (the
+    * estimate then lies between them)
+    if both = 1
+      if w <= $tol
         set going = 0
-        set ok = 0
-        echo "search $srch: no bracket within $xmin .. $xmax"
+        set lastde = $&w
+      end
+    end
+    * or: this trial within a quarter of the resolution of its estimate, from a readout steep enough that
+    * the latch's own offset there (under 10 mV of AP - AN) moves the estimate by less than that
+    if kk >= 0
+      if cr < 0.25*$tol
+        let ssl = abs(sl)*$tol
+        if ssl > 0.04
+          set going = 0
+          set lastde = $&cr
+        end
+      end
+    end
+    if $going = 1
+      if kk >= 0
+        * a little past the estimate: so that the next trial closes the bracket about it at 0.9 of the
+        * resolution where this trial is within 0.7 of it, else by a twentieth of the step (at least 0.2 of
+        * the resolution), inside the bracket
+        let st = 0.9*$tol - cr
+        if cr > 0.7*$tol
+          let st = 0.05*cr
+          if st < 0.2*$tol
+            let st = 0.2*$tol
+          end
+        end
+        let xn = xs + dirn*st
+        if both = 1
+          let lo = ($x0 + $x1 - abs($x1 - $x0))/2
+          let hi = ($x0 + $x1 + abs($x1 - $x0))/2
+          if xn <= lo
+            let xn = (xs + lo)/2
+          end
+          if xn >= hi
+            let xn = (xs + hi)/2
+          end
+        end
+      else
+        if both = 1
+          let xn = xs
+        else
+          let xn = $x + dirn*$delta
+          let dn = 2*$delta
+          set delta = $&dn
+        end
+      end
+    end
+    if $going = 1
+      if xn < $xmin
+        let xn = $xmin
       end
       if xn > $xmax
+        let xn = $xmax
+      end
+      let ax = abs(xn - $x)
+      if ax < 1e-15
         set going = 0
         set ok = 0
-        echo "search $srch: no bracket within $xmin .. $xmax"
+        echo "search $srch: no answer within $xmin .. $xmax"
       end
+      set x = $&xn
     end
     if it >= 12
       if $going = 1
@@ -383,6 +545,28 @@ foreach srch 1 2 3 4
     end
   end
   * ---- the search's answer
+  * the slope of the last estimate's pair, where both were small-signal, for the next search
+  if $srch < 3
+    let svt = vector(14)
+    let k = 0
+    while k < 14
+      let svt[k] = 0
+      if abs(rdp[k]) < 0.15
+        if abs(rpt[k]) < 0.15
+          let svt[k] = 1
+        end
+      end
+      let k = k + 1
+    end
+    if $srch = 1
+      let slp1 = spv
+      let slv1 = svt
+    else
+      let slp2 = 0 - spv
+      let slv2 = svt
+      set xa2 = $est
+    end
+  end
   if $srch = 1
     set pup = $est
     alter @vpre[pulse] = [ 0 0 2e-10 2e-11 2e-11 1.46e-09 1e-07 ]

@@ -39,23 +39,37 @@ sampler: resolve time of one sa_sampler 20 mV beyond its own untrimmed trip poin
 * starts its precharge exactly at the DUT's edge, and its kick there follows its own decision; had it
 * decided on the preconditioning, that kick would count as the DUT's hysteresis.
 *
-* Searches (every one in this run, so on this sample's mismatch, at this corner), each a bracketed secant
-* search: a trial's readout is the DUT's latch differential AP - AN at 14 times 20 ps apart from CLK's 50 %
-* in cycle 1, its decision the sign of the last (1: AN fell, Q rises). Until both decisions are seen, a search
-* steps from its start by 4 mV at the pads (trip_up, from 0), 1.5 mV (trip_dn, from trip_up) or 8 ps
-* (apertures, from 20 ps before CLK's 50 %), doubling, within +-100 mV at the pads or +-300 ps (else it fails;
-* the pads' trip point is the sampler's own less rx_inbuf's output offset, over its gain of about 2: with the
-* 3/0.15 input pair +-40 mV no longer held every sample: slow sample 5, build/co/new_slow16). Then its
-* next value is the bracket ends' linear interpolation to zero of their latest readout that is below 150 mV
-* in both (the latch still small-signal) (the estimate), tried a little past it towards the other
-* decision's end (by a fifth of its distance from the last trial, at least twice the search's end), within
-* the bracket's inner 80 %; it ends when two successive estimates agree within 0.025 mV at the pads (trip;
-* about 0.05 mV at the pins) or 0.1 ps (aperture), or after 12 trials, with its last estimate as its answer. (Until this deck the searches were bisections: 11 steps over
-* +-40 mV and 12 over 900 ps, each bracket's ends checked first, 56 transients of 3.95 ns a sample.)
+* Searches (every one in this run, so on this sample's mismatch, at this corner), each a secant search on the
+* DUT's latch: a trial's readout is AP - AN at 14 times 20 ps apart from CLK's 50 % in cycle 1, its decision
+* the sign of the last (1: AN fell, Q rises). After each trial the search extrapolates the readout to zero
+* (the estimate) at the latest of those times, from the third on, at which it is small-signal (below 150 mV)
+* both in this trial and in its partner: of the search's earlier trials the nearer of the previous one and the
+* latest of the other decision; at trip_dn's and the falling aperture's first trial the slopes over the last
+* pair of the search before it (trip_up's, the rising aperture's) stand in for a partner. An estimate must lie
+* towards the other decision, and inside the bracket once both decisions are seen; the next trial goes a
+* little past it (so that it closes the bracket within 0.9 of the search's resolution where this trial is
+* within 0.7 of it, else by a twentieth of the step, at least 0.2 of the resolution). Without an estimate a
+* search steps from its start by 4 mV at the pads (trip_up, from 0), 1.5 mV (trip_dn, from trip_up), 3 ps (the
+* rising step's aperture, from 14.5 ps before CLK's 50 %: the answers lie 11 to 18 ps before it at tt and
+* slow) or 4 ps (the falling step's, from the rising one's answer), doubling, within +-100 mV at the pads or
+* +-300 ps (else it fails; the pads' trip point is the sampler's own less rx_inbuf's output offset, over its
+* gain of about 2, and with the sampler's 3/0.15 input pair +-40 mV no longer held every sample), or, with
+* both decisions seen, takes the bracket ends' interpolation. A search ends when the latest trials of the two
+* decisions lie within its resolution of each other (0.15 mV at the pads, about 0.4 mV at the pins; 0.5 ps),
+* or when a trial lies within a quarter of the resolution of its own estimate read where the readout's slope
+* times the resolution exceeds 40 mV; its last estimate is its answer (after 12 trials at most). The slope
+* rule is for the latch's own offset: near the trip point AP - AN sits at some -5 mV over the first readouts
+* (slow sample 5, a trial 0.01 mV from its trip point: hand run build/co/h/rd_s5, schematic), which moves an
+* estimate read there by tenths of a mV, and one read late (the readout grows about 1.8 times a step at slow)
+* by a few uV.
+* (Until the secant searches they were bisections: 11 steps over +-40 mV and 12 over 900 ps, each
+* bracket's ends checked first, 56 transients of 3.95 ns a sample; then bracketed secant searches that
+* ended when two successive estimates agreed within 0.025 mV at the pads or 0.1 ps, 18 to 25.)
 *  1. trip_up: previous decision 0 (Vpre = -150 mV at the pads); trip_dn likewise after a decision 1. The
 *     trip points are the pins' DC differential (an operating point) at the searches' answers; trip_mv is
-*     their mean, hyst_mv = trip_up - trip_dn, trip_step_mv the larger of the two searches' last estimate
-*     changes at the pins (their resolution). The preconditioning sets the other samplers' previous decisions
+*     their mean, hyst_mv = trip_up - trip_dn, trip_step_mv the larger of the two searches' resolutions
+*     at the pins (the final bracket's width, or the last trial's distance from its estimate). The
+*     preconditioning sets the other samplers' previous decisions
 *     too, and hyst_mv holds their effect: without them the sampler's own is below the step (failure note
 *     samp-neighbour-history, the sampler's trip point depends on the other samplers' previous decisions).
 *  2. Resolve: the pads are set (two Newton steps on operating points) so that the pins' DC differential is
@@ -87,15 +101,25 @@ sampler: resolve time of one sa_sampler 20 mV beyond its own untrimmed trip poin
 *     couples into it through the NAND's pull-up. The four held trials and the longer resolve runs cost about
 *     7 of the 22 to 39 transients' worth a sample (39 CPU s a sample at slow, against 23.5 without them and
 *     with the former cell, build/co/base_slow).
-* Against the former bisections on the same samples (signoff's sample N has seed N, as the model bench's
-* sampler_sN: build/base/model_slow, sampler_s1..4), this deck at slow (signoff sim, build/h2/samp_slow):
-* trip_mv within 0.04 mV, each trip point within 0.11 mV, aperture_ps within 0.07 ps, resolve_ps within
-* 0.14 ps; 18 to 25 transients a sample instead of 56. Solver: KLU.
+* Against the former bracketed secant searches (ended on two successive estimates within 0.025 mV at the
+* pads or 0.1 ps) on the same 16 samples at slow (signoff sim with two slots, one run after the other at a
+* machine load of 10 to 11: build/co/row_old_slow, this deck build/co/row_new_slow; schematic): resolve_ps
+* within 0.14 % (the worst 375.78 ps against 375.76), runt_mv 75.9 to 77.6 mV (75.6 to 77.1 mV; the held
+* trials sit 0.1 mV from the trip points, which moved), kickback_mv within 0.07 mV, aperture_ps within
+* 0.55 ps, trip points within 0.32 mV but on samples 11 and 12, where the former search had ended short of
+* trip_up by 0.53 and 1.55 mV at the pins: this deck's trials there at 0.94 mV and at 5.78 and 6.18 mV at
+* the pads, above the former answers (0.83 and 5.72 mV), decided 0 (failure note
+* samp-search-stop-wide-bracket, the secant searches stopped on a wide bracket); 324 transients for the 16
+* instead of 408, 596 CPU s instead of 706 (37 against 44 a sample). At tt, 4 samples (build/co/row_old_tt4,
+* row_new_tt4): resolve_ps within 0.02 %, trip points within 0.16 mV, runt_mv within 0.8 mV, 72 transients
+* instead of 94, 128 CPU s instead of 191. trip_step_mv is now the final bracket (about 0.35 mV at the pins)
+* where it was the last change of the estimate. Solver: KLU.
 * Also printed: kickback_mv (largest excursion of the pins' differential from its DC value from the DUT's
 * CLK edge to 240 ps after it, in the resolve runs; it holds the other samplers' kicks as well as the DUT's),
 * kick_cm_mv (the same for the common mode), cm_v (pins' DC common mode), inbuf_gain (rx_inbuf's small-signal
 * DC gain, pins over pads, at the trip point), clk_rise_ps (20-80 % of the DUT's CLK), trials (transients).
-* A search that cannot bracket its answer prints resolve_ps = failed, which signoff counts as a failed figure.
+* A search that finds no answer within its range prints resolve_ps = failed, which signoff counts as a
+* failed figure.
 .include bench/parts/ibias.sp
 .option noinit
 
@@ -231,6 +255,15 @@ set tck = 0
 let rdc = vector(14)
 let rd0 = vector(14)
 let rd1 = vector(14)
+let rdp = vector(14)
+let rpt = vector(14)
+let spv = vector(14)
+let slp = vector(14)
+let slv = vector(14)
+let slp1 = vector(14)
+let slv1 = vector(14)
+let slp2 = vector(14)
+let slv2 = vector(14)
 * searches: 1 trip_up, 2 the rising step's aperture, 3 trip_dn, 4 the falling step's aperture
 foreach srch 1 2 3 4
   * ---- the search's setup
@@ -240,7 +273,8 @@ foreach srch 1 2 3 4
     set delta = 0.004
     set xmin = -0.1
     set xmax = 0.1
-    set tol = 2.5e-5
+    set tol = 1.5e-4
+    set haveslp = 0
     alter @vpre[pulse] = [ 0 -0.15 2e-10 2e-11 2e-11 1.46e-09 1e-07 ]
     alter @vstep[pulse] = [ 0 0 3e-09 1e-11 1e-11 1e-07 2e-07 ]
   end
@@ -250,20 +284,24 @@ foreach srch 1 2 3 4
     set delta = 0.0015
     set xmin = -0.1
     set xmax = 0.1
-    set tol = 2.5e-5
+    set tol = 1.5e-4
+    set haveslp = 1
+    let slp = slp1
+    let slv = slv1
     alter @vpre[pulse] = [ 0 0.15 2e-10 2e-11 2e-11 1.46e-09 1e-07 ]
     alter @vstep[pulse] = [ 0 0 3e-09 1e-11 1e-11 1e-07 2e-07 ]
   end
   if $srch = 2
     set sdir = -1
-    let xv = $tck - 2e-11
+    let xv = $tck - 1.45e-11
     set x = $&xv
-    set delta = 8e-12
+    set delta = 3e-12
+    set haveslp = 0
     let xv = $tck - 3e-10
     set xmin = $&xv
     let xv = $tck + 3e-10
     set xmax = $&xv
-    set tol = 1e-13
+    set tol = 5e-13
     alter @vpre[pulse] = [ 0 0 2e-10 2e-11 2e-11 1.46e-09 1e-07 ]
     let pb = $pup - 0.05/$g
     alter vtest dc = $&pb
@@ -273,14 +311,16 @@ foreach srch 1 2 3 4
   end
   if $srch = 4
     set sdir = 1
-    let xv = $tck - 2e-11
-    set x = $&xv
-    set delta = 8e-12
+    set x = $xa2
+    set delta = 4e-12
+    set haveslp = 1
+    let slp = slp2
+    let slv = slv2
     let xv = $tck - 3e-10
     set xmin = $&xv
     let xv = $tck + 3e-10
     set xmax = $&xv
-    set tol = 1e-13
+    set tol = 5e-13
     alter @vpre[pulse] = [ 0 0 2e-10 2e-11 2e-11 1.46e-09 1e-07 ]
     let pb = $pdn + 0.05/$g
     alter vtest dc = $&pb
@@ -290,6 +330,7 @@ foreach srch 1 2 3 4
   end
   set have0 = 0
   set have1 = 0
+  set havep = 0
   set est = 1e9
   set lastde = 1
   set going = 1
@@ -340,93 +381,223 @@ foreach srch 1 2 3 4
     set tend = $&te
     let te = $tck + 2.03e-9
     set tfull = $&te
-    * ---- its decision (1: AN fell), kept as the bracket's end
+    * ---- its decision (1: AN fell)
     if rdc[13] > 0
-      set have1 = 1
-      set x1 = $x
-      let rd1 = rdc
       set dlast = 1
+      let dirn = 0 - ($sdir)
     else
-      set have0 = 1
-      set x0 = $x
-      let rd0 = rdc
       set dlast = 0
+      let dirn = $sdir
     end
     let it = it + 1
-    echo "trial $&it of search $srch at $x: decision $dlast"
-    * ---- the next value
-    let both = $have0 * $have1
-    if both = 1
-      * latest readout at which both ends are small-signal and of opposite sign
-      let kk = -1
-      let k = 0
+    * ---- the slope's partner: of this search's earlier trials, the latest of the other decision or the
+    * previous one, whichever is nearer; at a search's first trial the slope of the search before it
+    set haspt = 0
+    if $havep = 1
+      set haspt = 1
+      set xpt = $xp
+      let rpt = rdp
+    end
+    if $dlast = 1
+      if $have0 = 1
+        let dda = abs($x - $x0)
+        let ddb = abs($x - $xpt)
+        if dda < ddb
+          set xpt = $x0
+          let rpt = rd0
+        end
+      end
+    else
+      if $have1 = 1
+        let dda = abs($x - $x1)
+        let ddb = abs($x - $xpt)
+        if dda < ddb
+          set xpt = $x1
+          let rpt = rd1
+        end
+      end
+    end
+    * ---- the estimate: the latest readout from the third on that is small-signal (below 150 mV) in this
+    * trial and in the partner, extrapolated to zero
+    let kk = -1
+    let xs = $x
+    let k = 2
+    if $haspt = 1
       while k < 14
-        if rd0[k] < 0
-          if rd1[k] > 0
-            if abs(rd0[k]) < 0.15
-              if abs(rd1[k]) < 0.15
-                let kk = k
-              end
+        if abs(rdc[k]) < 0.15
+          if abs(rpt[k]) < 0.15
+            if abs(rdc[k] - rpt[k]) > 1e-4
+              let kk = k
             end
           end
         end
         let k = k + 1
       end
-      if kk < 0
-        let xs = ($x0 + $x1)/2
-      else
-        let xs = $x0 + ($x1 - $x0)*(0 - rd0[kk])/(rd1[kk] - rd0[kk])
-      end
-      let de = abs(xs - $est)
-      set lastde = $&de
-      set est = $&xs
-      if de < $tol
-        set going = 0
-      else
-        let lo = ($x0 + $x1 - abs($x1 - $x0))/2
-        let hi = ($x0 + $x1 + abs($x1 - $x0))/2
-        let w = hi - lo
-        * aim a little past the estimate, towards the end of the other decision than this trial's, so
-        * that the next trial likely brackets the estimate closely from that side
-        if $dlast = 1
-          let xo = $x0
-        else
-          let xo = $x1
-        end
-        let st = 0.2*abs(xs - $x)
-        if st < 2*$tol
-          let st = 2*$tol
-        end
-        let sg = (xo - xs)/abs(xo - xs + 1e-30)
-        let xn = xs + sg*st
-        if xn < lo + 0.1*w
-          let xn = lo + 0.1*w
-        end
-        if xn > hi - 0.1*w
-          let xn = hi - 0.1*w
-        end
-        set x = $&xn
+      if kk >= 0
+        let sl = (rdc[kk] - rpt[kk])/($x - $xpt)
       end
     else
-      * no bracket yet: step away from the last decision's side
-      if $dlast = 1
-        let xn = $x - $sdir*$delta
-      else
-        let xn = $x + $sdir*$delta
+      if $haveslp = 1
+        while k < 14
+          if abs(rdc[k]) < 0.15
+            if slv[k] > 0
+              let kk = k
+            end
+          end
+          let k = k + 1
+        end
+        if kk >= 0
+          let sl = slp[kk]
+        end
       end
-      let dn = 2*$delta
-      set delta = $&dn
-      set x = $&xn
-      if xn < $xmin
+    end
+    if kk >= 0
+      * the slope's sign is the search's (a later step or a lower level gives decision 0)
+      if sl*$sdir > 0
+        let xs = $x - rdc[kk]/sl
+        let spv = (rdc - rpt)/($x - $xpt + 1e-30)
+      else
+        let kk = -1
+      end
+    end
+    * ---- this trial kept as its decision's end and as the previous trial
+    if $dlast = 1
+      set have1 = 1
+      set x1 = $x
+      let rd1 = rdc
+    else
+      set have0 = 1
+      set x0 = $x
+      let rd0 = rdc
+    end
+    set xpr = $x
+    set xp = $x
+    let rdp = rdc
+    set havep = 1
+    let both = $have0 * $have1
+    * ---- an estimate must lie towards the other decision, and within the bracket once there is one
+    let cr = abs(xs - $x)
+    if kk >= 0
+      let ds = (xs - $x)*dirn
+      if ds <= 0
+        if cr >= $tol
+          let kk = -1
+        end
+      end
+    end
+    if kk >= 0
+      if cr >= $tol
+        if both = 1
+        let lo = ($x0 + $x1 - abs($x1 - $x0))/2
+        let hi = ($x0 + $x1 + abs($x1 - $x0))/2
+          if xs <= lo
+            let kk = -1
+          end
+          if xs >= hi
+            let kk = -1
+          end
+        end
+      end
+    end
+    let w = 1
+    if both = 1
+      let w = abs($x1 - $x0)
+    end
+    if kk >= 0
+      set est = $&xs
+      echo "trial $&it of search $srch at $xpr: decision $dlast, estimate $est from readout $&kk"
+    else
+      echo "trial $&it of search $srch at $xpr: decision $dlast"
+      if both = 1
+        * the bracket ends' interpolation (latest readout small-signal in both), else its middle
+        let kb = -1
+        let k = 2
+        while k < 14
+          if rd0[k] < 0
+            if rd1[k] > 0
+              if abs(rd0[k]) < 0.15
+                if abs(rd1[k]) < 0.15
+                  let kb = k
+                end
+              end
+            end
+          end
+          let k = k + 1
+        end
+        if kb < 0
+          let xs = ($x0 + $x1)/2
+        else
+          let xs = $x0 + ($x1 - $x0)*(0 - rd0[kb])/(rd1[kb] - rd0[kb])
+        end
+        set est = $&xs
+      end
+    end
+    * the end: both decisions seen, their latest trials within the search's resolution of each other (the
+    * estimate then lies between them)
+    if both = 1
+      if w <= $tol
         set going = 0
-        set ok = 0
-        echo "search $srch: no bracket within $xmin .. $xmax"
+        set lastde = $&w
+      end
+    end
+    * or: this trial within a quarter of the resolution of its estimate, from a readout steep enough that
+    * the latch's own offset there (under 10 mV of AP - AN) moves the estimate by less than that
+    if kk >= 0
+      if cr < 0.25*$tol
+        let ssl = abs(sl)*$tol
+        if ssl > 0.04
+          set going = 0
+          set lastde = $&cr
+        end
+      end
+    end
+    if $going = 1
+      if kk >= 0
+        * a little past the estimate: so that the next trial closes the bracket about it at 0.9 of the
+        * resolution where this trial is within 0.7 of it, else by a twentieth of the step (at least 0.2 of
+        * the resolution), inside the bracket
+        let st = 0.9*$tol - cr
+        if cr > 0.7*$tol
+          let st = 0.05*cr
+          if st < 0.2*$tol
+            let st = 0.2*$tol
+          end
+        end
+        let xn = xs + dirn*st
+        if both = 1
+          let lo = ($x0 + $x1 - abs($x1 - $x0))/2
+          let hi = ($x0 + $x1 + abs($x1 - $x0))/2
+          if xn <= lo
+            let xn = (xs + lo)/2
+          end
+          if xn >= hi
+            let xn = (xs + hi)/2
+          end
+        end
+      else
+        if both = 1
+          let xn = xs
+        else
+          let xn = $x + dirn*$delta
+          let dn = 2*$delta
+          set delta = $&dn
+        end
+      end
+    end
+    if $going = 1
+      if xn < $xmin
+        let xn = $xmin
       end
       if xn > $xmax
+        let xn = $xmax
+      end
+      let ax = abs(xn - $x)
+      if ax < 1e-15
         set going = 0
         set ok = 0
-        echo "search $srch: no bracket within $xmin .. $xmax"
+        echo "search $srch: no answer within $xmin .. $xmax"
       end
+      set x = $&xn
     end
     if it >= 12
       if $going = 1
@@ -436,6 +607,28 @@ foreach srch 1 2 3 4
     end
   end
   * ---- the search's answer
+  * the slope of the last estimate's pair, where both were small-signal, for the next search
+  if $srch < 3
+    let svt = vector(14)
+    let k = 0
+    while k < 14
+      let svt[k] = 0
+      if abs(rdp[k]) < 0.15
+        if abs(rpt[k]) < 0.15
+          let svt[k] = 1
+        end
+      end
+      let k = k + 1
+    end
+    if $srch = 1
+      let slp1 = spv
+      let slv1 = svt
+    else
+      let slp2 = 0 - spv
+      let slv2 = svt
+      set xa2 = $est
+    end
+  end
   if $srch = 1
     set pup = $est
     alter @vpre[pulse] = [ 0 0 2e-10 2e-11 2e-11 1.46e-09 1e-07 ]
