@@ -452,7 +452,7 @@ foreach srch 1 2 3 4
       end
     end
     if kk >= 0
-      * the slope's sign is the search's (a later step or a lower level gives decision 0)
+      * the slope's sign is the search's (sdir 1: a higher level or a later falling step gives decision 1)
       if sl*$sdir > 0
         let xs = $x - rdc[kk]/sl
         let spv = (rdc - rpt)/($x - $xpt + 1e-30)
@@ -475,7 +475,8 @@ foreach srch 1 2 3 4
     let rdp = rdc
     set havep = 1
     let both = $have0 * $have1
-    * ---- an estimate must lie towards the other decision, and within the bracket once there is one
+    * ---- an estimate that moves by the resolution or more must lie towards the other decision, and within
+    * the bracket once there is one
     let cr = abs(xs - $x)
     if kk >= 0
       let ds = (xs - $x)*dirn

@@ -377,3 +377,33 @@ The clean-clone CI run of f942779 (2026-12-20, nothing else running; the flow on
 minutes), about 190 CPU minutes, green, SIGNOFF PASS on both configurations with every figure of the spec
 check equal to 93655ee's; the spec check 1,294 s, the faults check 399 s; the flow's bench 8.1 flow minutes
 (detailed routing 4.5 minutes, against 6.3 on 3 threads).
+
+## The sampler's trip searches: secant searches on the latch's readouts (model bench and sampler row)
+
+bench/model/sampler_trip.sp (the model bench's eight block runs sampler_s1..8) and bench/rows/sampler.sp
+(row sampler_resolve) search each mismatch sample's trip points and apertures with a secant search on the
+DUT latch's readouts (AP - AN at 14 times after the test edge): the nearest earlier trial as the slope's
+partner, trip_dn's and the falling aperture's first trial from the slopes of the search before, and a stop
+on a closed bracket (0.15 mV at the pads, 0.5 ps) or on a trial within a quarter of that from its estimate
+where the readout is steep. The trial itself (the two-cycle frame, 10 ps maximum step, KLU, trapezoidal
+rule, every device) is unchanged. Figures before are today's decks (the model bench's reference runs, or
+the former deck run here), after the new decks, same seeds, schematic.
+
+| run | CPU s before / after | figures before / after | run folders |
+|---|---|---|---|
+| the eight trip searches at slow, side by side (hand runs on the model bench's headers, machine load 10 to 11) | 225.1 / 184.6 (150 / 111 transients; 274 s of ngspice time on the idle machine before) | trip points within 0.32 mV, trip_mv within 0.17 mV, step apertures within 0.49 ps, aperture_ps within 0.25 ps; margin_ui 0.3274 / 0.3275, margin_ui_spec 0.1914 / 0.1914 | build/co/h/pold_s1..8, pnew_s1..8, vs_s1..8; build/co/h/mg_slow_vs |
+| the eight trip searches at tt | 289 s of ngspice time on the idle machine / 166.7 CPU s at a load of about 10 (153 / 98 transients) | trip points within 0.16 mV, trip_mv within 0.08 mV, step apertures within 0.32 ps, aperture_ps within 0.21 ps; margin_ui 0.3186 / 0.3184, margin_ui_spec 0.1793 / 0.1790 | build/base/model_tt (reference), build/co/h/vt_s1..8; build/co/h/mg_tt_vt |
+| sampler row at slow, 16 samples, two slots, one run after the other | 706 / 596 (44 / 37 a sample; wall 455 / 395 s; 408 / 324 transients) | resolve_ps 375.76 / 375.78 ps (each sample within 0.14 %); trip points within 0.32 mV except samples 11 and 12 (0.53 and 1.55 mV, where the former search stopped short: see below); hyst_mv -1.33 .. 0.41 / -0.48 .. 0.37; runt_mv 75.6 .. 77.1 / 75.9 .. 77.6 mV; aperture_ps within 0.55 ps | build/co/row_old_slow, row_new_slow |
+| sampler row at tt, 4 samples | 191 / 128 (94 / 72 transients) | resolve_ps 284.79 / 284.79 ps (within 0.02 %), trip points within 0.16 mV, runt_mv within 0.8 mV | build/co/row_old_tt4, row_new_tt4 |
+
+Where the new figures differ from today's by more than 0.15 mV or 0.2 ps, searches run down to 0.01 mV and
+0.02 ps on the same samples (build/co/h/tt_s2, tt_s5, ts_s3, ts_s6) put them within 0.08 mV and 0.21 ps of
+the new figures and up to 0.36 mV and 0.54 ps from today's; on row samples 11 and 12 the new deck's own
+trials above today's trip_up answers decided 0 (docs/failures/samp-search-stop-wide-bracket.md).
+
+Not reached: about 80 CPU s for the eight searches and 30 CPU s a row sample. A trial costs the same as
+before (some 460 time points at 3.5 Newton iterations, three quarters of it the devices' load; trials near
+the trip point take a little more, as the latch hovers longer), and 11 to 19 trials a sample remain (12 to
+25 with the row's resolve and held runs). Tried and left: a 20 ps maximum step (trip points 0.19 mV and
+apertures 0.6 to 0.8 ps off on slow sample 1: build/co/h/old20_s1); saving only the vectors the searches
+read (no change in CPU beyond the machine's noise: build/co/h/one, one_sv).
