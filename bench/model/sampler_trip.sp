@@ -61,7 +61,10 @@ sampler_trip: one sa_sampler's own trip point and aperture, for the model (one m
 * than 0.15 mV or 0.2 ps (tt samples 2 and 5, slow samples 3 and 6), searches run down to 0.01 mV and
 * 0.02 ps (hand runs build/co/h/tt_s2, tt_s5, ts_s3, ts_s6) lie within 0.08 mV and 0.21 ps of this deck's
 * figures and up to 0.36 mV and 0.54 ps from the former's, which could end on a bracket 3 to 5 ps wide
-* (failure note samp-search-stop-wide-bracket, the secant searches stopped on a wide bracket). Solver: KLU.
+* (failure note samp-search-stop-wide-bracket, the secant searches stopped on a wide bracket). At fast
+* (samples 1 to 5 on the headers switched to fast, hand runs build/co/h/fnew_s*, fnew2_s*): 75 transients
+* against 98, and fine searches (build/co/h/tf_s2, tf_s4) within 0.005 mV and 0.16 ps of this deck's
+* figures, up to 0.45 mV and 1.9 ps from the former's. Solver: KLU.
 * A search that finds no answer within its range prints trip_mv and aperture_ps as failed, which
 * fails the bench.
 * Also printed: inbuf_gain, cm_v (pins' DC common mode), clk_ps (CLK's 50 % in cycle 1), trials (the

@@ -401,6 +401,12 @@ Where the new figures differ from today's by more than 0.15 mV or 0.2 ps, search
 the new figures and up to 0.36 mV and 0.54 ps from today's; on row samples 11 and 12 the new deck's own
 trials above today's trip_up answers decided 0 (docs/failures/samp-search-stop-wide-bracket.md).
 
+At fast (hand runs on the model bench's headers switched to ff, low resistors and capacitors, -40 C,
+1.89 V; samples 1 to 5, build/co/h/fold_s*, fold2_s*, fnew_s*, fnew2_s*): 75 against 98 transients; today's
+deck there is off by up to 0.58 mV (trip_up, sample 3) and 1.9 ps (sample 2's falling aperture) from the
+new figures, and searches run down to 0.01 mV and 0.02 ps (build/co/h/tf_s2, tf_s4) lie within 0.005 mV and
+0.16 ps of the new figures and up to 0.45 mV and 1.9 ps from today's.
+
 Not reached: about 80 CPU s for the eight searches and 30 CPU s a row sample. A trial costs the same as
 before (some 460 time points at 3.5 Newton iterations, three quarters of it the devices' load; trials near
 the trip point take a little more, as the latch hovers longer), and 11 to 19 trials a sample remain (12 to
