@@ -103,35 +103,58 @@ proc lane_cost {c note} {
 
 # Simulator settings, by name (docs/lane-cost.md has the runs that chose them and their figures).
 #   options  the deck's .options line;  step, maxstep  tran's print step and maximum step;
-#   channel  the channel part;  w1  start of the compared window;  bits  bits sent.
+#   channel  the channel part;  phases  the bench phases' part and its subcircuit;
+#   w1  start of the compared window;  bits  bits sent.
 # - first_cut: the first-cut lane's settings (SPARSE, the direct solver ngspice uses unless told; gear
 #   order 2; 2 ps / 10 ps; default tolerances; the 40-section RLGC ladder; 20 ns of settling, 308 bits).
 # - reference: first_cut with reltol = 1e-4, ten times tighter: the run that the fast settings' figures
 #   are held against (the same bit errors, eye within 0.01 UI, energy within 2 %). It stays on SPARSE: on
 #   KLU its start fails (docs/failures/lanecost-ref-klu-start.md).
 # - klu: first_cut on KLU.
-# - trap, step20: fast with the trapezoidal rule, or with a 20 ps maximum step (tried, not taken).
-# - fast (the bench's default): KLU, gear order 2, 2 ps / 10 ps, default tolerances, on the vector-fitted
-#   channel (bench/parts/channel_fit.sp, 10 fF states), 16 ns of settling and 300 bits (264 compared, the
-#   window 16 to 148 ns). The settling: the sampler inputs' crossings differ from those of the same bits two
-#   PRBS7 periods later by up to 7 ps at 10-14 ns, 5 ps at 14-18 ns and 2.7 ps at 18-22 ns; the eye over
-#   16-148 ns is 0.002 UI below the one over 20-152 ns, over 12-144 ns 0.009 UI below.
+# - fast10 (the bench's default until 2026-12-21): KLU, gear order 2, 2 ps / 10 ps, default tolerances, on
+#   the vector-fitted channel (bench/parts/channel_fit.sp, 10 fF states), the PULSE phases
+#   (bench/parts/phases.sp), 16 ns of settling and 300 bits (264 compared, the window 16 to 148 ns). The
+#   settling: the sampler inputs' crossings differ from those of the same bits two PRBS7 periods later by up
+#   to 7 ps at 10-14 ns, 5 ps at 14-18 ns and 2.7 ps at 18-22 ns; the eye over 16-148 ns is 0.002 UI below
+#   the one over 20-152 ns, over 12-144 ns 0.009 UI below.
+# - trap, step20: fast10 with the trapezoidal rule, or with a 20 ps maximum step (tried, not taken: with the
+#   PULSE phases' breakpoints neither saved more than the machine's run-to-run spread).
+# - bsrc, bsrc_trap: fast10 with the phases as behavioural sources (bench/parts/phases_b.sp, the same
+#   trapezoids without breakpoints), on gear order 2 or on the trapezoidal rule (steps to the new default).
+# - fast (the bench's default): KLU, the trapezoidal rule, 2 ps / 15 ps, default tolerances, the vector-
+#   fitted channel, the phases as behavioural sources, 16 ns of settling and 300 bits (the window 16 to
+#   148 ns). The PULSE phases' sixteen corners every 2 ns were breakpoints, after each of which ngspice
+#   restarts at order one and a tenth of the last step: on fast10 at tt 3,677 of the 4,397 steps under 5 ps
+#   followed a phase corner. Without them (bsrc) the time points fell by 16 %; with the trapezoidal rule
+#   (bsrc_trap) 95 % of the steps were the 10 ps maximum, the rest after the transmitter's corners, so the
+#   maximum step set the cost; at 15 ps the Newton iterations are 31 % fewer than fast10's at tt with the
+#   figures within a quarter of their tolerances (eye -0.0015 UI, energy +0.03 %, transistor margin
+#   -0.0012 UI; the runs in the lane-cost document's section on the behavioural phases). The transmitter
+#   keeps its PWL corners: its 30 ps edges are hit exactly.
 proc lane_settings {name} {
     set ladder bench/parts/channel.sp
     set fit bench/parts/channel_fit.sp
+    set pulse {bench/parts/phases.sp phases}
+    set behav {bench/parts/phases_b.sp phases_b}
     set table [dict create \
         first_cut [dict create options "method=gear maxord=2" step 2p maxstep 10p channel $ladder \
-                       w1 20e-9 bits 308] \
+                       phases $pulse w1 20e-9 bits 308] \
         reference [dict create options "method=gear maxord=2 reltol=1e-4" step 2p maxstep 10p \
-                       channel $ladder w1 20e-9 bits 308] \
+                       channel $ladder phases $pulse w1 20e-9 bits 308] \
         klu       [dict create options "method=gear maxord=2 klu" step 2p maxstep 10p channel $ladder \
-                       w1 20e-9 bits 308] \
-        fast      [dict create options "method=gear maxord=2 klu" step 2p maxstep 10p channel $fit \
-                       w1 16e-9 bits 300] \
+                       phases $pulse w1 20e-9 bits 308] \
+        fast10    [dict create options "method=gear maxord=2 klu" step 2p maxstep 10p channel $fit \
+                       phases $pulse w1 16e-9 bits 300] \
         trap      [dict create options "method=trap klu" step 2p maxstep 10p channel $fit \
-                       w1 16e-9 bits 300] \
+                       phases $pulse w1 16e-9 bits 300] \
         step20    [dict create options "method=gear maxord=2 klu" step 2p maxstep 20p channel $fit \
-                       w1 16e-9 bits 300] \
+                       phases $pulse w1 16e-9 bits 300] \
+        bsrc      [dict create options "method=gear maxord=2 klu" step 2p maxstep 10p channel $fit \
+                       phases $behav w1 16e-9 bits 300] \
+        bsrc_trap [dict create options "method=trap klu" step 2p maxstep 10p channel $fit \
+                       phases $behav w1 16e-9 bits 300] \
+        fast      [dict create options "method=trap klu" step 2p maxstep 15p channel $fit \
+                       phases $behav w1 16e-9 bits 300] \
     ]
     if {![dict exists $table $name]} {
         lane_fail "GIQUART_SIM = $name: not a settings name ([join [dict keys $table] {, }])"
@@ -202,7 +225,7 @@ proc lane_config {} {
         lane_fail "no [dict get $c python]: make venv first"
     }
     set parts [list rx/giquart_afe.sp [dict get $c channel] bench/parts/package.sp \
-                   bench/parts/phases.sp bench/parts/ibias.sp bench/parts/logic_load.sp bench/codes.py \
+                   [lindex [dict get $c phases] 0] bench/parts/ibias.sp bench/parts/logic_load.sp bench/codes.py \
                    bench/tx.py bench/measure/lane_report.py]
     if {[dict get $c codes] eq "" && [dict get $c params_file] ne ""} {
         # the logic (and in QR the comparison) on a given params file: no model bench
@@ -348,7 +371,7 @@ proc lane_write_deck {c} {
 .include $root/rx/giquart_afe.sp
 .include $root/$channel
 .include $root/bench/parts/package.sp
-.include $root/bench/parts/phases.sp
+.include $root/[lindex $phases 0]
 .include $root/bench/parts/ibias.sp
 .include $root/bench/parts/logic_load.sp
 .include [file join $dir tx.sp]
@@ -363,7 +386,7 @@ Vsense vdd_pkg vdd_die 0
 Xtx txp txn tx
 Xch txp txn rxp rxn channel
 * bench phases and bias current
-Xph ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 phases
+Xph ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 [lindex $phases 1]
 Xib ibias ibias_src
 
 Xafe $ports giquart_afe

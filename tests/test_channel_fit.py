@@ -69,16 +69,28 @@ def test_fit_file_matches_the_ladder_ac(tmp_path):
         assert abs(ca.db(ca.at(f, s_fit, x)) - ca.db(ca.at(f, s_lad, x))) < 0.05, x
 
 
+def half_rise(t, y):
+    """time at which the pulse first rises through half its peak (linear between samples)."""
+    i = int(np.argmax(y))
+    j = int(np.argmax(y[:i] > 0.5 * y[i]))
+    return float(np.interp(0.5 * y[i], [y[j - 1], y[j]], [t[j - 1], t[j]]))
+
+
 def test_fit_file_pulse_matches_fft_of_ladder_s21(tmp_path):
     f, s_lad = ca.sdd21("channel", str(tmp_path))
     t_ff, v_ff = ca.pulse_from_s21(f, s_lad)
-    # with a 1 ps maximum step and with the lane's 10 ps (read on a 1 ps grid)
-    for maxstep in (1e-12, 10e-12):
+    pk_ff, tm_ff = ca.main_cursor(t_ff, v_ff)
+    # with a 1 ps maximum step, the 10 ps of the lane's older settings and the lane's 15 ps (read on a 1 ps
+    # grid; the trapezoidal rule, ngspice's default, as in the lane). The peak's time is held to 5 ps at 1 and
+    # 10 ps; the pulse's top is flat enough that at 15 ps the parabola through the samples round its peak puts
+    # it 10 ps early, so there the half-height crossing (what an eye reads) is held instead, to 2 ps.
+    for maxstep in (1e-12, 10e-12, 15e-12):
         t_tr, v_tr = ca.pulse_tran("channel", str(tmp_path), tstep=1e-12, maxstep=maxstep, include=FIT_SP)
         pk_tr, tm_tr = ca.main_cursor(t_tr, v_tr)
-        pk_ff, tm_ff = ca.main_cursor(t_ff, v_ff)
         assert abs(pk_tr / pk_ff - 1.0) < 0.02, (maxstep, pk_tr, pk_ff)
-        assert abs(tm_tr - tm_ff) < 5e-12, (maxstep, tm_tr, tm_ff)
+        if maxstep <= 10e-12:
+            assert abs(tm_tr - tm_ff) < 5e-12, (maxstep, tm_tr, tm_ff)
+        assert abs(half_rise(t_tr, v_tr) - half_rise(t_ff, v_ff)) < 2e-12, maxstep
         assert np.max(np.abs(np.interp(t_tr, t_ff, v_ff) - v_tr)) < 0.02 * pk_tr, maxstep
 
 

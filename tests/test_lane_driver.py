@@ -27,7 +27,18 @@ def settings(name):
 def test_fast_settings_are_klu_on_the_fit():
     text = settings("fast")
     assert "klu" in text and "bench/parts/channel_fit.sp" in text and "bypass" not in text
-    assert "maxstep 10p" in text and "w1 16e-9" in text and "bits 300" in text
+    assert "method=trap" in text and "gear" not in text
+    assert "maxstep 15p" in text and "w1 16e-9" in text and "bits 300" in text
+    # the bench phases as behavioural sources (no breakpoints), the same trapezoids as phases.sp's
+    assert "bench/parts/phases_b.sp phases_b" in text
+
+
+def test_older_settings_keep_the_pulse_phases():
+    text = settings("fast10")
+    assert "method=gear maxord=2 klu" in text and "maxstep 10p" in text
+    assert "bench/parts/phases.sp phases" in text and "phases_b" not in text
+    for name in ("first_cut", "reference", "klu", "trap", "step20"):
+        assert "bench/parts/phases.sp phases" in settings(name), name
 
 
 def test_reference_is_tight_sparse_on_the_ladder():
@@ -160,7 +171,9 @@ def test_mode_deck_sources_and_title(tmp_path, mode, rate, codes):
     deck = (tmp_path / "lane.sp").read_text()
     bits = {"hr": 284, "fr": 274}[mode]
     assert deck.splitlines()[0].endswith(f"PRBS7 seed 127, {bits} bits at {rate} (fast settings)")
-    assert f"tran 2p {({'hr': '2.86e-7', 'fr': '5.5e-7'})[mode]} 0 10p" in deck
+    assert f"tran 2p {({'hr': '2.86e-7', 'fr': '5.5e-7'})[mode]} 0 15p" in deck
+    assert ".options method=trap klu" in deck
+    assert "/bench/parts/phases_b.sp" in deck and "Xph ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 phases_b" in deck
 
 
 @pytest.mark.parametrize("mode, given", [("qr", False), ("fr", False), ("hr", True)])
