@@ -120,17 +120,19 @@ proc lane_cost {c note} {
 # - trap, step20: fast10 with the trapezoidal rule, or with a 20 ps maximum step (tried, not taken: with the
 #   PULSE phases' breakpoints neither saved more than the machine's run-to-run spread).
 # - bsrc, bsrc_trap: fast10 with the phases as behavioural sources (bench/parts/phases_b.sp, the same
-#   trapezoids without breakpoints), on gear order 2 or on the trapezoidal rule (steps to the new default).
+#   trapezoids without breakpoints), on gear order 2 or on the trapezoidal rule: the steps toward fast.
 # - fast (the bench's default): KLU, the trapezoidal rule, 2 ps / 15 ps, default tolerances, the vector-
 #   fitted channel, the phases as behavioural sources, 16 ns of settling and 300 bits (the window 16 to
 #   148 ns). The PULSE phases' sixteen corners every 2 ns were breakpoints, after each of which ngspice
 #   restarts at order one and a tenth of the last step: on fast10 at tt 3,677 of the 4,397 steps under 5 ps
 #   followed a phase corner. Without them (bsrc) the time points fell by 16 %; with the trapezoidal rule
-#   (bsrc_trap) 95 % of the steps were the 10 ps maximum, the rest after the transmitter's corners, so the
-#   maximum step set the cost; at 15 ps the Newton iterations are 31 % fewer than fast10's at tt with the
-#   figures within a quarter of their tolerances (eye -0.0015 UI, energy +0.03 %, transistor margin
-#   -0.0012 UI; the runs in the lane-cost document's section on the behavioural phases). The transmitter
-#   keeps its PWL corners: its 30 ps edges are hit exactly.
+#   (bsrc_trap) 90 % of the steps were the 10 ps maximum, the rest after the transmitter's corners, so the
+#   maximum step set the cost. At 15 ps the Newton iterations are 31 % fewer than fast10's at tt and slow,
+#   and the figures hold: eye -0.0015 / -0.0013 UI, eye at +-20 mV -0.0023 / -0.0021 UI, energy +0.03 /
+#   -0.04 %, transistor margin -0.0012 / +0.0002 UI, margin error -0.27 / -0.05 points at tt / slow (runs
+#   build/co/base_tt, bsrc_tt, bsrc_trap_tt, bsrc_trap15_tt, base_slow and bsrc_trap15_slow; extracted
+#   rotators, the other blocks their schematics; the lane-cost document, the section on the bench phases
+#   without breakpoints). The transmitter keeps its PWL corners: its 30 ps edges are hit exactly.
 proc lane_settings {name} {
     set ladder bench/parts/channel.sp
     set fit bench/parts/channel_fit.sp

@@ -377,3 +377,54 @@ The clean-clone CI run of f942779 (2026-12-20, nothing else running; the flow on
 minutes), about 190 CPU minutes, green, SIGNOFF PASS on both configurations with every figure of the spec
 check equal to 93655ee's; the spec check 1,294 s, the faults check 399 s; the flow's bench 8.1 flow minutes
 (detailed routing 4.5 minutes, against 6.3 on 3 threads).
+
+## The bench phases without breakpoints, the trapezoidal rule at 15 ps (2026-12-21)
+
+The deck alone on the reference model parameters (GIQUART_PARAMS = the model bench's params.json of today's
+decks at the corner, the logic locking on it: code 2 at tt, code 60 at slow, offset 0), extracted rotators, every
+other block its schematic; `signoff sim signoff/giquart.toml lane --corner CORNER --out build/co/RUN -j 1` with
+GIQUART_SIM naming the settings (bench/lane.tcl, `lane_settings`). The machine was shared with other runs (load
+average 3 to 13 on 8 cores), so every CPU figure here is a loaded one: the old and the new deck are compared in
+pairs that ran side by side.
+
+Where the steps went on the old default (fast10 now; run base_tt): 19,673 time points, 11,479 steps at the 10 ps
+maximum, 4,397 under 5 ps, and 3,677 of those within 30 ps after a corner of the bench phases' PULSE sources.
+The eight phases have sixteen corners every 2 ns; ngspice makes each a breakpoint, and after a breakpoint it
+goes back to order one with a tenth of the last step (about 1 ps), then doubles its way back up. The phases are
+now behavioural voltages of time (bench/parts/phases_b.sp): the same trapezoids (equal to phases.sp's within
+1e-15 V on a 1 ps grid, tests/test_phases.py), the same 50 ohm, no breakpoints. With them and the trapezoidal
+rule (bsrc_trap) 14,451 of 16,112 steps were the 10 ps maximum, the rest after the transmitter's corners, so the
+maximum step set the cost: at 15 ps, 6,266 of 11,811 steps are at it and the rest are held by the truncation
+error. The transmitter keeps its PWL corners (its 30 ps edges are hit exactly).
+
+| run (settings) | corner | change | Newton iterations | time points (rejected) | CPU s, CPU s a bit (the pair it ran in) | run folder |
+|---|---|---|---|---|---|---|
+| fast10 (the old default) | tt | | 78,259 | 19,673 (229) | 748, 2.49 (with base_slow) | build/co/base_tt |
+| fast10 | slow | | 73,116 | 19,593 (151) | 722, 2.41 (with base_tt) | build/co/base_slow |
+| bsrc | tt | phases behavioural, gear 2, 10 ps | 69,178 | 16,519 (219) | 611, 2.04 (with bsrc_trap_tt) | build/co/bsrc_tt |
+| bsrc_trap | tt | and the trapezoidal rule | 67,224 | 16,115 (3) | 573, 1.91 (with bsrc_tt) | build/co/bsrc_trap_tt |
+| fast10 | tt | | 78,259 | 19,673 (229) | 645, 2.15 (with bsrc_trap15_tt) | build/co/base2_tt |
+| **fast** (run as bsrc_trap15) | tt | and 15 ps | 53,701 | 12,147 (336) | 467, **1.56** (with base2_tt) | build/co/bsrc_trap15_tt |
+| fast10 | slow | | 73,116 | 19,593 (151) | 646, 2.15 (with bsrc_trap15_slow) | build/co/base2_slow |
+| **fast** (run as bsrc_trap15) | slow | and 15 ps | 50,391 | 12,115 (320) | 413, **1.38** (with base2_slow) | build/co/bsrc_trap15_slow |
+
+Side by side the new deck took 0.72 of the old one's CPU at tt and 0.64 at slow (0.69 and 0.69 of its Newton
+iterations). On the old deck's idle 1.6 to 1.9 CPU s a bit that is about 1.2 to 1.35.
+
+The figures, the old deck against the new (the runs above; the same seeds, codes and model parameters):
+
+| figure | tt: fast10 | tt: fast | change | slow: fast10 | slow: fast | change | bar |
+|---|---|---|---|---|---|---|---|
+| bits_checked, bit_errors | 264, 0 | 264, 0 | same | 264, 0 | 264, 0 | same | the same |
+| eye_width_ui | 0.95345 | 0.95192 | -0.0015 UI | 0.95534 | 0.95403 | -0.0013 UI | 0.005 UI |
+| eye_width_20mv_ui | 0.94486 | 0.94261 | -0.0023 UI | 0.94734 | 0.94523 | -0.0021 UI | 0.005 UI |
+| energy_pj_per_bit | 5.4378 | 5.4396 | +0.03 % | 5.0346 | 5.0328 | -0.04 % | 1 % |
+| transistor_margin_ui | 0.45192 | 0.45071 | -0.0012 UI (-0.12 points) | 0.42985 | 0.43007 | +0.0002 UI (+0.02 points) | 0.5 points |
+| margin_error_pct | 1.233 | 0.966 | -0.27 points | 2.838 | 2.785 | -0.05 points | 0.5 points |
+| model_margin_ui | 0.44635 | 0.44635 | same (the model's) | 0.44204 | 0.44204 | same | |
+| instant_skew_ps (no row) | 7.33 | 7.27 | -0.05 ps | 3.59 | 3.54 | -0.05 ps | |
+
+Of the steps alone (tt): the behavioural phases moved no figure by more than 0.0003 UI or 0.05 % (bsrc against
+base_tt); the trapezoidal rule at 10 ps took the eye 0.0010 UI lower (bsrc_trap); 15 ps took it another 0.0005
+lower and the 20 mV eye 0.0014 lower. The channel fit's pulse at a 15 ps maximum step on its own is within 0.23 %
+of the ladder's FFT pulse in height and 0.25 ps at its half-height crossing (tests/test_channel_fit.py).
