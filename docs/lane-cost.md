@@ -407,9 +407,15 @@ error. The transmitter keeps its PWL corners (its 30 ps edges are hit exactly).
 | **fast** (run as bsrc_trap15) | tt | and 15 ps | 53,701 | 12,147 (336) | 467, **1.56** (with base2_tt) | build/co/bsrc_trap15_tt |
 | fast10 | slow | | 73,116 | 19,593 (151) | 646, 2.15 (with bsrc_trap15_slow) | build/co/base2_slow |
 | **fast** (run as bsrc_trap15) | slow | and 15 ps | 50,391 | 12,115 (320) | 413, **1.38** (with base2_slow) | build/co/bsrc_trap15_slow |
+| fast10 | tt | | 78,259 | 19,673 (229) | 638, 2.13 (with new3_tt; load 2.5 to 4) | build/co/base3_tt |
+| **fast** (the bench's default, no GIQUART_SIM) | tt | | 53,701 | 12,147 (336) | 414, **1.38** (with base3_tt) | build/co/new3_tt |
 
-Side by side the new deck took 0.72 of the old one's CPU at tt and 0.64 at slow (0.69 and 0.69 of its Newton
-iterations). On the old deck's idle 1.6 to 1.9 CPU s a bit that is about 1.2 to 1.35.
+Side by side the new deck took 0.72 and 0.65 of the old one's CPU at tt (two pairs) and 0.64 at slow, and 0.69 of
+its Newton iterations at both corners: 1.38 CPU s a bit at tt and at slow in the pairs in which the old deck
+cost 2.13 and 2.15. The bench's default (new3_tt) gives bsrc_trap15_tt's figures to the last printed digit,
+and the old deck's three runs at tt gave the same figures as one another. On the old deck's 1.5 to 1.9 CPU s
+a bit of the idle CI runs above, the same ratio is about 1.0 to 1.35. Not run: the fast corner (the old deck's
+costliest, 1.76 to 2.09 CPU s a bit in the runs above; by the same ratio about 1.2 to 1.5).
 
 The figures, the old deck against the new (the runs above; the same seeds, codes and model parameters):
 
