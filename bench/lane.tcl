@@ -119,7 +119,7 @@ proc lane_cost {c note} {
 #   the one over 20-152 ns, over 12-144 ns 0.009 UI below.
 # - trap, step20: fast10 with the trapezoidal rule, or with a 20 ps maximum step (tried, not taken: with the
 #   PULSE phases' breakpoints neither saved more than the machine's run-to-run spread).
-# - bsrc, bsrc_trap: fast10 with the phases as behavioural sources (bench/parts/phases_b.sp, the same
+# - bsrc, bsrc_trap: fast10 with the phases as behavioural sources (bench/parts/phases_fn.sp, the same
 #   trapezoids without breakpoints), on gear order 2 or on the trapezoidal rule: the steps toward fast.
 # - fast (the bench's default): KLU, the trapezoidal rule, 2 ps / 15 ps, default tolerances, the vector-
 #   fitted channel, the phases as behavioural sources, 16 ns of settling and 300 bits (the window 16 to
@@ -137,7 +137,7 @@ proc lane_settings {name} {
     set ladder bench/parts/channel.sp
     set fit bench/parts/channel_fit.sp
     set pulse {bench/parts/phases.sp phases}
-    set behav {bench/parts/phases_b.sp phases_b}
+    set behav {bench/parts/phases_fn.sp phases_fn}
     set table [dict create \
         first_cut [dict create options "method=gear maxord=2" step 2p maxstep 10p channel $ladder \
                        phases $pulse w1 20e-9 bits 308] \

@@ -30,13 +30,13 @@ def test_fast_settings_are_klu_on_the_fit():
     assert "method=trap" in text and "gear" not in text
     assert "maxstep 15p" in text and "w1 16e-9" in text and "bits 300" in text
     # the bench phases as behavioural sources (no breakpoints), the same trapezoids as phases.sp's
-    assert "bench/parts/phases_b.sp phases_b" in text
+    assert "bench/parts/phases_fn.sp phases_fn" in text
 
 
 def test_older_settings_keep_the_pulse_phases():
     text = settings("fast10")
     assert "method=gear maxord=2 klu" in text and "maxstep 10p" in text
-    assert "bench/parts/phases.sp phases" in text and "phases_b" not in text
+    assert "bench/parts/phases.sp phases" in text and "phases_fn" not in text
     for name in ("first_cut", "reference", "klu", "trap", "step20"):
         assert "bench/parts/phases.sp phases" in settings(name), name
 
@@ -173,7 +173,7 @@ def test_mode_deck_sources_and_title(tmp_path, mode, rate, codes):
     assert deck.splitlines()[0].endswith(f"PRBS7 seed 127, {bits} bits at {rate} (fast settings)")
     assert f"tran 2p {({'hr': '2.86e-7', 'fr': '5.5e-7'})[mode]} 0 15p" in deck
     assert ".options method=trap klu" in deck
-    assert "/bench/parts/phases_b.sp" in deck and "Xph ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 phases_b" in deck
+    assert "/bench/parts/phases_fn.sp" in deck and "Xph ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 phases_fn" in deck
 
 
 @pytest.mark.parametrize("mode, given", [("qr", False), ("fr", False), ("hr", True)])

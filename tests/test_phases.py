@@ -1,4 +1,4 @@
-"""The bench's clock phases: bench/parts/phases_b.sp (behavioural sources, no breakpoints) against
+"""The bench's clock phases: bench/parts/phases_fn.sp (behavioural sources, no breakpoints) against
 bench/parts/phases.sp (PULSE sources), through plain `ngspice -b`, one thread, in a tmp folder.
 
 The two parts must give the same eight trapezoids; the known answers are read off the trapezoid itself
@@ -21,12 +21,12 @@ def run(tmp_path, stop="12n"):
     deck = tmp_path / "ph.sp"
     out = tmp_path / "ph.txt"
     names = " ".join(f"v(a{k}) v(b{k})" for k in range(8))
-    deck.write_text(f"""* phases against phases_b
+    deck.write_text(f"""* phases against phases_fn
 .param vdd=1.8
 .include {ROOT}/bench/parts/phases.sp
-.include {ROOT}/bench/parts/phases_b.sp
+.include {ROOT}/bench/parts/phases_fn.sp
 Xa a0 a1 a2 a3 a4 a5 a6 a7 phases
-Xb b0 b1 b2 b3 b4 b5 b6 b7 phases_b
+Xb b0 b1 b2 b3 b4 b5 b6 b7 phases_fn
 .control
 set num_threads=1
 set wr_singlescale

@@ -7,7 +7,7 @@
 * on the table deck (the extracted rotator, trapezoidal at 20 ps) the Newton iterations fell from 90,431 to
 * 67,369 at slow and from 94,027 to 70,353 at tt, and every code's phase moved by 0.50 ps (slow) and 0.75 ps
 * (tt) at most (hand runs build/co/x/tab_trap20_slow and tab_new_tt against tab_fn_slow and tab_fn_tt).
-* tests/test_phases_fn.py checks the two parts' waveforms against each other.
+* tests/test_phases.py checks the two parts' waveforms against each other.
 * trz(t, td): 0 before td, then the unit trapezoid of phases.sp's PULSE (rise over tr from td, high to
 * td + per/2, fall over tr), repeating every per.
 .subckt phases_fn PH0 PH1 PH2 PH3 PH4 PH5 PH6 PH7 vhi={vdd} vlo={vdd-0.4} tr=150p per=2n t0=1n

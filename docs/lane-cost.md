@@ -555,7 +555,7 @@ Where the steps went on the old default (fast10 now; run base_tt): 19,673 time p
 maximum, 4,397 under 5 ps, and 3,677 of those within 30 ps after a corner of the bench phases' PULSE sources.
 The eight phases have sixteen corners every 2 ns; ngspice makes each a breakpoint, and after a breakpoint it
 goes back to order one with a tenth of the last step (about 1 ps), then doubles its way back up. The phases are
-now behavioural voltages of time (bench/parts/phases_b.sp): the same trapezoids (equal to phases.sp's within
+now behavioural voltages of time (bench/parts/phases_b.sp, since replaced by the same waveforms of bench/parts/phases_fn.sp, which the rotator decks use): the same trapezoids (equal to phases.sp's within
 1e-15 V on a 1 ps grid, tests/test_phases.py), the same 50 ohm, no breakpoints. With them and the trapezoidal
 rule (bsrc_trap) 14,451 of 16,112 steps were the 10 ps maximum, the rest after the transmitter's corners, so the
 maximum step set the cost: at 15 ps, 6,266 of 11,811 steps are at it and the rest are held by the truncation
