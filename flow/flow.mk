@@ -2,8 +2,9 @@
 # OpenROAD flow (ORFS, $FLOW_HOME) with flow/config.mk.
 #   make flow                         the whole flow in build/flow, then the figures (bench/flow/flow.tcl)
 #   make docs/plots/logic_layout.png  the routed block's picture from that run's 6_final.gds
-# NUM_CORES: the flow's threads (3 by default; CI may set more: make flow NUM_CORES=8).
-NUM_CORES ?= 3
+# NUM_CORES: the flow's threads (by default the cores this process may use, nproc; bench/flow/flow.tcl
+# uses no more than those).
+NUM_CORES ?= $(shell nproc)
 FLOW_WORK := build/flow
 FLOW_RESULTS := $(FLOW_WORK)/results/sky130hd/giquart_logic/base
 

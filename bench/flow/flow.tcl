@@ -17,10 +17,12 @@
 # the timing sessions are not run.
 # Run once with no corner (the flow sets its own slow and fast corners), from the project's root. The run
 # folder (ORFS WORK_HOME) is $SIGNOFF_DIR/flow when SIGNOFF_DIR is set, else build/flow; it is emptied first,
-# so no earlier result is read. NUM_CORES (default 6) is the flow's thread count: in CI the flow is the last
-# bench to start and the lanes' decks end during its detailed routing, which takes the threads (6 threads on
-# an idle machine, 2026-12-20, build/co/flow6: 6:57 wall and every figure equal to the last digit to the
-# 3-thread run of the clean-clone CI run of 93655ee, whose route step alone took 6.3 minutes). A failed flow step, a missing
+# so no earlier result is read. The flow's thread count is
+# the number of cores this process may use (nproc, which follows its affinity: 2 on a 2-core machine), or
+# NUM_CORES where that is set and no larger (never more threads than cores). In CI the flow is the last bench
+# to start and the lanes' decks end during its detailed routing, which takes the threads; the thread count
+# does not move the figures (6 threads on an idle machine, 2026-12-20, build/co/flow6: every figure equal to
+# the last digit to the 3-thread run of the clean-clone CI run of 93655ee). A failed flow step, a missing
 # report or an unparsed line exits non-zero with a message.
 set root [pwd]
 if {![file exists [file join $root flow config.mk]]} {
@@ -45,10 +47,19 @@ if {[llength $argv] == 4 && [lindex $argv 0] eq "--power-of" && [lindex $argv 2]
 } else {
     set work [file normalize [file join $root build flow]]
 }
-set cores [expr {[info exists env(NUM_CORES)] && $env(NUM_CORES) ne "" ? $env(NUM_CORES) : 6}]
+# The cores this process may use: nproc counts those of its affinity (2 on a 2-core machine, or under taskset).
+if {[catch {exec nproc} have] || ![string is integer -strict $have] || $have < 1} {
+    puts stderr "flow: nproc gave no core count ($have)"
+    exit 1
+}
+set cores [expr {[info exists env(NUM_CORES)] && $env(NUM_CORES) ne "" ? $env(NUM_CORES) : $have}]
 if {![string is integer -strict $cores] || $cores < 1} {
     puts stderr "flow: NUM_CORES = '$cores' is not a count"
     exit 1
+}
+if {$cores > $have} {
+    puts "flow: NUM_CORES = $cores is more than the $have cores this process may use; $have threads"
+    set cores $have
 }
 set python [file join $root .venv bin python]
 if {![file executable $python]} {
