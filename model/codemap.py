@@ -230,7 +230,21 @@ def unpack(rot_se, rot_so, rot_w):
     return _unpack(rot_se, rot_so, rot_w, encode)
 
 
+# unpack_phase's answers for plain int controls, kept (at most _PHASE_MEMO_MAX of them) because a bench reads
+# the same few thousand control words at every clk250 edge; a word that raises is not kept.
+_PHASE_MEMO = {}
+_PHASE_MEMO_MAX = 1 << 16
+
+
 def unpack_phase(rot_se, rot_so, rot_w):
     """The codes whose phases ROT0..ROT3 give for the logic's packed controls: settled words and boundaries'
     between words (phase_code); any other word raises ValueError. The lane model reads the controls so."""
-    return _unpack(rot_se, rot_so, rot_w, phase_code)
+    if type(rot_se) is not int or type(rot_so) is not int or type(rot_w) is not int:
+        return _unpack(rot_se, rot_so, rot_w, phase_code)
+    key = (rot_se, rot_so, rot_w)
+    codes = _PHASE_MEMO.get(key)
+    if codes is None:
+        codes = tuple(_unpack(rot_se, rot_so, rot_w, phase_code))
+        if len(_PHASE_MEMO) < _PHASE_MEMO_MAX:
+            _PHASE_MEMO[key] = codes
+    return list(codes)

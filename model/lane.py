@@ -45,6 +45,19 @@ ON_CKB = (False, False, False, False, True, True, True, True)
 NOMINAL_SHIFT = (0, 8, 16, 24)                                 # codes of ROT0..ROT3 after ROT0 (offset aside)
 
 
+# crossing_delay's result for each front end a process has asked about, keyed by every parameter it reads
+# (FrontEnd's and the UI, compared in full): it depends on nothing else, and a bench that makes many models of
+# the same parameters (the logic bench: one model a case, 33 cases in one process, about 2 CPU s each) computes
+# it once. Nothing is written out; each process computes its own.
+_CROSSING_OF = {}
+
+
+def _crossing_key(p):
+    flat = lambda v: tuple(np.asarray(v, float).ravel().tolist())
+    return (float(p.pulse_dt_s), flat(p.pulse_in_v), float(p.pulse_in_dc_v), flat(p.buf_in_v), flat(p.buf_out_v),
+            float(p.buf_tau_s), float(p.buf_delay_s), float(p.ui_s))
+
+
 # The first `count` bits of PRBS7 (x^7 + x^6 + 1) from `seed`, as bench/tx.py sends them: the one generator of
 # the benches (bench/measure/prbs.py).
 prbs7_bits = prbs7
@@ -318,7 +331,10 @@ class LaneModel:
         """Mean zero crossing at the sampler inputs after the bit boundary (noise-free, one PRBS7 period of the
         pattern at 0.5 ps, the circular mean folded on the UI). A pattern with no transitions has none: raises."""
         if self._crossing is None:
-            self._crossing = crossing_delay(self.p, self.fe)
+            key = _crossing_key(self.p)
+            if key not in _CROSSING_OF:
+                _CROSSING_OF[key] = crossing_delay(self.p, self.fe)
+            self._crossing = _CROSSING_OF[key]
         return self._crossing
 
     def edge_code(self, cycle=0, mode="qr"):

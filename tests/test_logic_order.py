@@ -187,3 +187,11 @@ def test_moves_ok_per_rotator_mod_64():
     assert not order.moves_ok([[0, 8, 16, 24], [0, 10, 16, 24]])       # ROT1 two codes
     assert not order.moves_ok([[0, 8, 16, 24], [0, 8, 16, 26]])        # ROT3, the last
     assert order.moves_ok([])
+
+
+def test_kept_words_equal_computed_ones():
+    # order._word keeps its answers for plain-int tuples: equal to the computation, for lists as well
+    packed = codemap.pack([7, 15, 23, 31])
+    for r in range(4):
+        assert order._word(packed, r) == order._word_of(packed, r) == order._word(list(packed), r)
+        assert order._word(packed, r) == tuple(tuple(x) for x in codemap.decode([7, 15, 23, 31][r]))

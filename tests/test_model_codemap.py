@@ -104,3 +104,18 @@ def test_unpack_is_settled_only_and_unpack_phase_reads_between_words():
         codemap.unpack_phase(se | (1 << 6), so, w)      # two even selects on ROT1
     with pytest.raises(ValueError):
         codemap.pack_sequenced([0, 8, 16, 24], [1, 9, 17, 25], "C")
+
+
+def test_unpack_phase_kept_answers_are_fresh_and_checked():
+    # a word read twice gives the same codes, as a new list each time; a bool or an invalid word still raises,
+    # also after a valid word of the same value was read
+    packed = codemap.pack([5, 13, 21, 29])
+    first = codemap.unpack_phase(*packed)
+    assert first == [5, 13, 21, 29]
+    first[0] = 99
+    assert codemap.unpack_phase(*packed) == [5, 13, 21, 29]
+    with pytest.raises(ValueError):
+        codemap.unpack_phase(True, packed[1], packed[2])
+    for _ in range(2):
+        with pytest.raises(ValueError):
+            codemap.unpack_phase(0, 0, 0)

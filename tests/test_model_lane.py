@@ -241,3 +241,17 @@ def test_edge_code_in_the_gap_of_a_ui_longer_than_the_period():
     assert code_at_phase(table, 0.0, 62.5e-12 + 4 * ui, ui) == pytest.approx(2.0)
     with pytest.raises(ValueError):
         code_at_phase(table, 0.0, 2.2e-9, 2.5e-9)
+
+
+def test_crossing_delay_kept_for_equal_front_ends_only():
+    # a second model of equal parameters takes the first one's crossing; a pulse 30 ps later (its crossing moves
+    # by 30 ps) or a different buffer delay gets its own, as the function computes it afresh
+    from model.lane import crossing_delay
+    first = LaneModel(model_synth.params(), noise=False).crossing_delay_s()
+    again = LaneModel(model_synth.params(), noise=False).crossing_delay_s()
+    assert again == first == pytest.approx(CROSS, abs=0.1e-12)
+    later = model_synth.params(pulse_in_v=model_synth.trapezoid_pulse(delay=230e-12))
+    assert LaneModel(later, noise=False).crossing_delay_s() == pytest.approx(CROSS + 30e-12, abs=0.1e-12)
+    delayed = model_synth.params(buf_delay_s=40e-12)
+    assert LaneModel(delayed, noise=False).crossing_delay_s() == crossing_delay(delayed) == \
+        pytest.approx(CROSS + 40e-12, abs=0.1e-12)

@@ -107,23 +107,31 @@ class Bench:
     async def _lane(self):
         d = self.dut
         rot, seq, code = d.u_rot, d.u_seq, d.u_code
+        # the handles read at every edge, looked up once
+        rot_se, rot_so, rot_w, clk125 = d.rot_se, d.rot_so, d.rot_w, d.clk125
+        rst250, rst125 = d.u_rst250.rst_n, d.u_rst125.rst_n
+        se_next, so_next, w_next = rot.se_next, rot.so_next, rot.w_next
+        se_pend, so_pend, w_pend = rot.se_pend, rot.so_pend, rot.w_pend
+        code_load, code_busy, seq_state = code.load, code.busy, seq.state
+        d8_in, e8_in = d.d8, d.e8
+        falling = FallingEdge(d.clk250)
         while True:
-            await FallingEdge(d.clk250)
-            now = (int(d.rot_se.value), int(d.rot_so.value), int(d.rot_w.value))
+            await falling
+            now = (int(rot_se.value), int(rot_so.value), int(rot_w.value))
             if self._given is not None and now != self._given:
                 self.prediction_misses += 1
-            out_of_reset = int(d.u_rst250.rst_n.value) == 1
-            a_edge = out_of_reset and int(d.clk125.value) == 0
+            out_of_reset = int(rst250.value) == 1
+            a_edge = out_of_reset and int(clk125.value) == 0
             kind = "A" if a_edge else ("B" if out_of_reset else "-")
             load = state = busy = None
-            released = int(d.u_rst125.rst_n.value) == 1
+            released = int(rst125.value) == 1
             if a_edge and released:
-                given = (int(rot.se_next.value), int(rot.so_next.value), int(rot.w_next.value))
-                load = int(code.load.value)
-                busy = int(code.busy.value)
-                state = int(seq.state.value)
+                given = (int(se_next.value), int(so_next.value), int(w_next.value))
+                load = int(code_load.value)
+                busy = int(code_busy.value)
+                state = int(seq_state.value)
             elif kind == "B" and released:
-                given = (int(rot.se_pend.value), int(rot.so_pend.value), int(rot.w_pend.value))
+                given = (int(se_pend.value), int(so_pend.value), int(w_pend.value))
             else:
                 given = now
             self._given = given
@@ -137,8 +145,8 @@ class Bench:
                 dm, em = self.flips.pop(k)
                 d8 ^= dm
                 e8 ^= em
-            d.d8.value = d8
-            d.e8.value = e8
+            d8_in.value = d8
+            e8_in.value = e8
             self.calls.append(Call(kind, given, d8, e8, load, state, e0, busy))
 
     async def words(self, n):

@@ -24,7 +24,25 @@ ROTATORS = 4
 CODES = 64
 
 
+# _word's answers, kept for tuples of plain ints (a record holds the same few thousand control words at
+# every edge; at most _WORDS_MAX kept)
+_WORDS = {}
+_WORDS_MAX = 1 << 17
+
+
 def _word(packed, r):
+    if type(packed) is tuple and len(packed) == 3 and all(type(v) is int for v in packed):
+        key = (packed, r)
+        word = _WORDS.get(key)
+        if word is None:
+            word = _word_of(packed, r)
+            if len(_WORDS) < _WORDS_MAX:
+                _WORDS[key] = word
+        return word
+    return _word_of(packed, r)
+
+
+def _word_of(packed, r):
     se, so, w = packed
     return (tuple((se >> (4 * r + i)) & 1 for i in range(4)), tuple((so >> (4 * r + i)) & 1 for i in range(4)),
             tuple((w >> (8 * r + i)) & 1 for i in range(8)))
