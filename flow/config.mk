@@ -102,3 +102,22 @@ export ABC_CLOCK_PERIOD_IN_PS = 2000
 # two-corner session), the cells by kind and the core and die sizes (REPORTS_DIR/6_giquart_final.rpt, read by
 # bench/flow/flow.tcl).
 export POST_FINAL_REPORT_TCL := $(GIQUART_FLOW_DIR)/final_report.tcl
+
+# What no figure reads, left out (each a cost in CPU, none a change of the layout):
+# - the stock report_metrics of every step before the final one (a two-corner timing report each, with
+#   clock skew, unconstrained paths and the design rule checks): SKIP_REPORT_METRICS = 1, and
+#   flow/pre_final_report.tcl turns it on again in the final session, whose metrics bench/flow/reports.py reads;
+# - the platform's static IR drop analysis of VDD and VSS in the final session (PWR_NETS_VOLTAGES and
+#   GND_NETS_VOLTAGES empty: the platform sets them only where they are unset);
+# - the final session's pictures (openroad's save_images), unless GIQUART_FLOW_IMAGES = 1 (make flow sets it:
+#   docs/plots/logic_layout.png is drawn from final_routing.webp.png): flow/final_report.tcl ends the session
+#   once its report is written.
+export SKIP_REPORT_METRICS = 1
+export PRE_FINAL_REPORT_TCL := $(GIQUART_FLOW_DIR)/pre_final_report.tcl
+export PWR_NETS_VOLTAGES =
+export GND_NETS_VOLTAGES =
+export GIQUART_FLOW_IMAGES ?= 0
+
+# Detailed routing reuses the global routing step's pin access (flow/pre_detail_route.tcl gives the step's
+# first detailed_route -no_pin_access; a rerun after the antenna repair computes it afresh).
+export PRE_DETAIL_ROUTE_TCL := $(GIQUART_FLOW_DIR)/pre_detail_route.tcl

@@ -48,3 +48,9 @@ puts $giquart_f [format "die_um %.3f %.3f" [expr {double([$giquart_die dx]) / $g
 puts $giquart_f [format "area_logic_um2 %.3f" [expr {$giquart_area / $giquart_dbu / $giquart_dbu}]]
 close $giquart_f
 puts "final_report: wrote $giquart_rpt"
+# The session's pictures (ORFS's save_images, after this script) only where asked for (GIQUART_FLOW_IMAGES =
+# 1, set by make flow): otherwise the session ends here, its report, metrics and results written.
+if {![info exists ::env(GIQUART_FLOW_IMAGES)] || $::env(GIQUART_FLOW_IMAGES) ne "1"} {
+    puts "final_report: no pictures (GIQUART_FLOW_IMAGES is not 1)"
+    exit
+}

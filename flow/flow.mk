@@ -14,7 +14,7 @@ FLOW_RESULTS := $(FLOW_WORK)/results/sky130hd/giquart_logic/base
 # build/flow when SIGNOFF_DIR is unset), reads its final reports and prints the figures; it exits non-zero on
 # a failed step or a missing report. SIGNOFF_DIR is cleared here so that make flow always writes build/flow.
 flow:
-	env -u SIGNOFF_DIR NUM_CORES=$(NUM_CORES) tclsh bench/flow/flow.tcl
+	env -u SIGNOFF_DIR NUM_CORES=$(NUM_CORES) GIQUART_FLOW_IMAGES=1 tclsh bench/flow/flow.tcl
 
 # The routed block: the flow's own final routing image (openroad's, from its final report step), scaled and
 # labelled by bench/flow/plot_layout.py; the label names the run folder. Run make flow first: the picture is

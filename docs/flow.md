@@ -14,6 +14,8 @@ figures; the bench `flow` (bench/flow/flow.tcl) runs the same under `$SIGNOFF_DI
 | flow/pre_floorplan.tcl | keeps clk_div2's clock buffer (the generated clock's pin) through the flow's buffer removal |
 | flow/post_cts.tcl | after the tree: reads the SDC again with the tree built (the forwarded clock on port clk125, which the bus is timed against), repairs timing at both corners (hold with buffers), legalises |
 | flow/final_report.tcl | in the final session: worst setup and hold slack of each corner (in that two-corner session), cells by kind, sizes |
+| flow/pre_final_report.tcl | the final session's report_metrics on again (SKIP_REPORT_METRICS = 1 everywhere else) |
+| flow/pre_detail_route.tcl | the routing step's first detailed_route with -no_pin_access: it reuses the global routing step's pin access |
 | bench/flow/plot_layout.py | the routed block's picture from the flow's own final routing view |
 | flow/flow.mk | `make flow`, `make docs/plots/logic_layout.png` |
 | bench/flow/flow.tcl | the bench: runs the flow, one timing session a corner, the typical-corner power sessions (on a locked, tracking lane's switching, and vectorless), prints the figures |
@@ -52,8 +54,14 @@ figures; the bench `flow` (bench/flow/flow.tcl) runs the same under `$SIGNOFF_DI
   outputs (the buffers of the flow's variant came after that run and change nothing RTL simulation reads).
 - Floorplan and placement: CORE_UTILIZATION 40, PLACE_DENSITY 0.55. Repair: SETUP_SLACK_MARGIN 0.03 ns,
   HOLD_SLACK_MARGIN 0.05 ns, TNS_END_PERCENT 100, the post-tree repair in flow/post_cts.tcl
-  (SKIP_CTS_REPAIR_TIMING = 1). NUM_CORES from make (6 by default in bench/flow/flow.tcl; 3 until 2026-12-20: the
-  same figures to the last digit on 6, build/co/flow6).
+  (SKIP_CTS_REPAIR_TIMING = 1). The flow's threads: one for each core the process may use (`nproc`, which follows the
+  affinity: 2 on a 2-core machine), or NUM_CORES where it is set and no larger (bench/flow/flow.tcl; 6 fixed
+  and 3 before: the same figures to the last digit on 6, build/co/flow6).
+- Left out, as no figure reads them: the stock report_metrics of every step before the final one
+  (SKIP_REPORT_METRICS, turned on again in the final session by flow/pre_final_report.tcl), the final
+  session's static IR drop analysis (PWR_NETS_VOLTAGES and GND_NETS_VOLTAGES empty) and its pictures (unless
+  GIQUART_FLOW_IMAGES = 1, which `make flow` sets for docs/plots/logic_layout.png); the routing step's first
+  detailed_route reuses the pin access of the global routing step (-no_pin_access, flow/pre_detail_route.tcl).
 - Power (bench only): openroad on 6_final.odb with tt_025C_1v80, 6_final.spef and 6_final.sdc, the
   switching of every pin read from the VCD of a locked, tracking lane (below, "Power"); beside it the
   vectorless figure of the runs before (d8/e8 0.5 transitions a clk250 cycle, the register bus and rst_n
