@@ -21,8 +21,10 @@
 # the number of cores this process may use (nproc, which follows its affinity: 2 on a 2-core machine), or
 # NUM_CORES where that is set and no larger (never more threads than cores). In CI the flow is the last bench
 # to start and the lanes' decks end during its detailed routing, which takes the threads; the thread count
-# does not move the figures (6 threads on an idle machine, 2026-12-20, build/co/flow6: every figure equal to
-# the last digit to the 3-thread run of the clean-clone CI run of 93655ee). A failed flow step, a missing
+# has not moved the slacks, the logic cells or the power (6 threads on an idle machine, 2026-12-20,
+# build/co/flow6: every figure equal to the last digit to the 3-thread run of the clean-clone CI run of
+# 93655ee; 1 thread, build/co/flow_new1, against 2, build/co/flow_base: the same, with one antenna diode
+# fewer after the antenna repair's reruns). signoff sim -j 1 gives the bench one core. A failed flow step, a missing
 # report or an unparsed line exits non-zero with a message.
 set root [pwd]
 if {![file exists [file join $root flow config.mk]]} {

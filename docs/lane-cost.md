@@ -377,3 +377,48 @@ The clean-clone CI run of f942779 (2026-12-20, nothing else running; the flow on
 minutes), about 190 CPU minutes, green, SIGNOFF PASS on both configurations with every figure of the spec
 check equal to 93655ee's; the spec check 1,294 s, the faults check 399 s; the flow's bench 8.1 flow minutes
 (detailed routing 4.5 minutes, against 6.3 on 3 threads).
+
+## The flow and the logic bench at less CPU (2026-12-21)
+
+Both benches run once (no transistor corner: signoff files them under tt; there is no slow run of either).
+CPU is user+system of the whole bench (`/usr/bin/time -v` around `signoff sim signoff/giquart.toml BENCH
+--out build/co/NAME -j 1`), on this machine while other work loaded it (load 10 to 13 on 8 cores), so the
+same step's CPU varied by up to 20 % between runs (global routing's pin access, the same work: 271 and 212
+CPU s); the flow with NUM_CORES=2, the logic bench beside one flow. `signoff sim ... -j 1` gives the bench
+one core (its affinity): the run before this change took NUM_CORES=2 as given (two threads on that core),
+the run after it took nproc's 1 (flow: NUM_CORES = 2 is more than the 1 cores this process may use).
+
+| run | CPU s before / after | wall before / after | figures before / after | run folders |
+|---|---|---|---|---|
+| flow | 2,805.3 / 1,910.5 | 40:33 / 33:01 (flow_minutes 39.9 / 32.4) | route_violations 0 / 0; setup slow +0.0878 / +0.0878, fast +2.7285 / +2.7285; hold slow +0.0746 / +0.0746, fast +0.0661 / +0.0661 ns (tolerance 0.02 ns); session setup -1.0179 / -1.0179, hold +0.0631 / +0.0631; cells 6,676 / 6,676, tap 1,930 / 1,930; antenna diodes 3 / 2 and fill 14,068 / 14,067 (below); utilisation 41.73 / 41.73 %; power_mw 8.9162 / 8.9162 (clock 3.1064, sequential 3.5019, combinational 2.3079 both); power_vectorless_mw 32.9825 / 32.9824; activity_mismatches 0 / 0 | build/co/flow_base, build/co/flow_new1 |
+| logic | 233.9 / 145.5 | 7:39 / 4:39 | failures 0 / 0, listed misses 5 / 5, stuck_lane_error 1 / 1; logic_results.jsonl (every check and figure) and the four tracking traces byte for byte the same | build/co/logic_base, build/co/logic_new1 |
+| logic with the fault logic_step_threshold (a copy of the tree) | - / 162.5 | - / 5:06 | failures 9 (caught), listed misses 5 | build/co/logic_fault_new |
+
+The flow: its threads are the cores the process may use (nproc; NUM_CORES where set and no larger). Where
+its CPU went (ORFS's per-step logs, build/co/flow_base): detailed routing 2,146 CPU s of 2,743 (its own
+pin access 268 s, the routing to 0 violations about 890 s, and the antenna repair's two reruns after it, each
+with its own pin access, 202 and 275 s, and about 95 s of routing), global routing 398 (its pin access 271), global placement
+65, the clock tree 33, synthesis 23, the final report 13 to 24, the bench's own sessions (activity, power,
+two timing sessions) about 60. Left out, none of which any figure reads, with the layout unchanged (every
+step's database hash of flow_new1 equal to flow_base's, through global routing: 3_1 4f7a6f30, 3_3 3e991dc4,
+3_5 a67e5967, 4_1 606ef1d4, 5_1 5412ee3a): the stock report_metrics of every step before the final one,
+the routing's first pin access (-no_pin_access: the global routing step's, kept up to date through its
+repair), the final session's IR drop analysis and pictures (on flow_base's fill layout, build/co/final_stock
+and final_new: 23.8 against 20.1 CPU s). Not changed: the antenna reruns' pin access (the diodes they add
+are not in the global routing step's), the iteration settings of global and detailed routing and the
+routability-driven placement (each moves the layout).
+
+The logic bench (cocotb's profile, COCOTB_ENABLE_PROFILING, build/co/logic_prof: 407 profiled s): the lane
+model's front end 164 s (FrontEnd.pads, twice a clk250 edge), the crossing delay of the front end 70 s
+(computed anew for each of the 33 cases' models: now once a process for equal parameters), the decoding of
+the control words 30 s and the order check's words 24 s (now kept for the words seen), the harness's handle
+lookups about 5 s (now once a case). Icarus builds once; no waveform is dumped. Not done: the front end's
+sum itself (an exact rewrite of its interpolation was no faster here).
+
+The one difference in the layout: the antenna repair after detailed routing added 2 diodes and stopped
+(flow_new1) where it added 2, found one violation more and added a third (flow_base); both end with 0
+antenna violations (reports/.../drt_antennas.log) and 0 route violations, and every slack, the logic
+cells and the power are equal to the last digit. The first detailed_route of both runs went through the
+same violation counts (3,705, 1,870, 1,703, 369, 3, 0); the reruns' routing differed, on one thread
+against two. Not tried: the antenna reruns with the global routing step's pin access as well (each costs
+202 to 275 CPU s afresh; the diodes they add are new cells).
