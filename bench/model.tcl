@@ -103,8 +103,10 @@ set temp [need_env SIGNOFF_TEMP]
 set samples 8
 # The cores this bench may use (nproc follows the process's affinity): no more processes of its own run at once,
 # ngspice block runs (at most four: more only crowd a machine on which the lanes run this script beside the model
-# bench, docs/lane-cost.md) and the Python and Icarus processes after params.json alike.
-if {[catch {exec nproc} cores] || ![string is entier -strict [string trim $cores]] || $cores < 1} {
+# bench, docs/lane-cost.md) and the Python and Icarus processes after params.json alike. signoff sets
+# OMP_NUM_THREADS=1 for every bench (for the numeric libraries' threads), which nproc would obey too and give 1:
+# the affinity is counted without it.
+if {[catch {exec env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc} cores] || ![string is entier -strict [string trim $cores]] || $cores < 1} {
     fail "nproc gave no core count ($cores)"
 }
 set cores [string trim $cores]

@@ -4,7 +4,7 @@
 #   make docs/plots/logic_layout.png  the routed block's picture from that run's 6_final.gds
 # NUM_CORES: the flow's threads (by default the cores this process may use, nproc; bench/flow/flow.tcl
 # uses no more than those).
-NUM_CORES ?= $(shell nproc)
+NUM_CORES ?= $(shell env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)
 FLOW_WORK := build/flow
 FLOW_RESULTS := $(FLOW_WORK)/results/sky130hd/giquart_logic/base
 

@@ -50,7 +50,9 @@ if {[llength $argv] == 4 && [lindex $argv 0] eq "--power-of" && [lindex $argv 2]
     set work [file normalize [file join $root build flow]]
 }
 # The cores this process may use: nproc counts those of its affinity (2 on a 2-core machine, or under taskset).
-if {[catch {exec nproc} have] || ![string is integer -strict $have] || $have < 1} {
+# signoff sets OMP_NUM_THREADS=1 for every bench (for the numeric libraries' threads), which nproc would obey
+# too and give 1: the affinity is counted without it.
+if {[catch {exec env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc} have] || ![string is integer -strict $have] || $have < 1} {
     puts stderr "flow: nproc gave no core count ($have)"
     exit 1
 }
