@@ -42,6 +42,30 @@ def test_sum_takes_each_process_once_at_its_largest_time():
     assert table["b"] == [0.5, 1, 1.0, 1.0]
 
 
+def test_signoff_dir_from_environ():
+    env = b"A=1\0SIGNOFF_DIR=/c/build/signoff/giquart/spec/lane/tt/model\0B=2\0"
+    assert mon.signoff_dir(env) == "/c/build/signoff/giquart/spec/lane/tt/model"
+    assert mon.label_for(mon.signoff_dir(env), "/c") == "giquart/spec/lane/tt"
+    assert mon.signoff_dir(b"A=1\0") is None
+    assert mon.signoff_dir(b"SIGNOFF_DIR=\0") is None
+
+
+def test_sample_labels_by_signoff_dir_before_cwd(tmp_path):
+    proc = tmp_path / "proc"
+    root = tmp_path / "clone"
+    run = root / "build" / "signoff" / "giquart" / "spec" / "flow" / "tt"
+    run.mkdir(parents=True)
+    d = proc / "9"
+    d.mkdir(parents=True)
+    (d / "cwd").symlink_to(root)
+    (d / "environ").write_bytes(b"X=1\0SIGNOFF_DIR=" + str(run).encode() + b"\0")
+    fields = ["S"] + ["0"] * 10 + ["100", "0"] + ["0"] * 6 + ["5"] + ["0"] * 5
+    (d / "stat").write_text("9 (openroad) " + " ".join(fields))
+    seen = {}
+    mon.sample(str(root), seen, 1.0, proc=str(proc))
+    assert list(seen.values()) == [["giquart/spec/flow/tt", 100, 1.0, 1.0]]
+
+
 def test_sample_counts_a_process_in_the_root(tmp_path):
     proc = tmp_path / "proc"
     root = tmp_path / "clone"

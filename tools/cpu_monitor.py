@@ -3,12 +3,13 @@
 
     python3 tools/cpu_monitor.py --root CLONE --out FILE [--interval 1] [--stop STOPFILE]
 
-Every interval it reads each process's user and system time (/proc/PID/stat) and working folder
-(/proc/PID/cwd). A process is counted once, by (pid, start time), at the largest time it was seen with; its
-label is its working folder's run folder under CLONE/build/signoff: CONFIG/spec/BENCH/CORNER (a bench and corner
-of the spec check, or the sample folder of a mismatch row) or CONFIG/faults/... (the faults check), the first four
-parts of the path; any other folder inside CLONE is labelled by its first two parts (build/ci, tests ...), and
-the clone itself 'root'. Processes outside CLONE are not counted. It stops when STOPFILE exists (or at SIGTERM)
+Every interval it reads each process's user and system time (/proc/PID/stat), its SIGNOFF_DIR (from
+/proc/PID/environ: signoff sets it for a bench, and the bench's children inherit it, wherever they run) and its
+working folder (/proc/PID/cwd). A process is counted once, by (pid, start time), at the largest time it was seen
+with; its label is the run folder under CLONE/build/signoff that its SIGNOFF_DIR (else its working folder) lies in:
+CONFIG/spec/BENCH/CORNER (a bench and corner of the spec check, or the sample folder of a mismatch row) or
+CONFIG/faults/... (the faults check), the first four parts of the path; any other folder inside CLONE is labelled
+by its first two parts (build/ci, tests ...), and the clone itself 'root'. Processes outside CLONE are not counted. It stops when STOPFILE exists (or at SIGTERM)
 and writes one line a label: label, CPU s, processes, first and last seen (s from the monitor's start), and the
 machine's busy CPU seconds over the same time from /proc/stat. A process that lives under one interval is
 missed (its CPU is not in its parent's time while the parent lives), so the figures are lower bounds; the
@@ -33,6 +34,14 @@ def label_for(cwd, root):
     if rel[:2] == ["build", "signoff"] and len(rel) > 2:
         return "/".join(rel[2:6])
     return "/".join(rel[:2])
+
+
+def signoff_dir(environ):
+    """SIGNOFF_DIR from the bytes of /proc/PID/environ, or None."""
+    for item in environ.split(b"\0"):
+        if item.startswith(b"SIGNOFF_DIR="):
+            return item[len(b"SIGNOFF_DIR="):].decode(errors="replace") or None
+    return None
 
 
 def parse_stat(text):
@@ -66,6 +75,15 @@ def sample(root, seen, t, proc="/proc"):
         except (OSError, ValueError):
             continue
         lab = label_for(cwd, root)
+        try:
+            with open(os.path.join(proc, name, "environ"), "rb") as f:
+                sd = signoff_dir(f.read())
+        except OSError:
+            sd = None
+        if sd:
+            by_dir = label_for(sd, root)
+            if by_dir is not None:
+                lab = by_dir
         if lab is None:
             continue
         key = (int(name), start)
