@@ -110,7 +110,15 @@ if {[catch {exec env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc} cores] || ![s
     fail "nproc gave no core count ($cores)"
 }
 set cores [string trim $cores]
-set jobs [expr {min(4, $cores)}]
+# The bench's share of them: signoff runs as many benches at once as there are cores, and a corner's lane (whose
+# first step is this script) and model bench run side by side with the other corners', so the block runs take a
+# quarter of the cores (two ngspice runs at once on 8 cores, one on 2, at most four) and the processes after
+# params.json half of them (four on 8 cores, one on 2). In the clean-clone CI run of 5df1b7e (8 cores) the
+# block runs on four slots cost 413 / 417 / 555 CPU s in the lanes' first steps (tt / slow / fast) against
+# 324 / 336 / 436 on one slot in the run of 33782ca before it, for about 10 % less wall time: on this machine a
+# process's CPU time grows with the number running at once.
+set jobs [expr {max(1, min(4, $cores / 4))}]
+set tail_cores [expr {max(1, min(4, $cores / 2))}]
 set python [file join $root .venv bin python]
 if {![file executable $python]} {
     fail "no $python: make venv first"
@@ -302,7 +310,7 @@ if {[info exists ::env(GIQUART_MODEL_PARAMS_ONLY)] && $::env(GIQUART_MODEL_PARAM
 }
 # --- after params.json: the bring-up, QR's estimate, the lower modes' estimates and the side processes, each
 # a process (or a pool of them) of its own, started in this order as the cores allow (run_tasks below: at most
-# $cores processes of this bench at once, counted by each task's pool size), and printed in this order at the end.
+# $tail_cores processes of this bench at once (its share of the cores, below), counted by each task's pool size), and printed in this order at the end.
 #   bringup        bench/bringup/bringup.py: the firmware's gq_bringup on the logic and the time-domain lane model
 #                  at +1000 and -1000 ppm (one simulator process a ppm). It comes first: the model's margins are
 #                  taken at the data offset that the firmware centred on at each ppm (fw_centre_offset_p1000 /
@@ -367,7 +375,7 @@ proc task_step {} {
         set busy 0
         foreach name $::tasks_running { incr busy $::task_weight($name) }
         set head [lindex $::task_queue 0]
-        if {$busy > 0 && $busy + $::task_weight($head) > $::cores} { break }
+        if {$busy > 0 && $busy + $::task_weight($head) > $::tail_cores} { break }
         set ::task_queue [lrange $::task_queue 1 end]
         task_launch $head
     }
@@ -398,8 +406,8 @@ proc figure {text name} {
     return $value
 }
 
-set pool2 [expr {min(2, $cores)}]
-set pool4 [expr {min(4, $cores)}]
+set pool2 [expr {min(2, $tail_cores)}]
+set pool4 [expr {min(4, $tail_cores)}]
 task_add bringup $pool2 [list $python bench/bringup/bringup.py $params --out [file join $dir bringup] --seed 1 \
     --jobs $pool2]
 task_add estimate_modes $pool2 [list $python bench/model/estimate.py $params --loop-latency-words $latency \
@@ -484,5 +492,7 @@ if {"bringup_modes" in $tasks_done} {
     puts "# bring-up in HR and FR: run at the typical corner alone (rows reset_to_centred_hr and _fr); none at $corner"
 }
 puts "model_cores = $cores"
+puts "model_block_slots = $jobs"
+puts "model_tail_cores = $tail_cores"
 puts "tail_s = [format %.1f [expr {([clock milliseconds] - $t_params) / 1000.0}]]"
 puts "model_bench_s = [format %.1f [expr {([clock milliseconds] - $t_start) / 1000.0}]]"

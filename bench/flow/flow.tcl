@@ -71,6 +71,12 @@ if {![file executable $python]} {
     exit 1
 }
 set env(TMPDIR) /tmp
+# OpenROAD's threads are OpenMP's: by default a thread that waits for work spins, which counts as CPU time and
+# takes the core from the benches beside the flow. In the clean-clone CI run of 5df1b7e (8 threads, the machine
+# loaded by the other benches) global placement took 650 CPU s in 206 s of wall and detailed routing 1,445 CPU s
+# in 340 s, about four threads busy where the work keeps one or two. Waiting threads sleep instead (a run-time
+# policy of the OpenMP library: the same computation, so the same layout).
+set env(OMP_WAIT_POLICY) PASSIVE
 set stage [file join sky130hd giquart_logic base]
 if {$power_of eq ""} {
     foreach sub {logs objects reports results} { file delete -force [file join $work $sub] }
