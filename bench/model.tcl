@@ -5,7 +5,7 @@
 # Run by signoff (bench model) from the project's root with SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST,
 # SIGNOFF_CORNER, SIGNOFF_PROCESS, SIGNOFF_VDD and SIGNOFF_TEMP set. Every deck runs at the bench's corner
 # (the corner's header, then the netlist of the listed cells, then the deck's body after its title line), in
-# its own folder under $SIGNOFF_DIR, on one ngspice thread, at most four at a time:
+# its own folder under $SIGNOFF_DIR, on one ngspice thread, as many at a time as its share of the cores allows (below: two on 8 cores, one on 2):
 #   rotator        bench/model/rot_table.sp (the model's rotator table: one sweep up through the 64 codes on
 #                  the rotator row deck's circuit), measured by bench/measure/rot_table.py: CK and CKB phase
 #                  at each code from the bench phase PH0 at the rotator's pins, INL, DNL, the glitch count
@@ -261,11 +261,10 @@ proc python {log args} {
 
 set t_start [clock milliseconds]
 
-# --- first wave: every block run but the droop, longest first, four job slots (the eight samplers, two supply
-# slices, the rotator table, the front end, the sampler noise and the clock paths: 14 runs of some 20 to 100
-# CPU s each on an idle machine, the longest the rotator table and the front end; four slots end the wave in
-# about the longest run's time, and no more are needed: the lanes run this script three at a time beside the
-# model bench in CI, so that more slots only crowd the machine: docs/lane-cost.md; the clock paths run, one
+# --- first wave: every block run but the droop, longest first, $jobs job slots (the eight samplers, two supply
+# slices, the rotator table, the front end, the sampler noise and the clock paths: 15 runs of some 10 to 50
+# CPU s each, the longest the rotator table and the front end; the lanes run this script three at a time beside
+# the model bench in CI, so that more slots only crowd the machine: docs/lane-cost.md; the clock paths run, one
 # of the shortest, goes last). The droop deck needs the front end's and the supply deck's currents.
 set fe [add_run frontend bench/model/frontend.sp]
 python [file join $fe tx.log] bench/model/frontend_tx.py [file join $fe tx_frontend.sp]

@@ -39,8 +39,8 @@ def main(argv=None):
     ax.set_xlim(10e6, 10e9)
     ax.set_xlabel("frequency (Hz)")
     ax.set_ylabel("SDD21 (dB), 50 ohm per side")
-    ax.set_title("giquart bench channel: the project's own 4 cm RLGC model\n"
-                 f"(ngspice .ac, {run}; not a standard's channel)", fontsize=10)
+    ax.set_title("giquart bench channel: the project's own 4 cm RLGC model (not a standard's channel)\n"
+                 f"ngspice .ac, {run}", fontsize=9)
     ax.grid(True, which="both", lw=0.3)
     ax.legend(fontsize=8, loc="lower left")
     fig.tight_layout()

@@ -35,12 +35,12 @@ def main(argv=None):
     grid = np.arange(t1, t2, step)
     wave = np.interp(grid, t, v)
     start = t0 - args.ui / 2 + np.ceil((t1 - t0) / args.ui) * args.ui
-    fig, ax = plt.subplots(figsize=(5.5, 3.4), dpi=100)
+    fig, ax = plt.subplots(figsize=(5.5, 3.6), dpi=100)
     for begin in np.arange(start, t2 - 2 * args.ui, args.ui):
         sel = (grid >= begin) & (grid < begin + 2 * args.ui)
         ax.plot((grid[sel] - begin) / args.ui, wave[sel] * 1e3, color="tab:blue", lw=0.4, alpha=0.35)
     bits = int(round((t2 - t1) / args.ui))
-    ax.set_title(f"eye at the sampler inputs: {args.label}\n{bits} UI folded; opening "
+    ax.set_title(f"eye at the sampler inputs\n{args.label}\n{bits} UI folded; opening "
                  f"{measured.worst:.2f} UI (worst of 4 slots)", fontsize=9)
     ax.set_xlabel("time (UI)")
     ax.set_ylabel("sp - sn (mV)")

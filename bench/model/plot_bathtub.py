@@ -42,7 +42,7 @@ def main(argv=None):
     ax.set_ylim(-40, 0)
     ax.set_xlabel("shift of the tracked sampling positions (ps)")
     ax.set_ylabel("log10 BER (estimate)")
-    ax.set_title(f"Bathtub, {a.label}, {name}\nestimates: noise {1e3 * est['sigma_v']:.2g} mV rms, "
+    ax.set_title(f"Bathtub, {a.label}\n{name}\nestimates: noise {1e3 * est['sigma_v']:.2g} mV rms, "
                  f"random jitter {1e12 * est['rj_rms_s']:.2g} ps rms, random data", fontsize=9)
     ax.legend(fontsize=6, ncol=2)
     ax.grid(alpha=0.3)

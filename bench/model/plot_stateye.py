@@ -67,7 +67,7 @@ def main(argv=None):
     ax.set_xlabel("sampling instant from the eye's centre (ps)")
     ax.set_ylabel("threshold at the sampler inputs (mV)")
     ax.set_title(f"Statistical eye, {a.label}\nestimates: noise {1e3 * sigma:.2g} mV rms, random jitter "
-                 f"{1e12 * p.rj_rms_s:.2g} ps rms; {note}", fontsize=9)
+                 f"{1e12 * p.rj_rms_s:.2g} ps rms\n{note}", fontsize=9)
     ax.grid(alpha=0.3)
     fig.tight_layout()
     fig.savefig(a.out)

@@ -128,3 +128,120 @@ What changed on 2026-12-20 before that, in commits 45ec432 to cb39f95:
 Hand runs of each part on a loaded machine, with their run folders, are in the datasheet (sections 5 and 6),
 `model/README.md` and `docs/flow.md`.
 
+
+## The logic's flow in earlier CI runs (the README's paragraph of 65eabeb)
+
+Hand runs of 2026-12-20 (2 cores, a loaded machine): on the RTL of the CI
+run of 5638a82, setup +0.1530 / +2.8629 ns and hold +0.0806 / +0.0549 ns (slow / fast), 0 route violations
+(build/h3/head/build/flow); on an earlier state of the present RTL, setup -2.2238 ns at slow, missed, on
+rot_ctrl's falling-edge flops (build/h3/live/build/flow), which rot_ctrl now feeds from registers. The
+clean-clone CI run of 8d38598 (2026-12-20) routed that commit's RTL (build/signoff/giquart/spec/flow/tt of
+that clone, 3 threads, 7.5 flow minutes): 0 route violations, setup +0.1688 / +2.7807 ns (slow / fast),
+hold +0.0634 / +0.0456 ns; its worst setup paths at slow, the OFFSET register into rot_ctrl's offset ramp
+(+0.17 ns) and the loop's comparison into the controls (+0.28 ns); 5,387 cells, core 109,459 um2 (48.1 %
+used), 26.98 mW at tt (OpenSTA's estimate, d8/e8 at 0.5 transitions a cycle). The clean-clone CI runs of
+3fdfbe2 and 93655ee (2026-12-20) routed the clock-gated RTL (17 gates over 335 flops, the kit's dlclkp): 0 route
+violations, setup +0.1680 / +2.7426 ns, hold +0.1188 / +0.0665 ns, 5,431 cells, and 7.59 mW at tt on the
+activity of a locked, tracking lane (the RTL case bench/logic/test_activity.py replayed into the routed
+netlist in Icarus, 0 mismatches in 3,355 samples; OpenSTA's read_vcd, 18,743 of 18,744 pins annotated),
+26.77 mW on OpenSTA's own activity (power_vectorless_mw); docs/flow.md. The clean-clone CI run of
+45ec432 had missed setup at slow by 0.9079 ns and the landing CI run after it by 0.3596 ns
+(docs/failures/flow-rot-ctrl-half-period.md). With the data-rate modes (the clean-clone CI run of b5be0f1,
+2026-12-20): 0 route violations, setup +0.0878 / +2.7285 ns, hold +0.0746 / +0.0661 ns, 6,676 cells, core
+147,490 um2 at 35 % utilisation (the floorplan opened from 40 % so that global placement converges: 188 s
+before, 17 s after; docs/failures/flow-placement-time.md), 8.92 mW at tt on the tracking lane's activity;
+the register bus's read first missed setup at slow by 0.57 ns and was repaired by a clock gate a register
+(docs/failures/flow-reg-read-shared-decode.md, flow-mode-before-b-edge.md). The routed block:
+
+## The lane's cost in earlier CI runs (the README's paragraph of 65eabeb)
+
+Cost (`docs/lane-cost.md`): the transistor deck runs on KLU with the fitted channel at 2.1 to 2.5 CPU s a bit
+with the extracted rotators (tt 2.28, slow 2.14, fast 2.54 in the clean-clone CI run of 5638a82; 1.6 to 2.0 with
+the schematic rotators), against about 7 CPU s a bit before (SPARSE, the ladder) and 9.07 on the
+tight-tolerance reference at tt (SPARSE, reltol 1e-4, schematic), whose errors, eye (within 0.002 UI) and
+energy (within 0.2 %) the chosen settings hold. A corner's whole lane bench took 41 to 45 minutes in that CI
+run, three corners and the other benches together on 8 cores: 29 to 31 for the model's block runs (the row
+decks then, on two slots), 12 to 14 for the deck. In the clean-clone CI run of 45ec432 (2026-12-20), with
+the short block decks on four slots and a machine loaded by other runs for part of it, it took 2,784 / 2,728 /
+2,991 s (tt / slow / fast; 3.73 / 3.48 / 3.97 CPU s a bit for the deck). In the clean-clone CI run of 8d38598
+(2026-12-20, nothing else on the machine) it took 1,210 / 1,186 / 1,320 s: the model's step 508 / 510 / 590 s
+(751 / 734 / 855 CPU s), the logic 9 / 8 / 14 s, the deck 691 / 665 / 714 s of wall time and 512 / 481 / 567
+CPU s (1.71 / 1.60 / 1.89 CPU s a bit, 300 bits), beside the other benches (docs/lane-cost.md, "CI, bench by
+bench").
+
+## The model bench's block runs in earlier CI runs (the README's section of 65eabeb)
+
+`bench/model.tcl` (bench `model`, and the lane's first step) runs its own block decks, not the row benches':
+the rotator table (bench/model/rot_table.sp: one sweep up through the 64 codes on the rotator row deck's
+circuit, 359 ns), the supply gain (bench/model/supply_gain.sp in two slices side by side, vdd - 20 mV and
+vdd + 20 mV, eight codes each), the sampler's trip point and aperture on eight mismatch samples
+(bench/model/sampler_trip.sp, the row deck's searches without its resolve part), and the front end and the
+sampler noise, shortened (bench/model/frontend.sp, 65 ns on KLU; bench/model/sampler_noise.sp, a 56-point
+impulse scan); four ngspice runs at a time, one thread each, then the droop deck. Its estimate runs its four
+loop runs (two loops at two ppm) in four processes. On hand runs of 2026-12-20 on a loaded machine the
+decks took 236 to 256 s (rotator table), 60 to 64 s (a supply slice), 56 to 91 s (a sampler sample), 236 to
+260 s (front end) and 90 s (sampler noise) of CPU a run, against 1,830, 1,340 to 1,380, 284 to 324, 408 to
+434 and 220 to 224 s for the decks they replace (`model/README.md` names the run folders), and the model's
+figures held: rotator INL and DNL within 0.2 degrees of the row deck's mean table, the supply gain within
+0.5 %, trip points within 0.11 mV and apertures within 0.15 ps, and the shorter front-end and
+sampler-noise decks moved the estimate's margins by 0.0005 UI at most. The row decks of the rotator, the supply and the sampler (bench/rows/) now run on KLU with larger steps
+(10 ps for the rotator and the supply; the sampler's transients end 320 ps after the test edge), and the
+rotator's sequences its octant boundaries in the logic's order, ends with a restart ramp and prints
+boundary_excursion_ps. The model bench's whole wall time with these decks was 1,118 / 1,099 / 1,195 s at tt / slow / fast in the
+clean-clone CI run of 45ec432 (2026-12-20) and 379 / 386 / 409 s in that of 8d38598 (model_bench_s;
+build/signoff/giquart/spec/model/CORNER of each clone, beside the lanes, the row benches and the logic bench).
+
+Each bench makes its own block runs at its own corner: the lane's first step and the model bench run the
+same decks twice a corner. A cache of them between the two benches (commit b5be0f1) took CI from 2,113 to
+1,671 s, but it made the model bench's figures come from another bench's runs, so it was taken out again
+(docs/failures/ci-modes-wall-time.md).
+
+## The faults in earlier CI runs (the README's paragraph of 65eabeb)
+
+Signoff's faults check plants each deliberate test bug of `tests/faults/` in a copy of the project and needs
+its check to fail there (`[[fault]]` in the configurations). In signoff/giquart.toml:
+`clkbuf_pullup_length.patch` (clk_buf's output pull-up ten times too long; row supply_sensitivity: 1.15
+ps/mV at slow against 0.387 clean, by hand on a copy of the schematic-rotator design, before the rotator was
+drawn; 1.287 ps/mV at slow with the extracted rotator and the present row deck, `signoff sim ... supply` on a
+patched copy, 2026-12-20, build/h2/fault_slow), `c2c_ck_pullup_length.patch` (cml2cmos's CK pull-up w=0.42 for w=2, in its schematic and the
+rotator's layout alike, so that they still match; CK late against CKB; row tracking_ber: log10 -2.74 at tt
+at offset 0, bench model on the patched copy with the extracted rotator, build/model_tt of that copy; since
+the model takes the firmware's centred offsets, -3.253 at slow, where the centring cannot take up the skew,
+-29.25 at tt and below 1e-30 at fast, the faults check of the clean-clone CI run of 8d38598) and
+`logic_step_threshold.patch` (the loop steps when a count leads by three or more; row logic_bench: 2 failed
+checks, by hand on a copy; with the load ramps and the order of change it still applies, and the trajectory
+case fails, 752 of 804 words, on a patched copy, 2026-12-20, build/h4/dev/fault1.log; 7 failed cases in the
+faults check of the clean-clone CI run of 8d38598; clkbuf_pullup_length 1.287 ps/mV there). In signoff/rotator.toml, the layout fault `pi8_tail_width.patch`: one of the
+interpolator's unit tails drawn 3.8 um wide for 4 um in the layout script; signoff's LVS reports "Xpi/XMT3
+is nfet_01v8 W=4 L=0.5 in the schematic and W=3.8 L=0.5 in the layout" (signoff extract on a patched copy).
+
+## Figures with no row, and which loop each row takes, as the README of 65eabeb gave them
+
+Other figures, no row: the spacing of the eight sampling instants at the sampler CLK pins (the lane's
+instant_skew_ps, the worst deviation from 250 ps): 7.3 / 3.6 / 1.9 ps at tt / slow / fast (spacings 247.6
+to 257.3 ps at tt; the CI runs of 3fdfbe2 and 93655ee), every rotator output driving one clk_buf (28.2 / 32.0 / 21.6 ps
+when ROT2's pins drove the retiming trees too). The sampler's runt_mv (the worst excursion of Q or QB from
+its rail at 0.1, 1 and 20 mV beyond its trip point): 75.6 to 77.1 mV over 16 mismatch samples at slow,
+against the bench's 10 % of VDD. The retiming across the data offset (bench `retime`, schematic, hand runs
+build/co/int_retime_slow and int_retime_fast on the balanced clocks and the NAND-latch sampler) holds from
+-26 to +13 codes at slow and -25 to +18 at fast; the OFFSET register is clamped to -24..+13, whose upper
+end keeps 26.9 ps at slow against the 43.6 ps the logic's rule allows (rtl/giquart_logic.sv). The model's plots:
+`docs/plots/model_bathtub_tt.png`, `model_bathtub_slow.png`, `model_stateye_slow.png` (model, extracted
+rotator, the clean-clone CI run's model benches); the logic's training trace at +1000 ppm:
+`docs/plots/training_trace.png` (RTL on the model, bench logic); the lane's eyes: `docs/plots/eye_tt.png`,
+`eye_slow.png`, `eye_fast.png` (transistor lane, extracted rotators, the clean-clone CI run's lane runs);
+the rotator's layout: `docs/plots/rotator_layout.png`.
+
+### Which loop each row takes
+
+The logic has two loops: the specification's (LOOP_CFG.HOLDOFF = 0, its reset value) and a hold-off tracking
+mode (HOLDOFF = 1: after a step, no second step the same way for two words, engaged only while the loop
+tracks with a net slew below about 1,100 ppm), which the firmware sets after lock. The binding rows take the
+specification's loop (HOLDOFF = 0): tracking_ber is the model's log10_ber with HOLDOFF = 0 at the firmware's
+centred offsets; the lane's rows hold the rotators at the code that the logic locks to in that loop (no loop
+runs on transistors); logic_bench checks the specification's loop in its cases and the tracking mode in its
+own (word for word against model.loop in both). reset_to_centred is the firmware's whole bring-up, which
+sets HOLDOFF after lock. The stretch row margin_1e12 takes the tracking mode at the firmware's
+centred offsets (the model's margin_ui); the model bench prints the specification's loop's margin beside it
+(margin_ui_spec) and the mode's error rate (log10_ber_holdoff). Hand runs of 2026-12-20 (model, a loaded
+machine; the datasheet, section 6): margin_ui 0.302 UI at slow, margin_ui_spec 0.169 (build/h6/tail_slow); the clean-clone CI run of 8d38598 (2026-12-20): 0.2985 and 0.1752 at slow (build/signoff/giquart/spec/model/slow of that clone; 45ec432's gave the same).

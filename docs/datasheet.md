@@ -13,16 +13,17 @@ rotator's layout, capacitance extracted, in all four positions), **RTL** (the lo
 silicon. The channel, package and transmitter are the project's own bench models; no compliance with any
 standard is claimed.
 
-Figures from: the clean-clone CI run of commit b5be0f1 (2026-12-20, `bash .ci/run`, this machine, 8 cores,
-nothing else running; run folders build/signoff/giquart/spec/BENCH/CORNER of that clone) for the transistor
-lane, the row benches, the model, the firmware's bring-up, the routed logic and the RTL rows. It was green
-in 1,671 s: SIGNOFF PASS on signoff/giquart.toml (spec 21 of 21 items, the rows of the data-rate modes
-among them, the stretch row margin_1e12 met; faults 3 of 3) and on signoff/rotator.toml (rotator_inl 2.164
-degrees at slow). Every figure that the clean-clone CI run of 93655ee (before the data-rate modes) gave is
-the same there but the routed logic's (sections 3, 6 and 7). The design is that of 2026-12-20's second half
-(the sampler's NAND latch and smaller input pair, balanced clock loads, the 100 uA selectors and their bias,
-rx_inbuf at half current and the damped decap: sections 3 and 6) with the data-rate modes (section 1).
-Figures of hand runs name their run folders. The README's results table names the same run.
+Figures from: the clean-clone CI run of commit e1d6441 (2026-12-21, `bash .ci/run`, this machine, 8 cores,
+nothing else running; run folders build/signoff/CONFIG/spec/BENCH/CORNER of that clone) for the transistor
+lane, the row benches, the model, the firmware's bring-up, the routed logic and the RTL rows. It was green in
+1,851 s: SIGNOFF PASS on signoff/giquart.toml (spec 21 of 21 items, the rows of the data-rate modes among
+them, the stretch row margin_1e12 met; faults 3 of 3) and on signoff/rotator.toml (rotator_inl 2.159
+degrees at slow), SIGNOFF OPEN on signoff/sampler.toml (the sampler's row on its own configuration, open
+until the sampler is drawn; met on the schematic, 375.8 ps). Against the clean-clone CI runs of 65eabeb and
+b5be0f1 (2026-12-20), every row's figure is within the tolerances of docs/lane-cost.md ("CI at less CPU"):
+the benches' decks changed (shorter and cheaper: the same circuits), the design did not. Figures of hand runs
+name their run folders. The README's results table names the same run; earlier runs are in
+docs/ci-history.md.
 
 ## 1. Function
 
@@ -274,34 +275,36 @@ the statistical model (estimates), RTL = the logic in Icarus, routed = the flow'
 |---|---|---|---|---|---|
 | prbs_errors_tt, prbs_errors | 0 errors | 0 errors in 264 bits | 0 errors in 264 bits | 0 errors in 264 bits | lane, extracted rotators, the logic's codes 2 / 60 / 6 |
 | prbs_bits | at least 254 bits | 264 | 264 | 264 | lane |
-| eye_width | at least 0.5 UI | 0.953 UI | 0.955 UI | 0.951 UI | lane, at the sampler inputs (at +-20 mV: 0.945 / 0.947 / 0.942) |
-| energy_per_bit | at most 50 pJ/bit at tt | 5.44 | (5.03) | (6.06) | lane, bench sources excluded (the logic's 4.46 pJ/bit at tt besides: section 3) |
-| model_agreement | at most 20 % | 1.23 % | 2.84 % | 0.25 % | model against lane, same codes (margins, model / transistors: 0.4464 / 0.4519, 0.4420 / 0.4299, 0.4522 / 0.4534 UI) |
-| rotator_inl | at most 15 degrees at slow | | 2.164 degrees, the worse of CK's 2.164 and CKB's 2.091 (DNL 1.754), in both configurations; boundary_excursion_ps 81.77 (CKB, codes 40 to 39); eight mismatch samples 2.12 to 3.24 on the rotator before the 100 uA selectors (below the table; not in CI) | | extracted rotator (3.60 on the schematic, CK's, before) |
-| supply_sensitivity | at most 0.8 ps/mV at slow | | 0.523 ps/mV (the row's sampler clocks with giquart_afe's balancing gates; 0.519 without, the CI run of 3fdfbe2) | | extracted rotator and schematic clock buffer (0.348 on the schematic, before) |
-| sampler_resolve | at most 400 ps at slow, each of 16 mismatch samples | | 375.8 ps, the worst of 16 (runt_mv 77.1 mV at worst, at most 171 mV: 10 % of VDD, no row) | | schematic |
+| eye_width | at least 0.5 UI | 0.952 UI | 0.954 UI | 0.949 UI | lane, at the sampler inputs (at +-20 mV: 0.943 / 0.945 / 0.939) |
+| energy_per_bit | at most 50 pJ/bit at tt | 5.44 | (5.03) | (6.07) | lane, bench sources excluded (the logic's 4.46 pJ/bit at tt besides: section 3) |
+| model_agreement | at most 20 % | 1.08 % | 2.97 % | 0.21 % | model against lane, same codes (margins, model / transistors: 0.4459 / 0.4508, 0.4429 / 0.4301, 0.4517 / 0.4527 UI) |
+| rotator_inl | at most 15 degrees at slow | | 2.159 degrees, the worse of CK's 2.159 and CKB's 2.070 (DNL 1.710), in both configurations; boundary_excursion_ps 81.58 (CKB, codes 40 to 39); eight mismatch samples 2.12 to 3.24 on the rotator before the 100 uA selectors (below the table; not in CI) | | extracted rotator (3.60 on the schematic, CK's, before) |
+| supply_sensitivity | at most 0.8 ps/mV at slow | | 0.525 ps/mV (the row's sampler clocks with giquart_afe's balancing gates; two slices at VDD -+ 20 mV) | | extracted rotator and schematic clock buffer (0.348 on the schematic, before) |
+| sampler_resolve | at most 400 ps at slow, each of 16 mismatch samples | | 375.8 ps, the worst of 16, in both configurations (runt_mv 77.6 mV at worst, at most 171 mV: 10 % of VDD, no row) | | schematic |
 | tracking_ber | log10 at most -12 | -30 | -30 | -30 | model, estimates, the specification's loop (HOLDOFF = 0), the worse of +-1000 ppm; printed floored at -30: below 1e-30 at both ppm (noise 1.189 / 1.366 / 1.065 mV rms, 2 ps rms jitter assumed) |
 | reset_to_centred | at most 100 us | 17.81 us | 17.81 us | 17.81 us | model: firmware on the RTL and the time-domain model, the worse of +-1000 ppm (section 5) |
-| margin_1e12 (stretch) | at least 0.3 UI at slow | (0.3186) | 0.3274 UI | (0.3054) | model, estimate; the tracking mode's (HOLDOFF = 1) at the firmware's centred offsets (the specification's loop: 0.1793 / 0.1914 / 0.1805) |
-| tracking_ber_hr | log10 at most -12 | -30 | -30 | -30 | model, estimates, HR (1 Gb/s), the specification's loop at offset 0, the worse of +-1000 ppm, printed floored (margin_ui_hr, no row: 0.3301 / 0.3286 / 0.3250 UI of 1 ns) |
-| tracking_ber_fr | log10 at most -12 | -30 | -30 | -30 | model, estimates, FR (500 Mb/s), as HR (margin_ui_fr, no row: 0.4207 / 0.4206 / 0.4210 UI of 2 ns) |
+| margin_1e12 (stretch) | at least 0.3 UI at slow | (0.318) | 0.3274 UI | (0.305) | model, estimate; the tracking mode's (HOLDOFF = 1) at the firmware's centred offsets (the specification's loop: 0.1786 / 0.1902 / 0.1812) |
+| tracking_ber_hr | log10 at most -12 | -30 | -30 | -30 | model, estimates, HR (1 Gb/s), the specification's loop at offset 0, the worse of +-1000 ppm, printed floored (margin_ui_hr, no row: 0.3238 / 0.3286 / 0.3205 UI of 1 ns) |
+| tracking_ber_fr | log10 at most -12 | -30 | -30 | -30 | model, estimates, FR (500 Mb/s), as HR (margin_ui_fr, no row: 0.4225 / 0.4206 / 0.4290 UI of 2 ns) |
 | reset_to_centred_hr | at most 100 us at tt | 31.05 us | | | model: firmware on the RTL and the time-domain model in HR, the worse of +-1000 ppm |
 | reset_to_centred_fr | at most 100 us at tt | 3.33 us | | | model: as HR, in FR (lock and a centre check; no sweep) |
-| logic_bench | 0 failed checks | 0 of 156 (5 listed misses) | | | RTL on the model (tt parameters) |
+| logic_bench | 0 failed checks | 0 of 217 (5 listed misses; 33 of 33 cocotb tests) | | | RTL on the model (tt parameters) |
 | stuck_lane_flag | flag set | set, 513 words after the start | | | RTL |
 | reset_unknowns | 0 unknown outputs | 0 of 98 bits | | | RTL (Icarus) |
 | flow_route_violations | 0 | 0 | | | routed |
 | flow_setup_slack | at least 0 ns | | +0.0878 ns | +2.7285 ns | routed, the kit's maximum RC extraction at slow, its minimum at fast, one corner a session, 5 % derate |
 | flow_hold_slack | at least 0 ns | | +0.0746 ns | +0.0661 ns | routed, as above |
 
-The figures of the table are the clean-clone CI run's of b5be0f1 (2026-12-20; build/signoff/giquart/spec/
-BENCH/CORNER of that clone, and for the rotator configuration build/signoff/rotator/spec/rotator/slow): spec
-21 of 21, faults 3 of 3 (the converter fault caught by tracking_ber at slow, -2.994; the loop's fault by 9
-failed cases of logic_bench; the clock buffer's by 1.393 ps/mV), the rotator configuration SIGNOFF PASS, in
-1,671 s. Every figure of the rows that the clean-clone CI run of 93655ee had (17 of 17, before the data-rate
-modes) is the same in both, but the flow's (setup +0.1680 / +2.7426 ns and hold +0.1188 / +0.0665 ns there). The clean-clone CI run of 3fdfbe2 before it caught 2 of 3 faults: the converter
-fault's model bench gave no value (docs/failures/model-clk-paths-one-side.md), which the commit after it
-mends by letting each side's clock path move its own table.
+The figures of the table are the clean-clone CI run's of e1d6441 (2026-12-21; build/signoff/giquart/spec/
+BENCH/CORNER of that clone, and for the rotator and sampler configurations build/signoff/rotator/spec/rotator/slow
+and build/signoff/sampler/spec/sampler/slow_sample_N): spec 21 of 21, faults 3 of 3 (the converter fault caught by
+tracking_ber at slow, -4.559; the loop's fault by 9 failed cases of logic_bench; the clock buffer's by 1.394
+ps/mV), the rotator configuration SIGNOFF PASS, the sampler configuration OPEN on its pending rows alone, in
+1,851 s. The lower modes' margins (no row) moved more than the rows did against the run of b5be0f1: margin_ui_hr
+0.3301 to 0.3238 UI at tt, margin_ui_fr 0.4210 to 0.4290 at fast. At tt the rotator table's deck alone moves it
+(its phases within 0.76 ps of the former deck's: the new parameters with the former table give 0.3299 UI,
+build/co/hrswap of the project's main tree): the specification's loop at offset 0 in HR dithers about a code
+that a sub-picosecond change of the table can move, a sensitivity of the estimate rather than of the circuit.
 The design in that run, against the datasheet's earlier figures (7.22 pJ/bit):
 - the sampler's output stage is a NAND SR latch behind two inverters a side whose first switching point
   (0.756 V at slow) sits below the losing node's dip, so Q and QB are never both low; its input pair is
@@ -450,8 +453,10 @@ ngspice's devices are silent in transient, so no transistor run gives an error r
 | `docs/plots/logic_layout.png` | the routed logic | routed layout |
 | `docs/plots/jtol_slow.png` | jitter tolerance of QR, HR and FR at slow, with each mode's slew line | model (`make jtol`, build/jtol; bench/model/plot_jtol.py) |
 
-The plots are of the runs of 2026-12-19, before the changes of 2026-12-20 (the short model decks, the load
-ramps and the order of change, the tracking mode); none has been redrawn since.
+The channel loss, eyes, bathtubs, statistical eye, training trace and bring-up trace are redrawn from the
+clean-clone CI run of e1d6441 by `make plots-ci` (each title names the run); the layouts are of `make layout`
+(the rotator) and of a `make flow` run of 2026-12-19 (the routed logic, before the data-rate modes); the
+jitter tolerance of `make jtol` (docs/jtol.md).
 
 ## 10. Not met
 
@@ -478,13 +483,14 @@ ramps and the order of change, the tracking mode); none has been redrawn since.
 - Only the rotator is drawn. The front end, samplers, clock buffers, retiming and the hierarchy are
   hand-written schematics with estimated wire loads; their rows are met on the schematic.
 - The lane's error-free figures are of 264 simulated bits a corner; error rates are the model's estimates.
-- The plots are of runs before the changes of 2026-12-20 (section 9).
+- The routed logic's picture (docs/plots/logic_layout.png) is of a flow run before the data-rate modes
+  (section 9).
 - The lower data rates: row model_agreement is measured in QR alone; the transistor lanes in HR and FR ran
   at tt alone, by hand; the bring-up in HR and FR runs at tt alone; FR's firmware reports no margin (OFFSET
   moves no sampling point there); no rotator is powered down in HR or FR (no bias switch), so their energy a
   bit is two and four times QR's.
-- CI takes 2,023 s (33.7 minutes; the clean-clone CI run of b11c737, green), over the 30 minutes aimed at: each
-  corner's block runs are made by both the lane's first step and the model bench, and the flow (11.4 minutes)
-  starts late (docs/failures/ci-modes-wall-time.md).
+- CI's cost: the clean-clone CI run of e1d6441 took 1,851 s (30.9 minutes) on 8 cores, over the 30 minutes
+  aimed at, and 10,937 CPU s (182 CPU minutes, /proc/stat) against the 150 aimed at (296 in the review run of
+  65eabeb); its run on 2 cores is in docs/lane-cost.md ("CI at less CPU"), with what was tried.
 - The jitter tolerance is of the model at slow alone; QR's figure at 5 MHz is above what a further run at
   that frequency gave (section 6, Jitter tolerance).

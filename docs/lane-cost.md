@@ -643,3 +643,94 @@ cells and the power are equal to the last digit. The first detailed_route of bot
 same violation counts (3,705, 1,870, 1,703, 369, 3, 0); the reruns' routing differed, on one thread
 against two. Not tried: the antenna reruns with the global routing step's pin access as well (each costs
 202 to 275 CPU s afresh; the diodes they add are new cells).
+
+## CI at less CPU (2026-12-21)
+
+What the whole of `bash .ci/run` costs after the changes of the sections above (the short decks of the model
+bench, the rotator and supply rows, the sampler searches, the lane's phases and step, the flow's and the logic
+bench's savings) and after the bench counts of processes were taken from the cores they may use. CPU is the
+machine's busy time (user plus system, /proc/stat, start to end: everything on the machine, so the CI's own
+processes and the monitor's about 100 s), and bench by bench from tools/cpu_monitor.py beside the run (each
+process counted once by its SIGNOFF_DIR; processes that live under its 2 s interval are missed, so the labelled
+total is 10,415 of the 10,937). Minutes are from CI's start.
+
+### The whole run, before and after
+
+| run | machine | wall | CPU | verdict |
+|---|---|---|---|---|
+| 65eabeb (the review's clean-clone run, 2026-12-20) | 8 cores, idle | 2,812 s (46.9 min) | 296 CPU min | green (spec 21 of 21 in 2,175 s, faults 3 of 3 in 588 s) |
+| 65eabeb (the review's, `taskset -c 0,1`) | 2 cores | 8,426 s (140 min) | (not given) | green, past 120 minutes |
+| 33782ca (this work's first clean-clone run) | 8 cores, idle | ended by hand at 1,184 s | 6,484 CPU s by then | sampler.toml red (its deck's blocks not served); every bench counted 1 core (nproc obeys signoff's OMP_NUM_THREADS=1): the model's block runs one at a time, the flow on one thread |
+| 5df1b7e | 8 cores, idle | 1,797 s (29.95 min) | 11,755 CPU s (196 CPU min) | green: SIGNOFF PASS, PASS, OPEN (sampler, its pending rows alone) |
+| **e1d6441** (the README's run) | 8 cores, idle | **1,851 s (30.9 min)** | **10,937 CPU s (182 CPU min)** | green: SIGNOFF PASS on giquart.toml (spec 21 of 21 in 1,271 s, faults 3 of 3 in 536 s) and rotator.toml, OPEN on sampler.toml |
+| e1d6441, `taskset -c 0,1` | 2 cores | (below) | (below) | (below) |
+
+So the CPU is 62 % of the review run's, not the half aimed at (150 CPU minutes), and the wall time on 8 cores
+is 51 s over the 30 minutes aimed at. Both are missed; what was tried is below.
+
+### Bench by bench, e1d6441 on 8 cores
+
+| bench (corner) | start | end | CPU s | against 65eabeb (the review's wall on a saturated machine) |
+|---|---|---|---|---|
+| lane tt / slow / fast | 0.8 | 19.4 / 18.7 / 21.9 | 868 / 853 / 1,071 (model step 346 / 353 / 462, deck 527 / 507 / 611: 1.76 / 1.69 / 2.04 CPU s a bit) | 1,721 to 1,861 s each; model step 769 to 990 CPU s, deck 795 to 895 |
+| model tt / slow / fast | 6.2 / 6.3 / 6.7 | 14.0 / 14.5 / 15.9 | 593 / 601 / 696 (model_bench_s 560 / 496 / 470) | about 800 CPU s of block runs each |
+| rotator row (giquart.toml / rotator.toml), slow | 0.8 | 6.7 / 3.6 | 181 / 167 | 1,232 s each |
+| supply row, slow | 0.8 | 4.1 | 75 | 636 s |
+| sampler row, slow, 16 samples (giquart.toml / sampler.toml) | 0.7 | 6.7 / 5.1 | 575 / 489 (29 to 53 a sample) | 47 to 211 s a sample (giquart.toml alone) |
+| logic | 6.8 | 11.3 | 174 | 531 s |
+| flow (8 threads, 14.0 flow minutes) | 6.8 | 21.4 | 2,261 (global placement 33, global routing 413, detailed routing 1,697) | 942 s of wall on 6 threads |
+| faults: c2c_ck_pullup_length (model, three corners) | 22.1 | 30.8 | 1,477 | (588 s of wall for the three faults) |
+| faults: logic_step_threshold / clkbuf_pullup_length | 22.0 | 24.4 / 22.9 | 143 / 56 | |
+| the project's root (make, pytest, the build) | 0.0 | 30.9 | 124 (and most of the 522 unlabelled: pytest's runs in temporary folders) | |
+
+### What was tried for the CPU and the wall time, with the figures they gave
+
+1. The model bench's four ngspice slots and its processes after params.json from the cores (nproc), the flow's
+   threads likewise (5df1b7e): 196 CPU min, 29.95 min. The lanes' first steps took 413 / 417 / 555 CPU s on
+   four slots against 324 / 336 / 436 on one (33782ca), the flow 2,801 CPU s on 8 threads (global placement
+   650 CPU s in 206 s of wall, OpenMP's waiting threads spinning).
+2. The block runs on a quarter of the cores (two slots on 8), the processes after params.json on half, and the
+   flow's OpenMP threads waiting passively (e1d6441): 182 CPU min, 30.9 min. The lanes' first steps fell to
+   346 / 353 / 462 CPU s but their decks rose from 479 / 461 / 533 to 527 / 507 / 611 (the same work on a
+   machine as loaded), global placement fell to 33 CPU s, detailed routing rose to 1,697 (1,445 before); the
+   faults check took 536 s against 357, its three model benches on two slots each, so the wall time passed
+   30 minutes.
+3. Where the rest is: the flow (2,261, a fifth), the three lanes (2,792), the six model benches (three and the
+   converter fault's three, 3,367), the two sampler rows (1,064). On this machine a process's CPU time grows
+   with the number of processes running at once (the same deck 10 to 25 % dearer in CI than alone), so a run
+   that keeps 8 cores busy for 30 minutes pays for it. Not tried: detailed routing on fewer threads (less CPU,
+   more wall, and the flow is the last bench of the spec check to end), the antenna repair's reruns with the
+   global routing step's pin access (some 480 CPU s on one thread, a new layout to check), fewer loop words in
+   the model's estimates (the figures move), and anything that shares a result between benches.
+
+### The figures against 65eabeb's
+
+The same rows from the same circuits, the decks changed (65eabeb's figures are those of the clean-clone CI run
+of b5be0f1, equal by the review; e1d6441's from its own run):
+
+| figure | 65eabeb | e1d6441 | tolerance | held |
+|---|---|---|---|---|
+| lane bit errors, bits checked | 0, 264 at each corner | 0, 264 at each corner | the same | yes |
+| eye_width_ui tt / slow / fast | 0.9535 / 0.9553 / 0.951 | 0.9519 / 0.9540 / 0.9489 | 0.005 UI | yes (-0.0016 / -0.0013 / -0.002) |
+| energy_pj_per_bit tt | 5.44 (5.4378) | 5.4396 | 1 % | yes (+0.03 %) |
+| margin_error_pct tt / slow / fast | 1.233 / 2.838 / 0.25 | 1.076 / 2.969 / 0.213 | 0.5 points | yes |
+| rotator INL / DNL, slow | 2.164 / 1.754 deg | 2.159 / 1.710 deg | 0.2 deg | yes |
+| supply_sensitivity, slow | 0.523 ps/mV (0.5232 in the deck's side-by-side run) | 0.5247 ps/mV | 3 % | yes (+0.3 %) |
+| sampler resolve, slow, worst of 16 | 375.8 ps | 375.78 ps | 2 % | yes |
+| sampler trip points, slow | -35.3 to +21.1 mV | -35.30 to +21.13 mV; each sample within 0.32 mV but samples 11 and 12 (0.53 and 1.55 mV: the former search stopped short there, the section on the sampler's searches) | 0.5 mV | all but two samples, where the former figure was the wrong one |
+| margin_ui tt / slow / fast | 0.3186 / 0.3274 / 0.3054 | 0.318 / 0.3274 / 0.305 | 0.005 UI | yes |
+| margin_ui_spec tt / slow / fast | 0.1793 / 0.1914 / 0.1805 | 0.1786 / 0.1902 / 0.1812 | 0.005 UI | yes |
+| margin_ui_hr tt / slow / fast (no row) | 0.3301 / 0.3286 / 0.3250 | 0.3238 / 0.3286 / 0.3205 | (0.005 UI) | no at tt (-0.0063): the rotator table's deck alone moves it (below) |
+| margin_ui_fr tt / slow / fast (no row) | 0.4207 / 0.4206 / 0.4210 | 0.4225 / 0.4206 / 0.4290 | (0.005 UI) | no at fast (+0.008), not traced |
+| lock_time_us, _hr, _fr | 17.806 / 31.054 / 3.334 | 17.806 / 31.054 / 3.334 | 2 % | yes |
+| log10_ber, _hr, _fr | -30 everywhere | -30 everywhere | | yes |
+| flow slacks (setup slow / fast, hold slow / fast) | +0.0878 / +2.7285 / +0.0746 / +0.0661 ns | the same | 0.02 ns | yes |
+| logic failures, listed misses | 0, 5 | 0, 5 | | yes |
+
+margin_ui_hr at tt: the estimate of HR (bench/model/estimate.py --modes) on e1d6441's tt parameters gives 0.3238
+UI; with the former run's rotator table (rot_ck_s, rot_ckb_s, ph0_s) swapped in alone, 0.3299 (the former
+figure 0.3301); with the former sampler, front-end or supply parameters swapped in instead, it stays near 0.3238
+(build/co/hrswap of the project's main tree, summary.txt). The table's per-code phases moved by 0.76 ps at most
+(the section on the rotator row above): the specification's loop at offset 0 in HR dithers about a code, and
+where that dither settles moves with a sub-picosecond change of the table. The row (tracking_ber_hr) is -30 in
+both.

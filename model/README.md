@@ -346,7 +346,7 @@ latest, a mark at the mean) on which the bench's error rate is averaged.
 - The clock path: one `clk_delay_s` stands for the eight samplers' (the supply gain deck's rotator, clk_buf
   and sampler CLK pin less the rotator table's CK at the same code): in rx/giquart_afe.sp every sampler's clock
   is the same clk_buf with the same 15 fF of wire. CK and CKB have their own per-code tables.
-- Order and wall time: four ngspice runs at a time, each on one thread (rotator, the two supply slices,
+- Order and wall time (the runs of 2026-12-20, before the block runs took a quarter of the cores the bench may use: bench/model.tcl): four ngspice runs at a time, each on one thread (rotator, the two supply slices,
   frontend, the eight sampler samples, sampler noise, in that order), then the droop deck (under a second), build_params
   (about 10 s), the lower modes' estimates beside the bring-up (two Python processes, some 27 CPU s at tt:
   the ladder's four .ac runs, the check's two eyes, four loop runs of 2,000 words; through signoff at tt,
