@@ -491,6 +491,7 @@ jitter tolerance of `make jtol` (docs/jtol.md).
   bit is two and four times QR's.
 - CI's cost: the clean-clone CI run of e1d6441 took 1,851 s (30.9 minutes) on 8 cores, over the 30 minutes
   aimed at, and 10,937 CPU s (182 CPU minutes, /proc/stat) against the 150 aimed at (296 in the review run of
-  65eabeb); its run on 2 cores is in docs/lane-cost.md ("CI at less CPU"), with what was tried.
+  65eabeb); on 2 cores (`taskset -c 0,1`) it was green in 5,274 s (87.9 minutes, 140 before), within the 90 aimed at
+  (docs/lane-cost.md, "CI at less CPU", with what was tried).
 - The jitter tolerance is of the model at slow alone; QR's figure at 5 MHz is above what a further run at
   that frequency gave (section 6, Jitter tolerance).

@@ -663,10 +663,37 @@ total is 10,415 of the 10,937). Minutes are from CI's start.
 | 33782ca (this work's first clean-clone run) | 8 cores, idle | ended by hand at 1,184 s | 6,484 CPU s by then | sampler.toml red (its deck's blocks not served); every bench counted 1 core (nproc obeys signoff's OMP_NUM_THREADS=1): the model's block runs one at a time, the flow on one thread |
 | 5df1b7e | 8 cores, idle | 1,797 s (29.95 min) | 11,755 CPU s (196 CPU min) | green: SIGNOFF PASS, PASS, OPEN (sampler, its pending rows alone) |
 | **e1d6441** (the README's run) | 8 cores, idle | **1,851 s (30.9 min)** | **10,937 CPU s (182 CPU min)** | green: SIGNOFF PASS on giquart.toml (spec 21 of 21 in 1,271 s, faults 3 of 3 in 536 s) and rotator.toml, OPEN on sampler.toml |
-| e1d6441, `taskset -c 0,1` | 2 cores | (below) | (below) | (below) |
+| e1d6441, `taskset -c 0,1` (a clean clone, nothing else on cores 0 and 1) | 2 cores | **5,274 s (87.9 min)** | 9,132 CPU s (152 CPU min) busy on cores 0 and 1 (/proc/stat's per-core lines; 83 % of their time) | green: SIGNOFF PASS on giquart.toml (spec 21 of 21 in 3,892 s, faults 3 of 3 in 1,341 s) and rotator.toml, OPEN on sampler.toml |
 
 So the CPU is 62 % of the review run's, not the half aimed at (150 CPU minutes), and the wall time on 8 cores
-is 51 s over the 30 minutes aimed at. Both are missed; what was tried is below.
+is 51 s over the 30 minutes aimed at: both missed, what was tried is below. On 2 cores the run is green in
+87.9 minutes, within the 90 aimed at (140 before). During the 2-core run this session's own work used cores 2 to
+7 (a flow run on three of them, the plots, the docs), so the two cores shared the machine's caches and memory
+with it.
+
+### Bench by bench, e1d6441 on 2 cores
+
+Minutes from CI's start, CPU s by tools/cpu_monitor.py (pinned to core 2, outside the CI's cores). signoff ran
+two benches of giquart.toml at once, and one each of rotator.toml and sampler.toml beside them.
+
+| bench (corner) | start | end | wall, min | CPU s | `minutes` (at least twice the wall) |
+|---|---|---|---|---|---|
+| lane tt / slow / fast | 0.7 / 0.7 / 21.0 | 21.8 / 20.9 / 36.5 | 21.1 / 20.2 / 15.5 | 727 / 730 / 909 | 90 |
+| model tt / slow / fast | 34.5 / 36.5 / 43.5 | 43.4 / 45.5 / 55.0 | 8.9 / 9.0 / 11.5 | 504 / 511 / 528 | 40 |
+| rotator row, giquart.toml / rotator.toml | 21.9 / 1.0 | 24.7 / 7.5 | 2.8 / 6.5 | 169 / 209 | 60 / 60 |
+| supply row | 24.7 | 25.5 | 0.8 | 51 | 40 |
+| sampler row, 16 samples, giquart.toml / sampler.toml | 25.6 / 0.7 | 34.5 / 14.4 | 8.9 / 13.7 (0.6 to 0.9 a sample) | 517 / 583 | 35 a sample |
+| logic | 45.5 | 47.6 | 2.1 | 127 | 30 |
+| flow (2 threads) | 47.7 | 65.5 | 17.8 | 1,660 | 90 |
+| faults: c2c_ck_pullup_length (model at tt, slow, fast, one after another) | 66.5 | 87.9 | 21.4 (about 7 a corner) | 1,191 | 40 a corner |
+| faults: logic_step_threshold / clkbuf_pullup_length | 65.6 | 67.7 / 66.3 | 2.1 / 0.7 | 126 / 45 | 30 / 40 |
+
+Every bench's `minutes` is at least twice its wall time here. The faults check is the tail: signoff runs the
+converter fault's three corners one after another, and each model bench, on a quarter of 2 cores, ran its block
+runs on one slot and its processes after params.json one at a time, so one core idled for most of those 21
+minutes. The model bench's share of the cores (the quarter) is of a machine on which many benches run at once;
+in the faults check they do not: on 2 cores its block runs on both (min(4, cores), as in 5df1b7e) would take some
+10 minutes off this run, not yet run.
 
 ### Bench by bench, e1d6441 on 8 cores
 
@@ -698,8 +725,12 @@ is 51 s over the 30 minutes aimed at. Both are missed; what was tried is below.
 3. Where the rest is: the flow (2,261, a fifth), the three lanes (2,792), the six model benches (three and the
    converter fault's three, 3,367), the two sampler rows (1,064). On this machine a process's CPU time grows
    with the number of processes running at once (the same deck 10 to 25 % dearer in CI than alone), so a run
-   that keeps 8 cores busy for 30 minutes pays for it. Not tried: detailed routing on fewer threads (less CPU,
-   more wall, and the flow is the last bench of the spec check to end), the antenna repair's reruns with the
+   that keeps 8 cores busy for 30 minutes pays for it.
+4. The flow on 3 threads, by hand (NUM_CORES=3, cores 5 to 7, beside the 2-core CI run; build/co/flow_t3 of
+   the project's main tree): 1,716 CPU s in 12.4 minutes (detailed routing 1,292 CPU s in 8.3 minutes), every
+   figure the same (0 violations, setup +0.0878 / +2.7285 ns, hold +0.0746 / +0.0661 ns, 6,676 cells, 8.9162
+   mW), against 2,261 CPU s in 14.0 flow minutes on 8 threads in CI: a cap of 3 or 4 threads would save some
+   500 CPU s at no cost in wall time, not yet run in CI. Not tried: the antenna repair's reruns with the
    global routing step's pin access (some 480 CPU s on one thread, a new layout to check), fewer loop words in
    the model's estimates (the figures move), and anything that shares a result between benches.
 
