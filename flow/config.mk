@@ -86,8 +86,8 @@ export POST_CTS_TCL           := $(GIQUART_FLOW_DIR)/post_cts.tcl
 export CTS_ARGS = -repair_clock_nets -dont_use_dummy_load -root_buf sky130_fd_sc_hd__clkbuf_16 \
     -buf_list sky130_fd_sc_hd__clkbuf_16
 
-# Cores: bench/flow/flow.tcl passes NUM_CORES (the cores the process may use, nproc, or fewer where set);
-# 3 where the flow is run without it.
+# Cores: bench/flow/flow.tcl passes NUM_CORES (the cores the process may use, nproc, up to three, or fewer
+# where set); 3 where the flow is run without it.
 export NUM_CORES ?= 3
 
 # ABC's delay target in ps, given here because the stock flow would take the SDC's "-period 4.0" (ns) as

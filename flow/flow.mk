@@ -2,9 +2,8 @@
 # OpenROAD flow (ORFS, $FLOW_HOME) with flow/config.mk.
 #   make flow                         the whole flow in build/flow, then the figures (bench/flow/flow.tcl)
 #   make docs/plots/logic_layout.png  the routed block's picture from that run's 6_final.gds
-# NUM_CORES: the flow's threads (by default the cores this process may use, nproc; bench/flow/flow.tcl
-# uses no more than those).
-NUM_CORES ?= $(shell env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)
+# NUM_CORES: the flow's threads (by default bench/flow/flow.tcl's: the cores this process may use, nproc, up
+# to three; it uses no more than nproc).
 FLOW_WORK := build/flow
 FLOW_RESULTS := $(FLOW_WORK)/results/sky130hd/giquart_logic/base
 
@@ -14,7 +13,7 @@ FLOW_RESULTS := $(FLOW_WORK)/results/sky130hd/giquart_logic/base
 # build/flow when SIGNOFF_DIR is unset), reads its final reports and prints the figures; it exits non-zero on
 # a failed step or a missing report. SIGNOFF_DIR is cleared here so that make flow always writes build/flow.
 flow:
-	env -u SIGNOFF_DIR NUM_CORES=$(NUM_CORES) GIQUART_FLOW_IMAGES=1 tclsh bench/flow/flow.tcl
+	env -u SIGNOFF_DIR $(if $(NUM_CORES),NUM_CORES=$(NUM_CORES)) GIQUART_FLOW_IMAGES=1 tclsh bench/flow/flow.tcl
 
 # The routed block: the flow's own final routing image (openroad's, from its final report step), scaled and
 # labelled by bench/flow/plot_layout.py; the label names the run folder. Run make flow first: the picture is

@@ -18,8 +18,8 @@
 # Run once with no corner (the flow sets its own slow and fast corners), from the project's root. The run
 # folder (ORFS WORK_HOME) is $SIGNOFF_DIR/flow when SIGNOFF_DIR is set, else build/flow; it is emptied first,
 # so no earlier result is read. The flow's thread count is
-# the number of cores this process may use (nproc, which follows its affinity: 2 on a 2-core machine), or
-# NUM_CORES where that is set and no larger (never more threads than cores). In CI the flow is the last bench
+# the number of cores this process may use (nproc, which follows its affinity: 2 on a 2-core machine) up to
+# three, or NUM_CORES where that is set and no larger (never more threads than cores). In CI the flow is the last bench
 # to start and the lanes' decks end during its detailed routing, which takes the threads; the thread count
 # has not moved the slacks, the logic cells or the power (6 threads on an idle machine, 2026-12-20,
 # build/co/flow6: every figure equal to the last digit to the 3-thread run of the clean-clone CI run of
@@ -56,7 +56,11 @@ if {[catch {exec env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc} have] || ![st
     puts stderr "flow: nproc gave no core count ($have)"
     exit 1
 }
-set cores [expr {[info exists env(NUM_CORES)] && $env(NUM_CORES) ne "" ? $env(NUM_CORES) : $have}]
+# By default at most three threads: the flow's longest step, detailed routing, keeps about two busy, and
+# more only spin up and add CPU time. On an idle machine, three threads took 12.4 minutes and 1,716 CPU s
+# for the whole flow against 2,261 CPU s on eight in the clean-clone CI run of e1d6441 (a loaded machine;
+# hand run build/co/flow_t3), with every figure the same.
+set cores [expr {[info exists env(NUM_CORES)] && $env(NUM_CORES) ne "" ? $env(NUM_CORES) : min($have, 3)}]
 if {![string is integer -strict $cores] || $cores < 1} {
     puts stderr "flow: NUM_CORES = '$cores' is not a count"
     exit 1
