@@ -237,6 +237,10 @@ Cwqb7 qb7 0 6.5f
 
 .control
 set num_threads=1
+* only the vectors that the searches and the figures read are kept (the solution does not change: the model's
+* trip deck, the same circuit and searches, gave the same figures to the last digit on slow samples 3, 5 and 8
+* with 7 to 20 % less CPU, hand runs build/co/samp/s*_base, s*_save)
+save v(clk) v(xdut.ap) v(xdut.an) v(inp) v(inn) v(q) v(qb) v(vdd)
 set ok = 1
 set trials = 0
 op
