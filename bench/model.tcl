@@ -111,12 +111,23 @@ if {[catch {exec env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc} cores] || ![s
 }
 set cores [string trim $cores]
 # The bench's share of them: signoff runs as many benches at once as there are cores, and a corner's lane (whose
-# first step is this script) and model bench run side by side with the other corners', so the block runs take a
-# quarter of the cores (two ngspice runs at once on 8 cores, one on 2, at most four) and the processes after
-# params.json half of them (four on 8 cores, one on 2). In the clean-clone CI run of 5df1b7e (8 cores) the
-# block runs on four slots cost 413 / 417 / 555 CPU s in the lanes' first steps (tt / slow / fast) against
-# 324 / 336 / 436 on one slot in the run of 33782ca before it, for about 10 % less wall time: on this machine a
-# process's CPU time grows with the number running at once.
+# first step is this script) and model bench run side by side with the other corners', so the block runs start
+# onto idle cores alone: one run always, a second, third or fourth (at most four, at most the cores) only while
+# fewer processes are runnable on the machine than it has cores (/proc/loadavg's count of runnable tasks, read
+# before each start, one start each half second). On a saturated machine the block runs then take one slot,
+# on an idle one (the faults check, where signoff runs two corners of the converter fault at once) up to four;
+# the figures do not depend on the order or the count. Where /proc/loadavg can't be read, a quarter of the
+# cores (two slots on 8, one on 2). In the clean-clone CI run of 5df1b7e (8 cores) the block runs on four
+# fixed slots cost 413 / 417 / 555 CPU s in the lanes' first steps (tt / slow / fast) against 324 / 336 / 436 on
+# one slot in the run of 33782ca before it: on this machine a process's CPU time grows with the number running
+# at once. The processes after params.json take half of the cores (four on 8, one on 2).
+set jobs_max [expr {max(1, min(4, $cores))}]
+# The model bench's own processes run at a lower priority (nice 10) than the other benches: on a machine that
+# signoff keeps busy, the transistor lanes' decks and the flow, which end last, take the cores first, and the
+# model bench, shorter, fills what they leave; alone (the faults check) it runs as fast as before. The lane's
+# first step (GIQUART_MODEL_PARAMS_ONLY=1), on the lane's critical path, keeps the normal priority.
+set params_only [expr {[info exists ::env(GIQUART_MODEL_PARAMS_ONLY)] && $::env(GIQUART_MODEL_PARAMS_ONLY) eq "1"}]
+set nice [expr {$params_only ? {} : {nice -n 10}}]
 set jobs [expr {max(1, min(4, $cores / 4))}]
 set tail_cores [expr {max(1, min(4, $cores / 2))}]
 set python [file join $root .venv bin python]
@@ -207,7 +218,7 @@ array set started {}
 proc launch {name} {
     set folder [file join $::dir $name]
     set ::started($name) [clock milliseconds]
-    exec sh -c "cd '$folder' && ngspice -b run.sp > ngspice.log 2>&1; echo \$? > ngspice.rc" &
+    exec {*}$::nice sh -c "cd '$folder' && ngspice -b run.sp > ngspice.log 2>&1; echo \$? > ngspice.rc" &
 }
 
 proc finished {name} {
@@ -231,16 +242,37 @@ proc check_run {name} {
     puts "run_${name}_s = [format %.1f $seconds]"
 }
 
-# Run a list of prepared runs, at most $jobs at a time; each is checked as it ends.
+# The number of tasks runnable on the machine now (the fourth field of /proc/loadavg, this script counted while
+# it reads), or -1 where it can't be read.
+proc runnable_now {} {
+    if {[catch {slurp /proc/loadavg} text] || ![regexp {^\S+\s+\S+\s+\S+\s+([0-9]+)/[0-9]+} $text -> n]} {
+        return -1
+    }
+    return $n
+}
+# May another block run start, with `active` of this bench's runs going? The first always; the others onto an
+# idle core (fewer runnable tasks than cores, less this script), at most jobs_max; the fixed share without
+# /proc/loadavg.
+proc may_launch {active} {
+    if {$active == 0} { return 1 }
+    if {$active >= $::jobs_max} { return 0 }
+    set n [runnable_now]
+    if {$n < 0} { return [expr {$active < $::jobs}] }
+    return [expr {$n - 1 < $::cores}]
+}
+# Run a list of prepared runs, one start each half second onto the cores that may_launch allows; each run is
+# checked as it ends. The most runs seen going at once is kept (model_block_slots).
+set slots_seen 0
 proc run_all {names} {
     set queue $names
     set active {}
     while {[llength $queue] || [llength $active]} {
-        while {[llength $active] < $::jobs && [llength $queue]} {
+        if {[llength $queue] && [may_launch [llength $active]]} {
             set name [lindex $queue 0]
             set queue [lrange $queue 1 end]
             launch $name
             lappend active $name
+            set ::slots_seen [expr {max($::slots_seen, [llength $active])}]
         }
         after 500
         set still {}
@@ -354,7 +386,7 @@ proc task_add {name weight cmd {front 0}} {
 proc task_launch {name} {
     set base [file join $::dir $name]
     set ::task_started($name) [clock milliseconds]
-    exec sh -c "'[join $::task_cmd($name) {' '}]' > '$base.log' 2> '$base.log.err'; rc=\$?; date +%s%3N > '$base.end'; echo \$rc > '$base.rc'" &
+    exec {*}$::nice sh -c "'[join $::task_cmd($name) {' '}]' > '$base.log' 2> '$base.log.err'; rc=\$?; date +%s%3N > '$base.end'; echo \$rc > '$base.rc'" &
     lappend ::tasks_running $name
 }
 proc task_finished {name} {
@@ -491,7 +523,8 @@ if {"bringup_modes" in $tasks_done} {
     puts "# bring-up in HR and FR: run at the typical corner alone (rows reset_to_centred_hr and _fr); none at $corner"
 }
 puts "model_cores = $cores"
-puts "model_block_slots = $jobs"
+puts "model_nice = [expr {$params_only ? 0 : 10}]"
+puts "model_block_slots = $slots_seen"
 puts "model_tail_cores = $tail_cores"
 puts "tail_s = [format %.1f [expr {([clock milliseconds] - $t_params) / 1000.0}]]"
 puts "model_bench_s = [format %.1f [expr {([clock milliseconds] - $t_start) / 1000.0}]]"
