@@ -29,7 +29,7 @@ plots, and what is not met.
 
 ## Results
 
-Every row of the specification and of the data-rate modes, as the clean-clone CI run of e1d6441 gave it
+Every row of the specification and of the data-rate modes, as the clean-clone CI run of f2a9349 gave it
 (2026-12-21, `bash .ci/run` on this machine, 8 cores, nothing else running; green: SIGNOFF PASS on
 signoff/giquart.toml and signoff/rotator.toml, SIGNOFF OPEN on signoff/sampler.toml with its pending rows
 alone). Each figure is that run's (build/signoff/CONFIG/spec/BENCH/CORNER of that clone).
@@ -155,7 +155,7 @@ ps/mV at slow against 0.525 clean), `c2c_ck_pullup_length.patch` (cml2cmos's CK 
 its schematic and the rotator's layout alike, so that they still match; CK late against CKB; row
 tracking_ber, -4.559 at slow, where the firmware's centring cannot take up the skew, -30 at tt and fast) and
 `logic_step_threshold.patch` (the loop steps when a count leads by three or more; row logic_bench, 9 failed
-cases), all three caught in the clean-clone CI run of e1d6441. In signoff/rotator.toml, the layout fault
+cases), all three caught in the clean-clone CI run of f2a9349. In signoff/rotator.toml, the layout fault
 `pi8_tail_width.patch`: one of the interpolator's unit tails drawn 3.8 um wide for 4 um in the layout script;
 signoff's LVS reports "Xpi/XMT3 is nfet_01v8 W=4 L=0.5 in the schematic and W=3.8 L=0.5 in the layout"
 (caught in the same run). signoff/sampler.toml has no fault yet: the sampler is not drawn.
@@ -233,7 +233,7 @@ controls from its rising edge, and from its falling edge for what an octant boun
 Bench `flow` (bench/flow/flow.tcl) runs the flow, times the routed result one corner a session on its own
 extraction with the kit's rules (maximum RC at slow, minimum at fast), and reads the route violations,
 slacks, cells, area and a typical-corner power estimate from the reports (`docs/flow.md`, each attempt in
-`docs/failures/flow-timing.md`). In the clean-clone CI run of e1d6441 (8 threads, 14.0 flow minutes): 0
+`docs/failures/flow-timing.md`). In the clean-clone CI run of f2a9349 (3 threads, 14.4 flow minutes): 0
 route violations, setup +0.0878 / +2.7285 ns and hold +0.0746 / +0.0661 ns (slow / fast), 6,676 cells, core
 147,486 um2 (the floorplan at 35 % utilisation, 41.7 % used after the flow), 8.92 mW at tt on a locked, tracking lane's activity (the RTL case
 bench/logic/test_activity.py replayed into the routed netlist in Icarus, 0 mismatches; 32.98 mW on OpenSTA's
@@ -275,8 +275,8 @@ A missing piece or a failed step fails the bench; there is no default code. The 
 
 Cost (`docs/lane-cost.md`): the transistor deck runs on KLU with the trapezoidal rule at a 15 ps maximum
 step, the fitted channel and the bench phases as sources without breakpoints (bench/parts/phases_fn.sp):
-1.76 / 1.69 / 2.04 CPU s a bit at tt / slow / fast (300 bits sent) in the clean-clone CI run of e1d6441 on 8
-cores, beside the other benches; a corner's whole lane bench took 1,121 / 1,075 / 1,269 s there.
+1.63 / 1.58 / 1.90 CPU s a bit at tt / slow / fast (300 bits sent) in the clean-clone CI run of f2a9349 on 8
+cores, beside the other benches; a corner's whole lane bench took 979 / 962 / 1,159 s there.
 
 The bench's knobs: `GIQUART_SIM` (the deck's settings by name), `GIQUART_BITS` (the bit count),
 `GIQUART_CODES` (a code file instead of the logic's codes), `GIQUART_MODE` (hr or fr: the lane at 1 Gb/s or
@@ -296,15 +296,19 @@ deck's circuit, the trapezoidal rule at 20 ps), the clock paths (bench/model/clk
 sampler's trip points and aperture on eight mismatch samples (bench/model/sampler_trip.sp, the row deck's
 secant searches without its resolve part), the front end (bench/model/frontend.sp, 56 ns, the trapezoidal
 rule at 7 ps), the sampler noise (bench/model/sampler_noise.sp), the receiver's load (bench/model/rx_load.sp)
-and the droop (bench/model/droop.sp). It runs its block runs on a quarter of the cores it may use (two at
-once on 8 cores, one on 2) and its processes after params.json on half of them (bench/model.tcl; the count
-from the affinity, not from signoff's OMP_NUM_THREADS=1). Each deck's comments give its figures against the
+and the droop (bench/model/droop.sp). It starts its block runs onto idle cores: one always, more (at most four,
+at most the cores it may use) only while fewer tasks are runnable on the machine than it has cores
+(/proc/loadavg), so that beside the other benches they take one or two slots and alone (the faults check) up to
+four; its processes after params.json take half of the cores, and all of them run at nice 10 (the lane's first
+step at the normal priority), so that on a busy machine the lanes' decks and the flow come first (bench/model.tcl;
+the counts from the affinity, not from signoff's OMP_NUM_THREADS=1). Each deck's comments give its figures against the
 longer deck it replaces, and docs/lane-cost.md the CPU of each, before and after.
 
 Each bench makes its own block runs at its own corner: the lane's first step and the model bench run the
 same decks twice a corner, and the converter fault's model benches a third time. A cache of them between
 the two benches was tried and taken out: it made the model bench's figures come from another bench's runs
-(docs/failures/ci-modes-wall-time.md).
+(docs/failures/ci-modes-wall-time.md); benches share no results, so a cache of single ngspice runs keyed by their
+inputs, written later for the CPU (docs/failures/ci-cpu-half.md), was taken out before CI ran it.
 
 ## Tree
 

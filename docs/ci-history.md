@@ -4,6 +4,13 @@ The clean-clone CI runs of giquart before the one that the README's results tabl
 README gave them when each was the latest (figures, wall and CPU times, what changed between them). The
 README's table now comes from one named run alone; bench-by-bench times of each run are in docs/lane-cost.md.
 
+## e1d6441 (2026-12-21)
+
+The README's table of that time came from the clean-clone CI run of e1d6441 (8 cores, idle: 1,851 s, 10,937 CPU
+s; 2 cores, `taskset -c 0,1`: 5,274 s). The clean-clone CI run of f2a9349, which the README's table now names,
+gave every row's figure equal to the last digit (the flow on 3 threads, the sampler decks' saved vectors and the
+model bench's scheduling changed the cost alone: docs/lane-cost.md, "CI at less CPU").
+
 ## The runs up to 65eabeb (2026-12-20), and the changes between them
 
 The README's results table of that time (every row's figure from the clean-clone CI run of b5be0f1):

@@ -13,14 +13,15 @@ rotator's layout, capacitance extracted, in all four positions), **RTL** (the lo
 silicon. The channel, package and transmitter are the project's own bench models; no compliance with any
 standard is claimed.
 
-Figures from: the clean-clone CI run of commit e1d6441 (2026-12-21, `bash .ci/run`, this machine, 8 cores,
+Figures from: the clean-clone CI run of commit f2a9349 (2026-12-21, `bash .ci/run`, this machine, 8 cores,
 nothing else running; run folders build/signoff/CONFIG/spec/BENCH/CORNER of that clone) for the transistor
 lane, the row benches, the model, the firmware's bring-up, the routed logic and the RTL rows. It was green in
-1,851 s: SIGNOFF PASS on signoff/giquart.toml (spec 21 of 21 items, the rows of the data-rate modes among
+1,707 s: SIGNOFF PASS on signoff/giquart.toml (spec 21 of 21 items, the rows of the data-rate modes among
 them, the stretch row margin_1e12 met; faults 3 of 3) and on signoff/rotator.toml (rotator_inl 2.159
 degrees at slow), SIGNOFF OPEN on signoff/sampler.toml (the sampler's row on its own configuration, open
 until the sampler is drawn; met on the schematic, 375.8 ps). Against the clean-clone CI runs of 65eabeb and
-b5be0f1 (2026-12-20), every row's figure is within the tolerances of docs/lane-cost.md ("CI at less CPU"):
+b5be0f1 (2026-12-20), every row's figure is within the tolerances of docs/lane-cost.md ("CI at less CPU"), and
+equal to the last digit to the clean-clone CI run of e1d6441's:
 the benches' decks changed (shorter and cheaper: the same circuits), the design did not. Figures of hand runs
 name their run folders. The README's results table names the same run; earlier runs are in
 docs/ci-history.md.
@@ -295,12 +296,12 @@ the statistical model (estimates), RTL = the logic in Icarus, routed = the flow'
 | flow_setup_slack | at least 0 ns | | +0.0878 ns | +2.7285 ns | routed, the kit's maximum RC extraction at slow, its minimum at fast, one corner a session, 5 % derate |
 | flow_hold_slack | at least 0 ns | | +0.0746 ns | +0.0661 ns | routed, as above |
 
-The figures of the table are the clean-clone CI run's of e1d6441 (2026-12-21; build/signoff/giquart/spec/
+The figures of the table are the clean-clone CI run's of f2a9349 (2026-12-21; build/signoff/giquart/spec/
 BENCH/CORNER of that clone, and for the rotator and sampler configurations build/signoff/rotator/spec/rotator/slow
 and build/signoff/sampler/spec/sampler/slow_sample_N): spec 21 of 21, faults 3 of 3 (the converter fault caught by
 tracking_ber at slow, -4.559; the loop's fault by 9 failed cases of logic_bench; the clock buffer's by 1.394
 ps/mV), the rotator configuration SIGNOFF PASS, the sampler configuration OPEN on its pending rows alone, in
-1,851 s. The lower modes' margins (no row) moved more than the rows did against the run of b5be0f1: margin_ui_hr
+1,707 s. The lower modes' margins (no row) moved more than the rows did against the run of b5be0f1: margin_ui_hr
 0.3301 to 0.3238 UI at tt, margin_ui_fr 0.4210 to 0.4290 at fast. At tt the rotator table's deck alone moves it
 (its phases within 0.76 ps of the former deck's: the new parameters with the former table give 0.3299 UI,
 build/co/hrswap of the project's main tree): the specification's loop at offset 0 in HR dithers about a code
@@ -454,7 +455,7 @@ ngspice's devices are silent in transient, so no transistor run gives an error r
 | `docs/plots/jtol_slow.png` | jitter tolerance of QR, HR and FR at slow, with each mode's slew line | model (`make jtol`, build/jtol; bench/model/plot_jtol.py) |
 
 The channel loss, eyes, bathtubs, statistical eye, training trace and bring-up trace are redrawn from the
-clean-clone CI run of e1d6441 by `make plots-ci` (each title names the run); the layouts are of `make layout`
+clean-clone CI run of f2a9349 by `make plots-ci` (each title names the run); the layouts are of `make layout`
 (the rotator) and of a `make flow` run of 2026-12-19 (the routed logic, before the data-rate modes); the
 jitter tolerance of `make jtol` (docs/jtol.md).
 

@@ -662,11 +662,13 @@ total is 10,415 of the 10,937). Minutes are from CI's start.
 | 65eabeb (the review's, `taskset -c 0,1`) | 2 cores | 8,426 s (140 min) | (not given) | green, past 120 minutes |
 | 33782ca (this work's first clean-clone run) | 8 cores, idle | ended by hand at 1,184 s | 6,484 CPU s by then | sampler.toml red (its deck's blocks not served); every bench counted 1 core (nproc obeys signoff's OMP_NUM_THREADS=1): the model's block runs one at a time, the flow on one thread |
 | 5df1b7e | 8 cores, idle | 1,797 s (29.95 min) | 11,755 CPU s (196 CPU min) | green: SIGNOFF PASS, PASS, OPEN (sampler, its pending rows alone) |
-| **e1d6441** (the README's run) | 8 cores, idle | **1,851 s (30.9 min)** | **10,937 CPU s (182 CPU min)** | green: SIGNOFF PASS on giquart.toml (spec 21 of 21 in 1,271 s, faults 3 of 3 in 536 s) and rotator.toml, OPEN on sampler.toml |
+| **e1d6441** | 8 cores, idle | **1,851 s (30.9 min)** | **10,937 CPU s (182 CPU min)** | green: SIGNOFF PASS on giquart.toml (spec 21 of 21 in 1,271 s, faults 3 of 3 in 536 s) and rotator.toml, OPEN on sampler.toml |
 | e1d6441, `taskset -c 0,1` (a clean clone, nothing else on cores 0 and 1) | 2 cores | **5,274 s (87.9 min)** | 9,132 CPU s (152 CPU min) busy on cores 0 and 1 (/proc/stat's per-core lines; 83 % of their time) | green: SIGNOFF PASS on giquart.toml (spec 21 of 21 in 3,892 s, faults 3 of 3 in 1,341 s) and rotator.toml, OPEN on sampler.toml |
+| **f2a9349** (the README's run: the flow on 3 threads, the sampler decks' saved vectors, the model bench's block runs onto idle cores at nice 10) | 8 cores, idle | **1,707 s (28.45 min)** | **10,965 CPU s (183 CPU min)** | green: SIGNOFF PASS on giquart.toml (spec 21 of 21 in 1,220 s, faults 3 of 3 in 446 s) and rotator.toml, OPEN on sampler.toml; every row's figure equal to e1d6441's to the last digit |
 
-So the CPU is 62 % of the review run's, not the half aimed at (150 CPU minutes), and the wall time on 8 cores
-is 51 s over the 30 minutes aimed at: both missed, what was tried is below. On 2 cores the run is green in
+So the CPU is 62 % of the review run's, not the half aimed at (150 CPU minutes): missed after three attempts
+(below; best 182 CPU minutes, e1d6441). The wall time on 8 cores, 51 s over the 30 minutes aimed at in e1d6441,
+is 28.45 minutes in f2a9349. On 2 cores the run is green in
 87.9 minutes, within the 90 aimed at (140 before). During the 2-core run this session's own work used cores 2 to
 7 (a flow run on three of them, the plots, the docs), so the two cores shared the machine's caches and memory
 with it.
@@ -710,6 +712,29 @@ in the faults check they do not: on 2 cores its block runs on both (min(4, cores
 | faults: logic_step_threshold / clkbuf_pullup_length | 22.0 | 24.4 / 22.9 | 143 / 56 | |
 | the project's root (make, pytest, the build) | 0.0 | 30.9 | 124 (and most of the 522 unlabelled: pytest's runs in temporary folders) | |
 
+### Bench by bench, f2a9349 on 8 cores
+
+| bench (corner) | start | end | CPU s | against e1d6441 |
+|---|---|---|---|---|
+| lane tt / slow / fast | 0.7 | 17.0 / 16.7 / 20.0 | 831 / 823 / 1,023 (model step 351 / 359 / 463, deck 489 / 473 / 569: 1.63 / 1.58 / 1.90 CPU s a bit) | 868 / 853 / 1,071 (decks 1.76 / 1.69 / 2.04 CPU s a bit) |
+| model tt / slow / fast (nice 10; block runs on 2 / 2 / 3 slots at most) | 5.3 / 5.5 / 5.5 | 17.6 / 17.8 / 16.6 | 570 / 583 / 629 (model_bench_s 736 / 743 / 668) | 593 / 601 / 696 |
+| rotator row (giquart.toml / rotator.toml), slow | 0.7 | 5.9 / 3.9 | 199 / 189 | 181 / 167 |
+| supply row, slow | 0.7 | 2.9 | 64 | 75 |
+| sampler row, slow, 16 samples (giquart.toml / sampler.toml) | 0.7 | 5.7 / 5.2 | 609 / 517 | 575 / 489 |
+| logic | 5.7 | 8.3 | 154 | 174 |
+| flow (3 threads, 14.4 flow minutes) | 6.0 | 21.0 | 2,012 | 2,261 (8 threads, 14.0 flow minutes) |
+| faults: c2c_ck_pullup_length (model, three corners, two at once; block runs on up to 4 slots) | 21.1 | 28.4 | 1,847 | 1,477 (two slots each), 8.7 minutes |
+| faults: logic_step_threshold / clkbuf_pullup_length | 21.1 | 24.2 / 22.4 | 185 / 76 | 143 / 56 |
+| the project's root (make, pytest, the build) | 0.0 | 28.4 | 128 (and most of the 520 unlabelled) | 124 |
+
+The spec check ended at 21.1 minutes (21.2 in e1d6441) and the faults check took 7.3 minutes (8.7): the
+converter fault's model benches ran their block runs on up to four slots where the machine had idle cores, for
+370 CPU s more. The lanes' decks, on a machine where the model benches yield to them, took 7 % less CPU a bit.
+The flow on 3 threads took 249 CPU s less than on 8 in the same place (1,716 against 2,261 by hand on an idle
+machine). The sampler decks' saved vectors, 7 to 20 % less CPU alone, did not show beside the rest (the two
+sampler rows 1,126 against 1,064). The machine's CPU is the same 183 minutes: what one bench saved, the others
+spent, on a machine where a process's CPU time grows with the number running at once.
+
 ### What was tried for the CPU and the wall time, with the figures they gave
 
 1. The model bench's four ngspice slots and its processes after params.json from the cores (nproc), the flow's
@@ -729,10 +754,23 @@ in the faults check they do not: on 2 cores its block runs on both (min(4, cores
 4. The flow on 3 threads, by hand (NUM_CORES=3, cores 5 to 7, beside the 2-core CI run; build/co/flow_t3 of
    the project's main tree): 1,716 CPU s in 12.4 minutes (detailed routing 1,292 CPU s in 8.3 minutes), every
    figure the same (0 violations, setup +0.0878 / +2.7285 ns, hold +0.0746 / +0.0661 ns, 6,676 cells, 8.9162
-   mW), against 2,261 CPU s in 14.0 flow minutes on 8 threads in CI: a cap of 3 or 4 threads would save some
-   500 CPU s at no cost in wall time, not yet run in CI. Not tried: the antenna repair's reruns with the
-   global routing step's pin access (some 480 CPU s on one thread, a new layout to check), fewer loop words in
-   the model's estimates (the figures move), and anything that shares a result between benches.
+   mW), against 2,261 CPU s in 14.0 flow minutes on 8 threads in CI.
+5. A cache of single ngspice block runs keyed by the SHA-256 of everything a run reads (its deck with its
+   includes, the cells it instantiates, the kit files, ngspice's version and start-up file), so that the lane's
+   first step and the model bench at a corner would make the block runs once and the converter fault rerun only
+   the runs that hold the rotator: some 1,900 CPU s a CI by estimate, equal figures on two model benches at tt
+   one after the other (the second reused all 16 runs). Taken out before CI ran it: benches share no results,
+   the rule for which the former cache of params.json was taken out (docs/failures/ci-modes-wall-time.md).
+6. The third attempt (f2a9349): the flow on 3 threads; the sampler decks (the model's trip deck and the row)
+   saving only the vectors they read (the same figures to the last digit, 7 to 20 % less CPU on slow samples 3,
+   5 and 8 alone, build/co/samp of the project's main tree); the model bench's block runs started onto idle
+   cores (one always, up to four while fewer tasks are runnable than cores) and its processes at nice 10 (the
+   lane's first step at the normal priority): 183 CPU min, 28.45 min (above). The wall time aim is met; the CPU
+   aim is missed after three attempts, its best figure 182 CPU minutes (e1d6441). Not tried: the antenna
+   repair's reruns with the global routing step's pin access (some 480 CPU s on one thread, a new layout to
+   check), fewer loop words in the model's estimates (the figures move), faster code in the model's estimates
+   (scipy's logsumexp and the front end's pad sums take 30 of the QR estimate's 66 CPU s at tt, profiled by
+   hand: build/co/est).
 
 ### The figures against 65eabeb's
 
