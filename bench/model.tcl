@@ -5,7 +5,7 @@
 # Run by signoff (bench model) from the project's root with SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST,
 # SIGNOFF_CORNER, SIGNOFF_PROCESS, SIGNOFF_VDD and SIGNOFF_TEMP set. Every deck runs at the bench's corner
 # (the corner's header, then the netlist of the listed cells, then the deck's body after its title line), in
-# its own folder under $SIGNOFF_DIR, on one ngspice thread, as many at a time as its share of the cores allows (below: two on 8 cores, one on 2):
+# its own folder under $SIGNOFF_DIR, on one ngspice thread, one at a time and more (at most four) while the machine has an idle core (below):
 #   rotator        bench/model/rot_table.sp (the model's rotator table: one sweep up through the 64 codes on
 #                  the rotator row deck's circuit), measured by bench/measure/rot_table.py: CK and CKB phase
 #                  at each code from the bench phase PH0 at the rotator's pins, INL, DNL, the glitch count
