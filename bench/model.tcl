@@ -113,10 +113,12 @@ set cores [string trim $cores]
 # The bench's share of them: signoff runs as many benches at once as there are cores, and a corner's lane (whose
 # first step is this script) and model bench run side by side with the other corners', so the block runs start
 # onto idle cores alone: one run always, a second, third or fourth (at most four, at most the cores) only while
-# fewer processes are runnable on the machine than it has cores (/proc/loadavg's count of runnable tasks, read
-# before each start, one start each half second). On a saturated machine the block runs then take one slot,
+# one of the CPUs this process may run on is idle (/proc/stat over the last half second, one start at most each
+# second). (Counted first from /proc/loadavg's runnable tasks, the clean-clone CI run of f2a9349: on 2 cores
+# under taskset that count holds the other cores' work too.) On a saturated machine the block runs then take
+# one slot,
 # on an idle one (the faults check, where signoff runs two corners of the converter fault at once) up to four;
-# the figures do not depend on the order or the count. Where /proc/loadavg can't be read, a quarter of the
+# the figures do not depend on the order or the count. Where /proc/stat can't be read, a quarter of the
 # cores (two slots on 8, one on 2). In the clean-clone CI run of 5df1b7e (8 cores) the block runs on four
 # fixed slots cost 413 / 417 / 555 CPU s in the lanes' first steps (tt / slow / fast) against 324 / 336 / 436 on
 # one slot in the run of 33782ca before it: on this machine a process's CPU time grows with the number running
@@ -242,23 +244,61 @@ proc check_run {name} {
     puts "run_${name}_s = [format %.1f $seconds]"
 }
 
-# The number of tasks runnable on the machine now (the fourth field of /proc/loadavg, this script counted while
-# it reads), or -1 where it can't be read.
-proc runnable_now {} {
-    if {[catch {slurp /proc/loadavg} text] || ![regexp {^\S+\s+\S+\s+\S+\s+([0-9]+)/[0-9]+} $text -> n]} {
-        return -1
+# The CPUs this process may run on (/proc/self/status, Cpus_allowed_list: "0-7", "0,1", "2-3,6"), or {}.
+proc allowed_cpus {} {
+    if {[catch {slurp /proc/self/status} text] || ![regexp -line {^Cpus_allowed_list:\s*(\S+)} $text -> list]} {
+        return {}
     }
-    return $n
+    set cpus {}
+    foreach part [split $list ,] {
+        if {[regexp {^([0-9]+)-([0-9]+)$} $part -> lo hi]} {
+            for {set c $lo} {$c <= $hi} {incr c} { lappend cpus $c }
+        } elseif {[string is entier -strict $part]} {
+            lappend cpus $part
+        } else {
+            return {}
+        }
+    }
+    return $cpus
+}
+set allowed [allowed_cpus]
+# How many of those CPUs were idle over the time since the last call (the sum of each one's idle share, from
+# /proc/stat's idle and iowait against its whole time), or -1 where it can't be read or on the first call.
+# Counted on this process's own CPUs, so that under taskset (a 2-core machine as CI takes it) the other cores'
+# work does not count.
+array set cpu_last {}
+proc idle_cores {} {
+    if {![llength $::allowed] || [catch {slurp /proc/stat} text]} { return -1 }
+    set idle 0.0
+    set known 1
+    foreach c $::allowed {
+        if {![regexp -line "^cpu$c\\s+(\[0-9 \]+)\$" $text -> fields]} { return -1 }
+        set f [regexp -all -inline {[0-9]+} $fields]
+        set total 0
+        foreach v [lrange $f 0 7] { incr total $v }
+        set id [expr {[lindex $f 3] + [lindex $f 4]}]
+        if {[info exists ::cpu_last($c)]} {
+            lassign $::cpu_last($c) id0 total0
+            if {$total > $total0} { set idle [expr {$idle + double($id - $id0) / ($total - $total0)}] }
+        } else {
+            set known 0
+        }
+        set ::cpu_last($c) [list $id $total]
+    }
+    return [expr {$known ? $idle : -1}]
 }
 # May another block run start, with `active` of this bench's runs going? The first always; the others onto an
-# idle core (fewer runnable tasks than cores, less this script), at most jobs_max; the fixed share without
-# /proc/loadavg.
+# idle core: at least three quarters of one of this process's CPUs idle over the last half second, judged
+# afresh a whole poll after a start (so that the start is in the count), at most jobs_max; the fixed share
+# (a quarter of the cores) where /proc/stat can't be read.
+set launched_last 0
 proc may_launch {active} {
+    set idle [idle_cores]
     if {$active == 0} { return 1 }
     if {$active >= $::jobs_max} { return 0 }
-    set n [runnable_now]
-    if {$n < 0} { return [expr {$active < $::jobs}] }
-    return [expr {$n - 1 < $::cores}]
+    if {$::launched_last} { return 0 }
+    if {$idle < 0} { return [expr {$active < $::jobs}] }
+    return [expr {$idle >= 0.75}]
 }
 # Run a list of prepared runs, one start each half second onto the cores that may_launch allows; each run is
 # checked as it ends. The most runs seen going at once is kept (model_block_slots).
@@ -267,7 +307,8 @@ proc run_all {names} {
     set queue $names
     set active {}
     while {[llength $queue] || [llength $active]} {
-        if {[llength $queue] && [may_launch [llength $active]]} {
+        set ::launched_last [expr {[llength $queue] && [may_launch [llength $active]]}]
+        if {$::launched_last} {
             set name [lindex $queue 0]
             set queue [lrange $queue 1 end]
             launch $name
