@@ -136,10 +136,12 @@ int main(void) {
            sizeof(gq_point), sizeof(gq_report));
     F(gq_bus, read); F(gq_bus, write); F(gq_bus, wait); F(gq_bus, reset); F(gq_bus, ctx);
     F(gq_config, start_code); F(gq_config, sweep_words);
-    F(gq_point, offset); F(gq_point, words_at_start);
+    F(gq_point, offset); F(gq_point, words_at_start); F(gq_point, engaged); F(gq_point, net);
     F(gq_report, status); F(gq_report, n_points); F(gq_report, points); F(gq_report, clean_low);
     F(gq_report, centre); F(gq_report, margin_high_codes); F(gq_report, margin_low_ui);
     F(gq_report, margin_high_ui); F(gq_report, centre_errors); F(gq_report, words_total);
+    F(gq_report, margin_flags); F(gq_report, margin_basis_bits); F(gq_report, centre_engaged);
+    F(gq_report, centre_net); F(gq_report, zero_checks); F(gq_report, zero_check);
     return 0;
 }
 """
@@ -163,7 +165,7 @@ def test_structures_match_the_header(tmp_path):
             sname, field = key.split(".")
             assert getattr(py[sname], field).offset == int(value), key
             checked += 1
-    assert checked == 19
+    assert checked == 27
     assert fwlib.CONFIG_FIELDS == tuple(n for n, _ in fwlib.Config._fields_)
 
 

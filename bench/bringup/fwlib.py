@@ -42,7 +42,7 @@ class Config(ctypes.Structure):
 
 class Point(ctypes.Structure):
     _fields_ = [("offset", i32), ("errors", u32), ("bits", u32), ("sync_losses", u32), ("clean", u32),
-                ("words_at_start", u32)]
+                ("words_at_start", u32), ("engaged", u32), ("net", i32)]
 
 
 class Report(ctypes.Structure):
@@ -53,10 +53,12 @@ class Report(ctypes.Structure):
                 ("margin_high_codes", i32), ("margin_low_ui", ctypes.c_double),
                 ("margin_high_ui", ctypes.c_double), ("centre_errors", u32), ("centre_bits", u32),
                 ("words_total", u32), ("mode", u32), ("mode_reg", u32), ("mode_words", u32),
-                ("margin_flags", u32)]
+                ("margin_flags", u32), ("margin_basis_bits", u32), ("centre_engaged", u32), ("centre_net", i32),
+                ("zero_checks", u32), ("zero_check", Point)]
 
 
-REPORT_SCALARS = [name for name, _ in Report._fields_ if name != "points"]
+REPORT_POINTS = ("zero_check",)      # the report's single points (gq_point), given as dicts like `points`
+REPORT_SCALARS = [name for name, _ in Report._fields_ if name != "points" and name not in REPORT_POINTS]
 POINT_FIELDS = [name for name, _ in Point._fields_]
 
 
@@ -105,9 +107,18 @@ def report_text(lib, report):
         size = n + 1
 
 
+def point_dict(point):
+    """One gq_point as a dict: offset, errors, bits, sync_losses, clean, words_at_start, engaged (LOOP_CFG's
+    ENGAGED after its count: the loop's tracking mode acted) and net (LOOP_CFG's NET then)."""
+    return {f: getattr(point, f) for f in POINT_FIELDS}
+
+
 def report_dict(report):
-    """The report's fields as a dict; `points` holds the first n_points sweep points (dicts)."""
+    """The report's fields as a dict; `points` holds the first n_points sweep points (dicts), zero_check the
+    last count at offset 0 after the return from the high side (a dict; zero_checks says how many)."""
     out = {name: getattr(report, name) for name in REPORT_SCALARS}
     n = min(int(report.n_points), GQ_MAX_OFFSETS)
-    out["points"] = [{f: getattr(report.points[i], f) for f in POINT_FIELDS} for i in range(n)]
+    out["points"] = [point_dict(report.points[i]) for i in range(n)]
+    for name in REPORT_POINTS:
+        out[name] = point_dict(getattr(report, name))
     return out

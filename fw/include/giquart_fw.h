@@ -10,8 +10,13 @@
  *   1. reset: the bus's reset callback if given (the logic's rst_n), then ID checked, the lane set up
  *      (OFFSET 0, START_CODE, LOCK_TIMEOUT and STUCK_TIMEOUT from the configuration, CTRL = LOOP_EN,
  *      IRQ_STATUS cleared) and the sequencer restarted (SEQ_START);
- *   2. lock: STATUS polled every poll_words until LOCKED; STUCK_ERR, LOCK_ERR or a status word that the
- *      register map cannot give end it with their own codes, and so does the firmware's own time-out
+ *   2. lock: STATUS polled every poll_words until LOCKED, the first read after poll_words words and never
+ *      before GQ_START_WORDS (2) words: for the word after the SEQ_START write the sequencer is still in
+ *      its old state (ERROR after an error, TRACK after a lock), and for the START word after it STATUS
+ *      still holds the old STUCK_ERR / LOCK_ERR (rtl/sequencer.sv clears them on leaving START; without a
+ *      reset callback a re-run after an error would read them and stop on a stale error). STUCK_ERR,
+ *      LOCK_ERR (in the error state) or a status word that the register map cannot give end it with their
+ *      own codes, and so does the firmware's own time-out
  *      (lock_wait_words of waiting with no verdict). After lock, LOOP_CFG = HOLDOFF: the loop's tracking
  *      mode (no second step the same way for two words after a step; the logic engages it only while it
  *      tracks and the net step rate of the last 256 words stays below about 1,100 ppm, so acquisition and
@@ -19,10 +24,16 @@
  *   3. sweep, outwards from the tracked centre: first offset 0. If it is clean, +1, +2, ... up to the
  *      first unclean offset (edge_high), or past OFFSET_MAX (GQ_ERR_EDGE_HIGH: the run reaches the end);
  *      then OFFSET back to 0 and the recovery (settle_words, then STATUS polled as in step 2 until LOCKED,
- *      within lock_wait_words: not regained, or LOCK_ERR, is GQ_ERR_LOCK_LOST, STUCK_ERR GQ_ERR_STUCK_LANE);
+ *      within lock_wait_words: not regained, or LOCK_ERR, is GQ_ERR_LOCK_LOST, STUCK_ERR GQ_ERR_STUCK_LANE),
+ *      and offset 0 counted again (zero_check) until a count is clean: LOCKED stays set while the loop
+ *      slips (rtl/README.md, Lock), so LOCKED alone does not show that the loop tracks again after an
+ *      unclean point. An unclean count goes back to polling LOCKED and counts again; the polls and counts
+ *      of the return share lock_wait_words (the count that follows a lock on the last poll is still
+ *      taken): no clean count within it is GQ_ERR_LOCK_LOST, and so is LOCKED gone at a clean count;
  *      then -1, -2, ... down to the first unclean offset (edge_low), or past OFFSET_MIN (GQ_ERR_EDGE_LOW).
  *      Each point: OFFSET written and read back, settle_words of waiting, CNT_CLEAR, sweep_words counted by
- *      the PRBS7 checker, the counts frozen and read (ERR_COUNT, BIT_COUNT, CHK_STATUS); a point is clean
+ *      the PRBS7 checker, the counts frozen and read (ERR_COUNT, BIT_COUNT, CHK_STATUS, and LOOP_CFG: its
+ *      ENGAGED and NET fields go into the point, whether the loop's tracking mode acted); a point is clean
  *      when the checker stayed in sync, lost no sync, compared at least one bit and counted no error.
  *      LOCKED is checked at each point: gone at a clean point is GQ_ERR_LOCK_LOST; gone at an unclean one
  *      is expected (the data samplers sit on a crossing there, where the loop, whose votes use the data
@@ -41,7 +52,9 @@
  *      GQ_ERR_LOCK_LOST), then one more point counted there (centre_errors, centre_bits; LOCKED gone there
  *      is GQ_ERR_LOCK_LOST): not clean is GQ_ERR_CENTRE_NOT_CLEAN;
  *   5. report: margin each side in codes (centre to the run's last clean offset) and in UI (the mode's
- *      codes a UI: 16 in QR, a code 31.25 ps of a 500 ps UI at 2 Gb/s; 32 in HR, 1 Gb/s; 64 in FR).
+ *      codes a UI: 16 in QR, a code 31.25 ps of a 500 ps UI at 2 Gb/s; 32 in HR, 1 Gb/s; 64 in FR). The
+ *      margin's basis is 0 errors in the bits of one point (margin_basis_bits: sweep_words words of 16, 8
+ *      or 4 bits; 1,024 with the defaults in QR): a margin at an error rate of about 1e-3, not at 1e-12.
  * Every failure returns its own gq_status, and the report names it (gq_status_name, gq_report_text).
  *
  * Data-rate modes (gq_config.mode: GQ_MODE_QR 2 Gb/s, GQ_MODE_HR 1 Gb/s, GQ_MODE_FR 500 Mb/s; the logic's
@@ -94,6 +107,10 @@ enum gq_reg {
 #define GQ_ST_DEFINED      0xFFu        /* STATUS bits 31:8 always read 0 */
 #define GQ_LOOP_CFG_HOLDOFF (1u << 0)  /* the tracking mode: no second step the same way for two words */
 #define GQ_LOOP_CFG_ENGAGED (1u << 8)  /* read only: the mode acts now (tracking, the rate gate open) */
+#define GQ_LOOP_CFG_ENGAGED_SHIFT 8
+#define GQ_LOOP_CFG_NET_SHIFT 16       /* read only: LOOP_CFG bits 31:16, NET, two's complement (-256..256) */
+#define GQ_START_WORDS     2            /* words after a SEQ_START write before STATUS shows the restart
+                                           (the start pulse's word, then the START word with the old flags) */
 #define GQ_CHK_IN_SYNC     (1u << 0)
 #define GQ_CHK_LOST        (1u << 1)
 #define GQ_CODES_PER_UI    16           /* QR; gq_codes_per_ui gives each mode's */
@@ -112,7 +129,8 @@ typedef enum gq_status {
     GQ_ERR_ARGUMENT = 1,          /* a null callback or a configuration out of range */
     GQ_ERR_BAD_ID = 2,            /* ID is not giquart major 1: no logic, or the bus reads garbage */
     GQ_ERR_BAD_STATUS = 3,        /* a STATUS word the register map cannot give (bits 31:8 set, LOCKED
-                                     outside track, an error flag outside the error state) */
+                                     outside track, an error flag outside the error state and the START
+                                     word, which keeps the flags of the error before it) */
     GQ_ERR_STUCK_LANE = 4,        /* the sequencer's STUCK_ERR: no data transitions (while waiting for
                                      lock, or for its return after an OFFSET write) */
     GQ_ERR_LOCK_TIMEOUT = 5,      /* the sequencer's LOCK_ERR: no lock within LOCK_TIMEOUT words (while
@@ -120,7 +138,8 @@ typedef enum gq_status {
     GQ_ERR_NO_LOCK = 6,           /* the firmware's own time-out: lock_wait_words with no verdict */
     GQ_ERR_LOCK_LOST = 7,         /* LOCKED gone at a clean offset of the sweep or at the centre's
                                      count, or not regained (within lock_wait_words, or LOCK_ERR)
-                                     after a return to 0 or to the centre */
+                                     after a return to 0 or to the centre, or offset 0 not counted
+                                     clean within lock_wait_words after the return to 0 */
     GQ_ERR_NEVER_CLEAN = 8,       /* offset 0 unclean, and the fallback sweep of the whole range found
                                      no clean offset either */
     GQ_ERR_EDGE_LOW = 9,          /* the clean run reaches OFFSET_MIN: the low edge is not found (the
@@ -169,13 +188,18 @@ typedef struct gq_config {
 
 #define GQ_MAX_OFFSETS 64      /* the logic's offset range lies in -32..31 */
 
-typedef struct gq_point {      /* one offset of the sweep */
+typedef struct gq_point {      /* one offset of the sweep (or one count at an offset) */
     int32_t offset;
     uint32_t errors;           /* ERR_COUNT */
     uint32_t bits;             /* BIT_COUNT */
     uint32_t sync_losses;      /* CHK_STATUS 31:16 */
     uint32_t clean;            /* 1 when clean (see above) */
-    uint32_t words_at_start;   /* the bring-up's own word count when this offset was written */
+    uint32_t words_at_start;   /* the bring-up's own word count when this offset was written (for a count
+                                  without a write: when the count began) */
+    uint32_t engaged;          /* LOOP_CFG.ENGAGED (bit 8) read after the count: 1 when the loop's tracking
+                                  mode acted then, 0 when the loop was the specification's */
+    int32_t net;               /* LOOP_CFG.NET (bits 31:16, sign-extended) read with it: the net steps (up -
+                                  down) of the last judged 256 words of tracking */
 } gq_point;
 
 typedef struct gq_report {
@@ -198,6 +222,15 @@ typedef struct gq_report {
     uint32_t mode_reg;         /* MODE as last read (0 when not read: QR after a reset) */
     uint32_t mode_words;       /* words waited for the mode to take effect */
     uint32_t margin_flags;     /* GQ_MARGIN_NOT_MEASURED, GQ_MARGIN_LOW_AT_LEAST, GQ_MARGIN_HIGH_AT_LEAST */
+    uint32_t margin_basis_bits;   /* the bits counted at a point (sweep_words x 16, 8 or 4): a margin is the
+                                     offsets with 0 errors in this many bits each, a margin at an error
+                                     rate of about 1 / margin_basis_bits (1e-3 for 1,024), not at 1e-12;
+                                     0 when no margin is measured (FR) */
+    uint32_t centre_engaged;      /* LOOP_CFG.ENGAGED after the centre's count (FR: the check at 0) */
+    int32_t centre_net;           /* LOOP_CFG.NET then */
+    uint32_t zero_checks;         /* counts at offset 0 after the return from the high side (0 when there
+                                     was no return: the fallback, FR, or a failure before it) */
+    gq_point zero_check;          /* the last of them (offset 0) */
 } gq_report;
 
 void gq_default_config(gq_config *cfg);

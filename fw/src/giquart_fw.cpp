@@ -26,14 +26,17 @@ constexpr int32_t kRangeLow = -32;          // the logic's 6-bit offset
 constexpr int32_t kRangeHigh = 31;
 
 // The STATUS word as the register map can give it: bits 31:8 zero, LOCKED exactly in track (state 2),
-// STUCK_ERR or LOCK_ERR only in the error state (3), and the error state always with one of them.
+// STUCK_ERR or LOCK_ERR only in the error state (3) or the START word (0) after it, and the error state always
+// with one of them. rtl/sequencer.sv sets the flags on entering ERROR and clears them on the edge that leaves
+// START, so the START word that a SEQ_START after an error makes still shows them.
 bool status_possible(uint32_t s) {
     if ((s & ~GQ_ST_DEFINED) != 0u) return false;
     const uint32_t state = s & GQ_ST_STATE_MASK;
     const bool locked = (s & GQ_ST_LOCKED) != 0u;
     const bool flag = (s & (GQ_ST_STUCK_ERR | GQ_ST_LOCK_ERR)) != 0u;
     if (locked != (state == 2u)) return false;
-    if (flag != (state == 3u)) return false;
+    if (state == 3u && !flag) return false;
+    if (flag && state != 3u && state != 0u) return false;
     return true;
 }
 
@@ -60,6 +63,11 @@ public:
 
     gq_status run() {
         rep_.mode = cfg_.mode;
+        // the margins' basis: the bits counted at a point (none in FR, whose margins are not measured)
+        if (cfg_.mode != GQ_MODE_FR) {
+            const uint64_t bits = static_cast<uint64_t>(cfg_.sweep_words) * (16u >> cfg_.mode);
+            rep_.margin_basis_bits = (bits > 0xFFFFFFFFu) ? 0xFFFFFFFFu : static_cast<uint32_t>(bits);
+        }
         gq_status st = setup();
         if (st != GQ_OK) return st;
         st = wait_lock();
@@ -143,30 +151,43 @@ private:
 
     bool hr() const { return cfg_.mode == GQ_MODE_HR; }
 
-    // STATUS polled every poll_words (the last wait shortened so that no more than lock_wait_words are
-    // waited in all) until a verdict. Returns GQ_OK on LOCKED; STUCK_ERR is GQ_ERR_STUCK_LANE, LOCK_ERR
-    // on_lock_err, no verdict at lock_wait_words on_timeout. waited counts the words waited here.
-    gq_status poll_lock(gq_status on_lock_err, gq_status on_timeout, uint32_t &waited) {
+    // STATUS polled every poll_words (the last wait shortened so that no more than limit words are waited
+    // in all) until a verdict. Returns GQ_OK on LOCKED; STUCK_ERR in the error state is GQ_ERR_STUCK_LANE,
+    // LOCK_ERR there on_lock_err, no verdict at limit on_timeout. after_start: the first read after SEQ_START,
+    // which comes after poll_words words and never before GQ_START_WORDS (the start pulse's word and the
+    // START word show the state and flags from before the start, rtl/sequencer.sv); else the first read is at
+    // once. waited counts the words waited here.
+    gq_status poll_lock(gq_status on_lock_err, gq_status on_timeout, uint32_t limit, bool after_start,
+                        uint32_t &waited) {
         waited = 0;
+        if (after_start) {
+            const uint32_t first = (cfg_.poll_words < limit) ? cfg_.poll_words : limit;
+            const uint32_t step = (first < GQ_START_WORDS) ? GQ_START_WORDS : first;
+            wait(step);
+            waited += step;
+        }
         for (;;) {
             uint32_t s;
             if (!read_status(s)) return GQ_ERR_BAD_STATUS;
-            if ((s & GQ_ST_STUCK_ERR) != 0u) return GQ_ERR_STUCK_LANE;
-            if ((s & GQ_ST_LOCK_ERR) != 0u) return on_lock_err;
+            // the flags stop the wait in the error state only: the START word (state 0) may still show those
+            // of the error before the start (status_possible)
+            const bool error_state = (s & GQ_ST_STATE_MASK) == 3u;
+            if (error_state && (s & GQ_ST_STUCK_ERR) != 0u) return GQ_ERR_STUCK_LANE;
+            if (error_state && (s & GQ_ST_LOCK_ERR) != 0u) return on_lock_err;
             if ((s & GQ_ST_LOCKED) != 0u) return GQ_OK;
-            if (waited >= cfg_.lock_wait_words) return on_timeout;
-            const uint32_t left = cfg_.lock_wait_words - waited;
+            if (waited >= limit) return on_timeout;
+            const uint32_t left = limit - waited;
             const uint32_t step = (cfg_.poll_words < left) ? cfg_.poll_words : left;
             wait(step);
             waited += step;
         }
     }
 
-    // 2. the first lock; no verdict at lock_wait_words is the firmware's own time-out. After lock, the
-    // loop's tracking mode (LOOP_CFG.HOLDOFF).
+    // 2. the first lock, from SEQ_START; no verdict at lock_wait_words is the firmware's own time-out. After
+    // lock, the loop's tracking mode (LOOP_CFG.HOLDOFF).
     gq_status wait_lock() {
         uint32_t waited = 0;
-        const gq_status st = poll_lock(GQ_ERR_LOCK_TIMEOUT, GQ_ERR_NO_LOCK, waited);
+        const gq_status st = poll_lock(GQ_ERR_LOCK_TIMEOUT, GQ_ERR_NO_LOCK, cfg_.lock_wait_words, true, waited);
         rep_.lock_words = waited;
         if (st != GQ_OK) return st;
         rep_.lock_time_reg = rd(GQ_REG_LOCK_TIME);
@@ -187,7 +208,37 @@ private:
     gq_status recover() {
         wait(cfg_.settle_words);
         uint32_t waited = 0;
-        return poll_lock(GQ_ERR_LOCK_LOST, GQ_ERR_LOCK_LOST, waited);
+        return poll_lock(GQ_ERR_LOCK_LOST, GQ_ERR_LOCK_LOST, cfg_.lock_wait_words, false, waited);
+    }
+
+    // The return to 0 between the two sides: settle_words, then LOCKED polled and offset 0 counted until a
+    // count is clean (zero_checks, zero_check: the last count). LOCKED stays set while the loop slips (the
+    // logic's lock detector sees the slips' near words as a crossing: rtl/README.md, Lock), so after an
+    // unclean point LOCKED alone does not show the loop back on the eye; a count at 0 does. An unclean count
+    // goes back to polling LOCKED (at once) and counts again. The polls' and the counts' words share
+    // lock_wait_words; the count after a lock on the last allowed poll is taken, and no clean count by the
+    // end of it is GQ_ERR_LOCK_LOST, as LOCKED not regained. LOCKED gone at a clean count: GQ_ERR_LOCK_LOST.
+    gq_status recover_zero() {
+        wait(cfg_.settle_words);
+        uint32_t spent = 0;
+        for (;;) {
+            uint32_t waited = 0;
+            const uint32_t left = (spent < cfg_.lock_wait_words) ? cfg_.lock_wait_words - spent : 0u;
+            gq_status st = poll_lock(GQ_ERR_LOCK_LOST, GQ_ERR_LOCK_LOST, left, false, waited);
+            spent += waited;
+            if (st != GQ_OK) return st;
+            gq_point &p = rep_.zero_check;
+            p = gq_point{};
+            p.offset = 0;
+            p.words_at_start = rep_.words_total;
+            bool locked = false;
+            ++rep_.zero_checks;
+            st = count(p, locked);
+            if (st != GQ_OK) return st;
+            spent += cfg_.sweep_words;
+            if (p.clean != 0u) return locked ? GQ_OK : GQ_ERR_LOCK_LOST;
+            if (spent >= cfg_.lock_wait_words) return GQ_ERR_LOCK_LOST;
+        }
     }
 
     // The counts at the offset now: CNT_CLEAR, sweep_words, frozen and read; locked from STATUS.
@@ -205,6 +256,10 @@ private:
                    p.bits > 0u && p.errors == 0u)
                       ? 1u
                       : 0u;
+        // the loop's tracking mode at the count's end: ENGAGED (bit 8) and NET (31:16, sign-extended)
+        const uint32_t lc = rd(GQ_REG_LOOP_CFG);
+        p.engaged = (lc & GQ_LOOP_CFG_ENGAGED) != 0u ? 1u : 0u;
+        p.net = static_cast<int32_t>(static_cast<int16_t>(static_cast<uint16_t>(lc >> GQ_LOOP_CFG_NET_SHIFT)));
         locked = (s & GQ_ST_LOCKED) != 0u;
         return GQ_OK;
     }
@@ -254,7 +309,7 @@ private:
 
         st = set_offset(0);
         if (st != GQ_OK) return st;
-        st = recover();
+        st = recover_zero();
         if (st != GQ_OK) return st;
 
         for (o = -1; o >= rep_.offset_min; --o) {
@@ -365,6 +420,8 @@ private:
         if (st != GQ_OK) return st;
         rep_.centre_errors = p.errors;
         rep_.centre_bits = p.bits;
+        rep_.centre_engaged = p.engaged;
+        rep_.centre_net = p.net;
         if (!locked) return GQ_ERR_LOCK_LOST;
         return (p.clean != 0u) ? GQ_OK : GQ_ERR_CENTRE_NOT_CLEAN;
     }
@@ -385,6 +442,8 @@ private:
         if (st != GQ_OK) return st;
         rep_.centre_errors = p.errors;
         rep_.centre_bits = p.bits;
+        rep_.centre_engaged = p.engaged;
+        rep_.centre_net = p.net;
         if (!locked) return GQ_ERR_LOCK_LOST;
         return (p.clean != 0u) ? GQ_OK : GQ_ERR_CENTRE_NOT_CLEAN;
     }
@@ -522,9 +581,26 @@ size_t gq_report_text(const gq_report *report, char *buf, size_t size) {
         t.line("margin_low_ui = %.4f\n", r.margin_low_ui);
         t.line("margin_high_ui = %.4f\n", r.margin_high_ui);
     }
+    // what a margin is: offsets with 0 errors in one point's bits, an error rate of about 1 / bits (1e-3 for
+    // the default 1,024), not 1e-12
+    if ((r.margin_flags & GQ_MARGIN_NOT_MEASURED) != 0u || r.margin_basis_bits == 0u)
+        t.line("margin_basis = not_measured\n");
+    else
+        t.line("margin_basis = 0 errors in %u bits a point (an error rate of about %.0e, not 1e-12)\n",
+               static_cast<unsigned>(r.margin_basis_bits), 1.0 / static_cast<double>(r.margin_basis_bits));
     t.line("centre_errors = %u\n", static_cast<unsigned>(r.centre_errors));
     t.line("centre_bits = %u\n", static_cast<unsigned>(r.centre_bits));
+    t.line("centre_engaged = %u\n", static_cast<unsigned>(r.centre_engaged));
+    t.line("centre_net = %d\n", static_cast<int>(r.centre_net));
     t.line("words_total = %u\n", static_cast<unsigned>(r.words_total));
+    t.line("zero_checks = %u\n", static_cast<unsigned>(r.zero_checks));
+    if (r.zero_checks != 0u) {
+        const gq_point &z = r.zero_check;
+        t.line("zero_check = clean %u, errors %u, bits %u, sync_losses %u, words_at_start %u, engaged %u, net %d\n",
+               static_cast<unsigned>(z.clean), static_cast<unsigned>(z.errors), static_cast<unsigned>(z.bits),
+               static_cast<unsigned>(z.sync_losses), static_cast<unsigned>(z.words_at_start),
+               static_cast<unsigned>(z.engaged), static_cast<int>(z.net));
+    }
     if (r.mode != GQ_MODE_QR || r.margin_flags != 0u) {  // the lower modes' lines (a QR report's text as before)
         const uint32_t f = r.margin_flags;
         t.line("mode = %s\n", gq_mode_name(r.mode));
@@ -538,10 +614,11 @@ size_t gq_report_text(const gq_report *report, char *buf, size_t size) {
     const uint32_t n = (r.n_points < GQ_MAX_OFFSETS) ? r.n_points : GQ_MAX_OFFSETS;
     for (uint32_t i = 0; i < n; ++i) {
         const gq_point &p = r.points[i];
-        t.line("point[%d] = clean %u, errors %u, bits %u, sync_losses %u, words_at_start %u\n",
+        t.line("point[%d] = clean %u, errors %u, bits %u, sync_losses %u, words_at_start %u, engaged %u, net %d\n",
                static_cast<int>(p.offset), static_cast<unsigned>(p.clean), static_cast<unsigned>(p.errors),
                static_cast<unsigned>(p.bits), static_cast<unsigned>(p.sync_losses),
-               static_cast<unsigned>(p.words_at_start));
+               static_cast<unsigned>(p.words_at_start), static_cast<unsigned>(p.engaged),
+               static_cast<int>(p.net));
     }
     return t.length();
 }

@@ -57,8 +57,13 @@ void RegFake::reset() {
     irq_status = 0;
     offset_reg = 0;
     offset_read_ = 0;
-    state = kStart;  // START is entered after reset
+    state = kStart;  // START is entered after reset (rtl/sequencer.sv, rst_n), with no start pulse pending
+    start_pulse_ = false;
+    start_words_ = 1;  // no pulse: the first edge after the reset leaves START
     stuck_err_ = lock_err_ = false;
+    tracked_ = 0;
+    rate_ok_ = false;
+    net_reg_ = 0;
     since_start_ = lock_time_ = 0;
     err_count_ = bit_count_ = losses_ = 0;
     in_sync_ = lost_ = false;
@@ -73,6 +78,10 @@ void RegFake::reset() {
 
 uint32_t RegFake::status_word() {
     ++status_reads_;
+    if (seq_starts > 0 && !status_read_since_start_) {
+        status_read_since_start_ = true;
+        first_status_words = words_waited - seq_start_at_words;
+    }
     uint32_t s = state;
     if (state == kTrack) s |= GQ_ST_LOCKED;
     if (stuck_err_) s |= GQ_ST_STUCK_ERR;
@@ -102,7 +111,11 @@ uint32_t RegFake::read(uint32_t addr) {
     case GQ_REG_STUCK_TIMEOUT: return stuck_timeout_reg;
     case GQ_REG_LOCK_TIMEOUT: return lock_timeout_reg;
     case GQ_REG_LOCK_TIME: return lock_time_;
-    case GQ_REG_LOOP_CFG: return loop_cfg_reg | ((loop_cfg_reg != 0u && state == kTrack) ? GQ_LOOP_CFG_ENGAGED : 0u);
+    case GQ_REG_LOOP_CFG: {  // reg_block's loop_cfg_word: NET 31:16 sign-extended, ENGAGED 8, HOLDOFF 0
+        ++loop_cfg_reads;
+        const bool engaged = loop_cfg_reg != 0u && state == kTrack && rate_ok_;
+        return (static_cast<uint32_t>(net_reg_) << 16) | (engaged ? GQ_LOOP_CFG_ENGAGED : 0u) | loop_cfg_reg;
+    }
     case GQ_REG_MODE:
         ++mode_reads;
         return no_mode_reg ? 0u : (mode_reg | (mode_effect << GQ_MODE_EFFECT_SHIFT));
@@ -126,8 +139,10 @@ void RegFake::write(uint32_t addr, uint32_t value) {
             seq_start_at_words = words_waited;
             needs_restart_ = false;
             clears_since_start_ = 0;
-            state = kStart;
-            stuck_err_ = lock_err_ = false;
+            // the pulse (rtl/reg_block.sv); the state and the flags change in word() (The start, reg_fake.h)
+            start_pulse_ = true;
+            start_words_ = GQ_START_WORDS;
+            status_read_since_start_ = false;
             since_start_ = 0;
             writes_since_start_ = 0;
             had_lock_ = forced_loss_ = false;
@@ -170,6 +185,7 @@ void RegFake::write(uint32_t addr, uint32_t value) {
                            ? v + 1
                            : v;
         if (offset_writes < 128) offset_log[offset_writes] = v;
+        if (dirty_from_write != 0 && writes_since_start_ == dirty_from_write) since_dirty_ = 0;
         ++offset_writes;
         if (lose_lock_from_write != 0 && !lose_lock_on_clear && writes_since_start_ >= lose_lock_from_write)
             forced_loss_ = true;
@@ -212,13 +228,25 @@ void RegFake::word() {
     // in FR the offset moves no sampler: the eye at 0
     const int32_t at = (mode_effect == GQ_MODE_FR) ? 0 : offset_reg;
     Point p = (at >= kLow && at <= kHigh) ? eye_[at - kLow] : ERRORS;
-    if (dirty_from_write != 0 && writes_since_start_ >= dirty_from_write) p = ERRORS;
+    const bool dirty = dirty_from_write != 0 && writes_since_start_ >= dirty_from_write &&
+                       (dirty_words == 0 || since_dirty_ < dirty_words);
+    if (dirty_from_write != 0 && writes_since_start_ >= dirty_from_write) ++since_dirty_;
+    if (dirty) p = ERRORS;
     clean_run_ = (p == CLEAN) ? clean_run_ + 1 : 0;
-    switch (state) {
-    case kStart: state = kAcquire; break;
+    // the time-outs and LOCK_TIME count from the edge that leaves START, two words after the SEQ_START write
+    const uint32_t from = had_lock_ ? 0u : start_words_;
+    const bool tracking = state == kTrack;  // the state register before this word's edge
+    if (start_pulse_) {  // rtl/sequencer.sv: `if (start) state <= S_START;` (the flags kept)
+        start_pulse_ = false;
+        state = kStart;
+    } else switch (state) {
+    case kStart:  // rtl/sequencer.sv, S_START: to ACQUIRE, the flags cleared
+        state = kAcquire;
+        stuck_err_ = lock_err_ = false;
+        break;
     case kAcquire:
         if (had_lock_) {  // after a loss
-            if (stuck_after_loss && stuck_timeout_reg != 0 && since_start_ >= stuck_timeout_reg) {
+            if (stuck_after_loss && stuck_timeout_reg != 0 && since_start_ >= stuck_timeout_reg + from) {
                 state = kError;
                 stuck_err_ = true;
                 irq_status |= 2u;
@@ -227,22 +255,22 @@ void RegFake::word() {
                 state = kTrack;
                 lock_time_ = since_start_;
                 irq_status |= 1u;
-            } else if (lock_timeout_reg != 0 && since_start_ >= lock_timeout_reg) {
+            } else if (lock_timeout_reg != 0 && since_start_ >= lock_timeout_reg + from) {
                 state = kError;
                 lock_err_ = true;
                 irq_status |= 4u;
             }
-        } else if (stuck_lane && stuck_timeout_reg != 0 && since_start_ >= stuck_timeout_reg) {
+        } else if (stuck_lane && stuck_timeout_reg != 0 && since_start_ >= stuck_timeout_reg + from) {
             state = kError;
             stuck_err_ = true;
             irq_status |= 2u;
-        } else if (lock_timeout_fault && lock_timeout_reg != 0 && since_start_ >= lock_timeout_reg) {
+        } else if (lock_timeout_fault && lock_timeout_reg != 0 && since_start_ >= lock_timeout_reg + from) {
             state = kError;
             lock_err_ = true;
             irq_status |= 4u;
         } else if (!stuck_lane && !lock_timeout_fault && !never_lock && !needs_restart_ && since_start_ >= lock_after) {
             state = kTrack;
-            lock_time_ = since_start_;
+            lock_time_ = since_start_ - from;  // the sequencer's timer counts from ACQUIRE's entry
             had_lock_ = true;
             irq_status |= 1u;
         }
@@ -255,6 +283,20 @@ void RegFake::word() {
         }
         break;
     default: break;
+    }
+
+    // the tracking mode's rate gate (rtl/loop_holdoff.sv): words of tracking counted on edges where the state
+    // was TRACK, judged at the end of every block of 64 once four are recorded (the 256th word on), cleared
+    // out of TRACK (its verdict; net holds)
+    if (tracking) {
+        ++tracked_;
+        if (tracked_ >= 256u && tracked_ % 64u == 0u) {
+            net_reg_ = loop_net;
+            rate_ok_ = loop_net <= 72 && loop_net >= -72;
+        }
+    } else {
+        tracked_ = 0;
+        rate_ok_ = false;
     }
 
     const bool freeze = (ctrl_reg & GQ_CTRL_CNT_FREEZE) != 0;

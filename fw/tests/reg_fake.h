@@ -1,9 +1,10 @@
 // reg_fake.h: a register fake of giquart_logic behind the gq_bus callbacks, for the firmware's tests.
 //
 // It models the register map (the logic's README, section Register map) as far as the firmware sees it:
-// ID; CTRL with LOOP_EN, CNT_FREEZE and the SEQ_START / CNT_CLEAR pulses (taking effect at once); STATUS
-// from a sequencer that leaves START after one word, locks when lock_after words have been waited since
-// SEQ_START and raises STUCK_ERR / LOCK_ERR after the STUCK_TIMEOUT / LOCK_TIMEOUT words written to it;
+// ID; CTRL with LOOP_EN, CNT_FREEZE and the SEQ_START / CNT_CLEAR pulses; STATUS from a sequencer that starts
+// as rtl/sequencer.sv and rtl/reg_block.sv do (below, "The start"), locks when lock_after words have been
+// waited since SEQ_START and raises STUCK_ERR / LOCK_ERR after the STUCK_TIMEOUT / LOCK_TIMEOUT words written
+// to it, counted from the edge that leaves START;
 // OFFSET with the clamp to omin..omax (bits 7:0 as -128..127, read sign-extended); LOCK_TIME; IRQ_STATUS
 // (W1C); CHK_STATUS, ERR_COUNT and BIT_COUNT from an eye given offset by offset (16 bits a counted word).
 // After a lock lost (at an unclean offset, at a chosen offset, or forced), the sequencer is back in acquire
@@ -14,7 +15,25 @@
 // while a change waits) is 0, mode_extra_words after that; a change in effect makes the sequencer lose the
 // edge (no lock, a lock lost) until the next SEQ_START. BIT_COUNT counts 16, 8 or 4 bits a word by the mode
 // in effect; in FR the checker sees the eye at offset 0 whatever OFFSET holds (OFFSET moves no sampler).
+// LOOP_CFG: HOLDOFF (R/W), ENGAGED and NET as rtl/loop_holdoff.sv gives them: NET is the knob loop_net (the
+// fake has no loop), judged at the end of every 64th word of tracking from the 256th on, ENGAGED while
+// HOLDOFF, TRACK and the last verdict |NET| <= 72; out of TRACK the verdict is cleared (NET is kept).
 // Time passes only through wait(). Knobs select the faults.
+//
+// The start (a word is one rising edge of clk125, the edge after the words waited so far; a write lands on
+// the edge before the next word):
+//   rtl/reg_block.sv: `seq_start <= we_ctrl && wdata[8]` -- the SEQ_START write sets the one-word pulse on the
+//     write's own edge, so for the first word after the write the sequencer is still in its old state
+//     (ERROR with its flags after an error, TRACK with LOCKED after a lock): a read then shows it;
+//   rtl/sequencer.sv: `if (start) state <= S_START;` -- on the next edge (the fake's first word) the state is
+//     START and nothing else changes: STUCK_ERR and LOCK_ERR keep their values through the START word (a read
+//     after one word shows state 0 with the old flags);
+//   rtl/sequencer.sv, case S_START: `state <= S_ACQ; stuck_err <= 1'b0; lock_err <= 1'b0;` -- the edge after
+//     (the second word) enters ACQUIRE and clears the flags; the same edge loads lock_left with LOCK_TIMEOUT,
+//     quiet_left with STUCK_TIMEOUT and clears the word timer (lock_time's count);
+//   so from the third word on ACQUIRE counts: STUCK_ERR comes on the word 2 + STUCK_TIMEOUT (quiet_left
+//     reaching 1), LOCK_ERR on 2 + LOCK_TIMEOUT (lock_left reaching 1), and LOCK_TIME (timer_next at the lock)
+//     is the words since SEQ_START less 2. After a reset the state is START (rst_n), with no pulse.
 #ifndef GIQUART_REG_FAKE_H
 #define GIQUART_REG_FAKE_H
 
@@ -60,6 +79,10 @@ public:
     int32_t wrong_offset = 0;
     uint32_t wrong_write_n = 0;         // the Nth OFFSET write since SEQ_START reads back its value + 1
     uint32_t dirty_from_write = 0;      // from the Nth OFFSET write since SEQ_START on, every word has errors
+    uint32_t dirty_words = 0;           //   for this many words from that write (0: for good); LOCKED is not
+                                        //   touched by it (a loop slipping with LOCKED set: the logic's README,
+                                        //   Lock), unless lose_lock_unclean
+    int32_t loop_net = 0;               // LOOP_CFG.NET as the gate judges it (rtl/loop_holdoff.sv's net)
     uint32_t lose_lock_from_write = 0;  // from the Nth OFFSET write since SEQ_START on, LOCKED goes for good:
     bool lose_lock_on_clear = false;    //   at the write itself, or (true) at the next CNT_CLEAR
     uint32_t errors_per_word = 3;
@@ -87,6 +110,7 @@ public:
     int32_t offset_log[128] = {};
     uint32_t start_code_reg = 0, lock_timeout_reg = 4096, stuck_timeout_reg = 512, ctrl_reg = 1;
     uint32_t loop_cfg_reg = 0;       // LOOP_CFG bit 0 (HOLDOFF), 0 at reset
+    uint32_t loop_cfg_reads = 0;
     uint32_t loop_cfg_writes = 0;    // LOOP_CFG writes, and the last one's word count and sequencer state
     uint32_t loop_cfg_at_words = 0, loop_cfg_at_state = 0;
     uint32_t irq_status = 0;
@@ -99,6 +123,7 @@ public:
     uint32_t mode_effect_at_words = 0;   // words_waited (with the wait it came in) when the mode last changed
     uint32_t mode_at_seq_start = 0;      // the mode in effect at the last SEQ_START
     uint32_t seq_start_at_words = 0;     // words_waited at the last SEQ_START
+    uint32_t first_status_words = 0xFFFFFFFFu;  // words from the last SEQ_START to the first STATUS read after it
     uint32_t state = 0;              // sequencer: 0 start, 1 acquire, 2 track, 3 error
 
     // the register accessors as C callbacks
@@ -122,6 +147,12 @@ private:
     bool forced_loss_ = false;         // lose_lock_from_write took effect
     uint32_t clean_run_ = 0;           // words in a row at CLEAN offsets
     bool stuck_err_ = false, lock_err_ = false;
+    bool start_pulse_ = false;         // reg_block's seq_start: set by the SEQ_START write, seen the next word
+    uint32_t start_words_ = 1;         // words from the start (write or reset) to the edge that leaves START
+    uint32_t tracked_ = 0;             // words in TRACK in a row (loop_holdoff's word and block count)
+    bool rate_ok_ = false;             // loop_holdoff's last verdict
+    int32_t net_reg_ = 0;              // loop_holdoff's net, as last judged
+    uint32_t since_dirty_ = 0;         // words since the dirty_from_write-th OFFSET write
     uint32_t since_start_ = 0, lock_time_ = 0, status_reads_ = 0;
     int32_t offset_read_ = 0;  // what OFFSET reads back
     uint32_t err_count_ = 0, bit_count_ = 0, losses_ = 0;
@@ -129,6 +160,7 @@ private:
     bool needs_restart_ = false;       // the mode in effect changed since the last SEQ_START
     uint32_t mode_wait_ = 0;           // words at applied offset 0 while a change waits
     uint32_t clears_since_start_ = 0;  // CNT_CLEARs since SEQ_START
+    bool status_read_since_start_ = false;
 };
 
 #endif  // GIQUART_REG_FAKE_H

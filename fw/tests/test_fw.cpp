@@ -108,7 +108,8 @@ uint32_t recovery_words(const gq_config &cfg, bool lock_dropped, uint32_t relock
 }
 
 // A good bring-up on the eye lo..hi (holding 0) with the given settings: every figure of the report. With
-// drop, the fake drops LOCKED at every unclean offset and regains it after relock clean words.
+// drop, the fake drops LOCKED at every unclean offset and regains it after relock clean words. Between the
+// sides the return to 0: its recovery (rec words), then one count at 0 (zero_check, sweep_words), clean.
 void check_good(int32_t lo, int32_t hi, const gq_config &cfg, uint32_t lock_after, int32_t centre,
                 int32_t mlow, int32_t mhigh, bool drop = false, uint32_t relock = 24) {
     RegFake f;
@@ -126,7 +127,9 @@ void check_good(int32_t lo, int32_t hi, const gq_config &cfg, uint32_t lock_afte
     const int n = outward_order(lo, hi, order);
     CHECK_EQ(r.id, GQ_ID_VALUE);
     CHECK_EQ(r.lock_words, lock_words);
-    CHECK_EQ(r.lock_time_reg, lock_after);
+    // LOCK_TIME counts from the edge that leaves START, GQ_START_WORDS after the SEQ_START write (the fake as
+    // rtl/sequencer.sv)
+    CHECK_EQ(r.lock_time_reg, lock_after - GQ_START_WORDS);
     CHECK_EQ(r.offset_min, -24);
     CHECK_EQ(r.offset_max, 13);
     CHECK_EQ(r.n_points, static_cast<uint32_t>(n));
@@ -140,9 +143,25 @@ void check_good(int32_t lo, int32_t hi, const gq_config &cfg, uint32_t lock_afte
         CHECK_EQ(p.bits, cfg.sweep_words * 16u);
         CHECK_EQ(p.errors, in ? 0u : cfg.sweep_words * f.errors_per_word);
         CHECK_EQ(p.sync_losses, 0u);
-        // the return to 0 and its recovery come between the high side and the low side
-        CHECK_EQ(p.words_at_start, lock_words + static_cast<uint32_t>(i) * per_point + (i >= n_high ? rec : 0u));
+        // the return to 0, its recovery and the count at 0 come between the high side and the low side
+        CHECK_EQ(p.words_at_start, lock_words + static_cast<uint32_t>(i) * per_point +
+                                       (i >= n_high ? rec + cfg.sweep_words : 0u));
+        // the tracking mode engaged from the 256th word of tracking on (the fake's rate gate, NET 0), read
+        // after each count; with drop the lock and its tracking restart at each edge (not checked here)
+        if (!drop) {
+            const uint32_t read_at = p.words_at_start + per_point;
+            CHECK_EQ(p.engaged, read_at >= lock_after + 256u ? 1u : 0u);
+            CHECK_EQ(p.net, 0);
+        }
     }
+    // the count at 0 after the return: one, clean, after the recovery
+    CHECK_EQ(r.zero_checks, 1u);
+    CHECK_EQ(r.zero_check.offset, 0);
+    CHECK_EQ(r.zero_check.clean, 1u);
+    CHECK_EQ(r.zero_check.errors, 0u);
+    CHECK_EQ(r.zero_check.bits, cfg.sweep_words * 16u);
+    CHECK_EQ(r.zero_check.words_at_start, lock_words + static_cast<uint32_t>(n_high) * per_point + rec);
+    CHECK_EQ(r.margin_basis_bits, cfg.sweep_words * 16u);
     CHECK_EQ(r.clean_low, lo);
     CHECK_EQ(r.clean_high, hi);
     CHECK_EQ(r.edge_low, lo - 1);
@@ -154,7 +173,8 @@ void check_good(int32_t lo, int32_t hi, const gq_config &cfg, uint32_t lock_afte
     CHECK_NEAR(r.margin_high_ui, mhigh / 16.0);
     CHECK_EQ(r.centre_errors, 0u);
     CHECK_EQ(r.centre_bits, cfg.sweep_words * 16u);
-    CHECK_EQ(r.words_total, lock_words + static_cast<uint32_t>(n) * per_point + rec + rec + cfg.sweep_words);
+    CHECK_EQ(r.words_total, lock_words + static_cast<uint32_t>(n) * per_point + rec + cfg.sweep_words + rec +
+                                cfg.sweep_words);
     CHECK_EQ(r.words_total, f.words_waited);
     CHECK(r.last_status & GQ_ST_LOCKED);
     // the registers as the firmware left them
@@ -171,8 +191,9 @@ void check_good(int32_t lo, int32_t hi, const gq_config &cfg, uint32_t lock_afte
     CHECK_EQ(f.loop_cfg_at_state, 2u);
     CHECK_EQ(f.resets, 1u);
     CHECK_EQ(f.seq_starts, 1u);
-    CHECK_EQ(f.cnt_clears, static_cast<uint32_t>(n) + 1u);
+    CHECK_EQ(f.cnt_clears, static_cast<uint32_t>(n) + 2u);  // the points, the count at 0, the centre's
     CHECK_EQ(f.unfrozen_count_reads, 0u);  // ERR_COUNT and BIT_COUNT read together, frozen
+    CHECK_EQ(f.loop_cfg_reads, static_cast<uint32_t>(n) + 2u);  // LOOP_CFG read after every count
     // the clamp probed at both ends, then 0; the high side, 0 again, the low side, the centre
     CHECK_EQ(f.offset_writes, 3u + static_cast<uint32_t>(n) + 2u);
     CHECK_EQ(f.offset_log[0], -24);
@@ -202,6 +223,11 @@ void check_good(int32_t lo, int32_t hi, const gq_config &cfg, uint32_t lock_afte
     CHECK(t.has(line));
     CHECK(t.has("\noffset_min = -24\n"));
     CHECK(t.has("\noffset_max = 13\n"));
+    CHECK(t.has("\nzero_checks = 1\n"));
+    CHECK(t.has("\nzero_check = clean 1, errors 0, "));
+    std::snprintf(line, sizeof line, "\nmargin_basis = 0 errors in %u bits a point (an error rate of about ",
+                  static_cast<unsigned>(cfg.sweep_words * 16u));
+    CHECK(t.has(line));
 }
 
 // ---------------------------------------------------------------------------------------------------
@@ -209,18 +235,20 @@ void check_good(int32_t lo, int32_t hi, const gq_config &cfg, uint32_t lock_afte
 
 void test_good_eye_even_asymmetric() {
     // clean -9..4 (14 offsets): edges -10 and 5, centre -3 (the even run's middle rounded low), margins 6/7;
-    // LOCKED kept throughout: 104 + 16 x 104 + 40 + 40 + 64 = 1,912 words
+    // LOCKED kept throughout: 104 + 16 x 104 + (40 + 64) + 40 + 64 = 1,976 words (the return's recovery and its
+    // count at 0, then the centre's recovery and count)
     check_good(-9, 4, defaults(), 100, -3, 6, 7);
     RegFake f;
     f.set_eye(-9, 4);
     gq_report r;
     run(f, defaults(), r);
-    CHECK_EQ(r.words_total, 1912u);
+    CHECK_EQ(r.words_total, 1976u);
+    CHECK(Text(r).has("\nmargin_basis = 0 errors in 1024 bits a point (an error rate of about 1e-03, not 1e-12)\n"));
 }
 
 void test_good_eye_lock_dropped_at_edges() {
     // clean -9..4, LOCKED dropped at both edges and regained 60 clean words later: each recovery is
-    // 40 + 3 polls of 8 = 64 words; 104 + 16 x 104 + 64 + 64 + 64 = 1,960 words
+    // 40 + 3 polls of 8 = 64 words; 104 + 16 x 104 + (64 + 64) + 64 + 64 = 2,024 words
     check_good(-9, 4, defaults(), 100, -3, 6, 7, true, 60);
     RegFake f;
     f.set_eye(-9, 4);
@@ -228,7 +256,7 @@ void test_good_eye_lock_dropped_at_edges() {
     f.relock_words = 60;
     gq_report r;
     check_status(r, run(f, defaults(), r), GQ_OK);
-    CHECK_EQ(r.words_total, 1960u);
+    CHECK_EQ(r.words_total, 2024u);
     CHECK_EQ(r.points[5].offset, 5);  // edge_high, lock lost there and accepted
     CHECK_EQ(r.points[15].offset, -10);
     CHECK_EQ(r.last_status & GQ_ST_LOCKED, GQ_ST_LOCKED);
@@ -260,7 +288,7 @@ void test_sweep_order() {
     CHECK_EQ(f.offset_writes, 17u);
     for (int i = 0; i < 17; ++i) CHECK_EQ(f.offset_log[i], writes[i]);
     CHECK_EQ(r.centre, 1);  // -3 + 9 / 2
-    CHECK_EQ(r.points[8].words_at_start, 104u + 8u * 104u + 40u);  // after the return to 0
+    CHECK_EQ(r.points[8].words_at_start, 104u + 8u * 104u + 40u + 64u);  // after the return to 0 and its count
 }
 
 void test_fallback_eye_high_side() {
@@ -464,11 +492,12 @@ void test_lock_at_the_firmware_limit() {
     RegFake g;
     g.set_eye(-9, 4);
     g.lose_lock_unclean = true;
-    g.relock_words = 40 + 200;  // regained on the recovery's last poll
+    g.relock_words = 40 + 200;  // regained on the recovery's last poll; the count at 0 after it still taken
     c = defaults();
     c.lock_wait_words = 200;
     check_status(r, run(g, c, r), GQ_OK);
-    CHECK_EQ(r.words_total, 104u + 16u * 104u + 240u + 240u + 64u);
+    CHECK_EQ(r.zero_checks, 1u);
+    CHECK_EQ(r.words_total, 104u + 16u * 104u + 240u + 64u + 240u + 64u);
 }
 
 void test_config_bounds_accepted() {
@@ -487,7 +516,7 @@ void test_config_bounds_accepted() {
     CHECK_EQ(f.lock_timeout_reg, 65535u);
     CHECK_EQ(r.lock_words, 100u);
     CHECK_EQ(r.points[0].bits, 16u);
-    CHECK_EQ(r.words_total, 100u + 16u * 2u + 1u + 1u + 1u);
+    CHECK_EQ(r.words_total, 100u + 16u * 2u + (1u + 1u) + 1u + 1u);  // the return's settle and count at 0
 }
 
 // ---------------------------------------------------------------------------------------------------
@@ -565,17 +594,17 @@ void test_err_bad_status_high_bit() {
     gq_report r;
     check_status(r, run(f, defaults(), r), GQ_ERR_BAD_STATUS);
     CHECK(r.last_status & (1u << 12));
-    CHECK_EQ(r.words_total, 0u);  // the first STATUS read ends it
+    CHECK_EQ(r.words_total, 8u);  // the first STATUS read, poll_words after SEQ_START, ends it
 }
 
 void test_err_bad_status_locked_in_acquire() {
     RegFake f;
     f.locked_outside_track = true;
-    f.status_fault_from = 2;  // the first read (state 0) clean, the second (acquire) LOCKED
+    f.status_fault_from = 2;  // the first read (acquire, at 8 words) clean, the second (acquire) LOCKED
     gq_report r;
     check_status(r, run(f, defaults(), r), GQ_ERR_BAD_STATUS);
     CHECK_EQ(r.last_status & 0x7u, 0x5u);
-    CHECK_EQ(r.words_total, 8u);
+    CHECK_EQ(r.words_total, 16u);
 }
 
 void test_err_bad_status_flag_outside_error() {
@@ -585,7 +614,7 @@ void test_err_bad_status_flag_outside_error() {
     gq_report r;
     check_status(r, run(f, defaults(), r), GQ_ERR_BAD_STATUS);  // not GQ_ERR_STUCK_LANE
     CHECK_EQ(r.last_status & 0x1Fu, 0x09u);
-    CHECK_EQ(r.words_total, 16u);
+    CHECK_EQ(r.words_total, 24u);  // the third read: 8, 16, 24 words
 }
 
 void test_err_bad_status_error_without_flag() {
@@ -607,11 +636,11 @@ void test_err_bad_status_track_without_locked() {
 }
 
 void test_err_bad_status_in_sweep() {
-    // lock seen on the 14th STATUS read (0, 8, ..., 104 words); the 16th, the sweep's second point, is bad
+    // lock seen on the 13th STATUS read (8, 16, ..., 104 words); the 15th, the sweep's second point, is bad
     RegFake f;
     f.set_eye(-9, 4);
     f.status_or = 1u << 31;
-    f.status_fault_from = 16;
+    f.status_fault_from = 15;
     gq_report r;
     check_status(r, run(f, defaults(), r), GQ_ERR_BAD_STATUS);
     CHECK_EQ(r.lock_words, 104u);
@@ -706,11 +735,11 @@ void test_err_no_lock_counted_in_words() {
 }
 
 void test_err_bad_status_in_recovery() {
-    // points 0 .. 5 read STATUS 15th to 20th; the 21st, the recovery's after the return to 0, is bad
+    // points 0 .. 5 read STATUS 14th to 19th; the 20th, the recovery's after the return to 0, is bad
     RegFake f;
     f.set_eye(-9, 4);
     f.status_or = 1u << 31;
-    f.status_fault_from = 21;
+    f.status_fault_from = 20;
     gq_report r;
     check_status(r, run(f, defaults(), r), GQ_ERR_BAD_STATUS);
     CHECK_EQ(r.n_points, 6u);
@@ -749,7 +778,7 @@ void test_err_lock_lost() {
     CHECK_EQ(r.points[10].offset, -5);
     CHECK_EQ(r.points[10].clean, 1u);
     CHECK_EQ(r.last_status & GQ_ST_LOCKED, 0u);
-    CHECK_EQ(r.words_total, 104u + 11u * 104u + 40u);
+    CHECK_EQ(r.words_total, 104u + 11u * 104u + 40u + 64u);
     CHECK_EQ(f.offset_reg, 0);
     CHECK_EQ(f.ctrl_reg, GQ_CTRL_LOOP_EN);
     CHECK_EQ(r.centre, 0);
@@ -791,7 +820,7 @@ void test_err_lock_not_regained_after_return() {
 
 void test_err_lock_not_regained_at_centre() {
     // LOCKED gone for good at the 18th OFFSET write since SEQ_START, the centre's (-3): 16 points and the
-    // return to 0 come first; the recovery polls 400 words in vain
+    // return to 0 with its count at 0 come first; the recovery polls 400 words in vain
     RegFake f;
     f.set_eye(-9, 4);
     f.lose_lock_from_write = 18;
@@ -802,9 +831,9 @@ void test_err_lock_not_regained_at_centre() {
     CHECK_EQ(r.n_points, 16u);
     CHECK_EQ(r.centre, -3);
     CHECK_EQ(r.centre_bits, 0u);  // not counted
-    CHECK_EQ(r.words_total, 104u + 16u * 104u + 40u + 40u + 400u);
+    CHECK_EQ(r.words_total, 104u + 16u * 104u + 40u + 64u + 40u + 400u);
     CHECK_EQ(f.offset_reg, -3);  // left at the centre
-    CHECK_EQ(f.cnt_clears, 16u);
+    CHECK_EQ(f.cnt_clears, 17u);
 }
 
 void test_err_lock_lost_at_centre_count() {
@@ -819,7 +848,7 @@ void test_err_lock_lost_at_centre_count() {
     CHECK_EQ(r.centre, -3);
     CHECK_EQ(r.centre_bits, 1024u);
     CHECK_EQ(r.last_status & GQ_ST_LOCKED, 0u);
-    CHECK_EQ(r.words_total, 1912u);
+    CHECK_EQ(r.words_total, 1976u);
     CHECK_EQ(f.offset_reg, -3);
 }
 
@@ -848,7 +877,7 @@ void test_err_edge_low() {
     CHECK_EQ(r.edge_high, 4);
     CHECK_EQ(r.edge_low, 0);  // not found
     CHECK_EQ(f.offset_reg, 0);
-    CHECK_EQ(r.words_total, 104u + 29u * 104u + 40u);
+    CHECK_EQ(r.words_total, 104u + 29u * 104u + 40u + 64u);
 }
 
 void test_err_edge_high() {
@@ -900,7 +929,7 @@ void test_err_centre_not_clean() {
     CHECK_EQ(r.centre_errors, 64u * 3u);
     CHECK_EQ(r.centre_bits, 1024u);
     CHECK_EQ(r.margin_low_codes, 6);
-    CHECK_EQ(r.words_total, 1912u);
+    CHECK_EQ(r.words_total, 1976u);
     CHECK_EQ(f.offset_reg, -3);
 }
 
@@ -931,7 +960,7 @@ void test_err_offset_readback() {
         h.wrong_write_n = k == 0 ? 7u : 18u;
         check_status(r, run(h, defaults(), r), GQ_ERR_OFFSET_RANGE);
         CHECK_EQ(r.n_points, k == 0 ? 6u : 16u);
-        CHECK_EQ(r.words_total, k == 0 ? 104u + 6u * 104u : 104u + 16u * 104u + 40u);
+        CHECK_EQ(r.words_total, k == 0 ? 104u + 6u * 104u : 104u + 16u * 104u + 40u + 64u);
         CHECK_EQ(r.centre, k == 0 ? 0 : -3);
         CHECK_EQ(r.centre_bits, 0u);
         CHECK_EQ(h.offset_reg, k == 0 ? 0 : -3);
@@ -993,7 +1022,7 @@ void test_qr_with_reset_touches_no_mode() {
     CHECK_EQ(r.mode_reg, 0u);
     CHECK_EQ(r.mode_words, 0u);
     CHECK_EQ(r.margin_flags, 0u);
-    CHECK_EQ(r.words_total, 1912u);
+    CHECK_EQ(r.words_total, 1976u);
     const Text t(r);
     CHECK(!t.has("\nmode = "));  // a QR report's text as before
 }
@@ -1028,7 +1057,8 @@ void test_mode_write_and_poll() {
     CHECK_EQ(r.points[0].bits, 64u * 8u);
     CHECK_EQ(r.centre_bits, 64u * 8u);
     CHECK_EQ(r.n_points, 11u + 13u);     // 0 .. 10, -1 .. -13
-    CHECK_EQ(r.words_total, 8u + 104u + 24u * 104u + 40u + 40u + 64u);
+    CHECK_EQ(r.words_total, 8u + 104u + 24u * 104u + 40u + 64u + 40u + 64u);
+    CHECK_EQ(r.margin_basis_bits, 64u * 8u);  // HR: 8 bits a word
     CHECK_EQ(r.words_total, f.words_waited);
     const Text t(r);
     CHECK(t.has("\nmode = hr\n"));
@@ -1037,6 +1067,7 @@ void test_mode_write_and_poll() {
     CHECK(t.has("\nmargin_low_ui = 0.3125\n"));
     CHECK(t.has("\nmargin_high_at_least = 0\n"));
     CHECK(t.has("\nmargin_not_measured = 0\n"));
+    CHECK(t.has("\nmargin_basis = 0 errors in 512 bits a point (an error rate of about 2e-03, not 1e-12)\n"));
     // the change later: in effect 20 words after the offset reached 0, seen on the poll at 24 words
     RegFake g;
     g.set_eye(-12, 9);
@@ -1066,7 +1097,7 @@ void test_mode_without_reset_callback() {
     CHECK_EQ(f.mode_effect_at_words, 8u);  // in the first poll's wait
     CHECK_EQ(r.centre, -3);
     CHECK_EQ(r.points[0].bits, 1024u);
-    CHECK_EQ(r.words_total, 8u + 1912u);
+    CHECK_EQ(r.words_total, 8u + 1976u);
     // QR already in effect without a reset: one write, one read, no wait
     RegFake g;
     g.set_eye(-9, 4);
@@ -1075,7 +1106,7 @@ void test_mode_without_reset_callback() {
     CHECK_EQ(g.mode_writes, 1u);
     CHECK_EQ(g.mode_reads, 1u);
     CHECK_EQ(r.mode_words, 0u);
-    CHECK_EQ(r.words_total, 1912u);
+    CHECK_EQ(r.words_total, 1976u);
 }
 
 void test_mode_never_in_effect() {
@@ -1139,6 +1170,9 @@ void test_fr_skips_the_sweep() {
     CHECK(t.has("\nmargin_low_ui = not_measured\n"));
     CHECK(t.has("\nmargin_high_codes = not_measured\n"));
     CHECK(t.has("\nmargin_not_measured = 1\n"));
+    CHECK(t.has("\nmargin_basis = not_measured\n"));
+    CHECK_EQ(r.margin_basis_bits, 0u);
+    CHECK_EQ(r.zero_checks, 0u);  // no sweep, no return
     CHECK(t.has("\nmargin_low_at_least = 0\n"));
     CHECK(t.has("\ncodes_per_ui = 64\n"));
     CHECK(!t.has("margin_low_ui = 0"));
@@ -1183,7 +1217,7 @@ void test_hr_one_sided_sweep() {
     CHECK_NEAR(r.margin_low_ui, 12.0 / 32.0);
     CHECK_NEAR(r.margin_high_ui, 11.0 / 32.0);
     CHECK_EQ(f.offset_reg, 2);
-    CHECK_EQ(r.words_total, 8u + 104u + 25u * 104u + 40u + 40u + 64u);
+    CHECK_EQ(r.words_total, 8u + 104u + 25u * 104u + 40u + 64u + 40u + 64u);
     const Text t(r);
     CHECK(t.has("\nmargin_high_at_least = 1\n"));
     CHECK(t.has("\nmargin_low_at_least = 0\n"));
@@ -1228,6 +1262,181 @@ void test_hr_one_sided_sweep() {
     CHECK_EQ(r.centre, 10);
     CHECK_EQ(r.margin_low_codes, 4);
     CHECK_EQ(r.margin_high_codes, 3);
+}
+
+// ---------------------------------------------------------------------------------------------------
+// the start after an error, the return to 0, the tracking mode per point
+
+// The fake's start, word by word, as rtl/reg_block.sv and rtl/sequencer.sv give it: after a stuck lane the
+// SEQ_START write leaves ERROR (with STUCK_ERR) for one word, then START with STUCK_ERR still set for one
+// word, then ACQUIRE with the flags cleared; after a lock, TRACK (LOCKED) for the first word.
+void test_fake_start_follows_the_rtl() {
+    RegFake f;
+    f.stuck_lane = true;
+    gq_report r;
+    check_status(r, run(f, defaults(), r), GQ_ERR_STUCK_LANE);
+    const gq_bus b = f.bus_without_reset();
+    CHECK_EQ(gq_read(&b, GQ_REG_STATUS) & 0x1Fu, 0x0Bu);        // error, STUCK_ERR
+    gq_write(&b, GQ_REG_CTRL, GQ_CTRL_LOOP_EN | GQ_CTRL_SEQ_START);
+    CHECK_EQ(gq_read(&b, GQ_REG_STATUS) & 0x1Fu, 0x0Bu);        // the pulse's word: still error
+    b.wait(b.ctx, 1);
+    CHECK_EQ(gq_read(&b, GQ_REG_STATUS) & 0x1Fu, 0x08u);        // START, STUCK_ERR kept
+    b.wait(b.ctx, 1);
+    CHECK_EQ(gq_read(&b, GQ_REG_STATUS) & 0x1Fu, 0x01u);        // acquire, the flags cleared
+    // the time-out counts from the edge that leaves START: STUCK_ERR on the word 2 + 512
+    b.wait(b.ctx, 511);
+    CHECK_EQ(gq_read(&b, GQ_REG_STATUS) & 0x1Fu, 0x01u);
+    b.wait(b.ctx, 1);
+    CHECK_EQ(gq_read(&b, GQ_REG_STATUS) & 0x1Fu, 0x0Bu);
+    // LOCK_ERR likewise, and after a lock the first word shows TRACK
+    RegFake g;
+    g.lock_timeout_fault = true;
+    check_status(r, run(g, defaults(), r), GQ_ERR_LOCK_TIMEOUT);
+    const gq_bus bg = g.bus_without_reset();
+    gq_write(&bg, GQ_REG_CTRL, GQ_CTRL_LOOP_EN | GQ_CTRL_SEQ_START);
+    bg.wait(bg.ctx, 1);
+    CHECK_EQ(gq_read(&bg, GQ_REG_STATUS) & 0x1Fu, 0x10u);       // START, LOCK_ERR kept
+    RegFake h;
+    h.set_eye(-9, 4);
+    check_status(r, run(h, defaults(), r), GQ_OK);
+    const gq_bus bh = h.bus_without_reset();
+    gq_write(&bh, GQ_REG_CTRL, GQ_CTRL_LOOP_EN | GQ_CTRL_SEQ_START);
+    CHECK_EQ(gq_read(&bh, GQ_REG_STATUS) & 0x7u, 0x6u);         // the pulse's word: track, LOCKED
+    bh.wait(bh.ctx, 1);
+    CHECK_EQ(gq_read(&bh, GQ_REG_STATUS) & 0x7u, 0x0u);
+}
+
+// A bring-up again without a reset callback after a stuck lane (the lane then fixed): the firmware's first
+// STATUS read comes after poll_words (at least GQ_START_WORDS) words, past the stale ERROR and START words,
+// and the bring-up passes. Likewise after a lock time-out and after a good bring-up (a stale LOCKED).
+void test_rerun_without_reset_after_an_error() {
+    for (int k = 0; k < 3; ++k) {
+        RegFake f;
+        f.set_eye(-9, 4);
+        gq_report r;
+        if (k == 0) f.stuck_lane = true;
+        if (k == 1) f.lock_timeout_fault = true;
+        check_status(r, run(f, defaults(), r),
+                     k == 0 ? GQ_ERR_STUCK_LANE : (k == 1 ? GQ_ERR_LOCK_TIMEOUT : GQ_OK));
+        f.stuck_lane = f.lock_timeout_fault = false;  // the lane fixed
+        const gq_bus b = f.bus_without_reset();
+        const gq_config c = defaults();
+        const uint32_t before = f.words_waited;
+        check_status(r, gq_bringup(&b, &c, &r), GQ_OK);
+        CHECK_EQ(f.resets, 1u);                 // the first call's reset only
+        CHECK_EQ(f.seq_starts, 2u);
+        CHECK_EQ(f.first_status_words, 8u);     // the first read at poll_words, not at once
+        CHECK_EQ(r.lock_words, 104u);           // the lock of this start, not a stale LOCKED
+        CHECK_EQ(r.lock_time_reg, 98u);
+        CHECK_EQ(r.centre, -3);
+        CHECK_EQ(r.words_total, 1976u);         // QR in effect: MODE written and read, no wait
+        CHECK_EQ(f.words_waited - before, 1976u);
+    }
+    // poll_words 1: the first read still waits the two start words
+    RegFake f;
+    f.set_eye(-9, 4);
+    f.stuck_lane = true;
+    gq_config c = defaults();
+    c.poll_words = 1;
+    gq_report r;
+    check_status(r, run(f, c, r), GQ_ERR_STUCK_LANE);
+    CHECK_EQ(f.first_status_words, 2u);
+    CHECK_EQ(r.words_total, 514u);              // STUCK_ERR on the word 2 + 512, seen at once
+    f.stuck_lane = false;
+    const gq_bus b = f.bus_without_reset();
+    check_status(r, gq_bringup(&b, &c, &r), GQ_OK);
+    CHECK_EQ(f.first_status_words, 2u);
+    CHECK_EQ(r.lock_words, 100u);
+}
+
+// After the high side's unclean point and the return to 0, offset 0 is counted again before the low side:
+// LOCKED stays set while the data at 0 are unclean (the loop slipping), so LOCKED alone would let the low
+// side be swept on a slipping loop.
+void test_zero_counted_clean_before_the_low_side() {
+    // unclean for 100 words from the return (the 7th OFFSET write: 0 .. 5, then 0), LOCKED kept: the first
+    // count at 0 (words 40..104 of the return) unclean, the second clean; then the low side as on a clean lane
+    RegFake f;
+    f.set_eye(-9, 4);
+    f.dirty_from_write = 7;
+    f.dirty_words = 100;
+    gq_report r;
+    check_status(r, run(f, defaults(), r), GQ_OK);
+    CHECK_EQ(r.zero_checks, 2u);
+    CHECK_EQ(r.zero_check.clean, 1u);
+    CHECK_EQ(r.zero_check.words_at_start, 104u + 6u * 104u + 40u + 64u);
+    CHECK_EQ(r.points[6].offset, -1);
+    CHECK_EQ(r.points[6].clean, 1u);
+    CHECK_EQ(r.points[6].words_at_start, 104u + 6u * 104u + 40u + 128u);
+    CHECK_EQ(r.edge_low, -10);
+    CHECK_EQ(r.centre, -3);
+    CHECK_EQ(r.words_total, 1976u + 64u);
+    CHECK_EQ(r.words_total, f.words_waited);
+    const Text t(r);
+    CHECK(t.has("\nzero_checks = 2\n"));
+    // unclean for good with LOCKED set: counts at 0 until lock_wait_words (200) are spent, 4 of 64 words;
+    // GQ_ERR_LOCK_LOST, the low side not swept, OFFSET back to 0
+    RegFake g;
+    g.set_eye(-9, 4);
+    g.dirty_from_write = 7;
+    gq_config c = defaults();
+    c.lock_wait_words = 200;
+    check_status(r, run(g, c, r), GQ_ERR_LOCK_LOST);
+    CHECK_EQ(r.n_points, 6u);                   // 0 .. 5: no low side
+    CHECK_EQ(r.zero_checks, 4u);
+    CHECK_EQ(r.zero_check.clean, 0u);
+    CHECK_EQ(r.zero_check.errors, 64u * 3u);
+    CHECK(r.last_status & GQ_ST_LOCKED);        // LOCKED set all along
+    CHECK_EQ(r.words_total, 104u + 6u * 104u + 40u + 4u * 64u);
+    CHECK_EQ(g.offset_reg, 0);
+    CHECK_EQ(r.centre, 0);
+    // a sync loss at 0 after the return is unclean as well: counted again
+    RegFake h;
+    h.set_eye(-9, 4);
+    h.dirty_from_write = 7;
+    h.dirty_words = 41;                         // one word into the first count
+    check_status(r, run(h, defaults(), r), GQ_OK);
+    CHECK_EQ(r.zero_checks, 2u);
+}
+
+// Each point records LOOP_CFG's ENGAGED and NET after its count: the tracking mode engages from the 256th
+// word of tracking (the fake's gate, as rtl/loop_holdoff.sv), only with |NET| <= 72; a lock dropped at an
+// edge restarts the tracking, so the count at 0 after the return is in the specification's loop.
+void test_points_record_the_tracking_mode() {
+    for (int k = 0; k < 2; ++k) {
+        RegFake f;
+        f.set_eye(-9, 4);
+        f.loop_net = k == 0 ? 40 : -100;
+        gq_report r;
+        check_status(r, run(f, defaults(), r), GQ_OK);
+        for (uint32_t i = 0; i < r.n_points; ++i) {
+            const gq_point &p = r.points[i];
+            const uint32_t read_at = p.words_at_start + 104u;
+            const bool judged = read_at >= 100u + 256u;  // TRACK from word 100, judged at its 256th word
+            CHECK_EQ(p.engaged, (judged && k == 0) ? 1u : 0u);
+            CHECK_EQ(p.net, judged ? f.loop_net : 0);
+        }
+        CHECK_EQ(r.points[1].engaged, 0u);      // read at 312
+        CHECK_EQ(r.points[2].net, f.loop_net);  // read at 416
+        CHECK_EQ(r.zero_check.engaged, k == 0 ? 1u : 0u);
+        CHECK_EQ(r.centre_engaged, k == 0 ? 1u : 0u);
+        CHECK_EQ(r.centre_net, f.loop_net);
+        const Text t(r);
+        CHECK(t.has(k == 0 ? ", engaged 1, net 40\n" : ", engaged 0, net -100\n"));
+        CHECK(t.has("\npoint[0] = clean 1, errors 0, bits 1024, sync_losses 0, words_at_start 104, engaged 0, net 0\n"));
+        CHECK(t.has(k == 0 ? "\ncentre_engaged = 1\n" : "\ncentre_engaged = 0\n"));
+        CHECK(t.has(k == 0 ? "\ncentre_net = 40\n" : "\ncentre_net = -100\n"));
+    }
+    // LOCKED dropped at both edges (regained 24 clean words later): engaged before the high edge (point 4,
+    // read at 624), off at the count at 0 after the return (79 words of tracking)
+    RegFake f;
+    f.set_eye(-9, 4);
+    f.lose_lock_unclean = true;
+    gq_report r;
+    check_status(r, run(f, defaults(), r), GQ_OK);
+    CHECK_EQ(r.points[4].engaged, 1u);
+    CHECK_EQ(r.points[5].engaged, 0u);          // the edge: LOCKED gone there
+    CHECK_EQ(r.zero_check.engaged, 0u);
+    CHECK_EQ(r.zero_check.words_at_start, 104u + 6u * 104u + 40u);
 }
 
 // ---------------------------------------------------------------------------------------------------
@@ -1298,7 +1507,9 @@ void test_report_text_snprintf() {
         p = nl + 1;
     }
     CHECK(all);
-    CHECK_EQ(lines, 20 + 16);
+    // 25 report lines (the 20 from before, margin_basis, centre_engaged, centre_net, zero_checks, zero_check)
+    // and one a point
+    CHECK_EQ(lines, 25 + 16);
     char tiny[4];
     CHECK_EQ(gq_report_text(nullptr, tiny, sizeof tiny), 0u);
     CHECK(tiny[0] == '\0');
@@ -1384,6 +1595,10 @@ const Test kTests[] = {
     {"mode_never_in_effect", test_mode_never_in_effect},
     {"fr_skips_the_sweep", test_fr_skips_the_sweep},
     {"hr_one_sided_sweep", test_hr_one_sided_sweep},
+    {"fake_start_follows_the_rtl", test_fake_start_follows_the_rtl},
+    {"rerun_without_reset_after_an_error", test_rerun_without_reset_after_an_error},
+    {"zero_counted_clean_before_the_low_side", test_zero_counted_clean_before_the_low_side},
+    {"points_record_the_tracking_mode", test_points_record_the_tracking_mode},
     {"status_names", test_status_names},
     {"report_text_snprintf", test_report_text_snprintf},
     {"accessors_and_defaults", test_accessors_and_defaults},
