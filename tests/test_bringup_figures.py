@@ -25,7 +25,7 @@ def raw_run(status=0, lo=4, hi=6, t_release=100.0, t_return=28_300.0, ui=None, c
     lo_ui, hi_ui = ui if ui is not None else (lo / 16, hi / 16)
     report = {"status": status, "margin_low_codes": lo, "margin_high_codes": hi, "margin_low_ui": lo_ui,
               "margin_high_ui": hi_ui, "centre": centre, "lock_words": 120, "words_total": 2928,
-              "n_points": len(pts), "points": pts}
+              "n_points": len(pts), "points": pts, "margin_basis_bits": 1024}
     return {"error": None, "status": status, "status_name": fwlib.STATUS_NAMES[status], "report": report,
             "t_release_ns": t_release, "t_return_ns": t_return, "words": {"t_ns": [], "code": [], "state": []},
             "offset_writes": [{"t_ns": 200.0, "value": 0}], "prediction_misses": 1, "misses_in_reset": 1,
@@ -136,7 +136,7 @@ int main(void) {
            sizeof(gq_point), sizeof(gq_report));
     F(gq_bus, read); F(gq_bus, write); F(gq_bus, wait); F(gq_bus, reset); F(gq_bus, ctx);
     F(gq_config, start_code); F(gq_config, sweep_words);
-    F(gq_point, offset); F(gq_point, words_at_start); F(gq_point, engaged); F(gq_point, net);
+    F(gq_point, offset); F(gq_point, words_at_start); F(gq_point, engaged); F(gq_point, net); F(gq_point, counts);
     F(gq_report, status); F(gq_report, n_points); F(gq_report, points); F(gq_report, clean_low);
     F(gq_report, centre); F(gq_report, margin_high_codes); F(gq_report, margin_low_ui);
     F(gq_report, margin_high_ui); F(gq_report, centre_errors); F(gq_report, words_total);
@@ -165,7 +165,7 @@ def test_structures_match_the_header(tmp_path):
             sname, field = key.split(".")
             assert getattr(py[sname], field).offset == int(value), key
             checked += 1
-    assert checked == 27
+    assert checked == 28
     assert fwlib.CONFIG_FIELDS == tuple(n for n, _ in fwlib.Config._fields_)
 
 
@@ -178,3 +178,82 @@ def test_a_library_that_does_not_load_fails(tmp_path, capsys):
     assert bringup.main([str(ROOT / "tests" / "cases" / "model_params_tt.json"), "--out", str(tmp_path / "b"),
                          "--fw-lib", str(tmp_path / "none.so")]) == 1
     assert "no firmware library" in capsys.readouterr().err
+
+
+def test_margin_basis_labels_the_margin_with_its_bits():
+    # 0 errors in 1,024 bits is a margin at about 1e-3, 512 (HR's 64 words) about 2e-3: never 1e-12
+    assert bringup.margin_basis(1024) == "0 errors in 1024 bits a point (an error rate of about 1e-03, not 1e-12)"
+    assert bringup.margin_basis(512) == "0 errors in 512 bits a point (an error rate of about 2e-03, not 1e-12)"
+    assert " = " not in bringup.margin_basis(256)       # the 'name = number' readers pass over the label
+    for bad in (0, -1024, True, "1024", None, 1024.0):
+        with pytest.raises(bringup.BringupError):
+            bringup.margin_basis(bad)
+    # the label under each margin figure takes its own mode's bits (the two modes' unequal, in both orders)
+    for qr, hr in ((1024, 512), (512, 1024)):
+        figs = {"sweep_bits_per_offset": qr, "sweep_bits_per_offset_hr": hr}
+        assert bringup.margin_label("fw_margin_ui", figs) == f"# fw_margin_ui: margin_basis {bringup.margin_basis(qr)}"
+        assert f"in {qr} bits" in bringup.margin_label("fw_margin_ui_m1000", figs)
+        assert f"in {hr} bits" in bringup.margin_label("fw_margin_ui_hr", figs)
+        assert f"in {hr} bits" in bringup.margin_label("fw_margin_ui_p1000_hr", figs)
+    figs = {"sweep_bits_per_offset": 1024}
+    for other in ("fw_margin_ui_at_least_hr", "fw_margin_low_codes", "lock_time_us", "sweep_bits_per_offset"):
+        assert bringup.margin_label(other, figs) is None
+    with pytest.raises(bringup.BringupError, match="sweep_bits_per_offset_hr"):
+        bringup.margin_label("fw_margin_ui_hr", figs)
+
+
+def test_run_figures_checks_the_margin_basis():
+    assert bringup.run_figures(raw_run())["margin_basis_bits"] == 1024
+    for bad in (512, 2048, None, "1024", True):
+        raw = raw_run()
+        raw["report"]["margin_basis_bits"] = bad
+        with pytest.raises(bringup.BringupError, match="margin_basis_bits"):
+            bringup.run_figures(raw)
+    raw = raw_run()
+    del raw["report"]["margin_basis_bits"]
+    with pytest.raises(bringup.BringupError, match="margin_basis_bits"):
+        bringup.run_figures(raw)
+    # two runs whose bases differ cannot share one label
+    a = bringup.run_figures(raw_run())
+    b = dict(a, margin_basis_bits=512)
+    for runs in ([(1000.0, a), (-1000.0, b)], [(-1000.0, b), (1000.0, a)]):
+        with pytest.raises(bringup.BringupError, match="margin bases"):
+            bringup.summary(runs)
+
+
+def test_the_rerun_case_needs_a_stuck_first_call():
+    raw = raw_run()
+    raw["case"] = "rerun_after_stuck"
+    raw["first"] = {"status": 4, "status_name": "GQ_ERR_STUCK_LANE"}
+    f = bringup.run_figures(raw)
+    assert f["first_status"] == 4
+    s = dict(bringup.summary([(1000.0, f), (-1000.0, bringup.run_figures(raw))]))
+    assert s["fw_first_status_p1000"] == 4 and s["fw_first_status_m1000"] == 4
+    assert "fw_first_status_p1000" not in dict(bringup.summary([(1000.0, bringup.run_figures(raw_run()))]))
+    for first in ({"status": 0}, {"status": 7}, None, "GQ_ERR_STUCK_LANE", {}):
+        raw["first"] = first
+        with pytest.raises(bringup.BringupError, match="first call"):
+            bringup.run_figures(raw)
+    raw = raw_run()
+    raw["case"] = "rerun"
+    with pytest.raises(bringup.BringupError, match="case"):
+        bringup.run_figures(raw)
+
+
+def test_report_dict_holds_each_points_tracking_mode():
+    rep = fwlib.Report()
+    rep.n_points = 2
+    rep.points[0].offset, rep.points[0].engaged, rep.points[0].net = 0, 0, 17
+    rep.points[1].offset, rep.points[1].engaged, rep.points[1].net = -3, 1, -67
+    rep.points[2].engaged = 1                                 # beyond n_points: not given
+    rep.zero_checks = 2
+    rep.zero_check.clean, rep.zero_check.engaged, rep.zero_check.net = 1, 1, -256
+    rep.margin_basis_bits, rep.centre_engaged, rep.centre_net = 1024, 1, -5
+    d = fwlib.report_dict(rep)
+    assert [(p["offset"], p["engaged"], p["net"]) for p in d["points"]] == [(0, 0, 17), (-3, 1, -67)]
+    assert d["zero_checks"] == 2
+    assert d["zero_check"] == {"offset": 0, "errors": 0, "bits": 0, "sync_losses": 0, "clean": 1,
+                               "words_at_start": 0, "engaged": 1, "net": -256, "counts": 0}
+    assert d["margin_basis_bits"] == 1024 and d["centre_engaged"] == 1 and d["centre_net"] == -5
+    import json
+    assert json.loads(json.dumps(d)) == d                     # the bench's JSON takes it as it is

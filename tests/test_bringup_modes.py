@@ -29,7 +29,8 @@ def raw_run(mode="hr", status=0, lo=10, hi=13, flags=0, t_return=30_100.0, point
     report = {"status": status, "margin_low_codes": lo, "margin_high_codes": hi, "margin_low_ui": lo_ui,
               "margin_high_ui": hi_ui, "centre": 0, "lock_words": 120, "words_total": 2000,
               "n_points": len(points), "points": points, "mode": fwlib.MODE_FIELD[mode], "mode_words": 8,
-              "margin_flags": flags, "centre_bits": centre_bits}
+              "margin_flags": flags, "centre_bits": centre_bits,
+              "margin_basis_bits": 0 if mode == "fr" else 64 * bringup.BITS_PER_WORD[mode]}
     return {"error": None, "status": status, "status_name": fwlib.STATUS_NAMES[status], "report": report,
             "t_release_ns": 100.0, "t_return_ns": t_return, "words": {"t_ns": [], "code": [], "state": []},
             "offset_writes": [{"t_ns": 200.0, "value": 0}], "prediction_misses": 1, "misses_in_reset": 1,

@@ -130,3 +130,33 @@ def test_hr_run_centres_in_its_ui(tmp_path):
     assert f["fw_margin_high_at_least_p1000_hr"] == (1 if rep["clean_high"] == rep["offset_max"] else 0)
     if f["fw_margin_high_at_least_p1000_hr"]:
         assert rep["edge_high"] == 0
+
+
+@need_tools
+def test_rerun_after_a_stuck_lane_without_reset(tmp_path):
+    # the firmware on the logic with a lane that sends no transitions (GQ_ERR_STUCK_LANE, the sequencer left in
+    # ERROR with STUCK_ERR), then again with bus.reset null on PRBS7: it waits out the START word, which
+    # still shows STUCK_ERR (rtl/sequencer.sv), and brings the lane up
+    res, f = run(tmp_path / "run", "--case", "rerun_after_stuck")
+    assert res.returncode == 0, res.stderr
+    assert f["fw_first_status_p1000"] == 4 and f["fw_status_p1000"] == 0
+    assert "# case rerun_after_stuck:" in res.stdout
+    # the margin's label beside the figure: 0 errors in one point's 1,024 bits, about 1e-3, not 1e-12
+    lines = res.stdout.splitlines()
+    i = lines.index(f"fw_margin_ui = {f['fw_margin_ui']:.6g}")
+    assert lines[i + 1] == ("# fw_margin_ui: margin_basis 0 errors in 1024 bits a point (an error rate of about "
+                            "1e-03, not 1e-12)")
+    doc = json.loads((tmp_path / "run" / "bringup.json").read_text())
+    (r,) = doc["runs"]
+    assert doc["case"] == "rerun_after_stuck" and doc["margin_basis"]["qr"].startswith("0 errors in 1024 bits")
+    first = r["first"]
+    assert first["status_name"] == "GQ_ERR_STUCK_LANE"
+    assert first["status_reg"] & 0x1F == 0x0B                 # ERROR with STUCK_ERR before the second call
+    assert r["trace"]["reset_by"].startswith("none") and len(r["trace"]["resets"]) == 1   # the first call's
+    rep = r["report"]
+    assert rep["lock_words"] > 0 and rep["zero_checks"] >= 1 and rep["zero_check"]["clean"] == 1
+    # each point carries the tracking mode's state, read from LOOP_CFG after its count
+    assert all(p["engaged"] in (0, 1) and -256 <= p["net"] <= 256 for p in rep["points"])
+    assert rep["margin_basis_bits"] == 1024
+    text = (tmp_path / "run" / "report_p1000.txt").read_text()
+    assert "\nmargin_basis = 0 errors in 1024 bits a point (an error rate of about 1e-03, not 1e-12)\n" in text

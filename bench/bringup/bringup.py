@@ -3,7 +3,7 @@
     .venv/bin/python bench/bringup/bringup.py PARAMS_JSON --out DIR [--ppm 1000 --ppm -1000] [--seed 1]
         [--mode qr|hr|fr | --modes qr,hr,fr] [--sweep-words N] [--settle-words N] [--poll-words N]
         [--lock-wait-words N] [--lock-timeout N] [--stuck-timeout N] [--start-code N] [--mode-polls N]
-        [--jobs 2] [--max-words 100000] [--fw-lib LIB]
+        [--jobs 2] [--max-words 100000] [--fw-lib LIB] [--case rerun_after_stuck]
 
 Builds the firmware (`make -s fw FW_OUT=DIR/fw`: DIR/fw/libgiquart_fw.so, from fw/) and the logic (rtl/*.sv,
 Icarus, cocotb_tools.runner), and for each ppm (default +1000 and -1000) runs one cocotb test
@@ -12,6 +12,12 @@ on, seed --seed) closed around giquart_logic by bench/logic/harness.py's Bench, 
 on the register bus through ctypes, with gq_default_config but for the settings given as flags. The ppm runs
 go side by side, --jobs at a time (default 2). --fw-lib takes a built library instead of building fw/. A
 firmware that has not returned after --max-words words (default 100,000, 0.8 ms) fails the run.
+
+--case rerun_after_stuck (not the bench's own run; it prints a comment saying so): in each run the firmware is
+called first on a lane with no transitions (model.lane's 'constant' pattern), which must end with
+GQ_ERR_STUCK_LANE (else the run fails), then, with the lane back on PRBS7, again without a reset callback on
+the logic left in ERROR; the figures are the second call's (lock_time_us from its call), with
+fw_first_status_TAG the first call's status (4) and the first call's record in bringup.json's runs[].first.
 
 Data-rate modes (model/modes.py): --mode (default qr) or --modes (a comma list, each once) runs each mode at
 each ppm, all the runs side by side --jobs at a time (each a simulator process of its own, its results not
@@ -31,7 +37,11 @@ Figures, printed as `name = number` (TAG is p1000 for +1000 ppm, m1000 for -1000
     lock_time_TAG_us        the same at each ppm
     fw_margin_low_codes_TAG, fw_margin_high_codes_TAG   the report's margins (centre to the clean run's
                             last clean offset each side), in codes
-    fw_margin_ui_TAG        the smaller side in UI (16 codes a UI)
+    fw_margin_ui_TAG        the smaller side in UI (16 codes a UI). Each fw_margin_ui line is followed by its
+                            label, a comment: `# fw_margin_ui: margin_basis 0 errors in 1024 bits a point (an
+                            error rate of about 1e-03, not 1e-12)`: an offset counts as inside the margin when
+                            it gave no error in one point's bits (sweep_bits_per_offset), which bounds the
+                            error rate there only to about 1 / bits, not to the specification's 1e-12
     fw_margin_low_codes, fw_margin_high_codes, fw_margin_ui     the worst (smallest) over the ppm runs
     fw_centre_offset_TAG    the offset the firmware left written (the model bench's estimates take the
                             model's margins there)
@@ -47,8 +57,11 @@ Figures, printed as `name = number` (TAG is p1000 for +1000 ppm, m1000 for -1000
     sweep_words, sweep_bits_per_offset    words counted at each offset and their bits (16 a word)
     sim_words_TAG           words simulated in the run (from the Bench's reset to the firmware's return)
 Output in DIR: bringup.json (the settings: `config` those of every mode, `configs` each mode's gq_config;
-each run's mode, figures, report with the sweep points, the lane's reference edge code, its trace: ROT0's code
-and the sequencer's state at every word, every OFFSET write with its time, the resets),
+each run's mode, figures, report with the sweep points (each with `engaged` and `net`: LOOP_CFG's ENGAGED and
+NET read after its count, whether the loop's tracking mode acted there) and `zero_check` (the last count at
+offset 0 after the return from the high side, `zero_checks` of them), the lane's reference edge code, its
+trace: ROT0's code and the sequencer's state at every word, every OFFSET write with its time, the resets;
+`margin_basis`, each measured mode's label of its margins),
 report_TAG.txt (the firmware's gq_report_text), fw/ (the library and fw_build.log), build.log, TAG/ (the
 cocotb run: sim.log, raw.json).
 
@@ -75,6 +88,8 @@ for p in (ROOT, HERE, ROOT / "bench" / "logic"):
 import fwlib  # noqa: E402
 
 MODES = tuple(fwlib.MODE_FIELD)
+# --case: the bench's own run (''), or the firmware re-run without a reset after a stuck lane (bringup_run.py)
+CASES = ("", "rerun_after_stuck")
 
 FORMAT = "giquart-bringup 1"
 FIRMWARE_ERROR = 2   # the exit status when the firmware returned an error (the runs themselves went through)
@@ -160,6 +175,15 @@ def run_figures(raw, mode="qr"):
                            f"{rep.get('mode')!r}, not {mode}'s {want}")
     fig = {"status": status, "status_name": raw["status_name"], "sim_words": raw["sim_words"],
            "sweep_words": raw["config"]["sweep_words"], "mode": mode}
+    case = raw.get("case", "")
+    if case not in CASES:
+        raise BringupError(f"the simulation ran case {case!r}, not one of {CASES}")
+    if case == "rerun_after_stuck":
+        # the re-run after a stuck lane: the first call must have ended on the stuck lane
+        first = raw.get("first")
+        if not isinstance(first, dict) or first.get("status") != fwlib.STATUS_NAMES.index("GQ_ERR_STUCK_LANE"):
+            raise BringupError(f"the re-run's first call did not end with GQ_ERR_STUCK_LANE: {first!r:.200}")
+        fig["first_status"] = first["status"]
     if status != fwlib.GQ_OK:
         return fig
     cfg = raw["loop_cfg"]
@@ -194,6 +218,12 @@ def run_figures(raw, mode="qr"):
         return fig
     if flags & fwlib.GQ_MARGIN_NOT_MEASURED:
         raise BringupError(f"a {mode.upper()} bring-up reports its margins not measured")
+    # the margins' basis: 0 errors in the bits of one point, sweep_words words of the mode's bits
+    basis = rep.get("margin_basis_bits")
+    want_bits = raw["config"]["sweep_words"] * BITS_PER_WORD[mode]
+    if isinstance(basis, bool) or not isinstance(basis, int) or basis != want_bits:
+        raise BringupError(f"the report's margin_basis_bits is {basis!r}, not the {want_bits} bits of a point "
+                           f"({raw['config']['sweep_words']} words of {BITS_PER_WORD[mode]} in {mode.upper()})")
     if mode == "qr" and flags:
         raise BringupError(f"a QR bring-up reports margin_flags {flags:#x}: QR's edges are always found")
     if not points:
@@ -216,9 +246,30 @@ def run_figures(raw, mode="qr"):
         margin_measured=1,
         margin_low_codes=lo, margin_high_codes=hi, margin_low_at_least=int(lo_open),
         margin_high_at_least=int(hi_open), margin_ui=small / per_ui, margin_ui_at_least=int(small_open),
-        sweep_offsets=len(points), clean_offsets=len(clean),
+        margin_basis_bits=basis, sweep_offsets=len(points), clean_offsets=len(clean),
         sweep_bits_min=min(p["bits"] for p in clean) if clean else 0)
     return fig
+
+
+def margin_basis(bits):
+    """What a firmware margin is, as text: 0 errors in `bits` bits at each offset of the sweep, which bounds the
+    error rate there only to about 1 / bits (1e-3 for 1,024 bits), far from the specification's 1e-12. The
+    text holds no ' = ', so that the printout's 'name = number' readers pass over it."""
+    if isinstance(bits, bool) or not isinstance(bits, int) or bits <= 0:
+        raise BringupError(f"a margin's basis is a positive number of bits, not {bits!r}")
+    return f"0 errors in {bits} bits a point (an error rate of about {1.0 / bits:.0e}, not 1e-12)"
+
+
+def margin_label(name, figures):
+    """The comment line printed under a margin figure in UI (fw_margin_ui, fw_margin_ui_TAG and their lower
+    modes' names), from the mode's sweep_bits_per_offset among figures; None for any other figure."""
+    if not name.startswith("fw_margin_ui") or name.startswith("fw_margin_ui_at_least"):
+        return None
+    x = "_hr" if name.endswith("_hr") else ("_fr" if name.endswith("_fr") else "")
+    bits = figures.get(f"sweep_bits_per_offset{x}")
+    if bits is None:
+        raise BringupError(f"no sweep_bits_per_offset{x} for the label of {name}")
+    return f"# {name}: margin_basis {margin_basis(bits)}"
 
 
 def worst(values):
@@ -265,6 +316,8 @@ def summary(runs, mode="qr"):
             if mode == "hr":
                 out += [(f"fw_margin_low_at_least_{t}{x}", f["margin_low_at_least"]),
                         (f"fw_margin_high_at_least_{t}{x}", f["margin_high_at_least"])]
+        if "first_status" in f:
+            out += [(f"fw_first_status_{t}{x}", f["first_status"])]
         out += [(f"fw_centre_offset_{t}{x}", f["centre_offset"]),
                 (f"fw_holdoff_{t}{x}", f["holdoff"]),
                 (f"fw_holdoff_engaged_{t}{x}", f["engaged"]),
@@ -286,6 +339,10 @@ def summary(runs, mode="qr"):
     (w,) = words
     out += [(f"sweep_words{x}", w)]
     if measured:
+        basis = {f["margin_basis_bits"] for _, f in runs}
+        if basis != {w * BITS_PER_WORD[mode]}:
+            raise BringupError(f"the runs' margin bases {sorted(basis)} are not {w} words of "
+                               f"{BITS_PER_WORD[mode]} bits")
         out += [(f"sweep_bits_per_offset{x}", w * BITS_PER_WORD[mode])]
     return out
 
@@ -334,7 +391,7 @@ def build_logic(out, always=True):
     return runner
 
 
-def simulate(runner, params_path, out, ppm, seed, lib, config, max_words, mode="qr"):
+def simulate(runner, params_path, out, ppm, seed, lib, config, max_words, mode="qr", case=""):
     """One mode's and ppm's cocotb test on runner (build_logic's), in its own simulator process and run
     folder; its record (dict). Raises BringupError on a failed run."""
     from cocotb_tools.runner import get_results
@@ -346,7 +403,7 @@ def simulate(runner, params_path, out, ppm, seed, lib, config, max_words, mode="
     raw_path.unlink(missing_ok=True)
     env = {"BRINGUP_PARAMS": str(params_path), "BRINGUP_RAW": str(raw_path), "BRINGUP_SEED": str(seed),
            "BRINGUP_PPM": repr(float(ppm)), "BRINGUP_LIB": str(lib), "BRINGUP_CONFIG": json.dumps(config),
-           "BRINGUP_MAX_WORDS": str(max_words), "BRINGUP_MODE": mode}
+           "BRINGUP_MAX_WORDS": str(max_words), "BRINGUP_MODE": mode, "BRINGUP_CASE": case}
     crash = None
     tests = failed = None
     try:
@@ -376,7 +433,7 @@ def simulate(runner, params_path, out, ppm, seed, lib, config, max_words, mode="
     return raw
 
 
-def run_all(params_path, out, ppms, seed, lib, config, jobs, max_words, modes=("qr",)):
+def run_all(params_path, out, ppms, seed, lib, config, jobs, max_words, modes=("qr",), case=""):
     """Each (mode, ppm) run's record, in the order of modes then ppms; the runs go `jobs` at a time in threads,
     each with its own runner (on the one build), simulator process and run folder, so that no run's figures
     depend on another or on `jobs`. config: {mode: gq_config dict}, or one dict for QR alone."""
@@ -392,8 +449,9 @@ def run_all(params_path, out, ppms, seed, lib, config, jobs, max_words, modes=("
         mode, ppm = key
         with sem:
             try:
+                extra = {"case": case} if case else {}    # the bench's own run: simulate's call as before
                 results[key] = simulate(runners[key], params_path, out, ppm, seed, lib, config[mode], max_words,
-                                        mode)
+                                        mode, **extra)
             except BaseException as e:  # noqa: BLE001
                 errors[key] = e
 
@@ -440,6 +498,9 @@ def main(argv=None):
     parser.add_argument("--fw-lib", default=None, help="a built firmware library instead of building fw/")
     parser.add_argument("--mode", default=None, help="the data-rate mode: qr (default), hr or fr")
     parser.add_argument("--modes", default=None, help="several modes in one call, a comma list (qr,hr,fr)")
+    parser.add_argument("--case", default="", choices=CASES,
+                        help="rerun_after_stuck: the firmware first on a lane with no transitions (it must end "
+                             "with GQ_ERR_STUCK_LANE), then again without a reset on PRBS7 (not the bench's own run)")
     for name, flag in CONFIG_FLAGS.items():
         parser.add_argument(flag, dest=name, type=int, default=None,
                             help=f"gq_config.{name} (default: gq_default_config's)")
@@ -481,7 +542,8 @@ def main(argv=None):
         configs = {m: dict(config, mode=fwlib.MODE_FIELD[m]) for m in modes}
         build_logic(out)
         keys = [(m, ppm) for m in modes for ppm in ppms]
-        raws = run_all(params_path, out, ppms, args.seed, lib_path, configs, args.jobs, args.max_words, modes)
+        raws = run_all(params_path, out, ppms, args.seed, lib_path, configs, args.jobs, args.max_words, modes,
+                       args.case)
         figs = [run_figures(raw, m) for (m, _), raw in zip(keys, raws)]
         for raw in raws:
             if raw.get("corner") != params.corner:
@@ -504,11 +566,12 @@ def main(argv=None):
         tag = run_tag(mode, ppm)
         (out / f"report_{tag}.txt").write_text(raw.get("report_text", ""))
         runs.append({"ppm": ppm, "mode": mode, "tag": tag, "figures": fig, "status_name": raw["status_name"],
+                     "first": raw.get("first"),
                      "report": raw["report"], "report_text": raw.get("report_text", ""),
                      "reference_code": raw.get("reference_code"), "ui_s": raw.get("ui_s"),
                      "trace": trace_of(raw, fig), "sim_words": raw["sim_words"], "wall_s": raw.get("wall_s")})
     doc = {"format": FORMAT, "corner": params.corner, "params": str(shown), "params_generated": generated,
-           "seed": args.seed, "ppms": ppms, "modes": modes,
+           "seed": args.seed, "ppms": ppms, "modes": modes, "case": args.case,
            "config": {k: v for k, v in config.items() if k != "mode"},   # the settings of every mode
            "configs": configs, "library": str(lib_path),
            "model": "model.lane.LaneModel (PRBS7, noise on, the mode's UI: model.params.for_mode) around "
@@ -523,11 +586,20 @@ def main(argv=None):
             failed.append(str(e))
             lines += [(f"fw_status_{run_tag(mode, ppm)}", fig["status"]) for ppm, fig in mine]
     doc["figures"] = dict(lines)
+    # what the firmware's margins are, each measured mode's (the bits of a point, from the runs' reports)
+    doc["margin_basis"] = {m: margin_basis(doc["figures"][f"sweep_bits_per_offset{suffix(m)}"]) for m in modes
+                           if f"sweep_bits_per_offset{suffix(m)}" in doc["figures"]}
     if failed:
         doc["error"] = "; ".join(failed)
     (out / "bringup.json").write_text(json.dumps(doc) + "\n")
+    if args.case:
+        print(f"# case {args.case}: the firmware on a lane with no transitions, then again without a reset on "
+              "PRBS7; lock_time_us runs from the second call; not the bench's own run, so not a sign-off figure")
     for name, v in lines:
         print(f"{name} = {format_value(v)}")
+        label = margin_label(name, doc["figures"])
+        if label:
+            print(label)
     if failed:
         for e in failed:
             print(f"bringup: {e} (reports in {out}/report_*.txt)", file=sys.stderr)

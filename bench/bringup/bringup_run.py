@@ -17,6 +17,14 @@ One test (`bringup`). What it does, in order:
   every word (the Bench's record), the report (with its sweep points and gq_report_text) and LOOP_CFG as
   read after the firmware's return (the loop's tracking mode) go to the JSON file BRINGUP_RAW; bringup.py
   turns it into figures.
+The case BRINGUP_CASE=rerun_after_stuck (bringup.py --case rerun_after_stuck; not the bench's own run): the
+lane sends no transitions (model.lane's 'constant' pattern, all ones) for a first gq_bringup call with the
+reset callback, which must end with GQ_ERR_STUCK_LANE (the sequencer in ERROR with STUCK_ERR); the lane then
+sends PRBS7 again (the transmitter back: LaneModel.bits swapped, the bit index running on) and gq_bringup is
+called once more with bus.reset null, on the logic left in ERROR. The record's figures are the second call's
+(t_release_ns its call's time: no reset); the first call's status, report and times are in raw["first"].
+This is the firmware's re-run after an error on the RTL's own START word (rtl/sequencer.sv keeps STUCK_ERR
+through it), the register fake's test rerun_without_reset_after_an_error on the logic.
 The controls that the harness gives the model are checked against the logic's outputs at every edge (the
 Bench's prediction misses). An asynchronous reset changes the outputs between two checks, so the misses
 from the assertion of rst_n to 4 words after its release are counted apart (misses_in_reset); every other
@@ -41,7 +49,7 @@ for p in (ROOT, ROOT / "bench" / "logic", ROOT / "bench" / "bringup"):
 
 from model import modes as model_modes  # noqa: E402
 from model import params as model_params  # noqa: E402
-from model.lane import LaneModel  # noqa: E402
+from model.lane import LaneModel, pattern_bits  # noqa: E402
 
 from harness import OFFSET, Bench  # noqa: E402
 
@@ -52,6 +60,8 @@ RESET_CYCLES = 8      # clk250 rising edges with rst_n low (the Bench's own rese
 AFTER_RESET_WORDS = 4  # words after the release before the callback returns (as the Bench's reset)
 BAIL_CALLS = 100_000   # callbacks after a failed one before the run is stopped
 CLK250_NS = 4
+CASES = ("", "rerun_after_stuck")   # BRINGUP_CASE: the bench's own run, or the re-run after a stuck lane
+GQ_ERR_STUCK_LANE = fwlib.STATUS_NAMES.index("GQ_ERR_STUCK_LANE")
 
 
 def now_ns():
@@ -63,7 +73,8 @@ async def bringup(dut):
     raw = {"params": os.environ["BRINGUP_PARAMS"], "seed": int(os.environ["BRINGUP_SEED"]),
            "ppm": float(os.environ["BRINGUP_PPM"]), "config": json.loads(os.environ["BRINGUP_CONFIG"]),
            "library": os.environ["BRINGUP_LIB"], "max_words": int(os.environ["BRINGUP_MAX_WORDS"]),
-           "mode": os.environ.get("BRINGUP_MODE", "qr"), "error": None}
+           "mode": os.environ.get("BRINGUP_MODE", "qr"), "case": os.environ.get("BRINGUP_CASE", ""),
+           "error": None}
     out = Path(os.environ["BRINGUP_RAW"])
     try:
         await run(dut, raw)
@@ -79,6 +90,8 @@ async def run(dut, raw):
     if int(raw["config"].get("mode", -1)) != model_modes.FIELD[mode]:
         raise ValueError(f"the configuration's mode {raw['config'].get('mode')!r} is not {mode}'s "
                          f"{model_modes.FIELD[mode]}")
+    if raw["case"] not in CASES:
+        raise ValueError(f"BRINGUP_CASE is one of {CASES}, not {raw['case']!r}")
     params = model_params.for_mode(model_params.load(raw["params"]), mode)
     raw["corner"] = params.corner
     raw["ui_s"] = params.ui_s
@@ -166,6 +179,26 @@ async def run(dut, raw):
     def firmware():
         return lib.gq_bringup(bus, cfg, report)
 
+    rerun = raw["case"] == "rerun_after_stuck"
+    if rerun:
+        # the first call on a lane with no transitions: the reset, then a stuck lane
+        prbs = lane.bits
+        lane.bits = pattern_bits("constant")
+        raw["first"] = {"t_call_ns": now_ns()}
+        first_status = await bridge(firmware)()
+        if failures:
+            raise RuntimeError(f"a firmware callback failed: {failures[0]}")
+        raw["first"].update(t_return_ns=now_ns(), status=int(first_status),
+                            status_name=fwlib.status_name(lib, first_status), report=fwlib.report_dict(report),
+                            report_text=fwlib.report_text(lib, report), status_reg=await b.read(0x08))
+        if first_status != GQ_ERR_STUCK_LANE:
+            raise RuntimeError(f"the first call on a lane with no transitions returned "
+                               f"{raw['first']['status_name']}, not GQ_ERR_STUCK_LANE")
+        # the transmitter sends PRBS7 again; the firmware again, without a reset (bus.reset null)
+        lane.bits = prbs
+        bus = fwlib.Bus(cb_read, cb_write, cb_wait, fwlib.RESET_FN(), None)
+        report = fwlib.Report()
+
     raw["t_call_ns"] = now_ns()
     wall = time.monotonic()
     status = await bridge(firmware)()
@@ -182,6 +215,9 @@ async def run(dut, raw):
     raw["resets"] = resets
     raw["reset_by"] = "firmware" if resets else "bench"
     raw["t_release_ns"] = resets[-1]["t_release_ns"] if resets else t_bench_release
+    if rerun:  # the second call had no reset: its figures run from its call
+        raw["reset_by"] = "none (a re-run after a stuck lane; the first call's reset)"
+        raw["t_release_ns"] = raw["t_call_ns"]
     raw["bus"] = bus_log
     raw["offset_writes"] = [{"t_ns": e[2], "value": e[4]} for e in bus_log if e[0] == "w" and e[3] == OFFSET]
     # the word record: ROT0's code and the sequencer's state at each A edge since the firmware was called

@@ -42,7 +42,7 @@ class Config(ctypes.Structure):
 
 class Point(ctypes.Structure):
     _fields_ = [("offset", i32), ("errors", u32), ("bits", u32), ("sync_losses", u32), ("clean", u32),
-                ("words_at_start", u32), ("engaged", u32), ("net", i32)]
+                ("words_at_start", u32), ("engaged", u32), ("net", i32), ("counts", u32)]
 
 
 class Report(ctypes.Structure):

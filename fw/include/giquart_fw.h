@@ -35,9 +35,13 @@
  *      the PRBS7 checker, the counts frozen and read (ERR_COUNT, BIT_COUNT, CHK_STATUS, and LOOP_CFG: its
  *      ENGAGED and NET fields go into the point, whether the loop's tracking mode acted); a point is clean
  *      when the checker stayed in sync, lost no sync, compared at least one bit and counted no error.
- *      LOCKED is checked at each point: gone at a clean point is GQ_ERR_LOCK_LOST; gone at an unclean one
- *      is expected (the data samplers sit on a crossing there, where the loop, whose votes use the data
- *      samples too, cannot track), the point is kept and that side's sweep ends there as its edge.
+ *      LOCKED is checked at each point: gone after a clean count, the point is counted once more at once
+ *      (counts 2): clean again is GQ_ERR_LOCK_LOST, unclean makes it an unclean point; gone at an unclean
+ *      point is expected (the data samplers sit on a crossing there, where the loop, whose votes use the
+ *      data samples too, cannot track), the point is kept and that side's sweep ends there as its edge.
+ *      The second count: the lock detector drops LOCKED two windows (128 words) after the loop stopped
+ *      finding near words, so a short count at the eye's edge can end clean as the loop starts to slip
+ *      there; the slip's errors show in the next count (docs/failures/fw-rerun-after-error.md).
  *      If offset 0 itself is unclean, the fallback: with the loop at offset 0 as it was (no recovery;
  *      offset 0's point, the first, stands for 0), the rest of the range OFFSET_MIN..OFFSET_MAX in order,
  *      LOCKED gone at an unclean point accepted, at a clean one GQ_ERR_LOCK_LOST; the longest run of clean
@@ -200,6 +204,8 @@ typedef struct gq_point {      /* one offset of the sweep (or one count at an of
                                   mode acted then, 0 when the loop was the specification's */
     int32_t net;               /* LOOP_CFG.NET (bits 31:16, sign-extended) read with it: the net steps (up -
                                   down) of the last judged 256 words of tracking */
+    uint32_t counts;           /* counts made here: 1, or 2 when LOCKED was gone after a clean count (the
+                                  figures above are then the second count's) */
 } gq_point;
 
 typedef struct gq_report {

@@ -231,6 +231,7 @@ private:
             p = gq_point{};
             p.offset = 0;
             p.words_at_start = rep_.words_total;
+            p.counts = 1;
             bool locked = false;
             ++rep_.zero_checks;
             st = count(p, locked);
@@ -265,8 +266,15 @@ private:
     }
 
     // One sweep point, added to the report before it is measured (so a failing point is the report's
-    // last): OFFSET written and read back, settle_words, the counts. LOCKED gone at a clean point is
-    // GQ_ERR_LOCK_LOST; at an unclean one it is expected (the samplers on a crossing) and not an error.
+    // last): OFFSET written and read back, settle_words, the counts. LOCKED gone after a clean count: counted
+    // once more at once (the point then holds the second count, counts 2), and clean again is
+    // GQ_ERR_LOCK_LOST (the loop lost lock with the data clean); unclean, the point is an unclean one. LOCKED
+    // gone at an unclean point is expected (the samplers on a crossing) and not an error. Why the second
+    // count: LOCKED goes two lock windows (128 words) after the loop stops finding near words, so at the
+    // eye's edge a short count (16 words, 256 bits) ended clean while the loop began to slip there, and the
+    // bring-up stopped with GQ_ERR_LOCK_LOST on a good lane (bench bringup at +1000 ppm, offset -9, seeds 1
+    // to 5: build/co/short16_new_s2 and so on); the second count saw the slip's sync loss at seeds 1 to 3
+    // (build/co/var_c) and the side ended there.
     gq_status point(int32_t offset, bool &clean) {
         gq_point &p = rep_.points[rep_.n_points];
         ++rep_.n_points;
@@ -279,8 +287,15 @@ private:
         bool locked = false;
         st = count(p, locked);
         if (st != GQ_OK) return st;
+        p.counts = 1;
         clean = p.clean != 0u;
-        if (clean && !locked) return GQ_ERR_LOCK_LOST;
+        if (clean && !locked) {
+            st = count(p, locked);
+            p.counts = 2;
+            if (st != GQ_OK) return st;
+            clean = p.clean != 0u;
+            if (clean) return GQ_ERR_LOCK_LOST;
+        }
         return GQ_OK;
     }
 
@@ -614,11 +629,12 @@ size_t gq_report_text(const gq_report *report, char *buf, size_t size) {
     const uint32_t n = (r.n_points < GQ_MAX_OFFSETS) ? r.n_points : GQ_MAX_OFFSETS;
     for (uint32_t i = 0; i < n; ++i) {
         const gq_point &p = r.points[i];
-        t.line("point[%d] = clean %u, errors %u, bits %u, sync_losses %u, words_at_start %u, engaged %u, net %d\n",
+        t.line("point[%d] = clean %u, errors %u, bits %u, sync_losses %u, words_at_start %u, engaged %u, net %d, "
+               "counts %u\n",
                static_cast<int>(p.offset), static_cast<unsigned>(p.clean), static_cast<unsigned>(p.errors),
                static_cast<unsigned>(p.bits), static_cast<unsigned>(p.sync_losses),
                static_cast<unsigned>(p.words_at_start), static_cast<unsigned>(p.engaged),
-               static_cast<int>(p.net));
+               static_cast<int>(p.net), static_cast<unsigned>(p.counts));
     }
     return t.length();
 }

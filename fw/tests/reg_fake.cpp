@@ -151,6 +151,7 @@ void RegFake::write(uint32_t addr, uint32_t value) {
             ++cnt_clears;
             ++clears_since_start_;
             if (lose_lock_at_clear != 0 && clears_since_start_ == lose_lock_at_clear) forced_loss_ = true;
+            if (dirty_from_clear != 0 && clears_since_start_ == dirty_from_clear) since_dirty_ = 0;
             err_count_ = bit_count_ = losses_ = 0;
             lost_ = false;
             if (lose_lock_from_write != 0 && lose_lock_on_clear && writes_since_start_ >= lose_lock_from_write)
@@ -228,9 +229,10 @@ void RegFake::word() {
     // in FR the offset moves no sampler: the eye at 0
     const int32_t at = (mode_effect == GQ_MODE_FR) ? 0 : offset_reg;
     Point p = (at >= kLow && at <= kHigh) ? eye_[at - kLow] : ERRORS;
-    const bool dirty = dirty_from_write != 0 && writes_since_start_ >= dirty_from_write &&
-                       (dirty_words == 0 || since_dirty_ < dirty_words);
-    if (dirty_from_write != 0 && writes_since_start_ >= dirty_from_write) ++since_dirty_;
+    const bool dirty_on = (dirty_from_write != 0 && writes_since_start_ >= dirty_from_write) ||
+                          (dirty_from_clear != 0 && clears_since_start_ >= dirty_from_clear);
+    const bool dirty = dirty_on && (dirty_words == 0 || since_dirty_ < dirty_words);
+    if (dirty_on) ++since_dirty_;
     if (dirty) p = ERRORS;
     clean_run_ = (p == CLEAN) ? clean_run_ + 1 : 0;
     // the time-outs and LOCK_TIME count from the edge that leaves START, two words after the SEQ_START write
@@ -308,8 +310,7 @@ void RegFake::word() {
         if (!freeze) {
             bit_count_ += bits;
             if (p == ERRORS) {
-                const bool own = at >= kLow && at <= kHigh && eye_errors_[at - kLow] != 0u &&
-                                 !(dirty_from_write != 0 && writes_since_start_ >= dirty_from_write);
+                const bool own = at >= kLow && at <= kHigh && eye_errors_[at - kLow] != 0u && !dirty;
                 err_count_ += own ? eye_errors_[at - kLow] : errors_per_word;
             }
         }

@@ -79,7 +79,9 @@ public:
     int32_t wrong_offset = 0;
     uint32_t wrong_write_n = 0;         // the Nth OFFSET write since SEQ_START reads back its value + 1
     uint32_t dirty_from_write = 0;      // from the Nth OFFSET write since SEQ_START on, every word has errors
-    uint32_t dirty_words = 0;           //   for this many words from that write (0: for good); LOCKED is not
+    uint32_t dirty_from_clear = 0;      // likewise from the Nth CNT_CLEAR since SEQ_START on (a count again
+                                        // at a point, with no OFFSET write)
+    uint32_t dirty_words = 0;           //   for this many words from that write or clear (0: for good); LOCKED is not
                                         //   touched by it (a loop slipping with LOCKED set: the logic's README,
                                         //   Lock), unless lose_lock_unclean
     int32_t loop_net = 0;               // LOOP_CFG.NET as the gate judges it (rtl/loop_holdoff.sv's net)

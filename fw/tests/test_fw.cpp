@@ -148,6 +148,7 @@ void check_good(int32_t lo, int32_t hi, const gq_config &cfg, uint32_t lock_afte
                                        (i >= n_high ? rec + cfg.sweep_words : 0u));
         // the tracking mode engaged from the 256th word of tracking on (the fake's rate gate, NET 0), read
         // after each count; with drop the lock and its tracking restart at each edge (not checked here)
+        CHECK_EQ(p.counts, 1u);  // LOCKED held, or gone at an unclean point: one count
         if (!drop) {
             const uint32_t read_at = p.words_at_start + per_point;
             CHECK_EQ(p.engaged, read_at >= lock_after + 256u ? 1u : 0u);
@@ -777,8 +778,9 @@ void test_err_lock_lost() {
     CHECK_EQ(r.n_points, 11u);  // 0 .. 5, -1 .. -5
     CHECK_EQ(r.points[10].offset, -5);
     CHECK_EQ(r.points[10].clean, 1u);
+    CHECK_EQ(r.points[10].counts, 2u);  // counted again after LOCKED went: clean again, the error
     CHECK_EQ(r.last_status & GQ_ST_LOCKED, 0u);
-    CHECK_EQ(r.words_total, 104u + 11u * 104u + 40u + 64u);
+    CHECK_EQ(r.words_total, 104u + 11u * 104u + 40u + 64u + 64u);
     CHECK_EQ(f.offset_reg, 0);
     CHECK_EQ(f.ctrl_reg, GQ_CTRL_LOOP_EN);
     CHECK_EQ(r.centre, 0);
@@ -794,7 +796,8 @@ void test_err_lock_lost_at_clean_in_fallback() {
     check_status(r, run(f, defaults(), r), GQ_ERR_LOCK_LOST);
     CHECK_EQ(r.n_points, 31u);  // 0, -24 .. -1, 1 .. 6
     CHECK_EQ(r.points[30].offset, 6);
-    CHECK_EQ(r.words_total, 104u + 31u * 104u);
+    CHECK_EQ(r.points[30].counts, 2u);
+    CHECK_EQ(r.words_total, 104u + 31u * 104u + 64u);
 }
 
 void test_err_lock_not_regained_after_return() {
@@ -1398,6 +1401,52 @@ void test_zero_counted_clean_before_the_low_side() {
     CHECK_EQ(r.zero_checks, 2u);
 }
 
+// LOCKED gone after a clean count: the point is counted once more at once. Unclean then (the loop began to
+// slip at the eye's edge as the first count ended): the side's edge, the bring-up goes on; clean again: the
+// loop lost lock with the data clean, GQ_ERR_LOCK_LOST (test err_lock_lost).
+void test_lock_gone_after_a_clean_count_counts_again() {
+    // eye -9..4, LOCKED gone at -5 (and not regained there); the 13th CNT_CLEAR since SEQ_START (0 .. 5, the
+    // count at 0, -1 .. -4, -5's first: 12) starts 64 dirty words, -5's second count
+    RegFake f;
+    f.set_eye(-9, 4);
+    f.lose_lock = true;
+    f.lose_lock_at = -5;
+    f.dirty_from_clear = 13;
+    f.dirty_words = 64;
+    gq_report r;
+    check_status(r, run(f, defaults(), r), GQ_OK);
+    CHECK_EQ(r.n_points, 11u);                  // 0 .. 5, -1 .. -5: the low side ends at -5
+    const gq_point &p = r.points[10];
+    CHECK_EQ(p.offset, -5);
+    CHECK_EQ(p.counts, 2u);
+    CHECK_EQ(p.clean, 0u);
+    CHECK_EQ(p.errors, 64u * 3u);               // the second count's figures
+    CHECK_EQ(r.edge_low, -5);
+    CHECK_EQ(r.clean_low, -4);
+    CHECK_EQ(r.centre, 0);                      // -4..4
+    CHECK_EQ(r.margin_low_codes, 4);
+    CHECK_EQ(r.margin_high_codes, 4);
+    CHECK_EQ(f.offset_reg, 0);
+    for (uint32_t i = 0; i + 1 < r.n_points; ++i) CHECK_EQ(r.points[i].counts, 1u);
+    const Text t(r);
+    CHECK(t.has("\npoint[-5] = clean 0, errors 192, bits 1024, sync_losses 0, "));
+    CHECK(t.has(", counts 2\n"));
+    // the fallback (0 unclean) the same: LOCKED gone at 6 of 3..12 after a clean count, then unclean: 6 is an
+    // unclean offset there, the longest run 7..12
+    RegFake g;
+    g.set_eye(3, 12);
+    g.lose_lock = true;
+    g.lose_lock_at = 6;
+    g.dirty_from_clear = 32;                    // 0, -24 .. -1, 1 .. 6: 31 clears; the 32nd is 6's second count
+    g.dirty_words = 64;
+    check_status(r, run(g, defaults(), r), GQ_OK);
+    CHECK_EQ(r.points[30].offset, 6);
+    CHECK_EQ(r.points[30].counts, 2u);
+    CHECK_EQ(r.points[30].clean, 0u);
+    CHECK_EQ(r.clean_low, 7);
+    CHECK_EQ(r.clean_high, 12);
+}
+
 // Each point records LOOP_CFG's ENGAGED and NET after its count: the tracking mode engages from the 256th
 // word of tracking (the fake's gate, as rtl/loop_holdoff.sv), only with |NET| <= 72; a lock dropped at an
 // edge restarts the tracking, so the count at 0 after the return is in the specification's loop.
@@ -1421,8 +1470,9 @@ void test_points_record_the_tracking_mode() {
         CHECK_EQ(r.centre_engaged, k == 0 ? 1u : 0u);
         CHECK_EQ(r.centre_net, f.loop_net);
         const Text t(r);
-        CHECK(t.has(k == 0 ? ", engaged 1, net 40\n" : ", engaged 0, net -100\n"));
-        CHECK(t.has("\npoint[0] = clean 1, errors 0, bits 1024, sync_losses 0, words_at_start 104, engaged 0, net 0\n"));
+        CHECK(t.has(k == 0 ? ", engaged 1, net 40, counts 1\n" : ", engaged 0, net -100, counts 1\n"));
+        CHECK(t.has("\npoint[0] = clean 1, errors 0, bits 1024, sync_losses 0, words_at_start 104, engaged 0, net 0, "
+                    "counts 1\n"));
         CHECK(t.has(k == 0 ? "\ncentre_engaged = 1\n" : "\ncentre_engaged = 0\n"));
         CHECK(t.has(k == 0 ? "\ncentre_net = 40\n" : "\ncentre_net = -100\n"));
     }
@@ -1599,6 +1649,7 @@ const Test kTests[] = {
     {"rerun_without_reset_after_an_error", test_rerun_without_reset_after_an_error},
     {"zero_counted_clean_before_the_low_side", test_zero_counted_clean_before_the_low_side},
     {"points_record_the_tracking_mode", test_points_record_the_tracking_mode},
+    {"lock_gone_after_a_clean_count_counts_again", test_lock_gone_after_a_clean_count_counts_again},
     {"status_names", test_status_names},
     {"report_text_snprintf", test_report_text_snprintf},
     {"accessors_and_defaults", test_accessors_and_defaults},

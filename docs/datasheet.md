@@ -190,13 +190,16 @@ optionally pulse rst_n). `gq_bringup`:
 
 1. reset (the caller's rst_n pulse), ID checked, the lane set up (OFFSET 0, START_CODE, time-outs,
    LOOP_EN), the sequencer restarted (the code ramps to START_CODE one code a word);
-2. wait for LOCKED, polling STATUS every 8 words, up to the firmware's own limit of 8,192 words; a stuck
+2. wait for LOCKED, polling STATUS every 8 words (the first read 8 words after SEQ_START, past the word
+   that still shows the old state and the START word that still shows the old STUCK_ERR or LOCK_ERR, so
+   that a run without a reset after an error reads the new start), up to the firmware's own limit of 8,192 words; a stuck
    lane, the sequencer's lock time-out, a status word the map can't give or no verdict each end it with
    their own code; after lock, LOCK_TIME read and LOOP_CFG.HOLDOFF set (the loop's tracking mode, which the
    logic engages only while it tracks below about 1,100 ppm of net slew, so that re-acquisition and larger
    offsets keep the specification's loop; a bring-up that never locks leaves it off, its reset value);
 3. with the loop tracking, sweep OFFSET outwards from the tracked centre: 0, then +1, +2, ... to the first
-   offset that is not clean (the high edge), back to 0 (40 words to settle, LOCKED regained), then -1,
+   offset that is not clean (the high edge), back to 0 (40 words to settle, LOCKED regained, and offset 0
+   counted clean again, since LOCKED stays set while the loop slips), then -1,
    -2, ... to the low edge; at each offset 40 words to settle, then 64 words (1,024 bits) counted by the
    PRBS7 checker; an offset is clean with no error, no sync loss and the checker in sync. The loop's votes
    use the data samples too, so it can't track with the data samplers on a crossing: a lost lock at an
@@ -206,7 +209,10 @@ optionally pulse rst_n). `gq_bringup`:
    run's middle (between two offsets) is rounded towards the edge that was less unclean (its errors plus 16
    for each sync loss; a point that compared no bit counts as the most unclean): up when the high edge was
    the cleaner, else down. Fewer errors at an edge means the eye closes further out on that side;
-5. report the margin each side in codes and in UI (16 codes a UI), the sweep, and the status by name.
+5. report the margin each side in codes and in UI (16 codes a UI), the sweep (each point with LOOP_CFG's
+   ENGAGED and NET after its count: whether the loop's tracking mode acted there), the margin's basis
+   (`margin_basis = 0 errors in 1024 bits a point`: a margin at an error rate of about 1e-3, not 1e-12),
+   and the status by name.
 
 Error codes: GQ_OK 0, GQ_ERR_ARGUMENT 1, GQ_ERR_BAD_ID 2, GQ_ERR_BAD_STATUS 3, GQ_ERR_STUCK_LANE 4,
 GQ_ERR_LOCK_TIMEOUT 5, GQ_ERR_NO_LOCK 6, GQ_ERR_LOCK_LOST 7, GQ_ERR_NEVER_CLEAN 8, GQ_ERR_EDGE_LOW 9,

@@ -44,23 +44,36 @@ applied offset o, at most 50 words from OFFSET_MIN -24). A caller that fills the
 callers get QR, the bring-up from before the modes.
 
 `report.points` holds the sweep's points in sweep order (0, +1, .., edge_high, -1, .., edge_low; in the
-fallback 0, then OFFSET_MIN..OFFSET_MAX without 0). `gq_report_text` writes one `name = value` line each: `status` (by name) first, then id, last_status,
+fallback 0, then OFFSET_MIN..OFFSET_MAX without 0); each point also holds `engaged` and `net`, LOOP_CFG's
+ENGAGED and NET read after its count (whether the loop's tracking mode acted there, and the net steps of the
+last judged 256 words of tracking), and `counts` (1; 2 when LOCKED was gone after a clean count and the point
+was counted again, its figures then the second count's). The counts at offset 0 after the return from the high side are not
+points: `zero_checks` says how many were made, `zero_check` holds the last (a gq_point). `centre_engaged` and
+`centre_net` are LOOP_CFG's after the centre's count. `margin_basis_bits` is the bits counted at a point
+(sweep_words x 16, 8 or 4; 0 in FR), the basis of every margin (section "What a margin is").
+`gq_report_text` writes one `name = value` line each: `status` (by name) first, then id, last_status,
 lock_words, lock_time_reg, offset_min, offset_max, n_points, clean_low, clean_high, edge_low, edge_high,
 centre, margin_low_codes, margin_high_codes, margin_low_ui, margin_high_ui (4 decimals; in FR the four read
-`not_measured`), centre_errors, centre_bits, words_total, then for HR and FR only (a QR report's text is
-the one from before the modes) mode (`hr`, `fr`), mode_reg, mode_words, codes_per_ui, margin_not_measured,
+`not_measured`), margin_basis (`0 errors in 1024 bits a point (an error rate of about 1e-03, not 1e-12)`;
+in FR `not_measured`), centre_errors, centre_bits, centre_engaged, centre_net, words_total, zero_checks, and
+when it is not 0 zero_check (`clean 1, errors 0, bits 1024, sync_losses 0, words_at_start 832, engaged 1,
+net 0`), then for HR and FR only mode (`hr`, `fr`), mode_reg, mode_words, codes_per_ui, margin_not_measured,
 margin_low_at_least and margin_high_at_least (0 or 1), and one line a sweep point, e.g.
-`point[-10] = clean 0, errors 192, bits 1024, sync_losses 0, words_at_start 1704`. Like snprintf it returns
+`point[-10] = clean 0, errors 192, bits 1024, sync_losses 0, words_at_start 1768, engaged 1, net -67, counts 1`. Like snprintf it returns
 the length the whole text needs and writes at most size - 1 characters and a zero (`buf` may be null when
 size is 0); a null report gives 0.
 
 Builds: `build/fw/libgiquart_fw.so` (for ctypes; needs libstdc++ at run time) and `build/fw/libgiquart_fw.a`.
 The archive is built with exceptions on, so a C program links it with `-lstdc++` (or links with g++); the
 source also compiles with `-fno-exceptions`, and then needs no C++ run-time library at all. Struct sizes on
-x86-64 (the header compiles as C99 too): gq_bus 40 bytes, gq_config 36, gq_point 24, gq_report 1,648
-(points at byte 32, words_total at 1,624, then mode, mode_reg, mode_words, margin_flags); gq_status is an
-int. The modes grew gq_config (mode, mode_polls) and gq_report at their ends: a caller built against the
-header from before must be rebuilt.
+x86-64 (the header compiles as C99 too): gq_bus 40 bytes, gq_config 36, gq_point 36 (engaged at 24, net at
+28, counts at 32), gq_report 2,464 (points at byte 32, words_total at 2,392, then mode, mode_reg, mode_words,
+margin_flags, margin_basis_bits, centre_engaged, centre_net, zero_checks, and zero_check at 2,428); gq_status
+is an int. The modes grew gq_config (mode, mode_polls) and gq_report at their ends; gq_point's engaged, net
+and counts grew every point (so every field of gq_report after `points` moved) and gq_report gained the fields from
+margin_basis_bits on at its end: a caller built against an earlier header must be rebuilt
+(bench/bringup/fwlib.py mirrors the structures, and tests/test_bringup_figures.py checks its sizes and
+offsets against the header compiled in C).
 
 ## Status codes
 
@@ -69,11 +82,11 @@ header from before must be rebuilt.
 | 0 | GQ_OK | centred and checked clean |
 | 1 | GQ_ERR_ARGUMENT | bus, cfg or report null; read, write or wait null; a setting out of its range (then nothing is touched on the bus; a null report gives the code and writes nothing); a callback that throws |
 | 2 | GQ_ERR_BAD_ID | ID & 0xFFFFFF00 is not 0x47510100 (any minor version of major 1 passes); nothing is written |
-| 3 | GQ_ERR_BAD_STATUS | a STATUS word the map cannot give: bits 31:8 set; LOCKED without state 2 or state 2 without LOCKED; STUCK_ERR or LOCK_ERR outside state 3; state 3 with neither. Checked on every STATUS read, before its flags |
-| 4 | GQ_ERR_STUCK_LANE | STUCK_ERR while waiting for lock, or in a recovery (after the return to 0 or the centre's write); before LOCK_ERR when both are set |
+| 3 | GQ_ERR_BAD_STATUS | a STATUS word the map cannot give: bits 31:8 set; LOCKED without state 2 or state 2 without LOCKED; STUCK_ERR or LOCK_ERR outside states 3 and 0 (the START word after an error still shows its flags: rtl/sequencer.sv clears them on leaving START); state 3 with neither. Checked on every STATUS read, before its flags |
+| 4 | GQ_ERR_STUCK_LANE | STUCK_ERR in state 3 while waiting for lock, or in a recovery (after the return to 0 or the centre's write); before LOCK_ERR when both are set |
 | 5 | GQ_ERR_LOCK_TIMEOUT | LOCK_ERR while waiting for the first lock (step 2) |
 | 6 | GQ_ERR_NO_LOCK | no verdict after lock_wait_words words of waiting |
-| 7 | GQ_ERR_LOCK_LOST | LOCKED clear at a clean sweep point or at the centre's count; or LOCKED not regained in a recovery (after the return to 0 or the centre's write) within lock_wait_words of polling, or LOCK_ERR there. LOCKED clear at an unclean point is no error |
+| 7 | GQ_ERR_LOCK_LOST | LOCKED clear at a sweep point after two clean counts (the second made at once when LOCKED was clear after the first), at a clean count at 0 after the return, or at the centre's count; or LOCKED not regained in a recovery (after the return to 0 or the centre's write) within lock_wait_words of polling, or LOCK_ERR there; or no clean count at offset 0 after the return within lock_wait_words (its polls and counts together). LOCKED clear at an unclean point is no error |
 | 8 | GQ_ERR_NEVER_CLEAN | offset 0 unclean, and the fallback sweep of the whole range found no clean offset |
 | 9 | GQ_ERR_EDGE_LOW | the clean run reaches OFFSET_MIN: the outward sweep clean down to OFFSET_MIN, or the fallback's longest run starting there |
 | 10 | GQ_ERR_EDGE_HIGH | the clean run reaches OFFSET_MAX: the outward sweep clean up to OFFSET_MAX (the sweep ends there, the low side not swept; so also when every offset is clean), or the fallback's longest run ending there |
@@ -89,7 +102,12 @@ only); it is flagged in `margin_flags` (section Data-rate modes).
 1. Reset: `reset` if given. ID read and checked. The clamp: OFFSET = 0x80 (-128), read OFFSET_MIN;
    OFFSET = 0x7F, read OFFSET_MAX (both as sign-extended 32-bit values); OFFSET = 0 and read back 0; the
    range checked. START_CODE, LOCK_TIMEOUT, STUCK_TIMEOUT written from the configuration; CTRL = LOOP_EN;
-   IRQ_STATUS = 0xF (all cleared); the mode (below); CTRL = LOOP_EN | SEQ_START.
+   IRQ_STATUS = 0xF (all cleared); the mode (below); CTRL = LOOP_EN | SEQ_START. For the word after that
+   write the sequencer is still in its old state (rtl/reg_block.sv makes SEQ_START a one-word pulse that the
+   sequencer sees on the next edge), and the START word after it keeps STUCK_ERR and LOCK_ERR
+   (rtl/sequencer.sv clears them on the edge that leaves START): a STATUS read in those GQ_START_WORDS (2)
+   words shows ERROR, or START with the old flags, after an error, and TRACK with LOCKED after a lock. Step 2
+   waits them out.
    The mode: MODE = mode; MODE read at once and then after every poll_words of waiting, at most mode_polls
    reads, until bits 9:8 read the mode (mode_reg the last word read, mode_words the words waited); bits 1:0
    other than the mode is GQ_ERR_MODE_NOT_IN_EFFECT at once, no match in mode_polls reads the same. The logic
@@ -99,10 +117,15 @@ only); it is flagged in `margin_flags` (section Data-rate modes).
    reset callback writes and reads no MODE: the reset leaves MODE at QR, in effect, so the QR bring-up is the
    one from before the modes access for access (the same words, the same bus time). Without a reset callback
    MODE is written and polled in QR too (a logic left in HR by an earlier call).
-2. Lock: STATUS read at once, then after every poll_words of waiting; the last wait is shortened so that
-   the waiting never exceeds lock_wait_words. Each word is checked (GQ_ERR_BAD_STATUS), then STUCK_ERR,
-   LOCK_ERR, LOCKED. LOCKED on the poll at exactly lock_wait_words is a lock; no verdict there is
-   GQ_ERR_NO_LOCK, with words_total = lock_words = lock_wait_words. After lock LOCK_TIME is read
+2. Lock: STATUS read after poll_words words (never before GQ_START_WORDS, 2, words: with poll_words 1 the
+   first read is at 2; so with lock_wait_words 1 the firmware waits 2), then after every poll_words of
+   waiting; the last wait is shortened so that the waiting never exceeds lock_wait_words. Each word is
+   checked (GQ_ERR_BAD_STATUS), then, in state 3, STUCK_ERR and LOCK_ERR, then LOCKED. LOCKED on the poll at
+   exactly lock_wait_words is a lock; no verdict there is GQ_ERR_NO_LOCK, with words_total = lock_words =
+   lock_wait_words. A re-run without a reset callback after a stuck lane or a lock time-out (the logic left
+   in ERROR) so reads the new start's state, never the old error (before, its read at once after SEQ_START
+   took the START word's STUCK_ERR for an error word: GQ_ERR_BAD_STATUS on the logic, GQ_ERR_STUCK_LANE on a
+   bus one edge quicker), and after a lock it never takes the old LOCKED for the new one. After lock LOCK_TIME is read
    (lock_time_reg); lock_words is the firmware's own count of words from SEQ_START to the poll that saw
    LOCKED (a multiple of poll_words unless the last wait was shortened). Then LOOP_CFG = HOLDOFF (written
    once, not read back): the loop's tracking mode (the logic's README, The loop, the tracking mode: no
@@ -112,17 +135,34 @@ only); it is flagged in `margin_flags` (section Data-rate modes).
    centres the loop as it then tracks; a bring-up that never locks leaves it off (its reset value).
 3. Sweep, outwards from 0. A point at o: OFFSET = o and read back; wait settle_words;
    CTRL = LOOP_EN | CNT_CLEAR; wait sweep_words; CTRL = LOOP_EN | CNT_FREEZE (the counts hold, so that
-   ERR_COUNT and BIT_COUNT belong to the same words); STATUS, CHK_STATUS, ERR_COUNT, BIT_COUNT read. A point
+   ERR_COUNT and BIT_COUNT belong to the same words); STATUS, CHK_STATUS, ERR_COUNT, BIT_COUNT, LOOP_CFG read
+   (LOOP_CFG's ENGAGED into the point's engaged, its NET sign-extended into net: the loop's tracking mode is
+   engaged only after 256 words of tracking below about 1,100 ppm, and a lock dropped at an edge restarts
+   them, so a sweep's first points and those after a lost lock are counted in the specification's loop). A point
    is clean when CHK_STATUS shows in sync, no lost flag and no sync loss (bits 31:16), BIT_COUNT > 0 and
    ERR_COUNT = 0. A point is added to the report before it is measured, so a failing point is the report's
-   last. Then LOCKED: clear at a clean point is GQ_ERR_LOCK_LOST; clear at an unclean point is expected
+   last. Then LOCKED: clear after a clean count, the point is counted once more at once (CNT_CLEAR,
+   sweep_words, the reads again; counts 2, the point's figures the second count's): clean again is
+   GQ_ERR_LOCK_LOST, unclean makes it an unclean point; clear at an unclean point is expected
    (the data samplers sit on a crossing, where the loop, whose votes use the data samples too, cannot
-   track) and no error.
+   track) and no error. Why the second count: the lock detector drops LOCKED two windows (128 words) after
+   the loop stops finding near words, so at the eye's edge a short count can end clean while the loop has
+   begun to slip there; with 16 sweep words the bring-up bench at +1000 ppm stopped on such a point (-9,
+   clean in 256 bits, LOCKED gone) at seeds 1 to 5, and the second count showed the slip's sync loss
+   (docs/failures/fw-rerun-after-error.md).
    - Offset 0 first. Clean: the high side 1, 2, ... up to the first unclean point (edge_high,
      clean_high = edge_high - 1), or past offset_max (GQ_ERR_EDGE_HIGH; clean_low 0, clean_high
      offset_max). Then the return: OFFSET = 0 and read back, and the recovery: wait settle_words, then
      STATUS read at once and after every poll_words as in step 2 (each word checked; STUCK_ERR is
-     GQ_ERR_STUCK_LANE, LOCK_ERR or no LOCKED by lock_wait_words of polling GQ_ERR_LOCK_LOST). Then the low
+     GQ_ERR_STUCK_LANE, LOCK_ERR or no LOCKED by lock_wait_words of polling GQ_ERR_LOCK_LOST), then offset 0
+     counted as a point is (zero_check; zero_checks counts them): LOCKED stays set while the loop slips
+     (the logic's README, Lock: the slips' near words keep the lock detector's windows good), so after the
+     high side's unclean point LOCKED alone does not show that the loop is back on the eye. An unclean count
+     goes back to the polling (at once) and counts again; the polls and the counts share lock_wait_words
+     (the count after a lock on the last allowed poll is still taken), and no clean count within it is
+     GQ_ERR_LOCK_LOST (as is LOCKED clear at a clean count). Before this count the low side was swept on
+     whatever the loop did after the return: a loop slipping with LOCKED set gave the low side's first
+     points errors that were the slip's, not the eye's. Then the low
      side -1, -2, ... down to the first unclean point (edge_low, clean_low = edge_low + 1), or past
      offset_min (GQ_ERR_EDGE_LOW; clean_low offset_min, edge_high kept).
    - Offset 0 unclean, the fallback: with the loop at 0 as it was (no return, no recovery), the points
@@ -145,18 +185,19 @@ only); it is flagged in `margin_flags` (section Data-rate modes).
 
 Words: every wait is counted in words_total (mode_words, the mode's wait, among them; 0 in QR after a reset;
 a word is 8 ns, 125 MHz, in every mode). With n_points sweep points, S = settle_words, W = sweep_words,
-and r0 and rc the recovery's polling after the return to 0 and at the centre (0 when LOCKED is there after
-the settle, else a multiple of poll_words, the last poll shortened as in step 2, at most lock_wait_words), a
-good bring-up waits
+r0 and rc the recovery's polling after the return to 0 and at the centre (0 when LOCKED is there after
+the settle, else a multiple of poll_words, the last poll shortened as in step 2, at most lock_wait_words),
+and z = zero_checks (1 when the first count at 0 after the return is clean), a good bring-up waits
 
-    mode_words + lock_words + (n_points + 1) x (S + W) + S + r0 + rc   (the outward sweep)
-    mode_words + lock_words + (n_points + 1) x (S + W) + rc            (the fallback: no return to 0)
-    mode_words + lock_words + S + W                                    (FR: no sweep)
+    mode_words + lock_words + (n_points + 1) x (S + W) + S + r0 + z x W + rc   (the outward sweep)
+    mode_words + lock_words + (n_points + 1) x (S + W) + rc                    (the fallback: no return to 0)
+    mode_words + lock_words + S + W                                            (FR: no sweep)
 
 With the defaults (settle 40, sweep 64, poll 8), a lock at 100 words (lock_words 104) and an eye clean over
 -7..+7 (edges -8 and +8, about the logic's crossings): points 0..+8 and -1..-8, n_points 17, so
-104 + 18 x 104 + 40 = 2,016 words (16.1 us) when LOCKED holds at the returns; each return that has to wait
-for LOCKED adds its polls. The sweep of the whole range -24..+13 took 104 + 39 x 104 = 4,160 words.
+104 + 18 x 104 + 40 + 64 = 2,080 words (16.6 us) when LOCKED holds at the returns and 0 counts clean at
+once; each return that has to wait for LOCKED adds its polls, each unclean count at 0 another 64 words. The
+sweep of the whole range -24..+13 took 104 + 39 x 104 = 4,160 words.
 
 Which report fields hold: status always; id from step 1 on; offset_min/offset_max once read (also when the
 range is refused); last_status, lock_words from step 2 (last_status then the last STATUS read, a point's or
@@ -164,9 +205,12 @@ a recovery's); lock_time_reg after lock; n_points and points as far as the sweep
 edge_high once the high side ended, clean_low and edge_low once the low side did (in the fallback both when
 a clean run exists); for GQ_ERR_EDGE_HIGH of the outward sweep clean_low is 0 (the run as far as swept)
 and edge_low, edge_high 0, for GQ_ERR_EDGE_LOW edge_low 0; centre and margins once the centre is chosen;
-centre_errors/centre_bits when the centre was counted. Fields not reached are 0. A point has no field for
-LOCKED: that the lock went at an unclean point shows only in the sweep's ending there and, when the
-recovery had to poll, in words_total.
+centre_errors/centre_bits/centre_engaged/centre_net when the centre was counted; zero_checks and zero_check
+once the return to 0 counted; margin_basis_bits always (from the configuration; 0 in FR). Fields not
+reached are 0. A point has no field for
+LOCKED: that the lock went at an unclean point shows only in the sweep's ending there, in the points after
+it counted with engaged 0 (the tracking mode's 256 words start again), and, when the recovery had to poll,
+in words_total.
 
 Why outwards (design failure note "Bring-up: LOCKED lost in the firmware's offset sweep, past the
 crossings"): the loop's votes use the data samples too, so with the data samplers on or past the eye's
@@ -182,6 +226,18 @@ Settling: returned to the eye, the loop needs up to half a slew period (32 words
 words to settle (the logic bench's offset case needed 64 words after a jump: design failure note "Logic
 bench: the offset case's return to 0 on a wide offset range"), so the default settle_words is 40 (32 words
 of slew, two for the checker, six to spare); after a return the recovery then waits for LOCKED itself.
+
+## What a margin is
+
+A margin here is the number of offsets between the centre and the last offset each side that counted 0
+errors in one point's bits: margin_basis_bits, sweep_words words of the mode's bits, 1,024 with the defaults
+in QR (512 in HR, and none measured in FR). 0 errors in 1,024 bits bounds the error rate at that offset only
+to about 1e-3 (1 / 1,024; about 3e-3 at 95 % confidence), nowhere near the specification's 1e-12: the
+firmware's margin is a margin at an error rate of about 1e-3, wider than the eye at 1e-12. The report's
+text says so in its `margin_basis` line, bench/bringup/bringup.py prints the label under each fw_margin_ui
+figure (`# fw_margin_ui: margin_basis 0 errors in 1024 bits a point (an error rate of about 1e-03, not
+1e-12)`) and bench/model.tcl beside fw_margin_ui in its margins comment; the margin at 1e-12 is the model's
+statistical eye (margin_ui there, model/README.md).
 
 ## Data-rate modes
 
@@ -220,8 +276,13 @@ Each test runs in its own child process: a crash fails that test (`FAIL name: cr
 rest still run.
 
 The fake (tests/reg_fake.h) models what the firmware sees: ID; CTRL with the SEQ_START and CNT_CLEAR pulses
-and CNT_FREEZE; a sequencer that leaves START after one word, locks lock_after words after SEQ_START and
-raises STUCK_ERR or LOCK_ERR after the STUCK_TIMEOUT or LOCK_TIMEOUT written to it; after a lock lost it is
+and CNT_FREEZE; a sequencer that starts as the logic's does (its comment names the lines of rtl/reg_block.sv
+and rtl/sequencer.sv it follows: after the SEQ_START write one word in the old state, one word in START with
+STUCK_ERR and LOCK_ERR kept, then ACQUIRE with them cleared and the time-outs and LOCK_TIME counted from
+there), locks lock_after words after SEQ_START (LOCK_TIME reading lock_after - 2) and raises STUCK_ERR or
+LOCK_ERR on the word 2 + STUCK_TIMEOUT or 2 + LOCK_TIMEOUT; LOOP_CFG's ENGAGED and NET as
+rtl/loop_holdoff.sv gives them, NET a knob (loop_net), judged every 64 words of tracking from the 256th on,
+engaged while HOLDOFF, TRACK and |NET| <= 72; after a lock lost it is
 back in acquire (its timer restarted, LOCK_ERR after LOCK_TIMEOUT words, as the logic's sequencer) and locks
 again after relock_words words in a row at clean offsets; OFFSET with the clamp and sign-extended read;
 LOCK_TIME; IRQ_STATUS (W1C); CHK_STATUS, ERR_COUNT and BIT_COUNT from an eye set offset by offset (clean,
@@ -232,12 +293,13 @@ unclean offset (the crossings), at a chosen offset (not regained there), for goo
 write on (at the write or at the next CNT_CLEAR); never regained after a loss, or STUCK_ERR after it; an
 eye closed or open to either end, or away from 0; an offset, or the Nth OFFSET write, that reads back wrong;
 a clamp that does not hold 0 or lies outside -32..31; an OFFSET read without sign extension; errors from a
-chosen OFFSET write on (a dirty centre); a throwing callback.
+chosen OFFSET write on (a dirty centre), or for a number of words from it with LOCKED kept (a loop slipping
+after the return to 0); a throwing callback.
 
-The modes' tests (6 more, 52 in all): QR with a reset touches no MODE (no write, no read, 1,912 words as
-before, no mode line in the text); HR's MODE write and its poll (first read QR, in effect at the poll 8 words
+The modes' tests (6 more, 52 in all): QR with a reset touches no MODE (no write, no read, 1,976 words, the
+same as without the modes, no mode line in the text); HR's MODE write and its poll (first read QR, in effect at the poll 8 words
 later, SEQ_START after it in HR, lock counted from there; margins over 32 codes, 8 bits a word, 8 + 104 +
-24 x 104 + 144 words; and a change 20 words late seen at the poll at 24); QR without a reset callback on a
+24 x 104 + 208 words; and a change 20 words late seen at the poll at 24); QR without a reset callback on a
 logic left in HR at offset -3 (written, in effect at 8) and on one already in QR (one write, one read, no
 wait); a mode that never takes effect (16 reads over 120 words, or 3 reads with mode_polls 3; no SEQ_START,
 no LOOP_CFG) and a logic with no MODE register (at the first read, no word waited); FR's skipped sweep (no
@@ -253,7 +315,7 @@ side (1), margins over 16 codes in HR (2), FR's sweep not skipped (1).
 
 The tests (46, from before the modes; status_names now also names code 13 and takes 14 as "unknown", the
 defaults and the out-of-range settings include mode and mode_polls): good bring-ups on two asymmetric eyes holding 0 (-9..4: edges -10/5, centre -3, margins
-6/7 codes, 0.375 / 0.4375 UI, 1,912 words with LOCKED held and 1,960 with LOCKED dropped at both edges and
+6/7 codes, 0.375 / 0.4375 UI, 1,976 words with LOCKED held and 2,024 with LOCKED dropped at both edges and
 regained 60 clean words later; -2..10 with non-default settings and LOCKED dropped at the edges: centre 4,
 6/6) with every report field, the points in sweep order with their words_at_start, the register writes,
 the OFFSET write order (the return to 0 between the sides) and words_total checked exactly; the sweep order
@@ -290,6 +352,28 @@ caught): each failed at least one test. Not caught, and equal in effect: droppin
 keeping the sync-loss count (the logic sets both together); the fallback's EDGE_LOW checked after
 EDGE_HIGH (with 0 unclean no run reaches both ends).
 
-Last run: `make fw-test` on 2026-12-20 with the modes: `fw tests: 52 passed, 0 failed`; the runner built
+The tests of the start, the return, the second count and the tracking mode (5 more, 57 in all): fake_start_follows_the_rtl
+(the fake word by word after a stuck lane, a lock time-out and a lock: ERROR, START with the flag, ACQUIRE;
+STUCK_ERR on the word 2 + 512); rerun_without_reset_after_an_error (a bring-up with bus.reset null after a
+stuck lane, after a lock time-out and after a good bring-up: GQ_OK, the first STATUS read 8 words after
+SEQ_START, lock_words 104, LOCK_TIME 98, 1,976 words; with poll_words 1 the first read at 2 words);
+zero_counted_clean_before_the_low_side (offset 0 unclean for 100 words after the return with LOCKED set:
+two counts at 0, then the low side as on a clean lane, centre -3, 2,040 words; unclean for good: 4 counts
+in lock_wait_words 200, GQ_ERR_LOCK_LOST, no low side, OFFSET back to 0; one dirty word into the first
+count: counted again); points_record_the_tracking_mode (NET 40: engaged from the point read at 416 words,
+the 256th word of tracking at 356; NET -100: never engaged, NET read -100; the centre's fields and the
+text's `engaged 1, net 40`; LOCKED dropped at the edges: the count at 0 after the return not engaged);
+lock_gone_after_a_clean_count_counts_again (LOCKED gone at -5 after a clean count, the second count dirty:
+-5 the low edge, counts 2, centre 0, GQ_OK; the same in the fallback at 6 of 3..12: run 7..12; err_lock_lost
+and err_lock_lost_at_clean_in_fallback are the second count clean again, GQ_ERR_LOCK_LOST, 64 words more).
+Shown to bite (copies built with FW_SRC): the first STATUS read at once after SEQ_START (6 tests failed,
+rerun_without_reset_after_an_error among them), no count at 0 after the return (21), no LOOP_CFG read (4),
+the first read after poll_words 1 without the two start words (1), no second count after LOCKED went (3). With the fake as the logic and the count
+at 0, the earlier tests' words changed by the count's 64 words (1,912 to 1,976 and so on), their first
+STATUS read moved from 0 to 8 words (the BAD_STATUS tests' read numbers and words: 0 to 8, 8 to 16, 16 to 24
+words; the sweep's and the recovery's faulty read is now the 15th and the 20th) and LOCK_TIME reads
+lock_after - 2; no test was dropped or loosened.
+
+Last run: `make fw-test` on 2026-12-21: `fw tests: 57 passed, 0 failed`. Before that, on 2026-12-20 with the modes: `fw tests: 52 passed, 0 failed`; the runner built
 with -fsanitize=address,undefined the same, the library with -fno-exceptions and the header as C99
 (-pedantic) without a warning.

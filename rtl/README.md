@@ -278,12 +278,17 @@ errors and sync losses show the slips.
 ## Sequencer (sequencer.sv)
 
 START (one word: load START_CODE into the code, which ramps to it one code a word with the loop waiting,
-above; clear the lock detector and the error flags) -> ACQUIRE ->
+above; clear the lock detector; the error flags are cleared on the edge that leaves START, so STATUS still
+shows STUCK_ERR or LOCK_ERR through the START word) -> ACQUIRE ->
 TRACK on lock -> back to ACQUIRE on lock lost. In ACQUIRE or TRACK, STUCK_TIMEOUT words in a row without a data
 transition set STUCK_ERR (state ERROR); in ACQUIRE, LOCK_TIMEOUT words without lock set LOCK_ERR (state
 ERROR). ERROR waits for SEQ_START; the loop keeps running throughout while LOOP_EN. A time-out of 0 is off. The
 events (lock, stuck lane, lock time-out, lock lost) set IRQ_STATUS bits. START is entered after reset and on
-SEQ_START.
+SEQ_START: SEQ_START is a one-word pulse (reg_block) that the sequencer takes on the next edge, so for the
+word after the write STATUS reads the old state (ERROR with its flag after an error, TRACK after a lock), then
+START with the old flags for a word, then ACQUIRE with them cleared. The time-outs and LOCK_TIME count from
+the edge that leaves START. The firmware waits these two words out before its first STATUS read
+(fw/README.md, step 2).
 
 ## PRBS7 checker (prbs7_checker.sv)
 

@@ -49,8 +49,10 @@ that has not returned after --max-words words (default 100,000) fails the run.
   `make docs/plots/bringup_trace.png`: the +1000 ppm trace of that run (plot_trace.py).
 - tests/test_bringup_figures.py (figures on known records, the worse of two ppm in both orders, the UI
   conversion, a firmware error named, missing and garbled params, the ctypes structures against the header
-  compiled in C) and tests/test_bringup_run.py (a real run at +1000 ppm with 16 sweep words; a real run with
-  LOCK_TIMEOUT 1 that the firmware fails with GQ_ERR_LOCK_TIMEOUT; a run stopped at --max-words 50).
+  compiled in C, the margin's label, the re-run case's record, each point's tracking mode in the JSON) and
+  tests/test_bringup_run.py (a real run at +1000 ppm with 16 sweep words; a real run with
+  LOCK_TIMEOUT 1 that the firmware fails with GQ_ERR_LOCK_TIMEOUT; a run stopped at --max-words 50; the
+  re-run after a stuck lane without a reset, `--case rerun_after_stuck`, below).
 
 ## Last run
 
@@ -79,6 +81,64 @@ Printed: lock_time_us = 13.07 (row reset_to_centred, at most 100 us), fw_margin_
 offset (settle 40, count 64, register accesses) and one recovery of lock at offset 0 between the two
 sides; lock itself is 129 words (1.03 us). Each ppm run took about 5 s of wall time for the firmware's part.
 Seeds 2 and 3 gave GQ_OK at both ppm too (lock_time_us 13.07 both; fw_margin_ui 0.25 and 0.1875).
+
+## What the printout and the JSON say of the firmware's margin and the loop's mode
+
+Each fw_margin_ui line (fw_margin_ui, fw_margin_ui_TAG, and the lower modes' names) is followed by a comment
+line, its label: `# fw_margin_ui: margin_basis 0 errors in 1024 bits a point (an error rate of about 1e-03,
+not 1e-12)` (512 bits, about 2e-03, in HR; the bits are sweep_bits_per_offset, checked against each report's
+margin_basis_bits). A firmware margin counts the offsets that gave no error in one point's bits: a margin
+at an error rate of about 1e-3, not at the specification's 1e-12 (the model's margin_ui is that). The label
+holds no ' = ', so the readers of `name = number` lines (bench/model.tcl's figure, sweep.py, the tests) pass
+over it; bringup.json has it as `margin_basis` (a text for each measured mode). In bringup.json each sweep
+point (runs[].report.points[]) holds `engaged` and `net`, LOOP_CFG's ENGAGED and NET read by the firmware
+after the point's count (whether the loop's tracking mode acted there), `zero_checks` / `zero_check` the
+firmware's counts at offset 0 after the return from the high side, and `centre_engaged` / `centre_net` the
+centre's.
+
+## The re-run after a stuck lane (`--case rerun_after_stuck`, not in CI)
+
+The firmware first on a lane that sends no transitions (model.lane's 'constant' pattern) with its reset
+callback: it must end with GQ_ERR_STUCK_LANE, the sequencer left in ERROR with STUCK_ERR; then, with the lane
+back on PRBS7, gq_bringup again with bus.reset null. STATUS after a SEQ_START keeps the old state for a word
+and the old STUCK_ERR through the START word (rtl/sequencer.sv; the logic's README, Sequencer). It prints
+`# case rerun_after_stuck: ...` (not a sign-off figure), fw_first_status_TAG (4) and the second call's
+figures; lock_time_us is from the second call to its return.
+
+Runs of 2026-12-21, tests/cases/model_params_tt.json, seed 1, +1000 ppm, RTL on the model:
+
+| firmware | sweep words | run folder | first call | second call (no reset) |
+|---|---|---|---|---|
+| before (the library of 45d0c31's parent) | 64 | build/co/rerun_stuck_oldfw64 | GQ_ERR_STUCK_LANE | GQ_ERR_BAD_STATUS: its first STATUS read, at once after SEQ_START, read 0x28 (START with the old STUCK_ERR) |
+| before | 16 | build/co/rerun_stuck_oldfw | GQ_ERR_STUCK_LANE | GQ_ERR_BAD_STATUS, the same read |
+| after | 64 | build/co/rerun_stuck_newfw64 | GQ_ERR_STUCK_LANE | GQ_OK: lock 120 words, 17.864 us from the call, margins 6 / 6 codes (fw_margin_ui 0.375), centre -2 |
+| after | 16 | build/co/rerun_stuck_newfw | GQ_ERR_STUCK_LANE | GQ_OK: lock 120 words, 12.36 us from the call, margins 6 / 7 codes (fw_margin_ui 0.375), centre -2; -9 counted twice (LOCKED gone after a clean first count, the second a sync loss and an error: the low edge) |
+
+Before the second count at a point where LOCKED went (fw/README.md, step 3), the 16-word run got past the
+start and then ended with GQ_ERR_LOCK_LOST at -9, clean in 256 bits with LOCKED gone (ENGAGED 0, NET -74;
+docs/failures/fw-rerun-after-error.md). The pytest case (tests/test_bringup_run.py) runs the default 64 words.
+
+## The firmware's repairs on the bench's own runs (2026-12-21)
+
+`bench/bringup/bringup.py tests/cases/model_params_tt.json --seed 1 --jobs 1` (QR, +-1000 ppm) and
+`--modes hr,fr`, the firmware of 45d0c31's parent (before; for the modes run from that commit's files) and
+this tree's (after): the first STATUS read 8 words after SEQ_START, the count at 0 after the return, LOOP_CFG
+read at every point. RTL on the model:
+
+| figure | before | after |
+|---|---|---|
+| lock_time_us (QR, worse ppm) | 17.806 (build/co/bringup_before) | 18.822 (build/co/bringup_after; -1000 ppm 17.718) |
+| fw_margin_ui (QR) | 0.375 (+1000: 7 / 6, -1000: 6 / 7 codes) | 0.375 (+1000: 7 / 6, -1000: 6 / 6 codes) |
+| fw_words_total +1000 / -1000 | 1,928 / 1,928 | 2,008 / 1,888 (one count at 0 each; -1000's high edge at +8, not +9) |
+| lock_time_us_hr | 31.054 (build/co/bringup_modes_before) | 32.15 (build/co/bringup_modes_after) |
+| fw_margin_ui_hr | 0.40625 | 0.40625 |
+| lock_time_us_fr | 2.83 | 2.83 |
+| points engaged (+1000 / -1000, QR) | not recorded | 13 of 16 / 12 of 15 (off at 0 and +1, before 256 words of tracking, and at -9 / -1) |
+| points counted twice (LOCKED gone after a clean count) | no such count | none at either ppm |
+| `--ppm 1000 --sweep-words 16`, seeds 1 to 5 (tests/test_bringup_run.py's short run at seed 1) | GQ_OK at each (build/co/short16_before, short16_old_s2 .. s5) | GQ_OK at each (build/co/short16_new_s1 .. s5): -9 counted twice at each, its second count a sync loss (and 1 error at seeds 2, 4, 5), the low edge |
+
+The time grows by the count at 0 (64 words, 0.51 us) and a LOOP_CFG read a point; the -1000 ppm run's sweep
+moved by a point because every later word fell on other noise. Every figure is below the rows' 100 us.
 
 ## Data-rate modes
 
