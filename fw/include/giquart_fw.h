@@ -44,7 +44,8 @@
  *      there; the slip's errors show in the next count (docs/failures/fw-rerun-after-error.md).
  *      If offset 0 itself is unclean, the fallback: with the loop at offset 0 as it was (no recovery;
  *      offset 0's point, the first, stands for 0), the rest of the range OFFSET_MIN..OFFSET_MAX in order,
- *      LOCKED gone at an unclean point accepted, at a clean one GQ_ERR_LOCK_LOST; the longest run of clean
+ *      LOCKED gone at an unclean point accepted, at a clean one (after its second count) GQ_ERR_LOCK_LOST;
+ *      the longest run of clean
  *      offsets is taken (the first of equal ones from the low end), GQ_ERR_NEVER_CLEAN when there is none;
  *      its edges are the unclean offsets next to it, GQ_ERR_EDGE_LOW / GQ_ERR_EDGE_HIGH where it reaches
  *      OFFSET_MIN / OFFSET_MAX;
@@ -140,7 +141,8 @@ typedef enum gq_status {
     GQ_ERR_LOCK_TIMEOUT = 5,      /* the sequencer's LOCK_ERR: no lock within LOCK_TIMEOUT words (while
                                      waiting for the first lock, step 2) */
     GQ_ERR_NO_LOCK = 6,           /* the firmware's own time-out: lock_wait_words with no verdict */
-    GQ_ERR_LOCK_LOST = 7,         /* LOCKED gone at a clean offset of the sweep or at the centre's
+    GQ_ERR_LOCK_LOST = 7,         /* LOCKED gone at a clean offset of the sweep (counted clean twice) or
+                                     at the centre's
                                      count, or not regained (within lock_wait_words, or LOCK_ERR)
                                      after a return to 0 or to the centre, or offset 0 not counted
                                      clean within lock_wait_words after the return to 0 */

@@ -203,7 +203,8 @@ optionally pulse rst_n). `gq_bringup`:
    -2, ... to the low edge; at each offset 40 words to settle, then 64 words (1,024 bits) counted by the
    PRBS7 checker; an offset is clean with no error, no sync loss and the checker in sync. The loop's votes
    use the data samples too, so it can't track with the data samplers on a crossing: a lost lock at an
-   unclean offset ends that side, at a clean one it is an error. If offset 0 is not clean, the whole range
+   unclean offset ends that side; at a clean one the offset is counted once more, and it is an error when
+   that count is clean too (unclean, it ends the side). If offset 0 is not clean, the whole range
    is swept and the longest clean run taken;
 4. write OFFSET to the middle of the clean run, wait for LOCKED again and count it clean once more. An even
    run's middle (between two offsets) is rounded towards the edge that was less unclean (its errors plus 16
