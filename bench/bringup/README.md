@@ -234,3 +234,26 @@ summary.json, and exits 1 if any run failed. Last run, 2026-12-19 (run folder bu
 48 of 48 runs returned GQ_OK; the longest reset to centred was 15.97 us (+3500 ppm, seed 1, start code 40),
 against the specification's 100 us at +-1000 ppm. Each run counted 1,024 bits at each offset; the margins
 say no error in those bits, not an error rate.
+
+The same grid on 2026-12-21, before and after the firmware's repairs (the first STATUS read after the start,
+the count at 0 after the return, the second count where LOCKED went, LOOP_CFG at every point), on the logic
+as it stands: bringup.py called by hand for each seed and start code with the four ppm and `--jobs 1` (the
+calls that sweep.py makes, one simulation at a time; sweep.py itself was not run), run folders
+build/co/sweep_old (the library of 45d0c31's parent, with that commit's bench files) and build/co/sweep_new,
+model:
+
+| ppm | before: GQ_OK, reset to centred us, margin UI | after: GQ_OK, reset to centred us, margin UI |
+|---|---|---|
+| +1000 | 12 of 12 by status; 9 with figures, 15.92 to 17.81, 0.3125 to 0.375 | 12 of 12, 18.68 to 18.82, 0.375 |
+| -1000 | 12 of 12 by status; 9 with figures, 16.86 to 17.81, 0.375 | 12 of 12, 16.76 to 18.97, 0.3125 to 0.375 |
+| +3500 | 9 of 12: seeds 1 and 5 GQ_ERR_CENTRE_NOT_CLEAN, seed 4 GQ_ERR_LOCK_LOST (start code 0); 12.14 to 14.53, 0.1875 to 0.25 | 12 of 12, 13.42 to 16.78, 0.1875 to 0.3125 |
+| -3500 | 12 of 12 by status; 9 with figures, 12.14 to 14.03, 0.1875 to 0.25 | 12 of 12, 11.96 to 13.88, 0.1875 to 0.25 |
+
+(Before, a call whose +3500 ppm run failed printed the status lines alone, so its other three ppm have no
+figures.) The failures before are the return that LOCKED alone let through: at seed 1, +3500 ppm, the high
+edge +4 (33 errors, 6 sync losses), the return to 0 with LOCKED set, and -1 counted at once unclean (16 errors,
+4 sync losses) as the low edge: the centre +1 then counted 29 errors; at seed 4 the return's poll found
+LOCKED set and the lock went during -1's clean count (GQ_ERR_LOCK_LOST). After, the count at 0 was clean at
+its first try in all 48 runs (no return needed a second), one point was counted twice (seed 4, +3500 ppm,
+-9: the second count 33 errors and 2 sync losses, the low edge), and every run was GQ_OK; the longest reset
+to centred 18.97 us.
