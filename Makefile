@@ -1,8 +1,8 @@
-# giquart: make venv | build | layout | fw | fw-test | test | flow | bringup | bringup-modes | lane | lane-hr | lane-fr | lane-slow | lane-fast | rtl-check | logic | logic-reset | logic-power | jtol | plots | plots-ci | signoff
+# giquart: make venv | build | layout | fw | fw-test | test | flow | bringup | bringup-modes | lane | lane-hr | lane-fr | lane-slow | lane-fast | rtl-check | logic | logic-reset | logic-power | jtol | jtol-plot | plots | plots-ci | signoff
 PY := .venv/bin/python
 SIM := signoff sim signoff/giquart.toml
 
-.PHONY: plots-ci venv build layout test lane lane-hr lane-fr lane-tt lane-slow lane-fast rtl-check logic logic-reset plots signoff clean lane-cm rotator-mismatch logic-power jtol
+.PHONY: plots-ci venv build layout test lane lane-hr lane-fr lane-tt lane-slow lane-fast rtl-check logic logic-reset plots signoff clean lane-cm rotator-mismatch logic-power jtol jtol-plot
 
 venv: .venv/.installed
 .venv/.installed: requirements.txt
@@ -112,20 +112,32 @@ rotator-mismatch: venv
 	        [ -n "$$v" ] || { echo "rotator-mismatch: no $$f in $$d/post.log" >&2; exit 1; }; \
 	        printf ' %s=%s' $$f "$$v"; done; echo; done
 
-# The jitter tolerance of each data-rate mode on the model at the slow corner (bench/model/jtol.py, docs/jtol.md;
-# not in CI): sinusoidal jitter on the transmitter from 50 kHz to 50 MHz, the specification's loop at +-1000 ppm,
-# the largest amplitude at 1e-12 each mode and frequency, into build/jtol/ (jtol.json, jtol.txt) and the plot
+# The jitter tolerance of both loops in each data-rate mode on the model at the slow corner (bench/model/jtol.py,
+# docs/jtol.md; not in CI): sinusoidal jitter on the transmitter from 50 kHz to 50 MHz, the tracking mode that
+# ships (LOOP_CFG.HOLDOFF = 1) and the specification's loop (HOLDOFF = 0) at +-1000 ppm, seeds 1 and 2, each
+# point the bracket of two-figure amplitudes at 1e-12, into JTOL_OUT (jtol.json, jtol.txt) and the plot
 # docs/plots/jtol_slow.png. The parameters: a slow model bench run's params.json (signoff sim ... model --corner
-# slow --out build/model/slow first), or JTOL_PARAMS=FILE; JTOL_JOBS processes side by side (the results do not
-# depend on it). On the slow params.json of the clean-clone CI run of f942779 (its model bench): 1,609 s wall, 3,163 CPU s on 2 processes (build/jtol).
+# slow --out build/model/slow first), or JTOL_PARAMS=FILE; JTOL_LOOPS, JTOL_MODES and JTOL_FREQS_MHZ choose a
+# part of the sweep (a part's plot holds that part alone: make jtol-plot JTOL_JSONS="A/jtol.json B/jtol.json"
+# draws parts together); JTOL_JOBS processes side by side (the results do not depend on it). Its cost and the
+# runs that made docs/jtol.md's figures are in docs/jtol.md.
 JTOL_PARAMS ?= build/model/slow/spec/model/slow/params.json
 JTOL_JOBS ?= 2
+JTOL_OUT ?= build/jtol
+JTOL_LOOPS ?= ship,spec
+JTOL_MODES ?= qr,hr,fr
+JTOL_FREQS_MHZ ?= 0.05,0.1,0.2,0.5,1,2,5,10,20,50
+JTOL_JSONS ?= $(JTOL_OUT)/jtol.json
+JTOL_LABEL ?= model, slow, params $(JTOL_PARAMS), run $(JTOL_OUT)
 jtol: venv
 	@test -f "$(JTOL_PARAMS)" || { echo "make jtol: no params file $(JTOL_PARAMS) (run the slow model bench or set JTOL_PARAMS)" >&2; exit 1; }
-	mkdir -p build/jtol
-	$(PY) bench/model/jtol.py $(JTOL_PARAMS) --out build/jtol --jobs $(JTOL_JOBS)
-	$(PY) bench/model/plot_jtol.py build/jtol/jtol.json docs/plots/jtol_slow.png \
-	    --label "model, slow, $(JTOL_PARAMS), build/jtol"
+	mkdir -p $(JTOL_OUT)
+	$(PY) bench/model/jtol.py $(JTOL_PARAMS) --out $(JTOL_OUT) --jobs $(JTOL_JOBS) --loops $(JTOL_LOOPS) \
+	    --modes $(JTOL_MODES) --freqs-mhz $(JTOL_FREQS_MHZ)
+	$(MAKE) jtol-plot JTOL_JSONS="$(JTOL_OUT)/jtol.json" JTOL_LABEL="$(JTOL_LABEL)"
+
+jtol-plot: venv
+	$(PY) bench/model/plot_jtol.py $(JTOL_JSONS) docs/plots/jtol_slow.png --label "$(JTOL_LABEL)"
 
 plots: docs/plots/channel_loss.png docs/plots/eye_tt.png docs/plots/eye_slow.png docs/plots/eye_fast.png \
        docs/plots/model_bathtub_tt.png docs/plots/model_bathtub_slow.png docs/plots/model_stateye_slow.png \

@@ -17,7 +17,15 @@ are binned by psi (PHASE_BINS bins), each bin's positions on the eye of its bin'
 
 The estimate at an amplitude (estimate_point): the lane's log10 BER as bench/model/estimate.py takes it, the
 mean over the mode's data samplers (each with its own trip point, the noise and the random jitter), the worst of
-+1000 and -1000 ppm and of the seeds (each run its own fixed seed and its own start phase of the jitter).
++1000 and -1000 ppm and of the seeds (each run its own fixed seed and its own start phase of the jitter), for
+one of the two loops: the specification's (holdoff False, LOOP_CFG.HOLDOFF = 0) or the tracking mode that the
+firmware sets after lock and that ships (holdoff True: model.track's keyword, passed on unchanged). Common
+random numbers: every amplitude tried at a frequency takes the same runs, (ppm, seed, start phase), and a run's
+noise and random jitter come from its seed alone (model.lane draws the same numbers a call whatever the
+amplitude), so two amplitudes differ by the jitter alone.
+
+The amplitudes tried (search): two significant figures (0.34, 0.35, 1.1, 12, ...), so that each point is its
+bracket, the largest passing and the smallest failing amplitude tried, exactly as printed.
 
 Expected slope: the specification's loop moves at most one code (31.25 ps) a word (8 ns): 3,906 ppm. A word
 steps only when early or late lead by more than three, so a pattern's word with three or fewer transitions
@@ -235,26 +243,39 @@ class ModeEye:
 
 
 def estimate_point(me, sj_ui_pp, freq_hz, runs, latency, settle_words=200, words=None, neighbours=False,
-                   bins=PHASE_BINS, cache=None, stop_above=None):
+                   bins=PHASE_BINS, cache=None, stop_above=None, holdoff=False, tracker=None):
     """The estimate at one amplitude: {log10_ber (the worst run's lane log10 BER), complete, runs: [...]}.
 
-    runs: (ppm, seed, start phase rad) of each tracking run, taken in the order given. neighbours: whether the
+    runs: (ppm, seed, start phase rad) of each tracking run, taken in the order given; a search passes the same
+    runs at every amplitude (common random numbers). holdoff: the loop, False the specification's
+    (LOOP_CFG.HOLDOFF = 0), True the tracking mode that ships (model.track's keyword). neighbours: whether the
     eye's window bits move with the jitter (JitterEye, binned by phase; every run is tracked first, the bins'
     eyes span all their positions) or not (the base eye). cache: a dict of tracking runs by (amplitude,
-    frequency, ppm, seed, phase, words), shared between calls (the positions do not depend on the eye).
-    stop_above (base eye only): stop at the first run whose estimate is above it; the point is then not
-    complete and its log10_ber is a lower bound of the worst run's (it is above stop_above all the same)."""
+    frequency, ppm, seed, phase, words, settling, loop), shared between calls of one search (the positions do
+    not depend on the eye). stop_above (base eye only): stop at the first run whose estimate is above it; the
+    point is then not complete and its log10_ber is a lower bound of the worst run's (it is above stop_above
+    all the same). tracker: track's stand-in for tests (the same arguments and return); model.track.track by
+    default."""
+    if not isinstance(holdoff, bool):
+        raise ValueError(f"holdoff is True or False, not {holdoff!r}")
+    if not runs:
+        raise ValueError("an estimate needs at least one run")
     if words is None:
         words = run_length_words(freq_hz)
     p, mode = me.p, me.mode
+    run_track = track if tracker is None else tracker
 
     def tracked(ppm, seed, ph):
-        key = (float(sj_ui_pp), float(freq_hz), float(ppm), int(seed), float(ph), int(words), int(settle_words))
+        key = (float(sj_ui_pp), float(freq_hz), float(ppm), int(seed), float(ph), int(words), int(settle_words),
+               holdoff)
         if cache is not None and key in cache:
             return cache[key]
-        tau, rec = track(p, ppm, latency, words, me.eye.tau_c, settle_words=settle_words, seed=seed, mode=mode,
-                         lane_kwargs={"sj": (float(sj_ui_pp), float(freq_hz), float(ph))})
-        item = (tau, rec["sj_phase_rad"], {k: rec[k] for k in ("steps_up", "steps_down", "words", "settle_words")})
+        tau, rec = run_track(p, ppm, latency, words, me.eye.tau_c, settle_words=settle_words, seed=seed,
+                             mode=mode, holdoff=holdoff,
+                             lane_kwargs={"sj": (float(sj_ui_pp), float(freq_hz), float(ph))})
+        item = (tau, rec["sj_phase_rad"], {k: rec.get(k) for k in ("steps_up", "steps_down", "words",
+                                                                    "settle_words", "engaged_words",
+                                                                    "blocked_steps")})
         if cache is not None:
             cache[key] = item
         return item
@@ -264,7 +285,8 @@ def estimate_point(me, sj_ui_pp, freq_hz, runs, latency, settle_words=200, words
         return {"ppm": ppm, "seed": seed, "start_phase_rad": ph, "log10_ber": me.lane_log10(per),
                 "samplers_log10_ber": [x / LN10 for x in per], "tau_min_s": float(tau.min()),
                 "tau_max_s": float(tau.max()), "words": rec["words"], "settle_words": rec["settle_words"],
-                "steps_up": rec["steps_up"], "steps_down": rec["steps_down"]}
+                "steps_up": rec["steps_up"], "steps_down": rec["steps_down"],
+                "engaged_words": rec["engaged_words"], "blocked_steps": rec["blocked_steps"]}
 
     out = []
     if neighbours:
@@ -281,30 +303,80 @@ def estimate_point(me, sj_ui_pp, freq_hz, runs, latency, settle_words=200, words
     worst = max(out, key=lambda r: r["log10_ber"])
     return {"amplitude_ui_pp": float(sj_ui_pp), "log10_ber": worst["log10_ber"], "worst_ppm": worst["ppm"],
             "worst_seed": worst["seed"], "worst_start_phase_rad": worst["start_phase_rad"],
-            "complete": len(out) == len(runs), "runs": out}
+            "complete": len(out) == len(runs), "holdoff": holdoff, "runs": out}
 
 
-# --- the search over the amplitude
-def search(fn, a0, target=TARGET, resolution=0.02, factor=1.25, a_min=1e-3, a_max=50.0, checks=()):
-    """The largest amplitude a with fn(a) <= target, by bracketing (a0 times or divided by `factor` until the
-    verdict changes) and geometric bisection until the bracket's ratio is at most 1 + resolution.
+# --- the amplitudes tried: two significant figures
+# The grid's index i counts two-figure values up from 1.0 (index 0): mantissa m = 10 + i mod 90 (10..99) times
+# 10^(i div 90 - 1), so ... 0.98 0.99 1.0 1.1 ... 9.9 10 11 ...; neighbours on it are 1 % (99 to 100) to 10 %
+# (10 to 11) apart.
+def sig2_index(a):
+    """The grid index of a > 0 rounded to two significant figures."""
+    if isinstance(a, bool) or not isinstance(a, numbers.Real) or not np.isfinite(a) or not a > 0:
+        raise ValueError(f"an amplitude is a finite number > 0, not {a!r}")
+    e = math.floor(math.log10(a))
+    m = round(a / 10.0 ** (e - 1))
+    if m >= 100:
+        e, m = e + 1, 10
+    elif m < 10:            # log10's rounding just below a power of ten
+        e, m = e - 1, 99
+    return 90 * e + (m - 10)
+
+
+def sig2_value(i):
+    """The two-figure amplitude of grid index i (the float nearest its decimal, e.g. 0.34)."""
+    if isinstance(i, bool) or not isinstance(i, numbers.Integral):
+        raise ValueError(f"a grid index is an integer, not {i!r}")
+    e, m = divmod(int(i), 90)
+    return float(f"{m + 10}e{e - 1}")
+
+
+def sig2(a):
+    """a rounded to two significant figures."""
+    return sig2_value(sig2_index(a))
+
+
+def search(fn, a0, target=TARGET, factor=1.25, a_min=1e-3, a_max=50.0, max_points=14, checks=()):
+    """The jitter amplitude's bracket at one frequency: the largest passing and the smallest failing amplitude
+    tried (pass: fn(a) <= target), every amplitude tried a two-figure value (sig2).
+
+    Method: from a0 (rounded) up by `factor` while it passes, or down while it fails (each step at least one
+    grid step), until the verdict changes, then bisection on the grid (the two-figure value nearest the
+    bracket's geometric mean, kept strictly inside it). Stopping rule, by count: the bracket's ends are
+    adjacent on the grid (no two-figure amplitude lies between them), or max_points amplitudes have been
+    tried (stop 'count'), or a_max passed ('a_max') or a_min failed ('a_min'), whichever comes first; then a
+    check at each fraction in checks of the passing end (rounded; not counted in max_points, skipped where
+    tried already), where a fail below the passing end shows (the bisection alone never meets one).
 
     fn(a) -> the estimate (log10 BER), or (estimate, complete) where a failing estimate may be a lower bound
-    (complete False: the runs stopped at the first one above the target). Returns {tolerance (the largest
-    passing amplitude tried; None where even a_min failed), fail (the smallest failing one; None where a_max
-    passed), points [(a, value, complete)] in the order tried, monotonic, violations}: the estimate, floored at
-    LOG10_FLOOR, must not fall where the amplitude rises; each pair that does is listed (amplitude and value of
-    both), never dropped (monotonic_violations). checks: fractions of the tolerance found (e.g. 0.95) evaluated
-    after the search, where a failing point shows as a pass above a fail (the bisection alone never meets one)."""
-    for name, v in (("a0", a0), ("resolution", resolution), ("factor", factor), ("a_min", a_min),
-                    ("a_max", a_max)):
+    (complete False: the runs stopped at the first one above the target). Returns {pass_ui_pp (the largest
+    passing amplitude tried, the curve's point; None where nothing passed), fail_ui_pp (the smallest failing
+    one; None where nothing failed), inverted (a fail below the passing end), conservative_ui_pp (the largest
+    pass below every fail), stop, points [(a, value, complete)] in the order tried, monotonic, violations}: the
+    estimate, floored at LOG10_FLOOR, must not fall where the amplitude rises; each pair that does is listed
+    (monotonic_violations), never dropped."""
+    for name, v in (("a0", a0), ("factor", factor), ("a_min", a_min), ("a_max", a_max)):
         if isinstance(v, bool) or not isinstance(v, numbers.Real) or not np.isfinite(v) or v <= 0:
             raise ValueError(f"{name} is a finite number > 0, not {v!r}")
+    if isinstance(max_points, bool) or not isinstance(max_points, numbers.Integral) or max_points < 2:
+        raise ValueError(f"max_points is a whole number of at least 2, not {max_points!r}")
     if factor <= 1 or not a_min <= a0 <= a_max:
         raise ValueError("factor > 1 and a_min <= a0 <= a_max are needed")
+    for c in checks:
+        if isinstance(c, bool) or not isinstance(c, numbers.Real) or not 0 < c < 1:
+            raise ValueError(f"a check is a fraction of the passing end in (0, 1), not {c!r}")
+    i_min, i_max = sig2_index(a_min), sig2_index(a_max)
+    if sig2_value(i_min) < a_min:
+        i_min += 1
+    if sig2_value(i_max) > a_max:
+        i_max -= 1
+    if i_min > i_max:
+        raise ValueError(f"no two-figure amplitude lies in [{a_min:g}, {a_max:g}]")
     points = []
+    verdict = {}
 
-    def ev(a):
+    def ev(i):
+        a = sig2_value(i)
         got = fn(a)
         v, complete = (got if isinstance(got, tuple) else (got, True))
         v = float(v)
@@ -312,46 +384,89 @@ def search(fn, a0, target=TARGET, resolution=0.02, factor=1.25, a_min=1e-3, a_ma
             raise ValueError(f"the estimate at {a:g} is {v}")
         if not complete and v <= target:
             raise ValueError(f"an incomplete estimate ({v:g} at {a:g}) must be a failing one")
-        points.append((float(a), v, bool(complete)))
-        return v <= target
+        points.append((a, v, bool(complete)))
+        verdict[i] = v <= target
+        return verdict[i]
+
+    def grow(i):
+        return max(i + 1, sig2_index(sig2_value(i) * factor))
+
+    def shrink(i):
+        return min(i - 1, sig2_index(sig2_value(i) / factor))
 
     lo = hi = None
-    a = float(a0)
-    if ev(a):
-        lo = a
-        while hi is None:
-            a = min(a * factor, a_max)
-            if ev(a):
-                lo = a
-                if a >= a_max:
-                    break
+    stop = None
+    i = min(max(sig2_index(a0), i_min), i_max)
+    if ev(i):
+        lo = i
+        while hi is None and stop is None:
+            if lo >= i_max:
+                stop = "a_max"
+            elif len(points) >= max_points:
+                stop = "count"
             else:
-                hi = a
+                i = min(grow(lo), i_max)
+                if ev(i):
+                    lo = i
+                else:
+                    hi = i
     else:
-        hi = a
-        while lo is None:
-            a = max(a / factor, a_min)
-            if ev(a):
-                lo = a
+        hi = i
+        while lo is None and stop is None:
+            if hi <= i_min:
+                stop = "a_min"
+            elif len(points) >= max_points:
+                stop = "count"
             else:
-                hi = a
-                if a <= a_min:
-                    break
-    if lo is not None and hi is not None:
-        while hi / lo > 1 + resolution:
-            mid = math.sqrt(lo * hi)
+                i = max(shrink(hi), i_min)
+                if ev(i):
+                    lo = i
+                else:
+                    hi = i
+    if stop is None:
+        while True:
+            if hi - lo <= 1:
+                stop = "adjacent"
+                break
+            if len(points) >= max_points:
+                stop = "count"
+                break
+            mid = sig2_index(math.sqrt(sig2_value(lo) * sig2_value(hi)))
+            mid = min(max(mid, lo + 1), hi - 1)
             if ev(mid):
                 lo = mid
             else:
                 hi = mid
-    for c in checks:
-        if not 0 < c < 1:
-            raise ValueError(f"a check is a fraction of the tolerance in (0, 1), not {c!r}")
-        if lo is not None and lo * c >= a_min:
-            ev(lo * c)
+    if lo is not None:
+        for c in checks:
+            j = sig2_index(sig2_value(lo) * c)
+            j = min(j, lo - 1)
+            if j >= i_min and j not in verdict:
+                ev(j)
+    passed = [sig2_value(j) for j, ok in verdict.items() if ok]
+    failed = [sig2_value(j) for j, ok in verdict.items() if not ok]
+    p_end = max(passed) if passed else None
+    f_end = min(failed) if failed else None
+    below = [a for a in passed if f_end is None or a < f_end]
     viol = monotonic_violations(points)
-    return {"tolerance": lo, "fail": hi, "points": points, "monotonic": not viol, "violations": viol,
-            "resolution": resolution}
+    return {"pass_ui_pp": p_end, "fail_ui_pp": f_end,
+            "inverted": p_end is not None and f_end is not None and f_end < p_end,
+            "conservative_ui_pp": max(below) if below else None, "stop": stop, "max_points": int(max_points),
+            "factor": float(factor), "points": points, "monotonic": not viol, "violations": viol}
+
+
+def sig2_text(v):
+    """v to two significant figures as text: 0.34, 1.0, 18; '-' for None."""
+    if v is None:
+        return "-"
+    v = sig2(v)
+    return f"{v:.{max(0, 1 - math.floor(math.log10(v)))}f}"
+
+
+def bracket_text(pass_ui_pp, fail_ui_pp):
+    """A point as its bracket, two significant figures: '0.34 / 0.35' (pass / fail), '-' for an end not
+    found."""
+    return f"{sig2_text(pass_ui_pp)} / {sig2_text(fail_ui_pp)}"
 
 
 def monotonic_violations(points, floor=LOG10_FLOOR, target=TARGET):

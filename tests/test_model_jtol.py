@@ -21,25 +21,66 @@ def linear(threshold, slope=40.0):
     return lambda a: -12.0 + slope * (a - threshold)
 
 
-@pytest.mark.parametrize("a0", [0.05, 0.37, 3.0])
-@pytest.mark.parametrize("threshold", [0.37, 1.9])
-def test_search_finds_a_known_threshold_from_either_side(a0, threshold):
-    r = jtol.search(linear(threshold), a0, resolution=0.02)
-    assert r["tolerance"] <= threshold < r["fail"]
-    assert r["fail"] / r["tolerance"] <= 1.02 + 1e-12
-    assert r["tolerance"] > threshold / 1.021          # a factor of 2 or a bracket's end would show
+def test_two_figure_grid_known_answers():
+    assert jtol.sig2(0.3449) == 0.34 and jtol.sig2(0.346) == 0.35 and jtol.sig2(18.4) == 18.0
+    assert jtol.sig2(9.96) == 10.0 and jtol.sig2(0.0995) == 0.1 and jtol.sig2(0.00123) == 0.0012
+    # neighbours on the grid: 0.99 then 1.0 then 1.1; 9.9 then 10 then 11
+    i = jtol.sig2_index(1.0)
+    assert [jtol.sig2_value(j) for j in (i - 1, i, i + 1)] == [0.99, 1.0, 1.1]
+    i = jtol.sig2_index(10.0)
+    assert [jtol.sig2_value(j) for j in (i - 1, i, i + 1)] == [9.9, 10.0, 11.0]
+    for v in (0.001, 0.034, 0.34, 3.4, 34.0, 0.99, 1.0):
+        assert jtol.sig2_value(jtol.sig2_index(v)) == v
+    assert jtol.sig2_text(0.34) == "0.34" and jtol.sig2_text(1.0) == "1.0" and jtol.sig2_text(18.4) == "18"
+    assert jtol.bracket_text(0.34, 0.35) == "0.34 / 0.35" and jtol.bracket_text(None, 0.001) == "- / 0.0010"
+    for bad in (0.0, -1.0, float("nan"), float("inf"), "0.3", True):
+        with pytest.raises(ValueError):
+            jtol.sig2_index(bad)
+    with pytest.raises(ValueError):
+        jtol.sig2_value(1.5)
+
+
+@pytest.mark.parametrize("start", [0.4, 1.0, 2.5])
+@pytest.mark.parametrize("threshold", [0.372, 1.93, 18.4])
+def test_search_brackets_a_known_threshold_from_either_side(start, threshold):
+    r = jtol.search(linear(threshold), start * threshold)
+    # the bracket: adjacent two-figure values, pass below the threshold, fail above, ordered
+    assert r["stop"] == "adjacent"
+    assert r["pass_ui_pp"] <= threshold < r["fail_ui_pp"]
+    assert jtol.sig2_index(r["fail_ui_pp"]) - jtol.sig2_index(r["pass_ui_pp"]) == 1
+    below = jtol.sig2_index(threshold)
+    below -= jtol.sig2_value(below) > threshold
+    assert r["pass_ui_pp"] == jtol.sig2_value(below)        # the largest two-figure value at or below it
+    assert not r["inverted"] and r["conservative_ui_pp"] == r["pass_ui_pp"]
     assert r["monotonic"] and r["violations"] == []
+    assert all(p[0] == jtol.sig2(p[0]) for p in r["points"])      # every amplitude tried has two figures
+    assert len(r["points"]) <= r["max_points"]
 
 
-def test_search_of_a_step_and_of_its_ends():
-    step = lambda a: -40.0 if a <= 0.8 else -2.0        # noqa: E731
-    r = jtol.search(step, 0.1, resolution=0.01)
-    assert 0.8 / 1.011 < r["tolerance"] <= 0.8 < r["fail"]
-    # everything passes up to a_max: no failing amplitude; nothing passes down to a_min: no tolerance
+def test_search_known_brackets():
+    assert jtol.bracket_text(*(jtol.search(linear(0.372), 0.3)[k] for k in ("pass_ui_pp", "fail_ui_pp"))) \
+        == "0.37 / 0.38"
+    r = jtol.search(linear(18.4), 30.0)
+    assert (r["pass_ui_pp"], r["fail_ui_pp"]) == (18.0, 19.0)
+
+
+def test_search_stops_by_count():
+    # from far above, three amplitudes do not reach the bracket's adjacent ends: stop 'count' with three points
+    r = jtol.search(linear(0.372), 40.0, max_points=3)
+    assert r["stop"] == "count" and len(r["points"]) == 3 and r["pass_ui_pp"] is None
+    assert r["fail_ui_pp"] == min(p[0] for p in r["points"])
+    r = jtol.search(linear(0.372), 0.3, factor=2.0, max_points=3)
+    assert r["stop"] == "count" and len(r["points"]) == 3
+    assert r["pass_ui_pp"] < 0.372 < r["fail_ui_pp"]
+    assert jtol.sig2_index(r["fail_ui_pp"]) - jtol.sig2_index(r["pass_ui_pp"]) > 1
+
+
+def test_search_of_its_ends():
+    # everything passes up to a_max: no failing amplitude; nothing passes down to a_min: no passing one
     r = jtol.search(lambda a: -20.0, 1.0, a_max=4.0)
-    assert r["tolerance"] == 4.0 and r["fail"] is None
+    assert r["pass_ui_pp"] == 4.0 and r["fail_ui_pp"] is None and r["stop"] == "a_max"
     r = jtol.search(lambda a: 0.0, 1.0, a_min=0.5)
-    assert r["tolerance"] is None and r["fail"] == 0.5
+    assert r["pass_ui_pp"] is None and r["fail_ui_pp"] == 0.5 and r["stop"] == "a_min"
 
 
 def test_non_monotonic_estimates_are_listed_in_either_order():
@@ -52,30 +93,33 @@ def test_non_monotonic_estimates_are_listed_in_either_order():
     # an incomplete failing value is a lower bound: not compared with a fail below it
     assert jtol.monotonic_violations([(0.2, -3.0, True), (0.3, -5.0, False)]) == []
     assert jtol.monotonic_violations([(0.2, -3.0, True), (0.3, -5.0, True)]) == [(0.2, -3.0, 0.3, -5.0)]
-    # the search reports the dip it met (0.3 gives -20, 0.335 gives -25) rather than hiding it
+    # the search reports the dip it met (0.30 gives -20, 0.34 gives -25) rather than hiding it
     dip = lambda a: -20.0 if a < 0.33 else -25.0 if a < 0.37 else -2.0  # noqa: E731
-    r = jtol.search(dip, 0.3, resolution=0.02)
+    r = jtol.search(dip, 0.3)
     assert not r["monotonic"] and (0.3, -20.0) == r["violations"][0][:2] and r["violations"][0][3] == -25.0
-    assert 0.37 / 1.021 < r["tolerance"] < 0.37
+    assert (r["pass_ui_pp"], r["fail_ui_pp"]) == (0.36, 0.37)
 
 
-def test_check_below_the_tolerance_shows_a_fail_the_bisection_missed():
-    # passes up to 0.37 but for a failing band 0.33..0.36: the bisection from 0.365 never enters the band; the
-    # check at 0.95 x the tolerance (0.351) does, and the search lists it as a pass above a fail
-    band = lambda a: -2.0 if (0.33 < a < 0.36 or a > 0.37) else -20.0   # noqa: E731
-    plain = jtol.search(band, 0.365)
-    assert plain["monotonic"]
-    r = jtol.search(band, 0.365, checks=(0.95,))
-    assert 0.37 / 1.021 < r["tolerance"] <= 0.37
-    assert not r["monotonic"]
+def test_check_below_the_passing_end_shows_an_inverted_bracket():
+    # passes up to 0.37 but for a failing band 0.33..0.355: the bisection from 0.36 never enters the band; the
+    # check at 0.95 x the passing end (0.3515 -> 0.35) does: the bracket is inverted, the fail listed
+    band = lambda a: -2.0 if (0.33 < a < 0.355 or a > 0.37) else -20.0   # noqa: E731
+    plain = jtol.search(band, 0.36)
+    assert plain["monotonic"] and not plain["inverted"] and (plain["pass_ui_pp"], plain["fail_ui_pp"]) == (0.37, 0.38)
+    r = jtol.search(band, 0.36, checks=(0.95,))
+    assert (r["pass_ui_pp"], r["fail_ui_pp"]) == (0.37, 0.35)     # the largest pass, the smallest fail tried
+    assert r["inverted"] and not r["monotonic"]
+    assert r["conservative_ui_pp"] is None        # no pass tried below the fail at 0.35
     a1, v1, a2, v2 = r["violations"][0]
-    assert 0.33 < a1 < 0.36 and v1 == -2.0 and v2 == -20.0 and a2 > a1
-    with pytest.raises(ValueError):
-        jtol.search(band, 0.365, checks=(1.5,))
+    assert a1 == 0.35 and v1 == -2.0 and v2 == -20.0 and a2 > a1
+    for bad in (1.5, 0.0, True):
+        with pytest.raises(ValueError):
+            jtol.search(band, 0.36, checks=(bad,))
 
 
 @pytest.mark.parametrize("bad", [dict(a0=-1.0), dict(a0=float("nan")), dict(a0=1.0, factor=1.0),
-                                 dict(a0=1.0, resolution=0.0), dict(a0=100.0), dict(a0=True)])
+                                 dict(a0=1.0, max_points=1), dict(a0=1.0, max_points=2.5), dict(a0=100.0),
+                                 dict(a0=True), dict(a0=1.0, a_min=0.51, a_max=0.509)])
 def test_search_rejects_garbled_inputs(bad):
     kw = dict(bad)
     a0 = kw.pop("a0")
@@ -270,27 +314,181 @@ def test_bench_reads_the_logic_latency(tmp_path):
     (tmp_path / "rtl" / "giquart_logic.sv").write_text("// latency_words = 1 and latency_words = 2\n")
     with pytest.raises(ValueError):
         b.logic_latency(tmp_path)
-    # the runs: three seeds at three start phases from 1 MHz up, one below; both ppm each
-    assert len(b.run_list(1e6)) == 6 and len(b.run_list(0.5e6)) == 2
-    assert {r[0] for r in b.run_list(10e6)} == {1000.0, -1000.0}
+
+
+def load_bench(name="jtol_bench"):
+    import importlib.util
+    spec = importlib.util.spec_from_file_location(name, ROOT / "bench" / "model" / "jtol.py")
+    bench = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(bench)
+    return bench
 
 
 def test_short_run_with_no_passing_amplitude_prints_no_figure_and_exits_2(monkeypatch, capsys, tmp_path):
     """A closed eye (the estimate above 1e-12 at every amplitude) is a result: no jtol_uipp_10mhz, exit 2;
-    a passing search prints the figure and exits 0."""
-    import importlib.util
-    spec = importlib.util.spec_from_file_location("jtol_bench", ROOT / "bench" / "model" / "jtol.py")
-    bench = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(bench)
+    a passing search prints the figure and exits 0; the tracking mode's figure is jtol_uipp_10mhz, the
+    specification's loop's jtol_uipp_10mhz_spec."""
+    bench = load_bench()
     monkeypatch.setattr(bench.mp, "load", lambda path: object())
     monkeypatch.setattr(bench, "mode_eye", lambda p, mode: None)
-    closed = {"tolerance_ui_pp": None, "fail_ui_pp": 0.001, "points": [(0.43, -2.0, True), (0.001, -2.9, False)],
-              "expected_ui_pp": 0.179, "monotonic": True, "bits_per_point": 38400}
-    monkeypatch.setattr(bench, "search_task", lambda *a, **k: closed)
+    closed = {"pass_ui_pp": None, "fail_ui_pp": 0.001, "points": [(0.43, -2.0, True), (0.001, -2.9, False)],
+              "monotonic": True, "inverted": False, "stop": "a_min", "engaged_fraction_at_pass": None}
+    loops_seen = []
+
+    def fake(res):
+        def task(me, f, nb, runs, latency, loop, full):
+            loops_seen.append(loop)
+            return res(loop)
+        return task
+
+    monkeypatch.setattr(bench, "search_task", fake(lambda loop: closed))
     assert bench.main([str(tmp_path / "p.json"), "--short", "--loop-latency-words", "1"]) == 2
     out = capsys.readouterr().out
     assert "jtol_uipp_10mhz =" not in out and "none" in out and "0.001" in out
-    opened = dict(closed, tolerance_ui_pp=0.1993, fail_ui_pp=0.2021)
-    monkeypatch.setattr(bench, "search_task", lambda *a, **k: opened)
-    assert bench.main([str(tmp_path / "p.json"), "--short", "--loop-latency-words", "1"]) == 0
-    assert "jtol_uipp_10mhz = 0.1993" in capsys.readouterr().out
+    assert loops_seen == ["ship"]          # the model bench's figure is the loop that ships
+    opened = {"ship": dict(closed, pass_ui_pp=0.34, fail_ui_pp=0.35, stop="adjacent", engaged_fraction_at_pass=1.0),
+              "spec": dict(closed, pass_ui_pp=0.21, fail_ui_pp=0.22, stop="adjacent")}
+    monkeypatch.setattr(bench, "search_task", fake(lambda loop: opened[loop]))
+    loops_seen.clear()
+    assert bench.main([str(tmp_path / "p.json"), "--short", "--loops", "ship,spec", "--loop-latency-words", "1"]) == 0
+    out = capsys.readouterr().out
+    assert loops_seen == ["ship", "spec"]
+    assert "jtol_uipp_10mhz = 0.34" in out and "jtol_fail_uipp_10mhz = 0.35" in out
+    assert "jtol_uipp_10mhz_spec = 0.21" in out and "jtol_fail_uipp_10mhz_spec = 0.22" in out
+    # one loop closed, the other open: the open one's figure, exit 2
+    monkeypatch.setattr(bench, "search_task", fake(lambda loop: closed if loop == "spec" else opened[loop]))
+    assert bench.main([str(tmp_path / "p.json"), "--short", "--loops", "ship,spec", "--loop-latency-words", "1"]) == 2
+    out = capsys.readouterr().out
+    assert "jtol_uipp_10mhz = 0.34" in out and "jtol_uipp_10mhz_spec =" not in out
+
+
+def test_bench_runs_and_run_lengths():
+    b = load_bench("jtol_bench_runs")
+    # ten jitter periods a run from 1 MHz up, three below, at least 400 words; 8 ns words
+    assert b.run_words(1e6) == 1250 and b.run_words(2e6) == 625 and b.run_words(10e6) == 400
+    assert b.run_words(0.5e6) == 750 and b.run_words(0.1e6) == 3750 and b.run_words(0.05e6) == 7500
+    assert b.SETTLE_WORDS == 600
+    # seeds 1 and 2 at start phases 0 and pi, both ppm: the same four runs at every frequency
+    assert b.run_list(0.1e6) == b.run_list(10e6) == [(1000.0, 1, 0.0), (-1000.0, 1, 0.0), (1000.0, 2, math.pi),
+                                                      (-1000.0, 2, math.pi)]
+    assert b.LOOPS == {"ship": True, "spec": False}
+    # the starts: the specification's loop above its slew line, the tracking mode a quarter of that (0.3 at least)
+    spec, ship = b.start_ui_pp(0.1e6, "qr", "spec"), b.start_ui_pp(0.1e6, "qr", "ship")
+    assert spec == pytest.approx(jtol.expected_uipp(0.1e6, "qr") + 0.25) and ship == pytest.approx(spec / 4)
+    assert b.start_ui_pp(10e6, "qr", "ship") == 0.3
+    with pytest.raises(ValueError):
+        b.start_ui_pp(1e6, "qr", "holdoff")
+
+
+def test_bench_search_task_takes_the_loop_and_common_runs(synth_eye):
+    b = load_bench("jtol_bench_task")
+    fake = Untracked(1000)
+    for loop, holdoff in (("ship", True), ("spec", False)):
+        fake.calls.clear()
+        r = b.search_task(synth_eye, 1e6, False, b.run_list(), 1, loop, tracker=fake)
+        assert r["loop"] == loop and r["holdoff"] is holdoff and r["stop"] == "adjacent"
+        assert r["pass_ui_pp"] < r["fail_ui_pp"] and r["bracket"] == jtol.bracket_text(r["pass_ui_pp"],
+                                                                                      r["fail_ui_pp"])
+        assert r["words"] == 1250 and r["settle_words"] == 600 and r["periods_per_run"] == pytest.approx(10.0)
+        assert all(c["holdoff"] is holdoff and c["words"] == 1250 and c["settle_words"] == 600 for c in fake.calls)
+        by_a = {}
+        for c in fake.calls:
+            by_a.setdefault(c["amplitude"], set()).add((c["ppm"], c["seed"], c["start_phase"]))
+        assert len(by_a) >= 3
+        full = set(b.run_list())
+        # every amplitude takes runs out of the same four (a failing point stops at its first failing run)
+        assert all(s <= full for s in by_a.values())
+        assert any(s == full for s in by_a.values())
+
+
+def test_bench_rejects_garbled_loops(tmp_path):
+    params = ROOT / "tests" / "cases" / "model_params_tt.json"
+    for bad in ("holdoff", "ship,ship", ","):
+        r = run_bench(str(params), "--out", str(tmp_path), "--loops", bad)
+        assert r.returncode == 1 and "loop" in r.stderr
+
+
+# --- both loops, common random numbers, and a loop that cannot track
+class Untracked:
+    """track()'s stand-in for a loop that cannot track: the sampling instants hold still, so each position
+    against its jittered bit is tau_c - J(psi), J = A/2 UI sin(psi), over an even spread of phases psi; every
+    call is recorded (its ppm, seed, start phase, amplitude, words, settling and loop)."""
+
+    def __init__(self, n=4000):
+        self.calls = []
+        self.psi = (np.arange(n) + 0.5) * 2 * np.pi / n
+
+    def __call__(self, params, ppm, latency, words, tau_c, settle_words=200, seed=1, mode="qr", holdoff=False,
+                 lane_kwargs=None, **kw):
+        a, f, ph = lane_kwargs["sj"]
+        self.calls.append({"ppm": ppm, "seed": seed, "start_phase": ph, "amplitude": a, "freq": f, "words": words,
+                           "settle_words": settle_words, "holdoff": holdoff, "latency": latency})
+        from model import modes
+        n_data = len(modes.DATA_SAMPLERS[mode])
+        tau = tau_c - 0.5 * a * params.ui_s * np.sin(self.psi)
+        rec = {"sj_phase_rad": np.tile(self.psi, (n_data, 1)), "steps_up": 0, "steps_down": 0, "words": words,
+               "settle_words": settle_words, "engaged_words": 0, "blocked_steps": 0}
+        return np.tile(tau, (n_data, 1)), rec
+
+
+def eye_margin_s(me, target=-12.0):
+    """The eye's own margin: the smaller distance from tau_c to where the lane's estimate at one fixed position
+    (every data sampler there) reaches the target."""
+    tau = me.eye.tau
+    c = int(np.argmin(np.abs(tau - me.eye.tau_c)))
+
+    def bad(i):
+        return me.lane_log10(me.plain([np.array([tau[i]])] * len(me.data))) > target
+
+    right = next(i for i in range(c, len(tau)) if bad(i))
+    left = next(i for i in range(c, -1, -1) if bad(i))
+    return min(tau[right] - me.eye.tau_c, me.eye.tau_c - tau[left])
+
+
+def test_a_loop_that_cannot_track_gives_the_eyes_own_margin(synth_eye):
+    # positions tau_c -+ A/2 UI: the estimate passes while A/2 UI stays inside the eye's margin m, so the bracket
+    # holds 2 m / UI (a little above it: the positions dwell near the jitter's peaks but not all there)
+    fake = Untracked()
+    m = eye_margin_s(synth_eye)
+    assert 150e-12 < m < 250e-12
+    expect = 2 * m / 500e-12
+    runs = [(1000.0, 1, 0.0), (-1000.0, 2, math.pi)]
+
+    def fn(a):
+        est = jtol.estimate_point(synth_eye, a, 5e6, runs, 1, settle_words=600, words=400, tracker=fake)
+        return est["log10_ber"], est["complete"]
+
+    r = jtol.search(fn, 0.5)
+    assert r["stop"] == "adjacent" and not r["inverted"]
+    assert expect * 0.99 <= r["pass_ui_pp"] <= expect * 1.08      # a factor of 2 (pp against peak) would show
+    assert r["fail_ui_pp"] > expect
+
+
+def test_estimate_passes_the_loop_and_the_same_runs_at_every_amplitude(synth_eye):
+    fake = Untracked(400)
+    runs = [(1000.0, 1, 0.0), (-1000.0, 1, 0.0), (1000.0, 2, math.pi), (-1000.0, 2, math.pi)]
+    for holdoff in (True, False):
+        fake.calls.clear()
+        for a in (0.2, 0.5):
+            est = jtol.estimate_point(synth_eye, a, 1e6, runs, 1, settle_words=600, words=1250, holdoff=holdoff,
+                                      tracker=fake)
+            assert est["holdoff"] is holdoff
+        assert all(c["holdoff"] is holdoff for c in fake.calls)
+        at = {a: [(c["ppm"], c["seed"], c["start_phase"], c["words"], c["settle_words"]) for c in fake.calls
+                  if c["amplitude"] == a] for a in (0.2, 0.5)}
+        assert at[0.2] == at[0.5] == [(p, s, ph, 1250, 600) for p, s, ph in runs]   # common random numbers
+    for bad in ("yes", 1, None):
+        with pytest.raises(ValueError):
+            jtol.estimate_point(synth_eye, 0.2, 1e6, runs, 1, holdoff=bad, tracker=fake)
+    with pytest.raises(ValueError):
+        jtol.estimate_point(synth_eye, 0.2, 1e6, [], 1, tracker=fake)
+
+
+def test_the_real_tracker_takes_the_loop(synth_eye):
+    # the tracking mode's hold-off engages (its gate opens after 256 + 64 words of tracking) and blocks steps;
+    # the specification's loop never engages it
+    runs = [(1000.0, 1, 0.0)]
+    ship = jtol.estimate_point(synth_eye, 0.05, 10e6, runs, 1, settle_words=400, words=200, holdoff=True)
+    spec = jtol.estimate_point(synth_eye, 0.05, 10e6, runs, 1, settle_words=400, words=200, holdoff=False)
+    assert ship["runs"][0]["engaged_words"] == 200 and ship["runs"][0]["blocked_steps"] > 0
+    assert spec["runs"][0]["engaged_words"] == 0 and spec["runs"][0]["blocked_steps"] == 0

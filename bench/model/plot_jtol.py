@@ -1,11 +1,15 @@
-"""Plot the jitter tolerance of each data-rate mode from a sweep of bench/model/jtol.py (its jtol.json).
+"""Plot the jitter tolerance of both loops in each data-rate mode from sweeps of bench/model/jtol.py (their
+jtol.json files, merged: one sweep, or the pieces of one, e.g. QR in one run and HR and FR in another).
 
-    python bench/model/plot_jtol.py JTOL.json OUT.png --label "model, slow, PARAMS, build/jtol"
+    python bench/model/plot_jtol.py JTOL.json [JTOL.json ...] OUT.png --label "model, slow, PARAMS, RUN"
 
-Log-log, UI pp (of each mode's UI) against the jitter's frequency: each mode's tolerance (solid, markers; a hollow
-marker where the eye's neighbours moved with the jitter), the slew line (slew_ppm - 1000) / (pi f UI) of each
-mode dashed, and the extra searches of the other eye at 10 and 50 MHz as crosses. No standard's mask is drawn.
-The title names the generator and the run; the figures are the model's statistical estimates.
+One panel a mode (QR, HR, FR), log-log, UI pp of the mode's UI against the jitter's frequency: each loop's
+curve through the passing ends of its brackets (the tracking mode that ships solid, the specification's loop
+dashed), each point's bracket as a bar from its passing to its failing end, a hollow marker where the eye's
+neighbours moved with the jitter, a red ring where a fail lay below the passing end (an inverted bracket), and
+the specification's loop's slew line (slew_ppm - 1000) / (pi f UI) dotted. No standard's mask is drawn. The
+title names the generator and the run (the label); the figures are the model's statistical estimates. A
+missing or garbled file, results of different params files, or one search twice exit 1.
 """
 import argparse
 import json
@@ -17,58 +21,97 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-COLOURS = {"qr": "tab:blue", "hr": "tab:orange", "fr": "tab:green"}
-NAMES = {"qr": "QR 2 Gb/s", "hr": "HR 1 Gb/s", "fr": "FR 500 Mb/s"}
+MODES = ("qr", "hr", "fr")
+NAMES = {"qr": "QR 2 Gb/s (UI 500 ps)", "hr": "HR 1 Gb/s (UI 1 ns)", "fr": "FR 500 Mb/s (UI 2 ns)"}
+LOOPS = {"ship": ("tracking mode (HOLDOFF 1, ships)", "tab:blue", "-", "o"),
+         "spec": ("specification's loop (HOLDOFF 0)", "tab:orange", "--", "s")}
+
+
+def load(paths):
+    """The sweep results of every file, merged; raises ValueError on a garbled file, files of different params
+    or a search (loop, mode, frequency, role) found twice."""
+    results, params = [], set()
+    for path in paths:
+        try:
+            with open(path) as f:
+                data = json.load(f)
+            rs = data["results"]
+            params.add(data["params"])
+        except (OSError, ValueError, KeyError, TypeError) as e:
+            raise ValueError(f"{path}: {e}") from None
+        if not isinstance(rs, list) or not rs:
+            raise ValueError(f"{path}: no results")
+        for r in rs:
+            if not isinstance(r, dict) or any(k not in r for k in ("loop", "mode", "freq_hz", "role", "pass_ui_pp",
+                                                                   "fail_ui_pp", "neighbours")):
+                raise ValueError(f"{path}: a result without its loop, mode, frequency, role or bracket")
+        results += rs
+    if len(params) != 1:
+        raise ValueError(f"the sweeps are of different params files: {sorted(params)}")
+    keys = [(r["loop"], r["mode"], r["freq_hz"], r["role"]) for r in results]
+    if len(set(keys)) != len(keys):
+        raise ValueError("a search is in more than one file")
+    return results
 
 
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.strip().splitlines()[0])
-    ap.add_argument("jtol")
-    ap.add_argument("out")
-    ap.add_argument("--label", required=True, help="the run, for the title")
+    ap.add_argument("files", nargs="+", help="jtol.json files, then the PNG to write")
+    ap.add_argument("--label", required=True, help="the run and its params file, for the title")
     a = ap.parse_args(argv)
-    try:
-        with open(a.jtol) as f:
-            data = json.load(f)
-        results = data["results"]
-        if not isinstance(results, list) or not results:
-            raise ValueError("no results")
-    except (OSError, ValueError, KeyError, TypeError) as e:
-        print(f"plot_jtol: {a.jtol}: {e}", file=sys.stderr)
+    if len(a.files) < 2:
+        print("plot_jtol: give at least one jtol.json and the PNG to write", file=sys.stderr)
         return 1
-    fig, ax = plt.subplots(figsize=(6.4, 4.2), dpi=90)
-    modes_seen = [m for m in ("qr", "hr", "fr") if any(r["mode"] == m for r in results)]
-    for m in modes_seen:
-        rs = sorted((r for r in results if r["mode"] == m and r["role"] == "sweep"), key=lambda r: r["freq_hz"])
-        if not rs:
-            continue
-        f = np.array([r["freq_hz"] for r in rs]) / 1e6
-        tol = np.array([np.nan if r["tolerance_ui_pp"] is None else r["tolerance_ui_pp"] for r in rs])
-        c = COLOURS[m]
-        ax.plot(f, tol, "-", color=c, lw=1.4, label=f"{NAMES[m]} (slew {rs[0]['slew_ppm']:.0f} ppm)")
-        for fi, ti, r in zip(f, tol, rs):
-            ax.plot(fi, ti, "o", color=c, ms=5, mfc="white" if r["neighbours"] else c)
-        ff = np.geomspace(f.min() * 0.8, f.max() * 1.25, 50)
-        ax.plot(ff, rs[0]["expected_ui_pp"] * rs[0]["freq_hz"] / (ff * 1e6), "--", color=c, lw=0.9)
-        for r in results:
-            if r["mode"] == m and r["role"] == "compare" and r["tolerance_ui_pp"] is not None:
-                ax.plot(r["freq_hz"] / 1e6, r["tolerance_ui_pp"], "x", color=c, ms=6)
-    tols = [r["tolerance_ui_pp"] for r in results if r["tolerance_ui_pp"] is not None]
-    if tols:
-        ax.set_ylim(0.5 * min(tols), 2 * max(tols))
-    ax.set_xscale("log")
-    ax.set_yscale("log")
-    ax.set_xlabel("sinusoidal jitter frequency (MHz)")
-    ax.set_ylabel("tolerated jitter at 1e-12 (UI pp of the mode)")
-    ax.grid(True, which="both", lw=0.3)
-    ax.plot([], [], "k--", lw=0.9, label="slew line (slew - 1000 ppm) / (pi f UI)")
-    ax.plot([], [], "ko", mfc="white", ms=5, label="eye's neighbours moved by the jitter")
-    ax.plot([], [], "kx", ms=6, label="the other eye (10, 50 MHz)")
-    ax.legend(fontsize=7, loc="upper right")
-    ax.set_title(f"Jitter tolerance, model estimate, +-1000 ppm, spec loop\n{a.label} (bench/model/plot_jtol.py)",
+    *paths, out = a.files
+    try:
+        results = load(paths)
+    except ValueError as e:
+        print(f"plot_jtol: {e}", file=sys.stderr)
+        return 1
+    fig, axes = plt.subplots(1, 3, figsize=(10.5, 3.9), dpi=80, sharex=True)
+    for ax, m in zip(axes, MODES):
+        ax.set_title(NAMES[m], fontsize=8)
+        slew = None
+        for lp, (name, c, ls, mk) in LOOPS.items():
+            rs = sorted((r for r in results if r["mode"] == m and r["loop"] == lp and r["role"] == "sweep"),
+                        key=lambda r: r["freq_hz"])
+            if not rs:
+                continue
+            slew = slew or rs[0]
+            f = np.array([r["freq_hz"] for r in rs]) / 1e6
+            p = np.array([np.nan if r["pass_ui_pp"] is None else r["pass_ui_pp"] for r in rs])
+            ax.plot(f, p, ls, color=c, lw=1.3, label=name)
+            for fi, r in zip(f, rs):
+                lo, hi = r["pass_ui_pp"], r["fail_ui_pp"]
+                if lo is not None:
+                    ax.plot(fi, lo, mk, color=c, ms=4, mfc="white" if r["neighbours"] else c)
+                    if r.get("inverted"):
+                        ax.plot(fi, lo, "o", color="red", ms=9, mfc="none", mew=1.0)
+                if lo is not None and hi is not None:
+                    ax.plot([fi, fi], sorted([lo, hi]), "-", color=c, lw=2.5, alpha=0.5)
+        if slew is not None:
+            fmin = min(r["freq_hz"] for r in results) / 1e6
+            fmax = max(r["freq_hz"] for r in results) / 1e6
+            ff = np.geomspace(fmin * 0.8, fmax * 1.25, 50)
+            ax.plot(ff, slew["expected_ui_pp"] * slew["freq_hz"] / (ff * 1e6), ":", color="grey", lw=1.0,
+                    label="slew line of the spec. loop")
+        ax.set_xscale("log")
+        ax.set_yscale("log")
+        ax.set_xlabel("jitter frequency (MHz)", fontsize=8)
+        ax.grid(True, which="both", lw=0.3)
+        ax.tick_params(labelsize=7)
+        tols = [r["pass_ui_pp"] for r in results if r["mode"] == m and r["pass_ui_pp"]]
+        if tols:
+            ax.set_ylim(0.5 * min(tols), 2 * max(tols))
+    axes[0].set_ylabel("tolerated jitter at 1e-12 (UI pp of the mode)", fontsize=8)
+    axes[0].plot([], [], "ko", mfc="white", ms=4, label="eye's neighbours moved")
+    axes[0].plot([], [], "o", color="red", ms=8, mfc="none", label="a fail below the pass")
+    axes[0].plot([], [], "-", color="grey", lw=2.5, alpha=0.5, label="bracket: pass to fail")
+    axes[0].legend(fontsize=6, loc="lower left")
+    fig.suptitle(f"Jitter tolerance, model estimate, +-1000 ppm, both loops (bench/model/plot_jtol.py)\n{a.label}",
                  fontsize=8)
     fig.tight_layout()
-    fig.savefig(a.out, dpi=90)
+    fig.savefig(out, dpi=80)
     return 0
 
 
