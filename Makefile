@@ -134,7 +134,7 @@ jtol: venv
 	mkdir -p $(JTOL_OUT)
 	$(PY) bench/model/jtol.py $(JTOL_PARAMS) --out $(JTOL_OUT) --jobs $(JTOL_JOBS) --loops $(JTOL_LOOPS) \
 	    --modes $(JTOL_MODES) --freqs-mhz $(JTOL_FREQS_MHZ)
-	$(MAKE) jtol-plot JTOL_JSONS="$(JTOL_OUT)/jtol.json" JTOL_LABEL="$(JTOL_LABEL)"
+	$(PY) bench/model/plot_jtol.py $(JTOL_OUT)/jtol.json docs/plots/jtol_slow.png --label "$(JTOL_LABEL)"
 
 jtol-plot: venv
 	$(PY) bench/model/plot_jtol.py $(JTOL_JSONS) docs/plots/jtol_slow.png --label "$(JTOL_LABEL)"

@@ -369,11 +369,12 @@ if {[info exists ::env(GIQUART_MODEL_PARAMS_ONLY)] && $::env(GIQUART_MODEL_PARAM
 #                  2, 600 settling words, a search over two-figure amplitudes; jtol_uipp_10mhz, the bracket's
 #                  passing end, no row; one process).
 #   jtol_spec      the same for the specification's loop (--loops spec: jtol_uipp_10mhz_spec, no row), a process
-#                  of its own beside it. Both together cost about 89 CPU s (6 and 8 amplitudes; by hand on the slow
-#                  params of the clean-clone CI run of e1d6441, build/co/short_both) where the one search of the
-#                  specification's loop took about 60: the tracking mode's figure is the loop that ships, and the
-#                  specification's beside it is what the binding rows take; as two processes of about 45 s each
-#                  the bench's wall stays where the one search left it. The whole curve is make jtol (docs/jtol.md).
+#                  of its own beside it. Both together cost about 89 CPU s (6 and 8 amplitudes, 0.34 and 0.20 UI
+#                  pp; by hand on the slow params of the clean-clone CI run of e1d6441, build/co/short_both) where
+#                  the one search it replaces (the specification's loop, three seeds) took about 60: the tracking
+#                  mode is the loop that ships, and the specification's loop beside it is the one the binding rows
+#                  take, so both are printed; as two processes of about 45 s each the jitter runs' wall stays
+#                  near the one search's. The whole curve is make jtol (docs/jtol.md).
 # A firmware error status (bringup.py's exit 2) is a result, not a failed simulation: its status lines are
 # printed and the bench goes on without that lock time, so its row has no figure and fails; after such an error
 # in QR the estimate runs the specification's loop alone at offset 0 (log10_ber keeps its row; margin_ui, which

@@ -492,3 +492,42 @@ def test_the_real_tracker_takes_the_loop(synth_eye):
     spec = jtol.estimate_point(synth_eye, 0.05, 10e6, runs, 1, settle_words=400, words=200, holdoff=False)
     assert ship["runs"][0]["engaged_words"] == 200 and ship["runs"][0]["blocked_steps"] > 0
     assert spec["runs"][0]["engaged_words"] == 0 and spec["runs"][0]["blocked_steps"] == 0
+
+
+# --- the plot's inputs
+def plot(*args):
+    return subprocess.run([sys.executable, str(ROOT / "bench" / "model" / "plot_jtol.py"), *args],
+                          capture_output=True, text=True, cwd=ROOT, timeout=120)
+
+
+def sweep_file(path, params, results):
+    import json
+    path.write_text(json.dumps({"params": params, "results": results}))
+    return str(path)
+
+
+def one_result(loop, mode, f, p, fl, inverted=False):
+    return {"loop": loop, "mode": mode, "freq_hz": f, "role": "sweep", "pass_ui_pp": p, "fail_ui_pp": fl,
+            "neighbours": f >= 20e6, "inverted": inverted, "expected_ui_pp": 0.18 * 10e6 / f}
+
+
+def test_plot_merges_parts_and_rejects_garbled_ones(tmp_path):
+    qr = [one_result(lp, "qr", f, 0.34, 0.35) for lp in ("ship", "spec") for f in (1e6, 10e6, 50e6)]
+    hr = [one_result(lp, "hr", f, 0.41, 0.42, inverted=f == 1e6) for lp in ("ship", "spec") for f in (1e6, 10e6)]
+    a = sweep_file(tmp_path / "a.json", "slow.json", qr)
+    b = sweep_file(tmp_path / "b.json", "slow.json", hr)
+    out = tmp_path / "p.png"
+    r = plot(a, b, str(out), "--label", "test")
+    assert r.returncode == 0, r.stderr
+    assert out.stat().st_size > 1000
+    # the same search in two parts, parts of different params, a garbled file, a result without its bracket
+    assert plot(a, a, str(out), "--label", "t").returncode == 1
+    c = sweep_file(tmp_path / "c.json", "fast.json", hr)
+    r = plot(a, c, str(out), "--label", "t")
+    assert r.returncode == 1 and "different params" in r.stderr
+    (tmp_path / "d.json").write_text("{oops")
+    assert plot(str(tmp_path / "d.json"), str(out), "--label", "t").returncode == 1
+    bad = [{k: v for k, v in qr[0].items() if k != "fail_ui_pp"}]
+    e = sweep_file(tmp_path / "e.json", "slow.json", bad)
+    assert plot(e, str(out), "--label", "t").returncode == 1
+    assert plot(str(out), "--label", "t").returncode != 0          # no sweep file at all

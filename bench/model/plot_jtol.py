@@ -6,8 +6,8 @@ jtol.json files, merged: one sweep, or the pieces of one, e.g. QR in one run and
 One panel a mode (QR, HR, FR), log-log, UI pp of the mode's UI against the jitter's frequency: each loop's
 curve through the passing ends of its brackets (the tracking mode that ships solid, the specification's loop
 dashed), each point's bracket as a bar from its passing to its failing end, a hollow marker where the eye's
-neighbours moved with the jitter, a red ring where a fail lay below the passing end (an inverted bracket), and
-the specification's loop's slew line (slew_ppm - 1000) / (pi f UI) dotted. No standard's mask is drawn. The
+neighbours moved with the jitter, a red ring where a fail lay below the passing end (an inverted bracket), a
+hollow triangle at the smallest failing amplitude where none passed, and the specification's loop's slew line (slew_ppm - 1000) / (pi f UI) dotted. No standard's mask is drawn. The
 title names the generator and the run (the label); the figures are the model's statistical estimates. A
 missing or garbled file, results of different params files, or one search twice exit 1.
 """
@@ -20,6 +20,7 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
+from matplotlib.ticker import FuncFormatter  # noqa: E402
 
 MODES = ("qr", "hr", "fr")
 NAMES = {"qr": "QR 2 Gb/s (UI 500 ps)", "hr": "HR 1 Gb/s (UI 1 ns)", "fr": "FR 500 Mb/s (UI 2 ns)"}
@@ -68,7 +69,7 @@ def main(argv=None):
     except ValueError as e:
         print(f"plot_jtol: {e}", file=sys.stderr)
         return 1
-    fig, axes = plt.subplots(1, 3, figsize=(10.5, 3.9), dpi=80, sharex=True)
+    fig, axes = plt.subplots(1, 3, figsize=(10.5, 4.4), dpi=80, sharex=True)
     for ax, m in zip(axes, MODES):
         ax.set_title(NAMES[m], fontsize=8)
         slew = None
@@ -89,6 +90,8 @@ def main(argv=None):
                         ax.plot(fi, lo, "o", color="red", ms=9, mfc="none", mew=1.0)
                 if lo is not None and hi is not None:
                     ax.plot([fi, fi], sorted([lo, hi]), "-", color=c, lw=2.5, alpha=0.5)
+                if lo is None and hi is not None:
+                    ax.plot(fi, hi, "v", color=c, ms=7, mfc="white")     # nothing passed down to here
         if slew is not None:
             fmin = min(r["freq_hz"] for r in results) / 1e6
             fmax = max(r["freq_hz"] for r in results) / 1e6
@@ -100,17 +103,23 @@ def main(argv=None):
         ax.set_xlabel("jitter frequency (MHz)", fontsize=8)
         ax.grid(True, which="both", lw=0.3)
         ax.tick_params(labelsize=7)
-        tols = [r["pass_ui_pp"] for r in results if r["mode"] == m and r["pass_ui_pp"]]
+        tols = [v for r in results if r["mode"] == m for v in (r["pass_ui_pp"], r["fail_ui_pp"]) if v]
         if tols:
-            ax.set_ylim(0.5 * min(tols), 2 * max(tols))
+            ax.set_ylim(0.6 * min(tols), 1.6 * max(tols))
+        plain = FuncFormatter(lambda v, _: f"{v:g}")
+        ax.yaxis.set_major_formatter(plain)
+        ax.yaxis.set_minor_formatter(FuncFormatter(lambda v, _: f"{v:g}" if f"{v:.0e}"[0] in "25" else ""))
+        ax.xaxis.set_major_formatter(plain)
     axes[0].set_ylabel("tolerated jitter at 1e-12 (UI pp of the mode)", fontsize=8)
     axes[0].plot([], [], "ko", mfc="white", ms=4, label="eye's neighbours moved")
-    axes[0].plot([], [], "o", color="red", ms=8, mfc="none", label="a fail below the pass")
+    axes[0].plot([], [], "o", color="red", ms=8, mfc="none", label="a fail below the pass (inverted bracket)")
     axes[0].plot([], [], "-", color="grey", lw=2.5, alpha=0.5, label="bracket: pass to fail")
-    axes[0].legend(fontsize=6, loc="lower left")
+    axes[0].plot([], [], "kv", mfc="white", ms=6, label="no pass: the smallest fail")
+    handles, labels = axes[0].get_legend_handles_labels()
+    fig.legend(handles, labels, fontsize=7, loc="lower center", ncol=4, frameon=False)
     fig.suptitle(f"Jitter tolerance, model estimate, +-1000 ppm, both loops (bench/model/plot_jtol.py)\n{a.label}",
                  fontsize=8)
-    fig.tight_layout()
+    fig.tight_layout(rect=(0, 0.1, 1, 1))
     fig.savefig(out, dpi=80)
     return 0
 

@@ -114,14 +114,15 @@ the figures per mode and the jitter tolerance.
   specification's loop, 2,000 words a run) as a process of its own beside the bring-up, with their pulses
   from the bench channel as a scikit-rf Network (model/channel.py) checked against the front-end transient
   at 2 Gb/s; at tt the bring-up in HR and FR (bench/bringup/bringup.py --modes hr,fr); at slow the jitter
-  tolerance at 10 MHz (jtol_uipp_10mhz, QR, bench/model/jtol.py --short).
+  tolerance at 10 MHz in QR (bench/model/jtol.py --short): jtol_uipp_10mhz of the tracking mode that ships,
+  jtol_uipp_10mhz_spec of the specification's loop.
 - **The logic bench** locks in HR and FR from three start codes, tracks +-1000 ppm with the RTL's code word
   for word against model.loop.Loop(1, mode), counts planted errors, times a lane with no transitions out,
   and changes mode (QR, HR, FR, QR) one code a word.
 - **Not in CI** (make targets, results in docs/lane-modes.md, docs/jtol.md and the datasheet):
   `make lane-hr` and `make lane-fr` (the transistor lane at tt in the mode: knob GIQUART_MODE, about 16 and
-  32 minutes for the deck), `make jtol` (the jitter tolerance of the three modes at slow on the model, about
-  27 minutes on two processes; docs/plots/jtol_slow.png), `make bringup-modes` (the firmware in the three
+  32 minutes for the deck), `make jtol` (the jitter tolerance of both loops in the three modes at slow on the
+  model, about an hour on two processes; docs/plots/jtol_slow.png), `make bringup-modes` (the firmware in the three
   modes on the test case's parameters).
 
 ## Running it

@@ -379,31 +379,35 @@ gives an eye and a margin estimate through bench/model/channel_eye.py without a 
 
 ### Jitter tolerance (make jtol)
 
-Sinusoidal jitter on the transmitter's timing, the specification's loop at +1000 and -1000 ppm, the slow
-corner; at each frequency the largest amplitude (UI peak to peak of the mode's UI, 2 % resolution) at which
-the model's statistical estimate stays at or below 1e-12 (noise 1.37 mV rms and 2 ps rms random jitter
-assumed, as section 8), three seeds and jitter start phases from 1 MHz up (one below), three jitter periods
-and at least 400 words a run; from 20 MHz up the eye's neighbouring bits move with the jitter too. Model,
-`make jtol` on the slow corner's parameters of the clean-clone CI run of f942779 (2026-12-20, build/jtol:
-1,609 s, 3,163 CPU s on two processes; docs/jtol.md, plot docs/plots/jtol_slow.png). No standard's mask is
-drawn or claimed.
+Sinusoidal jitter on the transmitter's timing at +1000 and -1000 ppm, the slow corner, both of the logic's
+loops: the tracking mode that the firmware sets after lock and that ships (LOOP_CFG.HOLDOFF = 1) and the
+specification's loop (HOLDOFF = 0). Each point is a bracket, the largest passing and the smallest failing
+two-figure amplitude tried (UI peak to peak of the mode's UI) at which the model's statistical estimate stays
+at or below 1e-12 (noise 1.37 mV rms and 2 ps rms random jitter assumed, as section 8); seeds 1 and 2 at
+jitter start phases 0 and pi, the same runs at every amplitude; 600 settling words, then ten jitter periods a
+run from 1 MHz up (three below, at least 400 words); from 20 MHz up the eye's neighbouring bits move with the
+jitter too. Model, `make jtol` in two parts on the slow corner's parameters of the clean-clone CI run of
+e1d6441 (2026-12-21, build/co/jtol_qr and build/co/jtol_hrfr: 3,069 s wall, 5,752 CPU s on two processes;
+docs/jtol.md, plot docs/plots/jtol_slow.png). Passing ends (the failing end is the next two-figure value up
+unless marked):
 
-| f (MHz) | 0.05 | 0.1 | 0.2 | 0.5 | 1 | 2 | 5 | 7 | 10 | 14 | 20 | 50 |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| QR (UI pp of 500 ps) | 36.6 | 18.9 | 9.34 | 3.89 | 2.01 | 0.917 | 0.400 (about 0.34: below) | 0.274 | 0.199 | 0.263 | 0.407 | 0.383 |
-| HR (of 1 ns) | 11.1 | 5.92 | 3.23 | 1.60 | 0.943 | 0.594 | 0.403 | 0.365 | 0.414 | 0.441 | 0.468 | 0.461 |
-| FR (of 2 ns) | 2.90 | 1.75 | 1.13 | 0.719 | 0.563 | 0.493 | 0.474 | 0.476 | 0.488 | 0.496 | 0.499 | 0.499 |
+| f (MHz) | 0.05 | 0.1 | 0.2 | 0.5 | 1 | 2 | 5 | 10 | 20 | 50 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| QR, tracking mode (UI pp of 500 ps) | 13 | 3.6 | 1.4 | 0.79 | 0.52 | 0.45 | 0.31 | 0.34 | 0.35 | 0.37 |
+| QR, specification's loop | 36 | 18 | 9.3 (8.8 fails) | 3.8 | 1.8 | 0.98 | 0.45 | 0.20 | 0.43 | 0.36 |
+| HR, tracking mode (of 1 ns) | 8.8 (8.4 fails) | 2.2 | 0.91 | 0.60 | 0.49 | 0.41 | 0.40 | 0.40 | 0.41 | 0.41 |
+| HR, specification's loop | 11 | 5.9 | 3.2 | 1.5 | 0.93 | 0.60 | 0.39 | 0.37 | 0.48 | 0.47 |
+| FR, tracking mode (of 2 ns) | none (0.032 fails) | 0.23 | 0.34 | 0.40 | 0.34 | 0.39 | 0.40 | 0.41 | 0.41 | 0.42 |
+| FR, specification's loop | 2.9 | 1.7 | 1.1 | 0.71 | 0.56 | 0.51 | 0.47 | 0.48 | 0.49 | 0.51 |
 
-The expected slope: the loop slews at most one code a word (3,906 ppm), less on PRBS7, where a word steps
-only when more than three of its pairs vote alike (3,814 / 2,584 / 1,661 ppm in QR / HR / FR, docs/jtol.md),
-and the +-1000 ppm offset takes 1,000 of it; jitter of A UI peak to peak at f slews at pi A f UI, so the loop
-follows up to A = (slew - 1,000 ppm) / (pi f UI): -20 dB a decade. QR follows that line within 2 to 12 % from
-50 kHz to 10 MHz; HR and FR lie above theirs, since their wider eyes absorb the lag that builds beyond it,
-and flatten towards the eye's own margin at high frequencies. QR dips to about 0.2 UI pp at 7 to 14 MHz, below
-its 0.38 at 50 MHz, where the loop's lag and the jitter add; its cause was not established further. QR at
-5 MHz: the search's check below its answer failed, and a further run gave about 0.34 UI pp
-(docs/jtol.md); the table and the plot keep the search's 0.400. The model bench prints jtol_uipp_10mhz at
-slow (the same search at 10 MHz, QR): 0.1993 UI pp.
+Not met by the loop that ships, and no row judges it: at low jitter frequencies the tracking mode tolerates a
+fifth (QR, 0.1 MHz) to a third (HR) of the specification's loop's jitter, and in FR it cannot hold +-1000 ppm
+at all over a long run (its positions drift by about 88 ps each 6 us without jitter until it slips):
+docs/failures/jtol-tracking-mode.md. The specification's loop follows its slew line, (slew - 1,000 ppm) /
+(pi f UI) with a slew of 3,814 / 2,584 / 1,661 ppm in QR / HR / FR on PRBS7, within 0 to 9 % in QR up to 2 MHz;
+HR and FR lie above theirs. Both loops flatten towards the eye's own margin from about 5 MHz, 0.31 to 0.51
+UI pp but for QR's specification's loop at 10 MHz (0.20). The model bench prints at slow jtol_uipp_10mhz = 0.34 (the tracking mode, QR, 10 MHz) and
+jtol_uipp_10mhz_spec = 0.20 (the specification's loop), the sweep's figures.
 
 ## 7. Area
 
@@ -451,7 +455,7 @@ ngspice's devices are silent in transient, so no transistor run gives an error r
 | `docs/plots/bringup_trace.png` | the firmware's bring-up: code, offset and the sweep's error counts against time | firmware on the RTL and the model |
 | `docs/plots/rotator_layout.png` | the drawn rotator | layout |
 | `docs/plots/logic_layout.png` | the routed logic | routed layout |
-| `docs/plots/jtol_slow.png` | jitter tolerance of QR, HR and FR at slow, with each mode's slew line | model (`make jtol`, build/jtol; bench/model/plot_jtol.py) |
+| `docs/plots/jtol_slow.png` | jitter tolerance of both loops (the tracking mode that ships, the specification's loop) in QR, HR and FR at slow, each point's bracket, with the specification's loop's slew line | model (`make jtol` in two parts, build/co/jtol_qr and build/co/jtol_hrfr, on the slow params of the clean-clone CI run of e1d6441; bench/model/plot_jtol.py) |
 
 The channel loss, eyes, bathtubs, statistical eye, training trace and bring-up trace are redrawn from the
 clean-clone CI run of e1d6441 by `make plots-ci` (each title names the run); the layouts are of `make layout`
@@ -493,5 +497,8 @@ jitter tolerance of `make jtol` (docs/jtol.md).
   aimed at, and 10,937 CPU s (182 CPU minutes, /proc/stat) against the 150 aimed at (296 in the review run of
   65eabeb); on 2 cores (`taskset -c 0,1`) it was green in 5,274 s (87.9 minutes, 140 before), within the 90 aimed at
   (docs/lane-cost.md, "CI at less CPU", with what was tried).
-- The jitter tolerance is of the model at slow alone; QR's figure at 5 MHz is above what a further run at
-  that frequency gave (section 6, Jitter tolerance).
+- The jitter tolerance is of the model at slow alone. The tracking mode that ships tolerates far less
+  low-frequency jitter than the specification's loop (QR at 0.1 MHz 3.6 against 18 UI pp), and in FR it
+  does not hold +-1000 ppm over a 65 us run even without jitter (section 6, Jitter tolerance;
+  docs/failures/jtol-tracking-mode.md). Two of the 60 brackets are inverted (a fail below the passing end:
+  QR's specification's loop at 0.2 MHz, HR's tracking mode at 50 kHz).

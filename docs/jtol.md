@@ -1,57 +1,74 @@
-# Jitter tolerance of each data-rate mode (model)
+# Jitter tolerance of both loops in each data-rate mode (model)
 
-How much sinusoidal jitter on the transmitter's timing the receiver's loop and eye take, at each jitter frequency,
-in each data-rate mode (QR 2 Gb/s, HR 1 Gb/s, FR 500 Mb/s), at the slow corner. Every figure here is the model's
-statistical estimate (model/jtol.py, bench/model/jtol.py), not a transistor run. No standard's mask is drawn or
-claimed.
+How much sinusoidal jitter on the transmitter's timing the receiver takes, at each jitter frequency, in each
+data-rate mode (QR 2 Gb/s, HR 1 Gb/s, FR 500 Mb/s), at the slow corner, for both of the logic's loops:
 
-    make jtol [JTOL_PARAMS=FILE] [JTOL_JOBS=2]    # build/jtol/jtol.json, jtol.txt, docs/plots/jtol_slow.png
-    .venv/bin/python bench/model/jtol.py --short PARAMS.json      # jtol_uipp_10mhz (QR, 10 MHz)
+- **the tracking mode**, the loop that ships: the firmware sets LOOP_CFG.HOLDOFF = 1 after lock (a step
+  blocks a second step the same way for two words, engaged while the net slew over the last 256 words stays
+  at or below 72 codes, 1,099 ppm; model.track(..., holdoff=True));
+- **the specification's loop** (HOLDOFF = 0, the logic's reset value; model.track(..., holdoff=False)), which
+  the binding rows take.
+
+Every figure here is the model's statistical estimate (model/jtol.py, bench/model/jtol.py), not a transistor
+run. No standard's mask is drawn or claimed.
+
+    make jtol [JTOL_PARAMS=FILE] [JTOL_JOBS=2] [JTOL_OUT=build/jtol] [JTOL_LOOPS=ship,spec] [JTOL_MODES=qr,hr,fr]
+    make jtol-plot JTOL_JSONS="A/jtol.json B/jtol.json" JTOL_LABEL="..."    # the plot of a sweep run in parts
+    .venv/bin/python bench/model/jtol.py --short PARAMS.json [--loops ship,spec]   # jtol_uipp_10mhz (QR, 10 MHz)
 
 JTOL_PARAMS defaults to a slow model bench run's params.json (build/model/slow/spec/model/slow/params.json).
 
 ## Method
 
 - **Jitter** (model/lane.py, `LaneModel(..., sj=(amplitude_ui_pp, freq_hz, phase_rad))`): bit k starts at its
-  frame's time s_k (the ppm offset, or a ramp) plus J(s_k) = A/2 UI sin(2 pi f (s_k - t_first) + phase), A in UI
-  peak to peak of the mode's UI. `bit_start`, `bit_at` (the inverse, by fixed point and Newton), `waveform`,
-  `phase_errors_s` and the starting code all use the jittered frame. The bits must keep their order: pi A f UI < 1.
-  The receiver's clocks carry no sinusoidal jitter.
-- **Positions** (model/track.py): each data sampler's position tau is taken from the jittered start of the bit it
-  decides, tau = t_s - bit_start(k), k = round(bit_at(t_s - tau_c)), with the jitter's phase psi at that bit.
-- **Eye**: the base statistical eye (model/stateye.py, as the model bench's estimate uses it) has the decided bit's
-  neighbours at k UI. Under jitter they sit at k UI + d_k(psi), d_k = A/2 UI (sin(psi + 2 pi f k UI) - sin psi),
-  about A/2 UI 2 pi f k UI cos psi while 2 pi f k UI is small. `model.jtol.JitterEye` enumerates the window's bits
-  (k = -10 .. 1) at those starts; the tail outside the window keeps its unjittered cursors. The positions are
-  binned by psi (8 bins), each bin's positions on the eye at its bin's centre phase, spanning its positions and
-  40 ps each side. This eye is used from 20 MHz up; at 10 and 50 MHz the other eye is searched as well.
-- **Estimate at an amplitude** (`model.jtol.estimate_point`): the specification's loop (LOOP_CFG.HOLDOFF = 0;
-  the tracking mode switches itself off above about 1,100 ppm anyway) with the logic's latency (1 word,
-  rtl/giquart_logic.sv), tracking on the time-domain lane at +1000 and -1000 ppm; per run the lane's log10 BER
-  is the mean over the mode's data samplers (QR D0..D3, HR D1 D3, FR D3), each with its own trip point, as
-  bench/model/estimate.py takes it; the estimate is the worst run (ppm, seed and start phase).
-- **Runs**: from 1 MHz up, seeds 1, 2, 3 at jitter start phases 0, 2 pi/3, 4 pi/3 (a phase to each seed), at both
-  ppm: 6 runs a point. Below 1 MHz, where a run of three periods already passes every phase and the loop follows
-  deterministically, seed 1 at phase 0 at both ppm: 2 runs a point. Each run tracks three jitter periods and at
-  least 400 words after 200 words of settling (from the reference code at the jitter's position at cycle 0).
-- **Search** (`model.jtol.search`): from the slew line's amplitude plus 0.25 UI, times or divided by 1.25 until the
-  verdict (log10 BER <= -12) changes, then geometric bisection until the bracket is within 2 %; the tolerance is
-  the largest amplitude that passed. A failing point's runs stop at the first run above 1e-12 (its value is then a
-  lower bound), the last point's worst run first; with the moved neighbours every run is tracked first. After
-  the search a check point at 0.95 x the tolerance is evaluated.
+  frame's time s_k (the ppm offset) plus J(s_k) = A/2 UI sin(2 pi f (s_k - t_first) + phase), A in UI peak to
+  peak of the mode's UI. The bits must keep their order: pi A f UI < 1 (the search's top is 0.9 of that, at
+  most 50 UI). The receiver's clocks carry no sinusoidal jitter.
+- **Loops**: `model.track(params, ppm, latency, words, tau_c, settle_words, seed, mode, holdoff, lane_kwargs)`,
+  the logic's latency (1 word, rtl/giquart_logic.sv), holdoff True (the tracking mode) or False (the
+  specification's loop). The measurement calls track with that keyword alone, so a changed loop in
+  model/loop.py and model/track.py drops into it unchanged.
+- **Positions** (model/track.py): each data sampler's position tau against the jittered start of the bit it
+  decides, with the jitter's phase psi at that bit.
+- **Eye**: the base statistical eye (model/stateye.py, as the model bench's estimate uses it); from 20 MHz up
+  the eye's neighbours move with the jitter as well (`model.jtol.JitterEye`: bit k of the window at
+  k UI + A/2 UI (sin(psi + 2 pi f k UI) - sin psi), 8 phase bins, each bin's eye over its positions and 40 ps
+  each side). Below 20 MHz the neighbours hardly move against the decided bit (A f small along the curve).
+- **Estimate at an amplitude** (`model.jtol.estimate_point`): per run the lane's log10 BER, the mean over the
+  mode's data samplers (QR D0..D3, HR D1 D3, FR D3), each with its own trip point, as bench/model/estimate.py
+  takes it; the estimate is the worst run.
+- **Runs**: seed 1 at jitter start phase 0 and seed 2 at pi, each at +1000 and -1000 ppm: 4 runs a point, at
+  every frequency. **Common random numbers**: every amplitude tried at a frequency takes the same four runs
+  (the same seeds, the same start phases), and a run's noise and random jitter come from its seed alone
+  (model.lane draws the same numbers a call whatever the amplitude), so two amplitudes differ by the jitter
+  alone. Each run settles 600 words from the reference code (the tracking mode's rate gate judges the last
+  256 words every 64 and opens after them, so that the measured words are the mode's; the record's
+  engaged_words shows it), then tracks at least ten jitter periods from 1 MHz up, three below (a run of three
+  periods already passes every phase of the jitter), and at least 400 words.
+- **Search** (`model.jtol.search`): every amplitude tried has two significant figures (0.34, 0.35, 1.1, 18, ...).
+  From a start (the specification's loop: its slew line below plus 0.25 UI; the tracking mode: a quarter of
+  that, at least 0.3 UI pp; a start only), up by 1.25 while it passes or down while it fails, until the verdict
+  changes; then bisection on the two-figure grid (the value nearest the bracket's geometric mean). **Stopping
+  rule, by count**: the bracket's ends are adjacent two-figure values (no two-figure amplitude lies between
+  them), or 14 amplitudes have been tried, whichever comes first; then a check at 0.95 x the passing end
+  (rounded, skipped where tried already). A failing point's runs stop at the first run above 1e-12, the worst
+  run of the last point first (its value then a lower bound).
+- **Each point is its bracket**: the largest passing and the smallest failing amplitude tried, to two
+  significant figures; the curve's point is the passing end. Where a fail lies below the passing end (the
+  check, or a dip met on the way), the bracket is listed as inverted, with the largest pass below every fail
+  beside it.
 - **Monotonic check**: every pair of points where the estimate (floored at -30) falls as the amplitude rises is
-  listed, a pass above a fail most of all. The bisection alone never meets a pass above a fail; the check point can.
+  listed (build folder's jtol.txt), a pass above a fail most of all.
 
 ## Assumptions
 
-- Gaussian noise at the sampler inputs of 1.366 mV rms (termination, buffer and sampler noise) and Gaussian random
-  jitter of 2 ps rms on each sampling instant (the slow params' stated assumption), random data in the eye
+- Gaussian noise at the sampler inputs (termination, buffer and sampler noise, the slow params') and Gaussian
+  random jitter of 2 ps rms on each sampling instant (the params' stated assumption), random data in the eye
   (every window pattern equally likely), PRBS7 in the tracking lane (its transitions set the loop's votes).
 - Sinusoidal jitter on the transmitter only; no other jitter on the transmitter; the eye's tail unjittered.
-- The slow corner only: the slow params.json of the clean-clone CI run of f942779 (its model bench) (the present design's slow-corner parameters from the last
-  clean-clone CI run; each mode's from it by model.params.for_mode).
+- The slow corner only; each mode's parameters from the quarter rate's by model.params.for_mode.
 
-## Expected slope
+## Expected slope (the specification's loop)
 
 The specification's loop steps at most one code (31.25 ps) a word (8 ns), 3,906 ppm. A word steps only where
 early or late lead by more than three, so the loop's fastest slew in a mode is 3,906 ppm times the fraction of
@@ -60,89 +77,146 @@ words that can step with every transition voting alike (`model.jtol.slew_ppm`, o
 four transitions) 0.425, 1,661 ppm (docs/failures/model-jtol-slew-per-mode.md). Against +-1000 ppm the loop
 follows the jitter while its largest slope, pi A f UI, stays below slew - 1000 ppm:
 
-    A_pp(f) ~ (slew_ppm - 1000) 1e-6 / (pi f UI)      (-20 dB a decade; the dashed lines)
+    A_pp(f) ~ (slew_ppm - 1000) 1e-6 / (pi f UI)      (-20 dB a decade; the dotted lines of the plot)
 
-At high frequencies the loop no longer follows and the tolerance flattens to the eye's own margin. Between the
-two, the error that builds while the slope is over the slew can reach the eye's margin E before it turns back:
-A = A_slew (1 + e) with E = (slew - 1000) 1e-6 / (2 pi f) 2 (sqrt(2 e + e^2) - arccos(1 / (1 + e)))
-(`model.jtol.margin_factor`; r_m below, E taken as half the mode's tolerance at 50 MHz: QR 95.8 ps, HR 230 ps,
-FR 499 ps). A first-order picture: the loop at its slew, a fixed margin, the recovery and the dither aside.
+At high frequencies the loop no longer follows and the tolerance flattens to the eye's own margin. The
+tracking mode has no such line of its own: engaged, it slews at most one code in three words (1,302 ppm), and
+its rate gate hands a net slew above 1,099 ppm over 256 words back to the specification's loop, judged every
+64 words; so at low frequencies the mode holds while the jitter's slope and the offset stay within the gate,
+and beyond it the specification's loop takes over a gate's lag late.
 
 ## Results: slow corner, model
 
-Run folder build/jtol (make jtol JTOL_PARAMS=the slow params.json of the clean-clone CI run of f942779 (its model bench) on the code of d98acfa, 2 processes): wall
-1,609 s, CPU 3,163 s (user and system of both processes). UI pp of each mode's UI (QR 500 ps, HR 1 ns, FR 2 ns); N:
-the eye's neighbours moved by the jitter; ratio: tolerance / slew line; r_m: tolerance / (slew line x margin
-factor). The results do not depend on the processes: QR and FR at 2 and 7 MHz rerun in one process
-(build/jtol_jobs1, --jobs 1) gave every point's amplitude and estimate as the sweep did.
+The slow params.json of the clean-clone CI run of e1d6441 (its model bench:
+/work/ci8_e1d6441/build/signoff/giquart/spec/model/slow/params.json, read there), on the code of this
+commit's parent, in two parts on two processes each:
 
-| f (MHz) | QR UI pp | QR ratio | QR r_m | HR UI pp | HR ratio | HR r_m | FR UI pp | FR ratio | FR r_m |
-|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|
-| 0.05 | 36.59 | 1.021 | 0.989 | 11.08 | 1.099 | 1.012 | 2.901 | 1.379 | 1.086 |
-| 0.1 | 18.94 | 1.057 | 1.006 | 5.915 | 1.173 | 1.031 | 1.745 | 1.659 | 1.147 |
-| 0.2 | 9.336 | 1.042 | 0.963 | 3.230 | 1.281 | 1.047 | 1.131 | 2.150 | 1.228 |
-| 0.5 | 3.887 | 1.085 | 0.940 | 1.595 | 1.582 | 1.103 | 0.7193 | 3.419 | 1.336 |
-| 1 | 2.013 | 1.124 | 0.899 | 0.9426 | 1.870 | 1.081 | 0.5628 | 5.350 | 1.403 |
-| 2 | 0.9166 | 1.023 | 0.724 | 0.5935 | 2.355 | 1.042 | 0.4930 | 9.374 | 1.503 |
-| 5 | 0.4003 (see below) | 1.117 | 0.613 | 0.4033 | 4.000 | 1.075 | 0.4735 | 22.5 | 1.680 |
-| 7 | 0.2739 | 1.070 | 0.516 | 0.3651 | 5.070 | 1.087 | 0.4761 | 31.7 | 1.745 |
-| 10 | 0.1993 | 1.112 | 0.458 | 0.4140 | 8.213 | 1.356 | 0.4880 | 46.4 | 1.835 |
-| 14 | 0.2630 | 2.055 | 0.710 | 0.4407 | 12.24 | 1.548 | 0.4960 | 66.0 | 1.898 |
-| 20 | 0.4071 N | 4.545 | 1.274 | 0.4675 N | 18.55 | 1.740 | 0.4986 N | 94.8 | 1.933 |
-| 50 | 0.3831 N | 10.69 | 1.562 | 0.4607 N | 45.70 | 1.873 | 0.4993 N | 237 | 1.974 |
+    make jtol JTOL_PARAMS=that file JTOL_OUT=build/co/jtol_qr JTOL_MODES=qr JTOL_JOBS=2      # 1,127 s wall, 2,129 CPU s
+    make jtol JTOL_PARAMS=that file JTOL_OUT=build/co/jtol_hrfr JTOL_MODES=hr,fr JTOL_JOBS=2 # 1,942 s wall, 3,623 CPU s
 
-The slew lines (UI pp at 1 MHz): QR 1.791, HR 0.5041, FR 0.1052, each falling as 1/f.
+Both loops, the three modes, ten frequencies from 50 kHz to 50 MHz: 60 searches, 414 amplitudes, 5,752 CPU s
+(3,069 s wall on two processes, one part after the other). The plot was drawn from both parts with
+`make jtol-plot JTOL_JSONS="build/co/jtol_qr/jtol.json build/co/jtol_hrfr/jtol.json"`. Every search stopped
+with adjacent ends but one (FR's tracking mode at 50 kHz, by count: no amplitude passed). Each cell is the
+bracket, pass / fail, in UI pp of the mode's UI (QR 500 ps, HR 1 ns, FR 2 ns); the curve's point is the
+passing end; N: the eye's neighbours moved by the jitter (20 MHz up).
 
-- **QR** follows its slew line within 2 to 12 % from 50 kHz to 10 MHz (ratio 1.02 to 1.12), so the slope is
-  -20 dB a decade there; the loop holds the jitter up to its slew and little beyond: the specification's loop's
-  dither leaves about 96 ps of margin each way (half its 50 MHz tolerance; the model bench's margin_ui_spec is
-  0.191 UI at slow), a small part of the slewing error at low frequencies. From 14 MHz the tolerance rises to the
-  eye's own 0.38 to 0.41 UI pp; at 7 to 14 MHz it stays on the slew line, below the eye's margin (0.20 UI pp at
-  10 MHz). Why the loop does worse there than at 20 MHz, where it no longer follows at all, was not established:
-  a likely cause, not measured here, is that the loop's corrections, a word late and dithering, add to the
-  jitter near the loop's own dither period.
-- **HR and FR** lie above their slew lines, the more the larger the eye's margin (230 ps, 499 ps) against their
-  headroom: it absorbs the error that builds over each period. With the margin factor (r_m) HR follows within 1 to
-  10 % up to 7 MHz; FR, whose headroom over 1000 ppm is only 661 ppm, within 9 to 50 % up to 2 MHz (r_m 1.09 at
-  50 kHz, rising), and its -20 dB a decade part lies below 50 kHz: from 50 to 100 kHz its tolerance falls by 1.66,
-  not 2. They flatten from about 2 MHz (FR) and 5 MHz (HR) to 0.37 to 0.50 UI pp (HR's lowest 0.365 at 7 MHz).
-- In time, at 100 kHz: QR 9.47 ns pp, HR 5.92 ns, FR 3.49 ns (slew lines 8.96, 5.04, 2.10 ns).
+**The tracking mode (LOOP_CFG.HOLDOFF = 1, the loop that ships)**; engaged: the share of the measured words
+with the hold-off engaged at the passing end (the least of its four runs; FR 1.00 wherever it passed):
 
-**The eye's neighbours** (tolerances in UI pp, without / with the neighbours moved): at 10 MHz QR 0.1993 / 0.2021,
-HR 0.4140 / 0.4198, FR 0.4880 / 0.4812 (+-1.4 %, within the search's resolution and the estimate's scatter); at
-50 MHz QR 0.3831 / 0.3831, HR 0.4738 / 0.4607 (-2.8 %), FR 0.5063 / 0.4993 (-1.4 %). So the neighbours start to
-matter, by a few per cent, at about 50 MHz. Below 10 MHz the base eye alone is searched: along the slew line A f,
-and with it the neighbours' first-order shift, stays about as at 10 MHz (QR) or smaller (HR and FR, whose
-tolerances there are flat or falling with f more slowly than 1/f).
+| f (MHz) | QR | HR | FR | engaged (QR, HR) |
+|---:|---:|---:|---:|---:|
+| 0.05 | 13 / 14 | 8.8 / 8.4 (inverted) | none passed / 0.032 | 0.54, 0.53 |
+| 0.1 | 3.6 / 3.7 | 2.2 / 2.3 | 0.23 / 0.24 | 0.56, 0.56 |
+| 0.2 | 1.4 / 1.5 | 0.91 / 0.92 | 0.34 / 0.35 | 0.58, 0.59 |
+| 0.5 | 0.79 / 0.80 | 0.60 / 0.61 | 0.40 / 0.41 | 1.00, 1.00 |
+| 1 | 0.52 / 0.53 | 0.49 / 0.50 | 0.34 / 0.35 | 1.00, 1.00 |
+| 2 | 0.45 / 0.46 | 0.41 / 0.42 | 0.39 / 0.40 | 1.00, 1.00 |
+| 5 | 0.31 / 0.32 | 0.40 / 0.41 | 0.40 / 0.41 | 1.00, 1.00 |
+| 10 | 0.34 / 0.35 | 0.40 / 0.41 | 0.41 / 0.42 | 1.00, 1.00 |
+| 20 | 0.35 / 0.36 N | 0.41 / 0.42 N | 0.41 / 0.42 N | 1.00, 1.00 |
+| 50 | 0.37 / 0.38 N | 0.41 / 0.42 N | 0.42 / 0.43 N | 1.00, 1.00 |
 
-**Non-monotonic points** (all listed in build/jtol/jtol.txt; 11 searches have at least one): most are pairs both
-below or both above the target (an estimate of -29 at 3.83 UI pp and -93 at 3.89, QR 0.5 MHz: the runs at
-different amplitudes are different realisations of the loop's dither and noise). One is a pass above a fail:
-**QR at 5 MHz**, where 0.4003 and 0.3893 UI pp passed and the check point 0.3803 failed (-6.9, seed 1 at +1000
-ppm). A further check (build/jtol_check5, the same runs at 0.95^k x 0.3803): 0.3613 fails (-3.3, seed 2 at
--1000 ppm), 0.3432, 0.3261 and 0.3098 pass (-54.9, -74.6, -76.4). QR's tolerance at 5 MHz is so about 0.34 UI
-pp, not 0.40: where the slew line meets the eye's margin, single runs there lose or keep lock by chance, and
-the estimate's scatter between amplitudes (about 15 %) exceeds the search's 2 % resolution.
+**The specification's loop (HOLDOFF = 0)**; ratio: the passing end over the slew line:
 
-**Bits simulated per point** (after settling, summed over the runs): QR 240,000 at 50 kHz, 120,000 at 100 kHz,
-60,000 at 200 kHz, 24,000 at 500 kHz, 38,400 from 1 MHz up (6 runs of 400 words); HR and FR a half and a
-quarter of QR's (8 and 4 bits a word). 6 to 10 points a search.
+| f (MHz) | QR | HR | FR | ratio (QR, HR, FR) |
+|---:|---:|---:|---:|---:|
+| 0.05 | 36 / 37 | 11 / 12 | 2.9 / 3.0 | 1.00, 1.09, 1.38 |
+| 0.1 | 18 / 19 | 5.9 / 6.0 | 1.7 / 1.8 | 1.00, 1.17, 1.62 |
+| 0.2 | 9.3 / 8.8 (inverted) | 3.2 / 3.3 | 1.1 / 1.2 | 1.04, 1.27, 2.09 |
+| 0.5 | 3.8 / 3.9 | 1.5 / 1.6 | 0.71 / 0.72 | 1.06, 1.49, 3.37 |
+| 1 | 1.8 / 1.9 | 0.93 / 0.94 | 0.56 / 0.57 | 1.00, 1.84, 5.32 |
+| 2 | 0.98 / 0.99 | 0.60 / 0.61 | 0.51 / 0.52 | 1.09, 2.38, 9.70 |
+| 5 | 0.45 / 0.46 | 0.39 / 0.40 | 0.47 / 0.48 | 1.26, 3.87, 22.3 |
+| 10 | 0.20 / 0.21 | 0.37 / 0.38 | 0.48 / 0.49 | 1.12, 7.34, 45.6 |
+| 20 | 0.43 / 0.44 N | 0.48 / 0.49 N | 0.49 / 0.50 N | 4.80, 19.0, 93.2 |
+| 50 | 0.36 / 0.37 N | 0.47 / 0.48 N | 0.51 / 0.52 N | 10.0, 46.6, 242 |
 
-## The short run
+- **The specification's loop** follows its slew line in QR from 50 kHz to 2 MHz (ratio 1.00 to 1.09) and
+  lies above it by up to 26 % at 5 to 10 MHz; QR's dip at 10 MHz (0.20 UI pp, below the 0.36 to 0.43 at 20
+  and 50 MHz) is there as in the sweep this one replaces (the specification's loop alone, on the slow params of the clean-clone CI run of f942779: 0.20 UI pp at 10 MHz). HR and FR lie above their
+  lines, the more the wider their eye's margin, and flatten to 0.37 to 0.51 UI pp from 5 MHz up.
+- **The tracking mode** is far below the specification's loop at low frequencies: QR 3.6 against 18 UI pp
+  at 0.1 MHz (a fifth), 0.79 against 3.8 at 0.5 MHz; HR 2.2 against 5.9 at 0.1 MHz. At 50 to 200 kHz its
+  hold-off was engaged in only 53 to 59 % of the measured words at the passing end: its rate gate hands the
+  steepest part of each jitter period to the specification's loop. From 5 MHz up both loops flatten near the
+  eye's own margin; the tracking mode is better in QR at 10 MHz (0.34 against 0.20) and worse elsewhere
+  there (QR 5 and 20 MHz, HR 20 and 50 MHz, FR 2 to 50 MHz by 0.07 to 0.10 UI pp).
+- **FR's tracking mode cannot hold +-1000 ppm**: its search at 50 kHz passed nowhere down to 0.032 UI pp, and
+  without any jitter its positions drift by about 88 ps each 6 us until it slips (build/co/fr_nojitter);
+  its figures at 0.1 to 1 MHz are bounded by the run's length as much as by the jitter
+  (docs/failures/jtol-tracking-mode.md).
+- **Inverted brackets** (a fail below the passing end; listed in the parts' jtol.txt with every
+  non-monotonic pair): the specification's loop in QR at 0.2 MHz (8.8 fails at 10^-11.0, seed 1 at -1000 ppm,
+  where 9.2 and 9.3 pass at 10^-90 and 10^-50; the largest pass below every fail is not known: none was tried
+  below 8.8) and the tracking mode in HR at 50 kHz (8.4 fails at 10^-3.0, a slip of seed 1 at +1000 ppm,
+  where 8.7 and 8.8 pass). Near the slew limit single runs lose or keep lock by the alignment of the pattern,
+  the dither and the jitter; the common random numbers make each point's runs the same, not the estimate
+  monotonic in the amplitude. Non-monotonic pairs both on the same side of the target: 4 searches of QR,
+  2 of HR and FR (jtol.txt).
+- The eye's own margin at the high frequencies (both loops about 0.36 to 0.52 UI pp at 50 MHz) is where a
+  loop that does not follow ends: tests/test_model_jtol.py checks on a synthetic eye that a loop that cannot
+  track gives a bracket at twice the eye's own margin.
 
-`bench/model/jtol.py --short PARAMS.json` searches QR at 10 MHz alone with the sweep's own runs there (seeds 1, 2
-and 3 at start phases 0, 120 and 240 degrees, at +-1000 ppm: 6 runs a point, 38,400 bits), to the same 2 % and
-the same check point, and prints `jtol_uipp_10mhz`; the model bench runs it at the slow corner as a process of
-its own beside the bring-up and QR's estimate. On the slow corner's parameters of the clean-clone CI run of
-f942779 (a hand run, 2026-12-20): jtol_uipp_10mhz = 0.1993 (fail at 0.2021, 10 points, monotonic), the sweep's
-figure, in 49 s wall and 44 CPU s in one process. Its first version took seed 1 at phase 0 alone (2 runs a
-point, 12,800 bits): 0.2259, 13 % above the sweep's, in 24 s; it was dropped for the sweep's runs, so that the
-bench's figure is the curve's.
+## Against the earlier hand figures (QR)
+
+An earlier hand run of the model (model.track with holdoff True / False on the slow params of a clean-clone CI
+run of an earlier commit, +-1000 ppm, seeds 1 and 2, 600 settling words, the amplitude bisected to 5 %; its
+run folder is not in this tree) gave, UI pp, against this sweep's brackets (build/co/jtol_qr; the slow
+params of e1d6441):
+
+| f (MHz) | 0.1 | 0.2 | 0.5 | 1 | 2 | 5 | 10 |
+|---|---:|---:|---:|---:|---:|---:|---:|
+| specification's loop, earlier | 18.4 | 9.21 | 3.79 | 2.18 | 0.95 | 0.44 | 0.21 |
+| specification's loop, here | 18 / 19 | 9.3 / 8.8 | 3.8 / 3.9 | 1.8 / 1.9 | 0.98 / 0.99 | 0.45 / 0.46 | 0.20 / 0.21 |
+| tracking mode, earlier | 4.02 | 1.47 | 0.80 | 0.52 | 0.41 | 0.34 | 0.34 |
+| tracking mode, here | 3.6 / 3.7 | 1.4 / 1.5 | 0.79 / 0.80 | 0.52 / 0.53 | 0.45 / 0.46 | 0.31 / 0.32 | 0.34 / 0.35 |
+
+Ten of the fourteen agree within the earlier figure's 5 % and this grid's step. Where they differ, each
+was rerun with one setting changed (build/co/repro, run.py there: the sweep's search_task with the one
+change):
+
+- **The specification's loop at 1 MHz (2.18 against 1.8 / 1.9)**: the run's length. With three jitter
+  periods (400 words) instead of ten, the same search gives 2.2 / 2.3 (build/co/repro spec1_p3). With ten,
+  a late period fails: at 2.0 UI pp, seed 1 at -1000 ppm, the first 400 measured words give 10^-205 and the
+  ninth of the ten periods 10^-2 (build/co/diag_1mhz: each period's estimate and worst position; 1.9 UI pp
+  fails in the tenth, 1.8 holds in all ten). The worst of ten periods sets the figure, so the longer run is
+  the stricter, and at 1 MHz the specification's loop ends on its slew line (ratio 1.00) rather than 22 %
+  above it.
+- **The tracking mode at 2 and 5 MHz (0.41 against 0.45 / 0.46; 0.34 against 0.31 / 0.32)**: seed 2's start
+  phase of the jitter. With phase 0 for both seeds the searches give 0.43 / 0.44 at 2 MHz and 0.33 / 0.34 at
+  5 MHz (build/co/repro ship2_ph00, ship5_ph00): another realisation of the loop's dither against the jitter
+  moves the bracket by about 5 %, as much as the difference.
+- **The tracking mode at 0.1 MHz (4.02 against 3.6 / 3.7)**: where the search lands on a run that is not
+  monotonic in the amplitude. Here 3.7 fails by a hair (10^-11.9, seed 1 at -1000 ppm, phase 0) and the
+  bisection stops; with phase 0 for both seeds the search tries 3.9, 4.0 and 4.1, which pass (10^-37 to
+  10^-24, the same seed 1 run among them), and gives 4.1 / 4.2 (build/co/repro ship01_ph00), the earlier
+  figure. That run fails at 3.7 in both searches, so 4.1 would have a fail below it; 3.6 is the bracket's
+  safe end.
+- The specification's loop at 0.2 MHz agrees at its passing end (9.2 and 9.3 pass) but has a fail at 8.8
+  below it (10^-11.0), the same with phase 0 for both seeds (build/co/repro spec02_ph00): a bisection to 5 %
+  that never tries 8.8 does not meet it.
+
+## The model bench's figures
+
+The model bench (bench/model.tcl, at slow) runs `bench/model/jtol.py --short --loops ship` and
+`--loops spec` as two side processes beside the bring-up and the estimates: **jtol_uipp_10mhz**, the
+tracking mode that ships, and **jtol_uipp_10mhz_spec**, the specification's loop, each QR at 10 MHz with the
+sweep's runs there (seeds 1 and 2 at start phases 0 and pi, +-1000 ppm, 400 words after 600), printed as the
+bracket's passing end with jtol_fail_uipp_10mhz(_spec) its failing end. By hand on the slow params of the
+clean-clone CI run of e1d6441 (build/co/short_both, both loops in one process): 0.34 (fail 0.35, 6
+amplitudes) and 0.20 (fail 0.21, 8 amplitudes), 89 CPU s in all, the sweep's figures. The one search it
+replaces (the specification's loop with three seeds and start phases) cost about 60 CPU s; both loops are
+kept, as two processes of about 45 s each so that the jitter runs' wall stays near that search's, because
+the tracking mode is the loop that ships and the specification's loop is the one the binding rows take.
+MODEL_BENCH
 
 ## Figure
 
-![Jitter tolerance, slow corner, model](plots/jtol_slow.png)
+![Jitter tolerance, slow corner, model, both loops](plots/jtol_slow.png)
 
-docs/plots/jtol_slow.png: made by bench/model/plot_jtol.py from build/jtol/jtol.json (make jtol on
-the slow params.json of the clean-clone CI run of f942779 (its model bench)); model, slow corner, each mode's tolerance, hollow markers where the eye's neighbours
-moved, crosses the other eye's searches at 10 and 50 MHz, the slew lines dashed.
+docs/plots/jtol_slow.png: made by bench/model/plot_jtol.py from build/co/jtol_qr/jtol.json and
+build/co/jtol_hrfr/jtol.json (the sweep above, on the slow params.json of the clean-clone CI run of e1d6441);
+model, slow corner; one panel a mode, the tracking mode solid, the specification's loop dashed, each point's
+bracket as a bar, hollow markers where the eye's neighbours moved, red rings at inverted brackets, a hollow
+triangle at the smallest failing amplitude where none passed, the specification's loop's slew line dotted.
