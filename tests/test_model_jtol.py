@@ -531,3 +531,43 @@ def test_plot_merges_parts_and_rejects_garbled_ones(tmp_path):
     e = sweep_file(tmp_path / "e.json", "slow.json", bad)
     assert plot(e, str(out), "--label", "t").returncode == 1
     assert plot(str(out), "--label", "t").returncode != 0          # no sweep file at all
+
+
+def test_bench_sweep_covers_both_loops_and_its_table(monkeypatch):
+    """The sweep's tasks: every loop, mode and frequency once (the other eye's searches only with compare),
+    each record keeping its loop; the table gives each loop's brackets and lists inverted brackets and
+    searches stopped by count."""
+    b = load_bench("jtol_bench_sweep")
+    monkeypatch.setattr(b, "mode_eye", lambda p, mode: mode)
+    seen = []
+
+    def fake(me, f, nb, runs, latency, loop, full=False):
+        seen.append((loop, me, f, nb))
+        lo = 0.34 if loop == "ship" else 0.20
+        inv = loop == "spec" and f == 1e6
+        return {"loop": loop, "holdoff": b.LOOPS[loop], "mode": me, "freq_hz": f, "neighbours": nb,
+                "pass_ui_pp": lo, "fail_ui_pp": 0.19 if inv else lo + 0.01, "inverted": inv,
+                "bracket": jtol.bracket_text(lo, 0.19 if inv else lo + 0.01),
+                "stop": "count" if (loop, f) == ("ship", 50e6) else "adjacent", "max_points": 14, "points": [],
+                "monotonic": not inv, "violations": [(0.19, -3.0, 0.20, -20.0)] if inv else [],
+                "expected_ui_pp": 0.18, "ratio": lo / 0.18, "engaged_fraction_at_pass": 1.0 if loop == "ship" else None,
+                "runs": runs, "words": 400, "settle_words": 600, "periods_per_run": 32.0, "bits_per_run": 6400,
+                "bits_per_point": 25600, "cpu_s": 1.0}
+
+    monkeypatch.setattr(b, "safe_search_task", fake)
+    freqs = [1e6, 10e6, 50e6]
+    res = b.sweep(None, ["ship", "spec"], ["qr", "fr"], freqs, 1, jobs=1)
+    assert sorted((r["loop"], r["mode"], r["freq_hz"]) for r in res) == sorted(
+        (lp, m, f) for lp in ("ship", "spec") for m in ("qr", "fr") for f in freqs)
+    assert all(r["role"] == "sweep" for r in res) and len(seen) == 12
+    assert {s[3] for s in seen if s[2] == 50e6} == {True} and {s[3] for s in seen if s[2] < 20e6} == {False}
+    seen.clear()
+    res = b.sweep(None, ["ship", "spec"], ["qr"], freqs, 1, jobs=1, compare=True)
+    comp = sorted((r["loop"], r["freq_hz"], r["neighbours"]) for r in res if r["role"] == "compare")
+    assert comp == [("ship", 10e6, True), ("ship", 50e6, False), ("spec", 10e6, True), ("spec", 50e6, False)]
+    text = b.table(res, ["ship", "spec"], ["qr"], freqs)
+    assert "## ship" in text and "## spec" in text
+    assert "0.34 / 0.35" in text and "0.20 / 0.19" in text and "inverted_brackets = 1" in text
+    assert "stopped by count" in text and "non_monotonic_searches = 1" in text
+    with pytest.raises(ValueError):
+        b.sweep(None, ["holdoff"], ["qr"], freqs, 1, jobs=1)

@@ -197,6 +197,9 @@ def mode_eye(params, mode):
 
 
 def sweep(params, loops, modes_list, freqs_hz, latency, jobs=1, full=False, compare=False):
+    """Every loop's, mode's and frequency's search (and with compare the other eye's at COMPARE), each its
+    record with its role ('sweep' or 'compare'), in the order of loops, modes and frequencies."""
+    loops = [loop_name(lp) for lp in loops]
     tasks = []
     for lp in loops:
         for m in modes_list:

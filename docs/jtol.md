@@ -34,6 +34,9 @@ JTOL_PARAMS defaults to a slow model bench run's params.json (build/model/slow/s
   the eye's neighbours move with the jitter as well (`model.jtol.JitterEye`: bit k of the window at
   k UI + A/2 UI (sin(psi + 2 pi f k UI) - sin psi), 8 phase bins, each bin's eye over its positions and 40 ps
   each side). Below 20 MHz the neighbours hardly move against the decided bit (A f small along the curve).
+  `bench/model/jtol.py --compare` adds searches with the other eye at 10 and 50 MHz; the sweep below did not
+  run them (the sweep this one replaces found the two eyes within 1.4 % at 10 MHz and 2.8 % at 50 MHz, the
+  specification's loop on the slow params of the clean-clone CI run of f942779).
 - **Estimate at an amplitude** (`model.jtol.estimate_point`): per run the lane's log10 BER, the mean over the
   mode's data samplers (QR D0..D3, HR D1 D3, FR D3), each with its own trip point, as bench/model/estimate.py
   takes it; the estimate is the worst run.
@@ -41,7 +44,8 @@ JTOL_PARAMS defaults to a slow model bench run's params.json (build/model/slow/s
   every frequency. **Common random numbers**: every amplitude tried at a frequency takes the same four runs
   (the same seeds, the same start phases), and a run's noise and random jitter come from its seed alone
   (model.lane draws the same numbers a call whatever the amplitude), so two amplitudes differ by the jitter
-  alone. Each run settles 600 words from the reference code (the tracking mode's rate gate judges the last
+  alone (and by what the loop then does with it); both start phases put the jitter's offset at bit 0 at
+  zero, so every amplitude starts from the same reference code. Each run settles 600 words from the reference code (the tracking mode's rate gate judges the last
   256 words every 64 and opens after them, so that the measured words are the mode's; the record's
   engaged_words shows it), then tracks at least ten jitter periods from 1 MHz up, three below (a run of three
   periods already passes every phase of the jitter), and at least 400 words.
@@ -80,7 +84,8 @@ follows the jitter while its largest slope, pi A f UI, stays below slew - 1000 p
     A_pp(f) ~ (slew_ppm - 1000) 1e-6 / (pi f UI)      (-20 dB a decade; the dotted lines of the plot)
 
 At high frequencies the loop no longer follows and the tolerance flattens to the eye's own margin. The
-tracking mode has no such line of its own: engaged, it slews at most one code in three words (1,302 ppm), and
+tracking mode has no such line of its own: engaged, it slews at most one code in three words (1,302 ppm; less
+on PRBS7, and in FR below the 1,000 ppm offset: docs/failures/jtol-tracking-mode.md), and
 its rate gate hands a net slew above 1,099 ppm over 256 words back to the specification's loop, judged every
 64 words; so at low frequencies the mode holds while the jitter's slope and the offset stay within the gate,
 and beyond it the specification's loop takes over a gate's lag late.
@@ -88,8 +93,8 @@ and beyond it the specification's loop takes over a gate's lag late.
 ## Results: slow corner, model
 
 The slow params.json of the clean-clone CI run of e1d6441 (its model bench:
-/work/ci8_e1d6441/build/signoff/giquart/spec/model/slow/params.json, read there), on the code of this
-commit's parent, in two parts on two processes each:
+/work/ci8_e1d6441/build/signoff/giquart/spec/model/slow/params.json, read there), on the code of 6ce4b0a,
+in two parts on two processes each:
 
     make jtol JTOL_PARAMS=that file JTOL_OUT=build/co/jtol_qr JTOL_MODES=qr JTOL_JOBS=2      # 1,127 s wall, 2,129 CPU s
     make jtol JTOL_PARAMS=that file JTOL_OUT=build/co/jtol_hrfr JTOL_MODES=hr,fr JTOL_JOBS=2 # 1,942 s wall, 3,623 CPU s
