@@ -46,8 +46,8 @@
 # on, beside the bring-up and QR's estimate, and are printed after them (modes_estimate_s their wall time).
 # Two more side processes from params.json on: at tt the bring-up in HR and FR (bench/bringup/bringup.py
 # --modes hr,fr: lock_time_us_hr, lock_time_us_fr, rows reset_to_centred_hr and _fr), at slow the jitter
-# tolerance at 10 MHz of both loops (bench/model/jtol.py --short: jtol_uipp_10mhz, the tracking mode that
-# ships, and jtol_uipp_10mhz_spec, the specification's loop; no rows).
+# tolerance at 10 MHz of the tracking mode that ships (bench/model/jtol.py --short --loops ship:
+# jtol_uipp_10mhz, no row).
 # With GIQUART_MODEL_PARAMS_ONLY=1 (the transistor lane's first step) it stops after params.json.
 # A missing deck, a failed run, an unparsed figure or a missing result fails the bench (exit 1).
 # The loop's latency is the logic's, read from its statement in rtl/giquart_logic.sv.
@@ -365,16 +365,14 @@ if {[info exists ::env(GIQUART_MODEL_PARAMS_ONLY)] && $::env(GIQUART_MODEL_PARAM
 #                  processes, about 15 s; lock_time_us_hr and lock_time_us_fr, rows reset_to_centred_hr and _fr,
 #                  which judge the typical corner alone).
 #   jtol           at slow, the jitter tolerance at 10 MHz (bench/model/jtol.py --short --loops ship: QR, the
-#                  tracking mode that the firmware sets after lock (LOOP_CFG.HOLDOFF = 1), +-1000 ppm, seeds 1 and
-#                  2, 600 settling words, a search over two-figure amplitudes; jtol_uipp_10mhz, the bracket's
-#                  passing end, no row; one process).
-#   jtol_spec      the same for the specification's loop (--loops spec: jtol_uipp_10mhz_spec, no row), a process
-#                  of its own beside it. Both together cost about 89 CPU s (6 and 8 amplitudes, 0.34 and 0.20 UI
-#                  pp; by hand on the slow params of the clean-clone CI run of e1d6441, build/co/short_both) where
-#                  the one search it replaces (the specification's loop, three seeds) took about 60: the tracking
-#                  mode is the loop that ships, and the specification's loop beside it is the one the binding rows
-#                  take, so both are printed; as two processes of about 45 s each the jitter runs' wall stays
-#                  near the one search's. The whole curve is make jtol (docs/jtol.md).
+#                  tracking mode that the firmware sets after lock (LOOP_CFG.HOLDOFF = 1), the loop that ships,
+#                  +-1000 ppm, seeds 1 and 2, 600 settling words, a search over two-figure amplitudes;
+#                  jtol_uipp_10mhz, the bracket's passing end, no row; one process, about 57 CPU s). The
+#                  specification's loop's figure beside it (--loops spec, jtol_uipp_10mhz_spec) was tried as a
+#                  second process: in a run of this bench at slow (build/co/model_slow_two, the tree of dd5c888) the
+#                  two took 56.7 and 56.1 CPU s, 113 in all against the about 60 of the one search they replaced,
+#                  so the bench keeps the tracking mode's alone, near that cost; the specification's loop at 10 MHz
+#                  (0.20 / 0.21 UI pp) and the whole curve of both loops are make jtol's (docs/jtol.md).
 # A firmware error status (bringup.py's exit 2) is a result, not a failed simulation: its status lines are
 # printed and the bench goes on without that lock time, so its row has no figure and fails; after such an error
 # in QR the estimate runs the specification's loop alone at offset 0 (log10_ber keeps its row; margin_ui, which
@@ -459,7 +457,6 @@ if {$corner eq "tt"} {
 }
 if {$corner eq "slow"} {
     task_add jtol 1 [list $python bench/model/jtol.py --short $params --loops ship --loop-latency-words $latency]
-    task_add jtol_spec 1 [list $python bench/model/jtol.py --short $params --loops spec --loop-latency-words $latency]
 }
 
 # --- the bring-up first; then QR's estimate at its offsets, ahead of what still waits
@@ -512,14 +509,12 @@ foreach name {log10_ber_hr log10_ber_fr margin_ui_hr margin_ui_fr} {
 puts $modes_out
 puts "modes_estimate_s = [format %.1f $modes_s]"
 if {"jtol" in $tasks_done} {
-    foreach {task name} {jtol jtol_uipp_10mhz jtol_spec jtol_uipp_10mhz_spec} {
-        lassign [task_result $task] rc out jtol_s
-        if {$rc ne "0" && $rc ne "2"} { fail "bench/model/jtol.py --short failed: [task_err $task]" }
-        # exit 2: a result (the estimate above 1e-12 at every amplitude tried: no tolerance), printed as it is
-        if {$rc eq "0"} { figure $out $name }
-        puts $out
-        puts "${task}_s = [format %.1f $jtol_s]"
-    }
+    lassign [task_result jtol] rc out jtol_s
+    if {$rc ne "0" && $rc ne "2"} { fail "bench/model/jtol.py --short failed: [task_err jtol]" }
+    # exit 2: a result (the estimate above 1e-12 at every amplitude tried: no tolerance), printed as it is
+    if {$rc eq "0"} { figure $out jtol_uipp_10mhz }
+    puts $out
+    puts "jtol_s = [format %.1f $jtol_s]"
 } else {
     puts "# jtol_uipp_10mhz: the jitter tolerance runs at the slow corner alone (docs/jtol.md); none at $corner"
 }
