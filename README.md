@@ -114,8 +114,7 @@ the figures per mode and the jitter tolerance.
   specification's loop, 2,000 words a run) as a process of its own beside the bring-up, with their pulses
   from the bench channel as a scikit-rf Network (model/channel.py) checked against the front-end transient
   at 2 Gb/s; at tt the bring-up in HR and FR (bench/bringup/bringup.py --modes hr,fr); at slow the jitter
-  tolerance at 10 MHz in QR (bench/model/jtol.py --short): jtol_uipp_10mhz of the tracking mode that ships,
-  jtol_uipp_10mhz_spec of the specification's loop.
+  tolerance at 10 MHz in QR of the tracking mode that ships (jtol_uipp_10mhz, bench/model/jtol.py --short).
 - **The logic bench** locks in HR and FR from three start codes, tracks +-1000 ppm with the RTL's code word
   for word against model.loop.Loop(1, mode), counts planted errors, times a lane with no transitions out,
   and changes mode (QR, HR, FR, QR) one code a word.

@@ -406,8 +406,8 @@ at all over a long run (its positions drift by about 88 ps each 6 us without jit
 docs/failures/jtol-tracking-mode.md. The specification's loop follows its slew line, (slew - 1,000 ppm) /
 (pi f UI) with a slew of 3,814 / 2,584 / 1,661 ppm in QR / HR / FR on PRBS7, within 0 to 9 % in QR up to 2 MHz;
 HR and FR lie above theirs. Both loops flatten towards the eye's own margin from about 5 MHz, 0.31 to 0.51
-UI pp but for QR's specification's loop at 10 MHz (0.20). The model bench prints at slow jtol_uipp_10mhz = 0.34 (the tracking mode, QR, 10 MHz) and
-jtol_uipp_10mhz_spec = 0.20 (the specification's loop), the sweep's figures.
+UI pp but for QR's specification's loop at 10 MHz (0.20). The model bench prints at slow jtol_uipp_10mhz = 0.34 (the tracking mode, QR, 10 MHz, the
+sweep's figure; a run of the model bench at slow, build/co/model_slow).
 
 ## 7. Area
 

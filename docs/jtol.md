@@ -101,7 +101,9 @@ in two parts on two processes each:
 
 Both loops, the three modes, ten frequencies from 50 kHz to 50 MHz: 60 searches, 414 amplitudes, 5,752 CPU s
 (3,069 s wall on two processes, one part after the other). The plot was drawn from both parts with
-`make jtol-plot JTOL_JSONS="build/co/jtol_qr/jtol.json build/co/jtol_hrfr/jtol.json"`. Every search stopped
+`make jtol-plot JTOL_JSONS="build/co/jtol_qr/jtol.json build/co/jtol_hrfr/jtol.json build/co/jtol_qr714/jtol.json"`,
+the last a third part, QR at 7 and 14 MHz on one process (`bench/model/jtol.py ... --modes qr --freqs-mhz
+7,14 --jobs 1`: 134 s wall, 133 CPU s, on the code of 762c1f7), whose rows are in the tables below. Every search stopped
 with adjacent ends but one (FR's tracking mode at 50 kHz, by count: no amplitude passed). Each cell is the
 bracket, pass / fail, in UI pp of the mode's UI (QR 500 ps, HR 1 ns, FR 2 ns); the curve's point is the
 passing end; N: the eye's neighbours moved by the jitter (20 MHz up).
@@ -118,7 +120,9 @@ with the hold-off engaged at the passing end (the least of its four runs; FR 1.0
 | 1 | 0.52 / 0.53 | 0.49 / 0.50 | 0.34 / 0.35 | 1.00, 1.00 |
 | 2 | 0.45 / 0.46 | 0.41 / 0.42 | 0.39 / 0.40 | 1.00, 1.00 |
 | 5 | 0.31 / 0.32 | 0.40 / 0.41 | 0.40 / 0.41 | 1.00, 1.00 |
+| 7 | 0.34 / 0.35 | | | 1.00 |
 | 10 | 0.34 / 0.35 | 0.40 / 0.41 | 0.41 / 0.42 | 1.00, 1.00 |
+| 14 | 0.30 / 0.31 | | | 1.00 |
 | 20 | 0.35 / 0.36 N | 0.41 / 0.42 N | 0.41 / 0.42 N | 1.00, 1.00 |
 | 50 | 0.37 / 0.38 N | 0.41 / 0.42 N | 0.42 / 0.43 N | 1.00, 1.00 |
 
@@ -133,23 +137,28 @@ with the hold-off engaged at the passing end (the least of its four runs; FR 1.0
 | 1 | 1.8 / 1.9 | 0.93 / 0.94 | 0.56 / 0.57 | 1.00, 1.84, 5.32 |
 | 2 | 0.98 / 0.99 | 0.60 / 0.61 | 0.51 / 0.52 | 1.09, 2.38, 9.70 |
 | 5 | 0.45 / 0.46 | 0.39 / 0.40 | 0.47 / 0.48 | 1.26, 3.87, 22.3 |
+| 7 | 0.27 / 0.28 | | | 1.06 |
 | 10 | 0.20 / 0.21 | 0.37 / 0.38 | 0.48 / 0.49 | 1.12, 7.34, 45.6 |
+| 14 | 0.30 / 0.31 | | | 2.34 |
 | 20 | 0.43 / 0.44 N | 0.48 / 0.49 N | 0.49 / 0.50 N | 4.80, 19.0, 93.2 |
 | 50 | 0.36 / 0.37 N | 0.47 / 0.48 N | 0.51 / 0.52 N | 10.0, 46.6, 242 |
 
 - **The specification's loop** follows its slew line in QR from 50 kHz to 2 MHz (ratio 1.00 to 1.09) and
-  lies above it by up to 26 % at 5 to 10 MHz; QR's dip at 10 MHz (0.20 UI pp, below the 0.36 to 0.43 at 20
-  and 50 MHz) is there as in the sweep this one replaces (the specification's loop alone, on the slow params of the clean-clone CI run of f942779: 0.20 UI pp at 10 MHz). HR and FR lie above their
+  lies above it by up to 26 % at 5 to 10 MHz; QR's dip at 7 to 14 MHz (0.20 UI pp at 10 MHz, below the 0.36
+  to 0.43 at 20 and 50 MHz) is there as in the sweep this one replaces (the specification's loop alone, on
+  the slow params of the clean-clone CI run of f942779: 0.20 UI pp at 10 MHz). HR and FR lie above their
   lines, the more the wider their eye's margin, and flatten to 0.37 to 0.51 UI pp from 5 MHz up.
 - **The tracking mode** is far below the specification's loop at low frequencies: QR 3.6 against 18 UI pp
   at 0.1 MHz (a fifth), 0.79 against 3.8 at 0.5 MHz; HR 2.2 against 5.9 at 0.1 MHz. At 50 to 200 kHz its
   hold-off was engaged in only 53 to 59 % of the measured words at the passing end: its rate gate hands the
   steepest part of each jitter period to the specification's loop. From 5 MHz up both loops flatten near the
-  eye's own margin; the tracking mode is better in QR at 10 MHz (0.34 against 0.20) and worse elsewhere
-  there (QR 5 and 20 MHz, HR 20 and 50 MHz, FR 2 to 50 MHz by 0.07 to 0.10 UI pp).
+  eye's own margin; the tracking mode is better in QR at 10 MHz (0.34 against 0.20) and in HR at 5 and
+  10 MHz (0.40 against 0.39 and 0.37), about level in QR at 50 MHz, and worse by 0.06 to 0.14 UI pp in QR
+  at 5 and 20 MHz, HR at 20 and 50 MHz and FR from 2 MHz up.
 - **FR's tracking mode cannot hold +-1000 ppm**: its search at 50 kHz passed nowhere down to 0.032 UI pp, and
   without any jitter its positions drift by about 88 ps each 6 us until it slips (build/co/fr_nojitter);
-  its figures at 0.1 to 1 MHz are bounded by the run's length as much as by the jitter
+  its figures at 0.1 to 1 MHz are bounded by the run's length as much as by the jitter: with ten periods
+  at 0.1 MHz (12,500 words) nothing passed down to 0.018 UI pp (build/co/repro fr_ship01_p10)
   (docs/failures/jtol-tracking-mode.md).
 - **Inverted brackets** (a fail below the passing end; listed in the parts' jtol.txt with every
   non-monotonic pair): the specification's loop in QR at 0.2 MHz (8.8 fails at 10^-11.0, seed 1 at -1000 ppm,
@@ -157,9 +166,10 @@ with the hold-off engaged at the passing end (the least of its four runs; FR 1.0
   below 8.8) and the tracking mode in HR at 50 kHz (8.4 fails at 10^-3.0, a slip of seed 1 at +1000 ppm,
   where 8.7 and 8.8 pass). Near the slew limit single runs lose or keep lock by the alignment of the pattern,
   the dither and the jitter; the common random numbers make each point's runs the same, not the estimate
-  monotonic in the amplitude. Non-monotonic pairs both on the same side of the target: 4 searches of QR,
-  2 of HR and FR (jtol.txt).
-- The eye's own margin at the high frequencies (both loops about 0.36 to 0.52 UI pp at 50 MHz) is where a
+  monotonic in the amplitude. Non-monotonic pairs with both on the same side of the target (no effect on
+  the bracket): QR's specification's loop at 2, 5 and 50 MHz, FR's tracking mode at 2 MHz, HR's
+  specification's loop at 20 MHz (jtol.txt).
+- The eye's own margin at the high frequencies (both loops 0.36 to 0.51 UI pp at 50 MHz) is where a
   loop that does not follow ends: tests/test_model_jtol.py checks on a synthetic eye that a loop that cannot
   track gives a bracket at twice the eye's own margin.
 
@@ -204,24 +214,32 @@ change):
 
 ## The model bench's figures
 
-The model bench (bench/model.tcl, at slow) runs `bench/model/jtol.py --short --loops ship` and
-`--loops spec` as two side processes beside the bring-up and the estimates: **jtol_uipp_10mhz**, the
-tracking mode that ships, and **jtol_uipp_10mhz_spec**, the specification's loop, each QR at 10 MHz with the
-sweep's runs there (seeds 1 and 2 at start phases 0 and pi, +-1000 ppm, 400 words after 600), printed as the
-bracket's passing end with jtol_fail_uipp_10mhz(_spec) its failing end. By hand on the slow params of the
-clean-clone CI run of e1d6441 (build/co/short_both, both loops in one process): 0.34 (fail 0.35, 6
-amplitudes) and 0.20 (fail 0.21, 8 amplitudes), 89 CPU s in all, the sweep's figures. The one search it
-replaces (the specification's loop with three seeds and start phases) cost about 60 CPU s; both loops are
-kept, as two processes of about 45 s each so that the jitter runs' wall stays near that search's, because
-the tracking mode is the loop that ships and the specification's loop is the one the binding rows take.
-MODEL_BENCH
+The model bench (bench/model.tcl, at slow) runs `bench/model/jtol.py --short --loops ship` as a side
+process beside the bring-up and the estimates: **jtol_uipp_10mhz**, the tracking mode that ships, QR at
+10 MHz with the sweep's runs there (seeds 1 and 2 at start phases 0 and pi, +-1000 ppm, 400 words after
+600), printed as the bracket's passing end with jtol_fail_uipp_10mhz its failing end and jtol_engaged_10mhz
+the share of words with the hold-off engaged. `--loops ship,spec` (by hand) adds jtol_uipp_10mhz_spec.
+
+What was chosen, and why: the one search it replaces (the specification's loop, three seeds and start
+phases, 2 % bisection) cost about 60 CPU s (the clean-clone CI run of e1d6441: jtol_cpu_s 61.0). Both loops
+were tried: by hand in one process on that run's slow params (build/co/short_both) 0.34 / 0.35 (6
+amplitudes) and 0.20 / 0.21 (8 amplitudes) in 89 CPU s, and in a run of the model bench at slow as two side
+processes (build/co/model_slow_two, the tree of dd5c888; the machine loaded, the bench's tail on one core)
+the same figures in 56.7 and 56.1 CPU s, 113 in all, about twice the budget. So the bench keeps the
+tracking mode's figure alone, near the cost it had, and the specification's loop's at 10 MHz (0.20 / 0.21)
+is make jtol's with the rest of both curves. At 10 MHz the tracking mode is the better of the two (0.34
+against 0.20); its shortfall is at low frequencies and in FR, which the bench's one figure does not show.
+The bench as it is now, run at slow (`signoff sim signoff/giquart.toml model --corner slow
+--out build/co/model_slow -j 1` on two cores, the tree of 762c1f7): jtol_uipp_10mhz = 0.34
+(jtol_fail_uipp_10mhz = 0.35, 6 amplitudes, jtol_engaged_10mhz = 1.000), jtol_cpu_s 47.6, jtol_s 48.4,
+the bench's tail 171.1 s (175.7 in the clean-clone CI run of e1d6441).
 
 ## Figure
 
 ![Jitter tolerance, slow corner, model, both loops](plots/jtol_slow.png)
 
-docs/plots/jtol_slow.png: made by bench/model/plot_jtol.py from build/co/jtol_qr/jtol.json and
-build/co/jtol_hrfr/jtol.json (the sweep above, on the slow params.json of the clean-clone CI run of e1d6441);
+docs/plots/jtol_slow.png: made by bench/model/plot_jtol.py from build/co/jtol_qr/jtol.json,
+build/co/jtol_hrfr/jtol.json and build/co/jtol_qr714/jtol.json (the sweep above, on the slow params.json of the clean-clone CI run of e1d6441);
 model, slow corner; one panel a mode, the tracking mode solid, the specification's loop dashed, each point's
 bracket as a bar, hollow markers where the eye's neighbours moved, red rings at inverted brackets, a hollow
 triangle at the smallest failing amplitude where none passed, the specification's loop's slew line dotted.

@@ -12,8 +12,9 @@ build/co/jtol_hrfr; docs/jtol.md has the whole table):
    -1000 ppm the same with the sign turned (10^-3.3). The hold-off was engaged in every measured word and
    blocked about 1,356 steps in the run. The specification's loop on the same runs stays within 14 ps of the centre
    (below 10^-38,000). So FR's tracking mode tolerates jitter at 0.1 MHz and above only because its runs there
-   are shorter than the drift's time to the eye's edge: its 0.1 MHz figure (0.23 / 0.24 UI pp) is bounded by
-   the run's length as much as by the jitter.
+   are shorter than the drift's time to the eye's edge: its 0.1 MHz figure (0.23 / 0.24 UI pp, three
+   periods, 3,750 words) is bounded by the run's length as much as by the jitter. With ten periods at 0.1 MHz
+   (12,500 words) nothing passed down to 0.018 UI pp (14 amplitudes; build/co/repro fr_ship01_p10).
 
    Cause: engaged, the hold-off allows one step in three words; in FR a word has four pairs and its lead
    carries over words until a decision clears it, and a decision blocked by the hold-off clears the lead as
@@ -35,4 +36,5 @@ build/co/jtol_hrfr; docs/jtol.md has the whole table):
 Fix: none here. This measurement calls model.track(..., holdoff=True / False) and leaves the loop
 (model/loop.py, model/track.py, model/modes.py, rtl/loop_holdoff.sv) as it is, so that a changed tracking
 mode drops into it: `make jtol` then judges it on the same runs. No row judges the jitter tolerance; the model
-bench prints jtol_uipp_10mhz (the tracking mode, QR) and jtol_uipp_10mhz_spec beside it.
+bench prints jtol_uipp_10mhz (the tracking mode, QR, 10 MHz), where it is the better of the two loops, so
+the bench's figure does not show this shortfall.
