@@ -188,8 +188,8 @@ params of e1d6441):
 | tracking mode, here | 3.6 / 3.7 | 1.4 / 1.5 | 0.79 / 0.80 | 0.52 / 0.53 | 0.45 / 0.46 | 0.31 / 0.32 | 0.34 / 0.35 |
 
 Ten of the fourteen agree within the earlier figure's 5 % and this grid's step. Where they differ, each
-was rerun with one setting changed (build/co/repro, run.py there: the sweep's search_task with the one
-change):
+was rerun with one or two settings changed (build/co/repro, run.py there: the sweep's search_task with the
+changes named):
 
 - **The specification's loop at 1 MHz (2.18 against 1.8 / 1.9)**: the run's length. With three jitter
   periods (400 words) instead of ten, the same search gives 2.2 / 2.3 (build/co/repro spec1_p3). With ten,
@@ -198,16 +198,21 @@ change):
   fails in the tenth, 1.8 holds in all ten). The worst of ten periods sets the figure, so the longer run is
   the stricter, and at 1 MHz the specification's loop ends on its slew line (ratio 1.00) rather than 22 %
   above it.
-- **The tracking mode at 2 and 5 MHz (0.41 against 0.45 / 0.46; 0.34 against 0.31 / 0.32)**: seed 2's start
-  phase of the jitter. With phase 0 for both seeds the searches give 0.43 / 0.44 at 2 MHz and 0.33 / 0.34 at
-  5 MHz (build/co/repro ship2_ph00, ship5_ph00): another realisation of the loop's dither against the jitter
-  moves the bracket by about 5 %, as much as the difference.
+- **The tracking mode at 5 MHz (0.34 against 0.31 / 0.32)**: seed 2's start phase of the jitter. With phase
+  0 for both seeds the search gives 0.33 / 0.34 (build/co/repro ship5_ph00): another realisation of the
+  loop's dither against the jitter moves the bracket by about 6 %, the whole difference.
+- **The tracking mode at 2 MHz (0.41 against 0.45 / 0.46)**: not traced to one setting. With phase 0 for
+  both seeds 0.43 / 0.44 (ship2_ph00), and with three periods as well 0.43 / 0.44 (ship2_ph00_p3); 0.41
+  passes in both (10^-15.3, 10^-15.1; the sweep did not try it and passed 0.43 and 0.45), so the earlier
+  figure lies below these passing ends, within the earlier run's 5 % of 0.43; the earlier run's own start
+  phases and amplitudes tried are not known here.
 - **The tracking mode at 0.1 MHz (4.02 against 3.6 / 3.7)**: where the search lands on a run that is not
   monotonic in the amplitude. Here 3.7 fails by a hair (10^-11.9, seed 1 at -1000 ppm, phase 0) and the
   bisection stops; with phase 0 for both seeds the search tries 3.9, 4.0 and 4.1, which pass (10^-37 to
   10^-24, the same seed 1 run among them), and gives 4.1 / 4.2 (build/co/repro ship01_ph00), the earlier
-  figure. That run fails at 3.7 in both searches, so 4.1 would have a fail below it; 3.6 is the bracket's
-  safe end.
+  figure. The failing run at 3.7 (seed 1 at -1000 ppm, phase 0) is in both sets of runs and fails there
+  whichever set it is in (the same run at the same amplitude), so 4.1 has a fail below it that its search
+  did not try; 3.6 is the safe end.
 - The specification's loop at 0.2 MHz agrees at its passing end (9.2 and 9.3 pass) but has a fail at 8.8
   below it (10^-11.0), the same with phase 0 for both seeds (build/co/repro spec02_ph00): a bisection to 5 %
   that never tries 8.8 does not meet it.
