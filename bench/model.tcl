@@ -48,7 +48,8 @@
 # on, beside the bring-up and QR's estimate, and are printed after them (modes_estimate_s their wall time).
 # Two more side processes from params.json on: at tt the bring-up in HR and FR (bench/bringup/bringup.py
 # --modes hr,fr: lock_time_us_hr, lock_time_us_fr, rows reset_to_centred_hr and _fr), at slow the jitter
-# tolerance at 10 MHz (bench/model/jtol.py --short: jtol_uipp_10mhz, no row).
+# tolerance at 10 MHz of the tracking mode that ships (bench/model/jtol.py --short --loops ship:
+# jtol_uipp_10mhz, no row).
 # With GIQUART_MODEL_PARAMS_ONLY=1 (the transistor lane's first step) it stops after params.json.
 # A missing deck, a failed run, an unparsed figure or a missing result fails the bench (exit 1).
 # The loop's latency is the logic's, read from its statement in rtl/giquart_logic.sv.
@@ -406,9 +407,15 @@ if {[info exists ::env(GIQUART_MODEL_PARAMS_ONLY)] && $::env(GIQUART_MODEL_PARAM
 #                  and FR on the logic in that mode and the lane model at the mode's UI, +-1000 ppm, up to two
 #                  processes, about 15 s; lock_time_us_hr and lock_time_us_fr, rows reset_to_centred_hr and _fr,
 #                  which judge the typical corner alone).
-#   jtol           at slow, the jitter tolerance at 10 MHz (bench/model/jtol.py --short: QR, the specification's
-#                  loop at +-1000 ppm, three seeds and start phases, a search over amplitude; jtol_uipp_10mhz, no
-#                  row; one process, about 45 CPU s; the whole curve is make jtol, docs/jtol.md).
+#   jtol           at slow, the jitter tolerance at 10 MHz (bench/model/jtol.py --short --loops ship: QR, the
+#                  tracking mode that the firmware sets after lock (LOOP_CFG.HOLDOFF = 1), the loop that ships,
+#                  +-1000 ppm, seeds 1 and 2, 600 settling words, a search over two-figure amplitudes;
+#                  jtol_uipp_10mhz, the bracket's passing end, no row; one process, 47.6 CPU s in build/co/model_slow). The
+#                  specification's loop's figure beside it (--loops spec, jtol_uipp_10mhz_spec) was tried as a
+#                  second process: in a run of this bench at slow (build/co/model_slow_two, the tree of dd5c888) the
+#                  two took 56.7 and 56.1 CPU s, 113 in all against the about 60 of the one search they replaced,
+#                  so the bench keeps the tracking mode's alone, near that cost; the specification's loop at 10 MHz
+#                  (0.20 / 0.21 UI pp) and the whole curve of both loops are make jtol's (docs/jtol.md).
 # A firmware error status (bringup.py's exit 2) is a result, not a failed simulation: its status lines are
 # printed and the bench goes on without that lock time, so its row has no figure and fails; after such an error
 # in QR the estimate runs the specification's loop alone at offset 0 (log10_ber keeps its row; margin_ui, which
@@ -492,7 +499,7 @@ if {$corner eq "tt"} {
         --seed 1 --modes hr,fr --jobs $pool2]
 }
 if {$corner eq "slow"} {
-    task_add jtol 1 [list $python bench/model/jtol.py --short $params --loop-latency-words $latency]
+    task_add jtol 1 [list $python bench/model/jtol.py --short $params --loops ship --loop-latency-words $latency]
 }
 
 # --- the bring-up first; then QR's estimate at its offsets, ahead of what still waits
