@@ -127,12 +127,17 @@ set cores [string trim $cores]
 # one slot in the run of 33782ca before it: on this machine a process's CPU time grows with the number running
 # at once. The processes after params.json take half of the cores (four on 8, one on 2).
 set jobs_max [expr {max(1, min(4, $cores))}]
-# The model bench's own processes run at a lower priority (nice 10) than the other benches: on a machine that
-# signoff keeps busy, the transistor lanes' decks and the flow, which end last, take the cores first, and the
-# model bench, shorter, fills what they leave; alone (the faults check) it runs as fast as before. The lane's
-# first step (GIQUART_MODEL_PARAMS_ONLY=1), on the lane's critical path, keeps the normal priority.
+# On four cores or more the model bench's own processes run at a lower priority (nice 10) than the other
+# benches: on a machine that signoff keeps busy, the transistor lanes' decks and the flow, which end last, take
+# the cores first, and the model bench, shorter, fills what they leave; alone (the faults check) it runs as fast
+# as before. The lane's first step (GIQUART_MODEL_PARAMS_ONLY=1), on the lane's critical path, keeps the normal
+# priority. On fewer cores every bench waits for the others anyway, and at nice 10 beside the flow's two threads
+# the model bench at fast took 21.9 minutes of wall on 2 cores (the clean-clone CI run of f2a9349 under taskset
+# -c 0,1; 11.5 in that of e1d6441 at the normal priority), more than half its 40 minutes: there it keeps the
+# normal priority.
 set params_only [expr {[info exists ::env(GIQUART_MODEL_PARAMS_ONLY)] && $::env(GIQUART_MODEL_PARAMS_ONLY) eq "1"}]
-set nice [expr {$params_only ? {} : {nice -n 10}}]
+set niced [expr {!$params_only && $cores >= 4}]
+set nice [expr {$niced ? {nice -n 10} : {}}]
 set jobs [expr {max(1, min(4, $cores / 4))}]
 set tail_cores [expr {max(1, min(4, $cores / 2))}]
 set python [file join $root .venv bin python]
@@ -574,7 +579,7 @@ if {"bringup_modes" in $tasks_done} {
     puts "# bring-up in HR and FR: run at the typical corner alone (rows reset_to_centred_hr and _fr); none at $corner"
 }
 puts "model_cores = $cores"
-puts "model_nice = [expr {$params_only ? 0 : 10}]"
+puts "model_nice = [expr {$niced ? 10 : 0}]"
 puts "model_block_slots = $slots_seen"
 puts "model_tail_cores = $tail_cores"
 puts "tail_s = [format %.1f [expr {([clock milliseconds] - $t_params) / 1000.0}]]"
