@@ -665,13 +665,18 @@ total is 10,415 of the 10,937). Minutes are from CI's start.
 | **e1d6441** | 8 cores, idle | **1,851 s (30.9 min)** | **10,937 CPU s (182 CPU min)** | green: SIGNOFF PASS on giquart.toml (spec 21 of 21 in 1,271 s, faults 3 of 3 in 536 s) and rotator.toml, OPEN on sampler.toml |
 | e1d6441, `taskset -c 0,1` (a clean clone, nothing else on cores 0 and 1) | 2 cores | **5,274 s (87.9 min)** | 9,132 CPU s (152 CPU min) busy on cores 0 and 1 (/proc/stat's per-core lines; 83 % of their time) | green: SIGNOFF PASS on giquart.toml (spec 21 of 21 in 3,892 s, faults 3 of 3 in 1,341 s) and rotator.toml, OPEN on sampler.toml |
 | **f2a9349** (the README's run: the flow on 3 threads, the sampler decks' saved vectors, the model bench's block runs onto idle cores at nice 10) | 8 cores, idle | **1,707 s (28.45 min)** | **10,965 CPU s (183 CPU min)** | green: SIGNOFF PASS on giquart.toml (spec 21 of 21 in 1,220 s, faults 3 of 3 in 446 s) and rotator.toml, OPEN on sampler.toml; every row's figure equal to e1d6441's to the last digit |
+| f2a9349, `taskset -c 0,1` (a clean clone; six processes of other work on cores 2 to 7 throughout) | 2 cores | 6,326 s (105.4 min) | 10,937 CPU s busy on cores 0 and 1 (86 % of their time) | green: SIGNOFF PASS on giquart.toml (spec 21 of 21 in 4,524 s, faults 3 of 3 in 1,754 s) and rotator.toml, OPEN on sampler.toml; past the 90 minutes aimed at |
 
 So the CPU is 62 % of the review run's, not the half aimed at (150 CPU minutes): missed after three attempts
 (below; best 182 CPU minutes, e1d6441). The wall time on 8 cores, 51 s over the 30 minutes aimed at in e1d6441,
-is 28.45 minutes in f2a9349. On 2 cores the run is green in
-87.9 minutes, within the 90 aimed at (140 before). During the 2-core run this session's own work used cores 2 to
-7 (a flow run on three of them, the plots, the docs), so the two cores shared the machine's caches and memory
-with it.
+is 28.45 minutes in f2a9349. On 2 cores the run of e1d6441 was green in 87.9 minutes, within the 90 aimed at
+(140 before), with this session's own lighter work on cores 2 to 7 (a flow run on three of them, the plots, the
+docs); that of f2a9349 in 105.4 minutes, with six processes of other work (a flow on three threads, model sweeps)
+on cores 2 to 7 throughout: the same benches took a fifth more CPU there (10,446 CPU s labelled against 8,718;
+the lanes' decks 1.74 / 1.66 / 1.80 CPU s a bit against 1.58 to 1.63 on the loaded 8 cores), and the model bench
+at fast, at nice 10 beside the flow's two threads, 21.9 minutes of wall (11.5 in e1d6441's). Neither 2-core run
+had an idle machine beside it, so the 90 minutes on an idle machine are not measured since e1d6441; the nice is
+now taken on four cores or more only.
 
 ### Bench by bench, e1d6441 on 2 cores
 
