@@ -230,3 +230,137 @@ class Loop:
             return codemap.pack(self.codes())
         return codemap.pack_sequenced(modes.rotator_codes(self.prev_code, self.offset, self.mode), self.codes(),
                                       "A" if self.half is None else "B")
+
+
+# --- the loop latency, by its parts (the time-domain lane model's frame, model/lane.py, and the logic's
+# pipeline, rtl/giquart_logic.sv). Call k of the lane samples 500 MHz cycles 2k and 2k + 1 (2 ns each, E0 D0 E1
+# D1 E2 D2 E3 D3 at 0.25 ns steps, so a cycle's samples lie 0.875 ns after its start on average); clk250 edge k
+# falls between them, at 4k + 2 ns. Word n is the transfers that the logic captures on A edge 2n (sampled by
+# call 2n - 2) and B edge 2n + 1 (sampled by call 2n - 1): cycles 4n - 4 .. 4n - 1, their mean instant
+# 8n - 4.125 ns.
+LATENCY_PARTS_NS = {
+    # from the word's mean sampling instant to clk250 edge 2n - 1, between the newer transfer's two cycles
+    "sampling": 2.125,
+    # the AFE's two retiming cycles: the transfer sampled by call k reaches the logic on clk250 edge k + 2
+    "afe_retiming": 8.0,
+    # the logic: B edge 2n + 1 (the newer transfer captured) to A edge 2n + 4, where the step's code and every
+    # rotator control change (vote_pipe's counts on A edge 2n + 2, loop_step, code_counter and rot_ctrl's
+    # flops on A edge 2n + 4): three clk250 cycles
+    "logic": 12.0,
+    # the launch: the controls after edge 2n + 4 set the rotators' codes from cycle 4n + 9, which starts at
+    # that edge (the rotator's and clock buffer's own delay is in the lane's clock delay, not counted here)
+    "launch": 0.0,
+}
+# a step across an octant boundary: the selectors change on the A edge, the interpolator's cells on the next B
+# edge (rtl/rot_ctrl.sv), half a word later
+BOUNDARY_EXTRA_NS = 4.0
+
+
+def latency_ns(boundary=False):
+    """The loop latency from a word's mean sampling instant to the rotators' new code (ns): 22.125 ns (2.77
+    words of 8 ns) within an octant, 26.125 ns (3.27 words) across an octant boundary."""
+    if not isinstance(boundary, bool):
+        raise ValueError(f"boundary is True or False, not {boundary!r}")
+    return sum(LATENCY_PARTS_NS.values()) + (BOUNDARY_EXTRA_NS if boundary else 0.0)
+
+
+class SecondOrderLoop(Loop):
+    """A candidate for the loop that ships after lock: a second-order loop (a frequency accumulator beside the
+    hold-off phase path) whose hold-off lets go after a sustained same-direction error. QR only. The RTL does
+    not follow it (rtl/loop_holdoff.sv is Loop(holdoff=True)); it is a model option for the design
+    (docs/loop.md), and it does not meet every target there.
+
+    Each word gives one decision, the specification's (+1 when early leads late by more than three, -1 the other
+    way). Phase path: while engaged, a step taken blocks a step the same way for the next HOLDOFF_WORDS (2)
+    words (as the tracking mode); after RELEASE_RUN (8) decisions the same way in a row (words without a
+    decision neither count nor break the run), the hold-off lets go for RELEASE_WORDS (80) words, renewed
+    while runs keep reaching 8, and every decision steps, as in the specification's loop. Frequency path: F (in
+    1/F_UNIT codes a word) adds KI (4) for each phase step up and takes 4 off for each step down, held within
+    +-F_MAX (300: 1,144 ppm); PHI adds F every word and gives a step of one code at +-F_UNIT, at most one code a
+    word in all (a frequency step that would make two waits, PHI held at one step's worth; one that meets a
+    phase step the other way cancels it). At +-1000 ppm F settles near -+262 (0.256 codes a word), so the
+    phase path only dithers about the crossings and needs no lag and no slewing.
+
+    Why these numbers (model runs of the QR lane on the slow params of the clean-clone CI run of e1d6441,
+    +-1000 ppm, seeds 1 and 2, 600 settling words; the runs in build/co/scratch/attempts.txt, build/co/cand300_a
+    and _b; docs/loop.md): a release after 5 or 6 words released at +-1000 ppm too (margin 0.15 to 0.18 UI);
+    after 14 or 17 words with no release time the slews at 0.5 to 2 MHz came too late (log10 BER -1.5 to -2);
+    with 80 words of release time after a run of 8 every jitter point passed. The frequency path's limit and
+    gain sit at an edge: F_MAX 280 failed the 5 MHz point (0.44 UI pp, -3.5) and 320 the 1 MHz one (2.18 UI
+    pp, -2.1), 300 passed both; KI 2 and 3 learnt the offset too slowly (margin 0.18 to 0.23 UI), 6 and 8 failed
+    5 MHz. A frequency path frozen while released never learnt the offset (margin 0.17 UI). margin_ui at
+    offset 0 is 0.2999 (+1000 ppm 0.3096), short of 0.3 (docs/failures/loop-candidate-margin.md).
+
+    The caller's tracking (the sequencer in TRACK) must hold for the candidate to act; out of it the loop is the
+    specification's and the candidate's state (F, PHI, the run and the release time) is cleared.
+    """
+
+    HOLDOFF_WORDS = 2
+    RELEASE_RUN = 8
+    RELEASE_WORDS = 80
+    F_UNIT = 1024
+    KI = 4
+    F_MAX = 300
+
+    def __init__(self, latency_words, code=0, offset=0, holdoff=True, mode="qr"):
+        if holdoff is not True:
+            raise ValueError("SecondOrderLoop is a candidate for the tracking mode: holdoff must be True")
+        if modes.check(mode) != "qr":
+            raise ValueError(f"SecondOrderLoop is designed in QR alone, not {mode!r}")
+        super().__init__(latency_words, code, offset, holdoff=True, mode=mode)
+        self._clear()
+        self.released_words = 0           # words decided with the hold-off let go
+
+    def _clear(self):
+        self.f = 0          # the frequency path's rate (1/F_UNIT codes a word)
+        self.phi = 0        # its phase accumulator (1/F_UNIT codes)
+        self.run = 0        # decisions the same way in a row
+        self.run_dir = 0
+        self.release = 0    # words of release left
+
+    def word(self, d_word, e_word, tracking=True):
+        if not tracking:
+            self._clear()
+            self.hold_up = self.hold_dn = 0
+            d = bits_of(d_word, name="d_word")
+            early, late = votes(d, e_word, self.prev_d15, self.mode)
+            self.prev_d15 = d[-1]
+            return self._take(early, late, step(early, late), False)
+        d = bits_of(d_word, name="d_word")
+        early, late = votes(d, e_word, self.prev_d15, self.mode)
+        self.prev_d15 = d[-1]
+        dec = step(early, late)
+        if dec:
+            self.run = self.run + 1 if dec == self.run_dir else 1
+            self.run_dir = dec
+        if self.run >= self.RELEASE_RUN:
+            self.release = self.RELEASE_WORDS
+        released = self.run >= self.RELEASE_RUN or self.release > 0
+        self.release = max(self.release - 1, 0)
+        sp = dec
+        if not released and ((dec > 0 and self.hold_up) or (dec < 0 and self.hold_dn)):
+            sp = 0
+            self.blocked += 1
+        # the frequency path
+        self.phi += self.f
+        sf = 1 if self.phi >= self.F_UNIT else -1 if self.phi <= -self.F_UNIT else 0
+        s = sp + sf
+        if abs(s) > 1:
+            s = sp
+            self.phi = max(-self.F_UNIT, min(self.F_UNIT, self.phi))
+        else:
+            self.phi -= self.F_UNIT * sf
+        self.f = max(-self.F_MAX, min(self.F_MAX, self.f + self.KI * sp))
+        self.hold_up = self.HOLDOFF_WORDS if sp > 0 else max(self.hold_up - 1, 0)
+        self.hold_dn = self.HOLDOFF_WORDS if sp < 0 else max(self.hold_dn - 1, 0)
+        self.released_words += released
+        return self._take(early, late, s, not released)
+
+    def _take(self, early, late, s, on):
+        self.engaged_words += on
+        self.pipe.append(s)
+        self.prev_code = self.code
+        self.code = (self.code + self.pipe.popleft()) % codemap.CODES
+        self.words += 1
+        self.trajectory.append((early, late, s, self.code, on))
+        return s
