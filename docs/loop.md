@@ -104,7 +104,8 @@ and F's own wander (4/1024 a step).
   failed 5 MHz (-10.9) and left 0.20 UI of margin.
 - **F's gain and limit** sit at an edge: KI 4 with F_MAX 280 failed 5 MHz (0.44, -3.5), 320 failed 1 MHz
   (tolerance 2.06), 300 and 340 passed both; KI 2 and 3 learnt the offset too slowly (margin 0.18 to 0.23), 6
-  gave margin 0.3008 but failed 1 MHz (-2.6) and 5 MHz (-3.5), 8 failed 5 MHz.
+  gave margin 0.3008 but failed 1 MHz (-2.6) and 5 MHz (-3.5), 8 failed 5 MHz. A hold-off of 3 words with KI 6
+  reached 0.3015 UI of margin and failed 1 MHz at every F_MAX tried (-2.6 to -4.0).
 
 ## The data-rate modes
 

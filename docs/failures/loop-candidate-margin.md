@@ -19,6 +19,11 @@ build/co/scratch/attempts.txt; attempt 1 also build/co/cand300_a):
 4. KI 2 and 3: margin 0.1798 and 0.2048 (the offset learnt too slowly, the release engaged at +-1000 ppm in
    some 250 words of each run); KI 2 fails 1 MHz (-3.53).
 5. F_MAX 320 with KI 4: margin 0.2999, 1 MHz tolerance 2.06 (fails the 2.18 figure).
+6. A hold-off of 3 words: with KI 6 margin 0.3015 (dither 3.34 / 3.38 codes) at F_MAX 280, 300 and 340, but 1 MHz
+   -2.6 to -4.0 each time and 5 MHz -2.8 and -3.5 at 280 and 300; with KI 4 or 5 the release engaged at
+   +-1000 ppm (margin 0.19 to 0.24).
+7. Frequency steps held back while the hold-off blocks their direction: the runs grew and the release engaged
+   (margin 0.17 to 0.19, 10 MHz -3.2).
 
 **Best figure:** 0.2999 UI with every jitter point met (attempt 1). Not eased; the candidate is not the loop
 that ships (the RTL does not follow it).
