@@ -64,7 +64,10 @@ met at the eleven frequencies measured, but **only to the bisection's 5 % at 1 M
 against 0.44), and equal to the tracking mode at 7 MHz (0.331)**: there the candidate is the specification's loop
 (or the tracking mode) and no better. At 10, 20 and 50 MHz it is 0.502, 0.531 and 0.469 against the larger
 loop's 0.34, 0.413 and 0.380. The frequencies in between were not run, and each point rests on 4 runs (2
-seeds).
+seeds). With a third seed (seed 3 at start phase 4 pi/3, both ppm; build/co/seed3) both loops fail the 1 MHz
+figure alike (2.18 UI pp: the candidate -2.73, the specification's loop -2.59), and 5 MHz (0.44) and, for the
+candidate, 7 MHz (0.331) still pass (-34.1 and -23.5 for the two loops at 5 MHz, -13.1 at 7 MHz): the
+specification's 1 MHz figure is itself that of two seeds.
 
 ### margin_ui (slow, +-1000 ppm, 4,000 words after 320, seed 1)
 
