@@ -83,8 +83,10 @@ and F's own wander (4/1024 a step).
 
 ### Why this loop, from the attempts (build/co/scratch/attempts.txt)
 
-- **A second-order loop alone** (the hold-off phase path and F, no release): margin 0.31 / 0.32 UI at offset 0,
-  10 MHz at 0.34 UI pp -288, 5 MHz at 0.44 -83, but 0.5, 1 and 2 MHz at the specification's figures -1.7 to -2.1.
+- **A second-order loop alone** (the hold-off phase path and F, no release): with a word's majority decision
+  taken in pairs, margin 0.310 / 0.321 UI at offset 0, 10 MHz at 0.34 UI pp -288, 5 MHz at 0.44 -83; with the
+  specification's decision (a release after 17 words, which never came at +-1000 ppm) 0.306 / 0.306, 10 MHz
+  -175, 5 MHz -153; both failed 0.5, 1 and 2 MHz at the specification's figures (-1.7 to -2.1).
   F cannot follow there: the slope at the specification's 1 MHz figure swings 0.88 codes a word in a quarter
   period of 31 words, and F moves at most 4/1024 a phase step (at most one step in three words engaged); the
   gain that would follow (about 0.15 codes a word a step) is the phase path's own.
@@ -102,8 +104,7 @@ and F's own wander (4/1024 a step).
   hold-off stays engaged. This is the candidate.
 - **The decision**: a word's majority (early against late, any lead) instead of a lead beyond three dithered
   more: always released, the majority gave 1 MHz at 2.18 UI pp -3.1 and 0.5 MHz at 3.79 -10.0 against -15.2 and
-  -103.7 with the specification's decision. A step
-  on the majority only where the lead is short and agrees with the run (released) passed 1 MHz (-27.3) but
+  -103.7 with the specification's decision. A step on the majority only where the lead is short and agrees with the run (released) passed 1 MHz (-27.3) but
   failed 5 MHz (-10.9) and left 0.20 UI of margin.
 - **F's gain and limit** sit at an edge: KI 4 with F_MAX 280 failed 5 MHz (0.44, -3.5), 320 failed 1 MHz
   (tolerance 2.06), 300 and 340 passed both; KI 2 and 3 learnt the offset too slowly (margin 0.18 to 0.23), 6
@@ -154,8 +155,8 @@ figure (0.340) and move its limit-cycle dip up in frequency.
 
 **A shorter latency in the logic**: not found here. The word's count and comparison in the half period after
 the B edge (latency_words 0) was tried before and missed by 2.8 to 5.8 ns on a rough slow-corner timing run
-(docs/failures/logic-loop-latency.md); the routed logic's slow setup slack is +0.0878 ns today with the loop's
-path from the registered counts to the rotator controls in the 125 MHz domain, so nothing was moved.
+(docs/failures/logic-loop-latency.md), and the routed logic's slow setup slack is +0.0878 ns today (the
+clean-clone CI run of e1d6441), so nothing was moved and no timing run was made.
 
 ## Not done
 
