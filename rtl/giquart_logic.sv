@@ -76,7 +76,7 @@ module giquart_logic #(
     logic        mixed_q, step_up_q, step_dn_q;
     logic [5:0]  code, force_code, start_code, offset;
     logic [23:0] rot_codes;
-    logic        loop_en, cnt_freeze, seq_start, cnt_clear, code_force;
+    logic        loop_en, cnt_freeze, stats_off, chk_off, seq_start, cnt_clear, code_force;
     logic [15:0] stuck_timeout, lock_timeout, lock_time;
     logic [7:0]  lock_window, lock_near_min;
     logic [3:0]  lock_windows;
@@ -155,7 +155,7 @@ module giquart_logic #(
 
     prbs7_checker u_chk (
         .clk(clk125), .rst_n(rst125_n), .r(d), .n(d_count), .clear(cnt_clear), .freeze(cnt_freeze),
-        .sync(chk_sync), .lost(chk_lost), .err_count(err_count), .bit_count(bit_count),
+        .off(chk_off), .sync(chk_sync), .lost(chk_lost), .err_count(err_count), .bit_count(bit_count),
         .loss_count(chk_loss_count));
 
     lock_detect u_lock (
@@ -170,13 +170,14 @@ module giquart_logic #(
         .ev_stuck(ev_stuck), .ev_lock_err(ev_lock_err), .ev_lost(ev_lost));
 
     loop_stats u_stats (
-        .clk(clk125), .rst_n(rst125_n), .clear(cnt_clear), .freeze(cnt_freeze), .early(early_q),
+        .clk(clk125), .rst_n(rst125_n), .clear(cnt_clear), .freeze(cnt_freeze), .off(stats_off), .early(early_q),
         .late(late_q), .step_up(step_up_q), .step_dn(step_dn_q), .early_count(early_count), .late_count(late_count),
         .up_count(up_count), .dn_count(dn_count), .word_count(word_count));
 
     reg_block #(.OFFSET_MIN(OFFSET_MIN), .OFFSET_MAX(OFFSET_MAX)) u_regs (
         .clk(clk125), .rst_n(rst125_n), .addr(reg_addr), .wdata(reg_wdata), .we(reg_we), .re(reg_re),
-        .rdata(reg_rdata), .loop_en(loop_en), .cnt_freeze(cnt_freeze), .seq_start(seq_start),
+        .rdata(reg_rdata), .loop_en(loop_en), .cnt_freeze(cnt_freeze), .stats_off(stats_off), .chk_off(chk_off),
+        .seq_start(seq_start),
         .cnt_clear(cnt_clear), .code_force(code_force), .force_code(force_code), .start_code(start_code),
         .offset(offset), .stuck_timeout(stuck_timeout), .lock_timeout(lock_timeout),
         .lock_window(lock_window), .lock_near_min(lock_near_min), .lock_windows(lock_windows), .irq(irq),

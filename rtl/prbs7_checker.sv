@@ -25,6 +25,7 @@ module prbs7_checker #(
     input  logic [4:0]  n,            // its valid bits: 16, 8 or 4
     input  logic        clear,        // clear the counts and the lost flag (sync is kept)
     input  logic        freeze,       // hold the counts
+    input  logic        off,          // CTRL.CHK_OFF: leave sync and stop (below, "Off")
     output logic        sync,
     output logic        lost,
     output logic [31:0] err_count,
@@ -84,7 +85,16 @@ module prbs7_checker #(
     assign loss_at = n2[4] ? 5'(LOSS_ERRORS) : (n2[3] ? 5'(LOSS_ERRORS - 1) : 5'(LOSS_ERRORS - 2));
     assign loss = sync && counted && (n_err >= loss_at);
 
-    always_ff @(posedge clk or negedge rst_n) begin
+    // Off (CTRL.CHK_OFF, reset 0: the firmware and the benches that read the checker get it): the checker
+    // leaves sync on the first edge (sync, clean, checked and counted to 0; the lost flag as before) and its
+    // clock stops once they are 0, but on a clear; its counts hold (their counting enable, counted, is 0).
+    // Turned on again it hunts afresh (r_last, held while off, makes the first word's self-check fail at
+    // worst: sync a word later). The gate's enable is from registers only.
+    logic clk_run;
+    clk_gate u_cg_run (.clk(clk), .en(!off || clear || sync || checked || counted || (clean != '0)),
+                       .gclk(clk_run));
+
+    always_ff @(posedge clk_run or negedge rst_n) begin
         if (!rst_n) begin
             hist    <= '0;
             r_last  <= '0;
@@ -99,9 +109,12 @@ module prbs7_checker #(
             n1      <= n;
             n2      <= n1;
             r_last  <= r_next;
-            checked <= sync && !loss;
-            counted <= checked && !loss;
-            if (sync && loss) begin
+            checked <= sync && !loss && !off;
+            counted <= checked && !loss && !off;
+            if (off) begin
+                sync  <= 1'b0;
+                clean <= '0;
+            end else if (sync && loss) begin
                 sync  <= 1'b0;
                 clean <= '0;
             end else if (sync) begin
@@ -141,7 +154,9 @@ module prbs7_checker #(
     sat_counter #(.W(32), .IW(5)) u_err (
         .clk(clk), .rst_n(rst_n), .clear(clear), .enable(counted && !freeze), .inc(n_err), .count(err_count));
     // u_bits adds n (16, 8 or 4) on every word in sync: its low part keeps the free-running clock (GATE_LO = 0)
-    sat_counter #(.W(32), .IW(5), .GATE_LO(1'b0)) u_bits (
+    // the bits' low part adds on nearly every word while the checker runs: gated all the same (GATE_LO), so that
+    // it stops with the checker (Off)
+    sat_counter #(.W(32), .IW(5)) u_bits (
         .clk(clk), .rst_n(rst_n), .clear(clear), .enable(counted && !freeze), .inc(n2), .count(bit_count));
     sat_counter #(.W(16), .IW(1)) u_loss (
         .clk(clk), .rst_n(rst_n), .clear(clear), .enable(loss), .inc(1'b1), .count(loss_count));

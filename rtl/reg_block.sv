@@ -10,6 +10,10 @@
 //  0x00  ID             31:0   R       0x47510100  "GQ" (31:16), major 1 (15:8), minor 0 (7:0)
 //  0x04  CTRL           0      R/W     1       LOOP_EN: the loop steps the code
 //                       1      R/W     0       CNT_FREEZE: the checker and loop counters hold
+//                       2      R/W     0       STATS_OFF: the loop counts (VOTES, STEPS, WORD_COUNT) hold,
+//                                              their clocks stopped (mission mode: power)
+//                       3      R/W     0       CHK_OFF: the PRBS7 checker leaves sync and stops, its counts
+//                                              hold, its clocks stopped (mission mode: power)
 //                       8      P       0       SEQ_START: restart the sequencer (start code, lock search)
 //                       9      P       0       CNT_CLEAR: clear the checker and loop counters
 //  0x08  STATUS         1:0    R       0       sequencer state: 0 start, 1 acquire, 2 track, 3 error
@@ -87,6 +91,8 @@ module reg_block #(
     // controls
     output logic        loop_en,
     output logic        cnt_freeze,
+    output logic        stats_off,   // CTRL.STATS_OFF: loop_stats stops (mission mode, power)
+    output logic        chk_off,     // CTRL.CHK_OFF: the PRBS7 checker stops, out of sync
     output logic        seq_start,
     output logic        cnt_clear,
     output logic        code_force,
@@ -160,7 +166,7 @@ module reg_block #(
     assign status     = {24'd0, irq, lock_det, chk_sync, lock_err, stuck_err, (seq_state == 2'd2), seq_state};
 
     // Clock gates (rtl/clk_gate.sv), one a register: each of the registers that hold while the bus is idle
-    // (CTRL's CNT_FREEZE, IRQ_ENABLE, STUCK_TIMEOUT, LOCK_TIMEOUT, LOCK_CFG, MODE) is clocked only on a
+    // (CTRL's CNT_FREEZE, STATS_OFF and CHK_OFF, IRQ_ENABLE, STUCK_TIMEOUT, LOCK_TIMEOUT, LOCK_CFG, MODE) is clocked only on a
     // write to its own address (its gate's enable: we and the address decode; MODE's also a value other than
     // 3) and takes wdata alone. The write's address decode so ends at the gates' enables, whose clock comes
     // before the gated subtrees, and not at the gated registers' D inputs: with one gate on we and each
@@ -219,8 +225,15 @@ module reg_block #(
 
     // the gated registers: each clocked only on a write to its address (above), so each takes wdata
     always_ff @(posedge clk_ctrl or negedge rst_n) begin
-        if (!rst_n) cnt_freeze <= 1'b0;
-        else        cnt_freeze <= wdata[1];
+        if (!rst_n) begin
+            cnt_freeze <= 1'b0;
+            stats_off  <= 1'b0;
+            chk_off    <= 1'b0;
+        end else begin
+            cnt_freeze <= wdata[1];
+            stats_off  <= wdata[2];
+            chk_off    <= wdata[3];
+        end
     end
     always_ff @(posedge clk_irq_enable or negedge rst_n) begin
         if (!rst_n) irq_enable <= 4'hF;
@@ -253,7 +266,7 @@ module reg_block #(
     always_comb begin
         case (index)
             A_ID:            read_value = ID;
-            A_CTRL:          read_value = {30'd0, cnt_freeze, loop_en};
+            A_CTRL:          read_value = {28'd0, chk_off, stats_off, cnt_freeze, loop_en};
             A_STATUS:        read_value = status;
             A_IRQ_STATUS:    read_value = {28'd0, irq_status};
             A_IRQ_ENABLE:    read_value = {28'd0, irq_enable};

@@ -46,11 +46,11 @@
 // Timing: the loop's step (up/dn) comes from vote_pipe's counts and loop_step's comparison, the longest path
 // of the logic. So each rotator's candidates after the A edge (held, + 1, - 1), already XORed with the
 // falling-edge flops, are decoded from registers in parallel with it, and the step only chooses among them,
-// last (as it chooses the offset's next value). The falling-edge flops' values are chosen the same way, by the
-// same late step, into rising-edge flops (se_pend, so_pend, w_pend: the controls of the codes after the A
-// edge, decoded from the codes before it), so that a falling-edge flop's D input is the XOR of two registers:
-// a half-period path of one gate (an adder and a decode in that half period missed setup at the slow corner
-// by 2.2 ns on the routed logic: docs/failures/flow-rot-ctrl-half-period.md).
+// last (as it chooses the offset's next value). The falling-edge flops take the controls of the codes after
+// the A edge (se_pend, so_pend, w_pend: the decode of the code registers, which are registers of their own
+// per rotator) XORed with the rising-edge flops: a decode and an XOR in the half period after the A edge (an
+// adder and a decode in that half period missed setup at the slow corner by 2.2 ns on the routed logic:
+// docs/failures/flow-rot-ctrl-half-period.md; the codes' own registers took the adder out).
 //
 // Reset value: the controls of codes 0, 8, 16, 24 (edge code 0, offset 0), a valid selection on every
 // rotator, so that the rotators (and CLK250, taken from ROT2) keep running while the logic is in reset.
@@ -98,8 +98,8 @@ module rot_ctrl (
     logic [31:0]       w_ax;
     logic [15:0]       se_next, so_next;           // the controls after the coming A edge, and after the B edge
     logic [31:0]       w_next;
-    logic [15:0]       se_pend, so_pend, se_pend_d, so_pend_d;  // the controls of the codes after the A edge
-    logic [31:0]       w_pend, w_pend_d;                       // (registered on it, for the B edge)
+    logic [15:0]       se_pend, so_pend;               // the controls of the codes after the A edge (the
+    logic [31:0]       w_pend;                         // decode of the code registers, for the B edge)
     logic [15:0]       se_a_d, so_a_d;             // the rising-edge flops' D inputs
     logic [31:0]       w_a_d;
 
@@ -163,8 +163,8 @@ module rot_ctrl (
     logic [2:0]        k_off_up_d, k_off_dn_d, k_waited;
     logic [2:0][5:0]   k_off_next;
     logic [2:0][23:0]  k_rc_d;
-    logic [2:0][15:0]  k_se_a_d, k_so_a_d, k_se_pend_d, k_so_pend_d, k_se_next, k_so_next;
-    logic [2:0][31:0]  k_w_a_d, k_w_pend_d, k_w_next;
+    logic [2:0][15:0]  k_se_a_d, k_so_a_d, k_se_next, k_so_next;
+    logic [2:0][31:0]  k_w_a_d, k_w_next;
 
     for (genvar k = 0; k < 3; k++) begin : g_step
         logic       c_up, c_dn, data_up, data_dn, data1_up, data1_dn;
@@ -206,11 +206,6 @@ module rot_ctrl (
             assign k_w_a_d[k][8*r +: 8]  = r_up[r] ? (w_up[8*r +: 8] ^ w_b[8*r +: 8])
                                                    : (r_dn[r] ? (w_dn_a[8*r +: 8] ^ w_b[8*r +: 8])
                                                               : (w_now[8*r +: 8] ^ w_b[8*r +: 8]));
-            // after the B edge: the codes after the A edge, each its own settled word; chosen by the same
-            // step and registered on the A edge
-            assign k_se_pend_d[k][4*r +: 4] = r_up[r] ? se_up[4*r +: 4] : (r_dn[r] ? se_dn[4*r +: 4] : se_now[4*r +: 4]);
-            assign k_so_pend_d[k][4*r +: 4] = r_up[r] ? so_up[4*r +: 4] : (r_dn[r] ? so_dn[4*r +: 4] : so_now[4*r +: 4]);
-            assign k_w_pend_d[k][8*r +: 8]  = r_up[r] ? w_up[8*r +: 8] : (r_dn[r] ? w_dn[8*r +: 8] : w_now[8*r +: 8]);
         end
     end
 
@@ -226,9 +221,17 @@ module rot_ctrl (
     assign se_a_d       = up_v ? k_se_a_d[K_UP]    : (dn_v ? k_se_a_d[K_DN]    : k_se_a_d[K_NONE]);
     assign so_a_d       = up_v ? k_so_a_d[K_UP]    : (dn_v ? k_so_a_d[K_DN]    : k_so_a_d[K_NONE]);
     assign w_a_d        = up_v ? k_w_a_d[K_UP]     : (dn_v ? k_w_a_d[K_DN]     : k_w_a_d[K_NONE]);
-    assign se_pend_d    = up_v ? k_se_pend_d[K_UP] : (dn_v ? k_se_pend_d[K_DN] : k_se_pend_d[K_NONE]);
-    assign so_pend_d    = up_v ? k_so_pend_d[K_UP] : (dn_v ? k_so_pend_d[K_DN] : k_so_pend_d[K_NONE]);
-    assign w_pend_d     = up_v ? k_w_pend_d[K_UP]  : (dn_v ? k_w_pend_d[K_DN]  : k_w_pend_d[K_NONE]);
+
+    // After the B edge: the controls of the codes after the A edge, each its own settled word: the decode of
+    // the code registers (rc_q, loaded on the A edge), which is se_now / so_now / w_now. They were 40
+    // rising-edge flops chosen by the late step (the same values on every edge after reset); as the decode
+    // the falling-edge flops' D inputs are a decode and an XOR in the half period after the A edge, from
+    // registers. A first try of this (docs/failures/flow-rot-ctrl-pend-decode.md) met the half period and
+    // missed the register bus read, whose write decode the hold repair then loaded; the bus's write decode
+    // now ends at its gates' enables (rtl/reg_block.sv).
+    assign se_pend = se_now;
+    assign so_pend = so_now;
+    assign w_pend  = w_now;
 
     // The rising-edge flops hold each control XORed with its reset value, so that every one resets to 0: a
     // flop with an asynchronous set (the kit's dfstp) took 1.46 ns from clock to output at the slow corner on
@@ -250,9 +253,6 @@ module rot_ctrl (
             se_ax      <= 16'd0;
             so_ax      <= 16'd0;
             w_ax       <= 32'd0;
-            se_pend    <= RESET_SE;
-            so_pend    <= RESET_SO;
-            w_pend     <= RESET_W;
             rc_q       <= {6'd24, 6'd16, 6'd8, 6'd0};
             off_now    <= 6'd0;
             off_waited <= 1'b0;
@@ -265,9 +265,6 @@ module rot_ctrl (
             se_ax      <= se_a_d ^ RESET_SE;
             so_ax      <= so_a_d ^ RESET_SO;
             w_ax       <= w_a_d ^ RESET_W;
-            se_pend    <= se_pend_d;
-            so_pend    <= so_pend_d;
-            w_pend     <= w_pend_d;
             rc_q       <= rc_d;
             off_now    <= off_next;
             off_up_q   <= off_up_d;

@@ -47,6 +47,26 @@ def parse_tb_log(text):
     return found["samples"], found["mismatches"], (t0, t1)
 
 
+def prbs7_breaks(words, n=16):
+    """The activity case's data check: (broken, checked), the relations b[k] = b[k-7] xor b[k-6] (PRBS7, the
+    bench transmitter's pattern and the checker's self-synchronising rule) broken in the bits of the words
+    (n bits each, bit 0 the oldest, in time order) and the bits checked (all but the first 7). One wrong bit
+    breaks up to three relations; an unknown word (-1, from an X in the RTL) counts as n broken, and a word
+    outside 0..2^n - 1 is a ValueError."""
+    bits, broken = [], 0
+    for w in words:
+        if w >= 1 << n or w < -1:
+            raise ValueError(f"prbs7_breaks: word {w} is not {n} bits")
+        if w < 0:
+            broken += n
+            bits.extend([0] * n)
+            continue
+        bits.extend((w >> j) & 1 for j in range(n))
+    checked = max(0, len(bits) - 7)
+    broken += sum(1 for k in range(7, len(bits)) if bits[k] != bits[k - 7] ^ bits[k - 6])
+    return broken, checked
+
+
 def record(out):
     """Step 1: the RTL case; returns activity.json's content after checking it."""
     from cocotb_tools.runner import get_runner

@@ -52,6 +52,8 @@ CASES = {
     "offset": ["offset_moves_data_rotators", "offset_register_codes", "offset_centre_clean",
                CROSSING_CHECK, "offset_recovers", "controls_as_given"],
     "planted_errors": ["planted_baseline_clean", "planted_count_exact", "planted_sync_kept", "controls_as_given"],
+    "counts_off": ["off_reads_back", "off_counts_held", "off_checker_out_of_sync", "off_loop_tracks",
+                   "on_again_clean", "controls_as_given"],
     "trajectory": ["trajectory_codes_equal", "trajectory_latency_distinguished", "controls_as_given"],
     "stuck_lane": ["stuck_flag", "stuck_not_locked", "stuck_irq", "stuck_timing", "controls_as_given"],
     "lock_timeout": ["lock_timeout_flag", "lock_timeout_irq", "irq_clear", "controls_as_given"],

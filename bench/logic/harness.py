@@ -25,6 +25,7 @@ STUCK_TIMEOUT, LOCK_TIMEOUT, LOCK_CFG, LOCK_TIME, CHK_STATUS = 0x24, 0x28, 0x2C,
 ERR_COUNT, BIT_COUNT, VOTES, STEPS, WORD_COUNT = 0x38, 0x3C, 0x40, 0x44, 0x48
 LOOP_CFG, MODE = 0x4C, 0x50
 LOOP_EN, CNT_FREEZE, SEQ_START, CNT_CLEAR = 1 << 0, 1 << 1, 1 << 8, 1 << 9
+STATS_OFF, CHK_OFF = 1 << 2, 1 << 3   # CTRL: the loop counts / the checker stopped (mission mode)
 ST_TRACK, ST_ERROR = 2, 3
 LOCKED, STUCK_ERR, LOCK_ERR, CHK_SYNC = 1 << 2, 1 << 3, 1 << 4, 1 << 5
 

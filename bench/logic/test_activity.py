@@ -3,8 +3,14 @@
 A locked, tracking lane as the bring-up firmware leaves it: the lane model (model.lane.LaneModel, the typical
 corner's parameters of tests/cases/model_params_tt.json, PRBS7, noise on) at +1000 ppm, seed 41; from reset
 LOOP_CFG.HOLDOFF written (the logic keeps the mode off until 256 words of tracking), lock awaited by STATUS
-polls every 8 words, IRQ_STATUS cleared, then SETTLE_WORDS words (the tracking mode engaged) and the window of
-WINDOW_WORDS words with the register bus idle. After the window the counts are frozen and read.
+polls every 8 words, IRQ_STATUS cleared, counts cleared, then the mission mode: CTRL = LOOP_EN | STATS_OFF |
+CHK_OFF (the loop counts and the PRBS7 checker stopped, their clocks gated: rtl/README.md, the register map),
+SETTLE_WORDS words (the tracking mode engaged) and the window of WINDOW_WORDS words with the register bus
+idle. The window's data are checked here, not by the logic's checker (which is off): the RTL's data word
+(u_demux.d, 16 bits a word in QR, bit 0 the oldest) read once a word, every bit of the window after its first
+7 against b[n] = b[n-7] xor b[n-6] (PRBS7, the checker's own self-synchronising rule, under which one wrong
+bit breaks up to three of these relations), so "clean" means no relation broken in the window's
+16 * WINDOW_WORDS - 7 checked bits.
 
 Every clk250 falling edge from the first (ReadOnly, after the bench has driven that edge's transfer) records
 the inputs that the logic holds for the next rising edge (rst_n, d8, e8 and the bus) and the outputs (clk125,
@@ -14,8 +20,9 @@ inputs at the same times into the routed netlist and must see the same outputs a
 Written to ACTIVITY_OUT (a folder): stim.txt (one line a falling edge: time in ps, then the inputs and the
 outputs in hex, the header line naming the columns) and activity.json (the window's first and last sample
 times, the checks' figures). Checks (all must pass, or activity.py fails): locked all through the window, the
-tracking mode engaged in every word of it, no checker error or sync loss over it, the controls as the bench gave
-them to the model.
+tracking mode engaged in every word of it, no PRBS7 relation broken in its data (above), the counts and the
+checker held while off (WORD_COUNT and CHK_STATUS read after the window as before it), the controls as the
+bench gave them to the model.
 """
 import json
 import os
@@ -34,9 +41,9 @@ for p in (ROOT, ROOT / "bench" / "logic"):
 from model import params as model_params  # noqa: E402
 from model.lane import LaneModel  # noqa: E402
 
+from activity import prbs7_breaks  # noqa: E402
 from harness import (  # noqa: E402
-    BIT_COUNT, CHK_STATUS, CNT_CLEAR, CNT_FREEZE, CTRL, ERR_COUNT, IRQ_STATUS, LOCKED, LOOP_EN, STATUS,
-    WORD_COUNT, Bench)
+    CHK_OFF, CHK_STATUS, CNT_CLEAR, CTRL, IRQ_STATUS, LOCKED, LOOP_EN, STATS_OFF, STATUS, WORD_COUNT, Bench)
 
 PARAMS_PATH = ROOT / "tests" / "cases" / "model_params_tt.json"
 PPM = 1000.0
@@ -59,6 +66,7 @@ class Recorder:
         self.dut = dut
         self.rows = []
         self.engaged = []
+        self.words = []     # (time in ps, the data word) once a word: the edges where clk125 is high
 
     async def run(self):
         d = self.dut
@@ -73,6 +81,11 @@ class Recorder:
                 self.engaged.append(int(d.u_hold.engaged.value))
             except ValueError:
                 self.engaged.append(-1)
+            if row[1 + len(INPUTS) + OUTPUTS.index("clk125")] == 1:
+                try:
+                    self.words.append((row[0], int(d.u_demux.d.value)))
+                except ValueError:
+                    self.words.append((row[0], -1))
 
 
 @cocotb.test()
@@ -87,22 +100,25 @@ async def activity(dut):
     waited = await b.wait_status(LOCKED, MAX_LOCK_WORDS)
     await b.write(IRQ_STATUS, 0xF)
     await b.write(CTRL, LOOP_EN | CNT_CLEAR)
+    await b.write(CTRL, LOOP_EN | STATS_OFF | CHK_OFF)
+    words_off, chk_off = await b.read(WORD_COUNT), await b.read(CHK_STATUS)
     await b.words(SETTLE_WORDS)
     await FallingEdge(dut.clk250)
     t0 = int(get_sim_time("ps"))
     t1 = t0 + WINDOW_WORDS * 8000            # two clk250 cycles a word
     await b.words(WINDOW_WORDS + 1)
-    await b.write(CTRL, LOOP_EN | CNT_FREEZE)
-    chk = await b.read(CHK_STATUS)
-    err, bits, words = await b.read(ERR_COUNT), await b.read(BIT_COUNT), await b.read(WORD_COUNT)
+    words, chk = await b.read(WORD_COUNT), await b.read(CHK_STATUS)
     status, irq_status, loop_cfg = await b.read(STATUS), await b.read(IRQ_STATUS), await b.read(LOOP_CFG)
     picked = [j for j, r in enumerate(rec.rows) if t0 <= r[0] < t1]
     window = [rec.rows[j] for j in picked]
     engaged = [rec.engaged[j] for j in picked]
+    data = [w for t, w in rec.words if t0 <= t < t1]
+    broken, checked = prbs7_breaks(data)
     checks = {
         "locked": waited is not None and bool(status & LOCKED) and not irq_status & 0x8,
         "engaged": all(e == 1 for e in engaged) and bool(loop_cfg & ENGAGED),
-        "clean": err == 0 and (chk >> 16) == 0 and bits > 0 and bits == 16 * words,
+        "clean": broken == 0 and checked == 16 * WINDOW_WORDS - 7,
+        "counts_held": words == words_off and chk == chk_off and not chk & 1,
         "controls_as_given": b.prediction_misses == 0,
         "window_whole": len(window) == 2 * WINDOW_WORDS,
         "bus_idle": all(r[1 + INPUTS.index("reg_we")] == 0 and r[1 + INPUTS.index("reg_re")] == 0
@@ -110,8 +126,8 @@ async def activity(dut):
     }
     info = dict(params=str(PARAMS_PATH.relative_to(ROOT)), ppm=PPM, seed=SEED, settle_words=SETTLE_WORDS,
                 window_words=WINDOW_WORDS, window_start_ps=t0, window_end_ps=t1,
-                samples=len(rec.rows), window_samples=len(window), err_count=err, bit_count=bits,
-                word_count=words, sync_losses=chk >> 16, status=status, loop_cfg=loop_cfg,
+                samples=len(rec.rows), window_samples=len(window), prbs7_broken=broken, prbs7_checked=checked,
+                word_count=words, chk_status=chk, status=status, loop_cfg=loop_cfg,
                 lock_wait_words=waited, checks=checks)
     with open(out / "stim.txt", "w") as f:
         f.write("# " + " ".join(COLUMNS) + "\n")

@@ -25,7 +25,8 @@ from model.loop import Loop  # noqa: E402
 from harness import (  # noqa: E402
     BIT_COUNT, CHK_STATUS, CHK_SYNC, CNT_CLEAR, CNT_FREEZE, CODE, CTRL, ERR_COUNT, ID, IRQ_ENABLE, IRQ_STATUS,
     LOCK_CFG, LOCK_ERR, LOCK_TIME, LOCK_TIMEOUT, LOCKED, LOOP_EN, OFFSET, ROT_CODES, SEQ_START, ST_ERROR,
-    ST_TRACK, START_CODE, STATUS, STEPS, STUCK_ERR, STUCK_TIMEOUT, VOTES, WORD_COUNT, Bench, Results)
+    ST_TRACK, START_CODE, STATUS, STEPS, STUCK_ERR, STUCK_TIMEOUT, VOTES, WORD_COUNT, Bench, Results,
+    STATS_OFF, CHK_OFF)
 from words import expected_rate, pair_words, signed, slope, unwrap  # noqa: E402
 from checks import CROSSING, CROSSING_CHECK, CROSSING_OFFSETS, OFFSET_MAX, OFFSET_MIN  # noqa: E402
 import order  # noqa: E402
@@ -464,6 +465,39 @@ async def planted_errors(dut):
     res.check("planted_count_exact", c["err"] == PLANTED and hit == PLANTED, planted=PLANTED, counted=c["err"],
               bits=c["bits"])
     res.check("planted_sync_kept", c["losses"] == 0 and c["sync"] == 1 and c["bits"] == 16 * c["words"], **c)
+    controls_check(res, b)
+
+
+@cocotb.test()
+async def counts_off(dut):
+    """CTRL.STATS_OFF and CHK_OFF (the mission mode's power, rtl/README.md): with both set the loop counts and
+    the checker hold (VOTES, STEPS, WORD_COUNT, ERR_COUNT, BIT_COUNT and CHK_STATUS read the same 64 words
+    apart, the checker out of sync) while the loop tracks on (locked, the controls as given); cleared, the
+    checker hunts again and counts clean (in sync, 0 errors, no loss, bits from all but its first few words)."""
+    res = Results("counts_off")
+    b = await start_lane(dut, ppm=1000.0, seed=67)
+    waited = await b.wait_status(LOCKED, MAX_LOCK_WORDS)
+    await b.write(CTRL, LOOP_EN | CNT_CLEAR)
+    await b.words(32)
+    await b.write(CTRL, LOOP_EN | STATS_OFF | CHK_OFF)
+    ctrl = await b.read(CTRL)
+    regs = (CHK_STATUS, ERR_COUNT, BIT_COUNT, VOTES, STEPS, WORD_COUNT)
+    before = [await b.read(a) for a in regs]
+    await b.words(64)
+    after = [await b.read(a) for a in regs]
+    status = await b.read(STATUS)
+    res.check("off_reads_back", ctrl == LOOP_EN | STATS_OFF | CHK_OFF, ctrl=hex(ctrl))
+    res.check("off_counts_held", before == after and before[5] > 0 and before[2] > 0,
+              before=[hex(v) for v in before], after=[hex(v) for v in after])
+    res.check("off_checker_out_of_sync", (after[0] & 1) == 0 and not status & CHK_SYNC,
+              chk_status=hex(after[0]), status=hex(status))
+    res.check("off_loop_tracks", waited is not None and bool(status & LOCKED), status=hex(status))
+    await b.write(CTRL, LOOP_EN | CNT_CLEAR)
+    await b.words(128)
+    await b.write(CTRL, LOOP_EN | CNT_FREEZE)
+    c = await counts(b)
+    res.check("on_again_clean", c["sync"] == 1 and c["err"] == 0 and c["losses"] == 0 and c["lost"] == 0
+              and 16 * (c["words"] - 8) <= c["bits"] < 16 * c["words"], **c)
     controls_check(res, b)
 
 

@@ -82,6 +82,8 @@ enum gq_reg {
 #define GQ_ID_MAJOR_MASK   0xFFFFFF00u  /* the firmware accepts any minor version of major 1 */
 #define GQ_CTRL_LOOP_EN    (1u << 0)
 #define GQ_CTRL_CNT_FREEZE (1u << 1)
+#define GQ_CTRL_STATS_OFF  (1u << 2)  /* the loop counts hold, clocks stopped (mission mode); reset 0 */
+#define GQ_CTRL_CHK_OFF    (1u << 3)  /* the checker leaves sync and stops, counts hold (mission mode); reset 0 */
 #define GQ_CTRL_SEQ_START  (1u << 8)
 #define GQ_CTRL_CNT_CLEAR  (1u << 9)
 #define GQ_ST_STATE_MASK   0x3u         /* 0 start, 1 acquire, 2 track, 3 error */

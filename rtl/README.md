@@ -308,6 +308,8 @@ writes to them or to read-only registers do nothing.
 | 0x00 | ID | 31:0 | R | 0x47510100 | "GQ" (31:16), major 1 (15:8), minor 0 (7:0) |
 | 0x04 | CTRL | 0 | R/W | 1 | LOOP_EN: the loop steps the code |
 | | | 1 | R/W | 0 | CNT_FREEZE: the checker and loop counts hold |
+| | | 2 | R/W | 0 | STATS_OFF: the loop counts (VOTES, STEPS, WORD_COUNT) hold and their clocks stop (mission mode: power; a CTRL write without it turns them on again) |
+| | | 3 | R/W | 0 | CHK_OFF: the PRBS7 checker leaves sync and stops, its counts (ERR_COUNT, BIT_COUNT, CHK_STATUS) hold, its clocks stop; cleared, it hunts afresh (mission mode: power) |
 | | | 8 | P | 0 | SEQ_START: restart the sequencer (start code, lock search) |
 | | | 9 | P | 0 | CNT_CLEAR: clear the checker and loop counts |
 | 0x08 | STATUS | 1:0 | R | 0 | sequencer state: 0 start, 1 acquire, 2 track, 3 error |
@@ -343,6 +345,13 @@ writes to them or to read-only registers do nothing.
 
 Counts (0x38 to 0x48) run from reset or CNT_CLEAR, hold while CNT_FREEZE, and saturate. Time: one word is
 8 ns, so the reset time-outs are 4.1 us (stuck lane) and 32.8 us (lock).
+
+STATS_OFF and CHK_OFF reset to 0, so the counts and the checker run from reset as before, for the firmware's
+bring-up (its eye sweep reads the checker) and for every bench that reads them; the firmware's writes of CTRL
+(LOOP_EN, with CNT_FREEZE or the pulses) leave them 0. A host that needs neither while the lane carries its
+traffic (mission mode) writes CTRL = LOOP_EN | STATS_OFF | CHK_OFF: loop_stats and the checker then see no
+clock edge (rtl/loop_stats.sv, rtl/prbs7_checker.sv; the lock detector, the sequencer and the loop do not
+read them). The logic's power figure is taken in that mode (docs/flow.md, "Power").
 
 The data offset range OFFSET_MIN..OFFSET_MAX (parameters of giquart_logic, with the same defaults in reg_block;
 it must hold 0 and lie in -32..31, or elaboration stops) is -24..+13 codes, inside the offsets at which the
