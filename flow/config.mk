@@ -64,6 +64,16 @@ export PLACE_DENSITY    = 0.50
 # on its minimum RC extraction). After the clock tree the SDC is read again (it creates the forwarded clock
 # on port clk125, which the register bus is timed against), then the post-tree script repairs timing: hold
 # against the budgets from the clocks at the ports (buffers on the AFE's and the bus's inputs).
+# Port buffers (the flow's buffer_ports at global placement) on buf_4. By default the step put a
+# clkdlybuf4s15_1 (a delay cell, 0.46 to 0.68 ns at slow) on every port, on the rotator controls' path
+# among them (from their flops through an XOR to the port, within 4 ns of clk125 at its port, the tree's
+# insertion delay included): buf_4 in their place gave the controls 0.28 ns more at slow (the tree builder
+# alone on the placement of build/co/pw3, before repair: -0.39 against -0.67 ns). No output has a hold
+# requirement that a faster buffer could miss; the inputs' hold delay is the repair's to place (d8/e8 against
+# clk250 at its port, the bus against clk125_out). The outputs alone on buf_4 (-outputs), the inputs left
+# unbuffered, missed setup at slow by 0.60 ns on the register bus read (reg_addr[7] to u_regs.rdata[27]: the
+# port's own driver on the whole address decode; build/co/pw4).
+export BUFFER_PORTS_ARGS = -buffer_cell sky130_fd_sc_hd__buf_4
 export SETUP_SLACK_MARGIN     = 0.03
 export HOLD_SLACK_MARGIN      = 0.05
 export TNS_END_PERCENT        = 100
@@ -71,20 +81,37 @@ export SKIP_CTS_REPAIR_TIMING = 1
 export PRE_FLOORPLAN_TCL      := $(GIQUART_FLOW_DIR)/pre_floorplan.tcl
 export POST_CTS_TCL           := $(GIQUART_FLOW_DIR)/post_cts.tcl
 
-# Clock tree: clock net repair (stock), no dummy loads, clkbuf_16 for root and trunk, and no sink
-# clustering. The stock tree built clk125's 752 sinks from 90 clkbuf_16 (81 of them leaf buffers of about
-# 10 sinks each) and added 79 dummy loads (bufinv_16 among them) to balance it; on a locked, tracking lane's
-# switching (bench/flow/flow.tcl, power_mw) those were 3.68 and 0.77 mW of the block's 11.56 mW at tt, and
-# clk250's nine clkbuf_16 for 67 sinks 0.71 mW (the layout of 8d38598, build/co/flow4). clkbuf_8 everywhere
-# (build/co/ctsA) gave 9.87 mW but took 0.58 ns more at slow from u_div.u_ckbuf to the leaves, which the
-# rotator controls' port budget (counted from clk125 at its port, before the tree) could not spare
-# (docs/failures/flow-cts-small-buffers.md). With the clock gates (rtl/clk_gate.sv) the tree builder balances
-# each gate's own subtree against the free-running registers by delaying the latter; without sink clustering
-# the gates' subtrees are shallower, and the free-running registers' latency after u_div.u_ckbuf came out
-# 0.25 ns shorter at slow (CTS alone on the same placement, before repair: 2.30 against 2.55 ns; 2.08 for the
-# stock tree without the gates).
+# Clock tree: clock net repair (stock), no dummy loads, clkbuf_16 for root and trunk, and (since the mission
+# mode's gates) sink clusters of up to 30 and no insertion delay. The stock tree built clk125's 752
+# sinks from 90 clkbuf_16 (81 of them leaf buffers of about 10 sinks each) and added 79 dummy loads (bufinv_16
+# among them) to balance it; on a locked, tracking lane's switching (bench/flow/flow.tcl, power_mw) those were
+# 3.68 and 0.77 mW of the block's 11.56 mW at tt, and clk250's nine clkbuf_16 for 67 sinks 0.71 mW (the layout
+# of 8d38598, build/co/flow4). clkbuf_8 everywhere (build/co/ctsA) gave 9.87 mW but took 0.58 ns more at slow
+# from u_div.u_ckbuf to the leaves, which the rotator controls' port budget (counted from clk125 at its port,
+# before the tree) could not spare (docs/failures/flow-cts-small-buffers.md). With the clock gates
+# (rtl/clk_gate.sv) the tree builder balances each gate's own subtree against the free-running registers by
+# delaying the latter; without sink clustering the gates' subtrees are shallower, and the free-running
+# registers' latency after u_div.u_ckbuf came out 0.25 ns shorter at slow (CTS alone on the same placement,
+# before repair: 2.30 against 2.55 ns; 2.08 for the stock tree without the gates).
+# Sink clusters of up to 30 sinks, each on one clkbuf_16, and no insertion delay (-no_insertion_delay: the
+# gates are sinks of clk125's one tree, beside the registers, where the tree builder otherwise built a tree
+# for the gates and one for the registers and delayed the latter by the gates' subtrees: two delay buffers,
+# 0.67 ns at slow, between u_div.u_ckbuf and the registers' root on build/co/pw4). Without the insertion
+# delay the gates' subtrees are not balanced against the free-running registers: a register behind a gate
+# is later by its gate's subtree (two clkbuf_16 levels, 0.73 ns at slow on build/co/pw5), so the registers
+# that the port budgets or the half-period paths start from stay free-running (rtl/README.md, "Clock
+# gating"). flow/cts_trial.sh, the tree builder alone on the placement of build/co/pw3 (before repair;
+# tree125_rel: clk125's main tree with the divider's output toggling, a relative figure): the tree of
+# build/co/pw3 (no clusters, insertion delay) 59 buffers, 33.4, the rotator controls' slack -0.67 ns; clusters
+# of 30 and no insertion delay 15 buffers, 16.5 (51 % lower), -0.73 ns; of 20, 20 buffers, 18.9, -0.69 ns;
+# no insertion delay alone 49 buffers, 27.9, -0.78 ns; clusters of 20 with the insertion delay 48 buffers,
+# 29.3, -0.82 ns; of 30, 36, 24.8, -0.93 ns; clkbuf_8 on clusters of 30, 35, 20.7, -1.08 ns. Routed, on the
+# same RTL: clusters of 30, 6.23 mW and setup +0.0151 ns at slow (build/co/pw6b, run in a copy of this tree);
+# clusters of 20, 6.35 mW and -0.3748 ns (build/co/pw6, on the register bus read), so the two differ by the
+# placement more than by the tree.
 export CTS_ARGS = -repair_clock_nets -dont_use_dummy_load -root_buf sky130_fd_sc_hd__clkbuf_16 \
-    -buf_list sky130_fd_sc_hd__clkbuf_16
+    -buf_list sky130_fd_sc_hd__clkbuf_16 -sink_clustering_enable -sink_clustering_size 30 \
+    -sink_clustering_buffer sky130_fd_sc_hd__clkbuf_16 -no_insertion_delay
 
 # Cores: bench/flow/flow.tcl passes NUM_CORES (the cores the process may use, nproc, up to three, or fewer
 # where set); 3 where the flow is run without it.

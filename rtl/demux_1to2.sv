@@ -27,6 +27,7 @@ module demux_1to2 (
     input  logic        clk125,
     input  logic        rst125_n,
     input  logic [1:0]  mode,        // the mode in effect: 0 QR, 1 HR, 2 FR
+    input  logic        d_off,       // CTRL.CHK_OFF: d and d_count hold (the checker, their only reader, is off)
     output logic [7:0]  last_d,      // the transfer captured on the last clk250 edge (s0)
     output logic [7:0]  last_e,
     output logic [15:0] word_d,      // the word just completed (clk250 flops, changed on B edges only)
@@ -65,7 +66,14 @@ module demux_1to2 (
         end
     end
 
-    always_ff @(posedge clk125 or negedge rst125_n) begin
+    // d and d_count are read by the PRBS7 checker alone: with the checker off (CTRL.CHK_OFF) their clock is
+    // gated (rtl/clk_gate.sv, the enable from that register), 19 free-running sinks of the clk125 tree fewer in
+    // mission mode; turned on again, the checker's first word is a stale one, which its hunt rejects (its
+    // r_last is as stale, and the next word breaks the pattern against it).
+    logic clk_d;
+    clk_gate u_cg_d (.clk(clk125), .en(!d_off), .gclk(clk_d));
+
+    always_ff @(posedge clk_d or negedge rst125_n) begin
         if (!rst125_n) begin
             d       <= '0;
             d_count <= 5'd16;

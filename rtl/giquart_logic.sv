@@ -94,15 +94,22 @@ module giquart_logic #(
 
     demux_1to2 u_demux (
         .clk250(clk250), .rst250_n(rst250_n), .phase(phase), .d8(d8), .e8(e8),
-        .clk125(clk125), .rst125_n(rst125_n), .mode(mode_now), .last_d(last_d), .last_e(last_e),
+        .clk125(clk125), .rst125_n(rst125_n), .mode(mode_now), .d_off(chk_off), .last_d(last_d), .last_e(last_e),
         .word_d(word_d), .d(d), .d_count(d_count));
 
     // FR's carried lead clears where the loop is held on the edge that takes the lead's word's step (a load
     // or its ramp, LOOP_EN = 0) and while a mode change is pending; vote_pipe clears it on every decision
     assign carry_clr = busy || !loop_en || mode_pending;
+    // vote_pipe's word for HR's and FR's votes (mode_votes): in QR those votes are computed and not chosen, so
+    // there the word's bits 14..0 reach them as 0 (bit 15, the next word's d_prev, is read in QR too); the
+    // mode in effect is a clk125 register that changes on A edges, and the votes of a word are chosen on the A
+    // edge after its B edge by the same register, so every chosen count is as before (power: the unused modes'
+    // vote logic held still on a QR lane)
+    logic [15:0] word_modes;
+    assign word_modes = {word_d[15], (mode_now == 2'd0) ? 15'd0 : word_d[14:0]};
     vote_pipe u_votes (
         .clk250(clk250), .rst250_n(rst250_n), .phase(phase), .last_d(last_d), .last_e(last_e),
-        .next_d(d8), .next_e(e8), .word_d(word_d), .mode(mode_now), .decided(up_raw || dn_raw),
+        .next_d(d8), .next_e(e8), .word_d(word_modes), .mode(mode_now), .decided(up_raw || dn_raw),
         .carry_clr(carry_clr), .clk125(clk125), .rst125_n(rst125_n), .early(early), .late(late),
         .early_v(early_v), .late_v(late_v), .transition(transition), .mixed(mixed));
     loop_step u_step (.early(early), .late(late), .up(up_raw), .dn(dn_raw));

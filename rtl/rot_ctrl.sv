@@ -276,6 +276,10 @@ module rot_ctrl (
         end
     end
 
+    // The falling-edge flops stay on the free-running clock: gated to the B edges after a word next to a
+    // boundary (a rising-edge gate on clk enabled from the code registers) they took 0.16 mW less at tt, but
+    // behind their gate's subtree they reached the rotator controls' ports up to 0.55 ns late at slow with the
+    // tree of flow/config.mk (docs/failures/flow-rot-b-gate-inverter.md, build/co/pw3 and build/co/pw5).
     always_ff @(negedge clk or negedge rst_n) begin
         if (!rst_n) begin
             se_b <= 16'd0;

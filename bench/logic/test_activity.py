@@ -6,8 +6,9 @@ LOOP_CFG.HOLDOFF written (the logic keeps the mode off until 256 words of tracki
 polls every 8 words, IRQ_STATUS cleared, counts cleared, then the mission mode: CTRL = LOOP_EN | STATS_OFF |
 CHK_OFF (the loop counts and the PRBS7 checker stopped, their clocks gated: rtl/README.md, the register map),
 SETTLE_WORDS words (the tracking mode engaged) and the window of WINDOW_WORDS words with the register bus
-idle. The window's data are checked here, not by the logic's checker (which is off): the RTL's data word
-(u_demux.d, 16 bits a word in QR, bit 0 the oldest) read once a word, every bit of the window after its first
+idle. The window's data are checked here, not by the logic's checker (which is off): the RTL's word of samples
+(u_demux.word_d, the 1:2 stage's 16 data bits a word, bit 0 the oldest: the data word in QR; the registered
+data word u_demux.d holds while the checker is off) read once a word, every bit of the window after its first
 7 against b[n] = b[n-7] xor b[n-6] (PRBS7, the checker's own self-synchronising rule, under which one wrong
 bit breaks up to three of these relations), so "clean" means no relation broken in the window's
 16 * WINDOW_WORDS - 7 checked bits.
@@ -66,7 +67,7 @@ class Recorder:
         self.dut = dut
         self.rows = []
         self.engaged = []
-        self.words = []     # (time in ps, the data word) once a word: the edges where clk125 is high
+        self.words = []     # (time in ps, word_d) once a word: the edges where clk125 is low (after a B edge)
 
     async def run(self):
         d = self.dut
@@ -81,9 +82,9 @@ class Recorder:
                 self.engaged.append(int(d.u_hold.engaged.value))
             except ValueError:
                 self.engaged.append(-1)
-            if row[1 + len(INPUTS) + OUTPUTS.index("clk125")] == 1:
+            if row[1 + len(INPUTS) + OUTPUTS.index("clk125")] == 0:
                 try:
-                    self.words.append((row[0], int(d.u_demux.d.value)))
+                    self.words.append((row[0], int(d.u_demux.word_d.value)))
                 except ValueError:
                     self.words.append((row[0], -1))
 

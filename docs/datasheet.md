@@ -122,8 +122,8 @@ receiver and the logic. No trim, no second supply.
 | each rotator, from VDD | 0.80 mA | 0.76 mA | 0.88 mA | extracted rotator (model bench, its supply gain slices: i_rotator_ua 801.3 / 762.8 / 884.9) |
 | each sampler clock buffer with its sampler's clock and seven balancing gates | 80 uA | 81 uA | 83 uA | schematic (the model bench's supply gain slices: i_clkbuf_ua 80.4 / 80.5 / 83.4) |
 | IBIAS, into the bias block | 50 uA | 50 uA | 50 uA | the bench's reference (200 kohm, 1 pF source) |
-| logic, 125 MHz, locked and tracking (QR) | 8.92 mW, 4.46 pJ/bit (an estimate) | | | routed layout, OpenSTA at tt_025C_1v80 on the activity of a locked, tracking lane (below; power_mw 8.9162: clock 3.11, sequential 3.50, combinational 2.31 mW; 7.59 mW before the data-rate modes); with OpenSTA's own activity (d8/e8 at 0.5 transitions a cycle, propagated) 32.98 mW (power_vectorless_mw) |
-| **whole receiver at tt** | **9.90 pJ/bit, 19.8 mW** | | | the analog lane's 5.44 and the logic's 4.46 pJ/bit, each as above |
+| logic, 125 MHz, locked and tracking (QR), mission mode | 6.23 mW, 3.12 pJ/bit (an estimate) | | | routed layout, OpenSTA at tt_025C_1v80 on the activity of a locked, tracking lane with CTRL.STATS_OFF and CHK_OFF set (the loop counts and the checker stopped: section 4's CTRL; run build/co/pw6b of 2026-12-21, docs/flow.md "Half the power"; power_mw 6.2337: clock 1.85, sequential 2.69, combinational 1.69 mW); 8.92 mW (clock 3.11, sequential 3.50, combinational 2.31) in the clean-clone CI run of e1d6441, before the mission mode's gates and the tree without insertion delay; with OpenSTA's own activity (d8/e8 at 0.5 transitions a cycle, propagated) 53.41 mW (power_vectorless_mw, build/co/pw6b) |
+| **whole receiver at tt** | **8.56 pJ/bit, 17.1 mW** | | | the analog lane's 5.44 and the logic's 3.12 pJ/bit, each as above |
 | analog receiver in HR, PRBS7 at 1 Gb/s | 10.86 pJ/bit, 10.86 mW | | | transistor lane at tt, `make lane-hr` (build/co/lane_hr_logic, a hand run, 2026-12-20; docs/lane-modes.md) |
 | analog receiver in FR, PRBS7 at 500 Mb/s | 21.71 pJ/bit, 10.85 mW | | | transistor lane at tt, `make lane-fr` (build/co/lane_fr_logic2, a hand run, 2026-12-20) |
 
@@ -158,7 +158,7 @@ the same). R read, W write, W1C write 1 to clear, P write 1 for a one-word pulse
 | addr | name | access | what |
 |---|---|---|---|
 | 0x00 | ID | R | 0x47510100: "GQ", major 1, minor 0 |
-| 0x04 | CTRL | R/W, P | 0 LOOP_EN (reset 1), 1 CNT_FREEZE; 8 SEQ_START (P), 9 CNT_CLEAR (P) |
+| 0x04 | CTRL | R/W, P | 0 LOOP_EN (reset 1), 1 CNT_FREEZE, 2 STATS_OFF (the loop counts stopped), 3 CHK_OFF (the checker stopped, out of sync; both reset 0: the mission mode sets them); 8 SEQ_START (P), 9 CNT_CLEAR (P) |
 | 0x08 | STATUS | R | 1:0 state (0 start, 1 acquire, 2 track, 3 error), 2 LOCKED, 3 STUCK_ERR, 4 LOCK_ERR, 5 CHK_SYNC, 6 LOCK_DET, 7 IRQ |
 | 0x0C | IRQ_STATUS | W1C | lock reached, stuck lane, lock time-out, lock lost |
 | 0x10 | IRQ_ENABLE | R/W | reset 0xF |
@@ -276,7 +276,7 @@ the statistical model (estimates), RTL = the logic in Icarus, routed = the flow'
 | prbs_errors_tt, prbs_errors | 0 errors | 0 errors in 264 bits | 0 errors in 264 bits | 0 errors in 264 bits | lane, extracted rotators, the logic's codes 2 / 60 / 6 |
 | prbs_bits | at least 254 bits | 264 | 264 | 264 | lane |
 | eye_width | at least 0.5 UI | 0.952 UI | 0.954 UI | 0.949 UI | lane, at the sampler inputs (at +-20 mV: 0.943 / 0.945 / 0.939) |
-| energy_per_bit | at most 50 pJ/bit at tt | 5.44 | (5.03) | (6.07) | lane, bench sources excluded (the logic's 4.46 pJ/bit at tt besides: section 3) |
+| energy_per_bit | at most 50 pJ/bit at tt | 5.44 | (5.03) | (6.07) | lane, bench sources excluded (the logic's 3.12 pJ/bit at tt besides: section 3) |
 | model_agreement | at most 20 % | 1.08 % | 2.97 % | 0.21 % | model against lane, same codes (margins, model / transistors: 0.4459 / 0.4508, 0.4429 / 0.4301, 0.4517 / 0.4527 UI) |
 | rotator_inl | at most 15 degrees at slow | | 2.159 degrees, the worse of CK's 2.159 and CKB's 2.070 (DNL 1.710), in both configurations; boundary_excursion_ps 81.58 (CKB, codes 40 to 39); eight mismatch samples 2.12 to 3.24 on the rotator before the 100 uA selectors (below the table; not in CI) | | extracted rotator (3.60 on the schematic, CK's, before) |
 | supply_sensitivity | at most 0.8 ps/mV at slow | | 0.525 ps/mV (the row's sampler clocks with giquart_afe's balancing gates; two slices at VDD -+ 20 mV) | | extracted rotator and schematic clock buffer (0.348 on the schematic, before) |
@@ -460,12 +460,15 @@ jitter tolerance of `make jtol` (docs/jtol.md).
 
 ## 10. Not met
 
-- **The logic's energy aim**: 4.46 pJ/bit (8.92 mW at tt on a locked, tracking lane's activity in QR,
-  routed, OpenSTA; section 3) against the 3 pJ/bit (6 mW) aimed at; the whole receiver takes 9.90 pJ/bit at
-  tt. The data-rate modes and the register bus's timing repair (a clock gate a register, the loop's step
-  chosen last in rot_ctrl: 6,676 cells against 5,431) took it from 7.59 mW (3.79 pJ/bit). The clk125 tree,
-  rot_ctrl's flops and the 250 MHz stage are most of it (docs/flow.md). The activity is of one operating
-  point (+1000 ppm, QR); the logic's power in HR and FR was not estimated.
+- **The logic's energy aim**: 3.12 pJ/bit (6.23 mW at tt on a locked, tracking lane's activity in QR in the
+  mission mode, routed, OpenSTA; section 3) against the 3 pJ/bit (6 mW) aimed at first and the 2.25 pJ/bit
+  (4.5 mW, half the 8.92 mW of the clean-clone CI run of e1d6441) aimed at since; the whole receiver takes
+  8.56 pJ/bit at tt. The mission mode's gates, rot_ctrl's pending words as a decode, buf_4 port buffers and
+  a clock tree without insertion delay took it from 8.92 mW; the 250 MHz registers gated to their edges gave
+  5.30 mW but missed setup and hold (docs/failures/logic-power-half.md). The 250 MHz side (about 2.6 mW) and
+  clk125's tree (1.1 mW) are most of what is left (docs/flow.md). The activity is of one operating point
+  (+1000 ppm, QR, the counts and the checker off); the logic's power in HR and FR, and with the counts on, was
+  not estimated.
 - The flow's own two-corner final session reads setup -1.0179 ns at slow (its corners' clock latencies mixed
   through the divider: docs/flow.md); the row is judged one corner a session, where it is met (+0.0878 ns).
   The slow corner's margin is small: +0.03 to +0.10 ns on the rotator controls' port, FR's carried lead and

@@ -17,6 +17,7 @@ figures; the bench `flow` (bench/flow/flow.tcl) runs the same under `$SIGNOFF_DI
 | flow/pre_final_report.tcl | the final session's report_metrics on again (SKIP_REPORT_METRICS = 1 everywhere else) |
 | flow/pre_detail_route.tcl | the routing step's first detailed_route with -no_pin_access: it reuses the global routing step's pin access |
 | bench/flow/plot_layout.py | the routed block's picture from the flow's own final routing view |
+| flow/cts_trial.sh | the clock tree builder alone, with trial CTS_ARGS, on a finished run's placement: the rotator controls' slack at slow before repair and clk125's main tree's buffers and relative power (the figures of flow/config.mk's tree) |
 | flow/flow.mk | `make flow`, `make docs/plots/logic_layout.png` |
 | bench/flow/flow.tcl | the bench: runs the flow, one timing session a corner, the typical-corner power sessions (on a locked, tracking lane's switching, and vectorless), prints the figures |
 | bench/logic/activity.py, test_activity.py, tb_activity.sv | the switching of a locked, tracking lane: the RTL's case `activity` (cocotb, the lane model), its inputs replayed into the flow's netlist in Icarus with the kit's cell models, the outputs compared at every clk250 falling edge, the VCD that the power session reads (tests: tests/test_logic_activity.py) |
@@ -118,9 +119,12 @@ lane, every pin's switching read from a simulation, as bench/flow/flow.tcl makes
    noise on, seed 41) at +1000 ppm, as the bring-up firmware leaves the lane: LOOP_CFG.HOLDOFF written after
    reset, lock awaited by STATUS polls every 8 words (128 words), IRQ_STATUS cleared, counts cleared, 512
    words more (the tracking mode engaged), then the window: 1,024 words (8.192 us) with the register bus
-   idle. The case checks that the lane stays locked, the mode engaged in every word of the window and the
-   checker clean (0 errors in 24,592 bits, no sync loss), and records every input and output at every clk250
-   falling edge from reset on.
+   idle. Since 2026-12-21 the counts' clear is followed by the mission mode, CTRL = LOOP_EN | STATS_OFF |
+   CHK_OFF (the loop counts and the PRBS7 checker stopped, their clocks gated; rtl/README.md), before the 512
+   words. The case checks that the lane stays locked, the mode engaged in every word of the window, the
+   window's data clean (the 1:2 stage's word read once a word, every bit after the first 7 against PRBS7's
+   b[n] = b[n-7] xor b[n-6]: 0 of 16,377 broken in every run of 2026-12-21), the counts held while off,
+   and records every input and output at every clk250 falling edge from reset on.
 2. The routed netlist (6_final.v: flattened and renamed, with the clock tree, the clock gates, the repair's
    buffers and the hold cells) in Icarus with the kit's standard-cell Verilog models
    ($PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/verilog, functional, a 0.1 ns clock-to-output delay on the
@@ -180,6 +184,50 @@ for; the 1:2 stage's 48 and vote_pipe's 44, 250 MHz and the word, 1.07 mW), the 
 Not tried: a gate on rot_ctrl's falling-edge flops (a gate on the inverted clock), the 250 MHz domain's
 registers gated to their edges with the AFE's hold budget re-examined, smaller clock buffers where the
 port budgets leave room.
+
+### Half the power: the mission mode and the tree (2026-12-21)
+
+The aim was at most 4.5 mW (2.25 pJ/bit) on the same activity with every flow row met. Each change was
+measured on the routed logic by `signoff sim signoff/giquart.toml flow --corner tt` (bench/flow/flow.tcl; one
+run folder build/co/RUN/spec/flow/tt/flow each, 2026-12-21, this machine; runs pw5 and after on two threads
+each, two at a time, the others on three). From pw1 on, the activity case (bench/logic/test_activity.py)
+sets the mission mode after the counts' clear, CTRL = LOOP_EN | STATS_OFF | CHK_OFF (rtl/README.md, the
+register map: the loop counts and the PRBS7 checker stopped, their clocks gated; both bits reset to 0), and
+checks the window's data against PRBS7 in Python in place of the checker (0 relations broken of 16,377 in
+every run below; activity_mismatches 0 in every run). Setup and hold per corner, slow / fast (one corner a
+session, as the rows):
+
+| run | change | power_mw (clock / sequential / combinational) | pJ/bit | setup_slack_ns | hold_slack_ns | rows |
+|---|---|---|---|---|---|---|
+| clean-clone CI run of e1d6441 | the RTL and flow of that commit | 8.92 (3.11 / 3.50 / 2.31) | 4.46 | +0.0878 / +2.7285 | +0.0746 / +0.0661 | met |
+| build/co/pw1 | the mission mode (loop_stats' and the checker's clocks gated: their low parts had been free-running); rot_ctrl's pending words as the decode of its code registers (40 flops fewer) | 7.87 (2.94 / 2.88 / 2.06) | 3.94 | +0.0957 / +2.7134 | +0.0784 / +0.0148 | met |
+| build/co/pw2 | and the 1:2 stage's data word (d, d_count: the checker's alone) gated with the checker; rot_ctrl's 40 falling-edge flops on a gate behind an inverter | 7.33 (2.78 / 2.52 / 2.02) | 3.66 | -4.1928 / +1.5214 | +0.1037 / +0.0319 | setup missed (failure note flow-rot-b-gate-inverter) |
+| build/co/pw3 | the falling-edge flops' gate on clk, enabled next to a boundary | 7.46 (3.03 / 2.54 / 1.90) | 3.73 | -0.0042 / +2.7027 | +0.0722 / +0.0557 | setup missed by 4 ps (rot_so[4]) |
+| build/co/pw4 | port buffers: outputs on buf_4, inputs unbuffered; sink clusters of 20 | 7.07 (2.73 / 2.54 / 1.81) | 3.54 | -0.6002 / +2.6001 | +0.1428 / +0.0541 | setup missed (the bus read, -0.60; the controls, -0.30: two delay buffers before the registers' tree) |
+| build/co/pw5 | every port on buf_4; the tree without insertion delay (clk125's main tree 19 clkbuf_16 where it had 57) | 6.38 (1.93 / 2.53 / 1.91) | 3.19 | -0.5509 / +2.5660 | +0.1840 / +0.0489 | setup missed: the falling-edge flops behind their gate's subtree, 0.73 ns later than the free-running ones (u_rot.w_b[15] to rot_w[15]) |
+| build/co/pw5b (a copy of the tree) | as pw5, and the 250 MHz registers gated to their edges (the 1:2 stage's s0 on A edges, its word and vote_pipe's registers on B edges, phase's buffer buf_2), the unused modes' votes held in QR | 5.30 (1.76 / 2.12 / 1.43) | 2.65 | -0.7643 / +2.5741 | -0.6998 / -0.2041 | setup and hold missed: without insertion delay the B edges' gated subtree is not balanced against the divider (vote_pipe's old_lp_b to late_v, -0.76; the 250 MHz reset's release into it) |
+| build/co/pw6 | rot_ctrl's falling-edge flops free-running again (the rest as pw5), the unused modes' votes held in QR, sink clusters of 20 | 6.35 (1.97 / 2.69 / 1.69) | 3.18 | -0.3748 / +2.8361 | +0.1075 / +0.0540 | setup missed (the bus read, reg_addr[4] to u_regs.rdata[3]) |
+| build/co/pw6b (a copy of the tree) | as pw6 with sink clusters of 30 (flow/config.mk now) | **6.23 (1.85 / 2.69 / 1.69)** | **3.12** | +0.0151 / +2.8468 | +0.1017 / +0.0576 | **met** (0 route violations) |
+
+Where the power went, by group of the instance report (power_tt_instances.rpt; flops by module, the rest by
+kind), in mW: the clean-clone CI run of e1d6441 against build/co/pw6b, the committed RTL and flow:
+clk125's main tree 2.28 (57 clkbuf_16) against 1.07 (16); the combinational cells 2.51 against 1.89;
+rot_ctrl's flops 0.76 against 0.56; the 1:2 stage's 0.66 against 0.50; the checker's 0.25 and loop_stats'
+0.19 against 0.00; clk250's tree 0.67 against 0.65; vote_pipe's flops 0.51 both; reg_block's 0.30 both;
+loop_holdoff's 0.17 both, lock_detect's 0.15 both; the gates 0.08 against 0.09 and their subtrees 0.09
+against 0.04. Of the 6.23 mW, the 250 MHz side (its tree, the 1:2 stage's and vote_pipe's flops, most of
+the combinational cells: vote_pipe's QR votes on every clk250 cycle) is about 2.6 mW, clk125's main tree
+1.1 mW.
+
+What held: the mission mode's gates (pw1: -0.44 mW in loop_stats and the checker, their combinational cells
+with them); rot_ctrl's pending words as a decode (pw1: -0.20 mW; the half period after the A edge met, +0.22
+ns at slow on u_rot.rot_codes[13] to u_rot.w_b[16], +0.02 ns on build/co/pw6b's u_rot.rot_codes[12] to
+u_rot.w_b[23], its worst path); the data word's gate (pw2: -0.17 mW); buf_4 port buffers on every port; the
+tree without insertion delay and with sink clusters (clk125's main tree -1.2 mW); the unused modes' votes held
+in QR (rtl/giquart_logic.sv: word_d's bits 14..0 reach mode_votes as 0 in QR). What did not: rot_ctrl's
+falling-edge flops gated (0.16 mW less, but the controls late: pw2, pw3, pw5), and without insertion delay no
+gate may stand before a register that a port budget or the 250 MHz half period needs early (pw5b). The aim of
+4.5 mW was not reached: failure note logic-power-half.
 
 ## Last run
 

@@ -75,7 +75,16 @@ nowhere). The registers left on the free-running clocks are the loop's (vote_pip
 lock_detect), the word, the rotator controls and everything that the rotator controls' port budget or the
 slow corner's tightest paths start from. lock_left counts down in ACQUIRE only (it counted in every state
 before; it is read only in ACQUIRE and loaded on every entry to it, so nothing outside sees the change).
-The power figures are the flow's (docs/flow.md, power_mw).
+The mission mode (CTRL.STATS_OFF and CHK_OFF, the register map) adds gates that stop
+whole blocks: every loop_stats counter part (their enables fall with STATS_OFF), the checker's own registers
+(open while CHK_OFF is 0 and until it has left sync) and the 1:2 stage's data word d and d_count (read by the
+checker alone); with both bits 0 (their reset value) the counts and the checker behave as before. Since the
+clock tree has no insertion delay (flow/config.mk) a gated register is later than a free-running one by its
+gate's subtree, so none of these stands before a register that the rotator controls' budget or a half
+period needs early (rot_ctrl's falling-edge flops, tried behind a gate, stay free-running:
+docs/failures/flow-rot-b-gate-inverter.md). In QR, vote_pipe's word for HR's and FR's votes has bits 14..0 at
+0 (giquart_logic.sv), so the unused modes' vote logic holds still. The power figures are the flow's
+(docs/flow.md, power_mw).
 
 ## Clocks, pairing and latency
 

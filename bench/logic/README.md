@@ -14,7 +14,7 @@
 | plot_training.py | docs/plots/training_trace.png from the trace of case track_p1000 |
 | tb_reset.sv, reset.tcl, unknowns.py | bench `logic_reset` (command, no corner): the reset test in Icarus and its count of unknown output bits (tests/test_logic_reset.py) |
 | rtl_check.tcl | `make rtl-check`: Yosys and Icarus with no warning, and a cell count |
-| activity.py, test_activity.py, tb_activity.sv | the switching of a locked, tracking lane for the flow bench's power figure: case `activity` on the RTL (the lane model at +1000 ppm, the tracking mode engaged, a window of 1,024 words with the bus idle; every input and output at every clk250 falling edge), replayed into the flow's routed netlist with the kit's cell models, outputs compared edge for edge, the VCD of every net and pin over the window (docs/flow.md, "Power"; tests/test_logic_activity.py) |
+| activity.py, test_activity.py, tb_activity.sv | the switching of a locked, tracking lane for the flow bench's power figure: case `activity` on the RTL (the lane model at +1000 ppm, the tracking mode engaged, a window of 1,024 words with the bus idle; every input and output at every clk250 falling edge), replayed into the flow's routed netlist with the kit's cell models, outputs compared edge for edge, the VCD of every net and pin over the window (docs/flow.md, "Power"; tests/test_logic_activity.py); the window in the mission mode (the loop counts and the checker off), its data checked against PRBS7 in Python (activity.prbs7_breaks) |
 | lock_codes.py, lock_run.py | the code the logic locks to on the lane model of one params file at 0 ppm, for the transistor lane (below; tests/test_logic_lock_codes.py) |
 
 Cases of bench `logic` (0 ppm unless named; fixed seeds; bounded by words):
@@ -44,6 +44,11 @@ Cases of bench `logic` (0 ppm unless named; fixed seeds; bounded by words):
   ends, in the register and in the data rotators' codes (offset_crossing_clamped).
 - planted_errors: 24 bits of d8 flipped after the model, one every 4 words, all bit positions, both transfers:
   ERR_COUNT counts exactly 24 and sync holds.
+- counts_off: +1000 ppm, locked, counts cleared, then CTRL = LOOP_EN | STATS_OFF | CHK_OFF (the mission
+  mode's power, rtl/README.md): CTRL reads the bits back; CHK_STATUS, ERR_COUNT, BIT_COUNT, VOTES, STEPS and
+  WORD_COUNT read the same 64 words apart (and non-zero), the checker out of sync, the lane locked all the
+  while; then CTRL = LOOP_EN | CNT_CLEAR and 128 words: the checker back in sync, 0 errors, no loss, bits
+  from all but its first 8 words at most.
 - trajectory: +1000 ppm from code 40 (from the edge on which its ramp arrives; the RTL's code read at the B
   edge after each A edge); the RTL's code word by word equals model.loop.Loop at the latency that
   rtl/giquart_logic.sv states, fed the same words; the neighbouring latencies do not match.
