@@ -94,19 +94,19 @@ export POST_CTS_TCL           := $(GIQUART_FLOW_DIR)/post_cts.tcl
 # registers' latency after u_div.u_ckbuf came out 0.25 ns shorter at slow (CTS alone on the same placement,
 # before repair: 2.30 against 2.55 ns; 2.08 for the stock tree without the gates).
 # Sink clusters of up to 30 sinks, each on one clkbuf_16, and no insertion delay (-no_insertion_delay: the
-# gates are sinks of clk125's one tree, beside the registers, where the tree builder otherwise built a tree
-# for the gates and one for the registers and delayed the latter by the gates' subtrees: two delay buffers,
-# 0.67 ns at slow, between u_div.u_ckbuf and the registers' root on build/co/pw4). Without the insertion
-# delay the gates' subtrees are not balanced against the free-running registers: a register behind a gate
-# is later by its gate's subtree (two clkbuf_16 levels, 0.73 ns at slow on build/co/pw5), so the registers
-# that the port budgets or the half-period paths start from stay free-running (rtl/README.md, "Clock
-# gating"). flow/cts_trial.sh, the tree builder alone on the placement of build/co/pw3 (before repair;
-# tree125_rel: clk125's main tree with the divider's output toggling, a relative figure): the tree of
-# build/co/pw3 (no clusters, insertion delay) 59 buffers, 33.4, the rotator controls' slack -0.67 ns; clusters
-# of 30 and no insertion delay 15 buffers, 16.5 (51 % lower), -0.73 ns; of 20, 20 buffers, 18.9, -0.69 ns;
-# no insertion delay alone 49 buffers, 27.9, -0.78 ns; clusters of 20 with the insertion delay 48 buffers,
-# 29.3, -0.82 ns; of 30, 36, 24.8, -0.93 ns; clkbuf_8 on clusters of 30, 35, 20.7, -1.08 ns. Routed, on the
-# same RTL: clusters of 30, 6.23 mW and setup +0.0151 ns at slow (build/co/pw6b, run in a copy of this tree);
+# gates are sinks of clk125's one tree, beside the registers, where the tree builder otherwise built a tree for
+# the gates and one for the registers and delayed the latter by the gates' subtrees: two delay buffers, 0.67 ns
+# at slow, between u_div.u_ckbuf and the registers' root on build/co/pw4). Without the insertion delay the
+# gates' subtrees are not balanced against the free-running registers: a register behind a gate is later by its
+# gate's subtree (two clkbuf_16 levels, 0.73 ns at slow on build/co/pw5), so the registers that the port
+# budgets or the half-period paths start from stay free-running (rtl/README.md, "Clock gating").
+# flow/cts_trial.sh, the tree builder alone on the placement of build/co/pw3 (before repair; tree125_rel:
+# clk125's main tree with the divider's output toggling, a relative figure): the tree of build/co/pw3 (no
+# clusters, insertion delay) 59 buffers, 33.4, the rotator controls' slack -0.67 ns; clusters of 30 and no
+# insertion delay 15 buffers, 16.5 (51 % lower), -0.73 ns; of 20, 20 buffers, 18.9, -0.69 ns; no insertion
+# delay alone 49 buffers, 27.9, -0.78 ns; clusters of 20 with the insertion delay 48 buffers, 29.3, -0.82 ns;
+# of 30, 36, 24.8, -0.93 ns; clkbuf_8 on clusters of 30, 35, 20.7, -1.08 ns. Routed, on the same RTL: clusters
+# of 30, 6.23 mW and setup +0.0151 ns at slow (build/co/pw7; build/co/pw6b, in a copy of the tree, the same);
 # clusters of 20, 6.35 mW and -0.3748 ns (build/co/pw6, on the register bus read), so the two differ by the
 # placement more than by the tree.
 export CTS_ARGS = -repair_clock_nets -dont_use_dummy_load -root_buf sky130_fd_sc_hd__clkbuf_16 \

@@ -238,7 +238,7 @@ route violations, setup +0.0878 / +2.7285 ns and hold +0.0746 / +0.0661 ns (slow
 147,486 um2 (the floorplan at 35 % utilisation, 41.7 % used after the flow), 8.92 mW at tt on a locked, tracking lane's activity (the RTL case
 bench/logic/test_activity.py replayed into the routed netlist in Icarus, 0 mismatches; 32.98 mW on OpenSTA's
 own activity); since then 6.23 mW in the mission mode with the clock tree of flow/config.mk (a hand run,
-build/co/pw6b of 2026-12-21: docs/flow.md, "Half the power"). Earlier flow runs and their timing repairs: docs/flow.md and docs/ci-history.md. The routed
+build/co/pw7 of 2026-12-21: docs/flow.md, "Half the power"). Earlier flow runs and their timing repairs: docs/flow.md and docs/ci-history.md. The routed
 block: `docs/plots/logic_layout.png` (a `make flow` run of 2026-12-19, before the data-rate modes).
 
 ## The lane

@@ -122,7 +122,7 @@ receiver and the logic. No trim, no second supply.
 | each rotator, from VDD | 0.80 mA | 0.76 mA | 0.88 mA | extracted rotator (model bench, its supply gain slices: i_rotator_ua 801.3 / 762.8 / 884.9) |
 | each sampler clock buffer with its sampler's clock and seven balancing gates | 80 uA | 81 uA | 83 uA | schematic (the model bench's supply gain slices: i_clkbuf_ua 80.4 / 80.5 / 83.4) |
 | IBIAS, into the bias block | 50 uA | 50 uA | 50 uA | the bench's reference (200 kohm, 1 pF source) |
-| logic, 125 MHz, locked and tracking (QR), mission mode | 6.23 mW, 3.12 pJ/bit (an estimate) | | | routed layout, OpenSTA at tt_025C_1v80 on the activity of a locked, tracking lane with CTRL.STATS_OFF and CHK_OFF set (the loop counts and the checker stopped: section 4's CTRL; run build/co/pw6b of 2026-12-21, docs/flow.md "Half the power"; power_mw 6.2337: clock 1.85, sequential 2.69, combinational 1.69 mW); 8.92 mW (clock 3.11, sequential 3.50, combinational 2.31) in the clean-clone CI run of e1d6441, before the mission mode's gates and the tree without insertion delay; with OpenSTA's own activity (d8/e8 at 0.5 transitions a cycle, propagated) 53.41 mW (power_vectorless_mw, build/co/pw6b) |
+| logic, 125 MHz, locked and tracking (QR), mission mode | 6.23 mW, 3.12 pJ/bit (an estimate) | | | routed layout, OpenSTA at tt_025C_1v80 on the activity of a locked, tracking lane with CTRL.STATS_OFF and CHK_OFF set (the loop counts and the checker stopped: section 4's CTRL; run build/co/pw7 of 2026-12-21, docs/flow.md "Half the power"; power_mw 6.2337: clock 1.85, sequential 2.69, combinational 1.69 mW); 8.92 mW (clock 3.11, sequential 3.50, combinational 2.31) in the clean-clone CI run of e1d6441, before the mission mode's gates and the tree without insertion delay; with OpenSTA's own activity (d8/e8 at 0.5 transitions a cycle, propagated) 53.41 mW (power_vectorless_mw, build/co/pw7) |
 | **whole receiver at tt** | **8.56 pJ/bit, 17.1 mW** | | | the analog lane's 5.44 and the logic's 3.12 pJ/bit, each as above |
 | analog receiver in HR, PRBS7 at 1 Gb/s | 10.86 pJ/bit, 10.86 mW | | | transistor lane at tt, `make lane-hr` (build/co/lane_hr_logic, a hand run, 2026-12-20; docs/lane-modes.md) |
 | analog receiver in FR, PRBS7 at 500 Mb/s | 21.71 pJ/bit, 10.85 mW | | | transistor lane at tt, `make lane-fr` (build/co/lane_fr_logic2, a hand run, 2026-12-20) |

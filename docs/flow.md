@@ -189,7 +189,7 @@ port budgets leave room.
 
 The aim was at most 4.5 mW (2.25 pJ/bit) on the same activity with every flow row met. Each change was
 measured on the routed logic by `signoff sim signoff/giquart.toml flow --corner tt` (bench/flow/flow.tcl; one
-run folder build/co/RUN/spec/flow/tt/flow each, 2026-12-21, this machine; runs pw5 and after on two threads
+run folder build/co/RUN/spec/flow/tt/flow each, 2026-12-21, this machine; runs pw5 to pw6b on two threads
 each, two at a time, the others on three). From pw1 on, the activity case (bench/logic/test_activity.py)
 sets the mission mode after the counts' clear, CTRL = LOOP_EN | STATS_OFF | CHK_OFF (rtl/README.md, the
 register map: the loop counts and the PRBS7 checker stopped, their clocks gated; both bits reset to 0), and
@@ -207,10 +207,11 @@ session, as the rows):
 | build/co/pw5 | every port on buf_4; the tree without insertion delay (clk125's main tree 19 clkbuf_16 where it had 57) | 6.38 (1.93 / 2.53 / 1.91) | 3.19 | -0.5509 / +2.5660 | +0.1840 / +0.0489 | setup missed: the falling-edge flops behind their gate's subtree, 0.73 ns later than the free-running ones (u_rot.w_b[15] to rot_w[15]) |
 | build/co/pw5b (a copy of the tree) | as pw5, and the 250 MHz registers gated to their edges (the 1:2 stage's s0 on A edges, its word and vote_pipe's registers on B edges, phase's buffer buf_2), the unused modes' votes held in QR | 5.30 (1.76 / 2.12 / 1.43) | 2.65 | -0.7643 / +2.5741 | -0.6998 / -0.2041 | setup and hold missed: without insertion delay the B edges' gated subtree is not balanced against the divider (vote_pipe's old_lp_b to late_v, -0.76; the 250 MHz reset's release into it) |
 | build/co/pw6 | rot_ctrl's falling-edge flops free-running again (the rest as pw5), the unused modes' votes held in QR, sink clusters of 20 | 6.35 (1.97 / 2.69 / 1.69) | 3.18 | -0.3748 / +2.8361 | +0.1075 / +0.0540 | setup missed (the bus read, reg_addr[4] to u_regs.rdata[3]) |
-| build/co/pw6b (a copy of the tree) | as pw6 with sink clusters of 30 (flow/config.mk now) | **6.23 (1.85 / 2.69 / 1.69)** | **3.12** | +0.0151 / +2.8468 | +0.1017 / +0.0576 | **met** (0 route violations) |
+| build/co/pw6b (a copy of the tree) | as pw6 with sink clusters of 30 (flow/config.mk now) | 6.23 (1.85 / 2.69 / 1.69) | 3.12 | +0.0151 / +2.8468 | +0.1017 / +0.0576 | met (0 route violations) |
+| build/co/pw7 | the committed tree (as pw6b), on three threads | **6.23 (1.85 / 2.69 / 1.69)**, power_mw 6.2337 | **3.12** | +0.0151 / +2.8468 | +0.1017 / +0.0576 | **met** (0 route violations; every figure equal to pw6b's to the last digit) |
 
 Where the power went, by group of the instance report (power_tt_instances.rpt; flops by module, the rest by
-kind), in mW: the clean-clone CI run of e1d6441 against build/co/pw6b, the committed RTL and flow:
+kind), in mW: the clean-clone CI run of e1d6441 against build/co/pw7, the committed RTL and flow:
 clk125's main tree 2.28 (57 clkbuf_16) against 1.07 (16); the combinational cells 2.51 against 1.89;
 rot_ctrl's flops 0.76 against 0.56; the 1:2 stage's 0.66 against 0.50; the checker's 0.25 and loop_stats'
 0.19 against 0.00; clk250's tree 0.67 against 0.65; vote_pipe's flops 0.51 both; reg_block's 0.30 both;
@@ -221,7 +222,7 @@ the combinational cells: vote_pipe's QR votes on every clk250 cycle) is about 2.
 
 What held: the mission mode's gates (pw1: -0.44 mW in loop_stats and the checker, their combinational cells
 with them); rot_ctrl's pending words as a decode (pw1: -0.20 mW; the half period after the A edge met, +0.22
-ns at slow on u_rot.rot_codes[13] to u_rot.w_b[16], +0.02 ns on build/co/pw6b's u_rot.rot_codes[12] to
+ns at slow on u_rot.rot_codes[13] to u_rot.w_b[16], +0.02 ns on build/co/pw7's u_rot.rot_codes[12] to
 u_rot.w_b[23], its worst path); the data word's gate (pw2: -0.17 mW); buf_4 port buffers on every port; the
 tree without insertion delay and with sink clusters (clk125's main tree -1.2 mW); the unused modes' votes held
 in QR (rtl/giquart_logic.sv: word_d's bits 14..0 reach mode_votes as 0 in QR). What did not: rot_ctrl's

@@ -26,9 +26,10 @@
   5. rot_ctrl's falling-edge flops free-running again, the unused modes' votes held in QR, on pw5's tree
      with sink clusters of 20 (pw6, 6.35 mW, setup -0.37 ns on the bus read) and of 30 (pw6b, a copy of the
      tree: 6.23 mW, every row met, setup +0.0151 / +2.8468 ns, hold +0.1017 / +0.0576 ns): the committed
-     RTL and flow.
+     RTL and flow, whose run in this tree (pw7, three threads) gave every figure the same.
 - Best figure with every row met: 6.23 mW, 3.12 pJ/bit (clock 1.85, sequential 2.69, combinational 1.69;
-  build/co/pw6b), 30 % below 8.92 mW and 1.73 mW above the aim. Lowest figure: 5.30 mW (pw5b, rows missed).
+  build/co/pw7 and build/co/pw6b), 30 % below 8.92 mW and 1.73 mW above the aim. Lowest figure: 5.30 mW
+  (pw5b, rows missed).
 - Why the rest is hard: the rotator controls' port budget counts from clk125 at its port, before the tree,
   so every gate whose subtree the tree builder balances lengthens the free-running registers' tree and comes
   out of that budget (pw3, pw4); without the balancing (no insertion delay) the tree is far smaller, but then
