@@ -75,7 +75,16 @@ nowhere). The registers left on the free-running clocks are the loop's (vote_pip
 lock_detect), the word, the rotator controls and everything that the rotator controls' port budget or the
 slow corner's tightest paths start from. lock_left counts down in ACQUIRE only (it counted in every state
 before; it is read only in ACQUIRE and loaded on every entry to it, so nothing outside sees the change).
-The power figures are the flow's (docs/flow.md, power_mw).
+The mission mode (CTRL.STATS_OFF and CHK_OFF, the register map) adds gates that stop
+whole blocks: every loop_stats counter part (their enables fall with STATS_OFF), the checker's own registers
+(open while CHK_OFF is 0 and until it has left sync) and the 1:2 stage's data word d and d_count (read by the
+checker alone); with both bits 0 (their reset value) the counts and the checker behave as before. Since the
+clock tree has no insertion delay (flow/config.mk) a gated register is later than a free-running one by its
+gate's subtree, so none of these stands before a register that the rotator controls' budget or a half
+period needs early (rot_ctrl's falling-edge flops, tried behind a gate, stay free-running:
+docs/failures/flow-rot-b-gate-inverter.md). In QR, vote_pipe's word for HR's and FR's votes has bits 14..0 at
+0 (giquart_logic.sv), so the unused modes' vote logic holds still. The power figures are the flow's
+(docs/flow.md, power_mw).
 
 ## Clocks, pairing and latency
 
@@ -313,6 +322,8 @@ writes to them or to read-only registers do nothing.
 | 0x00 | ID | 31:0 | R | 0x47510100 | "GQ" (31:16), major 1 (15:8), minor 0 (7:0) |
 | 0x04 | CTRL | 0 | R/W | 1 | LOOP_EN: the loop steps the code |
 | | | 1 | R/W | 0 | CNT_FREEZE: the checker and loop counts hold |
+| | | 2 | R/W | 0 | STATS_OFF: the loop counts (VOTES, STEPS, WORD_COUNT) hold and their clocks stop (mission mode: power; a CTRL write without it turns them on again) |
+| | | 3 | R/W | 0 | CHK_OFF: the PRBS7 checker leaves sync and stops, its counts (ERR_COUNT, BIT_COUNT, CHK_STATUS) hold, its clocks stop; cleared, it hunts afresh (mission mode: power) |
 | | | 8 | P | 0 | SEQ_START: restart the sequencer (start code, lock search) |
 | | | 9 | P | 0 | CNT_CLEAR: clear the checker and loop counts |
 | 0x08 | STATUS | 1:0 | R | 0 | sequencer state: 0 start, 1 acquire, 2 track, 3 error |
@@ -348,6 +359,13 @@ writes to them or to read-only registers do nothing.
 
 Counts (0x38 to 0x48) run from reset or CNT_CLEAR, hold while CNT_FREEZE, and saturate. Time: one word is
 8 ns, so the reset time-outs are 4.1 us (stuck lane) and 32.8 us (lock).
+
+STATS_OFF and CHK_OFF reset to 0, so the counts and the checker run from reset as before, for the firmware's
+bring-up (its eye sweep reads the checker) and for every bench that reads them; the firmware's writes of CTRL
+(LOOP_EN, with CNT_FREEZE or the pulses) leave them 0. A host that needs neither while the lane carries its
+traffic (mission mode) writes CTRL = LOOP_EN | STATS_OFF | CHK_OFF: loop_stats and the checker then see no
+clock edge (rtl/loop_stats.sv, rtl/prbs7_checker.sv; the lock detector, the sequencer and the loop do not
+read them). The logic's power figure is taken in that mode (docs/flow.md, "Power").
 
 The data offset range OFFSET_MIN..OFFSET_MAX (parameters of giquart_logic, with the same defaults in reg_block;
 it must hold 0 and lie in -32..31, or elaboration stops) is -24..+13 codes, inside the offsets at which the
