@@ -298,9 +298,9 @@ sampler's trip points and aperture on eight mismatch samples (bench/model/sample
 secant searches without its resolve part), the front end (bench/model/frontend.sp, 56 ns, the trapezoidal
 rule at 7 ps), the sampler noise (bench/model/sampler_noise.sp), the receiver's load (bench/model/rx_load.sp)
 and the droop (bench/model/droop.sp). It starts its block runs onto idle cores: one always, more (at most four,
-at most the cores it may use) only while fewer tasks are runnable on the machine than it has cores
-(/proc/loadavg), so that beside the other benches they take one or two slots and alone (the faults check) up to
-four; its processes after params.json take half of the cores, and all of them run at nice 10 (the lane's first
+at most the cores it may use) only while one of its own CPUs was idle over the last half second (/proc/stat), so
+that beside the other benches they take one or two slots and alone (the faults check) up to four; its processes
+after params.json take half of the cores, and on four cores or more all of them run at nice 10 (the lane's first
 step at the normal priority), so that on a busy machine the lanes' decks and the flow come first (bench/model.tcl;
 the counts from the affinity, not from signoff's OMP_NUM_THREADS=1). Each deck's comments give its figures against the
 longer deck it replaces, and docs/lane-cost.md the CPU of each, before and after.
