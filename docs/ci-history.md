@@ -4,6 +4,15 @@ The clean-clone CI runs of giquart before the one that the README's results tabl
 README gave them when each was the latest (figures, wall and CPU times, what changed between them). The
 README's table now comes from one named run alone; bench-by-bench times of each run are in docs/lane-cost.md.
 
+## f2a9349 (2026-12-21)
+
+The README's table of that time came from the clean-clone CI run of f2a9349 (8 cores, idle: 1,707 s, 10,965 CPU
+s), every row's figure equal to e1d6441's. The run of 5db4ced, which the README's table now names, differs in the
+lock times (19.64 / 18.82 / 19.64 us against 17.81 at every corner; HR 32.15 against 31.05: the firmware's
+repairs) and the flow's slacks (setup +0.0151 / +2.8468 ns against +0.0878 / +2.7285, hold +0.1017 / +0.0576
+against +0.0746 / +0.0661: the lower-power clock tree), the logic bench's counts (224 checks and 34 tests
+against 217 and 33) and the converter fault's figure (-1.76 against -4.559 at slow).
+
 ## e1d6441 (2026-12-21)
 
 The README's table of that time came from the clean-clone CI run of e1d6441 (8 cores, idle: 1,851 s, 10,937 CPU

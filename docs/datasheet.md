@@ -13,10 +13,10 @@ rotator's layout, capacitance extracted, in all four positions), **RTL** (the lo
 silicon. The channel, package and transmitter are the project's own bench models; no compliance with any
 standard is claimed.
 
-Figures from: the clean-clone CI run of commit f2a9349 (2026-12-21, `bash .ci/run`, this machine, 8 cores,
+Figures from: the clean-clone CI run of commit 5db4ced (2026-12-21, `bash .ci/run`, this machine, 8 cores,
 nothing else running; run folders build/signoff/CONFIG/spec/BENCH/CORNER of that clone) for the transistor
 lane, the row benches, the model, the firmware's bring-up, the routed logic and the RTL rows. It was green in
-1,707 s: SIGNOFF PASS on signoff/giquart.toml (spec 21 of 21 items, the rows of the data-rate modes among
+1,703 s: SIGNOFF PASS on signoff/giquart.toml (spec 21 of 21 items, the rows of the data-rate modes among
 them, the stretch row margin_1e12 met; faults 3 of 3) and on signoff/rotator.toml (rotator_inl 2.159
 degrees at slow), SIGNOFF OPEN on signoff/sampler.toml (the sampler's row on its own configuration, open
 until the sampler is drawn; met on the schematic, 375.8 ps). Against the clean-clone CI runs of 65eabeb and
@@ -241,11 +241,15 @@ time-domain lane model of the corner's parameters, seed 1, PRBS7, noise on):
 
 | corner | +1000 ppm | -1000 ppm | firmware's margin (low / high, codes) | centre offset (+1000 / -1000) | run |
 |---|---|---|---|---|---|
-| tt | 15.92 us | 17.81 us | 5 / 6 (0.3125 UI; +1000 ppm 5 / 6, -1000 ppm 6 / 7) | -1 / +1 | build/signoff/giquart/spec/model/tt |
-| slow | 15.92 us | 17.81 us | 5 / 6 (0.3125 UI; +1000 ppm 5 / 6, -1000 ppm 6 / 7) | -1 / +1 | build/signoff/giquart/spec/model/slow |
-| fast | 16.86 us | 17.81 us | 6 / 6 (0.375 UI; +1000 ppm 6 / 6, -1000 ppm 6 / 7) | -1 / +1 | build/signoff/giquart/spec/model/fast |
+| tt | 17.72 us | 19.64 us | 6 / 6 (0.375 UI; +1000 ppm 6 / 6, -1000 ppm 7 / 7) | -1 / +1 | build/signoff/giquart/spec/model/tt |
+| slow | 18.82 us | 18.68 us | 6 / 6 (0.375 UI; +1000 ppm 7 / 6, -1000 ppm 6 / 7) | -1 / +1 | build/signoff/giquart/spec/model/slow |
+| fast | 19.64 us | 17.72 us | 6 / 6 (0.375 UI; +1000 ppm 7 / 7, -1000 ppm 6 / 6) | -1 / +1 | build/signoff/giquart/spec/model/fast |
 
-The runs named are the model benches of the clean-clone CI run of 93655ee (2026-12-20; folders of that
+The firmware's margin is 0 errors in 1,024 bits at each offset of its sweep: a margin at an error rate of
+about 1e-3, not at 1e-12 (fw/README.md). These rows are the model benches of the clean-clone CI run of 5db4ced
+(2026-12-21), with the firmware's repairs (offset 0 counted clean again before the low side, a point counted
+again where LOCKED went during a clean count, the old state waited out after SEQ_START: docs/failures/
+fw-rerun-after-error.md), which add about 1 to 2 us to the lock times. Before them: the model benches of the clean-clone CI run of 93655ee (2026-12-20; folders of that
 clone; the clean-clone CI run of b5be0f1 with the data-rate modes gave the same QR figures, and the lower
 modes' below; the sampler's offsets there are about three times those before, sd 17 mV, and the firmware's margin
 a code smaller at tt and slow than the 6 / 6 and 7 / 6 of the clean-clone CI run of 8d38598), with the tracking mode, the load ramps and the centring rule: GQ_OK at both ppm at every corner,
@@ -290,25 +294,25 @@ the statistical model (estimates), RTL = the logic in Icarus, routed = the flow'
 | supply_sensitivity | at most 0.8 ps/mV at slow | | 0.525 ps/mV (the row's sampler clocks with giquart_afe's balancing gates; two slices at VDD -+ 20 mV) | | extracted rotator and schematic clock buffer (0.348 on the schematic, before) |
 | sampler_resolve | at most 400 ps at slow, each of 16 mismatch samples | | 375.8 ps, the worst of 16, in both configurations (runt_mv 77.6 mV at worst, at most 171 mV: 10 % of VDD, no row) | | schematic |
 | tracking_ber | log10 at most -12 | -30 | -30 | -30 | model, estimates, the specification's loop (HOLDOFF = 0), the worse of +-1000 ppm; printed floored at -30: below 1e-30 at both ppm (noise 1.189 / 1.366 / 1.065 mV rms, 2 ps rms jitter assumed) |
-| reset_to_centred | at most 100 us | 17.81 us | 17.81 us | 17.81 us | model: firmware on the RTL and the time-domain model, the worse of +-1000 ppm (section 5) |
+| reset_to_centred | at most 100 us | 19.64 us | 18.82 us | 19.64 us | model: firmware on the RTL and the time-domain model, the worse of +-1000 ppm (section 5) |
 | margin_1e12 (stretch) | at least 0.3 UI at slow | (0.318) | 0.3274 UI | (0.305) | model, estimate; the tracking mode's (HOLDOFF = 1) at the firmware's centred offsets (the specification's loop: 0.1786 / 0.1902 / 0.1812) |
 | tracking_ber_hr | log10 at most -12 | -30 | -30 | -30 | model, estimates, HR (1 Gb/s), the specification's loop at offset 0, the worse of +-1000 ppm, printed floored (margin_ui_hr, no row: 0.3238 / 0.3286 / 0.3205 UI of 1 ns) |
 | tracking_ber_fr | log10 at most -12 | -30 | -30 | -30 | model, estimates, FR (500 Mb/s), as HR (margin_ui_fr, no row: 0.4225 / 0.4206 / 0.4290 UI of 2 ns) |
-| reset_to_centred_hr | at most 100 us at tt | 31.05 us | | | model: firmware on the RTL and the time-domain model in HR, the worse of +-1000 ppm |
+| reset_to_centred_hr | at most 100 us at tt | 32.15 us | | | model: firmware on the RTL and the time-domain model in HR, the worse of +-1000 ppm |
 | reset_to_centred_fr | at most 100 us at tt | 3.33 us | | | model: as HR, in FR (lock and a centre check; no sweep) |
-| logic_bench | 0 failed checks | 0 of 217 (5 listed misses; 33 of 33 cocotb tests) | | | RTL on the model (tt parameters) |
+| logic_bench | 0 failed checks | 0 of 224 (5 listed misses; 34 of 34 cocotb tests) | | | RTL on the model (tt parameters) |
 | stuck_lane_flag | flag set | set, 513 words after the start | | | RTL |
 | reset_unknowns | 0 unknown outputs | 0 of 98 bits | | | RTL (Icarus) |
 | flow_route_violations | 0 | 0 | | | routed |
-| flow_setup_slack | at least 0 ns | | +0.0878 ns | +2.7285 ns | routed, the kit's maximum RC extraction at slow, its minimum at fast, one corner a session, 5 % derate |
-| flow_hold_slack | at least 0 ns | | +0.0746 ns | +0.0661 ns | routed, as above |
+| flow_setup_slack | at least 0 ns | | +0.0151 ns | +2.8468 ns | routed, the kit's maximum RC extraction at slow, its minimum at fast, one corner a session, 5 % derate |
+| flow_hold_slack | at least 0 ns | | +0.1017 ns | +0.0576 ns | routed, as above |
 
-The figures of the table are the clean-clone CI run's of f2a9349 (2026-12-21; build/signoff/giquart/spec/
+The figures of the table are the clean-clone CI run's of 5db4ced (2026-12-21; build/signoff/giquart/spec/
 BENCH/CORNER of that clone, and for the rotator and sampler configurations build/signoff/rotator/spec/rotator/slow
 and build/signoff/sampler/spec/sampler/slow_sample_N): spec 21 of 21, faults 3 of 3 (the converter fault caught by
-tracking_ber at slow, -4.559; the loop's fault by 9 failed cases of logic_bench; the clock buffer's by 1.394
+tracking_ber at slow, -1.76; the loop's fault by 9 failed cases of logic_bench; the clock buffer's by 1.394
 ps/mV), the rotator configuration SIGNOFF PASS, the sampler configuration OPEN on its pending rows alone, in
-1,707 s. The lower modes' margins (no row) moved more than the rows did against the run of b5be0f1: margin_ui_hr
+1,703 s. The lower modes' margins (no row) moved more than the rows did against the run of b5be0f1: margin_ui_hr
 0.3301 to 0.3238 UI at tt, margin_ui_fr 0.4210 to 0.4290 at fast. At tt the rotator table's deck alone moves it
 (its phases within 0.76 ps of the former deck's: the new parameters with the former table give 0.3299 UI,
 build/co/hrswap of the project's main tree): the specification's loop at offset 0 in HR dithers about a code
@@ -466,7 +470,7 @@ ngspice's devices are silent in transient, so no transistor run gives an error r
 | `docs/plots/jtol_slow.png` | jitter tolerance of both loops (the tracking mode that ships, the specification's loop) in QR, HR and FR at slow, each point's bracket, with the specification's loop's slew line | model (`make jtol` in two parts, build/co/jtol_qr and build/co/jtol_hrfr, on the slow params of the clean-clone CI run of e1d6441; bench/model/plot_jtol.py) |
 
 The channel loss, eyes, bathtubs, statistical eye, training trace and bring-up trace are redrawn from the
-clean-clone CI run of f2a9349 by `make plots-ci` (each title names the run); the layouts are of `make layout`
+clean-clone CI run of 5db4ced by `make plots-ci` (each title names the run); the layouts are of `make layout`
 (the rotator) and of a `make flow` run of 2026-12-19 (the routed logic, before the data-rate modes); the
 jitter tolerance of `make jtol` (docs/jtol.md).
 
@@ -481,10 +485,11 @@ jitter tolerance of `make jtol` (docs/jtol.md).
   clk125's tree (1.1 mW) are most of what is left (docs/flow.md). The activity is of one operating point
   (+1000 ppm, QR, the counts and the checker off); the logic's power in HR and FR, and with the counts on, was
   not estimated.
-- The flow's own two-corner final session reads setup -1.0179 ns at slow (its corners' clock latencies mixed
-  through the divider: docs/flow.md); the row is judged one corner a session, where it is met (+0.0878 ns).
-  The slow corner's margin is small: +0.03 to +0.10 ns on the rotator controls' port, FR's carried lead and
-  the older transfer's stage (the run before the floorplan's change, docs/flow.md).
+- The flow's own two-corner final session reads setup -1.0281 ns at slow (its corners' clock latencies mixed
+  through the divider: docs/flow.md); the row is judged one corner a session, where it is met (+0.0151 ns in the
+  clean-clone CI run of 5db4ced, with the lower-power clock tree; +0.0878 before). The slow corner's margin is
+  small, and a flow run on the same RTL with another clock-tree setting missed it by 0.37 ns (docs/flow.md,
+  "Half the power").
 - At the octant boundary 39 | 40 the even selector's own change moves one CKB edge beyond the step's range:
   81.8 ps going down (47 ps before the 100 uA selectors), extracted rotator, the rotator row of the CI run of
   93655ee, with no glitch (docs/failures/rot-sel4-boundary-kick.md). No row bounds it; its effect on
@@ -504,10 +509,11 @@ jitter tolerance of `make jtol` (docs/jtol.md).
   at tt alone, by hand; the bring-up in HR and FR runs at tt alone; FR's firmware reports no margin (OFFSET
   moves no sampling point there); no rotator is powered down in HR or FR (no bias switch), so their energy a
   bit is two and four times QR's.
-- CI's cost: the clean-clone CI run of e1d6441 took 1,851 s (30.9 minutes) on 8 cores, over the 30 minutes
-  aimed at, and 10,937 CPU s (182 CPU minutes, /proc/stat) against the 150 aimed at (296 in the review run of
-  65eabeb); on 2 cores (`taskset -c 0,1`) it was green in 5,274 s (87.9 minutes, 140 before), within the 90 aimed at
-  (docs/lane-cost.md, "CI at less CPU", with what was tried).
+- CI's cost: the clean-clone CI run of 5db4ced took 1,703 s (28.4 minutes) on 8 cores, within the 30 minutes
+  aimed at, and 10,988 CPU s (183 CPU minutes, /proc/stat) against the 150 aimed at (296 in the review run of
+  65eabeb; 182 at best, e1d6441: missed after three attempts); on 2 cores (`taskset -c 0,1`) e1d6441 was green in
+  87.9 minutes, within the 90 aimed at, and f2a9349 in 105.4 minutes with six processes of other work on the other
+  cores (not measured on an idle machine since; docs/lane-cost.md, "CI at less CPU", with what was tried).
 - The jitter tolerance is of the model at slow alone. The tracking mode that ships tolerates far less
   low-frequency jitter than the specification's loop (QR at 0.1 MHz 3.6 against 18 UI pp), and in FR it
   does not hold +-1000 ppm over a 65 us run even without jitter (section 6, Jitter tolerance;

@@ -664,8 +664,9 @@ total is 10,415 of the 10,937). Minutes are from CI's start.
 | 5df1b7e | 8 cores, idle | 1,797 s (29.95 min) | 11,755 CPU s (196 CPU min) | green: SIGNOFF PASS, PASS, OPEN (sampler, its pending rows alone) |
 | **e1d6441** | 8 cores, idle | **1,851 s (30.9 min)** | **10,937 CPU s (182 CPU min)** | green: SIGNOFF PASS on giquart.toml (spec 21 of 21 in 1,271 s, faults 3 of 3 in 536 s) and rotator.toml, OPEN on sampler.toml |
 | e1d6441, `taskset -c 0,1` (a clean clone, nothing else on cores 0 and 1) | 2 cores | **5,274 s (87.9 min)** | 9,132 CPU s (152 CPU min) busy on cores 0 and 1 (/proc/stat's per-core lines; 83 % of their time) | green: SIGNOFF PASS on giquart.toml (spec 21 of 21 in 3,892 s, faults 3 of 3 in 1,341 s) and rotator.toml, OPEN on sampler.toml |
-| **f2a9349** (the README's run: the flow on 3 threads, the sampler decks' saved vectors, the model bench's block runs onto idle cores at nice 10) | 8 cores, idle | **1,707 s (28.45 min)** | **10,965 CPU s (183 CPU min)** | green: SIGNOFF PASS on giquart.toml (spec 21 of 21 in 1,220 s, faults 3 of 3 in 446 s) and rotator.toml, OPEN on sampler.toml; every row's figure equal to e1d6441's to the last digit |
+| **f2a9349** (the flow on 3 threads, the sampler decks' saved vectors, the model bench's block runs onto idle cores at nice 10) | 8 cores, idle | **1,707 s (28.45 min)** | **10,965 CPU s (183 CPU min)** | green: SIGNOFF PASS on giquart.toml (spec 21 of 21 in 1,220 s, faults 3 of 3 in 446 s) and rotator.toml, OPEN on sampler.toml; every row's figure equal to e1d6441's to the last digit |
 | f2a9349, `taskset -c 0,1` (a clean clone; six processes of other work on cores 2 to 7 throughout) | 2 cores | 6,326 s (105.4 min) | 10,937 CPU s busy on cores 0 and 1 (86 % of their time) | green: SIGNOFF PASS on giquart.toml (spec 21 of 21 in 4,524 s, faults 3 of 3 in 1,754 s) and rotator.toml, OPEN on sampler.toml; past the 90 minutes aimed at |
+| 5db4ced (the README's run: f2a9349's benches with the idle-core count from /proc/stat, nice on four cores or more, and the firmware's repairs, the jitter measurement, the loop's study and the lower-power logic merged) | 8 cores, idle | **1,703 s (28.4 min)** | 10,988 CPU s (183 CPU min) | green: SIGNOFF PASS on giquart.toml (spec 21 of 21 in 1,172 s, faults 3 of 3 in 488 s) and rotator.toml, OPEN on sampler.toml; the rows' figures equal to f2a9349's but the lock times (the firmware's repairs: 19.64 / 18.82 / 19.64 us) and the flow's slacks (the lower-power clock tree) |
 
 So the CPU is 62 % of the review run's, not the half aimed at (150 CPU minutes): missed after three attempts
 (below; best 182 CPU minutes, e1d6441). The wall time on 8 cores, 51 s over the 30 minutes aimed at in e1d6441,
