@@ -511,7 +511,8 @@ jitter tolerance of `make jtol` (docs/jtol.md).
   bit is two and four times QR's.
 - CI's cost: the clean-clone CI run of 5db4ced took 1,703 s (28.4 minutes) on 8 cores, within the 30 minutes
   aimed at, and 10,988 CPU s (183 CPU minutes, /proc/stat) against the 150 aimed at (296 in the review run of
-  65eabeb; 182 at best, e1d6441: missed after three attempts); on 2 cores (`taskset -c 0,1`) e1d6441 was green in
+  65eabeb; 182 at best, e1d6441: missed after three attempts); that of 3b971e0, the same benches, 1,967 s (32.8
+  minutes) and 213 CPU minutes, each bench about a fifth dearer on a slower host; on 2 cores (`taskset -c 0,1`) e1d6441 was green in
   87.9 minutes, within the 90 aimed at, and f2a9349 in 105.4 minutes with six processes of other work on the other
   cores (not measured on an idle machine since; docs/lane-cost.md, "CI at less CPU", with what was tried).
 - The jitter tolerance is of the model at slow alone. The tracking mode that ships tolerates far less
