@@ -29,7 +29,7 @@ lanes' decks 7 % a bit, the converter fault's model benches spent 370 CPU s more
 sampler rows 62 more beside the rest.
 
 **Left.** Missed after three attempts; the best figure 182 CPU minutes (e1d6441; 183 in f2a9349). The wall time
-on 8 cores is met (28.45 minutes); 28.4 in 5db4ced), but the same benches took 32.8 minutes and 213 CPU minutes in the clean-clone CI run of 3b971e0, each about a fifth dearer on a slower host (123 s of steal time against 28), so the 30 minutes hold with no margin. On this machine the two aims pull against each other: the 30 minutes need
+on 8 cores is met (28.45 minutes; 28.4 in 5db4ced), but the same benches took 32.8 minutes and 213 CPU minutes in the clean-clone CI run of 3b971e0, each about a fifth dearer on a slower host (123 s of steal time against 28), so the 30 minutes hold with no margin. On this machine the two aims pull against each other: the 30 minutes need
 the cores busy, and a process's CPU time grows with the number running at once (the same 2-core commit took
 9,132 CPU s under `taskset -c 0,1`, 10,937 on 8 cores). Not tried: the antenna repair's reruns with the global
 routing step's pin access, fewer loop words in the estimates (they move the figures), faster code in the
