@@ -93,7 +93,7 @@ and beyond it the specification's loop takes over a gate's lag late.
 ## Results: slow corner, model
 
 The slow params.json of the clean-clone CI run of e1d6441 (its model bench:
-/work/ci8_e1d6441/build/signoff/giquart/spec/model/slow/params.json, read there), on the code of 6ce4b0a,
+build/signoff/giquart/spec/model/slow/params.json of that clone), on the code of 6ce4b0a,
 in two parts on two processes each:
 
     make jtol JTOL_PARAMS=that file JTOL_OUT=build/co/jtol_qr JTOL_MODES=qr JTOL_JOBS=2      # 1,127 s wall, 2,129 CPU s
