@@ -60,9 +60,9 @@ GRID_MARGIN_S = 40e-12    # a bin's eye spans its positions and this each side (
 # --- the expected slope
 def slew_fraction(mode, bits=None):
     """The fraction of words in which the loop steps when every transition votes the same way (the clock
-    behind or ahead by more than the dither): QR and HR a word with more than three transitions among its pairs
-    (the bit before the word's first pair counted), FR the lead carried over words until it passes three and
-    is cleared (model.modes). bits: the sent pattern (0/1), repeated; PRBS7 by default. Taken over 254 words
+    behind or ahead by more than the dither): a word whose transitions among its pairs (the bit before the
+    word's first pair counted) pass the mode's threshold (model.loop.THRESHOLDS: QR more than three, HR and FR
+    any). bits: the sent pattern (0/1), repeated; PRBS7 by default. Taken over 254 words
     (127 words hold every alignment of the 127-bit pattern on a word)."""
     from bench.measure.prbs import prbs7
     modes.check(mode)
@@ -75,15 +75,12 @@ def slew_fraction(mode, bits=None):
             raise ValueError("a bit pattern is a non-empty list of 0/1")
     words = 254
     seq = pat[np.arange(n * (words + 1) + 1) % len(pat)]
-    steps = lead = 0
+    from model.loop import THRESHOLDS
+    steps = 0
     for w in range(1, words + 1):
         seg = seq[n * w - 1:n * w + n]
         tr = int(np.sum(seg[1:] != seg[:-1]))
-        if modes.ACCUMULATE[mode]:
-            lead += tr
-            if lead > 3:
-                steps, lead = steps + 1, 0
-        elif tr > 3:
+        if tr > THRESHOLDS[mode]:
             steps += 1
     return steps / words
 

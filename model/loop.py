@@ -10,19 +10,34 @@ CMOS", section III.B; giquart specification, the logic's description):
 - Step: +1 if early - late > 3, -1 if late - early > 3, else 0; at most one step a word; the code is mod 64.
   A larger code is a later clock (31.25 ps a code); one code a word is 31.25 ps / 8 ns = 3906 ppm of slew.
 
-The tracking mode (LOOP_CFG.HOLDOFF, off at reset: the specification's loop), as rtl/loop_holdoff.sv has it:
-- Hold-off: a step taken blocks a second step in the same direction for the next HOLDOFF_WORDS (2) words'
-  decisions; a step the other way is allowed (and blocks its own direction in turn). Why: a step reaches the
-  rotators about three words after the first sample of the word that decided it, so the next two words were
-  sampled before it took effect and still show the same error; acting on them again is what makes the
-  specification's loop dither about 7 codes peak to peak. Engaged, the loop slews at most one code in
-  HOLDOFF_WORDS + 1 words (1,302 ppm).
-- Rate gate: engaged only while the sequencer tracks (the caller's `tracking`, the logic's state TRACK) and
-  the net step count (up less down steps taken) over the last GATE_WORDS (256) words of tracking is at most
-  GATE_LIMIT (72) in size, 72 / 256 codes a word = 1,099 ppm. It is judged every GATE_SUB_WORDS (64) words on
-  the last four blocks of 64, counting each word's step taken a word later (the logic's registered step); out
-  of TRACK the record is cleared, so that the gate is off at reset, during acquisition and for the first 256
-  words of tracking. Above about 1,100 ppm the mode is off and the loop slews to 3,906 ppm as specified.
+The data-rate modes reduce a word to one decision the same way (model.modes): a decision when the lead
+(early - late) passes the mode's threshold, THRESHOLDS: QR three (the specification's rule), HR and FR none, the
+word's majority (von Bueren et al., section III.B: "a single early or late signal after majority voting"; HR's
+eight pairs and FR's four rarely lead by more than three).
+
+The specification's loop (LOOP_CFG.HOLDOFF = 0, the logic's reset value): each word's decision is its step.
+
+The tracking mode (LOOP_CFG.HOLDOFF = 1, which the firmware sets after lock: the loop that ships), as
+rtl/loop_track.sv has it, a second-order loop acting while the sequencer tracks (the caller's `tracking`):
+- Phase path, engaged: the decisions accumulate over words (the paper's loop filter, which "accumulates the
+  incoming early and late bits"): ACC (-1..1) adds each decision, and a step is taken when it reaches
+  TRACK_ACC_STEP (2) in size, ACC then clearing. After a step the next HOLDOFF_WORDS (2) words' decisions the
+  same way are dropped (blocked): a step reaches the rotators some three words after the first sample of the
+  word that decided it, so those words still show the error it corrects.
+- Release: RELEASE_RUN (12) decisions the same way in a row (words with no decision neither count nor break
+  the run; the blocked ones count) mean a sustained error that the engaged path cannot follow (sinusoidal
+  jitter of large amplitude): the mode lets go for RELEASE_WORDS (120) words, renewed while such runs go on,
+  and each decision is a step, as in the specification's loop; ACC stays clear.
+- Frequency path: F (1/F_UNIT codes a word) adds F_KI (6) for each phase step up and takes 6 off for each step
+  down, held within +-F_MAX (300: 1,144 ppm); PHI adds F every word and gives a frequency step of one code at
+  +-F_UNIT. A word steps at most one code: a frequency step that meets a phase step the same way waits (PHI
+  held at +-F_UNIT), one that meets a phase step the other way cancels it. At +-1000 ppm F settles near -+262
+  (0.256 codes a word), so the phase path only corrects about the crossings and needs no sustained slewing.
+- Out of TRACK (or with HOLDOFF 0) F, PHI, ACC, the hold-off, the run and the release clear: the loop is the
+  specification's there.
+Every state change depends on the words' decisions alone, not on whether the logic could take the step (the
+logic's loads, their ramps and the offset's ramp hold a step; none happens while a lane tracks at a fixed
+offset, which is where the model is used).
 """
 import collections
 import numbers
@@ -30,12 +45,16 @@ import numbers
 from model import codemap, modes
 
 WORD_BITS = 16
-THRESHOLD = 3  # a step needs early or late to lead by more than this
-HOLDOFF_WORDS = 2      # tracking mode: words after a step in which a step the same way is blocked
-GATE_SUB_WORDS = 64    # the rate gate's blocks of words
-GATE_SUBS = 4          # blocks in its window: 256 words
-GATE_WORDS = GATE_SUB_WORDS * GATE_SUBS
-GATE_LIMIT = 72        # engaged while |up - down steps| over the window is at most this (1,099 ppm)
+THRESHOLD = 3  # QR: a step needs early or late to lead by more than this (the specification)
+THRESHOLDS = {"qr": THRESHOLD, "hr": 0, "fr": 0}   # each mode's: HR and FR the word's majority
+# the tracking mode (rtl/loop_track.sv's parameters)
+TRACK_ACC_STEP = 2     # accumulated decisions for a phase step while engaged
+HOLDOFF_WORDS = 2      # words after a phase step whose decisions the same way are dropped
+RELEASE_RUN = 12       # decisions the same way in a row that release the mode
+RELEASE_WORDS = 120    # words the release lasts after the last such decision
+F_UNIT = 1024          # F and PHI in 1/F_UNIT code (a word)
+F_KI = 6               # F's change a phase step
+F_MAX = 300            # |F| at most: 300/1024 codes a word, 1,144 ppm
 
 
 def bits_of(word, count=WORD_BITS, name="word"):
@@ -84,24 +103,18 @@ def votes(d_word, e_word, prev_d15, mode="qr"):
     return early, late
 
 
-def step(early, late):
-    """+1 (delay the clock) if early - late > 3, -1 if late - early > 3, else 0."""
+def step(early, late, mode="qr"):
+    """A word's decision in a mode: +1 (delay the clock) if early - late passes THRESHOLDS[mode], -1 if late -
+    early does, else 0 (QR: a lead of more than three, the specification's rule; HR and FR: the majority)."""
     for n, v in (("early", early), ("late", late)):
         if isinstance(v, bool) or not isinstance(v, numbers.Integral) or not 0 <= v <= WORD_BITS:
             raise ValueError(f"{n} is a vote count 0..16, not {v!r}")
-    if early - late > THRESHOLD:
+    t = THRESHOLDS[modes.check(mode)]
+    if early - late > t:
         return 1
-    if late - early > THRESHOLD:
+    if late - early > t:
         return -1
     return 0
-
-
-def step_lead(lead):
-    """The step for a lead (early - late, any whole number): +1 above THRESHOLD, -1 below -THRESHOLD, else 0
-    (FR's count carried over words: model.modes)."""
-    if isinstance(lead, bool) or not isinstance(lead, numbers.Integral):
-        raise ValueError(f"a lead is a whole number of votes, not {lead!r}")
-    return 1 if lead > THRESHOLD else -1 if lead < -THRESHOLD else 0
 
 
 class Loop:
@@ -114,12 +127,11 @@ class Loop:
 
     Driven word by word (word()) or one 250 MHz transfer at a time (cycle(), which pairs transfers 0-1, 2-3,
     ... in the order given, the first the older, as the logic's final 1:2 stage does).
-    holdoff: the tracking mode (module docstring): False is the specification's loop (LOOP_CFG.HOLDOFF = 0,
-    the logic's reset value), True the logic with LOOP_CFG.HOLDOFF = 1.
+    holdoff: False is the specification's loop (LOOP_CFG.HOLDOFF = 0, the logic's reset value), True the
+    tracking mode (LOOP_CFG.HOLDOFF = 1: the module docstring's second-order loop), acting on the words
+    decided while the caller's `tracking` holds.
     mode: the data-rate mode (model.modes: 'qr', the reset value, 'hr' or 'fr'): the pairs the votes are read
-    from, the rotators that take the offset, and in FR the lead carried over words until a decision (a lead
-    beyond three, taken or blocked by the hold-off) clears it. The logic also clears it wherever its loop is
-    held (a load or its ramp, LOOP_EN = 0), which this model, having neither, never is.
+    from, the decision's threshold (THRESHOLDS) and the rotators that take the offset.
     """
 
     def __init__(self, latency_words, code=0, offset=0, holdoff=False, mode="qr"):
@@ -130,16 +142,10 @@ class Loop:
         self.mode = modes.check(mode)
         modes.rotator_codes(code, offset, mode)  # validates both
         self.holdoff = holdoff
-        self.lead = 0                     # FR: the lead carried over words since the last decision
-        self.hold_up = self.hold_dn = 0   # words in which a step up / down is still blocked
-        self.prev_step = 0                # the step taken for the previous word (the logic's registered step)
-        self.gate_word = 0                # words into the gate's present block
-        self.gate_cur = 0                 # net steps counted in the present block
-        self.gate_subs = []               # the last complete blocks' net steps, newest first (at most 3)
-        self.gate_ok = False              # the last judged window's rate is low enough
-        self.gate_net = 0                 # the last judged window's net steps (LOOP_CFG.NET)
-        self.engaged_words = 0            # words decided with the hold-off engaged
-        self.blocked = 0                  # steps that the hold-off blocked
+        self._clear()
+        self.engaged_words = 0            # words decided with the tracking mode engaged (not released)
+        self.released_words = 0           # words decided with it released
+        self.blocked = 0                  # decisions that the hold-off dropped
         self.latency = int(latency_words)
         self.code = int(code)
         self.offset = int(offset)
@@ -149,60 +155,84 @@ class Loop:
         self.prev_code = self.code  # the code before the last word's step, and whether cycle() drives the loop
         self.cycled = False         # (controls(): the order of change, rtl/rot_ctrl.sv)
         self.words = 0
-        self.trajectory = []  # (early, late, step decided, code after the word, engaged) for each word
+        # (early, late, step, code after the word, engaged, released, F after the word) for each word
+        self.trajectory = []
+
+    def _clear(self):
+        """The tracking mode's state, cleared (reset, out of TRACK, HOLDOFF 0)."""
+        self.f = 0                        # the frequency path's rate (1/F_UNIT codes a word): LOOP_CFG.FREQ
+        self.phi = 0                      # its phase (1/F_UNIT codes)
+        self.acc = 0                      # the phase path's accumulated decisions
+        self.hold_up = self.hold_dn = 0   # words in which a decision up / down is still dropped
+        self.run = 0                      # decisions the same way in a row
+        self.run_dir = 0
+        self.release = 0                  # words of release left after this one
 
     def engaged(self, tracking=True):
-        """Whether the hold-off acts on the next word's decision (the mode on, tracking, the rate gate open)."""
-        return self.holdoff and bool(tracking) and self.gate_ok
+        """Whether the tracking mode acts and is not released now, as LOOP_CFG.ENGAGED reads between words."""
+        return self.holdoff and bool(tracking) and not self.released(tracking)
+
+    def released(self, tracking=True):
+        """Whether the tracking mode acts and is released now (LOOP_CFG.RELEASED between words)."""
+        return self.holdoff and bool(tracking) and self.release > 0
 
     def word(self, d_word, e_word, tracking=True):
         """Take one word; returns the step it decided (-1, 0, +1). The code moves by the step latency words later.
 
-        tracking: whether the logic's sequencer is in TRACK where this word's step is taken (the rate gate's
-        condition; the model bench's loop tracks throughout). It matters only with holdoff."""
+        tracking: whether the logic's sequencer is in TRACK where this word's step is taken (the tracking
+        mode acts only there; the model bench's loop tracks throughout). It matters only with holdoff."""
         d = bits_of(d_word, name="d_word")
         early, late = votes(d, e_word, self.prev_d15, self.mode)
         self.prev_d15 = d[-1]
-        if modes.ACCUMULATE[self.mode]:
-            lead = self.lead + early - late
-            s = step_lead(lead)
-            self.lead = 0 if s else lead
+        dec = step(early, late, self.mode)
+        on = rel = False
+        if not (self.holdoff and tracking):
+            self._clear()
+            s = dec
         else:
-            s = step(early, late)
-        on = self.engaged(tracking)
-        if on and ((s > 0 and self.hold_up) or (s < 0 and self.hold_dn)):
-            s = 0
-            self.blocked += 1
+            s, rel = self._track(dec)
+            on = not rel
         self.engaged_words += on
-        self._holdoff_update(s, tracking)
+        self.released_words += rel
         self.pipe.append(s)
         self.prev_code = self.code
         self.code = (self.code + self.pipe.popleft()) % codemap.CODES
         self.words += 1
-        self.trajectory.append((early, late, s, self.code, on))
+        self.trajectory.append((early, late, s, self.code, on, rel, self.f))
         return s
 
-    def _holdoff_update(self, s, tracking):
-        """The hold-off's counters and the rate gate after a word whose step taken is s (as the logic's
-        registers change on the edge that takes the step)."""
-        self.hold_up = HOLDOFF_WORDS if s > 0 else max(self.hold_up - 1, 0)
-        self.hold_dn = HOLDOFF_WORDS if s < 0 else max(self.hold_dn - 1, 0)
-        if not tracking:
-            self.gate_word = self.gate_cur = 0
-            self.gate_subs = []
-            self.gate_ok = False
+    def _track(self, dec):
+        """The tracking mode's step for a word whose decision is dec, and whether it was released."""
+        if dec:
+            self.run = self.run + 1 if dec == self.run_dir else 1
+            self.run_dir = dec
+        if self.run >= RELEASE_RUN:
+            self.release = RELEASE_WORDS
+        rel = self.release > 0
+        self.release = max(self.release - 1, 0)
+        sp = 0                                        # the phase path's step
+        if rel:
+            sp = dec
+            self.acc = 0
+        elif (dec > 0 and self.hold_up) or (dec < 0 and self.hold_dn):
+            self.blocked += 1
+        elif dec:
+            self.acc += dec
+            if abs(self.acc) >= TRACK_ACC_STEP:
+                sp = 1 if self.acc > 0 else -1
+                self.acc = 0
+        self.phi += self.f                            # the frequency path
+        sf = 1 if self.phi >= F_UNIT else -1 if self.phi <= -F_UNIT else 0
+        if sf and sf == sp:
+            s = sp                                    # the frequency step waits a word
+            self.phi = max(-F_UNIT, min(F_UNIT, self.phi))
         else:
-            net = self.gate_cur + self.prev_step
-            if self.gate_word == GATE_SUB_WORDS - 1:
-                if len(self.gate_subs) == GATE_SUBS - 1:
-                    self.gate_net = net + sum(self.gate_subs)
-                    self.gate_ok = abs(self.gate_net) <= GATE_LIMIT
-                self.gate_subs = ([net] + self.gate_subs)[:GATE_SUBS - 1]
-                self.gate_cur = 0
-            else:
-                self.gate_cur = net
-            self.gate_word = (self.gate_word + 1) % GATE_SUB_WORDS
-        self.prev_step = s
+            s = sp + sf                               # alone, or cancelled by a phase step the other way
+            self.phi -= F_UNIT * sf
+        self.f = max(-F_MAX, min(F_MAX, self.f + F_KI * sp))
+        self.hold_up = HOLDOFF_WORDS if sp > 0 else max(self.hold_up - 1, 0)
+        self.hold_dn = HOLDOFF_WORDS if sp < 0 else max(self.hold_dn - 1, 0)
+        return s, rel
 
     def cycle(self, d8, e8):
         """Take one 250 MHz transfer (8-bit D and E, bit 0 the oldest); every second one completes a word."""
@@ -262,105 +292,3 @@ def latency_ns(boundary=False):
     if not isinstance(boundary, bool):
         raise ValueError(f"boundary is True or False, not {boundary!r}")
     return sum(LATENCY_PARTS_NS.values()) + (BOUNDARY_EXTRA_NS if boundary else 0.0)
-
-
-class SecondOrderLoop(Loop):
-    """A candidate for the loop that ships after lock: a second-order loop (a frequency accumulator beside the
-    hold-off phase path) whose hold-off lets go after a sustained same-direction error. QR only. The RTL does
-    not follow it (rtl/loop_holdoff.sv is Loop(holdoff=True)); it is a model option for the design
-    (docs/loop.md), and it does not meet every target there.
-
-    Each word gives one decision, the specification's (+1 when early leads late by more than three, -1 the other
-    way). Phase path: while engaged, a step taken blocks a step the same way for the next HOLDOFF_WORDS (2)
-    words (as the tracking mode); after RELEASE_RUN (8) decisions the same way in a row (words without a
-    decision neither count nor break the run), the hold-off lets go for RELEASE_WORDS (80) words, renewed
-    while runs keep reaching 8, and every decision steps, as in the specification's loop. Frequency path: F (in
-    1/F_UNIT codes a word) adds KI (4) for each phase step up and takes 4 off for each step down, held within
-    +-F_MAX (300: 1,144 ppm); PHI adds F every word and gives a step of one code at +-F_UNIT, at most one code a
-    word in all (a frequency step that would make two waits, PHI held at one step's worth; one that meets a
-    phase step the other way cancels it). At +-1000 ppm F settles near -+262 (0.256 codes a word), so the
-    phase path only dithers about the crossings and needs no lag and no slewing.
-
-    Why these numbers (model runs of the QR lane on the slow params of the clean-clone CI run of e1d6441,
-    +-1000 ppm, seeds 1 and 2, 600 settling words; the runs in build/co/scratch/attempts.txt, build/co/cand300_a
-    and _b; docs/loop.md): a release after 5 or 6 words released at +-1000 ppm too (margin 0.15 to 0.18 UI);
-    after 14 or 17 words with no release time the slews at 0.5 to 2 MHz came too late (log10 BER -1.5 to -2);
-    with 80 words of release time after a run of 8 every jitter point passed. The frequency path's limit and
-    gain sit at an edge: F_MAX 280 failed the 5 MHz point (0.44 UI pp, -3.5) and 320 the 1 MHz one (2.18 UI
-    pp, -2.1), 300 passed both; KI 2 and 3 learnt the offset too slowly (margin 0.18 to 0.23 UI), 6 and 8 failed
-    5 MHz. A frequency path frozen while released never learnt the offset (margin 0.17 UI). margin_ui at
-    offset 0 is 0.2999 (+1000 ppm 0.3096), short of 0.3 (docs/failures/loop-candidate-margin.md).
-
-    The caller's tracking (the sequencer in TRACK) must hold for the candidate to act; out of it the loop is the
-    specification's and the candidate's state (F, PHI, the run and the release time) is cleared.
-    """
-
-    HOLDOFF_WORDS = 2
-    RELEASE_RUN = 8
-    RELEASE_WORDS = 80
-    F_UNIT = 1024
-    KI = 4
-    F_MAX = 300
-
-    def __init__(self, latency_words, code=0, offset=0, holdoff=True, mode="qr"):
-        if holdoff is not True:
-            raise ValueError("SecondOrderLoop is a candidate for the tracking mode: holdoff must be True")
-        if modes.check(mode) != "qr":
-            raise ValueError(f"SecondOrderLoop is designed in QR alone, not {mode!r}")
-        super().__init__(latency_words, code, offset, holdoff=True, mode=mode)
-        self._clear()
-        self.released_words = 0           # words decided with the hold-off let go
-
-    def _clear(self):
-        self.f = 0          # the frequency path's rate (1/F_UNIT codes a word)
-        self.phi = 0        # its phase accumulator (1/F_UNIT codes)
-        self.run = 0        # decisions the same way in a row
-        self.run_dir = 0
-        self.release = 0    # words of release left
-
-    def word(self, d_word, e_word, tracking=True):
-        if not tracking:
-            self._clear()
-            self.hold_up = self.hold_dn = 0
-            d = bits_of(d_word, name="d_word")
-            early, late = votes(d, e_word, self.prev_d15, self.mode)
-            self.prev_d15 = d[-1]
-            return self._take(early, late, step(early, late), False)
-        d = bits_of(d_word, name="d_word")
-        early, late = votes(d, e_word, self.prev_d15, self.mode)
-        self.prev_d15 = d[-1]
-        dec = step(early, late)
-        if dec:
-            self.run = self.run + 1 if dec == self.run_dir else 1
-            self.run_dir = dec
-        if self.run >= self.RELEASE_RUN:
-            self.release = self.RELEASE_WORDS
-        released = self.run >= self.RELEASE_RUN or self.release > 0
-        self.release = max(self.release - 1, 0)
-        sp = dec
-        if not released and ((dec > 0 and self.hold_up) or (dec < 0 and self.hold_dn)):
-            sp = 0
-            self.blocked += 1
-        # the frequency path
-        self.phi += self.f
-        sf = 1 if self.phi >= self.F_UNIT else -1 if self.phi <= -self.F_UNIT else 0
-        s = sp + sf
-        if abs(s) > 1:
-            s = sp
-            self.phi = max(-self.F_UNIT, min(self.F_UNIT, self.phi))
-        else:
-            self.phi -= self.F_UNIT * sf
-        self.f = max(-self.F_MAX, min(self.F_MAX, self.f + self.KI * sp))
-        self.hold_up = self.HOLDOFF_WORDS if sp > 0 else max(self.hold_up - 1, 0)
-        self.hold_dn = self.HOLDOFF_WORDS if sp < 0 else max(self.hold_dn - 1, 0)
-        self.released_words += released
-        return self._take(early, late, s, not released)
-
-    def _take(self, early, late, s, on):
-        self.engaged_words += on
-        self.pipe.append(s)
-        self.prev_code = self.code
-        self.code = (self.code + self.pipe.popleft()) % codemap.CODES
-        self.words += 1
-        self.trajectory.append((early, late, s, self.code, on))
-        return s

@@ -21,13 +21,14 @@ In every mode d[-1], the bit before a word's first pair, is the previous word's 
 in all three. ROT2 makes CLK250 and moves with the code in every mode; ROT0's samples (E0, E2) and ROT2's (E1,
 E3) are read in QR alone, ROT1's in QR and HR.
 
-The votes and the step rule are the same in every mode (model.loop): early/late by the Alexander rule a pair,
-a step of one code when early leads late, or late early, by more than three. In QR and HR the count is each
-word's own. In FR a word has four pairs, so a word's count leads by more than three only when all four bits
-change and vote alike, about one PRBS7 word in sixteen: a slew of about a sixteenth of a code a word (244 ppm),
-short of +-1000 ppm (0.256 codes a word). So in FR the count carries over words (the paper's loop filter
-"accumulates the incoming early and late bits", section III.B): the lead (early - late) of the words since the
-last decision adds up, and a decision (a lead beyond three) clears it, whether its step is taken or blocked.
+The votes are the same in every mode (model.loop): early/late by the Alexander rule a pair. Each word is reduced
+to one decision (von Bueren et al., section III.B: the edge detector "outputs a single early or late signal
+after majority voting"): in QR a lead (early - late) of more than three, the specification's rule; in HR and FR
+the majority, any lead (model.loop.THRESHOLDS). HR's eight pairs and FR's four lead by more than three only
+where most of their bits change and vote alike, so a threshold of three there would throw most words'
+decisions away (HR's loop slewed 2,584 ppm with it, FR needed its count carried over words). The loops then
+accumulate decisions over words alike in every mode (model.loop: the specification's loop steps on each, the
+tracking mode's phase path on two, its frequency path on its phase steps).
 """
 import numbers
 
@@ -50,7 +51,6 @@ EDGE_SAMPLERS = {"qr": (0, 2, 4, 6), "hr": (1, 5), "fr": (3,)}
 OFFSET_ON = {"qr": (False, True, False, True), "hr": (False, False, False, True),
              "fr": (False, False, False, False)}
 NOMINAL_SHIFT = (0, 8, 16, 24)               # codes of ROT0..ROT3 after ROT0, offset aside
-ACCUMULATE = {"qr": False, "hr": False, "fr": True}
 CODES = 64
 
 

@@ -18,15 +18,13 @@ import numpy as np
 
 from model import modes
 from model.lane import LaneModel
-from model.loop import Loop, SecondOrderLoop
-
-CANDIDATES = {"second": SecondOrderLoop}  # loops the RTL does not follow yet (docs/loop.md)
+from model.loop import Loop
 
 DATA = modes.DATA_SAMPLERS["qr"]  # data samplers in the E0 D0 E1 D1 E2 D2 E3 D3 order (QR)
 
 
 def track(params, ppm, latency_words, words, tau_c, settle_words=200, seed=1, noise=True, rj_rms_s=None,
-          droop=True, offset=0, holdoff=False, mode="qr", lane_kwargs=None, candidate=None):
+          droop=True, offset=0, holdoff=False, mode="qr", lane_kwargs=None):
     """Positions tau[sampler, sample] of the mode's data samplers (QR D0..D3, HR D1 D3, FR D3:
     model.modes.DATA_SAMPLERS), and the run's record.
 
@@ -34,16 +32,13 @@ def track(params, ppm, latency_words, words, tau_c, settle_words=200, seed=1, no
 
     The loop starts at the lane model's reference code (edge samplers on the crossings) with data offset
     `offset` (codes, the OFFSET register), the specification's loop (holdoff False) or the tracking mode
-    (holdoff True: model.loop's hold-off and rate gate, tracking from the first word, so that the gate opens
-    after its 256 words; settle_words must cover them for the positions to be the mode's).
+    (holdoff True: model.loop's second-order tracking mode, tracking from the first word; settle_words must
+    cover the frequency path's learning of the offset, some 200 words at +-1000 ppm, for the positions to be
+    the mode's).
     Returns (tau array (data samplers, 4 * words): a sample a 500 MHz cycle, record dict: codes a word, steps,
     early/late totals, calls, words with the hold-off engaged in the measured part, steps it blocked; under
     sinusoidal jitter also sj and sj_phase_rad, the jitter's phase at each position's bit, tau's shape).
-
-    candidate: None (model.loop.Loop, as above) or a name in CANDIDATES ('second': model.loop.SecondOrderLoop,
-    a candidate for the tracking mode that the RTL does not follow; holdoff must be True)."""
-    if candidate is not None and candidate not in CANDIDATES:
-        raise ValueError(f"a candidate loop is one of {sorted(CANDIDATES)}, not {candidate!r}")
+"""
     modes.check(mode)
     if abs(params.ui_s - modes.UI_S[mode]) > 1e-15:
         raise ValueError(f"track in {mode} takes that mode's parameters (ui_s {modes.UI_S[mode]:g} s), "
@@ -52,8 +47,7 @@ def track(params, ppm, latency_words, words, tau_c, settle_words=200, seed=1, no
     lane = LaneModel(params, ppm=ppm, seed=seed, noise=noise, rj_rms_s=rj_rms_s, droop=droop,
                      **(lane_kwargs or {}))
     code0, _ = lane.reference_codes(mode=mode)
-    cls = Loop if candidate is None else CANDIDATES[candidate]
-    loop = cls(latency_words, code0, offset, holdoff=holdoff, mode=mode)
+    loop = Loop(latency_words, code0, offset, holdoff=holdoff, mode=mode)
     calls = 2 * (settle_words + words)
     taus = [[] for _ in data]
     for k in range(calls):
@@ -81,8 +75,9 @@ def track(params, ppm, latency_words, words, tau_c, settle_words=200, seed=1, no
         "start_code": code0, "codes": traj[:, 3].astype(int).tolist(),
         "steps_up": int(np.sum(traj[:, 2] > 0)), "steps_down": int(np.sum(traj[:, 2] < 0)),
         "early": int(traj[:, 0].sum()), "late": int(traj[:, 1].sum()),
-        "offset": int(offset), "holdoff": bool(holdoff), "mode": mode, "candidate": candidate,
-        "engaged_words": int(np.sum(traj[settle_words:, 4])), "blocked_steps": int(loop.blocked),
+        "offset": int(offset), "holdoff": bool(holdoff), "mode": mode,
+        "engaged_words": int(np.sum(traj[settle_words:, 4])), "released_words": int(np.sum(traj[settle_words:, 5])),
+        "blocked_steps": int(loop.blocked), "freq": traj[:, 6].astype(int).tolist(),
     }
     if sj_phase is not None:
         record["sj"] = list(lane.sj)

@@ -2,14 +2,17 @@
 // "5.75 to 44 Gb/s Quarter Rate CDR with Data Rate Selection in 90 nm Bulk CMOS", section III.B).
 //
 //   d8/e8 @ clk250 -> demux_1to2 -> vote_pipe (alexander_votes a transfer for QR, mode_votes on the word for
-//     HR and FR; the mode in effect's counts ready @ clk125, FR's carried lead in them) -> loop_step (gated
-//     by loop_holdoff's registered blocks in the tracking mode) -> code_counter and rot_ctrl (rot_decode x12;
-//     the offset per mode and the mode in effect) -> rot_se/rot_so/rot_w (from flops)
+//     HR and FR; the mode in effect's counts ready @ clk125) -> loop_step (the word's decision) -> loop_track
+//     (the tracking mode's second-order loop, LOOP_CFG.HOLDOFF; off, the decision is the step) ->
+//     code_counter and rot_ctrl (rot_decode x12; the offset per mode and the mode in effect) ->
+//     rot_se/rot_so/rot_w (from flops)
 //   the data word (the mode's data samples, 16, 8 or 4 bits) registered @ clk125 -> prbs7_checker; votes and
-//   steps -> lock_detect, sequencer, loop_stats; reg_block: bus, map (MODE at 0x50), irq.
+//   steps -> lock_detect (restarted by the sequencer and by a change of the mode in effect), sequencer,
+//   loop_stats; reg_block: bus, map (MODE at 0x50), irq.
 //
 // Data-rate modes (rtl/README.md, "Data-rate modes"; model/modes.py): MODE selects QR (2 Gb/s, 16 pairs a
-// word), HR (1 Gb/s, 8) or FR (500 Mb/s, 4, the lead carried over words). rot_ctrl holds the mode in effect:
+// word, a decision at a lead of more than three), HR (1 Gb/s, 8, the majority) or FR (500 Mb/s, 4, the
+// majority). rot_ctrl holds the mode in effect:
 // it takes MODE's value once the applied data offset has ramped to 0, so no rotator moves more than a code a
 // word, and the votes, the data word and the offset's rotators follow it. The latency below is the same in
 // every mode.
@@ -64,15 +67,16 @@ module giquart_logic #(
     logic [15:0] word_d, d;
     logic [7:0]  last_d, last_e;
     logic [4:0]  early, late, early_q, late_q;
-    logic [4:0]  early_v, late_v; // the word's own votes (early/late hold FR's carried lead too), vote_pipe
     logic [4:0]  d_count;        // the data word's valid bits (16, 8, 4)
     logic [1:0]  mode, mode_now; // the MODE register and the mode in effect (rot_ctrl)
-    logic        mode_pending, carry_clr;
+    logic        mode_pending, mode_changed;
     logic        transition, mixed, step_up, step_dn, step_up_en, step_dn_en, load;
     logic        ramp_up, ramp_dn, busy;   // code_counter: a load's ramp steps the code; a load or ramp holds it
     logic        off_hold_up, off_hold_dn; // rot_ctrl: the offset's ramp, having waited a word, takes this one
-    logic        up_raw, dn_raw, block_up, block_dn, holdoff_en, holdoff_engaged;
-    logic [9:0]  holdoff_net;
+    logic        dec_up, dec_dn, up_raw, dn_raw, trk_up_en, trk_dn_en, holdoff_en, holdoff_engaged;
+    logic        holdoff_released;
+    logic [9:0]  holdoff_freq;
+    logic [1:0]  mode_q;
     logic        mixed_q, step_up_q, step_dn_q;
     logic [5:0]  code, force_code, start_code, offset;
     logic [23:0] rot_codes;
@@ -97,9 +101,6 @@ module giquart_logic #(
         .clk125(clk125), .rst125_n(rst125_n), .mode(mode_now), .d_off(chk_off), .last_d(last_d), .last_e(last_e),
         .word_d(word_d), .d(d), .d_count(d_count));
 
-    // FR's carried lead clears where the loop is held on the edge that takes the lead's word's step (a load
-    // or its ramp, LOOP_EN = 0) and while a mode change is pending; vote_pipe clears it on every decision
-    assign carry_clr = busy || !loop_en || mode_pending;
     // vote_pipe's word for HR's and FR's votes (mode_votes): in QR those votes are computed and not chosen, so
     // there the word's bits 14..0 reach them as 0 (bit 15, the next word's d_prev, is read in QR too); the
     // mode in effect is a clk125 register that changes on A edges, and the votes of a word are chosen on the A
@@ -109,23 +110,23 @@ module giquart_logic #(
     assign word_modes = {word_d[15], (mode_now == 2'd0) ? 15'd0 : word_d[14:0]};
     vote_pipe u_votes (
         .clk250(clk250), .rst250_n(rst250_n), .phase(phase), .last_d(last_d), .last_e(last_e),
-        .next_d(d8), .next_e(e8), .word_d(word_modes), .mode(mode_now), .decided(up_raw || dn_raw),
-        .carry_clr(carry_clr), .clk125(clk125), .rst125_n(rst125_n), .early(early), .late(late),
-        .early_v(early_v), .late_v(late_v), .transition(transition), .mixed(mixed));
-    loop_step u_step (.early(early), .late(late), .up(up_raw), .dn(dn_raw));
+        .next_d(d8), .next_e(e8), .word_d(word_modes), .mode(mode_now), .clk125(clk125), .rst125_n(rst125_n),
+        .early(early), .late(late), .transition(transition), .mixed(mixed));
+    loop_step u_step (.early(early), .late(late), .qr(mode_now == 2'd0), .up(dec_up), .dn(dec_dn));
 
-    // the tracking mode (LOOP_CFG.HOLDOFF, off at reset): block_up/block_dn come from registers (loop_holdoff),
-    // so they are one more early input of the step's enables (below); off, the specification's loop
-    loop_holdoff u_hold (
-        .clk(clk125), .rst_n(rst125_n), .enable(holdoff_en), .tracking(seq_state == 2'd2), .step_up(step_up),
-        .step_dn(step_dn), .step_up_q(step_up_q), .step_dn_q(step_dn_q), .block_up(block_up),
-        .block_dn(block_dn), .engaged(holdoff_engaged), .net(holdoff_net));
+    // the tracking mode (LOOP_CFG.HOLDOFF, off at reset): loop_track's verdict (up_raw / dn_raw, late) and its
+    // enables (trk_*_en, registers); off or out of TRACK the verdict is the decision and the enables are 1,
+    // the specification's loop
+    loop_track u_track (
+        .clk(clk125), .rst_n(rst125_n), .enable(holdoff_en), .tracking(seq_state == 2'd2), .dec_up(dec_up),
+        .dec_dn(dec_dn), .up_v(up_raw), .dn_v(dn_raw), .up_en(trk_up_en), .dn_en(trk_dn_en),
+        .engaged(holdoff_engaged), .released(holdoff_released), .freq(holdoff_freq));
 
     assign load      = restart || code_force;
     // the step taken: the verdict (late) and its enables (registers); rot_ctrl takes the two apart, so that
     // the verdict chooses last among the controls made for each step (rtl/rot_ctrl.sv, "The late step")
-    assign step_up_en = loop_en && !block_up && !busy && !off_hold_up;   // busy: a load, or its ramp
-    assign step_dn_en = loop_en && !block_dn && !busy && !off_hold_dn;   // (code_counter)
+    assign step_up_en = loop_en && trk_up_en && !busy && !off_hold_up;   // busy: a load, or its ramp
+    assign step_dn_en = loop_en && trk_dn_en && !busy && !off_hold_dn;   // (code_counter)
     assign step_up    = up_raw && step_up_en;
     assign step_dn    = dn_raw && step_dn_en;
 
@@ -152,8 +153,8 @@ module giquart_logic #(
             step_up_q <= 1'b0;
             step_dn_q <= 1'b0;
         end else begin
-            early_q   <= early_v;
-            late_q    <= late_v;
+            early_q   <= early;
+            late_q    <= late;
             mixed_q   <= mixed;
             step_up_q <= step_up;
             step_dn_q <= step_dn;
@@ -165,8 +166,16 @@ module giquart_logic #(
         .off(chk_off), .sync(chk_sync), .lost(chk_lost), .err_count(err_count), .bit_count(bit_count),
         .loss_count(chk_loss_count));
 
+    // a change of the mode in effect restarts the lock detector (its windows judged the old mode's votes), so
+    // that LOCKED is never a verdict on a mode no longer in effect; mode_q is the mode in effect a word ago
+    always_ff @(posedge clk125 or negedge rst125_n) begin
+        if (!rst125_n) mode_q <= 2'd0;
+        else           mode_q <= mode_now;
+    end
+    assign mode_changed = (mode_q != mode_now);
+
     lock_detect u_lock (
-        .clk(clk125), .rst_n(rst125_n), .restart(restart), .mixed(mixed_q),
+        .clk(clk125), .rst_n(rst125_n), .restart(restart || mode_changed), .mixed(mixed_q),
         .step_up(step_up_q), .step_dn(step_dn_q), .window(lock_window), .near_min(lock_near_min),
         .windows(lock_windows), .locked(lock_det), .near(near));
 
@@ -194,5 +203,5 @@ module giquart_logic #(
         .chk_loss_count(chk_loss_count), .err_count(err_count), .bit_count(bit_count),
         .early_count(early_count), .late_count(late_count), .up_count(up_count), .dn_count(dn_count),
         .word_count(word_count), .holdoff(holdoff_en), .holdoff_engaged(holdoff_engaged),
-        .holdoff_net(holdoff_net), .mode(mode), .mode_now(mode_now));
+        .holdoff_released(holdoff_released), .holdoff_freq(holdoff_freq), .mode(mode), .mode_now(mode_now));
 endmodule

@@ -57,13 +57,17 @@
 //  0x40  VOTES          15:0   R       0       early votes;  31:16 late votes
 //  0x44  STEPS          15:0   R       0       up steps;     31:16 down steps
 //  0x48  WORD_COUNT     31:0   R       0       125 MHz words
-//  0x4C  LOOP_CFG       0      R/W     0       HOLDOFF: the tracking mode (loop_holdoff.sv): after a step, no
-//                                              step the same way for two words, while the rate gate is open;
+//  0x4C  LOOP_CFG       0      R/W     0       HOLDOFF: the tracking mode (loop_track.sv), in state track a
+//                                              second-order loop (a frequency path F, a phase path on two
+//                                              decisions with a hold-off, a release on a sustained error);
 //                                              0 is the specification's loop
-//                       8      R       0       ENGAGED: the hold-off acts now (HOLDOFF, state track, and the
-//                                              net steps of the last 256 words of tracking at most 72 in size)
-//                       31:16  R       0       NET: the net steps (up - down) of the last judged 256 words,
-//                                              two's complement, sign-extended (-256..256)
+//                       8      R       0       ENGAGED: the mode acts now and is not released (HOLDOFF,
+//                                              state track, no release)
+//                       9      R       0       RELEASED: the mode acts now and is released (each decision a
+//                                              step, as the specification's loop)
+//                       31:16  R       0       FREQ: the frequency path's rate F, 1/1024 code a word, two's
+//                                              complement, sign-extended (-300..300); 0 where the mode does
+//                                              not act (its state clears there)
 //  0x50  MODE           1:0    R/W     0       the data-rate mode: 0 QR (2 Gb/s), 1 HR (1 Gb/s), 2 FR
 //                                              (500 Mb/s); a write of 3 leaves the field as it was
 //                       9:8    R       0       the mode in effect (rot_ctrl): it takes MODE's value once the
@@ -130,7 +134,8 @@ module reg_block #(
     // the tracking mode
     output logic        holdoff,
     input  logic        holdoff_engaged,
-    input  logic [9:0]  holdoff_net,
+    input  logic        holdoff_released,
+    input  logic [9:0]  holdoff_freq,
     // the data-rate modes
     output logic [1:0]  mode,
     input  logic [1:0]  mode_now
@@ -160,7 +165,8 @@ module reg_block #(
     assign offset_c   = (offset_w < OMIN) ? OMIN : ((offset_w > OMAX) ? OMAX : offset_w);
     assign irq_events = {ev_lost, ev_lock_err, ev_stuck, ev_lock};
     assign offset_word    = {{26{offset[5]}}, offset};
-    assign loop_cfg_word  = {{6{holdoff_net[9]}}, holdoff_net, 7'd0, holdoff_engaged, 7'd0, holdoff};
+    assign loop_cfg_word  = {{6{holdoff_freq[9]}}, holdoff_freq, 6'd0, holdoff_released, holdoff_engaged, 7'd0,
+                             holdoff};
     assign rot_codes_word = {2'd0, rot_codes[23:18], 2'd0, rot_codes[17:12], 2'd0, rot_codes[11:6],
                              2'd0, rot_codes[5:0]};
     assign status     = {24'd0, irq, lock_det, chk_sync, lock_err, stuck_err, (seq_state == 2'd2), seq_state};

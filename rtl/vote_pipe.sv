@@ -30,15 +30,8 @@
 // routed run's stage from the A edge's mode register to the B edge 7.9 ns over, failure note
 // flow-mode-before-b-edge). The bit before a word's first pair is the previous word's d[15] in every mode
 // (QR: from word_d before the B edge; HR and FR: prev15, word_d[15] registered on the A edge).
-// FR's carried lead (model/modes.py; docs/failures/fr-per-word-count.md): early and late, the counts that
-// loop_step compares, hold in FR the word's votes plus the lead carried from the words before it: the last
-// word's lead (its early - late, itself with its carry) unless that word decided (a lead beyond three, taken or
-// blocked: decided, loop_step's verdict), the loop is held on the A edge that takes its step (carry_clr: a
-// load or its ramp, LOOP_EN = 0) or a mode change is pending (carry_clr too); a lead of 1..3 adds to early,
-// -1..-3 to late, so that early - late is the word's lead with the carry and loop_step and its path after
-// the A edge are the same in every mode. early_v and late_v are the word's own votes (no carry), for the
-// counts (VOTES). The carry is chosen from the A edge's registers (a subtraction and loop_step's verdict)
-// and added on the FR side of the choice in the next A edge's sums, a whole 125 MHz period.
+// Every mode's counts are the word's own (model/modes.py): loop_step reduces them to the word's decision (QR a
+// lead of more than three, HR and FR the majority), and the loops accumulate decisions over words (loop_track).
 module vote_pipe (
     input  logic        clk250,
     input  logic        rst250_n,
@@ -49,15 +42,10 @@ module vote_pipe (
     input  logic [7:0]  next_e,
     input  logic [15:0] word_d,       // the word held by the 1:2 stage (changed on B edges)
     input  logic [1:0]  mode,         // the mode in effect: 0 QR, 1 HR, 2 FR (clk125, rot_ctrl)
-    input  logic        decided,      // loop_step's verdict on early/late: a lead beyond three (FR's carry clears)
-    input  logic        carry_clr,    // no carry into the next word (the loop held on the coming A edge, or a
-                                      // mode change pending; from clk125 registers)
     input  logic        clk125,
     input  logic        rst125_n,
-    output logic [4:0]  early,        // the word's votes, 0..16 (FR: with the carried lead's 0..3)
+    output logic [4:0]  early,        // the word's votes, 0..16
     output logic [4:0]  late,
-    output logic [4:0]  early_v,      // the word's own votes (VOTES)
-    output logic [4:0]  late_v,
     output logic        transition,
     output logic        mixed
 );
@@ -73,9 +61,6 @@ module vote_pipe (
     logic [7:0] hr_ef, hr_lf;
     logic [3:0] fr_ef, fr_lf, hr_ec, hr_lc;
     logic [2:0] fr_ec, fr_lc;
-    logic [1:0] carry_e, carry_l;                 // FR's carried lead: 1..3 on early's side or late's
-    logic [4:0] fr_es, fr_ls;                     // FR's counts with it
-    logic signed [5:0] lead_now;                  // early - late of the word now registered
     logic       fr, hr;
 
     // before the B edge, last_* is the older transfer and word_d[15] the previous word's last bit: old_prev,
@@ -131,14 +116,8 @@ module vote_pipe (
     mode_votes u_modes (.d(word_d), .d_prev(prev15), .hr_early(hr_ef), .hr_late(hr_lf), .fr_early(fr_ef),
                         .fr_late(fr_lf), .hr_ec(hr_ec), .hr_lc(hr_lc), .fr_ec(fr_ec), .fr_lc(fr_lc));
 
-    // FR's carry, from the A edge's registers: the lead of the word registered now, where it did not decide
-    assign hr       = (mode == 2'd1);
-    assign fr       = (mode == 2'd2);
-    assign lead_now = 6'(signed'({1'b0, early})) - 6'(signed'({1'b0, late}));
-    assign carry_e  = (fr && !decided && !carry_clr && lead_now > 6'sd0) ? lead_now[1:0] : 2'd0;
-    assign carry_l  = (fr && !decided && !carry_clr && lead_now < 6'sd0) ? 2'(-lead_now) : 2'd0;
-    assign fr_es    = {2'd0, fr_ec} + {3'd0, carry_e};
-    assign fr_ls    = {2'd0, fr_lc} + {3'd0, carry_l};
+    assign hr = (mode == 2'd1);
+    assign fr = (mode == 2'd2);
 
     // the word's counts and flags, registered on the A edge, from the pair sums and the word registered on the
     // B edge, chosen by the mode in effect
@@ -146,16 +125,12 @@ module vote_pipe (
         if (!rst125_n) begin
             early      <= '0;
             late       <= '0;
-            early_v    <= '0;
-            late_v     <= '0;
             transition <= 1'b0;
             mixed      <= 1'b0;
             prev15     <= 1'b0;
         end else begin
-            early      <= fr ? fr_es : (hr ? {1'b0, hr_ec} : qr_ec);
-            late       <= fr ? fr_ls : (hr ? {1'b0, hr_lc} : qr_lc);
-            early_v    <= fr ? {2'd0, fr_ec} : (hr ? {1'b0, hr_ec} : qr_ec);
-            late_v     <= fr ? {2'd0, fr_lc} : (hr ? {1'b0, hr_lc} : qr_lc);
+            early      <= fr ? {2'd0, fr_ec} : (hr ? {1'b0, hr_ec} : qr_ec);
+            late       <= fr ? {2'd0, fr_lc} : (hr ? {1'b0, hr_lc} : qr_lc);
             transition <= fr ? (|fr_ef || |fr_lf) : (hr ? (|hr_ef || |hr_lf) : qr_tr);
             mixed      <= fr ? (|fr_ef && |fr_lf) : (hr ? (|hr_ef && |hr_lf) : qr_mx);
             prev15     <= word_d[15];

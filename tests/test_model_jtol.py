@@ -139,10 +139,15 @@ def test_slew_fraction_of_known_patterns():
     for m in ("qr", "hr", "fr"):
         assert jtol.slew_fraction(m, [0, 1]) == 1.0       # every bit a transition: a step every word
         assert jtol.slew_fraction(m, [1]) == 0.0          # no transitions: no step
-    # runs of four: QR 4 transitions a word (steps), HR 2 (none), FR 1 a word, a step each fourth word
+    # runs of four: QR 4 transitions a word (more than three: steps); HR 2 and FR 1, a majority each word
     runs = [0, 0, 0, 0, 1, 1, 1, 1]
     assert jtol.slew_fraction("qr", runs) == 1.0
-    assert jtol.slew_fraction("hr", runs) == 0.0
+    assert jtol.slew_fraction("hr", runs) == 1.0
+    assert jtol.slew_fraction("fr", runs) == 1.0
+    # runs of sixteen: one transition in every QR word (no step), in every second HR word, every fourth FR word
+    runs = [0] * 16 + [1] * 16
+    assert jtol.slew_fraction("qr", runs) == 0.0
+    assert jtol.slew_fraction("hr", runs) == pytest.approx(0.5, abs=0.005)
     assert jtol.slew_fraction("fr", runs) == pytest.approx(0.25, abs=0.005)
     # PRBS7: 124 of 127 QR words have more than three transitions
     assert jtol.slew_fraction("qr") == pytest.approx(124 / 127)
@@ -163,7 +168,7 @@ def test_expected_line():
         with pytest.raises(ValueError):
             jtol.expected_uipp(bad, "qr")
     with pytest.raises(ValueError):
-        jtol.expected_uipp(1e6, "fr", ppm=2000.0)      # the offset alone takes FR's whole slew
+        jtol.expected_uipp(1e6, "fr", ppm=4000.0)      # the offset alone takes FR's whole slew (3,691 ppm)
 
 
 def test_margin_factor_known_answers():

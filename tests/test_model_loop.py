@@ -87,67 +87,84 @@ def test_cycle_pairs_transfers_older_first():
 NEUTRAL = (0xFFFF, 0x0000)   # no transition after a 1: no vote, no step (prev_d15 1)
 
 
-def opened(latency=0, code=20):
-    """A Loop in the tracking mode whose rate gate has just opened: 256 words of tracking without a step."""
+def tracking_loop(latency=0, code=20):
     lp = Loop(latency, code=code, holdoff=True)
     lp.prev_d15 = 1
-    for n in range(loop.GATE_WORDS):
-        assert not lp.engaged(), n          # off until the 256th word of tracking is judged
-        lp.word(*NEUTRAL)
-    assert lp.engaged() and lp.gate_net == 0 and lp.code == code
     return lp
 
 
-def test_holdoff_allows_one_step_in_three_the_same_way():
-    lp = opened()
-    steps = [lp.word(*EARLY) for _ in range(9)]
-    assert steps == [1, 0, 0] * 3 and lp.code == 23 and lp.blocked == 6
-    spec = Loop(0, code=20)                 # the specification's loop steps every word
-    assert [spec.word(*EARLY) for _ in range(9)] == [1] * 9
+def test_tracking_mode_steps_on_two_decisions_then_releases_after_a_run():
+    # EARLY words (a lead of 14, a decision up each): engaged, the phase path steps on every second decision
+    # not dropped, a step dropping the next two words' decisions up; the twelfth decision in a row releases
+    # the mode, and every decision steps from there
+    lp = tracking_loop()
+    steps, engaged, freq = [], [], []
+    for _ in range(15):
+        engaged.append(lp.engaged())
+        steps.append(lp.word(*EARLY))
+        freq.append(lp.f)
+    assert steps == [0, 1, 0, 0, 0, 1, 0, 0, 0, 1, 0, 1, 1, 1, 1]
+    assert engaged == [True] * 12 + [False] * 3 and lp.released()
+    assert freq == [0, 6, 6, 6, 6, 12, 12, 12, 12, 18, 18, 24, 30, 36, 42]   # F_KI a phase step
+    assert lp.blocked == 5 and lp.code == 27
+    # the same words in the specification's loop: a step every word
+    sp = Loop(0, code=20)
+    sp.prev_d15 = 1
+    assert [sp.word(*EARLY) for _ in range(4)] == [1, 1, 1, 1]
 
 
-def test_holdoff_allows_the_opposite_step_at_once():
-    lp = opened()
-    # up; down at once (the other way); up and down blocked (each within two words of its own); down again
-    assert [lp.word(*w) for w in (EARLY, LATE, EARLY, LATE, LATE, LATE)] == [1, -1, 0, 0, -1, 0]
-    assert lp.code == 19
+def test_frequency_path_alone_steps_f_codes_in_1024_words_and_the_release_ends():
+    lp = tracking_loop(code=0)
+    lp.f = loop.F_MAX
+    lp.release = loop.RELEASE_WORDS - 1
+    steps = [lp.word(*NEUTRAL) for _ in range(1024)]
+    assert sum(steps) == loop.F_MAX == 300 and set(steps) == {0, 1}
+    assert lp.code == 300 % 64 and lp.f == 300
+    rel = [r for *_, r, _ in lp.trajectory]
+    assert rel == [True] * (loop.RELEASE_WORDS - 1) + [False] * (1024 - loop.RELEASE_WORDS + 1)
+    assert lp.engaged() and not lp.released()
 
 
-def test_rate_gate_closes_above_its_limit_and_out_of_track():
-    lp = opened(code=0)
-    # one step in three is 85 steps in 256 words, more than 72: the gate closes at its next judgement
-    n = 0
-    while lp.engaged():
-        lp.word(*LATE)
-        n += 1
-        assert n <= 2 * loop.GATE_WORDS
-    assert abs(lp.gate_net) > loop.GATE_LIMIT
-    assert [lp.word(*LATE) for _ in range(3)] == [-1, -1, -1]   # the specification's slew again
-    # out of TRACK the record is cleared: 256 words of tracking before the gate opens again
-    lp2 = opened()
-    lp2.word(*NEUTRAL, tracking=False)
-    assert not lp2.engaged() and lp2.gate_subs == [] and not lp2.gate_ok
-    for _ in range(loop.GATE_WORDS - 1):
-        lp2.word(*NEUTRAL)
-    assert not lp2.engaged()
-    lp2.word(*NEUTRAL)
-    assert lp2.engaged()
+def test_frequency_step_waits_for_a_phase_step_the_same_way_and_cancels_the_other_way():
+    # a frequency step due (PHI + F >= 1024) meets a phase step down: no step; PHI less 1024, F less F_KI
+    lp = tracking_loop()
+    lp.f, lp.phi, lp.acc = 100, 1000, -1
+    assert lp.word(*LATE) == 0 and lp.phi == 76 and lp.f == 94 and lp.hold_dn == 2
+    # the same with a phase step up: one step, the frequency step waits (PHI held at 1024) for the next word
+    lp = tracking_loop()
+    lp.f, lp.phi, lp.acc = 100, 1000, 1
+    assert lp.word(*EARLY) == 1 and lp.phi == 1024 and lp.f == 106
+    assert lp.word(*NEUTRAL) == 1 and lp.phi == 1024 + 106 - 1024
+    # and mirrored below zero
+    lp = tracking_loop()
+    lp.f, lp.phi, lp.acc = -100, -1000, 1
+    assert lp.word(*EARLY) == 0 and lp.phi == -76 and lp.f == -94
 
 
-def test_rate_gate_counts_each_step_a_word_late_at_the_limit():
-    # 72 net steps in the window keeps it open, 73 closes it: steps taken by the specification's loop while
-    # tracking (holdoff off) are counted the same, so the gate is judged before the mode is turned on
-    for steps, open_after in ((72, True), (73, False)):
-        lp = Loop(0, code=0, holdoff=False)
-        lp.prev_d15 = 0
-        lp.word(*NEUTRAL, tracking=False)
-        for n in range(loop.GATE_WORDS):
-            # the gate counts the previous word's step, so the last word of the window counts word 254's
-            w = EARLY if n < steps else NEUTRAL
-            lp.word(*w)
-        lp.holdoff = True
-        assert lp.engaged() == open_after, steps
-        assert lp.gate_net == steps
+def test_f_is_held_within_f_max_and_the_state_clears_out_of_track():
+    lp = tracking_loop()
+    lp.f, lp.acc = 298, 1
+    lp.word(*EARLY)
+    assert lp.f == 300
+    lp.f, lp.acc, lp.hold_up = -298, -1, 0
+    lp.word(*LATE)
+    assert lp.f == -300
+    # out of TRACK: the specification's loop, the state cleared (a step on the decision itself)
+    lp.f, lp.phi, lp.acc, lp.run, lp.release = 200, 500, 1, 5, 7
+    assert lp.word(*LATE, tracking=False) == -1
+    assert (lp.f, lp.phi, lp.acc, lp.run, lp.release, lp.hold_up, lp.hold_dn) == (0, 0, 0, 0, 0, 0, 0)
+    assert not lp.engaged(tracking=False) and not lp.released(tracking=False)
+
+
+def test_a_decision_the_other_way_breaks_the_run():
+    lp = tracking_loop()
+    for _ in range(11):
+        lp.word(*EARLY)
+    lp.word(*LATE)                  # the run turns: 1 down
+    assert lp.run == 1 and lp.run_dir == -1 and not lp.released()
+    for _ in range(3):
+        lp.word(*NEUTRAL)           # no decision: the run neither counts nor breaks
+    assert lp.run == 1
 
 
 def test_holdoff_must_be_a_bool():

@@ -1,8 +1,8 @@
-"""The data-rate modes (model/modes.py): the pairs a word, the rotators' codes, FR's carried count."""
+"""The data-rate modes (model/modes.py): the pairs a word, the rotators' codes, each mode's decision."""
 import pytest
 
 from model import modes
-from model.loop import Loop, step_lead, votes, word_of
+from model.loop import THRESHOLDS, Loop, step, votes, word_of
 
 
 def test_pairs_rates_and_samplers():
@@ -52,11 +52,19 @@ def test_fr_votes_and_the_bit_before_the_word():
     assert votes(word_of(d), 0, 0, "fr") == (0, 4)
 
 
-def test_step_lead_and_fr_carries_the_lead_until_a_decision():
-    assert step_lead(4) == 1 and step_lead(-4) == -1 and step_lead(3) == 0 and step_lead(-3) == 0
+def test_each_mode_reduces_a_word_to_one_decision():
+    assert THRESHOLDS == {"qr": 3, "hr": 0, "fr": 0}
+    # QR: a lead of more than three; HR and FR: the majority, a lead of one is enough, a tie is none
+    assert step(4, 0, "qr") == 1 and step(3, 0, "qr") == 0 and step(0, 4, "qr") == -1 and step(0, 3, "qr") == 0
+    assert step(1, 0, "hr") == 1 and step(0, 1, "fr") == -1 and step(2, 2, "hr") == 0 and step(0, 0, "fr") == 0
+    assert step(3, 2, "fr") == 1 and step(2, 3, "hr") == -1
+    assert step(4, 0) == 1 and step(3, 0) == 0          # the default is QR's rule
+    for bad in ((-1, 0), (0, 17), (1.0, 0), (True, 0)):
+        with pytest.raises(ValueError):
+            step(*bad, "hr")
     with pytest.raises(ValueError):
-        step_lead(1.5)
-    # two early votes a word: QR and HR never step on it, FR steps on the second word and clears
+        step(1, 0, "nokit")
+    # two early votes a word: QR never steps on it; FR (the specification's loop) steps on every word
     d = [0] * 16
     d[3], d[7] = 1, 0                 # FR: data 1 0 0 0, transitions into bits 0 and 1; edges 0, 1: early
     d[5] = 1
@@ -67,8 +75,8 @@ def test_step_lead_and_fr_carries_the_lead_until_a_decision():
     for _ in range(4):
         lp.prev_d15 = 0
         steps.append(lp.word(w, 0))
-    assert steps == [0, 1, 0, 1]
-    assert lp.code == 12
+    assert steps == [1, 1, 1, 1]
+    assert lp.code == 14
     lq = Loop(0, code=10, mode="qr")
     assert all(lq.word(w, 0) == 0 for _ in range(4))
 
