@@ -83,10 +83,19 @@ def test_run_figures_rejects_a_wrong_ui_conversion_and_garbled_records():
     del raw["loop_cfg"]
     with pytest.raises(bringup.BringupError, match="lacks loop_cfg"):
         bringup.run_figures(raw)
-    assert bringup.run_figures(raw_run())["engaged"] == 1
+    f = bringup.run_figures(raw_run())
+    assert f["engaged"] == 1 and f["released"] == 0
     ok = raw_run()
     ok["loop_cfg"] = 0x1
     assert bringup.run_figures(ok)["holdoff"] == 1 and bringup.run_figures(ok)["engaged"] == 0
+    # released (bit 9) and engaged never both; FREQ in bits 31:16 is no flag
+    ok["loop_cfg"] = 0xFF2D0201
+    f = bringup.run_figures(ok)
+    assert (f["holdoff"], f["engaged"], f["released"]) == (1, 0, 1)
+    raw = raw_run()
+    raw["loop_cfg"] = 0x301
+    with pytest.raises(bringup.BringupError, match="both engaged and released"):
+        bringup.run_figures(raw)
 
 
 def test_summary_takes_the_worse_in_both_orders():
@@ -136,12 +145,13 @@ int main(void) {
            sizeof(gq_point), sizeof(gq_report));
     F(gq_bus, read); F(gq_bus, write); F(gq_bus, wait); F(gq_bus, reset); F(gq_bus, ctx);
     F(gq_config, start_code); F(gq_config, sweep_words);
-    F(gq_point, offset); F(gq_point, words_at_start); F(gq_point, engaged); F(gq_point, net); F(gq_point, counts);
+    F(gq_point, offset); F(gq_point, words_at_start); F(gq_point, engaged); F(gq_point, released);
+    F(gq_point, freq); F(gq_point, counts);
     F(gq_report, status); F(gq_report, n_points); F(gq_report, points); F(gq_report, clean_low);
     F(gq_report, centre); F(gq_report, margin_high_codes); F(gq_report, margin_low_ui);
     F(gq_report, margin_high_ui); F(gq_report, centre_errors); F(gq_report, words_total);
     F(gq_report, margin_flags); F(gq_report, margin_basis_bits); F(gq_report, centre_engaged);
-    F(gq_report, centre_net); F(gq_report, zero_checks); F(gq_report, zero_check);
+    F(gq_report, centre_released); F(gq_report, centre_freq); F(gq_report, zero_checks); F(gq_report, zero_check);
     return 0;
 }
 """
@@ -165,8 +175,15 @@ def test_structures_match_the_header(tmp_path):
             sname, field = key.split(".")
             assert getattr(py[sname], field).offset == int(value), key
             checked += 1
-    assert checked == 28
+    assert checked == 30
     assert fwlib.CONFIG_FIELDS == tuple(n for n, _ in fwlib.Config._fields_)
+    # the point's and the report's tail by name and order, as the header has them
+    assert fwlib.POINT_FIELDS == ["offset", "errors", "bits", "sync_losses", "clean", "words_at_start", "engaged",
+                                  "released", "freq", "counts"]
+    names = [n for n, _ in fwlib.Report._fields_]
+    assert names[names.index("margin_basis_bits"):] == ["margin_basis_bits", "centre_engaged", "centre_released",
+                                                        "centre_freq", "zero_checks", "zero_check"]
+    assert c["gq_point"] == "40" and int(c["gq_point.freq"]) == 32 and int(c["gq_point.released"]) == 28
 
 
 def test_a_library_that_does_not_load_fails(tmp_path, capsys):
@@ -243,17 +260,20 @@ def test_the_rerun_case_needs_a_stuck_first_call():
 def test_report_dict_holds_each_points_tracking_mode():
     rep = fwlib.Report()
     rep.n_points = 2
-    rep.points[0].offset, rep.points[0].engaged, rep.points[0].net = 0, 0, 17
-    rep.points[1].offset, rep.points[1].engaged, rep.points[1].net = -3, 1, -67
+    rep.points[0].offset, rep.points[0].engaged, rep.points[0].released, rep.points[0].freq = 0, 1, 0, 262
+    rep.points[1].offset, rep.points[1].engaged, rep.points[1].released, rep.points[1].freq = -3, 0, 1, -211
     rep.points[2].engaged = 1                                 # beyond n_points: not given
     rep.zero_checks = 2
-    rep.zero_check.clean, rep.zero_check.engaged, rep.zero_check.net = 1, 1, -256
-    rep.margin_basis_bits, rep.centre_engaged, rep.centre_net = 1024, 1, -5
+    rep.zero_check.clean, rep.zero_check.engaged, rep.zero_check.freq = 1, 1, -300
+    rep.margin_basis_bits, rep.centre_engaged, rep.centre_released, rep.centre_freq = 1024, 0, 1, 137
     d = fwlib.report_dict(rep)
-    assert [(p["offset"], p["engaged"], p["net"]) for p in d["points"]] == [(0, 0, 17), (-3, 1, -67)]
+    assert [(p["offset"], p["engaged"], p["released"], p["freq"]) for p in d["points"]] == \
+        [(0, 1, 0, 262), (-3, 0, 1, -211)]
     assert d["zero_checks"] == 2
     assert d["zero_check"] == {"offset": 0, "errors": 0, "bits": 0, "sync_losses": 0, "clean": 1,
-                               "words_at_start": 0, "engaged": 1, "net": -256, "counts": 0}
-    assert d["margin_basis_bits"] == 1024 and d["centre_engaged"] == 1 and d["centre_net"] == -5
+                               "words_at_start": 0, "engaged": 1, "released": 0, "freq": -300, "counts": 0}
+    assert d["margin_basis_bits"] == 1024 and d["centre_engaged"] == 0 and d["centre_released"] == 1
+    assert d["centre_freq"] == 137
+    assert "net" not in d["zero_check"] and "centre_net" not in d
     import json
     assert json.loads(json.dumps(d)) == d                     # the bench's JSON takes it as it is

@@ -155,8 +155,10 @@ def test_rerun_after_a_stuck_lane_without_reset(tmp_path):
     assert r["trace"]["reset_by"].startswith("none") and len(r["trace"]["resets"]) == 1   # the first call's
     rep = r["report"]
     assert rep["lock_words"] > 0 and rep["zero_checks"] >= 1 and rep["zero_check"]["clean"] == 1
-    # each point carries the tracking mode's state, read from LOOP_CFG after its count
-    assert all(p["engaged"] in (0, 1) and -256 <= p["net"] <= 256 for p in rep["points"])
+    # each point carries the tracking mode's state, read from LOOP_CFG after its count: ENGAGED and RELEASED
+    # never both, FREQ within the frequency path's limit (about +-300, 1/1024 code a word)
+    assert all(p["engaged"] in (0, 1) and p["released"] in (0, 1) and not (p["engaged"] and p["released"])
+               and -320 <= p["freq"] <= 320 for p in rep["points"])
     assert rep["margin_basis_bits"] == 1024
     text = (tmp_path / "run" / "report_p1000.txt").read_text()
     assert "\nmargin_basis = 0 errors in 1024 bits a point (an error rate of about 1e-03, not 1e-12)\n" in text

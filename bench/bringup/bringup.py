@@ -47,9 +47,9 @@ Figures, printed as `name = number` (TAG is p1000 for +1000 ppm, m1000 for -1000
                             model's margins there)
     fw_holdoff_TAG          LOOP_CFG.HOLDOFF read after the firmware's return: 1, the loop's tracking mode
                             set after lock (GQ_OK with it 0 fails the run)
-    fw_holdoff_engaged_TAG  LOOP_CFG.ENGAGED then: whether the mode already acts (it needs 256 words of
-                            tracking with a net step rate below about 1,100 ppm, and a lock dropped at an
-                            edge of the sweep restarts them)
+    fw_holdoff_engaged_TAG  LOOP_CFG.ENGAGED then: whether the mode acts (HOLDOFF, the sequencer in TRACK,
+                            and the mode not released: on a sustained error in one direction it lets go
+                            and steps as the specification's loop for a while, LOOP_CFG.RELEASED)
     fw_status_TAG           the firmware's status (0 = GQ_OK)
     fw_lock_words_TAG       the firmware's words from SEQ_START to LOCKED; fw_words_total_TAG its words in all
     fw_sweep_offsets_TAG    offsets swept; fw_clean_offsets_TAG of them clean
@@ -57,8 +57,9 @@ Figures, printed as `name = number` (TAG is p1000 for +1000 ppm, m1000 for -1000
     sweep_words, sweep_bits_per_offset    words counted at each offset and their bits (16 a word)
     sim_words_TAG           words simulated in the run (from the Bench's reset to the firmware's return)
 Output in DIR: bringup.json (the settings: `config` those of every mode, `configs` each mode's gq_config;
-each run's mode, figures, report with the sweep points (each with `engaged` and `net`: LOOP_CFG's ENGAGED and
-NET read after its count, whether the loop's tracking mode acted there) and `zero_check` (the last count at
+each run's mode, figures, report with the sweep points (each with `engaged`, `released` and `freq`: LOOP_CFG's
+ENGAGED, RELEASED and FREQ read after its count, whether the loop's tracking mode acted there or was released,
+and its frequency path's rate F) and `zero_check` (the last count at
 offset 0 after the return from the high side, `zero_checks` of them), the lane's reference edge code, its
 trace: ROT0's code and the sequencer's state at every word, every OFFSET write with its time, the resets;
 `margin_basis`, each measured mode's label of its margins),
@@ -95,7 +96,8 @@ FORMAT = "giquart-bringup 1"
 FIRMWARE_ERROR = 2   # the exit status when the firmware returned an error (the runs themselves went through)
 PPMS = (1000.0, -1000.0)
 BITS_PER_WORD = {"qr": 16, "hr": 8, "fr": 4}   # checked bits a word by mode (BIT_COUNT's count)
-LOOP_CFG_HOLDOFF, LOOP_CFG_ENGAGED = 1 << 0, 1 << 8   # rtl/reg_block.sv's LOOP_CFG
+# LOOP_CFG's bits (the logic's README, Register map): HOLDOFF, ENGAGED, RELEASED (never set with ENGAGED)
+LOOP_CFG_HOLDOFF, LOOP_CFG_ENGAGED, LOOP_CFG_RELEASED = 1 << 0, 1 << 8, 1 << 9
 
 
 class BringupError(RuntimeError):
@@ -192,6 +194,9 @@ def run_figures(raw, mode="qr"):
     if not cfg & LOOP_CFG_HOLDOFF:
         raise BringupError(f"the firmware returned GQ_OK with LOOP_CFG.HOLDOFF off (LOOP_CFG {cfg:#x}): the "
                            "loop's tracking mode was not set after lock")
+    if cfg & LOOP_CFG_ENGAGED and cfg & LOOP_CFG_RELEASED:
+        raise BringupError(f"LOOP_CFG {cfg:#x} reads the tracking mode both engaged and released: not a word "
+                           "the register map gives")
     lock_ns = raw["t_return_ns"] - raw["t_release_ns"]
     if not lock_ns > 0:
         raise BringupError(f"the firmware returned {lock_ns} ns after the release of rst_n")
@@ -205,6 +210,7 @@ def run_figures(raw, mode="qr"):
     fig.update(lock_time_us=lock_ns / 1000.0, centre_offset=rep["centre"], lock_words=rep["lock_words"],
                words_total=rep["words_total"], mode_words=rep.get("mode_words", 0), offset_writes=len(writes),
                holdoff=1, engaged=1 if cfg & LOOP_CFG_ENGAGED else 0,
+               released=1 if cfg & LOOP_CFG_RELEASED else 0,
                final_offset_write=(writes[-1]["value"] if writes else None), centre_bits=rep.get("centre_bits"))
     if mode == "fr":
         if isinstance(rep.get("centre_bits"), bool) or not isinstance(rep.get("centre_bits"), int) or \

@@ -53,7 +53,7 @@ from model.lane import LaneModel, pattern_bits  # noqa: E402
 
 from harness import OFFSET, Bench  # noqa: E402
 
-LOOP_CFG = 0x4C        # rtl/reg_block.sv: HOLDOFF (bit 0), ENGAGED (bit 8), NET (31:16)
+LOOP_CFG = 0x4C        # HOLDOFF (bit 0), ENGAGED (bit 8), RELEASED (bit 9), FREQ (31:16)
 import fwlib  # noqa: E402
 
 RESET_CYCLES = 8      # clk250 rising edges with rst_n low (the Bench's own reset holds it as long)

@@ -42,7 +42,7 @@ class Config(ctypes.Structure):
 
 class Point(ctypes.Structure):
     _fields_ = [("offset", i32), ("errors", u32), ("bits", u32), ("sync_losses", u32), ("clean", u32),
-                ("words_at_start", u32), ("engaged", u32), ("net", i32), ("counts", u32)]
+                ("words_at_start", u32), ("engaged", u32), ("released", u32), ("freq", i32), ("counts", u32)]
 
 
 class Report(ctypes.Structure):
@@ -53,8 +53,8 @@ class Report(ctypes.Structure):
                 ("margin_high_codes", i32), ("margin_low_ui", ctypes.c_double),
                 ("margin_high_ui", ctypes.c_double), ("centre_errors", u32), ("centre_bits", u32),
                 ("words_total", u32), ("mode", u32), ("mode_reg", u32), ("mode_words", u32),
-                ("margin_flags", u32), ("margin_basis_bits", u32), ("centre_engaged", u32), ("centre_net", i32),
-                ("zero_checks", u32), ("zero_check", Point)]
+                ("margin_flags", u32), ("margin_basis_bits", u32), ("centre_engaged", u32),
+                ("centre_released", u32), ("centre_freq", i32), ("zero_checks", u32), ("zero_check", Point)]
 
 
 REPORT_POINTS = ("zero_check",)      # the report's single points (gq_point), given as dicts like `points`
@@ -109,7 +109,9 @@ def report_text(lib, report):
 
 def point_dict(point):
     """One gq_point as a dict: offset, errors, bits, sync_losses, clean, words_at_start, engaged (LOOP_CFG's
-    ENGAGED after its count: the loop's tracking mode acted) and net (LOOP_CFG's NET then)."""
+    ENGAGED after its count: the loop's tracking mode, the second-order loop, acted), released (LOOP_CFG's
+    RELEASED then: the mode on in TRACK but released, stepping as the specification's loop), freq (LOOP_CFG's
+    FREQ then: the frequency path's rate F in 1/1024 code a word, 0 out of TRACK) and counts."""
     return {f: getattr(point, f) for f in POINT_FIELDS}
 
 

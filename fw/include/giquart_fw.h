@@ -18,9 +18,14 @@
  *      LOCK_ERR (in the error state) or a status word that the register map cannot give end it with their
  *      own codes, and so does the firmware's own time-out
  *      (lock_wait_words of waiting with no verdict). After lock, LOOP_CFG = HOLDOFF: the loop's tracking
- *      mode (no second step the same way for two words after a step; the logic engages it only while it
- *      tracks and the net step rate of the last 256 words stays below about 1,100 ppm, so acquisition and
- *      larger offsets keep the specification's loop), so that the sweep centres the loop as it then tracks;
+ *      mode, a second-order loop: a frequency path whose rate F (1/1024 code a word, limited to about
+ *      +-300) takes the steady frequency offset, so that the phase path needs no sustained slewing, and a
+ *      phase path that accumulates one early/late decision a word with a hold-off after each step; on a
+ *      sustained error in one direction the mode is released and steps as the specification's loop for a
+ *      while, then engages again. The logic runs it only in TRACK (acquisition keeps the specification's
+ *      loop; out of TRACK its state clears). The firmware sets it and leaves it on: it is the mode that
+ *      carries traffic (below, wait_lock). Set before the sweep, so that the sweep centres the loop as it
+ *      then tracks;
  *   3. sweep, outwards from the tracked centre: first offset 0. If it is clean, +1, +2, ... up to the
  *      first unclean offset (edge_high), or past OFFSET_MAX (GQ_ERR_EDGE_HIGH: the run reaches the end);
  *      then OFFSET back to 0 and the recovery (settle_words, then STATUS polled as in step 2 until LOCKED,
@@ -33,7 +38,8 @@
  *      then -1, -2, ... down to the first unclean offset (edge_low), or past OFFSET_MIN (GQ_ERR_EDGE_LOW).
  *      Each point: OFFSET written and read back, settle_words of waiting, CNT_CLEAR, sweep_words counted by
  *      the PRBS7 checker, the counts frozen and read (ERR_COUNT, BIT_COUNT, CHK_STATUS, and LOOP_CFG: its
- *      ENGAGED and NET fields go into the point, whether the loop's tracking mode acted); a point is clean
+ *      ENGAGED, RELEASED and FREQ fields go into the point: whether the loop's tracking mode acted, was
+ *      released, and the frequency path's rate then); a point is clean
  *      when the checker stayed in sync, lost no sync, compared at least one bit and counted no error.
  *      LOCKED is checked at each point: gone after a clean count, the point is counted once more at once
  *      (counts 2): clean again is GQ_ERR_LOCK_LOST, unclean makes it an unclean point; gone at an unclean
@@ -112,10 +118,19 @@ enum gq_reg {
 #define GQ_ST_LOCK_DET     (1u << 6)
 #define GQ_ST_IRQ          (1u << 7)
 #define GQ_ST_DEFINED      0xFFu        /* STATUS bits 31:8 always read 0 */
-#define GQ_LOOP_CFG_HOLDOFF (1u << 0)  /* the tracking mode: no second step the same way for two words */
-#define GQ_LOOP_CFG_ENGAGED (1u << 8)  /* read only: the mode acts now (tracking, the rate gate open) */
+/* LOOP_CFG (0x4C). HOLDOFF R/W, reset 0: the tracking mode, the second-order loop (a frequency path and a
+ * phase path with a hold-off after each step). The rest read only, reset 0: ENGAGED, the mode acts now
+ * (HOLDOFF, the sequencer in TRACK, not released); RELEASED, the mode on in TRACK but released, stepping as
+ * the specification's loop after a sustained error in one direction (never set with ENGAGED); FREQ, bits
+ * 31:16, the frequency path's rate F, two's complement, in 1/1024 code a word (about -300..300), 0 out of
+ * TRACK or with HOLDOFF 0 (the state clears there). A word carries 256 codes of UI in every mode (16 UI of
+ * 16 codes in QR, 8 of 32 in HR, 4 of 64 in FR), so 1,000 ppm is 0.256 codes a word, F about 262. */
+#define GQ_LOOP_CFG_HOLDOFF  (1u << 0)
+#define GQ_LOOP_CFG_ENGAGED  (1u << 8)
 #define GQ_LOOP_CFG_ENGAGED_SHIFT 8
-#define GQ_LOOP_CFG_NET_SHIFT 16       /* read only: LOOP_CFG bits 31:16, NET, two's complement (-256..256) */
+#define GQ_LOOP_CFG_RELEASED (1u << 9)
+#define GQ_LOOP_CFG_RELEASED_SHIFT 9
+#define GQ_LOOP_CFG_FREQ_SHIFT 16      /* FREQ: bits 31:16, sign-extended by the reader */
 #define GQ_START_WORDS     2            /* words after a SEQ_START write before STATUS shows the restart
                                            (the start pulse's word, then the START word with the old flags) */
 #define GQ_CHK_IN_SYNC     (1u << 0)
@@ -205,9 +220,11 @@ typedef struct gq_point {      /* one offset of the sweep (or one count at an of
     uint32_t words_at_start;   /* the bring-up's own word count when this offset was written (for a count
                                   without a write: when the count began) */
     uint32_t engaged;          /* LOOP_CFG.ENGAGED (bit 8) read after the count: 1 when the loop's tracking
-                                  mode acted then, 0 when the loop was the specification's */
-    int32_t net;               /* LOOP_CFG.NET (bits 31:16, sign-extended) read with it: the net steps (up -
-                                  down) of the last judged 256 words of tracking */
+                                  mode acted then, 0 when the loop was the specification's (or released) */
+    uint32_t released;         /* LOOP_CFG.RELEASED (bit 9) read with it: 1 when the mode was on in TRACK
+                                  but released (stepping as the specification's loop) */
+    int32_t freq;              /* LOOP_CFG.FREQ (bits 31:16, sign-extended) read with it: the frequency
+                                  path's rate F, 1/1024 code a word; 0 out of TRACK or with HOLDOFF 0 */
     uint32_t counts;           /* counts made here: 1, or 2 when LOCKED was gone after a clean count (the
                                   figures above are then the second count's) */
 } gq_point;
@@ -237,7 +254,8 @@ typedef struct gq_report {
                                      rate of about 1 / margin_basis_bits (1e-3 for 1,024), not at 1e-12;
                                      0 when no margin is measured (FR) */
     uint32_t centre_engaged;      /* LOOP_CFG.ENGAGED after the centre's count (FR: the check at 0) */
-    int32_t centre_net;           /* LOOP_CFG.NET then */
+    uint32_t centre_released;     /* LOOP_CFG.RELEASED then */
+    int32_t centre_freq;          /* LOOP_CFG.FREQ then (sign-extended) */
     uint32_t zero_checks;         /* counts at offset 0 after the return from the high side (0 when there
                                      was no return: the fallback, FR, or a failure before it) */
     gq_point zero_check;          /* the last of them (offset 0) */

@@ -184,14 +184,17 @@ private:
     }
 
     // 2. the first lock, from SEQ_START; no verdict at lock_wait_words is the firmware's own time-out. After
-    // lock, the loop's tracking mode (LOOP_CFG.HOLDOFF).
+    // lock, the loop's tracking mode (LOOP_CFG.HOLDOFF), the second-order loop, left on from then.
     gq_status wait_lock() {
         uint32_t waited = 0;
         const gq_status st = poll_lock(GQ_ERR_LOCK_TIMEOUT, GQ_ERR_NO_LOCK, cfg_.lock_wait_words, true, waited);
         rep_.lock_words = waited;
         if (st != GQ_OK) return st;
         rep_.lock_time_reg = rd(GQ_REG_LOCK_TIME);
-        // the tracking mode from now on (the logic keeps it off outside TRACK and above its rate gate)
+        // The tracking mode from now on, and left on: the second-order loop's frequency path takes the
+        // steady frequency offset, so the phase path needs no sustained slewing and its dither stays small;
+        // it is the mode that carries traffic. The logic runs it in TRACK only (its state cleared outside),
+        // and on a sustained error in one direction releases it to step as the specification's loop.
         wr(GQ_REG_LOOP_CFG, GQ_LOOP_CFG_HOLDOFF);
         return GQ_OK;
     }
@@ -257,10 +260,12 @@ private:
                    p.bits > 0u && p.errors == 0u)
                       ? 1u
                       : 0u;
-        // the loop's tracking mode at the count's end: ENGAGED (bit 8) and NET (31:16, sign-extended)
+        // the loop's tracking mode at the count's end: ENGAGED (bit 8), RELEASED (bit 9) and FREQ (31:16,
+        // sign-extended), as read (the firmware judges none of them)
         const uint32_t lc = rd(GQ_REG_LOOP_CFG);
         p.engaged = (lc & GQ_LOOP_CFG_ENGAGED) != 0u ? 1u : 0u;
-        p.net = static_cast<int32_t>(static_cast<int16_t>(static_cast<uint16_t>(lc >> GQ_LOOP_CFG_NET_SHIFT)));
+        p.released = (lc & GQ_LOOP_CFG_RELEASED) != 0u ? 1u : 0u;
+        p.freq = static_cast<int32_t>(static_cast<int16_t>(static_cast<uint16_t>(lc >> GQ_LOOP_CFG_FREQ_SHIFT)));
         locked = (s & GQ_ST_LOCKED) != 0u;
         return GQ_OK;
     }
@@ -436,7 +441,8 @@ private:
         rep_.centre_errors = p.errors;
         rep_.centre_bits = p.bits;
         rep_.centre_engaged = p.engaged;
-        rep_.centre_net = p.net;
+        rep_.centre_released = p.released;
+        rep_.centre_freq = p.freq;
         if (!locked) return GQ_ERR_LOCK_LOST;
         return (p.clean != 0u) ? GQ_OK : GQ_ERR_CENTRE_NOT_CLEAN;
     }
@@ -458,7 +464,8 @@ private:
         rep_.centre_errors = p.errors;
         rep_.centre_bits = p.bits;
         rep_.centre_engaged = p.engaged;
-        rep_.centre_net = p.net;
+        rep_.centre_released = p.released;
+        rep_.centre_freq = p.freq;
         if (!locked) return GQ_ERR_LOCK_LOST;
         return (p.clean != 0u) ? GQ_OK : GQ_ERR_CENTRE_NOT_CLEAN;
     }
@@ -606,15 +613,17 @@ size_t gq_report_text(const gq_report *report, char *buf, size_t size) {
     t.line("centre_errors = %u\n", static_cast<unsigned>(r.centre_errors));
     t.line("centre_bits = %u\n", static_cast<unsigned>(r.centre_bits));
     t.line("centre_engaged = %u\n", static_cast<unsigned>(r.centre_engaged));
-    t.line("centre_net = %d\n", static_cast<int>(r.centre_net));
+    t.line("centre_released = %u\n", static_cast<unsigned>(r.centre_released));
+    t.line("centre_freq = %d\n", static_cast<int>(r.centre_freq));
     t.line("words_total = %u\n", static_cast<unsigned>(r.words_total));
     t.line("zero_checks = %u\n", static_cast<unsigned>(r.zero_checks));
     if (r.zero_checks != 0u) {
         const gq_point &z = r.zero_check;
-        t.line("zero_check = clean %u, errors %u, bits %u, sync_losses %u, words_at_start %u, engaged %u, net %d\n",
+        t.line("zero_check = clean %u, errors %u, bits %u, sync_losses %u, words_at_start %u, engaged %u, "
+               "released %u, freq %d\n",
                static_cast<unsigned>(z.clean), static_cast<unsigned>(z.errors), static_cast<unsigned>(z.bits),
                static_cast<unsigned>(z.sync_losses), static_cast<unsigned>(z.words_at_start),
-               static_cast<unsigned>(z.engaged), static_cast<int>(z.net));
+               static_cast<unsigned>(z.engaged), static_cast<unsigned>(z.released), static_cast<int>(z.freq));
     }
     if (r.mode != GQ_MODE_QR || r.margin_flags != 0u) {  // the lower modes' lines (a QR report's text as before)
         const uint32_t f = r.margin_flags;
@@ -629,12 +638,12 @@ size_t gq_report_text(const gq_report *report, char *buf, size_t size) {
     const uint32_t n = (r.n_points < GQ_MAX_OFFSETS) ? r.n_points : GQ_MAX_OFFSETS;
     for (uint32_t i = 0; i < n; ++i) {
         const gq_point &p = r.points[i];
-        t.line("point[%d] = clean %u, errors %u, bits %u, sync_losses %u, words_at_start %u, engaged %u, net %d, "
-               "counts %u\n",
+        t.line("point[%d] = clean %u, errors %u, bits %u, sync_losses %u, words_at_start %u, engaged %u, "
+               "released %u, freq %d, counts %u\n",
                static_cast<int>(p.offset), static_cast<unsigned>(p.clean), static_cast<unsigned>(p.errors),
                static_cast<unsigned>(p.bits), static_cast<unsigned>(p.sync_losses),
                static_cast<unsigned>(p.words_at_start), static_cast<unsigned>(p.engaged),
-               static_cast<int>(p.net), static_cast<unsigned>(p.counts));
+               static_cast<unsigned>(p.released), static_cast<int>(p.freq), static_cast<unsigned>(p.counts));
     }
     return t.length();
 }

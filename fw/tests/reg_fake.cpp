@@ -61,9 +61,6 @@ void RegFake::reset() {
     start_pulse_ = false;
     start_words_ = 1;  // no pulse: the first edge after the reset leaves START
     stuck_err_ = lock_err_ = false;
-    tracked_ = 0;
-    rate_ok_ = false;
-    net_reg_ = 0;
     since_start_ = lock_time_ = 0;
     err_count_ = bit_count_ = losses_ = 0;
     in_sync_ = lost_ = false;
@@ -111,10 +108,12 @@ uint32_t RegFake::read(uint32_t addr) {
     case GQ_REG_STUCK_TIMEOUT: return stuck_timeout_reg;
     case GQ_REG_LOCK_TIMEOUT: return lock_timeout_reg;
     case GQ_REG_LOCK_TIME: return lock_time_;
-    case GQ_REG_LOOP_CFG: {  // reg_block's loop_cfg_word: NET 31:16 sign-extended, ENGAGED 8, HOLDOFF 0
+    case GQ_REG_LOOP_CFG: {  // FREQ 31:16 (two's complement), RELEASED 9, ENGAGED 8, HOLDOFF 0
         ++loop_cfg_reads;
-        const bool engaged = loop_cfg_reg != 0u && state == kTrack && rate_ok_;
-        return (static_cast<uint32_t>(net_reg_) << 16) | (engaged ? GQ_LOOP_CFG_ENGAGED : 0u) | loop_cfg_reg;
+        const bool on = loop_cfg_reg != 0u && state == kTrack;
+        const uint32_t freq = on ? static_cast<uint32_t>(static_cast<uint16_t>(loop_freq)) : 0u;
+        return (freq << GQ_LOOP_CFG_FREQ_SHIFT) | (on && loop_released ? GQ_LOOP_CFG_RELEASED : 0u) |
+               (on && !loop_released ? GQ_LOOP_CFG_ENGAGED : 0u) | loop_cfg_reg;
     }
     case GQ_REG_MODE:
         ++mode_reads;
@@ -237,7 +236,6 @@ void RegFake::word() {
     clean_run_ = (p == CLEAN) ? clean_run_ + 1 : 0;
     // the time-outs and LOCK_TIME count from the edge that leaves START, two words after the SEQ_START write
     const uint32_t from = had_lock_ ? 0u : start_words_;
-    const bool tracking = state == kTrack;  // the state register before this word's edge
     if (start_pulse_) {  // rtl/sequencer.sv: `if (start) state <= S_START;` (the flags kept)
         start_pulse_ = false;
         state = kStart;
@@ -285,20 +283,6 @@ void RegFake::word() {
         }
         break;
     default: break;
-    }
-
-    // the tracking mode's rate gate (rtl/loop_holdoff.sv): words of tracking counted on edges where the state
-    // was TRACK, judged at the end of every block of 64 once four are recorded (the 256th word on), cleared
-    // out of TRACK (its verdict; net holds)
-    if (tracking) {
-        ++tracked_;
-        if (tracked_ >= 256u && tracked_ % 64u == 0u) {
-            net_reg_ = loop_net;
-            rate_ok_ = loop_net <= 72 && loop_net >= -72;
-        }
-    } else {
-        tracked_ = 0;
-        rate_ok_ = false;
     }
 
     const bool freeze = (ctrl_reg & GQ_CTRL_CNT_FREEZE) != 0;

@@ -15,9 +15,11 @@
 // while a change waits) is 0, mode_extra_words after that; a change in effect makes the sequencer lose the
 // edge (no lock, a lock lost) until the next SEQ_START. BIT_COUNT counts 16, 8 or 4 bits a word by the mode
 // in effect; in FR the checker sees the eye at offset 0 whatever OFFSET holds (OFFSET moves no sampler).
-// LOOP_CFG: HOLDOFF (R/W), ENGAGED and NET as rtl/loop_holdoff.sv gives them: NET is the knob loop_net (the
-// fake has no loop), judged at the end of every 64th word of tracking from the 256th on, ENGAGED while
-// HOLDOFF, TRACK and the last verdict |NET| <= 72; out of TRACK the verdict is cleared (NET is kept).
+// LOOP_CFG: HOLDOFF (R/W, 0 at reset), and the tracking mode's read-only fields as the logic's register map
+// gives them, from the fake's loop state in two knobs (the fake has no loop): ENGAGED (bit 8) = HOLDOFF &&
+// TRACK && !loop_released, RELEASED (bit 9) = HOLDOFF && TRACK && loop_released, FREQ (bits 31:16, two's
+// complement) = loop_freq while HOLDOFF && TRACK, else 0 (the second-order loop's state clears there), all
+// at the moment of the read.
 // Time passes only through wait(). Knobs select the faults.
 //
 // The start (a word is one rising edge of clk125, the edge after the words waited so far; a write lands on
@@ -84,7 +86,9 @@ public:
     uint32_t dirty_words = 0;           //   for this many words from that write or clear (0: for good); LOCKED is not
                                         //   touched by it (a loop slipping with LOCKED set: the logic's README,
                                         //   Lock), unless lose_lock_unclean
-    int32_t loop_net = 0;               // LOOP_CFG.NET as the gate judges it (rtl/loop_holdoff.sv's net)
+    bool loop_released = false;         // the tracking mode released (RELEASED, not ENGAGED, while on in TRACK)
+    int32_t loop_freq = 0;              // the frequency path's rate F, 1/1024 code a word (FREQ while on in
+                                        // TRACK; the logic's about -300..300, any 16-bit value here)
     uint32_t lose_lock_from_write = 0;  // from the Nth OFFSET write since SEQ_START on, LOCKED goes for good:
     bool lose_lock_on_clear = false;    //   at the write itself, or (true) at the next CNT_CLEAR
     uint32_t errors_per_word = 3;
@@ -151,9 +155,6 @@ private:
     bool stuck_err_ = false, lock_err_ = false;
     bool start_pulse_ = false;         // reg_block's seq_start: set by the SEQ_START write, seen the next word
     uint32_t start_words_ = 1;         // words from the start (write or reset) to the edge that leaves START
-    uint32_t tracked_ = 0;             // words in TRACK in a row (loop_holdoff's word and block count)
-    bool rate_ok_ = false;             // loop_holdoff's last verdict
-    int32_t net_reg_ = 0;              // loop_holdoff's net, as last judged
     uint32_t since_dirty_ = 0;         // words since the dirty_from_write-th OFFSET write
     uint32_t since_start_ = 0, lock_time_ = 0, status_reads_ = 0;
     int32_t offset_read_ = 0;  // what OFFSET reads back

@@ -146,17 +146,18 @@ void check_good(int32_t lo, int32_t hi, const gq_config &cfg, uint32_t lock_afte
         // the return to 0, its recovery and the count at 0 come between the high side and the low side
         CHECK_EQ(p.words_at_start, lock_words + static_cast<uint32_t>(i) * per_point +
                                        (i >= n_high ? rec + cfg.sweep_words : 0u));
-        // the tracking mode engaged from the 256th word of tracking on (the fake's rate gate, NET 0), read
-        // after each count; with drop the lock and its tracking restart at each edge (not checked here)
+        // the tracking mode, read after each count: engaged wherever the sequencer is in TRACK (HOLDOFF set
+        // after lock, the fake's loop not released, FREQ its knob 0); with drop an unclean point has lost
+        // the lock before its read, so none of the three is set there
         CHECK_EQ(p.counts, 1u);  // LOCKED held, or gone at an unclean point: one count
-        if (!drop) {
-            const uint32_t read_at = p.words_at_start + per_point;
-            CHECK_EQ(p.engaged, read_at >= lock_after + 256u ? 1u : 0u);
-            CHECK_EQ(p.net, 0);
-        }
+        CHECK_EQ(p.engaged, (!drop || in) ? 1u : 0u);
+        CHECK_EQ(p.released, 0u);
+        CHECK_EQ(p.freq, 0);
     }
-    // the count at 0 after the return: one, clean, after the recovery
+    // the count at 0 after the return: one, clean, after the recovery (in TRACK: engaged)
     CHECK_EQ(r.zero_checks, 1u);
+    CHECK_EQ(r.zero_check.engaged, 1u);
+    CHECK_EQ(r.zero_check.released, 0u);
     CHECK_EQ(r.zero_check.offset, 0);
     CHECK_EQ(r.zero_check.clean, 1u);
     CHECK_EQ(r.zero_check.errors, 0u);
@@ -1150,8 +1151,13 @@ void test_fr_skips_the_sweep() {
     // a word; margins not measured (flag, text 'not_measured', not a zero figure)
     RegFake f;
     f.set_eye(0, 0);   // only offset 0 clean: in FR the checker sees offset 0's eye whatever OFFSET holds
+    f.loop_freq = -67;  // the check at 0 records the tracking mode as the centre's count does
+    f.loop_released = true;
     gq_report r;
     check_status(r, run(f, mode_config(GQ_MODE_FR), r), GQ_OK);
+    CHECK_EQ(r.centre_engaged, 0u);
+    CHECK_EQ(r.centre_released, 1u);
+    CHECK_EQ(r.centre_freq, -67);
     CHECK_EQ(f.mode_at_seq_start, GQ_MODE_FR);
     CHECK_EQ(r.mode_words, 8u);
     CHECK_EQ(r.n_points, 0u);
@@ -1447,46 +1453,104 @@ void test_lock_gone_after_a_clean_count_counts_again() {
     CHECK_EQ(r.clean_high, 12);
 }
 
-// Each point records LOOP_CFG's ENGAGED and NET after its count: the tracking mode engages from the 256th
-// word of tracking (the fake's gate, as rtl/loop_holdoff.sv), only with |NET| <= 72; a lock dropped at an
-// edge restarts the tracking, so the count at 0 after the return is in the specification's loop.
+// Each point records LOOP_CFG's ENGAGED, RELEASED and FREQ after its count, as the fake's loop state gives
+// them (the knobs loop_released and loop_freq): in TRACK with HOLDOFF set the mode is engaged (FREQ the knob,
+// both signs) or, released, RELEASED set instead, never both; the first point is read 104 words after the
+// lock, so every count of a lane that keeps LOCKED sees them. A lock dropped at an edge: that point read out
+// of TRACK (all three 0), the count at 0 after the return in TRACK again (the state as before).
 void test_points_record_the_tracking_mode() {
-    for (int k = 0; k < 2; ++k) {
+    const int32_t freqs[] = {137, -211, 300, -300};
+    for (int k = 0; k < 4; ++k) {
+        const bool released = k >= 2;
         RegFake f;
         f.set_eye(-9, 4);
-        f.loop_net = k == 0 ? 40 : -100;
+        f.loop_freq = freqs[k];
+        f.loop_released = released;
         gq_report r;
         check_status(r, run(f, defaults(), r), GQ_OK);
+        CHECK_EQ(r.n_points, 16u);
         for (uint32_t i = 0; i < r.n_points; ++i) {
             const gq_point &p = r.points[i];
-            const uint32_t read_at = p.words_at_start + 104u;
-            const bool judged = read_at >= 100u + 256u;  // TRACK from word 100, judged at its 256th word
-            CHECK_EQ(p.engaged, (judged && k == 0) ? 1u : 0u);
-            CHECK_EQ(p.net, judged ? f.loop_net : 0);
+            CHECK_EQ(p.engaged, released ? 0u : 1u);
+            CHECK_EQ(p.released, released ? 1u : 0u);
+            CHECK_EQ(p.freq, freqs[k]);
+            CHECK(!(p.engaged == 1u && p.released == 1u));
         }
-        CHECK_EQ(r.points[1].engaged, 0u);      // read at 312
-        CHECK_EQ(r.points[2].net, f.loop_net);  // read at 416
-        CHECK_EQ(r.zero_check.engaged, k == 0 ? 1u : 0u);
-        CHECK_EQ(r.centre_engaged, k == 0 ? 1u : 0u);
-        CHECK_EQ(r.centre_net, f.loop_net);
+        CHECK_EQ(r.zero_check.engaged, released ? 0u : 1u);
+        CHECK_EQ(r.zero_check.released, released ? 1u : 0u);
+        CHECK_EQ(r.zero_check.freq, freqs[k]);
+        CHECK_EQ(r.centre_engaged, released ? 0u : 1u);
+        CHECK_EQ(r.centre_released, released ? 1u : 0u);
+        CHECK_EQ(r.centre_freq, freqs[k]);
         const Text t(r);
-        CHECK(t.has(k == 0 ? ", engaged 1, net 40, counts 1\n" : ", engaged 0, net -100, counts 1\n"));
-        CHECK(t.has("\npoint[0] = clean 1, errors 0, bits 1024, sync_losses 0, words_at_start 104, engaged 0, net 0, "
-                    "counts 1\n"));
-        CHECK(t.has(k == 0 ? "\ncentre_engaged = 1\n" : "\ncentre_engaged = 0\n"));
-        CHECK(t.has(k == 0 ? "\ncentre_net = 40\n" : "\ncentre_net = -100\n"));
+        char line[160];
+        std::snprintf(line, sizeof line,
+                      "\npoint[0] = clean 1, errors 0, bits 1024, sync_losses 0, words_at_start 104, engaged %u, "
+                      "released %u, freq %d, counts 1\n",
+                      released ? 0u : 1u, released ? 1u : 0u, static_cast<int>(freqs[k]));
+        CHECK(t.has(line));
+        std::snprintf(line, sizeof line, ", engaged %u, released %u, freq %d\n", released ? 0u : 1u,
+                      released ? 1u : 0u, static_cast<int>(freqs[k]));
+        CHECK(t.has(line));  // the zero_check line
+        std::snprintf(line, sizeof line, "\ncentre_engaged = %u\ncentre_released = %u\ncentre_freq = %d\n",
+                      released ? 0u : 1u, released ? 1u : 0u, static_cast<int>(freqs[k]));
+        CHECK(t.has(line));
     }
-    // LOCKED dropped at both edges (regained 24 clean words later): engaged before the high edge (point 4,
-    // read at 624), off at the count at 0 after the return (79 words of tracking)
+    // LOCKED dropped at both edges (regained 24 clean words later): the edges read out of TRACK, every clean
+    // point and the count at 0 after the return in TRACK with the knob's FREQ
     RegFake f;
     f.set_eye(-9, 4);
     f.lose_lock_unclean = true;
+    f.loop_freq = -95;
     gq_report r;
     check_status(r, run(f, defaults(), r), GQ_OK);
+    CHECK_EQ(r.points[4].offset, 4);
     CHECK_EQ(r.points[4].engaged, 1u);
-    CHECK_EQ(r.points[5].engaged, 0u);          // the edge: LOCKED gone there
-    CHECK_EQ(r.zero_check.engaged, 0u);
+    CHECK_EQ(r.points[4].freq, -95);
+    CHECK_EQ(r.points[5].offset, 5);            // the high edge: LOCKED gone there
+    CHECK_EQ(r.points[5].engaged, 0u);
+    CHECK_EQ(r.points[5].released, 0u);
+    CHECK_EQ(r.points[5].freq, 0);
+    CHECK_EQ(r.zero_check.engaged, 1u);
+    CHECK_EQ(r.zero_check.freq, -95);
     CHECK_EQ(r.zero_check.words_at_start, 104u + 6u * 104u + 40u);
+    CHECK_EQ(r.points[r.n_points - 1].offset, -10);   // the low edge, likewise
+    CHECK_EQ(r.points[r.n_points - 1].engaged, 0u);
+    CHECK_EQ(r.points[r.n_points - 1].freq, 0);
+    CHECK_EQ(r.centre_engaged, 1u);
+    CHECK_EQ(r.centre_freq, -95);
+}
+
+// The fake's LOOP_CFG word itself, read on the bus in each state: HOLDOFF 0 or the sequencer out of TRACK
+// give only HOLDOFF's bit (FREQ cleared); in TRACK with HOLDOFF, ENGAGED or RELEASED by the knob (never both)
+// and FREQ in bits 31:16 as two's complement, both signs.
+void test_fake_loop_cfg_fields() {
+    RegFake f;
+    f.loop_freq = -211;
+    const gq_bus b = f.bus();
+    b.reset(b.ctx);
+    CHECK_EQ(gq_read(&b, GQ_REG_LOOP_CFG), 0u);                  // reset: START, HOLDOFF 0
+    gq_write(&b, GQ_REG_LOOP_CFG, 0xFFFFFFFFu);                   // only HOLDOFF is written
+    CHECK_EQ(f.loop_cfg_reg, GQ_LOOP_CFG_HOLDOFF);
+    CHECK_EQ(gq_read(&b, GQ_REG_LOOP_CFG), GQ_LOOP_CFG_HOLDOFF);  // HOLDOFF, not in TRACK: FREQ 0
+    gq_write(&b, GQ_REG_LOOP_CFG, 0u);
+    gq_write(&b, GQ_REG_CTRL, GQ_CTRL_LOOP_EN | GQ_CTRL_SEQ_START);
+    b.wait(b.ctx, 200);                                            // locked at 100
+    CHECK_EQ(f.state, 2u);
+    CHECK_EQ(gq_read(&b, GQ_REG_LOOP_CFG), 0u);                  // TRACK, HOLDOFF 0: nothing
+    gq_write(&b, GQ_REG_LOOP_CFG, GQ_LOOP_CFG_HOLDOFF);
+    // -211 is 0xFF2D in 16 bits
+    CHECK_EQ(gq_read(&b, GQ_REG_LOOP_CFG), 0xFF2D0000u | GQ_LOOP_CFG_ENGAGED | GQ_LOOP_CFG_HOLDOFF);
+    f.loop_freq = 262;                                            // 0x0106
+    CHECK_EQ(gq_read(&b, GQ_REG_LOOP_CFG), 0x01060000u | GQ_LOOP_CFG_ENGAGED | GQ_LOOP_CFG_HOLDOFF);
+    f.loop_released = true;
+    CHECK_EQ(gq_read(&b, GQ_REG_LOOP_CFG), 0x01060000u | GQ_LOOP_CFG_RELEASED | GQ_LOOP_CFG_HOLDOFF);
+    f.loop_released = false;
+    f.lose_lock = true;                                           // the lock goes at offset 0: ACQUIRE
+    b.wait(b.ctx, 1);
+    CHECK_EQ(f.state, 1u);
+    CHECK_EQ(gq_read(&b, GQ_REG_LOOP_CFG), GQ_LOOP_CFG_HOLDOFF);  // out of TRACK: FREQ cleared
+    CHECK_EQ(f.loop_cfg_reads, 7u);
 }
 
 // ---------------------------------------------------------------------------------------------------
@@ -1557,9 +1621,9 @@ void test_report_text_snprintf() {
         p = nl + 1;
     }
     CHECK(all);
-    // 25 report lines (the 20 from before, margin_basis, centre_engaged, centre_net, zero_checks, zero_check)
-    // and one a point
-    CHECK_EQ(lines, 25 + 16);
+    // 26 report lines (the 20 from before, margin_basis, centre_engaged, centre_released, centre_freq,
+    // zero_checks, zero_check) and one a point
+    CHECK_EQ(lines, 26 + 16);
     char tiny[4];
     CHECK_EQ(gq_report_text(nullptr, tiny, sizeof tiny), 0u);
     CHECK(tiny[0] == '\0');
@@ -1649,6 +1713,7 @@ const Test kTests[] = {
     {"rerun_without_reset_after_an_error", test_rerun_without_reset_after_an_error},
     {"zero_counted_clean_before_the_low_side", test_zero_counted_clean_before_the_low_side},
     {"points_record_the_tracking_mode", test_points_record_the_tracking_mode},
+    {"fake_loop_cfg_fields", test_fake_loop_cfg_fields},
     {"lock_gone_after_a_clean_count_counts_again", test_lock_gone_after_a_clean_count_counts_again},
     {"status_names", test_status_names},
     {"report_text_snprintf", test_report_text_snprintf},
