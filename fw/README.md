@@ -4,7 +4,7 @@ A C++17 library with C linkage that brings one giquart lane up through the logic
 logic's README, sections Register map, Sequencer and PRBS7 checker): it checks the ID, reads the data
 offset range from the OFFSET clamp, sets the lane up and its data-rate mode (QR 2 Gb/s, HR 1 Gb/s or FR
 500 Mb/s: section Data-rate modes), restarts the sequencer, waits for lock, turns the
-loop's tracking mode on (LOOP_CFG.HOLDOFF), sweeps the data offset outwards from 0 with the PRBS7 checker up to the eye's first unclean offset on each side (the
+loop's tracking mode on (LOOP_CFG.HOLDOFF, the second-order loop), sweeps the data offset outwards from 0 with the PRBS7 checker up to the eye's first unclean offset on each side (the
 edges), sets the offset to the centre of the clean run between them, checks it once more and reports every
 figure. It reaches the logic only through accessors that the caller supplies, so a host program, a
 microcontroller's start-up code or a Python bench (ctypes) calls it alike. No heap, no global state, no exception leaves it.
@@ -44,34 +44,40 @@ applied offset o, at most 50 words from OFFSET_MIN -24). A caller that fills the
 callers get QR, the bring-up from before the modes.
 
 `report.points` holds the sweep's points in sweep order (0, +1, .., edge_high, -1, .., edge_low; in the
-fallback 0, then OFFSET_MIN..OFFSET_MAX without 0); each point also holds `engaged` and `net`, LOOP_CFG's
-ENGAGED and NET read after its count (whether the loop's tracking mode acted there, and the net steps of the
-last judged 256 words of tracking), and `counts` (1; 2 when LOCKED was gone after a clean count and the point
-was counted again, its figures then the second count's). The counts at offset 0 after the return from the high side are not
-points: `zero_checks` says how many were made, `zero_check` holds the last (a gq_point). `centre_engaged` and
-`centre_net` are LOOP_CFG's after the centre's count. `margin_basis_bits` is the bits counted at a point
+fallback 0, then OFFSET_MIN..OFFSET_MAX without 0); each point also holds `engaged`, `released` and `freq`,
+LOOP_CFG's ENGAGED, RELEASED and FREQ read after its count (whether the loop's tracking mode acted there or
+was released, stepping as the specification's loop, and the frequency path's rate F in 1/1024 code a word,
+sign-extended; all three 0 out of TRACK), and `counts` (1; 2 when LOCKED was gone after a clean count and
+the point was counted again, its figures then the second count's). The counts at offset 0 after the return
+from the high side are not points: `zero_checks` says how many were made, `zero_check` holds the last (a
+gq_point). `centre_engaged`, `centre_released` and `centre_freq` are LOOP_CFG's after the centre's count. `margin_basis_bits` is the bits counted at a point
 (sweep_words x 16, 8 or 4; 0 in FR), the basis of every margin (section "What a margin is").
 `gq_report_text` writes one `name = value` line each: `status` (by name) first, then id, last_status,
 lock_words, lock_time_reg, offset_min, offset_max, n_points, clean_low, clean_high, edge_low, edge_high,
 centre, margin_low_codes, margin_high_codes, margin_low_ui, margin_high_ui (4 decimals; in FR the four read
 `not_measured`), margin_basis (`0 errors in 1024 bits a point (an error rate of about 1e-03, not 1e-12)`;
-in FR `not_measured`), centre_errors, centre_bits, centre_engaged, centre_net, words_total, zero_checks, and
-when it is not 0 zero_check (`clean 1, errors 0, bits 1024, sync_losses 0, words_at_start 832, engaged 1,
-net 0`), then for HR and FR only mode (`hr`, `fr`), mode_reg, mode_words, codes_per_ui, margin_not_measured,
-margin_low_at_least and margin_high_at_least (0 or 1), and one line a sweep point, e.g.
-`point[-10] = clean 0, errors 192, bits 1024, sync_losses 0, words_at_start 1768, engaged 1, net -67, counts 1`. Like snprintf it returns
+in FR `not_measured`), centre_errors, centre_bits, centre_engaged, centre_released, centre_freq, words_total,
+zero_checks, and when it is not 0 zero_check (`clean 1, errors 0, bits 1024, sync_losses 0, words_at_start
+768, engaged 1, released 0, freq -262`), then for HR and FR only mode (`hr`, `fr`), mode_reg, mode_words,
+codes_per_ui, margin_not_measured, margin_low_at_least and margin_high_at_least (0 or 1), and one line a sweep
+point, e.g. `point[-10] = clean 0, errors 192, bits 1024, sync_losses 0, words_at_start 1768, engaged 1,
+released 0, freq -262, counts 1` (both examples the register fake's with the defaults, eye -9..4, loop_freq
+-262). Like snprintf it returns
 the length the whole text needs and writes at most size - 1 characters and a zero (`buf` may be null when
 size is 0); a null report gives 0.
 
 Builds: `build/fw/libgiquart_fw.so` (for ctypes; needs libstdc++ at run time) and `build/fw/libgiquart_fw.a`.
 The archive is built with exceptions on, so a C program links it with `-lstdc++` (or links with g++); the
 source also compiles with `-fno-exceptions`, and then needs no C++ run-time library at all. Struct sizes on
-x86-64 (the header compiles as C99 too): gq_bus 40 bytes, gq_config 36, gq_point 36 (engaged at 24, net at
-28, counts at 32), gq_report 2,464 (points at byte 32, words_total at 2,392, then mode, mode_reg, mode_words,
-margin_flags, margin_basis_bits, centre_engaged, centre_net, zero_checks, and zero_check at 2,428); gq_status
-is an int. The modes grew gq_config (mode, mode_polls) and gq_report at their ends; gq_point's engaged, net
-and counts grew every point (so every field of gq_report after `points` moved) and gq_report gained the fields from
-margin_basis_bits on at its end: a caller built against an earlier header must be rebuilt
+x86-64 (the header compiles as C99 too): gq_bus 40 bytes, gq_config 36, gq_point 40 (engaged at 24,
+released at 28, freq at 32, counts at 36), gq_report 2,728 (points at byte 32, words_total at 2,648, then
+mode, mode_reg, mode_words, margin_flags, margin_basis_bits, centre_engaged, centre_released, centre_freq,
+zero_checks, and zero_check at 2,688); gq_status is an int. The modes grew gq_config (mode, mode_polls) and
+gq_report at their ends; gq_point's engaged, net and counts grew every point (so every field of gq_report
+after `points` moved) and gq_report gained the fields from margin_basis_bits on at its end; the second-order
+loop's LOOP_CFG replaced net (the rate gate's net steps, gq_point 36 bytes, gq_report 2,464) by released and
+freq, so gq_point grew by 4 bytes and gq_report's fields after `points` moved again: a caller built against an
+earlier header must be rebuilt
 (bench/bringup/fwlib.py mirrors the structures, and tests/test_bringup_figures.py checks its sizes and
 offsets against the header compiled in C).
 
@@ -128,17 +134,22 @@ only); it is flagged in `margin_flags` (section Data-rate modes).
    bus one edge quicker), and after a lock it never takes the old LOCKED for the new one. After lock LOCK_TIME is read
    (lock_time_reg); lock_words is the firmware's own count of words from SEQ_START to the poll that saw
    LOCKED (a multiple of poll_words unless the last wait was shortened). Then LOOP_CFG = HOLDOFF (written
-   once, not read back): the loop's tracking mode (the logic's README, The loop, the tracking mode: no
-   second step the same way for two words after a step), which the logic engages only while it tracks and
-   the net step rate of the last 256 words stays below about 1,100 ppm, so that re-acquisition after a lock
-   lost and larger offsets keep the specification's loop. It is set before the sweep so that the sweep
-   centres the loop as it then tracks; a bring-up that never locks leaves it off (its reset value).
+   once, not read back): the loop's tracking mode (the logic's README, The loop, the tracking mode), a
+   second-order loop: a frequency path whose rate F (1/1024 code a word, limited to about +-300) takes the
+   steady frequency offset, so that the phase path needs no sustained slewing, and a phase path that
+   accumulates one early/late decision a word with a hold-off after each step; on a sustained error in one
+   direction the mode is released and steps as the specification's loop for a while, then engages again.
+   The logic runs it in TRACK only (its state cleared outside), so acquisition and re-acquisition after a
+   lock lost keep the specification's loop. The firmware sets it after lock and leaves it on: the frequency
+   path takes the steady offset and keeps the phase path's dither small, so it is the mode that carries
+   traffic. It is set before the sweep so that the sweep centres the loop as it then tracks; a bring-up that
+   never locks leaves it off (its reset value).
 3. Sweep, outwards from 0. A point at o: OFFSET = o and read back; wait settle_words;
    CTRL = LOOP_EN | CNT_CLEAR; wait sweep_words; CTRL = LOOP_EN | CNT_FREEZE (the counts hold, so that
    ERR_COUNT and BIT_COUNT belong to the same words); STATUS, CHK_STATUS, ERR_COUNT, BIT_COUNT, LOOP_CFG read
-   (LOOP_CFG's ENGAGED into the point's engaged, its NET sign-extended into net: the loop's tracking mode is
-   engaged only after 256 words of tracking below about 1,100 ppm, and a lock dropped at an edge restarts
-   them, so a sweep's first points and those after a lost lock are counted in the specification's loop). A point
+   (LOOP_CFG's ENGAGED into the point's engaged, RELEASED into released, FREQ, bits 31:16 sign-extended,
+   into freq: the mode acts from the lock on, so every point counted in TRACK is counted in it, engaged or
+   released; a point read after a lock lost reads all three 0, the mode's state cleared). A point
    is clean when CHK_STATUS shows in sync, no lost flag and no sync loss (bits 31:16), BIT_COUNT > 0 and
    ERR_COUNT = 0. A point is added to the report before it is measured, so a failing point is the report's
    last. Then LOCKED: clear after a clean count, the point is counted once more at once (CNT_CLEAR,
@@ -205,12 +216,12 @@ a recovery's); lock_time_reg after lock; n_points and points as far as the sweep
 edge_high once the high side ended, clean_low and edge_low once the low side did (in the fallback both when
 a clean run exists); for GQ_ERR_EDGE_HIGH of the outward sweep clean_low is 0 (the run as far as swept)
 and edge_low, edge_high 0, for GQ_ERR_EDGE_LOW edge_low 0; centre and margins once the centre is chosen;
-centre_errors/centre_bits/centre_engaged/centre_net when the centre was counted; zero_checks and zero_check
+centre_errors/centre_bits/centre_engaged/centre_released/centre_freq when the centre was counted; zero_checks and zero_check
 once the return to 0 counted; margin_basis_bits always (from the configuration; 0 in FR). Fields not
 reached are 0. A point has no field for
-LOCKED: that the lock went at an unclean point shows only in the sweep's ending there, in the points after
-it counted with engaged 0 (the tracking mode's 256 words start again), and, when the recovery had to poll,
-in words_total.
+LOCKED: that the lock went at an unclean point shows in the sweep's ending there, in that point's engaged,
+released and freq reading 0 when the sequencer was still out of TRACK at its read (the mode's state
+cleared), and, when the recovery had to poll, in words_total.
 
 Why outwards (design failure note "Bring-up: LOCKED lost in the firmware's offset sweep, past the
 crossings"): the loop's votes use the data samples too, so with the data samplers on or past the eye's
@@ -280,9 +291,10 @@ and CNT_FREEZE; a sequencer that starts as the logic's does (its comment names t
 and rtl/sequencer.sv it follows: after the SEQ_START write one word in the old state, one word in START with
 STUCK_ERR and LOCK_ERR kept, then ACQUIRE with them cleared and the time-outs and LOCK_TIME counted from
 there), locks lock_after words after SEQ_START (LOCK_TIME reading lock_after - 2) and raises STUCK_ERR or
-LOCK_ERR on the word 2 + STUCK_TIMEOUT or 2 + LOCK_TIMEOUT; LOOP_CFG's ENGAGED and NET as
-rtl/loop_holdoff.sv gives them, NET a knob (loop_net), judged every 64 words of tracking from the 256th on,
-engaged while HOLDOFF, TRACK and |NET| <= 72; after a lock lost it is
+LOCK_ERR on the word 2 + STUCK_TIMEOUT or 2 + LOCK_TIMEOUT; LOOP_CFG's fields as the register map gives
+them, from the fake's loop state in two knobs (loop_released, loop_freq; the fake has no loop): ENGAGED =
+HOLDOFF && TRACK && !loop_released, RELEASED = HOLDOFF && TRACK && loop_released, FREQ = loop_freq (bits
+31:16, two's complement) while HOLDOFF && TRACK, else 0, at the moment of the read; after a lock lost it is
 back in acquire (its timer restarted, LOCK_ERR after LOCK_TIMEOUT words, as the logic's sequencer) and locks
 again after relock_words words in a row at clean offsets; OFFSET with the clamp and sign-extended read;
 LOCK_TIME; IRQ_STATUS (W1C); CHK_STATUS, ERR_COUNT and BIT_COUNT from an eye set offset by offset (clean,
@@ -360,9 +372,8 @@ SEQ_START, lock_words 104, LOCK_TIME 98, 1,976 words; with poll_words 1 the firs
 zero_counted_clean_before_the_low_side (offset 0 unclean for 100 words after the return with LOCKED set:
 two counts at 0, then the low side as on a clean lane, centre -3, 2,040 words; unclean for good: 4 counts
 in lock_wait_words 200, GQ_ERR_LOCK_LOST, no low side, OFFSET back to 0; one dirty word into the first
-count: counted again); points_record_the_tracking_mode (NET 40: engaged from the point read at 416 words,
-the 256th word of tracking at 356; NET -100: never engaged, NET read -100; the centre's fields and the
-text's `engaged 1, net 40`; LOCKED dropped at the edges: the count at 0 after the return not engaged);
+count: counted again); points_record_the_tracking_mode (as rewritten for the second-order loop's fields,
+below);
 lock_gone_after_a_clean_count_counts_again (LOCKED gone at -5 after a clean count, the second count dirty:
 -5 the low edge, counts 2, centre 0, GQ_OK; the same in the fallback at 6 of 3..12: run 7..12; err_lock_lost
 and err_lock_lost_at_clean_in_fallback are the second count clean again, GQ_ERR_LOCK_LOST, 64 words more).
@@ -374,6 +385,24 @@ STATUS read moved from 0 to 8 words (the BAD_STATUS tests' read numbers and word
 words; the sweep's and the recovery's faulty read is now the 15th and the 20th) and LOCK_TIME reads
 lock_after - 2; no test was dropped or loosened.
 
-Last run: `make fw-test` on 2026-12-21: `fw tests: 57 passed, 0 failed`. Before that, on 2026-12-20 with the modes: `fw tests: 52 passed, 0 failed`; the runner built
+The second-order loop's LOOP_CFG (NET and the rate gate gone; RELEASED and FREQ new): every point, the count
+at 0 and the centre record engaged, released and freq. points_record_the_tracking_mode: the fake's loop_freq
+137 and -211 (engaged) and 300 and -300 (released) read back at all 16 points of the eye -9..4, at the count
+at 0 and at the centre, ENGAGED and RELEASED never both 1, and the text's lines (`engaged 1, released 0, freq
+137, counts 1`, `centre_released = 1`, `centre_freq = -300` and so on); LOCKED dropped at both edges with
+loop_freq -95: the edges +5 and -10 read 0, 0, 0 (out of TRACK), +4, the count at 0 after the return and the
+centre engaged with -95. fake_loop_cfg_fields (new, 58 in all): the fake's word on the bus: 0 after the
+reset, HOLDOFF alone out of TRACK (a write of 0xFFFFFFFF keeps bit 0 only) and in TRACK with HOLDOFF 0,
+0xFF2D0101 in TRACK with -211, 0x01060101 with 262, 0x01060201 released, HOLDOFF alone again once the lock
+went. fr_skips_the_sweep records FR's check at 0 (released, -67). The good bring-ups (check_good) now check
+engaged 1, released 0, freq 0 at every point read in TRACK (the mode acts from the lock on; the rate gate's
+256 words no longer hold it off) and 0 at the edges where LOCKED was dropped; report_text_snprintf counts 26
+report lines (centre_released and centre_freq in place of centre_net). Shown to bite (copies built with
+FW_SRC, build/co/bite): FREQ not sign-extended (1 test failed: points_record_the_tracking_mode), RELEASED read
+from bit 8 (4), FR's centre_freq not recorded (1, fr_skips_the_sweep).
+
+Last run: `make fw-test` on 2026-12-21 with the second-order loop's LOOP_CFG: `fw tests: 58 passed, 0
+failed` (the runner built with -fsanitize=address,undefined the same; the library with -fno-exceptions and
+the header as C99 -pedantic without a warning). Before that on 2026-12-21: `fw tests: 57 passed, 0 failed`. Before that, on 2026-12-20 with the modes: `fw tests: 52 passed, 0 failed`; the runner built
 with -fsanitize=address,undefined the same, the library with -fno-exceptions and the header as C99
 (-pedantic) without a warning.

@@ -24,8 +24,10 @@ and so on; `--jobs N` runs side by side, default 2; `--fw-lib LIB` a built libra
    the flags given.
 3. The record: every bus access with its simulated times, each OFFSET write, ROT0's code and the
    sequencer's state at every word, the report with its sweep points and gq_report_text, and LOOP_CFG read
-   after the firmware's return (the loop's tracking mode, which the firmware sets after lock: a GQ_OK with
-   HOLDOFF off fails the run; fw_holdoff_TAG and fw_holdoff_engaged_TAG print its two bits).
+   after the firmware's return (the loop's tracking mode, the second-order loop, which the firmware sets
+   after lock and leaves on: a GQ_OK with HOLDOFF off fails the run, and so does a word with ENGAGED and
+   RELEASED both set; fw_holdoff_TAG and fw_holdoff_engaged_TAG print HOLDOFF and ENGAGED; each run's figures in
+   bringup.json, runs[].figures, hold `released` too).
 
 lock_time_us is the simulated time from the release of rst_n (the firmware's reset callback) to
 gq_bringup's return with GQ_OK; the printed figure is the worse of the ppm runs. The margins are the
@@ -91,10 +93,15 @@ margin_basis_bits). A firmware margin counts the offsets that gave no error in o
 at an error rate of about 1e-3, not at the specification's 1e-12 (the model's margin_ui is that). The label
 holds no ' = ', so the readers of `name = number` lines (bench/model.tcl's figure, sweep.py, the tests) pass
 over it; bringup.json has it as `margin_basis` (a text for each measured mode). In bringup.json each sweep
-point (runs[].report.points[]) holds `engaged` and `net`, LOOP_CFG's ENGAGED and NET read by the firmware
-after the point's count (whether the loop's tracking mode acted there), `zero_checks` / `zero_check` the
-firmware's counts at offset 0 after the return from the high side, and `centre_engaged` / `centre_net` the
-centre's.
+point (runs[].report.points[]) holds `engaged`, `released` and `freq`, LOOP_CFG's ENGAGED, RELEASED and FREQ
+read by the firmware after the point's count: whether the loop's tracking mode (the second-order loop) acted
+there, or was on in TRACK but released (stepping as the specification's loop after a sustained error in one
+direction; never both), and its frequency path's rate F (two's complement, 1/1024 code a word, about
+-300..300; 0 out of TRACK or with HOLDOFF 0, where the state clears). `zero_checks` / `zero_check` are the
+firmware's counts at offset 0 after the return from the high side, and `centre_engaged`, `centre_released`
+and `centre_freq` the centre's. The runs recorded below were made with the logic of the earlier tracking
+mode (a hold-off behind a rate gate over 256 words, whose net steps LOOP_CFG read as NET in bits 31:16): its
+ENGAGED and NET readings are that logic's.
 
 ## The re-run after a stuck lane (`--case rerun_after_stuck`, not in CI)
 
