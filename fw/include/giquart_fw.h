@@ -123,8 +123,8 @@ enum gq_reg {
  * (HOLDOFF, the sequencer in TRACK, not released); RELEASED, the mode on in TRACK but released, stepping as
  * the specification's loop after a sustained error in one direction (never set with ENGAGED); FREQ, bits
  * 31:16, the frequency path's rate F, two's complement, in 1/1024 code a word (about -300..300), 0 out of
- * TRACK or with HOLDOFF 0 (the state clears there). A word carries 256 codes of UI in every mode (16 UI of
- * 16 codes in QR, 8 of 32 in HR, 4 of 64 in FR), so 1,000 ppm is 0.256 codes a word, F about 262. */
+ * TRACK or with HOLDOFF 0 (the state clears there). A word is 16 UI of 16 codes in QR (8 of 32 in HR, 4 of
+ * 64 in FR), 256 codes in every mode, so an offset of 1,000 ppm is 0.256 codes a word, F about 262. */
 #define GQ_LOOP_CFG_HOLDOFF  (1u << 0)
 #define GQ_LOOP_CFG_ENGAGED  (1u << 8)
 #define GQ_LOOP_CFG_ENGAGED_SHIFT 8
