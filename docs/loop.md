@@ -1,135 +1,101 @@
-# The loop after lock (model): a second-order candidate, its figures, and the latency
+# The loop that ships: the tracking mode's second-order loop
 
-The logic's tracking mode (LOOP_CFG.HOLDOFF = 1, which the firmware sets after lock: rtl/loop_holdoff.sv,
-model.loop.Loop(holdoff=True)) is still the loop that ships: **nothing here changes the RTL, the firmware or a
-bench.** This section puts on record a candidate that would replace it, `model.loop.SecondOrderLoop` (a model
-option, `model.track.track(..., holdoff=True, candidate="second")`, which the RTL does not follow), the model
-figures that made the choice, where it falls short, and the loop latency by its parts. Every figure here is the
-model's statistical estimate (the QR lane model and eye on params from block simulations; no transistor run),
-QR (2 Gb/s) unless stated.
+The firmware sets LOOP_CFG.HOLDOFF after lock and leaves it on, so the tracking mode is the loop that carries
+traffic; the specification's loop (HOLDOFF = 0, the reset value) stays as it was and its rows judge it. The
+tracking mode is now a second-order loop, the same in the RTL (rtl/loop_track.sv, with rtl/loop_step.sv for the
+word's decision) and the model (model.loop.Loop(holdoff=True), word for word):
 
-## Runs behind the figures
+- **One decision a word, in every mode** (von Bueren et al., "5.75 to 44 Gb/s Quarter Rate CDR with Data Rate
+  Selection in 90 nm Bulk CMOS", section III.B: the edge detector "outputs a single early or late signal
+  after majority voting", and the loop filter "accumulates the incoming early and late bits"): QR a lead
+  (early - late) of more than three, the specification's rule; HR and FR the majority (model.loop.THRESHOLDS).
+  Both loops take it: the specification's loop steps on each decision, the tracking mode accumulates them.
+  HR's former rule (a lead of more than three of its eight pairs) threw away leads of 1 to 3 and slewed
+  2,584 ppm; FR's count carried over words is gone (a blocked decision cleared it, the cause of FR's slips:
+  docs/failures/fr-tracking-mode-slips.md).
+- **Phase path, engaged**: the decisions accumulate; a phase step when two more one way than the other have
+  come (ACC 2 in size), and after a step the next two words' decisions the same way are dropped (the step
+  reaches the rotators about three words after the first sample of the word that decided it).
+- **Release**: twelve decisions the same way in a row (words with no decision neither count nor break the
+  run) release the mode for 120 words from the last word of such a run: each decision is then a step, as in
+  the specification's loop, so the loop slews up to one code a word through the steep part of a large
+  low-frequency jitter.
+- **Frequency path**: F (1/1024 code a word) moves 6 with each phase step, within +-300 (1,144 ppm); PHI adds F
+  every word and gives a code step at +-1024; at most one code a word in all (a frequency step meeting a
+  phase step the same way waits a word, the other way cancels). At +-1000 ppm F settles near -+262, so the
+  phase path corrects only about the crossings: no sustained slewing and no rate gate. LOOP_CFG.FREQ reads F,
+  ENGAGED and RELEASED the mode's state.
 
-- Params: the slow corner's of the clean-clone CI run of e1d6441
-  (`build/signoff/giquart/spec/model/slow/params.json` of that clone), read only.
-- Jitter tolerance: `model.jtol.estimate_point` as it stands, with `model.track.track` given `holdoff` (and
-  `candidate`); runs at +1000 and -1000 ppm for seed 1 at jitter start phase 0 and seed 2 at 2 pi/3 (4 runs a
-  point), 600 settling words, three jitter periods and at least 400 words tracked; the base eye below 20 MHz, the
-  eye with moved neighbours (8 phase bins) from 20 MHz. A tolerance is `model.jtol.search` from a start
-  amplitude, a factor of 1.25 to a bracket and geometric bisection to 5 %; a point is one estimate at one
-  amplitude (pass: log10 BER at most -12). Scripts build/co/scratch/cand.py, tolc.py, lat.py, ev.py (not
-  committed); outputs build/co/cand300_a/out.jsonl, build/co/cand300_b/out.jsonl, build/co/rows_hi/*.jsonl,
-  build/co/scratch/lat_spec.log, build/co/scratch/tolc_320.log, and build/co/scratch/attempts.txt (the
-  exploration's printed lines).
-- margin_ui: as bench/model/estimate.py takes it (the smaller side at 1e-12 of the worst data sampler, the
-  worse ppm; 4,000 words after 320, seed 1), at data offset 0 for the candidate (its frequency path leaves no
-  lag to centre, and offsets -1 / +1 give 0.246 / 0.235 UI) and at the firmware's offsets -1 / +1 for today's
-  tracking mode (0.3274 UI, the CI run's figure, which build/co/scratch/ev.py gave again). **The firmware's own centring
-  was not run with the candidate** (the bring-up runs on the RTL).
+Every figure below is the model's statistical estimate (the lane model and its eye on params from block
+simulations; no transistor run), QR unless stated, at the slow corner unless stated.
 
-## The candidate (model.loop.SecondOrderLoop)
+## Runs behind the choice
 
-- **Decision**: each word gives one decision, the specification's (early leads late by more than three: +1; the
-  other way: -1).
-- **Phase path**: the tracking mode's hold-off (a step blocks a step the same way for the next 2 words) while
-  engaged; it lets go after 8 decisions the same way in a row (words without a decision neither count nor
-  break the run) and stays let go for 80 words after the last such run, every decision stepping as in the
-  specification's loop.
-- **Frequency path**: F (1/1024 code a word) adds 4 for each phase step up and takes 4 off for each step down,
-  within +-300 (1,144 ppm); PHI adds F every word and gives a code step at +-1024; at most one code a word in
-  all (a frequency step that would make two waits; one that meets a phase step the other way cancels it). At
-  +-1000 ppm F settles at about -+262 (0.256 codes a word), so the phase path only dithers about the
-  crossings: no lag, no sustained slewing, and the hold-off engaged at +-1000 ppm in all 4,000 words of both margin runs (1,649 and 1,619 blocked steps).
+- Params: the model bench's params.json of the clean-clone CI run of 5db4ced (slow, tt, fast; the slow file
+  is byte for byte that of the run of e1d6441, on which docs/jtol.md's earlier sweep ran), read only.
+- Scripts (not committed: build/co20/ship2.py, a configurable stand-in for the loop patched into model.track,
+  and build/co20/ev2.py; outputs build/co20/g1.jsonl to g14.jsonl, each line a run with its configuration):
+  - margin_ui as bench/model/estimate.py takes it (the worst data sampler's smaller side at 1e-12, the worse
+    of +1000 and -1000 ppm, 4,000 words after 320, seed 1, data offset 0 at both ppm: the second-order loop
+    leaves no lag to centre);
+  - the jitter points at make jtol's runs (bench/model/jtol.py: seeds 1 and 2 at start phases 0 and pi, both
+    ppm, 600 settling words, ten jitter periods a run from 1 MHz up, three below, the eye with moved
+    neighbours from 20 MHz), each at the amplitude to beat (below), pass at log10 BER -12 or less.
+- The amplitude to beat at each frequency: the larger of the two old loops' passing ends in docs/jtol.md's
+  earlier sweep (the specification's loop and the old tracking mode, the same runs), in UI pp: QR 36, 18, 9.3,
+  3.8, 1.8, 0.98, 0.45, 0.34, 0.34, 0.30, 0.43, 0.37 at 0.05, 0.1, 0.2, 0.5, 1, 2, 5, 7, 10, 14, 20 and
+  50 MHz; HR 11, 5.9, 3.2, 1.5, 0.93, 0.60, 0.40, 0.40, 0.48, 0.47 and FR 2.9, 1.7, 1.1, 0.71, 0.56, 0.51,
+  0.47, 0.48, 0.49, 0.51 at 0.05 to 50 MHz without 7 and 14.
+- The whole sweep of the loop as built (brackets, every mode, both loops) is docs/jtol.md's.
 
-### Jitter tolerance (UI pp, slow, QR)
+## The loop as built (model.loop.Loop(holdoff=True), build/co20/g13.jsonl, g14.jsonl, g7.jsonl, g12.jsonl)
 
-| f (MHz) | 0.05 | 0.1 | 0.2 | 0.5 | 1 | 2 | 5 | 7 | 10 | 20 | 50 |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| specification's loop (HOLDOFF 0) | 33.8 | 18.4 | 9.21 | 3.79 | 2.18 | 0.95 | 0.44 | 0.272 | 0.21 | 0.413 | 0.380 |
-| tracking mode today (HOLDOFF 1) | - | 4.02 | 1.47 | 0.80 | 0.52 | 0.41 | 0.34 | 0.331 | 0.34 | 0.34 | 0.375 |
-| candidate: a point (log10 BER) | 36.8 (-162.6) | 18.4 (-104.9) | 9.21 (-153.2) | 3.79 (-107.3) | | 0.95 (-44.8) | | | | | |
-| candidate: tolerance (first fail) | | | | | 2.18 (2.24) | | 0.44 (0.452) | 0.331 (0.340) | 0.502 (0.517) | 0.531 (0.546) | 0.469 (0.482) |
-
-The first two rows at 0.1 to 10 MHz are the figures of an earlier clean-clone CI run's slow params with the same
-runs and a 5 % bisection; on these params the specification's loop gave 0.438, 0.272 and 0.206 at 5, 7 and
-10 MHz (build/co/scratch/lat_spec.log, latency_words 1), the tracking mode's at 7, 20 and 50 MHz
-build/co/rows_hi/hold.jsonl, the specification's at 20 and 50 MHz build/co/rows_hi/spec.jsonl and at 0.05 MHz
-build/co/low005/spec.jsonl (the tracking mode was not run at 0.05 MHz; at 0.1 MHz it gives 4.02 against 18.4). The candidate's points are build/co/cand300_a and _b. The candidate's
-10 MHz and 50 MHz searches each list monotonic violations, all among failing points (the estimate fell as the
-amplitude rose: 10 MHz -9.94 at 0.517 and -11.49 at 0.531; 50 MHz -3.54 at 0.482, -11.92 at 0.496 and -7.42 at
-0.524); the tolerance given is the largest amplitude that passed.
-
-Against the aim (at every frequency at least the larger of the two loops, and at least 0.3 UI pp from 1 MHz up):
-met at the eleven frequencies measured, but **only to the bisection's 5 % at 1 MHz (2.18 against 2.18) and 5 MHz (0.44
-against 0.44), and equal to the tracking mode at 7 MHz (0.331)**: there the candidate is the specification's loop
-(or the tracking mode) and no better. At 10, 20 and 50 MHz it is 0.502, 0.531 and 0.469 against the larger
-loop's 0.34, 0.413 and 0.380. The frequencies in between were not run, and each point rests on 4 runs (2
-seeds). With a third seed (seed 3 at start phase 4 pi/3, both ppm; build/co/seed3) both loops fail the 1 MHz
-figure alike (2.18 UI pp: the candidate -2.73, the specification's loop -2.59), and 5 MHz (0.44) and, for the
-candidate, 7 MHz (0.331) still pass (-34.1 and -23.5 for the two loops at 5 MHz, -13.1 at 7 MHz): the
-specification's 1 MHz figure is itself that of two seeds.
-
-### margin_ui (slow, +-1000 ppm, 4,000 words after 320, seed 1)
-
-| loop | offsets (+1000 / -1000) | margin_ui | sides +1000 (left / right) | sides -1000 | dither p-p (codes) |
+| run | margin_ui | sides +1000 (left / right) | sides -1000 | dither p-p (codes) | words released |
 |---|---|---|---|---|---|
-| tracking mode today | -1 / +1 | 0.3274 | | | 2.93 / 2.94 |
-| candidate | 0 / 0 | **0.2999** | 0.3096 / 0.3161 | 0.3056 / 0.2999 | 3.78 / 3.84 |
-| candidate | -1 / +1 | 0.2354 | 0.246 / 0.3759 | 0.3824 / 0.2354 | |
+| slow, seed 1, 4,000 words (the row's run) | **0.3242** | 0.3262 / 0.3339 | 0.3323 / 0.3242 | 3.21 / 3.18 | 0 / 0 |
+| slow, seed 1, 40,000 words | 0.3041 | 0.3041 / 0.3317 | 0.3089 / 0.3130 | 3.30 / 3.23 | 0 / 0 |
+| slow, seed 2 | 0.3087 | 0.3087 / 0.3339 | 0.3313 / 0.3107 | 3.23 / 3.03 | 0 / 0 |
+| slow, seed 3 | 0.201 | 0.2474 / 0.201 | 0.3311 / 0.3242 | 6.86 / 3.14 | 100 / 0 |
+| tt, seed 1 | 0.2972 | 0.2972 / 0.3311 | 0.3312 / 0.3250 | 3.29 / 3.25 | 0 / 0 |
+| fast, seed 1 | 0.2425 | 0.2425 / 0.2465 | 0.3354 / 0.3145 | 5.95 / 3.39 | 60 / 0 |
 
-The candidate misses margin_ui >= 0.3 by 0.0001 UI (docs/failures/loop-candidate-margin.md): its dither is 3.8
-codes peak to peak against the tracking mode's 2.9, the frequency path's steps coming between the phase path's
-and F's own wander (4/1024 a step).
+The old tracking mode gave 0.3274 at slow, 0.318 at tt and 0.305 at fast (the model bench of the clean-clone
+CI run of 5db4ced, at the firmware's offsets -1 / +1). The margin row (slow, seed 1) has 0.024 UI to spare.
+**A release can come at +-1000 ppm with no jitter**: in 2 of the 5 runs of 4,000 words above (seed 3 at slow,
+and fast) a run of twelve decisions came out of the phase path's own dither, and for its 60 to 100 released words the loop dithered as the specification's loop does (6 to 7 codes
+peak to peak), which took that run's margin to 0.20 to 0.24 UI; its error rate stayed far below the target
+(log10 BER -618 and -838). Releases at +-1000 ppm are the price of a release fast enough for the jitter that
+the specification's loop tolerates (the attempts below).
 
-### Why this loop, from the attempts (build/co/scratch/attempts.txt)
+Jitter (QR, slow; g7.jsonl, the configuration as built): every one of the twelve amplitudes to beat passed,
+the closest 5 MHz at 0.45 UI pp (log10 BER -12.19), then 0.2 MHz at 9.3 (-21.4) and 0.5 MHz at 3.8 (-45.5);
+at tt (the same amplitudes, g12.jsonl) every one passed too, the closest 5 MHz at -18.6. HR and FR (slow,
+g12.jsonl, the same loop with each mode's decision): every amplitude to beat passed in both modes, each at
+log10 BER -300 or below; their margins at slow (2,000 words a ppm) 0.409 (HR) and 0.457 (FR) UI, against 0.310 and 0.407 for
+the specification's loop with the majority decision.
 
-- **A second-order loop alone** (the hold-off phase path and F, no release): with a word's majority decision
-  taken in pairs, margin 0.310 / 0.321 UI at offset 0, 10 MHz at 0.34 UI pp -288, 5 MHz at 0.44 -83; with the
-  specification's decision (a release after 17 words, which never came at +-1000 ppm) 0.306 / 0.306, 10 MHz
-  -175, 5 MHz -153; both failed 0.5, 1 and 2 MHz at the specification's figures (-1.7 to -2.1).
-  F cannot follow there: the slope at the specification's 1 MHz figure swings 0.88 codes a word in a quarter
-  period of 31 words, and F moves at most 4/1024 a phase step (at most one step in three words engaged); the
-  gain that would follow (about 0.15 codes a word a step) is the phase path's own.
-- **A release at the first sign of a sustained error** (5 to 8 same-direction decisions, back at the first
-  decision the other way): at +-1000 ppm without F the decisions run that long anyway (margin 0.17 to 0.20
-  UI, half the words released); with F the release and the engaged hold-off's slow return made a relaxation
-  oscillation of some 25 words, and 0.5 to 5 MHz failed (-1.3 to -2.8). At the specification's figures the
-  loop is at its slew limit (3,812 ppm of the 3,906 that one code a word gives): any words at the hold-off's
-  third of a code a word while the error builds are lost for good.
-- **A hold-off on the first K steps of a run only**: K = 1 slews as the specification's loop (0.5, 1, 2 MHz
-  pass) but dithers as it (margin 0.19 UI) and fails 5 MHz (-2.8); K = 2 keeps the margin (0.30) and loses the
-  slews (1 MHz -2.0, 2 MHz -3.2).
-- **A release that lasts** (80 words after the last run of 8): the slews start a run's 8 words late and then
-  go at the specification's rate through the jitter's reversals; at +-1000 ppm F leaves no long runs, so the
-  hold-off stays engaged. This is the candidate.
-- **The decision**: a word's majority (early against late, any lead) instead of a lead beyond three dithered
-  more: always released, the majority gave 1 MHz at 2.18 UI pp -3.1 and 0.5 MHz at 3.79 -10.0 against -15.2 and
-  -103.7 with the specification's decision. A step on the majority only where the lead is short and agrees with the run (released) passed 1 MHz (-27.3) but
-  failed 5 MHz (-10.9) and left 0.20 UI of margin.
-- **F's gain and limit** sit at an edge: KI 4 with F_MAX 280 failed 5 MHz (0.44, -3.5), 320 failed 1 MHz
-  (tolerance 2.06), 300 and 340 passed both; KI 2 and 3 learnt the offset too slowly (margin 0.18 to 0.23), 6
-  gave margin 0.3008 but failed 1 MHz (-2.6) and 5 MHz (-3.5), 8 failed 5 MHz. A hold-off of 3 words with KI 6
-  reached 0.3015 UI of margin and failed 1 MHz at every F_MAX tried (-2.6 to -4.0).
+## Why this loop: the attempts (the same runs; margins slow seed 1 unless stated)
 
-## The data-rate modes
-
-- **FR's wander is the loop's, not the logic bench's edge measure.** On model.track alone (no harness), FR at
-  +1000 ppm, 40,000 words after 600, seed 1, slow params (build/co/scratch/fr.log, fr_spec.log): the tracking
-  mode gave, in its eight 5,000-word parts, log10 BER -3834, -3.4, -47.2, -3.4, -3.4, -1331, -3.4 and -3.9, the
-  data sampler up to 32 FR codes (half the FR UI) from the eye's centre, 74 steps up, 10,171 down and 6,972
-  blocked, engaged throughout (its net rate, 0.252 codes a word, is under the rate gate's 1,099 ppm); the
-  specification's loop on the same run stayed within 3.9 codes and below 1e-30 in every part. In FR a step
-  blocked by the hold-off also clears the carried lead, so the engaged loop's slew falls to about the offset's
-  need and the phase slips. The harness's edge measure (bench/logic/harness.py, model.lane.phase_errors_s of
-  the mode's edge sampler at the call's second cycle, folded on the mode's UI) was read, not run against it.
-  At -1000 ppm the tracking mode slipped alike (build/co/scratch/fr_m1000_hold.log: parts -2130, -3.1, -3.2,
-  -42.0, -3.0, -2.9, -2.7, -976; up to 32 codes). HR's tracking mode at +1000 ppm, the same run's length
-  (build/co/scratch/hr_hold.log), held: every part below 1e-30 (uncut -8,099 to -8,544), at most 2.5 HR codes
-  from the centre, 12,381 steps blocked.
-- **Not done**: the modes' votes as von Bueren et al. have them (section III.B: each word's pairs reduced to one
-  early or late decision, the decisions accumulated over words in every mode), the rework of HR's rule and of
-  FR's carry, and the 40,000-word runs of each mode in a new loop. The candidate is QR's alone (it refuses HR
-  and FR).
+- **The earlier candidate**, the phase path on every decision (ACC 1) with the two-word hold-off, a release
+  after 8 decisions for 80 words, F_KI 4: margin 0.2999 (docs/failures/loop-candidate-margin.md), and the
+  7 MHz point (0.34 UI pp) failed at -11.57 with ten periods a run. Its dither was 3.8 codes peak to peak.
+- **The phase path on two decisions** (ACC 2) cut the dither to 3.1 to 3.4 codes: without a release, 0.3065.
+  With a release after 8 decisions the release came in that dither at +-1000 ppm at every F_KI tried (4 to 6:
+  0.17 to 0.19 UI); after 10 at F_KI 4 and 6 (0.23, 0.18) but not 5 (0.3207); after 12 to 16 at F_KI 5 and 6
+  not at seed 1 (0.3172 to 0.3242) and at F_KI 4 after 12 and 16 (0.25, 0.24). The majority decision in QR
+  (ACC 2 to 4) gave 0.306 to 0.317 without a release; with a release after 8 to 14 it released at
+  +-1000 ppm at F_KI 4 (0.15 to 0.27), and at F_KI 6 after 12 or 14 it held (0.316, 0.313) but failed the
+  jitter at 0.2 to 1 MHz (-2.5 to -3.0).
+- **The release's length**: after 14 decisions for 80 words, or 12 for 48 or 80, the jitter at 0.1 to 1 MHz
+  failed (the specification's amplitudes, log10 BER -2.4 to -9.3); 12 for 120 passed every point. 10 for 80
+  passed all but 7 MHz (-3.3). F_MAX 340 failed 0.5, 1 and 5 MHz.
+- **Releases of another kind**, each failing: a run of decisions in consecutive words (a word without a
+  decision breaks it) released more often, not less (slow seeds 1 to 3, tt and fast: with 6 or 8 every run
+  released, margin 0.15 to 0.18; with 10 four of the five, 0.18 to 0.26); a gate on the loop's
+  own step rate (an average over 16 or 32 words above 400 to 520 / 1024 codes a word) released too late for
+  every point from 0.1 to 2 MHz and most at 0.05 MHz (-1.7 to -5.4); a phase path that steps on every decision after a run of 3
+  to 5 (a gear) released at +-1000 ppm (0.18 to 0.30 over the five runs); a frequency path held below the
+  offset (F_MAX 150 to 260, so that the phase path keeps stepping one way) released (0.10 to 0.29).
 
 ## The loop latency (model.loop.latency_ns)
 
@@ -158,8 +124,11 @@ the B edge (latency_words 0) was tried before and missed by 2.8 to 5.8 ns on a r
 (docs/failures/logic-loop-latency.md), and the routed logic's slow setup slack is +0.0878 ns today (the
 clean-clone CI run of e1d6441), so nothing was moved and no timing run was made.
 
-## Not done
-
-The RTL to equal a new loop word for word (rtl/loop_holdoff.sv or its replacement, loop_step, vote_pipe,
-mode_votes, code_counter, reg_block and the register map), the logic bench's cases and the model/RTL
-equivalence check for it, and the flow's rows: none was started, so the candidate stays a model option.
+**Not cut.** The latency stays as stated (22.125 ns, 2.77 words). The routed logic's slow setup slack was
++0.0151 ns before this loop (the clean-clone CI run of 5db4ced), and the step decided from the newer transfer's
+votes in the half period after the B edge missed by 2.8 to 5.8 ns on a rough slow timing run before
+(docs/failures/logic-loop-latency.md), so nothing was moved. The table counts the logic's clocks at their
+nominal edges; on the routed logic at slow the 125 MHz flops clock some 4 ns after the 250 MHz ones
+(rtl/vote_pipe.sv's note), so the controls change that much later than the table's 22.125 ns, and the lane
+model, which applies the controls at the call after the edge, does not include it. The loop that ships
+passed QR's amplitudes to beat at 7, 10 and 14 MHz (0.34, 0.34, 0.30 UI pp) without the cut.

@@ -17,3 +17,7 @@ CMOS", section III.B): the lead of the words since the last decision adds up, an
 three) clears it (model/modes.py, model/loop.py). The same run then drifted -0.256 at +1000 ppm and +0.257 at
 -1000 ppm, the code's dither 4.7 and 5.5 codes peak to peak (a tenth of a UI at 500 Mb/s). QR and HR keep each
 word's own count.
+
+**Replaced since**: FR and HR now take each word's majority as its decision (model.loop.THRESHOLDS, the
+paper's "single early or late signal after majority voting"), and the loops accumulate decisions, not votes
+(docs/loop.md). The specification's loop in FR then slews up to about 3,691 ppm on PRBS7 (model.jtol.slew_ppm).

@@ -15,3 +15,10 @@ words' leads are thrown away; the net rate the offset needs (0.256 codes a word,
 rate gate's 1,099 ppm, so the gate keeps the mode engaged while it lags, and the phase slips by half a UI.
 
 **Fix.** Not made: the tracking mode and FR's carry are as they were (docs/loop.md, "The data-rate modes").
+
+**Fixed since** (rtl/loop_track.sv, rtl/loop_step.sv, rtl/vote_pipe.sv, model/loop.py; docs/loop.md): every
+mode reduces a word to one decision (FR and HR the majority of the word's pairs), so no count is carried over
+words any more and nothing can clear it, and the tracking mode became a second-order loop whose frequency path
+takes the offset. FR's 40,000-word runs of the loop that ships at +-1000 ppm are the model bench's and the
+logic bench's long runs (their READMEs); on a 2,000-word run of each ppm (slow, seed 1, build/co20/g12.jsonl)
+the new FR tracking mode's positions spread 113 and 129 ps of FR's 2,000 ps UI, margin_ui 0.457.

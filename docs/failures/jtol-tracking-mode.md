@@ -38,3 +38,7 @@ Fix: none here. This measurement calls model.track(..., holdoff=True / False) an
 mode drops into it: `make jtol` then judges it on the same runs. No row judges the jitter tolerance; the model
 bench prints jtol_uipp_10mhz (the tracking mode, QR, 10 MHz), where it is the better of the two loops, so
 the bench's figure does not show this shortfall.
+
+**Fixed since**: the tracking mode is now a second-order loop with a release (rtl/loop_track.sv,
+docs/loop.md), and the rate gate is gone. On the same runs it passed, at every frequency of the sweep in QR,
+HR and FR, the larger of the two old loops' passing ends (docs/loop.md; the sweep's brackets in docs/jtol.md).

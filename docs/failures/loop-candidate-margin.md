@@ -27,3 +27,8 @@ build/co/scratch/attempts.txt; attempt 1 also build/co/cand300_a):
 
 **Best figure:** 0.2999 UI with every jitter point met (attempt 1). Not eased; the candidate is not the loop
 that ships (the RTL does not follow it).
+
+**Fixed since**: the loop as built steps its phase path on two accumulated decisions instead of every one
+(dither 3.1 to 3.4 codes), with a release after 12 decisions for 120 words and F_KI 6: margin_ui 0.3242 at
+offset 0 on the row's run (slow params of the clean-clone CI run of 5db4ced, seed 1, 4,000 words;
+build/co20/g13.jsonl), every jitter point of the aim passed (docs/loop.md).
