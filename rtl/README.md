@@ -44,9 +44,9 @@ budget).
 | demux_1to2.sv | the final 1:2 stage: two 250 MHz transfers to a 16-bit sample word; on clk125 the data word, the mode's data samples packed from bit 0, and its count (16, 8, 4) |
 | alexander_votes.sv | the early/late flag of each pair (combinational) |
 | mode_votes.sv | HR's and FR's votes of a word, from its data samples alone, and their counts (combinational) |
-| vote_pipe.sv | a word's early/late counts in the mode in effect, in stages: QR's older transfer's pair sums and the newer's (from the AFE's transfer, ahead of the B edge) on the B edge; QR's counts (their sums), HR's and FR's (mode_votes on the word) in the half period after the B edge, the mode's chosen on the A edge, FR's with its carried lead |
+| vote_pipe.sv | a word's early/late counts in the mode in effect, in stages: QR's older transfer's pair sums and the newer's (from the AFE's transfer, ahead of the B edge) on the B edge; QR's counts (their sums), HR's and FR's (mode_votes on the word) in the half period after the B edge, the mode's chosen on the A edge |
 | loop_step.sv | the step: +1 if early - late > 3, -1 if late - early > 3 (combinational) |
-| loop_holdoff.sv | the tracking mode (LOOP_CFG.HOLDOFF, below): the hold-off counts and the rate gate, registered; its blocks gate up/dn |
+| loop_track.sv | the tracking mode (LOOP_CFG.HOLDOFF, below): the second-order loop's registers (F, PHI, the phase path's count, hold-off, run and release); its verdict (late) and enables (registers) go to the step |
 | code_counter.sv | the edge code, mod 64, with loop enable; a load (start code or a forced code) sets a goal that the code ramps to, one code a word, the loop waiting |
 | rot_ctrl.sv | the controls of the four rotators (c, c+8+offset, c+16, c+24+offset in QR; the offset on ROT3 alone in HR, on none in FR), the applied offset ramping one code a word to its target; the mode in effect and its change (Data-rate modes); the held, +1 and -1 words decoded in advance, every value the step moves made for no step, a step up and a step down, and loop_step's verdict choosing last; a step across an octant boundary in two edges (the order of change) |
 | rot_decode.sv | one rotator's SE/SO/W for a code, by the code map (combinational, its own module) |
@@ -69,8 +69,7 @@ the decode that the read shares, docs/failures/flow-reg-read-shared-decode.md), 
 (on a clear, an edge that adds, a carry) where it does not add on nearly every word (GATE_LO: the votes',
 the words' and the checked bits' counters keep theirs free-running), the sequencer's timer, lock_time and lock_left (in START, ACQUIRE and on
 the word that loses lock) and quiet_left (where a word without a transition, or a reload, changes it), the
-checker's mismatch word and count (while either holds a mismatch), loop_holdoff's block record and verdict
-(at a block's end and out of TRACK), and the 1:2 stage's s0 (on A edges: what it took on B edges was read
+checker's mismatch word and count (while either holds a mismatch), and the 1:2 stage's s0 (on A edges: what it took on B edges was read
 nowhere). The registers left on the free-running clocks are the loop's (vote_pipe, code_counter, rot_ctrl,
 lock_detect), the word, the rotator controls and everything that the rotator controls' port budget or the
 slow corner's tightest paths start from. lock_left counts down in ACQUIRE only (it counted in every state
@@ -114,30 +113,36 @@ e[i] == d[i-1] (code + 1), late if e[i] == d[i] (code - 1). Step all four rotato
 > 3 (+1) or late - early > 3 (-1), at most one step a word; a larger code is a later clock. One code a word is
 31.25 ps in 8 ns, 3,906 ppm of slew. vote_pipe counts the votes a transfer at a time (the newer transfer's
 d[-1] is the older one's last bit); the sums are the word's votes. That is the QR mode; HR and FR read other
-pairs and FR carries its lead over words (Data-rate modes, below), with the same step rule and loop_step.
+pairs and take the word's majority as its decision (Data-rate modes, below).
 
-### The tracking mode (loop_holdoff.sv, LOOP_CFG.HOLDOFF; off at reset)
+### The tracking mode (loop_track.sv, LOOP_CFG.HOLDOFF; off at reset)
 
-With HOLDOFF = 0 (the reset value) the loop is the specification's, as above. With HOLDOFF = 1 (the firmware
-sets it after lock) a step taken blocks a second step in the same direction for the next two words'
-decisions; a step the other way is allowed at once and blocks its own direction in turn. Why: a word's step
-reaches the rotators three clk250 cycles after the word's second transfer (latency_words = 1), so the next two
-words were sampled before it took effect and still show the same error; acting on them again is what makes the
-specification's loop dither about 7 codes peak to peak (docs/failures/model-margin-1e12.md). Engaged, the loop
-slews at most one code in three words (1,302 ppm), so the mode comes with a rate gate: it is engaged only while
-HOLDOFF, the sequencer is in TRACK, and the net step count (up less down steps taken) over the last 256 words
-of tracking was at most 72 in size (72 / 256 codes a word, 1,099 ppm) when last judged. The gate is judged
-every 64 words on the last four blocks of 64, counting each word's step a word late (the registered
-step_up_q / step_dn_q); out of TRACK its record is cleared. So the mode is off at reset, during acquisition
-and for the first 256 words of tracking, and above about 1,100 ppm, where the loop slews to 3,906 ppm as the
-specification states. model.loop.Loop(holdoff=True) does the same word for word (bench logic's
-holdoff_trajectory case compares them in both modes).
+With HOLDOFF = 0 (the reset value) the loop is the specification's, as above: each word's decision is its step.
+With HOLDOFF = 1 (the firmware sets it after lock and leaves it on: the loop that ships) and the sequencer in
+TRACK, the loop is second order (rtl/loop_track.sv's comment; model.loop.Loop(holdoff=True) the same word for
+word; docs/loop.md the figures and the attempts behind them):
+- a phase path that accumulates the words' decisions and steps when two more one way than the other have
+  come, dropping for two words after a step the decisions the same way (the step reaches the rotators about
+  three words after the first sample of the word that decided it);
+- a release: twelve decisions the same way in a row let the mode go for 120 words, each decision then a step
+  as in the specification's loop (the slew that large low-frequency jitter needs);
+- a frequency path: F (1/1024 code a word) moves 6 a phase step within +-300 (1,144 ppm); PHI adds F each word
+  and gives a code step at +-1024; one code a word at most in all (a frequency step meeting a phase step the
+  same way waits a word, the other way cancels). At +-1000 ppm F settles near -+262 and the phase path only
+  corrects about the crossings.
+Out of TRACK, or with HOLDOFF 0, every register of the mode clears. Its state changes on the word's decision
+alone, not on whether the step could be taken (a load, its ramp and the offset's ramp hold a step; none
+happens while a lane tracks at a fixed offset). LOOP_CFG reads ENGAGED (acting, not released), RELEASED and
+FREQ (F).
 
-Timing: the blocks come from registers only (the HOLDOFF bit, the sequencer's state, the gate's verdict and a
-two-bit hold count a direction), so the gate is one more early input of the AND of the late decision with
-LOOP_EN and the load; the late signal (the step taken) only enters loop_holdoff's flops' D inputs, next to the
-code counter's. What it gives, on the model (bench model, the firmware's offsets): the dither falls from about
-7 to about 3 codes peak to peak at +-1000 ppm, and the margin at 1e-12 roughly doubles (model/README.md).
+Timing: loop_step's decision (late) enters only the verdict's last gates and loop_track's flops' D inputs.
+The verdict to rot_ctrl keeps its form (up_v and dn_v late, up_en and dn_en from registers, the step taken
+up_v && up_en): with no frequency step due up_v is the decision and up_en the phase path's readiness (the
+release, or the count one short and no hold); with a frequency step up due (PHI + F from registers) up_v is
+"no phase step down" and up_en 1; mirrored down. What it gives, on the model at slow and +-1000 ppm: the
+dither falls from about 7 codes (the specification's loop) to about 3.2 peak to peak, margin_ui 0.3242 at
+offset 0, and the jitter that the specification's loop tolerates is tolerated too (docs/loop.md,
+docs/jtol.md).
 
 ## Data-rate modes (MODE; mode_votes.sv, vote_pipe.sv, rot_ctrl.sv, demux_1to2.sv, prbs7_checker.sv)
 
@@ -152,12 +157,15 @@ bit 0 the oldest; a pair is a data sample and the edge sample just before it.
 |---|---|---|---|---|---|---|---|---|
 | QR (0, reset) | 2 Gb/s | 16 codes | 16 | D0..D3: d[i] | E0..E3: e[i] | ROT1, ROT3 (CK, CKB) / ROT0, ROT2 (CK, CKB) | moves the data rotators: ROT1 c+8+offset, ROT3 c+24+offset | each word's own |
 | HR (1) | 1 Gb/s | 32 codes | 8 | D1, D3: d[2j+1] | D0, D2: d[2j] | ROT3 (CK D1, CKB D3) / ROT1 (CK D0, CKB D2) | ROT3 alone, c+24+offset; ROT1 at c+8 (offset 0: the data half a UI after the edge) | each word's own |
-| FR (2) | 500 Mb/s | 64 codes | 4 | D3: d[4j+3] | D1: d[4j+1] | ROT3 CKB / ROT3 CK | none: the two roles are ROT3's two outputs, half a UI apart by construction; OFFSET held, taken again in QR or HR | carried over words until a decision |
+| FR (2) | 500 Mb/s | 64 codes | 4 | D3: d[4j+3] | D1: d[4j+1] | ROT3 CKB / ROT3 CK | none: the two roles are ROT3's two outputs, half a UI apart by construction; OFFSET held, taken again in QR or HR | each word's own |
 
 In every mode the bit before a word's first pair is the previous word's d[15] (a data sample in all three),
 each pair votes by the Alexander rule (early if the edge sample equals the bit before, late if it equals the
-data bit, none without a transition), and the step is the same: one code when the lead (early - late) is
-beyond three, at most one a word. The stuck-lane time-out and the lock detector read the mode's pairs: a
+data bit, none without a transition), and each word is reduced to one decision (loop_step, model.loop.step):
+in QR a lead (early - late) beyond three, the specification's rule; in HR and FR the majority (any lead), as
+the paper's edge detector "outputs a single early or late signal after majority voting" (HR's eight pairs and
+FR's four rarely lead by more than three: a threshold of three slewed 2,584 ppm in HR and needed FR's count
+carried over words). Both loops accumulate decisions in every mode (the specification's loop steps on each). The stuck-lane time-out and the lock detector read the mode's pairs: a
 word has a transition when one of its pairs does, and is mixed when its pairs give both an early and a late
 vote. The code c is ROT0's in every mode (CODE, START_CODE, ROT_CODES); the edge role's first sampler is on
 ROT0 at c in QR, on ROT1 at c+8 in HR and on ROT3 at c+24 in FR (model.modes.edge_rotator), so that a lane
@@ -178,18 +186,9 @@ runs on through it, on the old mode's pairs until the mode in effect changes. Th
 rotator (8 or 24 codes of c), so the firmware restarts the sequencer (SEQ_START) after a change; the logic
 does not.
 
-FR's carried count (docs/failures/fr-per-word-count.md; model.loop.Loop.word): with four pairs a word, a
-word's own lead is beyond three only when all four bits change and vote alike, about one PRBS7 word in
-sixteen, a slew of about 244 ppm, short of +-1000 ppm. So in FR the lead of the words since the last decision
-adds up (the paper's loop filter "accumulates the incoming early and late bits", section III.B). It clears on
-every decision (a lead beyond three, whether its step is taken or blocked by the hold-off or the offset's
-ramp), wherever the loop is held (a load or its ramp, LOOP_EN = 0: the word whose step that edge would take
-passes nothing on), and at a mode change (while one is pending; QR and HR carry nothing). In vote_pipe the
-carry (the last word's early - late, 1..3 or -1..-3 where it did not decide) is chosen from the A edge's
-registers and loop_step's verdict, and added to FR's early count (a positive lead) or late count (a negative
-one) in the sums that the next A edge takes: so in FR early - late is the word's lead with the carry, and
-loop_step, its compare of early with late + 3 and the loop's path after the A edge are the same in every mode.
-VOTES counts the words' own votes (vote_pipe's early_v, late_v), never the carry.
+A change of the mode in effect restarts the lock detector (giquart_logic.sv: its windows judged the old
+mode's votes), so LOCKED falls, the sequencer leaves TRACK (ev_lost) and acquires again in the new mode; the
+firmware restarts the sequencer after a change in any case.
 
 Where the modes sit in the pipeline (timing; docs/failures/flow-mode-before-b-edge.md): nothing of them
 stands before the B edge, whose stages the slow corner fills (the AFE's transfer and the older one to the B
@@ -351,9 +350,10 @@ writes to them or to read-only registers do nothing.
 | 0x40 | VOTES | 15:0 / 31:16 | R | 0 | early votes / late votes |
 | 0x44 | STEPS | 15:0 / 31:16 | R | 0 | up steps / down steps |
 | 0x48 | WORD_COUNT | 31:0 | R | 0 | 125 MHz words |
-| 0x4C | LOOP_CFG | 0 | R/W | 0 | HOLDOFF: the loop's tracking mode (The loop, the tracking mode); 0 is the specification's loop |
-| | | 8 | R | 0 | ENGAGED: the mode acts now (HOLDOFF, state track, the net steps of the last 256 words of tracking at most 72 in size) |
-| | | 31:16 | R | 0 | NET: the net steps (up - down) of the last judged 256 words, two's complement -256..256, sign-extended |
+| 0x4C | LOOP_CFG | 0 | R/W | 0 | HOLDOFF: the loop's tracking mode, the second-order loop (The loop, the tracking mode); 0 is the specification's loop |
+| | | 8 | R | 0 | ENGAGED: the mode acts now and is not released (HOLDOFF, state track, no release) |
+| | | 9 | R | 0 | RELEASED: the mode acts now and is released (each decision a step, as the specification's loop) |
+| | | 31:16 | R | 0 | FREQ: the frequency path's rate F, 1/1024 code a word, two's complement -300..300, sign-extended; 0 where the mode does not act |
 | 0x50 | MODE | 1:0 | R/W | 0 | the data-rate mode: 0 QR (2 Gb/s), 1 HR (1 Gb/s), 2 FR (500 Mb/s); a write of 3 leaves the field as it was |
 | | | 9:8 | R | 0 | the mode in effect: it takes MODE's value once the applied data offset has ramped to 0, and the offset then ramps to OFFSET's as the new mode applies it (Data-rate modes) |
 
@@ -453,7 +453,8 @@ three step cases of rot_ctrl are the 373 cells between). The flow's figures on i
   codes; the trajectory equal to model.loop.Loop(1) over 804 words; offset -8 gave 96 errors and 12 sync
   losses. bench/logic/lock_codes.py on the same parameters (build/h4/lock1): code 57, offset 0, lock in 129
   words.
-  The tracking mode's cases (bench/logic/test_holdoff.py) in the run `signoff sim signoff/giquart.toml logic
+  The tracking mode's cases of the earlier hold-off mode with its rate gate (rtl/loop_holdoff.sv, since replaced
+  by rtl/loop_track.sv; bench/logic/README.md has the runs of the loop as it is now) in the run `signoff sim signoff/giquart.toml logic
   --out build/h6/logic_run1 -j 1` (2026-12-20, the same tree with the order of change; failures 0, 156 checks
   passed, the 5 listed misses): the RTL's code equal to model.loop.Loop(1) word by word over 1,854 words, 453
   of them in the specification's loop and 1,401 with HOLDOFF (781 steps blocked), the gate's verdict equal at
@@ -475,7 +476,8 @@ three step cases of rot_ctrl are the 373 cells between). The flow's figures on i
   parts free-running again (build/co/logic_cg4, build/co/reset_cg4): the same figures, failures 0,
   0 unknown outputs; the model bench at tt (build/co/model_cg4): lock_time_us 18.822, log10_ber -30,
   margin_ui 0.2989.
-  With the data-rate modes (`signoff sim signoff/giquart.toml logic --corner tt --out build/co/logic_m6 -j 1`,
+  With the data-rate modes as they were then (HR a lead beyond three, FR its count carried over words; both since
+  replaced by the majority) (`signoff sim signoff/giquart.toml logic --corner tt --out build/co/logic_m6 -j 1`,
   2026-12-20, the RTL of the last flow run (docs/flow.md), RTL on the model with tests/cases/model_params_tt.json, through model.params.for_mode for HR
   and FR): failures 0, the 5 listed misses missed again (4.01 codes), stuck_lane_error 1; every QR figure as
   before (lock in 129 words from every start, the rates at +-1000 ppm -0.2557 / +0.2563 and at +-3500 ppm
