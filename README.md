@@ -85,9 +85,11 @@ OPEN: all that failed is listed in `signoff/pending`). `bash .ci/run` is what CI
 
 ## Which loop each row takes
 
-The logic has two loops: the specification's (LOOP_CFG.HOLDOFF = 0, its reset value) and a hold-off tracking
-mode (HOLDOFF = 1: after a step, no second step the same way for two words, engaged only while the loop
-tracks with a net slew below about 1,100 ppm), which the firmware sets after lock. The binding rows take the
+The logic has two loops: the specification's (LOOP_CFG.HOLDOFF = 0, its reset value) and a tracking mode
+(HOLDOFF = 1, which the firmware sets after lock and leaves on: the loop that ships), a second-order loop
+while the sequencer tracks: a frequency path that takes a steady offset, a phase path on two accumulated
+decisions with a two-word hold-off, and a release to the specification's stepping after twelve decisions the
+same way (docs/loop.md). The binding rows take the
 specification's loop (HOLDOFF = 0): tracking_ber is the model's log10_ber with HOLDOFF = 0 at the firmware's
 centred offsets; the lane's rows hold the rotators at the code that the logic locks to in that loop (no loop
 runs on transistors); logic_bench checks the specification's loop in its cases and the tracking mode in its
@@ -203,9 +205,9 @@ offset, after 40 words to settle, which hold the offset's one-code ramp) to the 
 side, centres the offset (an even clean run's middle rounded towards the edge with fewer errors, a sync loss
 counting 16), checks it once more and reports the margin each side in codes and UI; each failure has its own
 status code, named in the report (`fw/README.md`). `make fw-test` runs its C++ test runner on a register fake
-(46 tests: known edges, centres and margins, the centring rule in both orders, the LOOP_CFG write, every
-error code by its own fault, time-outs counted in waited words); it closes with `fw tests: 46 passed, 0
-failed` (2026-12-20).
+(58 tests: known edges, centres and margins, the centring rule in both orders, the LOOP_CFG write and its
+ENGAGED, RELEASED and FREQ fields, every error code by its own fault, time-outs counted in waited words, a
+re-run after a stuck lane); it closes with `fw tests: 58 passed, 0 failed` (2026-12-21).
 
 `bench/bringup/bringup.py` runs that library from cocotb against the logic in Icarus closed around the
 time-domain lane model (ctypes callbacks into cocotb's `bridge` and `resume`), at +1000 and -1000 ppm, and

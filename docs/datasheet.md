@@ -47,9 +47,12 @@ docs/ci-history.md.
 - The loop (von Bueren et al., "5.75 to 44 Gb/s Quarter Rate CDR with Data Rate Selection in 90 nm Bulk
   CMOS", section III.B): early and late votes counted within each 16-bit word; all four rotators step one
   code when either count leads by more than three, at most once a word: a slew of up to 3,906 ppm. A tracking
-  mode (LOOP_CFG.HOLDOFF, off at reset; the firmware sets it after lock) blocks a second step the same way
-  for the two words after a step, while the loop tracks with a net slew below about 1,100 ppm; above that,
-  and out of tracking, the loop is the specification's.
+  mode (LOOP_CFG.HOLDOFF, off at reset; the firmware sets it after lock and leaves it on: the loop that
+  ships) is a second-order loop while the sequencer tracks: a frequency path F that takes a steady offset
+  (within +-1,144 ppm), a phase path that steps on two accumulated decisions with a two-word hold-off, and a
+  release to the specification's stepping for 120 words after twelve decisions the same way in a row
+  (docs/loop.md); out of tracking the loop is the specification's. In HR and FR a word's decision is its
+  majority (any lead).
 - Every rotator's code moves by at most one code a word: loads (a start, a forced code, a data offset) ramp.
 - The data offset (register OFFSET) moves the two data rotators against the edge rotators; the firmware
   sweeps it with the PRBS7 checker to find the eye's edges and centres it.
@@ -174,7 +177,7 @@ the same). R read, W write, W1C write 1 to clear, P write 1 for a one-word pulse
 | 0x34 | CHK_STATUS | R | checker in sync, lost sync, sync losses |
 | 0x38, 0x3C | ERR_COUNT, BIT_COUNT | R | checker errors and bits compared in sync (16, 8 or 4 bits a word by mode) |
 | 0x40, 0x44, 0x48 | VOTES, STEPS, WORD_COUNT | R | loop statistics |
-| 0x4C | LOOP_CFG | R/W, R | 0 HOLDOFF (R/W, reset 0): the loop's tracking mode, after a step no second step the same way for two words; 0 is the specification's loop. 8 ENGAGED (R): the mode acts now (HOLDOFF, state track, and the net steps of the last 256 words of tracking at most 72 in size, about 1,100 ppm). 31:16 NET (R): those net steps (up less down), two's complement, sign-extended |
+| 0x4C | LOOP_CFG | R/W, R | 0 HOLDOFF (R/W, reset 0): the loop's tracking mode, the second-order loop; 0 is the specification's loop. 8 ENGAGED (R): the mode acts now and is not released (HOLDOFF, state track). 9 RELEASED (R): the mode acts now and is released. 31:16 FREQ (R): the frequency path's rate F, 1/1024 code a word, two's complement, sign-extended (-300..300; 0 where the mode does not act) |
 | 0x50 | MODE | R/W, R | 1:0 the data-rate mode (R/W, reset 0): 0 QR 2 Gb/s, 1 HR 1 Gb/s, 2 FR 500 Mb/s; a write of 3 leaves it as it was. 9:8 (R) the mode in effect: it takes MODE's value once the applied data offset has ramped to 0 (section 1, Data-rate modes) |
 
 Every rotator's code moves by at most one code a word (8 ns), loads included: ROT2 makes CLK250, and a jump
@@ -195,9 +198,9 @@ optionally pulse rst_n). `gq_bringup`:
    that still shows the old state and the START word that still shows the old STUCK_ERR or LOCK_ERR, so
    that a run without a reset after an error reads the new start), up to the firmware's own limit of 8,192 words; a stuck
    lane, the sequencer's lock time-out, a status word the map can't give or no verdict each end it with
-   their own code; after lock, LOCK_TIME read and LOOP_CFG.HOLDOFF set (the loop's tracking mode, which the
-   logic engages only while it tracks below about 1,100 ppm of net slew, so that re-acquisition and larger
-   offsets keep the specification's loop; a bring-up that never locks leaves it off, its reset value);
+   their own code; after lock, LOCK_TIME read and LOOP_CFG.HOLDOFF set (the loop's tracking mode, the
+   second-order loop, which the logic runs only while the sequencer tracks, so that re-acquisition keeps the
+   specification's loop; a bring-up that never locks leaves it off, its reset value);
 3. with the loop tracking, sweep OFFSET outwards from the tracked centre: 0, then +1, +2, ... to the first
    offset that is not clean (the high edge), back to 0 (40 words to settle, LOCKED regained, and offset 0
    counted clean again, since LOCKED stays set while the loop slips), then -1,
@@ -212,7 +215,8 @@ optionally pulse rst_n). `gq_bringup`:
    for each sync loss; a point that compared no bit counts as the most unclean): up when the high edge was
    the cleaner, else down. Fewer errors at an edge means the eye closes further out on that side;
 5. report the margin each side in codes and in UI (16 codes a UI), the sweep (each point with LOOP_CFG's
-   ENGAGED and NET after its count: whether the loop's tracking mode acted there), the margin's basis
+   ENGAGED, RELEASED and FREQ after its count: whether the loop's tracking mode acted there, released or not,
+   and its frequency path's rate), the margin's basis
    (`margin_basis = 0 errors in 1024 bits a point`: a margin at an error rate of about 1e-3, not 1e-12),
    and the status by name.
 
