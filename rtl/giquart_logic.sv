@@ -28,6 +28,15 @@
 // from one captured on an A edge): latency_words = 1, i.e. the controls given after word n hold the steps of
 // words up to n - 1. (A latency of 0 would need the votes within half a 125 MHz period, which the slow
 // corner does not allow: rtl/README.md, the loop's latency.)
+// The same latency in time, from a word's mean sampling instant to the rotators' new code (model/loop.py's
+// LATENCY_PARTS_NS, docs/loop.md): 2.125 ns from the mean instant of the word's sixteen samples to clk250 edge
+// 2m - 1, 8.0 ns for the AFE's two retiming cycles (a transfer sampled by the AFE's call k reaches this logic on
+// edge k + 2), 12.0 ns in this logic (B edge 2m + 1 to A edge 2m + 4: the counts on A edge 2m + 2, then
+// loop_step, loop_track, code_counter and rot_ctrl), 0 for the launch (the controls set the codes from the
+// 500 MHz cycle that starts at that edge): 22.125 ns, 2.77 words of 8 ns; a step across an octant boundary
+// completes half a word later (the interpolator's cells on the next B edge), 26.125 ns. These are the clocks'
+// nominal edges: on the routed logic at slow the clk125 flops clock some 4 ns after the clk250 ones
+// (vote_pipe.sv), by which the controls change later still.
 //
 // Data offset range: reg_block clamps an OFFSET write to OFFSET_MIN..OFFSET_MAX = -24..+13 codes, inside the
 // offsets at which the data samplers' retiming across ROT2's clocks holds setup and hold at both the slow and
