@@ -66,14 +66,18 @@ ORDER_CHECK = "controls_in_order"
 for _checks in CASES.values():
     _checks.append(ORDER_CHECK)
 
-# The tracking mode (LOOP_CFG.HOLDOFF), bench/logic/test_holdoff.py: its own cases
+# The tracking mode (LOOP_CFG.HOLDOFF, rtl/loop_track.sv), bench/logic/test_holdoff.py: its own cases
 HOLDOFF_TRACK_LABELS = ("p1000", "m1000", "p2000", "m2000", "p3000", "m3000")
+HOLDOFF_SJ_LABELS = ("0p5mhz", "10mhz")
 HOLDOFF_CASES = {
-    "holdoff_trajectory": ["holdoff_reset_off", "holdoff_codes_equal", "holdoff_engaged_equal", "holdoff_gate_timing",
-                           "holdoff_spec_differs", "holdoff_register_reads", "controls_as_given"],
-    **{f"holdoff_track_{p}": [f"{p}_locked", f"{p}_rate", f"{p}_errors", f"{p}_phase", f"{p}_gate",
+    "holdoff_trajectory": ["holdoff_reset_off", "holdoff_codes_equal", "holdoff_state_equal",
+                           "holdoff_acts_in_track", "holdoff_register_reads", "holdoff_others_differ",
+                           "controls_as_given"],
+    **{f"holdoff_track_{p}": [f"{p}_locked", f"{p}_rate", f"{p}_errors", f"{p}_phase", f"{p}_mode",
                               "controls_as_given"] for p in HOLDOFF_TRACK_LABELS},
-    "holdoff_ramp": ["ramp_locked", "ramp_errors", "ramp_phase", "ramp_gate", "ramp_rate", "controls_as_given"],
+    "holdoff_ramp": ["ramp_locked", "ramp_errors", "ramp_phase", "ramp_mode", "ramp_rate", "controls_as_given"],
+    **{f"holdoff_sj_{j}": [f"sj_{j}_locked", f"sj_{j}_errors", f"sj_{j}_codes_equal", "controls_as_given"]
+       for j in HOLDOFF_SJ_LABELS},
 }
 for _checks in HOLDOFF_CASES.values():
     _checks.append(ORDER_CHECK)
@@ -100,6 +104,11 @@ for _m in ("hr", "fr"):
         MODE_CASES[f"{_m}_track_{_p}"] = [f"{_p}_locked", f"{_p}_rate", f"{_p}_errors", f"{_p}_phase"]
     MODE_CASES[f"{_m}_track_p1000"] += ["trajectory_codes_equal", "trajectory_distinguished"]
     MODE_CASES[f"{_m}_stuck"] = ["stuck_flag", "stuck_timing"]
+    # the tracking mode (LOOP_CFG.HOLDOFF) in the mode, and a change of mode while it tracks
+    for _p in ("p1000", "m1000"):
+        MODE_CASES[f"{_m}_holdoff_{_p}"] = [f"{_p}_locked", f"{_p}_rate", f"{_p}_errors", f"{_p}_phase",
+                                            "holdoff_codes_equal", "holdoff_others_differ"]
+    MODE_CASES[f"{_m}_holdoff_change"] = ["change_lock_falls", "change_reacquires", "change_tracks_after"]
 MODE_CASES["mode_change"] = ["mode_reset", "mode_pending_reads", "mode_change_ramps"]
 for _checks in MODE_CASES.values():
     _checks += ["controls_as_given", ORDER_CHECK]

@@ -168,14 +168,21 @@ class Bench:
         d.reg_wdata.value = ~data & 0xFFFFFFFF
 
     async def read(self, addr):
+        return (await self.read_at(addr))[0]
+
+    async def read_at(self, addr):
+        """A register read: (value, k), k the call of the A edge whose clk125 rising edge loaded reg_rdata (the
+        read is set up at a clk125 falling edge, a B edge, so the next call the lane takes is that A edge's):
+        the value is the logic's state before edge k, as a TrackMonitor's entry k reads it."""
         d = self.dut
         await FallingEdge(d.clk125)
+        k = len(self.calls)
         d.reg_addr.value = addr
         d.reg_re.value = 1
         await FallingEdge(d.clk125)
         d.reg_re.value = 0
         d.reg_addr.value = 0xFC
-        return int(d.reg_rdata.value)
+        return int(d.reg_rdata.value), k
 
     async def wait_status(self, mask, max_words, every=8):
         """Poll STATUS until a bit of mask is set; the number of words waited, or None after max_words."""
@@ -205,3 +212,40 @@ class Bench:
         if call <= len(self.calls):
             raise ValueError(f"call {call} is not in the future (now {len(self.calls)})")
         self.flips[call] = (d_mask, e_mask)
+
+
+def _value(sig):
+    """A signal's value as an integer, None where it holds X or Z (in reset)."""
+    try:
+        return int(sig.value)
+    except ValueError:
+        return None
+
+
+class TrackMonitor:
+    """The tracking mode's register and outputs (giquart_logic's u_track, rtl/loop_track.sv: enable =
+    LOOP_CFG.HOLDOFF, engaged, released, freq = F) at every clk250 edge, in the Bench's call order: the lane
+    model's cycle() is wrapped, so entry k is read at the falling edge before edge k, beside call k (for an A
+    edge: loop_track's state after the A edge before it, the state that decides on edge k and that a register
+    read loaded on edge k returns). freq is signed (two's complement of 10 bits); None where a signal is X."""
+
+    def __init__(self, dut, bench):
+        self.enable, self.engaged, self.released, self.freq = [], [], [], []
+        u = dut.u_track
+        sigs = (u.enable, u.engaged, u.released, u.freq)
+        lists = (self.enable, self.engaged, self.released, self.freq)
+        inner = bench.lane.cycle
+
+        def cycle(*controls):
+            for lst, sig in zip(lists, sigs):
+                lst.append(_value(sig))
+            f = self.freq[-1]
+            if f is not None and f >= 512:
+                self.freq[-1] = f - 1024
+            return inner(*controls)
+
+        bench.lane.cycle = cycle
+
+    def record(self):
+        """The lists by name, as bench/logic/replay.py reads them."""
+        return dict(enable=self.enable, engaged=self.engaged, released=self.released, freq=self.freq)

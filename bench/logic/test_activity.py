@@ -2,7 +2,7 @@
 
 A locked, tracking lane as the bring-up firmware leaves it: the lane model (model.lane.LaneModel, the typical
 corner's parameters of tests/cases/model_params_tt.json, PRBS7, noise on) at +1000 ppm, seed 41; from reset
-LOOP_CFG.HOLDOFF written (the logic keeps the mode off until 256 words of tracking), lock awaited by STATUS
+LOOP_CFG.HOLDOFF written (the mode acts from lock on: rtl/loop_track.sv), lock awaited by STATUS
 polls every 8 words, IRQ_STATUS cleared, counts cleared, then the mission mode: CTRL = LOOP_EN | STATS_OFF |
 CHK_OFF (the loop counts and the PRBS7 checker stopped, their clocks gated: rtl/README.md, the register map),
 SETTLE_WORDS words (the tracking mode engaged) and the window of WINDOW_WORDS words with the register bus
@@ -52,7 +52,8 @@ SEED = 41
 LOOP_CFG, HOLDOFF = 0x4C, 1
 ENGAGED = 1 << 8
 MAX_LOCK_WORDS = 1000
-SETTLE_WORDS = 512      # after lock: the rate gate's 256 words of tracking, and more
+SETTLE_WORDS = 512      # after lock: the frequency path learns the offset (released for its first
+                        # 250 words or so at +1000 ppm), and more
 WINDOW_WORDS = 1024     # the window whose activity is read (8.192 us)
 COLUMNS = ["t_ps", "rst_n", "d8", "e8", "reg_addr", "reg_wdata", "reg_we", "reg_re",
            "clk125", "rot_se", "rot_so", "rot_w", "reg_rdata", "irq"]
@@ -79,7 +80,7 @@ class Recorder:
                 row.append(int(getattr(d, name).value))
             self.rows.append(row)
             try:
-                self.engaged.append(int(d.u_hold.engaged.value))
+                self.engaged.append(int(d.u_track.engaged.value))
             except ValueError:
                 self.engaged.append(-1)
             if row[1 + len(INPUTS) + OUTPUTS.index("clk125")] == 0:

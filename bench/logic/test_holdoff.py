@@ -1,27 +1,40 @@
-"""giquart's logic bench, the tracking mode (LOOP_CFG.HOLDOFF; rtl/loop_holdoff.sv, model.loop's holdoff):
-cocotb on Icarus around the lane model, as bench/logic/test_logic.py, one case a cocotb test, each recording
-the named checks of bench/logic/checks.py (CASES, the holdoff_* entries).
+"""giquart's logic bench, the tracking mode (LOOP_CFG.HOLDOFF; rtl/loop_track.sv, model.loop.Loop(holdoff=True):
+the second-order loop that the firmware sets after lock) in QR: cocotb on Icarus around the lane model, as
+bench/logic/test_logic.py, one case a cocotb test, each recording the named checks of bench/logic/checks.py
+(HOLDOFF_CASES). loop_track's register and outputs are read at every clk250 edge (harness.TrackMonitor) and the
+RTL is replayed on model.loop.Loop word by word (bench/logic/replay.py). Short: counts of words.
 
-- holdoff_trajectory (+1000 ppm from reset): LOOP_CFG reads 0 at reset; the specification's loop until lock
-  and 320 words more, then HOLDOFF = 1 for 1,400 words. The RTL's code word by word equals model.loop.Loop at
-  the stated latency fed the same words, the model switching to holdoff on the word where the RTL's register
-  did and given the RTL's sequencer state (TRACK or not) for each word; the model's own verdict on the gate
-  (engaged or not) equals the RTL's at every word; the hold-off was off before TRACK and for the first 256
-  words of tracking, and engaged in most words after; a model without the mode does not match; LOOP_CFG's
-  ENGAGED and NET read what the model holds.
-- holdoff_track_p1000 .. holdoff_track_m3000: HOLDOFF written right after reset, so the firmware's order
-  (lock, then the mode) holds; after lock and 512 words more, 2,048 words: LOCKED all along, the code's mean
-  rate within 5 % of the data's, no checker error or sync loss, |E0| at most 7 codes; the gate engaged in
-  every word of the window at +-1000 ppm (where the code's dither, less its line, is at most 4.5 codes
-  peak to peak against about 7 with the specification's loop) and in none at +-2000 and +-3000 ppm (above
-  the gate's 1,099 ppm, so the loop slews as specified).
-- holdoff_ramp: the transmitter at +1000 ppm, HOLDOFF on, the gate engaged; then a ramp to +2500 ppm over
-  2,048 words (0.73 ppm a word) and 1,024 words at +2500: LOCKED all along, no checker error or sync loss,
-  |E0| at most 7 codes, the gate released during the ramp and off at its end, the code's rate over the last
-  512 words within 5 % of the data's at +2500 ppm.
-Every case also checks that the controls the logic presented were those the harness gave the model.
+- holdoff_trajectory (+1000 ppm from reset): LOOP_CFG reads 0 at reset; the specification's loop until lock and
+  64 words more, then LOOP_CFG = 0xFFFFFFFF (HOLDOFF alone is writable) for 768 words, HOLDOFF 0 for 32 words
+  (the mode's state clears while the sequencer tracks) and HOLDOFF 1 for 256 more, LOOP_CFG read every 32
+  words. The RTL's code word by word equals model.loop.Loop at the stated latency fed the same words, the
+  model's holdoff following the register and its `tracking` the sequencer's state at the edge that takes each
+  word's step (holdoff_codes_equal: both loops, phase steps blocked, the release at the mode's start); its
+  state between words (engaged(), released(), f) equals loop_track's at every word (holdoff_state_equal); the
+  mode acts exactly where HOLDOFF and TRACK hold, its state cleared elsewhere (holdoff_acts_in_track); every
+  read of LOOP_CFG gives HOLDOFF, ENGAGED, RELEASED and FREQ as the model holds them at its edge
+  (holdoff_register_reads); the model of another reading misses: the specification's loop, the phase path on
+  every decision, F_KI 4, the latencies either side (holdoff_others_differ).
+- holdoff_track_p1000 .. holdoff_track_m3000: HOLDOFF written right after reset (the mode acts from lock on);
+  after lock and SETTLE_WORDS more (the frequency path learns the offset), a window of WINDOW_WORDS: LOCKED all
+  along, the code's mean rate within 5 % of the data's, no checker error or sync loss, |E0| at most 7 codes;
+  `_mode`: at +-1000 ppm ENGAGED in every word of the window, FREQ within FREQ_TOL of the offset's
+  -256 x / (1 + x) x 1024 in every word and its mean within FREQ_MEAN_TOL, and the code's dither (less its
+  line) at most 4.5 codes peak to peak; at +-2000 and +-3000 ppm (beyond F_MAX's 1,144 ppm) FREQ's mean within
+  FREQ_MEAN_TOL of its limit (-300 for a faster transmitter), at the limit in a quarter of the words at least,
+  and the mode released in some words.
+- holdoff_ramp: +1000 ppm with the mode engaged (all of the 256 words before the ramp), then a ramp to +2500 ppm
+  over 2,048 words (0.73 ppm a word) and 512 words there: LOCKED all along, no checker error or sync loss
+  (no slip), |E0| at most 7 codes, the code's rate over the last 512 words within 5 % of the data's at +2500
+  ppm; ramp_mode: FREQ's mean over those words within FREQ_MEAN_TOL of its limit and the mode released in some
+  words of the ramp and after (printed: the offset at the first release, holdoff_ramp_release_ppm).
+- holdoff_sj_0p5mhz, holdoff_sj_10mhz: +1000 ppm with sinusoidal jitter on the transmitter (model.lane's sj:
+  2 UI pp at 0.5 MHz, 0.3 UI pp at 10 MHz), HOLDOFF after reset, lock, SETTLE_WORDS, a window of WINDOW_WORDS
+  (4 periods at 0.5 MHz): no checker error or sync loss, LOCKED held, and the RTL's code and state equal to the
+  model's word for word from the start code's load to the end.
+Every case also checks that the controls the logic presented were those the harness gave the model, and their
+order of change.
 """
-import json
 import re
 import sys
 from pathlib import Path
@@ -35,27 +48,43 @@ for p in (ROOT, ROOT / "bench" / "logic"):
 
 from model import loop as model_loop, params as model_params  # noqa: E402
 from model.lane import LaneModel  # noqa: E402
-from model.loop import Loop  # noqa: E402
 
 from harness import (  # noqa: E402
-    BIT_COUNT, CHK_STATUS, CNT_CLEAR, CNT_FREEZE, CTRL, ERR_COUNT, IRQ_STATUS, LOCKED, LOOP_EN, ST_TRACK, STATUS,
-    WORD_COUNT, Bench, Results)
-from words import expected_rate, pair_words, signed, slope, unwrap  # noqa: E402
+    BIT_COUNT, CHK_STATUS, CNT_CLEAR, CNT_FREEZE, CTRL, ERR_COUNT, IRQ_STATUS, LOCKED, LOOP_CFG, LOOP_EN, ST_TRACK,
+    STATUS, WORD_COUNT, Bench, Results, TrackMonitor)
+from replay import reading, replay, misses  # noqa: E402
+from words import expected_rate, signed, slope, unwrap  # noqa: E402
 import order  # noqa: E402
 
-LOOP_CFG = 0x4C
-HOLDOFF, ENGAGED = 1 << 0, 1 << 8
+HOLDOFF, ENGAGED, RELEASED = 1 << 0, 1 << 8, 1 << 9
 PARAMS_PATH = ROOT / "tests" / "cases" / "model_params_tt.json"
 PARAMS = model_params.load(PARAMS_PATH)
 MAX_LOCK_WORDS = 1000
-TRACK_WORDS = 2048
-SETTLE_WORDS = 512          # after lock, before the window: the gate's 256 words of tracking, and more
 RATE_TOLERANCE = 0.05
-PHASE_MAX_CODES = 7.0
+PHASE_MAX_CODES = 7.0       # as test_logic's tracking cases: the data samplers never within a code of a crossing
 DITHER_MAX_CODES = 4.5      # the mode at +-1000 ppm: peak to peak of the code less its line
+# The frequency path at +-1000 ppm. F moves by F_KI (6) a phase step; the offset needs
+# F0 = -256 x / (1 + x) x 1024 = -261.9 (+1000 ppm) / +262.4 (-1000). On the model (model.loop.Loop on the lane
+# model with tests/cases/model_params_tt.json, QR, seeds 1 to 3, 3,500 words from 500 words after the mode
+# started: build/co/scratch/fdev.py, a hand run of 2026-12-21) F stayed within -276..-246 (+-16 of F0, under
+# three steps) wherever the mode was engaged, and a window's mean within 4 of F0. So FREQ_TOL is four steps
+# (24: 94 ppm), one more than the model's spread, and FREQ_MEAN_TOL one step (6: 23 ppm); either is far below
+# the 262 that a path not learning the offset would leave.
+FREQ_TOL = 24
+FREQ_MEAN_TOL = 6
+# beyond F_MAX (2,000 and 3,000 ppm) F sits at its limit but for the steps against it (each decision a phase
+# step while released, +-6 each): on the same model runs its mean over 600 to 1,100 words was within 7 of the
+# limit and it was at the limit in 49 % (-2000 ppm) and 80 % (+3000) of the words
+FREQ_LIMIT_MEAN_TOL = 12
+FREQ_AT_LIMIT_MIN = 0.25
+SETTLE_WORDS = {"p1000": 512, "m1000": 512, "p2000": 256, "m2000": 256, "p3000": 256, "m3000": 256}
+WINDOW_WORDS = {"p1000": 1024, "m1000": 1024, "p2000": 512, "m2000": 512, "p3000": 512, "m3000": 512}
 TRACK_PPMS = {"p1000": 1000.0, "m1000": -1000.0, "p2000": 2000.0, "m2000": -2000.0, "p3000": 3000.0,
               "m3000": -3000.0}
-RAMP_FROM, RAMP_TO, RAMP_WORDS, RAMP_HOLD_WORDS = 1000.0, 2500.0, 2048, 1024
+RAMP_FROM, RAMP_TO, RAMP_START_WORDS, RAMP_WORDS, RAMP_HOLD_WORDS = 1000.0, 2500.0, 1000, 2048, 512
+SJ_CASES = {"0p5mhz": (2.0, 0.5e6, 0.0), "10mhz": (0.3, 10e6, 0.0)}   # (UI pp, Hz, rad), at +1000 ppm
+SJ_SETTLE_WORDS, SJ_WINDOW_WORDS = 512, 1024
+TRAJ_BEFORE_WORDS, TRAJ_MODE_WORDS, TRAJ_OFF_WORDS, TRAJ_AGAIN_WORDS, TRAJ_READ_EVERY = 64, 768, 32, 256, 32
 
 
 def stated_latency():
@@ -68,34 +97,15 @@ def stated_latency():
 RTL_LATENCY_WORDS = stated_latency()
 
 
-def value(sig):
-    """A signal's value as an integer, -1 where it holds X or Z (in reset)."""
-    try:
-        return int(sig.value)
-    except ValueError:
-        return -1
+def offset_freq(ppm):
+    """The F (1/1024 code a word) that moves the code at the data's rate: expected_rate x 1024."""
+    return expected_rate(ppm) * model_loop.F_UNIT
 
 
-class Monitor:
-    """The tracking mode's register and verdict at every clk250 edge, in the Bench's call order: the lane
-    model's cycle() is wrapped, so entry k is read at the falling edge before edge k, as the Bench's call k."""
-
-    def __init__(self, dut, bench):
-        self.enable, self.engaged = [], []
-        inner = bench.lane.cycle
-
-        def cycle(*controls):
-            self.enable.append(value(dut.u_hold.enable))
-            self.engaged.append(value(dut.u_hold.engaged))
-            return inner(*controls)
-
-        bench.lane.cycle = cycle
-
-
-async def start(dut, ppm, seed, ramp=None):
-    lane = LaneModel(PARAMS, ppm=ppm, seed=seed, noise=True, ramp=ramp)
+async def start(dut, ppm, seed, ramp=None, sj=None):
+    lane = LaneModel(PARAMS, ppm=ppm, seed=seed, noise=True, ramp=ramp, sj=sj)
     b = Bench(dut, lane)
-    mon = Monitor(dut, b)
+    mon = TrackMonitor(dut, b)
     await b.reset()
     return b, mon
 
@@ -128,85 +138,111 @@ def last_busy(bench, s):
     return None
 
 
-def replay(bench, mon, s, latency, follow=True):
-    """model.loop.Loop(latency) fed the words whose steps the RTL takes after the load (and its ramp) whose last
-    edge is A edge s, word j's step being taken on A edge t_j = s + 2 j + 2 (the first word is that of calls
-    s - 2L, s - 2L + 1), with the RTL's HOLDOFF register (follow; else the model stays the specification's
-    loop) and sequencer state there; its code after word j against the code after A edge s - 2L + 2 j + 2,
-    read at the B call after it, where every step is complete (the cells move on the B edge at an octant
-    boundary; test_logic's trajectory convention). Returns (code misses, words, first miss, engaged misses,
-    the Loop, engaged flags by word)."""
-    first = s - 2 * latency
-    words = pair_words([(c.kind == "A", c.d8, c.e8) for c in bench.calls[first:]])
-    lp = Loop(latency, code=bench.calls[s].codes()[0])
-    lp.prev_d15 = (bench.calls[first - 1].d8 >> 7) & 1
-    misses = n = eng_misses = 0
-    first_miss = None
-    flags = []
-    for j, (_, dw, ew) in enumerate(words):
-        k = first + 2 * j + 2
-        t = s + 2 * j + 2
-        if t >= len(bench.calls) or k + 1 >= len(bench.calls):
-            break
-        lp.holdoff = follow and mon.enable[t] == 1
-        lp.word(dw, ew, tracking=bench.calls[t].state == ST_TRACK)
-        on = bool(lp.trajectory[-1][4])
-        flags.append((on, bench.calls[t].state == ST_TRACK, mon.enable[t] == 1))
-        eng_misses += on != (mon.engaged[t] == 1)
-        n += 1
-        if lp.code != bench.calls[k + 1].codes()[0]:
-            misses += 1
-            first_miss = j if first_miss is None else first_miss
-    return misses, n, first_miss, eng_misses, lp, flags
+def start_edge(bench):
+    """(s, start code): the last edge of the first load's ramp after reset (None, None if there is none)."""
+    load = bench.start_call(0)
+    s = None if load is None else last_busy(bench, load)
+    if s is None:
+        return None, None
+    return s, bench.calls[s + 1].codes()[0]
+
+
+def model_replay(bench, mon, s, code, latency=None, follow=True, name=None):
+    """bench/logic/replay.replay of the case's record with the RTL's latency (unless given) and the monitor."""
+    with reading(name):
+        return replay(bench.calls, s, code, RTL_LATENCY_WORDS if latency is None else latency, RTL_LATENCY_WORDS,
+                      track=mon.record(), follow=follow)
+
+
+def others(bench, mon, s, code):
+    """The misses of the model of each other reading (code and state): the specification's loop, the phase path on
+    every decision, F_KI 4, and the neighbouring latencies."""
+    out = {"spec_loop": misses(model_replay(bench, mon, s, code, follow=False))}
+    for name in ("phase_every_decision", "f_ki_4"):
+        out[name] = misses(model_replay(bench, mon, s, code, name=name))
+    for lat in (RTL_LATENCY_WORDS - 1, RTL_LATENCY_WORDS + 1):
+        if lat >= 0:
+            out[f"latency_{lat}"] = misses(model_replay(bench, mon, s, code, latency=lat))
+    return out
+
+
+def codes_state_figures(r):
+    return dict(words=r["words"], code_misses=r["code_misses"], first_code_miss=r["first_code_miss"],
+                state_misses=r["state_misses"], first_state_miss=r["first_state_miss"], steps=r["steps"],
+                spec_words=r["spec_words"], mode_words=r["mode_words"], engaged_words=r["engaged_words"],
+                released_words=r["released_words"], blocked_steps=r["blocked"], f_min=r["f_min"], f_max=r["f_max"],
+                latency_words=RTL_LATENCY_WORDS)
 
 
 @cocotb.test()
 async def holdoff_trajectory(dut):
-    """The RTL against model.loop.Loop in both modes, word by word, and the gate's engagement."""
+    """The RTL against model.loop.Loop in both loops, word by word, its state and LOOP_CFG's reads."""
     res = Results("holdoff_trajectory")
     b, mon = await start(dut, ppm=1000.0, seed=171)
     cfg_reset = await b.read(LOOP_CFG)
     await b.write(CTRL, LOOP_EN | CNT_CLEAR)
     waited = await b.wait_status(LOCKED, MAX_LOCK_WORDS)
-    await b.words(320)
+    await b.words(TRAJ_BEFORE_WORDS)
     await b.write(LOOP_CFG, 0xFFFFFFFF)           # only bit 0 is writable
-    await b.words(1400)
-    cfg_end = await b.read(LOOP_CFG)
-    load = b.start_call(0)
-    s = None if load is None else last_busy(b, load)
+    reads = []
+
+    async def read_every(n):
+        for _ in range(n // TRAJ_READ_EVERY):
+            await b.words(TRAJ_READ_EVERY - 2)    # a read takes two words
+            reads.append(await b.read_at(LOOP_CFG))
+
+    await read_every(TRAJ_MODE_WORDS)
+    await b.write(LOOP_CFG, 0)
+    await read_every(TRAJ_OFF_WORDS)
+    await b.write(LOOP_CFG, HOLDOFF)
+    await read_every(TRAJ_AGAIN_WORDS)
     res.check("holdoff_reset_off", cfg_reset == 0 and waited is not None, loop_cfg=hex(cfg_reset))
+    s, code = start_edge(b)
+    names = ("holdoff_codes_equal", "holdoff_state_equal", "holdoff_acts_in_track", "holdoff_register_reads",
+             "holdoff_others_differ")
     if s is None:
-        for name in ("holdoff_codes_equal", "holdoff_engaged_equal", "holdoff_gate_timing",
-                     "holdoff_spec_differs", "holdoff_register_reads"):
+        for name in names:
             res.check(name, False, reason="no load of the start code after reset")
         controls_check(res, b)
         return
-    misses, n, first_miss, eng_misses, lp, flags = replay(b, mon, s, RTL_LATENCY_WORDS)
-    spec_words = sum(1 for on, _, en in flags if not en)
-    mode_words = sum(1 for _, _, en in flags if en)
-    engaged_words = sum(1 for on, _, _ in flags if on)
-    res.check("holdoff_codes_equal", misses == 0 and n >= 1800 and spec_words >= 400 and mode_words >= 1300
-              and lp.blocked > 100, words=n, misses=misses, first_miss=first_miss, spec_words=spec_words,
-              mode_words=mode_words, blocked_steps=lp.blocked, latency_words=RTL_LATENCY_WORDS)
-    res.check("holdoff_engaged_equal", eng_misses == 0 and engaged_words > 0, engaged_misses=eng_misses,
-              engaged_words=engaged_words)
-    # off before TRACK; off for the first 256 words of tracking; engaged in most words of the mode after
-    first_track = next((j for j, (_, tr, _) in enumerate(flags) if tr), None)
-    first_on = next((j for j, (on, _, _) in enumerate(flags) if on), None)
-    first_mode = next((j for j, (_, _, en) in enumerate(flags) if en), None)
-    off_before = first_track is not None and not any(on for on, tr, _ in flags[:first_track])
-    late_enough = (first_on is not None and first_track is not None
-                   and first_on >= first_track + model_loop.GATE_WORDS and first_on >= first_mode)
-    tail = flags[first_mode + 64:] if first_mode is not None else []
-    res.check("holdoff_gate_timing", off_before and late_enough and tail and all(on for on, _, _ in tail),
-              first_track_word=first_track, first_mode_word=first_mode, first_engaged_word=first_on,
-              engaged_after_64=sum(1 for on, _, _ in tail), of=len(tail))
-    other = replay(b, mon, s, RTL_LATENCY_WORDS, follow=False)[0]
-    res.check("holdoff_spec_differs", other > 0, misses_without_the_mode=other)
-    net = signed((cfg_end >> 16) & 0xFFFF, 16)
-    res.check("holdoff_register_reads", cfg_end & 0xFF == HOLDOFF and bool(cfg_end & ENGAGED)
-              and (cfg_end >> 9) & 0x7F == 0 and net == lp.gate_net and abs(net) <= model_loop.GATE_LIMIT,
-              loop_cfg=hex(cfg_end), net=net, model_net=lp.gate_net, model_gate_ok=lp.gate_ok)
+    r = model_replay(b, mon, s, code)
+    fig = codes_state_figures(r)
+    res.check("holdoff_codes_equal", r["code_misses"] == 0 and r["words"] >= 1150 and r["spec_words"] >= 150
+              and r["mode_words"] >= 950 and r["blocked"] > 50, **fig)
+    res.check("holdoff_state_equal", r["state_misses"] == 0 and r["engaged_words"] > 0 and r["released_words"] > 0
+              and r["f_min"] <= -200, **fig)
+    # the mode acts (engaged or released) exactly where HOLDOFF and TRACK hold before the edge, never both, and
+    # its state is clear (F 0, not released) from the edge after one where it did not act
+    bad = []
+    for k in b.a_calls(2):
+        on = mon.enable[k] == 1 and b.calls[k].state == ST_TRACK
+        acts = (mon.engaged[k], mon.released[k])
+        if acts not in ((1, 0), (0, 1)) if on else acts != (0, 0):
+            bad.append((k, "acts", on, acts))
+        prev = k - 2
+        if prev >= 0 and b.calls[prev].kind == "A" and not (mon.enable[prev] == 1 and b.calls[prev].state == ST_TRACK):
+            if mon.freq[k] != 0:
+                bad.append((k, "freq after off", mon.freq[k]))
+    tracked = sum(1 for k in b.a_calls(2) if mon.enable[k] == 1 and b.calls[k].state == ST_TRACK)
+    res.check("holdoff_acts_in_track", not bad and tracked >= 950, misses=len(bad), first=bad[:3],
+              words_acting=tracked)
+    # every read of LOOP_CFG against the model's state at its edge (and loop_track's, the monitor's)
+    read_bad, n_eng, n_rel = [], 0, 0
+    for v, k in reads:
+        st = r["states"].get(k)
+        f = signed((v >> 16) & 0xFFFF, 16)
+        got = (bool(v & HOLDOFF), bool(v & ENGAGED), bool(v & RELEASED), f)
+        mon_k = (mon.enable[k] == 1, mon.engaged[k] == 1, mon.released[k] == 1, mon.freq[k])
+        other_bits = v & 0xFCFE
+        if st is None or got != st or got != mon_k or other_bits:
+            read_bad.append(dict(edge=k, read=hex(v), model=st, rtl=mon_k))
+        n_eng += got[1]
+        n_rel += got[2]
+    res.check("holdoff_register_reads", not read_bad and len(reads) >= 30 and n_eng > 0 and n_rel > 0,
+              reads=len(reads), misses=read_bad[:3], reads_engaged=n_eng, reads_released=n_rel)
+    other = others(b, mon, s, code)
+    res.check("holdoff_others_differ", all(m > 0 for m in other.values()), misses_of_others=other)
+    res.figure("holdoff_trajectory_words", r["words"])
     controls_check(res, b)
 
 
@@ -223,11 +259,11 @@ async def holdoff_tracking(dut, label, ppm, seed):
     b, mon = await start(dut, ppm=ppm, seed=seed)
     await b.write(LOOP_CFG, HOLDOFF)
     waited = await b.wait_status(LOCKED, MAX_LOCK_WORDS)
-    await b.words(SETTLE_WORDS)
+    await b.words(SETTLE_WORDS[label])
     await b.write(IRQ_STATUS, 0xF)
     await b.write(CTRL, LOOP_EN | CNT_CLEAR)
     k0 = len(b.calls)
-    await b.words(TRACK_WORDS)
+    await b.words(WINDOW_WORDS[label])
     await b.write(CTRL, LOOP_EN | CNT_FREEZE)
     k1 = len(b.calls)
     c = await counts(b)
@@ -239,8 +275,11 @@ async def holdoff_tracking(dut, label, ppm, seed):
     want = expected_rate(ppm)
     errs = [b.calls[k].e0_error for k in ks]
     engaged = sum(1 for k in ks if mon.engaged[k] == 1)
-    res.check(f"{label}_locked", waited is not None and status & LOCKED and not irq_status & 0x8,
-              status=hex(status), irq_status=hex(irq_status))
+    released = sum(1 for k in ks if mon.released[k] == 1)
+    fs = [mon.freq[k] for k in ks]
+    f_mean = sum(fs) / len(fs)
+    res.check(f"{label}_locked", waited is not None and status & LOCKED and not irq_status & 0x8
+              and all(b.calls[k].state == ST_TRACK for k in ks), status=hex(status), irq_status=hex(irq_status))
     res.check(f"{label}_rate", abs(rate / want - 1.0) <= RATE_TOLERANCE, ppm=ppm,
               rate_codes_per_word=round(rate, 4), expected=round(want, 4), words=len(codes))
     res.check(f"{label}_errors", c["err"] == 0 and c["losses"] == 0 and c["bits"] == 16 * c["words"]
@@ -248,13 +287,23 @@ async def holdoff_tracking(dut, label, ppm, seed):
     res.check(f"{label}_phase", max(abs(x) for x in errs) <= PHASE_MAX_CODES,
               max_abs_e0_codes=round(max(abs(x) for x in errs), 2), mean_e0_codes=round(sum(errs) / len(errs), 2))
     pp = dither_pp(codes)
-    if abs(ppm) < 1100:
-        res.check(f"{label}_gate", engaged == len(ks) and pp <= DITHER_MAX_CODES, engaged_words=engaged,
-                  words=len(ks), dither_pp_codes=round(pp, 2), limit=DITHER_MAX_CODES)
+    fig = dict(engaged_words=engaged, released_words=released, words=len(ks), freq_mean=round(f_mean, 1),
+               freq_min=min(fs), freq_max=max(fs), dither_pp_codes=round(pp, 2))
+    if abs(ppm) * 1e-6 * 256 * model_loop.F_UNIT < model_loop.F_MAX:
+        f0 = offset_freq(ppm)
+        res.check(f"{label}_mode", engaged == len(ks) and all(abs(f - f0) <= FREQ_TOL for f in fs)
+                  and abs(f_mean - f0) <= FREQ_MEAN_TOL and pp <= DITHER_MAX_CODES, offset_freq=round(f0, 1),
+                  freq_tol=FREQ_TOL, freq_mean_tol=FREQ_MEAN_TOL, dither_limit=DITHER_MAX_CODES, **fig)
     else:
-        res.check(f"{label}_gate", engaged == 0, engaged_words=engaged, words=len(ks), dither_pp_codes=round(pp, 2))
+        lim = -model_loop.F_MAX if ppm > 0 else model_loop.F_MAX
+        at = sum(1 for f in fs if f == lim)
+        res.check(f"{label}_mode", abs(f_mean - lim) <= FREQ_LIMIT_MEAN_TOL and at >= FREQ_AT_LIMIT_MIN * len(fs)
+                  and all(abs(f) <= model_loop.F_MAX for f in fs) and released > 0, limit=lim, at_limit_words=at,
+                  **fig)
     res.figure(f"holdoff_rate_{label}", rate)
     res.figure(f"holdoff_dither_pp_{label}", pp)
+    res.figure(f"holdoff_freq_mean_{label}", f_mean)
+    res.figure(f"holdoff_released_words_{label}", released)
     controls_check(res, b)
 
 
@@ -275,10 +324,9 @@ holdoff_track_m3000 = tracking_case("m3000")
 
 @cocotb.test()
 async def holdoff_ramp(dut):
-    """+1000 ppm with the gate engaged, then a ramp to +2500 ppm over 2,048 words and 1,024 words there."""
+    """+1000 ppm with the mode engaged, then a ramp to +2500 ppm over 2,048 words and 512 words there."""
     res = Results("holdoff_ramp")
-    # the ramp's bits: it starts 1,400 words after the run's start (lock, the gate's 256 words and more)
-    start_bit = 16 * 1400
+    start_bit = 16 * RAMP_START_WORDS
     lane_ramp = (RAMP_TO, start_bit, 16 * RAMP_WORDS)
     b, mon = await start(dut, ppm=RAMP_FROM, seed=231, ramp=lane_ramp)
     await b.write(LOOP_CFG, HOLDOFF)
@@ -300,23 +348,72 @@ async def holdoff_ramp(dut):
     ramp_ks = [k for k, t in zip(ks, t_call) if t >= t0]
     errs = [b.calls[k].e0_error for k in ks]
     engaged_before = sum(1 for k in before[-256:] if mon.engaged[k] == 1)
-    release = next((k for k in ramp_ks if mon.engaged[k] != 1), None)
-    release_ppm = None if release is None else b.lane.ppm_at(release * 4e-9)
-    end_codes = unwrap([b.calls[k].codes()[0] for k in ks[-512:]])
+    release = next((k for k in ramp_ks if mon.released[k] == 1), None)
+    release_ppm = None if release is None else float(b.lane.ppm_at(release * 4e-9))
+    end = ks[-RAMP_HOLD_WORDS:]
+    end_codes = unwrap([b.calls[k].codes()[0] for k in end])
     rate = slope(end_codes)
     want = expected_rate(RAMP_TO)
-    res.check("ramp_locked", waited is not None and status & LOCKED and not irq_status & 0x8,
-              status=hex(status), irq_status=hex(irq_status))
+    fs = [mon.freq[k] for k in end]
+    f_mean = sum(fs) / len(fs)
+    released = sum(1 for k in ramp_ks if mon.released[k] == 1)
+    res.check("ramp_locked", waited is not None and status & LOCKED and not irq_status & 0x8
+              and all(b.calls[k].state == ST_TRACK for k in ks), status=hex(status), irq_status=hex(irq_status))
     res.check("ramp_errors", c["err"] == 0 and c["losses"] == 0 and c["bits"] == 16 * c["words"]
               and c["bits"] > 0, **c)
     res.check("ramp_phase", max(abs(x) for x in errs) <= PHASE_MAX_CODES,
               max_abs_e0_codes=round(max(abs(x) for x in errs), 2))
-    res.check("ramp_gate", len(before) >= 256 and engaged_before == 256 and release is not None
-              and all(mon.engaged[k] != 1 for k in ks[-512:]), engaged_in_last_256_before=engaged_before,
-              released_at_ppm=None if release_ppm is None else round(release_ppm, 1),
-              words_before_ramp=len(before))
+    res.check("ramp_mode", len(before) >= 256 and engaged_before == 256 and release is not None
+              and abs(f_mean + model_loop.F_MAX) <= FREQ_LIMIT_MEAN_TOL, engaged_in_last_256_before=engaged_before,
+              released_at_ppm=None if release_ppm is None else round(release_ppm, 1), released_words=released,
+              freq_mean_end=round(f_mean, 1), words_before_ramp=len(before))
     res.check("ramp_rate", abs(rate / want - 1.0) <= RATE_TOLERANCE, rate_codes_per_word=round(rate, 4),
               expected=round(want, 4))
     if release_ppm is not None:
         res.figure("holdoff_ramp_release_ppm", release_ppm)
+    res.figure("holdoff_ramp_freq_mean_end", f_mean)
     controls_check(res, b)
+
+
+def sj_case(label):
+    async def case(dut):
+        res = Results(f"holdoff_sj_{label}")
+        sj = SJ_CASES[label]
+        b, mon = await start(dut, ppm=1000.0, seed=241 + list(SJ_CASES).index(label), sj=sj)
+        await b.write(LOOP_CFG, HOLDOFF)
+        waited = await b.wait_status(LOCKED, MAX_LOCK_WORDS)
+        await b.words(SJ_SETTLE_WORDS)
+        await b.write(IRQ_STATUS, 0xF)
+        await b.write(CTRL, LOOP_EN | CNT_CLEAR)
+        k0 = len(b.calls)
+        await b.words(SJ_WINDOW_WORDS)
+        await b.write(CTRL, LOOP_EN | CNT_FREEZE)
+        k1 = len(b.calls)
+        c = await counts(b)
+        status = await b.read(STATUS)
+        irq_status = await b.read(IRQ_STATUS)
+        ks = a_edges(b, k0, k1)
+        errs = [b.calls[k].e0_error for k in ks]
+        released = sum(1 for k in ks if mon.released[k] == 1)
+        jitter = dict(amplitude_ui_pp=sj[0], freq_hz=sj[1], phase_rad=sj[2])
+        res.check(f"sj_{label}_locked", waited is not None and status & LOCKED and not irq_status & 0x8
+                  and all(b.calls[k].state == ST_TRACK for k in ks), status=hex(status), irq_status=hex(irq_status),
+                  **jitter)
+        res.check(f"sj_{label}_errors", c["err"] == 0 and c["losses"] == 0 and c["bits"] == 16 * c["words"]
+                  and c["bits"] > 0, **c)
+        s, code = start_edge(b)
+        if s is None:
+            res.check(f"sj_{label}_codes_equal", False, reason="no load of the start code after reset")
+        else:
+            r = model_replay(b, mon, s, code)
+            res.check(f"sj_{label}_codes_equal", misses(r) == 0 and r["words"] >= SJ_SETTLE_WORDS + SJ_WINDOW_WORDS
+                      and r["mode_words"] >= SJ_SETTLE_WORDS + SJ_WINDOW_WORDS, **codes_state_figures(r))
+        res.figure(f"holdoff_sj_released_words_{label}", released)
+        res.figure(f"holdoff_sj_phase_max_{label}", max(abs(x) for x in errs))
+        controls_check(res, b)
+    case.__name__ = case.__qualname__ = f"holdoff_sj_{label}"
+    return cocotb.test()(case)
+
+
+holdoff_sj_0p5mhz = sj_case("0p5mhz")
+holdoff_sj_10mhz = sj_case("10mhz")

@@ -38,12 +38,12 @@ for p in (ROOT, ROOT / "bench" / "logic"):
 
 from model import modes, params as model_params  # noqa: E402
 from model.lane import LaneModel  # noqa: E402
-from model.loop import Loop  # noqa: E402
 
 from harness import (  # noqa: E402
-    BIT_COUNT, CHK_STATUS, CNT_CLEAR, CNT_FREEZE, CTRL, ERR_COUNT, IRQ_STATUS, LOCK_TIME, LOCKED, LOOP_EN, MODE,
-    OFFSET, ROT_CODES, SEQ_START, ST_ERROR, ST_TRACK, START_CODE, STATUS, STUCK_ERR, STUCK_TIMEOUT, WORD_COUNT,
-    Bench, Results)
+    BIT_COUNT, CHK_STATUS, CNT_CLEAR, CNT_FREEZE, CTRL, ERR_COUNT, IRQ_STATUS, LOCK_TIME, LOCKED, LOOP_CFG, LOOP_EN,
+    MODE, OFFSET, ROT_CODES, SEQ_START, ST_ERROR, ST_TRACK, START_CODE, STATUS, STUCK_ERR, STUCK_TIMEOUT,
+    WORD_COUNT, Bench, Results, TrackMonitor)
+from replay import misses, reading, replay  # noqa: E402
 from words import expected_rate, pair_words, ramp_path_ok, signed, slope, unwrap  # noqa: E402
 import order  # noqa: E402
 
@@ -66,6 +66,14 @@ TRAJECTORY_START = 40
 RAMP_WORDS = 33
 CHANGE_OFFSET = 5
 DATA_BITS_D8 = {"hr": (1, 3, 5, 7), "fr": (3, 7)}   # the bits of a transfer that are the mode's data samples
+HOLDOFF = 1                  # LOOP_CFG.HOLDOFF: the tracking mode (rtl/loop_track.sv)
+HOLDOFF_SETTLE_WORDS = 256   # the tracking mode's cases: words after lock before the window
+CHANGE_PPM = 1000.0          # the mode change's lane
+CHANGE_TRACK_WORDS = 256     # tracking in the mode before the change away
+CHANGE_AWAY_WORDS = 64       # in QR: under the lock detector's two windows of 64 words, so no lock there
+CHANGE_FALL_WORDS = 8        # LOCKED falls within this many words of the write away (the offset at 0: the
+                             # mode in effect changes in a word or two, the lock detector restarts on the next)
+CHANGE_SETTLE_WORDS = 64     # after the relock, before the window (the checker re-syncs)
 
 
 def lane_for(mode, ppm=0.0, seed=1, pattern="prbs7"):
@@ -216,42 +224,192 @@ async def track_case(dut, mode, label, ppm, seed, start_code=0, trajectory=False
 def trajectory_checks(res, b, mode, mark, start_code):
     """The RTL's code word by word against model.loop.Loop(mode=mode) fed the same words, from the start code's
     load (its ramp's last edge) to the end of the record, through acquisition, lock and tracking (the loop on
-    all along), as test_logic's trajectory case."""
+    all along, the specification's), as test_logic's trajectory case (bench/logic/replay.py)."""
     load = b.start_call(mark)
     s = None if load is None else last_busy(b, load)
-
-    def compare(latency, loop_mode=mode, carry=True):
-        first = s - 2 * RTL_LATENCY_WORDS
-        words = pair_words([(c.kind == "A", c.d8, c.e8) for c in b.calls[first:]])
-        lp = Loop(latency, code=start_code, mode=loop_mode)
-        lp.prev_d15 = (b.calls[first - 1].d8 >> 7) & 1
-        misses, n = 0, 0
-        for j, (_, dw, ew) in enumerate(words):
-            k = first + 2 * j + 2
-            if k + 1 >= len(b.calls):
-                break
-            if not carry:
-                lp.lead = 0
-            lp.word(dw, ew)
-            n += 1
-            misses += lp.code != b.calls[k + 1].codes()[0]
-        return misses, n, lp
-
     if s is None or b.calls[s + 1].codes()[0] != start_code:
         res.check("trajectory_codes_equal", False, reason="the start code was not loaded")
         res.check("trajectory_distinguished", False, reason="the start code was not loaded")
         return
-    misses, n, lp = compare(RTL_LATENCY_WORDS)
-    steps = sum(1 for t in lp.trajectory if t[2] != 0)
-    res.check("trajectory_codes_equal", misses == 0 and n >= TRAJECTORY_MIN_WORDS and steps > 20, words=n,
-              misses=misses, steps=steps, latency_words=RTL_LATENCY_WORDS, mode=mode)
-    other = {f"latency_{lat}": compare(lat)[0] for lat in (RTL_LATENCY_WORDS - 1, RTL_LATENCY_WORDS + 1)}
-    if mode == "fr":
-        other["lead_not_carried"] = compare(RTL_LATENCY_WORDS, carry=False)[0]
-    else:
-        other["qr_pairs"] = compare(RTL_LATENCY_WORDS, loop_mode="qr")[0]
+
+    def compare(latency=RTL_LATENCY_WORDS, loop_mode=mode, name=None):
+        with reading(name):
+            return replay(b.calls, s, start_code, latency, RTL_LATENCY_WORDS, mode=loop_mode)
+
+    r = compare()
+    res.check("trajectory_codes_equal", r["code_misses"] == 0 and r["words"] >= TRAJECTORY_MIN_WORDS
+              and r["steps"] > 20, words=r["words"], misses=r["code_misses"], first_miss=r["first_code_miss"],
+              steps=r["steps"], latency_words=RTL_LATENCY_WORDS, mode=mode)
+    other = {f"latency_{lat}": compare(latency=lat)["code_misses"]
+             for lat in (RTL_LATENCY_WORDS - 1, RTL_LATENCY_WORDS + 1)}
+    # the old rule (a lead of more than three) in this mode
+    other["qr_threshold"] = compare(name="qr_threshold")["code_misses"]
+    if mode == "hr":
+        other["qr_pairs"] = compare(loop_mode="qr")["code_misses"]
     res.check("trajectory_distinguished", all(m > 0 for m in other.values()), misses_of_others=other)
-    res.figure(f"trajectory_words_{mode}", n)
+    res.figure(f"trajectory_words_{mode}", r["words"])
+
+
+def holdoff_replays(res, b, mon, mode, mark, start_code, min_words):
+    """The tracking mode's trajectory in a mode: the RTL's code and loop_track's state word by word against
+    model.loop.Loop(mode=mode) with its holdoff following LOOP_CFG.HOLDOFF and its tracking the sequencer's
+    state (bench/logic/replay.py), from the start code's load to the end of the record (holdoff_codes_equal);
+    the model of another reading misses (holdoff_others_differ): the specification's loop, the old rule (QR's
+    threshold) in this mode, the phase path on every decision, F_KI 4, the latencies either side, and in HR
+    QR's pairs. Returns the replay's dict (None where the start code was not loaded)."""
+    load = b.start_call(mark)
+    s = None if load is None else last_busy(b, load)
+    if s is None or b.calls[s + 1].codes()[0] != start_code:
+        res.check("holdoff_codes_equal", False, reason="the start code was not loaded")
+        res.check("holdoff_others_differ", False, reason="the start code was not loaded")
+        return None
+    track = mon.record()
+
+    def compare(latency=RTL_LATENCY_WORDS, loop_mode=mode, name=None, follow=True):
+        with reading(name):
+            return replay(b.calls, s, start_code, latency, RTL_LATENCY_WORDS, mode=loop_mode, track=track,
+                          follow=follow)
+
+    r = compare()
+    res.check("holdoff_codes_equal", misses(r) == 0 and r["words"] >= min_words and r["mode_words"] >= min_words // 2
+              and r["engaged_words"] > 0 and r["blocked"] > 0, words=r["words"], code_misses=r["code_misses"],
+              first_code_miss=r["first_code_miss"], state_misses=r["state_misses"],
+              first_state_miss=r["first_state_miss"], steps=r["steps"], spec_words=r["spec_words"],
+              mode_words=r["mode_words"], engaged_words=r["engaged_words"], released_words=r["released_words"],
+              blocked_steps=r["blocked"], f_min=r["f_min"], f_max=r["f_max"], mode=mode)
+    other = {"spec_loop": misses(compare(follow=False))}
+    for name in ("qr_threshold", "phase_every_decision", "f_ki_4"):
+        other[name] = misses(compare(name=name))
+    for lat in (RTL_LATENCY_WORDS - 1, RTL_LATENCY_WORDS + 1):
+        other[f"latency_{lat}"] = misses(compare(latency=lat))
+    if mode == "hr":
+        other["qr_pairs"] = misses(compare(loop_mode="qr"))
+    res.check("holdoff_others_differ", all(m > 0 for m in other.values()), misses_of_others=other)
+    return r
+
+
+async def holdoff_case(dut, mode, label, ppm, seed, start_code):
+    """The tracking mode in a mode at ppm: lock with HOLDOFF set, HOLDOFF_SETTLE_WORDS, a window of TRACK_WORDS
+    (as track_case), and the trajectory with the mode's state (holdoff_replays)."""
+    res = Results(f"{mode}_holdoff_{label}")
+    b = Bench(dut, lane_for(mode, ppm, seed), mode)
+    mon = TrackMonitor(dut, b)
+    await b.reset()
+    switched = await set_mode(b, mode)
+    await b.write(LOOP_CFG, HOLDOFF)
+    mark = len(b.calls)
+    lock_time, k_lock = await lock_from(b, start_code)
+    await b.words(HOLDOFF_SETTLE_WORDS)
+    await b.write(IRQ_STATUS, 0xF)
+    await b.write(CTRL, LOOP_EN | CNT_CLEAR)
+    k0 = len(b.calls)
+    await b.words(TRACK_WORDS)
+    await b.write(CTRL, LOOP_EN | CNT_FREEZE)
+    k1 = len(b.calls)
+    c = await counts(b)
+    status = await b.read(STATUS)
+    irq_status = await b.read(IRQ_STATUS)
+    ks = [k for k in b.a_calls(k0) if k < k1]
+    codes = unwrap([b.calls[k].codes()[0] for k in ks])
+    rate = slope(codes)
+    want = expected_rate(ppm)
+    errs = [b.calls[k].e0_error for k in ks]
+    n = modes.bits_per_word(mode)
+    released = sum(1 for k in ks if mon.released[k] == 1)
+    fs = [mon.freq[k] for k in ks]
+    res.check(f"{label}_locked", switched is not None and lock_time is not None and status & LOCKED
+              and not irq_status & 0x8 and all(b.calls[k].state == ST_TRACK for k in ks),
+              lock_time_words=lock_time, status=hex(status), irq_status=hex(irq_status))
+    res.check(f"{label}_rate", abs(rate / want - 1.0) <= RATE_TOLERANCE, ppm=ppm,
+              rate_codes_per_word=round(rate, 4), expected=round(want, 4), words=len(codes))
+    res.check(f"{label}_errors", c["err"] == 0 and c["losses"] == 0 and c["bits"] == n * c["words"]
+              and c["bits"] > 0, bits_per_word=n, **c)
+    res.check(f"{label}_phase", max(abs(x) for x in errs) <= PHASE_MAX_CODES[mode],
+              max_abs_edge_codes=round(max(abs(x) for x in errs), 2),
+              mean_edge_codes=round(sum(errs) / len(errs), 2), limit=PHASE_MAX_CODES[mode],
+              released_words=released, freq_mean=round(sum(fs) / len(fs), 1), freq_min=min(fs), freq_max=max(fs))
+    holdoff_replays(res, b, mon, mode, mark, start_code, HOLDOFF_SETTLE_WORDS + TRACK_WORDS + 100)
+    res.figure(f"holdoff_rate_{mode}_{label}", rate)
+    res.figure(f"holdoff_phase_max_{mode}_{label}", max(abs(x) for x in errs))
+    res.figure(f"holdoff_released_words_{mode}_{label}", released)
+    res.figure(f"holdoff_freq_mean_{mode}_{label}", sum(fs) / len(fs))
+    controls_check(res, b)
+
+
+async def holdoff_change_case(dut, mode, seed):
+    """A change of the mode in effect while the lane tracks in the tracking mode: the mode's lane at +1000 ppm,
+    locked in the mode with HOLDOFF set, CHANGE_TRACK_WORDS words; MODE = QR (the lane's data read in the wrong
+    mode) for CHANGE_AWAY_WORDS words, then MODE = the lane's mode again, with no SEQ_START: the RTL restarts
+    the lock detector at each change of the mode in effect (rtl/giquart_logic.sv), so LOCKED falls, the
+    sequencer goes back to ACQUIRE (the lock-lost interrupt) and the tracking mode stops (its state clear), and
+    after the return the sequencer locks again on its own and the mode acts again; then a window of
+    TRACK_WORDS: LOCKED all along, no checker error or sync loss, |edge error| at most PHASE_MAX_CODES."""
+    res = Results(f"{mode}_holdoff_change")
+    field = modes.FIELD[mode]
+    b = Bench(dut, lane_for(mode, CHANGE_PPM, seed), mode)
+    mon = TrackMonitor(dut, b)
+    await b.reset()
+    switched = await set_mode(b, mode)
+    await b.write(LOOP_CFG, HOLDOFF)
+    lock_time, k_lock = await lock_from(b, 0)
+    await b.words(CHANGE_TRACK_WORDS)
+    acting_before = [k for k in b.a_calls(len(b.calls) - 2 * 64) if mon.engaged[k] == 1 or mon.released[k] == 1]
+    await b.write(IRQ_STATUS, 0xF)
+    mark_away = len(b.calls)
+    await b.write(MODE, 0)
+    away_words = await wait_mode(b, 0)
+    await b.words(CHANGE_AWAY_WORDS)
+    status_away = await b.read(STATUS)
+    irq_away = await b.read(IRQ_STATUS)
+    cfg_away = await b.read(LOOP_CFG)
+    mark_back = len(b.calls)
+    await b.write(MODE, field)
+    back_words = await wait_mode(b, field)
+    waited = await b.wait_status(LOCKED, MAX_LOCK_WORDS)
+    await b.words(CHANGE_SETTLE_WORDS)
+    await b.write(IRQ_STATUS, 0xF)
+    await b.write(CTRL, LOOP_EN | CNT_CLEAR)
+    k0 = len(b.calls)
+    await b.words(TRACK_WORDS)
+    await b.write(CTRL, LOOP_EN | CNT_FREEZE)
+    k1 = len(b.calls)
+    c = await counts(b)
+    status = await b.read(STATUS)
+    irq_status = await b.read(IRQ_STATUS)
+    # the fall: the first A edge after the write away whose state is not TRACK
+    k_fall = next((k for k in b.a_calls(mark_away) if b.calls[k].state != ST_TRACK), None)
+    k_relock = None if k_fall is None else next((k for k in b.a_calls(k_fall) if b.calls[k].state == ST_TRACK), None)
+    fall_words = None if k_fall is None else (k_fall - mark_away) // 2
+    relock_words = None if k_relock is None else (k_relock - mark_back) // 2
+    between = [] if k_fall is None or k_relock is None else [k for k in b.a_calls(k_fall) if k < k_relock]
+    # the tracking mode stopped from the edge after the fall (its state cleared there) to the relock
+    stopped = [k for k in between[1:] if mon.engaged[k] or mon.released[k] or mon.freq[k]]
+    no_restart = all(b.calls[k].state == 1 and not b.calls[k].load for k in between)
+    acting_after = [k for k in b.a_calls(k_relock + 2) if k < k1] if k_relock is not None else []
+    res.check("change_lock_falls", switched is not None and lock_time is not None and len(acting_before) == 64
+              and k_fall is not None and fall_words <= CHANGE_FALL_WORDS and not status_away & LOCKED
+              and irq_away & 0x8 and cfg_away == HOLDOFF and between and not stopped,
+              fall_words=fall_words, away_switch_words=away_words, status_away=hex(status_away),
+              irq_away=hex(irq_away), loop_cfg_away=hex(cfg_away), mode_stopped_misses=len(stopped),
+              acting_in_last_64_before=len(acting_before))
+    res.check("change_reacquires", waited is not None and k_relock is not None and back_words is not None
+              and no_restart and acting_after and all(mon.engaged[k] == 1 or mon.released[k] == 1
+                                                      for k in acting_after),
+              relock_words=relock_words, back_switch_words=back_words, acquire_words=len(between),
+              acquire_only=no_restart)
+    ks = [k for k in b.a_calls(k0) if k < k1]
+    errs = [b.calls[k].e0_error for k in ks]
+    n = modes.bits_per_word(mode)
+    res.check("change_tracks_after", status & LOCKED and not irq_status & 0x8
+              and all(b.calls[k].state == ST_TRACK for k in ks) and c["err"] == 0 and c["losses"] == 0
+              and c["bits"] == n * c["words"] and c["bits"] > 0 and max(abs(x) for x in errs) <= PHASE_MAX_CODES[mode],
+              status=hex(status), irq_status=hex(irq_status), max_abs_edge_codes=round(max(abs(x) for x in errs), 2),
+              **c)
+    if fall_words is not None:
+        res.figure(f"holdoff_change_fall_words_{mode}", fall_words)
+    if relock_words is not None:
+        res.figure(f"holdoff_change_relock_words_{mode}", relock_words)
+    controls_check(res, b)
 
 
 async def stuck_case(dut, mode, seed):
@@ -320,6 +478,36 @@ async def fr_track_m1000(dut):
 @cocotb.test()
 async def fr_stuck(dut):
     await stuck_case(dut, "fr", 214)
+
+
+@cocotb.test()
+async def hr_holdoff_p1000(dut):
+    await holdoff_case(dut, "hr", "p1000", 1000.0, 205, TRAJECTORY_START)
+
+
+@cocotb.test()
+async def hr_holdoff_m1000(dut):
+    await holdoff_case(dut, "hr", "m1000", -1000.0, 206, 0)
+
+
+@cocotb.test()
+async def hr_holdoff_change(dut):
+    await holdoff_change_case(dut, "hr", 207)
+
+
+@cocotb.test()
+async def fr_holdoff_p1000(dut):
+    await holdoff_case(dut, "fr", "p1000", 1000.0, 215, TRAJECTORY_START)
+
+
+@cocotb.test()
+async def fr_holdoff_m1000(dut):
+    await holdoff_case(dut, "fr", "m1000", -1000.0, 216, 0)
+
+
+@cocotb.test()
+async def fr_holdoff_change(dut):
+    await holdoff_change_case(dut, "fr", 217)
 
 
 def rel_codes(call):
