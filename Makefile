@@ -1,8 +1,8 @@
-# giquart: make venv | build | layout | fw | fw-test | test | flow | bringup | bringup-modes | lane | lane-hr | lane-fr | lane-slow | lane-fast | rtl-check | logic | logic-reset | logic-power | jtol | jtol-plot | plots | plots-ci | signoff
+# giquart: make venv | build | layout | fw | fw-test | test | flow | bringup | bringup-modes | lane | lane-hr | lane-fr | lane-slow | lane-fast | rtl-check | logic | logic-reset | logic-long | logic-power | jtol | jtol-plot | plots | plots-ci | signoff
 PY := .venv/bin/python
 SIM := signoff sim signoff/giquart.toml
 
-.PHONY: plots-ci venv build layout test lane lane-hr lane-fr lane-tt lane-slow lane-fast rtl-check logic logic-reset plots signoff clean lane-cm rotator-mismatch logic-power jtol jtol-plot
+.PHONY: plots-ci venv build layout test lane lane-hr lane-fr lane-tt lane-slow lane-fast rtl-check logic logic-reset logic-long plots signoff clean lane-cm rotator-mismatch logic-power jtol jtol-plot
 
 venv: .venv/.installed
 .venv/.installed: requirements.txt
@@ -82,6 +82,14 @@ logic: venv
 	$(SIM) logic --out build/logic/sim -j 1
 logic-reset: venv
 	$(SIM) logic_reset --out build/logic/sim_reset -j 1
+
+# The logic's long runs (not in CI): the tracking mode in QR, HR and FR at +1000 and -1000 ppm for 40,000 words
+# after lock, each case its own cocotb process, two at once (bench/logic/run_long.py, test_long.py); each
+# case's checks, figures and CPU in LOGIC_LONG_OUT/long.txt; fails on any miss. About 8 CPU minutes a case on
+# this machine (bench/logic/README.md, "Long runs").
+LOGIC_LONG_OUT ?= build/logic_long
+logic-long: venv
+	$(PY) bench/logic/run_long.py --out $(LOGIC_LONG_OUT) --jobs 2
 
 # Row benches at one corner: make rotator-slow, supply-slow (run folders build/rotator/CORNER ...).
 rotator-%: venv

@@ -115,6 +115,14 @@ for _checks in MODE_CASES.values():
 CASES.update(MODE_CASES)
 TEST_MODULES.append("test_modes")
 
+# The long runs (not in CI: make logic-long, bench/logic/run_long.py; bench/logic/test_long.py): the tracking
+# mode in every mode at +-1000 ppm for 40,000 words after lock, each case its own process. Not in CASES.
+LONG_CASES = {f"long_{_m}_{_p}": [f"long_{_m}_{_p}_{_c}" for _c in ("locked", "errors", "phase", "rate",
+                                                                     "codes_equal")]
+              + ["controls_as_given", ORDER_CHECK]
+              for _m in ("qr", "hr", "fr") for _p in ("p1000", "m1000")}
+LONG_MODULE = "test_long"
+
 # Checks that failed when first run and stay in as listed misses: they are run and printed every time, and
 # counted in `listed_misses`, not in `failures` (docs/failures/logic-bench-centred-limit.md gives the record).
 LISTED_MISSES = {
