@@ -17,7 +17,23 @@ For each mode m of hr, fr:
   bits a word x words, |edge error| at most PHASE_MAX_CODES. In m_track_p1000 also the trajectory: the RTL's
   code word by word, from the start code's load through acquisition, lock and the window, equals
   model.loop.Loop(latency 1, mode=m) fed the same words; the neighbouring latencies do not match, nor does a
-  loop of another reading (HR: QR's pairs; FR: each word's own count, the lead not carried).
+  loop of another reading: the old rule in the mode (QR's threshold, a lead of more than three, for the
+  majority) and in HR QR's pairs.
+- m_holdoff_p1000, m_holdoff_m1000: the tracking mode (LOOP_CFG.HOLDOFF, rtl/loop_track.sv) in the mode: MODE
+  and HOLDOFF written, lock (from code 40 at +1000 ppm, 0 at -1000), HOLDOFF_SETTLE_WORDS, then TRACK_WORDS
+  words with m_track's checks (LOCKED all along, the rate, no checker error or sync loss, |edge error| at most
+  PHASE_MAX_CODES), and the trajectory: the RTL's code and loop_track's state (ENGAGED, RELEASED, F) word by
+  word, from the start code's load, equal to model.loop.Loop(1, mode=m) with its holdoff following the
+  register and its tracking the sequencer's state (holdoff_codes_equal); the specification's loop, QR's
+  threshold in the mode, the phase path on every decision, F_KI 4, the latencies either side (and in HR
+  QR's pairs) miss (holdoff_others_differ).
+- m_holdoff_change: the mode's lane at +1000 ppm locked in the mode with HOLDOFF set; MODE = QR for 64 words
+  and back, with no SEQ_START. The RTL restarts the lock detector at each change of the mode in effect, so
+  LOCKED falls within CHANGE_FALL_WORDS of the write (the sequencer back in ACQUIRE, the lock-lost interrupt,
+  the tracking mode stopped with its state clear: LOOP_CFG reads HOLDOFF alone); after the return the sequencer
+  locks again on its own (ACQUIRE all the while, no restart, no load) and the mode acts again from the relock;
+  then TRACK_WORDS words locked, clean, within PHASE_MAX_CODES (change_lock_falls, change_reacquires,
+  change_tracks_after).
 - m_stuck: the model's "constant" pattern, STUCK_TIMEOUT 64: STUCK_ERR 64 to 68 words after the start, no lock.
 - mode_change (a QR lane at 0 ppm, the loop on): MODE resets to 0 and reads its field and the mode in effect;
   with OFFSET 5 applied, QR -> HR -> FR -> (a write of 3, ignored) -> QR: in each change the applied offset
