@@ -52,8 +52,9 @@ SEED = 41
 LOOP_CFG, HOLDOFF = 0x4C, 1
 ENGAGED = 1 << 8
 MAX_LOCK_WORDS = 1000
-SETTLE_WORDS = 512      # after lock: the frequency path learns the offset (released for its first
-                        # 250 words or so at +1000 ppm), and more
+SETTLE_WORDS = 512      # after lock: the frequency path learns the offset first (the mode released for
+                        # about its first 245 words at +1000 ppm on the model, a hand run of 2026-12-21,
+                        # build/co/scratch/fmodel.py), and more
 WINDOW_WORDS = 1024     # the window whose activity is read (8.192 us)
 COLUMNS = ["t_ps", "rst_n", "d8", "e8", "reg_addr", "reg_wdata", "reg_we", "reg_re",
            "clk125", "rot_se", "rot_so", "rot_w", "reg_rdata", "irq"]

@@ -4,9 +4,10 @@
 |---|---|
 | run_logic.py | bench `logic` (command, no corner): builds rtl/*.sv in Icarus, runs test_logic.py with cocotb, prints `failures`, `stuck_lane_error`, lock times and tracking rates |
 | test_logic.py | the cases (one cocotb test each), around model.lane.LaneModel with tests/cases/model_params_tt.json |
-| test_holdoff.py | the tracking mode's cases (LOOP_CFG.HOLDOFF; rtl/loop_holdoff.sv), the same way |
+| test_holdoff.py | the tracking mode's cases in QR (LOOP_CFG.HOLDOFF; rtl/loop_track.sv, the second-order loop), the same way |
 | test_modes.py | the data-rate modes' cases (MODE; HR and FR around the lane model of each mode, and the change of mode), the same way |
-| harness.py | clocks, reset, the register bus, one model call a clk250 edge with the controls the logic presents just after it |
+| harness.py | clocks, reset, the register bus (read_at: a read and the A edge that loaded it), one model call a clk250 edge with the controls the logic presents just after it; TrackMonitor: loop_track's HOLDOFF, ENGAGED, RELEASED and F at every edge |
+| replay.py | the RTL's code (and the tracking mode's state) word by word against model.loop.Loop on a case's record, and the other readings of the loop that must miss (tests/test_logic_replay.py) |
 | checks.py | the named checks, case by case; any not recorded as passed counts as failed |
 | words.py | word pairing, code unwrapping, rates (tests/test_logic_words.py) |
 | order.py | the order of change of the rotator controls, judged on a case's record (tests/test_logic_order.py): check `controls_in_order` |
@@ -15,9 +16,11 @@
 | tb_reset.sv, reset.tcl, unknowns.py | bench `logic_reset` (command, no corner): the reset test in Icarus and its count of unknown output bits (tests/test_logic_reset.py) |
 | rtl_check.tcl | `make rtl-check`: Yosys and Icarus with no warning, and a cell count |
 | activity.py, test_activity.py, tb_activity.sv | the switching of a locked, tracking lane for the flow bench's power figure: case `activity` on the RTL (the lane model at +1000 ppm, the tracking mode engaged, a window of 1,024 words with the bus idle; every input and output at every clk250 falling edge), replayed into the flow's routed netlist with the kit's cell models, outputs compared edge for edge, the VCD of every net and pin over the window (docs/flow.md, "Power"; tests/test_logic_activity.py); the window in the mission mode (the loop counts and the checker off), its data checked against PRBS7 in Python (activity.prbs7_breaks) |
+| test_long.py, run_long.py | the long runs (`make logic-long`, not in CI; below, "Long runs"; tests/test_logic_long.py) |
 | lock_codes.py, lock_run.py | the code the logic locks to on the lane model of one params file at 0 ppm, for the transistor lane (below; tests/test_logic_lock_codes.py) |
 
-Cases of bench `logic` (0 ppm unless named; fixed seeds; bounded by words):
+Cases of bench `logic` (0 ppm unless named; fixed seeds; bounded by words; the tracking mode's, the data-rate
+modes' and the long runs' below):
 
 - registers: reset values, ID, write and read back every writable register, the offset's clamp at both ends
   of OFFSET_MIN..OFFSET_MAX (read from rtl/giquart_logic.sv by checks.offset_range; each end, one inside, one
@@ -57,28 +60,57 @@ Cases of bench `logic` (0 ppm unless named; fixed seeds; bounded by words):
 - lock_timeout: LOCK_TIMEOUT of 40 words, shorter than two lock windows: LOCK_ERR and irq; W1C clears irq.
 - no_false_lock: the loop off, the edge samplers 4 codes from the crossings: no lock in 320 words.
 
-The tracking mode (LOOP_CFG.HOLDOFF, bench/logic/test_holdoff.py; its own functions and checks,
-checks.HOLDOFF_CASES):
+The tracking mode (LOOP_CFG.HOLDOFF, rtl/loop_track.sv: the second-order loop that the firmware sets after
+lock; bench/logic/test_holdoff.py, checks.HOLDOFF_CASES). Each case reads loop_track's HOLDOFF, ENGAGED,
+RELEASED and F at every clk250 edge (harness.TrackMonitor) and replays the RTL on model.loop.Loop word by word
+(replay.py: the model's holdoff following the register, its `tracking` the sequencer's state at the edge
+that takes each word's step, its state between words, Loop.engaged(), released() and f, against
+loop_track's before that edge). The figures are those of the bench's hand run build/co/logic_after (`signoff
+sim signoff/giquart.toml logic`, commit de926ac, RTL on the lane model, tt parameters):
 
 - holdoff_trajectory: +1000 ppm from reset. LOOP_CFG reads 0 at reset (holdoff_reset_off); the
-  specification's loop until lock and 320 words more, then LOOP_CFG = 0xFFFFFFFF (only HOLDOFF is writable)
-  for 1,400 words. The RTL's code word by word equals model.loop.Loop at the stated latency fed the same words,
-  the model's holdoff following the RTL's register and its `tracking` the RTL's sequencer state at the edge
-  that takes each word's step (holdoff_codes_equal: at least 400 words of each mode, more than 100 steps
-  blocked); the model's own verdict (engaged or not) equals the RTL's at every word (holdoff_engaged_equal);
-  off before TRACK, off for the first 256 words of tracking, engaged in every word from 64 words after the
-  write (holdoff_gate_timing); a model left in the specification's loop does not match
-  (holdoff_spec_differs); LOOP_CFG reads HOLDOFF, ENGAGED and the model's NET (holdoff_register_reads).
-- holdoff_track_p1000, _m1000, _p2000, _m2000, _p3000, _m3000: HOLDOFF written right after reset (the
-  logic keeps it off until 256 words of tracking); after lock and 512 words more, 2,048 words: LOCKED all
-  along, the code's mean rate within 5 % of the data's, no checker error or sync loss, |E0| at most 7 codes;
-  `_gate`: at +-1000 ppm engaged in every word of the window and the code's dither (less its line) at most
-  4.5 codes peak to peak; at +-2000 and +-3000 ppm (above the gate's 1,099 ppm) engaged in none.
-- holdoff_ramp: +1000 ppm with HOLDOFF on and the gate engaged (all of the last 256 words before the ramp),
-  then a ramp to +2500 ppm over 2,048 words (model.lane's ramp, 0.73 ppm a word) and 1,024 words there:
-  LOCKED all along, no checker error or sync loss, |E0| at most 7 codes, the gate released during the ramp
-  (its offset then printed as holdoff_ramp_release_ppm) and off in the last 512 words, the code's rate over
-  them within 5 % of the data's at +2500 ppm.
+  specification's loop until lock and 64 words more, then LOOP_CFG = 0xFFFFFFFF (HOLDOFF alone is writable)
+  for 768 words, 0 for 32 (the mode's state clears while the sequencer tracks) and HOLDOFF again for 256,
+  LOOP_CFG read every 32 words. The RTL's code word by word equals the model's (holdoff_codes_equal: 1,224
+  words, 230 of the specification's loop and 994 in the mode, 152 decisions blocked by the hold-off, 0
+  misses); its state at every word (holdoff_state_equal: 542 words engaged, 452 released, the release while
+  F learns the offset after each start of the mode, F from 0 to -276; 0 misses); the mode acts (ENGAGED or
+  RELEASED, one of them) exactly where HOLDOFF and TRACK hold, and F is 0 from the edge after one where it
+  did not (holdoff_acts_in_track); each of the 33 reads of LOOP_CFG gives HOLDOFF, ENGAGED, RELEASED and FREQ
+  as the model and loop_track hold them at the A edge that loaded it, bits 7:1 and 15:10 zero, 18 of them
+  engaged and 14 released (holdoff_register_reads); the model of another reading misses
+  (holdoff_others_differ: the specification's loop 1,972 code and state misses, the phase path on every
+  decision 1,566, F_KI 4 for 6 1,964, latencies 0 and 2 799 and 798).
+- holdoff_track_p1000, _m1000, _p2000, _m2000, _p3000, _m3000: HOLDOFF written right after reset (the mode
+  acts from lock on); after lock and 512 words (+-1000 ppm: the frequency path learns the offset) or 256
+  words (+-2000, +-3000) more, a window of 1,024 or 512 words: LOCKED all along (TRACK at every word),
+  the code's mean rate within 5 % of the data's (-0.2558 / +0.2562, -0.5105 / +0.5133, -0.7658 / +0.7707
+  codes a word), no checker error or sync loss, |E0| at most 7 codes (2.48 / 2.16, 4.47 / 4.00, 4.65 /
+  4.84). `_mode`: at +-1000 ppm ENGAGED in every word of the window (1,025 of 1,025 both ways), FREQ within
+  24 of the offset's -256 x / (1 + x) x 1024 (-261.9 / +262.4) in every word (-270..-252 / +258..+270) and
+  its mean within 6 (-263.2 / +264.2), and the code's dither less its line at most 4.5 codes peak to peak
+  (4.12 / 3.22). The tolerances: F moves by 6 a phase step; on the model (model.loop on the lane model,
+  QR, seeds 1 to 3, 3,500 words from 500 words after the mode started, a hand run of 2026-12-21,
+  build/co/scratch/fdev.py, not committed) F stayed within +-16 of the offset's wherever the mode was
+  engaged, so four steps (24, 94 ppm) and one step for the mean. At +-2000 and +-3000 ppm (beyond F_MAX's
+  1,144 ppm) FREQ's mean within 12 of its limit (-293.4 / +293.4, -297.6 / +297.8 against -+300), at the
+  limit in a quarter of the words at least (260 / 257, 399 / 410 of 513) and the mode released in some
+  words (448 / 449, 513 / 513 of 513).
+- holdoff_ramp: +1000 ppm with HOLDOFF on, the mode engaged in all of the last 256 words before the ramp,
+  then a ramp to +2500 ppm over 2,048 words (model.lane's ramp, 0.73 ppm a word) from word 1,000 and 512
+  words there: LOCKED all along, no checker error or sync loss (55,296 bits: no slip), |E0| at most 7 codes
+  (5.10), the code's rate over the last 512 words within 5 % of the data's at +2500 ppm (-0.6383 against
+  -0.6384); ramp_mode: released in some words of the ramp and after (2,008; the first at 1,331 ppm,
+  holdoff_ramp_release_ppm) and FREQ's mean over the last 512 words within 12 of its limit (-296.1).
+- holdoff_sj_0p5mhz, holdoff_sj_10mhz: +1000 ppm with sinusoidal jitter on the transmitter (model.lane's
+  sj: 2 UI pp at 0.5 MHz; 0.3 UI pp at 10 MHz), HOLDOFF after reset, lock, 512 words, a window of 1,024
+  words (four periods at 0.5 MHz): LOCKED held, no checker error or sync loss (16,384 bits each), and the
+  RTL's code and state equal to the model's word for word from the start code's load (1,682 words, 1,553 in
+  the mode; 0 misses). At 0.5 MHz the mode is released in 1,405 of those words (916 of the window's: the
+  jitter's steepest slope, 0.40 codes a word on the offset's 0.26, is beyond what the engaged paths slew,
+  F_MAX's 0.29 and a phase step in four words at most) and |E0| reaches
+  5.82 codes; at 10 MHz it is engaged in 1,426, released in none of the window's, |E0| 4.91 (printed, not
+  judged: holdoff_sj_released_words_*, holdoff_sj_phase_max_*).
 
 Every case also checks that the controls the logic presented after each edge were those the harness gave
 the model (controls_as_given).
@@ -108,11 +140,34 @@ of the mode's first edge sampler (HR D0, FR D1; harness.Bench's mode). Short, by
 - hr_track_p1000, _m1000, fr_track_p1000, _m1000: lock (from code 40 at +1000 ppm, from 0 at -1000), then
   256 words: LOCKED all along, the code's mean rate within 5 % of the data's, no checker error or sync
   loss, BIT_COUNT = bits a word x words, |edge error| at most 8 codes (a quarter of HR's UI, an eighth of
-  FR's). Figures track_rate_*, track_phase_max_*. In the +1000 ppm cases also the trajectory: the RTL's code
-  word by word, from the start code's load through acquisition, lock and the window (at least 300 words,
-  more than 20 steps), equals model.loop.Loop(latency 1, mode) fed the same words; latencies 0 and 2 do not
-  match, nor does HR on QR's pairs or FR with each word's own count (the lead not carried). Figures
-  trajectory_words_hr / _fr.
+  FR's). Figures track_rate_*, track_phase_max_*. In the +1000 ppm cases also the trajectory of the
+  specification's loop: the RTL's code word by word, from the start code's load through acquisition, lock
+  and the window (at least 300 words, more than 20 steps: 380 in HR, 390 in FR), equals
+  model.loop.Loop(latency 1, mode) fed the same words; latencies 0 and 2 do not match, nor does the old rule
+  in the mode (QR's threshold, a lead of more than three, for the majority: 373 misses in HR, 383 in FR) nor
+  HR on QR's pairs (373). Figures trajectory_words_hr / _fr.
+- hr_holdoff_p1000, _m1000, fr_holdoff_p1000, _m1000: the tracking mode in the mode: MODE and HOLDOFF
+  written, lock (as above), 256 words, then 256 words with the checks of the cases above (the rate -0.2557 /
+  +0.2583 in HR, -0.2585 / +0.2573 in FR; |edge error| at most 3.37 / 3.60 and 4.35 / 3.31 codes), and the
+  trajectory with the mode's state: the RTL's code and loop_track's ENGAGED, RELEASED and F word by word
+  from the start code's load (633 to 659 words, 536 in the mode; 0 misses) equal to model.loop.Loop(1, mode,
+  holdoff following the register) (holdoff_codes_equal); the specification's loop, QR's threshold in the
+  mode, the phase path on every decision, F_KI 4, the latencies either side and in HR QR's pairs each miss
+  (634 to 1,181 misses; holdoff_others_differ). The mode releases more often in HR and FR than in QR (8 to
+  231 words of the 256-word window; the majority decides on nearly every word, so runs of twelve come
+  sooner), with F up to its limit of 300 at times (figures holdoff_released_words_*, holdoff_freq_mean_*).
+- hr_holdoff_change, fr_holdoff_change: a change of the mode in effect while the lane tracks in the tracking
+  mode: the mode's lane at +1000 ppm locked in the mode with HOLDOFF set, 256 words (the mode acting in all
+  of the last 64), then MODE = QR for 64 words and back, with no SEQ_START. What the RTL does (rtl/
+  giquart_logic.sv restarts the lock detector on each change of the mode in effect): the mode in effect
+  changes 2 words after the write (the offset at 0), LOCKED falls 5 words after it, the sequencer goes back
+  to ACQUIRE with the lock-lost interrupt (STATUS 0x81, IRQ_STATUS 0x8), loop_track stops with its state
+  clear (LOOP_CFG reads 0x1: HOLDOFF alone) from the edge after; it cannot lock in the wrong mode within the
+  64 words (two windows of 64 are needed); after the return (2 words) the sequencer stays in ACQUIRE (201
+  words, no restart and no load) and locks again 133 words after the write back (two windows after the
+  second restart), the mode acting again from there; then 256 words locked, with no checker error or sync
+  loss, |edge error| at most 4.06 (HR) and 4.47 (FR) codes (change_lock_falls, change_reacquires,
+  change_tracks_after). Figures holdoff_change_fall_words_*, holdoff_change_relock_words_*.
 - hr_stuck, fr_stuck: the "constant" pattern with STUCK_TIMEOUT 64: STUCK_ERR 64 to 68 words after the start,
   no lock. Figures stuck_lane_error_hr / _fr.
 - mode_change (a QR lane, the loop on): MODE reads 0 at reset; with OFFSET 5, QR -> HR -> FR -> (a write of
@@ -137,6 +192,49 @@ where the code steps its way, but one word at most (then the loop's step that wa
 OFFSET_MIN must be reached within 2 |OFFSET_MIN| + 2 words and 0 again within |OFFSET_MIN| + 2, held after,
 no data rotator moving more than a code a word (offset_ramp_arrives), with controls_as_given and
 controls_in_order as every case of test_loads.py.
+
+## The bench's cost
+
+The CI bench (`signoff sim signoff/giquart.toml logic`) on this machine, run beside the bench as it was
+before the second-order loop (the tree of a0d9175 with its own RTL, build/co/old_tree) so that both met the
+same load (2026-12-21, about 5 of 8 cores busy with other work): 158.1 CPU s (user and system; 224 checks
+and 5 listed misses in 34 cocotb tests) before, 159.6 CPU s after (build/co/logic_after: 276 checks and the
+same 5 listed misses in 42 cocotb tests, 0 failures). Alone on a quieter machine the bench of a0d9175 took
+137 CPU s (build/co/logic_old_tree, load about 2). The tracking mode's ten cases in QR took 50.0 s of it (the
+case times of results.xml in the two runs), against 64.0 s for the old mode's eight; the six cases added in HR
+and FR 13.6 s; the others 92.4 s against 90.8 s. The long runs below are not in CI.
+
+## Long runs
+
+`make logic-long` (bench/logic/run_long.py; not in CI; its output folder build/logic_long, or
+LOGIC_LONG_OUT=DIR): the tracking mode that ships in every data-rate mode at +1000 and -1000 ppm for 40,000
+words (320 us) after lock, on the lane model with the tt parameters (test_long.py, seeds 301 to 306). Each
+case is its own cocotb process (two at once) on one build of the RTL; its checks (checks.LONG_CASES):
+LOCKED all along (TRACK at every word, no lock-lost interrupt), no checker error or sync loss and every word
+in sync (BIT_COUNT = bits a word x words: no slip), the mode's first edge sampler within 7 codes of the
+crossings in QR and 8 in HR and FR at every word (so never half a UI away: no slip), the code's mean rate
+within 5 % of the data's, the RTL's code and loop_track's state word by word equal to model.loop.Loop
+(replay.py) from the start code's load to the end, and the controls as given and in order. Each case's
+figures, its CPU (user and system of its process, from wait4) and wall time go to DIR/long.txt and
+DIR/long.json; any miss fails the target. The knob LOGIC_LONG_WORDS (a shorter run by hand) is printed as
+set and its figures are not these.
+
+Run of de926ac (build/logic_long, 2026-12-21, this machine with other work running; `run_long.py --jobs
+2`, the target's command): 42 of 42 checks passed, long_failures 0; 568.5 CPU s in all (89.8 to 101.0 a
+case), 280 s of wall time.
+
+| case | words | largest edge error (codes) | rate (codes a word; data's) | bits checked, errors | released words | F mean (least, greatest) | CPU s |
+|---|---|---|---|---|---|---|---|
+| long_qr_p1000 | 40,001 | 4.84 | -0.255745 (-0.255744) | 640,000, 0 | 1,084 | -263.9 (-300, 0) | 94.4 |
+| long_qr_m1000 | 40,001 | 4.30 | +0.256257 (+0.256256) | 640,000, 0 | 964 | +264.7 (6, 300) | 93.1 |
+| long_hr_p1000 | 40,001 | 5.32 | -0.255745 (-0.255744) | 320,000, 0 | 4,790 | -267.7 (-300, -18) | 101.0 |
+| long_hr_m1000 | 40,001 | 4.85 | +0.256257 (+0.256256) | 320,000, 0 | 3,584 | +268.0 (18, 300) | 100.4 |
+| long_fr_p1000 | 40,001 | 4.67 | -0.255745 (-0.255744) | 160,000, 0 | 2,519 | -265.8 (-300, -12) | 89.9 |
+| long_fr_m1000 | 40,001 | 4.66 | +0.256257 (+0.256256) | 160,000, 0 | 2,281 | +266.2 (18, 300) | 89.8 |
+
+The words counted from lock include the frequency path's learning of the offset (F from 0), which is
+where F's least (or greatest) and most of the released words of QR fall; HR and FR release again and
+again later (the majority decides on nearly every word), and F then touches its limit, with no error.
 
 ## The lock codes for the transistor lane (lock_codes.py)
 
