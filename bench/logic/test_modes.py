@@ -60,7 +60,7 @@ from harness import (  # noqa: E402
     MODE, OFFSET, ROT_CODES, SEQ_START, ST_ERROR, ST_TRACK, START_CODE, STATUS, STUCK_ERR, STUCK_TIMEOUT,
     WORD_COUNT, Bench, Results, TrackMonitor)
 from replay import misses, reading, replay  # noqa: E402
-from words import expected_rate, pair_words, ramp_path_ok, signed, slope, unwrap  # noqa: E402
+from words import expected_rate, ramp_path_ok, signed, slope, unwrap  # noqa: E402
 import order  # noqa: E402
 
 PARAMS_PATH = ROOT / "tests" / "cases" / "model_params_tt.json"

@@ -204,6 +204,16 @@ same 5 listed misses in 42 cocotb tests, 0 failures). Alone on a quieter machine
 case times of results.xml in the two runs), against 64.0 s for the old mode's eight; the six cases added in HR
 and FR 13.6 s; the others 92.4 s against 90.8 s. The long runs below are not in CI.
 
+## The planted fault
+
+tests/faults/logic_step_threshold.patch (a deliberate test bug: QR's decision in rtl/loop_step.sv at a lead
+of three or more for more than three; HR's and FR's majority as it is), checked by hand on clones of a425dee
+in build/co (2026-12-21): with it applied (build/co/fault_clone) the bench gives failures = 8 (row
+logic_bench missed): trajectory_codes_equal (778 misses of 803 words), holdoff_codes_equal and
+holdoff_state_equal (1,117 code and 896 state misses of 1,224), holdoff_register_reads, sj_0p5mhz_codes_equal
+and sj_10mhz_codes_equal, lock_start_codes' centred_c32 and offset_against_slew's offset_ramp_arrives; the
+clone without it (build/co/clean_clone) gives failures = 0 and the 5 listed misses.
+
 ## Long runs
 
 `make logic-long` (bench/logic/run_long.py; not in CI; its output folder build/logic_long, or
