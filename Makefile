@@ -85,8 +85,8 @@ logic-reset: venv
 
 # The logic's long runs (not in CI): the tracking mode in QR, HR and FR at +1000 and -1000 ppm for 40,000 words
 # after lock, each case its own cocotb process, two at once (bench/logic/run_long.py, test_long.py); each
-# case's checks, figures and CPU in LOGIC_LONG_OUT/long.txt; fails on any miss. About 8 CPU minutes a case on
-# this machine (bench/logic/README.md, "Long runs").
+# case's checks, figures and CPU in LOGIC_LONG_OUT/long.txt; fails on any miss. 90 to 101 CPU s a case, 280 s of
+# wall time in all on this machine (the run of de926ac, build/logic_long: bench/logic/README.md, "Long runs").
 LOGIC_LONG_OUT ?= build/logic_long
 logic-long: venv
 	$(PY) bench/logic/run_long.py --out $(LOGIC_LONG_OUT) --jobs 2
