@@ -202,8 +202,8 @@ and 5 listed misses in 34 cocotb tests) before, 159.6 CPU s after (build/co/logi
 same 5 listed misses in 42 cocotb tests, 0 failures). Alone on a quieter machine the bench of a0d9175 took
 137 CPU s (build/co/logic_old_tree, load about 2). The tracking mode's ten cases in QR took 50.0 s of it (the
 case times of results.xml in the two runs), against 64.0 s for the old mode's eight; the six cases added in HR
-and FR 13.6 s; the others 92.4 s against 90.8 s. The bench's run of 8c45fc5 (build/co/logic_final, alone, at a busier moment) gave every
-figure the same and took 169.9 CPU s. The long runs below are not in CI.
+and FR 13.6 s; the others 92.4 s against 90.8 s. The bench's run of 8c45fc5 (build/co/logic_final, alone,
+at a busier moment) gave every figure the same and took 169.9 CPU s. The long runs below are not in CI.
 
 ## The planted fault
 
