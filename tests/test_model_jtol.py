@@ -377,10 +377,16 @@ def test_bench_runs_and_run_lengths():
     assert b.run_list(0.1e6) == b.run_list(10e6) == [(1000.0, 1, 0.0), (-1000.0, 1, 0.0), (1000.0, 2, math.pi),
                                                       (-1000.0, 2, math.pi)]
     assert b.LOOPS == {"ship": True, "spec": False}
-    # the starts: the specification's loop above its slew line, the tracking mode a quarter of that (0.3 at least)
-    spec, ship = b.start_ui_pp(0.1e6, "qr", "spec"), b.start_ui_pp(0.1e6, "qr", "ship")
-    assert spec == pytest.approx(jtol.expected_uipp(0.1e6, "qr") + 0.25) and ship == pytest.approx(spec / 4)
-    assert b.start_ui_pp(10e6, "qr", "ship") == 0.3
+    # the starts: both loops 0.25 UI above the specification's slew line (the released tracking mode slews as
+    # it), at most the lane's largest amplitude; QR at 0.1 MHz 17.9 + 0.25 UI pp, HR's line a quarter of QR's
+    for f, m in ((0.1e6, "qr"), (1e6, "hr"), (10e6, "fr")):
+        spec, ship = b.start_ui_pp(f, m, "spec"), b.start_ui_pp(f, m, "ship")
+        assert spec == ship == pytest.approx(jtol.expected_uipp(f, m) + 0.25)
+    assert b.start_ui_pp(0.1e6, "qr", "ship") == pytest.approx(2814e-6 / (math.pi * 0.1e6 * 500e-12) + 0.25,
+                                                               rel=2e-3)
+    assert b.start_ui_pp(1e6, "hr", "ship") == pytest.approx(2906e-6 / (math.pi * 1e6 * 1e-9) + 0.25, rel=2e-3)
+    # where the line lies above the lane's largest amplitude the start is that amplitude
+    assert b.start_ui_pp(2e3, "qr", "ship") == b.a_max(2e3, "qr") == 50.0
     with pytest.raises(ValueError):
         b.start_ui_pp(1e6, "qr", "holdoff")
 

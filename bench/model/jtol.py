@@ -7,7 +7,8 @@ sinusoidal jitter (UI pp) at which the statistical estimate stays at or below 1e
 
 PARAMS.json: a model bench run's params (the quarter rate's; model.params.for_mode gives each mode's). The
 loops (--loops): 'ship', the tracking mode that the firmware sets after lock (model.track(..., holdoff=True),
-LOOP_CFG.HOLDOFF = 1, its rate gate opened during the settling words), and 'spec', the specification's loop
+LOOP_CFG.HOLDOFF = 1, the second-order loop, its frequency path settled on the offset during the settling
+words), and 'spec', the specification's loop
 (holdoff=False, LOOP_CFG.HOLDOFF = 0); the latency is the logic's (rtl/giquart_logic.sv's statement
 'latency_words = N', or given).
 
@@ -15,14 +16,13 @@ At each loop, mode and frequency: RUNS, seed 1 at jitter start phase 0 and seed 
 -1000 ppm (4 runs a point), the same runs at every amplitude tried (common random numbers: a run's noise and
 random jitter come from its seed, so two amplitudes differ by the jitter alone). Each run tracks
 run_words(f) words, at least PERIODS_HIGH (10) jitter periods from 1 MHz up, PERIODS_LOW (3) below, and at
-least MIN_WORDS (400), after SETTLE_WORDS (600) of settling from the reference code (the tracking mode's rate
-gate judges 256 words every 64 and opens after them, so that the measured words are the mode's). The estimate
+least MIN_WORDS (400), after SETTLE_WORDS (600) of settling from the reference code (the tracking mode's frequency
+path learns the +-1000 ppm offset in some 200 words, so that the measured words are the mode's). The estimate
 (model.jtol.estimate_point): the worst run's lane log10 BER (the mean of the mode's data samplers'); from
 NEIGHBOURS_FROM_HZ up the eye's neighbours move with the jitter (JitterEye, 8 phase bins). Search
-(model.jtol.search): two-figure amplitudes, from a start (the specification's loop: its slew line plus 0.25 UI;
-the tracking mode: a quarter of that, at least 0.3 UI pp) times or divided by FACTOR until the verdict changes,
-then bisection on the two-figure grid; it stops, by count, when the two ends are adjacent two-figure values
-or after MAX_POINTS amplitudes, and then checks CHECKS (0.95) x the passing end. Each point is its bracket:
+(model.jtol.search): two-figure amplitudes, from a start (both loops: the specification's slew line plus
+0.25 UI) times or divided by FACTOR until the verdict changes, then bisection on the two-figure grid; it stops,
+by count, when the two ends are adjacent two-figure values or after MAX_POINTS amplitudes, and then checks CHECKS (0.95) x the passing end. Each point is its bracket:
 the largest passing and the smallest failing amplitude tried (the curve's point the passing end); a fail below
 the passing end (an inverted bracket) is listed with the monotonic check's violations. A failing point's runs
 stop at the first run above 1e-12 (its value then a lower bound; --full runs them all), the run that was worst
@@ -71,8 +71,6 @@ COMPARE = {10e6: True, 50e6: False}     # frequency: the eye of the extra search
 FACTOR = 1.25
 MAX_POINTS = 14          # the search's count: amplitudes tried before the check
 START_ABOVE_SLEW_UI = 0.25
-SHIP_START_FRACTION = 0.25
-SHIP_START_MIN_UI = 0.3
 SETTLE_WORDS = 600
 SHORT_FREQ_HZ = 10e6
 CHECKS = (0.95,)         # a point at 0.95 x the passing end, checked after each search
@@ -108,13 +106,16 @@ def a_max(freq_hz, mode):
 
 def start_ui_pp(freq_hz, mode, loop):
     """Where a search starts (only that: the bracket does not depend on it where the estimate rises with the
-    amplitude): the specification's loop at its slew line plus START_ABOVE_SLEW_UI; the tracking mode, whose
-    rate gate hands the large slopes to the specification's loop with a lag, at SHIP_START_FRACTION of that,
-    at least SHIP_START_MIN_UI; both at most a_max."""
-    a0 = jtol.expected_uipp(freq_hz, mode) + START_ABOVE_SLEW_UI
-    if LOOPS[loop_name(loop)]:
-        a0 = max(SHIP_START_FRACTION * a0, SHIP_START_MIN_UI)
-    return min(a0, a_max(freq_hz, mode))
+    amplitude): both loops at the specification's slew line plus START_ABOVE_SLEW_UI, at most a_max. The
+    tracking mode starts there too: released (twelve decisions the same way in a row), it steps on every
+    decision as the specification's loop does, and that is what it does at the large amplitudes of the low
+    frequencies. Its old start, a quarter of this (at least 0.3 UI pp), was for the hold-off loop, whose rate
+    gate handed the large slopes to the specification's loop with a lag; on the second-order loop it would
+    cost six or seven passing amplitudes on the way up (in QR at 0.2 MHz the shipped loop passes 9.3 and fails
+    9.9 UI pp against a slew line of 8.96, at 1 MHz passes 2.0 and fails 2.2 against 1.79: the probe
+    build/co/probe_start, the model on the slow params of the clean-clone CI run of e1d6441)."""
+    loop_name(loop)
+    return min(jtol.expected_uipp(freq_hz, mode) + START_ABOVE_SLEW_UI, a_max(freq_hz, mode))
 
 
 def loop_name(loop):
