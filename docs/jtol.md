@@ -3,9 +3,11 @@
 How much sinusoidal jitter on the transmitter's timing the receiver takes, at each jitter frequency, in each
 data-rate mode (QR 2 Gb/s, HR 1 Gb/s, FR 500 Mb/s), at the slow corner, for both of the logic's loops:
 
-- **the tracking mode**, the loop that ships: the firmware sets LOOP_CFG.HOLDOFF = 1 after lock (a step
-  blocks a second step the same way for two words, engaged while the net slew over the last 256 words stays
-  at or below 72 codes, 1,099 ppm; model.track(..., holdoff=True));
+- **the tracking mode**, the loop that ships: the firmware sets LOOP_CFG.HOLDOFF = 1 after lock, a
+  second-order loop (model/loop.py, rtl/loop_track.sv; model.track(..., holdoff=True)): a frequency path F
+  that takes the steady offset (at most 1,144 ppm), a phase path that steps on two decisions and then drops
+  the next two words' decisions the same way (the hold-off), and a release: twelve decisions the same way in
+  a row let the mode go for 120 words, in which each decision is a step, as in the specification's loop;
 - **the specification's loop** (HOLDOFF = 0, the logic's reset value; model.track(..., holdoff=False)), which
   the binding rows take.
 
@@ -45,17 +47,19 @@ JTOL_PARAMS defaults to a slow model bench run's params.json (build/model/slow/s
   (the same seeds, the same start phases), and a run's noise and random jitter come from its seed alone
   (model.lane draws the same numbers a call whatever the amplitude), so two amplitudes differ by the jitter
   alone (and by what the loop then does with it); both start phases put the jitter's offset at bit 0 at
-  zero, so every amplitude starts from the same reference code. Each run settles 600 words from the reference code (the tracking mode's rate gate judges the last
-  256 words every 64 and opens after them, so that the measured words are the mode's; the record's
-  engaged_words shows it), then tracks at least ten jitter periods from 1 MHz up, three below (a run of three
-  periods already passes every phase of the jitter), and at least 400 words.
+  zero, so every amplitude starts from the same reference code. Each run settles 600 words from the
+  reference code (the tracking mode's frequency path learns the +-1000 ppm offset in some 200 words, so that
+  the measured words are the mode's; the record's engaged_words counts the measured words in which the mode
+  was engaged, not released), then tracks at least ten jitter periods from 1 MHz up, three below (a run of
+  three periods already passes every phase of the jitter), and at least 400 words.
 - **Search** (`model.jtol.search`): every amplitude tried has two significant figures (0.34, 0.35, 1.1, 18, ...).
-  From a start (the specification's loop: its slew line below plus 0.25 UI; the tracking mode: a quarter of
-  that, at least 0.3 UI pp; a start only), up by 1.25 while it passes or down while it fails, until the verdict
-  changes; then bisection on the two-figure grid (the value nearest the bracket's geometric mean). **Stopping
-  rule, by count**: the bracket's ends are adjacent two-figure values (no two-figure amplitude lies between
-  them), or 14 amplitudes have been tried, whichever comes first; then a check at 0.95 x the passing end
-  (rounded, skipped where tried already). A failing point's runs stop at the first run above 1e-12, the worst
+  From a start (both loops: the specification's slew line below plus 0.25 UI, at most the lane's largest
+  amplitude; a start only: the tracking mode, released, slews as the specification's loop, and its old start
+  at a quarter of that was for the old hold-off loop), up by 1.25 while it passes or down while it fails,
+  until the verdict changes; then bisection on the two-figure grid (the value nearest the bracket's geometric
+  mean). **Stopping rule, by count**: the bracket's ends are adjacent two-figure values (no two-figure
+  amplitude lies between them), or 14 amplitudes have been tried, whichever comes first; then a check at
+  0.95 x the passing end (rounded, skipped where tried already). A failing point's runs stop at the first run above 1e-12, the worst
   run of the last point first (its value then a lower bound).
 - **Each point is its bracket**: the largest passing and the smallest failing amplitude tried, to two
   significant figures; the curve's point is the passing end. Where a fail lies below the passing end (the
@@ -74,156 +78,172 @@ JTOL_PARAMS defaults to a slow model bench run's params.json (build/model/slow/s
 
 ## Expected slope (the specification's loop)
 
-The specification's loop steps at most one code (31.25 ps) a word (8 ns), 3,906 ppm. A word steps only where
-early or late lead by more than three, so the loop's fastest slew in a mode is 3,906 ppm times the fraction of
-words that can step with every transition voting alike (`model.jtol.slew_ppm`, on PRBS7): QR 124 of 127 words,
-3,814 ppm; HR (8 pairs a word) 0.661, 2,584 ppm; FR (4 bits a word, its count carried over words, a step each
-four transitions) 0.425, 1,661 ppm (docs/failures/model-jtol-slew-per-mode.md). Against +-1000 ppm the loop
-follows the jitter while its largest slope, pi A f UI, stays below slew - 1000 ppm:
+The specification's loop steps at most one code (31.25 ps) a word (8 ns), 3,906 ppm. Each word is one
+decision: in QR early or late must lead by more than three, in HR and FR the majority (any lead), so the
+loop's fastest slew in a mode is 3,906 ppm times the fraction of words that can decide with every transition
+voting alike (`model.jtol.slew_ppm`, on PRBS7): QR 124 of 127 words (more than three transitions), 3,814 ppm;
+HR (8 pairs a word) every word has a transition, 3,906 ppm; FR (4 pairs a word) 0.945 of the words, 3,691 ppm.
+(The loops of the sweep this one replaces decided HR's words on a lead of more than three too, 2,584 ppm, and
+carried FR's count over words, 1,661 ppm: docs/failures/model-jtol-slew-per-mode.md.) Against +-1000 ppm the
+loop follows the jitter while its largest slope, pi A f UI, stays below slew - 1000 ppm:
 
     A_pp(f) ~ (slew_ppm - 1000) 1e-6 / (pi f UI)      (-20 dB a decade; the dotted lines of the plot)
 
 At high frequencies the loop no longer follows and the tolerance flattens to the eye's own margin. The
-tracking mode has no such line of its own: engaged, it slews at most one code in three words (1,302 ppm; less
-on PRBS7, and in FR below the 1,000 ppm offset: docs/failures/jtol-tracking-mode.md), and
-its rate gate hands a net slew above 1,099 ppm over 256 words back to the specification's loop, judged every
-64 words; so at low frequencies the mode holds while the jitter's slope and the offset stay within the gate,
-and beyond it the specification's loop takes over a gate's lag late.
+tracking mode takes the same line at low frequencies: engaged, its frequency path holds the offset and its
+phase path steps at most once in four words of decisions the same way (a step on two decisions, then two
+words' such decisions dropped), but a jitter slope it cannot follow gives twelve decisions the same way in a
+row, which release it, and released it steps on every decision as the specification's loop does (F still
+adding its frequency steps, a word stepping at most one code all the same). So at low frequencies its
+tolerance is the specification's loop's (in the sweep below the same or up to 12 % above it, 3 % below in HR
+at 2 MHz), and where the jitter's slope is small against what the engaged path follows, its own.
 
 ## Results: slow corner, model
 
 The slow params.json of the clean-clone CI run of e1d6441 (its model bench:
-build/signoff/giquart/spec/model/slow/params.json of that clone), on the code of 6ce4b0a,
-in two parts on two processes each:
+build/signoff/giquart/spec/model/slow/params.json of that clone, the same file as the clean-clone CI run of
+5db4ced's), on the code of eb086f6 (the second-order tracking mode, each mode's word one decision), in two
+parts on two processes each:
 
-    make jtol JTOL_PARAMS=that file JTOL_OUT=build/co/jtol_qr JTOL_MODES=qr JTOL_JOBS=2      # 1,127 s wall, 2,129 CPU s
-    make jtol JTOL_PARAMS=that file JTOL_OUT=build/co/jtol_hrfr JTOL_MODES=hr,fr JTOL_JOBS=2 # 1,942 s wall, 3,623 CPU s
+    make jtol JTOL_PARAMS=that file JTOL_OUT=build/co/jtol_all JTOL_JOBS=2                                   # 2,779 s wall, 5,506 CPU s
+    make jtol JTOL_PARAMS=that file JTOL_OUT=build/co/jtol_qr714 JTOL_MODES=qr JTOL_FREQS_MHZ=7,14 JTOL_JOBS=2 # 76 s wall, 137 CPU s
 
-Both loops, the three modes, ten frequencies from 50 kHz to 50 MHz: 60 searches, 414 amplitudes, 5,752 CPU s
-(3,069 s wall on two processes, one part after the other). The plot was drawn from both parts with
-`make jtol-plot JTOL_JSONS="build/co/jtol_qr/jtol.json build/co/jtol_hrfr/jtol.json build/co/jtol_qr714/jtol.json"`,
-the last a third part, QR at 7 and 14 MHz on one process (`bench/model/jtol.py ... --modes qr --freqs-mhz
-7,14 --jobs 1`: 134 s wall, 133 CPU s, on the code of 762c1f7), whose rows are in the tables below. Every search stopped
-with adjacent ends but one (FR's tracking mode at 50 kHz, by count: no amplitude passed). Each cell is the
-bracket, pass / fail, in UI pp of the mode's UI (QR 500 ps, HR 1 ns, FR 2 ns); the curve's point is the
-passing end; N: the eye's neighbours moved by the jitter (20 MHz up).
+Both loops, the three modes, ten frequencies from 50 kHz to 50 MHz, and QR at 7 and 14 MHz: 64 searches, 441
+amplitudes, 5,643 CPU s (2,855 s wall on two processes, one part after the other; the sweep this one replaces
+took 5,752 CPU s for 414 amplitudes). Every search stopped with adjacent ends (none by count). The plot was
+drawn from both parts with `make jtol-plot JTOL_JSONS="build/co/jtol_all/jtol.json
+build/co/jtol_qr714/jtol.json"`. Each cell is the bracket, pass / fail, in UI pp of the mode's UI (QR 500 ps,
+HR 1 ns, FR 2 ns); the curve's point is the passing end; N: the eye's neighbours moved by the jitter (20 MHz
+up); !: an inverted bracket (a fail below the passing end).
 
 **The tracking mode (LOOP_CFG.HOLDOFF = 1, the loop that ships)**; engaged: the share of the measured words
-with the hold-off engaged at the passing end (the least of its four runs; FR 1.00 wherever it passed):
+in which the mode was engaged, not released, at the passing end (the least of its four runs):
 
-| f (MHz) | QR | HR | FR | engaged (QR, HR) |
+| f (MHz) | QR | HR | FR | engaged (QR, HR, FR) |
 |---:|---:|---:|---:|---:|
-| 0.05 | 13 / 14 | 8.8 / 8.4 (inverted) | none passed / 0.032 | 0.54, 0.53 |
-| 0.1 | 3.6 / 3.7 | 2.2 / 2.3 | 0.23 / 0.24 | 0.56, 0.56 |
-| 0.2 | 1.4 / 1.5 | 0.91 / 0.92 | 0.34 / 0.35 | 0.58, 0.59 |
-| 0.5 | 0.79 / 0.80 | 0.60 / 0.61 | 0.40 / 0.41 | 1.00, 1.00 |
-| 1 | 0.52 / 0.53 | 0.49 / 0.50 | 0.34 / 0.35 | 1.00, 1.00 |
-| 2 | 0.45 / 0.46 | 0.41 / 0.42 | 0.39 / 0.40 | 1.00, 1.00 |
-| 5 | 0.31 / 0.32 | 0.40 / 0.41 | 0.40 / 0.41 | 1.00, 1.00 |
-| 7 | 0.34 / 0.35 | | | 1.00 |
-| 10 | 0.34 / 0.35 | 0.40 / 0.41 | 0.41 / 0.42 | 1.00, 1.00 |
-| 14 | 0.30 / 0.31 | | | 1.00 |
-| 20 | 0.35 / 0.36 N | 0.41 / 0.42 N | 0.41 / 0.42 N | 1.00, 1.00 |
-| 50 | 0.37 / 0.38 N | 0.41 / 0.42 N | 0.42 / 0.43 N | 1.00, 1.00 |
+| 0.05 | 38 / 39 | 19 / 20 | 10 / 11 | 0.10, 0.12, 0.10 |
+| 0.1 | 19 / 20 | 10 / 11 | 5.6 / 5.7 | 0.08, 0.06, 0.05 |
+| 0.2 | 9.8 / 9.9 | 5.4 / 5.5 | 3.0 / 3.1 | 0.04, 0.02, 0.01 |
+| 0.5 | 4.1 / 4.2 | 2.4 / 2.5 | 1.5 / 1.6 | 0.00, 0.00, 0.00 |
+| 1 | 2.0 / 2.1 | 1.4 / 1.5 | 0.96 / 0.97 | 0.00, 0.00, 0.00 |
+| 2 | 1.1 / 1.2 | 0.84 / 0.85 | 0.72 / 0.73 | 0.00, 0.00, 0.00 |
+| 5 | 0.45 / 0.46 | 0.58 / 0.59 | 0.66 / 0.67 | 0.00, 0.00, 0.00 |
+| 7 | 0.48 / 0.49 | | | 1.00 |
+| 10 | 0.56 / 0.53 ! | 0.54 / 0.55 | 0.54 / 0.55 | 1.00, 1.00, 1.00 |
+| 14 | 0.50 / 0.51 | | | 1.00 |
+| 20 | 0.52 / 0.53 N | 0.53 / 0.54 N | 0.55 / 0.56 N | 1.00, 1.00, 1.00 |
+| 50 | 0.58 / 0.59 N | 0.61 / 0.62 N | 0.64 / 0.65 N | 1.00, 1.00, 1.00 |
 
 **The specification's loop (HOLDOFF = 0)**; ratio: the passing end over the slew line:
 
 | f (MHz) | QR | HR | FR | ratio (QR, HR, FR) |
 |---:|---:|---:|---:|---:|
-| 0.05 | 36 / 37 | 11 / 12 | 2.9 / 3.0 | 1.00, 1.09, 1.38 |
-| 0.1 | 18 / 19 | 5.9 / 6.0 | 1.7 / 1.8 | 1.00, 1.17, 1.62 |
-| 0.2 | 9.3 / 8.8 (inverted) | 3.2 / 3.3 | 1.1 / 1.2 | 1.04, 1.27, 2.09 |
-| 0.5 | 3.8 / 3.9 | 1.5 / 1.6 | 0.71 / 0.72 | 1.06, 1.49, 3.37 |
-| 1 | 1.8 / 1.9 | 0.93 / 0.94 | 0.56 / 0.57 | 1.00, 1.84, 5.32 |
-| 2 | 0.98 / 0.99 | 0.60 / 0.61 | 0.51 / 0.52 | 1.09, 2.38, 9.70 |
-| 5 | 0.45 / 0.46 | 0.39 / 0.40 | 0.47 / 0.48 | 1.26, 3.87, 22.3 |
+| 0.05 | 36 / 37 | 19 / 20 | 9.7 / 9.8 | 1.00, 1.03, 1.13 |
+| 0.1 | 18 / 19 | 10 / 11 | 5.2 / 5.3 | 1.00, 1.08, 1.21 |
+| 0.2 | 9.3 / 8.8 ! | 5.4 / 5.5 | 2.9 / 3.0 | 1.04, 1.17, 1.35 |
+| 0.5 | 3.8 / 3.9 | 2.4 / 2.5 | 1.5 / 1.6 | 1.06, 1.30, 1.75 |
+| 1 | 1.8 / 1.9 | 1.4 / 1.5 | 0.96 / 0.97 | 1.00, 1.51, 2.24 |
+| 2 | 0.98 / 0.99 | 0.87 / 0.88 | 0.70 / 0.71 | 1.09, 1.88, 3.27 |
+| 5 | 0.45 / 0.46 | 0.52 / 0.53 | 0.56 / 0.57 | 1.26, 2.81, 6.54 |
 | 7 | 0.27 / 0.28 | | | 1.06 |
-| 10 | 0.20 / 0.21 | 0.37 / 0.38 | 0.48 / 0.49 | 1.12, 7.34, 45.6 |
+| 10 | 0.20 / 0.21 | 0.46 / 0.47 | 0.56 / 0.57 | 1.12, 4.97, 13.1 |
 | 14 | 0.30 / 0.31 | | | 2.34 |
-| 20 | 0.43 / 0.44 N | 0.48 / 0.49 N | 0.49 / 0.50 N | 4.80, 19.0, 93.2 |
-| 50 | 0.36 / 0.37 N | 0.47 / 0.48 N | 0.51 / 0.52 N | 10.0, 46.6, 242 |
+| 20 | 0.43 / 0.44 N | 0.54 / 0.55 N | 0.58 / 0.59 N | 4.80, 11.7, 27.1 |
+| 50 | 0.36 / 0.37 N | 0.46 / 0.47 N | 0.53 / 0.54 N | 10.0, 24.9, 61.9 |
 
-- **The specification's loop** follows its slew line in QR from 50 kHz to 2 MHz (ratio 1.00 to 1.09) and
-  lies above it by up to 26 % at 5 to 10 MHz; QR's dip at 7 to 14 MHz (0.20 UI pp at 10 MHz, below the 0.36
-  to 0.43 at 20 and 50 MHz) is there as in the sweep this one replaces (the specification's loop alone, on
-  the slow params of the clean-clone CI run of f942779: 0.20 UI pp at 10 MHz). HR and FR lie above their
-  lines, the more the wider their eye's margin, and flatten to 0.37 to 0.51 UI pp from 5 MHz up.
-- **The tracking mode** is far below the specification's loop at low frequencies: QR 3.6 against 18 UI pp
-  at 0.1 MHz (a fifth), 0.79 against 3.8 at 0.5 MHz; HR 2.2 against 5.9 at 0.1 MHz. At 50 to 200 kHz its
-  hold-off was engaged in only 53 to 59 % of the measured words at the passing end: its rate gate hands the
-  steepest part of each jitter period to the specification's loop. From 5 MHz up both loops flatten near the
-  eye's own margin; the tracking mode is better in QR at 10 MHz (0.34 against 0.20) and in HR at 5 and
-  10 MHz (0.40 against 0.39 and 0.37), about level in QR at 50 MHz, and worse by 0.06 to 0.14 UI pp in QR
-  at 5 and 20 MHz, HR at 20 and 50 MHz and FR from 2 MHz up.
-- **FR's tracking mode cannot hold +-1000 ppm**: its search at 50 kHz passed nowhere down to 0.032 UI pp, and
-  without any jitter its positions drift by about 88 ps each 6 us until it slips (build/co/fr_nojitter);
-  its figures at 0.1 to 1 MHz are bounded by the run's length as much as by the jitter: with ten periods
-  at 0.1 MHz (12,500 words) nothing passed down to 0.018 UI pp (build/co/repro fr_ship01_p10)
-  (docs/failures/jtol-tracking-mode.md).
-- **Inverted brackets** (a fail below the passing end; listed in the parts' jtol.txt with every
-  non-monotonic pair): the specification's loop in QR at 0.2 MHz (8.8 fails at 10^-11.0, seed 1 at -1000 ppm,
-  where 9.2 and 9.3 pass at 10^-90 and 10^-50; the largest pass below every fail is not known: none was tried
-  below 8.8) and the tracking mode in HR at 50 kHz (8.4 fails at 10^-3.0, a slip of seed 1 at +1000 ppm,
-  where 8.7 and 8.8 pass). Near the slew limit single runs lose or keep lock by the alignment of the pattern,
-  the dither and the jitter; the common random numbers make each point's runs the same, not the estimate
-  monotonic in the amplitude. Non-monotonic pairs with both on the same side of the target (no effect on
-  the bracket): QR's specification's loop at 2, 5 and 50 MHz, FR's tracking mode at 2 MHz, HR's
-  specification's loop at 20 MHz (jtol.txt).
-- The eye's own margin at the high frequencies (both loops 0.36 to 0.51 UI pp at 50 MHz) is where a
-  loop that does not follow ends: tests/test_model_jtol.py checks on a synthetic eye that a loop that cannot
-  track gives a bracket at twice the eye's own margin.
+- **The tracking mode now follows the specification's slew line at low frequencies**: QR 38 / 39 UI pp at
+  50 kHz and 19 / 20 at 0.1 MHz (the line 35.8 and 17.9), HR 19 and 10, FR 10 and 5.6. There the jitter's
+  slope gives runs of twelve decisions the same way, and the mode is released most of the time: in the run
+  with the fewest engaged words it was engaged in 0 to 12 % of the measured words from 50 kHz to 5 MHz (in
+  none from 0.5 to 5 MHz), released in the rest. So it is the specification's loop with the frequency path
+  beside it: its brackets equal the specification's loop's in HR from 50 kHz to 1 MHz, in FR at 0.5 and
+  1 MHz and in QR at 5 MHz, lie 3 to 12 % above them elsewhere up to 2 MHz (QR 2.0 / 2.1 against 1.8 / 1.9 at
+  1 MHz, 1.1 / 1.2 against 0.98 / 0.99 at 2 MHz), and 3 % below in HR at 2 MHz (0.84 against 0.87); at 5 MHz
+  HR and FR lie above (0.58 against 0.52, 0.66 against 0.56).
+- **From 7 MHz up the tracking mode stays engaged** in every measured word at the passing end. In QR it is
+  the better loop there: 0.48 to 0.58 UI pp (0.43 at 10 MHz on its safe end, below) against the
+  specification's loop's 0.20 to 0.43, whose dip at 7 to 14 MHz it does not have. In HR and FR at 10, 20 and
+  50 MHz: HR 0.54, 0.53, 0.61 against 0.46, 0.54, 0.46; FR 0.54, 0.55, 0.64 against 0.56, 0.58, 0.53 (the
+  tracking mode a grid step or three below in HR at 20 MHz and FR at 10 and 20 MHz).
+- **The specification's loop in QR is unchanged** (its rule is the same) and gives the very brackets of the
+  sweep this one replaces at all twelve frequencies, the same runs on the same params: the common random
+  numbers make the sweep repeat. In HR and FR the word's majority (the old loops: a lead of more than three,
+  FR's lead carried over words) raises its slew line to 3,906 and 3,691 ppm, and its tolerance with it: HR
+  19 against 11 UI pp at 50 kHz, 1.4 against 0.93 at 1 MHz; FR 9.7 against 2.9 at 50 kHz, 0.96 against 0.56
+  at 1 MHz; from 5 MHz up HR 0.46 to 0.54 (0.37 to 0.48 before) and FR 0.53 to 0.58 (0.47 to 0.51).
+- **FR's tracking mode holds +-1000 ppm**: every FR search passed (the old mode's at 50 kHz passed nowhere
+  down to 0.032 UI pp: docs/failures/jtol-tracking-mode.md); its frequency path takes the offset.
+- **Inverted brackets** (listed in build/co/jtol_all/jtol.txt with every non-monotonic pair): the
+  specification's loop in QR at 0.2 MHz, as before (8.8 fails at 10^-11.0, seed 1 at -1000 ppm, where 9.2
+  and 9.3 pass; none was tried below 8.8), and the tracking mode in QR at 10 MHz: 0.53 UI pp fails at
+  10^-1.7 (seed 2 at +1000 ppm, phase pi: the mode engaged in 149 of the 400 measured words, released in the
+  rest, the data samplers' positions spread from 355 to 856 ps, a whole UI), where 0.54, 0.55 and 0.56 pass with the
+  mode engaged in every word of every run (10^-32 to 10^-47) and 0.43 passes at 10^-155; the largest pass
+  below every fail is 0.43. A run of twelve decisions the same way at 10 MHz released the mode into the
+  specification's loop for 120 words (ten jitter periods) where that loop takes only 0.20 UI pp, and the run
+  slipped. Non-monotonic pairs with both on the same side of the target (no effect on the bracket): the
+  tracking mode in QR at 0.2 and 20 MHz, HR at 50 MHz, FR at 2 and 20 MHz (jtol.txt).
+- The eye's own margin at the high frequencies (0.36 to 0.64 UI pp at 50 MHz) is where a loop that does not
+  follow ends: tests/test_model_jtol.py checks on a synthetic eye that a loop that cannot track gives a
+  bracket at twice the eye's own margin.
 
-## Against the earlier hand figures (QR)
+## The loop that ships against the aim
 
-An earlier hand run of the model (model.track with holdoff True / False on the slow params of a clean-clone CI
-run of an earlier commit, +-1000 ppm, seeds 1 and 2, 600 settling words, the amplitude bisected to 5 %; its
-run folder is not in this tree) gave, UI pp, against this sweep's brackets (build/co/jtol_qr; the slow
-params of e1d6441):
+The aim at each frequency: at least the larger of the two old loops' passing ends (the old specification's
+loop and the old tracking mode, from the sweep this one replaces, on the same params, the code of 6ce4b0a and
+762c1f7: this page as of d0ceebe), and in QR at least 0.3 UI pp from 1 MHz up. The figure judged is the
+tracking mode's passing end here, or where its bracket is inverted the largest pass below every fail; met
+where it is at least the aim. UI pp of the mode's UI:
 
-| f (MHz) | 0.1 | 0.2 | 0.5 | 1 | 2 | 5 | 10 |
-|---|---:|---:|---:|---:|---:|---:|---:|
-| specification's loop, earlier | 18.4 | 9.21 | 3.79 | 2.18 | 0.95 | 0.44 | 0.21 |
-| specification's loop, here | 18 / 19 | 9.3 / 8.8 | 3.8 / 3.9 | 1.8 / 1.9 | 0.98 / 0.99 | 0.45 / 0.46 | 0.20 / 0.21 |
-| tracking mode, earlier | 4.02 | 1.47 | 0.80 | 0.52 | 0.41 | 0.34 | 0.34 |
-| tracking mode, here | 3.6 / 3.7 | 1.4 / 1.5 | 0.79 / 0.80 | 0.52 / 0.53 | 0.45 / 0.46 | 0.31 / 0.32 | 0.34 / 0.35 |
+| f (MHz) | QR aim | QR here | HR aim | HR here | FR aim | FR here |
+|---:|---:|---:|---:|---:|---:|---:|
+| 0.05 | 36 (spec.) | 38, met | 11 (spec.) | 19, met | 2.9 (spec.) | 10, met |
+| 0.1 | 18 (spec.) | 19, met | 5.9 (spec.) | 10, met | 1.7 (spec.) | 5.6, met |
+| 0.2 | 9.3 (spec.) | 9.8, met | 3.2 (spec.) | 5.4, met | 1.1 (spec.) | 3.0, met |
+| 0.5 | 3.8 (spec.) | 4.1, met | 1.5 (spec.) | 2.4, met | 0.71 (spec.) | 1.5, met |
+| 1 | 1.8 (spec.) | 2.0, met | 0.93 (spec.) | 1.4, met | 0.56 (spec.) | 0.96, met |
+| 2 | 0.98 (spec.) | 1.1, met | 0.60 (spec.) | 0.84, met | 0.51 (spec.) | 0.72, met |
+| 5 | 0.45 (spec.) | 0.45, met (at the aim; 0.46 fails) | 0.40 (mode) | 0.58, met | 0.47 (spec.) | 0.66, met |
+| 7 | 0.34 (mode) | 0.48, met | | | | |
+| 10 | 0.34 (mode) | 0.43, met (0.56 is the passing end, 0.53 fails) | 0.40 (mode) | 0.54, met | 0.48 (spec.) | 0.54, met |
+| 14 | 0.30 (both, and the 0.3 floor) | 0.50, met | | | | |
+| 20 | 0.43 (spec.) | 0.52, met | 0.48 (spec.) | 0.53, met | 0.49 (spec.) | 0.55, met |
+| 50 | 0.37 (mode) | 0.58, met | 0.47 (spec.) | 0.61, met | 0.51 (spec.) | 0.64, met |
 
-Ten of the fourteen agree within the earlier figure's 5 % and this grid's step. Where they differ, each
-was rerun with one or two settings changed (build/co/repro, run.py there: the sweep's search_task with the
-changes named):
+(spec.: the old specification's loop set the aim; mode: the old tracking mode; the 0.3 UI pp floor in QR from
+1 MHz up is below the old loops' larger figure at every frequency but 14 MHz, where both old loops and the
+floor give 0.30.) The aim is met in every mode at every frequency of the sweep, on the model at slow. The
+closest: QR at 5 MHz, where the tracking mode is released in every word of its worst run at the passing end
+and equals the specification's loop (0.45 / 0.46 both, the aim 0.45: met with no margin on this two-figure
+grid); QR from 50 kHz to 0.5 MHz, 5 to 8 % above the aim (the specification's slew line sets both); HR at
+20 MHz 10 %, FR at 10 and 20 MHz 12 to 13 %; QR at 10 MHz on its safe end, 0.43 against 0.34 (the passing end
+0.56 lies above a fail at 0.53). Not shown here: any corner but slow, any offset but +-1000 ppm,
+the transistors.
 
-- **The specification's loop at 1 MHz (2.18 against 1.8 / 1.9)**: the run's length. With three jitter
-  periods (400 words) instead of ten, the same search gives 2.2 / 2.3 (build/co/repro spec1_p3). With ten,
-  a late period fails: at 2.0 UI pp, seed 1 at -1000 ppm, the first 400 measured words give 10^-205 and the
-  ninth of the ten periods 10^-2 (build/co/diag_1mhz: each period's estimate and worst position; 1.9 UI pp
-  fails in the tenth, 1.8 holds in all ten). The worst of ten periods sets the figure, so the longer run is
-  the stricter, and at 1 MHz the specification's loop ends on its slew line (ratio 1.00) rather than 22 %
-  above it.
-- **The tracking mode at 5 MHz (0.34 against 0.31 / 0.32)**: seed 2's start phase of the jitter. With phase
-  0 for both seeds the search gives 0.33 / 0.34 (build/co/repro ship5_ph00): another realisation of the
-  loop's dither against the jitter moves the bracket by about 6 %, the whole difference.
-- **The tracking mode at 2 MHz (0.41 against 0.45 / 0.46)**: not traced to one setting. With phase 0 for
-  both seeds 0.43 / 0.44 (ship2_ph00), and with three periods as well 0.43 / 0.44 (ship2_ph00_p3); 0.41
-  passes in both (10^-15.3, 10^-15.1; the sweep did not try it and passed 0.43 and 0.45), so the earlier
-  figure lies below these passing ends, within the earlier run's 5 % of 0.43; the earlier run's own start
-  phases and amplitudes tried are not known here.
-- **The tracking mode at 0.1 MHz (4.02 against 3.6 / 3.7)**: where the search lands on a run that is not
-  monotonic in the amplitude. Here 3.7 fails by a hair (10^-11.9, seed 1 at -1000 ppm, phase 0) and the
-  bisection stops; with phase 0 for both seeds the search tries 3.9, 4.0 and 4.1, which pass (10^-37 to
-  10^-24, the same seed 1 run among them), and gives 4.1 / 4.2 (build/co/repro ship01_ph00), the earlier
-  figure. The failing run at 3.7 (seed 1 at -1000 ppm, phase 0) is in both sets of runs and fails there
-  whichever set it is in (the same run at the same amplitude), so 4.1 has a fail below it that its search
-  did not try; 3.6 is the safe end.
-- The specification's loop at 0.2 MHz agrees at its passing end (9.2 and 9.3 pass) but has a fail at 8.8
-  below it (10^-11.0), the same with phase 0 for both seeds (build/co/repro spec02_ph00): a bisection to 5 %
-  that never tries 8.8 does not meet it.
+The sweep this one replaces (the old loops; this page as of d0ceebe) also set its QR brackets against earlier
+hand figures and traced each difference (the run's length at 1 MHz, the jitter's start phase, a
+non-monotonic run at 0.1 MHz); its figures for the specification's loop in QR stand, as the same brackets
+came out here.
 
 ## The model bench's figures
 
 The model bench (bench/model.tcl, at slow) runs `bench/model/jtol.py --short --loops ship` as a side
 process beside the bring-up and the estimates: **jtol_uipp_10mhz**, the tracking mode that ships, QR at
 10 MHz with the sweep's runs there (seeds 1 and 2 at start phases 0 and pi, +-1000 ppm, 400 words after
-600), printed as the bracket's passing end with jtol_fail_uipp_10mhz its failing end and jtol_engaged_10mhz
-the share of words with the hold-off engaged. `--loops ship,spec` (by hand) adds jtol_uipp_10mhz_spec.
+600), printed as the bracket's passing end with jtol_fail_uipp_10mhz its failing end, jtol_monotonic_10mhz
+(0 where a fail lies below the passing end or the estimate falls as the amplitude rises) and jtol_engaged_10mhz
+the share of words with the mode engaged, not released. `--loops ship,spec` (by hand) adds
+jtol_uipp_10mhz_spec.
+
+**On the second-order loop** (`.venv/bin/python bench/model/jtol.py --short PARAMS.json`, the slow params of
+the clean-clone CI run of e1d6441, the code of eb086f6, one process; build/co/jtol_short.log):
+jtol_uipp_10mhz = 0.56, jtol_fail_uipp_10mhz = 0.53, jtol_points_10mhz = 8, jtol_monotonic_10mhz = 0,
+jtol_engaged_10mhz = 1.000, jtol_cpu_s 55.3 (55.9 s wall). It is the sweep's QR point at 10 MHz (the same
+search, the same runs): the passing end 0.56 lies above a fail at 0.53, where one run released the mode and
+slipped (Results, inverted brackets); the largest pass below every fail is 0.43, which the bench does not
+print. The model bench itself was not run at slow on this code here; its figure is this script's.
+
+The figures below are the old tracking mode's (the hold-off loop with a rate gate), for the record:
 
 What was chosen, and why: the one search it replaces (the specification's loop, three seeds and start
 phases, 2 % bisection) cost about 60 CPU s (the clean-clone CI run of e1d6441: jtol_cpu_s 61.0). Both loops
@@ -232,9 +252,9 @@ amplitudes) and 0.20 / 0.21 (8 amplitudes) in 89 CPU s, and in a run of the mode
 processes (build/co/model_slow_two, the tree of dd5c888; the machine loaded, the bench's tail on one core)
 the same figures in 56.7 and 56.1 CPU s, 113 in all, about twice the budget. So the bench keeps the
 tracking mode's figure alone, near the cost it had, and the specification's loop's at 10 MHz (0.20 / 0.21)
-is make jtol's with the rest of both curves. At 10 MHz the tracking mode is the better of the two (0.34
-against 0.20); its shortfall is at low frequencies and in FR, which the bench's one figure does not show.
-The bench as it is now, run at slow (`signoff sim signoff/giquart.toml model --corner slow
+is make jtol's with the rest of both curves. At 10 MHz the old tracking mode was the better of the two (0.34
+against 0.20); its shortfall was at low frequencies and in FR, which the bench's one figure did not show.
+The bench then, run at slow (`signoff sim signoff/giquart.toml model --corner slow
 --out build/co/model_slow -j 1` on two cores, the tree of 762c1f7): jtol_uipp_10mhz = 0.34
 (jtol_fail_uipp_10mhz = 0.35, 6 amplitudes, jtol_engaged_10mhz = 1.000), jtol_cpu_s 47.6, jtol_s 48.4,
 the bench's tail 171.1 s (175.7 in the clean-clone CI run of e1d6441).
@@ -243,8 +263,10 @@ the bench's tail 171.1 s (175.7 in the clean-clone CI run of e1d6441).
 
 ![Jitter tolerance, slow corner, model, both loops](plots/jtol_slow.png)
 
-docs/plots/jtol_slow.png: made by bench/model/plot_jtol.py from build/co/jtol_qr/jtol.json,
-build/co/jtol_hrfr/jtol.json and build/co/jtol_qr714/jtol.json (the sweep above, on the slow params.json of the clean-clone CI run of e1d6441);
+docs/plots/jtol_slow.png: made by bench/model/plot_jtol.py (`make jtol-plot`) from build/co/jtol_all/jtol.json
+and build/co/jtol_qr714/jtol.json (the sweep above, on the code of eb086f6 and the slow params.json of the
+clean-clone CI run of e1d6441);
 model, slow corner; one panel a mode, the tracking mode solid, the specification's loop dashed, each point's
 bracket as a bar, hollow markers where the eye's neighbours moved, red rings at inverted brackets, a hollow
-triangle at the smallest failing amplitude where none passed, the specification's loop's slew line dotted.
+triangle at the smallest failing amplitude where none passed (none here), the specification's loop's slew
+line dotted.

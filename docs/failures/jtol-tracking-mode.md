@@ -38,3 +38,23 @@ Fix: none here. This measurement calls model.track(..., holdoff=True / False) an
 mode drops into it: `make jtol` then judges it on the same runs. No row judges the jitter tolerance; the model
 bench prints jtol_uipp_10mhz (the tracking mode, QR, 10 MHz), where it is the better of the two loops, so
 the bench's figure does not show this shortfall.
+
+## After the second-order tracking mode
+
+The tracking mode was then made a second-order loop (a frequency path that takes the offset, a phase path
+on two decisions with a hold-off, a release after twelve decisions the same way; model/loop.py). `make jtol`
+on the same slow params (build/co/jtol_all and build/co/jtol_qr714, the code of eb086f6; docs/jtol.md has the
+tables) gives:
+
+1. **FR holds +-1000 ppm**: every FR search passed, 10 / 11 UI pp at 50 kHz (none passed before), 5.6 / 5.7
+   at 0.1 MHz (0.23 / 0.24 before).
+2. **QR and HR at low frequencies follow the specification's slew line**: QR 19 / 20 UI pp at 0.1 MHz (3.6 /
+   3.7 before; the specification's loop 18 / 19), 4.1 / 4.2 at 0.5 MHz (0.79 / 0.80); HR 10 / 11 at 0.1 MHz
+   (2.2 / 2.3). The mode is released in most measured words there (in the run with the fewest engaged words,
+   engaged in 0 to 12 % from 50 kHz to 5 MHz).
+3. **Left: a release at 10 MHz can slip** (QR): 0.53 UI pp fails at 10^-1.7 (seed 2 at +1000 ppm, the mode
+   engaged in 149 of 400 measured words, the positions over a whole UI) where 0.54 to 0.56 pass with the mode
+   engaged throughout; released, it is the specification's loop for 120 words, which at 10 MHz takes 0.20 UI
+   pp. The bracket is inverted (0.56 / 0.53); the largest pass below every fail, 0.43, still exceeds both old
+   loops' 0.34. Not worked on here (the loop is not this measurement's to change); the model bench's
+   jtol_uipp_10mhz prints the passing end, 0.56, with jtol_monotonic_10mhz = 0.
