@@ -177,9 +177,9 @@ in which the mode was engaged, not released, at the passing end (the least of it
   specification's loop in QR at 0.2 MHz, as before (8.8 fails at 10^-11.0, seed 1 at -1000 ppm, where 9.2
   and 9.3 pass; none was tried below 8.8), and the tracking mode in QR at 10 MHz: 0.53 UI pp fails at
   10^-1.7 (seed 2 at +1000 ppm, phase pi: the mode engaged in 149 of the 400 measured words, released in the
-  rest, the data samplers' positions spread from 355 to 856 ps, a whole UI), where 0.54, 0.55 and 0.56 pass with the
-  mode engaged in every word of every run (10^-32 to 10^-47) and 0.43 passes at 10^-155; the largest pass
-  below every fail is 0.43. A run of twelve decisions the same way at 10 MHz released the mode into the
+  rest, the data samplers' positions spread from 355 to 856 ps, a whole UI), where 0.54, 0.55 and 0.56
+  pass with the mode engaged in every word of every run (10^-32 to 10^-47) and 0.43 passes at 10^-155; the
+  largest pass below every fail is 0.43. A run of twelve decisions the same way at 10 MHz released the mode into the
   specification's loop for 120 words (ten jitter periods) where that loop takes only 0.20 UI pp, and the run
   slipped. Non-monotonic pairs with both on the same side of the target (no effect on the bracket): the
   tracking mode in QR at 0.2 and 20 MHz, HR at 50 MHz, FR at 2 and 20 MHz (jtol.txt).
