@@ -103,9 +103,9 @@ centred offsets (the model's margin_ui); the model bench prints the specificatio
 The logic's MODE register (0x50) selects QR (2 Gb/s, the reset value), HR (1 Gb/s) or FR (500 Mb/s): the same
 eight samplers and four rotators, with the roles of their samples changed (von Bueren et al., section III.B
 and Fig. 3): in HR the edge samples are not read, the even data samples act as edges and the odd ones as
-data (8 pairs a word); in FR the odd data samples are alternately edge and data (4 pairs), and the loop's
-count carries over words (a word's own count could not follow +-1000 ppm there:
-docs/failures/fr-per-word-count.md). OFFSET moves ROT3 against ROT1 in HR and no sampling point in FR. The
+data (8 pairs a word); in FR the odd data samples are alternately edge and data (4 pairs). In QR a word's
+decision is a lead of more than three (the specification's rule), in HR and FR the word's majority (the
+paper's "single early or late signal after majority voting"; docs/failures/fr-per-word-count.md). OFFSET moves ROT3 against ROT1 in HR and no sampling point in FR. The
 definitions are model/modes.py and rtl/README.md ("Data-rate modes"); the datasheet gives the registers,
 the figures per mode and the jitter tolerance.
 

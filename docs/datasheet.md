@@ -403,27 +403,28 @@ at or below 1e-12 (noise 1.37 mV rms and 2 ps rms random jitter assumed, as sect
 jitter start phases 0 and pi, the same runs at every amplitude; 600 settling words, then ten jitter periods a
 run from 1 MHz up (three below, at least 400 words); from 20 MHz up the eye's neighbouring bits move with the
 jitter too. Model, `make jtol` in two parts on the slow corner's parameters of the clean-clone CI run of
-e1d6441 (2026-12-21, build/co/jtol_qr and build/co/jtol_hrfr: 3,069 s wall, 5,752 CPU s on two processes;
-docs/jtol.md, plot docs/plots/jtol_slow.png). Passing ends (the failing end is the next two-figure value up
-unless marked):
+e1d6441 (the same file as that of 5db4ced), the code of eb086f6 (2026-12-21, build/co/jtol_all and
+build/co/jtol_qr714: 2,855 s wall, 5,643 CPU s on two processes; docs/jtol.md, plot docs/plots/jtol_slow.png).
+Passing ends (the failing end is the next two-figure value up unless marked):
 
 | f (MHz) | 0.05 | 0.1 | 0.2 | 0.5 | 1 | 2 | 5 | 10 | 20 | 50 |
 |---|---|---|---|---|---|---|---|---|---|---|
-| QR, tracking mode (UI pp of 500 ps) | 13 | 3.6 | 1.4 | 0.79 | 0.52 | 0.45 | 0.31 | 0.34 | 0.35 | 0.37 |
+| QR, tracking mode (UI pp of 500 ps) | 38 | 19 | 9.8 | 4.1 | 2.0 | 1.1 | 0.45 | 0.56 (0.53 fails; 0.43 below every fail) | 0.52 | 0.58 |
 | QR, specification's loop | 36 | 18 | 9.3 (8.8 fails) | 3.8 | 1.8 | 0.98 | 0.45 | 0.20 | 0.43 | 0.36 |
-| HR, tracking mode (of 1 ns) | 8.8 (8.4 fails) | 2.2 | 0.91 | 0.60 | 0.49 | 0.41 | 0.40 | 0.40 | 0.41 | 0.41 |
-| HR, specification's loop | 11 | 5.9 | 3.2 | 1.5 | 0.93 | 0.60 | 0.39 | 0.37 | 0.48 | 0.47 |
-| FR, tracking mode (of 2 ns) | none (0.032 fails) | 0.23 | 0.34 | 0.40 | 0.34 | 0.39 | 0.40 | 0.41 | 0.41 | 0.42 |
-| FR, specification's loop | 2.9 | 1.7 | 1.1 | 0.71 | 0.56 | 0.51 | 0.47 | 0.48 | 0.49 | 0.51 |
+| HR, tracking mode (of 1 ns) | 19 | 10 | 5.4 | 2.4 | 1.4 | 0.84 | 0.58 | 0.54 | 0.53 | 0.61 |
+| HR, specification's loop | 19 | 10 | 5.4 | 2.4 | 1.4 | 0.87 | 0.52 | 0.46 | 0.54 | 0.46 |
+| FR, tracking mode (of 2 ns) | 10 | 5.6 | 3.0 | 1.5 | 0.96 | 0.72 | 0.66 | 0.54 | 0.55 | 0.64 |
+| FR, specification's loop | 9.7 | 5.2 | 2.9 | 1.5 | 0.96 | 0.70 | 0.56 | 0.56 | 0.58 | 0.53 |
 
-Not met by the loop that ships, and no row judges it: at low jitter frequencies the tracking mode tolerates a
-fifth (QR, 0.1 MHz) to a third (HR) of the specification's loop's jitter, and in FR it cannot hold +-1000 ppm
-at all over a long run (its positions drift by about 88 ps each 6 us without jitter until it slips):
-docs/failures/jtol-tracking-mode.md. The specification's loop follows its slew line, (slew - 1,000 ppm) /
-(pi f UI) with a slew of 3,814 / 2,584 / 1,661 ppm in QR / HR / FR on PRBS7, within 0 to 9 % in QR up to 2 MHz;
-HR and FR lie above theirs. Both loops flatten towards the eye's own margin from about 5 MHz, 0.31 to 0.51
-UI pp but for QR's specification's loop at 10 MHz (0.20). The model bench prints at slow jtol_uipp_10mhz = 0.34 (the tracking mode, QR, 10 MHz, the
-sweep's figure; a run of the model bench at slow, build/co/model_slow).
+The loop that ships (the second-order tracking mode) tolerates, at every frequency and in every mode, at
+least the larger of the two loops before it (the earlier hold-off mode and the specification's loop as they
+were; docs/jtol.md, "The loop that ships against the aim"), and in QR at least 0.3 UI pp from 1 MHz up; QR at
+5 MHz only at the aim (0.45, 0.46 fails). At low frequencies it is released and slews as the specification's
+loop, on its slew line, (slew - 1,000 ppm) / (pi f UI) with a slew of 3,814 / 3,906 / 3,691 ppm in QR / HR /
+FR on PRBS7 (HR and FR a step on each word's majority). QR at 10 MHz has an inverted bracket: a release there
+(twelve decisions the same way) hands a run to the specification's loop, which takes 0.20 UI pp at 10 MHz
+(docs/failures/jtol-tracking-mode.md). The model bench prints at slow jtol_uipp_10mhz, the tracking mode's passing end at QR and 10 MHz
+(0.56 on these params by bench/model/jtol.py --short, build/co/jtol_short.log; section 8 gives the CI run's).
 
 ## 7. Area
 
@@ -519,8 +520,10 @@ jitter tolerance of `make jtol` (docs/jtol.md).
   minutes) and 213 CPU minutes, each bench about a fifth dearer on a slower host; on 2 cores (`taskset -c 0,1`) e1d6441 was green in
   87.9 minutes, within the 90 aimed at, and f2a9349 in 105.4 minutes with six processes of other work on the other
   cores (not measured on an idle machine since; docs/lane-cost.md, "CI at less CPU", with what was tried).
-- The jitter tolerance is of the model at slow alone. The tracking mode that ships tolerates far less
-  low-frequency jitter than the specification's loop (QR at 0.1 MHz 3.6 against 18 UI pp), and in FR it
-  does not hold +-1000 ppm over a 65 us run even without jitter (section 6, Jitter tolerance;
-  docs/failures/jtol-tracking-mode.md). Two of the 60 brackets are inverted (a fail below the passing end:
-  QR's specification's loop at 0.2 MHz, HR's tracking mode at 50 kHz).
+- The jitter tolerance is of the model at slow alone, on two seeds a point. Two of its 64 brackets are
+  inverted (a fail below the passing end: QR's specification's loop at 0.2 MHz, QR's tracking mode at
+  10 MHz, where a release hands a run to the specification's loop; docs/failures/jtol-tracking-mode.md).
+- The tracking mode can release at +-1000 ppm with no jitter (twelve decisions the same way out of its own
+  dither): on the model in 2 of 5 runs of 4,000 words at slow, tt and fast (docs/loop.md), for 60 to 100
+  words each, which took those runs' margin to 0.20 to 0.24 UI; on the RTL's long runs some 1,000 of
+  40,000 words in QR and 2,300 to 4,800 in HR and FR (bench/logic/README.md, "Long runs"), with no error.
