@@ -165,15 +165,41 @@ def pack_words(words):
     return rot_se, rot_so, rot_w
 
 
+def _fields(se, so, w):
+    """One rotator's (se, so, w) lists as the integers of its fields in the packed controls (bit i = element i)."""
+    return (sum(int(b) << i for i, b in enumerate(se)), sum(int(b) << i for i, b in enumerate(so)),
+            sum(int(b) << i for i, b in enumerate(w)))
+
+
+# sequence()'s two words for every step of at most one code, as packed fields: {(code, new_code): (after A,
+# after B)}, each (se, so, w) integers. A table of the code map, made at import from sequence() itself, so that
+# pack_sequenced (the lane model's controls at every clk250 edge) does no list work.
+_SEQ_FIELDS = {}
+for _c in range(CODES):
+    for _n in ((_c - 1) % CODES, _c, (_c + 1) % CODES):
+        _SEQ_FIELDS[(_c, _n)] = tuple(_fields(*word) for word in sequence(_c, _n))
+
+
 def pack_sequenced(codes, new_codes, edge):
     """The packed controls of ROT0..ROT3 after the A edge (edge "A") or the B edge ("B") of a word whose step
-    takes the rotators from `codes` to `new_codes` (each at most one code), by sequence()."""
+    takes the rotators from `codes` to `new_codes` (each at most one code), by sequence() (its words from the
+    table _SEQ_FIELDS for plain int codes; anything else goes through sequence() and pack_words, which check
+    it)."""
     if edge not in ("A", "B"):
         raise ValueError(f"edge is 'A' or 'B', not {edge!r}")
     if len(codes) != ROTATORS or len(new_codes) != ROTATORS:
         raise ValueError("four rotator codes before and after")
-    words = [sequence(c, n)[0 if edge == "A" else 1] for c, n in zip(codes, new_codes)]
-    return pack_words(words)
+    k = 0 if edge == "A" else 1
+    rot_se = rot_so = rot_w = 0
+    for r, (c, n) in enumerate(zip(codes, new_codes)):
+        f = _SEQ_FIELDS.get((c, n)) if type(c) is int and type(n) is int else None
+        if f is None:
+            return pack_words([sequence(c, n)[k] for c, n in zip(codes, new_codes)])
+        se, so, w = f[k]
+        rot_se |= se << (4 * r)
+        rot_so |= so << (4 * r)
+        rot_w |= w << (8 * r)
+    return rot_se, rot_so, rot_w
 
 
 def rotator_codes(code, offset):

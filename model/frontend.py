@@ -13,6 +13,11 @@ gives the error of the whole chain against that run.
 import numpy as np
 
 
+# pads()'s work arrays are kept up to this many elements each (the lane model's call: 16 instants x the kernel's
+# 83 points x about 25 bits, 33,000; the statistical eye's grids are larger and get arrays of their own)
+WORK_MAX = 1 << 17
+
+
 class FrontEnd:
     """x(t) at the pads and y(t) at the sampler inputs for bits starting at t_k with symbols a_k."""
 
@@ -21,6 +26,12 @@ class FrontEnd:
         self.pulse = np.asarray(params.pulse_in_v, float)
         self.c = params.pulse_in_dc_v
         self.span = (len(self.pulse) - 1) * self.dt
+        # the pulse's interval ends p_i and p_(i+1) at index i + 1, for i = 0 .. len - 2, with 0 at both ends of
+        # each table (the intervals before the pulse and from its last point on): pads()
+        zero = np.zeros(1)
+        self._p_lo = np.concatenate([zero, self.pulse[:-1], zero])
+        self._p_hi = np.concatenate([zero, self.pulse[1:], zero])
+        self._buf = None
         self.fx = np.asarray(params.buf_in_v, float)
         self.fy = np.asarray(params.buf_out_v, float)
         self.tau = params.buf_tau_s
@@ -41,15 +52,41 @@ class FrontEnd:
         return int(np.ceil(self.span / self.ui)) + 1
 
     def pads(self, t, tk, a):
-        """x at times t (any shape) from bits starting at tk (1-D) with symbols a (+-1): c + sum_k a_k p(t - t_k)."""
+        """x at times t (any shape) from bits starting at tk (1-D) with symbols a (+-1): c + sum_k a_k p(t - t_k).
+
+        p is the pulse linearly interpolated between its points, p(s) = p_i (1 - f) + p_(i+1) f at s = (i + f) dt,
+        and 0 outside [0, span). The two ends of each interval come from the tables _p_lo and _p_hi, indexed by
+        i + 1 with the index clipped to the tables' ends, which hold 0: the same figures, to the last bit, as a
+        mask of the intervals inside the pulse (what this function did before), in about half the passes over
+        the arrays (the lane model calls it at each CLK250 edge)."""
         t = np.asarray(t, float)
-        d = (t.reshape(-1, 1) - np.asarray(tk, float).reshape(1, -1)) / self.dt
-        i0 = np.floor(d).astype(np.int64)
-        frac = d - i0
-        ok = (i0 >= 0) & (i0 < len(self.pulse) - 1)
-        i0c = np.clip(i0, 0, len(self.pulse) - 2)
-        p = np.where(ok, self.pulse[i0c] * (1.0 - frac) + self.pulse[i0c + 1] * frac, 0.0)
-        return (self.c + p @ np.asarray(a, float)).reshape(t.shape)
+        tk = np.asarray(tk, float)
+        shape = (t.size, tk.size)
+        d, i0, lo, hi, idx = self._work(shape)
+        np.subtract(t.reshape(-1, 1), tk.reshape(1, -1), out=d)
+        d /= self.dt
+        np.floor(d, out=i0)
+        idx[...] = i0                             # whole numbers: the cast is exact
+        idx += 1
+        frac = np.subtract(d, i0, out=d)
+        self._p_lo.take(idx, mode="clip", out=lo)
+        self._p_hi.take(idx, mode="clip", out=hi)
+        lo *= np.subtract(1.0, frac, out=i0)
+        hi *= frac
+        lo += hi
+        return (self.c + lo @ np.asarray(a, float)).reshape(t.shape)
+
+    def _work(self, shape):
+        """Work arrays of `shape` for pads(): four float and one index array, C-ordered views of buffers kept
+        by the front end for the lane model's small calls (up to WORK_MAX elements; a larger call gets its own),
+        so that each CLK250 edge allocates none."""
+        n = shape[0] * shape[1]
+        if n > WORK_MAX:
+            return [np.empty(shape) for _ in range(4)] + [np.empty(shape, np.intp)]
+        if self._buf is None or self._buf[0].size < n:
+            size = max(n, 2 * (self._buf[0].size if self._buf is not None else 0), 1024)
+            self._buf = [np.empty(min(size, WORK_MAX)) for _ in range(4)] + [np.empty(min(size, WORK_MAX), np.intp)]
+        return [b[:n].reshape(shape) for b in self._buf]
 
     def limit(self, x):
         """u = f(x), rx_inbuf's static transfer curve (held flat beyond the swept range)."""

@@ -113,6 +113,7 @@ class LaneModel:
         self.offsets = np.asarray(params.offsets_v)
         self.droop_v = np.asarray(params.droop_v)
         self.droop_len = len(self.droop_v) * params.droop_dt_s
+        self._offsets16 = np.tile(self.offsets, 2)   # the trip points of a call's two cycles
         self.k = 0              # calls so far
         self.u0 = None          # ROT0's unwrapped code
         self.codes_now = None   # the codes in effect (mod 64)
@@ -298,7 +299,8 @@ class LaneModel:
         y = self.waveform(t)
         if self.sigma_v > 0:
             y = y + self.sigma_v * self.rng.standard_normal(t.shape)
-        q = (y > np.tile(self.offsets, len(t) // 8)).astype(int)
+        trip = self._offsets16 if len(t) == 16 else np.tile(self.offsets, len(t) // 8)
+        q = (y > trip).astype(int)
         return q, t
 
     def cycle(self, rot_se, rot_so, rot_w):

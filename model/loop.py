@@ -59,6 +59,8 @@ F_MAX = 300            # |F| at most: 300/1024 codes a word, 1,144 ppm
 
 def bits_of(word, count=WORD_BITS, name="word"):
     """The bits of a word as a list of 0/1, bit 0 first: from an integer (bit i = element i) or a sequence."""
+    if type(word) is int and 0 <= word < (1 << count):       # the common case first (the loop's own words)
+        return [(word >> i) & 1 for i in range(count)]
     if isinstance(word, bool):
         raise ValueError(f"{name} is an integer or a sequence of {count} bits, not {word!r}")
     if isinstance(word, numbers.Integral):
@@ -90,8 +92,12 @@ def votes(d_word, e_word, prev_d15, mode="qr"):
     e = bits_of(e_word, name="e_word")
     if prev_d15 not in (0, 1) or isinstance(prev_d15, float):
         raise ValueError(f"prev_d15 is a bit 0/1, not {prev_d15!r}")
+    return _votes(d, e, int(prev_d15), mode)
+
+
+def _votes(d, e, prev, mode):
+    """votes() on checked bit lists d and e and a previous bit prev (0/1)."""
     early = late = 0
-    prev = int(prev_d15)
     src = {"d": d, "e": e}
     for which, ie, idata in modes.pairs(mode):
         if d[idata] != prev:
@@ -107,6 +113,8 @@ def step(early, late, mode="qr"):
     """A word's decision in a mode: +1 (delay the clock) if early - late passes THRESHOLDS[mode], -1 if late -
     early does, else 0 (QR: a lead of more than three, the specification's rule; HR and FR: the majority)."""
     for n, v in (("early", early), ("late", late)):
+        if type(v) is int and 0 <= v <= WORD_BITS:
+            continue
         if isinstance(v, bool) or not isinstance(v, numbers.Integral) or not 0 <= v <= WORD_BITS:
             raise ValueError(f"{n} is a vote count 0..16, not {v!r}")
     t = THRESHOLDS[modes.check(mode)]
@@ -182,7 +190,7 @@ class Loop:
         tracking: whether the logic's sequencer is in TRACK where this word's step is taken (the tracking
         mode acts only there; the model bench's loop tracks throughout). It matters only with holdoff."""
         d = bits_of(d_word, name="d_word")
-        early, late = votes(d, e_word, self.prev_d15, self.mode)
+        early, late = _votes(d, bits_of(e_word, name="e_word"), self.prev_d15, self.mode)
         self.prev_d15 = d[-1]
         dec = step(early, late, self.mode)
         on = rel = False
@@ -236,14 +244,14 @@ class Loop:
 
     def cycle(self, d8, e8):
         """Take one 250 MHz transfer (8-bit D and E, bit 0 the oldest); every second one completes a word."""
-        d = bits_of(d8, 8, "d8")
-        e = bits_of(e8, 8, "e8")
+        d = word_of(bits_of(d8, 8, "d8"))
+        e = word_of(bits_of(e8, 8, "e8"))
         self.cycled = True
         if self.half is None:
             self.half = (d, e)
             return None
         (d0, e0), self.half = self.half, None
-        return self.word(d0 + d, e0 + e)
+        return self.word(d0 | d << 8, e0 | e << 8)
 
     def codes(self):
         """The codes of ROT0..ROT3 now."""

@@ -119,3 +119,30 @@ def test_unpack_phase_kept_answers_are_fresh_and_checked():
     for _ in range(2):
         with pytest.raises(ValueError):
             codemap.unpack_phase(0, 0, 0)
+
+
+def test_pack_sequenced_table_equals_the_words_of_sequence():
+    # every step of at most one code, both edges, four unequal rotators: the table's fields are sequence()'s
+    # words packed, and a boundary step up gives the between word on the A edge (W moved first)
+    for c in range(64):
+        for n in ((c - 1) % 64, c, (c + 1) % 64):
+            codes = [c, (c + 9) % 64, (c + 17) % 64, (c + 30) % 64]
+            new = [n, (n + 9) % 64, (n + 17) % 64, (n + 30) % 64]
+            for edge, k in (("A", 0), ("B", 1)):
+                expect = codemap.pack_words([codemap.sequence(a, b)[k] for a, b in zip(codes, new)])
+                assert codemap.pack_sequenced(codes, new, edge) == expect
+    a = codemap.pack_sequenced([7, 20, 30, 40], [8, 20, 30, 40], "A")
+    assert codemap.unpack_phase(*a) == [8, 20, 30, 40]
+    assert a != codemap.pack([8, 20, 30, 40])
+    assert codemap.pack_sequenced([7, 20, 30, 40], [8, 20, 30, 40], "B") == codemap.pack([8, 20, 30, 40])
+
+
+def test_pack_sequenced_checks_what_the_table_does_not_hold():
+    with pytest.raises(ValueError):
+        codemap.pack_sequenced([0, 8, 16, 24], [2, 8, 16, 24], "A")      # a move of two codes
+    with pytest.raises(ValueError):
+        codemap.pack_sequenced([0, 8, 16, 64], [0, 8, 16, 0], "B")       # no code 64
+    with pytest.raises(ValueError):
+        codemap.pack_sequenced([True, 8, 16, 24], [1, 8, 16, 24], "A")   # a bool is no code
+    with pytest.raises(ValueError):
+        codemap.pack_sequenced([0, 8, 16, 24], [0, 8, 16, 24], "C")

@@ -136,6 +136,38 @@ def test_front_end_pole_and_limiter():
     assert np.max(np.abs(fe.out(t, tk, bits) - fe.out_uniform(3e-9, 1e-12, 2000, tk, bits))) < 0.005
 
 
+def masked_pads(fe, t, tk, a):
+    """The pads' sum as the front end computed it before its tables: a mask of the intervals inside the pulse."""
+    d = (np.asarray(t, float).reshape(-1, 1) - np.asarray(tk, float).reshape(1, -1)) / fe.dt
+    i0 = np.floor(d).astype(np.int64)
+    frac = d - i0
+    ok = (i0 >= 0) & (i0 < len(fe.pulse) - 1)
+    i0c = np.clip(i0, 0, len(fe.pulse) - 2)
+    p = np.where(ok, fe.pulse[i0c] * (1.0 - frac) + fe.pulse[i0c + 1] * frac, 0.0)
+    return (fe.c + p @ np.asarray(a, float)).reshape(np.shape(t))
+
+
+def test_pads_known_answer_and_the_masked_sum_to_the_last_bit():
+    # a pulse of three points 0, 1, 0 V on a 1 ps grid: half a point in, 0.5 V; before it, on and after its
+    # last point, 0 (a swapped end, an interval off by one or an edge taken the wrong way gives another figure)
+    fe = FrontEnd(model_synth.params(pulse_in_v=[0.0, 1.0, 0.0], buf_tau_s=1e-13))
+    t = np.array([-0.5e-12, 0.25e-12, 0.5e-12, 1.0e-12, 1.75e-12, 2.0e-12, 5e-12])
+    assert fe.pads(t, [0.0], [1.0]) == pytest.approx([0.0, 0.25, 0.5, 1.0, 0.25, 0.0, 0.0], abs=1e-12)
+    assert fe.pads(t, [0.0], [-1.0]) == pytest.approx([0.0, -0.25, -0.5, -1.0, -0.25, 0.0, 0.0], abs=1e-12)
+    # the tt case's pulse: a lane call's shape (its work arrays kept) and one over WORK_MAX, each bit for bit
+    # the masked sum, with bits before, across and after the instants
+    from model import params as mp
+    from model import frontend
+    fe = FrontEnd(mp.load(Path(__file__).parent / "cases" / "model_params_tt.json"))
+    rng = np.random.default_rng(5)
+    tk = np.arange(-40, 12) * 500e-12
+    a = rng.choice([-1.0, 1.0], len(tk))
+    for shape in ((16, 83), (2, 3), (frontend.WORK_MAX // 40, 1)):
+        t = rng.uniform(-1e-9, 4e-9, shape)
+        got, want = fe.pads(t, tk, a), masked_pads(fe, t, tk, a)
+        assert got.shape == shape and np.array_equal(got, want)
+
+
 def test_ramp_frame_known_answers():
     m = LaneModel(model_synth.params(), ppm=1000.0, noise=False, ramp=(2500.0, 1000, 30000))
     flat = LaneModel(model_synth.params(), ppm=1000.0, noise=False)
