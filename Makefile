@@ -1,8 +1,8 @@
-# giquart: make venv | build | layout | fw | fw-test | test | flow | bringup | bringup-modes | lane | lane-hr | lane-fr | lane-slow | lane-fast | rtl-check | logic | logic-reset | logic-power | jtol | jtol-plot | plots | plots-ci | signoff
+# giquart: make venv | build | layout | fw | fw-test | test | flow | bringup | bringup-modes | lane | lane-hr | lane-fr | lane-slow | lane-fast | rtl-check | logic | logic-reset | logic-power | jtol | jtol-plot | model-long | plots | plots-ci | signoff
 PY := .venv/bin/python
 SIM := signoff sim signoff/giquart.toml
 
-.PHONY: plots-ci venv build layout test lane lane-hr lane-fr lane-tt lane-slow lane-fast rtl-check logic logic-reset plots signoff clean lane-cm rotator-mismatch logic-power jtol jtol-plot
+.PHONY: plots-ci venv build layout test lane lane-hr lane-fr lane-tt lane-slow lane-fast rtl-check logic logic-reset plots signoff clean lane-cm rotator-mismatch logic-power jtol jtol-plot model-long
 
 venv: .venv/.installed
 .venv/.installed: requirements.txt
@@ -138,6 +138,36 @@ jtol: venv
 
 jtol-plot: venv
 	$(PY) bench/model/plot_jtol.py $(JTOL_JSONS) docs/plots/jtol_slow.png --label "$(JTOL_LABEL)"
+
+# The long runs of the tracking mode that ships (LOOP_CFG.HOLDOFF = 1) on the model (bench/model/estimate.py
+# --long; not in CI, results in model/README.md): QR, HR and FR at +1000 and -1000 ppm, 40,000 words each after
+# 600 of settling, at each corner of MODEL_LONG_CORNERS: the slips, the positions' spread, the estimated error
+# rate, the edge samplers' largest distance from the crossings (at most 8 codes) and the words released. Six
+# runs cost some 200 to 340 CPU s a corner, more than the model bench could take on (estimate.py's comment).
+# The parameters: a model bench run folder of each corner (MODEL_LONG_DIR, % the corner; by default
+# build/model/CORNER/spec/model/CORNER of `signoff sim signoff/giquart.toml model --corner CORNER --out
+# build/model/CORNER -j 1`): its params.json, and QR's data offsets from its bringup.log (the firmware's
+# centres, fw_centre_offset_p1000 / _m1000; offset 0 where it holds none). MODEL_LONG_JOBS runs side by side
+# (the figures do not depend on it); each corner's figures in MODEL_LONG_OUT/CORNER.log and .json.
+MODEL_LONG_DIR ?= build/model/%/spec/model/%
+MODEL_LONG_CORNERS ?= tt slow fast
+MODEL_LONG_OUT ?= build/model_long
+MODEL_LONG_JOBS ?= 2
+MODEL_LONG_FIGURES := long_slips long_spread_ui long_log10_ber long_edge_max_codes long_edge_within_limit \
+    long_released_words long_cpu_s
+model-long: venv
+	@latency="$$(sed -n 's/.*latency_words = \([0-9][0-9]*\).*/\1/p' rtl/giquart_logic.sv)"; \
+	    test "$$(echo "$$latency" | wc -w)" = 1 || { echo "make model-long: rtl/giquart_logic.sv states no single latency_words" >&2; exit 1; }; \
+	    for c in $(MODEL_LONG_CORNERS); do d="$(subst %,$$c,$(MODEL_LONG_DIR))"; \
+	        test -f "$$d/params.json" || { echo "make model-long: no $$d/params.json (run the model bench at $$c, or set MODEL_LONG_DIR)" >&2; exit 1; }; done; \
+	    mkdir -p $(MODEL_LONG_OUT); \
+	    for c in $(MODEL_LONG_CORNERS); do d="$(subst %,$$c,$(MODEL_LONG_DIR))"; \
+	        offs="$$(sed -n 's/^fw_centre_offset_\(p1000\|m1000\) = \(-\{0,1\}[0-9][0-9]*\)$$/--fw-offset \1:\2/p' "$$d/bringup.log" 2>/dev/null)"; \
+	        echo "model-long $$c: $$d/params.json, latency $$latency, QR offsets: $${offs:-0 (no bringup.log figures)}"; \
+	        $(PY) bench/model/estimate.py "$$d/params.json" --loop-latency-words $$latency --long --jobs $(MODEL_LONG_JOBS) \
+	            $$offs --out $(MODEL_LONG_OUT)/$$c.json > $(MODEL_LONG_OUT)/$$c.log || { echo "make model-long: estimate.py --long failed at $$c" >&2; exit 1; }; \
+	        for f in $(MODEL_LONG_FIGURES); do grep "^$$f = " $(MODEL_LONG_OUT)/$$c.log || { echo "make model-long: no $$f at $$c" >&2; exit 1; }; done; \
+	    done
 
 plots: docs/plots/channel_loss.png docs/plots/eye_tt.png docs/plots/eye_slow.png docs/plots/eye_fast.png \
        docs/plots/model_bathtub_tt.png docs/plots/model_bathtub_slow.png docs/plots/model_stateye_slow.png \

@@ -16,7 +16,7 @@ run is `words` 125 MHz words after `settle_words` from the reference code.
 """
 import numpy as np
 
-from model import modes
+from model import codemap, modes
 from model.lane import LaneModel
 from model.loop import Loop
 
@@ -24,7 +24,7 @@ DATA = modes.DATA_SAMPLERS["qr"]  # data samplers in the E0 D0 E1 D1 E2 D2 E3 D3
 
 
 def track(params, ppm, latency_words, words, tau_c, settle_words=200, seed=1, noise=True, rj_rms_s=None,
-          droop=True, offset=0, holdoff=False, mode="qr", lane_kwargs=None):
+          droop=True, offset=0, holdoff=False, mode="qr", lane_kwargs=None, detail=False):
     """Positions tau[sampler, sample] of the mode's data samplers (QR D0..D3, HR D1 D3, FR D3:
     model.modes.DATA_SAMPLERS), and the run's record.
 
@@ -33,11 +33,13 @@ def track(params, ppm, latency_words, words, tau_c, settle_words=200, seed=1, no
     The loop starts at the lane model's reference code (edge samplers on the crossings) with data offset
     `offset` (codes, the OFFSET register), the specification's loop (holdoff False) or the tracking mode
     (holdoff True: model.loop's second-order tracking mode, tracking from the first word; settle_words must
-    cover the frequency path's learning of the offset, some 200 words at +-1000 ppm, for the positions to be
-    the mode's).
+    cover its start, for the positions to be the mode's: at +-1000 ppm the mode is released over its first
+    words, up to about 400, while the frequency path learns the offset, which it holds from about 500 words
+    on: bench/model/estimate.py's SETTLE_WORDS).
     Returns (tau array (data samplers, 4 * words): a sample a 500 MHz cycle, record dict: codes a word, steps,
     early/late totals, calls, words with the hold-off engaged in the measured part, steps it blocked; under
     sinusoidal jitter also sj and sj_phase_rad, the jitter's phase at each position's bit, tau's shape).
+    detail: the record also holds the slips and the edge samplers' distances from the crossings (slip_record).
 """
     modes.check(mode)
     if abs(params.ui_s - modes.UI_S[mode]) > 1e-15:
@@ -50,6 +52,8 @@ def track(params, ppm, latency_words, words, tau_c, settle_words=200, seed=1, no
     loop = Loop(latency_words, code0, offset, holdoff=holdoff, mode=mode)
     calls = 2 * (settle_words + words)
     taus = [[] for _ in data]
+    edges = modes.EDGE_SAMPLERS[mode] if detail else ()
+    etaus = [[] for _ in edges]
     for k in range(calls):
         d8, e8 = lane.cycle(*loop.controls())
         loop.cycle(d8, e8)
@@ -58,6 +62,9 @@ def track(params, ppm, latency_words, words, tau_c, settle_words=200, seed=1, no
             for i, j in enumerate(data):
                 for cyc in (0, 8):
                     taus[i].append(t[cyc + j])
+            for i, j in enumerate(edges):
+                for cyc in (0, 8):
+                    etaus[i].append(t[cyc + j])
     t_abs = np.array(taus)
     sj_phase = None
     if lane.sj is None and lane.ramp is None:
@@ -82,4 +89,43 @@ def track(params, ppm, latency_words, words, tau_c, settle_words=200, seed=1, no
     if sj_phase is not None:
         record["sj"] = list(lane.sj)
         record["sj_phase_rad"] = sj_phase
+    if detail:
+        record.update(slip_record(lane, mode, k, np.array(etaus)))
     return tau, record
+
+
+def decided_bit(lane, t, back):
+    """(k, error): the bit k whose start plus `back` lies nearest each instant t, and t less that point (s).
+    The frame's constant bit period, or the lane's own bit_start / bit_at under a ramp or sinusoidal jitter."""
+    if lane.sj is None and lane.ramp is None:
+        x = t - lane.t_first - back
+        k = np.round(x / lane.ui_tx)
+        return k, x - k * lane.ui_tx
+    k = np.round(lane.bit_at(t - back))
+    return k, t - back - lane.bit_start(k)
+
+
+def slip_record(lane, mode, k_data, t_edges):
+    """The slips and the edge samplers' distances from the crossings, from a run's data samplers' decided bits
+    k_data (samplers, samples: one a 500 MHz cycle each) and its edge samplers' instants t_edges (the mode's
+    edge samplers, samples; without the random jitter).
+
+    A slip: a data sampler deciding, at a 500 MHz cycle, another bit than the one after its previous cycle's by
+    the bits a cycle (2 ns / the mode's UI: QR 4, HR 2, FR 1), so that a bit is decided twice or not at all.
+    Since tau is folded about the eye's centre, a slip shows there only as a spread of about a UI; the decided
+    bits show each one. `slips` counts the cycles at which any data sampler slips.
+    The edge samplers' distance: each instant against the nearest crossing of the data, a bit's start plus the
+    front end's mean crossing delay (LaneModel.crossing_delay_s, as phase_errors_s takes it), signed, positive
+    late; `edge_max_codes` the largest in size in rotator codes (31.25 ps)."""
+    step = int(round(codemap.PERIOD_S / modes.UI_S[modes.check(mode)]))
+    k_data = np.asarray(k_data)
+    if k_data.ndim != 2 or k_data.shape[1] < 2:
+        raise ValueError("slip_record needs each data sampler's decided bits over two cycles or more")
+    slipped = np.any(np.diff(k_data, axis=1) != step, axis=0)
+    t_edges = np.asarray(t_edges, float)
+    if t_edges.ndim != 2 or t_edges.size == 0:
+        raise ValueError("slip_record needs the edge samplers' instants")
+    _, err = decided_bit(lane, t_edges, lane.crossing_delay_s())
+    return {"slips": int(np.sum(slipped)), "bits_a_cycle": step,
+            "edge_error_min_s": float(err.min()), "edge_error_max_s": float(err.max()),
+            "edge_max_codes": float(np.max(np.abs(err)) / codemap.CODE_S)}

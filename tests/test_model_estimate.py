@@ -89,3 +89,42 @@ def test_report_names_which_loop_gives_which_row(capsys):
     out["loops"]["spec"]["log10_ber"] = -2.74
     est.report(out)
     assert "log10_ber = -2.74\n" in capsys.readouterr().out
+
+
+def long_run(mode, ppm, slips, edge_codes, released, log10_ber, spread_s):
+    rec = {"words": 40000, "settle_words": 600, "slips": slips, "edge_max_codes": edge_codes,
+           "edge_error_min_s": -edge_codes * 31.25e-12, "edge_error_max_s": 10e-12, "released_words": released,
+           "engaged_words": 40000 - released, "blocked_steps": 9}
+    return {"mode": mode, "ppm": ppm, "offset": 0, "record": rec, "log10_ber": log10_ber, "margin_s": 150e-12,
+            "spread_s": spread_s, "from_centre_s": 110e-12, "dither_pp_codes": 3.0, "drift_codes_per_word": -0.256,
+            "drift_expected_codes_per_word": -0.2557, "cpu_s": 40.0}
+
+
+def test_long_report_takes_the_worst_run_in_both_orders_and_sums_slips(capsys):
+    modes_ = {"qr": {"ui_s": 500e-12, "eye_centre_s": 600e-12, "sigma_v": 1.2e-3, "rj_rms_s": 2e-12},
+              "hr": {"ui_s": 1e-9, "eye_centre_s": 1.1e-9, "sigma_v": 1.2e-3, "rj_rms_s": 2e-12}}
+    a = long_run("qr", 1000.0, 0, 2.5, 0, -200.0, 100e-12)      # QR: spread 0.2 UI, edge 2.5 codes
+    b = long_run("hr", -1000.0, 3, 6.0, 12, -14.5, 150e-12)     # HR: spread 0.15 UI, edge 6 codes, a worse rate
+    for runs in ([a, b], [b, a]):
+        est.long_report({"runs": runs, "modes": modes_, "words": 40000, "settle_words": 600})
+        text = capsys.readouterr().out
+        assert "long_slips = 3\n" in text and "long_released_words = 12\n" in text
+        assert "long_edge_max_codes = 6\n" in text and "long_edge_within_limit = 1\n" in text
+        assert "long_log10_ber = -14.5\n" in text and "long_spread_ui = 0.2\n" in text
+        assert "long_qr_p1000_log10_ber = -30\n" in text            # floored as the other rates
+        assert "long_hr_m1000_edge_early_ps = 187.5\n" in text and "long_hr_m1000_spread_ui = 0.15\n" in text
+    c = long_run("qr", 1000.0, 0, 8.5, 0, -200.0, 100e-12)       # over 8 codes: said so
+    est.long_report({"runs": [a, c], "modes": modes_, "words": 40000, "settle_words": 600})
+    assert "long_edge_within_limit = 0\n" in capsys.readouterr().out
+    with pytest.raises(ValueError):
+        est.long_report({"runs": [], "modes": modes_, "words": 40000, "settle_words": 600})
+
+
+def test_long_refuses_other_options_and_a_missing_file(tmp_path, capsys):
+    case = str(ROOT / "tests" / "cases" / "model_params_tt.json")
+    assert est.main([case, "--loop-latency-words", "1", "--long", "--modes", "hr"]) == 1
+    assert est.main([str(tmp_path / "none.json"), "--loop-latency-words", "1", "--long"]) == 1
+    bad = tmp_path / "bad.json"
+    bad.write_text("{garbled")
+    assert est.main([str(bad), "--loop-latency-words", "1", "--long"]) == 1
+    assert "estimate:" in capsys.readouterr().err

@@ -45,9 +45,10 @@ def test_dither_of_a_known_trajectory():
     assert est.dither(codes[::-1], -1000.0)["drift_codes_per_word"] == pytest.approx(0.25, abs=0.002)
 
 
-def test_tracking_mode_engages_after_its_gate_and_follows_the_offset():
-    # the mode (holdoff): its gate opens after 256 words of tracking, then it stays engaged at 1000 ppm, blocks
-    # steps, follows the drift and dithers less than the specification's loop on the same lane
+def test_tracking_mode_engages_after_its_start_and_follows_the_offset():
+    # the mode (holdoff): released over its first words while its frequency path learns the offset, then
+    # engaged at 1000 ppm all through, blocking steps; it follows the drift and dithers less than the
+    # specification's loop on the same lane
     p = model_synth.params(sampler_noise_v=0.005)
     words, settle = 400, 300
     runs = {h: track(p, 1000.0, latency_words=1, words=words, tau_c=460e-12, settle_words=settle, holdoff=h)
@@ -85,3 +86,43 @@ def test_positions_under_jitter_are_against_the_jittered_bit():
     coef = np.linalg.lstsq(x, tau.ravel(), rcond=None)[0]
     assert coef[1] == pytest.approx(-75e-12, abs=20e-12)
     assert np.hypot(coef[1], coef[2]) < 95e-12
+
+
+def test_slip_record_known_answers_both_orders():
+    from model.lane import LaneModel
+    from model.track import slip_record
+    lane = LaneModel(model_synth.params(), noise=False)      # crossings 210 ps after each bit's start
+    cross = lane.crossing_delay_s()
+    n = 40
+    k = np.array([np.arange(n) * 4 + j for j in range(4)], float)   # QR: each data sampler 4 bits a cycle on
+    k[2, 17:] += 1                       # D2 leaves a bit out at cycle 17 (a step of 5): one slip
+    k[0, 30:] -= 1                       # D0 decides a bit twice at cycle 30 (a step of 3): another
+    ke = np.arange(n) * 4
+    early, late = -70e-12, 40e-12
+    for first, second in ((early, late), (late, early)):
+        t_e = np.array([lane.t_first + ke * 500e-12 + cross + first, lane.t_first + ke * 500e-12 + cross + second])
+        rec = slip_record(lane, "qr", k, t_e)
+        assert rec["slips"] == 2 and rec["bits_a_cycle"] == 4
+        assert rec["edge_error_min_s"] == pytest.approx(min(first, second), abs=1e-15)
+        assert rec["edge_error_max_s"] == pytest.approx(max(first, second), abs=1e-15)
+        assert rec["edge_max_codes"] == pytest.approx(70 / 31.25, abs=1e-3)
+    # HR's and FR's bits a cycle: 2 and 1; the same decided bits there are all slips
+    assert slip_record(lane, "hr", np.arange(10)[None, :] * 2, t_e)["slips"] == 0
+    assert slip_record(lane, "fr", np.arange(10)[None, :] * 2, t_e)["slips"] == 9
+    with pytest.raises(ValueError):
+        slip_record(lane, "qr", np.arange(10), t_e)              # not (samplers, cycles)
+    with pytest.raises(ValueError):
+        slip_record(lane, "qr", k, np.zeros((0, 0)))             # no edge instants
+    with pytest.raises(ValueError):
+        slip_record(lane, "xr", k, t_e)
+
+
+def test_a_loop_that_cannot_follow_slips_and_one_that_follows_does_not():
+    p = model_synth.params(sampler_noise_v=0.005)
+    _, rec = track(p, 1000.0, latency_words=1, words=300, tau_c=460e-12, settle_words=600, holdoff=True,
+                   detail=True)
+    assert rec["slips"] == 0 and rec["edge_max_codes"] < 4 and rec["released_words"] == 0
+    # 2 UI pp at 20 MHz slews 0.13 UI a word, four times what the loop's code a word can follow
+    _, rec = track(p, 0.0, latency_words=1, words=300, tau_c=460e-12, settle_words=50, holdoff=True, detail=True,
+                   lane_kwargs={"sj": (2.0, 20e6, 0.0)})
+    assert rec["slips"] > 0 and rec["edge_max_codes"] > 4

@@ -67,7 +67,15 @@ PPMS = (1000.0, -1000.0)
 TARGET = -12.0
 LOG10_FLOOR = -30.0       # printed rates are floored here: "below 1e-30"
 LOOPS = ("spec", "holdoff")
-SETTLE_WORDS = {"spec": 200, "holdoff": 320}
+# Words of settling before the positions are taken. The specification's loop: 200 (it follows the offset from
+# its first words). The tracking mode: 600. It starts released (its first decisions run the same way while the
+# frequency path F is still 0) and F learns the offset from its phase steps: on the tt params of the model
+# bench run build/co/base_tt (the same in every value as the clean-clone CI run of 5db4ced's), in QR, HR and
+# FR at +1000 and -1000 ppm, seeds 1 and 2 (twelve runs of 3,000 words, build/co/ref/settle_tt.txt), the last
+# released word was at most word 401 (FR) and F stayed within 18 (three phase steps) of its level of the
+# last 500 words from word 520 at the latest on; 600 words cover both. (The mode's rate gate, for which this
+# was 320 words, is gone: model.loop.)
+SETTLE_WORDS = {"spec": 200, "holdoff": 600}
 # words tracked after settling, each loop and ppm: 4,000 (32 us, 64,000 bits). Not fewer: on the tt case
 # params (tests/cases/model_params_tt.json, offsets -1 / +2, 2026-12-20, build/h6/est_tt_v2_w2000 and _w4000)
 # 2,000 words gave the same worst margins (margin_ui 0.2337 against 0.2344, margin_ui_spec 0.0967 against
@@ -398,6 +406,132 @@ def report_modes(out):
             print(f"{tag}_{s}_from_centre_ps = {1e12 * (d['tau_mean_s'] - centre):.4g}")
 
 
+# --- the long runs: every mode in the tracking mode that ships (LOOP_CFG.HOLDOFF = 1), +1000 and -1000 ppm,
+# LONG_WORDS words after the mode's settling (SETTLE_WORDS["holdoff"]) on the time-domain lane model (noise,
+# the stated random jitter and droop on, seed 1), on each mode's params (model.params.for_mode: the front-end
+# transient's pulse summed over the mode's bit). Not in the model bench: six runs of 40,600 words cost some
+# 200 to 340 CPU s a corner on this machine (estimate.py's own long_*_cpu_s; the whole model bench at tt is
+# about 450), over the 120 CPU s a corner that they were allowed, so they are `make model-long`'s and their
+# figures are recorded in model/README.md. What each run gives (long_report):
+# - slips (model.track.slip_record): the 500 MHz cycles at which a data sampler decides another bit than its
+#   previous cycle's plus the bits a cycle; 0 means that no bit was decided twice or left out in the run. Beside
+#   it the positions' largest spread (the worst data sampler's, max - min) and their largest distance from the
+#   eye's centre at 1e-12, in the mode's UI: a slip would spread the folded positions over about a UI;
+# - log10_ber: the statistical eye over the run's positions, as the estimate's (the mean of the mode's data
+#   samplers', each its own trip point), floored at LOG10_FLOOR; margin_ui: the smaller side at 1e-12, the
+#   worst data sampler;
+# - edge_max_codes: the edge samplers' largest distance from the crossings in rotator codes (at most
+#   LONG_EDGE_MAX_CODES, 8: half of QR's UI, the edge sampler then still on its own crossing's side);
+# - released_words: the words of the measured part in which the mode was released (model.loop: a run of
+#   RELEASE_RUN decisions the same way), beside the engaged words and the blocked steps.
+LONG_WORDS = 40000
+LONG_MODES = ("qr", "hr", "fr")
+LONG_EDGE_MAX_CODES = 8
+
+
+def one_long_run(pm, eye, log_ber, ppm, offset, latency, words, seed, mode):
+    """One long run of the tracking mode in a mode at ppm: one_run's figures with the slips and the edge
+    samplers' distances (model.track's detail), and its CPU seconds."""
+    import time
+    t0 = time.process_time()
+    data = modes.DATA_SAMPLERS[mode]
+    tau, rec = track(pm, ppm, latency, words, eye.tau_c, settle_words=SETTLE_WORDS["holdoff"], seed=seed,
+                     offset=offset, holdoff=True, mode=mode, detail=True)
+    per = []
+    lo, hi = eye.tau[0] - tau.min(), eye.tau[-1] - tau.max()
+    if lo > 0 or hi < 0:
+        raise ValueError(f"{mode} at {ppm:+.0f} ppm: the tracked positions do not fit on the eye's grid")
+    deltas = np.arange(np.ceil(lo / 1e-12), np.floor(hi / 1e-12) + 1) * 1e-12
+    for i, j in enumerate(data):
+        lb = log_ber_positions(log_ber[j], eye.tau, tau[i])
+        bath = bathtub(log_ber[j], eye.tau, tau[i], deltas) / LN10
+        left, right = margins(deltas, bath, TARGET)
+        per.append({"sampler": modes.SAMPLERS[j], "log10_ber": lb / LN10, "left_s": left, "right_s": right,
+                    "spread_s": float(np.ptp(tau[i]))})
+    codes = np.array(rec["codes"])
+    return {"mode": mode, "ppm": ppm, "offset": offset, "record": {k: v for k, v in rec.items() if k != "codes"},
+            "samplers": per, "tau_min_s": float(tau.min()), "tau_max_s": float(tau.max()),
+            "log10_ber": float(logsumexp([d["log10_ber"] * LN10 for d in per]) - np.log(len(per))) / LN10,
+            "margin_s": min(min(d["left_s"], d["right_s"]) for d in per),
+            "spread_s": max(d["spread_s"] for d in per), **dither(codes[rec["settle_words"]:], ppm),
+            "cpu_s": time.process_time() - t0}
+
+
+def estimate_long(p, latency, words=LONG_WORDS, offsets=None, seed=1, jobs=1, mode_list=LONG_MODES):
+    """The long runs' figures: each mode in mode_list on its params (model.params.for_mode of p) at +1000 and
+    -1000 ppm. offsets: {ppm: offset} of QR's data offset (the firmware's centres), else 0; HR and FR at
+    offset 0 (as the lower modes' estimates)."""
+    out = {"runs": [], "modes": {}, "words": words, "settle_words": SETTLE_WORDS["holdoff"],
+           "log10_floor": LOG10_FLOOR}
+    eyes, args = {}, []
+    for mode in mode_list:
+        pm = p if mode == "qr" else mp.for_mode(p, mode)
+        eye, log_ber, openings, sigma = mode_eye_figures(pm, mode)
+        centre = float(np.mean([0.5 * (a + b) for a, b in openings.values()]))
+        eyes[mode] = {"ui_s": pm.ui_s, "eye_centre_s": centre, "sigma_v": sigma, "rj_rms_s": pm.rj_rms_s}
+        for ppm in PPMS:
+            off = offsets[ppm] if (offsets is not None and mode == "qr") else 0
+            args.append((pm, eye, log_ber, ppm, off, latency, words, seed, mode))
+    if jobs > 1:
+        with ProcessPoolExecutor(max_workers=min(jobs, len(args))) as pool:
+            done = [f.result() for f in [pool.submit(one_long_run, *a) for a in args]]
+    else:
+        done = [one_long_run(*a) for a in args]
+    for r in done:
+        e = eyes[r["mode"]]
+        r["from_centre_s"] = max(abs(r["tau_min_s"] - e["eye_centre_s"]), abs(r["tau_max_s"] - e["eye_centre_s"]))
+    out["runs"] = done
+    out["modes"] = eyes
+    return out
+
+
+def long_report(out):
+    """The long runs' figures as 'name = number' lines: each run's (long_MODE_pPPM_...), then the worst of all."""
+    runs = out["runs"]
+    if not runs:
+        raise ValueError("no long runs to report")
+    for r in runs:
+        e = out["modes"][r["mode"]]
+        ui = e["ui_s"]
+        tag = f"long_{r['mode']}_{ppm_tag(r['ppm'])}"
+        rec = r["record"]
+        print(f"{tag}_offset = {r['offset']}")
+        print(f"{tag}_words = {rec['words']}")
+        print(f"{tag}_settle_words = {rec['settle_words']}")
+        print(f"{tag}_slips = {rec['slips']}")
+        print(f"{tag}_spread_ui = {r['spread_s'] / ui:.4g}")
+        print(f"{tag}_from_centre_ui = {r['from_centre_s'] / ui:.4g}")
+        print(f"{tag}_log10_ber = {floored(r['log10_ber']):.4g}")
+        print(f"{tag}_margin_ui = {r['margin_s'] / ui:.4g}")
+        print(f"{tag}_edge_max_codes = {rec['edge_max_codes']:.4g}")
+        print(f"{tag}_edge_early_ps = {-1e12 * rec['edge_error_min_s']:.4g}")
+        print(f"{tag}_edge_late_ps = {1e12 * rec['edge_error_max_s']:.4g}")
+        print(f"{tag}_released_words = {rec['released_words']}")
+        print(f"{tag}_engaged_words = {rec['engaged_words']}")
+        print(f"{tag}_blocked_steps = {rec['blocked_steps']}")
+        print(f"{tag}_dither_pp_codes = {r['dither_pp_codes']:.4g}")
+        print(f"{tag}_drift_codes_per_word = {r['drift_codes_per_word']:.4g}")
+        print(f"{tag}_drift_expected_codes_per_word = {r['drift_expected_codes_per_word']:.4g}")
+        print(f"{tag}_cpu_s = {r['cpu_s']:.1f}")
+    worst_ber = max(runs, key=lambda r: r["log10_ber"])
+    worst_edge = max(runs, key=lambda r: r["record"]["edge_max_codes"])
+    print(f"long_slips = {sum(r['record']['slips'] for r in runs)}")
+    print(f"long_spread_ui = {max(r['spread_s'] / out['modes'][r['mode']]['ui_s'] for r in runs):.4g}")
+    print(f"long_log10_ber = {floored(worst_ber['log10_ber']):.4g}")
+    print(f"long_edge_max_codes = {worst_edge['record']['edge_max_codes']:.4g}")
+    print(f"long_edge_within_limit = {int(worst_edge['record']['edge_max_codes'] <= LONG_EDGE_MAX_CODES)}")
+    print(f"long_released_words = {sum(r['record']['released_words'] for r in runs)}")
+    print(f"long_cpu_s = {sum(r['cpu_s'] for r in runs):.1f}")
+    sig = ", ".join(f"{m.upper()} {1e3 * e['sigma_v']:.3g} mV" for m, e in out["modes"].items())
+    print(f"# long runs: the tracking mode (LOOP_CFG.HOLDOFF = 1) in {', '.join(m.upper() for m in out['modes'])} at "
+          f"+-1000 ppm, {out['words']} words each after {out['settle_words']} of settling, seed 1; long_slips the "
+          f"cycles at which a data sampler decided another bit than the one a cycle on (0: none lost or repeated), "
+          f"long_edge_max_codes the edge samplers' largest distance from the crossings (at most "
+          f"{LONG_EDGE_MAX_CODES}), long_released_words the words released after settling, all runs; the rates "
+          f"are estimates of the statistical model with Gaussian noise ({sig} rms at the sampler inputs) and "
+          f"{1e12 * next(iter(out['modes'].values()))['rj_rms_s']:.3g} ps rms of random jitter, random data")
+
+
 # --- the channel as a scikit-rf Network (model.channel): its pads' pulse at 2 Gb/s against the front-end
 # transient's (params.pulse_in_v), and whether the lower modes take the Network's pulses.
 # Agreement asked for (both pulses on the same 2 ps grid): the peak and the main cursor (the transient pulse's
@@ -569,6 +703,9 @@ def main(argv=None):
                          "(both, or none)")
     ap.add_argument("--jobs", type=int, default=1,
                     help="loop runs side by side (processes; the model bench gives 4: two loops at two ppm)")
+    ap.add_argument("--long", action="store_true",
+                    help=f"the long runs alone: the tracking mode in QR, HR and FR at +-1000 ppm, {LONG_WORDS} words "
+                         "each after its settling (--words sets the count; --fw-offset QR's offsets, else 0)")
     ap.add_argument("--modes", help="the lower modes alone (hr, fr or hr,fr): the specification's loop at offset 0 "
                                     "in each; QR's figures are not computed")
     ap.add_argument("--eye", action="append", help="MODE:KLO:KHI:STEP_PS, a lower mode's eye window and grid")
@@ -583,7 +720,14 @@ def main(argv=None):
             raise ValueError(f"--words is at least 100, not {a.words}")
         if a.jobs < 1:
             raise ValueError(f"--jobs is at least 1, not {a.jobs}")
-        if a.modes is None:
+        if a.long:
+            if a.modes or a.eye or a.channel:
+                raise ValueError("--long takes no --modes, --eye or --channel")
+            offsets = parse_offsets(a.fw_offset)
+            p = mp.load(a.params)
+            out = estimate_long(p, a.loop_latency_words, LONG_WORDS if a.words is None else a.words, offsets,
+                                jobs=a.jobs)
+        elif a.modes is None:
             if a.eye or a.channel:
                 raise ValueError("--eye and --channel go with --modes")
             offsets = parse_offsets(a.fw_offset)
@@ -606,7 +750,9 @@ def main(argv=None):
     except (mp.ParamsError, ValueError) as e:
         print(f"estimate: {e}", file=sys.stderr)
         return 1
-    if a.modes is None:
+    if a.long:
+        long_report(out)
+    elif a.modes is None:
         report(out)
     else:
         if out["channel_check"] is not None:
