@@ -5,11 +5,13 @@ of the logic's loops.
         [--fw-offset p1000:O1 --fw-offset m1000:O2] [--out estimate.json]
 
 The two loops (model.loop.Loop, the logic's latency L): the specification's loop ("spec", LOOP_CFG.HOLDOFF =
-0, the logic's reset state) and the tracking mode ("holdoff", LOOP_CFG.HOLDOFF = 1, which the firmware sets
-after lock: no second step the same way for two words after a step, while the net step rate of the last 256
-words stays below 1,099 ppm). For each loop and each of +1000 and -1000 ppm the loop tracks on the
-time-domain lane model (model.lane, noise and the stated random jitter on, droop on) for N words after its
-settling (200 words; 320 for the mode, whose rate gate needs 256 words of tracking first), at the data offset
+0, the logic's reset state: each word's decision a step) and the tracking mode ("holdoff", LOOP_CFG.HOLDOFF =
+1, which the firmware sets after lock, the loop that ships: model.loop's second-order loop, a frequency path
+that takes up the steady offset and a phase path that steps on two decisions with a hold-off after each step,
+released for 120 words after twelve decisions the same way). For each loop and each of +1000 and -1000 ppm the
+loop tracks on the time-domain lane model (model.lane, noise and the stated random jitter on, droop on) for N
+words after its settling (SETTLE_WORDS: 200 words for the specification's loop; 600 for the mode, which starts
+released and whose frequency path learns the offset over its first 500 words or so), at the data offset
 that the firmware centred on at that ppm (--fw-offset TAG:OFFSET, TAG p1000 or m1000, from the bring-up's
 fw_centre_offset_TAG);
 the data samplers' positions (model.track) are averaged over the statistical eye (model.stateye) with each
@@ -45,6 +47,19 @@ samplers' positions are averaged over the mode's statistical eye (MODE_EYE) with
 log10_ber_MODE (the worse ppm, floored as log10_ber; rows tracking_ber_hr and tracking_ber_fr) and
 margin_ui_MODE (the smaller side at 1e-12, the worst data sampler, the worse ppm, in the mode's UI; no row),
 with the per-run records prefixed MODE_p1000_ and MODE_m1000_ (report_modes).
+
+The long runs (make model-long; not in the model bench: their cost, at LONG_WORDS below), on their own:
+
+    python bench/model/estimate.py PARAMS.json --loop-latency-words L --long [--words N (40000)] [--jobs J]
+        [--fw-offset p1000:O1 --fw-offset m1000:O2] [--out estimate_long.json]
+
+The tracking mode that ships in QR, HR and FR (each on model.params.for_mode's params) at +1000 and -1000 ppm,
+N words after its 600 of settling, QR at the firmware's offsets where given (else 0), HR and FR at 0: per run
+(long_MODE_pPPM_ or _mPPM_) the slips, the positions' spread and distance from the eye's centre in the mode's
+UI, the estimated log10 BER and margin, the edge samplers' largest distance from the crossings in codes, the
+words released, engaged and the steps blocked, the dither and drift, its CPU seconds; then the worst of all
+(long_slips, long_spread_ui, long_log10_ber, long_edge_max_codes with long_edge_within_limit against 8 codes,
+long_released_words, long_cpu_s).
 """
 import argparse
 import json
@@ -70,7 +85,7 @@ LOOPS = ("spec", "holdoff")
 # Words of settling before the positions are taken. The specification's loop: 200 (it follows the offset from
 # its first words). The tracking mode: 600. It starts released (its first decisions run the same way while the
 # frequency path F is still 0) and F learns the offset from its phase steps: on the tt params of the model
-# bench run build/co/base_tt (the same in every value as the clean-clone CI run of 5db4ced's), in QR, HR and
+# bench run build/co/m21_base_tt (the same in every value as the clean-clone CI run of 5db4ced's), in QR, HR and
 # FR at +1000 and -1000 ppm, seeds 1 and 2 (twelve runs of 3,000 words, build/co/ref/settle_tt.txt), the last
 # released word was at most word 401 (FR) and F stayed within 18 (three phase steps) of its level of the
 # last 500 words from word 520 at the latest on; 600 words cover both. (The mode's rate gate, for which this
@@ -260,6 +275,7 @@ def report(out):
         print(f"{tag}_steps_down = {rec['steps_down']}")
         if r["loop"] == "holdoff":
             print(f"{tag}_engaged_words = {rec['engaged_words']}")
+            print(f"{tag}_released_words = {rec['released_words']}")
             print(f"{tag}_blocked_steps = {rec['blocked_steps']}")
         print(f"{tag}_code_span = {r['code_span']}")
         print(f"{tag}_drift_codes_per_word = {r['drift_codes_per_word']:.4g}")

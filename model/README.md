@@ -41,22 +41,38 @@ Exactly what the logic does (giquart specification, the logic; von Bueren et al.
 - `votes(d_word, e_word, prev_d15) -> (early, late)`: for each i with d[i-1] != d[i], early if
   e[i] == d[i-1] (the clock is early: code + 1), late if e[i] == d[i] (code - 1). Words are 16-bit integers
   (bit i = d[i]) or sequences of 16 bits.
-- `step(early, late) -> -1 / 0 / +1`: +1 if early - late > 3, -1 if late - early > 3, else 0.
-- `Loop(latency_words, code=0, offset=0, holdoff=False)`: `word(d, e, tracking=True)` takes a word and
-  returns the step it decided; `cycle(d8, e8)` takes one 250 MHz transfer and pairs them (0-1, 2-3, ... as
-  given); `code`, `codes()`, `controls()` (packed, for `LaneModel.cycle`; driven by `cycle()`, in the logic's
-  order of change: a boundary step's between word after the A edge), `trajectory` (early, late, step,
-  code after each word, whether the hold-off was engaged for it).
-- `holdoff=True` is the logic's tracking mode (LOOP_CFG.HOLDOFF = 1; rtl/loop_holdoff.sv, rtl/README.md):
-  a step taken blocks a second step the same way for the next two words' decisions (a step the other way is
-  allowed at once), engaged only while `tracking` (the logic's sequencer in TRACK) and the rate gate is open:
-  the net steps taken over the last 256 words of tracking at most 72 in size (1,099 ppm), judged every 64
-  words, each word's step counted a word late as the logic's registered step; out of TRACK its record is
-  cleared. `holdoff=False` (the logic's reset state) is the specification's loop. `engaged()`, `blocked`
-  (steps blocked), `gate_net` (LOOP_CFG.NET) and `holdoff` (settable between words, as the register) are the
-  mode's record. Why: a step reaches the rotators about three words after the first sample of the word that
-  decided it, so the next two words still show the same error; the specification's loop acts on them again,
-  and that is most of its dither of about 7 codes peak to peak.
+- `step(early, late, mode="qr") -> -1 / 0 / +1`: a word's decision, +1 if early - late passes the mode's
+  threshold (`THRESHOLDS`: QR 3, the specification's rule; HR and FR 0, the word's majority), -1 if late -
+  early does, else 0.
+- `Loop(latency_words, code=0, offset=0, holdoff=False, mode="qr")`: `word(d, e, tracking=True)` takes a
+  word and returns the step it decided; `cycle(d8, e8)` takes one 250 MHz transfer and pairs them (0-1, 2-3,
+  ... as given); `code`, `codes()`, `controls()` (packed, for `LaneModel.cycle`; driven by `cycle()`, in the
+  logic's order of change: a boundary step's between word after the A edge), `trajectory` (early, late,
+  step, code after each word, engaged, released, F after it).
+- `holdoff=True` is the logic's tracking mode (LOOP_CFG.HOLDOFF = 1, which the firmware sets after lock: the
+  loop that ships; rtl/loop_track.sv, rtl/README.md), a second-order loop acting while `tracking` (the
+  logic's sequencer in TRACK); the module docstring of model/loop.py has the whole statement:
+  - phase path, engaged: the decisions accumulate (ACC, -1..1) and a step is taken when two have, ACC then
+    clearing; after a step the next two words' decisions the same way are dropped (`blocked`). Why: a step
+    reaches the rotators about three words after the first sample of the word that decided it, so the next
+    two words still show the error it corrects; the specification's loop acts on them again, and that is
+    most of its dither of about 7 codes peak to peak;
+  - release: twelve decisions the same way in a row (a sustained error that the engaged path cannot follow)
+    let the mode go for 120 words, renewed while such runs go on; each decision is then a step, as in the
+    specification's loop (`released()`, LOOP_CFG.RELEASED);
+  - frequency path: F (LOOP_CFG.FREQ, 1/1024 code a word) adds 6 for each phase step up and takes 6 off for
+    each down, within +-300 (1,144 ppm); its phase PHI adds F every word and gives a step of a code at
+    +-1024, at most one step a word in all. At +-1000 ppm F settles near -+264 (0.256 codes a word), so the
+    phase path only corrects about the crossings;
+  - out of TRACK (or with HOLDOFF 0) F, PHI, ACC, the hold-off, the run and the release clear. There is no
+    rate gate (the mode's first form engaged only below a net slew of about 1,100 ppm over 256 words).
+  At +-1000 ppm from the reference code the mode starts released (its first decisions run the same way while
+  F is 0) and F learns the offset: on the tt params (build/co/m21_base_tt) in QR, HR and FR, seeds 1 and 2, the
+  last released word was at most word 401 and F within 18 of its final level from word 520 on, so the
+  bench's and the long runs' tracking-mode runs settle 600 words (bench/model/estimate.py `SETTLE_WORDS`).
+  `holdoff=False` (the logic's reset state) is the specification's loop. `engaged()`, `released()`,
+  `engaged_words`, `released_words`, `blocked` and `holdoff` (settable between words, as the register) are
+  the mode's record.
   `latency_words` (no default) is the whole words from a word's arrival to its step reaching the rotator
   controls: the code after word n holds the steps of words 0 .. n - latency_words. The code is mod 64.
   The RTL states its own value in rtl/giquart_logic.sv (`latency_words = 1`); the model bench reads it there.
@@ -309,7 +325,7 @@ latest, a mark at the mean) on which the bench's error rate is averaged.
   with the line that calls them estimates and states the noise (rms of the front end's and the sampler's, at
   the sampler inputs) and the random jitter (2 ps rms, assumed) that they assume, and per loop (`track_` the
   specification's, `hold_` the mode's), ppm and data sampler the tracking record: the offset, steps up and
-  down (the mode's engaged words and blocked steps), the code's drift against the data's
+  down (the mode's engaged and released words and blocked steps), the code's drift against the data's
   (`_drift_codes_per_word`, `_drift_expected_`), the loop's dither (`_dither_rms_codes`, `_dither_pp_codes`:
   the tracked code less its least-squares line), each sampler's error rate (floored), its two sides at 1e-12,
   its positions' spread and their mean from `eye_centre_ps`. A firmware error (no centred offset) leaves
@@ -352,7 +368,7 @@ latest, a mark at the mean) on which the bench's error rate is averaged.
   the ladder's four .ac runs, the check's two eyes, four loop runs of 2,000 words; through signoff at tt,
   build/co/after_tt and build/co/after2_tt, 17.8 s (from its files' times) and 25.5 s of wall time, both done
   before QR's estimate ended: modes_wait_s 0.0 in after2_tt), the firmware's bring-up (bench/bringup: 58 CPU s at tt, two ppm runs of about 2,230 words)
-  and the estimate (both loops at two ppm, 4,000 words each, its four loop runs in four Python processes
+  and the estimate (both loops at two ppm, 4,000 words each after 200 words of settling for the specification's loop and 600 for the tracking mode, its four loop runs in four Python processes
   side by side: 88 s of wall time against 142 s one after another at tt, the same figures; 147 CPU s;
   2,000 words would save 58 s but left single samplers' sides up to 6.4 ps wider, so the count stays).
   CPU seconds a run, hand runs of 2026-12-20 on a loaded machine (load 7 to 13 on 8 cores, which inflated
@@ -393,7 +409,9 @@ is missed: the loop's own dither takes most of the eye (docs/failures/model-marg
 position is about 440 ps wide at 1e-12; the tracked positions spread about 270 to 300 ps). Plots from these
 runs: docs/plots/model_bathtub_tt.png, docs/plots/model_bathtub_slow.png, docs/plots/model_stateye_slow.png.
 
-Both loops, 2026-12-20 (the tail of bench/model.tcl, bring-up then estimate, run by hand; model): at slow
+Both loops, 2026-12-20, with the tracking mode as it then was (the hold-off alone behind its 256-word rate
+gate, settled 320 words; since replaced by the second-order loop, model.loop; the tail of bench/model.tcl,
+bring-up then estimate, run by hand; model): at slow
 on params from the block runs of a model bench started from the committed benches (its frontend, rotator,
 supply and samplers 1 to 4; samplers 5 to 8, sampler noise and droop run to its decks by hand after that
 bench passed its time-out, build_params.py as committed, apertures_s from each sample's aperture_ps;
