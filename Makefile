@@ -143,7 +143,8 @@ jtol-plot: venv
 # --long; not in CI, results in model/README.md): QR, HR and FR at +1000 and -1000 ppm, 40,000 words each after
 # 600 of settling, at each corner of MODEL_LONG_CORNERS: the slips, the positions' spread, the estimated error
 # rate, the edge samplers' largest distance from the crossings (at most 8 codes) and the words released. Six
-# runs cost some 200 to 340 CPU s a corner, more than the model bench could take on (estimate.py's comment).
+# runs cost 440 to 465 CPU s a corner (build/co/m21_long, on a loaded machine), more than the model bench could
+# take on (estimate.py's comment); one corner a few minutes on two processes.
 # The parameters: a model bench run folder of each corner (MODEL_LONG_DIR, % the corner; by default
 # build/model/CORNER/spec/model/CORNER of `signoff sim signoff/giquart.toml model --corner CORNER --out
 # build/model/CORNER -j 1`): its params.json, and QR's data offsets from its bringup.log (the firmware's

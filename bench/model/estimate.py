@@ -425,10 +425,11 @@ def report_modes(out):
 # --- the long runs: every mode in the tracking mode that ships (LOOP_CFG.HOLDOFF = 1), +1000 and -1000 ppm,
 # LONG_WORDS words after the mode's settling (SETTLE_WORDS["holdoff"]) on the time-domain lane model (noise,
 # the stated random jitter and droop on, seed 1), on each mode's params (model.params.for_mode: the front-end
-# transient's pulse summed over the mode's bit). Not in the model bench: six runs of 40,600 words cost some
-# 200 to 340 CPU s a corner on this machine (estimate.py's own long_*_cpu_s; the whole model bench at tt is
-# about 450), over the 120 CPU s a corner that they were allowed, so they are `make model-long`'s and their
-# figures are recorded in model/README.md. What each run gives (long_report):
+# transient's pulse summed over the mode's bit). Not in the model bench: six runs of 40,600 words cost 440 to
+# 465 CPU s a corner (long_cpu_s of make model-long, build/co/m21_long, 2026-12-21, on a machine loaded to 7 of
+# its 8 cores; the whole model bench at tt about 500 there), against the about 120 CPU s a corner that the
+# bench could take on for them (it runs at three corners in CI and again in the faults check), so they are
+# `make model-long`'s and their figures are recorded in model/README.md. What each run gives (long_report):
 # - slips (model.track.slip_record): the 500 MHz cycles at which a data sampler decides another bit than its
 #   previous cycle's plus the bits a cycle; 0 means that no bit was decided twice or left out in the run. Beside
 #   it the positions' largest spread (the worst data sampler's, max - min) and their largest distance from the

@@ -113,7 +113,16 @@ Exactly what the logic does (giquart specification, the logic; von Bueren et al.
     codes are unwrapped next to the model's own latest code: ask right after the call they belong to.
   - `crossing_delay_s()`, `sent(k)` (the bits sent), `cycles_done()`, `last_instants` / `last_nominal` (the
     16 instants of the last pair sampled, with and without the random jitter), `waveform(t)`.
-- Speed: about 1.2 ms a call with a corner's parameters (pure NumPy), so 20,000 calls take some 25 s.
+- Speed (pure NumPy): a word of the closed loop (two calls and the loop's word; `model.track`, the tracking
+  mode in QR on the tt case params, 4,000 words after 200, one core of a machine loaded to 7 of its 8 cores)
+  took 0.94 to 1.36 ms, median 1.24, against 1.87 to 2.15, median 2.06, before the speed-up of 2026-12-21
+  (three pairs of runs taken in turn, build/co/ref/speed_pairs.txt). Most of a call is the front end's sum
+  at the 16 instants x 83 points of the buffer's kernel over the 25 nearest bits (FrontEnd.pads): the
+  pulse's interval ends now come from two tables indexed with clipped indices (0 at both ends) in place of a
+  mask, in work arrays that the front end keeps for such calls, about half the passes over the arrays; the
+  controls' sequenced words come from a table of the code map, the loop takes its words as integers. The
+  figures are the same to the last bit (tests/test_model_lane_exact.py: tau, records, codes, each call's bits
+  and instants, typed in from the tree before).
 
 ### Closed loop, as the logic's bench and the model bench run it
 
@@ -390,7 +399,86 @@ latest, a mark at the mean) on which the bench's error rate is averaged.
 - `bench/model/case_params.py RUN/params.json tests/cases/model_params_tt.json` copies a tt run's parameters
   to the logic bench's case file (its `generated` field names the run).
 
+## The long runs: `make model-long`
+
+The tracking mode that ships (LOOP_CFG.HOLDOFF = 1) in every mode, at +1000 and -1000 ppm, 40,000 words
+after its 600 of settling on the time-domain lane model (noise, 2 ps rms of random jitter and droop on, seed
+1), each mode on model.params.for_mode's params (`bench/model/estimate.py PARAMS --long`; the Makefile's
+comment has the knobs). QR takes the firmware's centred offsets from the run folder's bring-up, HR and FR
+offset 0. What each run gives, and how:
+- **slips**: the positions are folded about the eye's centre, so a slip would show there only as a spread of
+  about a UI; the run counts them directly (model.track.slip_record): at each 500 MHz cycle each data
+  sampler must decide the bit after its previous cycle's by the bits a cycle (QR 4, HR 2, FR 1), and a cycle
+  at which one does not is a slip (a bit decided twice or left out). Beside it the positions' spread (the
+  worst data sampler's max - min) and their farthest distance from the eye's centre at 1e-12, in the mode's
+  UI, and the estimated log10 BER over all of the run's positions (the statistical eye, as the bench's
+  estimates, floored at -30) with its margin at 1e-12;
+- **edge_max_codes**: the edge samplers' largest distance from the crossings (the front end's mean crossing
+  after each bit's start, as `LaneModel.phase_errors_s` takes it), in rotator codes, at most 8 (half of QR's
+  UI); the ps early and late beside it;
+- **released words**: the words of the measured part in which the mode was released (twelve decisions the
+  same way in a row).
+
+Run 2026-12-21 (model; `make model-long MODEL_LONG_DIR=build/co/m21_after_%/spec/model/%
+MODEL_LONG_OUT=build/co/m21_long`, one process a corner; the logs build/co/m21_long/CORNER.log): the
+params and QR's offsets from this tree's model bench runs at each corner (build/co/m21_after_tt, _slow and
+_fast, the tree of 5e74f4d, each corner's own block runs; QR's offsets 0 / 0 at tt and fast, 0 / -1 at
+slow). Estimates with Gaussian noise of 1.19 / 1.37 / 1.07 mV rms (tt / slow / fast) at the sampler inputs
+and 2 ps rms of assumed random jitter, random data:
+
+| corner | mode | ppm | QR offset | slips | spread / farthest from the eye's centre (UI) | log10_ber | margin_ui | edge_max_codes (early / late ps) | released words | dither p-p (codes) | CPU s |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | QR | +1000 | 0 | 0 | 0.2504 / 0.1504 | -30 | 0.2976 | 2.204 (68.87 / 59.93) | 0 | 3.369 | 89.1 |
+| tt | QR | -1000 | 0 | 0 | 0.2444 / 0.1247 | -30 | 0.3215 | 2.097 (57.02 / 65.53) | 0 | 3.526 | 91.2 |
+| tt | HR | +1000 | 0 | 0 | 0.1324 / 0.07627 | -30 | 0.4024 | 2.332 (72.88 / 59.28) | 0 | 3.541 | 82.0 |
+| tt | HR | -1000 | 0 | 0 | 0.1477 / 0.08481 | -30 | 0.3897 | 2.734 (62.42 / 85.44) | 0 | 3.846 | 67.7 |
+| tt | FR | +1000 | 0 | 0 | 0.07031 / 0.04156 | -30 | 0.4484 | 2.43 (75.93 / 56.59) | 0 | 3.957 | 64.6 |
+| tt | FR | -1000 | 0 | 0 | 0.07226 / 0.03842 | -30 | 0.4515 | 2.615 (64.17 / 81.71) | 0 | 4.145 | 70.8 |
+| tt | all | | | 0 | 0.2504 | -30 | | 2.734 | 0 | | 465.4 |
+| slow | QR | +1000 | 0 | 0 | 0.2608 / 0.1471 | -30 | 0.3041 | 2.298 (71.8 / 58.84) | 0 | 3.299 | 70.9 |
+| slow | QR | -1000 | -1 | 0 | 0.262 / 0.2016 | -30 | 0.2531 | 2.213 (65.48 / 69.14) | 0 | 3.229 | 88.9 |
+| slow | HR | +1000 | 0 | 0 | 0.1285 / 0.06523 | -30 | 0.4104 | 2.152 (67.24 / 64.09) | 0 | 3.443 | 83.6 |
+| slow | HR | -1000 | 0 | 0 | 0.145 / 0.07596 | -30 | 0.3999 | 2.433 (69.97 / 76.02) | 0 | 3.843 | 76.1 |
+| slow | FR | +1000 | 0 | 0 | 0.06687 / 0.03849 | -30 | 0.4518 | 2.174 (67.94 / 61.61) | 0 | 3.783 | 66.0 |
+| slow | FR | -1000 | 0 | 0 | 0.07506 / 0.03803 | -30 | 0.4524 | 2.63 (65.01 / 82.19) | 0 | 4.144 | 78.5 |
+| slow | all | | | 0 | 0.262 | -30 | | 2.63 | 0 | | 463.9 |
+| fast | QR | +1000 | 0 | 0 | 0.2383 / 0.1454 | -30 | 0.3023 | 2.227 (69.59 / 52.38) | 0 | 3.522 | 88.5 |
+| fast | QR | -1000 | 0 | 0 | 0.2439 / 0.1382 | -30 | 0.3063 | 2.295 (53.5 / 71.73) | 0 | 3.75 | 83.1 |
+| fast | HR | +1000 | 0 | 0 | 0.1951 / 0.1081 | -30 | 0.3696 | 3.401 (106.3 / 92.33) | 120 | 5.914 | 64.1 |
+| fast | HR | -1000 | 0 | 0 | 0.1455 / 0.08496 | -30 | 0.3886 | 2.73 (62.87 / 85.3) | 0 | 4.221 | 62.3 |
+| fast | FR | +1000 | 0 | 0 | 0.07186 / 0.04255 | -30 | 0.447 | 2.515 (78.59 / 62.77) | 0 | 4.292 | 72.8 |
+| fast | FR | -1000 | 0 | 0 | 0.1209 / 0.06895 | -30 | 0.4206 | 4.264 (133.2 / 105) | 361 | 6.94 | 68.6 |
+| fast | all | | | 0 | 0.2439 | -30 | | 4.264 | 481 | | 439.5 |
+
+No run slips, at any corner; the positions spread at most 0.262 UI (QR at slow) and the edge samplers
+stay within 4.26 codes of the crossings (FR at fast, -1000 ppm), inside the 8 asked for; every rate is below
+1e-30 (floored). The mode was released in two runs, both at fast: HR at +1000 ppm once (120 words) and FR at
+-1000 ppm three times (361 words), twelve decisions the same way in a row on noise and the loop's own dither
+after it had settled; those runs have the largest edge distances (3.40 and 4.26 codes) and dither (5.9 and
+6.9 codes p-p against 3.2 to 4.3 elsewhere), and no slip. QR's margin_ui over 40,000 words is 0.2976 /
+0.2531 / 0.3023 (tt / slow / fast, the worse ppm), against the model bench's 4,000-word margin_ui of the
+same runs 0.2972 / 0.2677 / 0.305: the longer run meets more of the loop's extremes.
+**Cost**: six runs take 440 to 465 CPU s a corner here (long_cpu_s, on a machine loaded to 7 of its 8 cores;
+the figure includes each run's statistical eye over its 160,000 to 640,000 positions), where the model bench
+could take on about 120 CPU s a corner (it runs at three corners in CI and again at three in the faults
+check): so they are a make target and not in the bench. With the lane model's speed-up of 2026-12-21 (above)
+a word of the closed loop costs about 1.2 ms against 2.1 before on this machine.
+
 ## Results
+
+The model bench at tt on the second-order tracking mode, before and after the lane model's speed-up and the
+mode's settling of 600 words (2026-12-21; model, schematic blocks, each run its own block runs; the two run
+at the same time, each on one core of a machine then loaded to about 5 of its 8: build/co/m21_pair_before_tt,
+the tree of d0ceebe, and build/co/m21_pair_after_tt, the tree of 9fd5811): every printed figure the same but
+the tracking mode's per-run records (its 4,000 words now taken from word 600 on, not 320): log10_ber -30,
+margin_ui 0.2972 (the stretch row margin_1e12, missed at tt), margin_ui_spec 0.1345, log10_ber_holdoff -30,
+margin_ui_hr 0.3047, margin_ui_fr 0.398, log10_ber_hr and _fr -30, lock_time_us 17.718, lock_time_us_hr
+31.19, lock_time_us_fr 2.326, the firmware's offsets 0 / 0; hold_p1000_margin_ps 148.6 and hold_m1000 162.5
+in both. The whole bench's CPU (tools/cpu_monitor.py over the run's processes): 386.2 s before, 378.1 s after
+(tail_s 116.0 and 107.3 s, estimate_s 39.1 and 33.0 s: the block runs' ngspice, some 270 s, are most of
+it). At slow and fast (build/co/m21_after_slow and _fast, the tree of 5e74f4d, the same code for every
+figure): margin_ui 0.2677 and 0.305, margin_ui_spec 0.09531 and 0.1427, margin_ui_hr 0.31 and 0.3132,
+margin_ui_fr 0.413 and 0.4019, every rate -30, lock_time_us 17.718; jtol_uipp_10mhz 0.56 at slow.
 
 Bench `model` (`signoff sim signoff/giquart.toml model --corner C --out build/model/C -j 1`), schematic
 blocks, 2026-12-19; run folders build/model/tt, build/model/slow, build/model/fast (each corner's own
