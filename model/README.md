@@ -453,13 +453,14 @@ and 2 ps rms of assumed random jitter, random data:
 No run slips, at any corner; the positions spread at most 0.262 UI (QR at slow) and the edge samplers
 stay within 4.26 codes of the crossings (FR at fast, -1000 ppm), inside the 8 asked for; every rate is below
 1e-30 (floored). The mode was released in two runs, both at fast: HR at +1000 ppm once (120 words) and FR at
--1000 ppm three times (361 words), twelve decisions the same way in a row on noise and the loop's own dither
-after it had settled; those runs have the largest edge distances (3.40 and 4.26 codes) and dither (5.9 and
+-1000 ppm for 361 words in all (each release 120 words, renewed while such runs go on), runs of twelve
+decisions the same way after the mode had settled; those runs have the largest edge distances (3.40 and 4.26 codes) and dither (5.9 and
 6.9 codes p-p against 3.2 to 4.3 elsewhere), and no slip. QR's margin_ui over 40,000 words is 0.2976 /
 0.2531 / 0.3023 (tt / slow / fast, the worse ppm), against the model bench's 4,000-word margin_ui of the
 same runs 0.2972 / 0.2677 / 0.305: the longer run meets more of the loop's extremes.
 **Cost**: six runs take 440 to 465 CPU s a corner here (long_cpu_s, on a machine loaded to 7 of its 8 cores;
-the figure includes each run's statistical eye over its 160,000 to 640,000 positions), where the model bench
+the figure includes each run's statistical eye over its 160,000 to 640,000 positions, some half of it: a QR
+run of 8,000 words at tt took 18.6 CPU s, 10.6 of them the closed loop, build/co/ref/split.txt), where the model bench
 could take on about 120 CPU s a corner (it runs at three corners in CI and again at three in the faults
 check): so they are a make target and not in the bench. With the lane model's speed-up of 2026-12-21 (above)
 a word of the closed loop costs about 1.2 ms against 2.1 before on this machine.
