@@ -420,10 +420,11 @@ offset 0. What each run gives, and how:
   same way in a row).
 
 Run 2026-12-21 (model; `make model-long MODEL_LONG_DIR=build/co/m21_after_%/spec/model/%
-MODEL_LONG_OUT=build/co/m21_long`, one process a corner; the logs build/co/m21_long/CORNER.log): the
+MODEL_LONG_OUT=build/co/m21_long` on the tree of 9fd5811, one process a corner; the logs
+build/co/m21_long/CORNER.log): the
 params and QR's offsets from this tree's model bench runs at each corner (build/co/m21_after_tt, _slow and
 _fast, the tree of 5e74f4d, each corner's own block runs; QR's offsets 0 / 0 at tt and fast, 0 / -1 at
-slow). Estimates with Gaussian noise of 1.19 / 1.37 / 1.07 mV rms (tt / slow / fast) at the sampler inputs
+slow). Estimates with Gaussian noise of 1.19 / 1.37 / 1.06 mV rms (tt / slow / fast) at the sampler inputs
 and 2 ps rms of assumed random jitter, random data:
 
 | corner | mode | ppm | QR offset | slips | spread / farthest from the eye's centre (UI) | log10_ber | margin_ui | edge_max_codes (early / late ps) | released words | dither p-p (codes) | CPU s |
