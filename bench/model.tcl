@@ -415,7 +415,8 @@ if {[info exists ::env(GIQUART_MODEL_PARAMS_ONLY)] && $::env(GIQUART_MODEL_PARAM
 #   jtol           at slow, the jitter tolerance at 10 MHz (bench/model/jtol.py --short --loops ship: QR, the
 #                  tracking mode that the firmware sets after lock (LOOP_CFG.HOLDOFF = 1), the loop that ships,
 #                  +-1000 ppm, seeds 1 and 2, 600 settling words, a search over two-figure amplitudes;
-#                  jtol_uipp_10mhz, the bracket's passing end, no row; one process, 47.6 CPU s in build/co/model_slow). The
+#                  jtol_uipp_10mhz, the bracket's passing end, no row; one process: 47.6 CPU s for the earlier tracking mode
+#                  (build/co/model_slow), 55.3 CPU s for the second-order one (docs/jtol.md, "The model bench's figures")). The
 #                  specification's loop's figure beside it (--loops spec, jtol_uipp_10mhz_spec) was tried as a
 #                  second process: in a run of this bench at slow (build/co/model_slow_two, the tree of dd5c888) the
 #                  two took 56.7 and 56.1 CPU s, 113 in all against the about 60 of the one search they replaced,
