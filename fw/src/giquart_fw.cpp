@@ -391,24 +391,20 @@ private:
         return GQ_OK;
     }
 
-    // How unclean a swept offset was: its errors, plus 16 for each sync loss (the logic drops a word from the
-    // count when it loses sync), the most for one that compared no bit or was not swept.
-    uint32_t badness(int32_t offset) const {
-        for (uint32_t i = rep_.n_points; i-- > 0u;) {
-            const gq_point &p = rep_.points[i];
-            if (p.offset != offset) continue;
-            if (p.bits == 0u) return 0xFFFFFFFFu;
-            const uint64_t b = static_cast<uint64_t>(p.errors) + 16u * static_cast<uint64_t>(p.sync_losses);
-            return (b > 0xFFFFFFFEu) ? 0xFFFFFFFEu : static_cast<uint32_t>(b);
-        }
-        return 0xFFFFFFFFu;
-    }
-
-    // 4. the run's middle and the margins. An even run's middle falls between two offsets: it is rounded
-    // towards the edge that was the less unclean (badness), whose side of the eye closes further out, and
-    // towards the low end when both were alike. In HR a side clean to the end of the range (at least) has no
-    // edge: the run known clean is clean_low..clean_high, the eye reaches at least as far on that side, so its
-    // middle is rounded towards that side (both sides open: low, as alike). The margins in the mode's UI.
+    // 4. the run's middle and the margins. An even run's middle falls between two offsets. Where both sides
+    // have an edge it is rounded towards 0 (of the two middle offsets, the one nearer 0): the loop that
+    // ships, the second-order tracking mode, takes a steady frequency offset in its frequency path and so
+    // tracks with no lag, and at OFFSET 0 its data samplers sit half a UI from the crossings that its edge
+    // samplers track: 0 is the loop's own centre. The earlier rule (towards the edge that was the less
+    // unclean, low when alike) was made for the first-order tracking mode, which lagged the data by about a
+    // code at +-1000 ppm; with the loop that ships it moved the centre away from the eye's middle on the
+    // evidence of 1,024 bits at each edge, which decides nothing at 1e-12. On the model bench at slow on the
+    // code of 2bae2a1 (the model, the firmware on the RTL at -1000 ppm), the sweep found clean -6..5 (edge -7:
+    // 21 errors and 5 sync losses in 768 bits; +6: 30 errors and 5 sync losses in 704 bits), rounded the
+    // middle -0.5 to -1, where the model's margin at 1e-12 is 0.2677 UI against 0.3242 UI at offset 0. An
+    // odd run keeps its one middle. In HR a side clean to the end of the range (at least) has no edge: the
+    // run known clean is clean_low..clean_high, the eye reaches at least as far on that side, so its middle
+    // is rounded towards that side (both sides open: low). The margins in the mode's UI.
     void set_centre() {
         const int32_t span = rep_.clean_high - rep_.clean_low;  // >= 0
         rep_.centre = rep_.clean_low + span / 2;
@@ -417,8 +413,8 @@ private:
         if (span % 2 == 1) {
             if (high_open && !low_open)
                 ++rep_.centre;
-            else if (!high_open && !low_open && badness(rep_.edge_high) < badness(rep_.edge_low))
-                ++rep_.centre;
+            else if (!high_open && !low_open && rep_.centre < 0)
+                ++rep_.centre;  // the middle offsets c and c + 1 with c < 0: c + 1 is nearer 0
         }
         rep_.margin_low_codes = rep_.centre - rep_.clean_low;
         rep_.margin_high_codes = rep_.clean_high - rep_.centre;

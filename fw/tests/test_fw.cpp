@@ -236,10 +236,11 @@ void check_good(int32_t lo, int32_t hi, const gq_config &cfg, uint32_t lock_afte
 // good bring-ups
 
 void test_good_eye_even_asymmetric() {
-    // clean -9..4 (14 offsets): edges -10 and 5, centre -3 (the even run's middle rounded low), margins 6/7;
+    // clean -9..4 (14 offsets): edges -10 and 5, centre -2 (the even run's middle -2.5 rounded towards 0, the
+    // loop's own centre), margins 7/6;
     // LOCKED kept throughout: 104 + 16 x 104 + (40 + 64) + 40 + 64 = 1,976 words (the return's recovery and its
     // count at 0, then the centre's recovery and count)
-    check_good(-9, 4, defaults(), 100, -3, 6, 7);
+    check_good(-9, 4, defaults(), 100, -2, 7, 6);
     RegFake f;
     f.set_eye(-9, 4);
     gq_report r;
@@ -249,9 +250,10 @@ void test_good_eye_even_asymmetric() {
 }
 
 void test_good_eye_lock_dropped_at_edges() {
-    // clean -9..4, LOCKED dropped at both edges and regained 60 clean words later: each recovery is
+    // clean -9..4 (centre -2, margins 7/6, as above), LOCKED dropped at both edges and regained 60 clean
+    // words later: each recovery is
     // 40 + 3 polls of 8 = 64 words; 104 + 16 x 104 + (64 + 64) + 64 + 64 = 2,024 words
-    check_good(-9, 4, defaults(), 100, -3, 6, 7, true, 60);
+    check_good(-9, 4, defaults(), 100, -2, 7, 6, true, 60);
     RegFake f;
     f.set_eye(-9, 4);
     f.lose_lock_unclean = true;
@@ -329,7 +331,9 @@ void test_fallback_eye_high_side() {
     CHECK_EQ(f.cnt_clears, 39u);
 }
 
-void test_even_run_rounds_low() {
+// The shortest runs: two clean offsets, their middle +0.5 (0..1) or -0.5 (-1..0), rounded towards 0 (the
+// loop's own centre) either way: centre 0, margins 0/1 or 1/0 codes; then single clean offsets.
+void test_short_runs_and_single_offsets() {
     for (int k = 0; k < 2; ++k) {
         const int32_t lo = k == 0 ? 0 : -1, hi = lo + 1;  // two clean offsets
         RegFake f;
@@ -337,20 +341,11 @@ void test_even_run_rounds_low() {
         gq_report r;
         const gq_status st = run(f, defaults(), r);
         check_status(r, st, GQ_OK);
-        CHECK_EQ(r.centre, lo);
-        CHECK_EQ(r.margin_low_codes, 0);
-        CHECK_EQ(r.margin_high_codes, 1);
-        CHECK_NEAR(r.margin_high_ui, 0.0625);
-    }
-    // -4..5 (10 offsets): centre 0, margins 4/5; -5..4: centre -1, margins 4/5
-    for (int k = 0; k < 2; ++k) {
-        RegFake f;
-        f.set_eye(k == 0 ? -4 : -5, k == 0 ? 5 : 4);
-        gq_report r;
-        check_status(r, run(f, defaults(), r), GQ_OK);
-        CHECK_EQ(r.centre, k == 0 ? 0 : -1);
-        CHECK_EQ(r.margin_low_codes, 4);
-        CHECK_EQ(r.margin_high_codes, 5);
+        CHECK_EQ(r.centre, 0);
+        CHECK_EQ(r.margin_low_codes, k == 0 ? 0 : 1);
+        CHECK_EQ(r.margin_high_codes, k == 0 ? 1 : 0);
+        CHECK_NEAR(r.margin_low_ui, k == 0 ? 0.0 : 0.0625);
+        CHECK_NEAR(r.margin_high_ui, k == 0 ? 0.0625 : 0.0);
     }
     // a single clean offset at 0: centre on it, no margin
     {
@@ -389,14 +384,16 @@ void test_fallback_tie_takes_low_run() {
     CHECK_EQ(r.clean_high, -15);
     CHECK_EQ(r.edge_low, -21);
     CHECK_EQ(r.edge_high, -14);
-    CHECK_EQ(r.centre, -18);
-    CHECK_EQ(r.margin_low_codes, 2);
-    CHECK_EQ(r.margin_high_codes, 3);
-    CHECK_EQ(f.offset_reg, -18);
+    // the even run's middle -17.5 rounded towards 0 (edges at both ends): centre -17, margins 3/2
+    CHECK_EQ(r.centre, -17);
+    CHECK_EQ(r.margin_low_codes, 3);
+    CHECK_EQ(r.margin_high_codes, 2);
+    CHECK_EQ(f.offset_reg, -17);
 }
 
 void test_fallback_longer_high_run_wins() {
-    // 0 unclean; -20..-16 (5) against 2..7 (6): the longer, higher one
+    // 0 unclean; -20..-16 (5) against 2..7 (6): the longer, higher one; its middle 4.5 rounded towards 0:
+    // centre 4, margins 2/3
     RegFake f;
     f.set_eye(-20, 7);
     for (int o = -15; o <= 1; ++o) f.set_point(o, RegFake::ERRORS);
@@ -431,34 +428,69 @@ void test_clean_needs_sync_and_bits() {
         CHECK_EQ(r.clean_low, -1);
         CHECK_EQ(r.clean_high, 4);
         CHECK_EQ(r.edge_low, -2);
-        // the run -1..4 is even: its middle 1.5 goes to the less unclean edge's side; the sync loss (16) is
-        // less than the high edge's 192 errors (low: 1), no sync or no bits the most (high: 2)
-        CHECK_EQ(r.centre, k == 0 ? 1 : 2);
+        // the run -1..4 is even: its middle 1.5 rounded towards 0, whatever made the low edge unclean
+        CHECK_EQ(r.centre, 1);
+        CHECK_EQ(r.margin_low_codes, 2);
+        CHECK_EQ(r.margin_high_codes, 3);
     }
 }
 
-// An even run's middle goes towards the edge with fewer errors (and sync losses), in both orders; alike, low.
-void test_even_run_rounds_to_the_cleaner_edge() {
-    for (int k = 0; k < 3; ++k) {
+// Where both sides have an edge, an even run's middle goes to the one of its two middle offsets nearer 0
+// (the loop's own centre: the tracking mode that ships has no lag, and at OFFSET 0 its data samplers sit
+// half a UI from the crossings), whichever edge was the cleaner: edges alike, the high edge nearly clean
+// (1 error a word), the low edge nearly clean, and the high one with a sync loss against errors at the low
+// one, all give the same centre. Middles -0.5, +0.5, -2.5 and +2.5 give 0, 0, -2 and 2.
+void test_even_run_rounds_towards_zero() {
+    struct Case {
+        int32_t lo, hi, centre, mlow, mhigh;
+    };
+    const Case cases[] = {
+        {-6, 5, 0, 6, 5},   // 12 offsets, middle -0.5: 0 (the rule before took -1 on the cleaner low edge)
+        {-5, 6, 0, 5, 6},   // middle +0.5: 0 (before: 1 on the cleaner high edge)
+        {-8, 3, -2, 6, 5},  // middle -2.5: -2, not -3
+        {-3, 8, 2, 5, 6},   // middle +2.5: 2, not 3
+    };
+    for (const Case &c : cases) {
+        for (int k = 0; k < 4; ++k) {
+            RegFake f;
+            f.set_eye(c.lo, c.hi);
+            if (k == 1) f.set_point_errors(c.hi + 1, 1);  // the high edge the cleaner
+            if (k == 2) f.set_point_errors(c.lo - 1, 1);  // the low edge the cleaner
+            if (k == 3) f.set_point(c.hi + 1, RegFake::SYNC_LOST);  // high: a sync loss, no error
+            gq_report r;
+            check_status(r, run(f, defaults(), r), GQ_OK);
+            CHECK_EQ(r.edge_low, c.lo - 1);
+            CHECK_EQ(r.edge_high, c.hi + 1);
+            CHECK_EQ(r.centre, c.centre);
+            CHECK_EQ(r.margin_low_codes, c.mlow);
+            CHECK_EQ(r.margin_high_codes, c.mhigh);
+            CHECK_NEAR(r.margin_low_ui, c.mlow / 16.0);
+            CHECK_NEAR(r.margin_high_ui, c.mhigh / 16.0);
+            CHECK_EQ(f.offset_reg, c.centre);
+        }
+    }
+}
+
+// An odd run has one middle, whatever its edges: -6..6 (13 offsets) centre 0 with either edge the
+// cleaner; -7..3 (11 offsets) centre -2, not moved towards 0 (margins 5/5).
+void test_odd_run_takes_its_middle() {
+    for (int k = 0; k < 2; ++k) {
         RegFake f;
-        f.set_eye(-6, 5);                  // 12 offsets: middle -0.5
-        if (k == 0) f.set_point_errors(6, 1);    // the high edge nearly clean: centre 0, margins 6 / 5
-        if (k == 1) f.set_point_errors(-7, 1);   // the low edge nearly clean: centre -1, margins 5 / 6
+        f.set_eye(-6, 6);
+        f.set_point_errors(k == 0 ? 7 : -7, 1);
         gq_report r;
         check_status(r, run(f, defaults(), r), GQ_OK);
-        CHECK_EQ(r.edge_low, -7);
-        CHECK_EQ(r.edge_high, 6);
-        CHECK_EQ(r.centre, k == 0 ? 0 : -1);
-        CHECK_EQ(r.margin_low_codes, k == 0 ? 6 : 5);
-        CHECK_EQ(r.margin_high_codes, k == 0 ? 5 : 6);
+        CHECK_EQ(r.centre, 0);
+        CHECK_EQ(r.margin_low_codes, 6);
+        CHECK_EQ(r.margin_high_codes, 6);
     }
-    // an odd run has one middle, whatever its edges
     RegFake f;
-    f.set_eye(-6, 6);
-    f.set_point_errors(7, 1);
+    f.set_eye(-7, 3);
     gq_report r;
     check_status(r, run(f, defaults(), r), GQ_OK);
-    CHECK_EQ(r.centre, 0);
+    CHECK_EQ(r.centre, -2);
+    CHECK_EQ(r.margin_low_codes, 5);
+    CHECK_EQ(r.margin_high_codes, 5);
 }
 
 void test_no_reset_callback() {
@@ -469,7 +501,7 @@ void test_no_reset_callback() {
     gq_report r;
     check_status(r, gq_bringup(&b, &c, &r), GQ_OK);
     CHECK_EQ(f.resets, 0u);
-    CHECK_EQ(r.centre, -3);
+    CHECK_EQ(r.centre, -2);  // -9..4's middle -2.5 rounded towards 0
 }
 
 void test_minor_version_accepted() {
@@ -823,7 +855,8 @@ void test_err_lock_not_regained_after_return() {
 }
 
 void test_err_lock_not_regained_at_centre() {
-    // LOCKED gone for good at the 18th OFFSET write since SEQ_START, the centre's (-3): 16 points and the
+    // LOCKED gone for good at the 18th OFFSET write since SEQ_START, the centre's (-2, -9..4's middle -2.5
+    // rounded towards 0): 16 points and the
     // return to 0 with its count at 0 come first; the recovery polls 400 words in vain
     RegFake f;
     f.set_eye(-9, 4);
@@ -833,15 +866,16 @@ void test_err_lock_not_regained_at_centre() {
     gq_report r;
     check_status(r, run(f, c, r), GQ_ERR_LOCK_LOST);
     CHECK_EQ(r.n_points, 16u);
-    CHECK_EQ(r.centre, -3);
+    CHECK_EQ(r.centre, -2);
     CHECK_EQ(r.centre_bits, 0u);  // not counted
     CHECK_EQ(r.words_total, 104u + 16u * 104u + 40u + 64u + 40u + 400u);
-    CHECK_EQ(f.offset_reg, -3);  // left at the centre
+    CHECK_EQ(f.offset_reg, -2);  // left at the centre
     CHECK_EQ(f.cnt_clears, 17u);
 }
 
 void test_err_lock_lost_at_centre_count() {
-    // the centre's recovery sees LOCKED; it goes at the centre's CNT_CLEAR
+    // the centre's recovery sees LOCKED; it goes at the centre's CNT_CLEAR (the centre -2: -9..4's middle
+    // -2.5 rounded towards 0)
     RegFake f;
     f.set_eye(-9, 4);
     f.lose_lock_from_write = 18;
@@ -849,11 +883,11 @@ void test_err_lock_lost_at_centre_count() {
     gq_report r;
     check_status(r, run(f, defaults(), r), GQ_ERR_LOCK_LOST);
     CHECK_EQ(r.n_points, 16u);
-    CHECK_EQ(r.centre, -3);
+    CHECK_EQ(r.centre, -2);
     CHECK_EQ(r.centre_bits, 1024u);
     CHECK_EQ(r.last_status & GQ_ST_LOCKED, 0u);
     CHECK_EQ(r.words_total, 1976u);
-    CHECK_EQ(f.offset_reg, -3);
+    CHECK_EQ(f.offset_reg, -2);
 }
 
 void test_err_never_clean() {
@@ -929,12 +963,14 @@ void test_err_centre_not_clean() {
     f.dirty_from_write = 18;  // the centre's OFFSET write on
     gq_report r;
     check_status(r, run(f, defaults(), r), GQ_ERR_CENTRE_NOT_CLEAN);
-    CHECK_EQ(r.centre, -3);
+    // the centre -2 (-9..4's middle -2.5 rounded towards 0), margins 7/6
+    CHECK_EQ(r.centre, -2);
     CHECK_EQ(r.centre_errors, 64u * 3u);
     CHECK_EQ(r.centre_bits, 1024u);
-    CHECK_EQ(r.margin_low_codes, 6);
+    CHECK_EQ(r.margin_low_codes, 7);
+    CHECK_EQ(r.margin_high_codes, 6);
     CHECK_EQ(r.words_total, 1976u);
-    CHECK_EQ(f.offset_reg, -3);
+    CHECK_EQ(f.offset_reg, -2);
 }
 
 void test_err_offset_readback() {
@@ -957,7 +993,8 @@ void test_err_offset_readback() {
     CHECK_EQ(r.n_points, 9u);  // 0 .. 5, -1 .. -3
     CHECK_EQ(r.centre, 0);
     CHECK_EQ(g.offset_reg, 0);
-    // the return to 0 (the 7th OFFSET write since SEQ_START) and the centre's write (the 18th)
+    // the return to 0 (the 7th OFFSET write since SEQ_START) and the centre's write (the 18th, -2: -9..4's
+    // middle -2.5 rounded towards 0)
     for (int k = 0; k < 2; ++k) {
         RegFake h;
         h.set_eye(-9, 4);
@@ -965,9 +1002,9 @@ void test_err_offset_readback() {
         check_status(r, run(h, defaults(), r), GQ_ERR_OFFSET_RANGE);
         CHECK_EQ(r.n_points, k == 0 ? 6u : 16u);
         CHECK_EQ(r.words_total, k == 0 ? 104u + 6u * 104u : 104u + 16u * 104u + 40u + 64u);
-        CHECK_EQ(r.centre, k == 0 ? 0 : -3);
+        CHECK_EQ(r.centre, k == 0 ? 0 : -2);
         CHECK_EQ(r.centre_bits, 0u);
-        CHECK_EQ(h.offset_reg, k == 0 ? 0 : -3);
+        CHECK_EQ(h.offset_reg, k == 0 ? 0 : -2);
     }
 }
 
@@ -1048,15 +1085,15 @@ void test_mode_write_and_poll() {
     CHECK_EQ(f.seq_starts, 1u);
     CHECK_EQ(f.seq_start_at_words, 8u);  // restarted after the mode took effect
     CHECK_EQ(r.lock_words, 104u);        // counted from SEQ_START
-    // the sweep as in QR: edges -13 / +10, run -12..9 (even: edges alike, low), centre -2, margins 10 / 11
-    // codes of a 32-code UI; 8 bits a word
+    // the sweep as in QR: edges -13 / +10, run -12..9 (even, both edges found: its middle -1.5 rounded
+    // towards 0), centre -1, margins 11 / 10 codes of a 32-code UI; 8 bits a word
     CHECK_EQ(r.edge_low, -13);
     CHECK_EQ(r.edge_high, 10);
-    CHECK_EQ(r.centre, -2);
-    CHECK_EQ(r.margin_low_codes, 10);
-    CHECK_EQ(r.margin_high_codes, 11);
-    CHECK_NEAR(r.margin_low_ui, 10.0 / 32.0);
-    CHECK_NEAR(r.margin_high_ui, 11.0 / 32.0);
+    CHECK_EQ(r.centre, -1);
+    CHECK_EQ(r.margin_low_codes, 11);
+    CHECK_EQ(r.margin_high_codes, 10);
+    CHECK_NEAR(r.margin_low_ui, 11.0 / 32.0);
+    CHECK_NEAR(r.margin_high_ui, 10.0 / 32.0);
     CHECK_EQ(r.margin_flags, 0u);
     CHECK_EQ(r.points[0].bits, 64u * 8u);
     CHECK_EQ(r.centre_bits, 64u * 8u);
@@ -1068,7 +1105,7 @@ void test_mode_write_and_poll() {
     CHECK(t.has("\nmode = hr\n"));
     CHECK(t.has("\nmode_words = 8\n"));
     CHECK(t.has("\ncodes_per_ui = 32\n"));
-    CHECK(t.has("\nmargin_low_ui = 0.3125\n"));
+    CHECK(t.has("\nmargin_high_ui = 0.3125\n"));  // 10 / 32
     CHECK(t.has("\nmargin_high_at_least = 0\n"));
     CHECK(t.has("\nmargin_not_measured = 0\n"));
     CHECK(t.has("\nmargin_basis = 0 errors in 512 bits a point (an error rate of about 2e-03, not 1e-12)\n"));
@@ -1099,7 +1136,7 @@ void test_mode_without_reset_callback() {
     CHECK_EQ(f.mode_at_seq_start, GQ_MODE_QR);
     CHECK_EQ(r.mode_words, 8u);
     CHECK_EQ(f.mode_effect_at_words, 8u);  // in the first poll's wait
-    CHECK_EQ(r.centre, -3);
+    CHECK_EQ(r.centre, -2);                // -9..4's middle -2.5 rounded towards 0
     CHECK_EQ(r.points[0].bits, 1024u);
     CHECK_EQ(r.words_total, 8u + 1976u);
     // QR already in effect without a reset: one write, one read, no wait
@@ -1337,7 +1374,7 @@ void test_rerun_without_reset_after_an_error() {
         CHECK_EQ(f.first_status_words, 8u);     // the first read at poll_words, not at once
         CHECK_EQ(r.lock_words, 104u);           // the lock of this start, not a stale LOCKED
         CHECK_EQ(r.lock_time_reg, 98u);
-        CHECK_EQ(r.centre, -3);
+        CHECK_EQ(r.centre, -2);                 // -9..4's middle -2.5 rounded towards 0
         CHECK_EQ(r.words_total, 1976u);         // QR in effect: MODE written and read, no wait
         CHECK_EQ(f.words_waited - before, 1976u);
     }
@@ -1377,7 +1414,7 @@ void test_zero_counted_clean_before_the_low_side() {
     CHECK_EQ(r.points[6].clean, 1u);
     CHECK_EQ(r.points[6].words_at_start, 104u + 6u * 104u + 40u + 128u);
     CHECK_EQ(r.edge_low, -10);
-    CHECK_EQ(r.centre, -3);
+    CHECK_EQ(r.centre, -2);  // -9..4's middle -2.5 rounded towards 0
     CHECK_EQ(r.words_total, 1976u + 64u);
     CHECK_EQ(r.words_total, f.words_waited);
     const Text t(r);
@@ -1665,8 +1702,9 @@ const Test kTests[] = {
     {"good_eye_odd_other_settings", test_good_eye_odd_other_settings},
     {"sweep_order", test_sweep_order},
     {"fallback_eye_high_side", test_fallback_eye_high_side},
-    {"even_run_rounds_low", test_even_run_rounds_low},
-    {"even_run_rounds_to_the_cleaner_edge", test_even_run_rounds_to_the_cleaner_edge},
+    {"short_runs_and_single_offsets", test_short_runs_and_single_offsets},
+    {"even_run_rounds_towards_zero", test_even_run_rounds_towards_zero},
+    {"odd_run_takes_its_middle", test_odd_run_takes_its_middle},
     {"fallback_tie_takes_low_run", test_fallback_tie_takes_low_run},
     {"fallback_longer_high_run_wins", test_fallback_longer_high_run_wins},
     {"clean_needs_sync_and_bits", test_clean_needs_sync_and_bits},
