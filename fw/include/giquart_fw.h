@@ -56,9 +56,11 @@
  *      its edges are the unclean offsets next to it, GQ_ERR_EDGE_LOW / GQ_ERR_EDGE_HIGH where it reaches
  *      OFFSET_MIN / OFFSET_MAX;
  *   4. centre: the clean run clean_low..clean_high (from the outward sweep: the last clean offset each
- *      side); the centre is its middle; an even run's middle, between two offsets, is rounded towards the
- *      edge that was the less unclean (its errors plus 16 a sync loss, the most for no bit compared: the
- *      eye closes further out on that side), towards the low end when both edges were alike; OFFSET written to it and read back,
+ *      side); the centre is its middle; an even run's middle, between two offsets, is rounded towards 0
+ *      (the one of the two nearer 0) where both sides have an edge: OFFSET 0 is the centre of the loop
+ *      that ships (the second-order tracking mode takes the frequency offset in its frequency path, so it
+ *      has no lag, and at OFFSET 0 the data samplers sit half a UI from the crossings its edge samplers
+ *      track), and 1,024 bits at each edge decide nothing at 1e-12; OFFSET written to it and read back,
  *      the recovery as above (settle_words, LOCKED regained within lock_wait_words, else
  *      GQ_ERR_LOCK_LOST), then one more point counted there (centre_errors, centre_bits; LOCKED gone there
  *      is GQ_ERR_LOCK_LOST): not clean is GQ_ERR_CENTRE_NOT_CLEAN;

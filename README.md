@@ -202,12 +202,12 @@ write, wait a number of words, and optionally pulse rst_n). `gq_bringup` resets,
 lock (with the firmware's own time-out), sets the loop's tracking mode (LOOP_CFG.HOLDOFF) once locked,
 sweeps the data offset outwards from the tracked centre with the PRBS7 checker (64 words, 1,024 bits, an
 offset, after 40 words to settle, which hold the offset's one-code ramp) to the first unclean offset each
-side, centres the offset (an even clean run's middle rounded towards the edge with fewer errors, a sync loss
-counting 16), checks it once more and reports the margin each side in codes and UI; each failure has its own
+side, centres the offset (an even clean run's middle rounded towards 0, the loop's own centre, where both
+sides have an edge), checks it once more and reports the margin each side in codes and UI; each failure has its own
 status code, named in the report (`fw/README.md`). `make fw-test` runs its C++ test runner on a register fake
-(58 tests: known edges, centres and margins, the centring rule in both orders, the LOOP_CFG write and its
+(59 tests: known edges, centres and margins, the centring rule with either edge the cleaner, the LOOP_CFG write and its
 ENGAGED, RELEASED and FREQ fields, every error code by its own fault, time-outs counted in waited words, a
-re-run after a stuck lane); it closes with `fw tests: 58 passed, 0 failed` (2026-12-21).
+re-run after a stuck lane); it closes with `fw tests: 59 passed, 0 failed` (2026-12-21).
 
 `bench/bringup/bringup.py` runs that library from cocotb against the logic in Icarus closed around the
 time-domain lane model (ctypes callbacks into cocotb's `bridge` and `resume`), at +1000 and -1000 ppm, and

@@ -182,11 +182,18 @@ only); it is flagged in `margin_flags` (section Data-rate modes).
      low end (none: GQ_ERR_NEVER_CLEAN); edge_low = clean_low - 1 unless clean_low is offset_min
      (GQ_ERR_EDGE_LOW), edge_high = clean_high + 1 unless clean_high is offset_max (GQ_ERR_EDGE_HIGH).
 4. Centre: centre = clean_low + (clean_high - clean_low) / 2; an even run's middle (between two offsets)
-   is rounded, in HR with one side open (section Data-rate modes), towards the open side; else it is rounded
-   up when the high edge was the less unclean of the two edges (its errors plus 16 for each sync
-   loss, the most for a point that compared no bit), else towards the low end: fewer errors at an edge
-   means the eye closes further out on that side (on the model the mode's eye at +-1000 ppm is centred at
-   1e-12 within a code so, where rounding low put it a code off at one ppm); margins centre - clean_low and clean_high - centre codes, over the mode's codes a UI (16, 32) in UI. OFFSET = centre and read
+   is rounded, in HR with one side open (section Data-rate modes), towards the open side (both open: low);
+   where both sides have an edge, towards 0 (of the two middle offsets, the one nearer 0; -0.5 and +0.5
+   give 0, -2.5 gives -2, +2.5 gives 2), whichever edge had fewer errors. OFFSET 0 is the loop's own
+   centre: the loop that ships, the second-order tracking mode, takes the frequency offset in its
+   frequency path and so has no lag, and at OFFSET 0 its data samplers sit half a UI from the crossings
+   that its edge samplers track. The rule before (towards the edge that was the less unclean, low when
+   alike) was made for the earlier first-order tracking mode, which lagged the data by about a code at
+   +-1000 ppm; 1,024 bits at each edge decide nothing at 1e-12, and on the model bench at slow on the code
+   of 2bae2a1 (the model, the firmware on the RTL at -1000 ppm) it took the run -6..5 (edge -7: 21 errors
+   and 5 sync losses in 768 bits; +6: 30 errors and 5 sync losses in 704 bits) to -1, where the model's
+   margin at 1e-12 is 0.2677 UI against 0.3242 UI at 0 (the same bench on the code of c7f252a, build/co/m_slow,
+   where this rule centred the same run on 0). An odd run keeps its one middle; margins centre - clean_low and clean_high - centre codes, over the mode's codes a UI (16, 32) in UI. OFFSET = centre and read
    back; the recovery as after the return to 0; CTRL = LOOP_EN | CNT_CLEAR, wait sweep_words,
    CTRL = LOOP_EN | CNT_FREEZE, STATUS, CHK_STATUS, ERR_COUNT, BIT_COUNT read, then CTRL = LOOP_EN;
    centre_errors and centre_bits are its counts. LOCKED clear there is GQ_ERR_LOCK_LOST, then not clean
@@ -326,15 +333,16 @@ Shown to bite (copies built with FW_SRC): no poll of bits 9:8 (5 tests failed), 
 side (1), margins over 16 codes in HR (2), FR's sweep not skipped (1).
 
 The tests (46, from before the modes; status_names now also names code 13 and takes 14 as "unknown", the
-defaults and the out-of-range settings include mode and mode_polls): good bring-ups on two asymmetric eyes holding 0 (-9..4: edges -10/5, centre -3, margins
-6/7 codes, 0.375 / 0.4375 UI, 1,976 words with LOCKED held and 2,024 with LOCKED dropped at both edges and
+defaults and the out-of-range settings include mode and mode_polls): good bring-ups on two asymmetric eyes holding 0 (-9..4: edges -10/5, centre -2 (its middle -2.5
+rounded towards 0; -3 with the rule before), margins 7/6 codes, 0.4375 / 0.375 UI, 1,976 words with LOCKED held and 2,024 with LOCKED dropped at both edges and
 regained 60 clean words later; -2..10 with non-default settings and LOCKED dropped at the edges: centre 4,
 6/6) with every report field, the points in sweep order with their words_at_start, the register writes,
 the OFFSET write order (the return to 0 between the sides) and words_total checked exactly; the sweep order
 on its own (0, 1 .. 7, -1 .. -4 for the eye -3..6); the fallback on an eye away from 0 (3..12: 0, then
--24..13 without 0; centre 7, 4/5; no return to 0); even runs with edges alike rounded low (0..1, -1..0, -4..5, -5..4) and
-single clean offsets (0, and 5 in the fallback); the fallback's tie taking the low run (with LOCKED dropped
-at every unclean offset) and a longer high run winning; sync loss, no sync and no bits each making an
+-24..13 without 0; centre 7, 4/5; no return to 0); the shortest even runs (0..1 and -1..0: centre 0 both,
+short_runs_and_single_offsets, which was even_run_rounds_low with -1..0 at -1 and -4..5, -5..4) and single
+clean offsets (0, and 5 in the fallback); the fallback's tie taking the low run -20..-15 (centre -17, its middle -17.5 rounded towards 0; -18
+before), with LOCKED dropped at every unclean offset, and a longer high run winning; sync loss, no sync and no bits each making an
 offset unclean (the low side ending there); no reset callback; a minor version accepted; a lock on the last
 allowed poll, in step 2 and in a recovery; the settings' bounds accepted; every error code by its own
 fault, its name first in the text, among them BAD_STATUS on a recovery's read, STUCK_LANE in the recovery
@@ -347,9 +355,8 @@ exactly 1,000 and 1,003); null callbacks and each setting out of range with no b
 for every code and "unknown"; gq_report_text's snprintf behaviour and `name = value` lines; the accessors
 and the defaults; LOOP_CFG = HOLDOFF written once, in track, at the lock's poll before the first sweep point
 (in every good bring-up), cleared by the reset and left off by a bring-up that never locks (lock time-out,
-stuck lane); an even run's middle rounded to the edge with fewer errors in both orders (-6..5 with 1 error a
-word at +6: centre 0; at -7: -1), an odd run's middle kept, a sync-lost edge less unclean than one with
-errors and one with no sync or no bits the most. Rounding always low, or the wrong way, fails two tests.
+stuck lane); an even run's middle rounded towards 0 whichever edge was the cleaner (the centring rule's
+tests, below; before them, rounded to the edge with fewer errors in both orders); an odd run's middle kept.
 
 Each check of the product was shown to bite by changing the library by hand (a copy built with
 `make fw-test FW_SRC=copy FW_OUT=dir`): rounding up, `>=` in the fallback's run choice, swapped margins, an
@@ -370,7 +377,7 @@ STUCK_ERR on the word 2 + 512); rerun_without_reset_after_an_error (a bring-up w
 stuck lane, after a lock time-out and after a good bring-up: GQ_OK, the first STATUS read 8 words after
 SEQ_START, lock_words 104, LOCK_TIME 98, 1,976 words; with poll_words 1 the first read at 2 words);
 zero_counted_clean_before_the_low_side (offset 0 unclean for 100 words after the return with LOCKED set:
-two counts at 0, then the low side as on a clean lane, centre -3, 2,040 words; unclean for good: 4 counts
+two counts at 0, then the low side as on a clean lane, centre -2 (-3 before the centring rule's change), 2,040 words; unclean for good: 4 counts
 in lock_wait_words 200, GQ_ERR_LOCK_LOST, no low side, OFFSET back to 0; one dirty word into the first
 count: counted again); points_record_the_tracking_mode (as rewritten for the second-order loop's fields,
 below);
@@ -401,7 +408,25 @@ report lines (centre_released and centre_freq in place of centre_net). Shown to 
 FW_SRC, build/co/bite): FREQ not sign-extended (1 test failed: points_record_the_tracking_mode), RELEASED read
 from bit 8 (4), FR's centre_freq not recorded (1, fr_skips_the_sweep).
 
-Last run: `make fw-test` on 2026-12-21 with the second-order loop's LOOP_CFG: `fw tests: 58 passed, 0
+The centring rule's tests (an even run's middle rounded towards 0 where both sides have an edge; 59 in
+all): even_run_rounds_towards_zero (in place of even_run_rounds_to_the_cleaner_edge): the runs -6..5,
+-5..6, -8..3 and -3..8 (middles -0.5, +0.5, -2.5, +2.5) give centres 0, 0, -2 and 2 with margins 6 / 5,
+5 / 6, 6 / 5 and 5 / 6 codes, each with the edges alike, the high edge nearly clean (1 error a word), the
+low edge nearly clean, and a sync loss alone at the high edge: the same centre in every order;
+odd_run_takes_its_middle (new): -6..6 centre 0 with either edge the cleaner, -7..3 centre -2 (5 / 5), not
+moved towards 0; short_runs_and_single_offsets (was even_run_rounds_low): 0..1 and -1..0 both centre 0.
+The tests whose figures follow the rule: the eye -9..4 of the good bring-ups and of the error tests that
+reach the centre (centre -2, margins 7 / 6, where it was -3 and 6 / 7), HR's -12..9 (centre -1, 11 / 10,
+was -2 and 10 / 11), the fallback's tie -20..-15 (-17, 3 / 2, was -18 and 2 / 3), and clean_needs_sync_and_bits
+(-1..4: centre 1 whatever made the low edge unclean; before 1 for the sync loss and 2 for no sync or no
+bits). Shown to bite (copies built with FW_SRC, build/co/bite_centre): no rounding where both sides have an
+edge, that is always low (14 tests failed), always up (7), away from 0 (19), `<= 0` for `< 0` (2:
+short_runs_and_single_offsets and even_run_rounds_towards_zero), and the rule before, towards the less
+unclean edge (15).
+
+Last run: `make fw-test` on 2026-12-21 with the centring rule towards 0: `fw tests: 59 passed, 0 failed`
+(the runner built with -fsanitize=address,undefined the same, build/co/fw_asan). Before that on 2026-12-21
+with the second-order loop's LOOP_CFG: `fw tests: 58 passed, 0
 failed` (the runner built with -fsanitize=address,undefined the same; the library with -fno-exceptions and
 the header as C99 -pedantic without a warning). Before that on 2026-12-21: `fw tests: 57 passed, 0 failed`. Before that, on 2026-12-20 with the modes: `fw tests: 52 passed, 0 failed`; the runner built
 with -fsanitize=address,undefined the same, the library with -fno-exceptions and the header as C99

@@ -35,6 +35,23 @@ report's (centre to the clean run's last clean offset each side, codes; the smal
 UI). The asynchronous reset changes the logic's outputs between two of the harness's checks, so the one
 mismatch it makes is counted apart; any other mismatch fails the run.
 
+The centre is the firmware's (fw/README.md, step 4): the middle of the clean run; an even run's middle,
+between two offsets, is rounded towards 0 (the one of the two nearer 0) where both sides have an edge, and
+in HR with one side open towards the open side. OFFSET 0 is the centre of the loop that ships (the
+second-order tracking mode has no lag at +-1000 ppm, and at 0 its data samplers sit half a UI from the
+crossings that its edge samplers track), and 1,024 bits at each edge say nothing at 1e-12. The records
+below made before this rule (towards the edge that was the less unclean, low when alike) keep their
+centres as run. Of their even runs, the tracking mode's -8..+5 and -5..+8 (centres -1 and +1, below) give
+the same centres under the rule now; the run of build/co/rerun_stuck_newfw (margins 6 / 7 codes about
+centre -2: -8..+5, rounded low there) would now give -1.
+
+With the rule towards 0, inside the model bench on the code of c7f252a (2026-12-21; the model, the
+firmware on the RTL; build/co/m_slow and build/co/m_tt): at slow the clean runs -6..6 at +1000 ppm (edges
+-7 and +7, centre 0, 6 / 6 codes) and -6..5 at -1000 ppm (centre 0, 6 / 5 codes, fw_margin_ui 0.3125; the
+rule before took this run to -1), lock_time_us 17.718 (-1000 ppm 16.758); at tt -6..6 at both ppm (centre 0,
+6 / 6, fw_margin_ui 0.375), lock_time_us 17.718 at both, HR centre 0 at both ppm (14 / at least 13 codes,
+fw_margin_ui_hr 0.40625, lock_time_us_hr 31.19), FR lock_time_us_fr 2.326.
+
 Output in DIR: bringup.json (settings, each run's figures, report and trace), report_TAG.txt (the
 firmware's own text), build.log, fw/fw_build.log, TAG/sim.log and TAG/raw.json. It exits 1, naming the
 reason, on a missing or garbled params file, a failed build or simulation, or a firmware error status at

@@ -90,3 +90,10 @@ specification's loop at offset 0, gave 0.1334 and 0.1336 UI (build/co/cmp): the 
 0.004 UI between 0.302 and 0.2985 is the firmware's sweep on the new parameters (its clean run and so its
 centre; lock_time 18.75 us at -1000 ppm there against 17.81). Best figure so far 0.302 (hand run above);
 the row stays printed as missed where its run misses it.
+
+With the firmware's even-run middle rounded towards 0, the loop's own centre, where both sides have an
+edge (failure note "Firmware: an even clean run's middle rounded away from the loop's own centre"; the
+second-order tracking mode that ships has no lag at +-1000 ppm): the model bench at slow on the code of
+c7f252a (build/co/m_slow; the model, the firmware on the RTL) centred both ppm runs on 0 and gave
+margin_ui 0.3242 UI, against 0.2677 at the offsets 0 / -1 of the run before: the stretch row met at slow on
+the model, by 0.024 UI. At tt (build/co/m_tt) it is 0.2972 as before (centres 0 / 0), not judged there.
