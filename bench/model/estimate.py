@@ -91,7 +91,8 @@ LOOPS = ("spec", "holdoff")
 # last 500 words from word 520 at the latest on; 600 words cover both. (The mode's rate gate, for which this
 # was 320 words, is gone: model.loop.) In QR at the firmware's offsets the mode's release had ended by word 320
 # too, so margin_ui came out the same with 320 and 600 (tt: 0.2972, build/co/m21_pair_before_tt and _after_tt;
-# slow: 0.2677, build/co/ref/settle320_slow.txt); 600 is for the slowest start seen (FR, word 401).
+# slow: 0.2677 at the firmware's offsets of then, 0 / -1, build/co/ref/settle320_slow.txt); 600 is for the slowest
+# start seen (FR, word 401).
 SETTLE_WORDS = {"spec": 200, "holdoff": 600}
 # words tracked after settling, each loop and ppm: 4,000 (32 us, 64,000 bits). Not fewer: on the tt case
 # params (tests/cases/model_params_tt.json, offsets -1 / +2, 2026-12-20, build/h6/est_tt_v2_w2000 and _w4000)

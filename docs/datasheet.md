@@ -211,9 +211,10 @@ optionally pulse rst_n). `gq_bringup`:
    that count is clean too (unclean, it ends the side). If offset 0 is not clean, the whole range
    is swept and the longest clean run taken;
 4. write OFFSET to the middle of the clean run, wait for LOCKED again and count it clean once more. An even
-   run's middle (between two offsets) is rounded towards the edge that was less unclean (its errors plus 16
-   for each sync loss; a point that compared no bit counts as the most unclean): up when the high edge was
-   the cleaner, else down. Fewer errors at an edge means the eye closes further out on that side;
+   run's middle (between two offsets) is rounded towards 0, the loop's own centre (the tracking mode has no
+   lag: OFFSET 0 puts the data samplers half a UI from the crossings it tracks, and 1,024 bits at each edge
+   tell nothing of the eye at 1e-12; docs/failures/fw-centre-even-run.md); in HR a side clean to the end of
+   the range rounds towards that side;
 5. report the margin each side in codes and in UI (16 codes a UI), the sweep (each point with LOOP_CFG's
    ENGAGED, RELEASED and FREQ after its count: whether the loop's tracking mode acted there, released or not,
    and its frequency path's rate), the margin's basis

@@ -458,7 +458,8 @@ stay within 4.26 codes of the crossings (FR at fast, -1000 ppm), inside the 8 as
 decisions the same way after the mode had settled; those runs have the largest edge distances (3.40 and 4.26 codes) and dither (5.9 and
 6.9 codes p-p against 3.2 to 4.3 elsewhere), and no slip. QR's margin_ui over 40,000 words is 0.2976 /
 0.2531 / 0.3023 (tt / slow / fast, the worse ppm), against the model bench's 4,000-word margin_ui of the
-same runs 0.2972 / 0.2677 / 0.305: the longer run meets more of the loop's extremes.
+same runs 0.2972 / 0.2677 / 0.305 (slow at the firmware's offsets then, 0 / -1; at 0 / 0, which the firmware
+has chosen since, 0.3242): the longer run meets more of the loop's extremes.
 **Cost**: six runs take 440 to 465 CPU s a corner here (long_cpu_s, on a machine loaded to 7 of its 8 cores;
 the figure includes each run's statistical eye over its 160,000 to 640,000 positions, some half of it: a QR
 run of 8,000 words at tt took 18.6 CPU s, 10.6 of them the closed loop, build/co/ref/split.txt), where the model bench
@@ -480,7 +481,11 @@ in both. The whole bench's CPU (tools/cpu_monitor.py over the run's processes): 
 (tail_s 116.0 and 107.3 s, estimate_s 39.1 and 33.0 s: the block runs' ngspice, some 270 s, are most of
 it). At slow and fast (build/co/m21_after_slow and _fast, the tree of 5e74f4d, the same code for every
 figure): margin_ui 0.2677 and 0.305, margin_ui_spec 0.09531 and 0.1427, margin_ui_hr 0.31 and 0.3132,
-margin_ui_fr 0.413 and 0.4019, every rate -30, lock_time_us 17.718; jtol_uipp_10mhz 0.56 at slow.
+margin_ui_fr 0.413 and 0.4019, every rate -30, lock_time_us 17.718; jtol_uipp_10mhz 0.56 at slow. The slow
+corner's 0.2677 was at the firmware's offsets 0 / -1: its sweep at -1000 ppm found the even clean run -6..5 and
+rounded the middle towards the edge with fewer errors; with the firmware's rounding towards 0 since (the loop
+has no lag to centre; docs/failures/fw-centre-even-run.md) the model bench at slow gave offsets 0 / 0 and
+margin_ui 0.3242, tt 0.2972 as before (its runs odd; the code of c7f252a, fwc runs m_slow and m_tt).
 
 Bench `model` (`signoff sim signoff/giquart.toml model --corner C --out build/model/C -j 1`), schematic
 blocks, 2026-12-19; run folders build/model/tt, build/model/slow, build/model/fast (each corner's own
