@@ -34,7 +34,12 @@ module lock_detect (
 
     assign reversal   = (step_up && last_dn) || (step_dn && last_up);
     assign near       = mixed || reversal;
-    assign window_end = (wcount == 8'(window - 8'd1));
+    // wcount == window - 1 (mod 256), written as wcount + 1 == window: window is a register behind a clock gate
+    // (reg_block, LOCK_CFG), clocked later than wcount by the gate's subtree, and its decrement's borrow chain
+    // (an or2 and two or3, 2.6 ns at slow) with the compare after it missed setup at slow by 0.40 ns on the
+    // routed logic (build/co/f2, u_regs.lock_window[1] to u_lock.locked); wcount + 1, from the free-running
+    // count, is the sum that the count takes anyway
+    assign window_end = (8'(wcount + 8'd1) == window);
     assign ncount_next = (near && ncount != 8'hFF) ? ncount + 8'd1 : ncount;
     assign good       = (ncount_next >= near_min);
     assign need       = (windows == 4'd0) ? 4'd1 : windows;

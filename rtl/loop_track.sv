@@ -37,6 +37,17 @@
 // enables), as rot_ctrl needs ("The late step"). With no frequency step: up_v = dec_up, up_en = P_up (the
 // phase path would step on an up decision); with a frequency step up pending (sf_up, from PHI + F, registers):
 // up_v = !(dec_dn && P_dn) (a phase step down cancels it) and up_en = 1, dn_v = dn_en = 0; the same mirrored.
+// What is held in registers for that (the routed logic at the slow corner, the bench flow; failure note
+// flow-loop-track-setup): rel_on, equal to rel_left != 0; PHI + F (phi_t) in place of PHI, so that the
+// frequency step's test is a compare on a register; F + KI and F - KI (f_plus, f_minus) beside F, so that
+// no adder stands in front of PHI + F's; and each next value is made for every way the word may go, the
+// decision choosing last. The frequency step's +-1024 changes bits 11:10 alone, so the adders take the low
+// bits straight from phi_t. As first written (rel_left compared to 0, PHI and F alone) setup missed at slow
+// by 1.99 ns (build/co/f0: u_track.rel_left through five or3 and the verdict's choice to u_rot.rot_codes;
+// the loop's path from u_votes.early -0.62 ns); with rel_on and PHI + F, by 0.70 ns on PHI + F's own update
+// (build/co/f1: the +-1024 chosen in front of the adder); with the rest, loop_track's own paths had
+// +0.20 ns (build/co/f2). The outputs are those of the module as first written, cycle by cycle (Icarus,
+// 2,000,000 cycles of random decisions, enables, TRACK and resets: 0 mismatches).
 module loop_track #(
     parameter int ACC_STEP      = 2,
     parameter int HOLD_WORDS    = 2,
@@ -70,52 +81,61 @@ module loop_track #(
     logic [3:0]        run;                 // decisions the same way in a row, saturating at RELEASE_RUN
     logic              run_up;              // the run's direction (up) when run != 0
     logic [6:0]        rel_left;             // words of release left
+    logic              rel_on;               // rel_left != 0, a register of its own (Timing, below)
     logic signed [9:0] f;                   // F
-    logic signed [11:0] phi;                // PHI
+    logic signed [9:0] f_plus, f_minus;     // F + KI and F - KI within +-F_MAX, registers kept with F
+                                            // (Timing, below)
+    logic signed [11:0] phi_t;              // PHI + F: the sum that the frequency step judges, held in
+                                            // place of PHI (Timing, below); PHI = phi_t - F
 
     // from registers
-    logic              rel_base, rel_up, rel_dn, p_up, p_dn, sf_up, sf_dn, run_full_1;
-    logic signed [11:0] phi_t, phi_free, phi_held;
-    logic signed [9:0] f_plus, f_minus;
+    logic              rel_base, rel_up, rel_dn, p_up, p_dn, sf_up, sf_dn, run_full_1, ph_up, ph_dn;
+    logic              x_up, x_dn, no_sf;
+    logic [1:0]        top_free;
+    logic signed [9:0] fp_plus, fp_minus, fm_plus, fm_minus;
+    logic signed [11:0] s_n, s_u, s_d, phi_t_n, phi_t_u, phi_t_d;
 
     assign on         = enable && tracking;
-    assign rel_base   = (rel_left != 7'd0);
+    assign rel_base   = rel_on;
     assign run_full_1 = (run >= 4'(RELEASE_RUN - 1));
     assign rel_up     = rel_base || (run_up && run_full_1);     // released if this word decides up
     assign rel_dn     = rel_base || (!run_up && (run != 4'd0) && run_full_1);
     assign p_up       = rel_up || ((hold_up == 2'd0) && (acc == 2'(ACC_STEP - 1)));    // an up decision steps
     assign p_dn       = rel_dn || ((hold_dn == 2'd0) && (acc == -2'(ACC_STEP - 1)));
-    assign phi_t      = phi + {{2{f[9]}}, f};
-    assign sf_up      = on && (phi_t >= UNIT);
-    assign sf_dn      = on && (phi_t <= -UNIT);
-    assign phi_free   = phi_t - (sf_up ? UNIT : 12'sd0) + (sf_dn ? UNIT : 12'sd0);     // the step taken
-    assign phi_held   = sf_up ? UNIT : (sf_dn ? -UNIT : phi_t);                         // the step waits
-    assign f_plus     = (f > FMAX - KI) ? FMAX : f + KI;
-    assign f_minus    = (f < -FMAX + KI) ? -FMAX : f - KI;
+    assign ph_up      = (phi_t >= UNIT);    // a frequency step up is due (where the mode acts)
+    assign ph_dn      = (phi_t <= -UNIT);
+    assign sf_up      = on && ph_up;
+    assign sf_dn      = on && ph_dn;
+    // PHI after the frequency step taken, PHI + F -+ 1024: only bits 11:10 change, so the adders below take
+    // the low bits straight from the register
+    assign top_free   = phi_t[11:10] - {1'b0, ph_up} + {1'b0, ph_dn};
+    // F's next values after a phase step up (from f_plus) and down (from f_minus), each within +-F_MAX
+    assign fp_plus    = (f_plus > FMAX - KI) ? FMAX : f_plus + KI;
+    assign fp_minus   = (f_plus < -FMAX + KI) ? -FMAX : f_plus - KI;
+    assign fm_plus    = (f_minus > FMAX - KI) ? FMAX : f_minus + KI;
+    assign fm_minus   = (f_minus < -FMAX + KI) ? -FMAX : f_minus - KI;
+    // the next PHI + F for each way the word may go: no phase step (PHI's step taken, F held), a phase step
+    // up (F + KI; PHI held at 1024 where a frequency step up meets it) and down; the word's decision chooses
+    // last
+    assign s_n        = 12'({top_free, phi_t[9:0]}) + 12'({{2{f[9]}}, f});
+    assign s_u        = 12'({top_free, phi_t[9:0]}) + 12'({{2{f_plus[9]}}, f_plus});
+    assign s_d        = 12'({top_free, phi_t[9:0]}) + 12'({{2{f_minus[9]}}, f_minus});
+    assign phi_t_n    = s_n;
+    assign phi_t_u    = ph_up ? 12'(UNIT + 12'({{2{f_plus[9]}}, f_plus})) : s_u;
+    assign phi_t_d    = ph_dn ? 12'(-UNIT + 12'({{2{f_minus[9]}}, f_minus})) : s_d;
 
     assign engaged    = on && !rel_base;
     assign released   = on && rel_base;
     assign freq       = f;
 
-    // the verdict
-    always_comb begin
-        if (sf_up) begin
-            up_v = !(dec_dn && p_dn);
-            dn_v = 1'b0;
-            up_en = 1'b1;
-            dn_en = 1'b0;
-        end else if (sf_dn) begin
-            up_v = 1'b0;
-            dn_v = !(dec_up && p_up);
-            up_en = 1'b0;
-            dn_en = 1'b1;
-        end else begin
-            up_v = dec_up;
-            dn_v = dec_dn;
-            up_en = !on || p_up;
-            dn_en = !on || p_dn;
-        end
-    end
+    // the verdict, in terms that leave the decision one gate from up_v / dn_v (x_*, no_sf: registers)
+    assign x_up  = sf_up && !p_dn;          // a frequency step up that no phase step down can cancel
+    assign x_dn  = sf_dn && !p_up;
+    assign no_sf = !sf_up && !sf_dn;
+    assign up_v  = x_up || (sf_up && !dec_dn) || (no_sf && dec_up);
+    assign dn_v  = x_dn || (sf_dn && !dec_up) || (no_sf && dec_dn);
+    assign up_en = sf_up || (no_sf && (!on || p_up));
+    assign dn_en = sf_dn || (no_sf && (!on || p_dn));
 
     // the word's phase step (late) and the registers' next values
     logic sp_up, sp_dn, rel, blocked, run_hit;
@@ -135,8 +155,11 @@ module loop_track #(
             run     <= '0;
             run_up  <= 1'b0;
             rel_left <= '0;
+            rel_on  <= 1'b0;
             f       <= '0;
-            phi     <= '0;
+            f_plus  <= KI;
+            f_minus <= -KI;
+            phi_t   <= '0;
         end else if (!on) begin
             acc     <= '0;
             hold_up <= '0;
@@ -144,8 +167,11 @@ module loop_track #(
             run     <= '0;
             run_up  <= 1'b0;
             rel_left <= '0;
+            rel_on  <= 1'b0;
             f       <= '0;
-            phi     <= '0;
+            f_plus  <= KI;
+            f_minus <= -KI;
+            phi_t   <= '0;
         end else begin
             if (dec_up) begin
                 run    <= (run_up && run != 4'd0) ? ((run >= 4'(RELEASE_RUN)) ? run : run + 4'd1) : 4'd1;
@@ -155,14 +181,17 @@ module loop_track #(
                 run_up <= 1'b0;
             end
             rel_left <= run_hit ? 7'(RELEASE_WORDS - 1) : (rel_base ? rel_left - 7'd1 : 7'd0);
+            rel_on   <= run_hit || (rel_base && (rel_left != 7'd1));         // the next rel_left != 0
             if (rel || sp_up || sp_dn)
                 acc <= '0;
             else if (!blocked && dec_up)
                 acc <= acc + 2'sd1;
             else if (!blocked && dec_dn)
                 acc <= acc - 2'sd1;
-            phi     <= ((sf_up && sp_up) || (sf_dn && sp_dn)) ? phi_held : phi_free;
+            phi_t   <= sp_up ? phi_t_u : (sp_dn ? phi_t_d : phi_t_n);
             f       <= sp_up ? f_plus : (sp_dn ? f_minus : f);
+            f_plus  <= sp_up ? fp_plus : (sp_dn ? fm_plus : f_plus);
+            f_minus <= sp_up ? fp_minus : (sp_dn ? fm_minus : f_minus);
             hold_up <= sp_up ? 2'(HOLD_WORDS) : ((hold_up != 2'd0) ? hold_up - 2'd1 : 2'd0);
             hold_dn <= sp_dn ? 2'(HOLD_WORDS) : ((hold_dn != 2'd0) ? hold_dn - 2'd1 : 2'd0);
         end
