@@ -74,7 +74,11 @@ export PLACE_DENSITY    = 0.50
 # unbuffered, missed setup at slow by 0.60 ns on the register bus read (reg_addr[7] to u_regs.rdata[27]: the
 # port's own driver on the whole address decode; build/co/pw4).
 export BUFFER_PORTS_ARGS = -buffer_cell sky130_fd_sc_hd__buf_4
-export SETUP_SLACK_MARGIN     = 0.03
+# SETUP_SLACK_MARGIN 0.10 since the second-order loop: at 0.03 the repair left the register bus read 0.0554 ns
+# short at slow on the sign-off extraction (reg_addr[2] to u_regs.rdata[12], build/co/f3; the flow's repair
+# times the typical extraction, the bench's slow session the maximum RC); at 0.10 every row is met, setup
+# +0.0631 ns at slow, the bus read +0.17 ns (build/co/f4; docs/failures/flow-loop-track-setup.md).
+export SETUP_SLACK_MARGIN     = 0.10
 export HOLD_SLACK_MARGIN      = 0.05
 export TNS_END_PERCENT        = 100
 export SKIP_CTS_REPAIR_TIMING = 1

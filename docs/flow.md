@@ -53,7 +53,7 @@ figures; the bench `flow` (bench/flow/flow.tcl) runs the same under `$SIGNOFF_DI
   `make rtl-check` gave 0 warnings (4,077 generic cells, 584 flops) and `signoff sim signoff/giquart.toml
   logic logic_reset --out build/logic/flowcheck -j 1` 0 failed checks of the logic bench and 0 unknown
   outputs (the buffers of the flow's variant came after that run and change nothing RTL simulation reads).
-- Floorplan and placement: CORE_UTILIZATION 40, PLACE_DENSITY 0.55. Repair: SETUP_SLACK_MARGIN 0.03 ns,
+- Floorplan and placement: CORE_UTILIZATION 40, PLACE_DENSITY 0.55. Repair: SETUP_SLACK_MARGIN 0.10 ns (0.03 before the second-order loop: below),
   HOLD_SLACK_MARGIN 0.05 ns, TNS_END_PERCENT 100, the post-tree repair in flow/post_cts.tcl
   (SKIP_CTS_REPAIR_TIMING = 1). The flow's threads: one for each core the process may use (`nproc`, which follows the
   affinity: 2 on a 2-core machine), or NUM_CORES where it is set and no larger (bench/flow/flow.tcl; 6 fixed
@@ -229,6 +229,77 @@ in QR (rtl/giquart_logic.sv: word_d's bits 14..0 reach mode_votes as 0 in QR). W
 falling-edge flops gated (0.16 mW less, but the controls late: pw2, pw3, pw5), and without insertion delay no
 gate may stand before a register that a port budget or the 250 MHz half period needs early (pw5b). The aim of
 4.5 mW was not reached: failure note logic-power-half.
+
+## The second-order loop (2026-12-21)
+
+The tracking mode as the second-order loop (rtl/loop_track.sv; loop_step takes the mode; vote_pipe without
+FR's carried lead), each run `signoff sim signoff/giquart.toml flow --corner tt --out build/co/RUN -j 1`
+(2026-12-21, this machine; three threads, f4 two; run folder build/co/RUN/spec/flow/tt/flow). **The bench
+fails on this RTL before its timing sessions**: its activity case (bench/logic/test_activity.py) reads
+`u_hold.engaged`, the instance of the hold-off that the loop replaced, and cocotb stops the case at its first
+sample ("giquart_logic contains no child object named u_hold"), so the flow's three rows are "not measured"
+in every run below. The figures come from the bench's own steps on each run's routed layout
+(bench/flow/flow.tcl with the flow's make step left out, the flow's results copied to build/co/RUNm/flow)
+in a copy of the tree whose activity case reads `u_track.engaged` (the loop's ENGAGED, the same check), the
+only difference: the same timing sessions (one corner a session, slow on the kit's maximum RC extraction and
+fast on its minimum, 5 % derate), the same activity (activity_mismatches 0 of 3,367 samples in every run,
+the tracking mode engaged in every word of the window) and the same power sessions. Routed layout:
+
+| run | RTL or flow | route_violations | setup_slack_ns slow / fast | hold_slack_ns slow / fast | cells | power_mw (clock / sequential / combinational) |
+|---|---|---|---|---|---|---|
+| build/co/pw7 (before the loop) | the hold-off and its rate gate | 0 | +0.0151 / +2.8468 | +0.1017 / +0.0576 | | 6.23 (1.85 / 2.69 / 1.69) |
+| build/co/f0 | the second-order loop as first written (commit 225b714) | 0 | **-1.9873** / +2.8583 | +0.2312 / +0.0171 | 6,685 | 7.05 (1.82 / 2.74 / 2.49) |
+| build/co/f1 | loop_track: rel_on and PHI + F as registers | 0 | **-0.6988** / +2.8817 | +0.1200 / +0.0260 | 6,980 | 7.25 (1.85 / 2.74 / 2.67) |
+| build/co/f2 | loop_track: the +-1024 on bits 11:10, F +- KI as registers, the verdict one gate after the decision | 0 | **-0.4035** / +2.8821 | +0.0816 / +0.0321 | 6,841 | 7.26 (1.89 / 2.88 / 2.50) |
+| build/co/f3 | lock_detect: the window's end as wcount + 1 == window | 0 | **-0.0554** / +2.8612 | +0.1140 / +0.0569 | 6,862 | 7.26 (1.92 / 2.87 / 2.48) |
+| build/co/f4 | flow/config.mk: SETUP_SLACK_MARGIN 0.10 (0.03 before); two threads | 0 | **+0.0631** / +2.8680 | +0.1912 / +0.0569 | 6,855 | **7.22 (1.89 / 2.86 / 2.46)** |
+
+Worst paths at slow (reports/.../6_giquart_sta_slow_paths.rpt of each run, and a session of the bench's own
+setup on the run's 6_final.odb and 6_final_rc_max.spef for the paths from given registers):
+- f0: setup, u_track.rel_left[2] to u_rot.rot_codes[21] -1.99 ns (rel_left != 0 as five or3_1, then the
+  phase path's enables and the verdict into rot_ctrl's late step), 115 endpoints missed; the loop's path
+  from the votes through loop_step and loop_track (u_votes.early[4] to u_rot.so_ax[14]) -0.62 ns, from
+  u_votes.late -0.67 ns; from the sequencer's state -0.42 ns, from LOOP_CFG.HOLDOFF -0.19 ns; rot_ctrl's half
+  period (u_rot.rot_codes[12] to u_rot.w_b[16]) +0.26 ns. Hold, the 125 MHz reset's release into rot_ctrl
+  +0.23 ns at slow; at fast +0.0171 ns.
+- f1: u_track.phi_t[1] to u_track.phi_t[11] -0.70 ns (PHI + F's update, a maj3 carry chain behind the
+  +-1024's choice); vote_pipe's B-edge-to-A-edge counts (u_votes.old_lp_b[2] to u_votes.late[2]) -0.28 ns;
+  the loop's path from the votes (u_votes.early[0] to u_rot.rot_codes[4]) -0.16 ns.
+- f2: the lock detector (u_regs.lock_window[1], behind LOCK_CFG's clock gate and 1.4 ns later than the
+  free-running registers, to u_lock.locked through window - 1's borrow chain) -0.40 ns; the register bus read
+  (reg_addr[7] to u_regs.rdata[4]) -0.05 ns; the loop's path from the votes (u_votes.early[3] to
+  u_rot.se_ax[5]) -0.04 ns; loop_track's own registers +0.20 ns.
+- f3: one endpoint missed, the register bus read, reg_addr[2] to u_regs.rdata[12], -0.0554 ns (1.25 ns of
+  hold delay on the address input, against the bus's hold budget, then the decode and the read mux);
+  loop_track's paths from its registers +0.43 ns (u_track.phi_t[7] to u_rot.so_ax[13]); the loop's path
+  through loop_step from the votes +0.36 ns (u_votes.early[2] to u_code.goal[4]) and +0.40 ns (u_votes.late[2]
+  to u_rot.rot_codes[22]); from the sequencer's state +0.06 ns (u_seq.state[1] to u_code.up_q), from
+  LOOP_CFG.HOLDOFF +1.55 ns; vote_pipe's B-edge-to-A-edge counts +0.42 ns; rot_ctrl's half period
+  (u_rot.rot_codes[12] to u_rot.w_b[23]) +0.11 ns. Hold at slow, the 250 MHz reset's release into the 1:2
+  stage +0.11 ns; at fast the 125 MHz reset's release into the checker +0.06 ns.
+- f4 (every row met): setup at slow, the mode in effect into vote_pipe's counts (u_rot.mode_now[0] to
+  u_votes.late[1]) +0.06 ns, OFFSET into rot_ctrl (u_regs.offset[4] to u_rot.w_ax[28]) +0.16 ns, the register
+  bus read (reg_addr[4] to u_regs.rdata[16]) +0.17 ns, the 1:2 stage's stage to the B edge +0.22 ns;
+  loop_track's paths from its registers +0.33 ns (u_track.phi_t[0] to u_rot.w_ax[28]); the loop's path
+  through loop_step from the votes +0.32 ns (u_votes.early[3] to u_rot.w_ax[28]) and +0.39 ns (from
+  u_votes.late[3]); from the sequencer's state +0.23 ns, from LOOP_CFG.HOLDOFF +1.38 ns; rot_ctrl's half
+  period (u_rot.rot_codes[16] to u_rot.se_b[8]) +0.21 ns. Hold at slow, the 125 MHz reset's release into
+  loop_track (u_rst125.rst_n to u_track.rel_on, its bit named rel_base in the netlist) +0.19 ns; at fast
+  the bus into OFFSET (reg_addr[7] to u_regs.offset[3]) +0.0569 ns. 6,855 cells (14,133 fill, 1,930 tap,
+  1 antenna diode), core 148,016 um^2, die 151,107 um^2, 41.6 % utilisation; session_setup_slack_ns -1.3917
+  (the two-corner session, corners mixed), session_hold_slack_ns +0.0579; power_vectorless_mw 54.20;
+  23,931 pins from the VCD, 1 left (an antenna diode).
+
+Power by group of the instance report (power_tt_instances.rpt; flops by module, the rest by kind), in mW,
+f0 (the loop as first written) against f4 (the committed RTL and flow): the synthesised gates 1.17 against
+1.28; the repair's buffers (place, rebuffer, clone) 0.96 (822) against 0.81 (673); clk125's tree 1.06
+against 1.13; clk250's 0.64 both; rot_ctrl's flops 0.77 both; the 1:2 stage's 0.49 both; vote_pipe's 0.47
+against 0.48; loop_track's 0.24 (40 flops) against 0.36 (61: rel_on, f_plus and f_minus added); reg_block's
+0.32 both; the divider and phase's buffer 0.23 against 0.24; the lock detector's 0.16 both. Against build/co/pw7 (6.23 mW) the new loop with its timing registers costs 0.99 mW (7.22 mW on f4)
+at tt on the same activity, nearly all of it combinational (1.69 to 2.48 mW; the repair's buffers alone
+are 0.81 mW of f4's, a group not broken out for pw7, so how much of the rise they are was not measured);
+loop_track's 61 flops take 0.36 mW where the hold-off's took 0.17. The aim of 4.5 mW (failure note logic-power-half) is further away;
+no power change was tried on the new loop (below, and the failure note).
 
 ## Last run
 

@@ -38,3 +38,11 @@
   gates' subtrees balanced by hand with delay cells before the divider), rot_ctrl's falling-edge flops on a
   gate whose subtree the tree builder balances while clk125's main tree keeps none, and what is left in the
   combinational cells (vote_pipe's QR votes at 250 MHz, about 1 mW).
+- Since the second-order loop (rtl/loop_track.sv in place of the hold-off and its rate gate; docs/flow.md,
+  "The second-order loop"): 7.22 mW at tt on the same activity (clock 1.89, sequential 2.86, combinational
+  2.46; build/co/f4, every flow row met), 0.99 mW above build/co/pw7's 6.23. loop_track's 61 flops (40 of the
+  loop and 21 that its timing at the slow corner needs) take 0.36 mW, the hold-off's took 0.17; the repair's
+  buffers are 0.81 mW of the layout. No power change was tried on this loop yet: a gate on F, f_plus and
+  f_minus (they change only on a phase step, about 30 flops, of the order of 0.1 mW of clock pins) would need
+  an enable from registers (a phase step possible on this word) and would clock those registers later by its
+  subtree, on paths that had +0.33 ns at slow.
