@@ -46,7 +46,8 @@
 // by 1.99 ns (build/co/f0: u_track.rel_left through five or3 and the verdict's choice to u_rot.rot_codes;
 // the loop's path from u_votes.early -0.62 ns); with rel_on and PHI + F, by 0.70 ns on PHI + F's own update
 // (build/co/f1: the +-1024 chosen in front of the adder); with the rest, loop_track's own paths had
-// +0.20 ns (build/co/f2). The outputs are those of the module as first written, cycle by cycle (Icarus,
+// +0.20 ns (build/co/f2), and +0.33 ns with the flow's repair margin of flow/config.mk (build/co/f4).
+// The outputs are those of the module as first written, cycle by cycle (Icarus,
 // 2,000,000 cycles of random decisions, enables, TRACK and resets: 0 mismatches).
 module loop_track #(
     parameter int ACC_STEP      = 2,

@@ -4,12 +4,13 @@
   commit 225b714) through the flow (build/co/f0, the bench `flow` on three threads; routed layout, slow
   timed on the kit's maximum RC extraction, one corner a session, 5 % derate): 0 route violations, hold
   +0.2312 / +0.0171 ns (slow / fast), setup **-1.9873 ns** at slow (fast +2.8583), 115 endpoints missed,
-  all of them at clk125 registers after the loop's step (rot_ctrl's controls and codes, the code, the
-  offset's ramp). The worst, u_track.rel_left[2] to u_rot.rot_codes[21]: rel_left's test for 0 mapped to a
+  109 of them registers that the loop's step moves (rot_ctrl's controls, codes and offset ramp, the code
+  and its goal), the rest the sequencer's lock_left, LOOP_EN, one bit of the bus read and the registered
+  step. The worst, u_track.rel_left[2] to u_rot.rot_codes[21]: rel_left's test for 0 mapped to a
   chain of five or3_1 (about 1 ns each at slow), then the phase path's enables and the verdict's choice into
   rot_ctrl's late step. The loop's own path from the votes (u_votes.early[4] to u_rot.so_ax[14]) -0.62 ns,
-  where it had been +0.23 ns with the hold-off (build/co/flowrb2, docs/flow.md); from the sequencer's state -0.42 ns, from
-  LOOP_CFG.HOLDOFF -0.19 ns.
+  where it had been +0.23 ns with the hold-off (build/co/flowrb2, docs/flow.md); from the sequencer's
+  state -0.42 ns, from LOOP_CFG.HOLDOFF -0.19 ns.
 - Cause: loop_track's outputs that choose among the decision's consequences (up_en / dn_en and the
   selects of up_v / dn_v) were made from registers by deep logic: rel_left != 0, and the frequency step's
   test on PHI + F, an adder on every word. They reached rot_ctrl after the decision did, so the decision's
