@@ -53,7 +53,7 @@ figures; the bench `flow` (bench/flow/flow.tcl) runs the same under `$SIGNOFF_DI
   `make rtl-check` gave 0 warnings (4,077 generic cells, 584 flops) and `signoff sim signoff/giquart.toml
   logic logic_reset --out build/logic/flowcheck -j 1` 0 failed checks of the logic bench and 0 unknown
   outputs (the buffers of the flow's variant came after that run and change nothing RTL simulation reads).
-- Floorplan and placement: CORE_UTILIZATION 40, PLACE_DENSITY 0.55. Repair: SETUP_SLACK_MARGIN 0.10 ns (0.03 before the second-order loop: below),
+- Floorplan and placement: CORE_UTILIZATION 35, PLACE_DENSITY 0.50 (flow/config.mk). Repair: SETUP_SLACK_MARGIN 0.10 ns (0.03 before the second-order loop: below),
   HOLD_SLACK_MARGIN 0.05 ns, TNS_END_PERCENT 100, the post-tree repair in flow/post_cts.tcl
   (SKIP_CTS_REPAIR_TIMING = 1). The flow's threads: one for each core the process may use (`nproc`, which follows the
   affinity: 2 on a 2-core machine), or NUM_CORES where it is set and no larger (bench/flow/flow.tcl; 6 fixed
