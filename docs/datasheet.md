@@ -526,5 +526,7 @@ jitter tolerance of `make jtol` (docs/jtol.md).
   10 MHz, where a release hands a run to the specification's loop; docs/failures/jtol-tracking-mode.md).
 - The tracking mode can release at +-1000 ppm with no jitter (twelve decisions the same way out of its own
   dither): on the model in 2 of 5 runs of 4,000 words at slow, tt and fast (docs/loop.md), for 60 to 100
-  words each, which took those runs' margin to 0.20 to 0.24 UI; on the RTL's long runs some 1,000 of
-  40,000 words in QR and 2,300 to 4,800 in HR and FR (bench/logic/README.md, "Long runs"), with no error.
+  words each, which took those runs' margin to 0.20 to 0.24 UI. On the RTL's long runs (40,000 words from
+  lock, tt parameters) QR's some 1,000 released words fall mostly in the frequency path's learning of the
+  offset after lock, while HR and FR, whose majority decides on nearly every word, release again and again
+  (2,300 to 4,800 words), with no error (bench/logic/README.md, "Long runs").
