@@ -29,7 +29,7 @@ plots, and what is not met.
 
 ## Results
 
-Every row of the specification and of the data-rate modes, as the clean-clone CI run of 5db4ced gave it
+Every row of the specification and of the data-rate modes, as the clean-clone CI run of bf05f69 gave it
 (2026-12-21, `bash .ci/run` on this machine, 8 cores, nothing else running; green: SIGNOFF PASS on
 signoff/giquart.toml and signoff/rotator.toml, SIGNOFF OPEN on signoff/sampler.toml with its pending rows
 alone). Each figure is that run's (build/signoff/CONFIG/spec/BENCH/CORNER of that clone).
@@ -46,18 +46,18 @@ alone). Each figure is that run's (build/signoff/CONFIG/spec/BENCH/CORNER of tha
 | supply_sensitivity | at most 0.8 ps/mV | 0.525 ps/mV | slow | extracted rotator and schematic clk_buf |
 | sampler_resolve | at most 400 ps, 16 mismatch samples | 375.8 ps, the worst of 16 (366.3 to 375.8), in both configurations | slow | schematic |
 | tracking_ber | log10 at most -12 | estimates -30 / -30 / -30, printed floored: below 1e-30 at both +1000 and -1000 ppm (noise 1.19 / 1.37 / 1.07 mV rms, 2 ps rms jitter assumed) | tt / slow / fast | model, the specification's loop |
-| reset_to_centred | at most 100 us | 19.64 / 18.82 / 19.64 us (the worse of +-1000 ppm) | tt / slow / fast | model: the C++ firmware on the RTL closed around the time-domain model |
-| margin_1e12 (stretch) | at least 0.3 UI | estimate 0.3274 UI (tt 0.318, fast 0.305), the tracking mode's (the specification's loop: 0.1902) | slow | model |
-| tracking_ber_hr | log10 at most -12 | estimates -30 / -30 / -30 in HR, 1 Gb/s (margin_ui_hr 0.3238 / 0.3286 / 0.3205 UI, no row) | tt / slow / fast | model, the specification's loop at offset 0 |
-| tracking_ber_fr | log10 at most -12 | estimates -30 / -30 / -30 in FR, 500 Mb/s (margin_ui_fr 0.4225 / 0.4206 / 0.4290 UI, no row) | tt / slow / fast | model, as HR |
-| reset_to_centred_hr | at most 100 us | 32.15 us | tt | model: the firmware on the RTL in HR |
-| reset_to_centred_fr | at most 100 us | 3.33 us (no sweep in FR) | tt | model: the firmware on the RTL in FR |
-| logic_bench | 0 failed checks | 0 of 224 checks (and 5 listed misses, bench/logic/README.md); 34 of 34 cocotb tests passed | (RTL) | RTL on the model, tt parameters |
+| reset_to_centred | at most 100 us | 17.72 / 17.72 / 17.72 us (the worse of +-1000 ppm) | tt / slow / fast | model: the C++ firmware on the RTL closed around the time-domain model |
+| margin_1e12 (stretch) | at least 0.3 UI | estimate 0.3242 UI (tt 0.2972, fast 0.305), the tracking mode's, the second-order loop, at the firmware's offsets 0 / 0 (the specification's loop: 0.1632) | slow | model |
+| tracking_ber_hr | log10 at most -12 | estimates -30 / -30 / -30 in HR, 1 Gb/s (margin_ui_hr 0.3047 / 0.31 / 0.3132 UI, no row) | tt / slow / fast | model, the specification's loop at offset 0 |
+| tracking_ber_fr | log10 at most -12 | estimates -30 / -30 / -30 in FR, 500 Mb/s (margin_ui_fr 0.398 / 0.413 / 0.4019 UI, no row) | tt / slow / fast | model, as HR |
+| reset_to_centred_hr | at most 100 us | 31.19 us | tt | model: the firmware on the RTL in HR |
+| reset_to_centred_fr | at most 100 us | 2.33 us (no sweep in FR) | tt | model: the firmware on the RTL in FR |
+| logic_bench | 0 failed checks | 0 of 276 checks (and 5 listed misses, bench/logic/README.md); 42 of 42 cocotb tests passed | (RTL) | RTL on the model, tt parameters |
 | stuck_lane_flag | flag set | set, 513 words after the start (time-out 512) | (RTL) | RTL on the model |
 | reset_unknowns | 0 unknown outputs | 0 of 98 output bits (87 checkpoints) | (RTL) | RTL (Icarus) |
 | flow_route_violations | 0 | 0 | (flow) | routed layout (the kit's stock OpenROAD flow, sky130hd) |
-| flow_setup_slack | at least 0 ns | +0.0151 ns (slow +0.0151, fast +2.8468; one corner a session) | slow / fast cells, 5 % derate | routed layout |
-| flow_hold_slack | at least 0 ns | +0.0576 ns (slow +0.1017, fast +0.0576) | slow / fast cells, 5 % derate | routed layout |
+| flow_setup_slack | at least 0 ns | +0.0631 ns (slow +0.0631, fast +2.8680; one corner a session) | slow / fast cells, 5 % derate | routed layout |
+| flow_hold_slack | at least 0 ns | +0.0569 ns (slow +0.1912, fast +0.0569) | slow / fast cells, 5 % derate | routed layout |
 
 What the labels mean: "transistor lane" is the whole receiver as transistors (bench `lane`), PRBS7 at 2 Gb/s
 from the bench transmitter through the project's channel and package models; "extracted" is the rotator as
@@ -157,7 +157,7 @@ ps/mV at slow against 0.525 clean), `c2c_ck_pullup_length.patch` (cml2cmos's CK 
 its schematic and the rotator's layout alike, so that they still match; CK late against CKB; row
 tracking_ber, -1.76 at slow, where the firmware's centring cannot take up the skew, -30 at tt and fast) and
 `logic_step_threshold.patch` (the loop steps when a count leads by three or more; row logic_bench, 9 failed
-cases), all three caught in the clean-clone CI run of 5db4ced. In signoff/rotator.toml, the layout fault
+cases, 8 failed checks with the second-order loop), all three caught in the clean-clone CI run of bf05f69. In signoff/rotator.toml, the layout fault
 `pi8_tail_width.patch`: one of the interpolator's unit tails drawn 3.8 um wide for 4 um in the layout script;
 signoff's LVS reports "Xpi/XMT3 is nfet_01v8 W=4 L=0.5 in the schematic and W=3.8 L=0.5 in the layout"
 (caught in the same run). signoff/sampler.toml has no fault yet: the sampler is not drawn.
@@ -235,13 +235,13 @@ controls from its rising edge, and from its falling edge for what an octant boun
 Bench `flow` (bench/flow/flow.tcl) runs the flow, times the routed result one corner a session on its own
 extraction with the kit's rules (maximum RC at slow, minimum at fast), and reads the route violations,
 slacks, cells, area and a typical-corner power estimate from the reports (`docs/flow.md`, each attempt in
-`docs/failures/flow-timing.md`). In the clean-clone CI run of 5db4ced (3 threads, 12.9 flow minutes): 0
-route violations, setup +0.0151 / +2.8468 ns and hold +0.1017 / +0.0576 ns (slow / fast), 6,392 cells, core
-142,276 um2 (41.1 % used after the flow), 6.23 mW at tt (clock 1.85, sequential 2.69, combinational 1.69) on a
+`docs/failures/flow-timing.md`). In the clean-clone CI run of bf05f69 (3 threads, 14.6 flow minutes): 0
+route violations, setup +0.0631 / +2.8680 ns and hold +0.1912 / +0.0569 ns (slow / fast), 6,855 cells, core
+148,016 um2 (41.6 % used after the flow), 7.22 mW at tt (clock 1.89, sequential 2.86, combinational 2.46) on a
 locked, tracking lane's activity in the mission mode (CTRL.STATS_OFF and CHK_OFF set: the loop counts and the
-PRBS7 checker stopped; the RTL case bench/logic/test_activity.py replayed into the routed netlist in Icarus, 0
-mismatches; 53.41 mW on OpenSTA's own vectorless activity), against 8.92 mW before (docs/flow.md, "Half the
-power"). The slow corner's setup slack is thin. Earlier flow runs and their timing repairs: docs/flow.md and docs/ci-history.md. The routed
+PRBS7 checker stopped; the RTL case bench/logic/test_activity.py replayed into the routed netlist in Icarus;
+54.20 mW on OpenSTA's own vectorless activity): 6.23 mW with the earlier tracking mode, 8.92 before that
+(docs/flow.md, "Half the power" and "The second-order loop"). The slow corner's setup slack is thin. Earlier flow runs and their timing repairs: docs/flow.md and docs/ci-history.md. The routed
 block: `docs/plots/logic_layout.png` (a `make flow` run of 2026-12-19, before the data-rate modes).
 
 ## The lane
@@ -279,8 +279,8 @@ A missing piece or a failed step fails the bench; there is no default code. The 
 
 Cost (`docs/lane-cost.md`): the transistor deck runs on KLU with the trapezoidal rule at a 15 ps maximum
 step, the fitted channel and the bench phases as sources without breakpoints (bench/parts/phases_fn.sp):
-1.61 / 1.51 / 1.77 CPU s a bit at tt / slow / fast (300 bits sent) in the clean-clone CI run of 5db4ced on 8
-cores, beside the other benches; a corner's whole lane bench took 1,008 / 978 / 1,170 s there.
+1.77 / 1.64 / 1.92 CPU s a bit at tt / slow / fast (300 bits sent) in the clean-clone CI run of bf05f69 on 8
+cores, beside the other benches; a corner's whole lane bench took 1,071 / 1,041 / 1,196 s there.
 
 The bench's knobs: `GIQUART_SIM` (the deck's settings by name), `GIQUART_BITS` (the bit count),
 `GIQUART_CODES` (a code file instead of the logic's codes), `GIQUART_MODE` (hr or fr: the lane at 1 Gb/s or

@@ -13,16 +13,16 @@ rotator's layout, capacitance extracted, in all four positions), **RTL** (the lo
 silicon. The channel, package and transmitter are the project's own bench models; no compliance with any
 standard is claimed.
 
-Figures from: the clean-clone CI run of commit 5db4ced (2026-12-21, `bash .ci/run`, this machine, 8 cores,
+Figures from: the clean-clone CI run of commit bf05f69 (2026-12-21, `bash .ci/run`, this machine, 8 cores,
 nothing else running; run folders build/signoff/CONFIG/spec/BENCH/CORNER of that clone) for the transistor
 lane, the row benches, the model, the firmware's bring-up, the routed logic and the RTL rows. It was green in
-1,703 s: SIGNOFF PASS on signoff/giquart.toml (spec 21 of 21 items, the rows of the data-rate modes among
+1,743 s: SIGNOFF PASS on signoff/giquart.toml (spec 21 of 21 items, the rows of the data-rate modes among
 them, the stretch row margin_1e12 met; faults 3 of 3) and on signoff/rotator.toml (rotator_inl 2.159
 degrees at slow), SIGNOFF OPEN on signoff/sampler.toml (the sampler's row on its own configuration, open
-until the sampler is drawn; met on the schematic, 375.8 ps). Against the clean-clone CI runs of 65eabeb and
-b5be0f1 (2026-12-20), every row's figure is within the tolerances of docs/lane-cost.md ("CI at less CPU"), and
-equal to the last digit to the clean-clone CI run of e1d6441's:
-the benches' decks changed (shorter and cheaper: the same circuits), the design did not. Figures of hand runs
+until the sampler is drawn; met on the schematic, 375.8 ps). Against the clean-clone CI run of 5db4ced, the
+transistor lane's, the rotator's, the sampler's and the supply's figures are equal to the last digit; the
+model's, the firmware's, the RTL's and the routed logic's follow the loop that ships, now a second-order
+tracking mode, each mode's word one decision, and the firmware's centring towards 0 (docs/loop.md). Figures of hand runs
 name their run folders. The README's results table names the same run; earlier runs are in
 docs/ci-history.md.
 
@@ -126,8 +126,8 @@ receiver and the logic. No trim, no second supply.
 | each rotator, from VDD | 0.80 mA | 0.76 mA | 0.88 mA | extracted rotator (model bench, its supply gain slices: i_rotator_ua 801.3 / 762.8 / 884.9) |
 | each sampler clock buffer with its sampler's clock and seven balancing gates | 80 uA | 81 uA | 83 uA | schematic (the model bench's supply gain slices: i_clkbuf_ua 80.4 / 80.5 / 83.4) |
 | IBIAS, into the bias block | 50 uA | 50 uA | 50 uA | the bench's reference (200 kohm, 1 pF source) |
-| logic, 125 MHz, locked and tracking (QR), mission mode | 6.23 mW, 3.12 pJ/bit (an estimate) | | | routed layout, OpenSTA at tt_025C_1v80 on the activity of a locked, tracking lane with CTRL.STATS_OFF and CHK_OFF set (the loop counts and the checker stopped: section 4's CTRL; run build/co/pw7 of 2026-12-21, docs/flow.md "Half the power"; power_mw 6.2337: clock 1.85, sequential 2.69, combinational 1.69 mW); 8.92 mW (clock 3.11, sequential 3.50, combinational 2.31) in the clean-clone CI run of e1d6441, before the mission mode's gates and the tree without insertion delay; with OpenSTA's own activity (d8/e8 at 0.5 transitions a cycle, propagated) 53.41 mW (power_vectorless_mw, build/co/pw7) |
-| **whole receiver at tt** | **8.56 pJ/bit, 17.1 mW** | | | the analog lane's 5.44 and the logic's 3.12 pJ/bit, each as above |
+| logic, 125 MHz, locked and tracking (QR), mission mode | 7.22 mW, 3.61 pJ/bit (an estimate; 6.23 mW with the earlier tracking mode) | | | routed layout, OpenSTA at tt_025C_1v80 on the activity of a locked, tracking lane with CTRL.STATS_OFF and CHK_OFF set (the loop counts and the checker stopped: section 4's CTRL; run build/co/pw7 of 2026-12-21, docs/flow.md "Half the power"; power_mw 6.2337: clock 1.85, sequential 2.69, combinational 1.69 mW); 8.92 mW (clock 3.11, sequential 3.50, combinational 2.31) in the clean-clone CI run of e1d6441, before the mission mode's gates and the tree without insertion delay; with OpenSTA's own activity (d8/e8 at 0.5 transitions a cycle, propagated) 53.41 mW (power_vectorless_mw, build/co/pw7) |
+| **whole receiver at tt** | **9.05 pJ/bit, 18.1 mW** | | | the analog lane's 5.44 and the logic's 3.61 pJ/bit, each as above |
 | analog receiver in HR, PRBS7 at 1 Gb/s | 10.86 pJ/bit, 10.86 mW | | | transistor lane at tt, `make lane-hr` (build/co/lane_hr_logic, a hand run, 2026-12-20; docs/lane-modes.md) |
 | analog receiver in FR, PRBS7 at 500 Mb/s | 21.71 pJ/bit, 10.85 mW | | | transistor lane at tt, `make lane-fr` (build/co/lane_fr_logic2, a hand run, 2026-12-20) |
 
@@ -246,13 +246,16 @@ time-domain lane model of the corner's parameters, seed 1, PRBS7, noise on):
 
 | corner | +1000 ppm | -1000 ppm | firmware's margin (low / high, codes) | centre offset (+1000 / -1000) | run |
 |---|---|---|---|---|---|
-| tt | 17.72 us | 19.64 us | 6 / 6 (0.375 UI; +1000 ppm 6 / 6, -1000 ppm 7 / 7) | -1 / +1 | build/signoff/giquart/spec/model/tt |
-| slow | 18.82 us | 18.68 us | 6 / 6 (0.375 UI; +1000 ppm 7 / 6, -1000 ppm 6 / 7) | -1 / +1 | build/signoff/giquart/spec/model/slow |
-| fast | 19.64 us | 17.72 us | 6 / 6 (0.375 UI; +1000 ppm 7 / 7, -1000 ppm 6 / 6) | -1 / +1 | build/signoff/giquart/spec/model/fast |
+| tt | 17.72 us | 17.72 us | 6 / 6 (0.375 UI; both ppm 6 / 6) | 0 / 0 | build/signoff/giquart/spec/model/tt |
+| slow | 17.72 us | 17.72 us | 6 / 5 (0.3125 UI; +1000 ppm 6 / 6, -1000 ppm 6 / 5) | 0 / 0 | build/signoff/giquart/spec/model/slow |
+| fast | 17.72 us | 17.72 us | 6 / 6 (0.375 UI; both ppm 6 / 6) | 0 / 0 | build/signoff/giquart/spec/model/fast |
 
 The firmware's margin is 0 errors in 1,024 bits at each offset of its sweep: a margin at an error rate of
-about 1e-3, not at 1e-12 (fw/README.md). These rows are the model benches of the clean-clone CI run of 5db4ced
-(2026-12-21), with the firmware's repairs (offset 0 counted clean again before the low side, a point counted
+about 1e-3, not at 1e-12 (fw/README.md). These rows are the model benches of the clean-clone CI run of bf05f69
+(2026-12-21), with the second-order tracking mode and the firmware's rounding of an even clean run towards 0
+(slow, -1000 ppm: clean -6..5, centred on 0; docs/failures/fw-centre-even-run.md). In the clean-clone CI run
+of 5db4ced (the earlier tracking mode, the centres then -1 / +1 at every corner) the lock took 17.72 to 19.64
+us and the firmware's margin was 6 / 6 codes at every corner; that run had the firmware's repairs (offset 0 counted clean again before the low side, a point counted
 again where LOCKED went during a clean count, the old state waited out after SEQ_START: docs/failures/
 fw-rerun-after-error.md), which add about 1 to 2 us to the lock times. Before them: the model benches of the clean-clone CI run of 93655ee (2026-12-20; folders of that
 clone; the clean-clone CI run of b5be0f1 with the data-rate modes gave the same QR figures, and the lower
@@ -293,32 +296,34 @@ the statistical model (estimates), RTL = the logic in Icarus, routed = the flow'
 | prbs_errors_tt, prbs_errors | 0 errors | 0 errors in 264 bits | 0 errors in 264 bits | 0 errors in 264 bits | lane, extracted rotators, the logic's codes 2 / 60 / 6 |
 | prbs_bits | at least 254 bits | 264 | 264 | 264 | lane |
 | eye_width | at least 0.5 UI | 0.952 UI | 0.954 UI | 0.949 UI | lane, at the sampler inputs (at +-20 mV: 0.943 / 0.945 / 0.939) |
-| energy_per_bit | at most 50 pJ/bit at tt | 5.44 | (5.03) | (6.07) | lane, bench sources excluded (the logic's 3.12 pJ/bit at tt besides: section 3) |
+| energy_per_bit | at most 50 pJ/bit at tt | 5.44 | (5.03) | (6.07) | lane, bench sources excluded (the logic's 3.61 pJ/bit at tt besides: section 3) |
 | model_agreement | at most 20 % | 1.08 % | 2.97 % | 0.21 % | model against lane, same codes (margins, model / transistors: 0.4459 / 0.4508, 0.4429 / 0.4301, 0.4517 / 0.4527 UI) |
 | rotator_inl | at most 15 degrees at slow | | 2.159 degrees, the worse of CK's 2.159 and CKB's 2.070 (DNL 1.710), in both configurations; boundary_excursion_ps 81.58 (CKB, codes 40 to 39); eight mismatch samples 2.12 to 3.24 on the rotator before the 100 uA selectors (below the table; not in CI) | | extracted rotator (3.60 on the schematic, CK's, before) |
 | supply_sensitivity | at most 0.8 ps/mV at slow | | 0.525 ps/mV (the row's sampler clocks with giquart_afe's balancing gates; two slices at VDD -+ 20 mV) | | extracted rotator and schematic clock buffer (0.348 on the schematic, before) |
 | sampler_resolve | at most 400 ps at slow, each of 16 mismatch samples | | 375.8 ps, the worst of 16, in both configurations (runt_mv 77.6 mV at worst, at most 171 mV: 10 % of VDD, no row) | | schematic |
 | tracking_ber | log10 at most -12 | -30 | -30 | -30 | model, estimates, the specification's loop (HOLDOFF = 0), the worse of +-1000 ppm; printed floored at -30: below 1e-30 at both ppm (noise 1.189 / 1.366 / 1.065 mV rms, 2 ps rms jitter assumed) |
-| reset_to_centred | at most 100 us | 19.64 us | 18.82 us | 19.64 us | model: firmware on the RTL and the time-domain model, the worse of +-1000 ppm (section 5) |
-| margin_1e12 (stretch) | at least 0.3 UI at slow | (0.318) | 0.3274 UI | (0.305) | model, estimate; the tracking mode's (HOLDOFF = 1) at the firmware's centred offsets (the specification's loop: 0.1786 / 0.1902 / 0.1812) |
-| tracking_ber_hr | log10 at most -12 | -30 | -30 | -30 | model, estimates, HR (1 Gb/s), the specification's loop at offset 0, the worse of +-1000 ppm, printed floored (margin_ui_hr, no row: 0.3238 / 0.3286 / 0.3205 UI of 1 ns) |
-| tracking_ber_fr | log10 at most -12 | -30 | -30 | -30 | model, estimates, FR (500 Mb/s), as HR (margin_ui_fr, no row: 0.4225 / 0.4206 / 0.4290 UI of 2 ns) |
-| reset_to_centred_hr | at most 100 us at tt | 32.15 us | | | model: firmware on the RTL and the time-domain model in HR, the worse of +-1000 ppm |
-| reset_to_centred_fr | at most 100 us at tt | 3.33 us | | | model: as HR, in FR (lock and a centre check; no sweep) |
-| logic_bench | 0 failed checks | 0 of 224 (5 listed misses; 34 of 34 cocotb tests) | | | RTL on the model (tt parameters) |
+| reset_to_centred | at most 100 us | 17.72 us | 17.72 us | 17.72 us | model: firmware on the RTL and the time-domain model, the worse of +-1000 ppm (section 5) |
+| margin_1e12 (stretch) | at least 0.3 UI at slow | (0.2972) | 0.3242 UI | (0.305) | model, estimate; the tracking mode's (HOLDOFF = 1, the second-order loop) at the firmware's centred offsets, 0 / 0 at every corner (the specification's loop: 0.1345 / 0.1632 / 0.1427) |
+| tracking_ber_hr | log10 at most -12 | -30 | -30 | -30 | model, estimates, HR (1 Gb/s), the specification's loop at offset 0, the worse of +-1000 ppm, printed floored (margin_ui_hr, no row: 0.3047 / 0.31 / 0.3132 UI of 1 ns) |
+| tracking_ber_fr | log10 at most -12 | -30 | -30 | -30 | model, estimates, FR (500 Mb/s), as HR (margin_ui_fr, no row: 0.398 / 0.413 / 0.4019 UI of 2 ns) |
+| reset_to_centred_hr | at most 100 us at tt | 31.19 us | | | model: firmware on the RTL and the time-domain model in HR, the worse of +-1000 ppm |
+| reset_to_centred_fr | at most 100 us at tt | 2.33 us | | | model: as HR, in FR (lock and a centre check; no sweep) |
+| logic_bench | 0 failed checks | 0 of 276 (5 listed misses; 42 of 42 cocotb tests) | | | RTL on the model (tt parameters) |
 | stuck_lane_flag | flag set | set, 513 words after the start | | | RTL |
 | reset_unknowns | 0 unknown outputs | 0 of 98 bits | | | RTL (Icarus) |
 | flow_route_violations | 0 | 0 | | | routed |
-| flow_setup_slack | at least 0 ns | | +0.0151 ns | +2.8468 ns | routed, the kit's maximum RC extraction at slow, its minimum at fast, one corner a session, 5 % derate |
-| flow_hold_slack | at least 0 ns | | +0.1017 ns | +0.0576 ns | routed, as above |
+| flow_setup_slack | at least 0 ns | | +0.0631 ns | +2.8680 ns | routed, the kit's maximum RC extraction at slow, its minimum at fast, one corner a session, 5 % derate |
+| flow_hold_slack | at least 0 ns | | +0.1912 ns | +0.0569 ns | routed, as above |
 
-The figures of the table are the clean-clone CI run's of 5db4ced (2026-12-21; build/signoff/giquart/spec/
+The figures of the table are the clean-clone CI run's of bf05f69 (2026-12-21; build/signoff/giquart/spec/
 BENCH/CORNER of that clone, and for the rotator and sampler configurations build/signoff/rotator/spec/rotator/slow
 and build/signoff/sampler/spec/sampler/slow_sample_N): spec 21 of 21, faults 3 of 3 (the converter fault caught by
-tracking_ber at slow, -1.76; the loop's fault by 9 failed cases of logic_bench; the clock buffer's by 1.394
+tracking_ber at slow, -1.76; the loop's fault by 8 failed checks of logic_bench; the clock buffer's by 1.394
 ps/mV), the rotator configuration SIGNOFF PASS, the sampler configuration OPEN on its pending rows alone, in
-1,703 s. The lower modes' margins (no row) moved more than the rows did against the run of b5be0f1: margin_ui_hr
-0.3301 to 0.3238 UI at tt, margin_ui_fr 0.4210 to 0.4290 at fast. At tt the rotator table's deck alone moves it
+1,743 s. The lower modes' margins (no row) follow their new decision (the majority): margin_ui_hr 0.3238 to
+0.3047 UI at tt and margin_ui_fr 0.4225 to 0.398 against the clean-clone CI run of 5db4ced. In that run of
+5db4ced the lower modes' margins had moved against the run of b5be0f1 (margin_ui_hr 0.3301 to 0.3238 UI at
+tt, margin_ui_fr 0.4210 to 0.4290 at fast). At tt the rotator table's deck alone moves it
 (its phases within 0.76 ps of the former deck's: the new parameters with the former table give 0.3299 UI,
 build/co/hrswap of the project's main tree): the specification's loop at offset 0 in HR dithers about a code
 that a sub-picosecond change of the table can move, a sensitivity of the estimate rather than of the circuit.
@@ -476,24 +481,26 @@ ngspice's devices are silent in transient, so no transistor run gives an error r
 | `docs/plots/jtol_slow.png` | jitter tolerance of both loops (the tracking mode that ships, the specification's loop) in QR, HR and FR at slow, each point's bracket, with the specification's loop's slew line | model (`make jtol` in two parts, build/co/jtol_qr and build/co/jtol_hrfr, on the slow params of the clean-clone CI run of e1d6441; bench/model/plot_jtol.py) |
 
 The channel loss, eyes, bathtubs, statistical eye, training trace and bring-up trace are redrawn from the
-clean-clone CI run of 5db4ced by `make plots-ci` (each title names the run); the layouts are of `make layout`
+clean-clone CI run of bf05f69 by `make plots-ci` (each title names the run); the layouts are of `make layout`
 (the rotator) and of a `make flow` run of 2026-12-19 (the routed logic, before the data-rate modes); the
 jitter tolerance of `make jtol` (docs/jtol.md).
 
 ## 10. Not met
 
-- **The logic's energy aim**: 3.12 pJ/bit (6.23 mW at tt on a locked, tracking lane's activity in QR in the
-  mission mode, routed, OpenSTA; section 3) against the 3 pJ/bit (6 mW) aimed at first and the 2.25 pJ/bit
+- **The logic's energy aim**: 3.61 pJ/bit (7.22 mW at tt on a locked, tracking lane's activity in QR in the
+  mission mode, routed, OpenSTA; section 3; 6.23 mW with the earlier tracking mode: the second-order loop and
+  its timing repair cost 0.99 mW, docs/flow.md) against the 3 pJ/bit (6 mW) aimed at first and the 2.25 pJ/bit
   (4.5 mW, half the 8.92 mW of the clean-clone CI run of e1d6441) aimed at since; the whole receiver takes
-  8.56 pJ/bit at tt. The mission mode's gates, rot_ctrl's pending words as a decode, buf_4 port buffers and
+  9.05 pJ/bit at tt. The mission mode's gates, rot_ctrl's pending words as a decode, buf_4 port buffers and
   a clock tree without insertion delay took it from 8.92 mW; the 250 MHz registers gated to their edges gave
   5.30 mW but missed setup and hold (docs/failures/logic-power-half.md). The 250 MHz side (about 2.6 mW) and
   clk125's tree (1.1 mW) are most of what is left (docs/flow.md). The activity is of one operating point
   (+1000 ppm, QR, the counts and the checker off); the logic's power in HR and FR, and with the counts on, was
   not estimated.
-- The flow's own two-corner final session reads setup -1.0281 ns at slow (its corners' clock latencies mixed
-  through the divider: docs/flow.md); the row is judged one corner a session, where it is met (+0.0151 ns in the
-  clean-clone CI run of 5db4ced, with the lower-power clock tree; +0.0878 before). The slow corner's margin is
+- The flow's own two-corner final session reads setup -1.3917 ns at slow (its corners' clock latencies mixed
+  through the divider: docs/flow.md); the row is judged one corner a session, where it is met (+0.0631 ns in the
+  clean-clone CI run of bf05f69, the second-order loop's paths repaired and the flow's setup repair margin
+  0.10 ns; +0.0151 with the earlier tracking mode). The slow corner's margin is
   small, and a flow run on the same RTL with another clock-tree setting missed it by 0.37 ns (docs/flow.md,
   "Half the power").
 - At the octant boundary 39 | 40 the even selector's own change moves one CKB edge beyond the step's range:
@@ -515,8 +522,9 @@ jitter tolerance of `make jtol` (docs/jtol.md).
   at tt alone, by hand; the bring-up in HR and FR runs at tt alone; FR's firmware reports no margin (OFFSET
   moves no sampling point there); no rotator is powered down in HR or FR (no bias switch), so their energy a
   bit is two and four times QR's.
-- CI's cost: the clean-clone CI run of 5db4ced took 1,703 s (28.4 minutes) on 8 cores, within the 30 minutes
-  aimed at, and 10,988 CPU s (183 CPU minutes, /proc/stat) against the 150 aimed at (296 in the review run of
+- CI's cost: the clean-clone CI run of bf05f69 took 1,743 s (29.05 minutes) on 8 cores, within the 30 minutes
+  aimed at, and 11,085 CPU s (185 CPU minutes, /proc/stat); that of 5db4ced 1,703 s and 10,988 CPU s (183 CPU
+  minutes) against the 150 aimed at (296 in the review run of
   65eabeb; 182 at best, e1d6441: missed after three attempts); that of 3b971e0, the same benches, 1,967 s (32.8
   minutes) and 213 CPU minutes, each bench about a fifth dearer on a slower host; on 2 cores (`taskset -c 0,1`) e1d6441 was green in
   87.9 minutes, within the 90 aimed at, and f2a9349 in 105.4 minutes with six processes of other work on the other
