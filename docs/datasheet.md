@@ -239,7 +239,9 @@ build/co/m_tt1, 2026-12-20, on the design of this page, seed 1): HR GQ_OK at bot
 31.05 us (+1000 ppm; 29.17 at -1000), the firmware's margin 13 codes low and at least 13 high of 32 (0.406
 UI, the low side's, measured), centres -1 / 0; FR GQ_OK at both ppm, 3.33 us (+1000 ppm; 2.33 at -1000), no
 error in 256 bits at offset 0 at either ppm, the margin not measured. HR's time is mostly its sweep (29
-offsets against QR's 14 to 17); FR has none.
+offsets against QR's 14 to 17); FR has none. In the clean-clone CI run of bf05f69 (each mode's decision the
+majority, the second-order tracking mode): HR 31.19 us, FR 2.33 us, the worse of +-1000 ppm (rows
+reset_to_centred_hr and _fr).
 
 Reset to centred tracking on the model (the firmware on the RTL in Icarus through cocotb, closed around the
 time-domain lane model of the corner's parameters, seed 1, PRBS7, noise on):
