@@ -4,6 +4,21 @@ The clean-clone CI runs of giquart before the one that the README's results tabl
 README gave them when each was the latest (figures, wall and CPU times, what changed between them). The
 README's table now comes from one named run alone; bench-by-bench times of each run are in docs/lane-cost.md.
 
+## 5db4ced (2026-12-21)
+
+The README's table of that time came from the clean-clone CI run of 5db4ced (8 cores, idle: 1,703 s, 10,988 CPU
+s). The run of bf05f69, which the README's table now names, has the loop that ships as a second-order tracking
+mode and each mode's word one decision (docs/loop.md), the firmware's centring towards 0, the logic bench's new
+cases and the flow's repair margin of 0.10 ns; against 5db4ced it differs in the lock times (17.72 us at every
+corner against 19.64 / 18.82 / 19.64; HR 31.19 against 32.15, FR 2.33 against 3.33), margin_1e12 (0.3242 UI at
+slow against 0.3274; tt 0.2972 against 0.318, fast 0.305 as before; the firmware's offsets 0 / 0 against -1 / +1),
+the lower modes' margins (margin_ui_hr 0.3047 / 0.31 / 0.3132 against 0.3238 / 0.3286 / 0.3205, margin_ui_fr
+0.398 / 0.413 / 0.4019 against 0.4225 / 0.4206 / 0.4290), the logic bench's counts (276 checks and 42 tests
+against 224 and 34), the logic's fault (8 failed checks against 9 failed cases), the flow's slacks (setup
++0.0631 / +2.8680 ns against +0.0151 / +2.8468, hold +0.1912 / +0.0569 against +0.1017 / +0.0576) and the
+logic's power (7.22 mW against 6.23). The transistor lane's, the rotator's, the sampler's and the supply's
+figures are equal to the last digit.
+
 ## f2a9349 (2026-12-21)
 
 The README's table of that time came from the clean-clone CI run of f2a9349 (8 cores, idle: 1,707 s, 10,965 CPU

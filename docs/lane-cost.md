@@ -668,6 +668,7 @@ total is 10,415 of the 10,937). Minutes are from CI's start.
 | f2a9349, `taskset -c 0,1` (a clean clone; six processes of other work on cores 2 to 7 throughout) | 2 cores | 6,326 s (105.4 min) | 10,937 CPU s busy on cores 0 and 1 (86 % of their time) | green: SIGNOFF PASS on giquart.toml (spec 21 of 21 in 4,524 s, faults 3 of 3 in 1,754 s) and rotator.toml, OPEN on sampler.toml; past the 90 minutes aimed at |
 | 5db4ced (the README's run: f2a9349's benches with the idle-core count from /proc/stat, nice on four cores or more, and the firmware's repairs, the jitter measurement, the loop's study and the lower-power logic merged) | 8 cores, idle | **1,703 s (28.4 min)** | 10,988 CPU s (183 CPU min) | green: SIGNOFF PASS on giquart.toml (spec 21 of 21 in 1,172 s, faults 3 of 3 in 488 s) and rotator.toml, OPEN on sampler.toml; the rows' figures equal to f2a9349's but the lock times (the firmware's repairs: 19.64 / 18.82 / 19.64 us) and the flow's slacks (the lower-power clock tree) |
 | 3b971e0 (5db4ced's benches; docs and plots changed alone) | 8 cores, idle | 1,967 s (32.8 min) | 12,761 CPU s (213 CPU min) | green, every row's figure equal to 5db4ced's; spec 21 of 21 in 1,473 s (1,172 in 5db4ced), faults 3 of 3 in 443 s: each bench took about a fifth more CPU (the lanes 1,050 / 1,035 / 1,271 CPU s against 850 / 833 / 1,033), the host's steal time 123 s against 28: past the 30 minutes on the same work |
+| bf05f69 (the README's run: the second-order tracking mode, each mode's one decision a word, the faster lane model, the firmware's centring towards 0, the logic bench's new cases; the benches' decks as before) | 8 cores, idle | **1,743 s (29.05 min)** | 11,085 CPU s (185 CPU min; steal 26 s) | green: SIGNOFF PASS on giquart.toml (spec 21 of 21 in 1,263 s, faults 3 of 3 in 432 s) and rotator.toml, OPEN on sampler.toml; the lane's, rotator's, sampler's and supply's figures equal to 5db4ced's; bench by bench (CPU s, tools/cpu_monitor.py): the flow 2,022 (1,831), the lanes 910 / 878 / 1,056 (850 / 833 / 1,033), the model benches 554 / 562 / 655 (548 / 554 / 630), the logic bench 129 (152), the converter fault 1,686 (1,917), the logic's fault 120 (176) |
 
 So the CPU is 62 % of the review run's, not the half aimed at (150 CPU minutes): missed after three attempts
 (below; best 182 CPU minutes, e1d6441). The wall time on 8 cores, 51 s over the 30 minutes aimed at in e1d6441,
