@@ -534,9 +534,8 @@ jitter tolerance of `make jtol` (docs/jtol.md).
 - The jitter tolerance is of the model at slow alone, on two seeds a point. Two of its 64 brackets are
   inverted (a fail below the passing end: QR's specification's loop at 0.2 MHz, QR's tracking mode at
   10 MHz, where a release hands a run to the specification's loop; docs/failures/jtol-tracking-mode.md).
-- The tracking mode can release at +-1000 ppm with no jitter (twelve decisions the same way out of its own
-  dither): on the model in 2 of 5 runs of 4,000 words at slow, tt and fast (docs/loop.md), for 60 to 100
-  words each, which took those runs' margin to 0.20 to 0.24 UI. On the RTL's long runs (40,000 words from
-  lock, tt parameters) QR's some 1,000 released words fall mostly in the frequency path's learning of the
-  offset after lock, while HR and FR, whose majority decides on nearly every word, release again and again
-  (2,300 to 4,800 words), with no error (bench/logic/README.md, "Long runs").
+- The tracking mode is released while its frequency path learns the offset after lock (some 300 to 400 words at
+  +-1000 ppm), dithering as the specification's loop meanwhile; in QR no release came after that in the model's
+  runs at +-1000 ppm (docs/loop.md) and most of the RTL long runs' some 1,000 released words fall there. HR and
+  FR, whose majority decides on nearly every word, release again and again at +-1000 ppm (2,300 to 4,800 of
+  40,000 words on the RTL; bench/logic/README.md, "Long runs"), with no error.

@@ -48,24 +48,29 @@ simulations; no transistor run), QR unless stated, at the slow corner unless sta
   0.47, 0.48, 0.49, 0.51 at 0.05 to 50 MHz without 7 and 14.
 - The whole sweep of the loop as built (brackets, every mode, both loops) is docs/jtol.md's.
 
-## The loop as built (model.loop.Loop(holdoff=True), build/co20/g13.jsonl, g14.jsonl, g7.jsonl, g12.jsonl)
+## The loop as built (model.loop.Loop(holdoff=True), build/co20/g13.jsonl to g16.jsonl, g7.jsonl, g12.jsonl)
+
+margin_ui, QR, data offset 0 at both ppm (the firmware's centre at every corner in the clean-clone CI run of
+bf05f69), 4,000 words after the model bench's 600 of settling unless stated:
 
 | run | margin_ui | sides +1000 (left / right) | sides -1000 | dither p-p (codes) | words released |
 |---|---|---|---|---|---|
-| slow, seed 1, 4,000 words (the row's run) | **0.3242** | 0.3262 / 0.3339 | 0.3323 / 0.3242 | 3.21 / 3.18 | 0 / 0 |
+| slow, seed 1 (the row's run) | **0.3242** | 0.3262 / 0.3339 | 0.3323 / 0.3242 | 3.19 / 3.14 | 0 / 0 |
 | slow, seed 1, 40,000 words | 0.3041 | 0.3041 / 0.3317 | 0.3089 / 0.3130 | 3.30 / 3.23 | 0 / 0 |
-| slow, seed 2 | 0.3087 | 0.3087 / 0.3339 | 0.3313 / 0.3107 | 3.23 / 3.03 | 0 / 0 |
-| slow, seed 3 | 0.201 | 0.2474 / 0.201 | 0.3311 / 0.3242 | 6.86 / 3.14 | 100 / 0 |
-| tt, seed 1 | 0.2972 | 0.2972 / 0.3311 | 0.3312 / 0.3250 | 3.29 / 3.25 | 0 / 0 |
-| fast, seed 1 | 0.2425 | 0.2425 / 0.2465 | 0.3354 / 0.3145 | 5.95 / 3.39 | 60 / 0 |
+| slow, seed 2 | 0.3087 | 0.3087 / 0.3339 | 0.3313 / 0.3107 | 3.23 / 3.13 | 0 / 0 |
+| slow, seed 3 | 0.3156 | 0.3156 / 0.3332 | 0.3311 / 0.3173 | 3.20 / 3.14 | 0 / 0 |
+| tt, seed 1 | 0.2972 | 0.2972 / 0.3311 | 0.3322 / 0.3250 | 3.22 / 3.14 | 0 / 0 |
+| fast, seed 1 | 0.305 | 0.305 / 0.3409 | 0.3354 / 0.3145 | 3.28 / 3.39 | 0 / 0 |
 
 The old tracking mode gave 0.3274 at slow, 0.318 at tt and 0.305 at fast (the model bench of the clean-clone
 CI run of 5db4ced, at the firmware's offsets -1 / +1). The margin row (slow, seed 1) has 0.024 UI to spare.
-**A release can come at +-1000 ppm with no jitter**: in 2 of the 5 runs of 4,000 words above (seed 3 at slow,
-and fast) a run of twelve decisions came out of the phase path's own dither, and for its 60 to 100 released words the loop dithered as the specification's loop does (6 to 7 codes
-peak to peak), which took that run's margin to 0.20 to 0.24 UI; its error rate stayed far below the target
-(log10 BER -618 and -838). Releases at +-1000 ppm are the price of a release fast enough for the jitter that
-the specification's loop tolerates (the attempts below).
+**The start**: from reset the frequency path learns the offset, and the mode is released while it does (the
+twelve decisions the same way come from the offset itself); measured from word 320 instead of 600, seed 3 at
+slow and seed 1 at fast still held 100 and 60 such words, whose dither (6 to 7 codes peak to peak, as the
+specification's loop) took those runs' margin to 0.201 and 0.2425 (g13.jsonl, g14.jsonl). In QR no release came
+after the start in these runs. In HR and FR, whose majority decides on nearly every word, the mode releases
+again and again at +-1000 ppm (the model's 40,000-word runs at fast, model/README.md; the RTL's long runs,
+bench/logic/README.md), with no error.
 
 Jitter (QR, slow; g7.jsonl, the configuration as built): every one of the twelve amplitudes to beat passed,
 the closest 5 MHz at 0.45 UI pp (log10 BER -12.19), then 0.2 MHz at 9.3 (-21.4) and 0.5 MHz at 3.8 (-45.5);
@@ -86,6 +91,7 @@ the specification's loop with the majority decision.
   (ACC 2 to 4) gave 0.306 to 0.317 without a release; with a release after 8 to 14 it released at
   +-1000 ppm at F_KI 4 (0.15 to 0.27), and at F_KI 6 after 12 or 14 it held (0.316, 0.313) but failed the
   jitter at 0.2 to 1 MHz (-2.5 to -3.0).
+  (The margins of the attempts were taken from word 320 on, the settling of the runs then.)
 - **The release's length**: after 14 decisions for 80 words, or 12 for 48 or 80, the jitter at 0.1 to 1 MHz
   failed (the specification's amplitudes, log10 BER -2.4 to -9.3); 12 for 120 passed every point. 10 for 80
   passed all but 7 MHz (-3.3). F_MAX 340 failed 0.5, 1 and 5 MHz.
