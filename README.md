@@ -124,7 +124,9 @@ the figures per mode and the jitter tolerance.
   `make lane-hr` and `make lane-fr` (the transistor lane at tt in the mode: knob GIQUART_MODE, about 16 and
   32 minutes for the deck), `make jtol` (the jitter tolerance of both loops in the three modes at slow on the
   model, about an hour on two processes; docs/plots/jtol_slow.png), `make bringup-modes` (the firmware in the three
-  modes on the test case's parameters).
+  modes on the test case's parameters), `make logic-long` (the loop that ships in every mode at +-1000 ppm for
+  40,000 words on the RTL around the lane model, about 570 CPU s; bench/logic/README.md, "Long runs") and `make
+  model-long` (the same on the model at tt, slow and fast, about 450 CPU s a corner; model/README.md).
 
 ## Running it
 
