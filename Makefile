@@ -2,7 +2,7 @@
 PY := .venv/bin/python
 SIM := signoff sim signoff/giquart.toml
 
-.PHONY: plots-ci venv build layout test lane lane-hr lane-fr lane-tt lane-slow lane-fast rtl-check logic logic-reset logic-long plots signoff clean lane-cm rotator-mismatch logic-power jtol jtol-plot model-long
+.PHONY: plots-ci venv build layout test lane lane-hr lane-fr rtl-check logic logic-reset logic-long plots signoff clean lane-cm rotator-mismatch logic-power jtol jtol-plot model-long
 
 venv: .venv/.installed
 .venv/.installed: requirements.txt
@@ -33,9 +33,10 @@ rtl-check:
 test: venv fw-test
 	$(PY) -m pytest -q tests
 
-# The transistor lane at one corner (the run folder is build/lane/CORNER).
+# The transistor lane at one corner (the run folder is build/lane/CORNER), on the drawn blocks' layouts. A static
+# pattern rule: GNU Make applies no pattern rule to a target named in .PHONY, so these three are not listed there.
 lane: lane-tt
-lane-%: venv
+lane-tt lane-slow lane-fast: lane-%: venv layout
 	$(SIM) lane --corner $* --out build/lane/$* -j 1
 
 # The lane at a lower data rate (model/modes.py), at tt: make lane-hr (1 Gb/s) and make lane-fr (500 Mb/s),
@@ -232,9 +233,10 @@ docs/plots/rotator_layout.png: layout/plot_layout.py build/gds/rotator.gds
 	$${PYTHON_EXE:?PYTHON_EXE names the Python with the klayout module} layout/plot_layout.py build/gds/rotator.gds $@ \
 	    --label "rotator, layout/rotator.tcl (make layout)"
 
-signoff: venv
-	signoff run signoff/giquart.toml
-	signoff run signoff/rotator.toml
+# Every configuration that CI runs (signoff/*.toml but the locked limits files), one after another.
+SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+signoff: venv layout
+	@for c in $(SIGNOFF_CONFIGS); do echo "== signoff run $$c"; signoff run $$c || exit 1; done
 
 clean:
 	rm -rf build
