@@ -36,7 +36,7 @@
 + D0 D1 D2 D3 D4 D5 D6 D7 E0 E1 E2 E3 E4 E5 E6 E7 CLK250 VDD VSS
 
 * --- input, bias, decoupling
-Xterm RXP RXN vtt VSS rx_term
+Xterm RXP RXN vtt VDD VSS rx_term
 Xinbuf RXP RXN sp sn ibin VDD VSS rx_inbuf
 Xbias IBIAS ibin ibr0 ibr1 ibr2 ibr3 VDD VSS bias
 Xdecap0 VDD VSS decap

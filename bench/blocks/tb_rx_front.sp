@@ -6,7 +6,7 @@ tb_rx_front: PRBS7 at 2 Gb/s through a channel into rx_term + rx_inbuf with the 
 *  - channel: bench/parts/channel.sp (4 cm coupled RLGC route, 4 dB at 1 GHz, 200 fF of pad and ESD each
 *    end). Printed chan_loss_1g_db is the pad's differential response at 1 GHz below its 10 MHz value, with
 *    the termination of the corner.
-*  - rx_term on the pads (VTT not driven), rx_inbuf with IB from bias IBIN, bias fed by bench/parts/ibias.sp
+*  - rx_term on the pads (VTT on its own 2/3 VDD divider), rx_inbuf with IB from bias IBIN, bias fed by bench/parts/ibias.sp
 *    (50 uA with 200 kohm and 1 pF), bias IBR0..IBR3 each into three diodes (nfet_01v8 w=2 l=0.5 m=3, a
 *    rotator's IB), one decap unit on VDD.
 *  - load per output side: the eight sa_sampler inputs (nfet_01v8 8/0.3 gates; sa_sampler is not in this
@@ -568,7 +568,7 @@ Xtx txp txn tx
 Xch txp txn rxp rxn channel
 
 * ---- the blocks
-Xterm rxp rxn vtt 0 rx_term
+Xterm rxp rxn vtt vdd 0 rx_term
 Xbuf rxp rxn outp outn ibin vddb 0 rx_inbuf
 Xbias ibias ibin ibr0 ibr1 ibr2 ibr3 vdd 0 bias
 Xsrc ibias ibias_src
@@ -602,7 +602,7 @@ Xdc2 dcp 0 decap
 * ---- DC termination value: a second rx_term between 1.3 V and 1.1 V
 Vtp tp 0 DC 1.3
 Vtn tn 0 DC 1.1
-Xt2 tp tn vtt2 0 rx_term
+Xt2 tp tn vtt2 vdd 0 rx_term
 
 .control
 set noaskquit

@@ -6,7 +6,7 @@ model frontend: transmitter, channel, rx_term, rx_inbuf and eight clocked sample
 * - tx_frontend: the far-end transmitter (bench/tx.py's levels and edges: 1.45 Vppd into a matched load, 30 ps
 *   edges, 50 ohm a side, common mode 1.2 V) with a DC sweep input VSW (0 in the transient).
 * - bench/parts/channel.sp: the 4 cm route with 200 fF of pad and ESD at each end.
-* - rx_term on the pads (VTT decoupled only), rx_inbuf with IB from bias IBIN, bias fed by bench/parts/ibias.sp
+* - rx_term on the pads (VTT decoupled, on its 2/3 VDD divider), rx_inbuf with IB from bias IBIN, bias fed by bench/parts/ibias.sp
 *   (50 uA, 200 kohm, 1 pF); IBR0..IBR3 each into three w=2 l=0.5 diodes (a rotator's IB).
 * - The sampler inputs: 200 um of wire a side (30 fF, as giquart_afe's Cwsp/Cwsn) and the eight real
 *   sa_sampler cells, clocked 250 ps apart at 500 MHz (E0 D0 E1 D1 E2 D2 E3 D3), so that their input
@@ -61,7 +61,7 @@ Vsw vsw 0 DC 0 AC 1
 
 Xtx txp txn vsw tx_frontend
 Xch txp txn rxp rxn channel
-Xterm rxp rxn vtt 0 rx_term
+Xterm rxp rxn vtt vdd 0 rx_term
 Xinbuf rxp rxn sp sn ibin vdd 0 rx_inbuf
 Xib ibias ibias_src
 Xbias ibias ibin ibr0 ibr1 ibr2 ibr3 vdd 0 bias

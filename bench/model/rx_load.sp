@@ -5,11 +5,11 @@ model rx_load: the receiver's differential input impedance at the pads (rx_term,
 * of that pulse against the front-end transient's at 2 Gb/s).
 *
 * Circuit: the receiving side of bench/model/frontend.sp, as the front-end run has it: rx_term on the pads
-* (VTT decoupled only), rx_inbuf with IB from the bias block fed by bench/parts/ibias.sp (50 uA, 200 kohm,
+* (VTT decoupled and on its 2/3 VDD divider), rx_inbuf with IB from the bias block fed by bench/parts/ibias.sp (50 uA, 200 kohm,
 * 1 pF), IBR0..IBR3 each into three w=2 l=0.5 diodes, 30 fF of wire a side on its outputs and the eight real
 * sa_sampler cells with 6.5 fF on each Q and QB. The pads' 200 fF of pad and ESD are the channel's
 * (bench/parts/channel.sp), not this load's. The pads are driven by two ideal sources at the transmitter's
-* common mode (1.2 V: VTT has no DC path, so the pads sit there), AC +0.5 and -0.5 (1 V differential).
+* common mode (1.2 V; rx_term's 40 kohm divider on VTT does not move them), AC +0.5 and -0.5 (1 V differential).
 * The samplers' clocks are held low (precharge), so the op is a single, unlatched state; in the front-end
 * transient they evaluate half the time, which reaches the pads only through rx_inbuf's gate-drain
 * capacitance (Miller) and is left out here.
@@ -22,7 +22,7 @@ model rx_load: the receiver's differential input impedance at the pads (rx_term,
 Vdd vdd 0 {vdd}
 Vp rxp 0 DC 1.2 AC 0.5 0
 Vn rxn 0 DC 1.2 AC 0.5 180
-Xterm rxp rxn vtt 0 rx_term
+Xterm rxp rxn vtt vdd 0 rx_term
 Xinbuf rxp rxn sp sn ibin vdd 0 rx_inbuf
 Xib ibias ibias_src
 Xbias ibias ibin ibr0 ibr1 ibr2 ibr3 vdd 0 bias
