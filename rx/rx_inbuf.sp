@@ -65,8 +65,10 @@
 * clean-clone CI run of 3fdfbe2 (2026-12-20) gave at tt / slow / fast 0 errors in 264 bits, eye_width_ui
 * 0.953 / 0.955 / 0.951 and model_agreement 1.22 / 2.83 / 0.24 %, with this buffer unchanged; its current was
 * not cut further for the lighter load.
-* Sampler row (bench sampler at slow, 4 of the row's 16 mismatch samples): resolve_ps 256.4 to 262.0, kickback
-* 4.1 to 4.8 mV (the first cut's 2.1 to 3.6 mV: twice the load resistance).
+* Sampler row (row sampler_resolve, bench sampler at slow, 16 mismatch samples, the samplers on this buffer's
+* outputs; schematic; the clean-clone CI run of bf05f69, 2026-12-21): resolve 366.3 to 375.8 ps (at most 400),
+* set by the sampler's own latch (rx/sa_sampler.sp). The bench also prints kickback_mv, no run of which on
+* today's sampler is quoted here.
 * Current: 0.62 mA tail + 50 uA in XM0, 0.67 mA from VDD at every corner (1.21 mW at 1.8 V).
 * Assumes: IB sourced 50 uA (bias IBIN); inputs at 1.2 V common mode with up to +-0.73 V differential; a load
 * of eight sa_sampler inputs (above) and 200 um of wire a side, which are the neighbours', not in this file.
