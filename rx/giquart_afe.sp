@@ -27,7 +27,8 @@
 * each rotator CK/CKB to its clk_buf input, 200 um for each sampler input net, 100 um for each sampler and retiming clock
 * (the retiming trees' clk_buf inputs and the balancing gates sit on their sampler clock's 100 um), 30 um for each sampler and flop output
 * (60 um for each rank A word flop's output w, which runs to two flops: its v flop and its output flop),
-* 100 um for each output to the logic's edge.
+* 100 um for each output to the logic's edge; the bias routes (IBIN 100 um, IBR0..IBR3 61.5 to 144.6 um) and
+* the rotators' 64 control nets (141.5 um each) by the floorplan's pitch, at their nets below.
 .subckt giquart_afe RXP RXN PH0 PH1 PH2 PH3 PH4 PH5 PH6 PH7 IBIAS
 + SE00 SE01 SE02 SE03 SO00 SO01 SO02 SO03 W00 W01 W02 W03 W04 W05 W06 W07
 + SE10 SE11 SE12 SE13 SO10 SO11 SO12 SO13 W10 W11 W12 W13 W14 W15 W16 W17
@@ -54,6 +55,16 @@ Cwph4 PH4 VSS 45f
 Cwph5 PH5 VSS 45f
 Cwph6 PH6 VSS 45f
 Cwph7 PH7 VSS 45f
+* bias routes (met2, 0.15 fF/um; the floorplan: four rotators in a row at 83.08 um pitch, the samplers and
+* retiming flops below them, the logic below those; bias and rx_inbuf under the middle of the row, between
+* ROT1 and ROT2): IBIN 100 um to rx_inbuf across the sampler row; IBR1 and IBR2 half a pitch across and
+* 20 um up to their rotator's IB pin on its bottom edge, 61.5 um; IBR0 and IBR3 one and a half pitches
+* across and 20 um up, 144.6 um
+Cwibin ibin VSS 15f
+Cwibr0 ibr0 VSS 21.7f
+Cwibr1 ibr1 VSS 9.2f
+Cwibr2 ibr2 VSS 9.2f
+Cwibr3 ibr3 VSS 21.7f
 
 * --- four rotators
 Xrot0 PH0 PH1 PH2 PH3 PH4 PH5 PH6 PH7 SE00 SE01 SE02 SE03 SO00 SO01 SO02 SO03
@@ -64,6 +75,74 @@ Xrot2 PH0 PH1 PH2 PH3 PH4 PH5 PH6 PH7 SE20 SE21 SE22 SE23 SO20 SO21 SO22 SO23
 + W20 W21 W22 W23 W24 W25 W26 W27 ck2 ckb2 ibr2 VDD VSS rotator
 Xrot3 PH0 PH1 PH2 PH3 PH4 PH5 PH6 PH7 SE30 SE31 SE32 SE33 SO30 SO31 SO32 SO33
 + W30 W31 W32 W33 W34 W35 W36 W37 ck3 ckb3 ibr3 VDD VSS rotator
+
+* the rotators' 64 control nets (SEr0..3, SOr0..3, Wr0..7), each from the logic's top edge up across the
+* sampler and retiming rows to its rotator's bottom edge (100 um, as the outputs' wires to the logic's edge)
+* and on average half a pitch (41.5 um) across to its pin: 141.5 um of met2-met3, 21.2 fF each
+Cwse00 SE00 VSS 21.2f
+Cwse01 SE01 VSS 21.2f
+Cwse02 SE02 VSS 21.2f
+Cwse03 SE03 VSS 21.2f
+Cwso00 SO00 VSS 21.2f
+Cwso01 SO01 VSS 21.2f
+Cwso02 SO02 VSS 21.2f
+Cwso03 SO03 VSS 21.2f
+Cww00 W00 VSS 21.2f
+Cww01 W01 VSS 21.2f
+Cww02 W02 VSS 21.2f
+Cww03 W03 VSS 21.2f
+Cww04 W04 VSS 21.2f
+Cww05 W05 VSS 21.2f
+Cww06 W06 VSS 21.2f
+Cww07 W07 VSS 21.2f
+Cwse10 SE10 VSS 21.2f
+Cwse11 SE11 VSS 21.2f
+Cwse12 SE12 VSS 21.2f
+Cwse13 SE13 VSS 21.2f
+Cwso10 SO10 VSS 21.2f
+Cwso11 SO11 VSS 21.2f
+Cwso12 SO12 VSS 21.2f
+Cwso13 SO13 VSS 21.2f
+Cww10 W10 VSS 21.2f
+Cww11 W11 VSS 21.2f
+Cww12 W12 VSS 21.2f
+Cww13 W13 VSS 21.2f
+Cww14 W14 VSS 21.2f
+Cww15 W15 VSS 21.2f
+Cww16 W16 VSS 21.2f
+Cww17 W17 VSS 21.2f
+Cwse20 SE20 VSS 21.2f
+Cwse21 SE21 VSS 21.2f
+Cwse22 SE22 VSS 21.2f
+Cwse23 SE23 VSS 21.2f
+Cwso20 SO20 VSS 21.2f
+Cwso21 SO21 VSS 21.2f
+Cwso22 SO22 VSS 21.2f
+Cwso23 SO23 VSS 21.2f
+Cww20 W20 VSS 21.2f
+Cww21 W21 VSS 21.2f
+Cww22 W22 VSS 21.2f
+Cww23 W23 VSS 21.2f
+Cww24 W24 VSS 21.2f
+Cww25 W25 VSS 21.2f
+Cww26 W26 VSS 21.2f
+Cww27 W27 VSS 21.2f
+Cwse30 SE30 VSS 21.2f
+Cwse31 SE31 VSS 21.2f
+Cwse32 SE32 VSS 21.2f
+Cwse33 SE33 VSS 21.2f
+Cwso30 SO30 VSS 21.2f
+Cwso31 SO31 VSS 21.2f
+Cwso32 SO32 VSS 21.2f
+Cwso33 SO33 VSS 21.2f
+Cww30 W30 VSS 21.2f
+Cww31 W31 VSS 21.2f
+Cww32 W32 VSS 21.2f
+Cww33 W33 VSS 21.2f
+Cww34 W34 VSS 21.2f
+Cww35 W35 VSS 21.2f
+Cww36 W36 VSS 21.2f
+Cww37 W37 VSS 21.2f
 
 * 50 um each, rotator CK/CKB to its one clk_buf input (docs/interfaces.md: one clk_buf and 50 um)
 Cwck0 ck0 VSS 7.5f
@@ -100,14 +179,22 @@ Cwckd3 ckd3 VSS 15f
 * and each set, build/co/tune: tt, and ss at 1.71 V with high resistors and capacitors but 27 C): two clk_buf
 * inputs 102.3 ps (tt) and 127.4 ps (ss) from the buffer's input, seven cmos_inv 102.4 and 127.5, one clk_buf
 * input and three cmos_inv 102.0 and 126.9 (four: 102.8 and 127.9); no balance gates at all 96.7 and 120.4.
-* At the corners (bench model's clock paths deck, slow and fast) the eight paths agree within 0.58 and
-* 0.55 ps (0.59 at tt). The gates' outputs are unloaded (their own
+* The clock paths from a rotator's pins to its sampler clocks (bench/model/clk_paths.sp, path_*_ps: ROT2's
+* CK and CKB with the trees, the others' with the gates; extracted rotators, schematic buffers and gates)
+* lie within 0.51 ps of one another at tt, 107.10 to 107.61 ps (the lane's model step, build/co/lane_vtt,
+* 2026-12-21). The gates' outputs are unloaded (their own
 * drains only), so each costs its input's charge and little more: 45 gates, about 110 fF switched at
-* 500 MHz, some 0.18 mW. The lane (bench lane, schematic leaves, extracted rotators; build/co/lane_tt,
-* lane_slow): instant_skew_ps 5.2 ps at tt and 1.9 ps at slow, against 28.2 and 32.0 ps with the trees on
-* ROT2's pins (the clean-clone CI of cb39f95); energy_pj_per_bit 7.34 and 6.84; 0 errors. On the deck alone
-* at one code (58, tt) the whole change costs 0.11 pJ/bit (7.22 to 7.34, 0.23 mW; build/co/deck_base_tt
-* against deck_a_tt) and takes instant_skew_ps from 26.8 to 2.5 ps.
+* 500 MHz, some 0.18 mW. The lane prints the eight sampling instants' spacing at the sampler CLK pins as
+* instant_skew_ps, the worst deviation from 250 ps (bench lane, bench/measure/lane_report.py; schematic
+* leaves, extracted rotators): 7.21 ps at tt with this file as it now is (build/co/lane_vtt, 2026-12-21); 7.27
+* ps at tt and 3.54 ps at slow on the lane's present deck settings before rx_term's divider and the added
+* wires (hand runs build/co/new3_tt and build/co/bsrc_trap15_slow, 2026-12-21, in the lane's cost page,
+* "The bench phases without breakpoints"), against 28.2 and 32.0 ps when ROT2's pins drove the retiming trees
+* too (the clean-clone CI run of cb39f95). The lane's energy is 5.44 pJ/bit at tt in the clean-clone CI run of
+* bf05f69 (2026-12-21), and 5.48 pJ/bit in build/co/lane_vtt (with this file's and tspc_dff's added wires and
+* rx_term's divider). When the gates were added (2026-12-20), the lane's deck alone at one code (58, tt) cost
+* 0.11 pJ/bit (0.23 mW) more with them than without (build/co/deck_base_tt against deck_a_tt) and took
+* instant_skew_ps from 26.8 to 2.5 ps.
 Xbalcke00 cke0 balcke00 VDD VSS cmos_inv
 Xbalcke01 cke0 balcke01 VDD VSS cmos_inv
 Xbalcke02 cke0 balcke02 VDD VSS cmos_inv

@@ -42,6 +42,10 @@
 *  - settling after the transmitter turns off (its 50 ohm rising to 1 Gohm over 1 ns), to within 1 mV of the
 *    final level on both pads, the worst of the transmitter's common modes 1.0, 1.2 and 1.4 V: 3.07 / 3.82 /
 *    2.66 us (from 1.2 V: 0.002 / 2.81 / 1.96 us).
+* The lane at tt with the divider (bench lane, schematic leaves, extracted rotators, build/co/lane_vtt,
+* 2026-12-21, with the wire estimates added to tspc_dff and giquart_afe at the same time): 0 errors in 264
+* bits, eye_width_ui 0.952, margin_error_pct 1.12 %, 5.48 pJ/bit, against 0 in 264, 0.952 UI, 1.08 % and
+* 5.44 pJ/bit in the clean-clone CI run of bf05f69 (the divider's 18 uW is 0.009 pJ/bit of the difference).
 * Current: 10 uA from VDD in the divider at tt (the transmitter's differential current flows pad to pad).
 * Neighbours: rx_inbuf's gates on RXP/RXN (tens of fF), the channel's pad and ESD capacitance.
 * Area: about 62 x 32 um (two MIM plates side by side; the resistors sit beside the pads; the divider's three

@@ -47,4 +47,12 @@ XMN4 QB CLK n3  VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.
 XMN5 n3 Y   VSS VSS sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18
 XMP6 Q  QB  VDD VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMN6 Q  QB  VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* internal wires (estimates, met1, 0.15 fF/um): X, Y and QB 5 um each (a stage's output to the next stage's
+* gates), the stack nodes n1, n2, n3 2 um each (between two stacked devices)
+CwX  X  VSS 0.75f
+CwY  Y  VSS 0.75f
+CwQB QB VSS 0.75f
+Cwn1 n1 VSS 0.3f
+Cwn2 n2 VSS 0.3f
+Cwn3 n3 VSS 0.3f
 .ends tspc_dff

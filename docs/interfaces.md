@@ -88,9 +88,22 @@ says so. Sizes and currents in a block are its own designer's, written in its fi
   behind the sampler clocks.
 
 ## Data path
-- RX pads: the far-end transmitter's common mode is 1.2 V; rx_term's centre tap VTT only decouples, so the
-  pads sit at about 1.2 V common mode. The transmitter's 1.45 Vppd is its swing into a matched 100 ohm load, so
-  each pad swings up to +-0.36 V and the difference up to +-0.72 V, less the channel's loss (4 dB at 1 GHz).
+- RX pads: the far-end transmitter's common mode is 1.2 V; rx_term's centre tap VTT is decoupled and held
+  at 2/3 VDD by a divider of three equal res_xhigh_po (60.6 kohm each, rx_term's added VDD port) whose
+  40 kohm is far above the transmitter's 25 ohm, so while the transmitter drives the pads sit at its common
+  mode (at most 0.21 mV from it for 1.0 to 1.4 V), and with it off (high impedance) they settle to 2/3 VDD,
+  rx_inbuf's input common mode, instead of floating. Bench tb_rx_vtt (schematic, 2026-12-21, runs
+  build/co/vtt_tt, vtt_slow, vtt_fast), tt / slow / fast: transmitter off, pads at 1.2002 / 1.1402 /
+  1.2602 V; differential impedance 100.06 / 127.02 / 82.42 ohm at DC and at 1 GHz, as without the divider
+  (100.06 ohm at tt, build/co/vtt_old_tt); common-mode impedance at DC 40.40 / 46.44 / 34.34 kohm (open
+  before); divider current 9.91 / 8.19 / 12.24 uA; settling to within 1 mV on both pads after the
+  transmitter turns off (its 50 ohm rising to 1 Gohm over 1 ns), the worst of a 1.0, 1.2 or 1.4 V common
+  mode before: 3.07 / 3.82 / 2.66 us. The lane at tt with it (bench lane, schematic
+  leaves, extracted rotators, build/co/lane_vtt, 2026-12-21, with tspc_dff's and giquart_afe's added wire
+  estimates): 0 errors in 264 bits, eye_width_ui 0.952, margin_error_pct 1.12 %, 5.48 pJ/bit (the clean-clone
+  CI run of bf05f69: 0 in 264, 0.952 UI, 1.08 %, 5.44 pJ/bit).
+  The transmitter's 1.45 Vppd is its swing into a matched 100 ohm load, so each pad swings up to +-0.36 V
+  and the difference up to +-0.72 V, less the channel's loss (4 dB at 1 GHz).
 - rx_inbuf OUTP/OUTN: CML, common mode VDD - 0.15 to VDD - 0.35 V, drives eight sa_sampler inputs (each side:
   eight sampler input gates) and 200 um of wire per side; bandwidth for 2 Gb/s NRZ.
 - sa_sampler: evaluates while CLK is high (StrongARM), SR latch holds Q/QB (rail to rail) through precharge;
