@@ -48,7 +48,8 @@
 * 0.90 over 236 bits (the pads' 0.93 / 0.94 / 0.93); delay_rise_ps 113 / 144 / 94. The model bench's
 * front-end deck (hand runs, tt / slow / fast): idd_frontend_ma 2.928 / 2.911 / 2.946 (rx_inbuf, bias, the
 * eight samplers and their clock buffers; 3.587 / 3.577 / 3.617 with the first cut), fe_noise 0.65 / 0.81 /
-* 0.52 mV rms.
+* 0.52 mV rms. On today's samplers (3/0.15 input pairs): idd_frontend_ma 2.204 and fe_noise_mv 0.82 at tt (the
+* lane bench's model step, schematic, build/co/lane_vtt, 2026-12-21).
 * Lane (bench lane on the fixed codes of the common-mode runs, the logic's own codes on the first cut's model;
 * the rotators extracted, the rest schematic): at tt 0 bit errors in 264, eye_width_ui 0.949 (first cut
 * 0.953), eye_width_20mv_ui 0.928 (0.942), energy_pj_per_bit 6.65 (7.22); at slow 0 in 264, 0.940 UI (0.956),

@@ -11,30 +11,38 @@
 *   output inverter MP6/MN6: Q = not QB = D captured at the rising edge; it also buffers the dynamic node QB.
 *
 * Sizes (L = 0.15 um everywhere, W in um, one finger each, ad=as=W*0.29, pd=ps=2*(W+0.29)):
-*   MP1 1.2, MP2 0.8: the PMOS stack charges X (one MN2 gate) for a falling D; this path sets the setup
-*     time (80 ps at tt and slow). MP2 is on the clock, so it is the narrower of the two.
-*   MN1 0.5: one NMOS pulls X low for a rising D (setup about -20 ps: not the limit).
+*   MP1 1.2, MP2 0.8: the PMOS stack charges X (one MN2 gate and its wire) for a falling D; this path sets
+*     the setup time (below). MP2 is on the clock, so it is the narrower of the two.
+*   MN1 0.5: one NMOS pulls X low for a rising D (not the setup limit: the falling D is).
 *   MP3 0.5: precharges Y (gates of MP4, MN5) during the low phase; minimum-ish to keep the clock load down.
 *   MN2 1.0, MN3 0.7: the evaluate stack must pull Y low fast on the clock rise; this race against stage 3
-*     sets the TSPC glitch (QB briefly pulled low through MN4/MN5 before Y falls): Q-low glitch <= 70 mV.
+*     sets the TSPC glitch (QB briefly pulled low through MN4/MN5 before Y falls): the held low Q rises by
+*     21.7 / 24.4 / 26.0 mV at tt / slow / fast (tb_tspc_dff qs_glitch_max, runs below).
 *   MP4 1.2: pulls QB high (Q falling) through one device.
 *   MN4 0.5, MN5 0.8: the stage-3 NMOS stack is kept weaker than the stage-2 stack (glitch), MN4 small
 *     because it is on the clock.
-*   MP6 2.0 / MN6 1.0: drives one tspc_dff D (2 fF) + 30 um of wire (4.5 fF), Q edges 39/27 ps 20-80 % at tt;
-*     also drives a 10 fF logic input.
-* Clock load: MP2 0.8 + MP3 0.5 + MN3 0.7 + MN4 0.5 = 2.5 um of gate = 5.6 fF measured (charge per edge / VDD,
-*   tb_tspc_dff, same at every corner). The first cut (3.5 um) gave 7.7 fF: docs/failures/tspc-clock-load.md.
-* Data load: MP1 1.2 + MN1 0.5 = 2.0 fF measured.
-* Current: no static path. 10.7 uA from VDD at 500 MHz with D toggling every cycle (own load included),
-*   6.6 uA with D static at 0 (Y precharged and discharged every cycle); the clock source further gives
-*   C*V*f = 5.6 fF * 1.8 V * 500 MHz = 5 uA.
-* Figures (tb_tspc_dff, 500 MHz, 50 ps clock edges): clk-to-Q rise/fall 93/121 ps tt, 122/159 ps slow,
-*   73/95 ps fast; setup 80 ps, hold 30 ps (10 ps steps) tt and slow.
+*   MP6 2.0 / MN6 1.0: drives one tspc_dff D (2 fF) + 30 um of wire (4.5 fF), Q edges 39.8/28.1 ps 20-80 %
+*     at tt (50.8/39.2 at slow); also drives a 10 fF logic input.
+* Internal wires: X, Y and QB 5 um of met1 each (0.75 fF), the stack nodes n1, n2, n3 2 um each (0.3 fF),
+*   0.15 fF/um (the estimates at the end of the subcircuit).
+* Figures (bench tb_tspc_dff, 500 MHz, 50 ps clock edges, schematic with the internal wires, 2026-12-21, runs
+*   build/co/tspc_tt, tspc_slow, tspc_fast; before the wires, the same bench gave clk-to-Q 93/121, 122/159
+*   and 73/95 ps, setup 80 ps and 10.7 / 6.6 uA at tt, in a run not kept):
+*   - clk-to-Q rise/fall 99.6/132.5 ps tt, 131.9/175.0 ps slow, 77.6/104.6 ps fast;
+*   - setup 90 / 100 / 80 ps and hold 30 / 30 / 20 ps at tt / slow / fast (10 ps steps);
+*   - clock load: MP2 0.8 + MP3 0.5 + MN3 0.7 + MN4 0.5 = 2.5 um of gate = 5.57 / 5.58 / 5.64 fF (charge per
+*     edge / VDD). The first cut (3.5 um) gave 7.7 fF: docs/failures/tspc-clock-load.md;
+*   - data load: MP1 1.2 + MN1 0.5 = 2.0 fF;
+*   - current: no static path. 12.1 / 12.0 / 12.3 uA from VDD at 500 MHz with D toggling every cycle (own
+*     load included), 8.0 / 8.0 / 8.3 uA with D static at 0 (Y precharged and discharged every cycle); the
+*     clock source further gives C*V*f = 5.6 fF * 1.8 V * 500 MHz = 5 uA;
+*   - the four-flop chain 0 errors in 8 bits and the divide-by-2 good at every corner; held at 250 MHz, Q
+*     droops 22.0 / 25.7 / 26.3 mV (hold_ok at every corner).
 * Assumes of its neighbours: a full-swing CMOS clock (tested with 20-80 % edges from 50 up to 300 ps and
 *   high or low phases down to 300 ps at 500 MHz, slow and fast); D static rail to rail (sa_sampler SR latch,
 *   tspc_dff, cmos_inv) meeting setup and hold; clock skew from a launching to a capturing flop below
-*   tcq_min - hold, about 40 ps. Dynamic nodes hold for far more than the 2 ns phases of 250 MHz: the
-*   weakest (X low and floating with D = 0 in the high phase) flips after about 19 ns at ff, 1.89 V, 125 C.
+*   tcq_min - hold, about 55 ps (fast: 77.6 - 20). Dynamic nodes hold through the 2 ns phases of 250 MHz
+*   (the droop above); the weakest is X low and floating with D = 0 in the high phase.
 .subckt tspc_dff D CLK Q VDD VSS
 XMP1 n1 D   VDD VDD sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
 XMP2 X  CLK n1  VDD sky130_fd_pr__pfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18
