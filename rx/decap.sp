@@ -30,7 +30,8 @@
 *  - XRD: sky130_fd_pr__res_generic_po w=10 l=5.16: 48.2 ohm/sq x 5.16 / 9.944 = 25.0 ohm at tt (this kit's
 *    model adds no head resistance to res_generic_po), 5.0 ohm for five units in parallel. w = 10 um carries
 *    the ring's current (under 1 mA a unit: some 25 mV across 25 ohm) at well under 0.5 mA per um of width.
-* Bench figures (tb_rx_front, one unit on its own source, .ac, schematic, tt / slow / fast): decap_pf, the
+* Bench figures (tb_rx_front, one unit on its own source, .ac, schematic, tt / slow / fast; runs
+* build/co/front_tt, front_slow, front_fast, 2026-12-21): decap_pf, the
 * capacitance at 10 MHz, 60.7 / 61.5 / 59.8 pF (the first cut's 20.2 / 20.5 / 20.0); decap_r130_ohm, the real
 * part at 130 MHz, 10.3 / 12.5 / 8.7 ohm (the damping that the package's plane mode sees); decap_esr_ohm, the
 * real part at 1 GHz, 2.06 / 1.71 / 2.34 ohm (the direct part holds the impedance there: 0.05 ohm and 7.9 ohm

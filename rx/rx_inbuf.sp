@@ -42,7 +42,8 @@
 *    out_cm_below_vdd_v; the first cut's +-0.43 / 0.54 / 0.35 V and VDD - 0.22 / 0.28 / 0.18 V). w = 1.4 um
 *    carries the whole tail on a long run at 0.44 mA per um of width (the first cut's w = 2 carried 0.64 mA
 *    per um).
-* Bench figures (tb_rx_front, schematic, tt / slow / fast): idd_inbuf_ma 0.670 / 0.672 / 0.671 (first cut
+* Bench figures (tb_rx_front, schematic, tt / slow / fast; runs build/co/front_tt, front_slow, front_fast,
+* 2026-12-21, with rx_term's divider): idd_inbuf_ma 0.670 / 0.672 / 0.671 (first cut
 * 1.33); bw_ghz 1.33 / 1.03 / 1.65 on the bench's stand-in, which counts all eight samplers as evaluating
 * (a lower bound; the real samplers' fitted pole above lies between); eye_out_width_ui at 20 mV 0.90 / 0.88 /
 * 0.90 over 236 bits (the pads' 0.93 / 0.94 / 0.93); delay_rise_ps 113 / 144 / 94. The model bench's
