@@ -18,7 +18,9 @@ says so. Sizes and currents in a block are its own designer's, written in its fi
   figures (shared diffusion would give less; the single-finger figure errs on the slow side).
 - Resistors: `sky130_fd_pr__res_generic_po` (about 48 ohm/sq, `w`, `l` in um) or
   `sky130_fd_pr__res_high_po` (about 320 ohm/sq plus heads, `w`, `l`, third pin to VSS) for high values.
-  Count the heads: the kit adds a head resistance to each end.
+  Count the heads: the kit adds a head resistance to each end. `sky130_fd_pr__res_xhigh_po` (about
+  2000 ohm/sq plus two heads of 188.2 / (w - 0.056 + 1.41) ohm, third pin to VSS) for the highest values
+  (rx_term's common-mode divider).
 - Capacitors: `sky130_fd_pr__cap_mim_m3_1` (about 2 fF/um^2, `w`, `l` in um) or MOS gate capacitance.
 - Estimated wire loads: plain capacitors named `Cw...`, each with a comment giving the wire length and layer
   they stand for (0.15 fF/um for met1/met2 over substrate with neighbours is a fair first estimate).
