@@ -56,10 +56,10 @@ Cwph5 PH5 VSS 45f
 Cwph6 PH6 VSS 45f
 Cwph7 PH7 VSS 45f
 * bias routes (met2, 0.15 fF/um; the floorplan: four rotators in a row at 83.08 um pitch, the samplers and
-* retiming flops below them, the logic below those; bias and rx_inbuf under the middle of the row, between
-* ROT1 and ROT2): IBIN 100 um to rx_inbuf across the sampler row; IBR1 and IBR2 half a pitch across and
-* 20 um up to their rotator's IB pin on its bottom edge, 61.5 um; IBR0 and IBR3 one and a half pitches
-* across and 20 um up, 144.6 um
+* retiming flops below them, the logic below those; bias 20 um below the rotators' bottom edge under the
+* middle of the row, between ROT1 and ROT2, and rx_inbuf in the middle of the sampler row below it): IBIN
+* 100 um down to rx_inbuf; IBR1 and IBR2 half a pitch across and 20 um up to their rotator's IB pin on its
+* bottom edge, 61.5 um; IBR0 and IBR3 one and a half pitches across and 20 um up, 144.6 um
 Cwibin ibin VSS 15f
 Cwibr0 ibr0 VSS 21.7f
 Cwibr1 ibr1 VSS 9.2f
