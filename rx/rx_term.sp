@@ -45,7 +45,9 @@
 * The lane at tt with the divider (bench lane, schematic leaves, extracted rotators, build/co/lane_vtt,
 * 2026-12-21, with the wire estimates added to tspc_dff and giquart_afe at the same time): 0 errors in 264
 * bits, eye_width_ui 0.952, margin_error_pct 1.12 %, 5.48 pJ/bit, against 0 in 264, 0.952 UI, 1.08 % and
-* 5.44 pJ/bit in the clean-clone CI run of bf05f69 (the divider's 18 uW is 0.009 pJ/bit of the difference).
+* 5.44 pJ/bit in the clean-clone CI run of bf05f69 (the divider's 18 uW is 0.009 pJ/bit of the difference);
+* at slow (build/co/lane_vtt_slow) 0 in 264, 0.954 UI, 2.95 %, 5.07 pJ/bit against 0 in 264, 0.954 UI, 2.97 %
+* and 5.03 pJ/bit in that CI run.
 * Current: 10 uA from VDD in the divider at tt (the transmitter's differential current flows pad to pad).
 * Neighbours: rx_inbuf's gates on RXP/RXN (tens of fF), the channel's pad and ESD capacitance.
 * Area: about 62 x 32 um (two MIM plates side by side; the resistors sit beside the pads; the divider's three
