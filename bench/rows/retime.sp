@@ -45,6 +45,8 @@ retime: retiming of the data samplers across the data offset (bench retime, no r
 * -26..+19 and -27..+16: the retiming clocks' extra buffer moves the window up by two to four codes. At every
 * corner the upper end is D1's setup (rank A on RCKB, falling D) and the lower end D2's hold (rank B on RCK,
 * against the next decision's fast rising Q).
+* With tspc_dff's internal wire estimates (schematic, 2026-12-21, build/co/retime_slow2, 35.5 CPU minutes):
+* slow -26..+13, margins 19.5 / 13.7 ps (the datasheet's run before them: -26..+13, 26.9 ps at the upper end).
 .include bench/parts/ibias.sp
 .option noinit
 .options method=gear maxord=2 klu
