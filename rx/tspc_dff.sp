@@ -38,6 +38,9 @@
 *     clock source further gives C*V*f = 5.6 fF * 1.8 V * 500 MHz = 5 uA;
 *   - the four-flop chain 0 errors in 8 bits and the divide-by-2 good at every corner; held at 250 MHz, Q
 *     droops 22.0 / 25.7 / 26.3 mV (hold_ok at every corner).
+*   In giquart_afe (bench retime at slow, schematic, build/co/retime_slow2, 2026-12-21) the data offset is
+*   retimed from -26 to +13 codes with 19.5 / 13.7 ps to spare at the ends (26.9 ps at the upper end before
+*   the internal wires, the datasheet's run): the OFFSET register's -24..+13 still holds.
 * Assumes of its neighbours: a full-swing CMOS clock (tested with 20-80 % edges from 50 up to 300 ps and
 *   high or low phases down to 300 ps at 500 MHz, slow and fast); D static rail to rail (sa_sampler SR latch,
 *   tspc_dff, cmos_inv) meeting setup and hold; clock skew from a launching to a capturing flop below
