@@ -186,16 +186,16 @@ Cwckd3 ckd3 VSS 15f
 * drains only), so each costs its input's charge and little more: 45 gates, about 110 fF switched at
 * 500 MHz, some 0.18 mW. The lane prints the eight sampling instants' spacing at the sampler CLK pins as
 * instant_skew_ps, the worst deviation from 250 ps (bench lane, bench/measure/lane_report.py; schematic
-* leaves, extracted rotators): 7.21 ps at tt and 3.44 ps at slow with this file as it now is
-* (build/co/lane_vtt and lane_vtt_slow, 2026-12-21); 7.27 and 3.54 ps on the lane's present deck settings
-* before rx_term's divider and the added wires (hand runs build/co/new3_tt and build/co/bsrc_trap15_slow,
-* 2026-12-21, in the lane's cost page, "The bench phases without breakpoints"), against 28.2 and 32.0 ps when
-* ROT2's pins drove the retiming trees too (the clean-clone CI run of cb39f95). The lane's energy is 5.44
-* pJ/bit at tt in the clean-clone CI run of bf05f69 (2026-12-21), and 5.48 pJ/bit at tt and 5.07 at slow in
-* build/co/lane_vtt and lane_vtt_slow (with this file's and tspc_dff's added wires and rx_term's divider).
-* When the gates were added (2026-12-20), the lane's deck alone at one code (58, tt) cost 0.11 pJ/bit (0.23
-* mW) more with them than without (build/co/deck_base_tt against deck_a_tt) and took instant_skew_ps from 26.8
-* to 2.5 ps.
+* leaves, extracted rotators): 7.21 / 3.44 / 1.84 ps at tt / slow / fast with this file as it now is
+* (build/co/lane_vtt, lane_vtt_slow and lane_vtt_fast, 2026-12-21); 7.27 ps at tt and 3.54 ps at slow on the
+* lane's present deck settings before rx_term's divider and the added wires (hand runs build/co/new3_tt and
+* build/co/bsrc_trap15_slow, 2026-12-21, in the lane's cost page, "The bench phases without breakpoints"),
+* against 28.2 ps at tt and 32.0 ps at slow when ROT2's pins drove the retiming trees too (the clean-clone CI
+* run of cb39f95). The lane's energy is 5.44 pJ/bit at tt in the clean-clone CI run of bf05f69 (2026-12-21),
+* and 5.48 / 5.07 / 6.11 pJ/bit at tt / slow / fast in build/co/lane_vtt, lane_vtt_slow and lane_vtt_fast
+* (with this file's and tspc_dff's added wires and rx_term's divider). When the gates were added (2026-12-20),
+* the lane's deck alone at one code (58, tt) cost 0.11 pJ/bit (0.23 mW) more with them than without
+* (build/co/deck_base_tt against deck_a_tt) and took instant_skew_ps from 26.8 to 2.5 ps.
 Xbalcke00 cke0 balcke00 VDD VSS cmos_inv
 Xbalcke01 cke0 balcke01 VDD VSS cmos_inv
 Xbalcke02 cke0 balcke02 VDD VSS cmos_inv

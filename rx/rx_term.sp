@@ -47,7 +47,8 @@
 * bits, eye_width_ui 0.952, margin_error_pct 1.12 %, 5.48 pJ/bit, against 0 in 264, 0.952 UI, 1.08 % and
 * 5.44 pJ/bit in the clean-clone CI run of bf05f69 (the divider's 18 uW is 0.009 pJ/bit of the difference);
 * at slow (build/co/lane_vtt_slow) 0 in 264, 0.954 UI, 2.95 %, 5.07 pJ/bit against 0 in 264, 0.954 UI, 2.97 %
-* and 5.03 pJ/bit in that CI run.
+* and 5.03 pJ/bit in that CI run; at fast (build/co/lane_vtt_fast) 0 in 264, 0.949 UI, 0.23 %, 6.11 pJ/bit
+* against 0 in 264, 0.949 UI, 0.21 %, 6.07 pJ/bit.
 * Current: 10 uA from VDD in the divider at tt (the transmitter's differential current flows pad to pad).
 * Neighbours: rx_inbuf's gates on RXP/RXN (tens of fF), the channel's pad and ESD capacitance.
 * Area: about 62 x 32 um (two MIM plates side by side; the resistors sit beside the pads; the divider's three

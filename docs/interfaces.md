@@ -104,7 +104,8 @@ says so. Sizes and currents in a block are its own designer's, written in its fi
   leaves, extracted rotators, build/co/lane_vtt, 2026-12-21, with tspc_dff's and giquart_afe's added wire
   estimates): 0 errors in 264 bits, eye_width_ui 0.952, margin_error_pct 1.12 %, 5.48 pJ/bit (the clean-clone
   CI run of bf05f69: 0 in 264, 0.952 UI, 1.08 %, 5.44 pJ/bit); at slow (build/co/lane_vtt_slow) 0 in 264,
-  0.954 UI, 2.95 %, 5.07 pJ/bit (0 in 264, 0.954 UI, 2.97 %, 5.03 pJ/bit).
+  0.954 UI, 2.95 %, 5.07 pJ/bit (0 in 264, 0.954 UI, 2.97 %, 5.03 pJ/bit); at fast (build/co/lane_vtt_fast)
+  0 in 264, 0.949 UI, 0.23 %, 6.11 pJ/bit (0 in 264, 0.949 UI, 0.21 %, 6.07 pJ/bit).
   The transmitter's 1.45 Vppd is its swing into a matched 100 ohm load, so each pad swings up to +-0.36 V
   and the difference up to +-0.72 V, less the channel's loss (4 dB at 1 GHz).
 - rx_inbuf OUTP/OUTN: CML, common mode VDD - 0.15 to VDD - 0.35 V, drives eight sa_sampler inputs (each side:
