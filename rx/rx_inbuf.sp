@@ -42,13 +42,15 @@
 *    out_cm_below_vdd_v; the first cut's +-0.43 / 0.54 / 0.35 V and VDD - 0.22 / 0.28 / 0.18 V). w = 1.4 um
 *    carries the whole tail on a long run at 0.44 mA per um of width (the first cut's w = 2 carried 0.64 mA
 *    per um).
-* Bench figures (tb_rx_front, schematic, tt / slow / fast): idd_inbuf_ma 0.670 / 0.672 / 0.671 (first cut
+* Bench figures (tb_rx_front, schematic, tt / slow / fast; runs build/co/front_tt, front_slow, front_fast,
+* 2026-12-21, with rx_term's divider): idd_inbuf_ma 0.670 / 0.672 / 0.671 (first cut
 * 1.33); bw_ghz 1.33 / 1.03 / 1.65 on the bench's stand-in, which counts all eight samplers as evaluating
 * (a lower bound; the real samplers' fitted pole above lies between); eye_out_width_ui at 20 mV 0.90 / 0.88 /
 * 0.90 over 236 bits (the pads' 0.93 / 0.94 / 0.93); delay_rise_ps 113 / 144 / 94. The model bench's
 * front-end deck (hand runs, tt / slow / fast): idd_frontend_ma 2.928 / 2.911 / 2.946 (rx_inbuf, bias, the
 * eight samplers and their clock buffers; 3.587 / 3.577 / 3.617 with the first cut), fe_noise 0.65 / 0.81 /
-* 0.52 mV rms.
+* 0.52 mV rms. On today's samplers (3/0.15 input pairs): idd_frontend_ma 2.204 and fe_noise_mv 0.82 at tt (the
+* lane bench's model step, schematic, build/co/lane_vtt, 2026-12-21).
 * Lane (bench lane on the fixed codes of the common-mode runs, the logic's own codes on the first cut's model;
 * the rotators extracted, the rest schematic): at tt 0 bit errors in 264, eye_width_ui 0.949 (first cut
 * 0.953), eye_width_20mv_ui 0.928 (0.942), energy_pj_per_bit 6.65 (7.22); at slow 0 in 264, 0.940 UI (0.956),
@@ -65,8 +67,10 @@
 * clean-clone CI run of 3fdfbe2 (2026-12-20) gave at tt / slow / fast 0 errors in 264 bits, eye_width_ui
 * 0.953 / 0.955 / 0.951 and model_agreement 1.22 / 2.83 / 0.24 %, with this buffer unchanged; its current was
 * not cut further for the lighter load.
-* Sampler row (bench sampler at slow, 4 of the row's 16 mismatch samples): resolve_ps 256.4 to 262.0, kickback
-* 4.1 to 4.8 mV (the first cut's 2.1 to 3.6 mV: twice the load resistance).
+* Sampler row (row sampler_resolve, bench sampler at slow, 16 mismatch samples, the samplers on this buffer's
+* outputs; schematic; the clean-clone CI run of bf05f69, 2026-12-21): resolve 366.3 to 375.8 ps (at most 400),
+* set by the sampler's own latch (rx/sa_sampler.sp). The bench also prints kickback_mv, no run of which on
+* today's sampler is quoted here.
 * Current: 0.62 mA tail + 50 uA in XM0, 0.67 mA from VDD at every corner (1.21 mW at 1.8 V).
 * Assumes: IB sourced 50 uA (bias IBIN); inputs at 1.2 V common mode with up to +-0.73 V differential; a load
 * of eight sa_sampler inputs (above) and 200 um of wire a side, which are the neighbours', not in this file.
