@@ -704,12 +704,13 @@ proc wire {layer w x0 y0 x1 y1} {
 proc up24 {x y} { v2 $x $y; v3 $x $y }
 
 # the height of the met4 turn that reaches a leaf's control pin (rows set in draw_top)
+# (IB's turns sit one row above a VSS shield row, row 4, that keeps them off the W3 and S3 turns below)
 proc turn_y {inst pinn port} {
     switch -glob -- "$inst $pinn" {
-        "Xpi IB"  { return [expr {$::row(w) + 4 * 0.8}] }
+        "Xpi IB"  { return [expr {$::row(w) + 5 * 0.8}] }
         "Xpi W*"  { return [expr {$::row(w) + ([string index $pinn 1] % 4) * 0.8}] }
         "Xse* S*" { return [expr {$::row(s) + [string index $pinn 1] * 0.8}] }
-        "Xse* IB" { return [expr {$::row(s) + 4 * 0.8}] }
+        "Xse* IB" { return [expr {$::row(s) + 5 * 0.8}] }
     }
     error "turn_y: no row for $inst $pinn"
 }
@@ -733,10 +734,10 @@ proc draw_top {} {
     set yc  [expr {$yc0 + $gr}]                       ;# converter leaf
     set yc1 [expr {$yc + $hc + $gr}]                  ;# converter ring, top centre line
     set yw  [expr {$yc1 + 1.2}]                       ;# first W turn
-    set yr0 [expr {$yw + 5 * 0.8 + 0.8}]              ;# CML ring, bottom
+    set yr0 [expr {$yw + 6 * 0.8 + 0.8}]              ;# CML ring, bottom
     set yp  [expr {$yr0 + $gr}]                       ;# interpolator
     set ys0 [expr {$yp + $hp + 1.0}]                  ;# first S turn
-    set ysl [expr {$ys0 + 5 * 0.8 + 0.6}]             ;# selectors
+    set ysl [expr {$ys0 + 6 * 0.8 + 0.6}]             ;# selectors
     set yr1 [expr {$ysl + $hs + $gr}]                 ;# CML ring, top
     set hb  [expr {$yr1 + 1.0 + $rail}]
     set ::wb $wb; set ::hb $hb
@@ -824,8 +825,12 @@ proc draw_top {} {
 
     # --- control channels: met3 verticals from the bottom edge, met4 turns (each pin its own row), via stacks
     # down onto the leaf pins' met2.
-    set left  [list IB {Xsele IB Xselo IB Xpi IB} SE3 {Xsele S3} SE2 {Xsele S2} SE1 {Xsele S1} SE0 {Xsele S0} \
-                    W0 {Xpi W0} W1 {Xpi W1} W2 {Xpi W2} W3 {Xpi W3}]
+    # IB, the tails' common gate line, has a VSS shield (SHIELD) between it and the controls: its met3 vertical
+    # beside IB's, and a met4 row under each of IB's turns (row 4 of the W and the S rows). Unshielded, SE3's
+    # vertical beside IB's coupled 9.4 fF onto IB (and the W3 turn 1.6 fF): a selector change stepped every
+    # tail of the rotator (docs/failures/rot-sel4-boundary-kick.md).
+    set left  [list IB {Xsele IB Xselo IB Xpi IB} SHIELD {} SE3 {Xsele S3} SE2 {Xsele S2} SE1 {Xsele S1} \
+                    SE0 {Xsele S0} W0 {Xpi W0} W1 {Xpi W1} W2 {Xpi W2} W3 {Xpi W3}]
     set right [list SO3 {Xselo S3} SO2 {Xselo S2} SO1 {Xselo S1} SO0 {Xselo S0} \
                     W7 {Xpi W7} W6 {Xpi W6} W5 {Xpi W5} W4 {Xpi W4}]
     set pitch 0.8
@@ -833,6 +838,20 @@ proc draw_top {} {
         set k 0
         foreach {port targets} [set $side] {
             set xl [expr {$side eq "left" ? 0.6 + $k * $pitch : $wb - 0.6 - $k * $pitch}]
+            if {$port eq "SHIELD"} {
+                # the VSS shield: met3 up beside IB to its shield rows, met4 along each row past IB's last drop,
+                # via2 down onto the VSS strap (met2) under it every 10 um
+                set yws [expr {$::row(w) + 4 * $pitch}]; set yss [expr {$::row(s) + 4 * $pitch}]
+                wire m3 0.4 $xl 0.3 $xl $yss
+                foreach {y xe} [list $yws [expr {[lindex [tp Xpi IB] 0] + 0.8}] \
+                                     $yss [expr {[lindex [tp Xselo IB] 0] + 0.8}]] {
+                    wire m4 0.4 $xl $y $xe $y
+                    v3 $xl $y
+                }
+                for {set y 1.5} {$y < $yss} {set y [expr {$y + 10.0}]} { v2 $xl $y }
+                incr k
+                continue
+            }
             set ytop 0
             foreach {inst pinn} $targets {
                 lassign [tp $inst $pinn] xp yp0
