@@ -273,6 +273,80 @@ proc sel4_ptap {x0 y0 x1 y1} {
 }
 
 # =====================================================================================================
+# rot_drv4: the four steering-switch drivers of one cml_sel4 (rx/cml_sel4.sp, XDA..XDD), drawn as a cell of
+# their own under each selector, 24 um wide as rot_sel4 (the odd copy mirrored with it), 10 um high.
+# One driver k is two inverter columns (nfet below, pfet above, gates joined by a met1 strip, drains by a
+# met2 line): stage 1 at c1 = 1.8 + 3k (XDAk nfet w=1 l=0.15, XDBk pfet w=0.42 l=0.5), stage 2 at c2 = c1 + 1.5
+# (XDCk pfet w=2 l=0.15, XDDk nfet w=0.42 l=0.5). Sources on each column's left strip, drains on its right.
+# Bottom to top: VSS rail (met1, 1 um) on a ptap strip; the nfet row; the gate band (the input Sk comes up
+# on met2 at c1 - 0.45 and turns onto stage 1's gate strip on met1 at y 3.2; the stage-1 drain line (met2,
+# c1 + 0.45) turns onto stage 2's gate strip on met1 at y 3.65); the pfet row in one n-well; the VDD strap
+# (met1) on an ntap strip; then each stage-2 drain line (met2, c2 + 0.33) rises to a met3 jog (y 8.3 for odd
+# k, 9.2 for even k) over to the selector's Sk pin x (rot_sel4: 6.58 + 2.4k) and on met2 up to 10.5, where it
+# overlaps the selector's Sk pin. x 15.5 to 24 stays free of met2: the selector's IB drop (16.045) and its
+# outputs (22, 23) pass through on the top level's met2.
+proc drv_fet {name type c yd w l pmos topc} {
+    set x0 [expr {$c - $l / 2.0 - 0.29 - ($pmos ? 0.18 : 0.0)}]
+    set y0 [expr {$yd - ($pmos ? 0.5 : 0.13)}]
+    dev $name $type [pi8_q $x0] [pi8_q $y0] w $w l $l nf 1 m 1 guard 0 topc $topc botc [expr {!$topc}]
+}
+proc draw_drv4 {} {
+    cellname create rot_drv4
+    load rot_drv4
+    set W 24.0; set H 10.0
+    set yn 1.6; set yp 4.5            ;# diffusion bottoms of the nfet and pfet rows
+    set yvs 6.9; set yve 7.7          ;# VDD strap
+    set pins [dict create]
+    # VSS rail and its ptap strip; VDD strap and its ntap strip in the n-well
+    pi8_r m1 0 0 $W 1.0
+    pi8_tap psd psc 0.3 15.2 0.5
+    pi8_r m1 0 $yvs 15.4 $yve
+    pi8_r nwell 0.7 [expr {$yp - 0.5}] 13.4 [expr {$yve + 0.3}]
+    pi8_tap nsd nsc 1.0 13.1 [expr {($yvs + $yve) / 2.0}]
+    for {set k 0} {$k < 4} {incr k} {
+        set c1 [expr {1.8 + 3.0 * $k}]; set c2 [expr {$c1 + 1.5}]
+        set xS [expr {6.58 + 2.4 * $k}]
+        # stage 1: XDAk (nfet w=1 l=0.15) and XDBk (pfet w=0.42 l=0.5), gate contacts facing the gate band
+        drv_fet XDA$k nfet_01v8 $c1 $yn 1 0.15 0 1
+        drv_fet XDB$k pfet_01v8 $c1 $yp 0.42 0.5 1 0
+        # stage 2: XDDk (nfet w=0.42 l=0.5) and XDCk (pfet w=2 l=0.15)
+        drv_fet XDD$k nfet_01v8 $c2 $yn 0.42 0.5 0 1
+        drv_fet XDC$k pfet_01v8 $c2 $yp 2 0.15 1 0
+        # gate strips (met1) from each nfet's top contact to its pfet's bottom contact
+        pi8_r m1 [expr {$c1 - 0.145}] [expr {$yn + 1.0 + 0.16}] [expr {$c1 + 0.145}] [expr {$yp - 0.205}]
+        pi8_r m1 [expr {$c2 - 0.145}] [expr {$yn + 0.42 + 0.16}] [expr {$c2 + 0.145}] [expr {$yp - 0.205}]
+        # sources: nfets down to the VSS rail, pfets up to the VDD strap
+        pi8_r m1 [expr {$c1 - 0.335}] 0.9 [expr {$c1 - 0.105}] [expr {$yn + 0.1}]
+        pi8_r m1 [expr {$c2 - 0.51}] 0.9 [expr {$c2 - 0.28}] [expr {$yn + 0.1}]
+        pi8_r m1 [expr {$c1 - 0.51}] [expr {$yp + 0.32}] [expr {$c1 - 0.28}] [expr {$yvs + 0.1}]
+        pi8_r m1 [expr {$c2 - 0.335}] [expr {$yp + 1.9}] [expr {$c2 - 0.105}] [expr {$yvs + 0.1}]
+        # input Sk: met2 from the bottom edge at c1 - 0.45, via, met1 onto stage 1's gate strip
+        set xi [expr {$c1 - 0.45}]
+        pi8_m2 $xi 0 3.2; pi8_v1 $xi 3.2
+        pi8_r m1 $xi 3.085 $c1 3.315
+        pi8_pin I$k m2 [expr {$xi - 0.15}] 0 [expr {$xi + 0.15}] 0.8
+        # stage 1's drains (met2 at c1 + 0.45), and onto stage 2's gate strip on met1 at y 3.65
+        set xd [expr {$c1 + 0.45}]
+        pi8_v1 $xd [expr {$yn + 0.5}]; pi8_v1 $xd [expr {$yp + 0.21}]; pi8_v1 $xd 3.65
+        pi8_m2 $xd [expr {$yn + 0.5}] [expr {$yp + 0.21}]
+        pi8_r m1 $xd 3.535 $c2 3.765
+        # stage 2's drains (met2 at c2 + 0.33) up to the jog, met3 over to the Sk pin x, met2 up to 10.5
+        set xg [expr {$c2 + 0.33}]
+        set yj [expr {$k % 2 ? 8.3 : 9.2}]
+        pi8_v1 $xg [expr {$yn + 0.21}]; pi8_v1 $xg [expr {$yp + 1.0}]
+        pi8_m2 $xg [expr {$yn + 0.21}] $yj
+        pi8_v2 $xg $yj; pi8_v2 $xS $yj
+        pi8_r m3 [expr {$xg - 0.25}] [expr {$yj - 0.25}] [expr {$xS + 0.25}] [expr {$yj + 0.25}]
+        pi8_r m2 [expr {$xS - 0.2}] $yj [expr {$xS + 0.2}] 10.5
+        dict set pins G$k [list m2 [pi8_q [expr {$xS - 0.2}]] 9.5 [pi8_q [expr {$xS + 0.2}]] 10.5]
+    }
+    pi8_pin VSS m1 0 0 $W 1.0
+    pi8_pin VDD m1 0 $yvs 15.4 $yve
+    set ::pins(rot_drv4) $pins
+    set ::size(rot_drv4) [list $W $H]
+}
+
+# =====================================================================================================
 # rot_pi8: cml_pi8 (rx/cml_pi8.sp)
 # rot_pi8: layout of cml_pi8, the eight-cell thermometer CML phase interpolator (um, lower-left at 0,0).
 # Floorplan, bottom to top: VSS rail with p-taps (W routing tracks in met3 under it); the row of unit tails MT
@@ -709,7 +783,7 @@ proc turn_y {inst pinn port} {
     switch -glob -- "$inst $pinn" {
         "Xpi IB"  { return [expr {$::row(w) + 5 * 0.8}] }
         "Xpi W*"  { return [expr {$::row(w) + ([string index $pinn 1] % 4) * 0.8}] }
-        "Xse* S*" { return [expr {$::row(s) + [string index $pinn 1] * 0.8}] }
+        "Xdrv* I*" { return [expr {$::row(s) + [string index $pinn 1] * 0.8}] }
         "Xse* IB" { return [expr {$::row(s) + 5 * 0.8}] }
     }
     error "turn_y: no row for $inst $pinn"
@@ -737,7 +811,8 @@ proc draw_top {} {
     set yr0 [expr {$yw + 6 * 0.8 + 0.8}]              ;# CML ring, bottom
     set yp  [expr {$yr0 + $gr}]                       ;# interpolator
     set ys0 [expr {$yp + $hp + 1.0}]                  ;# first S turn
-    set ysl [expr {$ys0 + 6 * 0.8 + 0.6}]             ;# selectors
+    set ydr [expr {$ys0 + 6 * 0.8 + 0.6}]             ;# the selectors' drivers (rot_drv4)
+    set ysl [expr {$ydr + [lindex $::size(rot_drv4) 1]}]  ;# selectors, right on their drivers
     set yr1 [expr {$ysl + $hs + $gr}]                 ;# CML ring, top
     set hb  [expr {$yr1 + 1.0 + $rail}]
     set ::wb $wb; set ::hb $hb
@@ -749,6 +824,8 @@ proc draw_top {} {
     place Xpi rot_pi8 [expr {$xm - $wp / 2.0}] $yp
     place Xsele rot_sel4 [expr {$xm - $gap_s / 2.0 - $ws}] $ysl
     place Xselo rot_sel4 [expr {$xm + $gap_s / 2.0}] $ysl 1
+    place Xdrve rot_drv4 [expr {$xm - $gap_s / 2.0 - $ws}] $ydr
+    place Xdrvo rot_drv4 [expr {$xm + $gap_s / 2.0}] $ydr 1
 
     # --- guard rings (ptap, VSS): one around the CML part, one around the converter
     set rx0 $chan
@@ -792,6 +869,23 @@ proc draw_top {} {
         }
     }
     rect m1 [expr {$xm - $gap_s / 2.0 - 0.01}] $ysl [expr {$xm + $gap_s / 2.0 + 0.01}] [expr {$ysl + 2.0}]
+    # the drivers (rot_drv4): VSS rail (1 um) to the ring and across the gap, VDD strap (y 6.9 to 7.7 in the
+    # cell) to the VDD strap on the outer side, as the leaves' rails
+    foreach {inst side} {Xdrve l Xdrvo r} {
+        lassign $::place($inst) cell x y mirror
+        set yv [expr {$y + 7.3}]
+        if {$side eq "l"} {
+            rect m1 [expr {$rx0 + 0.2}] $y [expr {$x + 0.01}] [expr {$y + 1.0}]
+            set xa [expr {$rx0 + 0.8}]; set xe $x; set xs $::strap(VDD,l)
+        } else {
+            rect m1 [expr {$x + $ws - 0.01}] $y [expr {$rx1 - 0.2}] [expr {$y + 1.0}]
+            set xa [expr {$rx1 - 0.8}]; set xe [expr {$x + $ws}]; set xs $::strap(VDD,r)
+        }
+        rect m1 [expr {min($xa, $xe) - 0.3}] [expr {$yv - 0.4}] [expr {max($xa, $xe) + 0.01}] [expr {$yv + 0.4}]
+        wire m2 1.0 $xa $yv $xs $yv
+        foreach xv [list $xa $xs] { v1 $xv [expr {$yv - 0.25}]; v1 $xv [expr {$yv + 0.25}] }
+    }
+    rect m1 [expr {$xm - $gap_s / 2.0 - 0.01}] $ydr [expr {$xm + $gap_s / 2.0 + 0.01}] [expr {$ydr + 1.0}]
 
     # --- phase inputs: the selectors' input pins straight up to the top edge
     foreach {inst pin port} {Xsele AP PH0 Xsele AN PH4 Xsele BP PH2 Xsele BN PH6
@@ -829,9 +923,9 @@ proc draw_top {} {
     # beside IB's, and a met4 row under each of IB's turns (row 4 of the W and the S rows). Unshielded, SE3's
     # vertical beside IB's coupled 9.4 fF onto IB (and the W3 turn 1.6 fF): a selector change stepped every
     # tail of the rotator (docs/failures/rot-sel4-boundary-kick.md).
-    set left  [list IB {Xsele IB Xselo IB Xpi IB} SHIELD {} SE3 {Xsele S3} SE2 {Xsele S2} SE1 {Xsele S1} \
-                    SE0 {Xsele S0} W0 {Xpi W0} W1 {Xpi W1} W2 {Xpi W2} W3 {Xpi W3}]
-    set right [list SO3 {Xselo S3} SO2 {Xselo S2} SO1 {Xselo S1} SO0 {Xselo S0} \
+    set left  [list IB {Xsele IB Xselo IB Xpi IB} SHIELD {} SE3 {Xdrve I3} SE2 {Xdrve I2} SE1 {Xdrve I1} \
+                    SE0 {Xdrve I0} W0 {Xpi W0} W1 {Xpi W1} W2 {Xpi W2} W3 {Xpi W3}]
+    set right [list SO3 {Xdrvo I3} SO2 {Xdrvo I2} SO1 {Xdrvo I1} SO0 {Xdrvo I0} \
                     W7 {Xpi W7} W6 {Xpi W6} W5 {Xpi W5} W4 {Xpi W4}]
     set pitch 0.8
     foreach side {left right} {
@@ -876,6 +970,7 @@ proc draw_top {} {
 # =====================================================================================================
 # The run: the three leaves, the top cell, the GDS (make layout runs this from the project's root).
 draw_sel4
+draw_drv4
 draw_pi8
 draw_c2c
 draw_top
