@@ -394,7 +394,7 @@ proc draw_pi8 {} {
     set order {6 4 2 0 1 3 5 7}
     set nf {nf 1 guard 0}
     # row origins (device bbox bottoms): tails, switches, pairs, inverter nfet, inverter pfet
-    set yT 2.4; set yS 7.6; set yP 11.1; set yI [expr {$H - 4.59}]; set yIP [expr {$H - 3.6}]
+    set yT 2.4; set yS 7.6; set yP 11.1; set yI [expr {$H - 5.75}]; set yIP [expr {$H - 4.76}]
     # met3 bus centre lines: the output pair nearest the pair row between two VSS shields (so that OUTP and
     # OUTN see the same neighbours), then the odd and the even input pairs
     set bus [dict create OUTP 13.35 OUTN 14.25 OP 16.05 ON 16.95 EN 17.85 EP 18.75]
@@ -477,7 +477,7 @@ proc draw_pi8 {} {
         # inverter Wi -> WiB on xm: MIN on the VSS strap, MIP above it in the n-well, one poly gate; W comes in
         # on the gate contact from Wi (right), WiB leaves by a jog joining the two drains, to WiB (left)
         pi8_dev XMIN$i nfet_01v8 [expr {$xm - 0.365}] $yI 0 w 0.42 l 0.15 {*}$nf botc 0
-        pi8_dev XMIP$i pfet_01v8 [expr {$xm - 0.545}] $yIP 0 w 0.84 l 0.15 {*}$nf botc 0 topc 0
+        pi8_dev XMIP$i pfet_01v8 [expr {$xm - 0.545}] $yIP 0 w 2 l 0.15 {*}$nf botc 0 topc 0
         pi8_r poly [expr {$xm - 0.075}] [expr {$yI + 0.9}] [expr {$xm + 0.075}] [expr {$yIP + 0.3}]
         pi8_r m1 [expr {$xm + 0.105}] [expr {$yI - 0.2}] [expr {$xm + 0.335}] [expr {$yI + 0.3}]
         pi8_r m1 [expr {$xm + 0.105}] [expr {$yIP + 0.5}] [expr {$xm + 0.335}] [expr {$H - 1.9}]
