@@ -3,9 +3,13 @@ tb_cml2cmos: giquart cml2cmos with clk_buf loads, duty, skew, delay, current and
 * common mode vs-0.2 V), 330 ps 0-100 % edges (about 200 ps 20-80 %), through 1 kohm per side (the
 * interpolator's load resistors), with 30 um of wire (4.5 fF) a side, the first cut's estimate (the drawn
 * rotator's extraction is judged by the row benches).
-* CK and CKB each drive three clk_buf and 50 um of wire (7.5 fF); two clk_buf a side carry one StrongARM
-* clock (gates of an nfet W=4 and two pfet W=2, L=0.15, plus 100 um of wire) and one carries eight TSPC
-* clock inputs (8 x nfet W=1 + pfet W=1 + nfet W=1, L=0.15, plus 100 um of wire).
+* Loads: as ROT2 of giquart_afe (rx/giquart_afe.sp), the rotator whose outputs carry the most: CK and CKB
+* each drive one clk_buf and 50 um of wire (7.5 fF), their sampler clocks (E1's on CK, E3's on CKB), each
+* with a StrongARM clock (gates of an nfet W=4 and two pfet W=2, L=0.15) and 100 um of wire; behind E1's
+* clock the two RCK trees' clk_buf, each with eight TSPC clock inputs (8 x nfet W=1 + pfet W=1 + nfet W=1,
+* L=0.15) and 100 um of wire; behind E3's the RCKB tree's clk_buf with five, and E3's three balancing gates
+* (cmos_inv inputs: pfet W=1, nfet W=0.5). (Until this revision CK and CKB each drove three clk_buf, a load
+* no rotator has.)
 * Three copies of the whole bench run side by side, at vdd, vdd+20 mV and vdd-20 mV (steady supplies; the
 * source levels follow each supply as the interpolator's would), for the delay's supply sensitivity.
 * Converter, buffers and loads have separate supplies so that each current is measured alone.
@@ -28,34 +32,32 @@ Xc inp inn ck ckb vc 0 cml2cmos
 * 50 um of wire on CK and on CKB
 Cwck ck 0 7.5f
 Cwckb ckb 0 7.5f
-* CK side: two sampler clocks, one TSPC clock tree
+* CK side: E1's sampler clock, and behind it the RCK0 and RCK1 trees
 Xb1 ck y1 vb 0 clk_buf
-Xb2 ck y2 vb 0 clk_buf
-Xb3 ck y3 vb 0 clk_buf
-* CKB side
+Xb2 y1 y2 vb 0 clk_buf
+Xb3 y1 y3 vb 0 clk_buf
+* CKB side: E3's sampler clock, and behind it the RCKB tree and three balancing gates
 Xb4 ckb y4 vb 0 clk_buf
-Xb5 ckb y5 vb 0 clk_buf
-Xb6 ckb y6 vb 0 clk_buf
-* sampler loads (y1, y2, y4, y5)
+Xb5 y4 y5 vb 0 clk_buf
+XMg4n 0 y4 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=3 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMg4p vsp y4 vsp vsp sky130_fd_pr__pfet_01v8 w=1 l=0.15 m=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* sampler loads (y1, y4)
 XMs1 0 y1 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMs1p vsp y1 vsp vsp sky130_fd_pr__pfet_01v8 w=2 l=0.15 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Cwy1 y1 0 15f
-XMs2 0 y2 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMs2p vsp y2 vsp vsp sky130_fd_pr__pfet_01v8 w=2 l=0.15 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Cwy2 y2 0 15f
 XMs4 0 y4 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMs4p vsp y4 vsp vsp sky130_fd_pr__pfet_01v8 w=2 l=0.15 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Cwy4 y4 0 15f
-XMs5 0 y5 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMs5p vsp y5 vsp vsp sky130_fd_pr__pfet_01v8 w=2 l=0.15 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Cwy5 y5 0 15f
-* TSPC loads (y3, y6)
+* TSPC clock gates: RCK0 (y2) and RCK1 (y3) eight flops each, RCKB (y5) five
+XMt2n 0 y2 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMt2p vsp y2 vsp vsp sky130_fd_pr__pfet_01v8 w=1 l=0.15 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Cwy2 y2 0 15f
 XMt3n 0 y3 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMt3p vsp y3 vsp vsp sky130_fd_pr__pfet_01v8 w=1 l=0.15 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Cwy3 y3 0 15f
-XMt6n 0 y6 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMt6p vsp y6 vsp vsp sky130_fd_pr__pfet_01v8 w=1 l=0.15 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Cwy6 y6 0 15f
+XMt5n 0 y5 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMt5p vsp y5 vsp vsp sky130_fd_pr__pfet_01v8 w=1 l=0.15 m=5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Cwy5 y5 0 15f
 .ends harness
 
 Vc0 vc0 0 {vdd}
@@ -106,7 +108,7 @@ Xhm vcm vbm vsmm harness vs={vdd-0.02}
 .meas tran ic0 avg i(Vc0) from={t0} to=62n
 .meas tran ib0 avg i(Vb0) from={t0} to=62n
 .meas tran i_c2c_ua param='-1e6*ic0'
-.meas tran i_clkbuf_each_ua param='-1e6*ib0/6'
+.meas tran i_clkbuf_each_ua param='-1e6*ib0/5'
 * input: charge into INP over one rising half period, over its swing: capacitance seen by the interpolator
 .meas tran qinp integ i(v.xh0.vqp) from={t0+0.5n-0.1n} to={t0+1.5n-0.1n}
 .meas tran vinp_hi max v(xh0.inp) from={t0} to={t0+2n}

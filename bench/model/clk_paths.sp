@@ -4,9 +4,10 @@ clk_paths: the rotator's pins and clock paths as giquart_afe loads them, against
 * bench/model/build_params.py (clk_paths()).
 *
 * Why: the rotator table (bench/model/rot_table.sp) holds the rotator row deck's circuit, whose rotator is
-* loaded as ROT2 of giquart_afe once was (CK three clk_buf, CKB two). In giquart_afe now every rotator
-* output drives one clk_buf (its sampler's clock), the retiming trees hang on ROT2's sampler clocks, and the
-* other six sampler clocks carry balancing gates (rx/giquart_afe.sp). A rotator's pins move with their load:
+* loaded as ROT2 of giquart_afe (it was loaded as ROT2 once was, CK three clk_buf and CKB two, until the
+* revision that gave the rotator its selector drivers). In giquart_afe every rotator output drives one
+* clk_buf (its sampler's clock), the retiming trees hang on ROT2's sampler clocks, and the other six sampler
+* clocks carry balancing gates (rx/giquart_afe.sp). A rotator's pins move with their load:
 * this deck gives, at one code, what the table's phases need to stand for each of giquart_afe's rotators,
 * and each rotator's clock paths from its pins to its sampler clocks, for the model (rot_ck_s, rot_ckb_s,
 * clk_delay_s). It costs three rotators for 12.5 ns, against the table's one for 359 ns.
@@ -16,7 +17,8 @@ clk_paths: the rotator's pins and clock paths as giquart_afe loads them, against
 * rotator's selector pins, so each net carries what it has in giquart_afe), each with its own 69.4 uA
 * (bench/parts/ibias.sp, rp = 10 Meg, cp = 0.2 pF), all at code 0 (static controls through 1 kohm and 200 um
 * of wire, as in the table deck):
-* - A loaded as the rotator table deck's rotator (its circuit's loads, copied);
+* - A loaded as the rotator table deck's rotator (its circuit's loads, copied: ROT2's since this revision,
+*   so A and B are alike and corr_ck_b_ps, corr_ckb_b_ps come out near 0);
 * - B loaded as ROT2 of giquart_afe (E1's and E3's sampler clocks with the retiming trees' buffers and flop
 *   clock gates behind them, and E3's three balancing cmos_inv);
 * - C loaded as ROT0, ROT1 or ROT3 (each sampler clock with seven balancing cmos_inv).
@@ -54,7 +56,9 @@ clk_paths: the rotator's pins and clock paths as giquart_afe loads them, against
 * ps and CKB -8.97 / -10.59 / -7.93 ps at tt / slow / fast, paths 107.11 to 107.61, 138.73 to 139.29 and
 * 86.40 to 86.92 ps. build_params takes the eight's mean as the model's one clock path and moves each side's
 * table (CK's, CKB's) by its own paths' mean less that; ROT2's and the others' paths on one side must agree
-* within 3 ps.
+* within 3 ps. The figures above were with A loaded as the table deck then was (CK three clk_buf, CKB two);
+* with A loaded as ROT2 (this revision) B's corrections come out near 0 and C's are the difference of the
+* other rotators' loads from ROT2's; no model bench run of this revision is recorded here yet.
 * the rotator: a listed cell (the drawn block, extracted), served by signoff
 * the loads' cells: listed cells in signoff/giquart.toml (the model bench serves them all)
 .include rx/clk_buf.sp
@@ -223,27 +227,30 @@ Cwsnb snb 0 30f
 Cwspc spc 0 30f
 Cwsnc snc 0 30f
 
-* --- rotator A: loaded as the rotator table deck's (bench/model/rot_table.sp, its circuit): CK drives three
-* clk_buf (a sampler clock and two trees of eight flops' clock gates), CKB two (a sampler clock and a tree of
-* five), 50 um of wire on each output, 100 um on each buffered clock
+* --- rotator A: loaded as the rotator table deck's (bench/model/rot_table.sp, its circuit): ROT2's of
+* giquart_afe, as rotator B (CK and CKB one clk_buf each, the retiming trees' buffers on E1's and E3's sampler
+* clocks, E3's three balancing cmos_inv, each tree its flops' clock gates)
 Cwcka cka 0 7.5f
 Cwckba ckba 0 7.5f
 Xbea cka ckea vdd 0 clk_buf
-Xbr0a cka rck0a vdd 0 clk_buf
-Xbr1a cka rck1a vdd 0 clk_buf
 Xbeba ckba ckeba vdd 0 clk_buf
-Xbrba ckba rckba vdd 0 clk_buf
 Cwckea ckea 0 15f
 Cwckeba ckeba 0 15f
-Cwrck0a rck0a 0 15f
-Cwrck1a rck1a 0 15f
-Cwrckba rckba 0 15f
 Xsea spa sna ckea qea qbea vdd 0 sa_sampler
 Xseba spa sna ckeba qeba qbeba vdd 0 sa_sampler
 Cwqea qea 0 4.5f
 Cwqbea qbea 0 4.5f
 Cwqeba qeba 0 4.5f
 Cwqbeba qbeba 0 4.5f
+Xbr0a ckea rck0a vdd 0 clk_buf
+Xbr1a ckea rck1a vdd 0 clk_buf
+Xbrba ckeba rckba vdd 0 clk_buf
+Cwrck0a rck0a 0 15f
+Cwrck1a rck1a 0 15f
+Cwrckba rckba 0 15f
+Xbalba0 ckeba balba0 vdd 0 cmos_inv
+Xbalba1 ckeba balba1 vdd 0 cmos_inv
+Xbalba2 ckeba balba2 vdd 0 cmos_inv
 XLr0ap1 vdd rck0a vdd vdd sky130_fd_pr__pfet_01v8 w=0.8 l=0.15 m=8 ad=0.232 as=0.232 pd=2.18 ps=2.18
 XLr0ap2 vdd rck0a vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 m=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XLr0an1 0 rck0a 0 0 sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 m=8 ad=0.203 as=0.203 pd=1.98 ps=1.98

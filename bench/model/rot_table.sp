@@ -6,9 +6,9 @@ rot_table: the model's rotator table: CK and CKB phase at each of the 64 codes, 
 *
 * Circuit: the rotator row deck's (bench/rows/rotator.sp, between the circuit marks; a test keeps the two
 * equal): the drawn rotator, extracted, on the bench phases, its controls driven through 1 kohm and 200 um of
-* wire. That deck's header gives the reasons for each part. Its loads (CK three clk_buf, CKB two) are no
-* longer those of any rotator of giquart_afe, whose rotator outputs each drive one clk_buf: the clock paths
-* deck (bench/model/clk_paths.sp) measures, at one code, what CK and CKB move by under giquart_afe's loads,
+* wire. That deck's header gives the reasons for each part. Its loads are ROT2's of giquart_afe (each output
+* one clk_buf, the retiming trees behind E1's and E3's sampler clocks); the clock paths deck
+* (bench/model/clk_paths.sp) measures, at one code, what CK and CKB move by under the other rotators' loads,
 * and bench/model/build_params.py moves this table's phases by that (rot_ck_s, rot_ckb_s); the table keeps
 * the code-to-code shape.
 *
@@ -89,6 +89,7 @@ rot_table: the model's rotator table: CK and CKB phase at each of the 64 codes, 
 * --- circuit (begin)
 .include rx/clk_buf.sp
 .include rx/sa_sampler.sp
+.include rx/cmos_inv.sp
 .include bench/parts/phases_fn.sp
 .include bench/parts/ibias.sp
 
@@ -162,17 +163,23 @@ Cww5 w5 0 30f
 Cww6 w6 0 30f
 Cww7 w7 0 30f
 
-* --- CK and CKB loads (ROT2 of giquart_afe), 50 um of wire each
+* --- CK and CKB loads, as ROT2 of giquart_afe (rx/giquart_afe.sp): each output 50 um of wire (7.5 fF) and one
+* clk_buf, its sampler's clock (E1 on CK, E3 on CKB); behind them 100 um of wire (15 fF) and a real
+* sa_sampler on each sampler clock, the retiming trees' clk_buf (two on E1's clock for RCK0 and RCK1, one on
+* E3's for RCKB) and E3's three balancing cmos_inv
 Cwck ck 0 7.5f
 Cwckb ckb 0 7.5f
 Xbe1 ck cke1 vdd 0 clk_buf
-Xbr0 ck rck0 vdd 0 clk_buf
-Xbr1 ck rck1 vdd 0 clk_buf
 Xbe3 ckb cke3 vdd 0 clk_buf
-Xbrb ckb rckb vdd 0 clk_buf
-* 100 um of wire on each buffered clock
 Cwcke1 cke1 0 15f
 Cwcke3 cke3 0 15f
+Xbr0 cke1 rck0 vdd 0 clk_buf
+Xbr1 cke1 rck1 vdd 0 clk_buf
+Xbrb cke3 rckb vdd 0 clk_buf
+Xbal0 cke3 bal0 vdd 0 cmos_inv
+Xbal1 cke3 bal1 vdd 0 cmos_inv
+Xbal2 cke3 bal2 vdd 0 cmos_inv
+* 100 um of wire on each retiming clock
 Cwrck0 rck0 0 15f
 Cwrck1 rck1 0 15f
 Cwrckb rckb 0 15f

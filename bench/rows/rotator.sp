@@ -18,14 +18,16 @@ rotator: one giquart rotator through all 64 codes up and down and a restart ramp
 * - Controls SE0..3 SO0..3 W0..7: CMOS 0 / VDD from ideal PWL sources with 100 ps (0-100 %) ramps through
 *   1 kohm (a small standard-cell output) and 200 um of wire (30 fF) each, as the logic's registered decode
 *   (one rank of flops on the 125 MHz logic clock) drives them: all the pins of one word change together.
-* - Loads: the rotator is loaded as ROT2 of giquart_afe, the heaviest (the edge rotator that also makes the
-*   retiming clocks, where a glitch would break the divide-by-2 and the retiming): CK drives three clk_buf
-*   (the E1 sampler clock and the two RCK trees), CKB two (the E3 sampler clock and the RCKB tree), each net
-*   with 50 um of wire (7.5 fF, the interface's estimate). Behind the buffers, as in giquart_afe: a real
-*   sa_sampler and 100 um of wire (15 fF) on each sampler clock; the clock gates of 8, 8 and 5 tspc_dff (per
-*   flop pfet w=0.8 and w=0.5, nfet w=0.7 and w=0.5, L=0.15, as in rx/tspc_dff.sp) and 100 um of wire on
-*   the RCK0, RCK1 and RCKB trees. The samplers' inputs sit at a DC 20 mV apart about VDD - 0.25 V through
-*   500 ohm and 200 um of wire.
+* - Loads: the rotator is loaded as ROT2 of giquart_afe (rx/giquart_afe.sp), the edge rotator that also makes
+*   the retiming clocks, where a glitch would break the divide-by-2 and the retiming: CK drives one clk_buf
+*   (E1's sampler clock), CKB one (E3's), each through 50 um of wire (7.5 fF, the interface's estimate), as
+*   every rotator output of giquart_afe does. Behind the buffers, as in giquart_afe: a real sa_sampler and
+*   100 um of wire (15 fF) on each sampler clock; on E1's clock the two RCK trees' clk_buf, on E3's the RCKB
+*   tree's clk_buf and three balancing cmos_inv; the clock gates of 8, 8 and 5 tspc_dff (per flop pfet w=0.8
+*   and w=0.5, nfet w=0.7 and w=0.5, L=0.15, as in rx/tspc_dff.sp) and 100 um of wire on the RCK0, RCK1 and
+*   RCKB trees. The samplers' inputs sit at a DC 20 mV apart about VDD - 0.25 V through 500 ohm and 200 um
+*   of wire. (Until this revision CK drove three clk_buf, the sampler clock's and the two trees', and CKB
+*   two, a load that no rotator has since giquart_afe hung the trees on the sampler clocks.)
 *
 * Schedule (built in the .control section below; nothing is generated)
 * - Code 0 from t = 0, started as the table deck starts (bench/model/rot_table.sp, its header gives the
@@ -138,6 +140,7 @@ rotator: one giquart rotator through all 64 codes up and down and a restart ramp
 * --- circuit (begin)
 .include rx/clk_buf.sp
 .include rx/sa_sampler.sp
+.include rx/cmos_inv.sp
 .include bench/parts/phases_fn.sp
 .include bench/parts/ibias.sp
 
@@ -211,17 +214,23 @@ Cww5 w5 0 30f
 Cww6 w6 0 30f
 Cww7 w7 0 30f
 
-* --- CK and CKB loads (ROT2 of giquart_afe), 50 um of wire each
+* --- CK and CKB loads, as ROT2 of giquart_afe (rx/giquart_afe.sp): each output 50 um of wire (7.5 fF) and one
+* clk_buf, its sampler's clock (E1 on CK, E3 on CKB); behind them 100 um of wire (15 fF) and a real
+* sa_sampler on each sampler clock, the retiming trees' clk_buf (two on E1's clock for RCK0 and RCK1, one on
+* E3's for RCKB) and E3's three balancing cmos_inv
 Cwck ck 0 7.5f
 Cwckb ckb 0 7.5f
 Xbe1 ck cke1 vdd 0 clk_buf
-Xbr0 ck rck0 vdd 0 clk_buf
-Xbr1 ck rck1 vdd 0 clk_buf
 Xbe3 ckb cke3 vdd 0 clk_buf
-Xbrb ckb rckb vdd 0 clk_buf
-* 100 um of wire on each buffered clock
 Cwcke1 cke1 0 15f
 Cwcke3 cke3 0 15f
+Xbr0 cke1 rck0 vdd 0 clk_buf
+Xbr1 cke1 rck1 vdd 0 clk_buf
+Xbrb cke3 rckb vdd 0 clk_buf
+Xbal0 cke3 bal0 vdd 0 cmos_inv
+Xbal1 cke3 bal1 vdd 0 cmos_inv
+Xbal2 cke3 bal2 vdd 0 cmos_inv
+* 100 um of wire on each retiming clock
 Cwrck0 rck0 0 15f
 Cwrck1 rck1 0 15f
 Cwrckb rckb 0 15f
