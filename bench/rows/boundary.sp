@@ -30,8 +30,8 @@ boundary: one giquart rotator across its eight octant boundaries, up and down, i
 *   only while its pair has no cell): going up, the cells of b on the logic clock's rising edge (A), the
 *   selectors of b on its falling edge (B) 4 ns later; going down, the selectors of b - 1 on A, the cells of
 *   b - 1 on B. The word between is the selectors of b - 1 with the cells of b.
-* - Landing: a crossing's A word lands at the first instant, 8 ns or more after the previous crossing's B
-*   word (16 ns after a move's second word), whose offset from the old code's ideal CK edge (tref + old x 31.25 ps, tref
+* - Landing: a crossing's A word lands at the first instant, 6 ns or more after the previous crossing's B
+*   word (14 ns after a move's second word), whose offset from the old code's ideal CK edge (tref + old x 31.25 ps, tref
 *   PH0's mid-swing crossing) is r modulo 2 ns; its B word comes 4 ns (two periods) later, at the same offset.
 *   Boundary j = b/8, round trip p = 0..3: up at r = p x 500 + j x 62.5 ps, down at r = p x 500 + 250 +
 *   j x 62.5 ps, the extra crossing up at 125 + j x 62.5 ps. So each boundary and direction lands at four
@@ -236,7 +236,7 @@ while j < 8
     let wcel[w] = cnew
     let wt[w] = tw + tlogc/2
     let w = w + 1
-    let tnext = tw + tlogc/2 + tlogc
+    let tnext = tw + tlogc/2 + 6e-9
     let k = k + 1
   end
   if j < 7
@@ -249,7 +249,7 @@ while j < 8
     let wcel[w] = b + 7
     let wt[w] = tnext + tlogc
     let w = w + 1
-    let tnext = tnext + 3*tlogc
+    let tnext = tnext + tlogc + 14e-9
   end
   let j = j + 1
 end
