@@ -36,7 +36,7 @@ def schedule(landings=4, order="logic"):
             states += [(b + 4, b + 4), (b + 7, b + 7)]
             times += [t, t + 8e-9]
             t += 22e-9
-    return states, np.array(times), t
+    return states, np.array(times), t + 2e-9
 
 
 def run(kick=(), landings=4, order="logic", shift=0.0):
