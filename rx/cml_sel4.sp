@@ -3,56 +3,72 @@
 * Function: S0 passes (AP,AN), S1 (BP,BN), S2 (AN,AP) (inverted), S3 (BN,BP); S0..S3 one-hot CMOS (0/VDD).
 *
 * Topology: four NMOS differential pairs share one resistor load pair (RLP/RLN to VDD). One tail mirror
-* (MT, 100 uA) is steered to the pair whose S is high by four NMOS switches (MS0..MS3), so the mirror never
-* collapses and only the selected pair carries current; the other pairs' sources float (their devices are
-* off and only feed through their gate-drain overlap). The drain of the "P" device of a pair goes to OUTN,
-* so OUTP follows the pair's positive input:
+* (MT, 100 uA) is steered to the pair whose S is high by four NMOS switches (MS0..MS3), each driven through
+* its own make-before-break driver (XDAk..XDDk), so that only the selected pair carries current and a change
+* of selection never leaves the tail with no path; the other pairs' sources float (their devices are off and
+* only feed through their gate-drain overlap). The drain of the "P" device of a pair goes to OUTN, so OUTP
+* follows the pair's positive input:
 *   pair 0: AP -> OUTN, AN -> OUTP     pair 1: BP -> OUTN, BN -> OUTP
 *   pair 2: AN -> OUTN, AP -> OUTP     pair 3: BN -> OUTN, BP -> OUTP
 * Two MIM capacitors from the outputs to VDD (CSHA, CSHB) add a little to the edge's time constant.
+* Drivers (this revision): the logic changes a selection on one edge, the old S falling as the new one
+* rises. Driven straight from S (as before), both switches sat near VDD/2 mid-change with their sources at
+* 0.61 to 0.71 V, so neither conducted: the tail collapsed (to 0.18 V at slow in the drawn rotator on its
+* real control edges, a hand run of the boundary bench's 40 -> 39 crossing, 2026-12-21) and the new pair's
+* floated source dumped its charge on it. Now each MSk's gate gk comes from two inverters: XDAk (nfet w=1
+* l=0.15) against XDBk (pfet w=0.42 l=0.5) switches low on S, and rises slowly; XDCk (pfet w=2 l=0.15)
+* against XDDk (nfet w=0.42 l=0.5) pulls gk up fast and lets it fall slowly. So the new switch closes some
+* 50 to 70 ps after its S crosses VDD/2 and the old one opens 340 to 630 ps after (make 55 / 68 / 46 ps,
+* break 460 / 626 / 340 ps at tt / slow / fast; the tail stays at 0.70 / 0.61 / 0.82 V through the change,
+* against a dip to 0.62 / 0.53 / 0.71 V without the drivers; tb_cml_sel4 with driver-edge measures, hand
+* runs build/co/sel4mbb_CORNER and, for the block without drivers, build/co/sel4old_CORNER, 2026-12-21,
+* schematic). While both are closed the two pairs share the tail: harmless, as the selection changes only
+* while this selector has no cell; the break is over long before the logic's next word (4 ns). The drivers
+* draw only switching current.
 *
-* Sizes and why (this revision halves the tail and doubles the loads: the same 0.4 V swing for half the
-* current; the drawn rotator's edge rate about kept, see CSHA/CSHB):
+* Sizes and why (the 100 uA design: half the 200 uA design's tail into twice its loads, the same 0.4 V swing):
 * - MD: nfet_01v8 w=2 l=0.5, the rotator's bias diode (docs/interfaces.md, Bias): this block's share of IB,
-*   about 23 uA, sets a gate voltage at which each w=4 l=0.5 finger of MT carries 50 uA. w=2 rather than
-*   w=1: at equal gate voltage a w=4 finger carries 2.17 times a w=2 diode's current at tt, slow and fast
-*   alike (54.1 uA from 25 uA, within 0.2 %), where a w=1 diode's ratio moves with the corner (4.4 to 4.9).
-* - MT: two fingers w=4 l=0.5 (m=2): 100 uA of tail (99.4 uA at tt from VDD, tb_cml_sel4 isel). l=0.5 for
-*   output resistance and matching; at 50 uA a finger Vdsat is about 0.22 V; its drain sits at 0.71 V or
-*   more at tt and 0.61 V at slow (tb_cml_sel4 vtail_min), saturated.
-* - MS0..3: nfet_01v8 2 x w=4 l=0.15, gate at VDD when on: an estimated 25 mV at 100 uA at slow (half
-*   the 50 mV seen at 200 uA). Kept at the 200 uA design's size: the smaller drop leaves the tail mirror more headroom, and their drains are the
+*   about 23 uA, sets a gate voltage at which each w=4 l=0.5 finger of MT carries 50 uA. w=2, not a smaller
+*   diode, so that the ratio stays near the devices' width ratio at every corner: 99.4 / 98.3 / 100.6 uA of
+*   tail at tt / slow / fast from a 23.1 uA share (tb_cml_sel4 isel on the block without drivers, whose
+*   switching adds nothing to it; hand runs build/co/sel4old_CORNER, 2026-12-21), 2.15 / 2.13 / 2.18 times
+*   the diode's current a finger.
+* - MT: two fingers w=4 l=0.5 (m=2): 100 uA of tail. l=0.5 for output resistance and matching; at 50 uA a
+*   finger Vdsat is about 0.22 V; its drain sits at 0.71 V at tt, 0.61 V at slow and 0.82 V at fast
+*   (tb_cml_sel4 vtail_min, signoff sim build/co/sel4_CORNER, 2026-12-21, schematic), saturated.
+* - MS0..3: nfet_01v8 2 x w=4 l=0.15, gate at VDD when on: an estimated 25 mV at 100 uA at slow. Kept at the
+*   200 uA design's size: the smaller drop leaves the tail mirror more headroom, and their drains are the
 *   pairs' floating sources, not the outputs.
+* - XDA..XDD: see Drivers above. The weak devices' l=0.5 sets the slow edges; their gk load is MSk's two
+*   w=4 gates and the wire to them.
 * - Input pairs M0P..M3N: nfet_01v8 w=3 l=0.15. At 50 uA a side the overdrive is about 0.15 V, so the
 *   0.8 Vppd input (0.6 Vppd minimum) switches the pair fully (swing is set by I x R, not by the input).
-*   Kept at w=3: the phase bus and the layout stay as they were. Input capacitance per pin about 5 fF.
+*   Input capacitance per pin about 5 fF.
 * - RLP/RLN: res_high_po_0p69 l=7.4 (a kit width that its layout generator draws), about 4.0 kohm with
 *   its heads (4007 ohm at tt, 4.74 kohm at slow, 3.40 kohm at fast, in an op): 100 uA x 4.0 kohm = 0.4 V
 *   single-ended swing, high at VDD, low at VDD - 0.4 V, common mode VDD - 0.2 V (docs/interfaces.md CML
-*   levels). The 0.69 um width keeps the 200 uA design's 7.5 um length, and so its place in the layout;
-*   1.41 um would need 16 um. The swing follows the resistor corner (the tail follows the bias current,
-*   not the resistor): 0.80 Vppd at tt, 0.92 at slow, 0.69 at fast, settled
-*   in the 1 ns half period (tb_cml_sel4 vdpp_0).
+*   levels). The swing follows the resistor corner (the tail follows the bias current, not the resistor):
+*   0.80 Vppd at tt, 0.92 at slow, 0.69 at fast, settled in the 1 ns half period (tb_cml_sel4 vdpp_0,
+*   build/co/sel4_CORNER).
 * - CSHA/CSHB: two cap_mim_m3_1 w=l=2 (the kit's smallest MIM), top plates on the outputs and the two
 *   bottom plates joined and tied to VDD: about 4.8 fF differential, 9.6 fF per side for the differential
 *   signal (as two in series across the outputs would give), with no bottom plate's substrate capacitance
-*   on either output. The joined plates were first left floating between the two (a series pair): no DC
-*   path, so every operating point met a singular matrix (docs/failures/rot-sel4-floating-mim.md); on VDD
-*   each output also carries its MIM for common mode. Why so
-*   little: at 4 kohm the same edge takes half the capacitance, and most of this node's is the drawn wire,
-*   which does not halve: in the drawn rotator each selector output carries 42.5 to 43.1 fF of wire (the
-*   extraction; 47 fF with the 200 uA design's larger MIMs; the schematic bench's estimate is 6 fF). With 45 fF of route in tb_cml_sel4 at tt, the
-*   200 uA design (2 kohm, 43 fF crossed) gave 20-80 % edges of 399 ps and 0.72 Vppd; at 4 kohm two crossed
-*   2 x 2 um MIMs in parallel (19 fF) gave 507 ps and 0.68 Vppd, no capacitor 295 ps, the series pair 349 ps
-*   and 0.75 Vppd. On the schematic's own 6 fF route the edges are faster (125 ps at tt). The drawn
-*   rotator at slow (bench rotator, extracted): INL 2.18 degrees, code-0 delay 723 ps (1.83 degrees and
-*   764 ps with the 200 uA design); supply sensitivity 0.600 ps/mV (0.528), bench supply.
-* Wires: drawn in the rotator's layout (layout/rotator.tcl); the extraction gives their capacitance.
+*   on either output; on VDD each output also carries its MIM for common mode (the joined plates left
+*   floating gave no DC path: docs/failures/rot-sel4-floating-mim.md). Why so little: most of this node's
+*   capacitance is the drawn wire (some 43 fF a selector output in the extraction), which a 4 kohm load
+*   already makes slow. On the block bench's 6 fF routes the 20-80 % edges are 125 / 139 / 120 ps at
+*   tt / slow / fast (tb_cml_sel4 tr_0, build/co/sel4_CORNER).
+* The drawn rotator at slow (bench rotator, extracted, loaded as ROT2): INL {INL} degrees, code-0 delay
+* {C0} ps, boundary_excursion_ps {REX} ({RUN_ROT}); supply sensitivity {SUP} ps/mV (bench supply,
+* {RUN_SUP}); the boundary bench's excursion {BEX} (slow, {RUN_BND}).
+* Wires: drawn in the rotator's layout (layout/rotator.tcl, the drivers in its cell rot_drv4 under the
+* selector); the extraction gives their capacitance.
 *
-* Current: about 100 uA of tail from VDD through the loads (99.4 uA at tt, tb_cml_sel4 isel), plus this
-* block's 23 uA share of IB into MD from the IB source, constant whatever S (the 200 uA design took 196 uA
-* and a 50 uA share). Delay, selected input's differential zero crossing to the output's: 67 ps at tt,
-* 87 slow, 51 fast (tb_cml_sel4, schematic, 6 fF routes).
+* Current: about 100 uA of tail from VDD through the loads (above), plus this block's 23 uA share of IB
+* into MD from the IB source, constant whatever S; the drivers add their switching charge at a change (the
+* block bench's mean over three changes in 26 ns, 102.5 uA at tt against 99.4 without drivers). Delay,
+* selected input's differential zero crossing to the output's: 67 ps at tt, 87 slow, 51 fast (tb_cml_sel4
+* dly_0, build/co/sel4_CORNER, schematic, 6 fF routes).
 * Assumes: inputs CML per docs/interfaces.md (common mode VDD-0.3 .. VDD-0.1 V, 0.6 .. 1.0 Vppd, edges of
 * about 150 ps); S one-hot CMOS, changed only while the interpolator gives this selector no cell; IB shared
 * with the rotator's other CML leaves, each ending it in one w=2 l=0.5 diode (compliance 0.5 .. 1.2 V);

@@ -257,7 +257,7 @@ if w ne nw
   echo "boundary schedule: $&w words, expected 156"
   quit 1
 end
-let tstopv = tnext
+let tstopv = tnext + per
 * --- the code map (docs/interfaces.md): k = c div 8, m = c mod 8; even select k/2 (k even) or
 * ((k+1)/2) mod 4 (k odd); odd select floor(k/2); cells on the odd pair m (k even) or 8 - m (k odd)
 let ks = floor(wsel/8)
