@@ -31,11 +31,11 @@ def schedule(landings=4, order="logic"):
                 first = (lo, b) if order == "logic" else ((new, old) if up else (old, new))
                 states += [first, (new, new)]
                 times += [when, when + 4e-9]
-                t = when + 10e-9
+                t = when + 10.5e-9
         if j < 7:
             states += [(b + 4, b + 4), (b + 7, b + 7)]
-            times += [t, t + 8e-9]
-            t += 22e-9
+            times += [t + 1.5e-9, t + 9.5e-9]
+            t += 23.5e-9
     return states, np.array(times), t + 2e-9
 
 

@@ -30,8 +30,9 @@ boundary: one giquart rotator across its eight octant boundaries, up and down, i
 *   only while its pair has no cell): going up, the cells of b on the logic clock's rising edge (A), the
 *   selectors of b on its falling edge (B) 4 ns later; going down, the selectors of b - 1 on A, the cells of
 *   b - 1 on B. The word between is the selectors of b - 1 with the cells of b.
-* - Landing: a crossing's A word lands at the first instant, 6 ns or more after the previous crossing's B
-*   word (14 ns after a move's second word), whose offset from the old code's ideal CK edge (tref + old x 31.25 ps, tref
+* - Landing: a crossing's A word lands at the first instant, 6.5 ns or more after the previous crossing's B
+*   word (so that its dwell holds 2.5 ns of settled edges or more; 14 ns after a move's second word, the
+*   move's first word 8 ns after a crossing's second), whose offset from the old code's ideal CK edge (tref + old x 31.25 ps, tref
 *   PH0's mid-swing crossing) is r modulo 2 ns; its B word comes 4 ns (two periods) later, at the same offset.
 *   Boundary j = b/8, round trip p = 0..3: up at r = p x 500 + j x 62.5 ps, down at r = p x 500 + 250 +
 *   j x 62.5 ps, the extra crossing up at 125 + j x 62.5 ps. So each boundary and direction lands at four
@@ -236,20 +237,21 @@ while j < 8
     let wcel[w] = cnew
     let wt[w] = tw + tlogc/2
     let w = w + 1
-    let tnext = tw + tlogc/2 + 6e-9
+    let tnext = tw + tlogc/2 + 6.5e-9
     let k = k + 1
   end
   if j < 7
-* the move inside the octant, b -> b + 4 -> b + 7, the cells alone, one logic cycle apart
+* the move inside the octant, b -> b + 4 -> b + 7, the cells alone, one logic cycle apart, from 8 ns
+* after the last crossing's second word
     let wsel[w] = b + 4
     let wcel[w] = b + 4
-    let wt[w] = tnext
+    let wt[w] = tnext + 1.5e-9
     let w = w + 1
     let wsel[w] = b + 7
     let wcel[w] = b + 7
-    let wt[w] = tnext + tlogc
+    let wt[w] = tnext + 1.5e-9 + tlogc
     let w = w + 1
-    let tnext = tnext + tlogc + 14e-9
+    let tnext = tnext + 1.5e-9 + tlogc + 14e-9
   end
   let j = j + 1
 end
