@@ -7,27 +7,30 @@
 #
 # In Magic's own commands: every transistor, resistor and MIM capacitor comes from the kit's device
 # generators (magic::gencell sky130::sky130_fd_pr__*); wires, vias, taps and rings are painted by
-# coordinates (um) below. Four cells: rot_sel4 (cml_sel4, drawn once, placed twice, the odd copy mirrored),
+# coordinates (um) below. Five cells: rot_sel4 (cml_sel4, drawn once, placed twice, the odd copy mirrored),
+# rot_drv4 (cml_sel4's four steering-switch drivers, placed right under each selector, mirrored with it),
 # rot_pi8 (cml_pi8), rot_c2c (cml2cmos) and the top cell rotator.
 #
 # Floorplan (top cell, bottom up; x across the block):
 #   - VSS rail (met1, 3 um) along the bottom edge; ports CK/CKB (met2) and the controls SE0..3, SO0..3,
 #     W0..7 and IB (met3) on that edge, towards the samplers and the logic below;
 #   - the converter rot_c2c in its own ptap guard ring (the CMOS part);
-#   - five met4 rows that turn W0..7 (four a side) and IB from the side channels onto the interpolator's
-#     pins (the converter has no IB);
-#   - one ptap guard ring around the CML part: the interpolator rot_pi8, the rows that turn SE/SO/IB, and
-#     the two selectors side by side, mirror images about the block's centre line, so that the even and odd
-#     phases meet the interpolator by mirror-equal wires;
+#   - six met4 rows that turn W0..7 (four a side), a VSS shield and IB from the side channels onto the
+#     interpolator's pins (the converter has no IB);
+#   - one ptap guard ring around the CML part: the interpolator rot_pi8, the rows that turn SE/SO (onto the
+#     drivers' inputs), a VSS shield and IB, the selectors' drivers rot_drv4, and the two selectors side by
+#     side, mirror images about the block's centre line, so that the even and odd phases meet the
+#     interpolator by mirror-equal wires;
 #   - VDD rail (met1, 3 um) along the top edge; the phase inputs PH0..PH7 (met2) on that edge, towards
 #     the phase bus above.
 #   Side channels, 8 um each: the supply straps (met2, VSS outermost, VDD inside it) joining the rails to
-#   every leaf's rails, under the control lines (met3, 0.4 um at 0.8 um pitch).
+#   every leaf's rails, under the control lines (met3, 0.4 um at 0.8 um pitch); in the left one a VSS line
+#   between IB and SE3 (IB's shield, with the met4 rows under IB's turns).
 # Pitch: four rotators sit in a row between the phase bus and the samplers at the block's width plus 2 um
 #   (printed at the end of the run); all ports on the top and bottom edges, none on the sides.
-# Supply: the block draws 0.76 mA from VDD at slow (bench supply on this extraction), constant with the
-#   code: the selectors' and the interpolator's tails (0.1 + 0.1 + 0.4 mA) and the converter's class-A and
-#   switching current; IB's 69 uA comes in on its own pin. Rails: met1,
+# Supply: the block draws 0.76 mA from VDD at slow (bench supply on this extraction, build/co/sup_fin_slow), constant
+#   with the code: the selectors' and the interpolator's tails (0.1 + 0.1 + 0.4 mA) and the converter's
+#   class-A and switching current; IB's 69 uA comes in on its own pin. Rails: met1,
 #   3 um wide; straps: met2, 1.5 um on each side, each carrying about half: about 0.3 mA per um of width.
 #   Each leaf's own met1 rails are 2 um wide and carry at most its 0.4 mA of tails.
 # Sizes: the schematic's (rx/cml_sel4.sp, rx/cml_pi8.sp, rx/cml2cmos.sp), whose comments give the reasons.

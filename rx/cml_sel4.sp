@@ -58,9 +58,10 @@
 *   capacitance is the drawn wire (some 43 fF a selector output in the extraction), which a 4 kohm load
 *   already makes slow. On the block bench's 6 fF routes the 20-80 % edges are 125 / 139 / 120 ps at
 *   tt / slow / fast (tb_cml_sel4 tr_0, build/co/sel4_CORNER).
-* The drawn rotator at slow (bench rotator, extracted, loaded as ROT2): INL {INL} degrees, code-0 delay
-* {C0} ps, boundary_excursion_ps {REX} ({RUN_ROT}); supply sensitivity {SUP} ps/mV (bench supply,
-* {RUN_SUP}); the boundary bench's excursion {BEX} (slow, {RUN_BND}).
+* The drawn rotator at slow (bench rotator, extracted, loaded as ROT2; signoff sim build/co/rot_fin_slow,
+* 2026-12-21): INL 2.159 degrees, code-0 delay 710 ps, boundary_excursion_ps 2.92 (81.58 on the design of
+* c40abdb, build/co/base_rot_slow, with the row deck's former loads); supply sensitivity 0.522 ps/mV (bench
+* supply, build/co/sup_fin_slow); the boundary bench's worst excursion 5.36 ps at slow (build/co/bnd_fin_slow).
 * Wires: drawn in the rotator's layout (layout/rotator.tcl, the drivers in its cell rot_drv4 under the
 * selector); the extraction gives their capacitance.
 *

@@ -35,3 +35,8 @@ settled phases (boundary_excursion_ps, per crossing boundary_excursion_OLD_NEW_p
 merged the intermediate dwell into its code's: code 0 came out 4.5 ps off (c0_repeat_ps), and CKB at codes 40
 and 56, measured 2.4 ns after the selector's kick, 4 ps early: the table now counts the edges after a
 boundary's second word from 6 ns.
+
+Since (2026-12-21): the kick of the selector's own change at 39 | 40 and 55 | 56 was mostly SE3 coupling
+onto IB in the layout, then the tail's collapse mid-change and the interpolator's break-before-make when a
+W falls; all three are fixed (docs/failures/rot-sel4-boundary-kick.md). The idle selector's steady shift
+of the phase remains (idle_selector_shift_ps about 17.6 ps at slow in the rotator row bench).
