@@ -9,9 +9,20 @@
 * IB takes 69.3 uA (the bias block's IBRr): each of the three CML leaves (the two cml_sel4 and cml_pi8) ends
 * IB in one nfet_01v8 w=2 l=0.5 diode, so they share it, about 23 uA each, and each w=4 l=0.5 tail finger
 * carries 50 uA (docs/interfaces.md, Bias). cml2cmos takes no IB.
-* Current from VDD: 759 uA at slow on the extraction (bench supply i_rotator_ua; 954 uA with the 200 uA
-* selectors). The lane at tt with four of them (bench lane, codes of tests/cases/lane_codes_cm.txt, the
-* deck alone): 0 errors in 264 bits, 6.09 pJ/bit (7.22 before).
+* Current from VDD: 761 uA at slow on the extraction (bench supply i_rotator_ua, signoff sim
+* build/co/sup_fin_slow, 2026-12-21; 761 uA too for the rotator of c40abdb in the same deck, hand run
+* build/co/sup_old_slow); the selectors' drivers and the interpolator's inverters draw only switching
+* current at a code change.
+* Octant boundaries (this revision): a selector changes through make-before-break drivers (rx/cml_sel4.sp),
+* the interpolator's weight switches make before they break (rx/cml_pi8.sp), and the layout shields IB
+* from the control lines (layout/rotator.tcl; SE3 had coupled 9.4 fF onto it). The boundary bench
+* (bench/rows/boundary.sp, row boundary_excursion, at most 31.25 ps) gives 5.36 / 5.64 / 4.10 ps at slow /
+* tt / fast (signoff sim, build/co/bnd_fin_CORNER, 2026-12-21), against 68.21 / 68.44 / 66.56 ps for the
+* rotator of c40abdb (hand runs of the same deck on that extraction, build/co/bnd_old_CORNER); the rotator
+* row bench at slow:
+* INL 2.159 degrees, boundary_excursion_ps 2.92 (81.58 before), step_excursion_ps 5.92 (11.34 before;
+* signoff sim build/co/rot_fin_slow against build/co/base_rot_slow, the row deck's former loads).
+* docs/failures/rot-sel4-boundary-kick.md has the causes.
 *
 * Drawn in layout/rotator.tcl (Magic); the benches simulate its extraction (capacitance), so this level
 * carries no estimated wire loads. The pitch and floorplan are in the layout script's header.
