@@ -116,7 +116,9 @@ rotator: one giquart rotator through all 64 codes up and down and a restart ramp
 *   ramp. Seen (docs/failures/rot-idle-selector.md): 41 to 42 ps with each boundary in one word and 46 to
 *   47 ps in the logic's order (tt, slow, fast), both at 40 -> 39, the even selector's own change kicking
 *   a CKB edge; the order removes those of the selector changed under a cell (0 -> 63, 32 -> 31: 13 to 19
-*   ps down to 1 to 3 ps).
+*   ps down to 1 to 3 ps). With the selectors' drivers, the interpolator's make-before-break inverters and
+*   IB shielded in the layout (rx/rotator.sp), at slow on this deck (loads of ROT2): 2.92 ps, step_excursion_ps
+*   5.92, INL 2.159 degrees, DNL 1.783, no glitch (signoff sim build/co/rot_fin_slow, 2026-12-21).
 * - code_step_glitches: glitch events on CK and CKB from 10 ns (before the first word) to the end (the
 *   ramp included; ramp_glitches counts those from the ramp's first word), thresholds 10 %, 25 %, 50 % and
 *   90 % of VDD:

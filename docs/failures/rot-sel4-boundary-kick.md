@@ -44,8 +44,13 @@ the channel and a VSS met4 row under each of IB's turns (IB's coupling to any co
 inverters: fast rise, slow fall), drawn as the cell rot_drv4 under each selector; cml_pi8's W inverter has
 a w=2 pfet. No IB decoupling capacitor and no keep-alive current were added: with the coupling gone the
 figure is a fifth of the limit, and a keep-alive current in an idle pair would put its phase into the
-output. Figures (boundary bench, extracted rotator loaded as ROT2): see the rotator's and the selector's
-headers (rx/rotator.sp, rx/cml_sel4.sp) and the row boundary_excursion.
+output. Figures (boundary bench, extracted rotator loaded as ROT2, 2026-12-21): 5.36 / 5.64 / 4.10 ps at
+slow / tt / fast (signoff sim build/co/bnd_fin_CORNER), against 68.21 / 68.44 / 66.56 ps for the rotator
+of c40abdb in the same deck (hand runs build/co/bnd_old_CORNER); the rotator row bench at slow 2.92 ps
+(build/co/rot_fin_slow). Steps on the way, boundary bench at slow: the shield alone 16.8 ps
+(build/co/bnd_shield_slow), with the drivers 17.6 ps (build/co/bnd_mbb_slow, the worst the
+interpolator's 24 -> 23), with the interpolator's inverters too 7.1 ps (build/co/bou_all_slow); those on
+the bench's first version.
 
 **Left.** The idle selector still moves the settled phase by its choice (idle_selector_shift_ps about
 17.6 ps at slow, docs/failures/rot-idle-selector.md); it lies between the two codes' phases and so is no
