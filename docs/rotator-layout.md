@@ -15,23 +15,45 @@ Picture: `docs/plots/rotator_layout.png` (drawn by KLayout from the GDS, `make d
 
 | | |
 |---|---|
-| size | 81.08 x 100.00 um, 8,108 um2 (`rotator.area_um2`) |
+| size | 81.08 x 111.60 um, 9,049 um2 (`rotator.area_um2`; 81.08 x 100.00 um before the selectors' drivers) |
 | pitch | 83.08 um: four rotators in a row between the phase bus (above) and the samplers (below), 332 um |
 | ports | PH0..PH7 on the top edge (met2); CK, CKB (met2), SE0..3, SO0..3, W0..7, IB (met3) on the bottom edge; VDD and VSS as the met1 rails along the top and bottom edges, which abut from block to block |
-| wiring | 700.9 fF in all (`rotator.wiring_fF`, coupling and ground, capacitance only); each net's own total (to every other net, from the extraction build/signoff/rotator/netlists/rotator.spice of `signoff run signoff/rotator.toml --only drc,lvs,pex`): selector outputs ep / en / op / on 42.9 / 43.1 / 42.5 / 42.5 fF, interpolator outputs outp / outn 37.8 / 38.9 fF, converter gates gp / gn 10.7 / 10.7 fF, CK / CKB 5.8 / 5.7 fF, each phase input 8.4 fF |
-| devices | 160 in the extraction: the schematic's devices with each finger apart, and four dummies (one tail and one pair device at each end of the interpolator's rows, every terminal on VSS, dropped by the LVS) |
+| wiring | 777.9 fF in all (`rotator.wiring_fF`, coupling and ground, capacitance only; 700.9 fF before the drivers and IB's shield); each net's own total (to every other net, from the extraction build/signoff/rotator/netlists/rotator.spice of `signoff run signoff/rotator.toml --only drc,lvs,pex`, 2026-12-21): selector outputs ep / en / op / on 44.8 / 44.6 / 43.8 / 43.9 fF, interpolator outputs outp / outn 37.9 / 39.0 fF, converter gates gp / gn 10.7 / 10.7 fF, CK / CKB 5.8 / 5.7 fF, each phase input 8.4 fF, IB 46.4 fF (most of it to VSS: its shield) |
+| devices | 192 in the extraction (160 before the selectors' 32 driver devices): the schematic's devices with each finger apart, and four dummies (one tail and one pair device at each end of the interpolator's rows, every terminal on VSS, dropped by the LVS) |
 | rings | one ptap guard ring around the CML part (both selectors and the interpolator), one around the converter |
-| supply | 0.76 mA from VDD at slow (bench supply, extracted), plus IB's 69 uA on its own pin; met1 rails 3 um, met2 straps 1.5 um on each side: about 0.3 mA per um of width |
+| supply | 0.76 mA from VDD at slow (bench supply, extracted: 761 uA, build/co/sup_fin_slow), plus IB's 69 uA on its own pin; met1 rails 3 um, met2 straps 1.5 um on each side: about 0.3 mA per um of width |
 
 Inside, bottom up: the converter (40 x 25 um: P and N paths mirror images about the centre line, the replica
 on it, the coupling MIMs next to the inputs with their top plates on the gate side, one n-well for the
 pfets); the rows that turn W0..W7 and IB onto the interpolator; the interpolator (61.9 x 25 um: the eight
 cells in the column order 6 4 2 0 | 1 3 5 7, so that a gradient cancels in the thermometer, each column
 identical, a dummy at each end of the tail row and of the pair row, the loads in the middle, the buses side
-by side between VSS shields); the rows that turn SE0..3, SO0..3 and IB; the two selectors (24 x 24 um each,
+by side between VSS shields); the rows that turn SE0..3, SO0..3 (onto the drivers' inputs), a VSS shield
+row and IB; the selectors' drivers (rot_drv4, 24 x 10 um, right under each selector and mirrored with it:
+four two-inverter columns pairs, their outputs up on met2 into the selector's S pins); the two selectors (24 x 24 um each,
 drawn once and placed twice, the odd one mirrored, so that the even and odd phases reach the interpolator by
 mirror-equal wires; two 2 x 2 um MIMs over each selector's pairs, their bottom plates joined by a met4 bar
 and tied to the VDD rail by a via stack, its loads beside them).
+
+## The selectors' drivers and IB's shield (2026-12-21)
+
+An octant boundary's selector change kicked one clock edge up to 81.58 ps beyond the step's range (the
+rotator row bench at slow, build/co/base_rot_slow). The causes (docs/failures/rot-sel4-boundary-kick.md):
+SE3's channel line ran beside IB's (9.4 fF), so a change of SE3 stepped every tail; the selector's tail
+collapsed while both steering switches sat near VDD/2; the interpolator's weight switches broke before they
+made when a W fell. The layout now has a VSS met3 line between IB and SE3 in the left channel and a VSS met4
+row under each of IB's turns (IB's coupling to any control line under 0.6 fF), and a row of drivers
+(rot_drv4) under each selector for cml_sel4's make-before-break drivers; the interpolator's W inverters have
+a w=2 pfet (the inverter rows moved down 1.16 um to hold it). The block grew 11.6 um in height, not in width
+(the pitch stays 83.08 um). DRC and LVS clean (`signoff run signoff/rotator.toml --only drc,lvs,pex`).
+
+| figure | before (c40abdb) | now | bench, run folder |
+|---|---|---|---|
+| boundary excursion (row boundary_excursion, at most 31.25 ps), slow / tt / fast | 68.21 / 68.44 / 66.56 ps | 5.36 / 5.64 / 4.10 ps | boundary; build/co/bnd_fin_CORNER, the before column hand runs of the same deck on the old extraction, build/co/bnd_old_CORNER |
+| INL (row rotator_inl), slow | 2.159 degrees (the row deck's former loads) | 2.159 degrees (ROT2's loads) | rotator; build/co/base_rot_slow, build/co/rot_fin_slow |
+| boundary_excursion_ps, step_excursion_ps, slow | 81.58, 11.34 ps | 2.92, 5.92 ps | the same runs |
+| supply sensitivity (row supply_sensitivity), slow | 0.525 ps/mV | 0.522 ps/mV | supply; hand run build/co/sup_old_slow, build/co/sup_fin_slow |
+| rotator current from VDD, slow | 761 uA | 761 uA | the same supply runs (i_rotator_ua) |
 
 ## The 100 uA selectors and the smaller bias diodes
 
