@@ -30,7 +30,7 @@ cells in the column order 6 4 2 0 | 1 3 5 7, so that a gradient cancels in the t
 identical, a dummy at each end of the tail row and of the pair row, the loads in the middle, the buses side
 by side between VSS shields); the rows that turn SE0..3, SO0..3 (onto the drivers' inputs), a VSS shield
 row and IB; the selectors' drivers (rot_drv4, 24 x 10 um, right under each selector and mirrored with it:
-four two-inverter columns pairs, their outputs up on met2 into the selector's S pins); the two selectors (24 x 24 um each,
+four drivers of two inverter columns each, their outputs up on met2 into the selector's S pins); the two selectors (24 x 24 um each,
 drawn once and placed twice, the odd one mirrored, so that the even and odd phases reach the interpolator by
 mirror-equal wires; two 2 x 2 um MIMs over each selector's pairs, their bottom plates joined by a met4 bar
 and tied to the VDD rail by a via stack, its loads beside them).
