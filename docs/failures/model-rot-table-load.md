@@ -21,3 +21,8 @@
   the model's eight instants sit within 2.9 ps of one another against the transistors' (tt).
 - Left: the table deck keeps the rotator row deck's circuit (a test holds the two equal), whose loads are no
   longer any rotator's of giquart_afe; the correction is taken at one code (0) and assumed the same at all.
+
+Since (2026-12-21): the rotator row deck and the table deck load their rotator as ROT2 of giquart_afe (one
+clk_buf a side, the retiming trees behind the sampler clocks), and the clock paths deck's rotator A with
+them; its corrections come out near 0 (clk_corr_ck_b_ps 0, clk_corr_ck_c_ps 2e-6 ps at slow, bench model,
+signoff sim build/co/model_slow).
