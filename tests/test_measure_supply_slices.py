@@ -124,3 +124,25 @@ def test_missing_files_exit_nonzero(tmp_path):
     (tmp_path / "p").mkdir()
     (tmp_path / "m" / S.SLICE_RAW).write_text("garbled\n")
     assert S.main(["--slices", str(tmp_path / "m"), str(tmp_path / "p"), "--vdd", "1.71"]) == 1
+
+
+def test_an_edge_just_after_the_next_change_is_the_codes():
+    """A code whose edges sit so that, settling late, one lands just before its window and the next just after
+    the next change (the model deck with a slow CK at slow showed it: 16.071 and 18.099 ns against changes at
+    14.098 and 18.098): the edge after the change belongs to the code (the change reaches the outputs no
+    sooner than LATENCY), and the gains come out as known. Without it the code has no edge."""
+    gain = np.linspace(0.3, 0.5, 8)
+    # code 20 (words at 12 and 16 ns, measured 50 ps later, mid-ramp): its settled edge 46 ps after the next
+    # word, the first one after the change 60 ps early, the second 33 ps early: the first falls before the
+    # window (12.05 + 2 ns) and the second after the next word, in both slices (+-10 ps of supply gain)
+    runs = slices(gain, tail=-60e-12, ratio=0.55, delay=0.396e-9)
+    figures = S.measure_slices(runs, VDD)
+    for code, g in zip(S.SLICE_CODES, gain):
+        assert figures[f"sens_c{code}_ps_per_mv"] == pytest.approx(g, abs=0.002)
+    old = S.LATENCY
+    try:
+        S.LATENCY = 0.0
+        with pytest.raises(MeasureError):
+            S.measure_slices(runs, VDD)
+    finally:
+        S.LATENCY = old

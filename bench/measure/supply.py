@@ -18,7 +18,7 @@ sixteen control pins and the supply currents i(vddr) (rotator), i(vddb) (the two
 (samplers). An edge's phase: the buffer output's rising crossing of half the run's own supply, less the
 latest rising zero crossing of v(ph0) - v(ph4); modulo the period, unwrapped along the ideal ladder from the
 first code. A code is read from its last edge (row: ROW_EDGES, model: SLICE_EDGES) from SETTLE (row) or
-SLICE_SETTLE (model) after the change into it to the next change; the first code, which starts the run,
+SLICE_SETTLE (model) after the change into it to LATENCY after the next change; the first code, which starts the run,
 from the last FIRST_EDGES of its whole dwell, which also give its delay at vdd (measure_pair).
 """
 
@@ -52,6 +52,10 @@ SLICE_SETTLE = 2e-9
 SLICE_EDGES = 1
 SLICE_RUNS = RUNS
 SLICE_RAW = "supply_gain.raw"
+# a control change reaches the clock outputs no sooner than this (the rotator's own delay is several hundred
+# ps), so an edge up to LATENCY after the next change still belongs to the code before it: a code whose
+# settled edge lands right at the next change (a window one period wide) keeps it
+LATENCY = 0.1e-9
 
 
 def mean_current(t, i, t1, t2):
@@ -85,16 +89,16 @@ def slice_step(runs, vdd):
 def code_edges(t, out, ph0, ph4, controls, vdd, codes=SLICE_CODES, settle=SLICE_SETTLE, count=SLICE_EDGES,
                first_count=FIRST_EDGES):
     """Per code of `codes`: the phases (s) of the last `count` rising vdd/2 edges of `out` from `settle`
-    after the change into the code to the next change (the first code: its last `first_count` edges from
-    the start), in time order, each unwrapped to the ideal ladder from the first code's last edge. Fewer
-    edges than that raises."""
+    after the change into the code to LATENCY after the next change (the first code: its last `first_count`
+    edges from the start), in time order, each unwrapped to the ideal ladder from the first code's last
+    edge. Fewer edges than that raises."""
     starts, found = code_changes(t, controls, vdd)
     if found != list(codes):
         raise MeasureError(f"codes {found} are not the deck's {list(codes)}")
     ref = reference_times(t, ph0, ph4)
     rises = crossings(t, out, vdd / 2, rising=True)
     begins = np.concatenate([[t[0]], np.asarray(starts) + settle])
-    ends = np.concatenate([starts, [t[-1]]])
+    ends = np.concatenate([np.asarray(starts) + LATENCY, [t[-1]]])
     edges = []
     for k, (code, a, b) in enumerate(zip(codes, begins, ends)):
         need = first_count if k == 0 else count
