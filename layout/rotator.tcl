@@ -7,27 +7,30 @@
 #
 # In Magic's own commands: every transistor, resistor and MIM capacitor comes from the kit's device
 # generators (magic::gencell sky130::sky130_fd_pr__*); wires, vias, taps and rings are painted by
-# coordinates (um) below. Four cells: rot_sel4 (cml_sel4, drawn once, placed twice, the odd copy mirrored),
+# coordinates (um) below. Five cells: rot_sel4 (cml_sel4, drawn once, placed twice, the odd copy mirrored),
+# rot_drv4 (cml_sel4's four steering-switch drivers, placed right under each selector, mirrored with it),
 # rot_pi8 (cml_pi8), rot_c2c (cml2cmos) and the top cell rotator.
 #
 # Floorplan (top cell, bottom up; x across the block):
 #   - VSS rail (met1, 3 um) along the bottom edge; ports CK/CKB (met2) and the controls SE0..3, SO0..3,
 #     W0..7 and IB (met3) on that edge, towards the samplers and the logic below;
 #   - the converter rot_c2c in its own ptap guard ring (the CMOS part);
-#   - five met4 rows that turn W0..7 (four a side) and IB from the side channels onto the interpolator's
-#     pins (the converter has no IB);
-#   - one ptap guard ring around the CML part: the interpolator rot_pi8, the rows that turn SE/SO/IB, and
-#     the two selectors side by side, mirror images about the block's centre line, so that the even and odd
-#     phases meet the interpolator by mirror-equal wires;
+#   - six met4 rows that turn W0..7 (four a side), a VSS shield and IB from the side channels onto the
+#     interpolator's pins (the converter has no IB);
+#   - one ptap guard ring around the CML part: the interpolator rot_pi8, the rows that turn SE/SO (onto the
+#     drivers' inputs), a VSS shield and IB, the selectors' drivers rot_drv4, and the two selectors side by
+#     side, mirror images about the block's centre line, so that the even and odd phases meet the
+#     interpolator by mirror-equal wires;
 #   - VDD rail (met1, 3 um) along the top edge; the phase inputs PH0..PH7 (met2) on that edge, towards
 #     the phase bus above.
 #   Side channels, 8 um each: the supply straps (met2, VSS outermost, VDD inside it) joining the rails to
-#   every leaf's rails, under the control lines (met3, 0.4 um at 0.8 um pitch).
+#   every leaf's rails, under the control lines (met3, 0.4 um at 0.8 um pitch); in the left one a VSS line
+#   between IB and SE3 (IB's shield, with the met4 rows under IB's turns).
 # Pitch: four rotators sit in a row between the phase bus and the samplers at the block's width plus 2 um
 #   (printed at the end of the run); all ports on the top and bottom edges, none on the sides.
-# Supply: the block draws 0.76 mA from VDD at slow (bench supply on this extraction), constant with the
-#   code: the selectors' and the interpolator's tails (0.1 + 0.1 + 0.4 mA) and the converter's class-A and
-#   switching current; IB's 69 uA comes in on its own pin. Rails: met1,
+# Supply: the block draws 0.76 mA from VDD at slow (bench supply on this extraction, build/co/sup_fin_slow), constant
+#   with the code: the selectors' and the interpolator's tails (0.1 + 0.1 + 0.4 mA) and the converter's
+#   class-A and switching current; IB's 69 uA comes in on its own pin. Rails: met1,
 #   3 um wide; straps: met2, 1.5 um on each side, each carrying about half: about 0.3 mA per um of width.
 #   Each leaf's own met1 rails are 2 um wide and carry at most its 0.4 mA of tails.
 # Sizes: the schematic's (rx/cml_sel4.sp, rx/cml_pi8.sp, rx/cml2cmos.sp), whose comments give the reasons.
@@ -273,6 +276,80 @@ proc sel4_ptap {x0 y0 x1 y1} {
 }
 
 # =====================================================================================================
+# rot_drv4: the four steering-switch drivers of one cml_sel4 (rx/cml_sel4.sp, XDA..XDD), drawn as a cell of
+# their own under each selector, 24 um wide as rot_sel4 (the odd copy mirrored with it), 10 um high.
+# One driver k is two inverter columns (nfet below, pfet above, gates joined by a met1 strip, drains by a
+# met2 line): stage 1 at c1 = 1.8 + 3k (XDAk nfet w=1 l=0.15, XDBk pfet w=0.42 l=0.5), stage 2 at c2 = c1 + 1.5
+# (XDCk pfet w=2 l=0.15, XDDk nfet w=0.42 l=0.5). Sources on each column's left strip, drains on its right.
+# Bottom to top: VSS rail (met1, 1 um) on a ptap strip; the nfet row; the gate band (the input Sk comes up
+# on met2 at c1 - 0.45 and turns onto stage 1's gate strip on met1 at y 3.2; the stage-1 drain line (met2,
+# c1 + 0.45) turns onto stage 2's gate strip on met1 at y 3.65); the pfet row in one n-well; the VDD strap
+# (met1) on an ntap strip; then each stage-2 drain line (met2, c2 + 0.33) rises to a met3 jog (y 8.3 for odd
+# k, 9.2 for even k) over to the selector's Sk pin x (rot_sel4: 6.58 + 2.4k) and on met2 up to 10.5, where it
+# overlaps the selector's Sk pin. x 15.5 to 24 stays free of met2: the selector's IB drop (16.045) and its
+# outputs (22, 23) pass through on the top level's met2.
+proc drv_fet {name type c yd w l pmos topc} {
+    set x0 [expr {$c - $l / 2.0 - 0.29 - ($pmos ? 0.18 : 0.0)}]
+    set y0 [expr {$yd - ($pmos ? 0.5 : 0.13)}]
+    dev $name $type [pi8_q $x0] [pi8_q $y0] w $w l $l nf 1 m 1 guard 0 topc $topc botc [expr {!$topc}]
+}
+proc draw_drv4 {} {
+    cellname create rot_drv4
+    load rot_drv4
+    set W 24.0; set H 10.0
+    set yn 1.6; set yp 4.5            ;# diffusion bottoms of the nfet and pfet rows
+    set yvs 6.9; set yve 7.7          ;# VDD strap
+    set pins [dict create]
+    # VSS rail and its ptap strip; VDD strap and its ntap strip in the n-well
+    pi8_r m1 0 0 $W 1.0
+    pi8_tap psd psc 0.3 15.2 0.5
+    pi8_r m1 0 $yvs 15.4 $yve
+    pi8_r nwell 0.7 [expr {$yp - 0.5}] 13.4 [expr {$yve + 0.3}]
+    pi8_tap nsd nsc 1.0 13.1 [expr {($yvs + $yve) / 2.0}]
+    for {set k 0} {$k < 4} {incr k} {
+        set c1 [expr {1.8 + 3.0 * $k}]; set c2 [expr {$c1 + 1.5}]
+        set xS [expr {6.58 + 2.4 * $k}]
+        # stage 1: XDAk (nfet w=1 l=0.15) and XDBk (pfet w=0.42 l=0.5), gate contacts facing the gate band
+        drv_fet XDA$k nfet_01v8 $c1 $yn 1 0.15 0 1
+        drv_fet XDB$k pfet_01v8 $c1 $yp 0.42 0.5 1 0
+        # stage 2: XDDk (nfet w=0.42 l=0.5) and XDCk (pfet w=2 l=0.15)
+        drv_fet XDD$k nfet_01v8 $c2 $yn 0.42 0.5 0 1
+        drv_fet XDC$k pfet_01v8 $c2 $yp 2 0.15 1 0
+        # gate strips (met1) from each nfet's top contact to its pfet's bottom contact
+        pi8_r m1 [expr {$c1 - 0.145}] [expr {$yn + 1.0 + 0.16}] [expr {$c1 + 0.145}] [expr {$yp - 0.205}]
+        pi8_r m1 [expr {$c2 - 0.145}] [expr {$yn + 0.42 + 0.16}] [expr {$c2 + 0.145}] [expr {$yp - 0.205}]
+        # sources: nfets down to the VSS rail, pfets up to the VDD strap
+        pi8_r m1 [expr {$c1 - 0.335}] 0.9 [expr {$c1 - 0.105}] [expr {$yn + 0.1}]
+        pi8_r m1 [expr {$c2 - 0.51}] 0.9 [expr {$c2 - 0.28}] [expr {$yn + 0.1}]
+        pi8_r m1 [expr {$c1 - 0.51}] [expr {$yp + 0.32}] [expr {$c1 - 0.28}] [expr {$yvs + 0.1}]
+        pi8_r m1 [expr {$c2 - 0.335}] [expr {$yp + 1.9}] [expr {$c2 - 0.105}] [expr {$yvs + 0.1}]
+        # input Sk: met2 from the bottom edge at c1 - 0.45, via, met1 onto stage 1's gate strip
+        set xi [expr {$c1 - 0.45}]
+        pi8_m2 $xi 0 3.2; pi8_v1 $xi 3.2
+        pi8_r m1 $xi 3.085 $c1 3.315
+        pi8_pin I$k m2 [expr {$xi - 0.15}] 0 [expr {$xi + 0.15}] 0.8
+        # stage 1's drains (met2 at c1 + 0.45), and onto stage 2's gate strip on met1 at y 3.65
+        set xd [expr {$c1 + 0.45}]
+        pi8_v1 $xd [expr {$yn + 0.5}]; pi8_v1 $xd [expr {$yp + 0.21}]; pi8_v1 $xd 3.65
+        pi8_m2 $xd [expr {$yn + 0.5}] [expr {$yp + 0.21}]
+        pi8_r m1 $xd 3.535 $c2 3.765
+        # stage 2's drains (met2 at c2 + 0.33) up to the jog, met3 over to the Sk pin x, met2 up to 10.5
+        set xg [expr {$c2 + 0.33}]
+        set yj [expr {$k % 2 ? 8.3 : 9.2}]
+        pi8_v1 $xg [expr {$yn + 0.21}]; pi8_v1 $xg [expr {$yp + 1.0}]
+        pi8_m2 $xg [expr {$yn + 0.21}] $yj
+        pi8_v2 $xg $yj; pi8_v2 $xS $yj
+        pi8_r m3 [expr {$xg - 0.25}] [expr {$yj - 0.25}] [expr {$xS + 0.25}] [expr {$yj + 0.25}]
+        pi8_r m2 [expr {$xS - 0.2}] $yj [expr {$xS + 0.2}] 10.5
+        dict set pins G$k [list m2 [pi8_q [expr {$xS - 0.2}]] 9.5 [pi8_q [expr {$xS + 0.2}]] 10.5]
+    }
+    pi8_pin VSS m1 0 0 $W 1.0
+    pi8_pin VDD m1 0 $yvs 15.4 $yve
+    set ::pins(rot_drv4) $pins
+    set ::size(rot_drv4) [list $W $H]
+}
+
+# =====================================================================================================
 # rot_pi8: cml_pi8 (rx/cml_pi8.sp)
 # rot_pi8: layout of cml_pi8, the eight-cell thermometer CML phase interpolator (um, lower-left at 0,0).
 # Floorplan, bottom to top: VSS rail with p-taps (W routing tracks in met3 under it); the row of unit tails MT
@@ -320,7 +397,7 @@ proc draw_pi8 {} {
     set order {6 4 2 0 1 3 5 7}
     set nf {nf 1 guard 0}
     # row origins (device bbox bottoms): tails, switches, pairs, inverter nfet, inverter pfet
-    set yT 2.4; set yS 7.6; set yP 11.1; set yI [expr {$H - 4.59}]; set yIP [expr {$H - 3.6}]
+    set yT 2.4; set yS 7.6; set yP 11.1; set yI [expr {$H - 5.75}]; set yIP [expr {$H - 4.76}]
     # met3 bus centre lines: the output pair nearest the pair row between two VSS shields (so that OUTP and
     # OUTN see the same neighbours), then the odd and the even input pairs
     set bus [dict create OUTP 13.35 OUTN 14.25 OP 16.05 ON 16.95 EN 17.85 EP 18.75]
@@ -403,7 +480,7 @@ proc draw_pi8 {} {
         # inverter Wi -> WiB on xm: MIN on the VSS strap, MIP above it in the n-well, one poly gate; W comes in
         # on the gate contact from Wi (right), WiB leaves by a jog joining the two drains, to WiB (left)
         pi8_dev XMIN$i nfet_01v8 [expr {$xm - 0.365}] $yI 0 w 0.42 l 0.15 {*}$nf botc 0
-        pi8_dev XMIP$i pfet_01v8 [expr {$xm - 0.545}] $yIP 0 w 0.84 l 0.15 {*}$nf botc 0 topc 0
+        pi8_dev XMIP$i pfet_01v8 [expr {$xm - 0.545}] $yIP 0 w 2 l 0.15 {*}$nf botc 0 topc 0
         pi8_r poly [expr {$xm - 0.075}] [expr {$yI + 0.9}] [expr {$xm + 0.075}] [expr {$yIP + 0.3}]
         pi8_r m1 [expr {$xm + 0.105}] [expr {$yI - 0.2}] [expr {$xm + 0.335}] [expr {$yI + 0.3}]
         pi8_r m1 [expr {$xm + 0.105}] [expr {$yIP + 0.5}] [expr {$xm + 0.335}] [expr {$H - 1.9}]
@@ -704,12 +781,13 @@ proc wire {layer w x0 y0 x1 y1} {
 proc up24 {x y} { v2 $x $y; v3 $x $y }
 
 # the height of the met4 turn that reaches a leaf's control pin (rows set in draw_top)
+# (IB's turns sit one row above a VSS shield row, row 4, that keeps them off the W3 and S3 turns below)
 proc turn_y {inst pinn port} {
     switch -glob -- "$inst $pinn" {
-        "Xpi IB"  { return [expr {$::row(w) + 4 * 0.8}] }
+        "Xpi IB"  { return [expr {$::row(w) + 5 * 0.8}] }
         "Xpi W*"  { return [expr {$::row(w) + ([string index $pinn 1] % 4) * 0.8}] }
-        "Xse* S*" { return [expr {$::row(s) + [string index $pinn 1] * 0.8}] }
-        "Xse* IB" { return [expr {$::row(s) + 4 * 0.8}] }
+        "Xdrv* I*" { return [expr {$::row(s) + [string index $pinn 1] * 0.8}] }
+        "Xse* IB" { return [expr {$::row(s) + 5 * 0.8}] }
     }
     error "turn_y: no row for $inst $pinn"
 }
@@ -733,10 +811,11 @@ proc draw_top {} {
     set yc  [expr {$yc0 + $gr}]                       ;# converter leaf
     set yc1 [expr {$yc + $hc + $gr}]                  ;# converter ring, top centre line
     set yw  [expr {$yc1 + 1.2}]                       ;# first W turn
-    set yr0 [expr {$yw + 5 * 0.8 + 0.8}]              ;# CML ring, bottom
+    set yr0 [expr {$yw + 6 * 0.8 + 0.8}]              ;# CML ring, bottom
     set yp  [expr {$yr0 + $gr}]                       ;# interpolator
     set ys0 [expr {$yp + $hp + 1.0}]                  ;# first S turn
-    set ysl [expr {$ys0 + 5 * 0.8 + 0.6}]             ;# selectors
+    set ydr [expr {$ys0 + 6 * 0.8 + 0.6}]             ;# the selectors' drivers (rot_drv4)
+    set ysl [expr {$ydr + [lindex $::size(rot_drv4) 1]}]  ;# selectors, right on their drivers
     set yr1 [expr {$ysl + $hs + $gr}]                 ;# CML ring, top
     set hb  [expr {$yr1 + 1.0 + $rail}]
     set ::wb $wb; set ::hb $hb
@@ -748,6 +827,8 @@ proc draw_top {} {
     place Xpi rot_pi8 [expr {$xm - $wp / 2.0}] $yp
     place Xsele rot_sel4 [expr {$xm - $gap_s / 2.0 - $ws}] $ysl
     place Xselo rot_sel4 [expr {$xm + $gap_s / 2.0}] $ysl 1
+    place Xdrve rot_drv4 [expr {$xm - $gap_s / 2.0 - $ws}] $ydr
+    place Xdrvo rot_drv4 [expr {$xm + $gap_s / 2.0}] $ydr 1
 
     # --- guard rings (ptap, VSS): one around the CML part, one around the converter
     set rx0 $chan
@@ -791,6 +872,23 @@ proc draw_top {} {
         }
     }
     rect m1 [expr {$xm - $gap_s / 2.0 - 0.01}] $ysl [expr {$xm + $gap_s / 2.0 + 0.01}] [expr {$ysl + 2.0}]
+    # the drivers (rot_drv4): VSS rail (1 um) to the ring and across the gap, VDD strap (y 6.9 to 7.7 in the
+    # cell) to the VDD strap on the outer side, as the leaves' rails
+    foreach {inst side} {Xdrve l Xdrvo r} {
+        lassign $::place($inst) cell x y mirror
+        set yv [expr {$y + 7.3}]
+        if {$side eq "l"} {
+            rect m1 [expr {$rx0 + 0.2}] $y [expr {$x + 0.01}] [expr {$y + 1.0}]
+            set xa [expr {$rx0 + 0.8}]; set xe $x; set xs $::strap(VDD,l)
+        } else {
+            rect m1 [expr {$x + $ws - 0.01}] $y [expr {$rx1 - 0.2}] [expr {$y + 1.0}]
+            set xa [expr {$rx1 - 0.8}]; set xe [expr {$x + $ws}]; set xs $::strap(VDD,r)
+        }
+        rect m1 [expr {min($xa, $xe) - 0.3}] [expr {$yv - 0.4}] [expr {max($xa, $xe) + 0.01}] [expr {$yv + 0.4}]
+        wire m2 1.0 $xa $yv $xs $yv
+        foreach xv [list $xa $xs] { v1 $xv [expr {$yv - 0.25}]; v1 $xv [expr {$yv + 0.25}] }
+    }
+    rect m1 [expr {$xm - $gap_s / 2.0 - 0.01}] $ydr [expr {$xm + $gap_s / 2.0 + 0.01}] [expr {$ydr + 1.0}]
 
     # --- phase inputs: the selectors' input pins straight up to the top edge
     foreach {inst pin port} {Xsele AP PH0 Xsele AN PH4 Xsele BP PH2 Xsele BN PH6
@@ -824,15 +922,33 @@ proc draw_top {} {
 
     # --- control channels: met3 verticals from the bottom edge, met4 turns (each pin its own row), via stacks
     # down onto the leaf pins' met2.
-    set left  [list IB {Xsele IB Xselo IB Xpi IB} SE3 {Xsele S3} SE2 {Xsele S2} SE1 {Xsele S1} SE0 {Xsele S0} \
-                    W0 {Xpi W0} W1 {Xpi W1} W2 {Xpi W2} W3 {Xpi W3}]
-    set right [list SO3 {Xselo S3} SO2 {Xselo S2} SO1 {Xselo S1} SO0 {Xselo S0} \
+    # IB, the tails' common gate line, has a VSS shield (SHIELD) between it and the controls: its met3 vertical
+    # beside IB's, and a met4 row under each of IB's turns (row 4 of the W and the S rows). Unshielded, SE3's
+    # vertical beside IB's coupled 9.4 fF onto IB (and the W3 turn 1.6 fF): a selector change stepped every
+    # tail of the rotator (docs/failures/rot-sel4-boundary-kick.md).
+    set left  [list IB {Xsele IB Xselo IB Xpi IB} SHIELD {} SE3 {Xdrve I3} SE2 {Xdrve I2} SE1 {Xdrve I1} \
+                    SE0 {Xdrve I0} W0 {Xpi W0} W1 {Xpi W1} W2 {Xpi W2} W3 {Xpi W3}]
+    set right [list SO3 {Xdrvo I3} SO2 {Xdrvo I2} SO1 {Xdrvo I1} SO0 {Xdrvo I0} \
                     W7 {Xpi W7} W6 {Xpi W6} W5 {Xpi W5} W4 {Xpi W4}]
     set pitch 0.8
     foreach side {left right} {
         set k 0
         foreach {port targets} [set $side] {
             set xl [expr {$side eq "left" ? 0.6 + $k * $pitch : $wb - 0.6 - $k * $pitch}]
+            if {$port eq "SHIELD"} {
+                # the VSS shield: met3 up beside IB to its shield rows, met4 along each row past IB's last drop,
+                # via2 down onto the VSS strap (met2) under it every 10 um
+                set yws [expr {$::row(w) + 4 * $pitch}]; set yss [expr {$::row(s) + 4 * $pitch}]
+                wire m3 0.4 $xl 0.3 $xl $yss
+                foreach {y xe} [list $yws [expr {[lindex [tp Xpi IB] 0] + 0.8}] \
+                                     $yss [expr {[lindex [tp Xselo IB] 0] + 0.8}]] {
+                    wire m4 0.4 $xl $y $xe $y
+                    v3 $xl $y
+                }
+                for {set y 1.5} {$y < $yss} {set y [expr {$y + 10.0}]} { v2 $xl $y }
+                incr k
+                continue
+            }
             set ytop 0
             foreach {inst pinn} $targets {
                 lassign [tp $inst $pinn] xp yp0
@@ -857,6 +973,7 @@ proc draw_top {} {
 # =====================================================================================================
 # The run: the three leaves, the top cell, the GDS (make layout runs this from the project's root).
 draw_sel4
+draw_drv4
 draw_pi8
 draw_c2c
 draw_top
