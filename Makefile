@@ -17,13 +17,20 @@ build: venv rtl-check layout
 # The rotator drawn: Magic runs layout/rotator.tcl in batch and writes build/gds/rotator.gds (a build
 # product, never committed); signoff extracts and checks it.
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-layout: build/gds/rotator.gds
+layout: build/gds/rotator.gds build/gds/sa_sampler.gds
 build/gds/rotator.gds: layout/rotator.tcl
 	@test -n "$(PDK_ROOT)" || { echo "make layout: PDK_ROOT is not set" >&2; exit 1; }
 	mkdir -p build/gds
 	$(MAGIC) layout/rotator.tcl </dev/null > build/gds/rotator.log 2>&1 || { tail -30 build/gds/rotator.log; exit 1; }
 	@test -s $@ || { tail -30 build/gds/rotator.log; echo "make layout: Magic wrote no $@" >&2; exit 1; }
 	@grep "^rotator:" build/gds/rotator.log
+# The sampler drawn: Magic runs layout/sa_sampler.tcl in batch and writes build/gds/sa_sampler.gds.
+build/gds/sa_sampler.gds: layout/sa_sampler.tcl
+	@test -n "$(PDK_ROOT)" || { echo "make layout: PDK_ROOT is not set" >&2; exit 1; }
+	mkdir -p build/gds
+	$(MAGIC) layout/sa_sampler.tcl </dev/null > build/gds/sa_sampler.log 2>&1 || { tail -30 build/gds/sa_sampler.log; exit 1; }
+	@test -s $@ || { tail -30 build/gds/sa_sampler.log; echo "make layout: Magic wrote no $@" >&2; exit 1; }
+	@grep "^sa_sampler:" build/gds/sa_sampler.log
 
 # The logic: Yosys (read_slang, synth) and Icarus with no warning, and a cell count.
 rtl-check:
@@ -180,7 +187,7 @@ model-long: venv
 
 plots: docs/plots/channel_loss.png docs/plots/eye_tt.png docs/plots/eye_slow.png docs/plots/eye_fast.png \
        docs/plots/model_bathtub_tt.png docs/plots/model_bathtub_slow.png docs/plots/model_stateye_slow.png \
-       docs/plots/training_trace.png docs/plots/rotator_layout.png
+       docs/plots/training_trace.png docs/plots/rotator_layout.png docs/plots/sampler_layout.png
 
 docs/plots/channel_loss.png: bench/plot_channel.py bench/channel_ac.py bench/parts/channel.sp | venv
 	$(PY) bench/plot_channel.py
@@ -231,6 +238,10 @@ plots-ci: venv
 docs/plots/rotator_layout.png: layout/plot_layout.py build/gds/rotator.gds
 	$${PYTHON_EXE:?PYTHON_EXE names the Python with the klayout module} layout/plot_layout.py build/gds/rotator.gds $@ \
 	    --label "rotator, layout/rotator.tcl (make layout)"
+# The drawn sampler, likewise.
+docs/plots/sampler_layout.png: layout/plot_layout.py build/gds/sa_sampler.gds
+	$${PYTHON_EXE:?PYTHON_EXE names the Python with the klayout module} layout/plot_layout.py build/gds/sa_sampler.gds $@ \
+	    --label "sa_sampler, layout/sa_sampler.tcl (make layout)" --width 360
 
 signoff: venv
 	signoff run signoff/giquart.toml

@@ -21,6 +21,8 @@ FET = re.compile(r"sky130_fd_pr__[np]fet_")
 LEVELS = ["rotator", "giquart_afe"]
 # The drawn rotator: a listed cell whose schematic is a level; its leaves are not listed apart.
 DRAWN = {"rotator": ["cml_sel4", "cml_pi8", "cml2cmos"]}
+# Drawn leaves: listed cells with a layout of their own, whose schematic is their own file.
+DRAWN_LEAVES = ["sa_sampler"]
 
 
 def cards(text):
@@ -123,6 +125,17 @@ def test_drawn_block_holds_no_estimated_wire_load(level):
     schematic = (ROOT / "signoff/rotator_schematic.sp").read_text()
     for name in [level] + DRAWN[level]:
         assert f"rx/{name}.sp" in schematic, f"signoff/rotator_schematic.sp does not include rx/{name}.sp"
+
+
+@pytest.mark.parametrize("cell", DRAWN_LEAVES)
+def test_drawn_leaf_holds_no_estimated_wire_load(cell):
+    assert cell in leaves(), f"{cell}: the drawn leaf is not a listed cell"
+    found = subckts((ROOT / f"rx/{cell}.sp").read_text())
+    loads = [card for _, card in found[cell] if card.lower().startswith("c")]
+    assert not loads, f"{cell}: drawn, so its wires come from the extraction, not {loads}"
+    drawn = [c for c in tomllib.loads((ROOT / "signoff/giquart.toml").read_text()).get("cell", [])
+             if c.get("name") == cell]
+    assert drawn and drawn[0].get("layout"), f"signoff/giquart.toml gives {cell} no layout"
 
 
 FARADS = {"f": 1e-15, "a": 1e-18, "p": 1e-12}

@@ -1,0 +1,15 @@
+# samp-matched-front-settling: the matched sampler's input load slows rx_inbuf past the retime bench's D0
+
+- Seen: a scratch copy of bench retime's deck at slow (schematic, 2026-12-21, build/co/scr), the tested cycle
+  alone at offset 0: the pins' differential after the saturated opposite bit (-0.3 V at the pads) crosses 0
+  69.7 ps before D0's CLK edge with the former sampler (3/0.15 pair; +14.6 mV at the edge) and 65.4 ps
+  after it with a 5/0.3 pair (-18.0 mV at the edge: D0 decides the +20 mV bit wrong, as an earlier attempt
+  with 8/0.3 did in bench retime itself). With rx_inbuf at its first cut's current (twice the tail, half the
+  load resistance: a scratch change of its copy in the deck, not of the block) the 5/0.3 pair's crossing is
+  78.0 ps before the edge.
+- Cause: rx_inbuf's output pole is R C on the samplers' load: the front end's current was halved when the
+  samplers' pairs went to 3/0.15 (rx_inbuf's comment: about 62 fF a side), and a larger pair's gate while
+  evaluating (four samplers at a time) raises C again. From saturation to +20 mV the output needs about
+  3.4 time constants, which the bench asks within the 250 ps from the input's change to D0's instant.
+- Fix: in rx_inbuf (another block): the first cut's current (1.33 mA instead of 0.67 mA at the same I R)
+  brings the crossing back ahead of the edge. Not done here; the retime bench's stimulus is kept.

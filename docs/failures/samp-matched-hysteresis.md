@@ -1,0 +1,21 @@
+# samp-matched-hysteresis: the matched sampler's trip point follows its neighbours' decisions
+
+- Seen: bench sampler, slow, 16 mismatch samples, schematic (2026-12-21, build/co/sC_slow): with the matched
+  sizes (8/0.3 input pair, 8/0.15 XM3/4, 10/0.15 tail) hyst_mv runs from -8.53 to +3.15 mV (three samples
+  beyond -2.5 mV), where the former cell (3/0.15 pair) gave -0.36 to +0.25 mV (build/co/new_slow16b). An
+  earlier attempt with 8/0.3 and 6/0.15 XM3/4 gave -0.62 to +2.18 mV (its files are lost). Attempts:
+  (1) 5/0.3 pair, 8/0.15 XM3/4: -1.55 to +0.08 mV on the first 4 samples (build/co/sB_slow, stopped for its
+  resolve time); (2) 8/0.3 pair: the figures above; (3) the same sampler with rx_inbuf at the first cut's
+  current (twice the tail current, half the load resistance, a scratch copy of sample 10's deck,
+  build/co/scr/h10): sample 10's hyst_mv -3.79 mV against -8.53 mV (trip_up -2.35 to +2.28 mV, trip_dn
+  6.18 to 6.07 mV).
+- Cause: not the cell's own memory (the two-inverter isolation keeps its nodes the same before every edge);
+  the other samplers on the shared input nets (failure note samp-neighbour-history). The 8/0.3 pair's
+  larger gate and overlap charge makes each sampler's decision-dependent kick on the inputs larger, and
+  rx_inbuf's output resistance turns it into a voltage at the other samplers' instants (the one clocked
+  1000 ps earlier starts its precharge exactly at the DUT's edge). A neighbour whose own trip point lies
+  near the DUT's flips with the test value, so the DUT's trip point depends on where the search comes from.
+  Halving rx_inbuf's output resistance halved it on sample 10.
+- Fix: none within the sampler that keeps the offset: a smaller pair brings the offset back (5/0.3 was
+  slower than the 360 ps aim and still at -1.55 mV). The front end's output resistance is rx_inbuf's
+  (another block). The model carries hyst_mv / 2 as a data-dependent input error of each sampler.
