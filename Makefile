@@ -241,7 +241,7 @@ docs/plots/rotator_layout.png: layout/plot_layout.py build/gds/rotator.gds
 # The drawn sampler, likewise.
 docs/plots/sampler_layout.png: layout/plot_layout.py build/gds/sa_sampler.gds
 	$${PYTHON_EXE:?PYTHON_EXE names the Python with the klayout module} layout/plot_layout.py build/gds/sa_sampler.gds $@ \
-	    --label "sa_sampler, layout/sa_sampler.tcl (make layout)" --width 360
+	    --label "sa_sampler, layout/sa_sampler.tcl (make layout)" --width 480
 
 signoff: venv
 	signoff run signoff/giquart.toml

@@ -6,26 +6,28 @@
 #   rx/sa_sampler.sp, and simulates the extraction (capacitance) in every bench that holds the sampler.
 #
 # In Magic's own commands: every transistor comes from the kit's generator (magic::gencell
-# sky130::sky130_fd_pr__*, one finger each, no guard ring); wires, vias and taps are painted by coordinates (um)
-# below. One cell, sa_sampler.
+# sky130::sky130_fd_pr__*, one finger each, no guard ring); wires, vias and taps are painted by coordinates
+# (um) below. One cell, sa_sampler.
 #
-# Floorplan: five device rows, bottom up, each a line of single-finger devices mirror-symmetric about the
-# cell's vertical centre line (the P half of the circuit left, the N half right):
-#   R1 nfet  XMT(a) XM1(a) XM2(a) | XM2(b) XM1(b) XMT(b)   tail halves outside, the input pair ABBA
-#   R2 nfet  XM3(a) XM4(a) | XM4(b) XM3(b)                 the cross-coupled NMOS, ABBA
-#   R3 pfet  XMR3 XMR1 XM5(a) XM6(a) | XM6(b) XM5(b) XMR2 XMR4   precharge outside, cross-coupled PMOS ABBA
-#   R4 pfet  first and second inverters and the NAND pull-ups, S path left, R path right (mirror images)
-#   R5 nfet  the same for the pull-downs
-# A device's fingers (a, b) are separate devices of half the schematic's width, which LVS merges. Each row has a
-# channel below it for its sources and drains and one above it for its gates: horizontal met1 tracks, one a net,
-# reached from each device terminal by its own met2 drop (drain and source strips extended on met1 beyond the
-# diffusion, their vias staggered). A channel only takes drops from its own row, so no two drops meet. Nets
-# that pass from channel to channel rise on met3 in two side lanes, the P net of each pair on the left and its
-# N twin on the right at the mirror position, and the tracks of a pair are mirror images of each other
-# (extended to the same span), so AN/AP, XP/XN, S/R, SN/RN and Q/QB see the same wiring.
-# Substrate ties: a ptap strip under the VSS track of each nfet row's source channel; the pfet rows sit in one
-# n-well with an ntap strip under the VDD track of each. Ports on met3 at the cell's edges: INP, CLK (both
-# lanes), INN at the bottom, Q and QB at the top, VDD and VSS on the straps of both lanes.
+# Floorplan (bottom up; mirror-symmetric about the cell's vertical centre line, the P half of the circuit left
+# and its N twin right):
+#   - the gate bars (met1) CLK, INP, INN; the input row: the tail's two fingers (XMT a, b) outside, the input
+#     pair's four fingers ABBA (XM1a XM2a | XM2b XM1b), gate contacts below;
+#   - the tail bar (met1); the xp and xn tracks (met3); the VSS rail (met1) over a ptap strip;
+#   - one row of columns, each an nfet under a pfet (nfet gate contact on top, pfet's below, one met1 gate strip
+#     between them; a met2 drain line joins their strips on one side, the other side's strips go straight to
+#     the rails). Left to right in the left half: the NAND's holder (XLQNH/XLQPH, gate QB) and pull-up column
+#     (XLQNS/XLQPS, gate SN), the second and the first inverter, the precharge pfets XMR3 and XMR1 (no nfet),
+#     then the latch columns A (XM3a/XM5a, gate AP) and B (XM4a/XM6a, gate AN); the right half mirrors it,
+#     its latch columns B (XM4b/XM6b) and A (XM3b/XM5b), so that both cross-coupled pairs are ABBA;
+#   - the pfets in one n-well under the VDD rail (met1) over an ntap strip.
+# The input pair's drains sit under the latch columns' sources (xp under A, xn under B), joined by met2 lines.
+# Between the rows of devices, short met2/met1 jogs take each drain line to the next column's gate (an
+# inverter to the next stage, A's AN to B's gate and B's AP to A's gate). What crosses the centre line runs
+# on met3 tracks (AN, AP, Q, QB and CLK over the pfets, XP and XN under the nfet row), reached by met2
+# risers; each pair of twin tracks changes places at the centre line (a met4 bridge), so that a net's
+# risers are its twin's mirror image. Ports: INP, INN on their bars (met1), CLK on met3 at the bottom left
+# (CLK's track runs down both edges to its bar), Q and QB on their tracks (met3), VDD and VSS on the rails.
 # Sizes: the schematic's (rx/sa_sampler.sp), whose comment gives the reasons.
 # =====================================================================================================
 proc q {v} { format %.3f [expr {round($v * 200.0) / 200.0}] }
@@ -50,6 +52,13 @@ proc sq {layer x y h} { rect $layer [expr {$x-$h}] [expr {$y-$h}] [expr {$x+$h}]
 proc mcon {x y} { sq li $x $y 0.13; sq m1 $x $y 0.16; sq mcon $x $y 0.085 }
 proc v1 {x y} { sq m1 $x $y 0.16; sq m2 $x $y 0.16; sq via1 $x $y 0.13 }
 proc v2 {x y} { sq m2 $x $y 0.2; sq m3 $x $y 0.25; sq via2 $x $y 0.14 }
+proc v3 {x y} { sq m3 $x $y 0.25; sq m4 $x $y 0.25; sq via3 $x $y 0.16 }
+# via2 with its met2 pad cut back to the contact on one side (d = -1: the left, +1: the right), for two
+# met2 lines 0.44 um apart
+proc v2s {x y d} {
+    set a [expr {$d < 0 ? $x - 0.14 : $x - 0.2}]; set b [expr {$d < 0 ? $x + 0.2 : $x + 0.14}]
+    rect m2 $a [expr {$y - 0.2}] $b [expr {$y + 0.2}]; sq m3 $x $y 0.25; sq via2 $x $y 0.14
+}
 # a tap strip (diffusion, contact, li, mcon) along a track centred on yc, from x0 to x1
 proc tap {diff cont x0 x1 yc} {
     rect $diff $x0 [expr {$yc - 0.25}] $x1 [expr {$yc + 0.25}]
@@ -60,257 +69,315 @@ proc tap {diff cont x0 x1 yc} {
 
 # ---- sizes (um): W of the whole device (a paired device is drawn as two fingers of W/2) and L
 array set S {
-    MT {10 0.15}  M1 {8 0.3}  M3 {8 0.15}  M5 {4 0.15}  MR1 {2 0.15}  MR3 {1 0.15}
-    IAP {2 0.15} IAN {3.75 0.15} I2AP {0.7 0.15} I2AN {3 0.15}
-    LPS {4 0.15} LPH {0.6 0.15} LNH {2.5 0.15} LNS {2.5 0.15}
+    MT {14 0.15}  M1 {8 0.3}  M3 {8 0.15}  M5 {3 0.15}  MR1 {2 0.15}  MR3 {1 0.15}
+    IAP {3.5 0.15} IAN {3 0.15} I2AP {0.7 0.15} I2AN {4.5 0.15}
+    LPS {10 0.15} LPH {0.6 0.15} LNH {4 0.15} LNS {4 0.15}
 }
 proc w {k {f 1}} { expr {[lindex $::S($k) 0] / double($f)} }
 proc l {k} { lindex $::S($k) 1 }
-
-# ---- rows: {name type w l left-net gate-net right-net}, left to right; each row mirror-symmetric, its two
-# halves apart by the centre gap, where the risers of the core's pairs pass
-set rows [list \
-  [list \
-    [list XMTa nfet [w MT 2] [l MT] VSS CLK tail] [list XM1a nfet [w M1 2] [l M1] tail INP xp] \
-    [list XM2a nfet [w M1 2] [l M1] xn INN tail] [list XM2b nfet [w M1 2] [l M1] tail INN xn] \
-    [list XM1b nfet [w M1 2] [l M1] xp INP tail] [list XMTb nfet [w MT 2] [l MT] tail CLK VSS]] \
-  [list \
-    [list XIAN nfet [w IAN] [l IAN] s an VSS] \
-    [list XM3a nfet [w M3 2] [l M3] xp ap an 1.2] [list XM4a nfet [w M3 2] [l M3] ap an xn] \
-    [list XM4b nfet [w M3 2] [l M3] xn an ap] [list XM3b nfet [w M3 2] [l M3] an ap xp] \
-    [list XIBN nfet [w IAN] [l IAN] VSS ap r 1.2]] \
-  [list \
-    [list XIAP pfet [w IAP] [l IAP] VDD an s] \
-    [list XMR3 pfet [w MR3] [l MR3] VDD CLK xp] [list XMR1 pfet [w MR1] [l MR1] VDD CLK an] \
-    [list XM5a pfet [w M5 2] [l M5] VDD ap an] [list XM6a pfet [w M5 2] [l M5] ap an VDD] \
-    [list XM6b pfet [w M5 2] [l M5] VDD an ap] [list XM5b pfet [w M5 2] [l M5] an ap VDD] \
-    [list XMR2 pfet [w MR1] [l MR1] ap CLK VDD] [list XMR4 pfet [w MR3] [l MR3] xn CLK VDD] \
-    [list XIBP pfet [w IAP] [l IAP] r ap VDD]] \
-  [list \
-    [list XI2AP pfet [w I2AP] [l I2AP] VDD s sn] \
-    [list XLQPS pfet [w LPS] [l LPS] VDD sn Q] [list XLQPH pfet [w LPH] [l LPH] Q QB VDD] \
-    [list XLBPH pfet [w LPH] [l LPH] VDD Q QB] [list XLBPS pfet [w LPS] [l LPS] QB rn VDD] \
-    [list XI2BP pfet [w I2AP] [l I2AP] rn r VDD]] \
-  [list \
-    [list XI2AN nfet [w I2AN] [l I2AN] VSS s sn] \
-    [list XLQNS nfet [w LNS] [l LNS] VSS sn mq] [list XLQNH nfet [w LNH] [l LNH] mq QB Q] \
-    [list XLBNH nfet [w LNH] [l LNH] QB Q mb] [list XLBNS nfet [w LNS] [l LNS] mb rn VSS] \
-    [list XI2BN nfet [w I2AN] [l I2AN] rn r VSS]]]
-# tracks of each row's source/drain channel (bottom up; the first carries the tap) and gate channel. A twin
-# pair's tracks lie side by side between two supply tracks (NET:k, shields on the same supply), so that both
-# have the same neighbours.
-set sdtracks {
-    {VSS tail VSS:1 xp xn VSS:2}
-    {VSS s r VSS:1 xp xn VSS:2 an + ap VSS:3}
-    {VDD s r VDD:1 xp xn VDD:2 an + ap VDD:3}
-    {VDD sn rn VDD:1 Q QB VDD:2}
-    {VSS mq mb VSS:1 sn rn VSS:2 Q QB VSS:3}}
-set gtracks {
-    {CLK VSS:1 INP INN VSS:2}
-    {an + ap}
-    {CLK VDD:1 an + ap VDD:2}
-    {VDD:1 s r VDD:2 sn rn VDD:3 Q QB VDD:4}
-    {VSS:1 s r VSS:2 sn rn VSS:3 Q QB VSS:4}}
-# pairs drawn as mirror images
-set twin [dict create an ap xp xn s r sn rn Q QB INP INN mq mb]
+set twin [dict create an ap xp xn s r sn rn Q QB mq mb INP INN]
 foreach {a b} [dict get $twin] { dict set twin $b $a }
-# side-lane risers (met3), from the device area outwards; the left lane's, the right lane's the twins
-set lane {INP s CLK VDD VSS}
-# risers in the centre gap (x from the centre line; the twin at the mirror position)
-set centre {an -0.4 xp -1.2 sn -0.4 Q -1.2}
-set gapc 3.2
+proc tw {n} { expr {[dict exists $::twin $n] ? [dict get $::twin $n] : $n} }
 
-# device geometry from the generator (nf 1, guard 0, gate contact on top), relative to the box's corner:
-# width L + 0.58 (nfet) or L + 0.94 (pfet); diffusion from 0.13 (0.31) to that plus W; strips at the centre
-# -+ (L/2 + 0.145); gate contact at W + 0.405 (W + 0.63)
-proc geom {type wd ln} {
-    if {$type eq "nfet"} { return [list [expr {$ln + 0.58}] 0.13 0.405 [expr {$wd + 0.57}]] }
-    return [list [expr {$ln + 0.94}] 0.31 0.63 [expr {$wd + 0.81}]]
-}
-
-# a track's net: its name up to a colon (VSS:1 is a second VSS track)
-proc tnet {name} { lindex [split $name :] 0 }
-proc rowwidth {row} {
-    set tot $::gapc
-    foreach d $row {
-        lassign $d n t wd ln nl ng nr pre
-        set tot [expr {$tot + [lindex [geom $t $wd $ln] 0] + ($t eq "nfet" ? 0.45 : 0.15)}]
-        if {$pre ne ""} { set tot [expr {$tot + $pre}] }
-    }
-    return $tot
-}
+# ---- columns of the left half, from the cell's edge to the centre line: {nfet pfet gate side} where a
+# device is {name W L left-net right-net} or {} and side is the strip (L or R) that the column's drain line
+# joins (- for none). The right half is their mirror image, its nets the twins' (but in the latch columns
+# and the input pair, which are common-centroid: the same devices on both sides).
+set cols [list \
+    [list [list XLQNH [w LNH] [l LNH] Q mq] [list XLQPH [w LPH] [l LPH] Q VDD] QB L] \
+    [list [list XLQNS [w LNS] [l LNS] mq VSS] [list XLQPS [w LPS] [l LPS] Q VDD] sn -] \
+    [list [list XI2AN [w I2AN] [l I2AN] sn VSS] [list XI2AP [w I2AP] [l I2AP] sn VDD] s L] \
+    [list [list XIAN [w IAN] [l IAN] s VSS] [list XIAP [w IAP] [l IAP] s VDD] an L] \
+    [list {} [list XMR3 [w MR3] [l MR3] VDD xp] CLK -] \
+    [list {} [list XMR1 [w MR1] [l MR1] VDD an] CLK -] \
+    [list [list XM3a [w M3 2] [l M3] xp an] [list XM5a [w M5 2] [l M5] VDD an] ap R] \
+    [list [list XM4a [w M3 2] [l M3] ap xn] [list XM6a [w M5 2] [l M5] ap VDD] an L]]
+set P 1.44        ;# column pitch
+set gapc 2.4      ;# the two inner columns' distance across the centre line
+set ncol [llength $cols]
 
 proc draw {} {
+    global P gapc ncol cols
     cellname rename (UNNAMED) sa_sampler
     load sa_sampler
-    set gapn 0.45; set gapp 0.15
-    set half 0
-    foreach row $::rows { set half [expr {max($half, [rowwidth $row] / 2.0)}] }
-    set nl [llength $::lane]
-    set lw [expr {0.8 * $nl + 0.8}]         ;# lane width
-    set xc [expr {$lw + $half + 0.8}]       ;# centre line
-    set xa0 [expr {$xc - $half - 0.4}]; set xa1 [expr {$xc + $half + 0.4}]   ;# device area (tap extent)
-    # risers: x of each net's riser, per side (L, R lanes; C the centre gap, either half)
-    set rx [dict create L {} R {} C {}]
+    # ---- x: column centres, left half then its mirror
+    set x0 2.0
+    set xc [expr {$x0 + ($ncol - 1) * $P + $gapc / 2.0}]
+    set W [expr {2 * $xc}]
+    set X {}
+    for {set k 0} {$k < $ncol} {incr k} { lappend X [expr {$x0 + $k * $P}] }
+    # ---- y, bottom up
+    set yb(CLK) 0.7; set yb(INP) 1.3; set yb(INN) 1.9      ;# gate bars under the input row (m1)
+    set yr1 3.2                                            ;# input row: diffusion bottom
+    set yt [expr {$yr1 + [w MT 2] + 0.6}]                  ;# tail bar (m1)
+    set ym(xp) [expr {$yt + 0.9}]; set ym(xn) [expr {$yt + 1.8}]   ;# xp, xn tracks (m3)
+    set yv [expr {$yt + 2.7}]                              ;# VSS rail (m1, 0.6) with its ptap
+    set wn 0
+    foreach c $cols { if {[lindex $c 0] ne {}} { set wn [expr {max($wn, [lindex $c 0 1])}] } }
+    set ynt [expr {$yv + 0.3 + 0.45 + $wn}]                ;# nfet row: diffusion top (the tallest nfet)
+    set yg1 [expr {$ynt + 1.5}]; set yg2 [expr {$ynt + 0.9}]   ;# gap levels
+    set ypb [expr {$ynt + 2.0}]                            ;# pfet row: diffusion bottom
+    set yd [expr {$ypb + [w LPS] + 0.75}]                  ;# VDD rail (m1, 0.6) with its ntap
     set k 0
-    foreach n $::lane {
-        set x [expr {$xa0 - 0.8 - 0.8 * $k}]
-        set m [expr {[dict exists $::twin $n] ? [dict get $::twin $n] : $n}]
-        dict set rx L $n $x
-        dict set rx R $m [expr {2 * $xc - $x}]
-        incr k
-    }
-    foreach {n dx} $::centre {
-        dict set rx C $n [expr {$xc + $dx}]
-        dict set rx C [dict get $::twin $n] [expr {$xc - $dx}]
-    }
-    set y 1.0
-    set conns [dict create]    ;# net -> list of {side x y}: the track points that a riser must reach
-    set r 0
-    foreach row $::rows sdt $::sdtracks gt $::gtracks {
-        incr r
-        set type [lindex $row 0 1]
-        set gap [expr {$type eq "nfet" ? $gapn : $gapp}]
-        # source/drain channel
-        set ysd [dict create]
-        foreach n $sdt { if {$n ne "+"} { dict set ysd $n $y }; set y [expr {$y + 0.5}] }
-        set ytap [dict get $ysd [lindex $sdt 0]]
-        set y0 [expr {$y - 0.5 + 1.35}]       ;# diffusion bottom of the row
-        set wmax 0
-        foreach d $row { set wmax [expr {max($wmax, [lindex $d 2])}] }
-        # devices, centred, the two halves apart by the centre gap
-        set x [expr {$xc - [rowwidth $row] / 2.0 + $gap / 2.0}]
-        set term [dict create sd {} g {}]
-        set gpads {}
-        set nd [llength $row]
-        set i 0
-        foreach d $row {
-            if {$i == $nd / 2} { set x [expr {$x + $::gapc}] }
-            incr i
-            lassign $d n t wd ln nl ng nr pre
-            if {$pre ne ""} { set x [expr {$x + $pre}] }
-            lassign [geom $t $wd $ln] bw dy gy bh
-            set bb [dev $n ${t}_01v8 $x [expr {$y0 - $dy}] w $wd l $ln nf 1 guard 0 topc 1 botc 0 viagate 0]
-            lassign $bb b0 b1 b2 b3
-            if {abs(($b2 - $b0) - $bw) > 0.01 || abs(($b3 - $b1) - $bh) > 0.01} {
-                error "sa_sampler: $n drawn $bb, expected $bw x $bh"
-            }
-            set xo [expr {$x + $bw / 2.0}]
-            set dx [expr {$ln / 2.0 + 0.145}]
-            # strips: the outer one's via 0.35 below the diffusion, the inner one's 0.85 below (the halves
-            # mirror images)
-            set dl [expr {$i <= $nd / 2 ? 0.35 : 0.85}]; set dr [expr {1.2 - $dl}]
-            foreach {xs net dv} [list [expr {$xo - $dx}] $nl $dl [expr {$xo + $dx}] $nr $dr] {
-                set yv [expr {$y0 - $dv}]
-                rect m1 [expr {$xs - 0.115}] $yv [expr {$xs + 0.115}] [expr {$y0 + 0.1}]
-                v1 $xs $yv
-                set yt [dict get $ysd $net]
-                rect m2 [expr {$xs - 0.13}] $yt [expr {$xs + 0.13}] $yv
-                v1 $xs $yt
-                dict lappend term sd [list $net $xs]
-            }
-            # gate: li tab up from the contact, mcon and via1 above it
-            set yg [expr {$y0 - $dy + $wd + $gy}]
-            set yp [expr {$y0 + $wd + ($t eq "nfet" ? 0.75 : 0.8)}]
-            rect li [expr {$xo - 0.085}] $yg [expr {$xo + 0.085}] $yp
-            mcon $xo $yp; v1 $xo $yp
-            lappend gpads [list $ng $xo $yp]
-            set x [expr {$x + $bw + $gap}]
-        }
-        set ytop [expr {$y0 + $wmax + 0.8 + 0.16}]
-        # gate channel
-        set y [expr {$ytop + 0.5}]
-        set yg [dict create]
-        foreach n $gt { if {$n ne "+"} { dict set yg $n $y }; set y [expr {$y + 0.5}] }
-        foreach p $gpads {
-            lassign $p net xo yp
-            set yt [dict get $yg $net]
-            rect m2 [expr {$xo - 0.13}] $yp [expr {$xo + 0.13}] $yt
-            v1 $xo $yt
-            dict lappend term g [list $net $xo]
-        }
-        # tracks: span the terminals and the risers; a twin pair's spans mirrored to one another
-        foreach {ch ys} [list sd $ysd g $yg] {
-            set span [dict create]
-            foreach tn [dict get $term $ch] {
-                lassign $tn net xs
-                if {![dict exists $span $net]} { dict set span $net [list $xs $xs] }
-                lassign [dict get $span $net] a b
-                dict set span $net [list [expr {min($a, $xs)}] [expr {max($b, $xs)}]]
-            }
-            foreach tr [dict keys $ys] {
-                set net [tnet $tr]
-                if {$tr ne $net || ![dict exists $span $net]} {
-                    # a shield, or the tap's track with no terminal: it spans the device area
-                    if {$tr eq $net && ($ch ne "sd" || $net ne [lindex $sdt 0])} {
-                        error "sa_sampler: track $net of row $r has no terminal"
-                    }
-                    set ab [list $xa0 $xa1]
-                } else {
-                    set ab [dict get $span $net]
-                }
-                lassign $ab a b
-                set any 0
-                foreach side {L R C} {
-                    if {[dict exists $rx $side $net]} {
-                        set xr [dict get $rx $side $net]
-                        set a [expr {min($a, $xr)}]; set b [expr {max($b, $xr)}]
-                        dict lappend conns $net [list $side $xr [dict get $ys $tr]]
-                        set any 1
+    # the upper tracks (m3): the twins apart, each beside a net that holds still while it moves
+    foreach n {an ap Q QB CLK} { set ym($n) [expr {$ypb + 1.6 + 1.5 * $k}]; incr k }
+    # a twin pair's tracks change places at the centre line (the P net low on the left, high on the right),
+    # so that each net's risers are the mirror image of its twin's
+    array set ::ym [array get ym]; set ::xc $xc
+    set H [expr {max($ym(CLK), $yd) + 0.8}]
+    set ::W $W; set ::H $H
+    # rails and taps
+    rect m1 0.3 [expr {$yv - 0.3}] [expr {$W - 0.3}] [expr {$yv + 0.3}]
+    tap psd psc 1.0 [expr {$W - 1.0}] $yv
+    rect m1 0.3 [expr {$yd - 0.3}] [expr {$W - 0.3}] [expr {$yd + 0.3}]
+    tap nsd nsc 1.0 [expr {$W - 1.0}] $yd
+    rect nwell 0.6 [expr {$ypb - 0.5}] [expr {$W - 0.6}] [expr {$yd + 0.55}]
+    # points on the m3 tracks, per net: x of each via stack
+    set st [dict create]
+    # ---- the two rows of columns (nfet under pfet), both halves
+    foreach half {0 1} {
+        for {set k 0} {$k < $ncol} {incr k} {
+            lassign [lindex $cols $k] nd pd g side
+            set xo [lindex $X $k]
+            set latch [expr {$k >= $ncol - 2}]
+            if {$half} {
+                set xo [expr {2 * $xc - $xo}]
+                set side [expr {$side eq "L" ? "R" : ($side eq "R" ? "L" : "-")}]
+                foreach v {nd pd} {
+                    if {[set $v] ne {}} {
+                        lassign [set $v] n wd ln a b
+                        if {$latch} { set n [string map {a b} $n]; set $v [list $n $wd $ln $b $a] } \
+                        else { set $v [list [mirname $n] $wd $ln [tw $b] [tw $a]] }
                     }
                 }
-                if {!$any && $tr ne $net} { error "sa_sampler: shield $tr of row $r reaches no riser" }
-                dict set span $tr [list $a $b]
+                if {!$latch} { set g [tw $g] }
             }
-            foreach tr [dict keys $ys] {
-                lassign [dict get $span $tr] a b
-                set net [tnet $tr]
-                if {$tr eq $net && [dict exists $::twin $net] && [dict exists $span [dict get $::twin $net]]} {
-                    lassign [dict get $span [dict get $::twin $net]] c d
-                    set a [expr {min($a, 2 * $xc - $d)}]; set b [expr {max($b, 2 * $xc - $c)}]
+            set yn0 {}; set yp0 {}
+            if {$nd ne {}} {
+                lassign $nd n wd ln a b
+                set bw [expr {$ln + 0.58}]
+                set yb0 [expr {$ynt - $wd}]
+                dev $n nfet_01v8 [expr {$xo - $bw / 2.0}] [expr {$yb0 - 0.13}] w $wd l $ln nf 1 m 1 guard 0 topc 1 botc 0
+                set dx [expr {$ln / 2.0 + 0.145}]
+                set yn0 [expr {$ynt - $wd / 2.0}]
+                foreach {sd net} [list L $a R $b] {
+                    set xs [expr {$sd eq "L" ? $xo - $dx : $xo + $dx}]
+                    if {$net eq "VSS"} { rect m1 [expr {$xs - 0.115}] $yv [expr {$xs + 0.115}] [expr {$yb0 + 0.1}] }
+                    dict set term n$sd [list $xs $net]
                 }
-                set yt [dict get $ys $tr]
-                rect m1 [expr {$a - 0.16}] [expr {$yt - 0.15}] [expr {$b + 0.16}] [expr {$yt + 0.15}]
+            }
+            if {$pd ne {}} {
+                lassign $pd n wd ln a b
+                set bw [expr {$ln + 0.94}]
+                dev $n pfet_01v8 [expr {$xo - $bw / 2.0}] [expr {$ypb - 0.5}] w $wd l $ln nf 1 m 1 guard 0 topc 0 botc 1
+                set dx [expr {$ln / 2.0 + 0.145}]
+                set yp0 [expr {$ypb + $wd / 2.0}]
+                foreach {sd net} [list L $a R $b] {
+                    set xs [expr {$sd eq "L" ? $xo - $dx : $xo + $dx}]
+                    if {$net eq "VDD"} { rect m1 [expr {$xs - 0.115}] [expr {$ypb + $wd - 0.1}] [expr {$xs + 0.115}] $yd }
+                    dict set term p$sd [list $xs $net]
+                }
+            }
+            set ::col($half,$k) [list $xo $g $side [expr {$nd ne {} ? [lindex $nd 3] : ""}] [expr {$nd ne {} ? [lindex $nd 4] : ""}] \
+                [expr {$pd ne {} ? [lindex $pd 3] : ""}] [expr {$pd ne {} ? [lindex $pd 4] : ""}] $yn0 $yp0]
+            # gate strip from the nfet's contact to the pfet's (or the pfet's pad alone)
+            if {$nd ne {} && $pd ne {}} {
+                rect m1 [expr {$xo - 0.145}] [expr {$ynt + 0.16}] [expr {$xo + 0.145}] [expr {$ypb - 0.205}]
+            }
+            # the drain line (m2) joining the two devices' strips on its side
+            if {$side ne "-"} {
+                set xs [expr {$side eq "L" ? $xo - 0.22 : $xo + 0.22}]
+                v1 $xs $yn0; v1 $xs $yp0
+                rect m2 [expr {$xs - 0.13}] $yn0 [expr {$xs + 0.13}] $yp0
             }
         }
-        # taps under the first source/drain track
-        if {$type eq "nfet"} { tap psd psc $xa0 $xa1 $ytap } else { tap nsd nsc $xa0 $xa1 $ytap }
-        if {$r == 3} { set nw0 [expr {$ytap - 0.6}] }
-        if {$r == 4} { set nw1 [expr {$ytop + 0.3}] }
-        set y [expr {$y + 0.3}]
     }
-    set H [expr {$y + 0.7}]
-    # one n-well over both pfet rows and their source/drain channels
-    rect nwell [expr {$xa0 - 0.3}] $nw0 [expr {$xa1 + 0.3}] $nw1
-    # risers: met3 from the lowest to the highest track they reach (ports to the cell's edge), via stacks
-    foreach side {L R C} {
-        dict for {net xr} [dict get $rx $side] {
-            set ys {}
-            foreach c [expr {[dict exists $conns $net] ? [dict get $conns $net] : {}}] {
-                lassign $c s x yy
-                if {$s eq $side} { lappend ys $yy; v1 $x $yy; v2 $x $yy }
-            }
-            if {$ys eq {}} { error "sa_sampler: riser $net ($side) reaches no track" }
-            set lo [tcl::mathfunc::min {*}$ys]; set hi [tcl::mathfunc::max {*}$ys]
-            set lo [expr {$lo - 0.25}]; set hi [expr {$hi + 0.25}]
-            if {$net in {INP INN CLK VDD VSS}} { set lo 0 }
-            if {$net in {Q QB VDD VSS}} { set hi $H }
-            rect m3 [expr {$xr - 0.2}] $lo [expr {$xr + 0.2}] $hi
+    # ---- connections, per half (the right half mirrored: s = -1)
+    foreach half {0 1} {
+        set s [expr {$half ? -1 : 1}]
+        foreach v {xA xB xC xD xE xF a1 b1} k {0 1 2 3 4 5 6 7} { set $v [lindex $::col($half,$k) 0] }
+        set t [expr {$half ? "tw" : "list"}]
+        # jogs in the gap: a column's drain line to the next column's gate (outwards), m2 then m1
+        foreach {from to} [list $xD $xC $xC $xB] {
+            set xs [expr {$from - $s * 0.22}]; set xj [expr {$from - $s * 0.6}]
+            rect m2 [expr {min($xs, $xj) - 0.16}] [expr {$yg1 - 0.16}] [expr {max($xs, $xj) + 0.16}] [expr {$yg1 + 0.16}]
+            v1 $xj $yg1
+            rect m1 [expr {min($xj, $to) - 0.13}] [expr {$yg1 - 0.13}] [expr {max($xj, $to) + 0.13}] [expr {$yg1 + 0.13}]
+        }
+        # mq: the two NAND nfets' inner strips
+        set ym0 [expr {$ynt - [w LNH] / 2.0}]
+        rect m1 [expr {min($xA + $s * 0.22, $xB - $s * 0.22) - 0.115}] [expr {$ym0 - 0.115}] \
+            [expr {max($xA + $s * 0.22, $xB - $s * 0.22) + 0.115}] [expr {$ym0 + 0.115}]
+        # the latch: A's drain line (an) to B's gate at yg1; B's drain line (ap) to A's gate at yg2
+        set xs [expr {$a1 + $s * 0.22}]; set xj [expr {$a1 + $s * 0.6}]
+        rect m2 [expr {min($xs, $xj) - 0.16}] [expr {$yg1 - 0.16}] [expr {max($xs, $xj) + 0.16}] [expr {$yg1 + 0.16}]
+        v1 $xj $yg1
+        rect m1 [expr {min($xj, $b1) - 0.13}] [expr {$yg1 - 0.13}] [expr {max($xj, $b1) + 0.13}] [expr {$yg1 + 0.13}]
+        set xs [expr {$b1 - $s * 0.22}]; set xj [expr {$b1 - $s * 0.6}]
+        rect m2 [expr {min($xs, $xj) - 0.16}] [expr {$yg2 - 0.16}] [expr {max($xs, $xj) + 0.16}] [expr {$yg2 + 0.16}]
+        v1 $xj $yg2
+        rect m1 [expr {min($xj, $a1) - 0.13}] [expr {$yg2 - 0.13}] [expr {max($xj, $a1) + 0.13}] [expr {$yg2 + 0.13}]
+        # risers to the upper tracks (m2 up from a point, via2 on the track)
+        set up {}
+        lappend up [list [expr {$xA - $s * 0.22}] [lindex $::col($half,0) 8] [expr {$half ? "QB" : "Q"}] $s]   ;# NAND output line
+        lappend up [list [expr {$xA + $s * 0.22}] $yg1 [expr {$half ? "Q" : "QB"}] [expr {-$s}]]            ;# NAND holder's gate
+        lappend up [list [expr {$xB - $s * 0.22}] [expr {$ypb + 0.6}] [expr {$half ? "QB" : "Q"}]]   ;# NAND pull-up's drain
+        lappend up [list [expr {$xD + $s * 0.22}] $yg2 [expr {$half ? "ap" : "an"}] [expr {-$s}]]                      ;# first inverter's gate
+        lappend up [list [expr {$xE - $s * 0.22}] [expr {$ypb - 0.32}] CLK]                               ;# precharge gates
+        lappend up [list [expr {$xF - $s * 0.22}] [expr {$ypb - 0.32}] CLK $s]
+        lappend up [list [expr {$xF + $s * 0.22}] [lindex $::col($half,5) 8] [expr {$half ? "ap" : "an"}] [expr {-$s}]] ;# XMR1/2 drain
+        lappend up [list [expr {$a1 + $s * 0.22}] [lindex $::col($half,6) 8] an]                         ;# latch A's line
+        lappend up [list [expr {$b1 - $s * 0.22}] [lindex $::col($half,7) 8] ap]                         ;# latch B's line
+        foreach u $up {
+            lassign $u x y0 net cut
+            if {$y0 < $ypb} { v1 $x $y0 }
+            set yy [ty $net $x]
+            rect m2 [expr {$x - 0.13}] $y0 [expr {$x + 0.13}] $yy
+            if {$cut eq ""} { v2 $x $yy } else { v2s $x $yy $cut }
+            dict lappend st $net $x
+        }
+        # vias on the strips that start a riser there (pfet strip middles not on a drain line)
+        v1 [expr {$xB - $s * 0.22}] [expr {$ypb + 0.6}]
+        v1 [expr {$xF + $s * 0.22}] [lindex $::col($half,5) 8]
+        # down to the xp / xn tracks (m3, under the nfet row): XMR3/4's drain, and the latch's sources to the
+        # input pair's drains
+        set xq [expr {$half ? "xn" : "xp"}]
+        set x [expr {$xE + $s * 0.22}]
+        v1 $x [lindex $::col($half,4) 8]
+        rect m2 [expr {$x - 0.13}] [ty $xq $x] [expr {$x + 0.13}] [lindex $::col($half,4) 8]
+        v2 $x [ty $xq $x]; dict lappend st $xq $x
+        foreach {xs net} [list [expr {$a1 - $s * 0.22}] xp [expr {$b1 + $s * 0.22}] xn] {
+            set yn [expr {$ynt - [w M3 2] + 0.45}]
+            v1 $xs $yn
+            lappend ::pairline($half) [list $xs $net $yn]
         }
     }
-    # ports, in the schematic's order, on their risers at the cell's edges
-    foreach {net side end} {INP L 0 INN R 0 CLK L 0 Q C 1 QB C 1 VDD L 0 VSS L 0} {
-        set xr [dict get $rx $side $net]
-        set yy [expr {$end ? $H - 0.6 : 0}]
-        pin $net m3 [expr {$xr - 0.2}] $yy [expr {$xr + 0.2}] [expr {$yy + 0.6}]
+    # ---- the input row: tail halves outside, the pair ABBA under the latch columns (xp under A, xn under B)
+    set r1 {}
+    foreach half {0 1} {
+        set s [expr {$half ? -1 : 1}]
+        set a1 [lindex $::col($half,6) 0]; set b1 [lindex $::col($half,7) 0]
+        set dp [expr {[l M1] / 2.0 + 0.145}]
+        set sf [expr {$half ? "b" : "a"}]
+        lappend r1 [list XM1$sf [expr {$a1 - $s * (0.22 + $dp)}] [w M1 2] [l M1] INP [expr {$half ? "xp" : "tail"}] [expr {$half ? "tail" : "xp"}]]
+        lappend r1 [list XM2$sf [expr {$b1 + $s * (0.22 + $dp)}] [w M1 2] [l M1] INN [expr {$half ? "tail" : "xn"}] [expr {$half ? "xn" : "tail"}]]
+        set xm [expr {$a1 - $s * (0.22 + 2 * $dp + [l M1] / 2.0 + 0.29 + 0.45 + ([l MT] + 0.58) / 2.0)}]
+        lappend r1 [list XMT$sf $xm [w MT 2] [l MT] CLK [expr {$half ? "VSS" : "tail"}] [expr {$half ? "tail" : "VSS"}]]
     }
-    # the right lane's CLK, VDD and VSS carry the same labels
-    foreach net {CLK VDD VSS} {
-        set xr [dict get $rx R $net]
-        box [q [expr {$xr - 0.2}]]um 0um [q [expr {$xr + 0.2}]]um 0.6um
-        label $net c m3
+    set tx {}
+    foreach d $r1 {
+        lassign $d n xo wd ln g a b
+        set bw [expr {$ln + 0.58}]
+        dev $n nfet_01v8 [expr {$xo - $bw / 2.0}] [expr {$yr1 - 0.44}] w $wd l $ln nf 1 m 1 guard 0 topc 0 botc 1
+        set dx [expr {$ln / 2.0 + 0.145}]
+        set ymid [expr {$yr1 + $wd / 2.0}]
+        foreach {xs net} [list [expr {$xo - $dx}] $a [expr {$xo + $dx}] $b] {
+            switch $net {
+                tail { rect m1 [expr {$xs - 0.115}] [expr {$yr1 + $wd - 0.1}] [expr {$xs + 0.115}] $yt; lappend tx $xs }
+                VSS { v1 $xs $ymid; rect m2 [expr {$xs - 0.13}] $ymid [expr {$xs + 0.13}] $yv; v1 $xs $yv }
+                default {
+                    # the pair's drain: up to the latch column's source strip, a via stack on its track
+                    v1 $xs $ymid
+                    set top {}
+                    foreach h {0 1} { foreach pl $::pairline($h) { lassign $pl x nt y; if {abs($x - $xs) < 0.01} { set top $y } } }
+                    if {$top eq {}} { error "sa_sampler: $n's $net strip has no latch strip above it" }
+                    rect m2 [expr {$xs - 0.13}] $ymid [expr {$xs + 0.13}] $top
+                    v2 $xs [ty $net $xs]; dict lappend st $net $xs
+                }
+            }
+        }
+        # gate: pad under the diffusion, via, met2 down to its bar
+        set ygp [expr {$yr1 - 0.6}]
+        rect m1 [expr {$xo - 0.145}] $ygp [expr {$xo + 0.145}] [expr {$yr1 - 0.275}]
+        v1 $xo $ygp
+        rect m2 [expr {$xo - 0.13}] $yb($g) [expr {$xo + 0.13}] $ygp
+        v1 $xo $yb($g)
+        lappend gx($g) $xo
     }
+    rect m1 [expr {[tcl::mathfunc::min {*}$tx] - 0.115}] [expr {$yt - 0.15}] [expr {[tcl::mathfunc::max {*}$tx] + 0.115}] [expr {$yt + 0.15}]
+    # a VSS line (m2) on the centre line from the tail bar up through the nfet row, between the two xn lines:
+    # the xp lines, outside, pass the VSS lines of the tail and the nfet row; this gives xn as much (extraction)
+    rect m2 [expr {$xc - 0.3}] [expr {$yt + 0.4}] [expr {$xc + 0.3}] $ynt
+    v1 $xc $yv
+    # gate bars (m1); CLK's reaches both edges, INP's and INN's a pin stub
+    foreach g {INP INN} {
+        set a [tcl::mathfunc::min {*}$gx($g)]; set b [tcl::mathfunc::max {*}$gx($g)]
+        set a [expr {min($a, 2 * $xc - $b)}]; set b [expr {2 * $xc - $a}]
+        rect m1 [expr {$a - 0.16}] [expr {$yb($g) - 0.15}] [expr {$b + 0.16}] [expr {$yb($g) + 0.15}]
+    }
+    rect m1 0.35 [expr {$yb(CLK) - 0.15}] [expr {$W - 0.35}] [expr {$yb(CLK) + 0.15}]
+    # ---- the m3 tracks: span their via stacks, a twin pair's spans mirrored to one another
+    foreach n [dict keys $st] {
+        set xs [dict get $st $n]
+        dict set span $n [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
+    }
+    dict set span CLK [list 0.5 [expr {$W - 0.5}]]
+    foreach n {CLK} {
+        lassign [dict get $span $n] a b
+        set m [tw $n]
+        if {$m ne $n && [dict exists $span $m]} {
+            lassign [dict get $span $m] c d
+            set a [expr {min($a, 2 * $xc - $d)}]; set b [expr {max($b, 2 * $xc - $c)}]
+        }
+        rect m3 [expr {$a - 0.25}] [expr {$ym($n) - 0.2}] [expr {$b + 0.25}] [expr {$ym($n) + 0.2}]
+    }
+    # the pairs that change places: P on m3 low to xc - 0.9, a met4 bridge to xc + 0.9 high; N on m3 high to
+    # the centre line, down it, low to the right
+    foreach {p n} {an ap Q QB xp xn} {
+        set lo $ym($p); set hi $ym($n)
+        foreach v {p n} {
+            set xl {}; set xr {}
+            foreach x [dict get $st [set $v]] { if {$x < $xc} { lappend xl $x } else { lappend xr $x } }
+            set L($v) [tcl::mathfunc::min {*}$xl]; set R($v) [tcl::mathfunc::max {*}$xr]
+        }
+        set L(p) [expr {min($L(p), 2 * $xc - $R(n))}]; set R(n) [expr {2 * $xc - $L(p)}]
+        set R(p) [expr {max($R(p), 2 * $xc - $L(n))}]; set L(n) [expr {2 * $xc - $R(p)}]
+        rect m3 [expr {$L(p) - 0.25}] [expr {$lo - 0.2}] [expr {$xc - 0.65}] [expr {$lo + 0.2}]
+        rect m3 [expr {$xc + 0.65}] [expr {$hi - 0.2}] [expr {$R(p) + 0.25}] [expr {$hi + 0.2}]
+        v3 [expr {$xc - 0.9}] $lo; v3 [expr {$xc + 0.9}] $hi
+        rect m4 [expr {$xc - 1.1}] [expr {$lo - 0.2}] [expr {$xc + 1.1}] [expr {$lo + 0.2}]
+        rect m4 [expr {$xc + 0.7}] [expr {$lo - 0.2}] [expr {$xc + 1.1}] [expr {$hi + 0.2}]
+        rect m3 [expr {$L(n) - 0.25}] [expr {$hi - 0.2}] [expr {$xc + 0.2}] [expr {$hi + 0.2}]
+        rect m3 [expr {$xc - 0.2}] [expr {$lo - 0.2}] [expr {$xc + 0.2}] [expr {$hi + 0.2}]
+        rect m3 [expr {$xc - 0.2}] [expr {$lo - 0.2}] [expr {$R(n) + 0.25}] [expr {$lo + 0.2}]
+        set ::tr($p) [list $L(p) $R(p)]; set ::tr($n) [list $L(n) $R(n)]
+    }
+    # CLK: the upper track down each edge to the gate bar (m3, via stack on the bar)
+    foreach x [list 0.5 [expr {$W - 0.5}]] {
+        rect m3 [expr {$x - 0.2}] 0 [expr {$x + 0.2}] [expr {$ym(CLK) + 0.2}]
+        v1 $x $yb(CLK); v2 $x $yb(CLK)
+    }
+    # ---- ports, in the schematic's order
+    set a [lindex [lsort -real $gx(INP)] 0]
+    pin INP m1 [expr {$a - 0.16}] [expr {$yb(INP) - 0.15}] [expr {$a + 0.16}] [expr {$yb(INP) + 0.15}]
+    set b [lindex [lsort -real $gx(INN)] end]
+    pin INN m1 [expr {$b - 0.16}] [expr {$yb(INN) - 0.15}] [expr {$b + 0.16}] [expr {$yb(INN) + 0.15}]
+    pin CLK m3 0.3 0 0.7 0.6
+    lassign $::tr(Q) a b
+    pin Q m3 [expr {$a - 0.25}] [expr {$ym(Q) - 0.2}] [expr {$a + 0.35}] [expr {$ym(Q) + 0.2}]
+    lassign $::tr(QB) a b
+    pin QB m3 [expr {$b - 0.35}] [expr {$ym(Q) - 0.2}] [expr {$b + 0.25}] [expr {$ym(Q) + 0.2}]
+    pin VDD m1 0.3 [expr {$yd - 0.3}] 1.5 [expr {$yd + 0.3}]
+    pin VSS m1 0.3 [expr {$yv - 0.3}] 1.5 [expr {$yv + 0.3}]
 }
+# the track height of a net at x: the pairs that change places at the centre line, the others level
+proc ty {net x} {
+    set l [expr {$x < $::xc}]
+    switch $net {
+        an { return [expr {$l ? $::ym(an) : $::ym(ap)}] }
+        ap { return [expr {$l ? $::ym(ap) : $::ym(an)}] }
+        Q  { return [expr {$l ? $::ym(Q) : $::ym(QB)}] }
+        xp { return [expr {$l ? $::ym(xp) : $::ym(xn)}] }
+        xn { return [expr {$l ? $::ym(xn) : $::ym(xp)}] }
+        QB { return [expr {$l ? $::ym(QB) : $::ym(Q)}] }
+    }
+    return $::ym($net)
+}
+# the right half's name of a left-half device (S path -> R path)
+proc mirname {n} {
+    return [string map {XLQ XLB XI2A XI2B XIA XIB XMR3 XMR4 XMR1 XMR2} $n]
+}
+
 
 draw
 select top cell
