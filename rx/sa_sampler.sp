@@ -93,7 +93,12 @@
 *          point follow its neighbours' decisions). The two-inverter isolation is kept: the cell's own nodes
 *          are the same before every clock edge.
 *
-* Current: dynamic only; no static current.
+* Current: dynamic only; no static current. Energy a clock cycle from VDD at 500 MHz (bench tb_sa_sampler,
+*   energy_fj, mean over its pattern, tt, 2026-12-21): 601.3 fJ on the extraction (167.0 uA, build/co/tb_new_tt;
+*   461.0 fJ on the schematic without wires, build/co/tb_newsch_tt), against 240.5 fJ for the former cell
+*   (build/co/tb_base_tt): eight samplers take 1.44 mW more, 0.72 pJ a bit at 2 Gb/s. The same bench's
+*   kickback_mv: 36.1 mV on the extraction against 12.4 mV; resolve20_ps (CLK to Q only, no mismatch) 281.2
+*   ps at tt on the extraction (the former cell 271.7 ps); hyst_mv 0 (within its 1 mV step).
 * Assumes of its neighbours: INP/INN at common mode VDD-0.35..VDD-0.15 V from rx_inbuf, differential up
 *   to +-0.4 V; CLK rail to rail at 500 MHz with edges about 50 ps 20-80 %, from one clk_buf; Q loaded by one
 *   tspc_dff D and 30 um of wire. Each sampler loads rx_inbuf's outputs more than the former cell (the 2.4 um2

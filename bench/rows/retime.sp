@@ -45,6 +45,18 @@ retime: retiming of the data samplers across the data offset (bench retime, no r
 * -26..+19 and -27..+16: the retiming clocks' extra buffer moves the window up by two to four codes. At every
 * corner the upper end is D1's setup (rank A on RCKB, falling D) and the lower end D2's hold (rank B on RCK,
 * against the next decision's fast rising Q).
+* Runs with the matched sampler (8/0.3 input pair, the drawn cell's extraction; 2026-12-21, build/co/rt_new_slow,
+* rt_new_tt, rt_new_fast): offset 0 fails at every corner, D0 deciding cycle 1's +-20 mV bit wrong in both runs
+* (D1 to D3 right), so the bench finds no window (and its figures end in an ngspice error on the hold window it
+* could not measure). Cause: rx_inbuf's output, loaded by the larger pairs, has not crossed zero by D0's
+* instant after the saturated bit (failure note samp-matched-front-settling); the stimulus is kept. Scratch
+* copies of this deck at offset 0 alone (build/co/scr/w_*, rx_inbuf there at twice its current so that D0
+* decides; the former sampler's windows move by at most 1.6 ps with that change), the matched sampler against
+* the former one (3/0.15 pair): D1's setup window 505.6 against 506.5 ps at slow, 635.2 against 620.8 ps at
+* fast; D2's hold window 841.1 against 868.0 ps at slow, 788.8 against 816.2 ps at fast (D3 and D0 alike, within
+* 2 ps): the same small-input Q, a large-input Q 27 ps sooner. On the former boundaries (-833.5 / +433.1 ps
+* at slow, -796.4 / +574.7 ps at fast, the logic's source) that gives about -806 / +432 ps at slow and -769 /
+* +589 ps at fast: an estimate, not this bench's search.
 .include bench/parts/ibias.sp
 .option noinit
 .options method=gear maxord=2 klu
