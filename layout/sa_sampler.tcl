@@ -11,7 +11,7 @@
 #
 # Floorplan (bottom up; mirror-symmetric about the cell's vertical centre line, the P half of the circuit left
 # and its N twin right):
-#   - the gate bars (met1) CLK, INP, INN; the input row: the tail's two fingers (XMT a, b) outside, the input
+#   - the gate bars (met1) CLK, then INP and INN between two VSS shields; the input row: the tail's two fingers (XMT a, b) outside, the input
 #     pair's four fingers ABBA (XM1a XM2a | XM2b XM1b), gate contacts below;
 #   - the tail bar (met1); the xp and xn tracks (met3); the VSS rail (met1) over a ptap strip;
 #   - one row of columns, each an nfet under a pfet (nfet gate contact on top, pfet's below, one met1 gate strip
@@ -107,8 +107,10 @@ proc draw {} {
     set X {}
     for {set k 0} {$k < $ncol} {incr k} { lappend X [expr {$x0 + $k * $P}] }
     # ---- y, bottom up
-    set yb(CLK) 0.7; set yb(INP) 1.3; set yb(INN) 1.9      ;# gate bars under the input row (m1)
-    set yr1 3.2                                            ;# input row: diffusion bottom
+    # gate bars under the input row (m1): INP and INN between two VSS shields, so that each has one shield
+    # and its twin beside it (CLK's bar below the lower shield)
+    set yb(CLK) 0.5; set ysh1 1.1; set yb(INP) 1.7; set yb(INN) 2.3; set ysh2 2.9
+    set yr1 4.4                                            ;# input row: diffusion bottom
     set yt [expr {$yr1 + [w MT 2] + 0.6}]                  ;# tail bar (m1)
     set ym(xp) [expr {$yt + 0.9}]; set ym(xn) [expr {$yt + 1.8}]   ;# xp, xn tracks (m3)
     set yv [expr {$yt + 2.7}]                              ;# VSS rail (m1, 0.6) with its ptap
@@ -300,12 +302,18 @@ proc draw {} {
     rect m2 [expr {$xc - 0.3}] [expr {$yt + 0.4}] [expr {$xc + 0.3}] $ynt
     v1 $xc $yv
     # gate bars (m1); CLK's reaches both edges, INP's and INN's a pin stub
+    # INP's fingers are the outer ones (ABBA): INN's bar is drawn as long, so that both inputs carry the same
+    set a [tcl::mathfunc::min {*}$gx(INP) {*}$gx(INN)]; set a [expr {min($a, 2 * $xc - [tcl::mathfunc::max {*}$gx(INP) {*}$gx(INN)])}]
+    set b [expr {2 * $xc - $a}]
     foreach g {INP INN} {
-        set a [tcl::mathfunc::min {*}$gx($g)]; set b [tcl::mathfunc::max {*}$gx($g)]
-        set a [expr {min($a, 2 * $xc - $b)}]; set b [expr {2 * $xc - $a}]
         rect m1 [expr {$a - 0.16}] [expr {$yb($g) - 0.15}] [expr {$b + 0.16}] [expr {$yb($g) + 0.15}]
     }
     rect m1 0.35 [expr {$yb(CLK) - 0.15}] [expr {$W - 0.35}] [expr {$yb(CLK) + 0.15}]
+    foreach y [list $ysh1 $ysh2] { rect m1 0.9 [expr {$y - 0.15}] [expr {$W - 0.9}] [expr {$y + 0.15}] }
+    foreach x [list 1.2 [expr {$W - 1.2}]] {
+        rect m2 [expr {$x - 0.13}] $ysh1 [expr {$x + 0.13}] $yv
+        v1 $x $ysh1; v1 $x $ysh2; v1 $x $yv
+    }
     # ---- the m3 tracks: span their via stacks, a twin pair's spans mirrored to one another
     foreach n [dict keys $st] {
         set xs [dict get $st $n]

@@ -92,8 +92,10 @@
 *  1.5 ps / 0.5 ps put it at +0.35 ps (tt); read the noise figure as +-1 %.
 *  The noise analysis runs at 25 points a decade (on the spectrum of 100 a decade at tt, the integral moved
 *  by under 0.01 %; 20 a decade, whose points alias the sinc's lobes, by 0.25 %).
-*  Checks: the contributions of the tail switch XMT (fully on while CLK is high, the kit's .noise trap) and
-*  of XM1..XM6 must be numbers >= 0; noise_parts_ok = 1 says they are. Any failed check prints
+*  Checks: the integrated output and input noise must be positive numbers; noise_parts_ok = 1 says they are
+*  (a device's contribution that is not a number, the kit's .noise trap for the tail switch fully on while
+*  CLK is high, makes them none). The contributions of XMT and XM1..XM6 one by one are no longer read: the
+*  drawn sampler's extraction, which the bench simulates, numbers its devices (X0, X1 ...) (2026-12-21). Any failed check prints
 *  noise_uv_rms = failed. KLU is off (the linear solver is SPARSE, the log says so): KLU breaks .noise.
 .option sparse noinit
 
@@ -312,25 +314,15 @@ set ipair = $&ipair
 destroy all
 * ---- the noise analysis (25 points a decade, 1 kHz to 1 THz)
 noise v(xnz.an, xnz.ap) vnp dec 25 1e3 1e12 1
-* integrated contributions of the tail switch and the StrongARM's devices: numbers >= 0
+* the integrated output and input noise: positive numbers (a device's contribution that is not a number makes
+* them none); the drawn sampler's extraction numbers its devices (X0, X1 ...), so they are not named one by one
 setplot noise2
-let c1 = onoise_total.m.xnz.xmt.msky130_fd_pr__nfet_01v8
-let c2 = onoise_total.m.xnz.xm1.msky130_fd_pr__nfet_01v8
-let c3 = onoise_total.m.xnz.xm2.msky130_fd_pr__nfet_01v8
-let c4 = onoise_total.m.xnz.xm3.msky130_fd_pr__nfet_01v8
-let c5 = onoise_total.m.xnz.xm4.msky130_fd_pr__nfet_01v8
-let c6 = onoise_total.m.xnz.xm5.msky130_fd_pr__pfet_01v8
-let c7 = onoise_total.m.xnz.xm6.msky130_fd_pr__pfet_01v8
-let pk = (c1 ge 0)*(c2 ge 0)*(c3 ge 0)*(c4 ge 0)*(c5 ge 0)*(c6 ge 0)*(c7 ge 0)*(onoise_total gt 0)
+let pk = (onoise_total gt 0)*(inoise_total gt 0)
 set parts = $&pk
 if $parts = 0
   set ok = 0
-  echo "a device's noise contribution is negative or not a number"
+  echo "the integrated noise is not a positive number"
 end
-let xs = c1*c1/(onoise_total*onoise_total)
-set xshare = $&xs
-let ps = (c2*c2 + c3*c3)/(onoise_total*onoise_total)
-set pshare = $&ps
 setplot noise1
 let f = frequency
 let s = inoise_spectrum*inoise_spectrum
@@ -366,11 +358,9 @@ let vx_v = $vxc
 let van_v = $vac
 let ipair_ua = $ipair
 let noise_parts_ok = $parts
-let noise_xmt_share = $xshare
-let noise_pair_share = $pshare
 let nu = sqrt(var)*1e6
 print cm_v vx_v van_v ipair_ua teff_ps enbw_ghz isf_centre_ps isf_peak_ps isf_edge_share isf_linearity isf_flat_ratio
-print density_nv_1ghz f1g_hz noise_white_uv_rms noise_flicker_share noise_xmt_share noise_pair_share noise_parts_ok
+print density_nv_1ghz f1g_hz noise_white_uv_rms noise_flicker_share noise_parts_ok
 if $ok = 1
   let noise_uv_rms = nu
   print noise_uv_rms

@@ -1,0 +1,18 @@
+# samp-noise-deck-drawn: the sampler noise deck does not run on the matched or the drawn sampler
+
+- Seen: bench sampler_noise at tt (2026-12-21). On the drawn sampler's extraction: first "RHS
+  onoise_total.m.xnz.xmt.msky130_fd_pr__nfet_01v8 invalid" (build/co/model_tt, the model bench stopped
+  there); with the per-device contributions no longer read (the extraction numbers its devices X0, X1 ...),
+  noise_uv_rms = failed: "the impulse scan does not hold the window: |h| at its ends is 0.112 of the peak"
+  and "the impulse response is not linear: ratio 0.339", isf_centre_ps -540.9, vx_v 1.8
+  (build/co/noise2_tt; an earlier drawing, build/co/noise_tt: 0.021 and 0.346). On the matched schematic
+  (--schematic, build/co/noise_sch_tt): "the precharge stretch is not flat", isf_flat_ratio 2.40 (the
+  window itself held: isf_edge_share 5.3e-4, isf_linearity 1.000).
+- Cause: the deck puts both inputs at the same common mode and reads h from 20 uV pulses about that point:
+  it assumes the cell's trip point at 0 V, true of a symmetric schematic. The extraction's residual
+  asymmetry (bench sampler's trip points average +2.28 mV, build/co/sFx_slow) leaves the latch deciding at
+  zero input, so the pulses' effect is not small-signal. The schematic's failure is the flat-stretch check:
+  h there is about 1e-5 of its peak, a ratio of two numerical residues (the deck's own comment).
+- Fix: not done. The deck should search the cell's own trip point first (as bench sampler does) and read h
+  and the noise there; the flat-stretch check wants a floor relative to the peak rather than a ratio.
+  Until then the model bench and the lane (its first step) fail at this deck.
