@@ -92,6 +92,9 @@
 *  1.5 ps / 0.5 ps put it at +0.35 ps (tt); read the noise figure as +-1 %.
 *  The noise analysis runs at 25 points a decade (on the spectrum of 100 a decade at tt, the integral moved
 *  by under 0.01 %; 20 a decade, whose points alias the sinc's lobes, by 0.25 %).
+*  The pulses, the bias point and the noise input sit at the cell's own trip point (trip_offset_uv, INP's
+*  DC offset against INN, by a 16-step bisection over +-20 mV before the window's runs; 0 for a symmetric
+*  schematic, +2.07 mV on the drawn cell's extraction at tt, 2026-12-21).
 *  Checks: the integrated output and input noise must be positive numbers; noise_parts_ok = 1 says they are
 *  (a device's contribution that is not a number, the kit's .noise trap for the tail switch fully on while
 *  CLK is high, makes them none). The contributions of XMT and XM1..XM6 one by one are no longer read: the
@@ -179,6 +182,34 @@ set tobs = $&tobs
 let tend = tobs + 20e-12
 set tend = $&tend
 destroy all
+* ---- the cell's own trip point: a bisection on INP's DC offset against INN (16 steps over +-20 mV, 0.6 uV),
+* read by the sign of AN - AP at the observation instant (AN falls when INP is above the trip point); the
+* window and the noise are taken about it (a drawn cell's residual asymmetry moves it off 0 V)
+set vlo = -0.02
+set vhi = 0.02
+let nb = 0
+while nb < 16
+  let vm = ($vlo + $vhi)/2
+  set vm = $&vm
+  alter @vimp[pulse] = [ $vm $vm 0.45e-09 2e-12 2e-12 2e-12 1e-06 ]
+  tran 1p $tend 0 2p
+  let yb = v(xt.an) - v(xt.ap)
+  meas tran ytr FIND yb AT=$tobs > /dev/null
+  if ytr > 0
+    set vlo = $vm
+  else
+    set vhi = $vm
+  end
+  destroy all
+  let nb = nb + 1
+end
+let vt = ($vlo + $vhi)/2
+set vtrip = $&vt
+if abs($vtrip) > 0.0199
+  set ok = 0
+  echo "no trip point within +-20 mV"
+end
+alter @vimp[pulse] = [ $vtrip $vtrip 0.45e-09 2e-12 2e-12 2e-12 1e-06 ]
 tran 1p $tend 0 2p
 let yb = v(xt.an) - v(xt.ap)
 meas tran ybase FIND yb AT=$tobs > /dev/null
@@ -189,6 +220,8 @@ destroy all
 set amp = 2e-5
 let area = $amp*4e-12
 set area = $&area
+let va = $vtrip + $amp
+set vpa = $&va
 set s0 = 0
 set s1 = 0
 set s2 = 0
@@ -225,7 +258,7 @@ while k < 53
     set ok = 0
     echo "the CLK edge comes too early for the scan: the pulse at tau = $&tau would start at $td s"
   end
-  alter @vimp[pulse] = [ 0 $amp $td 2e-12 2e-12 2e-12 1e-06 ]
+  alter @vimp[pulse] = [ $vtrip $vpa $td 2e-12 2e-12 2e-12 1e-06 ]
   tran 1p $tend 0 2p
   let yy = v(xt.an) - v(xt.ap)
   meas tran yk FIND yy AT=$tobs > /dev/null
@@ -257,7 +290,9 @@ let td = $tck + $tmax - 3e-12
 set td = $&td
 let amp2 = 2*$amp
 set amp2 = $&amp2
-alter @vimp[pulse] = [ 0 $amp2 $td 2e-12 2e-12 2e-12 1e-06 ]
+let va2 = $vtrip + $amp2
+set vpa2 = $&va2
+alter @vimp[pulse] = [ $vtrip $vpa2 $td 2e-12 2e-12 2e-12 1e-06 ]
 tran 1p $tend 0 2p
 let yy = v(xt.an) - v(xt.ap)
 meas tran yk FIND yy AT=$tobs > /dev/null
@@ -289,7 +324,7 @@ if abs($flat - 1) > 0.1
 end
 * ---- the bias point: XP/XN and AN/AP common mode of the zero-input run at the window's centroid (this run at
 * 1 ps / 0.5 ps, its own CLK edge)
-alter @vimp[pulse] = [ 0 0 0.45e-09 2e-12 2e-12 2e-12 1e-06 ]
+alter @vimp[pulse] = [ $vtrip $vtrip 0.45e-09 2e-12 2e-12 2e-12 1e-06 ]
 tran 0.5p $tend 0 1p
 meas tran tckb WHEN v(clkt)=$vh RISE=1 > /dev/null
 let tc = tckb + $tcen
@@ -313,6 +348,8 @@ let ipair = -(i(vxh))*1e6
 set ipair = $&ipair
 destroy all
 * ---- the noise analysis (25 points a decade, 1 kHz to 1 THz)
+let vnpd = $cm + $vtrip
+alter vnp dc = $&vnpd
 noise v(xnz.an, xnz.ap) vnp dec 25 1e3 1e12 1
 * the integrated output and input noise: positive numbers (a device's contribution that is not a number makes
 * them none); the drawn sampler's extraction numbers its devices (X0, X1 ...), so they are not named one by one
@@ -359,6 +396,8 @@ let van_v = $vac
 let ipair_ua = $ipair
 let noise_parts_ok = $parts
 let nu = sqrt(var)*1e6
+let trip_offset_uv = $vtrip*1e6
+print trip_offset_uv
 print cm_v vx_v van_v ipair_ua teff_ps enbw_ghz isf_centre_ps isf_peak_ps isf_edge_share isf_linearity isf_flat_ratio
 print density_nv_1ghz f1g_hz noise_white_uv_rms noise_flicker_share noise_parts_ok
 if $ok = 1

@@ -13,6 +13,12 @@
   asymmetry (bench sampler's trip points average +2.28 mV, build/co/sFx_slow) leaves the latch deciding at
   zero input, so the pulses' effect is not small-signal. The schematic's failure is the flat-stretch check:
   h there is about 1e-5 of its peak, a ratio of two numerical residues (the deck's own comment).
-- Fix: not done. The deck should search the cell's own trip point first (as bench sampler does) and read h
-  and the noise there; the flat-stretch check wants a floor relative to the peak rather than a ratio.
+- Tried: the deck now searches the cell's own trip point first (a bisection on INP's DC offset, 16 steps over
+  +-20 mV) and reads the window and the noise about it: on the extraction it finds +2.07 mV
+  (trip_offset_uv 2070), but the window still is not held (|h| at the scan's ends 0.208 of the peak,
+  linearity 0.698, isf_centre_ps -531, build/co/noise3_tt): the drawn cell answers to its input through
+  the whole precharge phase, where the schematic's h is about 1e-5 of its peak. Which wire does it (the
+  floating tail node, or the inputs' coupling to XP/XN) is not found.
+- Fix: not done. The flat-stretch check wants a floor relative to the peak rather than a ratio; the drawn
+  cell's sensitivity during precharge wants its cause found (it would be a memory of the previous bit).
   Until then the model bench and the lane (its first step) fail at this deck.
