@@ -18,7 +18,11 @@
   (trip_offset_uv 2070), but the window still is not held (|h| at the scan's ends 0.208 of the peak,
   linearity 0.698, isf_centre_ps -531, build/co/noise3_tt): the drawn cell answers to its input through
   the whole precharge phase, where the schematic's h is about 1e-5 of its peak. Which wire does it (the
-  floating tail node, or the inputs' coupling to XP/XN) is not found.
+  floating tail node, or the inputs' coupling to XP/XN) is not found. Against a real memory: tb_sa_sampler
+  on the same extraction decides +-2 and +-5 mV right after a -+200 mV cycle whose input changes 0.7 ns
+  before the edge (wrong_small 0, build/co/tb_new_tt), which a fifth of the peak's sensitivity over the
+  precharge would not allow; the flat stretch's offset of the null pulse's breakpoints (the deck's comment)
+  is the likelier cause, larger on the extracted netlist.
 - Fix: not done. The flat-stretch check wants a floor relative to the peak rather than a ratio; the drawn
   cell's sensitivity during precharge wants its cause found (it would be a memory of the previous bit).
   Until then the model bench and the lane (its first step) fail at this deck.
