@@ -79,11 +79,15 @@
 * Figures, bench sampler at slow, 16 mismatch samples (row sampler_resolve: 20 mV beyond the trip point, CLK
 * to the later of Q and QB at VDD/2). The offset sigma is the sample standard deviation (n - 1) of the 16
 * trip_mv, each the mean of that sample's trip points after a decision 0 and after a decision 1, at the pins.
-*   extracted, the present cell (2026-12-21, build/co/sFx_slow): offset sigma 5.17 mV (mean +2.28 mV, -3.84
-*          to +14.29 mV), against 16.6 mV for the former cell (schematic, build/co/new_slow16b); resolve_ps
-*          371.5 to 384.6 ps (at most 400; the project's aim of 360 is missed by 24.6 ps; the former cell on
-*          its schematic 365.9 to 375.1 ps); runt_mv 83.6 to 102.0 mV (at most 171); kickback_mv 4.2 to
-*          5.8 mV; hyst_mv -2.56 to +0.06 mV (aim +-1 mV, missed; the former cell -0.36 to +0.25 mV).
+*   extracted, the present cell (2026-12-21, build/co/sGx_slow): offset sigma 7.11 mV (mean +0.84 mV, -13.79
+*          to +9.85 mV), against 16.6 mV for the former cell (schematic, build/co/new_slow16b); resolve_ps
+*          368.0 to 384.2 ps (at most 400; the project's aim of 360 is missed by 24.2 ps; the former cell on
+*          its schematic 365.9 to 375.1 ps); runt_mv 83.9 to 155.3 mV (at most 171; two samples near 155 mV,
+*          held trials 0.1 mV from the trip point, the others at most 88 mV); kickback_mv 3.4 to 5.3 mV;
+*          hyst_mv -2.58 to +1.51 mV (aim +-1 mV, missed, six samples within it; the former cell -0.36 to
+*          +0.25 mV). The drawing before the input bars' shields (build/co/sFx_slow; its extraction numbers
+*          the devices in another order, so the mismatch samples are other draws): sigma 5.17 mV, resolve
+*          371.5 to 384.6 ps, runt 83.6 to 102.0 mV, hyst -2.56 to +0.06 mV.
 *   schematic, the first matched sizes (8/0.3, 8/0.15 XM3/4, 10/0.15 tail, first inverters 2/3.75, second
 *          0.7/3, NAND pull-ups 4, series nfets 2.5; no wire loads; build/co/sC_slow): sigma 6.27 mV,
 *          resolve 314.1 to 333.4 ps, runt 90.9 to 95.9 mV, hyst -8.53 to +3.15 mV. Their extraction on an
@@ -94,7 +98,8 @@
 *          are the same before every clock edge.
 *
 * Current: dynamic only; no static current. Energy a clock cycle from VDD at 500 MHz (bench tb_sa_sampler,
-*   energy_fj, mean over its pattern, tt, 2026-12-21): 601.3 fJ on the extraction (167.0 uA, build/co/tb_new_tt;
+*   energy_fj, mean over its pattern, tt, 2026-12-21): 601.3 fJ on the extraction of the drawing before the
+*   input bars' shields (167.0 uA, build/co/tb_new_tt;
 *   461.0 fJ on the schematic without wires, build/co/tb_newsch_tt), against 240.5 fJ for the former cell
 *   (build/co/tb_base_tt): eight samplers take 1.44 mW more, 0.72 pJ a bit at 2 Gb/s. The same bench's
 *   kickback_mv: 36.1 mV on the extraction against 12.4 mV; resolve20_ps (CLK to Q only, no mismatch) 281.2

@@ -45,7 +45,8 @@ retime: retiming of the data samplers across the data offset (bench retime, no r
 * -26..+19 and -27..+16: the retiming clocks' extra buffer moves the window up by two to four codes. At every
 * corner the upper end is D1's setup (rank A on RCKB, falling D) and the lower end D2's hold (rank B on RCK,
 * against the next decision's fast rising Q).
-* Runs with the matched sampler (8/0.3 input pair, the drawn cell's extraction; 2026-12-21, build/co/rt_new_slow,
+* Runs with the matched sampler (8/0.3 input pair, the extraction of its drawing before the input bars'
+* shields; 2026-12-21, build/co/rt_new_slow,
 * rt_new_tt, rt_new_fast): offset 0 fails at every corner, D0 deciding cycle 1's +-20 mV bit wrong in both runs
 * (D1 to D3 right), so the bench finds no window (and its figures end in an ngspice error on the hold window it
 * could not measure). Cause: rx_inbuf's output, loaded by the larger pairs, has not crossed zero by D0's

@@ -10,6 +10,7 @@
   build/co/scr/h10): sample 10's hyst_mv -3.79 mV against -8.53 mV (trip_up -2.35 to +2.28 mV, trip_dn
   6.18 to 6.07 mV); (4) the drawn cell as it stands (extracted, the sizes re-chosen on the extraction,
   3/0.15 XM5/6, build/co/sFx_slow): -2.56 to +0.06 mV, nine of the 16 samples within +-1 mV.
+  The present drawing (INP/INN bars between shields, build/co/sGx_slow): -2.58 to +1.51 mV, six within +-1 mV.
 - Cause: not the cell's own memory (the two-inverter isolation keeps its nodes the same before every edge);
   the other samplers on the shared input nets (failure note samp-neighbour-history). The 8/0.3 pair's
   larger gate and overlap charge makes each sampler's decision-dependent kick on the inputs larger, and
