@@ -16,25 +16,36 @@
 *    noise input source Vnp, INN on Vnn, both at cm_v.
 *
 * Method:
-*  1. Integration window, from the input's impulse sensitivity (XT, transients): a 20 uV differential pulse
-*     of 4 ps area-width (2 ps edges, 2 ps top) is put on INP at tau from CLK's 50 % rise at the pin, and
-*     h(tau) = the change it causes in AN - AP 200 ps after the edge (in regeneration, where a decision
-*     is formed), against a run with no pulse, per volt-second of pulse. tau runs over the whole precharge
+*  1. Integration window, from the input's impulse sensitivity (XT, transients): a pulse of +20 uV and one
+*     of -20 uV, each of 4 ps area-width (2 ps edges, 2 ps top), are put on INP at tau from CLK's 50 % rise
+*     at the pin, about the trip point (below), in two runs with the same breakpoints, and h(tau) = the
+*     difference they make in AN - AP 200 ps after the edge (in regeneration, where a decision is formed),
+*     per volt-second of pulse: h = (y(+) - y(-)) / (2 * 20 uV * 4 ps). tau runs over the whole precharge
 *     phase before the edge and the evaluation, -1120 .. +198 ps, on a grid as fine as h's shape needs; 53
-*     runs, each weighted by its step:
-*       -1120 .. -320 ps (1 run, at -420 ps): h is flat there at about 1e-5 of its peak, so one run at the
-*         stretch's late end stands for all of it (weight 800 ps, at its mean tau of -720 ps for the
-*         centroid). The four runs at -1020 .. -420 ps in 200 ps steps that this replaced read h within
-*         1.0 % (tt) and 0.3 % (slow) of each other; from the one run at -420 ps teff moves by under 0.003 %
-*         and the centroid by -0.001 ps (tt) and +0.009 ps (slow) (build/co/sn_e_tt and sn_e_slow, hand
-*         runs, schematic). isf_flat_ratio, h at -380 ps against -420 ps, shows that the stretch is still
-*         flat at its end (1.02 at tt, 1.00 at slow); over 10 % apart fails. This flat stretch is no memory
-*         of the sampler's: it is an offset of about 10 nV in AN - AP (under ngspice's vntol) between the
-*         runs with a pulse and the run without, from the breakpoints of that run's null pulse 0.2 ns after
-*         CLK's source falls (84 ps before the edge at tt); with them after the observation instant h there
-*         reads about 1e-7 of the peak, and every h moves by the same constant (the failure note on the flat
-*         tail of the sampler noise window). The null pulse keeps that place here, so that the figures stay
-*         the former deck's;
+*     points, each weighted by its step:
+*       -1120 .. -320 ps (1 point, at -420 ps): h is near zero there (5.6e-7 of its peak on the matched
+*         schematic at tt, 1.2e-4 on the drawn cell's extraction), so one point at the stretch's late end
+*         stands for all of it (weight 800 ps, at its mean tau of -720 ps for the centroid). The four runs
+*         at -1020 .. -420 ps in 200 ps steps that this replaced read h within 1.0 % (tt) and 0.3 % (slow)
+*         of each other (build/co/sn_e_tt and sn_e_slow, hand runs, the former cell's schematic).
+*         isf_flat_share bounds what the one point can miss: the larger |h| of -420 and -380 ps over all
+*         800 ps, against the window's integral; over 1 % fails (teff could then move by 2 % and
+*         noise_uv_rms by 1 %: the stretch would want more points). Before the edge the cell's sensitivity
+*         falls off with the distance from it, and it keeps no memory of an earlier input: a differential
+*         +-100 mV held until 600 / 300 / 150 ps before a second CLK edge (one evaluation and a whole
+*         precharge before it) moved the trip point by -+19 uV / 0.29 mV / 1.57 mV on the extraction and
+*         -+0.9 uV / 42 uV / 0.70 mV on the schematic (tt, hand runs of this deck's circuit, build/scr/e3_x
+*         and e3_s, 2026-12-21).
+*         Why two runs a point: a run with a pulse and a run with none, whose breakpoints lie elsewhere,
+*         differ by a numerical residue in AN - AP that the latch's regeneration amplifies like a signal.
+*         The former deck took every h against one run with a null pulse about 0.1 ns before the edge: on
+*         the drawn cell's extraction at tt a null pulse at another place moved AN - AP by up to 1.7e-4 V
+*         against that run, 1.5 times the 20 uV pulse's effect at the window's peak (1.13e-4 V), so that h
+*         over the precharge read 0.21 of the peak (the pulse's own effect there, +-20 uV at -420 ps, is
+*         -+1.3e-8 V) and the linearity 0.70 (1.000 against a null pulse at the peak pulse's own place);
+*         on the matched schematic the residue was some 4e-6 of the peak, and its ratio at -380 and -420 ps
+*         read 1.14 (build/scr/e1_x and e1_s, hand runs; bench sampler_noise, build/co/nz_x_tt and
+*         nz_s_tt; 2026-12-21). The central difference cancels the residue and the response's even part;
 *       -380 .. -60 ps in 40 ps steps (9): h rises through 1e-4 .. 1e-2 of its peak as the precharge ends
 *         (80 ps steps here moved teff by 1.3 % at tt);
 *       -38 .. -14 ps in 8 ps steps (4), then -6 .. +90 ps in 4 ps steps (25): the window's main lobe, which
@@ -44,10 +55,10 @@
 *     gave teff within 0.06 % and the centroid within 0.01 ps.
 *     Timing: CLK's source falls at 0.25 ns (0.8 ns in the former deck), so that CLK's edge at the pin
 *     comes some 0.53 ns (tt) after the start and the earliest pulse (-420 ps) starts about 0.1 ns into the
-*     run, from the operating point (precharge, the latches decided); the null pulse of the runs without a
-*     pulse sits 0.2 ns after the source's fall, as before. Each run ends 20 ps after the observation instant
-*     (the first, which finds the edge, at 1 ns), and the zero-input run against which each h is taken has
-*     the same settings. Against the former deck (56 runs to 1.45 ns, the edge at 1.08 ns at tt;
+*     run, from the operating point (precharge, the latches decided); the runs without a pulse (the trip
+*     point's bisection and the bias point's run) hold a null pulse 0.2 ns after the source's fall, as
+*     before. Each run ends 20 ps after the observation instant (the first, which finds the edge, at 1 ns).
+*     Against the deck before that (56 runs to 1.45 ns, the edge at 1.08 ns at tt;
 *     build/co/sn_p_tt and sn_p_slow, hand runs, schematic): teff -0.009 % (tt) and -0.001 % (slow), the
 *     centroid +0.011 and +0.008 ps, noise_uv_rms +0.08 % and +0.001 %, at 52 % (tt) and 55 % (slow) of its
 *     time points and 58 % and 68 % of its CPU time (the two decks side by side on a loaded machine:
@@ -61,8 +72,8 @@
 *     ENBW = integral(h^2) / (2 * integral(h)^2) = 1 / (2 * teff) (Parseval; teff_ps is the equivalent boxcar).
 *     isf_centre_ps, the centroid of h, is the sampling instant (compare the sampler bench's aperture_ps),
 *     isf_peak_ps where |h| peaks; isf_edge_share (|h| at either end of the scan against its peak) shows that
-*     the scan holds the window; isf_linearity (twice the pulse at the peak: ratio of responses / 2) that h is
-*     linear in the input (at fast a 0.1 mV pulse gave 0.944: the latch, quicker there, already compresses
+*     the scan holds the window; isf_linearity (the central difference of +-40 uV at the peak against that of
+*     +-20 uV, / 2; the response's odd part, as h reads it) that h is linear in the input (at fast a 0.1 mV pulse gave 0.944: the latch, quicker there, already compresses
 *     it 300 ps after the edge; 20 uV gave 0.988 at fast with the former cell). With the sampler's faster
 *     latch (XM5/6 and XM3/4 4/0.15) 20 uV read 300 ps after the edge gave 0.518 at fast, and 1 uV 0.860;
 *     read 200 ps after it, 20 uV gives 0.991 at fast, and at tt and slow teff within 0.1 % and
@@ -209,27 +220,23 @@ if abs($vtrip) > 0.0199
   set ok = 0
   echo "no trip point within +-20 mV"
 end
-alter @vimp[pulse] = [ $vtrip $vtrip 0.45e-09 2e-12 2e-12 2e-12 1e-06 ]
-tran 1p $tend 0 2p
-let yb = v(xt.an) - v(xt.ap)
-meas tran ybase FIND yb AT=$tobs > /dev/null
-set ybase = $&ybase
-destroy all
-* ---- impulse sensitivity: tau = -1120 .. +198 ps on the grid of the header (53 runs); each point weighs its
-* step (the first, at -420 ps, the flat stretch's 800 ps at its mean tau, -720 ps)
+* ---- impulse sensitivity: tau = -1120 .. +198 ps on the grid of the header (53 points); each point weighs its
+* step (the first, at -420 ps, the flat stretch's 800 ps at its mean tau, -720 ps). h at each point is the
+* central difference of two runs with the same breakpoints, pulses of +amp and -amp about the trip point:
+* h = (y(+amp) - y(-amp)) / (2 area). Each run is a block "run: ... end run" that leaves yk, AN - AP at the
+* observation instant for a pulse to vtop at td (1e99 if the run gave none), as a vector of the const plot
+* (full precision; a variable keeps 6 digits)
 set amp = 2e-5
 let area = $amp*4e-12
-set area = $&area
-let va = $vtrip + $amp
-set vpa = $&va
-set s0 = 0
-set s1 = 0
-set s2 = 0
-set hmax = 0
-set tmax = 0
-set hfirst = 0
-set hlast = 0
-set hflat = 0
+let s0 = 0
+let s1 = 0
+let s2 = 0
+let hmax = 0
+let tmax = 0
+let hfirst = 0
+let hlast = 0
+let hflat = 0
+let ynone = 0
 let k = 0
 while k < 53
   let tau = 94e-12 + (k - 39)*8e-12
@@ -258,54 +265,110 @@ while k < 53
     set ok = 0
     echo "the CLK edge comes too early for the scan: the pulse at tau = $&tau would start at $td s"
   end
-  alter @vimp[pulse] = [ $vtrip $vpa $td 2e-12 2e-12 2e-12 1e-06 ]
+  let vt = $vtrip + $amp
+  set vtop = $&vt
+* run: yk for a pulse to vtop at td
+  alter @vimp[pulse] = [ $vtrip $vtop $td 2e-12 2e-12 2e-12 1e-06 ]
   tran 1p $tend 0 2p
   let yy = v(xt.an) - v(xt.ap)
+  let yk = 1e99
   meas tran yk FIND yy AT=$tobs > /dev/null
-  let h = (yk - $ybase)/$area
-  let s0n = $s0 + h*wt
-  set s0 = $&s0n
-  let s1n = $s1 + h*tauc*wt
-  set s1 = $&s1n
-  let s2n = $s2 + h*h*wt
-  set s2 = $&s2n
-  if abs(h) > abs($hmax)
-    set hmax = $&h
-    set tmax = $&tau
+  set pl = $curplot
+  setplot const
+  let yk = {$pl}.yk
+  destroy all
+* end run
+  let yp = yk
+  let vt = $vtrip - $amp
+  set vtop = $&vt
+* run: yk for a pulse to vtop at td
+  alter @vimp[pulse] = [ $vtrip $vtop $td 2e-12 2e-12 2e-12 1e-06 ]
+  tran 1p $tend 0 2p
+  let yy = v(xt.an) - v(xt.ap)
+  let yk = 1e99
+  meas tran yk FIND yy AT=$tobs > /dev/null
+  set pl = $curplot
+  setplot const
+  let yk = {$pl}.yk
+  destroy all
+* end run
+  let ym = yk
+  if abs(yp) > 1e90
+    let ynone = 1
+  end
+  if abs(ym) > 1e90
+    let ynone = 1
+  end
+  let h = (yp - ym)/(2*area)
+  let s0 = s0 + h*wt
+  let s1 = s1 + h*tauc*wt
+  let s2 = s2 + h*h*wt
+  if abs(h) > abs(hmax)
+    let hmax = h
+    let tmax = tau
   end
   if k = 0
-    set hfirst = $&h
+    let hfirst = h
   end
   if k = 1
-    set hflat = $&h
+    let hflat = h
   end
   if k = 52
-    set hlast = $&h
+    let hlast = h
   end
-  destroy all
   let k = k + 1
 end
-* linearity: twice the pulse at the peak
-let td = $tck + $tmax - 3e-12
+set tmax = $&tmax
+* linearity: twice the pulse at the peak, central difference as above
+let td = $tck + tmax - 3e-12
 set td = $&td
-let amp2 = 2*$amp
-set amp2 = $&amp2
-let va2 = $vtrip + $amp2
-set vpa2 = $&va2
-alter @vimp[pulse] = [ $vtrip $vpa2 $td 2e-12 2e-12 2e-12 1e-06 ]
+let vt = $vtrip + 2*$amp
+set vtop = $&vt
+* run: yk for a pulse to vtop at td
+alter @vimp[pulse] = [ $vtrip $vtop $td 2e-12 2e-12 2e-12 1e-06 ]
 tran 1p $tend 0 2p
 let yy = v(xt.an) - v(xt.ap)
+let yk = 1e99
 meas tran yk FIND yy AT=$tobs > /dev/null
-let lin = (yk - $ybase)/(2*$area*$hmax)
-set lin = $&lin
+set pl = $curplot
+setplot const
+let yk = {$pl}.yk
 destroy all
-* window figures
-let teff = $s0*$s0/$s2
+* end run
+let y2p = yk
+let vt = $vtrip - 2*$amp
+set vtop = $&vt
+* run: yk for a pulse to vtop at td
+alter @vimp[pulse] = [ $vtrip $vtop $td 2e-12 2e-12 2e-12 1e-06 ]
+tran 1p $tend 0 2p
+let yy = v(xt.an) - v(xt.ap)
+let yk = 1e99
+meas tran yk FIND yy AT=$tobs > /dev/null
+set pl = $curplot
+setplot const
+let yk = {$pl}.yk
+destroy all
+* end run
+let y2m = yk
+if abs(y2p) > 1e90
+  let ynone = 1
+end
+if abs(y2m) > 1e90
+  let ynone = 1
+end
+let lin = (y2p - y2m)/(4*area*hmax)
+set lin = $&lin
+* window figures and checks
+if ynone = 1
+  set ok = 0
+  echo "a run of the impulse scan gave no response at the observation instant"
+end
+let teff = s0*s0/s2
 set teff = $&teff
-let tcen = $s1/$s0
+let tcen = s1/s0
 set tcen = $&tcen
-let e1 = abs($hfirst/$hmax)
-let e2 = abs($hlast/$hmax)
+let e1 = abs(hfirst/hmax)
+let e2 = abs(hlast/hmax)
 let eshare = (e1 + e2 + abs(e1 - e2))/2
 set eshare = $&eshare
 if $eshare > 0.02
@@ -316,12 +379,19 @@ if abs($lin - 1) > 0.05
   set ok = 0
   echo "the impulse response is not linear: ratio $lin"
 end
-let flat = $hflat/$hfirst
-set flat = $&flat
-if abs($flat - 1) > 0.1
+* the precharge stretch (-1120 .. -320 ps, one run at -420 ps weighing 800 ps): at most the larger |h| of its
+* late end (-420 and -380 ps) over all of it, against the window's integral; over 1 % fails (teff could move
+* by 2 %, noise_uv_rms by 1 %: the stretch would want more runs)
+let f1 = abs(hfirst)
+let f2 = abs(hflat)
+let fm = (f1 + f2 + abs(f1 - f2))/2
+let fsh = 800e-12*fm/abs(s0)
+set fshare = $&fsh
+if $fshare > 0.01
   set ok = 0
-  echo "the precharge stretch is not flat: h at -380 ps is $flat of h at -420 ps"
+  echo "the precharge stretch may carry $fshare of the window's integral (over 0.01)"
 end
+* end window
 * ---- the bias point: XP/XN and AN/AP common mode of the zero-input run at the window's centroid (this run at
 * 1 ps / 0.5 ps, its own CLK edge)
 alter @vimp[pulse] = [ $vtrip $vtrip 0.45e-09 2e-12 2e-12 2e-12 1e-06 ]
@@ -389,7 +459,7 @@ let isf_centre_ps = $tcen*1e12
 let isf_peak_ps = $tmax*1e12
 let isf_edge_share = $eshare
 let isf_linearity = $lin
-let isf_flat_ratio = $flat
+let isf_flat_share = $fshare
 let cm_v = $cm
 let vx_v = $vxc
 let van_v = $vac
@@ -398,7 +468,7 @@ let noise_parts_ok = $parts
 let nu = sqrt(var)*1e6
 let trip_offset_uv = $vtrip*1e6
 print trip_offset_uv
-print cm_v vx_v van_v ipair_ua teff_ps enbw_ghz isf_centre_ps isf_peak_ps isf_edge_share isf_linearity isf_flat_ratio
+print cm_v vx_v van_v ipair_ua teff_ps enbw_ghz isf_centre_ps isf_peak_ps isf_edge_share isf_linearity isf_flat_share
 print density_nv_1ghz f1g_hz noise_white_uv_rms noise_flicker_share noise_parts_ok
 if $ok = 1
   let noise_uv_rms = nu
