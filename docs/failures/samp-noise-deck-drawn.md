@@ -23,6 +23,31 @@
   before the edge (wrong_small 0, build/co/tb_new_tt), which a fifth of the peak's sensitivity over the
   precharge would not allow; the flat stretch's offset of the null pulse's breakpoints (the deck's comment)
   is the likelier cause, larger on the extracted netlist.
-- Fix: not done. The flat-stretch check wants a floor relative to the peak rather than a ratio; the drawn
-  cell's sensitivity during precharge wants its cause found (it would be a memory of the previous bit).
-  Until then the model bench and the lane (its first step) fail at this deck.
+- Cause, found (2026-12-21, hand runs of the deck's circuit on the extraction and the schematic at tt,
+  build/scr/e1_x, e1_s, e3_x, e3_s): the deck's, not the cell's. Each h was taken against one run with a
+  null pulse about 0.1 ns before the edge; a null pulse at another place (no signal, only its breakpoints)
+  moved the extraction's AN - AP at the observation instant by up to 1.7e-4 V against that run, where the
+  20 uV pulse at the window's peak moves it by 1.13e-4 V: the latch amplifies the step sequence's residue
+  like a signal, and on the extraction, whose latch has regenerated less by the observation instant (its
+  peak response a tenth of the schematic's), it is ten times larger against the peak. Against a null pulse at its own place, +-20 uV
+  at -420 ps gave -+1.3e-8 V (1.2e-4 of the peak: linear, odd in the pulse), and the peak pulse's
+  linearity read 1.000 where the deck read 0.70. No memory: a differential +-100 mV held until 600 ps
+  before a second CLK edge (after a whole evaluation and precharge) moved the extraction's trip point by
+  -+19 uV (schematic -+0.9 uV); until 300 ps before, 0.29 mV (schematic 42 uV); until 150 ps before,
+  1.57 mV (0.70 mV), the window's lead-in rather than a memory. The node list agrees: the extracted
+  netlist's devices and nets are the schematic's (XMR1..4 precharge AN, AP, XP, XN; the tail is left to
+  the input pair while CLK is low, as in the schematic), and its input wires couple to XP/XN and the
+  tail alike on both sides (0.22/0.23 fF and 0.20/0.20 fF).
+- Fix: the deck takes each h as the central difference of two runs with the same breakpoints, pulses of
+  +20 uV and -20 uV about the trip point, which cancels the residue and the response's even part; the
+  linearity check compares the central differences at +-40 and +-20 uV. The flat-stretch ratio (two
+  residues) is replaced by isf_flat_share, the most of the window's integral that the precharge stretch's
+  one point could miss (the larger |h| of -420 and -380 ps over its 800 ps); over 1 % fails. pytest:
+  tests/test_sampler_noise_window.py runs the deck's own scan and checks on synthetic responses.
+  Figures on the drawn cell's extraction: see the deck's comment (bench sampler_noise, build/co/nz4_x_tt,
+  nz3_x_slow, nz3_x_fast). On the former cell's schematic at tt (hand runs, build/scr/oc_old_tt and
+  oc_new_tt, the deck before and after) noise_uv_rms moved from 901.5 to 870.9 uV (-3.4 %), the
+  centroid from 22.49 to 22.10 ps, teff +0.25 %: a one-sided difference against a null pulse at each
+  point's own place gave the central difference's figures (870.95 uV, 22.097 ps, build/scr/oc_var1_tt),
+  so the change is the residue's, which the former deck kept (the failure note on the flat tail of the
+  sampler noise window). The window costs two transients a point (108 for 55).

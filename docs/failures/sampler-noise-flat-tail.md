@@ -25,3 +25,9 @@ of XT's circuit without a pulse in every run, which cancels the step sequence ex
 noise_uv_rms by about +1.4 % at tt, more than the model bench's tolerance for a change that only saves
 time; it is a change of the figure, for the project to decide and then to take through the model bench and
 the lanes' model agreement.
+
+Since (2026-12-21): the residue is not one constant: a null pulse's place moves AN - AP by amounts that
+differ near the edge (on the drawn sampler's extraction by more than the window's peak response), which made
+the deck fail there (the failure note on the sampler noise deck and the drawn sampler). The deck now takes
+each h as the central difference of +-20 uV pulses with the same breakpoints; on the former cell's schematic
+at tt noise_uv_rms moved from 901.5 to 870.9 uV (-3.4 %) and the centroid by -0.39 ps.
