@@ -94,6 +94,20 @@
 *     sampler) is a drifting offset, not noise of one decision, and would add little (flicker is printed
 *     apart: noise_flicker_share, its share of sigma^2 from below 100 MHz). Printed: noise_uv_rms (the
 *     figure), noise_white_uv_rms (S at 1 GHz * ENBW), density_nv_1ghz, teff_ps, enbw_ghz.
+*     The boxcar's side lobes fall as 1/f^2, the measured h's spectrum faster: where S rises at high
+*     frequencies the figure leans on them. On the drawn cell's extraction at tt S rises from 5.6 nV/rtHz at
+*     1 and 3 GHz to 8.5 at 10 GHz and 26 at 100 GHz (the latch's own devices, referred through a gain that
+*     falls there), and 72 % of sigma^2 comes from above 10 GHz; a Gaussian window of the same teff in place
+*     of the boxcar gives 990 uV against 1185.5 uV (hand run of this deck's noise step, build/scr/spec2_x_tt,
+*     2026-12-21): read noise_uv_rms there as the boxcar's, high by up to some 20 %. (On the former cell's
+*     schematic the figure was 0.92 of noise_white_uv_rms, on the extraction 1.88.)
+*  Figures, bench sampler_noise on the drawn, matched cell's extraction (2026-12-21): noise_uv_rms 1185.3 /
+*  958.2 / 1112.9 uV at tt / slow / fast (noise_white_uv_rms 630.9 / 638.5 / 696.7), teff_ps 38.83 / 62.05 /
+*  27.58, isf_centre_ps 26.94 / 41.37 / 15.12, isf_edge_share 0.0017 / 0.0053 / 0.0003, isf_linearity
+*  1.000 / 1.000 / 1.000, isf_flat_share 0.0032 / 0.0046 / 0.0016, trip_offset_uv 2070 / 1739 / 2531
+*  (build/co/nz4_x_tt, nz3_x_slow, nz3_x_fast). The matched cell's schematic at tt: 679.0 uV (white 681.5),
+*  teff_ps 27.65, isf_centre_ps 20.33, isf_flat_share 0.0004 (build/co/nz4_s_tt). The former cell's schematic at tt: 870.9 uV (901.5 uV with
+*  the deck's former one-sided h; build/scr/oc_new_tt and oc_old_tt, hand runs).
 *  Steps (maximum step / output step): the window's transients run at 2 ps / 1 ps (each h is the difference of
 *  two runs on the same settings, so the step's own error cancels to first order); the bias point's transient
 *  (step 2) at 1 ps / 0.5 ps. Against the 85-run deck at 1 ps / 0.5 ps throughout: teff -0.17 % (tt) and

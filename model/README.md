@@ -293,7 +293,7 @@ row benches' decks in bench/rows/ give the rows, not the model):
   one for each sampler E0 D0 E1 D1 E2 D2 E3 D3): each sample's trip point and aperture by the row deck's
   searches without its resolve part (two-cycle trials);
 - `sampler_noise`: bench/model/sampler_noise.sp, the sampler's input-referred noise (an impulse scan on a
-  56-point grid, `.noise` at 25 points a decade);
+  53-point grid, two runs a point, `.noise` at 25 points a decade);
 - `frontend`: bench/model/frontend.sp, the pulse at the pads, rx_inbuf's transfer curve and output pole, the
   clock buffer's delay and the front-end noise (a 65 ns transient on KLU, 64 PRBS7 bits);
 - `rx_load`: bench/model/rx_load.sp, the receiver's differential input impedance at the pads (an `.ac` of
