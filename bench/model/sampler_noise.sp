@@ -105,9 +105,10 @@
 *  958.2 / 1112.9 uV at tt / slow / fast (noise_white_uv_rms 630.9 / 638.5 / 696.7), teff_ps 38.83 / 62.05 /
 *  27.58, isf_centre_ps 26.94 / 41.37 / 15.12, isf_edge_share 0.0017 / 0.0053 / 0.0003, isf_linearity
 *  1.000 / 1.000 / 1.000, isf_flat_share 0.0032 / 0.0046 / 0.0016, trip_offset_uv 2070 / 1739 / 2531
-*  (build/co/nz4_x_tt, nz3_x_slow, nz3_x_fast). The matched cell's schematic at tt: 679.0 uV (white 681.5),
-*  teff_ps 27.65, isf_centre_ps 20.33, isf_flat_share 0.0004 (build/co/nz4_s_tt). The former cell's schematic at tt: 870.9 uV (901.5 uV with
-*  the deck's former one-sided h; build/scr/oc_new_tt and oc_old_tt, hand runs).
+*  (build/co/nz4_x_tt, nz3_x_slow, nz3_x_fast). The matched cell's schematic at tt: 679.0 uV (white
+*  681.5), teff_ps 27.65, isf_centre_ps 20.33, isf_flat_share 0.0004 (build/co/nz4_s_tt). The former cell's
+*  schematic at tt: 870.9 uV (901.5 uV with the deck's former one-sided h; build/scr/oc_new_tt and
+*  oc_old_tt, hand runs).
 *  Steps (maximum step / output step): the window's transients run at 2 ps / 1 ps (each h is the difference of
 *  two runs on the same settings, so the step's own error cancels to first order); the bias point's transient
 *  (step 2) at 1 ps / 0.5 ps. Against the 85-run deck at 1 ps / 0.5 ps throughout: teff -0.17 % (tt) and
