@@ -73,7 +73,8 @@
 *     isf_centre_ps, the centroid of h, is the sampling instant (compare the sampler bench's aperture_ps),
 *     isf_peak_ps where |h| peaks; isf_edge_share (|h| at either end of the scan against its peak) shows that
 *     the scan holds the window; isf_linearity (the central difference of +-40 uV at the peak against that of
-*     +-20 uV, / 2; the response's odd part, as h reads it) that h is linear in the input (at fast a 0.1 mV pulse gave 0.944: the latch, quicker there, already compresses
+*     +-20 uV, / 2; the response's odd part, as h reads it) that h is linear in the input (at fast a 0.1 mV
+*     pulse gave 0.944: the latch, quicker there, already compresses
 *     it 300 ps after the edge; 20 uV gave 0.988 at fast with the former cell). With the sampler's faster
 *     latch (XM5/6 and XM3/4 4/0.15) 20 uV read 300 ps after the edge gave 0.518 at fast, and 1 uV 0.860;
 *     read 200 ps after it, 20 uV gives 0.991 at fast, and at tt and slow teff within 0.1 % and
