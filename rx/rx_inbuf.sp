@@ -13,42 +13,47 @@
 * fitted on the model bench's front-end deck (bench/model/frontend.sp, the eight real samplers clocked, run by
 * hand at tt: 111 ps with 666 ohm). With the samplers' input pairs at 3/0.15 the same deck fitted about
 * 62 fF a side (a third-current variant with a pair of half this one's width, 1.04 kohm: 63.5 ps at tt).
-* Bandwidth chosen: half the first cut's current at the same I R, so twice its load resistance. On the real
-* samplers the pole is 111 / 143.5 / 90.5 ps at tt / slow / fast (1.43 / 1.11 / 1.76 GHz; the first cut's
-* 58.5 / 73.5 / 48.5 ps), and the eye at the sampler inputs over that deck's 53 PRBS7 bits is 0.960 / 0.956 /
-* 0.958 UI wide at 0 V and 0.938 / 0.934 / 0.936 UI at +-20 mV (the first cut's 0.962 / 0.964 / 0.960 and
-* 0.950 / 0.952 / 0.944): the pair limits, so a slower pole costs little width at 2 Gb/s. A third of the
-* current kept the eye (0.91 UI at slow) but put the slow pole beyond the 200 ps that the model's fit
-* searches (docs/failures/front-inbuf-third-current.md); half keeps 28 % inside it at slow.
+* Bandwidth chosen: three times the former current (XMT m=14, 0.62 mA; 1.5 times the first cut's) at the
+* same I R, so a third of the load resistance, for the matched samplers' 8/0.3 pairs (about 167 fF a side,
+* above). Two things set it (failure notes samp-matched-front-settling and samp-matched-hysteresis): bench
+* retime's D0 must see the pins cross zero within 250 ps of the pads' change after a saturated bit (about
+* 3.4 time constants to +20 mV; the former sizes crossed 243 ps late at slow, twice the current still 3 to
+* 4 ps late), and the trip point's hysteresis from the neighbours' kicks through this output resistance
+* (halving R halved it on one sample). Bench retime at offset 0 decides D0 right at slow, tt and fast
+* (build/co/rt3_slow, rt3_tt, rt3_fast, 2026-12-21). The former sizes on these 8/0.3 samplers: output
+* pole 111 / 143.5 / 90.5 ps at tt / slow / fast on the model bench's front-end deck (hand runs;
+* the first cut's 58.5 / 73.5 / 48.5 ps); not re-fitted with these sizes.
 * Sizes and why:
 *  - XM0: sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=1, the interface's unit diode: IB sinks 50 uA here (V(IB) about
 *    0.84 V at every corner, tb_rx_front ib_pin_v).
-*  - XMT: the same unit, m=14. Its drain (the pair's common source) sits at 0.45..0.51 V at its lowest
-*    (tb_rx_front tail_min_v 0.451 slow, 0.478 tt, 0.514 fast) against 0.84 V on the diode, so it gives about
-*    12.4 x IB rather than 14 x: a 0.62 mA tail at tt.
-*  - XM1, XM2: sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 m=4 (20 um each), the first cut's pair at half its
-*    current: overdrive about 0.14 V (the first cut's 0.2 V over root two), so it steers fully with about
-*    +-0.2 V at the input; small-signal gain 2.55 (8.1 dB at tt, 8.7 slow, 7.5 fast, tb_rx_front gain_db), so
-*    a channel-closed eye is amplified and a long run is limited to the full swing. Low threshold for
-*    headroom: with the gates at 1.2 V the common source stays near 0.45..0.6 V, which the tail needs at slow.
-*    The width is kept for the pair's offset under mismatch: at half the width (m=2) the model bench's sampler
-*    trip deck could not find one sample's trip point within its +-40 mV at the pads at slow
-*    (docs/failures/front-inbuf-pair-offset.md). Input capacitance 34.8 fF a side (tb_rx_front cin_ff; the
-*    first cut's 32.4, the higher gain's Miller part).
-*  - XR1, XR2: sky130_fd_pr__res_generic_po w=1.4 l=18.56, 666 ohm at tt (48.2 ohm/sq x 18.56 / 1.344 um of
-*    effective width; this kit model adds no head resistance to res_generic_po). With the 0.62 mA tail:
-*    +-0.44 V differential on a long run at tt, common mode VDD - 0.22 V; at slow (R about +25 % with
-*    temperature) +-0.57 V and VDD - 0.29 V, at fast +-0.36 V and VDD - 0.18 V (tb_rx_front out_swing_pos_v,
-*    out_cm_below_vdd_v; the first cut's +-0.43 / 0.54 / 0.35 V and VDD - 0.22 / 0.28 / 0.18 V). w = 1.4 um
-*    carries the whole tail on a long run at 0.44 mA per um of width (the first cut's w = 2 carried 0.64 mA
-*    per um).
-* Bench figures (tb_rx_front, schematic, tt / slow / fast): idd_inbuf_ma 0.670 / 0.672 / 0.671 (first cut
-* 1.33); bw_ghz 1.33 / 1.03 / 1.65 on the bench's stand-in, which counts all eight samplers as evaluating
-* (a lower bound; the real samplers' fitted pole above lies between); eye_out_width_ui at 20 mV 0.90 / 0.88 /
-* 0.90 over 236 bits (the pads' 0.93 / 0.94 / 0.93); delay_rise_ps 113 / 144 / 94. The model bench's
-* front-end deck (hand runs, tt / slow / fast): idd_frontend_ma 2.928 / 2.911 / 2.946 (rx_inbuf, bias, the
+*  - XMT: the same unit, m=42 (three times the former m=14). Its drain (the pair's common source) sits
+*    below the diode's 0.84 V (tb_rx_front tail_min_v 0.449 V at tt), so it gives less than 42 x IB:
+*    about 1.95 mA at tt (39 x IB; idd_inbuf_ma 1.999 less XM0's 50 uA).
+*  - XM1, XM2: sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 m=8 (40 um each; m=4 before the matched samplers):
+*    twice the width for three times the current keeps the overdrive near 0.17 V (0.14 V before), so the
+*    pair still steers fully within the 0.3 V of bench retime's large bit and the channel's +-0.36 V; gain
+*    at the pins 2.18 / 2.30 / 2.05 at tt / slow / fast (bench retime's inbuf_gain; 2.55 before: gm grows
+*    as root six, R falls three times). Low threshold for headroom: with the gates at 1.2 V the common
+*    source stays near 0.45 V, which the tail needs at slow. The width is not cut below m=4 for the pair's
+*    offset under mismatch (docs/failures/front-inbuf-pair-offset.md). Input capacitance 66.8 fF a side
+*    (tb_rx_front cin_ff; 34.8 fF with m=4).
+*  - XR1, XR2: sky130_fd_pr__res_generic_po w=2.8 l=12.64, 222 ohm at tt (48.2 ohm/sq x 12.64 / 2.744 um of
+*    effective width; this kit model adds no head resistance to res_generic_po), a third of the former
+*    666 ohm for three times the current, so I R and the samplers' common mode stay: pins' common mode
+*    VDD - 0.280 / 0.220 / 0.181 V at slow / tt / fast and 519 / 432 / 362 mV at the pins for 0.3 V at the
+*    pads (bench retime's operating points, build/co/rt3_*, 2026-12-21). w = 2.8 um carries the whole tail
+*    on a long run at about 0.66 mA per um of width (the first cut's w = 2 carried 0.64 mA per um).
+* Bench figures (tb_rx_front, schematic, tt, build/co/fr3_tt, 2026-12-21): idd_inbuf_ma 1.999,
+* gain_db 6.79, bw_ghz 3.70 on the bench's stand-in (all eight samplers evaluating: a lower bound), cin_ff
+* 66.8, delay_rise_ps 47.5, out_swing_pos_v 0.440, out_cm_below_vdd_v 0.221, tail_min_v 0.449, ib_pin_v
+* 0.841, eye_out_width_ui at 20 mV 0.93 over 236 bits (the pads' 0.93), eye_out_mv 790.
+* The former sizes (XMT m=14, XM1/XM2 m=4, 666 ohm) gave idd_inbuf_ma 0.670 / 0.672 / 0.671 at tt / slow /
+* fast, bw_ghz 1.33 / 1.03 / 1.65, delay_rise_ps 113 / 144 / 94. The model bench's
+* front-end deck with the former sizes (hand runs, tt / slow / fast): idd_frontend_ma 2.928 / 2.911 / 2.946 (rx_inbuf, bias, the
 * eight samplers and their clock buffers; 3.587 / 3.577 / 3.617 with the first cut), fe_noise 0.65 / 0.81 /
 * 0.52 mV rms.
+* The lane's figures below (to "not cut further") and the model bench's above are of the former sizes
+* (XMT m=14, XM1/XM2 m=4, 666 ohm loads), not re-run with these.
 * Lane (bench lane on the fixed codes of the common-mode runs, the logic's own codes on the first cut's model;
 * the rotators extracted, the rest schematic): at tt 0 bit errors in 264, eye_width_ui 0.949 (first cut
 * 0.953), eye_width_20mv_ui 0.928 (0.942), energy_pj_per_bit 6.65 (7.22); at slow 0 in 264, 0.940 UI (0.956),
@@ -65,17 +70,20 @@
 * clean-clone CI run of 3fdfbe2 (2026-12-20) gave at tt / slow / fast 0 errors in 264 bits, eye_width_ui
 * 0.953 / 0.955 / 0.951 and model_agreement 1.22 / 2.83 / 0.24 %, with this buffer unchanged; its current was
 * not cut further for the lighter load.
-* Sampler row (bench sampler at slow, 4 of the row's 16 mismatch samples): resolve_ps 256.4 to 262.0, kickback
-* 4.1 to 4.8 mV (the first cut's 2.1 to 3.6 mV: twice the load resistance).
-* Current: 0.62 mA tail + 50 uA in XM0, 0.67 mA from VDD at every corner (1.21 mW at 1.8 V).
+* Sampler row (bench sampler at slow, 16 mismatch samples, the drawn sampler's extraction, these sizes;
+* build/co/sp3_slow16, 2026-12-21): hyst_mv -1.36 to +0.49 (11 of 16 within +-1 mV; -2.58 to +1.51 with the
+* former sizes), trip sigma 7.86 mV, resolve_ps 375.3 to 384.9, kickback 1.15 to 3.13 mV, runt_mv 84.2 to
+* 532.7 (sample 15; held trials that flipped on six samples).
+* Current: about 1.95 mA tail + 50 uA in XM0, 2.00 mA from VDD at tt (tb_rx_front idd_inbuf_ma; 0.67 mA
+* before): 1.33 mA more, 2.39 mW at 1.8 V, 1.20 pJ/bit more at 2 Gb/s (an estimate; the lane not re-run).
 * Assumes: IB sourced 50 uA (bias IBIN); inputs at 1.2 V common mode with up to +-0.73 V differential; a load
 * of eight sa_sampler inputs (above) and 200 um of wire a side, which are the neighbours', not in this file.
 * No wire load inside: the buffer's own nets are short next to the output wire, which the level above holds.
 .subckt rx_inbuf INP INN OUTP OUTN IB VDD VSS
 XM0 IB IB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMT tail IB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=14 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XM1 OUTN INP tail VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 m=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XM2 OUTP INN tail VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 m=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XR1 VDD OUTN sky130_fd_pr__res_generic_po w=1.4 l=18.56
-XR2 VDD OUTP sky130_fd_pr__res_generic_po w=1.4 l=18.56
+XMT tail IB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=42 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM1 OUTN INP tail VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 m=8 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XM2 OUTP INN tail VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 m=8 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XR1 VDD OUTN sky130_fd_pr__res_generic_po w=2.8 l=12.64
+XR2 VDD OUTP sky130_fd_pr__res_generic_po w=2.8 l=12.64
 .ends rx_inbuf
