@@ -17,3 +17,8 @@
 - Fix: in rx_inbuf (another block): more current at the same I R for the heavier load; twice its current
   brought the 5/0.3 pair's crossing back ahead of the edge but leaves the drawn 8/0.3 sampler's 3 to 4 ps
   short. Not done here; the retime bench's stimulus is kept.
+- Fixed (2026-12-21): rx_inbuf at three times its current (tail m=42, about 1.95 mA at tt), its pair twice as
+  wide (m=8) and a third of the load resistance (222 ohm), I R and the common mode kept. Bench retime at
+  offset 0 decides D0 right in both runs at slow, tt and fast (build/co/rt3_slow, rt3_tt, rt3_fast; those
+  signoff runs stopped at the bench's 30-minute time-out during the search, the ends found by scratch
+  copies of their decks that resume the search, build/co/scr/rs_slow and rs_fast). The stimulus is kept.

@@ -21,3 +21,9 @@
 - Fix: none within the sampler that keeps the offset: a smaller pair brings the offset back (5/0.3 was
   slower than the 360 ps aim and still at -1.55 mV). The front end's output resistance is rx_inbuf's
   (another block). The model carries hyst_mv / 2 as a data-dependent input error of each sampler.
+- Attempt (5), 2026-12-21: rx_inbuf at three times its current and a third of its load resistance (222 ohm,
+  pair m=8; the drawn sampler unchanged, extracted; build/co/sp3_slow16): hyst_mv -1.36 to +0.49 mV, 11 of
+  16 within +-1 mV (samples 4, 5, 7, 15, 16 at -1.36, -1.21, -1.07, -1.02, -1.19 mV); a third of R took the
+  worst only from -2.58 to -1.36 mV: the neighbour's kick that lands at the DUT's own edge is divided by the
+  nets' capacitance first, which the output resistance does not reduce. Still open: a smaller kick from the
+  sampler itself, or more capacitance or lower impedance on the shared nets at the kick's frequency.
