@@ -58,6 +58,17 @@ retime: retiming of the data samplers across the data offset (bench retime, no r
 * 2 ps): the same small-input Q, a large-input Q 27 ps sooner. On the former boundaries (-833.5 / +433.1 ps
 * at slow, -796.4 / +574.7 ps at fast, the logic's source) that gives about -806 / +432 ps at slow and -769 /
 * +589 ps at fast: an estimate, not this bench's search.
+* Runs with rx_inbuf re-sized for the matched sampler (three times the current, pair m=8, 222 ohm loads;
+* the drawn sampler's extraction; 2026-12-21): offset 0 holds at slow, tt and fast, D0 deciding cycle 1's
+* +-20 mV bit right in both runs (build/co/rt3_slow, rt3_tt, rt3_fast; signoff sim, each stopped by the
+* bench's 30-minute time-out in the search, tt at +9 upward with 0..+8 held). The search resumed in scratch
+* copies of the slow and fast decks by hand (the upward codes already found: +13 held and +14 failed at
+* slow, +18 and +19 at fast; build/co/scr/rs_slow, rs_fast): slow -25..+13, margins 21.5 / 28.3 ps,
+* boundaries -803.2 / +435.1 ps; fast -24..+18, margins 17.6 / 25.4 ps, boundaries -768.1 / +588.4 ps. Upper
+* end D1's setup (and D3's at fast), lower end D2's hold, as before; the offset-0 windows were not printed
+* by the resumed search. D0 at offset 0 (scratch copies, the tested cycle alone, build/co/scr/d0_*): the
+* pins cross zero 59.8 / 111.0 / 143.5 ps before D0's CLK edge at slow / tt / fast, +14.6 / +19.0 / +18.9 mV
+* there (the former sampler with the former rx_inbuf: 69.7 ps, +14.6 mV at slow).
 .include bench/parts/ibias.sp
 .option noinit
 .options method=gear maxord=2 klu
