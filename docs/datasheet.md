@@ -94,7 +94,7 @@ Analog receiver (`rx/giquart_afe.sp`):
 
 | pin | direction | level |
 |---|---|---|
-| RXP, RXN | in | differential NRZ at 2 Gb/s (1 Gb/s and 500 Mb/s in the HR and FR modes); terminated 50 ohm a side (res_generic_po, untrimmed) to a decoupled centre tap; common mode set by the far end (1.2 V in the benches); up to +-0.36 V a pad, less the channel's loss |
+| RXP, RXN | in | differential NRZ at 2 Gb/s (1 Gb/s and 500 Mb/s in the HR and FR modes); terminated 50 ohm a side (res_generic_po, untrimmed) to a decoupled centre tap, which three equal 60.6 kohm res_xhigh_po hold at 2/3 VDD (about 40 kohm of common-mode termination at DC, 9.9 uA at tt); common mode set by the far end (1.2 V in the benches), and 1.20 / 1.14 / 1.26 V at tt / slow / fast with the transmitter off (bench tb_rx_vtt, schematic, build/co/vtt_CORNER, 2026-12-21; docs/interfaces.md); up to +-0.36 V a pad, less the channel's loss |
 | PH0..PH7 | in | eight 500 MHz CML phases, 45 degrees apart, PHk and PH(k+4) complementary: VDD to VDD - 0.4 V (0.6 to 1.0 Vppd, common mode VDD - 0.3 to VDD - 0.1 V), each net to four rotators |
 | IBIAS | in | 50 uA reference current into the bias block (compliance about VSS + 0.5 to 1.2 V at its outputs) |
 | SErk, SOrk, Wrk (r = 0..3) | in | the rotators' controls, CMOS 0 / VDD, from giquart_logic |
@@ -360,8 +360,11 @@ bits was wrong; the error rates are the model's estimates under the assumptions 
 
 ### Input common mode (make lane-cm)
 
-rx_term's centre tap VTT is decoupled only, so the pads sit at the far-end transmitter's common mode. The
-lane's deck alone (`make -j 4 lane-cm`: bench lane with GIQUART_TX_CM and GIQUART_CODES on the codes that the
+rx_term's centre tap VTT is decoupled and held at 2/3 VDD by a divider of three 60.6 kohm res_xhigh_po, about
+40 kohm of common-mode termination at DC, so with the transmitter on the pads sit at its common mode (moved
+by at most 0.21 mV) and with it off at 1.20 / 1.14 / 1.26 V (tt / slow / fast), settled to 1 mV within 3.07 /
+3.82 / 2.66 us (bench tb_rx_vtt, schematic, build/co/vtt_CORNER, 2026-12-21; docs/interfaces.md). The runs
+below are of the design before that divider (VTT decoupled only). The lane's deck alone (`make -j 4 lane-cm`: bench lane with GIQUART_TX_CM and GIQUART_CODES on the codes that the
 logic locked to, tests/cases/lane_codes_cm.txt; schematic blocks and extracted rotators; run folders
 build/lane/cm_CORNER_CM, 2026-12-20, four runs side by side with the rotator's mismatch runs; hand runs, not
 sign-off figures) at the two ends of the range stated here, 1.0 and 1.4 V (the bench's own 1.2 V):
@@ -505,14 +508,6 @@ jitter tolerance of `make jtol` (docs/jtol.md).
   0.10 ns; +0.0151 with the earlier tracking mode). The slow corner's margin is
   small, and a flow run on the same RTL with another clock-tree setting missed it by 0.37 ns (docs/flow.md,
   "Half the power").
-- At the octant boundary 39 | 40 the even selector's own change moves one CKB edge beyond the step's range:
-  81.8 ps going down (47 ps before the 100 uA selectors), extracted rotator, the rotator row of the CI run of
-  93655ee, with no glitch (docs/failures/rot-sel4-boundary-kick.md). No row bounds it; its effect on
-  tracking is in no model.
-- The rotator row deck and the model's table deck load their rotator as ROT2 once was (CK three clk_buf,
-  CKB two), heavier than any rotator of giquart_afe now; the model moves the table to giquart_afe's loads by
-  the clock paths deck, the row judges the heavier load. cml2cmos's output inverters keep the size chosen
-  for that load.
 - The data offset clamp's upper end (+13) keeps 26.9 ps of retiming margin at slow against the 43.6 ps that
   the logic's rule allows (section 6).
 - Only the rotator is drawn. The front end, samplers, clock buffers, retiming and the hierarchy are
