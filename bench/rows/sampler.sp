@@ -120,6 +120,15 @@ sampler: resolve time of one sa_sampler 20 mV beyond its own untrimmed trip poin
 * DC gain, pins over pads, at the trip point), clk_rise_ps (20-80 % of the DUT's CLK), trials (transients).
 * A search that finds no answer within its range prints resolve_ps = failed, which signoff counts as a
 * failed figure.
+* The blocks around the sampler (its input buffer and bias, its clock buffers, the retiming flops that load it)
+* are included here as their schematics, as the rotator row's deck includes its loads: in signoff/sampler.toml
+* the bench lists the sampler alone, the drawn block that its row judges, and signoff serves its extraction; in
+* signoff/giquart.toml, whose bench lists them all, the same schematics are served as well.
+.include rx/rx_inbuf.sp
+.include rx/bias.sp
+.include rx/clk_buf.sp
+.include rx/tspc_dff.sp
+.include rx/cmos_inv.sp
 .include bench/parts/ibias.sp
 .option noinit
 
