@@ -224,7 +224,7 @@ plots-ci: venv
 	$(PY) bench/plot_channel.py docs/plots/channel_loss.png "bench/plot_channel.py on the tree of the $(CI_NAME)"
 	for c in tt slow fast; do \
 	    $(PY) bench/plot_eye.py $(CI_SPEC)/lane/$$c/lane.raw docs/plots/eye_$$c.png --window 16e-9 148e-9 \
-	        --label "lane, extracted rotators, $$c, $(CI_NAME)" || exit 1; done
+	        --label "lane, extracted rotators and samplers, $$c, $(CI_NAME)" || exit 1; done
 	for c in tt slow; do \
 	    $(PY) bench/model/plot_bathtub.py $(CI_SPEC)/model/$$c/estimate.json docs/plots/model_bathtub_$$c.png \
 	        --label "model bench, $$c, $(CI_NAME), extracted rotator" || exit 1; done

@@ -29,39 +29,46 @@ plots, and what is not met.
 
 ## Results
 
-Every row of the specification and of the data-rate modes, as the clean-clone CI run of bf05f69 gave it
-(2026-12-21, `bash .ci/run` on this machine, 8 cores, nothing else running; green: SIGNOFF PASS on
-signoff/giquart.toml and signoff/rotator.toml, SIGNOFF OPEN on signoff/sampler.toml with its pending rows
-alone). Each figure is that run's (build/signoff/CONFIG/spec/BENCH/CORNER of that clone).
+Every row of the specification and of the data-rate modes, and the project's row boundary_excursion, as the
+clean-clone CI run of 8ef0b1b gave it (2026-12-21, `bash .ci/run` on this machine, 8 cores, nothing else
+running; green in 2,913 s: SIGNOFF PASS on signoff/giquart.toml, signoff/rotator.toml and
+signoff/sampler.toml, the sampler's row now on its extraction). Each figure is that run's (build/signoff/CONFIG/spec/BENCH/CORNER of that clone).
 
 | row | limit | figure | corner | source |
 |---|---|---|---|---|
-| prbs_errors_tt | at most 0 errors | 0 errors in 264 bits | tt | transistor lane, extracted rotators (the logic's code 2) |
-| prbs_errors | at most 0 errors, every corner | 0 errors in 264 bits at each of tt, slow and fast (codes 2 / 60 / 6) | all | transistor lane, extracted rotators |
-| prbs_bits | at least 254 bits | 264 / 264 / 264 | tt / slow / fast | transistor lane, extracted rotators |
-| eye_width | at least 0.5 UI | 0.952 / 0.954 / 0.949 UI (at +-20 mV: 0.943 / 0.945 / 0.939) | tt / slow / fast | transistor lane, extracted rotators |
-| energy_per_bit | at most 50 pJ/bit | 5.44 pJ/bit (slow 5.03, fast 6.07, not judged) | tt | transistor lane, extracted rotators |
-| model_agreement | at most 20 % | 1.08 / 2.97 / 0.21 % (sampling margin, model 0.4459 / 0.4429 / 0.4517 UI, transistors 0.4508 / 0.4301 / 0.4527 UI) | tt / slow / fast | model and transistor lane, same codes |
-| rotator_inl | at most 15 degrees | 2.159 degrees in both configurations, the worse of CK's 2.159 and CKB's 2.070 (DNL 1.710; no code-step glitch), boundary_excursion_ps 81.58 | slow | extracted rotator |
-| supply_sensitivity | at most 0.8 ps/mV | 0.525 ps/mV | slow | extracted rotator and schematic clk_buf |
-| sampler_resolve | at most 400 ps, 16 mismatch samples | 375.8 ps, the worst of 16 (366.3 to 375.8), in both configurations | slow | schematic |
-| tracking_ber | log10 at most -12 | estimates -30 / -30 / -30, printed floored: below 1e-30 at both +1000 and -1000 ppm (noise 1.19 / 1.37 / 1.07 mV rms, 2 ps rms jitter assumed) | tt / slow / fast | model, the specification's loop |
+| prbs_errors_tt | at most 0 errors | 0 errors in 264 bits | tt | transistor lane, extracted rotators and samplers (the logic's code 1) |
+| prbs_errors | at most 0 errors, every corner | 0 errors in 264 bits at each of tt, slow and fast (codes 1 / 59 / 5) | all | transistor lane, extracted rotators and samplers |
+| prbs_bits | at least 254 bits | 264 / 264 / 264 | tt / slow / fast | transistor lane |
+| eye_width | at least 0.5 UI | 0.951 / 0.954 / 0.949 UI (at +-20 mV: 0.941 / 0.944 / 0.937) | tt / slow / fast | transistor lane |
+| energy_per_bit | at most 50 pJ/bit | 7.61 pJ/bit (slow 7.07, fast 8.39, not judged) | tt | transistor lane |
+| model_agreement | at most 20 % | 2.92 / 1.59 / 0.38 % (sampling margin, model 0.4207 / 0.4230 / 0.4348 UI, transistors 0.4334 / 0.4164 / 0.4331 UI) | tt / slow / fast | model and transistor lane, same codes |
+| rotator_inl | at most 15 degrees | 2.158 degrees in both configurations, the worse of CK's 2.158 and CKB's 1.736 (DNL 1.783; no code-step glitch), boundary_excursion_ps 2.92 | slow | extracted rotator |
+| boundary_excursion (the project's) | at most 31.25 ps, every corner | 5.47 / 5.36 / 4.52 ps (66.6 to 68.4 on the former layout, hand runs) | tt / slow / fast | extracted rotator, bench boundary |
+| supply_sensitivity | at most 0.8 ps/mV | 0.534 ps/mV | slow | extracted rotator and schematic clk_buf |
+| sampler_resolve | at most 400 ps, 16 mismatch samples | 384.9 ps, the worst of 16 (375.3 to 384.9), in both configurations; offset sigma 7.86 mV (16.6 before), hyst_mv -1.36 to +0.49, runt_mv up to 551.0 (no rows; signoff/pending) | slow | extracted sampler |
+| tracking_ber | log10 at most -12 | estimates -30 / -30 / -30, printed floored: below 1e-30 at both +1000 and -1000 ppm (noise 1.29 / 1.17 / 1.19 mV rms, 2 ps rms jitter assumed) | tt / slow / fast | model, the specification's loop |
 | reset_to_centred | at most 100 us | 17.72 / 17.72 / 17.72 us (the worse of +-1000 ppm) | tt / slow / fast | model: the C++ firmware on the RTL closed around the time-domain model |
-| margin_1e12 (stretch) | at least 0.3 UI | estimate 0.3242 UI (tt 0.2972, fast 0.305), the tracking mode's, the second-order loop, at the firmware's offsets 0 / 0 (the specification's loop: 0.1632) | slow | model |
-| tracking_ber_hr | log10 at most -12 | estimates -30 / -30 / -30 in HR, 1 Gb/s (margin_ui_hr 0.3047 / 0.31 / 0.3132 UI, no row) | tt / slow / fast | model, the specification's loop at offset 0 |
-| tracking_ber_fr | log10 at most -12 | estimates -30 / -30 / -30 in FR, 500 Mb/s (margin_ui_fr 0.398 / 0.413 / 0.4019 UI, no row) | tt / slow / fast | model, as HR |
+| margin_1e12 (stretch) | at least 0.3 UI | estimate 0.306 UI (tt 0.317, fast 0.2883), the tracking mode's at the firmware's offsets (the specification's loop: 0.1328) | slow | model |
+| tracking_ber_hr | log10 at most -12 | estimates -30 / -30 / -30 in HR, 1 Gb/s (margin_ui_hr 0.3078 / 0.3128 / 0.3087 UI, no row) | tt / slow / fast | model, the specification's loop at offset 0 |
+| tracking_ber_fr | log10 at most -12 | estimates -30 / -30 / -30 in FR, 500 Mb/s (margin_ui_fr 0.4064 / 0.4111 / 0.3998 UI, no row) | tt / slow / fast | model, as HR |
 | reset_to_centred_hr | at most 100 us | 31.19 us | tt | model: the firmware on the RTL in HR |
 | reset_to_centred_fr | at most 100 us | 2.33 us (no sweep in FR) | tt | model: the firmware on the RTL in FR |
-| logic_bench | 0 failed checks | 0 of 276 checks (and 5 listed misses, bench/logic/README.md); 42 of 42 cocotb tests passed | (RTL) | RTL on the model, tt parameters |
-| stuck_lane_flag | flag set | set, 513 words after the start (time-out 512) | (RTL) | RTL on the model |
-| reset_unknowns | 0 unknown outputs | 0 of 98 output bits (87 checkpoints) | (RTL) | RTL (Icarus) |
+| logic_bench | 0 failed checks | 0 failures (and 5 listed misses, bench/logic/README.md) | (RTL) | RTL on the model, tt parameters |
+| stuck_lane_flag | flag set | set | (RTL) | RTL on the model |
+| reset_unknowns | 0 unknown outputs | 0 (87 checkpoints) | (RTL) | RTL (Icarus) |
 | flow_route_violations | 0 | 0 | (flow) | routed layout (the kit's stock OpenROAD flow, sky130hd) |
 | flow_setup_slack | at least 0 ns | +0.0631 ns (slow +0.0631, fast +2.8680; one corner a session) | slow / fast cells, 5 % derate | routed layout |
 | flow_hold_slack | at least 0 ns | +0.0569 ns (slow +0.1912, fast +0.0569) | slow / fast cells, 5 % derate | routed layout |
 
+The logic and its benches, the flow and the firmware are those of bf05f69, and so are their figures. What
+changed the analog ones (docs/ci-history.md): the matched, drawn sampler (8/0.3 input pairs) and rx_inbuf at
+three times its former current for their load (5.44 to 7.61 pJ/bit at tt), the rotator's make-before-break
+selectors and IB's shield, rx_term's common-mode divider, and wire estimates added in giquart_afe and tspc_dff.
+
 What the labels mean: "transistor lane" is the whole receiver as transistors (bench `lane`), PRBS7 at 2 Gb/s
-from the bench transmitter through the project's channel and package models; "extracted" is the rotator as
-drawn (`layout/rotator.tcl`) and extracted by signoff (capacitance only), in all four positions; "schematic"
+from the bench transmitter through the project's channel and package models; "extracted" is a drawn block (the
+rotator, `layout/rotator.tcl`, in all four positions; the sampler, `layout/sa_sampler.tcl`, in all eight)
+extracted by signoff (capacitance only); "schematic"
 is a block's hand-written subcircuit of kit devices with junction areas and estimated wire loads, which is
 why signoff labels the lane's rows "met on the schematic"; "model" is the statistical model (`model/`) with
 its parameters from that corner's own block simulations (the rotator's extracted), whose error rates and
@@ -134,7 +141,7 @@ Besides the two set-up commands: `make fw` (the firmware library, build/fw/libgi
 on the register fake; CI reads its closing line), `make flow` (the logic through the stock OpenROAD flow in
 build/flow, on a thread for each core the process may use or `make flow NUM_CORES=N`; docs/flow.md), `make bringup` (the firmware on the logic
 and the tt model, build/bringup/tt), `make bringup-sweep` (the longer sweep over seeds, start codes and
-+-1000 / +-3500 ppm, not in CI; its results in docs/datasheet.md and bench/bringup/README.md), `make layout` (Magic draws the rotator from `layout/rotator.tcl` into build/gds/rotator.gds; `make
++-1000 / +-3500 ppm, not in CI; its results in docs/datasheet.md and bench/bringup/README.md), `make layout` (Magic draws the rotator and the sampler from `layout/rotator.tcl` and `layout/sa_sampler.tcl` into build/gds/; `make
 build` does it too, and every signoff run needs it), `make lane-slow`, `make lane-fast`, `make logic`, `make logic-reset`, `make rotator-slow`,
 `make supply-slow`, `make rotator-mismatch` (the rotator row bench at slow on eight fixed-seed mismatch
 samples, not in CI; results in docs/rotator-layout.md), `make -j 4 lane-cm` (the lane's deck alone at tt and
@@ -154,47 +161,37 @@ every package named by the specification was served, so nothing stands in for on
 
 Signoff's faults check plants each deliberate test bug of `tests/faults/` in a copy of the project and needs
 its check to fail there (`[[fault]]` in the configurations). In signoff/giquart.toml:
-`clkbuf_pullup_length.patch` (clk_buf's output pull-up ten times too long; row supply_sensitivity, 1.394
-ps/mV at slow against 0.525 clean), `c2c_ck_pullup_length.patch` (cml2cmos's CK pull-up w=0.42 for w=2, in
+`clkbuf_pullup_length.patch` (clk_buf's output pull-up ten times too long; row supply_sensitivity, 1.591
+ps/mV at slow against 0.534 clean), `c2c_ck_pullup_length.patch` (cml2cmos's CK pull-up w=0.42 for w=2, in
 its schematic and the rotator's layout alike, so that they still match; CK late against CKB; row
-tracking_ber, -1.76 at slow, where the firmware's centring cannot take up the skew, -30 at tt and fast) and
+tracking_ber, -1.721 at slow and -3.961 at tt, where the firmware's centring cannot take up the skew) and
 `logic_step_threshold.patch` (the loop steps when a count leads by three or more; row logic_bench, 9 failed
-cases, 8 failed checks with the second-order loop), all three caught in the clean-clone CI run of bf05f69. In signoff/rotator.toml, the layout fault
+cases, 8 failed checks with the second-order loop), all three caught in the clean-clone CI run of 8ef0b1b. In signoff/rotator.toml, the layout fault
 `pi8_tail_width.patch`: one of the interpolator's unit tails drawn 3.8 um wide for 4 um in the layout script;
 signoff's LVS reports "Xpi/XMT3 is nfet_01v8 W=4 L=0.5 in the schematic and W=3.8 L=0.5 in the layout"
-(caught in the same run). signoff/sampler.toml has no fault yet: the sampler is not drawn.
+(caught in the same run). In signoff/sampler.toml, the layout fault `sa_sampler_pair_finger.patch`: one
+finger of the input pair drawn 3.8 um wide for 4 um in the layout script, which signoff's LVS reports.
 
-## The rotator's layout
+## The drawn blocks
 
-`layout/rotator.tcl` draws the phase rotator in Magic from the kit's device generators, by coordinates
-(`make layout`; `docs/rotator-layout.md` has the floorplan and `docs/plots/rotator_layout.png` the picture).
-81.08 x 100.00 um, 8,108 um2, at a pitch of 83.08 um in a row of four; 718.5 fF of wiring capacitance
-(signoff's `rotator.area_um2` and `rotator.wiring_fF`). `signoff run signoff/rotator.toml`: DRC clean in the
-kit's KLayout deck and Magic's full rules, LVS matched, rotator_inl met on the extraction. In
-signoff/giquart.toml the rotator is a listed cell with that layout, so the lane, model, rotator and supply
-benches simulate its extraction (capacitance only) in all four positions.
-
-Schematic against extraction, slow corner, 2026-12-19 (benches rotator and supply; schematic runs by
-`signoff sim ... --schematic` in build/cmp/rot_sch_slow and build/cmp/sup_sch_slow, extracted runs in
-build/signoff/rotator and build/cmp/sup_ext_slow):
-
-| figure | schematic | extracted |
-|---|---|---|
-| INL | 3.60 degrees | 1.85 degrees |
-| DNL | 2.50 degrees | 1.48 degrees |
-| CK delay at code 0 | 433 ps | 764 ps |
-| supply sensitivity (with clk_buf) | 0.348 ps/mV | 0.529 ps/mV |
-| rotator current from VDD | 900 uA | 954 uA |
-
-The drawn wires load the CML nodes far beyond the first cut's estimates (each selector output about 47 fF
-of wiring against 12 fF estimated): slower CML edges, a more linear blend, 330 ps more delay and half again
-of supply sensitivity; both rows stay met. These are the row decks as they were then (one word a step,
-SPARSE, 5 ps). The rotator's row deck now crosses each octant boundary in the logic's order (two words 4 ns
-apart) and ends with a restart ramp; on it, 10 ps KLU, the extraction gave CK's INL 1.614 degrees at slow
-(DNL 1.387; tt 2.056, fast 2.709; the row now takes the worse of CK and CKB, 1.834 at slow), no code-step or ramp glitch, and boundary_excursion_ps 47.2 at slow (45.6 to
-47.2 at the three corners), set by the even selector's own change at 39 | 40, which the order does not fix
-(docs/failures/rot-idle-selector.md); hand runs of `signoff sim ... rotator` on a loaded machine,
-2026-12-20, build/h1/row_tt, row_slow and row_fast.
+Two leaves are drawn in Magic from the kit's device generators, by coordinates, each by a short script of
+its own (`make layout` writes build/gds/rotator.gds and build/gds/sa_sampler.gds, build products), and each
+has its own configuration of kind analog: DRC clean in the kit's KLayout deck and Magic's full rules, LVS
+matched, its row met on its extraction. In signoff/giquart.toml both are listed cells with their layouts,
+so every bench that holds them simulates their extractions (capacitance only): the rotator in all four
+positions, the sampler in all eight.
+- **The rotator** (`layout/rotator.tcl`, `docs/rotator-layout.md`, `docs/plots/rotator_layout.png`): 81.08 x
+  111.60 um, 9,049 um2, at a pitch of 83.08 um in a row of four; the selectors' make-before-break drivers
+  sit under each selector (cell rot_drv4), and IB runs between VSS shields (a met3 line beside it in the
+  control channel, met4 under its turns): SE3's line beside IB had put 9.4 fF onto it, and its step at an
+  octant boundary dropped every tail of the rotator (docs/failures/rot-sel4-boundary-kick.md).
+- **The sampler** (`layout/sa_sampler.tcl`, `docs/plots/sampler_layout.png`): 26.06 x 33.25 um, 866 um2
+  (the eight 6,930 um2); the input pair and both cross-coupled pairs are
+  common-centroid (ABBA, two fingers a device), each twin's wiring mirrors the other's with the tracks
+  changing places at the centre line, the input bars run between VSS shields, and the cell has its
+  substrate and well ties; every port is labelled on metal. Its wires replaced the schematic's estimates
+  (the first drawing's track channels put 10 to 26 fF on the latch's nodes and cost some 270 ps of
+  resolve: docs/failures/samp-layout-wiring.md).
 
 ## The firmware and its bring-up
 
@@ -281,8 +278,10 @@ A missing piece or a failed step fails the bench; there is no default code. The 
 
 Cost (`docs/lane-cost.md`): the transistor deck runs on KLU with the trapezoidal rule at a 15 ps maximum
 step, the fitted channel and the bench phases as sources without breakpoints (bench/parts/phases_fn.sp):
-1.77 / 1.64 / 1.92 CPU s a bit at tt / slow / fast (300 bits sent) in the clean-clone CI run of bf05f69 on 8
-cores, beside the other benches; a corner's whole lane bench took 1,071 / 1,041 / 1,196 s there.
+2.21 / 2.09 / 2.53 CPU s a bit at tt / slow / fast (300 bits sent) in the clean-clone CI run of 8ef0b1b on 8
+cores, beside the other benches (1.77 / 1.64 / 1.92 in that of bf05f69, before the extracted samplers and the
+added wires); a corner's whole lane bench took 1,801 / 1,801 / 2,220 s there (1,071 / 1,041 / 1,196), its model
+step 1,122 / 1,155 / 1,445 s of it.
 
 The bench's knobs: `GIQUART_SIM` (the deck's settings by name), `GIQUART_BITS` (the bit count),
 `GIQUART_CODES` (a code file instead of the logic's codes), `GIQUART_MODE` (hr or fr: the lane at 1 Gb/s or
@@ -321,7 +320,7 @@ inputs, written later for the CPU (docs/failures/ci-cpu-half.md), was taken out 
 | folder | what |
 |---|---|
 | `rx/` | one `.subckt` a file for each leaf block, and the hierarchy levels `rotator.sp` and `giquart_afe.sp` |
-| `layout/` | the rotator's layout script (`rotator.tcl`, Magic) and its picture's script (`plot_layout.py`, KLayout); `docs/rotator-layout.md` |
+| `layout/` | the drawn blocks' layout scripts (`rotator.tcl`, `sa_sampler.tcl`, Magic) and their pictures' script (`plot_layout.py`, KLayout); `docs/rotator-layout.md` |
 | `rtl/` | the logic, SystemVerilog, one module a file; its ports, register map and checks in `rtl/README.md` |
 | `flow/` | the logic's OpenROAD flow: configuration, SDC, two Tcl hooks, its make fragment; `docs/flow.md` |
 | `fw/` | the bring-up firmware (C++, one header), its register fake and test runner; `fw/README.md` |

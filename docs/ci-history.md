@@ -4,6 +4,22 @@ The clean-clone CI runs of giquart before the one that the README's results tabl
 README gave them when each was the latest (figures, wall and CPU times, what changed between them). The
 README's table now comes from one named run alone; bench-by-bench times of each run are in docs/lane-cost.md.
 
+## bf05f69 (2026-12-21)
+
+The README's table of that time came from the clean-clone CI run of bf05f69 (8 cores, idle: 1,743 s, 11,085 CPU
+s; SIGNOFF PASS on giquart.toml and rotator.toml, OPEN on sampler.toml with its pending rows alone). The run of
+8ef0b1b, which the README's table now names, has the matched, drawn sampler (extracted in all eight positions),
+rx_inbuf at three times its current for its load, the rotator's make-before-break selectors and IB's shield,
+rx_term's common-mode divider and the added wire estimates. Against bf05f69: energy 7.61 / 7.07 / 8.39 pJ/bit
+against 5.44 / 5.03 / 6.07 (tt / slow / fast); eye 0.951 / 0.954 / 0.949 UI against 0.952 / 0.954 / 0.949; the
+logic's codes 1 / 59 / 5 against 2 / 60 / 6; model_agreement 2.92 / 1.59 / 0.38 % against 1.08 / 2.97 / 0.21;
+rotator_inl 2.158 against 2.159 degrees (boundary_excursion_ps 2.92 against 81.58); supply_sensitivity 0.534
+against 0.525 ps/mV; sampler_resolve 384.9 against 375.8 ps (offset sigma 7.86 against 16.6 mV); margin_1e12
+0.306 against 0.3242 UI at slow (tt 0.317 against 0.2972, fast 0.2883 against 0.305); margin_ui_hr 0.3078 /
+0.3128 / 0.3087 against 0.3047 / 0.31 / 0.3132, margin_ui_fr 0.4064 / 0.4111 / 0.3998 against 0.398 / 0.413 /
+0.4019; noise 1.29 / 1.17 / 1.19 against 1.19 / 1.37 / 1.07 mV rms. The new row boundary_excursion: 5.47 / 5.36 /
+4.52 ps. The logic's, the flow's, the firmware's and the lock times are equal.
+
 ## 5db4ced (2026-12-21)
 
 The README's table of that time came from the clean-clone CI run of 5db4ced (8 cores, idle: 1,703 s, 10,988 CPU

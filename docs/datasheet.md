@@ -13,17 +13,11 @@ rotator's layout, capacitance extracted, in all four positions), **RTL** (the lo
 silicon. The channel, package and transmitter are the project's own bench models; no compliance with any
 standard is claimed.
 
-Figures from: the clean-clone CI run of commit bf05f69 (2026-12-21, `bash .ci/run`, this machine, 8 cores,
+Figures from: the clean-clone CI run of commit 8ef0b1b (2026-12-21, `bash .ci/run`, this machine, 8 cores,
 nothing else running; run folders build/signoff/CONFIG/spec/BENCH/CORNER of that clone) for the transistor
-lane, the row benches, the model, the firmware's bring-up, the routed logic and the RTL rows. It was green in
-1,743 s: SIGNOFF PASS on signoff/giquart.toml (spec 21 of 21 items, the rows of the data-rate modes among
-them, the stretch row margin_1e12 met; faults 3 of 3) and on signoff/rotator.toml (rotator_inl 2.159
-degrees at slow), SIGNOFF OPEN on signoff/sampler.toml (the sampler's row on its own configuration, open
-until the sampler is drawn; met on the schematic, 375.8 ps). Against the clean-clone CI run of 5db4ced, the
-transistor lane's, the rotator's, the sampler's and the supply's figures are equal to the last digit; the
-model's, the firmware's, the RTL's and the routed logic's follow the loop that ships, now a second-order
-tracking mode, each mode's word one decision, and the firmware's centring towards 0 (docs/loop.md). Figures of hand runs
-name their run folders. The README's results table names the same run; earlier runs are in
+lane, the row benches, the model, the firmware's bring-up, the routed logic and the RTL rows: green in 2,913 s (48.6 minutes; CPU not recorded: the CPU monitor beside it wrote nothing): SIGNOFF PASS on signoff/giquart.toml (spec 22 of 22 items, the project's row boundary_excursion among them; faults 3 of 3: the converter fault caught by tracking_ber at slow, -1.721, and at tt, -3.961; the loop's fault by 8 failed checks of logic_bench; the clock buffer's by 1.591 ps/mV), on signoff/rotator.toml (its DRC, LVS, extraction, row and layout fault) and on signoff/sampler.toml (the same for the drawn sampler).
+"Extracted" now covers both drawn blocks, the rotator (four positions) and the sampler (eight). Figures of
+hand runs name their run folders. The README's results table names the same run; earlier runs are in
 docs/ci-history.md.
 
 ## 1. Function
@@ -121,13 +115,13 @@ receiver and the logic. No trim, no second supply.
 
 | what | tt (1.8 V, 25 C) | slow (ss, 1.71 V, 125 C) | fast (ff, 1.89 V, -40 C) | source |
 |---|---|---|---|---|
-| analog receiver, whole die supply, PRBS7 at 2 Gb/s | 5.44 pJ/bit, 10.9 mW, 6.04 mA | 5.03 pJ/bit, 10.1 mW, 5.89 mA | 6.06 pJ/bit, 12.1 mW, 6.42 mA | transistor lane, extracted rotators (row energy_per_bit at tt: energy_pj_per_bit 5.43778 / 5.03461 / 6.06367), bench sources excluded |
-| front end: rx_inbuf, bias, eight samplers and their clock buffers | 2.20 mA | 2.19 mA | 2.24 mA | schematic (model bench, front-end deck, mean 20 to 64 ns: idd_frontend_ma 2.2000 / 2.1873 / 2.2411) |
-| each rotator, from VDD | 0.80 mA | 0.76 mA | 0.88 mA | extracted rotator (model bench, its supply gain slices: i_rotator_ua 801.3 / 762.8 / 884.9) |
-| each sampler clock buffer with its sampler's clock and seven balancing gates | 80 uA | 81 uA | 83 uA | schematic (the model bench's supply gain slices: i_clkbuf_ua 80.4 / 80.5 / 83.4) |
+| analog receiver, whole die supply, PRBS7 at 2 Gb/s | 7.61 pJ/bit, 15.2 mW, 8.46 mA | 7.07 pJ/bit, 14.1 mW, 8.27 mA | 8.39 pJ/bit, 16.8 mW, 8.87 mA | transistor lane, extracted rotators and samplers, the clean-clone CI run of 8ef0b1b (row energy_per_bit at tt: energy_pj_per_bit 7.61019 / 7.0678 / 8.38586; power and current from it at 2 Gb/s and the corner's VDD), bench sources excluded |
+| front end: rx_inbuf, bias, eight samplers and their clock buffers | 4.54 mA | 4.50 mA | 4.62 mA | model bench's front-end deck, the same run (idd_frontend_ma 4.54253 / 4.50036 / 4.61728; 2.20 / 2.19 / 2.24 with the former sampler and rx_inbuf) |
+| each rotator, from VDD | 0.80 mA | 0.76 mA | 0.89 mA | extracted rotator (model bench, its supply gain slices, the same run: i_rotator_ua 802.8 / 764.2 / 886.4) |
+| each sampler clock buffer with its sampler's clock and seven balancing gates | 110 uA | 107 uA | 115 uA | the model bench's supply gain slices, the same run (i_clkbuf_ua 110.5 / 106.9 / 115.0; the matched sampler's larger tail and precharge gates; 80 to 83 before) |
 | IBIAS, into the bias block | 50 uA | 50 uA | 50 uA | the bench's reference (200 kohm, 1 pF source) |
 | logic, 125 MHz, locked and tracking (QR), mission mode | 7.22 mW, 3.61 pJ/bit (an estimate; 6.23 mW with the earlier tracking mode) | | | routed layout, OpenSTA at tt_025C_1v80 on the activity of a locked, tracking lane with CTRL.STATS_OFF and CHK_OFF set (the loop counts and the checker stopped: section 4's CTRL; run build/co/pw7 of 2026-12-21, docs/flow.md "Half the power"; power_mw 6.2337: clock 1.85, sequential 2.69, combinational 1.69 mW); 8.92 mW (clock 3.11, sequential 3.50, combinational 2.31) in the clean-clone CI run of e1d6441, before the mission mode's gates and the tree without insertion delay; with OpenSTA's own activity (d8/e8 at 0.5 transitions a cycle, propagated) 53.41 mW (power_vectorless_mw, build/co/pw7) |
-| **whole receiver at tt** | **9.05 pJ/bit, 18.1 mW** | | | the analog lane's 5.44 and the logic's 3.61 pJ/bit, each as above |
+| **whole receiver at tt** | **11.22 pJ/bit, 22.4 mW** | | | the analog lane's 7.61 and the logic's 3.61 pJ/bit, each as above |
 | analog receiver in HR, PRBS7 at 1 Gb/s | 10.86 pJ/bit, 10.86 mW | | | transistor lane at tt, `make lane-hr` (build/co/lane_hr_logic, a hand run, 2026-12-20; docs/lane-modes.md) |
 | analog receiver in FR, PRBS7 at 500 Mb/s | 21.71 pJ/bit, 10.85 mW | | | transistor lane at tt, `make lane-fr` (build/co/lane_fr_logic2, a hand run, 2026-12-20) |
 
@@ -146,7 +140,9 @@ two selectors' and the interpolator's w=2 unit diodes; the converter takes no bi
 lane's figure is the die's supply through the package network over the compared window, with the
 neighbouring lanes' 20 mA step on the package.
 
-What took the analog lane from 7.22 to 5.44 pJ/bit at tt (each on its own block bench and its own lane run
+What took the analog lane from 5.44 to 7.61 pJ/bit at tt in this revision: rx_inbuf at three times its
+current for the matched samplers' load (about 1.2 pJ/bit) and the samplers themselves (about 0.7; section 6).
+What took it from 7.22 to 5.44 pJ/bit before (each on its own block bench and its own lane run
 first, hand runs of 2026-12-20 on fixed codes; the CI run above has them all): the selectors at 100 uA with
 4 kohm loads, smaller unit diodes, none in the converter, the bias block's rotator outputs at 69.4 uA
 (lane 6.09 pJ/bit alone; rx/cml_sel4.sp, rx/bias.sp); rx_inbuf at half its current with twice its load
@@ -295,19 +291,20 @@ the statistical model (estimates), RTL = the logic in Icarus, routed = the flow'
 
 | row | limit | tt | slow | fast | source |
 |---|---|---|---|---|---|
-| prbs_errors_tt, prbs_errors | 0 errors | 0 errors in 264 bits | 0 errors in 264 bits | 0 errors in 264 bits | lane, extracted rotators, the logic's codes 2 / 60 / 6 |
+| prbs_errors_tt, prbs_errors | 0 errors | 0 errors in 264 bits | 0 errors in 264 bits | 0 errors in 264 bits | lane, extracted rotators and samplers, the logic's codes 1 / 59 / 5 |
 | prbs_bits | at least 254 bits | 264 | 264 | 264 | lane |
-| eye_width | at least 0.5 UI | 0.952 UI | 0.954 UI | 0.949 UI | lane, at the sampler inputs (at +-20 mV: 0.943 / 0.945 / 0.939) |
-| energy_per_bit | at most 50 pJ/bit at tt | 5.44 | (5.03) | (6.07) | lane, bench sources excluded (the logic's 3.61 pJ/bit at tt besides: section 3) |
-| model_agreement | at most 20 % | 1.08 % | 2.97 % | 0.21 % | model against lane, same codes (margins, model / transistors: 0.4459 / 0.4508, 0.4429 / 0.4301, 0.4517 / 0.4527 UI) |
-| rotator_inl | at most 15 degrees at slow | | 2.159 degrees, the worse of CK's 2.159 and CKB's 2.070 (DNL 1.710), in both configurations; boundary_excursion_ps 81.58 (CKB, codes 40 to 39); eight mismatch samples 2.12 to 3.24 on the rotator before the 100 uA selectors (below the table; not in CI) | | extracted rotator (3.60 on the schematic, CK's, before) |
-| supply_sensitivity | at most 0.8 ps/mV at slow | | 0.525 ps/mV (the row's sampler clocks with giquart_afe's balancing gates; two slices at VDD -+ 20 mV) | | extracted rotator and schematic clock buffer (0.348 on the schematic, before) |
-| sampler_resolve | at most 400 ps at slow, each of 16 mismatch samples | | 375.8 ps, the worst of 16, in both configurations (runt_mv 77.6 mV at worst, at most 171 mV: 10 % of VDD, no row) | | schematic |
-| tracking_ber | log10 at most -12 | -30 | -30 | -30 | model, estimates, the specification's loop (HOLDOFF = 0), the worse of +-1000 ppm; printed floored at -30: below 1e-30 at both ppm (noise 1.189 / 1.366 / 1.065 mV rms, 2 ps rms jitter assumed) |
+| eye_width | at least 0.5 UI | 0.951 UI | 0.954 UI | 0.949 UI | lane, at the sampler inputs (at +-20 mV: 0.941 / 0.944 / 0.937) |
+| energy_per_bit | at most 50 pJ/bit at tt | 7.61 | (7.07) | (8.39) | lane, bench sources excluded (the logic's 3.61 pJ/bit at tt besides: section 3) |
+| model_agreement | at most 20 % | 2.92 % | 1.59 % | 0.38 % | model against lane, same codes (margins, model / transistors: 0.4207 / 0.4334, 0.4230 / 0.4164, 0.4348 / 0.4331 UI) |
+| rotator_inl | at most 15 degrees at slow | | 2.158 degrees, the worse of CK's 2.158 and CKB's 1.736 (DNL 1.783, no code-step glitch), in both configurations; boundary_excursion_ps 2.92 | | extracted rotator |
+| supply_sensitivity | at most 0.8 ps/mV at slow | | 0.534 ps/mV (the row's sampler clocks with giquart_afe's balancing gates; two slices at VDD -+ 20 mV) | | extracted rotator and samplers, schematic clock buffer |
+| sampler_resolve | at most 400 ps at slow, each of 16 mismatch samples | | 384.9 ps, the worst of 16 (375.3 to 384.9), in both configurations; trip points -15.9 to +11.7 mV (sigma 7.86 mV), hyst_mv -1.36 to +0.49, runt_mv 84 to 551 (at most 171 aimed at: one sample's trial at 0.1 mV beyond its trip point, section 10) | | extracted sampler |
+| boundary_excursion (the project's row) | at most 31.25 ps, every corner | 5.47 ps | 5.36 ps | 4.52 ps | extracted rotator loaded as ROT2, bench boundary: the eight octant boundaries up and down at four or more landings in the period (66.6 to 68.4 ps on the former layout, hand runs) |
+| tracking_ber | log10 at most -12 | -30 | -30 | -30 | model, estimates, the specification's loop (HOLDOFF = 0), the worse of +-1000 ppm; printed floored at -30 (noise 1.29 / 1.17 / 1.19 mV rms) |
 | reset_to_centred | at most 100 us | 17.72 us | 17.72 us | 17.72 us | model: firmware on the RTL and the time-domain model, the worse of +-1000 ppm (section 5) |
-| margin_1e12 (stretch) | at least 0.3 UI at slow | (0.2972) | 0.3242 UI | (0.305) | model, estimate; the tracking mode's (HOLDOFF = 1, the second-order loop) at the firmware's centred offsets, 0 / 0 at every corner (the specification's loop: 0.1345 / 0.1632 / 0.1427) |
-| tracking_ber_hr | log10 at most -12 | -30 | -30 | -30 | model, estimates, HR (1 Gb/s), the specification's loop at offset 0, the worse of +-1000 ppm, printed floored (margin_ui_hr, no row: 0.3047 / 0.31 / 0.3132 UI of 1 ns) |
-| tracking_ber_fr | log10 at most -12 | -30 | -30 | -30 | model, estimates, FR (500 Mb/s), as HR (margin_ui_fr, no row: 0.398 / 0.413 / 0.4019 UI of 2 ns) |
+| margin_1e12 (stretch) | at least 0.3 UI at slow | (0.317) | 0.306 UI | (0.2883) | model, estimate; the tracking mode's (HOLDOFF = 1, the second-order loop) at the firmware's centred offsets (the specification's loop: 0.1529 / 0.1328 / 0.1459) |
+| tracking_ber_hr | log10 at most -12 | -30 | -30 | -30 | model, estimates, HR (1 Gb/s), the specification's loop at offset 0, the worse of +-1000 ppm, printed floored (margin_ui_hr, no row: 0.3078 / 0.3128 / 0.3087 UI of 1 ns) |
+| tracking_ber_fr | log10 at most -12 | -30 | -30 | -30 | model, estimates, FR (500 Mb/s), as HR (margin_ui_fr, no row: 0.4064 / 0.4111 / 0.3998 UI of 2 ns) |
 | reset_to_centred_hr | at most 100 us at tt | 31.19 us | | | model: firmware on the RTL and the time-domain model in HR, the worse of +-1000 ppm |
 | reset_to_centred_fr | at most 100 us at tt | 2.33 us | | | model: as HR, in FR (lock and a centre check; no sweep) |
 | logic_bench | 0 failed checks | 0 of 276 (5 listed misses; 42 of 42 cocotb tests) | | | RTL on the model (tt parameters) |
@@ -317,19 +314,25 @@ the statistical model (estimates), RTL = the logic in Icarus, routed = the flow'
 | flow_setup_slack | at least 0 ns | | +0.0631 ns | +2.8680 ns | routed, the kit's maximum RC extraction at slow, its minimum at fast, one corner a session, 5 % derate |
 | flow_hold_slack | at least 0 ns | | +0.1912 ns | +0.0569 ns | routed, as above |
 
-The figures of the table are the clean-clone CI run's of bf05f69 (2026-12-21; build/signoff/giquart/spec/
+The figures of the table are the clean-clone CI run's of 8ef0b1b (2026-12-21; build/signoff/giquart/spec/
 BENCH/CORNER of that clone, and for the rotator and sampler configurations build/signoff/rotator/spec/rotator/slow
-and build/signoff/sampler/spec/sampler/slow_sample_N): spec 21 of 21, faults 3 of 3 (the converter fault caught by
-tracking_ber at slow, -1.76; the loop's fault by 8 failed checks of logic_bench; the clock buffer's by 1.394
-ps/mV), the rotator configuration SIGNOFF PASS, the sampler configuration OPEN on its pending rows alone, in
-1,743 s. The lower modes' margins (no row) follow their new decision (the majority): margin_ui_hr 0.3238 to
-0.3047 UI at tt and margin_ui_fr 0.4225 to 0.398 against the clean-clone CI run of 5db4ced. In that run of
-5db4ced the lower modes' margins had moved against the run of b5be0f1 (margin_ui_hr 0.3301 to 0.3238 UI at
-tt, margin_ui_fr 0.4210 to 0.4290 at fast). At tt the rotator table's deck alone moves it
-(its phases within 0.76 ps of the former deck's: the new parameters with the former table give 0.3299 UI,
-build/co/hrswap of the project's main tree): the specification's loop at offset 0 in HR dithers about a code
-that a sub-picosecond change of the table can move, a sensitivity of the estimate rather than of the circuit.
-The design in that run, against the datasheet's earlier figures (7.22 pJ/bit):
+and build/signoff/sampler/spec/sampler/slow_sample_N): green in 2,913 s (48.6 minutes; CPU not recorded: the CPU monitor beside it wrote nothing): SIGNOFF PASS on signoff/giquart.toml (spec 22 of 22 items, the project's row boundary_excursion among them; faults 3 of 3: the converter fault caught by tracking_ber at slow, -1.721, and at tt, -3.961; the loop's fault by 8 failed checks of logic_bench; the clock buffer's by 1.591 ps/mV), on signoff/rotator.toml (its DRC, LVS, extraction, row and layout fault) and on signoff/sampler.toml (the same for the drawn sampler). Against the run of bf05f69 the logic's,
+the flow's and the RTL's figures are equal; the analog figures follow this revision's design (below the next
+paragraph), and the model's margins with them (margin_1e12 0.306 UI at slow against 0.3242: the matched sampler
+cost it, 0.2941 with the former rx_inbuf in a hand run, and the faster front end gave some of it back).
+This revision's design, against bf05f69's (5.44 pJ/bit):
+- the sampler matched and drawn (rx/sa_sampler.sp, layout/sa_sampler.tcl): 8/0.3 input pair and 8/0.15
+  cross-coupled NMOS as common-centroid fingers, 14/0.15 tail, larger inverters and latch on its extracted
+  wires; offset sigma 7.86 mV at slow over 16 samples (16.6 before), resolve 375.3 to 384.9 ps (366.3 to
+  375.8 before), 601.3 fJ a cycle at tt on the extraction (240.5 before; tb_sa_sampler, a hand run);
+- rx_inbuf at three times its current (2.00 mA, tail m=42, pair m=8, 222 ohm loads; I R and the common mode
+  kept) for the larger samplers' load, which had left the retime bench's D0 deciding a +-20 mV bit wrong
+  after a saturated one (docs/failures/samp-matched-front-settling.md): the front end's current 4.54 / 4.50 /
+  4.62 mA at tt / slow / fast (idd_frontend_ma, model bench) against 2.20;
+- the rotator's selectors with make-before-break drivers and IB shielded in its layout (81.08 x 111.60 um);
+- rx_term's VTT held at 2/3 VDD by three 60.6 kohm res_xhigh_po;
+- wire estimates on giquart_afe's bias routes and 64 control nets, and inside tspc_dff.
+The design of bf05f69, against the datasheet's earlier figures (7.22 pJ/bit):
 - the sampler's output stage is a NAND SR latch behind two inverters a side whose first switching point
   (0.756 V at slow) sits below the losing node's dip, so Q and QB are never both low; its input pair is
   3/0.15 (trip points over the 16 samples -35.3 to +21.1 mV, sd 16.6 mV, against 5.9 before); the sampler
@@ -390,7 +393,7 @@ hand runs of 2026-12-20 on this design, knob GIQUART_MODE, not sign-off figures:
 
 | mode | codes (the logic's lock) | bits sent / compared | errors | eye at the sampler inputs | at +-20 mV | energy | run |
 |---|---|---|---|---|---|---|---|
-| QR, 2 Gb/s | code 2 | 300 / 264 | 0 | 0.953 UI (476.7 ps) | 0.945 UI | 5.44 pJ/bit, 10.88 mW | the lane row at tt (section 6) |
+| QR, 2 Gb/s | code 2 | 300 / 264 | 0 | 0.953 UI (476.7 ps) | 0.945 UI | 5.44 pJ/bit, 10.88 mW | the lane row at tt in the CI run of bf05f69, before the matched sampler (section 6 has this revision's, 7.61 pJ/bit) |
 | HR, 1 Gb/s | code 10, offset 0 | 284 / 264 | 0 | 0.975 UI (975.3 ps) | 0.970 UI | 10.86 pJ/bit, 10.86 mW | build/co/lane_hr_logic |
 | FR, 500 Mb/s | code 58, offset 0 | 274 / 266 | 0 | 0.988 UI (1975.4 ps) | 0.986 UI | 21.71 pJ/bit, 10.85 mW | build/co/lane_fr_logic2 |
 
@@ -441,9 +444,10 @@ FR on PRBS7 (HR and FR a step on each word's majority). QR at 10 MHz has an inve
 
 | block | size | area | source |
 |---|---|---|---|
-| rotator (drawn, `layout/rotator.tcl`) | 81.08 x 100.00 um | 8,108 um2 each; four in a row at 83.08 um pitch, 332 x 100 um | layout (DRC and LVS clean, `signoff run signoff/rotator.toml`) |
+| rotator (drawn, `layout/rotator.tcl`) | 81.08 x 111.60 um | 9,049 um2 each; four in a row at 83.08 um pitch, 332 x 111.6 um (the selectors' make-before-break drivers under each selector, and IB's shield; 81.08 x 100.00 um before) | layout (DRC and LVS clean, `signoff run signoff/rotator.toml`) |
+| sampler (drawn, `layout/sa_sampler.tcl`) | 26.06 x 33.25 um | 866 um2 each, 6,930 um2 for the eight (common-centroid input and cross-coupled pairs; extracted wiring 126.5 fF) | layout (DRC and LVS clean, `signoff run signoff/sampler.toml`) |
 | logic (routed, `flow/`) | | core 147,490 um2, die 150,020 um2 (35 % utilisation at the floorplan); 6,676 cells (with the clock gates and the data-rate modes) | routed layout (ORFS sky130hd), the clean-clone CI runs of 45efc81 and b5be0f1 (2026-12-20), build/signoff/giquart/spec/flow/tt of each clone; before the modes 112,499 / 114,701 um2 and 5,431 cells (that of 93655ee) |
-| the rest of the analog receiver | not drawn | | schematic only |
+| the rest of the analog receiver (rx_term, rx_inbuf, bias, decap, clock buffers, retiming and demux, the hierarchy) | not drawn | | schematic only |
 
 ## 8. The model's assumptions
 
@@ -482,6 +486,7 @@ ngspice's devices are silent in transient, so no transistor run gives an error r
 | `docs/plots/training_trace.png` | the code from reset to tracking at +1000 ppm | RTL on the model |
 | `docs/plots/bringup_trace.png` | the firmware's bring-up: code, offset and the sweep's error counts against time | firmware on the RTL and the model |
 | `docs/plots/rotator_layout.png` | the drawn rotator | layout |
+| `docs/plots/sampler_layout.png` | the drawn sampler | layout |
 | `docs/plots/logic_layout.png` | the routed logic | routed layout |
 | `docs/plots/jtol_slow.png` | jitter tolerance of both loops (the tracking mode that ships, the specification's loop) in QR, HR and FR at slow, each point's bracket, with the specification's loop's slew line | model (`make jtol` in two parts, build/co/jtol_qr and build/co/jtol_hrfr, on the slow params of the clean-clone CI run of e1d6441; bench/model/plot_jtol.py) |
 
@@ -496,7 +501,7 @@ jitter tolerance of `make jtol` (docs/jtol.md).
   mission mode, routed, OpenSTA; section 3; 6.23 mW with the earlier tracking mode: the second-order loop and
   its timing repair cost 0.99 mW, docs/flow.md) against the 3 pJ/bit (6 mW) aimed at first and the 2.25 pJ/bit
   (4.5 mW, half the 8.92 mW of the clean-clone CI run of e1d6441) aimed at since; the whole receiver takes
-  9.05 pJ/bit at tt. The mission mode's gates, rot_ctrl's pending words as a decode, buf_4 port buffers and
+  11.22 pJ/bit at tt (9.05 before the matched sampler and its front end). The mission mode's gates, rot_ctrl's pending words as a decode, buf_4 port buffers and
   a clock tree without insertion delay took it from 8.92 mW; the 250 MHz registers gated to their edges gave
   5.30 mW but missed setup and hold (docs/failures/logic-power-half.md). The 250 MHz side (about 2.6 mW) and
   clk125's tree (1.1 mW) are most of what is left (docs/flow.md). The activity is of one operating point
@@ -508,10 +513,17 @@ jitter tolerance of `make jtol` (docs/jtol.md).
   0.10 ns; +0.0151 with the earlier tracking mode). The slow corner's margin is
   small, and a flow run on the same RTL with another clock-tree setting missed it by 0.37 ns (docs/flow.md,
   "Half the power").
-- The data offset clamp's upper end (+13) keeps 26.9 ps of retiming margin at slow against the 43.6 ps that
-  the logic's rule allows (section 6).
-- Only the rotator is drawn. The front end, samplers, clock buffers, retiming and the hierarchy are
-  hand-written schematics with estimated wire loads; their rows are met on the schematic.
+- The data offset clamp (-24..+13): on the matched sampler and the new rx_inbuf the retime bench gives -25..+13
+  codes at slow and -24..+18 at fast (hand-resumed searches, build/co/scr/rs_slow and rs_fast, 2026-12-21; tt
+  not searched to its ends), so the logic's rule (43.6 ps off each boundary) now gives -23..+12: +13 keeps
+  28.8 ps at slow and -24 only 18.1 ps at fast. The clamp is not changed yet (signoff/pending, offset_clamp).
+- Only the rotator and the sampler are drawn. The front end, clock buffers, retiming and the hierarchy are
+  hand-written schematics with estimated wire loads; the lane's rows are met with those schematics and the
+  two drawn blocks' extractions.
+- The sampler's own aims beyond the specification's row (signoff/pending): resolve 384.9 ps at worst at slow
+  against the 360 ps aimed at (the row's 400 is met), hysteresis -1.36 to +0.49 mV against +-1 mV, and a runt
+  of 532.7 mV on one sample's trial at 0.1 mV beyond its trip point against 171 mV (bench sampler at slow, 16
+  samples, extracted, build/co/sp3_slow16, a hand run of 2026-12-21); docs/failures/samp-matched-hysteresis.md.
 - The lane's error-free figures are of 264 simulated bits a corner; error rates are the model's estimates.
 - The routed logic's picture (docs/plots/logic_layout.png) is of a flow run before the data-rate modes
   (section 9).
