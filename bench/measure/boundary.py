@@ -20,7 +20,6 @@ boundary is two such words, not judged).
 """
 
 import argparse
-import csv
 import os
 import sys
 from pathlib import Path
@@ -182,16 +181,6 @@ def measure(t, vec, vdd, min_landings=MIN_LANDINGS):
     return figures, rows, events
 
 
-def write_changes(path, rows):
-    with open(path, "w", newline="") as f:
-        f.write("# boundary crossings: written by bench/measure/boundary.py (generated, not edited)\n")
-        w = csv.writer(f)
-        w.writerow(["step", "old", "new", "time_s", "after_ck_rise_s", "nearest_edge_s", "excursion_ck_s",
-                    "excursion_ckb_s"])
-        for row in rows:
-            w.writerow([row[0], row[1], row[2]] + [f"{x:.6e}" for x in row[3:]])
-
-
 def main(argv=None):
     ap = argparse.ArgumentParser(description="Measure the boundary bench's raw file.")
     here = os.environ.get("SIGNOFF_DIR", ".")
@@ -210,7 +199,8 @@ def main(argv=None):
         t, vec = rawfile.read_raw(a.rawfile, names)
         vec = {k[2:-1]: v for k, v in vec.items()}
         figures, rows, events = measure(t, vec, vdd)
-        write_changes(a.changes or folder / "boundary_changes.csv", rows)
+        R.write_changes(a.changes or folder / "boundary_changes.csv", rows, title="boundary crossings",
+                        writer="bench/measure/boundary.py", first="step")
     except (R.MeasureError, rawfile.RawFileError, OSError) as exc:
         print(f"boundary: {exc}", file=sys.stderr)
         return 1

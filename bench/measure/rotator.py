@@ -676,11 +676,11 @@ def read_phases(path):
     return out
 
 
-def write_changes(path, rows):
+def write_changes(path, rows, title="rotator code changes", writer="bench/measure/rotator.py", first="word"):
     with open(path, "w", newline="") as f:
-        f.write("# rotator code changes: written by bench/measure/rotator.py (generated, not edited)\n")
+        f.write(f"# {title}: written by {writer} (generated, not edited)\n")
         w = csv.writer(f)
-        w.writerow(["word", "old", "new", "time_s", "after_ck_rise_s", "nearest_edge_s", "excursion_ck_s",
+        w.writerow([first, "old", "new", "time_s", "after_ck_rise_s", "nearest_edge_s", "excursion_ck_s",
                     "excursion_ckb_s"])
         for row in rows:
             w.writerow([row[0], row[1], row[2]] + [f"{x:.6e}" for x in row[3:]])
