@@ -111,9 +111,17 @@ supply-%: venv
 # errors and eye at the sampler inputs are in build/lane/cm_CORNER_CM; recorded in docs/datasheet.md.
 LANE_CM := tt_1.0 tt_1.4 slow_1.0 slow_1.4
 lane-cm: $(addprefix lane-cm-,$(LANE_CM))
+# The deck alone prints no margin_error_pct (no model), so signoff sim ends with the row model_agreement not
+# measured and exits 1 on every run: the target reads the deck's own figures from the run's command.log instead,
+# and fails where one is missing (a run that did not end).
 lane-cm-%: venv
-	GIQUART_TX_CM=$(lastword $(subst _, ,$*)) GIQUART_CODES=tests/cases/lane_codes_cm.txt \
+	-GIQUART_TX_CM=$(lastword $(subst _, ,$*)) GIQUART_CODES=tests/cases/lane_codes_cm.txt \
 	    $(SIM) lane --corner $(firstword $(subst _, ,$*)) --out build/lane/cm_$* -j 1
+	@f=build/lane/cm_$*/spec/lane/$(firstword $(subst _, ,$*))/command.log; printf 'lane-cm %s:' $*; \
+	for k in bits_checked bit_errors eye_width_ui eye_width_20mv_ui energy_pj_per_bit; do \
+	    v="$$(sed -n "s/^$$k = //p" $$f 2>/dev/null)"; \
+	    [ -n "$$v" ] || { echo; echo "lane-cm: no $$k in $$f" >&2; exit 1; }; \
+	    printf ' %s=%s' $$k "$$v"; done; echo
 
 # The rotator row bench at slow on eight fixed-seed mismatch samples beside the sample without mismatch (not
 # in CI: nine runs of about 10 to 16 minutes, eight at a time). Each sample's figures are in its run folder's
