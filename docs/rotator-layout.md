@@ -110,24 +110,30 @@ no estimated wire loads inside the rotator); the first cut, with wire estimates,
 
 The row bench `rotator` at slow on the extracted rotator with the kit's mismatch models, eight fixed-seed
 samples beside the sample without mismatch (`make rotator-mismatch`: `signoff sim signoff/giquart.toml
-rotator --corner slow --samples 8`, run folder build/rotator/mismatch, 2026-12-20, on a machine loaded by
-the lane runs of `make lane-cm`; the measurement with inl_deg and dnl_deg the worse of CK and CKB). Not in
-CI. Each sample is one draw for the whole rotator (the interpolator's cells and tails, the selectors, the
-converter):
+rotator --corner slow --samples 8`, run folder build/rotator/mismatch of a work tree at 1d2c120, 2026-12-22,
+four runs at a time beside the lane runs of `make lane-cm` and a retime run; the measurement with inl_deg and
+dnl_deg the worse of CK and CKB). The rotator as drawn now: the selectors' make-before-break drivers (rot_drv4),
+IB shielded, loaded as ROT2. Not in CI. Each sample is one draw for the whole rotator (the interpolator's
+cells and tails, the selectors, the converter):
 
 | sample | inl_deg | CK's INL | CKB's INL | dnl_deg | boundary_excursion_ps | code-step glitches |
 |---|---|---|---|---|---|---|
-| none | 1.834 | 1.614 | 1.834 | 1.473 | 47.18 | 0 |
-| 1 | 2.799 | 2.727 | 2.799 | 2.471 | 44.36 | 0 |
-| 2 | 3.239 | 3.239 | 2.735 | 2.509 | 48.15 | 0 |
-| 3 | 2.690 | 1.605 | 2.690 | 1.988 | 49.91 | 0 |
-| 4 | 2.593 | 2.593 | 1.847 | 2.174 | 44.12 | 0 |
-| 5 | 2.270 | 2.270 | 2.253 | 1.814 | 47.72 | 0 |
-| 6 | 2.124 | 1.996 | 2.124 | 2.561 | 47.41 | 0 |
-| 7 | 2.447 | 2.224 | 2.447 | 2.042 | 48.02 | 0 |
-| 8 | 2.499 | 1.920 | 2.499 | 2.482 | 48.66 | 0 |
+| none | 2.158 | 2.158 | 1.736 | 1.783 | 2.92 | 0 |
+| 1 | 2.317 | 2.131 | 2.317 | 1.989 | 5.97 | 0 |
+| 2 | 2.452 | 2.452 | 2.274 | 2.245 | 3.08 | 0 |
+| 3 | 2.966 | 2.966 | 2.163 | 2.144 | 4.11 | 0 |
+| 4 | 2.511 | 2.511 | 2.256 | 1.927 | 4.80 | 0 |
+| 5 | 3.253 | 3.253 | 2.158 | 2.299 | 3.43 | 0 |
+| 6 | 2.580 | 2.580 | 2.287 | 1.887 | 6.98 | 0 |
+| 7 | 2.519 | 2.519 | 2.126 | 3.054 | 6.20 | 0 |
+| 8 | 2.526 | 2.526 | 1.976 | 2.998 | 5.82 | 0 |
 
-Mismatch raises the INL from 1.83 to 2.1 to 3.2 degrees (the row's limit is 15) and the DNL from 1.47 to
-1.8 to 2.6 degrees; the boundary excursion, the even selector's own kick at 40 -> 39 (docs/failures/
-rot-idle-selector.md), stays at 44 to 50 ps in every sample, and no sample glitches. Eight samples show the
-spread, not a yield.
+Mismatch raises the INL from 2.16 to 2.3 to 3.3 degrees (the row's limit is 15) and the DNL from 1.78 to
+1.9 to 3.1 degrees; the boundary excursion, 2.9 ps without mismatch, is 3.1 to 7.0 ps over the samples (the
+project's row boundary_excursion allows 31.25 ps; its own bench, boundary, gives 5.36 ps at slow without
+mismatch), and no sample glitches. CK against CKB (ck_ckb_skew_ps, the largest offset over the codes of CKB from CK + 180
+degrees) moves from 9.4 ps to 20.4 to 52.3 ps with mismatch. Eight samples show the spread, not a yield.
+
+On the rotator before the drivers and the shield (200 uA selectors, run folder build/rotator/mismatch,
+2026-12-20): INL 2.12 to 3.24 degrees, DNL 1.81 to 2.56, boundary excursion 44.1 to 49.9 ps (47.2 without
+mismatch), no glitch.
