@@ -2,9 +2,11 @@ sampler: resolve time of one sa_sampler 20 mV beyond its own untrimmed trip poin
 *
 * One run is one mismatch sample (signoff draws it; the row asks for 16 at the slow corner). Within the run
 * the .control loop below searches the sampler's own trip point (alter keeps the sample's mismatch), then
-* drives it 20 mV beyond that point in each direction and measures the resolve time; then it searches the
-* sampling instant (aperture) with a fast input step. bench/model/sampler_trip.sp is this deck without the
-* resolve part, for the model.
+* drives it 20 mV beyond that point in each direction and measures the resolve time. The sampling instant
+* (aperture) is bench/model/sampler_trip.sp's, for the model: that deck is this one's circuit and searches
+* with an aperture search after each trip point and no resolve part, and the model bench runs it at every
+* corner on eight mismatch samples. (This deck searched the apertures too until 2026-12-22: 7 of a slow
+* sample's 21 transients for figures that no row and no document read; they are left to the model deck.)
 *
 * Circuit (every block a listed cell, as transistors):
 *  - Source: the real rx_inbuf, biased as in giquart_afe (bias from bench/parts/ibias.sp, 50 uA with
@@ -31,7 +33,8 @@ sampler: resolve time of one sa_sampler 20 mV beyond its own untrimmed trip poin
 * Each trial is one transient from the DC operating point: the DUT's CLK rises (50 % at its pin) near
 * 1.08 ns (cycle 0) and 3.08 ns (cycle 1) at tt (its pulse source falls at 0.8 ns; the cmos_inv and clk_buf
 * add the rest). The pads carry the test value (Vtest, DC) plus a preconditioning pulse (Vpre, 0.2 .. 1.7 ns)
-* that sets the decision of cycle 0, plus a step (Vstep) for the aperture search. A search's trial ends 320 ps
+* that sets the decision of cycle 0, plus a step (Vstep, held at 0 here; the model deck's aperture search
+* steps it). A search's trial ends 320 ps
 * after the DUT's cycle-1 edge (the first trial, which finds the edge, at 3.95 ns); a resolve run and a held
 * trial (4. below) 2.03 ns after it, through the next precharge to the DUT's next edge.
 * The preconditioning ends 1.4 ns before the DUT's test edge, so that every sampler clocked in between
@@ -44,18 +47,16 @@ sampler: resolve time of one sa_sampler 20 mV beyond its own untrimmed trip poin
 * the sign of the last (1: AN fell, Q rises). After each trial the search extrapolates the readout to zero
 * (the estimate) at the latest of those times, from the third on, at which it is small-signal (below 150 mV)
 * both in this trial and in its partner: of the search's earlier trials the nearer of the previous one and the
-* latest of the other decision; at trip_dn's and the falling aperture's first trial the slopes over the last
-* pair of the search before it (trip_up's, the rising aperture's) stand in for a partner. An estimate must lie
+* latest of the other decision; at trip_dn's first trial the slopes over the last pair of trip_up's stand in
+* for a partner. An estimate must lie
 * towards the other decision, and inside the bracket once both decisions are seen; the next trial goes a
 * little past it (so that it closes the bracket within 0.9 of the search's resolution where this trial is
 * within 0.7 of it, else by a twentieth of the step, at least 0.2 of the resolution). Without an estimate a
-* search steps from its start by 4 mV at the pads (trip_up, from 0), 1.5 mV (trip_dn, from trip_up), 3 ps (the
-* rising step's aperture, from 14.5 ps before CLK's 50 %: the answers lie 11 to 18 ps before it at tt and
-* slow) or 4 ps (the falling step's, from the rising one's answer), doubling, within +-100 mV at the pads or
-* +-300 ps (else it fails; the pads' trip point is the sampler's own less rx_inbuf's output offset, over its
+* search steps from its start by 4 mV at the pads (trip_up, from 0) or 1.5 mV (trip_dn, from trip_up),
+* doubling, within +-100 mV at the pads (else it fails; the pads' trip point is the sampler's own less rx_inbuf's output offset, over its
 * gain of about 2, and with the sampler's 3/0.15 input pair +-40 mV no longer held every sample), or, with
 * both decisions seen, takes the bracket ends' interpolation. A search ends when the latest trials of the two
-* decisions lie within its resolution of each other (0.15 mV at the pads, about 0.4 mV at the pins; 0.5 ps),
+* decisions lie within its resolution of each other (0.15 mV at the pads, about 0.4 mV at the pins),
 * or when a trial lies within a quarter of the resolution of its own estimate read where the readout's slope
 * times the resolution exceeds 40 mV; its last estimate is its answer (after 12 trials at most). The slope
 * rule is for the latch's own offset: near the trip point AP - AN sits at some -5 mV over the first readouts
@@ -77,11 +78,7 @@ sampler: resolve time of one sa_sampler 20 mV beyond its own untrimmed trip poin
 *     of that history). resolve_rise_ps / resolve_fall_ps: from CLK's rising edge (50 % at the DUT's pin) to
 *     the later of Q and QB crossing VDD/2 (both outputs have decided); resolve_ps is the worse direction.
 *     overdrive_p_mv / overdrive_n_mv: the drive reached, beyond the trip point, in mV (20 within 0.05).
-*  3. Aperture: the pins go from trip - 50 mV to trip + 50 mV (and back, for the falling case, about
-*     trip_dn) by a pad step with 10 ps edges; the step's time is searched for the decision's flip.
-*     aperture_ps is the time at which the pins' differential crosses the trip point (in the last trial; its
-*     delay from the step does not depend on the step's time) less the time of CLK's 50 % rise at the DUT's
-*     pin: the sampling instant's delay from the CLK edge (mean of the rising and falling steps, both printed).
+*  3. (Aperture: the model deck's, bench/model/sampler_trip.sp; not searched here.)
 *  4. Runts: the worst excursion of Q or QB from its rail (runt_mv, the largest of the six trials below; at most
 *     10 % of VDD, 171 mV at slow), in the window from the DUT's test edge to its next edge (2 ns: the whole
 *     evaluation, where at 0.1 mV the StrongARM may hover near its metastable level for hundreds of ps or not
@@ -275,10 +272,8 @@ let slp = vector(14)
 let slv = vector(14)
 let slp1 = vector(14)
 let slv1 = vector(14)
-let slp2 = vector(14)
-let slv2 = vector(14)
-* searches: 1 trip_up, 2 the rising step's aperture, 3 trip_dn, 4 the falling step's aperture
-foreach srch 1 2 3 4
+* searches: 1 trip_up, 3 trip_dn (the numbers of the model deck, whose searches 2 and 4 are the apertures)
+foreach srch 1 3
   * ---- the search's setup
   if $srch = 1
     set sdir = 1
@@ -304,43 +299,6 @@ foreach srch 1 2 3 4
     alter @vpre[pulse] = [ 0 0.15 2e-10 2e-11 2e-11 1.46e-09 1e-07 ]
     alter @vstep[pulse] = [ 0 0 3e-09 1e-11 1e-11 1e-07 2e-07 ]
   end
-  if $srch = 2
-    set sdir = -1
-    let xv = $tck - 1.45e-11
-    set x = $&xv
-    set delta = 3e-12
-    set haveslp = 0
-    let xv = $tck - 3e-10
-    set xmin = $&xv
-    let xv = $tck + 3e-10
-    set xmax = $&xv
-    set tol = 5e-13
-    alter @vpre[pulse] = [ 0 0 2e-10 2e-11 2e-11 1.46e-09 1e-07 ]
-    let pb = $pup - 0.05/$g
-    alter vtest dc = $&pb
-    let pstep = 0.1/$g
-    set pstep = $&pstep
-    set plev = $dup
-  end
-  if $srch = 4
-    set sdir = 1
-    set x = $xa2
-    set delta = 4e-12
-    set haveslp = 1
-    let slp = slp2
-    let slv = slv2
-    let xv = $tck - 3e-10
-    set xmin = $&xv
-    let xv = $tck + 3e-10
-    set xmax = $&xv
-    set tol = 5e-13
-    alter @vpre[pulse] = [ 0 0 2e-10 2e-11 2e-11 1.46e-09 1e-07 ]
-    let pb = $pdn + 0.05/$g
-    alter vtest dc = $&pb
-    let pstep = -0.1/$g
-    set pstep = $&pstep
-    set plev = $ddn
-  end
   set have0 = 0
   set have1 = 0
   set havep = 0
@@ -356,12 +314,6 @@ foreach srch 1 2 3 4
     if $srch = 3
       alter vtest dc = $x
     end
-    if $srch = 2
-      alter @vstep[pulse] = [ 0 $pstep $x 1e-11 1e-11 1e-07 2e-07 ]
-    end
-    if $srch = 4
-      alter @vstep[pulse] = [ 0 $pstep $x 1e-11 1e-11 1e-07 2e-07 ]
-    end
     tran 2p $tend 0 10p
     let nt = $trials + 1
     set trials = $&nt
@@ -374,20 +326,6 @@ foreach srch 1 2 3 4
       meas tran m FIND dvx AT=$&tr > /dev/null
       let const.rdc[k] = m
       let k = k + 1
-    end
-    if $srch = 2
-      let tfrom = $x - 2e-11
-      let vdf = v(inp) - v(inn)
-      meas tran tpx WHEN vdf=$plev RISE=1 TD=$&tfrom > /dev/null
-      let dsp = tpx - $x
-      set dsp = $&dsp
-    end
-    if $srch = 4
-      let tfrom = $x - 2e-11
-      let vdf = v(inp) - v(inn)
-      meas tran tpx WHEN vdf=$plev FALL=1 TD=$&tfrom > /dev/null
-      let dsp = tpx - $x
-      set dsp = $&dsp
     end
     destroy all
     let te = $tck + 3.2e-10
@@ -621,8 +559,8 @@ foreach srch 1 2 3 4
     end
   end
   * ---- the search's answer
-  * the slope of the last estimate's pair, where both were small-signal, for the next search
-  if $srch < 3
+  * the slope of the last estimate's pair, where both were small-signal, for trip_dn's first trial
+  if $srch = 1
     let svt = vector(14)
     let k = 0
     while k < 14
@@ -634,14 +572,8 @@ foreach srch 1 2 3 4
       end
       let k = k + 1
     end
-    if $srch = 1
-      let slp1 = spv
-      let slv1 = svt
-    else
-      let slp2 = 0 - spv
-      let slv2 = svt
-      set xa2 = $est
-    end
+    let slp1 = spv
+    let slv1 = svt
   end
   if $srch = 1
     set pup = $est
@@ -816,14 +748,6 @@ foreach srch 1 2 3 4
     set kc2 = $&kc2
     destroy all
   end
-  if $srch = 2
-    let a = ($est + $dsp - $tck)*1e12
-    set apr = $&a
-  end
-  if $srch = 4
-    let a = ($est + $dsp - $tck)*1e12
-    set apf = $&a
-  end
 end
 * ================= held outputs at 0.1 and 1 mV =================
 * held 0: after a decision 0, pins at trip_up - m; held 1: after a decision 1, pins at trip_dn + m
@@ -911,9 +835,6 @@ let overdrive_p_mv = $ovp*1e3
 let overdrive_n_mv = $ovn*1e3
 let resolve_rise_ps = $resr
 let resolve_fall_ps = $resf
-let aperture_rise_ps = $apr
-let aperture_fall_ps = $apf
-let aperture_ps = ($apr + $apf)/2
 let kickback_mv = ($kd1 + $kd2 + abs($kd1 - $kd2))*0.5e3
 let kick_cm_mv = ($kc1 + $kc2 + abs($kc1 - $kc2))*0.5e3
 let clk_rise_ps = $ckr
@@ -924,7 +845,7 @@ let runt_resolve_mv = ($ru1 + $ru2 + abs($ru1 - $ru2))*0.5e3
 let runt_held_mv = $rusm*1e3
 let runt_mv = (runt_resolve_mv + runt_held_mv + abs(runt_resolve_mv - runt_held_mv))/2
 let runt_flipped = $nflip
-print aperture_ps aperture_rise_ps aperture_fall_ps kickback_mv kick_cm_mv clk_rise_ps trials
+print kickback_mv kick_cm_mv clk_rise_ps trials
 print runt_mv runt_held_mv runt_resolve_mv runt_flipped
 if $ok = 1
   let resolve_ps = ($resr + $resf + abs($resr - $resf))/2
