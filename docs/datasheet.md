@@ -347,13 +347,15 @@ The design of bf05f69, against the datasheet's earlier figures (7.22 pJ/bit):
   short block run (bench/model/clk_paths.sp);
 - the rotators' selectors at 100 uA, the bias block's rotator outputs at 69.4 uA, rx_inbuf at half its
   current, the decap damped by a kit resistor (section 3).
-The rotator row at slow on eight mismatch samples (`make rotator-mismatch`, docs/rotator-layout.md) and the
-input common-mode runs below were made on the design before (200 uA selectors, the sampler's first latch,
-rx_inbuf's first current): INL 2.12 to 3.24 degrees, DNL 1.81 to 2.56, boundary excursion 44.1 to 49.9 ps,
-no glitch; they have not been run again. The retime bench (no row) on the balanced clocks and the NAND-latch
-sampler, hand runs on the tree before rx_inbuf's half current: the data offset holds from -26 to +13 codes
-at slow and -25 to +18 at fast (build/co/int_retime_slow, int_retime_fast); the OFFSET clamp -24..+13 keeps
-26.9 ps at +13 at slow against the 43.6 ps that the logic's rule allows for INL and mismatch (rtl/giquart_logic.sv).
+The rotator row at slow on eight mismatch samples (`make rotator-mismatch`, docs/rotator-layout.md; run folder
+build/rotator/mismatch of a work tree at 1d2c120, 2026-12-22, extracted rotator, hand runs): INL 2.32 to 3.25
+degrees (2.16 without mismatch), DNL 1.89 to 3.05, boundary excursion 3.1 to 7.0 ps (2.9 without mismatch;
+44.1 to 49.9 ps on the rotator before the selectors' drivers and IB's shield), no glitch.
+The retime bench (no row) on the matched, drawn sampler and rx_inbuf at three times its former current: the
+data offset holds from -25 to +13 codes at slow, -24 to +18 at fast (hand-resumed searches, 2026-12-21) and
+-25 to +15 at tt (boundaries -789.55 / +498.54 ps; build/retime_tt of a work tree, 2026-12-22); the OFFSET
+clamp -24..+13 keeps 28.8 ps at +13 at slow and 18.1 ps at -24 at fast against the 43.6 ps that the logic's rule
+allows for INL and mismatch (section 10; rtl/giquart_logic.sv).
 Earlier hand runs (the rows on the decks before) are in the commits' history and docs/lane-cost.md.
 
 Figures in brackets are printed but not judged at that corner. The model's figures at tt, slow and fast
@@ -366,24 +368,27 @@ bits was wrong; the error rates are the model's estimates under the assumptions 
 rx_term's centre tap VTT is decoupled and held at 2/3 VDD by a divider of three 60.6 kohm res_xhigh_po, about
 40 kohm of common-mode termination at DC, so with the transmitter on the pads sit at its common mode (moved
 by at most 0.21 mV) and with it off at 1.20 / 1.14 / 1.26 V (tt / slow / fast), settled to 1 mV within 3.07 /
-3.82 / 2.66 us (bench tb_rx_vtt, schematic, build/co/vtt_CORNER, 2026-12-21; docs/interfaces.md). The runs
-below are of the design before that divider (VTT decoupled only). The lane's deck alone (`make -j 4 lane-cm`: bench lane with GIQUART_TX_CM and GIQUART_CODES on the codes that the
-logic locked to, tests/cases/lane_codes_cm.txt; schematic blocks and extracted rotators; run folders
-build/lane/cm_CORNER_CM, 2026-12-20, four runs side by side with the rotator's mismatch runs; hand runs, not
-sign-off figures) at the two ends of the range stated here, 1.0 and 1.4 V (the bench's own 1.2 V):
+3.82 / 2.66 us (bench tb_rx_vtt, schematic, build/co/vtt_CORNER, 2026-12-21; docs/interfaces.md). The lane's
+deck alone (`make -j 4 lane-cm`: bench lane with GIQUART_TX_CM and GIQUART_CODES on the codes that the logic
+locked to in the clean-clone CI run of 8ef0b1b, tests/cases/lane_codes_cm.txt; this design: rx_term's
+divider, the matched sampler and rx_inbuf at three times its former current; schematic blocks and extracted
+rotators and samplers; run folders build/lane/cm_CORNER_CM of a work tree at 1d2c120, 2026-12-22, four runs side
+by side with the rotator's mismatch runs; hand runs, not sign-off figures) at the two ends of the range stated
+here, 1.0 and 1.4 V (the bench's own 1.2 V):
 
 | corner | common mode | bit errors | eye_width_ui | at +-20 mV | energy_pj_per_bit |
 |---|---|---|---|---|---|
-| tt | 1.0 V | 0 in 264 | 0.9530 | 0.9416 | 7.19 |
-| tt | 1.2 V (the CI run of 8d38598) | 0 in 264 | 0.9530 | 0.9421 | 7.22 |
-| tt | 1.4 V | 0 in 264 | 0.9530 | 0.9415 | 7.25 |
-| slow | 1.0 V | 0 in 264 | 0.9559 | 0.9442 | 6.69 |
-| slow | 1.2 V (the CI run of 8d38598) | 0 in 264 | 0.9560 | 0.9450 | 6.74 |
-| slow | 1.4 V | 0 in 264 | 0.9559 | 0.9451 | 6.75 |
+| tt | 1.0 V | 0 in 264 | 0.9510 | 0.9405 | 7.57 |
+| tt | 1.2 V (the CI run of 8ef0b1b) | 0 in 264 | 0.9510 | 0.9409 | 7.61 |
+| tt | 1.4 V | 0 in 264 | 0.9510 | 0.9411 | 7.64 |
+| slow | 1.0 V | 0 in 264 | 0.9541 | 0.9439 | 7.01 |
+| slow | 1.2 V (the CI run of 8ef0b1b) | 0 in 264 | 0.9542 | 0.9443 | 7.07 |
+| slow | 1.4 V | 0 in 264 | 0.9540 | 0.9444 | 7.09 |
 
 Over that range the eye at the sampler inputs moves by under 0.001 UI (rx_inbuf's differential pair rejects
 the common mode; its tail's headroom at 1.0 V was not read out). The fast corner and common modes beyond 1.0
-to 1.4 V were not run.
+to 1.4 V were not run. (On the design before the divider, 2026-12-20: 0.9530 / 0.9559 UI at tt / slow at both
+ends, 0 errors.)
 
 ### The lower data rates (make lane-hr, make lane-fr)
 
@@ -514,9 +519,13 @@ jitter tolerance of `make jtol` (docs/jtol.md).
   small, and a flow run on the same RTL with another clock-tree setting missed it by 0.37 ns (docs/flow.md,
   "Half the power").
 - The data offset clamp (-24..+13): on the matched sampler and the new rx_inbuf the retime bench gives -25..+13
-  codes at slow and -24..+18 at fast (hand-resumed searches, build/co/scr/rs_slow and rs_fast, 2026-12-21; tt
-  not searched to its ends), so the logic's rule (43.6 ps off each boundary) now gives -23..+12: +13 keeps
-  28.8 ps at slow and -24 only 18.1 ps at fast. The clamp is not changed yet (signoff/pending, offset_clamp).
+  codes at slow and -24..+18 at fast (hand-resumed searches, 2026-12-21) and -25..+15 at tt (build/retime_tt of a
+  work tree, 2026-12-22; extracted sampler, the other blocks as schematics), so the logic's rule (43.6 ps off each
+  boundary) now gives -23..+12: +13 keeps 28.8 ps at slow and -24 only 18.1 ps at fast. The clamp was moved in
+  the RTL and the firmware's tests, and the routed logic then missed setup at slow in every flow run
+  (docs/failures/flow-clamp-loop-compare.md): it stays -24..+13 (signoff/pending, offset_clamp). The firmware
+  never centres there (the eye's edges lie near -8 and +8); a misretimed word at +13 at slow would show as a
+  closed eye at the sweep's far end.
 - Only the rotator and the sampler are drawn. The front end, clock buffers, retiming and the hierarchy are
   hand-written schematics with estimated wire loads; the lane's rows are met with those schematics and the
   two drawn blocks' extractions.
