@@ -30,9 +30,9 @@ plots, and what is not met.
 ## Results
 
 Every row of the specification and of the data-rate modes, and the project's row boundary_excursion, as the
-clean-clone CI run of 8ef0b1b gave it (2026-12-21, `bash .ci/run` on this machine, 8 cores, nothing else
-running; green in 2,913 s: SIGNOFF PASS on signoff/giquart.toml, signoff/rotator.toml and
-signoff/sampler.toml, the sampler's row now on its extraction). Each figure is that run's (build/signoff/CONFIG/spec/BENCH/CORNER of that clone).
+clean-clone CI run of d3cb5f4 gave it (2026-12-22, `bash .ci/run` on this machine, 8 cores, nothing else
+running; green in 3,184 s: SIGNOFF PASS on signoff/giquart.toml, signoff/rotator.toml and
+signoff/sampler.toml). Each figure is that run's (build/signoff/CONFIG/spec/BENCH/CORNER of that clone).
 
 | row | limit | figure | corner | source |
 |---|---|---|---|---|
@@ -42,7 +42,7 @@ signoff/sampler.toml, the sampler's row now on its extraction). Each figure is t
 | eye_width | at least 0.5 UI | 0.951 / 0.954 / 0.949 UI (at +-20 mV: 0.941 / 0.944 / 0.937) | tt / slow / fast | transistor lane |
 | energy_per_bit | at most 50 pJ/bit | 7.61 pJ/bit (slow 7.07, fast 8.39, not judged) | tt | transistor lane |
 | model_agreement | at most 20 % | 2.92 / 1.59 / 0.38 % (sampling margin, model 0.4207 / 0.4230 / 0.4348 UI, transistors 0.4334 / 0.4164 / 0.4331 UI) | tt / slow / fast | model and transistor lane, same codes |
-| rotator_inl | at most 15 degrees | 2.158 degrees in both configurations, the worse of CK's 2.158 and CKB's 1.736 (DNL 1.783; no code-step glitch), boundary_excursion_ps 2.92 | slow | extracted rotator |
+| rotator_inl | at most 15 degrees | 2.158 degrees in signoff/giquart.toml, the worse of CK's 2.158 and CKB's 1.736 (DNL 1.783; no code-step glitch), boundary_excursion_ps 2.92; 2.217 in signoff/rotator.toml, whose loads' samplers are the deck's schematics (in giquart.toml the extracted cell) | slow | extracted rotator |
 | boundary_excursion (the project's) | at most 31.25 ps, every corner | 5.47 / 5.36 / 4.52 ps (66.6 to 68.4 on the former layout, hand runs) | tt / slow / fast | extracted rotator, bench boundary |
 | supply_sensitivity | at most 0.8 ps/mV | 0.534 ps/mV | slow | extracted rotator and schematic clk_buf |
 | sampler_resolve | at most 400 ps, 16 mismatch samples | 384.9 ps, the worst of 16 (375.3 to 384.9), in both configurations; offset sigma 7.86 mV (16.6 before), hyst_mv -1.36 to +0.49, runt_mv up to 551.0 (no rows; signoff/pending) | slow | extracted sampler |
@@ -60,9 +60,12 @@ signoff/sampler.toml, the sampler's row now on its extraction). Each figure is t
 | flow_setup_slack | at least 0 ns | +0.0631 ns (slow +0.0631, fast +2.8680; one corner a session) | slow / fast cells, 5 % derate | routed layout |
 | flow_hold_slack | at least 0 ns | +0.0569 ns (slow +0.1912, fast +0.0569) | slow / fast cells, 5 % derate | routed layout |
 
-The logic and its benches, the flow and the firmware are those of bf05f69, and so are their figures. What
-changed the analog ones (docs/ci-history.md): the matched, drawn sampler (8/0.3 input pairs) and rx_inbuf at
-three times its former current for their load (5.44 to 7.61 pJ/bit at tt), the rotator's make-before-break
+Every figure equals that of the clean-clone CI run of 8ef0b1b (docs/ci-history.md): between the two the sampler
+row's deck changed (it no longer searches the apertures, which are the model deck's), the boundary measurement
+writes its crossings through the rotator measurement's function (the same file), and the lane-cm target, its
+codes and the docs changed. The logic and its benches, the flow and the firmware are those of bf05f69, and so are their
+figures. What changed the analog ones since bf05f69: the matched, drawn sampler (8/0.3 input pairs) and rx_inbuf
+at three times its former current for their load (5.44 to 7.61 pJ/bit at tt), the rotator's make-before-break
 selectors and IB's shield, rx_term's common-mode divider, and wire estimates added in giquart_afe and tspc_dff.
 
 What the labels mean: "transistor lane" is the whole receiver as transistors (bench `lane`), PRBS7 at 2 Gb/s
@@ -166,7 +169,7 @@ ps/mV at slow against 0.534 clean), `c2c_ck_pullup_length.patch` (cml2cmos's CK 
 its schematic and the rotator's layout alike, so that they still match; CK late against CKB; row
 tracking_ber, -1.721 at slow and -3.961 at tt, where the firmware's centring cannot take up the skew) and
 `logic_step_threshold.patch` (the loop steps when a count leads by three or more; row logic_bench, 9 failed
-cases, 8 failed checks with the second-order loop), all three caught in the clean-clone CI run of 8ef0b1b. In signoff/rotator.toml, the layout fault
+cases, 8 failed checks with the second-order loop), all three caught in the clean-clone CI run of d3cb5f4. In signoff/rotator.toml, the layout fault
 `pi8_tail_width.patch`: one of the interpolator's unit tails drawn 3.8 um wide for 4 um in the layout script;
 signoff's LVS reports "Xpi/XMT3 is nfet_01v8 W=4 L=0.5 in the schematic and W=3.8 L=0.5 in the layout"
 (caught in the same run). In signoff/sampler.toml, the layout fault `sa_sampler_pair_finger.patch`: one
@@ -278,10 +281,11 @@ A missing piece or a failed step fails the bench; there is no default code. The 
 
 Cost (`docs/lane-cost.md`): the transistor deck runs on KLU with the trapezoidal rule at a 15 ps maximum
 step, the fitted channel and the bench phases as sources without breakpoints (bench/parts/phases_fn.sp):
-2.21 / 2.09 / 2.53 CPU s a bit at tt / slow / fast (300 bits sent) in the clean-clone CI run of 8ef0b1b on 8
-cores, beside the other benches (1.77 / 1.64 / 1.92 in that of bf05f69, before the extracted samplers and the
-added wires); a corner's whole lane bench took 1,801 / 1,801 / 2,220 s there (1,071 / 1,041 / 1,196), its model
-step 1,122 / 1,155 / 1,445 s of it.
+2.19 / 2.04 / 2.78 CPU s a bit at tt / slow / fast (300 bits sent) in the clean-clone CI run of d3cb5f4 on 8
+cores, beside the other benches (2.21 / 2.09 / 2.53 in that of 8ef0b1b; 1.77 / 1.64 / 1.92 in that of bf05f69,
+before the extracted samplers and the added wires); a corner's whole lane bench took 1,895 / 1,859 / 2,343 s there
+(1,801 / 1,801 / 2,220 in 8ef0b1b's, 1,071 / 1,041 / 1,196 in bf05f69's), its model step 1,219 / 1,230 / 1,488 s
+of it, the block runs one at a time on a machine kept busy.
 
 The bench's knobs: `GIQUART_SIM` (the deck's settings by name), `GIQUART_BITS` (the bit count),
 `GIQUART_CODES` (a code file instead of the logic's codes), `GIQUART_MODE` (hr or fr: the lane at 1 Gb/s or

@@ -4,6 +4,18 @@ The clean-clone CI runs of giquart before the one that the README's results tabl
 README gave them when each was the latest (figures, wall and CPU times, what changed between them). The
 README's table now comes from one named run alone; bench-by-bench times of each run are in docs/lane-cost.md.
 
+## 8ef0b1b (2026-12-21)
+
+The README's table of that time came from the clean-clone CI run of 8ef0b1b (8 cores, idle: 2,913 s; its CPU not
+recorded: the monitor wrote nothing; SIGNOFF PASS on giquart.toml, rotator.toml and sampler.toml). The run of
+d3cb5f4, which the README's table now names (3,184 s, 22,025 CPU s busy by /proc/stat), gave every row's figure
+equal to it to the digits printed: the same circuits; the sampler row's deck without its aperture searches (13 to
+18 transients a sample against about 21; trip points, hysteresis, resolve, kickback and runts the same in all 16
+samples of both configurations). rotator.toml's rotator_inl was 2.217 degrees there (its loads' samplers the
+deck's schematics, where giquart.toml's are the extracted cell); the README of 8ef0b1b gave 2.158 for both
+configurations, but nothing on rotator.toml's path changed between the two runs, so that was giquart.toml's
+figure alone (8ef0b1b's log is gone and was not read again).
+
 ## bf05f69 (2026-12-21)
 
 The README's table of that time came from the clean-clone CI run of bf05f69 (8 cores, idle: 1,743 s, 11,085 CPU

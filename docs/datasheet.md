@@ -13,9 +13,10 @@ rotator's layout, capacitance extracted, in all four positions), **RTL** (the lo
 silicon. The channel, package and transmitter are the project's own bench models; no compliance with any
 standard is claimed.
 
-Figures from: the clean-clone CI run of commit 8ef0b1b (2026-12-21, `bash .ci/run`, this machine, 8 cores,
+Figures from: the clean-clone CI run of commit d3cb5f4 (2026-12-22, `bash .ci/run`, this machine, 8 cores,
 nothing else running; run folders build/signoff/CONFIG/spec/BENCH/CORNER of that clone) for the transistor
-lane, the row benches, the model, the firmware's bring-up, the routed logic and the RTL rows: green in 2,913 s (48.6 minutes; CPU not recorded: the CPU monitor beside it wrote nothing): SIGNOFF PASS on signoff/giquart.toml (spec 22 of 22 items, the project's row boundary_excursion among them; faults 3 of 3: the converter fault caught by tracking_ber at slow, -1.721, and at tt, -3.961; the loop's fault by 8 failed checks of logic_bench; the clock buffer's by 1.591 ps/mV), on signoff/rotator.toml (its DRC, LVS, extraction, row and layout fault) and on signoff/sampler.toml (the same for the drawn sampler).
+lane, the row benches, the model, the firmware's bring-up, the routed logic and the RTL rows, every one of them
+equal to that of 8ef0b1b (2026-12-21): green in 3,184 s (53.1 minutes; 22,025 CPU s busy by /proc/stat): SIGNOFF PASS on signoff/giquart.toml (spec 22 of 22 items, the project's row boundary_excursion among them; faults 3 of 3: the converter fault caught by tracking_ber at slow, -1.721, and at tt, -3.961; the loop's fault by 8 failed checks of logic_bench; the clock buffer's by 1.591 ps/mV), on signoff/rotator.toml (its DRC, LVS, extraction, row and layout fault) and on signoff/sampler.toml (the same for the drawn sampler).
 "Extracted" now covers both drawn blocks, the rotator (four positions) and the sampler (eight). Figures of
 hand runs name their run folders. The README's results table names the same run; earlier runs are in
 docs/ci-history.md.
@@ -115,7 +116,7 @@ receiver and the logic. No trim, no second supply.
 
 | what | tt (1.8 V, 25 C) | slow (ss, 1.71 V, 125 C) | fast (ff, 1.89 V, -40 C) | source |
 |---|---|---|---|---|
-| analog receiver, whole die supply, PRBS7 at 2 Gb/s | 7.61 pJ/bit, 15.2 mW, 8.46 mA | 7.07 pJ/bit, 14.1 mW, 8.27 mA | 8.39 pJ/bit, 16.8 mW, 8.87 mA | transistor lane, extracted rotators and samplers, the clean-clone CI run of 8ef0b1b (row energy_per_bit at tt: energy_pj_per_bit 7.61019 / 7.0678 / 8.38586; power and current from it at 2 Gb/s and the corner's VDD), bench sources excluded |
+| analog receiver, whole die supply, PRBS7 at 2 Gb/s | 7.61 pJ/bit, 15.2 mW, 8.46 mA | 7.07 pJ/bit, 14.1 mW, 8.27 mA | 8.39 pJ/bit, 16.8 mW, 8.87 mA | transistor lane, extracted rotators and samplers, the clean-clone CI run of d3cb5f4 (row energy_per_bit at tt: energy_pj_per_bit 7.61019 / 7.0678 / 8.38586; power and current from it at 2 Gb/s and the corner's VDD), bench sources excluded |
 | front end: rx_inbuf, bias, eight samplers and their clock buffers | 4.54 mA | 4.50 mA | 4.62 mA | model bench's front-end deck, the same run (idd_frontend_ma 4.54253 / 4.50036 / 4.61728; 2.20 / 2.19 / 2.24 with the former sampler and rx_inbuf) |
 | each rotator, from VDD | 0.80 mA | 0.76 mA | 0.89 mA | extracted rotator (model bench, its supply gain slices, the same run: i_rotator_ua 802.8 / 764.2 / 886.4) |
 | each sampler clock buffer with its sampler's clock and seven balancing gates | 110 uA | 107 uA | 115 uA | the model bench's supply gain slices, the same run (i_clkbuf_ua 110.5 / 106.9 / 115.0; the matched sampler's larger tail and precharge gates; 80 to 83 before) |
@@ -296,7 +297,7 @@ the statistical model (estimates), RTL = the logic in Icarus, routed = the flow'
 | eye_width | at least 0.5 UI | 0.951 UI | 0.954 UI | 0.949 UI | lane, at the sampler inputs (at +-20 mV: 0.941 / 0.944 / 0.937) |
 | energy_per_bit | at most 50 pJ/bit at tt | 7.61 | (7.07) | (8.39) | lane, bench sources excluded (the logic's 3.61 pJ/bit at tt besides: section 3) |
 | model_agreement | at most 20 % | 2.92 % | 1.59 % | 0.38 % | model against lane, same codes (margins, model / transistors: 0.4207 / 0.4334, 0.4230 / 0.4164, 0.4348 / 0.4331 UI) |
-| rotator_inl | at most 15 degrees at slow | | 2.158 degrees, the worse of CK's 2.158 and CKB's 1.736 (DNL 1.783, no code-step glitch), in both configurations; boundary_excursion_ps 2.92 | | extracted rotator |
+| rotator_inl | at most 15 degrees at slow | | 2.158 degrees, the worse of CK's 2.158 and CKB's 1.736 (DNL 1.783, no code-step glitch), in signoff/giquart.toml; 2.217 in signoff/rotator.toml, whose loads' samplers are the deck's schematics; boundary_excursion_ps 2.92 | | extracted rotator |
 | supply_sensitivity | at most 0.8 ps/mV at slow | | 0.534 ps/mV (the row's sampler clocks with giquart_afe's balancing gates; two slices at VDD -+ 20 mV) | | extracted rotator and samplers, schematic clock buffer |
 | sampler_resolve | at most 400 ps at slow, each of 16 mismatch samples | | 384.9 ps, the worst of 16 (375.3 to 384.9), in both configurations; trip points -15.9 to +11.7 mV (sigma 7.86 mV), hyst_mv -1.36 to +0.49, runt_mv 84 to 551 (at most 171 aimed at: one sample's trial at 0.1 mV beyond its trip point, section 10) | | extracted sampler |
 | boundary_excursion (the project's row) | at most 31.25 ps, every corner | 5.47 ps | 5.36 ps | 4.52 ps | extracted rotator loaded as ROT2, bench boundary: the eight octant boundaries up and down at four or more landings in the period (66.6 to 68.4 ps on the former layout, hand runs) |
@@ -314,9 +315,9 @@ the statistical model (estimates), RTL = the logic in Icarus, routed = the flow'
 | flow_setup_slack | at least 0 ns | | +0.0631 ns | +2.8680 ns | routed, the kit's maximum RC extraction at slow, its minimum at fast, one corner a session, 5 % derate |
 | flow_hold_slack | at least 0 ns | | +0.1912 ns | +0.0569 ns | routed, as above |
 
-The figures of the table are the clean-clone CI run's of 8ef0b1b (2026-12-21; build/signoff/giquart/spec/
+The figures of the table are the clean-clone CI run's of d3cb5f4 (2026-12-22; build/signoff/giquart/spec/
 BENCH/CORNER of that clone, and for the rotator and sampler configurations build/signoff/rotator/spec/rotator/slow
-and build/signoff/sampler/spec/sampler/slow_sample_N): green in 2,913 s (48.6 minutes; CPU not recorded: the CPU monitor beside it wrote nothing): SIGNOFF PASS on signoff/giquart.toml (spec 22 of 22 items, the project's row boundary_excursion among them; faults 3 of 3: the converter fault caught by tracking_ber at slow, -1.721, and at tt, -3.961; the loop's fault by 8 failed checks of logic_bench; the clock buffer's by 1.591 ps/mV), on signoff/rotator.toml (its DRC, LVS, extraction, row and layout fault) and on signoff/sampler.toml (the same for the drawn sampler). Against the run of bf05f69 the logic's,
+and build/signoff/sampler/spec/sampler/slow_sample_N), equal to those of 8ef0b1b: green in 3,184 s (53.1 minutes; 22,025 CPU s busy): SIGNOFF PASS on signoff/giquart.toml (spec 22 of 22 items, the project's row boundary_excursion among them; faults 3 of 3: the converter fault caught by tracking_ber at slow, -1.721, and at tt, -3.961; the loop's fault by 8 failed checks of logic_bench; the clock buffer's by 1.591 ps/mV), on signoff/rotator.toml (its DRC, LVS, extraction, row and layout fault) and on signoff/sampler.toml (the same for the drawn sampler). Against the run of bf05f69 the logic's,
 the flow's and the RTL's figures are equal; the analog figures follow this revision's design (below the next
 paragraph), and the model's margins with them (margin_1e12 0.306 UI at slow against 0.3242: the matched sampler
 cost it, 0.2941 with the former rx_inbuf in a hand run, and the faster front end gave some of it back).

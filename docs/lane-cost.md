@@ -811,3 +811,33 @@ figure 0.3301); with the former sampler, front-end or supply parameters swapped 
 (the section on the rotator row above): the specification's loop at offset 0 in HR dithers about a code, and
 where that dither settles moves with a sub-picosecond change of the table. The row (tracking_ber_hr) is -30 in
 both.
+
+## CI with the drawn sampler, bench by bench (2026-12-22)
+
+The clean-clone CI run of d3cb5f4 (8 cores, nothing else running): green in **3,184 s (53.1 min)**, **22,025 CPU
+s busy (367 CPU min; /proc/stat start to end; idle 3,383 s, steal 60 s)**: spec 22 of 22 in 2,359 s, faults 3
+of 3 in 756 s. Its one change of cost against 8ef0b1b (2,913 s, CPU not recorded): the sampler row's deck without
+its aperture searches (the model deck's; 13 to 18 transients a sample at slow against about 21, the same
+figures). CPU s by bench (tools/cpu_monitor.py beside the run, 2 s interval, each process counted once; a lower
+bound, 22,087 s for the machine over the monitor's 3,421 s):
+
+| bench | CPU s | wall (s from CI's start) |
+|---|---|---|
+| flow (3 threads) | 3,230 | 883 to 2,293 |
+| faults: c2c_ck_pullup_length (model at tt and slow side by side, then fast; block runs up to four slots) | 3,184 | 2,442 to 3,184 |
+| lane tt / slow / fast (model step 953 / 996 / 1,225 CPU s, the deck 658 / 613 / 835: 2.19 / 2.04 / 2.78 CPU s a bit) | 1,606 / 1,606 / 2,057 | 74 to 1,966 / 1,932 / 2,416 |
+| model tt / slow / fast (nice 10) | 1,241 / 1,336 / 1,580 | 689 to 2,299 / 2,355 / 2,428 |
+| sampler row, 16 samples, giquart.toml / sampler.toml | 1,351 / 1,218 (62 to 104 a sample) | 72 to 762 / 72 to 716 |
+| rotator row, giquart.toml / rotator.toml | 555 / 438 | 74 to 881 / 76 to 516 |
+| boundary tt / slow / fast | 306 / 275 / 314 | 1,032 to 1,932 |
+| logic, logic's fault, clk_buf's fault, supply, the project's root | 263, 221, 139, 193, 219 | |
+
+Where the wall time goes: the spec check is CPU-bound (the machine busy to the end of the lanes), and the lane at
+fast is its last bench: its model step makes the corner's fifteen block runs one at a time (a saturated machine
+gives the block runs no idle core), 1,488 s, then its deck, 839 s. The faults check then runs the converter fault's
+three model benches, two and then one, with cores idle. The 30 minutes on 8 cores would need about half of this
+CPU: the three corners' block runs are made three times each (the lane's first step, the model bench, the
+converter fault's model bench; some 3,000 CPU s a set of three), which the project's rule that every bench's
+figures come from its own simulations keeps (docs/failures/ci-modes-wall-time.md), and the rest is the benches'
+own work (the flow, the lanes' decks, the sampler rows, the rotator rows). Recorded as missed in signoff/pending
+(docs/failures/ci-wall-drawn-sampler.md).

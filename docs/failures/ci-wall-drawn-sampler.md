@@ -1,0 +1,26 @@
+# CI past its 30 minutes on 8 cores with the drawn sampler: 48.6 and 53.1 minutes
+
+- Seen: the clean-clone CI run of 8ef0b1b (the matched sampler drawn and extracted in all eight positions, the
+  boundary bench, the sampler noise deck's central differences) took 2,913 s on 8 cores, against 1,743 s for that
+  of bf05f69 before them; its CPU was not recorded (tools/cpu_monitor.py wrote nothing). The run of d3cb5f4 took
+  3,184 s and 22,025 CPU s (367 CPU minutes), every figure the same.
+- Cause: CPU. The spec check keeps the machine busy to its end (docs/lane-cost.md, "CI with the drawn sampler,
+  bench by bench"): the sampler decks (each of eight extracted samplers on the shared inputs), the lanes' decks
+  (2.19 to 2.78 CPU s a bit, 1.6 to 1.9 before the extracted samplers), the rotator rows with ROT2's real loads
+  and the new boundary bench cost more, and the corners' block runs (the rotator table, the front end, the
+  sampler noise deck, eight sampler trip runs) are made three times a corner: by the lane's first step, the model
+  bench and the converter fault's model bench. The lane at fast is the last bench of the spec check: its block
+  runs go one at a time on the busy machine (1,488 s), then its deck (839 s).
+- Tried: (1) the sampler row's deck without its aperture searches, which no row or document read and which the
+  model deck makes at every corner (bench/rows/sampler.sp: 13 to 18 transients a sample at slow against about
+  21, every figure of the 16 samples of both configurations the same): 2,569 CPU s for the two sampler rows in
+  the run of d3cb5f4; the CI took 3,184 s there (2,913 in that of 8ef0b1b: the same lane decks took 2.19 / 2.04
+  / 2.78 CPU s a bit against 2.21 / 2.09 / 2.53, the flow 3,230 CPU s against 2,012 to 2,261 in earlier runs of
+  the same RTL: each bench took more CPU than in the earlier runs, the cause not traced). One attempt so far.
+- Left: the aim needs about half the CPU. What would give that was not done: making a corner's block runs once
+  for the lane and the model bench (taken out before: docs/failures/ci-modes-wall-time.md, every bench's figures
+  from its own simulations), a cheaper converter fault (its three model benches, 3,184 CPU s and most of the
+  faults check's 756 s), fewer or shorter sampler trip runs (the model's offsets and apertures, eight a corner),
+  a lane deck at less CPU a bit. On 2 cores the run was not measured; by estimate (the commit e1d6441 took 0.83
+  times its 8-core CPU under `taskset -c 0,1`) some 18,000 CPU s, about 150 minutes on two cores: past the 90
+  aimed at and the 120 that such a machine allows.
