@@ -541,7 +541,13 @@ jitter tolerance of `make jtol` (docs/jtol.md).
   at tt alone, by hand; the bring-up in HR and FR runs at tt alone; FR's firmware reports no margin (OFFSET
   moves no sampling point there); no rotator is powered down in HR or FR (no bias switch), so their energy a
   bit is two and four times QR's.
-- CI's cost: the clean-clone CI run of bf05f69 took 1,743 s (29.05 minutes) on 8 cores, within the 30 minutes
+- CI's cost with the drawn sampler: the clean-clone CI run of d3cb5f4 took 3,184 s (53.1 minutes) on 8 cores and
+  22,025 CPU s (367 CPU minutes), that of 8ef0b1b 2,913 s: past the 30 minutes and the 150 CPU minutes aimed at.
+  The spec check is CPU-bound (the extracted samplers in every sampler deck and lane, each corner's block runs made
+  three times, the boundary bench); on 2 cores it was not measured, and by estimate it would take about 150
+  minutes, past the 90 aimed at and the 120 a 2-core machine allows (docs/lane-cost.md, "CI with the drawn
+  sampler, bench by bench"; docs/failures/ci-wall-drawn-sampler.md). Before the drawn sampler: the clean-clone CI
+  run of bf05f69 took 1,743 s (29.05 minutes) on 8 cores, within the 30 minutes
   aimed at, and 11,085 CPU s (185 CPU minutes, /proc/stat); that of 5db4ced 1,703 s and 10,988 CPU s (183 CPU
   minutes) against the 150 aimed at (296 in the review run of
   65eabeb; 182 at best, e1d6441: missed after three attempts); that of 3b971e0, the same benches, 1,967 s (32.8
