@@ -20,7 +20,10 @@
 - Left: the aim needs about half the CPU. What would give that was not done: making a corner's block runs once
   for the lane and the model bench (taken out before: docs/failures/ci-modes-wall-time.md, every bench's figures
   from its own simulations), a cheaper converter fault (its three model benches, 3,184 CPU s and most of the
-  faults check's 756 s), fewer or shorter sampler trip runs (the model's offsets and apertures, eight a corner),
+  faults check's 756 s: no shorter bench's row catches it; with the fault planted in a copy, hand runs of
+  2026-12-22, the supply row gave 0.756 ps/mV at slow (at most 0.8), the rotator row 2.170 degrees at slow and the
+  boundary bench 5.20 ps at tt, all met, though the rotator row printed CK 149.6 ps off CKB + 180 degrees against
+  9.4 clean, a figure with no row), fewer or shorter sampler trip runs (the model's offsets and apertures, eight a corner),
   a lane deck at less CPU a bit. On 2 cores the run was not measured; by estimate (the commit e1d6441 took 0.83
   times its 8-core CPU under `taskset -c 0,1`) some 18,000 CPU s, about 150 minutes on two cores: past the 90
   aimed at and the 120 that such a machine allows.
