@@ -301,6 +301,31 @@ are 0.81 mW of f4's, a group not broken out for pw7, so how much of the rise the
 loop_track's 61 flops take 0.36 mW where the hold-off's took 0.17. The aim of 4.5 mW (failure note logic-power-half) is further away;
 no power change was tried on the new loop (below, and the failure note).
 
+## In the clean-clone CI runs
+
+`flow/` runs the logic through the kit's stock OpenROAD flow on sky130hd (`flow/config.mk`, the SDC
+`flow/giquart_logic.sdc` with the 250 MHz input clock, the divided 125 MHz clock, a 5 % derate and the
+ports' budgets, and two short Tcl hooks): corners slow (ss, -40 C, 1.60 V) and fast (ff, -40 C, 1.95 V).
+Each port's budget counts from the clock that launches or captures it outside the block, where that clock
+meets the block: the AFE's d8/e8 from CLK250 at the clk250 port (0.10 to 0.20 ns, the AFE's own
+clock-to-Q from bench/flow/afe_clk_q.sp, schematic, runs build/h3/afe_fast and afe_slow, with its edges as
+input transitions), the register bus and the rotator controls from the forwarded clock at port clk125 (the
+controls from its rising edge, and from its falling edge for what an octant boundary's second edge moves).
+Bench `flow` (bench/flow/flow.tcl) runs the flow, times the routed result one corner a session on its own
+extraction with the kit's rules (maximum RC at slow, minimum at fast), and reads the route violations,
+slacks, cells, area and a typical-corner power estimate from the reports (the sections above; each attempt
+in [failure note flow-timing](failures/flow-timing.md)). In the clean-clone CI run of bf05f69 (3 threads, 14.6 flow minutes), and with every figure the same in that
+of d3cb5f4 (2026-12-22, 3 threads, 22.6 flow minutes beside the other benches; die 151,107 um2): 0
+route violations, setup +0.0631 / +2.8680 ns and hold +0.1912 / +0.0569 ns (slow / fast), 6,855 cells, core
+148,016 um2 (41.6 % used after the flow), 7.22 mW at tt (clock 1.89, sequential 2.86, combinational 2.46) on a
+locked, tracking lane's activity in the mission mode (CTRL.STATS_OFF and CHK_OFF set: the loop counts and the
+PRBS7 checker stopped; the RTL case bench/logic/test_activity.py replayed into the routed netlist in Icarus;
+54.20 mW on OpenSTA's own vectorless activity): 6.23 mW with the earlier tracking mode, 8.92 before that
+("Half the power" and "The second-order loop", above). The slow corner's setup slack is thin. Earlier flow
+runs and their timing repairs: the sections above and [the CI history](ci-history.md). The routed block's
+picture, `docs/plots/logic_layout.png`, is of a `make flow` run of 2026-12-19 on the former design (the logic
+before the data-rate modes), not of the logic that these figures are of.
+
 ## Last run
 
 `NUM_CORES=4 signoff sim signoff/giquart.toml flow --corner tt --out build/co/flowB -j 1` (2026-12-20, this

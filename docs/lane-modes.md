@@ -4,7 +4,9 @@ The same receiver (giquart_afe, unchanged) at the two lower data rates of the da
 transmitter at the mode's bit period and the lane's measurement reading the mode's samples. Every figure here is
 from the transistor lane at tt (every leaf block as its hand-written schematic with kit devices and estimated
 wire loads, the rotator extracted from its layout, as `signoff sim` runs the lane), run on 2026-12-20 on a shared
-machine (8 cores, load average 5 to 10). None is a sign-off figure: the mode is a knob (`GIQUART_MODE`) and CI
+machine (8 cores, load average 5 to 10), on the design of that day: before the rotator's make-before-break
+selectors, the matched, drawn sampler and rx_inbuf at three times its current, so the figures are of that
+former design. None is a sign-off figure: the mode is a knob (`GIQUART_MODE`) and CI
 unsets every `GIQUART_` variable, so CI's lane stays the quarter rate's.
 
 ## What changes in a mode
@@ -107,3 +109,35 @@ ngspice slots (139 s wall, 482 s CPU in build/co/lane_fr_logic2).
 - The model-vs-transistor margin in HR and FR (above).
 - Slow and fast corners in HR and FR.
 - The model's own lane figures (errors, eye) at these rates beside the transistors'.
+
+## The modes in CI and beside it
+
+The logic's MODE register (0x50) selects QR (2 Gb/s, the reset value), HR (1 Gb/s) or FR (500 Mb/s): the same
+eight samplers and four rotators, with the roles of their samples changed (von Bueren et al., section III.B
+and Fig. 3): in HR the edge samples are not read, the even data samples act as edges and the odd ones as
+data (8 pairs a word); in FR the odd data samples are alternately edge and data (4 pairs). In QR a word's
+decision is a lead of more than three (the specification's rule), in HR and FR the word's majority (the
+paper's "single early or late signal after majority voting"; [failure note fr-per-word-count](failures/fr-per-word-count.md)). OFFSET moves ROT3 against ROT1 in HR and no sampling point in FR. The
+definitions are model/modes.py and [the logic's README](../rtl/README.md), "Data-rate modes"; [the
+datasheet](datasheet.md) gives the registers, the figures per mode and the jitter tolerance.
+
+- **Rows** (now in the locked signoff/giquart.limits.toml): tracking_ber_hr and tracking_ber_fr (the model
+  bench's log10_ber_hr / _fr, every corner, at most -12, as tracking_ber) and reset_to_centred_hr / _fr (the
+  bring-up in HR and FR, tt, at most 100 us, as reset_to_centred).
+- **The model bench** runs the lower modes' estimates (bench/model/estimate.py --modes hr,fr, offset 0, the
+  specification's loop, 2,000 words a run) as a process of its own beside the bring-up, with their pulses
+  from the bench channel as a scikit-rf Network (model/channel.py) checked against the front-end transient
+  at 2 Gb/s; at tt the bring-up in HR and FR (bench/bringup/bringup.py --modes hr,fr); at slow the jitter
+  tolerance at 10 MHz in QR of the tracking mode that ships (jtol_uipp_10mhz, bench/model/jtol.py --short).
+- **The logic bench** locks in HR and FR from three start codes, tracks +-1000 ppm with the RTL's code word
+  for word against model.loop.Loop(1, mode), counts planted errors, times a lane with no transitions out,
+  and changes mode (QR, HR, FR, QR) one code a word.
+- **Not in CI** (make targets, results above, in [jitter tolerance](jtol.md) and in the datasheet):
+  `make lane-hr` and `make lane-fr` (the transistor lane at tt in the mode: knob GIQUART_MODE, about 16 and
+  32 minutes for the deck on the design of 2026-12-20), `make jtol` (the jitter tolerance of both loops in the three modes at slow on the
+  model, about an hour on two processes; plots/jtol_slow.png), `make bringup-modes` (the firmware in the three
+  modes on the test case's parameters), `make logic-long` (the loop that ships in every mode at +-1000 ppm for
+  40,000 words on the RTL around the lane model, about 570 CPU s; [the logic's benches](../bench/logic/README.md),
+  "Long runs") and `make model-long` (the same on the model at tt, slow and fast, about 450 CPU s a corner;
+  [the model](../model/README.md), "The long runs").
+

@@ -138,3 +138,19 @@ nominal edges; on the routed logic at slow the 125 MHz flops clock some 4 ns aft
 (rtl/vote_pipe.sv's note), so the controls change that much later than the table's 22.125 ns, and the lane
 model, which applies the controls at the call after the edge, does not include it. The loop that ships
 passed QR's amplitudes to beat at 7, 10 and 14 MHz (0.34, 0.34, 0.30 UI pp) without the cut.
+
+## Which loop each row takes
+
+The logic has two loops: the specification's (LOOP_CFG.HOLDOFF = 0, its reset value) and a tracking mode
+(HOLDOFF = 1, which the firmware sets after lock and leaves on: the loop that ships), a second-order loop
+while the sequencer tracks: a frequency path that takes a steady offset, a phase path on two accumulated
+decisions with a two-word hold-off, and a release to the specification's stepping after twelve decisions the
+same way (above). The binding rows take the
+specification's loop (HOLDOFF = 0): tracking_ber is the model's log10_ber with HOLDOFF = 0 at the firmware's
+centred offsets; the lane's rows hold the rotators at the code that the logic locks to in that loop (no loop
+runs on transistors); logic_bench checks the specification's loop in its cases and the tracking mode in its
+own (word for word against model.loop in both). reset_to_centred is the firmware's whole bring-up, which
+sets HOLDOFF after lock. The stretch row margin_1e12 takes the tracking mode at the firmware's
+centred offsets (the model's margin_ui); the model bench prints the specification's loop's margin beside it
+(margin_ui_spec) and the mode's error rate (log10_ber_holdoff).
+

@@ -11,6 +11,23 @@ model, rotator, supply) simulates the extraction in all four positions.
 
 Picture: `docs/plots/rotator_layout.png` (drawn by KLayout from the GDS, `make docs/plots/rotator_layout.png`).
 
+## In the receiver: the two drawn blocks
+
+Two leaves are drawn in Magic from the kit's device generators, by coordinates, each by a short script of
+its own (`make layout` writes build/gds/rotator.gds and build/gds/sa_sampler.gds, build products), and each
+has its own configuration of kind analog: DRC clean in the kit's KLayout deck and Magic's full rules, LVS
+matched, its row met on its extraction. In signoff/giquart.toml both are listed cells with their layouts,
+so every bench that holds them simulates their extractions (capacitance only): the rotator in all four
+positions, the sampler in all eight.
+
+The rotator (`layout/rotator.tcl`, `plots/rotator_layout.png`; the floorplan below): 81.08 x
+111.60 um, 9,049 um2, at a pitch of 83.08 um in a row of four; the selectors' make-before-break drivers
+sit under each selector (cell rot_drv4), and IB runs between VSS shields (a met3 line beside it in the
+control channel, met4 under its turns): SE3's line beside IB had put 9.4 fF onto it, and its step at an
+octant boundary dropped every tail of the rotator ([failure note rot-sel4-boundary-kick](failures/rot-sel4-boundary-kick.md)).
+
+The sampler: [the sampler's layout](sampler-layout.md).
+
 ## Floorplan
 
 | | |

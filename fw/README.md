@@ -431,3 +431,22 @@ failed` (the runner built with -fsanitize=address,undefined the same; the librar
 the header as C99 -pedantic without a warning). Before that on 2026-12-21: `fw tests: 57 passed, 0 failed`. Before that, on 2026-12-20 with the modes: `fw tests: 52 passed, 0 failed`; the runner built
 with -fsanitize=address,undefined the same, the library with -fno-exceptions and the header as C99
 (-pedantic) without a warning.
+
+## In the project
+
+`fw/` is the bring-up firmware: a C++17 library with C linkage built by g++ from the Makefile, with one
+header, `fw/include/giquart_fw.h`. It reaches the logic only through the caller's register accessors (read,
+write, wait a number of words, and optionally pulse rst_n). `gq_bringup` resets, waits for the sequencer's
+lock (with the firmware's own time-out), sets the loop's tracking mode (LOOP_CFG.HOLDOFF) once locked,
+sweeps the data offset outwards from the tracked centre with the PRBS7 checker (64 words, 1,024 bits, an
+offset, after 40 words to settle, which hold the offset's one-code ramp) to the first unclean offset each
+side, centres the offset (an even clean run's middle rounded towards 0, the loop's own centre, where both
+sides have an edge), checks it once more and reports the margin each side in codes and UI; each failure has its own
+status code, named in the report ("Status codes", above). `make fw-test` runs its C++ test runner on a register fake
+(59 tests: known edges, centres and margins, the centring rule with either edge the cleaner, the LOOP_CFG write and its
+ENGAGED, RELEASED and FREQ fields, every error code by its own fault, time-outs counted in waited words, a
+re-run after a stuck lane); it closes with `fw tests: 59 passed, 0 failed` (in the clean-clone CI run of d3cb5f4, and on this tree
+2026-12-22).
+
+The bench that runs it on the logic and the model: [the bring-up bench](../bench/bringup/README.md), "In the
+project".

@@ -281,3 +281,18 @@ LOCKED set and the lock went during -1's clean count (GQ_ERR_LOCK_LOST). After, 
 its first try in all 48 runs (no return needed a second), one point was counted twice (seed 4, +3500 ppm,
 -9: the second count 33 errors and 2 sync losses, the low edge), and every run was GQ_OK; the longest reset
 to centred 18.97 us.
+
+## In the project
+
+`bench/bringup/bringup.py` runs the firmware's library from cocotb against the logic in Icarus closed around the
+time-domain lane model (ctypes callbacks into cocotb's `bridge` and `resume`), at +1000 and -1000 ppm, and
+reads LOOP_CFG after the firmware's return (a GQ_OK with HOLDOFF off fails the run). The model bench runs it
+after params.json and before the estimates, at its corner on its own parameters, and takes the model's
+margins at the offsets the firmware centred on; it prints `lock_time_us` (reset to centred tracking, the
+worse ppm: row reset_to_centred) and the firmware's margin `fw_margin_ui` beside the model's `margin_ui`.
+The firmware's margin means no error in 1,024 bits at each offset, not an estimated 1e-12, so it is wider
+than margin_ui. In the clean-clone CI run of d3cb5f4 (2026-12-22, the model benches at tt, slow and fast):
+lock_time_us 17.718 at every corner and both ppm, fw_margin_ui 0.375 (6 / 6 codes, centre offset 0, at every
+corner and both ppm). `docs/plots/bringup_trace.png`: the code, the offset and the sweep's error
+counts against time, redrawn by `make plots-ci` from the clean-clone CI run of bf05f69 (model, tt parameters,
++1000 ppm).
