@@ -8,7 +8,8 @@ retiming and demultiplexing), its SystemVerilog loop and checker, and C++ bring-
 Every figure below names its source: **model** (the statistical model, `model/`, with its parameters from
 that corner's block simulations; its error rates and margins are estimates), **schematic** (hand-written
 SPICE subcircuits of kit devices with junction areas and estimated wire loads), **extracted** (the drawn
-rotator's layout, capacitance extracted, in all four positions), **RTL** (the logic in Icarus), **routed**
+rotator's and sampler's layouts, capacitance extracted, the rotator in all four positions and the sampler in
+all eight), **RTL** (the logic in Icarus), **routed**
 (the logic through the kit's stock OpenROAD flow), and the run that made it. Nothing here is measured on
 silicon. The channel, package and transmitter are the project's own bench models; no compliance with any
 standard is claimed.
@@ -107,7 +108,8 @@ CLK250 at the clk250 port, 0.10 to 0.20 ns (the AFE's clock-to-Q at the logic's 
 fast and 168.0 to 199.3 ps at slow, rounded outwards: schematic of the AFE's last stage, bench/flow/afe_clk_q.sp,
 runs build/h3/afe_fast and build/h3/afe_slow); the register bus and the rotator controls from the forwarded
 clock at port clk125 (bus inputs within 2.0 ns of its rising edge, reg_rdata and irq 4.0 ns, the rotator
-controls 4.0 ns after the edge, rising or falling, that moves them).
+controls 4.0 ns after the edge, rising or falling, that moves them). The bus's read latency, clk125's origin, the
+clock-domain crossing an SoC needs, the power-up and reset order and IBIAS's range: section 11.
 
 ## 3. Supplies and currents
 
@@ -121,18 +123,18 @@ receiver and the logic. No trim, no second supply.
 | each rotator, from VDD | 0.80 mA | 0.76 mA | 0.89 mA | extracted rotator (model bench, its supply gain slices, the same run: i_rotator_ua 802.8 / 764.2 / 886.4) |
 | each sampler clock buffer with its sampler's clock and seven balancing gates | 110 uA | 107 uA | 115 uA | the model bench's supply gain slices, the same run (i_clkbuf_ua 110.5 / 106.9 / 115.0; the matched sampler's larger tail and precharge gates; 80 to 83 before) |
 | IBIAS, into the bias block | 50 uA | 50 uA | 50 uA | the bench's reference (200 kohm, 1 pF source) |
-| logic, 125 MHz, locked and tracking (QR), mission mode | 7.22 mW, 3.61 pJ/bit (an estimate; 6.23 mW with the earlier tracking mode) | | | routed layout, OpenSTA at tt_025C_1v80 on the activity of a locked, tracking lane with CTRL.STATS_OFF and CHK_OFF set (the loop counts and the checker stopped: section 4's CTRL; run build/co/pw7 of 2026-12-21, docs/flow.md "Half the power"; power_mw 6.2337: clock 1.85, sequential 2.69, combinational 1.69 mW); 8.92 mW (clock 3.11, sequential 3.50, combinational 2.31) in the clean-clone CI run of e1d6441, before the mission mode's gates and the tree without insertion delay; with OpenSTA's own activity (d8/e8 at 0.5 transitions a cycle, propagated) 53.41 mW (power_vectorless_mw, build/co/pw7) |
+| logic, 125 MHz, locked and tracking (QR), mission mode | 7.22 mW, 3.61 pJ/bit (an estimate; 6.23 mW with the earlier tracking mode) | | | routed layout, OpenSTA at tt_025C_1v80 on the activity of a locked, tracking lane with CTRL.STATS_OFF and CHK_OFF set (the loop counts and the checker stopped: section 4's CTRL; the clean-clone CI run of d3cb5f4, build/signoff/giquart/spec/flow/tt of that clone, docs/flow.md "In the clean-clone CI runs"; power_mw 7.2222: clock 1.89, sequential 2.86, combinational 2.46 mW; 6.2337 with the earlier tracking mode, build/co/pw7 of 2026-12-21: clock 1.85, sequential 2.69, combinational 1.69); 8.92 mW (clock 3.11, sequential 3.50, combinational 2.31) in the clean-clone CI run of e1d6441, before the mission mode's gates and the tree without insertion delay; with OpenSTA's own activity (d8/e8 at 0.5 transitions a cycle, propagated) 54.20 mW (power_vectorless_mw, the same CI run; 53.41 in build/co/pw7) |
 | **whole receiver at tt** | **11.22 pJ/bit, 22.4 mW** | | | the analog lane's 7.61 and the logic's 3.61 pJ/bit, each as above |
-| analog receiver in HR, PRBS7 at 1 Gb/s | 10.86 pJ/bit, 10.86 mW | | | transistor lane at tt, `make lane-hr` (build/co/lane_hr_logic, a hand run, 2026-12-20; docs/lane-modes.md) |
-| analog receiver in FR, PRBS7 at 500 Mb/s | 21.71 pJ/bit, 10.85 mW | | | transistor lane at tt, `make lane-fr` (build/co/lane_fr_logic2, a hand run, 2026-12-20) |
+| analog receiver in HR, PRBS7 at 1 Gb/s | 10.86 pJ/bit, 10.86 mW | | | transistor lane at tt, `make lane-hr` (build/co/lane_hr_logic, a hand run, 2026-12-20, on the former design: before the matched, drawn sampler, rx_inbuf at three times its current and the rotator's make-before-break selectors; docs/lane-modes.md) |
+| analog receiver in FR, PRBS7 at 500 Mb/s | 21.71 pJ/bit, 10.85 mW | | | transistor lane at tt, `make lane-fr` (build/co/lane_fr_logic2, a hand run, 2026-12-20, on the former design, as HR) |
 
-Figures from the clean-clone CI run of b5be0f1 (2026-12-20; build/signoff/giquart/spec/lane/CORNER,
-model/CORNER and flow/tt of that clone). The logic's activity: the flow bench replays a locked, tracking lane
+Figures from the clean-clone CI run of d3cb5f4 (2026-12-22; build/signoff/giquart/spec/lane/CORNER,
+model/CORNER and flow/tt of that clone) unless a row names another run. The logic's activity: the flow bench replays a locked, tracking lane
 from the RTL (bench/logic/test_activity.py: the lane model on the typical corner's parameters, +1000 ppm,
 seed 41, the tracking mode set after reset, locked at 128 words, then 512 words, then a 1,024-word window of
 8.192 us with the register bus idle and the checker clean) into the routed netlist in Icarus with the kit's
-cell models (3,355 samples, 0 mismatches against the RTL's outputs); OpenSTA reads that VCD (read_vcd) on
-the final layout with its parasitics: 18,743 of 18,744 pins take their activity from it (the one left, the
+cell models (3,367 samples, 0 mismatches against the RTL's outputs); OpenSTA reads that VCD (read_vcd) on
+the final layout with its parasitics: 23,931 of 23,932 pins take their activity from it (the one left, the
 antenna diode, OpenSTA's default). docs/flow.md gives the method and where the power goes. The logic's
 power is not in the lane's figure; the aim of 3 pJ/bit (6 mW) for the logic is not reached.
 
@@ -231,14 +233,14 @@ never an edge found), and an even run's middle is rounded towards the open side.
 moves no sampling point in FR): after lock one count at offset 0 checks the centre, and the margin is flagged
 not measured, not given as zero (fw/README.md, Data-rate modes).
 
-In the lower modes at tt (the model bench's side run, bench/bringup/bringup.py --modes hr,fr; the hand run
-build/co/m_tt1, 2026-12-20, on the design of this page, seed 1): HR GQ_OK at both ppm, reset to centred in
-31.05 us (+1000 ppm; 29.17 at -1000), the firmware's margin 13 codes low and at least 13 high of 32 (0.406
-UI, the low side's, measured), centres -1 / 0; FR GQ_OK at both ppm, 3.33 us (+1000 ppm; 2.33 at -1000), no
-error in 256 bits at offset 0 at either ppm, the margin not measured. HR's time is mostly its sweep (29
-offsets against QR's 14 to 17); FR has none. In the clean-clone CI run of bf05f69 (each mode's decision the
-majority, the second-order tracking mode): HR 31.19 us, FR 2.33 us, the worse of +-1000 ppm (rows
-reset_to_centred_hr and _fr).
+In the lower modes at tt (the model bench's side run, bench/bringup/bringup.py --modes hr,fr; the clean-clone
+CI run of d3cb5f4, build/signoff/giquart/spec/model/tt of that clone, seed 1): HR GQ_OK at both ppm, reset to
+centred in 31.19 us (+1000 ppm; 30.23 at -1000: row reset_to_centred_hr), the firmware's margin 14 / 13 codes
+(+1000 ppm) and 13 / 13 (-1000 ppm) of 32 a UI (0.406 UI, the smaller side), centres 0 / 0, 29 and 28 offsets
+swept; FR GQ_OK at both ppm, 2.33 us at both (row reset_to_centred_fr), no error in 256 bits at offset 0 at
+either ppm, the margin not measured. HR's time is mostly its sweep (29 offsets against QR's 14 to 17); FR has
+none. (The hand run build/co/m_tt1 of 2026-12-20, on the former design and the earlier tracking mode, gave HR
+31.05 / 29.17 us with centres -1 / 0 and FR 3.33 / 2.33 us.)
 
 Reset to centred tracking on the model (the firmware on the RTL in Icarus through cocotb, closed around the
 time-domain lane model of the corner's parameters, seed 1, PRBS7, noise on):
@@ -246,13 +248,14 @@ time-domain lane model of the corner's parameters, seed 1, PRBS7, noise on):
 | corner | +1000 ppm | -1000 ppm | firmware's margin (low / high, codes) | centre offset (+1000 / -1000) | run |
 |---|---|---|---|---|---|
 | tt | 17.72 us | 17.72 us | 6 / 6 (0.375 UI; both ppm 6 / 6) | 0 / 0 | build/signoff/giquart/spec/model/tt |
-| slow | 17.72 us | 17.72 us | 6 / 5 (0.3125 UI; +1000 ppm 6 / 6, -1000 ppm 6 / 5) | 0 / 0 | build/signoff/giquart/spec/model/slow |
+| slow | 17.72 us | 17.72 us | 6 / 6 (0.375 UI; both ppm 6 / 6) | 0 / 0 | build/signoff/giquart/spec/model/slow |
 | fast | 17.72 us | 17.72 us | 6 / 6 (0.375 UI; both ppm 6 / 6) | 0 / 0 | build/signoff/giquart/spec/model/fast |
 
 The firmware's margin is 0 errors in 1,024 bits at each offset of its sweep: a margin at an error rate of
-about 1e-3, not at 1e-12 (fw/README.md). These rows are the model benches of the clean-clone CI run of bf05f69
-(2026-12-21), with the second-order tracking mode and the firmware's rounding of an even clean run towards 0
-(slow, -1000 ppm: clean -6..5, centred on 0; docs/failures/fw-centre-even-run.md). In the clean-clone CI run
+about 1e-3, not at 1e-12 (fw/README.md). These rows are the model benches of the clean-clone CI run of d3cb5f4
+(2026-12-22; folders of that clone), with the second-order tracking mode and the firmware's rounding of an even
+clean run towards 0 (docs/failures/fw-centre-even-run.md). In that of bf05f69 (2026-12-21) the times were the
+same and slow gave 6 / 5 codes (0.3125 UI) at -1000 ppm (clean -6..5, centred on 0). In the clean-clone CI run
 of 5db4ced (the earlier tracking mode, the centres then -1 / +1 at every corner) the lock took 17.72 to 19.64
 us and the firmware's margin was 6 / 6 codes at every corner; that run had the firmware's repairs (offset 0 counted clean again before the low side, a point counted
 again where LOCKED went during a clean count, the old state waited out after SEQ_START: docs/failures/
@@ -266,7 +269,8 @@ each corner. The time is mostly the sweep: 14 to 17 offsets of about 104 words e
 counted; 12 to 15 of them clean) and one recovery of lock at offset 0 between the two sides; the lock
 itself takes 120 words (0.96 us).
 
-With the tree of 2026-12-20 (the tracking mode set after lock, the centring rule, the logic with the load
+Of the former design (hand runs, not this page's design: the earlier tracking mode, the blocks before the
+matched sampler). With the tree of 2026-12-20 (the tracking mode set after lock, the centring rule, the logic with the load
 ramps and the order of change; the tail of the model bench, bring-up then estimate, run by hand on a loaded
 machine, seed 1): at tt on tests/cases/model_params_tt.json (schematic blocks; build/h6/tail2_tt_case/bringup)
 GQ_OK at both ppm, lock_time_us 17.81 at both, the clean runs -8..+5 (+1000 ppm) and -5..+8 (-1000 ppm),
@@ -287,7 +291,7 @@ made before the tracking mode, the load ramps and the centring rule, and has not
 ## 6. The specification, row by row
 
 Limits are the specification's; every row holds at every corner unless it names fewer. Sources: lane = the
-transistor lane (every block of the data path as its schematic, the rotators as their extraction), model =
+transistor lane (every other block as its schematic, the rotators and samplers as their extractions), model =
 the statistical model (estimates), RTL = the logic in Icarus, routed = the flow's layout and extraction.
 
 | row | limit | tt | slow | fast | source |
@@ -395,11 +399,12 @@ ends, 0 errors.)
 
 The transistor lane at tt in HR and FR (the bench's transmitter at the mode's UI, the logic's codes for that
 mode from its lock on the model, the mode's samples read from D0..D7; schematic blocks and extracted rotators;
-hand runs of 2026-12-20 on this design, knob GIQUART_MODE, not sign-off figures: docs/lane-modes.md):
+hand runs of 2026-12-20 on the former design, before the rotator's make-before-break selectors, the matched,
+drawn sampler and rx_inbuf at three times its current; knob GIQUART_MODE, not sign-off figures: docs/lane-modes.md):
 
 | mode | codes (the logic's lock) | bits sent / compared | errors | eye at the sampler inputs | at +-20 mV | energy | run |
 |---|---|---|---|---|---|---|---|
-| QR, 2 Gb/s | code 2 | 300 / 264 | 0 | 0.953 UI (476.7 ps) | 0.945 UI | 5.44 pJ/bit, 10.88 mW | the lane row at tt in the CI run of bf05f69, before the matched sampler (section 6 has this revision's, 7.61 pJ/bit) |
+| QR, 2 Gb/s | code 1 | 300 / 264 | 0 | 0.951 UI (475.5 ps) | 0.941 UI | 7.61 pJ/bit, 15.2 mW | the lane row at tt in the clean-clone CI run of d3cb5f4, this design (in that of bf05f69, before the matched sampler: code 2, 0.953 UI, 0.945, 5.44 pJ/bit, 10.88 mW) |
 | HR, 1 Gb/s | code 10, offset 0 | 284 / 264 | 0 | 0.975 UI (975.3 ps) | 0.970 UI | 10.86 pJ/bit, 10.86 mW | build/co/lane_hr_logic |
 | FR, 500 Mb/s | code 58, offset 0 | 274 / 266 | 0 | 0.988 UI (1975.4 ps) | 0.986 UI | 21.71 pJ/bit, 10.85 mW | build/co/lane_fr_logic2 |
 
@@ -419,7 +424,7 @@ Sinusoidal jitter on the transmitter's timing at +1000 and -1000 ppm, the slow c
 loops: the tracking mode that the firmware sets after lock and that ships (LOOP_CFG.HOLDOFF = 1) and the
 specification's loop (HOLDOFF = 0). Each point is a bracket, the largest passing and the smallest failing
 two-figure amplitude tried (UI peak to peak of the mode's UI) at which the model's statistical estimate stays
-at or below 1e-12 (noise 1.37 mV rms and 2 ps rms random jitter assumed, as section 8); seeds 1 and 2 at
+at or below 1e-12 (noise 1.37 mV rms, that of the parameters named below, and 2 ps rms random jitter assumed, by section 8's method); seeds 1 and 2 at
 jitter start phases 0 and pi, the same runs at every amplitude; 600 settling words, then ten jitter periods a
 run from 1 MHz up (three below, at least 400 words); from 20 MHz up the eye's neighbouring bits move with the
 jitter too. Model, `make jtol` in two parts on the slow corner's parameters of the clean-clone CI run of
@@ -444,23 +449,42 @@ loop, on its slew line, (slew - 1,000 ppm) / (pi f UI) with a slew of 3,814 / 3,
 FR on PRBS7 (HR and FR a step on each word's majority). QR at 10 MHz has an inverted bracket: a release there
 (twelve decisions the same way) hands a run to the specification's loop, which takes 0.20 UI pp at 10 MHz
 (docs/failures/jtol-tracking-mode.md). The model bench prints at slow jtol_uipp_10mhz, the tracking mode's passing end at QR and 10 MHz
-(0.56 on these params by bench/model/jtol.py --short, build/co/jtol_short.log; section 8 gives the CI run's).
+(0.56 on these params by bench/model/jtol.py --short, build/co/jtol_short.log; 0.53, with 0.54 failing, in the
+clean-clone CI run of d3cb5f4 on its own slow parameters, build/signoff/giquart/spec/model/slow of that clone).
 
 ## 7. Area
 
+Drawn blocks from their layouts (the clean-clone CI run of d3cb5f4: rotator.area_um2 9,048.5 in
+signoff/rotator.toml, sa_sampler.area_um2 866.5 in signoff/sampler.toml), the logic from the flow in the same
+run, and the undrawn blocks **estimated**, not drawn (below: their devices' footprint times a stated factor).
+
 | block | size | area | source |
 |---|---|---|---|
-| rotator (drawn, `layout/rotator.tcl`) | 81.08 x 111.60 um | 9,049 um2 each; four in a row at 83.08 um pitch, 332 x 111.6 um (the selectors' make-before-break drivers under each selector, and IB's shield; 81.08 x 100.00 um before) | layout (DRC and LVS clean, `signoff run signoff/rotator.toml`) |
+| rotator (drawn, `layout/rotator.tcl`) | 81.08 x 111.60 um | 9,049 um2 each; four in a row at 83.08 um pitch, 332.3 x 111.6 um = 37,090 um2 (the selectors' make-before-break drivers under each selector, and IB's shield; 81.08 x 100.00 um before); extracted wiring 777.9 fF | layout (DRC and LVS clean, `signoff run signoff/rotator.toml`) |
 | sampler (drawn, `layout/sa_sampler.tcl`) | 26.06 x 33.25 um | 866 um2 each, 6,930 um2 for the eight (common-centroid input and cross-coupled pairs; extracted wiring 126.5 fF) | layout (DRC and LVS clean, `signoff run signoff/sampler.toml`) |
-| logic (routed, `flow/`) | | core 147,490 um2, die 150,020 um2 (35 % utilisation at the floorplan); 6,676 cells (with the clock gates and the data-rate modes) | routed layout (ORFS sky130hd), the clean-clone CI runs of 45efc81 and b5be0f1 (2026-12-20), build/signoff/giquart/spec/flow/tt of each clone; before the modes 112,499 / 114,701 um2 and 5,431 cells (that of 93655ee) |
-| the rest of the analog receiver (rx_term, rx_inbuf, bias, decap, clock buffers, retiming and demux, the hierarchy) | not drawn | | schematic only |
+| logic (routed, `flow/`) | | core 148,016 um2, die 151,107 um2 (41.6 % of the core in logic cells after the flow, 35 % at the floorplan); 6,855 cells | routed layout (ORFS sky130hd), the clean-clone CI run of d3cb5f4, build/signoff/giquart/spec/flow/tt of that clone (the same as bf05f69's; 147,490 / 150,020 um2 and 6,676 cells in those of 45efc81 and b5be0f1, 2026-12-20) |
+| decap, five units (estimated) | not drawn | about 45,800 um2 (each unit 7,632 um2 of MOS-capacitor footprint, its MIM plates stacked over it, times 1.2) | schematic rx/decap.sp, estimate |
+| bias and rx_term (estimated) | not drawn | about 4,600 um2 (bias 1,812 um2 of devices, rx_term 2,008 um2 with its two 30 x 30 um MIM plates, times 1.2) | schematic, estimate |
+| rx_inbuf, 15 clk_buf, 37 tspc_dff, 46 cmos_inv (estimated) | not drawn | 8,600 to 23,600 um2 (1,377 um2 of devices: rx_inbuf 432, clock buffers 431, flops 434, inverters 79; times 6.24 to 17.2) | schematic, estimate |
+| **whole IP** | | **about 0.25 to 0.27 mm2**: logic die 151,107, drawn 44,020, estimated 59,000 to 74,000 um2, before the wiring between the blocks | the rows above |
+
+How the undrawn blocks are estimated: each device's footprint from its schematic (rx/*.sp, flattened through
+giquart_afe): a transistor m x W x (L + 1.0 um) (its gate and the contacted source and drain), a resistor
+W x (L + 2 um) (its heads), a MIM capacitor W x L; then times a factor. For blocks of small devices the factor
+is the drawn blocks' own ratio of cell area to device footprint by the same rule: 866.5 / 138.8 = 6.24 for the
+sampler and 9,048.5 / 527.0 = 17.2 for the rotator (whose cell holds its 64-net control channel and IB's
+shields), so the estimate is given as that range. For the arrays of large devices (the decap's MOS capacitors,
+the bias block's 2 um-long PMOS fingers, rx_term's resistors and MIM plates) the factor is 1.2, a stated
+allowance for spacing and taps, not measured on a layout here. The routing between the blocks in giquart_afe
+(the phase bus, the bias routes, the 64 control nets, the clock and data wires to the logic) and the IP's
+floorplan are not estimated. Hand arithmetic on the schematics of this tree (2026-12-22), no layout.
 
 ## 8. The model's assumptions
 
 Error rates and margins from the model are estimates. They assume random data (PRBS7), Gaussian noise at
 the sampler inputs (the termination's, channel's, transmitter resistors' and rx_inbuf's noise by `.noise`
-at the balanced point, with the sampler's own input-referred noise from its noise deck: 1.07 to 1.37 mV rms
-in all, by corner, in the CI run of 93655ee; 0.75 to 0.98 before the sampler's smaller input pair), an assumed Gaussian random jitter of 2 ps rms on each sampling instant, each sampler's
+at the balanced point, with the sampler's own input-referred noise from its noise deck: 1.17 to 1.29 mV rms
+in all, by corner (1.29 / 1.17 / 1.19 at tt / slow / fast), in the clean-clone CI run of d3cb5f4 (1.07 to 1.37 in that of 93655ee); 0.75 to 0.98 before the sampler's smaller input pair), an assumed Gaussian random jitter of 2 ps rms on each sampling instant, each sampler's
 own untrimmed trip point and its own aperture (one mismatch sample each, seeds 1 to 8), the rotator's
 per-code phase (quantised code and INL, from the extracted rotator's table at the corner), the loop's
 dither (the logic's loop, latency one word, tracking +-1000 ppm at the firmware's centred data offsets), and
@@ -472,7 +496,8 @@ the supply-to-phase gain times the die supply's droop under the neighbouring lan
   margin beside it (margin_ui_spec).
 - The random jitter's Gaussian is convolved uncut over the eye's grid. (Cut at +-8 sigma, as before, it left
   the rate at the eye's centre to the voltage noise alone, log10 -12,770 to -13,840 in the CI run; uncut, the
-  jitter's tail gives a few hundred: -327 at tt and -432 at slow in the hand runs named in section 6.) Neither number means anything that far out, so the bench prints
+  jitter's tail gives a few hundred: -369.9 / -279.1 / -323.4 at tt / slow / fast in the clean-clone CI run of
+  d3cb5f4, model/CORNER/estimate.json of that clone.) Neither number means anything that far out, so the bench prints
   log10_ber floored at -30: -30 means "below 1e-30".
 - The margin is the eye's opening at an estimated 1e-12 each side of the tracked sampling positions, the worst
   data sampler and ppm; eye_centre_ps is the centre of the 1e-12 opening at one sampling position (about
@@ -532,8 +557,10 @@ jitter tolerance of `make jtol` (docs/jtol.md).
   two drawn blocks' extractions.
 - The sampler's own aims beyond the specification's row (signoff/pending): resolve 384.9 ps at worst at slow
   against the 360 ps aimed at (the row's 400 is met), hysteresis -1.36 to +0.49 mV against +-1 mV, and a runt
-  of 532.7 mV on one sample's trial at 0.1 mV beyond its trip point against 171 mV (bench sampler at slow, 16
-  samples, extracted, build/co/sp3_slow16, a hand run of 2026-12-21); docs/failures/samp-matched-hysteresis.md.
+  of 551.0 mV on one sample's trial at 0.1 mV beyond its trip point against 171 mV (bench sampler at slow, 16
+  samples, extracted: sample 15, the clean-clone CI run of d3cb5f4, build/signoff/giquart/spec/sampler/slow_sample_15
+  and the same in build/signoff/sampler/spec/sampler/slow_sample_15 of that clone; 532.7 mV in the hand run
+  build/co/sp3_slow16 of 2026-12-21); docs/failures/samp-matched-hysteresis.md.
 - The lane's error-free figures are of 264 simulated bits a corner; error rates are the model's estimates.
 - The routed logic's picture (docs/plots/logic_layout.png) is of a flow run before the data-rate modes
   (section 9).
@@ -562,3 +589,120 @@ jitter tolerance of `make jtol` (docs/jtol.md).
   runs at +-1000 ppm (docs/loop.md) and most of the RTL long runs' some 1,000 released words fall there. HR and
   FR, whose majority decides on nearly every word, release again and again at +-1000 ppm (2,300 to 4,800 of
   40,000 words on the RTL; bench/logic/README.md, "Long runs"), with no error.
+
+## 11. Integration
+
+What an SoC integrator must provide around giquart, each item with what it is based on: the RTL and the
+flow's constraints (read, not simulated, unless a run is named), the bias block's schematic and its bench.
+
+### The register bus: timing and read latency
+
+- The bus (reg_addr[7:0], reg_wdata[31:0], reg_we, reg_re in; reg_rdata[31:0], irq out) is synchronous to
+  **clk125, an output of giquart**. giquart_logic wires the ports straight to reg_block, with no stage
+  between (rtl/giquart_logic.sv). Addresses are byte addresses of 32-bit registers (bits 1:0 ignored); an
+  unlisted address reads 0.
+- **Write**: reg_we, reg_addr and reg_wdata are sampled on a rising edge of clk125, and the register takes
+  the value on that edge.
+- **Read latency: one clk125 cycle (8 ns).** reg_re and reg_addr are sampled on a rising edge N of clk125;
+  reg_rdata is a register loaded on that same edge N (rtl/reg_block.sv: `if (re) rdata <= read_value`) and
+  held until the next read, so a master that sets up the read before edge N captures reg_rdata on edge
+  N + 1. Reads can follow on every cycle. The value read is the register's state before edge N (a write on
+  edge N - 1 or earlier is seen).
+- Budgets at the ports (flow/giquart_logic.sdc, met on the routed logic in the clean-clone CI run of d3cb5f4):
+  the bus inputs may arrive up to 2.0 ns after clk125's rising edge at the port (hold 0 ns: the flow repairs
+  hold against a master with no clock-to-Q); reg_rdata and irq are valid within 4.0 ns of that edge, for a
+  master that captures them on the next rising edge. A master more than 2.0 ns away must register closer
+  to giquart.
+- Based on: reading rtl/reg_block.sv and rtl/giquart_logic.sv, and one hand Icarus run of the RTL (zero delay,
+  2026-12-22, a testbench of this revision's tree in build/co/reglat, not in tests/): a read set up before
+  clk125 edge 8 changed reg_rdata on edge 8, a write then a read set up before edge 12 read the written value
+  on edge 12, and two reads back to back (ID, START_CODE) gave their values on edges 14 and 15. The logic
+  bench reads registers the same way (bench/logic/harness.py, read set up at a falling edge of clk125). No
+  test in tests/ checks the latency by itself.
+
+### clk125: origin, phase and the clock-domain crossing
+
+- **clk125 is clk250 divided by two** in one flop (rtl/clk_div2.sv; in the flow, that flop drives one kit
+  clock buffer, whose output is clk125). clk250 is the receiver's CLK250, made from ROT2's clock (through
+  clk_buf and the receiver's TSPC divide-by-2). So clk125 rises on every other rising edge of clk250 (the "A"
+  edges) and falls on the others, a flop's clock-to-Q and the buffer after them (on the routed logic at slow the
+  clk125 flops clock some 4 ns after the clk250 ones: rtl/giquart_logic.sv). It is held low while the logic is
+  in reset (clk_div2's flop is reset by the clk250 domain's reset).
+- clk125 is **the recovered clock**: ROT2 tracks the incoming data, so clk125's frequency is the far-end
+  transmitter's (plesiochronous: within +-1000 ppm of the local reference by the specification, and the
+  loop slews up to 3,906 ppm), and its phase moves by one code (31.25 ps at 500 MHz) on every loop step. It has
+  no fixed relation to any SoC clock, and it stops when the receiver's clocks stop (no PH0..PH7, no IBIAS).
+- **An SoC bus on its own clock needs a clock-domain crossing** that the integrator provides; giquart has
+  none. Either the bus master runs on giquart's clk125 (what the SDC's budgets assume: the master's registers
+  beside giquart on the forwarded clock), or an **asynchronous bridge** stands between the SoC's bus and a
+  small master on clk125: for instance a request / acknowledge handshake with two-flop synchronisers in each
+  direction (the address, data and direction held stable while the request crosses), or an asynchronous FIFO
+  each way. irq is a clk125 register: synchronise it (two flops) into the SoC's clock. The bridge must not
+  hang when clk125 stops (in reset, or with the receiver's clocks off): a time-out on the SoC side.
+- The rotator controls (rot_se, rot_so, rot_w) and d8/e8 stay inside the IP (logic to receiver); they need
+  nothing from the integrator.
+
+### Power-up, reset and the logic's levels
+
+From the RTL (rtl/reset_sync.sv, rtl/clk_div2.sv, rtl/rot_ctrl.sv, rtl/sequencer.sv) and the same hand
+Icarus run:
+1. **Supply** VDD up and within 1.8 V +-5 % (one supply for the receiver and the logic).
+2. **IBIAS** (50 uA, below) and **PH0..PH7** (the eight 500 MHz phases) running: the rotators' CML stages
+   take their tail currents from IBIAS and switch on the phases, so neither CLK250 nor clk125 runs without
+   both.
+3. **rst_n low** (active low, asynchronous assertion: no clock is needed to enter reset). In reset the
+   rotator controls take the settled controls of codes 0, 8, 16, 24 (rtl/rot_ctrl.sv), a valid selection on
+   every rotator, so ROT2 and CLK250 run through reset; before the first assertion the controls are unknown,
+   so rst_n must be asserted at power-up, with the supply, IBIAS and the phases already there.
+4. **Hold**: keep rst_n low until CLK250 runs. The RTL needs no minimum (its reset is asynchronous), but the
+   release is synchronised on clk250, so clk250 must toggle for it; the logic bench holds reset for 8 clk250
+   cycles with clk250 running (bench/logic/harness.py), and that is the hold this datasheet states: at least
+   8 cycles of CLK250 (32 ns) after CLK250 starts. How long CLK250 takes to start after the supply, IBIAS
+   and the phases was not simulated.
+5. **Release**: each domain releases through its own two-flop reset_sync, counted in rising edges of clk250
+   after rst_n rises: the clk250 domain leaves reset on the 2nd, clk125's first rising edge comes on the 3rd,
+   the clk125 domain leaves reset on clk125's 2nd rising edge (the 5th of clk250), and the registers act from
+   clk125's 3rd rising edge (the 7th of clk250, 26 ns after rst_n in the hand run, where rst_n rose 2 ns
+   before a clk250 edge). The bus can be used from
+   then on. The sequencer starts (START, one word) and acquires by itself after reset; the firmware's
+   bring-up (section 5) then takes about 18 us to centred tracking (row reset_to_centred).
+- The receiver's own divide-by-2 (a TSPC flop with an inverter's feedback in giquart_afe) has no reset: it
+  starts in either phase, and either gives D0..D7 and E0..E7 in time order (the older word in D0..D3:
+  rx/giquart_afe.sp's comment); the logic pairs its transfers from its own reset (rtl/giquart_logic.sv, the A
+  and B edges).
+- **Logic levels**: every logic pin is 1.8 V CMOS, rail to rail on VDD, driven and received by the kit's
+  sky130_fd_sc_hd standard cells (routed with the stock OpenROAD flow; timed at ss 1.60 V and ff 1.95 V, which
+  bracket the 1.71 to 1.89 V supply). giquart has no pads, no level shifters and no I/O cells: an SoC on
+  another logic voltage must shift the bus's levels. Input thresholds and drive strengths are the cells'
+  own (the kit's liberty files); none was characterised here.
+
+### IBIAS: range and the figures' sensitivity to it
+
+- **Nominal**: 50 uA into IBIAS through a source with 200 kohm and 1 pF across it (the interface's reference,
+  bench/parts/ibias.sp; every bench and every row uses it). IBIAS sits at about 0.83 V (the bias block's
+  nfet_01v8 w=4 l=0.5 diode), so it receives 45.8 uA; the bias block's mirror ratios are sized to make that
+  loss up: 49.5 uA to rx_inbuf and 69.3 uA to each rotator at tt (tb_bias, schematic, hand run build/co/tb_bias_tt
+  of 2026-12-22: iref_ua 45.84, v_ibias 0.832 V, ibin_ua 49.52, ibr0_ua 69.33, idd_bias_ua 371.6; the comments
+  of rx/bias.sp give the same, with 49.8 / 49.5 uA and 69.7 / 69.3 uA at slow / fast). A stiff 50 uA source
+  (no 200 kohm) gives every output about 9 % high (the same run: stiff_ibin_ua 53.9, stiff_ibr0_ua 75.5).
+- **Range**: no range of IBIAS was simulated; the two points above (45.8 uA received, and 50 uA stiff) are
+  all. The bias block's outputs follow IBIAS in proportion (the mirror's own error, ratio_ibin 0.972, does not
+  depend on it), and so do every CML tail (rx_inbuf's and the rotators'), since there is no replica loop
+  (rx/bias.sp): the CML swings are tail current times a res_high_po load. The CMOS parts (samplers, clock
+  buffers, cml2cmos, retiming, logic) take no bias current.
+- **Sensitivity of the figures: not simulated.** No row, lane or model figure was run at another IBIAS. What
+  the benches say, by proportion only: cml_sel4's swing is 0.80 / 0.92 / 0.69 Vppd at tt / slow / fast
+  (tb_cml_sel4, rx/bias.sp's comment) against the 0.6 to 1.0 Vppd the CML inputs are designed for
+  (docs/interfaces.md), so IBIAS about 13 % low (0.69 x 0.87 = 0.60 Vppd at fast) or 8 % high (0.92 x 1.087 =
+  1.00 Vppd at slow) would bring a swing to an end of that range; within that, the rows' sensitivity to
+  IBIAS is not known. rx_inbuf's current (2.0 mA at tt, section 6) and so part of the front end's 4.54 mA,
+  and the rotators' CML tails (three 23 uA shares each), scale with IBIAS; the energy per bit would move by
+  less than the current's share, not computed. The integrator should supply 50 uA through about 200 kohm of
+  output resistance (or a stiffer source about 9 % lower, 45.8 uA), as the benches do.
+
+### Area
+
+The IP's area (section 7): about 0.25 to 0.27 mm2, the routed logic's die 151,107 um2 (the clean-clone CI
+run of d3cb5f4), the drawn rotators' row 37,090 um2 and samplers 6,930 um2 from their layouts, and the undrawn
+analog blocks estimated at 59,000 to 74,000 um2 (devices' footprint times a stated factor), before the wiring
+between the blocks and the floorplan, which are not estimated.
