@@ -81,7 +81,7 @@ each row takes".
 
 giquart needs `signoff`, the project's sign-off command, installed on the machine (`signoff help`): it judges
 every row against the specification's limits. Only a last line of **SIGNOFF PASS** is signed off; SIGNOFF
-OPEN means something failed or is not judged, and all of it is listed in [signoff/pending](signoff/pending).
+OPEN means that what failed is all on [signoff/pending](signoff/pending); FAIL, PARTIAL or ERROR is not.
 `make venv` makes `.venv` from `requirements.txt` (NumPy, SciPy, scikit-rf, Matplotlib, pytest, cocotb).
 
 ## Make targets
@@ -90,13 +90,13 @@ OPEN means something failed or is not judged, and all of it is listed in [signof
 |---|---|
 | `make lane`, `make lane-slow`, `make lane-fast` | the transistor lane at that corner: the model bench, the logic's lock, the deck ([the lane bench](docs/lane.md)) |
 | `make test` | the firmware's C++ unit tests, then the pytest tests |
-| `make build`, `make layout` | the venv, the RTL check and the layouts; Magic draws the rotator and the sampler into build/gds/ (signoff needs it) |
+| `make build`, `make layout` | the venv, the RTL check and the layouts; Magic draws the rotator and the sampler into build/gds/ |
 | `make fw`, `make fw-test` | the firmware library (build/fw/libgiquart_fw.so and .a); its test runner on the register fake ([the firmware](fw/README.md)) |
-| `make bringup`, `make bringup-modes`, `make bringup-sweep` | the firmware on the logic and the tt model (build/bringup/tt); the same in QR, HR and FR; the longer sweep, not in CI ([the bring-up bench](bench/bringup/README.md)) |
-| `make logic`, `make logic-reset`, `make logic-long`, `make logic-power` | the logic's benches in Icarus; `logic-long` the long runs ([the logic's benches](bench/logic/README.md)) |
+| `make bringup`, `make bringup-modes`, `make bringup-sweep` | the firmware on the logic and the tt model; the same in QR, HR and FR; the longer sweep, not in CI ([bring-up bench](bench/bringup/README.md)) |
+| `make logic`, `make logic-reset`, `make logic-long`, `make logic-power` | the [logic's benches](bench/logic/README.md) in Icarus; `logic-long` the long runs |
 | `make flow` | the logic through the stock OpenROAD flow in build/flow (`NUM_CORES=N`; [the flow](docs/flow.md)) |
 | `make rotator-slow`, `make supply-slow`, `make rotator-mismatch` | row benches at slow; the rotator row on eight mismatch samples, not in CI ([the rotator's layout](docs/rotator-layout.md)) |
-| `make lane-hr`, `make lane-fr`, `make jtol`, `make model-long` | not in CI: the lane at 1 Gb/s and 500 Mb/s ([the modes](docs/lane-modes.md)); the jitter tolerance ([jitter tolerance](docs/jtol.md)); the model's long runs ([the model](model/README.md)) |
+| `make lane-hr`, `make lane-fr`, `make jtol`, `make model-long` | not in CI: the lane at 1 Gb/s and 500 Mb/s ([modes](docs/lane-modes.md)); [jitter tolerance](docs/jtol.md); the [model](model/README.md)'s long runs |
 | `make -j 4 lane-cm` | the lane's deck at tt and slow, the transmitter's common mode at 1.0 and 1.4 V, not in CI |
 | `make plots`, `make plots-ci` | the plots in docs/plots/ |
 | `make signoff` | `signoff run` on every configuration, all corners |
@@ -112,19 +112,19 @@ OPEN means something failed or is not judged, and all of it is listed in [signof
 - The firmware and its bring-up: [the firmware](fw/README.md), "In the project"; [the bring-up bench](bench/bringup/README.md).
 - The logic's flow: [the flow](docs/flow.md), "In the clean-clone CI runs".
 - CI, its knobs and the faults check: [CI and its faults check](docs/ci.md).
-- The block interfaces: [interfaces](docs/interfaces.md); design failure notes: [docs/failures/](docs/failures/).
+- Block interfaces: [interfaces](docs/interfaces.md); design failure notes: [docs/failures/](docs/failures/).
 
 ## Tree
 
 | folder | what |
 |---|---|
-| `rx/` | one `.subckt` a file for each leaf block, and the hierarchy levels `rotator.sp` and `giquart_afe.sp` |
+| `rx/` | one `.subckt` a file a leaf block, and the levels `rotator.sp` and `giquart_afe.sp` |
 | `layout/` | the drawn blocks' Magic scripts and their pictures' script |
 | `rtl/` | the logic, SystemVerilog, one module a file ([its ports, register map and checks](rtl/README.md)) |
 | `flow/` | the logic's OpenROAD flow: configuration, SDC, two Tcl hooks |
 | `fw/` | the bring-up firmware (C++, one header), its register fake and test runner |
 | `model/` | the statistical model and the loop (Python, NumPy, scikit-rf) |
-| `bench/` | the lane and model drivers, row benches, block decks, the logic's, bring-up and flow benches, parts, measurements |
-| `tests/` | pytest tests; `cases/` test inputs, `faults/` the deliberate test bugs of signoff's faults check |
+| `bench/` | the lane and model drivers, row benches, block decks, logic, bring-up and flow benches, parts |
+| `tests/` | pytest tests; `cases/` test inputs, `faults/` the deliberate test bugs |
 | `signoff/` | the locked limits, the three configurations and the pending list |
 | `docs/` | the datasheet, the subject docs above, design failure notes, plots |
