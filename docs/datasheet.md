@@ -625,12 +625,14 @@ flow's constraints (read, not simulated, unless a run is named), the bias block'
 - **clk125 is clk250 divided by two** in one flop (rtl/clk_div2.sv; in the flow, that flop drives one kit
   clock buffer, whose output is clk125). clk250 is the receiver's CLK250, made from ROT2's clock (through
   clk_buf and the receiver's TSPC divide-by-2). So clk125 rises on every other rising edge of clk250 (the "A"
-  edges) and falls on the others, a flop's clock-to-Q and the buffer after them (on the routed logic at slow the
-  clk125 flops clock some 4 ns after the clk250 ones: rtl/giquart_logic.sv). It is held low while the logic is
+  edges) and falls on the others, each edge the divider flop's clock-to-Q and a clock buffer's delay after
+  its clk250 edge (on the routed logic at slow the clk125 flops clock some 4 ns after the clk250 ones:
+  rtl/giquart_logic.sv, rtl/vote_pipe.sv). It is held low while the logic is
   in reset (clk_div2's flop is reset by the clk250 domain's reset).
 - clk125 is **the recovered clock**: ROT2 tracks the incoming data, so clk125's frequency is the far-end
-  transmitter's (plesiochronous: within +-1000 ppm of the local reference by the specification, and the
-  loop slews up to 3,906 ppm), and its phase moves by one code (31.25 ps at 500 MHz) on every loop step. It has
+  transmitter's on average, not the local phases' (PH0..PH7, from which the rotators make it by stepping
+  their phase: the specification's +-1000 ppm between the two, and the loop slews up to 3,906 ppm), and its
+  phase moves by one code (31.25 ps of the 500 MHz period) on every loop step. It has
   no fixed relation to any SoC clock, and it stops when the receiver's clocks stop (no PH0..PH7, no IBIAS).
 - **An SoC bus on its own clock needs a clock-domain crossing** that the integrator provides; giquart has
   none. Either the bus master runs on giquart's clk125 (what the SDC's budgets assume: the master's registers
