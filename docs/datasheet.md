@@ -613,12 +613,13 @@ flow's constraints (read, not simulated, unless a run is named), the bias block'
   hold against a master with no clock-to-Q); reg_rdata and irq are valid within 4.0 ns of that edge, for a
   master that captures them on the next rising edge. A master more than 2.0 ns away must register closer
   to giquart.
-- Based on: reading rtl/reg_block.sv and rtl/giquart_logic.sv, and one hand Icarus run of the RTL (zero delay,
-  2026-12-22, a testbench of this revision's tree in build/co/reglat, not in tests/): a read set up before
-  clk125 edge 8 changed reg_rdata on edge 8, a write then a read set up before edge 12 read the written value
-  on edge 12, and two reads back to back (ID, START_CODE) gave their values on edges 14 and 15. The logic
-  bench reads registers the same way (bench/logic/harness.py, read set up at a falling edge of clk125). No
-  test in tests/ checks the latency by itself.
+- Based on: reading rtl/reg_block.sv and rtl/giquart_logic.sv, and the read-latency bench in Icarus
+  (bench/logic/reg_latency.py on bench/logic/tb_reg_latency.sv, RTL, zero delay; its test in `make test`,
+  tests/test_reg_latency.py, with a planted two-cycle read that it must catch; run of 2026-12-22 on this
+  tree, build/logic/reg_latency): read_latency_cycles = 1 for each of six reads (ID; START_CODE's reset
+  value; START_CODE read on the edge after a write to it, which gives the value written; three reads back to
+  back, one of an unlisted address, which gives 0). The logic bench reads registers the same way
+  (bench/logic/harness.py, a read set up at a falling edge of clk125).
 
 ### clk125: origin, phase and the clock-domain crossing
 
@@ -646,8 +647,8 @@ flow's constraints (read, not simulated, unless a run is named), the bias block'
 
 ### Power-up, reset and the logic's levels
 
-From the RTL (rtl/reset_sync.sv, rtl/clk_div2.sv, rtl/rot_ctrl.sv, rtl/sequencer.sv) and the same hand
-Icarus run:
+From the RTL (rtl/reset_sync.sv, rtl/clk_div2.sv, rtl/rot_ctrl.sv, rtl/sequencer.sv) and the same
+read-latency bench, which also prints the reset's release edges:
 1. **Supply** VDD up and within 1.8 V +-5 % (one supply for the receiver and the logic).
 2. **IBIAS** (50 uA, below) and **PH0..PH7** (the eight 500 MHz phases) running: the rotators' CML stages
    take their tail currents from IBIAS and switch on the phases, so neither CLK250 nor clk125 runs without
@@ -664,8 +665,8 @@ Icarus run:
 5. **Release**: each domain releases through its own two-flop reset_sync, counted in rising edges of clk250
    after rst_n rises: the clk250 domain leaves reset on the 2nd, clk125's first rising edge comes on the 3rd,
    the clk125 domain leaves reset on clk125's 2nd rising edge (the 5th of clk250), and the registers act from
-   clk125's 3rd rising edge (the 7th of clk250, 26 ns after rst_n in the hand run, where rst_n rose 2 ns
-   before a clk250 edge). The bus can be used from
+   clk125's 3rd rising edge (the 7th of clk250, 26 ns after rst_n in the bench, where rst_n rises 2 ns
+   before a clk250 edge): rst250_edge = 2, clk125_first_edge = 3, rst125_edge = 2 (rst125_clk250_edge = 5). The bus can be used from
    then on. The sequencer starts (START, one word) and acquires by itself after reset; the firmware's
    bring-up (section 5) then takes about 18 us to centred tracking (row reset_to_centred).
 - The receiver's own divide-by-2 (a TSPC flop with an inverter's feedback in giquart_afe) has no reset: it

@@ -268,3 +268,16 @@ before) the lane model is model.params.for_mode's at 1 Gb/s or 500 Mb/s, MODE is
 sequencer restarted once the mode is in effect; the code is still ROT0's (the four rotators at c, c+8, c+16,
 c+24 with the offset 0), and the mode is written into lock_codes.json ("mode", "mode_field"), as a comment
 line of lock_codes.txt, and printed as `mode = 1` or `mode = 2`.
+
+## The register bus's read latency and the reset release (reg_latency.py)
+
+`bench/logic/reg_latency.py` runs `bench/logic/tb_reg_latency.sv` on an RTL folder in Icarus (zero delay): reset
+asserted with clk250 running and released 2 ns before a clk250 edge, then six reads set up at falling edges of
+clk125 (ID; START_CODE at reset; START_CODE on the edge after a write to it; three back to back, one of an
+unlisted address). It prints the release edges (rst250_edge, clk125_first_edge, rst125_edge,
+rst125_clk250_edge) and read_latency_cycles, the clk125 edge on which a master captures reg_rdata less the edge
+that sampled the read, the largest of the six; a wrong value, a change of reg_rdata missing or extra, or a
+garbled log is refused. On this tree (2026-12-22, build/logic/reg_latency): 2, 3, 2, 5 and 1 (the datasheet's
+"Integration"). Its test (tests/test_reg_latency.py, in `make test`) checks known logs, the product, and a copy
+of rtl/ with a planted two-cycle read (tests/cases/reg_read_two_stages.patch, a deliberate test bug), which gives
+2. It is not a signoff bench and has no row.
