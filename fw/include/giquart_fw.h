@@ -39,8 +39,15 @@
  *      Each point: OFFSET written and read back, settle_words of waiting, CNT_CLEAR, sweep_words counted by
  *      the PRBS7 checker, the counts frozen and read (ERR_COUNT, BIT_COUNT, CHK_STATUS, and LOOP_CFG: its
  *      ENGAGED, RELEASED and FREQ fields go into the point: whether the loop's tracking mode acted, was
- *      released, and the frequency path's rate then); a point is clean
- *      when the checker stayed in sync, lost no sync, compared at least one bit and counted no error.
+ *      released, and the frequency path's rate then); a point is clean when the checker stayed in sync,
+ *      lost no sync, compared the whole basis (BIT_COUNT at least sweep_words words of the mode's bits,
+ *      16, 8 or 4 a word: a checker that syncs late in the count compares fewer, and 0 errors in fewer bits
+ *      is not the stated basis) and counted no error.
+ *      Every count (a sweep point, a count at 0, the centre's, FR's) reads STATUS: the error state there
+ *      (the sequencer stopped until the next SEQ_START, so that no later count means anything) ends the
+ *      bring-up, STUCK_ERR as GQ_ERR_STUCK_LANE (before LOCK_ERR), LOCK_ERR (a lock lost and not regained
+ *      within LOCK_TIMEOUT) as GQ_ERR_LOCK_LOST; so the fallback, which has no recovery between its points,
+ *      ends on a lane that went quiet with GQ_ERR_STUCK_LANE, not with GQ_ERR_NEVER_CLEAN after the range.
  *      LOCKED is checked at each point: gone after a clean count, the point is counted once more at once
  *      (counts 2): clean again is GQ_ERR_LOCK_LOST, unclean makes it an unclean point; gone at an unclean
  *      point is expected (the data samplers sit on a crossing there, where the loop, whose votes use the
@@ -62,13 +69,42 @@
  *      has no lag, and at OFFSET 0 the data samplers sit half a UI from the crossings its edge samplers
  *      track), and 1,024 bits at each edge decide nothing at 1e-12; OFFSET written to it and read back,
  *      the recovery as above (settle_words, LOCKED regained within lock_wait_words, else
- *      GQ_ERR_LOCK_LOST), then one more point counted there (centre_errors, centre_bits; LOCKED gone there
- *      is GQ_ERR_LOCK_LOST): not clean is GQ_ERR_CENTRE_NOT_CLEAN;
+ *      GQ_ERR_LOCK_LOST), IRQ_STATUS cleared (W1C 0xF: the bring-up's own events so far, the lock and the
+ *      lock losses and relocks at the sweep's edges), then one more point counted there (centre_errors,
+ *      centre_bits; LOCKED gone there is GQ_ERR_LOCK_LOST): not clean is GQ_ERR_CENTRE_NOT_CLEAN; then
+ *      IRQ_STATUS read: an event during the centre's count (a lock lost and regained, a stuck lane) is
+ *      GQ_ERR_STUCK_LANE for a stuck lane, else GQ_ERR_LOCK_LOST; then CTRL = GQ_CTRL_MISSION (below);
  *   5. report: margin each side in codes (centre to the run's last clean offset) and in UI (the mode's
  *      codes a UI: 16 in QR, a code 31.25 ps of a 500 ps UI at 2 Gb/s; 32 in HR, 1 Gb/s; 64 in FR). The
  *      margin's basis is 0 errors in the bits of one point (margin_basis_bits: sweep_words words of 16, 8
- *      or 4 bits; 1,024 with the defaults in QR): a margin at an error rate of about 1e-3, not at 1e-12.
+ *      or 4 bits; 1,024 with the defaults in QR). It is a bound, not an estimate: 0 errors in n bits puts
+ *      the error rate there below -ln(0.05) / n at 95 % confidence (the rule of three, about 3 / n), so
+ *      below about 3e-3 for 1,024 bits (2.93e-3; 5.85e-3 for HR's 512), nowhere near 1e-12.
  * Every failure returns its own gq_status, and the report names it (gq_status_name, gq_report_text).
+ *
+ * The state the lane is left in (the register map: the logic's README and rtl/reg_block.sv).
+ * On GQ_OK, the lane carries traffic in mission mode:
+ *   CTRL = GQ_CTRL_MISSION = LOOP_EN | STATS_OFF | CHK_OFF (0x0000000D): the loop steps the code
+ *     (LOOP_EN), the counts do not freeze (CNT_FREEZE 0), the loop counts (VOTES, STEPS, WORD_COUNT) and the
+ *     PRBS7 checker are stopped with their clocks (STATS_OFF, CHK_OFF: the mode in which the logic's power
+ *     is stated); their counts then hold (the checker's may take a last word after the centre's count:
+ *     the report, not the registers, holds the bring-up's figures). CHK_OFF stops the checker alone (the
+ *     bring-up's instrument, not the data path): the data the lane carries is not touched. A host that
+ *     wants the checker or the counts again writes CTRL with the bit cleared (the checker hunts afresh);
+ *   IRQ_STATUS = 0, the irq output low: the bring-up's own events cleared before the centre's count, and
+ *     none in it (above); IRQ_ENABLE is not written (as the host or the reset left it, reset 0xF), so a
+ *     later event (a lock lost in traffic) raises irq;
+ *   OFFSET = the centre (FR: 0), LOOP_CFG = HOLDOFF (the tracking mode, the second-order loop), MODE the
+ *     mode asked for, in effect; START_CODE, LOCK_TIMEOUT and STUCK_TIMEOUT from the configuration; the
+ *     sequencer in TRACK.
+ * On an error after the ID check, the lane is left for diagnosis: CTRL = LOOP_EN (the checker and the counts
+ * running), OFFSET 0 (a failure in the sweep or before it) or the centre (a failure in step 4), IRQ_STATUS
+ * holding the events since its last clear (step 1's, or the one before the centre's count), so that irq shows
+ * them. GQ_ERR_BAD_ID writes nothing; GQ_ERR_ARGUMENT and GQ_ERR_CONFIG touch no register.
+ *
+ * Settings (gq_config, below) have stated ranges, checked before any bus access (GQ_ERR_CONFIG): with them
+ * no wait, no sum of waits and no count of the bring-up can pass 32 bits (the most a bring-up can wait is
+ * under 2.6e9 words, the most bits a point can count 2^28); report.words_total is exact.
  *
  * Data-rate modes (gq_config.mode: GQ_MODE_QR 2 Gb/s, GQ_MODE_HR 1 Gb/s, GQ_MODE_FR 500 Mb/s; the logic's
  * MODE register): in step 1, before SEQ_START, MODE is written and read every poll_words until its bits 9:8
@@ -81,7 +117,8 @@
  * range is not an error: its margin is "at least" (GQ_MARGIN_LOW_AT_LEAST / GQ_MARGIN_HIGH_AT_LEAST in
  * report.margin_flags), its edge is not found (edge 0), and the centre is the middle of the known clean run
  * (an even run's middle rounded towards the open side). In FR OFFSET moves no sampling point (both roles are
- * ROT3's two outputs): no sweep, OFFSET left 0, one check counted at 0 (GQ_ERR_CENTRE_NOT_CLEAN if unclean),
+ * ROT3's two outputs): no sweep, OFFSET left 0, one check counted at 0 as the centre's is (IRQ_STATUS cleared
+ * before it and read after it, GQ_ERR_CENTRE_NOT_CLEAN if unclean, CTRL = GQ_CTRL_MISSION on GQ_OK),
  * margins not measured (GQ_MARGIN_NOT_MEASURED; the margin fields 0 and printed as not_measured).
  */
 #ifndef GIQUART_FW_H
@@ -110,6 +147,7 @@ enum gq_reg {
 #define GQ_CTRL_CNT_FREEZE (1u << 1)
 #define GQ_CTRL_STATS_OFF  (1u << 2)  /* the loop counts hold, clocks stopped (mission mode); reset 0 */
 #define GQ_CTRL_CHK_OFF    (1u << 3)  /* the checker leaves sync and stops, counts hold (mission mode); reset 0 */
+#define GQ_CTRL_MISSION    (GQ_CTRL_LOOP_EN | GQ_CTRL_STATS_OFF | GQ_CTRL_CHK_OFF)  /* 0x0D: CTRL on GQ_OK */
 #define GQ_CTRL_SEQ_START  (1u << 8)
 #define GQ_CTRL_CNT_CLEAR  (1u << 9)
 #define GQ_ST_STATE_MASK   0x3u         /* 0 start, 1 acquire, 2 track, 3 error */
@@ -150,13 +188,15 @@ enum gq_reg {
 /* Results. Each failure has its own code; gq_status_name gives its name. */
 typedef enum gq_status {
     GQ_OK = 0,
-    GQ_ERR_ARGUMENT = 1,          /* a null callback or a configuration out of range */
+    GQ_ERR_ARGUMENT = 1,          /* a null bus, configuration, report or callback, or a callback that
+                                     throws */
     GQ_ERR_BAD_ID = 2,            /* ID is not giquart major 1: no logic, or the bus reads garbage */
     GQ_ERR_BAD_STATUS = 3,        /* a STATUS word the register map cannot give (bits 31:8 set, LOCKED
                                      outside track, an error flag outside the error state and the START
                                      word, which keeps the flags of the error before it) */
     GQ_ERR_STUCK_LANE = 4,        /* the sequencer's STUCK_ERR: no data transitions (while waiting for
-                                     lock, or for its return after an OFFSET write) */
+                                     lock, or for its return after an OFFSET write, or the error state
+                                     read at a count, or a stuck-lane event in the centre's count) */
     GQ_ERR_LOCK_TIMEOUT = 5,      /* the sequencer's LOCK_ERR: no lock within LOCK_TIMEOUT words (while
                                      waiting for the first lock, step 2) */
     GQ_ERR_NO_LOCK = 6,           /* the firmware's own time-out: lock_wait_words with no verdict */
@@ -164,7 +204,9 @@ typedef enum gq_status {
                                      at the centre's
                                      count, or not regained (within lock_wait_words, or LOCK_ERR)
                                      after a return to 0 or to the centre, or offset 0 not counted
-                                     clean within lock_wait_words after the return to 0 */
+                                     clean within lock_wait_words after the return to 0, or the error
+                                     state with LOCK_ERR read at a count, or a lock event (lost, reached)
+                                     in IRQ_STATUS after the centre's count */
     GQ_ERR_NEVER_CLEAN = 8,       /* offset 0 unclean, and the fallback sweep of the whole range found
                                      no clean offset either */
     GQ_ERR_EDGE_LOW = 9,          /* the clean run reaches OFFSET_MIN: the low edge is not found (the
@@ -174,8 +216,10 @@ typedef enum gq_status {
     GQ_ERR_CENTRE_NOT_CLEAN = 11, /* the check at the centre after the sweep counted errors */
     GQ_ERR_OFFSET_RANGE = 12,     /* the OFFSET clamp reads back a range that does not hold 0, or a
                                      written offset reads back other than written */
-    GQ_ERR_MODE_NOT_IN_EFFECT = 13 /* MODE bits 9:8 did not read the mode within mode_polls reads, or
+    GQ_ERR_MODE_NOT_IN_EFFECT = 13, /* MODE bits 9:8 did not read the mode within mode_polls reads, or
                                      bits 1:0 did not read back the mode written */
+    GQ_ERR_CONFIG = 14            /* a gq_config setting outside its range (gq_config's comments, the
+                                     GQ_MAX_ limits): nothing is touched on the bus */
 } gq_status;
 
 /* Register accessors, supplied by the caller. ctx is passed back unchanged. */
@@ -192,21 +236,34 @@ typedef struct gq_bus {
     void *ctx;
 } gq_bus;
 
-/* The bring-up's settings; gq_default_config fills the values named there. */
+/* The settings' upper limits (each setting's lower limit is 1; start_code 0..63, mode 0..2). With them the
+ * most a bring-up can wait, (mode_polls - 1) x poll_words + 3 x lock_wait_words + 66 x settle_words +
+ * 130 x sweep_words (the mode's polls, the lock, at most 64 points of a settle and two counts, the return to
+ * 0's and the centre's recoveries and counts), is 2,568,941,569 words, under 2^32, and a point's bits,
+ * 16 x sweep_words, at most 2^28: no wait or count can wrap its 32 bits. */
+#define GQ_MAX_TIMEOUT         65535u          /* lock_timeout, stuck_timeout: the registers' 16 bits */
+#define GQ_MAX_POLL_WORDS      65535u          /* 524 us */
+#define GQ_MAX_LOCK_WAIT_WORDS (1u << 24)      /* 16,777,216 words, 134 ms */
+#define GQ_MAX_SETTLE_WORDS    (1u << 20)      /* 1,048,576 words, 8.4 ms */
+#define GQ_MAX_SWEEP_WORDS     (1u << 24)      /* 2^28 bits a point in QR (a bound below about 1.1e-8) */
+#define GQ_MAX_MODE_POLLS      4096u
+
+/* The bring-up's settings; gq_default_config fills the values named there. A setting out of its range is
+ * GQ_ERR_CONFIG. */
 typedef struct gq_config {
     uint32_t start_code;       /* START_CODE, 0..63 (default 0) */
     uint32_t lock_timeout;     /* LOCK_TIMEOUT in words, 1..65535 (default 4096) */
     uint32_t stuck_timeout;    /* STUCK_TIMEOUT in words, 1..65535 (default 512) */
-    uint32_t poll_words;       /* words between STATUS polls while waiting for lock, >= 1 (default 8) */
-    uint32_t lock_wait_words;  /* the firmware's own limit on waiting for a verdict, >= 1 (default 8192) */
-    uint32_t settle_words;     /* words after an OFFSET write before counting, >= 1 (default 40: past the
+    uint32_t poll_words;       /* words between STATUS polls while waiting for lock, 1..65535 (default 8) */
+    uint32_t lock_wait_words;  /* the firmware's own limit on waiting for a verdict, 1..2^24 (default 8192) */
+    uint32_t settle_words;     /* words after an OFFSET write before counting, 1..2^20 (default 40: past the
                                   eye the loop wanders, as its votes use the data samples; back inside,
                                   it needs up to half a period of slew, 32 words at a code a word, and
                                   the checker two clean words to sync) */
-    uint32_t sweep_words;      /* words counted at each offset, >= 1 (default 64: 1,024 bits in QR, 512
+    uint32_t sweep_words;      /* words counted at each offset, 1..2^24 (default 64: 1,024 bits in QR, 512
                                   in HR, 256 in FR) */
     uint32_t mode;             /* GQ_MODE_QR, _HR or _FR, 0..2 (default QR) */
-    uint32_t mode_polls;       /* MODE reads, poll_words apart, for the mode to take effect, >= 1 (default
+    uint32_t mode_polls;       /* MODE reads, poll_words apart, for the mode to take effect, 1..4096 (default
                                   16: 120 words with the default poll; the logic's change takes |o| + 1 to
                                   2 |o| + 2 words from an applied offset o, at most 50 words for -24) */
 } gq_config;
@@ -218,7 +275,8 @@ typedef struct gq_point {      /* one offset of the sweep (or one count at an of
     uint32_t errors;           /* ERR_COUNT */
     uint32_t bits;             /* BIT_COUNT */
     uint32_t sync_losses;      /* CHK_STATUS 31:16 */
-    uint32_t clean;            /* 1 when clean (see above) */
+    uint32_t clean;            /* 1 when clean (see above: in sync, no sync lost, no error, and bits at
+                                  least sweep_words words of the mode's bits) */
     uint32_t words_at_start;   /* the bring-up's own word count when this offset was written (for a count
                                   without a write: when the count began) */
     uint32_t engaged;          /* LOOP_CFG.ENGAGED (bit 8) read after the count: 1 when the loop's tracking
@@ -252,9 +310,10 @@ typedef struct gq_report {
     uint32_t mode_words;       /* words waited for the mode to take effect */
     uint32_t margin_flags;     /* GQ_MARGIN_NOT_MEASURED, GQ_MARGIN_LOW_AT_LEAST, GQ_MARGIN_HIGH_AT_LEAST */
     uint32_t margin_basis_bits;   /* the bits counted at a point (sweep_words x 16, 8 or 4): a margin is the
-                                     offsets with 0 errors in this many bits each, a margin at an error
-                                     rate of about 1 / margin_basis_bits (1e-3 for 1,024), not at 1e-12;
-                                     0 when no margin is measured (FR) */
+                                     offsets with 0 errors in this many bits each, which bounds the error
+                                     rate there below -ln(0.05) / margin_basis_bits at 95 % confidence
+                                     (the rule of three: 2.93e-3 for 1,024), not at 1e-12; 0 when no
+                                     margin is measured (FR) */
     uint32_t centre_engaged;      /* LOOP_CFG.ENGAGED after the centre's count (FR: the check at 0) */
     uint32_t centre_released;     /* LOOP_CFG.RELEASED then */
     int32_t centre_freq;          /* LOOP_CFG.FREQ then (sign-extended) */

@@ -20,10 +20,11 @@
 namespace {
 
 constexpr uint32_t kIrqAll = 0xFu;          // IRQ_STATUS: all four event bits (W1C)
-constexpr uint32_t kMax16 = 65535u;
+constexpr uint32_t kIrqStuck = 1u << 1;     // IRQ_STATUS bit 1: a stuck lane
 constexpr uint32_t kMaxCode = 63u;
 constexpr int32_t kRangeLow = -32;          // the logic's 6-bit offset
 constexpr int32_t kRangeHigh = 31;
+constexpr double kLn20 = 2.995732273553991;  // -ln(0.05): 0 errors in n bits, the rate below this / n at 95 %
 
 // The STATUS word as the register map can give it: bits 31:8 zero, LOCKED exactly in track (state 2),
 // STUCK_ERR or LOCK_ERR only in the error state (3) or the START word (0) after it, and the error state always
@@ -40,12 +41,29 @@ bool status_possible(uint32_t s) {
     return true;
 }
 
+bool in_range(uint32_t v, uint32_t hi) { return v >= 1u && v <= hi; }
+
+// Every setting in its range (the header's gq_config and GQ_MAX_ limits).
 bool config_valid(const gq_config &c) {
-    return c.start_code <= kMaxCode && c.lock_timeout >= 1u && c.lock_timeout <= kMax16 &&
-           c.stuck_timeout >= 1u && c.stuck_timeout <= kMax16 && c.poll_words >= 1u &&
-           c.lock_wait_words >= 1u && c.settle_words >= 1u && c.sweep_words >= 1u &&
-           c.mode <= GQ_MODE_FR && c.mode_polls >= 1u;
+    return c.start_code <= kMaxCode && in_range(c.lock_timeout, GQ_MAX_TIMEOUT) &&
+           in_range(c.stuck_timeout, GQ_MAX_TIMEOUT) && in_range(c.poll_words, GQ_MAX_POLL_WORDS) &&
+           in_range(c.lock_wait_words, GQ_MAX_LOCK_WAIT_WORDS) && in_range(c.settle_words, GQ_MAX_SETTLE_WORDS) &&
+           in_range(c.sweep_words, GQ_MAX_SWEEP_WORDS) && c.mode <= GQ_MODE_FR &&
+           in_range(c.mode_polls, GQ_MAX_MODE_POLLS);
 }
+
+// The most a bring-up can wait, in words, with the settings at their limits: the mode's polls (mode_polls - 1
+// waits of poll_words), the first lock (at most lock_wait_words; 2 when that is 1), at most GQ_MAX_OFFSETS
+// points of a settle and two counts (the second after LOCKED went), the return to 0 (a settle, polls and
+// counts within lock_wait_words, the last count begun inside it: lock_wait_words + sweep_words) and the centre
+// (a settle, polls within lock_wait_words, a count). Every sum the firmware keeps (words_total, mode_words, a
+// poll's waited, the return's spent) is a part of it, and a point's bits are 16 x sweep_words at most.
+constexpr uint64_t kMostWords =
+    static_cast<uint64_t>(GQ_MAX_MODE_POLLS - 1u) * GQ_MAX_POLL_WORDS + 3u * uint64_t{GQ_MAX_LOCK_WAIT_WORDS} +
+    (GQ_MAX_OFFSETS + 2u) * uint64_t{GQ_MAX_SETTLE_WORDS} + (2u * GQ_MAX_OFFSETS + 2u) * uint64_t{GQ_MAX_SWEEP_WORDS};
+static_assert(kMostWords == 2568941569u, "the header states this figure");
+static_assert(kMostWords <= 0xFFFFFFFFu, "no wait of a bring-up can wrap a 32-bit count");
+static_assert(16u * uint64_t{GQ_MAX_SWEEP_WORDS} <= 0xFFFFFFFFu, "a point's bits fit BIT_COUNT");
 
 uint32_t codes_per_ui(uint32_t mode) {
     switch (mode) {
@@ -63,11 +81,10 @@ public:
 
     gq_status run() {
         rep_.mode = cfg_.mode;
-        // the margins' basis: the bits counted at a point (none in FR, whose margins are not measured)
-        if (cfg_.mode != GQ_MODE_FR) {
-            const uint64_t bits = static_cast<uint64_t>(cfg_.sweep_words) * (16u >> cfg_.mode);
-            rep_.margin_basis_bits = (bits > 0xFFFFFFFFu) ? 0xFFFFFFFFu : static_cast<uint32_t>(bits);
-        }
+        // the bits a count must compare to be clean, sweep_words words of the mode's bits (at most 2^28 with
+        // the settings' limits), and the margins' basis: the same (none in FR, whose margins are not measured)
+        basis_bits_ = cfg_.sweep_words * (16u >> cfg_.mode);
+        if (cfg_.mode != GQ_MODE_FR) rep_.margin_basis_bits = basis_bits_;
         gq_status st = setup();
         if (st != GQ_OK) return st;
         st = wait_lock();
@@ -84,10 +101,10 @@ public:
 private:
     uint32_t rd(uint32_t addr) { return bus_.read(bus_.ctx, addr); }
     void wr(uint32_t addr, uint32_t value) { bus_.write(bus_.ctx, addr, value); }
+    // The settings' limits keep every sum of waits below 2^32 (kMostWords): words_total is exact.
     void wait(uint32_t words) {
         bus_.wait(bus_.ctx, words);
-        const uint32_t t = rep_.words_total + words;
-        rep_.words_total = (t < rep_.words_total) ? 0xFFFFFFFFu : t;  // saturates
+        rep_.words_total += words;
     }
     static int32_t as_signed(uint32_t v) {
         int32_t s;
@@ -245,7 +262,12 @@ private:
         }
     }
 
-    // The counts at the offset now: CNT_CLEAR, sweep_words, frozen and read; locked from STATUS.
+    // The counts at the offset now: CNT_CLEAR, sweep_words, frozen and read; locked from STATUS. Clean: in
+    // sync, no sync lost, no error, and the whole basis compared (basis_bits_: a checker that synced late in
+    // the count compared fewer bits, and 0 errors in fewer bits is not the stated basis). The error state read
+    // here ends the bring-up (the sequencer stopped until a SEQ_START, which the bring-up gives only once):
+    // STUCK_ERR is GQ_ERR_STUCK_LANE (judged first, as the sequencer does), LOCK_ERR GQ_ERR_LOCK_LOST; the
+    // point's figures are read first, so the report holds them.
     gq_status count(gq_point &p, bool &locked) {
         wr(GQ_REG_CTRL, GQ_CTRL_LOOP_EN | GQ_CTRL_CNT_CLEAR);
         wait(cfg_.sweep_words);
@@ -257,7 +279,7 @@ private:
         p.bits = rd(GQ_REG_BIT_COUNT);
         p.sync_losses = chk >> 16;
         p.clean = ((chk & GQ_CHK_IN_SYNC) != 0u && (chk & GQ_CHK_LOST) == 0u && p.sync_losses == 0u &&
-                   p.bits > 0u && p.errors == 0u)
+                   p.bits >= basis_bits_ && p.errors == 0u)
                       ? 1u
                       : 0u;
         // the loop's tracking mode at the count's end: ENGAGED (bit 8), RELEASED (bit 9) and FREQ (31:16,
@@ -267,7 +289,43 @@ private:
         p.released = (lc & GQ_LOOP_CFG_RELEASED) != 0u ? 1u : 0u;
         p.freq = static_cast<int32_t>(static_cast<int16_t>(static_cast<uint16_t>(lc >> GQ_LOOP_CFG_FREQ_SHIFT)));
         locked = (s & GQ_ST_LOCKED) != 0u;
+        if ((s & GQ_ST_STATE_MASK) == 3u) {
+            if ((s & GQ_ST_STUCK_ERR) != 0u) return GQ_ERR_STUCK_LANE;
+            return GQ_ERR_LOCK_LOST;  // LOCK_ERR (status_possible: the error state has a flag)
+        }
         return GQ_OK;
+    }
+
+    // The last count, the centre's (FR: the check at 0), with the exit state of GQ_OK (the header): IRQ_STATUS
+    // cleared of the bring-up's own events before it (the lock; the lock losses and relocks at the sweep's
+    // edges), the count, LOCKED and clean judged, then IRQ_STATUS read: an event in the count (a stuck lane, a
+    // lock lost, a lock regained after a loss) is GQ_ERR_STUCK_LANE for a stuck lane, else GQ_ERR_LOCK_LOST,
+    // and the events are left there for the host. On GQ_OK, CTRL = GQ_CTRL_MISSION; else CTRL = LOOP_EN.
+    gq_status final_count() {
+        wr(GQ_REG_IRQ_STATUS, kIrqAll);
+        gq_point p{};
+        bool locked = false;
+        gq_status st = count(p, locked);
+        if (st == GQ_OK) {
+            rep_.centre_errors = p.errors;
+            rep_.centre_bits = p.bits;
+            rep_.centre_engaged = p.engaged;
+            rep_.centre_released = p.released;
+            rep_.centre_freq = p.freq;
+            if (!locked)
+                st = GQ_ERR_LOCK_LOST;
+            else if (p.clean == 0u)
+                st = GQ_ERR_CENTRE_NOT_CLEAN;
+        }
+        if (st == GQ_OK) {
+            const uint32_t ev = rd(GQ_REG_IRQ_STATUS) & kIrqAll;
+            if ((ev & kIrqStuck) != 0u)
+                st = GQ_ERR_STUCK_LANE;
+            else if (ev != 0u)
+                st = GQ_ERR_LOCK_LOST;
+        }
+        wr(GQ_REG_CTRL, st == GQ_OK ? GQ_CTRL_MISSION : GQ_CTRL_LOOP_EN);
+        return st;
     }
 
     // One sweep point, added to the report before it is measured (so a failing point is the report's
@@ -290,9 +348,9 @@ private:
         if (st != GQ_OK) return st;
         wait(cfg_.settle_words);
         bool locked = false;
+        p.counts = 1;
         st = count(p, locked);
         if (st != GQ_OK) return st;
-        p.counts = 1;
         clean = p.clean != 0u;
         if (clean && !locked) {
             st = count(p, locked);
@@ -424,27 +482,17 @@ private:
     }
 
     // 3-4 in FR: OFFSET moves no sampling point (both roles are ROT3's outputs), so no sweep: OFFSET left at 0,
-    // settle_words as at a sweep point, then one count there as the centre's check (LOCKED gone:
-    // GQ_ERR_LOCK_LOST; unclean: GQ_ERR_CENTRE_NOT_CLEAN), the margins not measured.
+    // settle_words as at a sweep point, then one count there as the centre's check (final_count: LOCKED gone
+    // or an event in it GQ_ERR_LOCK_LOST; unclean GQ_ERR_CENTRE_NOT_CLEAN), the margins not measured.
     gq_status fr_check() {
         rep_.margin_flags |= GQ_MARGIN_NOT_MEASURED;
         wait(cfg_.settle_words);
-        gq_point p{};
-        bool locked = false;
-        const gq_status st = count(p, locked);
-        wr(GQ_REG_CTRL, GQ_CTRL_LOOP_EN);
-        if (st != GQ_OK) return st;
-        rep_.centre_errors = p.errors;
-        rep_.centre_bits = p.bits;
-        rep_.centre_engaged = p.engaged;
-        rep_.centre_released = p.released;
-        rep_.centre_freq = p.freq;
-        if (!locked) return GQ_ERR_LOCK_LOST;
-        return (p.clean != 0u) ? GQ_OK : GQ_ERR_CENTRE_NOT_CLEAN;
+        return final_count();
     }
 
-    // 4 (end). OFFSET at the centre and read back, the recovery, one more point counted there; the
-    // counts left running. A failure here leaves OFFSET at the centre.
+    // 4 (end). OFFSET at the centre and read back, the recovery, one more point counted there (final_count);
+    // on GQ_OK the lane in mission mode, else the counts left running. A failure here leaves OFFSET at the
+    // centre.
     gq_status centre_check() {
         gq_status st = set_offset(rep_.centre);
         if (st == GQ_OK) st = recover();
@@ -452,18 +500,7 @@ private:
             wr(GQ_REG_CTRL, GQ_CTRL_LOOP_EN);
             return st;
         }
-        gq_point p{};
-        bool locked = false;
-        st = count(p, locked);
-        wr(GQ_REG_CTRL, GQ_CTRL_LOOP_EN);
-        if (st != GQ_OK) return st;
-        rep_.centre_errors = p.errors;
-        rep_.centre_bits = p.bits;
-        rep_.centre_engaged = p.engaged;
-        rep_.centre_released = p.released;
-        rep_.centre_freq = p.freq;
-        if (!locked) return GQ_ERR_LOCK_LOST;
-        return (p.clean != 0u) ? GQ_OK : GQ_ERR_CENTRE_NOT_CLEAN;
+        return final_count();
     }
 
     // A failure in the sweep (3) or the choice: OFFSET back to 0 (its reset value, inside every range) and
@@ -476,6 +513,7 @@ private:
     const gq_bus &bus_;
     const gq_config &cfg_;
     gq_report &rep_;
+    uint32_t basis_bits_ = 0;  // the bits a clean count compares at least: sweep_words words of the mode's
 };
 
 // snprintf-style text into a buffer of size characters, counting the length the whole text needs.
@@ -526,8 +564,11 @@ gq_status gq_bringup(const gq_bus *bus, const gq_config *cfg, gq_report *report)
     if (report == nullptr) return GQ_ERR_ARGUMENT;
     std::memset(report, 0, sizeof *report);
     gq_status st = GQ_ERR_ARGUMENT;
-    if (bus != nullptr && cfg != nullptr && bus->read != nullptr && bus->write != nullptr &&
-        bus->wait != nullptr && config_valid(*cfg)) {
+    if (bus == nullptr || cfg == nullptr || bus->read == nullptr || bus->write == nullptr || bus->wait == nullptr)
+        st = GQ_ERR_ARGUMENT;
+    else if (!config_valid(*cfg))
+        st = GQ_ERR_CONFIG;  // a setting out of its range: nothing touched on the bus
+    else {
         GQ_TRY {
             Bringup b(*bus, *cfg, *report);
             st = b.run();
@@ -556,6 +597,7 @@ const char *gq_status_name(gq_status status) {
     case GQ_ERR_CENTRE_NOT_CLEAN: return "GQ_ERR_CENTRE_NOT_CLEAN";
     case GQ_ERR_OFFSET_RANGE: return "GQ_ERR_OFFSET_RANGE";
     case GQ_ERR_MODE_NOT_IN_EFFECT: return "GQ_ERR_MODE_NOT_IN_EFFECT";
+    case GQ_ERR_CONFIG: return "GQ_ERR_CONFIG";
     }
     return "unknown";
 }
@@ -599,13 +641,14 @@ size_t gq_report_text(const gq_report *report, char *buf, size_t size) {
         t.line("margin_low_ui = %.4f\n", r.margin_low_ui);
         t.line("margin_high_ui = %.4f\n", r.margin_high_ui);
     }
-    // what a margin is: offsets with 0 errors in one point's bits, an error rate of about 1 / bits (1e-3 for
-    // the default 1,024), not 1e-12
+    // what a margin is: offsets with 0 errors in one point's bits, which bounds the error rate there below
+    // -ln(0.05) / bits at 95 % confidence (the rule of three: 2.93e-03 for the default 1,024), not 1e-12
     if ((r.margin_flags & GQ_MARGIN_NOT_MEASURED) != 0u || r.margin_basis_bits == 0u)
         t.line("margin_basis = not_measured\n");
     else
-        t.line("margin_basis = 0 errors in %u bits a point (an error rate of about %.0e, not 1e-12)\n",
-               static_cast<unsigned>(r.margin_basis_bits), 1.0 / static_cast<double>(r.margin_basis_bits));
+        t.line("margin_basis = 0 errors in %u bits a point (an error rate below %.2e at 95 %% confidence, "
+               "not 1e-12)\n",
+               static_cast<unsigned>(r.margin_basis_bits), kLn20 / static_cast<double>(r.margin_basis_bits));
     t.line("centre_errors = %u\n", static_cast<unsigned>(r.centre_errors));
     t.line("centre_bits = %u\n", static_cast<unsigned>(r.centre_bits));
     t.line("centre_engaged = %u\n", static_cast<unsigned>(r.centre_engaged));

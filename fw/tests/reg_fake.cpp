@@ -55,6 +55,10 @@ void RegFake::reset() {
     ctrl_reg = GQ_CTRL_LOOP_EN;
     loop_cfg_reg = 0;
     irq_status = 0;
+    irq_enable = 0xFu;
+    irq = false;
+    quiet_ = 0;
+    cleared_here_ = false;
     offset_reg = 0;
     offset_read_ = 0;
     state = kStart;  // START is entered after reset (rtl/sequencer.sv, rst_n), with no start pulse pending
@@ -85,6 +89,7 @@ uint32_t RegFake::status_word() {
     if (lock_err_) s |= GQ_ST_LOCK_ERR;
     if (in_sync_) s |= GQ_ST_CHK_SYNC;
     if (state == kTrack) s |= GQ_ST_LOCK_DET;
+    if (irq) s |= GQ_ST_IRQ;
     if (status_reads_ >= status_fault_from) {
         s |= status_or;
         if (locked_outside_track && state != kTrack) s |= GQ_ST_LOCKED;
@@ -99,7 +104,8 @@ uint32_t RegFake::read(uint32_t addr) {
     ++reads;
     switch (addr) {
     case GQ_REG_ID: return id;
-    case GQ_REG_CTRL: return ctrl_reg & (GQ_CTRL_LOOP_EN | GQ_CTRL_CNT_FREEZE);
+    case GQ_REG_CTRL: return ctrl_reg;
+    case GQ_REG_IRQ_ENABLE: return irq_enable;
     case GQ_REG_STATUS: return status_word();
     case GQ_REG_IRQ_STATUS: return irq_status;
     case GQ_REG_START_CODE: return start_code_reg;
@@ -131,7 +137,9 @@ void RegFake::write(uint32_t addr, uint32_t value) {
     ++writes;
     switch (addr) {
     case GQ_REG_CTRL:
-        ctrl_reg = value & (GQ_CTRL_LOOP_EN | GQ_CTRL_CNT_FREEZE);
+        ++ctrl_writes;
+        ctrl_last_write = value;
+        ctrl_reg = value & (GQ_CTRL_LOOP_EN | GQ_CTRL_CNT_FREEZE | GQ_CTRL_STATS_OFF | GQ_CTRL_CHK_OFF);
         if (value & GQ_CTRL_SEQ_START) {
             ++seq_starts;
             mode_at_seq_start = mode_effect;
@@ -153,6 +161,8 @@ void RegFake::write(uint32_t addr, uint32_t value) {
             if (dirty_from_clear != 0 && clears_since_start_ == dirty_from_clear) since_dirty_ = 0;
             err_count_ = bit_count_ = losses_ = 0;
             lost_ = false;
+            cleared_here_ = true;
+            since_clear_ = 0;
             if (lose_lock_from_write != 0 && lose_lock_on_clear && writes_since_start_ >= lose_lock_from_write)
                 forced_loss_ = true;
         }
@@ -161,6 +171,7 @@ void RegFake::write(uint32_t addr, uint32_t value) {
         irq_cleared = value & 0xFu;
         irq_status &= ~value & 0xFu;
         break;
+    case GQ_REG_IRQ_ENABLE: irq_enable = value & 0xFu; break;
     case GQ_REG_START_CODE: start_code_reg = value & 0x3Fu; break;
     case GQ_REG_LOCK_TIMEOUT: lock_timeout_reg = value & 0xFFFFu; break;
     case GQ_REG_STUCK_TIMEOUT: stuck_timeout_reg = value & 0xFFFFu; break;
@@ -186,6 +197,8 @@ void RegFake::write(uint32_t addr, uint32_t value) {
                            : v;
         if (offset_writes < 128) offset_log[offset_writes] = v;
         if (dirty_from_write != 0 && writes_since_start_ == dirty_from_write) since_dirty_ = 0;
+        if (stuck_from_write != 0 && writes_since_start_ == stuck_from_write) quiet_ = 0;
+        cleared_here_ = false;
         ++offset_writes;
         if (lose_lock_from_write != 0 && !lose_lock_on_clear && writes_since_start_ >= lose_lock_from_write)
             forced_loss_ = true;
@@ -206,6 +219,11 @@ void RegFake::wait(uint32_t words) {
 // One 125 MHz word: the sequencer, then the checker's counts at the offset now.
 void RegFake::word() {
     ++since_start_;
+    // the irq output: registered from IRQ_STATUS & IRQ_ENABLE as they stand before this word's events
+    irq = (irq_status & irq_enable) != 0u;
+    const bool quiet = stuck_from_write != 0 && writes_since_start_ >= stuck_from_write;
+    if (quiet) ++quiet_;
+    const bool stuck = quiet && stuck_timeout_reg != 0 && quiet_ >= stuck_timeout_reg;
     // the applied offset and the mode: a change waits for the offset at 0, then mode_extra_words
     const bool pending = mode_reg != mode_effect && !mode_never;
     const int32_t goal = pending ? 0 : offset_reg;
@@ -233,6 +251,7 @@ void RegFake::word() {
     const bool dirty = dirty_on && (dirty_words == 0 || since_dirty_ < dirty_words);
     if (dirty_on) ++since_dirty_;
     if (dirty) p = ERRORS;
+    if (quiet) p = NO_SYNC;  // no transitions: nothing for the checker to sync on
     clean_run_ = (p == CLEAN) ? clean_run_ + 1 : 0;
     // the time-outs and LOCK_TIME count from the edge that leaves START, two words after the SEQ_START write
     const uint32_t from = had_lock_ ? 0u : start_words_;
@@ -245,7 +264,11 @@ void RegFake::word() {
         stuck_err_ = lock_err_ = false;
         break;
     case kAcquire:
-        if (had_lock_) {  // after a loss
+        if (stuck) {  // the quiet lane (stuck_from_write): judged first
+            state = kError;
+            stuck_err_ = true;
+            irq_status |= 2u;
+        } else if (had_lock_) {  // after a loss
             if (stuck_after_loss && stuck_timeout_reg != 0 && since_start_ >= stuck_timeout_reg + from) {
                 state = kError;
                 stuck_err_ = true;
@@ -276,7 +299,11 @@ void RegFake::word() {
         }
         break;
     case kTrack:
-        if ((lose_lock && offset_reg == lose_lock_at) || (lose_lock_unclean && p != CLEAN && writes_since_start_ > 0) || forced_loss_) {
+        if (stuck) {
+            state = kError;
+            stuck_err_ = true;
+            irq_status |= 2u;
+        } else if ((quiet && quiet_ >= stuck_lock_words) || (lose_lock && offset_reg == lose_lock_at) || (lose_lock_unclean && p != CLEAN && writes_since_start_ > 0) || forced_loss_) {
             state = kAcquire;
             since_start_ = 0;
             irq_status |= 8u;
@@ -286,6 +313,11 @@ void RegFake::word() {
     }
 
     const bool freeze = (ctrl_reg & GQ_CTRL_CNT_FREEZE) != 0;
+    if ((ctrl_reg & GQ_CTRL_CHK_OFF) != 0) {  // the checker off: out of sync, its counts held
+        in_sync_ = false;
+        ++since_clear_;
+        return;
+    }
     const uint32_t bits = 16u >> mode_effect;  // 16, 8 or 4 checked bits a word
     switch (p) {
     case CLEAN:
@@ -311,5 +343,10 @@ void RegFake::word() {
         break;
     case NO_SYNC: in_sync_ = false; break;
     case NO_BITS: in_sync_ = true; break;
+    case LATE_SYNC:
+        in_sync_ = cleared_here_ && since_clear_ >= late_sync_words;
+        if (in_sync_ && !freeze) bit_count_ += bits;
+        break;
     }
+    ++since_clear_;
 }

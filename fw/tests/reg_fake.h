@@ -1,12 +1,16 @@
 // reg_fake.h: a register fake of giquart_logic behind the gq_bus callbacks, for the firmware's tests.
 //
 // It models the register map (the logic's README, section Register map) as far as the firmware sees it:
-// ID; CTRL with LOOP_EN, CNT_FREEZE and the SEQ_START / CNT_CLEAR pulses; STATUS from a sequencer that starts
+// ID; CTRL with LOOP_EN, CNT_FREEZE, STATS_OFF, CHK_OFF (the checker out of sync, its counts held) and the
+// SEQ_START / CNT_CLEAR pulses; STATUS from a sequencer that starts
 // as rtl/sequencer.sv and rtl/reg_block.sv do (below, "The start"), locks when lock_after words have been
 // waited since SEQ_START and raises STUCK_ERR / LOCK_ERR after the STUCK_TIMEOUT / LOCK_TIMEOUT words written
 // to it, counted from the edge that leaves START;
 // OFFSET with the clamp to omin..omax (bits 7:0 as -128..127, read sign-extended); LOCK_TIME; IRQ_STATUS
-// (W1C); CHK_STATUS, ERR_COUNT and BIT_COUNT from an eye given offset by offset (16 bits a counted word).
+// (W1C; lock 0, stuck lane 1, lock time-out 2, lock lost 3), IRQ_ENABLE (R/W, reset 0xF) and the irq output,
+// STATUS bit 7, as rtl/reg_block.sv registers it: each word takes the OR of IRQ_STATUS & IRQ_ENABLE as it
+// stood before that word's events (so a W1C write clears irq on the next word); CHK_STATUS, ERR_COUNT and
+// BIT_COUNT from an eye given offset by offset (16 bits a counted word).
 // After a lock lost (at an unclean offset, at a chosen offset, or forced), the sequencer is back in acquire
 // (the timer restarted, LOCK_ERR after LOCK_TIMEOUT words) and locks again after relock_words words in a
 // row at clean offsets.
@@ -52,6 +56,9 @@ public:
         SYNC_LOST,  // one sync loss (lost flag, count 1), back in sync, 16 bits a word, no error
         NO_SYNC,    // never in sync: no bit compared
     NO_BITS,    // in sync, but no bit counted (a count that does not run)
+        LATE_SYNC,  // out of sync from the OFFSET write until late_sync_words words after a CNT_CLEAR, then
+                    // in sync and clean: BIT_COUNT (sweep_words - late_sync_words) x 16, 0 errors, no loss
+                    // (a checker out of sync at the clear that syncs late in the count loses no sync)
     };
     static constexpr int kLow = -32, kHigh = 31;  // the offsets a Point can be given for
 
@@ -97,6 +104,13 @@ public:
     uint32_t mode_extra_words = 0;      // words after the applied offset reached 0 before a mode takes effect
     bool mode_never = false;            // the mode in effect never changes (bits 1:0 take the write)
     bool no_mode_reg = false;           // no MODE register: 0x50 reads 0 and ignores writes (an older logic)
+    uint32_t late_sync_words = 1;       // LATE_SYNC: the words of a count before the checker syncs
+    uint32_t stuck_from_write = 0;      // from the Nth OFFSET write since SEQ_START on, the lane has no
+                                        // transitions (a transmitter gone quiet): the checker out of sync at
+                                        // every offset; LOCKED goes (lock lost) after stuck_lock_words quiet
+                                        // words, STUCK_ERR (the error state) after STUCK_TIMEOUT quiet words,
+                                        // in TRACK or ACQUIRE (rtl/sequencer.sv), judged before LOCK_ERR
+    uint32_t stuck_lock_words = 128;    //   the lock detector's two windows of 64 words without near words
 
     RegFake();
     void set_eye(int32_t lo, int32_t hi);  // CLEAN for lo..hi, ERRORS elsewhere (lo > hi: closed)
@@ -115,6 +129,10 @@ public:
     uint32_t offset_writes = 0;      // OFFSET writes, and the clamped values (first 128)
     int32_t offset_log[128] = {};
     uint32_t start_code_reg = 0, lock_timeout_reg = 4096, stuck_timeout_reg = 512, ctrl_reg = 1;
+    uint32_t irq_enable = 0xFu;      // IRQ_ENABLE, reset 0xF
+    bool irq = false;                // the irq output (STATUS bit 7)
+    uint32_t ctrl_writes = 0;        // CTRL writes, and the last value written (all 32 bits)
+    uint32_t ctrl_last_write = 0;
     uint32_t loop_cfg_reg = 0;       // LOOP_CFG bit 0 (HOLDOFF), 0 at reset
     uint32_t loop_cfg_reads = 0;
     uint32_t loop_cfg_writes = 0;    // LOOP_CFG writes, and the last one's word count and sequencer state
@@ -163,6 +181,9 @@ private:
     bool needs_restart_ = false;       // the mode in effect changed since the last SEQ_START
     uint32_t mode_wait_ = 0;           // words at applied offset 0 while a change waits
     uint32_t clears_since_start_ = 0;  // CNT_CLEARs since SEQ_START
+    bool cleared_here_ = false;        // a CNT_CLEAR since the last OFFSET write (LATE_SYNC)
+    uint32_t since_clear_ = 0;         // words since the last CNT_CLEAR (LATE_SYNC)
+    uint32_t quiet_ = 0;               // quiet words since stuck_from_write took effect
     bool status_read_since_start_ = false;
 };
 

@@ -179,9 +179,13 @@ void check_good(int32_t lo, int32_t hi, const gq_config &cfg, uint32_t lock_afte
                                 cfg.sweep_words);
     CHECK_EQ(r.words_total, f.words_waited);
     CHECK(r.last_status & GQ_ST_LOCKED);
-    // the registers as the firmware left them
+    // the registers as the firmware left them: mission mode, CTRL 0x0D (LOOP_EN, STATS_OFF, CHK_OFF) as its last
+    // CTRL write, IRQ_STATUS 0 (the lock's event, and with drop the losses and relocks, cleared)
     CHECK_EQ(f.offset_reg, centre);
-    CHECK_EQ(f.ctrl_reg, GQ_CTRL_LOOP_EN);
+    CHECK_EQ(GQ_CTRL_MISSION, 0x0Du);
+    CHECK_EQ(f.ctrl_reg, 0x0Du);
+    CHECK_EQ(f.ctrl_last_write, 0x0Du);
+    CHECK_EQ(f.irq_status, 0u);
     CHECK_EQ(f.start_code_reg, cfg.start_code);
     CHECK_EQ(f.lock_timeout_reg, cfg.lock_timeout);
     CHECK_EQ(f.stuck_timeout_reg, cfg.stuck_timeout);
@@ -227,7 +231,7 @@ void check_good(int32_t lo, int32_t hi, const gq_config &cfg, uint32_t lock_afte
     CHECK(t.has("\noffset_max = 13\n"));
     CHECK(t.has("\nzero_checks = 1\n"));
     CHECK(t.has("\nzero_check = clean 1, errors 0, "));
-    std::snprintf(line, sizeof line, "\nmargin_basis = 0 errors in %u bits a point (an error rate of about ",
+    std::snprintf(line, sizeof line, "\nmargin_basis = 0 errors in %u bits a point (an error rate below ",
                   static_cast<unsigned>(cfg.sweep_words * 16u));
     CHECK(t.has(line));
 }
@@ -246,7 +250,9 @@ void test_good_eye_even_asymmetric() {
     gq_report r;
     run(f, defaults(), r);
     CHECK_EQ(r.words_total, 1976u);
-    CHECK(Text(r).has("\nmargin_basis = 0 errors in 1024 bits a point (an error rate of about 1e-03, not 1e-12)\n"));
+    // the basis as a bound: -ln(0.05) / 1024 = 2.93e-3 at 95 % confidence (the rule of three)
+    CHECK(Text(r).has("\nmargin_basis = 0 errors in 1024 bits a point (an error rate below 2.93e-03 at 95 % "
+                      "confidence, not 1e-12)\n"));
 }
 
 void test_good_eye_lock_dropped_at_edges() {
@@ -576,11 +582,25 @@ void test_err_argument_null() {
     CHECK_EQ(f.reads + f.writes + f.waits + f.resets, 0u);  // nothing touched
 }
 
-void test_err_argument_config() {
-    for (int k = 0; k < 13; ++k) {
+// Each setting below its range, above it (the GQ_MAX_ limits plus 1) and at 0xFFFFFFFF: GQ_ERR_CONFIG (not
+// GQ_ERR_ARGUMENT, a null pointer's), nothing touched on the bus.
+void test_err_config() {
+    for (int k = 0; k < 25; ++k) {
         RegFake f;
         gq_config c = defaults();
         switch (k) {
+        case 13: c.poll_words = GQ_MAX_POLL_WORDS + 1u; break;
+        case 14: c.lock_wait_words = GQ_MAX_LOCK_WAIT_WORDS + 1u; break;
+        case 15: c.settle_words = GQ_MAX_SETTLE_WORDS + 1u; break;
+        case 16: c.sweep_words = GQ_MAX_SWEEP_WORDS + 1u; break;
+        case 17: c.mode_polls = GQ_MAX_MODE_POLLS + 1u; break;
+        case 18: c.poll_words = 0xFFFFFFFFu; break;
+        case 19: c.lock_wait_words = 0xFFFFFFFFu; break;
+        case 20: c.settle_words = 0xFFFFFFFFu; break;
+        case 21: c.sweep_words = 0xFFFFFFFFu; break;
+        case 22: c.mode_polls = 0xFFFFFFFFu; break;
+        case 23: c.lock_timeout = 0xFFFFFFFFu; break;
+        case 24: c.stuck_timeout = 0xFFFFFFFFu; break;
         case 10: c.mode = 3; break;
         case 11: c.mode = 0xFFFFFFFFu; break;
         case 12: c.mode_polls = 0; break;
@@ -596,9 +616,16 @@ void test_err_argument_config() {
         case 9: c.start_code = 0xFFFFFFFFu; break;
         }
         gq_report r;
-        check_status(r, run(f, c, r), GQ_ERR_ARGUMENT);
+        check_status(r, run(f, c, r), GQ_ERR_CONFIG);
         CHECK_EQ(f.reads + f.writes + f.waits + f.resets, 0u);
     }
+    // the limits as the header states them
+    CHECK_EQ(GQ_MAX_TIMEOUT, 65535u);
+    CHECK_EQ(GQ_MAX_POLL_WORDS, 65535u);
+    CHECK_EQ(GQ_MAX_LOCK_WAIT_WORDS, 16777216u);
+    CHECK_EQ(GQ_MAX_SETTLE_WORDS, 1048576u);
+    CHECK_EQ(GQ_MAX_SWEEP_WORDS, 16777216u);
+    CHECK_EQ(GQ_MAX_MODE_POLLS, 4096u);
 }
 
 void test_err_argument_throwing_callback() {
@@ -1108,7 +1135,8 @@ void test_mode_write_and_poll() {
     CHECK(t.has("\nmargin_high_ui = 0.3125\n"));  // 10 / 32
     CHECK(t.has("\nmargin_high_at_least = 0\n"));
     CHECK(t.has("\nmargin_not_measured = 0\n"));
-    CHECK(t.has("\nmargin_basis = 0 errors in 512 bits a point (an error rate of about 2e-03, not 1e-12)\n"));
+    CHECK(t.has("\nmargin_basis = 0 errors in 512 bits a point (an error rate below 5.85e-03 at 95 % confidence, "
+                "not 1e-12)\n"));  // -ln(0.05) / 512
     // the change later: in effect 20 words after the offset reached 0, seen on the poll at 24 words
     RegFake g;
     g.set_eye(-12, 9);
@@ -1210,7 +1238,8 @@ void test_fr_skips_the_sweep() {
     CHECK_EQ(r.words_total, 8u + 104u + 40u + 64u);
     CHECK_EQ(r.words_total, f.words_waited);
     CHECK_EQ(f.loop_cfg_reg, GQ_LOOP_CFG_HOLDOFF);
-    CHECK_EQ(f.ctrl_reg, GQ_CTRL_LOOP_EN);
+    CHECK_EQ(f.ctrl_reg, GQ_CTRL_MISSION);  // FR's GQ_OK: mission mode too, IRQ_STATUS cleared
+    CHECK_EQ(f.irq_status, 0u);
     CHECK(r.last_status & GQ_ST_LOCKED);
     const Text t(r);
     CHECK(t.has("\nmargin_low_ui = not_measured\n"));
@@ -1607,8 +1636,9 @@ void test_status_names() {
                           "GQ_ERR_EDGE_HIGH",
                           "GQ_ERR_CENTRE_NOT_CLEAN",
                           "GQ_ERR_OFFSET_RANGE",
-                          "GQ_ERR_MODE_NOT_IN_EFFECT"};
-    for (int i = 0; i < 14; ++i) {
+                          "GQ_ERR_MODE_NOT_IN_EFFECT",
+                          "GQ_ERR_CONFIG"};
+    for (int i = 0; i < 15; ++i) {
         const char *got = gq_status_name(static_cast<gq_status>(i));
         CHECK(got != nullptr && std::strcmp(got, want[i]) == 0);
         gq_report r{};
@@ -1617,7 +1647,7 @@ void test_status_names() {
         std::snprintf(first, sizeof first, "status = %s\n", want[i]);
         CHECK(Text(r).starts(first));
     }
-    CHECK(std::strcmp(gq_status_name(static_cast<gq_status>(14)), "unknown") == 0);
+    CHECK(std::strcmp(gq_status_name(static_cast<gq_status>(15)), "unknown") == 0);
     CHECK(std::strcmp(gq_mode_name(GQ_MODE_QR), "qr") == 0);
     CHECK(std::strcmp(gq_mode_name(GQ_MODE_HR), "hr") == 0);
     CHECK(std::strcmp(gq_mode_name(GQ_MODE_FR), "fr") == 0);
@@ -1713,7 +1743,7 @@ const Test kTests[] = {
     {"lock_at_the_firmware_limit", test_lock_at_the_firmware_limit},
     {"config_bounds_accepted", test_config_bounds_accepted},
     {"err_argument_null", test_err_argument_null},
-    {"err_argument_config", test_err_argument_config},
+    {"err_config", test_err_config},
     {"err_argument_throwing_callback", test_err_argument_throwing_callback},
     {"err_bad_id", test_err_bad_id},
     {"err_bad_status_high_bit", test_err_bad_status_high_bit},
