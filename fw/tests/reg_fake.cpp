@@ -163,6 +163,14 @@ void RegFake::write(uint32_t addr, uint32_t value) {
             lost_ = false;
             cleared_here_ = true;
             since_clear_ = 0;
+            if (blip_at_clear != 0 && clears_since_start_ == blip_at_clear && state == kTrack) {
+                state = kAcquire;  // lost: back in acquire (the timer restarted), the relock as after a loss
+                since_start_ = 0;
+                clean_run_ = 0;
+                irq_status |= 8u;
+            }
+            if (irq_inject_at_clear != 0 && clears_since_start_ == irq_inject_at_clear)
+                irq_status |= irq_inject_bits & 0xFu;
             if (lose_lock_from_write != 0 && lose_lock_on_clear && writes_since_start_ >= lose_lock_from_write)
                 forced_loss_ = true;
         }
@@ -221,6 +229,7 @@ void RegFake::word() {
     ++since_start_;
     // the irq output: registered from IRQ_STATUS & IRQ_ENABLE as they stand before this word's events
     irq = (irq_status & irq_enable) != 0u;
+    if (irq) ++irq_high_words;
     const bool quiet = stuck_from_write != 0 && writes_since_start_ >= stuck_from_write;
     if (quiet) ++quiet_;
     const bool stuck = quiet && stuck_timeout_reg != 0 && quiet_ >= stuck_timeout_reg;

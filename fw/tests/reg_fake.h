@@ -111,6 +111,12 @@ public:
                                         // words, STUCK_ERR (the error state) after STUCK_TIMEOUT quiet words,
                                         // in TRACK or ACQUIRE (rtl/sequencer.sv), judged before LOCK_ERR
     uint32_t stuck_lock_words = 128;    //   the lock detector's two windows of 64 words without near words
+    uint32_t blip_at_clear = 0;         // at the Nth CNT_CLEAR since SEQ_START, in TRACK: the lock lost (event 3)
+                                        // and, at a clean offset, regained (event 0) relock_words clean words on
+                                        // (a lock that slipped and came back: LOCKED set again at the count's end)
+    uint32_t irq_inject_at_clear = 0;   // at the Nth CNT_CLEAR since SEQ_START, irq_inject_bits set in
+    uint32_t irq_inject_bits = 0;       //   IRQ_STATUS (events, the sequencer's state untouched)
+    uint32_t irq_high_words = 0;        // words with the irq output high
 
     RegFake();
     void set_eye(int32_t lo, int32_t hi);  // CLEAN for lo..hi, ERRORS elsewhere (lo > hi: closed)

@@ -416,9 +416,10 @@ void test_fallback_longer_high_run_wins() {
 
 void test_clean_needs_sync_and_bits() {
     // inside the eye -9..4, offset -2 is made unclean without an error: by a sync loss, by no sync at all,
-    // by no bit compared while in sync; the low side ends there
-    const RegFake::Point kinds[] = {RegFake::SYNC_LOST, RegFake::NO_SYNC, RegFake::NO_BITS};
-    for (int k = 0; k < 3; ++k) {
+    // by no bit compared while in sync, by a checker that syncs one word late in the count (1,008 bits of the
+    // basis's 1,024, in sync at the end, no loss); the low side ends there
+    const RegFake::Point kinds[] = {RegFake::SYNC_LOST, RegFake::NO_SYNC, RegFake::NO_BITS, RegFake::LATE_SYNC};
+    for (int k = 0; k < 4; ++k) {
         RegFake f;
         f.set_eye(-9, 4);
         f.set_point(-2, kinds[k]);
@@ -430,7 +431,7 @@ void test_clean_needs_sync_and_bits() {
         CHECK_EQ(p.clean, 0u);
         CHECK_EQ(p.errors, 0u);
         CHECK_EQ(p.sync_losses, k == 0 ? 1u : 0u);
-        CHECK_EQ(p.bits, k == 0 ? 1024u : 0u);
+        CHECK_EQ(p.bits, k == 0 ? 1024u : (k == 3 ? 1008u : 0u));
         CHECK_EQ(r.clean_low, -1);
         CHECK_EQ(r.clean_high, 4);
         CHECK_EQ(r.edge_low, -2);
@@ -1619,6 +1620,327 @@ void test_fake_loop_cfg_fields() {
     CHECK_EQ(f.loop_cfg_reads, 7u);
 }
 
+
+// ---------------------------------------------------------------------------------------------------
+// the exit state, the whole basis, the error state at a count, the settings' limits
+
+// GQ_OK leaves the lane in mission mode: CTRL = GQ_CTRL_MISSION (0x0D: LOOP_EN, STATS_OFF, CHK_OFF; CNT_FREEZE
+// 0) as the last CTRL write, IRQ_STATUS 0 and the irq output low, though the bring-up's own events (the lock,
+// and with LOCKED dropped at both edges two losses and two relocks) held irq high from the word after the
+// lock (101) to the clear before the centre's count (at 2,024 - 64 = 1,960): 1,860 words. IRQ_ENABLE is not
+// written; the checker is off (out of sync, its counts held) while the words pass after the return.
+void test_exit_state_mission_mode() {
+    RegFake f;
+    f.set_eye(-9, 4);
+    f.lose_lock_unclean = true;
+    f.relock_words = 60;
+    gq_report r;
+    check_status(r, run(f, defaults(), r), GQ_OK);
+    CHECK_EQ(r.words_total, 2024u);
+    CHECK_EQ(f.irq_high_words, 1860u);
+    CHECK_EQ(f.irq_status, 0u);
+    CHECK(!f.irq);
+    CHECK_EQ(f.ctrl_reg, 0x0Du);
+    CHECK_EQ(f.ctrl_last_write, GQ_CTRL_LOOP_EN | GQ_CTRL_STATS_OFF | GQ_CTRL_CHK_OFF);
+    CHECK_EQ(f.irq_enable, 0xFu);
+    CHECK_EQ(f.irq_cleared, 0xFu);
+    CHECK_EQ(f.offset_reg, -2);
+    CHECK_EQ(f.loop_cfg_reg, GQ_LOOP_CFG_HOLDOFF);
+    CHECK_EQ(f.state, 2u);  // TRACK
+    // the host's view afterwards: CTRL reads 0x0D, IRQ_STATUS 0, STATUS with LOCKED and without IRQ; the
+    // checker stopped, its counts held
+    const gq_bus b = f.bus();
+    const uint32_t bits = gq_read(&b, GQ_REG_BIT_COUNT);
+    b.wait(b.ctx, 10);
+    CHECK_EQ(gq_read(&b, GQ_REG_CTRL), 0x0Du);
+    CHECK_EQ(gq_read(&b, GQ_REG_IRQ_STATUS), 0u);
+    const uint32_t st = gq_read(&b, GQ_REG_STATUS);
+    CHECK_EQ(st & (GQ_ST_IRQ | GQ_ST_LOCKED | GQ_ST_CHK_SYNC | GQ_ST_STATE_MASK), GQ_ST_LOCKED | 2u);
+    CHECK_EQ(gq_read(&b, GQ_REG_CHK_STATUS) & GQ_CHK_IN_SYNC, 0u);
+    CHECK_EQ(gq_read(&b, GQ_REG_BIT_COUNT), bits);
+    // the same in HR (the eye -12..9) and FR: mission mode, IRQ_STATUS 0
+    const uint32_t modes[] = {GQ_MODE_HR, GQ_MODE_FR};
+    for (uint32_t mode : modes) {
+        RegFake g;
+        g.set_eye(mode == GQ_MODE_HR ? -12 : 0, mode == GQ_MODE_HR ? 9 : 0);
+        gq_config c = defaults();
+        c.mode = mode;
+        check_status(r, run(g, c, r), GQ_OK);
+        CHECK_EQ(g.ctrl_reg, 0x0Du);
+        CHECK_EQ(g.irq_status, 0u);
+        CHECK(!g.irq);
+        CHECK(g.irq_high_words > 0u);
+    }
+    // an error leaves the lane for diagnosis: CTRL = LOOP_EN, the events kept (the lock, the loss at -5,
+    // a clean offset: 0x9), irq high
+    RegFake h;
+    h.set_eye(-9, 4);
+    h.lose_lock = true;
+    h.lose_lock_at = -5;
+    check_status(r, run(h, defaults(), r), GQ_ERR_LOCK_LOST);
+    CHECK_EQ(h.ctrl_reg, GQ_CTRL_LOOP_EN);
+    CHECK_EQ(h.irq_status, 0x9u);
+    CHECK(h.irq);
+}
+
+// IRQ_STATUS is cleared after the centre's recovery and read after its count: an event in the count fails
+// the check, a stuck lane as GQ_ERR_STUCK_LANE (before the others), any other as GQ_ERR_LOCK_LOST, the events
+// left in IRQ_STATUS, CTRL = LOOP_EN, OFFSET at the centre (-2). The eye -9..4 counts 16 points and one count
+// at 0: the centre's is the 18th CNT_CLEAR. An event in an earlier count is the bring-up's own: GQ_OK, 0.
+void test_exit_event_in_centre_count() {
+    {   // the lock lost at the centre's clear and regained 24 clean words later: LOCKED at the count's end,
+        // the count clean, the events lost and lock (0x9)
+        RegFake f;
+        f.set_eye(-9, 4);
+        f.blip_at_clear = 18;
+        gq_report r;
+        check_status(r, run(f, defaults(), r), GQ_ERR_LOCK_LOST);
+        CHECK(r.last_status & GQ_ST_LOCKED);
+        CHECK_EQ(r.centre_errors, 0u);
+        CHECK_EQ(r.centre_bits, 1024u);
+        CHECK_EQ(r.words_total, 1976u);
+        CHECK_EQ(f.irq_status, 0x9u);
+        CHECK_EQ(f.ctrl_reg, GQ_CTRL_LOOP_EN);
+        CHECK_EQ(f.offset_reg, -2);
+    }
+    struct Case {
+        uint32_t clear, bits;
+        gq_status want;
+    };
+    const Case cases[] = {
+        {18, 0x2u, GQ_ERR_STUCK_LANE}, {18, 0xAu, GQ_ERR_STUCK_LANE}, {18, 0x8u, GQ_ERR_LOCK_LOST},
+        {18, 0x1u, GQ_ERR_LOCK_LOST},  {18, 0x4u, GQ_ERR_LOCK_LOST},  {17, 0x8u, GQ_OK},
+        {1, 0xFu, GQ_OK},
+    };
+    for (const Case &k : cases) {
+        RegFake f;
+        f.set_eye(-9, 4);
+        f.irq_inject_at_clear = k.clear;
+        f.irq_inject_bits = k.bits;
+        gq_report r;
+        check_status(r, run(f, defaults(), r), k.want);
+        CHECK_EQ(f.irq_status, k.want == GQ_OK ? 0u : k.bits);
+        CHECK_EQ(f.ctrl_reg, k.want == GQ_OK ? GQ_CTRL_MISSION : GQ_CTRL_LOOP_EN);
+        CHECK_EQ(f.offset_reg, -2);
+    }
+    // FR: its one count is the centre's (the first CNT_CLEAR)
+    RegFake g;
+    g.set_eye(0, 0);
+    g.irq_inject_at_clear = 1;
+    g.irq_inject_bits = 0x8u;
+    gq_config c = defaults();
+    c.mode = GQ_MODE_FR;
+    gq_report r;
+    check_status(r, run(g, c, r), GQ_ERR_LOCK_LOST);
+    CHECK_EQ(g.ctrl_reg, GQ_CTRL_LOOP_EN);
+}
+
+// A point is clean only on its whole basis: a checker that syncs late in the count (in sync at its end, no
+// sync lost, no error) compared fewer bits than sweep_words words of the mode's bits, and the point is not
+// clean. Eye -9..4 with +3 syncing one word late (1,008 of 1,024 bits): edge_high 3, the run -9..2 (middle
+// -3.5 rounded towards 0: -3, margins 6 / 5). 63 words late: 16 bits. Synced at the clear (late 0): 1,024
+// bits, clean, the sweep as on the plain eye. HR (-12..9, +5 one word late): 504 of 512 bits, the run
+// -12..4, centre -4. FR (0 one word late): 252 of 256 bits, GQ_ERR_CENTRE_NOT_CLEAN.
+void test_late_sync_point_not_clean() {
+    const uint32_t lates[] = {1, 63, 0};
+    for (uint32_t late : lates) {
+        RegFake f;
+        f.set_eye(-9, 4);
+        f.set_point(3, RegFake::LATE_SYNC);
+        f.late_sync_words = late;
+        gq_report r;
+        check_status(r, run(f, defaults(), r), GQ_OK);
+        if (late == 0) {
+            CHECK_EQ(r.points[3].clean, 1u);
+            CHECK_EQ(r.points[3].bits, 1024u);
+            CHECK_EQ(r.edge_high, 5);
+            CHECK_EQ(r.centre, -2);
+            continue;
+        }
+        CHECK_EQ(r.n_points, 4u + 10u);  // 0 .. 3, -1 .. -10
+        const gq_point &p = r.points[3];
+        CHECK_EQ(p.offset, 3);
+        CHECK_EQ(p.clean, 0u);
+        CHECK_EQ(p.errors, 0u);
+        CHECK_EQ(p.sync_losses, 0u);
+        CHECK_EQ(p.bits, (64u - late) * 16u);
+        CHECK_EQ(p.counts, 1u);
+        CHECK_EQ(r.points[2].clean, 1u);
+        CHECK_EQ(r.points[2].bits, 1024u);
+        CHECK_EQ(r.clean_high, 2);
+        CHECK_EQ(r.edge_high, 3);
+        CHECK_EQ(r.clean_low, -9);
+        CHECK_EQ(r.edge_low, -10);
+        CHECK_EQ(r.centre, -3);
+        CHECK_EQ(r.margin_low_codes, 6);
+        CHECK_EQ(r.margin_high_codes, 5);
+    }
+    RegFake h;
+    h.set_eye(-12, 9);
+    h.set_point(5, RegFake::LATE_SYNC);
+    gq_config c = defaults();
+    c.mode = GQ_MODE_HR;
+    gq_report r;
+    check_status(r, run(h, c, r), GQ_OK);
+    CHECK_EQ(r.points[5].offset, 5);
+    CHECK_EQ(r.points[5].clean, 0u);
+    CHECK_EQ(r.points[5].bits, 63u * 8u);
+    CHECK_EQ(r.points[4].bits, 64u * 8u);
+    CHECK_EQ(r.clean_low, -12);
+    CHECK_EQ(r.clean_high, 4);
+    CHECK_EQ(r.centre, -4);
+    RegFake g;
+    g.set_eye(0, 0);
+    g.set_point(0, RegFake::LATE_SYNC);
+    c.mode = GQ_MODE_FR;
+    check_status(r, run(g, c, r), GQ_ERR_CENTRE_NOT_CLEAN);
+    CHECK_EQ(r.centre_bits, 63u * 4u);
+    CHECK_EQ(r.centre_errors, 0u);
+    CHECK_EQ(g.ctrl_reg, GQ_CTRL_LOOP_EN);
+}
+
+// The fallback reads the error state at each count. The lane goes quiet at offset 0's OFFSET write (the
+// first since SEQ_START), just after the lock at 104 words: 0 unclean (no sync) with LOCKED still set, so
+// the fallback; LOCKED goes after 128 quiet words (in -24's point), STUCK_ERR after 512 (STUCK_TIMEOUT) in
+// the fourth fallback point, -21 (quiet words 417..520): GQ_ERR_STUCK_LANE there, 5 points, 104 + 5 x 104 =
+// 624 words, STATUS 0x0B (ERROR, STUCK_ERR), not GQ_ERR_NEVER_CLEAN after the whole range. The error exit:
+// OFFSET 0, CTRL = LOOP_EN, IRQ_STATUS the lock, the loss and the stuck lane (0xB).
+// The same with a lock lost at 0 and never regained, LOCK_TIMEOUT 300: LOCK_ERR 300 words after the loss
+// (word 105), at word 405 in -23's count: GQ_ERR_LOCK_LOST at the third point, 416 words, STATUS 0x13; the
+// fallback went on before to the clean offset 3 (28 points).
+void test_fallback_reads_the_error_state() {
+    RegFake f;
+    f.set_eye(-9, 4);
+    f.stuck_from_write = 1;
+    gq_report r;
+    check_status(r, run(f, defaults(), r), GQ_ERR_STUCK_LANE);
+    CHECK_EQ(r.n_points, 5u);
+    CHECK_EQ(r.points[0].offset, 0);
+    CHECK_EQ(r.points[0].clean, 0u);
+    CHECK_EQ(r.points[0].bits, 0u);
+    CHECK_EQ(r.points[4].offset, -21);
+    CHECK_EQ(r.words_total, 624u);
+    CHECK_EQ(r.words_total, f.words_waited);
+    CHECK_EQ(r.last_status & 0x1Fu, 0x0Bu);
+    CHECK_EQ(f.offset_reg, 0);
+    CHECK_EQ(f.ctrl_reg, GQ_CTRL_LOOP_EN);
+    CHECK_EQ(f.irq_status, 0xBu);
+    CHECK_EQ(r.zero_checks, 0u);
+    RegFake g;
+    g.set_eye(3, 12);
+    g.lose_lock_unclean = true;
+    g.never_relock = true;
+    gq_config c = defaults();
+    c.lock_timeout = 300;
+    check_status(r, run(g, c, r), GQ_ERR_LOCK_LOST);
+    CHECK_EQ(r.n_points, 3u);
+    CHECK_EQ(r.points[2].offset, -23);
+    CHECK_EQ(r.words_total, 416u);
+    CHECK_EQ(r.last_status & 0x1Fu, 0x13u);
+    CHECK_EQ(g.irq_status, 0xDu);  // the lock, the loss, the time-out
+}
+
+// A bus that keeps the words waited in 64 bits and answers only what the bring-up reads before its lock: ID,
+// OFFSET (the clamp, -24..13), MODE (bits 1:0 as written, never in effect), STATUS in ACQUIRE.
+struct Ledger {
+    uint64_t waited = 0;
+    uint32_t waits = 0, max_wait = 0, mode = 0;
+    int32_t offset = 0;
+    static uint32_t read(void *ctx, uint32_t addr) {
+        Ledger &l = *static_cast<Ledger *>(ctx);
+        if (addr == GQ_REG_ID) return GQ_ID_VALUE;
+        if (addr == GQ_REG_OFFSET) return static_cast<uint32_t>(l.offset);
+        if (addr == GQ_REG_MODE) return l.mode;
+        if (addr == GQ_REG_STATUS) return 1u;
+        return 0u;
+    }
+    static void write(void *ctx, uint32_t addr, uint32_t value) {
+        Ledger &l = *static_cast<Ledger *>(ctx);
+        if (addr == GQ_REG_MODE) l.mode = value & 3u;
+        if (addr == GQ_REG_OFFSET) {
+            int32_t v = static_cast<int8_t>(static_cast<uint8_t>(value & 0xFFu));
+            l.offset = v < -24 ? -24 : (v > 13 ? 13 : v);
+        }
+    }
+    static void wait(void *ctx, uint32_t words) {
+        Ledger &l = *static_cast<Ledger *>(ctx);
+        l.waited += words;
+        ++l.waits;
+        if (words > l.max_wait) l.max_wait = words;
+    }
+    gq_bus bus() { return gq_bus{read, write, wait, nullptr, this}; }
+};
+
+gq_config largest() {
+    gq_config c;
+    c.start_code = 63;
+    c.lock_timeout = GQ_MAX_TIMEOUT;
+    c.stuck_timeout = GQ_MAX_TIMEOUT;
+    c.poll_words = GQ_MAX_POLL_WORDS;
+    c.lock_wait_words = GQ_MAX_LOCK_WAIT_WORDS;
+    c.settle_words = GQ_MAX_SETTLE_WORDS;
+    c.sweep_words = GQ_MAX_SWEEP_WORDS;
+    c.mode = GQ_MODE_QR;
+    c.mode_polls = GQ_MAX_MODE_POLLS;
+    return c;
+}
+
+// Every setting at its limit. A good bring-up on a range -2..2 with the eye -1..1: the lock's first poll at
+// 65,535 words, then 5 points, the count at 0 and the centre's, each a settle of 2^20 and a count of 2^24
+// words: 65,535 + 7 x 17,825,792 = 124,846,079 words, exact in words_total and in the fake's own sum; 2^28
+// bits at each clean point (the basis), 3 x 2^24 errors at an unclean one; the basis's bound
+// -ln(0.05) / 2^28 = 1.12e-08. Then the longest waits on a 64-bit ledger: the mode never in effect (4,095 waits
+// of 65,535: 268,365,825 words) and no lock (2^24 words in 256 polls of 65,535 and a last one of 256).
+void test_largest_settings() {
+    RegFake f;
+    f.omin = -2;
+    f.omax = 2;
+    f.set_eye(-1, 1);
+    const gq_config c = largest();
+    gq_report r;
+    check_status(r, run(f, c, r), GQ_OK);
+    CHECK_EQ(r.lock_words, 65535u);
+    CHECK_EQ(r.n_points, 5u);
+    CHECK_EQ(r.zero_checks, 1u);
+    CHECK_EQ(r.words_total, 124846079u);
+    CHECK_EQ(f.words_waited, 124846079u);
+    CHECK_EQ(f.max_wait, GQ_MAX_SWEEP_WORDS);
+    CHECK_EQ(r.margin_basis_bits, 268435456u);
+    CHECK_EQ(r.points[0].bits, 268435456u);
+    CHECK_EQ(r.points[0].clean, 1u);
+    CHECK_EQ(r.points[2].offset, 2);
+    CHECK_EQ(r.points[2].errors, 3u * 16777216u);
+    CHECK_EQ(r.centre, 0);
+    CHECK_EQ(r.centre_bits, 268435456u);
+    CHECK_EQ(f.start_code_reg, 63u);
+    CHECK_EQ(f.ctrl_reg, GQ_CTRL_MISSION);
+    CHECK(Text(r).has("\nmargin_basis = 0 errors in 268435456 bits a point (an error rate below 1.12e-08 at "
+                      "95 % confidence, not 1e-12)\n"));
+    {
+        Ledger l;
+        gq_config m = largest();
+        m.mode = GQ_MODE_HR;
+        const gq_bus b = l.bus();
+        check_status(r, gq_bringup(&b, &m, &r), GQ_ERR_MODE_NOT_IN_EFFECT);
+        CHECK_EQ(l.waited, 268365825ull);
+        CHECK_EQ(r.mode_words, 268365825u);
+        CHECK_EQ(r.words_total, 268365825u);
+        CHECK_EQ(l.waits, 4095u);
+    }
+    {
+        Ledger l;
+        l.mode = 0;
+        gq_config m = largest();
+        const gq_bus b = l.bus();  // no reset: QR's MODE written and read once (in effect at once)
+        check_status(r, gq_bringup(&b, &m, &r), GQ_ERR_NO_LOCK);
+        CHECK_EQ(l.waited, 16777216ull);
+        CHECK_EQ(r.lock_words, 16777216u);
+        CHECK_EQ(r.words_total, 16777216u);
+        CHECK_EQ(l.waits, 257u);
+        CHECK_EQ(l.max_wait, 65535u);
+    }
+}
+
 // ---------------------------------------------------------------------------------------------------
 // names, text, accessors
 
@@ -1783,6 +2105,11 @@ const Test kTests[] = {
     {"points_record_the_tracking_mode", test_points_record_the_tracking_mode},
     {"fake_loop_cfg_fields", test_fake_loop_cfg_fields},
     {"lock_gone_after_a_clean_count_counts_again", test_lock_gone_after_a_clean_count_counts_again},
+    {"exit_state_mission_mode", test_exit_state_mission_mode},
+    {"exit_event_in_centre_count", test_exit_event_in_centre_count},
+    {"late_sync_point_not_clean", test_late_sync_point_not_clean},
+    {"fallback_reads_the_error_state", test_fallback_reads_the_error_state},
+    {"largest_settings", test_largest_settings},
     {"status_names", test_status_names},
     {"report_text_snprintf", test_report_text_snprintf},
     {"accessors_and_defaults", test_accessors_and_defaults},
