@@ -38,8 +38,9 @@
 # the firmware's gq_bringup through cocotb on the logic closed around the time-domain lane model of these
 # parameters at +1000 and -1000 ppm (noise on, seed 1), into $SIGNOFF_DIR/bringup: it prints lock_time_us
 # (reset to centred tracking, the worse ppm) and the firmware's own margin from its offset sweep
-# (fw_margin_ui, with its codes each side: offsets with no error in the sweep's 1,024 bits each, a margin
-# at an error rate of about 1e-3, not at 1e-12; bringup.py prints that label as a comment under each
+# (fw_margin_ui, with its codes each side: offsets with no error in the sweep's 1,024 bits each, which
+# bounds the error rate there below 2.93e-3 at 95 % confidence, -ln(0.05) / 1024, not 1e-12; bringup.py
+# prints that label as a comment under each
 # fw_margin_ui line), printed again beside the model's margin_ui with the same label (margin_basis) and
 # the name kept (docs read fw_margin_ui); a firmware error status at either ppm
 # is printed and leaves lock_time_us without a figure (below: a result, not a failed run). The lower data-rate modes' estimates (estimate.py --modes hr,fr:
@@ -546,8 +547,8 @@ if {$fw_ok} {
 [figure $estimate margin_ui_spec] (the specification's loop): the model's statistical eye at 1e-12, the worst data\
 sampler and ppm, at the firmware's offsets [figure $bringup fw_centre_offset_p1000] / [figure $bringup fw_centre_offset_m1000]\
 (+1000 / -1000 ppm); fw_margin_ui = [figure $bringup fw_margin_ui] (margin_basis: 0 errors in\
-[figure $bringup sweep_bits_per_offset] bits a point, an error rate of about\
-[format %.0e [expr {1.0 / [figure $bringup sweep_bits_per_offset]}]], not 1e-12; the firmware's offset sweep on\
+[figure $bringup sweep_bits_per_offset] bits a point, an error rate below\
+[format %.2e [expr {-log(0.05) / [figure $bringup sweep_bits_per_offset]}]] at 95 % confidence, not 1e-12; the firmware's offset sweep on\
 the logic and the time-domain model, the smaller side, the worse ppm: [figure $bringup fw_margin_low_codes] /\
 [figure $bringup fw_margin_high_codes] codes low / high)"
 }

@@ -21,7 +21,7 @@ def point(offset, clean, bits=1024, errors=0):
 
 
 def raw_run(status=0, lo=4, hi=6, t_release=100.0, t_return=28_300.0, ui=None, centre=-1):
-    pts = [point(-3, 0, 512, 7), point(-2, 1, 992), point(-1, 1), point(0, 1), point(1, 0, 800, 3)]
+    pts = [point(-3, 0, 512, 7), point(-2, 1, 1040), point(-1, 1), point(0, 1), point(1, 0, 800, 3)]
     lo_ui, hi_ui = ui if ui is not None else (lo / 16, hi / 16)
     report = {"status": status, "margin_low_codes": lo, "margin_high_codes": hi, "margin_low_ui": lo_ui,
               "margin_high_ui": hi_ui, "centre": centre, "lock_words": 120, "words_total": 2928,
@@ -30,7 +30,7 @@ def raw_run(status=0, lo=4, hi=6, t_release=100.0, t_return=28_300.0, ui=None, c
             "t_release_ns": t_release, "t_return_ns": t_return, "words": {"t_ns": [], "code": [], "state": []},
             "offset_writes": [{"t_ns": 200.0, "value": 0}], "prediction_misses": 1, "misses_in_reset": 1,
             "sim_words": 3529, "config": {"sweep_words": 64}, "clock_check_ns": [10.0, 10.0],
-            "loop_cfg": 0x101}
+            "loop_cfg": 0x101, "exit_regs": {"ctrl": 0x0D, "irq_status": 0, "status": 0x26}}
 
 
 def test_ppm_tag():
@@ -49,7 +49,7 @@ def test_run_figures_known_answer():
     assert f["margin_ui"] == pytest.approx(0.25)             # the smaller side, 4 codes over 16
     assert f["centre_offset"] == -1
     assert f["sweep_offsets"] == 5 and f["clean_offsets"] == 3
-    assert f["sweep_bits_min"] == 992                        # the fewest bits at a clean offset only
+    assert f["sweep_bits_min"] == 1024                       # the fewest at a clean offset (1040, 1024, 1024)
     f = bringup.run_figures(raw_run(lo=7, hi=3))
     assert f["margin_ui"] == pytest.approx(3 / 16)
 
@@ -96,6 +96,38 @@ def test_run_figures_rejects_a_wrong_ui_conversion_and_garbled_records():
     raw["loop_cfg"] = 0x301
     with pytest.raises(bringup.BringupError, match="both engaged and released"):
         bringup.run_figures(raw)
+
+
+def test_run_figures_checks_the_exit_state_and_the_clean_bits():
+    # GQ_OK leaves CTRL = 0x0D (LOOP_EN, STATS_OFF, CHK_OFF), IRQ_STATUS 0 and STATUS's IRQ (bit 7) low
+    assert fwlib.GQ_CTRL_MISSION == 0x0D and fwlib.STATUS_NAMES[14] == "GQ_ERR_CONFIG"
+    f = bringup.run_figures(raw_run())
+    assert f["status"] == 0 and f["exit_ctrl"] == 0x0D and f["exit_irq_status"] == 0
+    for regs, why in (({"ctrl": 0x01}, "CTRL 0x1"), ({"ctrl": 0x0F}, "CTRL 0xf"), ({"ctrl": 0x0C}, "CTRL 0xc"),
+                      ({"irq_status": 0x1}, "IRQ_STATUS 0x1"), ({"irq_status": 0x8}, "IRQ_STATUS 0x8"),
+                      ({"status": 0xA6}, "STATUS 0xa6"), ({"ctrl": None}, "three words"),
+                      ({"irq_status": True}, "three words")):
+        raw = raw_run()
+        raw["exit_regs"] = dict(raw["exit_regs"], **regs)
+        with pytest.raises(bringup.BringupError, match=why):
+            bringup.run_figures(raw)
+    raw = raw_run()
+    del raw["exit_regs"]
+    with pytest.raises(bringup.BringupError, match="lacks exit_regs"):
+        bringup.run_figures(raw)
+    # a firmware error is judged by its status, whatever the registers
+    bad = raw_run(status=7)
+    bad["exit_regs"] = {"ctrl": 0x01, "irq_status": 0x9, "status": 0xA1}
+    assert bringup.run_figures(bad)["status_name"] == "GQ_ERR_LOCK_LOST"
+    # a clean point with one word fewer than the basis (1,008 of 1,024 bits) is not this firmware's; 1,024 is
+    raw = raw_run()
+    raw["report"]["points"][1]["bits"] = 1008
+    with pytest.raises(bringup.BringupError, match=r"clean points \[-2\] compared fewer bits than the basis 1024"):
+        bringup.run_figures(raw)
+    raw["report"]["points"][1]["bits"] = 1024
+    assert bringup.run_figures(raw)["sweep_bits_min"] == 1024
+    raw["report"]["points"][4]["bits"] = 16      # an unclean point may count any bits
+    assert bringup.run_figures(raw)["clean_offsets"] == 3
 
 
 def test_summary_takes_the_worse_in_both_orders():
@@ -198,9 +230,13 @@ def test_a_library_that_does_not_load_fails(tmp_path, capsys):
 
 
 def test_margin_basis_labels_the_margin_with_its_bits():
-    # 0 errors in 1,024 bits is a margin at about 1e-3, 512 (HR's 64 words) about 2e-3: never 1e-12
-    assert bringup.margin_basis(1024) == "0 errors in 1024 bits a point (an error rate of about 1e-03, not 1e-12)"
-    assert bringup.margin_basis(512) == "0 errors in 512 bits a point (an error rate of about 2e-03, not 1e-12)"
+    # 0 errors in 1,024 bits bounds the rate below -ln(0.05) / 1024 = 2.93e-3 at 95 % confidence (the rule of
+    # three), 512 (HR's 64 words) below 5.85e-3, 256 below 1.17e-2: never 1e-12
+    assert bringup.margin_basis(1024) == ("0 errors in 1024 bits a point (an error rate below 2.93e-03 at 95 % "
+                                          "confidence, not 1e-12)")
+    assert bringup.margin_basis(512) == ("0 errors in 512 bits a point (an error rate below 5.85e-03 at 95 % "
+                                         "confidence, not 1e-12)")
+    assert "below 1.17e-02 at 95 %" in bringup.margin_basis(256)
     assert " = " not in bringup.margin_basis(256)       # the 'name = number' readers pass over the label
     for bad in (0, -1024, True, "1024", None, 1024.0):
         with pytest.raises(bringup.BringupError):

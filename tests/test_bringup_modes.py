@@ -24,7 +24,8 @@ def raw_run(mode="hr", status=0, lo=10, hi=13, flags=0, t_return=30_100.0, point
             ui=None):
     per_ui = fwlib.CODES_PER_UI[mode]
     if points is None:
-        points = [] if mode == "fr" else [point(0, 1), point(1, 1, 496), point(2, 0, 512, 9), point(-1, 0)]
+        b = 64 * bringup.BITS_PER_WORD[mode]   # a point's basis in the mode (a clean point compares all of it)
+        points = [] if mode == "fr" else [point(0, 1, b), point(1, 1, b + 8), point(2, 0, b, 9), point(-1, 0, b)]
     lo_ui, hi_ui = ui if ui is not None else (lo / per_ui, hi / per_ui)
     report = {"status": status, "margin_low_codes": lo, "margin_high_codes": hi, "margin_low_ui": lo_ui,
               "margin_high_ui": hi_ui, "centre": 0, "lock_words": 120, "words_total": 2000,
@@ -35,7 +36,8 @@ def raw_run(mode="hr", status=0, lo=10, hi=13, flags=0, t_return=30_100.0, point
             "t_release_ns": 100.0, "t_return_ns": t_return, "words": {"t_ns": [], "code": [], "state": []},
             "offset_writes": [{"t_ns": 200.0, "value": 0}], "prediction_misses": 1, "misses_in_reset": 1,
             "sim_words": 3000, "config": {"sweep_words": 64, "mode": fwlib.MODE_FIELD[mode]},
-            "clock_check_ns": [10.0, 10.0], "loop_cfg": 0x101, "mode": mode}
+            "clock_check_ns": [10.0, 10.0], "loop_cfg": 0x101, "mode": mode,
+            "exit_regs": {"ctrl": 0x0D, "irq_status": 0, "status": 0x26}}
 
 
 HIGH = fwlib.GQ_MARGIN_HIGH_AT_LEAST

@@ -141,11 +141,12 @@ def test_rerun_after_a_stuck_lane_without_reset(tmp_path):
     assert res.returncode == 0, res.stderr
     assert f["fw_first_status_p1000"] == 4 and f["fw_status_p1000"] == 0
     assert "# case rerun_after_stuck:" in res.stdout
-    # the margin's label beside the figure: 0 errors in one point's 1,024 bits, about 1e-3, not 1e-12
+    # the margin's label beside the figure: 0 errors in one point's 1,024 bits, a rate below -ln(0.05) / 1024 =
+    # 2.93e-3 at 95 % confidence, not 1e-12
     lines = res.stdout.splitlines()
     i = lines.index(f"fw_margin_ui = {f['fw_margin_ui']:.6g}")
-    assert lines[i + 1] == ("# fw_margin_ui: margin_basis 0 errors in 1024 bits a point (an error rate of about "
-                            "1e-03, not 1e-12)")
+    assert lines[i + 1] == ("# fw_margin_ui: margin_basis 0 errors in 1024 bits a point (an error rate below "
+                            "2.93e-03 at 95 % confidence, not 1e-12)")
     doc = json.loads((tmp_path / "run" / "bringup.json").read_text())
     (r,) = doc["runs"]
     assert doc["case"] == "rerun_after_stuck" and doc["margin_basis"]["qr"].startswith("0 errors in 1024 bits")
@@ -161,4 +162,7 @@ def test_rerun_after_a_stuck_lane_without_reset(tmp_path):
                and -320 <= p["freq"] <= 320 for p in rep["points"])
     assert rep["margin_basis_bits"] == 1024
     text = (tmp_path / "run" / "report_p1000.txt").read_text()
-    assert "\nmargin_basis = 0 errors in 1024 bits a point (an error rate of about 1e-03, not 1e-12)\n" in text
+    assert ("\nmargin_basis = 0 errors in 1024 bits a point (an error rate below 2.93e-03 at 95 % confidence, "
+            "not 1e-12)\n") in text
+    # the exit state on the logic: the mission mode, IRQ_STATUS cleared, irq low (the run fails otherwise)
+    assert r["figures"]["exit_ctrl"] == 0x0D and r["figures"]["exit_irq_status"] == 0

@@ -39,9 +39,11 @@ Figures, printed as `name = number` (TAG is p1000 for +1000 ppm, m1000 for -1000
                             last clean offset each side), in codes
     fw_margin_ui_TAG        the smaller side in UI (16 codes a UI). Each fw_margin_ui line is followed by its
                             label, a comment: `# fw_margin_ui: margin_basis 0 errors in 1024 bits a point (an
-                            error rate of about 1e-03, not 1e-12)`: an offset counts as inside the margin when
-                            it gave no error in one point's bits (sweep_bits_per_offset), which bounds the
-                            error rate there only to about 1 / bits, not to the specification's 1e-12
+                            error rate below 2.93e-03 at 95 % confidence, not 1e-12)`: an offset counts as
+                            inside the margin when it gave no error in one point's bits
+                            (sweep_bits_per_offset), which bounds the error rate there below
+                            -ln(0.05) / bits at 95 % confidence (the rule of three), not to the
+                            specification's 1e-12
     fw_margin_low_codes, fw_margin_high_codes, fw_margin_ui     the worst (smallest) over the ppm runs
     fw_centre_offset_TAG    the offset the firmware left written (the model bench's estimates take the
                             model's margins there)
@@ -67,7 +69,10 @@ report_TAG.txt (the firmware's gq_report_text), fw/ (the library and fw_build.lo
 cocotb run: sim.log, raw.json).
 
 Exit 1, with the reason on stderr, when the params file is missing or garbled, when a flag is out of range,
-when the firmware or the logic does not build, or when a simulation fails. Exit 2 when the runs went through
+when the firmware or the logic does not build, or when a simulation fails; a GQ_OK whose registers read after
+the return are not the firmware's exit state (CTRL 0x0D, the mission mode: LOOP_EN, STATS_OFF, CHK_OFF;
+IRQ_STATUS 0; STATUS's IRQ, bit 7, low) fails the run, and so does a clean point with fewer bits than the
+basis (the firmware's rule: a clean point compared all sweep_words words of the mode's bits). Exit 2 when the runs went through
 but the firmware returned an error at some ppm (the status by name, from gq_status_name, on stderr): then
 only that mode's fw_status_TAG lines are printed, no lock time and no margin of it (the other modes' figures
 are printed in full).
@@ -154,7 +159,8 @@ def run_figures(raw, mode="qr"):
     if raw.get("error"):
         raise BringupError(f"the simulation failed: {raw['error']}")
     need = ("status", "status_name", "report", "t_release_ns", "t_return_ns", "words", "offset_writes",
-            "prediction_misses", "misses_in_reset", "sim_words", "config", "clock_check_ns", "loop_cfg")
+            "prediction_misses", "misses_in_reset", "sim_words", "config", "clock_check_ns", "loop_cfg",
+            "exit_regs")
     missing = [k for k in need if k not in raw]
     if missing:
         raise BringupError(f"the simulation's record lacks {', '.join(missing)} (it did not finish)")
@@ -197,6 +203,18 @@ def run_figures(raw, mode="qr"):
     if cfg & LOOP_CFG_ENGAGED and cfg & LOOP_CFG_RELEASED:
         raise BringupError(f"LOOP_CFG {cfg:#x} reads the tracking mode both engaged and released: not a word "
                            "the register map gives")
+    # the exit state of GQ_OK (the firmware's header): the mission mode, IRQ_STATUS cleared, irq low
+    regs = raw["exit_regs"]
+    if not isinstance(regs, dict) or any(isinstance(regs.get(k), bool) or not isinstance(regs.get(k), int)
+                                         for k in ("ctrl", "irq_status", "status")):
+        raise BringupError(f"the registers read after the return are not three words: {regs!r:.200}")
+    if regs["ctrl"] != fwlib.GQ_CTRL_MISSION:
+        raise BringupError(f"the firmware returned GQ_OK with CTRL {regs['ctrl']:#x}, not the mission mode "
+                           f"{fwlib.GQ_CTRL_MISSION:#x} (LOOP_EN, STATS_OFF, CHK_OFF)")
+    if regs["irq_status"] != 0 or regs["status"] & fwlib.GQ_ST_IRQ:
+        raise BringupError(f"the firmware returned GQ_OK with IRQ_STATUS {regs['irq_status']:#x} and STATUS "
+                           f"{regs['status']:#x}: its own events not cleared, or irq high")
+    fig.update(exit_ctrl=regs["ctrl"], exit_irq_status=regs["irq_status"])
     lock_ns = raw["t_return_ns"] - raw["t_release_ns"]
     if not lock_ns > 0:
         raise BringupError(f"the firmware returned {lock_ns} ns after the release of rst_n")
@@ -234,6 +252,10 @@ def run_figures(raw, mode="qr"):
         raise BringupError(f"a QR bring-up reports margin_flags {flags:#x}: QR's edges are always found")
     if not points:
         raise BringupError(f"the report holds no sweep point (n_points {rep['n_points']})")
+    # a clean point compared the whole basis (the firmware's rule): fewer bits is not this firmware's record
+    short = [p["offset"] for p in points if p["clean"] and p["bits"] < basis]
+    if short:
+        raise BringupError(f"the report's clean points {short} compared fewer bits than the basis {basis}")
     lo, hi = rep["margin_low_codes"], rep["margin_high_codes"]
     per_ui = fwlib.CODES_PER_UI[mode]
     for side, codes, ui in (("low", lo, rep["margin_low_ui"]), ("high", hi, rep["margin_high_ui"])):
@@ -259,11 +281,13 @@ def run_figures(raw, mode="qr"):
 
 def margin_basis(bits):
     """What a firmware margin is, as text: 0 errors in `bits` bits at each offset of the sweep, which bounds the
-    error rate there only to about 1 / bits (1e-3 for 1,024 bits), far from the specification's 1e-12. The
-    text holds no ' = ', so that the printout's 'name = number' readers pass over it."""
+    error rate there below -ln(0.05) / bits at 95 % confidence (the rule of three: 2.93e-3 for 1,024 bits), far
+    from the specification's 1e-12; the firmware's report text words it the same. The text holds no ' = ', so
+    that the printout's 'name = number' readers pass over it."""
     if isinstance(bits, bool) or not isinstance(bits, int) or bits <= 0:
         raise BringupError(f"a margin's basis is a positive number of bits, not {bits!r}")
-    return f"0 errors in {bits} bits a point (an error rate of about {1.0 / bits:.0e}, not 1e-12)"
+    return (f"0 errors in {bits} bits a point (an error rate below {-math.log(0.05) / bits:.2e} at 95 % "
+            "confidence, not 1e-12)")
 
 
 def margin_label(name, figures):

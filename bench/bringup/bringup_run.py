@@ -14,9 +14,9 @@ One test (`bringup`). What it does, in order:
   rst_n low for RESET_CYCLES rising edges of clk250, releases it on a falling edge and lets 4 words pass
   (as the Bench's own reset does) before it returns;
 - every bus access (with its simulated times), every reset, the code of ROT0 and the sequencer's state at
-  every word (the Bench's record), the report (with its sweep points and gq_report_text) and LOOP_CFG as
-  read after the firmware's return (the loop's tracking mode) go to the JSON file BRINGUP_RAW; bringup.py
-  turns it into figures.
+  every word (the Bench's record), the report (with its sweep points and gq_report_text), LOOP_CFG as
+  read after the firmware's return (the loop's tracking mode) and then CTRL, IRQ_STATUS and STATUS (the
+  firmware's exit state, exit_regs) go to the JSON file BRINGUP_RAW; bringup.py turns it into figures.
 The case BRINGUP_CASE=rerun_after_stuck (bringup.py --case rerun_after_stuck; not the bench's own run): the
 lane sends no transitions (model.lane's 'constant' pattern, all ones) for a first gq_bringup call with the
 reset callback, which must end with GQ_ERR_STUCK_LANE (the sequencer in ERROR with STUCK_ERR); the lane then
@@ -54,6 +54,7 @@ from model.lane import LaneModel, pattern_bits  # noqa: E402
 from harness import OFFSET, Bench  # noqa: E402
 
 LOOP_CFG = 0x4C        # HOLDOFF (bit 0), ENGAGED (bit 8), RELEASED (bit 9), FREQ (31:16)
+CTRL, STATUS, IRQ_STATUS = 0x04, 0x08, 0x0C
 import fwlib  # noqa: E402
 
 RESET_CYCLES = 8      # clk250 rising edges with rst_n low (the Bench's own reset holds it as long)
@@ -206,8 +207,11 @@ async def run(dut, raw):
     raw["wall_s"] = time.monotonic() - wall
     if failures:
         raise RuntimeError(f"a firmware callback failed: {failures[0]}")
-    # the loop's mode as the firmware left it (LOOP_CFG: HOLDOFF bit 0, ENGAGED bit 8), read after its return
+    # the loop's mode as the firmware left it (LOOP_CFG: HOLDOFF bit 0, ENGAGED bit 8), read after its return,
+    # then its exit state: CTRL (the mission mode on GQ_OK), IRQ_STATUS and STATUS (IRQ, bit 7)
     raw["loop_cfg"] = await b.read(LOOP_CFG)
+    raw["exit_regs"] = {"ctrl": await b.read(CTRL), "irq_status": await b.read(IRQ_STATUS),
+                        "status": await b.read(STATUS)}
     raw["status"] = int(status)
     raw["status_name"] = fwlib.status_name(lib, status)
     raw["report"] = fwlib.report_dict(report)

@@ -14,8 +14,12 @@ CONFIG_FIELDS = ("start_code", "lock_timeout", "stuck_timeout", "poll_words", "l
 STATUS_NAMES = ("GQ_OK", "GQ_ERR_ARGUMENT", "GQ_ERR_BAD_ID", "GQ_ERR_BAD_STATUS", "GQ_ERR_STUCK_LANE",
                 "GQ_ERR_LOCK_TIMEOUT", "GQ_ERR_NO_LOCK", "GQ_ERR_LOCK_LOST", "GQ_ERR_NEVER_CLEAN",
                 "GQ_ERR_EDGE_LOW", "GQ_ERR_EDGE_HIGH", "GQ_ERR_CENTRE_NOT_CLEAN", "GQ_ERR_OFFSET_RANGE",
-                "GQ_ERR_MODE_NOT_IN_EFFECT")
+                "GQ_ERR_MODE_NOT_IN_EFFECT", "GQ_ERR_CONFIG")
 GQ_OK = 0
+# the registers after a GQ_OK (the header's exit state): CTRL = GQ_CTRL_MISSION (LOOP_EN, STATS_OFF, CHK_OFF),
+# IRQ_STATUS 0, STATUS's IRQ (bit 7) low
+GQ_CTRL_MISSION = 0x0D
+GQ_ST_IRQ = 1 << 7
 GQ_MAX_OFFSETS = 64
 GQ_CODES_PER_UI = 16                        # QR's; CODES_PER_UI has each mode's
 # the data-rate modes: gq_config.mode and the MODE register's value of each (model/modes.py's FIELD)

@@ -26,7 +26,8 @@ from bringup import ppm_tag  # noqa: E402
 STATUS_NAMES = {0: "GQ_OK", 1: "GQ_ERR_ARGUMENT", 2: "GQ_ERR_BAD_ID", 3: "GQ_ERR_BAD_STATUS",
                 4: "GQ_ERR_STUCK_LANE", 5: "GQ_ERR_LOCK_TIMEOUT", 6: "GQ_ERR_NO_LOCK", 7: "GQ_ERR_LOCK_LOST",
                 8: "GQ_ERR_NEVER_CLEAN", 9: "GQ_ERR_EDGE_LOW", 10: "GQ_ERR_EDGE_HIGH",
-                11: "GQ_ERR_CENTRE_NOT_CLEAN", 12: "GQ_ERR_OFFSET_RANGE"}
+                11: "GQ_ERR_CENTRE_NOT_CLEAN", 12: "GQ_ERR_OFFSET_RANGE", 13: "GQ_ERR_MODE_NOT_IN_EFFECT",
+                14: "GQ_ERR_CONFIG"}
 
 
 def parse_figures(text):
