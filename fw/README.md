@@ -5,8 +5,8 @@ logic's README, sections Register map, Sequencer and PRBS7 checker): it checks t
 offset range from the OFFSET clamp, sets the lane up and its data-rate mode (QR 2 Gb/s, HR 1 Gb/s or FR
 500 Mb/s: section Data-rate modes), restarts the sequencer, waits for lock, turns the
 loop's tracking mode on (LOOP_CFG.HOLDOFF, the second-order loop), sweeps the data offset outwards from 0 with the PRBS7 checker up to the eye's first unclean offset on each side (the
-edges), sets the offset to the centre of the clean run between them, checks it once more and reports every
-figure. It reaches the logic only through accessors that the caller supplies, so a host program, a
+edges), sets the offset to the centre of the clean run between them, checks it once more, leaves the lane
+in mission mode (section "The exit state") and reports every figure. It reaches the logic only through accessors that the caller supplies, so a host program, a
 microcontroller's start-up code or a Python bench (ctypes) calls it alike. No heap, no global state, no exception leaves it.
 
 | file | what |
@@ -36,12 +36,20 @@ words pass), `reset(ctx)` (pulse rst_n; may be null) and `ctx`. `read` must retu
 `wait`; every word it waits is counted in `report.words_total`, and no other timing is assumed.
 
 `gq_config` (defaults from `gq_default_config`): start_code 0..63 (0), lock_timeout 1..65535 (4096),
-stuck_timeout 1..65535 (512), poll_words >= 1 (8), lock_wait_words >= 1 (8192), settle_words >= 1 (40),
-sweep_words >= 1 (64, that is 1,024 bits an offset in QR, 512 in HR, 256 in FR), mode 0..2 (GQ_MODE_QR 0,
-GQ_MODE_HR 1, GQ_MODE_FR 2; default QR), mode_polls >= 1 (16: MODE reads poll_words apart, 120 words with the
+stuck_timeout 1..65535 (512), poll_words 1..65,535 (8), lock_wait_words 1..2^24 (8192), settle_words
+1..2^20 (40), sweep_words 1..2^24 (64, that is 1,024 bits an offset in QR, 512 in HR, 256 in FR), mode 0..2
+(GQ_MODE_QR 0, GQ_MODE_HR 1, GQ_MODE_FR 2; default QR), mode_polls 1..4,096 (16: MODE reads poll_words apart, 120 words with the
 default poll; the logic's README, Data-rate modes: the change takes |o| + 1 to 2 |o| + 2 words from an
 applied offset o, at most 50 words from OFFSET_MIN -24). A caller that fills the structure itself must set the two new fields; gq_default_config's
-callers get QR, the bring-up from before the modes.
+callers get QR, the bring-up from before the modes. The upper limits are the header's GQ_MAX_ macros; a
+setting outside its range is GQ_ERR_CONFIG before any bus access. They bound every wait: the most a
+bring-up can wait, (mode_polls - 1) x poll_words + 3 x lock_wait_words + 66 x settle_words + 130 x
+sweep_words (the mode's polls; the first lock; at most 64 points of a settle and two counts; the return to
+0's recovery and counts, within lock_wait_words but for the last count begun inside it; the centre's
+recovery and count), is 2,568,941,569 words with every setting at its limit, under 2^32, and a point counts
+at most 16 x 2^24 = 2^28 bits; so no wait, sum of waits (words_total, mode_words, the polls' and the
+return's counts) or BIT_COUNT can wrap 32 bits, and words_total is exact (it saturated before; a
+lock_wait_words near 2^32 wrapped the return's count of words, and a sweep_words past 2^28 the bits).
 
 `report.points` holds the sweep's points in sweep order (0, +1, .., edge_high, -1, .., edge_low; in the
 fallback 0, then OFFSET_MIN..OFFSET_MAX without 0); each point also holds `engaged`, `released` and `freq`,
@@ -55,8 +63,8 @@ gq_point). `centre_engaged`, `centre_released` and `centre_freq` are LOOP_CFG's 
 `gq_report_text` writes one `name = value` line each: `status` (by name) first, then id, last_status,
 lock_words, lock_time_reg, offset_min, offset_max, n_points, clean_low, clean_high, edge_low, edge_high,
 centre, margin_low_codes, margin_high_codes, margin_low_ui, margin_high_ui (4 decimals; in FR the four read
-`not_measured`), margin_basis (`0 errors in 1024 bits a point (an error rate of about 1e-03, not 1e-12)`;
-in FR `not_measured`), centre_errors, centre_bits, centre_engaged, centre_released, centre_freq, words_total,
+`not_measured`), margin_basis (`0 errors in 1024 bits a point (an error rate below 2.93e-03 at 95 %
+confidence, not 1e-12)`; in FR `not_measured`), centre_errors, centre_bits, centre_engaged, centre_released, centre_freq, words_total,
 zero_checks, and when it is not 0 zero_check (`clean 1, errors 0, bits 1024, sync_losses 0, words_at_start
 768, engaged 1, released 0, freq -262`), then for HR and FR only mode (`hr`, `fr`), mode_reg, mode_words,
 codes_per_ui, margin_not_measured, margin_low_at_least and margin_high_at_least (0 or 1), and one line a sweep
@@ -86,19 +94,20 @@ offsets against the header compiled in C).
 | code | name | when |
 |---|---|---|
 | 0 | GQ_OK | centred and checked clean |
-| 1 | GQ_ERR_ARGUMENT | bus, cfg or report null; read, write or wait null; a setting out of its range (then nothing is touched on the bus; a null report gives the code and writes nothing); a callback that throws |
+| 1 | GQ_ERR_ARGUMENT | bus, cfg or report null; read, write or wait null (then nothing is touched on the bus; a null report gives the code and writes nothing); a callback that throws |
 | 2 | GQ_ERR_BAD_ID | ID & 0xFFFFFF00 is not 0x47510100 (any minor version of major 1 passes); nothing is written |
 | 3 | GQ_ERR_BAD_STATUS | a STATUS word the map cannot give: bits 31:8 set; LOCKED without state 2 or state 2 without LOCKED; STUCK_ERR or LOCK_ERR outside states 3 and 0 (the START word after an error still shows its flags: rtl/sequencer.sv clears them on leaving START); state 3 with neither. Checked on every STATUS read, before its flags |
-| 4 | GQ_ERR_STUCK_LANE | STUCK_ERR in state 3 while waiting for lock, or in a recovery (after the return to 0 or the centre's write); before LOCK_ERR when both are set |
+| 4 | GQ_ERR_STUCK_LANE | STUCK_ERR in state 3 while waiting for lock, in a recovery (after the return to 0 or the centre's write), or in the STATUS read after any count (a sweep point, also in the fallback, a count at 0, the centre's, FR's); or the stuck-lane event in IRQ_STATUS after the centre's count; before LOCK_ERR when both are set |
 | 5 | GQ_ERR_LOCK_TIMEOUT | LOCK_ERR while waiting for the first lock (step 2) |
 | 6 | GQ_ERR_NO_LOCK | no verdict after lock_wait_words words of waiting |
-| 7 | GQ_ERR_LOCK_LOST | LOCKED clear at a sweep point after two clean counts (the second made at once when LOCKED was clear after the first), at a clean count at 0 after the return, or at the centre's count; or LOCKED not regained in a recovery (after the return to 0 or the centre's write) within lock_wait_words of polling, or LOCK_ERR there; or no clean count at offset 0 after the return within lock_wait_words (its polls and counts together). LOCKED clear at an unclean point is no error |
+| 7 | GQ_ERR_LOCK_LOST | LOCKED clear at a sweep point after two clean counts (the second made at once when LOCKED was clear after the first), at a clean count at 0 after the return, or at the centre's count; or LOCKED not regained in a recovery (after the return to 0 or the centre's write) within lock_wait_words of polling, or LOCK_ERR there; or no clean count at offset 0 after the return within lock_wait_words (its polls and counts together); or LOCK_ERR in state 3 in the STATUS read after any count (the lock lost and not regained); or an event other than the stuck lane (lost, reached, time-out) in IRQ_STATUS after the centre's count. LOCKED clear at an unclean point is no error |
 | 8 | GQ_ERR_NEVER_CLEAN | offset 0 unclean, and the fallback sweep of the whole range found no clean offset |
 | 9 | GQ_ERR_EDGE_LOW | the clean run reaches OFFSET_MIN: the outward sweep clean down to OFFSET_MIN, or the fallback's longest run starting there |
 | 10 | GQ_ERR_EDGE_HIGH | the clean run reaches OFFSET_MAX: the outward sweep clean up to OFFSET_MAX (the sweep ends there, the low side not swept; so also when every offset is clean), or the fallback's longest run ending there |
 | 11 | GQ_ERR_CENTRE_NOT_CLEAN | the final check at the centre not clean |
 | 12 | GQ_ERR_OFFSET_RANGE | the clamp's range does not hold 0, lies outside -32..31 or has more than 64 offsets; 0 does not read back 0; a swept offset, the return to 0 or the centre reads back other than written |
 | 13 | GQ_ERR_MODE_NOT_IN_EFFECT | MODE's bits 1:0 do not read back the mode written (at the first read: a logic without MODE reads 0 there), or its bits 9:8 (the mode in effect) do not read the mode within mode_polls reads; the sequencer is not restarted and LOOP_CFG not written |
+| 14 | GQ_ERR_CONFIG | a setting outside its range (`gq_config` above; the header's GQ_MAX_ limits): nothing is touched on the bus |
 
 In HR a side of the sweep clean to the end of the offset range is no error (GQ_ERR_EDGE_LOW / _HIGH are QR's
 only); it is flagged in `margin_flags` (section Data-rate modes).
@@ -150,9 +159,19 @@ only); it is flagged in `margin_flags` (section Data-rate modes).
    (LOOP_CFG's ENGAGED into the point's engaged, RELEASED into released, FREQ, bits 31:16 sign-extended,
    into freq: the mode acts from the lock on, so every point counted in TRACK is counted in it, engaged or
    released; a point read after a lock lost reads all three 0, the mode's state cleared). A point
-   is clean when CHK_STATUS shows in sync, no lost flag and no sync loss (bits 31:16), BIT_COUNT > 0 and
-   ERR_COUNT = 0. A point is added to the report before it is measured, so a failing point is the report's
-   last. Then LOCKED: clear after a clean count, the point is counted once more at once (CNT_CLEAR,
+   is clean when CHK_STATUS shows in sync, no lost flag and no sync loss (bits 31:16), ERR_COUNT = 0 and
+   BIT_COUNT at least the basis, sweep_words words of the mode's bits (16, 8 or 4 a word: 1,024 with the
+   defaults in QR). The whole basis: a checker out of sync at the count's clear that syncs late in the count
+   loses no sync and ends in sync, but compares fewer bits (1,008 when a word late), and 0 errors in fewer
+   bits is not the margin's stated basis; it was clean before on any BIT_COUNT above 0. On the logic every
+   clean point of the model bench's runs counted exactly the basis (1,024 at tt and slow, 512 in HR). The
+   STATUS read after every count (a sweep point, a count at 0, the centre's, FR's) is checked for the error
+   state, in which the sequencer stays until a SEQ_START, which the bring-up gives once: STUCK_ERR there is
+   GQ_ERR_STUCK_LANE, LOCK_ERR (a lock lost and not regained within LOCK_TIMEOUT) GQ_ERR_LOCK_LOST, the
+   point's figures read first. The outward sweep met those in its next recovery before; the fallback, which
+   has no recovery between its points, counted the rest of the range on a sequencer in ERROR, and a lane
+   gone quiet ended as GQ_ERR_NEVER_CLEAN. A point is added to the report before it is measured, so a
+   failing point is the report's last. Then LOCKED: clear after a clean count, the point is counted once more at once (CNT_CLEAR,
    sweep_words, the reads again; counts 2, the point's figures the second count's): clean again is
    GQ_ERR_LOCK_LOST, unclean makes it an unclean point; clear at an unclean point is expected
    (the data samplers sit on a crossing, where the loop, whose votes use the data samples too, cannot
@@ -194,12 +213,39 @@ only); it is flagged in `margin_flags` (section Data-rate modes).
    and 5 sync losses in 768 bits; +6: 30 errors and 5 sync losses in 704 bits) to -1, where the model's
    margin at 1e-12 is 0.2677 UI against 0.3242 UI at 0 (the same bench on the code of c7f252a, build/co/m_slow,
    where this rule centred the same run on 0). An odd run keeps its one middle; margins centre - clean_low and clean_high - centre codes, over the mode's codes a UI (16, 32) in UI. OFFSET = centre and read
-   back; the recovery as after the return to 0; CTRL = LOOP_EN | CNT_CLEAR, wait sweep_words,
-   CTRL = LOOP_EN | CNT_FREEZE, STATUS, CHK_STATUS, ERR_COUNT, BIT_COUNT read, then CTRL = LOOP_EN;
+   back; the recovery as after the return to 0; IRQ_STATUS = 0xF (the bring-up's own events cleared: the
+   lock, and the lock losses and relocks at the sweep's edges); CTRL = LOOP_EN | CNT_CLEAR, wait
+   sweep_words, CTRL = LOOP_EN | CNT_FREEZE, STATUS, CHK_STATUS, ERR_COUNT, BIT_COUNT, LOOP_CFG read;
    centre_errors and centre_bits are its counts. LOCKED clear there is GQ_ERR_LOCK_LOST, then not clean
-   GQ_ERR_CENTRE_NOT_CLEAN.
+   GQ_ERR_CENTRE_NOT_CLEAN; then IRQ_STATUS read: an event in the centre's count (a lock that slipped and
+   came back with LOCKED set at the count's end, a stuck lane) is GQ_ERR_STUCK_LANE for the stuck lane,
+   else GQ_ERR_LOCK_LOST, the events left in IRQ_STATUS. On GQ_OK, CTRL = GQ_CTRL_MISSION (0x0D); on a
+   failure CTRL = LOOP_EN. FR's one check at 0 is the same count, with the same clear, read and CTRL.
 5. A failure in step 3 sets OFFSET = 0 (its reset value, inside every range) and CTRL = LOOP_EN; centre
    then reads 0. A failure in step 4 (read-back, recovery or check) leaves OFFSET at the centre.
+
+## The exit state
+
+What the lane is left in (the logic's README, Register map; rtl/reg_block.sv's CTRL bits). Mission mode is
+the lane carrying traffic with the bring-up's instruments stopped: CTRL = LOOP_EN | STATS_OFF | CHK_OFF,
+the value under which the logic's power is stated ("The logic through the stock OpenROAD flow", section
+Power: the activity case sets it after the counts' clear).
+
+| | GQ_OK | an error after the ID check |
+|---|---|---|
+| CTRL | GQ_CTRL_MISSION = 0x0000000D: LOOP_EN (the loop steps), CNT_FREEZE 0, STATS_OFF (VOTES, STEPS, WORD_COUNT hold, their clocks stopped), CHK_OFF (the PRBS7 checker out of sync and stopped, its counts held) | 0x00000001, LOOP_EN: the checker and the counts running, for diagnosis |
+| IRQ_STATUS, irq | 0 and low: cleared after the centre's recovery, none in its count | the events since the last clear (step 1's, or the centre's), irq with them (IRQ_ENABLE allowing) |
+| IRQ_ENABLE | not written (reset 0xF): a later event, a lock lost in traffic, raises irq | not written |
+| OFFSET | the centre (FR: 0) | 0 (a failure in the sweep or before it) or the centre (step 4) |
+| LOOP_CFG | HOLDOFF (the tracking mode) | HOLDOFF once locked, else 0 |
+
+CHK_OFF stops the checker alone: it is the bring-up's instrument, not the data path, and the data the lane
+carries does not depend on it. The checker's counts may take a last word after the centre's count (its
+pipeline), so the report, not the registers, holds the bring-up's figures. A host that wants the checker or
+the loop counts again writes CTRL without the bit (the checker then hunts afresh, a word or two). GQ_ERR_BAD_ID
+writes nothing; GQ_ERR_ARGUMENT and GQ_ERR_CONFIG touch no register. Before, GQ_OK left CTRL = LOOP_EN (the
+checker and the counts running) and IRQ_STATUS holding the bring-up's own lock and lock-lost events, with irq
+asserted.
 
 Words: every wait is counted in words_total (mode_words, the mode's wait, among them; 0 in QR after a reset;
 a word is 8 ns, 125 MHz, in every mode). With n_points sweep points, S = settle_words, W = sweep_words,
@@ -249,13 +295,14 @@ of slew, two for the checker, six to spare); after a return the recovery then wa
 
 A margin here is the number of offsets between the centre and the last offset each side that counted 0
 errors in one point's bits: margin_basis_bits, sweep_words words of the mode's bits, 1,024 with the defaults
-in QR (512 in HR, and none measured in FR). 0 errors in 1,024 bits bounds the error rate at that offset only
-to about 1e-3 (1 / 1,024; about 3e-3 at 95 % confidence), nowhere near the specification's 1e-12: the
-firmware's margin is a margin at an error rate of about 1e-3, wider than the eye at 1e-12. The report's
-text says so in its `margin_basis` line, bench/bringup/bringup.py prints the label under each fw_margin_ui
-figure (`# fw_margin_ui: margin_basis 0 errors in 1024 bits a point (an error rate of about 1e-03, not
-1e-12)`) and bench/model.tcl beside fw_margin_ui in its margins comment; the margin at 1e-12 is the model's
-statistical eye (margin_ui there, model/README.md).
+in QR (512 in HR, and none measured in FR). It is a bound, not an estimate of the rate: 0 errors in n bits
+puts the error rate at that offset below -ln(0.05) / n at 95 % confidence (the rule of three, about 3 / n),
+so below about 3e-3 for 1,024 bits (-ln(0.05) / 1024 = 2.93e-3; 5.85e-3 for HR's 512 bits), nowhere near the
+specification's 1e-12: the firmware's margin is wider than the eye at 1e-12. Every offset inside it counted
+its whole basis (step 3). The report's text says so in its `margin_basis` line, bench/bringup/bringup.py
+prints the label under each fw_margin_ui figure (`# fw_margin_ui: margin_basis 0 errors in 1024 bits a point
+(an error rate below 2.93e-03 at 95 % confidence, not 1e-12)`) and bench/model.tcl beside fw_margin_ui in its
+margins comment; the margin at 1e-12 is the model's statistical eye (margin_ui there, model/README.md).
 
 ## Data-rate modes
 
@@ -293,8 +340,10 @@ make fw-test                   # builds FW_OUT/test_fw, runs it, log in FW_OUT/t
 Each test runs in its own child process: a crash fails that test (`FAIL name: crashed (signal 11)`) and the
 rest still run.
 
-The fake (tests/reg_fake.h) models what the firmware sees: ID; CTRL with the SEQ_START and CNT_CLEAR pulses
-and CNT_FREEZE; a sequencer that starts as the logic's does (its comment names the lines of rtl/reg_block.sv
+The fake (tests/reg_fake.h) models what the firmware sees: ID; CTRL with the SEQ_START and CNT_CLEAR pulses,
+CNT_FREEZE, STATS_OFF and CHK_OFF (the checker out of sync, its counts held), read back as written;
+IRQ_ENABLE (reset 0xF) and the irq output (STATUS bit 7), registered from IRQ_STATUS & IRQ_ENABLE as
+rtl/reg_block.sv does (a W1C write clears it on the next word); a sequencer that starts as the logic's does (its comment names the lines of rtl/reg_block.sv
 and rtl/sequencer.sv it follows: after the SEQ_START write one word in the old state, one word in START with
 STUCK_ERR and LOCK_ERR kept, then ACQUIRE with them cleared and the time-outs and LOCK_TIME counted from
 there), locks lock_after words after SEQ_START (LOCK_TIME reading lock_after - 2) and raises STUCK_ERR or
@@ -305,7 +354,9 @@ HOLDOFF && TRACK && !loop_released, RELEASED = HOLDOFF && TRACK && loop_released
 back in acquire (its timer restarted, LOCK_ERR after LOCK_TIMEOUT words, as the logic's sequencer) and locks
 again after relock_words words in a row at clean offsets; OFFSET with the clamp and sign-extended read;
 LOCK_TIME; IRQ_STATUS (W1C); CHK_STATUS, ERR_COUNT and BIT_COUNT from an eye set offset by offset (clean,
-errors, a sync loss, no sync, no bits; 16 bits a counted word). Its faults: stuck lane, lock time-out, never
+errors, a sync loss, no sync, no bits, a late sync: out of sync from the OFFSET write until late_sync_words
+words into a count, then clean, so BIT_COUNT below the basis with 0 errors and no loss; 16 bits a counted
+word). Its faults: stuck lane, lock time-out, never
 locking, bad ID, STATUS with bits above 7, LOCKED outside track, track without LOCKED, a flag outside the
 error state, the error state without a flag (each from a chosen STATUS read on); LOCKED lost at every
 unclean offset (the crossings), at a chosen offset (not regained there), for good from a chosen OFFSET
@@ -313,7 +364,10 @@ write on (at the write or at the next CNT_CLEAR); never regained after a loss, o
 eye closed or open to either end, or away from 0; an offset, or the Nth OFFSET write, that reads back wrong;
 a clamp that does not hold 0 or lies outside -32..31; an OFFSET read without sign extension; errors from a
 chosen OFFSET write on (a dirty centre), or for a number of words from it with LOCKED kept (a loop slipping
-after the return to 0); a throwing callback.
+after the return to 0); a lane gone quiet from a chosen OFFSET write on (no sync anywhere, LOCKED gone after
+128 quiet words, STUCK_ERR after STUCK_TIMEOUT, in TRACK or ACQUIRE as rtl/sequencer.sv); a lock lost at a
+chosen CNT_CLEAR and regained relock_words clean words later; events set in IRQ_STATUS at a chosen
+CNT_CLEAR; a throwing callback.
 
 The modes' tests (6 more, 52 in all): QR with a reset touches no MODE (no write, no read, 1,976 words, the
 same as without the modes, no mode line in the text); HR's MODE write and its poll (first read QR, in effect at the poll 8 words
@@ -424,7 +478,43 @@ edge, that is always low (14 tests failed), always up (7), away from 0 (19), `<=
 short_runs_and_single_offsets and even_run_rounds_towards_zero), and the rule before, towards the less
 unclean edge (15).
 
-Last run: `make fw-test` on 2026-12-21 with the centring rule towards 0: `fw tests: 59 passed, 0 failed`
+The exit state, the whole basis, the error state at a count and the settings' limits (5 more, 64 in all;
+err_argument_config is now err_config, status_names names code 14 and takes 15 as "unknown"):
+exit_state_mission_mode (eye -9..4, LOCKED dropped at both edges: GQ_OK with CTRL 0x0D as the last CTRL
+write, IRQ_STATUS 0, irq low, though the bring-up's own events held irq high for 1,860 words, from word 101
+after the lock to the clear at 1,960; IRQ_ENABLE 0xF untouched; afterwards CTRL reads 0x0D, STATUS LOCKED
+without IRQ, the checker out of sync and BIT_COUNT held over 10 words; HR and FR the same; an error, LOCKED
+lost at the clean -5, leaves CTRL = LOOP_EN, IRQ_STATUS 0x9 and irq high); exit_event_in_centre_count (the
+lock lost at the centre's clear, the 18th, and back 24 words later: GQ_ERR_LOCK_LOST with the count clean,
+1,976 words, IRQ_STATUS 0x9 kept, CTRL = LOOP_EN, OFFSET -2; events set at that clear: 0x2 and 0xA
+GQ_ERR_STUCK_LANE, 0x8, 0x1, 0x4 GQ_ERR_LOCK_LOST; at the 17th clear, the count at 0's, and at the 1st,
+GQ_OK with IRQ_STATUS 0; FR's one count the same); late_sync_point_not_clean (+3 of the eye -9..4 a word
+late: 1,008 bits, 0 errors, no loss, not clean, edge_high 3, centre -3, 6 / 5; 63 words late: 16 bits; 0
+words late: 1,024 bits, clean, the plain eye's sweep; HR +5 of -12..9: 504 of 512 bits, run -12..4, centre
+-4; FR: 252 of 256 bits, GQ_ERR_CENTRE_NOT_CLEAN), and clean_needs_sync_and_bits with the late sync as its
+fourth kind (1,008 bits at -2); fallback_reads_the_error_state (the lane quiet from 0's write: the fallback,
+GQ_ERR_STUCK_LANE at its fourth point, -21, 5 points, 624 words, STATUS 0x0B, IRQ_STATUS 0xB, OFFSET 0,
+CTRL = LOOP_EN, where it ended GQ_ERR_NEVER_CLEAN after 38 points; a lock lost at 0 and never regained
+with LOCK_TIMEOUT 300: GQ_ERR_LOCK_LOST at the third point, -23, 416 words, STATUS 0x13, IRQ_STATUS 0xD,
+where it went on to the clean offset 3, 28 points); largest_settings (every setting at its limit on a range
+-2..2, eye -1..1: GQ_OK, lock at the first poll, 65,535 words, 124,846,079 words in all, exact in
+words_total and the fake's sum, 2^28 bits a clean point and 3 x 2^24 errors at an unclean one, the basis's
+bound 1.12e-08 in the text, CTRL 0x0D; on a 64-bit ledger bus the mode never in effect, 4,095 waits of
+65,535 = 268,365,825 words in mode_words and words_total, and no lock, 2^24 words in 257 waits, the last of
+256); err_config (each setting at 0, one past its limit and 0xFFFFFFFF: GQ_ERR_CONFIG, no bus access; the
+limits' values). The good bring-ups (check_good), fr_skips_the_sweep and the HR tests now check CTRL 0x0D
+and IRQ_STATUS 0 at the end, and the margin_basis lines read the bound (2.93e-03 for 1,024 bits, 5.85e-03
+for 512). Shown to bite (copies built with FW_SRC, build/co/bite): CTRL = LOOP_EN at the end (7 tests
+failed), no IRQ_STATUS clear before the centre's count (31: the lock's own event then fails every good
+bring-up), no IRQ_STATUS read after it (1: exit_event_in_centre_count), BIT_COUNT > 0 for the basis, the
+rule before (2: clean_needs_sync_and_bits, late_sync_point_not_clean), BIT_COUNT > basis (45), no error
+state at a count, the fallback before (1: fallback_reads_the_error_state), no upper limit on poll_words (1:
+err_config), the basis of 16 bits a word in every mode (6), every event GQ_ERR_LOCK_LOST (1), the text's
+bound as 1 / bits (3). Not caught, and equal in effect: LOCK_ERR judged before STUCK_ERR at a count (the
+sequencer never sets both).
+
+Last run: `make fw-test` on 2026-12-22 with the exit state, the whole basis, the error state at a count
+and the settings' limits: `fw tests: 64 passed, 0 failed`. Before that on 2026-12-21 with the centring rule towards 0: `fw tests: 59 passed, 0 failed`
 (the runner built with -fsanitize=address,undefined the same, build/co/fw_asan). Before that on 2026-12-21
 with the second-order loop's LOOP_CFG: `fw tests: 58 passed, 0
 failed` (the runner built with -fsanitize=address,undefined the same; the library with -fno-exceptions and
