@@ -513,7 +513,7 @@ private:
     const gq_bus &bus_;
     const gq_config &cfg_;
     gq_report &rep_;
-    uint32_t basis_bits_ = 0;  // the bits a clean count compares at least: sweep_words words of the mode's
+    uint32_t basis_bits_ = 0;  // the bits a clean count compares at least: sweep_words words of the mode's bits
 };
 
 // snprintf-style text into a buffer of size characters, counting the length the whole text needs.
@@ -563,7 +563,7 @@ void gq_default_config(gq_config *cfg) {
 gq_status gq_bringup(const gq_bus *bus, const gq_config *cfg, gq_report *report) {
     if (report == nullptr) return GQ_ERR_ARGUMENT;
     std::memset(report, 0, sizeof *report);
-    gq_status st = GQ_ERR_ARGUMENT;
+    gq_status st = GQ_ERR_ARGUMENT;  // a null bus, configuration or callback
     if (bus == nullptr || cfg == nullptr || bus->read == nullptr || bus->write == nullptr || bus->wait == nullptr)
         st = GQ_ERR_ARGUMENT;
     else if (!config_valid(*cfg))

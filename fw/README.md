@@ -247,6 +247,15 @@ writes nothing; GQ_ERR_ARGUMENT and GQ_ERR_CONFIG touch no register. Before, GQ_
 checker and the counts running) and IRQ_STATUS holding the bring-up's own lock and lock-lost events, with irq
 asserted.
 
+On the logic (bench/bringup on 2026-12-22, seed 1, both ppm; build/co/fwexit_tt on tests/cases/model_params_tt.json
+and build/co/fwexit_slow on the slow parameters of the clean-clone CI run of d3cb5f4): every GQ_OK read back
+CTRL 0x0D, IRQ_STATUS 0 and STATUS 0x46 (TRACK, LOCKED, LOCK_DET; no CHK_SYNC, the checker off; no IRQ),
+where the firmware before read CTRL 0x01, IRQ_STATUS 0x1 (its own lock) and STATUS 0xE6 (irq high;
+build/co/fwexit_base_tt, the bench now failing it). The sweeps, centres and margins were the same as the
+firmware's before (tt: centre -1, 5 / 5 codes at +1000 ppm, 0, 5 / 6 at -1000 ppm; slow: centre 0, 6 / 6 at
+both, as the CI run's), every clean point at exactly its 1,024 bits; lock_time_us grew by 0.032 us (4 words:
+the IRQ_STATUS clear and read), 15.798 to 15.83 and 16.758 to 16.79 at tt, 17.718 to 17.75 at slow.
+
 Words: every wait is counted in words_total (mode_words, the mode's wait, among them; 0 in QR after a reset;
 a word is 8 ns, 125 MHz, in every mode). With n_points sweep points, S = settle_words, W = sweep_words,
 r0 and rc the recovery's polling after the return to 0 and at the centre (0 when LOCKED is there after

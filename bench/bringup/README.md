@@ -27,7 +27,11 @@ and so on; `--jobs N` runs side by side, default 2; `--fw-lib LIB` a built libra
    after the firmware's return (the loop's tracking mode, the second-order loop, which the firmware sets
    after lock and leaves on: a GQ_OK with HOLDOFF off fails the run, and so does a word with ENGAGED and
    RELEASED both set; fw_holdoff_TAG and fw_holdoff_engaged_TAG print HOLDOFF and ENGAGED; each run's figures in
-   bringup.json, runs[].figures, hold `released` too).
+   bringup.json, runs[].figures, hold `released` too), then CTRL, IRQ_STATUS and STATUS read (raw.json's
+   exit_regs): the firmware's exit state (its README, The exit state). A GQ_OK with CTRL other than 0x0D (the
+   mission mode: LOOP_EN, STATS_OFF, CHK_OFF), IRQ_STATUS other than 0 or STATUS's IRQ (bit 7) set fails the
+   run; runs[].figures hold `exit_ctrl` and `exit_irq_status`. So does a clean sweep point with fewer bits
+   than the basis (sweep_words words of the mode's bits: the firmware's rule for a clean point).
 
 lock_time_us is the simulated time from the release of rst_n (the firmware's reset callback) to
 gq_bringup's return with GQ_OK; the printed figure is the worse of the ppm runs. The margins are the
@@ -104,10 +108,11 @@ Seeds 2 and 3 gave GQ_OK at both ppm too (lock_time_us 13.07 both; fw_margin_ui 
 ## What the printout and the JSON say of the firmware's margin and the loop's mode
 
 Each fw_margin_ui line (fw_margin_ui, fw_margin_ui_TAG, and the lower modes' names) is followed by a comment
-line, its label: `# fw_margin_ui: margin_basis 0 errors in 1024 bits a point (an error rate of about 1e-03,
-not 1e-12)` (512 bits, about 2e-03, in HR; the bits are sweep_bits_per_offset, checked against each report's
-margin_basis_bits). A firmware margin counts the offsets that gave no error in one point's bits: a margin
-at an error rate of about 1e-3, not at the specification's 1e-12 (the model's margin_ui is that). The label
+line, its label: `# fw_margin_ui: margin_basis 0 errors in 1024 bits a point (an error rate below 2.93e-03 at
+95 % confidence, not 1e-12)` (512 bits, below 5.85e-03, in HR; the bits are sweep_bits_per_offset, checked
+against each report's margin_basis_bits). A firmware margin counts the offsets that gave no error in one
+point's bits, which bounds the error rate there below -ln(0.05) / bits at 95 % confidence (the rule of
+three: about 3e-3 for 1,024 bits), not the specification's 1e-12 (the model's margin_ui is that). The label
 holds no ' = ', so the readers of `name = number` lines (bench/model.tcl's figure, sweep.py, the tests) pass
 over it; bringup.json has it as `margin_basis` (a text for each measured mode). In bringup.json each sweep
 point (runs[].report.points[]) holds `engaged`, `released` and `freq`, LOOP_CFG's ENGAGED, RELEASED and FREQ
