@@ -72,7 +72,8 @@ that has not returned after --max-words words (default 100,000) fails the run.
   `make docs/plots/bringup_trace.png`: the +1000 ppm trace of that run (plot_trace.py).
 - tests/test_bringup_figures.py (figures on known records, the worse of two ppm in both orders, the UI
   conversion, a firmware error named, missing and garbled params, the ctypes structures against the header
-  compiled in C, the margin's label, the re-run case's record, each point's tracking mode in the JSON) and
+  compiled in C, the margin's label, the re-run case's record, each point's tracking mode in the JSON, the
+  exit state of a GQ_OK and a clean point's bits) and
   tests/test_bringup_run.py (a real run at +1000 ppm with 16 sweep words; a real run with
   LOCK_TIMEOUT 1 that the firmware fails with GQ_ERR_LOCK_TIMEOUT; a run stopped at --max-words 50; the
   re-run after a stuck lane without a reset, `--case rerun_after_stuck`, below).
