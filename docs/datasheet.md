@@ -217,7 +217,8 @@ optionally pulse rst_n). `gq_bringup`:
 5. report the margin each side in codes and in UI (16 codes a UI), the sweep (each point with LOOP_CFG's
    ENGAGED, RELEASED and FREQ after its count: whether the loop's tracking mode acted there, released or not,
    and its frequency path's rate), the margin's basis
-   (`margin_basis = 0 errors in 1024 bits a point`: a margin at an error rate of about 1e-3, not 1e-12),
+   (`margin_basis = 0 errors in 1024 bits a point`: an error rate below -ln(0.05)/1024 = 2.93e-3 at 95 %
+   confidence, not 1e-12),
    and the status by name.
 
 Error codes: GQ_OK 0, GQ_ERR_ARGUMENT 1, GQ_ERR_BAD_ID 2, GQ_ERR_BAD_STATUS 3, GQ_ERR_STUCK_LANE 4,
@@ -251,8 +252,8 @@ time-domain lane model of the corner's parameters, seed 1, PRBS7, noise on):
 | slow | 17.72 us | 17.72 us | 6 / 6 (0.375 UI; both ppm 6 / 6) | 0 / 0 | build/signoff/giquart/spec/model/slow |
 | fast | 17.72 us | 17.72 us | 6 / 6 (0.375 UI; both ppm 6 / 6) | 0 / 0 | build/signoff/giquart/spec/model/fast |
 
-The firmware's margin is 0 errors in 1,024 bits at each offset of its sweep: a margin at an error rate of
-about 1e-3, not at 1e-12 (fw/README.md). These rows are the model benches of the clean-clone CI run of d3cb5f4
+The firmware's margin is 0 errors in 1,024 bits at each offset of its sweep: an error rate below about 2.93e-3
+at 95 % confidence (-ln(0.05)/1024), not 1e-12 (fw/README.md). These rows are the model benches of the clean-clone CI run of d3cb5f4
 (2026-12-22; folders of that clone), with the second-order tracking mode and the firmware's rounding of an even
 clean run towards 0 (docs/failures/fw-centre-even-run.md). In that of bf05f69 (2026-12-21) the times were the
 same and slow gave 6 / 5 codes (0.3125 UI) at -1000 ppm (clean -6..5, centred on 0). In the clean-clone CI run
