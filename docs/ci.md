@@ -38,8 +38,11 @@ In signoff/giquart.toml:
 - `clkbuf_pullup_length.patch`: clk_buf's output pull-up ten times too long; row supply_sensitivity, 1.591
   ps/mV at slow against 0.534 clean.
 - `c2c_ck_pullup_length.patch`: cml2cmos's CK pull-up w=0.42 for w=2, in its schematic and the rotator's
-  layout alike, so that they still match; CK late against CKB; row tracking_ber, -1.721 at slow and -3.961 at
-  tt, where the firmware's centring cannot take up the skew.
+  layout alike, so that they still match; CK late against CKB. Aimed at the project's row ck_ckb_skew on the
+  rotator row (at most 31.25 ps at slow): 149.556 ps in `signoff run signoff/giquart.toml --only faults` on
+  db122f2 (2026-12-22), against 9.38 clean. In the run of d3cb5f4 it was aimed at the model bench's
+  tracking_ber, which caught it too: -1.721 at slow and -3.961 at tt, where the firmware's centring cannot
+  take up the skew, at the cost of three model benches (3,184 CPU s).
 - `logic_step_threshold.patch`: the loop steps when a count leads by three or more; row logic_bench, 8
   failed checks with the second-order loop.
 
