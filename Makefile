@@ -265,3 +265,4 @@ clean:
 include fw/fw.mk
 include flow/flow.mk
 include bench/bringup/bringup.mk
+include bench/interfaces/interfaces.mk

@@ -27,6 +27,10 @@
 # runs step 3 alone on that file's codes, for hand runs of the deck's cost: no model, no logic, no margin.
 # GIQUART_TX_CM (volts, 0.8 to 1.6) sets the far-end transmitter's common mode for the input common-mode runs
 # (make lane-cm); the bench's own is 1.2 V.
+# GIQUART_TX_VPPD (Vppd into a matched load, 0.01 to 2) sets the far-end transmitter's swing for the input
+# sensitivity run (make lane-sens, docs/interfaces.md); the bench's own is 1.45 Vppd. The model bench's front end
+# runs at 1.45 Vppd, so another swing needs GIQUART_PARAMS, a params file made at that swing (its tx_vppd_v
+# equal to it: bench/interfaces/clk_table.py --vppd), or GIQUART_CODES (the deck alone).
 # GIQUART_MODE (qr, the bench's own; hr or fr: make lane-hr, lane-fr) runs the lane at a lower data rate
 # (model/modes.py): the transmitter at the mode's UI (1 ns at 1 Gb/s, 2 ns at 500 Mb/s; the same 30 ps edges,
 # PRBS7) for the mode's bit count (lane_mode), the logic locking in that mode (lock_codes.py --mode) or a code
@@ -189,7 +193,7 @@ proc lane_mode {name} {
 proc lane_config {} {
     # A knob set in the environment changes this bench: say so, with its value, in the report (CI unsets
     # every GIQUART_ variable before signoff runs the benches).
-    foreach name {GIQUART_SIM GIQUART_BITS GIQUART_CODES GIQUART_TX_CM GIQUART_MODE GIQUART_PARAMS} {
+    foreach name {GIQUART_SIM GIQUART_BITS GIQUART_CODES GIQUART_TX_CM GIQUART_TX_VPPD GIQUART_MODE GIQUART_PARAMS} {
         if {[info exists ::env($name)]} {
             puts "# knob $name = '$::env($name)' is set: not the bench's own settings, so not a sign-off figure"
             puts stderr "lane: $name = '$::env($name)' is set (not the bench's own settings)"
@@ -216,6 +220,27 @@ proc lane_config {} {
         lane_fail "GIQUART_TX_CM = $cm needs GIQUART_CODES (the deck alone): the model's front end runs at 1.2 V"
     }
     dict set c tx_cm $cm
+    set vppd [lane_env GIQUART_TX_VPPD 1.45]
+    if {![string is double -strict $vppd] || $vppd < 0.01 || $vppd > 2.0} {
+        lane_fail "GIQUART_TX_VPPD = '$vppd': not a swing from 0.01 to 2 Vppd"
+    }
+    if {$vppd != 1.45} {
+        if {[dict get $c codes] eq "" && [dict get $c params_file] eq ""} {
+            lane_fail "GIQUART_TX_VPPD = $vppd needs GIQUART_PARAMS (a params file made at that swing) or GIQUART_CODES: the model bench's front end runs at 1.45 Vppd"
+        }
+        if {[dict get $c codes] eq ""} {
+            set pf [dict get $c params_file]
+            if {[catch {open $pf} handle]} {
+                lane_fail "GIQUART_PARAMS = $pf: $handle"
+            }
+            set text [read $handle]
+            close $handle
+            if {![regexp {"tx_vppd_v":\s*([-+0-9.eE]+)} $text -> made] || abs($made - $vppd) > 1e-9} {
+                lane_fail "GIQUART_TX_VPPD = $vppd: the params file $pf was not made at that swing (its tx_vppd_v: [expr {[info exists made] ? $made : {none}}])"
+            }
+        }
+    }
+    dict set c tx_vppd $vppd
     dict with c {
         set tstop [expr {$t0 + $bits * $ui}]
         set w2 [expr {$tstop - 4e-9}]
@@ -316,7 +341,7 @@ proc lane_logic {c params} {
 proc lane_sources {c {held ""}} {
     dict with c {
         lane_exec [file join $dir tx.log] $python bench/tx.py --bits $bits --seed $seed --ui $ui --t0 $t0 \
-            --cm $tx_cm [file join $dir tx.sp]
+            --cm $tx_cm --vppd $tx_vppd [file join $dir tx.sp]
         set how {}
         if {$mode ne "qr"} {
             set how [list --mode $mode]

@@ -8,6 +8,7 @@ import shutil
 import subprocess
 
 import pytest
+from pathlib import Path
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
@@ -103,6 +104,33 @@ def test_transmitter_common_mode_needs_the_deck_alone(tmp_path):
     # the model's front end runs at 1.2 V, so another common mode is for the deck alone (a code file)
     out = run_driver(tmp_path, GIQUART_TX_CM="1.0")
     assert out.returncode == 1 and "needs GIQUART_CODES" in out.stderr
+
+
+@pytest.mark.parametrize("vppd", ["2.5", "0.005", "big"])
+def test_transmitter_swing_out_of_range_fails(tmp_path, vppd):
+    out = run_driver(tmp_path, GIQUART_TX_VPPD=vppd, GIQUART_CODES=str(tmp_path / "none.txt"))
+    assert out.returncode == 1 and "not a swing from 0.01 to 2 Vppd" in out.stderr
+    assert f"# knob GIQUART_TX_VPPD = '{vppd}' is set" in out.stdout
+
+
+def test_transmitter_swing_needs_params_made_at_it(tmp_path):
+    # the model bench's front end runs at 1.45 Vppd: another swing needs a params file made at it
+    out = run_driver(tmp_path, GIQUART_TX_VPPD="0.3")
+    assert out.returncode == 1 and "needs GIQUART_PARAMS" in out.stderr
+    made = tmp_path / "p.json"
+    made.write_text('{"values": {"tx_vppd_v": 1.45}}')
+    out = run_driver(tmp_path, GIQUART_TX_VPPD="0.3", GIQUART_PARAMS=str(made))
+    assert out.returncode == 1 and "not made at that swing (its tx_vppd_v: 1.45)" in out.stderr
+    made.write_text('{"values": {"tx_vppd_v": 0.25}}')
+    out = run_driver(tmp_path, GIQUART_TX_VPPD="0.3", GIQUART_PARAMS=str(made))
+    assert out.returncode == 1 and "its tx_vppd_v: 0.25" in out.stderr
+    out = run_driver(tmp_path, GIQUART_TX_VPPD="0.3", GIQUART_PARAMS=str(tmp_path / "absent.json"))
+    assert out.returncode == 1 and "GIQUART_PARAMS" in out.stderr
+
+
+def test_transmitter_swing_is_passed_to_the_transmitter():
+    text = Path(ROOT, "bench", "lane.tcl").read_text()
+    assert "--cm $tx_cm --vppd $tx_vppd" in text
 
 
 @pytest.mark.parametrize("text,last", [("a\nb\n\n", "b"), ("", "no output")])

@@ -11,7 +11,9 @@ The bits, from t0 = 2 ns, 500 ps each: HOLD zeros (bit 0 is held from 0 to t0 as
 response: the transmitter goes from -1 to +1 once at the start of bit HOLD), then PRBS7 from seed 0x7F
 (PRBS bits, the pattern against which the front-end model is compared).
 
-Command line: python bench/model/frontend_tx.py OUT.sp  (prints the timing as 'name = number' lines)
+Command line: python bench/model/frontend_tx.py OUT.sp [--vppd V]  (prints the timing and the swing as
+'name = number' lines). --vppd (Vppd into a matched load, 0.01 to 2) is for the sensitivity runs of
+bench/interfaces/clk_table.py; the model bench runs the default, VPPD (1.45).
 """
 import os
 import sys
@@ -34,14 +36,16 @@ def bits():
     return [0] * HOLD + [1] * STEP + prbs7(PRBS, 0x7F)
 
 
-def text():
+def text(vppd=VPPD):
+    if not 0.01 <= vppd <= 2.0:
+        raise ValueError(f"the swing is 0.01 to 2 Vppd, not {vppd}")
     b = bits()
-    half = VPPD / 2
+    half = vppd / 2
     p = pwl_points(b, UI, EDGE, T0, CM + half, CM - half)
     n = pwl_points(b, UI, EDGE, T0, CM - half, CM + half)
     body = lambda pts: "\n".join(f"+ {t:.9e} {v:.6f}" for t, v in pts)
     return (
-        "* tx_frontend: written by bench/model/frontend_tx.py (generated; a bench part, not IP)\n"
+        f"* tx_frontend: written by bench/model/frontend_tx.py (generated; a bench part, not IP), {vppd:g} Vppd\n"
         f"* bits from t0 = {T0:g} s, {UI:g} s each: {HOLD} zeros, {STEP} ones (the step at "
         f"{T0 + HOLD * UI:.4g} s), PRBS7 from seed 0x7F ({PRBS} bits from {T0 + (HOLD + STEP) * UI:.4g} s)\n"
         ".subckt tx_frontend TXP TXN VSW\n"
@@ -56,12 +60,23 @@ def text():
 
 
 def main(argv):
-    if len(argv) != 1:
-        print(__doc__.strip().splitlines()[-1], file=sys.stderr)
+    vppd = VPPD
+    if len(argv) == 3 and argv[1] == "--vppd":
+        try:
+            vppd = float(argv[2])
+            body = text(vppd)
+        except ValueError as e:
+            print(f"frontend_tx: --vppd: {e}", file=sys.stderr)
+            return 2
+        argv = argv[:1]
+    elif len(argv) == 1:
+        body = text()
+    else:
+        print("usage: python bench/model/frontend_tx.py OUT.sp [--vppd V]", file=sys.stderr)
         return 2
     with open(argv[0], "w") as f:
-        f.write(text())
-    print(f"ui = {UI}\nt0 = {T0}\nhold_bits = {HOLD}\nstep_bits = {STEP}\nprbs_bits = {PRBS}\n"
+        f.write(body)
+    print(f"vppd = {vppd}\nui = {UI}\nt0 = {T0}\nhold_bits = {HOLD}\nstep_bits = {STEP}\nprbs_bits = {PRBS}\n"
           f"t_step = {T0 + HOLD * UI}\nt_prbs = {T0 + (HOLD + STEP) * UI}\nt_end = {T0 + len(bits()) * UI}")
     return 0
 
