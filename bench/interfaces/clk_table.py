@@ -18,7 +18,9 @@ and the model run's other block runs (DIR/runs: links), into DIR/params.json:
                    that pair's differential clock; the rising crossing of PHk - PH(k+4) is where it was);
 - --none           the table deck on the bench's own phases (a check that this script reproduces the run);
 - --vppd V         the front-end deck (bench/model/frontend.sp) with its transmitter at V Vppd into a matched
-                   load (bench/model/frontend_tx.py --vppd), the params' tx_vppd_v V.
+                   load (bench/model/frontend_tx.py --vppd), its DC sweep moved by 1.45 - V so that the pads
+                   cover the same range as at the default swing, the params' tx_vppd_v V (the droop run, whose
+                   die current includes the front end's, is the model run's).
 The moved phases are bench/parts/phases_fn.sp's waveforms with those changes (phases_part below; with no
 change its sources are that part's, line for line). Prints the table's measurement (rot_table.py) or the
 front end's parameters, then params_file = DIR/params.json. A missing input, a failed run or a figure that
@@ -173,7 +175,8 @@ def main(argv=None):
     a = ap.parse_args(argv)
     try:
         return run(a)
-    except (InputError, OSError) as e:
+    except (InputError, OSError, ValueError) as e:
+        # ValueError: build_params' FitError and the params' ParamsError among them
         print(f"clk_table: {e}", file=sys.stderr)
         return 1
 
@@ -235,7 +238,17 @@ def run(a):
         vppd = float(a.vppd)
         if not 0.01 <= vppd <= 2.0:
             raise InputError(f"--vppd is 0.01 to 2 V, not {vppd}")
-        write_run(folder, FE_DECK, header, netlist)
+        # the DC sweep of VSW (rx_inbuf's static curve) is set for the default swing, the transmitter's first
+        # bit (a 0) at -VPPD/2 a side: move it by the difference, so that the pads cover the same range
+        import frontend_tx
+        shift = frontend_tx.VPPD - vppd
+
+        def edit(body):
+            sweep = "dc vsw -0.4 3.3 0.02"
+            if body.count(sweep) != 1:
+                raise InputError(f"{FE_DECK}: expected one '{sweep}'")
+            return body.replace(sweep, f"dc vsw {-0.4 - shift:.4f} {3.3 - shift:.4f} 0.02")
+        write_run(folder, FE_DECK, header, netlist, edit)
         python([str(ROOT / "bench/model/frontend_tx.py"), str(folder / "tx_frontend.sp"), "--vppd", str(vppd)],
                folder / "tx.log")
         secs = run_ngspice(folder, spice)
