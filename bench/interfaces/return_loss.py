@@ -16,7 +16,7 @@ and supply as signoff's run decks give them (the corners of `signoff help spec`)
     Zc = V_cm / (I_p + I_n)   (both pads in parallel)
     SDD11 = (Zd - 100) / (Zd + 100),  SCC11 = (Zc - 25) / (Zc + 25)   (a 50 ohm port on each pad)
     return loss = -20 log10 |S11| dB (larger is better)
-Prints per corner rl_dd_1g_db and rl_cc_1g_db (at 1 GHz, interpolated on the grid), rl_dd_min_db and
+Prints per corner rl_dd_1g_db and rl_cc_1g_db (at 1 GHz, interpolated on the grid; _3g_ at 3 GHz), rl_dd_min_db and
 rl_cc_min_db (the worst up to 3 GHz) with the frequency of each (..._at_ghz), zd_dc_ohm, zc_dc_ohm; writes
 DIR/CORNER/rl.txt (frequency, rl_dd, rl_cc) and with --plot a small PNG of both at every corner. The figures
 are the project's own; no standard is claimed. A missing kit or file, a failed run or a garbled table exits 1.
@@ -162,6 +162,7 @@ def figures(f, rl, name):
     sel = f <= F_MAX * 1.0001
     i = int(np.argmin(rl[sel]))
     return {f"rl_{name}_1g_db": float(np.interp(np.log10(1e9), np.log10(f), rl)),
+            f"rl_{name}_3g_db": float(np.interp(np.log10(F_MAX), np.log10(f), rl)),
             f"rl_{name}_min_db": float(rl[sel][i]), f"rl_{name}_min_at_ghz": float(f[sel][i] / 1e9)}
 
 

@@ -127,3 +127,122 @@ Retiming in two ranks: E0 D0 E1 D1 on RCKB (1500), then on RCK (2500); E2 D2 E3 
 word then moves on RCK; a second RCK rank holds the previous word; the divide-by-2 runs on RCKB and its output,
 buffered, is CLK250, which loads both words into the 16 output flops. D0..D3 of the outputs are the older
 word's D0..D3 and D4..D7 the newer's; E likewise. So D0..D7 and E0..E7 are in time order.
+
+## What giquart needs from its surroundings (by simulation)
+What the clock inputs, the far-end transmitter and the board see of giquart, and what they must give it, from
+the project's own benches and model. Each figure names its run folder (under build/, not kept) and date, and
+whether it is the model's, a schematic's or the extracted layout's. The targets that make them again are in
+bench/interfaces/interfaces.mk (`make clk-jitter clk-skew clk-duty ph-load sens-scaled sens-frontend lane-sens
+return-loss`; not in CI). The requirements hold the model's margin in the loop that ships at or above the
+stretch row margin_1e12's 0.3 UI at slow; no figure claims compliance with any standard.
+
+The model's figures. The margin is margin_1e12's: the model bench's estimate (bench/model/estimate.py) in the
+tracking mode that the firmware sets after lock (LOOP_CFG.HOLDOFF = 1, the second-order loop, the loop that
+ships), tracking +1000 and -1000 ppm for 4,000 words after 600 of settling on the time-domain lane model
+(noise, random jitter and droop on, seed 1), each data sampler's positions averaged over the statistical eye;
+the smaller side at 1e-12, the worst data sampler and the worse ppm. bench/interfaces/ship_margin.py runs that
+estimate alone (that loop, both ppm, the data offsets 0 / 0 at which the firmware centred in the run the
+parameters came from), and prints the lane's log10 BER in that loop beside it (the worse ppm, floored at -30 as
+the model bench prints it). The starting point is the parameters of the model bench at slow in the clean-clone
+CI run of d3cb5f4 (2026-12-22; extracted rotator and sampler, the other blocks their schematics), copied into
+build/iface/ci_slow: on them ship_margin.py gives margin_ui 0.306 (153.0 ps at +1000 ppm, 161.6 at -1000),
+log10 BER below -30, as that run's margin_ui (build/iface/ci_slow, 2026-12-22). Where a change needs a block run
+again (the rotator table on moved phases, the front end at another swing), bench/interfaces/clk_table.py does
+that one run on that run's header and netlist (its cells.spice: the extraction as signoff served it) and builds
+the parameters from it and that run's other block runs (bench/model/build_params.py). Done with no change it
+gave the run's rotator table and every parameter exactly (INL 2.170 degrees, DNL 1.573, 107 s of analysis;
+build/iface/tab_none, 2026-12-22). The tree's rotator and sampler layouts, decks and model are those of d3cb5f4
+(no change in layout/, rx/, bench/model/, bench/parts/ or model/ since). The firmware's centred offsets were
+kept at that run's 0 / 0 for every point; the firmware might centre one code away on a moved table, which the
+margin alone does not include.
+
+### The clock inputs PH0..PH7
+The benches' phases (bench/parts/phases_fn.sp and phases.sp): 500 MHz, 45 degrees apart, trapezoids between
+VDD and VDD - 0.4 V with linear 150 ps edges 0 to 100 % (120 ps 10 to 90 %, 2.67 mV/ps), each through 50 ohm.
+
+Load. Each PH net reaches the same pin of the four rotators (rx/giquart_afe.sp, Xrot0..Xrot3) and giquart_afe's
+estimated 300 um of wire on it (Cwph*, 45 fF). In the extracted rotator each PH pin is the gate of two
+sky130_fd_pr__nfet_01v8, w = 3, l = 0.15 um (one in each of two branches of its cml_sel4), so eight gates a
+net; the extraction puts 7.86 to 8.40 fF of wire capacitance on the pin (to VSS, VDD and the other phases).
+The pin's whole capacitance, from an .ac at 500 MHz of one extracted rotator at code 0 (69.4 uA into IB, each
+pin at a CML level and its complement at the other, 1 mV on the pin measured, every other pin held;
+bench/interfaces/ph_load.py, slow, build/iface/ph_load, 2026-12-22, extracted): 12.12 to 13.34 fF, mean 12.62
+(PH0, its pair selected: 12.67 high / 13.34 low; PH2, its pair not selected: 12.37 / 12.12; PH1, PH3 as PH0,
+PH2). Each PH net's load is then about 4 x 12.6 + 45 = 95.5 fF (98.4 fF at the largest pin figure). Behind the
+benches' 50 ohm that is a 4.8 ps time constant on a 150 ps edge. (The rotator table deck and the rotator row
+deck put 60 fF on each net for the other three rotators and the wire; by these figures they are 83 fF.)
+
+Random jitter of the sampling instants (the model's rj_rms_s, Gaussian on each instant; 2 ps rms the model's
+own assumption), model at slow on the CI run's parameters (build/iface/jitter, 2026-12-22):
+
+| rj (ps rms) | margin_ui | margin_ps | log10 BER |
+|---|---|---|---|
+JITTER_ROWS
+
+Static skew of one phase (PH2 alone delayed, both of its edges; PH6 where it was), the rotator table deck
+(bench/model/rot_table.sp, extracted rotator) at slow with the moved phase, then the model
+(build/iface/tab_delay_PH2_D, 2026-12-22; INL and DNL of CK, the rotator table's measurement):
+
+| PH2 delay (ps) | INL (deg) | DNL (deg) | CKB INL (deg) | CK-CKB skew (ps) | margin_ui | log10 BER |
+|---|---|---|---|---|---|---|
+SKEW_ROWS
+
+Duty-cycle error of one complementary pair (PH0 high for half a period plus D and low for half a period less D,
+PH4 its exact complement: PH4 rises D later than half a period after PH0; the rising crossing of PH0 - PH4,
+the table's reference, where it was), likewise (build/iface/tab_duty_PH0_D, 2026-12-22):
+
+| PH0/PH4 error (ps) | INL (deg) | DNL (deg) | CKB INL (deg) | CK-CKB skew (ps) | margin_ui | log10 BER |
+|---|---|---|---|---|---|---|
+DUTY_ROWS
+
+CLOCK_SUMMARY
+
+### Input sensitivity
+The model takes the transmitter's swing as tx_vppd_v (1.45 Vppd into a matched load, bench/tx.py), through the
+front-end run's pulse response at the pads (bench/model/frontend.sp with bench/model/frontend_tx.py's
+transmitter): the pads' pulse (pulse_in_v) is the channel's and the termination's, linear, and rx_inbuf's
+limiting is in its static curve (buf_in_v, buf_out_v) and its fitted output pole and delay (buf_tau_s,
+buf_delay_s). Scaling the pads' pulse to a lower swing keeps the pole and delay of the 1.45 Vppd run; the
+front-end run at the lower swing (bench/model/frontend_tx.py --vppd, the deck's DC sweep moved so that the pads
+cover the same range) is the honest figure. At 40 mVppd it gave the scaled pulse within 0.05 mV (peak 17.99
+mV), the static curve unchanged, but the pole at 48 ps and the delay at +8.3 ps against 62 ps and -5.8 ps at
+1.45 Vppd (rx_inbuf small-signal, not slewing): so the front-end block run must be done again at the swing,
+and it gives a little more than the scaled pulse.
+
+Model at slow, the loop that ships (margin_ui and log10 BER as above):
+
+| swing (Vppd) | pads' pulse scaled: margin_ui | log10 BER | front end run at the swing: margin_ui | log10 BER |
+|---|---|---|---|---|
+SENS_ROWS
+
+(scaled: build/iface/sens_scaled, on the CI run's parameters; run: build/iface/fe_V, 2026-12-22.) The smallest
+swing at which the model's estimate stays below 1e-12 at slow in the loop that ships: 35 mVppd far-end into the
+bench channel (log10 BER -15.15, margin 0.034 UI, with the front end run there); at 30 mVppd it is -8.83 (the
+eye closed at 1e-12), so the limit lies between them (about 32.5 mVppd, log10 BER interpolated linearly).
+margin_1e12's 0.3 UI itself holds only to about 0.3 Vppd (scaled pulse: 0.300 at 0.3, 0.294 at 0.4, 0.279 at
+0.2 Vppd; the margin at 1.45 Vppd is 0.306).
+
+LANE_SENS
+
+The lane's swing knob: GIQUART_TX_VPPD (bench/lane.tcl; Vppd into a matched load, 0.01 to 2; the bench's own
+1.45 Vppd when unset; CI unsets every GIQUART_ variable). The model bench's front end runs at 1.45 Vppd, so
+another swing needs GIQUART_PARAMS (a params file whose tx_vppd_v is that swing, from make sens-frontend) or
+GIQUART_CODES; make lane-sens runs it.
+
+### Return loss
+The pads' differential (SDD11, 100 ohm) and common-mode (SCC11, 25 ohm) return loss, from two .ac sweeps
+(10 MHz to 3 GHz, 20 points a decade) of the receiving end: the bench channel's 200 fF of pad and ESD on each
+pad (bench/parts/channel.sp, Cpop and Cpon), rx_term with its VTT divider and 3.6 pF of MIM, rx_inbuf with its
+bias and loads (the eight sampler inputs, clocks low), every cell its schematic, the pads at the transmitter's
+1.2 V common mode (bench/interfaces/return_loss.py; plain ngspice decks with each corner's kit models,
+temperature and supply as signoff's headers give them; build/iface/rl/CORNER, 2026-12-22, schematic):
+
+| corner | SDD11 at 1 GHz | worst SDD11 to 3 GHz | SCC11 at 1 GHz | SCC11 at 3 GHz | worst SCC11 to 3 GHz | Zd at 10 MHz |
+|---|---|---|---|---|---|---|
+RL_ROWS
+
+The differential return loss is set by the untrimmed termination at low frequency (127.0 ohm at slow, 82.4 ohm
+at fast: 15 to 20 dB) and by the pads' and rx_inbuf's capacitance toward 3 GHz, where every corner is at its
+worst. The common mode is open at low frequency by design (VTT held by the 40 kohm divider, so the
+transmitter sets the pads' common mode): about 0 dB at 10 MHz, the 3.6 pF on VTT taking it to 2.5 to 4.5 dB
+at 1 GHz and 7.1 to 9.4 dB at 3 GHz. Plot: docs/plots/return_loss.png (make return-loss).
