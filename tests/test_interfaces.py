@@ -252,7 +252,7 @@ def test_rotator_pins_known_answers():
 
 def test_rotator_pins_fail_on_a_pin_with_no_gate_or_a_wrong_port_order():
     with pytest.raises(pl.LoadError, match="drives no gate"):
-        pl.rotator_pins(ROT.replace("X9 a PH7 b", "X9 a PHx b"))
+        pl.rotator_pins(ROT.replace("X10 a PH7 b", "X10 a PHx b"))
     with pytest.raises(pl.LoadError, match="first ports"):
         pl.rotator_pins(ROT.replace("PH0 PH1 PH2 PH3", "PH1 PH0 PH2 PH3", 1))
     with pytest.raises(pl.LoadError, match="no .subckt rotator"):

@@ -222,7 +222,16 @@ eye closed at 1e-12), so the limit lies between them (about 32.5 mVppd, log10 BE
 margin_1e12's 0.3 UI itself holds only to about 0.3 Vppd (scaled pulse: 0.300 at 0.3, 0.294 at 0.4, 0.279 at
 0.2 Vppd; the margin at 1.45 Vppd is 0.306).
 
-LANE_SENS
+The transistor lane at 35 mVppd at slow (`signoff sim signoff/giquart.toml lane --corner slow --out
+build/co/lane_sens -j 1` with GIQUART_TX_VPPD=0.035 and GIQUART_PARAMS=build/iface/fe_0.035/params.json, the
+front end's parameters at that swing: the logic locked on the model at that swing, code 60, offset 0; the
+extracted rotator and sampler, the other blocks their schematics; 2026-12-22): 0 bit errors in 264 bits
+compared, eye width at the sampler inputs 0.947 UI at 0 V and 0.556 UI at the samplers' +-20 mV (0.954 and 0.944
+UI at 1.45 Vppd in the clean-clone CI run of d3cb5f4's lane at slow), model_margin_ui 0.440 against
+transistor_margin_ui 0.423 (margin_error_pct 3.9 %; bench/model/margin.py's margin of the lane's own window,
+not margin_1e12), 7.07 pJ/bit, 696 CPU s of ngspice (2.32 CPU s a bit). The lane's samplers have no mismatch
+(the model's eight mismatch samples give offsets of -15.9 to +11.7 mV at the sampler inputs), so its eye at
++-20 mV is the nearer figure for a sampler with an offset.
 
 The lane's swing knob: GIQUART_TX_VPPD (bench/lane.tcl; Vppd into a matched load, 0.01 to 2; the bench's own
 1.45 Vppd when unset; CI unsets every GIQUART_ variable). The model bench's front end runs at 1.45 Vppd, so
