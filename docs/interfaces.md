@@ -177,7 +177,12 @@ own assumption), model at slow on the CI run's parameters (build/iface/jitter, 2
 
 | rj (ps rms) | margin_ui | margin_ps | log10 BER |
 |---|---|---|---|
-JITTER_ROWS
+| 2 | 0.306 | 153 | < -30 |
+| 2.5 | 0.303 | 151.5 | < -30 |
+| 3 | 0.2975 | 148.7 | < -30 |
+| 4 | 0.2905 | 145.3 | < -30 |
+| 5 | 0.2816 | 140.8 | < -30 |
+| 6 | 0.2661 | 133 | < -30 |
 
 Static skew of one phase (PH2 alone delayed, both of its edges; PH6 where it was), the rotator table deck
 (bench/model/rot_table.sp, extracted rotator) at slow with the moved phase, then the model
@@ -185,7 +190,11 @@ Static skew of one phase (PH2 alone delayed, both of its edges; PH6 where it was
 
 | PH2 delay (ps) | INL (deg) | DNL (deg) | CKB INL (deg) | CK-CKB skew (ps) | margin_ui | log10 BER |
 |---|---|---|---|---|---|---|
-SKEW_ROWS
+| 0 | 2.170 | 1.573 | 1.500 | 7.57 | 0.306 | < -30 |
+| 5 | 2.284 | 1.584 | 1.612 | 8.70 | 0.3015 | < -30 |
+| 10 | 2.396 | 1.601 | 1.723 | 9.63 | 0.3015 | < -30 |
+| 20 | 2.619 | 1.678 | 1.988 | 11.54 | 0.3016 | < -30 |
+| 40 | 3.143 | 1.834 | 3.228 | 15.91 | 0.3000 | < -30 |
 
 Duty-cycle error of one complementary pair (PH0 high for half a period plus D and low for half a period less D,
 PH4 its exact complement: PH4 rises D later than half a period after PH0; the rising crossing of PH0 - PH4,
@@ -193,9 +202,30 @@ the table's reference, where it was), likewise (build/iface/tab_duty_PH0_D, 2026
 
 | PH0/PH4 error (ps) | INL (deg) | DNL (deg) | CKB INL (deg) | CK-CKB skew (ps) | margin_ui | log10 BER |
 |---|---|---|---|---|---|---|
-DUTY_ROWS
+| 0 | 2.170 | 1.573 | 1.500 | 7.57 | 0.306 | < -30 |
+| 5 | 2.331 | 1.631 | 1.638 | 8.91 | 0.3059 | < -30 |
+| 10 | 2.490 | 1.697 | 1.812 | 9.95 | 0.3065 | < -30 |
+| 15 | 2.649 | 1.772 | 1.988 | 10.99 | 0.3053 | < -30 |
+| 20 | 2.810 | 1.851 | 2.303 | 12.37 | 0.2982 | < -30 |
 
-CLOCK_SUMMARY
+What the clock inputs must give, each alone with the others as the benches have them (model at slow, the
+extracted rotator's table, the loop that ships, margin_1e12 at least 0.3 UI):
+- Random jitter at the sampling instants: at most 2.5 ps rms (margin 0.3030 UI; 0.2975 at 3 ps, so the limit
+  lies near 2.75 ps). The model's figure is the whole jitter at the sampler's instant, the rotator's,
+  converter's and clock buffers' own included; ngspice runs no transient noise, so their share is not
+  simulated (the model's own 2 ps is an assumption, bench/model/build_params.py). What PH0..PH7 may add is
+  what that share leaves of 2.5 ps rms: with the blocks' own taken as the model's 2 ps and the two
+  uncorrelated, about 1.5 ps rms (an estimate, not a simulation).
+- Static skew of one phase: PH2 delayed by 40 ps still keeps the margin at 0.3000 UI (150.0 ps; 0.3015 to 0.3016
+  from 5 to 20 ps, against 0.306 with none), with the rotator's INL at 3.14 degrees and CK-CKB skew at 15.9 ps:
+  one phase may be up to 40 ps off its place (20 ps with 0.0016 UI to spare); beyond 40 ps not swept.
+- Duty-cycle error of one complementary pair: at most 15 ps (0.3053 UI; 20 ps gives 0.2982, under the row).
+  At 40 ps the parameters could not be built: bench/model/build_params.py's check of the supply deck's clock
+  path (the CI run's, on the bench's own phases) against the moved table's fails by more than its 5 ps
+  (144.1 against 154.0 ps, build/iface/tab_duty_PH0_40), as it should when runs on different phases are mixed.
+- Load and edges: each PH net carries about 95.5 fF (four rotator pins and the wire estimate, above), and the
+  figures above are for the benches' 150 ps (0 to 100 %) edges of 0.4 V through 50 ohm. No edge rate other
+  than that was simulated.
 
 ### Input sensitivity
 The model takes the transmitter's swing as tx_vppd_v (1.45 Vppd into a matched load, bench/tx.py), through the
@@ -213,14 +243,27 @@ Model at slow, the loop that ships (margin_ui and log10 BER as above):
 
 | swing (Vppd) | pads' pulse scaled: margin_ui | log10 BER | front end run at the swing: margin_ui | log10 BER |
 |---|---|---|---|---|
-SENS_ROWS
+| 1.45 | 0.306 | < -30 | - | - |
+| 1.0 | 0.3078 | < -30 | - | - |
+| 0.7 | 0.309 | < -30 | - | - |
+| 0.4 | 0.2938 | < -30 | - | - |
+| 0.3 | 0.3000 | < -30 | - | - |
+| 0.2 | 0.2793 | < -30 | - | - |
+| 0.15 | 0.2779 | < -30 | - | - |
+| 0.1 | 0.2497 | < -30 | - | - |
+| 0.05 | 0.157 | < -30 | - | - |
+| 0.04 | 0.08845 | -22.61 | 0.1043 | -24.61 |
+| 0.035 | 0.01767 | -13.9 | 0.03409 | -15.15 |
+| 0.03 | 0 | -8.13 | 0 | -8.829 |
+| 0.02 | 0 | -1.602 | 0 | -1.674 |
 
 (scaled: build/iface/sens_scaled, on the CI run's parameters; run: build/iface/fe_V, 2026-12-22.) The smallest
 swing at which the model's estimate stays below 1e-12 at slow in the loop that ships: 35 mVppd far-end into the
 bench channel (log10 BER -15.15, margin 0.034 UI, with the front end run there); at 30 mVppd it is -8.83 (the
 eye closed at 1e-12), so the limit lies between them (about 32.5 mVppd, log10 BER interpolated linearly).
-margin_1e12's 0.3 UI itself holds only to about 0.3 Vppd (scaled pulse: 0.300 at 0.3, 0.294 at 0.4, 0.279 at
-0.2 Vppd; the margin at 1.45 Vppd is 0.306).
+margin_1e12's own 0.3 UI is a different matter: with the pads' pulse scaled it is 0.308 at 1.0 Vppd and 0.309
+at 0.7, but 0.294 at 0.4 Vppd, 0.300 at 0.3 and 0.279 at 0.2 (0.306 at 1.45 Vppd), so that row holds down to
+0.7 Vppd and not at every swing below it (not bisected further).
 
 The transistor lane at 35 mVppd at slow (`signoff sim signoff/giquart.toml lane --corner slow --out
 build/co/lane_sens -j 1` with GIQUART_TX_VPPD=0.035 and GIQUART_PARAMS=build/iface/fe_0.035/params.json, the
@@ -248,10 +291,12 @@ temperature and supply as signoff's headers give them; build/iface/rl/CORNER, 20
 
 | corner | SDD11 at 1 GHz | worst SDD11 to 3 GHz | SCC11 at 1 GHz | SCC11 at 3 GHz | worst SCC11 to 3 GHz | Zd at 10 MHz |
 |---|---|---|---|---|---|---|
-RL_ROWS
+| tt | 27.6 dB | 18.2 dB at 3.0 GHz | 3.4 dB | 8.5 dB | 0.01 dB at 10 MHz | 100.1 ohm |
+| slow | 17.9 dB | 15.1 dB at 3.0 GHz | 4.5 dB | 9.4 dB | 0.01 dB at 10 MHz | 127.0 ohm |
+| fast | 19.7 dB | 16.6 dB at 3.0 GHz | 2.5 dB | 7.1 dB | 0.01 dB at 10 MHz | 82.4 ohm |
 
 The differential return loss is set by the untrimmed termination at low frequency (127.0 ohm at slow, 82.4 ohm
-at fast: 15 to 20 dB) and by the pads' and rx_inbuf's capacitance toward 3 GHz, where every corner is at its
-worst. The common mode is open at low frequency by design (VTT held by the 40 kohm divider, so the
+at fast: 18.5 and 20.3 dB at DC) and by the pads' and rx_inbuf's capacitance toward 3 GHz, where every corner
+is at its worst. The common mode is open at low frequency by design (VTT held by the 40 kohm divider, so the
 transmitter sets the pads' common mode): about 0 dB at 10 MHz, the 3.6 pF on VTT taking it to 2.5 to 4.5 dB
 at 1 GHz and 7.1 to 9.4 dB at 3 GHz. Plot: docs/plots/return_loss.png (make return-loss).
