@@ -1,4 +1,4 @@
-# giquart: make venv | build | layout | fw | fw-test | test | flow | bringup | bringup-modes | lane | lane-hr | lane-fr | lane-slow | lane-fast | rtl-check | logic | logic-reset | logic-long | logic-power | jtol | jtol-plot | model-long | plots | plots-ci | signoff
+# giquart: make venv | build | layout | fw | fw-test | test | flow | bringup | bringup-modes | lane | lane-hr | lane-fr | lane-slow | lane-fast | rtl-check | logic | logic-reset | logic-long | logic-power | jtol | jtol-plot | model-long | plots | plots-ci | signoff | iface-model | clk-jitter | clk-skew | clk-duty | ph-load | sens-scaled | sens-frontend | lane-sens | return-loss (bench/interfaces/interfaces.mk)
 PY := .venv/bin/python
 SIM := signoff sim signoff/giquart.toml
 
