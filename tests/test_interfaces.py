@@ -145,6 +145,9 @@ def test_swing_scales_the_pads_pulse_and_jitter_is_set():
     assert q.buf_in_v == p.buf_in_v and q.buf_out_v == p.buf_out_v and q.buf_tau_s == p.buf_tau_s
     same = sm.changed(p)
     assert same.pulse_in_v == p.pulse_in_v and same.rj_rms_s == p.rj_rms_s
+    skewed = model_synth.params(offsets_v=[0.01, -0.02, 0, 0, 0, 0, 0, 0.003])
+    assert sm.changed(skewed, no_offsets=True).offsets_v == [0.0] * 8
+    assert sm.changed(skewed).offsets_v == [0.01, -0.02, 0, 0, 0, 0, 0, 0.003]
 
 
 @pytest.mark.parametrize("kw", [{"rj_ps": -1.0}, {"rj_ps": float("nan")}, {"vppd": 0.0}, {"vppd": 9.0}])

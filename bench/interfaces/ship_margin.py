@@ -3,7 +3,7 @@ needs of its clock inputs and of its input swing (docs/interfaces.md, "What giqu
 surroundings").
 
     python bench/interfaces/ship_margin.py PARAMS.json [--rj-ps PS] [--vppd V] [--offsets P:M]
-        [--jobs J] [--words N] [--label TEXT] [--out RESULT.json]
+        [--no-sampler-offsets] [--jobs J] [--words N] [--label TEXT] [--out RESULT.json]
 
 The loop that ships is the tracking mode (LOOP_CFG.HOLDOFF = 1, which the firmware sets after lock; the
 model's second-order loop, bench/model/estimate.py's "holdoff" loop). As the model bench does for the stretch
@@ -18,7 +18,9 @@ Changes (each optional; none gives the params file's own figures):
   scaled from the params' tx_vppd_v, the front end's static curve, pole and delay kept (linear pads: the
   channel and the termination are passive; rx_inbuf's limiting is after the pads, in the static curve). A
   params file built from a front-end run at that swing (bench/interfaces/clk_table.py --vppd) needs no scaling,
-  and then --vppd equal to its tx_vppd_v changes nothing.
+  and then --vppd equal to its tx_vppd_v changes nothing;
+- --no-sampler-offsets: every sampler's trip point at 0 V (the params' offsets_v, from the mismatch samples, set
+  to 0), as the transistor lane's samplers, which have no mismatch, are.
 
 Prints, as 'name = number': margin_ui and margin_ps (the smaller side at 1e-12, the worst data sampler, the worse
 ppm), log10_ber (the lane's rate, the worse ppm, floored at -30 as the model bench prints it), and each ppm's
@@ -60,9 +62,12 @@ def latency_words(rtl=ROOT / "rtl" / "giquart_logic.sv"):
     return int(found[0])
 
 
-def changed(p, rj_ps=None, vppd=None):
-    """The params p with the sampling jitter and the swing changed (None keeps each)."""
+def changed(p, rj_ps=None, vppd=None, no_offsets=False):
+    """The params p with the sampling jitter and the swing changed (None keeps each), and with no_offsets every
+    sampler's trip point at 0 V."""
     kw = {}
+    if no_offsets:
+        kw["offsets_v"] = [0.0] * len(p.offsets_v)
     if rj_ps is not None:
         if not (isinstance(rj_ps, (int, float)) and math.isfinite(rj_ps) and 0 <= rj_ps <= 50):
             raise InputError(f"the random jitter is 0 to 50 ps rms, not {rj_ps!r}")
@@ -132,6 +137,7 @@ def main(argv=None):
     ap.add_argument("--rj-ps", type=float)
     ap.add_argument("--vppd", type=float)
     ap.add_argument("--offsets", default="0:0")
+    ap.add_argument("--no-sampler-offsets", action="store_true")
     ap.add_argument("--jobs", type=int, default=1)
     ap.add_argument("--words", type=int, default=est.WORDS)
     ap.add_argument("--label", default="")
@@ -141,7 +147,7 @@ def main(argv=None):
     try:
         if a.words < 100:
             raise InputError(f"--words is at least 100, not {a.words}")
-        p = changed(mp.load(a.params), a.rj_ps, a.vppd)
+        p = changed(mp.load(a.params), a.rj_ps, a.vppd, a.no_sampler_offsets)
         out = ship_margin(p, parse_offsets(a.offsets), a.words, max(1, a.jobs))
     except (InputError, mp.ParamsError, OSError) as e:
         print(f"ship_margin: {e}", file=sys.stderr)

@@ -272,9 +272,16 @@ extracted rotator and sampler, the other blocks their schematics; 2026-12-22): 0
 compared, eye width at the sampler inputs 0.947 UI at 0 V and 0.556 UI at the samplers' +-20 mV (0.954 and 0.944
 UI at 1.45 Vppd in the clean-clone CI run of d3cb5f4's lane at slow), model_margin_ui 0.440 against
 transistor_margin_ui 0.423 (margin_error_pct 3.9 %; bench/model/margin.py's margin of the lane's own window,
-not margin_1e12), 7.07 pJ/bit, 696 CPU s of ngspice (2.32 CPU s a bit). The lane's samplers have no mismatch
-(the model's eight mismatch samples give offsets of -15.9 to +11.7 mV at the sampler inputs), so its eye at
-+-20 mV is the nearer figure for a sampler with an offset.
+not margin_1e12), 7.07 pJ/bit, 696 CPU s of ngspice (2.32 CPU s a bit). The lane does not test the model's limit,
+for its samplers have no mismatch, while the model's eight mismatch samples give them offsets of -15.9 to +11.7
+mV at the sampler inputs, which set the model's sensitivity: the same lane at 20 mVppd (build/co/lane_sens_020,
+GIQUART_PARAMS=build/iface/fe_0.02/params.json, 2026-12-22, extracted rotator and sampler) also gave 0 errors in
+264 bits, eye width 0.943 UI at 0 V and 0 UI at +-20 mV (no opening 20 mV from 0), model_margin_ui 0.438
+against transistor_margin_ui 0.429 (2.05 %), where the model gives log10 BER -1.67; the model with every
+sampler's trip point at 0 V (ship_margin.py --no-sampler-offsets) gives below -30 there (margin_ui 0.242;
+0.283 at 35 mVppd; build/iface/fe_0.02/margin_nooff.log and fe_0.035/margin_nooff.log, 2026-12-22). The
+sensitivity is the samplers' offsets against the eye's height; an input's sensitivity figure from the lane
+would need the lane's samplers with the mismatch samples' offsets.
 
 The lane's swing knob: GIQUART_TX_VPPD (bench/lane.tcl; Vppd into a matched load, 0.01 to 2; the bench's own
 1.45 Vppd when unset; CI unsets every GIQUART_ variable). The model bench's front end runs at 1.45 Vppd, so
