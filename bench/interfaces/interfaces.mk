@@ -14,9 +14,9 @@
 IFACE ?= build/iface
 MODEL_RUN ?= $(IFACE)/model_slow/spec/model/slow
 IFACE_OFFSETS ?= 0:0
-IFACE_RJ := 2 2.5 3 4 5 6
-IFACE_SKEW := 0 5 10 20 40
-IFACE_DUTY := 5 10 15 20 40
+IFACE_RJ := 2 2.5 2.75 3 4 5 6
+IFACE_SKEW := 0 5 10 20 40 60
+IFACE_DUTY := 5 10 15 17.5 20 40
 IFACE_VPPD := 1.45 1.0 0.7 0.4 0.3 0.2 0.15 0.1 0.05 0.04 0.035 0.03 0.02
 SENS_VPPD ?= 0.035
 IFACE_MARGIN = $(PY) bench/interfaces/ship_margin.py --offsets $(IFACE_OFFSETS)

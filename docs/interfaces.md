@@ -152,7 +152,8 @@ that one run on that run's header and netlist (its cells.spice: the extraction a
 the parameters from it and that run's other block runs (bench/model/build_params.py). Done with no change it
 gave the run's rotator table and every parameter exactly (INL 2.170 degrees, DNL 1.573, 107 s of analysis;
 build/iface/tab_none, 2026-12-22). The tree's rotator and sampler layouts, decks and model are those of d3cb5f4
-(no change in layout/, rx/, bench/model/, bench/parts/ or model/ since). The firmware's centred offsets were
+(no change in layout/, rx/, bench/model/, bench/parts/ or model/ since, but for bench/model/frontend_tx.py's
+--vppd option, whose default writes the same transmitter). The firmware's centred offsets were
 kept at that run's 0 / 0 for every point; the firmware might centre one code away on a moved table, which the
 margin alone does not include.
 
@@ -179,6 +180,7 @@ own assumption), model at slow on the CI run's parameters (build/iface/jitter, 2
 |---|---|---|---|
 | 2 | 0.306 | 153 | < -30 |
 | 2.5 | 0.303 | 151.5 | < -30 |
+| 2.75 | 0.2996 | 149.8 | < -30 |
 | 3 | 0.2975 | 148.7 | < -30 |
 | 4 | 0.2905 | 145.3 | < -30 |
 | 5 | 0.2816 | 140.8 | < -30 |
@@ -195,6 +197,7 @@ Static skew of one phase (PH2 alone delayed, both of its edges; PH6 where it was
 | 10 | 2.396 | 1.601 | 1.723 | 9.63 | 0.3015 | < -30 |
 | 20 | 2.619 | 1.678 | 1.988 | 11.54 | 0.3016 | < -30 |
 | 40 | 3.143 | 1.834 | 3.228 | 15.91 | 0.3000 | < -30 |
+| 60 | 4.601 | 1.995 | 4.561 | 19.71 | 0.261 | < -30 |
 
 Duty-cycle error of one complementary pair (PH0 high for half a period plus D and low for half a period less D,
 PH4 its exact complement: PH4 rises D later than half a period after PH0; the rising crossing of PH0 - PH4,
@@ -206,20 +209,22 @@ the table's reference, where it was), likewise (build/iface/tab_duty_PH0_D, 2026
 | 5 | 2.331 | 1.631 | 1.638 | 8.91 | 0.3059 | < -30 |
 | 10 | 2.490 | 1.697 | 1.812 | 9.95 | 0.3065 | < -30 |
 | 15 | 2.649 | 1.772 | 1.988 | 10.99 | 0.3053 | < -30 |
+| 17.5 | 2.730 | 1.811 | 2.089 | 11.56 | 0.3028 | < -30 |
 | 20 | 2.810 | 1.851 | 2.303 | 12.37 | 0.2982 | < -30 |
 
 What the clock inputs must give, each alone with the others as the benches have them (model at slow, the
 extracted rotator's table, the loop that ships, margin_1e12 at least 0.3 UI):
-- Random jitter at the sampling instants: at most 2.5 ps rms (margin 0.3030 UI; 0.2975 at 3 ps, so the limit
-  lies near 2.75 ps). The model's figure is the whole jitter at the sampler's instant, the rotator's,
+- Random jitter at the sampling instants: at most 2.5 ps rms (margin 0.3030 UI; 0.2996 at 2.75 ps and 0.2975
+  at 3 ps, under the row). The model's figure is the whole jitter at the sampler's instant, the rotator's,
   converter's and clock buffers' own included; ngspice runs no transient noise, so their share is not
   simulated (the model's own 2 ps is an assumption, bench/model/build_params.py). What PH0..PH7 may add is
   what that share leaves of 2.5 ps rms: with the blocks' own taken as the model's 2 ps and the two
   uncorrelated, about 1.5 ps rms (an estimate, not a simulation).
-- Static skew of one phase: PH2 delayed by 40 ps still keeps the margin at 0.3000 UI (150.0 ps; 0.3015 to 0.3016
-  from 5 to 20 ps, against 0.306 with none), with the rotator's INL at 3.14 degrees and CK-CKB skew at 15.9 ps:
-  one phase may be up to 40 ps off its place (20 ps with 0.0016 UI to spare); beyond 40 ps not swept.
-- Duty-cycle error of one complementary pair: at most 15 ps (0.3053 UI; 20 ps gives 0.2982, under the row).
+- Static skew of one phase: at most 40 ps. PH2 delayed by 40 ps keeps the margin at 0.3000 UI (150.0 ps;
+  0.3015 to 0.3016 from 5 to 20 ps, against 0.306 with none), with the rotator's INL at 3.14 degrees and CK-CKB
+  skew at 15.9 ps; at 60 ps it is 0.261 UI (INL 4.60 degrees), so the limit is near 40 ps and 20 ps keeps
+  0.0016 UI to spare. Not bisected between 40 and 60 ps.
+- Duty-cycle error of one complementary pair: at most 17.5 ps (0.3028 UI; 20 ps gives 0.2982, under the row).
   At 40 ps the parameters could not be built: bench/model/build_params.py's check of the supply deck's clock
   path (the CI run's, on the bench's own phases) against the moved table's fails by more than its 5 ps
   (144.1 against 154.0 ps, build/iface/tab_duty_PH0_40), as it should when runs on different phases are mixed.
