@@ -596,6 +596,27 @@ jitter tolerance of `make jtol` (docs/jtol.md).
 What an SoC integrator must provide around giquart, each item with what it is based on: the RTL and the
 flow's constraints (read, not simulated, unless a run is named), the bias block's schematic and its bench.
 
+### What the clock inputs and the input need (by simulation)
+
+From the runs of docs/interfaces.md, "What giquart needs from its surroundings" (2026-12-22; the model at slow on
+the parameters of the clean-clone CI run of d3cb5f4, with only the rotator table or the front end run again,
+extracted rotator and sampler; the loop that ships, +-1000 ppm; each requirement keeps margin_1e12 at least
+0.3 UI, each alone, the others as the benches have them; `make clk-jitter clk-skew clk-duty ph-load
+sens-frontend lane-sens return-loss`, not in CI):
+
+| item | requirement | from |
+|---|---|---|
+| random jitter at the sampling instants | at most 2.5 ps rms in all (0.303 UI; 2.75 ps gives 0.2996); what PH0..PH7 may add, with the blocks' own taken as the model's assumed 2 ps, about 1.5 ps rms (an estimate: ngspice runs no transient noise) | model |
+| static skew of one phase (PH2 alone) | at most 40 ps (0.3000 UI, rotator INL 3.14 degrees; 60 ps gives 0.261) | rotator table deck (extracted) and model |
+| duty-cycle error of one pair (PH0/PH4) | at most 17.5 ps (0.3028 UI; 20 ps gives 0.2982) | rotator table deck (extracted) and model |
+| PH edges and load | the benches' 150 ps linear edges (0 to 100 %), 0.4 V swing, through 50 ohm; each PH net carries about 95.5 fF (four extracted rotator pins of 12.1 to 13.3 fF by .ac, and 45 fF of wire estimate) | .ac of the extracted rotator at slow |
+| far-end swing (sensitivity) | 35 mVppd into a matched load (log10 BER -15.15 with the front end run again at that swing; 30 mVppd gives -8.83) | model; set by the samplers' offsets of -15.9 to +11.7 mV |
+| transistor lane at 35 mVppd, slow | 0 errors in 264 bits, eye 0.947 UI (0.556 at +-20 mV), code 60 (build/co/lane_sens; the lane's samplers carry no mismatch, so it does not test the model's limit: at 20 mVppd it also had 0 errors) | extracted rotators and samplers |
+| return loss, differential (SDD11) | 27.6 / 17.9 / 19.7 dB at 1 GHz at tt / slow / fast; at least 15.1 dB up to 3 GHz (slow) | .ac, schematic (rx_term, pads and ESD, rx_inbuf); docs/plots/return_loss.png |
+| return loss, common mode (SCC11) | 3.4 / 4.5 / 2.5 dB at 1 GHz; near 0 dB at low frequency, where the common-mode termination is the 40 kohm divider by design | .ac, schematic |
+
+No figure claims compliance with any standard.
+
 ### The register bus: timing and read latency
 
 - The bus (reg_addr[7:0], reg_wdata[31:0], reg_we, reg_re in; reg_rdata[31:0], irq out) is synchronous to
