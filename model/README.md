@@ -396,8 +396,9 @@ latest, a mark at the mean) on which the bench's error rate is averaged.
   pass their time-out in CI (docs/failures/ci-wall-time.md).
 - The lane bench (bench/lane.tcl) runs this script first with SIGNOFF_DIR set to a folder of its own run and
   GIQUART_MODEL_PARAMS_ONLY=1, so that it stops after params.json, which the lane reads.
-- `bench/model/case_params.py RUN/params.json tests/cases/model_params_tt.json` copies a tt run's parameters
-  to the logic bench's case file (its `generated` field names the run).
+- `bench/model/case_params.py RUN/params.json tests/cases/model_params_tt.json --run TEXT` copies a tt run's
+  parameters to the logic bench's case file; its `generated` field names the run (TEXT, and the commit of the
+  run's work tree) and which blocks the run simulated extracted (from the run's cells.spice).
 
 ## The long runs: `make model-long`
 
