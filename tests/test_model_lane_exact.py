@@ -4,6 +4,9 @@ The figures below were taken from the lane model as it was before its front end'
 (model/lane.py, model/frontend.py, model/codemap.py, model/loop.py at the tree's commit d0ceebe), on the tt case
 params (tests/cases/model_params_tt.json), and typed in: for each run the first 16 hex digits of the SHA-256 of the
 tau array's bytes and of the record (as sorted JSON), some values in full (repr), the last codes and the counts.
+When the case params change they are made again the same way, on d0ceebe's model/ and bench/measure/, by
+`python tests/lane_exact_records.py --write` (last on the params from the tt model bench of the clean-clone CI run
+of d3cb5f4, 2026-12-22).
 Both loops (the specification's and the tracking mode, the latter after 220 words so that both its engaged and
 its released paths run), QR and HR, with and without sinusoidal jitter on the transmitter; and the lane alone in
 a closed loop (every call's d8/e8 and its 16 sampling instants with the random jitter).
@@ -26,31 +29,31 @@ TAU_C = {"qr": 0.6e-9, "hr": 1.1e-9}
 # (mode, holdoff, sj, ppm): tau hash, record hash, tau[0, 0], tau[-1, -1], the last five codes, steps up, steps
 # down, early, late, engaged words, released words, blocked steps, the last F, sj_phase_rad[0, 3]
 TRACK = [
-    (("qr", False, None, 1000.0), "515ab57ab3224e12", "b48ee36590c71986", 6.133561529458818e-10,
-     5.699912077491553e-10, [49, 48, 48, 47, 48], 31, 56, 292, 502, 0, 0, 0, 0, None),
-    (("qr", True, None, -1000.0), "abe1eaa24809787c", "1af7937742f48b1e", 5.687965219867383e-10,
-     5.467151038059887e-10, [14, 15, 15, 16, 16], 148, 77, 1364, 880, 9, 51, 14, 234, None),
-    (("hr", False, None, -1000.0), "f39f205f3a6e1ab8", "8d338d5b60434146", 8.564664714880398e-10,
-     7.717507362475708e-10, [40, 39, 40, 41, 42], 61, 35, 243, 151, 0, 0, 0, 0, None),
-    (("hr", True, None, 1000.0), "caeeea00507e7d2c", "3085facaa857496b", 7.90979069236738e-10,
-     8.968459093099378e-10, [8, 9, 10, 11, 11], 74, 145, 455, 666, 0, 60, 19, -234, None),
-    (("qr", False, (0.4, 5e6, 0.3), 1000.0), "c5b9c5493923a473", "a836ba07be91f65a", 7.688307183261492e-10,
-     5.040025162436549e-10, [46, 45, 45, 45, 46], 32, 59, 278, 516, 0, 0, 0, 0, 4.232483111836178),
-    (("qr", True, (0.6, 2e6, 1.0), -1000.0), "8712137c78be7420", "095ae0c11b86a5f3", 6.138444887696399e-10,
-     6.053017730659054e-10, [11, 11, 12, 13, 14], 147, 81, 1325, 919, 0, 60, 5, 240, 4.358579533567468),
-    (("hr", False, (0.3, 5e6, 0.0), 1000.0), "9020f3f2a4898dac", "a9d379e0a89f9d49", 1.0343244924861498e-09,
-     8.103239116266465e-10, [57, 56, 55, 54, 53], 35, 64, 134, 260, 0, 0, 0, 0, 3.9481753828331296),
-    (("hr", True, (0.6, 2e6, 2.0), -1000.0), "802f7fc0852fd795", "113ffb2a72648308", 8.575182230001825e-10,
-     7.945208856928882e-10, [47, 48, 47, 46, 46], 150, 99, 609, 512, 0, 60, 5, 168, 5.3774479579133505),
+    (('qr', False, None, 1000.0), '381f8a7f37696946', '19417c3c2097e044', 6.683797839527772e-10,
+     6.472292511459597e-10, [44, 43, 43, 42, 41], 30, 55, 295, 499, 0, 0, 0, 0, None),
+    (('qr', True, None, -1000.0), '48b6f95ec1267708', 'b9aff2969ad48660', 5.909789740300079e-10,
+     5.707063967026708e-10, [7, 8, 9, 9, 9], 147, 75, 1390, 854, 11, 49, 14, 240, None),
+    (('hr', False, None, -1000.0), 'bfa88faded625043', 'e7b388ba02da9dcd', 8.150322782265083e-10,
+     7.951140801442637e-10, [36, 36, 35, 34, 33], 59, 36, 245, 149, 0, 0, 0, 0, None),
+    (('hr', True, None, 1000.0), 'e4a383aa1a0acdee', '6cf0d3bc5b07adc7', 8.588331280306423e-10,
+     8.316983147066809e-10, [3, 3, 3, 2, 2], 46, 118, 407, 714, 60, 0, 53, -222, None),
+    (('qr', False, (0.4, 5000000.0, 0.3), 1000.0), '3770a2534ef1f141', 'f6f656e1dc25b6a9', 6.405416894203269e-10,
+     4.949165381402727e-10, [36, 37, 37, 38, 39], 31, 57, 293, 501, 0, 0, 0, 0, 4.232483111836178),
+    (('qr', True, (0.6, 2000000.0, 1.0), -1000.0), '10fcdab76a0a6880', '35a37b80c597a915', 5.980743319740697e-10,
+     5.960249934625192e-10, [9, 8, 7, 6, 6], 147, 83, 1311, 933, 0, 60, 5, 222, 4.358579533567468),
+    (('hr', False, (0.3, 5000000.0, 0.0), 1000.0), '4622e5afc05c0ee2', '3ad0b3ed8745d25c', 1.0409655220894246e-09,
+     7.518680770234091e-10, [48, 47, 46, 45, 44], 35, 63, 141, 253, 0, 0, 0, 0, 3.9481753828331296),
+    (('hr', True, (0.6, 2000000.0, 2.0), -1000.0), 'd70665240eff40d0', '7f54d5d3cf09aaa3', 7.125032386443181e-10,
+     8.181804249834741e-10, [8, 9, 9, 8, 7], 149, 97, 617, 504, 0, 60, 5, 168, 5.36486900834943),
 ]
 
 # (mode, ppm): hash of the calls' (d8, e8), hash of their instants, the last three (d8, e8), the last call's D2
 # instant (index 5), the loop's code at the end
 LANE = [
-    (("qr", 1000.0), "dfd53f381464da4b", "27d4c3018c394ba7", [(209, 162), (92, 185), (249, 242)],
-     4.785422784676503e-07, 57),
-    (("hr", -1000.0), "6e1716cfb5881bf1", "023c4c1a6e1f6a53", [(121, 121), (254, 254), (121, 121)],
-     4.797907343621585e-07, 33),
+    (('qr', 1000.0), '774e0146c6b9cc7f', '7d3b01d9ea257042', [(209, 209), (92, 92), (249, 249)],
+     4.786680732652187e-07, 51),
+    (('hr', -1000.0), 'a65f51f2191456e0', '0ff06f7894956645', [(121, 121), (254, 254), (121, 121)],
+     4.798159241701934e-07, 26),
 ]
 
 

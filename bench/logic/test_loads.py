@@ -200,16 +200,21 @@ async def loads(dut):
 async def offset_against_slew(dut):
     """An OFFSET ramp the way the loop slews: at +3500 ppm the loop steps the code down on about nine words of
     ten; the offset's ramp step waits on a word where the code steps its way, but one word at most (then the
-    loop's step that way waits a word: rtl/rot_ctrl.sv hold_up / hold_dn), so OFFSET_MIN is reached within
-    2 |OFFSET_MIN| + 2 words, each data rotator moving at most a code a word, and the way back (against the
-    slew, never waiting) within |OFFSET_MIN| + 2 words."""
+    loop's step that way waits a word: rtl/rot_ctrl.sv hold_up / hold_dn). Each ramp starts two words after
+    its write and takes a code a word, plus one word for each word of the ramp on which ROT0's code steps the
+    offset's way (a wait), and no more than every other word waits; so each ramp arrives within
+    |o| + 2 + n words and within 2 |o| + 2, where o is the ramp's length in codes and n counts the code's
+    steps the offset's way from the ramp's first step to its arrival. Way down (to OFFSET_MIN, the slew's
+    way) n is most of the loop's steps; way back (against the slew) n is 0 unless the loop steps against its
+    slew, as it does when it takes the crossings again while the data samplers come back into the eye (the
+    loop tracks on no decision while they sit off it). Each data rotator moves at most a code a word."""
     res = Results("offset_against_slew")
     lane = LaneModel(PARAMS, ppm=3500.0, seed=112, pattern="prbs7", noise=True)
     b = Bench(dut, lane)
     await b.reset()
     waited = await b.wait_status(LOCKED, MAX_LOCK_WORDS)
     rows = []
-    for o, limit in ((OFFSET_MIN, 2 * abs(OFFSET_MIN) + 2), (0, abs(OFFSET_MIN) + 2)):
+    for o, way in ((OFFSET_MIN, 63), (0, 1)):      # way: ROT0's step (mod 64) the offset's way, down / up
         k0 = len(b.calls)
         await b.write(OFFSET, o)
         await b.words(2 * abs(OFFSET_MIN) + 8)
@@ -217,9 +222,14 @@ async def offset_against_slew(dut):
         offs = [(x[1] - x[0] - 8 + 32) % 64 - 32 for x in path]
         arrived = next((j for j, v in enumerate(offs) if v == o), None)
         steps_down = sum(1 for x, y in zip(path, path[1:]) if (y[0] - x[0]) % 64 == 63)
-        rows.append(dict(offset=o, words_to_arrive=arrived, limit=limit, held=all(v == o for v in offs[arrived:])
-                         if arrived is not None else False, moves_ok=moves_ok(path), code_steps_down=steps_down,
-                         words=len(path)))
+        # the code's steps the offset's way from the ramp's first step (word 2 to 3) to its arrival
+        n_way = (sum(1 for j in range(2, arrived) if (path[j + 1][0] - path[j][0]) % 64 == way)
+                 if arrived is not None else None)
+        limit = (min(abs(OFFSET_MIN) + 2 + n_way, 2 * abs(OFFSET_MIN) + 2) if n_way is not None
+                 else 2 * abs(OFFSET_MIN) + 2)
+        rows.append(dict(offset=o, words_to_arrive=arrived, limit=limit, code_steps_offset_way=n_way,
+                         held=all(v == o for v in offs[arrived:]) if arrived is not None else False,
+                         moves_ok=moves_ok(path), code_steps_down=steps_down, words=len(path)))
     ok = waited is not None and all(r["words_to_arrive"] is not None and r["words_to_arrive"] <= r["limit"]
                                     and r["held"] and r["moves_ok"] for r in rows)
     res.check("offset_ramp_arrives", ok, locked=waited is not None, rows=rows)

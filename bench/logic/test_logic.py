@@ -50,6 +50,11 @@ TRACK_WORDS = 2048         # words of each tracking window
 RATE_TOLERANCE = 0.05      # tracking: the code's mean rate within 5 % of the data's
 CENTRED_MEAN_CODES = 2.0   # after lock: mean |E0 phase error| over 64 words, codes (31.25 ps); and its largest
                            # no larger than in the loop's steady state, words 192..447 after lock
+CENTRED_FLOAT_CODES = 1e-6  # ... to within this: at 0 ppm E0's error at a code is one number (the model's, no
+                           # noise, jitter or droop), which the lane model's frame, some 3e-5 s from its start,
+                           # gives to about 1e-10 codes (on the rotator of the clean-clone CI run of d3cb5f4,
+                           # code 20 gave |E0| 2.988748938119 in the first 64 words after lock from code 16 and
+                           # 2.988748938112 in the steady words); a lock called while slewing is codes off
 PHASE_MAX_CODES = 7.0      # tracking: the largest |E0 phase error| in the window (codes; the model's noise-free,
                            # droop-free reference), below half a UI less a code: the data samplers, 8 codes
                            # after E0, never come within a code of a crossing
@@ -263,9 +268,10 @@ async def lock_start_codes(dut):
         steady = max(abs(x) for x in after[192:448])
         res.check(f"lock_{label}", lock_time <= MAX_LOCK_WORDS and (k_lock - s) // 2 in (lock_time, lock_time + 1),
                   words_to_within_1_code=settle, lock_state_word=(k_lock - s) // 2, **figures)
-        res.check(f"centred_{label}", len(after) == 448 and mean_abs <= CENTRED_MEAN_CODES and max_abs <= steady,
+        res.check(f"centred_{label}", len(after) == 448 and mean_abs <= CENTRED_MEAN_CODES
+                  and max_abs <= steady + CENTRED_FLOAT_CODES,
                   mean_abs_e0_codes=round(mean_abs, 2), max_abs_e0_codes=round(max_abs, 2),
-                  steady_max_abs_e0_codes=round(steady, 2),
+                  steady_max_abs_e0_codes=round(steady, 2), max_less_steady_codes=float(f"{max_abs - steady:.3g}"),
                   mean_e0_codes=round(sum(errs) / len(errs), 2),
                   code_at_lock=b.calls[k_lock].codes()[0])
         # the check as first written (a listed miss, checks.LISTED_MISSES): at most 4 codes after lock

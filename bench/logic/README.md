@@ -29,7 +29,9 @@ modes' and the long runs' below):
   interrupt masking.
 - lock_start_codes: starts from codes 0, 16, 32, 48 and half a UI from the crossing; each must lock within
   1,000 words, with the mean |E0 error| of the 64 words after lock at most 2 codes and their largest no larger
-  than in the steady state after (words 192 to 447), so that lock is not called while the loop slews.
+  than in the steady state after (words 192 to 447; to within 1e-6 codes, the floating-point rounding of the
+  lane model's frame, some 1e-10 codes, where both reach the same code), so that lock is not called while
+  the loop slews.
   Listed miss, kept in: centred4_* (the check as first written: the largest |E0| of those 64 words at most
   4.0 codes) missed by 0.01 code at tt; it runs every time and counts in `listed_misses`, not `failures`.
 - track_p1000, track_m1000, track_p3500, track_m3500: lock, then 2,048 words: LOCKED all along, the code's mean
@@ -188,10 +190,13 @@ the opposite ways, no rotator more than a code a word and every one at its code 
 
 Case `offset_against_slew` (test_loads.py, +3500 ppm, seed 112): after lock, OFFSET written to OFFSET_MIN
 (the way the loop slews on about nine words of ten) and back to 0. The offset's ramp step waits on a word
-where the code steps its way, but one word at most (then the loop's step that way waits a word), so
-OFFSET_MIN must be reached within 2 |OFFSET_MIN| + 2 words and 0 again within |OFFSET_MIN| + 2, held after,
-no data rotator moving more than a code a word (offset_ramp_arrives), with controls_as_given and
-controls_in_order as every case of test_loads.py.
+where the code steps its way, but one word at most (then the loop's step that way waits a word), so each
+ramp (|OFFSET_MIN| codes, starting two words after its write) must arrive within |OFFSET_MIN| + 2 + n words,
+n the code's steps the offset's way from the ramp's first step to its arrival, and within 2 |OFFSET_MIN| + 2;
+held after, no data rotator moving more than a code a word (offset_ramp_arrives), with controls_as_given and
+controls_in_order as every case of test_loads.py. Way back n is 0 unless the loop steps against its slew, as
+it did once on the rotator of the clean-clone CI run of d3cb5f4 when it took the crossings again as the data
+samplers came back into the eye (27 words, n = 1; way down 43 words, n = 17: each bound met exactly).
 
 ## The bench's cost
 
