@@ -138,3 +138,57 @@ nominal edges; on the routed logic at slow the 125 MHz flops clock some 4 ns aft
 (rtl/vote_pipe.sv's note), so the controls change that much later than the table's 22.125 ns, and the lane
 model, which applies the controls at the call after the edge, does not include it. The loop that ships
 passed QR's amplitudes to beat at 7, 10 and 14 MHz (0.34, 0.34, 0.30 UI pp) without the cut.
+
+## The tracking mode on the current rotator, and the DNL at which it starts to release (2026-12-22)
+
+The test case's parameters (tests/cases/model_params_tt.json, read by the logic bench and the tests) are now
+the tt model bench's of the clean-clone CI run of d3cb5f4 (rotator and sampler extracted), written by
+bench/model/case_params.py. Its rotator table: CK's INL 18.9 ps peak to peak and largest |DNL| 9.3 ps
+(steps up to 36.5 ps), CKB's 19.8 and 8.5 ps; the file it replaced (2026-12-19, a rotator two revisions old)
+had 36.8 ps and 15.7 ps (steps up to 45.9 ps).
+
+**The RTL's long runs on it** (bench/logic/run_long.py --jobs 1, the command of `make logic-long` on one
+core; run folder build/co/long_new of a work tree at 22a3c95): 42 of 42 checks passed, long_failures 0,
+1,040 CPU s in all (154 to 207 a case). 40,001 words a case, counted from lock (the start, where the
+frequency path learns the offset from F = 0, included):
+
+| case | released words | largest edge error (codes) | F mean | bits checked, errors |
+|---|---|---|---|---|
+| long_qr_p1000 | 245 | 4.02 | -263.2 | 640,000, 0 |
+| long_qr_m1000 | 125 | 3.92 | +263.6 | 640,000, 0 |
+| long_hr_p1000 | 242 | 4.17 | -263.3 | 320,000, 0 |
+| long_hr_m1000 | 368 | 3.91 | +264.1 | 320,000, 0 |
+| long_fr_p1000 | 247 | 4.07 | -263.3 | 160,000, 0 |
+| long_fr_m1000 | 121 | 3.19 | +263.8 | 160,000, 0 |
+
+On the former file the same runs released 964 to 4,790 words (the run of de926ac, bench/logic/README.md,
+"Long runs"). A release lasts 120 words, so these are one to three releases a run.
+
+**In steady state, against the table's DNL** (bench/model/dnl_scan.py, on the model: model.track with
+Loop(holdoff=True), which the long runs' codes_equal holds word for word to the RTL; 20,000 words after
+600 of settling, seed 1, noise, jitter and droop on; each table's deviation from the line of the ideal step
+scaled by s, so that its INL and DNL scale by s and nothing else changes; output build/co/dnl/scan.jsonl of
+the same work tree). Released words of 20,000 at +1000 / -1000 ppm:
+
+| table | CK's largest DNL / INL p-p (ps) | CKB's (ps) | QR | HR | FR |
+|---|---|---|---|---|---|
+| the former file (2026-12-19), as it is | 15.7 / 36.8 | 15.6 / 36.8 | 188 / 0 | 1,682 / 1,926 | 965 / 1,209 |
+| the current file, s = 1 | 9.3 / 18.9 | 8.5 / 19.8 | 0 / 0 | 0 / 0 | 0 / 0 |
+| s = 1.5 | 14.0 / 28.3 | 12.8 / 29.7 | 0 / 0 | 0 / 0 | 0 / 0 |
+| s = 1.75 | 16.3 / 33.0 | 14.9 / 34.7 | 0 / 0 | 0 / 0 | 120 / 121 |
+| s = 2 | 18.6 / 37.7 | 17.1 / 39.6 | 0 / 0 | 360 / 240 | 483 / 120 |
+| s = 2.25 | 21.0 / 42.5 | 19.2 / 44.6 | 0 / 433 | (not run) | (not run) |
+| s = 2.5 | 23.3 / 47.2 | 21.3 / 49.5 | 1,095 / 483 | 2,771 / 2,526 | 1,927 / 1,207 |
+
+So on this table's shape the tracking mode starts to release at a largest DNL of about 15 to 16 ps (1.6 to
+1.75 times the current table's; about 2.8 degrees) in FR, 17 to 19 ps in HR and 19 to 21 ps in QR: the
+current table (9.3 ps) is 1.6 times below the first. The former table released at a DNL of 15.7 ps, at or
+just above that onset, with more releases than the scaled table of the same DNL (its INL was larger for its
+DNL). The scan counts releases only, not errors.
+
+**The mismatch samples were not run here.** `make rotator-mismatch` (nine rotator runs at slow of about
+472 CPU s each) did not fit this work's one core; docs/rotator-layout.md, "Mismatch", gives their largest
+DNL (the same measure: the worst |step - 31.25 ps|, the wrap included) as 1.9 to 3.1 degrees (10.5 to
+17.0 ps) at slow against 1.78 (9.9 ps) without mismatch, so samples 7
+and 8 (3.05 and 3.00 degrees) lie at or above the onset found above, and their per-sample tables
+(rotator_phases.csv in each sample's run folder) are the next runs for the tracking mode.
