@@ -219,6 +219,11 @@ logic_bench missed): trajectory_codes_equal (778 misses of 803 words), holdoff_c
 holdoff_state_equal (1,117 code and 896 state misses of 1,224), holdoff_register_reads, sj_0p5mhz_codes_equal
 and sj_10mhz_codes_equal, lock_start_codes' centred_c32 and offset_against_slew's offset_ramp_arrives; the
 clone without it (build/co/clean_clone) gives failures = 0 and the 5 listed misses.
+On the case regenerated from the clean-clone CI run of d3cb5f4 (a clone of 22a3c95 in build/co/fault_clone,
+2026-12-22) the fault gives failures = 8 again, a different eight: track_m3500's m3500_errors (4 errors) and
+m3500_phase (7.12 codes against 7.0) in place of centred_c32 and offset_ramp_arrives (the latter's way back
+took 27 words with and without the fault, the code stepping the offset's way once, within its bound of 27);
+the tree without it gives failures = 0 and listed_misses 0 (build/co/logic_p2).
 
 ## Long runs
 
