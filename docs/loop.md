@@ -175,14 +175,19 @@ the same work tree). Released words of 20,000 at +1000 / -1000 ppm:
 | the former file (2026-12-19), as it is | 15.7 / 36.8 | 15.6 / 36.8 | 188 / 0 | 1,682 / 1,926 | 965 / 1,209 |
 | the current file, s = 1 | 9.3 / 18.9 | 8.5 / 19.8 | 0 / 0 | 0 / 0 | 0 / 0 |
 | s = 1.5 | 14.0 / 28.3 | 12.8 / 29.7 | 0 / 0 | 0 / 0 | 0 / 0 |
+| s = 1.625 | 15.1 / 30.7 | 13.9 / 32.2 | (not run) | (not run) | 0 / 0 |
 | s = 1.75 | 16.3 / 33.0 | 14.9 / 34.7 | 0 / 0 | 0 / 0 | 120 / 121 |
+| s = 1.875 | 17.5 / 35.4 | 16.0 / 37.1 | (not run) | 240 / 240 | (not run) |
 | s = 2 | 18.6 / 37.7 | 17.1 / 39.6 | 0 / 0 | 360 / 240 | 483 / 120 |
+| s = 2.125 | 19.8 / 40.1 | 18.1 / 42.1 | 121 / 0 | (not run) | (not run) |
 | s = 2.25 | 21.0 / 42.5 | 19.2 / 44.6 | 0 / 433 | (not run) | (not run) |
 | s = 2.5 | 23.3 / 47.2 | 21.3 / 49.5 | 1,095 / 483 | 2,771 / 2,526 | 1,927 / 1,207 |
 
-So on this table's shape the tracking mode starts to release at a largest DNL of about 15 to 16 ps (1.6 to
-1.75 times the current table's; about 2.8 degrees) in FR, 17 to 19 ps in HR and 19 to 21 ps in QR: the
-current table (9.3 ps) is 1.6 times below the first. The former table released at a DNL of 15.7 ps, at or
+So on this table's shape the tracking mode starts to release at a largest DNL (CK's) between 15.1 and
+16.3 ps in FR (1.625 to 1.75 times the current table's; about 2.8 degrees), between 16.3 and 17.5 ps in HR
+and between 18.6 and 19.8 ps in QR (one release at +1000 ppm at 19.8 ps, none at 21.0, 433 words at
+-1000 ppm there: near the onset a run releases or not by chance): the current table (9.3 ps) is 1.6 times
+below the first. The former table released at a DNL of 15.7 ps, at or
 just above that onset, with more releases than the scaled table of the same DNL (its INL was larger for its
 DNL). The scan counts releases only, not errors.
 
