@@ -195,5 +195,6 @@ DNL). The scan counts releases only, not errors.
 472 CPU s each) did not fit this work's one core; docs/rotator-layout.md, "Mismatch", gives their largest
 DNL (the same measure: the worst |step - 31.25 ps|, the wrap included) as 1.9 to 3.1 degrees (10.5 to
 17.0 ps) at slow against 1.78 (9.9 ps) without mismatch, so samples 7
-and 8 (3.05 and 3.00 degrees) lie at or above the onset found above, and their per-sample tables
-(rotator_phases.csv in each sample's run folder) are the next runs for the tracking mode.
+and 8 (3.05 and 3.00 degrees) lie at or above the onset found above (which is on the tt table's shape; a
+sample's own shape may release sooner or later), and their per-sample tables (rotator_phases.csv in each
+sample's run folder) are the next runs for the tracking mode.
