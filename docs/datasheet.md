@@ -273,7 +273,7 @@ itself takes 120 words (0.96 us).
 Of the former design (hand runs, not this page's design: the earlier tracking mode, the blocks before the
 matched sampler). With the tree of 2026-12-20 (the tracking mode set after lock, the centring rule, the logic with the load
 ramps and the order of change; the tail of the model bench, bring-up then estimate, run by hand on a loaded
-machine, seed 1): at tt on tests/cases/model_params_tt.json (schematic blocks; build/h6/tail2_tt_case/bringup)
+machine, seed 1): at tt on tests/cases/model_params_tt.json as it was made on 2026-12-19 (schematic blocks; build/h6/tail2_tt_case/bringup)
 GQ_OK at both ppm, lock_time_us 17.81 at both, the clean runs -8..+5 (+1000 ppm) and -5..+8 (-1000 ppm),
 centres -1 and +1, margins 7 / 6 and 6 / 7 codes (fw_margin_ui 0.375 UI), 16 offsets swept, 14 clean,
 LOOP_CFG.HOLDOFF read 1 after the return; at slow (params from block runs of the committed benches,
