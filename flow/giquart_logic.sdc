@@ -104,6 +104,15 @@ set giquart_bus_out [concat [get_ports reg_rdata*] [get_ports irq]]
 set_output_delay {*}$giquart_fwd -min 0.0 $giquart_bus_out
 set_output_delay {*}$giquart_fwd -max 4.0 $giquart_bus_out
 
+# The data output (data_word, data_valid, data_flag, data_locked) to the user's logic, which takes it on the
+# forwarded clock as the bus master does: flops on clk125's rising edge (rtl/data_gather.sv, no gate between
+# a flop and its port), captured on the forwarded clock's next edge: half a period for the wire and its setup
+# (-max 4.0), the same budget as the bus outputs'; -min 0.0, the reader's hold time taken as 0.
+set giquart_data_out [concat [get_ports data_word*] [get_ports data_valid] [get_ports data_flag] \
+    [get_ports data_locked]]
+set_output_delay {*}$giquart_fwd -min 0.0 $giquart_data_out
+set_output_delay {*}$giquart_fwd -max 4.0 $giquart_data_out
+
 # rot_se/rot_so/rot_w: the analog rotators' controls, from flops. Most change on the A edge of clk125 (its
 # rising edge); the bits that an octant boundary moves (SE, SO, W0 and W7 of each rotator, rtl/rot_ctrl.sv)
 # are the XOR of a rising-edge and a falling-edge flop, and change on the A edge or on the B edge (clk125's

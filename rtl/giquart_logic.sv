@@ -6,7 +6,8 @@
 //     (the tracking mode's second-order loop, LOOP_CFG.HOLDOFF; off, the decision is the step) ->
 //     code_counter and rot_ctrl (rot_decode x12; the offset per mode and the mode in effect) ->
 //     rot_se/rot_so/rot_w (from flops)
-//   the data word (the mode's data samples, 16, 8 or 4 bits) registered @ clk125 -> prbs7_checker; votes and
+//   the data word (the mode's data samples, 16, 8 or 4 bits) registered @ clk125 -> prbs7_checker and
+//     data_gather (the data output: 16-bit words, data_word/data_valid/data_flag/data_locked); votes and
 //   steps -> lock_detect (restarted by the sequencer and by a change of the mode in effect), sequencer,
 //   loop_stats; reg_block: bus, map (MODE at 0x50), irq.
 //
@@ -69,7 +70,16 @@ module giquart_logic #(
     output logic [15:0] rot_se,      // SE i of rotator r at bit 4r+i
     output logic [15:0] rot_so,      // SO i of rotator r at bit 4r+i
     output logic [31:0] rot_w,       // W i of rotator r at bit 8r+i
-    output logic        irq
+    output logic        irq,
+    // the data output (rtl/data_gather.sv; rtl/README.md, "Data output"), flops on clk125, the register bus's
+    // clock: 16 recovered bits, bit 0 the oldest, where data_valid is 1 (every word in QR, every second in HR,
+    // every fourth in FR); data_flag with data_valid: the word's bits may not follow the last valid word's
+    // (the first after reset, after a change of the mode in effect, in and just after a data offset ramp);
+    // data_locked: the sequencer tracks (STATUS.LOCKED's state, a word later). None stops with CTRL.CHK_OFF.
+    output logic [15:0] data_word,
+    output logic        data_valid,
+    output logic        data_flag,
+    output logic        data_locked
 );
     logic        rst250_n, rst125_n;
     logic        phase;          // clk125's value in the clk250 domain (the divider flop's output)
@@ -80,6 +90,7 @@ module giquart_logic #(
     logic [1:0]  mode, mode_now; // the MODE register and the mode in effect (rot_ctrl)
     logic        mode_pending, mode_changed;
     logic        transition, mixed, step_up, step_dn, step_up_en, step_dn_en, load;
+    logic        off_ramp;       // rot_ctrl: the applied data offset ramps (the data output's flag)
     logic        ramp_up, ramp_dn, busy;   // code_counter: a load's ramp steps the code; a load or ramp holds it
     logic        off_hold_up, off_hold_dn; // rot_ctrl: the offset's ramp, having waited a word, takes this one
     logic        dec_up, dec_dn, up_raw, dn_raw, trk_up_en, trk_dn_en, holdoff_en, holdoff_engaged;
@@ -107,7 +118,7 @@ module giquart_logic #(
 
     demux_1to2 u_demux (
         .clk250(clk250), .rst250_n(rst250_n), .phase(phase), .d8(d8), .e8(e8),
-        .clk125(clk125), .rst125_n(rst125_n), .mode(mode_now), .d_off(chk_off), .last_d(last_d), .last_e(last_e),
+        .clk125(clk125), .rst125_n(rst125_n), .mode(mode_now), .last_d(last_d), .last_e(last_e),
         .word_d(word_d), .d(d), .d_count(d_count));
 
     // vote_pipe's word for HR's and FR's votes (mode_votes): in QR those votes are computed and not chosen, so
@@ -150,7 +161,7 @@ module giquart_logic #(
         .clk(clk125), .rst_n(rst125_n), .code(code), .ramp_up(ramp_up), .ramp_dn(ramp_dn), .up_v(up_raw),
         .dn_v(dn_raw), .up_en(step_up_en), .dn_en(step_dn_en), .offset(offset), .mode(mode), .mode_now(mode_now), .mode_pending(mode_pending),
         .rot_se(rot_se), .rot_so(rot_so), .rot_w(rot_w), .rot_codes(rot_codes),
-        .hold_up(off_hold_up), .hold_dn(off_hold_dn));
+        .hold_up(off_hold_up), .hold_dn(off_hold_dn), .ramp(off_ramp));
 
     // the word's votes and step, registered (a word later) for the lock detector and the counts, so that the
     // loop's comparison is the only long path from the word
@@ -169,6 +180,13 @@ module giquart_logic #(
             step_dn_q <= step_dn;
         end
     end
+
+    // the data output: the data word (d, free-running: CTRL.CHK_OFF stops the checker alone) gathered into
+    // 16-bit words, all outputs flops (a clock-to-q and the port buffer to the port), so that nothing is added
+    // to the loop's paths; off_ramp and the sequencer's state are registers here
+    data_gather u_data (
+        .clk(clk125), .rst_n(rst125_n), .d(d), .n(d_count), .ramp(off_ramp), .tracking(seq_state == 2'd2),
+        .data(data_word), .valid(data_valid), .flag(data_flag), .locked(data_locked));
 
     prbs7_checker u_chk (
         .clk(clk125), .rst_n(rst125_n), .r(d), .n(d_count), .clear(cnt_clear), .freeze(cnt_freeze),
@@ -199,6 +217,12 @@ module giquart_logic #(
         .late(late_q), .step_up(step_up_q), .step_dn(step_dn_q), .early_count(early_count), .late_count(late_count),
         .up_count(up_count), .dn_count(dn_count), .word_count(word_count));
 
+    // LOOP_CFG.FREQ reads F where the mode acts (ENGAGED or RELEASED: HOLDOFF and TRACK, loop_track's on) and
+    // 0 elsewhere, as the register map has it: loop_track clears F on the edge after the mode stops acting,
+    // so without this a read in that one word gave the last F
+    logic [9:0] holdoff_freq_rd;
+    assign holdoff_freq_rd = (holdoff_engaged || holdoff_released) ? holdoff_freq : 10'd0;
+
     reg_block #(.OFFSET_MIN(OFFSET_MIN), .OFFSET_MAX(OFFSET_MAX)) u_regs (
         .clk(clk125), .rst_n(rst125_n), .addr(reg_addr), .wdata(reg_wdata), .we(reg_we), .re(reg_re),
         .rdata(reg_rdata), .loop_en(loop_en), .cnt_freeze(cnt_freeze), .stats_off(stats_off), .chk_off(chk_off),
@@ -212,5 +236,5 @@ module giquart_logic #(
         .chk_loss_count(chk_loss_count), .err_count(err_count), .bit_count(bit_count),
         .early_count(early_count), .late_count(late_count), .up_count(up_count), .dn_count(dn_count),
         .word_count(word_count), .holdoff(holdoff_en), .holdoff_engaged(holdoff_engaged),
-        .holdoff_released(holdoff_released), .holdoff_freq(holdoff_freq), .mode(mode), .mode_now(mode_now));
+        .holdoff_released(holdoff_released), .holdoff_freq(holdoff_freq_rd), .mode(mode), .mode_now(mode_now));
 endmodule

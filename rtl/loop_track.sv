@@ -71,6 +71,31 @@ module loop_track #(
     output logic       released,     // the mode acts and is released (LOOP_CFG.RELEASED)
     output logic [9:0] freq          // F, two's complement (LOOP_CFG.FREQ)
 );
+    // Elaboration checks: each parameter within what its register holds and the logic below assumes; any other
+    // value stops elaboration (Yosys read_slang and Icarus both stop on $error here).
+    //   ACC_STEP 1..2: acc is -1..1 (2 bits), compared with ACC_STEP - 1;
+    //   HOLD_WORDS 0..3: hold_up / hold_dn are 2 bits;
+    //   RELEASE_RUN 2..15: run is 4 bits, saturating at RELEASE_RUN, and tested against RELEASE_RUN - 1;
+    //   RELEASE_WORDS 2..128: rel_left (7 bits) is loaded with RELEASE_WORDS - 1, and rel_on's next value
+    //     tests rel_left against 1 (a release of one word would never end);
+    //   F_MAX 1..511 and F_KI 1..F_MAX: F, F + KI and F - KI are 10-bit two's complement within +-F_MAX, and
+    //     F_MAX below F_UNIT keeps PHI + F within 12 bits and one frequency step a word.
+    if (ACC_STEP < 1 || ACC_STEP > 2) begin : g_acc_step_bad
+        $error("loop_track: ACC_STEP must lie in 1..2 (acc holds -1..1)");
+    end
+    if (HOLD_WORDS < 0 || HOLD_WORDS > 3) begin : g_hold_words_bad
+        $error("loop_track: HOLD_WORDS must lie in 0..3 (2-bit hold counters)");
+    end
+    if (RELEASE_RUN < 2 || RELEASE_RUN > 15) begin : g_release_run_bad
+        $error("loop_track: RELEASE_RUN must lie in 2..15 (a 4-bit run count)");
+    end
+    if (RELEASE_WORDS < 2 || RELEASE_WORDS > 128) begin : g_release_words_bad
+        $error("loop_track: RELEASE_WORDS must lie in 2..128 (a 7-bit count of the words left)");
+    end
+    if (F_MAX < 1 || F_MAX > 511 || F_KI < 1 || F_KI > F_MAX) begin : g_freq_bad
+        $error("loop_track: F_MAX must lie in 1..511 and F_KI in 1..F_MAX (10-bit F)");
+    end
+
     localparam int F_UNIT = 1024;
     localparam logic signed [11:0] UNIT = 12'sd1024;
     localparam logic signed [9:0]  FMAX = 10'(F_MAX);

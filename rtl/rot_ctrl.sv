@@ -74,7 +74,10 @@ module rot_ctrl (
     output logic [31:0] rot_w,
     output logic [23:0] rot_codes,   // the four rotators' codes now (after the A edge), 6 bits each
     output logic        hold_up,     // the offset's ramp takes this word's step up (or down): no loop step
-    output logic        hold_dn      // that way on this edge (registers only)
+    output logic        hold_dn,     // that way on this edge (registers only)
+    output logic        ramp         // the applied offset ramps on this edge: it differs from its target, or the
+                                     // target has just changed (registers and a compare; the data output's
+                                     // flag, rtl/data_gather.sv)
 );
     localparam logic [15:0] RESET_SE = 16'h4221;       // codes 0, 8, 16, 24
     localparam logic [15:0] RESET_SO = 16'h2211;
@@ -127,6 +130,7 @@ module rot_ctrl (
     assign off_diff = 7'(signed'(target)) - 7'(signed'(off_now));
     // the mode in effect changes where the applied offset is 0 and takes no step on this edge
     assign mode_switch = mode_pending && (off_now == 6'd0) && !off_up && !off_dn;
+    assign ramp     = off_up_q || off_dn_q || off_changed;
     assign hold_up  = off_waited && off_up;
     assign hold_dn  = off_waited && off_dn;
 

@@ -249,3 +249,46 @@ class TrackMonitor:
     def record(self):
         """The lists by name, as bench/logic/replay.py reads them."""
         return dict(enable=self.enable, engaged=self.engaged, released=self.released, freq=self.freq)
+
+
+class DataMonitor:
+    """The data output (giquart_logic's data_word, data_valid, data_flag, data_locked: rtl/data_gather.sv) once a
+    word, in the Bench's call order: the lane model's cycle() is wrapped, and at each clk250 falling edge where
+    clk125 is high (before a B edge) the port is read, the values that the A edge before loaded. entries holds
+    (k, word, valid, flag, locked), k the call then made; None where a signal is X."""
+
+    def __init__(self, dut, bench):
+        self.entries = []
+        sigs = (dut.data_word, dut.data_valid, dut.data_flag, dut.data_locked)
+        clk125 = dut.clk125
+        inner = bench.lane.cycle
+        calls = bench.calls
+
+        def cycle(*controls):
+            if _value(clk125) == 1:
+                self.entries.append((len(calls),) + tuple(_value(s) for s in sigs))
+            return inner(*controls)
+
+        bench.lane.cycle = cycle
+
+    def valid(self, first_call=0, end_call=None):
+        """(words, flags, locked) of the valid words read at calls first_call <= k < end_call (None: to the end);
+        an entry whose valid is X counts as a word None (which dataport.bits_of_words refuses)."""
+        words, flags, locked = [], [], []
+        for k, w, v, f, lk in self.entries:
+            if k < first_call or (end_call is not None and k >= end_call):
+                continue
+            if v is None:
+                words.append(None)
+                flags.append(1)
+                locked.append(0)
+            elif v == 1:
+                words.append(w)
+                flags.append(f)
+                locked.append(lk)
+        return words, flags, locked
+
+    def entries_between(self, first_call=0, end_call=None):
+        """The entries (every word) read at calls first_call <= k < end_call."""
+        return [e for e in self.entries if e[0] >= first_call and (end_call is None or e[0] < end_call)]
+

@@ -4,7 +4,8 @@
 //
 // +stim=FILE   the case's stim.txt: a header line, then one line a clk250 falling edge: the time in ps, the
 //              inputs (rst_n d8 e8 reg_addr reg_wdata reg_we reg_re) that the RTL held for the next rising
-//              edge and its outputs there (clk125 rot_se rot_so rot_w reg_rdata irq), in hex
+//              edge and its outputs there (clk125 rot_se rot_so rot_w reg_rdata irq data_word data_valid
+//              data_flag data_locked), in hex
 // +vcd=FILE    the VCD: every net of the netlist (the top module's own, not the cells' insides) from +t0 to
 //              +t1 (ps, falling edges of the window)
 // clk250 runs as the cocotb bench ran it: high from time 0, 4 ns period. At each line's time the netlist's
@@ -19,14 +20,16 @@ module tb_activity;
     logic [7:0]  d8 = '0, e8 = '0, reg_addr = '0;
     logic [31:0] reg_wdata = '0;
     logic        reg_we = 1'b0, reg_re = 1'b0;
-    wire         clk125, irq;
+    wire         clk125, irq, data_valid, data_flag, data_locked;
+    wire [15:0]  data_word;
     wire [31:0]  reg_rdata, rot_w;
     wire [15:0]  rot_se, rot_so;
 
     giquart_logic dut (
         .clk250(clk250), .rst_n(rst_n), .d8(d8), .e8(e8), .clk125(clk125), .reg_addr(reg_addr),
         .reg_wdata(reg_wdata), .reg_we(reg_we), .reg_re(reg_re), .reg_rdata(reg_rdata), .rot_se(rot_se),
-        .rot_so(rot_so), .rot_w(rot_w), .irq(irq));
+        .rot_so(rot_so), .rot_w(rot_w), .irq(irq), .data_word(data_word), .data_valid(data_valid),
+        .data_flag(data_flag), .data_locked(data_locked));
 
     always #2 clk250 = ~clk250;
 
@@ -34,6 +37,7 @@ module tb_activity;
     longint      t0, t1, t, samples = 0, mismatches = 0;
     integer      fd, n;
     logic [31:0] i_rst, i_d8, i_e8, i_addr, i_wdata, i_we, i_re, o_ck, o_se, o_so, o_w, o_rd, o_irq;
+    logic [31:0] o_dw, o_dv, o_df, o_dl;
     logic        dumping = 1'b0;
 
     // wait until time tps (ps); the unit here is 1 ns, the precision 1 ps
@@ -55,9 +59,9 @@ module tb_activity;
         n = $fgets(line, fd);   // header
         $dumpfile(vcd);
         while (!$feof(fd)) begin
-            n = $fscanf(fd, "%d %h %h %h %h %h %h %h %h %h %h %h %h %h\n", t, i_rst, i_d8, i_e8, i_addr, i_wdata,
-                        i_we, i_re, o_ck, o_se, o_so, o_w, o_rd, o_irq);
-            if (n != 14) begin
+            n = $fscanf(fd, "%d %h %h %h %h %h %h %h %h %h %h %h %h %h %h %h %h %h\n", t, i_rst, i_d8, i_e8,
+                        i_addr, i_wdata, i_we, i_re, o_ck, o_se, o_so, o_w, o_rd, o_irq, o_dw, o_dv, o_df, o_dl);
+            if (n != 18) begin
                 $display("ERROR tb_activity: line %0d of %s has %0d fields", samples + 2, stim, n);
                 $finish;
             end
@@ -80,12 +84,15 @@ module tb_activity;
             end
             wait_until(t);
             if (clk125 !== o_ck[0] || rot_se !== o_se[15:0] || rot_so !== o_so[15:0] || rot_w !== o_w
-                || reg_rdata !== o_rd || irq !== o_irq[0]) begin
+                || reg_rdata !== o_rd || irq !== o_irq[0] || data_word !== o_dw[15:0] || data_valid !== o_dv[0]
+                || data_flag !== o_df[0] || data_locked !== o_dl[0]) begin
                 mismatches++;
                 if (mismatches <= 5)
-                    $display("MISMATCH at %0d ps: clk125 %b/%b rot_se %h/%h rot_so %h/%h rot_w %h/%h rdata %h/%h irq %b/%b",
+                    $display({"MISMATCH at %0d ps: clk125 %b/%b rot_se %h/%h rot_so %h/%h rot_w %h/%h rdata %h/%h",
+                              " irq %b/%b data %h/%h valid %b/%b flag %b/%b locked %b/%b"},
                              t, clk125, o_ck[0], rot_se, o_se[15:0], rot_so, o_so[15:0], rot_w, o_w, reg_rdata,
-                             o_rd, irq, o_irq[0]);
+                             o_rd, irq, o_irq[0], data_word, o_dw[15:0], data_valid, o_dv[0], data_flag, o_df[0],
+                             data_locked, o_dl[0]);
             end
             samples++;
             rst_n = i_rst[0];

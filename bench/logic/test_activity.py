@@ -6,16 +6,16 @@ LOOP_CFG.HOLDOFF written (the mode acts from lock on: rtl/loop_track.sv), lock a
 polls every 8 words, IRQ_STATUS cleared, counts cleared, then the mission mode: CTRL = LOOP_EN | STATS_OFF |
 CHK_OFF (the loop counts and the PRBS7 checker stopped, their clocks gated: rtl/README.md, the register map),
 SETTLE_WORDS words (the tracking mode engaged) and the window of WINDOW_WORDS words with the register bus
-idle. The window's data are checked here, not by the logic's checker (which is off): the RTL's word of samples
-(u_demux.word_d, the 1:2 stage's 16 data bits a word, bit 0 the oldest: the data word in QR; the registered
-data word u_demux.d holds while the checker is off) read once a word, every bit of the window after its first
-7 against b[n] = b[n-7] xor b[n-6] (PRBS7, the checker's own self-synchronising rule, under which one wrong
-bit breaks up to three of these relations), so "clean" means no relation broken in the window's
-16 * WINDOW_WORDS - 7 checked bits.
+idle, the data output flowing (CHK_OFF stops the checker, never the data: rtl/data_gather.sv). The window's
+data are checked here, not by the logic's checker (which is off): the data output (data_word where
+data_valid, 16 bits a word in QR, bit 0 the oldest) read once a word, every word of the window valid, none
+flagged, data_locked all along, its bits against PRBS7 itself (bench/logic/dataport.py: one phase of the
+sequence, no bit differing: none lost, repeated or wrong in the 16 * WINDOW_WORDS bits) and against
+b[n] = b[n-7] xor b[n-6] (activity.prbs7_breaks, the checker's self-synchronising rule).
 
 Every clk250 falling edge from the first (ReadOnly, after the bench has driven that edge's transfer) records
 the inputs that the logic holds for the next rising edge (rst_n, d8, e8 and the bus) and the outputs (clk125,
-rot_se, rot_so, rot_w, reg_rdata, irq); the gate-level replay (bench/logic/tb_activity.sv) drives the same
+rot_se, rot_so, rot_w, reg_rdata, irq, data_word, data_valid, data_flag, data_locked); the gate-level replay (bench/logic/tb_activity.sv) drives the same
 inputs at the same times into the routed netlist and must see the same outputs at every falling edge.
 
 Written to ACTIVITY_OUT (a folder): stim.txt (one line a falling edge: time in ps, then the inputs and the
@@ -42,6 +42,7 @@ for p in (ROOT, ROOT / "bench" / "logic"):
 from model import params as model_params  # noqa: E402
 from model.lane import LaneModel  # noqa: E402
 
+import dataport  # noqa: E402
 from activity import prbs7_breaks  # noqa: E402
 from harness import (  # noqa: E402
     CHK_OFF, CHK_STATUS, CNT_CLEAR, CTRL, IRQ_STATUS, LOCKED, LOOP_EN, STATS_OFF, STATUS, WORD_COUNT, Bench)
@@ -57,9 +58,11 @@ SETTLE_WORDS = 512      # after lock: the frequency path learns the offset first
                         # build/co/scratch/fmodel.py), and more
 WINDOW_WORDS = 1024     # the window whose activity is read (8.192 us)
 COLUMNS = ["t_ps", "rst_n", "d8", "e8", "reg_addr", "reg_wdata", "reg_we", "reg_re",
-           "clk125", "rot_se", "rot_so", "rot_w", "reg_rdata", "irq"]
+           "clk125", "rot_se", "rot_so", "rot_w", "reg_rdata", "irq",
+           "data_word", "data_valid", "data_flag", "data_locked"]
 INPUTS = ("rst_n", "d8", "e8", "reg_addr", "reg_wdata", "reg_we", "reg_re")
-OUTPUTS = ("clk125", "rot_se", "rot_so", "rot_w", "reg_rdata", "irq")
+OUTPUTS = ("clk125", "rot_se", "rot_so", "rot_w", "reg_rdata", "irq",
+           "data_word", "data_valid", "data_flag", "data_locked")
 
 
 class Recorder:
@@ -69,7 +72,8 @@ class Recorder:
         self.dut = dut
         self.rows = []
         self.engaged = []
-        self.words = []     # (time in ps, word_d) once a word: the edges where clk125 is low (after a B edge)
+        self.port = []      # (time in ps, data_word, data_valid, data_flag, data_locked) once a word: the
+                            # falling edges where clk125 is high (after an A edge, which loads the port)
 
     async def run(self):
         d = self.dut
@@ -84,11 +88,9 @@ class Recorder:
                 self.engaged.append(int(d.u_track.engaged.value))
             except ValueError:
                 self.engaged.append(-1)
-            if row[1 + len(INPUTS) + OUTPUTS.index("clk125")] == 0:
-                try:
-                    self.words.append((row[0], int(d.u_demux.word_d.value)))
-                except ValueError:
-                    self.words.append((row[0], -1))
+            o = {name: row[1 + len(INPUTS) + OUTPUTS.index(name)] for name in OUTPUTS}
+            if o["clk125"] == 1:
+                self.port.append((row[0], o["data_word"], o["data_valid"], o["data_flag"], o["data_locked"]))
 
 
 @cocotb.test()
@@ -115,12 +117,20 @@ async def activity(dut):
     picked = [j for j, r in enumerate(rec.rows) if t0 <= r[0] < t1]
     window = [rec.rows[j] for j in picked]
     engaged = [rec.engaged[j] for j in picked]
-    data = [w for t, w in rec.words if t0 <= t < t1]
+    port = [p for p in rec.port if t0 <= p[0] < t1]
+    data = [w for _, w, v, _, _ in port if v == 1]
     broken, checked = prbs7_breaks(data)
+    try:
+        m = dataport.measure(dataport.bits_of_words(data))
+    except ValueError as e:
+        m = dict(bits=0, errors=-1, reason=str(e))
     checks = {
         "locked": waited is not None and bool(status & LOCKED) and not irq_status & 0x8,
         "engaged": all(e == 1 for e in engaged) and bool(loop_cfg & ENGAGED),
         "clean": broken == 0 and checked == 16 * WINDOW_WORDS - 7,
+        "data_prbs7": m["errors"] == 0 and m["bits"] == 16 * WINDOW_WORDS,
+        "data_every_word": len(port) == WINDOW_WORDS and all(v == 1 and f == 0 and lk == 1
+                                                               for _, _, v, f, lk in port),
         "counts_held": words == words_off and chk == chk_off and not chk & 1,
         "controls_as_given": b.prediction_misses == 0,
         "window_whole": len(window) == 2 * WINDOW_WORDS,
@@ -130,6 +140,7 @@ async def activity(dut):
     info = dict(params=str(PARAMS_PATH.relative_to(ROOT)), ppm=PPM, seed=SEED, settle_words=SETTLE_WORDS,
                 window_words=WINDOW_WORDS, window_start_ps=t0, window_end_ps=t1,
                 samples=len(rec.rows), window_samples=len(window), prbs7_broken=broken, prbs7_checked=checked,
+                data_bits=m["bits"], data_errors=m["errors"], data_words=len(port),
                 word_count=words, chk_status=chk, status=status, loop_cfg=loop_cfg,
                 lock_wait_words=waited, checks=checks)
     with open(out / "stim.txt", "w") as f:
