@@ -14,17 +14,23 @@
 #      (bench/codes.py --lock). D0..D7 are read at CLK250 and compared with the sent PRBS7; the eye is
 #      measured at the sampler inputs (at 0 V and at the samplers' +-20 mV) and the energy from the die
 #      supply (bench/measure/lane_report.py);
-#   4. the sampling margin on the model and on the transistor run, compared (bench/model/margin.py).
+#   4. the sampling margin on the model and on the transistor run, compared (bench/model/margin.py);
+#   5. the transistor run's D0..D7 (and E0..E7) at CLK250 in the compared window replayed into the RTL at the
+#      lane's code and offset (bench/logic/lane_replay.py: giquart_logic in Icarus, the loop off, the code
+#      forced): the logic's data output against PRBS7, bits counted (replay_bits, replay_bit_errors,
+#      replay_port_mismatches against the samples themselves, replay_words, replay_flagged). No ngspice:
+#      the raw file of step 3 is read again. A replay that fails fails the lane.
 #
 # Run by signoff (bench lane) with SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_VDD, SIGNOFF_CORNER
 # (and SIGNOFF_PROCESS, SIGNOFF_TEMP for the model bench) set, from the project's root. Prints (name = number)
 # bits_checked, bit_errors, eye_width_ui, eye_width_20mv_ui (and its two sides), energy_pj_per_bit, the code
 # used (lane_code, lane_offset, lock_time_words), model_margin_ui, transistor_margin_ui (and their parts)
-# and margin_error_pct; instant_skew_ps (the worst deviation of the eight sampling instants' spacing from
+# and margin_error_pct; the replay's figures (replay_*, step 5); instant_skew_ps (the worst deviation of the eight sampling instants' spacing from
 # 250 ps, at the sampler CLK pins; no row) with its extremes.
 # Optional environment: GIQUART_SIM (simulator settings: fast, the default, or another of lane_settings),
 # GIQUART_BITS (overrides the settings' bit count). GIQUART_CODES (a code file, bench/codes.py's format)
-# runs step 3 alone on that file's codes, for hand runs of the deck's cost: no model, no logic, no margin.
+# runs step 3 alone on that file's codes, for hand runs of the deck's cost: no model, no logic, no margin,
+# no replay.
 # GIQUART_TX_CM (volts, 0.8 to 1.6) sets the far-end transmitter's common mode for the input common-mode runs
 # (make lane-cm); the bench's own is 1.2 V.
 # GIQUART_MODE (qr, the bench's own; hr or fr: make lane-hr, lane-fr) runs the lane at a lower data rate
@@ -39,7 +45,7 @@
 #
 # The steps are procs so that a script can source this file (nothing runs then) and call them in turn:
 #   lane_config -> lane_model -> lane_logic -> lane_sources -> lane_write_deck -> lane_run -> lane_measure
-#   -> lane_margin   (lane_main does them all)
+#   -> lane_margin -> lane_replay   (lane_main does them all)
 
 proc lane_fail {message} {
     puts stderr "lane: $message"
@@ -231,10 +237,11 @@ proc lane_config {} {
                    bench/tx.py bench/measure/lane_report.py]
     if {[dict get $c codes] eq "" && [dict get $c params_file] ne ""} {
         # the logic (and in QR the comparison) on a given params file: no model bench
-        lappend parts bench/logic/lock_codes.py bench/model/margin.py [dict get $c params_file]
+        lappend parts bench/logic/lock_codes.py bench/model/margin.py bench/logic/lane_replay.py \
+            [dict get $c params_file]
     } elseif {[dict get $c codes] eq ""} {
-        # the whole bench: the model, the logic and the comparison must all be there
-        lappend parts bench/model.tcl bench/logic/lock_codes.py bench/model/margin.py
+        # the whole bench: the model, the logic, the comparison and the replay must all be there
+        lappend parts bench/model.tcl bench/logic/lock_codes.py bench/model/margin.py bench/logic/lane_replay.py
         lane_need_env SIGNOFF_PROCESS
         lane_need_env SIGNOFF_TEMP
     } else {
@@ -498,6 +505,30 @@ proc lane_margin {c params held} {
     return $report
 }
 
+# Step 5: the transistor run's samples replayed into the RTL's data output (bench/logic/lane_replay.py, in
+# replay/ of the run folder); returns its `name = number` lines.
+proc lane_replay {c held} {
+    dict with c {
+        set rdir [file join $dir replay]
+        set log [file join $dir replay.log]
+        set cpu0 [lane_child_cpu]
+        set wall0 [clock milliseconds]
+        if {[catch {exec $python bench/logic/lane_replay.py [file join $dir lane.raw] --vdd $vdd \
+                --window $w1 $w2 --code [dict get $held code] --offset [dict get $held offset] --mode $mode \
+                --out $rdir 2>@ stderr} report]} {
+            lane_fail "lane_replay: $report"
+        }
+        foreach name {replay_bits replay_bit_errors replay_port_mismatches} {
+            if {![regexp -line "^$name = \\d+\$" $report]} {
+                lane_fail "bench/logic/lane_replay.py printed no '$name = N'"
+            }
+        }
+        lane_cost $c [format "replay into the RTL: %.0f s wall, %.0f s CPU" \
+            [expr {([clock milliseconds] - $wall0) / 1000.0}] [expr {[lane_child_cpu] - $cpu0}]]
+    }
+    return $report
+}
+
 proc lane_main {} {
     set c [lane_config]
     set wall0 [clock milliseconds]
@@ -520,12 +551,14 @@ proc lane_main {} {
             set margin "# model_margin_ui, transistor_margin_ui: not done in mode [dict get $c mode] (bench/model/margin.py reads the quarter rate's four data samplers)"
             puts stderr "lane: step 4 (the margin on the model and the transistors) is not done in mode [dict get $c mode]"
         }
+        set replay [lane_replay $c $held]
         puts $report
         foreach name {code offset} {
             puts "lane_$name = [dict get $held $name]"
         }
         puts "lock_time_words = [dict get $held lock_time_words]"
         puts $margin
+        puts $replay
     }
     lane_cost $c [format "whole lane bench: %.0f s wall" [expr {([clock milliseconds] - $wall0) / 1000.0}]]
 }

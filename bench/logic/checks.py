@@ -46,14 +46,14 @@ CASES = {
                   "pulses_read_zero", "code_force", "unmapped_zero", "irq_enable_masks", "controls_as_given"],
     "lock_start_codes": [f"{kind}_{label}" for label in LOCK_LABELS for kind in ("lock", "centred", "centred4")]
                         + ["controls_as_given"],
-    **{f"track_{p}": [f"{p}_locked", f"{p}_rate", f"{p}_errors", f"{p}_phase", "controls_as_given"]
-       for p in TRACK_LABELS},
+    **{f"track_{p}": [f"{p}_locked", f"{p}_rate", f"{p}_errors", f"{p}_phase", f"{p}_data_port",
+                      "controls_as_given"] for p in TRACK_LABELS},
     **{f"beyond_{p}": [f"{p}_rate_short", f"{p}_errors_seen", "controls_as_given"] for p in BEYOND_LABELS},
     "offset": ["offset_moves_data_rotators", "offset_register_codes", "offset_centre_clean",
-               CROSSING_CHECK, "offset_recovers", "controls_as_given"],
+               CROSSING_CHECK, "offset_recovers", "offset_data_port", "offset_data_shift", "controls_as_given"],
     "planted_errors": ["planted_baseline_clean", "planted_count_exact", "planted_sync_kept", "controls_as_given"],
     "counts_off": ["off_reads_back", "off_counts_held", "off_checker_out_of_sync", "off_loop_tracks",
-                   "on_again_clean", "controls_as_given"],
+                   "off_data_flows", "on_again_clean", "controls_as_given"],
     "trajectory": ["trajectory_codes_equal", "trajectory_latency_distinguished", "controls_as_given"],
     "stuck_lane": ["stuck_flag", "stuck_not_locked", "stuck_irq", "stuck_timing", "controls_as_given"],
     "lock_timeout": ["lock_timeout_flag", "lock_timeout_irq", "irq_clear", "controls_as_given"],
@@ -71,10 +71,10 @@ HOLDOFF_TRACK_LABELS = ("p1000", "m1000", "p2000", "m2000", "p3000", "m3000")
 HOLDOFF_SJ_LABELS = ("0p5mhz", "10mhz")
 HOLDOFF_CASES = {
     "holdoff_trajectory": ["holdoff_reset_off", "holdoff_codes_equal", "holdoff_state_equal",
-                           "holdoff_acts_in_track", "holdoff_register_reads", "holdoff_others_differ",
-                           "controls_as_given"],
+                           "holdoff_acts_in_track", "holdoff_register_reads", "holdoff_freq_off_reads_0",
+                           "holdoff_others_differ", "controls_as_given"],
     **{f"holdoff_track_{p}": [f"{p}_locked", f"{p}_rate", f"{p}_errors", f"{p}_phase", f"{p}_mode",
-                              "controls_as_given"] for p in HOLDOFF_TRACK_LABELS},
+                              f"{p}_data_port", "controls_as_given"] for p in HOLDOFF_TRACK_LABELS},
     "holdoff_ramp": ["ramp_locked", "ramp_errors", "ramp_phase", "ramp_mode", "ramp_rate", "controls_as_given"],
     **{f"holdoff_sj_{j}": [f"sj_{j}_locked", f"sj_{j}_errors", f"sj_{j}_codes_equal", "controls_as_given"]
        for j in HOLDOFF_SJ_LABELS},
@@ -101,15 +101,16 @@ for _m in ("hr", "fr"):
     MODE_CASES[f"{_m}_lock"] = ([f"{kind}_{label}" for label in MODE_LOCK_LABELS for kind in ("lock", "centred")]
                                 + ["planted_count_exact", "planted_sync_kept"])
     for _p in ("p1000", "m1000"):
-        MODE_CASES[f"{_m}_track_{_p}"] = [f"{_p}_locked", f"{_p}_rate", f"{_p}_errors", f"{_p}_phase"]
+        MODE_CASES[f"{_m}_track_{_p}"] = [f"{_p}_locked", f"{_p}_rate", f"{_p}_errors", f"{_p}_phase",
+                                          f"{_p}_data_port"]
     MODE_CASES[f"{_m}_track_p1000"] += ["trajectory_codes_equal", "trajectory_distinguished"]
     MODE_CASES[f"{_m}_stuck"] = ["stuck_flag", "stuck_timing"]
     # the tracking mode (LOOP_CFG.HOLDOFF) in the mode, and a change of mode while it tracks
     for _p in ("p1000", "m1000"):
         MODE_CASES[f"{_m}_holdoff_{_p}"] = [f"{_p}_locked", f"{_p}_rate", f"{_p}_errors", f"{_p}_phase",
-                                            "holdoff_codes_equal", "holdoff_others_differ"]
+                                            f"{_p}_data_port", "holdoff_codes_equal", "holdoff_others_differ"]
     MODE_CASES[f"{_m}_holdoff_change"] = ["change_lock_falls", "change_reacquires", "change_tracks_after"]
-MODE_CASES["mode_change"] = ["mode_reset", "mode_pending_reads", "mode_change_ramps"]
+MODE_CASES["mode_change"] = ["mode_reset", "mode_pending_reads", "mode_change_ramps", "mode_change_data_flagged"]
 for _checks in MODE_CASES.values():
     _checks += ["controls_as_given", ORDER_CHECK]
 CASES.update(MODE_CASES)

@@ -6,8 +6,9 @@ period 127. SEQ is one period of it, generated here from the all-ones state. The
 gives 16-bit words, bit 0 the oldest, where data_valid is 1; a DataMonitor (harness.py) records them with
 data_flag and data_locked.
 
-measure(bits) aligns a bit stream to SEQ at the phase that matches most bits (every one of the 127 tried), and
-counts the bits that differ from SEQ read on from there (errors). A stream in which a bit was lost or repeated,
+measure(bits) aligns a bit stream to SEQ at the phase that matches most of its first MIN_BITS bits (every one
+of the 127 tried: a wrong bit among them still leaves that phase far ahead of any other, which matches about
+half), and counts the bits that differ from SEQ read on from there to the end (errors). A stream in which a bit was lost or repeated,
 or whose words' bits are in the wrong order, follows no single phase: after the fault about half its bits
 differ. Where the first error is followed by 32 bits that match SEQ one place further on (a bit lost) or one
 place back (a bit repeated), slip says which (+1, -1; 0 where neither or no error).
@@ -69,8 +70,8 @@ def measure(bits):
     arr = _as_bits(bits)
     if arr.size < MIN_BITS:
         raise ValueError(f"{arr.size} bits: at least {MIN_BITS} are needed to measure against PRBS7")
-    idx = (np.arange(PERIOD)[:, None] + np.arange(arr.size)[None, :]) % PERIOD
-    miss = (SEQ[idx] != arr[None, :]).sum(axis=1)
+    idx = (np.arange(PERIOD)[:, None] + np.arange(MIN_BITS)[None, :]) % PERIOD
+    miss = (SEQ[idx] != arr[None, :MIN_BITS]).sum(axis=1)
     phase = int(np.argmin(miss))
     err = _errors_at(arr, phase)
     errors = int(err.sum())
@@ -119,3 +120,23 @@ def expected_shift(offset_from, offset_to, ui_codes):
             raise ValueError(f"offset {off} lies on a crossing (UI {ui_codes} codes)")
         return q
     return place(offset_to) - place(offset_from)
+
+
+def window(words, flags, locked, words_seen, per_valid):
+    """(ok, figures) of the data output over a window of a tracking lane: the valid words' list (words, their
+    flags and data_locked), the 125 MHz words the window held (words_seen) and the words a valid word takes in
+    the mode (1 QR, 2 HR, 4 FR). ok: a valid word every per_valid words (the window's count, to one), none
+    flagged, locked at every one, and their bits one run of PRBS7 (measure: 0 errors, 16 bits a word). A
+    window with too few bits, or an X on the port, is not ok (its figures say why)."""
+    fig = dict(valid_words=len(words), words=words_seen, flagged=sum(1 for f in flags if f),
+               unlocked=sum(1 for lk in locked if lk != 1))
+    try:
+        m = measure(bits_of_words(words))
+    except ValueError as e:
+        fig.update(bits=0, errors=None, reason=str(e))
+        return False, fig
+    fig.update(bits=m["bits"], errors=m["errors"], first_error=m["first_error"], slip=m["slip"])
+    want = words_seen // per_valid
+    ok = (m["errors"] == 0 and m["bits"] == 16 * len(words) and abs(len(words) - want) <= 1
+          and fig["flagged"] == 0 and fig["unlocked"] == 0)
+    return ok, fig

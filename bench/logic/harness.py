@@ -255,11 +255,12 @@ class DataMonitor:
     """The data output (giquart_logic's data_word, data_valid, data_flag, data_locked: rtl/data_gather.sv) once a
     word, in the Bench's call order: the lane model's cycle() is wrapped, and at each clk250 falling edge where
     clk125 is high (before a B edge) the port is read, the values that the A edge before loaded. entries holds
-    (k, word, valid, flag, locked), k the call then made; None where a signal is X."""
+    (k, word, valid, flag, locked, n), k the call then made and n the data word's width there (u_demux.d_count,
+    the mode in effect's 16, 8 or 4 bits, which the port gathers); None where a signal is X."""
 
     def __init__(self, dut, bench):
         self.entries = []
-        sigs = (dut.data_word, dut.data_valid, dut.data_flag, dut.data_locked)
+        sigs = (dut.data_word, dut.data_valid, dut.data_flag, dut.data_locked, dut.u_demux.d_count)
         clk125 = dut.clk125
         inner = bench.lane.cycle
         calls = bench.calls
@@ -275,7 +276,7 @@ class DataMonitor:
         """(words, flags, locked) of the valid words read at calls first_call <= k < end_call (None: to the end);
         an entry whose valid is X counts as a word None (which dataport.bits_of_words refuses)."""
         words, flags, locked = [], [], []
-        for k, w, v, f, lk in self.entries:
+        for k, w, v, f, lk, _ in self.entries:
             if k < first_call or (end_call is not None and k >= end_call):
                 continue
             if v is None:

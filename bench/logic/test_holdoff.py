@@ -51,10 +51,11 @@ from model.lane import LaneModel  # noqa: E402
 
 from harness import (  # noqa: E402
     BIT_COUNT, CHK_STATUS, CNT_CLEAR, CNT_FREEZE, CTRL, ERR_COUNT, IRQ_STATUS, LOCKED, LOOP_CFG, LOOP_EN, ST_TRACK,
-    STATUS, WORD_COUNT, Bench, Results, TrackMonitor)
+    STATUS, WORD_COUNT, Bench, DataMonitor, Results, TrackMonitor)
 from replay import reading, replay, misses  # noqa: E402
 from words import expected_rate, signed, slope, unwrap  # noqa: E402
 import order  # noqa: E402
+import dataport  # noqa: E402
 
 HOLDOFF, ENGAGED, RELEASED = 1 << 0, 1 << 8, 1 << 9
 PARAMS_PATH = ROOT / "tests" / "cases" / "model_params_tt.json"
@@ -102,10 +103,12 @@ def offset_freq(ppm):
     return expected_rate(ppm) * model_loop.F_UNIT
 
 
-async def start(dut, ppm, seed, ramp=None, sj=None):
+async def start(dut, ppm, seed, ramp=None, sj=None, data=False):
     lane = LaneModel(PARAMS, ppm=ppm, seed=seed, noise=True, ramp=ramp, sj=sj)
     b = Bench(dut, lane)
     mon = TrackMonitor(dut, b)
+    if data:
+        b.data = DataMonitor(dut, b)
     await b.reset()
     return b, mon
 
@@ -193,6 +196,8 @@ async def holdoff_trajectory(dut):
 
     await read_every(TRAJ_MODE_WORDS)
     await b.write(LOOP_CFG, 0)
+    off_read = await b.read_at(LOOP_CFG)          # the first word with the mode off: F not yet cleared inside
+    reads.append(off_read)
     await read_every(TRAJ_OFF_WORDS)
     await b.write(LOOP_CFG, HOLDOFF)
     await read_every(TRAJ_AGAIN_WORDS)
@@ -233,6 +238,10 @@ async def holdoff_trajectory(dut):
         f = signed((v >> 16) & 0xFFFF, 16)
         got = (bool(v & HOLDOFF), bool(v & ENGAGED), bool(v & RELEASED), f)
         mon_k = (mon.enable[k] == 1, mon.engaged[k] == 1, mon.released[k] == 1, mon.freq[k])
+        # FREQ reads F where the mode acts (engaged or released) and 0 elsewhere (the register map): the
+        # model's F and loop_track's own clear on the edge after the mode stops acting
+        st = None if st is None else (st[0], st[1], st[2], st[3] if st[1] or st[2] else 0)
+        mon_k = (mon_k[0], mon_k[1], mon_k[2], mon_k[3] if mon_k[1] or mon_k[2] else 0)
         other_bits = v & 0xFCFE
         if st is None or got != st or got != mon_k or other_bits:
             read_bad.append(dict(edge=k, read=hex(v), model=st, rtl=mon_k))
@@ -240,6 +249,11 @@ async def holdoff_trajectory(dut):
         n_rel += got[2]
     res.check("holdoff_register_reads", not read_bad and len(reads) >= 30 and n_eng > 0 and n_rel > 0,
               reads=len(reads), misses=read_bad[:3], reads_engaged=n_eng, reads_released=n_rel)
+    # the read in the first word after HOLDOFF's write of 0: loop_track still holds F there (it clears F on the
+    # next edge), and LOOP_CFG.FREQ reads 0, the mode not acting
+    v, k = off_read
+    res.check("holdoff_freq_off_reads_0", (v >> 16) == 0 and v & (ENGAGED | RELEASED) == 0
+              and mon.freq[k] not in (0, None), read=hex(v), loop_track_f=mon.freq[k])
     other = others(b, mon, s, code)
     res.check("holdoff_others_differ", all(m > 0 for m in other.values()), misses_of_others=other)
     res.figure("holdoff_trajectory_words", r["words"])
@@ -256,7 +270,7 @@ def dither_pp(codes):
 
 async def holdoff_tracking(dut, label, ppm, seed):
     res = Results(f"holdoff_track_{label}")
-    b, mon = await start(dut, ppm=ppm, seed=seed)
+    b, mon = await start(dut, ppm=ppm, seed=seed, data=True)
     await b.write(LOOP_CFG, HOLDOFF)
     waited = await b.wait_status(LOCKED, MAX_LOCK_WORDS)
     await b.words(SETTLE_WORDS[label])
@@ -300,6 +314,10 @@ async def holdoff_tracking(dut, label, ppm, seed):
         res.check(f"{label}_mode", abs(f_mean - lim) <= FREQ_LIMIT_MEAN_TOL and at >= FREQ_AT_LIMIT_MIN * len(fs)
                   and all(abs(f) <= model_loop.F_MAX for f in fs) and released > 0, limit=lim, at_limit_words=at,
                   **fig)
+    # the data output over the window: every word valid, none flagged, locked, one run of PRBS7
+    ok, dfig = dataport.window(*b.data.valid(k0, k1), words=len(ks), per_valid=1)
+    res.check(f"{label}_data_port", ok, **dfig)
+    res.figure(f"holdoff_data_bits_{label}", dfig["bits"])
     res.figure(f"holdoff_rate_{label}", rate)
     res.figure(f"holdoff_dither_pp_{label}", pp)
     res.figure(f"holdoff_freq_mean_{label}", f_mean)

@@ -26,7 +26,8 @@ from harness import (  # noqa: E402
     BIT_COUNT, CHK_STATUS, CHK_SYNC, CNT_CLEAR, CNT_FREEZE, CODE, CTRL, ERR_COUNT, ID, IRQ_ENABLE, IRQ_STATUS,
     LOCK_CFG, LOCK_ERR, LOCK_TIME, LOCK_TIMEOUT, LOCKED, LOOP_EN, OFFSET, ROT_CODES, SEQ_START, ST_ERROR,
     ST_TRACK, START_CODE, STATUS, STEPS, STUCK_ERR, STUCK_TIMEOUT, VOTES, WORD_COUNT, Bench, Results,
-    STATS_OFF, CHK_OFF)
+    STATS_OFF, CHK_OFF, DataMonitor)
+import dataport  # noqa: E402
 from words import expected_rate, pair_words, signed, slope, unwrap  # noqa: E402
 from checks import CROSSING, CROSSING_CHECK, CROSSING_OFFSETS, OFFSET_MAX, OFFSET_MIN  # noqa: E402
 import order  # noqa: E402
@@ -125,9 +126,11 @@ def last_busy(bench, s):
     return None
 
 
-async def start_lane(dut, ppm=0.0, seed=1, pattern="prbs7"):
+async def start_lane(dut, ppm=0.0, seed=1, pattern="prbs7", data=False):
     lane = LaneModel(PARAMS, ppm=ppm, seed=seed, pattern=pattern, noise=True)
     bench = Bench(dut, lane)
+    if data:
+        bench.data = DataMonitor(dut, bench)   # the data output once a word (harness.DataMonitor)
     await bench.reset()
     return bench
 
@@ -276,7 +279,7 @@ async def lock_start_codes(dut):
 
 async def tracking(dut, label, ppm, seed):
     res = Results(f"track_{label}")
-    b = await start_lane(dut, ppm=ppm, seed=seed)
+    b = await start_lane(dut, ppm=ppm, seed=seed, data=True)
     waited = await b.wait_status(LOCKED, MAX_LOCK_WORDS)
     lock_time = (await b.read(LOCK_TIME)) & 0xFFFF
     await b.write(IRQ_STATUS, 0xF)
@@ -303,6 +306,10 @@ async def tracking(dut, label, ppm, seed):
               max_abs_e0_codes=round(max(abs(x) for x in errs), 2),
               mean_e0_codes=round(sum(errs) / len(errs), 2), samples=len(errs),
               limit=PHASE_MAX_CODES)
+    # the data output over the window: every word valid, none flagged, locked, one run of PRBS7 (dataport.py)
+    ok, dfig = dataport.window(*b.data.valid(k0, k1), words=len(codes), per_valid=1)
+    res.check(f"{label}_data_port", ok, **dfig)
+    res.figure(f"track_data_bits_{label}", dfig["bits"])
     res.figure(f"track_rate_{label}", rate)
     write_trace(b, f"track_{label}", ppm, seed, k0, k1)
     controls_check(res, b)
@@ -385,9 +392,9 @@ async def beyond_m5000(dut):
 @cocotb.test()
 async def offset(dut):
     res = Results("offset")
-    b = await start_lane(dut, ppm=1000.0, seed=51)
+    b = await start_lane(dut, ppm=1000.0, seed=51, data=True)
     waited = await b.wait_status(LOCKED, MAX_LOCK_WORDS)
-    rows, bad_rel, bad_reg = [], [], []
+    rows, bad_rel, bad_reg, windows = [], [], [], []
     for o in OFFSETS:
         await b.write(OFFSET, o)
         await b.words(OFFSET_SETTLE_WORDS)
@@ -400,6 +407,7 @@ async def offset(dut):
         await b.words(256)
         await b.write(CTRL, LOOP_EN | CNT_FREEZE)
         k1 = len(b.calls)
+        windows.append((o, k0, k1))
         c = await counts(b)
         await b.write(CTRL, LOOP_EN)
         for k in range(k0, k1):
@@ -438,7 +446,49 @@ async def offset(dut):
                                                                              (24 + h["end"]) % 64] for h in held),
                   held=held, all_offsets=every)
     res.check("offset_recovers", clean(rows[-1]), **rows[-1])
+    offset_data(res, b, windows)
     controls_check(res, b)
+
+
+DATA_JUDGED_CODES = 4      # the offset case's data output is judged at offsets a quarter UI or more from a crossing
+
+
+def offset_data(res, b, windows):
+    """The data output across the offset case's sweep (QR, +1000 ppm, the specification's loop): at each offset
+    at least DATA_JUDGED_CODES from a crossing, its 256-word window (64 words after the write: the ramp and its
+    flags done) every word valid, none flagged, locked, one run of PRBS7 (offset_data_port); between two such
+    windows the bits lost or repeated (the second's PRBS7 phase against the first's carried on by 16 bits for
+    every valid word between their starts) as the offsets' bits differ (dataport.expected_shift: +1 a bit
+    lost for each half UI crossed later), and every ramp between them flagged (offset_data_shift)."""
+    ui = 16
+    judged, rows = [], []
+    for o, k0, k1 in windows:
+        dist = min(abs((o + ui // 2) - ui * round((o + ui // 2) / ui)), ui)
+        if dist < DATA_JUDGED_CODES:
+            continue
+        ok, fig = dataport.window(*b.data.valid(k0, k1), words=(k1 - k0) // 2, per_valid=1)
+        words = b.data.valid(k0, k1)[0]
+        try:
+            phase = dataport.measure(dataport.bits_of_words(words))["phase"]
+        except ValueError:
+            phase = None
+        judged.append(dict(offset=o, k0=k0, phase=phase, ok=ok))
+        rows.append(dict(offset=o, **fig))
+    res.check("offset_data_port", len(judged) >= 3 and all(j["ok"] for j in judged), windows=rows)
+    shifts = []
+    for a, c in zip(judged, judged[1:]):
+        between, flags, _ = b.data.valid(a["k0"], c["k0"])
+        if a["phase"] is None or c["phase"] is None:
+            shifts.append(dict(offsets=(a["offset"], c["offset"]), shift=None))
+            continue
+        expect = (a["phase"] + 16 * len(between)) % dataport.PERIOD
+        got = (c["phase"] - expect + 63) % dataport.PERIOD - 63
+        shifts.append(dict(offsets=(a["offset"], c["offset"]), shift=got,
+                           expected=dataport.expected_shift(a["offset"], c["offset"], ui),
+                           bits_between=16 * len(between), flagged=sum(flags)))
+    res.check("offset_data_shift", len(shifts) >= 2 and all(
+        s["shift"] is not None and s["shift"] == s["expected"] and (s["flagged"] > 0 or s["offsets"][0] == s["offsets"][1])
+        for s in shifts), shifts=shifts)
 
 
 @cocotb.test()
@@ -475,7 +525,7 @@ async def counts_off(dut):
     apart, the checker out of sync) while the loop tracks on (locked, the controls as given); cleared, the
     checker hunts again and counts clean (in sync, 0 errors, no loss, bits from all but its first few words)."""
     res = Results("counts_off")
-    b = await start_lane(dut, ppm=1000.0, seed=67)
+    b = await start_lane(dut, ppm=1000.0, seed=67, data=True)
     waited = await b.wait_status(LOCKED, MAX_LOCK_WORDS)
     await b.write(CTRL, LOOP_EN | CNT_CLEAR)
     await b.words(32)
@@ -483,7 +533,9 @@ async def counts_off(dut):
     ctrl = await b.read(CTRL)
     regs = (CHK_STATUS, ERR_COUNT, BIT_COUNT, VOTES, STEPS, WORD_COUNT)
     before = [await b.read(a) for a in regs]
+    k0 = len(b.calls)
     await b.words(64)
+    k1 = len(b.calls)
     after = [await b.read(a) for a in regs]
     status = await b.read(STATUS)
     res.check("off_reads_back", ctrl == LOOP_EN | STATS_OFF | CHK_OFF, ctrl=hex(ctrl))
@@ -492,6 +544,9 @@ async def counts_off(dut):
     res.check("off_checker_out_of_sync", (after[0] & 1) == 0 and not status & CHK_SYNC,
               chk_status=hex(after[0]), status=hex(status))
     res.check("off_loop_tracks", waited is not None and bool(status & LOCKED), status=hex(status))
+    # CHK_OFF stops the checker, never the data: the data output flows on, every word valid and clean
+    ok, dfig = dataport.window(*b.data.valid(k0, k1), words=(k1 - k0) // 2, per_valid=1)
+    res.check("off_data_flows", ok, **dfig)
     await b.write(CTRL, LOOP_EN | CNT_CLEAR)
     await b.words(128)
     await b.write(CTRL, LOOP_EN | CNT_FREEZE)

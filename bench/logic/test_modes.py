@@ -58,10 +58,11 @@ from model.lane import LaneModel  # noqa: E402
 from harness import (  # noqa: E402
     BIT_COUNT, CHK_STATUS, CNT_CLEAR, CNT_FREEZE, CTRL, ERR_COUNT, IRQ_STATUS, LOCK_TIME, LOCKED, LOOP_CFG, LOOP_EN,
     MODE, OFFSET, ROT_CODES, SEQ_START, ST_ERROR, ST_TRACK, START_CODE, STATUS, STUCK_ERR, STUCK_TIMEOUT,
-    WORD_COUNT, Bench, Results, TrackMonitor)
+    WORD_COUNT, Bench, DataMonitor, Results, TrackMonitor)
 from replay import misses, reading, replay  # noqa: E402
 from words import expected_rate, ramp_path_ok, signed, slope, unwrap  # noqa: E402
 import order  # noqa: E402
+import dataport  # noqa: E402
 
 PARAMS_PATH = ROOT / "tests" / "cases" / "model_params_tt.json"
 PARAMS = model_params.load(PARAMS_PATH)
@@ -96,10 +97,21 @@ def lane_for(mode, ppm=0.0, seed=1, pattern="prbs7"):
     return LaneModel(model_params.for_mode(PARAMS, mode), ppm=ppm, seed=seed, pattern=pattern, noise=True)
 
 
-async def start(dut, mode, ppm=0.0, seed=1, pattern="prbs7"):
+async def start(dut, mode, ppm=0.0, seed=1, pattern="prbs7", data=False):
     b = Bench(dut, lane_for(mode, ppm, seed, pattern), mode)
+    if data:
+        b.data = DataMonitor(dut, b)   # the data output once a word (harness.DataMonitor)
     await b.reset()
     return b
+
+
+def data_check(res, b, mode, label, k0, k1, words):
+    """The data output over a tracking window of the mode: a valid word every 16 / n words (HR 2, FR 4), none
+    flagged, locked at each, their bits one run of PRBS7 (dataport.window)."""
+    per = 16 // modes.bits_per_word(mode)
+    ok, fig = dataport.window(*b.data.valid(k0, k1), words=words, per_valid=per)
+    res.check(f"{label}_data_port", ok, per_valid=per, **fig)
+    res.figure(f"data_bits_{mode}_{label}", fig["bits"])
 
 
 async def set_mode(b, mode):
@@ -203,7 +215,7 @@ async def lock_case(dut, mode, seed):
 
 async def track_case(dut, mode, label, ppm, seed, start_code=0, trajectory=False):
     res = Results(f"{mode}_track_{label}")
-    b = await start(dut, mode, ppm=ppm, seed=seed)
+    b = await start(dut, mode, ppm=ppm, seed=seed, data=True)
     switched = await set_mode(b, mode)
     mark = len(b.calls)
     lock_time, k_lock = await lock_from(b, start_code)
@@ -230,6 +242,7 @@ async def track_case(dut, mode, label, ppm, seed, start_code=0, trajectory=False
     res.check(f"{label}_phase", max(abs(x) for x in errs) <= PHASE_MAX_CODES[mode],
               max_abs_edge_codes=round(max(abs(x) for x in errs), 2),
               mean_edge_codes=round(sum(errs) / len(errs), 2), limit=PHASE_MAX_CODES[mode])
+    data_check(res, b, mode, label, k0, k1, len(codes))
     res.figure(f"track_rate_{mode}_{label}", rate)
     res.figure(f"track_phase_max_{mode}_{label}", max(abs(x) for x in errs))
     if trajectory:
@@ -310,6 +323,7 @@ async def holdoff_case(dut, mode, label, ppm, seed, start_code):
     res = Results(f"{mode}_holdoff_{label}")
     b = Bench(dut, lane_for(mode, ppm, seed), mode)
     mon = TrackMonitor(dut, b)
+    b.data = DataMonitor(dut, b)
     await b.reset()
     switched = await set_mode(b, mode)
     await b.write(LOOP_CFG, HOLDOFF)
@@ -344,6 +358,7 @@ async def holdoff_case(dut, mode, label, ppm, seed, start_code):
               max_abs_edge_codes=round(max(abs(x) for x in errs), 2),
               mean_edge_codes=round(sum(errs) / len(errs), 2), limit=PHASE_MAX_CODES[mode],
               released_words=released, freq_mean=round(sum(fs) / len(fs), 1), freq_min=min(fs), freq_max=max(fs))
+    data_check(res, b, mode, label, k0, k1, len(ks))
     holdoff_replays(res, b, mon, mode, mark, start_code, HOLDOFF_SETTLE_WORDS + TRACK_WORDS + 100)
     res.figure(f"holdoff_rate_{mode}_{label}", rate)
     res.figure(f"holdoff_phase_max_{mode}_{label}", max(abs(x) for x in errs))
@@ -536,6 +551,7 @@ def rel_codes(call):
 async def mode_change(dut):
     res = Results("mode_change")
     b = Bench(dut, LaneModel(PARAMS, ppm=0.0, seed=221, noise=True), "qr")
+    b.data = DataMonitor(dut, b)
     await b.reset()
     reset_mode = await b.read(MODE)
     await b.wait_status(LOCKED, MAX_LOCK_WORDS)
@@ -578,5 +594,17 @@ async def mode_change(dut):
     res.check("mode_pending_reads", [leg["pending_read"] for leg in legs] == [hex(0x001), hex(0x102), hex(0x000)],
               reads=[leg["pending_read"] for leg in legs])
     res.check("mode_change_ramps", all(leg["ok"] for leg in legs), legs=legs)
+    # the data output: the port gathers words of the new width from the change on, and the first valid word
+    # after each change of the data word's width (u_demux.d_count, the mode in effect's) is flagged
+    ent = b.data.entries
+    changes = [i for i in range(1, len(ent)) if None not in (ent[i][5], ent[i - 1][5]) and ent[i][5] != ent[i - 1][5]]
+    firsts = []
+    for i in changes:
+        j = next((j for j in range(i + 1, len(ent)) if ent[j][2] == 1), None)
+        firsts.append(None if j is None else dict(width=(ent[i - 1][5], ent[i][5]), words_after=j - i,
+                                                  flag=ent[j][3]))
+    res.check("mode_change_data_flagged", len(changes) == 3 and all(f is not None and f["flag"] == 1
+                                                                    and f["words_after"] <= 4 for f in firsts),
+              changes=len(changes), first_valid=firsts)
     res.figure("mode_switch_words_max", max((leg["switch_words"] or 999) for leg in legs))
     controls_check(res, b)

@@ -121,6 +121,20 @@ says so. Sizes and currents in a block are its own designer's, written in its fi
 - decap (added leaf, ports `VDD VSS`): on-die decoupling from kit capacitors, part of them behind a kit
   poly resistor that damps the package resonance (rx/decap.sp); the die has several.
 
+## Logic data output (giquart_logic, rtl/data_gather.sv)
+The logic's outputs to the user's logic, all flops on clk125's rising edge (the register bus's clock, which
+leaves the block on port clk125), timed like the bus outputs: valid 4.0 ns after clk125's rising edge at that
+port, held to the next rising edge (flow/giquart_logic.sdc; rtl/README.md, "Data output"):
+- data_word[15:0]: 16 recovered bits, bit 0 the oldest, a word where data_valid is 1;
+- data_valid: 1 on every 125 MHz word in QR (2 Gb/s), every second in HR, every fourth in FR;
+- data_flag: with data_valid, the word's bits may not follow the last valid word's bit for bit: the first
+  word after reset, the first after a change of the mode in effect (the old mode's partial word dropped),
+  and every word from the start of a data offset ramp to four words after its end (a ramp across half a UI
+  from the eye's centre loses or repeats one bit there). While the lane tracks at a held offset inside the
+  eye no bit is lost or repeated and no word is flagged;
+- data_locked: the sequencer in TRACK (STATUS.LOCKED's state), a word after the state.
+CTRL.CHK_OFF (mission mode) stops the PRBS7 checker only; these outputs run on.
+
 ## Timing of the eight samples (t = 0 at E0's clock edge)
 E0 0, D0 250, E1 500, D1 750, E2 1000, D2 1250, E3 1500, D3 1750 ps; period 2000 ps.
 Retiming in two ranks: E0 D0 E1 D1 on RCKB (1500), then on RCK (2500); E2 D2 E3 D3 on RCK (2500). The 8-bit

@@ -15,6 +15,10 @@ Bueren et al., "5.75 to 44 Gb/s Quarter Rate CDR with Data Rate Selection in 90 
 | reg_rdata[31:0] | out | loaded on the rising clk125 edge where reg_re = 1, held until the next read |
 | rot_se[15:0], rot_so[15:0], rot_w[31:0] | out | SE i / SO i of rotator r at bit 4r+i, W i at bit 8r+i; from flops, changing on clk125's rising edge, and at an octant boundary on its falling edge too (the order of change, below) |
 | irq | out | OR of IRQ_STATUS & IRQ_ENABLE, registered |
+| data_word[15:0] | out | the recovered data, 16 bits, bit 0 the oldest, a word where data_valid is 1; flops on clk125's rising edge (Data output, below) |
+| data_valid | out | 1 on every word in QR, every second in HR, every fourth in FR (the words that complete 16 bits) |
+| data_flag | out | with data_valid: this word's bits may not follow the last valid word's bit for bit (the first after reset, after a change of the mode in effect, in and just after a data offset ramp) |
+| data_locked | out | the sequencer in TRACK (STATUS.LOCKED's state), registered, a word after the state |
 
 `clk125` is a port that the block list does not name: the bus master (the firmware's register accessors, the
 bench) must run on the clock that the bus is synchronous to.
@@ -28,7 +32,9 @@ bench/flow/afe_clk_q.sp, runs build/h3/afe_fast and build/h3/afe_slow), with the
 transitions on clk250 and d8/e8 and no driving cell there. The register bus and the rotator controls are timed
 from the forwarded clock at port clk125 (clk125_out): the bus master drives reg_addr, reg_wdata, reg_we and
 reg_re within 2.0 ns of clk125's rising edge there (from its own registers beside the block) and holds them to
-the edge after; reg_rdata and irq leave it 4.0 ns of the period; the rotator controls rot_se/rot_so/rot_w come
+the edge after; reg_rdata and irq leave it 4.0 ns of the period, and so does the data output (data_word,
+data_valid, data_flag, data_locked: flops on clk125's rising edge, taken by the user's logic on the forwarded
+clock's next rising edge); the rotator controls rot_se/rot_so/rot_w come
 from flops and leave the rotators 4.0 ns after the edge that moves them to settle: after clk125's rising edge
 for what the A edge launches, after its falling edge for what the B edge launches at an octant boundary (the
 order of change, below; `-clock_fall -add_delay`, a false path each way keeping each launch edge to its own
@@ -50,6 +56,7 @@ budget).
 | code_counter.sv | the edge code, mod 64, with loop enable; a load (start code or a forced code) sets a goal that the code ramps to, one code a word, the loop waiting |
 | rot_ctrl.sv | the controls of the four rotators (c, c+8+offset, c+16, c+24+offset in QR; the offset on ROT3 alone in HR, on none in FR), the applied offset ramping one code a word to its target; the mode in effect and its change (Data-rate modes); the held, +1 and -1 words decoded in advance, every value the step moves made for no step, a step up and a step down, and loop_step's verdict choosing last; a step across an octant boundary in two edges (the order of change) |
 | rot_decode.sv | one rotator's SE/SO/W for a code, by the code map (combinational, its own module) |
+| data_gather.sv | the data output: the data word gathered into 16-bit words (a shift register: QR one word, HR two, FR four), valid, the flag and the lock indication, every output a flop on the free-running clk125 |
 | prbs7_checker.sv | self-synchronising PRBS7 checker of 16, 8 or 4 bits a word, with error, bit and sync-loss counts |
 | lock_detect.sv | the lock verdict (below) |
 | sequencer.sv | start, acquire, track, error; stuck-lane and lock time-outs (counting down); interrupt events |
@@ -76,8 +83,10 @@ slow corner's tightest paths start from. lock_left counts down in ACQUIRE only (
 before; it is read only in ACQUIRE and loaded on every entry to it, so nothing outside sees the change).
 The mission mode (CTRL.STATS_OFF and CHK_OFF, the register map) adds gates that stop
 whole blocks: every loop_stats counter part (their enables fall with STATS_OFF), the checker's own registers
-(open while CHK_OFF is 0 and until it has left sync) and the 1:2 stage's data word d and d_count (read by the
-checker alone); with both bits 0 (their reset value) the counts and the checker behave as before. Since the
+(open while CHK_OFF is 0 and until it has left sync); with both bits 0 (their reset value) the counts and the
+checker behave as before. The 1:2 stage's data word d and d_count, gated with the checker while it was their
+only reader, run free since the data output (data_gather.sv) reads them on every word: CHK_OFF stops the
+checker, never the data. Since the
 clock tree has no insertion delay (flow/config.mk) a gated register is later than a free-running one by its
 gate's subtree, so none of these stands before a register that the rotator controls' budget or a half
 period needs early (rot_ctrl's falling-edge flops, tried behind a gate, stay free-running:
@@ -209,6 +218,39 @@ Latency: unchanged in every mode. A word's votes reach the code and the controls
 QR (latency_words = 1); the mode only selects which samples the votes and the data word read, before the
 registers that the latency counts. Bench logic checks the code word by word against model.loop.Loop(1,
 mode=...) in HR and FR (bench/logic/test_modes.py).
+
+## Data output (data_gather.sv)
+
+The recovered data leave the block on data_word[15:0] (bit 0 the oldest) with data_valid, data_flag and
+data_locked, flops on clk125 (the bus's clock; the user's logic takes them on the forwarded clock, as the bus
+master does). The source is the 1:2 stage's data word on clk125 (demux_1to2's d: the mode in effect's data
+samples, 16, 8 or 4 a word, packed from bit 0), which also feeds the PRBS7 checker. CTRL.CHK_OFF stops the
+checker alone (its clock gate): the data word and the port run on in mission mode. data_gather shifts each
+word's n new bits in at the top of data_word, so that after 16 bits the port holds them in time order: in QR
+data_valid is 1 on every word, in HR on every second, in FR on every fourth; data_word changes on every word
+(in HR and FR a half or a quarter of it), and a reader takes it where data_valid is 1.
+
+What the port gives:
+- While the lane tracks (data_locked; the sequencer's TRACK) at a held data offset inside the eye, no bit is
+  lost or repeated: the logic's clocks come from ROT2, which the loop moves with the data, so each 125 MHz
+  word holds the next 16, 8 or 4 of the line's bits (the logic bench's checks, bench/logic/README.md, "The
+  data output": every mode, +-1000 ppm, both loops).
+- Across a data offset ramp (an OFFSET write, and the ramps of a mode change): the data samples move with the
+  applied offset, one code a word; a ramp that takes them across half a UI from their bits' centre (8 codes in
+  QR, 16 in HR; FR applies no offset) moves every sample to the neighbouring bit, so one bit is lost (a later
+  offset) or repeated (an earlier one) once, and words sampled on a crossing hold wrong bits. data_flag is set
+  on every valid word gathered from the ramp's first word to four words after its last (the data word shows
+  the applied offset four clk250 edges after its step; one word more), whether or not the ramp crosses half a
+  UI: the logic does not know where the eye's centre lies.
+- Across a change of the mode in effect: the data word's width changes on the edge where rot_ctrl changes the
+  mode (with the applied offset at 0); the bits of the old mode's partial word are dropped, the gathering
+  starts again with the first word of the new width, and that first valid word is flagged. The line's rate
+  changes with the mode, so no bit of the old rate follows on from the new one's anyway; the sequencer leaves
+  TRACK a few words after a change (Lock), and data_locked falls with it.
+- Not flagged: what the loop cannot follow (a frequency offset beyond its slew limit, where the samples slip
+  and the sequencer may still show TRACK: bench logic's beyond_* cases), and a data offset held on a crossing
+  (the eye's edge, which the firmware's sweep seeks): the samples themselves are wrong there.
+- After reset data_word is 0 and data_valid 0 until the first word; the first valid word is flagged.
 
 ## Rotator controls: one code a word, and the order of change (code_counter.sv, rot_ctrl.sv)
 
@@ -365,7 +407,8 @@ bring-up (its eye sweep reads the checker) and for every bench that reads them; 
 (LOOP_EN, with CNT_FREEZE or the pulses) leave them 0. A host that needs neither while the lane carries its
 traffic (mission mode) writes CTRL = LOOP_EN | STATS_OFF | CHK_OFF: loop_stats and the checker then see no
 clock edge (rtl/loop_stats.sv, rtl/prbs7_checker.sv; the lock detector, the sequencer and the loop do not
-read them). The logic's power figure is taken in that mode (docs/flow.md, "Power").
+read them). CHK_OFF never stops the data output (Data output): the 1:2 stage's data word runs on. The logic's
+power figure is taken in that mode, with the data output flowing (docs/flow.md, "Power").
 
 The data offset range OFFSET_MIN..OFFSET_MAX (parameters of giquart_logic, with the same defaults in reg_block;
 it must hold 0 and lie in -32..31, or elaboration stops) is -24..+13 codes, inside the offsets at which the
