@@ -315,7 +315,7 @@ async def holdoff_tracking(dut, label, ppm, seed):
                   and all(abs(f) <= model_loop.F_MAX for f in fs) and released > 0, limit=lim, at_limit_words=at,
                   **fig)
     # the data output over the window: every word valid, none flagged, locked, one run of PRBS7
-    ok, dfig = dataport.window(*b.data.valid(k0, k1), words=len(ks), per_valid=1)
+    ok, dfig = dataport.window(*b.data.valid(k0, k1), words_seen=len(ks), per_valid=1)
     res.check(f"{label}_data_port", ok, **dfig)
     res.figure(f"holdoff_data_bits_{label}", dfig["bits"])
     res.figure(f"holdoff_rate_{label}", rate)

@@ -109,7 +109,7 @@ def data_check(res, b, mode, label, k0, k1, words):
     """The data output over a tracking window of the mode: a valid word every 16 / n words (HR 2, FR 4), none
     flagged, locked at each, their bits one run of PRBS7 (dataport.window)."""
     per = 16 // modes.bits_per_word(mode)
-    ok, fig = dataport.window(*b.data.valid(k0, k1), words=words, per_valid=per)
+    ok, fig = dataport.window(*b.data.valid(k0, k1), words_seen=words, per_valid=per)
     res.check(f"{label}_data_port", ok, per_valid=per, **fig)
     res.figure(f"data_bits_{mode}_{label}", fig["bits"])
 
