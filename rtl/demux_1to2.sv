@@ -12,8 +12,9 @@
 //     domain takes it (or a few gates of it) on the next A edge, half a period (4 ns) later: race-free in an
 //     RTL simulator (where clk125's edge follows clk250's in the same time step) and in gates (a 4 ns setup
 //     path; no hold race, as it does not change on A edges).
-// s0 and the word feed vote_pipe. d is the data word registered on clk125 for the checker and the data
-// output (rtl/data_gather.sv): the data samples
+// s0 and the word feed vote_pipe and the data output (rtl/data_gather.sv, which packs the word itself on
+// clk125, so that CTRL.CHK_OFF's gate below stops the checker's input alone). d is the data word registered
+// on clk125 for the checker: the data samples
 // of the mode in effect (rtl/README.md, "Data-rate modes"; model.modes.data_bits), oldest first, packed from
 // bit 0, with their count d_count: QR all 16 (d[i] = word_d[i]), HR the 8 odd ones (d[j] = word_d[2j+1]),
 // FR 4 (d[j] = word_d[4j+3]); the bits above the count 0. mode is rot_ctrl's mode in effect (a clk125
@@ -28,6 +29,7 @@ module demux_1to2 (
     input  logic        clk125,
     input  logic        rst125_n,
     input  logic [1:0]  mode,        // the mode in effect: 0 QR, 1 HR, 2 FR
+    input  logic        d_off,       // CTRL.CHK_OFF: d and d_count hold (the checker, their only reader, is off)
     output logic [7:0]  last_d,      // the transfer captured on the last clk250 edge (s0)
     output logic [7:0]  last_e,
     output logic [15:0] word_d,      // the word just completed (clk250 flops, changed on B edges only)
@@ -66,10 +68,15 @@ module demux_1to2 (
         end
     end
 
-    // d and d_count run on the free-running clock: the data output (data_gather) reads them on every word,
-    // the checker (stopped by CTRL.CHK_OFF behind its own clock gate) too where it runs. (Gated by CHK_OFF
-    // when the checker was their only reader, they held the data still in mission mode.)
-    always_ff @(posedge clk125 or negedge rst125_n) begin
+    // d and d_count are read by the PRBS7 checker alone (the data output packs word_d itself): with the
+    // checker off (CTRL.CHK_OFF) their clock is
+    // gated (rtl/clk_gate.sv, the enable from that register), 19 free-running sinks of the clk125 tree fewer in
+    // mission mode; turned on again, the checker's first word is a stale one, which its hunt rejects (its
+    // r_last is as stale, and the next word breaks the pattern against it).
+    logic clk_d;
+    clk_gate u_cg_d (.clk(clk125), .en(!d_off), .gclk(clk_d));
+
+    always_ff @(posedge clk_d or negedge rst125_n) begin
         if (!rst125_n) begin
             d       <= '0;
             d_count <= 5'd16;

@@ -6,8 +6,9 @@
 //     (the tracking mode's second-order loop, LOOP_CFG.HOLDOFF; off, the decision is the step) ->
 //     code_counter and rot_ctrl (rot_decode x12; the offset per mode and the mode in effect) ->
 //     rot_se/rot_so/rot_w (from flops)
-//   the data word (the mode's data samples, 16, 8 or 4 bits) registered @ clk125 -> prbs7_checker and
-//     data_gather (the data output: 16-bit words, data_word/data_valid/data_flag/data_locked); votes and
+//   the data word (the mode's data samples, 16, 8 or 4 bits) registered @ clk125 -> prbs7_checker; the
+//     same samples gathered @ clk125 by data_gather (the data output: 16-bit words, data_word/data_valid/
+//     data_flag/data_locked); votes and
 //   steps -> lock_detect (restarted by the sequencer and by a change of the mode in effect), sequencer,
 //   loop_stats; reg_block: bus, map (MODE at 0x50), irq.
 //
@@ -118,7 +119,7 @@ module giquart_logic #(
 
     demux_1to2 u_demux (
         .clk250(clk250), .rst250_n(rst250_n), .phase(phase), .d8(d8), .e8(e8),
-        .clk125(clk125), .rst125_n(rst125_n), .mode(mode_now), .last_d(last_d), .last_e(last_e),
+        .clk125(clk125), .rst125_n(rst125_n), .mode(mode_now), .d_off(chk_off), .last_d(last_d), .last_e(last_e),
         .word_d(word_d), .d(d), .d_count(d_count));
 
     // vote_pipe's word for HR's and FR's votes (mode_votes): in QR those votes are computed and not chosen, so
@@ -181,11 +182,13 @@ module giquart_logic #(
         end
     end
 
-    // the data output: the data word (d, free-running: CTRL.CHK_OFF stops the checker alone) gathered into
-    // 16-bit words, all outputs flops (a clock-to-q and the port buffer to the port), so that nothing is added
-    // to the loop's paths; off_ramp and the sequencer's state are registers here
+    // the data output: the 1:2 stage's word packed by the mode in effect and gathered into 16-bit words (from
+    // word_d, not from d, which CTRL.CHK_OFF's gate stops with the checker), all outputs flops (a clock-to-q
+    // and the port buffer to the port), so that nothing is added to the loop's paths; off_ramp and the
+    // sequencer's state are registers here
     data_gather u_data (
-        .clk(clk125), .rst_n(rst125_n), .d(d), .n(d_count), .ramp(off_ramp), .tracking(seq_state == 2'd2),
+        .clk(clk125), .rst_n(rst125_n), .word_d(word_d), .mode(mode_now), .ramp(off_ramp),
+        .tracking(seq_state == 2'd2),
         .data(data_word), .valid(data_valid), .flag(data_flag), .locked(data_locked));
 
     prbs7_checker u_chk (

@@ -77,10 +77,22 @@ module prbs7_checker #(
 
     assign gen_err = (p ^ r) & valid;
 
-    always_comb begin
-        n_mism = '0;
-        for (int j = 0; j < 16; j++) n_mism = n_mism + {4'd0, mism[j]};
+    // n_mism, the count of mism's ones, as a balanced tree (pairs, fours, eights, then the two eights): a chain
+    // of sixteen adds, as first written, mapped to 12 gates at slow on the routed logic (u_chk.mism to
+    // u_chk.n_err, -0.31 ns at slow; docs/failures/flow-data-output.md). The same count.
+    logic [1:0] c2 [8];
+    logic [2:0] c4 [4];
+    logic [3:0] c8 [2];
+    for (genvar j = 0; j < 8; j++) begin : g_c2
+        assign c2[j] = {1'b0, mism[2*j]} + {1'b0, mism[2*j + 1]};
     end
+    for (genvar j = 0; j < 4; j++) begin : g_c4
+        assign c4[j] = {1'b0, c2[2*j]} + {1'b0, c2[2*j + 1]};
+    end
+    for (genvar j = 0; j < 2; j++) begin : g_c8
+        assign c8[j] = {1'b0, c4[2*j]} + {1'b0, c4[2*j + 1]};
+    end
+    assign n_mism = {1'b0, c8[0]} + {1'b0, c8[1]};
 
     assign loss_at = n2[4] ? 5'(LOSS_ERRORS) : (n2[3] ? 5'(LOSS_ERRORS - 1) : 5'(LOSS_ERRORS - 2));
     assign loss = sync && counted && (n_err >= loss_at);

@@ -87,8 +87,8 @@ def test_figures_of_a_record():
     tr = [(sum(bits[8 * j + i] << i for i in range(8)), 0) for j in range(40)]
     words = [sum(bits[16 * j + i] << i for i in range(16)) for j in range(20)]
     first = 100
-    # the port's valid word j, read at call first + 4 + 2 j (QR: per 1), holds transfers 2j - 2, 2j - 1 here
-    port = [[first + 4 + 2 * j, words[j - 1] if 0 < j <= 20 else 0, 1, 0, 1] for j in range(23)]
+    # the port's valid word j, read at call first + 2 + 2 j (QR: per 1), holds transfers 2j - 2, 2j - 1 here
+    port = [[first + 2 + 2 * j, words[j - 1] if 0 < j <= 20 else 0, 1, 0, 1] for j in range(23)]
     f = lane_replay.figures(dict(first_call=first, port=port), tr, "qr")
     assert f["replay_bit_errors"] == 0 and f["replay_port_mismatches"] == 0 and f["replay_flagged"] == 0
     assert f["replay_words"] == f["replay_bits"] // 16 and 15 <= f["replay_words"] <= 19

@@ -255,19 +255,22 @@ class DataMonitor:
     """The data output (giquart_logic's data_word, data_valid, data_flag, data_locked: rtl/data_gather.sv) once a
     word, in the Bench's call order: the lane model's cycle() is wrapped, and at each clk250 falling edge where
     clk125 is high (before a B edge) the port is read, the values that the A edge before loaded. entries holds
-    (k, word, valid, flag, locked, n), k the call then made and n the data word's width there (u_demux.d_count,
-    the mode in effect's 16, 8 or 4 bits, which the port gathers); None where a signal is X."""
+    (k, word, valid, flag, locked, n), k the call then made and n the width of the word that the port took on
+    that A edge (u_data.width_q: the mode in effect's 16, 8 or 4 bits); None where a signal is X."""
 
     def __init__(self, dut, bench):
         self.entries = []
-        sigs = (dut.data_word, dut.data_valid, dut.data_flag, dut.data_locked, dut.u_demux.d_count)
+        sigs = (dut.data_word, dut.data_valid, dut.data_flag, dut.data_locked)
+        width_q = dut.u_data.width_q
+        widths = {2: 16, 1: 8, 0: 4}
         clk125 = dut.clk125
         inner = bench.lane.cycle
         calls = bench.calls
 
         def cycle(*controls):
             if _value(clk125) == 1:
-                self.entries.append((len(calls),) + tuple(_value(s) for s in sigs))
+                self.entries.append((len(calls),) + tuple(_value(s) for s in sigs)
+                                    + (widths.get(_value(width_q)),))
             return inner(*controls)
 
         bench.lane.cycle = cycle

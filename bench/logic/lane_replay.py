@@ -90,11 +90,11 @@ def figures(record, transfers, mode):
     per = 16 // modes.bits_per_word(mode)
     first, last = record["first_call"], record["first_call"] + len(transfers)
     # the port read at call k (before its B edge) holds what the A edge before loaded: the transfers driven for
-    # calls k - 3 - 2 per .. k - 4 (the 1:2 stage's word on a B edge, the data word on the next A edge, the port
-    # on the one after; per words a valid word); kept where all of them, and a word more each side, came from
-    # the lane (compare_port then finds them among its samples)
+    # calls k - 1 - 2 per .. k - 2 (the 1:2 stage's word on a B edge, the port on the A edge after; per words a
+    # valid word); kept where all of them, and a word more before, came from the lane (compare_port then finds
+    # them among its samples, and a word that held other bits would show as mismatches)
     valid = [(k, w, f) for k, w, v, f, _lk in record["port"]
-             if v == 1 and first + 5 + 2 * per <= k <= last + 1]
+             if v == 1 and first + 3 + 2 * per <= k <= last + 1]
     if len(valid) < 2:
         raise ReplayError(f"{len(valid)} valid words at the port while the lane's transfers ran")
     words = [w for _, w, _ in valid]

@@ -594,17 +594,18 @@ async def mode_change(dut):
     res.check("mode_pending_reads", [leg["pending_read"] for leg in legs] == [hex(0x001), hex(0x102), hex(0x000)],
               reads=[leg["pending_read"] for leg in legs])
     res.check("mode_change_ramps", all(leg["ok"] for leg in legs), legs=legs)
-    # the data output: the port gathers words of the new width from the change on, and the first valid word
-    # after each change of the data word's width (u_demux.d_count, the mode in effect's) is flagged
+    # the data output: the port gathers words of the new width from the change on (u_data.width_q, the width
+    # of the word each A edge took), and the first valid word of each new width is flagged: the first word
+    # itself in QR, the second in HR, the fourth in FR (words_after 0, 1, 3)
     ent = b.data.entries
     changes = [i for i in range(1, len(ent)) if None not in (ent[i][5], ent[i - 1][5]) and ent[i][5] != ent[i - 1][5]]
     firsts = []
     for i in changes:
-        j = next((j for j in range(i + 1, len(ent)) if ent[j][2] == 1), None)
+        j = next((j for j in range(i, len(ent)) if ent[j][2] == 1), None)
         firsts.append(None if j is None else dict(width=(ent[i - 1][5], ent[i][5]), words_after=j - i,
                                                   flag=ent[j][3]))
-    res.check("mode_change_data_flagged", len(changes) == 3 and all(f is not None and f["flag"] == 1
-                                                                    and f["words_after"] <= 4 for f in firsts),
-              changes=len(changes), first_valid=firsts)
+    res.check("mode_change_data_flagged", len(changes) == 3 and all(
+        f is not None and f["flag"] == 1 and f["words_after"] == 16 // f["width"][1] - 1 for f in firsts),
+        changes=len(changes), first_valid=firsts)
     res.figure("mode_switch_words_max", max((leg["switch_words"] or 999) for leg in legs))
     controls_check(res, b)

@@ -17,6 +17,8 @@
 | rtl_check.tcl | `make rtl-check`: Yosys and Icarus with no warning, and a cell count |
 | activity.py, test_activity.py, tb_activity.sv | the switching of a locked, tracking lane for the flow bench's power figure: case `activity` on the RTL (the lane model at +1000 ppm, the tracking mode engaged, a window of 1,024 words with the bus idle; every input and output at every clk250 falling edge), replayed into the flow's routed netlist with the kit's cell models, outputs compared edge for edge, the VCD of every net and pin over the window (docs/flow.md, "Power"; tests/test_logic_activity.py); the window in the mission mode (the loop counts and the checker off), its data checked against PRBS7 in Python (activity.prbs7_breaks) |
 | test_long.py, run_long.py | the long runs (`make logic-long`, not in CI; below, "Long runs"; tests/test_logic_long.py) |
+| dataport.py | the data output (data_word where data_valid) against PRBS7 itself, generated here (not the RTL's checker): one phase of the sequence, bits that differ, a lost or repeated bit, segments and their shifts (tests/test_logic_dataport.py) |
+| lane_replay.py, replay_run.py | the transistor lane's D0..D7 / E0..E7 (its raw file) replayed into the RTL at the lane's code and offset: the data output against PRBS7, bits counted (the lane bench's step 5; tests/test_logic_lane_replay.py) |
 | lock_codes.py, lock_run.py | the code the logic locks to on the lane model of one params file at 0 ppm, for the transistor lane (below; tests/test_logic_lock_codes.py) |
 
 Cases of bench `logic` (0 ppm unless named; fixed seeds; bounded by words; the tracking mode's, the data-rate
@@ -114,6 +116,36 @@ sim signoff/giquart.toml logic`, commit de926ac, RTL on the lane model, tt param
 
 Every case also checks that the controls the logic presented after each edge were those the harness gave
 the model (controls_as_given).
+
+The data output (data_word, data_valid, data_flag, data_locked: rtl/data_gather.sv; rtl/README.md, "Data
+output"). harness.DataMonitor reads the port once a word (at the clk250 falling edge before each B edge, the
+values the A edge before loaded) in the cases below, and bench/logic/dataport.py measures the valid words
+against PRBS7 generated in Python (x^7 + x^6 + 1, one period from the all-ones state; the phase that fits the
+window's first 32 bits, then every bit of the window against the sequence read on from there: a bit lost,
+repeated or wrong, or the words' bits in the wrong order, gives errors). Check `*_data_port`
+(dataport.window): over the case's tracking window a valid word every word in QR, every second in HR, every
+fourth in FR (the window's count to one), none flagged, data_locked at each, 16 bits a word and 0 errors:
+- QR, the specification's loop: track_p1000, track_m1000 (and track_p3500, track_m3500), 2,048 words each;
+- QR, the tracking mode: holdoff_track_p1000 .. _m3000 (1,024 or 512 words);
+- HR and FR, both loops: hr_track_p1000/_m1000, fr_track_*, hr_holdoff_*, fr_holdoff_* (256 words: 128 and 64
+  valid words);
+- counts_off: with CTRL.CHK_OFF set (the checker stopped and out of sync) the port flows on, every word valid
+  and clean (off_data_flows);
+- offset: the windows at offset 0 (the first and the return) clean; the others (6, 13, -12, -24, -8) printed,
+  not judged (the QR votes read the data samples, and past a few codes the loop wanders: the checker's errors
+  there);
+- offset_sweep (QR, +1000 ppm, seed 53): OFFSET 0 -> +3 -> -3 -> 0, 64 words each, while the lane tracks, in
+  the specification's loop and then (LOOP_CFG.HOLDOFF, 320 words later) in the tracking mode: the port's
+  bits from the first write to the sweep's end one run of PRBS7, ramps included (none crosses half a UI:
+  dataport.expected_shift 0), each ramp's words flagged (sweep_spec_data, sweep_track_data), TRACK all
+  along (sweep_locked);
+- mode_change: the first valid word after each change of the data word's width (QR -> HR -> FR -> QR) is
+  flagged, within 4 words of it (mode_change_data_flagged);
+- holdoff_trajectory: the read of LOOP_CFG in the first word after HOLDOFF's write of 0, where loop_track still
+  holds F (it clears it on the next edge), reads FREQ 0 (holdoff_freq_off_reads_0), and every read's FREQ is
+  the model's F where the mode acts and 0 elsewhere (holdoff_register_reads);
+- the activity case of bench flow (test_activity.py): the window's 1,024 words in mission mode every one valid,
+  unflagged, locked and one run of PRBS7 (16,384 bits).
 
 The order of change (rtl/rot_ctrl.sv; every case of test_logic.py and test_loads.py, check
 `controls_in_order`, bench/logic/order.py): over every edge of the case's record, each rotator's word is a
