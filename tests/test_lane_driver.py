@@ -201,3 +201,31 @@ def test_logic_and_margin_get_the_params_path(tmp_path, mode, given):
     logic = (tmp_path / "logic.log").read_text().split()
     assert logic[:4] == ["bench/logic/lock_codes.py", str(params), "--out", str(tmp_path / "logic")]
     assert logic[4:] == ([] if mode == "qr" else ["--mode", mode])
+
+
+@pytest.mark.parametrize("mode", ["qr", "hr"])
+def test_replay_command_and_failure(tmp_path, mode):
+    # step 5, the replay into the RTL's data output: its command line from a stub in place of Python (the raw
+    # file of step 3, the window, the lane's code and offset and mode); a replay that fails fails the lane,
+    # and one that prints no bit count does too
+    stub = tmp_path / "stub.sh"
+    stub.write_text("#!/bin/sh\necho \"$@\" 1>&2\nexit 1\n")
+    stub.chmod(0o755)
+    extra = dict(SIGNOFF_PROCESS="tt", SIGNOFF_TEMP="25")
+    if mode != "qr":
+        extra["GIQUART_MODE"] = mode
+    env = driver_env(tmp_path, **extra)
+    out = tcl(f"set c [lane_config]\ndict set c python {stub}\nlane_replay $c [dict create code 57 offset -3]",
+              env=env)
+    assert out.returncode == 1 and "lane: lane_replay" in out.stderr
+    said = out.stderr.split()
+    i = said.index("bench/logic/lane_replay.py")
+    assert said[i + 1] == str(tmp_path / "lane.raw") and said[i + 2:i + 4] == ["--vdd", "1.8"]
+    assert said[said.index("--code") + 1] == "57" and said[said.index("--offset") + 1] == "-3"
+    assert said[said.index("--mode") + 1] == mode
+    quiet = tmp_path / "quiet.sh"
+    quiet.write_text("#!/bin/sh\necho replay_words = 3\nexit 0\n")
+    quiet.chmod(0o755)
+    out = tcl(f"set c [lane_config]\ndict set c python {quiet}\nlane_replay $c [dict create code 57 offset 0]",
+              env=env)
+    assert out.returncode == 1 and "printed no 'replay_bits = N'" in out.stderr

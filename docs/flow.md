@@ -78,6 +78,7 @@ figures; the bench `flow` (bench/flow/flow.tcl) runs the same under `$SIGNOFF_DI
 | clk250 | (the clock) | | input transition 0.022 / 0.036 ns | CLK250's rise at the logic's port, same runs: 22.5 ps (fast), 35.6 ps (slow); no driving cell, whose own delay in front of the port (0.12 ns for a buf_4 into the clock root at slow, 0.02 ns into a data input) would move CLK250 and D apart from what the AFE gives |
 | reg_addr, reg_wdata, reg_we, reg_re | clk125_out (port clk125) | 0.0 / 2.0 | buf_4 | the bus master registers on the forwarded clock beside the block: its clock-to-q at slow (about 0.6 ns for a kit flop), output buffer and up to 0.6 ns of wire; no hold credit for its clock-to-q (the project's budget, stated in the datasheet) |
 | reg_rdata, irq | clk125_out | 0.0 / 4.0 | 10 fF | half the period for the wire and the master's setup; its hold time taken as 0 (the project's budget) |
+| data_word, data_valid, data_flag, data_locked | clk125_out | 0.0 / 4.0 | 10 fF | the data output to the user's logic, which takes it on the forwarded clock as the bus master does: flops on clk125's rising edge (rtl/data_gather.sv), half the period for the wire and the reader's setup, its hold time taken as 0 (the bus outputs' budget) |
 | rot_se, rot_so, rot_w | clk125_out, rising edge for what the A edge launches, falling edge for what the B edge launches | 0.0 / 4.0 | 10 fF | half the period after the clk125 edge (at the port) that moves them, for the wire and the rotators' settling; no hold requirement at a static control (the project's budget). The bits that an octant boundary moves (SE, SO, W0, W7) are the XOR of a rising-edge and a falling-edge flop in rtl/rot_ctrl.sv, so they change on the A or the B edge; a false path each way keeps each launch edge to its own edge's budget |
 | rst_n | clk250 | 0.0, set_max_delay 4.0 -ignore_clock_latency, no hold | buf_4 | asynchronous assertion; release synchronised inside |
 

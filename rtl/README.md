@@ -56,7 +56,7 @@ budget).
 | code_counter.sv | the edge code, mod 64, with loop enable; a load (start code or a forced code) sets a goal that the code ramps to, one code a word, the loop waiting |
 | rot_ctrl.sv | the controls of the four rotators (c, c+8+offset, c+16, c+24+offset in QR; the offset on ROT3 alone in HR, on none in FR), the applied offset ramping one code a word to its target; the mode in effect and its change (Data-rate modes); the held, +1 and -1 words decoded in advance, every value the step moves made for no step, a step up and a step down, and loop_step's verdict choosing last; a step across an octant boundary in two edges (the order of change) |
 | rot_decode.sv | one rotator's SE/SO/W for a code, by the code map (combinational, its own module) |
-| data_gather.sv | the data output: the data word gathered into 16-bit words (a shift register: QR one word, HR two, FR four), valid, the flag and the lock indication, every output a flop on the free-running clk125 |
+| data_gather.sv | the data output: the 1:2 stage's word, packed by the mode in effect, gathered into 16-bit words (a shift register: QR one word, HR two, FR four), valid, the flag and the lock indication, every output a flop on the free-running clk125 |
 | prbs7_checker.sv | self-synchronising PRBS7 checker of 16, 8 or 4 bits a word, with error, bit and sync-loss counts |
 | lock_detect.sv | the lock verdict (below) |
 | sequencer.sv | start, acquire, track, error; stuck-lane and lock time-outs (counting down); interrupt events |
@@ -83,10 +83,9 @@ slow corner's tightest paths start from. lock_left counts down in ACQUIRE only (
 before; it is read only in ACQUIRE and loaded on every entry to it, so nothing outside sees the change).
 The mission mode (CTRL.STATS_OFF and CHK_OFF, the register map) adds gates that stop
 whole blocks: every loop_stats counter part (their enables fall with STATS_OFF), the checker's own registers
-(open while CHK_OFF is 0 and until it has left sync); with both bits 0 (their reset value) the counts and the
-checker behave as before. The 1:2 stage's data word d and d_count, gated with the checker while it was their
-only reader, run free since the data output (data_gather.sv) reads them on every word: CHK_OFF stops the
-checker, never the data. Since the
+(open while CHK_OFF is 0 and until it has left sync) and the 1:2 stage's data word d and d_count (read by the
+checker alone: the data output, data_gather.sv, packs the 1:2 stage's word itself, so CHK_OFF stops the
+checker, never the data); with both bits 0 (their reset value) the counts and the checker behave as before. Since the
 clock tree has no insertion delay (flow/config.mk) a gated register is later than a free-running one by its
 gate's subtree, so none of these stands before a register that the rotator controls' budget or a half
 period needs early (rot_ctrl's falling-edge flops, tried behind a gate, stay free-running:
@@ -223,10 +222,12 @@ mode=...) in HR and FR (bench/logic/test_modes.py).
 
 The recovered data leave the block on data_word[15:0] (bit 0 the oldest) with data_valid, data_flag and
 data_locked, flops on clk125 (the bus's clock; the user's logic takes them on the forwarded clock, as the bus
-master does). The source is the 1:2 stage's data word on clk125 (demux_1to2's d: the mode in effect's data
-samples, 16, 8 or 4 a word, packed from bit 0), which also feeds the PRBS7 checker. CTRL.CHK_OFF stops the
-checker alone (its clock gate): the data word and the port run on in mission mode. data_gather shifts each
-word's n new bits in at the top of data_word, so that after 16 bits the port holds them in time order: in QR
+master does). The source is the 1:2 stage's word (demux_1to2's word_d, clk250 flops loaded on B edges),
+taken on the A edge after and packed by the mode in effect as demux_1to2 packs the checker's data word d (the
+mode's data samples, 16, 8 or 4 a word, from bit 0). d stays behind CTRL.CHK_OFF's clock gate with the
+checker, its only reader; the port does not read it, so CHK_OFF stops the checker alone and the data output
+runs on in mission mode (a first version read d with d's gate removed: docs/failures/flow-data-output.md).
+data_gather shifts each word's n new bits in at the top of data_word, so that after 16 bits the port holds them in time order: in QR
 data_valid is 1 on every word, in HR on every second, in FR on every fourth; data_word changes on every word
 (in HR and FR a half or a quarter of it), and a reader takes it where data_valid is 1.
 
@@ -239,9 +240,11 @@ What the port gives:
   applied offset, one code a word; a ramp that takes them across half a UI from their bits' centre (8 codes in
   QR, 16 in HR; FR applies no offset) moves every sample to the neighbouring bit, so one bit is lost (a later
   offset) or repeated (an earlier one) once, and words sampled on a crossing hold wrong bits. data_flag is set
-  on every valid word gathered from the ramp's first word to four words after its last (the data word shows
-  the applied offset four clk250 edges after its step; one word more), whether or not the ramp crosses half a
-  UI: the logic does not know where the eye's centre lies.
+  on every valid word gathered from the ramp's first word to four words after its last (the word the port
+  takes shows the applied offset two words after its step; twice that), whether or not the ramp crosses half a
+  UI: the logic does not know where the eye's centre lies. (In QR the votes read the data samples too, so an
+  offset of more than a few codes also moves the loop: the logic bench's offset case sees the checker's
+  errors from 6 codes on at tt; offsets of +-3 codes keep every bit, ramps included: its offset_sweep.)
 - Across a change of the mode in effect: the data word's width changes on the edge where rot_ctrl changes the
   mode (with the applied offset at 0); the bits of the old mode's partial word are dropped, the gathering
   starts again with the first word of the new width, and that first valid word is flagged. The line's rate

@@ -139,8 +139,9 @@ fourth in FR (the window's count to one), none flagged, data_locked at each, 16 
   bits from the first write to the sweep's end one run of PRBS7, ramps included (none crosses half a UI:
   dataport.expected_shift 0), each ramp's words flagged (sweep_spec_data, sweep_track_data), TRACK all
   along (sweep_locked);
-- mode_change: the first valid word after each change of the data word's width (QR -> HR -> FR -> QR) is
-  flagged, within 4 words of it (mode_change_data_flagged);
+- mode_change: at each change of the width the port gathers (QR -> HR -> FR -> QR; u_data.width_q) the
+  first valid word of the new width, the first word in QR, the second in HR, the fourth in FR, is flagged
+  (mode_change_data_flagged);
 - holdoff_trajectory: the read of LOOP_CFG in the first word after HOLDOFF's write of 0, where loop_track still
   holds F (it clears it on the next edge), reads FREQ 0 (holdoff_freq_off_reads_0), and every read's FREQ is
   the model's F where the mode acts and 0 elsewhere (holdoff_register_reads);
