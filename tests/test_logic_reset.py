@@ -13,7 +13,8 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "bench" / "logic"))
 import unknowns  # noqa: E402
 
-KNOWN = {"clk125": "0", "irq": "0", "rot_se": "0" * 16, "rot_so": "0" * 16, "rot_w": "1" * 32, "reg_rdata": "0" * 32}
+KNOWN = {"clk125": "0", "irq": "0", "rot_se": "0" * 16, "rot_so": "0" * 16, "rot_w": "1" * 32, "reg_rdata": "0" * 32,
+         "data_word": "0" * 16, "data_valid": "0", "data_flag": "0", "data_locked": "0"}
 
 
 def line(tag, **change):
@@ -67,7 +68,7 @@ def run_reset(rtl, out):
 
 def test_product_resets_every_output(tmp_path):
     f = run_reset(ROOT / "rtl", tmp_path)
-    assert f["output_bits"] == 98 and f["checkpoints"] > 64
+    assert f["output_bits"] == 117 and f["checkpoints"] > 64
     assert f["unknown_outputs"] == 0
 
 

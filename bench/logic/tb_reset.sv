@@ -16,20 +16,22 @@ module tb_reset;
     logic        reg_we, reg_re;
     logic        driven = 1'b0;
     logic [6:0]  prbs = 7'h7F;
-    wire         clk125, irq;
+    wire         clk125, irq, data_valid, data_flag, data_locked;
+    wire [15:0]  data_word;
     wire [31:0]  reg_rdata, rot_w;
     wire [15:0]  rot_se, rot_so;
 
     giquart_logic dut (
         .clk250(clk250), .rst_n(rst_n), .d8(d8), .e8(e8), .clk125(clk125), .reg_addr(reg_addr),
         .reg_wdata(reg_wdata), .reg_we(reg_we), .reg_re(reg_re), .reg_rdata(reg_rdata), .rot_se(rot_se),
-        .rot_so(rot_so), .rot_w(rot_w), .irq(irq));
+        .rot_so(rot_so), .rot_w(rot_w), .irq(irq), .data_word(data_word), .data_valid(data_valid),
+        .data_flag(data_flag), .data_locked(data_locked));
 
     always #2 clk250 = ~clk250;
 
     task automatic show(input string tag);
-        $display("OUT %s clk125=%b irq=%b rot_se=%b rot_so=%b rot_w=%b reg_rdata=%b",
-                 tag, clk125, irq, rot_se, rot_so, rot_w, reg_rdata);
+        $display("OUT %s clk125=%b irq=%b rot_se=%b rot_so=%b rot_w=%b reg_rdata=%b data_word=%b data_valid=%b data_flag=%b data_locked=%b",
+                 tag, clk125, irq, rot_se, rot_so, rot_w, reg_rdata, data_word, data_valid, data_flag, data_locked);
     endtask
 
     // after release: 8 PRBS7 bits a cycle on d8, their complement on e8 (any known values would do)

@@ -8,7 +8,8 @@ width, no in_reset checkpoint, no run checkpoint or no END raises ValueError (th
 """
 import sys
 
-OUTPUTS = {"clk125": 1, "irq": 1, "rot_se": 16, "rot_so": 16, "rot_w": 32, "reg_rdata": 32}
+OUTPUTS = {"clk125": 1, "irq": 1, "rot_se": 16, "rot_so": 16, "rot_w": 32, "reg_rdata": 32, "data_word": 16,
+           "data_valid": 1, "data_flag": 1, "data_locked": 1}
 
 
 def parse(text):

@@ -551,6 +551,6 @@ three step cases of rot_ctrl are the 373 cells between). The flow's figures on i
   QR code 57 as before; `--mode hr` code 49 (the model's D0 crossing code 17.18 plus a UI of 32 codes), lock
   in 129 words; `--mode fr` code 1 (the D1 crossing code 1.29), lock in 129 words.
 - bench `logic_reset` (bench/logic/reset.tcl; row reset_unknowns): every input X before and during reset,
-  then driven; counts the output bits (98) that are X or Z at any checkpoint after reset (87 checkpoints,
+  then driven; counts the output bits (117 with the data output; 98 before it) that are X or Z at any checkpoint after reset (87 checkpoints,
   register reads included): 0 (run build/logic/final, 2026-12-19). tests/test_logic_reset.py runs it on a copy with a deliberate unreset
   register (tests/cases/logic_unreset.patch): 6.
