@@ -192,12 +192,21 @@ module reg_block #(
     assign we_lock_timeout = we && index == A_LOCK_TIMEOUT;
     assign we_lock_cfg     = we && index == A_LOCK_CFG;
     assign we_mode         = we && index == A_MODE && wdata[1:0] != 2'd3;
-    clk_gate u_cg_ctrl         (.clk(clk), .en(we_ctrl),         .gclk(clk_ctrl));
-    clk_gate u_cg_irq_enable   (.clk(clk), .en(we_irq_enable),   .gclk(clk_irq_enable));
-    clk_gate u_cg_stuck        (.clk(clk), .en(we_stuck),        .gclk(clk_stuck));
-    clk_gate u_cg_lock_timeout (.clk(clk), .en(we_lock_timeout), .gclk(clk_lock_timeout));
-    clk_gate u_cg_lock_cfg     (.clk(clk), .en(we_lock_cfg),     .gclk(clk_lock_cfg));
-    clk_gate u_cg_mode         (.clk(clk), .en(we_mode),         .gclk(clk_mode));
+    // each enable through a hold delay of its own (rtl/hold_delay.sv: the gates' hold margin on their branch,
+    // so that the flow's hold repair adds no delay on the decode that the read shares)
+    logic en_ctrl, en_irq_enable, en_stuck, en_lock_timeout, en_lock_cfg, en_mode;
+    hold_delay u_hd_ctrl         (.a(we_ctrl),         .x(en_ctrl));
+    hold_delay u_hd_irq_enable   (.a(we_irq_enable),   .x(en_irq_enable));
+    hold_delay u_hd_stuck        (.a(we_stuck),        .x(en_stuck));
+    hold_delay u_hd_lock_timeout (.a(we_lock_timeout), .x(en_lock_timeout));
+    hold_delay u_hd_lock_cfg     (.a(we_lock_cfg),     .x(en_lock_cfg));
+    hold_delay u_hd_mode         (.a(we_mode),         .x(en_mode));
+    clk_gate u_cg_ctrl         (.clk(clk), .en(en_ctrl),         .gclk(clk_ctrl));
+    clk_gate u_cg_irq_enable   (.clk(clk), .en(en_irq_enable),   .gclk(clk_irq_enable));
+    clk_gate u_cg_stuck        (.clk(clk), .en(en_stuck),        .gclk(clk_stuck));
+    clk_gate u_cg_lock_timeout (.clk(clk), .en(en_lock_timeout), .gclk(clk_lock_timeout));
+    clk_gate u_cg_lock_cfg     (.clk(clk), .en(en_lock_cfg),     .gclk(clk_lock_cfg));
+    clk_gate u_cg_mode         (.clk(clk), .en(en_mode),         .gclk(clk_mode));
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
