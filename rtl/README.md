@@ -64,6 +64,7 @@ budget).
 | sat_counter.sv | saturating counter, split at 8 bits with a registered carry (exact on every edge); each part's clock gated to the edges where it may change |
 | clk_gate.sv | a clock gate (a latch open while the clock is low, and an AND; the kit's sky130_fd_sc_hd__dlclkp_1 in the flow) for registers that hold most of the time (below, Clock gating) |
 | reg_block.sv | the bus, the register map, the interrupt register |
+| hold_delay.sv | a hold delay of its own on each of reg_block's clock gate enables (the kit's dlygate4sd3_1 in the flow, a wire in RTL simulation), so that the flow's hold repair puts no delay on the address decode that the bus read shares |
 
 ## Clock gating (power)
 

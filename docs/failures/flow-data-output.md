@@ -26,4 +26,15 @@
   | run (folder) | what changed | setup slow / fast (ns) | hold slow / fast (ns) | route violations | power at tt (mW) |
   |---|---|---|---|---|---|
   | build/co/flow1 | data_gather on d, d's gate removed | -0.4576 / +2.8427 | +0.1171 / +0.0419 | 0 | 7.9685 |
-  | build/co/flow2 | data_gather packs the 1:2 stage's word itself (d back behind CHK_OFF's gate, so the tree's gated and free-running sinks are as before but for the 28 new flops); the checker's count as a balanced tree (pairs, fours, eights: the same count, checked on all 65,536 words in Icarus) | pending | | | |
+  | build/co/flow2 | data_gather packs the 1:2 stage's word itself (d back behind CHK_OFF's gate, so the tree's gated and free-running sinks are as before but for the 28 new flops); the checker's count as a balanced tree (pairs, fours, eights: the same count, checked on all 65,536 words in Icarus) | -0.5773 / +2.8541 | +0.1389 / +0.0230 | 0 | 7.6919 |
+  | build/co/flow3 | reg_block's six clock gate enables each through a kit delay cell of its own after the decode (rtl/hold_delay.sv, kept by flow/pre_floorplan.tcl) | pending | | | |
+
+  In build/co/flow2 the checker's count left the worst paths (not among the first three of any group at
+  slow), and the bus read missed again the same way: reg_addr[3] to u_regs.rdata[1] -0.58 ns (rdata[2]
+  -0.25, rdata[3] -0.02), a delay cell on the port's net (1.44 ns at slow) and one on the decode (a nor2_1,
+  1.20 ns) in front of the read's select. In both runs the global routing step's repair (its log,
+  5_1_grt.log) began its hold repair on a clock gate's enable in reg_block (u_regs.u_cg_stuck's GATE
+  -0.094 ns in flow2, u_regs.u_cg_irq_enable's -0.092 in flow1), where the reference run's began elsewhere.
+  The data output's own paths had slack to spare at slow in both: data_word, data_valid, data_flag and
+  data_locked +1.00 to +1.21 ns to their ports (flow1; +0.43 ns on data_word[15] in flow2), data_gather's
+  flops +2.76 ns and more.
