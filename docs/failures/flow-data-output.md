@@ -1,4 +1,4 @@
-# flow-data-output: the data output's first layout misses setup at the slow corner
+# flow-data-output: the data output's first two layouts miss setup at the slow corner
 
 - Seen: the logic with the data output (rtl/data_gather.sv: data_word, data_valid, data_flag, data_locked,
   28 flops on the free-running clk125, the SDC's budget of the bus outputs) through the bench `flow`
@@ -27,7 +27,7 @@
   |---|---|---|---|---|---|
   | build/co/flow1 | data_gather on d, d's gate removed | -0.4576 / +2.8427 | +0.1171 / +0.0419 | 0 | 7.9685 |
   | build/co/flow2 | data_gather packs the 1:2 stage's word itself (d back behind CHK_OFF's gate, so the tree's gated and free-running sinks are as before but for the 28 new flops); the checker's count as a balanced tree (pairs, fours, eights: the same count, checked on all 65,536 words in Icarus) | -0.5773 / +2.8541 | +0.1389 / +0.0230 | 0 | 7.6919 |
-  | build/co/flow3 | reg_block's six clock gate enables each through a kit delay cell of its own after the decode (rtl/hold_delay.sv, kept by flow/pre_floorplan.tcl) | pending | | | |
+  | build/co/flow3 | and reg_block's six clock gate enables each through a kit delay cell of its own after the decode (rtl/hold_delay.sv, kept by flow/pre_floorplan.tcl) | **+0.0629** / +2.8820 | +0.0906 / +0.0556 | 0 | 7.8066 |
 
   In build/co/flow2 the checker's count left the worst paths (not among the first three of any group at
   slow), and the bus read missed again the same way: reg_addr[3] to u_regs.rdata[1] -0.58 ns (rdata[2]
@@ -38,3 +38,13 @@
   The data output's own paths had slack to spare at slow in both: data_word, data_valid, data_flag and
   data_locked +1.00 to +1.21 ns to their ports (flow1; +0.43 ns on data_word[15] in flow2), data_gather's
   flops +2.76 ns and more.
+- Fix (build/co/flow3, every flow row met): the hold delays of rtl/hold_delay.sv on reg_block's clock gate
+  enables, after the decode and before each gate alone. The global routing step's repair then found no
+  hold violation at all ("No hold violations found", 5_1_grt.log; the clock tree step's repair 89 hold
+  buffers, as before), and at slow the bus read has +0.25 ns (reg_addr to u_regs.rdata[25]; +0.17 ns in the
+  reference run), the gates' enables +0.82 ns of setup and +1.36 ns of hold, the checker's count +0.68 ns,
+  the data output +0.50 ns to its ports (data_word[15]) and +2.21 ns into data_gather's flops. The worst
+  path at slow is the loop's, u_rot.mode_now[0] to u_rot.se_ax[7], +0.0629 ns (the reference run's worst
+  the same kind of path, u_rot.mode_now[0] to u_votes.late[1], +0.0631 ns): the margin at slow is as thin
+  as it was, and any later change of the logic meets the same placement noise.
+
