@@ -40,6 +40,7 @@ import sys
 from pathlib import Path
 
 import cocotb
+from cocotb.triggers import FallingEdge
 
 ROOT = Path(__file__).absolute().parents[2]
 for p in (ROOT, ROOT / "bench" / "logic"):
@@ -195,8 +196,17 @@ async def holdoff_trajectory(dut):
             reads.append(await b.read_at(LOOP_CFG))
 
     await read_every(TRAJ_MODE_WORDS)
-    await b.write(LOOP_CFG, 0)
-    off_read = await b.read_at(LOOP_CFG)          # the first word with the mode off: F not yet cleared inside
+    # LOOP_CFG = 0 and, back to back, a read loaded on the next A edge: the first edge with the mode off
+    # (HOLDOFF 0 from the write's edge), before which loop_track still holds F (it clears it on that edge)
+    d = b.dut
+    await FallingEdge(d.clk125)
+    d.reg_addr.value, d.reg_wdata.value, d.reg_we.value = LOOP_CFG, 0, 1
+    await FallingEdge(d.clk125)
+    d.reg_we.value, d.reg_re.value = 0, 1
+    k_off = len(b.calls)
+    await FallingEdge(d.clk125)
+    d.reg_re.value, d.reg_addr.value = 0, 0xFC
+    off_read = (int(d.reg_rdata.value), k_off)
     reads.append(off_read)
     await read_every(TRAJ_OFF_WORDS)
     await b.write(LOOP_CFG, HOLDOFF)
@@ -249,8 +259,8 @@ async def holdoff_trajectory(dut):
         n_rel += got[2]
     res.check("holdoff_register_reads", not read_bad and len(reads) >= 30 and n_eng > 0 and n_rel > 0,
               reads=len(reads), misses=read_bad[:3], reads_engaged=n_eng, reads_released=n_rel)
-    # the read in the first word after HOLDOFF's write of 0: loop_track still holds F there (it clears F on the
-    # next edge), and LOOP_CFG.FREQ reads 0, the mode not acting
+    # the read loaded on the first edge after HOLDOFF's write of 0: loop_track still holds F before it (it
+    # clears F on that edge), and LOOP_CFG.FREQ reads 0, the mode not acting
     v, k = off_read
     res.check("holdoff_freq_off_reads_0", (v >> 16) == 0 and v & (ENGAGED | RELEASED) == 0
               and mon.freq[k] not in (0, None), read=hex(v), loop_track_f=mon.freq[k])

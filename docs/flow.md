@@ -123,9 +123,11 @@ lane, every pin's switching read from a simulation, as bench/flow/flow.tcl makes
    idle. Since 2026-12-21 the counts' clear is followed by the mission mode, CTRL = LOOP_EN | STATS_OFF |
    CHK_OFF (the loop counts and the PRBS7 checker stopped, their clocks gated; rtl/README.md), before the 512
    words. The case checks that the lane stays locked, the mode engaged in every word of the window, the
-   window's data clean (the 1:2 stage's word read once a word, every bit after the first 7 against PRBS7's
-   b[n] = b[n-7] xor b[n-6]: 0 of 16,377 broken in every run of 2026-12-21), the counts held while off,
-   and records every input and output at every clk250 falling edge from reset on.
+   window's data clean (since 2026-12-22 the data output's words, which flow on in the mission mode: every
+   word of the window valid, unflagged and locked, its 16,384 bits one run of PRBS7 generated in Python,
+   bench/logic/dataport.py, and every bit after the first 7 against b[n] = b[n-7] xor b[n-6]; before, the
+   1:2 stage's word: 0 of 16,377 broken in every run of 2026-12-21), the counts held while off, and records
+   every input and output (the data output's among them) at every clk250 falling edge from reset on.
 2. The routed netlist (6_final.v: flattened and renamed, with the clock tree, the clock gates, the repair's
    buffers and the hold cells) in Icarus with the kit's standard-cell Verilog models
    ($PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/verilog, functional, a 0.1 ns clock-to-output delay on the
@@ -230,6 +232,32 @@ in QR (rtl/giquart_logic.sv: word_d's bits 14..0 reach mode_votes as 0 in QR). W
 falling-edge flops gated (0.16 mW less, but the controls late: pw2, pw3, pw5), and without insertion delay no
 gate may stand before a register that a port budget or the 250 MHz half period needs early (pw5b). The aim of
 4.5 mW was not reached: failure note logic-power-half.
+
+## The data output (2026-12-22)
+
+giquart_logic's data output (rtl/data_gather.sv: data_word[15:0], data_valid, data_flag, data_locked, flops on
+clk125 timed like the bus outputs, -max 4.0 / -min 0.0 against clk125_out; "Port budgets"), each run
+`signoff sim signoff/giquart.toml flow --out build/co/RUN -j 3` (2026-12-22, this machine beside other work,
+three threads; run folder build/co/RUN/spec/flow/tt/flow). The power is now taken with the data flowing: the
+activity case's mission mode (CTRL.CHK_OFF) stops the checker, not the data output, and the case checks the
+port's 1,024 words of the window (every one valid, unflagged, locked, and 16,384 bits one run of PRBS7 in
+Python, bench/logic/dataport.py). Failure note flow-data-output has the two runs that missed setup:
+
+| run | change | setup slow / fast (ns) | hold slow / fast (ns) | route violations | power_mw at tt (clock / sequential / combinational) | cells |
+|---|---|---|---|---|---|---|
+| clean-clone CI run of 8ef0b1b | the RTL before (no data output; the data word d behind CHK_OFF's gate) | +0.0631 / +2.8680 | +0.1912 / +0.0569 | 0 | 7.2222 (1.8925 / 2.8647 / 2.4649) | 6,855 |
+| build/co/flow1 | data_gather on d, d's gate removed | -0.4576 / +2.8427 | +0.1171 / +0.0419 | 0 | 7.9685 (2.0286 / 3.1901 / 2.7499) | 6,938 |
+| build/co/flow2 | data_gather packs the 1:2 stage's word (d gated again); the checker's count as a balanced tree | -0.5773 / +2.8541 | +0.1389 / +0.0230 | 0 | 7.6919 (2.0256 / 3.0382 / 2.6281) | 7,006 |
+| build/co/flow3 | and reg_block's clock gate enables through hold delays of their own (rtl/hold_delay.sv) | **+0.0629 / +2.8820** | **+0.0906 / +0.0556** | **0** | **7.8066** (1.9875 / 3.0472 / 2.7719); 3.90 pJ/bit at 2 Gb/s | 7,078 |
+
+build/co/flow3 (25.8 flow minutes; activity_mismatches 0 of 3,367 samples): the worst path at slow is the
+loop's, u_rot.mode_now[0] to u_rot.se_ax[7] (+0.0629 ns); the bus read +0.25 ns, the data output's ports
++0.50 ns (data_word[15]) to +1.09 ns, data_gather's own flops +2.21 ns. Against the run before the data
+output, by group of the instance report (power_tt_instances.rpt), build/co/flow2 (the same RTL but the hold
+delays) gave: data_gather's 28 flops 0.181 mW, the clock trees' buffers +0.135 mW (1.906 against 1.771),
+the other cells (the port buffers, data_gather's shift muxes, the rest) +0.171 mW; every other module within
+0.013 mW of before. So the data flowing costs about 0.5 to 0.6 mW of the 7.8: the port's own flops, their
+clock and the 19 outputs.
 
 ## The second-order loop (2026-12-21)
 
