@@ -105,13 +105,13 @@ async def start(dut, mode, ppm=0.0, seed=1, pattern="prbs7", data=False):
     return b
 
 
-def data_check(res, b, mode, label, k0, k1, words):
+def data_check(res, b, mode, label, k0, k1, words, kind):
     """The data output over a tracking window of the mode: a valid word every 16 / n words (HR 2, FR 4), none
     flagged, locked at each, their bits one run of PRBS7 (dataport.window)."""
     per = 16 // modes.bits_per_word(mode)
     ok, fig = dataport.window(*b.data.valid(k0, k1), words_seen=words, per_valid=per)
     res.check(f"{label}_data_port", ok, per_valid=per, **fig)
-    res.figure(f"data_bits_{mode}_{label}", fig["bits"])
+    res.figure(f"{kind}_data_bits_{mode}_{label}", fig["bits"])
 
 
 async def set_mode(b, mode):
@@ -242,7 +242,7 @@ async def track_case(dut, mode, label, ppm, seed, start_code=0, trajectory=False
     res.check(f"{label}_phase", max(abs(x) for x in errs) <= PHASE_MAX_CODES[mode],
               max_abs_edge_codes=round(max(abs(x) for x in errs), 2),
               mean_edge_codes=round(sum(errs) / len(errs), 2), limit=PHASE_MAX_CODES[mode])
-    data_check(res, b, mode, label, k0, k1, len(codes))
+    data_check(res, b, mode, label, k0, k1, len(codes), "track")
     res.figure(f"track_rate_{mode}_{label}", rate)
     res.figure(f"track_phase_max_{mode}_{label}", max(abs(x) for x in errs))
     if trajectory:
@@ -358,7 +358,7 @@ async def holdoff_case(dut, mode, label, ppm, seed, start_code):
               max_abs_edge_codes=round(max(abs(x) for x in errs), 2),
               mean_edge_codes=round(sum(errs) / len(errs), 2), limit=PHASE_MAX_CODES[mode],
               released_words=released, freq_mean=round(sum(fs) / len(fs), 1), freq_min=min(fs), freq_max=max(fs))
-    data_check(res, b, mode, label, k0, k1, len(ks))
+    data_check(res, b, mode, label, k0, k1, len(ks), "holdoff")
     holdoff_replays(res, b, mon, mode, mark, start_code, HOLDOFF_SETTLE_WORDS + TRACK_WORDS + 100)
     res.figure(f"holdoff_rate_{mode}_{label}", rate)
     res.figure(f"holdoff_phase_max_{mode}_{label}", max(abs(x) for x in errs))

@@ -466,6 +466,11 @@ flops, 5,099 mapped cells and 46,353 um^2; with the first two alone 5,610, 843, 
 three step cases of rot_ctrl are the 373 cells between). The flow's figures on it: docs/flow.md, "Last run"
 (setup and hold met at both corners).
 
+With the data output (data_gather.sv, hold_delay.sv; `make rtl-check`, 2026-12-22): 6,504 generic cells with
+824 flops, 5,317 mapped cells and 47,780 um^2, against 6,321, 797, 5,069 and 46,094 um^2 on the tree just
+before (data_gather's 28 flops and its shift muxes; the hold delays are wires outside the flow). The flow's
+figures on it: docs/flow.md, "The data output" (setup and hold met at both corners, build/co/flow3).
+
 ## Checks
 
 - `make rtl-check` (bench/logic/rtl_check.tcl): Yosys `read_slang`, `synth -top giquart_logic`,
