@@ -148,6 +148,21 @@ fourth in FR (the window's count to one), none flagged, data_locked at each, 16 
 - the activity case of bench flow (test_activity.py): the window's 1,024 words in mission mode every one valid,
   unflagged, locked and one run of PRBS7 (16,384 bits).
 
+Run `signoff sim signoff/giquart.toml logic --corner tt --out build/co/logic2 -j 1` (2026-12-22, the RTL with
+the data output, tests/cases/model_params_tt.json): failures 0 (43 cocotb cases), the 5 listed misses missed
+again (4.01 codes). Bits compared at the port, every one equal to PRBS7, none flagged, lost or repeated: QR
+in the specification's loop 32,784 at each of +-1000 and +-3500 ppm (2,049 valid words), in the tracking
+mode 16,400 at +-1000 ppm and 8,208 at +-2000 and +-3000; HR 2,048 (128 valid words of 257) in the
+specification's loop and 2,064 (129) in the tracking mode at each of +-1000 ppm; FR 1,024 (64 of 257) in
+each; the offset sweep 0 -> +3 -> -3 -> 0 at +1000 ppm 4,160 bits in each loop (260 valid words, its three
+ramps flagged over 8 to 12 words each); with CHK_OFF 1,008 bits in 63 words; the mode change's three first
+words of a new width flagged (the first, second and fourth word, as QR, HR and FR gather); the offset case's
+two windows at 0 4,112 bits each (its other offsets, 6, 13, -12, -24, -8, hold errors, as the checker's
+counts there); the FREQ read in the first word after HOLDOFF off 0 (loop_track's F -264 there; the RTL
+before this change read 0xFEF80000, F, there: a hand run on a copy, /tmp). CPU: 230.8 s (user and system of
+`signoff sim`, /usr/bin/time) against 200.6 s for the tree before (db122f2, a copy in /tmp, run just after
+on the same machine): the offset_sweep case and the port's monitor in the tracking cases.
+
 The order of change (rtl/rot_ctrl.sv; every case of test_logic.py and test_loads.py, check
 `controls_in_order`, bench/logic/order.py): over every edge of the case's record, each rotator's word is a
 code's own (settled) word or a boundary's between word (the selectors of b - 1 with the cells of b); no edge
