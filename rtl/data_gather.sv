@@ -10,7 +10,7 @@
 // word_d[4j+3] (model.modes.data_bits), packed here as demux_1to2 packs d. Not d itself: d stays behind
 // CTRL.CHK_OFF's clock gate, read by the checker alone, so the clock tree keeps d's 21 gated sinks (their
 // place on the free-running tree in the first version of this output, with the hold repair that moved
-// with it, left the register bus read 0.46 ns short at slow: docs/failures/flow-data-output.md).
+// with it, left the register bus read 0.46 ns short at slow: failure note flow-data-output).
 //
 // data is a shift register: each word's n new bits enter at the top and the older bits move down by n, so that
 // on the edge that completes 16 bits data holds them in time order and valid is 1. In HR and FR data changes

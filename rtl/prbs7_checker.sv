@@ -79,7 +79,7 @@ module prbs7_checker #(
 
     // n_mism, the count of mism's ones, as a balanced tree (pairs, fours, eights, then the two eights): a chain
     // of sixteen adds, as first written, mapped to 12 gates at slow on the routed logic (u_chk.mism to
-    // u_chk.n_err, -0.31 ns at slow; docs/failures/flow-data-output.md). The same count.
+    // u_chk.n_err, -0.31 ns at slow; failure note flow-data-output). The same count.
     logic [1:0] c2 [8];
     logic [2:0] c4 [4];
     logic [3:0] c8 [2];

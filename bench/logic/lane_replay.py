@@ -166,5 +166,4 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    os.environ.setdefault("TMPDIR", "/tmp")
     sys.exit(main())

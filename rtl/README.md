@@ -73,7 +73,9 @@ edge where they may change (a superset is correct; only the power differs), the 
 ports, never from the loop's late step: reg_block's writable registers but LOOP_EN, HOLDOFF, OFFSET, CODE's
 and START_CODE's codes (a gate a register, on a write to its address, the register taking the write data
 alone: a write decode in front of the gated registers' D inputs took the hold delay of their later clock onto
-the decode that the read shares, docs/failures/flow-reg-read-shared-decode.md), each sat_counter's high part (on a clear or a carry) and its low part
+the decode that the read shares, docs/failures/flow-reg-read-shared-decode.md; each gate's enable then through
+a hold delay of its own, hold_delay.sv, so that the gates' own hold check puts no delay there either: failure
+note flow-data-output), each sat_counter's high part (on a clear or a carry) and its low part
 (on a clear, an edge that adds, a carry) where it does not add on nearly every word (GATE_LO: the votes',
 the words' and the checked bits' counters keep theirs free-running), the sequencer's timer, lock_time and lock_left (in START, ACQUIRE and on
 the word that loses lock) and quiet_left (where a word without a transition, or a reload, changes it), the
@@ -227,7 +229,7 @@ master does). The source is the 1:2 stage's word (demux_1to2's word_d, clk250 fl
 taken on the A edge after and packed by the mode in effect as demux_1to2 packs the checker's data word d (the
 mode's data samples, 16, 8 or 4 a word, from bit 0). d stays behind CTRL.CHK_OFF's clock gate with the
 checker, its only reader; the port does not read it, so CHK_OFF stops the checker alone and the data output
-runs on in mission mode (a first version read d with d's gate removed: docs/failures/flow-data-output.md).
+runs on in mission mode (a first version read d with d's gate removed: failure note flow-data-output).
 data_gather shifts each word's n new bits in at the top of data_word, so that after 16 bits the port holds them in time order: in QR
 data_valid is 1 on every word, in HR on every second, in FR on every fourth; data_word changes on every word
 (in HR and FR a half or a quarter of it), and a reader takes it where data_valid is 1.

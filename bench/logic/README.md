@@ -159,8 +159,8 @@ ramps flagged over 8 to 12 words each); with CHK_OFF 1,008 bits in 63 words; the
 words of a new width flagged (the first, second and fourth word, as QR, HR and FR gather); the offset case's
 two windows at 0 4,112 bits each (its other offsets, 6, 13, -12, -24, -8, hold errors, as the checker's
 counts there); the FREQ read in the first word after HOLDOFF off 0 (loop_track's F -264 there; the RTL
-before this change read 0xFEF80000, F, there: a hand run on a copy, /tmp). CPU: 230.8 s (user and system of
-`signoff sim`, /usr/bin/time) against 200.6 s for the tree before (db122f2, a copy in /tmp, run just after
+before this change read 0xFEF80000, F, there: a hand run on a patched copy of the tree). CPU: 230.8 s (user and system of
+`signoff sim`, /usr/bin/time) against 200.6 s for the tree before (db122f2, a copy of that commit, run just after
 on the same machine): the offset_sweep case and the port's monitor in the tracking cases.
 
 The order of change (rtl/rot_ctrl.sv; every case of test_logic.py and test_loads.py, check
