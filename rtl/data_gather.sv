@@ -27,8 +27,9 @@
 //   - a data offset ramp (ramp: the applied offset differs from its target, or the target has just changed;
 //     rot_ctrl, from registers), from the word where it starts to RAMP_WORDS words after its last word (the
 //     word taken here shows the applied offset two words after its step: the AFE's retiming and the 1:2
-//     stage, rtl/giquart_logic.sv, "Loop latency"; twice that flagged). A ramp that takes the data samplers across half a UI from
-//     the centre of their bits (QR 8 codes, HR 16; FR applies no offset) moves each data sample to the
+//     stage, rtl/giquart_logic.sv, "Loop latency"; twice that flagged). A ramp that takes the data samplers
+//     across half a UI from the centre of their bits (QR 8 codes, HR 16; FR applies no offset) moves each
+//     data sample to the
 //     neighbouring bit: one bit is lost (a later offset) or repeated (an earlier one) in one of these words,
 //     and words sampled on a crossing hold wrong bits. Every ramp is flagged, not only those that cross: the
 //     logic does not know where the eye's centre lies.
