@@ -12,7 +12,9 @@
 //     domain takes it (or a few gates of it) on the next A edge, half a period (4 ns) later: race-free in an
 //     RTL simulator (where clk125's edge follows clk250's in the same time step) and in gates (a 4 ns setup
 //     path; no hold race, as it does not change on A edges).
-// s0 and the word feed vote_pipe. d is the data word registered on clk125 for the checker: the data samples
+// s0 and the word feed vote_pipe and the data output (rtl/data_gather.sv, which packs the word itself on
+// clk125, so that CTRL.CHK_OFF's gate below stops the checker's input alone). d is the data word registered
+// on clk125 for the checker: the data samples
 // of the mode in effect (rtl/README.md, "Data-rate modes"; model.modes.data_bits), oldest first, packed from
 // bit 0, with their count d_count: QR all 16 (d[i] = word_d[i]), HR the 8 odd ones (d[j] = word_d[2j+1]),
 // FR 4 (d[j] = word_d[4j+3]); the bits above the count 0. mode is rot_ctrl's mode in effect (a clk125
@@ -66,7 +68,8 @@ module demux_1to2 (
         end
     end
 
-    // d and d_count are read by the PRBS7 checker alone: with the checker off (CTRL.CHK_OFF) their clock is
+    // d and d_count are read by the PRBS7 checker alone (the data output packs word_d itself): with the
+    // checker off (CTRL.CHK_OFF) their clock is
     // gated (rtl/clk_gate.sv, the enable from that register), 19 free-running sinks of the clk125 tree fewer in
     // mission mode; turned on again, the checker's first word is a stale one, which its hunt rejects (its
     // r_last is as stale, and the next word breaks the pattern against it).

@@ -26,7 +26,8 @@ from harness import (  # noqa: E402
     BIT_COUNT, CHK_STATUS, CHK_SYNC, CNT_CLEAR, CNT_FREEZE, CODE, CTRL, ERR_COUNT, ID, IRQ_ENABLE, IRQ_STATUS,
     LOCK_CFG, LOCK_ERR, LOCK_TIME, LOCK_TIMEOUT, LOCKED, LOOP_EN, OFFSET, ROT_CODES, SEQ_START, ST_ERROR,
     ST_TRACK, START_CODE, STATUS, STEPS, STUCK_ERR, STUCK_TIMEOUT, VOTES, WORD_COUNT, Bench, Results,
-    STATS_OFF, CHK_OFF)
+    STATS_OFF, CHK_OFF, DataMonitor)
+import dataport  # noqa: E402
 from words import expected_rate, pair_words, signed, slope, unwrap  # noqa: E402
 from checks import CROSSING, CROSSING_CHECK, CROSSING_OFFSETS, OFFSET_MAX, OFFSET_MIN  # noqa: E402
 import order  # noqa: E402
@@ -130,9 +131,11 @@ def last_busy(bench, s):
     return None
 
 
-async def start_lane(dut, ppm=0.0, seed=1, pattern="prbs7"):
+async def start_lane(dut, ppm=0.0, seed=1, pattern="prbs7", data=False):
     lane = LaneModel(PARAMS, ppm=ppm, seed=seed, pattern=pattern, noise=True)
     bench = Bench(dut, lane)
+    if data:
+        bench.data = DataMonitor(dut, bench)   # the data output once a word (harness.DataMonitor)
     await bench.reset()
     return bench
 
@@ -282,7 +285,7 @@ async def lock_start_codes(dut):
 
 async def tracking(dut, label, ppm, seed):
     res = Results(f"track_{label}")
-    b = await start_lane(dut, ppm=ppm, seed=seed)
+    b = await start_lane(dut, ppm=ppm, seed=seed, data=True)
     waited = await b.wait_status(LOCKED, MAX_LOCK_WORDS)
     lock_time = (await b.read(LOCK_TIME)) & 0xFFFF
     await b.write(IRQ_STATUS, 0xF)
@@ -309,6 +312,10 @@ async def tracking(dut, label, ppm, seed):
               max_abs_e0_codes=round(max(abs(x) for x in errs), 2),
               mean_e0_codes=round(sum(errs) / len(errs), 2), samples=len(errs),
               limit=PHASE_MAX_CODES)
+    # the data output over the window: every word valid, none flagged, locked, one run of PRBS7 (dataport.py)
+    ok, dfig = dataport.window(*b.data.valid(k0, k1), words_seen=len(codes), per_valid=1)
+    res.check(f"{label}_data_port", ok, **dfig)
+    res.figure(f"track_data_bits_{label}", dfig["bits"])
     res.figure(f"track_rate_{label}", rate)
     write_trace(b, f"track_{label}", ppm, seed, k0, k1)
     controls_check(res, b)
@@ -391,9 +398,9 @@ async def beyond_m5000(dut):
 @cocotb.test()
 async def offset(dut):
     res = Results("offset")
-    b = await start_lane(dut, ppm=1000.0, seed=51)
+    b = await start_lane(dut, ppm=1000.0, seed=51, data=True)
     waited = await b.wait_status(LOCKED, MAX_LOCK_WORDS)
-    rows, bad_rel, bad_reg = [], [], []
+    rows, bad_rel, bad_reg, windows = [], [], [], []
     for o in OFFSETS:
         await b.write(OFFSET, o)
         await b.words(OFFSET_SETTLE_WORDS)
@@ -406,6 +413,7 @@ async def offset(dut):
         await b.words(256)
         await b.write(CTRL, LOOP_EN | CNT_FREEZE)
         k1 = len(b.calls)
+        windows.append((o, k0, k1))
         c = await counts(b)
         await b.write(CTRL, LOOP_EN)
         for k in range(k0, k1):
@@ -444,6 +452,85 @@ async def offset(dut):
                                                                              (24 + h["end"]) % 64] for h in held),
                   held=held, all_offsets=every)
     res.check("offset_recovers", clean(rows[-1]), **rows[-1])
+    offset_data(res, b, windows)
+    controls_check(res, b)
+
+
+def offset_data(res, b, windows):
+    """The data output in the offset case's windows at offset 0 (the first and the return): every word valid,
+    none flagged, one run of PRBS7 (offset_data_port; the return's window may hold words of a relock, so
+    data_locked is not judged there). The other offsets' windows are printed, not judged: past a few codes
+    the QR votes' data samples leave their bits' centres and the loop wanders (the checker's errors above)."""
+    rows, ok_all = [], True
+    for j, (o, k0, k1) in enumerate(windows):
+        words, flags, locked = b.data.valid(k0, k1)
+        ok, fig = dataport.window(words, flags, locked if j == 0 else [1] * len(locked),
+                                  words_seen=(k1 - k0) // 2, per_valid=1)
+        rows.append(dict(offset=o, ok=ok, **fig))
+        if o == 0:
+            ok_all = ok_all and ok
+    res.check("offset_data_port", ok_all and sum(1 for r in rows if r["offset"] == 0) == 2, windows=rows)
+
+
+# The data output across an offset sweep inside the eye (case offset_sweep): offsets that keep the data samples
+# within a quarter UI of their bits' centres, each held SWEEP_HOLD_WORDS words, in the specification's loop and
+# then in the tracking mode
+SWEEP_OFFSETS = (0, 3, -3, 0)
+SWEEP_HOLD_WORDS = 64
+SWEEP_SETTLE_WORDS = 64        # after lock, before the sweep
+SWEEP_TRACK_SETTLE_WORDS = 320  # after HOLDOFF's write: the frequency path learns the offset (as the activity
+                                # case's 512 words, less: the mode released in its first 245 words at most)
+
+
+async def sweep(b):
+    """One sweep: (first call, end call, [(call of the write, offset, words of its ramp)])."""
+    k0 = len(b.calls)
+    writes, prev = [], 0
+    for o in SWEEP_OFFSETS:
+        writes.append((len(b.calls), o, abs(o - prev)))
+        await b.write(OFFSET, o)
+        await b.words(SWEEP_HOLD_WORDS)
+        prev = o
+    return k0, len(b.calls), writes
+
+
+def sweep_check(res, b, name, k0, k1, writes):
+    """The sweep's valid words, from its first write to its end: every word valid and locked, one run of PRBS7
+    (none lost, repeated or wrong, ramps included: none crosses half a UI, dataport.expected_shift 0), and each
+    ramp flagged (a flagged word within its words and 8 after)."""
+    words, flags, locked = b.data.valid(k0, k1)
+    ok, fig = dataport.window(words, [0] * len(flags), locked, words_seen=(k1 - k0) // 2, per_valid=1)
+    crossing = [dataport.expected_shift(a[1], c[1], 16) for a, c in zip(writes, writes[1:])]
+    ramps = []
+    for k, o, n in writes:
+        if n == 0:
+            continue
+        _, f, _ = b.data.valid(k, k + 2 * (n + 8))
+        ramps.append(dict(offset=o, flagged=sum(f)))
+    res.check(name, ok and not any(crossing) and ramps and all(r["flagged"] > 0 for r in ramps),
+              offsets=list(SWEEP_OFFSETS), flagged_words=sum(flags), ramps=ramps, **fig)
+    return fig
+
+
+@cocotb.test()
+async def offset_sweep(dut):
+    """The data output across an offset sweep (QR, +1000 ppm): OFFSET 0 -> +3 -> -3 -> 0 while the lane
+    tracks, in the specification's loop (LOOP_CFG.HOLDOFF 0) and then in the tracking mode: the port's bits
+    from the first write to the end of each sweep one run of PRBS7 (sweep_spec_data, sweep_track_data)."""
+    res = Results("offset_sweep")
+    b = await start_lane(dut, ppm=1000.0, seed=53, data=True)
+    waited = await b.wait_status(LOCKED, MAX_LOCK_WORDS)
+    await b.words(SWEEP_SETTLE_WORDS)
+    k0, k1, writes = await sweep(b)
+    fig = sweep_check(res, b, "sweep_spec_data", k0, k1, writes)
+    res.figure("sweep_data_bits_spec", fig["bits"])
+    await b.write(0x4C, 1)                  # LOOP_CFG.HOLDOFF: the tracking mode
+    await b.words(SWEEP_TRACK_SETTLE_WORDS)
+    k0, k1, writes = await sweep(b)
+    fig = sweep_check(res, b, "sweep_track_data", k0, k1, writes)
+    res.figure("sweep_data_bits_track", fig["bits"])
+    res.check("sweep_locked", waited is not None and all(b.calls[k].state == ST_TRACK for k in b.a_calls(k0)
+                                                          if k < k1), lock_wait_words=waited)
     controls_check(res, b)
 
 
@@ -481,7 +568,7 @@ async def counts_off(dut):
     apart, the checker out of sync) while the loop tracks on (locked, the controls as given); cleared, the
     checker hunts again and counts clean (in sync, 0 errors, no loss, bits from all but its first few words)."""
     res = Results("counts_off")
-    b = await start_lane(dut, ppm=1000.0, seed=67)
+    b = await start_lane(dut, ppm=1000.0, seed=67, data=True)
     waited = await b.wait_status(LOCKED, MAX_LOCK_WORDS)
     await b.write(CTRL, LOOP_EN | CNT_CLEAR)
     await b.words(32)
@@ -489,7 +576,9 @@ async def counts_off(dut):
     ctrl = await b.read(CTRL)
     regs = (CHK_STATUS, ERR_COUNT, BIT_COUNT, VOTES, STEPS, WORD_COUNT)
     before = [await b.read(a) for a in regs]
+    k0 = len(b.calls)
     await b.words(64)
+    k1 = len(b.calls)
     after = [await b.read(a) for a in regs]
     status = await b.read(STATUS)
     res.check("off_reads_back", ctrl == LOOP_EN | STATS_OFF | CHK_OFF, ctrl=hex(ctrl))
@@ -498,6 +587,9 @@ async def counts_off(dut):
     res.check("off_checker_out_of_sync", (after[0] & 1) == 0 and not status & CHK_SYNC,
               chk_status=hex(after[0]), status=hex(status))
     res.check("off_loop_tracks", waited is not None and bool(status & LOCKED), status=hex(status))
+    # CHK_OFF stops the checker, never the data: the data output flows on, every word valid and clean
+    ok, dfig = dataport.window(*b.data.valid(k0, k1), words_seen=(k1 - k0) // 2, per_valid=1)
+    res.check("off_data_flows", ok, **dfig)
     await b.write(CTRL, LOOP_EN | CNT_CLEAR)
     await b.words(128)
     await b.write(CTRL, LOOP_EN | CNT_FREEZE)
