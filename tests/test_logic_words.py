@@ -85,8 +85,9 @@ def test_summary_counts_misses_fails_and_unlisted_checks():
 
 def test_listed_misses_are_counted_apart_from_failures():
     exp = checks.expected()
-    listed = checks.LISTED_MISSES
-    assert listed and set(listed) <= set(exp)
+    # the bench's own list may be empty (checks.LISTED_MISSES); the rule is tested on two of its checks
+    listed = {exp[3]: "a listed miss for the test", exp[-2]: "another"}
+    assert set(checks.LISTED_MISSES) <= set(exp)
     ok = [{"case": c, "check": k, "ok": True, "figures": {}} for c, k in exp]
     miss = [dict(r, ok=False) if (r["case"], r["check"]) in listed else r for r in ok]
     failures, listed_misses, *_ = run_logic.summarise(lines(miss), exp, listed)

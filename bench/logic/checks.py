@@ -126,12 +126,12 @@ LONG_CASES = {f"long_{_m}_{_p}": [f"long_{_m}_{_p}_{_c}" for _c in ("locked", "e
 LONG_MODULE = "test_long"
 
 # Checks that failed when first run and stay in as listed misses: they are run and printed every time, and
-# counted in `listed_misses`, not in `failures` (docs/failures/logic-bench-centred-limit.md gives the record).
-LISTED_MISSES = {
-    ("lock_start_codes", f"centred4_{label}"):
-        "largest |E0| over the 64 words after lock at most 4.0 codes: the loop's own dither reaches 4.01 at tt"
-    for label in LOCK_LABELS
-}
+# counted in `listed_misses`, not in `failures`. None now: the five centred4_* checks (largest |E0| over the 64
+# words after lock at most 4.0 codes; the loop's dither reached 4.01 at tt on the case file of 2026-12-19,
+# docs/failures/logic-bench-centred-limit.md) pass on the case file made from the tt model bench of the
+# clean-clone CI run of d3cb5f4 (2.98 to 2.99 codes, logic bench build/co/logic_m, 2026-12-22), so they gate
+# like every other check.
+LISTED_MISSES = {}
 
 
 def expected():

@@ -277,7 +277,7 @@ async def lock_start_codes(dut):
                   steady_max_abs_e0_codes=round(steady, 2), max_less_steady_codes=float(f"{max_abs - steady:.3g}"),
                   mean_e0_codes=round(sum(errs) / len(errs), 2),
                   code_at_lock=b.calls[k_lock].codes()[0])
-        # the check as first written (a listed miss, checks.LISTED_MISSES): at most 4 codes after lock
+        # the check as first written (at most 4 codes after lock; a listed miss on the case file of 2026-12-19)
         res.check(f"centred4_{label}", len(after) == 448 and max_abs <= 4.0, max_abs_e0_codes=round(max_abs, 2))
         res.figure(f"lock_time_words_{label}", lock_time)
     controls_check(res, b)

@@ -151,8 +151,10 @@ fourth in FR (the window's count to one), none flagged, data_locked at each, 16 
   unflagged, locked and one run of PRBS7 (16,384 bits).
 
 Run `signoff sim signoff/giquart.toml logic --corner tt --out build/co/logic2 -j 1` (2026-12-22, the RTL with
-the data output, tests/cases/model_params_tt.json): failures 0 (43 cocotb cases), the 5 listed misses missed
-again (4.01 codes). Bits compared at the port, every one equal to PRBS7, none flagged, lost or repeated: QR
+the data output, tests/cases/model_params_tt.json as it was made on 2026-12-19): failures 0 (43 cocotb cases),
+the 5 listed misses missed again (4.01 codes). On the case file made again from the clean-clone CI run of d3cb5f4
+(build/co/logic_m, 2026-12-22, the two branches merged): failures 0, and the five centred4_* checks pass (2.98 to
+2.99 codes), so they are no longer listed misses (checks.LISTED_MISSES is empty) and gate like the others. Bits compared at the port, every one equal to PRBS7, none flagged, lost or repeated: QR
 in the specification's loop 32,784 at each of +-1000 and +-3500 ppm (2,049 valid words), in the tracking
 mode 16,400 at +-1000 ppm and 8,208 at +-2000 and +-3000; HR 2,048 (128 valid words of 257) in the
 specification's loop and 2,064 (129) in the tracking mode at each of +-1000 ppm; FR 1,024 (64 of 257) in
