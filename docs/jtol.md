@@ -220,6 +220,14 @@ grid); QR from 50 kHz to 0.5 MHz, 5 to 8 % above the aim (the specification's sl
 0.56 lies above a fail at 0.53). Not shown here: any corner but slow, any offset but +-1000 ppm,
 the transistors.
 
+Against today's specification's loop, not the old loops: a review's run of this method with other settings
+(slow, QR, +-1000 ppm, seeds 1 and 2, 600 settling words, four runs a point; its figures, not repeated here)
+put the tracking mode below the specification's loop at 1 MHz (2.06 against 2.18 UI pp) and at 5 MHz (0.419
+against 0.436); while the mode is released its frequency path F keeps integrating and swings to its rail, and
+the same run with F held while released passed 0.431 UI pp at 5 MHz. So "at least as good at every frequency"
+holds against the loops this sweep compared with, not against the specification's loop run alongside it; the
+repair (F held while released) is not built yet (signoff/pending, jtol_tracking_mode).
+
 The sweep this one replaces (the old loops; this page as of d0ceebe) also set its QR brackets against earlier
 hand figures and traced each difference (the run's length at 1 MHz, the jitter's start phase, a
 non-monotonic run at 0.1 MHz); its figures for the specification's loop in QR stand, as the same brackets
