@@ -133,6 +133,10 @@ proc lane_cost {c note} {
 #   build/co/base_tt, bsrc_tt, bsrc_trap_tt, bsrc_trap15_tt, base_slow and bsrc_trap15_slow; extracted
 #   rotators, the other blocks their schematics; the lane-cost document, the section on the bench phases
 #   without breakpoints). The transmitter keeps its PWL corners: its 30 ps edges are hit exactly.
+# - converged, converged_gear: fast at a 5 ps maximum step (the trapezoidal rule, or gear order 2): the
+#   runs that the default is judged against (a step of a sixth of the transmitter's 30 ps edges; fast10 and
+#   first_cut, at 10 ps, are no converged reference). GIQUART_SIM=converged; the lane-cost document, the
+#   section on the lane against a converged run, has the runs and the figures.
 proc lane_settings {name} {
     set ladder bench/parts/channel.sp
     set fit bench/parts/channel_fit.sp
@@ -156,6 +160,10 @@ proc lane_settings {name} {
         bsrc_trap [dict create options "method=trap klu" step 2p maxstep 10p channel $fit \
                        phases $behav w1 16e-9 bits 300] \
         fast      [dict create options "method=trap klu" step 2p maxstep 15p channel $fit \
+                       phases $behav w1 16e-9 bits 300] \
+        converged [dict create options "method=trap klu" step 2p maxstep 5p channel $fit \
+                       phases $behav w1 16e-9 bits 300] \
+        converged_gear [dict create options "method=gear maxord=2 klu" step 2p maxstep 5p channel $fit \
                        phases $behav w1 16e-9 bits 300] \
     ]
     if {![dict exists $table $name]} {

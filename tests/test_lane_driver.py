@@ -41,6 +41,16 @@ def test_older_settings_keep_the_pulse_phases():
         assert "bench/parts/phases.sp phases" in settings(name), name
 
 
+def test_converged_settings_are_fast_at_5ps():
+    fast = settings("fast")
+    for name, method in (("converged", "method=trap klu"), ("converged_gear", "method=gear maxord=2 klu")):
+        text = settings(name)
+        assert method in text and "maxstep 5p" in text and "maxstep 15p" not in text, name
+        # everything else as the default's: the same fit, phases, window and bits
+        for part in ("bench/parts/channel_fit.sp", "bench/parts/phases_fn.sp phases_fn", "w1 16e-9", "bits 300"):
+            assert part in text and part in fast, (name, part)
+
+
 def test_reference_is_tight_sparse_on_the_ladder():
     text = settings("reference")
     assert "reltol=1e-4" in text and "klu" not in text and "bench/parts/channel.sp" in text

@@ -118,3 +118,12 @@ def test_channel_check_agrees_with_itself_and_catches_a_two_percent_cursor():
     q = dataclasses.replace(p, pulse_in_v=[0.0] * shift + list(p.pulse_in_v[:-shift]))
     fig, why = est.channel_check(p, q, kw)
     assert fig["peak_time_diff_ps"] == pytest.approx(12.0, abs=0.01) and any("time" in w for w in why)
+    # the bar (6 ps): 8 ps late or early fails, 4 ps either way passes on the peak's time
+    for shift, fails in ((4, True), (-4, True), (2, False), (-2, False)):
+        if shift > 0:
+            q = dataclasses.replace(p, pulse_in_v=[0.0] * shift + list(p.pulse_in_v[:-shift]))
+        else:
+            q = dataclasses.replace(p, pulse_in_v=list(p.pulse_in_v[-shift:]) + [0.0] * -shift)
+        fig, why = est.channel_check(p, q, kw)
+        assert fig["peak_time_diff_ps"] == pytest.approx(2 * shift, abs=0.01), shift
+        assert any("peak's time" in w for w in why) == fails, (shift, why)

@@ -558,13 +558,19 @@ def long_report(out):
 # value at its own peak's time, and the Network's at that time) within CHECK_CURSOR_REL, the first post-cursor
 # (one UI after) within CHECK_POST_V, the peak's time within CHECK_PEAK_S, and the eye's opening at 1e-12 at
 # one position (each data sampler, its own trip point) within CHECK_OPENING_REL. The first pre-cursor is
-# printed and not judged, and the peak's time is the loosest: the front-end deck's transient (gear, 4 ps
-# maximum step) puts the ladder's own pulse peak 5.8 ps early, 0.26 % low and its pre-cursor 2 mV high
-# against a 1 ps step or the FFT of its S-parameters (docs/failures/frontend-pulse-step.md); the loop
-# centres on the crossings, which the step moves by 1 ps.
+# printed and not judged. The peak's time: the front-end deck converged (the trapezoidal rule at 1 ps, gear at
+# 1 ps within 0.5 ps of it) puts its pulse's peak 0.23 ps (tt) and 0.39 ps (slow) before the Network's; the
+# deck's own 5 ps step puts it another 3.52 ps (tt) and 3.95 ps (slow) early, so the check reads 3.75 and
+# 4.34 ps there (hand runs of the deck, schematic, 2026-12-22, build/fe/tt_trap1, slow_trap1, tt_trap5 and
+# slow_trap5; the front-end deck's header has the runs). CHECK_PEAK_S is that, at most 4.4 ps, with 1.6 ps of
+# margin (the fast corner not run; at the former 7 ps step it read 0.34 ps under tt). The bar was 10 ps while
+# the deck ran gear at 4 ps and then the trapezoidal rule at 7 ps, 6.9 to 7.8 ps early (the failure note
+# "Model: the front-end deck's 4 ps gear step moves the pads' pulse against the channel's S-parameters").
+# The pre-cursor is that same rounding of the pulse's top (about 1 mV at 5 ps); the loop centres on the
+# crossings, which the step moves by under 1 ps.
 CHECK_CURSOR_REL = 0.01
 CHECK_POST_V = 1e-3
-CHECK_PEAK_S = 10e-12
+CHECK_PEAK_S = 6e-12
 CHECK_OPENING_REL = 0.01
 # the check's eye: QR's with 9 bits enumerated for QR's 12 (the same for both pulses; the tail carries the
 # rest), a quarter of the cost: its openings within 0.35 ps of QR's own window on the transient's pulse at

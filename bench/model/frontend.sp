@@ -40,17 +40,30 @@ model frontend: transmitter, channel, rx_term, rx_inbuf and eight clocked sample
 * the same figures as SPARSE to every printed digit at tt and slow. The dc sweep steps VSW by 20 mV (10 mV at
 * the pads, 186 points, each some 33 Newton iterations, with or without the samplers): against 10 mV steps
 * rx_inbuf's resampled curve moves by at most 0.14 mV at tt and slow (50 mV steps: 0.97 mV).
-* The tran integrates by the trapezoidal rule with a 7 ps maximum step (the channel's: its 1 mm sections are
-* some 6 ps long). Against the former deck (gear, second order, 4 ps, 65 ns; build/co/fe_n2_tt and fe_n2_slow,
-* hand runs on the schematic) the pulse's samples moved by at most 2.6 mV (tt) and 2.8 mV (slow), 0.46 % of
-* its peak, the peak's time by under 0.3 ps, the output pole, its delay and the noise not at all, the clock
-* buffer's delays by at most 0.04 ps, idd_frontend_ma by -0.25 % (the shorter window), the crossing errors by
-* under 0.1 ps, at 55 % of the run's CPU time (both decks side by side, build/co/t_fe_old_* and t_fe_new_*).
-* The trapezoidal rule at 10 ps put the pulse's peak 4.3 ps early at slow (the channel check of the lower
-* modes allows the Network's peak 10 ps from the transient's: it would read 11.9 ps), at 8 ps 2.1 ps early
-* (9.6 ps), at 6 ps 1.5 ps late at tt, with some 25 % more Newton iterations than at 7 ps.
-* With gear, at 10 ps the pulse's edge moved by 2.5 ps and its main cursor by 2.4 mV at tt against 4 ps; at
-* 6 ps (15 to 25 % less CPU) the main cursor -1.0 mV and the one before it +1.0 mV (1.2 to 2.3 mV).
+* The tran integrates by the trapezoidal rule with a 5 ps maximum step, judged against converged runs: the
+* trapezoidal rule at 1 ps (and gear, second order, at 1 ps, within 0.52 ps and 0.09 % of the peak of it at tt;
+* the Network of the channel check, the FFT of the ladder's S-parameters, puts its peak 0.23 ps (tt) and 0.39 ps
+* (slow) later than the 1 ps run). Hand runs of this deck (its tran alone, the dc sweep and the noise being the
+* same runs whatever the step) on the corner headers and netlist of a clean-clone CI run, schematic, 2026-12-22,
+* build/fe/CORNER_trapN and tt_gear1, the 7 ps figures of slow from that CI run's own frontend folder; against
+* the 1 ps run (peak 571.72 mV at 695.38 ps at tt, 653.86 mV at 696.39 ps at slow):
+*   step    tt: peak's time, worst sample (% of the peak)   slow: the same        Newton iterations (tt; slow)
+*   7 ps    -6.86 ps, 7.17 mV (1.25 %)                      -7.39 ps, 1.18 %      32,167
+*   6 ps    -5.47 ps, 0.97 %                                -5.57 ps, 0.91 %      36,640; 34,231
+*   5 ps    -3.52 ps, 3.87 mV (0.68 %)                      -3.95 ps, 0.64 %      41,178; 39,384
+*   4 ps    -2.97 ps, 0.45 %                                                      48,415
+*   1 ps                                                                          170,963 (gear); 171,026
+* The tolerance is 1 % of the peak on the worst sample: 7 ps misses it at both corners and 6 ps meets it by
+* 0.03 and 0.09 points only, so the step is 5 ps, at 28 % more Newton iterations than 7 ps in the transient
+* (12,686 time points for 9,329; the transient's CPU 127 s against 77 s on the shared machine, load 8 to 10).
+* At 5 ps the main cursor is 1.00 mV (tt) and 1.14 mV (slow) low and the one before it as much high (the
+* pulse's top rounded and advanced: the steps are near the length of the channel's 1 mm sections, some 6 ps);
+* the output pole and its delay (tt 50.0 and -6.25 ps, slow 62.0 and -5.75 ps) do not move at any step, nor
+* the crossing errors of the fitted chain (0.70 / 1.52 ps at tt, 1.20 / 2.03 ps at slow); the clock buffer's
+* delays are within 0.06 ps of the 1 ps run's (0.14 ps at 7 ps), idd_frontend_ma within 0.01 %.
+* Before (2026-12-21) the 7 ps step was judged against gear at 4 ps, itself some 6 ps early (the failure note
+* "Model: the front-end deck's 4 ps gear step moves the pads' pulse against the channel's S-parameters").
+* The fast corner was not run (at 7 ps the channel check read its peak's time 0.3 ps nearer than tt's).
 .include bench/parts/channel.sp
 .include bench/parts/ibias.sp
 .include tx_frontend.sp
@@ -170,7 +183,7 @@ alter vsw dc = 0
 * --- 3. transient: step response and PRBS7, on KLU from here on (the log's third "Direct Linear Solver" line)
 option klu
 save v(rxp) v(rxn) v(sp) v(sn) v(cb0) v(ck0) vdd#branch
-tran 1p 56n 0 7p
+tran 1p 56n 0 5p
 meas tran tir WHEN v(cb0)=$&vhalf RISE=10
 meas tran tor WHEN v(ck0)=$&vhalf RISE=10
 meas tran tif WHEN v(cb0)=$&vhalf FALL=10

@@ -200,11 +200,14 @@ estimates build/h/final_CORNER.log):
 | slow | 652.28 / 653.96 (+0.26 %) | +0.17 % | 40.31 / 40.53 (+0.22) | +7.6 ps | -0.7 ps (0.15 %) | 1.50 / 0.30 |
 | fast | 506.22 / 507.43 (+0.24 %) | +0.17 % | 31.46 / 31.57 (+0.11) | +6.9 ps | -1.0 ps (0.23 %) | 1.12 / 0.22 |
 
-It agrees within what it asks (peak and main cursor 1 %, first post-cursor 1 mV, the peak's time 10 ps,
+It agrees within what it asks (peak and main cursor 1 %, first post-cursor 1 mV, the peak's time 6 ps,
 each data sampler's eye opening 1 %), so the model bench's HR and FR estimates take the Network's pulses;
 where a run's check does not agree they take `for_mode`'s, and the printout says which and why. The peak's
-time and the pre-cursor are the front-end deck's 4 ps gear step, not the Network
-(docs/failures/frontend-pulse-step.md).
+time and the pre-cursor in the table are the front-end deck's step then (gear at 4 ps), not the Network
+(docs/failures/frontend-pulse-step.md). The deck converged (the trapezoidal rule at 1 ps) puts the peak 0.23 ps
+(tt) and 0.39 ps (slow) before the Network's; at its present 5 ps step 3.75 and 4.34 ps before it, under the
+6 ps bar by 1.6 ps or more (hand runs, 2026-12-22; the front-end deck's header and bench/model/estimate.py's
+comment on the check have the figures). The bar was 10 ps.
 
 `bench/model/channel_eye.py FILE.s4p PARAMS.json` (or `--bench-ladder PARAMS.json`; `--rx-load`, by default
 rx_load/rx_load.txt beside PARAMS.json, as a model bench run folder holds it; `--modes qr,hr,fr`, `--words`)
