@@ -128,6 +128,16 @@ def test_frontend_deck_and_transmitter_agree_on_the_record():
     assert len(idd) == 1 and float(idd[0][1]) * 1e-9 <= t_end
 
 
+def test_frontend_deck_step_is_the_judged_one():
+    """The tran's maximum step is the one judged against the 1 ps runs (the deck's header): 5 ps, the
+    trapezoidal rule; 6 and 7 ps were too near or over the pulse's 1 % tolerance."""
+    import re
+    deck = (ROOT / "bench" / "model" / "frontend.sp").read_text()
+    found = re.findall(r"(?m)^tran\s+1p\s+\S+\s+0\s+(\S+)p\s*$", deck)
+    assert found == ["5"]
+    assert re.findall(r"(?m)^\.options\s+method=(\S+)\s*$", deck) == ["trap"]
+
+
 def _paths_log(folder, **change):
     f = {"corr_ck_b_ps": 10.0, "corr_ck_c_ps": 11.0, "corr_ckb_b_ps": -4.0, "corr_ckb_c_ps": -3.0,
          "path_ck_b_ps": 100.0, "path_ckb_b_ps": 101.0, "path_ck_c_ps": 102.0, "path_ckb_c_ps": 100.5}
