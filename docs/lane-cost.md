@@ -841,3 +841,56 @@ converter fault's model bench; some 3,000 CPU s a set of three), which the proje
 figures come from its own simulations keeps (docs/failures/ci-modes-wall-time.md), and the rest is the benches'
 own work (the flow, the lanes' decks, the sampler rows, the rotator rows). Recorded as missed in signoff/pending
 (docs/failures/ci-wall-drawn-sampler.md).
+
+## The front-end deck and the lane against converged runs (2026-12-22)
+
+### The front-end deck's step
+
+The model bench's front-end deck (bench/model/frontend.sp) by hand, its transient alone (the dc sweep and the
+noise are the same runs at any step), on the corner headers and netlist of the clean-clone CI run of d3cb5f4,
+schematic, signoff's ngspice start-up file, one run at a time on the shared machine (load 8 to 10 on 8 cores);
+build/fe/CORNER_NAME. The converged run is the trapezoidal rule at 1 ps: gear at 1 ps gives its pulse within
+0.52 ps at the peak and 0.09 % of the peak on every sample (tt), and the channel check's Network (the FFT of the
+ladder's S-parameters) puts its peak 0.23 ps (tt) and 0.39 ps (slow) after it. Against it:
+
+| step (trapezoidal rule) | tt: peak's time | tt: worst sample, % of the peak | slow: peak's time | slow: worst sample | Newton iterations, tt (slow) | transient CPU s, tt (loaded) |
+|---|---|---|---|---|---|---|
+| 7 ps (before) | -6.86 ps | 7.17 mV, 1.25 % | -7.39 ps | 7.74 mV, 1.18 % | 32,167 | 77 |
+| 6 ps | -5.47 ps | 5.53 mV, 0.97 % | -5.57 ps | 5.96 mV, 0.91 % | 36,640 (34,231) | 117 |
+| **5 ps (now)** | **-3.52 ps** | **3.87 mV, 0.68 %** | **-3.95 ps** | **4.20 mV, 0.64 %** | 41,178 (39,384) | 127 |
+| 4 ps | -2.97 ps | 2.57 mV, 0.45 % | | | 48,415 | 151 |
+| 1 ps (the reference) | 571.72 mV at 695.38 ps | | 653.86 mV at 696.39 ps | | 170,963 gear (171,026) | 541 (slow 648) |
+
+The deck's tolerance is 1 % of the peak on the worst sample: 7 ps misses it, 6 ps holds it by 0.03 points at
+tt, so the step is 5 ps. At every step the output pole and its delay (tt 50.0 / -6.25 ps, slow 62.0 / -5.75 ps),
+the fitted chain's crossing errors, pulse_in_dc_v and idd_frontend_ma (within 0.01 %) stay; the clock buffer's
+delays are within 0.06 ps of the reference at 5 ps (0.14 ps at 7 ps); the main cursor is 1.00 mV (tt) and
+1.14 mV (slow) low at 5 ps (1.75 and 2.04 mV at 7 ps) and the pre-cursor as much high. Cost: the transient's
+Newton iterations +28 % and its time points +36 % (12,686 for 9,329); the CPU seconds in the table ran on a
+loaded machine one after another and spread more than that (the whole 7 ps deck took 144 CPU s in one run and
+its transient alone 77 in another). By iterations the whole deck (its dc sweep some 6,000 more) costs about 23 %
+more: some 100 CPU s a run on an idle machine for about 80, about 170 CPU s more over the nine front-end runs of
+a CI run (the three corners' lane first steps, model benches and converter-fault model benches), under 1 % of
+its 22,025. The fast corner was not run. The channel check's peak-time bar is 6 ps for 10 (the 5 ps deck reads
+3.75 ps at tt and 4.34 ps at slow against the Network).
+
+The model bench at tt on the 5 ps deck (`signoff sim signoff/giquart.toml model --corner tt --out
+build/co/model_fe -j 1`, on one core of the shared machine), against the clean-clone CI run of d3cb5f4's:
+
+| figure (tt) | CI run (7 ps) | 5 ps deck | row |
+|---|---|---|---|
+| log10_ber (tracking_ber) | -30 | -30 | met (at most -12) |
+| lock_time_us (reset_to_centred) | 17.718 | 17.718 | met (at most 100) |
+| margin_ui (margin_1e12) | 0.317 | 0.3168 | met (at least 0.3) |
+| margin_ui_spec | 0.1529 | 0.1608 | |
+| margin_ui_hr, margin_ui_fr | 0.3078, 0.4064 | the same | |
+| log10_ber_hr, _fr; lock_time_us_hr, _fr | -30, -30; 31.19, 2.326 | the same | met |
+| fw_margin_ui (the firmware's sweep, 1024 bits a point; no row) | 0.375 (6 / 6 codes) | 0.3125 (6 / 5 codes at -1000 ppm) | |
+| channel check: agrees; peak's time | 1; 7.09 ps | 1; 3.74 ps (bar 6 ps) | |
+| channel check: peak, main cursor, pre-cursor, widest sample | +0.22 %, +0.15 %, -0.96 mV, 5.42 mV | +0.13 %, +0.10 %, -0.71 mV, 2.92 mV | |
+| model_bench_s (wall) | 1,611.9 (CI, 8 cores busy) | 1,059.8 (one core, load 8 to 10) | |
+| the front-end run (wall) | 232.2 s | 141.3 s | |
+
+The front-end run's figures there equal the hand run's at 5 ps (clk_buf_delay_ps 139.38, fe_noise 0.5105 mV).
+The firmware's margin moved by one code on one side at -1000 ppm: it counts offsets with no error in 1024
+bits on the time-domain model (an error rate of about 1e-3), and the pulse's edge moved by about a picosecond.
