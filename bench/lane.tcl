@@ -135,8 +135,12 @@ proc lane_cost {c note} {
 #   without breakpoints). The transmitter keeps its PWL corners: its 30 ps edges are hit exactly.
 # - converged, converged_gear: fast at a 5 ps maximum step (the trapezoidal rule, or gear order 2): the
 #   runs that the default is judged against (a step of a sixth of the transmitter's 30 ps edges; fast10 and
-#   first_cut, at 10 ps, are no converged reference). GIQUART_SIM=converged; the lane-cost document, the
-#   section on the lane against a converged run, has the runs and the figures.
+#   first_cut, at 10 ps, are no converged reference). GIQUART_SIM=converged. Against converged at tt (the
+#   clean-clone CI run of d3cb5f4's lane model parameters, code 1, offset 0; run build/co/lane_conv,
+#   2026-12-22, extracted rotators, the other blocks their schematics) the default gives the same 0 errors
+#   in 264 bits, the eye 0.0003 UI and the eye at +-20 mV 0.0004 UI narrower, the energy +0.05 %, the
+#   transistor margin -0.00004 UI, the margin error -0.01 points, at 0.41 of its CPU (658 against 1,614 s);
+#   the lane-cost document, the section on the front-end deck and the lane against converged runs.
 proc lane_settings {name} {
     set ladder bench/parts/channel.sp
     set fit bench/parts/channel_fit.sp

@@ -894,3 +894,30 @@ build/co/model_fe -j 1`, on one core of the shared machine), against the clean-c
 The front-end run's figures there equal the hand run's at 5 ps (clk_buf_delay_ps 139.38, fe_noise 0.5105 mV).
 The firmware's margin moved by one code on one side at -1000 ppm: it counts offsets with no error in 1024
 bits on the time-domain model (an error rate of about 1e-3), and the pulse's edge moved by about a picosecond.
+
+### The lane's default against a converged setting
+
+bench/lane.tcl's settings now hold `converged` (the default `fast` at a 5 ps maximum step, the trapezoidal
+rule) and `converged_gear` (the same with gear, second order), selected by GIQUART_SIM: the settings that the
+default is judged against. fast10 (gear at 10 ps), first_cut and reference (10 ps, reference at reltol 1e-4)
+are no converged run: their step is a third of the transmitter's 30 ps edges. Runs at tt on the lane model
+parameters of the clean-clone CI run of d3cb5f4 (GIQUART_PARAMS = its lane's params.json at tt, the logic
+locking on them at its code 1, offset 0, as in that run), extracted rotators, the other blocks their
+schematics, `signoff sim signoff/giquart.toml lane --corner tt --out build/co/RUN -j 1` on one core of the
+shared machine (load 8 to 10):
+
+| figure (tt, code 1, offset 0) | fast (the default; the CI run) | converged (build/co/lane_conv) | default - converged |
+|---|---|---|---|
+| bits_checked, bit_errors | 264, 0 | 264, 0 | same |
+| eye_width_ui | 0.950993 | 0.951269 | -0.0003 UI |
+| eye_width_20mv_ui (+20 / -20 mV) | 0.940868 (0.944241 / 0.940868) | 0.941315 (0.944359 / 0.941315) | -0.0004 UI |
+| energy_pj_per_bit | 7.61019 | 7.60658 | +0.05 % |
+| transistor_margin_ui | 0.43338 | 0.43342 | -0.00004 UI |
+| model_margin_ui (the model's, the same params) | 0.42072 | 0.42072 | same |
+| margin_error_pct | 2.921 | 2.929 | -0.008 points |
+| instant_skew_ps (no row) | 9.454 | 9.277 | +0.18 ps |
+| Newton iterations, time points (rejected) | 51,120, 12,151 (337) | 110,470, 31,364 (18) | 0.46, 0.39 |
+| the deck's CPU s, CPU s a bit | 658, 2.19 (CI, 8 cores busy) | 1,614, 5.38 | |
+
+The default holds every figure within what its settings were chosen to hold (eye 0.005 UI, energy 1 %,
+margin 0.5 points): it stays the default, and CI's cost does not change. converged_gear was not run.
