@@ -559,11 +559,11 @@ def long_report(out):
 # (one UI after) within CHECK_POST_V, the peak's time within CHECK_PEAK_S, and the eye's opening at 1e-12 at
 # one position (each data sampler, its own trip point) within CHECK_OPENING_REL. The first pre-cursor is
 # printed and not judged. The peak's time: the front-end deck converged (the trapezoidal rule at 1 ps, gear at
-# 1 ps within 0.5 ps of it) puts its pulse's peak 0.23 ps (tt) and 0.39 ps (slow) before the Network's; the
-# deck's own 5 ps step puts it another 3.52 ps (tt) and 3.95 ps (slow) early, so the check reads 3.75 and
-# 4.34 ps there (hand runs of the deck, schematic, 2026-12-22, build/fe/tt_trap1, slow_trap1, tt_trap5 and
-# slow_trap5; the front-end deck's header has the runs). CHECK_PEAK_S is that, at most 4.4 ps, with 1.6 ps of
-# margin (the fast corner not run; at the former 7 ps step it read 0.34 ps under tt). The bar was 10 ps while
+# 1 ps within 0.5 ps of it) puts its pulse's peak 0.23 ps (tt), 0.39 ps (slow) and 0.43 ps (fast) before the
+# Network's; the deck's own 5 ps step puts it another 3.52, 3.95 and 3.04 ps early, so the check reads 3.75,
+# 4.34 and 3.46 ps there (hand runs of the deck, schematic, 2026-12-22, build/fe/CORNER_trap1 and
+# CORNER_trap5; the front-end deck's header has the runs; the model bench at tt read 3.74 ps, build/co/model_fe).
+# CHECK_PEAK_S is that, at most 4.4 ps, with 1.6 ps of margin. The bar was 10 ps while
 # the deck ran gear at 4 ps and then the trapezoidal rule at 7 ps, 6.9 to 7.8 ps early (the failure note
 # "Model: the front-end deck's 4 ps gear step moves the pads' pulse against the channel's S-parameters").
 # The pre-cursor is that same rounding of the pulse's top (about 1 mV at 5 ps); the loop centres on the

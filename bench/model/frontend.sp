@@ -41,29 +41,31 @@ model frontend: transmitter, channel, rx_term, rx_inbuf and eight clocked sample
 * the pads, 186 points, each some 33 Newton iterations, with or without the samplers): against 10 mV steps
 * rx_inbuf's resampled curve moves by at most 0.14 mV at tt and slow (50 mV steps: 0.97 mV).
 * The tran integrates by the trapezoidal rule with a 5 ps maximum step, judged against converged runs: the
-* trapezoidal rule at 1 ps (and gear, second order, at 1 ps, within 0.52 ps and 0.09 % of the peak of it at tt;
-* the Network of the channel check, the FFT of the ladder's S-parameters, puts its peak 0.23 ps (tt) and 0.39 ps
-* (slow) later than the 1 ps run). Hand runs of this deck (its tran alone, the dc sweep and the noise being the
-* same runs whatever the step) on the corner headers and netlist of a clean-clone CI run, schematic, 2026-12-22,
-* build/fe/CORNER_trapN and tt_gear1, the 7 ps figures of slow from that CI run's own frontend folder; against
-* the 1 ps run (peak 571.72 mV at 695.38 ps at tt, 653.86 mV at 696.39 ps at slow):
-*   step    tt: peak's time, worst sample (% of the peak)   slow: the same        Newton iterations (tt; slow)
-*   7 ps    -6.86 ps, 7.17 mV (1.25 %)                      -7.39 ps, 1.18 %      32,167
-*   6 ps    -5.47 ps, 0.97 %                                -5.57 ps, 0.91 %      36,640; 34,231
-*   5 ps    -3.52 ps, 3.87 mV (0.68 %)                      -3.95 ps, 0.64 %      41,178; 39,384
-*   4 ps    -2.97 ps, 0.45 %                                                      48,415
-*   1 ps                                                                          170,963 (gear); 171,026
-* The tolerance is 1 % of the peak on the worst sample: 7 ps misses it at both corners and 6 ps meets it by
-* 0.03 and 0.09 points only, so the step is 5 ps, at 28 % more Newton iterations than 7 ps in the transient
-* (12,686 time points for 9,329; the transient's CPU 127 s against 77 s on the shared machine, load 8 to 10).
-* At 5 ps the main cursor is 1.00 mV (tt) and 1.14 mV (slow) low and the one before it as much high (the
-* pulse's top rounded and advanced: the steps are near the length of the channel's 1 mm sections, some 6 ps);
-* the output pole and its delay (tt 50.0 and -6.25 ps, slow 62.0 and -5.75 ps) do not move at any step, nor
-* the crossing errors of the fitted chain (0.70 / 1.52 ps at tt, 1.20 / 2.03 ps at slow); the clock buffer's
-* delays are within 0.06 ps of the 1 ps run's (0.14 ps at 7 ps), idd_frontend_ma within 0.01 %.
-* Before (2026-12-21) the 7 ps step was judged against gear at 4 ps, itself some 6 ps early (the failure note
-* "Model: the front-end deck's 4 ps gear step moves the pads' pulse against the channel's S-parameters").
-* The fast corner was not run (at 7 ps the channel check read its peak's time 0.3 ps nearer than tt's).
+* trapezoidal rule at 1 ps (gear, second order, at 1 ps is within 0.52 ps and 0.09 % of the peak of it at tt;
+* the channel check's Network, the FFT of the ladder's S-parameters, puts its peak 0.23 ps (tt), 0.39 ps (slow)
+* and 0.43 ps (fast) later than the 1 ps run). Hand runs of this deck's tran (the dc sweep and the noise are
+* the same runs at any step) on the corner headers and netlist of the clean-clone CI run of d3cb5f4, schematic,
+* 2026-12-22: build/fe/CORNER_trapN and tt_gear1 (the 7 ps figures of slow and fast: that CI run's own frontend
+* folders). Against the 1 ps run (peak 571.72 mV at 695.38 ps at tt, 653.86 mV at 696.39 ps at slow, 507.32 mV
+* at 694.26 ps at fast), the peak's time and the worst sample (% of the peak); Newton iterations of the tran:
+*   step   tt                            slow                fast                iterations (tt; slow; fast)
+*   7 ps   -6.86 ps, 7.17 mV (1.25 %)    -7.39 ps, 1.18 %    -6.32 ps, 1.33 %    32,167
+*   6 ps   -5.47 ps, 0.97 %              -5.57 ps, 0.91 %                        36,640; 34,231
+*   5 ps   -3.52 ps, 3.87 mV (0.68 %)    -3.95 ps, 0.64 %    -3.04 ps, 0.71 %    41,178; 39,384; 43,424
+*   4 ps   -2.97 ps, 0.45 %                                                      48,415
+*   1 ps                                                                         170,963 (gear); 171,026; 171,527
+* The tolerance is 1 % of the peak on the worst sample: 7 ps misses it at every corner and 6 ps holds it by
+* only 0.03 and 0.09 points at tt and slow, so the step is 5 ps, at 28 % more Newton iterations in the tran
+* than 7 ps (12,686 time points for 9,329; its CPU 127 s against 77 s at tt on the shared machine, load 8 to
+* 10). At 5 ps the main cursor is 1.00 mV (tt), 1.14 mV (slow) and 0.85 mV (fast) low and the one before it
+* as much high (the pulse's top rounded and advanced: the step is near the length of the channel's 1 mm
+* sections, some 6 ps); the output pole and its delay (tt 50.0 and -6.25 ps, slow 62.0 and -5.75 ps) do not
+* move at any step (fast: 42.0 and -6.25 ps at 5 and 7 ps, 41.5 and -6.00 ps at 1 ps, one step of the fit's
+* 0.5 ps grid), nor the crossing errors of the fitted chain (0.70 / 1.52 ps at tt, 1.20 / 2.03 ps at slow,
+* 0.35 / 0.95 ps at fast); the clock buffer's delays are within 0.08 ps of the 1 ps run's (0.16 ps at 7 ps),
+* idd_frontend_ma within 0.02 %. Before (2026-12-21) the 7 ps step was judged against gear at 4 ps, itself
+* some 6 ps early (the failure note "Model: the front-end deck's 4 ps gear step moves the pads' pulse against
+* the channel's S-parameters").
 .include bench/parts/channel.sp
 .include bench/parts/ibias.sp
 .include tx_frontend.sp

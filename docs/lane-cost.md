@@ -851,7 +851,9 @@ noise are the same runs at any step), on the corner headers and netlist of the c
 schematic, signoff's ngspice start-up file, one run at a time on the shared machine (load 8 to 10 on 8 cores);
 build/fe/CORNER_NAME. The converged run is the trapezoidal rule at 1 ps: gear at 1 ps gives its pulse within
 0.52 ps at the peak and 0.09 % of the peak on every sample (tt), and the channel check's Network (the FFT of the
-ladder's S-parameters) puts its peak 0.23 ps (tt) and 0.39 ps (slow) after it. Against it:
+ladder's S-parameters) puts its peak 0.23 ps (tt), 0.39 ps (slow) and 0.43 ps (fast) after it. Against it (the
+7 ps figures of slow and fast from the CI run's own frontend folders; fast: the peak at 1 ps 507.32 mV at
+694.26 ps; at 7 ps -6.32 ps and 6.72 mV, 1.33 %; at 5 ps -3.04 ps and 3.61 mV, 0.71 %, 43,424 iterations):
 
 | step (trapezoidal rule) | tt: peak's time | tt: worst sample, % of the peak | slow: peak's time | slow: worst sample | Newton iterations, tt (slow) | transient CPU s, tt (loaded) |
 |---|---|---|---|---|---|---|
@@ -861,9 +863,10 @@ ladder's S-parameters) puts its peak 0.23 ps (tt) and 0.39 ps (slow) after it. A
 | 4 ps | -2.97 ps | 2.57 mV, 0.45 % | | | 48,415 | 151 |
 | 1 ps (the reference) | 571.72 mV at 695.38 ps | | 653.86 mV at 696.39 ps | | 170,963 gear (171,026) | 541 (slow 648) |
 
-The deck's tolerance is 1 % of the peak on the worst sample: 7 ps misses it, 6 ps holds it by 0.03 points at
-tt, so the step is 5 ps. At every step the output pole and its delay (tt 50.0 / -6.25 ps, slow 62.0 / -5.75 ps),
-the fitted chain's crossing errors, pulse_in_dc_v and idd_frontend_ma (within 0.01 %) stay; the clock buffer's
+The deck's tolerance is 1 % of the peak on the worst sample: 7 ps misses it at every corner, 6 ps holds it by
+0.03 points at tt, so the step is 5 ps. At every step the output pole and its delay (tt 50.0 / -6.25 ps, slow 62.0 / -5.75 ps),
+the fitted chain's crossing errors, pulse_in_dc_v and idd_frontend_ma (within 0.02 %) stay (fast: the pole
+and delay 42.0 / -6.25 ps at 5 and 7 ps, 41.5 / -6.00 ps at 1 ps, one step of the fit's 0.5 ps grid); the clock buffer's
 delays are within 0.06 ps of the reference at 5 ps (0.14 ps at 7 ps); the main cursor is 1.00 mV (tt) and
 1.14 mV (slow) low at 5 ps (1.75 and 2.04 mV at 7 ps) and the pre-cursor as much high. Cost: the transient's
 Newton iterations +28 % and its time points +36 % (12,686 for 9,329); the CPU seconds in the table ran on a
@@ -871,8 +874,8 @@ loaded machine one after another and spread more than that (the whole 7 ps deck 
 its transient alone 77 in another). By iterations the whole deck (its dc sweep some 6,000 more) costs about 23 %
 more: some 100 CPU s a run on an idle machine for about 80, about 170 CPU s more over the nine front-end runs of
 a CI run (the three corners' lane first steps, model benches and converter-fault model benches), under 1 % of
-its 22,025. The fast corner was not run. The channel check's peak-time bar is 6 ps for 10 (the 5 ps deck reads
-3.75 ps at tt and 4.34 ps at slow against the Network).
+its 22,025. The channel check's peak-time bar is 6 ps for 10 (the 5 ps deck reads 3.75, 4.34 and 3.46 ps at
+tt, slow and fast against the Network: 1.6 ps of margin or more).
 
 The model bench at tt on the 5 ps deck (`signoff sim signoff/giquart.toml model --corner tt --out
 build/co/model_fe -j 1`, on one core of the shared machine), against the clean-clone CI run of d3cb5f4's:

@@ -205,8 +205,8 @@ each data sampler's eye opening 1 %), so the model bench's HR and FR estimates t
 where a run's check does not agree they take `for_mode`'s, and the printout says which and why. The peak's
 time and the pre-cursor in the table are the front-end deck's step then (gear at 4 ps), not the Network
 (docs/failures/frontend-pulse-step.md). The deck converged (the trapezoidal rule at 1 ps) puts the peak 0.23 ps
-(tt) and 0.39 ps (slow) before the Network's; at its present 5 ps step 3.75 and 4.34 ps before it, under the
-6 ps bar by 1.6 ps or more (hand runs, 2026-12-22; the front-end deck's header and bench/model/estimate.py's
+(tt), 0.39 ps (slow) and 0.43 ps (fast) before the Network's; at its present 5 ps step 3.75, 4.34 and 3.46 ps
+before it, under the 6 ps bar by 1.6 ps or more (hand runs, 2026-12-22; the front-end deck's header and bench/model/estimate.py's
 comment on the check have the figures). The bar was 10 ps.
 
 `bench/model/channel_eye.py FILE.s4p PARAMS.json` (or `--bench-ladder PARAMS.json`; `--rx-load`, by default
