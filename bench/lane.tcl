@@ -139,7 +139,8 @@ proc lane_cost {c note} {
 #   clean-clone CI run of d3cb5f4's lane model parameters, code 1, offset 0; run build/co/lane_conv,
 #   2026-12-22, extracted rotators, the other blocks their schematics) the default gives the same 0 errors
 #   in 264 bits, the eye 0.0003 UI and the eye at +-20 mV 0.0004 UI narrower, the energy +0.05 %, the
-#   transistor margin -0.00004 UI, the margin error -0.01 points, at 0.41 of its CPU (658 against 1,614 s);
+#   transistor margin -0.00004 UI, the margin error -0.01 points, at 0.43 of its CPU (698 against 1,614 s,
+#   build/co/lane_fast beside it, every figure equal to the CI run's);
 #   the lane-cost document, the section on the front-end deck and the lane against converged runs.
 proc lane_settings {name} {
     set ladder bench/parts/channel.sp

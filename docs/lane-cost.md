@@ -909,7 +909,7 @@ locking on them at its code 1, offset 0, as in that run), extracted rotators, th
 schematics, `signoff sim signoff/giquart.toml lane --corner tt --out build/co/RUN -j 1` on one core of the
 shared machine (load 8 to 10):
 
-| figure (tt, code 1, offset 0) | fast (the default; the CI run) | converged (build/co/lane_conv) | default - converged |
+| figure (tt, code 1, offset 0) | fast (the default: build/co/lane_fast, equal to the CI run's) | converged (build/co/lane_conv) | default - converged |
 |---|---|---|---|
 | bits_checked, bit_errors | 264, 0 | 264, 0 | same |
 | eye_width_ui | 0.950993 | 0.951269 | -0.0003 UI |
@@ -920,7 +920,8 @@ shared machine (load 8 to 10):
 | margin_error_pct | 2.921 | 2.929 | -0.008 points |
 | instant_skew_ps (no row) | 9.454 | 9.277 | +0.18 ps |
 | Newton iterations, time points (rejected) | 51,120, 12,151 (337) | 110,470, 31,364 (18) | 0.46, 0.39 |
-| the deck's CPU s, CPU s a bit | 658, 2.19 (CI, 8 cores busy) | 1,614, 5.38 | |
+| the deck's CPU s, CPU s a bit | 698, 2.33 (the CI run: 658, 2.19) | 1,614, 5.38 | 0.43 |
 
 The default holds every figure within what its settings were chosen to hold (eye 0.005 UI, energy 1 %,
-margin 0.5 points): it stays the default, and CI's cost does not change. converged_gear was not run.
+margin 0.5 points): it stays the default, and CI's cost does not change. The two runs ran one after the other
+on the same core (lane_conv, then lane_fast). converged_gear was not run.
