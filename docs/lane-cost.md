@@ -867,8 +867,8 @@ The deck's tolerance is 1 % of the peak on the worst sample: 7 ps misses it at e
 0.03 points at tt, so the step is 5 ps. At every step the output pole and its delay (tt 50.0 / -6.25 ps, slow 62.0 / -5.75 ps),
 the fitted chain's crossing errors, pulse_in_dc_v and idd_frontend_ma (within 0.02 %) stay (fast: the pole
 and delay 42.0 / -6.25 ps at 5 and 7 ps, 41.5 / -6.00 ps at 1 ps, one step of the fit's 0.5 ps grid); the clock buffer's
-delays are within 0.06 ps of the reference at 5 ps (0.14 ps at 7 ps); the main cursor is 1.00 mV (tt) and
-1.14 mV (slow) low at 5 ps (1.75 and 2.04 mV at 7 ps) and the pre-cursor as much high. Cost: the transient's
+delays are within 0.08 ps of the reference at 5 ps (0.16 ps at 7 ps); the main cursor is 1.00 mV (tt), 1.14 mV
+(slow) and 0.85 mV (fast) low at 5 ps (1.75, 2.04 and 1.53 mV at 7 ps) and the pre-cursor as much high. Cost: the transient's
 Newton iterations +28 % and its time points +36 % (12,686 for 9,329); the CPU seconds in the table ran on a
 loaded machine one after another and spread more than that (the whole 7 ps deck took 144 CPU s in one run and
 its transient alone 77 in another). By iterations the whole deck (its dc sweep some 6,000 more) costs about 23 %
@@ -896,7 +896,8 @@ build/co/model_fe -j 1`, on one core of the shared machine), against the clean-c
 
 The front-end run's figures there equal the hand run's at 5 ps (clk_buf_delay_ps 139.38, fe_noise 0.5105 mV).
 The firmware's margin moved by one code on one side at -1000 ppm: it counts offsets with no error in 1024
-bits on the time-domain model (an error rate of about 1e-3), and the pulse's edge moved by about a picosecond.
+bits on the time-domain model (an error rate of about 1e-3), and the pulse's half-height crossings moved by
++0.49 ps (rising) and +0.28 ps (falling) from the 7 ps deck's.
 
 ### The lane's default against a converged setting
 
