@@ -140,7 +140,8 @@ proc lane_cost {c note} {
 #   2026-12-22, extracted rotators, the other blocks their schematics) the default gives the same 0 errors
 #   in 264 bits, the eye 0.0003 UI and the eye at +-20 mV 0.0004 UI narrower, the energy +0.05 %, the
 #   transistor margin -0.00004 UI, the margin error -0.01 points, at 0.43 of its CPU (698 against 1,614 s,
-#   build/co/lane_fast beside it, every figure equal to the CI run's);
+#   build/co/lane_fast beside it, every figure equal to the CI run's); converged_gear (build/co/lane_convgear)
+#   agrees with converged within 0.0004 UI on the eyes and 0.0005 UI on the transistor margin;
 #   the lane-cost document, the section on the front-end deck and the lane against converged runs.
 proc lane_settings {name} {
     set ladder bench/parts/channel.sp

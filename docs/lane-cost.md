@@ -910,19 +910,21 @@ locking on them at its code 1, offset 0, as in that run), extracted rotators, th
 schematics, `signoff sim signoff/giquart.toml lane --corner tt --out build/co/RUN -j 1` on one core of the
 shared machine (load 8 to 10):
 
-| figure (tt, code 1, offset 0) | fast (the default: build/co/lane_fast, equal to the CI run's) | converged (build/co/lane_conv) | default - converged |
-|---|---|---|---|
-| bits_checked, bit_errors | 264, 0 | 264, 0 | same |
-| eye_width_ui | 0.950993 | 0.951269 | -0.0003 UI |
-| eye_width_20mv_ui (+20 / -20 mV) | 0.940868 (0.944241 / 0.940868) | 0.941315 (0.944359 / 0.941315) | -0.0004 UI |
-| energy_pj_per_bit | 7.61019 | 7.60658 | +0.05 % |
-| transistor_margin_ui | 0.43338 | 0.43342 | -0.00004 UI |
-| model_margin_ui (the model's, the same params) | 0.42072 | 0.42072 | same |
-| margin_error_pct | 2.921 | 2.929 | -0.008 points |
-| instant_skew_ps (no row) | 9.454 | 9.277 | +0.18 ps |
-| Newton iterations, time points (rejected) | 51,120, 12,151 (337) | 110,470, 31,364 (18) | 0.46, 0.39 |
-| the deck's CPU s, CPU s a bit | 698, 2.33 (the CI run: 658, 2.19) | 1,614, 5.38 | 0.43 |
+| figure (tt, code 1, offset 0) | fast (the default: build/co/lane_fast, equal to the CI run's) | converged (build/co/lane_conv) | default - converged | converged_gear (build/co/lane_convgear) |
+|---|---|---|---|---|
+| bits_checked, bit_errors | 264, 0 | 264, 0 | same | 264, 0 |
+| eye_width_ui | 0.950993 | 0.951269 | -0.0003 UI | 0.951685 |
+| eye_width_20mv_ui (+20 / -20 mV) | 0.940868 (0.944241 / 0.940868) | 0.941315 (0.944359 / 0.941315) | -0.0004 UI | 0.941749 (0.94475 / 0.941749) |
+| energy_pj_per_bit | 7.61019 | 7.60658 | +0.05 % | 7.6074 |
+| transistor_margin_ui | 0.43338 | 0.43342 | -0.00004 UI | 0.43388 |
+| model_margin_ui (the model's, the same params) | 0.42072 | 0.42072 | same | 0.42072 |
+| margin_error_pct | 2.921 | 2.929 | -0.008 points | 3.033 |
+| instant_skew_ps (no row) | 9.454 | 9.277 | +0.18 ps | 9.346 |
+| Newton iterations, time points (rejected) | 51,120, 12,151 (337) | 110,470, 31,364 (18) | 0.46, 0.39 | 109,356, 31,310 (2) |
+| the deck's CPU s, CPU s a bit | 698, 2.33 (the CI run: 658, 2.19) | 1,614, 5.38 | 0.43 | 1,583, 5.28 |
 
 The default holds every figure within what its settings were chosen to hold (eye 0.005 UI, energy 1 %,
 margin 0.5 points): it stays the default, and CI's cost does not change. The two runs ran one after the other
-on the same core (lane_conv, then lane_fast). converged_gear was not run.
+on the same core (lane_conv, lane_fast, then lane_convgear). The two converged settings agree with each other
+within 0.0004 UI on the eyes, 0.01 % on the energy and 0.0005 UI on the transistor margin (0.10 points of margin
+error): the 5 ps step is converged to about that, and the default lies within 0.0007 UI of both.
