@@ -143,6 +143,16 @@ proc lane_cost {c note} {
 #   build/co/base_tt, bsrc_tt, bsrc_trap_tt, bsrc_trap15_tt, base_slow and bsrc_trap15_slow; extracted
 #   rotators, the other blocks their schematics; the lane-cost document, the section on the bench phases
 #   without breakpoints). The transmitter keeps its PWL corners: its 30 ps edges are hit exactly.
+# - converged, converged_gear: fast at a 5 ps maximum step (the trapezoidal rule, or gear order 2): the
+#   runs that the default is judged against (a step of a sixth of the transmitter's 30 ps edges; fast10 and
+#   first_cut, at 10 ps, are no converged reference). GIQUART_SIM=converged. Against converged at tt (the
+#   clean-clone CI run of d3cb5f4's lane model parameters, code 1, offset 0; run build/co/lane_conv,
+#   2026-12-22, extracted rotators, the other blocks their schematics) the default gives the same 0 errors
+#   in 264 bits, the eye 0.0003 UI and the eye at +-20 mV 0.0004 UI narrower, the energy +0.05 %, the
+#   transistor margin -0.00004 UI, the margin error -0.01 points, at 0.43 of its CPU (698 against 1,614 s,
+#   build/co/lane_fast beside it, every figure equal to the CI run's); converged_gear (build/co/lane_convgear)
+#   agrees with converged within 0.0004 UI on the eyes and 0.0005 UI on the transistor margin;
+#   the lane-cost document, the section on the front-end deck and the lane against converged runs.
 proc lane_settings {name} {
     set ladder bench/parts/channel.sp
     set fit bench/parts/channel_fit.sp
@@ -166,6 +176,10 @@ proc lane_settings {name} {
         bsrc_trap [dict create options "method=trap klu" step 2p maxstep 10p channel $fit \
                        phases $behav w1 16e-9 bits 300] \
         fast      [dict create options "method=trap klu" step 2p maxstep 15p channel $fit \
+                       phases $behav w1 16e-9 bits 300] \
+        converged [dict create options "method=trap klu" step 2p maxstep 5p channel $fit \
+                       phases $behav w1 16e-9 bits 300] \
+        converged_gear [dict create options "method=gear maxord=2 klu" step 2p maxstep 5p channel $fit \
                        phases $behav w1 16e-9 bits 300] \
     ]
     if {![dict exists $table $name]} {

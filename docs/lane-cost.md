@@ -841,3 +841,90 @@ converter fault's model bench; some 3,000 CPU s a set of three), which the proje
 figures come from its own simulations keeps (docs/failures/ci-modes-wall-time.md), and the rest is the benches'
 own work (the flow, the lanes' decks, the sampler rows, the rotator rows). Recorded as missed in signoff/pending
 (docs/failures/ci-wall-drawn-sampler.md).
+
+## The front-end deck and the lane against converged runs (2026-12-22)
+
+### The front-end deck's step
+
+The model bench's front-end deck (bench/model/frontend.sp) by hand, its transient alone (the dc sweep and the
+noise are the same runs at any step), on the corner headers and netlist of the clean-clone CI run of d3cb5f4,
+schematic, signoff's ngspice start-up file, one run at a time on the shared machine (load 8 to 10 on 8 cores);
+build/fe/CORNER_NAME. The converged run is the trapezoidal rule at 1 ps: gear at 1 ps gives its pulse within
+0.52 ps at the peak and 0.09 % of the peak on every sample (tt), and the channel check's Network (the FFT of the
+ladder's S-parameters) puts its peak 0.23 ps (tt), 0.39 ps (slow) and 0.43 ps (fast) after it. Against it (the
+7 ps figures of slow and fast from the CI run's own frontend folders; fast: the peak at 1 ps 507.32 mV at
+694.26 ps; at 7 ps -6.32 ps and 6.72 mV, 1.33 %; at 5 ps -3.04 ps and 3.61 mV, 0.71 %, 43,424 iterations):
+
+| step (trapezoidal rule) | tt: peak's time | tt: worst sample, % of the peak | slow: peak's time | slow: worst sample | Newton iterations, tt (slow) | transient CPU s, tt (loaded) |
+|---|---|---|---|---|---|---|
+| 7 ps (before) | -6.86 ps | 7.17 mV, 1.25 % | -7.39 ps | 7.74 mV, 1.18 % | 32,167 | 77 |
+| 6 ps | -5.47 ps | 5.53 mV, 0.97 % | -5.57 ps | 5.96 mV, 0.91 % | 36,640 (34,231) | 117 |
+| **5 ps (now)** | **-3.52 ps** | **3.87 mV, 0.68 %** | **-3.95 ps** | **4.20 mV, 0.64 %** | 41,178 (39,384) | 127 |
+| 4 ps | -2.97 ps | 2.57 mV, 0.45 % | | | 48,415 | 151 |
+| 1 ps (the reference) | 571.72 mV at 695.38 ps | | 653.86 mV at 696.39 ps | | 170,963 gear (171,026) | 541 (slow 648) |
+
+The deck's tolerance is 1 % of the peak on the worst sample: 7 ps misses it at every corner, 6 ps holds it by
+0.03 points at tt, so the step is 5 ps. At every step the output pole and its delay (tt 50.0 / -6.25 ps, slow 62.0 / -5.75 ps),
+the fitted chain's crossing errors, pulse_in_dc_v and idd_frontend_ma (within 0.02 %) stay (fast: the pole
+and delay 42.0 / -6.25 ps at 5 and 7 ps, 41.5 / -6.00 ps at 1 ps, one step of the fit's 0.5 ps grid); the clock buffer's
+delays are within 0.08 ps of the reference at 5 ps (0.16 ps at 7 ps); the main cursor is 1.00 mV (tt), 1.14 mV
+(slow) and 0.85 mV (fast) low at 5 ps (1.75, 2.04 and 1.53 mV at 7 ps) and the pre-cursor as much high. Cost: the transient's
+Newton iterations +28 % and its time points +36 % (12,686 for 9,329); the CPU seconds in the table ran on a
+loaded machine one after another and spread more than that (the whole 7 ps deck took 144 CPU s in one run and
+its transient alone 77 in another). By iterations the whole deck (its dc sweep some 6,000 more) costs about 23 %
+more: some 100 CPU s a run on an idle machine for about 80, about 170 CPU s more over the nine front-end runs of
+a CI run (the three corners' lane first steps, model benches and converter-fault model benches), under 1 % of
+its 22,025. The channel check's peak-time bar is 6 ps for 10 (the 5 ps deck reads 3.75, 4.34 and 3.46 ps at
+tt, slow and fast against the Network: 1.6 ps of margin or more).
+
+The model bench at tt on the 5 ps deck (`signoff sim signoff/giquart.toml model --corner tt --out
+build/co/model_fe -j 1`, on one core of the shared machine), against the clean-clone CI run of d3cb5f4's:
+
+| figure (tt) | CI run (7 ps) | 5 ps deck | row |
+|---|---|---|---|
+| log10_ber (tracking_ber) | -30 | -30 | met (at most -12) |
+| lock_time_us (reset_to_centred) | 17.718 | 17.718 | met (at most 100) |
+| margin_ui (margin_1e12) | 0.317 | 0.3168 | met (at least 0.3) |
+| margin_ui_spec | 0.1529 | 0.1608 | |
+| margin_ui_hr, margin_ui_fr | 0.3078, 0.4064 | the same | |
+| log10_ber_hr, _fr; lock_time_us_hr, _fr | -30, -30; 31.19, 2.326 | the same | met |
+| fw_margin_ui (the firmware's sweep, 1024 bits a point; no row) | 0.375 (6 / 6 codes) | 0.3125 (6 / 5 codes at -1000 ppm) | |
+| channel check: agrees; peak's time | 1; 7.09 ps | 1; 3.74 ps (bar 6 ps) | |
+| channel check: peak, main cursor, pre-cursor, widest sample | +0.22 %, +0.15 %, -0.96 mV, 5.42 mV | +0.13 %, +0.10 %, -0.71 mV, 2.92 mV | |
+| model_bench_s (wall) | 1,611.9 (CI, 8 cores busy) | 1,059.8 (one core, load 8 to 10) | |
+| the front-end run (wall) | 232.2 s | 141.3 s | |
+
+The front-end run's figures there equal the hand run's at 5 ps (clk_buf_delay_ps 139.38, fe_noise 0.5105 mV).
+The firmware's margin moved by one code on one side at -1000 ppm: it counts offsets with no error in 1024
+bits on the time-domain model (an error rate of about 1e-3), and the pulse's half-height crossings moved by
++0.49 ps (rising) and +0.28 ps (falling) from the 7 ps deck's.
+
+### The lane's default against a converged setting
+
+bench/lane.tcl's settings now hold `converged` (the default `fast` at a 5 ps maximum step, the trapezoidal
+rule) and `converged_gear` (the same with gear, second order), selected by GIQUART_SIM: the settings that the
+default is judged against. fast10 (gear at 10 ps), first_cut and reference (10 ps, reference at reltol 1e-4)
+are no converged run: their step is a third of the transmitter's 30 ps edges. Runs at tt on the lane model
+parameters of the clean-clone CI run of d3cb5f4 (GIQUART_PARAMS = its lane's params.json at tt, the logic
+locking on them at its code 1, offset 0, as in that run), extracted rotators, the other blocks their
+schematics, `signoff sim signoff/giquart.toml lane --corner tt --out build/co/RUN -j 1` on one core of the
+shared machine (load 8 to 10):
+
+| figure (tt, code 1, offset 0) | fast (the default: build/co/lane_fast, equal to the CI run's) | converged (build/co/lane_conv) | default - converged | converged_gear (build/co/lane_convgear) |
+|---|---|---|---|---|
+| bits_checked, bit_errors | 264, 0 | 264, 0 | same | 264, 0 |
+| eye_width_ui | 0.950993 | 0.951269 | -0.0003 UI | 0.951685 |
+| eye_width_20mv_ui (+20 / -20 mV) | 0.940868 (0.944241 / 0.940868) | 0.941315 (0.944359 / 0.941315) | -0.0004 UI | 0.941749 (0.94475 / 0.941749) |
+| energy_pj_per_bit | 7.61019 | 7.60658 | +0.05 % | 7.6074 |
+| transistor_margin_ui | 0.43338 | 0.43342 | -0.00004 UI | 0.43388 |
+| model_margin_ui (the model's, the same params) | 0.42072 | 0.42072 | same | 0.42072 |
+| margin_error_pct | 2.921 | 2.929 | -0.008 points | 3.033 |
+| instant_skew_ps (no row) | 9.454 | 9.277 | +0.18 ps | 9.346 |
+| Newton iterations, time points (rejected) | 51,120, 12,151 (337) | 110,470, 31,364 (18) | 0.46, 0.39 | 109,356, 31,310 (2) |
+| the deck's CPU s, CPU s a bit | 698, 2.33 (the CI run: 658, 2.19) | 1,614, 5.38 | 0.43 | 1,583, 5.28 |
+
+The default holds every figure within what its settings were chosen to hold (eye 0.005 UI, energy 1 %,
+margin 0.5 points): it stays the default, and CI's cost does not change. The two runs ran one after the other
+on the same core (lane_conv, lane_fast, then lane_convgear). The two converged settings agree with each other
+within 0.0004 UI on the eyes, 0.01 % on the energy and 0.0005 UI on the transistor margin (0.10 points of margin
+error): the 5 ps step is converged to about that, and the default lies within 0.0007 UI of both.
