@@ -100,7 +100,7 @@ Analog receiver (`rx/giquart_afe.sp`):
 
 Logic (`rtl/giquart_logic.sv`): clk250, rst_n (active low, asynchronous assertion), d8[7:0], e8[7:0] in;
 clk125 out (the register bus is synchronous to it); reg_addr[7:0], reg_wdata[31:0], reg_we, reg_re in,
-reg_rdata[31:0] out; rot_se[15:0], rot_so[15:0], rot_w[31:0] out (from flops: on clk125's rising edge, and
+reg_rdata[31:0] out; the data output on clk125 (rtl/data_gather.sv, flops on its rising edge): data_word[15:0] (the recovered bits, bit 0 the oldest), data_valid (every word in QR, every second in HR, every fourth in FR), data_flag (with data_valid: the word may not follow the last valid one bit for bit, after reset, a mode change or an offset ramp; docs/interfaces.md, "Logic data output"), data_locked (the sequencer tracking, one word late), which CTRL.CHK_OFF never stops; rot_se[15:0], rot_so[15:0], rot_w[31:0] out (from flops: on clk125's rising edge, and
 at an octant boundary the second half of a step on its falling edge 4 ns later); irq out. The timing budgets
 at these ports are those of `flow/giquart_logic.sdc`, each counted from the clock that launches or captures
 the data outside the block where that clock meets it, never from the logic's own clock arrival: d8/e8 from
@@ -108,7 +108,7 @@ CLK250 at the clk250 port, 0.10 to 0.20 ns (the AFE's clock-to-Q at the logic's 
 fast and 168.0 to 199.3 ps at slow, rounded outwards: schematic of the AFE's last stage, bench/flow/afe_clk_q.sp,
 runs build/h3/afe_fast and build/h3/afe_slow); the register bus and the rotator controls from the forwarded
 clock at port clk125 (bus inputs within 2.0 ns of its rising edge, reg_rdata and irq 4.0 ns, the rotator
-controls 4.0 ns after the edge, rising or falling, that moves them). The bus's read latency, clk125's origin, the
+controls 4.0 ns after the edge, rising or falling, that moves them; the data output within 4.0 ns of the rising edge). The bus's read latency, clk125's origin, the
 clock-domain crossing an SoC needs, the power-up and reset order and IBIAS's range: section 11.
 
 ## 3. Supplies and currents
