@@ -30,10 +30,9 @@ assumptions, the plots, and what is not met. **What is not met** at sign-off is 
 
 ## Results
 
-Every row of the specification and of the data-rate modes, and the project's row boundary_excursion, as the
-clean-clone CI run of d3cb5f4 gave it (2026-12-22, `bash .ci/run` on this machine, 8 cores, nothing else
-running; green in 3,184 s: SIGNOFF PASS on signoff/giquart.toml, signoff/rotator.toml and
-signoff/sampler.toml). Each figure is that run's (build/signoff/CONFIG/spec/BENCH/CORNER of that clone).
+Every row of the specification and of the data-rate modes, and the project's rows (boundary_excursion,
+ck_ckb_skew, the data output's), from the clean-clone CI run of e241179 (2026-12-22, `bash .ci/run`, 8 cores,
+nothing else running; green in 2,521 s; SIGNOFF PASS on all three configurations in signoff/).
 
 | row | limit | figure | corner | source |
 |---|---|---|---|---|
@@ -42,37 +41,36 @@ signoff/sampler.toml). Each figure is that run's (build/signoff/CONFIG/spec/BENC
 | prbs_bits | at least 254 bits | 264 / 264 / 264 | tt / slow / fast | transistor lane |
 | eye_width | at least 0.5 UI | 0.951 / 0.954 / 0.949 UI (at +-20 mV: 0.941 / 0.944 / 0.937) | tt / slow / fast | transistor lane |
 | energy_per_bit | at most 50 pJ/bit | 7.61 pJ/bit (slow 7.07, fast 8.39, not judged) | tt | transistor lane |
-| model_agreement | at most 20 % | 2.92 / 1.59 / 0.38 % (sampling margin, model 0.4207 / 0.4230 / 0.4348 UI, transistors 0.4334 / 0.4164 / 0.4331 UI) | tt / slow / fast | model and transistor lane, same codes |
+| model_agreement | at most 20 % | 2.97 / 1.56 / 0.33 % (sampling margin, model 0.4205 / 0.4229 / 0.4345 UI, transistors 0.4334 / 0.4164 / 0.4331 UI) | tt / slow / fast | model and transistor lane, same codes |
 | rotator_inl | at most 15 degrees | 2.158 degrees in signoff/giquart.toml, the worse of CK's 2.158 and CKB's 1.736 (DNL 1.783; no code-step glitch), boundary_excursion_ps 2.92; 2.217 in signoff/rotator.toml, whose loads' samplers are the deck's schematics (in giquart.toml the extracted cell) | slow | extracted rotator |
 | boundary_excursion (the project's) | at most 31.25 ps, every corner | 5.47 / 5.36 / 4.52 ps | tt / slow / fast | extracted rotator, bench boundary |
+| ck_ckb_skew (the project's) | at most 31.25 ps | 9.38 ps (the largest \|CKB - CK - half a period\| over the codes) | slow | extracted rotator, bench rotator |
 | supply_sensitivity | at most 0.8 ps/mV | 0.534 ps/mV | slow | extracted rotator and schematic clk_buf |
 | sampler_resolve | at most 400 ps, 16 mismatch samples | 384.9 ps, the worst of 16 (375.3 to 384.9), in both configurations; offset sigma 7.86 mV (16.6 before), hyst_mv -1.36 to +0.49, runt_mv up to 551.0 (no rows; [signoff/pending](signoff/pending)) | slow | extracted sampler |
 | tracking_ber | log10 at most -12 | estimates -30 / -30 / -30, printed floored: below 1e-30 at both +1000 and -1000 ppm (noise 1.29 / 1.17 / 1.19 mV rms, 2 ps rms jitter assumed) | tt / slow / fast | model, the specification's loop |
-| reset_to_centred | at most 100 us | 17.72 / 17.72 / 17.72 us (the worse of +-1000 ppm) | tt / slow / fast | model: the C++ firmware on the RTL closed around the time-domain model |
-| margin_1e12 (stretch) | at least 0.3 UI | estimate 0.306 UI (tt 0.317, fast 0.2883), the tracking mode's at the firmware's offsets (the specification's loop: 0.1328) | slow | model |
+| reset_to_centred | at most 100 us | 17.75 / 17.75 / 17.75 us (the worse of +-1000 ppm) | tt / slow / fast | model: the C++ firmware on the RTL closed around the time-domain model |
+| margin_1e12 (stretch) | at least 0.3 UI | estimate 0.3058 UI (tt 0.3168, fast 0.2719), the tracking mode's at the firmware's offsets (the specification's loop: 0.1326) | slow | model |
 | tracking_ber_hr | log10 at most -12 | estimates -30 / -30 / -30 in HR, 1 Gb/s (margin_ui_hr 0.3078 / 0.3128 / 0.3087 UI, no row) | tt / slow / fast | model, the specification's loop at offset 0 |
 | tracking_ber_fr | log10 at most -12 | estimates -30 / -30 / -30 in FR, 500 Mb/s (margin_ui_fr 0.4064 / 0.4111 / 0.3998 UI, no row) | tt / slow / fast | model, as HR |
-| reset_to_centred_hr | at most 100 us | 31.19 us | tt | model: the firmware on the RTL in HR |
-| reset_to_centred_fr | at most 100 us | 2.33 us (no sweep in FR) | tt | model: the firmware on the RTL in FR |
-| logic_bench | 0 failed checks | 0 failures (and 5 listed misses: [the logic's benches](bench/logic/README.md)) | (RTL) | RTL on the model, tt parameters |
+| reset_to_centred_hr | at most 100 us | 31.22 us | tt | model: the firmware on the RTL in HR |
+| reset_to_centred_fr | at most 100 us | 2.36 us (no sweep in FR) | tt | model: the firmware on the RTL in FR |
+| logic_bench | 0 failed checks | 0 failures in 308 checks, no listed misses, the data output's bits against PRBS7 in every mode ([the logic's benches](bench/logic/README.md)) | (RTL) | RTL on the model, tt parameters |
 | stuck_lane_flag | flag set | set | (RTL) | RTL on the model |
 | reset_unknowns | 0 unknown outputs | 0 (87 checkpoints) | (RTL) | RTL (Icarus) |
+| data_port_errors, data_port_mismatches, data_port_bits (the project's) | 0, 0, at least 224 bits | 0, 0, 240 bits at each corner: the lane's D0..D7 replayed into the RTL come out of its data output as PRBS7 | all | transistor lane and RTL (Icarus) |
 | flow_route_violations | 0 | 0 | (flow) | routed layout (the kit's stock OpenROAD flow, sky130hd) |
-| flow_setup_slack | at least 0 ns | +0.0631 ns (slow +0.0631, fast +2.8680; one corner a session) | slow / fast cells, 5 % derate | routed layout |
-| flow_hold_slack | at least 0 ns | +0.0569 ns (slow +0.1912, fast +0.0569) | slow / fast cells, 5 % derate | routed layout |
+| flow_setup_slack | at least 0 ns | +0.0629 ns (slow +0.0629, fast +2.8820; one corner a session) | slow / fast cells, 5 % derate | routed layout |
+| flow_hold_slack | at least 0 ns | +0.0556 ns (slow +0.0906, fast +0.0556) | slow / fast cells, 5 % derate | routed layout |
 
 
-Every figure equals that of the clean-clone CI run of 8ef0b1b; earlier CI runs are in
-[the CI history](docs/ci-history.md). "Transistor lane" is the whole receiver as transistors (bench `lane`),
-PRBS7 at 2 Gb/s through the project's own channel and package models (no compliance with a standard is
-claimed; 264 bits without error prove no low error rate); "extracted" is a drawn block (the rotator in all
-four positions, the sampler in all eight) extracted by signoff, capacitance only; "schematic" is a block's
-hand-written subcircuit of kit devices with junction areas and estimated wire loads; "model" is the
-statistical model ([model/](model/README.md)), whose error rates and margins are **estimates** (random data,
-Gaussian noise, 2 ps rms random jitter, printed floored at -30); "RTL" is the logic in Icarus; "routed layout"
-is the logic through the kit's stock OpenROAD flow. Corners: tt 1.8 V 25 C; slow ss 1.71 V 125 C; fast ff
-1.89 V -40 C. Which of the logic's two loops each row takes: [the loop that ships](docs/loop.md), "Which loop
-each row takes".
+Earlier CI runs: [the CI history](docs/ci-history.md). "Transistor lane": the whole receiver as transistors,
+PRBS7 at 2 Gb/s through the project's own channel and package models (no standard's compliance claimed; 264
+bits without error prove no low error rate); "extracted": a drawn block (rotators, samplers) extracted by
+signoff, capacitance only; "schematic": a hand-written subcircuit of kit devices with junction areas and
+estimated wire loads; "model": the statistical model ([model/](model/README.md)), its error rates and margins
+**estimates** (random data, Gaussian noise, 2 ps rms random jitter, floored at -30); "RTL": the logic in
+Icarus; "routed layout": the kit's stock OpenROAD flow. Corners: tt 1.8 V 25 C; slow ss 1.71 V 125 C; fast ff
+1.89 V -40 C. Which loop each row takes: [the loop that ships](docs/loop.md).
 
 ## Set-up
 

@@ -14,10 +14,11 @@ all eight), **RTL** (the logic in Icarus), **routed**
 silicon. The channel, package and transmitter are the project's own bench models; no compliance with any
 standard is claimed.
 
-Figures from: the clean-clone CI run of commit d3cb5f4 (2026-12-22, `bash .ci/run`, this machine, 8 cores,
+Figures from: the clean-clone CI run of commit e241179 (2026-12-22, `bash .ci/run`, this machine, 8 cores,
 nothing else running; run folders build/signoff/CONFIG/spec/BENCH/CORNER of that clone) for the transistor
-lane, the row benches, the model, the firmware's bring-up, the routed logic and the RTL rows, every one of them
-equal to that of 8ef0b1b (2026-12-21): green in 3,184 s (53.1 minutes; 22,025 CPU s busy by /proc/stat): SIGNOFF PASS on signoff/giquart.toml (spec 22 of 22 items, the project's row boundary_excursion among them; faults 3 of 3: the converter fault caught by tracking_ber at slow, -1.721, and at tt, -3.961; the loop's fault by 8 failed checks of logic_bench; the clock buffer's by 1.591 ps/mV), on signoff/rotator.toml (its DRC, LVS, extraction, row and layout fault) and on signoff/sampler.toml (the same for the drawn sampler).
+lane, the row benches, the model, the firmware's bring-up, the routed logic and the RTL rows: green in 2,521 s
+(42.0 minutes; 17,322 CPU s busy by /proc/stat from its start to some 5 minutes after its end, the machine
+otherwise idle): SIGNOFF PASS on signoff/giquart.toml (spec 26 of 26 items, the project's rows boundary_excursion, ck_ckb_skew, data_port_errors, data_port_mismatches and data_port_bits among them; faults 3 of 3: the converter fault caught by ck_ckb_skew at slow, 149.556 ps; the loop's fault by 9 failed checks of logic_bench; the clock buffer's by 1.591 ps/mV), on signoff/rotator.toml (its DRC, LVS, extraction, row and layout fault) and on signoff/sampler.toml (the same for the drawn sampler). Against the run of d3cb5f4 the figures moved where the design did (the front end's model deck at a 5 ps step, the firmware's exit state, the logic's data output, the regenerated test case); the lanes' transistor figures are the same.
 "Extracted" now covers both drawn blocks, the rotator (four positions) and the sampler (eight). Figures of
 hand runs name their run folders. The README's results table names the same run; earlier runs are in
 docs/ci-history.md.
@@ -118,17 +119,17 @@ receiver and the logic. No trim, no second supply.
 
 | what | tt (1.8 V, 25 C) | slow (ss, 1.71 V, 125 C) | fast (ff, 1.89 V, -40 C) | source |
 |---|---|---|---|---|
-| analog receiver, whole die supply, PRBS7 at 2 Gb/s | 7.61 pJ/bit, 15.2 mW, 8.46 mA | 7.07 pJ/bit, 14.1 mW, 8.27 mA | 8.39 pJ/bit, 16.8 mW, 8.87 mA | transistor lane, extracted rotators and samplers, the clean-clone CI run of d3cb5f4 (row energy_per_bit at tt: energy_pj_per_bit 7.61019 / 7.0678 / 8.38586; power and current from it at 2 Gb/s and the corner's VDD), bench sources excluded |
-| front end: rx_inbuf, bias, eight samplers and their clock buffers | 4.54 mA | 4.50 mA | 4.62 mA | model bench's front-end deck, the same run (idd_frontend_ma 4.54253 / 4.50036 / 4.61728; 2.20 / 2.19 / 2.24 with the former sampler and rx_inbuf) |
+| analog receiver, whole die supply, PRBS7 at 2 Gb/s | 7.61 pJ/bit, 15.2 mW, 8.46 mA | 7.07 pJ/bit, 14.1 mW, 8.27 mA | 8.39 pJ/bit, 16.8 mW, 8.87 mA | transistor lane, extracted rotators and samplers, the clean-clone CI run of e241179 (row energy_per_bit at tt: energy_pj_per_bit 7.61019 / 7.0678 / 8.38586; power and current from it at 2 Gb/s and the corner's VDD), bench sources excluded |
+| front end: rx_inbuf, bias, eight samplers and their clock buffers | 4.54 mA | 4.50 mA | 4.62 mA | model bench's front-end deck, the same run (idd_frontend_ma 4.54233 / 4.50024 / 4.61691; 2.20 / 2.19 / 2.24 with the former sampler and rx_inbuf) |
 | each rotator, from VDD | 0.80 mA | 0.76 mA | 0.89 mA | extracted rotator (model bench, its supply gain slices, the same run: i_rotator_ua 802.8 / 764.2 / 886.4) |
 | each sampler clock buffer with its sampler's clock and seven balancing gates | 110 uA | 107 uA | 115 uA | the model bench's supply gain slices, the same run (i_clkbuf_ua 110.5 / 106.9 / 115.0; the matched sampler's larger tail and precharge gates; 80 to 83 before) |
 | IBIAS, into the bias block | 50 uA | 50 uA | 50 uA | the bench's reference (200 kohm, 1 pF source) |
-| logic, 125 MHz, locked and tracking (QR), mission mode | 7.22 mW, 3.61 pJ/bit (an estimate; 6.23 mW with the earlier tracking mode) | | | routed layout, OpenSTA at tt_025C_1v80 on the activity of a locked, tracking lane with CTRL.STATS_OFF and CHK_OFF set (the loop counts and the checker stopped: section 4's CTRL; the clean-clone CI run of d3cb5f4, build/signoff/giquart/spec/flow/tt of that clone, docs/flow.md "In the clean-clone CI runs"; power_mw 7.2222: clock 1.89, sequential 2.86, combinational 2.46 mW; 6.2337 with the earlier tracking mode, build/co/pw7 of 2026-12-21: clock 1.85, sequential 2.69, combinational 1.69); 8.92 mW (clock 3.11, sequential 3.50, combinational 2.31) in the clean-clone CI run of e1d6441, before the mission mode's gates and the tree without insertion delay; with OpenSTA's own activity (d8/e8 at 0.5 transitions a cycle, propagated) 54.20 mW (power_vectorless_mw, the same CI run; 53.41 in build/co/pw7) |
-| **whole receiver at tt** | **11.22 pJ/bit, 22.4 mW** | | | the analog lane's 7.61 and the logic's 3.61 pJ/bit, each as above |
+| logic, 125 MHz, locked and tracking (QR), mission mode, the data flowing out | 7.83 mW, 3.91 pJ/bit (an estimate; 7.22 mW before the data output, when CHK_OFF held the word still) | | | routed layout, OpenSTA at tt_025C_1v80 on the activity of a locked, tracking lane with CTRL.STATS_OFF and CHK_OFF set (the loop counts and the checker stopped, the data output running: the firmware's exit state, section 4's CTRL; the clean-clone CI run of e241179, build/signoff/giquart/spec/flow/tt of that clone, docs/flow.md "The data output"; power_mw 7.8286: clock 1.99, sequential 3.05, combinational 2.79 mW; 7.2222 in that of d3cb5f4 before the data output: clock 1.89, sequential 2.86, combinational 2.46; 6.2337 with the earlier tracking mode, build/co/pw7 of 2026-12-21: clock 1.85, sequential 2.69, combinational 1.69); 8.92 mW (clock 3.11, sequential 3.50, combinational 2.31) in the clean-clone CI run of e1d6441, before the mission mode's gates and the tree without insertion delay; with OpenSTA's own activity (d8/e8 at 0.5 transitions a cycle, propagated) 54.99 mW (power_vectorless_mw, the same CI run; 54.20 in that of d3cb5f4) |
+| **whole receiver at tt** | **11.52 pJ/bit, 23.0 mW** | | | the analog lane's 7.61 and the logic's 3.91 pJ/bit, each as above |
 | analog receiver in HR, PRBS7 at 1 Gb/s | 10.86 pJ/bit, 10.86 mW | | | transistor lane at tt, `make lane-hr` (build/co/lane_hr_logic, a hand run, 2026-12-20, on the former design: before the matched, drawn sampler, rx_inbuf at three times its current and the rotator's make-before-break selectors; docs/lane-modes.md) |
 | analog receiver in FR, PRBS7 at 500 Mb/s | 21.71 pJ/bit, 10.85 mW | | | transistor lane at tt, `make lane-fr` (build/co/lane_fr_logic2, a hand run, 2026-12-20, on the former design, as HR) |
 
-Figures from the clean-clone CI run of d3cb5f4 (2026-12-22; build/signoff/giquart/spec/lane/CORNER,
+Figures from the clean-clone CI run of e241179 (2026-12-22; build/signoff/giquart/spec/lane/CORNER,
 model/CORNER and flow/tt of that clone) unless a row names another run. The logic's activity: the flow bench replays a locked, tracking lane
 from the RTL (bench/logic/test_activity.py: the lane model on the typical corner's parameters, +1000 ppm,
 seed 41, the tracking mode set after reset, locked at 128 words, then 512 words, then a 1,024-word window of
@@ -235,10 +236,10 @@ moves no sampling point in FR): after lock one count at offset 0 checks the cent
 not measured, not given as zero (fw/README.md, Data-rate modes).
 
 In the lower modes at tt (the model bench's side run, bench/bringup/bringup.py --modes hr,fr; the clean-clone
-CI run of d3cb5f4, build/signoff/giquart/spec/model/tt of that clone, seed 1): HR GQ_OK at both ppm, reset to
-centred in 31.19 us (+1000 ppm; 30.23 at -1000: row reset_to_centred_hr), the firmware's margin 14 / 13 codes
-(+1000 ppm) and 13 / 13 (-1000 ppm) of 32 a UI (0.406 UI, the smaller side), centres 0 / 0, 29 and 28 offsets
-swept; FR GQ_OK at both ppm, 2.33 us at both (row reset_to_centred_fr), no error in 256 bits at offset 0 at
+CI run of e241179, build/signoff/giquart/spec/model/tt of that clone, seed 1): HR GQ_OK at both ppm, reset to
+centred in 31.22 us at the worse ppm (row reset_to_centred_hr; 31.19 in that of d3cb5f4, before the firmware's
+exit state), the firmware's margin 14 / 13 codes (+1000 ppm) and 13 / 13 (-1000 ppm) of 32 a UI (0.406 UI, the
+smaller side), centres 0 / 0; FR GQ_OK at both ppm, 2.36 us (row reset_to_centred_fr), no error in 256 bits at offset 0 at
 either ppm, the margin not measured. HR's time is mostly its sweep (29 offsets against QR's 14 to 17); FR has
 none. (The hand run build/co/m_tt1 of 2026-12-20, on the former design and the earlier tracking mode, gave HR
 31.05 / 29.17 us with centres -1 / 0 and FR 3.33 / 2.33 us.)
@@ -248,13 +249,15 @@ time-domain lane model of the corner's parameters, seed 1, PRBS7, noise on):
 
 | corner | +1000 ppm | -1000 ppm | firmware's margin (low / high, codes) | centre offset (+1000 / -1000) | run |
 |---|---|---|---|---|---|
-| tt | 17.72 us | 17.72 us | 6 / 6 (0.375 UI; both ppm 6 / 6) | 0 / 0 | build/signoff/giquart/spec/model/tt |
-| slow | 17.72 us | 17.72 us | 6 / 6 (0.375 UI; both ppm 6 / 6) | 0 / 0 | build/signoff/giquart/spec/model/slow |
-| fast | 17.72 us | 17.72 us | 6 / 6 (0.375 UI; both ppm 6 / 6) | 0 / 0 | build/signoff/giquart/spec/model/fast |
+| tt | 17.75 us (the worse ppm) | | 6 / 5 (0.3125 UI; +1000 ppm 6 / 6, -1000 ppm 6 / 5) | 0 / 0 | build/signoff/giquart/spec/model/tt |
+| slow | 17.75 us (the worse ppm) | | 6 / 6 (0.375 UI; both ppm 6 / 6) | 0 / 0 | build/signoff/giquart/spec/model/slow |
+| fast | 17.75 us (the worse ppm) | | 5 / 5 (0.3125 UI; +1000 ppm 5 / 5, -1000 ppm 6 / 6) | 1 / 0 | build/signoff/giquart/spec/model/fast |
 
 The firmware's margin is 0 errors in 1,024 bits at each offset of its sweep: an error rate below about 2.93e-3
-at 95 % confidence (-ln(0.05)/1024), not 1e-12 (fw/README.md). These rows are the model benches of the clean-clone CI run of d3cb5f4
-(2026-12-22; folders of that clone), with the second-order tracking mode and the firmware's rounding of an even
+at 95 % confidence (-ln(0.05)/1024), not 1e-12 (fw/README.md). These rows are the model benches of the clean-clone CI run of e241179
+(2026-12-22; folders of that clone; the lock time 0.032 us longer than in that of d3cb5f4, 17.718 us, for the
+firmware's IRQ_STATUS clear and read; at tt and fast the front end's 5 ps deck moved the pulse's crossings by
+tenths of a ps and the firmware's 1,024-bit sweep found one code less on one side), with the second-order tracking mode and the firmware's rounding of an even
 clean run towards 0 (docs/failures/fw-centre-even-run.md). In that of bf05f69 (2026-12-21) the times were the
 same and slow gave 6 / 5 codes (0.3125 UI) at -1000 ppm (clean -6..5, centred on 0). In the clean-clone CI run
 of 5db4ced (the earlier tracking mode, the centres then -1 / +1 at every corner) the lock took 17.72 to 19.64
@@ -300,31 +303,34 @@ the statistical model (estimates), RTL = the logic in Icarus, routed = the flow'
 | prbs_errors_tt, prbs_errors | 0 errors | 0 errors in 264 bits | 0 errors in 264 bits | 0 errors in 264 bits | lane, extracted rotators and samplers, the logic's codes 1 / 59 / 5 |
 | prbs_bits | at least 254 bits | 264 | 264 | 264 | lane |
 | eye_width | at least 0.5 UI | 0.951 UI | 0.954 UI | 0.949 UI | lane, at the sampler inputs (at +-20 mV: 0.941 / 0.944 / 0.937) |
-| energy_per_bit | at most 50 pJ/bit at tt | 7.61 | (7.07) | (8.39) | lane, bench sources excluded (the logic's 3.61 pJ/bit at tt besides: section 3) |
-| model_agreement | at most 20 % | 2.92 % | 1.59 % | 0.38 % | model against lane, same codes (margins, model / transistors: 0.4207 / 0.4334, 0.4230 / 0.4164, 0.4348 / 0.4331 UI) |
+| energy_per_bit | at most 50 pJ/bit at tt | 7.61 | (7.07) | (8.39) | lane, bench sources excluded (the logic's 3.91 pJ/bit at tt besides: section 3) |
+| model_agreement | at most 20 % | 2.97 % | 1.56 % | 0.33 % | model against lane, same codes (margins, model / transistors: 0.4205 / 0.4334, 0.4229 / 0.4164, 0.4345 / 0.4331 UI) |
 | rotator_inl | at most 15 degrees at slow | | 2.158 degrees, the worse of CK's 2.158 and CKB's 1.736 (DNL 1.783, no code-step glitch), in signoff/giquart.toml; 2.217 in signoff/rotator.toml, whose loads' samplers are the deck's schematics; boundary_excursion_ps 2.92 | | extracted rotator |
 | supply_sensitivity | at most 0.8 ps/mV at slow | | 0.534 ps/mV (the row's sampler clocks with giquart_afe's balancing gates; two slices at VDD -+ 20 mV) | | extracted rotator and samplers, schematic clock buffer |
 | sampler_resolve | at most 400 ps at slow, each of 16 mismatch samples | | 384.9 ps, the worst of 16 (375.3 to 384.9), in both configurations; trip points -15.9 to +11.7 mV (sigma 7.86 mV), hyst_mv -1.36 to +0.49, runt_mv 84 to 551 (at most 171 aimed at: one sample's trial at 0.1 mV beyond its trip point, section 10) | | extracted sampler |
-| boundary_excursion (the project's row) | at most 31.25 ps, every corner | 5.47 ps | 5.36 ps | 4.52 ps | extracted rotator loaded as ROT2, bench boundary: the eight octant boundaries up and down at four or more landings in the period (66.6 to 68.4 ps on the former layout, hand runs) |
+| boundary_excursion (the project's row) | at most 31.25 ps, every corner | 5.47 ps | 5.36 ps | 4.52 ps | extracted rotator loaded as ROT2, bench boundary: the eight octant boundaries up and down at four or more landings in the period |
+| ck_ckb_skew (the project's row) | at most 31.25 ps at slow | | 9.38 ps | | extracted rotator loaded as ROT2, bench rotator: the largest \|CKB - CK - half a period\| over the 64 codes up and down |
 | tracking_ber | log10 at most -12 | -30 | -30 | -30 | model, estimates, the specification's loop (HOLDOFF = 0), the worse of +-1000 ppm; printed floored at -30 (noise 1.29 / 1.17 / 1.19 mV rms) |
-| reset_to_centred | at most 100 us | 17.72 us | 17.72 us | 17.72 us | model: firmware on the RTL and the time-domain model, the worse of +-1000 ppm (section 5) |
-| margin_1e12 (stretch) | at least 0.3 UI at slow | (0.317) | 0.306 UI | (0.2883) | model, estimate; the tracking mode's (HOLDOFF = 1, the second-order loop) at the firmware's centred offsets (the specification's loop: 0.1529 / 0.1328 / 0.1459) |
+| reset_to_centred | at most 100 us | 17.75 us | 17.75 us | 17.75 us | model: firmware on the RTL and the time-domain model, the worse of +-1000 ppm (section 5) |
+| margin_1e12 (stretch) | at least 0.3 UI at slow | (0.3168) | 0.3058 UI | (0.2719) | model, estimate; the tracking mode's (HOLDOFF = 1, the second-order loop) at the firmware's centred offsets (the specification's loop: 0.1608 / 0.1326 / 0.1027) |
 | tracking_ber_hr | log10 at most -12 | -30 | -30 | -30 | model, estimates, HR (1 Gb/s), the specification's loop at offset 0, the worse of +-1000 ppm, printed floored (margin_ui_hr, no row: 0.3078 / 0.3128 / 0.3087 UI of 1 ns) |
 | tracking_ber_fr | log10 at most -12 | -30 | -30 | -30 | model, estimates, FR (500 Mb/s), as HR (margin_ui_fr, no row: 0.4064 / 0.4111 / 0.3998 UI of 2 ns) |
-| reset_to_centred_hr | at most 100 us at tt | 31.19 us | | | model: firmware on the RTL and the time-domain model in HR, the worse of +-1000 ppm |
-| reset_to_centred_fr | at most 100 us at tt | 2.33 us | | | model: as HR, in FR (lock and a centre check; no sweep) |
-| logic_bench | 0 failed checks | 0 of 276 (5 listed misses; 42 of 42 cocotb tests) | | | RTL on the model (tt parameters) |
+| reset_to_centred_hr | at most 100 us at tt | 31.22 us | | | model: firmware on the RTL and the time-domain model in HR, the worse of +-1000 ppm |
+| reset_to_centred_fr | at most 100 us at tt | 2.36 us | | | model: as HR, in FR (lock and a centre check; no sweep) |
+| logic_bench | 0 failed checks | 0 of 308, no listed misses (43 of 43 cocotb tests; the data output's bits against PRBS7 in every mode, both loops, +-1000 ppm and an offset sweep) | | | RTL on the model (tt parameters, tests/cases/model_params_tt.json made from the tt model bench of the clean-clone CI run of d3cb5f4) |
 | stuck_lane_flag | flag set | set, 513 words after the start | | | RTL |
-| reset_unknowns | 0 unknown outputs | 0 of 98 bits | | | RTL (Icarus) |
+| reset_unknowns | 0 unknown outputs | 0 of 117 bits (87 checkpoints) | | | RTL (Icarus) |
+| data_port_errors, data_port_mismatches, data_port_bits (the project's rows) | 0, 0, at least 224 bits | 0, 0, 240 | 0, 0, 240 | 0, 0, 240 | lane's D0..D7 replayed into the RTL at its code (bench/logic/lane_replay.py): the data output against PRBS7 and against the samples |
 | flow_route_violations | 0 | 0 | | | routed |
-| flow_setup_slack | at least 0 ns | | +0.0631 ns | +2.8680 ns | routed, the kit's maximum RC extraction at slow, its minimum at fast, one corner a session, 5 % derate |
-| flow_hold_slack | at least 0 ns | | +0.1912 ns | +0.0569 ns | routed, as above |
+| flow_setup_slack | at least 0 ns | | +0.0629 ns | +2.8820 ns | routed, the kit's maximum RC extraction at slow, its minimum at fast, one corner a session, 5 % derate |
+| flow_hold_slack | at least 0 ns | | +0.0906 ns | +0.0556 ns | routed, as above |
 
-The figures of the table are the clean-clone CI run's of d3cb5f4 (2026-12-22; build/signoff/giquart/spec/
+The figures of the table are the clean-clone CI run's of e241179 (2026-12-22; build/signoff/giquart/spec/
 BENCH/CORNER of that clone, and for the rotator and sampler configurations build/signoff/rotator/spec/rotator/slow
-and build/signoff/sampler/spec/sampler/slow_sample_N), equal to those of 8ef0b1b: green in 3,184 s (53.1 minutes; 22,025 CPU s busy): SIGNOFF PASS on signoff/giquart.toml (spec 22 of 22 items, the project's row boundary_excursion among them; faults 3 of 3: the converter fault caught by tracking_ber at slow, -1.721, and at tt, -3.961; the loop's fault by 8 failed checks of logic_bench; the clock buffer's by 1.591 ps/mV), on signoff/rotator.toml (its DRC, LVS, extraction, row and layout fault) and on signoff/sampler.toml (the same for the drawn sampler). Against the run of bf05f69 the logic's,
-the flow's and the RTL's figures are equal; the analog figures follow this revision's design (below the next
-paragraph), and the model's margins with them (margin_1e12 0.306 UI at slow against 0.3242: the matched sampler
+and build/signoff/sampler/spec/sampler/slow_sample_N): green in 2,521 s (42.0 minutes; 17,322 CPU s busy): SIGNOFF PASS on signoff/giquart.toml (spec 26 of 26 items; faults 3 of 3: the converter fault caught by ck_ckb_skew at slow, 149.556 ps; the loop's fault by 9 failed checks of logic_bench; the clock buffer's by 1.591 ps/mV), on signoff/rotator.toml (its DRC, LVS, extraction, row and layout fault) and on signoff/sampler.toml (the same for the drawn sampler). The lanes' transistor figures, the rotator's, the supply's, the sampler's and the boundary bench's equal those of d3cb5f4; the model's moved with the front end's 5 ps deck, the bring-up's with the firmware's exit state, the flow's with the data output. Against the run of bf05f69 (before the
+data output, when the logic's, the flow's and the RTL's figures were those of d3cb5f4) the analog figures follow
+this revision's design (below the next paragraph), and the model's margins with them (margin_1e12 0.306 UI at
+slow in the run of d3cb5f4, 0.3058 in this one, against 0.3242: the matched sampler
 cost it, 0.2941 with the former rx_inbuf in a hand run, and the faster front end gave some of it back).
 This revision's design, against bf05f69's (5.44 pJ/bit):
 - the sampler matched and drawn (rx/sa_sampler.sp, layout/sa_sampler.tcl): 8/0.3 input pair and 8/0.15
@@ -405,7 +411,7 @@ drawn sampler and rx_inbuf at three times its current; knob GIQUART_MODE, not si
 
 | mode | codes (the logic's lock) | bits sent / compared | errors | eye at the sampler inputs | at +-20 mV | energy | run |
 |---|---|---|---|---|---|---|---|
-| QR, 2 Gb/s | code 1 | 300 / 264 | 0 | 0.951 UI (475.5 ps) | 0.941 UI | 7.61 pJ/bit, 15.2 mW | the lane row at tt in the clean-clone CI run of d3cb5f4, this design (in that of bf05f69, before the matched sampler: code 2, 0.953 UI, 0.945, 5.44 pJ/bit, 10.88 mW) |
+| QR, 2 Gb/s | code 1 | 300 / 264 | 0 | 0.951 UI (475.5 ps) | 0.941 UI | 7.61 pJ/bit, 15.2 mW | the lane row at tt in the clean-clone CI run of e241179, this design (the same in that of d3cb5f4; in that of bf05f69, before the matched sampler: code 2, 0.953 UI, 0.945, 5.44 pJ/bit, 10.88 mW) |
 | HR, 1 Gb/s | code 10, offset 0 | 284 / 264 | 0 | 0.975 UI (975.3 ps) | 0.970 UI | 10.86 pJ/bit, 10.86 mW | build/co/lane_hr_logic |
 | FR, 500 Mb/s | code 58, offset 0 | 274 / 266 | 0 | 0.988 UI (1975.4 ps) | 0.986 UI | 21.71 pJ/bit, 10.85 mW | build/co/lane_fr_logic2 |
 
@@ -451,11 +457,11 @@ FR on PRBS7 (HR and FR a step on each word's majority). QR at 10 MHz has an inve
 (twelve decisions the same way) hands a run to the specification's loop, which takes 0.20 UI pp at 10 MHz
 (docs/failures/jtol-tracking-mode.md). The model bench prints at slow jtol_uipp_10mhz, the tracking mode's passing end at QR and 10 MHz
 (0.56 on these params by bench/model/jtol.py --short, build/co/jtol_short.log; 0.53, with 0.54 failing, in the
-clean-clone CI run of d3cb5f4 on its own slow parameters, build/signoff/giquart/spec/model/slow of that clone).
+clean-clone CI runs of d3cb5f4 and e241179 on their own slow parameters, build/signoff/giquart/spec/model/slow of that clone).
 
 ## 7. Area
 
-Drawn blocks from their layouts (the clean-clone CI run of d3cb5f4: rotator.area_um2 9,048.5 in
+Drawn blocks from their layouts (the clean-clone CI runs of d3cb5f4 and e241179: rotator.area_um2 9,048.5 in
 signoff/rotator.toml, sa_sampler.area_um2 866.5 in signoff/sampler.toml), the logic from the flow in the same
 run, and the undrawn blocks **estimated**, not drawn (below: their devices' footprint times a stated factor).
 
@@ -463,11 +469,11 @@ run, and the undrawn blocks **estimated**, not drawn (below: their devices' foot
 |---|---|---|---|
 | rotator (drawn, `layout/rotator.tcl`) | 81.08 x 111.60 um | 9,049 um2 each; four in a row at 83.08 um pitch, 332.3 x 111.6 um = 37,090 um2 (the selectors' make-before-break drivers under each selector, and IB's shield; 81.08 x 100.00 um before); extracted wiring 777.9 fF | layout (DRC and LVS clean, `signoff run signoff/rotator.toml`) |
 | sampler (drawn, `layout/sa_sampler.tcl`) | 26.06 x 33.25 um | 866 um2 each, 6,930 um2 for the eight (common-centroid input and cross-coupled pairs; extracted wiring 126.5 fF) | layout (DRC and LVS clean, `signoff run signoff/sampler.toml`) |
-| logic (routed, `flow/`) | | core 148,016 um2, die 151,107 um2 (41.6 % of the core in logic cells after the flow, 35 % at the floorplan); 6,855 cells | routed layout (ORFS sky130hd), the clean-clone CI run of d3cb5f4, build/signoff/giquart/spec/flow/tt of that clone (the same as bf05f69's; 147,490 / 150,020 um2 and 6,676 cells in those of 45efc81 and b5be0f1, 2026-12-20) |
+| logic (routed, `flow/`) | | core 152,620 um2, die 156,021 um2 (41.8 % of the core in logic cells after the flow, 35 % at the floorplan); 7,078 cells, the data output among them | routed layout (ORFS sky130hd), the clean-clone CI run of e241179, build/signoff/giquart/spec/flow/tt of that clone (148,016 / 151,107 um2 and 6,855 cells in those of d3cb5f4 and bf05f69, before the data output; 147,490 / 150,020 um2 and 6,676 cells in those of 45efc81 and b5be0f1, 2026-12-20) |
 | decap, five units (estimated) | not drawn | about 45,800 um2 (each unit 7,632 um2 of MOS-capacitor footprint, its MIM plates stacked over it, times 1.2) | schematic rx/decap.sp, estimate |
 | bias and rx_term (estimated) | not drawn | about 4,600 um2 (bias 1,812 um2 of devices, rx_term 2,008 um2 with its two 30 x 30 um MIM plates, times 1.2) | schematic, estimate |
 | rx_inbuf, 15 clk_buf, 37 tspc_dff, 46 cmos_inv (estimated) | not drawn | 8,600 to 23,600 um2 (1,377 um2 of devices: rx_inbuf 432, clock buffers 431, flops 434, inverters 79; times 6.24 to 17.2) | schematic, estimate |
-| **whole IP** | | **about 0.25 to 0.27 mm2**: logic die 151,107, drawn 44,020, estimated 59,000 to 74,000 um2, before the wiring between the blocks | the rows above |
+| **whole IP** | | **about 0.26 to 0.27 mm2**: logic die 156,021, drawn 44,020, estimated 59,000 to 74,000 um2, before the wiring between the blocks | the rows above |
 
 How the undrawn blocks are estimated: each device's footprint from its schematic (rx/*.sp, flattened through
 giquart_afe): a transistor m x W x (L + 1.0 um) (its gate and the contacted source and drain), a resistor
@@ -485,7 +491,7 @@ floorplan are not estimated. Hand arithmetic on the schematics of this tree (202
 Error rates and margins from the model are estimates. They assume random data (PRBS7), Gaussian noise at
 the sampler inputs (the termination's, channel's, transmitter resistors' and rx_inbuf's noise by `.noise`
 at the balanced point, with the sampler's own input-referred noise from its noise deck: 1.17 to 1.29 mV rms
-in all, by corner (1.29 / 1.17 / 1.19 at tt / slow / fast), in the clean-clone CI run of d3cb5f4 (1.07 to 1.37 in that of 93655ee); 0.75 to 0.98 before the sampler's smaller input pair), an assumed Gaussian random jitter of 2 ps rms on each sampling instant, each sampler's
+in all, by corner (1.29 / 1.17 / 1.19 at tt / slow / fast), in the clean-clone CI runs of d3cb5f4 and e241179 (1.07 to 1.37 in that of 93655ee); 0.75 to 0.98 before the sampler's smaller input pair), an assumed Gaussian random jitter of 2 ps rms on each sampling instant, each sampler's
 own untrimmed trip point and its own aperture (one mismatch sample each, seeds 1 to 8), the rotator's
 per-code phase (quantised code and INL, from the extracted rotator's table at the corner), the loop's
 dither (the logic's loop, latency one word, tracking +-1000 ppm at the firmware's centred data offsets), and
@@ -497,8 +503,8 @@ the supply-to-phase gain times the die supply's droop under the neighbouring lan
   margin beside it (margin_ui_spec).
 - The random jitter's Gaussian is convolved uncut over the eye's grid. (Cut at +-8 sigma, as before, it left
   the rate at the eye's centre to the voltage noise alone, log10 -12,770 to -13,840 in the CI run; uncut, the
-  jitter's tail gives a few hundred: -369.9 / -279.1 / -323.4 at tt / slow / fast in the clean-clone CI run of
-  d3cb5f4, model/CORNER/estimate.json of that clone.) Neither number means anything that far out, so the bench prints
+  jitter's tail gives a few hundred: -388.1 / -278.5 / -185.5 at tt / slow / fast in the clean-clone CI run of
+  e241179, model/CORNER/estimate.json of that clone.) Neither number means anything that far out, so the bench prints
   log10_ber floored at -30: -30 means "below 1e-30".
 - The margin is the eye's opening at an estimated 1e-12 each side of the tracked sampling positions, the worst
   data sampler and ppm; eye_centre_ps is the centre of the 1e-12 opening at one sampling position (about
@@ -559,7 +565,7 @@ jitter tolerance of `make jtol` (docs/jtol.md).
 - The sampler's own aims beyond the specification's row (signoff/pending): resolve 384.9 ps at worst at slow
   against the 360 ps aimed at (the row's 400 is met), hysteresis -1.36 to +0.49 mV against +-1 mV, and a runt
   of 551.0 mV on one sample's trial at 0.1 mV beyond its trip point against 171 mV (bench sampler at slow, 16
-  samples, extracted: sample 15, the clean-clone CI run of d3cb5f4, build/signoff/giquart/spec/sampler/slow_sample_15
+  samples, extracted: sample 15, the clean-clone CI runs of d3cb5f4 and e241179, build/signoff/giquart/spec/sampler/slow_sample_15
   and the same in build/signoff/sampler/spec/sampler/slow_sample_15 of that clone; 532.7 mV in the hand run
   build/co/sp3_slow16 of 2026-12-21); docs/failures/samp-matched-hysteresis.md.
 - The lane's error-free figures are of 264 simulated bits a corner; error rates are the model's estimates.
@@ -569,11 +575,13 @@ jitter tolerance of `make jtol` (docs/jtol.md).
   at tt alone, by hand; the bring-up in HR and FR runs at tt alone; FR's firmware reports no margin (OFFSET
   moves no sampling point there); no rotator is powered down in HR or FR (no bias switch), so their energy a
   bit is two and four times QR's.
-- CI's cost with the drawn sampler: the clean-clone CI run of d3cb5f4 took 3,184 s (53.1 minutes) on 8 cores and
-  22,025 CPU s (367 CPU minutes), that of 8ef0b1b 2,913 s: past the 30 minutes and the 150 CPU minutes aimed at.
+- CI's cost with the drawn sampler: the clean-clone CI run of e241179 took 2,521 s (42.0 minutes) on 8 cores and
+  17,322 CPU s (289 CPU minutes), that of d3cb5f4 3,184 s and 22,025 CPU s (the converter fault then on three
+  model benches, now on the rotator row's ck_ckb_skew): past the 30 minutes and the 150 CPU minutes aimed at.
   The spec check is CPU-bound (the extracted samplers in every sampler deck and lane, each corner's block runs made
-  three times, the boundary bench); on 2 cores it was not measured, and by estimate it would take about 150
-  minutes, past the 90 aimed at and the 120 a 2-core machine allows (docs/lane-cost.md, "CI with the drawn
+  twice, the boundary bench); on 2 cores it was not measured, and by estimate (0.83 times the 8-core CPU, as
+  e1d6441 took, over two cores) it would take about 120 minutes, past the 90 aimed at and at the 120 that a
+  2-core machine allows (docs/lane-cost.md, "CI with the drawn
   sampler, bench by bench"; docs/failures/ci-wall-drawn-sampler.md). Before the drawn sampler: the clean-clone CI
   run of bf05f69 took 1,743 s (29.05 minutes) on 8 cores, within the 30 minutes
   aimed at, and 11,085 CPU s (185 CPU minutes, /proc/stat); that of 5db4ced 1,703 s and 10,988 CPU s (183 CPU
@@ -630,7 +638,7 @@ No figure claims compliance with any standard.
   held until the next read, so a master that sets up the read before edge N captures reg_rdata on edge
   N + 1. Reads can follow on every cycle. The value read is the register's state before edge N (a write on
   edge N - 1 or earlier is seen).
-- Budgets at the ports (flow/giquart_logic.sdc, met on the routed logic in the clean-clone CI run of d3cb5f4):
+- Budgets at the ports (flow/giquart_logic.sdc, met on the routed logic in the clean-clone CI run of e241179):
   the bus inputs may arrive up to 2.0 ns after clk125's rising edge at the port (hold 0 ns: the flow repairs
   hold against a master with no clock-to-Q); reg_rdata and irq are valid within 4.0 ns of that edge, for a
   master that captures them on the next rising edge. A master more than 2.0 ns away must register closer
@@ -727,7 +735,7 @@ read-latency bench, which also prints the reset's release edges:
 
 ### Area
 
-The IP's area (section 7): about 0.25 to 0.27 mm2, the routed logic's die 151,107 um2 (the clean-clone CI
-run of d3cb5f4), the drawn rotators' row 37,090 um2 and samplers 6,930 um2 from their layouts, and the undrawn
+The IP's area (section 7): about 0.26 to 0.27 mm2, the routed logic's die 156,021 um2 (the clean-clone CI
+run of e241179), the drawn rotators' row 37,090 um2 and samplers 6,930 um2 from their layouts, and the undrawn
 analog blocks estimated at 59,000 to 74,000 um2 (devices' footprint times a stated factor), before the wiring
 between the blocks and the floorplan, which are not estimated.
