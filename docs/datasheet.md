@@ -535,11 +535,12 @@ jitter tolerance of `make jtol` (docs/jtol.md).
 
 ## 10. Not met
 
-- **The logic's energy aim**: 3.61 pJ/bit (7.22 mW at tt on a locked, tracking lane's activity in QR in the
-  mission mode, routed, OpenSTA; section 3; 6.23 mW with the earlier tracking mode: the second-order loop and
-  its timing repair cost 0.99 mW, docs/flow.md) against the 3 pJ/bit (6 mW) aimed at first and the 2.25 pJ/bit
+- **The logic's energy aim**: 3.91 pJ/bit (7.83 mW at tt on a locked, tracking lane's activity in QR in the
+  mission mode with the data flowing out, routed, OpenSTA, the clean-clone CI run of e241179; section 3; 7.22 mW
+  before the data output, 6.23 mW with the earlier tracking mode: the second-order loop and its timing repair
+  cost 0.99 mW, docs/flow.md) against the 3 pJ/bit (6 mW) aimed at first and the 2.25 pJ/bit
   (4.5 mW, half the 8.92 mW of the clean-clone CI run of e1d6441) aimed at since; the whole receiver takes
-  11.22 pJ/bit at tt (9.05 before the matched sampler and its front end). The mission mode's gates, rot_ctrl's pending words as a decode, buf_4 port buffers and
+  11.52 pJ/bit at tt (11.22 before the data output, 9.05 before the matched sampler and its front end). The mission mode's gates, rot_ctrl's pending words as a decode, buf_4 port buffers and
   a clock tree without insertion delay took it from 8.92 mW; the 250 MHz registers gated to their edges gave
   5.30 mW but missed setup and hold (docs/failures/logic-power-half.md). The 250 MHz side (about 2.6 mW) and
   clk125's tree (1.1 mW) are most of what is left (docs/flow.md). The activity is of one operating point
