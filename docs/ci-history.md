@@ -4,11 +4,28 @@ The clean-clone CI runs of giquart before the one that the README's results tabl
 README gave them when each was the latest (figures, wall and CPU times, what changed between them). The
 README's table now comes from one named run alone; bench-by-bench times of each run are in docs/lane-cost.md.
 
+## d3cb5f4 (2026-12-22)
+
+The README's table of that time came from the clean-clone CI run of d3cb5f4 (8 cores, idle: 3,184 s, 22,025 CPU
+s busy; SIGNOFF PASS on giquart.toml with spec 22 of 22, rotator.toml and sampler.toml). The run of e241179,
+which the README's table now names (2,521 s, 17,322 CPU s), adds the logic's data output (rtl/data_gather.sv;
+the project's rows data_port_errors, data_port_mismatches and data_port_bits on the lane's replay: 0, 0, 240
+bits at every corner), the project's row ck_ckb_skew (9.38 ps at slow) with the converter fault aimed at it
+(149.556 ps), the firmware's exit state, the test case regenerated from d3cb5f4's tt model bench and the front
+end's model deck at 5 ps. Against d3cb5f4: the lanes' transistor figures, the rotator, supply, sampler and
+boundary rows the same; model_agreement 2.97 / 1.56 / 0.33 % against 2.92 / 1.59 / 0.38 (the model's margin
+0.4205 / 0.4229 / 0.4345 against 0.4207 / 0.4230 / 0.4348 UI); margin_1e12 0.3058 against 0.306 UI at slow (tt
+0.3168 against 0.317, fast 0.2719 against 0.2883); reset_to_centred 17.75 against 17.718 us (HR 31.22 against
+31.19, FR 2.36 against 2.33); the firmware's margin at tt 6 / 5 codes against 6 / 6, at fast 5 / 5 against 6 / 6;
+flow setup +0.0629 against +0.0631 ns, hold +0.0556 against +0.0569; the logic 7.83 against 7.22 mW (the data
+flowing); logic_bench 0 of 308 checks, no listed misses, against 0 of 276 and 5; the loop's fault caught by 9
+failed checks against 8.
+
 ## 8ef0b1b (2026-12-21)
 
 The README's table of that time came from the clean-clone CI run of 8ef0b1b (8 cores, idle: 2,913 s; its CPU not
 recorded: the monitor wrote nothing; SIGNOFF PASS on giquart.toml, rotator.toml and sampler.toml). The run of
-d3cb5f4, which the README's table now names (3,184 s, 22,025 CPU s busy by /proc/stat), gave every row's figure
+d3cb5f4, which the README's table then named (3,184 s, 22,025 CPU s busy by /proc/stat), gave every row's figure
 equal to it to the digits printed: the same circuits; the sampler row's deck without its aperture searches (13 to
 18 transients a sample against about 21; trip points, hysteresis, resolve, kickback and runts the same in all 16
 samples of both configurations). rotator.toml's rotator_inl was 2.217 degrees there (its loads' samplers the

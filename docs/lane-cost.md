@@ -928,3 +928,30 @@ margin 0.5 points): it stays the default, and CI's cost does not change. The two
 on the same core (lane_conv, lane_fast, then lane_convgear). The two converged settings agree with each other
 within 0.0004 UI on the eyes, 0.01 % on the energy and 0.0005 UI on the transistor margin (0.10 points of margin
 error): the 5 ps step is converged to about that, and the default lies within 0.0007 UI of both.
+
+## CI with the data output, bench by bench (2026-12-22)
+
+The clean-clone CI run of e241179 (8 cores, nothing else running): green in **2,521 s (42.0 min)**, **17,322 CPU s
+busy** (/proc/stat from CI's start to some 5 minutes after its end, when the machine was idle: user 13,623,
+nice 3,456, system 237; idle 5,386, steal 35): spec 26 of 26 in 2,134 s, faults 3 of 3 in 328 s. Against the run
+of d3cb5f4 (3,184 s, 22,025 CPU s): the converter fault on the rotator row's ck_ckb_skew instead of three model
+benches, and the design's changes of that commit (the data output, the front end's model deck at 5 ps, the
+firmware's exit state, the regenerated test case). CPU s by bench (tools/cpu_monitor.py beside the run, 2 s
+interval, each process counted once; 17,356 s for the machine over the monitor's 2,843 s):
+
+| bench | CPU s | wall (s from the monitor's start) |
+|---|---|---|
+| flow (3 threads) | 3,325 (its second detailed route after the post-route antenna repair about 690) | 685 to 2,114 |
+| lane tt / slow / fast (model step 898 / 930 / 1,202 CPU s, the deck 667 / 645 / 743: 2.22 / 2.15 / 2.48 CPU s a bit; the replay 1) | 1,557 / 1,570 / 1,939 | 60 to 1,859 / 1,873 / 2,154 |
+| model tt / slow / fast (nice 10) | 1,080 / 1,113 / 1,272 | 548 to 2,050 / 556 to 2,184 / 584 to 2,190 |
+| sampler row, 16 samples, giquart.toml / sampler.toml | 1,056 / 892 (41 to 86 a sample) | 58 to 608 / 60 to 528 |
+| rotator row, giquart.toml / rotator.toml | 412 / 367 | 60 to 683 / 60 to 431 |
+| boundary tt / slow / fast | 360 / 272 / 347 | 840 to 1,826 |
+| faults: the converter fault (one rotator row at slow) / the loop's / clk_buf's | 317 / 195 / 99 | 2,194 to 2,518 |
+| logic, supply, the project's root | 227, 156, 211 | |
+
+The spec check stays CPU-bound, and the lane at fast is its last bench (2,096 s: its model step's block runs one at
+a time, 1,336 s, then its deck, 745 s). Each bench took some 5 to 20 % less CPU than in the run of d3cb5f4
+(the flow 3 % more), on the same benches but for the front end's deck at 5 ps (about a fifth more Newton
+iterations); the cause is not traced (the machine's speed from run to run). The 30 minutes need about 70 % of
+this CPU (docs/failures/ci-wall-drawn-sampler.md).

@@ -1,4 +1,4 @@
-# CI past its 30 minutes on 8 cores with the drawn sampler: 48.6 and 53.1 minutes
+# CI past its 30 minutes on 8 cores with the drawn sampler: 48.6, 53.1 and 42.0 minutes
 
 - Seen: the clean-clone CI run of 8ef0b1b (the matched sampler drawn and extracted in all eight positions, the
   boundary bench, the sampler noise deck's central differences) took 2,913 s on 8 cores, against 1,743 s for that
@@ -27,3 +27,21 @@
   a lane deck at less CPU a bit. On 2 cores the run was not measured; by estimate (the commit e1d6441 took 0.83
   times its 8-core CPU under `taskset -c 0,1`) some 18,000 CPU s, about 150 minutes on two cores: past the 90
   aimed at and the 120 that such a machine allows.
+
+- Tried: (2) the converter fault (c2c_ck_pullup_length) aimed at a row that its own symptom sets: the project's
+  row ck_ckb_skew on the rotator row (CKB within one code, 31.25 ps, of CK + half a period at slow; 9.38 ps
+  clean, 149.556 ps with the fault planted), so the faults check plants it in one rotator row at slow instead
+  of three model benches. The clean-clone CI run of e241179 (the same machine, 8 cores, nothing else running;
+  with it the logic's data output, the firmware's exit state, the regenerated test case and the front end's
+  model deck at 5 ps) was green in 2,521 s (42.0 minutes) and 17,322 CPU s (/proc/stat, from CI's start to some
+  5 minutes after its end): the faults check 328 s against 756, the converter fault 317 CPU s against 3,184;
+  the spec check 2,134 s against 2,359 (the flow 3,325 CPU s against 3,230, the lanes 1,557 / 1,570 / 1,939
+  against 1,606 / 1,606 / 2,057, the model benches 1,080 / 1,113 / 1,272 against 1,241 / 1,336 / 1,580: the
+  same benches about a tenth cheaper, the cause not traced). Still past the 30 minutes: the spec check alone is
+  35.6 minutes, CPU-bound to the end of the lane at fast (2,096 s: its block runs one at a time, 1,336 s, then
+  its deck, 745 s).
+- Left: the 30 minutes need about 70 % of this CPU, the 150 CPU minutes about 52 %. Two attempts on this
+  design; the third is open. What is left to try: fewer or shorter sampler trip runs (eight a corner in each of
+  the lane's first step and the model bench, some 60 CPU s each alone), the sampler rows' 16 samples twice (the
+  locked rows of two configurations), the flow's second detailed route after its post-route antenna repair
+  (some 690 CPU s of its 3,325 in this run, 990 in that of d3cb5f4), a lane deck at less CPU a bit.
