@@ -518,7 +518,7 @@ ngspice's devices are silent in transient, so no transistor run gives an error r
 | plot | what | source |
 |---|---|---|
 | `docs/plots/channel_loss.png` | the channel's differential loss | the project's channel model |
-| `docs/plots/eye_tt.png`, `eye_slow.png`, `eye_fast.png` | the eye at the sampler inputs | transistor lane, extracted rotators |
+| `docs/plots/eye_tt.png`, `eye_slow.png`, `eye_fast.png` | the eye at the sampler inputs | transistor lane, extracted rotators and samplers |
 | `docs/plots/model_bathtub_tt.png`, `model_bathtub_slow.png` | bathtub of each data sampler | model |
 | `docs/plots/model_stateye_slow.png` | the statistical eye | model |
 | `docs/plots/training_trace.png` | the code from reset to tracking at +1000 ppm | RTL on the model |
@@ -529,8 +529,10 @@ ngspice's devices are silent in transient, so no transistor run gives an error r
 | `docs/plots/jtol_slow.png` | jitter tolerance of both loops (the tracking mode that ships, the specification's loop) in QR, HR and FR at slow, each point's bracket, with the specification's loop's slew line | model (`make jtol` in two parts, build/co/jtol_qr and build/co/jtol_hrfr, on the slow params of the clean-clone CI run of e1d6441; bench/model/plot_jtol.py) |
 
 The channel loss, eyes, bathtubs, statistical eye, training trace and bring-up trace are redrawn from the
-clean-clone CI run of bf05f69 by `make plots-ci` (each title names the run); the layouts are of `make layout`
-(the rotator) and of a `make flow` run of 2026-12-19 (the routed logic, before the data-rate modes); the
+clean-clone CI run of e241179 by `make plots-ci` (each title names the run); the layouts are of `make layout`
+and `make plots` (the rotator and the sampler) and of a `make flow` run of 2026-12-19 (the routed logic, before
+the data-rate modes and the data output); the return loss (`docs/plots/return_loss.png`, schematic, the three
+corners) of `make return-loss` (docs/interfaces.md); the
 jitter tolerance of `make jtol` (docs/jtol.md).
 
 ## 10. Not met
