@@ -2,7 +2,7 @@
 PY := .venv/bin/python
 SIM := signoff sim signoff/giquart.toml
 
-.PHONY: plots-ci venv build layout test lane lane-hr lane-fr rtl-check logic logic-reset logic-long plots signoff clean lane-cm rotator-mismatch logic-power jtol jtol-plot model-long
+.PHONY: plots-ci venv build layout test lane lane-hr lane-fr rtl-check logic logic-reset logic-long plots signoff clean lane-cm rotator-mismatch rotator-mismatch-track logic-power jtol jtol-plot model-long
 
 venv: .venv/.installed
 .venv/.installed: requirements.txt
@@ -135,6 +135,27 @@ rotator-mismatch: venv
 	        v="$$(sed -n "s/^$$f = //p" $$d/post.log)"; \
 	        [ -n "$$v" ] || { echo "rotator-mismatch: no $$f in $$d/post.log" >&2; exit 1; }; \
 	        printf ' %s=%s' $$f "$$v"; done; echo; done
+
+# The tracking mode on the mismatch samples' rotator tables (not in CI; docs/loop.md, "On the rotator-mismatch
+# samples"): after `make rotator-mismatch`, each sample's deviation from the run without mismatch put onto the
+# rotator table of a slow model bench's params (MM_PARAMS: build/model/slow first, as for make jtol), then the
+# tracking mode in QR, HR and FR at +-1000 ppm on each (bench/model/mismatch_table.py, bench/model/dnl_scan.py at
+# scale 1), released words into build/rotator/mismatch_track/scan_sN.jsonl; one process at a time.
+MM_PARAMS ?= build/model/slow/spec/model/slow/params.json
+MM_DIR := build/rotator/mismatch/spec/rotator
+rotator-mismatch-track: venv
+	@test -f "$(MM_PARAMS)" || { echo "make rotator-mismatch-track: no params file $(MM_PARAMS) (run the slow model bench or set MM_PARAMS)" >&2; exit 1; }
+	@test -f $(MM_DIR)/slow/rotator_phases.csv || { echo "make rotator-mismatch-track: run make rotator-mismatch first" >&2; exit 1; }
+	mkdir -p build/rotator/mismatch_track
+	@for s in 1 2 3 4 5 6 7 8; do \
+	    $(PY) bench/model/mismatch_table.py $(MM_PARAMS) $(MM_DIR)/slow/rotator_phases.csv \
+	        $(MM_DIR)/slow_sample_$$s/rotator_phases.csv build/rotator/mismatch_track/params_s$$s.json \
+	        --run "$(MM_PARAMS) and make rotator-mismatch" || exit 1; \
+	    rm -f build/rotator/mismatch_track/scan_s$$s.jsonl; \
+	    $(PY) bench/model/dnl_scan.py build/rotator/mismatch_track/params_s$$s.json \
+	        build/rotator/mismatch_track/scan_s$$s.jsonl 1.0 > /dev/null || exit 1; \
+	    printf 'sample %s:' $$s; $(PY) -c 'import json,sys; [print(" %s %+d: %d" % (r["mode"], r["ppm"], r["released_words"]), end="") for r in map(json.loads, open(sys.argv[1]))]; print()' \
+	        build/rotator/mismatch_track/scan_s$$s.jsonl; done
 
 # The jitter tolerance of both loops in each data-rate mode on the model at the slow corner (bench/model/jtol.py,
 # docs/jtol.md; not in CI): sinusoidal jitter on the transmitter from 50 kHz to 50 MHz, the tracking mode that

@@ -42,7 +42,7 @@ nothing else running; green in 2,521 s; SIGNOFF PASS on all three configurations
 | eye_width | at least 0.5 UI | 0.951 / 0.954 / 0.949 UI (at +-20 mV: 0.941 / 0.944 / 0.937) | tt / slow / fast | transistor lane |
 | energy_per_bit | at most 50 pJ/bit | 7.61 pJ/bit (slow 7.07, fast 8.39, not judged) | tt | transistor lane |
 | model_agreement | at most 20 % | 2.97 / 1.56 / 0.33 % (sampling margin, model 0.4205 / 0.4229 / 0.4345 UI, transistors 0.4334 / 0.4164 / 0.4331 UI) | tt / slow / fast | model and transistor lane, same codes |
-| rotator_inl | at most 15 degrees | 2.158 degrees in signoff/giquart.toml, the worse of CK's 2.158 and CKB's 1.736 (DNL 1.783; no code-step glitch), boundary_excursion_ps 2.92; 2.217 in signoff/rotator.toml, whose loads' samplers are the deck's schematics (in giquart.toml the extracted cell) | slow | extracted rotator |
+| rotator_inl | at most 15 degrees | 2.158 degrees in signoff/giquart.toml, the worse of CK's 2.158 and CKB's 1.736 (DNL 1.783, no glitch), boundary_excursion_ps 2.92; 2.217 in signoff/rotator.toml, whose loads' samplers are schematics | slow | extracted rotator |
 | boundary_excursion (the project's) | at most 31.25 ps, every corner | 5.47 / 5.36 / 4.52 ps | tt / slow / fast | extracted rotator, bench boundary |
 | ck_ckb_skew (the project's) | at most 31.25 ps | 9.38 ps (the largest \|CKB - CK - half a period\| over the codes) | slow | extracted rotator, bench rotator |
 | supply_sensitivity | at most 0.8 ps/mV | 0.534 ps/mV | slow | extracted rotator and schematic clk_buf |
@@ -93,7 +93,7 @@ OPEN means that what failed is all on [signoff/pending](signoff/pending); FAIL, 
 | `make bringup`, `make bringup-modes`, `make bringup-sweep` | the firmware on the logic and the tt model; the same in QR, HR and FR; the longer sweep, not in CI ([bring-up bench](bench/bringup/README.md)) |
 | `make logic`, `make logic-reset`, `make logic-long`, `make logic-power` | the [logic's benches](bench/logic/README.md) in Icarus; `logic-long` the long runs |
 | `make flow` | the logic through the stock OpenROAD flow in build/flow (`NUM_CORES=N`; [the flow](docs/flow.md)) |
-| `make rotator-slow`, `make supply-slow`, `make rotator-mismatch` | row benches at slow; the rotator row on eight mismatch samples, not in CI ([the rotator's layout](docs/rotator-layout.md)) |
+| `make rotator-slow`, `make supply-slow`, `make rotator-mismatch`, `make rotator-mismatch-track` | row benches at slow; the rotator row on eight mismatch samples and the tracking mode on their tables, not in CI ([rotator layout](docs/rotator-layout.md), [loop](docs/loop.md)) |
 | `make lane-hr`, `make lane-fr`, `make jtol`, `make model-long` | not in CI: the lane at 1 Gb/s and 500 Mb/s ([modes](docs/lane-modes.md)); [jitter tolerance](docs/jtol.md); the [model](model/README.md)'s long runs |
 | `make -j 4 lane-cm` | the lane's deck at tt and slow, the transmitter's common mode at 1.0 and 1.4 V, not in CI |
 | `make plots`, `make plots-ci` | the plots in docs/plots/ |

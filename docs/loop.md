@@ -206,10 +206,28 @@ below the first. The former table released at a DNL of 15.7 ps, at or
 just above that onset, with more releases than the scaled table of the same DNL (its INL was larger for its
 DNL). The scan counts releases only, not errors.
 
-**The mismatch samples were not run here.** `make rotator-mismatch` (nine rotator runs at slow of about
-472 CPU s each) did not fit this work's one core; docs/rotator-layout.md, "Mismatch", gives their largest
-DNL (the same measure: the worst |step - 31.25 ps|, the wrap included) as 1.9 to 3.1 degrees (10.5 to
-17.0 ps) at slow against 1.78 (9.9 ps) without mismatch, so samples 7
-and 8 (3.05 and 3.00 degrees) lie at or above the onset found above (which is on the tt table's shape; a
-sample's own shape may release sooner or later), and their per-sample tables (rotator_phases.csv in each
-sample's run folder) are the next runs for the tracking mode.
+**On the rotator-mismatch samples** (2026-12-22). `make rotator-mismatch` on the clean clone of e241179 (the
+rotator row at slow, no mismatch and eight samples: INL 2.32 to 3.25 degrees, DNL 1.89 to 3.05, the same as in
+docs/rotator-layout.md) gave each sample's rotator_phases.csv. bench/model/mismatch_table.py put each sample's
+deviation from the run without mismatch (the mean of each code's up and down phase, sample less clean) onto the
+rotator table of the slow model bench of the clean-clone CI run of e241179, nothing else changed, and
+bench/model/dnl_scan.py ran the tracking mode on each at scale 1 (QR, HR and FR at +1000 and -1000 ppm, 20,000
+words after 600 of settling, seed 1; the runs were not kept). Released words of 20,000:
+
+| table | CK / CKB DNL (ps, the model's measure) | CK / CKB INL p-p (ps) | QR +1000 / -1000 | HR +1000 / -1000 | FR +1000 / -1000 |
+|---|---|---|---|---|---|
+| slow, no mismatch | 8.74 / 6.87 | 17.4 / 15.2 | 0 / 0 | 0 / 0 | 0 / 0 |
+| sample 1 | 9.17 / 9.05 | 18.7 / 23.3 | 0 / 0 | 121 / 120 | 0 / 0 |
+| sample 2 | 8.79 / 10.94 | 22.6 / 21.2 | 0 / 0 | 0 / 0 | 0 / 0 |
+| sample 3 | 10.55 / 11.05 | 24.2 / 20.6 | 0 / 0 | 0 / 242 | 0 / 0 |
+| sample 4 | 10.73 / 9.18 | 24.4 / 19.0 | 0 / 0 | 0 / 0 | 0 / 0 |
+| sample 5 | 11.64 / 7.53 | 26.6 / 20.1 | 0 / 0 | 120 / 241 | 0 / 0 |
+| sample 6 | 8.80 / 9.07 | 22.2 / 19.3 | 0 / 0 | 0 / 0 | 0 / 0 |
+| sample 7 | 13.47 / 10.78 | 21.2 / 18.7 | 0 / 0 | 0 / 0 | 0 / 0 |
+| sample 8 | 13.40 / 9.26 | 22.1 / 18.9 | 0 / 0 | 0 / 0 | 0 / 0 |
+
+In QR (the rate that ships) and FR no sample releases. In HR three of eight release, 120 to 242 words of
+20,000, on tables whose DNL (9.2 to 11.6 ps) lies below the scaled tt table's onset and below samples 7 and
+8's, which do not release: the onset is not the DNL alone but where along the table the large steps fall
+against the mode's decisions (HR's two samples a bit). A release hands the words to the specification's loop
+and the lane keeps tracking; these are estimates of the model, not transistor runs.
