@@ -548,8 +548,9 @@ jitter tolerance of `make jtol` (docs/jtol.md).
   clk125's tree (1.1 mW) are most of what is left (docs/flow.md). The activity is of one operating point
   (+1000 ppm, QR, the counts and the checker off); the logic's power in HR and FR, and with the counts on, was
   not estimated.
-- The flow's own two-corner final session reads setup -1.3917 ns at slow (its corners' clock latencies mixed
-  through the divider: docs/flow.md); the row is judged one corner a session, where it is met (+0.0631 ns in the
+- The flow's own two-corner final session reads setup -1.3655 ns at slow in the clean-clone CI run of e241179
+  (-1.3917 in that of d3cb5f4; its corners' clock latencies mixed through the divider: docs/flow.md); the row is
+  judged one corner a session, where it is met (+0.0629 ns in the run of e241179, +0.0631 ns in the
   clean-clone CI run of bf05f69, the second-order loop's paths repaired and the flow's setup repair margin
   0.10 ns; +0.0151 with the earlier tracking mode). The slow corner's margin is
   small, and a flow run on the same RTL with another clock-tree setting missed it by 0.37 ns (docs/flow.md,
@@ -598,9 +599,15 @@ jitter tolerance of `make jtol` (docs/jtol.md).
   10 MHz, where a release hands a run to the specification's loop; docs/failures/jtol-tracking-mode.md).
 - The tracking mode is released while its frequency path learns the offset after lock (some 300 to 400 words at
   +-1000 ppm), dithering as the specification's loop meanwhile; in QR no release came after that in the model's
-  runs at +-1000 ppm (docs/loop.md) and most of the RTL long runs' some 1,000 released words fall there. HR and
-  FR, whose majority decides on nearly every word, release again and again at +-1000 ppm (2,300 to 4,800 of
-  40,000 words on the RTL; bench/logic/README.md, "Long runs"), with no error.
+  runs at +-1000 ppm (docs/loop.md). On the test case made from the tt model bench of d3cb5f4 the RTL's long
+  runs (40,001 words from lock, the start included) release 121 to 368 words in each mode at +-1000 ppm with no
+  error, and the model in steady state none (docs/loop.md); on the former case file (2026-12-19, a rotator two
+  revisions old) HR and FR released 2,300 to 4,800 of 40,000 words. On the eight rotator-mismatch samples' tables
+  at slow the mode releases in HR on three (120 to 242 words of 20,000), in QR and FR on none (`make
+  rotator-mismatch-track`, docs/loop.md).
+- The tracking mode's jitter tolerance against the specification's loop: a review's run of the project's method
+  with other settings put it below that loop at 1 MHz (2.06 against 2.18 UI pp) and 5 MHz (0.419 against
+  0.436); F integrating while released is not repaired and `make jtol` was not run again (docs/jtol.md).
 
 ## 11. Integration
 
