@@ -297,8 +297,9 @@ after params.json and before the estimates, at its corner on its own parameters,
 margins at the offsets the firmware centred on; it prints `lock_time_us` (reset to centred tracking, the
 worse ppm: row reset_to_centred) and the firmware's margin `fw_margin_ui` beside the model's `margin_ui`.
 The firmware's margin means no error in 1,024 bits at each offset, not an estimated 1e-12, so it is wider
-than margin_ui. In the clean-clone CI run of d3cb5f4 (2026-12-22, the model benches at tt, slow and fast):
-lock_time_us 17.718 at every corner and both ppm, fw_margin_ui 0.375 (6 / 6 codes, centre offset 0, at every
-corner and both ppm). `docs/plots/bringup_trace.png`: the code, the offset and the sweep's error
-counts against time, redrawn by `make plots-ci` from the clean-clone CI run of bf05f69 (model, tt parameters,
-+1000 ppm).
+than margin_ui. In the clean-clone CI run of e241179 (2026-12-22, the model benches at tt, slow and fast, the
+firmware's exit state and the front end's 5 ps deck): lock_time_us 17.75 at every corner (the worse ppm),
+fw_margin_ui 0.3125 / 0.375 / 0.3125 at tt / slow / fast (6 / 5 codes at tt at -1000 ppm, 6 / 6 at slow, 5 / 5
+at fast at +1000 ppm with its centre at +1); in that of d3cb5f4 17.718 and 0.375 (6 / 6, centre 0) at every
+corner and both ppm. `docs/plots/bringup_trace.png`: the code, the offset and the sweep's error counts against
+time, redrawn by `make plots-ci` from the clean-clone CI run of e241179 (model, tt parameters, +1000 ppm).
