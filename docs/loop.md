@@ -212,7 +212,8 @@ docs/rotator-layout.md) gave each sample's rotator_phases.csv. bench/model/misma
 deviation from the run without mismatch (the mean of each code's up and down phase, sample less clean) onto the
 rotator table of the slow model bench of the clean-clone CI run of e241179, nothing else changed, and
 bench/model/dnl_scan.py ran the tracking mode on each at scale 1 (QR, HR and FR at +1000 and -1000 ppm, 20,000
-words after 600 of settling, seed 1; the runs were not kept). Released words of 20,000:
+words after 600 of settling, seed 1; by hand, then again by `make rotator-mismatch-track`, with the same figures; the runs were not kept).
+Released words of 20,000:
 
 | table | CK / CKB DNL (ps, the model's measure) | CK / CKB INL p-p (ps) | QR +1000 / -1000 | HR +1000 / -1000 | FR +1000 / -1000 |
 |---|---|---|---|---|---|
