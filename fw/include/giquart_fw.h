@@ -226,7 +226,11 @@ typedef enum gq_status {
 typedef uint32_t (*gq_read_fn)(void *ctx, uint32_t addr);
 typedef void (*gq_write_fn)(void *ctx, uint32_t addr, uint32_t value);
 typedef void (*gq_wait_fn)(void *ctx, uint32_t words);  /* let this many 125 MHz words pass */
-typedef void (*gq_reset_fn)(void *ctx);                 /* pulse the logic's reset; may be null */
+/* May be null. Hold rst_n low for at least 8 CLK250 cycles with CLK250 running, release it, and return no
+ * sooner than the 7th CLK250 rising edge after the release, when the bus can be used (datasheet, section 11,
+ * "Power-up, reset and the logic's levels"). gq_bringup reads ID as soon as it returns: a callback that
+ * returns at the release fails with GQ_ERR_BAD_ID. */
+typedef void (*gq_reset_fn)(void *ctx);
 
 typedef struct gq_bus {
     gq_read_fn read;

@@ -41,7 +41,7 @@ nothing else running; green in 2,521 s; SIGNOFF PASS on all three configurations
 | prbs_bits | at least 254 bits | 264 / 264 / 264 | tt / slow / fast | transistor lane |
 | eye_width | at least 0.5 UI | 0.951 / 0.954 / 0.949 UI (at +-20 mV: 0.941 / 0.944 / 0.937) | tt / slow / fast | transistor lane |
 | energy_per_bit | at most 50 pJ/bit | 7.61 pJ/bit (slow 7.07, fast 8.39, not judged) | tt | transistor lane |
-| model_agreement | at most 20 % | 2.97 / 1.56 / 0.33 % (sampling margin, model 0.4205 / 0.4229 / 0.4345 UI, transistors 0.4334 / 0.4164 / 0.4331 UI) | tt / slow / fast | model and transistor lane, same codes |
+| model_agreement | at most 20 % | 2.97 / 1.56 / 0.33 % (sampling margin, model 0.4205 / 0.4229 / 0.4345 UI, transistors 0.4334 / 0.4164 / 0.4331 UI) | tt / slow / fast | model against lane, same fixed codes, 0 ppm, no noise, jitter or loop dither |
 | rotator_inl | at most 15 degrees | 2.158 degrees in signoff/giquart.toml, the worse of CK's 2.158 and CKB's 1.736 (DNL 1.783, no glitch), boundary_excursion_ps 2.92; 2.217 in signoff/rotator.toml, whose loads' samplers are schematics | slow | extracted rotator |
 | boundary_excursion (the project's) | at most 31.25 ps, every corner | 5.47 / 5.36 / 4.52 ps | tt / slow / fast | extracted rotator, bench boundary |
 | ck_ckb_skew (the project's) | at most 31.25 ps | 9.38 ps (the largest \|CKB - CK - half a period\| over the codes) | slow | extracted rotator, bench rotator |

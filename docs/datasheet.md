@@ -190,10 +190,13 @@ controls").
 
 The firmware (`fw/`, one header `fw/include/giquart_fw.h`, a C++ library with C linkage) reaches the logic
 only through register accessors that the caller supplies (read, write, wait a number of words, and
-optionally pulse rst_n). `gq_bringup`:
+optionally reset: hold rst_n low for at least 8 CLK250 cycles with CLK250 running, release it, and return no
+sooner than the 7th CLK250 rising edge after the release, when the bus can be used; section 11, "Power-up,
+reset and the logic's levels"). `gq_bringup` reads ID as soon as the reset callback returns, so a callback
+that returns at the release fails with GQ_ERR_BAD_ID. `gq_bringup`:
 
-1. reset (the caller's rst_n pulse), ID checked, the lane set up (OFFSET 0, START_CODE, time-outs,
-   LOOP_EN), the sequencer restarted (the code ramps to START_CODE one code a word);
+1. reset (the caller's rst_n pulse, returning once the bus can be used), ID checked, the lane set up
+   (OFFSET 0, START_CODE, time-outs, LOOP_EN), the sequencer restarted (the code ramps to START_CODE one code a word);
 2. wait for LOCKED, polling STATUS every 8 words (the first read 8 words after SEQ_START, past the word
    that still shows the old state and the START word that still shows the old STUCK_ERR or LOCK_ERR, so
    that a run without a reset after an error reads the new start), up to the firmware's own limit of 8,192 words; a stuck
@@ -304,7 +307,7 @@ the statistical model (estimates), RTL = the logic in Icarus, routed = the flow'
 | prbs_bits | at least 254 bits | 264 | 264 | 264 | lane |
 | eye_width | at least 0.5 UI | 0.951 UI | 0.954 UI | 0.949 UI | lane, at the sampler inputs (at +-20 mV: 0.941 / 0.944 / 0.937) |
 | energy_per_bit | at most 50 pJ/bit at tt | 7.61 | (7.07) | (8.39) | lane, bench sources excluded (the logic's 3.91 pJ/bit at tt besides: section 3) |
-| model_agreement | at most 20 % | 2.97 % | 1.56 % | 0.33 % | model against lane, same codes (margins, model / transistors: 0.4205 / 0.4334, 0.4229 / 0.4164, 0.4345 / 0.4331 UI) |
+| model_agreement | at most 20 % | 2.97 % | 1.56 % | 0.33 % | model against lane, same fixed codes, 0 ppm, no noise, jitter or loop dither (margins, model / transistors: 0.4205 / 0.4334, 0.4229 / 0.4164, 0.4345 / 0.4331 UI) |
 | rotator_inl | at most 15 degrees at slow | | 2.158 degrees, the worse of CK's 2.158 and CKB's 1.736 (DNL 1.783, no code-step glitch), in signoff/giquart.toml; 2.217 in signoff/rotator.toml, whose loads' samplers are the deck's schematics; boundary_excursion_ps 2.92 | | extracted rotator |
 | supply_sensitivity | at most 0.8 ps/mV at slow | | 0.534 ps/mV (the row's sampler clocks with giquart_afe's balancing gates; two slices at VDD -+ 20 mV) | | extracted rotator and samplers, schematic clock buffer |
 | sampler_resolve | at most 400 ps at slow, each of 16 mismatch samples | | 384.9 ps, the worst of 16 (375.3 to 384.9), in both configurations; trip points -15.9 to +11.7 mV (sigma 7.86 mV), hyst_mv -1.36 to +0.49, runt_mv 84 to 551 (at most 171 aimed at: one sample's trial at 0.1 mV beyond its trip point, section 10) | | extracted sampler |
@@ -494,8 +497,11 @@ at the balanced point, with the sampler's own input-referred noise from its nois
 in all, by corner (1.29 / 1.17 / 1.19 at tt / slow / fast), in the clean-clone CI runs of d3cb5f4 and e241179 (1.07 to 1.37 in that of 93655ee); 0.75 to 0.98 before the sampler's smaller input pair), an assumed Gaussian random jitter of 2 ps rms on each sampling instant, each sampler's
 own untrimmed trip point and its own aperture (one mismatch sample each, seeds 1 to 8), the rotator's
 per-code phase (quantised code and INL, from the extracted rotator's table at the corner), the loop's
-dither (the logic's loop, latency one word, tracking +-1000 ppm at the firmware's centred data offsets), and
-the supply-to-phase gain times the die supply's droop under the neighbouring lanes' step.
+dither (the logic's loop with its latency, 22.125 ns or 2.77 words from a word's mean sampling instant to the
+new code, tracking +-1000 ppm at the firmware's centred data offsets), and the supply-to-phase gain times the
+die supply's droop under the neighbouring lanes' step. The margins of the row model_agreement (section 6) are
+not such estimates: they are taken at fixed codes, 0 ppm, with no noise, jitter or dither, on the model and the
+transistor lane alike (model/margin.py).
 
 - Both of the logic's loops are estimated. The binding row tracking_ber takes the specification's loop
   (LOOP_CFG.HOLDOFF = 0); the stretch row margin_1e12 takes the tracking mode (HOLDOFF = 1, which the

@@ -30,10 +30,13 @@ uint32_t    gq_read(const gq_bus *bus, uint32_t addr);
 void        gq_write(const gq_bus *bus, uint32_t addr, uint32_t value);
 ```
 
-`gq_bus` holds `read(ctx, addr)`, `write(ctx, addr, value)`, `wait(ctx, words)` (let that many 125 MHz
-words pass), `reset(ctx)` (pulse rst_n; may be null) and `ctx`. `read` must return the register's value
-(the bus's one-edge read latency is the accessor's business). The firmware lets time pass only through
-`wait`; every word it waits is counted in `report.words_total`, and no other timing is assumed.
+`gq_bus` holds `read(ctx, addr)`, `write(ctx, addr, value)`, `wait(ctx, words)` (let that many 125 MHz words
+pass), `reset(ctx)` (may be null: hold rst_n low for at least 8 CLK250 cycles with CLK250 running, release it,
+and return no sooner than the 7th CLK250 rising edge after the release, when the bus can be used: the
+datasheet, section 11, "Power-up, reset and the logic's levels"; `gq_bringup` reads ID as soon as it returns,
+so a callback that returns at the release fails with GQ_ERR_BAD_ID) and `ctx`. `read` must return the
+register's value (the bus's one-edge read latency is the accessor's business). The firmware lets time pass
+only through `wait`; every word it waits is counted in `report.words_total`, and no other timing is assumed.
 
 `gq_config` (defaults from `gq_default_config`): start_code 0..63 (0), lock_timeout 1..65535 (4096),
 stuck_timeout 1..65535 (512), poll_words 1..65,535 (8), lock_wait_words 1..2^24 (8192), settle_words
@@ -533,19 +536,19 @@ with -fsanitize=address,undefined the same, the library with -fno-exceptions and
 
 ## In the project
 
-`fw/` is the bring-up firmware: a C++17 library with C linkage built by g++ from the Makefile, with one
-header, `fw/include/giquart_fw.h`. It reaches the logic only through the caller's register accessors (read,
-write, wait a number of words, and optionally pulse rst_n). `gq_bringup` resets, waits for the sequencer's
-lock (with the firmware's own time-out), sets the loop's tracking mode (LOOP_CFG.HOLDOFF) once locked,
-sweeps the data offset outwards from the tracked centre with the PRBS7 checker (64 words, 1,024 bits, an
-offset, after 40 words to settle, which hold the offset's one-code ramp) to the first unclean offset each
-side, centres the offset (an even clean run's middle rounded towards 0, the loop's own centre, where both
-sides have an edge), checks it once more and reports the margin each side in codes and UI; each failure has its own
-status code, named in the report ("Status codes", above). `make fw-test` runs its C++ test runner on a register fake
-(59 tests: known edges, centres and margins, the centring rule with either edge the cleaner, the LOOP_CFG write and its
-ENGAGED, RELEASED and FREQ fields, every error code by its own fault, time-outs counted in waited words, a
-re-run after a stuck lane); it closes with `fw tests: 59 passed, 0 failed` (in the clean-clone CI run of d3cb5f4, and on this tree
-2026-12-22).
+`fw/` is the bring-up firmware: a C++17 library with C linkage built by g++ from the Makefile, with one header,
+`fw/include/giquart_fw.h`. It reaches the logic only through the caller's register accessors (read, write, wait
+a number of words, and optionally reset: rst_n's pulse, returning once the bus can be used). `gq_bringup`
+resets, waits for the sequencer's lock (with the firmware's own time-out), sets the loop's tracking mode
+(LOOP_CFG.HOLDOFF) once locked, sweeps the data offset outwards from the tracked centre with the PRBS7 checker
+(64 words, 1,024 bits, an offset, after 40 words to settle, which hold the offset's one-code ramp) to the first
+unclean offset each side, centres the offset (an even clean run's middle rounded towards 0, the loop's own
+centre, where both sides have an edge), checks it once more and reports the margin each side in codes and UI;
+each failure has its own status code, named in the report ("Status codes", above). `make fw-test` runs its C++
+test runner on a register fake (64 tests: known edges, centres and margins, the centring rule with either edge
+the cleaner, the LOOP_CFG write and its ENGAGED, RELEASED and FREQ fields, every error code by its own fault,
+time-outs counted in waited words, a re-run after a stuck lane); it closes with `fw tests: 64 passed, 0 failed`
+(on this tree, 2026-12-22; "Last run", above).
 
 The bench that runs it on the logic and the model: [the bring-up bench](../bench/bringup/README.md), "In the
 project".
