@@ -32,7 +32,9 @@ assumptions, the plots, and what is not met. **What is not met** at sign-off is 
 
 Every row of the specification and of the data-rate modes, and the project's rows (boundary_excursion,
 ck_ckb_skew, the data output's), from the clean-clone CI run of e241179 (2026-12-22, `bash .ci/run`, 8 cores,
-nothing else running; green in 2,521 s; SIGNOFF PASS on all three configurations in signoff/).
+nothing else running; green in 2,521 s; SIGNOFF PASS on all three configurations in signoff/). The clean-clone
+CI runs of 3cb710b (documents changed alone) gave every figure the same on a host about twice as fast: green in
+1,107 s on 8 cores and 3,886 s under `taskset -c 0,1` ([lane cost](docs/lane-cost.md), "CI on a faster host").
 
 | row | limit | figure | corner | source |
 |---|---|---|---|---|

@@ -14,11 +14,13 @@ all eight), **RTL** (the logic in Icarus), **routed**
 silicon. The channel, package and transmitter are the project's own bench models; no compliance with any
 standard is claimed.
 
-Figures from: the clean-clone CI run of commit e241179 (2026-12-22, `bash .ci/run`, this machine, 8 cores,
+Figures from: the clean-clone CI run of commit e241179 (2026-12-22, `bash .ci/run`, 8 cores,
 nothing else running; run folders build/signoff/CONFIG/spec/BENCH/CORNER of that clone) for the transistor
 lane, the row benches, the model, the firmware's bring-up, the routed logic and the RTL rows: green in 2,521 s
 (42.0 minutes; 17,322 CPU s busy by /proc/stat from its start to some 5 minutes after its end, the machine
-otherwise idle): SIGNOFF PASS on signoff/giquart.toml (spec 26 of 26 items, the project's rows boundary_excursion, ck_ckb_skew, data_port_errors, data_port_mismatches and data_port_bits among them; faults 3 of 3: the converter fault caught by ck_ckb_skew at slow, 149.556 ps; the loop's fault by 9 failed checks of logic_bench; the clock buffer's by 1.591 ps/mV), on signoff/rotator.toml (its DRC, LVS, extraction, row and layout fault) and on signoff/sampler.toml (the same for the drawn sampler). Against the run of d3cb5f4 the figures moved where the design did (the front end's model deck at a 5 ps step, the firmware's exit state, the logic's data output, the regenerated test case); the lanes' transistor figures are the same.
+otherwise idle): SIGNOFF PASS on signoff/giquart.toml (spec 26 of 26 items, the project's rows boundary_excursion, ck_ckb_skew, data_port_errors, data_port_mismatches and data_port_bits among them; faults 3 of 3: the converter fault caught by ck_ckb_skew at slow, 149.556 ps; the loop's fault by 9 failed checks of logic_bench; the clock buffer's by 1.591 ps/mV), on signoff/rotator.toml (its DRC, LVS, extraction, row and layout fault) and on signoff/sampler.toml (the same for the drawn sampler). Against the run of d3cb5f4 the figures moved where the design did (the front end's model deck at a 5 ps step, the firmware's exit state, the logic's data output, the regenerated test case); the lanes' transistor figures are the same. The clean-clone CI runs of 3cb710b (documents changed alone) gave
+every row's figure equal to these, on a host about twice as fast: green in 1,107 s on 8 cores and in 3,886 s
+(64.8 minutes) on 2 cores under `taskset -c 0,1` (docs/lane-cost.md, "CI on a faster host").
 "Extracted" now covers both drawn blocks, the rotator (four positions) and the sampler (eight). Figures of
 hand runs name their run folders. The README's results table names the same run; earlier runs are in
 docs/ci-history.md.
@@ -585,7 +587,12 @@ jitter tolerance of `make jtol` (docs/jtol.md).
   at tt alone, by hand; the bring-up in HR and FR runs at tt alone; FR's firmware reports no margin (OFFSET
   moves no sampling point there); no rotator is powered down in HR or FR (no bias switch), so their energy a
   bit is two and four times QR's.
-- CI's cost with the drawn sampler: the clean-clone CI run of e241179 took 2,521 s (42.0 minutes) on 8 cores and
+- CI's cost with the drawn sampler, met on this host alone: the clean-clone CI runs of 3cb710b (the benches of
+  e241179, every row's figure the same) took 1,107 s (18.5 minutes) on 8 cores and, under `taskset -c 0,1`,
+  3,886 s (64.8 minutes) and 7,377 CPU s (123 CPU minutes), within the 30 minutes, the 90 on 2 cores and the 150
+  CPU minutes aimed at; but the host is about twice as fast as e241179's (the lanes' decks 1.05 to 1.19 CPU s a
+  bit against 2.15 to 2.48; docs/lane-cost.md, "CI on a faster host"). On e241179's host the clean-clone CI run
+  of e241179 took 2,521 s (42.0 minutes) on 8 cores and
   17,322 CPU s (289 CPU minutes), that of d3cb5f4 3,184 s and 22,025 CPU s (the converter fault then on three
   model benches, now on the rotator row's ck_ckb_skew): past the 30 minutes and the 150 CPU minutes aimed at.
   The spec check is CPU-bound (the extracted samplers in every sampler deck and lane, each corner's block runs made

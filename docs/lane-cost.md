@@ -955,3 +955,21 @@ a time, 1,336 s, then its deck, 745 s). Each bench took some 5 to 20 % less CPU 
 (the flow 3 % more), on the same benches but for the front end's deck at 5 ps (about a fifth more Newton
 iterations); the cause is not traced (the machine's speed from run to run). The 30 minutes need about 70 % of
 this CPU (docs/failures/ci-wall-drawn-sampler.md).
+
+## CI on a faster host (2026-12-22)
+
+Two clean-clone CI runs of 3cb710b, whose commit after e241179's benches changes documents alone; every row's
+figure equal to e241179's to the digits printed (build/signoff/giquart/report.json of the two clones compared),
+SIGNOFF PASS on giquart.toml (spec 26 of 26, faults 3 of 3), rotator.toml and sampler.toml in both:
+
+| run | machine | wall | CPU | spec / faults (giquart.toml) |
+|---|---|---|---|---|
+| 3cb710b | 8 cores, nothing else running | **1,107 s (18.5 min)** | not recorded (no monitor ran) | 898 s / 175 s |
+| 3cb710b, `taskset -c 0,1` (a clean clone; on cores 2 to 7 the README's `make lane`, `fw`, `logic`, `logic-reset`, `bringup` and `plots` for its first 9 minutes, then nothing) | 2 cores | **3,886 s (64.8 min)** | 7,377 CPU s (123 CPU min: user 7,250.5, system 126.1, as /usr/bin/time counted CI and the processes it waited for) | 3,620 s / 237 s |
+
+The benches are those of e241179; the host is about twice as fast. The lanes' decks took 1.05 / 0.99 / 1.19 CPU s
+a bit at tt / slow / fast on 8 cores (1.10 / 1.07 / 1.15 on 2) against 2.22 / 2.15 / 2.48 in e241179's run, on
+the same 12,151 / 12,131 / 12,501 time points at tt / slow / fast; the lanes 721 / 727 / 861 s wall on 8 cores
+(1,069 / 1,020 / 790 on 2). So the 30 minutes on 8 cores, the 90 on 2 and the 150 CPU minutes are met on this
+host, by the host and not by the design: on a host like e241179's the same CI would again take some 40 minutes on
+8 cores and, by the CPU's ratio, some 2 hours on 2.

@@ -45,3 +45,7 @@
   the lane's first step and the model bench, some 60 CPU s each alone), the sampler rows' 16 samples twice (the
   locked rows of two configurations), the flow's second detailed route after its post-route antenna repair
   (some 690 CPU s of its 3,325 in this run, 990 in that of d3cb5f4), a lane deck at less CPU a bit.
+- On a faster host (2026-12-22): the clean-clone CI runs of 3cb710b, the same benches, took 1,107 s on 8 cores
+  and 3,886 s (64.8 minutes, 7,377 CPU s) on 2 cores under `taskset -c 0,1`, within the aims; the lanes' decks
+  ran at 1.05 to 1.19 CPU s a bit against 2.15 to 2.48. That is the host, not a fix: the design's CPU is as above,
+  and on a host like e241179's the aims are missed as before (docs/lane-cost.md, "CI on a faster host").
