@@ -958,14 +958,15 @@ this CPU (docs/failures/ci-wall-drawn-sampler.md).
 
 ## CI on a faster host (2026-12-22)
 
-Two clean-clone CI runs of 3cb710b, whose commit after e241179's benches changes documents alone; every row's
-figure equal to e241179's to the digits printed (build/signoff/giquart/report.json of the two clones compared),
-SIGNOFF PASS on giquart.toml (spec 26 of 26, faults 3 of 3), rotator.toml and sampler.toml in both:
+Three clean-clone CI runs whose commits change documents alone since e241179 (3cb710b twice, 44de1e2 once); in
+each, every row's figure equal to e241179's to the digits printed (build/signoff/giquart/report.json of the
+clones compared) and SIGNOFF PASS on giquart.toml (spec 26 of 26, faults 3 of 3), rotator.toml and sampler.toml:
 
 | run | machine | wall | CPU | spec / faults (giquart.toml) |
 |---|---|---|---|---|
 | 3cb710b | 8 cores, nothing else running | **1,107 s (18.5 min)** | not recorded (no monitor ran) | 898 s / 175 s |
 | 3cb710b, `taskset -c 0,1` (a clean clone; on cores 2 to 7 the README's `make lane`, `fw`, `logic`, `logic-reset`, `bringup` and `plots` for its first 9 minutes, then nothing) | 2 cores | **3,886 s (64.8 min)** | 7,377 CPU s (123 CPU min: user 7,250.5, system 126.1, as /usr/bin/time counted CI and the processes it waited for) | 3,620 s / 237 s |
+| 44de1e2 | 8 cores, nothing else running | 1,243 s (20.7 min) | not recorded | 1,040 s / 167 s |
 
 The benches are those of e241179; the host is about twice as fast. The lanes' decks took 1.05 / 0.99 / 1.19 CPU s
 a bit at tt / slow / fast on 8 cores (1.10 / 1.07 / 1.15 on 2) against 2.22 / 2.15 / 2.48 in e241179's run, on
